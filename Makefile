@@ -1,0 +1,51 @@
+# kascaderx: make targets. `make lane` is the main job; `make test` is what CI runs first.
+#   make lane [CORNER=tt]            the transistor lane at one corner: bit errors, bits compared,
+#                                    eye height and width, latency, energy; docs/plots/eye_CORNER.png
+#   make test                        the measurement code's tests
+#   make sim BENCH=name CORNER=tt    one signoff bench at one corner (signoff sim)
+#   make channel-plot                docs/plots/channel_loss.png from a run of the channel bench
+#   make signoff                     signoff run on every configuration in signoff/
+SHELL := /bin/bash
+CORNER ?= tt
+BENCH ?=
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/kascaderx.toml
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: venv test lane sim channel-plot signoff check-corner check-kit clean
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	@mkdir -p build
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+test: venv
+	$(PY) -m pytest -q tests
+
+check-kit:
+	@[ -f "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" ] || { echo "error: the ASAP7 kit is not under PDK_ROOT=$(PDK_ROOT) (need asap7/models/osdi/bsimcmg.osdi)"; exit 2; }
+
+check-corner: venv
+	@$(PY) -c 'import sys; from kascaderx import runenv; c = runenv.corners(); sys.exit(0 if "$(CORNER)" in c else "error: unknown corner \"$(CORNER)\"; corners: " + " ".join(c))'
+
+lane: check-kit check-corner
+	$(PY) -m kascaderx.lane --corner $(CORNER) --dir build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png
+	@mkdir -p docs/plots && cp build/lane/eye_$(CORNER).png docs/plots/eye_$(CORNER).png
+
+sim: check-kit check-corner
+	@$(PY) -c 'import sys, tomllib; b = [x["name"] for x in tomllib.load(open("$(CONFIG)", "rb")).get("bench", [])]; sys.exit(0 if "$(BENCH)" in b else "error: unknown bench \"$(BENCH)\"; benches: " + " ".join(b))'
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+channel-plot: check-kit venv
+	$(PY) benches/channel.py --standalone --plot build/channel_loss.png
+	@mkdir -p docs/plots && cp build/channel_loss.png docs/plots/channel_loss.png
+
+signoff: venv
+	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c ;; esac; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+"""Command bench `channel`: the bench channel's loss at 8 GHz and its pulse check.
+
+Run from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set (signoff
+sets them, and SPICE_USERINIT_DIR for a one-thread ngspice). kascaderx.channel_check writes two
+decks into $SIGNOFF_DIR, each including the header, the netlist (its cell is not instantiated
+here: the channel is off chip and the same at every corner) and benches/fixtures/channel.sp:
+
+  channel_ac.sp    ac from 1 Hz to 50 GHz, source 50 Ohm per side driving +-0.5 V (1 V
+                   open-circuit differential), load 50 Ohm per side: S21dd = 2 * V(out, diff).
+  channel_tran.sp  the transmitter's one-bit pulse from 50 Ohm per side into 50 Ohm per side:
+                   0.6 V open-circuit differential (each side +-0.3 V), 62.5 ps from the middle
+                   of its rising edge to the middle of its falling edge, 25 ps linear edges;
+                   4 ns at a time step of at most 0.5 ps.
+
+and prints, from kascaderx.channel_check:
+  loss_8g_db = X       -20 log10 |S21dd(8 GHz)|
+  pulse_error_pct = Y  transient pulse against the FFT of S21, largest difference, % of peak
+  delay_ps = Z         the transient pulse's peak less the source pulse's centre
+  pulse_peak_mv = P    the transient pulse's peak, differential
+
+It exits non-zero when a run fails (ngspice's exit code, an error in its log, a run that stops
+short) or a figure cannot be made. With --plot PATH it also writes a PNG of |S21dd| in dB to
+20 GHz with the 8 GHz point marked.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kascaderx import channel_check, runenv  # noqa: E402
+
+
+def fail(message):
+    print(f"channel bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(standalone):
+    if standalone:
+        # A run outside signoff (make channel-plot): the same header and netlist, written here.
+        try:
+            run = runenv.standalone("tt", ROOT / "build" / "channel", cells=["rx_term"])
+        except runenv.SetupError as error:
+            fail(str(error))
+        os.environ["SPICE_USERINIT_DIR"] = str(run.folder)
+        return run.header, run.netlist, run.folder
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"{', '.join(missing)} not set")
+    header, netlist, folder = (Path(os.environ[name]).resolve() for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            fail(f"{path} is not a file")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def plot(path, f, s21, loss):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    band = (f >= 10e6) & (f <= 20e9)
+    fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=90)
+    ax.plot(f[band] / 1e9, 20 * np.log10(np.abs(s21[band])), color="tab:blue", lw=1.2)
+    ax.plot([8], [-loss], "o", color="tab:red")
+    ax.annotate(f"8 GHz: -{loss:.2f} dB", (8, -loss), textcoords="offset points", xytext=(8, 8), fontsize=8)
+    ax.set_xlim(0, 20)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("|S21dd| (dB)")
+    ax.set_title("bench channel, 100 Ohm differential reference (ac run)", fontsize=9)
+    ax.grid(True, lw=0.4)
+    fig.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--plot", help="write a PNG of |S21dd| to 20 GHz here")
+    parser.add_argument("--standalone", action="store_true",
+                        help="outside signoff: write the run's header and netlist under build/")
+    args = parser.parse_args()
+    header, netlist, folder = environment(args.standalone)
+    try:
+        figures = channel_check.measure(header, netlist, folder)
+    except (OSError, ValueError, channel_check.ChannelRunError) as error:
+        fail(str(error))
+    print(f"loss_8g_db = {figures['loss_8g_db']:.4f}")
+    print(f"pulse_error_pct = {figures['pulse_error_pct']:.4f}")
+    print(f"delay_ps = {figures['delay_ps']:.3f}")
+    print(f"pulse_peak_mv = {figures['peak_v'] * 1e3:.3f}")
+    if args.plot:
+        plot(args.plot, figures["f"], figures["s21"], figures["loss_8g_db"])
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,48 @@
+* bias_gen: every bias current of kascaderx, each sourced by a PMOS mirror output into its block's
+* ib pin, where the block ends it in a diode NMOS to vss.
+*
+* Two references:
+*  1. The bench's 20 uA into iref (1 MOhm across the bench's source): Nref, a diode nmos_lvt of
+*     4 fins; Nmir (4 fins) mirrors it 1:1 into the PMOS diode Npdio (pmos_lvt, 4 fins), whose
+*     gate pg drives Npslc (m=2: 40 uA into ib_slc, the net the four slicers share, 10 uA each),
+*     Nppid and Nppie (20 uA each into ib_pid, ib_pie).
+*  2. For the front end (ib_ls, ib_eq1, ib_eq2), a resistor-referenced current: the PMOS diode Npfe
+*     (5 fins) into Rref = 17.5 kOhm to vss, I = (vdd - Vsg) / Rref = 20.4 uA at tt (16.8 uA at ss,
+*     26.4 uA at ff), mirrored 1:1 by Npls, Npeq1 and Npeq2. Why not the bench's reference: the
+*     front-end stages are resistor loaded, and their output common mode is vdd - I x Rl. With a
+*     fixed I, the slow corner (vdd -5 %, Rl +15 %) and the fast one (vdd +5 %, Rl -15 %) cannot both
+*     stay in the 0.45 V to 0.55 V that the slicers need: an I x Rl drop of D gives 0.665 - 1.15 D at
+*     ss and 0.735 - 0.85 D at ff, which asks for D <= 0.187 V and D >= 0.218 V at once. With
+*     I ~ (vdd - Vsg) / Rref, I x Rl is a ratio of resistors times vdd - Vsg, and the equaliser output
+*     common mode stays at 0.48 V (ss) to 0.52 V (ff). The stages' gm x Rl, and so their gain and
+*     boost, then hardly move with rfac either.
+* Measured (frontend_op.sp, front end loaded as in the lane, the slicer and interpolator lines
+* ended in stand-in diodes): ib_slc 39.4 uA, ib_pid and ib_pie 19.7 uA at tt; 37.6 / 18.8 uA at ss;
+* 41.8 / 20.9 uA at ff. Saturation margins at ss (|vds| - |vdsat|): 101 mV or more.
+* Current from vdd at tt: 180 uA, of which 80 uA leaves on ib_slc, ib_pid, ib_pie and 61 uA on
+* ib_ls, ib_eq1, ib_eq2 (the bench's 20 uA into iref comes from the bench).
+* Left for later: the 1:1 mirrors lose 5 % at ss (vds mismatch between the diodes and the outputs,
+* with the short channel's output conductance); cascoded or vds-matched outputs if a block needs
+* its current closer than that.
+.subckt bias_gen iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd vss
+Nref iref iref vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nmir pg iref vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Npdio pg pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Npslc ib_slc pg vdd vdd pmos_lvt l=20n nfin=4 m=2 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nppid ib_pid pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nppie ib_pie pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Npfe pf pf vdd vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Rref pf vss {17500*rfac}
+Npls ib_ls pf vdd vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Npeq1 ib_eq1 pf vdd vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Npeq2 ib_eq2 pf vdd vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Cw_iref iref vss 0.15f
+Cw_pg pg vss 0.15f
+Cw_pf pf vss 0.15f
+Cw_ib_ls ib_ls vss 0.15f
+Cw_ib_eq1 ib_eq1 vss 0.15f
+Cw_ib_eq2 ib_eq2 vss 0.15f
+Cw_ib_slc ib_slc vss 0.15f
+Cw_ib_pid ib_pid vss 0.15f
+Cw_ib_pie ib_pie vss 0.15f
+.ends bias_gen

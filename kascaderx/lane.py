@@ -1,0 +1,219 @@
+"""The transistor lane: PRBS7 from the bench transmitter through the channel and pads into
+rx_lane, at one corner, with the codes of CODES; then the bits at the eight 2 Gb/s data streams
+are compared with those sent, and the eye, latency and energy are measured as the datasheet
+defines them (docs/datasheet.md, "How each figure is measured").
+
+Run as bench `lane` under signoff (benches/lane.py), or by `make lane CORNER=...`.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+from kascaderx import channel_check, measure, prbs, runenv
+from kascaderx.measure import UI, MeasureError
+
+ROOT = runenv.ROOT
+
+# Codes, fixed in the bench until the logic trains them; each with the rule that chose it.
+CODES = {
+    # Boost: code 3 on both equaliser stages. Rule: the channel loses 15 dB at 8 GHz and the
+    # front end's top code is the only one whose peaking covers it; the link model will pick.
+    "b1": 3,
+    "b2": 3,
+    # Slicer trim: the zero-trim code 32 on all four. Rule: the lane's devices carry no
+    # mismatch, so the trim that calibration would find is the zero-trim code.
+    "tde": 32, "tdo": 32, "tee": 32, "teo": 32,
+    # Interpolator: see PI_CODE below.
+}
+# Interpolator code. Rule: the code whose data-clock rising edge at the slicers falls at the
+# centre of the eye at the slicer input, from the tt run: (eye-centre phase - clock phase at
+# code 0) / (125/64 ps), rounded. Refreshed with the figures of that run.
+PI_CODE = 0
+
+N_BITS = 3 * 127 + 16       # PRBS7 bits sent
+LEAD_UI = 8                 # UIs of mid level before the first bit (defines the operating point)
+SETTLE_BITS = 64            # received bits before this index fall in the settling time
+MIN_BITS = 254
+SEED = 0x7F
+IREF = 20e-6
+T_STEP = 1e-12
+
+
+def bits_of(code, width=6):
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def write_deck(run, folder, wsens=1.0, tstop=None):
+    """The lane's deck for `run`'s corner; returns (deck path, tx object, tstop)."""
+    folder = pathlib.Path(folder)
+    sent = prbs.prbs7(N_BITS, SEED)
+    tx = prbs.write_tx(folder / "tx_prbs7.sp", sent, lead_ui=LEAD_UI)
+    if tstop is None:
+        tstop = tx.t_end + 40 * UI
+    v = "{vdd}"
+    src = []
+    # Codes: static levels from ideal DC sources, each through 1 kOhm (the logic's drive).
+    def code(name, value):
+        src.append(f"V{name} {name}_s 0 {v if value else 0}")
+        src.append(f"R{name} {name}_s {name} 1k")
+    for st, key in (("b1", "b1"), ("b2", "b2")):
+        for k, b in enumerate(bits_of(CODES[key], 2)):
+            code(f"{st}_{k}", b)
+    for sl in ("tde", "tdo", "tee", "teo"):
+        for k, b in enumerate(bits_of(CODES[sl])):
+            code(f"{sl}_{k}", b)
+    for k, b in enumerate(bits_of(PI_CODE)):
+        code(f"pi_{k}", b)
+    code("cal", 0)
+    # Clocks: four 8 GHz squares, 0 to vdd, 15 ps edges, through 100 Ohm each.
+    per = 125e-12
+    for name, ph in (("ck0", 0), ("ck90", 90), ("ck180", 180), ("ck270", 270)):
+        delay = per * ph / 360
+        src.append(f"V{name} {name}_s 0 PULSE(0 {v} {delay:.4e} 15p 15p {per/2 - 15e-12:.4e} {per:.4e})")
+        src.append(f"R{name} {name}_s {name} 100")
+    # Reference current into iref from vdd, with 1 MOhm across the source.
+    src.append(f"Iref vdd iref DC {IREF:g}")
+    src.append("Rref vdd iref 1meg")
+    ports = (["pad_p", "pad_n", "ck0", "ck90", "ck180", "ck270", "iref", "b1_0", "b1_1",
+              "b2_0", "b2_1", "cal"]
+             + [f"{s}_{k}" for s in ("tde", "tdo", "tee", "teo") for k in range(6)]
+             + [f"pi_{k}" for k in range(6)]
+             + [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]
+             + ["ck2g", "ck500m", "vdd", "0"])
+    loads = [f"Cl_{n} {n} 0 1f" for n in [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]
+             + ["ck2g", "ck500m"]]
+    probes = ["v(xlane.slc_p)", "v(xlane.slc_n)", "v(ck2g)", "v(xlane.ckd)", "i(vdd)"] + \
+        [f"v(d_{k})" for k in range(8)]
+    deck = folder / "lane.sp"
+    text = [
+        f"* kascaderx lane, corner {run.corner}, PRBS7 seed {SEED:#x}, {N_BITS} bits",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {folder / 'tx_prbs7.sp'}",
+        f".include {ROOT / 'benches' / 'fixtures' / 'channel.sp'}",
+        f".include {ROOT / 'levels' / 'rx_frontend.sp'}",
+        f".include {ROOT / 'levels' / 'rx_clocks.sp'}",
+        f".include {ROOT / 'levels' / 'rx_lane.sp'}",
+        f".param wsens={wsens:g}",
+        "Vdd vdd 0 {vdd}",
+        "Xtx tx_p tx_n tx_prbs7",
+        "Xch tx_p tx_n pad_p pad_n channel",
+        *src,
+        "Xlane " + " ".join(ports) + " rx_lane",
+        *loads,
+        *initial_conditions(),
+        f".save {' '.join(probes)}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        f"tran {T_STEP:g} {tstop:.6e}",
+        f"wrdata {folder / 'lane.txt'} {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(text) + "\n")
+    return deck, sent, tx, tstop, probes
+
+
+def initial_conditions():
+    """Power-up state of the dividers: see cells/div2.sp for the node it names."""
+    return []
+
+
+def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, plot=None):
+    """All six figures of the lane from its waveform file."""
+    t, w = measure.read_wrdata(pathlib.Path(folder) / "lane.txt", probes)
+    if t[-1] < tstop * (1 - 1e-6):
+        raise MeasureError(f"the run stopped at {t[-1]:.4e} s, short of {tstop:.4e} s")
+    vdd = run.vdd
+    edges = measure.crossings(t, w["v(ck2g)"], vdd / 2, +1)
+    streams = [w[f"v(d_{k})"] for k in range(8)]
+    received = measure.sample_streams(t, streams, edges, vdd)
+    lag, errors, compared = measure.align(received, sent, SETTLE_BITS, MIN_BITS)
+    idx = np.arange(SETTLE_BITS, SETTLE_BITS + compared)       # received index
+    sent_idx = idx - lag
+    # Latency: pad centre of each compared bit to its stream output event.
+    ev = [measure.output_events(t, streams[k], edges, vdd)[0] for k in range(8)]
+    out_t = np.array([ev[i % 8][i // 8] for i in idx])
+    pad_centre = np.array([tx.centre(j) for j in sent_idx]) + chan_delay
+    lat = measure.latency(pad_centre, out_t)
+    # Eye at the data slicers' input net over the compared window.
+    vd = w["v(xlane.slc_p)"] - w["v(xlane.slc_n)"]
+    j0, j1 = int(sent_idx[0]), int(sent_idx[-1])
+    d = measure.delay_by_correlation(t, vd, sent[j0:j1 + 1], tx.start(j0), search=(0, 1.5e-9))
+    eye = measure.fold_eye(t, vd, sent[j0:j1 + 1], tx.start(j0) + d)
+    # Energy over whole 2 GHz cycles inside the compared window.
+    e0, e1 = measure.whole_cycles(edges, pad_centre[0], pad_centre[-1])
+    energy = measure.energy_per_bit(t, w["i(vdd)"], vdd, e0, e1)
+    fig = {
+        "bit_errors": errors,
+        "bits_checked": compared,
+        "eye_height_mv": eye.height * 1e3,
+        "eye_width_ui": eye.width_ui,
+        "latency_ui": lat / UI,
+        "energy_pj_per_bit": energy * 1e12,
+        "lag_bits": lag,
+        "slicer_delay_ps": d * 1e12,
+        "eye_centre_ps": ((d + eye.best_phase) % (2 * UI)) * 1e12,
+    }
+    if plot:
+        plot_eye(t, vd, sent[j0:j1 + 1], tx.start(j0) + d, eye, run.corner, plot)
+    return fig
+
+
+def plot_eye(t, v, bits, t_first, eye, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    ph = np.arange(0, 2 * UI, 0.5e-12)
+    for j in range(len(bits) - 2):
+        tt = t_first + j * UI - UI / 2 + ph
+        ax.plot((ph - UI / 2) * 1e12, np.interp(tt, t, v) * 1e3, color="C0", lw=0.3, alpha=0.4)
+    ax.set_xlabel("phase (ps)")
+    ax.set_ylabel("slicer input (mV, differential)")
+    ax.set_title(f"Eye at the slicer input, {corner} (schematic): "
+                 f"{eye.height*1e3:.0f} mV, {eye.width_ui:.2f} UI")
+    ax.title.set_fontsize(8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--corner", help="corner for a run outside signoff")
+    ap.add_argument("--dir", help="run folder for a run outside signoff")
+    ap.add_argument("--wsens", type=float, default=1.0)
+    ap.add_argument("--plot", help="write the eye plot here")
+    args = ap.parse_args(argv)
+    run = runenv.from_signoff()
+    if run is None:
+        if not args.corner:
+            ap.error("outside signoff, --corner is needed")
+        run = runenv.standalone(args.corner, args.dir or ROOT / "build" / "lane" / args.corner)
+    folder = run.folder
+    chan = channel_check.channel_delay(run, folder)
+    deck, sent, tx, tstop, probes = write_deck(run, folder, wsens=args.wsens)
+    runenv.ngspice(deck, run, folder / "lane.log", end_time=tstop)
+    fig = measure_lane(run, folder, sent, tx, tstop, probes, chan, plot=args.plot)
+    for k, val in fig.items():
+        print(f"{k} = {val:.6g}" if isinstance(val, float) else f"{k} = {val}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, runenv.SetupError) as exc:
+        print(f"lane: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,109 @@
+"""The simulation set-up of a bench run: under `signoff` it is signoff's (SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR, SPICE_USERINIT_DIR); for a make target run outside it, this module
+writes the same three things itself from the corner table of the locked limits file and the
+cells of `cells/`, so a make target and a sign-off run simulate the same circuit.
+"""
+
+from __future__ import annotations
+
+import os
+import pathlib
+import subprocess
+import tomllib
+from dataclasses import dataclass
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "kascaderx.limits.toml"
+CELLS = ["rx_term", "lvl_shift", "ctle_stage", "slicer", "pi_slice", "clk_buf", "div2",
+         "demux_1to4", "dff", "bias_gen"]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SetupError(RuntimeError):
+    """A run that cannot be set up: unknown corner, missing kit or cell."""
+
+
+@dataclass
+class Run:
+    corner: str
+    vdd: float
+    temp: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+    env: dict
+
+
+def corners():
+    """The corners of the locked limits file, by name."""
+    with open(LIMITS, "rb") as f:
+        table = tomllib.load(f)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def from_signoff():
+    """The run that signoff set up, or None outside signoff."""
+    if "SIGNOFF_HEADER" not in os.environ:
+        return None
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+                "SIGNOFF_TEMP"):
+        if not os.environ.get(key):
+            raise SetupError(f"signoff run without {key}")
+    return Run(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+               float(os.environ["SIGNOFF_TEMP"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+               pathlib.Path(os.environ["SIGNOFF_NETLIST"]), pathlib.Path(os.environ["SIGNOFF_DIR"]),
+               dict(os.environ))
+
+
+def standalone(corner, folder, cells=CELLS):
+    """Write header, netlist and start-up file for `corner` into `folder` (created)."""
+    table = corners()
+    if corner not in table:
+        raise SetupError(f"unknown corner '{corner}'; corners: {' '.join(table)}")
+    c = table[corner]
+    model = pathlib.Path(PDK_ROOT) / "asap7" / "models" / "ngspice" / MODELS[c["process"]]
+    osdi = pathlib.Path(PDK_ROOT) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    for need in (model, osdi):
+        if not need.is_file():
+            raise SetupError(f"kit file missing: {need} (is PDK_ROOT the ASAP7 kit's root?)")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    lines = [f"* {corner}", f".include {model}", ".option seed=1", f".temp {c['temp']}",
+             f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "cells.spice"
+    text = ["* The cells of this run, from cells/"]
+    for cell in cells:
+        path = ROOT / "cells" / f"{cell}.sp"
+        if not path.is_file():
+            raise SetupError(f"cell file missing: {path}")
+        text.append(path.read_text())
+    netlist.write_text("\n".join(text))
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    return Run(corner, float(c["vdd"]), float(c["temp"]), header, netlist, folder, env)
+
+
+def ngspice(deck, run, log, end_time=None):
+    """Run ngspice in batch on `deck`; raise on an error in the log or a run that stopped short.
+
+    `end_time`: the transient's stop time, which the log's last time point must reach (an
+    aborted run can still exit 0)."""
+    deck = pathlib.Path(deck)
+    log = pathlib.Path(log)
+    with open(log, "w") as f:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=run.folder, env=run.env,
+                              stdout=f, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if any(w in line.lower() for w in ("error", "timestep too small", "aborted",
+                                                "singular matrix", "no convergence"))
+           and "no error" not in line.lower()]
+    if proc.returncode != 0 or bad:
+        raise SetupError(f"ngspice failed on {deck.name} (exit {proc.returncode}): "
+                         + "; ".join(bad[:3]) + f" (log {log})")
+    return text

@@ -1,0 +1,53 @@
+* rx_clocks: the clock half of the kascaderx lane (a level above the leaf cells; .included by the
+* decks, never listed as a cell).
+*
+* Two current-integrating interpolator slices share the 6-bit word pi_5..pi_0. The data slice takes
+* the bench's clocks in order; the edge slice takes them turned by 90 degrees (ck90 on its ck0
+* input, and so on), so with the same code it runs 31.25 ps (half a UI) behind the data slice.
+* Each slice's complementary outputs go through one clk_buf each: ckd, ckd_b (data) and cke,
+* cke_b (edge). A chain of four div2 on ckd gives 4 GHz, 2 GHz (ck2g), 1 GHz and 500 MHz (ck500m).
+*
+* Wires between blocks (explicit capacitors to vss; they do not scale with cfac). Length estimates
+* assume the slices, buffers and dividers sit in a row beside the four slicers, at about
+* 0.18 fF/um for a minimum-width middle-metal wire with its neighbours:
+*   interpolator output to its clk_buf        ~3 um     0.5 fF
+*   ckd, ckd_b, cke, cke_b (buffer to slicer, demultiplexer and, for ckd, the first div2): ~15 um, 3 fF
+*   div2 to div2 inside the chain             ~3 um     0.5 fF
+*   ck2g (last-but-two div2 to four demultiplexers, the next div2 and the logic): ~25 um, 4.5 fF
+*   ck500m (to the logic)                     ~10 um    2 fF
+*   pi code bits (static)                     ~10 um    2 fF each, shared by both slices
+.subckt rx_clocks ck0 ck90 ck180 ck270 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 ib_pid ib_pie
++ ckd ckd_b cke cke_b ck2g ck500m vdd vss
+Xpid ck0 ck90 ck180 ck270 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 pid_p pid_n ib_pid vdd vss pi_slice
+Xpie ck90 ck180 ck270 ck0 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 pie_p pie_n ib_pie vdd vss pi_slice
+Cw_pid_p pid_p vss 0.5f
+Cw_pid_n pid_n vss 0.5f
+Cw_pie_p pie_p vss 0.5f
+Cw_pie_n pie_n vss 0.5f
+Xbd  pid_p ckd   vdd vss clk_buf
+Xbdb pid_n ckd_b vdd vss clk_buf
+Xbe  pie_p cke   vdd vss clk_buf
+Xbeb pie_n cke_b vdd vss clk_buf
+Cw_ckd   ckd   vss 3f
+Cw_ckd_b ckd_b vss 3f
+Cw_cke   cke   vss 3f
+Cw_cke_b cke_b vss 3f
+Xdv1 ckd  ck4g  ck4g_b  vdd vss div2
+Xdv2 ck4g ck2g  ck2g_b  vdd vss div2
+Xdv3 ck2g ck1g  ck1g_b  vdd vss div2
+Xdv4 ck1g ck500m ck500m_b vdd vss div2
+Cw_ck4g   ck4g   vss 0.5f
+Cw_ck4g_b ck4g_b vss 0.15f
+Cw_ck2g   ck2g   vss 4.5f
+Cw_ck2g_b ck2g_b vss 0.15f
+Cw_ck1g   ck1g   vss 0.5f
+Cw_ck1g_b ck1g_b vss 0.15f
+Cw_ck500m ck500m vss 2f
+Cw_ck500m_b ck500m_b vss 0.15f
+Cw_pi0 pi_0 vss 2f
+Cw_pi1 pi_1 vss 2f
+Cw_pi2 pi_2 vss 2f
+Cw_pi3 pi_3 vss 2f
+Cw_pi4 pi_4 vss 2f
+Cw_pi5 pi_5 vss 2f
+.ends rx_clocks

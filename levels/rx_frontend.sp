@@ -1,0 +1,36 @@
+* rx_frontend: the receiver's front end, pad to the slicer input net (a level above the leaf cells;
+* .included by the decks, never listed as a cell). Needs cells/rx_term.sp, cells/lvl_shift.sp,
+* cells/ctle_stage.sp.
+*
+* rx_term (50 Ohm a side, pad common mode 0.785 x vdd) -> lvl_shift (common mode to 0.5 V,
+* low-frequency gain) -> ctle_stage Xeq1 (code b1_1 b1_0) -> ctle_stage Xeq2 (code b2_1 b2_0) ->
+* out_p, out_n, the equaliser output, which is the slicer input net in rx_lane. Bias currents
+* ib_ls, ib_eq1, ib_eq2 come from bias_gen (about 20 uA each at tt, resistor referenced).
+*
+* Wires between blocks (explicit capacitors to vss, not scaled by cfac), at about 0.18 fF/um for a
+* minimum-width middle-metal wire with its neighbours, the blocks in a row from the pads:
+*   pad_p, pad_n: pad to termination and level-shifter gates, ~11 um: 2 fF a side
+*   ls_p, ls_n: level shifter to stage 1, ~4 um: 0.7 fF a side
+*   e1_p, e1_n: stage 1 to stage 2, ~4 um: 0.7 fF a side
+*   out_p, out_n: stage 2 to the first slicer, ~4 um: 0.7 fF a side times wsens (the equaliser
+*     output; rx_lane adds the slicer input net across the four slicers on top of it)
+*
+* Figures (benches/design/frontend_*.sp, lane load: four slicer input pairs and the lane's slicer
+* net wire): peaking at 8 GHz over 1 MHz at code 3: 15.3 dB (tt), 14.9 dB (ss), 13.6 dB (ff);
+* low-frequency gain from the pads at code 3: -6.3 dB (tt), -8.0 dB (ss), -5.3 dB (ff); output
+* common mode 0.50 V (tt), 0.48 V (ss), 0.52 V (ff); 628 uA from vdd at tt, plus 61 uA of bias
+* current drawn through bias_gen.
+.subckt rx_frontend pad_p pad_n out_p out_n b1_0 b1_1 b2_0 b2_1 ib_ls ib_eq1 ib_eq2 vdd vss
+Xterm pad_p pad_n vdd vss rx_term
+Xls pad_p pad_n ls_p ls_n ib_ls vdd vss lvl_shift
+Xeq1 ls_p ls_n e1_p e1_n b1_0 b1_1 ib_eq1 vdd vss ctle_stage
+Xeq2 e1_p e1_n out_p out_n b2_0 b2_1 ib_eq2 vdd vss ctle_stage
+Cw_pad_p pad_p vss 2f
+Cw_pad_n pad_n vss 2f
+Cw_ls_p ls_p vss 0.7f
+Cw_ls_n ls_n vss 0.7f
+Cw_e1_p e1_p vss 0.7f
+Cw_e1_n e1_n vss 0.7f
+Cw_out_p out_p vss {0.7f*wsens}
+Cw_out_n out_n vss {0.7f*wsens}
+.ends rx_frontend

@@ -1,0 +1,85 @@
+* rx_lane: the whole kascaderx receive lane, pad to the eight 2 Gb/s data streams and eight edge
+* streams (a level above the leaf cells; .included by the decks, never listed as a cell).
+* Needs levels/rx_frontend.sp and levels/rx_clocks.sp.
+*
+* rx_frontend (termination, level shifter, two equaliser stages) drives the slicer input net
+* slc_p/slc_n, on which the four slicers sit: de (data even, ckd), do (data odd, ckd_b), ee (edge
+* even, cke) and eo (edge odd, cke_b). Each slicer's q_p feeds one demux_1to4. bias_gen turns the
+* bench's reference current into every block's bias.
+*
+* demux_1to4's cks input picks the clock edge that samples ck2g (see cells/demux_1to4.sp): ckd for
+* both data demultiplexers and cke_b for both edge demultiplexers, which keeps that sampling edge
+* clear of ck2g's own edges at every corner.
+*
+* Stream order: d_k carries bits 8n+k. The even data demultiplexer gives d_0 d_2 d_4 d_6 on its
+* q_0..q_3 and the odd one d_1 d_3 d_5 d_7; e_k is the edge sample between bits 8n+k and 8n+k+1.
+*
+* Wires between blocks (explicit capacitors to vss, not scaled by cfac), at about 0.18 fF/um:
+*   slicer input net slc_p/slc_n: the equaliser output across four slicers, ~8 um: 1.5 fF a side,
+*     times wsens (the net the specification names most sensitive to parasitics)
+*   slicer q_p to its demultiplexer ~3 um: 0.5 fF; q_n (no load but its wire) ~1 um: 0.2 fF
+*   bias lines from bias_gen to each block ~20 um: 3.5 fF each (static; they decouple the bias)
+*   trim and boost code bits (static) ~10 um: 2 fF each
+.subckt rx_lane pad_p pad_n ck0 ck90 ck180 ck270 iref b1_0 b1_1 b2_0 b2_1 cal
++ tde_0 tde_1 tde_2 tde_3 tde_4 tde_5 tdo_0 tdo_1 tdo_2 tdo_3 tdo_4 tdo_5
++ tee_0 tee_1 tee_2 tee_3 tee_4 tee_5 teo_0 teo_1 teo_2 teo_3 teo_4 teo_5
++ pi_0 pi_1 pi_2 pi_3 pi_4 pi_5
++ d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 e_0 e_1 e_2 e_3 e_4 e_5 e_6 e_7 ck2g ck500m vdd vss
+Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd vss bias_gen
+Cw_ib_ls  ib_ls  vss 3.5f
+Cw_ib_eq1 ib_eq1 vss 3.5f
+Cw_ib_eq2 ib_eq2 vss 3.5f
+Cw_ib_slc ib_slc vss 3.5f
+Cw_ib_pid ib_pid vss 3.5f
+Cw_ib_pie ib_pie vss 3.5f
+Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 ib_ls ib_eq1 ib_eq2 vdd vss rx_frontend
+Cw_slc_p slc_p vss {1.5f*wsens}
+Cw_slc_n slc_n vss {1.5f*wsens}
+Xck ck0 ck90 ck180 ck270 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 ib_pid ib_pie
++ ckd ckd_b cke cke_b ck2g ck500m vdd vss rx_clocks
+Xsde slc_p slc_n ckd   cal tde_0 tde_1 tde_2 tde_3 tde_4 tde_5 qde qde_n ib_slc vdd vss slicer
+Xsdo slc_p slc_n ckd_b cal tdo_0 tdo_1 tdo_2 tdo_3 tdo_4 tdo_5 qdo qdo_n ib_slc vdd vss slicer
+Xsee slc_p slc_n cke   cal tee_0 tee_1 tee_2 tee_3 tee_4 tee_5 qee qee_n ib_slc vdd vss slicer
+Xseo slc_p slc_n cke_b cal teo_0 teo_1 teo_2 teo_3 teo_4 teo_5 qeo qeo_n ib_slc vdd vss slicer
+Cw_qde qde vss 0.5f
+Cw_qdo qdo vss 0.5f
+Cw_qee qee vss 0.5f
+Cw_qeo qeo vss 0.5f
+Cw_qde_n qde_n vss 0.2f
+Cw_qdo_n qdo_n vss 0.2f
+Cw_qee_n qee_n vss 0.2f
+Cw_qeo_n qeo_n vss 0.2f
+Xdde qde ckd   ckd   ck2g d_0 d_2 d_4 d_6 vdd vss demux_1to4
+Xddo qdo ckd_b ckd   ck2g d_1 d_3 d_5 d_7 vdd vss demux_1to4
+Xdee qee cke   cke_b ck2g e_0 e_2 e_4 e_6 vdd vss demux_1to4
+Xdeo qeo cke_b cke_b ck2g e_1 e_3 e_5 e_7 vdd vss demux_1to4
+Cw_cal cal vss 2f
+Cw_b1_0 b1_0 vss 2f
+Cw_b1_1 b1_1 vss 2f
+Cw_b2_0 b2_0 vss 2f
+Cw_b2_1 b2_1 vss 2f
+Cw_tde_0 tde_0 vss 2f
+Cw_tde_1 tde_1 vss 2f
+Cw_tde_2 tde_2 vss 2f
+Cw_tde_3 tde_3 vss 2f
+Cw_tde_4 tde_4 vss 2f
+Cw_tde_5 tde_5 vss 2f
+Cw_tdo_0 tdo_0 vss 2f
+Cw_tdo_1 tdo_1 vss 2f
+Cw_tdo_2 tdo_2 vss 2f
+Cw_tdo_3 tdo_3 vss 2f
+Cw_tdo_4 tdo_4 vss 2f
+Cw_tdo_5 tdo_5 vss 2f
+Cw_tee_0 tee_0 vss 2f
+Cw_tee_1 tee_1 vss 2f
+Cw_tee_2 tee_2 vss 2f
+Cw_tee_3 tee_3 vss 2f
+Cw_tee_4 tee_4 vss 2f
+Cw_tee_5 tee_5 vss 2f
+Cw_teo_0 teo_0 vss 2f
+Cw_teo_1 teo_1 vss 2f
+Cw_teo_2 teo_2 vss 2f
+Cw_teo_3 teo_3 vss 2f
+Cw_teo_4 teo_4 vss 2f
+Cw_teo_5 teo_5 vss 2f
+.ends rx_lane

@@ -1,0 +1,84 @@
+# kascaderx datasheet
+
+kascaderx is the receive half of a 16 Gb/s NRZ serial port, from the differential pad to eight
+2 Gb/s data streams (and eight edge streams) on the ASAP7 predictive FinFET models at 0.7 V. This
+page gives the conditions under which every figure is measured, how each figure is computed, and
+the figures themselves, each tagged **schematic** (ngspice on the hand-written transistor
+netlists, with the stated wire loads; nothing on this kit is an extracted layout) or **model**
+(the link model). Figures name the run that made them.
+
+## 1. Conditions the benches apply
+
+**Data rate.** 16 Gb/s NRZ: one UI is 62.5 ps and the Nyquist frequency 8 GHz. The receiver
+clocks at half rate: data and edge clocks at 8 GHz (125 ps), demultiplexer clocks at 2 GHz and
+500 MHz.
+
+**Transmitter (bench fixture `tx_prbs7`).** A PRBS7 sequence (x^7 + x^6 + 1) from a fixed seed,
+written as a piecewise-linear source on each side. Each side has a 50 Ohm source resistance and
+an open-circuit swing that gives 600 mV peak-to-peak differential into a matched 100 Ohm load;
+edges are linear, 25 ps from 0 to 100 %; no jitter. The source sits at its mid level for a few UI
+before the first bit, so the operating point charges the coupling capacitors to the common-mode
+difference only.
+
+**Coupling and channel (bench fixture `channel`).** Each side passes a 100 nF series capacitor
+at the transmitter end, so the receiver sets its own input common mode. The channel is an RLGC
+ladder a side, with branches that make the series resistance grow as the square root of
+frequency (skin effect) and the shunt conductance grow with frequency (dielectric loss), and it
+ends in 150 fF of pad and ESD capacitance to ground on each side. It is off chip: the same at
+every corner, unscaled by the passive spread. Its differential insertion loss at 8 GHz, pad load
+included, in a 100 Ohm differential reference, is meant to be 15 dB and is at least 15 dB.
+
+**Clocks and bias.** Four 8 GHz square waves at 0, 90, 180 and 270 degrees, 0 V to vdd, 15 ps
+linear edges, no jitter, each from an ideal source through 100 Ohm. One reference current of
+20 uA into `iref`, from an ideal current source fed from `vdd` with 1 MOhm across it (its charge
+is counted in the lane's energy). Every other bias inside the IP is derived from `iref` and
+`vdd`. Static code inputs (boost, trim, interpolator, `cal`) are driven from ideal levels through
+1 kOhm.
+
+**Corners.**
+
+| corner | process | vdd | temperature | rfac | cfac |
+|---|---|---|---|---|---|
+| tt | typical | 0.700 V | 25 C | 1.00 | 1.00 |
+| ss | slow | 0.665 V | 100 C | 1.15 | 1.15 |
+| ff | fast | 0.735 V | 0 C | 0.85 | 0.85 |
+
+**Passives.** ASAP7 has no resistor or capacitor devices, so resistors and capacitors are ideal
+elements; every on-chip resistor is its value times `rfac` and every on-chip capacitor its value
+times `cfac`, the +-15 % spread. Off-chip parts (channel, coupling capacitors, pad and ESD) do
+not scale.
+
+**Devices.** BSIM-CMG with source and drain geometry on every device, from its fins and the gate
+pitch (`docs/design-conventions.md`).
+
+**Loads.** Every bench loads its block with the next stage as it sits in the lane. The lane's
+stream outputs and clock outputs each carry 1 fF, standing for the synthesised logic's input.
+
+**Wire loads.** Every net of the IP carries an explicit wire capacitor to ground: 0.15 fF on a
+net inside a block; nets between blocks and clock nets carry larger values, each with its length
+estimate in the level file (`levels/*.sp`). The equaliser output and slicer input nets scale with
+`wsens` (1 by default, 2 for the wire-load sweep). Wire loads do not scale with `cfac`.
+
+**Mismatch.** A threshold offset per device, `delvtrand`, drawn from a normal distribution of
+sigma = 30 mV x sqrt(20 nm / L) / sqrt(nfin x m), one draw an instance, seed k for sample k,
+20 samples at each corner, looped inside a command bench. (Not built yet.)
+
+**Jitter.** The transistor lane has jitter-free clocks; the link model adds 0.3 ps rms random
+jitter to its sampling clocks. (Model not built yet.)
+
+## 2. How each figure is measured
+
+| figure | how |
+|---|---|
+| `channel.loss_8g_db` | -20 log10 of the channel's differential S21 at 8 GHz from an ac run, pad and ESD load included, 50 Ohm a side source and load. |
+| `channel.pulse_error_pct` | A 62.5 ps pulse (25 ps edges) through the channel in a transient, against the same pulse predicted from the FFT of the channel's S21 from an ac run of the same netlist, with the delay taken out for the transform and put back: the largest difference over the response, in % of the pulse peak. |
+| `lane.bit_errors` | The eight data streams are read just before each 2 GHz launch edge and interleaved (stream k holds bit 8n+k); the received sequence is aligned with the bits sent at the offset with fewest errors (searched within one PRBS7 period, a tie being an error); errors are counted over every received bit after the first 64 (settling). |
+| `lane.bits_checked` | The bits compared in that window. |
+| `lane.eye_height_mv` | The differential voltage at the data slicers' input net, over the compared bits, folded at one UI (the fold's origin from the cross-correlation of that voltage with the bits sent): at each phase of a 0.5 ps grid, the lowest one less the highest zero; the largest over phase. |
+| `lane.eye_width_ui` | From the same fold: the longest run of phases, taken round the UI, over which every one lies above 0 V and every zero below it. |
+| `lane.latency_ui` | For each compared bit: from the centre of its UI at the pad (the transmitter's launch centre plus the channel's delay at its pulse peak, from a channel run in the same bench) to the vdd/2 crossing of the stream output that holds it, or, where that output holds its level, the launching 2 GHz edge plus that output's mean clock-to-output delay; the largest over bits. |
+| `lane.energy_pj_per_bit` | The charge drawn from `vdd` (the whole lane, bias and reference current included; the bench's clock and code sources and the synthesised logic are not), over a whole number of 2 GHz cycles inside the compared window, times vdd, divided by the bits in that time. |
+
+## 3. Figures
+
+Not yet measured in full: see the README's table of results and `signoff/pending`.
