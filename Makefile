@@ -4,6 +4,7 @@
 #   make test                        the measurement code's tests
 #   make sim BENCH=name CORNER=tt    one signoff bench at one corner (signoff sim)
 #   make channel-plot                docs/plots/channel_loss.png from a run of the channel bench
+#   make negcap-plot                 the technique with and without: docs/plots/negcap_effect.png
 #   make signoff                     signoff run on every configuration in signoff/
 SHELL := /bin/bash
 CORNER ?= tt
@@ -13,7 +14,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/kascaderx.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv test lane sim channel-plot signoff check-corner check-kit clean
+.PHONY: venv test lane sim channel-plot negcap-plot signoff check-corner check-kit clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -43,6 +44,10 @@ sim: check-kit check-corner
 channel-plot: check-kit venv
 	$(PY) benches/channel.py --standalone --plot build/channel_loss.png
 	@mkdir -p docs/plots && cp build/channel_loss.png docs/plots/channel_loss.png
+
+negcap-plot: check-kit venv
+	$(PY) benches/negcap.py --corners tt,ss --plot build/negcap_effect.png
+	@mkdir -p docs/plots && cp build/negcap_effect.png docs/plots/negcap_effect.png
 
 signoff: venv
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c ;; esac; done

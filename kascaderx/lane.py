@@ -36,13 +36,14 @@ CODES = {
 # code 0) / (125/64 ps), rounded. Refreshed with the figures of that run.
 PI_CODE = 0
 
-N_BITS = 3 * 127 + 16       # PRBS7 bits sent
+N_BITS = 340                # PRBS7 bits sent: 64 settling, at least 254 compared, and margin
 LEAD_UI = 8                 # UIs of mid level before the first bit (defines the operating point)
 SETTLE_BITS = 64            # received bits before this index fall in the settling time
 MIN_BITS = 254
 SEED = 0x7F
 IREF = 20e-6
-T_STEP = 1e-12
+T_STEP = 2e-12
+T_MAX = 2e-12               # largest time step: see docs/notes/lane-timestep.md
 
 
 def bits_of(code, width=6):
@@ -101,6 +102,9 @@ def write_deck(run, folder, wsens=1.0, tstop=None):
         f".include {ROOT / 'levels' / 'rx_clocks.sp'}",
         f".include {ROOT / 'levels' / 'rx_lane.sp'}",
         f".param wsens={wsens:g}",
+        # 1 GOhm from every node to ground (1 nA at 1 V) lets the operating point of the
+        # sixty-odd flip-flops converge: docs/notes/lane-operating-point.md
+        ".option rshunt=1e9 itl1=500",
         "Vdd vdd 0 {vdd}",
         "Xtx tx_p tx_n tx_prbs7",
         "Xch tx_p tx_n pad_p pad_n channel",
@@ -113,7 +117,7 @@ def write_deck(run, folder, wsens=1.0, tstop=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
-        f"tran {T_STEP:g} {tstop:.6e}",
+        f"tran {T_STEP:g} {tstop:.6e} 0 {T_MAX:g}",
         f"wrdata {folder / 'lane.txt'} {' '.join(probes)}",
         "quit",
         ".endc",
@@ -134,7 +138,8 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, plot=None):
     if t[-1] < tstop * (1 - 1e-6):
         raise MeasureError(f"the run stopped at {t[-1]:.4e} s, short of {tstop:.4e} s")
     vdd = run.vdd
-    edges = measure.crossings(t, w["v(ck2g)"], vdd / 2, +1)
+    # The demultiplexers launch their outputs on the falling edge of ck2g (cells/demux_1to4.sp).
+    edges = measure.crossings(t, w["v(ck2g)"], vdd / 2, -1)
     streams = [w[f"v(d_{k})"] for k in range(8)]
     received = measure.sample_streams(t, streams, edges, vdd)
     lag, errors, compared = measure.align(received, sent, SETTLE_BITS, MIN_BITS)
@@ -162,8 +167,19 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, plot=None):
         "energy_pj_per_bit": energy * 1e12,
         "lag_bits": lag,
         "slicer_delay_ps": d * 1e12,
-        "eye_centre_ps": ((d + eye.best_phase) % (2 * UI)) * 1e12,
     }
+    # Where the data clock samples against the eye's centre, for the interpolator code's rule:
+    # both as phases within one UI from t = 0 (the bench's 0 degree clock rises at 0).
+    ckd = measure.crossings(t, w["v(xlane.ckd)"], vdd / 2, +1)
+    ckd = ckd[(ckd > pad_centre[0]) & (ckd < pad_centre[-1])]
+    if ckd.size < 4:
+        raise MeasureError("the data clock does not run in the compared window")
+    ck_phase = float(np.median(np.mod(ckd, UI)))
+    eye_phase = float(np.mod(tx.start(j0) + d + eye.best_phase, UI))
+    lead = float(np.mod(eye_phase - ck_phase, UI))   # how much later the clock should rise
+    fig["ckd_phase_ps"] = ck_phase * 1e12
+    fig["eye_centre_phase_ps"] = eye_phase * 1e12
+    fig["pi_code_for_centre"] = int(round(PI_CODE + lead / (125e-12 / 64))) % 64
     if plot:
         plot_eye(t, vd, sent[j0:j1 + 1], tx.start(j0) + d, eye, run.corner, plot)
     return fig

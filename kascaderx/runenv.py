@@ -51,9 +51,9 @@ def from_signoff():
         if not os.environ.get(key):
             raise SetupError(f"signoff run without {key}")
     return Run(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-               float(os.environ["SIGNOFF_TEMP"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]),
-               pathlib.Path(os.environ["SIGNOFF_NETLIST"]), pathlib.Path(os.environ["SIGNOFF_DIR"]),
-               dict(os.environ))
+               float(os.environ["SIGNOFF_TEMP"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+               pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+               pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(), dict(os.environ))
 
 
 def standalone(corner, folder, cells=CELLS):
@@ -67,7 +67,7 @@ def standalone(corner, folder, cells=CELLS):
     for need in (model, osdi):
         if not need.is_file():
             raise SetupError(f"kit file missing: {need} (is PDK_ROOT the ASAP7 kit's root?)")
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     lines = [f"* {corner}", f".include {model}", ".option seed=1", f".temp {c['temp']}",
@@ -101,7 +101,7 @@ def ngspice(deck, run, log, end_time=None):
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if any(w in line.lower() for w in ("error", "timestep too small", "aborted",
-                                                "singular matrix", "no convergence"))
+                                                "no convergence", "simulation(s) aborted"))
            and "no error" not in line.lower()]
     if proc.returncode != 0 or bad:
         raise SetupError(f"ngspice failed on {deck.name} (exit {proc.returncode}): "

@@ -1,0 +1,25 @@
+* clk_buf: non-inverting CMOS clock buffer from one pi_slice output to its clock loads
+*
+* Ports: in    from pi_slice out_p or out_n (rail to rail, 8 GHz)
+*        out   clock net to the loads (ckd, ckd_b, cke or cke_b)
+*        vdd vss
+*
+* Two inverters, fanout about 4 each. Sized for the heaviest net, ckd: one slicer clock input
+* (StrongARM tail and precharge gates, 8-12 fins), one demultiplexer's clock pins (about 40
+* fins), the first div2's clock input (about 8 fins), and 10 fF of wire across the lane, about
+* 17 fF in all with the gates. The second stage has 30 PMOS fins against 24 NMOS fins so that
+* the rising edge, which the slicers use, is about as fast as the falling one.
+* Input load on the pi_slice output: 6 + 6 fins (about 0.6 fF of gate) plus its wire.
+*
+* All devices LVT, l = 20 nm; source/drain geometry from fins and gate pitch; 0.15 fF local
+* wire load on each net of the block (the clock net's own wire is in the level above).
+*
+.subckt clk_buf in out vdd vss
+Nan mid in vss vss nmos_lvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
+Nap mid in vdd vdd pmos_lvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
+Nbn out mid vss vss nmos_lvt l=20n nfin=6 m=4 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
+Nbp out mid vdd vdd pmos_lvt l=20n nfin=6 m=5 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
+Cw_in in vss 0.15f
+Cw_mid mid vss 0.15f
+Cw_out out vss 0.15f
+.ends clk_buf

@@ -1,0 +1,14 @@
+# Operating point of the flip-flops did not converge
+
+**Symptom.** A bench with four demultiplexers (sixty-odd flip-flops) stopped before the first
+time point: "Transient op failed, timestep too small", after dynamic and true gmin stepping and
+source stepping had all failed. Two flip-flops alone converged. More iterations, a larger gmin,
+looser tolerances and KLU did not help.
+
+**Cause.** Nodes that a switched-off stack or transmission gate leaves with no DC path at the
+operating point (stacked devices of a dynamic stage, a multiplexer's middle node), many of them
+in one matrix.
+
+**Fix.** `.option rshunt=1e9 itl1=500`: 1 GOhm from every node to ground gives each such node a
+DC path (1 nA at 1 V, far below any device current here), and the operating point converges. The
+lane and the digital design benches use it; it is a simulator option, not a part of the circuit.
