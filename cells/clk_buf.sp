@@ -11,6 +11,15 @@
 * the rising edge, which the slicers use, is about as fast as the falling one.
 * Input load on the pi_slice output: 6 + 6 fins (about 0.6 fF of gate) plus its wire.
 *
+* Measured on ckd (benches/design/pi_sweep.sp, schematic, 10-90 % edges, 8 GHz):
+*   tt: rise 13.1 ps, fall 12.9 ps, supply current about 102 uA a buffer (0.07 mW)
+*   ss: rise 18.6 ps, fall 17.4 ps, about 93 uA
+*   ff: rise 10.2 ps, fall 10.4 ps, about 115 uA
+*   delay from pi_slice out_p to ckd (vdd/2): 16.4 ps at tt, 21.9 ps at ss
+*   ckd duty cycle 49.7-51.3 % at tt over codes 0-31
+* Left for later: ss edges are above 15 ps; a larger second stage (or a third and fourth
+* stage) if the slicers want them faster at ss.
+*
 * All devices LVT, l = 20 nm; source/drain geometry from fins and gate pitch; 0.15 fF local
 * wire load on each net of the block (the clock net's own wire is in the level above).
 *

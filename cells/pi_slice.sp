@@ -23,24 +23,50 @@
 *     gate-switched version did: see docs/notes). I- and Q- are the I+ and Q+ pairs with their clocks
 *     swapped, so every clock sees the same gate load at every code and the clock feedthrough
 *     onto xp/xn is the same on both sides.
-*  3. Integrating load: 2 kOhm to vdd and 30 fF on each of xp, xn (tau about 80 ps with the
-*     drains, against the 62.5 ps half period), so xp - xn is a rounded triangle and the sum of
-*     the two weighted triangles crosses zero at a time nearly linear in the weight.
-*  4. Restoring stage, on each side: a differential amplifier (NMOS pair on xp/xn, PMOS mirror
-*     load, 5-unit tail) shifts the waveform from the 0.5 V common mode to CMOS levels, then
-*     three inverters. Amplifier p has xp as its positive input, amplifier n has xn, so out_n
-*     is out_p half a period later by symmetry. Weak cross-coupled inverters (1 fin) between
-*     the first inverter outputs (bp, bn) make the two sides switch together when the two
-*     amplifier outputs cross, which holds the duty cycle near 50 % whatever the inverter
-*     threshold. They need the amplifier swing that the full cell current gives: with 25 %
-*     less current they held the outputs stuck (see docs/notes).
-*     The whole path is DC-coupled: with the clocks stopped the outputs sit at clean levels.
+*  3. Integrating load: 2 kOhm to vdd and 30 fF on each of xp, xn (tau about 70-80 ps with the
+*     drains, against the 62.5 ps half period), so each node carries a rounded triangle and
+*     the weighted sum of the two clock phases crosses its mean at a time nearly linear in the
+*     weight. Common mode about 0.55 V at tt, about 110 mV peak to peak on each node.
+*  4. Restoring stage, on each side: 20 fF coupling capacitor into an inverter biased at its
+*     own threshold by a 50 kOhm feedback resistor, then three inverters. Each side switches
+*     at the mean of its own node, which is what holds the duty cycle near 50 % (xn is xp half
+*     a period later, so out_n is out_p half a period later). Weak cross-coupled inverters
+*     (1 fin) between dp and dn keep the two sides complementary.
+*     Two DC-coupled versions were tried first (a mirror-loaded differential amplifier into
+*     inverters, with the cross-coupled pair at either place): both held the outputs stuck at
+*     some codes or at ss, where the amplifier's swing no longer spanned the inverter
+*     threshold (docs/notes). With the clocks stopped this version rests with its inverters at
+*     their thresholds; benches and the lane start it from a supply ramp (uic).
 *
 * Bias: 20 uA into a 4-fin diode (vbn about 0.34 V at tt); a unit cell (3 fins) is about 11 uA,
-* 16 units always on into the interpolator, 2 x 5 units into the two amplifiers.
+* 16 units always on into the interpolator; nothing else draws from vbn. The rest of the
+* supply current is the restoring inverters (self-biased first stage and crowbar current).
 *
 * All devices LVT, l = 20 nm; source/drain geometry from fins and gate pitch on every device;
 * every net carries its 0.15 fF local wire load (listed at the end).
+*
+* Measured (benches/design/pi_sweep.sp, half 0, codes 0-31 from out_p and 32-63 from out_n by
+* the slice's symmetry; phase = rising vdd/2 crossing of out_p after the ck0 source's rising
+* vdd/2 crossing; 0.5 ns a code; schematic):
+*                         tt              ss              ff
+*   phase at code 0       52.5 ps         66.8 ps         41.2 ps     (out_p; ckd: 68.9 / 88.7 / 54.3)
+*   step, largest         2.57 ps         2.68 ps (a)     2.84 ps
+*   step, smallest        1.24 ps         0.77 ps (a)     1.18 ps     (monotonic at all three)
+*   INL, mean removed     1.39 ps         1.84 ps (a)     1.89 ps
+*   edge slice spacing    31.0-31.9 ps    30.9-32.3 ps    31.0-31.5 ps   (31.25 wanted)
+*   out_p duty cycle      48.6-50.1 %     48.3-50.6 %     49.4-50.0 %
+*   supply current        231 uA          212 uA          256 uA      (one slice, 8 GHz)
+*   input capacitance     about 0.9 fF a clock pin (1.8 fF on each bench clock with both slices, tt)
+* (a) ss from out_p alone; with out_n the step 39 -> 40 reads 3.76 ps because out_n had not
+*     settled 0.5 ns after 7 -> 8 (its spacing from out_p read 64.6 ps, 62.5 elsewhere).
+* Phase grows with the code; quadrant steps are largest early in each quadrant and smallest
+* at its end (1.2-1.3 ps at tt).
+*
+* Left for later: the step and INL rows at ss with about 1 ns a code, and the edge slice
+* spacing's spread (up to 1 ps at codes reached through a large-cell change, settling); faster
+* settling of the self-biased inverters after a code change (lower feedback resistor);
+* mismatch (each cell's pair and source) not yet run; a DC state that the operating point
+* finds without the supply ramp.
 *
 .subckt pi_slice ck0 ck90 ck180 ck270 c_0 c_1 c_2 c_3 c_4 c_5 out_p out_n ib vdd vss
 
@@ -310,39 +336,35 @@ Rln vdd xn {2000*rfac}
 Cip xp vss {30f*cfac}
 Cin xn vss {30f*cfac}
 
-* restoring stage: on each side a differential amplifier (NMOS pair, PMOS mirror load, tail from vbn) shifts the integrated waveform down to CMOS levels; three inverters follow; weak cross-coupled inverters between the two sides pull their crossings together
-Natp atp ib vss vss nmos_lvt l=20n nfin=3 m=5 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Na1p adp xn atp vss nmos_lvt l=20n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Na2p op xp atp vss nmos_lvt l=20n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Na3p adp adp vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Na4p op adp vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Ni1pn bp op vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Ni1pp bp op vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+* restoring stage, on each side: AC coupling into a self-biased inverter (feedback resistor), then three inverters; weak cross-coupled inverters between the two sides after the third inverter
+Ccp xp ap {20f*cfac}
+Rfp ap bp {50000*rfac}
+Ni1pn bp ap vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ni1pp bp ap vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni2pn cp bp vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni2pp cp bp vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Ni3pn out_p cp vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ni3pp out_p cp vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Natn atn ib vss vss nmos_lvt l=20n nfin=3 m=5 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Na1n adn xp atn vss nmos_lvt l=20n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Na2n on xn atn vss nmos_lvt l=20n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Na3n adn adn vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Na4n on adn vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Ni1nn bn on vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Ni1np bn on vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ni3pn dp cp vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ni3pp dp cp vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ni4pn out_p dp vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ni4pp out_p dp vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ccn xn an {20f*cfac}
+Rfn an bn {50000*rfac}
+Ni1nn bn an vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ni1np bn an vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni2nn cn bn vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni2np cn bn vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Ni3nn out_n cn vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ni3np out_n cn vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nxcpn bn bp vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxcpp bn bp vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxcnn bp bn vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxcnp bp bn vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ni3nn dn cn vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ni3np dn cn vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ni4nn out_n dn vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ni4np out_n dn vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Nxcpn dn dp vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nxcpp dn dp vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nxcnn dp dn vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nxcnp dp dn vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
 * wire loads: 0.15 fF on every net of the block (local nets)
-Cw_adn adn vss 0.15f
-Cw_adp adp vss 0.15f
-Cw_atn atn vss 0.15f
-Cw_atp atp vss 0.15f
+Cw_an an vss 0.15f
+Cw_ap ap vss 0.15f
 Cw_b_0 b_0 vss 0.15f
 Cw_b_1 b_1 vss 0.15f
 Cw_b_2 b_2 vss 0.15f
@@ -371,6 +393,8 @@ Cw_ck270 ck270 vss 0.15f
 Cw_ck90 ck90 vss 0.15f
 Cw_cn cn vss 0.15f
 Cw_cp cp vss 0.15f
+Cw_dn dn vss 0.15f
+Cw_dp dp vss 0.15f
 Cw_en_im0_m en_im0_m vss 0.15f
 Cw_en_im1_m en_im1_m vss 0.15f
 Cw_en_im2_m en_im2_m vss 0.15f
@@ -412,8 +436,6 @@ Cw_en_qp_3 en_qp_3 vss 0.15f
 Cw_en_qp_e en_qp_e vss 0.15f
 Cw_en_qpe_m en_qpe_m vss 0.15f
 Cw_ib ib vss 0.15f
-Cw_on on vss 0.15f
-Cw_op op vss 0.15f
 Cw_out_n out_n vss 0.15f
 Cw_out_p out_p vss 0.15f
 Cw_s_im0 s_im0 vss 0.15f

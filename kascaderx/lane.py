@@ -31,10 +31,12 @@ CODES = {
     "tde": 32, "tdo": 32, "tee": 32, "teo": 32,
     # Interpolator: see PI_CODE below.
 }
-# Interpolator code. Rule: the code whose data-clock rising edge at the slicers falls at the
-# centre of the eye at the slicer input, from the tt run: (eye-centre phase - clock phase at
-# code 0) / (125/64 ps), rounded. Refreshed with the figures of that run.
-PI_CODE = 0
+# Interpolator code. Rule: the code whose data-clock rising edge falls at the centre of the eye
+# at the slicer input at tt. The eye's centre lies about 37 ps into the UI (mod 62.5 ps from the
+# bench's 0 degree clock) by the front end's transient through the channel; ckd rises 14 ps into
+# it at code 0 and the interpolator's phase table (cells/pi_slice.sp, tt) puts +23 ps at code 11.
+# The lane prints pi_code_for_centre, the code this rule gives from its own waveforms.
+PI_CODE = 11
 
 N_BITS = 340                # PRBS7 bits sent: 64 settling, at least 254 compared, and margin
 LEAD_UI = 8                 # UIs of mid level before the first bit (defines the operating point)
@@ -103,8 +105,10 @@ def write_deck(run, folder, wsens=1.0, tstop=None):
         f".include {ROOT / 'levels' / 'rx_lane.sp'}",
         f".param wsens={wsens:g}",
         # 1 GOhm from every node to ground (1 nA at 1 V) lets the operating point of the
-        # sixty-odd flip-flops converge: docs/notes/lane-operating-point.md
-        ".option rshunt=1e9 itl1=500",
+        # sixty-odd flip-flops converge; with it, current and voltage tolerances of 0.1 nA and
+        # 10 uV keep Newton at about 3.5 iterations a time point instead of 10:
+        # docs/notes/lane-operating-point.md
+        ".option rshunt=1e9 itl1=500 abstol=1e-10 vntol=1e-5",
         "Vdd vdd 0 {vdd}",
         "Xtx tx_p tx_n tx_prbs7",
         "Xch tx_p tx_n pad_p pad_n channel",

@@ -203,3 +203,23 @@ def test_whole_cycles():
     assert m.whole_cycles(e, 0.7e-9, 3.2e-9) == pytest.approx((1.0e-9, 3.0e-9))
     with pytest.raises(MeasureError):
         m.whole_cycles(e, 0.6e-9, 0.9e-9)
+
+
+# ------------------------------------------------------------------ stream sampling
+
+def test_sample_streams_interleaves_in_stream_order():
+    edges = np.arange(5) * 500e-12
+    t = np.arange(0, 2.5e-9, 1e-12)
+    groups = [[1, 0, 0, 0], [0, 1, 1, 0], [1, 1, 0, 1], [0, 0, 1, 1]]
+    streams = []
+    for k in range(4):
+        v = np.zeros_like(t)
+        for n, g in enumerate(groups):
+            v[(t > edges[n] + 30e-12) & (t <= edges[n + 1] + 30e-12)] = 0.7 * g[k]
+        streams.append(v)
+    bits = m.sample_streams(t, streams, edges, 0.7)
+    assert list(bits) == [b for g in groups for b in g]
+    # the same streams given in the other order read the other way round
+    assert list(m.sample_streams(t, streams[::-1], edges, 0.7)) == [b for g in groups for b in g[::-1]]
+    with pytest.raises(MeasureError):
+        m.sample_streams(t, streams, edges[:1], 0.7)

@@ -11,9 +11,16 @@
 * the whole bench does not converge from a cold start in ngspice 45 (see docs/notes).
 * Codes: c_0..c_4 count up every tc from tsw (pulse sources, 10 ps edges); c_5 = half. half = 0
 * sweeps codes 0..31, half = 1 sweeps 32..63 (run the deck twice). Code n holds from
-* tsw + (n mod 32)*tc for tc.
-* Output: pi_sweep_out.txt (time and the saved nets) in the working directory; the phase,
-* duty cycle, edges and currents are computed from it by the scratch analysis script.
+* tsw + (n mod 32)*tc for tc. By the slice's symmetry out_n at code n is out_p at code n + 32
+* (both signs flipped swaps xp and xn), so half 0 with pd_n gives all 64 codes; this held to
+* 0.01 ps against a half-1 run of an earlier version of the cell at tt.
+* Output: pi_sweep_out.txt (time and the saved nets) in the working directory. The phase (rising
+* vdd/2 crossing of pd_p against the vdd/2 crossing of the ck0 source, modulo 125 ps), the edge
+* slice's spacing, duty cycles, ckd edges and supply currents were read from it with a scratch
+* script that is not part of the project; the last crossing of each code's window is used.
+* Limitation: after a code change that moves a large cell (7 -> 8, 23 -> 24) the slice needs
+* more than the 0.5 ns allowed here at ss to settle its out_n side fully; the
+* sign-off bench should allow about 1 ns a code.
 * Corner: tt as written; for ss/ff change the model file, .temp, vdd, rfac, cfac.
 *
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
@@ -24,7 +31,7 @@
 .include ../../cells/pi_slice.sp
 .include ../../cells/clk_buf.sp
 
-* stand-ins for the clock loads on one clk_buf output (gate fins as the brief gives them)
+* stand-ins for the clock loads on one clk_buf output (gate fins estimated for the lane: slicer, demultiplexer, div2)
 .subckt pi_tb_ckload in vdd vss
 * one slicer clock input, about 10 fins (tail NMOS and precharge PMOS)
 Nsn s1 in vss vss nmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07

@@ -6,9 +6,11 @@ small; timestep = 3.1e-24", at the start of one 25 ps transmitter edge; the same
 front end stopped at the same instant. Gear integration, or looser reltol and chgtol, stopped at
 the same point.
 
-**Cause.** A breakpoint of the PWL source (edge corners at multiples of 12.5 ps, off the 1 ps
-grid) that the time-step control, with a 1 ps largest step, approaches in a step it then cannot
-shrink past; it depends on where the corners fall, not on the circuit.
+**Cause.** A breakpoint of the PWL source (edge corners at multiples of 12.5 ps) that the
+time-step control, with a 1 ps largest step, approaches in a step it then cannot shrink past; it
+depends on where the corners fall against the step, not on the circuit.
 
-**Fix.** A largest time step of 0.8 ps (`tran 1p TSTOP 0 0.8p`): the same 300-bit run, and a
-20 ns channel run, finish (0.5 ps also does, at more cost). The lane uses 0.8 ps.
+**Fix.** Another largest step: 0.5, 0.8, 1.5 and 2 ps all finished the same run and a 20 ns
+channel run. The lane uses `tran 2p TSTOP 0 2p`: the time-step control still takes smaller steps
+where the waveforms need them (about 1.4 ps on average in the demultiplexer bench), and it costs
+half of what 0.8 ps does (measured on that bench: 360 time points for 0.5 ns against 739).

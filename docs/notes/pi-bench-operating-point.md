@@ -11,8 +11,9 @@ makes it fail. The first design (AC-coupled self-biased inverters after the inte
 had every inverter of the restoring chain at its switching threshold at DC, a long high-gain
 chain with no defined level. The cause inside ngspice was not isolated further.
 
-Fix: the restoring stage is now DC-coupled (a differential amplifier on xp/xn), so with the
-clocks stopped every output sits at a clean logic level. The benches ramp every supply and the
-bias current from 0 in 50 ps and start the transient from zero (`uic`), as a power-up; the
-outputs settle to 0.1 ps within about 0.9 ns. A deck that includes these blocks (the lane)
-should start the same way or expect the same failure.
+Fix: the benches ramp every supply and the bias current from 0 in 50 ps and start the
+transient from zero (`uic`), as a power-up; the outputs settle to 0.1 ps within about 0.9 ns.
+A DC-coupled restoring stage was tried so that the outputs would rest at logic levels, but it
+did not by itself make the bench's operating point converge, and it stalled at ss
+(pi-output-stall.md); the cell is AC-coupled again. A deck that includes these blocks (the
+lane) should start the same way or expect the same failure.

@@ -16,3 +16,8 @@ the ss run (pi_sweep half 0, SS, 0.665 V, 100 C, rfac = cfac = 1.15) never toggl
 at vdd and out_n at 0 from power-up. The first inverters, driven by the amplifier's partial
 swing, could not overturn the 1-fin latch, which sees full-swing inputs. The pair now sits at
 cp/cn, after the second inverters, where its drivers have rail-to-rail inputs.
+
+Final form: the amplifiers were removed (pi-output-stall.md); each side is AC-coupled into a
+self-biased inverter, so it switches at the mean of its own node, which for a node whose second
+half-period mirrors the first gives 50 %. pi_sweep half 0: out_p 48.6-50.1 % at tt,
+48.3-50.6 % at ss over codes 0-31.

@@ -12,7 +12,11 @@ Cause: the restoring stage is DC-coupled, and the mirror amplifier's output swin
 at tt with the full current) only just spans the first inverter's threshold; a smaller xp - xn
 swing no longer crosses it, and a latch then holds the state.
 
-Fix taken: 3-fin sources and 3-fin switches a unit (about 11 uA a unit) and the cross-coupled
-pair back at bp/bn; see the cell's comments for the rerun. Left for later: a stage whose
-decision does not depend on a threshold matching (a second differential stage, or a
-self-biased AC-coupled stage with a defined DC state), for margin at ss.
+Second try: 3-fin sources and 3-fin switches a unit (about 11 uA a unit), cross-coupled pair
+back at bp/bn. tt: every code toggles (largest step 2.76 ps, duty 52-55 %). ss: codes 7 to 11
+and 22 to 27 (mid-quadrant, smallest swing) still do not toggle.
+
+Fix taken: the amplifiers are gone; each of xp, xn drives a 20 fF coupling capacitor into an
+inverter held at its own threshold by a 50 kOhm feedback resistor, then three inverters, with
+the weak cross-coupled pair after the third. Each side switches at its own node's mean, so no
+threshold has to match. pi_sweep half 0: every code toggles at tt and at ss.
