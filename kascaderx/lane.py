@@ -35,7 +35,9 @@ CODES = {
 # at the slicer input at tt. The eye's centre lies about 37 ps into the UI (mod 62.5 ps from the
 # bench's 0 degree clock) by the front end's transient through the channel; ckd rises 14 ps into
 # it at code 0 and the interpolator's phase table (cells/pi_slice.sp, tt) puts +23 ps at code 11.
-# The lane prints pi_code_for_centre, the code this rule gives from its own waveforms.
+# The lane prints pi_code_for_centre, the code this rule gives from its own waveforms: 37 at tt
+# (the same sampling as 5), about 12 ps from code 11, inside a 0.79 UI eye; code 11 is kept
+# until the CDR sets the code.
 PI_CODE = 11
 
 N_BITS = 340                # PRBS7 bits sent: 64 settling, at least 254 compared, and margin

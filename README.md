@@ -37,7 +37,43 @@ from the front end's ac design deck with and without the pair (schematic):
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run that `.ci/run` made on a clean clone of commit `4d16db2`
+(`signoff run signoff/kascaderx.toml`, 2026-12-19), whose circuits, benches and codes are those of
+this tree. Every figure is **schematic**: ngspice 45 on the hand-written transistor netlists with
+their stated wire loads (nothing on this kit is an extracted layout). Nothing here comes from the
+link model, which is not built yet. Verdict of that run: the lane's rows below all met; it failed only on four
+open-list rows that its own results had made stale, which this tree removes.
+
+| figure (bench.name) | tt | ss | ff | limit | row |
+|---|---|---|---|---|---|
+| `lane.bit_errors` (PRBS7, 16 Gb/s, through the channel) | 0 | 0 | 0 | 0 | `prbs_tt`, `prbs`: met |
+| `lane.bits_checked` (after 64 bits of settling) | 295 | 291 | 297 | at least 254 | `prbs_bits`: met |
+| `lane.eye_height_mv` at the slicer input | 173.5 | 164.9 | 163.9 | at least 60 at ss | `eye_height_ss`: met |
+| `lane.eye_width_ui` | 0.792 | 0.760 | 0.832 | at least 0.40 at ss | `eye_width_ss`: met |
+| `lane.latency_ui`, pad to the 2 Gb/s streams | 15.45 | 16.30 | 14.91 | at most 24 at ss | `latency_ss`: met |
+| `lane.energy_pj_per_bit` | 0.089 | 0.074 | 0.112 | at most 1.0 at tt | `energy_tt`: met |
+| `channel.loss_8g_db` (the bench's channel, off chip) | 15.15 | | | at least 15 | `channel_loss`: met |
+| `channel.pulse_error_pct` | 0.062 | | | at most 5 | `channel_pulse_check`: met |
+
+A transistor run proves no low error rate: each corner compared the stated count of bits
+(about 290), with jitter-free clocks and ngspice's noiseless devices. The codes are fixed in the
+bench (`kascaderx/lane.py`, each with its rule): boost code 3 on both stages, trim code 32 on all
+four slicers, interpolator code 11. Every other row of the specification (equaliser, slicer and
+interpolator block benches, link model, logic, flow, faults) is not built yet and stands in
+`signoff/pending`, which CI prints.
+
+The technique, with and without (`make negcap-plot`, `benches/negcap.py`, schematic, front end at
+boost code 3 with four real slicers as its load): 8 GHz peaking over 1 MHz is 15.9 dB with the
+negative-capacitance pairs and 13.5 dB without at tt, 15.6 dB and 12.5 dB at ss; the bandwidth
+above the peak is 17.8 GHz against 16.8 GHz at tt.
+
+![eye at tt](docs/plots/eye_tt.png) ![channel loss](docs/plots/channel_loss.png)
+
+**Benchmark (not a timed test).** One corner of the lane simulates 22.6 ns (362 UI) with about
+2,000 BSIM-CMG devices and the 200-section channel; at tt it took about 30 CPU minutes (the
+process's own CPU time as `ps` read it, with the other two corners running beside it on this
+8-core machine): about 5 CPU seconds a simulated bit. The whole `signoff run` took 32 minutes of
+wall time, the three corners side by side.
 
 ## Set-up and use
 

@@ -81,4 +81,49 @@ jitter to its sampling clocks. (Model not built yet.)
 
 ## 3. Figures
 
-Not yet measured in full: see the README's table of results and `signoff/pending`.
+### Lane, every corner (schematic)
+
+From `signoff run signoff/kascaderx.toml` in `.ci/run` on a clean clone of commit `4d16db2`,
+2026-12-19 (bench `lane`, `kascaderx/lane.py`), codes: boost 3 and 3, trim 32 on all four slicers,
+interpolator 11.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors / bits compared | 0 / 295 | 0 / 291 | 0 / 297 |
+| eye height at the slicer input (mVppd) | 173.5 | 164.9 | 163.9 |
+| eye width (UI) | 0.792 | 0.760 | 0.832 |
+| latency, pad to streams (UI) | 15.45 | 16.30 | 14.91 |
+| energy (pJ/bit) | 0.089 | 0.074 | 0.112 |
+| data clock against the eye centre: code the rule would pick now | 37 | 34 | 42 |
+
+The last row is the interpolator code that would put ckd's rising edge at the phase of the eye's
+largest opening in that run (codes 32 apart give the same sampling, one data slicer taking the
+other's bits): code 11 samples about 12 ps (6 codes) from it at tt, inside a 49 ps wide eye.
+
+### Channel (schematic, bench `channel`, same run)
+
+Loss at 8 GHz 15.15 dB; pulse from the transient against the FFT of S21: 0.062 % of the peak;
+delay at the pulse peak 509.8 ps. Plot: `docs/plots/channel_loss.png` (`make channel-plot`).
+
+### Blocks, from their design decks (schematic; first cuts, not sign-off rows yet)
+
+| block | figure | tt | ss | ff | deck |
+|---|---|---|---|---|---|
+| front end | 8 GHz peaking over 1 MHz, code 3, four slicers as load | 15.9 dB | 15.6 dB | | `benches/negcap.py` |
+| front end | the same without the negative-capacitance pairs | 13.5 dB | 12.5 dB | | `benches/negcap.py` |
+| front end | 8 GHz peaking at codes 0, 1, 2, 3 (stand-in slicer load) | 10.2, 11.6, 13.2, 15.3 dB | 10.7, 11.9, 13.2, 14.9 dB | 8.1, 9.6, 11.4, 13.6 dB | `benches/design/frontend_ac.sp` |
+| front end | output common mode | 0.503 V | 0.479 V | 0.517 V | `benches/design/frontend_op.sp` |
+| slicer | clock to q, falling / rising output | 28.8 / 38.5 ps | 37.6 / 50.6 ps | 23.5 / 31.2 ps | `benches/design/slicer_tran.sp` |
+| slicer | offset at trim codes 0, 32, 63 (no mismatch) | -47.4, 0.0, 46.0 mV | -79.3, 0.0, 76.7 mV | -32.5, 0.0, 31.5 mV | `benches/design/slicer_offset.sp` |
+| interpolator | largest step / INL over codes 0 to 31 | 2.57 / 1.39 ps | 2.68 / 1.84 ps | 2.84 / 1.89 ps | `benches/design/pi_sweep.sp` |
+| demultiplexers | sixteen streams in order, real divider chain, 64 bits | 0 errors | 0 errors | 0 errors | `benches/design/dig_demux.py` |
+
+The slicer's trim step follows the corner (1.46 mV at tt, 2.37 mV at ss, 1.01 mV at ff at the
+centre code): the trim rows, measured by the slicer bench that comes later, are not met by this
+first cut. The interpolator's ss figures were taken with 0.5 ns a code, which its notes say is too
+short to settle after some code changes.
+
+### Not yet built
+
+Link budget (the link model), the wire-load sweep (`wsens = 2`), the block benches `ctle`,
+`slicer` and `pi`, the mismatch run: see `signoff/pending`.
