@@ -123,6 +123,8 @@ Cw_xb0_p xb0_p vss 0.15f
 Cw_xb0_n xb0_n vss 0.15f
 Cw_xb1_p xb1_p vss 0.15f
 Cw_xb1_n xb1_n vss 0.15f
-Cw_out_p out_p vss {0.15f*wsens}
-Cw_out_n out_n vss {0.15f*wsens}
+* The output nets' wire (0.15 fF of local end a side) is placed by the level that uses the stage
+* (levels/rx_frontend.sp), not here: stage 1's output is the inter-stage net, whose wire is fixed,
+* and stage 2's is the equaliser output, whose wire scales with wsens. A wsens inside this cell
+* would scale both.
 .ends ctle_stage

@@ -11,9 +11,11 @@
 * minimum-width middle-metal wire with its neighbours, the blocks in a row from the pads:
 *   pad_p, pad_n: pad to termination and level-shifter gates, ~11 um: 2 fF a side
 *   ls_p, ls_n: level shifter to stage 1, ~4 um: 0.7 fF a side
-*   e1_p, e1_n: stage 1 to stage 2, ~4 um: 0.7 fF a side
-*   out_p, out_n: stage 2 to the first slicer, ~4 um: 0.7 fF a side times wsens (the equaliser
-*     output; rx_lane adds the slicer input net across the four slicers on top of it)
+*   e1_p, e1_n: stage 1 to stage 2, ~4 um: 0.7 fF a side, plus stage 1's local output end,
+*     0.15 fF (ctle_stage leaves its output wire to this level): 0.85 fF, fixed
+*   out_p, out_n: stage 2 to the first slicer, ~4 um: 0.7 fF a side, plus stage 2's local output
+*     end, 0.15 fF: 0.85 fF times wsens (the equaliser output; rx_lane adds the slicer input net
+*     across the four slicers on top of it)
 *
 * Figures (schematic, ngspice; lane load: the four slicers of cells/slicer.sp, clock low, and the
 * lane's slicer net wire). 8 GHz peaking over DC at code 3 (benches/ctle.py): 16.2 dB (tt),
@@ -34,8 +36,8 @@ Cw_pad_p pad_p vss 2f
 Cw_pad_n pad_n vss 2f
 Cw_ls_p ls_p vss 0.7f
 Cw_ls_n ls_n vss 0.7f
-Cw_e1_p e1_p vss 0.7f
-Cw_e1_n e1_n vss 0.7f
-Cw_out_p out_p vss {0.7f*wsens}
-Cw_out_n out_n vss {0.7f*wsens}
+Cw_e1_p e1_p vss 0.85f
+Cw_e1_n e1_n vss 0.85f
+Cw_out_p out_p vss {0.85f*wsens}
+Cw_out_n out_n vss {0.85f*wsens}
 .ends rx_frontend
