@@ -114,7 +114,7 @@ def deck_head(run, title, netlist=None, frontend_text=None):
         lines.append(f".include {ROOT / 'levels' / 'rx_frontend.sp'}")
     else:
         lines += frontend_text.splitlines()
-    lines += [".param wsens=1", ".option rshunt=1e9 itl1=500 abstol=1e-10 vntol=1e-5", OP_OPTIONS]
+    lines += [runenv.wsens_param(run), ".option rshunt=1e9 itl1=500 abstol=1e-10 vntol=1e-5", OP_OPTIONS]
     return lines
 
 

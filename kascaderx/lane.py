@@ -58,9 +58,9 @@ def bits_of(code, width=6):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def write_deck(run, folder, codes, wsens=1.0, tstop=None):
-    """The lane's deck for `run`'s corner and `codes` (keys boost, tde, tdo, tee, teo, pi);
-    returns (deck path, bits sent, tx object, tstop, probes)."""
+def write_deck(run, folder, codes, tstop=None):
+    """The lane's deck for `run`'s corner, wire-load scale (run.wsens) and `codes` (keys boost,
+    tde, tdo, tee, teo, pi); returns (deck path, bits sent, tx object, tstop, probes)."""
     folder = pathlib.Path(folder)
     sent = prbs.prbs7(N_BITS, SEED)
     # The transmitter as B sources of time (the same PWL corners, no simulator breakpoints):
@@ -111,7 +111,7 @@ def write_deck(run, folder, codes, wsens=1.0, tstop=None):
         f".include {ROOT / 'levels' / 'rx_clocks.sp'}",
         f".include {ROOT / 'levels' / 'demux_1to4.sp'}",
         f".include {ROOT / 'levels' / 'rx_lane.sp'}",
-        f".param wsens={wsens:g}",
+        runenv.wsens_param(run),
         # 1 GOhm from every node to ground (1 nA at 1 V) lets the operating point of the
         # sixty-odd flip-flops converge; with it, current and voltage tolerances of 0.1 nA and
         # 10 uV keep Newton at about 3.5 iterations a time point instead of 10:
@@ -246,7 +246,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", help="corner for a run outside signoff")
     ap.add_argument("--dir", help="run folder for a run outside signoff")
-    ap.add_argument("--wsens", type=float, default=1.0)
+    ap.add_argument("--wsens", type=float, default=1.0,
+                    help="wire-load scale of the equaliser output and slicer input nets, for the "
+                    "block runs, the model and the lane (outside signoff only; make wire-sweep)")
     ap.add_argument("--plot", help="write the eye plot here")
     ap.add_argument("--codes", help="a design run on these codes instead of trained ones "
                     "(boost=B,tde=T,tdo=T,tee=T,teo=T,pi=P); the bench never uses it")
@@ -255,7 +257,10 @@ def main(argv=None):
     if run is None:
         if not args.corner:
             ap.error("outside signoff, --corner is needed")
-        run = runenv.standalone(args.corner, args.dir or ROOT / "build" / "lane" / args.corner)
+        run = runenv.standalone(args.corner, args.dir or ROOT / "build" / "lane" / args.corner,
+                                wsens=args.wsens)
+    elif args.wsens != 1.0:
+        ap.error("a sign-off run keeps wsens = 1; --wsens is for runs outside signoff")
     folder = run.folder
     model_eye = None
     if args.codes:
@@ -270,7 +275,7 @@ def main(argv=None):
     for key in ("boost", *SLICERS, "pi"):
         print(f"code_{key} = {codes[key]}")
     chan = channel_check.channel_delay(run, folder)
-    deck, sent, tx, tstop, probes = write_deck(run, folder, codes, wsens=args.wsens)
+    deck, sent, tx, tstop, probes = write_deck(run, folder, codes)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     runenv.ngspice(deck, run, folder / "lane.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0

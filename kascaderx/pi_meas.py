@@ -77,7 +77,7 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0):
     v = "{vdd}"
     levels = ["rx_clocks"] + (["demux_1to4"] if load == "lane" else [])
     lines = runenv.deck_head(run, f"pi chain ({load} load), corner {run.corner}", levels)
-    lines += [".param wsens=1", "Vdd vdd 0 {vdd}"]
+    lines += [runenv.wsens_param(run), "Vdd vdd 0 {vdd}"]
     per = PERIOD_PS * 1e-12
     for name, ph in (("ck0", 0), ("ck90", 90), ("ck180", 180), ("ck270", 270)):
         delay = per * ph / 360

@@ -113,7 +113,7 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     lines += [
         f".include {txsub}",
         f".include {ROOT / 'benches' / 'fixtures' / 'channel.sp'}",
-        ".param wsens=1",
+        runenv.wsens_param(run),
         "Vdd vdd 0 {vdd}",
         "Xtx tx_p tx_n tx_prbs7",
         "Xch tx_p tx_n pad_p pad_n channel",

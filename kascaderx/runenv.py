@@ -44,6 +44,9 @@ class Run:
     netlist: pathlib.Path
     folder: pathlib.Path
     env: dict
+    # The scale of the wire loads on the equaliser output and slicer input nets (the
+    # specification's `wsens`): 1 in every sign-off run; `make wire-sweep` sets 2.
+    wsens: float = 1.0
 
 
 def corners():
@@ -67,8 +70,9 @@ def from_signoff():
                pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(), dict(os.environ))
 
 
-def standalone(corner, folder, cells=CELLS):
-    """Write header, netlist and start-up file for `corner` into `folder` (created)."""
+def standalone(corner, folder, cells=CELLS, wsens=1.0):
+    """Write header, netlist and start-up file for `corner` into `folder` (created); `wsens`
+    is the run's wire-load scale on the equaliser output and slicer input nets."""
     table = corners()
     if corner not in table:
         raise SetupError(f"unknown corner '{corner}'; corners: {' '.join(table)}")
@@ -96,7 +100,10 @@ def standalone(corner, folder, cells=CELLS):
     (folder / ".spiceinit").write_text(
         f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    return Run(corner, float(c["vdd"]), float(c["temp"]), header, netlist, folder, env)
+    if not (isinstance(wsens, (int, float)) and 0.0 < float(wsens) < 10.0):
+        raise SetupError(f"wsens {wsens!r} is not a scale between 0 and 10")
+    return Run(corner, float(c["vdd"]), float(c["temp"]), header, netlist, folder, env,
+               float(wsens))
 
 
 def ngspice(deck, run, log):
@@ -135,6 +142,12 @@ def ngspice_many(decks, run, workers=None):
     with ThreadPoolExecutor(max_workers=workers or jobs()) as pool:
         futures = [pool.submit(ngspice, d, run, d.with_suffix(".log")) for d in decks]
         return [f.result() for f in futures]
+
+
+def wsens_param(run):
+    """The deck line that sets the wire-load scale of the equaliser output and slicer input nets
+    (every deck that places those nets writes it; the cells read `wsens` as a parameter)."""
+    return f".param wsens={float(getattr(run, 'wsens', 1.0)):g}"
 
 
 def deck_head(run, title, levels=()):

@@ -251,7 +251,7 @@ def bench_circuit(run, vcm, slicer="slicer", code=ZERO_CODE, cal=0, extra=(), di
     """Deck lines (after runenv.deck_head) of one slicer as in the lane: clock from a 100 Ohm,
     15 ps-edge 8 GHz source through a clk_buf onto the lane's 3 fF clock wire; input from DC
     sources through the equaliser's output resistance, 2 kOhm x rfac a side, onto the equaliser
-    output and slicer net wires (0.7 + 1.5 fF a side, x wsens); q_p into a dff's d pin (the
+    output and slicer net wires (0.85 + 1.5 fF a side, x wsens: levels/rx_frontend.sp, rx_lane.sp); q_p into a dff's d pin (the
     demultiplexer's first flip-flop, clocked on the falling edge as there) with the lane's 0.5 fF
     wire, q_n with 0.2 fF; ib from bias_gen's ib_slc (its reference 20 uA from an ideal source with
     1 MOhm across it) on the lane's 3.5 fF wire, shared as in the lane with three stand-ins for the
@@ -259,7 +259,7 @@ def bench_circuit(run, vcm, slicer="slicer", code=ZERO_CODE, cal=0, extra=(), di
     `cal_standins`, the three other slicers' calibration switches on the input net; cal and the
     trim bits from ideal levels through 1 kOhm with 2 fF of wire. Source rising edge (50 %) at
     60 ps + k x 125 ps."""
-    L = [".param wsens=1",
+    L = [runenv.wsens_param(run),
          "Vdds vdds 0 {vdd}", "Vddb vddb 0 {vdd}",
          "Vckg ckg 0 pulse(0 {vdd} 52.5p 15p 15p 47.5p 125p)", "Rckg ckg ckin 100",
          "Xcb ckin ck vddb 0 clk_buf", "Cw_ck ck 0 3f",
@@ -267,7 +267,7 @@ def bench_circuit(run, vcm, slicer="slicer", code=ZERO_CODE, cal=0, extra=(), di
          f"Vsp sp0 0 {vcm}", f"Vsn sn0 0 {vcm}",
          "Vstp sp sp0 pulse(0 0 1n 5p 5p 1n 2n)", "Vstn sn sn0 pulse(0 0 1n 5p 5p 1n 2n)",
          "Rsp sp in_p {2000*rfac}", "Rsn sn in_n {2000*rfac}",
-         "Cw_in_p in_p 0 {2.2f*wsens}", "Cw_in_n in_n 0 {2.2f*wsens}",
+         "Cw_in_p in_p 0 {2.35f*wsens}", "Cw_in_n in_n 0 {2.35f*wsens}",
          "Iref vddb iref 20u", "Rref vddb iref 1meg",
          "Xbias iref b_ls b_eq1 b_eq2 ib b_pid b_pie vddb 0 bias_gen",
          "Nld_ls b_ls b_ls 0 0 nmos_lvt l=20n nfin=4", "Nld_eq1 b_eq1 b_eq1 0 0 nmos_lvt l=20n nfin=4",
@@ -544,7 +544,7 @@ def frontend_cm(run, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "frontend_cm.sp"
     lines = runenv.deck_head(run, "equaliser output common mode", levels=["rx_frontend"])
-    lines += [".param wsens=1", "Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Rref vdd iref 1meg",
+    lines += [runenv.wsens_param(run), "Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Rref vdd iref 1meg",
               "Xbias iref b_ls b_eq1 b_eq2 b_slc b_pid b_pie vdd 0 bias_gen",
               "Nld_slc b_slc b_slc 0 0 nmos_lvt l=20n nfin=4", "Nld_pid b_pid b_pid 0 0 nmos_lvt l=20n nfin=4",
               "Nld_pie b_pie b_pie 0 0 nmos_lvt l=20n nfin=4",
