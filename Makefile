@@ -7,6 +7,9 @@
 #   make model [CORNER=tt]           bench `model` alone; docs/plots/bathtub_CORNER.png and
 #                                    docs/plots/training_CORNER.png from its run
 #   make test                        the measurement code's tests
+#   make wire-sweep                  the lane at wsens = 1 and 2 at every corner (six runs of the
+#                                    script of bench `lane`, side by side): docs/wire_sweep.md and
+#                                    docs/plots/wire_sweep.png (not part of CI)
 #   make sim BENCH=name CORNER=tt    one signoff bench at one corner (signoff sim)
 #   make channel-plot                docs/plots/channel_loss.png from a run of the channel bench
 #   make negcap-plot                 the technique with and without: docs/plots/negcap_effect.png
@@ -19,7 +22,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/kascaderx.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv test lane model sim channel-plot negcap-plot signoff check-corner check-kit clean
+.PHONY: venv test lane model sim wire-sweep channel-plot negcap-plot signoff check-corner check-kit clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -41,6 +44,9 @@ check-corner: venv
 lane: check-kit check-corner
 	$(PY) -m kascaderx.lane --corner $(CORNER) --dir build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png
 	@mkdir -p docs/plots && cp build/lane/eye_$(CORNER).png docs/plots/eye_$(CORNER).png
+
+wire-sweep: check-kit venv
+	$(PY) -m kascaderx.wire_sweep
 
 model: check-kit check-corner
 	$(PY) benches/model.py --corner $(CORNER) --dir build/model/$(CORNER) --plots docs/plots

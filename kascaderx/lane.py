@@ -263,6 +263,7 @@ def main(argv=None):
         ap.error("a sign-off run keeps wsens = 1; --wsens is for runs outside signoff")
     folder = run.folder
     model_eye = None
+    print(f"wsens = {run.wsens:g}")
     if args.codes:
         codes = parse_codes(args.codes)
         print("codes_source = given (a design run, not a trained lane)")
@@ -271,6 +272,7 @@ def main(argv=None):
         model_eye = float(res["eye_height_mv"])
         print(f"model_eye_height_mv = {model_eye:.6g}")
         print(f"model_sample_phase_ps = {float(res['sample_phase_ps']):.6g}")
+        print(f"model_eye_width_ui = {float(res['eye_width_ui']):.6g}")
         print(f"train_words = {tr['words']}")
     for key in ("boost", *SLICERS, "pi"):
         print(f"code_{key} = {codes[key]}")
