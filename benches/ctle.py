@@ -33,12 +33,8 @@ def main(argv=None):
     ap.add_argument("--corner", help="corner for a run outside signoff")
     ap.add_argument("--dir", help="run folder for a run outside signoff")
     args = ap.parse_args(argv)
-    run = runenv.from_signoff()
-    if run is None:
-        if not args.corner:
-            ap.error("outside signoff, --corner is needed")
-        run = runenv.standalone(args.corner, args.dir or ROOT / "build" / "ctle" / f"bench_{args.corner}",
-                                cells=fm.CELLS)
+    run = runenv.bench_run(args.corner, args.dir or ROOT / "build" / "ctle" / f"bench_{args.corner}",
+                           cells=fm.CELLS)
     folder = run.folder / "ctle"
     fig = {}
     for code in (0, 1, 2, 3):

@@ -72,9 +72,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--no-light", action="store_true", help="leave out the light run")
     args = ap.parse_args(argv)
-    run = runenv.from_signoff()
-    if run is None:
-        run = runenv.standalone(args.corner, ROOT / "build" / "pi" / "bench" / args.corner)
+    run = runenv.bench_run(args.corner, ROOT / "build" / "pi" / "bench" / args.corner)
     folder = pathlib.Path(run.folder) / "pi_bench"
     folder.mkdir(parents=True, exist_ok=True)
     table, cpu, retried, results = full_run(run, folder)

@@ -51,7 +51,7 @@ import re
 import numpy as np
 
 from kascaderx import runenv
-from kascaderx.measure import MeasureError
+from kascaderx.measure import MeasureError, read_wrdata
 
 ROOT = runenv.ROOT
 CELLS = ["rx_term", "lvl_shift", "ctle_stage", "slicer", "bias_gen"]
@@ -151,22 +151,17 @@ def write_peaking_deck(run, folder, code, netlist=None, tag=""):
 
 
 def read_ac(path):
-    """(f, {name: array}) from an ac wrdata file of magnitudes `frequency hd hpad`."""
-    try:
-        with open(path) as fh:
-            header = fh.readline().split()
-            rows = [line.split() for line in fh if line.strip()]
-    except OSError as exc:
-        raise MeasureError(f"cannot read ac file {path}: {exc}") from exc
+    """(f, {name: array}) from an ac wrdata file of magnitudes `frequency hd hpad`, through the
+    one wrdata reader (measure.read_wrdata: missing file, missing vector, non-numeric or
+    non-finite value, frequency not increasing all fail), ten points or more."""
+    f, cols = read_wrdata(path, ["hd", "hpad"])
+    with open(path) as fh:
+        header = fh.readline().split()
     if [h.lower() for h in header] != ["frequency", "hd", "hpad"]:
         raise MeasureError(f"ac file {path}: header {header} is not 'frequency hd hpad'")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as exc:
-        raise MeasureError(f"ac file {path} has a non-numeric row") from exc
-    if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 10:
-        raise MeasureError(f"ac file {path}: {data.shape} is not ten or more rows of three columns")
-    return data[:, 0], {"hd": data[:, 1], "hpad": data[:, 2]}
+    if f.size < 10:
+        raise MeasureError(f"ac file {path}: {f.size} rows, not ten or more")
+    return f, cols
 
 
 def peaking_from_ac(f, h, hpad=None, f_nyq=F_NYQ):

@@ -106,6 +106,17 @@ def standalone(corner, folder, cells=CELLS, wsens=1.0):
                float(wsens))
 
 
+def bench_run(corner, folder, cells=CELLS):
+    """A bench's run: signoff's when the bench runs under signoff, else one written by
+    standalone() for `corner` into `folder`. Outside signoff a corner is needed (SetupError)."""
+    run = from_signoff()
+    if run is not None:
+        return run
+    if not corner:
+        raise SetupError("outside signoff, --corner is needed")
+    return standalone(corner, folder, cells=cells)
+
+
 def ngspice(deck, run, log):
     """Run ngspice in batch on `deck` in the run's folder; raise SetupError on a non-zero exit or
     an error in the log. An aborted run can still exit 0, so callers also check that the data

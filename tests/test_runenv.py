@@ -27,3 +27,11 @@ def test_lane_deck_carries_the_runs_wsens(tmp_path):
     deck = lane.write_deck(run, tmp_path, codes)[0]
     lines = deck.read_text().splitlines()
     assert ".param wsens=2" in lines and ".param wsens=1" not in lines
+
+
+def test_bench_run_outside_signoff_needs_a_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(runenv.SetupError):
+        runenv.bench_run(None, tmp_path)
+    run = runenv.bench_run("ff", tmp_path / "ff", cells=["rx_term"])
+    assert run.corner == "ff" and run.folder == (tmp_path / "ff").resolve()
