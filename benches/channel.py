@@ -5,8 +5,9 @@ sets them, and SPICE_USERINIT_DIR for a one-thread ngspice). kascaderx.channel_c
 decks into $SIGNOFF_DIR, each including the header, the netlist (its cell is not instantiated
 here: the channel is off chip and the same at every corner) and benches/fixtures/channel.sp:
 
-  channel_ac.sp    ac from 1 Hz to 50 GHz, source 50 Ohm per side driving +-0.5 V (1 V
-                   open-circuit differential), load 50 Ohm per side: S21dd = 2 * V(out, diff).
+  channel_ac.sp    the single-ended 4-port from 1 Hz to 50 GHz: 50 Ohm on every port, each
+                   port in turn driven through its 50 Ohm from a 1 V ac source (four sweeps);
+                   scikit-rf turns it into mixed mode, S21dd in a 100 Ohm differential reference.
   channel_tran.sp  the transmitter's one-bit pulse from 50 Ohm per side into 50 Ohm per side:
                    0.6 V open-circuit differential (each side +-0.3 V), 62.5 ps from the middle
                    of its rising edge to the middle of its falling edge, 25 ps linear edges;
@@ -14,13 +15,27 @@ here: the channel is off chip and the same at every corner) and benches/fixtures
 
 and prints, from kascaderx.channel_check:
   loss_8g_db = X       -20 log10 |S21dd(8 GHz)|
-  pulse_error_pct = Y  transient pulse against the FFT of S21, largest difference, % of peak
+  pulse_error_pct = Y  transient pulse against the FFT of S21dd, largest difference, % of peak
   delay_ps = Z         the transient pulse's peak less the source pulse's centre
   pulse_peak_mv = P    the transient pulse's peak, differential
 
+It also writes the 4-port as the Touchstone file channel.s4p into the run's folder and prints a
+line naming it. The file holds single-ended S-parameters, real and imaginary parts, frequency in
+Hz, every port referred to 50 Ohm (`# Hz S RI R 50.0`), ports in this order (also in its
+`! Port[n] =` comments):
+
+  1 in_p, 2 in_n    transmitter end (+ and - side)
+  3 out_p, 4 out_n  receiver end, the pads (+ and - side)
+
+so the pairs (1, 2) and (3, 4) are the differential ports in and out. In scikit-rf:
+`net = skrf.Network("channel.s4p"); net.se2gmm(p=2)` gives mixed-mode ports d-in, d-out, c-in,
+c-out (100 Ohm differential, 25 Ohm common) and S21dd is `net.s[:, 1, 0]`. A tool that expects
+the pairs as (1, 3) and (2, 4) needs the ports renumbered first.
+
 It exits non-zero when a run fails (ngspice's exit code, an error in its log, a run that stops
 short) or a figure cannot be made. With --plot PATH it also writes a PNG of |S21dd| in dB to
-20 GHz with the 8 GHz point marked.
+20 GHz with the 8 GHz point marked. With --standalone it writes its own header and netlist for
+--corner (default tt) into --dir (default build/channel) and runs there.
 """
 
 import argparse
@@ -38,10 +53,10 @@ def fail(message):
     sys.exit(1)
 
 
-def environment(standalone):
-    """The run: signoff's, or (make channel-plot) one written under build/channel."""
+def environment(standalone, corner="tt", folder=None):
+    """The run: signoff's, or (make channel-plot) one written under folder (build/channel)."""
     try:
-        run = runenv.standalone("tt", ROOT / "build" / "channel", cells=["rx_term"]) if standalone \
+        run = runenv.standalone(corner, folder or ROOT / "build" / "channel", cells=["rx_term"]) if standalone \
             else runenv.from_signoff()
     except runenv.SetupError as error:
         fail(str(error))
@@ -82,17 +97,23 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--plot", help="write a PNG of |S21dd| to 20 GHz here")
     parser.add_argument("--standalone", action="store_true",
-                        help="outside signoff: write the run's header and netlist under build/")
+                        help="outside signoff: write the run's header and netlist under --dir")
+    parser.add_argument("--corner", default="tt", help="with --standalone: the corner (default tt)")
+    parser.add_argument("--dir", help="with --standalone: the run's folder (default build/channel)")
     args = parser.parse_args()
-    run = environment(args.standalone)
+    if not args.standalone and (args.dir or args.corner != "tt"):
+        fail("--dir and --corner need --standalone (under signoff the run is signoff's)")
+    run = environment(args.standalone, args.corner, args.dir)
     try:
         figures = channel_check.measure(run, run.folder)
+        touchstone = channel_check.write_touchstone(figures["network"], run.folder)
     except (OSError, ValueError, channel_check.ChannelRunError, runenv.SetupError) as error:
         fail(str(error))
     print(f"loss_8g_db = {figures['loss_8g_db']:.4f}")
     print(f"pulse_error_pct = {figures['pulse_error_pct']:.4f}")
     print(f"delay_ps = {figures['delay_ps']:.3f}")
     print(f"pulse_peak_mv = {figures['peak_v'] * 1e3:.3f}")
+    print(f"Touchstone file of the channel's 4-port (ports in_p in_n out_p out_n, 50 Ohm): {touchstone}")
     if args.plot:
         plot(args.plot, figures["f"], figures["s21"], figures["loss_8g_db"])
 

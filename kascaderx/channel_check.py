@@ -1,15 +1,46 @@
-"""The channel's figures from one ac run and one transient run of the same netlist.
+"""The channel's figures from ngspice ac runs and one transient run of the same netlist.
 
-loss_8g_db       -20 log10 |S21dd| at 8 GHz (S21dd from 50 Ohm per side into 50 Ohm per side).
-pulse_error_pct  the transient's pulse against the pulse that the FFT of S21 predicts for the
+loss_8g_db       -20 log10 |S21dd| at 8 GHz, S21dd in a 100 Ohm differential reference (50 Ohm
+                 per side), pad and ESD load included.
+pulse_error_pct  the transient's pulse against the pulse that the FFT of S21dd predicts for the
                  same source waveform: largest absolute difference over the response, in % of
                  the transient pulse's peak.
 delay_ps         time of the transient pulse's peak less the centre of the source pulse (the
                  midpoint of its two half-height crossings).
 
-Conventions. S21dd = 2 * V(out, differential) / V(source, open-circuit differential), so a
-matched thru is 1. The transient file holds the open-circuit differential source voltage `vin`
-and the differential output `vout`, hence vout = IFFT(S21 * FFT(vin)) / 2.
+The S-parameters. Four ac runs of the channel (the same sweeps each time) make its
+single-ended 4-port S-matrix: in run k port k is driven from a 1 V open-circuit source behind
+50 Ohm and every other port is terminated in 50 Ohm, so with the incident wave's voltage 1/2 V,
+S_jk = 2 V_j for j != k and S_kk = 2 V_k - 1. Single-ended port numbering, 1 to 4 (0 to 3 in
+the arrays), is PORTS:
+
+    1 in_p    2 in_n    (transmitter end)
+    3 out_p   4 out_n   (receiver end, the pads)
+
+This is the pairing that scikit-rf's Network.se2gmm(p=2) takes: single-ended ports 2l and 2l+1
+(0-based) make differential port l, the first of the two counted positive. Its mixed-mode ports
+are then d1 (in), d2 (out), c1 (in), c2 (out), with reference impedances 2 x 50 = 100 Ohm
+differential and 50 / 2 = 25 Ohm common; S21dd is the mixed-mode S[1, 0] (0-based). A network
+whose ports come in another order (for instance in_p, out_p, in_n, out_n, a common order for
+measured files) is renumbered by its port names before the conversion, so a network without
+these four names is refused rather than converted with a guessed order.
+
+What scikit-rf does here: it holds the 4-port (skrf.Network), renormalises a network with a
+reference other than 50 Ohm per side (Network.renormalize), reorders ports by name
+(Network.renumber), converts to mixed mode (Network.se2gmm), gives |S21dd| in dB for the loss
+(Network.s_db), and writes and reads the Touchstone file (Network.write_touchstone, Network).
+What it does not do, and why: the pulse prediction. scikit-rf's time-domain tools
+(Network.impulse_response, step_response, with extrapolate_to_dc) give the response to an ideal
+impulse or step on their own time grid, from a uniform frequency grid that starts at 0 Hz, with
+a window (Hamming by default) over the spectrum; the check's definition applies S21dd to the
+transient's own source waveform, takes the bulk delay out before S21dd is interpolated onto
+the FFT's grid and puts it back on that grid, with no window. A window would change the figure
+it is compared against, and the sweep (a decade part, then 10 MHz steps) is not uniform, so the
+prediction stays in numpy (predict, below).
+
+Conventions of the prediction. S21dd = 2 * V(out, differential) / V(source, open-circuit
+differential), so a matched thru is 1. The transient file holds the open-circuit differential
+source voltage `vin` and the differential output `vout`, hence vout = IFFT(S21 * FFT(vin)) / 2.
 
 The prediction takes the bulk delay out of S21 before it is interpolated onto the FFT's grid
 (S21 * exp(+j w tau), tau from a straight-line fit of its phase) and puts it back exactly on that
@@ -18,13 +49,18 @@ long (1 us by default): with S21(0) = 0 (AC coupling) the prediction's mean over
 zero, and a long window keeps that shift far below the figures' resolution.
 
 Files are ngspice `wrdata` output with `set wr_vecnames` and `set wr_singlescale`:
-  ac:   header `frequency s21 s21` (real and imaginary columns), one or more sweeps, each file
-        read and joined in frequency order;
+  4-port ac: one file per sweep and driven port k, header `frequency s1k s1k s2k s2k s3k s3k
+        s4k s4k` (real and imaginary columns of column k of the S-matrix); the four files of a
+        sweep must hold the same frequencies; the sweeps are joined in frequency order, a
+        repeated frequency kept once (read_sparams);
+  differential ac (check, read_ac): header `frequency s21 s21`, S21dd itself, one or more
+        sweeps joined the same way;
   tran: header `time vin vout`.
 Anything missing, garbled, non-finite or too short raises ValueError (FileNotFoundError for a
-missing file).
+missing file); so does a Touchstone file that scikit-rf cannot parse or that is not this
+channel's 4-port with named ports (read_touchstone).
 
-The module also writes and runs the two decks (`measure`, `channel_delay`, at the end), so the
+The module also writes and runs the decks (`measure`, `channel_delay`, at the end), so the
 channel bench and the lane run the channel the same way; a failed or short ngspice run raises
 ChannelRunError (a stopped-short run) or runenv.SetupError (a failed one).
 """
@@ -33,10 +69,14 @@ import math
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 from kascaderx import runenv
 
 F_LOSS = 8e9
+PORTS = ("in_p", "in_n", "out_p", "out_n")  # single-ended ports 1 to 4; see the module's text
+Z0 = 50.0  # reference impedance of each single-ended port (100 Ohm differential)
+DB_FLOOR = 20 * math.log10(np.finfo(float).tiny)  # stands in for the dB of an exact zero
 
 
 def _read_columns(path, names):
@@ -88,15 +128,139 @@ def read_tran(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def loss_db(f, s21, f0=F_LOSS):
-    """-20 log10 |S21| at f0, interpolated in dB between the two nearest points."""
-    f, s21 = np.asarray(f, float), np.asarray(s21, complex)
+def _loss_from_db(f, db, f0):
+    """-db at f0, interpolated in dB between the two nearest points."""
+    f, db = np.asarray(f, float), np.asarray(db, float)
     if not f[0] <= f0 <= f[-1]:
         raise ValueError(f"the ac sweep ({f[0]:.3g} to {f[-1]:.3g} Hz) does not reach {f0:.3g} Hz")
-    mag = np.abs(s21)
-    if np.any(mag == 0):
-        mag = np.where(mag == 0, np.finfo(float).tiny, mag)
-    return float(-np.interp(f0, f, 20 * np.log10(mag)))
+    return float(-np.interp(f0, f, np.maximum(db, DB_FLOOR)))
+
+
+def loss_db(f, s21, f0=F_LOSS):
+    """-20 log10 |S21| at f0, interpolated in dB between the two nearest points."""
+    mag = np.abs(np.asarray(s21, complex))
+    with np.errstate(divide="ignore"):
+        return _loss_from_db(f, 20 * np.log10(mag), f0)
+
+
+# --- the 4-port ----------------------------------------------------------------------------------
+
+def read_drive(path, k):
+    """(f, column k of the S-matrix, shape (n, 4)) from the wrdata file of the run that drove
+    port k (1 to 4)."""
+    names = ["frequency"] + [name for j in range(1, 5) for name in (f"s{j}{k}",) * 2]
+    data = _read_columns(path, names)
+    return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
+
+
+def read_sparams(*sweeps):
+    """The channel's 4-port (skrf.Network) from ngspice's files: each sweep is a sequence of
+    four paths, the runs that drove ports 1, 2, 3 and 4. The four runs of a sweep must hold the
+    same frequencies; the sweeps are joined in frequency order, a repeated frequency kept once
+    (the first sweep's)."""
+    if not sweeps:
+        raise ValueError("no ac sweep given")
+    fs, ss = [], []
+    for paths in sweeps:
+        paths = list(paths)
+        if len(paths) != 4:
+            raise ValueError(f"a sweep needs the files of 4 driven ports, not {len(paths)}")
+        columns = [read_drive(path, k) for k, path in enumerate(paths, start=1)]
+        f = columns[0][0]
+        for path, (fk, _) in zip(paths[1:], columns[1:]):
+            if len(fk) != len(f) or np.any(fk != f):
+                raise ValueError(f"{path}: its frequencies are not those of {paths[0]}")
+        fs.append(f)
+        ss.append(np.stack([col for _, col in columns], axis=2))  # s[:, j, k]: port k driven
+    f, s = np.concatenate(fs), np.concatenate(ss)
+    order = np.argsort(f, kind="stable")
+    f, s = f[order], s[order]
+    keep = np.concatenate([[True], np.diff(f) > 0])
+    return network(f[keep], s[keep])
+
+
+def network(f, s, name="channel"):
+    """An skrf.Network of the single-ended 4-port s (shape (n, 4, 4), s[:, j, k] = S_(j+1)(k+1))
+    at the frequencies f (Hz), 50 Ohm per port, ports named PORTS."""
+    f, s = np.asarray(f, float), np.asarray(s, complex)
+    if s.ndim != 3 or s.shape[1:] != (4, 4) or len(f) != len(s):
+        raise ValueError(f"S-parameters of shape {s.shape} for {len(f)} frequencies are not a 4-port's")
+    if len(f) < 3:
+        raise ValueError(f"only {len(f)} frequencies")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
+        raise ValueError("the S-parameters hold a value that is not finite")
+    if f[0] < 0 or np.any(np.diff(f) <= 0):
+        raise ValueError("the frequencies are negative or do not rise strictly")
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s, z0=Z0, name=name,
+                        port_names=list(PORTS))
+
+
+def _in_port_order(net):
+    """A copy of net with its ports in the order PORTS and 50 Ohm per port, after checking that
+    it is a 4-port named with PORTS whose data are finite and whose frequencies rise."""
+    if not isinstance(net, skrf.Network):
+        raise ValueError(f"not an skrf.Network: {type(net).__name__}")
+    if net.nports != 4:
+        raise ValueError(f"the network has {net.nports} ports, not 4")
+    names = list(net.port_names or [])
+    if sorted(names) != sorted(PORTS):
+        raise ValueError(f"the network's ports are named {names or 'nothing'}, not {list(PORTS)} in some order")
+    if len(net.f) < 3:
+        raise ValueError(f"the network has only {len(net.f)} frequencies")
+    if not (np.all(np.isfinite(net.f)) and np.all(np.isfinite(net.s)) and np.all(np.isfinite(net.z0))):
+        raise ValueError("the network holds a value that is not finite")
+    if net.f[0] < 0 or np.any(np.diff(net.f) <= 0):
+        raise ValueError("the network's frequencies are negative or do not rise strictly")
+    net = net.copy()
+    if names != list(PORTS):
+        net.renumber(list(PORTS), list(range(4)))
+    if np.any(net.z0 != Z0):
+        net.renormalize(Z0)
+    return net
+
+
+def mixed_mode(net):
+    """The mixed-mode 4-port of net (scikit-rf's se2gmm, p = 2): ports d(in), d(out), c(in),
+    c(out), 100 Ohm differential and 25 Ohm common reference."""
+    mm = _in_port_order(net)
+    mm.se2gmm(p=2)
+    return mm
+
+
+def differential_s21(net):
+    """(f, S21dd) of the 4-port net."""
+    mm = mixed_mode(net)
+    return mm.f.copy(), mm.s[:, 1, 0].copy()
+
+
+def write_touchstone(net, folder, name="channel"):
+    """Write net (in port order PORTS) as the Touchstone file folder/name.s4p, frequency in Hz,
+    real and imaginary parts, 50 Ohm reference, the ports named in its `! Port[n] =` comments;
+    return its path."""
+    net = _in_port_order(net)
+    net.comments = ("kascaderx bench channel (benches/fixtures/channel.sp), single-ended 4-port from ngspice ac runs\n"
+                    "ports: 1 in_p, 2 in_n (transmitter end), 3 out_p, 4 out_n (receiver end, pads)\n"
+                    "reference 50 Ohm per port; differential pairs (1,2) in and (3,4) out, 100 Ohm differential in mixed mode")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.s4p"
+    net.write_touchstone(str(folder / name), form="ri")
+    return path
+
+
+def read_touchstone(path):
+    """The 4-port from a Touchstone file, checked as _in_port_order checks it (ports named
+    PORTS in some order); FileNotFoundError for a missing file, ValueError for one that
+    scikit-rf cannot parse or that is not such a 4-port."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no Touchstone file {path}")
+    try:
+        net = skrf.Network(str(path))
+    except Exception as error:  # the parser's own errors are of many kinds
+        raise ValueError(f"{path}: not a Touchstone file that scikit-rf can read ({type(error).__name__}: {error})") from None
+    _in_port_order(net)
+    return net
 
 
 def bulk_delay(f, s21, fmax=F_LOSS):
@@ -188,8 +352,7 @@ def pulse_error_pct(vout, vpred):
     return float(np.max(np.abs(vout - vpred)) / peak * 100)
 
 
-def check_arrays(f, s21, t, vin, vout, f0=F_LOSS, settle=0.05):
-    """The three figures (and the prediction) from arrays; see the module's text."""
+def _figures(f, s21, loss, t, vin, vout, settle):
     t, vin, vout = (np.asarray(a, float) for a in (t, vin, vout))
     peak = vout.max()
     if peak <= 0 or peak < abs(vout.min()):
@@ -199,7 +362,7 @@ def check_arrays(f, s21, t, vin, vout, f0=F_LOSS, settle=0.05):
         raise ValueError("the transient ends before the pulse has died away to 5 % of its peak")
     vpred = predict(f, s21, t, vin)
     return {
-        "loss_8g_db": loss_db(f, s21, f0),
+        "loss_8g_db": loss,
         "pulse_error_pct": pulse_error_pct(vout, vpred),
         "delay_ps": (peak_time(t, vout) - half_height_centre(t, vin)) * 1e12,
         "peak_v": float(peak),
@@ -207,8 +370,27 @@ def check_arrays(f, s21, t, vin, vout, f0=F_LOSS, settle=0.05):
     }
 
 
+def check_arrays(f, s21, t, vin, vout, f0=F_LOSS, settle=0.05):
+    """The three figures (and the prediction) from arrays, s21 being S21dd; see the module's text."""
+    return _figures(f, s21, loss_db(f, s21, f0), t, vin, vout, settle)
+
+
+def check_network(net, t, vin, vout, f0=F_LOSS, settle=0.05):
+    """The same from the single-ended 4-port net (skrf.Network, ports named PORTS): S21dd from
+    scikit-rf's mixed-mode conversion, the loss from its |S21dd| in dB; the dict also holds
+    f and s21 (S21dd)."""
+    mm = mixed_mode(net)
+    f, s21 = mm.f.copy(), mm.s[:, 1, 0].copy()
+    with np.errstate(divide="ignore"):
+        loss = _loss_from_db(f, mm.s_db[:, 1, 0], f0)
+    figures = _figures(f, s21, loss, t, vin, vout, settle)
+    figures.update(f=f, s21=s21)
+    return figures
+
+
 def check(ac_paths, tran_path, f0=F_LOSS):
-    """The figures from ngspice's files: ac_paths (one path or a list) and the transient."""
+    """The figures from files: ac_paths (one path or a list) of differential S21dd in read_ac's
+    form, and the transient."""
     if isinstance(ac_paths, (str, Path)):
         ac_paths = [ac_paths]
     f, s21 = read_ac(*ac_paths)
@@ -216,19 +398,20 @@ def check(ac_paths, tran_path, f0=F_LOSS):
     return check_arrays(f, s21, t, vin, vout, f0)
 
 
-# --- the two runs -----------------------------------------------------------------------------
+# --- the runs -------------------------------------------------------------------------------------
 # Both decks include the run's header and netlist (the netlist's cells are not instantiated: the
-# channel is off chip and the same at every corner) and benches/fixtures/channel.sp, drive it
-# from 50 Ohm per side and load it with 50 Ohm per side.
-#   ac:   1 Hz to 10 MHz (10 a decade), then 10 MHz to 50 GHz in 10 MHz steps; the sources are
-#         +-0.5 V (1 V open-circuit differential), so S21dd = 2 * V(out, differential).
+# channel is off chip and the same at every corner) and benches/fixtures/channel.sp, and put
+# 50 Ohm on each of its four ports.
+#   ac:   1 Hz to 10 MHz (10 a decade), then 10 MHz to 50 GHz in 10 MHz steps, four times: each
+#         port's 50 Ohm in turn goes to a 1 V ac source (`alter` of its acmag), the others' to
+#         0 V, and the sweep writes column k of the S-matrix (S_kk = 2 V_k - 1, S_jk = 2 V_j).
 #   tran: the transmitter's one-bit pulse, 0.6 V open-circuit differential (each side +-0.3 V),
 #         62.5 ps from the middle of its rising edge to the middle of its falling edge, 25 ps
 #         linear edges, starting at 100 ps; 4 ns at a time step of at most 0.5 ps.
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "benches" / "fixtures" / "channel.sp"
-AC_SWEEPS = (("channel_ac_low.txt", "ac dec 10 1 10meg"), ("channel_ac_high.txt", "ac lin 5000 10meg 50g"))
+AC_SWEEPS = (("channel_ac_low", "ac dec 10 1 10meg"), ("channel_ac_high", "ac lin 5000 10meg 50g"))
 F_TOP = 50e9
 T_STOP = 4e-9
 PULSE = "0 0 100p 0 125p {a} 162.5p {a} 187.5p 0"  # one side; the other side is its negative
@@ -244,24 +427,32 @@ def _deck_head(title, header, netlist):
         f".include {netlist}",
         f".include {CHANNEL}",
         "xch in_p in_n out_p out_n channel",
-        "rsp sp in_p 50",
-        "rsn sn in_n 50",
-        "rlp out_p 0 50",
-        "rln out_n 0 50",
     ]
 
 
+def ac_files(folder):
+    """The paths of the ac deck's files: one list of four (ports 1 to 4 driven) a sweep."""
+    return [[Path(folder) / f"{stem}_d{k}.txt" for k in range(1, 5)] for stem, _ in AC_SWEEPS]
+
+
 def ac_deck(header, netlist):
-    lines = _deck_head("* kascaderx channel: ac, S21dd from 50 Ohm per side into 50 Ohm per side", header, netlist)
-    lines += ["vsp sp 0 dc 0 ac 0.5", "vsn sn 0 dc 0 ac -0.5", ".control", "set wr_vecnames",
-              "set wr_singlescale", "option numdgt=12"]
-    for name, sweep in AC_SWEEPS:
-        lines += [sweep, "let s21 = 2*(v(out_p)-v(out_n))", f"wrdata {name} s21"]
+    lines = _deck_head("* kascaderx channel: ac, single-ended 4-port, 50 Ohm per port", header, netlist)
+    for k, port in enumerate(PORTS, start=1):
+        lines += [f"r{k} {port} s{k} 50", f"v{k} s{k} 0 dc 0 ac 0"]
+    lines += [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=12"]
+    for k in range(1, 5):
+        lines += [f"alter @v{j}[acmag] = {int(j == k)}" for j in range(1, 5)]
+        for stem, sweep in AC_SWEEPS:
+            lines.append(sweep)
+            for j, port in enumerate(PORTS, start=1):
+                lines.append(f"let s{j}{k} = 2*v({port})" + (" - 1" if j == k else ""))
+            lines.append(f"wrdata {stem}_d{k}.txt " + " ".join(f"s{j}{k}" for j in range(1, 5)))
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 def tran_deck(header, netlist):
     lines = _deck_head("* kascaderx channel: one-bit pulse, 50 Ohm per side into 50 Ohm per side", header, netlist)
+    lines += ["rsp sp in_p 50", "rsn sn in_n 50", "rlp out_p 0 50", "rln out_n 0 50"]
     lines += [f"vsp sp 0 pwl({PULSE.format(a=0.3)})", f"vsn sn 0 pwl({PULSE.format(a=-0.3)})", ".control",
               "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "option noinit",
               f"tran 0.5p {T_STOP:g} 0 0.5p", "let vin = v(sp)-v(sn)", "let vout = v(out_p)-v(out_n)",
@@ -292,24 +483,26 @@ def simulate_tran(run, folder):
 
 
 def simulate_ac(run, folder):
-    """Run the ac sweeps; (f, s21) after checking that they reached the top frequency."""
+    """Run the four ac drives; the 4-port (skrf.Network) after checking that the sweeps reached
+    the top frequency."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, _ in AC_SWEEPS:
-        (folder / name).unlink(missing_ok=True)
+    files = ac_files(folder)
+    for path in (p for sweep in files for p in sweep):
+        path.unlink(missing_ok=True)  # never read an earlier run's file
     run_deck(run, folder, "channel_ac", ac_deck(run.header, run.netlist))
-    f, s21 = read_ac(*(folder / name for name, _ in AC_SWEEPS))
-    if abs(f[-1] - F_TOP) > 1e-6 * F_TOP:
-        raise ChannelRunError(f"the ac run stopped at {f[-1]:.6g} Hz, not {F_TOP:.6g} Hz")
-    return f, s21
+    net = read_sparams(*files)
+    if abs(net.f[-1] - F_TOP) > 1e-6 * F_TOP:
+        raise ChannelRunError(f"the ac run stopped at {net.f[-1]:.6g} Hz, not {F_TOP:.6g} Hz")
+    return net
 
 
 def measure(run, folder):
-    """Both runs and the figures (the dict of check_arrays, with the ac data under f and s21)."""
-    f, s21 = simulate_ac(run, folder)
+    """Both runs and the figures (the dict of check_network, with the 4-port under network)."""
+    net = simulate_ac(run, folder)
     t, vin, vout = simulate_tran(run, folder)
-    figures = check_arrays(f, s21, t, vin, vout)
-    figures.update(f=f, s21=s21)
+    figures = check_network(net, t, vin, vout)
+    figures["network"] = net
     return figures
 
 

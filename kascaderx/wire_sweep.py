@@ -202,7 +202,7 @@ def record_text(res, limits):
          "and link model (figures tagged *model*), the RTL trained around the model in Icarus, "
          "then the transistor lane on the codes found (*schematic*, PRBS7, the bits compared "
          "given). wsens scales every wire capacitor on the equaliser output and slicer input nets "
-         "and nothing else (docs/datasheet.md, section 7).",
+         "and nothing else (docs/datasheet.md, section 6).",
          "",
          "| corner | wsens | bit errors / bits (schematic) | eye mV (schematic) | eye UI (schematic) "
          "| latency UI (schematic) | energy pJ/bit (schematic) | boost / pi code (model / logic) "
