@@ -112,9 +112,9 @@ def misses(point, limits):
                 continue
             val = figs[name]
             if lo is not None and val < lo:
-                why.append(f"{row}: {name} {val:g} below {lo:g}")
+                why.append(f"{row}: {name} {val:.4g} below {lo:g}")
             if hi is not None and val > hi:
-                why.append(f"{row}: {name} {val:g} above {hi:g}")
+                why.append(f"{row}: {name} {val:.4g} above {hi:g}")
     return why
 
 

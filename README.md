@@ -126,8 +126,12 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
 
     make model CORNER=ss            # bench model alone; docs/plots/bathtub_ss.png, training_ss.png
     make sim BENCH=pi CORNER=ss     # one signoff bench at one corner (signoff sim)
-    make channel-plot               # docs/plots/channel_loss.png from a channel run
+    make channel-plot               # docs/plots/channel_loss.png from a channel run; it also writes
+                                    # the channel's 4-port, build/channel/channel.s4p (Touchstone:
+                                    # ports 1 in_p, 2 in_n, 3 out_p, 4 out_n, 50 Ohm each), which
+                                    # skrf.Network and other S-parameter tools read
     make negcap-plot                # the technique with and without: docs/plots/negcap_effect.png
+    make wire-sweep                 # the lane at wsens = 1 and 2 at every corner: docs/wire_sweep.md
     make signoff                    # signoff run on every configuration in signoff/
 
 CI is `.ci/run`: it installs Icarus Verilog from Debian where the machine lacks it, builds the

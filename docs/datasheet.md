@@ -130,8 +130,15 @@ from the eye's centre there; the trained code removes them.
 ### Channel (schematic, bench `channel`)
 
 Loss at 8 GHz 15.15 dB; pulse from the transient against the FFT of S21: 0.062 % of the peak;
-delay at the pulse peak 509.8 ps (`signoff sim signoff/kascaderx.toml channel --corner tt`).
-Plot: `docs/plots/channel_loss.png` (`make channel-plot`).
+delay at the pulse peak 509.8 ps (`signoff sim signoff/kascaderx.toml channel --corner tt`, and
+the same to the printed digits at ss and ff standalone). The S-parameter work is scikit-rf's: four
+ac runs (each port driven in turn through 50 Ohm, the others terminated) make the single-ended
+4-port as an `skrf.Network`, `se2gmm` turns it into mixed mode, and the loss is read from its
+S21dd; the pulse prediction stays the specification's (the FFT of S21dd applied to the
+transient's own source waveform, delay taken out and put back), which scikit-rf's windowed
+impulse response does not compute (`kascaderx/channel_check.py`). The bench writes the 4-port as
+a Touchstone file, `channel.s4p` in its run folder under `build/` (not committed): ports 1 in_p,
+2 in_n, 3 out_p, 4 out_n, 50 Ohm each. Plot: `docs/plots/channel_loss.png` (`make channel-plot`).
 
 ### Equaliser (schematic, bench `ctle`, `signoff sim signoff/kascaderx.toml ctle --corner C`)
 
