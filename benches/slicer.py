@@ -11,7 +11,9 @@ operating point of bias_gen and rx_frontend at boost code 3; q_p into a dff's d 
 bias_gen's ib_slc shared with stand-ins for the three other slicers' bias diodes).
 
 Runs, side by side up to runenv.jobs(), one ngspice session each:
-  - the 64-code trim sweep, no mismatch, in two sessions (codes 32 up to 63, 32 down to 0);
+  - the 64-code trim sweep, no mismatch, in two sessions (codes 32 up to 63, 32 down to 0),
+    its offsets found to sm.SWEEP_RESOLUTION_MV (0.01 mV; the specification's 0.1 mV or finer),
+    so that a step carries at most 0.01 mV of search error;
   - 20 mismatch seeds (delvtrand on every transistor of the slicer, the specification's sigma,
     numpy default_rng(k) for seed k): raw offset at code 32; the calibration rule with cal high
     and no input difference; the offset at the code found;
@@ -40,8 +42,8 @@ def measure(run, folder):
     vcm = sm.frontend_cm(run, folder)
     bench = sm.Bench(run, folder, vcm)
     bench.make_nodesets()
-    calls = [(sm.sweep_job, (bench, list(range(32, 64)), "sweep_up")),
-             (sm.sweep_job, (bench, list(range(32, -1, -1)), "sweep_down")),
+    calls = [(sm.sweep_job, (bench, list(range(32, 64)), "sweep_up", 0.3, sm.SWEEP_RESOLUTION_MV)),
+             (sm.sweep_job, (bench, list(range(32, -1, -1)), "sweep_down", 0.3, sm.SWEEP_RESOLUTION_MV)),
              (sm.misc_job, (bench,))]
     calls += [(sm.seed_job, (bench, k)) for k in range(sm.SEEDS)]
     results = sm.run_jobs(calls)

@@ -7,14 +7,25 @@
 *     gate pg drives Nppid and Nppie (20 uA each into ib_pid, ib_pie).
 *  3. For the slicers (ib_slc, the net the four slicers share), a current that follows the slicer's
 *     input-pair gain, so that the trim step (trim current over the pair's transconductance) moves
-*     less over corners: Nsrep, an nmos_slvt like the slicers' input pair (l=80n, nfin=1, long so
-*     that its own mismatch is small), its gate at vcs = 0.718 x vdd from the divider Rsd1/Rsd2 (a
-*     ratio, so rfac does not move it; 0.503 / 0.477 / 0.528 V at tt / ss / ff against the
-*     equaliser's output common mode 0.503 / 0.479 / 0.517 V), into the PMOS diode Nsprd (3 fins),
-*     mirrored 8:3 by Npslc into ib_slc. With a fixed ib_slc the step was 1.46 / 2.37 / 1.01 mV at
-*     tt / ss / ff; with this branch its mean over the 64 codes moves by 8 % (design note "Slicer:
-*     trim step over corners", where the figures are). Static current about 15 uA at tt in the
-*     replica and 0.7 uA in the divider.
+*     less over corners. Two parts meet at the PMOS diode Nsprd (3 fins), mirrored 2:1 by Npslc
+*     (6 fins) into ib_slc: Nsrep, an nmos_slvt of the input pair's flavour (l=63n, nfin=1; longer
+*     than the pair so that its own mismatch is smaller) with its gate at vdd, sinks a replica
+*     current from the node pr, and Npsub (pmos_lvt, 1 fin on branch 1's pg, a quarter of the
+*     bench's exact 20 uA) sources into the same node, so the diode carries the replica current
+*     less that share: 26.8 - 5.2 = 21.6 uA at tt, 18.7 - 5.0 = 13.7 uA at ss, 37.3 - 5.4 =
+*     31.9 uA at ff (operating point into four slicer diodes; ib_slc 44.1 / 28.4 / 65.4 uA).
+*     Why: the step is the unit current over the pair's transconductance, whose inverse rises by
+*     64 % from tt to ss and falls by 29 % to ff. The first form of this branch (a replica alone,
+*     l=80n, gate at 0.718 x vdd from a divider) left the step's mean over the sweep 7.0 % (ss) and
+*     8.2 % (ff) above tt. With the gate at vdd the replica alone would leave ss about 12 % and ff
+*     about 1 % above tt (from the operating points); taking a fixed current away lowers the
+*     step at ss, where the replica current is smallest, more than at ff, and this share and
+*     length leave ss 4.7 % and ff 5.3 % above tt, measured. A share of branch 2's
+*     resistor-referenced current instead did a little better at the three corners (3.8 / 4.3 %)
+*     but rested on rfac moving with the devices: with ff devices and rfac 1.15 the step grew
+*     7.7 % and passed 1.5 mV. Here no resistor sets ib_slc (design note "Slicer: trim step over
+*     corners", where the attempts and figures are). Static current at tt: 26.8 uA in Nsprd and
+*     Npsub. Npsub's gate only loads pg; branch 1's currents do not change.
 *  2. For the front end (ib_ls, ib_eq1, ib_eq2), a resistor-referenced current: the PMOS diode Npfe
 *     (5 fins) into Rref = 17.5 kOhm to vss, I = (vdd - Vsg) / Rref = 20.4 uA at tt (16.8 uA at ss,
 *     26.4 uA at ff), mirrored 1:1 by Npls, Npeq1 and Npeq2. Why not the bench's reference: the
@@ -37,12 +48,10 @@
 Nref iref iref vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Nmir pg iref vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Npdio pg pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Rsd1 vdd vcs {282k*rfac}
-Rsd2 vcs vss {718k*rfac}
-Csd vcs vss {100f*cfac}
-Nsrep pr vcs vss vss nmos_slvt l=80n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nsrep pr vdd vss vss nmos_slvt l=63n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Npsub pr pg vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nsprd pr pr vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Npslc ib_slc pr vdd vdd pmos_lvt l=20n nfin=4 m=2 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Npslc ib_slc pr vdd vdd pmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Nppid ib_pid pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Nppie ib_pie pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Npfe pf pf vdd vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
@@ -57,7 +66,6 @@ Cw_ib_ls ib_ls vss 0.15f
 Cw_ib_eq1 ib_eq1 vss 0.15f
 Cw_ib_eq2 ib_eq2 vss 0.15f
 Cw_ib_slc ib_slc vss 0.15f
-Cw_vcs vcs vss 0.15f
 Cw_pr pr vss 0.15f
 Cw_ib_pid ib_pid vss 0.15f
 Cw_ib_pie ib_pie vss 0.15f

@@ -22,56 +22,62 @@
 * load on its outputs); the equaliser's own output offset is shorted out of the measurement, except
 * for the residual figure below, and is not cancelled.
 *
-* Bias: ib (from bias_gen's ib_slc, shared by the four slicers, 10.2 uA each at tt) ends in its own
-* diode here. ib_slc comes from a replica of the input pair in bias_gen, so the trim's unit current
-* follows the pair's gain (design note "Slicer: trim step over corners"). Static current of the trim
-* DAC: 64 units of ib / 30, whatever the code, from vdd through di_p/di_n.
+* Bias: ib (from bias_gen's ib_slc, shared by the four slicers, 11.0 uA each at tt) ends in its own
+* diode here. ib_slc is a replica of the input pair's device less a share of the bench's reference
+* (bias_gen, branch 3), so the trim's unit current follows the pair's gain (design note "Slicer: trim
+* step over corners"). Static current of the trim DAC: 64 units of ib / 30, whatever the code, from
+* vdd through di_p/di_n.
 *
 * Input capacitance on the equaliser output (slicer_cin, schematic, tt, one input, wire, input device and
 * switch): 0.64 fF with ck low, 1.35 fF with ck high (first cut 0.33 / 0.68 fF), so the lane's four
 * slicers add about 1.3 to 2.7 fF a side to the equaliser output against the first cut.
-* Bias current (operating point of bias_gen into four of these diodes, schematic): ib_slc 40.7 uA at tt,
-* 26.6 uA at ss, 61.9 uA at ff (10.2 / 6.6 / 15.5 uA a slicer).
+* Bias current (operating point of bias_gen into four of these diodes, schematic): ib_slc 44.1 uA at tt,
+* 28.4 uA at ss, 65.4 uA at ff (11.0 / 7.1 / 16.3 uA a slicer).
 * Clock load: 12 nmos fins (tail) and 12 pmos fins (precharge and equalisers) of gate, plus 0.15 fF.
 *
-* Figures, bench `slicer` (benches/slicer.py through `signoff sim signoff/kascaderx.toml slicer
-* --corner C`, schematic, this cell; one slicer as in the lane, input through 2 kOhm x rfac a side at the
-* equaliser's output common mode from the front end's operating point, 20 mismatch seeds):
+* Figures, bench `slicer` (benches/slicer.py C build/trim/final_C, its standalone form, schematic,
+* this cell and bias_gen's current slicer branch; one slicer as in the lane, input through
+* 2 kOhm x rfac a side at the equaliser's output common mode from the front end's operating point,
+* 20 mismatch seeds; the no-mismatch sweep's offsets found to 0.01 mV):
 *                                     tt       ss       ff
 *   equaliser output common mode     0.503    0.479    0.517 V
-*   raw offset, largest / sigma      37.2/16.8 37.5/17.4 36.9/16.4 mV   (first cut, tt: 51.9/22.6)
-*   trimmed offset, largest          2.72     2.34     4.03 mV          (specification: at most 10)
-*   seeds whose calibration failed   1        0        0                (tt seed 13, raw 37.2 mV)
-*   trim step, largest of 63         1.319    1.394    1.431 mV         (at most 1.5: met)
-*   trim range, smaller reach        38.4     41.0     41.6 mV          (at least 45: missed)
+*   raw offset, largest / sigma      37.3/16.9 37.8/17.5 37.0/16.5 mV   (first cut, tt: 51.9/22.6)
+*   trimmed offset, largest          3.41     2.47     4.59 mV          (specification: at most 10)
+*   seeds whose calibration failed   0        0        0
+*   trim step, largest of 63         1.405    1.477    1.477 mV         (at most 1.5: met)
+*   trim range, smaller reach        42.05    44.00    44.26 mV         (at least 45: missed)
 *   calibration residual             5.98     7.49     4.88 %           (four switches on the net)
-*   sensitivity                      0.025    0.026    0.021 mV
-*   aperture (after ck's vdd/2 rise) 2.85     3.64     2.09 ps
-*   bench cost                       665      663      535 CPU s        (8-core machine fully loaded)
-* The sensitivity lies below the 0.1 mV to which the offset it is counted from is found (ngspice's
-* devices are noiseless): read it as "under 0.1 mV". The offset at code 32 without mismatch is 0.03 mV
-* at every corner. The trimmed figure includes the
-* tt seed whose calibration timed out, at the code where it stopped (0): its offset with cal high lies
-* at least 1 mV beyond its offset in use (-1.03 mV at code 0), which the trim would still have reached.
-* Steps over the 64-code sweep (no mismatch): smallest / mean / largest 1.169 / 1.242 / 1.319 mV at tt,
-* 1.231 / 1.327 / 1.394 at ss, 1.281 / 1.344 / 1.431 at ff (first cut, centre step: 1.46 / 2.37 / 1.01).
-* Cross-points (benches/design/slicer_step.py, schematic, step of codes 30 to 34): ss devices, supply and temperature with
-*   rfac 0.85: steps 1.294 / 1.406 / 1.344 / 1.306 mV (codes 30-31 ... 33-34; the ss corner 1.306 / 1.344 /
-*   1.281 / 1.319); ff with rfac 1.15: 1.307 / 1.343 / 1.281 / 1.319 (the ff corner 1.294 / 1.406 / 1.281 /
-*   1.319). Mean over the four steps 1.338 against 1.313 (ss) and 1.313 against 1.325 (ff): rfac moves
-*   the step by 2 % or less. Calibration residual there 10.1 % (ss, rfac 0.85) and 3.5 % (ff, rfac 1.15).
-* Bias settling (benches/design/slicer_settle.py, schematic, no mismatch): 2-cycle against 40-cycle transients, offset at codes 0 /
-*   63, to 0.05 mV: tt -39.748 / 38.448 against -39.702 / 38.448 mV; ss -42.561 / 41.073 against
-*   -42.467 / 41.167; ff -43.030 / 41.636 against the same. At most 0.094 mV apart (ss).
+*   sensitivity                      0.024    0.026    0.021 mV
+*   aperture (after ck's vdd/2 rise) 2.88     3.63     2.13 ps
+*   bench cost                       717      695      664 CPU s
+* The sensitivity lies below the 0.1 mV to which the offsets of the mismatch run are found (ngspice's
+* devices are noiseless): read it as "under 0.1 mV". The offset at code 32 without mismatch is 0.01 mV
+* or less at every corner.
+* Steps over the 64-code sweep (no mismatch): smallest / mean / largest 1.321 / 1.358 / 1.405 mV at tt,
+* 1.384 / 1.422 / 1.477 at ss, 1.395 / 1.429 / 1.477 at ff (first cut, centre step: 1.46 / 2.37 / 1.01).
+* The steps at the ends of the code range are about 4 % larger than at its centre (the pair's
+* transconductance falls as the trim's difference current grows), and the steps across codes 7-8,
+* 15-16, 31-32 and 47-48 about 0.02 to 0.05 mV larger than their neighbours.
+* Cross-points (benches/design/slicer_sweep.py --codes ends, schematic, mean step over the 63 codes):
+*   ss devices, supply and temperature with rfac 0.85: 1.469 mV against 1.422 at ss (+3.3 %); ff with
+*   rfac 1.15: 1.406 mV against 1.429 at ff (-1.6 %). No resistor sets ib_slc; rfac reaches the step
+*   through the equaliser's common mode and the input network. At +3.3 % the largest step there would
+*   be about 1.52 mV (estimated from the ss sweep, not measured): the step row holds at the three
+*   corners with 1.5 % to spare, and not at that cross-point.
+* Bias settling (benches/design/slicer_settle.py C --dir=build/trim/settle_C, schematic, no mismatch):
+*   2-cycle against 40-cycle transients, offset at codes 0 / 63, to 0.05 mV: tt -43.498 / 42.058
+*   against -43.452 / 42.058 mV; ss -45.561 / 44.027 against -45.467 / 44.073; ff -45.795 / 44.261
+*   against -45.748 / 44.261. At most 0.094 mV apart (ss), as with the first form of the bias branch.
 * Not re-run on this cell: clock-to-q and supply current (slicer_tran), kickback (slicer_kick),
 * wsens = 2 and input common modes 0.45 / 0.55 V. First cut (slicer_tran, tt): clock-to-q 28.8 / 38.5 ps.
 *
 * Left for later:
-* - Trim range 38 to 42 mV against the 45 mV row; the step moves 8 % over corners (mean 1.24 mV at tt,
-*   1.33 ss, 1.34 ff), more than the 3 % that the step and range rows leave together (design note
-*   "Slicer: trim step over corners").
-* - Raw offset sigma 16.8 mV at tt, above the 15 mV that puts three sigma inside the trim; one seed in
-*   twenty at tt cannot be trimmed (design note "Slicer: raw offset beyond the trim's reach").
+* - Trim range 42.05 / 44.00 / 44.26 mV against the 45 mV row: out of reach with this trim (design
+*   note "Slicer: trim step over corners": the step's mean still moves 5.2 % over the corners, and
+*   inside a sweep the largest step is 1.04 times the mean, against the 3.3 % that the step and
+*   range rows leave together). A seventh trim bit would meet it.
+* - Raw offset sigma 16.9 mV at tt, above the 15 mV that puts three sigma inside the trim (design note
+*   "Slicer: raw offset beyond the trim's reach"); every seed of the twenty now calibrates.
 * - The front end was re-tuned to this cell's larger input capacitance (cells/ctle_stage.sp: the
 *   negative capacitance raised from 1.3 to 1.6 fF).
 *
@@ -130,7 +136,7 @@ Ncal_ip calb cal vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=
 Ncal_sn in_p cal in_n vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ncal_sp in_p calb in_n vdd pmos_lvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 
-* Bias: the ib current (about 10 uA at tt; it follows the input pair's gain, see bias_gen) ends in a
+* Bias: the ib current (about 11 uA at tt; it follows the input pair's gain, see bias_gen) ends in a
 * diode of 30 units (nmos_lvt l=80n nfin=1) with a 1-fin switch a unit under it, so that the diode
 * sees the same source drop as every trim cell. The trim sources' gates sit on ib itself: the
 * 200 kOhm / 200 fF filter of the first cut (40 ns) made the trim step depend on how long the slicer

@@ -9,7 +9,8 @@ commands and keeps its netlist between them.
 Definitions (the specification's section 4, "Figures: how each row is measured"):
   offset    the DC differential input in_p - in_n at which the slicer's decisions flip, found to
             0.1 mV, clock at 8 GHz, input common mode at the equaliser's output common mode.
-  trim step the largest step between the offsets of adjacent trim codes, no mismatch.
+  trim step the largest step between the offsets of adjacent trim codes, no mismatch (this
+            sweep's offsets are found to SWEEP_RESOLUTION_MV, finer than 0.1 mV).
   range     the smaller of the two reaches |offset(0) - offset(32)| and |offset(63) - offset(32)|.
 The calibration rule (the same as the logic's offset calibration and the link model's): with cal
 high start at the zero-trim code 32 and read the decision q_p; if it is high the offset is below
@@ -34,13 +35,21 @@ from kascaderx import runenv
 ZERO_CODE = 32
 N_CODES = 64
 RESOLUTION_MV = 0.1
+# The no-mismatch trim sweep is searched finer: a step is the difference of two offsets, so at
+# 0.1 mV each step carries up to 0.1 mV of search error (7 % of a 1.45 mV step); at 0.01 mV, 0.01.
+SWEEP_RESOLUTION_MV = 0.01
 SEEDS = 20
 PERIOD = 125e-12
+LATE_READ = 15e-12                 # the second read of a trial whose outputs were still settling
 SIGMA0_MV = 30.0                   # mismatch: 30 mV x sqrt(20 nm / L) / sqrt(nfin x m)
 
 
 class MeasureError(RuntimeError):
     """A figure that cannot be made: a failed run, a garbled output, a search that fails."""
+
+
+class NotAtRails(MeasureError):
+    """The slicer's outputs were not at opposite rails when read."""
 
 
 class CalTimeout(MeasureError):
@@ -424,22 +433,38 @@ class SlicerSim:
         self.s.cmd("let tend_ = time[length(time)-1]")
         return self.s.values(["tend_"])
 
-    def decisions(self):
+    def decisions(self, late=0.0):
+        """q_p high (True) or not, read `late` seconds after the usual 105 ps past each read
+        cycle's rising source edge; NotAtRails when an output is off its rail there."""
         ups = []
         for k in range(self.cycles - self.read + 1, self.cycles + 1):
-            t = 60e-12 + (k - 1) * PERIOD + 105e-12
+            t = 60e-12 + (k - 1) * PERIOD + 105e-12 + late
             self.s.cmd(f"meas tran qp_{k} find v(q_p) at={t:.6e}")
             self.s.cmd(f"meas tran qn_{k} find v(q_n) at={t:.6e}")
             qp, qn = self.s.values([f"qp_{k}", f"qn_{k}"])
             if abs(qp - qn) < 0.8 * self.vdd:
-                raise MeasureError(f"outputs not at their rails: q_p {qp:.3f} V, q_n {qn:.3f} V")
+                raise NotAtRails(f"outputs not at their rails: q_p {qp:.3f} V, q_n {qn:.3f} V")
             ups.append(qp > qn)
         return ups
 
     def decide(self, v_mv):
+        """True when q_p is high on most read cycles. An input within a few hundredths of a mV
+        of the offset can leave the latch still settling at the usual read (the slowest corner);
+        such a trial is run again 15 ps longer and read 15 ps later, still before the next
+        evaluation can reach the outputs (the next source edge plus the clock buffer and the
+        clock-to-q delay); off the rails then too, it raises."""
         self.set_input(v_mv)
         self.run_tran()
-        ups = self.decisions()
+        try:
+            ups = self.decisions()
+        except NotAtRails:
+            tstop = self.tstop
+            self.tstop = tstop + LATE_READ
+            try:
+                self.run_tran()
+                ups = self.decisions(late=LATE_READ)
+            finally:
+                self.tstop = tstop
         return sum(ups) * 2 > len(ups)
 
     def decide_code(self, code, v_mv=0.0):
@@ -645,9 +670,10 @@ def seed_job(bench, seed):
         s.close()
 
 
-def sweep_job(bench, codes, name, half_mv=0.3):
+def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV):
     """Offsets (no mismatch) at `codes`, in order, each searched near the straight-line guess
-    from the two before it."""
+    through the two before it (its window `half_mv` a code of distance), to `resolution_mv`
+    (the bench's sweep uses SWEEP_RESOLUTION_MV)."""
     s, sim = bench.open(name)
     out = {}
     try:
@@ -655,13 +681,16 @@ def sweep_job(bench, codes, name, half_mv=0.3):
         prev = []
         for c in codes:
             if len(prev) >= 2:
-                guess, half = 2 * prev[-1][1] - prev[-2][1], half_mv
+                (c1, o1), (c2, o2) = prev[-2], prev[-1]
+                gap = abs(c - c2)               # 1 in a sweep of adjacent codes
+                guess = o2 + (c - c2) * (o2 - o1) / (c2 - c1)
+                half = half_mv * max(1, gap)
             elif prev:
                 guess, half = prev[-1][1], 2.0
             else:
                 guess, half = 0.0, 8.0
             sim.set_code(c)
-            off = search_near(sim.decide, guess, half, widen=3)
+            off = search_near(sim.decide, guess, half, resolution_mv, widen=3)
             out[c] = off
             prev.append((c, off))
         return {"offsets": out, "trials": sim.trials}

@@ -175,3 +175,97 @@ def test_bias_diode_units():
     assert sm.bias_diode_units(net) == 33
     with pytest.raises(sm.MeasureError):
         sm.bias_diode_units(NETLIST)
+
+
+class FakeSession:
+    """Answers SlicerSim's measures: q_p / q_n at each read time from `levels(t)`; counts the
+    transients run and remembers their stop times."""
+
+    def __init__(self, levels):
+        self.levels, self.tstops, self.meas = levels, [], {}
+
+    def cmd(self, text):
+        if text.startswith("tran "):
+            self.tstops.append(float(text.split()[2]))
+        elif text.startswith("meas tran"):
+            parts = text.split()
+            name, node, t = parts[2], parts[4], float(parts[5].split("=")[1])
+            qp, qn = self.levels(t)
+            self.meas[name] = qp if node == "v(q_p)" else qn
+        return ""
+
+    def values(self, names):
+        if "tend_" in names:
+            return [self.tstops[-1]]
+        return [self.meas[n] for n in names]
+
+
+class FakeRun:
+    vdd = 0.7
+
+
+def test_decide_reads_again_later_when_outputs_settle():
+    read = 60e-12 + 125e-12 + 105e-12                    # cycle 2's usual read
+
+    def settling(t):                                     # q_p still rising at the usual read
+        return (0.45, 0.02) if t < read + 1e-12 else (0.69, 0.01)
+
+    fs = FakeSession(settling)
+    sim = sm.SlicerSim(fs, FakeRun(), 0.5)
+    assert sim.decide(0.0) is True
+    assert len(fs.tstops) == 2 and fs.tstops[1] == pytest.approx(fs.tstops[0] + sm.LATE_READ)
+    assert sim.tstop == pytest.approx(fs.tstops[0])      # the usual length is kept
+
+    fs = FakeSession(lambda t: (0.01, 0.69))             # settled low: one run, False
+    sim = sm.SlicerSim(fs, FakeRun(), 0.5)
+    assert sim.decide(0.0) is False and len(fs.tstops) == 1
+
+    fs = FakeSession(lambda t: (0.35, 0.30))             # never settles: fails
+    with pytest.raises(sm.MeasureError):
+        sm.SlicerSim(fs, FakeRun(), 0.5).decide(0.0)
+
+
+class FakeSweepSim:
+    """A no-mismatch slicer for sweep_job: offset(code) = (code - 32) x step + bow x (code - 32)^3."""
+
+    def __init__(self, step, bow=0.0):
+        self.step, self.bow, self.code, self.trials = step, bow, None, 0
+
+    def offset(self, code):
+        d = code - 32
+        return d * self.step + self.bow * d ** 3
+
+    def set_cal(self, cal):
+        pass
+
+    def set_code(self, code):
+        self.code = code
+
+    def decide(self, v_mv):
+        self.trials += 1
+        return v_mv > self.offset(self.code)
+
+
+class FakeBench:
+    def __init__(self, sim):
+        self.sim = sim
+
+    def open(self, name, **kw):
+        class S:
+            def close(self):
+                pass
+        return S(), self.sim
+
+
+@pytest.mark.parametrize("step", [1.45, 0.72, 2.9])
+def test_sweep_job_resolution_and_far_codes(step):
+    # adjacent codes, then codes far apart (the guess extrapolates over the gap)
+    sim = FakeSweepSim(step, bow=2e-5)
+    got = sm.sweep_job(FakeBench(sim), [32, 33, 34, 63], "s", 0.3, 0.01)["offsets"]
+    for c, off in got.items():
+        assert abs(off - sim.offset(c)) <= 0.005 + 1e-9
+    got = sm.sweep_job(FakeBench(FakeSweepSim(step)), [32, 31, 0], "s", 0.3, 0.1)["offsets"]
+    assert abs(got[0] - (-32 * step)) <= 0.05 + 1e-9
+    # a finer resolution is kept: 0.01 mV resolves a step that 0.1 mV would blur
+    a = sm.sweep_job(FakeBench(FakeSweepSim(1.2345)), [32, 33], "s", 0.3, 0.01)["offsets"]
+    assert a[33] - a[32] == pytest.approx(1.2345, abs=0.01)

@@ -6,7 +6,7 @@ no mismatch: with the bench's own transients (2 clock cycles from the precharge 
 of cycle 2) and with transients of 40 cycles (decisions of cycles 39 and 40), so the bias
 has had 5 ns of clocking. The two must agree to the search's resolution.
 
-    build/venv/bin/python benches/design/slicer_settle.py CORNER [rfac]
+    build/venv/bin/python benches/design/slicer_settle.py CORNER [rfac] [--dir=FOLDER]
 
 Prints offset_mv_code_<c>_short, offset_mv_code_<c>_long and their difference; the optional rfac
 overrides the corner's (the cross-point runs of the trim-step design note).
@@ -20,8 +20,9 @@ from kascaderx import runenv  # noqa: E402
 from kascaderx import slicer_meas as sm  # noqa: E402
 
 
-def main(corner, rfac=None):
-    folder = runenv.ROOT / "build" / "slicer" / "design" / (f"settle_{corner}" + (f"_r{rfac}" if rfac else ""))
+def main(corner, rfac=None, folder=None):
+    name = f"settle_{corner}" + (f"_r{rfac}" if rfac else "")
+    folder = pathlib.Path(folder).resolve() if folder else runenv.ROOT / "build" / "slicer" / "design" / name
     run = runenv.standalone(corner, folder)
     if rfac:
         h = [l for l in run.header.read_text().splitlines() if not l.startswith(".param rfac")]
@@ -51,4 +52,6 @@ def main(corner, rfac=None):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None)
+    args = [a for a in sys.argv[1:] if not a.startswith("--dir=")]
+    dirs = [a[len("--dir="):] for a in sys.argv[1:] if a.startswith("--dir=")]
+    main(args[0], args[1] if len(args) > 1 else None, dirs[0] if dirs else None)
