@@ -77,8 +77,10 @@ The eye at the slicer input at tt (`docs/plots/eye_tt.png`, the trained run) and
 The block benches, the model's budget at each corner and what is not met are in
 `docs/datasheet.md`. In short (schematic unless marked): equaliser peaking at code 3 is 16.2 /
 15.7 / 14.4 dB at tt / ss / ff (at least 12 dB at ss: met); the slicer's trimmed offset is at most
-2.7 / 2.3 / 4.0 mV over the 20-seed mismatch run (at most 10: met), its trim step 1.32 / 1.39 /
-1.43 mV (at most 1.5: met) and its trim range 38.4 / 41.0 / 41.6 mV (at least 45: **not met**);
+3.4 / 2.5 / 4.6 mV over the 20-seed mismatch run (at most 10: met), its trim step 1.41 / 1.48 /
+1.48 mV (at most 1.5: met) and its trim range 42.1 / 44.0 / 44.3 mV (at least 45: **not met**, out
+of reach after three recorded attempts: no reference here holds the step within the 3 % that
+both rows leave);
 the interpolator's step is 2.72 ps and its INL 2.42 ps at ss (at most 3 and 6: met; the step is
 3.26 ps at tt and 4.29 ps at ff, above the every-corner stretch row); the logic bench runs 4 cases with 0
 failures and the reset test finds 0 unknown outputs; the model's timing margin is 0.33 / 0.34 / 0.21 UI and its CDR

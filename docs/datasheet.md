@@ -162,24 +162,31 @@ Full-swing pulse through the channel, peak-distortion eye at the best phase
 at code 1 or 2 at every corner, with smaller eyes on both sides (the link model makes its own
 choice from its own runs: section 4).
 
-### Slicer (schematic, bench `slicer`, `signoff sim ... slicer --corner C`, 20 seeds a corner)
+### Slicer (schematic, bench `slicer`, `benches/slicer.py C build/trim/final_C`, 20 seeds a corner)
+
+The bench's standalone form on the circuits of this tree (the same script that
+`signoff sim ... slicer --corner C` runs), 2026-12-19:
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| `offset_raw_mv` (largest) / sigma | 37.16 / 16.83 mV | 37.53 / 17.42 mV | 36.91 / 16.44 mV | printed (stretch) |
-| `offset_trimmed_mv` | 2.72 mV | 2.34 mV | 4.03 mV | at most 10 (`slicer_offset_trimmed`): met |
-| seeds whose calibration timed out | 1 (seed 13) | 0 | 0 | |
-| `trim_step_mv` | 1.319 mV | 1.394 mV | 1.431 mV | at most 1.5 (`slicer_trim_step`): met |
-| `trim_range_mv` | 38.42 mV | 41.03 mV | 41.63 mV | at least 45 (`slicer_trim_range`): **not met** |
+| `offset_raw_mv` (largest) / sigma | 37.3 / 16.9 mV | 37.8 / 17.5 mV | 37.0 / 16.5 mV | printed (stretch) |
+| `offset_trimmed_mv` | 3.41 mV | 2.47 mV | 4.59 mV | at most 10 (`slicer_offset_trimmed`): met |
+| seeds whose calibration timed out | 0 | 0 | 0 | |
+| `trim_step_mv` | 1.405 mV | 1.477 mV | 1.477 mV | at most 1.5 (`slicer_trim_step`): met |
+| `trim_range_mv` | 42.05 mV | 44.00 mV | 44.26 mV | at least 45 (`slicer_trim_range`): **not met, out of reach** |
 | `cal_residual_pct` (four switches on the lane's net) | 5.98 % | 7.49 % | 4.88 % | design aim 10 % |
-| `sensitivity_mv` | below 0.1 mV (0.025) | below 0.1 mV (0.026) | below 0.1 mV (0.021) | |
-| `aperture_ps` (after the clock pin's vdd/2 crossing) | 2.85 ps | 3.64 ps | 2.09 ps | |
+| `sensitivity_mv` | below 0.1 mV (0.024) | below 0.1 mV (0.026) | below 0.1 mV (0.021) | |
+| `aperture_ps` (after the clock pin's vdd/2 crossing) | 2.88 ps | 3.63 ps | 2.13 ps | |
 
-The trim's unit current comes from a replica of the input device (bias_gen's slicer branch), so
-its step moves 8 % over the corners instead of a factor of 2.35 with a fixed current; the step
-and range rows together need 3 % (docs/notes/slicer-trim-corner.md, the first recorded attempt).
-Seed 13 at tt (raw 37.2 mV) reaches code 0 without its decision turning: the calibration flags it
-as the logic's offset calibration would (time-out), and its offset at code 0 is counted.
+The 64-code sweep without mismatch finds each offset to 0.01 mV (the mismatch run to 0.1 mV), so
+a step carries no search resolution. The trim's unit current is a replica of the input device
+(gate at vdd) less a fixed share of the exact reference (bias_gen's slicer branch): the mean step
+sits 4.7 % (ss) and 5.3 % (ff) above tt, against 8 % with the first replica and a factor of 2.35
+with a fixed current; within a sweep the steps bow about 4 % from the centre to the ends. The
+step and range rows together need every step within 1.452 to 1.5 mV at every corner (3 %): after
+three recorded attempts the range row stands as out of reach, with the analysis of the references
+that could set the step (docs/notes/slicer-trim-corner.md). Off the corners the kept form is
+estimated (not measured) to reach a 1.52 mV step with slow devices and rfac 0.85.
 
 ### Interpolators (schematic, bench `pi`, 64 codes, each settled, lane load)
 
@@ -302,16 +309,23 @@ when training ends go into the transistor deck.
 - `lane.pd_eye_error_pct` (at most 20 %): 27.1 / 23.5 / 36.3 % at tt / ss / ff (above). The
   model's worst case holds patterns that 300 bits of PRBS7 do not, and its sampling instant sits
   3 to 9 ps late. First recorded figure; the row stays open.
-- `slicer.trim_range_mv` (at least 45 mV): 38.4 / 41.0 / 41.6 mV with the step row met; the first
-  recorded attempt (replica-biased unit current) is in docs/notes/slicer-trim-corner.md.
+- `slicer.trim_range_mv` (at least 45 mV): 42.05 / 44.00 / 44.26 mV with the step row met
+  (1.405 / 1.477 / 1.477 mV). Out of reach after three recorded attempts (a replica-biased unit;
+  the offsets resolved to 0.01 mV and the unit re-centred, which broke the step row at ff; the
+  replica at vdd less a share of the exact reference, kept): the two rows need every step within
+  3 % at every corner, and no reference here (vdd +-5 %, resistors +-15 %, the exact 20 uA, MOS
+  devices only) holds a step set by current over transconductance that closely; a seventh trim
+  bit would (docs/notes/slicer-trim-corner.md).
 - Stretch rows: the interpolator's step is 3.26 ps at tt and 4.24 ps at ff (light run) against
   3 ps.
 - The front end's offset is not calibrated: the slicers' calibration shorts each slicer's inputs
   after the front end and trims that slicer's own offset only; the front end's raw output offset
   over the 20-seed run (sigma 87 / 61 / 103 mV at tt / ss / ff) is larger than the eye, so with
   mismatch the lane would not carry data. The lane's transistors carry no mismatch.
-- One of the slicer bench's 20 seeds at tt (seed 13) cannot be calibrated (its decision does not
-  turn before code 0) and is flagged, as the logic flags it.
+- The slicer's trim range leaves little over the raw offset: the largest raw offset over the
+  20 seeds is 37.0 to 37.8 mV (sigma 16.5 to 17.5) against reaches of 42 to 46 mV, so about one
+  slicer in 200 would lie beyond the trim (three sigma is 51 mV); the calibration flags such a
+  slicer by name, as the logic bench's fourth case checks.
 - Bench cost: `model` about 15 CPU minutes a corner (aim 10), `pi` 40 to 60 (aim 15), the lane's
   transient about 3 CPU s a UI (aim 2.5).
 - Not built yet: the logic's flow (rows `flow_*`), the wire-load sweep (`wsens = 2`).
