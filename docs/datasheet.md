@@ -323,9 +323,10 @@ when training ends go into the transistor deck.
   over the 20-seed run (sigma 87 / 61 / 103 mV at tt / ss / ff) is larger than the eye, so with
   mismatch the lane would not carry data. The lane's transistors carry no mismatch.
 - The slicer's trim range leaves little over the raw offset: the largest raw offset over the
-  20 seeds is 37.0 to 37.8 mV (sigma 16.5 to 17.5) against reaches of 42 to 46 mV, so about one
-  slicer in 200 would lie beyond the trim (three sigma is 51 mV); the calibration flags such a
-  slicer by name, as the logic bench's fourth case checks.
+  20 seeds is 37.0 to 37.8 mV (sigma 16.5 to 17.5) against reaches of 42 to 46 mV: for a normal
+  distribution of that sigma (an estimate from 20 seeds), about one slicer in 90 at tt and ss and
+  one in 160 at ff lies beyond the trim; the calibration flags such a slicer by name, as the logic
+  bench's fourth case checks.
 - Bench cost: `model` about 15 CPU minutes a corner (aim 10), `pi` 40 to 60 (aim 15), the lane's
   transient about 3 CPU s a UI (aim 2.5).
 - Not built yet: the logic's flow (rows `flow_*`), the wire-load sweep (`wsens = 2`).
