@@ -2,8 +2,10 @@
 """Bench `model`: the link model at one corner (specification, sections 4 and 5).
 
 It measures its blocks itself at the corner (schematic, ngspice): the pulse and step responses
-of channel and front end at boost codes 0 to 3 (kascaderx/pulse.py), the slicer's trim step,
-residual offset, sensitivity and aperture (kascaderx/slicer_meas.py light), the front end's
+of channel and front end at boost codes 0 to 3 (kascaderx/pulse.py), the channel's own pulse
+response over 512 UI (pulse.channel_pulse: the tail the model carries past the front end's
+measured span), the slicer's trim step, residual offset, sensitivity and aperture
+(kascaderx/slicer_meas.py light), the front end's
 output offset over the mismatch run (kascaderx/frontend_meas.py offset_mismatch), the
 interpolator's phases, step and INL (kascaderx/pi_meas.py light);
 reads the CDR's loop parameters from rtl/cdr_defaults.svh; and runs the link model
@@ -41,7 +43,9 @@ PRINT = ["eye_height_mv", "eye_width_ui", "timing_margin_ui", "cdr_lock_us", "bo
          "budget_sensitivity_mv", "budget_total_mv", "pi_step_ps", "pi_inl_ps",
          "pi_transient_ps", "rj_ps", "aperture_ps", "trim_step_mv", "swing_mv",
          "compression_pct", "rise_fall_diff_mv", "kickback_ripple_mv", "tail_alpha",
-         "beyond_prbs7_mv", "pulse_alone_eye_mv", "pulse_alone_span_eye_mv"]
+         "beyond_prbs7_mv", "pulse_alone_eye_mv", "pulse_alone_span_eye_mv",
+         "tail_beyond_span_mv", "tail_gain", "tail_fit_rms_mv", "tail_step_ratio",
+         "coupling_mv_per_ui", "ref_drift_model_mv_per_ns"]
 
 
 def print_figures(out):

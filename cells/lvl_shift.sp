@@ -5,10 +5,32 @@
 *
 * Topology: Nbias (nmos_lvt, 4 fins) ends the bias line ib in a diode; Ntail_p, Ntail_n (20 fins
 * each) mirror it 5:1 into one tail a side (about 100 uA each at tt from ib = 20 uA). Nin_p, Nin_n
-* (nmos_slvt, 20 fins, 5 uA a fin for gm/Id near 13 /V) with Rl_p, Rl_n = 2 kOhm to vdd. Rd 8.1 kOhm
-* between the two sources degenerates the pair (no dc current flows in it, so the sources sit at the
-* same dc level and Rd changes no operating point): gain = 2 Rl / (Rd + 2/gm), about 0.46 (-6.8 dB)
-* at tt; at 600 mVppd of dc input it is 0.7 dB below its small-signal gain at tt (0.9 dB at ff).
+* (nmos_slvt, 20 fins, 5 uA a fin for gm/Id near 13 /V) with Rl_p, Rl_n = 2 kOhm to vdd. Between
+* the two sources, in series: Rda_p 4.05 kOhm, Rdb 5 kOhm with Cdb 150 fF across it, Rda_n 4.05 kOhm
+* (no dc current flows in them, so the sources sit at the same dc level and they change no
+* operating point). Above about 1 GHz Cdb shorts Rdb and the pair sees 8.1 kOhm: gain
+* 2 Rl / (8.1 kOhm + 2/gm), about 0.46 (-6.8 dB) at tt, as without Rdb. At low frequency it sees
+* 13.1 kOhm: 3.9 dB less (calculated, 2/gm = 0.6 kOhm from that gain). So the stage is a
+* low-frequency shelf, zero 1 / (2 pi Rdb Cdb) = 0.21 GHz, pole 0.33 GHz at tt (calculated): it
+* takes off the pulse the slowly decaying part of its tail that the two 2 GHz equaliser zeros
+* leave (the channel's skin-effect tail, about 2 to 30 UI after the main cursor). That tail is
+* what the peak-distortion worst case sums at the closing sign and a PRBS7 run does not set.
+* Sizing (pulse runs of kascaderx/pulse.py with the lane's slicers, boost code 2, tt, link model's
+* worst case at the data's centre against its PRBS7 eye over the lane's bits, schematic inputs):
+*   no Rdb: 183 / 244 mV (25 % apart), cursors beyond PRBS7's seven-bit reach 47 mV;
+*   Rdb 2.2 kOhm, Cdb 320 fF: 223 / 264 mV (16 %), 26 mV;
+*   Rdb 4 kOhm, Cdb 180 fF: 242 / 271 mV (11 %), 13 mV;
+*   Rdb 5 kOhm, Cdb 100 fF: 230 / 252 mV (9 %), 11 mV (Rdb Cdb too short);
+*   Rdb 5 kOhm, Cdb 150 fF: 248 / 272 mV (9 %), 7 mV: the values taken;
+*   Rdb 6 kOhm, Cdb 120 fF: 244 / 263 mV (7 %), 3 mV, the PRBS7 eye already falling.
+* With the values taken, ss and ff (Rdb Cdb moves by 0.72x to 1.32x over rfac and cfac): 212 / 228
+* mV (7 %) and 223 / 238 mV (6 %). The settled swing at the slicer input falls 2.0 dB (379 to 302 mV
+* at tt, code 2: the later stages compress less). The front end's gain from the pads at DC falls
+* 2.8 dB (code 3, tt: -9.1 dB), so its 8 GHz peaking over DC rises as much: code 3 19.0 / 18.4 /
+* 17.2 dB at tt / ss / ff (kascaderx/frontend_meas.py peaking, lane load); with the boost switch's
+* gate on its code bit instead of its inverse (code 3 boosting as code 1), 11.3 dB at ss.
+* At 600 mVppd of dc input the gain is below its small-signal gain (0.7 dB at tt, 0.9 dB at ff,
+* first cut without Rdb).
 * Output common mode: vdd - I_tail x Rl = 0.50 V at tt (0.48 V at ss, 0.51 V at ff). ib comes from
 * bias_gen's resistor-referenced source, I ~ (vdd - Vsg) / R, so I_tail x Rl scales with
 * vdd - Vsg and not with rfac: that is what holds the common mode over corners.
@@ -16,9 +38,9 @@
 * of input common mode (sweep 0.35 V to 0.70 V, frontend_op.sp at tt, ss and ff).
 * Saturation at ss, 0.665 V: tails 120 mV and pair 99 mV above vdsat (frontend_op.sp).
 * Current at tt: 2 x 99 uA from vdd (plus the 20 uA of ib, drawn through bias_gen).
-* Left for later: a small capacitor across Rd to lift the stage's own roll-off at 8 GHz; the
-* offset of its split tails, the largest part of the front end's output offset over the mismatch
-* run (65 mV of the 87 mV sigma at tt, code 0: docs/notes/frontend-offset.md).
+* Left for later: a small capacitor across Rda_p and Rda_n to lift the stage's own roll-off at
+* 8 GHz; the offset of its split tails, the largest part of the front end's output offset over
+* the mismatch run (65 mV of the 87 mV sigma at tt, code 0: docs/notes/frontend-offset.md).
 .subckt lvl_shift in_p in_n out_p out_n ib vdd vss
 Nbias ib ib vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Ntail_p sp ib vss vss nmos_lvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
@@ -27,7 +49,10 @@ Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 ps
 Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Rl_p vdd out_p {2000*rfac}
 Rl_n vdd out_n {2000*rfac}
-Rd sp sn {8100*rfac}
+Rda_p sp xd_p {4050*rfac}
+Rdb xd_p xd_n {5000*rfac}
+Cdb xd_p xd_n {150f*cfac}
+Rda_n xd_n sn {4050*rfac}
 Cw_in_p in_p vss 0.15f
 Cw_in_n in_n vss 0.15f
 Cw_out_p out_p vss 0.15f
@@ -35,4 +60,6 @@ Cw_out_n out_n vss 0.15f
 Cw_ib ib vss 0.15f
 Cw_sp sp vss 0.15f
 Cw_sn sn vss 0.15f
+Cw_xd_p xd_p vss 0.15f
+Cw_xd_n xd_n vss 0.15f
 .ends lvl_shift

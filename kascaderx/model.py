@@ -4,7 +4,8 @@ lane.pd_eye_error_pct). Every figure it makes is a **model** figure; its inputs 
 figures that the bench `model` measures at the same corner (benches/model.py):
 
 - the pulse and the full-swing rising and falling step responses of channel and front end at
-  each boost code (kascaderx/pulse.py, ngspice),
+  each boost code (kascaderx/pulse.py, ngspice), and the channel's own pulse response over 512 UI
+  (pulse.channel_pulse), which carries them past their measured span (ChannelTail),
 - the slicer's trim step, residual offset after calibration, sensitivity and aperture
   (kascaderx/slicer_meas.py light),
 - the front end's output offset over the mismatch run (kascaderx/frontend_meas.py),
@@ -58,7 +59,7 @@ LOCK_BOUND_MIN_US = 4.0
 WORD_PS = 2000.0
 T_CK0_PS = 7.5           # the bench's 0-degree clock source crosses vdd/2 7.5 ps into its period
 PHASE_GRID_PS = 0.25
-TAIL_UI = 4096           # the pulse and steps are carried this far by the tail extension
+TAIL_UI = 4096           # the worst case's horizon (UI); the channel run's tail ends at 512 UI
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CDR_DEFAULTS = ROOT / "rtl" / "cdr_defaults.svh"
 CDR_NAMES = ("CDR_FRAC", "CDR_KP", "CDR_KI", "CDR_UPDATE_WORDS", "CDR_LATENCY_WORDS")
@@ -89,7 +90,9 @@ class Responses:
     bit (kascaderx/pulse.py, schematic), carried as the model uses them:
 
       p(t)  the pulse (one bit of one in a long run of zeros, less the run of zeros), measured to
-            its span S, then its power-law tail (fit_alpha, extend_tail);
+            its span S, then the channel's own settling at the front end's fitted gain
+            (ChannelTail, fit_tail_gain: the measured tail); without a channel run, a power
+            law fitted to the pulse's end (fit_alpha, extend_tail);
       r(t)  the rising step, 0 -> swing, and F(t) the falling step taken as swing - level, 0 ->
             swing, both at the transmitter's full swing;
       swing the settled one-to-zero level: twice the long run of zeros' settled level (the
@@ -100,14 +103,20 @@ class Responses:
     tail, taken off: r(t) = rise(t) - p(t + after_pulse_ui UI). Its falling edge comes after
     the ones' own step_ui UI, before they settle, so the measured fall carries the rest of the
     rise: F(t) = r(t + step_ui UI) - fall(t). Beyond S each step approaches the swing as the
-    remaining sum of the pulse's tail does, swing - (swing - r(S)) (t / S)^(1 - alpha); the rest
+    channel's own step approaches its settled level, swing - (swing - r(S)) R(t) / R(S) with R
+    the channel step still to come (ChannelTail.remaining; without a channel run, as the sum of
+    the power-law tail, (t / S)^(1 - alpha)). With the channel run and the run's geometry
+    (zero_start_ui, ref_window_ui from pulse.extract), the measured pulse, rise and fall are
+    first taken against the run of zeros as it goes on settling (ChannelTail.zero_run_bias at
+    the fitted gain) instead of the frozen profile of the reference window. The rest
     of the rise that the fall carries is that smooth tail plus the ones' 8 GHz ripple (the
     slicers' kickback in the ones' state, the rise's last two clock periods less their mean).
     rise_fall_diff_mv: the largest difference of r and F over one clock period's mean, from one
     period to SYM_UI[1] UI after the edge (rise_fall_diff_raw_mv: the same without the mean)."""
 
     def __init__(self, t_s, pulse_v, rise_v, fall_v, zero_level_v, ones_level_v=None,
-                 after_pulse_ui=None, step_ui=None):
+                 after_pulse_ui=None, step_ui=None, channel=None, zero_start_ui=None,
+                 ref_window_ui=None):
         t = _arr(t_s, "t") * 1e12
         if t.size < 64 or np.any(np.diff(t) <= 0) or abs(t[0]) > 1e-6:
             raise ModelError("t must start at 0 and increase, with at least 64 points")
@@ -127,21 +136,46 @@ class Responses:
         self.swing = -2.0 * zl
         self.ones_level = None if ones_level_v is None else float(ones_level_v) * 1e3
         self.span = S = float(t[-1])
-        self.t_meas, self.p_meas, self.rise_meas, self.fall_meas = t, p, rise, fall
         self.t_peak = float(t[int(np.argmax(p))])
-        self.alpha = fit_alpha(t, p, self.dt)
         per = max(1, int(round(2 * UI_PS / self.dt)))
         # extended grid: the measured one, then geometric out to TAIL_UI UI
         x = S * np.geomspace(1.0 + 0.5 * self.dt / S, TAIL_UI * UI_PS / S, 600)
         self.t = np.concatenate([t, x])
-        p_end = float(np.mean(p[-per:]))
         s_end = S - UI_PS                      # the centre of the last two UI
-        self.p = np.concatenate([p, extend_tail(x, p_end, s_end, self.alpha, power=-1)])
+        self.tail = None
+        self.zero_start_ui, self.ref_window_ui = zero_start_ui, ref_window_ui
+        if channel is not None:
+            # the measured tail: the channel's own run carries the pulse and the steps past S
+            self.tail = ChannelTail(channel, self.t_peak)
+            u = self.tail.pulse_shape(t)
+            b = (self.tail.zero_run_bias(t, zero_start_ui, ref_window_ui)
+                 if zero_start_ui is not None else np.zeros_like(t))
+            g, rms = fit_tail_gain(t, p, u + b, self.dt)
+            self.tail.gain, self.tail.fit_rms_mv = g, rms
+            if zero_start_ui is not None:
+                # against the run of zeros as it goes on settling, not its frozen profile
+                a_ui = after_pulse_ui or 0
+                p = p - g * b
+                rise = rise - g * self.tail.zero_run_bias(t + a_ui * UI_PS, zero_start_ui,
+                                                          ref_window_ui)
+                fall = fall - g * self.tail.zero_run_bias(t + (a_ui + (step_ui or 0)) * UI_PS,
+                                                          zero_start_ui, ref_window_ui)
+            self.alpha = None
+        else:
+            self.alpha = fit_alpha(t, p, self.dt)
+        self.t_meas, self.p_meas, self.rise_meas, self.fall_meas = t, p, rise, fall
+        p_end = float(np.mean(p[-per:]))
+        if self.tail is not None:
+            p_x = self.tail.gain * self.tail.pulse_shape(x, dc_only=True)
+        else:
+            p_x = extend_tail(x, p_end, s_end, self.alpha, power=-1)
+        self.p = np.concatenate([p, p_x])
         self.r = self.F = None
         r = rise - (self.at("p", t + after_pulse_ui * UI_PS) if after_pulse_ui else 0.0)
         r_end = float(np.mean(r[-per:]))
-        r_full = np.concatenate([r, self.swing - extend_tail(x, self.swing - r_end, s_end,
-                                                              self.alpha, power=0)])
+        r_full = np.concatenate([r, self.swing - self._rest(x, self.swing - r_end, s_end)])
+        if self.tail is not None:
+            self.tail.step_ratio = (self.swing - r_end) / self.tail.remaining(s_end)
         if step_ui:
             # the ones' level the fall starts from: the rise carried on (its smooth tail) plus
             # the ones' own 8 GHz ripple (the slicers' kickback in that state), whose profile is
@@ -159,8 +193,7 @@ class Responses:
         else:
             F = self.swing - fall
         F_end = float(np.mean(F[-per:]))
-        F_full = np.concatenate([F, self.swing - extend_tail(x, self.swing - F_end, s_end,
-                                                              self.alpha, power=0)])
+        F_full = np.concatenate([F, self.swing - self._rest(x, self.swing - F_end, s_end)])
         k_per = int(round(PERIOD_PS / self.dt))
         ker = np.ones(k_per) / k_per
         near = (t >= PERIOD_PS) & (t <= SYM_UI[1] * UI_PS)
@@ -182,6 +215,14 @@ class Responses:
         self.ripple_mv = float(np.ptp(prof)) / 2 if step_ui else 0.0
         self.r_end_mv, self.F_end_mv = r_end, F_end
 
+    def _rest(self, x, rest_end, s_end):
+        """A step's remaining distance to the swing at x (ps, beyond S), rest_end at s_end: as
+        the channel's own step approaches its settled level (measured tail), or as the sum of
+        a power-law pulse tail (no channel run)."""
+        if self.tail is not None:
+            return rest_end * self.tail.remaining(x) / self.tail.remaining(s_end)
+        return extend_tail(x, rest_end, s_end, self.alpha, power=0)
+
     def at(self, which, times):
         """Interpolated response ('p', 'r' or 'F') at times (ps): 0 before the launch, the
         tail's end value after TAIL_UI UI."""
@@ -192,7 +233,8 @@ class Responses:
 
 
 def fit_alpha(t, p, dt, fit_ui=(16, 32), ui=UI_PS):
-    """The power of the pulse's tail (model): p(t) = A (t / UI)^-alpha fitted (least squares in
+    """The power of the pulse's tail (model; used only without a channel run, e.g. on a pulse
+    read from a file): p(t) = A (t / UI)^-alpha fitted (least squares in
     log-log) to the pulse's two-UI means from fit_ui[0] UI to its end (at most fit_ui[1] UI).
     The channel's skin effect and dielectric loss leave a tail that decays as a power of time.
     Returns None when the tail is not a positive, decaying power above 1 (then the responses
@@ -220,6 +262,137 @@ def extend_tail(x, y_end, x_end, alpha, power):
         return np.zeros_like(x)
     k = -alpha if power == -1 else 1 - alpha
     return y_end * (x / x_end) ** k
+
+
+TAIL_FIT_UI = (16, 32)   # the part of the measured pulse (UI after the launch) the tail is fitted to
+SETTLED_TOL = 1e-4       # the channel's run has settled when its last quarter moves less than this
+                         # fraction of its peak (what is left is the coupling's slow return)
+
+
+class ChannelTail:
+    """The measured tail (model's use of a schematic run): the channel's own pulse response c(t)
+    at the pads (kascaderx/pulse.py channel_pulse, ngspice: the channel is linear), which the
+    front end passes at its low-frequency gain once the pulse has passed through it. Shapes on
+    the front end's time axis (ps from the launch, mV of the channel's run), shifted by d, the
+    front end's delay (its pulse's peak less the channel's):
+
+      pulse_shape(t)    c(t - d); with dc_only, less the coupling's level (below);
+      remaining(t)      the channel's step (the sum of its pulse one UI apart, without the
+                        coupling's level) still to come at t: how a step approaches its swing;
+      zero_run_bias(t)  how the pulse run's long run of zeros moves after its reference window:
+                        the run starts with the transmitter's move from its mid level to the
+                        zero level (half a step), whose channel tail is still settling when the
+                        single one comes; the run's responses are taken against the frozen
+                        profile of the window, and this is what that leaves in them.
+
+    The coupling's level: the 100 nF capacitors return the pads to 0 V over about 10 us, so
+    past the channel's own settling its pulse sits at a small, nearly constant negative level
+    (coupling_mv: the mean of the run's last quarter, which must have stopped moving by
+    SETTLED_TOL of the peak, else the run was too short). The model leaves that slow return out
+    of the peak-distortion sum (a baseline wander set by the data's running disparity, not
+    intersymbol interference from a bit's neighbours): beyond the front end's measured span the
+    pulse is the channel's own settling less that level, zero past the channel's run, and the
+    steps go to the swing. coupling_mv is stated (per UI, at the front end: times the gain).
+
+    gain (fit_tail_gain), fit_rms_mv and step_ratio ((swing - r(S)) / remaining(S), which
+    equals gain when the rising step and the pulse see the same low-frequency gain) are set by
+    Responses."""
+
+    def __init__(self, channel, t_peak_ps):
+        if not isinstance(channel, dict) or "t" not in channel or "v" not in channel:
+            raise ModelError("channel run: a dict with 't' (s) and 'v' (V) is needed")
+        ct = _arr(channel["t"], "channel t") * 1e12
+        cv = _arr(channel["v"], "channel v", ct.size) * 1e3
+        if ct.size < 64 or abs(ct[0]) > 1e-6 or np.any(np.diff(ct) <= 0):
+            raise ModelError("channel run: t must start at 0 and increase, with 64 points or more")
+        h = float(np.mean(np.diff(ct)))
+        if np.ptp(np.diff(ct)) > 1e-6 * h:
+            raise ModelError("channel run: t must be a uniform grid")
+        m = UI_PS / h
+        if abs(m - round(m)) > 1e-6:
+            raise ModelError("channel run: its grid does not divide the UI")
+        m = int(round(m))
+        n_ui = int((ct.size - 1) // m)
+        if n_ui < 64:
+            raise ModelError(f"channel run: {n_ui} UI, too short for its tail")
+        if not cv.max() > 0:
+            raise ModelError("channel run: the pulse never rises above 0")
+        q = n_ui // 4
+        last = cv[-q * m:]
+        half = last.size // 2
+        moved = abs(float(np.mean(last[half:]) - np.mean(last[:half])))
+        if moved > SETTLED_TOL * float(cv.max()):
+            raise ModelError(f"channel run: its tail still moves {1e3 * moved:.2f} uV over its "
+                             f"last quarter ({n_ui} UI): not settled")
+        self.coupling_mv = float(np.mean(last))
+        self.h, self.m, self.n_ui = h, m, n_ui
+        self.ct, self.cv = ct, cv
+        self.c_dc = cv - self.coupling_mv
+        self.d = float(t_peak_ps - ct[int(np.argmax(cv))])
+
+        def steps(c):
+            n = int(np.ceil(c.size / m))
+            pad = np.zeros(n * m)
+            pad[:c.size] = c
+            return np.cumsum(pad.reshape(n, m), axis=0).ravel()[:c.size]
+        self.s_full = steps(cv)
+        self.s_dc = steps(self.c_dc)
+        self.s_inf = float(np.mean(self.s_dc[-m:]))
+        self.gain = self.fit_rms_mv = self.step_ratio = None
+
+    def pulse_shape(self, t, dc_only=False):
+        c = self.c_dc if dc_only else self.cv
+        return np.interp(np.asarray(t, float) - self.d, self.ct, c, left=0.0, right=0.0)
+
+    def remaining(self, t):
+        y = np.asarray(t, float) - self.d
+        return self.s_inf - np.interp(y, self.ct, self.s_dc, left=0.0, right=self.s_inf)
+
+    def _zero_run(self, t, zero_start_ui):
+        y = np.asarray(t, float) - self.d - zero_start_ui * UI_PS
+        if np.any(y > self.ct[-1]):
+            raise ModelError("channel run: too short for the pulse run's run of zeros")
+        return -0.5 * np.interp(y, self.ct, self.s_full, left=0.0)
+
+    def zero_run_bias(self, t, zero_start_ui, ref_window_ui):
+        """The run of zeros' level at t less its mean over the reference window (channel mV)."""
+        a, b = (float(v) for v in ref_window_ui)
+        if not b > a:
+            raise ModelError("reference window: its end must follow its start")
+        w = np.arange(a * UI_PS, b * UI_PS, self.h)
+        return self._zero_run(t, zero_start_ui) - float(np.mean(self._zero_run(w, zero_start_ui)))
+
+    def ref_drift_mv_per_ns(self, zero_start_ui, ref_window_ui):
+        """The drift that pulse.py reads from its reference window (the second half's mean less
+        the first's, over half the window), as this run predicts it at the front end."""
+        a, b = (float(v) for v in ref_window_ui)
+        mid = (a + b) / 2
+        w1 = np.arange(a * UI_PS, mid * UI_PS, self.h)
+        w2 = np.arange(mid * UI_PS, b * UI_PS, self.h)
+        z = lambda w: float(np.mean(self._zero_run(w, zero_start_ui)))
+        return self.gain * (z(w2) - z(w1)) / ((mid - a) * UI_PS) * 1e3
+
+
+def fit_tail_gain(t, p, u, dt, fit_ui=TAIL_FIT_UI, ui=UI_PS):
+    """The front end's gain on the channel's tail (model): least squares of the pulse's two-UI
+    means from fit_ui[0] UI to its end (at most fit_ui[1] UI) against those of the shape u (the
+    channel's pulse with the run of zeros' bias, on t). Returns (gain, rms misfit in mV); raises
+    if the window holds fewer than three means or the fitted gain is not positive."""
+    per = int(round(2 * ui / dt))
+    k0 = int(fit_ui[0] * ui / dt)
+    k1 = min(p.size, int(fit_ui[1] * ui / dt) + 1)
+    ys, us = [], []
+    for k in range(k0, k1 - per + 1, per):
+        ys.append(float(np.mean(p[k:k + per])))
+        us.append(float(np.mean(u[k:k + per])))
+    ys, us = np.array(ys), np.array(us)
+    if ys.size < 3 or not np.sum(us * us) > 0:
+        raise ModelError("tail fit: the window holds too little of the pulse or the channel")
+    g = float(np.sum(ys * us) / np.sum(us * us))
+    if not g > 0:
+        raise ModelError(f"tail fit: gain {g:.3g}, not positive: the pulse's tail and the "
+                         "channel's do not agree in sign")
+    return g, float(np.sqrt(np.mean((ys - g * us) ** 2)))
 
 
 # =========================================================================== peak distortion
@@ -673,6 +846,29 @@ def code_eyes(resp, grid=PHASE_GRID_PS):
     return taus, eye, pd_ext, pd_span
 
 
+def tail_figures(resp, tau):
+    """What the tail past the measured span holds (model): the sum of the pulse's cursor
+    magnitudes beyond the span at instant tau (tail_beyond_span_mv), and, with the channel's
+    run, the fitted gain, its rms misfit over the fit window, the steps' own ratio, the
+    coupling's level a UI at the front end (stated, left out of the worst case) and the run of
+    zeros' drift that the channel run predicts (against pulse.py's reading of it). NaN where
+    there is no channel run."""
+    c, main = cursors(lambda x: resp.at("p", x), tau)
+    k = np.arange(c.size) - main
+    beyond = float(np.sum(np.abs(c[tau + k * UI_PS > resp.span])))
+    nan = float("nan")
+    T = resp.tail
+    out = {"tail_beyond_span_mv": beyond, "tail_gain": nan, "tail_fit_rms_mv": nan,
+           "tail_step_ratio": nan, "coupling_mv_per_ui": nan, "ref_drift_model_mv_per_ns": nan}
+    if T is not None:
+        out.update({"tail_gain": T.gain, "tail_fit_rms_mv": T.fit_rms_mv,
+                    "tail_step_ratio": T.step_ratio, "coupling_mv_per_ui": T.gain * T.coupling_mv})
+        if resp.zero_start_ui is not None:
+            out["ref_drift_model_mv_per_ns"] = T.ref_drift_mv_per_ns(resp.zero_start_ui,
+                                                                     resp.ref_window_ui)
+    return out
+
+
 def beyond_prbs7(resp, tau):
     """What the worst case holds that PRBS7 cannot (model): the sum of the pulse's cursor
     magnitudes outside the seven-bit window (main cursor and six neighbours, placed to hold the
@@ -701,10 +897,11 @@ def cdr_settle(resp, pi, slicer, params, ppm=0.0, words=1500, start_code=0, seed
 
 
 def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
-         lock_starts=(0, 16, 32, 48), settle_words=1500, lock_words=(3000, 7500)):
+         lock_starts=(0, 16, 32, 48), settle_words=1500, lock_words=(3000, 7500), channel=None):
     """The whole link model at one corner (every figure a model figure). responses: pulse.py's
     {code: {...}}; slicer: slicer_meas.light's; frontend: frontend_meas.offset_mismatch's; pi:
-    pi_meas.light's; params: read_cdr_defaults'. Returns a plain dict (see benches/model.py)."""
+    pi_meas.light's; params: read_cdr_defaults'; channel: pulse.channel_pulse's (None: the
+    responses end in a power-law tail, Responses). Returns a plain dict (see benches/model.py)."""
     t_cpu = time.process_time()
     say = log or (lambda *a: None)
     _need(slicer, ("trim_step_mv", "residual_offset_mv", "sensitivity_mv", "aperture_ps"), "slicer")
@@ -721,7 +918,9 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
     for code in sorted(int(c) for c in responses):
         r = responses[code] if code in responses else responses[str(code)]
         R = Responses(r["t"], r["pulse"], r["rise"], r["fall"], r["zero_level_v"],
-                      r.get("ones_level_v"), r.get("after_pulse_ui"), r.get("step_ui"))
+                      r.get("ones_level_v"), r.get("after_pulse_ui"), r.get("step_ui"),
+                      channel=channel, zero_start_ui=r.get("zero_start_ui"),
+                      ref_window_ui=r.get("ref_window_ui"))
         taus, eye, pd_ext, pd_span = code_eyes(R)
         a, b, w = open_span(taus, eye)
         if w == 0:
@@ -836,6 +1035,7 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
         "compression_pct": 100 * (1 - float(np.sum(R.at("p", P["cdr_tau_ps"] + UI_PS * np.arange(-16, TAIL_UI + 1)))) / R.swing),
         "rise_fall_diff_mv": R.rise_fall_diff_mv,
         "tail_alpha": R.alpha if R.alpha is not None else float("nan"),
+        **tail_figures(R, P["cdr_tau_ps"]),
         "beyond_prbs7_mv": beyond_prbs7(R, P["cdr_tau_ps"]),
         "pulse_alone_eye_mv": float(np.interp(P["cdr_tau_ps"], taus, P["pd_ext"])),
         "pulse_alone_span_eye_mv": float(np.interp(P["cdr_tau_ps"], taus, P["pd_span"])),
@@ -884,7 +1084,7 @@ def measure_and_model(run, folder, log=None, **link_args):
     the model's figures (see model.link), "boost_code", "pulse_t_s" and "pulse_v" (the pulse at
     the picked code), "ckd_phase_ps", "cke_phase_ps", "aperture_ps", "trim_step_mv",
     "residual_offset_mv", "frontend_offsets_mv", "pi_step_ps", "pi_inl_ps", "cdr_params",
-    "responses_summary", and "cpu_s" for each part."""
+    "responses_summary", and "cpu_s" for each part (the channel's own run among them)."""
     say = log or (lambda *a: None)
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -896,6 +1096,10 @@ def measure_and_model(run, folder, log=None, **link_args):
     resp = pulse.responses(run, folder / "pulse", CODES)
     cpu["pulse"] = _cpu() - c0
     say(f"pulse responses: {cpu['pulse']:.0f} CPU s")
+    c0 = _cpu()
+    channel = pulse.channel_pulse(run, folder / "channel")
+    cpu["channel"] = _cpu() - c0
+    say(f"channel pulse ({channel['span_ui']} UI): {cpu['channel']:.0f} CPU s")
     blocks = {}
     for key, _, name in BLOCKS:
         c0 = _cpu()
@@ -904,7 +1108,7 @@ def measure_and_model(run, folder, log=None, **link_args):
         say(f"{key}.{name}: {cpu[key]:.0f} CPU s")
     c0 = _cpu()
     out = link(resp, blocks["slicer"], blocks["frontend"], blocks["pi"], params, log=say,
-               **link_args)
+               channel=channel, **link_args)
     cpu["model"] = _cpu() - c0
     code = out["boost_code"]
     out.update({

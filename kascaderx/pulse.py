@@ -246,6 +246,8 @@ def extract(t, v, tx, dt=DT):
             "settled_v": ones_level - zero_level,
             "ref_drift_mv_per_ns": drift * 1e3 * 1e-9,
             "after_pulse_ui": PULSE_TAIL + 1, "step_ui": STEP,
+            "zero_start_ui": -(HOLD_UI + PULSE_BIT),
+            "ref_window_ui": [REF_END_UI - REF_PERIODS * PERIOD / UI, REF_END_UI],
             "pulse_tail_end_mv": float(np.mean(tail)) * 1e3}
 
 
@@ -295,6 +297,92 @@ def responses(run, folder, codes=(0, 1, 2, 3)):
     with ThreadPoolExecutor(max_workers=runenv.jobs()) as pool:
         done = {code: pool.submit(one, code) for code in codes}
         return {code: f.result() for code, f in done.items()}
+
+
+# The channel's own run (linear: R, L and C only), for the tail the model carries past SPAN.
+CHANNEL_UI = 512         # its span after the single one's launch (32 ns)
+CHANNEL_LAUNCH_UI = 8    # the single one's launch after time 0
+CHANNEL_T_STEP = 2e-12   # print step and largest step
+CHANNEL_DT = 0.5e-12     # grid of the returned response (UI / 125)
+PAD_WIRE_F = 2e-15       # rx_frontend's pad wire, a side
+
+
+def write_channel_deck(run, folder, n_ui=CHANNEL_UI, t_max=CHANNEL_T_STEP):
+    """The channel alone (benches/fixtures/channel.sp, coupling and pads) between the bench
+    transmitter's 50 Ohm a side and the receiver's 50 Ohm a side termination with the front
+    end's pad wire, sending one bit of one at the transmitter's full swing (each side moves by
+    vod_oc / 2 = 0.6 V open circuit, 25 ps edges centred on the bit's boundaries) from a
+    differential 0 V that has held since time 0. The channel is linear, so this is its response
+    to a single one in any settled run of zeros. Returns (deck, launch time (s), tstop, data file)."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    tl = CHANNEL_LAUNCH_UI * UI
+    tr = prbs.TR
+    tstop = tl + n_ui * UI
+    amp = 1.2 / 2             # vod_oc / 2: a side's move from a zero to a one, open circuit
+
+    def src(sign):
+        a = sign * amp
+        return (f"PWL(0 0 {tl - tr / 2:.6e} 0 {tl + tr / 2:.6e} {a:g} {tl + UI - tr / 2:.6e} "
+                f"{a:g} {tl + UI + tr / 2:.6e} 0)")
+    out = folder / "channel_pulse.txt"
+    lines = runenv.deck_head(run, f"kascaderx channel pulse run, corner {run.corner} (the "
+                             "channel does not change with the corner)")
+    lines += [
+        f".include {ROOT / 'benches' / 'fixtures' / 'channel.sp'}",
+        "Xch tx_p tx_n pad_p pad_n channel",
+        f"Vsp src_p 0 {src(+1)}",
+        f"Vsn src_n 0 {src(-1)}",
+        "Rsp src_p tx_p 50",
+        "Rsn src_n tx_n 50",
+        "Rtp pad_p 0 50",
+        "Rtn pad_n 0 50",
+        f"Cwp pad_p 0 {PAD_WIRE_F:g}",
+        f"Cwn pad_n 0 {PAD_WIRE_F:g}",
+        ".save v(pad_p) v(pad_n)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"tran {t_max:g} {tstop:.6e} 0 {t_max:g}",
+        f"wrdata {out} v(pad_p) v(pad_n)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / "channel_pulse.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, tl, tstop, out
+
+
+def channel_grid(t, v, t_launch, n_ui, dt=CHANNEL_DT):
+    """The channel's pulse on the grid 0, dt, .. n_ui UI from its launch (volts); raises if the
+    run does not cover it, if a value is not finite, or if the pulse does not rise above 0."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 10 or t.shape != v.shape or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("channel run: too few points, a value not finite or time not increasing")
+    grid = np.arange(0.0, n_ui * UI + dt / 2, dt)
+    if t_launch + grid[-1] > t[-1] * (1 + 1e-9) or t_launch < t[0]:
+        raise MeasureError(f"channel run: ends at {t[-1]:.4e} s, short of "
+                           f"{t_launch + grid[-1]:.4e} s")
+    c = np.interp(t_launch + grid, t, v)
+    if not c.max() > 0:
+        raise MeasureError("channel run: the pulse never rises above 0")
+    return grid, c
+
+
+def channel_pulse(run, folder, n_ui=CHANNEL_UI):
+    """The channel's pulse response at the pads (differential, volts) to one bit of one at the
+    transmitter's full swing, from its launch, on a CHANNEL_DT grid to n_ui UI (ngspice,
+    linear): {"t", "v", "dt_s", "span_ui", "dc_gain"} (dc_gain: the pulse's sum over its span
+    per UI against the 1.2 V open-circuit step)."""
+    deck, tl, tstop, out = write_channel_deck(run, folder, n_ui)
+    runenv.ngspice(deck, run, deck.with_suffix(".log"))
+    tt, w = measure.read_wrdata(out, ["v(pad_p)", "v(pad_n)"])
+    g, c = channel_grid(tt, w["v(pad_p)"] - w["v(pad_n)"], tl, n_ui)
+    return {"t": g.tolist(), "v": c.tolist(), "dt_s": CHANNEL_DT, "span_ui": n_ui,
+            "dc_gain": float(np.sum(c) * CHANNEL_DT / UI / 1.2)}
 
 
 def write_csv(path, t, v, comment):

@@ -267,6 +267,9 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
         return fakes[name]
     monkeypatch.setattr(model, "block_function", fake_block)
     monkeypatch.setattr(pulse, "responses", lambda run, folder, codes: fake_responses())
+    ch_t, ch_v = synthetic_channel()
+    monkeypatch.setattr(pulse, "channel_pulse",
+                        lambda run, folder: {"t": ch_t, "v": ch_v, "span_ui": 512})
     real = model.read_cdr_defaults
     monkeypatch.setattr(model, "read_cdr_defaults",
                         lambda: real(CASES / "cdr_defaults_standin.svh"))
@@ -279,6 +282,7 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
     d, e = lane.step(0)
     assert len(d) == 8 and len(e) == 8
     assert 0 <= out["sample_phase_ps"] < 62.5
+    assert out["tail_gain"] > 0 and math.isnan(out["tail_alpha"])    # the channel's tail is used
     import json
     json.dumps({k: v for k, v in out.items()})      # plain, serialisable
 
@@ -321,3 +325,116 @@ def test_link_unlocked_cdr_gives_a_lower_bound_or_fails(monkeypatch):
                      lock_starts=(0,), settle_words=600, lock_words=(3200,))
     assert out["cdr_lock_us"] == pytest.approx(3200 * 2e-3 - 2.0)             # 6.4 us - 2 us hold
     assert out["cdr_lock_us"] > 4.0 and out["cdr_unlocked_runs"] == 2
+
+
+# ---------------------------------------------------------------- the measured tail
+
+def synthetic_channel(n_ui=512, h=0.5, tau_ui=14.0, a_tail=8.0, coupling=-0.004, peak=220.0):
+    """A channel pulse (s, V) with a known tail: a smoothed one-UI main part at 540 ps, an exponential
+    tail of a_tail mV and tau_ui UI from 600 ps on, and a constant coupling level from 600 ps."""
+    t = np.arange(0.0, n_ui * UI + h / 2, h)
+    # the main part: one UI's rectangle smoothed (30 ps), so that its sum one UI apart is a
+    # smooth step, as a channel's pulse to a bit is
+    from scipy.special import erf
+    e = lambda x: 0.5 * (1 + erf(x / (30.0 * np.sqrt(2))))
+    c = peak * (e(t - 540.0 + UI / 2) - e(t - 540.0 - UI / 2))
+    on = onset(t)
+    c += on * (a_tail * np.exp(-(t - 600.0) / (tau_ui * UI)) + coupling)
+    return t * 1e-12, c * 1e-3
+
+
+def onset(t):
+    """A smooth start at 600 ps, about 3 UI wide (its sum one UI apart does not ripple)."""
+    return 1.0 / (1.0 + np.exp(-(np.asarray(t) - 600.0) / 60.0))
+
+
+def channel_steps(c_mv, h=0.5):
+    m = int(round(UI / h))
+    n = int(np.ceil(c_mv.size / m))
+    pad = np.zeros(n * m)
+    pad[:c_mv.size] = c_mv
+    return np.cumsum(pad.reshape(n, m), axis=0).ravel()[:c_mv.size]
+
+
+def fe_from_channel(ch_t, ch_v, g=0.6, d=10.0, dc_only=True, coupling=-0.004):
+    """A linear front end on a 32 UI span: p = g c(t - d), r = F = g (channel step)(t - d)."""
+    ct = np.array(ch_t) * 1e12
+    cv = np.array(ch_v) * 1e3
+    cdc = cv - (coupling if dc_only else 0.0) * onset(ct)
+    s = channel_steps(cdc)
+    t = np.arange(0.0, 32 * UI + 0.125, 0.25)
+    p = g * np.interp(t - d, ct, cdc, left=0.0)
+    r = g * np.interp(t - d, ct, s, left=0.0)
+    swing = g * s[-1]
+    return t, p, r, swing, (lambda x: g * np.interp(np.asarray(x) - d, ct, cdc, left=0.0, right=0.0)), \
+        (lambda x: g * np.interp(np.asarray(x) - d, ct, s, left=0.0, right=s[-1]))
+
+
+def test_channel_tail_known_decaying_tail():
+    ch_t, ch_v = synthetic_channel()
+    t, p, r, swing, p_true, r_true = fe_from_channel(ch_t, ch_v)
+    R = model.Responses(t * 1e-12, p * 1e-3, r * 1e-3, (swing - r) * 1e-3, -swing / 2e3,
+                        channel={"t": ch_t, "v": ch_v})
+    assert R.alpha is None and R.tail is not None
+    assert R.tail.gain == pytest.approx(0.6, rel=0.01)          # a factor of 2 would show
+    assert R.tail.coupling_mv == pytest.approx(-0.004, rel=1e-3)
+    assert R.tail.d == pytest.approx(10.0, abs=0.5)
+    x = np.array([2100.0, 3000.0, 5000.0, 10000.0])             # past the 2000 ps span
+    assert np.allclose(R.at("p", x), p_true(x), atol=0.01 * p_true(x[0]))
+    assert np.allclose(R.at("r", x), r_true(x), atol=0.3)        # the rest at 2100 ps: 14 mV
+    assert np.allclose(R.at("F", x), r_true(x), atol=0.3)
+    assert R.tail.step_ratio == pytest.approx(0.6, rel=0.02)
+    assert R.at("p", 40000.0) == 0.0                            # past the channel's run: none
+    # the tail past the span is the exponential's: its known sum, not a power law's
+    tau = 14.0 * UI
+    c_end = 0.6 * 8.0 * np.exp(-(2000.0 + UI / 2 - 10.0 - 600.0) / tau)
+    known = c_end / (1 - np.exp(-UI / tau))
+    k = np.arange(1, 4000)
+    got = np.sum(R.at("p", 2000.0 + UI / 2 + (k - 1) * UI))
+    assert got == pytest.approx(known, rel=0.02)
+
+
+def test_channel_tail_non_decaying_and_garbled():
+    # a tail still moving at the run's end (tau 200 UI over 256 UI) cannot be carried
+    ch_t, ch_v = synthetic_channel(n_ui=256, tau_ui=200.0)
+    t, p, r, swing, _, _ = fe_from_channel(*synthetic_channel())
+    args = (t * 1e-12, p * 1e-3, r * 1e-3, (swing - r) * 1e-3, -swing / 2e3)
+    with pytest.raises(model.ModelError):
+        model.Responses(*args, channel={"t": ch_t, "v": ch_v})
+    ch_t, ch_v = synthetic_channel()
+    bad = np.array(ch_v)
+    bad[100] = np.nan
+    for ch in ({"t": ch_t, "v": bad}, {"t": ch_t[:2000], "v": ch_v[:2000]},
+               {"t": ch_t[::-1], "v": ch_v}, {"t": ch_t}, {"t": ch_t, "v": -np.array(ch_v)}):
+        with pytest.raises(model.ModelError):
+            model.Responses(*args, channel=ch)
+    # a front-end tail of the other sign than the channel's: no positive gain
+    with pytest.raises(model.ModelError):
+        model.Responses(t * 1e-12, (p - 2 * p * (t > 1200)) * 1e-3, r * 1e-3,
+                        (swing - r) * 1e-3, -swing / 2e3, channel={"t": ch_t, "v": ch_v})
+
+
+def test_zero_run_bias_known():
+    """The pulse run's run of zeros, against its frozen reference: known from the channel's step."""
+    ch_t, ch_v = synthetic_channel(coupling=0.0)
+    T = model.ChannelTail({"t": ch_t, "v": ch_v}, 540.0)
+    assert T.d == pytest.approx(0.0, abs=0.5)
+    tau = 14.0 * UI
+    # past the main part, the step still to come is a_tail e^(-(y - 600)/tau) / (1 - e^(-UI/tau))
+    def z(t):
+        y = t + 82 * UI
+        s_inf = float(T.s_inf)
+        return -0.5 * (s_inf - 8.0 * np.exp(-(y - 600.0 + UI) / tau) / (1 - np.exp(-UI / tau)))
+    w = np.arange(-2 * UI, 6 * UI, 0.5)
+    t = np.array([0.0, 500.0, 1500.0, 4000.0])
+    want = z(t) - np.mean(z(w))
+    got = T.zero_run_bias(t, -82, (-2, 6))
+    assert np.allclose(got, want, rtol=0.02, atol=1e-4)
+    assert np.all(np.diff(got) < 0)                 # the zeros go on falling: the bias is negative
+    T.gain = 0.5
+    drift = T.ref_drift_mv_per_ns(-82, (-2, 6))
+    assert drift < 0 and drift == pytest.approx(
+        0.5 * (np.mean(z(np.arange(2 * UI, 6 * UI, 0.5))) - np.mean(z(np.arange(-2 * UI, 2 * UI, 0.5))))
+        / (4 * UI) * 1e3, rel=0.02)
+    with pytest.raises(model.ModelError):
+        T.zero_run_bias(np.array([40000.0]), -82, (-2, 6))   # past the channel's run

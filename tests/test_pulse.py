@@ -100,3 +100,50 @@ def test_committed_pulse_case_reads():
     import pathlib
     t, v = pulse.read_csv(pathlib.Path(__file__).parent / "cases" / "pulse_tt.csv")
     assert v.max() > 0.1 and 400e-12 < t[int(np.argmax(v))] < 700e-12
+
+
+def test_extract_states_the_run_geometry():
+    T, t, v = synthetic()
+    r = pulse.extract(t, v, T)
+    # the transmitter leaves its mid level HOLD_UI + PULSE_BIT UI before the single one, and the
+    # reference window spans REF_PERIODS clock periods ending REF_END_UI after its launch
+    assert r["zero_start_ui"] == -(pulse.HOLD_UI + pulse.PULSE_BIT) == -82
+    assert r["ref_window_ui"] == [pulse.REF_END_UI - 8, pulse.REF_END_UI]
+
+
+def test_channel_grid_known_short_and_garbled():
+    tl = pulse.CHANNEL_LAUNCH_UI * UI
+    t = np.linspace(0, tl + 70 * UI, 20001)
+    tau = 3 * UI
+    v = 0.2 * np.exp(-np.clip(t - tl - 500e-12, 0, None) / tau) * (t > tl + 400e-12)
+    g, c = pulse.channel_grid(t, v, tl, 64)
+    assert g[1] - g[0] == pytest.approx(pulse.CHANNEL_DT)
+    assert g[-1] == pytest.approx(64 * UI)
+    k = np.searchsorted(g, 500e-12 + 2 * tau)
+    assert c[k] == pytest.approx(0.2 * np.exp(-(g[k] - 500e-12) / tau), rel=1e-3)  # about e^-2
+    with pytest.raises(MeasureError):
+        pulse.channel_grid(t, v, tl, 80)                         # the run ends at 70 UI
+    bad = v.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        pulse.channel_grid(t, bad, tl, 64)
+    with pytest.raises(MeasureError):
+        pulse.channel_grid(t, -v, tl, 64)                        # a pulse that never rises
+    with pytest.raises(MeasureError):
+        pulse.channel_grid(t[:5], v[:5], tl, 64)
+
+
+def test_channel_deck(tmp_path):
+    import types
+    run = types.SimpleNamespace(corner="tt", header=tmp_path / "h.spice",
+                                netlist=tmp_path / "c.spice")
+    deck, tl, tstop, out = pulse.write_channel_deck(run, tmp_path, n_ui=100)
+    text = deck.read_text()
+    assert "channel.sp" in text and "Xch tx_p tx_n pad_p pad_n channel" in text
+    assert tl == pytest.approx(pulse.CHANNEL_LAUNCH_UI * UI)
+    assert tstop == pytest.approx(tl + 100 * UI)
+    # each side moves 0.6 V open circuit, opposite signs, from 0 V, through 50 Ohm into 50 Ohm
+    assert " 0.6 " in text.split("Vsp", 1)[1].splitlines()[0]
+    assert " -0.6 " in text.split("Vsn", 1)[1].splitlines()[0]
+    assert "Rsp src_p tx_p 50" in text and "Rtp pad_p 0 50" in text
+    assert f"{tstop:.6e}" in text and str(out) in text

@@ -10,6 +10,7 @@ figure. Its inputs are **schematic** figures that the bench measures itself at t
 | input | from | what |
 |---|---|---|
 | pulse, rising and falling step, settled zero level, at boost codes 0 to 3 | `kascaderx/pulse.py` | bench transmitter (600 mVppd, 50 Ohm a side, 25 ps edges), channel with coupling and pads, front end with bias_gen, four clocked slicers and the slicer net's wire as load |
+| the channel's own pulse response, 512 UI | `kascaderx/pulse.py` channel_pulse | the channel alone (coupling and pads) between 50 Ohm a side, a full-swing bit from 0 V: the tail past the front end's 32 UI span and the run of zeros' settling |
 | trim step, residual offset (one step), sensitivity, aperture | `kascaderx/slicer_meas.py` light | |
 | front end's raw output offset, worst of 20 seeds | `kascaderx/frontend_meas.py` offset_mismatch | not calibrated: the slicers' input short cannot see it |
 | ckd and cke phase at 64 codes, step, INL | `kascaderx/pi_meas.py` light | phases after the bench's 0-degree clock, modulo 125 ps |
@@ -40,9 +41,11 @@ Letters, 1975 (the bang-bang detector). The rest is derived in the functions' do
 
 - `pd_eye`: p(t0) - sum over k != 0 of |p(t0 + k UI)|, the specification's formula (Casper).
 - `Responses`: the steps as the model uses them: the rise less the single one's tail, the fall
-  against the rise carried on, the tail past the 32 UI span as a power law fitted to the
-  pulse's tail, which takes each step to the settled swing (twice the zero level, by the
-  circuit's mirror symmetry).
+  against the rise carried on, all three taken against the run of zeros as it goes on settling
+  (`ChannelTail.zero_run_bias`, from the channel run), and the tail past the 32 UI span from the
+  channel's own run (`ChannelTail`, `fit_tail_gain`: the front end's gain on it fitted over 16
+  to 32 UI; docs/notes/model-pd-eye-agreement.md), which takes each step to the settled swing
+  (twice the zero level, by the circuit's mirror symmetry).
 - `worst_levels`: the edge form of superposition, v = v_L + sum of r(t - n UI) at rising edges
   - F(t - n UI) at falling edges, searched over every bit pattern by dynamic programming on the
   last bit. With r = F = the sum of a pulse this is Casper's worst case of that pulse.
@@ -79,6 +82,12 @@ Letters, 1975 (the bang-bang detector). The rest is derived in the functions' do
   edge): stated as `kickback_ripple_mv`, not in the eye or the budget.
 - The pulse runs clock the slicers at the bench's fixed phase, not at the interpolator's:
   the kickback's place against the data is that of code 0 of a clock buffer on the bench clock.
+- The tail past the front end's measured span: the channel's own settling at the fitted gain
+  (printed: `tail_gain`, `tail_fit_rms_mv`, `tail_step_ratio`, the cursors past the span
+  `tail_beyond_span_mv`, and the run of zeros' drift the channel run predicts,
+  `ref_drift_model_mv_per_ns`, against pulse.py's reading); nothing past the channel's 512 UI
+  run. The coupling capacitors' slow return (about 10 us) is left out of the worst case, as a
+  baseline wander that the data's running disparity sets: stated as `coupling_mv_per_ui`.
 - Random jitter and frequency offset are in the CDR runs; no supply noise, no crosstalk.
 
 ## Figures (model), 2026-12-19
@@ -124,6 +133,11 @@ patterns PRBS7 does not hold (46 mV of cursors beyond its reach at tt). The mode
 about 5 ps later in the UI than the lane's (40.5 against 34.75 ps after a bit's launch, PRBS7
 eyes), which the pulse runs' fixed slicer-clock phase may explain; not resolved.
 
+These figures predate the measured tail (the channel's own run) and the level shifter's
+low-frequency shelf; the eyes since, against the transistor lane at every corner, are in
+docs/notes/model-pd-eye-agreement.md (tt: boost code 1, 272.1 mV at the CDR's instant against
+259.1 mV on transistors).
+
 The front end's raw offset (a sigma of 87 mV at tt over the 20 seeds) is larger than the
 eye: with it the voltage budget leaves no eye at any corner. It comes from the front end's
 mismatch run as measured; the slicers' calibration cannot remove it (their input short sits
@@ -131,7 +145,8 @@ after the front end).
 
 CPU (measured, CPU seconds a corner): pulse runs 547 (ss) to 609 (ff) s for four codes, about
 2.5 CPU minutes a code, plus about 10 s a code for the operating-point check; slicer light 47 to
-63 s; front-end mismatch run 7 to 9 s; the model itself 22 to 41 s alone (65 s with three
+63 s; front-end mismatch run 7 to 9 s; the channel's own run (512 UI) 10 to 13 s; the model
+itself 22 to 41 s alone (65 s with three
 corners side by side); the interpolator's light run 184 s. The bench's whole run at tt under signoff: pulse 507,
 slicer 59, front end 7, interpolator 184, model 84 CPU s, about 14 CPU minutes, above the 10
 it was meant to take, the pulse runs being most of it.
