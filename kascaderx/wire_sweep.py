@@ -140,7 +140,10 @@ def run_points(corners, wsens_list, parallel, jobs_each, out=OUT, script=("-m", 
     todo = [(c, w) for w in wsens_list for c in corners]
     running = {}
     points = []
-    env = dict(os.environ, KASCADERX_JOBS=str(jobs_each))
+    # One thread a point for NumPy's own linear algebra too, so that the points side by side
+    # use the cores they were given.
+    env = dict(os.environ, KASCADERX_JOBS=str(jobs_each), OMP_NUM_THREADS="1",
+               OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
     while todo or running:
         while todo and len(running) < parallel:
             corner, w = todo.pop(0)
