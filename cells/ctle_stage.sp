@@ -35,9 +35,12 @@
 * Front end (termination, level shifter, both stages at the same code, lane load: the four
 * slicers of cells/slicer.sp as it stood at 08:14 on 2026-12-19, its circuit unchanged since
 * 07:30, 16-fin input pair; clock low), schematic, ngspice, design figures:
-*   8 GHz peaking over DC, codes 0, 1, 2, 3 (benches/ctle.py, kascaderx/frontend_meas.py):
-*     tt 6.2, 8.0, 11.4, 16.2 dB; ss 7.0, 8.6, 11.5, 15.7 dB; ff 4.3, 6.0, 9.3, 14.3 dB.
-*   Full-swing pulse through the channel (benches/design/frontend_pulse.py, each corner),
+*   8 GHz peaking over DC, codes 0, 1, 2, 3 (benches/ctle.py, kascaderx/frontend_meas.py), with
+*   the level shifter's low-frequency shelf (cells/lvl_shift.sp), 2026-12-19:
+*     tt 9.0, 10.9, 14.2, 19.0 dB; ss 9.6, 11.3, 14.2, 18.4 dB; ff 7.1, 8.8, 12.1, 17.2 dB
+*     (before the shelf: tt 6.2, 8.0, 11.4, 16.2; ss 7.0, 8.6, 11.5, 15.7; ff 4.3, 6.0, 9.3, 14.3).
+*   Full-swing pulse through the channel (benches/design/frontend_pulse.py, each corner, before
+*   the level shifter's shelf; the link model's own runs give the figures with it),
 *   peak-distortion eye p(t0) - sum |p(t0 + k UI)| at the best phase, codes 0, 1, 2, 3:
 *     tt 188, 212, 198, 131 mV; ss 168, 186, 168, 129 mV; ff 147, 159, 173, 128 mV:
 *     largest at code 1 (tt, ss) and code 2 (ff), with a smaller eye at the codes on both sides.
@@ -47,8 +50,8 @@
 *     (frontend_pulse.py --clocked, tt only): 178, 198, 198, 134 mV (codes 1 and 2 within 0.5 mV,
 *     code 1 the larger); the clock's kickback that the difference of the two runs leaves costs
 *     about 14 mV at the best code.
-*   Low-frequency gain from the pads (benches/ctle.py): +2.6 dB at code 0 down to -6.3 dB at
-*   code 3 (tt); -0.1 to -8.0 dB (ss); +4.0 to -5.3 dB (ff).
+*   Low-frequency gain from the pads (benches/ctle.py, with the shelf): -0.2 dB at code 0 down to
+*   -9.1 dB at code 3 (tt); -2.8 to -10.6 dB (ss); +1.2 to -8.2 dB (ff).
 *   Output offset over the 20-seed mismatch run: see rx_frontend and
 *   docs/notes/frontend-offset.md (the stages' split tails carry most of it).
 * Negative capacitance (the design's technique): Nnc_p, Nnc_n (nmos_slvt, 4 fins) cross-coupled on
@@ -69,8 +72,9 @@
 * 1.6 fF, 15.9 dB at 2.0 fF (kascaderx/frontend_meas.py peaking on copies of this cell); 2.0 fF
 * would cancel more than stage 1's node holds.
 * Its effect (benches/negcap.py: the front end at code 3 with these cells against a copy without
-* the block, the four real slicers as load): 8 GHz peaking 16.2 dB with, 13.1 dB without at tt,
-* 15.7 / 12.0 dB at ss; bandwidth above the peak 17.0 / 16.3 GHz at tt.
+* the block, the four real slicers as load, with the level shifter's shelf): 8 GHz peaking
+* 19.0 dB with, 15.9 dB without at tt, 18.4 / 14.7 dB at ss; bandwidth above the peak 17.0 /
+* 16.3 GHz at tt (before the shelf: 16.2 / 13.1 dB at tt, 15.7 / 12.0 dB at ss).
 * See docs/notes/frontend-negative-capacitance.md.
 * The block's lines are between the two marker comments so a bench can make a copy without it.
 *

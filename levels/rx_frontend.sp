@@ -18,14 +18,15 @@
 *     across the four slicers on top of it)
 *
 * Figures (schematic, ngspice; lane load: the four slicers of cells/slicer.sp, clock low, and the
-* lane's slicer net wire). 8 GHz peaking over DC at code 3 (benches/ctle.py): 16.2 dB (tt),
-* 15.7 dB (ss), 14.3 dB (ff); at codes 0..2, and the full-swing pulse's peak-distortion eye at
+* lane's slicer net wire). 8 GHz peaking over DC at code 3 (benches/ctle.py, with the level
+* shifter's low-frequency shelf): 19.0 dB (tt), 18.4 dB (ss), 17.2 dB (ff); at codes 0..2, and the
+* full-swing pulse's peak-distortion eye at
 * each code, in cells/ctle_stage.sp. Low-frequency gain from the pads (benches/ctle.py) at code 3:
-* -6.3 dB (tt), -8.0 dB (ss), -5.3 dB (ff); at code 0: +2.6 dB (tt), -0.1 dB (ss), +4.0 dB (ff).
+* -9.1 dB (tt), -10.6 dB (ss), -8.2 dB (ff); at code 0: -0.2 dB (tt), -2.8 dB (ss), +1.2 dB (ff).
 * Output common mode 0.50 V (tt), 0.48 V (ss), 0.52 V (ff) (benches/design/frontend_op.sp, first
 * cut; the offset runs of kascaderx/frontend_meas.py read 0.51 V at tt). Output offset over the
-* 20-seed mismatch run at code 0 (benches/ctle.py): largest 176.7, 127.3, 193.1 mV and sigma
-* 87.2, 61.3, 103.4 mV at tt, ss, ff, far above what the slicers' calibration can see
+* 20-seed mismatch run at code 0 (benches/ctle.py): largest 178.7, 128.5, 196.1 mV and sigma
+* 89.9, 63.5, 106.3 mV at tt, ss, ff, far above what the slicers' calibration can see
 * (docs/notes/frontend-offset.md).
 .subckt rx_frontend pad_p pad_n out_p out_n b1_0 b1_1 b2_0 b2_1 ib_ls ib_eq1 ib_eq2 vdd vss
 Xterm pad_p pad_n vdd vss rx_term

@@ -16,7 +16,7 @@ node's own, so the stage keeps its 8 GHz peaking without more current. Its gain 
 to 0.62 over corners, from the cell's design runs) stays below one and the capacitor blocks DC, so
 it can't latch. What it does (`make negcap-plot`, `benches/negcap.py`, schematic: the front end at
 boost code 3 with the four real slicers as its load, with and without the pairs): 8 GHz peaking
-over DC is 16.2 dB with the pairs and 13.1 dB without at tt, 15.7 dB and 12.0 dB at ss; the
+over DC is 19.0 dB with the pairs and 15.9 dB without at tt, 18.4 dB and 14.7 dB at ss; the
 bandwidth above the peak is 17.0 GHz against 16.3 GHz at tt.
 
 ![negative capacitance](docs/plots/negcap_effect.png)

@@ -147,17 +147,24 @@ net's wire as load, driven from 50 Ohm a side through the 150 fF pads: 8 GHz ove
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| `peaking_db` (code 3) | 16.17 dB | 15.69 dB | 14.35 dB | at least 12 at ss (`ctle_peaking_ss`: met); every corner (stretch): met |
-| peaking at codes 0, 1, 2 | 6.19, 8.04, 11.37 dB | 6.96, 8.62, 11.54 dB | 4.26, 5.98, 9.30 dB | |
-| low-frequency gain from the pads, code 0 to code 3 | +2.6 to -6.3 dB | -0.1 to -8.0 dB | +4.0 to -5.3 dB | |
-| `frontend_offset_mv` (raw, largest of 20 seeds, code 0) / sigma | 176.7 / 87.2 mV | 127.3 / 61.3 mV | 193.1 / 103.4 mV | none: not calibrated (below) |
+| `peaking_db` (code 3) | 19.00 dB | 18.38 dB | 17.18 dB | at least 12 at ss (`ctle_peaking_ss`: met); every corner (stretch): met |
+| peaking at codes 0, 1, 2 | 9.02, 10.86, 14.20 dB | 9.64, 11.31, 14.22 dB | 7.09, 8.81, 12.14 dB | |
+| low-frequency gain from the pads, code 0 to code 3 | -0.2 to -9.1 dB | -2.8 to -10.6 dB | +1.2 to -8.2 dB | |
+| `frontend_offset_mv` (raw, largest of 20 seeds, code 0) / sigma | 178.7 / 89.9 mV | 128.5 / 63.5 mV | 196.1 / 106.3 mV | none: not calibrated (below) |
 
-The technique (`make negcap-plot`, `benches/negcap.py`, code 3, the same load): 16.17 dB of
-peaking with the negative-capacitance pairs and 13.05 dB without at tt, 15.69 and 12.00 dB at
-ss; the bandwidth above the peak 16.99 against 16.32 GHz at tt.
+(`benches/ctle.py --corner C`, the bench's standalone form, on the circuits of this tree with the
+level shifter's low-frequency shelf, 2026-12-19.) The shelf (`cells/lvl_shift.sp`: the level
+shifter's source degeneration rises from 8.1 to 13.1 kOhm below about 0.2 GHz) lowers the gain at
+DC by about 2.8 dB and leaves it above 1 GHz, so the peaking over DC rises by as much; it is there
+to take the channel's slow skin-effect tail off the pulse, which the two equaliser zeros leave
+(docs/notes/model-pd-eye-agreement.md, third attempt).
+
+The technique (`make negcap-plot`, `benches/negcap.py`, code 3, the same load, with the shelf):
+19.00 dB of peaking with the negative-capacitance pairs and 15.88 dB without at tt, 18.38 and
+14.69 dB at ss; the bandwidth above the peak 17.00 against 16.33 GHz at tt.
 
 Full-swing pulse through the channel, peak-distortion eye at the best phase
-(`benches/design/frontend_pulse.py`, design runs, slicer clocks held low): tt 188, 212, 198,
+(`benches/design/frontend_pulse.py`, design runs before the shelf, slicer clocks held low): tt 188, 212, 198,
 131 mV at codes 0 to 3; ss 168, 186, 168, 129 mV; ff 147, 159, 173, 128 mV: the largest eye lies
 at code 1 or 2 at every corner, with smaller eyes on both sides (the link model makes its own
 choice from its own runs: section 4).
