@@ -75,8 +75,8 @@ The eye at the slicer input at tt (`docs/plots/eye_tt.png`, the trained run) and
 ![eye at tt](docs/plots/eye_tt.png) ![channel loss](docs/plots/channel_loss.png)
 
 The block benches, the model's budget at each corner and what is not met are in
-`docs/datasheet.md`. In short (schematic unless marked): equaliser peaking at code 3 is 16.2 /
-15.7 / 14.4 dB at tt / ss / ff (at least 12 dB at ss: met); the slicer's trimmed offset is at most
+`docs/datasheet.md`. In short (schematic unless marked): equaliser peaking at code 3 is 19.0 /
+18.4 / 17.2 dB at tt / ss / ff (at least 12 dB at ss: met); the slicer's trimmed offset is at most
 3.4 / 2.5 / 4.6 mV over the 20-seed mismatch run (at most 10: met), its trim step 1.41 / 1.48 /
 1.48 mV (at most 1.5: met) and its trim range 42.1 / 44.0 / 44.3 mV (at least 45: **not met**, out
 of reach after three recorded attempts: no reference here holds the step within the 3 % that
