@@ -233,50 +233,57 @@ ff (`benches/design/dig_demux.py CORNER 40 div`, with the two demultiplexer cell
 
 ## 4. Link model and budget
 
-From the lane runs above (model figures from that corner's block runs, schematic) and, for the
-terms the lane does not print, from the link model's runs of its functions at each corner
-(docs/notes/model-link.md, the same block runs but for the interpolator table at ss and ff,
-which was a linear stand-in there: it moves the CDR's code only).
+From bench `model`'s script, standalone (`benches/model.py --corner C --dir build/me/model_C`,
+KASCADERX_JOBS 1 or 2), on the circuits of this tree with the level shifter's low-frequency
+shelf, 2026-12-19: each corner measured its blocks (pulse and step responses at every boost code,
+the channel alone over 512 UI, the slicer's light run, the front end's offset over 20 seeds, the
+interpolator's light run) and ran the link model on them (model figures from schematic inputs).
 
 | term | tt | ss | ff |
 |---|---|---|---|
-| worst-case eye at codes 0, 1, 2, 3 at the CDR's instant (mV) | 72, 134, 184, 120 | 86, 148, 166, 113 | 1, 53, 133, 116 |
-| `eye_height_mv` at the picked code 2 (mV) / at its best instant | 183.9 / 197.8 | 166.1 / 174.7 | 132.7 / 133.7 |
-| `eye_width_ui` | 0.728 | 0.716 | 0.664 |
-| voltage: residual slicer offset (one trim step) / sensitivity (mV) | 1.28 / 0.025 | 1.34 / 0.026 | 1.41 / 0.021 |
-| voltage: front end's raw offset, worst of 20 seeds (mV) | 176.7 | 127.3 | 193.1 |
-| eye net of the voltage budget, both sides (mV) | -173 | -91 | -256 |
+| worst-case eye at codes 0, 1, 2, 3 at the CDR's instant (mV) | 246, 272, 246, 151 | 222, 245, 205, 127 | 182, 198, 227, 152 |
+| boost code picked | 1 | 1 | 2 |
+| `eye_height_mv` at the picked code (mV) / at its best instant | 272.1 / 273.7 | 245.2 / 247.8 | 227.1 / 235.4 |
+| `eye_width_ui` | 0.920 | 0.876 | 0.892 |
+| voltage: residual slicer offset (one trim step) / sensitivity (mV) | 1.41 / 0.024 | 1.47 / 0.026 | 1.47 / 0.021 |
+| voltage: front end's raw offset, worst of 20 seeds (mV) | 178.7 | 128.5 | 196.1 |
+| eye net of the voltage budget, both sides (mV) | -88 | -15 | -168 |
 | timing: interpolator step / INL (light run, ps) | 3.27 / 2.97 | 2.68 / 2.46 | 4.24 / 4.54 |
 | timing: random jitter (ps rms, assumed) | 0.3 | 0.3 | 0.3 |
-| timing: CDR peak dither (ps) | 2.0 | 2.4 | 1.0 |
-| bathtub opening at an estimated 1e-12 (UI) | 0.66 | 0.65 | 0.60 |
-| `timing_margin_ui` (estimate, without the code-change excursion; function runs) | 0.45 | 0.47 | 0.46 |
-| `timing_margin_ui` (estimate, with it; bench `model` in the sign-off run) | 0.325 | 0.338 | 0.209 |
-| `cdr_lock_us`, worse of +-300 ppm (estimate; bench `model` in the sign-off run) | 1.17 | 1.10 | not locked at -300 ppm in 15 us |
-| compression of the single bit against the settled swing (%) | 10.8 | 10.2 | 12.9 |
-| cursors beyond PRBS7's 7-bit reach (mV) | 46 | 38 | 52 |
+| timing: CDR peak dither (ps) | 1.70 | 1.13 | 1.49 |
+| bathtub opening at an estimated 1e-12 (UI) | 0.85 | 0.81 | 0.82 |
+| `timing_margin_ui` (estimate) | 0.520 | 0.500 | 0.417 |
+| `cdr_lock_us` at +300 / -300 ppm (estimate) | 0.84 / 0.84 | 0.93 / 1.12 | 1.30 / not locked in 15 us |
+| compression of the single bit against the settled swing (%) | 4.8 | 0.0 | 5.5 |
+| settled swing at the slicer input (mV) | 399 | 332 | 313 |
+| cursors beyond PRBS7's 7-bit reach (mV) | 8.8 | 15.9 | 7.8 |
 
-The timing margin in the sign-off run also takes off twice the interpolator's worst code-change
-excursion from its light run (codes 0 to 15), as if every sample saw it. At ff the interpolator's
-INL (4.5 ps, light run) and step (4.2 ps) leave 0.209 UI, and at -300 ppm, where the phase turns
-through every code, the model's CDR does not stay within 0.125 UI of the data's centre in its
-15 us run: both stretch rows are missed at ff (the bench then prints the run's length less its
-2 us hold, 13 us, as a lower bound of the lock time). The margin is an estimate: peak distortion plus 0.3 ps
-rms Gaussian random jitter (Q = 7.03 at 1e-12), the CDR's dither from its own behavioural run;
-no supply noise, crosstalk or device noise.
+The timing margin takes off the CDR's peak dither, the interpolator's INL and step, and twice
+its worst code-change excursion from its light run (codes 0 to 15), as if every sample saw it:
+the stretch row (at least 0.25 UI) is met at every corner. At -300 ppm at ff, where the phase
+turns through every code and the interpolator's INL is largest (4.5 ps), the model's CDR does
+not stay within 0.125 UI of the data's centre for the last 2 us of its 15 us run: the stretch
+lock row is missed there (the bench prints the run's length less that hold, 13 us, as a lower
+bound of the lock time). The margin is an estimate: peak distortion plus 0.3 ps rms Gaussian
+random jitter (Q = 7.03 at 1e-12), the CDR's dither from its own behavioural run; no supply
+noise, crosstalk or device noise. The voltage budget's front-end term is the uncalibrated front
+end's offset over the mismatch run (section 7), which is why the eye net of it is negative.
 
 How the model carries what superposition misses: the worst case is searched over every bit
 pattern with the full-swing rising and falling step responses (each edge's own response), so the
 front end's compression at full swing and the difference between rising and falling edges come
-from the circuit (docs/notes/model-edge-worst-case.md). Over the lane's own 300 PRBS7 bits the
-same responses give 244.5 mV at tt (transistors: 236.3 mV in a design run at the same code),
-+3.5 %; the worst case is lower mainly by the cursors PRBS7 cannot all set against the eye.
+from the circuit (docs/notes/model-edge-worst-case.md). Past the measured 32 UI the responses
+follow the channel's own measured settling (its 512 UI run), not an extrapolation; the 100 nF
+coupling's slow return (about 10 us) is left out of the sum as baseline wander and stated
+(docs/notes/model-pd-eye-agreement.md). With the shelf the worst case and the transistor eye
+agree within 5.0 / 1.5 / 7.0 % (section 3), partly by two errors of opposite sign: the patterns
+PRBS7 lacks (now 8 to 16 mV of cursors) against superposition's optimism at the larger swing of
+code 1 (the model's PRBS7 eye over the lane's bits lies 10 % above the transistors' at tt).
 
-Plots (drawn by `python -m kascaderx.model --from build/model/C/model/model_C.json --plots
-docs/plots` from a `make model` run): `docs/plots/bathtub_<corner>.png` and
+Plots (drawn by the runs above with `--plots`): `docs/plots/bathtub_<corner>.png` and
 `docs/plots/training_<corner>.png` (calibration, with illustrative raw offsets, and the CDR's
-phase against time at +300 ppm, from the model's behavioural run; the ss and ff plots carry the
-stand-in interpolator table).
+phase against time at +300 ppm, from the model's behavioural run with that corner's measured
+interpolator table).
 
 
 ## 5. Codes: how the lane trains
