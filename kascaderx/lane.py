@@ -252,7 +252,12 @@ def main(argv=None):
     ap.add_argument("--plot", help="write the eye plot here")
     ap.add_argument("--codes", help="a design run on these codes instead of trained ones "
                     "(boost=B,tde=T,tdo=T,tee=T,teo=T,pi=P); the bench never uses it")
+    ap.add_argument("--remeasure", action="store_true",
+                    help="with --codes and --dir: measure (and --plot) the waveform that an earlier "
+                    "run on those codes left in --dir, without simulating it again")
     args = ap.parse_args(argv)
+    if args.remeasure and not (args.codes and args.dir):
+        ap.error("--remeasure needs the earlier run's --codes and --dir")
     run = runenv.from_signoff()
     if run is None:
         if not args.corner:
@@ -279,15 +284,20 @@ def main(argv=None):
     chan = channel_check.channel_delay(run, folder)
     deck, sent, tx, tstop, probes = write_deck(run, folder, codes)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    runenv.ngspice(deck, run, folder / "lane.log")
+    if args.remeasure:
+        # the earlier run's waveform (measure_lane refuses one that is missing or stops short)
+        print("remeasured = 1")
+    else:
+        runenv.ngspice(deck, run, folder / "lane.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
     fig = measure_lane(run, folder, sent, tx, tstop, probes, chan, codes["pi"], plot=args.plot)
     if model_eye is not None:
         fig["pd_eye_error_pct"] = pd_eye_error_pct(model_eye, fig["eye_height_mv"])
     # The transistor run's own CPU time (a benchmark figure, printed only): seconds a simulated
     # UI over the whole transient.
-    fig["lane_cpu_s"] = cpu
-    fig["lane_cpu_s_per_ui"] = cpu / (tstop / UI)
+    if not args.remeasure:
+        fig["lane_cpu_s"] = cpu
+        fig["lane_cpu_s_per_ui"] = cpu / (tstop / UI)
     for k, val in fig.items():
         print(f"{k} = {val:.6g}" if isinstance(val, float) else f"{k} = {val}")
     return 0

@@ -309,9 +309,10 @@ def main(argv=None):
         if 1.0 not in wsens_list:
             raise SweepError("the sweep needs wsens = 1, the moves' reference")
         t0 = time.time()
+        commit = commit_of()  # the tree the points start from (read before they run)
         OUT.mkdir(parents=True, exist_ok=True)
         points = run_points(corners, wsens_list, max(1, args.parallel), max(1, args.jobs_each))
-        res = {"points": points, "command": "make wire-sweep", "commit": commit_of(),
+        res = {"points": points, "command": "make wire-sweep", "commit": commit,
                "date": datetime.date.today().isoformat(), "parallel": args.parallel,
                "jobs_each": args.jobs_each, "cpu_s": sum(p["cpu_s"] for p in points),
                "wall_s": time.time() - t0}

@@ -35,3 +35,20 @@ def test_bench_run_outside_signoff_needs_a_corner(tmp_path, monkeypatch):
         runenv.bench_run(None, tmp_path)
     run = runenv.bench_run("ff", tmp_path / "ff", cells=["rx_term"])
     assert run.corner == "ff" and run.folder == (tmp_path / "ff").resolve()
+
+
+def test_lane_remeasure_needs_codes_and_folder():
+    from kascaderx import lane
+    with pytest.raises(SystemExit):
+        lane.main(["--corner", "tt", "--remeasure"])
+    with pytest.raises(SystemExit):
+        lane.main(["--corner", "tt", "--remeasure", "--codes", "boost=1,tde=31,tdo=31,tee=31,teo=31,pi=54"])
+
+
+def test_lane_remeasure_of_a_missing_waveform_fails(tmp_path, monkeypatch):
+    from kascaderx import channel_check, lane
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(channel_check, "channel_delay", lambda run, folder: 5.1e-10)
+    with pytest.raises(lane.MeasureError):
+        lane.main(["--corner", "tt", "--dir", str(tmp_path), "--remeasure",
+                   "--codes", "boost=1,tde=31,tdo=31,tee=31,teo=31,pi=54"])
