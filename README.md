@@ -47,69 +47,71 @@ bandwidth above the peak is 17.0 GHz against 16.3 GHz at tt.
 
 ## Results
 
-Figures of the trained lane at each corner, from `python -m kascaderx.lane --corner C` (the
-script that bench `lane` runs: block runs and link model, the RTL trained around the model in
-Icarus, then the transistor lane on the codes found) on the circuits of commit `f97cf9a`, which
-later commits leave unchanged, 2026-12-19; the sign-off run of `.ci/run` on a clean clone of
-commit `54290cf` (the same circuits) printed the same lane figures at all three corners.
-**Schematic** figures come from ngspice on the
-hand-written transistor netlists with their stated wire loads (nothing on this kit is an
-extracted layout); **model** figures from the link model (`kascaderx/model.py`) run on that
-corner's block simulations.
+Figures of the trained lane at each corner, from `make wire-sweep`'s points at wsens = 1
+(`python -m kascaderx.lane --corner C --wsens 1`, the script that bench `lane` runs: block runs
+and link model, the RTL trained around the model in Icarus, then the transistor lane on the codes
+found) on commit `106a9d9`, 2026-12-19 (docs/wire_sweep.md); the sign-off run of `.ci/run` on a
+clean clone runs the same script at every corner (below, under the benchmark line).
+**Schematic** figures come from ngspice on the hand-written transistor netlists with their
+stated wire loads (nothing on this kit is an extracted layout); **model** figures from the link
+model (`kascaderx/model.py`) run on that corner's block simulations.
 
 | figure (bench.name) | source | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|---|
-| codes: boost / trims de do ee eo / interpolator | training | 2 / 31 31 31 31 / 54 | 2 / 31 31 31 31 / 14 | 2 / 31 31 31 31 / 59 | | |
+| codes: boost / trims de do ee eo / interpolator | training | 1 / 31 31 31 31 / 54 | 1 / 31 31 31 31 / 15 | 2 / 31 31 31 31 / 57 | | |
 | `lane.bit_errors` / `lane.bits_checked` (PRBS7, 16 Gb/s) | schematic | 0 / 300 | 0 / 299 | 0 / 300 | 0 / at least 254 | `prbs_tt`, `prbs`, `prbs_bits`: met |
-| `lane.eye_height_mv` at the slicer input | schematic | 252.4 | 217.2 | 208.1 | at least 60 at ss | `eye_height_ss`: met |
-| `lane.eye_width_ui` | schematic | 0.816 | 0.800 | 0.784 | at least 0.40 at ss | `eye_width_ss`: met |
-| `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.63 | 16.28 | 15.24 | at most 24 at ss | `latency_ss`: met |
-| `lane.energy_pj_per_bit` | schematic | 0.091 | 0.074 | 0.116 | at most 1.0 at tt | `energy_tt`: met |
-| `model.eye_height_mv` (worst case, at the CDR's instant) | model | 183.9 | 166.3 | 132.6 | at least 60 | `model_eye_height`: met |
-| `lane.pd_eye_error_pct` | model against schematic | 27.1 | 23.5 | 36.3 | at most 20 | `pd_eye_error`: **not met** |
-| data clock against the transistor eye's centre (trained code, code for the centre) | schematic | 54, 50 (+8.5 ps) | 14, 11 (+5.3 ps) | 59, 57 (+3.3 ps) | | |
+| `lane.eye_height_mv` at the slicer input | schematic | 259.1 | 241.7 | 244.4 | at least 60 at ss | `eye_height_ss`: met |
+| `lane.eye_width_ui` | schematic | 0.872 | 0.880 | 0.920 | at least 0.40 at ss | `eye_width_ss`: met |
+| `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.63 | 16.30 | 15.17 | at most 24 at ss | `latency_ss`: met |
+| `lane.energy_pj_per_bit` | schematic | 0.091 | 0.075 | 0.117 | at most 1.0 at tt | `energy_tt`: met |
+| `model.eye_height_mv` (worst case, at the CDR's instant) | model | 272.1 | 245.2 | 227.3 | at least 60 | `model_eye_height`: met |
+| `lane.pd_eye_error_pct` | model against schematic | 5.0 | 1.5 | 7.0 | at most 20 | `pd_eye_error`: met |
+| eye at wsens = 2 (mV / UI), the wire-load sweep | schematic | 253.8 / 0.888 | 210.9 / 0.856 | 217.0 / 0.912 | | every limit met |
+| data clock against the transistor eye's centre (trained code, code for the centre) | schematic | 54, 22 (+0.7 ps) | 15, 15 (-0.1 ps) | 57, 24 (+2.7 ps) | | |
 
-The eye at the slicer input at tt (`docs/plots/eye_tt.png`, the trained run) and the bench channel
-(`docs/plots/channel_loss.png`):
+The eye at the slicer input at tt (`docs/plots/eye_tt.png`, the sweep's tt point, redrawn from
+its waveform by `python -m kascaderx.lane ... --remeasure --plot`), the bench channel
+(`docs/plots/channel_loss.png`) and the wire-load sweep (`docs/plots/wire_sweep.png`):
 
 ![eye at tt](docs/plots/eye_tt.png) ![channel loss](docs/plots/channel_loss.png)
 
-The block benches, the model's budget at each corner and what is not met are in
-`docs/datasheet.md`. In short (schematic unless marked): equaliser peaking at code 3 is 19.0 /
+![wire-load sweep](docs/plots/wire_sweep.png)
+
+The block benches, the model's budget at each corner, the wire-load sweep and what is not met are
+in `docs/datasheet.md`. In short (schematic unless marked): equaliser peaking at code 3 is 19.0 /
 18.4 / 17.2 dB at tt / ss / ff (at least 12 dB at ss: met); the slicer's trimmed offset is at most
 3.4 / 2.5 / 4.6 mV over the 20-seed mismatch run (at most 10: met), its trim step 1.41 / 1.48 /
 1.48 mV (at most 1.5: met) and its trim range 42.1 / 44.0 / 44.3 mV (at least 45: **not met**, out
 of reach after three recorded attempts: no reference here holds the step within the 3 % that
-both rows leave);
-the interpolator's step is 2.72 ps and its INL 2.42 ps at ss (at most 3 and 6: met; the step is
-3.26 ps at tt and 4.29 ps at ff, above the every-corner stretch row); the logic bench runs 4 cases with 0
-failures and the reset test finds 0 unknown outputs; the model's timing margin is 0.33 / 0.34 / 0.21 UI and its CDR
-lock time 1.2 / 1.1 us at tt / ss, not locked at -300 ppm at ff (stretch rows: missed at ff, where
-the interpolator's INL is largest), estimates at 1e-12 with 0.3 ps rms random jitter and no other
-noise.
+both rows leave); the interpolator's step is 2.72 ps and its INL 2.42 ps at ss (at most 3 and 6:
+met; the step is 3.26 ps at tt and 4.29 ps at ff, above the every-corner stretch row); the logic
+bench runs 4 cases with 0 failures and the reset test finds 0 unknown outputs; the model's timing
+margin is 0.52 / 0.50 / 0.42 UI (stretch row met) and its CDR lock time 0.84 / 1.12 us at tt /
+ss, not locked at -300 ppm at ff (stretch row missed there, where the interpolator's INL is
+largest), estimates at 1e-12 with 0.3 ps rms random jitter and no other noise.
 
 **What the figures do not show.** A transistor run proves no low error rate: each corner compared
 about 300 bits with jitter-free clocks and ngspice's noiseless devices, and no slicer or front-end
-mismatch. The front end's own offset over the 20-seed mismatch run (sigma 87 mV at tt, bench
+mismatch. The front end's own offset over the 20-seed mismatch run (sigma 90 mV at tt, bench
 `ctle`) is larger than the eye and nothing calibrates it (the slicers' calibration shorts their
 inputs after the front end): the lane carries PRBS7 only because its devices are matched. An
 offset trim for the front end is the next design step (`docs/notes/frontend-offset.md`). The
-model's worst case lies 23 to 36 % below the transistor eye: over the lane's own 300 PRBS7 bits
-the model's responses give an eye within 3.5 % of the transistors' at tt; the worst case adds
-the cursors beyond PRBS7's 7-bit reach (46 mV at tt) at their closing signs, and the model's
-sampling instant sits 3 to 9 ps after the transistor eye's centre.
+model's worst case now agrees with the transistor eye within 7 %, but at tt and ss it lies above
+it: superposition of the measured edge responses is optimistic at boost code 1's larger swing,
+which offsets the cursors that PRBS7 does not set (`docs/notes/model-pd-eye-agreement.md`).
 
 **Benchmark (not a timed test).** The lane's transient simulates 390 UI with 1782 BSIM-CMG
-devices and the 200-section channel. In the sign-off run of this tree's circuits (`.ci/run` on a
-clean clone, three corners and the other benches side by side on this 8-core machine) it took
-1123 / 1123 / 1184 CPU s at tt / ss / ff (`lane_cpu_s`): 2.88 / 2.88 / 3.04 CPU s a simulated
-UI, against 3.9 before the bench's sources lost their breakpoints and the static logic was
-slimmed (`docs/notes/lane-cost.md`); the aim of 2.5 is not met. Bench CPU a corner, measured in
-design runs: `model` about 15 minutes (its four pulse runs 10), `slicer` 9 to 11, `pi` 40 to 60,
-`ctle` 0.15, `logic` 0.7, `reset` 0.2; the lane bench is the model's work plus training (0.2)
-plus the transient. The whole `.ci/run` on a clean clone took 58 and 68 minutes of wall time in two runs (363 CPU
-minutes in the first) on this 8-core machine (the spec check 43 to 48 minutes, the faults 13 to 19),
-against an aim of 60 minutes; CI's limit is 120.
+devices and the 200-section channel. In `make wire-sweep` (six points side by side on this 8-core
+machine, one ngspice run each) the transient took 738 / 744 / 767 CPU s at tt / ss / ff
+(wsens = 1): 2.46 / 2.49 / 2.56 CPU s a bit compared, 1.89 / 1.91 / 1.97 CPU s a simulated UI
+(aim 2.5 a UI), against 2.9 to 3.0 in the previous sign-off run, where the three corners ran
+beside the other benches (not the same conditions; `docs/notes/lane-cost.md`). The whole sweep took 124 CPU minutes and 22 minutes of wall time:
+about 20 CPU minutes a point, of which 12 to 13 the transistor lane. Bench CPU a corner, in
+standalone runs: `model` 8 to 9 minutes (its four pulse runs about 6), `slicer` about 12, `pi` 40
+to 60, `ctle` 0.15, `channel` 0.3, `logic` 0.7, `reset` 0.2; the lane bench is the model's work
+plus training (0.2) plus the transient. The whole `.ci/run` on a clean clone of the
+previous tree took 58 and 68 minutes of wall time in two runs (363 CPU minutes in the first) on
+this 8-core machine, against an aim of 60 minutes; CI's limit is 120.
 
 ## Set-up and use
 

@@ -57,7 +57,7 @@ stream outputs and clock outputs each carry 1 fF, standing for the synthesised l
 **Wire loads.** Every net of the IP carries an explicit wire capacitor to ground: 0.15 fF on a
 net inside a block; nets between blocks and clock nets carry larger values, each with its length
 estimate in the level file (`levels/*.sp`). The equaliser output and slicer input nets scale with
-`wsens` (1 by default, 2 for the wire-load sweep). Wire loads do not scale with `cfac`.
+`wsens` (1 by default, 2 for the wire-load sweep; section 6 lists every capacitor that does). Wire loads do not scale with `cfac`.
 
 **Mismatch.** A threshold offset per device, `delvtrand`, drawn from a normal distribution of
 sigma = 30 mV x sqrt(20 nm / L) / sqrt(nfin x m), one draw an instance, seed k for sample k,
@@ -96,36 +96,34 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 
 ### Lane, every corner, trained (schematic, with the model's eye)
 
-From `python -m kascaderx.lane --corner C` (the script of bench `lane`) on the circuits of commit
-`f97cf9a` (unchanged by later commits), 2026-12-19: each corner measured its blocks, ran the link
-model, trained the RTL around it in Icarus and ran the transistor lane on the codes found (the ss
-corner's figures were read from that run's waveform by the same measurement code after a fix to
-the log check, which had taken a gmin-stepping warning of the operating point for an error). The
-sign-off run (`.ci/run` on a clean clone of commit `54290cf`, bench `lane`) printed the same
-figures at all three corners.
+From `make wire-sweep`'s points at wsens = 1 (`python -m kascaderx.lane --corner C --wsens 1`,
+the script of bench `lane`) on commit `106a9d9`, 2026-12-19 (docs/wire_sweep.md): each corner
+measured its blocks, ran the link model, trained the RTL around it in Icarus and ran the
+transistor lane on the codes found. The sign-off run of `.ci/run` runs the same script as bench
+`lane` (README, results).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| boost code (model's pick, both stages) | 2 | 2 | 2 |
+| boost code (model's pick, both stages) | 1 | 1 | 2 |
 | trim codes de, do, ee, eo (logic's calibration; no mismatch in the lane) | 31, 31, 31, 31 | 31, 31, 31, 31 | 31, 31, 31, 31 |
-| interpolator code (logic's CDR at 0 ppm, behavioural lane) | 54 | 14 | 59 |
-| training, words of 2 ns to done | 2623 | 2623 | 2495 |
+| interpolator code (logic's CDR at 0 ppm, behavioural lane) | 54 | 15 | 57 |
+| training, words of 2 ns to done | 2495 | 2623 | 2495 |
 | bit errors / bits compared | 0 / 300 | 0 / 299 | 0 / 300 |
-| eye height at the slicer input (mVppd) | 252.4 | 217.2 | 208.1 |
-| eye width (UI) | 0.816 | 0.800 | 0.784 |
-| latency, pad to streams (UI) | 15.63 | 16.28 | 15.24 |
-| energy (pJ/bit) | 0.091 | 0.074 | 0.116 |
-| model eye (worst case at the CDR's instant, mV) | 183.9 | 166.3 | 132.6 |
-| `pd_eye_error_pct` | 27.1 | 23.5 | 36.3 |
-| data clock's rising edge after the 0-degree clock, mod 1 UI / the eye's centre (ps) | 43.2 / 34.75 | 48.3 / 43.0 | 40.1 / 36.75 |
+| eye height at the slicer input (mVppd) | 259.1 | 241.7 | 244.4 |
+| eye width (UI) | 0.872 | 0.880 | 0.920 |
+| latency, pad to streams (UI) | 15.63 | 16.30 | 15.17 |
+| energy (pJ/bit) | 0.091 | 0.075 | 0.117 |
+| model eye (worst case at the CDR's instant, mV) / width (UI) | 272.1 / 0.920 | 245.2 / 0.876 | 227.3 / 0.892 |
+| `pd_eye_error_pct` | 5.0 | 1.5 | 7.0 |
+| data clock's rising edge after the 0-degree clock, mod 1 UI / the eye's centre (ps) | 43.2 / 42.5 | 49.4 / 49.5 | 35.9 / 33.25 |
+| interpolator code that would centre the data clock (codes 32 apart sample alike) | 22 (trained 54 = 22 + 32) | 15 | 24 (trained 57 = 25 + 32) |
 
-Codes 32 apart sample the same instants (the two data slicers trade bits), so code 54 at tt sits
-4 codes (8.5 ps) after the code that would put the data clock at the eye's centre (50); the model
-places its sampling instant 3 to 9 ps later in the UI than the transistors' eye centre, inside
-eyes of 49 to 51 ps. With fixed codes (boost 1 at tt and ss, 2 at ff, interpolator 11, design
-runs of the same script with `--codes`), ff made 19 errors: code 11 put the data clock 28 ps
-from the eye's centre there; the trained code removes them.
-
+The trained interpolator code puts the data clock within 0.7, 0.1 and 2.7 ps of the transistor
+eye's centre; the model places its own sampling instant 2 to 5 ps later in the UI than that
+centre. The level shifter's low-frequency shelf (section 3, equaliser) moved every figure here:
+before it (commit `f97cf9a`) the eyes were 252.4 / 217.2 / 208.1 mV and 0.816 / 0.800 / 0.784 UI,
+the model's 183.9 / 166.3 / 132.6 mV, and `pd_eye_error_pct` 27.1 / 23.5 / 36.3 %
+(docs/notes/model-pd-eye-agreement.md).
 
 ### Channel (schematic, bench `channel`)
 
@@ -318,11 +316,57 @@ the slicer's aperture and trim step; the lane's transistors carry no mismatch, s
 offset is zero and the calibration ends one step from code 32), at 0 ppm, and the codes it holds
 when training ends go into the transistor deck.
 
-## 6. What is not met, and what is not calibrated
+## 6. Wire loads and the wire-load sweep
 
-- `lane.pd_eye_error_pct` (at most 20 %): 27.1 / 23.5 / 36.3 % at tt / ss / ff (above). The
-  model's worst case holds patterns that 300 bits of PRBS7 do not, and its sampling instant sits
-  3 to 9 ps late. First recorded figure; the row stays open.
+**Which nets scale with `wsens`.** The equaliser output and the slicer input are one net: stage
+2's output (`out_p`/`out_n` in `levels/rx_frontend.sp`) is `slc_p`/`slc_n` in `levels/rx_lane.sp`,
+and each of the four slicers' `in_p`/`in_n` (`cells/slicer.sp`) sits on it. Its wire capacitors,
+and only they, are written times `wsens`:
+
+| file | capacitor | per side at wsens = 1 | what it stands for |
+|---|---|---|---|
+| `levels/rx_frontend.sp` | `Cw_out_p`, `Cw_out_n` | 0.85 fF | stage 2 to the first slicer, ~4 um (0.7 fF), and stage 2's own local output end (0.15 fF) |
+| `levels/rx_lane.sp` | `Cw_slc_p`, `Cw_slc_n` | 1.5 fF | the net across the four slicers, ~8 um |
+| `cells/slicer.sp` (x4) | `Cw_in_p`, `Cw_in_n` | 0.15 fF each | each slicer's local input net |
+
+In all 2.95 fF a side at wsens = 1, 5.9 fF at wsens = 2, against the slicers' own input
+capacitance of 0.64 to 1.35 fF each (clock low / high) and the equaliser's drains. Nothing else
+scales: stage 1's output (the inter-stage net `e1`, 0.85 fF) and every other wire are fixed, and
+`ctle_stage` leaves its output wire to the level that places it, so that a `wsens` inside the
+cell does not scale stage 1's output too (it did before this sweep was built). The block benches
+that stand in for the lane's load write the same net the same way (`kascaderx/pulse.py`,
+`frontend_meas.py`, `slicer_meas.py`: the slicer net's 1.5 fF and the slicers, times wsens).
+`tests/test_wire_loads.py` reads every capacitor of `cells/` and `levels/` and checks that
+exactly these six scale and that every wire on the net does.
+
+**The sweep** (`make wire-sweep`, kascaderx/wire_sweep.py; record `docs/wire_sweep.md`, generated
+by it; plot `docs/plots/wire_sweep.png`). One run on commit `106a9d9`, 2026-12-19 (the commits
+made while it ran changed comments and documents only): at each corner and at wsens = 1 and 2,
+the script of bench `lane` with its block runs, the link model, the logic trained around it and
+the transistor lane on the codes found, all at that wsens. Six points side by side, one ngspice
+run each, 124 CPU minutes in all and 22 minutes of wall time on this 8-core machine.
+
+| corner | wsens | bit errors / bits (schematic) | eye mV / UI (schematic) | latency UI (schematic) | energy pJ/bit (schematic) | boost / interpolator code | model eye mV (model) | `pd_eye_error_pct` |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0 / 300 | 259.1 / 0.872 | 15.63 | 0.091 | 1 / 54 | 272.1 | 5.0 |
+| tt | 2 | 0 / 300 | 253.8 / 0.888 | 15.68 | 0.091 | 2 / 55 | 240.7 | 5.1 |
+| ss | 1 | 0 / 299 | 241.7 / 0.880 | 16.30 | 0.075 | 1 / 15 | 245.2 | 1.5 |
+| ss | 2 | 0 / 300 | 210.9 / 0.856 | 16.31 | 0.075 | 2 / 48 | 203.2 | 3.7 |
+| ff | 1 | 0 / 300 | 244.4 / 0.920 | 15.17 | 0.117 | 2 / 57 | 227.3 | 7.0 |
+| ff | 2 | 0 / 300 | 217.0 / 0.912 | 15.26 | 0.116 | 2 / 60 | 204.4 | 5.8 |
+
+Doubling the net's wire (2.95 to 5.9 fF a side) moves the transistor eye by -5.3 / -30.9 /
+-27.4 mV and +0.016 / -0.024 / -0.008 UI, the latency by at most 0.09 UI and the energy by
+less than 0.001 pJ/bit, and every point meets every limit of the specification. At tt and ss the
+model then picks boost code 2 instead of 1 (the heavier net takes more of the top of the band), so
+at tt the transistor eye falls only 5 mV; at ss the larger of the two moves, 31 mV (13 %), comes
+with the slowest devices. The model's eye moves by -31 / -42 / -23 mV, and stays within 5.8 % of
+the transistors'. The transistor lane carries no mismatch and jitter-free clocks; each point
+compared about 300 bits.
+
+
+## 7. What is not met, and what is not calibrated
+
 - `slicer.trim_range_mv` (at least 45 mV): 42.05 / 44.00 / 44.26 mV with the step row met
   (1.405 / 1.477 / 1.477 mV). Out of reach after three recorded attempts (a replica-biased unit;
   the offsets resolved to 0.01 mV and the unit re-centred, which broke the step row at ff; the
@@ -330,18 +374,25 @@ when training ends go into the transistor deck.
   3 % at every corner, and no reference here (vdd +-5 %, resistors +-15 %, the exact 20 uA, MOS
   devices only) holds a step set by current over transconductance that closely; a seventh trim
   bit would (docs/notes/slicer-trim-corner.md).
-- Stretch rows: the interpolator's step is 3.26 ps at tt and 4.24 ps at ff (light run) against
-  3 ps.
+- `lane.pd_eye_error_pct` is met (5.0 / 1.5 / 7.0 %, the third recorded attempt: the level
+  shifter's low-frequency shelf), but partly by two errors of opposite sign: at tt and ss the
+  model's worst case lies above the transistor eye (by 13.0 and 3.5 mV), because superposition of
+  the measured edge responses is optimistic at the larger swing of boost code 1 (the model's own
+  PRBS7 eye over the lane's bits is 10 % above the transistors' at tt) while the worst case still
+  holds 8 to 16 mV of cursors that PRBS7 does not set (docs/notes/model-pd-eye-agreement.md).
+- Stretch rows: the model's CDR does not lock at -300 ppm at ff within its 15 us run (1.30 us at
+  +300 ppm; 0.84 and 1.12 us at tt and ss), where the interpolator's INL is largest (4.5 ps); the
+  interpolator's step is 3.26 ps at tt and 4.29 ps at ff (bench `pi`) against 3 ps. The timing
+  margin (0.52 / 0.50 / 0.42 UI, model estimate) meets its stretch row at every corner.
 - The front end's offset is not calibrated: the slicers' calibration shorts each slicer's inputs
   after the front end and trims that slicer's own offset only; the front end's raw output offset
-  over the 20-seed run (sigma 87 / 61 / 103 mV at tt / ss / ff) is larger than the eye, so with
+  over the 20-seed run (sigma 90 / 64 / 106 mV at tt / ss / ff) is larger than the eye, so with
   mismatch the lane would not carry data. The lane's transistors carry no mismatch.
 - The slicer's trim range leaves little over the raw offset: the largest raw offset over the
   20 seeds is 37.0 to 37.8 mV (sigma 16.5 to 17.5) against reaches of 42 to 46 mV: for a normal
   distribution of that sigma (an estimate from 20 seeds), about one slicer in 90 at tt and ss and
   one in 160 at ff lies beyond the trim; the calibration flags such a slicer by name, as the logic
   bench's fourth case checks.
-- Bench cost: `model` about 15 CPU minutes a corner (aim 10), `pi` 40 to 60 (aim 15), the lane's
-  transient about 3 CPU s a UI (aim 2.5).
-- Not built yet: the logic's flow (rows `flow_*`), the wire-load sweep (`wsens = 2`).
-
+- Bench cost: `model` 8 to 9 CPU minutes a corner (standalone runs above; aim 10), `pi` 40 to 60
+  (aim 15), the lane's transient 1.9 to 2.0 CPU s a simulated UI in the wire-load sweep (aim 2.5).
+- Not built yet: the logic's flow (rows `flow_*`) and its layout fault.
