@@ -66,11 +66,7 @@ def main(argv=None):
     ap.add_argument("--plots", help="write bathtub_<corner>.png and training_<corner>.png here")
     ap.add_argument("--json", help="write the whole result here")
     args = ap.parse_args(argv)
-    run = runenv.from_signoff()
-    if run is None:
-        if not args.corner:
-            ap.error("outside signoff, --corner is needed")
-        run = runenv.standalone(args.corner, args.dir or ROOT / "build" / "model" / "bench" / args.corner)
+    run = runenv.bench_run(args.corner, args.dir or ROOT / "build" / "model" / "bench" / f"{args.corner}")
     folder = run.folder
     out = measure_and_model(run, folder / "model",
                             log=lambda *a: print("#", *a, file=sys.stderr, flush=True))

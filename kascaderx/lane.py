@@ -258,14 +258,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if args.remeasure and not (args.codes and args.dir):
         ap.error("--remeasure needs the earlier run's --codes and --dir")
-    run = runenv.from_signoff()
-    if run is None:
-        if not args.corner:
-            ap.error("outside signoff, --corner is needed")
-        run = runenv.standalone(args.corner, args.dir or ROOT / "build" / "lane" / args.corner,
-                                wsens=args.wsens)
-    elif args.wsens != 1.0:
-        ap.error("a sign-off run keeps wsens = 1; --wsens is for runs outside signoff")
+    run = runenv.bench_run(args.corner, args.dir or ROOT / "build" / "lane" / f"{args.corner}",
+                           wsens=args.wsens)
     folder = run.folder
     model_eye = None
     print(f"wsens = {run.wsens:g}")

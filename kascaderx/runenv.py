@@ -106,15 +106,18 @@ def standalone(corner, folder, cells=CELLS, wsens=1.0):
                float(wsens))
 
 
-def bench_run(corner, folder, cells=CELLS):
-    """A bench's run: signoff's when the bench runs under signoff, else one written by
-    standalone() for `corner` into `folder`. Outside signoff a corner is needed (SetupError)."""
+def bench_run(corner, folder, cells=CELLS, wsens=1.0):
+    """A bench's run: signoff's when the bench runs under signoff (where wsens stays 1), else one
+    written by standalone() for `corner` into `folder`. Outside signoff a corner is needed
+    (SetupError)."""
     run = from_signoff()
     if run is not None:
+        if wsens != 1.0:
+            raise SetupError("a sign-off run keeps wsens = 1; another wsens is for runs outside signoff")
         return run
     if not corner:
         raise SetupError("outside signoff, --corner is needed")
-    return standalone(corner, folder, cells=cells)
+    return standalone(corner, folder, cells=cells, wsens=wsens)
 
 
 def ngspice(deck, run, log):
