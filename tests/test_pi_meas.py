@@ -181,3 +181,15 @@ def test_worst_code_change_refuses_an_unsettled_window():
     t = {0: {"ckd": {"peak": 2.0, "settle": float("inf")}}}
     with pytest.raises(MeasureError):
         worst_code_change(t, [0], nets=("ckd",))
+
+
+def test_deck_tightens_the_tolerances_after_the_head(tmp_path):
+    from kascaderx import runenv
+    run = runenv.standalone("ss", tmp_path)
+    pm = pi_meas
+    rows = pm.schedule([8, 9], pm.T_START_PS, pm.dwell)
+    deck = pm.write_deck(run, tmp_path / "chain.sp", rows, "light")[0]
+    lines = deck.read_text().splitlines()
+    head = next(i for i, l in enumerate(lines) if l.startswith(".option rshunt"))
+    tight = lines.index(pm.PI_OPTIONS)
+    assert tight > head and "abstol=1e-12" in lines[tight] and "vntol=1e-6" in lines[tight]
