@@ -50,8 +50,10 @@ bandwidth above the peak is 17.0 GHz against 16.3 GHz at tt.
 Figures of the trained lane at each corner, from `make wire-sweep`'s points at wsens = 1
 (`python -m kascaderx.lane --corner C --wsens 1`, the script that bench `lane` runs: block runs
 and link model, the RTL trained around the model in Icarus, then the transistor lane on the codes
-found) on commit `106a9d9`, 2026-12-19 (docs/wire_sweep.md); the sign-off run of `.ci/run` on a
-clean clone runs the same script at every corner (below, under the benchmark line).
+found) on commit `106a9d9`, 2026-12-19 (docs/wire_sweep.md). The sign-off run of `.ci/run` on a
+clean clone of commit `afafa8a` (empty HOME, ../shared beside it), which runs the same script as
+bench `lane`, printed the same lane figures at all three corners (its interpolator decks' tighter
+tolerances move the model's eye at ff by 0.14 mV: `pd_eye_error_pct` 5.0 / 1.5 / 7.1).
 **Schematic** figures come from ngspice on the hand-written transistor netlists with their
 stated wire loads (nothing on this kit is an extracted layout); **model** figures from the link
 model (`kascaderx/model.py`) run on that corner's block simulations.
@@ -109,9 +111,14 @@ beside the other benches (not the same conditions; `docs/notes/lane-cost.md`). T
 about 20 CPU minutes a point, of which 12 to 13 the transistor lane. Bench CPU a corner, in
 standalone runs: `model` 8 to 9 minutes (its four pulse runs about 6), `slicer` about 12, `pi` 40
 to 60, `ctle` 0.15, `channel` 0.3, `logic` 0.7, `reset` 0.2; the lane bench is the model's work
-plus training (0.2) plus the transient. The whole `.ci/run` on a clean clone of the
-previous tree took 58 and 68 minutes of wall time in two runs (363 CPU minutes in the first) on
-this 8-core machine, against an aim of 60 minutes; CI's limit is 120.
+plus training (0.2) plus the transient. In the sign-off run (three corners and the other
+benches side by side) the lane's transient took 861 / 880 / 941 CPU s at tt / ss / ff: 2.21 /
+2.26 / 2.41 CPU s a simulated UI, 2.87 / 2.94 / 3.14 CPU s a bit compared. The whole `.ci/run`
+on a clean clone of commit `afafa8a` with an empty HOME took 45.1 minutes of wall time and 291
+CPU minutes with ../shared beside it (spec check 36 minutes, faults 9), and 38.6
+minutes and 238 CPU minutes with nothing beside the clone (spec check 29 minutes, faults 9); both
+ended SIGNOFF OPEN with exit 0, on this
+8-core machine, against an aim of 60 minutes; CI's limit is 120.
 
 ## Set-up and use
 
