@@ -80,7 +80,8 @@ its waveform by `python -m kascaderx.lane ... --remeasure --plot`), the bench ch
 ![wire-load sweep](docs/plots/wire_sweep.png)
 
 The block benches, the model's budget at each corner, the wire-load sweep and what is not met are
-in `docs/datasheet.md`. In short (schematic unless marked): equaliser peaking at code 3 is 19.0 /
+in `docs/datasheet.md`. In short, from the sign-off run of `.ci/run` on a clean clone of commit
+`afafa8a`, 2026-12-19 (schematic unless marked): equaliser peaking at code 3 is 19.0 /
 18.4 / 17.2 dB at tt / ss / ff (at least 12 dB at ss: met); the slicer's trimmed offset is at most
 3.4 / 2.5 / 4.6 mV over the 20-seed mismatch run (at most 10: met), its trim step 1.41 / 1.48 /
 1.48 mV (at most 1.5: met) and its trim range 42.1 / 44.0 / 44.3 mV (at least 45: **not met**, out
@@ -88,7 +89,7 @@ of reach after three recorded attempts: no reference here holds the step within 
 both rows leave); the interpolator's step is 2.72 ps and its INL 2.42 ps at ss (at most 3 and 6:
 met; the step is 3.26 ps at tt and 4.29 ps at ff, above the every-corner stretch row); the logic
 bench runs 4 cases with 0 failures and the reset test finds 0 unknown outputs; the model's timing
-margin is 0.52 / 0.50 / 0.42 UI (stretch row met) and its CDR lock time 0.84 / 1.12 us at tt /
+margin is 0.53 / 0.50 / 0.42 UI (stretch row met) and its CDR lock time 0.84 / 1.12 us at tt /
 ss, not locked at -300 ppm at ff (stretch row missed there, where the interpolator's INL is
 largest), estimates at 1e-12 with 0.3 ps rms random jitter and no other noise.
 
