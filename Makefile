@@ -13,6 +13,9 @@
 #   make sim BENCH=name CORNER=tt    one signoff bench at one corner (signoff sim)
 #   make channel-plot                docs/plots/channel_loss.png from a run of the channel bench
 #   make negcap-plot                 the technique with and without: docs/plots/negcap_effect.png
+#   make flow                        bench `flow`: rx_logic through the stock OpenROAD flow (asap7) into
+#                                    build/flow, its figures read back from the timer after routing
+#   make layout-plot                 docs/plots/layout.png from build/flow's GDS (KLayout)
 #   make signoff                     signoff run on every configuration in signoff/
 SHELL := /bin/bash
 CORNER ?= tt
@@ -21,8 +24,10 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/kascaderx.toml
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+PYTHON_EXE ?= python3
 
-.PHONY: venv test lane model sim wire-sweep channel-plot negcap-plot signoff check-corner check-kit clean
+.PHONY: venv test lane model sim wire-sweep channel-plot negcap-plot flow layout-plot signoff check-corner check-kit clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -62,6 +67,12 @@ channel-plot: check-kit venv
 negcap-plot: check-kit venv
 	$(PY) benches/negcap.py --corners tt,ss --plot build/negcap_effect.png
 	@mkdir -p docs/plots && cp build/negcap_effect.png docs/plots/negcap_effect.png
+
+flow: venv
+	$(PY) flow/flow.py --work build/flow
+
+layout-plot:
+	$(PYTHON_EXE) flow/layout_png.py build/flow/results/asap7/rx_logic/base/6_final.gds docs/plots/layout.png
 
 signoff: venv
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c ;; esac; done

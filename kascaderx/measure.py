@@ -274,3 +274,181 @@ def whole_cycles(edges, t0, t1):
     if e.size < 2:
         raise MeasureError("fewer than two clock edges in the window")
     return float(e[0]), float(e[-1])
+
+
+# --------------------------------------------------------------------------- clock timing
+# The timing of the lane's digital streams at the boundary to the synthesised logic: clock to
+# output of the streams, the delay from one clock to another and the transition times, all read
+# on the waveform at vdd/2 (delays) or at 20 % and 80 % of vdd (transitions).
+
+def _wave(t, v, what):
+    """t and v as float arrays of one length, at least two points, finite, t increasing."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size < 2 or t.size != v.size:
+        raise MeasureError(f"{what}: need t and v of one length, at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{what}: a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{what}: time does not increase")
+    return t, v
+
+
+def _edges(t, v, level, direction, what):
+    e = crossings(t, v, level, direction)
+    if e.size < 2:
+        raise MeasureError(f"{what} has fewer than two {'rising' if direction > 0 else 'falling'} "
+                           f"crossings of {level:.3f} V")
+    return e
+
+
+def clock_to_output(t, v_clk, v_out, vdd, clk_edge=-1, out_edge=0):
+    """Clock-to-output delays of one output: for each cycle of the clock between two of its
+    vdd/2 crossings in direction `clk_edge` (-1 falling, +1 rising), the output's vdd/2 crossing
+    in that cycle, after the edge that opens it and no later than the next; its delay from the
+    opening edge. `out_edge` keeps the output's crossings of either direction (0), or only its
+    rising (+1) or falling (-1) ones. Cycles where the output holds are skipped; crossings before
+    the first clock edge or after the last are outside every whole cycle and not counted.
+
+    Returns the delays (s) in time order. Raises MeasureError on a clock with fewer than two
+    edges, an output that never switches (in direction `out_edge`) inside a cycle, or one that
+    crosses vdd/2 more than once in a cycle, in either direction (a glitch, or an output slower
+    than the clock).
+    """
+    if clk_edge not in (1, -1) or out_edge not in (0, 1, -1):
+        raise MeasureError("clk_edge must be +1 or -1, out_edge 0, +1 or -1")
+    t, vc = _wave(t, v_clk, "clock")
+    _, vo = _wave(t, v_out, "output")
+    edges = _edges(t, vc, vdd / 2, clk_edge, "the clock")
+    up = crossings(t, vo, vdd / 2, +1)
+    down = crossings(t, vo, vdd / 2, -1)
+    outx = np.concatenate((up, down))
+    rising = np.concatenate((np.ones(up.size, bool), np.zeros(down.size, bool)))
+    order = np.argsort(outx)
+    outx, rising = outx[order], rising[order]
+    # cycle k is (edges[k], edges[k+1]]: searchsorted(side='left') - 1 puts a crossing at
+    # edges[k+1] itself in cycle k
+    k = np.searchsorted(edges, outx, side="left") - 1
+    inside = (k >= 0) & (k < edges.size - 1)
+    outx, k, rising = outx[inside], k[inside], rising[inside]
+    if np.any(np.diff(k) == 0):
+        c = int(k[np.nonzero(np.diff(k) == 0)[0][0]])
+        raise MeasureError(f"the output crosses vdd/2 more than once in the clock cycle "
+                           f"from {edges[c]:.4e} s")
+    if out_edge:
+        keep = rising if out_edge > 0 else ~rising
+        outx, k = outx[keep], k[keep]
+    if outx.size == 0:
+        raise MeasureError("the output never crosses vdd/2 inside a clock cycle"
+                           + {0: "", 1: " rising", -1: " falling"}[out_edge])
+    return outx - edges[k]
+
+
+def edge_delay(t, v_ref, v_tgt, vdd, ref_edge=+1, tgt_edge=+1, ratio=None):
+    """Delay from a reference clock's edge to a target clock's edge that follows it within the
+    same reference cycle: for each cycle of the reference between two of its vdd/2 crossings in
+    direction `ref_edge`, the target's vdd/2 crossing in direction `tgt_edge` in that cycle
+    (after the opening edge, no later than the next), less the opening edge. Reference cycles
+    with no target edge are skipped; target edges outside every whole reference cycle are not
+    counted.
+
+    With `ratio` (a whole number), the target must have exactly one such edge every `ratio`
+    reference cycles over the whole run: consecutive target edges `ratio` cycles apart, and
+    fewer than `ratio` whole cycles before the first and after the last (a divided clock).
+
+    Returns the delays (s) in time order. Raises MeasureError on a reference with fewer than two
+    edges, a target with no edge inside a cycle, two target edges in one cycle, or (with
+    `ratio`) a target that does not divide the reference by `ratio`.
+    """
+    if ref_edge not in (1, -1) or tgt_edge not in (1, -1):
+        raise MeasureError("ref_edge and tgt_edge must be +1 or -1")
+    t, vr = _wave(t, v_ref, "reference clock")
+    _, vt = _wave(t, v_tgt, "target clock")
+    edges = _edges(t, vr, vdd / 2, ref_edge, "the reference clock")
+    x = crossings(t, vt, vdd / 2, tgt_edge)
+    k = np.searchsorted(edges, x, side="left") - 1
+    inside = (k >= 0) & (k < edges.size - 1)
+    x, k = x[inside], k[inside]
+    if x.size == 0:
+        raise MeasureError("the target clock has no edge inside a reference cycle")
+    if np.any(np.diff(k) == 0):
+        raise MeasureError("the target clock has two edges in one reference cycle")
+    if ratio is not None:
+        ncyc = edges.size - 1
+        if not (isinstance(ratio, (int, np.integer)) and ratio >= 1):
+            raise MeasureError(f"ratio {ratio!r} is not a whole number of cycles")
+        if x.size < 2:
+            raise MeasureError(f"one target edge in {ncyc} reference cycles: cannot check "
+                               f"a ratio of {ratio}")
+        gaps = np.diff(k)
+        if np.any(gaps != ratio):
+            raise MeasureError(f"target edges {sorted(set(int(g) for g in gaps))} reference "
+                               f"cycles apart, not {ratio}")
+        if k[0] >= ratio or (ncyc - 1 - k[-1]) >= ratio:
+            raise MeasureError(f"{int(k[0])} whole reference cycles before the first target edge "
+                               f"and {int(ncyc - 1 - k[-1])} after the last: a target edge is "
+                               f"missing (at most {ratio - 1})")
+    return x - edges[k]
+
+
+def transition_times(t, v, vdd, lo=0.2, hi=0.8):
+    """Rise and fall times between lo*vdd and hi*vdd (20-80 % of the rail by default).
+
+    A rise is timed from the last upward crossing of lo*vdd to the first upward crossing of
+    hi*vdd after it, and counts only if the waveform did not fall back below lo*vdd in between;
+    a fall from the last downward crossing of hi*vdd to the next downward crossing of lo*vdd,
+    likewise. Excursions that do not span both levels are not transitions.
+
+    Returns (rise, fall), arrays of times (s) in time order; one of them is empty where the
+    waveform switched only one way (a stream output that changed once). Raises MeasureError on
+    a waveform with no full transition at all.
+    """
+    if not (0.0 < lo < hi < 1.0):
+        raise MeasureError(f"levels {lo}, {hi} must satisfy 0 < lo < hi < 1")
+    t, v = _wave(t, v, "waveform")
+    vlo, vhi = lo * vdd, hi * vdd
+    ev = [(x, "r_lo") for x in crossings(t, v, vlo, +1)] + [(x, "r_hi") for x in crossings(t, v, vhi, +1)]
+    ev += [(x, "f_hi") for x in crossings(t, v, vhi, -1)] + [(x, "f_lo") for x in crossings(t, v, vlo, -1)]
+    ev.sort()
+    rise, fall = [], []
+    left_low = left_high = None  # times the waveform last left the low / high band
+    for x, kind in ev:
+        if kind == "r_lo":
+            left_low = x
+        elif kind == "f_lo":
+            if left_high is not None:
+                fall.append(x - left_high)
+            left_high = left_low = None
+        elif kind == "f_hi":
+            left_high = x
+        else:  # r_hi
+            if left_low is not None:
+                rise.append(x - left_low)
+            left_low = left_high = None
+    if not rise and not fall:
+        raise MeasureError(f"the waveform has no full rise or fall between {vlo:.3f} V and "
+                           f"{vhi:.3f} V")
+    return np.array(rise), np.array(fall)
+
+
+def mean_period(t, v, vdd, edge=+1):
+    """Mean period of a clock: the span of its vdd/2 crossings in direction `edge`, over the
+    number of whole cycles between them. Raises MeasureError on fewer than two crossings."""
+    if edge not in (1, -1):
+        raise MeasureError("edge must be +1 or -1")
+    t, v = _wave(t, v, "clock")
+    e = _edges(t, v, vdd / 2, edge, "the clock")
+    return float((e[-1] - e[0]) / (e.size - 1))
+
+
+def span(values):
+    """(smallest, largest) over one array or a list of arrays of measured values. Raises
+    MeasureError on no value at all, an empty array in the list, or a value that is not finite."""
+    parts = values if isinstance(values, (list, tuple)) else [values]
+    arrs = [np.asarray(p, dtype=float).ravel() for p in parts]
+    if not arrs or any(a.size == 0 for a in arrs):
+        raise MeasureError("no value to take the smallest and largest of")
+    allv = np.concatenate(arrs)
+    if not np.all(np.isfinite(allv)):
+        raise MeasureError("a measured value that is not finite")
+    return float(allv.min()), float(allv.max())

@@ -3,17 +3,39 @@ changes 25 ps after each slicer clock rises (a seeded random pattern, one per sl
 ckd, ckd_b, cke, cke_b from clk_buf cells driven by 15 ps-edge sources through 100 Ohm, and ck2g
 from a chain of four div2 on ckd (or, with no third argument, from a source E ps after ckd's
 source edge). Checks that all sixteen streams carry the bits in order: d_k bit 8n+k and e_k the
-edge value between bits 8n+k and 8n+k+1, at one alignment.
+edge value between bits 8n+k and 8n+k+1, at one alignment. The chain's last stage drives ck500m
+(the 500 MHz clock, rx_clocks' ck500m, with its 2 fF of wire).
 
-    python benches/design/dig_demux.py CORNER [E_PS] [div]
-Work folder: build/design/dig_demux/CORNER_..."""
+It prints, from the schematic's waveform of this run:
+  - the bit-order checks: the data streams' lag and bit errors, the edge streams' errors at the
+    same lag (all, then by stream), and the mean supply power;
+  - then the timing at the boundary to the synthesised logic, in ps (kascaderx/measure.py), the
+    outputs over whole ck2g cycles from T0 (1 ns, when the data sources start) to the end of
+    the run, the clocks over whole cycles of the whole run:
+    tco, clock to output: from each falling vdd/2 crossing of ck2g (the output registers launch
+    on it) to the vdd/2 crossing of an output in that ck2g cycle, min and max over d0..d7,
+    e0..e7 and every crossing (with the outputs where they occur), then for d and e apart and
+    for rising and falling outputs apart;
+    td (with div): from each rising vdd/2 crossing of ck2g to the rising crossing of ck500m in
+    that ck2g cycle, min and max, and the check that ck500m rises in exactly one ck2g cycle in
+    four over the whole run (FAIL and exit status 1 otherwise);
+    20-80 % rise and fall times (of vdd), min and max: ck2g, ck500m (with div) and the sixteen
+    stream outputs pooled;
+    the mean period of ck2g and of ck500m (with div), from their rising vdd/2 crossings.
+
+    python benches/design/dig_demux.py CORNER [E_PS] [div] [remeasure]
+`remeasure` reads the run folder's waveform (w.txt) again and simulates nothing.
+Work folder: build/design/dig_demux/CORNER_E[d] (d with div)."""
 import pathlib, sys, numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from kascaderx import runenv, measure
-corner = sys.argv[1] if len(sys.argv) > 1 else 'tt'
-E = float(sys.argv[2]) * 1e-12 if len(sys.argv) > 2 else 40e-12
-DIV = len(sys.argv) > 3
+args = sys.argv[1:]
+REMEASURE = 'remeasure' in args  # read the run folder's waveform again, no new simulation
+args = [a for a in args if a != 'remeasure']
+corner = args[0] if len(args) > 0 else 'tt'
+E = float(args[1]) * 1e-12 if len(args) > 1 else 40e-12
+DIV = len(args) > 2
 TAG = f"{corner}_{int(round(E*1e12))}" + ("d" if DIV else "")
 WORK = ROOT / 'build' / 'design' / 'dig_demux' / TAG
 run = runenv.standalone(corner, WORK, cells=['clk_buf', 'dff', 'div2'])
@@ -41,8 +63,8 @@ for name, ph in (("ckd", 0), ("cke", 90), ("ckd_b", 180), ("cke_b", 270)):
     srcs.append(f"X{name} {name}_r {name} vdd 0 clk_buf")
     srcs.append(f"C{name} {name} 0 3f")
 if DIV:
-    srcs += ["Xv1 ckd c4 c4b vdd 0 div2", "Xv2 c4 ck2g c2b vdd 0 div2", "Xv3 ck2g c1 c1b vdd 0 div2", "Xv4 c1 c5 c5b vdd 0 div2",
-             "Cc4 c4 0 0.5f", "Cc2 ck2g 0 4.5f", "Cc1 c1 0 0.5f", "Cc5 c5 0 2f", "Cc4b c4b 0 0.15f", "Cc2b c2b 0 0.15f", "Cc1b c1b 0 0.15f", "Cc5b c5b 0 0.15f"]
+    srcs += ["Xv1 ckd c4 c4b vdd 0 div2", "Xv2 c4 ck2g c2b vdd 0 div2", "Xv3 ck2g c1 c1b vdd 0 div2", "Xv4 c1 ck500m c5b vdd 0 div2",
+             "Cc4 c4 0 0.5f", "Cc2 ck2g 0 4.5f", "Cc1 c1 0 0.5f", "Cc5 ck500m 0 2f", "Cc4b c4b 0 0.15f", "Cc2b c2b 0 0.15f", "Cc1b c1b 0 0.15f", "Cc5b c5b 0 0.15f"]
 else:
     srcs.append(f"Vck2g ck2g_s 0 PULSE(0 {{vdd}} {E-7.5e-12:.4e} 15p 15p {250e-12-15e-12:.4e} 500e-12)")
     srcs.append("Rck2g ck2g_s ck2g 100")
@@ -62,16 +84,17 @@ Xeo deo cke_b cke_b ck2g e1 e3 e5 e7 vdd 0 demux_1to4_late
 set wr_singlescale
 set wr_vecnames
 tran 2p {T0 + NB/2*125e-12:.4e} 0 2p
-wrdata {WORK}/w.txt v(ck2g) {' '.join('v(d%d)'%k for k in range(8))} {' '.join('v(e%d)'%k for k in range(8))} i(vdd)
+wrdata {WORK}/w.txt v(ck2g) {'v(ck500m) ' if DIV else ''}{' '.join('v(d%d)'%k for k in range(8))} {' '.join('v(e%d)'%k for k in range(8))} i(vdd)
 quit
 .endc
 .end
 """
 open(f'{WORK}/tb.sp', 'w').write(deck)
 import time; t0 = time.time()
-runenv.ngspice(f'{WORK}/tb.sp', run, f'{WORK}/tb.log')
-print('sim s', round(time.time() - t0))
-names = ['v(ck2g)'] + ['v(d%d)'%k for k in range(8)] + ['v(e%d)'%k for k in range(8)] + ['i(vdd)']
+if not REMEASURE:
+    runenv.ngspice(f'{WORK}/tb.sp', run, f'{WORK}/tb.log')
+    print('sim s', round(time.time() - t0))
+names = ['v(ck2g)'] + (['v(ck500m)'] if DIV else []) + ['v(d%d)'%k for k in range(8)] + ['v(e%d)'%k for k in range(8)] + ['i(vdd)']
 t, w = measure.read_wrdata(f'{WORK}/w.txt', names)
 edges = measure.crossings(t, w['v(ck2g)'], vdd/2, +1)
 rd = measure.sample_streams(t, [w['v(d%d)'%k] for k in range(8)], edges, vdd)
@@ -80,11 +103,75 @@ lag, err, n = measure.align(rd, b, 40, 40, max_lag=60)
 print('data lag', lag, 'err', err, 'n', n)
 lo = 40; hi = min(len(re_), NB + lag)
 print('edge errors at same lag', int(np.count_nonzero(re_[lo:hi] != ev[lo-lag:hi-lag])), 'of', hi-lo)
-for k in range(8):
-    s = re_[lo:hi][k::8] if False else None
 # per-stream edge check
 for k in range(8):
     idx = np.arange(lo, hi); idx = idx[idx % 8 == k]
     print('e', k, int(np.count_nonzero(re_[idx] != ev[idx - lag])), end='; ')
 print()
 print('power uW', -np.mean(w['i(vdd)'])*vdd*1e6)
+
+# --- timing at the boundary to the synthesised logic (schematic, this run's waveform). The
+# outputs are read over whole ck2g cycles from T0, when the data sources start (before it they
+# only leave the operating point's state); the clocks over whole cycles of the whole run (the
+# chain divides from its first edges).
+ps = lambda x: f"{x*1e12:.1f}"
+win = t >= T0
+tw = t[win]
+ck2g = w['v(ck2g)']
+outs = ['d%d' % k for k in range(8)] + ['e%d' % k for k in range(8)]
+# 1. clock to output: from each falling vdd/2 crossing of ck2g (the demultiplexers' output
+# registers launch on it) to the output's vdd/2 crossing in that ck2g cycle
+tco = {o: measure.clock_to_output(tw, ck2g[win], w['v(%s)' % o][win], vdd, clk_edge=-1) for o in outs}
+lo_, hi_ = measure.span(list(tco.values()))
+o_lo = min(outs, key=lambda o: tco[o].min()); o_hi = max(outs, key=lambda o: tco[o].max())
+print(f"tco ck2g fall to d0..d7, e0..e7 (ps): min {ps(lo_)} ({o_lo}) max {ps(hi_)} ({o_hi}) "
+      f"over {sum(v.size for v in tco.values())} output crossings")
+for grp in ('d', 'e'):
+    a, z = measure.span([tco[o] for o in outs if o[0] == grp])
+    print(f"  {grp}0..{grp}7: min {ps(a)} max {ps(z)}")
+def tco_one_way(o, d_):
+    # this output passed clock_to_output above, so the only refusal left is an output that
+    # switched only the other way in the window (some streams change once): none of this way
+    try:
+        return measure.clock_to_output(tw, ck2g[win], w['v(%s)' % o][win], vdd, clk_edge=-1, out_edge=d_)
+    except measure.MeasureError:
+        return np.array([])
+for d_, label in ((+1, 'rising'), (-1, 'falling')):
+    part = [tco_one_way(o, d_) for o in outs]
+    a, z = measure.span(np.concatenate(part))
+    print(f"  {label} outputs: min {ps(a)} max {ps(z)} over {sum(x.size for x in part)} crossings")
+ratio_fail = None
+if DIV:
+    ck500m = w['v(ck500m)']
+    # 2. td: from each rising crossing of ck2g to the rising crossing of ck500m that follows it
+    # in the same ck2g cycle (ck500m rises two div2 delays after the ck2g rise that clocks the
+    # chain's third stage; in the other three cycles of four it does not rise); ck500m must rise
+    # in exactly one ck2g cycle in four
+    td = measure.edge_delay(t, ck2g, ck500m, vdd, ref_edge=+1, tgt_edge=+1)
+    a, z = measure.span(td)
+    print(f"td ck2g rise to ck500m rise (ps): min {ps(a)} max {ps(z)} over {td.size} ck500m rises")
+    n2 = measure.crossings(t, ck2g, vdd/2, +1).size
+    try:
+        measure.edge_delay(t, ck2g, ck500m, vdd, ratio=4)
+        print(f"ck500m rises once every 4 ck2g rises: ok ({n2} ck2g rises, "
+              f"{measure.crossings(t, ck500m, vdd/2, +1).size} ck500m rises in the run)")
+    except measure.MeasureError as exc:
+        ratio_fail = str(exc)
+        print(f"ck500m rises once every 4 ck2g rises: FAIL ({exc})")
+# 3. 20-80 % transition times (of vdd); the sixteen outputs pooled (some change only one way)
+def trans(label, tt_, waves):
+    rf = [measure.transition_times(tt_, v, vdd) for v in waves]
+    r0, r1 = measure.span(np.concatenate([x[0] for x in rf]))
+    f0, f1 = measure.span(np.concatenate([x[1] for x in rf]))
+    print(f"20-80 % {label} (ps): rise min {ps(r0)} max {ps(r1)}, fall min {ps(f0)} max {ps(f1)}"
+          f" ({sum(x[0].size for x in rf)} rises, {sum(x[1].size for x in rf)} falls)")
+trans('ck2g', t, [ck2g])
+if DIV:
+    trans('ck500m', t, [ck500m])
+trans('d0..d7, e0..e7', tw, [w['v(%s)' % o][win] for o in outs])
+# 4. mean periods, from the rising vdd/2 crossings over the run
+print(f"period ck2g (ps): mean {ps(measure.mean_period(t, ck2g, vdd))}")
+if DIV:
+    print(f"period ck500m (ps): mean {ps(measure.mean_period(t, ck500m, vdd))}")
+if ratio_fail:
+    sys.exit(f"FAIL: ck500m does not divide ck2g by 4: {ratio_fail}")

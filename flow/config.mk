@@ -1,0 +1,40 @@
+# ORFS design configuration of rx_logic, the synthesised logic of kascaderx, on the kit's stock
+# asap7 platform. flow/flow.py runs the stock flow with it:
+#   make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=<run folder> finish
+# Paths count from this file's folder, so the flow runs from any folder (a copy of the project too).
+FLOW_DIR              := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR           := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = rx_logic
+export DESIGN_NICKNAME = rx_logic
+
+# SystemVerilog through Yosys's built-in slang front end; every module under rtl/ is the logic's.
+export SYNTH_HDL_FRONTEND  = slang
+export VERILOG_FILES       = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
+export SDC_FILE            = $(FLOW_DIR)/rx_logic.sdc
+
+# Synthesis maps and sizes against the slow library (the kit's SS, 0.63 V, 100 C): the paths are
+# short, and the slow corner is where setup binds. (The platform's default corner is the fast one.)
+export CORNER              = WC
+
+# Placement, tree and repair see both corners at once: setup is repaired at the slow library and
+# hold at the fast one (the kit's FF, 0.77 V, 25 C). read_liberty.tcl reads <NAME>_LIB_FILES for
+# each name in CORNERS.
+export CORNERS             = slow fast
+export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
+
+# Hold is repaired to 20 ps of margin (the library's units, ps), so that the routed layout's hold
+# slack at the fast corner stays above zero after extraction moves the wire loads; setup keeps
+# 10 ps. Both are slack the repair aims for, not part of the checks the figures report.
+export HOLD_SLACK_MARGIN   = 20
+export SETUP_SLACK_MARGIN  = 10
+
+# Size: some 510 flip-flops and 1,500 gates, about 400 um2 of cells; a square core at 40 %
+# utilisation leaves room for the hold buffers and the two clock trees. Pins on all four sides.
+export CORE_UTILIZATION    = 40
+export CORE_ASPECT_RATIO   = 1
+export CORE_MARGIN         = 2
+export PLACE_DENSITY       = 0.60

@@ -1,0 +1,157 @@
+"""Tests of the flow bench's read-back (flow/flow.py): figures from the timer's output, the
+detailed router's violation count, and the bench's figures in ns. The inputs are typed-in
+read-back text and metrics in the form flow/readback.tcl and the stock flow write them."""
+import importlib.util
+import json
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "flow" / "flow.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+POWER = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             1.00e-04   2.00e-05   1.00e-08   1.20e-04  40.0%
+Combinational          5.00e-05   1.00e-04   1.00e-08   1.50e-04  50.0%
+----------------------------------------------------------------
+Total                  {tot_i}   1.20e-04   2.00e-08   {total}  100.0%
+"""
+
+
+def readback_text(check="", usage_total=10449, **over):
+    f = {
+        "period_ck2g": "500.000000", "period_ck500m": "2000.000000",
+        "setup_slack_slow": "21.5", "setup_endpoint_slow": "u_regs.r/D",
+        "hold_slack_slow": "48.7", "hold_endpoint_slow": "u_deser.a/D",
+        "setup_slack_fast": "123.0", "setup_endpoint_fast": "u_deser.b/D",
+        "hold_slack_fast": "-7.25", "hold_endpoint_fast": "u_deser.c/D",
+        "derate_late_pct": "5.000", "derate_early_pct": "4.000",
+        "instances": "10449", "instance_area_um2": "1166.5", "core_area_um2": "1100.0",
+        "die_area_um2": "1300.0",
+    }
+    f.update(over)
+    lines = [f"readback {k} {v}" for k, v in f.items() if v is not None]
+    lines += ["readback_check_setup_begin"] + ([check] if check else []) + ["readback_check_setup_end"]
+    for corner, total in (("slow", "2.50e-04"), ("fast", "4.75e-04")):
+        lines += [f"readback_power_begin {corner}",
+                  POWER.format(tot_i="1.50e-04", total=total), f"readback_power_end {corner}"]
+    lines += ["readback_area_begin", "Design area 463 um^2 41% utilization.", "readback_area_end"]
+    lines += ["readback_cell_usage_begin", "Cell type report:                       Count       Area",
+              "  Fill cell                              5863     643.63",
+              "  Tap cell                                316       9.21",
+              "  Sequential cell                         511     193.71",
+              "  Multi-Input combinational cell         3759     320.00",
+              f"  Total                                 {usage_total}    1166.55",
+              "readback_cell_usage_end", "readback done"]
+    return "\n".join(lines) + "\n"
+
+
+def test_readback_known_values():
+    fig = flow.parse_readback(readback_text())
+    assert fig["setup_slack_slow"] == 21.5
+    assert fig["hold_slack_fast"] == -7.25          # the sign survives
+    assert fig["power_slow_w"] == pytest.approx(2.5e-4)
+    assert fig["power_fast_w"] == pytest.approx(4.75e-4)   # each corner its own section
+    assert fig["utilisation_pct"] == 41.0
+    assert fig["design_area_um2"] == 463.0
+    assert fig["hold_endpoint_fast"] == "u_deser.c/D"
+    assert fig["cells"] == 10449 - 5863 - 316           # fill and tap cells left out
+    assert fig["registers"] == 511
+
+
+def test_cell_usage_that_disagrees_with_the_database_fails():
+    with pytest.raises(flow.FlowError, match="cell usage"):
+        flow.parse_readback(readback_text(usage_total=10448))
+
+
+def test_figures_in_ns_and_named_by_corner():
+    out = flow.figures(flow.parse_readback(readback_text()), 0)
+    assert out["stream_clock_period_ns"] == pytest.approx(0.5)
+    assert out["word_clock_period_ns"] == pytest.approx(2.0)
+    assert out["setup_slack_ss_ns"] == pytest.approx(0.0215)
+    assert out["hold_slack_ss_ns"] == pytest.approx(0.0487)
+    assert out["setup_slack_ff_ns"] == pytest.approx(0.123)
+    assert out["hold_slack_ff_ns"] == pytest.approx(-0.00725)
+    assert out["power_ss_mw"] == pytest.approx(0.25)
+    assert out["power_ff_mw"] == pytest.approx(0.475)
+    assert out["route_violations"] == 0
+
+
+@pytest.mark.parametrize("late,early,want", [("5.0", "4.0", 4.0), ("4.0", "5.0", 4.0),
+                                             ("5.0", "5.0", 5.0),
+                                             ("4.999999486896067", "4.999996306373744", 5.0)])
+def test_derate_is_the_smaller_of_early_and_late(late, early, want):
+    text = readback_text(derate_late_pct=late, derate_early_pct=early)
+    assert flow.figures(flow.parse_readback(text), 0)["derate_pct"] == pytest.approx(want)
+
+
+@pytest.mark.parametrize("name", ["period_ck2g", "setup_slack_fast", "hold_slack_slow",
+                                  "derate_early_pct", "instances"])
+def test_a_missing_figure_fails(name):
+    with pytest.raises(flow.FlowError, match=name):
+        flow.parse_readback(readback_text(**{name: None}))
+
+
+def test_a_garbled_figure_fails():
+    with pytest.raises(flow.FlowError, match="not a number"):
+        flow.parse_readback(readback_text(setup_slack_slow="INF?"))
+
+
+def test_a_timer_warning_fails():
+    text = readback_text(check="Warning: There is 1 input port missing set_input_delay.")
+    with pytest.raises(flow.FlowError, match="check_setup"):
+        flow.parse_readback(text)
+
+
+@pytest.mark.parametrize("cut", ["readback_power_begin fast", "readback_area_begin",
+                                 "readback_check_setup_begin", "readback_cell_usage_begin"])
+def test_a_missing_report_section_fails(cut):
+    text = readback_text().replace(cut + "\n", "")
+    with pytest.raises(flow.FlowError):
+        flow.parse_readback(text)
+
+
+def test_a_period_that_is_not_positive_fails():
+    fig = flow.parse_readback(readback_text(period_ck2g="0"))
+    with pytest.raises(flow.FlowError, match="period"):
+        flow.figures(fig, 0)
+
+
+def route_folder(tmp_path, metrics, log):
+    d = flow.folders(tmp_path)["logs"]
+    d.mkdir(parents=True)
+    if metrics is not None:
+        (d / "5_2_route.json").write_text(json.dumps(metrics))
+    if log is not None:
+        (d / "5_2_route.log").write_text(log)
+    return tmp_path
+
+
+LOG = ("[INFO DRT-0199]   Number of violations = 797.\n"
+       "[INFO DRT-0199]   Number of violations = 52.\n"
+       "[INFO DRT-0199]   Number of violations = {n}.\n")
+
+
+def test_route_violations_last_count(tmp_path):
+    w = route_folder(tmp_path, {"detailedroute__route__drc_errors": 3}, LOG.format(n=3))
+    assert flow.route_violations(w) == 3
+
+
+def test_route_violations_disagreeing_reports_fail(tmp_path):
+    w = route_folder(tmp_path, {"detailedroute__route__drc_errors": 0}, LOG.format(n=52))
+    with pytest.raises(flow.FlowError, match="violations"):
+        flow.route_violations(w)
+
+
+@pytest.mark.parametrize("metrics,log", [(None, LOG.format(n=0)),
+                                         ({"other": 1}, LOG.format(n=0)),
+                                         ({"detailedroute__route__drc_errors": 0}, None),
+                                         ({"detailedroute__route__drc_errors": 0}, "no count\n")])
+def test_route_violations_missing_report_fails(tmp_path, metrics, log):
+    w = route_folder(tmp_path, metrics, log)
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(w)
