@@ -91,6 +91,7 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 | `model.*` | See section 4. |
 | `logic.failures`, `logic.cases` | The RTL in Icarus (cocotb) around the behavioural lane: cases at 0, +300 and -300 ppm and one slicer beyond its trim range; checks: every trim within one code of its ideal, lock within the sequencer's time-out, 1,024 words after training equal to the data sent, the right slicer named on a time-out, no code moving between its loop's updates. |
 | `reset.unknown_outputs` | Every output bit of rx_logic sampled at every clock edge after reset is released, inputs from a fixed seed, in Icarus: bits that are x or z. |
+| `flow.*` | rx_logic through the kit's stock OpenROAD flow to a routed, extracted layout; `route_violations` from the detailed router's last iteration (its metrics, checked against its log); the slacks, the derate and the periods read back from the OpenROAD timer on that layout with both corners loaded (section 7). |
 
 ## 3. Figures
 
@@ -283,7 +284,7 @@ lock row is missed there (the bench prints the run's length less that hold, 13 u
 bound of the lock time). The margin is an estimate: peak distortion plus 0.3 ps rms Gaussian
 random jitter (Q = 7.03 at 1e-12), the CDR's dither from its own behavioural run; no supply
 noise, crosstalk or device noise. The voltage budget's front-end term is the uncalibrated front
-end's offset over the mismatch run (section 7), which is why the eye net of it is negative.
+end's offset over the mismatch run (section 8), which is why the eye net of it is negative.
 
 How the model carries what superposition misses: the worst case is searched over every bit
 pattern with the full-swing rising and falling step responses (each edge's own response), so the
@@ -383,7 +384,73 @@ the transistors'. The transistor lane carries no mismatch and jitter-free clocks
 compared about 300 bits.
 
 
-## 7. What is not met, and what is not calibrated
+## 7. The logic's layout (stock OpenROAD flow, bench `flow`)
+
+`rx_logic` and every module under it (rtl/) through the kit's stock ORFS flow for asap7
+(`$FLOW_HOME`, OpenROAD 26Q2) by `flow/flow.py` with `flow/config.mk` and `flow/rx_logic.sdc`:
+synthesis in Yosys (slang front end) against the kit's slow library (`CORNER = WC`), floorplan,
+placement, clock tree, routing and the flow's final extraction (the platform's OpenRCX rules),
+with `CORNERS = slow fast` from the kit's SS and FF Liberty lists, so that repair sees both
+corners (setup at slow, hold at fast, 20 ps hold margin and 10 ps setup margin as repair targets).
+Then `flow/readback.tcl` reads the routed database and its extracted parasitics into one OpenROAD
+timer session with both corners and the committed SDC, and prints the figures below. Figures from
+`signoff sim signoff/kascaderx.toml flow --corner tt` on commit `6478f18`, 2026-12-19 (run folder
+`build/signoff/kascaderx.sim.flow/spec/flow/tt/flow`; 698 s wall at four threads; a run at three
+threads gave the same figures and the same GDS). Slow is the kit's SS library (0.63 V, 100 C),
+fast its FF library (0.77 V, 25 C): both beyond the specification's supply range at the
+corners' temperatures, so the logic is timed over a wider spread than the lane's circuits.
+
+| figure (bench `flow`) | value | limit / row |
+|---|---|---|
+| `route_violations`, detailed router after its last iteration | 0 | 0: `flow_route_violations` met |
+| `setup_slack_ss_ns`, worst, slow, routed and extracted, 5 % derate | 0.0905 (endpoint `u_deser.hold_e[26]`) | at least 0: met |
+| `hold_slack_ss_ns` | 0.0487 (`u_deser.es2[5]`) | at least 0: met |
+| `setup_slack_ff_ns` | 0.1795 (`u_deser.hold_d[28]`) | at least 0: met |
+| `hold_slack_ff_ns` | 0.0185 (`u_regs.boost[3]`) | at least 0: met |
+| `derate_pct`, measured on the timer: late and early arrival ratios, less one | 5.000 / 5.000 (late / early) | at least 5: met |
+| `stream_clock_period_ns` (ck2g) / `word_clock_period_ns` (ck500m), as the timer holds them | 0.5 / 2.0 | at most 0.5 / 2.0: met |
+| instances / cells without fill and tap / registers | 10,230 / 4,051 / 511 | |
+| of the cells: inverters, multi-input gates, tie-high cells (they hold the registers' unused set inputs), timing-repair buffers, clock buffers and inverters | 727, 1,990, 513, 229, 81 | |
+| cell area (without fill) / core area / utilisation | 523 um2 / 1,166.5 um2 (38.4 x 38.4 um die) / 45 % | |
+| power, the power tool's default activity (no simulated activity applied), slow / fast | 2.88 / 4.87 mW | |
+
+How the derate is read back: the timer's worst setup path from a ck2g register at the slow
+corner, and its worst hold path at the fast corner, are timed with the SDC's derates and again
+with the derate set to 1; the ratio of the data arrivals, less one, is the derate the timer
+applied to every delay of the path (clock and data, cells and nets; paths from a port or from
+ck500m are left out, because an input's external delay and ck500m's source latency carry none).
+
+The constraints (`flow/rx_logic.sdc`, ps and fF):
+- **Clocks.** ck2g, period 500 ps, and ck500m, period 2,000 ps, share their time origin; ck500m
+  rises once every four ck2g rises, td after one of them: its source latency is td, 36 ps early
+  and 60 ps late (section 3, demultiplexers: 36.7 ps at ff, 59.7 ps at ss). Uncertainty 10 ps for
+  setup and 5 ps for hold; 5 % early and late derate on every cell and net.
+- **Crossing in rx_deser.** The holding registers load one ck2g cycle in four and the word
+  registers take them two ck2g periods later: a multicycle of 2 for setup and 3 for hold, counted
+  in ck2g periods, from the 64 holding registers to ck500m (the timer then checks 1,000 ps of
+  setup and 1,000 ps of hold separation, as rtl/rx_deser.sv sets them). Setup slack on these
+  paths 877 ps at slow, hold slack 925 ps at fast (`report_checks` on the layout of a development
+  run, `build/flowdev/w2`, which gave the same figures).
+- **Streams.** d_0..d_7 and e_0..e_7 launch on ck2g's falling edge with 26 to 66 ps of
+  clock-to-output (section 3, demultiplexers), 6 to 16 ps edges; sampled on ck2g's rising edge.
+- **Register port, word and codes.** Counted from ck500m's arrival at a register of the domain
+  (`-reference_pin`): inputs within half the word period, no earlier than 20 ps; outputs within
+  half the word period and held for none. Loads 3 fF on a code bit, 1.5 fF on word and read data.
+- **Reset.** rst_n is asynchronous: 2 ns bound from the pin to the four reset-release registers,
+  no hold check (rtl/rx_logic.sv releases each domain through two registers of that domain).
+
+Nothing is left untimed: the timer's `check_setup` prints no warning on the routed layout, and
+flow.py fails on any. The logic's power adds, at the power tool's default activity, 0.18 pJ/bit at
+the slow library and 0.30 pJ/bit at the fast one to the lane's 0.075 to 0.117 pJ/bit (an estimate:
+no simulated activity).
+
+The layout (`docs/plots/layout.png`, metals M1 to M6 of the same run's GDS, drawn by
+`flow/layout_png.py`): the power grid on M5 and M6, the signal routing on M2 to M4, pins on all
+four sides.
+
+![layout](plots/layout.png)
+
+## 8. What is not met, and what is not calibrated
 
 - `slicer.trim_range_mv` (at least 45 mV): 42.05 / 44.00 / 44.26 mV with the step row met
   (1.405 / 1.477 / 1.477 mV). Out of reach after three recorded attempts (a replica-biased unit;
@@ -413,4 +480,3 @@ compared about 300 bits.
   bench's fourth case checks.
 - Bench cost: `model` 8 to 9 CPU minutes a corner (standalone runs above; aim 10), `pi` 40 to 60
   (aim 15), the lane's transient 1.9 to 2.0 CPU s a simulated UI in the wire-load sweep (aim 2.5).
-- Not built yet: the logic's flow (rows `flow_*`) and its layout fault.
