@@ -4,8 +4,9 @@ kascaderx is the receive half of a 16 Gb/s NRZ serial port, from the differentia
 2 Gb/s data streams (and eight edge streams) on the ASAP7 predictive FinFET models at 0.7 V. This
 page gives the conditions under which every figure is measured, how each figure is computed, and
 the figures themselves, each tagged **schematic** (ngspice on the hand-written transistor
-netlists, with the stated wire loads; nothing on this kit is an extracted layout) or **model**
-(the link model). Figures name the run that made them.
+netlists, with the stated wire loads; no analog block on this kit is an extracted layout),
+**model** (the link model), **RTL** (the logic in Icarus) or **layout** (the OpenROAD timer on the
+synthesised logic's routed and extracted layout, section 7). Figures name the run that made them.
 
 ## 1. Conditions the benches apply
 
