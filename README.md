@@ -1,25 +1,14 @@
 # kascaderx
 
-kascaderx is the receive half of a 16 Gb/s NRZ serial port: from the differential pad to eight
-2 Gb/s data streams (and eight edge streams) that a synthesised 1:4 stage turns into a 32-bit word
-at 500 MHz. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V +-5 %, 0 to
-100 C, with hand-written SPICE circuits simulated in ngspice 45, synthesisable SystemVerilog logic
-that trains the lane (offset calibration, a second-order bang-bang CDR, a sequencer, PRBS7, a
-register block), and a link model in Python (peak-distortion eye, voltage and timing budgets).
-
-**The technique that sets it apart: negative-capacitance neutralisation of the equaliser output.**
-The equaliser output is the slicer input, the node most sensitive to parasitics: four slicers,
-their calibration switches and their kickback sit on it at 0.7 V. Each equaliser stage carries a
-cross-coupled NMOS pair with a capacitor between its sources (`cells/ctle_stage.sp`), which looks
-into the node as a negative capacitance of about twice that capacitor and cancels part of the
-node's own, so the stage keeps its 8 GHz peaking without more current. Its gain loop (gm x Rl 0.46
-to 0.62 over corners, from the cell's design runs) stays below one and the capacitor blocks DC, so
-it can't latch. What it does (`make negcap-plot`, `benches/negcap.py`, schematic: the front end at
-boost code 3 with the four real slicers as its load, with and without the pairs): 8 GHz peaking
-over DC is 19.0 dB with the pairs and 15.9 dB without at tt, 18.4 dB and 14.7 dB at ss; the
-bandwidth above the peak is 17.0 GHz against 16.3 GHz at tt.
-
-![negative capacitance](docs/plots/negcap_effect.png)
+kascaderx is the receive half of a 16 Gb/s NRZ serial port, from the differential pad to a 32-bit
+word at 500 MHz: termination, a two-stage continuous-time equaliser, four half-rate slicers with
+6-bit offset trims, two phase interpolators and a divider chain, four 1:4 demultiplexers into
+eight 2 Gb/s data streams and eight edge streams, and synthesised logic that makes the word and
+trains the lane (slicer offset calibration, a second-order bang-bang CDR, a sequencer with
+time-outs, PRBS7 generator and checker, a register block). It is a pre-layout design on the ASAP7
+predictive FinFET models at 0.7 V +-5 %, 0 to 100 C: hand-written SPICE circuits in ngspice 45,
+synthesisable SystemVerilog taken through the kit's stock OpenROAD flow to a routed layout, and a
+link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock).
 
 ## Block diagram
 
@@ -39,7 +28,8 @@ bandwidth above the peak is 17.0 GHz against 16.3 GHz at tt.
                                                              +-> slicer eo (cke_b) -> demux_1to4_late -> e_1 e_3 e_5 e_7
    ckd -> div2 -> 4 GHz -> div2 -> ck2g (2 GHz) -> div2 -> 1 GHz -> div2 -> ck500m (500 MHz)
 
-   d_*, e_*, ck2g, ck500m --> rx_logic (rtl/, synthesised): rx_deser -> word[31:0], edge[31:0] at 500 MHz
+   d_*, e_*, ck2g, ck500m --> rx_logic (rtl/, synthesised, routed by the stock OpenROAD flow: flow/)
+                                 rx_deser -> word[31:0], edge[31:0] at 500 MHz
                                  offset_cal -> cal, tde/tdo/tee/teo_0..5   (each slicer trimmed in turn)
                                  cdr_bbpd -> cdr_filter -> pi_0..5          (Alexander, proportional + integral)
                                  train_seq, prbs7_gen, prbs7_chk, rx_regs -> b1_*, b2_*, status
@@ -47,86 +37,93 @@ bandwidth above the peak is 17.0 GHz against 16.3 GHz at tt.
 
 ## Results
 
-Figures of the trained lane at each corner, from `make wire-sweep`'s points at wsens = 1
-(`python -m kascaderx.lane --corner C --wsens 1`, the script that bench `lane` runs: block runs
-and link model, the RTL trained around the model in Icarus, then the transistor lane on the codes
-found) on commit `106a9d9`, 2026-12-19 (docs/wire_sweep.md). The sign-off run of `.ci/run` on a
-clean clone of commit `afafa8a` (empty HOME, ../shared beside it), which runs the same script as
-bench `lane`, printed the same lane figures at all three corners (its interpolator decks' tighter
-tolerances move the model's eye at ff by 0.14 mV: `pd_eye_error_pct` 5.0 / 1.5 / 7.1).
-**Schematic** figures come from ngspice on the hand-written transistor netlists with their
-stated wire loads (nothing on this kit is an extracted layout); **model** figures from the link
-model (`kascaderx/model.py`) run on that corner's block simulations.
+Every figure below is printed by a bench of the sign-off configuration (`signoff/kascaderx.toml`)
+in one run: **R**, `signoff run signoff/kascaderx.toml --release` on a clean clone of commit `4682904` with an empty HOME and ../shared beside it, 2026-12-19 (the commits after it change documents and the open list only). **Schematic** figures come from ngspice on the hand-written
+transistor netlists with their stated wire loads (nothing on this kit is an extracted layout);
+**model** figures from the link model (`kascaderx/model.py`) on that corner's block simulations
+(estimates); **RTL** from Icarus; **layout** from the OpenROAD timer on the routed, extracted logic.
+The lane's transistor runs compare about 300 PRBS7 bits each, with jitter-free clocks, noiseless
+devices and no mismatch: they prove no low error rate.
 
 | figure (bench.name) | source | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|---|
-| codes: boost / trims de do ee eo / interpolator | training | 1 / 31 31 31 31 / 54 | 1 / 31 31 31 31 / 15 | 2 / 31 31 31 31 / 57 | | |
-| `lane.bit_errors` / `lane.bits_checked` (PRBS7, 16 Gb/s) | schematic | 0 / 300 | 0 / 299 | 0 / 300 | 0 / at least 254 | `prbs_tt`, `prbs`, `prbs_bits`: met |
-| `lane.eye_height_mv` at the slicer input | schematic | 259.1 | 241.7 | 244.4 | at least 60 at ss | `eye_height_ss`: met |
+| `lane.bit_errors` / `lane.bits_checked`, PRBS7 at 16 Gb/s, trained codes | schematic | 0 / 300 | 0 / 299 | 0 / 300 | 0 errors; at least 254 bits | `prbs_tt`, `prbs`, `prbs_bits`: met |
+| `lane.eye_height_mv`, at the slicer input | schematic | 259.1 | 241.7 | 244.4 | at least 60 at ss | `eye_height_ss`: met |
 | `lane.eye_width_ui` | schematic | 0.872 | 0.880 | 0.920 | at least 0.40 at ss | `eye_width_ss`: met |
 | `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.63 | 16.30 | 15.17 | at most 24 at ss | `latency_ss`: met |
-| `lane.energy_pj_per_bit` | schematic | 0.091 | 0.075 | 0.117 | at most 1.0 at tt | `energy_tt`: met |
-| `model.eye_height_mv` (worst case, at the CDR's instant) | model | 272.1 | 245.2 | 227.3 | at least 60 | `model_eye_height`: met |
-| `lane.pd_eye_error_pct` | model against schematic | 5.0 | 1.5 | 7.0 | at most 20 | `pd_eye_error`: met |
-| eye at wsens = 2 (mV / UI), the wire-load sweep | schematic | 253.8 / 0.888 | 210.9 / 0.856 | 217.0 / 0.912 | | every limit met |
-| data clock against the transistor eye's centre (trained code, code for the centre) | schematic | 54, 22 (+0.7 ps) | 15, 15 (-0.1 ps) | 57, 24 (+2.7 ps) | | |
+| `lane.energy_pj_per_bit`, the lane's supply (logic not included) | schematic | 0.091 | 0.075 | 0.117 | at most 1.0 at tt | `energy_tt`: met |
+| `model.eye_height_mv` / `model.eye_width_ui`, worst case at the CDR's instant | model | 272.1 / 0.920 | 245.3 / 0.876 | 227.1 / 0.892 | at least 60 / 0.40 | `model_eye_height`, `model_eye_width`: met |
+| `lane.pd_eye_error_pct`, model against transistors | model, schematic | 5.0 | 1.5 | 7.1 | at most 20 | `pd_eye_error`: met |
+| `channel.loss_8g_db` / `channel.pulse_error_pct` | schematic | 15.15 / 0.062 | | | at least 15 / at most 5 | `channel_loss`, `channel_pulse_check`: met |
+| `ctle.peaking_db`, code 3, 8 GHz over DC | schematic | 19.0 | 18.4 | 17.2 | at least 12 at ss | `ctle_peaking_ss`: met |
+| `slicer.offset_trimmed_mv`, 20 seeds | schematic | 3.41 | 2.47 | 4.59 | at most 10 | `slicer_offset_trimmed`: met |
+| `slicer.trim_step_mv` | schematic | 1.405 | 1.477 | 1.477 | at most 1.5 | `slicer_trim_step`: met |
+| `slicer.trim_range_mv` | schematic | 42.05 | 44.00 | 44.26 | at least 45 | `slicer_trim_range`: **not met**, out of reach |
+| `pi.step_ps` / `pi.inl_ps` | schematic | 3.26 / 2.99 | 2.72 / 2.42 | 4.29 / 4.50 | at most 3 / 6 at ss | `pi_step_ss`, `pi_inl_ss`: met |
+| `logic.failures` / `logic.cases` | RTL | 0 / 4 | | | 0 / at least 4 | `logic_failures`, `logic_cases`: met |
+| `reset.unknown_outputs`, 83 output bits over 29,999 edges | RTL | 0 | | | 0 | `reset_unknowns`: met |
+| `flow.route_violations` | layout | 0 | | | 0 | `flow_route_violations`: met |
+| `flow.setup_slack_ss_ns` / `flow.hold_slack_ss_ns`, the kit's slow library, 5 % derate | layout | 0.0905 / 0.0487 | | | at least 0 | `flow_setup_slack_ss`, `flow_hold_slack_ss`: met |
+| `flow.setup_slack_ff_ns` / `flow.hold_slack_ff_ns`, the kit's fast library | layout | 0.1795 / 0.0185 | | | at least 0 | `flow_setup_slack_ff`, `flow_hold_slack_ff`: met |
+| `flow.derate_pct` / `flow.stream_clock_period_ns` / `flow.word_clock_period_ns` | layout | 5 / 0.5 / 2.0 | | | at least 5 / at most 0.5 / at most 2.0 | `flow_derate`, `flow_stream_clock`, `flow_word_clock`: met |
 
-The eye at the slicer input at tt (`docs/plots/eye_tt.png`, the sweep's tt point, redrawn from
-its waveform by `python -m kascaderx.lane ... --remeasure --plot`), the bench channel
-(`docs/plots/channel_loss.png`) and the wire-load sweep (`docs/plots/wire_sweep.png`):
+Figures beyond the rows, from run R: the trained codes (boost / trims de do ee eo /
+interpolator) are 1 / 31 31 31 31 / 54 at tt, 1 / 31 31 31 31 / 15 at ss and 2 / 31 31 31 31 / 57
+at ff (the model picks the boost code; the logic, trained around the model, finds the rest); the
+model's timing margin at an estimated 1e-12 is 0.53 / 0.50 / 0.42 UI (0.3 ps rms random jitter
+assumed, no other noise; stretch row met); its CDR locks in 0.84 / 1.12 us at tt / ss (the worse
+of +300 and -300 ppm) and in 1.30 us at ff at +300 ppm, but at ff at -300 ppm, where the
+interpolator's INL is largest, it does not hold within 0.125 UI in its 15 us run (stretch row
+missed). The wire-load sweep (`make wire-sweep` on commit `106a9d9`, the lane at every corner
+with the slicer net's wire doubled) met every limit at every point (`docs/wire_sweep.md`).
+
+**What is not met.** `slicer_trim_range` (at least 45 mV): 42.05 / 44.00 / 44.26 mV, out of reach
+after three recorded attempts (`docs/notes/slicer-trim-corner.md`): the step row and the range row
+together need every trim step within 3 % at every corner, which no reference on this kit's
+supplies and passives holds; a seventh trim bit would. The front end's own offset over the
+20-seed mismatch run (sigma 90 / 64 / 106 mV, bench `ctle`) is larger than the eye and nothing
+calibrates it: the lane carries PRBS7 because its devices are matched (`docs/notes/frontend-offset.md`;
+an offset trim for the front end is the next design step). Stretch rows missed: the interpolator's
+step at tt and ff, the CDR's lock at ff. All of it is in `signoff/pending` and
+`docs/datasheet.md`, section 8.
+
+The eye at the slicer input at tt (the wire-load sweep's tt point), the bench channel, and the
+routed logic (metals M1 to M6 of the flow's GDS):
 
 ![eye at tt](docs/plots/eye_tt.png) ![channel loss](docs/plots/channel_loss.png)
 
-![wire-load sweep](docs/plots/wire_sweep.png)
+![layout of rx_logic](docs/plots/layout.png)
 
-The block benches, the model's budget at each corner, the wire-load sweep and what is not met are
-in `docs/datasheet.md`. In short, from the sign-off run of `.ci/run` on a clean clone of commit
-`afafa8a`, 2026-12-19 (schematic unless marked): equaliser peaking at code 3 is 19.0 /
-18.4 / 17.2 dB at tt / ss / ff (at least 12 dB at ss: met); the slicer's trimmed offset is at most
-3.4 / 2.5 / 4.6 mV over the 20-seed mismatch run (at most 10: met), its trim step 1.41 / 1.48 /
-1.48 mV (at most 1.5: met) and its trim range 42.1 / 44.0 / 44.3 mV (at least 45: **not met**, out
-of reach after three recorded attempts: no reference here holds the step within the 3 % that
-both rows leave); the interpolator's step is 2.72 ps and its INL 2.42 ps at ss (at most 3 and 6:
-met; the step is 3.26 ps at tt and 4.29 ps at ff, above the every-corner stretch row); the logic
-bench runs 4 cases with 0 failures and the reset test finds 0 unknown outputs; the model's timing
-margin is 0.53 / 0.50 / 0.42 UI (stretch row met) and its CDR lock time 0.84 / 1.12 us at tt /
-ss, not locked at -300 ppm at ff (stretch row missed there, where the interpolator's INL is
-largest), estimates at 1e-12 with 0.3 ps rms random jitter and no other noise.
+## The technique: negative-capacitance neutralisation of the equaliser output
 
-**What the figures do not show.** A transistor run proves no low error rate: each corner compared
-about 300 bits with jitter-free clocks and ngspice's noiseless devices, and no slicer or front-end
-mismatch. The front end's own offset over the 20-seed mismatch run (sigma 90 mV at tt, bench
-`ctle`) is larger than the eye and nothing calibrates it (the slicers' calibration shorts their
-inputs after the front end): the lane carries PRBS7 only because its devices are matched. An
-offset trim for the front end is the next design step (`docs/notes/frontend-offset.md`). The
-model's worst case now agrees with the transistor eye within 7 %, but at tt and ss it lies above
-it: superposition of the measured edge responses is optimistic at boost code 1's larger swing,
-which offsets the cursors that PRBS7 does not set (`docs/notes/model-pd-eye-agreement.md`).
+The equaliser output is the slicer input, the node most sensitive to parasitics: four slicers,
+their calibration switches and their kickback sit on it at 0.7 V. Each equaliser stage carries a
+cross-coupled NMOS pair with a capacitor between its sources (`cells/ctle_stage.sp`), which looks
+into the node as a negative capacitance of about twice that capacitor and cancels part of the
+node's own, so the stage keeps its 8 GHz peaking without more current. Its gain loop (gm x Rl 0.46
+to 0.62 over corners, from the cell's design runs) stays below one and the capacitor blocks DC, so
+it cannot latch. What it does (`make negcap-plot`, `benches/negcap.py`, schematic: the front end
+at boost code 3 with the four real slicers as its load, with and without the pairs): 8 GHz
+peaking over DC is 19.0 dB with the pairs and 15.9 dB without at tt, 18.4 dB and 14.7 dB at ss;
+the bandwidth above the peak is 17.0 GHz against 16.3 GHz at tt. (With the level shifter's
+low-frequency shelf the front end would meet the 12 dB row without the pairs too; on the loaded
+net the pairs add 3.1 dB at 8 GHz at tt and 3.7 dB at ss, and 0.7 GHz of bandwidth at tt.)
 
-**Benchmark (not a timed test).** The lane's transient simulates 390 UI with 1782 BSIM-CMG
-devices and the 200-section channel. In `make wire-sweep` (six points side by side on this 8-core
-machine, one ngspice run each) the transient took 738 / 744 / 767 CPU s at tt / ss / ff
-(wsens = 1): 2.46 / 2.49 / 2.56 CPU s a bit compared, 1.89 / 1.91 / 1.97 CPU s a simulated UI
-(aim 2.5 a UI), against 2.9 to 3.0 in the previous sign-off run, where the three corners ran
-beside the other benches (not the same conditions; `docs/notes/lane-cost.md`). The whole sweep took 124 CPU minutes and 22 minutes of wall time:
-about 20 CPU minutes a point, of which 12 to 13 the transistor lane. Bench CPU a corner, in
-standalone runs: `model` 8 to 9 minutes (its four pulse runs about 6), `slicer` about 12, `pi` 40
-to 60, `ctle` 0.15, `channel` 0.3, `logic` 0.7, `reset` 0.2; the lane bench is the model's work
-plus training (0.2) plus the transient. In the sign-off run (three corners and the other
-benches side by side) the lane's transient took 861 / 880 / 941 CPU s at tt / ss / ff: 2.21 /
-2.26 / 2.41 CPU s a simulated UI, 2.87 / 2.94 / 3.14 CPU s a bit compared. The whole `.ci/run`
-on a clean clone of commit `afafa8a` with an empty HOME took 45.1 minutes of wall time and 291
-CPU minutes with ../shared beside it (spec check 36 minutes, faults 9), and 38.6
-minutes and 238 CPU minutes with nothing beside the clone (spec check 29 minutes, faults 9); both
-ended SIGNOFF OPEN with exit 0, on this
-8-core machine, against an aim of 60 minutes; CI's limit is 120.
+![negative capacitance](docs/plots/negcap_effect.png)
 
 ## Set-up and use
 
 Two commands do everything on a machine with the tools listed below:
 
     make lane CORNER=tt     # the main job: the lane at one corner (tt, ss or ff), trained
-    make test               # the tests of the measurement code, the model and the logic
+    make test               # the tests of the measurement code, the model, the flow's read-back and the logic
+
+**Benchmark (not a timed test).** The lane's transient simulates 390 UI with 1782 BSIM-CMG
+devices and the 200-section channel. In run R it took 1252 / 1278 / 1314 CPU s at tt / ss / ff,
+3.21 / 3.28 / 3.37 CPU s a simulated UI (aim 2.5), with every other bench and the flow running
+beside it on this 8-core machine; in `make wire-sweep` (six lane runs side by side, nothing else)
+1.89 / 1.91 / 1.97 CPU s a UI (`docs/notes/lane-cost.md`). Bench `flow` takes 698 s of wall time
+alone (four routing threads; 22.7 CPU minutes in the detailed router) and took 1265 s in run R.
 
 `make lane` builds the Python environment (`build/venv`: numpy, scipy, scikit-rf, matplotlib,
 pytest and cocotb from PyPI) on first use, then does what bench `lane` does: it measures the blocks
@@ -138,6 +135,8 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
 
     make model CORNER=ss            # bench model alone; docs/plots/bathtub_ss.png, training_ss.png
     make sim BENCH=pi CORNER=ss     # one signoff bench at one corner (signoff sim)
+    make flow                       # bench flow: rx_logic through the stock OpenROAD flow into build/flow
+    make layout-plot                # docs/plots/layout.png from build/flow's GDS
     make channel-plot               # docs/plots/channel_loss.png from a channel run; it also writes
                                     # the channel's 4-port, build/channel/channel.s4p (Touchstone:
                                     # ports 1 in_p, 2 in_n, 3 out_p, 4 out_n, 50 Ohm each), which
@@ -146,9 +145,30 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
     make wire-sweep                 # the lane at wsens = 1 and 2 at every corner: docs/wire_sweep.md
     make signoff                    # signoff run on every configuration in signoff/
 
-CI is `.ci/run`: it installs Icarus Verilog from Debian where the machine lacks it, builds the
-environment, runs `make test`, runs `signoff run` whole on each configuration in `signoff/`, and
-prints `signoff/pending`.
+**The layout.** `make flow` leaves the routed logic in
+`build/flow/results/asap7/rx_logic/base/` (`6_final.gds`, `6_final.odb`, `6_final.spef`), the
+flow's reports in `build/flow/reports/` and its logs in `build/flow/logs/`. Open the GDS in KLayout
+with the platform's layer colours:
+
+    klayout -l $FLOW_HOME/platforms/asap7/KLayout/asap7.lyp build/flow/results/asap7/rx_logic/base/6_final.gds
+
+or script it from Python with the klayout module, as `flow/layout_png.py` does
+(`$PYTHON_EXE flow/layout_png.py GDS PNG`). The database opens in OpenROAD's own viewer with
+`openroad -gui`, then `read_db build/flow/results/asap7/rx_logic/base/6_final.odb`.
+
+## Sign-off
+
+CI is `.ci/run`: it installs Icarus Verilog from Debian where the machine lacks it, checks the
+other tools and the kit, builds the environment, runs `make test`, runs `signoff run` whole on
+each configuration in `signoff/`, and prints `signoff/pending`. @@CI@@
+
+**Release check.** Run R, `signoff run signoff/kascaderx.toml --release`, ended
+**SIGNOFF FAIL** (exit 1): the lock check passed; the spec check passed 28 of its 29 items, and
+the one that failed is `slicer_trim_range`, out of reach after three recorded attempts and listed
+in `signoff/pending` with its best figure (the locked limits carry no out-of-reach mark for it,
+which only the specification's owner adds); the faults check caught all four planted faults. It
+took 72.7 minutes of wall time and 501 CPU minutes. Nothing is signed off: only **SIGNOFF PASS**
+is.
 
 ### Tools the project needs
 
@@ -159,7 +179,10 @@ prints `signoff/pending`.
   verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on
   the open list, `signoff/pending`.
 - ngspice 45 with the OSDI BSIM-CMG model, and the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk`).
-- Icarus Verilog 12 or 13 (`iverilog`, `vvp`) for the logic benches; Yosys for synthesis checks.
+- Icarus Verilog 12 or 13 (`iverilog`, `vvp`) for the logic benches.
+- The OpenROAD flow scripts (ORFS) with their asap7 platform under `$FLOW_HOME` (`/opt/orfs/flow`),
+  OpenROAD and Yosys (with its built-in slang front end) on the PATH, KLayout for the flow's GDS,
+  and a Python with the klayout module (`$PYTHON_EXE`) for the layout plot.
 - Python 3.11 with venv; GNU make.
 
 ## Layout of the repository
@@ -171,6 +194,7 @@ prints `signoff/pending`.
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file (`rx_logic` on top) |
 | `benches/` | signoff command benches (`channel`, `lane`, `model`, `ctle`, `slicer`, `pi`, `logic`, `reset`), bench fixtures (`fixtures/`: transmitter and channel), the logic bench's cocotb tests (`logic_tb/`) and design decks (`design/`) |
 | `kascaderx/` | Python: measurement code (`measure.py`, `channel_check.py`, `frontend_meas.py`, `slicer_meas.py`, `pi_meas.py`), the link model (`model.py`, `pulse.py`, `behav_lane.py`), training (`train.py`), the lane (`lane.py`), the wire-load sweep (`wire_sweep.py`), PRBS7 and transmitter (`prbs.py`), the run set-up (`runenv.py`) |
+| `flow/` | the logic's layout: `flow.py` (bench `flow`), the ORFS configuration `config.mk`, the constraints `rx_logic.sdc`, the timer read-back `readback.tcl`, the layout plot `layout_png.py` |
 | `tests/` | pytest tests; `cases/` the inputs the project writes, `faults/` the planted faults |
 | `docs/` | datasheet, design conventions, design notes (one a failure: cause and fix), plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |

@@ -397,7 +397,9 @@ Then `flow/readback.tcl` reads the routed database and its extracted parasitics 
 timer session with both corners and the committed SDC, and prints the figures below. Figures from
 `signoff sim signoff/kascaderx.toml flow --corner tt` on commit `6478f18`, 2026-12-19 (run folder
 `build/signoff/kascaderx.sim.flow/spec/flow/tt/flow`; 698 s wall at four threads; a run at three
-threads gave the same figures and the same GDS). Slow is the kit's SS library (0.63 V, 100 C),
+threads gave the same figures and the same GDS; the release run `signoff run
+signoff/kascaderx.toml --release` on a clean clone of commit `4682904` printed the same figures
+again, in 1265 s beside the other benches). Slow is the kit's SS library (0.63 V, 100 C),
 fast its FF library (0.77 V, 25 C): both beyond the specification's supply range at the
 corners' temperatures, so the logic is timed over a wider spread than the lane's circuits.
 
@@ -480,4 +482,9 @@ four sides.
   one in 160 at ff lies beyond the trim; the calibration flags such a slicer by name, as the logic
   bench's fourth case checks.
 - Bench cost: `model` 8 to 9 CPU minutes a corner (standalone runs above; aim 10), `pi` 40 to 60
-  (aim 15), the lane's transient 1.9 to 2.0 CPU s a simulated UI in the wire-load sweep (aim 2.5).
+  (aim 15), the lane's transient 1.9 to 2.0 CPU s a simulated UI in the wire-load sweep (aim 2.5)
+  and 3.2 to 3.4 in the release run, where it shared the machine with every other bench and the
+  flow; `flow` 12 minutes of wall time alone, 21 in the release run. The whole sign-off run
+  (release run above) took 72.7 minutes of wall time, over the 60 minutes aimed at (CI's limit is
+  120): the flow's rows come last in the locked limits, so bench `flow` starts when the pool
+  frees, about 32 minutes in, and its planted fault reruns the whole flow.
