@@ -397,7 +397,7 @@ Then `flow/readback.tcl` reads the routed database and its extracted parasitics 
 timer session with both corners and the committed SDC, and prints the figures below. Figures from
 `signoff sim signoff/kascaderx.toml flow --corner tt` on commit `6478f18`, 2026-12-19 (run folder
 `build/signoff/kascaderx.sim.flow/spec/flow/tt/flow`; 698 s wall at four threads; a run at three
-threads gave the same figures and the same GDS; the release run `signoff run
+threads gave the same figures and, by KLayout's layout comparison, the same layout; the release run `signoff run
 signoff/kascaderx.toml --release` on a clean clone of commit `4682904` printed the same figures
 again, in 1265 s beside the other benches). Slow is the kit's SS library (0.63 V, 100 C),
 fast its FF library (0.77 V, 25 C): both beyond the specification's supply range at the
