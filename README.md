@@ -160,7 +160,14 @@ or script it from Python with the klayout module, as `flow/layout_png.py` does
 
 CI is `.ci/run`: it installs Icarus Verilog from Debian where the machine lacks it, checks the
 other tools and the kit, builds the environment, runs `make test`, runs `signoff run` whole on
-each configuration in `signoff/`, and prints `signoff/pending`. @@CI@@
+each configuration in `signoff/`, and prints `signoff/pending`. On a clean clone of commit `4c800f9` with an
+empty HOME and ../shared beside it, `.ci/run` passed `make test` (272 tests) and ended **SIGNOFF
+OPEN** with exit 0 (lock passed; spec 28 of 29 items, the one failure on the open list; faults 4
+of 4 caught), in 79.2 minutes of wall time and 502 CPU minutes; its last 20 minutes shared the
+machine with the next run. The same on a clean clone of commit `3d8dde2` (documents changed only) with nothing beside it: not finished when this was written. Both are over the 60 minutes aimed at and under CI's limit of
+120: the flow's rows come last in the locked limits, so bench `flow` (12 minutes alone, 21 to 22
+beside the other benches) starts only when the pool of runs frees, about 32 minutes in, and its
+planted fault reruns the whole flow.
 
 **Release check.** Run R, `signoff run signoff/kascaderx.toml --release`, ended
 **SIGNOFF FAIL** (exit 1): the lock check passed; the spec check passed 28 of its 29 items, and
