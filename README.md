@@ -164,7 +164,7 @@ each configuration in `signoff/`, and prints `signoff/pending`. On a clean clone
 empty HOME and ../shared beside it, `.ci/run` passed `make test` (272 tests) and ended **SIGNOFF
 OPEN** with exit 0 (lock passed; spec 28 of 29 items, the one failure on the open list; faults 4
 of 4 caught), in 79.2 minutes of wall time and 502 CPU minutes; its last 20 minutes shared the
-machine with the next run. The same on a clean clone of commit `3d8dde2` (documents changed only) with nothing beside it: not finished when this was written. Both are over the 60 minutes aimed at and under CI's limit of
+machine with the next run. The same on a clean clone of commit `3d8dde2` (documents changed only) with nothing beside it: `make test` 272 passed, **SIGNOFF OPEN**, exit 0 (lock N/A with no ../shared; spec 28 of 29; faults 4 of 4), 84.6 minutes of wall time and 509 CPU minutes, its first 23 minutes beside the run above. Both are over the 60 minutes aimed at and under CI's limit of
 120: the flow's rows come last in the locked limits, so bench `flow` (12 minutes alone, 21 to 22
 beside the other benches) starts only when the pool of runs frees, about 32 minutes in, and its
 planted fault reruns the whole flow.
