@@ -59,6 +59,7 @@ IREF = 20e-6
 F_NYQ = 8e9
 SIGMA_VT = 30e-3            # V, at L = 20 nm and one fin
 OFFSET_CODE = 0
+TFE_PINS = " ".join(f"tfe_{k}" for k in range(6))   # the front end's trim code pins
 # The slicers' NOR latches (both set inputs low while the clock is low) are bistable, and the
 # operating point's first Newton attempt from zero, and ngspice's dynamic gmin stepping after it,
 # pass through singular matrices (at the slicers' calibration-switch gates) on some corners.
@@ -93,7 +94,12 @@ def load_lines(code, frontend="rx_frontend"):
         out.append(f"V{name} {name}_s 0 {v if bit else 0}")
         out.append(f"R{name} {name}_s {name} 1k")
         out.append(f"Cw_{name} {name} 0 2f")
-    out.append(f"Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 ib_ls ib_eq1 ib_eq2 vdd 0 {frontend}")
+    # the front end's offset trim at its zero-trim code 32 (tfe_5 high), as the lane's other codes
+    for k in range(6):
+        out.append(f"Vtfe_{k} tfe_{k}_s 0 {v if k == 5 else 0}")
+        out.append(f"Rtfe_{k} tfe_{k}_s tfe_{k} 1k")
+        out.append(f"Cw_tfe_{k} tfe_{k} 0 2f")
+    out.append(f"Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 {TFE_PINS} ib_ls ib_eq1 ib_eq2 vdd 0 {frontend}")
     out.append("Cw_slc_p slc_p 0 {1.5f*wsens}")
     out.append("Cw_slc_n slc_n 0 {1.5f*wsens}")
     # slicer static inputs: clock low through 100 Ohm, cal low and trim code 32 through 1 kOhm

@@ -80,6 +80,8 @@ def write_deck(run, folder, codes, tstop=None):
     for sl in SLICERS:
         for k, b in enumerate(bits_of(codes[sl])):
             code(f"{sl}_{k}", b)
+    for k, b in enumerate(bits_of(codes["tfe"])):
+        code(f"tfe_{k}", b)
     for k, b in enumerate(bits_of(codes["pi"])):
         code(f"pi_{k}", b)
     code("cal", 0)
@@ -93,6 +95,7 @@ def write_deck(run, folder, codes, tstop=None):
     ports = (["pad_p", "pad_n", "ck0", "ck90", "ck180", "ck270", "iref", "b1_0", "b1_1",
               "b2_0", "b2_1", "cal"]
              + [f"{s}_{k}" for s in ("tde", "tdo", "tee", "teo") for k in range(6)]
+             + [f"tfe_{k}" for k in range(6)]
              + [f"pi_{k}" for k in range(6)]
              + [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]
              + ["ck2g", "ck500m", "vdd", "0"])
@@ -213,14 +216,16 @@ def plot_eye(t, v, bits, t_first, eye, corner, path):
 
 
 def parse_codes(text):
-    """'boost=1,tde=32,tdo=32,tee=32,teo=32,pi=11' -> dict, every key present and in range."""
+    """'boost=1,tde=32,tdo=32,tee=32,teo=32,tfe=32,pi=11' -> dict, every key present and in
+    range (tfe, the front end's trim, 32 where it is left out: its zero-trim code)."""
     codes = {}
     for item in text.split(","):
         key, _, value = item.partition("=")
         if not value.strip().lstrip("-").isdigit():
             raise runenv.SetupError(f"code '{item}' is not KEY=NUMBER")
         codes[key.strip()] = int(value)
-    need = {"boost": 3, **{sl: 63 for sl in SLICERS}, "pi": 63}
+    codes.setdefault("tfe", 32)
+    need = {"boost": 3, **{sl: 63 for sl in SLICERS}, "tfe": 63, "pi": 63}
     for key, top in need.items():
         if key not in codes or not 0 <= codes[key] <= top:
             raise runenv.SetupError(f"code {key} missing or outside 0..{top}")
@@ -237,7 +242,8 @@ def trained_codes(run, folder):
     if tr["status"] != "done":
         raise MeasureError(f"training failed at step {tr.get('failed_step')}"
                            f" (slicer {tr.get('failed_slicer')})")
-    codes = {"boost": int(res["boost_code"]), "pi": int(tr["pi_code"])}
+    codes = {"boost": int(res["boost_code"]), "pi": int(tr["pi_code"]),
+             "tfe": int(tr.get("tfe_code", 32))}
     codes.update({sl: int(c) for sl, c in zip(SLICERS, tr["trims"])})
     return codes, res, tr
 
@@ -273,7 +279,7 @@ def main(argv=None):
         print(f"model_sample_phase_ps = {float(res['sample_phase_ps']):.6g}")
         print(f"model_eye_width_ui = {float(res['eye_width_ui']):.6g}")
         print(f"train_words = {tr['words']}")
-    for key in ("boost", *SLICERS, "pi"):
+    for key in ("boost", *SLICERS, "tfe", "pi"):
         print(f"code_{key} = {codes[key]}")
     chan = channel_check.channel_delay(run, folder)
     deck, sent, tx, tstop, probes = write_deck(run, folder, codes)

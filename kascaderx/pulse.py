@@ -141,7 +141,9 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     level("cal", 0)
     level("tlo", 0)
     level("thi", 1)
-    lines.append("Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 ib_ls ib_eq1 ib_eq2 vdd 0 rx_frontend")
+    # the front end's offset trim at its zero-trim code 32: tfe_5 high, the others low
+    lines.append("Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 tlo tlo tlo tlo tlo thi "
+                 "ib_ls ib_eq1 ib_eq2 vdd 0 rx_frontend")
     lines.append("Cw_slc_p slc_p 0 {1.5f*wsens}")
     lines.append("Cw_slc_n slc_n 0 {1.5f*wsens}")
     for ph, ck in enumerate(("ck0", "ck90", "ck180", "ck270")):

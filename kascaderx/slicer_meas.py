@@ -573,8 +573,10 @@ def frontend_cm(run, folder):
               "Xbias iref b_ls b_eq1 b_eq2 b_slc b_pid b_pie vdd 0 bias_gen",
               "Nld_slc b_slc b_slc 0 0 nmos_lvt l=20n nfin=4", "Nld_pid b_pid b_pid 0 0 nmos_lvt l=20n nfin=4",
               "Nld_pie b_pie b_pie 0 0 nmos_lvt l=20n nfin=4",
-              "Vb0 b_0 0 {vdd}", "Vb1 b_1 0 {vdd}",
-              "Xfe pad_p pad_n out_p out_n b_0 b_1 b_0 b_1 b_ls b_eq1 b_eq2 vdd 0 rx_frontend",
+              "Vb0 b_0 0 {vdd}", "Vb1 b_1 0 {vdd}", "Vtf0 tf_lo 0 0",
+              # the front end's offset trim at its zero-trim code 32 (tfe_5 high)
+              "Xfe pad_p pad_n out_p out_n b_0 b_1 b_0 b_1 tf_lo tf_lo tf_lo tf_lo tf_lo b_1 "
+              "b_ls b_eq1 b_eq2 vdd 0 rx_frontend",
               "Cw_out_p out_p 0 1.5f", "Cw_out_n out_n 0 1.5f",
               ".control", "op", "let cm = (v(out_p) + v(out_n)) / 2", "echo CM_RESULT $&cm", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")

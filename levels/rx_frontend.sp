@@ -28,7 +28,8 @@
 * 20-seed mismatch run at code 0 (benches/ctle.py): largest 178.7, 128.5, 196.1 mV and sigma
 * 89.9, 63.5, 106.3 mV at tt, ss, ff, far above what the slicers' calibration can see
 * (docs/notes/frontend-offset.md).
-.subckt rx_frontend pad_p pad_n out_p out_n b1_0 b1_1 b2_0 b2_1 ib_ls ib_eq1 ib_eq2 vdd vss
+.subckt rx_frontend pad_p pad_n out_p out_n b1_0 b1_1 b2_0 b2_1
++ tfe_0 tfe_1 tfe_2 tfe_3 tfe_4 tfe_5 ib_ls ib_eq1 ib_eq2 vdd vss
 Xterm pad_p pad_n vdd vss rx_term
 Xls pad_p pad_n ls_p ls_n ib_ls vdd vss lvl_shift
 Xeq1 ls_p ls_n e1_p e1_n b1_0 b1_1 ib_eq1 vdd vss ctle_stage
@@ -41,4 +42,10 @@ Cw_e1_p e1_p vss 0.85f
 Cw_e1_n e1_n vss 0.85f
 Cw_out_p out_p vss {0.85f*wsens}
 Cw_out_n out_n vss {0.85f*wsens}
+Cw_tfe_0 tfe_0 vss 0.15f
+Cw_tfe_1 tfe_1 vss 0.15f
+Cw_tfe_2 tfe_2 vss 0.15f
+Cw_tfe_3 tfe_3 vss 0.15f
+Cw_tfe_4 tfe_4 vss 0.15f
+Cw_tfe_5 tfe_5 vss 0.15f
 .ends rx_frontend

@@ -27,6 +27,7 @@
 .subckt rx_lane pad_p pad_n ck0 ck90 ck180 ck270 iref b1_0 b1_1 b2_0 b2_1 cal
 + tde_0 tde_1 tde_2 tde_3 tde_4 tde_5 tdo_0 tdo_1 tdo_2 tdo_3 tdo_4 tdo_5
 + tee_0 tee_1 tee_2 tee_3 tee_4 tee_5 teo_0 teo_1 teo_2 teo_3 teo_4 teo_5
++ tfe_0 tfe_1 tfe_2 tfe_3 tfe_4 tfe_5
 + pi_0 pi_1 pi_2 pi_3 pi_4 pi_5
 + d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 e_0 e_1 e_2 e_3 e_4 e_5 e_6 e_7 ck2g ck500m vdd vss
 Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd vss bias_gen
@@ -36,7 +37,8 @@ Cw_ib_eq2 ib_eq2 vss 3.5f
 Cw_ib_slc ib_slc vss 3.5f
 Cw_ib_pid ib_pid vss 3.5f
 Cw_ib_pie ib_pie vss 3.5f
-Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 ib_ls ib_eq1 ib_eq2 vdd vss rx_frontend
+Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 tfe_0 tfe_1 tfe_2 tfe_3 tfe_4 tfe_5
++ ib_ls ib_eq1 ib_eq2 vdd vss rx_frontend
 Cw_slc_p slc_p vss {1.5f*wsens}
 Cw_slc_n slc_n vss {1.5f*wsens}
 Xck ck0 ck90 ck180 ck270 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 ib_pid ib_pie
@@ -86,4 +88,10 @@ Cw_teo_2 teo_2 vss 2f
 Cw_teo_3 teo_3 vss 2f
 Cw_teo_4 teo_4 vss 2f
 Cw_teo_5 teo_5 vss 2f
+Cw_tfe_0 tfe_0 vss 2f
+Cw_tfe_1 tfe_1 vss 2f
+Cw_tfe_2 tfe_2 vss 2f
+Cw_tfe_3 tfe_3 vss 2f
+Cw_tfe_4 tfe_4 vss 2f
+Cw_tfe_5 tfe_5 vss 2f
 .ends rx_lane

@@ -29,13 +29,16 @@ def test_pd_eye_error_refuses_no_eye(model_mv, lane_mv):
 
 def test_parse_codes():
     c = lane.parse_codes("boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11")
-    assert c == {"boost": 1, "tde": 30, "tdo": 33, "tee": 32, "teo": 31, "pi": 11}
+    assert c == {"boost": 1, "tde": 30, "tdo": 33, "tee": 32, "teo": 31, "tfe": 32, "pi": 11}
+    c = lane.parse_codes("boost=1,tde=30,tdo=33,tee=32,teo=31,tfe=20,pi=11")
+    assert c["tfe"] == 20
 
 
 @pytest.mark.parametrize("text", ["boost=1,tde=30,tdo=33,tee=32,teo=31",          # pi missing
                                   "boost=4,tde=30,tdo=33,tee=32,teo=31,pi=11",    # boost > 3
                                   "boost=1,tde=64,tdo=33,tee=32,teo=31,pi=11",    # trim > 63
                                   "boost=1,tde=x,tdo=33,tee=32,teo=31,pi=11",     # garbled
+                                  "boost=1,tde=30,tdo=33,tee=32,teo=31,tfe=64,pi=11",  # tfe > 63
                                   ""])
 def test_parse_codes_refuses(text):
     with pytest.raises(runenv.SetupError):

@@ -50,7 +50,10 @@ Cw_ib_pie ib_pie vss 3.5f
 * terminate them in); the slicers end ib_slc themselves
 Nd_pid ib_pid ib_pid vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Nd_pie ib_pie ib_pie vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 ib_ls ib_eq1 ib_eq2 vdd vss rx_frontend
+* the front end's offset trim at its zero-trim code 32 (tfe_5 high)
+Vtflo tflo vss 0
+Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 tflo tflo tflo tflo tflo vdd
++ ib_ls ib_eq1 ib_eq2 vdd vss rx_frontend
 Cw_slc_p slc_p vss {1.5f*wsens}
 Cw_slc_n slc_n vss {1.5f*wsens}
 Xld slc_p slc_n ib_slc vdd vss fe_slicer_load
