@@ -10,6 +10,9 @@
 #   make wire-sweep                  the lane at wsens = 1 and 2 at every corner (six runs of the
 #                                    script of bench `lane`, side by side): docs/wire_sweep.md and
 #                                    docs/plots/wire_sweep.png (not part of CI)
+#   make dies                        the lane as dies 1 to 8 at every corner (24 runs of the script of
+#                                    bench `lane`, side by side): docs/dies.md and docs/plots/dies.png
+#                                    (not part of CI; about an hour on eight cores)
 #   make sim BENCH=name CORNER=tt    one signoff bench at one corner (signoff sim)
 #   make channel-plot                docs/plots/channel_loss.png from a run of the channel bench
 #   make negcap-plot                 the technique with and without: docs/plots/negcap_effect.png
@@ -27,7 +30,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 
-.PHONY: venv test lane model sim wire-sweep channel-plot negcap-plot flow layout-plot signoff check-corner check-kit clean
+.PHONY: venv test lane model sim wire-sweep dies channel-plot negcap-plot flow layout-plot signoff check-corner check-kit clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -52,6 +55,9 @@ lane: check-kit check-corner
 
 wire-sweep: check-kit venv
 	$(PY) -m kascaderx.wire_sweep
+
+dies: check-kit venv
+	$(PY) -m kascaderx.dies
 
 model: check-kit check-corner
 	$(PY) benches/model.py --corner $(CORNER) --dir build/model/$(CORNER) --plots docs/plots

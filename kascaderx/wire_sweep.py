@@ -137,32 +137,44 @@ def moves(points, key):
 def run_points(corners, wsens_list, parallel, jobs_each, out=OUT, script=("-m", "kascaderx.lane")):
     """Start every point as its own process (at most `parallel` at a time); returns the points
     with their figures, exit code, reason and CPU seconds (from the process's own rusage)."""
-    todo = [(c, w) for w in wsens_list for c in corners]
+    todo = [({"corner": c, "wsens": w}, out / f"{c}_w{w:g}", ["--corner", c, "--wsens", f"{w:g}"])
+            for w in wsens_list for c in corners]
+    return run_processes(todo, parallel, jobs_each, script, "wire-sweep")
+
+
+def run_processes(todo, parallel, jobs_each, script=("-m", "kascaderx.lane"), what="run"):
+    """Run the script of bench `lane` once a point, side by side: `todo` lists (keys, folder,
+    arguments) and each point gets `--dir folder/run`; its stdout and stderr are kept in its
+    folder. Returns, in todo's order, each point's keys with exit code, reason (stderr's last line
+    when it failed), figures (parse_figures of its stdout; a garbled stdout is a failure), CPU
+    seconds (the process's own rusage) and wall seconds."""
+    todo = list(todo)
+    order = {str(folder): i for i, (_, folder, _) in enumerate(todo)}
     running = {}
     points = []
     # One thread a point for NumPy's own linear algebra too, so that the points side by side
     # use the cores they were given.
     env = dict(os.environ, KASCADERX_JOBS=str(jobs_each), OMP_NUM_THREADS="1",
                OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
-    while todo or running:
-        while todo and len(running) < parallel:
-            corner, w = todo.pop(0)
-            folder = out / f"{corner}_w{w:g}"
+    queue = list(todo)
+    while queue or running:
+        while queue and len(running) < parallel:
+            keys, folder, extra = queue.pop(0)
+            folder = pathlib.Path(folder)
             folder.mkdir(parents=True, exist_ok=True)
             so = open(folder / "stdout.txt", "w")
             se = open(folder / "stderr.txt", "w")
-            cmd = [sys.executable, *script, "--corner", corner, "--wsens", f"{w:g}",
-                   "--dir", str(folder / "run")]
+            cmd = [sys.executable, *script, *extra, "--dir", str(folder / "run")]
             proc = subprocess.Popen(cmd, cwd=ROOT, env=env, stdout=so, stderr=se)
-            running[proc.pid] = (proc, corner, w, folder, so, se, time.time(), cmd)
+            running[proc.pid] = (proc, keys, folder, so, se, time.time(), cmd)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        proc, corner, w, folder, so, se, t0, cmd = running.pop(pid)
+        proc, keys, folder, so, se, t0, cmd = running.pop(pid)
         so.close()
         se.close()
         code = os.waitstatus_to_exitcode(status)
-        point = {"corner": corner, "wsens": w, "exit": code, "command": " ".join(cmd[1:]),
+        point = {**keys, "exit": code, "command": " ".join(cmd[1:]),
                  "cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": time.time() - t0,
                  "folder": str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder)}
         err = (folder / "stderr.txt").read_text(errors="replace").strip().splitlines()
@@ -174,11 +186,11 @@ def run_points(corners, wsens_list, parallel, jobs_each, out=OUT, script=("-m", 
             point["reason"] = (point["reason"] + "; " if point["reason"] else "") + f"stdout: {exc}"
             if point["exit"] == 0:
                 point["exit"] = -1
+        point["_order"] = order[str(folder)]
         points.append(point)
-        print(f"wire-sweep: {corner} wsens {w:g}: exit {code}, {point['cpu_s']:.0f} CPU s",
-              flush=True)
-    order = {(c, w): i for i, (c, w) in enumerate((c, w) for w in wsens_list for c in corners)}
-    points.sort(key=lambda p: order[(p["corner"], p["wsens"])])
+        label = ", ".join(f"{k} {v:g}" if isinstance(v, float) else f"{k} {v}" for k, v in keys.items())
+        print(f"{what}: {label}: exit {code}, {point['cpu_s']:.0f} CPU s", flush=True)
+    points.sort(key=lambda p: p.pop("_order"))
     return points
 
 
