@@ -14,9 +14,11 @@ Runs, side by side up to runenv.jobs(), one ngspice session each:
   - the 64-code trim sweep, no mismatch, in two sessions (codes 32 up to 63, 32 down to 0),
     its offsets found to sm.SWEEP_RESOLUTION_MV (0.01 mV; the specification's 0.1 mV or finer),
     so that a step carries at most 0.01 mV of search error;
-  - 20 mismatch seeds (delvtrand on every transistor of the slicer, the specification's sigma,
-    numpy default_rng(k) for seed k): raw offset at code 32; the calibration rule with cal high
-    and no input difference; the offset at the code found;
+  - the 20-sample mismatch run: sample k is die k (k = 1 .. 20), whose draws of the lane's data
+    slicer Xsde (kascaderx/mismatch.py: delvtrand on every transistor, the specification's sigma,
+    each instance's draw from its die and its path) are altered onto the bench's slicer Xs: raw
+    offset at code 32; the calibration rule with cal high and no input difference; the offset at
+    the code found;
   - sensitivity, aperture and the calibration short's residual (no mismatch, code 32).
 Prints offset_raw_mv, offset_raw_sigma_mv, offset_trimmed_mv, cal_failures, trim_step_mv,
 trim_range_mv, cal_residual_pct, sensitivity_mv, aperture_ps, vcm_v and cpu_s (CPU seconds of
@@ -34,6 +36,7 @@ import numpy as np  # noqa: E402
 
 from kascaderx import runenv  # noqa: E402
 from kascaderx import slicer_meas as sm  # noqa: E402
+from kascaderx.measure import MeasureError  # noqa: E402
 
 
 def measure(run, folder):
@@ -45,21 +48,21 @@ def measure(run, folder):
     calls = [(sm.sweep_job, (bench, list(range(32, 64)), "sweep_up", 0.3, sm.SWEEP_RESOLUTION_MV)),
              (sm.sweep_job, (bench, list(range(32, -1, -1)), "sweep_down", 0.3, sm.SWEEP_RESOLUTION_MV)),
              (sm.misc_job, (bench,))]
-    calls += [(sm.seed_job, (bench, k)) for k in range(sm.SEEDS)]
+    calls += [(sm.die_job, (bench, k, "de")) for k in range(1, sm.SAMPLES + 1)]
     results = sm.run_jobs(calls)
-    up, down, misc, seeds = results[0], results[1], results[2], results[3:]
+    up, down, misc, samples = results[0], results[1], results[2], results[3:]
     offs = dict(down["offsets"])
     offs.update(up["offsets"])
     if sorted(offs) != list(range(sm.N_CODES)):
         raise sm.MeasureError("the trim sweep is missing codes")
     step, reach = sm.trim_figures([offs[c] for c in range(sm.N_CODES)])
-    raw = [r["raw_mv"] for r in seeds]
-    trimmed = [r["trimmed_mv"] for r in seeds]
+    raw = [r["raw_mv"] for r in samples]
+    trimmed = [r["trimmed_mv"] for r in samples]
     fig = {
         "offset_raw_mv": abs(sm.worst_abs(raw)),
         "offset_raw_sigma_mv": float(np.std(raw, ddof=1)),
         "offset_trimmed_mv": abs(sm.worst_abs(trimmed)),
-        "cal_failures": sum(1 for r in seeds if r["cal_failed"]),
+        "cal_failures": sum(1 for r in samples if r["cal_failed"]),
         "trim_step_mv": step,
         "trim_range_mv": reach,
         "cal_residual_pct": misc["cal_residual_pct"],
@@ -68,8 +71,8 @@ def measure(run, folder):
         "vcm_v": vcm,
     }
     detail = {"figures": fig, "sweep_mv": {str(c): offs[c] for c in range(sm.N_CODES)},
-              "seeds": seeds, "misc": misc,
-              "trials": up["trials"] + down["trials"] + misc["trials"] + sum(r["trials"] for r in seeds)}
+              "dies": samples, "misc": misc,
+              "trials": up["trials"] + down["trials"] + misc["trials"] + sum(r["trials"] for r in samples)}
     return fig, detail
 
 
@@ -86,7 +89,7 @@ def main(argv=None):
     folder = run.folder / "slicer"
     try:
         fig, detail = measure(run, folder)
-    except (sm.MeasureError, runenv.SetupError) as exc:
+    except (sm.MeasureError, MeasureError, runenv.SetupError) as exc:
         print(f"slicer bench failed: {exc}", file=sys.stderr)
         return 1
     cpu = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

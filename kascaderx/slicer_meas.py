@@ -1,9 +1,9 @@
-"""Slicer measurements: the offset search, the offset calibration rule, the mismatch draw, the
-slicer's bench circuit, and light(run, folder) for the link model.
+"""Slicer measurements: the offset search, the offset calibration rule, die k's draws of a lane
+slicer, the slicer's bench circuit, and light(run, folder) for the link model.
 
 The search and the calibration are plain functions of a decision function, so that the tests can
 drive them with a fake slicer of known offset and step; on the transistors the decision function
-is one ngspice session (pipe mode) kept open for a whole seed, which takes `alter` and `tran`
+is one ngspice session (pipe mode) kept open for a whole sample, which takes `alter` and `tran`
 commands and keeps its netlist between them.
 
 Definitions (the specification's section 4, "Figures: how each row is measured"):
@@ -17,6 +17,10 @@ high start at the zero-trim code 32 and read the decision q_p; if it is high the
 zero, so step the code up by one, otherwise down by one; stop at the first code whose decision
 differs from the previous code's: that code is the result. If the code would leave 0..63, or after
 64 steps, the calibration has failed (time-out).
+Mismatch (the specification, sections 2 and 8): sample k of the bench's 20-sample mismatch run
+is die k, k = 1 .. 20, and carries die k's draws of the lane's slicer Xsde from the draw table
+(kascaderx/mismatch.py), altered onto the bench's slicer Xs; die k's other slicers (Xsdo, Xsee,
+Xseo) are measured the same way for the lane (kascaderx/die.py).
 """
 
 from __future__ import annotations
@@ -30,7 +34,7 @@ import threading
 
 import numpy as np
 
-from kascaderx import runenv
+from kascaderx import mismatch, runenv
 
 ZERO_CODE = 32
 N_CODES = 64
@@ -38,10 +42,9 @@ RESOLUTION_MV = 0.1
 # The no-mismatch trim sweep is searched finer: a step is the difference of two offsets, so at
 # 0.1 mV each step carries up to 0.1 mV of search error (7 % of a 1.45 mV step); at 0.01 mV, 0.01.
 SWEEP_RESOLUTION_MV = 0.01
-SEEDS = 20
+SAMPLES = 20                       # the mismatch run: sample k is die k, k = 1 .. 20
 PERIOD = 125e-12
 LATE_READ = 15e-12                 # the second read of a trial whose outputs were still settling
-SIGMA0_MV = 30.0                   # mismatch: 30 mV x sqrt(20 nm / L) / sqrt(nfin x m)
 
 
 class MeasureError(RuntimeError):
@@ -159,33 +162,10 @@ def worst_abs(values):
 
 
 # ------------------------------------------------------------------------------------------
-# Mismatch
+# Mismatch: die k's draws of one of the lane's slicers (kascaderx/mismatch.py)
 
-_DEV = re.compile(r"^(N\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)(.*)$", re.I)
-
-
-def device_sigma_mv(line):
-    """The specification's sigma for one device line: 30 mV x sqrt(20 nm / L) / sqrt(nfin x m)."""
-    m = _DEV.match(line.strip())
-    if not m:
-        raise MeasureError(f"not a device line: {line!r}")
-    params = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", m.group(3)))
-    try:
-        length = _si(params["l"])
-        nfin = float(params.get("nfin", 1))
-        mult = float(params.get("m", 1))
-    except KeyError as exc:
-        raise MeasureError(f"device line without {exc}: {line!r}") from exc
-    return SIGMA0_MV * math.sqrt(20e-9 / length) / math.sqrt(nfin * mult)
-
-
-def _si(text):
-    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    t = text.lower()
-    for u in ("meg", "f", "p", "n", "u", "m", "k"):
-        if t.endswith(u):
-            return float(t[: -len(u)]) * units[u]
-    return float(t)
+LANE_SLICERS = {"de": "xsde.", "do": "xsdo.", "ee": "xsee.", "eo": "xseo."}
+BENCH_SLICER = "xs."               # the bench's slicer instance Xs
 
 
 def subckt_text(netlist_text, name):
@@ -203,21 +183,31 @@ def subckt_text(netlist_text, name):
     raise MeasureError(f"subcircuit {name} not found (or not ended) in the netlist")
 
 
-def mismatch_draws(netlist_text, seed, name="slicer"):
-    """delvtrand for every transistor of subcircuit `name`: one normal draw an instance from numpy
-    default_rng(seed), in the order of the device lines, with the specification's sigma
-    (device_sigma_mv). Returns a list of (device name, delvtrand in mV)."""
-    rng = np.random.default_rng(seed)
-    draws = []
-    for line in subckt_text(netlist_text, name):
+def slicer_draws(netlist_text, die, slicer="de", table=None):
+    """Die `die`'s draws (V) of the lane's slicer `slicer` (de, do, ee or eo: rx_lane's Xsde,
+    Xsdo, Xsee, Xseo) renamed onto the bench's slicer Xs: {"xs.<device>": delvtrand}.
+    `table` is die `die`'s whole draw table when the caller has it (mismatch.draws(die)).
+    The devices must be those of subcircuit `slicer` in the bench's netlist, one for one: a
+    netlist whose slicer differs from the draw table's raises."""
+    if slicer not in LANE_SLICERS:
+        raise MeasureError(f"no lane slicer {slicer!r} (one of {', '.join(LANE_SLICERS)})")
+    try:
+        table = mismatch.draws(die) if table is None else table
+        got = mismatch.subset(table, LANE_SLICERS[slicer], BENCH_SLICER)
+    except mismatch.MeasureError as exc:
+        raise MeasureError(str(exc)) from exc
+    want = set()
+    for line in subckt_text(netlist_text, "slicer"):
         st = line.strip()
         if st[:1].upper() == "N":
             if "delvtrand" in st.lower():
                 raise MeasureError(f"device already carries delvtrand: {st}")
-            draws.append((st.split()[0], device_sigma_mv(st) * rng.standard_normal()))
-    if not draws:
-        raise MeasureError(f"no transistors in subcircuit {name}")
-    return draws
+            want.add(BENCH_SLICER + st.split()[0].lower())
+    if set(got) != want:
+        raise MeasureError("the bench's slicer and the draw table's differ: "
+                           f"only in the netlist {sorted(want - set(got))[:5]}, "
+                           f"only in the table {sorted(set(got) - want)[:5]}")
+    return got
 
 
 # ------------------------------------------------------------------------------------------
@@ -638,21 +628,33 @@ class Bench:
 
 
 def apply_draws(session, draws):
-    for dev, mv in draws:
-        session.cmd(f"alter @n.xs.{dev.lower()}[delvtrand] = {mv * 1e-3:.6e}")
+    """The draws ({"xs.<device>": V}) into the session's deck, one alter a device."""
+    try:
+        lines = mismatch.alter_lines(draws)
+    except mismatch.MeasureError as exc:
+        raise MeasureError(str(exc)) from exc
+    for line in lines:
+        session.cmd(line)
 
 
-def seed_job(bench, seed):
-    """One mismatch seed: raw offset at code 32, the calibration rule with cal high and no input
-    difference, and the offset at the code found. Returns a dict (calibration failure noted)."""
-    draws = mismatch_draws(bench.netlist_text, seed)
-    s, sim = bench.open(f"seed{seed:02d}")
+def raw_offset(sim):
+    """The raw offset (mV) at the zero-trim code, cal low: the bench's search, to 0.1 mV."""
+    sim.set_cal(0)
+    sim.set_code(ZERO_CODE)
+    return search_near(sim.decide, 0.0, 16.0, widen=2)
+
+
+def die_job(bench, die, slicer="de", trimmed=True):
+    """Die `die`'s slicer `slicer` (its draws from the table, onto the bench's Xs): raw offset at
+    code 32, the calibration rule with cal high and no input difference, and (`trimmed`) the
+    offset at the code found. Returns a dict (calibration failure noted, the code where the rule
+    stopped kept)."""
+    draws = slicer_draws(bench.netlist_text, die, slicer)
+    s, sim = bench.open(f"die{die:02d}_{slicer}")
     try:
         apply_draws(s, draws)
-        sim.set_cal(0)
-        sim.set_code(ZERO_CODE)
-        raw = search_near(sim.decide, 0.0, 16.0, widen=2)
-        res = {"seed": seed, "raw_mv": raw, "cal_failed": False}
+        raw = raw_offset(sim)
+        res = {"die": die, "slicer": slicer, "raw_mv": raw, "cal_failed": False}
         sim.set_cal(1)
         try:
             code, trace = calibrate(lambda c: sim.decide_code(c, 0.0))
@@ -663,9 +665,10 @@ def seed_job(bench, seed):
             trace = None
         sim.set_cal(0)
         sim.set_code(code)
-        res.update(code=code, cal_trace=trace,
-                   trimmed_mv=search_near(sim.decide, 0.0, 2.0 if not res["cal_failed"] else 16.0,
-                                          widen=3))
+        res.update(code=code, cal_trace=trace)
+        if trimmed:
+            res["trimmed_mv"] = search_near(sim.decide, 0.0, 2.0 if not res["cal_failed"] else 16.0,
+                                            widen=3)
         res["trials"] = sim.trials
         return res
     finally:

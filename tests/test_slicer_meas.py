@@ -2,11 +2,13 @@
 answers, and on garbled or missing simulator output."""
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
-from kascaderx import slicer_meas as sm
+from kascaderx import mismatch, slicer_meas as sm
+from kascaderx.measure import MeasureError
 
 
 class FakeSlicer:
@@ -134,24 +136,129 @@ R1 a b {1k*rfac}
 """
 
 
-def test_device_sigma():
-    assert sm.device_sigma_mv("Nin_p d g s vss nmos_slvt l=20n nfin=16") == pytest.approx(7.5)
-    assert sm.device_sigma_mv("Nt d g s vss nmos_lvt l=80n nfin=1 m=32") == pytest.approx(
-        30 * 0.5 / math.sqrt(32))
-    with pytest.raises(sm.MeasureError):
-        sm.device_sigma_mv("Nbad d g s vss nmos_lvt nfin=2")
+SLICER_NET = (pathlib.Path(__file__).resolve().parents[1] / "cells" / "slicer.sp").read_text()
 
 
-def test_mismatch_draws_seeded_and_scaled():
-    d0 = sm.mismatch_draws(NETLIST, 0)
-    assert [n for n, _ in d0] == ["Nin_p", "Ntr_5n"]
-    z = np.random.default_rng(0).standard_normal(2)
-    assert d0[0][1] == pytest.approx(7.5 * z[0])
-    assert d0[1][1] == pytest.approx(30 * 0.5 / math.sqrt(32) * z[1])
-    assert sm.mismatch_draws(NETLIST, 0) == d0
-    assert sm.mismatch_draws(NETLIST, 1) != d0
+def test_slicer_draws_are_the_die_table_renamed():
+    table = {"xsde.nin_p": 1e-3, "xsde.ntr_5n": -2e-3, "xsdo.nin_p": 3e-3, "xsdo.ntr_5n": 4e-3,
+             "xfe.xls.ntail_p": 5e-3}
+    assert sm.slicer_draws(NETLIST, 1, "de", table) == {"xs.nin_p": 1e-3, "xs.ntr_5n": -2e-3}
+    assert sm.slicer_draws(NETLIST, 1, "do", table) == {"xs.nin_p": 3e-3, "xs.ntr_5n": 4e-3}
+    with pytest.raises(sm.MeasureError):             # a slicer with no draws
+        sm.slicer_draws(NETLIST, 1, "ee", table)
+    with pytest.raises(sm.MeasureError):             # not a lane slicer
+        sm.slicer_draws(NETLIST, 1, "dx", table)
+    with pytest.raises(sm.MeasureError):             # the table lacks a device of the netlist
+        sm.slicer_draws(NETLIST.replace("R1 a b", "Nnew a b c vss nmos_lvt l=20n nfin=1\nR1 a b"),
+                        1, "de", table)
+    with pytest.raises(sm.MeasureError):             # no slicer in the netlist
+        sm.slicer_draws(NETLIST.replace("slicer", "nothing"), 1, "de", table)
     with pytest.raises(sm.MeasureError):
-        sm.mismatch_draws(NETLIST.replace("slicer", "nothing"), 0)
+        sm.slicer_draws(NETLIST.replace("aseo=1e-15", "delvtrand=1m"), 1, "de", table)
+
+
+def test_slicer_draws_on_the_cells():
+    d1 = sm.slicer_draws(SLICER_NET, 1)
+    assert d1 == mismatch.subset(mismatch.draws(1), "xsde.", "xs.")
+    assert len(d1) == sum(1 for ln in SLICER_NET.splitlines() if ln[:1] == "N")
+    assert sm.slicer_draws(SLICER_NET, 1) == d1                      # the same die repeats
+    d2 = sm.slicer_draws(SLICER_NET, 2)
+    assert set(d2) == set(d1) and all(d2[k] != d1[k] for k in d1)   # another die differs
+    do = sm.slicer_draws(SLICER_NET, 1, "do")
+    assert all(do[k] != d1[k] for k in d1)                          # another slicer differs
+    with pytest.raises((sm.MeasureError, MeasureError)):
+        sm.slicer_draws(SLICER_NET, 0)
+
+
+class RecordingSession:
+    def __init__(self):
+        self.cmds = []
+
+    def cmd(self, text):
+        self.cmds.append(text)
+        return ""
+
+
+def test_apply_draws_text():
+    s = RecordingSession()
+    sm.apply_draws(s, {"xs.nin_p": 1.5e-3, "xs.nin_n": -7.25e-3})
+    assert s.cmds == ["alter @n.xs.nin_p[delvtrand] = 1.500000e-03",
+                      "alter @n.xs.nin_n[delvtrand] = -7.250000e-03"]
+    with pytest.raises(sm.MeasureError):
+        sm.apply_draws(s, {"xs.nin_p": float("inf")})
+
+
+class FakeDieSim:
+    """A slicer whose offset follows the draws altered into its session: a stronger in_p device
+    (delvtrand up) decides high at a lower input, offset = (dvt(nin_n) - dvt(nin_p)) x 1000 mV
+    x gain + (code - 32) x step."""
+
+    def __init__(self, session, step=1.4, gain=1.0):
+        self.s, self.step, self.gain = session, step, gain
+        self.code, self.cal, self.trials = None, 0, 0
+
+    def dvt(self, dev):
+        for c in self.s.cmds:
+            if c.startswith(f"alter @n.xs.{dev}[delvtrand] = "):
+                return float(c.split("=")[1])
+        raise AssertionError(f"no draw of {dev}")
+
+    def offset(self):
+        return ((self.dvt("nin_n") - self.dvt("nin_p")) * 1e3 * self.gain
+                + (self.code - 32) * self.step)
+
+    def set_cal(self, cal):
+        self.cal = cal
+
+    def set_code(self, code):
+        self.code = code
+
+    def decide(self, v_mv):
+        self.trials += 1
+        return (0.0 if self.cal else v_mv) > self.offset()
+
+    def decide_code(self, code, v_mv=0.0):
+        self.set_code(code)
+        return self.decide(v_mv)
+
+
+class FakeDieBench:
+    netlist_text = SLICER_NET
+
+    def __init__(self, **kw):
+        self.kw, self.opened = kw, []
+
+    def open(self, name, **kw):
+        self.opened.append(name)
+        s = RecordingSession()
+        s.close = lambda: None
+        return s, FakeDieSim(s, **self.kw)
+
+
+@pytest.mark.parametrize("die", [1, 2, 3])
+def test_die_job_known_offset_and_code(die):
+    d = mismatch.subset(mismatch.draws(die), "xsde.", "xs.")
+    want = (d["xs.nin_n"] - d["xs.nin_p"]) * 1e3
+    bench = FakeDieBench()
+    r = sm.die_job(bench, die, "de")
+    assert bench.opened == [f"die{die:02d}_de"]
+    assert r["die"] == die and not r["cal_failed"]
+    assert abs(r["raw_mv"] - want) <= 0.05 + 1e-9
+    # the rule stops at the first code whose decision flips: the residual is within one step
+    assert abs(want + (r["code"] - 32) * 1.4) <= 1.4
+    assert abs(r["trimmed_mv"] - (want + (r["code"] - 32) * 1.4)) <= 0.05 + 1e-9
+    # the edge slicers carry their own draws
+    e = mismatch.subset(mismatch.draws(die), "xseo.", "xs.")
+    r2 = sm.die_job(FakeDieBench(), die, "eo", trimmed=False)
+    assert abs(r2["raw_mv"] - (e["xs.nin_n"] - e["xs.nin_p"]) * 1e3) <= 0.05 + 1e-9
+    assert "trimmed_mv" not in r2
+
+
+def test_die_job_beyond_the_trim_reach_is_counted():
+    # gain 40: tens of mV of raw offset, beyond 31 x 0.2 mV of reach
+    r = sm.die_job(FakeDieBench(step=0.2, gain=40.0), 1, "de")
+    assert r["cal_failed"] and r["code"] in (0, 63)
+    assert abs(r["trimmed_mv"] - (r["raw_mv"] + (r["code"] - 32) * 0.2)) <= 0.06
 
 
 def test_parse_values_and_garbled_output():
