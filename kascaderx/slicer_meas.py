@@ -644,12 +644,12 @@ def raw_offset(sim):
     return search_near(sim.decide, 0.0, 16.0, widen=2)
 
 
-def die_job(bench, die, slicer="de", trimmed=True):
+def die_job(bench, die, slicer="de", trimmed=True, table=None):
     """Die `die`'s slicer `slicer` (its draws from the table, onto the bench's Xs): raw offset at
     code 32, the calibration rule with cal high and no input difference, and (`trimmed`) the
-    offset at the code found. Returns a dict (calibration failure noted, the code where the rule
-    stopped kept)."""
-    draws = slicer_draws(bench.netlist_text, die, slicer)
+    offset at the code found. `table`: die `die`'s draw table when the caller has it. Returns a
+    dict (calibration failure noted, the code where the rule stopped kept)."""
+    draws = slicer_draws(bench.netlist_text, die, slicer, table)
     s, sim = bench.open(f"die{die:02d}_{slicer}")
     try:
         apply_draws(s, draws)
@@ -673,6 +673,45 @@ def die_job(bench, die, slicer="de", trimmed=True):
         return res
     finally:
         s.close()
+
+
+def die_number(die):
+    """A die is a whole number of 1 or more (sample k of a mismatch run is die k)."""
+    if isinstance(die, bool) or not isinstance(die, (int, np.integer)) or die < 1:
+        raise MeasureError(f"a die is a whole number of 1 or more, not {die!r}")
+    return int(die)
+
+
+def die_slicers(run, folder, die):
+    """Die `die`'s four slicers, each on the slicer bench with its own draws (rx_lane's Xsde,
+    Xsdo, Xsee, Xseo onto the bench's Xs), four sessions side by side up to runenv.jobs(): for
+    each, the raw input-referred offset at code 32 (the bench's search, to 0.1 mV) and the code
+    that the calibration rule finds (a cross-check of the logic's training; cal_failed when it
+    times out). Returns {"de": {...}, "do": ..., "ee": ..., "eo": ...}, each die_job's dict
+    without the trimmed offset, and writes it to folder/die_slicers.json."""
+    import json
+    die = die_number(die)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        table = mismatch.draws(die)
+    except mismatch.MeasureError as exc:
+        raise MeasureError(str(exc)) from exc
+    vcm = frontend_cm(run, folder)
+    bench = Bench(run, folder, vcm)
+    bench.make_nodesets()
+    got = run_jobs([(die_job, (bench, die, s, False, table)) for s in LANE_SLICERS])
+    out = dict(zip(LANE_SLICERS, got))
+    (folder / "die_slicers.json").write_text(json.dumps({"die": die, "corner": run.corner,
+                                                         "vcm_v": vcm, "slicers": out}, indent=1))
+    return out
+
+
+def die_slicer_offsets(run, folder, die):
+    """Die `die`'s four slicers' raw input-referred offsets (mV) at code 32:
+    {"de": mV, "do": mV, "ee": mV, "eo": mV} (die_slicers; the codes the calibration rule finds
+    are in its result and in folder/die_slicers.json)."""
+    return {s: float(r["raw_mv"]) for s, r in die_slicers(run, folder, die).items()}
 
 
 def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV):
@@ -767,3 +806,34 @@ def light(run, folder):
             "sensitivity_mv": m["sensitivity_mv"], "aperture_ps": m["aperture_ps"],
             "cal_residual_pct": m["cal_residual_pct"], "vcm_v": vcm,
             "offsets_mv": {str(c): offs[c] for c in codes}}
+
+
+def main(argv=None):
+    """`python -m kascaderx.slicer_meas --die K CORNER [FOLDER]`: die K's four slicers (raw
+    offset at code 32 and the calibration rule's code), printed, with the CPU seconds."""
+    import argparse
+    import resource
+    import sys
+    ap = argparse.ArgumentParser(prog="python -m kascaderx.slicer_meas")
+    ap.add_argument("--die", type=int, required=True)
+    ap.add_argument("corner")
+    ap.add_argument("folder", nargs="?")
+    a = ap.parse_args(argv)
+    folder = pathlib.Path(a.folder or runenv.ROOT / "build" / "slicer" / f"die{a.die}_{a.corner}")
+    try:
+        run = runenv.standalone(a.corner, folder)
+        res = die_slicers(run, folder / "die_slicers", a.die)
+    except (MeasureError, runenv.SetupError) as exc:
+        print(f"die slicers failed: {exc}", file=sys.stderr)
+        return 1
+    ru_c, ru_s = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    for s, r in res.items():
+        code = f"{r['code']}" + (" (calibration timed out)" if r["cal_failed"] else "")
+        print(f"die {a.die} {a.corner} slicer {s}: raw offset {r['raw_mv']:+.2f} mV at code {ZERO_CODE}, "
+              f"calibration rule's code {code}, {r['trials']} trials")
+    print(f"cpu_s = {ru_c.ru_utime + ru_c.ru_stime + ru_s.ru_utime + ru_s.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

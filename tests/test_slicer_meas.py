@@ -376,3 +376,37 @@ def test_sweep_job_resolution_and_far_codes(step):
     # a finer resolution is kept: 0.01 mV resolves a step that 0.1 mV would blur
     a = sm.sweep_job(FakeBench(FakeSweepSim(1.2345)), [32, 33], "s", 0.3, 0.01)["offsets"]
     assert a[33] - a[32] == pytest.approx(1.2345, abs=0.01)
+
+
+@pytest.mark.parametrize("die", [0, -2, 1.5, "3", True, None])
+def test_die_slicers_bad_die(tmp_path, die):
+    with pytest.raises(sm.MeasureError):
+        sm.die_slicer_offsets(FakeRun(), tmp_path, die)
+    with pytest.raises(sm.MeasureError):
+        sm.die_job(FakeDieBench(), die, "de")
+
+
+def test_die_slicer_offsets_each_slicer_its_own_draws(tmp_path, monkeypatch):
+    class Bench(FakeDieBench):
+        def __init__(self, run, folder, vcm):
+            super().__init__()
+
+        def make_nodesets(self):
+            pass
+
+    class Run:
+        corner, vdd = "tt", 0.7
+
+    monkeypatch.setattr(sm, "frontend_cm", lambda run, folder: 0.45)
+    monkeypatch.setattr(sm, "Bench", Bench)
+    got = sm.die_slicer_offsets(Run(), tmp_path / "d", 4)
+    table = mismatch.draws(4)
+    assert list(got) == ["de", "do", "ee", "eo"]
+    for s, inst in (("de", "xsde"), ("do", "xsdo"), ("ee", "xsee"), ("eo", "xseo")):
+        want = (table[f"{inst}.nin_n"] - table[f"{inst}.nin_p"]) * 1e3
+        assert abs(got[s] - want) <= 0.05 + 1e-9, s
+    assert len(set(round(v, 3) for v in got.values())) == 4
+    detail = sm.die_slicers(Run(), tmp_path / "d", 4)
+    for s, r in detail.items():
+        assert abs(got[s] + (r["code"] - 32) * 1.4) <= 1.4 and not r["cal_failed"]
+    assert (tmp_path / "d" / "die_slicers.json").is_file()
