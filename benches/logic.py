@@ -5,21 +5,37 @@ Icarus 13 under cocotb 2.1 with its calibration and CDR loops closed around the 
 The lane: the pulse response tests/cases/pulse_tt.csv (schematic, ngspice, tt, boost code 2,
 made by kascaderx/pulse.py), ideal interpolator tables (125/64 ps a code; the edge clock 31.25 ps
 after the data clock), aperture 5 ps, random jitter 0.3 ps rms from a fixed seed a case, trim
-step 1.4 mV (the specification's limit is 1.5 mV), each slicer's offset as the case states.
+step 1.4 mV (the specification's limit is 1.5 mV), each slicer's offset as the case states, and
+the front end's output offset at the slicer input as a linear table of FE_STEP_MV = 6 mV a code
+(a stated figure: no measured trim table of the front end is committed yet), each case's offset
+at the zero-trim code 32 as it states. With that step the rule reaches offsets from -192 mV
+(code 0) to +186 mV (code 63) at code 32.
 
-Cases:
-  ppm_0       0 ppm
-  ppm_p300    +300 ppm
-  ppm_m300    -300 ppm
-  cal_fail    0 ppm, slicer ee at -58 mV, beyond the trim's reach (code 32 + 41.4 is past 63)
-Checks of each case that trains (ppm_*): training done; each trim within one code of its ideal
-code (the code whose offset is nearest 0 mV); the CDR step passed by its lock indicator within
-the sequencer's time-out; after done, CHECK_WORDS words each equal to 32 consecutive bits that
-the lane sent, none lost or repeated, with no wrong bit; the logic's own PRBS checker counts no
-wrong bit over at least as many words; no interpolator code or trim moved other than at its own
-loop's update; the CDR's updates CDR_UPDATE_WORDS words apart.
+Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
+  ppm_0       0 ppm,    front end +40 mV
+  ppm_p300    +300 ppm, front end -75 mV
+  ppm_m300    -300 ppm, front end +117 mV
+  cal_fail    0 ppm, slicer ee at -58 mV, beyond the trim's reach (code 32 + 41.4 is past 63);
+              front end -20 mV (its step is never reached)
+  fe_reach    0 ppm, front end +183 mV, near the trim's reach: the rule stops at code 63
+  fe_beyond   0 ppm, front end -200 mV, beyond it: at code 0 the decision is still low
+Checks of each case that trains (ppm_*, fe_reach): training done; each trim within one code of
+its ideal code (the code whose offset is nearest 0 mV); the front end's code exactly the code
+that the calibration rule finds on the lane's own decisions (expected_fe_code: the majority of
+the two data slicers' decisions at their trained codes, the data zero) and its residual offset
+within one front-end step of 0 mV; the transmitter idled (the logic's tx_idle) during that step
+only; the CDR step passed by its lock indicator within the sequencer's time-out; after done,
+CHECK_WORDS words each equal to 32 consecutive bits that the lane sent, none lost or repeated,
+with no wrong bit; the logic's own PRBS checker counts no wrong bit over at least as many words;
+no interpolator code or trim moved other than at its own loop's update; the CDR's updates
+CDR_UPDATE_WORDS words apart.
 Checks of cal_fail: training failed at step cal, naming slicer ee and no other; the other three
-trims within one code of their ideal; no code moved other than at its loop's update.
+trims within one code of their ideal; the front end's step never ran (no tx_idle, code 32); no
+code moved other than at its loop's update.
+Checks of fe_beyond: training failed at step fecal (the front end), with the front end's own
+time-out flag set and no slicer flagged; every slicer trim within one code of its ideal; the
+front end's code where the rule stopped (expected_fe_code); no code moved other than at its
+loop's update.
 
 Prints one line a failed check, then failures, cases, words_checked, and for each ppm case the
 time from the CDR step's start to the lock indicator's pass (cdr_lock_us_*), the time after which
@@ -44,9 +60,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic_tb")]
 
 from kascaderx import train  # noqa: E402
+from kascaderx.behav_lane import linear_fe_table  # noqa: E402
 
 PULSE = ROOT / "tests" / "cases" / "pulse_tt.csv"
 TRIM_STEP_MV = 1.4
+FE_STEP_MV = 6.0
 APERTURE_PS = 5.0
 RJ_PS = 0.3
 CHECK_WORDS = 1024
@@ -56,12 +74,53 @@ WORD_US = 2e-3
 SLICERS = train.SLICERS
 
 CASES = [
-    {"name": "ppm_0", "ppm": 0.0, "offsets_mv": [9.0, -6.5, 3.2, -12.7], "seed": 11},
-    {"name": "ppm_p300", "ppm": 300.0, "offsets_mv": [-4.1, 11.3, -8.8, 2.5], "seed": 12},
-    {"name": "ppm_m300", "ppm": -300.0, "offsets_mv": [14.6, -2.2, 6.9, -10.4], "seed": 13},
-    {"name": "cal_fail", "ppm": 0.0, "offsets_mv": [5.0, -3.0, -58.0, 7.5], "seed": 14,
-     "fails": "ee"},
+    {"name": "ppm_0", "ppm": 0.0, "offsets_mv": [9.0, -6.5, 3.2, -12.7], "fe_mv": 40.0,
+     "seed": 11},
+    {"name": "ppm_p300", "ppm": 300.0, "offsets_mv": [-4.1, 11.3, -8.8, 2.5], "fe_mv": -75.0,
+     "seed": 12},
+    {"name": "ppm_m300", "ppm": -300.0, "offsets_mv": [14.6, -2.2, 6.9, -10.4], "fe_mv": 117.0,
+     "seed": 13},
+    {"name": "cal_fail", "ppm": 0.0, "offsets_mv": [5.0, -3.0, -58.0, 7.5], "fe_mv": -20.0,
+     "seed": 14, "fails": "ee"},
+    {"name": "fe_reach", "ppm": 0.0, "offsets_mv": [-7.7, 4.4, 10.1, -1.9], "fe_mv": 183.0,
+     "seed": 15},
+    {"name": "fe_beyond", "ppm": 0.0, "offsets_mv": [3.3, 8.1, -5.6, -9.2], "fe_mv": -200.0,
+     "seed": 16, "fails": "fe"},
 ]
+
+
+def fe_table(case):
+    return linear_fe_table(case["fe_mv"], FE_STEP_MV)
+
+
+def fe_rule(decide, start=32, max_steps=64):
+    """The calibration rule (interfaces: the same as the slicers') on a decision function of the
+    code: (code where it stops, timed out). decide(code) is True for a high decision."""
+    code, prev, steps = start, None, 0
+    while True:
+        q = bool(decide(code))
+        if prev is not None and q != prev:
+            return code, False
+        if (q and code == 63) or (not q and code == 0) or steps == max_steps:
+            return code, True
+        prev = q
+        code += 1 if q else -1
+        steps += 1
+
+
+def expected_fe_code(table, offsets_mv, trims, step_mv=TRIM_STEP_MV):
+    """The code the front end's calibration should find on the behavioural lane: the data zero
+    (transmitter idle), no noise, the data slicers de and do at their trained codes; the decision
+    is the majority of the word's 32 data decisions (16 from each slicer; a tie reads low), so it
+    is high only when the front end's offset is above both slicers' thresholds."""
+    if len(table) != 64 or len(offsets_mv) != 4 or len(trims) != 4:
+        raise ValueError("expected_fe_code: a 64-code table, four offsets and four trims")
+    thr = [offsets_mv[s] + (trims[s] - 32) * step_mv for s in (0, 1)]
+
+    def decide(code):
+        ones = sum(16 for t in thr if table[code] > t)
+        return ones > 16
+    return fe_rule(decide)
 
 
 def ideal_code(offset_mv, step_mv=TRIM_STEP_MV):
@@ -109,21 +168,45 @@ def check_case(case, r, defaults):
     name = case["name"]
     tr = r["trace"]
     ideal = [ideal_code(o) for o in case["offsets_mv"]]
-    bad_slicer = case.get("fails")
+    bad = case.get("fails")
     for s, (got, want) in enumerate(zip(r["trims"], ideal)):
-        if SLICERS[s] == bad_slicer:
+        if SLICERS[s] == bad:
             continue
         if abs(got - want) > 1:
             fails.append(f"{name}: trim {SLICERS[s]} = {got}, ideal {want} (more than one code off)")
     if tr["code_violations"]:
         fails.append(f"{name}: {tr['code_violations']} code changes off their loop's update, "
                      f"first {tr['first_violations']}")
-    if bad_slicer is not None:
+    if bad in SLICERS:
         if r["status"] != "failed" or r["failed_step"] != "cal":
             fails.append(f"{name}: training ended {r['status']} at step {r['failed_step']}, not failed at cal")
-        if r["failed_slicer"] != bad_slicer or tr["fail_mask"] != [bad_slicer]:
-            fails.append(f"{name}: named slicer {r['failed_slicer']} (mask {tr['fail_mask']}), not {bad_slicer}")
+        if r["failed_slicer"] != bad or tr["fail_mask"] != [bad]:
+            fails.append(f"{name}: named slicer {r['failed_slicer']} (mask {tr['fail_mask']}), not {bad}")
+        if tr["idle_words"] is not None or r["tfe_code"] != 32:
+            fails.append(f"{name}: the front end's step ran (idle words {tr['idle_words']}, "
+                         f"tfe {r['tfe_code']}) after the slicers' calibration failed")
         return fails
+    table = fe_table(case)
+    want_fe, want_timeout = expected_fe_code(table, case["offsets_mv"], r["trims"])
+    if r["tfe_code"] != want_fe or r["fe_timed_out"] != want_timeout:
+        fails.append(f"{name}: front end's code {r['tfe_code']} (timed out {r['fe_timed_out']}), "
+                     f"the rule finds {want_fe} (timed out {want_timeout})")
+    if tr["idle_words"] is None:
+        fails.append(f"{name}: tx_idle never high: the front end's step did not run")
+    if bad == "fe":
+        if r["status"] != "failed" or r["failed_step"] != "fecal" or not r["fe_timed_out"]:
+            fails.append(f"{name}: training ended {r['status']} at step {r['failed_step']} "
+                         f"(front end timed out {r['fe_timed_out']}), not failed at fecal")
+        if tr["fail_mask"]:
+            fails.append(f"{name}: slicers flagged {tr['fail_mask']}, none expected")
+        return fails
+    if abs(table[r["tfe_code"]]) > FE_STEP_MV:
+        fails.append(f"{name}: front end's residual offset {table[r['tfe_code']]:.1f} mV at code "
+                     f"{r['tfe_code']}, more than one step ({FE_STEP_MV} mV)")
+    sw = tr["state_words"]
+    if tr["idle_words"] is not None and "cdr" in sw and tr["idle_words"][1] >= sw["cdr"]:
+        fails.append(f"{name}: tx_idle high at word {tr['idle_words'][1]}, after the CDR step "
+                     f"began (word {sw['cdr']})")
     if r["status"] != "done":
         fails.append(f"{name}: training {r['status']} at step {r['failed_step']} "
                      f"(slicer {r['failed_slicer']})")
@@ -168,7 +251,8 @@ def main():
     words_checked = 0
     for case in cases:
         lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS, offsets_mv=case["offsets_mv"],
-                         trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"])
+                         trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
+                         fe_offset_mv=fe_table(case))
         try:
             r = train.run_case(runner, folder, lane, name=case["name"], boost_code=2,
                                max_words=MAX_WORDS, check_words=CHECK_WORDS)
@@ -182,11 +266,14 @@ def main():
         print(f"# {case['name']}: {r['status']}" + (f" at {r['failed_step']} ({r['failed_slicer']})"
               if r["status"] == "failed" else "") +
               f", trims {r['trims']} (ideal {[ideal_code(o) for o in case['offsets_mv']]}), "
+              f"front end {case['fe_mv']:+.0f} mV: tfe {r['tfe_code']} (rule "
+              f"{'-' if case.get('fails') in SLICERS else expected_fe_code(fe_table(case), case['offsets_mv'], r['trims'])[0]}, "
+              f"residual {fe_table(case)[r['tfe_code']]:+.1f} mV), "
               f"pi {r['pi_code']}, steps at words {tr['state_words']}, "
               f"checked {tr['check']['words']} words / {tr['check']['wrong_bits']} wrong bits, "
               f"logic's checker {tr['rtl_err_count']} over {tr['rtl_word_count']} words, "
               f"integ {tr['integ']}, {len(f)} failed checks")
-        if case.get("fails") is None:
+        if case["name"].startswith("ppm_"):
             tag = case["name"].replace("ppm_", "")
             if tr["cdr_lock_words"] is not None:
                 figures[f"cdr_lock_us_{tag}"] = tr["cdr_lock_words"] * WORD_US

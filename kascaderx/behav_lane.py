@@ -3,8 +3,8 @@ the logic's bench, the lane's training and the link model's CDR run (kascaderx/m
 
     lane = BehavLane(pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                      offsets_mv=[de, do, ee, eo], trim_step_mv=1.46, ppm=0.0, rj_ps=0.3,
-                     seed=1, noise_mv=0.0)
-    d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False)
+                     seed=1, noise_mv=0.0, fe_offset_mv=None)
+    d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False, fe_code=32, tx_idle=False)
 
 What it models (all figures it uses come from its arguments, measured on the schematic by the
 block benches and kascaderx/pulse.py; this module adds none of its own but the bench's clock
@@ -41,10 +41,24 @@ timing below):
   (63 -> 0 is one code later, not 63 codes earlier), and the phase runs on across the wrap: the
   phase tables are unwrapped into increasing order once, and every 64 codes of travel add 125 ps.
   So a clock that keeps moving later keeps skipping bits, as the transistor lane's would.
-- Slicers. A slicer decides 1 when its input (plus seeded Gaussian noise of noise_mv rms, one
-  draw a decision) is above its offset, offset = offsets_mv[i] + (code - 32) x trim_step_mv (mV),
-  code its trim code (a higher code moves the offset up). With cal high every slicer's input is
-  0 V (its short), so it decides 1 exactly when its offset is below 0.
+- The front end's offset. fe_offset_mv is the front end's DC output offset at the slicer input,
+  v(slc_p) - v(slc_n) in mV with the pads' differential at zero, as a 64-entry table indexed by
+  its trim code tfe (bench ctle's die_frontend measures one; linear_fe_table() builds a straight
+  one from the offset at the zero-trim code 32 and a step, a higher code lowering the offset, as
+  the trim's interface states). It adds to every slicer's input at the code passed to step()
+  (fe_code, in effect on that call). None (the default) is a table of zeros: no front-end offset,
+  whatever the code.
+- The front end's calibration condition. tx_idle=True is the far-end transmitter idle: the
+  data's share of the slicer input is zero on that call (the front end's offset, the slicers'
+  offsets and noise still act). Its start and end are taken as instant: the channel's settling
+  into and out of the idle is not modelled (the logic waits words before its first read).
+  The bits that the transmitter's sequence runs through meanwhile stay in `sent`.
+- Slicers. A slicer decides 1 when its input (the data, plus the front end's offset, plus seeded
+  Gaussian noise of noise_mv rms, one draw a decision) is above its offset, offset =
+  offsets_mv[i] + (code - 32) x trim_step_mv (mV), code its trim code (a higher code moves the
+  offset up). With cal high every slicer's input is 0 V (its short at the slicer, after the
+  front end, so the front end's offset does not reach it either), and it decides 1 exactly when
+  its offset is below 0 (noise aside).
 
 Raises ValueError on a missing or garbled argument.
 """
@@ -63,6 +77,23 @@ T_CK0_PS = 7.5           # the bench's 0-degree clock source: vdd/2 crossing of 
 GRID_PS = 0.05           # grid of the resampled pulse
 CODES = 64
 ZERO_TRIM = 32
+
+
+def linear_fe_table(offset_mv, step_mv):
+    """A front-end offset table (64 values, mV, index = trim code) that is offset_mv at the
+    zero-trim code 32 and falls by step_mv a code (a higher code lowers the front end's output
+    offset): offset_mv - (code - 32) x step_mv. step_mv must be above 0."""
+    off = float(_floats([offset_mv], 1, "offset_mv")[0])
+    step = float(_floats([step_mv], 1, "step_mv")[0])
+    if not step > 0:
+        raise ValueError(f"step_mv must be above 0, not {step_mv!r}")
+    return [off - (c - ZERO_TRIM) * step for c in range(CODES)]
+
+
+def _code(x, what):
+    if isinstance(x, bool) or not isinstance(x, (int, np.integer)) or not 0 <= x < CODES:
+        raise ValueError(f"{what} must be a whole number 0..63, not {x!r}")
+    return int(x)
 
 
 def _floats(x, n, what):
@@ -99,7 +130,7 @@ def unwrap_phases(table_ps, what="phase table"):
 class BehavLane:
     def __init__(self, pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                  offsets_mv=(0.0, 0.0, 0.0, 0.0), trim_step_mv=1.46, ppm=0.0, rj_ps=0.3, seed=1,
-                 noise_mv=0.0):
+                 noise_mv=0.0, fe_offset_mv=None):
         t = _floats(pulse_t, None, "pulse_t") * 1e12          # ps
         v = _floats(pulse_v, t.size, "pulse_v") * 1e3         # mV
         if t.size < 16 or np.any(np.diff(t) <= 0):
@@ -134,6 +165,10 @@ class BehavLane:
         self.noise_mv = float(noise_mv)
         if self.rj_ps < 0 or self.noise_mv < 0 or not math.isfinite(self.rj_ps + self.noise_mv):
             raise ValueError("rj_ps and noise_mv must be >= 0")
+        if fe_offset_mv is None:
+            self.fe_offset_mv = np.zeros(CODES)
+        else:
+            self.fe_offset_mv = _floats(fe_offset_mv, CODES, "fe_offset_mv")
         self._rng = np.random.default_rng(seed)
         seq = prbs.prbs7(prbs.PERIOD, prbs.DEFAULT_SEED)
         self._bits = np.array(seq, dtype=np.int8)
@@ -192,9 +227,10 @@ class BehavLane:
             self.sent.extend(int(self._bits[k % prbs.PERIOD]) for k in range(len(self.sent), n_last + 1))
 
     # ----------------------------------------------------------------- one cycle
-    def step(self, pi_code, trim_codes=(ZERO_TRIM,) * 4, cal=False):
+    def step(self, pi_code, trim_codes=(ZERO_TRIM,) * 4, cal=False, fe_code=ZERO_TRIM,
+             tx_idle=False):
         """One 2 GHz cycle: (d, e), two lists of 8 ints. `pi_code` takes effect on the next call;
-        trim codes and cal on this one."""
+        trim codes, cal, the front end's trim code fe_code and tx_idle on this one."""
         if isinstance(pi_code, bool) or not isinstance(pi_code, (int, np.integer)) \
                 or not 0 <= pi_code < CODES:
             raise ValueError(f"pi_code must be a whole number 0..63, not {pi_code!r}")
@@ -202,6 +238,9 @@ class BehavLane:
         if len(trims) != 4 or any(isinstance(c, bool) or not isinstance(c, (int, np.integer))
                                   or not 0 <= c < CODES for c in trims):
             raise ValueError(f"trim_codes must be four whole numbers 0..63, not {trim_codes!r}")
+        fe = _code(fe_code, "fe_code")
+        if not isinstance(tx_idle, (bool, np.bool_)) or not isinstance(cal, (bool, np.bool_)):
+            raise ValueError(f"cal and tx_idle must be True or False, not {cal!r}, {tx_idle!r}")
         if self._pending is None:
             self._set_code(int(pi_code))       # the first call: nothing earlier to hold
         else:
@@ -218,7 +257,11 @@ class BehavLane:
         v = self.voltage_mv(times)
         main = int(self._main[0])
         if cal:
-            v = np.zeros(16)
+            v = np.zeros(16)                      # the slicers' short: nothing reaches them
+        else:
+            if tx_idle:
+                v = np.zeros(16)                  # no data; the front end's offset still acts
+            v = v + self.fe_offset_mv[fe]
         if self.noise_mv > 0:
             v = v + self._rng.normal(0.0, self.noise_mv, 16)
         thr = np.concatenate([offs[self._slicer_d], offs[self._slicer_e]])

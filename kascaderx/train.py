@@ -4,22 +4,27 @@ under cocotb, its calibration and CDR loops closed through the lane's step().
 train(lane, folder, boost_code, max_words=...) builds rx_logic with the bench top
 benches/logic_tb/tb_rx_logic.sv in folder/sim_build, runs it once in Icarus (cocotb), and returns
 what the logic holds when training ends:
-    {"status": "done" | "failed", "failed_step": None | "cal" | "cdr" | "prbs" | "bench",
+    {"status": "done" | "failed",
+     "failed_step": None | "cal" | "fecal" | "cdr" | "prbs" | "bench",
      "failed_slicer": None | "de" | "do" | "ee" | "eo", "trims": [de, do, ee, eo],
-     "pi_code": int, "words": int, "trace": {...}}
+     "tfe_code": int, "fe_timed_out": bool, "pi_code": int, "words": int, "trace": {...}}
+("fecal" is the front end's calibration step: its failure names the front end; tfe_code is the
+front end's trim code that the logic holds, read from rx_regs' TFE register.)
 The lane object is handed to the simulator's Python by pickle (folder/case.pkl); the caller's
 object is not advanced. After the sequencer reports done, the run goes on for check_words words
 and compares every word with the bits the lane sent (trace["check"]).
 
 The loop in the simulator (closed_loop) runs once a 2 GHz cycle, on ck2g's falling edge, as the
 lane's demultiplexer launches its streams: it reads the codes at rx_logic's pins (interpolator
-code, four trims, cal), calls lane.step() with them and drives the sixteen streams that it
-returns; ck2g samples them on its next rising edge. Registers are written and read through
+code, four trims, the front end's trim tfe, cal) and its tx_idle pin, calls lane.step() with
+them (tx_idle high: the far-end transmitter idle, the lane's data zero; low: PRBS7) and drives
+the sixteen streams that it returns; ck2g samples them on its next rising edge. Registers are written and read through
 rx_logic's register port (rx_regs), one access a word; between accesses it polls STATUS.
 
 Checks the trace carries (the logic bench judges them):
   - code_violations: an interpolator code or trim that changed other than right after its own
-    loop's update (cdr_filter's upd, offset_cal's upd), or between two ck500m edges;
+    loop's update (cdr_filter's upd, offset_cal's upd, fe_cal's upd for tfe), or between two
+    ck500m edges;
   - update_spacing: the words between successive CDR updates while the CDR runs (each must be
     CDR_UPDATE_WORDS);
   - check: words compared after done, wrong bits, and the alignment found: every word must equal
@@ -40,13 +45,22 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TB = ROOT / "benches" / "logic_tb"
 SLICERS = ("de", "do", "ee", "eo")
-STEP_NAMES = {0: None, 1: "cal", 2: "cdr", 3: "prbs"}
-STATE_NAMES = {0: "idle", 1: "cal", 2: "cdr", 3: "prbs", 4: "done", 5: "failed"}
+STEP_NAMES = {0: None, 1: "cal", 2: "fecal", 3: "cdr", 4: "prbs"}
+STATE_NAMES = {0: "idle", 1: "cal", 2: "fecal", 3: "cdr", 4: "prbs", 5: "done", 6: "failed"}
+S_DONE, S_FAILED = 5, 6
 
 # rx_regs addresses
 A_CTRL, A_BOOST, A_KP, A_KI = 0x01, 0x02, 0x03, 0x04
 A_TRIM_D, A_TRIM_E, A_PI, A_STATUS = 0x09, 0x0A, 0x0B, 0x0C
 A_ERR_LO, A_ERR_HI, A_WORDS_LO, A_WORDS_HI, A_STEP_WORDS, A_INTEG = 0x0D, 0x0E, 0x0F, 0x10, 0x11, 0x12
+A_OVR_TFE, A_TFE = 0x13, 0x14
+
+
+def decode_status(st):
+    """rx_regs' STATUS register (0x0C) as a dict of its fields (rtl/rx_regs.sv)."""
+    return {"state": st & 7, "failed_step": (st >> 3) & 7, "failed_slicer": (st >> 6) & 3,
+            "fail_mask": (st >> 8) & 15, "cdr_locked": (st >> 12) & 1,
+            "chk_locked": (st >> 13) & 1, "tx_idle": (st >> 14) & 1, "fe_fail": (st >> 15) & 1}
 
 CK2G_PS = 500
 WORD_PS = 2000
@@ -141,6 +155,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     filt_pd = dut.u_rx.u_filt.pd
     pd_trace = []         # the detector's pd at each CDR update
     cal_upd = dut.u_rx.u_cal.upd
+    fe_upd = dut.u_rx.u_fecal.upd
 
     dut.rst_n.value = 0
     dut.d_in.value = 0
@@ -171,9 +186,12 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     viol = []
     upd_gaps = []
     last_upd_word = None
-    prev_pi = prev_trims = None
+    prev_pi = prev_trims = prev_tfe = None
     pi_trace = []
     trim_trace = []
+    tfe_trace = []        # (word, tfe) at each change of the front end's trim
+    idle_words = []       # words from the start of training in which tx_idle was high
+    idle_decisions = []   # ones among the data word's 32 bits in each such word (the lane's)
     phase_trace = []      # the data sampling instant's place in the bit, in UI (0 = pulse peak)
     if all(hasattr(lane, a) for a in ("sample_time_ps", "t_peak_ps", "ui")):
         def phase_of():
@@ -201,12 +219,15 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         pi = int(dut.pi.value)
         trims_raw = int(dut.trims.value)
         cal = int(dut.cal.value)
+        tfe = int(dut.tfe.value)
+        tx_idle = int(dut.tx_idle.value)
         trims = [(trims_raw >> (6 * s)) & 63 for s in range(4)]
 
         if word_phase:
             word = (i - phase_off) // 4
             fu = int(filt_upd.value)
             cu = int(cal_upd.value)
+            feu = int(fe_upd.value)
             if fu:
                 if last_upd_word is not None:
                     upd_gaps.append(word - last_upd_word)
@@ -216,6 +237,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                     viol.append((word, "pi", prev_pi, pi))
                 if prev_trims is not None and trims != prev_trims and not cu:
                     viol.append((word, "trims", prev_trims, trims))
+                if prev_tfe is not None and tfe != prev_tfe and not feu:
+                    viol.append((word, "tfe", prev_tfe, tfe))
             # register port: finish the last access, present the next
             rdata = int(dut.reg_rdata.value)
             if pending is not None:
@@ -225,10 +248,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                 pending = None
             else:
                 if edge > reset_edges + 8:
-                    st = rdata
-                    status = {"state": st & 7, "failed_step": (st >> 3) & 3,
-                              "failed_slicer": (st >> 5) & 3, "fail_mask": (st >> 7) & 15,
-                              "cdr_locked": (st >> 11) & 1, "chk_locked": (st >> 12) & 1}
+                    status = decode_status(rdata)
                     if start_word is not None and word > start_word + 2:
                         state = status["state"]
                         name = STATE_NAMES.get(state, f"state{state}")
@@ -277,18 +297,22 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                     phase_trace.append(round(ph - round(ph), 4))
                 if trims != prev_trims:
                     trim_trace.append((word - start_word, trims))
-            prev_pi, prev_trims = pi, trims
+                if tfe != prev_tfe:
+                    tfe_trace.append((word - start_word, tfe))
+                if tx_idle:
+                    idle_words.append(word - start_word)
+            prev_pi, prev_trims, prev_tfe = pi, trims, tfe
             # the end of the run
             if done_word is None and fail_word is None:
-                if state == 4:
+                if state == S_DONE:
                     done_word = word
-                elif state == 5:
+                elif state == S_FAILED:
                     fail_word = word
             finished = (fail_word is not None and word >= fail_word + 2) or \
                        (done_word is not None and check["words"] >= check_words)
             timed_out = start_word is not None and word - start_word >= max_words
             if (finished or timed_out) and final_reads is None:
-                final_reads = [A_TRIM_D, A_TRIM_E, A_PI, A_STATUS, A_ERR_LO, A_ERR_HI,
+                final_reads = [A_TRIM_D, A_TRIM_E, A_PI, A_TFE, A_STATUS, A_ERR_LO, A_ERR_HI,
                                A_WORDS_LO, A_WORDS_HI, A_INTEG]
                 ops.extend(("r", a, None) for a in final_reads)
             if final_reads is not None and not ops and pending is None:
@@ -296,20 +320,22 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         else:
             if i % 4 == (phase_off + 3) % 4 and start_word is not None and int(filt_at.value):
                 pd_trace.append(int(filt_pd.value.to_signed()))   # the pd the next edge takes
-            if start_word is not None and (pi != prev_pi or trims != prev_trims):
+            if start_word is not None and (pi != prev_pi or trims != prev_trims or tfe != prev_tfe):
                 viol.append((i / 4, "between ck500m edges", prev_pi, pi))
 
-        d, e = lane.step(pi, trims, cal=bool(cal))
+        d, e = lane.step(pi, trims, cal=bool(cal), fe_code=tfe, tx_idle=bool(tx_idle))
+        if tx_idle and start_word is not None:
+            idle_decisions.append(sum(d))
         call_bits[i] = int(lane.bit_index)
         dut.d_in.value = _pack(d)
         dut.e_in.value = _pack(e)
 
-    st = reads[A_STATUS]
-    state = st & 7
-    fstep = STEP_NAMES[(st >> 3) & 3]
-    mask = (st >> 7) & 15
-    res_status = "done" if state == 4 else "failed"
-    if state not in (4, 5):
+    sd = decode_status(reads[A_STATUS])
+    state = sd["state"]
+    fstep = STEP_NAMES.get(sd["failed_step"], f"step{sd['failed_step']}")
+    mask = sd["fail_mask"]
+    res_status = "done" if state == S_DONE else "failed"
+    if state not in (S_DONE, S_FAILED):
         fstep = "bench"       # the bench's own word limit ended the run before the sequencer did
     trims_reg = [reads[A_TRIM_D] & 63, (reads[A_TRIM_D] >> 8) & 63,
                  reads[A_TRIM_E] & 63, (reads[A_TRIM_E] >> 8) & 63]
@@ -318,8 +344,10 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     return {
         "status": res_status,
         "failed_step": fstep if res_status == "failed" else None,
-        "failed_slicer": SLICERS[(st >> 5) & 3] if fstep == "cal" else None,
+        "failed_slicer": SLICERS[sd["failed_slicer"]] if fstep == "cal" else None,
         "trims": trims_reg,
+        "tfe_code": reads[A_TFE] & 63,
+        "fe_timed_out": bool(sd["fe_fail"]),
         "pi_code": reads[A_PI] & 63,
         "words": word - (start_word or 0),
         "trace": {
@@ -341,6 +369,11 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             "phase_trace": phase_trace,
             "pd_trace": pd_trace,
             "trim_trace": trim_trace,
+            "tfe_trace": tfe_trace,
+            "tfe_at_pins": prev_tfe,
+            "idle_words": [idle_words[0], idle_words[-1]] if idle_words else None,
+            "idle_data_ones": sum(idle_decisions),
+            "idle_cycles": len(idle_decisions),
             "sim_cpu_s": round(time.process_time() - t_cpu, 2),
         },
     }

@@ -4,10 +4,12 @@
 //
 //   rx_deser   d_0..d_7, e_0..e_7 (2 GHz, ck2g) -> data word and edge word (500 MHz, ck500m)
 //   offset_cal slicer trims tde, tdo, tee, teo with cal high
+//   fe_cal     the front end's trim tfe with cal low and the far-end transmitter idle (tx_idle)
 //   cdr_bbpd   Alexander votes from the data and edge words
 //   cdr_filter second-order loop -> interpolator code pi_0..pi_5
 //   prbs7_chk  PRBS7 checker on the data word (it holds a prbs7_gen)
-//   train_seq  calibration, CDR lock, PRBS check, done or failed, each with a time-out
+//   train_seq  slicer calibration, front-end calibration, CDR lock, PRBS check, done or
+//              failed, each with a time-out
 //   rx_regs    boost codes b1, b2, loop gains, overrides, trained codes, status, error count
 //
 // Clocks: ck2g (2 GHz) and ck500m (500 MHz) from the lane's divider chain; ck500m rises once
@@ -16,10 +18,15 @@
 // The register port is in the ck500m domain.
 // Reset: rst_n low resets every flip-flop at once (asynchronously); its release reaches each
 // domain through two flip-flops of that domain, so every flip-flop leaves reset on a clock edge.
-// After reset the codes at the pins are: boost 3 on both stages, every trim 32, cal low,
-// interpolator code 0; training starts when CTRL[0] is written (rx_regs).
-// A code at the pins changes only on its own loop's update (the trims in offset_cal's steps,
-// the interpolator code at cdr_filter's updates) or when a register override is written.
+// After reset the codes at the pins are: boost 3 on both stages, every trim 32 (the front end's
+// tfe too), cal low, tx_idle low, interpolator code 0; training starts when CTRL[0] is written
+// (rx_regs).
+// A code at the pins changes only on its own loop's update (the slicer trims in offset_cal's
+// steps, tfe in fe_cal's, the interpolator code at cdr_filter's updates) or when a register
+// override is written.
+// tx_idle is high while the front end's calibration runs: the far-end transmitter must then be
+// idle (the pads' differential zero). Telling the link partner is the link layer's part; the
+// logic bench's transmitter follows the pin.
 module rx_logic (
     input  logic        ck2g,
     input  logic        ck500m,
@@ -76,6 +83,13 @@ module rx_logic (
     output logic        pi_3,
     output logic        pi_4,
     output logic        pi_5,
+    output logic        tfe_0,
+    output logic        tfe_1,
+    output logic        tfe_2,
+    output logic        tfe_3,
+    output logic        tfe_4,
+    output logic        tfe_5,
+    output logic        tx_idle,
     input  logic        reg_wr,
     input  logic [4:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -103,15 +117,15 @@ module rx_logic (
     assign word = d_word;
 
     // registers
-    logic        start, clear, ovr_trim, ovr_pi, ovr_cal, ovr_cal_val;
+    logic        start, clear, ovr_trim, ovr_pi, ovr_cal, ovr_cal_val, ovr_tfe;
     logic [1:0]  b1, b2;
     logic [9:0]  kp, ki;
     logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_pi_code;
-    logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, pi_code;
-    logic [2:0]  state;
-    logic [1:0]  failed_step, failed_slicer;
+    logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, pi_code, ovr_tfe_code, trim_fe;
+    logic [2:0]  state, failed_step;
+    logic [1:0]  failed_slicer;
     logic [3:0]  fail_mask;
-    logic        cdr_locked, cdr_window, cdr_upd, chk_locked;
+    logic        cdr_locked, cdr_window, cdr_upd, chk_locked, seq_tx_idle, fe_fail;
     logic [31:0] err_count, word_count;
     logic [15:0] step_words;
     logic signed [15:0] integ;
@@ -122,21 +136,23 @@ module rx_logic (
         .start(start), .clear(clear), .b1(b1), .b2(b2), .kp(kp), .ki(ki),
         .ovr_trim(ovr_trim), .ovr_pi(ovr_pi), .ovr_cal(ovr_cal), .ovr_cal_val(ovr_cal_val),
         .ovr_de(ovr_de), .ovr_do(ovr_do), .ovr_ee(ovr_ee), .ovr_eo(ovr_eo),
-        .ovr_pi_code(ovr_pi_code),
+        .ovr_pi_code(ovr_pi_code), .ovr_tfe(ovr_tfe), .ovr_tfe_code(ovr_tfe_code),
         .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
-        .pi_code(pi_code), .state(state), .failed_step(failed_step),
+        .pi_code(pi_code), .trim_fe(trim_fe), .state(state), .failed_step(failed_step),
         .failed_slicer(failed_slicer), .fail_mask(fail_mask), .cdr_locked(cdr_locked),
-        .chk_locked(chk_locked), .err_count(err_count), .word_count(word_count),
+        .chk_locked(chk_locked), .tx_idle(seq_tx_idle), .fe_fail(fe_fail),
+        .err_count(err_count), .word_count(word_count),
         .step_words(step_words), .integ(integ)
     );
 
     // training sequencer
     logic [1:0] cal_slicer;
-    logic seq_cal, cal_start, cal_done, cdr_en, chk_en, cal_upd;
+    logic seq_cal, cal_start, cal_done, cdr_en, chk_en, cal_upd, fe_start, fe_done;
     train_seq u_seq (
         .clk(ck500m), .rst_n(rst500_n), .start(start),
         .cal(seq_cal), .cal_start(cal_start), .cal_done(cal_done), .cal_fail(fail_mask),
         .cal_slicer(cal_slicer),
+        .tx_idle(seq_tx_idle), .fe_start(fe_start), .fe_done(fe_done), .fe_fail(fe_fail),
         .cdr_en(cdr_en), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
         .chk_en(chk_en), .chk_locked(chk_locked), .chk_errors(err_count), .chk_words(word_count),
         .state(state), .failed_step(failed_step), .failed_slicer(failed_slicer),
@@ -150,6 +166,13 @@ module rx_logic (
         .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
         .busy(cal_busy), .done(cal_done), .fail_mask(fail_mask), .slicer(cal_slicer),
         .upd(cal_upd)
+    );
+
+    // the front end's offset calibration
+    logic fe_busy, fe_upd;
+    fe_cal u_fecal (
+        .clk(ck500m), .rst_n(rst500_n), .start(fe_start), .abort(start), .d_word(d_word),
+        .trim(trim_fe), .busy(fe_busy), .done(fe_done), .fail(fe_fail), .upd(fe_upd)
     );
 
     // CDR
@@ -169,12 +192,14 @@ module rx_logic (
     );
 
     // codes to the lane
-    logic [5:0] o_de, o_do, o_ee, o_eo, o_pi;
+    logic [5:0] o_de, o_do, o_ee, o_eo, o_pi, o_fe;
     assign o_de = ovr_trim ? ovr_de : trim_de;
     assign o_do = ovr_trim ? ovr_do : trim_do;
     assign o_ee = ovr_trim ? ovr_ee : trim_ee;
     assign o_eo = ovr_trim ? ovr_eo : trim_eo;
     assign o_pi = ovr_pi ? ovr_pi_code : pi_code;
+    assign o_fe = ovr_tfe ? ovr_tfe_code : trim_fe;
+    assign tx_idle = seq_tx_idle;
     assign cal  = ovr_cal ? ovr_cal_val : seq_cal;
     assign {b1_1, b1_0} = b1;
     assign {b2_1, b2_0} = b2;
@@ -183,4 +208,5 @@ module rx_logic (
     assign {tee_5, tee_4, tee_3, tee_2, tee_1, tee_0} = o_ee;
     assign {teo_5, teo_4, teo_3, teo_2, teo_1, teo_0} = o_eo;
     assign {pi_5, pi_4, pi_3, pi_2, pi_1, pi_0} = o_pi;
+    assign {tfe_5, tfe_4, tfe_3, tfe_2, tfe_1, tfe_0} = o_fe;
 endmodule

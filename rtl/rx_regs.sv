@@ -12,24 +12,30 @@
 //  0x03 CDR_KP      RW      CDR_KP          [9:0] proportional gain, 2^-CDR_FRAC codes
 //  0x04 CDR_KI      RW      CDR_KI          [9:0] integral gain, 2^-CDR_FRAC codes an update
 //  0x05 OVR         RW      0x0000          [0] trims from OVR_TRIM_D/E, [1] interpolator code
-//                                           from OVR_PI, [2] cal pin from [3], [3] cal value
+//                                           from OVR_PI, [2] cal pin from [3], [3] cal value,
+//                                           [4] the front end's trim from OVR_TFE
 //  0x06 OVR_TRIM_D  RW      0x2020          [5:0] de, [13:8] do
 //  0x07 OVR_TRIM_E  RW      0x2020          [5:0] ee, [13:8] eo
 //  0x08 OVR_PI      RW      0x0000          [5:0] interpolator code
 //  0x09 TRIM_D      RO                      trained trims: [5:0] de, [13:8] do
 //  0x0A TRIM_E      RO                      trained trims: [5:0] ee, [13:8] eo
 //  0x0B PI          RO                      [5:0] the CDR's code
-//  0x0C STATUS      RO                      [2:0] step (0 idle, 1 cal, 2 cdr, 3 prbs, 4 done,
-//                                           5 failed), [4:3] failed step (0 none, 1 cal, 2 cdr,
-//                                           3 prbs), [6:5] failed slicer (0 de, 1 do, 2 ee,
-//                                           3 eo), [10:7] slicers whose calibration failed,
-//                                           [11] CDR lock indicator, [12] checker locked
+//  0x0C STATUS      RO                      [2:0] step (0 idle, 1 cal, 2 fecal, 3 cdr, 4 prbs,
+//                                           5 done, 6 failed), [5:3] failed step (0 none,
+//                                           1 cal, 2 fecal: the front end, 3 cdr, 4 prbs),
+//                                           [7:6] failed slicer (0 de, 1 do, 2 ee, 3 eo),
+//                                           [11:8] slicers whose calibration failed,
+//                                           [12] CDR lock indicator, [13] checker locked,
+//                                           [14] tx_idle (the front end's calibration runs),
+//                                           [15] the front end's calibration timed out
 //  0x0D ERR_LO      RO                      checker's wrong bits [15:0]
 //  0x0E ERR_HI      RO                      checker's wrong bits [31:16]
 //  0x0F WORDS_LO    RO                      words the checker compared [15:0]
 //  0x10 WORDS_HI    RO                      words the checker compared [31:16]
 //  0x11 STEP_WORDS  RO                      words spent in the current training step
 //  0x12 INTEG       RO                      the CDR's integral path, two's complement
+//  0x13 OVR_TFE     RW      0x0020          [5:0] the front end's trim code
+//  0x14 TFE         RO                      [5:0] the front end's trained trim code
 // The default gains come from rtl/cdr_defaults.svh. The reset values of every register are the
 // design's defaults; the codes at the lane's pins come from the logic unless an override is set.
 module rx_regs (
@@ -50,17 +56,22 @@ module rx_regs (
     output logic        ovr_pi,
     output logic        ovr_cal,
     output logic        ovr_cal_val,
+    output logic        ovr_tfe,
+    output logic [5:0]  ovr_tfe_code,
     output logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo,
     output logic [5:0]  ovr_pi_code,
     // what the logic holds
     input  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo,
     input  logic [5:0]  pi_code,
+    input  logic [5:0]  trim_fe,
     input  logic [2:0]  state,
-    input  logic [1:0]  failed_step,
+    input  logic [2:0]  failed_step,
     input  logic [1:0]  failed_slicer,
     input  logic [3:0]  fail_mask,
     input  logic        cdr_locked,
     input  logic        chk_locked,
+    input  logic        tx_idle,
+    input  logic        fe_fail,
     input  logic [31:0] err_count,
     input  logic [31:0] word_count,
     input  logic [15:0] step_words,
@@ -69,13 +80,14 @@ module rx_regs (
 `include "cdr_defaults.svh"
 
     logic [3:0] boost;
-    logic [3:0] ovr;
+    logic [4:0] ovr;
     assign b1          = boost[1:0];
     assign b2          = boost[3:2];
     assign ovr_trim    = ovr[0];
     assign ovr_pi      = ovr[1];
     assign ovr_cal     = ovr[2];
     assign ovr_cal_val = ovr[3];
+    assign ovr_tfe     = ovr[4];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -87,6 +99,7 @@ module rx_regs (
             ovr         <= '0;
             ovr_de      <= 6'd32; ovr_do <= 6'd32; ovr_ee <= 6'd32; ovr_eo <= 6'd32;
             ovr_pi_code <= '0;
+            ovr_tfe_code <= 6'd32;
         end else begin
             start <= reg_wr && reg_addr == 5'h01 && reg_wdata[0];
             clear <= reg_wr && reg_addr == 5'h01 && reg_wdata[1];
@@ -95,10 +108,11 @@ module rx_regs (
                     5'h02: boost <= reg_wdata[3:0];
                     5'h03: kp <= reg_wdata[9:0];
                     5'h04: ki <= reg_wdata[9:0];
-                    5'h05: ovr <= reg_wdata[3:0];
+                    5'h05: ovr <= reg_wdata[4:0];
                     5'h06: begin ovr_de <= reg_wdata[5:0]; ovr_do <= reg_wdata[13:8]; end
                     5'h07: begin ovr_ee <= reg_wdata[5:0]; ovr_eo <= reg_wdata[13:8]; end
                     5'h08: ovr_pi_code <= reg_wdata[5:0];
+                    5'h13: ovr_tfe_code <= reg_wdata[5:0];
                     default: ;
                 endcase
         end
@@ -110,20 +124,23 @@ module rx_regs (
             5'h02: rd = {12'd0, boost};
             5'h03: rd = {6'd0, kp};
             5'h04: rd = {6'd0, ki};
-            5'h05: rd = {12'd0, ovr};
+            5'h05: rd = {11'd0, ovr};
             5'h06: rd = {2'd0, ovr_do, 2'd0, ovr_de};
             5'h07: rd = {2'd0, ovr_eo, 2'd0, ovr_ee};
             5'h08: rd = {10'd0, ovr_pi_code};
             5'h09: rd = {2'd0, trim_do, 2'd0, trim_de};
             5'h0A: rd = {2'd0, trim_eo, 2'd0, trim_ee};
             5'h0B: rd = {10'd0, pi_code};
-            5'h0C: rd = {3'd0, chk_locked, cdr_locked, fail_mask, failed_slicer, failed_step, state};
+            5'h0C: rd = {fe_fail, tx_idle, chk_locked, cdr_locked, fail_mask, failed_slicer,
+                         failed_step, state};
             5'h0D: rd = err_count[15:0];
             5'h0E: rd = err_count[31:16];
             5'h0F: rd = word_count[15:0];
             5'h10: rd = word_count[31:16];
             5'h11: rd = step_words;
             5'h12: rd = integ;
+            5'h13: rd = {10'd0, ovr_tfe_code};
+            5'h14: rd = {10'd0, trim_fe};
             default: rd = 16'd0;
         endcase
 

@@ -7,16 +7,23 @@
 //           through in CAL_TIMEOUT words. failed_slicer names the first flagged slicer
 //           (0 de, 1 do, 2 ee, 3 eo), or on that time-out with none flagged the slicer being
 //           trimmed; fail_mask in rx_regs has the flagged ones.
-//   2 CDR   cal low, the CDR loop runs. Passes when the filter's lock indicator has been set at
+//   2 FECAL cal low, tx_idle high (the far-end transmitter is to be idle: the pads' differential
+//           zero), fe_cal trims the front end's offset, decided by the calibrated data slicers.
+//           Fails when fe_cal reports its own time-out (the code would leave 0..63, or 64 steps)
+//           or when it is not through in FE_TIMEOUT words: failed_step then names the front end
+//           (2), and fe_fail in rx_regs' STATUS is set on fe_cal's own time-out.
+//   3 CDR   cal low, the CDR loop runs. Passes when the filter's lock indicator has been set at
 //           the end of LOCK_WINDOWS windows in a row; fails when not in CDR_TIMEOUT words.
-//   3 PRBS  the checker runs: it must lock within PRBS_LOCK_TIMEOUT words, then count
+//   4 PRBS  the checker runs: it must lock within PRBS_LOCK_TIMEOUT words, then count
 //           CHECK_WORDS words with no wrong bit; a wrong bit fails the step.
 //   DONE    the CDR goes on tracking (its code changes only on its updates), the checker goes
 //           on counting; trims stay as calibrated.
-//   FAIL    failed_step names the step (1 CAL, 2 CDR, 3 PRBS); cal low, CDR held.
+//   FAIL    failed_step names the step (1 CAL, 2 FECAL, 3 CDR, 4 PRBS); cal low, tx_idle low,
+//           CDR held.
 // start (one clock) begins from step 1 from any state.
 module train_seq #(
     parameter int CAL_TIMEOUT       = 8192,
+    parameter int FE_TIMEOUT        = 1024,
     parameter int CDR_TIMEOUT       = 2048,
     parameter int LOCK_WINDOWS      = 2,
     parameter int PRBS_LOCK_TIMEOUT = 256,
@@ -31,6 +38,11 @@ module train_seq #(
     input  logic       cal_done,
     input  logic [3:0] cal_fail,
     input  logic [1:0] cal_slicer,     // the slicer offset_cal is on
+    // the front end's offset calibration
+    output logic       tx_idle,        // the front end's step runs: far-end transmitter idle
+    output logic       fe_start,
+    input  logic       fe_done,
+    input  logic       fe_fail,
     // CDR
     output logic       cdr_en,
     input  logic       cdr_window,     // the lock indicator was just evaluated
@@ -41,13 +53,15 @@ module train_seq #(
     input  logic [31:0] chk_errors,
     input  logic [31:0] chk_words,
     // status
-    output logic [2:0] state,          // 0 idle, 1 cal, 2 cdr, 3 prbs, 4 done, 5 failed
-    output logic [1:0] failed_step,    // 0 none, 1 cal, 2 cdr, 3 prbs
+    output logic [2:0] state,          // 0 idle, 1 cal, 2 fecal, 3 cdr, 4 prbs, 5 done, 6 failed
+    output logic [2:0] failed_step,    // 0 none, 1 cal, 2 fecal, 3 cdr, 4 prbs
     output logic [1:0] failed_slicer,
     output logic [15:0] step_words     // words spent in the current step (saturates)
 );
-    localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_CDR = 3'd2, S_PRBS = 3'd3,
-                           S_DONE = 3'd4, S_FAIL = 3'd5;
+    localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_FECAL = 3'd2, S_CDR = 3'd3,
+                           S_PRBS = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6;
+    localparam logic [2:0] F_NONE = 3'd0, F_CAL = 3'd1, F_FECAL = 3'd2, F_CDR = 3'd3,
+                           F_PRBS = 3'd4;
 
     logic [1:0] lock_run;              // lock windows in a row
 
@@ -58,24 +72,27 @@ module train_seq #(
         else           return 2'd3;
     endfunction
 
-    assign cal    = (state == S_CAL);
+    assign cal     = (state == S_CAL);
+    assign tx_idle = (state == S_FECAL);
     assign cdr_en = (state == S_CDR) || (state == S_PRBS) || (state == S_DONE);
     assign chk_en = (state == S_PRBS) || (state == S_DONE);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state         <= S_IDLE;
-            failed_step   <= 2'd0;
+            failed_step   <= F_NONE;
             failed_slicer <= 2'd0;
             step_words    <= '0;
             cal_start     <= 1'b0;
+            fe_start      <= 1'b0;
             lock_run      <= '0;
         end else begin
             cal_start <= 1'b0;
+            fe_start  <= 1'b0;
             if (step_words != 16'hFFFF) step_words <= step_words + 16'd1;
             if (start) begin
                 state         <= S_CAL;
-                failed_step   <= 2'd0;
+                failed_step   <= F_NONE;
                 failed_slicer <= 2'd0;
                 step_words    <= '0;
                 cal_start     <= 1'b1;
@@ -86,16 +103,30 @@ module train_seq #(
                         if (cal_done && !cal_start) begin
                             if (cal_fail != 4'd0) begin
                                 state         <= S_FAIL;
-                                failed_step   <= 2'd1;
+                                failed_step   <= F_CAL;
                                 failed_slicer <= first_set(cal_fail);
+                            end else begin
+                                state      <= S_FECAL;
+                                step_words <= '0;
+                                fe_start   <= 1'b1;
+                            end
+                        end else if (step_words >= 16'(CAL_TIMEOUT - 1)) begin
+                            state         <= S_FAIL;
+                            failed_step   <= F_CAL;
+                            failed_slicer <= (cal_fail != 4'd0) ? first_set(cal_fail) : cal_slicer;
+                        end
+                    S_FECAL:
+                        if (fe_done && !fe_start) begin
+                            if (fe_fail) begin
+                                state       <= S_FAIL;
+                                failed_step <= F_FECAL;
                             end else begin
                                 state      <= S_CDR;
                                 step_words <= '0;
                             end
-                        end else if (step_words >= 16'(CAL_TIMEOUT - 1)) begin
-                            state         <= S_FAIL;
-                            failed_step   <= 2'd1;
-                            failed_slicer <= (cal_fail != 4'd0) ? first_set(cal_fail) : cal_slicer;
+                        end else if (step_words >= 16'(FE_TIMEOUT - 1)) begin
+                            state       <= S_FAIL;
+                            failed_step <= F_FECAL;
                         end
                     S_CDR: begin
                         if (cdr_window) begin
@@ -107,18 +138,18 @@ module train_seq #(
                             end else lock_run <= '0;
                         end else if (step_words >= 16'(CDR_TIMEOUT - 1)) begin
                             state       <= S_FAIL;
-                            failed_step <= 2'd2;
+                            failed_step <= F_CDR;
                         end
                     end
                     S_PRBS:
                         if (!chk_locked) begin
                             if (step_words >= 16'(PRBS_LOCK_TIMEOUT - 1)) begin
                                 state       <= S_FAIL;
-                                failed_step <= 2'd3;
+                                failed_step <= F_PRBS;
                             end
                         end else if (chk_errors != 32'd0) begin
                             state       <= S_FAIL;
-                            failed_step <= 2'd3;
+                            failed_step <= F_PRBS;
                         end else if (chk_words >= 32'(CHECK_WORDS)) begin
                             state <= S_DONE;
                         end

@@ -56,6 +56,26 @@ def test_ideal_code_sign_and_ends():
     assert logic.ideal_code(-58.0) == 63 and logic.ideal_code(60.0) == 0
 
 
+def test_expected_fe_code_known_answers():
+    t = logic.linear_fe_table(40.0, 6.0)
+    assert logic.expected_fe_code(t, [0, 0, 0, 0], [32] * 4) == (39, False)   # +40 mV: code up
+    t = logic.linear_fe_table(-75.0, 6.0)
+    assert logic.expected_fe_code(t, [0, 0, 0, 0], [32] * 4) == (19, False)   # -75 mV: code down
+    assert logic.expected_fe_code(logic.linear_fe_table(183.0, 6.0), [0] * 4, [32] * 4) == (63, False)
+    assert logic.expected_fe_code(logic.linear_fe_table(-200.0, 6.0), [0] * 4, [32] * 4) == (0, True)
+    assert logic.expected_fe_code(logic.linear_fe_table(200.0, 6.0), [0] * 4, [32] * 4) == (63, True)
+    # the majority of both data slicers: high only above both thresholds. do at +5 mV (offset
+    # +5, code 32), de at -5 mV: +40 mV goes up until the table is below +5 mV (code 38, +4 mV),
+    # not below -5 mV (code 40); the edge slicers' offsets play no part
+    t = logic.linear_fe_table(40.0, 6.0)
+    assert logic.expected_fe_code(t, [-5.0, 5.0, 99.0, -99.0], [32] * 4) == (38, False)
+    assert logic.expected_fe_code(t, [5.0, -5.0, 0, 0], [32] * 4) == (38, False)
+    # the slicers' trained codes count: de offset +9 mV at code 26 is +0.6 mV
+    assert logic.expected_fe_code(t, [9.0, 0.0, 0, 0], [26, 32, 32, 32]) == (39, False)
+    with pytest.raises(ValueError):
+        logic.expected_fe_code(t[:63], [0] * 4, [32] * 4)
+
+
 def test_settle_and_dither_known_trace():
     p = np.zeros(2000)
     p[100] = 0.3

@@ -11,8 +11,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-OUTPUTS = (["word", "reg_rdata", "b1_0", "b1_1", "b2_0", "b2_1", "cal"]
-           + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo", "pi") for k in range(6)])
+OUTPUTS = (["word", "reg_rdata", "b1_0", "b1_1", "b2_0", "b2_1", "cal", "tx_idle"]
+           + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo", "pi", "tfe") for k in range(6)])
 
 
 def _unknown_bits(handle):

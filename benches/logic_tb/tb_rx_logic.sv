@@ -20,6 +20,8 @@ module tb_rx_logic #(
     output logic [31:0] word,
     output logic [23:0] trims,      // {eo, ee, do, de}
     output logic [5:0]  pi,
+    output logic [5:0]  tfe,        // the front end's trim
+    output logic        tx_idle,    // the front end's calibration runs: the transmitter idles
     output logic        cal,
     output logic [3:0]  boost,      // {b2_1, b2_0, b1_1, b1_0}
     output logic        ck2g,
@@ -55,6 +57,8 @@ module tb_rx_logic #(
         .tee_0(trims[12]), .tee_1(trims[13]), .tee_2(trims[14]), .tee_3(trims[15]), .tee_4(trims[16]), .tee_5(trims[17]),
         .teo_0(trims[18]), .teo_1(trims[19]), .teo_2(trims[20]), .teo_3(trims[21]), .teo_4(trims[22]), .teo_5(trims[23]),
         .pi_0(pi[0]), .pi_1(pi[1]), .pi_2(pi[2]), .pi_3(pi[3]), .pi_4(pi[4]), .pi_5(pi[5]),
+        .tfe_0(tfe[0]), .tfe_1(tfe[1]), .tfe_2(tfe[2]), .tfe_3(tfe[3]), .tfe_4(tfe[4]), .tfe_5(tfe[5]),
+        .tx_idle(tx_idle),
         .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata)
     );
 endmodule

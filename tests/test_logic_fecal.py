@@ -1,0 +1,94 @@
+"""Known answers of the front end's calibration (rtl/fe_cal.sv) in Icarus: a behavioural front
+end whose offset at the slicers is OFF - (code - 32) x 6 mV, read back as an all-ones or all-zeros
+data word; the code the calibration rule must find, in both directions, at the end of the trim's
+reach, beyond it (time-out at either end), and a tie of the word's decisions reading low. Also the
+sequencer's status layout as kascaderx/train.py decodes it."""
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kascaderx import train
+
+ROOT = Path(__file__).resolve().parents[1]
+
+TB = """`timescale 1ns/1ps
+module tb;
+  logic clk = 0, rst_n = 0, start = 0;
+  logic [31:0] d;
+  logic [5:0] trim; logic busy, done, fail, upd;
+  int off, mode, offs, changes_off_upd, upds;
+  logic [5:0] last;
+  fe_cal #(.SETTLE_WORDS(3), .WAIT_WORDS(2)) u (.clk(clk), .rst_n(rst_n), .start(start),
+      .abort(1'b0), .d_word(d), .trim(trim), .busy(busy), .done(done), .fail(fail), .upd(upd));
+  always #1 clk = ~clk;
+  // the front end's offset at the slicers, mV: off at code 32, 6 mV lower a code
+  always_comb begin
+    offs = off - (int'(trim) - 32) * 6;
+    if (mode == 0) d = (offs > 0) ? 32'hFFFF_FFFF : 32'h0;
+    else           d = (offs > 0) ? 32'h0000_FFFF : 32'h0;     // a tie: 16 ones of 32
+  end
+  initial begin
+    if (!$value$plusargs("off=%d", off)) $fatal(1, "no +off");
+    if (!$value$plusargs("mode=%d", mode)) mode = 0;
+    changes_off_upd = 0; upds = 0;
+    @(negedge clk); @(negedge clk);
+    rst_n = 1;
+    @(negedge clk); start = 1; @(negedge clk); start = 0;
+    last = trim;
+    repeat (2000) begin
+      @(posedge clk); #0.1;
+      if (upd) upds++;
+      if (trim != last && !upd) changes_off_upd++;
+      last = trim;
+    end
+    $display("W %0d", trim); $display("W %0d", done); $display("W %0d", fail);
+    $display("W %0d", changes_off_upd); $display("W %0d", upds);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def sim(tmp_path_factory):
+    d = tmp_path_factory.mktemp("fecal")
+    (d / "tb.sv").write_text(TB)
+    exe = d / "sim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(d / "tb.sv"),
+                    str(ROOT / "rtl" / "fe_cal.sv")], check=True, capture_output=True)
+
+    def run(off, mode=0):
+        out = subprocess.run(["vvp", "-n", str(exe), f"+off={off}", f"+mode={mode}"], check=True,
+                             capture_output=True, text=True).stdout
+        return [int(ln.split()[1]) for ln in out.splitlines() if ln.startswith("W ")]
+    return run
+
+
+@pytest.mark.parametrize("off, code, fail, steps", [
+    (40, 39, 0, 7),          # positive offset: code up; 38 is +4 mV, 39 is -2 mV
+    (-75, 19, 0, 13),        # negative: code down; 20 is -3 mV, 19 is +3 mV
+    (183, 63, 0, 31),        # near the reach: the toggle at the last code
+    (-200, 0, 1, 32),        # beyond the reach downward: still low at code 0, time-out there
+    (200, 63, 1, 31),        # beyond it upward: still high at code 63
+])
+def test_fe_cal_rule(sim, off, code, fail, steps):
+    got_code, done, got_fail, bad, upds = sim(off)
+    assert (got_code, done, got_fail) == (code, 1, fail)
+    assert bad == 0                                   # the code moves only with upd
+    assert upds == steps                              # one a step (start's is before the count)
+
+
+def test_fe_cal_tie_reads_low(sim):
+    # 16 ones of 32 read low: the code goes down from 32 to 0 though the offset is +40 mV
+    got_code, done, got_fail, bad, _ = sim(40, mode=1)
+    assert (got_code, done, got_fail, bad) == (0, 1, 1, 0)
+
+
+def test_decode_status_fields():
+    st = (5 << 0) | (2 << 3) | (3 << 6) | (0b1010 << 8) | (1 << 12) | (0 << 13) | (1 << 14) | (1 << 15)
+    d = train.decode_status(st)
+    assert d == {"state": 5, "failed_step": 2, "failed_slicer": 3, "fail_mask": 0b1010,
+                 "cdr_locked": 1, "chk_locked": 0, "tx_idle": 1, "fe_fail": 1}
+    assert train.STEP_NAMES[d["failed_step"]] == "fecal"
+    assert train.STATE_NAMES[6] == "failed" and train.STATE_NAMES[2] == "fecal"
