@@ -26,7 +26,7 @@ window on ckd or cke is run again alone, from the code before it, for 1 ns (one 
 still not settled fails the bench.
 
 Run under signoff (`signoff sim signoff/kascaderx.toml pi --corner ss`) or alone:
-    build/venv/bin/python benches/pi.py --corner ss
+    build/venv/bin/python benches/pi.py --corner ss [--dir build/pi/bench/ss]
 """
 
 from __future__ import annotations
@@ -71,8 +71,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--no-light", action="store_true", help="leave out the light run")
+    ap.add_argument("--dir", help="run folder for a run outside signoff (default build/pi/bench/CORNER)")
     args = ap.parse_args(argv)
-    run = runenv.bench_run(args.corner, ROOT / "build" / "pi" / "bench" / args.corner)
+    where = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "pi" / "bench" / args.corner
+    run = runenv.bench_run(args.corner, where.resolve())
     folder = pathlib.Path(run.folder) / "pi_bench"
     folder.mkdir(parents=True, exist_ok=True)
     table, cpu, retried, results = full_run(run, folder)

@@ -30,7 +30,7 @@ import pathlib
 
 import numpy as np
 
-from kascaderx import runenv
+from kascaderx import mismatch, runenv
 from kascaderx.measure import MeasureError, crossings, read_wrdata
 
 PERIOD_PS = 125.0
@@ -68,10 +68,63 @@ def schedule(codes, t_start_ps, dwell_ps):
     return rows
 
 
-def write_deck(run, path, rows, load="lane", tstep_ps=1.0):
-    """One chain's deck at `path`; returns (deck, waveform file, stop time in s, vector names)."""
+# The lane's instances that a deck holds, named as in levels/rx_lane.sp (instance, subcircuit):
+# a draw keyed by its path in rx_lane (kascaderx/mismatch.py) lands on the same device here.
+LANE_INSTANCES = (("xbias", "bias_gen"), ("xck", "rx_clocks"))
+LANE_LOAD_INSTANCES = (("xsde", "slicer"), ("xsdo", "slicer"), ("xsee", "slicer"),
+                       ("xseo", "slicer"), ("xdde", "demux_1to4"), ("xddo", "demux_1to4_late"),
+                       ("xdee", "demux_1to4_late"), ("xdeo", "demux_1to4_late"))
+
+
+def deck_devices(load, root=None):
+    """The transistor paths (relative to rx_lane, lower case, as the draw table names them) of
+    the lane's instances that a deck of `load` holds: bias_gen and rx_clocks, and with load
+    "lane" the four slicers and four demultiplexers. The bench's own stand-ins (the diodes that
+    end the bias lines) are not the lane's and take no draw."""
     if load not in ("lane", "light"):
         raise ValueError(f"unknown load '{load}'")
+    inst = LANE_INSTANCES + (LANE_LOAD_INSTANCES if load == "lane" else ())
+    out = set()
+    for name, sub in inst:
+        devs = mismatch.instances(root, sub) if root is not None else mismatch.instances(top=sub)
+        out.update(f"{name}.{d.path}" for d in devs)
+    return out
+
+
+def deck_draws(table, load="light"):
+    """The draws of a die's table ({path in rx_lane: V}, mismatch.draws) that land on a deck of
+    `load`: those under the instances it holds (the others belong to blocks the deck leaves out)."""
+    inst = LANE_INSTANCES + (LANE_LOAD_INSTANCES if load == "lane" else ())
+    pre = tuple(f"{name}." for name, _ in inst)
+    out = {p: v for p, v in table.items() if p.startswith(pre)}
+    if not out:
+        raise MeasureError(f"no draw of the table lands on the {load} deck")
+    return out
+
+
+def draw_lines(draws, load, root=None):
+    """The alter lines of `draws` ({path in rx_lane: delvtrand in V}) for a deck of `load`; a
+    path that names no transistor of the deck raises (it would otherwise be lost), and so does a
+    value that is not a finite number."""
+    if not draws:
+        return []
+    known = deck_devices(load, root)
+    bad = sorted(p for p in draws if p.lower() != p or p not in known)
+    if bad:
+        raise MeasureError(f"{len(bad)} draw(s) name no transistor of the {load} deck: {bad[:5]}")
+    for p, v in draws.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float, np.floating)) or not np.isfinite(v):
+            raise MeasureError(f"draw of {p} is not a finite number: {v!r}")
+    return mismatch.alter_lines({p: float(v) for p, v in draws.items()})
+
+
+def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None):
+    """One chain's deck at `path`; returns (deck, waveform file, stop time in s, vector names).
+    `draws` ({path in rx_lane: delvtrand in V}) are altered onto their devices before the
+    transient (draw_lines)."""
+    if load not in ("lane", "light"):
+        raise ValueError(f"unknown load '{load}'")
+    alters = draw_lines(draws, load)
     path = pathlib.Path(path)
     out = path.with_suffix(".txt")
     v = "{vdd}"
@@ -143,7 +196,7 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0):
     tstop = rows[-1][2] * 1e-12
     vecs = [f"v({n})" for n in NETS] + [f"v({n})" for n in EXTRA]
     lines += [f".save {' '.join(vecs)}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=8",
+              "option numdgt=8"] + alters + [
               f"tran {tstep_ps:g}p {tstop:.6e} 0 {tstep_ps:g}p",
               f"wrdata {out} {' '.join(vecs)}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
@@ -249,16 +302,17 @@ def chains(n):
     return [list(range(edges[i], edges[i + 1])) for i in range(n)]
 
 
-def run_chains(run, folder, rows_list, load, workers, tstep_ps=1.0):
-    """Write and run one deck a chain, side by side; returns per chain (rows, t, vectors) and the
-    CPU seconds that the ngspice runs took (children's user + system time)."""
+def run_chains(run, folder, rows_list, load, workers, tstep_ps=1.0, draws=None):
+    """Write and run one deck a chain, side by side (each with `draws`, write_deck); returns per
+    chain (rows, t, vectors) and the CPU seconds that the ngspice runs took (children's user +
+    system time)."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     decks = []
     for i, rows in enumerate(rows_list):
         sub = folder / f"chain{i}"
         sub.mkdir(exist_ok=True)
-        decks.append(write_deck(run, sub / f"chain{i}.sp", rows, load, tstep_ps))
+        decks.append(write_deck(run, sub / f"chain{i}.sp", rows, load, tstep_ps, draws))
     c0 = os.times()
     runenv.ngspice_many([d[0] for d in decks], run, workers)
     c1 = os.times()
@@ -326,19 +380,19 @@ def unsettled(table, codes, nets):
     return [c for c in codes if not all(table[c][n]["settled"] for n in nets)]
 
 
-def measure(run, folder, codes, load, settle_nets):
+def measure(run, folder, codes, load, settle_nets, draws=None):
     """Each code of `codes` in chains side by side (runenv.jobs()), then every code that is not
     settled on `settle_nets` once more alone with RETRY_DWELL_PS; raises if one still is not.
     Returns (table as analyse() gives it, CPU seconds, codes retried)."""
     folder = pathlib.Path(folder)
     jobs = runenv.jobs()
     rows_list = [schedule(ch, T_START_PS, dwell) for ch in split(list(codes), jobs)]
-    results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, TSTEP_PS)
+    results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, TSTEP_PS, draws)
     table = analyse(results, run.vdd, codes=codes)
     retried = unsettled(table, codes, settle_nets)
     if retried:
         rows_list = [schedule([c], T_START_PS, lambda _: RETRY_DWELL_PS) for c in retried]
-        res2, cpu2 = run_chains(run, folder / "retry", rows_list, load, jobs, TSTEP_PS)
+        res2, cpu2 = run_chains(run, folder / "retry", rows_list, load, jobs, TSTEP_PS, draws)
         cpu += cpu2
         table.update(analyse(res2, run.vdd, codes=retried))
         still = unsettled(table, codes, settle_nets)
@@ -410,20 +464,23 @@ def worst_code_change(table, codes, nets=NETS):
     return peak, settle
 
 
-def light(run, folder):
+def light(run, folder, draws=None):
     """The phases of ckd and cke at all 64 codes for the link model, from the light run: codes
     0..15 only, each settled on all four clock nets, the other codes by the slices' quadrant
     symmetry (fold_quadrants); the slicers and demultiplexers are left out of the clock nets'
-    load."""
+    load. `draws`: a die's draws by path in rx_lane ({"xck.xpid.<device>": V, ...}; the deck's
+    Xck and Xbias are rx_lane's), each altered onto its device before the transient; a draw
+    that names no transistor of the light deck raises (deck_draws(table) picks a whole table's
+    share)."""
     codes = list(range(16))
-    table, cpu, retried, _ = measure(run, folder, codes, "light", NETS)
+    table, cpu, retried, _ = measure(run, folder, codes, "light", NETS, draws)
     p = {net: [table[c][net]["phase"] for c in codes] for net in NETS}
     ckd, cke = fold_quadrants(p)
     step, inl, _ = step_inl(ckd)
     peak, settle = worst_code_change(table, codes)
     return {"ckd_phase_ps": ckd, "cke_phase_ps": cke, "step_ps": step, "inl_ps": inl,
             "code_change_transient_ps": peak, "code_change_settle_ns": settle,
-            "cpu_s": float(cpu), "codes_retried": len(retried),
+            "cpu_s": float(cpu), "codes_retried": len(retried), "draws": len(draws or {}),
             "leaves_out": "the slicers and demultiplexers on ckd, ckd_b, cke and cke_b (their "
                           "clock pins); and codes 16 to 63, which are taken from codes 0 to 15 "
                           "of the other three nets by the slices' quadrant symmetry, so the "

@@ -193,3 +193,63 @@ def test_deck_tightens_the_tolerances_after_the_head(tmp_path):
     head = next(i for i, l in enumerate(lines) if l.startswith(".option rshunt"))
     tight = lines.index(pm.PI_OPTIONS)
     assert tight > head and "abstol=1e-12" in lines[tight] and "vntol=1e-6" in lines[tight]
+
+
+# --------------------------------------------------------------------------- a die's draws
+
+def test_deck_devices_follow_the_lane():
+    light = pi_meas.deck_devices("light")
+    lane = pi_meas.deck_devices("lane")
+    # the interpolator slices, their buffers and bias_gen under rx_lane's own instance names
+    assert "xck.xpid.nic0n" in light and "xck.xpie.nic0n" in light
+    assert any(p.startswith("xck.xbd.") for p in light) and any(p.startswith("xbias.") for p in light)
+    # the slicers and demultiplexers only with the lane's load
+    assert not any(p.startswith(("xsde.", "xdde.")) for p in light)
+    assert light < lane and any(p.startswith("xsde.") for p in lane)
+    assert any(p.startswith("xdeo.") for p in lane)
+    # the bench's stand-in diodes are not the lane's
+    assert not any(p.startswith("nd_") for p in lane)
+
+
+def test_deck_draws_pick_the_decks_share_of_a_die():
+    from kascaderx import mismatch
+    table = mismatch.draws(1)
+    share = pi_meas.deck_draws(table, "light")
+    assert set(share) == pi_meas.deck_devices("light")       # every device of the deck, no other
+    assert all(share[p] == table[p] for p in share)
+    assert set(pi_meas.deck_draws(table, "lane")) == pi_meas.deck_devices("lane")
+    with pytest.raises(MeasureError):
+        pi_meas.deck_draws({"xfe.xls.ntail_p": 0.01}, "light")
+
+
+def test_draw_lines_land_on_the_device_or_fail():
+    lines = pi_meas.draw_lines({"xck.xpid.nic0n": 0.004, "xbias.nmir": -0.002}, "light")
+    assert lines == ["alter @n.xck.xpid.nic0n[delvtrand] = 4.000000e-03",
+                     "alter @n.xbias.nmir[delvtrand] = -2.000000e-03"]
+    assert pi_meas.draw_lines(None, "light") == [] and pi_meas.draw_lines({}, "lane") == []
+    # a slicer's draw lands with the lane's load, not on the light deck
+    slicer_dev = sorted(p for p in pi_meas.deck_devices("lane") if p.startswith("xsde."))[0]
+    assert len(pi_meas.draw_lines({slicer_dev: 0.01}, "lane")) == 1
+    for bad in ({slicer_dev: 0.01},                      # not in the light deck
+                {"xck.xpid.nnothere": 0.01},             # no such device
+                {"xfe.xls.ntail_p": 0.01},               # the front end: not in the deck
+                {"XCK.XPID.NIC0N": 0.01},                # not the table's lower case
+                {"xck.xpid.nic0n": float("nan")},
+                {"xck.xpid.nic0n": "4m"}):
+        with pytest.raises(MeasureError):
+            pi_meas.draw_lines(bad, "light")
+
+
+def test_deck_carries_the_draws_before_the_transient(tmp_path):
+    from kascaderx import runenv
+    run = runenv.standalone("tt", tmp_path)
+    rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, pi_meas.dwell)
+    deck = pi_meas.write_deck(run, tmp_path / "chain.sp", rows, "light",
+                              draws={"xck.xpie.nic0n": -0.003})[0]
+    lines = deck.read_text().splitlines()
+    alt = lines.index("alter @n.xck.xpie.nic0n[delvtrand] = -3.000000e-03")
+    tran = next(i for i, l in enumerate(lines) if l.startswith("tran "))
+    assert lines.index(".control") < alt < tran
+    assert any(l.startswith("Xck ") and l.endswith(" rx_clocks") for l in lines)
+    with pytest.raises(MeasureError):
+        pi_meas.write_deck(run, tmp_path / "bad.sp", rows, "light", draws={"xck.nfoo": 0.01})
