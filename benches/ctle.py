@@ -8,9 +8,19 @@ Prints, as `name = number` lines:
   peaking_code0_db .. peaking_code3_db   the same at every code
   f_peak_code0_ghz .. f_peak_code3_ghz   the frequency of the response's peak at each code
   dc_gain_code0_db .. dc_gain_code3_db   low-frequency gain from the pads at each code
-  frontend_offset_mv    the front end's output offset (raw) over the 20-seed mismatch run,
-                        largest magnitude
-  frontend_offset_sigma_mv  its sample standard deviation over the 20 seeds
+  frontend_offset_mv    the specification's ctle.frontend_offset_mv: the front end's output offset
+                        (raw: trim code 32, boost code 0) over the 20-sample mismatch run (sample k
+                        = die k of the draw table, kascaderx/mismatch.py), largest magnitude
+  frontend_offset_sigma_mv, frontend_offset_mean_mv   its sample standard deviation and mean
+  frontend_offset_trimmed_mv  the specification's ctle.frontend_offset_trimmed_mv: the output at the
+                        code the calibration rule finds (each decision the sign of the output),
+                        boost code 0, largest magnitude over the same 20 samples
+  frontend_cal_timeouts  how many of the 20 samples' calibrations timed out
+  frontend_trim_step_mv  the trim's largest adjacent step, no mismatch, boost code 0
+  frontend_trim_range_mv the trim's smaller reach from code 32 (to code 0 or to code 63), likewise
+  frontend_trim_step_codeB_mv, frontend_trim_range_codeB_mv   the same at every boost code B
+  frontend_cm_v          the output common mode, no mismatch, boost code 0, trim code 32
+  cpu_peaking_s, cpu_offset_s, cpu_trim_s   ngspice's CPU time of each part
 How each is simulated: kascaderx/frontend_meas.py. Exits non-zero when a run fails or a figure
 cannot be made. Under signoff it reads signoff's header and netlist; outside it:
     build/venv/bin/python benches/ctle.py --corner tt [--dir build/ctle/bench_tt]
@@ -43,10 +53,32 @@ def main(argv=None):
         fig[f"f_peak_code{code}_ghz"] = r["f_peak_ghz"]
         fig[f"dc_gain_code{code}_db"] = r["dc_gain_db"]
     fig["peaking_db"] = fig["peaking_code3_db"]
-    off = fm.offset_mismatch(run, folder, seeds=20)
+    fig["cpu_peaking_s"] = fm._cpu_children()
+    off = fm.offset_mismatch(run, folder / "mismatch", seeds=fm.SAMPLES)
     fig["frontend_offset_mv"] = off["worst_mv"]
     fig["frontend_offset_sigma_mv"] = off["sigma_mv"]
     fig["frontend_offset_mean_mv"] = off["mean_mv"]
+    fig["frontend_offset_trimmed_mv"] = off["trimmed_worst_mv"]
+    fig["frontend_cal_timeouts"] = off["timeouts"]
+    fig["cpu_offset_s"] = off["cpu_s"]
+    sweep = fm.trim_sweep(run, folder / "trim", boosts=(0, 1, 2, 3))
+    for code in (0, 1, 2, 3):
+        fig[f"frontend_trim_step_code{code}_mv"] = sweep[code]["step_mv"]
+        fig[f"frontend_trim_range_code{code}_mv"] = sweep[code]["range_mv"]
+    fig["frontend_trim_step_mv"] = sweep[0]["step_mv"]
+    fig["frontend_trim_range_mv"] = sweep[0]["range_mv"]
+    fig["frontend_cm_v"] = sweep[0]["cm_v"]
+    fig["cpu_trim_s"] = sweep["cpu_s"]
+    # the samples, for the record (not figures)
+    for k, (raw, trimmed, code, to) in enumerate(zip(off["offsets_mv"], off["trimmed_mv"],
+                                                    off["codes"], off["timed_out"]), start=1):
+        print(f"# die {k}: raw {raw:+.2f} mV, code {code}, trimmed {trimmed:+.2f} mV"
+              + (" (timed out)" if to else ""))
+    for code in (0, 1, 2, 3):
+        s = sweep[code]
+        print(f"# boost {code}: trim step {s['step_mv']:.3f} mV (smallest {s['min_step_mv']:.3f}), "
+              f"reach {s['reach_down_mv']:.1f} mV (code 0) / {s['reach_up_mv']:.1f} mV (code 63), "
+              f"{'monotonic' if s['monotonic'] else 'NOT monotonic'}")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     return 0

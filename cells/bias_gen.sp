@@ -27,8 +27,18 @@
 *     corners", where the attempts and figures are). Static current at tt: 26.8 uA in Nsprd and
 *     Npsub. Npsub's gate only loads pg; branch 1's currents do not change.
 *  2. For the front end (ib_ls, ib_eq1, ib_eq2), a resistor-referenced current: the PMOS diode Npfe
-*     (5 fins) into Rref = 17.5 kOhm to vss, I = (vdd - Vsg) / Rref = 20.4 uA at tt (16.8 uA at ss,
-*     26.4 uA at ff), mirrored 1:1 by Npls, Npeq1 and Npeq2. Why not the bench's reference: the
+*     (pmos_lvt, l=80n, 20 fins) into Rref = 18.2 kOhm to vss, I = (vdd - Vsg) / Rref = 20.4 uA at
+*     tt (17.1 uA at ss, 25.8 uA at ff, measured at lvl_shift's diode in bench ctle's deck),
+*     mirrored 1:1 by Npls, Npeq1 and Npeq2 (the same size). Why l=80n and 20 fins (5 fins at
+*     l=20n and Rref = 17.5 kOhm in the first cut): a threshold difference between Npfe and one
+*     mirror moves that block's whole current, its output common mode and its gain, and the front
+*     end's offset trim (cells/fe_trim.sp) steps in proportion to ib_ls: with 13.4 mV of threshold
+*     sigma a device, one die of the 20-sample run (die 14, Npfe drawn 2.4 sigma) carried 28 % more
+*     current in the equaliser tails at ff and trim steps of 13.8 mV against 6.9 mV (bench ctle's
+*     mismatch run, draws on bias_gen alone), beyond the 10 mV that the trim must leave. At l=80n
+*     and 20 fins the sigma is 3.4 mV; Rref went from 17.5 to 18.2 kOhm to keep the current (the
+*     longer diode's Vsg is lower). Saturation margin of the mirror outputs at ss: 113 mV
+*     (frontend_op.sp). Why not the bench's reference: the
 *     front-end stages are resistor loaded, and their output common mode is vdd - I x Rl. With a
 *     fixed I, the slow corner (vdd -5 %, Rl +15 %) and the fast one (vdd +5 %, Rl -15 %) cannot both
 *     stay in the 0.45 V to 0.55 V that the slicers need: an I x Rl drop of D gives 0.665 - 1.15 D at
@@ -54,11 +64,11 @@ Nsprd pr pr vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.1
 Npslc ib_slc pr vdd vdd pmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Nppid ib_pid pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Nppie ib_pie pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Npfe pf pf vdd vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
-Rref pf vss {17500*rfac}
-Npls ib_ls pf vdd vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
-Npeq1 ib_eq1 pf vdd vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
-Npeq2 ib_eq2 pf vdd vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Npfe pf pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
+Rref pf vss {18200*rfac}
+Npls ib_ls pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
+Npeq1 ib_eq1 pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
+Npeq2 ib_eq2 pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Cw_iref iref vss 0.15f
 Cw_pg pg vss 0.15f
 Cw_pf pf vss 0.15f

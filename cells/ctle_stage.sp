@@ -4,7 +4,12 @@
 *
 * Signal path: Nin_p, Nin_n (nmos_slvt, 32 fins, 2.5 uA a fin: gm 1.56 mS at tt, gm/Id 20 /V)
 * with Rl_p, Rl_n = 2 kOhm to vdd. Each source has its own tail (Ntail_p, Ntail_n, nmos_lvt
-* 16 fins, 4:1 from the 4-fin diode Nbias on ib: 79 uA each at tt from ib = 20 uA). Between the two
+* l=80n, 32 fins, 4:1 from the diode Nbias on ib, l=80n, 8 fins: 79 uA each at tt from ib =
+* 20.4 uA). Tails and diode at l=80n with twice the fins of the first cut (l=20n, 16 and 4 fins):
+* the split tails' threshold difference is a current difference in the loads, a large part of
+* the front end's output offset (docs/notes/frontend-offset.md); this cuts each tail's threshold
+* sigma from 7.5 mV to 2.7 mV at about the same gm/Id, and the saturation margin of the tails at
+* ss from 124 mV to 69 mV (stage 1; frontend_op.sp, code 3). Between the two
 * sources: Rs3 2.62 kOhm in parallel with Cs 30 fF, and two switched branches. Half circuit:
 * H = gm Rl (1 + s Rs Cs) / (1 + gm Rs/2 + s Rs Cs) x (output pole), so the zero sits at
 * 1 / (2 pi Rs Cs) (2.0 GHz at code 3, tt) and the boost is about 1 + gm Rs/2 until the output
@@ -55,10 +60,11 @@
 *   Output offset over the 20-seed mismatch run: see rx_frontend and
 *   docs/notes/frontend-offset.md (the stages' split tails carry most of it).
 * Negative capacitance (the design's technique): Nnc_p, Nnc_n (nmos_slvt, 4 fins) cross-coupled on
-* out_p, out_n, each source with its own tail (Nnct_p, Nnct_n, 4 fins, 19 uA at tt from the same
-* diode), and Cnc between the two sources. Looking into the drains, the pair is -(2/gm + 1/(s Cnc))
+* out_p, out_n, each source with its own tail (Nnct_p, Nnct_n, l=40n, 5 fins, 20.4 uA at tt from
+* the same diode; l=80n with 8 fins left 23 mV of saturation margin at ss, l=40n with 5 fins 42 mV,
+* the first cut's l=20n, 4 fins 81 mV on the old diode), and Cnc between the two sources. Looking into the drains, the pair is -(2/gm + 1/(s Cnc))
 * differentially: about -2 Cnc a side to ground, in series with -2/gm. Cnc blocks dc, so the pair
-* cannot latch at dc; its gm x Rl is 0.55 at tt (gm 0.28 mS), 0.46 at ss and 0.62 at ff, below 1,
+* cannot latch at dc; its gm x Rl is 0.56 at tt (gm 0.28 mS), 0.47 at ss and 0.63 at ff, below 1,
 * so its negative conductance at high frequency (at most gm a side) stays below the 1/Rl of the load
 * and the node's real part stays positive at every frequency. Sizing: both stages are identical,
 * and stage 1's output node (stage 2's input, wire and its own drains: 3.5 fF a side without the
@@ -78,7 +84,7 @@
 * See docs/notes/frontend-negative-capacitance.md.
 * The block's lines are between the two marker comments so a bench can make a copy without it.
 *
-* Current at tt: 2 x 79 uA (pair) + 2 x 19 uA (negative capacitance) = 197 uA from vdd, plus the
+* Current at tt: 2 x 79 uA (pair) + 2 x 20 uA (negative capacitance) = 198 uA from vdd, plus the
 * 20 uA of ib (from bias_gen).
 * Left for later: a switched Cs to keep the zero fixed as Rs changes (at code 0 it sits near
 * 5.5 GHz); the stages' compression at full swing, which moves the best code below the one the
@@ -86,9 +92,9 @@
 * further from stage 2's 2 I Rl); a wider-band negative capacitance (more gm at the same gm x Rl
 * needs a lower Rl and more current).
 .subckt ctle_stage in_p in_n out_p out_n b_0 b_1 ib vdd vss
-Nbias ib ib vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Ntail_p sp ib vss vss nmos_lvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
-Ntail_n sn ib vss vss nmos_lvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nbias ib ib vss vss nmos_lvt l=80n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Ntail_p sp ib vss vss nmos_lvt l=80n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Ntail_n sn ib vss vss nmos_lvt l=80n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
 Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
 Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
 Rl_p vdd out_p {2000*rfac}
@@ -108,8 +114,8 @@ Ninv1_p bn_1 b_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=
 * --- negative-capacitance begin ---
 Nnc_p out_p out_n cp vss nmos_slvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Nnc_n out_n out_p cn vss nmos_slvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nnct_p cp ib vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nnct_n cn ib vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nnct_p cp ib vss vss nmos_lvt l=40n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Nnct_n cn ib vss vss nmos_lvt l=40n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
 Cnc cp cn {1.6f*cfac}
 Cw_cp cp vss 0.15f
 Cw_cn cn vss 0.15f

@@ -3,9 +3,19 @@
 * low-frequency gain (set below 1 here: the pads carry up to 600 mVppd on long runs, and the gain
 * that the equaliser stages add at 8 GHz must not clip the later stages).
 *
-* Topology: Nbias (nmos_lvt, 4 fins) ends the bias line ib in a diode; Ntail_p, Ntail_n (20 fins
-* each) mirror it 5:1 into one tail a side (about 100 uA each at tt from ib = 20 uA). Nin_p, Nin_n
-* (nmos_slvt, 20 fins, 5 uA a fin for gm/Id near 13 /V) with Rl_p, Rl_n = 2 kOhm to vdd. Between
+* Topology: Nbias (nmos_lvt, l=80n, 8 fins) ends the bias line ib in a diode; Ntail_p, Ntail_n
+* (l=80n, 34 fins each) mirror it 4.25:1 into one tail a side (84.5 uA each at tt from ib =
+* 20.4 uA). Nin_p, Nin_n (nmos_slvt, 20 fins, about 4 uA a fin, gm 1.28 mS at tt) with Rl_p, Rl_n
+* = 2 kOhm to vdd. The front end's offset trim (cells/fe_trim.sp) sinks its 64 units from these
+* loads, half from each at the zero-trim code (12.5 uA a side at tt), from this cell's ib net.
+* Tails and diode, why l=80n and 34 fins: the split tails' threshold difference is a current
+* difference in the loads, the largest part of the front end's output offset
+* (docs/notes/frontend-offset.md: 20 fins at l=20n left 65 mV of the 87 mV sigma at the slicer
+* input from this stage). Four times the length and twice the fins (8 for the diode) leave gm/Id
+* about where it was (14.4 against 14.1 /V, operating points of the two forms at tt, 20 uA into
+* the diode), and cut each tail's threshold sigma from 6.7 mV to 2.6 mV. Tails 34 fins rather than 40 (85
+* rather than 100 uA) because the trim's 12.5 uA a side now flows in the loads too: the output
+* common mode stays at 0.51 V. Between
 * the two sources, in series: Rda_p 4.05 kOhm, Rdb 5 kOhm with Cdb 150 fF across it, Rda_n 4.05 kOhm
 * (no dc current flows in them, so the sources sit at the same dc level and they change no
 * operating point). Above about 1 GHz Cdb shorts Rdb and the pair sees 8.1 kOhm: gain
@@ -31,20 +41,22 @@
 * gate on its code bit instead of its inverse (code 3 boosting as code 1), 11.3 dB at ss.
 * At 600 mVppd of dc input the gain is below its small-signal gain (0.7 dB at tt, 0.9 dB at ff,
 * first cut without Rdb).
-* Output common mode: vdd - I_tail x Rl = 0.50 V at tt (0.48 V at ss, 0.51 V at ff). ib comes from
+* Output common mode: vdd - (I_tail + I_trim / 2) x Rl = 0.506 V at tt (0.480 V at ss, 0.524 V
+* at ff; benches/design/frontend_op.sp, trim code 32; 0.501 / 0.479 / 0.515 V before the trim). ib comes from
 * bias_gen's resistor-referenced source, I ~ (vdd - Vsg) / R, so I_tail x Rl scales with
 * vdd - Vsg and not with rfac: that is what holds the common mode over corners.
 * Input common mode from rx_term (0.55 V at tt); the output common mode moves 0.10 V for each 1 V
 * of input common mode (sweep 0.35 V to 0.70 V, frontend_op.sp at tt, ss and ff).
-* Saturation at ss, 0.665 V: tails 120 mV and pair 99 mV above vdsat (frontend_op.sp).
-* Current at tt: 2 x 99 uA from vdd (plus the 20 uA of ib, drawn through bias_gen).
+* Saturation at ss, 0.665 V: tails 75 mV and pair 95 mV above vdsat (frontend_op.sp; 120 and
+* 99 mV with the tails at l=20n).
+* Current at tt: 2 x 84.5 uA in the tails and 25 uA in the trim from vdd through the loads (plus
+* the 20 uA of ib, drawn through bias_gen).
 * Left for later: a small capacitor across Rda_p and Rda_n to lift the stage's own roll-off at
-* 8 GHz; the offset of its split tails, the largest part of the front end's output offset over
-* the mismatch run (65 mV of the 87 mV sigma at tt, code 0: docs/notes/frontend-offset.md).
+* 8 GHz.
 .subckt lvl_shift in_p in_n out_p out_n ib vdd vss
-Nbias ib ib vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Ntail_p sp ib vss vss nmos_lvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
-Ntail_n sn ib vss vss nmos_lvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
+Nbias ib ib vss vss nmos_lvt l=80n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Ntail_p sp ib vss vss nmos_lvt l=80n nfin=34 aseo=2.479e-14 adeo=2.479e-14 pseo=1.89e-06 pdeo=1.89e-06
+Ntail_n sn ib vss vss nmos_lvt l=80n nfin=34 aseo=2.479e-14 adeo=2.479e-14 pseo=1.89e-06 pdeo=1.89e-06
 Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Rl_p vdd out_p {2000*rfac}

@@ -27,19 +27,27 @@ at the sweep's first point, 1 Hz, where every capacitor of the deck is open (the
 requires the response to be flat there). One ac sweep, 40 points a decade from 1 Hz to 100 GHz;
 |H(8 GHz)| is interpolated in log |H| against log f between the two nearest points.
 
-offset_mismatch(run, folder, seeds=20): the output offset (slc_p - slc_n at the operating point,
-raw: nothing of it is calibrated away, since calibration trims the slicers only) with a threshold
-offset on every transistor of the front end: lvl_shift, both ctle_stage instances (pairs, tails,
-negative-capacitance pairs, switches, code inverters) and bias_gen's front-end branch (the PMOS
-diode and its three mirror outputs, every device whose gate is that diode's node). rx_term has
-no transistor. The slicers and the rest of bias_gen carry none: the slicers' own offsets are
-what their calibration cancels (the slicer bench's mismatch run). Each device gets delvtrand
-from a normal distribution of sigma = 30 mV x sqrt(20 nm / L) / sqrt(nfin x m), one draw an
-instance, numpy default_rng(k) for sample k (k = 0 .. seeds-1), drawn in the order lvl_shift,
-stage 1, stage 2, bias branch, each in its file's line order. The boost code is 0, the code of
-the largest low-frequency gain, so the offset is the largest of the four codes'. No input
-source: in the AC-coupled lane the pads see no differential DC, and sit at the termination's
-centre tap through its 50 Ohm a side.
+offset_mismatch(run, folder, seeds=20): the output offset (slc_p - slc_n at the operating point)
+over the 20-sample mismatch run, raw (at the zero-trim code 32) and trimmed (at the code that the
+calibration rule finds, each decision the sign of that output: calibrate()). Sample k is die k of
+the draw table (kascaderx/mismatch.py), k = 1 .. 20: the draws of die k's transistors under xfe.
+(rx_term has none; lvl_shift, fe_trim, both ctle_stage instances) and of bias_gen's front-end
+branch (the devices whose gate is the front-end reference's node: the PMOS diode and its three
+mirror outputs), by their rx_lane paths. The deck names its instances as the lane does (Xfe,
+Xbias), so the table's paths are the deck's; the draws go in by `alter` (mismatch.alter_lines) in
+one ngspice session a sample (pipe mode, slicer_meas.Session), and each code's operating point
+is an `alter` of the code sources and an `op`. The slicers and the rest of bias_gen carry none:
+the slicers' own offsets are what their calibration cancels (the slicer bench's run). The boost
+code is 0, the code of the largest low-frequency gain, so the offset is the largest of the four
+codes'. No input source: in the AC-coupled lane with the far-end transmitter idle (the front
+end's calibration condition, cells/fe_trim.sp) the pads see no differential, and sit at the
+termination's centre tap through its 50 Ohm a side.
+
+trim_sweep(run, folder): the trim with no mismatch, every trim code at each boost code: its
+largest adjacent step and its smaller reach from code 32 (trim_figures).
+
+die_frontend(run, folder, die, code=0): one die's front end for the lane: its raw offset at the
+boost code given and its output at each of the 64 trim codes (mV, index = code).
 """
 
 from __future__ import annotations
@@ -50,14 +58,14 @@ import re
 
 import numpy as np
 
-from kascaderx import runenv
+from kascaderx import mismatch, runenv
 from kascaderx.measure import MeasureError, read_wrdata
+from kascaderx import slicer_meas
 
 ROOT = runenv.ROOT
-CELLS = ["rx_term", "lvl_shift", "ctle_stage", "slicer", "bias_gen"]
+CELLS = ["rx_term", "lvl_shift", "fe_trim", "ctle_stage", "slicer", "bias_gen"]
 IREF = 20e-6
 F_NYQ = 8e9
-SIGMA_VT = 30e-3            # V, at L = 20 nm and one fin
 OFFSET_CODE = 0
 TFE_PINS = " ".join(f"tfe_{k}" for k in range(6))   # the front end's trim code pins
 # The slicers' NOR latches (both set inputs low while the clock is low) are bistable, and the
@@ -228,173 +236,324 @@ def peaking(run, folder, code, netlist=None, tag=""):
     return res
 
 
-# --------------------------------------------------------------------------- mismatch
+# --------------------------------------------------------------------------- mismatch and trim
 
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def _num(text):
-    m = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip())
-    if not m:
-        raise MeasureError(f"cannot read the number '{text}'")
-    return float(m.group(1)) * _SI.get(m.group(2), 1.0)
+ZERO_CODE = 32              # the front end's zero-trim code (interfaces: offset binary)
+N_CODES = 64
+MAX_STEPS = 64              # more steps than this is a time-out (the calibration rule)
+SAMPLES = 20                # sample k of the mismatch run is die k, k = 1 .. SAMPLES
+FE_UNDER = "xfe."           # the front end's instance in rx_lane and in these decks
+BIAS_UNDER = "xbias."       # bias_gen's instance in rx_lane and in these decks
 
 
-def sigma_vt(line):
-    """The threshold sigma (V) of one device line: 30 mV x sqrt(20 nm / L) / sqrt(nfin x m)."""
-    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
-    if "l" not in params or "nfin" not in params:
-        raise MeasureError(f"device line without l or nfin: {line.strip()}")
-    length = _num(params["l"])
-    fins = _num(params["nfin"]) * _num(params.get("m", "1"))
-    if length <= 0 or fins <= 0:
-        raise MeasureError(f"device line with a non-positive l or fin count: {line.strip()}")
-    return SIGMA_VT * math.sqrt(20e-9 / length) / math.sqrt(fins)
+def trim_bits(code):
+    """(t_0 .. t_5) of a trim code 0..63, t_0 least significant."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < N_CODES:
+        raise MeasureError(f"trim code must be 0..63, not {code!r}")
+    return tuple((int(code) >> k) & 1 for k in range(6))
 
 
-def subckt_text(netlist_text, name):
-    """The lines of `.subckt name ... .ends` in a netlist (exactly one such block)."""
-    pat = re.compile(r"^\.subckt\s+" + re.escape(name) + r"\b.*?^\.ends\b[^\n]*", re.S | re.M | re.I)
-    found = pat.findall(netlist_text)
-    if len(found) != 1:
-        raise MeasureError(f"the netlist holds {len(found)} definitions of {name}, not one")
-    return found[0]
+def calibrate(decide, start=ZERO_CODE, max_steps=MAX_STEPS):
+    """The calibration rule (the slicers' and the front end's): start at `start`, read the
+    decision (decide(code) -> True when the output is high); high -> code + 1, low -> code - 1;
+    read again; stop at the first code whose decision differs from the previous code's. Leaving
+    0..63, or more steps than max_steps, is a time-out and the code stays where the rule stopped.
+    Returns (code, timed_out, steps)."""
+    code = start
+    trim_bits(code)
+    prev = bool(decide(code))
+    steps = 0
+    while True:
+        nxt = code + 1 if prev else code - 1
+        if not 0 <= nxt < N_CODES or steps >= max_steps:
+            return code, True, steps
+        steps += 1
+        code = nxt
+        d = bool(decide(code))
+        if d != prev:
+            return code, False, steps
+        prev = d
 
 
-def with_mismatch(block, new_name, rng, pick=None, only=None):
-    """A copy of a subcircuit's text named new_name, with delvtrand on each device line (lines
-    starting with N) that `pick(tokens)` accepts (all if pick is None), drawn from rng in line
-    order. With `only` (a regular expression), a device whose "new_name.device" does not match it
-    keeps its draw in the sequence but gets delvtrand=0 (to split the offset by device group).
-    Returns (text, [(device, sigma, draw)])."""
-    lines = block.splitlines()
-    head = lines[0].split()
-    head[1] = new_name
-    out = [" ".join(head)]
-    draws = []
-    for i, line in enumerate(lines[1:], start=1):
-        s = line.strip()
-        if s.startswith("+"):
-            raise MeasureError(f"continuation line in {head[1]}: one device a line is required")
-        if s[:1].upper() == "N" and (pick is None or pick(s.split())):
-            sig = sigma_vt(s)
-            d = float(rng.normal(0.0, sig))
-            draws.append((s.split()[0], sig, d))
-            if only is not None and not re.search(only, f"{head[1]}.{s.split()[0]}"):
-                d = 0.0
-            out.append(f"{s} delvtrand={d:.6e}")
-        else:
-            out.append(line)
-    return "\n".join(out), draws
+def calibrate_table(table_mv, start=ZERO_CODE):
+    """The rule on a table of outputs (mV, index = code), each decision the sign of that output
+    (high when above zero): (code, timed_out, steps, output at that code in mV)."""
+    t = np.asarray(table_mv, dtype=float)
+    if t.shape != (N_CODES,) or not np.all(np.isfinite(t)):
+        raise MeasureError(f"a trim table has {N_CODES} finite values, not {t.shape}")
+    code, timed_out, steps = calibrate(lambda c: t[c] > 0, start)
+    return code, timed_out, steps, float(t[code])
 
 
-def mismatch_netlist(netlist_text, frontend_text, seed, only=None):
-    """The cells' netlist plus mismatched copies of the front end's blocks for sample `seed`
-    (`only`: see with_mismatch). Returns (extra netlist text, front-end level text using the
-    copies, draws)."""
-    rng = np.random.default_rng(seed)
-    draws = []
-    ls, d = with_mismatch(subckt_text(netlist_text, "lvl_shift"), "lvl_shift_mm", rng, only=only)
-    draws += d
-    eq1, d = with_mismatch(subckt_text(netlist_text, "ctle_stage"), "ctle_stage_mm1", rng,
-                           only=only)
-    draws += d
-    eq2, d = with_mismatch(subckt_text(netlist_text, "ctle_stage"), "ctle_stage_mm2", rng,
-                           only=only)
-    draws += d
-    bias_block = subckt_text(netlist_text, "bias_gen")
-    pf = _frontend_reference_node(bias_block)
-    bg, d = with_mismatch(bias_block, "bias_gen_mm", rng, pick=lambda tok: tok[2].lower() == pf,
-                          only=only)
-    if not d:
-        raise MeasureError("bias_gen: no device on the front-end reference's gate")
-    draws += d
-    fe = subckt_text(frontend_text, "rx_frontend")
-    fe = re.sub(r"^\.subckt\s+rx_frontend\b", ".subckt rx_frontend_mm", fe, flags=re.M | re.I)
-    fe, n1 = re.subn(r"^(Xls\s.*\s)lvl_shift\s*$", r"\1lvl_shift_mm", fe, flags=re.M)
-    fe, n2 = re.subn(r"^(Xeq1\s.*\s)ctle_stage\s*$", r"\1ctle_stage_mm1", fe, flags=re.M)
-    fe, n3 = re.subn(r"^(Xeq2\s.*\s)ctle_stage\s*$", r"\1ctle_stage_mm2", fe, flags=re.M)
-    if (n1, n2, n3) != (1, 1, 1):
-        raise MeasureError("rx_frontend: Xls, Xeq1, Xeq2 not found once each")
-    return "\n".join([ls, eq1, eq2, bg]) + "\n", fe, draws
+def trim_figures(table_mv, zero=ZERO_CODE):
+    """Step and reach of a trim table (mV, index = code) about the zero-trim code: step_mv, the
+    largest adjacent step |t[c+1] - t[c]|; reach_up_mv = t[zero] - t[63] (how far the top code
+    lowers the output: positive for the stated polarity), reach_down_mv = t[0] - t[zero];
+    range_mv, the smaller of the two (negative when either goes the wrong way); monotonic (each
+    step lowers the output)."""
+    t = np.asarray(table_mv, dtype=float)
+    if t.shape != (N_CODES,) or not np.all(np.isfinite(t)):
+        raise MeasureError(f"a trim table has {N_CODES} finite values, not {t.shape}")
+    d = np.diff(t)
+    up = float(t[zero] - t[-1])
+    down = float(t[0] - t[zero])
+    return {"step_mv": float(np.max(np.abs(d))), "reach_up_mv": up, "reach_down_mv": down,
+            "range_mv": min(up, down), "monotonic": bool(np.all(d < 0)),
+            "min_step_mv": float(np.min(-d))}
 
 
-def _frontend_reference_node(bias_block):
+def _frontend_reference_node(bias_block_lines):
     """The gate node of bias_gen's front-end mirror: the node that drives ib_ls's PMOS."""
-    for line in bias_block.splitlines():
+    for line in bias_block_lines:
         tok = line.split()
         if tok and tok[0][:1].upper() == "N" and len(tok) > 3 and tok[1].lower() == "ib_ls":
             return tok[2].lower()
     raise MeasureError("bias_gen: no device drives ib_ls")
 
 
-def write_offset_deck(run, folder, seed, code=OFFSET_CODE, only=None):
+def frontend_paths(root=ROOT):
+    """The instance paths (rx_lane's) whose draws the front end's mismatch run carries: every
+    transistor under xfe., and bias_gen's devices whose gate is the front-end reference's node
+    (the PMOS diode and its mirror outputs to ib_ls, ib_eq1, ib_eq2)."""
+    subs = mismatch.subcircuits(root)
+    if "bias_gen" not in subs:
+        raise MeasureError("bias_gen is not defined in cells/")
+    lines = [s for _, s in subs["bias_gen"]]
+    pf = _frontend_reference_node(lines)
+    bias = {BIAS_UNDER + s.split()[0].lower() for s in lines
+            if s[:1].upper() == "N" and len(s.split()) > 3 and s.split()[2].lower() == pf}
+    devs = mismatch.instances(root)
+    fe = [d for d in devs if d.path.startswith(FE_UNDER)]
+    bg = [d for d in devs if d.path in bias]
+    if not fe:
+        raise MeasureError("rx_lane has no transistor under xfe.")
+    if len(bg) != len(bias):
+        raise MeasureError("bias_gen's front-end branch is not found under xbias. in rx_lane")
+    return fe + bg
+
+
+def frontend_draws(die, root=ROOT, devices=None, only=None):
+    """Die `die`'s draws (V) of the front end's devices (frontend_paths), by rx_lane path, the
+    deck's own instance names being the lane's (Xfe, Xbias). `only` (a regular expression on the
+    path): the devices that do not match get 0 (to split the offset by device group; a design
+    run)."""
+    devs = frontend_paths(root) if devices is None else devices
+    table = mismatch.draws(die, devices=devs)
+    if only is not None:
+        table = {p: (v if re.search(only, p) else 0.0) for p, v in table.items()}
+    return table
+
+
+def write_trim_deck(run, folder, name, code=OFFSET_CODE):
+    """The deck of the front end's operating points at boost `code`, trim code 32, for a Session
+    (each point an `alter` and an `op`): the lane's instance names Xfe and Xbias."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    base = run.netlist.read_text()
-    extra, fe_text, draws = mismatch_netlist(base, (ROOT / "levels" / "rx_frontend.sp").read_text(),
-                                             seed, only)
-    net = folder / f"cells_mm{seed}.spice"
-    net.write_text(base + "\n* mismatched copies, sample " + str(seed) + "\n" + extra)
-    deck = folder / f"offset_s{seed}.sp"
-    lines = deck_head(run, f"front end offset, sample {seed}, code {code}, corner {run.corner}",
-                      net, fe_text)
-    body = load_lines(code, frontend="rx_frontend_mm")
-    body = [b.replace("bias_gen", "bias_gen_mm") if b.startswith("Xbias ") else b for b in body]
-    lines += ["Cpad_p pad_p 0 150f", "Cpad_n pad_n 0 150f", *body,
-              ".control", "op",
-              "let voff = v(slc_p)-v(slc_n)",
-              "let vcm = (v(slc_p)+v(slc_n))/2",
-              'echo "RESULT_OFFSET $&voff $&vcm"',
-              "quit", ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    lines = deck_head(run, f"front end offset and trim, {name}, boost code {code}, "
+                           f"corner {run.corner}")
+    lines += ["Cpad_p pad_p 0 150f", "Cpad_n pad_n 0 150f", *load_lines(code), ".end"]
     deck.write_text("\n".join(lines) + "\n")
-    return deck, draws
+    return deck
 
 
-def read_offset(log_text):
-    """(offset V, common mode V) from an offset deck's log: exactly one RESULT_OFFSET line."""
-    hits = re.findall(r"^RESULT_OFFSET\s+(\S+)\s+(\S+)\s*$", log_text, flags=re.M)
-    if len(hits) != 1:
-        raise MeasureError(f"offset run printed {len(hits)} RESULT_OFFSET lines, not one")
+def read_point(text):
+    """(offset V, common mode V) from the `print v(slc_p) v(slc_n)` of one operating point."""
     try:
-        voff, vcm = float(hits[0][0]), float(hits[0][1])
-    except ValueError as exc:
-        raise MeasureError(f"offset run printed garbled values {hits[0]}") from exc
-    if not (math.isfinite(voff) and math.isfinite(vcm)):
-        raise MeasureError("offset run printed non-finite values")
+        vp, vn = slicer_meas.parse_values(text, ["v(slc_p)", "v(slc_n)"])
+    except slicer_meas.MeasureError as exc:
+        raise MeasureError(str(exc)) from exc
+    vcm = (vp + vn) / 2
     if not 0.3 < vcm < 0.65:
         raise MeasureError(f"output common mode {vcm:.3f} V: the operating point is not the "
                            "front end's (0.45 to 0.55 V by design)")
-    return voff, vcm
+    return vp - vn, vcm
+
+
+class Session(slicer_meas.Session):
+    """slicer_meas.Session (ngspice in pipe mode), its failures raised as measure.MeasureError."""
+
+    def cmd(self, text):
+        try:
+            return super().cmd(text)
+        except slicer_meas.MeasureError as exc:
+            raise MeasureError(str(exc)) from exc
+
+
+class TrimSim:
+    """The front end in one ngspice Session: draws applied once by `alter`, then each trim code
+    (and boost code) is an `alter` of the code sources and an `op`; outputs in mV, cached by
+    (boost, trim) code."""
+
+    def __init__(self, run, deck, log, draws=None, boost=OFFSET_CODE):
+        self.run = run
+        self.s = Session(deck, run, log)
+        self.cache = {}
+        self.cm = {}
+        self.trim = None
+        self.boost = None
+        try:
+            for line in mismatch.alter_lines(draws or {}):
+                self.s.cmd(line)
+            self.set_boost(boost)
+        except Exception:
+            self.s.close()
+            raise
+
+    def set_boost(self, code):
+        if code == self.boost:
+            return
+        b0, b1 = code_bits(code)
+        for name, bit in (("b1_0", b0), ("b1_1", b1), ("b2_0", b0), ("b2_1", b1)):
+            self.s.cmd(f"alter v{name} dc = {self.run.vdd if bit else 0}")
+        self.boost = code
+
+    def set_trim(self, code):
+        if code == self.trim:
+            return
+        for k, b in enumerate(trim_bits(code)):
+            self.s.cmd(f"alter vtfe_{k} dc = {self.run.vdd if b else 0}")
+        self.trim = code
+
+    def output_mv(self, trim, boost=None):
+        boost = self.boost if boost is None else boost
+        key = (boost, int(trim))
+        if key not in self.cache:
+            self.set_boost(boost)
+            self.set_trim(int(trim))
+            self.s.cmd("op")
+            voff, vcm = read_point(self.s.cmd("print v(slc_p) v(slc_n)"))
+            self.cache[key] = voff * 1e3
+            self.cm[key] = vcm
+        return self.cache[key]
+
+    def table_mv(self, boost=None):
+        return [self.output_mv(c, boost) for c in range(N_CODES)]
+
+    def close(self):
+        self.s.close()
+
+
+def _sample(run, folder, die, code, devices, only):
+    """One sample (die) of the mismatch run: raw offset at the zero-trim code and the rule's
+    result, each decision the sign of the output."""
+    deck = write_trim_deck(run, folder, f"die{die}", code)
+    sim = TrimSim(run, deck, folder / f"die{die}.log",
+                  frontend_draws(die, devices=devices, only=only), code)
+    try:
+        raw = sim.output_mv(ZERO_CODE)
+        cal, timed_out, steps = calibrate(lambda c: sim.output_mv(c) > 0)
+        out = {"die": die, "raw_mv": raw, "code": cal, "timed_out": timed_out, "steps": steps,
+               "trimmed_mv": sim.output_mv(cal), "cm_v": sim.cm[(code, ZERO_CODE)],
+               "points": len(sim.cache)}
+    finally:
+        sim.close()
+    return out
+
+
+def _cpu_children():
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def _pool(fn, items, workers=None):
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=workers or runenv.jobs()) as pool:
+        return list(pool.map(fn, items))
+
+
+def trimmed_stats(samples):
+    """The trimmed figures of a list of sample results (each with trimmed_mv, timed_out, die):
+    trimmed_worst_mv (largest magnitude), trimmed_worst_die, timeouts (how many timed out)."""
+    if not samples:
+        raise MeasureError("no samples")
+    vals = []
+    for s in samples:
+        v = s.get("trimmed_mv")
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise MeasureError(f"sample {s.get('die')}: no trimmed output")
+        vals.append(float(v))
+    k = int(np.argmax(np.abs(vals)))
+    return {"trimmed_worst_mv": abs(vals[k]), "trimmed_worst_die": samples[k]["die"],
+            "timeouts": sum(1 for s in samples if s["timed_out"])}
+
+
+def offset_mismatch(run, folder, seeds=SAMPLES, code=OFFSET_CODE, only=None):
+    """The front end's output offset over the mismatch run: sample k is die k (k = 1 .. seeds),
+    the draws of die k's front-end devices (frontend_paths) applied by `alter` in one ngspice
+    session a sample. Raw: at the zero-trim code 32; trimmed: at the code the calibration rule
+    finds with each decision the sign of the output. Returns offsets_mv (raw, die k at index
+    k - 1), worst_mv, sigma_mv, mean_mv, worst_seed (the die), trimmed_mv (each die's),
+    trimmed_worst_mv, trimmed_worst_die, timeouts, codes, cm_v, code, cpu_s (ngspice's, summed).
+    code (default 0) and only (a device group, see frontend_draws) are for design runs; the
+    specification's figures are those of the defaults."""
+    if isinstance(seeds, bool) or not isinstance(seeds, int) or seeds < 2:
+        raise MeasureError(f"seeds must be a whole number of 2 or more, not {seeds!r}")
+    code_bits(code)
+    folder = pathlib.Path(folder)
+    devices = frontend_paths()
+    t0 = _cpu_children()
+    res = _pool(lambda die: _sample(run, folder, die, code, devices, only), range(1, seeds + 1))
+    cpu = _cpu_children() - t0
+    offs = [r["raw_mv"] for r in res]
+    st = offset_stats(offs)
+    st["worst_seed"] = res[st["worst_seed"]]["die"]
+    return {"offsets_mv": offs, **st, **trimmed_stats(res),
+            "trimmed_mv": [r["trimmed_mv"] for r in res], "codes": [r["code"] for r in res],
+            "timed_out": [r["timed_out"] for r in res], "cm_v": [r["cm_v"] for r in res],
+            "code": code, "cpu_s": cpu,
+            "points": sum(r["points"] for r in res)}
+
+
+def trim_sweep(run, folder, boosts=(0, 1, 2, 3)):
+    """The trim with no mismatch: the output at every trim code at each boost code (one session
+    a boost code), with trim_figures of each. Returns {boost: {table_mv, step_mv, ...}} and
+    "cpu_s" (ngspice's CPU time for all of them)."""
+    folder = pathlib.Path(folder)
+
+    def one(b):
+        deck = write_trim_deck(run, folder, f"sweep_b{b}", b)
+        sim = TrimSim(run, deck, folder / f"sweep_b{b}.log", None, b)
+        try:
+            table = sim.table_mv()
+            cm = sim.cm[(b, ZERO_CODE)]
+        finally:
+            sim.close()
+        return {"boost": b, "table_mv": table, "cm_v": cm, **trim_figures(table)}
+
+    t0 = _cpu_children()
+    out = {r["boost"]: r for r in _pool(one, list(boosts))}
+    out["cpu_s"] = _cpu_children() - t0
+    return out
+
+
+def die_frontend(run, folder, die, code=OFFSET_CODE, root=ROOT):
+    """One die's front end (for the lane): its draws (frontend_paths), at boost `code`: raw_mv,
+    its output at the zero-trim code 32, and table_mv, the output at each of the 64 trim codes
+    (mV, index = code); cm_v at code 32."""
+    code_bits(code)
+    folder = pathlib.Path(folder)
+    deck = write_trim_deck(run, folder, f"die{die}_b{code}", code)
+    sim = TrimSim(run, deck, folder / f"die{die}_b{code}.log",
+                  frontend_draws(die, root, devices=frontend_paths(root)), code)
+    try:
+        table = sim.table_mv()
+        cm = sim.cm[(code, ZERO_CODE)]
+    finally:
+        sim.close()
+    return {"die": die, "code": code, "raw_mv": table[ZERO_CODE], "table_mv": table, "cm_v": cm}
 
 
 def offset_stats(offsets_mv):
     """worst_mv (largest magnitude), worst_seed (its index), sigma_mv (sample standard deviation,
-    n - 1) and mean_mv of a list of offsets in mV, seed k at index k."""
+    n - 1) and mean_mv of a list of offsets in mV."""
     x = np.asarray(offsets_mv, dtype=float)
     if x.ndim != 1 or x.size < 2 or not np.all(np.isfinite(x)):
         raise MeasureError("offsets: need two or more finite values")
     k = int(np.argmax(np.abs(x)))
     return {"worst_mv": float(abs(x[k])), "worst_seed": k, "sigma_mv": float(np.std(x, ddof=1)),
             "mean_mv": float(np.mean(x))}
-
-
-def offset_mismatch(run, folder, seeds=20, code=OFFSET_CODE, only=None):
-    """The front end's output offset over the mismatch run (see the module's text):
-    offsets_mv (seed k at index k), worst_mv, sigma_mv, mean_mv, worst_seed, cm_v, code.
-    code (default 0) and only (a device group, see with_mismatch) are for design runs; the
-    interface's figures are those of the defaults."""
-    if isinstance(seeds, bool) or not isinstance(seeds, int) or seeds < 2:
-        raise MeasureError(f"seeds must be a whole number of 2 or more, not {seeds!r}")
-    code_bits(code)
-    folder = pathlib.Path(folder)
-    decks = [write_offset_deck(run, folder, k, code, only)[0] for k in range(seeds)]
-    logs = runenv.ngspice_many(decks, run)
-    vals = [read_offset(text) for text in logs]
-    offs = [v[0] * 1e3 for v in vals]
-    res = {"offsets_mv": offs, **offset_stats(offs), "cm_v": [v[1] for v in vals],
-           "code": code}
-    return res
 
 
 # --------------------------------------------------------------------------- pulse response

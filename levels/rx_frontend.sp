@@ -32,6 +32,7 @@
 + tfe_0 tfe_1 tfe_2 tfe_3 tfe_4 tfe_5 ib_ls ib_eq1 ib_eq2 vdd vss
 Xterm pad_p pad_n vdd vss rx_term
 Xls pad_p pad_n ls_p ls_n ib_ls vdd vss lvl_shift
+Xtrim ls_p ls_n tfe_0 tfe_1 tfe_2 tfe_3 tfe_4 tfe_5 ib_ls vdd vss fe_trim
 Xeq1 ls_p ls_n e1_p e1_n b1_0 b1_1 ib_eq1 vdd vss ctle_stage
 Xeq2 e1_p e1_n out_p out_n b2_0 b2_1 ib_eq2 vdd vss ctle_stage
 Cw_pad_p pad_p vss 2f

@@ -123,49 +123,6 @@ def test_offset_stats_garbled():
         fm.offset_stats([1.0, float("nan")])
 
 
-def test_read_offset():
-    v, cm = fm.read_offset("junk\nRESULT_OFFSET -1.5e-03 5.0e-01\nmore\n")
-    assert v == pytest.approx(-1.5e-3) and cm == pytest.approx(0.5)
-    for text in ("nothing here\n", "RESULT_OFFSET x 0.5\n",
-                 "RESULT_OFFSET 1e-3 0.5\nRESULT_OFFSET 1e-3 0.5\n",
-                 "RESULT_OFFSET 1e-3 0.05\n"):          # common mode far off: not the front end
-        with pytest.raises(MeasureError):
-            fm.read_offset(text)
-
-
-def test_sigma_vt():
-    assert fm.sigma_vt("Nm d g s b nmos_lvt l=20n nfin=4") == pytest.approx(15e-3)
-    assert fm.sigma_vt("Nm d g s b nmos_lvt l=80n nfin=1 m=38") == pytest.approx(
-        30e-3 * 0.5 / math.sqrt(38))
-    with pytest.raises(MeasureError):
-        fm.sigma_vt("Nm d g s b nmos_lvt nfin=4")
-
-
-def test_mismatch_netlist_draws():
-    cells = "\n".join((ROOT / "cells" / f"{c}.sp").read_text() for c in fm.CELLS)
-    fe = (ROOT / "levels" / "rx_frontend.sp").read_text()
-    extra, fe_mm, draws = fm.mismatch_netlist(cells, fe, 3)
-    n_ls = sum(1 for ln in fm.subckt_text(cells, "lvl_shift").splitlines() if ln[:1] == "N")
-    n_eq = sum(1 for ln in fm.subckt_text(cells, "ctle_stage").splitlines() if ln[:1] == "N")
-    n_bias = sum(1 for d in draws if d[0] in ("Npfe", "Npls", "Npeq1", "Npeq2"))
-    assert n_bias == 4
-    assert len(draws) == n_ls + 2 * n_eq + 4
-    assert extra.count("delvtrand=") == len(draws)
-    assert "lvl_shift_mm" in fe_mm and "ctle_stage_mm1" in fe_mm and "ctle_stage_mm2" in fe_mm
-    # the same seed gives the same draws, another seed others
-    assert fm.mismatch_netlist(cells, fe, 3)[2] == draws
-    assert fm.mismatch_netlist(cells, fe, 4)[2] != draws
-    # the first draw is default_rng(seed)'s first normal at the first device's sigma
-    name, sig, d = draws[0]
-    assert d == pytest.approx(np.random.default_rng(3).normal(0.0, sig))
-
-
-def test_mismatch_rejects_continuation_lines():
-    block = ".subckt x a b\nNm1 a b 0 0 nmos_lvt l=20n\n+ nfin=2\n.ends x\n"
-    with pytest.raises(MeasureError):
-        fm.with_mismatch(block, "x_mm", np.random.default_rng(0))
-
-
 # ------------------------------------------------------------------ peak-distortion eye
 
 def test_pd_eye_known_answer():
@@ -193,13 +150,157 @@ def test_pd_eye_short_response():
         fm.pd_eye(t, np.exp(-((t - 5 * ui) / ui) ** 2))
 
 
-def test_mismatch_only_keeps_the_draws():
-    cells = "\n".join((ROOT / "cells" / f"{c}.sp").read_text() for c in fm.CELLS)
-    fe = (ROOT / "levels" / "rx_frontend.sp").read_text()
-    extra_all, _, draws_all = fm.mismatch_netlist(cells, fe, 5)
-    extra_t, _, draws_t = fm.mismatch_netlist(cells, fe, 5, only=r"\.Ntail")
-    assert draws_t == draws_all
-    kept = [ln for ln in extra_t.splitlines() if "delvtrand=" in ln and "delvtrand=0.000000e+00" not in ln]
-    assert kept and all(ln.startswith("Ntail") for ln in kept)
-    n_tail = sum(1 for ln in extra_all.splitlines() if ln.startswith("Ntail"))
-    assert len(kept) == n_tail
+# ------------------------------------------------------------------ offsets at one point
+
+def test_read_point():
+    v, cm = fm.read_point("v(slc_p) = 5.010000e-01\nv(slc_n) = 4.990000e-01\n")
+    assert v == pytest.approx(2e-3) and cm == pytest.approx(0.5)
+    v, cm = fm.read_point("v(slc_p) = 4.990000e-01\nv(slc_n) = 5.010000e-01\n")
+    assert v == pytest.approx(-2e-3)
+    for text in ("nothing here\n", "v(slc_p) = x\nv(slc_n) = 0.5\n",
+                 "v(slc_p) = 0.5\n",                                   # one side missing
+                 "v(slc_p) = 0.05\nv(slc_n) = 0.05\n"):              # not the front end's point
+        with pytest.raises(MeasureError):
+            fm.read_point(text)
+
+
+# ------------------------------------------------------------------ the calibration rule
+
+def linear_table(raw_mv, step_mv=5.0):
+    """Output at each code of a trim that lowers it by step_mv a code, raw_mv at code 32."""
+    return [raw_mv - step_mv * (c - 32) for c in range(64)]
+
+
+def test_rule_positive_offset():
+    # +23 mV raw, 5 mV a code: 32 -> 33 (18) -> 34 (13) -> 35 (8) -> 36 (3) -> 37 (-2): stops at 37
+    code, timed_out, steps, out = fm.calibrate_table(linear_table(23.0))
+    assert (code, timed_out, steps) == (37, False, 5)
+    assert out == pytest.approx(-2.0)
+
+
+def test_rule_negative_offset():
+    # -23 mV raw: decisions low, the code falls: 31 (-18) .. 27 (2): stops at 27
+    code, timed_out, steps, out = fm.calibrate_table(linear_table(-23.0))
+    assert (code, timed_out, steps) == (27, False, 5)
+    assert out == pytest.approx(2.0)
+
+
+def test_rule_residual_within_one_step():
+    for raw in np.linspace(-150, 150, 61):
+        code, timed_out, _, out = fm.calibrate_table(linear_table(float(raw), 5.0))
+        assert not timed_out and abs(out) <= 5.0 + 1e-9
+
+
+def test_rule_times_out_beyond_reach():
+    # +200 mV raw, 5 mV a code: code 63 still leaves +45 mV; the rule stops at 63, timed out
+    code, timed_out, steps, out = fm.calibrate_table(linear_table(200.0))
+    assert timed_out and code == 63 and steps == 31
+    assert out == pytest.approx(200.0 - 5.0 * 31)
+    code, timed_out, steps, out = fm.calibrate_table(linear_table(-200.0))
+    assert timed_out and code == 0 and steps == 32
+    assert out == pytest.approx(-200.0 + 5.0 * 32)
+
+
+def test_rule_crossed_polarity_walks_away():
+    # a trim that raises the output with the code: the rule walks to the end and times out
+    table = [10.0 + 5.0 * (c - 32) for c in range(64)]
+    code, timed_out, _, out = fm.calibrate_table(table)
+    assert timed_out and code == 63 and out == pytest.approx(165.0)
+
+
+def test_rule_step_budget():
+    seen = []
+    def decide(c):
+        seen.append(c)
+        return True
+    code, timed_out, steps = fm.calibrate(decide, max_steps=5)
+    assert timed_out and code == 37 and steps == 5 and seen == [32, 33, 34, 35, 36, 37]
+
+
+def test_rule_garbled_table():
+    with pytest.raises(MeasureError):
+        fm.calibrate_table([1.0] * 63)
+    bad = linear_table(10.0)
+    bad[33] = float("nan")
+    with pytest.raises(MeasureError):
+        fm.calibrate_table(bad)
+    with pytest.raises(MeasureError):
+        fm.calibrate(lambda c: True, start=64)
+
+
+def test_trim_bits():
+    assert fm.trim_bits(32) == (0, 0, 0, 0, 0, 1)
+    assert fm.trim_bits(1) == (1, 0, 0, 0, 0, 0)
+    assert fm.trim_bits(45) == (1, 0, 1, 1, 0, 1)
+    for bad in (-1, 64, 3.0, True):
+        with pytest.raises(MeasureError):
+            fm.trim_bits(bad)
+
+
+def test_trim_figures():
+    t = linear_table(3.0, 5.0)
+    t[40] -= 2.0                   # one step of 7 mV, the next of 3 mV
+    r = fm.trim_figures(t)
+    assert r["step_mv"] == pytest.approx(7.0) and r["min_step_mv"] == pytest.approx(3.0)
+    assert r["reach_up_mv"] == pytest.approx(5.0 * 31)
+    assert r["reach_down_mv"] == pytest.approx(5.0 * 32)
+    assert r["range_mv"] == pytest.approx(5.0 * 31) and r["monotonic"]
+    # unequal reaches in the other order: the smaller one is the range
+    t2 = [v * (0.5 if c < 32 else 1.0) for c, v in enumerate(linear_table(0.0, 5.0))]
+    r2 = fm.trim_figures(t2)
+    assert r2["reach_down_mv"] == pytest.approx(80.0) and r2["range_mv"] == pytest.approx(80.0)
+    # a crossed trim: negative reaches, not monotonic
+    r3 = fm.trim_figures(list(reversed(linear_table(0.0, 5.0))))
+    assert r3["range_mv"] < 0 and not r3["monotonic"]
+    with pytest.raises(MeasureError):
+        fm.trim_figures([0.0] * 10)
+
+
+def test_trimmed_stats_worst_both_orders():
+    a = [{"die": 1, "trimmed_mv": 2.0, "timed_out": False},
+         {"die": 2, "trimmed_mv": -4.5, "timed_out": False},
+         {"die": 3, "trimmed_mv": 3.0, "timed_out": True}]
+    r = fm.trimmed_stats(a)
+    assert r["trimmed_worst_mv"] == 4.5 and r["trimmed_worst_die"] == 2 and r["timeouts"] == 1
+    r = fm.trimmed_stats(list(reversed(a)))
+    assert r["trimmed_worst_mv"] == 4.5 and r["trimmed_worst_die"] == 2
+    b = [{"die": 1, "trimmed_mv": -6.0, "timed_out": False},
+         {"die": 2, "trimmed_mv": 5.0, "timed_out": False}]
+    assert fm.trimmed_stats(b)["trimmed_worst_die"] == 1
+    assert fm.trimmed_stats(list(reversed(b)))["trimmed_worst_die"] == 1
+    with pytest.raises(MeasureError):
+        fm.trimmed_stats([{"die": 1, "trimmed_mv": None, "timed_out": False}])
+    with pytest.raises(MeasureError):
+        fm.trimmed_stats([])
+
+
+# ------------------------------------------------------------------ the draws
+
+def test_frontend_paths_and_draws():
+    devs = fm.frontend_paths()
+    paths = [d.path for d in devs]
+    assert all(p.startswith("xfe.") or p.startswith("xbias.") for p in paths)
+    bias = sorted(p for p in paths if p.startswith("xbias."))
+    assert bias == ["xbias.npeq1", "xbias.npeq2", "xbias.npfe", "xbias.npls"]
+    for need in ("xfe.xls.ntail_p", "xfe.xeq1.nin_n", "xfe.xeq2.nnc_p", "xfe.xtrim.nu5"):
+        assert need in paths
+    d1 = fm.frontend_draws(1, devices=devs)
+    # the same as the lane's table for die 1, and another die draws others
+    from kascaderx import mismatch
+    lane = mismatch.draws(1)
+    assert all(d1[p] == lane[p] for p in d1)
+    assert fm.frontend_draws(2, devices=devs) != d1
+    only = fm.frontend_draws(1, devices=devs, only=r"\.ntail")
+    assert set(only) == set(d1)
+    assert all((v == d1[p]) if ".ntail" in p else v == 0.0 for p, v in only.items())
+
+
+def test_deck_names_like_the_lane(tmp_path):
+    class R:
+        header = tmp_path / "h.spice"
+        netlist = tmp_path / "n.spice"
+        corner = "tt"
+        wsens = 1.0
+    deck = fm.write_trim_deck(R, tmp_path, "x", 0).read_text()
+    assert "\nXfe pad_p pad_n slc_p slc_n" in deck and "\nXbias iref" in deck
+    assert "Vtfe_5 tfe_5_s 0 {vdd}" in deck and "Vtfe_0 tfe_0_s 0 0" in deck

@@ -3,6 +3,7 @@
 *   ngspice -b benches/design/frontend_corner_tt.sp benches/design/frontend_cells.sp benches/design/frontend_ac.sp
 .include ../../cells/rx_term.sp
 .include ../../cells/lvl_shift.sp
+.include ../../cells/fe_trim.sp
 .include ../../cells/ctle_stage.sp
 .include ../../cells/bias_gen.sp
 .include ../../cells/slicer.sp

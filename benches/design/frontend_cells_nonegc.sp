@@ -8,6 +8,7 @@
 * (fe_ctle_nonegc.sp is not beside this file, so ngspice reads it from the folder the run starts from.)
 .include ../../cells/rx_term.sp
 .include ../../cells/lvl_shift.sp
+.include ../../cells/fe_trim.sp
 .include fe_ctle_nonegc.sp
 .include ../../cells/bias_gen.sp
 .include ../../cells/slicer.sp
