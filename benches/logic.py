@@ -252,7 +252,7 @@ def main():
     for case in cases:
         lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS, offsets_mv=case["offsets_mv"],
                          trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
-                         fe_offset_mv=fe_table(case))
+                         fe_table_mv=fe_table(case))
         try:
             r = train.run_case(runner, folder, lane, name=case["name"], boost_code=2,
                                max_words=MAX_WORDS, check_words=CHECK_WORDS)

@@ -3,7 +3,7 @@ the logic's bench, the lane's training and the link model's CDR run (kascaderx/m
 
     lane = BehavLane(pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                      offsets_mv=[de, do, ee, eo], trim_step_mv=1.46, ppm=0.0, rj_ps=0.3,
-                     seed=1, noise_mv=0.0, fe_offset_mv=None)
+                     seed=1, noise_mv=0.0, fe_table_mv=None)
     d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False, fe_code=32, tx_idle=False)
 
 What it models (all figures it uses come from its arguments, measured on the schematic by the
@@ -41,7 +41,7 @@ timing below):
   (63 -> 0 is one code later, not 63 codes earlier), and the phase runs on across the wrap: the
   phase tables are unwrapped into increasing order once, and every 64 codes of travel add 125 ps.
   So a clock that keeps moving later keeps skipping bits, as the transistor lane's would.
-- The front end's offset. fe_offset_mv is the front end's DC output offset at the slicer input,
+- The front end's offset. fe_table_mv is the front end's DC output offset at the slicer input,
   v(slc_p) - v(slc_n) in mV with the pads' differential at zero, as a 64-entry table indexed by
   its trim code tfe (bench ctle's die_frontend measures one; linear_fe_table() builds a straight
   one from the offset at the zero-trim code 32 and a step, a higher code lowering the offset, as
@@ -130,7 +130,7 @@ def unwrap_phases(table_ps, what="phase table"):
 class BehavLane:
     def __init__(self, pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                  offsets_mv=(0.0, 0.0, 0.0, 0.0), trim_step_mv=1.46, ppm=0.0, rj_ps=0.3, seed=1,
-                 noise_mv=0.0, fe_offset_mv=None):
+                 noise_mv=0.0, fe_table_mv=None):
         t = _floats(pulse_t, None, "pulse_t") * 1e12          # ps
         v = _floats(pulse_v, t.size, "pulse_v") * 1e3         # mV
         if t.size < 16 or np.any(np.diff(t) <= 0):
@@ -165,10 +165,10 @@ class BehavLane:
         self.noise_mv = float(noise_mv)
         if self.rj_ps < 0 or self.noise_mv < 0 or not math.isfinite(self.rj_ps + self.noise_mv):
             raise ValueError("rj_ps and noise_mv must be >= 0")
-        if fe_offset_mv is None:
-            self.fe_offset_mv = np.zeros(CODES)
+        if fe_table_mv is None:
+            self.fe_table_mv = np.zeros(CODES)
         else:
-            self.fe_offset_mv = _floats(fe_offset_mv, CODES, "fe_offset_mv")
+            self.fe_table_mv = _floats(fe_table_mv, CODES, "fe_table_mv")
         self._rng = np.random.default_rng(seed)
         seq = prbs.prbs7(prbs.PERIOD, prbs.DEFAULT_SEED)
         self._bits = np.array(seq, dtype=np.int8)
@@ -261,7 +261,7 @@ class BehavLane:
         else:
             if tx_idle:
                 v = np.zeros(16)                  # no data; the front end's offset still acts
-            v = v + self.fe_offset_mv[fe]
+            v = v + self.fe_table_mv[fe]
         if self.noise_mv > 0:
             v = v + self._rng.normal(0.0, self.noise_mv, 16)
         thr = np.concatenate([offs[self._slicer_d], offs[self._slicer_e]])

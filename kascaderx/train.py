@@ -18,8 +18,9 @@ The loop in the simulator (closed_loop) runs once a 2 GHz cycle, on ck2g's falli
 lane's demultiplexer launches its streams: it reads the codes at rx_logic's pins (interpolator
 code, four trims, the front end's trim tfe, cal) and its tx_idle pin, calls lane.step() with
 them (tx_idle high: the far-end transmitter idle, the lane's data zero; low: PRBS7) and drives
-the sixteen streams that it returns; ck2g samples them on its next rising edge. Registers are written and read through
-rx_logic's register port (rx_regs), one access a word; between accesses it polls STATUS.
+the sixteen streams that it returns; ck2g samples them on its next rising edge. Registers are
+written and read through rx_logic's register port (rx_regs), one access a word; between
+accesses it polls STATUS.
 
 Checks the trace carries (the logic bench judges them):
   - code_violations: an interpolator code or trim that changed other than right after its own
@@ -29,6 +30,9 @@ Checks the trace carries (the logic bench judges them):
     CDR_UPDATE_WORDS);
   - check: words compared after done, wrong bits, and the alignment found: every word must equal
     32 consecutive bits of lane.sent, each word following the last with no bit lost or repeated.
+  - idle_words: the first and last word (from the start of training) in which tx_idle was high
+    (None if never), idle_cycles and idle_data_ones: the 2 GHz cycles in that time and the ones
+    among their data decisions; tfe_trace: (word, tfe) at each change of the front end's trim.
 Traces: pd_trace, the loop's pd at each CDR update; one entry a word from the start of
 training: pi_trace (the code at the pins) and, where
 the lane offers sample_time_ps(), t_peak_ps and ui (the project's BehavLane does),

@@ -16,13 +16,16 @@
 // and it keeps the proportional dither (its step times the loop delay in updates) near one code.
 // Run: the logic bench (benches/logic.py: the RTL in Icarus, its loops closed around the
 // behavioural lane (model) with the tt pulse response tests/cases/pulse_tt.csv (schematic,
-// boost code 2), ideal interpolator tables, 0.3 ps rms jitter, one seed a case;
-// `signoff sim signoff/kascaderx.toml logic --corner tt`): the CDR step's lock indicator
-// passed 1.03 us after the step began at 0 ppm, 1.54 us at +300 and 1.28 us at -300 ppm; the
-// data sampling phase stayed within 0.125 UI of its mean over the last 512 words from 0.22 us
-// (0 ppm), 0.68 us (+300 ppm) and 0.44 us (-300 ppm) on; its largest distance from that mean
-// over those words was 0.035, 0.040 and 0.040 UI (2.2 to 2.5 ps, jitter included). With the
-// first pulse (boost code 3) the same bench gave 1.03 / 1.28 / 1.28 us.
+// boost code 2), ideal interpolator tables, 0.3 ps rms jitter, one seed a case, each case with
+// its front end's offset calibrated first (+40, -75, +117 mV at code 32);
+// `build/venv/bin/python benches/logic.py --dir build/h_logic/logic_final`): the CDR step's
+// lock indicator passed 1.03 us after the step began at 0 ppm, 1.54 us at +300 and 1.54 us at
+// -300 ppm; the data sampling phase stayed within 0.125 UI of its mean over the last 512 words
+// from 0.14 us (0 ppm), 0.75 us (+300 ppm) and 0.64 us (-300 ppm) on; its largest distance from
+// that mean over those words was 0.029, 0.039 and 0.036 UI (1.8 to 2.4 ps, jitter included).
+// Before the front end's step (no front-end offset, `signoff sim signoff/kascaderx.toml logic
+// --corner tt`) the same bench gave 1.03 / 1.54 / 1.28 us; with the first pulse (boost code 3)
+// 1.03 / 1.28 / 1.28 us.
 //
 // Latency: the code computed from word n (the 32 bits of 2 GHz cycles 4n..4n+3 at rx_logic's
 // stream inputs) is in force for every cycle of word n + CDR_LATENCY_WORDS on (it reaches the

@@ -163,12 +163,12 @@ def test_fe_offset_adds_to_every_slicer_input_when_idle():
     # Table +5 mV at code 32; slicers at +4 and +6 mV: the first pair 1, the second 0 (a factor of
     # 2 on the table or a swapped sign would give another answer).
     table = linear_fe_table(5.0, 6.0)
-    lane = lane_at(20.0, offsets_mv=[4.0, 6.0, 4.0, 6.0], fe_offset_mv=table)
+    lane = lane_at(20.0, offsets_mv=[4.0, 6.0, 4.0, 6.0], fe_table_mv=table)
     d, e = lane.step(0, fe_code=32, tx_idle=True)
     assert d == [1, 0] * 4 and e == [1, 0] * 4
     d, e = lane.step(0, fe_code=33, tx_idle=True)    # -1 mV: every slicer 0
     assert d == [0] * 8 and e == [0] * 8
-    lane = lane_at(20.0, offsets_mv=[-2.0, -0.5, -2.0, -0.5], fe_offset_mv=table)
+    lane = lane_at(20.0, offsets_mv=[-2.0, -0.5, -2.0, -0.5], fe_table_mv=table)
     d, e = lane.step(0, fe_code=33, tx_idle=True)    # -1 mV against -2 and -0.5 mV
     assert d == [1, 0] * 4 and e == [1, 0] * 4
 
@@ -177,17 +177,17 @@ def test_fe_offset_moves_data_decisions_the_right_way():
     # +-100 mV at the slicer (200 mV pulse): the front end's offset +150 mV makes every decision
     # 1, -150 mV every decision 0, and at the code where the table is 0 the bits come back.
     table = linear_fe_table(150.0, 6.0)              # 0 mV at code 57, -150 mV at code 82 (none)
-    lane = lane_at(20.0, fe_offset_mv=table)
+    lane = lane_at(20.0, fe_table_mv=table)
     d, _ = lane.step(0, fe_code=32)
     assert d == [1] * 8
     d, _ = lane.step(0, fe_code=57)
     assert d == lane.sent[lane.bit_index:lane.bit_index + 8]
-    lane = lane_at(20.0, fe_offset_mv=linear_fe_table(-150.0, 6.0))
+    lane = lane_at(20.0, fe_table_mv=linear_fe_table(-150.0, 6.0))
     d, _ = lane.step(0, fe_code=32)
     assert d == [0] * 8
     # +50 mV: the ones still pass, the zeros (-100 + 50 = -50 mV) still fail: data unchanged, and
     # a slicer at +60 mV now sees the ones (100 + 50) above it, not the zeros
-    lane = lane_at(20.0, offsets_mv=[60, 60, 60, 60], fe_offset_mv=linear_fe_table(50.0, 6.0))
+    lane = lane_at(20.0, offsets_mv=[60, 60, 60, 60], fe_table_mv=linear_fe_table(50.0, 6.0))
     d, _ = lane.step(0, fe_code=32)
     assert d == lane.sent[lane.bit_index:lane.bit_index + 8]
 
@@ -201,7 +201,7 @@ def test_idle_gives_zero_data_and_cal_shorts_the_front_end():
     assert d == lane.sent[lane.bit_index:lane.bit_index + 8]
     # with cal high the slicers' short is after the front end: its offset does not reach them
     lane = lane_at(20.0, offsets_mv=[-1.0, 1.0, -1.0, 1.0],
-                   fe_offset_mv=linear_fe_table(30.0, 6.0))
+                   fe_table_mv=linear_fe_table(30.0, 6.0))
     d, e = lane.step(0, cal=True)
     assert d == [1, 0] * 4 and e == [1, 0] * 4
     d, e = lane.step(0, tx_idle=True)                # idle: +30 mV above both
@@ -210,7 +210,7 @@ def test_idle_gives_zero_data_and_cal_shorts_the_front_end():
 
 def test_default_is_no_front_end_offset():
     a = lane_at(20.0, rj_ps=0.3, seed=5)
-    b = lane_at(20.0, rj_ps=0.3, seed=5, fe_offset_mv=[0.0] * 64)
+    b = lane_at(20.0, rj_ps=0.3, seed=5, fe_table_mv=[0.0] * 64)
     for code in (32, 0, 63):
         assert a.step(0, fe_code=code) == b.step(0)
 
@@ -219,7 +219,7 @@ def test_default_is_no_front_end_offset():
                                  [0.0] * 63 + [float("inf")], "abc", [[0.0] * 64, [0.0] * 64]])
 def test_garbled_fe_table_raises(bad):
     with pytest.raises(ValueError):
-        lane_at(20.0, fe_offset_mv=bad)
+        lane_at(20.0, fe_table_mv=bad)
 
 
 def test_bad_fe_code_or_idle_raises():
