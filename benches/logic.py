@@ -7,7 +7,8 @@ made by kascaderx/pulse.py), ideal interpolator tables (125/64 ps a code; the ed
 after the data clock), aperture 5 ps, random jitter 0.3 ps rms from a fixed seed a case, trim
 step 1.4 mV (the specification's limit is 1.5 mV), each slicer's offset as the case states, and
 the front end's output offset at the slicer input as a linear table of FE_STEP_MV = 6 mV a code
-(a stated figure: no measured trim table of the front end is committed yet), each case's offset
+(a stated figure: cells/fe_trim.sp states no measured step of its final sizing yet; an earlier
+sizing's largest steps were 5.4 / 6.9 mV at tt / ff, schematic, bench ctle), each case's offset
 at the zero-trim code 32 as it states. With that step the rule reaches offsets from -192 mV
 (code 0) to +186 mV (code 63) at code 32.
 
