@@ -13,12 +13,13 @@ from __future__ import annotations
 import argparse
 import math
 import pathlib
+import re
 import resource
 import sys
 
 import numpy as np
 
-from kascaderx import channel_check, measure, prbs, runenv
+from kascaderx import channel_check, measure, mismatch, prbs, runenv
 from kascaderx.measure import UI, MeasureError
 
 ROOT = runenv.ROOT
@@ -28,6 +29,11 @@ ROOT = runenv.ROOT
 # real logic (rtl/, in Icarus) finds when it trains around the link model built from this
 # corner's block runs. SLICERS orders the trim codes as the logic and the model do.
 SLICERS = ("tde", "tdo", "tee", "teo")
+
+# The sign-off lane is one die: die 1 of the mismatch table (kascaderx/mismatch.py; the
+# specification's section 8), every transistor of rx_lane with its own threshold draw, fixed here
+# before any run. make dies runs other dies through the same script (--die).
+DIE = 1
 
 N_BITS = 340                # PRBS7 bits sent: 64 settling, at least 254 compared, and margin
 LEAD_UI = 8                 # UIs of mid level before the first bit (defines the operating point)
@@ -58,9 +64,13 @@ def bits_of(code, width=6):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def write_deck(run, folder, codes, tstop=None):
+def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=False):
     """The lane's deck for `run`'s corner, wire-load scale (run.wsens) and `codes` (keys boost,
-    tde, tdo, tee, teo, pi); returns (deck path, bits sent, tx object, tstop, probes)."""
+    tde, tdo, tee, teo, tfe, pi); `draws` (mismatch.draws of a die: delvtrand by instance path
+    under rx_lane) goes onto every transistor of Xlane by `alter` before the analysis; `ic`
+    ({node: volts}) makes the transient start from those node voltages (`.ic`, `tran ... uic`)
+    instead of its own operating point; `op_only` writes the operating point alone, every node
+    printed (deck lane_op.sp). Returns (deck path, bits sent, tx object, tstop, probes)."""
     folder = pathlib.Path(folder)
     sent = prbs.prbs7(N_BITS, SEED)
     # The transmitter as B sources of time (the same PWL corners, no simulator breakpoints):
@@ -103,7 +113,7 @@ def write_deck(run, folder, codes, tstop=None):
              + ["ck2g", "ck500m"]]
     probes = ["v(xlane.slc_p)", "v(xlane.slc_n)", "v(ck2g)", "v(xlane.ckd)", "i(vdd)"] + \
         [f"v(d_{k})" for k in range(8)]
-    deck = folder / "lane.sp"
+    deck = folder / ("lane_op.sp" if op_only else "lane.sp")
     text = [
         f"* kascaderx lane, corner {run.corner}, PRBS7 seed {SEED:#x}, {N_BITS} bits",
         f".include {run.header}",
@@ -127,18 +137,53 @@ def write_deck(run, folder, codes, tstop=None):
         "Xlane " + " ".join(ports) + " rx_lane",
         *loads,
         f".save {' '.join(probes)}",
+        *(f".ic v({node})={val:.9g}" for node, val in (ic or {}).items()),
         ".control",
+        *(mismatch.alter_lines(draws, top="xlane") if draws else []),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
-        f"tran {T_STEP:g} {tstop:.6e} 0 {T_MAX:g}",
-        f"wrdata {folder / 'lane.txt'} {' '.join(probes)}",
+        *(["op", "print all"] if op_only else
+          [f"tran {T_STEP:g} {tstop:.6e} 0 {T_MAX:g}" + (" uic" if ic else ""),
+           f"wrdata {folder / 'lane.txt'} {' '.join(probes)}"]),
         "quit",
         ".endc",
         ".end",
     ]
     deck.write_text("\n".join(text) + "\n")
     return deck, sent, tx, tstop, probes
+
+
+def matched_ic(run, folder, codes):
+    """The node voltages of the matched lane's operating point on `codes` (no draws), from a run
+    of write_deck(op_only=True): {node: volts}. A die's lane starts its transient from them: with
+    every transistor's draw the lane's own operating point does not converge (the interpolators'
+    and clock buffers' draws defeat gmin and source stepping), while from the matched state the
+    die's circuit settles to its own within the lead-in (docs/notes/lane-die-operating-point.md)."""
+    deck = write_deck(run, folder, codes, op_only=True)[0]
+    text = runenv.ngspice(deck, run, pathlib.Path(folder) / "lane_op.log")
+    return parse_op_print(text)
+
+
+def parse_op_print(text):
+    """{node: volts} from ngspice's `print all` after `op` (lines `name = value`; branch currents,
+    named with '#', are left out). Fewer than 100 nodes is an error: the print is not the lane's."""
+    out = {}
+    for m in re.finditer(r"^\s*(\S+)\s*=\s*(\S+)\s*$", text, re.M):
+        name, word = m.groups()
+        if "#" in name:
+            continue
+        try:
+            val = float(word)
+        except ValueError as exc:
+            raise MeasureError(f"the operating point's node {name} reads '{word}'") from exc
+        if not math.isfinite(val):
+            raise MeasureError(f"the operating point's node {name} is not finite")
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        out[name] = val
+    if len(out) < 100:
+        raise MeasureError(f"the operating point printed {len(out)} nodes, not the lane's")
+    return out
 
 
 def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot=None):
@@ -232,11 +277,13 @@ def parse_codes(text):
     return codes
 
 
-def trained_codes(run, folder):
-    """Measure the blocks and run the link model at this corner (the bench `model`'s work), then
-    train the real logic around the model in Icarus. Returns (codes, model result, training)."""
+def trained_codes(run, folder, die=DIE):
+    """Measure the blocks and run the link model at this corner (the bench `model`'s work), with
+    die `die`'s block runs (its slicers' and front end's offsets, its interpolators as drawn),
+    then train the real logic around that model in Icarus. Returns (codes, model result,
+    training)."""
     from kascaderx import behav_lane, model, train
-    res = model.measure_and_model(run, pathlib.Path(folder) / "model")
+    res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die)
     lane = behav_lane.BehavLane(**res["lane_params"])
     tr = train.train(lane, pathlib.Path(folder) / "train", boost_code=res["boost_code"])
     if tr["status"] != "done":
@@ -255,6 +302,8 @@ def main(argv=None):
     ap.add_argument("--wsens", type=float, default=1.0,
                     help="wire-load scale of the equaliser output and slicer input nets, for the "
                     "block runs, the model and the lane (outside signoff only; make wire-sweep)")
+    ap.add_argument("--die", type=int, default=DIE,
+                    help=f"the die of the mismatch table (default {DIE}, the sign-off lane's; make dies)")
     ap.add_argument("--plot", help="write the eye plot here")
     ap.add_argument("--codes", help="a design run on these codes instead of trained ones "
                     "(boost=B,tde=T,tdo=T,tee=T,teo=T,pi=P); the bench never uses it")
@@ -264,16 +313,26 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if args.remeasure and not (args.codes and args.dir):
         ap.error("--remeasure needs the earlier run's --codes and --dir")
+    if args.die < 1:
+        ap.error("--die must be a whole number of 1 or more")
     run = runenv.bench_run(args.corner, args.dir or ROOT / "build" / "lane" / f"{args.corner}",
                            wsens=args.wsens)
     folder = run.folder
     model_eye = None
     print(f"wsens = {run.wsens:g}")
+    print(f"die = {args.die}")
+    draws = mismatch.draws(args.die)
+    fe_table = None
     if args.codes:
         codes = parse_codes(args.codes)
         print("codes_source = given (a design run, not a trained lane)")
     else:
-        codes, res, tr = trained_codes(run, folder)
+        codes, res, tr = trained_codes(run, folder, die=args.die)
+        # the die's own block runs (schematic), as the model and the training saw them
+        for sl, off in zip(SLICERS, res["die_slicer_offsets_mv"]):
+            print(f"slicer_raw_{sl[1:]}_mv = {off:.6g}")
+        fe_table = res["die_frontend_table_mv"]
+        print(f"frontend_raw_mv = {fe_table[32]:.6g}")
         model_eye = float(res["eye_height_mv"])
         print(f"model_eye_height_mv = {model_eye:.6g}")
         print(f"model_sample_phase_ps = {float(res['sample_phase_ps']):.6g}")
@@ -281,8 +340,13 @@ def main(argv=None):
         print(f"train_words = {tr['words']}")
     for key in ("boost", *SLICERS, "tfe", "pi"):
         print(f"code_{key} = {codes[key]}")
+    if fe_table is not None:
+        # the front end's output offset at the trained trim code, from the die's front-end run
+        print(f"frontend_trimmed_mv = {fe_table[codes['tfe']]:.6g}")
     chan = channel_check.channel_delay(run, folder)
-    deck, sent, tx, tstop, probes = write_deck(run, folder, codes)
+    # The die's transient starts from the matched lane's operating point (see matched_ic).
+    ic = None if args.remeasure else matched_ic(run, folder, codes)
+    deck, sent, tx, tstop, probes = write_deck(run, folder, codes, draws=draws, ic=ic)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if args.remeasure:
         # the earlier run's waveform (measure_lane refuses one that is missing or stops short)

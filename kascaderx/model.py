@@ -718,14 +718,16 @@ def cdr_update(state, pd, kp, ki, frac):
     return acc_new, integ_new, acc_new >> frac
 
 
-def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_tau_ps=None):
+def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_tau_ps=None,
+            fe_code=32):
     """The CDR loop closed around a behavioural lane (kascaderx/behav_lane.py) for `words`
     500 MHz words (4 cycles each) from CDR enable at start_code (the specification's section 6
     equations and the logic's header): the detector's vote sum over each word [A], an update
     every CDR_UPDATE_WORDS words with pd = the sign of the votes since the last update, and the
     code computed from word n in force for every cycle of word n + CDR_LATENCY_WORDS on. The
     lane takes a code on the call after the one it is given, so each call is given the code of
-    the next cycle (with a latency under 2 words the code comes one cycle late).
+    the next cycle (with a latency under 2 words the code comes one cycle late). fe_code is the
+    front end's trim code (held; the lane's fe_table_mv gives its offset).
     Returns per word: code, and the data clock's nominal sampling instant against
     centre_tau_ps (the data's centre, ps after a bit's launch), in UI in [-0.5, 0.5)."""
     frac, kp, ki = params["CDR_FRAC"], params["CDR_KP"], params["CDR_KI"]
@@ -742,14 +744,14 @@ def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_ta
             state["code"] = pending.pop(0)[1]
         return state["code"]
 
-    lane.step(start_code, list(trims))     # the enable: the start code into the lane's register
+    lane.step(start_code, list(trims), fe_code=fe_code)     # the enable: the start code in
     for w in range(words):
         current = code_at(w)
         d_all, e_all = [], []
         t_first = None
         for s in range(4):
             nxt = current if s < 3 else code_at(w + 1)
-            d, e = lane.step(nxt, list(trims))
+            d, e = lane.step(nxt, list(trims), fe_code=fe_code)
             if s == 0:
                 t_first = lane.sample_time_ps(lane.cycle - 1)
             d_all += d
@@ -789,8 +791,13 @@ def calibrate(lane, max_steps=64, start=32):
     the zero-trim code 32; its decision is the majority of its 16 decisions over one 500 MHz
     word (ties read low); if high (offset below zero) the code steps up by one, else down; the
     first code whose decision differs from the previous code's is the result; leaving 0..63 or
-    64 steps is a time-out. All four slicers step together, one step a word. Returns
-    {"trims": [4 codes], "failed": [4 bools], "trace": [[4 codes] a word], "words": n}."""
+    64 steps is a time-out. All four slicers step together, one step a word. Then the front end
+    (the logic's fe_cal, specification section 8), with cal low and the transmitter idle: its
+    decision is the majority of the word's 32 data decisions (more than 16 ones reads high; a
+    tie reads low), the same rule from its zero-trim code 32 (high: the output is above zero, a
+    higher code lowers it, so step up). Returns {"trims": [4 codes], "failed": [4 bools],
+    "trace": [[4 codes] a word], "words": n, "tfe": code, "fe_failed": bool, "fe_trace":
+    [codes a word]}."""
     codes = [start] * 4
     prev = [None] * 4
     done = [False] * 4
@@ -821,7 +828,20 @@ def calibrate(lane, max_steps=64, start=32):
     for i in range(4):
         if not done[i]:
             failed[i] = True
-    return {"trims": codes, "failed": failed, "trace": trace, "words": len(trace)}
+    from kascaderx.frontend_meas import calibrate as rule
+    fe_trace = []
+
+    def fe_decision(tfe):
+        ones = 0
+        for _ in range(4):
+            d, _e = lane.step(hold_code, list(codes), cal=False, fe_code=tfe, tx_idle=True)
+            ones += sum(d)
+        fe_trace.append(tfe)
+        return ones > 16
+
+    tfe, fe_failed, _ = rule(fe_decision, start=start, max_steps=max_steps)
+    return {"trims": codes, "failed": failed, "trace": trace, "words": len(trace) + len(fe_trace),
+            "tfe": tfe, "fe_failed": fe_failed, "fe_trace": fe_trace}
 
 
 def _need(d, keys, what):
@@ -1079,17 +1099,30 @@ def _cpu():
     return time.process_time() + ch.ru_utime + ch.ru_stime
 
 
-def measure_and_model(run, folder, log=None, **link_args):
+def measure_and_model(run, folder, log=None, die=None, **link_args):
     """Measure the blocks at run's corner and run the link model; returns a plain dict:
     the model's figures (see model.link), "boost_code", "pulse_t_s" and "pulse_v" (the pulse at
     the picked code), "ckd_phase_ps", "cke_phase_ps", "aperture_ps", "trim_step_mv",
     "residual_offset_mv", "frontend_offsets_mv", "pi_step_ps", "pi_inl_ps", "cdr_params",
-    "responses_summary", and "cpu_s" for each part (the channel's own run among them)."""
+    "responses_summary", and "cpu_s" for each part (the channel's own run among them).
+
+    With `die` (a die of the mismatch table, kascaderx/mismatch.py; bench `lane`), the model is
+    that die's (specification, section 8): its interpolators are measured as drawn (the light
+    run with the die's draws on rx_clocks), its four slicers' raw offsets and its front end's
+    output offset at each trim code (at the picked boost code) come from its own block runs, and
+    the behavioural lane that the logic trains around carries them; the result adds "die",
+    "die_slicer_offsets_mv" (de, do, ee, eo) and "die_frontend_table_mv" (64 codes). The pulse
+    responses, the slicer's step, sensitivity and aperture, and the budget's offsets stay those
+    of the matched design and of the 20-sample runs."""
     say = log or (lambda *a: None)
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     from kascaderx import pulse
     fns = {key: block_function(mod, name) for key, mod, name in BLOCKS}
+    draws = None
+    if die is not None:
+        from kascaderx import mismatch
+        draws = mismatch.draws(die)
     params = read_cdr_defaults()
     cpu = {}
     c0 = _cpu()
@@ -1103,9 +1136,23 @@ def measure_and_model(run, folder, log=None, **link_args):
     blocks = {}
     for key, _, name in BLOCKS:
         c0 = _cpu()
-        blocks[key] = fns[key](run, folder / key)
+        if key == "pi" and draws is not None:
+            # the die's interpolators as drawn: the light run with the draws of the blocks it
+            # holds (rx_clocks and bias_gen, by their rx_lane paths)
+            from kascaderx import pi_meas
+            blocks[key] = fns[key](run, folder / key, draws=pi_meas.deck_draws(draws, "light"))
+        else:
+            blocks[key] = fns[key](run, folder / key)
         cpu[key] = _cpu() - c0
         say(f"{key}.{name}: {cpu[key]:.0f} CPU s")
+    die_slicers = None
+    if die is not None:
+        from kascaderx import slicer_meas
+        c0 = _cpu()
+        got = slicer_meas.die_slicer_offsets(run, folder / "die_slicers", die)
+        die_slicers = [float(got[s]) for s in ("de", "do", "ee", "eo")]
+        cpu["die_slicers"] = _cpu() - c0
+        say(f"die {die} slicers' raw offsets {die_slicers} mV: {cpu['die_slicers']:.0f} CPU s")
     c0 = _cpu()
     out = link(resp, blocks["slicer"], blocks["frontend"], blocks["pi"], params, log=say,
                channel=channel, **link_args)
@@ -1136,6 +1183,17 @@ def measure_and_model(run, folder, log=None, **link_args):
         "aperture_ps": out["aperture_ps"], "offsets_mv": [0.0, 0.0, 0.0, 0.0],
         "trim_step_mv": out["trim_step_mv"], "ppm": 0.0, "rj_ps": RJ_PS, "seed": 1,
         "noise_mv": 0.0}
+    if die is not None:
+        from kascaderx import frontend_meas
+        c0 = _cpu()
+        fe = frontend_meas.die_frontend(run, folder / "die_frontend", die, code=code)
+        cpu["die_frontend"] = _cpu() - c0
+        table = [float(x) for x in fe["table_mv"]]
+        _arr(table, "the die's front-end trim table", 64)
+        say(f"die {die} front end at boost code {code}: {table[32]:+.1f} mV raw: "
+            f"{cpu['die_frontend']:.0f} CPU s")
+        out.update(die=int(die), die_slicer_offsets_mv=die_slicers, die_frontend_table_mv=table)
+        out["lane_params"].update(offsets_mv=list(die_slicers), fe_table_mv=table)
     return out
 
 
@@ -1151,7 +1209,8 @@ def training_run(out, offsets_mv=(9.0, -6.0, 3.0, -12.0), ppm=300.0, words=2500,
     cal = calibrate(lane)
     params = {k: int(v) for k, v in out["cdr_params"].items()}
     cdr = run_cdr(lane, params, words, start_code=0, trims=cal["trims"],
-                  centre_tau_ps=out.get("data_centre_tau_ps", out["eye_centre_tau_ps"]))
+                  centre_tau_ps=out.get("data_centre_tau_ps", out["eye_centre_tau_ps"]),
+                  fe_code=cal["tfe"])
     return {"cal": cal, "cdr": cdr, "offsets_mv": list(offsets_mv), "ppm": ppm}
 
 

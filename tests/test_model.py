@@ -438,3 +438,32 @@ def test_zero_run_bias_known():
         / (4 * UI) * 1e3, rel=0.02)
     with pytest.raises(model.ModelError):
         T.zero_run_bias(np.array([40000.0]), -82, (-2, 6))   # past the channel's run
+
+
+def _cal_lane(fe_offset_mv, step_mv=6.0, slicer_mv=(0.0, 0.0, 0.0, 0.0)):
+    from kascaderx.behav_lane import BehavLane, linear_fe_table
+    t = np.arange(0, 40 * 62.5, 0.5) * 1e-12
+    p = 0.2 * np.exp(-((t * 1e12 - 100.0) / 20.0) ** 2)
+    ph = [(c * 125.0 / 64) % 125.0 for c in range(64)]
+    return BehavLane(t, p, ph, [(x + 31.25) % 125.0 for x in ph], 5.0,
+                     offsets_mv=list(slicer_mv), trim_step_mv=1.46, rj_ps=0.0,
+                     fe_table_mv=linear_fe_table(fe_offset_mv, step_mv))
+
+
+@pytest.mark.parametrize("fe_mv, want", [(40.0, 39), (-75.0, 19), (0.0 + 3.0, 33), (-3.0, 31)])
+def test_calibrate_front_end_after_the_slicers(fe_mv, want):
+    """The front end's step (idle input, the data slicers' majority, the rule from 32): a
+    positive offset walks the code up, a negative one down, to the first toggle (6 mV a code:
+    +40 mV crosses zero between codes 38 and 39)."""
+    lane = _cal_lane(fe_mv)
+    lane.step(0)
+    cal = model.calibrate(lane)
+    assert cal["tfe"] == want and not cal["fe_failed"]
+    assert cal["fe_trace"][0] == 32 and cal["fe_trace"][-1] == want
+
+
+def test_calibrate_front_end_beyond_its_reach_times_out():
+    lane = _cal_lane(-250.0)
+    lane.step(0)
+    cal = model.calibrate(lane)
+    assert cal["fe_failed"] and cal["tfe"] == 0

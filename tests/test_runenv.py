@@ -23,10 +23,28 @@ def test_wsens_out_of_range_or_not_a_number_fails(tmp_path, bad):
 def test_lane_deck_carries_the_runs_wsens(tmp_path):
     from kascaderx import lane
     run = runenv.standalone("ff", tmp_path, wsens=2)
-    codes = {"boost": 2, "tde": 32, "tdo": 32, "tee": 32, "teo": 32, "pi": 11}
+    codes = {"boost": 2, "tde": 32, "tdo": 32, "tee": 32, "teo": 32, "tfe": 32, "pi": 11}
     deck = lane.write_deck(run, tmp_path, codes)[0]
     lines = deck.read_text().splitlines()
     assert ".param wsens=2" in lines and ".param wsens=1" not in lines
+    assert not any(line.startswith("alter ") for line in lines)
+
+
+def test_lane_deck_carries_the_die_and_the_trim_code(tmp_path):
+    """Every transistor's draw of the die goes in as an alter on Xlane's device before the
+    transient; the front end's trim code 20 (010100) reaches its six pins."""
+    from kascaderx import lane, mismatch
+    run = runenv.standalone("tt", tmp_path)
+    codes = {"boost": 1, "tde": 31, "tdo": 31, "tee": 31, "teo": 31, "tfe": 20, "pi": 54}
+    draws = mismatch.draws(1)
+    lines = lane.write_deck(run, tmp_path, codes, draws=draws)[0].read_text().splitlines()
+    alters = [line for line in lines if line.startswith("alter ")]
+    assert len(alters) == len(draws) > 1000
+    path = "xfe.xls.ntail_p"
+    assert f"alter @n.xlane.{path}[delvtrand] = {draws[path]:.6e}" in alters
+    assert lines.index(alters[-1]) < next(i for i, x in enumerate(lines) if x.startswith("tran "))
+    levels = {k: next(x for x in lines if x.startswith(f"Vtfe_{k} ")).split()[-1] for k in range(6)}
+    assert [levels[k] != "0" for k in range(6)] == [False, False, True, False, True, False]
 
 
 def test_bench_run_outside_signoff_needs_a_corner(tmp_path, monkeypatch):
@@ -52,3 +70,32 @@ def test_lane_remeasure_of_a_missing_waveform_fails(tmp_path, monkeypatch):
     with pytest.raises(lane.MeasureError):
         lane.main(["--corner", "tt", "--dir", str(tmp_path), "--remeasure",
                    "--codes", "boost=1,tde=31,tdo=31,tee=31,teo=31,pi=54"])
+
+
+def test_parse_op_print_reads_nodes_and_refuses_garbled():
+    from kascaderx import lane
+    from kascaderx.measure import MeasureError
+    text = "\n".join([f"v(xlane.n{k}) = {0.001 * k:.6e}" for k in range(120)]
+                     + ["vdd#branch = -1.4e-03", "slc_p = 5.0e-01", "No. of Data Rows : 1"])
+    got = lane.parse_op_print(text)
+    assert got["xlane.n7"] == pytest.approx(0.007) and got["slc_p"] == 0.5
+    assert "vdd#branch" not in got and len(got) == 121
+    with pytest.raises(MeasureError):
+        lane.parse_op_print(text + "\nv(x) = nan")
+    with pytest.raises(MeasureError):
+        lane.parse_op_print(text + "\nv(x) = 1.2.3")
+    with pytest.raises(MeasureError):
+        lane.parse_op_print("v(a) = 1.0\nv(b) = 2.0\n")
+
+
+def test_lane_deck_from_given_node_voltages(tmp_path):
+    from kascaderx import lane
+    run = runenv.standalone("tt", tmp_path)
+    codes = {"boost": 1, "tde": 31, "tdo": 31, "tee": 31, "teo": 31, "tfe": 32, "pi": 54}
+    lines = lane.write_deck(run, tmp_path, codes, ic={"xlane.slc_p": 0.51})[0].read_text().splitlines()
+    assert ".ic v(xlane.slc_p)=0.51" in lines
+    assert any(x.startswith("tran ") and x.endswith(" uic") for x in lines)
+    op = lane.write_deck(run, tmp_path, codes, op_only=True)[0]
+    assert op.name == "lane_op.sp"
+    text = op.read_text().splitlines()
+    assert "op" in text and "print all" in text and not any(x.startswith("tran ") for x in text)

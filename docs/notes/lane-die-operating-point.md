@@ -1,0 +1,23 @@
+# The die's lane did not find its operating point
+
+**Symptom.** The lane's deck with every transistor's draw of die 1 (kascaderx/mismatch.py, an
+`alter` a device before the transient; 1776 devices) stopped before its first time point at tt:
+"Transient op failed, timestep too small" after dynamic gmin stepping, true gmin stepping and
+source stepping had all failed. The same deck without the draws found its operating point by
+dynamic gmin stepping in 28 s; with every draw scaled by 0.01 it needed source stepping (93 to
+115 s). Design runs in build/me/ (not committed), 2026-12-20, each a 100 ps transient.
+
+**Where.** The draws of one group of blocks at a time, the rest matched: the demultiplexers
+(881 devices) 87 s, the front end and bias 89 s, the four slicers 110 s, each converged; rx_clocks
+failed, and within it both the interpolator slices alone and the four clock buffers alone (16
+devices) failed, while the div2 chain alone converged. The clock buffers' inputs sit near their
+switching threshold at the operating point (the slices' outputs at the instant t = 0), a
+high-gain point where a threshold draw of a few millivolts moves the solution far, and gmin
+stepping cannot follow it there.
+
+**Fix.** A die's transient starts from the matched lane's operating point on the same codes:
+one `op` of the matched deck (every node printed, lane.matched_ic), its node voltages as `.ic`,
+and `tran ... uic`. The draws then move each block to its own state within the lead-in (8 UI of
+mid level and 64 settling bits before the compared window): at tt the die's run of 600 ps from
+the matched state showed the slicer input's offset settled by 200 ps, and its clock running.
+The matched operating point costs about 25 CPU s a lane.
