@@ -42,8 +42,11 @@
 * 07:30, 16-fin input pair; clock low), schematic, ngspice, design figures:
 *   8 GHz peaking over DC, codes 0, 1, 2, 3 (benches/ctle.py, kascaderx/frontend_meas.py), with
 *   the level shifter's low-frequency shelf (cells/lvl_shift.sp), 2026-12-19:
-*     tt 9.0, 10.9, 14.2, 19.0 dB; ss 9.6, 11.3, 14.2, 18.4 dB; ff 7.1, 8.8, 12.1, 17.2 dB
-*     (before the shelf: tt 6.2, 8.0, 11.4, 16.2; ss 7.0, 8.6, 11.5, 15.7; ff 4.3, 6.0, 9.3, 14.3).
+*     tt 8.6, 10.5, 13.8, 18.6 dB; ss 9.0, 10.7, 13.6, 17.7 dB; ff 6.8, 8.5, 11.9, 17.0 dB with
+*     the long tails and the front end's offset trim (build/h_fe/final_*, 2026-12-20);
+*     tt 9.0, 10.9, 14.2, 19.0 dB; ss 9.6, 11.3, 14.2, 18.4 dB; ff 7.1, 8.8, 12.1, 17.2 dB before
+*     them (before the shelf: tt 6.2, 8.0, 11.4, 16.2; ss 7.0, 8.6, 11.5, 15.7; ff 4.3, 6.0, 9.3,
+*     14.3).
 *   Full-swing pulse through the channel (benches/design/frontend_pulse.py, each corner, before
 *   the level shifter's shelf; the link model's own runs give the figures with it),
 *   peak-distortion eye p(t0) - sum |p(t0 + k UI)| at the best phase, codes 0, 1, 2, 3:
@@ -55,10 +58,11 @@
 *     (frontend_pulse.py --clocked, tt only): 178, 198, 198, 134 mV (codes 1 and 2 within 0.5 mV,
 *     code 1 the larger); the clock's kickback that the difference of the two runs leaves costs
 *     about 14 mV at the best code.
-*   Low-frequency gain from the pads (benches/ctle.py, with the shelf): -0.2 dB at code 0 down to
-*   -9.1 dB at code 3 (tt); -2.8 to -10.6 dB (ss); +1.2 to -8.2 dB (ff).
-*   Output offset over the 20-seed mismatch run: see rx_frontend and
-*   docs/notes/frontend-offset.md (the stages' split tails carry most of it).
+*   Low-frequency gain from the pads (benches/ctle.py, with the shelf, the long tails and the
+*   trim): -0.3 dB at code 0 down to -9.2 dB at code 3 (tt); -2.6 to -10.5 dB (ss); +0.8 to -8.6 dB
+*   (ff) (before the long tails: -0.2 to -9.1, -2.8 to -10.6, +1.2 to -8.2 dB).
+*   Output offset over the 20-sample mismatch run, raw and trimmed: see rx_frontend and
+*   docs/notes/frontend-offset.md.
 * Negative capacitance (the design's technique): Nnc_p, Nnc_n (nmos_slvt, 4 fins) cross-coupled on
 * out_p, out_n, each source with its own tail (Nnct_p, Nnct_n, l=40n, 5 fins, 20.4 uA at tt from
 * the same diode; l=80n with 8 fins left 23 mV of saturation margin at ss, l=40n with 5 fins 42 mV,
@@ -78,7 +82,8 @@
 * 1.6 fF, 15.9 dB at 2.0 fF (kascaderx/frontend_meas.py peaking on copies of this cell); 2.0 fF
 * would cancel more than stage 1's node holds.
 * Its effect (benches/negcap.py: the front end at code 3 with these cells against a copy without
-* the block, the four real slicers as load, with the level shifter's shelf): 8 GHz peaking
+* the block, the four real slicers as load, with the level shifter's shelf, before the long
+* tails and the front end's trim): 8 GHz peaking
 * 19.0 dB with, 15.9 dB without at tt, 18.4 / 14.7 dB at ss; bandwidth above the peak 17.0 /
 * 16.3 GHz at tt (before the shelf: 16.2 / 13.1 dB at tt, 15.7 / 12.0 dB at ss).
 * See docs/notes/frontend-negative-capacitance.md.

@@ -59,8 +59,20 @@
 *   0.7 fF wire.
 *
 * Step and reach at the slicer input (bench ctle, kascaderx/frontend_meas.py trim_sweep: the
-* front end with its lane load, no mismatch, every trim code; schematic, ngspice): see
-* levels/rx_frontend.sp, where the figures of every corner and boost code are.
+* front end with its lane load, no mismatch, all 64 codes at each boost code; schematic, ngspice,
+* build/h_fe/final_tt, final_ss, final_ff): largest adjacent step / smaller reach from code 32
+* (the reach to code 63; the reach to code 0 is one step more), mV:
+*   boost code    0              1              2              3
+*   tt        4.53 / 133.4   3.75 / 111.7   2.67 / 80.6    1.63 / 49.6
+*   ss        3.38 / 100.2   2.86 / 85.4    2.12 / 63.9    1.36 / 41.4
+*   ff        5.67 / 165.1   4.64 / 137.4   3.23 / 97.4    1.92 / 58.4
+* Every table monotonic; at boost code 0 the steps run from 3.91 / 2.95 / 4.71 mV (at 7 -> 8, 7 ->
+* 8, 0 -> 1) to 4.53 / 3.38 / 5.67 mV (at 32 -> 33, where the stages after the trim, balanced,
+* have their highest gain; toward the ends of the range they begin to compress). The
+* step falls with the boost code as the low-frequency gain after the level shifter does. Over the
+* 20-sample mismatch run at boost code 0 the largest raw offset is 59.3 / 43.0 / 75.9 mV, so the
+* reach is 2.2 to 2.3 times it (1.33 times asked), and the rule leaves 4.4 / 4.1 / 6.1 mV at most,
+* no sample timing out.
 *
 * Input condition of its calibration: the far-end transmitter idle. The calibration reads the
 * front end's output offset through the calibrated data slicer with the pads' differential at

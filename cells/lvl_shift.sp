@@ -13,14 +13,26 @@
 * (docs/notes/frontend-offset.md: 20 fins at l=20n left 65 mV of the 87 mV sigma at the slicer
 * input from this stage). Four times the length and twice the fins (8 for the diode) leave gm/Id
 * about where it was (14.4 against 14.1 /V, operating points of the two forms at tt, 20 uA into
-* the diode), and cut each tail's threshold sigma from 6.7 mV to 2.6 mV. Tails 34 fins rather than 40 (85
-* rather than 100 uA) because the trim's 12.5 uA a side now flows in the loads too: the output
-* common mode stays at 0.51 V. Between
-* the two sources, in series: Rda_p 4.05 kOhm, Rdb 5 kOhm with Cdb 150 fF across it, Rda_n 4.05 kOhm
-* (no dc current flows in them, so the sources sit at the same dc level and they change no
-* operating point). Above about 1 GHz Cdb shorts Rdb and the pair sees 8.1 kOhm: gain
-* 2 Rl / (8.1 kOhm + 2/gm), about 0.46 (-6.8 dB) at tt, as without Rdb. At low frequency it sees
-* 13.1 kOhm: 3.9 dB less (calculated, 2/gm = 0.6 kOhm from that gain). So the stage is a
+* the diode), and cut each tail's threshold sigma from 6.7 mV to 2.6 mV. Tails 34 fins rather
+* than 40 (85 rather than 100 uA) because the trim's 12.5 uA a side now flows in the loads too:
+* the output common mode stays at 0.51 V.
+* Between the two sources, in series: Rda_p 3.8 kOhm, Rdb 4.35 kOhm with Cdb 172 fF across it,
+* Rda_n 3.8 kOhm (no dc current flows in them, so the sources sit at the same dc level and they
+* change no operating point). Each half of it is in parallel with its tail's output resistance,
+* which the longer tails raised from about 28 kOhm to 43 kOhm (from the stage's DC gain at code
+* 3, frontend_op.sp's transfer at 50 mV: 0.331 with the first tails, 0.309 with the long ones on
+* the first cut's Rda 4.05 kOhm, Rdb 5 kOhm, Cdb 150 fF, and 0.330 with these); the resistors were
+* scaled so that both halves see what they saw, Rdb Cdb kept at 0.75 ns. Above about 1 GHz Cdb
+* shorts Rdb and the pair sees 7.6 kOhm, at low frequency 12 kOhm (each with the tails' output
+* resistance across its halves): about 3.9 dB less gain at low frequency (calculated for the
+* first cut, whose high-frequency gain was about 0.46, -6.8 dB, at tt). The full-swing pulse at
+* tt (kascaderx/pulse.py responses, lane load; peak-distortion eye over cursors -2 .. +20 at the
+* best phase, build/h_fe/pulse_*): before the trim and the long tails / now, code 1: eye 269.3 /
+* 257.4 mV, main cursor 323.4 / 312.2 mV, settled swing 397.7 / 392.2 mV; code 2: eye 247.3 /
+* 242.0 mV, main cursor 281.3 / 275.4 mV (the long tails on the first cut's resistors: 249.0 and
+* 235.2 mV). The rest of the drop is in the main cursor more than in the settled swing (-3.5 %
+* against -1.4 % at code 1), at high frequency, where the trim's 0.8 to 1.4 fF a side on these
+* outputs and the pair's 7 % lower gm at 85 uA act (the two not run apart). So the stage is a
 * low-frequency shelf, zero 1 / (2 pi Rdb Cdb) = 0.21 GHz, pole 0.33 GHz at tt (calculated): it
 * takes off the pulse the slowly decaying part of its tail that the two 2 GHz equaliser zeros
 * leave (the channel's skin-effect tail, about 2 to 30 UI after the main cursor). That tail is
@@ -32,7 +44,8 @@
 *   Rdb 4 kOhm, Cdb 180 fF: 242 / 271 mV (11 %), 13 mV;
 *   Rdb 5 kOhm, Cdb 100 fF: 230 / 252 mV (9 %), 11 mV (Rdb Cdb too short);
 *   Rdb 5 kOhm, Cdb 150 fF: 248 / 272 mV (9 %), 7 mV: the values taken;
-*   Rdb 6 kOhm, Cdb 120 fF: 244 / 263 mV (7 %), 3 mV, the PRBS7 eye already falling.
+*   Rdb 6 kOhm, Cdb 120 fF: 244 / 263 mV (7 %), 3 mV, the PRBS7 eye already falling
+*   (these with the first tails, l=20n, and Rda 4.05 kOhm: see above for the values now).
 * With the values taken, ss and ff (Rdb Cdb moves by 0.72x to 1.32x over rfac and cfac): 212 / 228
 * mV (7 %) and 223 / 238 mV (6 %). The settled swing at the slicer input falls 2.0 dB (379 to 302 mV
 * at tt, code 2: the later stages compress less). The front end's gain from the pads at DC falls
@@ -61,10 +74,10 @@ Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 ps
 Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Rl_p vdd out_p {2000*rfac}
 Rl_n vdd out_n {2000*rfac}
-Rda_p sp xd_p {4050*rfac}
-Rdb xd_p xd_n {5000*rfac}
-Cdb xd_p xd_n {150f*cfac}
-Rda_n xd_n sn {4050*rfac}
+Rda_p sp xd_p {3800*rfac}
+Rdb xd_p xd_n {4350*rfac}
+Cdb xd_p xd_n {172f*cfac}
+Rda_n xd_n sn {3800*rfac}
 Cw_in_p in_p vss 0.15f
 Cw_in_n in_n vss 0.15f
 Cw_out_p out_p vss 0.15f

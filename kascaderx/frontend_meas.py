@@ -421,6 +421,8 @@ class TrimSim:
         if key not in self.cache:
             self.set_boost(boost)
             self.set_trim(int(trim))
+            # no earlier point's vectors are left to print should this op fail silently
+            self.s.cmd("destroy all")
             self.s.cmd("op")
             voff, vcm = read_point(self.s.cmd("print v(slc_p) v(slc_n)"))
             self.cache[key] = voff * 1e3

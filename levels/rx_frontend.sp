@@ -6,6 +6,15 @@
 * low-frequency gain) -> ctle_stage Xeq1 (code b1_1 b1_0) -> ctle_stage Xeq2 (code b2_1 b2_0) ->
 * out_p, out_n, the equaliser output, which is the slicer input net in rx_lane. Bias currents
 * ib_ls, ib_eq1, ib_eq2 come from bias_gen (about 20 uA each at tt, resistor referenced).
+* Offset trim: fe_trim Xtrim (cells/fe_trim.sp), a 6-bit differential current DAC on the level
+* shifter's outputs ls_p, ls_n, code tfe_5 .. tfe_0 (offset binary, zero-trim code 32; a higher
+* code lowers v(out_p) - v(out_n)), its unit currents mirrored from the level shifter's own bias
+* diode (ib_ls), so no port of bias_gen is added. Calibration condition: the far-end transmitter
+* idle, so that the pads' differential is zero (AC-coupled link, rx_term sets their common mode);
+* the slicers are calibrated first (their cal high), then the front end with their cal low,
+* decided by the calibrated data slicer. Why no switch across the pads does it: cells/fe_trim.sp
+* (a switch the pads can afford, about 9 Ohm, leaves about 91 mVppd of a live 600 mVppd
+* transmitter across them).
 *
 * Wires between blocks (explicit capacitors to vss, not scaled by cfac), at about 0.18 fF/um for a
 * minimum-width middle-metal wire with its neighbours, the blocks in a row from the pads:
@@ -18,16 +27,27 @@
 *     across the four slicers on top of it)
 *
 * Figures (schematic, ngspice; lane load: the four slicers of cells/slicer.sp, clock low, and the
-* lane's slicer net wire). 8 GHz peaking over DC at code 3 (benches/ctle.py, with the level
-* shifter's low-frequency shelf): 19.0 dB (tt), 18.4 dB (ss), 17.2 dB (ff); at codes 0..2, and the
-* full-swing pulse's peak-distortion eye at
-* each code, in cells/ctle_stage.sp. Low-frequency gain from the pads (benches/ctle.py) at code 3:
-* -9.1 dB (tt), -10.6 dB (ss), -8.2 dB (ff); at code 0: -0.2 dB (tt), -2.8 dB (ss), +1.2 dB (ff).
-* Output common mode 0.50 V (tt), 0.48 V (ss), 0.52 V (ff) (benches/design/frontend_op.sp, first
-* cut; the offset runs of kascaderx/frontend_meas.py read 0.51 V at tt). Output offset over the
-* 20-seed mismatch run at code 0 (benches/ctle.py): largest 178.7, 128.5, 196.1 mV and sigma
-* 89.9, 63.5, 106.3 mV at tt, ss, ff, far above what the slicers' calibration can see
-* (docs/notes/frontend-offset.md).
+* lane's slicer net wire; bench ctle, benches/ctle.py, run standalone on these cells into
+* build/h_fe/final_tt, final_ss, final_ff, 2026-12-20):
+*   8 GHz peaking over DC at code 3: 18.6 dB (tt), 17.7 dB (ss), 17.0 dB (ff) (19.0 / 18.4 / 17.2
+*   before the long tails and the trim); codes 0..2 and the pulse in cells/ctle_stage.sp and
+*   cells/lvl_shift.sp. Low-frequency gain from the pads at code 3: -9.2 dB (tt), -10.5 dB (ss),
+*   -8.6 dB (ff); at code 0: -0.3 dB (tt), -2.6 dB (ss), +0.8 dB (ff).
+*   Output common mode, no mismatch, boost code 0, trim code 32: 0.501 V (tt), 0.476 V (ss),
+*   0.519 V (ff); over the 20 samples 0.471 to 0.535 V (tt), 0.453 to 0.501 V (ss), 0.484 to
+*   0.559 V (ff).
+*   Output offset over the 20-sample mismatch run (sample k = die k of kascaderx/mismatch.py, the
+*   draws of xfe.* and bias_gen's front-end branch), boost code 0:
+*     raw, trim code 32: largest 59.3 / 43.0 / 75.9 mV, sigma 31.1 / 23.5 / 37.0 mV, mean 7.3 /
+*     6.0 / 8.3 mV at tt / ss / ff (largest 178.7 / 128.5 / 196.1 mV, sigma 89.9 / 63.5 / 106.3 mV
+*     before the tails and the bias mirrors were lengthened: docs/notes/frontend-offset.md);
+*     trimmed, at the code the calibration rule finds: largest 4.4 / 4.1 / 6.1 mV, no time-out.
+*   The trim with no mismatch (largest adjacent step / smaller reach from code 32), mV:
+*     boost code    0              1              2              3
+*     tt        4.53 / 133.4   3.75 / 111.7   2.67 / 80.6    1.63 / 49.6
+*     ss        3.38 / 100.2   2.86 / 85.4    2.12 / 63.9    1.36 / 41.4
+*     ff        5.67 / 165.1   4.64 / 137.4   3.23 / 97.4    1.92 / 58.4
+*   every table monotonic; the reach at boost code 0 is 2.2 to 2.3 times the largest raw offset.
 .subckt rx_frontend pad_p pad_n out_p out_n b1_0 b1_1 b2_0 b2_1
 + tfe_0 tfe_1 tfe_2 tfe_3 tfe_4 tfe_5 ib_ls ib_eq1 ib_eq2 vdd vss
 Xterm pad_p pad_n vdd vss rx_term

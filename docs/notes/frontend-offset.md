@@ -1,39 +1,67 @@
-# Front end: output offset over the mismatch run far above what the slicers can absorb
-
-Not fixed yet; this note records the figures and what they point to.
+# Front end: output offset over the mismatch run, reduced by design and calibrated
 
 **Symptom.** The front end's own output offset (termination to the slicer input net, the four
 slicers as load, delvtrand on every transistor of lvl_shift, both ctle_stage instances and
-bias_gen's front-end branch, 20 seeds; benches/ctle.py, kascaderx/frontend_meas.py
-offset_mismatch, boost code 0, schematic):
+bias_gen's front-end branch, 20 samples, boost code 0; bench ctle, schematic) was far larger than
+what the slicers' calibration can see: calibration shorts each slicer's input and trims that
+slicer alone.
 
 | corner | largest (mV) | sigma (mV) |
 |---|---|---|
-| tt | 176.7 | 87.2 |
-| ss | 127.3 | 61.3 |
-| ff | 193.1 | 103.4 |
+| tt | 178.7 | 89.9 |
+| ss | 128.5 | 63.5 |
+| ff | 196.1 | 106.3 |
 
-At tt at the other codes (offset_mismatch with code=1, 2, 3; 20 seeds each): sigma 76.9 mV at
-code 1, 61.6 mV at code 2, 45.8 mV at code 3 (largest 162.3, 139.6, 113.3 mV). Calibration
-shorts each slicer's input and trims that slicer alone, so none of this is calibrated away, and
-the full-swing pulse's peak-distortion eye is about 130 to 195 mV (half of it each side of zero).
+(first release's cells; the draws then came from one random stream a seed over mismatched copies
+of the subcircuits, not from the draw table.)
 
 **Cause.** Split tails. Every stage (level shifter and both equaliser stages) has one tail
 transistor a side so that its degeneration resistor carries no DC; a threshold difference
 between the two tails is a current difference that flows in the load resistors. With mismatch on
-one group of devices at a time (offset_mismatch with only=, the same draws with the others set to
-zero; tt, code 0, sigma over the same 20 seeds): the three stages' signal tails 76.0 mV, input
-pairs 29.1 mV, negative-capacitance pairs with their tails 15.0 mV, bias branch 0.0 mV (it moves
-both sides of a stage alike); by block: level shifter 65.2 mV, stage 1 38.2 mV, stage 2 15.1 mV (the level shifter's own offset passes through both
-stages' low-frequency gain, 9.4 dB at code 0).
+one group of devices at a time (tt, code 0, same 20 seeds): the three stages' signal tails 76.0
+mV of the 87 mV sigma, input pairs 29.1 mV, negative-capacitance pairs with their tails 15.0 mV;
+by block: level shifter 65.2 mV, stage 1 38.2 mV, stage 2 15.1 mV (the level shifter's offset
+passes through both stages' low-frequency gain, 9.4 dB at code 0). A tail pair at l=80 nm on a
+copy of the cells gave 49.6 mV of sigma.
 
-**Tried.** Tails and their mirror diodes at l = 80 nm (same fins, a quarter of the threshold
-variance), on a copy of the cells run through peaking and offset_mismatch at tt, code 0: sigma
-49.6 mV, largest 113.5 mV, with 8 GHz peaking 0.2 dB lower and the output common mode 16 mV
-higher. Its saturation margins at ss and its pulse response were not run, and it is not in the
-cells.
+**Fix, by design first.**
+- The tails and their diodes of lvl_shift and ctle_stage at l=80n with twice the fins (lvl_shift:
+  diode 8 fins, tails 34 fins; ctle_stage: diode 8, tails 32), about the same gm/Id, each tail's
+  threshold sigma 2.6 to 2.7 mV instead of 6.7 / 7.5 mV. The negative-capacitance tails at l=40n,
+  5 fins (docs/notes/frontend-negcap-tail-headroom.md). The level shifter's degeneration was
+  rescaled for the tails' higher output resistance (docs/notes/frontend-shifter-tail-gain.md).
+- bias_gen's front-end mirrors (Npfe, Npls, Npeq1, Npeq2) at l=80n, 20 fins, Rref 18.2 kOhm: their
+  mismatch moved a whole die's front-end current and with it the trim's step
+  (docs/notes/frontend-trim-step-spread.md).
 
-**What it needs.** An offset correction that the lane's training can close: a trim current on
-the level shifter's loads set with the pads' differential held at zero (the AC coupling lets
-a slow DC loop around the front end do the same without training), or tails far larger than the
-signal path can carry at these currents.
+**Fix, then calibration.** cells/fe_trim.sp: a 6-bit differential current DAC on the level
+shifter's loads, offset binary, zero-trim code 32, a higher code lowering the output; its units
+mirror the level shifter's own bias diode, so the step follows the tail current whose mismatch it
+cancels. Calibrated with the far-end transmitter idle (the pads' differential zero in the
+AC-coupled link), after the slicers, decided by the calibrated data slicer, by the slicers' rule.
+Why no switch across the pads does it: cells/fe_trim.sp, "Input condition".
+
+**Bench.** benches/ctle.py and kascaderx/frontend_meas.py now take the draws from the draw table
+(kascaderx/mismatch.py): sample k is die k, k = 1 .. 20, the draws of die k's `xfe.*` devices and
+of bias_gen's front-end branch, applied by `alter` to a deck whose instances are named like the
+lane's (Xfe, Xbias), one ngspice session a sample, each code an `alter` and an `op`.
+
+**Figures** (bench ctle standalone on the final cells, `KASCADERX_JOBS=1 build/venv/bin/python
+benches/ctle.py --corner C --dir build/h_fe/final_C`, schematic, 2026-12-20; boost code 0):
+
+| corner | raw largest / sigma / mean (mV) | trimmed largest (mV) | time-outs | step / range, no mismatch (mV) | peaking code 3 (dB) | common mode (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 59.3 / 31.1 / 7.3 | 4.4 | 0 | 4.53 / 133.4 | 18.6 | 0.501 | 109 |
+| ss | 43.0 / 23.5 / 6.0 | 4.1 | 0 | 3.38 / 100.2 | 17.7 | 0.476 | 106 |
+| ff | 75.9 / 37.0 / 8.3 | 6.1 | 0 | 5.67 / 165.1 | 17.0 | 0.519 | 101 |
+
+CPU: the bench's user time (`/usr/bin/time`) on a machine shared with other runs; of it, ngspice
+for peaking 2.5 / 2.4 / 2.1 s, for the 20 samples 42 / 41 / 37 s and for the trim sweeps at the
+four boost codes 64 / 63 / 62 s. Step and range at every boost code: levels/rx_frontend.sp and
+cells/fe_trim.sp. The largest raw offset is a third (tt, ss) to two fifths (ff) of what it was; the trim's reach is 2.2 to 2.3
+times the largest raw offset; no sample's calibration timed out.
+
+**Fault.** tests/faults/frontend_trim_polarity.patch crosses the trim's outputs at its instance.
+Bench ctle at tt on a worktree of commit 61180c2 with the patch (build/h_fe/fault_tt):
+frontend_offset_trimmed_mv = 206.0, frontend_cal_timeouts = 20 (every sample walks to code 0 or
+63), against 10 mV for the row.
