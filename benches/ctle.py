@@ -53,7 +53,7 @@ def main(argv=None):
         fig[f"f_peak_code{code}_ghz"] = r["f_peak_ghz"]
         fig[f"dc_gain_code{code}_db"] = r["dc_gain_db"]
     fig["peaking_db"] = fig["peaking_code3_db"]
-    fig["cpu_peaking_s"] = fm._cpu_children()
+    fig["cpu_peaking_s"] = fm.cpu_children()
     off = fm.offset_mismatch(run, folder / "mismatch", seeds=fm.SAMPLES)
     fig["frontend_offset_mv"] = off["worst_mv"]
     fig["frontend_offset_sigma_mv"] = off["sigma_mv"]

@@ -55,6 +55,7 @@ from __future__ import annotations
 import math
 import pathlib
 import re
+import resource
 
 import numpy as np
 
@@ -453,8 +454,9 @@ def _sample(run, folder, die, code, devices, only):
     return out
 
 
-def _cpu_children():
-    import resource
+def cpu_children():
+    """CPU seconds (user + system) of this process's finished child processes (the ngspice
+    runs and sessions), for the bench's report of each part's cost."""
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
 
@@ -495,9 +497,9 @@ def offset_mismatch(run, folder, seeds=SAMPLES, code=OFFSET_CODE, only=None):
     code_bits(code)
     folder = pathlib.Path(folder)
     devices = frontend_paths()
-    t0 = _cpu_children()
+    t0 = cpu_children()
     res = _pool(lambda die: _sample(run, folder, die, code, devices, only), range(1, seeds + 1))
-    cpu = _cpu_children() - t0
+    cpu = cpu_children() - t0
     offs = [r["raw_mv"] for r in res]
     st = offset_stats(offs)
     st["worst_seed"] = res[st["worst_seed"]]["die"]
@@ -524,9 +526,9 @@ def trim_sweep(run, folder, boosts=(0, 1, 2, 3)):
             sim.close()
         return {"boost": b, "table_mv": table, "cm_v": cm, **trim_figures(table)}
 
-    t0 = _cpu_children()
+    t0 = cpu_children()
     out = {r["boost"]: r for r in _pool(one, list(boosts))}
-    out["cpu_s"] = _cpu_children() - t0
+    out["cpu_s"] = cpu_children() - t0
     return out
 
 
