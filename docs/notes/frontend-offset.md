@@ -62,6 +62,6 @@ cells/fe_trim.sp. The largest raw offset is a third (tt, ss) to two fifths (ff) 
 times the largest raw offset; no sample's calibration timed out.
 
 **Fault.** tests/faults/frontend_trim_polarity.patch crosses the trim's outputs at its instance.
-Bench ctle at tt on a worktree of commit 61180c2 with the patch (build/h_fe/fault_tt):
-frontend_offset_trimmed_mv = 206.0, frontend_cal_timeouts = 20 (every sample walks to code 0 or
-63), against 10 mV for the row.
+Bench ctle at tt on a worktree of commit 6984236 with the patch applied (build/h_fe/fault2_tt):
+frontend_offset_trimmed_mv = 206.2, frontend_cal_timeouts = 20 (every sample walks to code 0 or
+63), frontend_trim_range_mv = -137.0, against 10 mV for the row.
