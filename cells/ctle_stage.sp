@@ -8,8 +8,10 @@
 * 20.4 uA). Tails and diode at l=80n with twice the fins of the first cut (l=20n, 16 and 4 fins):
 * the split tails' threshold difference is a current difference in the loads, a large part of
 * the front end's output offset (docs/notes/frontend-offset.md); this cuts each tail's threshold
-* sigma from 7.5 mV to 2.7 mV at about the same gm/Id, and the saturation margin of the tails at
-* ss from 124 mV to 69 mV (stage 1; frontend_op.sp, code 3). Between the two
+* sigma from 7.5 mV to 2.7 mV at about the same gm/Id, moves the saturation margin of the tails
+* at ss from 124 mV to 69 mV (stage 1; frontend_op.sp, code 3), and puts 2.16 fF of tail drain on
+* each source node against 0.87 fF (benches/design/frontend_tailcap.sp, tt, 1 GHz; beside Cs,
+* 30 fF between the sources, it lowers the zero by about 2 %, calculated). Between the two
 * sources: Rs3 2.62 kOhm in parallel with Cs 30 fF, and two switched branches. Half circuit:
 * H = gm Rl (1 + s Rs Cs) / (1 + gm Rs/2 + s Rs Cs) x (output pole), so the zero sits at
 * 1 / (2 pi Rs Cs) (2.0 GHz at code 3, tt) and the boost is about 1 + gm Rs/2 until the output

@@ -56,7 +56,10 @@
 *   (bit 5's switch conducting) and 1.41 fF on out_n (bits 0..4 and the extra unit) at tt; at
 *   code 0 (every conducting switch on out_n) 0.28 fF on out_p and 1.80 fF on out_n at tt, 1.33 fF
 *   at ss, 2.66 fF at ff. It lands on ls_p, ls_n, beside stage 1's 32-fin input pair and the
-*   0.7 fF wire.
+*   0.7 fF wire. On the bias node ib_ls the units' gates (128 fins at l=1200n) with the level
+*   shifter's diode and long tails hold 153 fF at 1 GHz (1.7 fF in the first cut's diode and
+*   tails; benches/design/frontend_tailcap.sp, tt): with the diode's gm, about 0.29 mS (gm/Id near
+*   14 /V at 20 uA, calculated), a pole near 0.3 GHz on a dc bias line, which is what it carries.
 *
 * Step and reach at the slicer input (bench ctle, kascaderx/frontend_meas.py trim_sweep: the
 * front end with its lane load, no mismatch, all 64 codes at each boost code; schematic, ngspice,

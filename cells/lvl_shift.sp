@@ -13,7 +13,9 @@
 * (docs/notes/frontend-offset.md: 20 fins at l=20n left 65 mV of the 87 mV sigma at the slicer
 * input from this stage). Four times the length and twice the fins (8 for the diode) leave gm/Id
 * about where it was (14.4 against 14.1 /V, operating points of the two forms at tt, 20 uA into
-* the diode), and cut each tail's threshold sigma from 6.7 mV to 2.6 mV. Tails 34 fins rather
+* the diode), and cut each tail's threshold sigma from 6.7 mV to 2.6 mV; each tail's drain puts
+* 2.27 fF on its source node against 1.31 fF (benches/design/frontend_tailcap.sp, tt, 1 GHz), and
+* the bias node ib holds 153 fF with the trim's units (cells/fe_trim.sp). Tails 34 fins rather
 * than 40 (85 rather than 100 uA) because the trim's 12.5 uA a side now flows in the loads too:
 * the output common mode stays at 0.51 V.
 * Between the two sources, in series: Rda_p 3.8 kOhm, Rdb 4.35 kOhm with Cdb 172 fF across it,
