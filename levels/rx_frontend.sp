@@ -33,6 +33,10 @@
 *   before the long tails and the trim); codes 0..2 and the pulse in cells/ctle_stage.sp and
 *   cells/lvl_shift.sp. Low-frequency gain from the pads at code 3: -9.2 dB (tt), -10.5 dB (ss),
 *   -8.6 dB (ff); at code 0: -0.3 dB (tt), -2.6 dB (ss), +0.8 dB (ff).
+*   Saturation at ss (benches/design/frontend_op.sp, code 3, trim code 32), vds - vdsat: level
+*   shifter's tails 75 mV, its pair 95 mV, equaliser tails 69 / 65 mV (stage 1 / 2),
+*   negative-capacitance tails 42 mV (the smallest), bias_gen's front-end mirrors 113 mV; the
+*   trim's unit sources 150 mV or more (cells/fe_trim.sp).
 *   Output common mode, no mismatch, boost code 0, trim code 32: 0.501 V (tt), 0.476 V (ss),
 *   0.519 V (ff); over the 20 samples 0.471 to 0.535 V (tt), 0.453 to 0.501 V (ss), 0.484 to
 *   0.559 V (ff).
