@@ -304,3 +304,95 @@ def test_deck_names_like_the_lane(tmp_path):
     deck = fm.write_trim_deck(R, tmp_path, "x", 0).read_text()
     assert "\nXfe pad_p pad_n slc_p slc_n" in deck and "\nXbias iref" in deck
     assert "Vtfe_5 tfe_5_s 0 {vdd}" in deck and "Vtfe_0 tfe_0_s 0 0" in deck
+
+
+# ------------------------------------------------------------------ the session logic, on a stand-in
+
+class FakeSession:
+    """Stands in for ngspice: the output is 10 x the sum of the altered draws (V) less 5 mV a
+    trim code above 32 (a linear trim of the stated polarity), common mode 0.5 V."""
+
+    step_v = 5e-3
+
+    def __init__(self, deck, run, log, timeout=600):
+        self.draw_sum = 0.0
+        self.bits = {}
+        self.ops = 0
+        self.have = False
+
+    def cmd(self, text):
+        import re as _re
+        m = _re.match(r"alter @n\.\S+\[delvtrand\] = (\S+)$", text)
+        if m:
+            self.draw_sum += float(m.group(1))
+            return ""
+        m = _re.match(r"alter vtfe_(\d) dc = (\S+)$", text)
+        if m:
+            self.bits[int(m.group(1))] = float(m.group(2)) > 0.3
+            return ""
+        if text.startswith("alter v"):
+            return ""
+        if text == "destroy all":
+            self.have = False
+            return ""
+        if text == "op":
+            self.ops += 1
+            self.have = True
+            return ""
+        if text.startswith("print v(slc_p) v(slc_n)"):
+            if not self.have:
+                return "Warning: vector slc_p is not available\n"
+            code = sum(1 << k for k, b in self.bits.items() if b)
+            off = 10 * self.draw_sum - self.step_v * (code - 32)
+            return f"v(slc_p) = {0.5 + off / 2:.9e}\nv(slc_n) = {0.5 - off / 2:.9e}\n"
+        raise AssertionError(f"unexpected command {text}")
+
+    def close(self):
+        pass
+
+
+class FakeRun:
+    def __init__(self, tmp_path):
+        self.header = tmp_path / "h.spice"
+        self.netlist = tmp_path / "n.spice"
+        self.corner = "tt"
+        self.wsens = 1.0
+        self.vdd = 0.7
+
+
+def test_offset_mismatch_on_a_stand_in(tmp_path, monkeypatch):
+    monkeypatch.setattr(fm, "Session", FakeSession)
+    res = fm.offset_mismatch(FakeRun(tmp_path), tmp_path, seeds=6)
+    devs = fm.frontend_paths()
+    for k in range(6):          # die k + 1 at index k, its raw offset 10 x the sum of its draws
+        want = 10e3 * sum(fm.frontend_draws(k + 1, devices=devs).values())
+        assert res["offsets_mv"][k] == pytest.approx(want, abs=1e-3)
+        code, timed_out, _, out = fm.calibrate_table([want - 5.0 * (c - 32) for c in range(64)])
+        assert res["codes"][k] == code and res["timed_out"][k] == timed_out
+        assert res["trimmed_mv"][k] == pytest.approx(out, abs=1e-3)
+    worst = int(np.argmax(np.abs(res["offsets_mv"])))
+    assert res["worst_seed"] == worst + 1          # the die, not the index
+    assert res["worst_mv"] == pytest.approx(abs(res["offsets_mv"][worst]))
+    assert res["trimmed_worst_mv"] == pytest.approx(max(abs(v) for v in res["trimmed_mv"]))
+
+
+def test_trim_sweep_and_die_on_a_stand_in(tmp_path, monkeypatch):
+    monkeypatch.setattr(fm, "Session", FakeSession)
+    sw = fm.trim_sweep(FakeRun(tmp_path), tmp_path, boosts=(0, 3))
+    assert sw[0]["step_mv"] == pytest.approx(5.0) and sw[0]["range_mv"] == pytest.approx(155.0)
+    assert sw[0]["monotonic"] and sw[3]["table_mv"][32] == pytest.approx(0.0, abs=1e-9)
+    d = fm.die_frontend(FakeRun(tmp_path), tmp_path, 4, code=1)
+    want = 10e3 * sum(fm.frontend_draws(4).values())
+    assert d["raw_mv"] == pytest.approx(want, abs=1e-3) and len(d["table_mv"]) == 64
+    assert d["table_mv"][63] == pytest.approx(want - 5.0 * 31, abs=1e-3)
+
+
+def test_a_point_that_prints_nothing_fails(tmp_path, monkeypatch):
+    class Silent(FakeSession):
+        def cmd(self, text):
+            if text == "op":
+                return ""              # the op "ran" but left no vectors
+            return super().cmd(text)
+    monkeypatch.setattr(fm, "Session", Silent)
+    with pytest.raises(MeasureError):
+        fm.die_frontend(FakeRun(tmp_path), tmp_path, 1)
