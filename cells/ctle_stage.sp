@@ -44,8 +44,8 @@
 * 07:30, 16-fin input pair; clock low), schematic, ngspice, design figures:
 *   8 GHz peaking over DC, codes 0, 1, 2, 3 (benches/ctle.py, kascaderx/frontend_meas.py), with
 *   the level shifter's low-frequency shelf (cells/lvl_shift.sp), 2026-12-19:
-*     tt 8.6, 10.5, 13.8, 18.6 dB; ss 9.0, 10.7, 13.6, 17.7 dB; ff 6.8, 8.5, 11.9, 17.0 dB with
-*     the long tails and the front end's offset trim (build/h_fe/final_*, 2026-12-20);
+*     tt 8.9, 10.8, 14.1, 19.0 dB; ss 9.3, 11.0, 13.9, 18.1 dB; ff 7.1, 8.9, 12.2, 17.3 dB with
+*     the long tails and the front end's offset trim (build/h_fe/final2_*, 2026-12-20);
 *     tt 9.0, 10.9, 14.2, 19.0 dB; ss 9.6, 11.3, 14.2, 18.4 dB; ff 7.1, 8.8, 12.1, 17.2 dB before
 *     them (before the shelf: tt 6.2, 8.0, 11.4, 16.2; ss 7.0, 8.6, 11.5, 15.7; ff 4.3, 6.0, 9.3,
 *     14.3).

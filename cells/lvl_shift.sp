@@ -18,24 +18,26 @@
 * the bias node ib holds 153 fF with the trim's units (cells/fe_trim.sp). Tails 34 fins rather
 * than 40 (85 rather than 100 uA) because the trim's 12.5 uA a side now flows in the loads too:
 * the output common mode stays at 0.51 V.
-* Between the two sources, in series: Rda_p 3.8 kOhm, Rdb 4.35 kOhm with Cdb 172 fF across it,
-* Rda_n 3.8 kOhm (no dc current flows in them, so the sources sit at the same dc level and they
+* Between the two sources, in series: Rda_p 3.6 kOhm, Rdb 4.75 kOhm with Cdb 158 fF across it,
+* Rda_n 3.6 kOhm (no dc current flows in them, so the sources sit at the same dc level and they
 * change no operating point). Each half of it is in parallel with its tail's output resistance,
 * which the longer tails raised from about 28 kOhm to 43 kOhm (from the stage's DC gain at code
 * 3, frontend_op.sp's transfer at 50 mV: 0.331 with the first tails, 0.309 with the long ones on
-* the first cut's Rda 4.05 kOhm, Rdb 5 kOhm, Cdb 150 fF, and 0.330 with these); the resistors were
-* scaled so that both halves see what they saw, Rdb Cdb kept at 0.75 ns. Above about 1 GHz Cdb
-* shorts Rdb and the pair sees 7.6 kOhm, at low frequency 12 kOhm (each with the tails' output
-* resistance across its halves): about 3.9 dB less gain at low frequency (calculated for the
-* first cut, whose high-frequency gain was about 0.46, -6.8 dB, at tt). The full-swing pulse at
-* tt (kascaderx/pulse.py responses, lane load; peak-distortion eye over cursors -2 .. +20 at the
-* best phase, build/h_fe/pulse_*): before the trim and the long tails / now, code 1: eye 269.3 /
-* 257.4 mV, main cursor 323.4 / 312.2 mV, settled swing 397.7 / 392.2 mV; code 2: eye 247.3 /
-* 242.0 mV, main cursor 281.3 / 275.4 mV (the long tails on the first cut's resistors: 249.0 and
-* 235.2 mV). The rest of the drop is in the main cursor more than in the settled swing (-3.5 %
-* against -1.4 % at code 1), at high frequency, where the trim's 0.8 to 1.4 fF a side on these
-* outputs and the pair's 7 % lower gm at 85 uA act (the two not run apart). So the stage is a
-* low-frequency shelf, zero 1 / (2 pi Rdb Cdb) = 0.21 GHz, pole 0.33 GHz at tt (calculated): it
+* the first cut's Rda 4.05 kOhm, Rdb 5 kOhm, Cdb 150 fF, 0.330 with these); the resistors were
+* scaled back for it, Rdb Cdb kept at 0.75 ns and Rda + Rdb / 2 at 5.975 kOhm for the low-frequency
+* gain. Rda 3.8 kOhm with Rdb 4.35 kOhm, Cdb 172 fF, the first try, held that gain but left the
+* pulse's main cursor 3.5 % low, a loss at high frequency (where the trim's capacitance on these
+* outputs and the pair's 7 % lower gm at 85 uA act; the two not run apart); 3.6 kOhm takes it
+* back. Above about 1 GHz Cdb shorts Rdb
+* and the pair sees 7.2 kOhm, at low frequency 12 kOhm (each with the tails' output resistance
+* across its halves). The full-swing pulse at tt (kascaderx/pulse.py responses, lane load;
+* peak-distortion eye over cursors -2 .. +20 at the best phase, build/h_fe/pulse_*): before the
+* trim and the long tails / Rda 3.8 kOhm / these values, code 1: eye 269.3 / 257.4 / 272.6 mV,
+* main cursor 323.4 / 312.2 / 323.7 mV, settled swing 397.7 / 392.2 / 391.2 mV; code 2: eye
+* 247.3 / 242.0 / 250.2 mV, main cursor 281.3 / 275.4 / 285.5 mV (the long tails on the first
+* cut's resistors: 249.0 and 235.2 mV). So the stage is a
+* low-frequency shelf, zero 1 / (2 pi Rdb Cdb) = 0.21 GHz, pole 0.33 GHz at tt (calculated for
+* the first cut): it
 * takes off the pulse the slowly decaying part of its tail that the two 2 GHz equaliser zeros
 * leave (the channel's skin-effect tail, about 2 to 30 UI after the main cursor). That tail is
 * what the peak-distortion worst case sums at the closing sign and a PRBS7 run does not set.
@@ -76,10 +78,10 @@ Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 ps
 Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Rl_p vdd out_p {2000*rfac}
 Rl_n vdd out_n {2000*rfac}
-Rda_p sp xd_p {3800*rfac}
-Rdb xd_p xd_n {4350*rfac}
-Cdb xd_p xd_n {172f*cfac}
-Rda_n xd_n sn {3800*rfac}
+Rda_p sp xd_p {3600*rfac}
+Rdb xd_p xd_n {4750*rfac}
+Cdb xd_p xd_n {158f*cfac}
+Rda_n xd_n sn {3600*rfac}
 Cw_in_p in_p vss 0.15f
 Cw_in_n in_n vss 0.15f
 Cw_out_p out_p vss 0.15f

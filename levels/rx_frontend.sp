@@ -28,8 +28,8 @@
 *
 * Figures (schematic, ngspice; lane load: the four slicers of cells/slicer.sp, clock low, and the
 * lane's slicer net wire; bench ctle, benches/ctle.py, run standalone on these cells into
-* build/h_fe/final_tt, final_ss, final_ff, 2026-12-20):
-*   8 GHz peaking over DC at code 3: 18.6 dB (tt), 17.7 dB (ss), 17.0 dB (ff) (19.0 / 18.4 / 17.2
+* build/h_fe/final2_tt, final2_ss, final2_ff, 2026-12-20):
+*   8 GHz peaking over DC at code 3: 19.0 dB (tt), 18.1 dB (ss), 17.3 dB (ff) (19.0 / 18.4 / 17.2
 *   before the long tails and the trim); codes 0..2 and the pulse in cells/ctle_stage.sp and
 *   cells/lvl_shift.sp. Low-frequency gain from the pads at code 3: -9.2 dB (tt), -10.5 dB (ss),
 *   -8.6 dB (ff); at code 0: -0.3 dB (tt), -2.6 dB (ss), +0.8 dB (ff).

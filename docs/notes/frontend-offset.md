@@ -47,17 +47,17 @@ of bias_gen's front-end branch, applied by `alter` to a deck whose instances are
 lane's (Xfe, Xbias), one ngspice session a sample, each code an `alter` and an `op`.
 
 **Figures** (bench ctle standalone on the final cells, `KASCADERX_JOBS=1 build/venv/bin/python
-benches/ctle.py --corner C --dir build/h_fe/final_C`, schematic, 2026-12-20; boost code 0):
+benches/ctle.py --corner C --dir build/h_fe/final2_C`, schematic, 2026-12-20; boost code 0):
 
 | corner | raw largest / sigma / mean (mV) | trimmed largest (mV) | time-outs | step / range, no mismatch (mV) | peaking code 3 (dB) | common mode (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 59.3 / 31.1 / 7.3 | 4.4 | 0 | 4.53 / 133.4 | 18.6 | 0.501 | 109 |
-| ss | 43.0 / 23.5 / 6.0 | 4.1 | 0 | 3.38 / 100.2 | 17.7 | 0.476 | 106 |
-| ff | 75.9 / 37.0 / 8.3 | 6.1 | 0 | 5.67 / 165.1 | 17.0 | 0.519 | 101 |
+| tt | 59.3 / 31.1 / 7.3 | 4.4 | 0 | 4.53 / 133.4 | 19.0 | 0.501 | 132 |
+| ss | 43.0 / 23.5 / 6.0 | 4.1 | 0 | 3.38 / 100.2 | 18.1 | 0.476 | 132 |
+| ff | 75.9 / 37.0 / 8.3 | 6.1 | 0 | 5.67 / 165.1 | 17.3 | 0.519 | 135 |
 
 CPU: the bench's user time (`/usr/bin/time`) on a machine shared with other runs; of it, ngspice
-for peaking 2.5 / 2.4 / 2.1 s, for the 20 samples 42 / 41 / 37 s and for the trim sweeps at the
-four boost codes 64 / 63 / 62 s. Step and range at every boost code: levels/rx_frontend.sp and
+for peaking 2.8 / 4.1 / 4.2 s, for the 20 samples 56 / 54 / 55 s and for the trim sweeps at the
+four boost codes 74 / 73 / 76 s (three corners side by side, one ngspice each). Step and range at every boost code: levels/rx_frontend.sp and
 cells/fe_trim.sp. The largest raw offset is a third (tt, ss) to two fifths (ff) of what it was; the trim's reach is 2.2 to 2.3
 times the largest raw offset; no sample's calibration timed out.
 

@@ -9,6 +9,11 @@
   longer tails raised it from about 28 kOhm to 43 kOhm (from the level shifter's DC gain at code
   3 in frontend_op.sp's transfer: 0.331 before, 0.309 after), so the pair saw more degeneration
   at low and at high frequency.
-- Fix: Rda 3.8 kOhm a side, Rdb 4.35 kOhm, Cdb 172 fF (the same Rdb Cdb, 0.75 ns), sized so that
-  both halves of the shelf see what they saw: DC gain 0.330. Pulse eye at tt after the fix:
-  257.4 mV at code 1, 242.0 mV at code 2 (-4.4 % and -2.1 % against the cells before the trim).
+- Fix: Rda 3.6 kOhm a side, Rdb 4.75 kOhm, Cdb 158 fF: Rdb Cdb kept at 0.75 ns and Rda + Rdb / 2
+  at 5.975 kOhm, so that the low-frequency half sees what it saw (DC gain 0.330), and Rda a little
+  lower than that alone asks for, to take back the high-frequency loss. A first try at Rda 3.8
+  kOhm, Rdb 4.35 kOhm, Cdb 172 fF held the DC gain but left the eye at 257.4 / 242.0 mV and the
+  main cursor 3.5 % low at code 1. Pulse at tt with the values taken (build/h_fe/pulse_after3):
+  eye 272.6 mV at code 1, 250.2 mV at code 2 (+1.2 % against the cells before the trim at both),
+  main cursor 323.7 / 285.5 mV against 323.4 / 281.3 mV, settled swing 391.2 against 397.7 mV
+  at code 1.

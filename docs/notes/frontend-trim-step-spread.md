@@ -15,7 +15,7 @@
 - Fix: bias_gen's front-end branch (Npfe, Npls, Npeq1, Npeq2) at l=80n with 20 fins (3.4 mV of
   sigma a device), Rref 17.5 -> 18.2 kOhm to keep 20.4 uA at tt; and the trim's unit at
   l=1200n (0.39 uA in the front end at tt) for margin. The ports of bias_gen did not change.
-- Result (bench ctle, final cells, build/h_fe/final_*): trimmed offset 4.4 / 4.1 / 6.1 mV at tt /
+- Result (bench ctle, final cells, build/h_fe/final2_*): trimmed offset 4.4 / 4.1 / 6.1 mV at tt /
   ss / ff, no time-out (docs/notes/frontend-offset.md). The 20 samples' output common mode at code
   32 (their operating points in the same run's logs) spans 0.471 to 0.535 V at tt (0.45 to 0.57 V
   with the first cut's bias mirrors, build/h_fe/mm_tt.out), 0.453 to 0.501 V at ss and 0.484 to
