@@ -167,9 +167,14 @@ def test_unended_and_twice_defined(tmp_path):
 
 def test_real_lane():
     devs = mm.instances()
-    assert 1600 <= len(devs) <= 2000                 # 1743 when this test was written
+    assert 1600 <= len(devs) <= 2000                 # 1743, then 1776 with the front end's trim
     by = {d.path: d for d in devs}
-    assert by["xfe.xls.ntail_p"].sigma == pytest.approx(30e-3 / math.sqrt(20))
+    # the level shifter's tail as its cell states it (read here from the line itself)
+    line = next(ln for ln in (mm.ROOT / "cells" / "lvl_shift.sp").read_text().splitlines()
+                if ln.startswith("Ntail_p "))
+    tail = by["xfe.xls.ntail_p"]
+    assert tail.sigma == pytest.approx(mm.device_sigma(line))
+    assert f"l={tail.l * 1e9:.0f}n" in line and f"nfin={tail.nfin:.0f}" in line
     assert by["xsde.nin_p"].sigma == pytest.approx(7.5e-3)          # nmos_slvt l=20n nfin=16
     assert by["xsdo.nin_n"].model == "nmos_slvt"
     assert by["xbias.npfe"].model == "pmos_lvt"
