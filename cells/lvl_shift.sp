@@ -47,7 +47,7 @@
 *   Rdb 2.2 kOhm, Cdb 320 fF: 223 / 264 mV (16 %), 26 mV;
 *   Rdb 4 kOhm, Cdb 180 fF: 242 / 271 mV (11 %), 13 mV;
 *   Rdb 5 kOhm, Cdb 100 fF: 230 / 252 mV (9 %), 11 mV (Rdb Cdb too short);
-*   Rdb 5 kOhm, Cdb 150 fF: 248 / 272 mV (9 %), 7 mV: the values taken;
+*   Rdb 5 kOhm, Cdb 150 fF: 248 / 272 mV (9 %), 7 mV: the values taken then;
 *   Rdb 6 kOhm, Cdb 120 fF: 244 / 263 mV (7 %), 3 mV, the PRBS7 eye already falling
 *   (these with the first tails, l=20n, and Rda 4.05 kOhm: see above for the values now).
 * With the values taken, ss and ff (Rdb Cdb moves by 0.72x to 1.32x over rfac and cfac): 212 / 228
