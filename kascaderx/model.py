@@ -591,10 +591,12 @@ def pick_code(eyes):
 
 def voltage_budget(residual_offset_mv, frontend_offset_mv, sensitivity_mv):
     """What the slicer decision needs on each side of its threshold (mV): the offset left after
-    calibration (the calibration's resolution, one trim step), the front end's raw output
-    offset (which the slicer's input short cannot see, so calibration leaves it), and the
-    sensitivity (the least input from the threshold that the slicer resolves). Each side of
-    the eye loses all three: the eye less twice the sum is what is left (model)."""
+    the slicer's calibration (the calibration's resolution, one trim step), the front end's
+    output offset left after its own calibration (the largest trimmed offset of the 20-sample
+    run, bench ctle's frontend_offset_trimmed_mv: the front end's trim, decided by the
+    calibrated slicers, specification section 8), and the sensitivity (the least input from the
+    threshold that the slicer resolves). Each side of the eye loses all three: the eye less
+    twice the sum is what is left (model)."""
     terms = {"residual_offset_mv": abs(float(residual_offset_mv)),
              "frontend_offset_mv": abs(float(frontend_offset_mv)),
              "sensitivity_mv": abs(float(sensitivity_mv))}
@@ -925,13 +927,13 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
     t_cpu = time.process_time()
     say = log or (lambda *a: None)
     _need(slicer, ("trim_step_mv", "residual_offset_mv", "sensitivity_mv", "aperture_ps"), "slicer")
-    _need(frontend, ("worst_mv",), "front end offset")
+    _need(frontend, ("worst_mv", "trimmed_worst_mv"), "front end offset")
     _need(pi, ("ckd_phase_ps", "cke_phase_ps", "step_ps", "inl_ps"), "interpolator")
     _arr(pi["ckd_phase_ps"], "ckd_phase_ps", 64)
     _arr(pi["cke_phase_ps"], "cke_phase_ps", 64)
     if not responses:
         raise ModelError("no pulse responses")
-    budget = voltage_budget(slicer["residual_offset_mv"], frontend["worst_mv"],
+    budget = voltage_budget(slicer["residual_offset_mv"], frontend["trimmed_worst_mv"],
                             slicer["sensitivity_mv"])
     ap = float(slicer["aperture_ps"])
     codes = {}
@@ -1168,6 +1170,7 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         "sensitivity_mv": float(blocks["slicer"]["sensitivity_mv"]),
         "frontend_offsets_mv": list(blocks["frontend"]["offsets_mv"]),
         "frontend_offset_worst_mv": float(blocks["frontend"]["worst_mv"]),
+        "frontend_offset_trimmed_worst_mv": float(blocks["frontend"]["trimmed_worst_mv"]),
         "cdr_params": params,
         "responses_summary": {str(c): {k: v for k, v in r.items() if not isinstance(v, list)}
                               for c, r in resp.items()},

@@ -233,7 +233,7 @@ def fake_responses():
 
 FAKE_SLICER = {"trim_step_mv": 1.46, "residual_offset_mv": 1.46, "sensitivity_mv": 1.0,
                "aperture_ps": 10.0}
-FAKE_FE = {"offsets_mv": [1.0, -2.0], "worst_mv": 2.0}
+FAKE_FE = {"offsets_mv": [1.0, -2.0], "worst_mv": 2.0, "trimmed_worst_mv": 0.5}
 FAKE_PI = {"ckd_phase_ps": [(14 + c * 125 / 64) % 125 for c in range(64)],
            "cke_phase_ps": [(45.25 + c * 125 / 64) % 125 for c in range(64)],
            "step_ps": 2.5, "inl_ps": 1.5, "code_change_transient_ps": 4.0}
@@ -245,7 +245,9 @@ def test_link_with_fake_blocks_picks_the_larger_eye():
                      lock_starts=(0,), settle_words=600, lock_words=(1600,))
     assert out["boost_code"] == 0                    # code 1 is the same pulse at 0.8 times
     assert out["eye_code1_mv"] == pytest.approx(0.8 * out["eye_code0_mv"], rel=0.03)
-    assert out["budget_total_mv"] == pytest.approx(2 * (1.46 + 2.0 + 1.0))
+    # the front end's term is its trimmed offset (0.5 mV), not the raw 2.0 mV
+    assert out["budget_total_mv"] == pytest.approx(2 * (1.46 + 0.5 + 1.0))
+    assert out["budget_frontend_offset_mv"] == pytest.approx(0.5)
     assert 0 < out["eye_width_ui"] < 1
     assert out["cdr_lock_us"] < 3.2
 
