@@ -133,7 +133,8 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None):
     # Tighter current and voltage tolerances than deck_head's (this later line overrides them):
     # with 1e-10 A / 1e-5 V the operating point of a chain that starts at code 7 (light load, ss,
     # signoff's header) fails at the transient's first point on an interpolator slice's internal
-    # node (docs/notes/pi-chain-operating-point.md).
+    # node (docs/notes/pi-chain-operating-point.md). KLU for the matrix: the same solution as
+    # Sparse 1.3 on these decks, 6 % less CPU (docs/notes/pi-bench-cost.md).
     lines += [PI_OPTIONS, runenv.wsens_param(run), "Vdd vdd 0 {vdd}"]
     per = PERIOD_PS * 1e-12
     for name, ph in (("ck0", 0), ("ck90", 90), ("ck180", 180), ("ck270", 270)):
@@ -357,7 +358,7 @@ def analyse(results, vdd, nets=NETS, codes=range(N_CODES)):
     return table
 
 
-PI_OPTIONS = ".option abstol=1e-12 vntol=1e-6"   # see write_deck
+PI_OPTIONS = ".option abstol=1e-12 vntol=1e-6 klu"   # see write_deck and docs/notes/pi-bench-cost.md
 T_START_PS = 800.0       # from the DC operating point to a chain's first code change
 DWELL_SMALL_PS = 750.0   # six periods a code
 DWELL_BIG_PS = 875.0     # codes 0, 8, 16, ...: a change that moves the weight-8 cell

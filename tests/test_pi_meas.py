@@ -253,3 +253,14 @@ def test_deck_carries_the_draws_before_the_transient(tmp_path):
     assert any(l.startswith("Xck ") and l.endswith(" rx_clocks") for l in lines)
     with pytest.raises(MeasureError):
         pi_meas.write_deck(run, tmp_path / "bad.sp", rows, "light", draws={"xck.nfoo": 0.01})
+
+
+def test_deck_runs_klu_with_pulse_clocks(tmp_path):
+    from kascaderx import runenv
+    run = runenv.standalone("tt", tmp_path)
+    rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, pi_meas.dwell)
+    lines = pi_meas.write_deck(run, tmp_path / "chain.sp", rows, "lane")[0].read_text().splitlines()
+    assert pi_meas.PI_OPTIONS in lines and "klu" in pi_meas.PI_OPTIONS.split()
+    for name, d in (("ck0", 0.0), ("ck90", 31.25), ("ck180", 62.5), ("ck270", 93.75)):
+        src = next(l for l in lines if l.startswith(f"V{name} {name}_s 0 PULSE(0 "))
+        assert f"{d * 1e-12:.6e} 15p 15p" in src
