@@ -136,7 +136,8 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
         *src,
         "Xlane " + " ".join(ports) + " rx_lane",
         *loads,
-        f".save {' '.join(probes)}",
+        # (the operating point alone saves every node, so that `print all` lists them all)
+        *([] if op_only else [f".save {' '.join(probes)}"]),
         *(f".ic v({node})={val:.9g}" for node, val in (ic or {}).items()),
         ".control",
         *(mismatch.alter_lines(draws, top="xlane") if draws else []),

@@ -99,3 +99,4 @@ def test_lane_deck_from_given_node_voltages(tmp_path):
     assert op.name == "lane_op.sp"
     text = op.read_text().splitlines()
     assert "op" in text and "print all" in text and not any(x.startswith("tran ") for x in text)
+    assert not any(x.startswith(".save") for x in text)       # every node, not the probes
