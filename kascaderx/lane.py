@@ -13,7 +13,6 @@ from __future__ import annotations
 import argparse
 import math
 import pathlib
-import re
 import resource
 import sys
 
@@ -163,28 +162,7 @@ def matched_ic(run, folder, codes):
     die's circuit settles to its own within the lead-in (docs/notes/lane-die-operating-point.md)."""
     deck = write_deck(run, folder, codes, op_only=True)[0]
     text = runenv.ngspice(deck, run, pathlib.Path(folder) / "lane_op.log")
-    return parse_op_print(text)
-
-
-def parse_op_print(text):
-    """{node: volts} from ngspice's `print all` after `op` (lines `name = value`; branch currents,
-    named with '#', are left out). Fewer than 100 nodes is an error: the print is not the lane's."""
-    out = {}
-    for m in re.finditer(r"^\s*(\S+)\s*=\s*(\S+)\s*$", text, re.M):
-        name, word = m.groups()
-        if "#" in name:
-            continue
-        try:
-            val = float(word)
-        except ValueError as exc:
-            raise MeasureError(f"the operating point's node {name} reads '{word}'") from exc
-        if not math.isfinite(val):
-            raise MeasureError(f"the operating point's node {name} is not finite")
-        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        out[name] = val
-    if len(out) < 100:
-        raise MeasureError(f"the operating point printed {len(out)} nodes, not the lane's")
-    return out
+    return measure.read_op_print(text)
 
 
 def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot=None):

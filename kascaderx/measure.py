@@ -10,6 +10,7 @@ strictly increasing (ngspice's own, uneven time points are fine: every reader in
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -452,3 +453,25 @@ def span(values):
     if not np.all(np.isfinite(allv)):
         raise MeasureError("a measured value that is not finite")
     return float(allv.min()), float(allv.max())
+
+
+def read_op_print(text, min_nodes=100):
+    """{node: volts} from ngspice's `print all` after `op` (lines `name = value`; branch currents,
+    named with '#', are left out), for a transient that starts from them (`.ic`, `uic`). Fewer
+    than min_nodes nodes is an error: the print is not the circuit's (a `.save` limits it)."""
+    out = {}
+    for m in re.finditer(r"^\s*(\S+)\s*=\s*(\S+)\s*$", text, re.M):
+        name, word = m.groups()
+        if "#" in name:
+            continue
+        try:
+            val = float(word)
+        except ValueError as exc:
+            raise MeasureError(f"the operating point's node {name} reads '{word}'") from exc
+        if not math.isfinite(val):
+            raise MeasureError(f"the operating point's node {name} is not finite")
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        out[name] = val
+    if len(out) < min_nodes:
+        raise MeasureError(f"the operating point printed {len(out)} nodes, fewer than {min_nodes}")
+    return out

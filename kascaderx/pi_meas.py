@@ -31,7 +31,7 @@ import pathlib
 import numpy as np
 
 from kascaderx import mismatch, runenv
-from kascaderx.measure import MeasureError, crossings, read_wrdata
+from kascaderx.measure import MeasureError, crossings, read_op_print, read_wrdata
 
 PERIOD_PS = 125.0
 N_CODES = 64
@@ -118,10 +118,12 @@ def draw_lines(draws, load, root=None):
     return mismatch.alter_lines({p: float(v) for p, v in draws.items()})
 
 
-def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None):
+def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, op_only=False):
     """One chain's deck at `path`; returns (deck, waveform file, stop time in s, vector names).
     `draws` ({path in rx_lane: delvtrand in V}) are altered onto their devices before the
-    transient (draw_lines)."""
+    transient (draw_lines). `ic` ({node: V}) starts the transient from those node voltages
+    (`.ic`, `tran ... uic`) instead of its own operating point; `op_only` writes the operating
+    point alone with every node printed (for the matched state a drawn chain starts from)."""
     if load not in ("lane", "light"):
         raise ValueError(f"unknown load '{load}'")
     alters = draw_lines(draws, load)
@@ -196,9 +198,14 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None):
             lines += [f"Cl_o{sl}_{k} o{sl}_{k} 0 1f" for k in range(4)]
     tstop = rows[-1][2] * 1e-12
     vecs = [f"v({n})" for n in NETS] + [f"v({n})" for n in EXTRA]
-    lines += [f".save {' '.join(vecs)}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=8"] + alters + [
-              f"tran {tstep_ps:g}p {tstop:.6e} 0 {tstep_ps:g}p",
+    if op_only:
+        lines += [".control"] + alters + ["op", "print all", "quit", ".endc", ".end"]
+        path.write_text("\n".join(lines) + "\n")
+        return path, out, tstop, vecs
+    lines += [f".save {' '.join(vecs)}"]
+    lines += [f".ic v({node})={val:.9g}" for node, val in (ic or {}).items()]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"] + alters + [
+              f"tran {tstep_ps:g}p {tstop:.6e} 0 {tstep_ps:g}p" + (" uic" if ic else ""),
               f"wrdata {out} {' '.join(vecs)}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
     return path, out, tstop, vecs
@@ -309,12 +316,26 @@ def run_chains(run, folder, rows_list, load, workers, tstep_ps=1.0, draws=None):
     system time)."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    c0 = os.times()
+    ics = [None] * len(rows_list)
+    if draws:
+        # With a die's draws the chain's own operating point does not converge (the clock
+        # buffers' inputs sit near their threshold: docs/notes/lane-die-operating-point.md): each
+        # drawn chain starts from the matched chain's operating point at its first code, and
+        # settles to its own state in its lead-in window (rows[0], which no figure reads).
+        ops = []
+        for i, rows in enumerate(rows_list):
+            sub = folder / f"chain{i}"
+            sub.mkdir(exist_ok=True)
+            ops.append(write_deck(run, sub / f"chain{i}_op.sp", rows, load, tstep_ps,
+                                  op_only=True)[0])
+        texts = runenv.ngspice_many(ops, run, workers)
+        ics = [read_op_print(text, min_nodes=50) for text in texts]
     decks = []
     for i, rows in enumerate(rows_list):
         sub = folder / f"chain{i}"
         sub.mkdir(exist_ok=True)
-        decks.append(write_deck(run, sub / f"chain{i}.sp", rows, load, tstep_ps, draws))
-    c0 = os.times()
+        decks.append(write_deck(run, sub / f"chain{i}.sp", rows, load, tstep_ps, draws, ics[i]))
     runenv.ngspice_many([d[0] for d in decks], run, workers)
     c1 = os.times()
     cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)

@@ -72,20 +72,20 @@ def test_lane_remeasure_of_a_missing_waveform_fails(tmp_path, monkeypatch):
                    "--codes", "boost=1,tde=31,tdo=31,tee=31,teo=31,pi=54"])
 
 
-def test_parse_op_print_reads_nodes_and_refuses_garbled():
-    from kascaderx import lane
+def test_read_op_print_reads_nodes_and_refuses_garbled():
+    from kascaderx import measure
     from kascaderx.measure import MeasureError
     text = "\n".join([f"v(xlane.n{k}) = {0.001 * k:.6e}" for k in range(120)]
                      + ["vdd#branch = -1.4e-03", "slc_p = 5.0e-01", "No. of Data Rows : 1"])
-    got = lane.parse_op_print(text)
+    got = measure.read_op_print(text)
     assert got["xlane.n7"] == pytest.approx(0.007) and got["slc_p"] == 0.5
     assert "vdd#branch" not in got and len(got) == 121
     with pytest.raises(MeasureError):
-        lane.parse_op_print(text + "\nv(x) = nan")
+        measure.read_op_print(text + "\nv(x) = nan")
     with pytest.raises(MeasureError):
-        lane.parse_op_print(text + "\nv(x) = 1.2.3")
+        measure.read_op_print(text + "\nv(x) = 1.2.3")
     with pytest.raises(MeasureError):
-        lane.parse_op_print("v(a) = 1.0\nv(b) = 2.0\n")
+        measure.read_op_print("v(a) = 1.0\nv(b) = 2.0\n")
 
 
 def test_lane_deck_from_given_node_voltages(tmp_path):
