@@ -377,7 +377,11 @@ def fit_tail_gain(t, p, u, dt, fit_ui=TAIL_FIT_UI, ui=UI_PS):
     """The front end's gain on the channel's tail (model): least squares of the pulse's two-UI
     means from fit_ui[0] UI to its end (at most fit_ui[1] UI) against those of the shape u (the
     channel's pulse with the run of zeros' bias, on t). Returns (gain, rms misfit in mV); raises
-    if the window holds fewer than three means or the fitted gain is not positive."""
+    if the window holds fewer than three means or the fitted gain is clearly below zero.
+    A gain below zero but within the fit's own misfit of zero (|gain| x rms(u) at most the rms
+    misfit) is taken as 0: the front end's low-frequency shelf has taken the channel's tail off
+    in the fit window, and no tail is carried past the measured span (the responses' sum then
+    ends with the measured run)."""
     per = int(round(2 * ui / dt))
     k0 = int(fit_ui[0] * ui / dt)
     k1 = min(p.size, int(fit_ui[1] * ui / dt) + 1)
@@ -389,10 +393,15 @@ def fit_tail_gain(t, p, u, dt, fit_ui=TAIL_FIT_UI, ui=UI_PS):
     if ys.size < 3 or not np.sum(us * us) > 0:
         raise ModelError("tail fit: the window holds too little of the pulse or the channel")
     g = float(np.sum(ys * us) / np.sum(us * us))
-    if not g > 0:
+    rms = float(np.sqrt(np.mean((ys - g * us) ** 2)))
+    if not math.isfinite(g):
+        raise ModelError("tail fit: the gain is not a number")
+    if g <= 0:
+        if abs(g) * float(np.sqrt(np.mean(us * us))) <= rms:
+            return 0.0, float(np.sqrt(np.mean(ys * ys)))
         raise ModelError(f"tail fit: gain {g:.3g}, not positive: the pulse's tail and the "
                          "channel's do not agree in sign")
-    return g, float(np.sqrt(np.mean((ys - g * us) ** 2)))
+    return g, rms
 
 
 # =========================================================================== peak distortion

@@ -469,3 +469,36 @@ def test_calibrate_front_end_beyond_its_reach_times_out():
     lane.step(0)
     cal = model.calibrate(lane)
     assert cal["fe_failed"] and cal["tfe"] == 0
+
+
+def _tail_case(gain, noise_mv=0.0, seed=3):
+    dt = 0.5
+    t = np.arange(0, 40 * model.UI_PS, dt)
+    u = 20.0 * np.exp(-t / 600.0)                  # a channel's slow tail (mV)
+    rng = np.random.default_rng(seed)
+    return t, gain * u + noise_mv * rng.standard_normal(t.size), u, dt
+
+
+def test_fit_tail_gain_known_gain():
+    t, p, u, dt = _tail_case(0.5)
+    g, rms = model.fit_tail_gain(t, p, u, dt)
+    assert g == pytest.approx(0.5, rel=1e-6) and rms < 1e-9
+    t, p, u, dt = _tail_case(0.25)
+    assert model.fit_tail_gain(t, p, u, dt)[0] == pytest.approx(0.25, rel=1e-6)
+
+
+def test_fit_tail_gain_cancelled_tail_is_zero_and_a_negative_one_fails():
+    # the front end's shelf has taken the tail off: what is left is within the misfit of zero
+    t, p, u, dt = _tail_case(-0.002, noise_mv=0.2)
+    g, rms = model.fit_tail_gain(t, p, u, dt)
+    assert g == 0.0 and rms > 0
+    # a tail clearly of the other sign is no fit
+    t, p, u, dt = _tail_case(-0.3, noise_mv=0.2)
+    with pytest.raises(model.ModelError):
+        model.fit_tail_gain(t, p, u, dt)
+
+
+def test_fit_tail_gain_needs_a_window():
+    t, p, u, dt = _tail_case(0.5)
+    with pytest.raises(model.ModelError):
+        model.fit_tail_gain(t[:100], p[:100], u[:100], dt)
