@@ -387,8 +387,37 @@ RETRY_DWELL_PS = 1000.0  # a code not settled in its chain, run again alone (onc
 TSTEP_PS = 2.0           # largest time step, as the lane (docs/notes/lane-timestep.md)
 
 
+# At a corner whose resistors and capacitors are both slow (rfac x cfac above SLOW_RC, ss: 1.32),
+# the restoring stage's 20 kOhm x 5 fF follows a code change that much more slowly, and a change
+# that moves the weight-4 or the weight-8 cell needs one period more than at tt: at ss in the
+# 750 / 875 ps windows codes 8, 12, 56 and 60 were not settled and were run again alone
+# (docs/notes/pi-bench-cost.md), which cost more than the longer windows.
+SLOW_RC = 1.1
+DWELL_SLOW_PS = {4: 875.0, 8: 1000.0}   # multiples of 4 (not of 8), multiples of 8
+
+
 def dwell(code):
     return DWELL_BIG_PS if code % 8 == 0 else DWELL_SMALL_PS
+
+
+def dwell_slow(code):
+    if code % 8 == 0:
+        return DWELL_SLOW_PS[8]
+    return DWELL_SLOW_PS[4] if code % 4 == 0 else DWELL_SMALL_PS
+
+
+def rc_scale(corner):
+    """rfac x cfac of a corner of the locked limits file; an unknown corner raises."""
+    table = runenv.corners()
+    if corner not in table:
+        raise MeasureError(f"corner {corner!r} is not in the limits file")
+    par = table[corner].get("params", {})
+    return float(par.get("rfac", 1.0)) * float(par.get("cfac", 1.0))
+
+
+def dwell_for(corner):
+    """The window of each code at `corner`: dwell, or dwell_slow where rfac x cfac > SLOW_RC."""
+    return dwell_slow if rc_scale(corner) > SLOW_RC else dwell
 
 
 def split(codes, n):
@@ -408,7 +437,7 @@ def measure(run, folder, codes, load, settle_nets, draws=None):
     Returns (table as analyse() gives it, CPU seconds, codes retried)."""
     folder = pathlib.Path(folder)
     jobs = runenv.jobs()
-    rows_list = [schedule(ch, T_START_PS, dwell) for ch in split(list(codes), jobs)]
+    rows_list = [schedule(ch, T_START_PS, dwell_for(run.corner)) for ch in split(list(codes), jobs)]
     results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, TSTEP_PS, draws)
     table = analyse(results, run.vdd, codes=codes)
     retried = unsettled(table, codes, settle_nets)

@@ -264,3 +264,19 @@ def test_deck_runs_klu_with_pulse_clocks(tmp_path):
     for name, d in (("ck0", 0.0), ("ck90", 31.25), ("ck180", 62.5), ("ck270", 93.75)):
         src = next(l for l in lines if l.startswith(f"V{name} {name}_s 0 PULSE(0 "))
         assert f"{d * 1e-12:.6e} 15p 15p" in src
+
+
+def test_windows_a_period_longer_for_the_large_changes_at_the_slow_rc_corner():
+    assert pi_meas.dwell_for("tt") is pi_meas.dwell and pi_meas.dwell_for("ff") is pi_meas.dwell
+    slow = pi_meas.dwell_for("ss")
+    assert slow is pi_meas.dwell_slow
+    # every window a whole number of periods, the slow corner's never shorter
+    for c in range(64):
+        for d in (pi_meas.dwell(c), slow(c)):
+            assert d % pi_meas.PERIOD_PS == 0
+        assert slow(c) >= pi_meas.dwell(c)
+    assert [slow(c) - pi_meas.dwell(c) for c in (1, 2, 3, 4, 8, 12, 16, 60, 0)] == \
+        [0, 0, 0, 125, 125, 125, 125, 125, 125]
+    assert pi_meas.rc_scale("ss") == pytest.approx(1.15 * 1.15)
+    with pytest.raises(MeasureError):
+        pi_meas.dwell_for("sf")
