@@ -63,6 +63,7 @@ SPAN = 32 * UI       # length of each returned response from its launch
 DT = 0.25e-12        # grid of the returned responses
 T_STEP = 2e-12       # ngspice print step and largest step (docs/notes/lane-timestep.md)
 T_STEP_RETRY = 1.5e-12  # the largest step of a second try after "timestep too small"
+END_UI = 1           # the run stops this far past the last bit (the fall window ends with it)
 PERIOD = 125e-12     # the bench's 8 GHz clocks
 T0 = (LEAD_UI + HOLD_UI) * UI                  # start of bit 0 (a whole number of periods)
 CLOCK_START_S = T0 + PULSE_BIT * UI - 9 * PERIOD
@@ -106,7 +107,7 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     tx = prbs.write_tx(txsub, bits, lead_ui=LEAD_UI, hold_ui=HOLD_UI)
     if abs(tx.t0 - T0) > 1e-15:
         raise MeasureError("the transmitter's bit 0 is not where the pulse run expects it")
-    tstop = tx.t_end + 8 * UI if tstop is None else tstop
+    tstop = tx.t_end + END_UI * UI if tstop is None else tstop
     v = "{vdd}"
     lines = runenv.deck_head(run, f"kascaderx pulse response run '{name}', boost code {code}, "
                              f"corner {run.corner}", levels=["rx_frontend"])

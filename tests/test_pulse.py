@@ -147,3 +147,25 @@ def test_channel_deck(tmp_path):
     assert " -0.6 " in text.split("Vsn", 1)[1].splitlines()[0]
     assert "Rsp src_p tx_p 50" in text and "Rtp pad_p 0 50" in text
     assert f"{tstop:.6e}" in text and str(out) in text
+
+
+def test_run_ends_just_past_the_fall_window():
+    # the run stops END_UI after the last bit; the fall window (STEP UI from the first zero
+    # after the ones) still fits, and a run that stops before the last bit's end does not
+    T, t, v = synthetic()
+    keep = t <= T.t_end + pulse.END_UI * UI
+    r = pulse.extract(t[keep], v[keep], T)
+    assert len(r["fall"]) == len(r["rise"])
+    short = t <= T.t_end - UI
+    with pytest.raises(MeasureError):
+        pulse.extract(t[short], v[short], T)
+
+
+def test_deck_stops_end_ui_after_the_last_bit(tmp_path):
+    import types
+    run = types.SimpleNamespace(corner="tt", header=tmp_path / "h.spice",
+                                netlist=tmp_path / "c.spice", wsens=1.0)
+    deck, T, tstop, out = pulse.write_deck(run, tmp_path, 1, "pulse", pulse.pattern_bits())
+    assert tstop == pytest.approx(T.t_end + pulse.END_UI * UI)
+    text = deck.read_text()
+    assert f"{tstop:.6e}" in text and ".option noopiter" in text

@@ -26,7 +26,23 @@ One ngspice run a code (the codes side by side): 80 zeros with the slicers' cloc
 32 zeros. The reference is the clocked run of zeros' own 125 ps periodic profile just before the
 pulse arrives (docs/notes/model-pulse-reference.md says why). The slicers are clocked from the
 bench's clock sources through 100 Ohm and one clk_buf each, at the bench's fixed phase (ck0 for
-de, ck180 for do, ck90 for ee, ck270 for eo); the interpolators are not in the run.
+de, ck180 for do, ck90 for ee, ck270 for eo); the interpolators are not in the run. The run stops
+one UI after the last bit (`END_UI`): the fall window ends with the last bit, and the 8 UI that the
+run went on past it (294 of its 7455 time points at tt, boost code 0) were read by nothing. The
+four codes then took 588 CPU s at tt against 617, with every response the same to 0.0000 mV and
+the same eyes (build/h_cost/pulse_tt_after2 against build/h_cost/pulse_tt_before).
+
+What the pulse runs cost, and what was tried (schematic, ngspice, tt, four codes,
+`KASCADERX_JOBS=2`, `build/h_cost/exp/pulse_run.py` into build/h_cost/pulse_tt_before and
+build/h_cost/pulse_tt_after, compared by `build/h_cost/exp/pulse_cmp.py`, the eye by
+`frontend_meas.pd_eye` on each code's pulse): 617 CPU s for the four codes before, of which the
+operating-point checks took 1 to 3 s a code (they stay); a run is 2264 time points of the unclocked run of
+zeros (4.5 ns at the 2 ps largest step) and 5191 clocked ones (7.7 ns). The slicers' clocks as
+behavioural sources of time (the same wave without a PULSE source's breakpoints, which cut
+ngspice's step to a tenth after each corner) took the four codes to 498 CPU s, but moved the
+pulse by up to 2.5 mV and the eye by +0.13, +0.26, -0.85 and -1.45 mV at codes 0 to 3, beyond the
+0.5 mV allowed: not taken (the interpolator bench saw the same kind of shift in its phases,
+docs/notes/pi-bench-cost.md).
 
 ## Equations, one function each
 
@@ -144,7 +160,8 @@ mismatch run as measured; the slicers' calibration cannot remove it (their input
 after the front end).
 
 CPU (measured, CPU seconds a corner): pulse runs 547 (ss) to 609 (ff) s for four codes, about
-2.5 CPU minutes a code, plus about 10 s a code for the operating-point check; slicer light 47 to
+2.5 CPU minutes a code, plus 1 to 3 s a code for the operating-point check (about 5 % less since
+the runs stop one UI after the last bit: above); slicer light 47 to
 63 s; front-end mismatch run 7 to 9 s; the channel's own run (512 UI) 10 to 13 s; the model
 itself 22 to 41 s alone (65 s with three
 corners side by side); the interpolator's light run 184 s. The bench's whole run at tt under signoff: pulse 507,
