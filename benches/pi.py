@@ -21,9 +21,18 @@ Prints, as `name = number`:
 
 The chains (pi_meas.measure): runenv.jobs() decks side by side, each a contiguous run of codes,
 starting from the DC operating point at the code before its first; each code holds 750 ps, or
-875 ps when it moves the weight-8 cell (a multiple of 8). A code not settled at the end of its
+875 ps when it moves the weight-8 cell (a multiple of 8); at a corner whose rfac x cfac is above
+1.1 (ss) a multiple of 4 holds 875 ps and a multiple of 8 1000 ps. A code not settled at the end of its
 window on ckd or cke is run again alone, from the code before it, for 1 ns (one retry); a code
 still not settled fails the bench.
+
+Cost (schematic, ngspice, KASCADERX_JOBS=2, standalone at tt, commit 21c46bb's decks with Sparse
+1.3): 2615 CPU s for the two chains (no code retried) and 156 s for the light run, 29.6 minutes of
+wall time; at ss (KLU) 2600 s of chains with four codes retried (8, 12, 56, 60) and 132 s of
+light run, 23.4 minutes. The decks now factor with KLU, the same solution for about 6 % less, and
+ss's longer windows for the large changes stand in for its retries. What the rest is made of, and
+what was tried and not taken (a larger step, behavioural clock sources, shorter windows):
+docs/notes/pi-bench-cost.md.
 
 Run under signoff (`signoff sim signoff/kascaderx.toml pi --corner ss`) or alone:
     build/venv/bin/python benches/pi.py --corner ss [--dir build/pi/bench/ss]
