@@ -30,7 +30,8 @@ Cost (schematic, ngspice, KASCADERX_JOBS=2, standalone at tt, commit 21c46bb's d
 1.3): 2615 CPU s for the two chains (no code retried) and 156 s for the light run, 29.6 minutes of
 wall time; at ss (KLU) 2600 s of chains with four codes retried (8, 12, 56, 60) and 132 s of
 light run, 23.4 minutes. The decks now factor with KLU, the same solution for about 6 % less, and
-ss's longer windows for the large changes stand in for its retries. What the rest is made of, and
+ss's longer windows for the large changes stand in for its retries: 2224 s of chains, none
+retried, and 129 s of light run at ss, 19.8 minutes. What the rest is made of, and
 what was tried and not taken (a larger step, behavioural clock sources, shorter windows):
 docs/notes/pi-bench-cost.md.
 

@@ -104,3 +104,16 @@ release run's (README, run R): step 2.718 ps (2.72), INL 2.422 ps (2.42); spacin
 So at a corner whose rfac x cfac is above 1.1 (ss: 1.32, the restoring stage's time constant
 with it) the multiples of 4 now hold 875 ps and the multiples of 8 1000 ps (`dwell_for`,
 `dwell_slow`): 2 ns more a run, about 90 CPU s, against the four retries' 360.
+
+The changed bench at ss, `/usr/bin/time -v build/venv/bin/python benches/pi.py --corner ss --dir
+build/h_cost/pi_ss_new` (schematic, KLU, the longer windows): 2353 CPU s in all (2224 s of
+chains, no code retried, 129 s of light run), 19.8 minutes of wall time, against 2732 s and 23.4
+minutes. Figures against the run before: step 2.671 ps (2.718), INL 2.412 ps (2.422), spacing
+30.54 to 30.64 ps (30.53 to 30.64), peak 7.04 ps (7.13), settling 0.582 ns (0.582), worst settled
+spread 0.079 ps (0.099); ckd's phase moved by 0.053 ps at worst (code 52, whose window grew),
+0.001 ps on average; the light run's step 2.677 ps (2.678) and INL 2.456 ps (2.457), its phases
+within 0.041 ps. Rows pi_step_ss (at most 3 ps) and pi_inl_ss (at most 6 ps) stay met.
+
+Not run after the change: tt as a whole (its decks changed only by KLU, which gave the same
+crossings to 0.0000 ps on the 1.2 ns deck; its windows did not change) and ff (KLU and its
+operating points there untried).
