@@ -373,15 +373,21 @@ class ChannelTail:
         return self.gain * (z(w2) - z(w1)) / ((mid - a) * UI_PS) * 1e3
 
 
+# The most negative tail gain taken as the front end's shelf over-correcting (fit_tail_gain).
+TAIL_GAIN_NEG = 0.1
+
+
 def fit_tail_gain(t, p, u, dt, fit_ui=TAIL_FIT_UI, ui=UI_PS):
     """The front end's gain on the channel's tail (model): least squares of the pulse's two-UI
     means from fit_ui[0] UI to its end (at most fit_ui[1] UI) against those of the shape u (the
     channel's pulse with the run of zeros' bias, on t). Returns (gain, rms misfit in mV); raises
-    if the window holds fewer than three means or the fitted gain is clearly below zero.
-    A gain below zero but within the fit's own misfit of zero (|gain| x rms(u) at most the rms
-    misfit) is taken as 0: the front end's low-frequency shelf has taken the channel's tail off
-    in the fit window, and no tail is carried past the measured span (the responses' sum then
-    ends with the measured run)."""
+    if the window holds fewer than three means or the gain is not a number, or below -TAIL_GAIN_NEG.
+    The gain may come out a little below zero: the front end's low-frequency shelf (cells/lvl_shift.sp)
+    takes the channel's slow tail off, and where it over-corrects, the pulse's tail in the fit
+    window has the other sign (at tt, code 1: -0.02 in a design run, 2026-12-20). Past the
+    measured span the carried tail is then that small negative share of the channel's own; its
+    sum there is a few tenths of a millivolt either way. A gain far below zero is no such
+    over-correction but a pulse and a channel that do not belong together, and fails."""
     per = int(round(2 * ui / dt))
     k0 = int(fit_ui[0] * ui / dt)
     k1 = min(p.size, int(fit_ui[1] * ui / dt) + 1)
@@ -393,15 +399,12 @@ def fit_tail_gain(t, p, u, dt, fit_ui=TAIL_FIT_UI, ui=UI_PS):
     if ys.size < 3 or not np.sum(us * us) > 0:
         raise ModelError("tail fit: the window holds too little of the pulse or the channel")
     g = float(np.sum(ys * us) / np.sum(us * us))
-    rms = float(np.sqrt(np.mean((ys - g * us) ** 2)))
     if not math.isfinite(g):
         raise ModelError("tail fit: the gain is not a number")
-    if g <= 0:
-        if abs(g) * float(np.sqrt(np.mean(us * us))) <= rms:
-            return 0.0, float(np.sqrt(np.mean(ys * ys)))
-        raise ModelError(f"tail fit: gain {g:.3g}, not positive: the pulse's tail and the "
-                         "channel's do not agree in sign")
-    return g, rms
+    if g < -TAIL_GAIN_NEG:
+        raise ModelError(f"tail fit: gain {g:.3g}, below -{TAIL_GAIN_NEG:g}: the pulse's tail and "
+                         "the channel's do not agree in sign")
+    return g, float(np.sqrt(np.mean((ys - g * us) ** 2)))
 
 
 # =========================================================================== peak distortion

@@ -487,13 +487,16 @@ def test_fit_tail_gain_known_gain():
     assert model.fit_tail_gain(t, p, u, dt)[0] == pytest.approx(0.25, rel=1e-6)
 
 
-def test_fit_tail_gain_cancelled_tail_is_zero_and_a_negative_one_fails():
-    # the front end's shelf has taken the tail off: what is left is within the misfit of zero
-    t, p, u, dt = _tail_case(-0.002, noise_mv=0.2)
+def test_fit_tail_gain_over_corrected_tail_and_a_foreign_one():
+    # the front end's shelf over-corrects: a small tail of the other sign is fitted as it is
+    t, p, u, dt = _tail_case(-0.02)
     g, rms = model.fit_tail_gain(t, p, u, dt)
-    assert g == 0.0 and rms > 0
+    assert g == pytest.approx(-0.02, rel=1e-6)
     # a tail clearly of the other sign is no fit
     t, p, u, dt = _tail_case(-0.3, noise_mv=0.2)
+    with pytest.raises(model.ModelError):
+        model.fit_tail_gain(t, p, u, dt)
+    t, p, u, dt = _tail_case(float("nan"))
     with pytest.raises(model.ModelError):
         model.fit_tail_gain(t, p, u, dt)
 
