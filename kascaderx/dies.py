@@ -26,7 +26,6 @@ the record and plot again from a kept run without simulating.
 from __future__ import annotations
 
 import argparse
-import datetime
 import json
 import math
 import os
@@ -213,11 +212,10 @@ def main(argv=None):
         todo = [({"die": k, "corner": c}, OUT / f"die{k}_{c}",
                  ["--corner", c, "--die", str(k)]) for k in dies for c in corners]
         points = ws.run_processes(todo, max(1, args.parallel), max(1, args.jobs_each), what="dies")
-        res = {"points": points, "command": "make dies", "commit": commit,
-               "date": datetime.date.today().isoformat(), "parallel": args.parallel,
-               "jobs_each": args.jobs_each, "cpu_s": sum(p["cpu_s"] for p in points),
-               "wall_s": time.time() - t0}
-        (OUT / "results.json").write_text(json.dumps(res, indent=1))
+        command = "make dies" + ("" if (args.dies, args.corners) == ("1-8", "tt,ss,ff") else
+                                 f" (python -m kascaderx.dies --dies {args.dies} --corners {args.corners})")
+        res = ws.results_of(points, command, commit, args.parallel, args.jobs_each, t0,
+                            OUT / "results.json")
     pathlib.Path(args.record).write_text(record_text(res, limits))
     plot(res, args.plot)
     for p in res["points"]:

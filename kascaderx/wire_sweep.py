@@ -194,6 +194,17 @@ def run_processes(todo, parallel, jobs_each, script=("-m", "kascaderx.lane"), wh
     return points
 
 
+def results_of(points, command, commit, parallel, jobs_each, t0, path):
+    """A run's results dict (points, command, commit, date, parallel, jobs_each, CPU seconds of
+    all points, wall seconds since t0), also written to `path` as JSON."""
+    res = {"points": points, "command": command, "commit": commit,
+           "date": datetime.date.today().isoformat(), "parallel": parallel,
+           "jobs_each": jobs_each, "cpu_s": sum(p["cpu_s"] for p in points),
+           "wall_s": time.time() - t0}
+    pathlib.Path(path).write_text(json.dumps(res, indent=1))
+    return res
+
+
 def _fmt(v, spec):
     """v by spec; '-' for a figure not printed; a count ('d') that is not whole is shown as is."""
     if not isinstance(v, (int, float)):
@@ -324,11 +335,8 @@ def main(argv=None):
         commit = commit_of()  # the tree the points start from (read before they run)
         OUT.mkdir(parents=True, exist_ok=True)
         points = run_points(corners, wsens_list, max(1, args.parallel), max(1, args.jobs_each))
-        res = {"points": points, "command": "make wire-sweep", "commit": commit,
-               "date": datetime.date.today().isoformat(), "parallel": args.parallel,
-               "jobs_each": args.jobs_each, "cpu_s": sum(p["cpu_s"] for p in points),
-               "wall_s": time.time() - t0}
-        (OUT / "results.json").write_text(json.dumps(res, indent=1))
+        res = results_of(points, "make wire-sweep", commit, args.parallel, args.jobs_each, t0,
+                         OUT / "results.json")
     pathlib.Path(args.record).write_text(record_text(res, limits))
     plot(res, args.plot)
     bad = [p for p in res["points"] if misses(p, limits)]

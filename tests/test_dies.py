@@ -76,3 +76,22 @@ def test_misses_and_record():
     assert "| 2 | ss | - / - |" in text and "training failed at step fe" in text
     assert "1 of 3 points meet every limit" in text
     assert "-60.0 / +2.5" in text
+
+
+def test_main_rewrites_the_record_from_a_kept_run(tmp_path):
+    import json
+    ok = {"die": 1, "corner": "tt", "exit": 0, "figures": figures(), "cpu_s": 10.0, "wall_s": 5.0}
+    bad = {"die": 2, "corner": "tt", "exit": 1, "reason": "lane: the run stopped short",
+           "figures": {}, "cpu_s": 3.0, "wall_s": 2.0}
+    src = tmp_path / "results.json"
+    src.write_text(json.dumps({"points": [ok, bad], "command": "make dies", "commit": "abc1234",
+                               "date": "2026-12-20", "parallel": 2, "jobs_each": 1,
+                               "cpu_s": 13.0, "wall_s": 7.0}))
+    rec, png = tmp_path / "dies.md", tmp_path / "dies.png"
+    # a point failed: the record is written and the exit code says so
+    assert dies.main(["--from", str(src), "--record", str(rec), "--plot", str(png)]) == 1
+    text = rec.read_text()
+    assert "the run stopped short" in text and png.stat().st_size > 1000
+    src.write_text(json.dumps({"points": []}))
+    with pytest.raises(dies.DiesError):
+        dies.main(["--from", str(src), "--record", str(rec), "--plot", str(png)])

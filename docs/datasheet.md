@@ -140,60 +140,75 @@ impulse response does not compute (`kascaderx/channel_check.py`). The bench writ
 a Touchstone file, `channel.s4p` in its run folder under `build/` (not committed): ports 1 in_p,
 2 in_n, 3 out_p, 4 out_n, 50 Ohm each. Plot: `docs/plots/channel_loss.png` (`make channel-plot`).
 
-### Equaliser (schematic, bench `ctle`, `signoff sim signoff/kascaderx.toml ctle --corner C`)
+### Equaliser and its offset trim (schematic, bench `ctle`)
 
-Front end (termination, level shifter, both stages at the same code), four slicers and the slicer
-net's wire as load, driven from 50 Ohm a side through the 150 fF pads: 8 GHz over DC.
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| `peaking_db` (code 3) | 19.00 dB | 18.38 dB | 17.18 dB | at least 12 at ss (`ctle_peaking_ss`: met); every corner (stretch): met |
-| peaking at codes 0, 1, 2 | 9.02, 10.86, 14.20 dB | 9.64, 11.31, 14.22 dB | 7.09, 8.81, 12.14 dB | |
-| low-frequency gain from the pads, code 0 to code 3 | -0.2 to -9.1 dB | -2.8 to -10.6 dB | +1.2 to -8.2 dB | |
-| `frontend_offset_mv` (raw, largest of 20 seeds, code 0) / sigma | 178.7 / 89.9 mV | 128.5 / 63.5 mV | 196.1 / 106.3 mV | none: not calibrated (below) |
-
-(`benches/ctle.py --corner C`, the bench's standalone form, on the circuits of this tree with the
-level shifter's low-frequency shelf, 2026-12-19.) The shelf (`cells/lvl_shift.sp`: the level
-shifter's source degeneration rises from 8.1 to 13.1 kOhm below about 0.2 GHz) lowers the gain at
-DC by about 2.8 dB and leaves it above 1 GHz, so the peaking over DC rises by as much; it is there
-to take the channel's slow skin-effect tail off the pulse, which the two equaliser zeros leave
-(docs/notes/model-pd-eye-agreement.md, third attempt).
-
-The technique (`make negcap-plot`, `benches/negcap.py`, code 3, the same load, with the shelf):
-19.00 dB of peaking with the negative-capacitance pairs and 15.88 dB without at tt, 18.38 and
-14.69 dB at ss; the bandwidth above the peak 17.00 against 16.33 GHz at tt.
-
-Full-swing pulse through the channel, peak-distortion eye at the best phase
-(`benches/design/frontend_pulse.py`, design runs before the shelf, slicer clocks held low): tt 188, 212, 198,
-131 mV at codes 0 to 3; ss 168, 186, 168, 129 mV; ff 147, 159, 173, 128 mV: the largest eye lies
-at code 1 or 2 at every corner, with smaller eyes on both sides (the link model makes its own
-choice from its own runs: section 4).
-
-### Slicer (schematic, bench `slicer`, `benches/slicer.py C build/trim/final_C`, 20 seeds a corner)
-
-The bench's standalone form on the circuits of this tree (the same script that
-`signoff sim ... slicer --corner C` runs), 2026-12-19:
+Front end (termination, level shifter with its offset trim, both stages at the same code), four
+slicers and the slicer net's wire as load, driven from 50 Ohm a side through the 150 fF pads:
+8 GHz over DC. Bench `ctle` standalone (`benches/ctle.py --corner C`, KASCADERX_JOBS=1) on commit
+`a01a4e6`'s circuits (the later commits change comments and other blocks only), 2026-12-20; the
+sign-off run's own figures are in the README.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| `offset_raw_mv` (largest) / sigma | 37.3 / 16.9 mV | 37.8 / 17.5 mV | 37.0 / 16.5 mV | printed (stretch) |
-| `offset_trimmed_mv` | 3.41 mV | 2.47 mV | 4.59 mV | at most 10 (`slicer_offset_trimmed`): met |
-| seeds whose calibration timed out | 0 | 0 | 0 | |
-| `trim_step_mv` | 1.405 mV | 1.477 mV | 1.477 mV | at most 1.5 (`slicer_trim_step`): met |
-| `trim_range_mv` | 42.05 mV | 44.00 mV | 44.26 mV | at least 45 (`slicer_trim_range`): **not met, out of reach** |
-| `cal_residual_pct` (four switches on the lane's net) | 5.98 % | 7.49 % | 4.88 % | design aim 10 % |
-| `sensitivity_mv` | below 0.1 mV (0.024) | below 0.1 mV (0.026) | below 0.1 mV (0.021) | |
-| `aperture_ps` (after the clock pin's vdd/2 crossing) | 2.88 ps | 3.63 ps | 2.13 ps | |
+| `peaking_db` (code 3) | 19.0 dB | 18.1 dB | 17.3 dB | at least 12 at ss (`ctle_peaking_ss`: met); every corner (stretch): met |
+| peaking at codes 0, 1, 2 | 8.9, 10.8, 14.1 dB | 9.3, 11.0, 13.9 dB | 7.1, 8.9, 12.2 dB | |
+| output common mode, no mismatch | 0.501 V | 0.476 V | 0.519 V | 0.45 to 0.55 V (design) |
+| `frontend_offset_mv` (raw, zero-trim code 32, boost code 0, largest of 20 dies) / sigma | 59.3 / 31.1 mV | 43.0 / 23.5 mV | 75.9 / 37.0 mV | printed (`frontend_offset_raw`, stretch) |
+| `frontend_offset_trimmed_mv` (at the calibration rule's code, largest of 20 dies) | 4.4 mV | 4.1 mV | 6.1 mV | at most 10 (`frontend_offset_trimmed`): met |
+| dies whose front-end calibration timed out | 0 | 0 | 0 | |
+| trim step / smaller reach, no mismatch, boost code 0 | 4.53 / 133.4 mV | 3.38 / 100.2 mV | 5.67 / 165.1 mV | reach at least 1.33 x the largest raw offset (design): 2.2 to 2.3 x |
+| the same at boost codes 1, 2, 3 | 3.75 / 111.7, 2.67 / 80.6, 1.63 / 49.6 mV | 2.86 / 85.4, 2.12 / 63.9, 1.36 / 41.4 mV | 4.64 / 137.4, 3.23 / 97.4, 1.92 / 58.4 mV | |
+| the bench's CPU time | 132 s | 132 s | 135 s | |
+
+**The front end's offset.** Before this design step the raw offset was 178.7 / 128.5 / 196.1 mV
+(sigma 90 / 64 / 106 mV), as large as half the eye, and nothing calibrated it. Two changes
+(docs/notes/frontend-offset.md): the split tails and their mirror diodes in the level shifter and
+both equaliser stages at l = 80 nm with twice the fins (a quarter of the threshold variance), and
+bias_gen's front-end mirrors the same (a die whose mirror draws raised every front-end current by
+28 % doubled the trim's step); then an offset trim, `cells/fe_trim.sp`: a 6-bit current DAC
+sinking from the level shifter's two outputs, offset binary, zero code 32, a higher code lowering
+v(slc_p) - v(slc_n). It acts at the first stage's loads, so the equaliser stages behind it run
+centred, and its unit sources mirror the level shifter's own bias diode, so its step follows the
+tail current whose mismatch it cancels (no new bias line). Its step at the slicer input scales with
+the stages' low-frequency gain, largest at boost code 0, where the rows are measured.
+
+**Its calibration's input condition: the far-end transmitter idle** (both sides at its common
+mode; the link is AC-coupled and the receiver's termination sets the pads' common mode, so the
+pads' differential is then zero). A switch across the pads was computed and not taken: a 1024-fin
+PMOS (about 9 Ohm) would still leave about 91 mVppd of a live 600 mVppd transmitter (about +-40 mV
+at the slicer input), and leaving 5 mV would need about 9000 fins and some 100 fF on each pad
+(cells/fe_trim.sp, benches/design/frontend_padswitch.sp). The logic's sequencer raises `tx_idle`
+for the step (section 5); telling the far end is the link layer's, outside this IP.
+
+**Peaking and the technique.** The negative-capacitance figures (`benches/negcap.py`: 19.00 dB with
+the pairs and 15.88 dB without at tt, 18.38 / 14.69 dB at ss, before the offset work) were not run
+again on these cells. Full-swing pulse through the channel (kascaderx/pulse.py, tt, code 1 / 2):
+peak-distortion eye 272.6 / 250.2 mV against 269.3 / 247.3 mV before the offset work.
+
+### Slicer (schematic, bench `slicer`, 20 dies a corner)
+
+Bench `slicer` standalone (`benches/slicer.py C FOLDER`, KASCADERX_JOBS=2) on commit `61180c2`'s
+circuits, 2026-12-20. Sample k of the mismatch run is die k's data slicer `de` (k = 1 .. 20; the
+draw table kascaderx/mismatch.py, section 9).
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| `offset_raw_mv` (largest) / sigma | 26.66 / 13.77 mV | 27.22 / 14.43 mV | 25.84 / 13.28 mV | printed (stretch) |
+| `offset_trimmed_mv` | 4.59 mV | 3.78 mV | 5.34 mV | at most 10 (`slicer_offset_trimmed`): met |
+| dies whose calibration timed out | 0 | 0 | 0 | |
+| `trim_step_mv` | 1.401 mV | 1.465 mV | 1.485 mV | at most 1.5 (`slicer_trim_step`): met |
+| `trim_range_mv` | 41.96 mV | 43.73 mV | 44.37 mV | at least 45 (`slicer_trim_range`): **not met, out of reach** |
+| the bench's CPU time | 708 s | 777 s | 905 s | |
 
 The 64-code sweep without mismatch finds each offset to 0.01 mV (the mismatch run to 0.1 mV), so
 a step carries no search resolution. The trim's unit current is a replica of the input device
-(gate at vdd) less a fixed share of the exact reference (bias_gen's slicer branch): the mean step
-sits 4.7 % (ss) and 5.3 % (ff) above tt, against 8 % with the first replica and a factor of 2.35
-with a fixed current; within a sweep the steps bow about 4 % from the centre to the ends. The
-step and range rows together need every step within 1.452 to 1.5 mV at every corner (3 %): after
-three recorded attempts the range row stands as out of reach, with the analysis of the references
-that could set the step (docs/notes/slicer-trim-corner.md). Off the corners the kept form is
-estimated (not measured) to reach a 1.52 mV step with slow devices and rfac 0.85.
+(gate at vdd) less a fixed share of the exact reference (bias_gen's slicer branch); within a sweep
+the steps bow about 4 % from the centre to the ends. The step and range rows together need every
+step within 1.452 to 1.5 mV at every corner (3 %): after three recorded attempts the range row
+stands as out of reach (docs/notes/slicer-trim-corner.md); the range moved by -0.27 to +0.11 mV
+with the front end's new common mode (0.5027 to 0.5013 V at tt). The largest trimmed offset is
+die 1's data slicer (-4.59 mV at tt, raw +3.97 mV): under its draws the trim's major carry, code
+32 to 31, is an 8.56 mV step (1.40 mV matched), docs/notes/slicer-trim-carry-mismatch.md.
 
 ### Interpolators (schematic, bench `pi`, 64 codes, each settled, lane load)
 
@@ -215,15 +230,33 @@ at ss in a design run (the loads it leaves out). The restoring stage settles a c
 
 ### Logic (RTL in Icarus 13, cocotb 2.1; benches `logic` and `reset`, no corners)
 
+Bench `logic` standalone (`benches/logic.py`, commit `717b697`, 2026-12-20), the RTL's loops
+closed around the behavioural lane on the tt pulse, each case with its own front-end offset
+(a linear table of 6 mV a code, reach -192 to +186 mV from code 32):
+
+| case | front end at code 32 | result | front-end code / residual |
+|---|---|---|---|
+| 0 ppm | +40 mV | done | 39 / -2.0 mV |
+| +300 ppm | -75 mV | done | 19 / +3.0 mV |
+| -300 ppm | +117 mV | done | 52 / -3.0 mV |
+| slicer `ee` beyond its trim | -20 mV | failed at `cal`, slicer `ee` named; the front-end step never ran | 32 / - |
+| front end near its reach | +183 mV | done | 63 / -3.0 mV |
+| front end beyond its reach | -200 mV | failed at `fecal`, the front end's time-out flag set, no slicer named | 0 / - |
+
 | figure | value | limit |
 |---|---|---|
-| `logic.failures` / `logic.cases` | 0 / 4 | 0 failures, at least 4 cases: met |
-| `reset.unknown_outputs` | 0 of 83 output bits, over 29,999 clock edges | 0: met |
-| lock indicator after the CDR step, 0 / +300 / -300 ppm (behavioural lane, tt pulse) | 1.03 / 1.54 / 1.28 us | sequencer's time-out 4.1 us |
+| `logic.failures` / `logic.cases` | 0 / 6 | 0 failures, at least 4 cases: met |
+| `reset.unknown_outputs` | 0 of 90 output bits, over 29,999 clock edges | 0: met |
+| lock indicator after the CDR step, 0 / +300 / -300 ppm (behavioural lane, tt pulse) | 1.03 / 1.54 / 1.54 us | sequencer's time-out 4.1 us |
 | words compared after training, each ppm case | 1,024, no wrong bit | |
 
-Calibration failure case: a slicer beyond the trim's reach; the sequencer stops at step `cal`
-and names slicer `ee` only.
+Each case checks that the front end's code is exactly the code the calibration rule finds on the
+behavioural lane's own decisions, and that the residual is within one step. New in the logic:
+`rtl/fe_cal.sv` (the front end's calibration: cal low, `tx_idle` high, the majority of the word's
+32 data decisions, more than 16 ones reading high), train_seq's step `fecal` after the slicers'
+with its own 1024-word time-out, rx_regs' `OVR_TFE` (0x13, override enabled by OVR[4]) and `TFE`
+(0x14, the trained code), the STATUS bit that names the front end's time-out, and rx_logic's
+outputs `tfe_0..tfe_5` and `tx_idle` (docs/notes/logic-frontend-cal.md).
 
 ### Demultiplexers (schematic, design deck)
 
@@ -319,6 +352,15 @@ offset up. The calibration cancels each slicer's own offset (input pair, latch, 
 to within one step; it does not see the front end's offset, which lies before the short: only
 about 6 % of the front end's output offset reaches the shorted inputs (`cal_residual_pct`).
 
+**The front end's calibration** (rtl/fe_cal.sv, after the slicers'; bench `ctle` and the model
+use the same rule). With `cal` low and `tx_idle` high (the far-end transmitter idle, so that the
+pads' differential is zero: section 3, equaliser), the calibrated data slicers decide: the
+majority of the word's 32 data decisions (more than 16 ones reads high) is the sign of the front
+end's output offset. From the zero-trim code 32, high steps the code up (a higher code lowers the
+output), low steps it down, and the first code whose decision differs is the result; leaving
+0..63 or 64 steps is a time-out that names the front end (step `fecal`). The code is a register
+of rx_regs (`TFE`, with the override `OVR_TFE`) that changes only on this loop's update.
+
 **CDR** (rtl/cdr_bbpd.sv, rtl/cdr_filter.sv, defaults in rtl/cdr_defaults.svh). An Alexander
 detector over the 32-bit data and edge words votes +1 (clock early: raise the code) for each
 transition whose edge sample equals the earlier bit, -1 otherwise; every two words the sign of the
@@ -326,15 +368,21 @@ votes drives a second-order filter: integ <= integ + KI pd; acc <= acc + KP pd +
 2^14); the code is acc's top six bits (KP = 48, KI = 2 in 2^-8 codes; four words from a word to
 its code taking effect). The interpolator code changes only on the filter's update.
 
-**Sequence** (rtl/train_seq.sv): reset, offset calibration (each slicer, with its time-out), CDR
-lock (the filter's lock indicator, 2048-word time-out), PRBS7 check (rtl/prbs7_chk.sv locks to
-the word and counts errors), then done, or failed with the step (and slicer) that failed.
+**Sequence** (rtl/train_seq.sv): reset, offset calibration (each slicer, with its time-out), the
+front end's calibration (1024-word time-out, `tx_idle` high only during it), CDR lock (the
+filter's lock indicator, 2048-word time-out), PRBS7 check (rtl/prbs7_chk.sv locks to the word and
+counts errors), then done, or failed with the step (and slicer, or the front end) that failed.
 
-**In the lane bench** the real RTL runs in Icarus around the behavioural lane built from the
-corner's block runs (pulse at the picked code, the interpolator's phase table from its light run,
-the slicer's aperture and trim step; the lane's transistors carry no mismatch, so each slicer's
-offset is zero and the calibration ends one step from code 32), at 0 ppm, and the codes it holds
-when training ends go into the transistor deck.
+**In the lane bench** the lane is die 1 (section 9). The real RTL runs in Icarus around the
+behavioural lane built from the corner's block runs and die 1's own: the pulse at the picked code
+(matched devices), the interpolators' phase tables from their light run with die 1's draws, the
+slicer's aperture and trim step (matched), die 1's four slicers' raw offsets and its front end's
+output offset at each of the 64 trim codes (at the picked boost code), the transmitter idle while
+`tx_idle` is high; at 0 ppm. The codes it holds when training ends go into the transistor deck,
+where every transistor carries die 1's draw. The behavioural lane takes each slicer's trim as
+even steps of the matched step: on die 1's data slicer, whose major-carry step is 8.56 mV under
+its draws, the logic's code is 29 where the transistors' own rule would stop at 31 (-6.9 mV of
+residual against about -4.6, design runs; docs/notes/slicer-trim-carry-mismatch.md).
 
 ## 6. Wire loads and the wire-load sweep
 
