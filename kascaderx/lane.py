@@ -165,7 +165,7 @@ def matched_ic(run, folder, codes):
     return measure.read_op_print(text)
 
 
-def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot=None):
+def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot=None, die=None):
     """The lane's figures from its waveform file: bit errors, bits compared, eye height and
     width, latency, energy, and where the data clock samples against the eye's centre."""
     t, w = measure.read_wrdata(pathlib.Path(folder) / "lane.txt", probes)
@@ -215,11 +215,11 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
     fig["eye_centre_phase_ps"] = eye_phase * 1e12
     fig["pi_code_for_centre"] = int(round(pi_code + lead / (125e-12 / 64))) % 64
     if plot:
-        plot_eye(t, vd, sent[j0:j1 + 1], tx.start(j0) + d, eye, run.corner, plot)
+        plot_eye(t, vd, sent[j0:j1 + 1], tx.start(j0) + d, eye, run.corner, plot, die=die)
     return fig
 
 
-def plot_eye(t, v, bits, t_first, eye, corner, path):
+def plot_eye(t, v, bits, t_first, eye, corner, path, die=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -230,7 +230,8 @@ def plot_eye(t, v, bits, t_first, eye, corner, path):
         ax.plot((ph - UI / 2) * 1e12, np.interp(tt, t, v) * 1e3, color="C0", lw=0.3, alpha=0.4)
     ax.set_xlabel("phase (ps)")
     ax.set_ylabel("slicer input (mV, differential)")
-    ax.set_title(f"Eye at the slicer input, {corner} (schematic): "
+    who = f", die {die}" if die is not None else ""
+    ax.set_title(f"Eye at the slicer input, {corner}{who} (schematic): "
                  f"{eye.height*1e3:.0f} mV, {eye.width_ui:.2f} UI")
     ax.title.set_fontsize(8)
     ax.grid(alpha=0.3)
@@ -333,7 +334,8 @@ def main(argv=None):
     else:
         runenv.ngspice(deck, run, folder / "lane.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
-    fig = measure_lane(run, folder, sent, tx, tstop, probes, chan, codes["pi"], plot=args.plot)
+    fig = measure_lane(run, folder, sent, tx, tstop, probes, chan, codes["pi"], plot=args.plot,
+                       die=args.die)
     if model_eye is not None:
         fig["pd_eye_error_pct"] = pd_eye_error_pct(model_eye, fig["eye_height_mv"])
     # The transistor run's own CPU time (a benchmark figure, printed only): seconds a simulated

@@ -1,11 +1,13 @@
 # kascaderx
 
 kascaderx is the receive half of a 16 Gb/s NRZ serial port, from the differential pad to a 32-bit
-word at 500 MHz: termination, a two-stage continuous-time equaliser, four half-rate slicers with
-6-bit offset trims, two phase interpolators and a divider chain, four 1:4 demultiplexers into
-eight 2 Gb/s data streams and eight edge streams, and synthesised logic that makes the word and
-trains the lane (slicer offset calibration, a second-order bang-bang CDR, a sequencer with
-time-outs, PRBS7 generator and checker, a register block). It is a pre-layout design on the ASAP7
+word at 500 MHz: termination, a two-stage continuous-time equaliser with a 6-bit offset trim on
+its first stage, four half-rate slicers with 6-bit offset trims, two phase interpolators and a
+divider chain, four 1:4 demultiplexers into eight 2 Gb/s data streams and eight edge streams, and
+synthesised logic that makes the word and trains the lane (each slicer's offset calibration, then
+the front end's, a second-order bang-bang CDR, a sequencer with time-outs, PRBS7 generator and
+checker, a register block). The sign-off lane is one die: every transistor carries its own
+threshold draw (die 1 of the project's draw table), and the lane trains itself around that die. It is a pre-layout design on the ASAP7
 predictive FinFET models at 0.7 V +-5 %, 0 to 100 C: hand-written SPICE circuits in ngspice 45,
 synthesisable SystemVerilog taken through the kit's stock OpenROAD flow to a routed layout, and a
 link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock).
@@ -23,7 +25,8 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
           ckd  ckd_b        cke  cke_b                           |
    pad_p --+ |                  |                                |
            rx_term -> lvl_shift -> ctle_stage -> ctle_stage --+-> slicer de (ckd)   -> demux_1to4      -> d_0 d_2 d_4 d_6
-   pad_n --+              (b1_*)        (b2_*)   [neg. C]    +-> slicer do (ckd_b) -> demux_1to4_late -> d_1 d_3 d_5 d_7
+   pad_n --+     fe_trim^  (b1_*)        (b2_*)   [neg. C]   +-> slicer do (ckd_b) -> demux_1to4_late -> d_1 d_3 d_5 d_7
+              (tfe_0..5)
                                                              +-> slicer ee (cke)   -> demux_1to4_late -> e_0 e_2 e_4 e_6
                                                              +-> slicer eo (cke_b) -> demux_1to4_late -> e_1 e_3 e_5 e_7
    ckd -> div2 -> 4 GHz -> div2 -> ck2g (2 GHz) -> div2 -> 1 GHz -> div2 -> ck500m (500 MHz)
@@ -31,6 +34,7 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
    d_*, e_*, ck2g, ck500m --> rx_logic (rtl/, synthesised, routed by the stock OpenROAD flow: flow/)
                                  rx_deser -> word[31:0], edge[31:0] at 500 MHz
                                  offset_cal -> cal, tde/tdo/tee/teo_0..5   (each slicer trimmed in turn)
+                                 fe_cal -> tfe_0..5, tx_idle                (then the front end, by the slicers)
                                  cdr_bbpd -> cdr_filter -> pi_0..5          (Alexander, proportional + integral)
                                  train_seq, prbs7_gen, prbs7_chk, rx_regs -> b1_*, b2_*, status
 ```

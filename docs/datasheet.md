@@ -536,3 +536,45 @@ four sides.
   (release run above) took 72.7 minutes of wall time, over the 60 minutes aimed at (CI's limit is
   120): the flow's rows come last in the locked limits, so bench `flow` starts when the pool
   frees, about 32 minutes in, and its planted fault reruns the whole flow.
+
+## 9. Mismatch: the draw table, die 1, and more dies
+
+**The draw table** (`kascaderx/mismatch.py`). Every transistor of `rx_lane` (1776 of them:
+`python -m kascaderx.mismatch --die K` prints the table) by its instance path in the lane
+(`xfe.xls.ntail_p`, `xsde.<device>`, `xck.xpid.<device>`, ...), with the specification's sigma,
+30 mV x sqrt(20 nm / L) / sqrt(nfin x m), and one draw an instance for die k from numpy's
+`default_rng([k, crc32(path)])`: a draw depends on the die and the path only, so adding a device
+elsewhere changes no other draw. A block bench's sample k is die k's draw for that block (the
+slicer bench's sample k is die k's data slicer `xsde`; the front end's, die k's `xfe` and
+bias_gen's front-end branch), k = 1 .. 20, applied by ngspice `alter` on the bench's instance of
+the same block. The sign-off lane is die 1, fixed before any run (kascaderx/lane.py, `DIE`).
+
+**Die 1 in bench `lane`.** The bench measures die 1's blocks at the corner (its four slicers' raw
+offsets, `slicer_meas.die_slicer_offsets`; its front end's output offset at every trim code at the
+picked boost code, `frontend_meas.die_frontend`; its interpolators' phase tables as drawn, the
+light run with the die's draws), builds the link model and the behavioural lane from them, trains
+the RTL around it, and runs the transistor lane with every transistor's draw (an `alter` a device)
+on the codes found, its transient starting from the matched lane's operating point on those codes
+(the drawn lane's own does not converge: docs/notes/lane-die-operating-point.md). The rows on
+`lane.*` judge die 1; the README's results give the sign-off run's figures.
+
+Die 1's block runs at tt (schematic; bench `lane`'s own runs in a design run on commit `9d63e52`,
+2026-12-20): slicers de, do, ee, eo +3.97, +2.28, +14.16, -13.53 mV raw; front end +33.3 mV raw at
+boost code 2, -1.8 mV at the trained code 47; the interpolators as drawn (the light run, design
+run at tt): step 8.07 ps and INL 9.17 ps against 3.3 / 3.0 ps matched, the largest move that mismatch makes
+in any block here (which devices carry it was not analysed; the model's CDR trains on that table,
+and the bench `pi` rows, on matched devices, do not see it).
+
+**Yield, estimated** (model, from the block runs' sigmas: normal draws, the front end and the
+four slicers independent, calibration alone; `dies.yield_estimate`): a die calibrates when its
+front end lies within the front-end trim's smaller reach at boost code 0 (133.4 / 100.2 /
+165.1 mV against a sigma of 31.1 / 23.5 / 37.0 mV: 4.3 to 4.5 sigma, 1 die in 50,000 to
+120,000 beyond) and each slicer within the slicer trim's reach (41.96 / 43.73 / 44.37 mV against
+13.8 / 14.4 / 13.3 mV: 3.0 to 3.3 sigma, 0.33 to 0.97 % of dies with one slicer beyond): about
+99.1 / 99.0 / 99.7 % of dies at tt / ss / ff. The slicer's trim range, out of reach of its row,
+is what limits it; the front end's trim is not. Twenty samples a corner set these sigmas
+(an estimate, not a yield measurement), and a die that calibrates can still fail on its eye.
+
+**More dies** (`make dies`, kascaderx/dies.py): dies 1 to 8 at tt, ss and ff, each as bench `lane`
+runs die 1, side by side, into the generated record `docs/dies.md` and `docs/plots/dies.png`; a
+die that fails, in training or in the lane, is recorded with its reason.
