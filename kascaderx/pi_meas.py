@@ -381,6 +381,11 @@ def analyse(results, vdd, nets=NETS, codes=range(N_CODES)):
 
 PI_OPTIONS = ".option abstol=1e-12 vntol=1e-6 klu"   # see write_deck and docs/notes/pi-bench-cost.md
 T_START_PS = 800.0       # from the DC operating point to a chain's first code change
+# With a die's draws a chain starts from the matched operating point (run_chains), and the slices'
+# bias settles from it to the die's own more slowly: at ss, die 1's code 7 still crept by 0.05 ps
+# a period after 800 ps of lead-in and 1 ns of retry (sign-off run, 2026-12-20). A drawn chain
+# gets 3 ns of lead-in at its start code before its first code change.
+T_START_DRAWN_PS = 3000.0
 DWELL_SMALL_PS = 750.0   # six periods a code
 DWELL_BIG_PS = 875.0     # codes 0, 8, 16, ...: a change that moves the weight-8 cell
 RETRY_DWELL_PS = 1000.0  # a code not settled in its chain, run again alone (once)
@@ -437,12 +442,13 @@ def measure(run, folder, codes, load, settle_nets, draws=None):
     Returns (table as analyse() gives it, CPU seconds, codes retried)."""
     folder = pathlib.Path(folder)
     jobs = runenv.jobs()
-    rows_list = [schedule(ch, T_START_PS, dwell_for(run.corner)) for ch in split(list(codes), jobs)]
+    t_start = T_START_DRAWN_PS if draws else T_START_PS
+    rows_list = [schedule(ch, t_start, dwell_for(run.corner)) for ch in split(list(codes), jobs)]
     results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, TSTEP_PS, draws)
     table = analyse(results, run.vdd, codes=codes)
     retried = unsettled(table, codes, settle_nets)
     if retried:
-        rows_list = [schedule([c], T_START_PS, lambda _: RETRY_DWELL_PS) for c in retried]
+        rows_list = [schedule([c], t_start, lambda _: RETRY_DWELL_PS) for c in retried]
         res2, cpu2 = run_chains(run, folder / "retry", rows_list, load, jobs, TSTEP_PS, draws)
         cpu += cpu2
         table.update(analyse(res2, run.vdd, codes=retried))

@@ -42,57 +42,74 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
 ## Results
 
 Every figure below is printed by a bench of the sign-off configuration (`signoff/kascaderx.toml`)
-in one run: **R**, `signoff run signoff/kascaderx.toml --release` on a clean clone of commit `4682904` with an empty HOME and ../shared beside it, 2026-12-19 (the commits after it change documents and the open list only). **Schematic** figures come from ngspice on the hand-written
-transistor netlists with their stated wire loads (nothing on this kit is an extracted layout);
-**model** figures from the link model (`kascaderx/model.py`) on that corner's block simulations
-(estimates); **RTL** from Icarus; **layout** from the OpenROAD timer on the routed, extracted logic.
-The lane's transistor runs compare about 300 PRBS7 bits each, with jitter-free clocks, noiseless
-devices and no mismatch: they prove no low error rate.
+in one run: **R2**, `.ci/run` (which runs `signoff run signoff/kascaderx.toml` whole) on a clean
+clone of commit `a06757e` with an empty HOME and ../shared beside it, 2026-12-20, except the lane
+at ss (see below). **Schematic** figures come from ngspice on the hand-written transistor netlists
+with their stated wire loads (nothing on this kit is an extracted layout); **model** figures from
+the link model (`kascaderx/model.py`) on that corner's block simulations (estimates); **RTL** from
+Icarus; **layout** from the OpenROAD timer on the routed, extracted logic. The lane is die 1:
+every one of its 1776 transistors carries its threshold draw (`kascaderx/mismatch.py`), and its
+codes come from training around the model of that die. Its transistor runs compare about 300
+PRBS7 bits each, with jitter-free clocks and noiseless devices: they prove no low error rate.
 
 | figure (bench.name) | source | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|---|
-| `lane.bit_errors` / `lane.bits_checked`, PRBS7 at 16 Gb/s, trained codes | schematic | 0 / 300 | 0 / 299 | 0 / 300 | 0 errors; at least 254 bits | `prbs_tt`, `prbs`, `prbs_bits`: met |
-| `lane.eye_height_mv`, at the slicer input | schematic | 259.1 | 241.7 | 244.4 | at least 60 at ss | `eye_height_ss`: met |
-| `lane.eye_width_ui` | schematic | 0.872 | 0.880 | 0.920 | at least 0.40 at ss | `eye_width_ss`: met |
-| `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.63 | 16.30 | 15.17 | at most 24 at ss | `latency_ss`: met |
-| `lane.energy_pj_per_bit`, the lane's supply (logic not included) | schematic | 0.091 | 0.075 | 0.117 | at most 1.0 at tt | `energy_tt`: met |
-| `model.eye_height_mv` / `model.eye_width_ui`, worst case at the CDR's instant | model | 272.1 / 0.920 | 245.3 / 0.876 | 227.1 / 0.892 | at least 60 / 0.40 | `model_eye_height`, `model_eye_width`: met |
-| `lane.pd_eye_error_pct`, model against transistors | model, schematic | 5.0 | 1.5 | 7.1 | at most 20 | `pd_eye_error`: met |
+| `lane.bit_errors` / `lane.bits_checked`, PRBS7 at 16 Gb/s, die 1, trained codes | schematic | 0 / 300 | @SS_BITS@ | 0 / 300 | 0 errors; at least 254 bits | `prbs_tt`, `prbs`, `prbs_bits` |
+| `lane.eye_height_mv` / `lane.eye_width_ui`, at the slicer input | schematic | 259.0 / 0.880 | @SS_EYE@ | 188.4 / 0.808 | at least 60 / 0.40 at ss | `eye_height_ss`, `eye_width_ss` |
+| `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.65 | @SS_LAT@ | 15.31 | at most 24 at ss | `latency_ss` |
+| `lane.energy_pj_per_bit`, the lane's supply (logic not included) | schematic | 0.082 | @SS_EN@ | 0.104 | at most 1.0 at tt | `energy_tt`: met |
+| `lane.pd_eye_error_pct`, model against transistors, die 1 | model, schematic | 3.3 | @SS_PD@ | 0.5 | at most 20 | `pd_eye_error` |
+| `model.eye_height_mv` / `model.eye_width_ui`, worst case at the CDR's instant | model | 270.6 / 0.888 | 235.4 / 0.852 | 229.0 / 0.916 | at least 60 / 0.40 | `model_eye_height`, `model_eye_width`: met |
 | `channel.loss_8g_db` / `channel.pulse_error_pct` | schematic | 15.15 / 0.062 | | | at least 15 / at most 5 | `channel_loss`, `channel_pulse_check`: met |
-| `ctle.peaking_db`, code 3, 8 GHz over DC | schematic | 19.0 | 18.4 | 17.2 | at least 12 at ss | `ctle_peaking_ss`: met |
-| `slicer.offset_trimmed_mv`, 20 seeds | schematic | 3.41 | 2.47 | 4.59 | at most 10 | `slicer_offset_trimmed`: met |
-| `slicer.trim_step_mv` | schematic | 1.405 | 1.477 | 1.477 | at most 1.5 | `slicer_trim_step`: met |
-| `slicer.trim_range_mv` | schematic | 42.05 | 44.00 | 44.26 | at least 45 | `slicer_trim_range`: **not met**, out of reach |
-| `pi.step_ps` / `pi.inl_ps` | schematic | 3.26 / 2.99 | 2.72 / 2.42 | 4.29 / 4.50 | at most 3 / 6 at ss | `pi_step_ss`, `pi_inl_ss`: met |
-| `logic.failures` / `logic.cases` | RTL | 0 / 4 | | | 0 / at least 4 | `logic_failures`, `logic_cases`: met |
-| `reset.unknown_outputs`, 83 output bits over 29,999 edges | RTL | 0 | | | 0 | `reset_unknowns`: met |
+| `ctle.peaking_db`, code 3, 8 GHz over DC | schematic | 18.95 | 18.05 | 17.30 | at least 12 at ss | `ctle_peaking_ss`: met |
+| `ctle.frontend_offset_trimmed_mv`, 20 dies, boost code 0 | schematic | 4.45 | 4.08 | 6.11 | at most 10 | `frontend_offset_trimmed`: met |
+| `ctle.frontend_offset_mv` (raw), 20 dies, boost code 0 | schematic | 59.3 | 43.0 | 75.9 | printed | `frontend_offset_raw` (stretch) |
+| `slicer.offset_trimmed_mv` / raw, 20 dies | schematic | 4.59 / 26.7 | 3.78 / 27.2 | 5.34 / 25.8 | at most 10 / printed | `slicer_offset_trimmed`: met |
+| `slicer.trim_step_mv` | schematic | 1.401 | 1.465 | 1.485 | at most 1.5 | `slicer_trim_step`: met |
+| `slicer.trim_range_mv` | schematic | 41.96 | 43.73 | 44.37 | at least 45 | `slicer_trim_range`: **not met**, out of reach |
+| `pi.step_ps` / `pi.inl_ps` | schematic | 3.26 / 2.99 | 2.67 / 2.41 | 4.29 / 4.50 | at most 3 / 6 at ss | `pi_step_ss`, `pi_inl_ss`: met |
+| `logic.failures` / `logic.cases` | RTL | 0 / 6 | | | 0 / at least 4 | `logic_failures`, `logic_cases`: met |
+| `reset.unknown_outputs`, 90 output bits over 29,999 edges | RTL | 0 | | | 0 | `reset_unknowns`: met |
 | `flow.route_violations` | layout | 0 | | | 0 | `flow_route_violations`: met |
-| `flow.setup_slack_ss_ns` / `flow.hold_slack_ss_ns`, the kit's slow library, 5 % derate | layout | 0.0905 / 0.0487 | | | at least 0 | `flow_setup_slack_ss`, `flow_hold_slack_ss`: met |
-| `flow.setup_slack_ff_ns` / `flow.hold_slack_ff_ns`, the kit's fast library | layout | 0.1795 / 0.0185 | | | at least 0 | `flow_setup_slack_ff`, `flow_hold_slack_ff`: met |
+| `flow.setup_slack_ss_ns` / `flow.hold_slack_ss_ns`, the kit's slow library, 5 % derate | layout | 0.1086 / 0.0496 | | | at least 0 | `flow_setup_slack_ss`, `flow_hold_slack_ss`: met |
+| `flow.setup_slack_ff_ns` / `flow.hold_slack_ff_ns`, the kit's fast library | layout | 0.1800 / 0.0201 | | | at least 0 | `flow_setup_slack_ff`, `flow_hold_slack_ff`: met |
 | `flow.derate_pct` / `flow.stream_clock_period_ns` / `flow.word_clock_period_ns` | layout | 5 / 0.5 / 2.0 | | | at least 5 / at most 0.5 / at most 2.0 | `flow_derate`, `flow_stream_clock`, `flow_word_clock`: met |
 
-Figures beyond the rows, from run R: the trained codes (boost / trims de do ee eo /
-interpolator) are 1 / 31 31 31 31 / 54 at tt, 1 / 31 31 31 31 / 15 at ss and 2 / 31 31 31 31 / 57
-at ff (the model picks the boost code; the logic, trained around the model, finds the rest); the
-model's timing margin at an estimated 1e-12 is 0.53 / 0.50 / 0.42 UI (0.3 ps rms random jitter
-assumed, no other noise; stretch row met); its CDR locks in 0.84 / 1.12 us at tt / ss (the worse
-of +300 and -300 ppm) and in 1.30 us at ff at +300 ppm, but at ff at -300 ppm, where the
-interpolator's INL is largest, it does not hold within 0.125 UI in its 15 us run (stretch row
-missed). The wire-load sweep (`make wire-sweep` on commit `106a9d9`, the lane at every corner
-with the slicer net's wire doubled) met every limit at every point (`docs/wire_sweep.md`).
+@SS_NOTE@
 
-**What is not met.** `slicer_trim_range` (at least 45 mV): 42.05 / 44.00 / 44.26 mV, out of reach
+Die 1, from run R2 (schematic block runs of bench `lane`): slicers de, do, ee, eo raw +3.97,
++2.28, +14.16, -13.53 mV at tt (+3.91, +2.97, +13.47, -14.34 at ff); the front end +33.3 mV raw
+at boost code 2 at tt, trimmed to -1.8 mV at code 47 (+49.4 to -2.8 mV at code 45 at ff). Trained
+codes (boost / trims de do ee eo / front end / interpolator): 2 / 29 30 21 42 / 47 / 51 at tt,
+1 / 29 29 22 42 / 45 / 58 at ff. The model (matched devices, bench `model`) picks boost 1 / 1 / 2;
+its timing margin at an estimated 1e-12 is 0.49 / 0.46 / 0.45 UI (0.3 ps rms random jitter
+assumed, no other noise; stretch row met); its CDR locks in 0.85 / 1.13 / 5.08 us (the worse of
++300 and -300 ppm; stretch row missed at ff, where it now locks at -300 ppm). The voltage budget
+nets 259 / 224 / 214 mV of the model's eye at tt / ss / ff with the front end calibrated (its term
+4.4 / 4.1 / 6.1 mV, the 20-die trimmed worst; it was -88 / -15 / -168 mV with the raw offset).
+The wire-load sweep (`make wire-sweep`) was last run on commit `106a9d9`, before the front end's
+trim and on matched devices (`docs/wire_sweep.md`).
+
+**What is not met.** `slicer_trim_range` (at least 45 mV): 41.96 / 43.73 / 44.37 mV, out of reach
 after three recorded attempts (`docs/notes/slicer-trim-corner.md`): the step row and the range row
 together need every trim step within 3 % at every corner, which no reference on this kit's
-supplies and passives holds; a seventh trim bit would. The front end's own offset over the
-20-seed mismatch run (sigma 90 / 64 / 106 mV, bench `ctle`) is larger than the eye and nothing
-calibrates it: the lane carries PRBS7 because its devices are matched (`docs/notes/frontend-offset.md`;
-an offset trim for the front end is the next design step). Stretch rows missed: the interpolator's
-step at tt and ff, the CDR's lock at ff. All of it is in `signoff/pending` and
-`docs/datasheet.md`, section 8.
+supplies and passives holds; a seventh trim bit would. signoff errors on that row instead of
+standing it as out of reach: it reads the locked row's `out_of_reach` entries as record files, and
+they are sentences (`signoff/pending`, a `tool:` row). Stretch rows missed: the interpolator's step
+at tt and ff, the CDR's lock at ff. `make dies` is built and tested but was not run (about 15 CPU
+hours). CI's budget is missed (below). All of it is in `signoff/pending` and `docs/datasheet.md`,
+section 8.
 
-The eye at the slicer input at tt (the wire-load sweep's tt point), the bench channel, and the
-routed logic (metals M1 to M6 of the flow's GDS):
+**What is calibrated.** Each slicer's offset (its own input short, then the rule), then the front
+end's (the transmitter idle, decided by the calibrated data slicers): the front end's raw offset,
+once as large as half the eye (sigma 90 / 64 / 106 mV), is now 31 / 24 / 37 mV sigma by design
+(longer tails) and trims to at most 6.1 mV over 20 dies. Not calibrated: the interpolators'
+mismatch (die 1's light run at tt: step 8.1 ps, INL 9.2 ps against 3.3 / 3.0 matched, which the CDR
+tracks through) and each slicer trim's own step errors under mismatch (die 1's data slicer has an
+8.6 mV major-carry step; docs/notes/slicer-trim-carry-mismatch.md).
+
+The eye at the slicer input at tt (die 1, a design run of bench `lane`'s script on the circuits of
+run R2), the bench channel, and the routed logic (metals M1 to M6 of the flow's GDS):
 
 ![eye at tt](docs/plots/eye_tt.png) ![channel loss](docs/plots/channel_loss.png)
 

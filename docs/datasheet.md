@@ -284,41 +284,46 @@ ck500m edges a run.
 
 ## 4. Link model and budget
 
-From bench `model`'s script, standalone (`benches/model.py --corner C --dir build/me/model_C`,
-KASCADERX_JOBS 1 or 2), on the circuits of this tree with the level shifter's low-frequency
-shelf, 2026-12-19: each corner measured its blocks (pulse and step responses at every boost code,
-the channel alone over 512 UI, the slicer's light run, the front end's offset over 20 seeds, the
-interpolator's light run) and ran the link model on them (model figures from schematic inputs).
+From bench `model` in the sign-off run R2 (`.ci/run` on a clean clone of commit `a06757e`,
+2026-12-20; README): each corner measured its blocks (pulse and step responses at every boost
+code, the channel alone over 512 UI, the slicer's light run, the front end's offset and trim over
+20 dies, the interpolator's light run; matched devices but for the 20-die runs) and ran the link
+model on them (model figures from schematic inputs).
 
 | term | tt | ss | ff |
 |---|---|---|---|
-| worst-case eye at codes 0, 1, 2, 3 at the CDR's instant (mV) | 246, 272, 246, 151 | 222, 245, 205, 127 | 182, 198, 227, 152 |
+| worst-case eye at codes 0, 1, 2, 3 at the CDR's instant (mV) | 247, 271, 249, 151 | 208, 235, 205, 132 | 188, 201, 229, 152 |
 | boost code picked | 1 | 1 | 2 |
-| `eye_height_mv` at the picked code (mV) / at its best instant | 272.1 / 273.7 | 245.2 / 247.8 | 227.1 / 235.4 |
-| `eye_width_ui` | 0.920 | 0.876 | 0.892 |
+| `eye_height_mv` at the picked code (mV) / at its best instant | 270.6 / 272.6 | 235.4 / 235.4 | 229.0 / 235.5 |
+| `eye_width_ui` | 0.888 | 0.852 | 0.916 |
 | voltage: residual slicer offset (one trim step) / sensitivity (mV) | 1.41 / 0.024 | 1.47 / 0.026 | 1.47 / 0.021 |
-| voltage: front end's raw offset, worst of 20 seeds (mV) | 178.7 | 128.5 | 196.1 |
-| eye net of the voltage budget, both sides (mV) | -88 | -15 | -168 |
+| voltage: front end's trimmed offset, worst of 20 dies (mV) | 4.45 | 4.08 | 6.11 |
+| eye net of the voltage budget, both sides (mV) | 258.9 | 224.2 | 213.8 |
 | timing: interpolator step / INL (light run, ps) | 3.27 / 2.97 | 2.68 / 2.46 | 4.24 / 4.54 |
 | timing: random jitter (ps rms, assumed) | 0.3 | 0.3 | 0.3 |
-| timing: CDR peak dither (ps) | 1.70 | 1.13 | 1.49 |
-| bathtub opening at an estimated 1e-12 (UI) | 0.85 | 0.81 | 0.82 |
-| `timing_margin_ui` (estimate) | 0.520 | 0.500 | 0.417 |
-| `cdr_lock_us` at +300 / -300 ppm (estimate) | 0.84 / 0.84 | 0.93 / 1.12 | 1.30 / not locked in 15 us |
-| compression of the single bit against the settled swing (%) | 4.8 | 0.0 | 5.5 |
-| settled swing at the slicer input (mV) | 399 | 332 | 313 |
-| cursors beyond PRBS7's 7-bit reach (mV) | 8.8 | 15.9 | 7.8 |
+| timing: CDR peak dither (ps) | 1.79 | 1.61 | 1.12 |
+| bathtub opening at an estimated 1e-12 (UI) | 0.82 | 0.78 | 0.85 |
+| `timing_margin_ui` (estimate) | 0.491 | 0.460 | 0.453 |
+| `cdr_lock_us` at +300 / -300 ppm (estimate) | 0.85 / 0.74 | 0.93 / 1.13 | 2.23 / 5.08 |
+| compression of the single bit against the settled swing (%) | 5.7 | 3.0 | 6.3 |
+| settled swing at the slicer input (mV) | 392 | 330 | 300 |
+| cursors beyond PRBS7's 7-bit reach (mV) | 5.4 | 11.0 | 4.1 |
+
+The voltage budget's front-end term is now the calibrated front end's: the largest trimmed offset
+of bench ctle's 20 dies (before the trim it was the raw offset, 178.7 / 128.5 / 196.1 mV, and the
+eye net of the budget was -88 / -15 / -168 mV). The model of the lane's die (bench `lane`) takes
+die 1's interpolator tables as drawn and its slicers' and front end's offsets (section 9); bench
+`model` itself models the matched design. Past the measured span the responses follow the
+channel's measured settling times a fitted gain, which may now come out slightly below zero where
+the level shifter's shelf over-corrects the channel's tail (-0.0096 at tt, +0.084 at ss, -0.015 at
+ff; docs/notes/model-tail-fit-sign.md).
 
 The timing margin takes off the CDR's peak dither, the interpolator's INL and step, and twice
 its worst code-change excursion from its light run (codes 0 to 15), as if every sample saw it:
-the stretch row (at least 0.25 UI) is met at every corner. At -300 ppm at ff, where the phase
-turns through every code and the interpolator's INL is largest (4.5 ps), the model's CDR does
-not stay within 0.125 UI of the data's centre for the last 2 us of its 15 us run: the stretch
-lock row is missed there (the bench prints the run's length less that hold, 13 us, as a lower
-bound of the lock time). The margin is an estimate: peak distortion plus 0.3 ps rms Gaussian
-random jitter (Q = 7.03 at 1e-12), the CDR's dither from its own behavioural run; no supply
-noise, crosstalk or device noise. The voltage budget's front-end term is the uncalibrated front
-end's offset over the mismatch run (section 8), which is why the eye net of it is negative.
+the stretch row (at least 0.25 UI) is met at every corner. The model's CDR now locks at -300 ppm
+at ff, in 5.08 us, above the 4 us of its stretch row. The margin is an estimate: peak distortion
+plus 0.3 ps rms Gaussian random jitter (Q = 7.03 at 1e-12), the CDR's dither from its own
+behavioural run; no supply noise, crosstalk or device noise.
 
 How the model carries what superposition misses: the worst case is searched over every bit
 pattern with the full-swing rising and falling step responses (each edge's own response), so the
