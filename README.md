@@ -139,12 +139,20 @@ Two commands do everything on a machine with the tools listed below:
     make lane CORNER=tt     # the main job: the lane at one corner (tt, ss or ff), trained
     make test               # the tests of the measurement code, the model, the flow's read-back and the logic
 
-**Benchmark (not a timed test).** The lane's transient simulates 390 UI with 1782 BSIM-CMG
-devices and the 200-section channel. In run R it took 1252 / 1278 / 1314 CPU s at tt / ss / ff,
-3.21 / 3.28 / 3.37 CPU s a simulated UI (aim 2.5), with every other bench and the flow running
-beside it on this 8-core machine; in `make wire-sweep` (six lane runs side by side, nothing else)
-1.89 / 1.91 / 1.97 CPU s a UI (`docs/notes/lane-cost.md`). Bench `flow` takes 698 s of wall time
-alone (four routing threads; 22.7 CPU minutes in the detailed router) and took 1265 s in run R.
+**Benchmark (not a timed test): each bench's CPU minutes a corner.** Measured on this 8-core
+machine; standalone runs (KASCADERX_JOBS=1 or 2, the machine shared with one to three other runs)
+unless a sign-off run is named. Run R2 ran every bench side by side with two ngspice runs each, up
+to 16 processes on 8 cores.
+
+| bench | CPU minutes a corner | corners in CI | where it goes |
+|---|---|---|---|
+| `lane` | 36 at tt (design run of die 1), about 48 at ss | 3 | the model's block runs as bench `model` (15), die 1's block runs (the slicers 0.5, the front end 0.3, the interpolators as drawn 2 to 15, ss the most: 14 of 16 codes need the retry), training in Icarus, the matched operating point (0.4), the transistor run: 390 UI with 1776 BSIM-CMG devices and the 200-section channel, 18.2 / 19.2 CPU min at tt / ff in R2 (2.80 / 2.96 CPU s a simulated UI, aim 2.5) |
+| `model` | 16 to 17 (R2: pulse runs 8.4 to 8.8, interpolator light run 2.9 to 3.3, slicer 0.9 to 1.0, front end 0.8, the channel 0.3, the model itself 0.6 to 0.8) | 3, and 3 more in its fault | the four boost codes' pulse and step runs |
+| `pi` | 43 at tt, 43 at ss (R2's own count: 40.7 / 41.1 of chains, plus the light run's 3) | 3 | 64 codes, each settled, with the lane's clock load (1708 transistors): 47 CPU s a simulated ns; 15 is out of reach without dropping the load or the per-code measurement (docs/notes/pi-bench-cost.md) |
+| `slicer` | 14.1 to 14.4 (R2) | 3 | the 64-code sweep to 0.01 mV and the 20 dies |
+| `ctle` | 2.2 | 3, and 3 + 1 more in its two faults | the 20 dies' offset and calibration, the trim sweeps at four boost codes |
+| `flow` | 35 (17 minutes of wall time with 3 to 4 threads beside other runs; the detailed router 25 to 27) | 1, and 1 more in its fault | routing; a sparser floorplan (30 % utilisation) saved 10 % and was not kept |
+| `logic`, `reset`, `channel` | about 3, 1 and 0.3 | 1 each, and `logic` once more in its fault | Icarus |
 
 `make lane` builds the Python environment (`build/venv`: numpy, scipy, scikit-rf, matplotlib,
 pytest and cocotb from PyPI) on first use, then does what bench `lane` does: it measures the blocks
@@ -164,6 +172,8 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
                                     # skrf.Network and other S-parameter tools read
     make negcap-plot                # the technique with and without: docs/plots/negcap_effect.png
     make wire-sweep                 # the lane at wsens = 1 and 2 at every corner: docs/wire_sweep.md
+    make dies                       # the lane as dies 1 to 8 at every corner: docs/dies.md and
+                                    # docs/plots/dies.png (about 15 CPU hours; not run yet)
     make signoff                    # signoff run on every configuration in signoff/
 
 **The layout.** `make flow` leaves the routed logic in
@@ -181,22 +191,39 @@ or script it from Python with the klayout module, as `flow/layout_png.py` does
 
 CI is `.ci/run`: it installs Icarus Verilog from Debian where the machine lacks it, checks the
 other tools and the kit, builds the environment, runs `make test`, runs `signoff run` whole on
-each configuration in `signoff/`, and prints `signoff/pending`. On a clean clone of commit `4c800f9` with an
-empty HOME and ../shared beside it, `.ci/run` passed `make test` (272 tests) and ended **SIGNOFF
-OPEN** with exit 0 (lock passed; spec 28 of 29 items, the one failure on the open list; faults 4
-of 4 caught), in 79.2 minutes of wall time and 502 CPU minutes; its last 20 minutes shared the
-machine with the next run. The same on a clean clone of commit `3d8dde2` (documents changed only) with nothing beside it: `make test` 272 passed, **SIGNOFF OPEN**, exit 0 (lock N/A with no ../shared; spec 28 of 29; faults 4 of 4), 84.6 minutes of wall time and 509 CPU minutes, its first 23 minutes beside the run above. Both are over the 60 minutes aimed at and under CI's limit of
-120: the flow's rows come last in the locked limits, so bench `flow` (12 minutes alone, 21 to 22
-beside the other benches) starts only when the pool of runs frees, about 32 minutes in, and its
-planted fault reruns the whole flow.
+each configuration in `signoff/`, prints `signoff/pending`, and prints each step's wall time and
+the CPU time of all it ran.
 
-**Release check.** Run R, `signoff run signoff/kascaderx.toml --release`, ended
-**SIGNOFF FAIL** (exit 1): the lock check passed; the spec check passed 28 of its 29 items, and
-the one that failed is `slicer_trim_range`, out of reach after three recorded attempts and listed
-in `signoff/pending` with its best figure (the locked limits carry no out-of-reach mark for it,
-which only the specification's owner adds); the faults check caught all four planted faults. It
-took 72.7 minutes of wall time and 501 CPU minutes. Nothing is signed off: only **SIGNOFF PASS**
-is.
+**Run R2**, `.ci/run` on a clean clone of commit `a06757e`, an empty HOME and ../shared beside it,
+2026-12-20: set-up 49 s, `make test` 380 passed in 61 s; the spec check took 2920 s (48.7 minutes)
+and ended in error on seven items: six rows of the lane at ss, whose die-1 interpolator run did
+not settle code 7 (fixed in the next commit: a drawn chain's lead-in), and `slicer_trim_range`
+(below). Its faults check was stopped after 33 minutes to free the machine for run R3: by then
+four faults had been caught (the flow's stream period, 2 ns against 0.5, in 1228 s; the
+Alexander detector's sign, 12 failures; the boost switch's gate, 10.97 dB at ss against 12; the
+front-end trim's crossed polarity, 248.7 mV at ff against 10, in 440 s), and the model's fault
+(the equaliser's zero capacitor, three model runs under a closed eye) was still running; a
+standalone design run of it had given a model eye of 35.3 mV at ss against 60.
+**Run R3**, the same on commit `30085f7`: @R3@
+
+**CI's budget is missed.** The aim is 60 minutes of wall time and 300 CPU minutes on a clean
+clone (CI's limit is 120 minutes; a machine of 4 cores must still land); the benches above add up
+to about 3 x (40 + 16 + 43 + 14 + 2) + 3 x 16 (the model's fault) + 2 x 35 (the flow and its
+fault) + 4 x 2 (the equaliser's faults) + 10 = about 480 CPU minutes, so 8 cores cannot finish
+under an hour (the spec check alone took 49 minutes in R2). Where the time goes: the interpolator
+bench (130), the lanes (120), the model and its fault (96), the flow and its fault (70). What
+was cut: the interpolator decks' solver (KLU, 6 %), their slow-corner windows (no retries at ss,
+14 %), the pulse runs' tail (5 %); what was measured and not taken is in
+docs/notes/pi-bench-cost.md. The open list holds it (`ci.budget`).
+
+**The slicer range row and signoff.** The locked `slicer_trim_range` row now carries
+`out_of_reach` with its three attempts written as sentences. signoff reads each entry as the path
+of a record file, finds none, and errors on the row instead of standing it as out of reach, so
+the spec check ends in ERROR even where every other item passes or is open. The row is open in
+`signoff/pending` as a `tool:` row with its best figure; the records are the three attempts of
+docs/notes/slicer-trim-corner.md.
+
+Nothing is signed off: only **SIGNOFF PASS** is.
 
 ### Tools the project needs
 

@@ -96,36 +96,33 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 
 ## 3. Figures
 
-### Lane, every corner, trained (schematic, with the model's eye)
+### Lane, every corner, die 1, trained (schematic, with the model's eye)
 
-From `make wire-sweep`'s points at wsens = 1 (`python -m kascaderx.lane --corner C --wsens 1`,
-the script of bench `lane`) on commit `106a9d9`, 2026-12-19 (docs/wire_sweep.md): each corner
-measured its blocks, ran the link model, trained the RTL around it in Icarus and ran the
-transistor lane on the codes found. The sign-off run of `.ci/run` runs the same script as bench
-`lane` (README, results).
+Bench `lane` in the sign-off runs (README, results: run R2 for tt and ff, R3 for ss): each corner
+measured its blocks and die 1's, ran the link model of die 1, trained the RTL around it in Icarus
+and ran the transistor lane with every transistor's draw on the codes found.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| boost code (model's pick, both stages) | 1 | 1 | 2 |
-| trim codes de, do, ee, eo (logic's calibration; no mismatch in the lane) | 31, 31, 31, 31 | 31, 31, 31, 31 | 31, 31, 31, 31 |
-| interpolator code (logic's CDR at 0 ppm, behavioural lane) | 54 | 15 | 57 |
-| training, words of 2 ns to done | 2495 | 2623 | 2495 |
-| bit errors / bits compared | 0 / 300 | 0 / 299 | 0 / 300 |
-| eye height at the slicer input (mVppd) | 259.1 | 241.7 | 244.4 |
-| eye width (UI) | 0.872 | 0.880 | 0.920 |
-| latency, pad to streams (UI) | 15.63 | 16.30 | 15.17 |
-| energy (pJ/bit) | 0.091 | 0.075 | 0.117 |
-| model eye (worst case at the CDR's instant, mV) / width (UI) | 272.1 / 0.920 | 245.2 / 0.876 | 227.3 / 0.892 |
-| `pd_eye_error_pct` | 5.0 | 1.5 | 7.0 |
-| data clock's rising edge after the 0-degree clock, mod 1 UI / the eye's centre (ps) | 43.2 / 42.5 | 49.4 / 49.5 | 35.9 / 33.25 |
-| interpolator code that would centre the data clock (codes 32 apart sample alike) | 22 (trained 54 = 22 + 32) | 15 | 24 (trained 57 = 25 + 32) |
+| boost code (model's pick for die 1, both stages) | 2 | @SS_BOOST@ | 1 |
+| trim codes de, do, ee, eo (logic's calibration) | 29, 30, 21, 42 | @SS_TRIMS@ | 29, 29, 22, 42 |
+| front-end trim code (logic's calibration) / the front end's offset there (mV) | 47 / -1.8 | @SS_TFE@ | 45 / -2.8 |
+| interpolator code (logic's CDR at 0 ppm, behavioural lane of die 1) | 51 | @SS_PI@ | 58 |
+| training, words of 2 ns to done | 2828 | @SS_WORDS@ | 2690 |
+| bit errors / bits compared | 0 / 300 | @SS_BITS@ | 0 / 300 |
+| eye height at the slicer input (mVppd) | 259.0 | @SS_EH@ | 188.4 |
+| eye width (UI) | 0.880 | @SS_EW@ | 0.808 |
+| latency, pad to streams (UI) | 15.65 | @SS_LAT@ | 15.31 |
+| energy (pJ/bit) | 0.082 | @SS_EN@ | 0.104 |
+| model eye of die 1 (worst case at the CDR's instant, mV) / width (UI) | 250.3 / 0.904 | @SS_ME@ | 187.5 / 0.800 |
+| `pd_eye_error_pct` | 3.3 | @SS_PD@ | 0.5 |
+| the transistor run's CPU time (s) / a simulated UI (s) | 1093 / 2.80 | @SS_CPU@ | 1154 / 2.96 |
 
-The trained interpolator code puts the data clock within 0.7, 0.1 and 2.7 ps of the transistor
-eye's centre; the model places its own sampling instant 2 to 5 ps later in the UI than that
-centre. The level shifter's low-frequency shelf (section 3, equaliser) moved every figure here:
-before it (commit `f97cf9a`) the eyes were 252.4 / 217.2 / 208.1 mV and 0.816 / 0.800 / 0.784 UI,
-the model's 183.9 / 166.3 / 132.6 mV, and `pd_eye_error_pct` 27.1 / 23.5 / 36.3 %
-(docs/notes/model-pd-eye-agreement.md).
+Die 1's model differs from bench `model`'s (matched devices) through its interpolators as drawn:
+at ff its model picks boost code 1 where the matched model picks 2, and its eye (187.5 mV) lies
+41 mV below the matched model's; the transistor lane agrees with die 1's model within 0.5 %.
+Before the front end's trim and the dies (commit `106a9d9`, matched devices; docs/wire_sweep.md)
+the eyes were 259.1 / 241.7 / 244.4 mV and 0.872 / 0.880 / 0.920 UI.
 
 ### Channel (schematic, bench `channel`)
 
@@ -508,39 +505,32 @@ four sides.
 
 ## 8. What is not met, and what is not calibrated
 
-- `slicer.trim_range_mv` (at least 45 mV): 42.05 / 44.00 / 44.26 mV with the step row met
-  (1.405 / 1.477 / 1.477 mV). Out of reach after three recorded attempts (a replica-biased unit;
-  the offsets resolved to 0.01 mV and the unit re-centred, which broke the step row at ff; the
-  replica at vdd less a share of the exact reference, kept): the two rows need every step within
-  3 % at every corner, and no reference here (vdd +-5 %, resistors +-15 %, the exact 20 uA, MOS
-  devices only) holds a step set by current over transconductance that closely; a seventh trim
-  bit would (docs/notes/slicer-trim-corner.md).
-- `lane.pd_eye_error_pct` is met (5.0 / 1.5 / 7.0 %, the third recorded attempt: the level
-  shifter's low-frequency shelf), but partly by two errors of opposite sign: at tt and ss the
-  model's worst case lies above the transistor eye (by 13.0 and 3.5 mV), because superposition of
-  the measured edge responses is optimistic at the larger swing of boost code 1 (the model's own
-  PRBS7 eye over the lane's bits is 10 % above the transistors' at tt) while the worst case still
-  holds 8 to 16 mV of cursors that PRBS7 does not set (docs/notes/model-pd-eye-agreement.md).
-- Stretch rows: the model's CDR does not lock at -300 ppm at ff within its 15 us run (1.30 us at
-  +300 ppm; 0.84 and 1.12 us at tt and ss), where the interpolator's INL is largest (4.5 ps); the
-  interpolator's step is 3.26 ps at tt and 4.29 ps at ff (bench `pi`) against 3 ps. The timing
-  margin (0.52 / 0.50 / 0.42 UI, model estimate) meets its stretch row at every corner.
-- The front end's offset is not calibrated: the slicers' calibration shorts each slicer's inputs
-  after the front end and trims that slicer's own offset only; the front end's raw output offset
-  over the 20-seed run (sigma 90 / 64 / 106 mV at tt / ss / ff) is larger than the eye, so with
-  mismatch the lane would not carry data. The lane's transistors carry no mismatch.
-- The slicer's trim range leaves little over the raw offset: the largest raw offset over the
-  20 seeds is 37.0 to 37.8 mV (sigma 16.5 to 17.5) against reaches of 42 to 46 mV: for a normal
-  distribution of that sigma (an estimate from 20 seeds), about one slicer in 90 at tt and ss and
-  one in 160 at ff lies beyond the trim; the calibration flags such a slicer by name, as the logic
-  bench's fourth case checks.
-- Bench cost: `model` 8 to 9 CPU minutes a corner (standalone runs above; aim 10), `pi` 40 to 60
-  (aim 15), the lane's transient 1.9 to 2.0 CPU s a simulated UI in the wire-load sweep (aim 2.5)
-  and 3.2 to 3.4 in the release run, where it shared the machine with every other bench and the
-  flow; `flow` 12 minutes of wall time alone, 21 in the release run. The whole sign-off run
-  (release run above) took 72.7 minutes of wall time, over the 60 minutes aimed at (CI's limit is
-  120): the flow's rows come last in the locked limits, so bench `flow` starts when the pool
-  frees, about 32 minutes in, and its planted fault reruns the whole flow.
+- `slicer.trim_range_mv` (at least 45 mV): 41.96 / 43.73 / 44.37 mV with the step row met
+  (1.401 / 1.465 / 1.485 mV), the 20-die run (section 3). Out of reach after three recorded
+  attempts (a replica-biased unit; the offsets resolved to 0.01 mV and the unit re-centred, which
+  broke the step row at ff; the replica at vdd less a share of the exact reference, kept): the two
+  rows need every step within 3 % at every corner, and no reference here (vdd +-5 %, resistors
+  +-15 %, the exact 20 uA, MOS devices only) holds a step set by current over transconductance that
+  closely; a seventh trim bit would (docs/notes/slicer-trim-corner.md). signoff errors on the row
+  rather than standing it as out of reach: it reads the locked `out_of_reach` entries as record
+  files, and they are sentences; `signoff/pending` holds it as a `tool:` row.
+- Stretch rows: the model's CDR locks at ff in 5.08 us at -300 ppm (2.23 us at +300 ppm; 0.85 and
+  1.13 us at tt and ss) against 4 us; the interpolator's step is 3.26 ps at tt and 4.29 ps at ff
+  (bench `pi`) against 3 ps. The timing margin (0.49 / 0.46 / 0.45 UI, model estimate) meets its
+  stretch row at every corner.
+- Not calibrated, and seen on die 1: the interpolators' mismatch (die 1's light run: step 8.1 /
+  10.3 / 5.7 ps and INL 9.2 / 8.9 / 8.8 ps at tt / ss / ff, against 3.3 / 2.7 / 4.2 and 3.0 / 2.5 /
+  4.5 ps matched; the CDR tracks through it, and a drawn slice settles a code change more slowly
+  at ss: 14 of 16 codes needed the retry window); each slicer trim's own step errors (die 1's data
+  slicer: an 8.6 mV major-carry step, which the behavioural lane's even steps do not carry, so the
+  logic's code lies two codes from the transistors' own rule's).
+- Dies beyond die 1: `make dies` is built and tested (kascaderx/dies.py) but was not run: its 24
+  points cost about 15 CPU hours (2 hours on 8 cores); no record `docs/dies.md` exists yet. The
+  estimate from the block runs' sigmas (section 9) puts about 1 die in 100 beyond a slicer's trim.
+- Bench cost and CI's time: see the README's benchmark (each bench's CPU minutes a corner) and
+  sign-off sections. `pi` costs about 40 CPU minutes a corner against an aim of 15, which its
+  measurement (64 codes, each settled, the lane's clock load) does not allow
+  (docs/notes/pi-bench-cost.md); `.ci/run` misses its aim of 60 minutes and 300 CPU minutes.
 
 ## 9. Mismatch: the draw table, die 1, and more dies
 
