@@ -1,6 +1,8 @@
 """The transistor lane: PRBS7 from the bench transmitter through the channel and pads into
-rx_lane, at one corner, with the codes that training found at that corner (the link model's boost
-code; the logic's trim and interpolator codes, trained around the model in Icarus); then the bits
+rx_lane, at one corner, as one die (every transistor with its draw of the mismatch table; die 1
+by default, the sign-off lane's), with the codes that training found at that corner (the link
+model's boost code; the logic's slicer trims, front-end trim and interpolator code, trained around
+the model of that die in Icarus); then the bits
 at the eight 2 Gb/s data streams are compared with those sent, and the eye, latency and energy
 are measured as the datasheet defines them (docs/datasheet.md, "How each figure is measured"),
 and the model's peak-distortion eye is compared with the transistor eye.
