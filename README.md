@@ -248,7 +248,7 @@ Nothing is signed off: only **SIGNOFF PASS** is.
 | `levels/` | the levels above: `rx_frontend`, `rx_clocks`, `demux_1to4`, `rx_lane`, with the wires between blocks |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file (`rx_logic` on top) |
 | `benches/` | signoff command benches (`channel`, `lane`, `model`, `ctle`, `slicer`, `pi`, `logic`, `reset`), bench fixtures (`fixtures/`: transmitter and channel), the logic bench's cocotb tests (`logic_tb/`) and design decks (`design/`) |
-| `kascaderx/` | Python: measurement code (`measure.py`, `channel_check.py`, `frontend_meas.py`, `slicer_meas.py`, `pi_meas.py`), the link model (`model.py`, `pulse.py`, `behav_lane.py`), training (`train.py`), the lane (`lane.py`), the wire-load sweep (`wire_sweep.py`), PRBS7 and transmitter (`prbs.py`), the run set-up (`runenv.py`) |
+| `kascaderx/` | Python: measurement code (`measure.py`, `channel_check.py`, `frontend_meas.py`, `slicer_meas.py`, `pi_meas.py`), the link model (`model.py`, `pulse.py`, `behav_lane.py`), training (`train.py`), the lane (`lane.py`), the draw table of the dies' mismatch (`mismatch.py`), the wire-load sweep (`wire_sweep.py`), the dies (`dies.py`), PRBS7 and transmitter (`prbs.py`), the run set-up (`runenv.py`) |
 | `flow/` | the logic's layout: `flow.py` (bench `flow`), the ORFS configuration `config.mk`, the constraints `rx_logic.sdc`, the timer read-back `readback.tcl`, the layout plot `layout_png.py` |
 | `tests/` | pytest tests; `cases/` the inputs the project writes, `faults/` the planted faults |
 | `docs/` | datasheet, design conventions, design notes (one a failure: cause and fix), plots |
