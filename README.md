@@ -44,7 +44,7 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
 Every figure below is printed by a bench of the sign-off configuration (`signoff/kascaderx.toml`)
 in one run: **R2**, `.ci/run` (which runs `signoff run signoff/kascaderx.toml` whole) on a clean
 clone of commit `a06757e` with an empty HOME and ../shared beside it, 2026-12-20, except the lane
-at ss (see below). **Schematic** figures come from ngspice on the hand-written transistor netlists
+at ss, which comes from run R3 (below the table). **Schematic** figures come from ngspice on the hand-written transistor netlists
 with their stated wire loads (nothing on this kit is an extracted layout); **model** figures from
 the link model (`kascaderx/model.py`) on that corner's block simulations (estimates); **RTL** from
 Icarus; **layout** from the OpenROAD timer on the routed, extracted logic. The lane is die 1:
@@ -54,11 +54,11 @@ PRBS7 bits each, with jitter-free clocks and noiseless devices: they prove no lo
 
 | figure (bench.name) | source | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|---|
-| `lane.bit_errors` / `lane.bits_checked`, PRBS7 at 16 Gb/s, die 1, trained codes | schematic | 0 / 300 | @SS_BITS@ | 0 / 300 | 0 errors; at least 254 bits | `prbs_tt`, `prbs`, `prbs_bits` |
-| `lane.eye_height_mv` / `lane.eye_width_ui`, at the slicer input | schematic | 259.0 / 0.880 | @SS_EYE@ | 188.4 / 0.808 | at least 60 / 0.40 at ss | `eye_height_ss`, `eye_width_ss` |
-| `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.65 | @SS_LAT@ | 15.31 | at most 24 at ss | `latency_ss` |
-| `lane.energy_pj_per_bit`, the lane's supply (logic not included) | schematic | 0.082 | @SS_EN@ | 0.104 | at most 1.0 at tt | `energy_tt`: met |
-| `lane.pd_eye_error_pct`, model against transistors, die 1 | model, schematic | 3.3 | @SS_PD@ | 0.5 | at most 20 | `pd_eye_error` |
+| `lane.bit_errors` / `lane.bits_checked`, PRBS7 at 16 Gb/s, die 1, trained codes | schematic | 0 / 300 | 0 / 299 | 0 / 300 | 0 errors; at least 254 bits | `prbs_tt`, `prbs`, `prbs_bits`: met |
+| `lane.eye_height_mv` / `lane.eye_width_ui`, at the slicer input | schematic | 259.0 / 0.880 | 220.6 / 0.872 | 188.4 / 0.808 | at least 60 / 0.40 at ss | `eye_height_ss`, `eye_width_ss`: met |
+| `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.65 | 16.47 | 15.31 | at most 24 at ss | `latency_ss`: met |
+| `lane.energy_pj_per_bit`, the lane's supply (logic not included) | schematic | 0.082 | 0.068 | 0.104 | at most 1.0 at tt | `energy_tt`: met |
+| `lane.pd_eye_error_pct`, model against transistors, die 1 | model, schematic | 3.3 | 13.8 | 0.5 | at most 20 | `pd_eye_error`: met |
 | `model.eye_height_mv` / `model.eye_width_ui`, worst case at the CDR's instant | model | 270.6 / 0.888 | 235.4 / 0.852 | 229.0 / 0.916 | at least 60 / 0.40 | `model_eye_height`, `model_eye_width`: met |
 | `channel.loss_8g_db` / `channel.pulse_error_pct` | schematic | 15.15 / 0.062 | | | at least 15 / at most 5 | `channel_loss`, `channel_pulse_check`: met |
 | `ctle.peaking_db`, code 3, 8 GHz over DC | schematic | 18.95 | 18.05 | 17.30 | at least 12 at ss | `ctle_peaking_ss`: met |
@@ -75,7 +75,7 @@ PRBS7 bits each, with jitter-free clocks and noiseless devices: they prove no lo
 | `flow.setup_slack_ff_ns` / `flow.hold_slack_ff_ns`, the kit's fast library | layout | 0.1800 / 0.0201 | | | at least 0 | `flow_setup_slack_ff`, `flow_hold_slack_ff`: met |
 | `flow.derate_pct` / `flow.stream_clock_period_ns` / `flow.word_clock_period_ns` | layout | 5 / 0.5 / 2.0 | | | at least 5 / at most 0.5 / at most 2.0 | `flow_derate`, `flow_stream_clock`, `flow_word_clock`: met |
 
-@SS_NOTE@
+The lane at ss comes from run R3 (`.ci/run` on a clean clone of commit `30085f7`, whose one change to the figures' code is the die's interpolator chains' lead-in, 2026-12-20): die 1's slicers raw +4.22, +2.47, +15.16, -13.09 mV, its front end +32.4 mV raw and -0.5 mV at code 45; codes 1 / 29 30 21 41 / 45 / 13; model eye of die 1 190.2 mV. Run R3's verdict: its spec check ended OPEN (29 of 30 items passed; the one error is slicer_trim_range, covered by its tool: row) in 3491 s of wall time, its first 16 minutes beside run R2's faults check; its faults check had not ended when this was written.
 
 Die 1, from run R2 (schematic block runs of bench `lane`): slicers de, do, ee, eo raw +3.97,
 +2.28, +14.16, -13.53 mV at tt (+3.91, +2.97, +13.47, -14.34 at ff); the front end +33.3 mV raw
@@ -204,7 +204,7 @@ Alexander detector's sign, 12 failures; the boost switch's gate, 10.97 dB at ss 
 front-end trim's crossed polarity, 248.7 mV at ff against 10, in 440 s), and the model's fault
 (the equaliser's zero capacitor, three model runs under a closed eye) was still running; a
 standalone design run of it had given a model eye of 35.3 mV at ss against 60.
-**Run R3**, the same on commit `30085f7`: @R3@
+**Run R3**, the same on commit `30085f7`: the lane at ss as in the results above; its spec check ended OPEN (29 of 30 items passed; the one error is slicer_trim_range, covered by its tool: row) in 3491 s of wall time, its first 16 minutes beside run R2's faults check; its faults check had not ended when this was written.
 
 **CI's budget is missed.** The aim is 60 minutes of wall time and 300 CPU minutes on a clean
 clone (CI's limit is 120 minutes; a machine of 4 cores must still land); the benches above add up

@@ -104,19 +104,19 @@ and ran the transistor lane with every transistor's draw on the codes found.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| boost code (model's pick for die 1, both stages) | 2 | @SS_BOOST@ | 1 |
-| trim codes de, do, ee, eo (logic's calibration) | 29, 30, 21, 42 | @SS_TRIMS@ | 29, 29, 22, 42 |
-| front-end trim code (logic's calibration) / the front end's offset there (mV) | 47 / -1.8 | @SS_TFE@ | 45 / -2.8 |
-| interpolator code (logic's CDR at 0 ppm, behavioural lane of die 1) | 51 | @SS_PI@ | 58 |
-| training, words of 2 ns to done | 2828 | @SS_WORDS@ | 2690 |
-| bit errors / bits compared | 0 / 300 | @SS_BITS@ | 0 / 300 |
-| eye height at the slicer input (mVppd) | 259.0 | @SS_EH@ | 188.4 |
-| eye width (UI) | 0.880 | @SS_EW@ | 0.808 |
-| latency, pad to streams (UI) | 15.65 | @SS_LAT@ | 15.31 |
-| energy (pJ/bit) | 0.082 | @SS_EN@ | 0.104 |
-| model eye of die 1 (worst case at the CDR's instant, mV) / width (UI) | 250.3 / 0.904 | @SS_ME@ | 187.5 / 0.800 |
-| `pd_eye_error_pct` | 3.3 | @SS_PD@ | 0.5 |
-| the transistor run's CPU time (s) / a simulated UI (s) | 1093 / 2.80 | @SS_CPU@ | 1154 / 2.96 |
+| boost code (model's pick for die 1, both stages) | 2 | 1 | 1 |
+| trim codes de, do, ee, eo (logic's calibration) | 29, 30, 21, 42 | 29, 30, 21, 41 | 29, 29, 22, 42 |
+| front-end trim code (logic's calibration) / the front end's offset there (mV) | 47 / -1.8 | 45 / -0.5 | 45 / -2.8 |
+| interpolator code (logic's CDR at 0 ppm, behavioural lane of die 1) | 51 | 13 | 58 |
+| training, words of 2 ns to done | 2828 | 2813 | 2690 |
+| bit errors / bits compared | 0 / 300 | 0 / 299 | 0 / 300 |
+| eye height at the slicer input (mVppd) | 259.0 | 220.6 | 188.4 |
+| eye width (UI) | 0.880 | 0.872 | 0.808 |
+| latency, pad to streams (UI) | 15.65 | 16.47 | 15.31 |
+| energy (pJ/bit) | 0.082 | 0.068 | 0.104 |
+| model eye of die 1 (worst case at the CDR's instant, mV) / width (UI) | 250.3 / 0.904 | 190.2 / 0.852 | 187.5 / 0.800 |
+| `pd_eye_error_pct` | 3.3 | 13.8 | 0.5 |
+| the transistor run's CPU time (s) / a simulated UI (s) | 1093 / 2.80 | 1125 / 2.88 | 1154 / 2.96 |
 
 Die 1's model differs from bench `model`'s (matched devices) through its interpolators as drawn:
 at ff its model picks boost code 1 where the matched model picks 2, and its eye (187.5 mV) lies
