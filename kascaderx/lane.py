@@ -30,6 +30,7 @@ ROOT = runenv.ROOT
 # real logic (rtl/, in Icarus) finds when it trains around the link model built from this
 # corner's block runs. SLICERS orders the trim codes as the logic and the model do.
 SLICERS = ("tde", "tdo", "tee", "teo")
+ZERO_TRIM = 32                 # a slicer trim's zero code (cells/slicer.sp)
 
 # The sign-off lane is one die: die 1 of the mismatch table (kascaderx/mismatch.py; the
 # specification's section 8), every transistor of rx_lane with its own threshold draw, fixed here
@@ -65,13 +66,14 @@ def bits_of(code, width=6):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=False):
+def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=False,
+               op_name="lane_op.sp"):
     """The lane's deck for `run`'s corner, wire-load scale (run.wsens) and `codes` (keys boost,
     tde, tdo, tee, teo, tfe, pi); `draws` (mismatch.draws of a die: delvtrand by instance path
     under rx_lane) goes onto every transistor of Xlane by `alter` before the analysis; `ic`
     ({node: volts}) makes the transient start from those node voltages (`.ic`, `tran ... uic`)
     instead of its own operating point; `op_only` writes the operating point alone, every node
-    printed (deck lane_op.sp). Returns (deck path, bits sent, tx object, tstop, probes)."""
+    printed (deck `op_name`). Returns (deck path, bits sent, tx object, tstop, probes)."""
     folder = pathlib.Path(folder)
     sent = prbs.prbs7(N_BITS, SEED)
     # The transmitter as B sources of time (the same PWL corners, no simulator breakpoints):
@@ -114,7 +116,7 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
              + ["ck2g", "ck500m"]]
     probes = ["v(xlane.slc_p)", "v(xlane.slc_n)", "v(ck2g)", "v(xlane.ckd)", "i(vdd)"] + \
         [f"v(d_{k})" for k in range(8)]
-    deck = folder / ("lane_op.sp" if op_only else "lane.sp")
+    deck = folder / (op_name if op_only else "lane.sp")
     text = [
         f"* kascaderx lane, corner {run.corner}, PRBS7 seed {SEED:#x}, {N_BITS} bits",
         f".include {run.header}",
@@ -156,15 +158,36 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
     return deck, sent, tx, tstop, probes
 
 
-def matched_ic(run, folder, codes):
-    """The node voltages of the matched lane's operating point on `codes` (no draws), from a run
-    of write_deck(op_only=True): {node: volts}. A die's lane starts its transient from them: with
-    every transistor's draw the lane's own operating point does not converge (the interpolators'
-    and clock buffers' draws defeat gmin and source stepping), while from the matched state the
-    die's circuit settles to its own within the lead-in (docs/notes/lane-die-operating-point.md)."""
-    deck = write_deck(run, folder, codes, op_only=True)[0]
-    text = runenv.ngspice(deck, run, pathlib.Path(folder) / "lane_op.log")
-    return measure.read_op_print(text)
+def matched_ic(run, folder, codes, ngspice=None):
+    """The node voltages of the matched lane's operating point (no draws), from a run of
+    write_deck(op_only=True): ({node: volts}, the codes it was found on). A die's lane starts its
+    transient from them: with every transistor's draw the lane's own operating point does not
+    converge (the interpolators' and clock buffers' draws defeat gmin and source stepping), while
+    from the matched state the die's circuit settles to its own within the lead-in
+    (docs/notes/lane-die-operating-point.md).
+
+    The operating point is first sought on the die's own codes. Where that fails too (die 3 at
+    ff, with slicer trims 49 12 15 29: gmin stepping, source stepping and the transient op all
+    failed, while the same deck with the four slicer trims at their zero code converged in 17 CPU
+    s), it is sought again with the four slicer trims at their zero code and every other code
+    the die's; the transient then runs on the die's own codes from that state, and the trims'
+    currents settle within the lead-in as the draws do. The second result's codes say so."""
+    run_ng = ngspice or runenv.ngspice
+    tries = [dict(codes), {**codes, **{sl: ZERO_TRIM for sl in SLICERS}}]
+    errors = []
+    for k, use in enumerate(tries):
+        if k and use == tries[0]:
+            break
+        name = "lane_op.sp" if k == 0 else "lane_op_zero_trims.sp"
+        deck = write_deck(run, folder, use, op_only=True, op_name=name)[0]
+        try:
+            text = run_ng(deck, run, deck.with_suffix(".log"))
+        except runenv.SetupError as exc:
+            errors.append(str(exc))
+            continue
+        return measure.read_op_print(text), use
+    raise runenv.SetupError("the matched operating point did not converge on the die's codes "
+                            "nor with the slicer trims at zero: " + " | ".join(errors))
 
 
 def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot=None, die=None):
@@ -327,7 +350,11 @@ def main(argv=None):
         print(f"frontend_trimmed_mv = {fe_table[codes['tfe']]:.6g}")
     chan = channel_check.channel_delay(run, folder)
     # The die's transient starts from the matched lane's operating point (see matched_ic).
-    ic = None if args.remeasure else matched_ic(run, folder, codes)
+    ic = None
+    if not args.remeasure:
+        ic, op_codes = matched_ic(run, folder, codes)
+        # 1 where the matched operating point had to be found with the slicer trims at zero
+        print(f"lane_op_zero_trims = {int(op_codes != codes)}")
     deck, sent, tx, tstop, probes = write_deck(run, folder, codes, draws=draws, ic=ic)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if args.remeasure:
