@@ -20,7 +20,17 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
               front end -20 mV (its step is never reached)
   fe_reach    0 ppm, front end +183 mV, near the trim's reach: the rule stops at code 63
   fe_beyond   0 ppm, front end -200 mV, beyond it: at code 0 the decision is still low
-Checks of each case that trains (ppm_*, fe_reach): training done; each trim within one code of
+  hangup      0 ppm, front end +25 mV, both interpolator tables delayed so that code 0 (the
+              code the CDR starts from) samples the data HANGUP_UI = 0.02 UI before the data's
+              edge (edge_phase_ui: the median instant at which the lane's own transitions cross
+              the mid level), the bang-bang loop's unstable equilibrium, and code 63 moved so
+              that the step from 63 to 0 goes HANGUP_WRAP_PS = 6.5 ps backwards (as the
+              interpolator table of the lane of die 4 at ss does there: -6.5 ps), which puts
+              code 63 just past the edge. The loop then stays at codes 0 / 63 with its lock
+              indicator set (with the ideal tables alone it leaves the edge by itself), the
+              PRBS step fails once, and the sequencer's retry (train_seq: the code kicked by 16,
+              half a UI, and the CDR step run again) must bring training to done
+Checks of each case that trains (ppm_*, fe_reach, hangup): training done; each trim within one code of
 its ideal code (the code whose offset is nearest 0 mV); the front end's code exactly the code
 that the calibration rule finds on the lane's own decisions (expected_fe_code: the majority of
 the two data slicers' decisions at their trained codes, the data zero) and its residual offset
@@ -28,8 +38,12 @@ within one front-end step of 0 mV; the transmitter idled (the logic's tx_idle) d
 only; the CDR step passed by its lock indicator within the sequencer's time-out; after done,
 CHECK_WORDS words each equal to 32 consecutive bits that the lane sent, none lost or repeated,
 with no wrong bit; the logic's own PRBS checker counts no wrong bit over at least as many words;
-no interpolator code or trim moved other than at its own loop's update; the CDR's updates
-CDR_UPDATE_WORDS words apart.
+no interpolator code or trim moved other than at its own loop's update (or, for the
+interpolator code, at the retry's kick); the CDR's updates CDR_UPDATE_WORDS words apart within
+each acquisition. The ppm_* and fe_reach cases train at the first pass: no retry (the CDR step
+entered once, no kick). hangup: the retry was taken once (train_seq's retried set, the CDR step
+entered twice, one kick that moved the code by +16 modulo 64) and the second CDR step passed by
+its lock indicator within the time-out.
 Checks of cal_fail: training failed at step cal, naming slicer ee and no other; the other three
 trims within one code of their ideal; the front end's step never ran (no tx_idle, code 32); no
 code moved other than at its loop's update.
@@ -73,6 +87,9 @@ MAX_WORDS = 8000
 CDR_TIMEOUT_WORDS = 2048      # train_seq's CDR_TIMEOUT
 WORD_US = 2e-3
 SLICERS = train.SLICERS
+KICK_CODES = 16               # cdr_filter's KICK_CODES: half a UI
+HANGUP_UI = 0.02              # hangup: code 0 this far before the data's edge
+HANGUP_WRAP_PS = 6.5          # hangup: the interpolator's step from code 63 to 0, backwards
 
 CASES = [
     {"name": "ppm_0", "ppm": 0.0, "offsets_mv": [9.0, -6.5, 3.2, -12.7], "fe_mv": 40.0,
@@ -87,7 +104,47 @@ CASES = [
      "seed": 15},
     {"name": "fe_beyond", "ppm": 0.0, "offsets_mv": [3.3, 8.1, -5.6, -9.2], "fe_mv": -200.0,
      "seed": 16, "fails": "fe"},
+    {"name": "hangup", "ppm": 0.0, "offsets_mv": [-2.4, 6.1, -9.5, 4.7], "fe_mv": 25.0,
+     "seed": 17, "hangup": True},
 ]
+
+
+def edge_phase_ui(lane, words=64):
+    """Where the data's transitions cross the mid level on lane (a fresh BehavLane at 0 ppm, its
+    own superposition of the pulse), in UI from the pulse's peak in [-0.5, 0.5): the median over
+    `words` words' worth of PRBS7 bits. A bang-bang loop's unstable equilibrium samples the data
+    there (its edge clock then sits in the eye's centre)."""
+    ui = lane.ui
+    t = np.arange(0.0, words * 32 * ui, 0.25) + 64 * ui
+    v = lane.voltage_mv(t)
+    k = np.nonzero(np.sign(v[:-1]) != np.sign(v[1:]))[0]
+    tc = t[k] + 0.25 * v[k] / (v[k] - v[k + 1])
+    x = (tc - lane.t_peak_ps) / ui
+    x = (x + 0.5) % 1.0 - 0.5
+    # the crossings gather near +-0.5: take them around the circle's point opposite the peak
+    return float((np.median(x % 1.0) + 0.5) % 1.0 - 0.5)
+
+
+def hangup_tables(t_s, v, ckd, cke):
+    """The interpolator tables of the hangup case: ckd and cke delayed alike (the edge clock
+    stays 31.25 ps after the data clock) so that code 0's data sampling instant is HANGUP_UI
+    before the data's edge. Returns (ckd, cke, code 0's phase in UI from the peak, the edge's)."""
+    from kascaderx.behav_lane import BehavLane, T_CK0_PS
+
+    def code0_phase(lane):       # d[0]'s nominal instant at code 0, in UI from the peak
+        return (T_CK0_PS + lane.data_phase_ps(0) + lane.aperture_ps - lane.t_peak_ps) / lane.ui
+    probe = BehavLane(t_s, v, ckd, cke, APERTURE_PS)
+    edge = edge_phase_ui(probe)
+    p0 = code0_phase(probe)
+    shift = ((edge - HANGUP_UI - p0) * probe.ui) % 125.0
+    ckd2 = [(c + shift) % 125.0 for c in ckd]
+    cke2 = [(c + shift) % 125.0 for c in cke]
+    # code 63 moved so that the step from it to code 0 is HANGUP_WRAP_PS backwards
+    ckd2[63] = (ckd2[0] + HANGUP_WRAP_PS) % 125.0
+    cke2[63] = (cke2[0] + HANGUP_WRAP_PS) % 125.0
+    p = code0_phase(BehavLane(t_s, v, ckd2, cke2, APERTURE_PS))
+    return ckd2, cke2, float((p + 0.5) % 1.0 - 0.5), edge
+
 
 
 def fe_table(case):
@@ -224,6 +281,20 @@ def check_case(case, r, defaults):
     if tr["update_gaps_bad"] or tr["cdr_updates"] < 2:
         fails.append(f"{name}: {tr['update_gaps_bad']} CDR updates not {defaults['CDR_UPDATE_WORDS']} "
                      f"words apart ({tr['cdr_updates']} updates)")
+    kicks = tr["kicks"]
+    if case.get("hangup"):
+        moved = [(k[2] - k[1]) % 64 for k in kicks if k[1] is not None]
+        if not tr["retried"] or tr["cdr_entries"] != 2 or len(kicks) != 1 or moved != [KICK_CODES]:
+            fails.append(f"{name}: the retry: retried {tr['retried']}, CDR step entered "
+                         f"{tr['cdr_entries']} times, kicks {kicks} (one kick of +{KICK_CODES} "
+                         f"codes and two CDR steps expected)")
+        last = tr["cdr_lock_words_last"]
+        if last is None or last > CDR_TIMEOUT_WORDS:
+            fails.append(f"{name}: the second CDR step did not lock within {CDR_TIMEOUT_WORDS} "
+                         f"words (got {last})")
+    elif tr["retried"] or tr["cdr_entries"] != 1 or kicks:
+        fails.append(f"{name}: the retry was taken (retried {tr['retried']}, CDR step entered "
+                     f"{tr['cdr_entries']} times, kicks {kicks}); the first pass should train")
     return fails
 
 
@@ -242,6 +313,9 @@ def main():
     defaults = train.read_defaults()
     ckd = [c * 125.0 / 64 for c in range(64)]
     cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
+    hang_ckd, hang_cke, hang_p0, hang_edge = hangup_tables(t_s, v, ckd, cke)
+    print(f"# hangup: tables delayed so that code 0 samples at {hang_p0:+.4f} UI from the pulse's "
+          f"peak, the data's edge at {hang_edge:+.4f} UI ({hang_edge - hang_p0:+.4f} UI away)")
     t0 = time.process_time()
     runner = train.build(folder)
     cases = [c for c in CASES if args.only in (None, c["name"])]
@@ -251,7 +325,8 @@ def main():
     figures = {}
     words_checked = 0
     for case in cases:
-        lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS, offsets_mv=case["offsets_mv"],
+        tables = (hang_ckd, hang_cke) if case.get("hangup") else (ckd, cke)
+        lane = BehavLane(t_s, v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
                          trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
                          fe_table_mv=fe_table(case))
         try:
@@ -273,7 +348,8 @@ def main():
               f"pi {r['pi_code']}, steps at words {tr['state_words']}, "
               f"checked {tr['check']['words']} words / {tr['check']['wrong_bits']} wrong bits, "
               f"logic's checker {tr['rtl_err_count']} over {tr['rtl_word_count']} words, "
-              f"integ {tr['integ']}, {len(f)} failed checks")
+              f"integ {tr['integ']}, retried {tr['retried']} (kicks {tr['kicks']}), "
+              f"{len(f)} failed checks")
         if case["name"].startswith("ppm_"):
             tag = case["name"].replace("ppm_", "")
             if tr["cdr_lock_words"] is not None:

@@ -134,6 +134,17 @@ def train(lane, folder, boost_code, max_words=20000, check_words=1024, td_ps=40,
                     check_words=check_words, kp=kp, ki=ki, td_ps=td_ps)
 
 
+def _last_lock_words(entries):
+    """Words from the last entry into the CDR step to the PRBS step that followed it (None if
+    the last CDR step never passed)."""
+    last = None
+    for k, (name, w) in enumerate(entries):
+        if name == "cdr":
+            nxt = entries[k + 1] if k + 1 < len(entries) else None
+            last = (nxt[1] - w) if nxt is not None and nxt[0] == "prbs" else None
+    return last
+
+
 # ---------------------------------------------------------------------------------------------
 # The loop inside the simulator (called from benches/logic_tb/closed_loop_test.py)
 
@@ -157,6 +168,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     filt_upd = dut.u_rx.u_filt.upd
     filt_at = dut.u_rx.u_filt.at_update
     filt_pd = dut.u_rx.u_filt.pd
+    filt_kicked = dut.u_rx.u_filt.kicked
+    seq_retried = dut.u_rx.u_seq.retried
     pd_trace = []         # the detector's pd at each CDR update
     cal_upd = dut.u_rx.u_cal.upd
     fe_upd = dut.u_rx.u_fecal.upd
@@ -179,6 +192,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     start_word = None
     state = 0
     state_words = {}      # state name -> word index at which STATUS first showed it
+    state_entries = []    # [state name, word index] at each change of STATUS's step
+    kicks = []            # [word index, code before, code after] at each kick of the CDR's code
     status = {}
     final_reads = None
     done_word = None
@@ -230,14 +245,19 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         if word_phase:
             word = (i - phase_off) // 4
             fu = int(filt_upd.value)
+            fk = int(filt_kicked.value)
             cu = int(cal_upd.value)
             feu = int(fe_upd.value)
+            if fk:
+                last_upd_word = None                 # a new acquisition: spacing counted afresh
+                if start_word is not None:
+                    kicks.append([word - start_word, prev_pi, pi])
             if fu:
                 if last_upd_word is not None:
                     upd_gaps.append(word - last_upd_word)
                 last_upd_word = word
             if start_word is not None:
-                if prev_pi is not None and pi != prev_pi and not fu:
+                if prev_pi is not None and pi != prev_pi and not (fu or fk):
                     viol.append((word, "pi", prev_pi, pi))
                 if prev_trims is not None and trims != prev_trims and not cu:
                     viol.append((word, "trims", prev_trims, trims))
@@ -257,6 +277,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                         state = status["state"]
                         name = STATE_NAMES.get(state, f"state{state}")
                         state_words.setdefault(name, word - start_word)
+                        if not state_entries or state_entries[-1][0] != name:
+                            state_entries.append([name, word - start_word])
             dut.reg_wr.value = 0
             dut.reg_addr.value = A_STATUS
             if edge > reset_edges + 16 and ops:
@@ -356,6 +378,11 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         "words": word - (start_word or 0),
         "trace": {
             "state_words": state_words,
+            "state_entries": state_entries,
+            "cdr_entries": sum(1 for n, _ in state_entries if n == "cdr"),
+            "retried": bool(int(seq_retried.value)),
+            "kicks": kicks,
+            "cdr_lock_words_last": _last_lock_words(state_entries),
             "fail_mask": [SLICERS[s] for s in range(4) if mask >> s & 1],
             "cdr_lock_words": (state_words["prbs"] - state_words["cdr"])
                               if "prbs" in state_words and "cdr" in state_words else None,

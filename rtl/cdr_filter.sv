@@ -10,14 +10,23 @@
 //   acc   <= (acc + KP * pd + integ) mod 2^(6 + FRAC)     (integ as it was before this update)
 //   code   = acc >> FRAC                                   (acc's top six bits)
 // KP and KI are in units of 2^-FRAC codes (KI: 2^-FRAC codes an update, per update). code is
-// acc's top bits, and acc changes only at an update, so the code changes only on its loop's
-// update; upd is high for the one clock after each update (the clock in which a new code
-// appears), so that a bench can check it. integ saturates at +-(2^(INTEG_BITS-1) - 1), which is
+// acc's top bits, and acc changes only at an update or at a kick, so the code changes only on
+// its loop's update or on a kick; upd is high for the one clock after each update and kicked for
+// the one clock after each kick (the clock in which a new code appears), so that a bench can
+// check it. integ saturates at +-(2^(INTEG_BITS-1) - 1), which is
 // 128 codes an update with the defaults, far beyond any frequency offset the loop is meant to
 // follow (300 ppm needs 0.6 codes an update), so the equations above hold unchanged in use.
 //
 // en low (training before the CDR step): the code holds, the vote sum, the update counter and
 // integ are cleared, so each acquisition starts with no frequency memory from the last.
+//
+// Kick (train_seq's retry of the CDR step, one clock, only while en is low, between two
+// acquisitions): at that clock
+//   acc   <= (acc + KICK_CODES * 2^FRAC) mod 2^(6 + FRAC)   (code + 16 mod 64: half a UI)
+// with everything else cleared as en low clears it, so the new acquisition starts half a UI
+// away from the old phase with no frequency memory. kick is ignored while en is high: the add
+// is a separate path into acc's register input (a constant added to acc's top two bits), used
+// only in the en-low branch, so it is not in series with the update's adder.
 //
 // Lock indicator, over windows of LOCK_UPDATES updates: at the end of each window locked is set
 // when the sum of the window's pd has a magnitude of at most LOCK_SUM and no run of equal
@@ -37,16 +46,19 @@ module cdr_filter #(
     parameter int INTEG_BITS   = 16,
     parameter int LOCK_UPDATES = 64,
     parameter int LOCK_SUM     = 16,
-    parameter int LOCK_RUN     = 12
+    parameter int LOCK_RUN     = 12,
+    parameter int KICK_CODES   = 16
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
     input  logic                   en,
+    input  logic                   kick,       // one clock, en low: add KICK_CODES to the code
     input  logic signed [6:0]      vote,       // this word's vote sum from cdr_bbpd
     input  logic [GAIN_BITS-1:0]   kp,
     input  logic [GAIN_BITS-1:0]   ki,
     output logic [5:0]             code,
     output logic                   upd,
+    output logic                   kicked,     // one clock: a kick's new code is out
     output logic                   locked,
     output logic                   window,     // one clock: locked was just evaluated
     output logic signed [INTEG_BITS-1:0] integ
@@ -58,6 +70,7 @@ module cdr_filter #(
     localparam logic signed [INTEG_BITS-1:0] IMIN = -IMAX;
 
     logic [ACC_BITS-1:0]   acc;
+    localparam logic [ACC_BITS-1:0] KICK_ACC = ACC_BITS'(KICK_CODES) << FRAC;
     logic signed [11:0]    vsum;        // votes since the last update (at most 8 words x 32 fit)
     logic [CNT_BITS-1:0]   cnt;
     logic signed [LCK_BITS-1:0] lsum;
@@ -108,6 +121,7 @@ module cdr_filter #(
             vsum   <= '0;
             cnt    <= '0;
             upd    <= 1'b0;
+            kicked <= 1'b0;
             lsum   <= '0;
             lcnt   <= '0;
             locked <= 1'b0;
@@ -116,6 +130,8 @@ module cdr_filter #(
             run    <= '0;
             maxrun <= '0;
         end else if (!en) begin
+            if (kick) acc <= acc + KICK_ACC;
+            kicked <= kick;
             integ  <= '0;
             vsum   <= '0;
             cnt    <= '0;
@@ -128,6 +144,7 @@ module cdr_filter #(
             run    <= '0;
             maxrun <= '0;
         end else if (at_update) begin
+            kicked <= 1'b0;
             integ <= integ_next;
             run   <= run_next;
             if (pd != 2'sd0) last_pd <= pd;
@@ -150,6 +167,7 @@ module cdr_filter #(
                 window <= 1'b0;
             end
         end else begin
+            kicked <= 1'b0;
             vsum   <= total;
             cnt    <= cnt + 1'b1;
             upd    <= 1'b0;

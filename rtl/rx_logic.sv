@@ -22,8 +22,10 @@
 // tfe too), cal low, tx_idle low, interpolator code 0; training starts when CTRL[0] is written
 // (rx_regs).
 // A code at the pins changes only on its own loop's update (the slicer trims in offset_cal's
-// steps, tfe in fe_cal's, the interpolator code at cdr_filter's updates) or when a register
-// override is written.
+// steps, tfe in fe_cal's, the interpolator code at cdr_filter's updates and at its one kick of
+// half a UI when train_seq retries the CDR step) or when a register override is written.
+// Whether the retry was taken (train_seq's retried) is not in rx_regs: every bit of STATUS is in
+// use; benches read it from the hierarchy (u_seq.retried).
 // tx_idle is high while the front end's calibration runs: the far-end transmitter must then be
 // idle (the pads' differential zero). Telling the link partner is the link layer's part; the
 // logic bench's transmitter follows the pin.
@@ -148,15 +150,16 @@ module rx_logic (
     // training sequencer
     logic [1:0] cal_slicer;
     logic seq_cal, cal_start, cal_done, cdr_en, chk_en, cal_upd, fe_start, fe_done;
+    logic cdr_kick, cdr_kicked, cdr_retried;
     train_seq u_seq (
         .clk(ck500m), .rst_n(rst500_n), .start(start),
         .cal(seq_cal), .cal_start(cal_start), .cal_done(cal_done), .cal_fail(fail_mask),
         .cal_slicer(cal_slicer),
         .tx_idle(seq_tx_idle), .fe_start(fe_start), .fe_done(fe_done), .fe_fail(fe_fail),
-        .cdr_en(cdr_en), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
+        .cdr_en(cdr_en), .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
         .chk_en(chk_en), .chk_locked(chk_locked), .chk_errors(err_count), .chk_words(word_count),
         .state(state), .failed_step(failed_step), .failed_slicer(failed_slicer),
-        .step_words(step_words)
+        .step_words(step_words), .retried(cdr_retried)
     );
 
     // offset calibration
@@ -181,8 +184,9 @@ module rx_logic (
         .clk(ck500m), .rst_n(rst500_n), .d_word(d_word), .e_word(e_word), .vote(vote)
     );
     cdr_filter #(.FRAC(CDR_FRAC), .UPDATE_WORDS(CDR_UPDATE_WORDS)) u_filt (
-        .clk(ck500m), .rst_n(rst500_n), .en(cdr_en), .vote(vote), .kp(kp), .ki(ki),
-        .code(pi_code), .upd(cdr_upd), .locked(cdr_locked), .window(cdr_window), .integ(integ)
+        .clk(ck500m), .rst_n(rst500_n), .en(cdr_en), .kick(cdr_kick), .vote(vote), .kp(kp),
+        .ki(ki), .code(pi_code), .upd(cdr_upd), .kicked(cdr_kicked), .locked(cdr_locked),
+        .window(cdr_window), .integ(integ)
     );
 
     // PRBS checker

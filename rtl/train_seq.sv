@@ -16,11 +16,37 @@
 //           the end of LOCK_WINDOWS windows in a row; fails when not in CDR_TIMEOUT words.
 //   4 PRBS  the checker runs: it must lock within PRBS_LOCK_TIMEOUT words, then count
 //           CHECK_WORDS words with no wrong bit; a wrong bit fails the step.
+//           Retry (once a training): the first time step 4 would fail (the checker not locked
+//           within PRBS_LOCK_TIMEOUT words, or a wrong bit after lock), it does not fail. The
+//           sequencer goes back to step 3
+//           with cdr_kick high for one clock: in that clock cdr_en is low (the filter clears
+//           its integral path, vote sum and lock indicator, as between any two acquisitions)
+//           and the filter adds KICK_CODES = 16 codes to the interpolator code, half a UI
+//           (64 codes = 125 ps = 2 UI). Step 3 then starts again from nothing: step_words and
+//           the lock windows in a row counted from zero once the kick clock is over; the
+//           checker, disabled while step 3 runs, searches afresh in the next step 4. retried
+//           is set and stays set until the next start.
+//           Why: a bang-bang loop has a second equilibrium half a UI from the eye centre, on
+//           the data edge. There the Alexander votes balance in short runs (the edge slicer
+//           sits in the open eye, the data slicers on the crossings), so the lock indicator is
+//           set although the data decisions are random; the loop stays there when the reset
+//           code 0 happens to land on it. The checker then cannot lock. Half a UI moves the
+//           phase from that point to near the eye centre, from where the loop holds.
+//           A wrong bit after lock takes the retry too. On the edge the data decisions are not
+//           random but a fixed function of the bit pattern (the pulse's tails decide them, the
+//           jitter is far smaller than the eye), often equal to the bit before or the bit after,
+//           so the self-synchronising checker can lock on a few words of them and then count
+//           errors: the hang-up shows up on either path (seen in a die's trace: lock within 15
+//           words of step 4, a wrong bit right after). The retry hides no error rate: step 4 is
+//           run again in full after it, and a phase in the eye with too little margin fails
+//           there, with no second retry.
 //   DONE    the CDR goes on tracking (its code changes only on its updates), the checker goes
 //           on counting; trims stay as calibrated.
 //   FAIL    failed_step names the step (1 CAL, 2 FECAL, 3 CDR, 4 PRBS); cal low, tx_idle low,
-//           CDR held.
-// start (one clock) begins from step 1 from any state.
+//           CDR held. Step 4 fails on its second failure of a training (a lock time-out or a
+//           wrong bit after lock, once the retry has been taken). Step 3's own time-out fails
+//           step 3 on either pass.
+// start (one clock) begins from step 1 from any state, and clears retried.
 module train_seq #(
     parameter int CAL_TIMEOUT       = 8192,
     parameter int FE_TIMEOUT        = 1024,
@@ -45,6 +71,7 @@ module train_seq #(
     input  logic       fe_fail,
     // CDR
     output logic       cdr_en,
+    output logic       cdr_kick,       // one clock: the filter adds half a UI to its code
     input  logic       cdr_window,     // the lock indicator was just evaluated
     input  logic       cdr_locked,
     // PRBS checker
@@ -56,7 +83,8 @@ module train_seq #(
     output logic [2:0] state,          // 0 idle, 1 cal, 2 fecal, 3 cdr, 4 prbs, 5 done, 6 failed
     output logic [2:0] failed_step,    // 0 none, 1 cal, 2 fecal, 3 cdr, 4 prbs
     output logic [1:0] failed_slicer,
-    output logic [15:0] step_words     // words spent in the current step (saturates)
+    output logic [15:0] step_words,    // words spent in the current step (saturates)
+    output logic       retried         // the PRBS step's lock time-out sent the CDR round again
 );
     localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_FECAL = 3'd2, S_CDR = 3'd3,
                            S_PRBS = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6;
@@ -72,9 +100,23 @@ module train_seq #(
         else           return 2'd3;
     endfunction
 
+    // step 4 fails: the first time a retry of step 3 with the kick, the second time a failure
+    task automatic prbs_fail();
+        if (!retried) begin
+            state      <= S_CDR;
+            step_words <= '0;
+            lock_run   <= '0;
+            cdr_kick   <= 1'b1;
+            retried    <= 1'b1;
+        end else begin
+            state       <= S_FAIL;
+            failed_step <= F_PRBS;
+        end
+    endtask
+
     assign cal     = (state == S_CAL);
     assign tx_idle = (state == S_FECAL);
-    assign cdr_en = (state == S_CDR) || (state == S_PRBS) || (state == S_DONE);
+    assign cdr_en = ((state == S_CDR) || (state == S_PRBS) || (state == S_DONE)) && !cdr_kick;
     assign chk_en = (state == S_PRBS) || (state == S_DONE);
 
     always_ff @(posedge clk or negedge rst_n)
@@ -86,9 +128,12 @@ module train_seq #(
             cal_start     <= 1'b0;
             fe_start      <= 1'b0;
             lock_run      <= '0;
+            cdr_kick      <= 1'b0;
+            retried       <= 1'b0;
         end else begin
             cal_start <= 1'b0;
             fe_start  <= 1'b0;
+            cdr_kick  <= 1'b0;
             if (step_words != 16'hFFFF) step_words <= step_words + 16'd1;
             if (start) begin
                 state         <= S_CAL;
@@ -97,6 +142,7 @@ module train_seq #(
                 step_words    <= '0;
                 cal_start     <= 1'b1;
                 lock_run      <= '0;
+                retried       <= 1'b0;
             end else
                 case (state)
                     S_CAL:
@@ -129,7 +175,11 @@ module train_seq #(
                             failed_step <= F_FECAL;
                         end
                     S_CDR: begin
-                        if (cdr_window) begin
+                        if (cdr_kick) begin
+                            // the kick clock: the filter is cleared; count from the next clock
+                            step_words <= '0;
+                            lock_run   <= '0;
+                        end else if (cdr_window) begin
                             if (cdr_locked) begin
                                 if (lock_run == 2'(LOCK_WINDOWS - 1)) begin
                                     state      <= S_PRBS;
@@ -143,13 +193,9 @@ module train_seq #(
                     end
                     S_PRBS:
                         if (!chk_locked) begin
-                            if (step_words >= 16'(PRBS_LOCK_TIMEOUT - 1)) begin
-                                state       <= S_FAIL;
-                                failed_step <= F_PRBS;
-                            end
+                            if (step_words >= 16'(PRBS_LOCK_TIMEOUT - 1)) prbs_fail();
                         end else if (chk_errors != 32'd0) begin
-                            state       <= S_FAIL;
-                            failed_step <= F_PRBS;
+                            prbs_fail();
                         end else if (chk_words >= 32'(CHECK_WORDS)) begin
                             state <= S_DONE;
                         end

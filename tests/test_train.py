@@ -204,3 +204,107 @@ endmodule
     # seeded from word 4, words 5..39 are compared (35) and counted a clock later; the all-zero
     # word after them is compared but not yet counted when the counts are read
     assert (errs, nw, locked) == (4, 35, 1)
+
+
+def test_cdr_filter_kick(tmp_path):
+    # the kick adds 16 codes (modulo 64) only with en low, clears the integral path, and shows
+    # for one clock on kicked; with en high it is ignored
+    tb = """`timescale 1ns/1ps
+module tb;
+  logic clk = 0, rst_n = 0, en = 0, kick = 0;
+  logic signed [6:0] vote = 0;
+  logic [5:0] code; logic upd, kicked, locked, window; logic signed [15:0] integ;
+  int kicked_clocks = 0;
+  cdr_filter f(.clk(clk), .rst_n(rst_n), .en(en), .kick(kick), .vote(vote), .kp(10'd48),
+               .ki(10'd2), .code(code), .upd(upd), .kicked(kicked), .locked(locked),
+               .window(window), .integ(integ));
+  always #1 clk = ~clk;
+  always @(posedge clk) #0.1 if (kicked) kicked_clocks++;
+  initial begin
+    @(negedge clk); @(negedge clk);
+    rst_n = 1;
+    repeat (5) begin kick = 1; @(negedge clk); kick = 0; @(negedge clk); $display("W %0d", code); end
+    en = 1; vote = 32; repeat (40) @(negedge clk);
+    $display("W %0d", code); $display("W %0d", integ);
+    en = 0; kick = 1; @(negedge clk); kick = 0;
+    $display("W %0d", code); $display("W %0d", integ);
+    en = 1; vote = 0; kick = 1; repeat (3) @(negedge clk); kick = 0; @(negedge clk);
+    $display("W %0d", code); $display("W %0d", kicked_clocks);
+    $finish;
+  end
+endmodule
+"""
+    got = [int(x) for x in _run_icarus(tmp_path, tb, ["cdr_filter.sv"])]
+    # 5 kicks from 0: 16, 32, 48, 0 (modulo 64), 16. Then 20 updates of pd = +1 from code 16:
+    # acc = 16 x 256 + 20 x 48 + 2 x (0 + 1 + ... + 19) = 4096 + 960 + 380 = 5436, code 21,
+    # integ 40. The kick: code 37, integ 0. With en high the kick does nothing (pd 0, integ 0).
+    assert got == [16, 32, 48, 0, 16, 21, 40, 37, 0, 37, 6]
+
+
+_SEQ_TB = """`timescale 1ns/1ps
+module tb;
+  logic clk = 0, rst_n = 0, start = 0;
+  logic cal, cal_start, tx_idle, fe_start, cdr_en, cdr_kick, chk_en, retried;
+  logic [2:0] state, failed_step; logic [1:0] failed_slicer; logic [15:0] step_words;
+  logic cdr_window = 0, chk_locked = 0;
+  logic [31:0] chk_errors = 0, chk_words = 0;
+  int mode, kicks, kick_en, cdr_entries, prbs_entries, t;
+  logic [2:0] last;
+  train_seq #(.CAL_TIMEOUT(64), .FE_TIMEOUT(64), .CDR_TIMEOUT(64), .LOCK_WINDOWS(2),
+              .PRBS_LOCK_TIMEOUT(16), .CHECK_WORDS(8)) s (
+      .clk(clk), .rst_n(rst_n), .start(start), .cal(cal), .cal_start(cal_start),
+      .cal_done(1'b1), .cal_fail(4'd0), .cal_slicer(2'd0), .tx_idle(tx_idle),
+      .fe_start(fe_start), .fe_done(1'b1), .fe_fail(1'b0), .cdr_en(cdr_en),
+      .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(1'b1), .chk_en(chk_en),
+      .chk_locked(chk_locked), .chk_errors(chk_errors), .chk_words(chk_words), .state(state),
+      .failed_step(failed_step), .failed_slicer(failed_slicer), .step_words(step_words),
+      .retried(retried));
+  always #1 clk = ~clk;
+  // the filter's lock window every 4 clocks; the checker as the mode says, in step 4
+  always @(negedge clk) begin
+    t++;
+    cdr_window = (t % 4 == 0);
+    chk_locked = chk_en && ((mode == 1) || (mode == 2 && (prbs_entries == 2 || step_words > 2))
+                            || (mode == 3 && prbs_entries == 2) || (mode == 4 && step_words > 2));
+    chk_errors = ((mode == 2 && prbs_entries == 1 || mode == 4) && step_words > 4) ? 1 : 0;
+    chk_words = chk_locked ? chk_words + 1 : 0;
+  end
+  always @(posedge clk) #0.1 begin
+    if (cdr_kick) begin kicks++; if (cdr_en) kick_en++; end
+    if (state != last && state == 3'd3) cdr_entries++;
+    if (state != last && state == 3'd4) prbs_entries++;
+    last = state;
+  end
+  initial begin
+    if (!$value$plusargs("mode=%d", mode)) $fatal(1, "no +mode");
+    @(negedge clk); @(negedge clk);
+    rst_n = 1;
+    @(negedge clk); start = 1; @(negedge clk); start = 0;
+    repeat (600) @(negedge clk);
+    $display("W %0d", state); $display("W %0d", failed_step); $display("W %0d", retried);
+    $display("W %0d", cdr_entries); $display("W %0d", kicks); $display("W %0d", kick_en);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("mode, want", [
+    (1, [5, 0, 0, 1, 0, 0]),     # the checker locks at once: done, no retry
+    (0, [6, 4, 1, 2, 1, 0]),     # never locks: one retry with one kick (cdr_en low), then fails
+    (2, [5, 0, 1, 2, 1, 0]),     # locks, a wrong bit: the retry; the second pass is clean: done
+    (3, [5, 0, 1, 2, 1, 0]),     # locks only on the second pass: done after the retry
+    (4, [6, 4, 1, 2, 1, 0]),     # a wrong bit after lock on both passes: fails at prbs
+])
+def test_train_seq_retry(tmp_path, mode, want):
+    tb = tmp_path / "tb.sv"
+    tb.write_text(_SEQ_TB)
+    exe = tmp_path / "sim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(ROOT / "rtl" / "train_seq.sv")],
+                   check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(exe), f"+mode={mode}"], check=True, capture_output=True,
+                         text=True).stdout
+    got = [int(ln.split()[1]) for ln in out.splitlines() if ln.startswith("W ")]
+    # state 5 done / 6 failed; failed_step 4 = prbs; retried; CDR steps entered; kicks; kicks
+    # with cdr_en high (must be none)
+    assert got == want
