@@ -320,6 +320,9 @@ def main(argv=None):
         print(f"model_sample_phase_ps = {float(res['sample_phase_ps']):.6g}")
         print(f"model_eye_width_ui = {float(res['eye_width_ui']):.6g}")
         print(f"train_words = {tr['words']}")
+        # 1 when the sequencer's PRBS step failed once and the CDR step was run again after a
+        # half-UI kick of the interpolator code (rtl/train_seq.sv), 0 when it trained at once
+        print(f"train_cdr_retried = {int(bool(tr['trace'].get('retried', False)))}")
     for key in ("boost", *SLICERS, "tfe", "pi"):
         print(f"code_{key} = {codes[key]}")
     if fe_table is not None:

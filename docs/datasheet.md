@@ -368,12 +368,17 @@ detector over the 32-bit data and edge words votes +1 (clock early: raise the co
 transition whose edge sample equals the earlier bit, -1 otherwise; every two words the sign of the
 votes drives a second-order filter: integ <= integ + KI pd; acc <= acc + KP pd + integ (mod
 2^14); the code is acc's top six bits (KP = 48, KI = 2 in 2^-8 codes; four words from a word to
-its code taking effect). The interpolator code changes only on the filter's update.
+its code taking effect). The interpolator code changes only on the filter's update, or at the
+sequencer's one kick of 16 codes (half a UI) when it retries the CDR step.
 
 **Sequence** (rtl/train_seq.sv): reset, offset calibration (each slicer, with its time-out), the
 front end's calibration (1024-word time-out, `tx_idle` high only during it), CDR lock (the
 filter's lock indicator, 2048-word time-out), PRBS7 check (rtl/prbs7_chk.sv locks to the word and
 counts errors), then done, or failed with the step (and slicer, or the front end) that failed.
+The first time the PRBS step fails (no lock within its time-out, or a wrong bit after lock), the
+sequencer instead moves the interpolator code by half a UI and runs the CDR step again from
+nothing, once: this frees a loop parked on the data's edge, the bang-bang loop's second
+equilibrium (docs/notes/cdr-hangup.md); a second PRBS failure fails the step.
 
 **In the lane bench** the lane is die 1 (section 9). The real RTL runs in Icarus around the
 behavioural lane built from the corner's block runs and die 1's own: the pulse at the picked code
