@@ -24,10 +24,15 @@ accesses it polls STATUS.
 
 Checks the trace carries (the logic bench judges them):
   - code_violations: an interpolator code or trim that changed other than right after its own
-    loop's update (cdr_filter's upd, offset_cal's upd, fe_cal's upd for tfe), or between two
-    ck500m edges;
+    loop's update (cdr_filter's upd, or its kicked after the sequencer's retry kick, for the
+    interpolator code; offset_cal's upd; fe_cal's upd for tfe), or between two ck500m edges;
   - update_spacing: the words between successive CDR updates while the CDR runs (each must be
-    CDR_UPDATE_WORDS);
+    CDR_UPDATE_WORDS), counted afresh after a kick (a new acquisition);
+  - the retry (rtl/train_seq.sv): state_entries, [step name, word] at each change of STATUS's
+    step (a retried training shows cdr, prbs, cdr, prbs); cdr_entries, how often the CDR step
+    was entered; kicks, [word, code before, code after] at each kick; retried, the sequencer's
+    flag at the end (read from the hierarchy: STATUS has no free bit); cdr_lock_words is the
+    first CDR step's length, cdr_lock_words_last the last one's (None if it did not pass);
   - check: words compared after done, wrong bits, and the alignment found: every word must equal
     32 consecutive bits of lane.sent, each word following the last with no bit lost or repeated.
   - idle_words: the first and last word (from the start of training) in which tx_idle was high
