@@ -95,3 +95,26 @@ def test_main_rewrites_the_record_from_a_kept_run(tmp_path):
     src.write_text(json.dumps({"points": []}))
     with pytest.raises(dies.DiesError):
         dies.main(["--from", str(src), "--record", str(rec), "--plot", str(png)])
+
+
+def test_verdict_of_a_failed_run_is_its_failure_alone():
+    bad = {"die": 4, "corner": "ss", "exit": 1, "figures": {},
+           "reason": "lane: ngspice failed on lane_op.sp:   Error:\n  timestep   too small"}
+    v = dies.verdict_of(bad, LIMITS)
+    assert v == ("run failed (exit 1): lane: ngspice failed on lane_op.sp: Error: timestep too "
+                 "small; no lane figures after it")
+    assert "printed" not in v
+    ok = {"die": 1, "corner": "ss", "exit": 0, "figures": figures()}
+    assert dies.verdict_of(ok, LIMITS) == "meets every limit"
+    low = dict(ok, figures=figures(eye_height_mv=40.0))
+    assert "eye_height_ss" in dies.verdict_of(low, LIMITS)
+
+
+def test_record_written_again_says_so():
+    ok = {"die": 1, "corner": "ss", "exit": 0, "figures": figures(), "cpu_s": 10.0, "wall_s": 5.0}
+    res = {"points": [ok], "command": "make dies", "commit": "abc", "date": "2026-12-20",
+           "parallel": 8, "jobs_each": 1, "cpu_s": 600.0, "wall_s": 300.0}
+    assert "written again" not in dies.record_text(res, LIMITS)
+    assert "written again" not in dies.record_text(res, LIMITS, written_on="abc")
+    text = dies.record_text(res, LIMITS, written_on="def")
+    assert "written again from that run's results.json on commit `def`" in text
