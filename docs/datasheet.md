@@ -338,7 +338,6 @@ Plots (drawn by the runs above with `--plots`): `docs/plots/bathtub_<corner>.png
 phase against time at +300 ppm, from the model's behavioural run with that corner's measured
 interpolator table).
 
-
 ## 5. Codes: how the lane trains
 
 **Boost.** The link model picks the code (the same on both stages) whose worst-case eye, net of
@@ -439,7 +438,6 @@ with the slowest devices. The model's eye moves by -31 / -42 / -23 mV, and stays
 the transistors'. The transistor lane carries no mismatch and jitter-free clocks; each point
 compared about 300 bits.
 
-
 ## 7. The logic's layout (stock OpenROAD flow, bench `flow`)
 
 `rx_logic` and every module under it (rtl/) through the kit's stock ORFS flow for asap7
@@ -529,9 +527,11 @@ four sides.
   at ss: 14 of 16 codes needed the retry window); each slicer trim's own step errors (die 1's data
   slicer: an 8.6 mV major-carry step, which the behavioural lane's even steps do not carry, so the
   logic's code lies two codes from the transistors' own rule's).
-- Dies beyond die 1: `make dies` is built and tested (kascaderx/dies.py) but was not run: its 24
-  points cost about 15 CPU hours (2 hours on 8 cores); no record `docs/dies.md` exists yet. The
-  estimate from the block runs' sigmas (section 9) puts about 1 die in 100 beyond a slicer's trim.
+- Dies beyond die 1: `make dies` ran once, on commit `5f674b8` (section 9, docs/dies.md): 22 of
+  24 points met every limit; die 4 failed training at ss (the CDR's hang-up on the data edge, now
+  retried by the sequencer) and die 3's run at ff stopped on the bench's operating point (now
+  found again with the slicer trims at zero). Both fixes came after the run; the record has not
+  been made again on them (the two points' design runs are in section 9).
 - Bench cost and CI's time: see the README's benchmark (each bench's CPU minutes a corner) and
   sign-off sections. `pi` costs about 40 CPU minutes a corner against an aim of 15, which its
   measurement (64 codes, each settled, the lane's clock load) does not allow
@@ -575,6 +575,31 @@ front end lies within the front-end trim's smaller reach at boost code 0 (133.4 
 is what limits it; the front end's trim is not. Twenty samples a corner set these sigmas
 (an estimate, not a yield measurement), and a die that calibrates can still fail on its eye.
 
-**More dies** (`make dies`, kascaderx/dies.py): dies 1 to 8 at tt, ss and ff, each as bench `lane`
-runs die 1, side by side, into the generated record `docs/dies.md` and `docs/plots/dies.png`; a
-die that fails, in training or in the lane, is recorded with its reason.
+**More dies** (`make dies`, kascaderx/dies.py; the generated record docs/dies.md and
+docs/plots/dies.png). Dies 1 to 8 at tt, ss and ff, each run as bench `lane` runs die 1, once, on
+commit `5f674b8`, 2026-12-20 (922 CPU minutes, 124 minutes on 8 cores). **22 of the 24 points met
+every limit; 6 of the 8 dies met every limit at all three corners** (schematic, about 300 PRBS7
+bits a point, no bit error on any point that ran: a short run, no low error rate shown). Over the
+22 points (schematic): eye height 239.9 to 263.7 mV at tt, 220.6 to 237.5 at ss, 196.5 to 252.1 at
+ff; eye width 0.808 to 0.928 UI; latency 15.15 to 16.50 UI; energy 0.068 to 0.121 pJ/b; the front
+end's raw offset -12.5 to +50.1 mV trimmed to within 3.7 mV; every slicer's raw offset within
+30.6 mV, inside its trim's reach; pd_eye_error up to 19.0 % (die 7 at ss: model 185.5 mV against
+229.2 mV), the closest any point came to a limit (20 %).
+
+Two points failed, each kept in the record with its reason, neither rerun on another seed:
+- **Die 4 at ss failed training** at the PRBS step: the CDR's hang-up. The die's interpolator
+  table steps 6.5 ps backwards from code 63 to code 0, with code 0 at +0.47 UI from the eye's
+  centre, so the bang-bang loop parked on the data's edge, its lock indicator was satisfied, and
+  the PRBS checker then counted a wrong bit (docs/notes/cdr-hangup.md). A design failure, of the
+  sequencer: it now retries the CDR step once with a kick of half a UI (16 codes) when the PRBS
+  step fails. The die's saved training run on the new RTL trains to done (one kick, code 19).
+
+- **Die 3 at ff did not run its transistor lane**: the matched operating point on its codes did
+  not converge (gmin and source stepping and the transient op failed); a failure of the bench.
+  The bench now seeks it again with the slicer trims at zero
+  (docs/notes/lane-die-operating-point.md).
+
+So the dies measured no calibration beyond its reach and no eye below its limit; the one design
+failure was the sequencer's, which any die or corner whose code 0 lands on the data edge with a
+backward step at the wrap could meet, and it is mended. A new `make dies` on the mended commit
+has not run (about 2 hours on 8 cores; `signoff/pending`, `dies.record`).

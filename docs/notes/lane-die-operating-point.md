@@ -21,3 +21,24 @@ and `tran ... uic`. The draws then move each block to its own state within the l
 mid level and 64 settling bits before the compared window): at tt the die's run of 600 ps from
 the matched state showed the slicer input's offset settled by 200 ps, and its clock running.
 The matched operating point costs about 25 CPU s a lane.
+
+## A die's codes where the matched operating point fails too
+
+**Symptom.** In make dies on commit 5f674b8, die 3 at ff stopped before its transient: the
+matched lane's operating point on die 3's trained codes (boost 2, slicer trims 49 12 15 29, front
+end 33, interpolator 59) failed dynamic gmin stepping, true gmin stepping, source stepping and
+the transient op ("trouble with node tx_p", every node NaN), after about 14 CPU minutes. The other
+23 points found it on their own codes.
+
+**Where.** The same matched deck with the four slicer trims at their zero code 32 and every other
+code die 3's converged in 17 CPU s (a design run in /work, not committed). So the trims' far
+codes (49 and 12 are 17 and 20 codes from zero) are what gmin and source stepping cannot follow
+at ff; which slicer's was not split out.
+
+**Fix.** lane.matched_ic now seeks the matched operating point on the die's own codes first and,
+where that fails, again with the four slicer trims at their zero code (deck
+lane_op_zero_trims.sp), every other code the die's; the transient runs on the die's own codes
+from that state, and the trims' currents settle within the lead-in as the draws do. The lane
+bench prints `lane_op_zero_trims` (1 where the fallback was taken). Tested with a stand-in
+simulator (tests/test_lane_codes.py): the die's codes first, the fallback changing the four
+trims and nothing else, both failing raising, no second identical run.
