@@ -96,8 +96,7 @@ together need every trim step within 3 % at every corner, which no reference on 
 supplies and passives holds; a seventh trim bit would. signoff errors on that row instead of
 standing it as out of reach: it reads the locked row's `out_of_reach` entries as record files, and
 they are sentences (`signoff/pending`, a `tool:` row). Stretch rows missed: the interpolator's step
-at tt and ff, the CDR's lock at ff. `make dies` is built and tested but was not run (about 15 CPU
-hours). CI's budget is missed (below). All of it is in `signoff/pending` and `docs/datasheet.md`,
+at tt and ff, the CDR's lock at ff. CI's budget is missed (below). All of it is in `signoff/pending` and `docs/datasheet.md`,
 section 8.
 
 **What is calibrated.** Each slicer's offset (its own input short, then the rule), then the front
@@ -107,6 +106,18 @@ once as large as half the eye (sigma 90 / 64 / 106 mV), is now 31 / 24 / 37 mV s
 mismatch (die 1's light run at tt: step 8.1 ps, INL 9.2 ps against 3.3 / 3.0 matched, which the CDR
 tracks through) and each slicer trim's own step errors under mismatch (die 1's data slicer has an
 8.6 mV major-carry step; docs/notes/slicer-trim-carry-mismatch.md).
+
+**Dies.** `make dies` ran once, on commit `5f674b8` (922 CPU minutes, 124 minutes on 8 cores): dies
+1 to 8 at tt, ss and ff, each as bench `lane` runs die 1, into the generated record `docs/dies.md`
+and `docs/plots/dies.png`. 22 of the 24 points met every limit (schematic, about 300 PRBS7 bits
+each, no bit error; eye height 196.5 to 263.7 mV, width 0.808 to 0.928 UI; every calibration
+within its reach; pd_eye_error up to 19.0 % against 20). Two failed and are kept as they failed:
+die 4 at ss in training, a CDR hang-up on the data's edge (docs/notes/cdr-hangup.md), mended in
+the sequencer by one retry with a half-UI kick; die 3 at ff in the bench, whose matched operating
+point did not converge on its codes, mended by a second try with the slicer trims at zero
+(docs/notes/lane-die-operating-point.md). Both points pass in design runs after the mends
+(docs/datasheet.md, section 9); the record has not been made again on the mended commit
+(`signoff/pending`, `dies.record`).
 
 The eye at the slicer input at tt (die 1, a design run of bench `lane`'s script on the circuits of
 run R2), the bench channel, and the routed logic (metals M1 to M6 of the flow's GDS):
@@ -173,7 +184,7 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
     make negcap-plot                # the technique with and without: docs/plots/negcap_effect.png
     make wire-sweep                 # the lane at wsens = 1 and 2 at every corner: docs/wire_sweep.md
     make dies                       # the lane as dies 1 to 8 at every corner: docs/dies.md and
-                                    # docs/plots/dies.png (about 15 CPU hours; not run yet)
+                                    # docs/plots/dies.png (about 15 CPU hours, 2 hours on 8 cores)
     make signoff                    # signoff run on every configuration in signoff/
 
 **The layout.** `make flow` leaves the routed logic in

@@ -593,11 +593,20 @@ Two points failed, each kept in the record with its reason, neither rerun on ano
   the PRBS checker then counted a wrong bit (docs/notes/cdr-hangup.md). A design failure, of the
   sequencer: it now retries the CDR step once with a kick of half a UI (16 codes) when the PRBS
   step fails. The die's saved training run on the new RTL trains to done (one kick, code 19).
-
+  Design run of the whole point on commit `47eeaa4` (bench `lane`'s script, die 4, ss,
+  2026-12-20, beside CI): training retried once (`train_cdr_retried = 1`, the kick from code 0 to
+  16) and ended with codes 1 / 18 34 30 49 / 47 / 19; its matched operating point also needed the
+  second try with the slicer trims at zero (`lane_op_zero_trims = 1`); **0 bit errors in 303**,
+  eye 230.9 mV / 0.856 UI, latency 16.36 UI, 0.077 pJ/b, model eye 234.6 mV, pd_eye_error 1.6 %
+  (schematic): every limit met.
 - **Die 3 at ff did not run its transistor lane**: the matched operating point on its codes did
   not converge (gmin and source stepping and the transient op failed); a failure of the bench.
   The bench now seeks it again with the slicer trims at zero
-  (docs/notes/lane-die-operating-point.md).
+  (docs/notes/lane-die-operating-point.md). Design run of the whole point on commit `cd19824`
+  (bench `lane`'s script, die 3, ff, 2026-12-20; its last 25 minutes beside CI): the fallback
+  taken (`lane_op_zero_trims = 1`), codes as in the record (2 / 49 12 15 29 / 33 / 59), **0 bit
+  errors in 300**, eye 238.5 mV / 0.928 UI, latency 15.24 UI, 0.117 pJ/b, model eye 220.7 mV,
+  pd_eye_error 7.5 % (schematic): every limit met.
 
 So the dies measured no calibration beyond its reach and no eye below its limit; the one design
 failure was the sequencer's, which any die or corner whose code 0 lands on the data edge with a

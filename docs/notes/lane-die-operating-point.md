@@ -42,3 +42,10 @@ from that state, and the trims' currents settle within the lead-in as the draws 
 bench prints `lane_op_zero_trims` (1 where the fallback was taken). Tested with a stand-in
 simulator (tests/test_lane_codes.py): the die's codes first, the fallback changing the four
 trims and nothing else, both failing raising, no second identical run.
+
+**Checks.** Design runs of the two points on the mended bench (2026-12-20, beside CI): die 3 at
+ff (commit `cd19824`) took the fallback and ran its lane, 0 bit errors in 300, eye 238.5 mV /
+0.928 UI; die 4 at ss (commit `47eeaa4`, after the sequencer's retry) took the fallback too (its
+trims 18 34 30 49), 0 bit errors in 303, eye 230.9 mV / 0.856 UI. The failed first try costs
+about 10 to 14 CPU minutes before the fallback starts.
+
