@@ -84,7 +84,7 @@ module train_seq #(
     output logic [2:0] failed_step,    // 0 none, 1 cal, 2 fecal, 3 cdr, 4 prbs
     output logic [1:0] failed_slicer,
     output logic [15:0] step_words,    // words spent in the current step (saturates)
-    output logic       retried         // the PRBS step's lock time-out sent the CDR round again
+    output logic       retried         // the PRBS step failed once and sent the CDR round again
 );
     localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_FECAL = 3'd2, S_CDR = 3'd3,
                            S_PRBS = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6;

@@ -42,9 +42,9 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
 ## Results
 
 Every figure below is printed by a bench of the sign-off configuration (`signoff/kascaderx.toml`)
-in one run: **R2**, `.ci/run` (which runs `signoff run signoff/kascaderx.toml` whole) on a clean
-clone of commit `a06757e` with an empty HOME and ../shared beside it, 2026-12-20, except the lane
-at ss, which comes from run R3 (below the table). **Schematic** figures come from ngspice on the hand-written transistor netlists
+in one run: **R4**, `.ci/run` (which runs `signoff run signoff/kascaderx.toml` whole) on a clean
+clone of commit `5159acb` with an empty HOME and ../shared beside it, 2026-12-20 (its first 54
+minutes beside two design runs of the dies). **Schematic** figures come from ngspice on the hand-written transistor netlists
 with their stated wire loads (nothing on this kit is an extracted layout); **model** figures from
 the link model (`kascaderx/model.py`) on that corner's block simulations (estimates); **RTL** from
 Icarus; **layout** from the OpenROAD timer on the routed, extracted logic. The lane is die 1:
@@ -58,7 +58,7 @@ PRBS7 bits each, with jitter-free clocks and noiseless devices: they prove no lo
 | `lane.eye_height_mv` / `lane.eye_width_ui`, at the slicer input | schematic | 259.0 / 0.880 | 220.6 / 0.872 | 188.4 / 0.808 | at least 60 / 0.40 at ss | `eye_height_ss`, `eye_width_ss`: met |
 | `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.65 | 16.47 | 15.31 | at most 24 at ss | `latency_ss`: met |
 | `lane.energy_pj_per_bit`, the lane's supply (logic not included) | schematic | 0.082 | 0.068 | 0.104 | at most 1.0 at tt | `energy_tt`: met |
-| `lane.pd_eye_error_pct`, model against transistors, die 1 | model, schematic | 3.3 | 13.8 | 0.5 | at most 20 | `pd_eye_error`: met |
+| `lane.pd_eye_error_pct`, model against transistors, die 1 | model, schematic | 3.7 | 13.8 | 0.5 | at most 20 | `pd_eye_error`: met |
 | `model.eye_height_mv` / `model.eye_width_ui`, worst case at the CDR's instant | model | 270.6 / 0.888 | 235.4 / 0.852 | 229.0 / 0.916 | at least 60 / 0.40 | `model_eye_height`, `model_eye_width`: met |
 | `channel.loss_8g_db` / `channel.pulse_error_pct` | schematic | 15.15 / 0.062 | | | at least 15 / at most 5 | `channel_loss`, `channel_pulse_check`: met |
 | `ctle.peaking_db`, code 3, 8 GHz over DC | schematic | 18.95 | 18.05 | 17.30 | at least 12 at ss | `ctle_peaking_ss`: met |
@@ -68,16 +68,16 @@ PRBS7 bits each, with jitter-free clocks and noiseless devices: they prove no lo
 | `slicer.trim_step_mv` | schematic | 1.401 | 1.465 | 1.485 | at most 1.5 | `slicer_trim_step`: met |
 | `slicer.trim_range_mv` | schematic | 41.96 | 43.73 | 44.37 | at least 45 | `slicer_trim_range`: **not met**, out of reach |
 | `pi.step_ps` / `pi.inl_ps` | schematic | 3.26 / 2.99 | 2.67 / 2.41 | 4.29 / 4.50 | at most 3 / 6 at ss | `pi_step_ss`, `pi_inl_ss`: met |
-| `logic.failures` / `logic.cases` | RTL | 0 / 6 | | | 0 / at least 4 | `logic_failures`, `logic_cases`: met |
+| `logic.failures` / `logic.cases` | RTL | 0 / 7 | | | 0 / at least 4 | `logic_failures`, `logic_cases`: met |
 | `reset.unknown_outputs`, 90 output bits over 29,999 edges | RTL | 0 | | | 0 | `reset_unknowns`: met |
 | `flow.route_violations` | layout | 0 | | | 0 | `flow_route_violations`: met |
-| `flow.setup_slack_ss_ns` / `flow.hold_slack_ss_ns`, the kit's slow library, 5 % derate | layout | 0.1086 / 0.0496 | | | at least 0 | `flow_setup_slack_ss`, `flow_hold_slack_ss`: met |
-| `flow.setup_slack_ff_ns` / `flow.hold_slack_ff_ns`, the kit's fast library | layout | 0.1800 / 0.0201 | | | at least 0 | `flow_setup_slack_ff`, `flow_hold_slack_ff`: met |
+| `flow.setup_slack_ss_ns` / `flow.hold_slack_ss_ns`, the kit's slow library, 5 % derate | layout | 0.1208 / 0.0495 | | | at least 0 | `flow_setup_slack_ss`, `flow_hold_slack_ss`: met |
+| `flow.setup_slack_ff_ns` / `flow.hold_slack_ff_ns`, the kit's fast library | layout | 0.1794 / 0.0195 | | | at least 0 | `flow_setup_slack_ff`, `flow_hold_slack_ff`: met |
 | `flow.derate_pct` / `flow.stream_clock_period_ns` / `flow.word_clock_period_ns` | layout | 5 / 0.5 / 2.0 | | | at least 5 / at most 0.5 / at most 2.0 | `flow_derate`, `flow_stream_clock`, `flow_word_clock`: met |
 
-The lane at ss comes from run R3 (`.ci/run` on a clean clone of commit `30085f7`, whose one change to the figures' code is the die's interpolator chains' lead-in, 2026-12-20): die 1's slicers raw +4.22, +2.47, +15.16, -13.09 mV, its front end +32.4 mV raw and -0.5 mV at code 45; codes 1 / 29 30 21 41 / 45 / 13; model eye of die 1 190.2 mV. Run R3's verdict: its spec check ended OPEN (29 of 30 items passed; the one error is slicer_trim_range, covered by its tool: row) in 3491 s of wall time, its first 16 minutes beside run R2's faults check; its faults check had not ended when this was written.
+Run R4 gave the same figures as runs R2 and R3 on every row they share but the lane's pd_eye_error at tt (3.3 % in R2, before the drawn interpolator chains' lead-in), the logic bench's cases (7: the CDR hang-up case is new) and the flow's slacks (the sequencer's retry). Die 1 at ss (schematic block runs of bench `lane`): slicers raw +4.22, +2.47, +15.16, -13.09 mV, its front end +32.4 mV raw and -0.5 mV at code 45; codes 1 / 29 30 21 41 / 45 / 13; model eye of die 1 190.2 mV.
 
-Die 1, from run R2 (schematic block runs of bench `lane`): slicers de, do, ee, eo raw +3.97,
+Die 1, from run R4 (schematic block runs of bench `lane`): slicers de, do, ee, eo raw +3.97,
 +2.28, +14.16, -13.53 mV at tt (+3.91, +2.97, +13.47, -14.34 at ff); the front end +33.3 mV raw
 at boost code 2 at tt, trimmed to -1.8 mV at code 47 (+49.4 to -2.8 mV at code 45 at ff). Trained
 codes (boost / trims de do ee eo / front end / interpolator): 2 / 29 30 21 42 / 47 / 51 at tt,
@@ -205,6 +205,14 @@ other tools and the kit, builds the environment, runs `make test`, runs `signoff
 each configuration in `signoff/`, prints `signoff/pending`, and prints each step's wall time and
 the CPU time of all it ran.
 
+**Run R4**, `.ci/run` on a clean clone of commit `5159acb`, an empty HOME and ../shared beside it,
+2026-12-20 (its first 54 minutes beside two design runs of two to three ngspice runs): set-up 37 s,
+`make test` in 43 s; the spec check OPEN, 29 of 30 items passed in 3302 s (the one error is
+slicer_trim_range, under its `tool:` row); faults 5 of 5 caught in 1371 s; the lock passed;
+`SIGNOFF OPEN`, exit 0; 4754 s (79 minutes) of wall time in all and 477.5 CPU minutes (473.1
+user, 4.5 system). The previous commit's own CI on landing (`5f674b8`) passed in 4426 s.
+The results above are R4's.
+
 **Run R2**, `.ci/run` on a clean clone of commit `a06757e`, an empty HOME and ../shared beside it,
 2026-12-20: set-up 49 s, `make test` 380 passed in 61 s; the spec check took 2920 s (48.7 minutes)
 and ended in error on seven items: six rows of the lane at ss, whose die-1 interpolator run did
@@ -218,14 +226,14 @@ standalone design run of it had given a model eye of 35.3 mV at ss against 60.
 **Run R3**, the same on commit `30085f7`: the lane at ss as in the results above; its spec check ended OPEN (29 of 30 items passed; the one error is slicer_trim_range, covered by its tool: row) in 3491 s of wall time, its first 16 minutes beside run R2's faults check; its faults check had not ended when this was written.
 
 **CI's budget is missed.** The aim is 60 minutes of wall time and 300 CPU minutes on a clean
-clone (CI's limit is 120 minutes; a machine of 4 cores must still land); the benches above add up
+clone (CI's limit is 120 minutes; a machine of 4 cores must still land). Run R4 took 79 minutes
+and 477.5 CPU minutes: the spec check 55 minutes, the faults 23 minutes. The benches above add up
 to about 3 x (40 + 16 + 43 + 14 + 2) + 3 x 16 (the model's fault) + 2 x 35 (the flow and its
 fault) + 4 x 2 (the equaliser's faults) + 10 = about 480 CPU minutes, so 8 cores cannot finish
-under an hour (the spec check alone took 49 minutes in R2). Where the time goes: the interpolator
-bench (130), the lanes (120), the model and its fault (96), the flow and its fault (70). What
-was cut: the interpolator decks' solver (KLU, 6 %), their slow-corner windows (no retries at ss,
-14 %), the pulse runs' tail (5 %); what was measured and not taken is in
-docs/notes/pi-bench-cost.md. The open list holds it (`ci.budget`).
+under an hour. Where the time goes: the interpolator bench (130), the lanes (120), the model and
+its fault (96), the flow and its fault (70). What was cut: the interpolator decks' solver (KLU,
+6 %), their slow-corner windows (no retries at ss, 14 %), the pulse runs' tail (5 %); what was
+measured and not taken is in docs/notes/pi-bench-cost.md. The open list holds it (`ci.budget`).
 
 **The slicer range row and signoff.** The locked `slicer_trim_range` row now carries
 `out_of_reach` with its three attempts written as sentences. signoff reads each entry as the path

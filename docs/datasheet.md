@@ -227,9 +227,9 @@ at ss in a design run (the loads it leaves out). The restoring stage settles a c
 
 ### Logic (RTL in Icarus 13, cocotb 2.1; benches `logic` and `reset`, no corners)
 
-Bench `logic` standalone (`benches/logic.py`, commit `717b697`, 2026-12-20), the RTL's loops
-closed around the behavioural lane on the tt pulse, each case with its own front-end offset
-(a linear table of 6 mV a code, reach -192 to +186 mV from code 32):
+Bench `logic` in sign-off run R4 (commit `5159acb`, 2026-12-20), the RTL's loops closed around
+the behavioural lane on the tt pulse, each case with its own front-end offset (a linear table of
+6 mV a code, reach -192 to +186 mV from code 32):
 
 | case | front end at code 32 | result | front-end code / residual |
 |---|---|---|---|
@@ -239,10 +239,11 @@ closed around the behavioural lane on the tt pulse, each case with its own front
 | slicer `ee` beyond its trim | -20 mV | failed at `cal`, slicer `ee` named; the front-end step never ran | 32 / - |
 | front end near its reach | +183 mV | done | 63 / -3.0 mV |
 | front end beyond its reach | -200 mV | failed at `fecal`, the front end's time-out flag set, no slicer named | 0 / - |
+| CDR hang-up: code 0 at 0.02 UI from the data's edge and a 6.5 ps backward step from code 63 to 0 | +25 mV | done after one retry (PRBS step failed at word 435, kick from code 0 to 16, CDR step entered twice); no retry in the six other cases | 37 / -5.0 mV |
 
 | figure | value | limit |
 |---|---|---|
-| `logic.failures` / `logic.cases` | 0 / 6 | 0 failures, at least 4 cases: met |
+| `logic.failures` / `logic.cases` | 0 / 7 | 0 failures, at least 4 cases: met |
 | `reset.unknown_outputs` | 0 of 90 output bits, over 29,999 clock edges | 0: met |
 | lock indicator after the CDR step, 0 / +300 / -300 ppm (behavioural lane, tt pulse) | 1.03 / 1.54 / 1.54 us | sequencer's time-out 4.1 us |
 | words compared after training, each ppm case | 1,024, no wrong bit | |
@@ -448,27 +449,28 @@ with `CORNERS = slow fast` from the kit's SS and FF Liberty lists, so that repai
 corners (setup at slow, hold at fast, 20 ps hold margin and 10 ps setup margin as repair targets).
 Then `flow/readback.tcl` reads the routed database and its extracted parasitics into one OpenROAD
 timer session with both corners and the committed SDC, and prints the figures below. Figures from
-`signoff sim signoff/kascaderx.toml flow --corner tt` on commit `6478f18`, 2026-12-19 (run folder
-`build/signoff/kascaderx.sim.flow/spec/flow/tt/flow`; 698 s wall at four threads; a run at three
-threads gave the same figures and, by KLayout's layout comparison, the same layout; the release run `signoff run
-signoff/kascaderx.toml --release` on a clean clone of commit `4682904` printed the same figures
-again, in 1265 s beside the other benches). Slow is the kit's SS library (0.63 V, 100 C),
+sign-off run R4 (`.ci/run` on a clean clone of commit `5159acb`, 2026-12-20: the logic with the
+front end's calibration and the sequencer's CDR retry; 1274 s wall at four threads beside the
+other benches; endpoints and cell counts read from the run's read-back log and the flow's final
+report). Earlier runs (commit `6478f18` and the release run on `4682904`, before the front end's
+calibration) gave 4,051 cells and 511 registers; the same flow on three threads had given the
+same layout by KLayout's comparison. Slow is the kit's SS library (0.63 V, 100 C),
 fast its FF library (0.77 V, 25 C): both beyond the specification's supply range at the
 corners' temperatures, so the logic is timed over a wider spread than the lane's circuits.
 
 | figure (bench `flow`) | value | limit / row |
 |---|---|---|
 | `route_violations`, detailed router after its last iteration | 0 | 0: `flow_route_violations` met |
-| `setup_slack_ss_ns`, worst, slow, routed and extracted, 5 % derate | 0.0905 (endpoint `u_deser.hold_e[26]`) | at least 0: met |
-| `hold_slack_ss_ns` | 0.0487 (`u_deser.es2[5]`) | at least 0: met |
-| `setup_slack_ff_ns` | 0.1795 (`u_deser.hold_d[28]`) | at least 0: met |
-| `hold_slack_ff_ns` | 0.0185 (`u_regs.boost[3]`) | at least 0: met |
-| `derate_pct`, measured on the timer: late and early arrival ratios, less one | 5.000 / 5.000 (late / early) | at least 5: met |
+| `setup_slack_ss_ns`, worst, slow, routed and extracted, 5 % derate | 0.1208 (endpoint `u_deser.hold_d[5]`) | at least 0: met |
+| `hold_slack_ss_ns` | 0.0495 (`u_deser.ds2[2]`) | at least 0: met |
+| `setup_slack_ff_ns` | 0.1794 (`u_deser.hold_e[25]`) | at least 0: met |
+| `hold_slack_ff_ns` | 0.0195 (`u_deser.ds1[2]`) | at least 0: met |
+| `derate_pct`, measured on the timer: late and early arrival ratios, less one | 5 | at least 5: met |
 | `stream_clock_period_ns` (ck2g) / `word_clock_period_ns` (ck500m), as the timer holds them | 0.5 / 2.0 | at most 0.5 / 2.0: met |
-| instances / cells without fill and tap / registers | 10,230 / 4,051 / 511 | |
-| of the cells: inverters, multi-input gates, tie-high cells (they hold the registers' unused set inputs), timing-repair buffers, clock buffers and inverters | 727, 1,990, 513, 229, 81 | |
-| cell area (without fill) / core area / utilisation | 523 um2 / 1,166.5 um2 (38.4 x 38.4 um die) / 45 % | |
-| power, the power tool's default activity (no simulated activity applied), slow / fast | 2.88 / 4.87 mW | |
+| instances / cells without fill and tap / registers | 11,096 / 4,428 / 546 | |
+| of the cells: inverters, multi-input gates, tie-high cells (they hold the registers' unused set inputs), timing-repair buffers, clock buffers and inverters | 786, 2,188, 548, 277, 83 | |
+| cell area (without fill) / core area / utilisation | 568 um2 / 1,262.5 um2 / 45 % | |
+| power, the power tool's default activity (no simulated activity applied), slow / fast | 3.11 / 5.29 mW | |
 
 How the derate is read back: the timer's worst setup path from a ck2g register at the slow
 corner, and its worst hold path at the fast corner, are timed with the SDC's derates and again
@@ -584,7 +586,11 @@ bits a point, no bit error on any point that ran: a short run, no low error rate
 ff; eye width 0.808 to 0.928 UI; latency 15.15 to 16.50 UI; energy 0.068 to 0.121 pJ/b; the front
 end's raw offset -12.5 to +50.1 mV trimmed to within 3.7 mV; every slicer's raw offset within
 30.6 mV, inside its trim's reach; pd_eye_error up to 19.0 % (die 7 at ss: model 185.5 mV against
-229.2 mV), the closest any point came to a limit (20 %).
+229.2 mV), the closest any point came to a limit (20 %). Die 1 in the record equals the sign-off
+lane at tt and ss figure for figure; at ff the record's die 1 ended training one interpolator code
+later (59 against sign-off run R4's 58, the CDR's dither between two codes at the end of training)
+and its eye is 196.5 mV against R4's 188.4 mV; the block runs and the model agree to 0.1 mV, and
+what differs between the standalone script and signoff's run of it was not traced.
 
 Two points failed, each kept in the record with its reason, neither rerun on another seed:
 - **Die 4 at ss failed training** at the PRBS step: the CDR's hang-up. The die's interpolator
