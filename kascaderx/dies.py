@@ -172,8 +172,9 @@ def plot(res, path=PLOT):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, 2, figsize=(7.4, 3.0), dpi=90)
+    fig, axes = plt.subplots(1, 2, figsize=(7.4, 3.2), dpi=90)
     shift = {"tt": -0.2, "ss": 0.0, "ff": 0.2}
+    no_eye = []                       # (x, colour) of points that printed no eye: a failed run
     for corner, colour in (("tt", "tab:blue"), ("ss", "tab:red"), ("ff", "tab:green")):
         pts = [p for p in res["points"] if p["corner"] == corner]
         for p in pts:
@@ -182,19 +183,30 @@ def plot(res, path=PLOT):
             failed = bool(misses(p, {}))
             if isinstance(f.get("eye_height_mv"), (int, float)):
                 axes[0].plot(x, f["eye_height_mv"], "x" if failed else "o", color=colour)
+            else:
+                no_eye.append((x, colour))
             if isinstance(f.get("frontend_raw_mv"), (int, float)):
                 axes[1].plot(x, f["frontend_raw_mv"], "o", mfc="none", color=colour)
             if isinstance(f.get("frontend_trimmed_mv"), (int, float)):
                 axes[1].plot(x, f["frontend_trimmed_mv"], "o", color=colour)
         axes[0].plot([], [], "o", color=colour, label=corner)
-    axes[0].set_ylabel("eye height at the slicer input (mV)")
-    axes[1].set_ylabel("front end offset (mV): open raw, filled trimmed")
+    if no_eye:
+        # a run that printed no eye sits on the axis's floor as an x, labelled
+        lo, hi = axes[0].get_ylim()
+        floor = lo - 0.08 * (hi - lo)
+        for x, colour in no_eye:
+            axes[0].plot(x, floor, "x", ms=9, mew=2, color=colour)
+            axes[0].annotate("failed", (x, floor), textcoords="offset points", xytext=(0, 7),
+                             fontsize=7, color=colour, rotation=90, ha="center", va="bottom")
+        axes[0].set_ylim(floor - 0.05 * (hi - lo), hi)
+    axes[0].set_ylabel("eye height at the slicer input (mV)", fontsize=8)
+    axes[1].set_ylabel("front end offset (mV)\nopen: raw; filled: trimmed", fontsize=8)
     for ax in axes:
         ax.set_xlabel("die")
         ax.grid(True, lw=0.4)
     axes[0].legend(fontsize=8)
     fig.suptitle("dies (schematic, every transistor drawn), trained codes, PRBS7; make dies; "
-                 "x: a die that missed", fontsize=8)
+                 "x: a point that missed or failed", fontsize=8)
     fig.tight_layout()
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
