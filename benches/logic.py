@@ -146,7 +146,6 @@ def hangup_tables(t_s, v, ckd, cke):
     return ckd2, cke2, float((p + 0.5) % 1.0 - 0.5), edge
 
 
-
 def fe_table(case):
     return linear_fe_table(case["fe_mv"], FE_STEP_MV)
 

@@ -173,12 +173,12 @@ def matched_ic(run, folder, codes, ngspice=None):
     the die's; the transient then runs on the die's own codes from that state, and the trims'
     currents settle within the lead-in as the draws do. The second result's codes say so."""
     run_ng = ngspice or runenv.ngspice
-    tries = [dict(codes), {**codes, **{sl: ZERO_TRIM for sl in SLICERS}}]
+    zero = {**codes, **{sl: ZERO_TRIM for sl in SLICERS}}
+    tries = [("lane_op.sp", dict(codes))]
+    if zero != codes:
+        tries.append(("lane_op_zero_trims.sp", zero))
     errors = []
-    for k, use in enumerate(tries):
-        if k and use == tries[0]:
-            break
-        name = "lane_op.sp" if k == 0 else "lane_op_zero_trims.sp"
+    for name, use in tries:
         deck = write_deck(run, folder, use, op_only=True, op_name=name)[0]
         try:
             text = run_ng(deck, run, deck.with_suffix(".log"))

@@ -18,11 +18,10 @@
 //           CHECK_WORDS words with no wrong bit; a wrong bit fails the step.
 //           Retry (once a training): the first time step 4 would fail (the checker not locked
 //           within PRBS_LOCK_TIMEOUT words, or a wrong bit after lock), it does not fail. The
-//           sequencer goes back to step 3
-//           with cdr_kick high for one clock: in that clock cdr_en is low (the filter clears
-//           its integral path, vote sum and lock indicator, as between any two acquisitions)
-//           and the filter adds KICK_CODES = 16 codes to the interpolator code, half a UI
-//           (64 codes = 125 ps = 2 UI). Step 3 then starts again from nothing: step_words and
+//           sequencer goes back to step 3 with cdr_kick high for one clock: in that clock
+//           cdr_en is low (the filter clears its integral path, vote sum and lock indicator,
+//           as between any two acquisitions) and the filter adds KICK_CODES = 16 codes to the
+//           interpolator code, half a UI (64 codes = 125 ps = 2 UI). Step 3 then starts again from nothing: step_words and
 //           the lock windows in a row counted from zero once the kick clock is over; the
 //           checker, disabled while step 3 runs, searches afresh in the next step 4. retried
 //           is set and stays set until the next start.
