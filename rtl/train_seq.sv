@@ -21,10 +21,10 @@
 //           sequencer goes back to step 3 with cdr_kick high for one clock: in that clock
 //           cdr_en is low (the filter clears its integral path, vote sum and lock indicator,
 //           as between any two acquisitions) and the filter adds KICK_CODES = 16 codes to the
-//           interpolator code, half a UI (64 codes = 125 ps = 2 UI). Step 3 then starts again from nothing: step_words and
-//           the lock windows in a row counted from zero once the kick clock is over; the
-//           checker, disabled while step 3 runs, searches afresh in the next step 4. retried
-//           is set and stays set until the next start.
+//           interpolator code, half a UI (64 codes = 125 ps = 2 UI). Step 3 then starts again
+//           from nothing: step_words and the lock windows in a row counted from zero once the
+//           kick clock is over; the checker, disabled while step 3 runs, searches afresh in
+//           the next step 4. retried is set and stays set until the next start.
 //           Why: a bang-bang loop has a second equilibrium half a UI from the eye centre, on
 //           the data edge. There the Alexander votes balance in short runs (the edge slicer
 //           sits in the open eye, the data slicers on the crossings), so the lock indicator is
