@@ -10,6 +10,11 @@ output offset over the mismatch run (kascaderx/frontend_meas.py offset_mismatch)
 interpolator's phases, step and INL (kascaderx/pi_meas.py light);
 reads the CDR's loop parameters from rtl/cdr_defaults.svh; and runs the link model
 (kascaderx/model.py link): every figure it prints is a model figure, `name = number`.
+Device noise at the decision (kascaderx/noise_meas.py, schematic .noise runs and the slicer's
+estimate at the corner): noise_mv_rms at the picked boost code and its parts
+noise_frontend_mv_rms and noise_slicer_mv_rms, the front end's at each code
+(noise_frontend_codeC_mv_rms), the band it is integrated over (noise_band_lo_hz, _hi_hz), and
+eye_net_noise_mv, eye_net_mv less 2 x 7.03 x noise_mv_rms (an estimated 1e-12).
 
 kascaderx.model.measure_and_model(run, folder) -> dict is what this bench and the lane bench
 call (the picked code, the pulse at that code, the phase tables, the aperture, the offsets and
@@ -45,13 +50,16 @@ PRINT = ["eye_height_mv", "eye_width_ui", "timing_margin_ui", "cdr_lock_us", "bo
          "compression_pct", "rise_fall_diff_mv", "kickback_ripple_mv", "tail_alpha",
          "beyond_prbs7_mv", "pulse_alone_eye_mv", "pulse_alone_span_eye_mv",
          "tail_beyond_span_mv", "tail_gain", "tail_fit_rms_mv", "tail_step_ratio",
-         "coupling_mv_per_ui", "ref_drift_model_mv_per_ns"]
+         "coupling_mv_per_ui", "ref_drift_model_mv_per_ns",
+         "noise_mv_rms", "noise_frontend_mv_rms", "noise_slicer_mv_rms", "eye_net_noise_mv",
+         "noise_band_lo_hz", "noise_band_hi_hz"]
 
 
 def print_figures(out):
     keys = PRINT + sorted(k for k in out if k.startswith(("eye_code", "eye_best_code",
                                                           "eye_net_code", "eye_width_code",
-                                                          "pulse_alone_eye_code")))
+                                                          "pulse_alone_eye_code",
+                                                          "noise_frontend_code")))
     for k in keys:
         v = out[k]
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}")

@@ -14,6 +14,17 @@ figures that the bench `model` measures at the same corner (benches/model.py):
   or garbled),
 and it assumes 0.3 ps rms random jitter on every sampling instant.
 
+Device noise (kascaderx/noise_meas.py, measured by measure_and_model at the same corner) enters
+new figures only, never the eye, the budgets or the timing margin above: the front end's output
+noise at the slicer input (ngspice `.noise` at each boost code, the lane's load, driven from the
+channel's 50 Ohm a side through the AC coupling) and the slicer's input-referred noise (an
+estimate from its integration: the pair's noise over the integration window and the integrating
+nodes' kT/C), added in power; eye_net_noise_mv is the voltage budget's net eye less 2 Q sigma
+(each level moves by Q sigma at an estimated 1e-12, Q = 7.03). Still left out: supply and
+substrate noise, crosstalk (the channel has no aggressor), the clock's own noise beyond the
+0.3 ps of random jitter, the interpolators' and the bias network's noise on the sampling instant,
+and any noise of the logic.
+
 One function an equation; each names its source. Sources, cited by title and section:
   [T]  "Multi-Gbps Equalizer Technology for Serial Link System", thesis, National Chiao Tung
        University, 2008: section 1.1 (a pulse spread by the channel; the received wave of two
@@ -1172,6 +1183,17 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
                channel=channel, **link_args)
     cpu["model"] = _cpu() - c0
     code = out["boost_code"]
+    # device noise at the decision (kascaderx/noise_meas.py): new figures beside the budget's
+    c0 = _cpu()
+    noise = block_function("kascaderx.noise_meas", "measure")(run, folder / "noise")
+    cpu["noise"] = _cpu() - c0
+    out.update(block_function("kascaderx.noise_meas", "model_figures")(
+        noise, code, out["eye_net_mv"], Q_1E12))
+    out["noise"] = {"frontend": {str(c): v for c, v in noise["frontend"].items()},
+                    "slicer": noise["slicer"]}
+    say(f"noise at boost code {code}: {out['noise_mv_rms']:.2f} mV rms (front end "
+        f"{out['noise_frontend_mv_rms']:.2f}, slicer {out['noise_slicer_mv_rms']:.2f}); net eye "
+        f"with noise {out['eye_net_noise_mv']:.1f} mV: {cpu['noise']:.0f} CPU s")
     out.update({
         "corner": run.corner,
         "pulse_t_s": resp[code]["t"],
@@ -1246,6 +1268,10 @@ def plots(out, folder):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.2, 5.0), dpi=100, sharex=True)
     a1.plot(x, eye, label="worst case, edge form (model eye)")
     a1.plot(x, det["pd_ext"], "--", label="worst case, pulse alone")
+    sig = out.get("noise_mv_rms")
+    if sig is not None:
+        a1.plot(x, eye - 2 * Q_1E12 * sig, ":",
+                label=f"less device noise at 1e-12 (2 x {Q_1E12} x {sig:.1f} mV rms)")
     a1.axhline(0, color="grey", lw=0.6)
     a1.axvline((out["cdr_tau_ps"] - out["eye_centre_tau_ps"]) / UI_PS, color="C3", lw=0.8,
                label="CDR's sampling instant")
@@ -1254,7 +1280,11 @@ def plots(out, folder):
     a1.grid(alpha=0.3)
     a1.set_title(f"Link model, {corner}, boost code {out['boost_code']} (model, from\n"
                  f"{src}{note})", fontsize=8)
-    a2.plot(x, bathtub(taus, eye, out["rj_ps"]))
+    a2.plot(x, bathtub(taus, eye, out["rj_ps"]), label="without device noise")
+    if sig is not None:
+        a2.plot(x, bathtub(taus, eye - 2 * Q_1E12 * sig, out["rj_ps"]), ":",
+                label="with device noise (its eye at 1e-12)")
+        a2.legend(fontsize=7)
     a2.axhline(-12, color="grey", lw=0.6)
     a2.set_ylim(-16, 0.5)
     a2.set_xlabel("sampling instant from the eye's centre (UI)")

@@ -259,13 +259,22 @@ def test_bench_fails_plainly_without_a_block():
         model.block_function("kascaderx.pulse", "no_such_function")
 
 
+FAKE_NOISE = {"frontend": {c: {"rms_mv": (3.0, 5.0, 7.0, 9.0)[c], "f_lo_hz": 1.6e4,
+                                 "f_hi_hz": 5e10} for c in range(4)},
+              "slicer": {"sigma_mv": 4.0}}
+
+
 def test_measure_and_model_plumbing(monkeypatch, tmp_path):
     from kascaderx import pulse
     from kascaderx.behav_lane import BehavLane
-    fakes = {"light": lambda run, folder: FAKE_SLICER, "offset_mismatch": lambda run, folder: FAKE_FE}
+    fakes = {"light": lambda run, folder: FAKE_SLICER, "offset_mismatch": lambda run, folder: FAKE_FE,
+             "measure": lambda run, folder: FAKE_NOISE}
+    real_block = model.block_function
     def fake_block(module, name):
         if module.endswith("pi_meas"):
             return lambda run, folder: FAKE_PI
+        if name == "model_figures":
+            return real_block(module, name)
         return fakes[name]
     monkeypatch.setattr(model, "block_function", fake_block)
     monkeypatch.setattr(pulse, "responses", lambda run, folder, codes: fake_responses())
@@ -285,6 +294,12 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
     assert len(d) == 8 and len(e) == 8
     assert 0 <= out["sample_phase_ps"] < 62.5
     assert out["tail_gain"] > 0 and math.isnan(out["tail_alpha"])    # the channel's tail is used
+    # the noise figures at the picked code: 3 and 4 mV in power, the net eye less 2 x 7.03 x 5
+    assert out["noise_frontend_mv_rms"] == pytest.approx(3.0)
+    assert out["noise_slicer_mv_rms"] == pytest.approx(4.0)
+    assert out["noise_mv_rms"] == pytest.approx(5.0)
+    assert out["eye_net_noise_mv"] == pytest.approx(out["eye_net_mv"] - 70.3)
+    assert out["noise_frontend_code3_mv_rms"] == pytest.approx(9.0)
     import json
     json.dumps({k: v for k, v in out.items()})      # plain, serialisable
 
