@@ -312,7 +312,8 @@ def frontend_noise(run, folder, codes=CODES):
         f, cols = read_noise(path)
         if f[0] > SWEEP[0] * 1.001 or f[-1] < SWEEP[1] * 0.999:
             raise MeasureError(f"{path}: the sweep stops short ({f[0]:.3g} to {f[-1]:.3g} Hz)")
-        out[c] = {**frontend_figures(f, cols["onoise_spectrum"]), "cm_v": cm}
+        out[c] = {**frontend_figures(f, cols["onoise_spectrum"]), "cm_v": cm,
+                  "spectrum": {"f_hz": f.tolist(), "v_per_rthz": cols["onoise_spectrum"].tolist()}}
     return out
 
 
@@ -500,8 +501,23 @@ def slicer_noise(run, folder):
 def measure(run, folder, codes=CODES):
     """Both parts at the run's corner: {"frontend": {code: figures}, "slicer": figures}."""
     folder = pathlib.Path(folder)
-    return {"frontend": frontend_noise(run, folder / "frontend", codes),
-            "slicer": slicer_noise(run, folder / "slicer")}
+    fe = frontend_noise(run, folder / "frontend", codes)
+    sl = slicer_noise(run, folder / "slicer")
+    for v in fe.values():
+        v["rms_slicer_window_mv"] = window_rms_mv(v["spectrum"]["f_hz"],
+                                                  v["spectrum"]["v_per_rthz"], 1e-12 * sl["t_int_ps"])
+    return {"frontend": fe, "slicer": sl}
+
+
+def window_rms_mv(f, density, t_int, f_lo=F_LO):
+    """The front end's rms (mV) over the band from f_lo with the slicer's own averaging counted:
+    its density weighted by the integration window's sinc^2 (boxcar_power). Not the figure the
+    model takes (that one applies no sampling filter and errs high): it shows how much the
+    choice of the band's top weighs."""
+    f = np.asarray(f, float)
+    d = np.asarray(density, float)
+    m = f >= f_lo
+    return 1e3 * math.sqrt(boxcar_power(f[m], d[m], t_int))
 
 
 def model_figures(noise, code, eye_net_mv, q=Q_1E12):
@@ -531,7 +547,8 @@ def main(argv=None):
     res = measure(run, run.folder / "noise")
     for c, v in res["frontend"].items():
         for k, x in v.items():
-            print(f"frontend_code{c}_{k} = {x:.6g}")
+            if isinstance(x, (int, float)):
+                print(f"frontend_code{c}_{k} = {x:.6g}")
     for k, x in res["slicer"].items():
         print(f"slicer_{k} = {x:.6g}")
     for c, v in res["frontend"].items():

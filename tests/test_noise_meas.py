@@ -258,3 +258,14 @@ def test_frontend_deck_keeps_the_sparse_solver(tmp_path):
     assert str(out).lower() in " ".join(lines)
     with pytest.raises(MeasureError):
         nm.write_frontend_deck(fake_run(tmp_path), tmp_path, 4)
+
+
+def test_window_rms_of_a_one_pole_far_below_the_window():
+    # a pole at 1 GHz under a 4 ps window (sinc^2 about 1 up to 10 GHz): the plain band's rms
+    f = grid(1.0, 1e13)
+    d = one_pole(f, 1e-16, 1e9)
+    plain = 1e3 * nm.band_rms(f, d, nm.F_LO)
+    assert nm.window_rms_mv(f, d, 4e-12) == pytest.approx(plain, rel=0.01)
+    # a pole far above the window's reach: white to the window, S / (2 T)
+    d = one_pole(f, 1e-16, 1e14)
+    assert nm.window_rms_mv(f, d, 4e-12) == pytest.approx(1e3 * math.sqrt(1e-16 / 8e-12), rel=0.02)
