@@ -14,7 +14,9 @@ Device noise at the decision (kascaderx/noise_meas.py, schematic .noise runs and
 estimate at the corner): noise_mv_rms at the picked boost code and its parts
 noise_frontend_mv_rms and noise_slicer_mv_rms, the front end's at each code
 (noise_frontend_codeC_mv_rms), the band it is integrated over (noise_band_lo_hz, _hi_hz), and
-eye_net_noise_mv, eye_net_mv less 2 x 7.03 x noise_mv_rms (an estimated 1e-12).
+eye_net_noise_mv, eye_net_mv less 2 x 7.03 x noise_mv_rms (an estimated 1e-12);
+noise_frontend_window_mv_rms, the front end's with the slicer's integration window counted (a
+check of the band's top, not in the total).
 
 kascaderx.model.measure_and_model(run, folder) -> dict is what this bench and the lane bench
 call (the picked code, the pulse at that code, the phase tables, the aperture, the offsets and
@@ -52,7 +54,7 @@ PRINT = ["eye_height_mv", "eye_width_ui", "timing_margin_ui", "cdr_lock_us", "bo
          "tail_beyond_span_mv", "tail_gain", "tail_fit_rms_mv", "tail_step_ratio",
          "coupling_mv_per_ui", "ref_drift_model_mv_per_ns",
          "noise_mv_rms", "noise_frontend_mv_rms", "noise_slicer_mv_rms", "eye_net_noise_mv",
-         "noise_band_lo_hz", "noise_band_hi_hz"]
+         "noise_band_lo_hz", "noise_band_hi_hz", "noise_frontend_window_mv_rms"]
 
 
 def print_figures(out):

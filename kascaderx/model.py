@@ -1290,17 +1290,20 @@ def plots(out, folder):
     a2.set_xlabel("sampling instant from the eye's centre (UI)")
     a2.set_ylabel("log10 error rate (estimate)")
     a2.set_title(f"bathtub: peak distortion + {out['rj_ps']} ps rms random jitter; "
-                 f"opening at 1e-12 {out['bathtub_opening_1e12_ui']:.2f} UI", fontsize=8)
+                 f"opening at 1e-12 {out['bathtub_opening_1e12_ui']:.2f} UI"
+                 + ("" if sig is None else
+                    f"\n({bathtub_opening(taus, eye - 2 * Q_1E12 * sig, out['rj_ps'])[0] / UI_PS:.2f}"
+                    " UI with device noise)"), fontsize=8)
     a2.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(folder / f"bathtub_{corner}.png")
     plt.close(fig)
     tr = training_run(out)
     cal, cdr = tr["cal"], tr["cdr"]
-    n_cal = cal["words"]
+    n_cal = cal["words"]                  # the slicers' words, then the front end's
     fig, (b1, b2) = plt.subplots(2, 1, figsize=(5.2, 5.0), dpi=100)
-    tc = np.arange(n_cal) * WORD_PS * 1e-3
     trace = np.array(cal["trace"])
+    tc = np.arange(len(trace)) * WORD_PS * 1e-3
     for i, name in enumerate(("de", "do", "ee", "eo")):
         b1.step(tc, trace[:, i], where="post", label=f"{name} ({tr['offsets_mv'][i]:+.0f} mV raw)")
     b1.set_ylabel("trim code")

@@ -533,6 +533,8 @@ def model_figures(noise, code, eye_net_mv, q=Q_1E12):
     out = {"noise_mv_rms": tot, "noise_frontend_mv_rms": f_mv, "noise_slicer_mv_rms": s_mv,
            "eye_net_noise_mv": eye_net_noise_mv(eye_net_mv, tot, q),
            "noise_band_lo_hz": float(fe[key]["f_lo_hz"]), "noise_band_hi_hz": float(fe[key]["f_hi_hz"])}
+    if "rms_slicer_window_mv" in fe[key]:
+        out["noise_frontend_window_mv_rms"] = float(fe[key]["rms_slicer_window_mv"])
     for c, v in fe.items():
         out[f"noise_frontend_code{c}_mv_rms"] = float(v["rms_mv"])
     return out

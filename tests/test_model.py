@@ -260,7 +260,7 @@ def test_bench_fails_plainly_without_a_block():
 
 
 FAKE_NOISE = {"frontend": {c: {"rms_mv": (3.0, 5.0, 7.0, 9.0)[c], "f_lo_hz": 1.6e4,
-                                 "f_hi_hz": 5e10} for c in range(4)},
+                                 "f_hi_hz": 5e10, "rms_slicer_window_mv": 2.5} for c in range(4)},
               "slicer": {"sigma_mv": 4.0}}
 
 
