@@ -1,9 +1,11 @@
-"""Command bench `channel`: the bench channel's loss at 8 GHz and its pulse check.
+"""Command bench `channel`: the channel's loss at 8 GHz and its pulse check.
 
 Run from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set (signoff
 sets them, and SPICE_USERINIT_DIR for a one-thread ngspice). kascaderx.channel_check writes two
 decks into $SIGNOFF_DIR, each including the header, the netlist (its cell is not instantiated
-here: the channel is off chip and the same at every corner) and benches/fixtures/channel.sp:
+here: the channel is off chip and the same at every corner) and the channel file: under signoff
+always the bench fixture benches/fixtures/channel.sp; with --standalone, --channel FILE names
+another (a file defining `.subckt channel in_p in_n out_p out_n`):
 
   channel_ac.sp    the single-ended 4-port from 1 Hz to 50 GHz: 50 Ohm on every port, each
                    port in turn driven through its 50 Ohm from a 1 V ac source (four sweeps);
@@ -33,9 +35,10 @@ c-out (100 Ohm differential, 25 Ohm common) and S21dd is `net.s[:, 1, 0]`. A too
 the pairs as (1, 3) and (2, 4) needs the ports renumbered first.
 
 It exits non-zero when a run fails (ngspice's exit code, an error in its log, a run that stops
-short) or a figure cannot be made. With --plot PATH it also writes a PNG of |S21dd| in dB to
-20 GHz with the 8 GHz point marked. With --standalone it writes its own header and netlist for
---corner (default tt) into --dir (default build/channel) and runs there.
+short), a figure cannot be made or the channel file is missing or defines no four-port
+`channel`. With --plot PATH it also writes a PNG of |S21dd| in dB to 20 GHz with the 8 GHz point
+marked. With --standalone it writes its own header and netlist for --corner (default tt) into
+--dir (default build/channel) and runs there on --channel (default the fixture).
 """
 
 import argparse
@@ -53,11 +56,12 @@ def fail(message):
     sys.exit(1)
 
 
-def environment(standalone, corner="tt", folder=None):
-    """The run: signoff's, or (make channel-plot) one written under folder (build/channel)."""
+def environment(standalone, corner="tt", folder=None, channel=None):
+    """The run: signoff's, or (make channel-plot) one written under folder (build/channel) on
+    the channel file `channel` (default the bench fixture)."""
     try:
-        run = runenv.standalone(corner, folder or ROOT / "build" / "channel", cells=["rx_term"]) if standalone \
-            else runenv.from_signoff()
+        run = runenv.standalone(corner, folder or ROOT / "build" / "channel", cells=["rx_term"],
+                                channel=channel) if standalone else runenv.from_signoff()
     except runenv.SetupError as error:
         fail(str(error))
     if run is None:
@@ -69,7 +73,7 @@ def environment(standalone, corner="tt", folder=None):
     return run
 
 
-def plot(path, f, s21, loss):
+def plot(path, f, s21, loss, title="bench channel"):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -84,7 +88,7 @@ def plot(path, f, s21, loss):
     ax.set_xlim(0, 20)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("|S21dd| (dB)")
-    ax.set_title("bench channel, 100 Ohm differential reference (ac run)", fontsize=9)
+    ax.set_title(f"{title}, 100 Ohm differential reference (ac run)", fontsize=9)
     ax.grid(True, lw=0.4)
     fig.tight_layout()
     path = Path(path)
@@ -100,13 +104,17 @@ def main():
                         help="outside signoff: write the run's header and netlist under --dir")
     parser.add_argument("--corner", default="tt", help="with --standalone: the corner (default tt)")
     parser.add_argument("--dir", help="with --standalone: the run's folder (default build/channel)")
+    parser.add_argument("--channel", help="with --standalone: the channel file (default the bench "
+                        "fixture benches/fixtures/channel.sp)")
     args = parser.parse_args()
-    if not args.standalone and (args.dir or args.corner != "tt"):
-        fail("--dir and --corner need --standalone (under signoff the run is signoff's)")
-    run = environment(args.standalone, args.corner, args.dir)
+    if not args.standalone and (args.dir or args.corner != "tt" or args.channel):
+        fail("--dir, --corner and --channel need --standalone (under signoff the run is signoff's, "
+             "on the bench fixture)")
+    run = environment(args.standalone, args.corner, args.dir, args.channel)
+    print(f"# channel file: {run.channel}")
     try:
         figures = channel_check.measure(run, run.folder)
-        touchstone = channel_check.write_touchstone(figures["network"], run.folder)
+        touchstone = channel_check.write_touchstone(figures["network"], run.folder, source=run.channel)
     except (OSError, ValueError, channel_check.ChannelRunError, runenv.SetupError) as error:
         fail(str(error))
     print(f"loss_8g_db = {figures['loss_8g_db']:.4f}")
@@ -115,7 +123,8 @@ def main():
     print(f"pulse_peak_mv = {figures['peak_v'] * 1e3:.3f}")
     print(f"Touchstone file of the channel's 4-port (ports in_p in_n out_p out_n, 50 Ohm): {touchstone}")
     if args.plot:
-        plot(args.plot, figures["f"], figures["s21"], figures["loss_8g_db"])
+        title = "bench channel" if run.channel == runenv.FIXTURE_CHANNEL else run.channel.name
+        plot(args.plot, figures["f"], figures["s21"], figures["loss_8g_db"], title)
 
 
 if __name__ == "__main__":

@@ -16,8 +16,11 @@ call (the picked code, the pulse at that code, the phase tables, the aperture, t
 trim step, the model's eye, and lane_params: the behavioural lane's arguments).
 
 Run under signoff (`signoff sim signoff/kascaderx.toml model --corner tt`) or standalone:
-    build/venv/bin/python benches/model.py --corner tt [--plots docs/plots]
-Exits non-zero when a simulation fails, a block function is missing, or a figure cannot be made.
+    build/venv/bin/python benches/model.py --corner tt [--plots docs/plots] [--channel FILE]
+(--channel, outside signoff only: another channel file, a `.subckt channel in_p in_n out_p
+out_n`, in place of the bench fixture benches/fixtures/channel.sp that every sign-off run uses.)
+Exits non-zero when a simulation fails, a block function is missing, the channel file is
+missing or defines no four-port `channel`, or a figure cannot be made.
 """
 
 from __future__ import annotations
@@ -65,9 +68,13 @@ def main(argv=None):
     ap.add_argument("--dir", help="run folder outside signoff")
     ap.add_argument("--plots", help="write bathtub_<corner>.png and training_<corner>.png here")
     ap.add_argument("--json", help="write the whole result here")
+    ap.add_argument("--channel", help="the channel file, outside signoff only (default the bench "
+                    "fixture benches/fixtures/channel.sp)")
     args = ap.parse_args(argv)
-    run = runenv.bench_run(args.corner, args.dir or ROOT / "build" / "model" / "bench" / f"{args.corner}")
+    run = runenv.bench_run(args.corner, args.dir or ROOT / "build" / "model" / "bench" / f"{args.corner}",
+                           channel=args.channel)
     folder = run.folder
+    print(f"# channel file: {run.channel}")
     out = measure_and_model(run, folder / "model",
                             log=lambda *a: print("#", *a, file=sys.stderr, flush=True))
     detail = out.pop("_detail")

@@ -233,12 +233,12 @@ def differential_s21(net):
     return mm.f.copy(), mm.s[:, 1, 0].copy()
 
 
-def write_touchstone(net, folder, name="channel"):
+def write_touchstone(net, folder, name="channel", source=runenv.FIXTURE_CHANNEL):
     """Write net (in port order PORTS) as the Touchstone file folder/name.s4p, frequency in Hz,
-    real and imaginary parts, 50 Ohm reference, the ports named in its `! Port[n] =` comments;
-    return its path."""
+    real and imaginary parts, 50 Ohm reference, the ports named in its `! Port[n] =` comments
+    and the channel file it was simulated from (`source`) in its first; return its path."""
     net = _in_port_order(net)
-    net.comments = ("kascaderx bench channel (benches/fixtures/channel.sp), single-ended 4-port from ngspice ac runs\n"
+    net.comments = (f"kascaderx channel ({source}), single-ended 4-port from ngspice ac runs\n"
                     "ports: 1 in_p, 2 in_n (transmitter end), 3 out_p, 4 out_n (receiver end, pads)\n"
                     "reference 50 Ohm per port; differential pairs (1,2) in and (3,4) out, 100 Ohm differential in mixed mode")
     folder = Path(folder)
@@ -400,7 +400,8 @@ def check(ac_paths, tran_path, f0=F_LOSS):
 
 # --- the runs -------------------------------------------------------------------------------------
 # Both decks include the run's header and netlist (the netlist's cells are not instantiated: the
-# channel is off chip and the same at every corner) and benches/fixtures/channel.sp, and put
+# channel is off chip and the same at every corner) and the run's channel file (run.channel: the
+# bench fixture benches/fixtures/channel.sp unless a run outside signoff names another), and put
 # 50 Ohm on each of its four ports.
 #   ac:   1 Hz to 10 MHz (10 a decade), then 10 MHz to 50 GHz in 10 MHz steps, four times: each
 #         port's 50 Ohm in turn goes to a 1 V ac source (`alter` of its acmag), the others' to
@@ -410,7 +411,6 @@ def check(ac_paths, tran_path, f0=F_LOSS):
 #         linear edges, starting at 100 ps; 4 ns at a time step of at most 0.5 ps.
 
 ROOT = Path(__file__).resolve().parents[1]
-CHANNEL = ROOT / "benches" / "fixtures" / "channel.sp"
 AC_SWEEPS = (("channel_ac_low", "ac dec 10 1 10meg"), ("channel_ac_high", "ac lin 5000 10meg 50g"))
 F_TOP = 50e9
 T_STOP = 4e-9
@@ -420,12 +420,12 @@ class ChannelRunError(RuntimeError):
     """An ngspice run of the channel that failed or stopped short."""
 
 
-def _deck_head(title, header, netlist):
+def _deck_head(title, header, netlist, channel):
     return [
         title,
         f".include {header}",
         f".include {netlist}",
-        f".include {CHANNEL}",
+        f".include {channel}",
         "xch in_p in_n out_p out_n channel",
     ]
 
@@ -435,8 +435,9 @@ def ac_files(folder):
     return [[Path(folder) / f"{stem}_d{k}.txt" for k in range(1, 5)] for stem, _ in AC_SWEEPS]
 
 
-def ac_deck(header, netlist):
-    lines = _deck_head("* kascaderx channel: ac, single-ended 4-port, 50 Ohm per port", header, netlist)
+def ac_deck(header, netlist, channel=runenv.FIXTURE_CHANNEL):
+    lines = _deck_head("* kascaderx channel: ac, single-ended 4-port, 50 Ohm per port", header, netlist,
+                       channel)
     for k, port in enumerate(PORTS, start=1):
         lines += [f"r{k} {port} s{k} 50", f"v{k} s{k} 0 dc 0 ac 0"]
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=12"]
@@ -450,8 +451,9 @@ def ac_deck(header, netlist):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def tran_deck(header, netlist):
-    lines = _deck_head("* kascaderx channel: one-bit pulse, 50 Ohm per side into 50 Ohm per side", header, netlist)
+def tran_deck(header, netlist, channel=runenv.FIXTURE_CHANNEL):
+    lines = _deck_head("* kascaderx channel: one-bit pulse, 50 Ohm per side into 50 Ohm per side", header, netlist,
+                       channel)
     lines += ["rsp sp in_p 50", "rsn sn in_n 50", "rlp out_p 0 50", "rln out_n 0 50"]
     lines += [f"vsp sp 0 pwl({PULSE.format(a=0.3)})", f"vsn sn 0 pwl({PULSE.format(a=-0.3)})", ".control",
               "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "option noinit",
@@ -475,7 +477,7 @@ def simulate_tran(run, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "channel_tran.txt").unlink(missing_ok=True)  # never read an earlier run's file
-    run_deck(run, folder, "channel_tran", tran_deck(run.header, run.netlist))
+    run_deck(run, folder, "channel_tran", tran_deck(run.header, run.netlist, run.channel))
     t, vin, vout = read_tran(folder / "channel_tran.txt")
     if t[-1] < T_STOP * (1 - 1e-9):
         raise ChannelRunError(f"the transient stopped at {t[-1]:.6g} s, not {T_STOP:.6g} s")
@@ -490,7 +492,7 @@ def simulate_ac(run, folder):
     files = ac_files(folder)
     for path in (p for sweep in files for p in sweep):
         path.unlink(missing_ok=True)  # never read an earlier run's file
-    run_deck(run, folder, "channel_ac", ac_deck(run.header, run.netlist))
+    run_deck(run, folder, "channel_ac", ac_deck(run.header, run.netlist, run.channel))
     net = read_sparams(*files)
     if abs(net.f[-1] - F_TOP) > 1e-6 * F_TOP:
         raise ChannelRunError(f"the ac run stopped at {net.f[-1]:.6g} Hz, not {F_TOP:.6g} Hz")

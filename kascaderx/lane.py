@@ -7,7 +7,9 @@ at the eight 2 Gb/s data streams are compared with those sent, and the eye, late
 are measured as the datasheet defines them (docs/datasheet.md, "How each figure is measured"),
 and the model's peak-distortion eye is compared with the transistor eye.
 
-Run as bench `lane` under signoff (benches/lane.py), or by `make lane CORNER=...`.
+Run as bench `lane` under signoff (benches/lane.py), or by `make lane CORNER=...`; outside
+signoff `--channel FILE` runs it on another channel file (a `.subckt channel in_p in_n out_p
+out_n`) in place of the bench fixture benches/fixtures/channel.sp.
 """
 
 from __future__ import annotations
@@ -122,7 +124,7 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
         f".include {run.header}",
         f".include {run.netlist}",
         f".include {folder / 'tx_prbs7.sp'}",
-        f".include {ROOT / 'benches' / 'fixtures' / 'channel.sp'}",
+        runenv.channel_include(run),
         f".include {ROOT / 'levels' / 'rx_frontend.sp'}",
         f".include {ROOT / 'levels' / 'rx_clocks.sp'}",
         f".include {ROOT / 'levels' / 'demux_1to4.sp'}",
@@ -309,6 +311,8 @@ def main(argv=None):
                     "block runs, the model and the lane (outside signoff only; make wire-sweep)")
     ap.add_argument("--die", type=int, default=DIE,
                     help=f"the die of the mismatch table (default {DIE}, the sign-off lane's; make dies)")
+    ap.add_argument("--channel", help="the channel file, outside signoff only (default the bench "
+                    "fixture benches/fixtures/channel.sp)")
     ap.add_argument("--plot", help="write the eye plot here")
     ap.add_argument("--codes", help="a design run on these codes instead of trained ones "
                     "(boost=B,tde=T,tdo=T,tee=T,teo=T,pi=P); the bench never uses it")
@@ -321,9 +325,10 @@ def main(argv=None):
     if args.die < 1:
         ap.error("--die must be a whole number of 1 or more")
     run = runenv.bench_run(args.corner, args.dir or ROOT / "build" / "lane" / f"{args.corner}",
-                           wsens=args.wsens)
+                           wsens=args.wsens, channel=args.channel)
     folder = run.folder
     model_eye = None
+    print(f"# channel file: {run.channel}")
     print(f"wsens = {run.wsens:g}")
     print(f"die = {args.die}")
     draws = mismatch.draws(args.die)

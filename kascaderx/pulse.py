@@ -3,7 +3,8 @@ model (kascaderx/model.py) and the behavioural lane (kascaderx/behav_lane.py).
 
 What is simulated, at each boost code asked (both equaliser stages at the same code):
 the bench transmitter (kascaderx/prbs.py write_tx: 600 mVppd into a matched 100 Ohm load, 50 Ohm a
-side, 25 ps linear edges) -> the bench channel (benches/fixtures/channel.sp, AC coupling and pads)
+side, 25 ps linear edges) -> the run's channel (run.channel: the bench fixture
+benches/fixtures/channel.sp, AC coupling and pads, unless a run outside signoff names another)
 -> the front end (levels/rx_frontend.sp) with its bias from bias_gen, loaded as in the lane
 (levels/rx_lane.sp): the slicer net's wire (1.5 fF a side) and four slicers (cells/slicer.sp) at
 the zero-trim code 32, cal low, each clocked as in the lane from the bench's 8 GHz clock sources
@@ -113,7 +114,7 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
                              f"corner {run.corner}", levels=["rx_frontend"])
     lines += [
         f".include {txsub}",
-        f".include {ROOT / 'benches' / 'fixtures' / 'channel.sp'}",
+        runenv.channel_include(run),
         runenv.wsens_param(run),
         "Vdd vdd 0 {vdd}",
         "Xtx tx_p tx_n tx_prbs7",
@@ -311,7 +312,7 @@ PAD_WIRE_F = 2e-15       # rx_frontend's pad wire, a side
 
 
 def write_channel_deck(run, folder, n_ui=CHANNEL_UI, t_max=CHANNEL_T_STEP):
-    """The channel alone (benches/fixtures/channel.sp, coupling and pads) between the bench
+    """The run's channel alone (run.channel, with its coupling and pads) between the bench
     transmitter's 50 Ohm a side and the receiver's 50 Ohm a side termination with the front
     end's pad wire, sending one bit of one at the transmitter's full swing (each side moves by
     vod_oc / 2 = 0.6 V open circuit, 25 ps edges centred on the bit's boundaries) from a
@@ -332,7 +333,7 @@ def write_channel_deck(run, folder, n_ui=CHANNEL_UI, t_max=CHANNEL_T_STEP):
     lines = runenv.deck_head(run, f"kascaderx channel pulse run, corner {run.corner} (the "
                              "channel does not change with the corner)")
     lines += [
-        f".include {ROOT / 'benches' / 'fixtures' / 'channel.sp'}",
+        runenv.channel_include(run),
         "Xch tx_p tx_n pad_p pad_n channel",
         f"Vsp src_p 0 {src(+1)}",
         f"Vsn src_n 0 {src(-1)}",
@@ -427,10 +428,11 @@ def main(argv=None):
     ap.add_argument("--csv", help="write the pulse of one code here (t_s,v_diff_v)")
     ap.add_argument("--csv-code", type=int, help="the code --csv writes (default: the first)")
     ap.add_argument("--json", help="write every response here")
+    ap.add_argument("--channel", help="the channel file (default the bench fixture)")
     args = ap.parse_args(argv)
     codes = [int(c) for c in args.codes.split(",")]
     folder = pathlib.Path(args.dir) / args.corner
-    run = runenv.standalone(args.corner, folder)
+    run = runenv.standalone(args.corner, folder, channel=args.channel)
     res = responses(run, folder, codes)
     for code, r in res.items():
         p = np.array(r["pulse"])

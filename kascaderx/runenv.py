@@ -32,7 +32,43 @@ LOG_ERRORS = ("error", "timestep too small", "aborted", "no convergence",
 
 
 class SetupError(RuntimeError):
-    """A run that cannot be set up: unknown corner, missing kit or cell."""
+    """A run that cannot be set up: unknown corner, missing kit, cell or channel."""
+
+
+# The bench channel (off chip, the same at every corner). Every sign-off run uses it; a run
+# outside signoff may name another file holding a `.subckt channel in_p in_n out_p out_n`.
+FIXTURE_CHANNEL = ROOT / "benches" / "fixtures" / "channel.sp"
+
+
+def check_channel(path):
+    """The channel file `path`, resolved, after checking that it is a file that defines the
+    subcircuit `channel` once, with four ports (transmitter end +, -, receiver end +, -);
+    SetupError otherwise. Continuation lines (`+`) are joined; parameters (`name=value`, after
+    an optional `params:`) are not ports."""
+    path = pathlib.Path(path).expanduser().resolve()
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as exc:
+        raise SetupError(f"channel file {path}: cannot be read ({exc.strerror or exc})") from None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    defs = [line.split() for line in lines
+            if line.lower().startswith(".subckt") and len(line.split()) > 1
+            and line.split()[1].lower() == "channel"]
+    if not defs:
+        raise SetupError(f"channel file {path}: no '.subckt channel in_p in_n out_p out_n'")
+    if len(defs) > 1:
+        raise SetupError(f"channel file {path}: '.subckt channel' is defined {len(defs)} times")
+    ports = [w for w in defs[0][2:] if "=" not in w and w.lower() != "params:"]
+    if len(ports) != 4:
+        raise SetupError(f"channel file {path}: '.subckt channel' has {len(ports)} ports "
+                         f"({' '.join(ports) or 'none'}), not 4 (in_p in_n out_p out_n)")
+    return path
 
 
 @dataclass
@@ -47,6 +83,9 @@ class Run:
     # The scale of the wire loads on the equaliser output and slicer input nets (the
     # specification's `wsens`): 1 in every sign-off run; `make wire-sweep` sets 2.
     wsens: float = 1.0
+    # The channel file that every deck with the channel includes (subcircuit `channel`, ports
+    # in_p in_n out_p out_n): the bench fixture in every sign-off run.
+    channel: pathlib.Path = FIXTURE_CHANNEL
 
 
 def corners():
@@ -70,9 +109,11 @@ def from_signoff():
                pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(), dict(os.environ))
 
 
-def standalone(corner, folder, cells=CELLS, wsens=1.0):
+def standalone(corner, folder, cells=CELLS, wsens=1.0, channel=None):
     """Write header, netlist and start-up file for `corner` into `folder` (created); `wsens`
-    is the run's wire-load scale on the equaliser output and slicer input nets."""
+    is the run's wire-load scale on the equaliser output and slicer input nets; `channel` the
+    channel file (default the bench fixture), checked by check_channel."""
+    channel = check_channel(FIXTURE_CHANNEL if channel is None else channel)
     table = corners()
     if corner not in table:
         raise SetupError(f"unknown corner '{corner}'; corners: {' '.join(table)}")
@@ -103,21 +144,24 @@ def standalone(corner, folder, cells=CELLS, wsens=1.0):
     if not (isinstance(wsens, (int, float)) and 0.0 < float(wsens) < 10.0):
         raise SetupError(f"wsens {wsens!r} is not a scale between 0 and 10")
     return Run(corner, float(c["vdd"]), float(c["temp"]), header, netlist, folder, env,
-               float(wsens))
+               float(wsens), channel)
 
 
-def bench_run(corner, folder, cells=CELLS, wsens=1.0):
-    """A bench's run: signoff's when the bench runs under signoff (where wsens stays 1), else one
-    written by standalone() for `corner` into `folder`. Outside signoff a corner is needed
-    (SetupError)."""
+def bench_run(corner, folder, cells=CELLS, wsens=1.0, channel=None):
+    """A bench's run: signoff's when the bench runs under signoff (where wsens stays 1 and the
+    channel is the bench fixture), else one written by standalone() for `corner` into `folder`
+    with `channel` (default the fixture). Outside signoff a corner is needed (SetupError)."""
     run = from_signoff()
     if run is not None:
         if wsens != 1.0:
             raise SetupError("a sign-off run keeps wsens = 1; another wsens is for runs outside signoff")
+        if channel is not None and pathlib.Path(channel).expanduser().resolve() != FIXTURE_CHANNEL:
+            raise SetupError(f"a sign-off run uses the bench channel {FIXTURE_CHANNEL}; "
+                             "--channel is for runs outside signoff")
         return run
     if not corner:
         raise SetupError("outside signoff, --corner is needed")
-    return standalone(corner, folder, cells=cells, wsens=wsens)
+    return standalone(corner, folder, cells=cells, wsens=wsens, channel=channel)
 
 
 def ngspice(deck, run, log):
@@ -162,6 +206,11 @@ def wsens_param(run):
     """The deck line that sets the wire-load scale of the equaliser output and slicer input nets
     (every deck that places those nets writes it; the cells read `wsens` as a parameter)."""
     return f".param wsens={float(getattr(run, 'wsens', 1.0)):g}"
+
+
+def channel_include(run):
+    """The deck line that includes the run's channel file (subcircuit `channel`)."""
+    return f".include {run.channel}"
 
 
 def deck_head(run, title, levels=()):

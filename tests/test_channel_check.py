@@ -435,11 +435,11 @@ def test_ac_deck_on_a_known_resistive_4port(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("* no models\n")
     (tmp_path / "cells.spice").write_text("* no cells\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    monkeypatch.setattr(cc, "CHANNEL", tmp_path / "known.sp")
     monkeypatch.setattr(cc, "AC_SWEEPS", (("lo", "ac lin 3 1k 3k"), ("hi", "ac lin 3 3k 5k")))
     monkeypatch.setattr(cc, "F_TOP", 5e3)
     run = runenv.Run("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
-                     dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+                     dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)),
+                     channel=runenv.check_channel(tmp_path / "known.sp"))
     net = cc.simulate_ac(run, tmp_path / "run")
     np.testing.assert_allclose(net.f, [1e3, 2e3, 3e3, 4e3, 5e3])
     # series Z between two 50 Ohm ports: S21 = 100 / (100 + Z), S11 = Z / (100 + Z)

@@ -135,11 +135,12 @@ def test_channel_grid_known_short_and_garbled():
 
 def test_channel_deck(tmp_path):
     import types
+    from kascaderx import runenv
     run = types.SimpleNamespace(corner="tt", header=tmp_path / "h.spice",
-                                netlist=tmp_path / "c.spice")
+                                netlist=tmp_path / "c.spice", channel=runenv.FIXTURE_CHANNEL)
     deck, tl, tstop, out = pulse.write_channel_deck(run, tmp_path, n_ui=100)
     text = deck.read_text()
-    assert "channel.sp" in text and "Xch tx_p tx_n pad_p pad_n channel" in text
+    assert f".include {runenv.FIXTURE_CHANNEL}" in text and "Xch tx_p tx_n pad_p pad_n channel" in text
     assert tl == pytest.approx(pulse.CHANNEL_LAUNCH_UI * UI)
     assert tstop == pytest.approx(tl + 100 * UI)
     # each side moves 0.6 V open circuit, opposite signs, from 0 V, through 50 Ohm into 50 Ohm
@@ -163,8 +164,10 @@ def test_run_ends_just_past_the_fall_window():
 
 def test_deck_stops_end_ui_after_the_last_bit(tmp_path):
     import types
+    from kascaderx import runenv
     run = types.SimpleNamespace(corner="tt", header=tmp_path / "h.spice",
-                                netlist=tmp_path / "c.spice", wsens=1.0)
+                                netlist=tmp_path / "c.spice", wsens=1.0,
+                                channel=runenv.FIXTURE_CHANNEL)
     deck, T, tstop, out = pulse.write_deck(run, tmp_path, 1, "pulse", pulse.pattern_bits())
     assert tstop == pytest.approx(T.t_end + pulse.END_UI * UI)
     text = deck.read_text()

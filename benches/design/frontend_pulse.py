@@ -4,10 +4,10 @@ peak-distortion eye (a design deck, schematic; not a sign-off bench).
 
 At one corner and each boost code asked (both stages at the same code): the bench transmitter
 (kascaderx/prbs.py write_tx: 600 mVppd into a matched 100 Ohm load, 50 Ohm a side, 25 ps linear
-edges, the lane's 8 UI of mid level first) -> benches/fixtures/channel.sp (AC coupling, the 150 fF
-pads) -> the front end loaded as in the lane (kascaderx/frontend_meas.py load_lines: the slicer
-net's wire and the four slicers of cells/slicer.sp, clock low; see that module for why), two
-transients a code:
+edges, the lane's 8 UI of mid level first) -> the channel (benches/fixtures/channel.sp, AC
+coupling, the 150 fF pads; --channel FILE another) -> the front end loaded as in the lane
+(kascaderx/frontend_meas.py load_lines: the slicer net's wire and the four slicers of
+cells/slicer.sp, clock low; see that module for why), two transients a code:
   zeros:   57 bits of zero;
   pattern: 24 zeros, one bit of one, 32 zeros.
 The pulse response is pattern less zeros at the slicer input (differential), from the
@@ -78,7 +78,7 @@ def write_deck(run, folder, code, name, bits, netlist=None, clock=False):
     if clock:
         load = clocked(load)
     lines = fm.deck_head(run, f"front end pulse ({name}), code {code}, corner {run.corner}", netlist)
-    lines += [f".include {tx.path}", f".include {ROOT / 'benches' / 'fixtures' / 'channel.sp'}",
+    lines += [f".include {tx.path}", runenv.channel_include(run),
               "Xtx tx_p tx_n tx_prbs7", "Xch tx_p tx_n pad_p pad_n channel",
               *load,
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
@@ -130,11 +130,12 @@ def main():
     ap.add_argument("--dir")
     ap.add_argument("--rs3", type=float, help="code 3 with Rs3 set to this value (ohms)")
     ap.add_argument("--clocked", action="store_true", help="slicers clocked (see clocked())")
+    ap.add_argument("--channel", help="the channel file (default the bench fixture)")
     args = ap.parse_args()
     name = f"pulse_{args.corner}" + (f"_rs{args.rs3:g}" if args.rs3 else "") + \
         ("_clocked" if args.clocked else "")
     folder = pathlib.Path(args.dir or ROOT / "build" / "ctle" / name).resolve()
-    run = runenv.standalone(args.corner, folder, cells=fm.CELLS)
+    run = runenv.standalone(args.corner, folder, cells=fm.CELLS, channel=args.channel)
     netlist = None
     codes = [int(c) for c in args.codes.split(",")]
     if args.rs3:

@@ -1,0 +1,133 @@
+"""The channel as a property of a run: every deck that places the channel includes the run's
+channel file; a missing file, or one without a four-port `.subckt channel`, fails at set-up;
+under signoff the channel is always the bench fixture."""
+
+import importlib.util
+import subprocess
+import sys
+
+import pytest
+
+from kascaderx import channel_check, lane, pulse, runenv
+
+ROOT = runenv.ROOT
+FOUR = """* a stand-in channel
+.subckt channel in_p in_n out_p out_n
+rp in_p out_p 10
+rn in_n out_n 10
+.ends channel
+"""
+CODES = {"boost": 1, "tde": 32, "tdo": 32, "tee": 32, "teo": 32, "tfe": 32, "pi": 11}
+
+
+@pytest.fixture
+def other(tmp_path):
+    path = tmp_path / "other_channel.sp"
+    path.write_text(FOUR)
+    return path
+
+
+def includes(text):
+    return [line for line in text.splitlines() if line.lower().startswith(".include")]
+
+
+def check_names(text, want):
+    inc = includes(text)
+    assert f".include {want}" in inc
+    assert f".include {runenv.FIXTURE_CHANNEL}" not in inc or want == runenv.FIXTURE_CHANNEL
+    assert sum("channel" in line.rsplit("/", 1)[-1] for line in inc) == 1
+
+
+def test_default_is_the_fixture(tmp_path):
+    run = runenv.standalone("tt", tmp_path, cells=["rx_term"])
+    assert run.channel == runenv.FIXTURE_CHANNEL == ROOT / "benches" / "fixtures" / "channel.sp"
+    assert runenv.check_channel(runenv.FIXTURE_CHANNEL) == runenv.FIXTURE_CHANNEL
+    check_names(pulse.write_channel_deck(run, tmp_path)[0].read_text(), runenv.FIXTURE_CHANNEL)
+
+
+def test_every_deck_names_the_given_channel(tmp_path, other):
+    run = runenv.standalone("tt", tmp_path / "run", channel=other)
+    assert run.channel == other.resolve()
+    check_names(pulse.write_deck(run, tmp_path / "p", 1, "pulse", pulse.pattern_bits())[0].read_text(),
+                other)
+    check_names(pulse.write_channel_deck(run, tmp_path / "c", n_ui=64)[0].read_text(), other)
+    check_names(lane.write_deck(run, tmp_path / "run", CODES)[0].read_text(), other)
+    check_names(lane.write_deck(run, tmp_path / "run", CODES, op_only=True)[0].read_text(), other)
+    check_names(channel_check.ac_deck(run.header, run.netlist, run.channel), other)
+    check_names(channel_check.tran_deck(run.header, run.netlist, run.channel), other)
+    spec = importlib.util.spec_from_file_location("frontend_pulse",
+                                                  ROOT / "benches" / "design" / "frontend_pulse.py")
+    fp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fp)
+    (tmp_path / "fp").mkdir()
+    check_names(fp.write_deck(run, tmp_path / "fp", 1, "pattern", [0, 1, 0])[0].read_text(), other)
+
+
+def test_continuation_lines_and_parameters(tmp_path):
+    path = tmp_path / "c.sp"
+    path.write_text("* split over lines, with a parameter\n.SUBCKT Channel in_p in_n\n"
+                    "+ out_p out_n params: len=0.1\nr1 in_p out_p 1\nr2 in_n out_n 1\n.ends\n")
+    assert runenv.check_channel(path) == path.resolve()
+
+
+@pytest.mark.parametrize("text, words", [
+    ("* nothing here\nr1 a b 1\n", "no '.subckt channel"),
+    (".subckt channel_seg a b\nr1 a b 1\n.ends\n", "no '.subckt channel"),
+    ("* .subckt channel in_p in_n out_p out_n (a comment only)\n", "no '.subckt channel"),
+    (".subckt channel in_p in_n out_p\nr1 in_p out_p 1\n.ends\n", "has 3 ports"),
+    (".subckt channel a b c d e\n.ends\n", "has 5 ports"),
+    (FOUR + FOUR, "defined 2 times"),
+    ("", "no '.subckt channel"),
+])
+def test_a_bad_channel_file_fails_in_one_line(tmp_path, text, words):
+    path = tmp_path / "bad.sp"
+    path.write_text(text)
+    with pytest.raises(runenv.SetupError, match=words) as err:
+        runenv.standalone("tt", tmp_path / "run", cells=["rx_term"], channel=path)
+    assert "\n" not in str(err.value) and str(path) in str(err.value)
+    assert not (tmp_path / "run").exists()          # refused before anything is written
+
+
+def test_a_missing_channel_file_fails(tmp_path):
+    with pytest.raises(runenv.SetupError, match="cannot be read"):
+        runenv.bench_run("tt", tmp_path, channel=tmp_path / "none.sp")
+    with pytest.raises(runenv.SetupError, match="cannot be read"):
+        runenv.check_channel(tmp_path)               # a folder is not a channel file
+
+
+def signoff_env(monkeypatch, tmp_path):
+    run = runenv.standalone("tt", tmp_path / "so", cells=["rx_term"])
+    for key, value in (("HEADER", run.header), ("NETLIST", run.netlist), ("DIR", run.folder),
+                       ("CORNER", "tt"), ("VDD", "0.7"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+
+
+def test_signoff_keeps_the_fixture(tmp_path, monkeypatch, other):
+    signoff_env(monkeypatch, tmp_path)
+    assert runenv.bench_run(None, tmp_path).channel == runenv.FIXTURE_CHANNEL
+    assert runenv.bench_run(None, tmp_path, channel=runenv.FIXTURE_CHANNEL).channel == \
+        runenv.FIXTURE_CHANNEL
+    with pytest.raises(runenv.SetupError, match="outside signoff"):
+        runenv.bench_run(None, tmp_path, channel=other)
+
+
+def test_command_lines_refuse_a_bad_channel(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    bad = tmp_path / "bad.sp"
+    bad.write_text(".subckt channel a b\n.ends\n")
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import model as model_bench
+    finally:
+        sys.path.remove(str(ROOT / "benches"))
+    assert model_bench.entry(["--corner", "tt", "--dir", str(tmp_path / "m"), "--channel", str(bad)]) == 1
+    assert "has 2 ports" in capsys.readouterr().err
+    assert lane.entry(["--corner", "tt", "--dir", str(tmp_path / "l"), "--channel",
+                       str(tmp_path / "none.sp")]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+    bench = [sys.executable, str(ROOT / "benches" / "channel.py")]
+    done = subprocess.run(bench + ["--channel", str(bad)], capture_output=True, text=True)
+    assert done.returncode == 1 and "need --standalone" in done.stderr
+    done = subprocess.run(bench + ["--standalone", "--dir", str(tmp_path / "c"), "--channel", str(bad)],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "has 2 ports" in done.stderr
