@@ -420,6 +420,38 @@ class ChannelRunError(RuntimeError):
     """An ngspice run of the channel that failed or stopped short."""
 
 
+# The channel delays (channel_delay: the pulse peak less the source pulse's centre) that the
+# benches built around the channel support, in UI of 62.5 ps: 2 to 10 UI (125 to 625 ps; the
+# bench fixture's is 8.16 UI). What sets the bounds:
+#   pulse.py   places the run of zeros' reference window (4 clock periods) on the clock's grid,
+#              ending at the even number of UI at least 2 UI before the delay (pulse.ref_end_ui),
+#              and starts the slicers' clocks 8 periods before it. Below 2 UI the window would
+#              end before the single one's launch, a geometry the run was never built for.
+#   model.py   measures the pulse to 32 UI after the launch and fits the channel's tail to it
+#              from 16 UI (model.TAIL_FIT_UI): up to 10 UI of delay, the pulse's peak (0.5 UI
+#              after the delay at the pads, a little later at the slicers) stays 5 UI or more
+#              before the fit begins, and 21 UI or more of its tail are measured.
+#   lane.py    runs 40 UI past the last bit sent: the delay and the lane's own latency from the
+#              pads to the streams (15 to 16.5 UI in sign-off runs) fit within it up to 10 UI
+#              of delay with 13 UI to spare.
+#   this file  runs the channel's pulse transient for T_STOP (4 ns) from a pulse at 100 ps and
+#              asks its last 5 % to be below 5 % of the peak (_figures).
+# Outside the range the benches refuse the channel (check_delay) rather than measure it wrongly.
+DELAY_RANGE_UI = (2.0, 10.0)
+UI_S = 62.5e-12
+
+
+def check_delay(delay_s, source="the channel"):
+    """delay_s (seconds), after checking that it lies in DELAY_RANGE_UI; runenv.SetupError
+    otherwise (one line naming `source`)."""
+    lo, hi = DELAY_RANGE_UI
+    if not (math.isfinite(delay_s) and lo <= delay_s / UI_S <= hi):
+        raise runenv.SetupError(f"{source}: delay {delay_s * 1e12:.1f} ps ({delay_s / UI_S:.2f} UI) "
+                                f"is outside the {lo:g} to {hi:g} UI that the benches support "
+                                "(kascaderx/channel_check.py DELAY_RANGE_UI)")
+    return delay_s
+
+
 def _deck_head(title, header, netlist, channel):
     return [
         title,
@@ -510,9 +542,9 @@ def measure(run, folder):
 
 def channel_delay(run, folder):
     """The channel's delay at its pulse peak, in seconds, from a transient of this run (a
-    runenv.Run)."""
+    runenv.Run); runenv.SetupError where it lies outside DELAY_RANGE_UI (check_delay)."""
     t, vin, vout = simulate_tran(run, Path(folder) / "channel")
     peak = vout.max()
     if peak <= 0 or peak < abs(vout.min()):
         raise ValueError("the transient pulse is not a positive pulse (inverted or missing)")
-    return peak_time(t, vout) - half_height_centre(t, vin)
+    return check_delay(peak_time(t, vout) - half_height_centre(t, vin), f"channel {run.channel}")

@@ -40,6 +40,7 @@ ZERO_TRIM = 32                 # a slicer trim's zero code (cells/slicer.sp)
 DIE = 1
 
 N_BITS = 340                # PRBS7 bits sent: 64 settling, at least 254 compared, and margin
+TAIL_UI = 40                # the run goes on this long past the last bit (write_deck)
 LEAD_UI = 8                 # UIs of mid level before the first bit (defines the operating point)
 SETTLE_BITS = 64            # received bits before this index fall in the settling time
 MIN_BITS = 254
@@ -82,7 +83,10 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
     # docs/notes/lane-cost.md
     tx = prbs.write_tx(folder / "tx_prbs7.sp", sent, lead_ui=LEAD_UI, breakpoints=False)
     if tstop is None:
-        tstop = tx.t_end + 40 * UI
+        # 40 UI past the last bit: the channel's delay (at most 10 UI,
+        # channel_check.DELAY_RANGE_UI, checked by channel_delay) and the lane's own latency
+        # from the pads to the streams (15 to 16.5 UI) with 13 UI or more to spare
+        tstop = tx.t_end + TAIL_UI * UI
     v = "{vdd}"
     src = []
     # Codes: static levels from ideal DC sources, each through 1 kOhm (the logic's drive).
@@ -214,6 +218,7 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
     # Eye at the data slicers' input net over the compared window.
     vd = w["v(xlane.slc_p)"] - w["v(xlane.slc_n)"]
     j0, j1 = int(sent_idx[0]), int(sent_idx[-1])
+    # (the search reaches 24 UI: the channel's delay, at most 10 UI, and the front end's)
     d = measure.delay_by_correlation(t, vd, sent[j0:j1 + 1], tx.start(j0), search=(0, 1.5e-9))
     eye = measure.fold_eye(t, vd, sent[j0:j1 + 1], tx.start(j0) + d)
     # Energy over whole 2 GHz cycles inside the compared window.
@@ -331,6 +336,9 @@ def main(argv=None):
     print(f"# channel file: {run.channel}")
     print(f"wsens = {run.wsens:g}")
     print(f"die = {args.die}")
+    # The channel's delay (for the latency) first: a channel outside the delays the lane
+    # supports (channel_check.DELAY_RANGE_UI) fails here, before the long runs.
+    chan = channel_check.channel_delay(run, folder)
     draws = mismatch.draws(args.die)
     fe_table = None
     if args.codes:
@@ -356,7 +364,6 @@ def main(argv=None):
     if fe_table is not None:
         # the front end's output offset at the trained trim code, from the die's front-end run
         print(f"frontend_trimmed_mv = {fe_table[codes['tfe']]:.6g}")
-    chan = channel_check.channel_delay(run, folder)
     # The die's transient starts from the matched lane's operating point (see matched_ic).
     ic = None
     if not args.remeasure:

@@ -323,7 +323,8 @@ class ChannelTail:
         moved = abs(float(np.mean(last[half:]) - np.mean(last[:half])))
         if moved > SETTLED_TOL * float(cv.max()):
             raise ModelError(f"channel run: its tail still moves {1e3 * moved:.2f} uV over its "
-                             f"last quarter ({n_ui} UI): not settled")
+                             f"last quarter ({n_ui} UI): not settled (a channel whose tail "
+                             "outlasts the run needs a longer pulse.CHANNEL_UI)")
         self.coupling_mv = float(np.mean(last))
         self.h, self.m, self.n_ui = h, m, n_ui
         self.ct, self.cv = ct, cv
@@ -1139,14 +1140,15 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         draws = mismatch.draws(die)
     params = read_cdr_defaults()
     cpu = {}
-    c0 = _cpu()
-    resp = pulse.responses(run, folder / "pulse", CODES)
-    cpu["pulse"] = _cpu() - c0
-    say(f"pulse responses: {cpu['pulse']:.0f} CPU s")
+    # The channel's own run first: its delay places the pulse runs' reference window.
     c0 = _cpu()
     channel = pulse.channel_pulse(run, folder / "channel")
     cpu["channel"] = _cpu() - c0
     say(f"channel pulse ({channel['span_ui']} UI): {cpu['channel']:.0f} CPU s")
+    c0 = _cpu()
+    resp = pulse.responses(run, folder / "pulse", CODES, channel=channel)
+    cpu["pulse"] = _cpu() - c0
+    say(f"pulse responses: {cpu['pulse']:.0f} CPU s")
     blocks = {}
     for key, _, name in BLOCKS:
         c0 = _cpu()

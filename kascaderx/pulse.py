@@ -17,19 +17,24 @@ extent that it does not depend on the data.
 
 One run a code (the codes side by side, up to runenv.jobs() at once). The transmitter sends
 SETTLE zeros (5 ns), then one bit of one (bit SETTLE), PULSE_TAIL zeros, STEP ones and STEP zeros.
-The slicers' clock sources stay low (slicers precharged, not deciding) until CLOCK_START_S, 9
-clock periods before the single one is launched: the long run of zeros settles from the
+The slicers' clock sources stay low (slicers precharged, not deciding) until clock_start(),
+CLOCK_LEAD_PERIODS = 8 clock periods before the reference window below (with the bench fixture,
+9 clock periods before the single one is launched): the long run of zeros settles from the
 transmitter's start (its move from the mid level to the zero level) in the cheaper, unclocked
-part of the run, and the slicers then run 8 clock periods before the reference window below.
+part of the run, and the slicers then run 8 clock periods before the reference window.
 
 The run of zeros' response, which the specification's pulse is taken against (section 4: the
 response to one bit of one in a long run of zeros at the transmitter's full swing less the
 response to the run of zeros), is read from the same run: the clocked run of zeros is periodic
 with the 125 ps clock period (the slicers' kickback), so its response at any later time is its
-mean profile over REF_PERIODS clock periods just before the single one reaches the receiver
-(the window ends 6 UI after its launch; the channel's delay is about 8 UI), repeated. What the
-reference leaves is its drift: the long run of zeros is still settling at a fraction of a mV
-a ns; `ref_drift_mv_per_ns` gives it (from the two halves of the window).
+mean profile over REF_PERIODS clock periods just before the single one reaches the receiver,
+repeated. The window follows the run's channel: it ends ref_end_ui(delay) UI after the single
+one's launch, the even number of UI (whole clock periods, so the clocks keep their phase to the
+data) at least 2 UI before the channel's delay (6 UI for the bench fixture's 8.16 UI), and
+check_window refuses a channel whose own pulse at the pads has passed 1 % of its peak by then.
+The delays supported are channel_check.DELAY_RANGE_UI (2 to 10 UI). What the reference leaves
+is its drift: the long run of zeros is still settling at a fraction of a mV a ns;
+`ref_drift_mv_per_ns` gives it (from the two halves of the window).
 
 The responses, each the differential slicer-input voltage less that periodic reference:
   pulse(t) from the launch (start) of the single one at the transmitter, t = 0 .. PULSE_TAIL UI;
@@ -45,6 +50,7 @@ difference is the part of the step that comes after STEP UI).
 
 from __future__ import annotations
 
+import math
 import pathlib
 
 import numpy as np
@@ -67,9 +73,14 @@ T_STEP_RETRY = 1.5e-12  # the largest step of a second try after "timestep too s
 END_UI = 1           # the run stops this far past the last bit (the fall window ends with it)
 PERIOD = 125e-12     # the bench's 8 GHz clocks
 T0 = (LEAD_UI + HOLD_UI) * UI                  # start of bit 0 (a whole number of periods)
-CLOCK_START_S = T0 + PULSE_BIT * UI - 9 * PERIOD
 REF_PERIODS = 4
-REF_END_UI = 6       # the reference window ends this many UI after the single one's launch
+REF_END_UI = 6       # the reference window's end (UI after the single one's launch) for the
+                     # bench fixture's delay; ref_end_ui gives it for any channel
+REF_GAP_UI = 2       # the window ends at least this long before the channel's delay
+CLOCK_LEAD_PERIODS = 8   # the slicers' clocks run this many periods before the window
+ONSET_FRAC = 0.01    # the channel's own pulse at the pads stays below this share of its peak up
+                     # to the window's end (check_window)
+CHANNEL_SHORT_UI = 64    # the channel run that responses() makes itself when given none
 IREF = 20e-6
 SLICER_CLOCKS = (("de", "ck0"), ("do", "ck180"), ("ee", "ck90"), ("eo", "ck270"))
 
@@ -79,10 +90,50 @@ def pattern_bits():
     return [0] * PULSE_BIT + [1] + [0] * PULSE_TAIL + [1] * STEP + [0] * STEP
 
 
-def check_timing():
+def ref_end_ui(delay_s):
+    """The reference window's end, in whole UI after the single one's launch, for a channel of
+    delay delay_s (channel_check.channel_delay's: pulse peak less the source pulse's centre):
+    the largest even number at most delay - REF_GAP_UI. SetupError for a delay outside
+    channel_check.DELAY_RANGE_UI."""
+    from kascaderx import channel_check
+    channel_check.check_delay(delay_s)
+    return 2 * int(math.floor((delay_s / UI - REF_GAP_UI) / 2 + 1e-9))
+
+
+def clock_start(ref_end=REF_END_UI):
+    """When the slicers' clock sources start (s): CLOCK_LEAD_PERIODS before the window."""
+    return T0 + PULSE_BIT * UI + ref_end * UI - (REF_PERIODS + CLOCK_LEAD_PERIODS) * PERIOD
+
+
+def check_timing(ref_end=REF_END_UI):
     """The clock start and the reference window lie where the docstring says."""
-    if abs(T0 / PERIOD - round(T0 / PERIOD)) > 1e-9 or CLOCK_START_S < LEAD_UI * UI + 40 * UI:
-        raise MeasureError("pulse timing: bit 0 off the clock grid or clocks start too early")
+    start = clock_start(ref_end)
+    if (abs(T0 / PERIOD - round(T0 / PERIOD)) > 1e-9 or ref_end % 2
+            or abs(start / PERIOD - round(start / PERIOD)) > 1e-9
+            or start < LEAD_UI * UI + 40 * UI):
+        raise MeasureError("pulse timing: bit 0 or the clocks' start off the clock grid, or the "
+                           "clocks start too early")
+
+
+def channel_delay_s(channel):
+    """The delay of a channel run (channel_pulse's dict): its pulse's peak less the source
+    pulse's centre, half a UI after the launch."""
+    from kascaderx import channel_check
+    t, v = np.asarray(channel["t"], float), np.asarray(channel["v"], float)
+    return channel_check.peak_time(t, v) - UI / 2
+
+
+def check_window(channel, ref_end):
+    """Raise MeasureError where the channel run's pulse (channel_pulse's dict, from the launch)
+    exceeds ONSET_FRAC of its peak at or before ref_end UI: the reference window would hold
+    the single one's own response."""
+    t, v = np.asarray(channel["t"], float), np.asarray(channel["v"], float)
+    early = np.abs(v[t <= ref_end * UI + 1e-15])
+    if early.size == 0 or early.max() > ONSET_FRAC * v.max():
+        raise MeasureError(f"the channel's pulse reaches {early.max() / v.max():.1%} of its peak "
+                           f"by {ref_end} UI after the launch, where the run of zeros' reference "
+                           f"window ends (at most {ONSET_FRAC:.0%}): a channel with more precursor "
+                           "than this run supports")
 
 
 def _check_codes(codes):
@@ -98,9 +149,11 @@ def _check_codes(codes):
 START_OPTIONS = ((".option noopiter",), ())   # operating-point starts, tried in this order
 
 
-def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[0], tstop=None):
+def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[0], tstop=None,
+               ref_end=REF_END_UI):
     """One deck: transmitter sending `bits` -> channel -> front end at boost `code` with the
-    lane's slicer load. Returns (deck path, Tx, tstop, waveform file)."""
+    lane's slicer load, the clocks starting at clock_start(ref_end). Returns (deck path, Tx,
+    tstop, waveform file)."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     tag = f"{name}_b{code}"
@@ -149,7 +202,7 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     lines.append("Cw_slc_p slc_p 0 {1.5f*wsens}")
     lines.append("Cw_slc_n slc_n 0 {1.5f*wsens}")
     for ph, ck in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        delay = CLOCK_START_S + PERIOD * ph / 4
+        delay = clock_start(ref_end) + PERIOD * ph / 4
         lines.append(f"V{ck} {ck}_s 0 PULSE(0 {v} {delay:.4e} 15p 15p {PERIOD / 2 - 15e-12:.4e} "
                      f"{PERIOD:.4e})")
         lines.append(f"R{ck} {ck}_s {ck} 100")
@@ -220,23 +273,24 @@ def periodic_reference(t, v, t_end, periods=REF_PERIODS, period=PERIOD, dt=DT):
     return ref, float(profile.mean()), float(drift)
 
 
-def extract(t, v, tx, dt=DT):
+def extract(t, v, tx, dt=DT, ref_end=REF_END_UI):
     """Pulse, rise and fall of one run (differential slicer-input voltage v at times t, the
-    transmitter's bit timing tx), each less the periodic reference of the run of zeros."""
+    transmitter's bit timing tx), each less the periodic reference of the run of zeros, whose
+    window ends ref_end UI after the single one's launch."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     i_rise = PULSE_BIT + 1 + PULSE_TAIL
     i_fall = i_rise + STEP
     if tx.nbits < i_fall + STEP:
         raise MeasureError("the pattern run is shorter than its steps")
-    ref, zero_level, drift = periodic_reference(t, v, tx.start(PULSE_BIT) + REF_END_UI * UI)
+    ref, zero_level, drift = periodic_reference(t, v, tx.start(PULSE_BIT) + ref_end * UI)
     d = v - ref(t)
     g, pulse = window(t, d, tx.start(PULSE_BIT), dt, PULSE_TAIL * UI)
     _, rise = window(t, d, tx.start(i_rise), dt, STEP * UI)
     _, fall = window(t, d, tx.start(i_fall), dt, STEP * UI)
     # The run of ones' end level: its mean over one clock period just before the falling step
-    # reaches the receiver (still at least 6 UI of the channel's delay away).
-    t_end = tx.start(i_fall) + REF_END_UI * UI
+    # reaches the receiver (the same ref_end UI after its launch as the reference window).
+    t_end = tx.start(i_fall) + ref_end * UI
     sel = (t > t_end - PERIOD) & (t <= t_end)
     if sel.sum() < 10:
         raise MeasureError("too few points to read the run of ones' level")
@@ -251,18 +305,24 @@ def extract(t, v, tx, dt=DT):
             "ref_drift_mv_per_ns": drift * 1e3 * 1e-9,
             "after_pulse_ui": PULSE_TAIL + 1, "step_ui": STEP,
             "zero_start_ui": -(HOLD_UI + PULSE_BIT),
-            "ref_window_ui": [REF_END_UI - REF_PERIODS * PERIOD / UI, REF_END_UI],
+            "ref_window_ui": [ref_end - REF_PERIODS * PERIOD / UI, ref_end],
             "pulse_tail_end_mv": float(np.mean(tail)) * 1e3}
 
 
-def responses(run, folder, codes=(0, 1, 2, 3)):
+def responses(run, folder, codes=(0, 1, 2, 3), channel=None):
     """{code: {"t", "pulse", "rise", "fall", "zero_level_v", "ones_level_v", "settled_v",
     "ref_drift_mv_per_ns", "pulse_tail_end_mv", "dt_s", "code"}} at run's corner (schematic,
-    ngspice), time from the transmitter's launch of the bit, volts."""
+    ngspice), time from the transmitter's launch of the bit, volts. `channel` is the run's
+    channel run (channel_pulse's dict), which places the reference window (ref_end_ui,
+    check_window); without it, a CHANNEL_SHORT_UI channel run is made first in folder/channel."""
     codes = _check_codes(codes)
-    check_timing()
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if channel is None:
+        channel = channel_pulse(run, folder / "channel", CHANNEL_SHORT_UI)
+    ref_end = ref_end_ui(channel_delay_s(channel))
+    check_window(channel, ref_end)
+    check_timing(ref_end)
 
     def start_options(code):
         """The first operating-point start whose short run (the operating point and 4 ps) has
@@ -270,7 +330,7 @@ def responses(run, folder, codes=(0, 1, 2, 3)):
         last = None
         for k, extra in enumerate(START_OPTIONS):
             deck, _, _, _ = write_deck(run, folder, code, f"op{k}", pattern_bits(), extra=extra,
-                                       tstop=4e-12)
+                                       tstop=4e-12, ref_end=ref_end)
             try:
                 runenv.ngspice(deck, run, deck.with_suffix(".log"))
                 return extra
@@ -280,7 +340,8 @@ def responses(run, folder, codes=(0, 1, 2, 3)):
 
     def one(code):
         extra = start_options(code)
-        deck, tx, tstop, out = write_deck(run, folder, code, "pulse", pattern_bits(), extra=extra)
+        deck, tx, tstop, out = write_deck(run, folder, code, "pulse", pattern_bits(), extra=extra,
+                                          ref_end=ref_end)
         try:
             runenv.ngspice(deck, run, deck.with_suffix(".log"))
         except runenv.SetupError as exc:
@@ -289,10 +350,10 @@ def responses(run, folder, codes=(0, 1, 2, 3)):
             # A breakpoint of the transmitter's PWL that the step control cannot get past
             # (docs/notes/lane-timestep.md): a second try with another largest step.
             deck, tx, tstop, out = write_deck(run, folder, code, "pulse_retry", pattern_bits(),
-                                              t_max=T_STEP_RETRY, extra=extra)
+                                              t_max=T_STEP_RETRY, extra=extra, ref_end=ref_end)
             runenv.ngspice(deck, run, deck.with_suffix(".log"))
         t, v = read_diff(out, tstop)
-        r = extract(t, v, tx)
+        r = extract(t, v, tx, ref_end=ref_end)
         r["dt_s"] = DT
         r["code"] = code
         return r

@@ -268,7 +268,7 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
             return lambda run, folder: FAKE_PI
         return fakes[name]
     monkeypatch.setattr(model, "block_function", fake_block)
-    monkeypatch.setattr(pulse, "responses", lambda run, folder, codes: fake_responses())
+    monkeypatch.setattr(pulse, "responses", lambda run, folder, codes, channel: fake_responses())
     ch_t, ch_v = synthetic_channel()
     monkeypatch.setattr(pulse, "channel_pulse",
                         lambda run, folder: {"t": ch_t, "v": ch_v, "span_ui": 512})
