@@ -323,8 +323,7 @@ class ChannelTail:
         moved = abs(float(np.mean(last[half:]) - np.mean(last[:half])))
         if moved > SETTLED_TOL * float(cv.max()):
             raise ModelError(f"channel run: its tail still moves {1e3 * moved:.2f} uV over its "
-                             f"last quarter ({n_ui} UI): not settled (a channel whose tail "
-                             "outlasts the run needs a longer pulse.CHANNEL_UI)")
+                             f"last quarter ({n_ui} UI): not settled")
         self.coupling_mv = float(np.mean(last))
         self.h, self.m, self.n_ui = h, m, n_ui
         self.ct, self.cv = ct, cv

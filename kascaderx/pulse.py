@@ -365,7 +365,10 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None):
 
 
 # The channel's own run (linear: R, L and C only), for the tail the model carries past SPAN.
-CHANNEL_UI = 512         # its span after the single one's launch (32 ns)
+CHANNEL_UI = 512         # its span after the single one's launch (32 ns): past the supported
+                         # delays (at most 10 UI, channel_check.DELAY_RANGE_UI) by 500 UI; the
+                         # model checks that its last quarter has settled (model.ChannelTail)
+                         # and refuses a channel whose tail outlasts it
 CHANNEL_LAUNCH_UI = 8    # the single one's launch after time 0
 CHANNEL_T_STEP = 2e-12   # print step and largest step
 CHANNEL_DT = 0.5e-12     # grid of the returned response (UI / 125)

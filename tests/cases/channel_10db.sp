@@ -48,6 +48,14 @@
 *   Pulse response (the bench's 0.6 V open-circuit one-bit pulse, 25 ps edges, into 50 Ohm per
 *   side): peak 157.8 mV; cursors at -1, +1, +2, +3, +4, +5 UI from the peak: 13.1, 45.3, 17.3,
 *   10.4, 7.1, 5.3 mV; below 0.8 mV beyond 20 UI.
+*
+* With the receiver (schematic, tt, 2026-12-20; the pulse runs of bench model in run folder
+*   build/chan/model_10db, commit fc8ee2e: benches/model.py --corner tt --channel <this file>):
+*   the front end's full-swing pulse at the slicer input gives a peak-distortion eye over its
+*   measured 32-UI span (cursors -4 to +23, no tail beyond) of 436.7, 386.4, 291.2 and 183.8 mV
+*   at boost codes 0 to 3 (the bench fixture at code 2: 199.5 mV, tests/cases/pulse_tt.csv).
+*   The link model itself stops on this channel: its tail fit gives -0.34 (code 0), below the
+*   -0.1 it accepts (docs/notes/model-tail-lower-loss-channels.md).
 
 * one 5 ps section of one side: a = transmitter side, b = receiver side
 .subckt c10_seg a b

@@ -44,8 +44,8 @@
 *   Its 70 Ohm (high for a via stub) narrows the notch: a 35 Ohm stub of the same depth takes
 *     about 2 dB more at 8 GHz. The 18 Ohm in series damps the resonance, standing for what
 *     limits a real stub's (the barrel's and the planes' loss, radiation into the plane
-*     cavity); it sets the notch to a few dB (below), meant to stay within what a linear
-*     equaliser can carry.
+*     cavity); it sets the notch to a few dB (below), which the receiver's linear equaliser
+*     carries (see "With the receiver").
 *   Calculated (the cascade of the section matrices in a scratch script, not simulated; its
 *     insertion loss at 8 GHz agrees with the ac run below to 0.001 dB): with 0 Ohm the stub
 *     would cut 15.9 dB at 11.1 GHz; with 18 Ohm, against the same route with the via's
@@ -70,6 +70,14 @@
 *   7.3, 7.3, 5.5 mV (the echo between the via and the pads, 2.9 UI round trip, holds +3 and +4
 *   level); at +11 and +12 UI 1.58 and 1.90 mV (the echo between the via and the transmitter
 *   end, about 12 UI round trip); below 0.7 mV beyond 20 UI.
+*
+* With the receiver (schematic, tt, 2026-12-20; the pulse runs of bench model in run folder
+*   build/chan/model_stub, commit fc8ee2e: benches/model.py --corner tt --channel <this file>):
+*   the front end's full-swing pulse at the slicer input gives a peak-distortion eye over its
+*   measured 32-UI span (cursors -4 to +22, no tail beyond) of 365.7, 367.1, 290.0 and 172.1 mV
+*   at boost codes 0 to 3 (the bench fixture at code 2: 199.5 mV, tests/cases/pulse_tt.csv).
+*   The link model itself stops on this channel: its tail fit gives -0.37 (code 0), below the
+*   -0.1 it accepts (docs/notes/model-tail-lower-loss-channels.md).
 
 * one 5 ps section of the 50 Ohm route, one side: a = transmitter side, b = receiver side
 .subckt cstub_seg a b
