@@ -78,6 +78,15 @@
 *   at boost codes 0 to 3 (the bench fixture at code 2: 199.5 mV, tests/cases/pulse_tt.csv).
 *   The link model itself stops on this channel: its tail fit gives -0.37 (code 0), below the
 *   -0.1 it accepts (docs/notes/model-tail-lower-loss-channels.md).
+*   The transistor lane on it, a design run on given codes (not trained: the model that training
+*   needs stops), die 1, tt, run folder build/chan/lane_stub, commit 86a2e49:
+*     build/venv/bin/python -m kascaderx.lane --corner tt --dir build/chan/lane_stub \
+*       --channel tests/cases/channel_stub.sp \
+*       --codes boost=1,tde=29,tdo=30,tee=21,teo=42,tfe=47,pi=33
+*   (boost code 1, the best span eye above; the trims of the sign-off lane at tt; the
+*   interpolator code moved from that lane's 51 by this channel's 35 ps shorter delay to the
+*   slicers): 0 bit errors in 300, eye 332.2 mV / 0.864 UI at the slicer input, latency
+*   15.63 UI, 0.082 pJ/bit; the data clock sat 3.8 ps after the eye's centre.
 
 * one 5 ps section of the 50 Ohm route, one side: a = transmitter side, b = receiver side
 .subckt cstub_seg a b

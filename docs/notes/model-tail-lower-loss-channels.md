@@ -31,6 +31,9 @@ does not allow.
 over the measured 32-UI span alone (no tail beyond it; kascaderx/frontend_meas.py pd_eye, cursors
 -4 to +22) is 367.1 mV for the stub channel at boost code 1 and 436.7 mV for the 10 dB channel at
 code 0, against 199.5 mV for the fixture at code 2 (tests/cases/pulse_tt.csv), all schematic, tt.
+The transistor lane on them (design runs on given codes, since training needs the model: die 1,
+tt, the sign-off lane's trims, commit 86a2e49, build/chan/lane_stub and build/chan/lane_10db):
+0 bit errors in 300 and 298, eyes 332.2 mV / 0.864 UI and 394.9 mV / 0.904 UI.
 
 **Fix.** None here: the check was not eased. A scalar gain on the channel's own tail holds only
 where the front end is flat over the tail's band; these channels are the cases for the model's
