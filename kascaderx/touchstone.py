@@ -1,0 +1,685 @@
+"""A user's channel for the lane: a 4-port Touchstone file fitted into a passive SPICE subcircuit,
+or a SPICE subcircuit passed through (channel_subcircuit).
+
+The file. Single-ended 4-port, ports as the channel bench writes them (channel_check.PORTS):
+1 in_p, 2 in_n (transmitter end), 3 out_p, 4 out_n (receiver end, the pads). A file whose
+`! Port[n] =` comments name its ports may have them in another order (they are renumbered by
+name, as channel_check does); a file without names is taken in the order above. Any real reference
+impedance is renormalised to 50 Ohm per port. It is refused (TouchstoneError, one line naming the
+file) when it is missing, unreadable or garbled, not a 4-port, too narrow or too coarse for a
+16 Gb/s lane (lowest frequency above F_LOW_MAX = 10 MHz, highest below F_HIGH_MIN = 20 GHz, or a
+step above STEP_MAX = 100 MHz anywhere up to 20 GHz), or not passive (largest singular value of
+S above 1 + PASSIVITY_TOL = 1 + 1e-3 at any frequency).
+
+The delay. The through of a 0.1 m-class channel is some hundred ps of delay on a lossy response,
+which a rational fit over tens of GHz cannot hold in few poles: it is taken out and put back as
+two lossless 50 Ohm lines (ngspice T elements), one on each transmitter-end port, so that the
+fitted network keeps the receiver end as the file has it. Two delays are stated:
+  bulk_delay_ps   the slope of the differential through's unwrapped phase to 8 GHz
+                  (channel_check.bulk_delay): the delay at the middle of the pulse.
+  line_delay_ps   the delay in the lines: the front of the differential through's impulse
+                  response (the first time it reaches FRONT_FRACTION = 1 % of its peak, the
+                  impulse from the file's S21dd over its band under a half-Hann taper) less one
+                  period of the file's top frequency, and never more than bulk_delay_ps.
+The line delay is the smaller of the two because what is left must be causal: on a lossy line the
+phase delay lies behind the response's front (the bench channel: 510 ps against a front near
+440 ps), and taking the phase delay out leaves a response that starts before t = 0, which no
+rational model with stable poles follows (its vector fit misses by 0.2 in |S21dd|).
+
+The reflections. Taking the lines off the transmitter-end ports makes the transmitter-end
+reflections (the block of in_p and in_n among themselves) arrive 2 line delays early, and the part
+of them that arrives before 2 line delays (the transmitter end's own discontinuities and the line
+up to about its far end) would land before t = 0. That part is cut off before the fit (time gate
+at 2 line delays on each response of that block: near_part), so the model's transmitter-end
+reflections are the file's from 2 line delays on, and nothing earlier. The through and the
+receiver-end block are the file's. The bench and the lane drive the channel from a matched
+50 Ohm-per-side source, which absorbs what returns to the transmitter end, so the received
+waveform does not depend on the part that was cut; `tx_reflection_cut` states its size.
+
+The fit. scikit-rf's VectorFitting on the delay-free network (through and receiver end as
+the file's, the transmitter-end block gated), on FIT_POINTS of the file's frequencies (every
+point below 10 MHz, the rest evenly by index), REAL_POLES real poles and, by POLE_LADDER, 10,
+20, 30 then 40 complex pairs: the first whose rms error against the delay-free network over all
+16 responses and all the file's frequencies (scikit-rf's get_rms_error) is at most RMS_MAX =
+2e-3 is taken; none is refused. The model's passivity is then tested (passivity_test); a model
+with violation bands is made passive (passivity_enforce) and tested again, a model still not
+passive is refused.
+
+The check, against the file. The differential insertion loss at 8 GHz (channel_check's
+definition, from scikit-rf's mixed-mode S21dd) of the fitted 4-port with its lines against the
+file's, at most LOSS_DIFF_MAX = 0.1 dB apart; the fit's pulse, an ngspice transient of the written
+subcircuit between the channel bench's source (50 Ohm a side, the one-bit pulse of
+channel_check.PULSE) and 50 Ohm loads, against the pulse that channel_check.predict makes from
+the file's own S21dd for the same source, at most PULSE_ERROR_MAX = 1 % of the transient's peak
+apart (largest difference over the record, channel_check.pulse_error_pct). A worse fit is
+refused.
+
+Nothing already written is lost: the subcircuit is written under a temporary name beside its
+final one and renamed only when every check has passed (the transient's deck and log go into a
+temporary folder beside it, removed on success and kept, and named, on a failed run).
+
+CLI: `python -m kascaderx.touchstone FILE --out DIR` prints the figures as `name = value` lines
+and the path of the written subcircuit (`subcircuit = PATH`); an error is one line on stderr and
+exit status 1.
+"""
+
+import os
+
+# The fit's linear algebra on one thread: the lane's runs share the machine's cores (an
+# environment that sets these keeps its own; it matters only before numpy is first imported).
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import argparse  # noqa: E402
+import copy  # noqa: E402
+import hashlib  # noqa: E402
+import math  # noqa: E402
+import re  # noqa: E402
+import shutil  # noqa: E402
+import sys  # noqa: E402
+import tempfile  # noqa: E402
+import textwrap  # noqa: E402
+import types  # noqa: E402
+import warnings  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import numpy as np  # noqa: E402
+import skrf  # noqa: E402
+from skrf.vectorFitting import VectorFitting  # noqa: E402
+
+from kascaderx import channel_check as cc  # noqa: E402
+from kascaderx import runenv  # noqa: E402
+
+F_LOW_MAX = 10e6        # the file must start at or below this (the lane's baseline and AC coupling)
+F_HIGH_MIN = 20e9       # and reach at least this (1.25 x the bit rate, 2.5 x its Nyquist frequency)
+STEP_MAX = 100e6        # largest frequency step up to F_HIGH_MIN: resolves up to 5 ns of delay
+PASSIVITY_TOL = 1e-3    # largest singular value of the file's S allowed above 1
+FRONT_FRACTION = 0.01   # the impulse's front: first reaches this fraction of its peak
+TAPER_START = 0.8       # the transmitter-end gate's taper: from this fraction of the top frequency
+FIT_POINTS = 500        # frequencies handed to the fit above 10 MHz (the error is taken on all)
+REAL_POLES = 2
+POLE_LADDER = (10, 20, 30, 40)  # complex pole pairs tried in turn
+RMS_MAX = 2e-3          # rms error bound of the fit over the 16 responses (get_rms_error)
+RMS_LANE_MAX = 1e-3     # and over the 12 that the received signal sees (through and receiver end)
+LOSS_DIFF_MAX = 0.1     # dB, fit against file at 8 GHz
+PULSE_ERROR_MAX = 1.0   # % of the transient pulse's peak
+SUBCKT_SUFFIXES = (".sp", ".cir", ".lib")
+TOUCHSTONE_SUFFIX = ".s4p"
+FIT_NAME = "kx_channel_vf"  # the fitted network's own subcircuit inside the written file
+
+
+class TouchstoneError(ValueError):
+    """A channel file that is refused: missing, garbled, not this channel's kind, or a fit that
+    does not hold it. The message is one line and names the file."""
+
+
+def _fail(path, message):
+    raise TouchstoneError(f"{path}: {message}")
+
+
+# --- reading and the file's own checks -------------------------------------------------------------
+
+def read(path):
+    """The file's 4-port (skrf.Network), ports in the order channel_check.PORTS, 50 Ohm per port,
+    after the checks of the module's text (TouchstoneError on any of them)."""
+    path = Path(path)
+    if not path.is_file():
+        _fail(path, "no such file")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            net = skrf.Network(str(path))
+    except Exception as error:  # the parser's errors are of many kinds
+        first = str(error).strip().splitlines()[0][:120] if str(error).strip() else ""
+        _fail(path, f"not a Touchstone file that scikit-rf can read ({type(error).__name__}: {first})")
+    if net.nports != 4:
+        _fail(path, f"a {net.nports}-port, not the 4-port in_p, in_n, out_p, out_n")
+    if not net.port_names or not any(net.port_names):
+        net.port_names = list(cc.PORTS)
+    if np.any(np.abs(np.imag(net.z0)) > 0) or np.any(np.real(net.z0) <= 0):
+        _fail(path, "its reference impedance is not a positive real one")
+    try:
+        net = cc._in_port_order(net)
+    except ValueError as error:
+        _fail(path, str(error))
+    f = net.f
+    if f[0] > F_LOW_MAX or f[-1] < F_HIGH_MIN:
+        _fail(path, f"covers {f[0] / 1e6:.4g} MHz to {f[-1] / 1e9:.4g} GHz; a 16 Gb/s lane needs "
+                    f"from at most {F_LOW_MAX / 1e6:g} MHz to at least {F_HIGH_MIN / 1e9:g} GHz")
+    band = f <= F_HIGH_MIN
+    band[np.argmax(f > F_HIGH_MIN)] = True  # the step that crosses F_HIGH_MIN counts too
+    step = np.diff(f[band]).max()
+    if step > STEP_MAX:
+        _fail(path, f"a frequency step of {step / 1e6:.4g} MHz below {F_HIGH_MIN / 1e9:g} GHz; at most "
+                    f"{STEP_MAX / 1e6:g} MHz (the through's phase must not turn by half a cycle a step)")
+    sigma = sigma_max(net.s)
+    worst = int(np.argmax(sigma))
+    if sigma[worst] > 1 + PASSIVITY_TOL:
+        _fail(path, f"not passive: largest singular value of S is {sigma[worst]:.6g} at "
+                    f"{f[worst] / 1e9:.6g} GHz, above 1 + {PASSIVITY_TOL:g}")
+    return net
+
+
+def sigma_max(s):
+    """Largest singular value of each S-matrix of s (shape (n, 4, 4))."""
+    return np.linalg.svd(np.asarray(s, complex), compute_uv=False).max(axis=1)
+
+
+# --- delay and gate ---------------------------------------------------------------------------------
+
+def _uniform(f, s, df_max=10e6):
+    """s (complex, at the rising f) on the grid 0, df, ..., f[-1], df the file's smallest step
+    above its first 10 MHz but at most df_max; s(0) is held at its lowest point's value."""
+    upper = f[f >= 10e6]
+    steps = np.diff(upper) if len(upper) > 1 else np.diff(f)
+    df = min(df_max, float(steps.min()))
+    n = int(math.ceil(f[-1] / df))
+    fu = np.arange(n + 1) * (f[-1] / n)
+    return fu, np.interp(fu, f, s.real) + 1j * np.interp(fu, f, s.imag)
+
+
+def front_delay(f, s21, fraction=FRONT_FRACTION):
+    """The time (s) at which the impulse response of the through s21 (at f) first reaches
+    `fraction` of its peak: the transform of s21 on a uniform grid to f[-1] under a half-Hann
+    taper (which keeps the band edge's ringing from reaching ahead of the front), its bulk delay
+    taken out before the interpolation and put back after (as channel_check.predict does)."""
+    f, s21 = np.asarray(f, float), np.asarray(s21, complex)
+    tau = cc.bulk_delay(f, s21)
+    fu, su = _uniform(f, s21 * np.exp(2j * np.pi * f * tau))
+    su = su * np.exp(-2j * np.pi * fu * tau) * 0.5 * (1 + np.cos(np.pi * fu / fu[-1]))
+    pad = 8 * (len(fu) - 1)  # time step 1 / (8 f_top): a quarter of the half-Hann's resolution
+    h = np.fft.irfft(su, pad)
+    t = np.arange(pad) / (pad * fu[1])
+    causal = t < t[-1] / 2  # the second half of the record is negative time
+    peak = np.abs(h[causal]).max()
+    if peak <= 0:
+        raise ValueError("the through is zero")
+    first = int(np.argmax(np.abs(h[causal]) >= fraction * peak))
+    return float(t[first])
+
+
+def top_taper(f, top):
+    """1 up to TAPER_START x top, a half cosine to 0 at top."""
+    f = np.asarray(f, float)
+    x = np.clip((f - TAPER_START * top) / ((1 - TAPER_START) * top), 0.0, 1.0)
+    return 0.5 * (1 + np.cos(np.pi * x))
+
+
+def late_part(f, s, t_gate):
+    """The part of the response s(f) (at the rising frequencies f) that arrives from t_gate on, at
+    the same frequencies, under the top-band taper.
+
+    The impulse response is taken on a uniform grid (channel_check's interpolation) from the
+    tapered s: without the taper, what arrives near t = 0 rings at the band's top frequency for
+    the whole record, past any gate. Every sample before t_gate goes, negative times included
+    (the band-limited spread of what arrives near t = 0), less the record's quiet level first: the
+    slow part of the response, longer than the record (the AC coupling's), folds into a
+    near-constant level over it (its mean over the record's second quarter), and it belongs to the
+    late part. The result is the tapered s less the part before the gate, so below the grid's
+    first step (where the slow part lives) it is s itself less that part's sum."""
+    f, s = np.asarray(f, float), np.asarray(s, complex)
+    tapered = s * top_taper(f, f[-1])
+    fu, su = _uniform(f, tapered)
+    n = len(fu) - 1
+    h = np.fft.irfft(su, 2 * n)
+    dt = 1 / (2 * fu[-1])
+    t = np.arange(2 * n) * dt
+    t = np.where(t >= n * dt, t - 2 * n * dt, t)
+    quiet = (t >= n * dt / 4) & (t < n * dt / 2)
+    level = float(np.mean(h[quiet])) if quiet.any() else 0.0
+    seg = t < t_gate
+    part = np.where(seg, h - level, 0.0)
+    on_grid = np.fft.rfft(part)  # at fu
+    near = np.interp(f, fu, on_grid.real) + 1j * np.interp(f, fu, on_grid.imag)
+    low = f < 2 * fu[1]  # below the grid's second point: the sum itself, not an interpolation
+    if low.any():
+        near[low] = np.exp(-2j * np.pi * np.outer(f[low], t[seg])) @ part[seg]
+    return tapered - near
+
+
+def delay_free(net, line_delay):
+    """The network the fit sees: the transmitter-end block gated at 2 line delays, the lines
+    (line_delay on ports 1 and 2) taken off, made reciprocal (the mean of S and its transpose)."""
+    f = net.f
+    s = net.s.copy()
+    for j in (0, 1):
+        for k in (0, 1):
+            s[:, j, k] = late_part(f, s[:, j, k], 2 * line_delay)
+    cut = float(np.abs(s[:, :2, :2] - net.s[:, :2, :2]).max())
+    d = np.array([line_delay, line_delay, 0.0, 0.0])
+    s = s * np.exp(2j * np.pi * f[:, None, None] * (d[None, :, None] + d[None, None, :]))
+    s = 0.5 * (s + np.transpose(s, (0, 2, 1)))
+    flat = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s, z0=cc.Z0, name="delay_free",
+                        port_names=list(cc.PORTS))
+    return flat, cut
+
+
+def with_lines(f, s_flat, line_delay):
+    """The 4-port of the delay-free s_flat (at f) with the lines put back on ports 1 and 2."""
+    d = np.array([line_delay, line_delay, 0.0, 0.0])
+    return cc.network(f, s_flat * np.exp(-2j * np.pi * f[:, None, None] * (d[None, :, None] + d[None, None, :])))
+
+
+# --- the fit ---------------------------------------------------------------------------------------
+
+def model_s(vf, f):
+    """The fitted S-matrices (n, 4, 4) at the frequencies f."""
+    s = np.zeros((len(f), 4, 4), complex)
+    for i in range(4):
+        for j in range(4):
+            s[:, i, j] = vf.get_model_response(i, j, f)
+    return s
+
+
+# --- passivity ------------------------------------------------------------------------------------
+# scikit-rf's passivity_enforce samples the model on a linear grid from 0 Hz (200 to a few thousand
+# points to beyond the top frequency), so the residues of the AC coupling's poles (tens of kHz)
+# are barely seen by it: on the bench channel it left the fit at a singular value of 6e3 near
+# 1 Hz. It is tried first; when it fails, enforce_passivity below does the same kind of
+# enforcement (singular-value perturbation of the residues and constants, the least change to
+# the fitted responses at the fit's frequencies) on a grid that is logarithmic to 1 GHz and linear
+# above, with the violation bands of passivity_test sampled as well.
+
+def _basis(poles, f):
+    """Real basis of one response: S(f) = basis @ x, x = the residues (real poles: their value;
+    complex pairs: real and imaginary parts) and the constant, in scikit-rf's pole-residue form."""
+    s = 2j * np.pi * np.asarray(f, float)[:, None]
+    cols = []
+    for pole in poles:
+        if np.imag(pole) == 0.0:
+            cols.append(1 / (s - pole))
+        else:
+            cols.append(1 / (s - pole) + 1 / (s - np.conj(pole)))
+            cols.append(1j / (s - pole) - 1j / (s - np.conj(pole)))
+    cols.append(np.ones_like(s))
+    return np.hstack(cols)
+
+
+def _coefficients(vf):
+    """x (10 x M): the upper triangle's responses (j <= k) as real coefficient vectors."""
+    rows = []
+    for j in range(4):
+        for k in range(j, 4):
+            r = vf.residues[4 * j + k]
+            x = []
+            for pole, res in zip(vf.poles, r):
+                x += [res.real] if np.imag(pole) == 0.0 else [res.real, res.imag]
+            rows.append(x + [vf.constant_coeff[4 * j + k].real])
+    return np.array(rows)
+
+
+def _set_coefficients(vf, x):
+    """Write x back into vf (both triangles: the model stays reciprocal)."""
+    pairs = [(j, k) for j in range(4) for k in range(j, 4)]
+    for (j, k), row in zip(pairs, x):
+        res, at = [], 0
+        for pole in vf.poles:
+            if np.imag(pole) == 0.0:
+                res.append(complex(row[at], 0.0))
+                at += 1
+            else:
+                res.append(complex(row[at], row[at + 1]))
+                at += 2
+        for a, b in ((j, k), (k, j)):
+            vf.residues[4 * a + b] = res
+            vf.constant_coeff[4 * a + b] = row[at]
+
+
+def _check_grid(vf, top):
+    """Where passivity is checked and enforced: log to 1 GHz, linear to 10 x top, and passivity_test's
+    violation bands (an unbounded one over three decades from its start)."""
+    parts = [np.logspace(0, 9, 361), np.linspace(1e9, 10 * top, 4000)]
+    for a, b in vf.passivity_test():
+        b = 1e3 * max(a, 1.0) if not math.isfinite(b) else b
+        parts.append(np.geomspace(max(a, 1.0), b, 50) if b > 10 * max(a, 1.0) else np.linspace(a, b, 50))
+    return np.unique(np.concatenate(parts))
+
+
+OUT_REAL = (2.0, 5.0)            # real poles added for the enforcement, in units of the top frequency
+OUT_PAIRS = (1.3, 1.7, 2.2, 3.0, 4.5, 7.0)  # complex pairs added (imaginary parts), damping OUT_DAMPING
+OUT_DAMPING = 0.3
+OUT_WEIGHT = 0.01                # the charge on a change above the band, against one inside it
+
+
+def enforce_passivity(vf, fit_f, margin=1e-4, rounds=30, log=None):
+    """Make the model's largest singular value at most 1 - margin on _check_grid by perturbing its
+    residues and constants, the least-squares change of the 16 responses over fit_f; True when
+    passivity_test then finds no violation band."""
+    top = float(np.max(fit_f))
+    # Poles above the band, with no residue to start with: the freedom to bend the model out of
+    # band (where the violations of a fit usually sit) at little cost inside it.
+    extra = [-2 * np.pi * top * k for k in OUT_REAL] + [2 * np.pi * top * k * (-OUT_DAMPING + 1j) for k in OUT_PAIRS]
+    vf.poles = np.concatenate([vf.poles, np.array(extra, complex)])
+    vf.residues = np.hstack([vf.residues, np.zeros((len(vf.residues), len(extra)), complex)])
+    phi_fit = _basis(vf.poles, fit_f)
+    scale = np.linalg.norm(phi_fit, axis=0)  # columns to unit norm over the fit's frequencies:
+    phi_fit = phi_fit / scale                # residues of kHz and of 50 GHz poles differ by 1e6
+    # The change is also charged, less, above the band, so that the added poles bend the model
+    # there no more than the violations need.
+    phi_out = _basis(vf.poles, np.linspace(top, 10 * top, 400)) / scale
+    q = (phi_fit.conj().T @ phi_fit).real + OUT_WEIGHT * (phi_out.conj().T @ phi_out).real
+    q = q + 1e-9 * np.trace(q) / len(q) * np.eye(len(q))
+    pairs = [(j, k) for j in range(4) for k in range(j, 4)]
+    weight = np.array([1.0 if j == k else 2.0 for j, k in pairs])  # an off-diagonal pair is two responses
+    for _ in range(rounds):
+        grid = _check_grid(vf, top)
+        s = model_s(vf, grid)
+        u, sig, vh = np.linalg.svd(s)
+        bad = np.argwhere(sig > 1 - margin / 10)
+        if log:
+            log(f"enforce: largest singular value {sig.max():.6f} at {grid[np.argmax(sig.max(axis=1))]:.4g} Hz, "
+                f"{len(bad)} samples above 1 - {margin / 10:g}")
+        if len(bad) == 0:
+            break
+        phi = _basis(vf.poles, grid[bad[:, 0]]) / scale
+        rows, rhs = [], []
+        for (m, i), basis in zip(bad, phi):
+            uu, vv = u[m][:, i], vh[m][i].conj()
+            row = []
+            for j, k in pairs:
+                c = np.conj(uu[j]) * vv[k] + (np.conj(uu[k]) * vv[j] if j != k else 0.0)
+                row.append((c * basis).real)
+            rows.append(np.concatenate(row))
+            rhs.append((1 - margin) - sig[m, i])
+        g, h = np.array(rows), np.array(rhs)
+        # least change with the violations pushed to the margin: minimise
+        #   sum_p w_p dx_p' Q dx_p + mu |G dx - h|^2,  mu large against Q (the constraints rule)
+        big = np.kron(np.diag(weight), q)
+        mu = 1e3 * np.trace(big) / np.trace(g.T @ g)
+        dx = np.linalg.solve(big + mu * (g.T @ g), mu * (g.T @ h)).reshape(len(pairs), len(q)) / scale
+        _set_coefficients(vf, _coefficients(vf) + dx)
+    return len(vf.passivity_test()) == 0 and sigma_max(model_s(vf, _check_grid(vf, top))).max() <= 1.0
+
+
+LANE_BLOCKS = ([2, 3], [0, 1, 2, 3]), ([0, 1], [2, 3])  # (rows, columns): receiver-end rows, through back
+
+
+def lane_error(vf):
+    """rms error (get_rms_error's measure) over the through and receiver-end responses."""
+    return float(math.sqrt(sum(vf.get_rms_error(rows, cols) ** 2 for rows, cols in LANE_BLOCKS)))
+
+
+def _make_passive(vf, fit_f):
+    """(vf made passive or as it was, note) or (None, reason): passivity_test first; a model with
+    violation bands goes to scikit-rf's passivity_enforce, and when that does not give a passive
+    model within the error bounds, to enforce_passivity."""
+    bands = vf.passivity_test()
+    top = float(np.max(fit_f))
+    if len(bands) == 0 and sigma_max(model_s(vf, _check_grid(vf, top))).max() <= 1.0:
+        return vf, "passive as fitted (passivity_test: no violation band)"
+    where = ", ".join(f"{a / 1e9:.4g}-{b / 1e9:.4g} GHz" for a, b in bands[:3]) + (" ..." if len(bands) > 3 else "")
+    trial = copy.deepcopy(vf)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        trial.passivity_enforce(n_samples=400, f_max=top)
+    if (len(trial.passivity_test()) == 0 and trial.get_rms_error() <= RMS_MAX and lane_error(trial) <= RMS_LANE_MAX
+            and sigma_max(model_s(trial, _check_grid(trial, top))).max() <= 1.0):
+        return trial, f"made passive by scikit-rf's passivity_enforce (violation bands before: {where}); passivity_test passes"
+    trial = copy.deepcopy(vf)
+    if not enforce_passivity(trial, fit_f):
+        return None, f"not passive ({where}) and could not be made so"
+    if trial.get_rms_error() > RMS_MAX or lane_error(trial) > RMS_LANE_MAX:
+        return None, (f"made passive only at an rms error of {trial.get_rms_error():.3g} (through and receiver end "
+                      f"{lane_error(trial):.3g})")
+    return trial, (f"made passive by residue perturbation (kascaderx.touchstone.enforce_passivity, "
+                   f"{len(OUT_REAL) + len(OUT_PAIRS)} poles added above the band; violation bands before: {where}; "
+                   "scikit-rf's passivity_enforce did not hold the fit); passivity_test passes")
+
+
+def fit(flat, path="channel"):
+    """VectorFitting of the delay-free network by the pole ladder, each rung made passive if it is
+    not; the first rung within both error bounds once passive is taken: (vf, complex pairs, rms
+    error, through and receiver-end rms error, passivity note). TouchstoneError when none is."""
+    f = flat.f
+    keep = np.union1d(np.flatnonzero(f < 10e6),
+                      np.unique(np.round(np.linspace(0, len(f) - 1, FIT_POINTS)).astype(int)))
+    tried = []
+    for pairs in POLE_LADDER:
+        vf = VectorFitting(flat[keep])
+        vf.max_iterations = 50
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")  # convergence is judged by the error below
+            vf.vector_fit(n_poles_real=REAL_POLES, n_poles_cmplx=pairs, init_pole_spacing="lin")
+        vf.network = flat
+        rms, lane = float(vf.get_rms_error()), lane_error(vf)
+        if not (math.isfinite(rms) and math.isfinite(lane)) or rms > RMS_MAX or lane > RMS_LANE_MAX:
+            tried.append(f"{pairs} pairs: rms {rms:.3g} ({lane:.3g})")
+            continue
+        passive, note = _make_passive(vf, f[keep])
+        if passive is None:
+            tried.append(f"{pairs} pairs: {note}")
+            continue
+        return passive, pairs, float(passive.get_rms_error()), lane_error(passive), note
+    _fail(path, f"no passive fit within rms error {RMS_MAX:g} (through and receiver end {RMS_LANE_MAX:g}): "
+                + "; ".join(tried))
+
+
+# --- the subcircuit --------------------------------------------------------------------------------
+
+def _fit_netlist(vf):
+    """scikit-rf's SPICE subcircuit of the fit (ports p1..p4 = in_p, in_n, out_p, out_n)."""
+    with tempfile.TemporaryDirectory() as tmp:
+        part = Path(tmp) / "fit.sp"
+        vf.write_spice_subcircuit_s(str(part), fitted_model_name=FIT_NAME)
+        return part.read_text()
+
+
+def subcircuit_text(source, figures, fit_netlist):
+    """The written file: header, the fitted network, and `channel` with its lines."""
+    td = figures["line_delay_ps"]
+    head = [
+        "* channel: a user's channel fitted from a Touchstone file (generated file, do not edit:",
+        "*   written by kascaderx/touchstone.py, `python -m kascaderx.touchstone FILE --out DIR`)",
+        f"* source       {source}",
+        f"* source sha256 {figures['source_sha256']}",
+        "* .subckt channel in_p in_n out_p out_n (transmitter end in_p, in_n; receiver end, the pads, out_p, out_n)",
+        "*",
+        f"* fit          scikit-rf VectorFitting, {figures['real_poles']} real poles and {figures['complex_pairs']} complex pole pairs"
+        f" ({figures['model_order']} poles), rms error {figures['rms_error']:.3g} over the 16 responses",
+        f"*              (bound {RMS_MAX:g}); through and receiver-end block alone {figures['rms_error_lane']:.3g}",
+    ] + ["* passivity    " + line if k == 0 else "*              " + line
+         for k, line in enumerate(textwrap.wrap(figures["passivity"], 84))] + [
+        f"* bulk delay   {figures['bulk_delay_ps']:.2f} ps (slope of the differential through's phase to 8 GHz)",
+        f"* line delay   {td:.2f} ps: the front of the through's impulse response less one period of the",
+        "*              top frequency (a causal remainder for the fit; see kascaderx/touchstone.py)",
+        "*",
+        f"* Where the delay sits: two lossless 50 Ohm lines (T elements, TD = {td:.2f} ps), one on in_p and",
+        "* one on in_n, between the ports and the fitted network; the receiver end (out_p, out_n) is the",
+        "* fitted network's own. What that does to the reflections: the receiver-end reflections and the",
+        "* through are the file's (to the fit's error). The transmitter-end reflections (in_p and in_n",
+        f"* among themselves) are the file's from {2 * td:.2f} ps (two line delays) on: the part before that",
+        "* (the transmitter end's own discontinuities and the line up to about its far end) was cut before",
+        f"* the fit, at most {figures['tx_reflection_cut']:.3g} in |S|. A matched 50 Ohm-per-side source (the bench's, the lane's)",
+        "* absorbs what returns to the transmitter end, so the received waveform does not depend on it.",
+        "*",
+        "* Check against the source file (kascaderx.touchstone):",
+        f"*   differential insertion loss at 8 GHz: file {figures['loss_8g_db_file']:.4f} dB, fit {figures['loss_8g_db_fit']:.4f} dB"
+        f" (bound {LOSS_DIFF_MAX:g} dB apart)",
+        f"*   pulse: ngspice transient of this file (50 Ohm a side source, 50 Ohm loads) against the file's",
+        f"*   FFT prediction: largest difference {figures['pulse_error_pct']:.4f} % of the peak (bound {PULSE_ERROR_MAX:g} %),",
+        f"*   peak {figures['pulse_peak_mv']:.3f} mV, delay {figures['delay_ps']:.3f} ps",
+        "",
+    ]
+    body = [line for line in fit_netlist.splitlines()]
+    tail = [
+        "",
+        "* the channel: the lines at the transmitter end, then the fitted network",
+        ".subckt channel in_p in_n out_p out_n",
+        f"tlp in_p 0 lp 0 z0=50 td={td:.6g}p",
+        f"tln in_n 0 ln 0 z0=50 td={td:.6g}p",
+        f"xfit lp ln out_p out_n {FIT_NAME}",
+        ".ends channel",
+        "",
+    ]
+    return "\n".join(head + body + tail)
+
+
+# --- the transient check ---------------------------------------------------------------------------
+
+def tran_deck(subckt):
+    """channel_check's pulse deck (its source, loads, step and records) around `subckt`."""
+    lines = ["* kascaderx touchstone fit: one-bit pulse, 50 Ohm per side into 50 Ohm per side",
+             f".include {subckt}", "xch in_p in_n out_p out_n channel",
+             "rsp sp in_p 50", "rsn sn in_n 50", "rlp out_p 0 50", "rln out_n 0 50",
+             f"vsp sp 0 pwl({cc.PULSE.format(a=0.3)})", f"vsn sn 0 pwl({cc.PULSE.format(a=-0.3)})", ".control",
+             "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "option noinit",
+             f"tran 0.5p {cc.T_STOP:g} 0 0.5p", "let vin = v(sp)-v(sn)", "let vout = v(out_p)-v(out_n)",
+             "wrdata channel_tran.txt vin vout", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(subckt, folder):
+    """The pulse transient of `subckt` in folder: (t, vin, vout) after checking it reached its end."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / "channel_tran.sp"
+    deck.write_text(tran_deck(Path(subckt).resolve()))
+    run = types.SimpleNamespace(env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    runenv.ngspice(deck, run, folder / "channel_tran.log")
+    t, vin, vout = cc.read_tran(folder / "channel_tran.txt")
+    if t[-1] < cc.T_STOP * (1 - 1e-9):
+        raise cc.ChannelRunError(f"the transient stopped at {t[-1]:.6g} s, not {cc.T_STOP:.6g} s")
+    return t, vin, vout
+
+
+# --- the whole job ---------------------------------------------------------------------------------
+
+def convert(path, folder, transient=True):
+    """Fit the Touchstone file `path` and write folder/<stem>_fit.sp; (its path, the figures).
+    transient=False leaves out the ngspice pulse check (and then writes nothing)."""
+    path = Path(path)
+    net = read(path)
+    f = net.f
+    fd, s21 = cc.differential_s21(net)
+    try:
+        bulk = cc.bulk_delay(fd, s21)
+        front = front_delay(fd, s21)
+    except ValueError as error:
+        _fail(path, str(error))
+    guard = 1 / f[-1]
+    line = max(0.0, min(bulk, front - guard))
+    flat, cut = delay_free(net, line)
+    vf, pairs, rms, lane_err, note = fit(flat, path)
+    s_fit = model_s(vf, f)
+    fitted = with_lines(f, s_fit, line)
+    loss_file = cc.loss_db(fd, s21)
+    ffit, s21_fit = cc.differential_s21(fitted)
+    loss_fit = cc.loss_db(ffit, s21_fit)
+    figures = {
+        "source_sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
+        "f_min_hz": float(f[0]), "f_max_hz": float(f[-1]), "points": len(f),
+        "sigma_max_file": float(sigma_max(net.s).max()),
+        "bulk_delay_ps": bulk * 1e12, "front_ps": front * 1e12, "line_delay_ps": line * 1e12,
+        "tx_reflection_cut": cut,
+        "real_poles": REAL_POLES, "complex_pairs": pairs, "model_order": REAL_POLES + 2 * pairs,
+        "rms_error": rms, "rms_error_lane": lane_err, "passivity": note,
+        "sigma_max_fit": float(sigma_max(s_fit).max()),
+        "loss_8g_db_file": loss_file, "loss_8g_db_fit": loss_fit, "loss_8g_diff_db": loss_fit - loss_file,
+    }
+    if abs(loss_fit - loss_file) > LOSS_DIFF_MAX:
+        _fail(path, f"the fit's loss at 8 GHz is {loss_fit:.4f} dB against the file's {loss_file:.4f} dB, "
+                    f"more than {LOSS_DIFF_MAX:g} dB apart")
+    if not transient:
+        return None, figures
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    final = folder / f"{path.stem}_fit.sp"
+    fit_netlist = _fit_netlist(vf)
+    handle, temp = tempfile.mkstemp(prefix=f".{final.name}.", suffix=".tmp", dir=folder)
+    os.close(handle)
+    temp = Path(temp)
+    work = Path(tempfile.mkdtemp(prefix=f"{final.stem}_check.", dir=folder))
+    pending = dict(figures, pulse_error_pct=float("nan"), pulse_peak_mv=float("nan"), delay_ps=float("nan"))
+    try:
+        temp.write_text(subcircuit_text(path.resolve(), pending, fit_netlist))
+        try:
+            t, vin, vout = simulate(temp, work)
+        except (runenv.SetupError, cc.ChannelRunError, ValueError, OSError) as error:
+            _fail(path, f"the fit's transient failed ({' '.join(str(error).split())}); deck and log kept in {work}")
+        try:
+            check = cc.check_network(net, t, vin, vout)
+        except ValueError as error:
+            _fail(path, f"the fit's pulse cannot be checked: {error}")
+        figures.update(pulse_error_pct=check["pulse_error_pct"], pulse_peak_mv=check["peak_v"] * 1e3,
+                       delay_ps=check["delay_ps"])
+        if check["pulse_error_pct"] > PULSE_ERROR_MAX:
+            _fail(path, f"the fit's pulse is {check['pulse_error_pct']:.3g} % of its peak from the file's, "
+                        f"above {PULSE_ERROR_MAX:g} %; deck and log kept in {work}")
+        temp.write_text(subcircuit_text(path.resolve(), figures, fit_netlist))
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(temp, 0o666 & ~umask)  # mkstemp's file is the owner's alone
+        os.replace(temp, final)
+        shutil.rmtree(work, ignore_errors=True)
+    finally:
+        temp.unlink(missing_ok=True)
+    return final, figures
+
+
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+channel((?:\s+[^\s=]+)*)\s*$", re.IGNORECASE)
+
+
+def check_subcircuit(path):
+    """path if it is a SPICE file defining `.subckt channel` with four ports, else TouchstoneError."""
+    path = Path(path)
+    if not path.is_file():
+        _fail(path, "no such file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        _fail(path, f"cannot be read as text ({type(error).__name__})")
+    found = [m.group(1).split() for m in map(SUBCKT_LINE.match, text.splitlines()) if m]
+    if not found:
+        _fail(path, "defines no `.subckt channel` (ports in_p in_n out_p out_n)")
+    if len(found) > 1:
+        _fail(path, f"defines `.subckt channel` {len(found)} times")
+    if len(found[0]) != 4:
+        _fail(path, f"its `.subckt channel` has {len(found[0])} ports ({' '.join(found[0])}), not 4 "
+                    "(in_p in_n out_p out_n)")
+    return path
+
+
+def channel_subcircuit(path, folder):
+    """A SPICE subcircuit file (`.subckt channel in_p in_n out_p out_n`) for the channel given as
+    path: a .sp, .cir or .lib subcircuit is checked and passed through; a .s4p Touchstone file is
+    fitted into folder (convert); anything else is refused (TouchstoneError)."""
+    path = Path(path)
+    suffix = path.suffix.lower()
+    if suffix in SUBCKT_SUFFIXES:
+        return check_subcircuit(path).resolve()
+    if suffix == TOUCHSTONE_SUFFIX:
+        return convert(path, folder)[0]
+    _fail(path, f"not a channel file: a SPICE subcircuit ({', '.join(SUBCKT_SUFFIXES)}) or a 4-port "
+                f"Touchstone file ({TOUCHSTONE_SUFFIX}) is needed")
+
+
+FIGURE_FORMATS = (
+    ("f_min_hz", "{:.6g}"), ("f_max_hz", "{:.6g}"), ("points", "{}"), ("sigma_max_file", "{:.6f}"),
+    ("bulk_delay_ps", "{:.3f}"), ("front_ps", "{:.3f}"), ("line_delay_ps", "{:.3f}"),
+    ("tx_reflection_cut", "{:.4g}"), ("complex_pairs", "{}"), ("model_order", "{}"),
+    ("rms_error", "{:.4g}"), ("rms_error_lane", "{:.4g}"), ("sigma_max_fit", "{:.6f}"),
+    ("loss_8g_db_file", "{:.4f}"), ("loss_8g_db_fit", "{:.4f}"), ("loss_8g_diff_db", "{:.4f}"),
+    ("pulse_error_pct", "{:.4f}"), ("pulse_peak_mv", "{:.3f}"), ("delay_ps", "{:.3f}"),
+)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("file", help="the channel's 4-port Touchstone file (.s4p)")
+    parser.add_argument("--out", required=True, help="folder for the fitted subcircuit")
+    args = parser.parse_args(argv)
+    try:
+        out, figures = convert(args.file, args.out)
+    except TouchstoneError as error:
+        print(f"touchstone: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    for name, form in FIGURE_FORMATS:
+        print(f"{name} = {form.format(figures[name])}")
+    print(f"passivity = {figures['passivity']}")
+    print(f"subcircuit = {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
