@@ -98,6 +98,7 @@ FRONT_FRACTION = 0.01   # the impulse's front: first reaches this fraction of it
 TAPER_START = 0.8       # the transmitter-end gate's taper: from this fraction of the top frequency
 FIT_POINTS = 500        # frequencies handed to the fit above 10 MHz (the error is taken on all)
 REAL_POLES = 2
+FIT_CONSTANT = True      # the constant term (S at high frequency) is fitted
 POLE_LADDER = (10, 20, 30, 40)  # complex pole pairs tried in turn
 RMS_MAX = 2e-3          # rms error bound of the fit over the 16 responses (get_rms_error)
 RMS_LANE_MAX = 1e-3     # and over the 12 that the received signal sees (through and receiver end)
@@ -338,57 +339,69 @@ def _check_grid(vf, top):
 OUT_REAL = (2.0, 5.0)            # real poles added for the enforcement, in units of the top frequency
 OUT_PAIRS = (1.3, 1.7, 2.2, 3.0, 4.5, 7.0)  # complex pairs added (imaginary parts), damping OUT_DAMPING
 OUT_DAMPING = 0.3
-OUT_WEIGHT = 0.01                # the charge on a change above the band, against one inside it
+RX_PAIRS = ((2, 2), (2, 3), (3, 3))  # the receiver-end block (0-based ports)
+UPPER_PAIRS = tuple((j, k) for j in range(4) for k in range(j, 4))
+D_MAX = 0.98                     # largest receiver-end constant (reflection far above the band)
+OUT_WEIGHT_RX = 0.01             # the charge on a change above the band against one inside it: pads
+OUT_WEIGHT_REST = 0.01           # and the through and transmitter end
 
 
-def enforce_passivity(vf, fit_f, margin=1e-4, rounds=30, log=None):
+def enforce_passivity(vf, fit_f, margin=1e-4, rounds=20, log=None):
     """Make the model's largest singular value at most 1 - margin on _check_grid by perturbing its
-    residues and constants, the least-squares change of the 16 responses over fit_f; True when
-    passivity_test then finds no violation band."""
+    residues and constants (each response with its transpose: the model stays reciprocal), the
+    least-squares change over fit_f; True when passivity_test then finds no violation band.
+
+    A fit's violations sit above the band, in the reflections at the pads; there the change is
+    charged lightly for the receiver-end block and heavily for the rest: a through bent out of
+    band would reach the transient (the bench's source edges have content there that the file
+    does not describe)."""
     top = float(np.max(fit_f))
     # Poles above the band, with no residue to start with: the freedom to bend the model out of
-    # band (where the violations of a fit usually sit) at little cost inside it.
+    # band at little cost inside it.
     extra = [-2 * np.pi * top * k for k in OUT_REAL] + [2 * np.pi * top * k * (-OUT_DAMPING + 1j) for k in OUT_PAIRS]
     vf.poles = np.concatenate([vf.poles, np.array(extra, complex)])
     vf.residues = np.hstack([vf.residues, np.zeros((len(vf.residues), len(extra)), complex)])
     phi_fit = _basis(vf.poles, fit_f)
     scale = np.linalg.norm(phi_fit, axis=0)  # columns to unit norm over the fit's frequencies:
     phi_fit = phi_fit / scale                # residues of kHz and of 50 GHz poles differ by 1e6
-    # The change is also charged, less, above the band, so that the added poles bend the model
-    # there no more than the violations need.
     phi_out = _basis(vf.poles, np.linspace(top, 10 * top, 400)) / scale
-    q = (phi_fit.conj().T @ phi_fit).real + OUT_WEIGHT * (phi_out.conj().T @ phi_out).real
-    q = q + 1e-9 * np.trace(q) / len(q) * np.eye(len(q))
-    pairs = [(j, k) for j in range(4) for k in range(j, 4)]
-    weight = np.array([1.0 if j == k else 2.0 for j, k in pairs])  # an off-diagonal pair is two responses
+    q_in = (phi_fit.conj().T @ phi_fit).real
+    q_out = (phi_out.conj().T @ phi_out).real
+    ridge = 1e-9 * np.trace(q_in) / len(q_in) * np.eye(len(q_in))
+    pairs = UPPER_PAIRS
+    blocks = []
+    for j, k in pairs:
+        w = 1.0 if j == k else 2.0  # an off-diagonal pair is two responses
+        out = OUT_WEIGHT_RX if (j, k) in RX_PAIRS else OUT_WEIGHT_REST
+        blocks.append(w * (q_in + out * q_out + ridge))
+    big = np.zeros((len(pairs) * len(q_in),) * 2)
+    for p, block in enumerate(blocks):
+        big[p * len(q_in):(p + 1) * len(q_in), p * len(q_in):(p + 1) * len(q_in)] = block
+    jj = np.array([j for j, _ in pairs])
+    kk = np.array([k for _, k in pairs])
     for _ in range(rounds):
         grid = _check_grid(vf, top)
-        s = model_s(vf, grid)
-        u, sig, vh = np.linalg.svd(s)
+        u, sig, vh = np.linalg.svd(model_s(vf, grid))
         bad = np.argwhere(sig > 1 - margin / 10)
         if log:
             log(f"enforce: largest singular value {sig.max():.6f} at {grid[np.argmax(sig.max(axis=1))]:.4g} Hz, "
                 f"{len(bad)} samples above 1 - {margin / 10:g}")
         if len(bad) == 0:
-            break
-        phi = _basis(vf.poles, grid[bad[:, 0]]) / scale
-        rows, rhs = [], []
-        for (m, i), basis in zip(bad, phi):
-            uu, vv = u[m][:, i], vh[m][i].conj()
-            row = []
-            for j, k in pairs:
-                c = np.conj(uu[j]) * vv[k] + (np.conj(uu[k]) * vv[j] if j != k else 0.0)
-                row.append((c * basis).real)
-            rows.append(np.concatenate(row))
-            rhs.append((1 - margin) - sig[m, i])
-        g, h = np.array(rows), np.array(rhs)
+            return len(vf.passivity_test()) == 0
+        phi = _basis(vf.poles, grid[bad[:, 0]]) / scale          # (n_bad, M)
+        uu = u[bad[:, 0], :, bad[:, 1]]                           # (n_bad, 4): left singular vectors
+        vv = vh[bad[:, 0], bad[:, 1], :].conj()                   # (n_bad, 4): right singular vectors
+        c = np.conj(uu[:, jj]) * vv[:, kk] + np.where(jj != kk, np.conj(uu[:, kk]) * vv[:, jj], 0.0)
+        g = (c[:, :, None] * phi[:, None, :]).real.reshape(len(bad), -1)
+        h = (1 - margin) - sig[bad[:, 0], bad[:, 1]]
         # least change with the violations pushed to the margin: minimise
-        #   sum_p w_p dx_p' Q dx_p + mu |G dx - h|^2,  mu large against Q (the constraints rule)
-        big = np.kron(np.diag(weight), q)
+        #   sum_p dx_p' Q_p dx_p + mu |G dx - h|^2,  mu large against Q (the constraints rule)
         mu = 1e3 * np.trace(big) / np.trace(g.T @ g)
-        dx = np.linalg.solve(big + mu * (g.T @ g), mu * (g.T @ h)).reshape(len(pairs), len(q)) / scale
+        dx = np.linalg.solve(big + mu * (g.T @ g), mu * (g.T @ h)).reshape(len(pairs), len(q_in)) / scale
         _set_coefficients(vf, _coefficients(vf) + dx)
-    return len(vf.passivity_test()) == 0 and sigma_max(model_s(vf, _check_grid(vf, top))).max() <= 1.0
+        if vf.network is not None and vf.get_rms_error() > 2 * RMS_MAX:
+            return False  # gone too far from the fit to be taken
+    return False
 
 
 LANE_BLOCKS = ([2, 3], [0, 1, 2, 3]), ([0, 1], [2, 3])  # (rows, columns): receiver-end rows, through back
@@ -411,7 +424,7 @@ def _make_passive(vf, fit_f):
     trial = copy.deepcopy(vf)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
-        trial.passivity_enforce(n_samples=400, f_max=top)
+        trial.passivity_enforce(n_samples=200, f_max=top)
     if (len(trial.passivity_test()) == 0 and trial.get_rms_error() <= RMS_MAX and lane_error(trial) <= RMS_LANE_MAX
             and sigma_max(model_s(trial, _check_grid(trial, top))).max() <= 1.0):
         return trial, f"made passive by scikit-rf's passivity_enforce (violation bands before: {where}); passivity_test passes"
@@ -426,21 +439,42 @@ def _make_passive(vf, fit_f):
                    "scikit-rf's passivity_enforce did not hold the fit); passivity_test passes")
 
 
-def fit(flat, path="channel"):
-    """VectorFitting of the delay-free network by the pole ladder, each rung made passive if it is
-    not; the first rung within both error bounds once passive is taken: (vf, complex pairs, rms
-    error, through and receiver-end rms error, passivity note). TouchstoneError when none is."""
+def refit_constants(vf, fit_f):
+    """Solve the residues again (poles kept) with the constants set: zero for the through and the
+    transmitter-end responses, the fitted one clipped to +-D_MAX for the receiver-end block.
+
+    A constant is the model's response far above the band. In the through it passes the
+    source's edges straight through the lines ahead of the response (the bench channel's first
+    fit had -0.008: a 2 % precursor in the transient), and a receiver-end reflection of magnitude
+    above 1 there is an active model (the same fit had -1.07 in S33, the pad capacitance's
+    reflection still rising at the top of the file). Inside the band the poles take up what the
+    constants held."""
+    phi = _basis(vf.poles, fit_f)[:, :-1]
+    a = np.vstack([phi.real, phi.imag])
+    x = _coefficients(vf)
+    s = vf.network.s[np.searchsorted(vf.network.f, fit_f)]
+    for p, (j, k) in enumerate(UPPER_PAIRS):
+        d = float(np.clip(x[p, -1], -D_MAX, D_MAX)) if (j, k) in RX_PAIRS else 0.0
+        target = 0.5 * (s[:, j, k] + s[:, k, j]) - d
+        x[p, :-1] = np.linalg.lstsq(a, np.concatenate([target.real, target.imag]), rcond=None)[0]
+        x[p, -1] = d
+    _set_coefficients(vf, x)
+
+
+def candidates(flat, tried):
+    """VectorFitting of the delay-free network by the pole ladder: yields (vf, complex pairs, rms
+    error, through and receiver-end rms error, passivity note) for each rung that is within both
+    error bounds and passive (as fitted or once made so); what a rung failed on goes to tried."""
     f = flat.f
-    keep = np.union1d(np.flatnonzero(f < 10e6),
-                      np.unique(np.round(np.linspace(0, len(f) - 1, FIT_POINTS)).astype(int)))
-    tried = []
+    keep = fit_points(f)
     for pairs in POLE_LADDER:
         vf = VectorFitting(flat[keep])
         vf.max_iterations = 50
         with warnings.catch_warnings():
             warnings.simplefilter("ignore")  # convergence is judged by the error below
-            vf.vector_fit(n_poles_real=REAL_POLES, n_poles_cmplx=pairs, init_pole_spacing="lin")
+            vf.vector_fit(n_poles_real=REAL_POLES, n_poles_cmplx=pairs, init_pole_spacing="lin", fit_constant=FIT_CONSTANT)
         vf.network = flat
+        refit_constants(vf, f[keep])
         rms, lane = float(vf.get_rms_error()), lane_error(vf)
         if not (math.isfinite(rms) and math.isfinite(lane)) or rms > RMS_MAX or lane > RMS_LANE_MAX:
             tried.append(f"{pairs} pairs: rms {rms:.3g} ({lane:.3g})")
@@ -449,19 +483,38 @@ def fit(flat, path="channel"):
         if passive is None:
             tried.append(f"{pairs} pairs: {note}")
             continue
-        return passive, pairs, float(passive.get_rms_error()), lane_error(passive), note
-    _fail(path, f"no passive fit within rms error {RMS_MAX:g} (through and receiver end {RMS_LANE_MAX:g}): "
-                + "; ".join(tried))
+        yield passive, pairs, float(passive.get_rms_error()), lane_error(passive), note
+
+
+def fit_points(f):
+    """Indices of the frequencies handed to the fit: all below 10 MHz, FIT_POINTS evenly by index."""
+    return np.union1d(np.flatnonzero(f < 10e6), np.unique(np.round(np.linspace(0, len(f) - 1, FIT_POINTS)).astype(int)))
 
 
 # --- the subcircuit --------------------------------------------------------------------------------
 
+RESISTOR = re.compile(r"^(R\S+) (\S+) (\S+) (\S+)$")
+
+
 def _fit_netlist(vf):
-    """scikit-rf's SPICE subcircuit of the fit (ports p1..p4 = in_p, in_n, out_p, out_n)."""
+    """scikit-rf's SPICE subcircuit of the fit (ports p1..p4 = in_p, in_n, out_p, out_n), each
+    resistor written as the conductance it is (a G element across its own nodes): the writer's
+    states sit on 1 F, so a pole of more than 160 GHz of real part has a resistor below 1e-12 Ohm,
+    which ngspice raises to 1e-12 Ohm (a wrong pole: 1.7 % of through at every frequency on the
+    bench channel's fit)."""
     with tempfile.TemporaryDirectory() as tmp:
         part = Path(tmp) / "fit.sp"
         vf.write_spice_subcircuit_s(str(part), fitted_model_name=FIT_NAME)
-        return part.read_text()
+        lines = part.read_text().splitlines()
+    out = []
+    for line in lines:
+        m = RESISTOR.match(line)
+        if m and float(m.group(4)) != 0:
+            name, a, b, value = m.groups()
+            out.append(f"G{name} {a} {b} {a} {b} {1 / float(value)!r}")
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def subcircuit_text(source, figures, fit_netlist):
@@ -547,7 +600,8 @@ def simulate(subckt, folder):
 
 def convert(path, folder, transient=True):
     """Fit the Touchstone file `path` and write folder/<stem>_fit.sp; (its path, the figures).
-    transient=False leaves out the ngspice pulse check (and then writes nothing)."""
+    The first rung of the pole ladder that passes every check is written. transient=False leaves
+    out the ngspice pulse check (and then writes nothing: (None, the figures))."""
     path = Path(path)
     net = read(path)
     f = net.f
@@ -557,64 +611,66 @@ def convert(path, folder, transient=True):
         front = front_delay(fd, s21)
     except ValueError as error:
         _fail(path, str(error))
-    guard = 1 / f[-1]
-    line = max(0.0, min(bulk, front - guard))
+    line = max(0.0, min(bulk, front - 1 / f[-1]))
     flat, cut = delay_free(net, line)
-    vf, pairs, rms, lane_err, note = fit(flat, path)
-    s_fit = model_s(vf, f)
-    fitted = with_lines(f, s_fit, line)
     loss_file = cc.loss_db(fd, s21)
-    ffit, s21_fit = cc.differential_s21(fitted)
-    loss_fit = cc.loss_db(ffit, s21_fit)
-    figures = {
+    base = {
         "source_sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
         "f_min_hz": float(f[0]), "f_max_hz": float(f[-1]), "points": len(f),
         "sigma_max_file": float(sigma_max(net.s).max()),
         "bulk_delay_ps": bulk * 1e12, "front_ps": front * 1e12, "line_delay_ps": line * 1e12,
-        "tx_reflection_cut": cut,
-        "real_poles": REAL_POLES, "complex_pairs": pairs, "model_order": REAL_POLES + 2 * pairs,
-        "rms_error": rms, "rms_error_lane": lane_err, "passivity": note,
-        "sigma_max_fit": float(sigma_max(s_fit).max()),
-        "loss_8g_db_file": loss_file, "loss_8g_db_fit": loss_fit, "loss_8g_diff_db": loss_fit - loss_file,
+        "tx_reflection_cut": cut, "real_poles": REAL_POLES, "loss_8g_db_file": loss_file,
     }
-    if abs(loss_fit - loss_file) > LOSS_DIFF_MAX:
-        _fail(path, f"the fit's loss at 8 GHz is {loss_fit:.4f} dB against the file's {loss_file:.4f} dB, "
-                    f"more than {LOSS_DIFF_MAX:g} dB apart")
-    if not transient:
-        return None, figures
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     final = folder / f"{path.stem}_fit.sp"
-    fit_netlist = _fit_netlist(vf)
-    handle, temp = tempfile.mkstemp(prefix=f".{final.name}.", suffix=".tmp", dir=folder)
-    os.close(handle)
-    temp = Path(temp)
-    work = Path(tempfile.mkdtemp(prefix=f"{final.stem}_check.", dir=folder))
-    pending = dict(figures, pulse_error_pct=float("nan"), pulse_peak_mv=float("nan"), delay_ps=float("nan"))
+    tried = []
+    work = temp = None
     try:
-        temp.write_text(subcircuit_text(path.resolve(), pending, fit_netlist))
-        try:
-            t, vin, vout = simulate(temp, work)
-        except (runenv.SetupError, cc.ChannelRunError, ValueError, OSError) as error:
-            _fail(path, f"the fit's transient failed ({' '.join(str(error).split())}); deck and log kept in {work}")
-        try:
-            check = cc.check_network(net, t, vin, vout)
-        except ValueError as error:
-            _fail(path, f"the fit's pulse cannot be checked: {error}")
-        figures.update(pulse_error_pct=check["pulse_error_pct"], pulse_peak_mv=check["peak_v"] * 1e3,
-                       delay_ps=check["delay_ps"])
-        if check["pulse_error_pct"] > PULSE_ERROR_MAX:
-            _fail(path, f"the fit's pulse is {check['pulse_error_pct']:.3g} % of its peak from the file's, "
-                        f"above {PULSE_ERROR_MAX:g} %; deck and log kept in {work}")
-        temp.write_text(subcircuit_text(path.resolve(), figures, fit_netlist))
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(temp, 0o666 & ~umask)  # mkstemp's file is the owner's alone
-        os.replace(temp, final)
-        shutil.rmtree(work, ignore_errors=True)
+        for vf, pairs, rms, lane, note in candidates(flat, tried):
+            s_fit = model_s(vf, f)
+            ffit, s21_fit = cc.differential_s21(with_lines(f, s_fit, line))
+            loss_fit = cc.loss_db(ffit, s21_fit)
+            figures = dict(base, complex_pairs=pairs, model_order=REAL_POLES + 2 * pairs, rms_error=rms,
+                           rms_error_lane=lane, passivity=note, sigma_max_fit=float(sigma_max(s_fit).max()),
+                           loss_8g_db_fit=loss_fit, loss_8g_diff_db=loss_fit - loss_file)
+            if abs(loss_fit - loss_file) > LOSS_DIFF_MAX:
+                tried.append(f"{pairs} pairs: loss at 8 GHz {loss_fit:.4f} dB against the file's {loss_file:.4f} dB")
+                continue
+            if not transient:
+                return None, figures
+            if work is None:
+                folder.mkdir(parents=True, exist_ok=True)
+                handle, name = tempfile.mkstemp(prefix=f".{final.name}.", suffix=".tmp", dir=folder)
+                os.close(handle)
+                temp = Path(name)
+                work = Path(tempfile.mkdtemp(prefix=f"{final.stem}_check.", dir=folder))
+            fit_netlist = _fit_netlist(vf)
+            pending = dict(figures, pulse_error_pct=float("nan"), pulse_peak_mv=float("nan"), delay_ps=float("nan"))
+            temp.write_text(subcircuit_text(path.resolve(), pending, fit_netlist))
+            try:
+                t, vin, vout = simulate(temp, work)
+                check = cc.check_network(net, t, vin, vout)
+            except (runenv.SetupError, cc.ChannelRunError, ValueError, OSError) as error:
+                tried.append(f"{pairs} pairs: transient failed ({' '.join(str(error).split())})")
+                continue
+            figures.update(pulse_error_pct=check["pulse_error_pct"], pulse_peak_mv=check["peak_v"] * 1e3,
+                           delay_ps=check["delay_ps"])
+            if check["pulse_error_pct"] > PULSE_ERROR_MAX:
+                tried.append(f"{pairs} pairs: pulse {check['pulse_error_pct']:.3g} % of its peak from the file's")
+                continue
+            temp.write_text(subcircuit_text(path.resolve(), figures, fit_netlist))
+            umask = os.umask(0)
+            os.umask(umask)
+            os.chmod(temp, 0o666 & ~umask)  # mkstemp's file is the owner's alone
+            os.replace(temp, final)
+            shutil.rmtree(work, ignore_errors=True)
+            return final, figures
     finally:
-        temp.unlink(missing_ok=True)
-    return final, figures
+        if temp is not None:
+            temp.unlink(missing_ok=True)
+    kept = f"; the last transient's deck and log are in {work}" if work is not None else ""
+    _fail(path, f"no fit passes (rms error {RMS_MAX:g}, through and receiver end {RMS_LANE_MAX:g}, passive, loss "
+                f"within {LOSS_DIFF_MAX:g} dB at 8 GHz, pulse within {PULSE_ERROR_MAX:g} %): " + "; ".join(tried) + kept)
 
 
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+channel((?:\s+[^\s=]+)*)\s*$", re.IGNORECASE)

@@ -1,0 +1,253 @@
+"""Tests of kascaderx/touchstone.py: the known-answer channel file (tests/cases/channel_bench.s4p,
+written by the channel bench from benches/fixtures/channel.sp) read back and fitted to the
+bench's loss at 8 GHz and its pulse; the delay and gate on responses known in closed form;
+garbled, 2-port, narrow, coarse, non-passive and missing files; the subcircuit pass-through.
+
+The fit itself runs once, through the CLI in a subprocess with its linear algebra on one thread
+(the test process's numpy may already run several)."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from kascaderx import channel_check as cc  # noqa: E402
+from kascaderx import touchstone as ts  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "channel_bench.s4p"
+FIXTURE = ROOT / "benches" / "fixtures" / "channel.sp"
+# the channel bench's own figures for the fixture (its header, and benches/fixtures/channel.sp)
+BENCH_LOSS_DB = 15.1501
+BENCH_PEAK_MV = 110.997
+BENCH_DELAY_PS = 509.842
+
+
+@pytest.fixture(scope="module")
+def case():
+    return ts.read(CASE)
+
+
+def write(net, folder, name):
+    net.write_touchstone(str(Path(folder) / name), form="ri")
+    return Path(folder) / f"{name}.s{net.nports}p"
+
+
+# --- the known answer, through the CLI ----------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def converted(tmp_path_factory):
+    out = tmp_path_factory.mktemp("fit")
+    (out / "channel_bench_fit.sp").write_text("* an earlier file of the same name\n")
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1", MKL_NUM_THREADS="1")
+    run = subprocess.run([sys.executable, "-m", "kascaderx.touchstone", str(CASE), "--out", str(out)],
+                         cwd=ROOT, env=env, capture_output=True, text=True)
+    figures = dict(line.split(" = ", 1) for line in run.stdout.splitlines() if " = " in line)
+    return run, figures, out
+
+
+def test_known_file_fits_to_the_bench_loss_and_pulse(converted):
+    run, figures, out = converted
+    assert run.returncode == 0, run.stderr
+    assert float(figures["loss_8g_db_file"]) == pytest.approx(BENCH_LOSS_DB, abs=2e-3)
+    assert float(figures["loss_8g_db_fit"]) == pytest.approx(BENCH_LOSS_DB, abs=0.1)
+    assert abs(float(figures["loss_8g_diff_db"])) <= 0.02
+    assert float(figures["pulse_error_pct"]) < ts.PULSE_ERROR_MAX
+    # the fit's own transient against the bench's transient of the fixture
+    assert float(figures["pulse_peak_mv"]) == pytest.approx(BENCH_PEAK_MV, abs=1.0)
+    assert float(figures["delay_ps"]) == pytest.approx(BENCH_DELAY_PS, abs=3.0)
+    # the bench channel: 500 ps of line; its phase delay lies behind the response's front
+    assert float(figures["front_ps"]) < float(figures["bulk_delay_ps"]) == pytest.approx(509.8, abs=1.0)
+    assert 400 < float(figures["line_delay_ps"]) < float(figures["front_ps"])
+    assert float(figures["sigma_max_fit"]) <= 1.0
+
+
+def test_written_subcircuit_replaces_the_old_one_and_says_what_it_is(converted):
+    run, figures, out = converted
+    path = Path(figures["subcircuit"])
+    assert path == out / "channel_bench_fit.sp"
+    text = path.read_text()
+    assert "an earlier file" not in text
+    assert ts.check_subcircuit(path) == path
+    head = text.split(".SUBCKT")[0]
+    for words in ("generated file", "kascaderx/touchstone.py", str(CASE.resolve()), "complex pole pairs",
+                  "rms error", "passiv", "bulk delay", "line delay", "T elements", "reflections"):
+        assert words in head, words
+    assert f"td={float(figures['line_delay_ps']):.6g}p" in text
+    assert sorted(p.name for p in out.iterdir()) == ["channel_bench_fit.sp"]  # no temporary left
+
+
+def test_cli_error_is_one_line_and_exit_1(tmp_path, case):
+    two = write(skrf.Network(frequency=case.frequency, s=case.s[:, :2, :2], z0=50), tmp_path, "two")
+    run = subprocess.run([sys.executable, "-m", "kascaderx.touchstone", str(two), "--out", str(tmp_path / "o")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1 and str(two) in lines[0] and "2-port" in lines[0]
+    assert not (tmp_path / "o").exists()
+
+
+# --- the delay and the gate on known responses --------------------------------------------------
+
+def grid(top=50e9, step=10e6):
+    return np.concatenate([np.logspace(0, 7, 71)[:-1], np.arange(10e6, top + 1, step)])
+
+
+def test_front_of_a_pole_behind_a_delay():
+    f = grid()
+    tau, fp = 300e-12, 4e9
+    s21 = np.exp(-2j * np.pi * f * tau) / (1 + 1j * f / fp)
+    front = ts.front_delay(f, s21)
+    assert tau - 20e-12 < front < tau + 5e-12
+    assert cc.bulk_delay(f, s21) > tau + 20e-12  # the phase delay carries the pole's 40 ps
+    late = ts.front_delay(f, s21 * np.exp(-2j * np.pi * f * 100e-12))
+    assert late - front == pytest.approx(100e-12, abs=1e-12)
+
+
+def test_late_part_keeps_what_arrives_after_the_gate():
+    f = grid()
+    w = 2 * np.pi * f
+    slow = 0.5 / (1 + 1j * f / 10e3)  # an AC-coupling-like part, 16 us long
+    early, mid, last = 0.2 * np.exp(-1j * w * 50e-12), 0.3 * np.exp(-1j * w * 1e-9), 0.1 * np.exp(-1j * w * 3e-9)
+    s = slow + early + mid + last
+    band = f <= ts.TAPER_START * f[-1]
+    got = ts.late_part(f, s, 2e-9)
+    assert np.abs(got - (slow + last))[band].max() < 2e-3
+    got = ts.late_part(f, s, 0.5e-9)
+    assert np.abs(got - (slow + mid + last))[band].max() < 2e-3
+    # nothing before the gate: all of it stays; a gate after everything but the slow part
+    assert np.abs(ts.late_part(f, s, -0.5e-9) - s)[band].max() < 2e-3
+    assert abs(got[0] - s[0]) < 2e-3  # at 1 Hz the slow part and the rest are all there
+
+
+def test_delay_free_network_of_the_known_file(case):
+    flat, cut = ts.delay_free(case, 420e-12)
+    f = case.f
+    # the through with its lines back is the file's; the receiver end is untouched
+    back = ts.with_lines(f, flat.s, 420e-12)
+    assert np.abs(back.s[:, 2:, :2] - case.s[:, 2:, :2]).max() < 1e-12
+    assert np.abs(back.s[:, 2:, 2:] - case.s[:, 2:, 2:]).max() < 1e-12
+    assert 0.1 < cut < 1
+    assert ts.sigma_max(flat.s).max() <= 1 + 1e-6
+
+
+# --- refused files ------------------------------------------------------------------------------
+
+def refused(path, *words):
+    with pytest.raises(ts.TouchstoneError) as info:
+        ts.read(path)
+    message = str(info.value)
+    assert str(path) in message and "\n" not in message
+    for word in words:
+        assert word in message
+    return message
+
+
+def test_missing_file(tmp_path):
+    refused(tmp_path / "none.s4p", "no such file")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: "this is not a Touchstone file\n1 2 3\n",
+    lambda text: text.replace("# Hz S RI R 50.0", "# Hz S QQ R 50.0"),
+    lambda text: "\n".join(text.splitlines()[:200]) + "\n1e9 0.5 0.1\n",
+    lambda text: text.replace("e-0", "x-0", 3),
+])
+def test_garbled_file(tmp_path, garble):
+    bad = tmp_path / "bad.s4p"
+    bad.write_text(garble(CASE.read_text()))
+    refused(bad)
+
+
+def test_two_port_file(tmp_path, case):
+    two = write(skrf.Network(frequency=case.frequency, s=case.s[:, :2, :2], z0=50), tmp_path, "two")
+    refused(two, "2-port")
+
+
+def test_non_passive_file(tmp_path, case):
+    hot = case.copy()
+    hot.s = case.s * 1.2
+    path = write(hot, tmp_path, "hot")
+    message = refused(path, "not passive")
+    assert "1.2" in message
+
+
+def test_passivity_tolerance_both_sides(tmp_path, case):
+    for factor, ok in ((1 + 0.5 * ts.PASSIVITY_TOL, True), (1 + 2 * ts.PASSIVITY_TOL, False)):
+        net = case.copy()
+        net.s = case.s * factor
+        path = write(net, tmp_path, f"x{factor}")
+        if ok:
+            ts.read(path)
+        else:
+            refused(path, "not passive")
+
+
+def test_narrow_or_coarse_file(tmp_path, case):
+    refused(write(case["10mhz-15ghz"], tmp_path, "narrow"), "20 GHz")
+    refused(write(case["50mhz-50ghz"], tmp_path, "late"), "10 MHz")
+    coarse = case[np.concatenate([np.flatnonzero(case.f <= 10e6), np.flatnonzero(case.f > 10e6)[::4]])]
+    refused(write(coarse, tmp_path, "coarse"), "step")
+
+
+def test_ports_by_name_in_another_order_and_unnamed(tmp_path, case):
+    other = case.copy()
+    other.renumber([0, 1, 2, 3], [0, 2, 1, 3])  # in_p, out_p, in_n, out_n
+    other.port_names = ["in_p", "out_p", "in_n", "out_n"]
+    back = ts.read(write(other, tmp_path, "other"))
+    assert np.abs(back.s - case.s).max() < 1e-9
+    plain = case.copy()
+    plain.port_names = None
+    back = ts.read(write(plain, tmp_path, "plain"))
+    assert np.abs(back.s - case.s).max() < 1e-9
+
+
+def test_refusal_leaves_an_earlier_file(tmp_path, case, monkeypatch):
+    out = tmp_path / "out"
+    out.mkdir()
+    earlier = out / "channel_bench_fit.sp"
+    earlier.write_text("* earlier\n")
+    monkeypatch.setattr(ts, "candidates", lambda flat, tried: iter(()))  # no rung passes
+    with pytest.raises(ts.TouchstoneError, match="no fit passes"):
+        ts.convert(CASE, out)
+    assert earlier.read_text() == "* earlier\n"
+    assert sorted(p.name for p in out.iterdir()) == ["channel_bench_fit.sp"]
+
+
+# --- either kind of channel ---------------------------------------------------------------------
+
+def test_subcircuit_passed_through_or_refused(tmp_path):
+    assert ts.channel_subcircuit(FIXTURE, tmp_path) == FIXTURE.resolve()
+    lib = tmp_path / "mine.lib"
+    lib.write_text("* mine\n.SUBCKT channel a b c d\nr1 a c 50\nr2 b d 50\n.ends\n")
+    assert ts.channel_subcircuit(lib, tmp_path) == lib.resolve()
+    cases = {
+        "none.sp": None,
+        "other.sp": ".subckt chan in_p in_n out_p out_n\n.ends\n",
+        "three.cir": ".subckt channel in_p in_n out_p\n.ends\n",
+        "twice.sp": ".subckt channel a b c d\n.ends\n.subckt channel a b c d\n.ends\n",
+        "channel.txt": ".subckt channel a b c d\n.ends\n",
+        "channel.s2p": "# Hz S RI R 50\n",
+    }
+    for name, text in cases.items():
+        path = tmp_path / name
+        if text is not None:
+            path.write_text(text)
+        with pytest.raises(ts.TouchstoneError) as info:
+            ts.channel_subcircuit(path, tmp_path)
+        assert str(path) in str(info.value)
+    assert not list(tmp_path.glob("*_fit.sp"))
+
+
+def test_module_states_its_bounds():
+    for name in ("F_LOW_MAX", "F_HIGH_MIN", "STEP_MAX", "PASSIVITY_TOL", "RMS_MAX", "RMS_LANE_MAX",
+                 "LOSS_DIFF_MAX", "PULSE_ERROR_MAX"):
+        assert math.isfinite(getattr(ts, name)) and getattr(ts, name) > 0
+    assert ts.POLE_LADDER == tuple(sorted(ts.POLE_LADDER))
