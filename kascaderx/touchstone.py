@@ -29,21 +29,30 @@ rational model with stable poles follows (its vector fit misses by 0.2 in |S21dd
 The reflections. Taking the lines off the transmitter-end ports makes the transmitter-end
 reflections (the block of in_p and in_n among themselves) arrive 2 line delays early, and the part
 of them that arrives before 2 line delays (the transmitter end's own discontinuities and the line
-up to about its far end) would land before t = 0. That part is cut off before the fit (time gate
-at 2 line delays on each response of that block: near_part), so the model's transmitter-end
-reflections are the file's from 2 line delays on, and nothing earlier. The through and the
-receiver-end block are the file's. The bench and the lane drive the channel from a matched
-50 Ohm-per-side source, which absorbs what returns to the transmitter end, so the received
-waveform does not depend on the part that was cut; `tx_reflection_cut` states its size.
+up to about its far end) would land before t = 0. That part is cut off before the fit (a time
+gate at 2 line delays on each response of that block, late_part, under a taper from
+TAPER_START = 0.8 of the top frequency to zero at it, without which what arrives near t = 0 rings
+at the top frequency past the gate), so the model's transmitter-end reflections are the file's
+from 2 line delays on, and nothing earlier. The through and the receiver-end block are the
+file's. The bench and the lane drive the channel from a matched 50 Ohm-per-side source, which
+absorbs what returns to the transmitter end, so the received waveform does not depend on the part
+that was cut; `tx_reflection_cut` states its size (largest change in |S| of that block).
 
-The fit. scikit-rf's VectorFitting on the delay-free network (through and receiver end as
-the file's, the transmitter-end block gated), on FIT_POINTS of the file's frequencies (every
-point below 10 MHz, the rest evenly by index), REAL_POLES real poles and, by POLE_LADDER, 10,
-20, 30 then 40 complex pairs: the first whose rms error against the delay-free network over all
-16 responses and all the file's frequencies (scikit-rf's get_rms_error) is at most RMS_MAX =
-2e-3 is taken; none is refused. The model's passivity is then tested (passivity_test); a model
-with violation bands is made passive (passivity_enforce) and tested again, a model still not
-passive is refused.
+The fit. scikit-rf's VectorFitting on the delay-free network (made reciprocal: the mean of S and
+its transpose), on FIT_POINTS of the file's frequencies (every point below 10 MHz, the rest evenly
+by index), REAL_POLES real poles and, in turn by POLE_LADDER, 10, 20, 30 then 40 complex pole
+pairs (linear initial spacing). The constants are then set (refit_constants: zero in the through
+and at the transmitter end, the receiver end's clipped to D_MAX = 0.98) and the residues solved
+again. Error bounds, against the delay-free network over all its frequencies (scikit-rf's
+get_rms_error): RMS_MAX = 2e-3 over the 16 responses and RMS_LANE_MAX = 1e-3 over the 12 that the
+received signal sees (the through both ways and the receiver-end block). Passivity: passivity_test
+(and the largest singular value on a grid, logarithmic to 1 GHz and linear to 10 x the top
+frequency); a model with violation bands goes to scikit-rf's passivity_enforce, and when that does
+not give a passive model within the bounds (its linear grid from 0 Hz does not see the AC
+coupling's kHz poles: on the bench channel it left a singular value of 6e3 near 1 Hz), to
+enforce_passivity, the same kind of residue perturbation on that grid with poles added above the
+band. The first rung that is within both bounds, passive, and passes the check below is written;
+when none does, the file is refused with what each rung failed on.
 
 The check, against the file. The differential insertion loss at 8 GHz (channel_check's
 definition, from scikit-rf's mixed-mode S21dd) of the fitted 4-port with its lines against the
@@ -51,8 +60,12 @@ file's, at most LOSS_DIFF_MAX = 0.1 dB apart; the fit's pulse, an ngspice transi
 subcircuit between the channel bench's source (50 Ohm a side, the one-bit pulse of
 channel_check.PULSE) and 50 Ohm loads, against the pulse that channel_check.predict makes from
 the file's own S21dd for the same source, at most PULSE_ERROR_MAX = 1 % of the transient's peak
-apart (largest difference over the record, channel_check.pulse_error_pct). A worse fit is
-refused.
+apart (largest difference over the record, channel_check.pulse_error_pct).
+
+The netlist is scikit-rf's write_spice_subcircuit_s with its resistors written as conductances
+(G elements): its states sit on 1 F, so a pole of more than 160 GHz of real part gets a resistor
+below 1e-12 Ohm, which ngspice silently raises to 1e-12 Ohm (on the bench channel a 1.7 % error in
+the through at every frequency, a 2 to 5 % pulse error).
 
 Nothing already written is lost: the subcircuit is written under a temporary name beside its
 final one and renamed only when every check has passed (the transient's deck and log go into a
@@ -594,6 +607,16 @@ def simulate(subckt, folder):
     if t[-1] < cc.T_STOP * (1 - 1e-9):
         raise cc.ChannelRunError(f"the transient stopped at {t[-1]:.6g} s, not {cc.T_STOP:.6g} s")
     return t, vin, vout
+
+
+def channel_delay(subckt, folder):
+    """The delay (s) at the pulse peak of the channel in the SPICE file `subckt` (either kind
+    channel_subcircuit returns), from the bench's pulse transient (simulate) in folder: the
+    counterpart of channel_check.channel_delay, which runs the fixture."""
+    t, vin, vout = simulate(subckt, folder)
+    if vout.max() <= 0 or vout.max() < abs(vout.min()):
+        raise ValueError("the transient pulse is not a positive pulse (inverted or missing)")
+    return cc.peak_time(t, vout) - cc.half_height_centre(t, vin)
 
 
 # --- the whole job ---------------------------------------------------------------------------------

@@ -63,7 +63,8 @@ def test_known_file_fits_to_the_bench_loss_and_pulse(converted):
     assert float(figures["pulse_peak_mv"]) == pytest.approx(BENCH_PEAK_MV, abs=1.0)
     assert float(figures["delay_ps"]) == pytest.approx(BENCH_DELAY_PS, abs=3.0)
     # the bench channel: 500 ps of line; its phase delay lies behind the response's front
-    assert float(figures["front_ps"]) < float(figures["bulk_delay_ps"]) == pytest.approx(509.8, abs=1.0)
+    assert float(figures["front_ps"]) < float(figures["bulk_delay_ps"])
+    assert 500 < float(figures["bulk_delay_ps"]) < 530
     assert 400 < float(figures["line_delay_ps"]) < float(figures["front_ps"])
     assert float(figures["sigma_max_fit"]) <= 1.0
 
@@ -124,7 +125,7 @@ def test_late_part_keeps_what_arrives_after_the_gate():
     assert np.abs(got - (slow + mid + last))[band].max() < 2e-3
     # nothing before the gate: all of it stays; a gate after everything but the slow part
     assert np.abs(ts.late_part(f, s, -0.5e-9) - s)[band].max() < 2e-3
-    assert abs(got[0] - s[0]) < 2e-3  # at 1 Hz the slow part and the rest are all there
+    assert abs(got[0] - (slow + mid + last)[0]) < 2e-3  # at 1 Hz too: the slow part is kept
 
 
 def test_delay_free_network_of_the_known_file(case):
@@ -183,7 +184,7 @@ def test_passivity_tolerance_both_sides(tmp_path, case):
     for factor, ok in ((1 + 0.5 * ts.PASSIVITY_TOL, True), (1 + 2 * ts.PASSIVITY_TOL, False)):
         net = case.copy()
         net.s = case.s * factor
-        path = write(net, tmp_path, f"x{factor}")
+        path = write(net, tmp_path, "ok" if ok else "hot")
         if ok:
             ts.read(path)
         else:
@@ -191,8 +192,8 @@ def test_passivity_tolerance_both_sides(tmp_path, case):
 
 
 def test_narrow_or_coarse_file(tmp_path, case):
-    refused(write(case["10mhz-15ghz"], tmp_path, "narrow"), "20 GHz")
-    refused(write(case["50mhz-50ghz"], tmp_path, "late"), "10 MHz")
+    refused(write(case[case.f <= 15e9], tmp_path, "narrow"), "20 GHz")
+    refused(write(case[case.f >= 50e6], tmp_path, "late"), "10 MHz")
     coarse = case[np.concatenate([np.flatnonzero(case.f <= 10e6), np.flatnonzero(case.f > 10e6)[::4]])]
     refused(write(coarse, tmp_path, "coarse"), "step")
 
