@@ -16,8 +16,10 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import pathlib
 import resource
+import subprocess
 import sys
 
 import numpy as np
@@ -316,8 +318,10 @@ def main(argv=None):
                     "block runs, the model and the lane (outside signoff only; make wire-sweep)")
     ap.add_argument("--die", type=int, default=DIE,
                     help=f"the die of the mismatch table (default {DIE}, the sign-off lane's; make dies)")
-    ap.add_argument("--channel", help="the channel file, outside signoff only (default the bench "
-                    "fixture benches/fixtures/channel.sp)")
+    ap.add_argument("--channel", help="the channel, outside signoff only: a SPICE subcircuit "
+                    "(.subckt channel in_p in_n out_p out_n) or a 4-port Touchstone file (.s4p), "
+                    "fitted first (kascaderx.touchstone); default the bench fixture "
+                    "benches/fixtures/channel.sp")
     ap.add_argument("--plot", help="write the eye plot here")
     ap.add_argument("--codes", help="a design run on these codes instead of trained ones "
                     "(boost=B,tde=T,tdo=T,tee=T,teo=T,pi=P); the bench never uses it")
@@ -329,8 +333,9 @@ def main(argv=None):
         ap.error("--remeasure needs the earlier run's --codes and --dir")
     if args.die < 1:
         ap.error("--die must be a whole number of 1 or more")
-    run = runenv.bench_run(args.corner, args.dir or ROOT / "build" / "lane" / f"{args.corner}",
-                           wsens=args.wsens, channel=args.channel)
+    folder = pathlib.Path(args.dir or ROOT / "build" / "lane" / f"{args.corner}")
+    channel = user_channel(args.channel, folder / "channel_fit") if args.channel else None
+    run = runenv.bench_run(args.corner, folder, wsens=args.wsens, channel=channel)
     folder = run.folder
     model_eye = None
     print(f"# channel file: {run.channel}")
@@ -390,6 +395,38 @@ def main(argv=None):
     for k, val in fig.items():
         print(f"{k} = {val:.6g}" if isinstance(val, float) else f"{k} = {val}")
     return 0
+
+
+def user_channel(path, folder):
+    """The channel file for --channel: a SPICE subcircuit is passed through (runenv checks its
+    `.subckt channel`); a 4-port Touchstone file (.s4p) is fitted into a passive subcircuit in
+    folder by kascaderx.touchstone, whose figures (the fit's loss and pulse against the file's,
+    its pole count, passivity, the delay put back as lossless lines) are printed here as
+    channel_fit_NAME = value. The fit runs as its own process, where its linear algebra keeps
+    one thread (in a process that has already loaded numpy it does not). A refused file is a
+    one-line MeasureError naming it; nothing the lane wrote before is touched, and the fit
+    replaces its own output only when every check passed."""
+    path = pathlib.Path(path)
+    if path.suffix.lower() != ".s4p":
+        return path
+    env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
+    done = subprocess.run([sys.executable, "-m", "kascaderx.touchstone", str(path), "--out", str(folder)],
+                          capture_output=True, text=True, env=env, cwd=ROOT)
+    if done.returncode != 0:
+        last = (done.stderr.strip().splitlines() or ["the fit stopped with no message"])[-1]
+        raise MeasureError(f"channel {path}: {last}")
+    out = None
+    for line in done.stdout.splitlines():
+        name, sep, value = (x.strip() for x in line.partition("="))
+        if not sep:
+            raise MeasureError(f"channel {path}: the fit printed an unparsed line: {line!r}")
+        if name == "subcircuit":
+            out = pathlib.Path(value)
+        else:
+            print(f"channel_fit_{name} = {value}")
+    if out is None or not out.is_file():
+        raise MeasureError(f"channel {path}: the fit named no subcircuit file")
+    return out
 
 
 def pd_eye_error_pct(model_mv, lane_mv):
