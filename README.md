@@ -173,6 +173,7 @@ transmitter, channel and pads into the transistor lane on those codes, and print
 errors, bits compared, eye height and width, latency, energy and the model's eye against the
 transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
 
+    make lane CHANNEL=my.s4p        # the whole chain on a user's channel (below)
     make model CORNER=ss            # bench model alone; docs/plots/bathtub_ss.png, training_ss.png
     make sim BENCH=pi CORNER=ss     # one signoff bench at one corner (signoff sim)
     make flow                       # bench flow: rx_logic through the stock OpenROAD flow into build/flow
@@ -186,6 +187,22 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
     make dies                       # the lane as dies 1 to 8 at every corner: docs/dies.md and
                                     # docs/plots/dies.png (about 15 CPU hours, 2 hours on 8 cores)
     make signoff                    # signoff run on every configuration in signoff/
+
+**A user's own channel.** `make lane CHANNEL=FILE [CORNER=tt]` runs the whole chain (block runs,
+link model, training in Icarus, the transistor lane) on the channel in FILE instead of the bench
+fixture, into `build/lane/user/NAME/CORNER` (the eye plot stays there). FILE is either a SPICE
+subcircuit `.subckt channel in_p in_n out_p out_n` (in_p/in_n at the transmitter, out_p/out_n at
+the pads), used as it is, or a 4-port Touchstone file (`.s4p`, ports 1 in_p, 2 in_n, 3 out_p,
+4 out_n, 50 Ohm each, as the channel bench writes them), which `kascaderx.touchstone` fits first
+into a passive subcircuit with scikit-rf's `VectorFitting`: the delay to the impulse response's
+front taken out and put back as two lossless 50 Ohm lines at the transmitter end, passivity
+tested and enforced, and the fit's loss at 8 GHz (within 0.1 dB) and its pulse in ngspice (within
+1 % of the peak) checked against the file's own; its figures print as `channel_fit_*`. A file
+that is missing, garbled, not 4-port, short of 10 MHz to 20 GHz, not passive (a singular value of
+S above 1.001) or fitted worse than those bounds is refused with one line naming it; the fit
+replaces its output only when every check passed. The channel's delay sets the pulse runs'
+reference window and the lane's latency; delays of 2 to 10 UI are supported and others refused.
+The fit alone: `build/venv/bin/python -m kascaderx.touchstone FILE.s4p --out DIR`.
 
 **The layout.** `make flow` leaves the routed logic in
 `build/flow/results/asap7/rx_logic/base/` (`6_final.gds`, `6_final.odb`, `6_final.spef`), the
