@@ -52,6 +52,13 @@ time-out flag set and no slicer flagged; every slicer trim within one code of it
 front end's code where the rule stopped (expected_fe_code); no code moved other than at its
 loop's update.
 
+Activity record: the ppm_0 case writes ppm_0.vcd into the work folder, a VCD of rx_logic's
+top-level nets (its ports among them) from reset on, with the marker act_q high over the
+activity window: ACTIVITY_WORDS word periods from the word clock edge after the first word
+compared after done (benches/logic_tb/tb_rx_logic.sv). The flow (flow/flow.py --activity) replays
+its inputs on the routed netlist for the power with that activity. The case fails a check when
+the window did not close within the run.
+
 Prints one line a failed check, then failures, cases, words_checked, and for each ppm case the
 time from the CDR step's start to the lock indicator's pass (cdr_lock_us_*), the time after which
 the data sampling phase stays within 0.125 UI of its mean over the last 512 words
@@ -83,6 +90,8 @@ FE_STEP_MV = 6.0
 APERTURE_PS = 5.0
 RJ_PS = 0.3
 CHECK_WORDS = 1024
+ACTIVITY_CASE = "ppm_0"       # the trained case whose activity the flow's power takes
+ACTIVITY_WORDS = 1024         # its window, in word periods (2.048 us)
 MAX_WORDS = 8000
 CDR_TIMEOUT_WORDS = 2048      # train_seq's CDR_TIMEOUT
 WORD_US = 2e-3
@@ -328,14 +337,24 @@ def main():
         lane = BehavLane(t_s, v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
                          trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
                          fe_table_mv=fe_table(case))
+        act = case["name"] == ACTIVITY_CASE
         try:
             r = train.run_case(runner, folder, lane, name=case["name"], boost_code=2,
-                               max_words=MAX_WORDS, check_words=CHECK_WORDS)
+                               max_words=MAX_WORDS, check_words=CHECK_WORDS,
+                               vcd=folder / f"{case['name']}.vcd" if act else None,
+                               activity_words=ACTIVITY_WORDS if act else 0)
         except Exception as exc:       # a case that cannot finish is a failed check
             failures.append(f"{case['name']}: the run did not finish: {exc}")
             continue
         tr = r["trace"]
         f = check_case(case, r, defaults)
+        if act:
+            aw = tr.get("activity_window")
+            if aw is None or aw[1] != ACTIVITY_WORDS:
+                f.append(f"{case['name']}: the activity window was not recorded ({aw})")
+            else:
+                print(f"# activity: {folder / (case['name'] + '.vcd')}, {aw[1]} word periods "
+                      f"from word {aw[0] + 1} after the start of training (trained, 0 ppm)")
         failures += f
         words_checked += tr["check"]["words"]
         print(f"# {case['name']}: {r['status']}" + (f" at {r['failed_step']} ({r['failed_slicer']})"

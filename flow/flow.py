@@ -1,7 +1,7 @@
 """Bench `flow`: rx_logic through the kit's stock OpenROAD flow (ORFS, asap7, from $FLOW_HOME),
 then read back from the timer on the routed layout.
 
-    python flow/flow.py [--work DIR] [--cores N]
+    python flow/flow.py [--work DIR] [--cores N] [--activity VCD]
 
 Steps: synthesis (Yosys, slang front end, the slow library), floorplan, placement, clock tree,
 routing and the flow's final report (extraction with the platform's OpenRCX rules, the GDS), each
@@ -11,8 +11,22 @@ route_violations (the detailed router's last count), setup_slack_ss_ns, hold_sla
 setup_slack_ff_ns, hold_slack_ff_ns (worst, from the timer on the routed, extracted layout;
 ss is the kit's slow library, ff its fast one), derate_pct (the smaller of the early and the late
 derate the timer applied, measured on it), stream_clock_period_ns and word_clock_period_ns, and the
-layout's size and power. Any step that fails, and any result or report that is missing or cannot
-be read, ends the bench with an error and no figures.
+layout's size and power.
+
+Power from a trained run's activity: the logic bench's record of its 0 ppm case (benches/logic.py
+writes ppm_0.vcd: rx_logic's ports in the RTL from reset on, the window of ACTIVITY_WORDS words
+after training marked) is replayed on the routed netlist (flow/activity.py: every output bit
+compared with the RTL's at every 2 GHz cycle), and the replay's VCD of every cell pin over the
+window goes into the timer's power at both corners (readback.tcl, read_vcd). --activity names the
+record; without it the bench runs the logic bench's 0 ppm case itself (benches/logic.py --only
+ppm_0, in the work folder's logic/), so that the record is of the RTL that was routed. Printed
+beside the default-activity power: power_act_ss_mw and power_act_ff_mw, activity_pins (every pin
+of every cell and port) and activity_pins_annotated (those the file set), the logic's energy per
+bit at each corner (power / 16 Gb/s), and the receiver's with the lane's analog energy per bit.
+An annotated share below MIN_ANNOTATED_PCT fails the bench.
+
+Any step that fails, and any result or report that is missing or cannot be read (the activity
+record among them), ends the bench with an error and no figures.
 
 Work folder: --work, else $SIGNOFF_DIR/flow when signoff runs the bench, else build/flow. The GDS,
 ODB and reports stay there (results/asap7/rx_logic/base/6_final.gds and .odb, reports/, logs/).
@@ -47,8 +61,16 @@ READBACK_FIGURES = [
     "period_ck2g", "period_ck500m",
     "setup_slack_slow", "hold_slack_slow", "setup_slack_fast", "hold_slack_fast",
     "derate_late_pct", "derate_early_pct",
-    "instances", "instance_area_um2", "core_area_um2", "die_area_um2",
+    "instances", "instance_area_um2", "core_area_um2", "die_area_um2", "tie_cells",
 ]
+# The replay dumps every pin of every cell, so all but the ports' pins that no cell drives or
+# loads should be annotated; far fewer means the file's names did not meet the netlist's.
+MIN_ANNOTATED_PCT = 95.0
+LINE_RATE_GBPS = 16.0
+# The lane's analog energy per bit, typical corner (schematic, ngspice): the transistor data and
+# clock path with its clock buffers, synthesised logic excluded, from run R4 (the datasheet's
+# energy row, bench lane at tt).
+LANE_ANALOG_PJ_PER_BIT = 0.082
 
 
 class FlowError(Exception):
@@ -116,7 +138,39 @@ def route_violations(work):
     return n
 
 
-def readback(flow_home, work, log):
+def activity_record(work, given):
+    """The logic bench's record of its trained 0 ppm case: the file given, else the bench's own
+    run of that case in work/logic (its failures fail the flow)."""
+    if given is not None:
+        p = pathlib.Path(given).resolve()
+        if not p.is_file() or p.stat().st_size == 0:
+            raise FlowError(f"the activity record {p} is missing or empty")
+        return p
+    folder = work / "logic"
+    out = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--only", "ppm_0",
+                          "--dir", str(folder)], capture_output=True, text=True)
+    (work / "logic.log").write_text(out.stdout + out.stderr)
+    m = re.search(r"^failures = (\d+)$", out.stdout, re.M)
+    if out.returncode != 0 or not m or int(m.group(1)) != 0:
+        raise FlowError(f"the logic bench's 0 ppm case did not pass; see {work / 'logic.log'}")
+    p = folder / "ppm_0.vcd"
+    if not p.is_file():
+        raise FlowError(f"the logic bench wrote no activity record ({p})")
+    return p
+
+
+def replay_activity(flow_home, work, record):
+    if str(FLOW_DIR) not in sys.path:
+        sys.path.insert(0, str(FLOW_DIR))
+    import activity
+    try:
+        return activity.replay(record, folders(work)["results"] / "6_final.v", flow_home,
+                               work / "activity")
+    except activity.ActivityError as e:
+        raise FlowError(f"activity: {e}")
+
+
+def readback(flow_home, work, log, act=None):
     d = folders(work)
     env = dict(os.environ)
     env.update({
@@ -125,18 +179,58 @@ def readback(flow_home, work, log):
         "SLOW_LIBS": make_var(flow_home, work, "SLOW_LIB_FILES"),
         "FAST_LIBS": make_var(flow_home, work, "FAST_LIB_FILES"),
         "PLATFORM_TCL": make_var(flow_home, work, "PLATFORM_TCL"),
+        "ACTIVITY_VCD": str(act["vcd"]) if act else "",
+        "ACTIVITY_SCOPE": act["scope"] if act else "",
     })
     out = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(READBACK)],
                          env=env, capture_output=True, text=True, cwd=work)
     pathlib.Path(log).write_text(out.stdout + out.stderr)
     if out.returncode != 0 or "readback done" not in out.stdout:
         raise FlowError(f"the read-back on the routed layout failed (exit {out.returncode}); see {log}")
-    return parse_readback(out.stdout)
+    return parse_readback(out.stdout, activity=act is not None)
 
 
-def parse_readback(text):
+def power_total(text, begin, end):
+    """The Total line's total power (W) of the report_power section between two marker lines."""
+    m = re.search(rf"^{begin}\n(.*?)^{end}", text, re.M | re.S)
+    if not m:
+        raise FlowError(f"read-back has no power report ({begin})")
+    tot = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", m.group(1), re.M)
+    if not tot:
+        raise FlowError(f"the power report ({begin}) has no Total line")
+    try:
+        return float(tot.group(4))
+    except ValueError:
+        raise FlowError(f"the power report ({begin}) has an unreadable total {tot.group(4)!r}")
+
+
+def activity_annotation(text):
+    """(pins, annotated) from the timer's report_activity_annotation section: every row's count
+    summed, and the vcd row's. A section without a vcd row, or with nothing counted, fails."""
+    m = re.search(r"^readback_activity_annotation_begin\n(.*?)^readback_activity_annotation_end",
+                  text, re.M | re.S)
+    if not m:
+        raise FlowError("read-back has no activity annotation report")
+    rows = {}
+    for ln in m.group(1).splitlines():
+        r = re.match(r"^\s*([A-Za-z_]+)\s+(\d+)\s*$", ln)
+        if r:
+            if r.group(1) in rows:
+                raise FlowError(f"the activity annotation report has two {r.group(1)} rows")
+            rows[r.group(1)] = int(r.group(2))
+    if "vcd" not in rows:
+        raise FlowError("activity: the timer annotated no pin from the file (no vcd row)")
+    total = sum(rows.values())
+    if total <= 0:
+        raise FlowError("activity: the annotation report counts no pin")
+    return total, rows["vcd"]
+
+
+def parse_readback(text, activity=False):
     """Figures and report sections from readback.tcl's output. A missing or unreadable figure,
-    or a warning from the timer's set-up check, is an error."""
+    or a warning from the timer's set-up check, is an error. With activity, the power from the
+    trained run's activity and the annotated pins must be there too, and the annotated share
+    at least MIN_ANNOTATED_PCT."""
     fig = {}
     for m in re.finditer(r"^readback (\S+) (\S+)\s*$", text, re.M):
         name, value = m.group(1), m.group(2)
@@ -159,14 +253,20 @@ def parse_readback(text):
     if warnings:
         raise FlowError("the timer's check_setup reports: " + "; ".join(warnings[:5]))
     for corner in ("slow", "fast"):
-        m = re.search(rf"^readback_power_begin {corner}\n(.*?)^readback_power_end {corner}", text,
-                      re.M | re.S)
-        if not m:
-            raise FlowError(f"read-back has no power report at {corner}")
-        tot = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", m.group(1), re.M)
-        if not tot:
-            raise FlowError(f"the power report at {corner} has no Total line")
-        fig[f"power_{corner}_w"] = float(tot.group(4))
+        fig[f"power_{corner}_w"] = power_total(text, f"readback_power_begin {corner}",
+                                               f"readback_power_end {corner}")
+        if activity:
+            fig[f"power_act_{corner}_w"] = power_total(
+                text, f"readback_power_activity_begin {corner}",
+                f"readback_power_activity_end {corner}")
+    if activity:
+        pins, ann = activity_annotation(text)
+        fig["activity_pins"], fig["activity_pins_annotated"] = pins, ann
+        fig["activity_annotated_pct"] = 100.0 * ann / pins
+        if fig["activity_annotated_pct"] < MIN_ANNOTATED_PCT:
+            raise FlowError(f"activity: the file annotated {ann:.0f} of the design's {pins:.0f} "
+                            f"pins ({fig['activity_annotated_pct']:.1f} %, under "
+                            f"{MIN_ANNOTATED_PCT} %): its names did not meet the netlist's")
     m = re.search(r"^readback_area_begin\n(.*?)^readback_area_end", text, re.M | re.S)
     ua = re.search(r"Design area\s+(\S+)\s+\S+\s+(\S+)% utilization", m.group(1)) if m else None
     if not ua:
@@ -211,15 +311,39 @@ def figures(fig, violations):
         "design_area_um2": fig["design_area_um2"],
         "core_area_um2": fig["core_area_um2"],
         "utilisation_pct": fig["utilisation_pct"],
+        "tie_cells": int(fig["tie_cells"]),
         "power_ss_mw": fig["power_slow_w"] * 1e3,
         "power_ff_mw": fig["power_fast_w"] * 1e3,
     }
+
+
+def activity_figures(fig):
+    """The power from the trained run's activity and the energies per bit: the logic's at each
+    corner (power / 16 Gb/s), and the receiver's, the lane's analog energy per bit (tt) with
+    and without it, at each of the logic's corners."""
+    out = {
+        "activity_pins": int(fig["activity_pins"]),
+        "activity_pins_annotated": int(fig["activity_pins_annotated"]),
+        "activity_annotated_pct": fig["activity_annotated_pct"],
+    }
+    for c, corner in (("ss", "slow"), ("ff", "fast")):
+        out[f"power_act_{c}_mw"] = fig[f"power_act_{corner}_w"] * 1e3
+    for c, corner in (("ss", "slow"), ("ff", "fast")):
+        # W / (Gb/s) = 1e-9 J/b = 1e3 pJ/b
+        out[f"logic_pj_per_bit_default_{c}"] = fig[f"power_{corner}_w"] / LINE_RATE_GBPS * 1e3
+        out[f"logic_pj_per_bit_{c}"] = fig[f"power_act_{corner}_w"] / LINE_RATE_GBPS * 1e3
+    out["rx_pj_per_bit_without_logic"] = LANE_ANALOG_PJ_PER_BIT
+    for c in ("ss", "ff"):
+        out[f"rx_pj_per_bit_with_logic_{c}"] = LANE_ANALOG_PJ_PER_BIT + out[f"logic_pj_per_bit_{c}"]
+    return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", type=pathlib.Path)
     ap.add_argument("--cores", type=int, default=4)
+    ap.add_argument("--activity", type=pathlib.Path, default=None,
+                    help="the logic bench's record of its 0 ppm case (ppm_0.vcd); default: run it")
     a = ap.parse_args(argv)
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (pathlib.Path(flow_home) / "Makefile").is_file():
@@ -238,14 +362,23 @@ def main(argv=None):
     work.mkdir(parents=True)
     log = work / "flow.log"
     t0 = time.time()
+    record = activity_record(work, a.activity)
     run_steps(flow_home, work, a.cores, log)
     violations = route_violations(work)
-    fig = readback(flow_home, work, work / "readback.log")
+    act = replay_activity(flow_home, work, record)
+    fig = readback(flow_home, work, work / "readback.log", act)
     out = figures(fig, violations)
+    out.update(activity_figures(fig))
     print(f"# rx_logic, stock ORFS asap7 flow, routed and extracted; timer: OpenROAD, "
           f"slow = the kit's SS library, fast = its FF library; work folder {work}")
     print(f"# worst setup endpoint at ss: {fig['setup_endpoint_slow']}; "
           f"hold at ff: {fig['hold_endpoint_fast']}")
+    print(f"# activity: {record}, replayed on the routed netlist over {act['cycles']} cycles "
+          f"of 2 GHz from reset, {act['bits_compared']} output bits equal to the RTL's; the "
+          f"window: {act['words']} words from {act['t_start_ps'] / 1e3:.3f} ns (trained, 0 ppm, "
+          f"the logic bench's behavioural lane)")
+    print(f"# energy per bit: power / {LINE_RATE_GBPS:g} Gb/s; the receiver's adds the lane's "
+          f"analog {LANE_ANALOG_PJ_PER_BIT} pJ/b (schematic, tt, run R4) to the logic's at ss or ff")
     for k, v in out.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
     print(f"flow_wall_s = {time.time() - t0:.0f}")

@@ -86,20 +86,27 @@ figure derate_early_pct [expr {100.0 * (1.0 - $a_early / $a_early_0)}]
 # Restore the SDC's derates for the power and any later report.
 read_sdc $::env(SDC)
 
-# Size and power. Power at each corner from the timer's activity defaults (the flow's report
-# does the same); the register activity of the real data is not applied.
+# Size and power. Power at each corner first from the timer's activity defaults (the flow's
+# report does the same), then, with ACTIVITY_VCD set, from the switching of a trained run: the
+# gate-level replay's VCD (flow/activity.py) of every cell pin over the window, ACTIVITY_SCOPE
+# its scope of the netlist.
 set cells 0
 set stdcells 0
+set ties 0
 set area 0.0
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 foreach inst [$block getInsts] {
     set m [$inst getMaster]
     incr cells
+    # tie cells: the kit's TIEHI / TIELO, which hold a constant input (an asynchronous
+    # flip-flop's unused set or reset among them)
+    if {[string match TIE* [$m getName]]} { incr ties }
     set a [expr {double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
     set area [expr {$area + $a}]
 }
 figure instances $cells
+figure tie_cells $ties
 figure instance_area_um2 $area
 set core [$block getCoreArea]
 figure core_area_um2 [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]
@@ -109,6 +116,25 @@ foreach corner {slow fast} {
     puts "readback_power_begin $corner"
     report_power -corner $corner
     puts "readback_power_end $corner"
+}
+if {[info exists ::env(ACTIVITY_VCD)] && $::env(ACTIVITY_VCD) ne ""} {
+    set vcd $::env(ACTIVITY_VCD)
+    if {![file readable $vcd] || [file size $vcd] == 0} { error "readback: no activity file ($vcd)" }
+    if {![info exists ::env(ACTIVITY_SCOPE)] || $::env(ACTIVITY_SCOPE) eq ""} {
+        error "readback: ACTIVITY_SCOPE is not set"
+    }
+    read_vcd -scope $::env(ACTIVITY_SCOPE) $vcd
+    # The share of the design's pins that the file annotated: the timer's own count of the pins
+    # of every cell and every port that take an activity, by where it came from (vcd: the file;
+    # unannotated: the timer's propagation). flow.py reads the rows.
+    puts "readback_activity_annotation_begin"
+    report_activity_annotation
+    puts "readback_activity_annotation_end"
+    foreach corner {slow fast} {
+        puts "readback_power_activity_begin $corner"
+        report_power -corner $corner
+        puts "readback_power_activity_end $corner"
+    }
 }
 puts "readback_area_begin"
 report_design_area

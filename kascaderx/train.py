@@ -95,11 +95,25 @@ def rtl_sources():
     return srcs
 
 
+def _icarus_runner():
+    """cocotb's Icarus runner, except that a run given +vcd=FILE keeps the simulator's dumps on.
+    (The runner ends vvp's arguments with -none when its waves option is off, which turns every
+    $dumpfile off; its waves option would write FST from its own top instead.)"""
+    from cocotb_tools.runner import Icarus
+
+    class IcarusVcd(Icarus):
+        def _test_command(self):
+            cmds = super()._test_command()
+            if any(str(a).startswith("+vcd=") for a in self.plusargs):
+                cmds = [[a for a in c if a != "-none"] for c in cmds]
+            return cmds
+    return IcarusVcd()
+
+
 def build(folder, td_ps=40):
     """Compile rtl/*.sv and the bench top with Icarus (-g2012) into folder/sim_build."""
-    from cocotb_tools.runner import get_runner
     folder = Path(folder).resolve()
-    runner = get_runner("icarus")
+    runner = _icarus_runner()
     runner.build(sources=[*rtl_sources(), TB / "tb_rx_logic.sv"], includes=[RTL],
                  hdl_toplevel="tb_rx_logic", build_args=["-g2012"],
                  parameters={"TD_PS": int(td_ps)}, build_dir=folder / "sim_build", always=True,
@@ -107,8 +121,11 @@ def build(folder, td_ps=40):
     return runner
 
 
-def run_case(runner, folder, lane, name="case", **args):
-    """Run one closed-loop case in a fresh simulator; returns closed_loop's result dict."""
+def run_case(runner, folder, lane, name="case", vcd=None, **args):
+    """Run one closed-loop case in a fresh simulator; returns closed_loop's result dict. With vcd
+    (a path), the simulator writes there a VCD of rx_logic's top-level nets from time 0 with the
+    activity window's marker (benches/logic_tb/tb_rx_logic.sv; closed_loop's activity_words sets
+    the window)."""
     folder = Path(folder).resolve()
     case = folder / f"{name}.pkl"
     result = folder / f"{name}.json"
@@ -119,8 +136,14 @@ def run_case(runner, folder, lane, name="case", **args):
     for p in (str(ROOT), str(TB)):
         if p not in sys.path:
             sys.path.insert(0, p)
+    plusargs = []
+    if vcd is not None:
+        vcd = Path(vcd).resolve()
+        if vcd.exists():
+            vcd.unlink()
+        plusargs.append(f"+vcd={vcd}")
     runner.test(test_module="closed_loop_test", hdl_toplevel="tb_rx_logic",
-                build_dir=folder / "sim_build", test_dir=folder,
+                build_dir=folder / "sim_build", test_dir=folder, plusargs=plusargs,
                 extra_env={"KASCADERX_CASE": str(case), "KASCADERX_RESULT": str(result)},
                 results_xml=f"{name}.results.xml", log_file=folder / f"{name}.log")
     if not result.exists():
@@ -163,7 +186,7 @@ def _pack(bits):
 
 
 async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, kp=None, ki=None,
-                      td_ps=40):
+                      td_ps=40, activity_words=0):
     from cocotb.triggers import FallingEdge
     from cocotb.utils import get_sim_time
 
@@ -185,6 +208,12 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     dut.reg_wr.value = 0
     dut.reg_addr.value = A_STATUS
     dut.reg_wdata.value = 0
+    # The activity window (benches/logic_tb/tb_rx_logic.sv): act_win goes high in the word in
+    # which the first word after done is compared and low activity_words words later; the bench
+    # top registers it on ck500m, so the window is activity_words whole word periods from the
+    # next word clock edge on.
+    dut.act_win.value = 0
+    act_from = None
 
     ops = [("w", A_BOOST, boost_code | (boost_code << 2))]
     if kp is not None:
@@ -321,6 +350,11 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                     if wrong and check["first_bad_word"] is None:
                         check["first_bad_word"] = check["words"]
                     check["words"] += 1
+                    if activity_words and act_from is None:
+                        act_from = word
+                        dut.act_win.value = 1
+            if act_from is not None and word == act_from + activity_words:
+                dut.act_win.value = 0
             if start_word is not None:
                 pi_trace.append(pi)
                 if phase_of is not None:
@@ -346,7 +380,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                 final_reads = [A_TRIM_D, A_TRIM_E, A_PI, A_TFE, A_STATUS, A_ERR_LO, A_ERR_HI,
                                A_WORDS_LO, A_WORDS_HI, A_INTEG]
                 ops.extend(("r", a, None) for a in final_reads)
-            if final_reads is not None and not ops and pending is None:
+            if final_reads is not None and not ops and pending is None and \
+                    (act_from is None or word > act_from + activity_words):
                 break
         else:
             if i % 4 == (phase_off + 3) % 4 and start_word is not None and int(filt_at.value):
@@ -410,6 +445,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             "idle_words": [idle_words[0], idle_words[-1]] if idle_words else None,
             "idle_data_ones": sum(idle_decisions),
             "idle_cycles": len(idle_decisions),
+            "activity_window": ([act_from - start_word, activity_words]
+                                if act_from is not None and start_word is not None else None),
             "sim_cpu_s": round(time.process_time() - t_cpu, 2),
         },
     }

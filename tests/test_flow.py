@@ -22,7 +22,7 @@ Total                  {tot_i}   1.20e-04   2.00e-08   {total}  100.0%
 """
 
 
-def readback_text(check="", usage_total=10449, **over):
+def readback_text(check="", usage_total=10449, activity=None, annotation=("7960", "40"), **over):
     f = {
         "period_ck2g": "500.000000", "period_ck500m": "2000.000000",
         "setup_slack_slow": "21.5", "setup_endpoint_slow": "u_regs.r/D",
@@ -31,14 +31,24 @@ def readback_text(check="", usage_total=10449, **over):
         "hold_slack_fast": "-7.25", "hold_endpoint_fast": "u_deser.c/D",
         "derate_late_pct": "5.000", "derate_early_pct": "4.000",
         "instances": "10449", "instance_area_um2": "1166.5", "core_area_um2": "1100.0",
-        "die_area_um2": "1300.0",
+        "die_area_um2": "1300.0", "tie_cells": "513",
     }
+
     f.update(over)
     lines = [f"readback {k} {v}" for k, v in f.items() if v is not None]
     lines += ["readback_check_setup_begin"] + ([check] if check else []) + ["readback_check_setup_end"]
     for corner, total in (("slow", "2.50e-04"), ("fast", "4.75e-04")):
         lines += [f"readback_power_begin {corner}",
                   POWER.format(tot_i="1.50e-04", total=total), f"readback_power_end {corner}"]
+    if activity is not None:
+        lines += ["readback_activity_annotation_begin", "Pin activity sources",
+                  "---------------------"]
+        lines += [f"vcd         {annotation[0]}"] if annotation[0] is not None else []
+        lines += [f"unannotated     {annotation[1]}", "readback_activity_annotation_end"]
+        for corner, total in zip(("slow", "fast"), activity):
+            lines += [f"readback_power_activity_begin {corner}",
+                      POWER.format(tot_i="1.50e-04", total=total),
+                      f"readback_power_activity_end {corner}"]
     lines += ["readback_area_begin", "Design area 463 um^2 41% utilization.", "readback_area_end"]
     lines += ["readback_cell_usage_begin", "Cell type report:                       Count       Area",
               "  Fill cell                              5863     643.63",
@@ -155,3 +165,73 @@ def test_route_violations_missing_report_fails(tmp_path, metrics, log):
     w = route_folder(tmp_path, metrics, log)
     with pytest.raises(flow.FlowError):
         flow.route_violations(w)
+
+
+# --- the power from a trained run's activity ----------------------------------------------------
+ACT = ("1.60e-03", "3.20e-03")      # W at slow and fast
+
+
+def test_activity_power_known_values_and_energy_per_bit():
+    fig = flow.parse_readback(readback_text(activity=ACT), activity=True)
+    assert (fig["activity_pins"], fig["activity_pins_annotated"]) == (8000, 7960)
+    assert fig["power_act_slow_w"] == pytest.approx(1.6e-3)
+    assert fig["power_act_fast_w"] == pytest.approx(3.2e-3)     # each corner its own section
+    assert fig["power_slow_w"] == pytest.approx(2.5e-4)        # the default's apart
+    assert fig["activity_annotated_pct"] == pytest.approx(99.5)
+    out = flow.activity_figures(fig)
+    assert out["power_act_ss_mw"] == pytest.approx(1.6)
+    assert out["power_act_ff_mw"] == pytest.approx(3.2)
+    # 1.6 mW at 16 Gb/s is 0.1 pJ/b; 3.2 mW 0.2 pJ/b; the default's 0.25 mW 0.015625 pJ/b
+    assert out["logic_pj_per_bit_ss"] == pytest.approx(0.1)
+    assert out["logic_pj_per_bit_ff"] == pytest.approx(0.2)
+    assert out["logic_pj_per_bit_default_ss"] == pytest.approx(0.015625)
+    assert out["rx_pj_per_bit_without_logic"] == pytest.approx(0.082)
+    assert out["rx_pj_per_bit_with_logic_ss"] == pytest.approx(0.182)
+    assert out["rx_pj_per_bit_with_logic_ff"] == pytest.approx(0.282)
+
+
+def test_tie_cells_read_back():
+    out = flow.figures(flow.parse_readback(readback_text(tie_cells="52")), 0)
+    assert out["tie_cells"] == 52
+
+
+@pytest.mark.parametrize("cut", ["readback_power_activity_begin slow",
+                                 "readback_power_activity_begin fast",
+                                 "readback_activity_annotation_begin", "vcd "])
+def test_a_missing_activity_section_fails(cut):
+    text = "\n".join(ln for ln in readback_text(activity=ACT).splitlines()
+                     if not ln.startswith(cut)) + "\n"
+    with pytest.raises(flow.FlowError):
+        flow.parse_readback(text, activity=True)
+
+
+def test_activity_sections_are_not_needed_without_activity():
+    fig = flow.parse_readback(readback_text())
+    assert "power_act_slow_w" not in fig
+
+
+@pytest.mark.parametrize("ann,ok", [(("7600", "400"), True), (("7599", "401"), False),
+                                    (("120", "7880"), False), (("0", "8000"), False)])
+def test_a_small_annotated_share_fails(ann, ok):
+    # 7600 of 8000 is 95 %, the least that passes
+    text = readback_text(activity=ACT, annotation=ann)
+    if ok:
+        assert flow.parse_readback(text, activity=True)["activity_annotated_pct"] == pytest.approx(95.0)
+    else:
+        with pytest.raises(flow.FlowError, match="activity"):
+            flow.parse_readback(text, activity=True)
+
+
+def test_a_garbled_activity_total_fails():
+    text = readback_text(activity=("1.6e-03", "n/a"))
+    with pytest.raises(flow.FlowError):
+        flow.parse_readback(text, activity=True)
+
+
+def test_a_missing_activity_record_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.activity_record(tmp_path, tmp_path / "none.vcd")
+    empty = tmp_path / "empty.vcd"
+    empty.write_text("")
+    with pytest.raises(flow.FlowError, match="missing or empty"):
+        flow.activity_record(tmp_path, empty)

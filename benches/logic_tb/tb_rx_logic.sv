@@ -16,6 +16,7 @@ module tb_rx_logic #(
     input  logic        reg_wr,
     input  logic [4:0]  reg_addr,
     input  logic [15:0] reg_wdata,
+    input  logic        act_win,    // the activity window, as the cocotb side marks it
     output logic [15:0] reg_rdata,
     output logic [31:0] word,
     output logic [23:0] trims,      // {eo, ee, do, de}
@@ -42,6 +43,16 @@ module tb_rx_logic #(
             #1000 ck500m = 1'b1;
         end
     end
+
+    logic act_q = 1'b0;
+    always @(posedge ck500m) act_q <= (act_win === 1'b1);
+    string vcd_file;
+    initial
+        if ($value$plusargs("vcd=%s", vcd_file)) begin
+            $dumpfile(vcd_file);
+            $dumpvars(1, u_rx);
+            $dumpvars(0, act_q);
+        end
 
     rx_logic u_rx (
         .ck2g(ck2g), .ck500m(ck500m), .rst_n(rst_n),
