@@ -90,9 +90,9 @@ set_input_delay -clock ck500m -reference_pin $ref500 -max [expr {$t_word / 2}] $
 set_input_delay -clock ck500m -reference_pin $ref500 -min 20 $reg_in
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $reg_in
 
-# rst_n is asynchronous: it resets every register at once, and its release reaches each domain
-# through two registers of that domain (rtl/rx_logic.sv), so only those four registers' reset
-# pins see it. Its release is bounded to one word period from the pin, and it keeps no hold
+# rst_n is asynchronous: it clears two registers of each domain at once, which reset the rest
+# (some asynchronously, most at their clock edges), and its release reaches each domain through
+# those two (rtl/rx_logic.sv), so only those four registers' reset pins see it. Its release is bounded to one word period from the pin, and it keeps no hold
 # check (a release at any time is resolved by the two registers).
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports rst_n]
 set_input_delay -clock ck500m 0 [get_ports rst_n]

@@ -49,7 +49,8 @@ module cdr_bbpd (
     assign n_late  = popcount32(trans & ~early);
     assign sum     = $signed({1'b0, n_early}) - $signed({1'b0, n_late});
 
-    always_ff @(posedge clk or negedge rst_n)
+    // synchronous reset: nothing here reaches the lane's pins
+    always_ff @(posedge clk)
         if (!rst_n) begin
             d_last <= 1'b0;
             e_last <= 1'b0;

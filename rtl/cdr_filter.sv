@@ -114,9 +114,18 @@ module cdr_filter #(
         integ_term = ACC_BITS'(integ);     // two's complement, sign-extended or cut: modulo 2^ACC_BITS
     end
 
+    // acc holds the interpolator code at the lane's pins (its top bits): an asynchronous reset,
+    // so that the code is known before the clocks run. It changes only at a kick (en low) and at
+    // an update. The rest of the filter takes a synchronous reset (the plain flip-flop).
     always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)         acc <= '0;
+        else if (!en) begin
+            if (kick)       acc <= acc + KICK_ACC;
+        end else if (at_update)
+                            acc <= acc + kp_term + integ_term;
+
+    always_ff @(posedge clk)
         if (!rst_n) begin
-            acc    <= '0;
             integ  <= '0;
             vsum   <= '0;
             cnt    <= '0;
@@ -130,7 +139,6 @@ module cdr_filter #(
             run    <= '0;
             maxrun <= '0;
         end else if (!en) begin
-            if (kick) acc <= acc + KICK_ACC;
             kicked <= kick;
             integ  <= '0;
             vsum   <= '0;
@@ -148,7 +156,6 @@ module cdr_filter #(
             integ <= integ_next;
             run   <= run_next;
             if (pd != 2'sd0) last_pd <= pd;
-            acc   <= acc + kp_term + integ_term;
             vsum  <= '0;
             cnt   <= '0;
             upd   <= 1'b1;

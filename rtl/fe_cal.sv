@@ -94,9 +94,17 @@ module fe_cal #(
         end
     end
 
+    // The code reaches the front end's pins: an asynchronous reset, so that it is known before
+    // the clocks run. It changes at start (to 32) and at each step of the rule (wr: busy, the
+    // wait over, no start, no abort, the rule not stopping). The rest takes a synchronous reset
+    // (the plain flip-flop).
     always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)     trim <= 6'd32;
+        else if (start) trim <= 6'd32;
+        else if (wr)    trim <= wr_code;
+
+    always_ff @(posedge clk)
         if (!rst_n) begin
-            trim   <= 6'd32;
             upd    <= 1'b0;
             steps  <= '0;
             q_prev <= 1'b0;
@@ -108,7 +116,6 @@ module fe_cal #(
         end else begin
             upd <= wr || start;
             if (start) begin
-                trim   <= 6'd32;
                 steps  <= '0;
                 q_prev <= 1'b0;
                 first  <= 1'b1;
@@ -128,7 +135,6 @@ module fe_cal #(
                     done <= 1'b1;
                     fail <= timeout;
                 end else begin
-                    trim   <= wr_code;
                     steps  <= steps + 7'd1;
                     q_prev <= q;
                     first  <= 1'b0;

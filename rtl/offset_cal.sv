@@ -77,12 +77,16 @@ module offset_cal #(
     logic [5:0] wr_code;
     logic       finish_slicer, fail_slicer;
 
+    // The trims reach the slicers' pins: an asynchronous reset, so that they are known before
+    // the clocks run. The rest of the block takes a synchronous reset (the plain flip-flop).
+    always_ff @(posedge clk)
+        if (!rst_n) upd <= 1'b0;
+        else        upd <= wr || start;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             trim_de <= 6'd32; trim_do <= 6'd32; trim_ee <= 6'd32; trim_eo <= 6'd32;
-            upd     <= 1'b0;
         end else begin
-            upd <= wr || start;
             if (start) begin
                 trim_de <= 6'd32; trim_do <= 6'd32; trim_ee <= 6'd32; trim_eo <= 6'd32;
             end else if (wr)
@@ -119,7 +123,7 @@ module offset_cal #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             sel       <= '0;
             code      <= 6'd32;

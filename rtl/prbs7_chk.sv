@@ -76,7 +76,8 @@ module prbs7_chk #(
     assign gen_load = en && !locked && (self_err == '0) && (good_run == 3'(LOCK_WORDS - 1));
     assign gen_adv  = en && locked;
 
-    always_ff @(posedge clk or negedge rst_n)
+    // synchronous reset: nothing here reaches the lane's pins
+    always_ff @(posedge clk)
         if (!rst_n) begin
             prev7      <= '0;
             locked     <= 1'b0;

@@ -29,7 +29,8 @@ module prbs7_gen (
 
     assign word = next32(hist);
 
-    always_ff @(posedge clk or negedge rst_n)
+    // synchronous reset (the checker's reference; nothing here reaches the lane's pins)
+    always_ff @(posedge clk)
         if (!rst_n)    hist <= 7'h7F;
         else if (load) hist <= load_hist;
         else if (adv)  hist <= word[31:25];

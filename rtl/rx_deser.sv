@@ -40,8 +40,14 @@
 // to k+2 go into the holding register at edge k+2 and into the word at ck500m's next rising edge
 // (td after edge k+4), two to five ck2g cycles after each was sampled.
 //
-// Every flip-flop has an asynchronous active-low reset (rst2g_n in the ck2g domain, rst500_n in
-// the ck500m domain, each released synchronously by rx_logic).
+// Reset: synchronous, active low (rst2g_n in the ck2g domain, rst500_n in the ck500m domain,
+// each asserted with rst_n and released synchronously by rx_logic). Nothing here reaches the
+// lane's pins, and the word's user takes the word on the word clock, so no register needs its
+// value before the clocks run: the reset is taken at the clock edges while it is held (the plain
+// flip-flop of the kit, no tie cell for an asynchronous flip-flop's set input). The stream
+// samples ds* and es* have no reset: they hold the streams of the last three cycles, and the
+// holding register takes them only when ld is high, which it is not until two word clock edges
+// after rst500_n's release, long after they have been filled.
 module rx_deser (
     input  logic        ck2g,
     input  logic        ck500m,
@@ -54,7 +60,7 @@ module rx_deser (
 );
     // ck500m domain: the word-rate toggle
     logic tog;
-    always_ff @(posedge ck500m or negedge rst500_n)
+    always_ff @(posedge ck500m)
         if (!rst500_n) tog <= 1'b0;
         else           tog <= ~tog;
 
@@ -63,15 +69,15 @@ module rx_deser (
     logic [7:0]  es0, es1, es2;
     logic        tog_a, ld;
     logic [31:0] hold_d, hold_e;
-    always_ff @(posedge ck2g or negedge rst2g_n)
+    always_ff @(posedge ck2g) begin
+        ds0 <= d; ds1 <= ds0; ds2 <= ds1;
+        es0 <= e; es1 <= es0; es2 <= es1;
+    end
+    always_ff @(posedge ck2g)
         if (!rst2g_n) begin
-            ds0 <= '0; ds1 <= '0; ds2 <= '0;
-            es0 <= '0; es1 <= '0; es2 <= '0;
             tog_a <= 1'b0; ld <= 1'b0;
             hold_d <= '0; hold_e <= '0;
         end else begin
-            ds0 <= d; ds1 <= ds0; ds2 <= ds1;
-            es0 <= e; es1 <= es0; es2 <= es1;
             tog_a <= tog;
             ld    <= tog ^ tog_a;      // high for the one ck2g cycle after ck500m rose
             if (ld) begin
@@ -81,7 +87,7 @@ module rx_deser (
         end
 
     // ck500m domain: the word
-    always_ff @(posedge ck500m or negedge rst500_n)
+    always_ff @(posedge ck500m)
         if (!rst500_n) begin
             word   <= '0;
             edge_w <= '0;

@@ -16,8 +16,16 @@
 // every four ck2g edges at a fixed delay td of 0 to 0.4 ns after one of them (rx_deser relies on
 // that and on nothing else). Everything but rx_deser's front runs on ck500m, one word a clock.
 // The register port is in the ck500m domain.
-// Reset: rst_n low resets every flip-flop at once (asynchronously); its release reaches each
-// domain through two flip-flops of that domain, so every flip-flop leaves reset on a clock edge.
+// Reset: rst_n low resets the two synchronisers below at once (asynchronously), and through them
+// every flip-flop; its release reaches each domain through those two flip-flops of that domain,
+// so every flip-flop leaves reset on a clock edge. The flip-flops whose values reach the lane's
+// pins (the codes, cal, tx_idle and what selects them: offset_cal's and fe_cal's trims,
+// cdr_filter's accumulator, train_seq's state, rx_regs' boost and override selects) take
+// rst500_n asynchronously, so that the codes are known before the clocks run. All others take
+// it (or rst2g_n) synchronously, at the clock edges while it is held (the kit's plain flip-flop:
+// the asynchronous one would need a tie cell on its unused set input); the word and the
+// register read data are taken on the word clock, so they need no value before it runs. The
+// stream samples in rx_deser have no reset (see there).
 // After reset the codes at the pins are: boost 3 on both stages, every trim 32 (the front end's
 // tfe too), cal low, tx_idle low, interpolator code 0; training starts when CTRL[0] is written
 // (rx_regs).

@@ -89,14 +89,28 @@ module rx_regs (
     assign ovr_cal_val = ovr[3];
     assign ovr_tfe     = ovr[4];
 
+    // Reset. The boost codes and the override selects reach the lane's pins (b1, b2, and which
+    // code drives each trim, the interpolator code and cal), so they are known before the clocks
+    // run: an asynchronous reset. Every other register here is seen only through them or on the
+    // word clock (the override codes reach the pins only once their select is written), and takes
+    // a synchronous reset (the plain flip-flop, no tie cell for an asynchronous set input).
     always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            boost       <= 4'hF;
+            ovr         <= '0;
+        end else if (reg_wr)
+            case (reg_addr)
+                5'h02: boost <= reg_wdata[3:0];
+                5'h05: ovr <= reg_wdata[4:0];
+                default: ;
+            endcase
+
+    always_ff @(posedge clk)
         if (!rst_n) begin
             start       <= 1'b0;
             clear       <= 1'b0;
-            boost       <= 4'hF;
             kp          <= 10'(CDR_KP);
             ki          <= 10'(CDR_KI);
-            ovr         <= '0;
             ovr_de      <= 6'd32; ovr_do <= 6'd32; ovr_ee <= 6'd32; ovr_eo <= 6'd32;
             ovr_pi_code <= '0;
             ovr_tfe_code <= 6'd32;
@@ -105,10 +119,8 @@ module rx_regs (
             clear <= reg_wr && reg_addr == 5'h01 && reg_wdata[1];
             if (reg_wr)
                 case (reg_addr)
-                    5'h02: boost <= reg_wdata[3:0];
                     5'h03: kp <= reg_wdata[9:0];
                     5'h04: ki <= reg_wdata[9:0];
-                    5'h05: ovr <= reg_wdata[4:0];
                     5'h06: begin ovr_de <= reg_wdata[5:0]; ovr_do <= reg_wdata[13:8]; end
                     5'h07: begin ovr_ee <= reg_wdata[5:0]; ovr_eo <= reg_wdata[13:8]; end
                     5'h08: ovr_pi_code <= reg_wdata[5:0];
@@ -144,7 +156,7 @@ module rx_regs (
             default: rd = 16'd0;
         endcase
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) reg_rdata <= '0;
         else        reg_rdata <= rd;
 endmodule

@@ -99,17 +99,23 @@ module train_seq #(
         else           return 2'd3;
     endfunction
 
+    // Next values of the registers (the always_comb below), from the rules above.
+    logic [2:0]  state_n, failed_step_n;
+    logic [1:0]  failed_slicer_n, lock_run_n;
+    logic [15:0] step_words_n;
+    logic        cal_start_n, fe_start_n, cdr_kick_n, retried_n;
+
     // step 4 fails: the first time a retry of step 3 with the kick, the second time a failure
     task automatic prbs_fail();
         if (!retried) begin
-            state      <= S_CDR;
-            step_words <= '0;
-            lock_run   <= '0;
-            cdr_kick   <= 1'b1;
-            retried    <= 1'b1;
+            state_n      = S_CDR;
+            step_words_n = '0;
+            lock_run_n   = '0;
+            cdr_kick_n   = 1'b1;
+            retried_n    = 1'b1;
         end else begin
-            state       <= S_FAIL;
-            failed_step <= F_PRBS;
+            state_n       = S_FAIL;
+            failed_step_n = F_PRBS;
         end
     endtask
 
@@ -118,9 +124,95 @@ module train_seq #(
     assign cdr_en = ((state == S_CDR) || (state == S_PRBS) || (state == S_DONE)) && !cdr_kick;
     assign chk_en = (state == S_PRBS) || (state == S_DONE);
 
+    // one clock a word
+    always_comb begin
+        state_n         = state;
+        failed_step_n   = failed_step;
+        failed_slicer_n = failed_slicer;
+        step_words_n    = step_words;
+        lock_run_n      = lock_run;
+        retried_n       = retried;
+        cal_start_n = 1'b0;
+        fe_start_n  = 1'b0;
+        cdr_kick_n  = 1'b0;
+        if (step_words != 16'hFFFF) step_words_n = step_words + 16'd1;
+        if (start) begin
+            state_n         = S_CAL;
+            failed_step_n   = F_NONE;
+            failed_slicer_n = 2'd0;
+            step_words_n    = '0;
+            cal_start_n     = 1'b1;
+            lock_run_n      = '0;
+            retried_n       = 1'b0;
+        end else
+            case (state)
+                S_CAL:
+                    if (cal_done && !cal_start) begin
+                        if (cal_fail != 4'd0) begin
+                            state_n         = S_FAIL;
+                            failed_step_n   = F_CAL;
+                            failed_slicer_n = first_set(cal_fail);
+                        end else begin
+                            state_n      = S_FECAL;
+                            step_words_n = '0;
+                            fe_start_n   = 1'b1;
+                        end
+                    end else if (step_words >= 16'(CAL_TIMEOUT - 1)) begin
+                        state_n         = S_FAIL;
+                        failed_step_n   = F_CAL;
+                        failed_slicer_n = (cal_fail != 4'd0) ? first_set(cal_fail) : cal_slicer;
+                    end
+                S_FECAL:
+                    if (fe_done && !fe_start) begin
+                        if (fe_fail) begin
+                            state_n       = S_FAIL;
+                            failed_step_n = F_FECAL;
+                        end else begin
+                            state_n      = S_CDR;
+                            step_words_n = '0;
+                        end
+                    end else if (step_words >= 16'(FE_TIMEOUT - 1)) begin
+                        state_n       = S_FAIL;
+                        failed_step_n = F_FECAL;
+                    end
+                S_CDR: begin
+                    if (cdr_kick) begin
+                        // the kick clock: the filter is cleared; count from the next clock
+                        step_words_n = '0;
+                        lock_run_n   = '0;
+                    end else if (cdr_window) begin
+                        if (cdr_locked) begin
+                            if (lock_run == 2'(LOCK_WINDOWS - 1)) begin
+                                state_n      = S_PRBS;
+                                step_words_n = '0;
+                            end else lock_run_n = lock_run + 2'd1;
+                        end else lock_run_n = '0;
+                    end else if (step_words >= 16'(CDR_TIMEOUT - 1)) begin
+                        state_n       = S_FAIL;
+                        failed_step_n = F_CDR;
+                    end
+                end
+                S_PRBS:
+                    if (!chk_locked) begin
+                        if (step_words >= 16'(PRBS_LOCK_TIMEOUT - 1)) prbs_fail();
+                    end else if (chk_errors != 32'd0) begin
+                        prbs_fail();
+                    end else if (chk_words >= 32'(CHECK_WORDS)) begin
+                        state_n = S_DONE;
+                    end
+                default: ;
+            endcase
+    end
+
+    // Reset. state sets cal and tx_idle at the lane's pins, so it is known before the clocks run:
+    // an asynchronous reset. The other registers are seen only through state and the status
+    // register on the word clock, and take a synchronous reset (the plain flip-flop).
     always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) state <= S_IDLE;
+        else        state <= state_n;
+
+    always_ff @(posedge clk)
         if (!rst_n) begin
-            state         <= S_IDLE;
             failed_step   <= F_NONE;
             failed_slicer <= 2'd0;
             step_words    <= '0;
@@ -130,75 +222,13 @@ module train_seq #(
             cdr_kick      <= 1'b0;
             retried       <= 1'b0;
         end else begin
-            cal_start <= 1'b0;
-            fe_start  <= 1'b0;
-            cdr_kick  <= 1'b0;
-            if (step_words != 16'hFFFF) step_words <= step_words + 16'd1;
-            if (start) begin
-                state         <= S_CAL;
-                failed_step   <= F_NONE;
-                failed_slicer <= 2'd0;
-                step_words    <= '0;
-                cal_start     <= 1'b1;
-                lock_run      <= '0;
-                retried       <= 1'b0;
-            end else
-                case (state)
-                    S_CAL:
-                        if (cal_done && !cal_start) begin
-                            if (cal_fail != 4'd0) begin
-                                state         <= S_FAIL;
-                                failed_step   <= F_CAL;
-                                failed_slicer <= first_set(cal_fail);
-                            end else begin
-                                state      <= S_FECAL;
-                                step_words <= '0;
-                                fe_start   <= 1'b1;
-                            end
-                        end else if (step_words >= 16'(CAL_TIMEOUT - 1)) begin
-                            state         <= S_FAIL;
-                            failed_step   <= F_CAL;
-                            failed_slicer <= (cal_fail != 4'd0) ? first_set(cal_fail) : cal_slicer;
-                        end
-                    S_FECAL:
-                        if (fe_done && !fe_start) begin
-                            if (fe_fail) begin
-                                state       <= S_FAIL;
-                                failed_step <= F_FECAL;
-                            end else begin
-                                state      <= S_CDR;
-                                step_words <= '0;
-                            end
-                        end else if (step_words >= 16'(FE_TIMEOUT - 1)) begin
-                            state       <= S_FAIL;
-                            failed_step <= F_FECAL;
-                        end
-                    S_CDR: begin
-                        if (cdr_kick) begin
-                            // the kick clock: the filter is cleared; count from the next clock
-                            step_words <= '0;
-                            lock_run   <= '0;
-                        end else if (cdr_window) begin
-                            if (cdr_locked) begin
-                                if (lock_run == 2'(LOCK_WINDOWS - 1)) begin
-                                    state      <= S_PRBS;
-                                    step_words <= '0;
-                                end else lock_run <= lock_run + 2'd1;
-                            end else lock_run <= '0;
-                        end else if (step_words >= 16'(CDR_TIMEOUT - 1)) begin
-                            state       <= S_FAIL;
-                            failed_step <= F_CDR;
-                        end
-                    end
-                    S_PRBS:
-                        if (!chk_locked) begin
-                            if (step_words >= 16'(PRBS_LOCK_TIMEOUT - 1)) prbs_fail();
-                        end else if (chk_errors != 32'd0) begin
-                            prbs_fail();
-                        end else if (chk_words >= 32'(CHECK_WORDS)) begin
-                            state <= S_DONE;
-                        end
-                    default: ;
-                endcase
+            failed_step   <= failed_step_n;
+            failed_slicer <= failed_slicer_n;
+            step_words    <= step_words_n;
+            cal_start     <= cal_start_n;
+            fe_start      <= fe_start_n;
+            lock_run      <= lock_run_n;
+            cdr_kick      <= cdr_kick_n;
+            retried       <= retried_n;
         end
 endmodule
