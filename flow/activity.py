@@ -132,8 +132,8 @@ def stimulus(v):
 
 def compare(expected, got):
     """(cycles compared, bits compared, differences, first difference or None) of the netlist's
-    outputs (hex lines as activity_tb writes them, 'x' / 'X' / 'z' / 'Z' where unknown) against
-    the RTL's (bit strings). Only bits the RTL knew are compared; one the netlist does not know
+    outputs (binary lines as activity_tb writes them, x or z where unknown) against the RTL's
+    (bit strings, MSB first). Only bits the RTL knew are compared; one the netlist does not know
     is a difference. A missing line is a difference of its cycle."""
     bits = diffs = cycles = 0
     first = None
@@ -142,12 +142,10 @@ def compare(expected, got):
             diffs += 1
             first = first or (i, "no line from the netlist")
             continue
-        g = got[i].strip()
-        if len(g) * 4 < len(exp) or len(g) * 4 - len(exp) >= 4:
-            raise ActivityError(f"line {i} of the netlist's outputs has {len(g)} digits")
-        gb = "".join(format(int(c, 16), "04b") if c in "0123456789abcdefABCDEF" else "xxxx"
-                     for c in g)[len(g) * 4 - len(exp):]
-        known = [(a, b) for a, b in zip(exp, gb) if a in "01"]
+        g = got[i].strip().lower()
+        if len(g) != len(exp) or set(g) - set("01xz"):
+            raise ActivityError(f"line {i} of the netlist's outputs is not {len(exp)} bits: {g!r}")
+        known = [(a, b) for a, b in zip(exp, g) if a in "01"]
         if not known:
             continue
         cycles += 1
@@ -156,7 +154,7 @@ def compare(expected, got):
         if bad:
             diffs += bad
             if first is None:
-                first = (i, f"RTL {exp} netlist {gb}")
+                first = (i, f"RTL {exp} netlist {g}")
     return cycles, bits, diffs, first
 
 

@@ -10,8 +10,9 @@
 // Files (paths in plusargs, written and read by flow/activity.py):
 //   +stim=FILE   one hex line a cycle from cycle 0: {rst_n, d[7:0], e[7:0], reg_wr,
 //                reg_addr[4:0], reg_wdata[15:0]} (39 bits)
-//   +outs=FILE   written here: one hex line a cycle, the outputs at ck2g's rising edge that
-//                ends cycle i (500 (i + 1) ps), in OUT_ORDER below; x where a bit is unknown
+//   +outs=FILE   written here: one line a cycle, the outputs at ck2g's rising edge that ends
+//                cycle i (500 (i + 1) ps) in binary, in OUT_ORDER below; x or z where a bit is
+//                unknown (binary, so that an unknown bit leaves its neighbours readable)
 //   +vcd=FILE    written here: every pin of every cell (the netlist's scope and one level of
 //                cells below it) from T_START - 1 ps to T_END - 1 ps, so that each clock edge
 //                of the window [T_START, T_END) is counted once; the marker at T_END - 1 ps
@@ -97,7 +98,7 @@ module activity_tb;
     always @(negedge ck2g)
         if ($time >= 750 && ($time - 250) / 500 < CYCLES) apply(($time - 250) / 500);
     always @(posedge ck2g)
-        if ($time / 500 - 1 < CYCLES) $fwrite(fo, "%h\n", outs);
+        if ($time / 500 - 1 < CYCLES) $fwrite(fo, "%b\n", outs);
 
     initial begin
         #(T_START - 1);

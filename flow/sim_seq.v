@@ -8,7 +8,7 @@
 // clock tree (buffers and inverters, all zero delay) settles before any flip-flop output moves,
 // so every register takes the value its D held before the edge, as the routed layout does when
 // its hold checks are met. The combinational cells come from the kit's models unchanged.
-// Ports and names are the kit's (asap7sc7p5t SEQ, RVT): QN is the inverse of the stored bit;
+// Ports and names are the kit's (asap7sc7p5t SEQ, RVT): Q is the stored bit, QN its inverse;
 // RESETN low stores 0 (QN high) and SETN low stores 1 (QN low), both asynchronous.
 `timescale 1ps / 1ps
 
@@ -28,6 +28,12 @@ module DFFHQNx3_ASAP7_75t_R (QN, D, CLK);
     output reg QN;
     input D, CLK;
     always @(posedge CLK) QN <= ~D;
+endmodule
+
+module DFFHQx4_ASAP7_75t_R (Q, D, CLK);
+    output reg Q;
+    input D, CLK;
+    always @(posedge CLK) Q <= D;
 endmodule
 
 module DFFASRHQNx1_ASAP7_75t_R (QN, D, RESETN, SETN, CLK);

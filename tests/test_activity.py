@@ -157,23 +157,30 @@ def test_a_record_without_the_marker_fails(tmp_path):
 
 
 def test_compare_counts_known_bits_only():
-    exp = ["x" * 90, "0" * 89 + "1", "1" + "0" * 89]
-    hexes = ["x" * 23, "0" * 22 + "1", "2" + "0" * 22]      # 90 bits in 23 digits (2 unused)
-    cycles, bits, diffs, first = activity.compare(exp, hexes)
-    assert (cycles, bits, diffs, first) == (2, 180, 0, None)
+    exp = ["x" * 90, "0" * 89 + "1", "1" + "0" * 89, "x" * 48 + "1" * 42]
+    got = ["x" * 90, "0" * 89 + "1", "1" + "0" * 89, "x" * 48 + "1" * 42]
+    assert activity.compare(exp, got) == (3, 222, 0, None)
+
+
+def test_compare_takes_a_known_bit_beside_unknown_ones():
+    # the netlist's reg_rdata unknown, the boost bits beside it known: no difference
+    exp = ["x" * 48 + "11" + "0" * 40]
+    got = ["x" * 46 + "zz" + "11" + "0" * 40]
+    assert activity.compare(exp, got) == (1, 42, 0, None)
 
 
 @pytest.mark.parametrize("got", [
-    ["x" * 23, "0" * 22 + "0", "2" + "0" * 22],       # the last bit of cycle 1 differs
-    ["x" * 23, "0" * 22 + "X", "2" + "0" * 22],       # the netlist does not know it
-    ["x" * 23, "0" * 22 + "1", "0" + "0" * 22],       # the first bit of cycle 2 differs
-    ["x" * 23, "0" * 22 + "1"],                       # cycle 2 missing
+    ["x" * 90, "0" * 90, "1" + "0" * 89],              # the last bit of cycle 1 differs
+    ["x" * 90, "0" * 89 + "x", "1" + "0" * 89],        # the netlist does not know it
+    ["x" * 90, "0" * 89 + "1", "0" * 90],              # the first bit of cycle 2 differs
+    ["x" * 90, "0" * 89 + "1"],                        # cycle 2 missing
 ])
 def test_compare_finds_a_difference(got):
     exp = ["x" * 90, "0" * 89 + "1", "1" + "0" * 89]
     assert activity.compare(exp, got)[2] >= 1
 
 
-def test_compare_refuses_a_line_of_the_wrong_length():
+@pytest.mark.parametrize("line", ["0" * 89, "0" * 91, "0" * 88 + "2" + "0"])
+def test_compare_refuses_a_garbled_line(line):
     with pytest.raises(activity.ActivityError):
-        activity.compare(["0" * 90], ["0" * 30])
+        activity.compare(["0" * 90], [line])
