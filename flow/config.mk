@@ -15,6 +15,14 @@ export VERILOG_FILES       = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export SDC_FILE            = $(FLOW_DIR)/rx_logic.sdc
 
+# The plain flip-flop: the registers without an asynchronous reset map, by the mapper's own
+# choice, onto the kit's only flip-flop with a true output, DFFHQx4 (area 0.365 um2, clock-pin
+# energy 0.48 fJ a cycle at the slow corner's smallest table entry), where DFFHQNx1 (0.292 um2,
+# 0.39 fJ) and an inverter do the same work; nothing here needs the x4 drive. So DFFHQx4 is not
+# used. The platform sets its list of cells not to use after this file is read, so the list is
+# the platform's own (its config.mk) with that cell added, held with override.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_R
+
 # Synthesis maps and sizes against the slow library (the kit's SS, 0.63 V, 100 C): the paths are
 # short, and the slow corner is where setup binds. (The platform's default corner is the fast one.)
 export CORNER              = WC
