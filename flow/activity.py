@@ -7,9 +7,9 @@ synthesis tool's and the flow's, and the clock tree, buffers and hold cells have
 the power tool cannot take the RTL's activity pin by pin. Instead this replays the run on the
 routed netlist: the RTL's inputs, cycle by cycle from reset, drive results/.../6_final.v in Icarus
 (the kit's combinational models, flow/sim_seq.v's flip-flops, zero delay; flow/activity_tb.v),
-every output bit that the RTL knew is compared with the netlist's at every 2 GHz cycle (a single
-difference fails: the replay would not be the run), and a VCD of every cell pin over the window
-comes out, which the read-back (flow/readback.tcl) reads into the timer's power with read_vcd.
+once with every flip-flop powering up at 0 and once at 1, every output bit that the RTL knew is
+compared with the netlist's at every 2 GHz cycle in both (a single difference fails: the replay
+would not be the run), and a VCD of every cell pin over the window comes out of the first, which the read-back (flow/readback.tcl) reads into the timer's power with read_vcd.
 
     replay(rtl_vcd, netlist, flow_home, folder) -> dict (see replay's doc)
 Every failure (a missing or unreadable file, a window the record does not close, clocks that are
@@ -177,31 +177,45 @@ def replay(rtl_vcd, netlist, flow_home, folder, timeout_s=1800):
     for m in models + [TB, SEQ_MODELS]:
         if not m.is_file():
             raise ActivityError(f"no simulation model {m}")
-    stim_f, outs_f, vcd_f = folder / "stim.hex", folder / "outs.hex", folder / "gate.vcd"
+    stim_f = folder / "stim.hex"
     stim_f.write_text("\n".join(stim) + "\n")
-    for f in (outs_f, vcd_f):
-        if f.exists():
-            f.unlink()
-    sim = folder / "activity.vvp"
-    cmd = ["iverilog", "-g2005", "-o", str(sim), "-s", "activity_tb",
-           f"-Pactivity_tb.TD_PS={td}", f"-Pactivity_tb.CYCLES={len(stim)}",
-           f"-Pactivity_tb.T_START={t0}", f"-Pactivity_tb.T_END={t1}",
-           str(TB), str(SEQ_MODELS), *map(str, models), str(netlist)]
-    out = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout_s)
-    (folder / "build.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0:
-        raise ActivityError(f"the netlist does not build for the replay: {out.stderr.strip()[-400:]}")
-    out = subprocess.run(["vvp", "-n", str(sim), f"+stim={stim_f}", f"+outs={outs_f}",
-                          f"+vcd={vcd_f}"], capture_output=True, text=True, timeout=timeout_s,
-                         cwd=folder)
-    (folder / "sim.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0 or not outs_f.is_file() or not vcd_f.is_file():
-        raise ActivityError(f"the replay did not run (exit {out.returncode}); see {folder / 'sim.log'}")
-    got = outs_f.read_text().split()
-    cycles, bits, diffs, first = compare(expected, got)
-    if diffs:
-        raise ActivityError(f"the routed netlist's outputs differ from the RTL's in the replay: "
-                            f"{diffs} bits, first at cycle {first[0]} ({first[1]})")
+    # Two runs, every flip-flop powering up at 0 and then at 1: each must give the RTL's outputs.
+    # The first one's VCD is the activity (the two differ only before the reset has acted).
+    for powerup in (0, 1):
+        tag = f"powerup{powerup}"
+        outs_f = folder / f"outs_{tag}.txt"
+        vcd_f = folder / ("gate.vcd" if powerup == 0 else f"gate_{tag}.vcd")
+        for f in (outs_f, vcd_f):
+            if f.exists():
+                f.unlink()
+        sim = folder / f"activity_{tag}.vvp"
+        cmd = ["iverilog", "-g2005", "-o", str(sim), "-s", "activity_tb", f"-DPOWERUP=1'b{powerup}",
+               f"-Pactivity_tb.TD_PS={td}", f"-Pactivity_tb.CYCLES={len(stim)}",
+               f"-Pactivity_tb.T_START={t0}", f"-Pactivity_tb.T_END={t1}",
+               str(TB), str(SEQ_MODELS), *map(str, models), str(netlist)]
+        out = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout_s)
+        (folder / f"build_{tag}.log").write_text(out.stdout + out.stderr)
+        if out.returncode != 0:
+            raise ActivityError(f"the netlist does not build for the replay: "
+                                f"{out.stderr.strip()[-400:]}")
+        out = subprocess.run(["vvp", "-n", str(sim), f"+stim={stim_f}", f"+outs={outs_f}",
+                              f"+vcd={vcd_f}"], capture_output=True, text=True,
+                             timeout=timeout_s, cwd=folder)
+        (folder / f"sim_{tag}.log").write_text(out.stdout + out.stderr)
+        if out.returncode != 0 or not outs_f.is_file() or not vcd_f.is_file():
+            raise ActivityError(f"the replay did not run (exit {out.returncode}); see "
+                                f"{folder / ('sim_' + tag + '.log')}")
+        got = outs_f.read_text().split()
+        cycles, bits, diffs, first = compare(expected, got)
+        if diffs:
+            raise ActivityError(f"the routed netlist's outputs differ from the RTL's in the "
+                                f"replay from power-up {powerup}: {diffs} bits, first at cycle "
+                                f"{first[0]} ({first[1]})")
+        if powerup == 1:
+            vcd_f.unlink()
+        else:
+            result = (cycles, bits, folder / "gate.vcd")
+    cycles, bits, vcd_f = result
     # every cycle from the window's start on must have been compared in full
     win0 = int((t0 - 250) // CK2G_PS)
     full = sum(1 for e in expected[win0:] if set(e) <= {"0", "1"})
