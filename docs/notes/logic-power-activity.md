@@ -37,6 +37,17 @@ instead, each with its cause and fix. Runs in `build/power/` (not committed), 20
    its whole digit unknown, hiding the boost code beside it that the RTL knew. Fix: values
    before the first time stamp count from time 0 (tested); the outputs are written in binary.
 
+5. **An x that the reset cannot clear at zero delay.** Symptom: the replay of the routed
+   netlist with DFFHQNx1 (`build/power/flow_nx1/`, commit 47b1fb6) differed from the RTL in
+   595,456 bits, the slicer trims unknown from cycle 72 on. Cause: offset_cal's `steps[6]`
+   (a synchronous reset on a plain flip-flop) came out of synthesis as gates that also read the
+   register's own output: for a stored 0 or 1 the reset decides the next value, but with the
+   model's power-up x the gates give x, and it spread once the calibration ran. The silicon is
+   right; the models were not. Fix: `flow/sim_seq.v`'s flip-flops power up at a stated value
+   (`-DPOWERUP`), and the replay runs twice, from every flip-flop at 0 and from every one at 1;
+   each run must give the RTL's outputs (both did: 1,002,048 bits each), and the first one's VCD
+   is the activity.
+
 The power with the activity (commit a0509bb's read-back on the layout of 60c3b8c, the window
 1,024 words after training of the logic bench's 0 ppm case, model lane): 1.30 / 2.16 mW at
 ss / ff against 3.11 / 5.29 mW at the default activity. The default takes every net toggling at
