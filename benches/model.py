@@ -3,8 +3,9 @@
 
 It measures its blocks itself at the corner (schematic, ngspice): the pulse and step responses
 of channel and front end at boost codes 0 to 3 (kascaderx/pulse.py), the channel's own pulse
-response over 512 UI (pulse.channel_pulse: the tail the model carries past the front end's
-measured span), the slicer's trim step, residual offset, sensitivity and aperture
+response over 512 UI (pulse.channel_pulse) and the front end's small-signal transfer at each
+code (pulse.frontend_ac, ngspice .ac: with the channel's pulse it makes the tail the model
+carries past the front end's measured span), the slicer's trim step, residual offset, sensitivity and aperture
 (kascaderx/slicer_meas.py light), the front end's
 output offset over the mismatch run (kascaderx/frontend_meas.py offset_mismatch), the
 interpolator's phases, step and INL (kascaderx/pi_meas.py light);
@@ -42,16 +43,18 @@ PRINT = ["eye_height_mv", "eye_width_ui", "timing_margin_ui", "cdr_lock_us", "bo
          "cdr_tau_ps", "budget_residual_offset_mv", "budget_frontend_offset_mv",
          "budget_sensitivity_mv", "budget_total_mv", "pi_step_ps", "pi_inl_ps",
          "pi_transient_ps", "rj_ps", "aperture_ps", "trim_step_mv", "swing_mv",
-         "compression_pct", "rise_fall_diff_mv", "kickback_ripple_mv", "tail_alpha",
+         "compression_pct", "rise_fall_diff_mv", "kickback_ripple_mv",
          "beyond_prbs7_mv", "pulse_alone_eye_mv", "pulse_alone_span_eye_mv",
-         "tail_beyond_span_mv", "tail_gain", "tail_fit_rms_mv", "tail_step_ratio",
-         "coupling_mv_per_ui", "ref_drift_model_mv_per_ns"]
+         "tail_beyond_span_mv", "tail_misfit_mv", "tail_pulse_misfit_mv", "tail_step_misfit_mv",
+         "tail_step_memory_mv", "tail_fe_dc_gain", "tail_input_vs_termination_pct",
+         "swing_settling_mv", "coupling_mv_per_ui", "ref_drift_model_mv_per_ns"]
 
 
 def print_figures(out):
     keys = PRINT + sorted(k for k in out if k.startswith(("eye_code", "eye_best_code",
                                                           "eye_net_code", "eye_width_code",
-                                                          "pulse_alone_eye_code")))
+                                                          "pulse_alone_eye_code",
+                                                          "tail_misfit_code")))
     for k in keys:
         v = out[k]
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}")

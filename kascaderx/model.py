@@ -4,8 +4,9 @@ lane.pd_eye_error_pct). Every figure it makes is a **model** figure; its inputs 
 figures that the bench `model` measures at the same corner (benches/model.py):
 
 - the pulse and the full-swing rising and falling step responses of channel and front end at
-  each boost code (kascaderx/pulse.py, ngspice), and the channel's own pulse response over 512 UI
-  (pulse.channel_pulse), which carries them past their measured span (ChannelTail),
+  each boost code (kascaderx/pulse.py, ngspice) over 32 UI, carried past that span by the front
+  end's small-signal transfer at each code (pulse.frontend_ac, ngspice .ac) applied to the
+  channel's own pulse response over 512 UI (pulse.channel_pulse) (LinearTail),
 - the slicer's trim step, residual offset after calibration, sensitivity and aperture
   (kascaderx/slicer_meas.py light),
 - the front end's output offset over the mismatch run (kascaderx/frontend_meas.py),
@@ -29,8 +30,8 @@ One function an equation; each names its source. Sources, cited by title and sec
        section 6 gives the vote rule the logic implements, which the model follows).
 Equations written here without an outside source (each derived in its docstring): the
 edge-response form of the worst case (rising and falling steps instead of one pulse), its
-dynamic-programming search, the tail extension, the voltage and timing budgets, the Gaussian
-bathtub, and the phase chain.
+dynamic-programming search, the linear tail (an FFT convolution) and its check, the voltage and
+timing budgets, the Gaussian bathtub, and the phase chain.
 
 Units: times in ps, voltages in mV inside this module (the pulse module's volts and seconds are
 converted on entry).
@@ -83,40 +84,58 @@ def _arr(x, what, n=None):
 # =========================================================================== responses
 
 SYM_UI = (14.0, 16.0)    # the span after an edge over which rising and falling are compared
+TAIL_CHECK_UI = 16       # the overlap of the transient and the linear response: the span's last UI
+TAIL_MISFIT_MV = 1.0     # the most the pulse and the linear pulse may differ there (mV, a clock
+                         # period's mean): a small signal, where the front end is linear
+TAIL_STEP_MISFIT = 0.01  # the most the steps and their carried form may differ there, as a share
+                         # of the swing: full-swing edges, whose memory is carried (Responses)
 
 
 class Responses:
     """The responses of one boost code, in ps and mV, t from the transmitter's launch of the
     bit (kascaderx/pulse.py, schematic), carried as the model uses them:
 
-      p(t)  the pulse (one bit of one in a long run of zeros, less the run of zeros), measured to
-            its span S, then the channel's own settling at the front end's fitted gain
-            (ChannelTail, fit_tail_gain: the measured tail); without a channel run, a power
-            law fitted to the pulse's end (fit_alpha, extend_tail);
+      p(t)  the pulse (one bit of one in a long run of zeros, less the run of zeros): the
+            transient's, measured to its span S (32 UI), then the front end's linear response
+            to the channel's own pulse (LinearTail), without the coupling's slow return, to
+            the end of the channel's run (512 UI), zero after it;
       r(t)  the rising step, 0 -> swing, and F(t) the falling step taken as swing - level, 0 ->
-            swing, both at the transmitter's full swing;
+            swing, both at the transmitter's full swing: the transient's to S, then the swing
+            less the linear step still to come (LinearTail.remaining);
       swing the settled one-to-zero level: twice the long run of zeros' settled level (the
             circuit is mirror-symmetric: a settled run of ones sits at minus that level).
+
+    The transient's span carries the front end's large-signal behaviour (compression at full
+    swing, the difference of rising and falling edges, the slicers' kickback); past it only the
+    small-signal tail is left, and the linear response carries it. No gain is fitted: the two
+    are compared on their overlap, the span's last TAIL_CHECK_UI UI, one clock period's mean at
+    a time (the slicers' 8 GHz kickback averages out), the pulse against the linear pulse and
+    each step against the swing less the linear step still to come; the largest difference is
+    tail_pulse_misfit_mv / tail_step_misfit_mv, and more than misfit_bound_mv (TAIL_MISFIT_MV)
+    fails. The junction at S keeps that difference as a step in the carried response.
 
     How the steps are taken from the run (edge form of superposition, worst_levels): the run of
     ones starts after_pulse_ui UI after the single one, so the measured rise carries the pulse's
     tail, taken off: r(t) = rise(t) - p(t + after_pulse_ui UI). Its falling edge comes after
     the ones' own step_ui UI, before they settle, so the measured fall carries the rest of the
-    rise: F(t) = r(t + step_ui UI) - fall(t). Beyond S each step approaches the swing as the
-    channel's own step approaches its settled level, swing - (swing - r(S)) R(t) / R(S) with R
-    the channel step still to come (ChannelTail.remaining; without a channel run, as the sum of
-    the power-law tail, (t / S)^(1 - alpha)). With the channel run and the run's geometry
-    (zero_start_ui, ref_window_ui from pulse.extract), the measured pulse, rise and fall are
-    first taken against the run of zeros as it goes on settling (ChannelTail.zero_run_bias at
-    the fitted gain) instead of the frozen profile of the reference window. The rest
-    of the rise that the fall carries is that smooth tail plus the ones' 8 GHz ripple (the
-    slicers' kickback in the ones' state, the rise's last two clock periods less their mean).
+    rise: F(t) = r(t + step_ui UI) - fall(t). With the run's geometry (zero_start_ui,
+    ref_window_ui from pulse.extract), the measured pulse, rise and fall are first taken
+    against the run of zeros as it goes on settling (LinearTail.zero_run_bias) instead of the
+    frozen profile of the reference window, and the swing is the level that run settles at
+    (swing_settling_mv added to twice the window's level). The rest of the rise that the fall
+    carries is that tail plus the ones' 8 GHz ripple (the slicers' kickback in the ones' state,
+    the rise's last two clock periods less their mean).
     rise_fall_diff_mv: the largest difference of r and F over one clock period's mean, from one
-    period to SYM_UI[1] UI after the edge (rise_fall_diff_raw_mv: the same without the mean)."""
+    period to SYM_UI[1] UI after the edge (rise_fall_diff_raw_mv: the same without the mean).
+
+    Without a tail (tail=None) the responses end at their span (the pulse at 0, the steps at
+    the swing): for pulses that have ended within it, as in the tests' synthetic cases; the
+    bench always gives one (link)."""
 
     def __init__(self, t_s, pulse_v, rise_v, fall_v, zero_level_v, ones_level_v=None,
-                 after_pulse_ui=None, step_ui=None, channel=None, zero_start_ui=None,
-                 ref_window_ui=None):
+                 after_pulse_ui=None, step_ui=None, tail=None, zero_start_ui=None,
+                 ref_window_ui=None, misfit_bound_mv=TAIL_MISFIT_MV,
+                 step_misfit_share=TAIL_STEP_MISFIT):
         t = _arr(t_s, "t") * 1e12
         if t.size < 64 or np.any(np.diff(t) <= 0) or abs(t[0]) > 1e-6:
             raise ModelError("t must start at 0 and increase, with at least 64 points")
@@ -132,55 +151,53 @@ class Responses:
             raise ModelError(f"the run of zeros sits at {zl:.1f} mV, not below 0")
         if not p.max() > 0:
             raise ModelError("the pulse never rises above 0")
+        if tail is not None and not isinstance(tail, LinearTail):
+            raise ModelError("the tail must be a LinearTail")
         self.zero_level = zl
         self.swing = -2.0 * zl
         self.ones_level = None if ones_level_v is None else float(ones_level_v) * 1e3
         self.span = S = float(t[-1])
         self.t_peak = float(t[int(np.argmax(p))])
         per = max(1, int(round(2 * UI_PS / self.dt)))
+        k_per = int(round(PERIOD_PS / self.dt))
         # extended grid: the measured one, then geometric out to TAIL_UI UI
         x = S * np.geomspace(1.0 + 0.5 * self.dt / S, TAIL_UI * UI_PS / S, 600)
         self.t = np.concatenate([t, x])
-        s_end = S - UI_PS                      # the centre of the last two UI
-        self.tail = None
+        self.tail = tail
         self.zero_start_ui, self.ref_window_ui = zero_start_ui, ref_window_ui
-        if channel is not None:
-            # the measured tail: the channel's own run carries the pulse and the steps past S
-            self.tail = ChannelTail(channel, self.t_peak)
-            u = self.tail.pulse_shape(t)
-            b = (self.tail.zero_run_bias(t, zero_start_ui, ref_window_ui)
-                 if zero_start_ui is not None else np.zeros_like(t))
-            g, rms = fit_tail_gain(t, p, u + b, self.dt)
-            self.tail.gain, self.tail.fit_rms_mv = g, rms
-            if zero_start_ui is not None:
-                # against the run of zeros as it goes on settling, not its frozen profile
-                a_ui = after_pulse_ui or 0
-                p = p - g * b
-                rise = rise - g * self.tail.zero_run_bias(t + a_ui * UI_PS, zero_start_ui,
-                                                          ref_window_ui)
-                fall = fall - g * self.tail.zero_run_bias(t + (a_ui + (step_ui or 0)) * UI_PS,
-                                                          zero_start_ui, ref_window_ui)
-            self.alpha = None
-        else:
-            self.alpha = fit_alpha(t, p, self.dt)
+        self.swing_settling_mv = 0.0
+        a_ui = after_pulse_ui or 0
+        if tail is not None and zero_start_ui is not None:
+            # against the run of zeros as it goes on settling, not its frozen profile
+            p = p - tail.zero_run_bias(t, zero_start_ui, ref_window_ui)
+            rise = rise - tail.zero_run_bias(t + a_ui * UI_PS, zero_start_ui, ref_window_ui)
+            fall = fall - tail.zero_run_bias(t + (a_ui + (step_ui or 0)) * UI_PS, zero_start_ui,
+                                             ref_window_ui)
+            self.swing_settling_mv = tail.zero_run_rest(zero_start_ui, ref_window_ui)
+            self.swing += self.swing_settling_mv
         self.t_meas, self.p_meas, self.rise_meas, self.fall_meas = t, p, rise, fall
-        p_end = float(np.mean(p[-per:]))
-        if self.tail is not None:
-            p_x = self.tail.gain * self.tail.pulse_shape(x, dc_only=True)
-        else:
-            p_x = extend_tail(x, p_end, s_end, self.alpha, power=-1)
+        p_x = tail.pulse(x, dc_only=True) if tail is not None else np.zeros_like(x)
         self.p = np.concatenate([p, p_x])
         self.r = self.F = None
         r = rise - (self.at("p", t + after_pulse_ui * UI_PS) if after_pulse_ui else 0.0)
         r_end = float(np.mean(r[-per:]))
-        r_full = np.concatenate([r, self.swing - self._rest(x, self.swing - r_end, s_end)])
-        if self.tail is not None:
-            self.tail.step_ratio = (self.swing - r_end) / self.tail.remaining(s_end)
+        s_end = S - UI_PS                      # the centre of the last two UI
+        since = s_end - (self.t_peak - UI_PS / 2)   # from the edge's arrival at the slicers
+
+        def carried(level_end):
+            """A step past S: the swing less the linear step still to come, less the step's
+            memory at S (its measured level against that), decaying as the front end's slow
+            mode; and that memory (mV)."""
+            if tail is None:
+                return np.full(x.size, self.swing), 0.0
+            mem = float(self.swing - level_end - tail.remaining(s_end))
+            return self.swing - tail.remaining(x) - mem * tail.memory(x - s_end, since), mem
+        r_x, self.r_memory_mv = carried(r_end)
+        r_full = np.concatenate([r, r_x])
         if step_ui:
             # the ones' level the fall starts from: the rise carried on (its smooth tail) plus
             # the ones' own 8 GHz ripple (the slicers' kickback in that state), whose profile is
             # the rise's last two clock periods less their mean
-            k_per = int(round(PERIOD_PS / self.dt))
             last = r[-2 * k_per:]
             prof = last.reshape(2, k_per).mean(axis=0)
             prof = prof - prof.mean()
@@ -193,8 +210,37 @@ class Responses:
         else:
             F = self.swing - fall
         F_end = float(np.mean(F[-per:]))
-        F_full = np.concatenate([F, self.swing - self._rest(x, self.swing - F_end, s_end)])
-        k_per = int(round(PERIOD_PS / self.dt))
+        F_x, self.F_memory_mv = carried(F_end)
+        F_full = np.concatenate([F, F_x])
+        self.tail_pulse_misfit_mv = self.tail_step_misfit_mv = float("nan")
+        self.tail_step_linear_misfit_mv = float("nan")
+        if tail is not None:
+            win = t >= S - TAIL_CHECK_UI * UI_PS - 1e-9
+            n_w = int(win.sum()) // k_per * k_per
+
+            def worst(d):
+                d = np.asarray(d)[win][-n_w:]
+                return float(np.max(np.abs(d.reshape(-1, k_per).mean(axis=1))))
+            tw = t[win][-n_w:]
+            if n_w < 2 * k_per or tw[0] > S - 0.5 * TAIL_CHECK_UI * UI_PS:
+                raise ModelError("tail check: the measured span is too short for its overlap")
+            # the steps as carried, taken back over the overlap (the coupling's level in)
+            r_lin = self.swing - tail.s_inf + tail.step(t)
+            back = lambda mem: r_lin - mem * tail.memory(t - s_end, since)
+            self.tail_pulse_misfit_mv = worst(p - tail.pulse(t))
+            self.tail_step_misfit_mv = max(worst(r - back(self.r_memory_mv)),
+                                           worst(F - back(self.F_memory_mv)))
+            self.tail_step_linear_misfit_mv = max(worst(r - r_lin), worst(F - r_lin))
+            step_bound = step_misfit_share * self.swing
+            if not (self.tail_pulse_misfit_mv <= misfit_bound_mv
+                    and self.tail_step_misfit_mv <= step_bound):
+                raise ModelError(
+                    f"tail check: the transient and the front end's linear response differ by "
+                    f"{self.tail_pulse_misfit_mv:.3f} mV in the pulse (bound "
+                    f"{misfit_bound_mv:g} mV) and {self.tail_step_misfit_mv:.3f} mV in the steps "
+                    f"(bound {step_bound:.2f} mV) over the span's last {TAIL_CHECK_UI} UI: the "
+                    "front end is not linear in its tail or the channel run is not this "
+                    "pulse's channel")
         ker = np.ones(k_per) / k_per
         near = (t >= PERIOD_PS) & (t <= SYM_UI[1] * UI_PS)
         diff = np.convolve(r - F, ker, mode="same")
@@ -215,13 +261,9 @@ class Responses:
         self.ripple_mv = float(np.ptp(prof)) / 2 if step_ui else 0.0
         self.r_end_mv, self.F_end_mv = r_end, F_end
 
-    def _rest(self, x, rest_end, s_end):
-        """A step's remaining distance to the swing at x (ps, beyond S), rest_end at s_end: as
-        the channel's own step approaches its settled level (measured tail), or as the sum of
-        a power-law pulse tail (no channel run)."""
-        if self.tail is not None:
-            return rest_end * self.tail.remaining(x) / self.tail.remaining(s_end)
-        return extend_tail(x, rest_end, s_end, self.alpha, power=0)
+    @property
+    def tail_misfit_mv(self):
+        return max(self.tail_pulse_misfit_mv, self.tail_step_misfit_mv)
 
     def at(self, which, times):
         """Interpolated response ('p', 'r' or 'F') at times (ps): 0 before the launch, the
@@ -232,75 +274,108 @@ class Responses:
         return np.interp(x, self.t, y, left=0.0, right=right)
 
 
-def fit_alpha(t, p, dt, fit_ui=(16, 32), ui=UI_PS):
-    """The power of the pulse's tail (model; used only without a channel run, e.g. on a pulse
-    read from a file): p(t) = A (t / UI)^-alpha fitted (least squares in
-    log-log) to the pulse's two-UI means from fit_ui[0] UI to its end (at most fit_ui[1] UI).
-    The channel's skin effect and dielectric loss leave a tail that decays as a power of time.
-    Returns None when the tail is not a positive, decaying power above 1 (then the responses
-    end at their span: no extension)."""
-    per = int(round(2 * ui / dt))
-    k0 = int(fit_ui[0] * ui / dt)
-    k1 = min(p.size, int(fit_ui[1] * ui / dt) + 1)
-    xs, ys = [], []
-    for k in range(k0, k1 - per + 1, per):
-        xs.append(float(np.mean(t[k:k + per])) / ui)
-        ys.append(float(np.mean(p[k:k + per])))
-    if len(xs) < 3 or min(ys) <= 0:
-        return None
-    slope = float(np.polyfit(np.log(xs), np.log(ys), 1)[0])
-    return -slope if -slope > 1.05 else None
-
-
-def extend_tail(x, y_end, x_end, alpha, power):
-    """A tail beyond the measured span (model): the pulse's tail (power=-1),
-    y_end (x / x_end)^-alpha, or a step's remaining distance to its swing (power=0),
-    y_end (x / x_end)^(1 - alpha), the tail sum from x on of a pulse that falls as x^-alpha.
-    With no alpha, zero: the responses end at their span (a step at its swing, the pulse at 0)."""
-    x = np.asarray(x, float)
-    if alpha is None:
-        return np.zeros_like(x)
-    k = -alpha if power == -1 else 1 - alpha
-    return y_end * (x / x_end) ** k
-
-
-TAIL_FIT_UI = (16, 32)   # the part of the measured pulse (UI after the launch) the tail is fitted to
 SETTLED_TOL = 1e-4       # the channel's run has settled when its last quarter moves less than this
                          # fraction of its peak (what is left is the coupling's slow return)
+ALIAS_TOL = 1e-4         # the most of the linear output's peak allowed in the FFT window's last
+                         # quarter (times before the launch, where a settled causal output is 0)
+SPECTRUM_LEFT = 1e-6     # the share of the channel pulse's energy allowed above the ac's top
 
 
-class ChannelTail:
-    """The measured tail (model's use of a schematic run): the channel's own pulse response c(t)
-    at the pads (kascaderx/pulse.py channel_pulse, ngspice: the channel is linear), which the
-    front end passes at its low-frequency gain once the pulse has passed through it. Shapes on
-    the front end's time axis (ps from the launch, mV of the channel's run), shifted by d, the
-    front end's delay (its pulse's peak less the channel's):
+def fe_convolve(c, h_ps, f_hz, H, check=True):
+    """The front end's output (model, linear) to an input c on the uniform grid 0, h_ps, ..
+    from its small-signal transfer H at frequencies f_hz (complex; the first point, at 10 Hz or
+    below, taken as DC): y = h * c with h the inverse Fourier transform of H, by FFT.
 
-      pulse_shape(t)    c(t - d); with dc_only, less the coupling's level (below);
-      remaining(t)      the channel's step (the sum of its pulse one UI apart, without the
-                        coupling's level) still to come at t: how a step approaches its swing;
+    Linear, not circular: c is padded with zeros to at least twice its length, so the output
+    over c's span holds no wrapped part as long as the front end's response has settled within
+    the padding. Checked on the output itself: over the window's last quarter (the times just
+    before the launch, which the wrapped part reaches first) it must stay within ALIAS_TOL of
+    its peak; a transfer that is not causal (a conjugated H, say) or has a pole too slow for
+    the window fails it. H is
+    interpolated (real and imaginary parts, linear in f) onto the FFT's grid, whose spacing the
+    sweep's must not exceed twice; above the sweep's top it is taken as 0, which the channel's
+    spectrum must allow (at most SPECTRUM_LEFT of its energy there). Returns (y, H(0))."""
+    c = np.asarray(c, float)
+    f = _arr(f_hz, "front end ac: f")
+    H = np.asarray(H, complex).ravel()
+    if H.size != f.size or not np.all(np.isfinite(H)):
+        raise ModelError("front end ac: H must be finite, one value a frequency")
+    if f.size < 20 or np.any(np.diff(f) <= 0) or f[0] < 0 or f[0] > 10.0:
+        raise ModelError("front end ac: frequency must increase from 10 Hz or below, 20 points "
+                         "or more")
+    h0 = complex(H[0])
+    if not abs(h0.real) > 0 or abs(h0.imag) > 1e-3 * abs(h0.real):
+        raise ModelError(f"front end ac: its first point {h0:.4g} is not a DC gain")
+    n = c.size
+    from scipy.fft import irfft, next_fast_len, rfft
+    N = next_fast_len(2 * n)
+    fk = np.arange(N // 2 + 1) / (N * h_ps * 1e-12)
+    inside = fk <= f[-1]
+    top = np.max(np.diff(f)[f[1:] <= f[-1]])
+    if top > 2 * fk[1]:
+        raise ModelError(f"front end ac: a gap of {top / 1e6:.3g} MHz in the sweep, coarser than "
+                         f"twice the FFT's {fk[1] / 1e6:.3g} MHz")
+    Hk = np.zeros(fk.size, complex)
+    fi = np.concatenate(([0.0], f[1:]))
+    Hk[inside] = (np.interp(fk[inside], fi, H.real) + 1j * np.interp(fk[inside], fi, H.imag))
+    Hk[0] = h0.real
+    C = rfft(c, N)
+    e = np.abs(C) ** 2
+    if not e.sum() > 0:
+        raise ModelError("front end ac: the input is zero")
+    if check and e[~inside].sum() > SPECTRUM_LEFT * e.sum():
+        raise ModelError(f"front end ac: the sweep stops at {f[-1]:.3g} Hz, where the channel's "
+                         "spectrum has not died away")
+    y = irfft(C * Hk, N)
+    wrapped = float(np.max(np.abs(y[N - N // 4:])))
+    if check and not wrapped <= ALIAS_TOL * float(np.max(np.abs(y))):
+        raise ModelError(f"front end ac: {wrapped * 1e3:.3g} uV before the launch against a peak "
+                         f"of {np.max(np.abs(y)):.4g} mV: the response is not causal or has not "
+                         f"settled within {N * h_ps / 1e3:.0f} ns")
+    return y[:n], float(h0.real)
+
+
+class LinearTail:
+    """The tail (model, from schematic runs): the front end's small-signal transfer at one
+    boost code (pulse.frontend_ac, ngspice .ac, pads to slicer input, loaded as in the lane)
+    applied to the channel's own pulse response at the pads (pulse.channel_pulse, ngspice, the
+    channel is linear) by FFT (fe_convolve): the front end's linear pulse y(t) for all of the
+    channel's run, on the front end's time axis (ps from the launch, mV at the slicer input).
+
+      pulse(t)          y(t); with dc_only, less the coupling's level (below);
+      step(t)           the linear step, y's sum one UI apart (with the coupling's level);
+      remaining(t)      the linear step still to come at t, without the coupling's level:
+                        how a step approaches its swing;
       zero_run_bias(t)  how the pulse run's long run of zeros moves after its reference window:
                         the run starts with the transmitter's move from its mid level to the
-                        zero level (half a step), whose channel tail is still settling when the
-                        single one comes; the run's responses are taken against the frozen
-                        profile of the window, and this is what that leaves in them.
+                        zero level (half a step), whose tail is still settling when the single
+                        one comes; the run's responses are taken against the frozen profile of
+                        the window, and this is what that leaves in them;
+      zero_run_rest     how far that run still had to go, from the window to its settled
+                        level: twice it is added to the swing.
 
-    The coupling's level: the 100 nF capacitors return the pads to 0 V over about 10 us, so
-    past the channel's own settling its pulse sits at a small, nearly constant negative level
-    (coupling_mv: the mean of the run's last quarter, which must have stopped moving by
-    SETTLED_TOL of the peak, else the run was too short). The model leaves that slow return out
-    of the peak-distortion sum (a baseline wander set by the data's running disparity, not
-    intersymbol interference from a bit's neighbours): beyond the front end's measured span the
-    pulse is the channel's own settling less that level, zero past the channel's run, and the
-    steps go to the swing. coupling_mv is stated (per UI, at the front end: times the gain).
+    What it assumes. The front end is linear and time-invariant in the tail: small-signal about
+    the run of zeros' operating point (the .ac's pads sit at that level; by the circuit's
+    mirror symmetry the run of ones' transfer is the same), its slicer load in the precharge
+    state (clock low, the lighter of its two states; the tail's band is far below the clock,
+    where the slicers' input capacitance hardly counts), the slicers' kickback left to the
+    transient's span. The channel run's pads are terminated by pulse.channel_pulse's stand-in
+    for the front end (50 Ohm and its pad wire a side), not the front end's own input:
+    input_vs_termination_pct states the largest difference of the two admittances up to 8 GHz.
+    The coupling's slow return (the 100 nF capacitors return the pads to 0 V over about 10 us)
+    is left out of the peak-distortion sum as baseline wander set by the data's running
+    disparity, not intersymbol interference from a bit's neighbours: past the channel's own
+    settling its pulse sits at a small, nearly constant negative level (coupling_mv: the mean of
+    the run's last quarter, which must have stopped moving by SETTLED_TOL of the peak, else the
+    run was too short), which the front end passes at its DC gain (fe_dc_gain) and which is
+    taken off y beyond the span and off the steps; coupling_mv_per_ui states it at the front
+    end. Past the channel's run (512 UI) the pulse is 0 and the steps at their swing."""
 
-    gain (fit_tail_gain), fit_rms_mv and step_ratio ((swing - r(S)) / remaining(S), which
-    equals gain when the rising step and the pulse see the same low-frequency gain) are set by
-    Responses."""
-
-    def __init__(self, channel, t_peak_ps):
+    def __init__(self, channel, ac):
         if not isinstance(channel, dict) or "t" not in channel or "v" not in channel:
             raise ModelError("channel run: a dict with 't' (s) and 'v' (V) is needed")
+        if not isinstance(ac, dict) or not all(k in ac for k in ("f_hz", "h_re", "h_im")):
+            raise ModelError("front end ac: a dict with 'f_hz', 'h_re' and 'h_im' is needed")
         ct = _arr(channel["t"], "channel t") * 1e12
         cv = _arr(channel["v"], "channel v", ct.size) * 1e3
         if ct.size < 64 or abs(ct[0]) > 1e-6 or np.any(np.diff(ct) <= 0):
@@ -324,88 +399,94 @@ class ChannelTail:
         if moved > SETTLED_TOL * float(cv.max()):
             raise ModelError(f"channel run: its tail still moves {1e3 * moved:.2f} uV over its "
                              f"last quarter ({n_ui} UI): not settled")
+        f = _arr(ac["f_hz"], "front end ac: f")
+        H = _arr(ac["h_re"], "front end ac: h_re", f.size) + 1j * _arr(ac["h_im"],
+                                                                       "front end ac: h_im", f.size)
         self.coupling_mv = float(np.mean(last))
         self.h, self.m, self.n_ui = h, m, n_ui
-        self.ct, self.cv = ct, cv
-        self.c_dc = cv - self.coupling_mv
-        self.d = float(t_peak_ps - ct[int(np.argmax(cv))])
+        self.ct = ct
+        self.y, self.fe_dc_gain = fe_convolve(cv, h, f, H)
+        # the front end's own step response (to a unit step at its pads) less its settled
+        # level: the slow mode that a large-signal edge leaves its memory in (Responses)
+        s_fe = fe_convolve(np.ones(ct.size), h, f, H, check=False)[0]
+        self.fe_rest = s_fe - float(np.mean(s_fe[-m:]))
+        if not self.y.max() > 0:
+            raise ModelError("front end ac: the linear pulse never rises above 0")
+        self.y_dc = self.y - self.fe_dc_gain * self.coupling_mv
+        self.input_vs_termination_pct = float("nan")
+        if "y_re" in ac and "y_im" in ac:
+            from kascaderx.pulse import PAD_WIRE_F
+            Y = _arr(ac["y_re"], "front end ac: y_re", f.size) + 1j * _arr(
+                ac["y_im"], "front end ac: y_im", f.size)
+            # the stand-in, differential: 50 Ohm and the pad wire a side, in series
+            Y_st = 1.0 / 100.0 + 2j * np.pi * f * PAD_WIRE_F / 2
+            band = f <= 8e9
+            self.input_vs_termination_pct = float(np.max(np.abs(Y[band] / Y_st[band] - 1)) * 100)
 
         def steps(c):
             n = int(np.ceil(c.size / m))
             pad = np.zeros(n * m)
             pad[:c.size] = c
             return np.cumsum(pad.reshape(n, m), axis=0).ravel()[:c.size]
-        self.s_full = steps(cv)
-        self.s_dc = steps(self.c_dc)
+        self.s_full = steps(self.y)
+        self.s_dc = steps(self.y_dc)
         self.s_inf = float(np.mean(self.s_dc[-m:]))
-        self.gain = self.fit_rms_mv = self.step_ratio = None
 
-    def pulse_shape(self, t, dc_only=False):
-        c = self.c_dc if dc_only else self.cv
-        return np.interp(np.asarray(t, float) - self.d, self.ct, c, left=0.0, right=0.0)
+    def pulse(self, t, dc_only=False):
+        c = self.y_dc if dc_only else self.y
+        return np.interp(np.asarray(t, float), self.ct, c, left=0.0, right=0.0)
+
+    def memory(self, x, since):
+        """How a deviation of the front end's slow state decays (model): its own step's rest
+        (fe_rest) `since` ps after an edge, carried x ps on, as a fraction (1 at x = 0); 0 where
+        that rest has already died away (below 1e-6 of the DC gain)."""
+        r0 = float(np.interp(since, self.ct, self.fe_rest))
+        if not abs(r0) > 1e-6 * abs(self.fe_dc_gain):
+            return np.zeros_like(np.asarray(x, float))
+        return np.interp(since + np.asarray(x, float), self.ct, self.fe_rest) / r0
+
+    def step(self, t):
+        return np.interp(np.asarray(t, float), self.ct, self.s_full, left=0.0)
 
     def remaining(self, t):
-        y = np.asarray(t, float) - self.d
+        y = np.asarray(t, float)
         return self.s_inf - np.interp(y, self.ct, self.s_dc, left=0.0, right=self.s_inf)
 
     def _zero_run(self, t, zero_start_ui):
-        y = np.asarray(t, float) - self.d - zero_start_ui * UI_PS
+        y = np.asarray(t, float) - zero_start_ui * UI_PS
         if np.any(y > self.ct[-1]):
             raise ModelError("channel run: too short for the pulse run's run of zeros")
         return -0.5 * np.interp(y, self.ct, self.s_full, left=0.0)
 
-    def zero_run_bias(self, t, zero_start_ui, ref_window_ui):
-        """The run of zeros' level at t less its mean over the reference window (channel mV)."""
+    def _window(self, ref_window_ui):
         a, b = (float(v) for v in ref_window_ui)
         if not b > a:
             raise ModelError("reference window: its end must follow its start")
+        return a, b
+
+    def zero_run_bias(self, t, zero_start_ui, ref_window_ui):
+        """The run of zeros' level at t less its mean over the reference window (mV)."""
+        a, b = self._window(ref_window_ui)
         w = np.arange(a * UI_PS, b * UI_PS, self.h)
         return self._zero_run(t, zero_start_ui) - float(np.mean(self._zero_run(w, zero_start_ui)))
 
+    def zero_run_rest(self, zero_start_ui, ref_window_ui):
+        """The run of zeros' settled level (without the coupling's return) less its mean over
+        the reference window, times -2 (mV, positive while the run still falls): what the
+        swing read from the window lacks."""
+        a, b = self._window(ref_window_ui)
+        w = np.arange(a * UI_PS, b * UI_PS, self.h)
+        return float(-2 * (-0.5 * self.s_inf - np.mean(self._zero_run(w, zero_start_ui))))
+
     def ref_drift_mv_per_ns(self, zero_start_ui, ref_window_ui):
         """The drift that pulse.py reads from its reference window (the second half's mean less
-        the first's, over half the window), as this run predicts it at the front end."""
-        a, b = (float(v) for v in ref_window_ui)
+        the first's, over half the window), as this response predicts it."""
+        a, b = self._window(ref_window_ui)
         mid = (a + b) / 2
         w1 = np.arange(a * UI_PS, mid * UI_PS, self.h)
         w2 = np.arange(mid * UI_PS, b * UI_PS, self.h)
         z = lambda w: float(np.mean(self._zero_run(w, zero_start_ui)))
-        return self.gain * (z(w2) - z(w1)) / ((mid - a) * UI_PS) * 1e3
-
-
-# The most negative tail gain taken as the front end's shelf over-correcting (fit_tail_gain).
-TAIL_GAIN_NEG = 0.1
-
-
-def fit_tail_gain(t, p, u, dt, fit_ui=TAIL_FIT_UI, ui=UI_PS):
-    """The front end's gain on the channel's tail (model): least squares of the pulse's two-UI
-    means from fit_ui[0] UI to its end (at most fit_ui[1] UI) against those of the shape u (the
-    channel's pulse with the run of zeros' bias, on t). Returns (gain, rms misfit in mV); raises
-    if the window holds fewer than three means or the gain is not a number, or below -TAIL_GAIN_NEG.
-    The gain may come out a little below zero: the front end's low-frequency shelf (cells/lvl_shift.sp)
-    takes the channel's slow tail off, and where it over-corrects, the pulse's tail in the fit
-    window has the other sign (at tt, code 1: -0.02 in a design run, 2026-12-20). Past the
-    measured span the carried tail is then that small negative share of the channel's own; its
-    sum there is a few tenths of a millivolt either way. A gain far below zero is no such
-    over-correction but a pulse and a channel that do not belong together, and fails."""
-    per = int(round(2 * ui / dt))
-    k0 = int(fit_ui[0] * ui / dt)
-    k1 = min(p.size, int(fit_ui[1] * ui / dt) + 1)
-    ys, us = [], []
-    for k in range(k0, k1 - per + 1, per):
-        ys.append(float(np.mean(p[k:k + per])))
-        us.append(float(np.mean(u[k:k + per])))
-    ys, us = np.array(ys), np.array(us)
-    if ys.size < 3 or not np.sum(us * us) > 0:
-        raise ModelError("tail fit: the window holds too little of the pulse or the channel")
-    g = float(np.sum(ys * us) / np.sum(us * us))
-    if not math.isfinite(g):
-        raise ModelError("tail fit: the gain is not a number")
-    if g < -TAIL_GAIN_NEG:
-        raise ModelError(f"tail fit: gain {g:.3g}, below -{TAIL_GAIN_NEG:g}: the pulse's tail and "
-                         "the channel's do not agree in sign")
-    return g, float(np.sqrt(np.mean((ys - g * us) ** 2)))
-
+        return (z(w2) - z(w1)) / ((mid - a) * UI_PS) * 1e3
 
 # =========================================================================== peak distortion
 
@@ -882,21 +963,29 @@ def code_eyes(resp, grid=PHASE_GRID_PS):
 
 def tail_figures(resp, tau):
     """What the tail past the measured span holds (model): the sum of the pulse's cursor
-    magnitudes beyond the span at instant tau (tail_beyond_span_mv), and, with the channel's
-    run, the fitted gain, its rms misfit over the fit window, the steps' own ratio, the
-    coupling's level a UI at the front end (stated, left out of the worst case) and the run of
-    zeros' drift that the channel run predicts (against pulse.py's reading of it). NaN where
-    there is no channel run."""
+    magnitudes beyond the span at instant tau (tail_beyond_span_mv); with the linear tail, the
+    overlap's misfits (pulse, steps, the larger), the front end's small-signal DC gain about the
+    run of zeros, its input admittance against the channel run's termination, the coupling's
+    level a UI at the front end (stated, left out of the worst case), what the run of zeros
+    still had to settle (added to the swing) and the drift it predicts in the reference window
+    (against pulse.py's reading of it). NaN where there is no tail."""
     c, main = cursors(lambda x: resp.at("p", x), tau)
     k = np.arange(c.size) - main
     beyond = float(np.sum(np.abs(c[tau + k * UI_PS > resp.span])))
     nan = float("nan")
     T = resp.tail
-    out = {"tail_beyond_span_mv": beyond, "tail_gain": nan, "tail_fit_rms_mv": nan,
-           "tail_step_ratio": nan, "coupling_mv_per_ui": nan, "ref_drift_model_mv_per_ns": nan}
+    out = {"tail_beyond_span_mv": beyond, "tail_misfit_mv": nan, "tail_pulse_misfit_mv": nan,
+           "tail_step_misfit_mv": nan, "tail_step_memory_mv": nan, "tail_fe_dc_gain": nan,
+           "tail_input_vs_termination_pct": nan, "coupling_mv_per_ui": nan,
+           "swing_settling_mv": resp.swing_settling_mv, "ref_drift_model_mv_per_ns": nan}
     if T is not None:
-        out.update({"tail_gain": T.gain, "tail_fit_rms_mv": T.fit_rms_mv,
-                    "tail_step_ratio": T.step_ratio, "coupling_mv_per_ui": T.gain * T.coupling_mv})
+        out.update({"tail_misfit_mv": resp.tail_misfit_mv,
+                    "tail_pulse_misfit_mv": resp.tail_pulse_misfit_mv,
+                    "tail_step_misfit_mv": resp.tail_step_misfit_mv,
+                    "tail_step_memory_mv": resp.r_memory_mv,
+                    "tail_fe_dc_gain": T.fe_dc_gain,
+                    "tail_input_vs_termination_pct": T.input_vs_termination_pct,
+                    "coupling_mv_per_ui": T.fe_dc_gain * T.coupling_mv})
         if resp.zero_start_ui is not None:
             out["ref_drift_model_mv_per_ns"] = T.ref_drift_mv_per_ns(resp.zero_start_ui,
                                                                      resp.ref_window_ui)
@@ -931,11 +1020,15 @@ def cdr_settle(resp, pi, slicer, params, ppm=0.0, words=1500, start_code=0, seed
 
 
 def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
-         lock_starts=(0, 16, 32, 48), settle_words=1500, lock_words=(3000, 7500), channel=None):
+         lock_starts=(0, 16, 32, 48), settle_words=1500, lock_words=(3000, 7500), channel=None,
+         frontend_ac=None, span_only=False):
     """The whole link model at one corner (every figure a model figure). responses: pulse.py's
     {code: {...}}; slicer: slicer_meas.light's; frontend: frontend_meas.offset_mismatch's; pi:
-    pi_meas.light's; params: read_cdr_defaults'; channel: pulse.channel_pulse's (None: the
-    responses end in a power-law tail, Responses). Returns a plain dict (see benches/model.py)."""
+    pi_meas.light's; params: read_cdr_defaults'; channel: pulse.channel_pulse's; frontend_ac:
+    pulse.frontend_ac's, a transfer for every code of responses (the two make each code's
+    LinearTail). Without them it fails, unless span_only (the responses then end at their
+    span: for synthetic pulses that end within it). Returns a plain dict (see
+    benches/model.py)."""
     t_cpu = time.process_time()
     say = log or (lambda *a: None)
     _need(slicer, ("trim_step_mv", "residual_offset_mv", "sensitivity_mv", "aperture_ps"), "slicer")
@@ -945,16 +1038,33 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
     _arr(pi["cke_phase_ps"], "cke_phase_ps", 64)
     if not responses:
         raise ModelError("no pulse responses")
+    if not span_only and (channel is None or frontend_ac is None):
+        raise ModelError("the tail needs the channel's run and the front end's ac transfer")
     budget = voltage_budget(slicer["residual_offset_mv"], frontend["trimmed_worst_mv"],
                             slicer["sensitivity_mv"])
     ap = float(slicer["aperture_ps"])
     codes = {}
     for code in sorted(int(c) for c in responses):
         r = responses[code] if code in responses else responses[str(code)]
-        R = Responses(r["t"], r["pulse"], r["rise"], r["fall"], r["zero_level_v"],
-                      r.get("ones_level_v"), r.get("after_pulse_ui"), r.get("step_ui"),
-                      channel=channel, zero_start_ui=r.get("zero_start_ui"),
-                      ref_window_ui=r.get("ref_window_ui"))
+        tail = None
+        try:
+            if not span_only:
+                ac = frontend_ac.get(code, frontend_ac.get(str(code)))
+                if ac is None:
+                    raise ModelError("no front end ac transfer for this code")
+                tail = LinearTail(channel, ac)
+            R = Responses(r["t"], r["pulse"], r["rise"], r["fall"], r["zero_level_v"],
+                          r.get("ones_level_v"), r.get("after_pulse_ui"), r.get("step_ui"),
+                          tail=tail, zero_start_ui=r.get("zero_start_ui"),
+                          ref_window_ui=r.get("ref_window_ui"))
+        except ModelError as exc:
+            raise ModelError(f"boost code {code}: {exc}") from exc
+        if tail is not None:
+            say(f"code {code}: tail overlap misfit {R.tail_pulse_misfit_mv:.3f} mV (pulse, "
+                f"bound {TAIL_MISFIT_MV:g} mV), {R.tail_step_misfit_mv:.3f} mV (steps, bound "
+                f"{TAIL_STEP_MISFIT * R.swing:.2f} mV; the rise's memory at the span's end "
+                f"{R.r_memory_mv:.3f} mV); front end's small-signal DC gain "
+                f"{tail.fe_dc_gain:.4f}")
         taus, eye, pd_ext, pd_span = code_eyes(R)
         a, b, w = open_span(taus, eye)
         if w == 0:
@@ -1068,7 +1178,6 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
         "swing_mv": R.swing,
         "compression_pct": 100 * (1 - float(np.sum(R.at("p", P["cdr_tau_ps"] + UI_PS * np.arange(-16, TAIL_UI + 1)))) / R.swing),
         "rise_fall_diff_mv": R.rise_fall_diff_mv,
-        "tail_alpha": R.alpha if R.alpha is not None else float("nan"),
         **tail_figures(R, P["cdr_tau_ps"]),
         "beyond_prbs7_mv": beyond_prbs7(R, P["cdr_tau_ps"]),
         "pulse_alone_eye_mv": float(np.interp(P["cdr_tau_ps"], taus, P["pd_ext"])),
@@ -1080,6 +1189,7 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
         out[f"eye_net_code{c}_mv"] = v["eye_net_mv"]
         out[f"eye_width_code{c}_ui"] = v["span"][2] / UI_PS
         out[f"pulse_alone_eye_code{c}_mv"] = float(np.interp(v["cdr_tau_ps"], v["taus"], v["pd_ext"]))
+        out[f"tail_misfit_code{c}_mv"] = v["resp"].tail_misfit_mv
     out["_detail"] = {"taus": taus.tolist(), "eye": eye.tolist(), "pd_ext": P["pd_ext"].tolist(),
                       "traces": {str(k): v for k, v in traces.items()},
                       "run0_err_ui": run0["err_ui"], "run0_codes": run0["codes"]}
@@ -1147,6 +1257,11 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     channel = pulse.channel_pulse(run, folder / "channel")
     cpu["channel"] = _cpu() - c0
     say(f"channel pulse ({channel['span_ui']} UI): {cpu['channel']:.0f} CPU s")
+    c0 = _cpu()
+    fe_ac = pulse.frontend_ac(run, folder / "frontend_ac", CODES, pulse.zero_pad_level_v(channel))
+    cpu["frontend_ac"] = _cpu() - c0
+    say(f"front end ac, pads at {1e3 * pulse.zero_pad_level_v(channel):.1f} mV: "
+        f"{cpu['frontend_ac']:.0f} CPU s")
     blocks = {}
     for key, _, name in BLOCKS:
         c0 = _cpu()
@@ -1169,7 +1284,7 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         say(f"die {die} slicers' raw offsets {die_slicers} mV: {cpu['die_slicers']:.0f} CPU s")
     c0 = _cpu()
     out = link(resp, blocks["slicer"], blocks["frontend"], blocks["pi"], params, log=say,
-               channel=channel, **link_args)
+               channel=channel, frontend_ac=fe_ac, **link_args)
     cpu["model"] = _cpu() - c0
     code = out["boost_code"]
     out.update({

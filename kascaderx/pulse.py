@@ -388,6 +388,109 @@ def channel_pulse(run, folder, n_ui=CHANNEL_UI):
             "dc_gain": float(np.sum(c) * CHANNEL_DT / UI / 1.2)}
 
 
+# The front end's own small-signal transfer, pads to slicer input, for the link model's tail
+# (model.LinearTail applies it to the channel's pulse by FFT).
+AC_LOW = "ac dec 10 1 1e7"                    # 1 Hz (taken as DC) to 10 MHz
+AC_DF = 1e7                                   # then a uniform grid of 10 MHz ...
+AC_TOP = 1e11                                 # ... to 100 GHz
+
+
+def zero_pad_level_v(channel):
+    """The pads' differential level in a settled run of zeros (V): the transmitter's zero is
+    half its 1.2 V open-circuit step below its mid level, and the channel passes a step at its
+    pulse's sum over its span per UI (channel_pulse's dc_gain)."""
+    g = float(channel["dc_gain"])
+    if not (np.isfinite(g) and 0 < g < 1):
+        raise MeasureError(f"channel run: its dc gain {g!r} is not between 0 and 1")
+    return -0.6 * g
+
+
+def write_frontend_ac_deck(run, folder, code, pad_dc_v):
+    """The front end at boost `code` (both stages), biased and loaded as in the lane (the
+    slicers precharged: frontend_meas.load_lines), its pads driven by two ideal sources from a
+    node that nothing else touches: a differential pad_dc_v at DC (the run of zeros' level, so
+    the operating point is the state a pulse's tail is a small signal about; by the circuit's
+    mirror symmetry the run of ones' is its mirror image and has the same transfer) and 1 V
+    differential ac. The termination sets the pads' common mode, as in the AC-coupled lane.
+    Writes hd = v(slc_p) - v(slc_n) (real and imaginary parts) and the pads' differential input
+    current, one file for each sweep. Returns (deck, [low file, high file])."""
+    from kascaderx import frontend_meas
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    n_lin = int(round(AC_TOP / AC_DF))
+    outs = [folder / f"fe_ac_b{code}_low.txt", folder / f"fe_ac_b{code}_high.txt"]
+    lines = frontend_meas.deck_head(run, f"kascaderx front end small-signal transfer, pads to "
+                                    f"slicer input, boost code {code}, lane load, corner "
+                                    f"{run.corner}, pads at {pad_dc_v * 1e3:.2f} mV")
+    lines += [
+        f"Vsp pad_p src_cm dc {pad_dc_v / 2:.6e} ac 0.5",
+        f"Vsn pad_n src_cm dc {-pad_dc_v / 2:.6e} ac -0.5",
+        *frontend_meas.load_lines(code),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+    ]
+    for sweep, out in ((AC_LOW, outs[0]), (f"ac lin {n_lin} {AC_DF:g} {AC_TOP:g}", outs[1])):
+        lines += [
+            sweep,
+            "let hre = real(v(slc_p)-v(slc_n))",
+            "let him = imag(v(slc_p)-v(slc_n))",
+            "let ire = real(i(vsp))",
+            "let iim = imag(i(vsp))",
+            f"wrdata {out} hre him ire iim",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    deck = folder / f"fe_ac_b{code}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, outs
+
+
+def read_frontend_ac(paths):
+    """(f, H, Y) from the two sweeps' files: H the differential transfer pads -> slicer input,
+    Y the pads' differential input admittance (A/V); raises on a missing or garbled file, a
+    sweep that does not start at 10 Hz or below or stops short of AC_TOP."""
+    fs, hs, ys = [], [], []
+    for p in paths:
+        f, w = measure.read_wrdata(p, ["hre", "him", "ire", "iim"])
+        fs.append(f)
+        hs.append(w["hre"] + 1j * w["him"])
+        # i(vsp) flows into the source's + node (pad_p) through it: the pads draw -i(vsp)
+        ys.append(-(w["ire"] + 1j * w["iim"]))
+    f = np.concatenate(fs)
+    h = np.concatenate(hs)
+    y = np.concatenate(ys)
+    keep = np.concatenate(([True], np.diff(f) > 0))
+    f, h, y = f[keep], h[keep], y[keep]
+    if f.size < 20 or np.any(np.diff(f) <= 0):
+        raise MeasureError("front end ac: too few points or frequency not increasing")
+    if f[0] > 10.0 or f[-1] < AC_TOP * (1 - 1e-6):
+        raise MeasureError(f"front end ac: the sweeps cover {f[0]:.3g} to {f[-1]:.3g} Hz, not "
+                           f"10 Hz to {AC_TOP:.3g} Hz")
+    return f, h, y
+
+
+def frontend_ac(run, folder, codes, pad_dc_v):
+    """{code: {"f_hz", "h_re", "h_im", "y_re", "y_im", "pad_dc_v", "code"}}: the front end's
+    small-signal transfer from the pads' differential voltage to the slicer input's (H) and
+    its differential input admittance (Y) at each boost code (schematic, ngspice .ac), about
+    the run of zeros' operating point (write_frontend_ac_deck). One run a code, side by side."""
+    codes = _check_codes(codes)
+
+    def one(code):
+        deck, outs = write_frontend_ac_deck(run, folder, code, pad_dc_v)
+        runenv.ngspice(deck, run, deck.with_suffix(".log"))
+        f, h, y = read_frontend_ac(outs)
+        return {"f_hz": f.tolist(), "h_re": h.real.tolist(), "h_im": h.imag.tolist(),
+                "y_re": y.real.tolist(), "y_im": y.imag.tolist(), "pad_dc_v": float(pad_dc_v),
+                "code": code}
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=runenv.jobs()) as pool:
+        done = {code: pool.submit(one, code) for code in codes}
+        return {code: fut.result() for code, fut in done.items()}
+
+
 def write_csv(path, t, v, comment):
     """A response as t_s,v_diff_v with a first-line comment."""
     path = pathlib.Path(path)
