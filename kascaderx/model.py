@@ -101,18 +101,32 @@ class Responses:
             the end of the channel's run (512 UI), zero after it;
       r(t)  the rising step, 0 -> swing, and F(t) the falling step taken as swing - level, 0 ->
             swing, both at the transmitter's full swing: the transient's to S, then the swing
-            less the linear step still to come (LinearTail.remaining);
+            less the linear step still to come (LinearTail.remaining) less the step's memory
+            (below);
       swing the settled one-to-zero level: twice the long run of zeros' settled level (the
             circuit is mirror-symmetric: a settled run of ones sits at minus that level).
 
     The transient's span carries the front end's large-signal behaviour (compression at full
     swing, the difference of rising and falling edges, the slicers' kickback); past it only the
-    small-signal tail is left, and the linear response carries it. No gain is fitted: the two
-    are compared on their overlap, the span's last TAIL_CHECK_UI UI, one clock period's mean at
-    a time (the slicers' 8 GHz kickback averages out), the pulse against the linear pulse and
-    each step against the swing less the linear step still to come; the largest difference is
-    tail_pulse_misfit_mv / tail_step_misfit_mv, and more than misfit_bound_mv (TAIL_MISFIT_MV)
-    fails. The junction at S keeps that difference as a step in the carried response.
+    small-signal tail is left, and the linear response carries it. No gain is fitted.
+
+    The steps' memory. A full-swing edge drives the front end through its large-signal range,
+    and leaves its slow state (the level shifter's low-frequency shelf, about 0.5 ns) away from
+    where a small signal would have left it: on the bench channel at tt the measured rise lies
+    8 mV beyond the swing less the linear step still to come 16 UI into the span and 1.7 mV at
+    its end, the difference falling by a factor 0.8 a clock period. That memory (r_memory_mv,
+    F_memory_mv: the step's mean over its last two UI against the swing less the linear rest
+    there) is carried past S as the front end's own slow mode decays: its small-signal step's
+    rest from the edge's arrival on (LinearTail.memory), so the carried steps join the
+    measured ones and go to the swing. The pulse, a small signal in its tail, needs none.
+
+    The check, on the overlap of the two (the span's last TAIL_CHECK_UI UI, one clock period's
+    mean at a time, so that the slicers' 8 GHz kickback averages out): the pulse against the
+    linear pulse (tail_pulse_misfit_mv, at most misfit_bound_mv, TAIL_MISFIT_MV), and each step
+    against its carried form taken back over the overlap (tail_step_misfit_mv, at most
+    step_misfit_share of the swing, TAIL_STEP_MISFIT); more fails. tail_step_linear_misfit_mv
+    states the steps against the linear form without the memory. The pulse's junction at S
+    keeps its misfit as a step in the carried pulse.
 
     How the steps are taken from the run (edge form of superposition, worst_levels): the run of
     ones starts after_pulse_ui UI after the single one, so the measured rise carries the pulse's
@@ -190,7 +204,9 @@ class Responses:
             mode; and that memory (mV)."""
             if tail is None:
                 return np.full(x.size, self.swing), 0.0
-            mem = float(self.swing - level_end - tail.remaining(s_end))
+            # against the linear form with the coupling's level in, as the run has it
+            lin_end = self.swing - tail.s_inf + np.mean(tail.step(t[-per:]))
+            mem = float(lin_end - level_end)
             return self.swing - tail.remaining(x) - mem * tail.memory(x - s_end, since), mem
         r_x, self.r_memory_mv = carried(r_end)
         r_full = np.concatenate([r, r_x])
@@ -367,9 +383,9 @@ class LinearTail:
     disparity, not intersymbol interference from a bit's neighbours: past the channel's own
     settling its pulse sits at a small, nearly constant negative level (coupling_mv: the mean of
     the run's last quarter, which must have stopped moving by SETTLED_TOL of the peak, else the
-    run was too short), which the front end passes at its DC gain (fe_dc_gain) and which is
-    taken off y beyond the span and off the steps; coupling_mv_per_ui states it at the front
-    end. Past the channel's run (512 UI) the pulse is 0 and the steps at their swing."""
+    run was too short), which the front end passes at its DC gain (fe_dc_gain): its level in y
+    (coupling_out_mv, the mean of y's last quarter) is taken off y from the pulse's arrival on,
+    for the pulse beyond the span and for the steps; coupling_mv_per_ui states it. Past the channel's run (512 UI) the pulse is 0 and the steps at their swing."""
 
     def __init__(self, channel, ac):
         if not isinstance(channel, dict) or "t" not in channel or "v" not in channel:
@@ -390,8 +406,9 @@ class LinearTail:
         n_ui = int((ct.size - 1) // m)
         if n_ui < 64:
             raise ModelError(f"channel run: {n_ui} UI, too short for its tail")
-        if not cv.max() > 0:
-            raise ModelError("channel run: the pulse never rises above 0")
+        if not cv.max() > abs(cv.min()):
+            raise ModelError("channel run: the pulse's largest excursion is not above 0 (a "
+                             "swapped sign)")
         q = n_ui // 4
         last = cv[-q * m:]
         half = last.size // 2
@@ -410,9 +427,15 @@ class LinearTail:
         # level: the slow mode that a large-signal edge leaves its memory in (Responses)
         s_fe = fe_convolve(np.ones(ct.size), h, f, H, check=False)[0]
         self.fe_rest = s_fe - float(np.mean(s_fe[-m:]))
-        if not self.y.max() > 0:
-            raise ModelError("front end ac: the linear pulse never rises above 0")
-        self.y_dc = self.y - self.fe_dc_gain * self.coupling_mv
+        if not self.y.max() > abs(self.y.min()):
+            raise ModelError("front end ac: the linear pulse's largest excursion is not above "
+                             "0 (an inverting transfer)")
+        # the coupling's level at the front end, as the output's last quarter holds it (the
+        # input's level at the DC gain, to within the FFT's grid), taken off from the pulse's
+        # arrival (its first 1 % of the peak) on
+        self.coupling_out_mv = float(np.mean(self.y[-q * m:]))
+        self.t_arrival = float(ct[int(np.argmax(cv >= 0.01 * cv.max()))])
+        self.y_dc = self.y - self.coupling_out_mv * (ct >= self.t_arrival)
         self.input_vs_termination_pct = float("nan")
         if "y_re" in ac and "y_im" in ac:
             from kascaderx.pulse import PAD_WIRE_F
@@ -985,7 +1008,7 @@ def tail_figures(resp, tau):
                     "tail_step_memory_mv": resp.r_memory_mv,
                     "tail_fe_dc_gain": T.fe_dc_gain,
                     "tail_input_vs_termination_pct": T.input_vs_termination_pct,
-                    "coupling_mv_per_ui": T.fe_dc_gain * T.coupling_mv})
+                    "coupling_mv_per_ui": T.coupling_out_mv})
         if resp.zero_start_ui is not None:
             out["ref_drift_model_mv_per_ns"] = T.ref_drift_mv_per_ns(resp.zero_start_ui,
                                                                      resp.ref_window_ui)

@@ -207,7 +207,11 @@ def test_responses_known_and_garbled():
     R = model.Responses(t, p, rise, fall, -swing / 2e3)
     assert R.swing == pytest.approx(swing)
     assert R.t_peak == pytest.approx(540.0)
-    assert R.alpha == pytest.approx(2.3, abs=0.3)
+    # without a tail the responses end at their span: the pulse at 0, the steps at the swing
+    assert R.at("p", 3000.0) == 0.0 and R.at("r", 3000.0) == pytest.approx(swing)
+    assert math.isnan(R.tail_misfit_mv)
+    with pytest.raises(model.ModelError):
+        model.Responses(t, p, rise, fall, -0.1, tail={"t": [0.0], "v": [0.0]})   # not a tail
     with pytest.raises(model.ModelError):
         model.Responses(t, p, rise, fall, +0.1)              # zero level above 0
     with pytest.raises(model.ModelError):
@@ -242,7 +246,7 @@ FAKE_PI = {"ckd_phase_ps": [(14 + c * 125 / 64) % 125 for c in range(64)],
 def test_link_with_fake_blocks_picks_the_larger_eye():
     p = model.read_cdr_defaults(CASES / "cdr_defaults_standin.svh")
     out = model.link(fake_responses(), FAKE_SLICER, FAKE_FE, FAKE_PI, p,
-                     lock_starts=(0,), settle_words=600, lock_words=(1600,))
+                     lock_starts=(0,), settle_words=600, lock_words=(1600,), span_only=True)
     assert out["boost_code"] == 0                    # code 1 is the same pulse at 0.8 times
     assert out["eye_code1_mv"] == pytest.approx(0.8 * out["eye_code0_mv"], rel=0.03)
     # the front end's term is its trimmed offset (0.5 mV), not the raw 2.0 mV
@@ -250,6 +254,20 @@ def test_link_with_fake_blocks_picks_the_larger_eye():
     assert out["budget_frontend_offset_mv"] == pytest.approx(0.5)
     assert 0 < out["eye_width_ui"] < 1
     assert out["cdr_lock_us"] < 3.2
+
+
+def test_link_needs_the_tail_inputs():
+    p = model.read_cdr_defaults(CASES / "cdr_defaults_standin.svh")
+    ch = linear_case()["channel"]
+    for channel, ac in ((None, None), (ch, None), (None, {0: {}})):
+        with pytest.raises(model.ModelError):
+            model.link(fake_responses(), FAKE_SLICER, FAKE_FE, FAKE_PI, p, channel=channel,
+                       frontend_ac=ac, lock_starts=(0,), settle_words=600, lock_words=(1600,))
+    case = linear_case()
+    with pytest.raises(model.ModelError, match="boost code 1"):        # code 1 has no transfer
+        model.link({0: case["resp"], 1: case["resp"]}, FAKE_SLICER, FAKE_FE, FAKE_PI, p,
+                   channel=ch, frontend_ac={0: case["ac"]}, lock_starts=(0,), settle_words=600,
+                   lock_words=(1600,))
 
 
 def test_bench_fails_plainly_without_a_block():
@@ -268,10 +286,22 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
             return lambda run, folder: FAKE_PI
         return fakes[name]
     monkeypatch.setattr(model, "block_function", fake_block)
-    monkeypatch.setattr(pulse, "responses", lambda run, folder, codes: fake_responses())
-    ch_t, ch_v = synthetic_channel()
+    case = linear_case()
+    r0 = case["resp"]
+    # code 1: the same front end at 0.8 times the gain, its transient and its transfer alike
+    r1 = {**r0, **{k: (0.8 * np.array(r0[k])).tolist() for k in ("pulse", "rise", "fall")},
+          "zero_level_v": 0.8 * r0["zero_level_v"], "ones_level_v": 0.8 * r0["ones_level_v"]}
+    ac1 = {**case["ac"], "h_re": (0.8 * np.array(case["ac"]["h_re"])).tolist(),
+           "h_im": (0.8 * np.array(case["ac"]["h_im"])).tolist()}
+    monkeypatch.setattr(pulse, "responses", lambda run, folder, codes: {0: r0, 1: r1})
+    seen = {}
+
+    def fake_ac(run, folder, codes, pad_dc_v):
+        seen["pad_dc_v"] = pad_dc_v
+        return {0: case["ac"], 1: ac1}
+    monkeypatch.setattr(pulse, "frontend_ac", fake_ac)
     monkeypatch.setattr(pulse, "channel_pulse",
-                        lambda run, folder: {"t": ch_t, "v": ch_v, "span_ui": 512})
+                        lambda run, folder: {**case["channel"], "span_ui": 512, "dc_gain": 0.45})
     real = model.read_cdr_defaults
     monkeypatch.setattr(model, "read_cdr_defaults",
                         lambda: real(CASES / "cdr_defaults_standin.svh"))
@@ -284,7 +314,11 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
     d, e = lane.step(0)
     assert len(d) == 8 and len(e) == 8
     assert 0 <= out["sample_phase_ps"] < 62.5
-    assert out["tail_gain"] > 0 and math.isnan(out["tail_alpha"])    # the channel's tail is used
+    # the linear tail is used: the pads at the run of zeros' level, the overlap checked
+    assert seen["pad_dc_v"] == pytest.approx(-0.6 * 0.45)
+    assert out["tail_fe_dc_gain"] == pytest.approx(G_FE)
+    assert out["tail_misfit_code0_mv"] < 0.1 and out["tail_misfit_mv"] < 0.1
+    assert out["tail_beyond_span_mv"] > 1.0
     import json
     json.dumps({k: v for k, v in out.items()})      # plain, serialisable
 
@@ -322,125 +356,257 @@ def test_link_unlocked_cdr_gives_a_lower_bound_or_fails(monkeypatch):
     monkeypatch.setattr(model, "lock_time_us", lambda err_ui, **kw: None)    # never locks
     with pytest.raises(model.ModelError):                                    # 3.2 us: no bound
         model.link(fake_responses(), FAKE_SLICER, FAKE_FE, FAKE_PI, p,
-                   lock_starts=(0,), settle_words=600, lock_words=(1600,))
+                   lock_starts=(0,), settle_words=600, lock_words=(1600,), span_only=True)
     out = model.link(fake_responses(), FAKE_SLICER, FAKE_FE, FAKE_PI, p,
-                     lock_starts=(0,), settle_words=600, lock_words=(3200,))
+                     lock_starts=(0,), settle_words=600, lock_words=(3200,), span_only=True)
     assert out["cdr_lock_us"] == pytest.approx(3200 * 2e-3 - 2.0)             # 6.4 us - 2 us hold
     assert out["cdr_lock_us"] > 4.0 and out["cdr_unlocked_runs"] == 2
 
 
-# ---------------------------------------------------------------- the measured tail
+# ---------------------------------------------------------------- the linear tail
+#
+# A channel and a front end whose convolution is known in closed form. The channel's pulse: a
+# one-UI main part of A_MAIN centred on T0 with Gaussian edges (sigma SIG), a smoothed
+# exponential tail (B_TAIL mV, TAU_C) and a smoothed step to the coupling's level K_CPL (both
+# smoothed by SIG_T). The front end: DC gain G_FE, delay
+# D_FE, a fast pole TAU_1 and a slow shelf TAU_2 of weight SHELF:
+#   H(f) = G e^(-j w D) [(1 - a) / (1 + j w TAU_1) + a / (1 + j w TAU_2)].
+# Each part of the channel through each pole is a Gaussian convolved with exponentials, written
+# with the exponentially modified Gaussian emg(x, tau) = N(sigma) * (1/tau) e^(-x/tau) u(x).
 
-def synthetic_channel(n_ui=512, h=0.5, tau_ui=14.0, a_tail=8.0, coupling=-0.004, peak=220.0):
-    """A channel pulse (s, V) with a known tail: a smoothed one-UI main part at 540 ps, an exponential
-    tail of a_tail mV and tau_ui UI from 600 ps on, and a constant coupling level from 600 ps."""
-    t = np.arange(0.0, n_ui * UI + h / 2, h)
-    # the main part: one UI's rectangle smoothed (30 ps), so that its sum one UI apart is a
-    # smooth step, as a channel's pulse to a bit is
-    from scipy.special import erf
-    e = lambda x: 0.5 * (1 + erf(x / (30.0 * np.sqrt(2))))
-    c = peak * (e(t - 540.0 + UI / 2) - e(t - 540.0 - UI / 2))
-    on = onset(t)
-    c += on * (a_tail * np.exp(-(t - 600.0) / (tau_ui * UI)) + coupling)
-    return t * 1e-12, c * 1e-3
-
-
-def onset(t):
-    """A smooth start at 600 ps, about 3 UI wide (its sum one UI apart does not ripple)."""
-    return 1.0 / (1.0 + np.exp(-(np.asarray(t) - 600.0) / 60.0))
+SIG, T0, A_MAIN, B_TAIL, TAU_C, K_CPL = 15.0, 540.0, 200.0, 8.0, 14 * UI, -0.004
+SIG_T = 60.0             # the tail's and the coupling's smoother onset: their steps do not ripple
+G_FE, D_FE, TAU_1, TAU_2, SHELF = 0.6, 15.0, 20.0, 500.0, -0.5
+H_PS = 0.5
 
 
-def channel_steps(c_mv, h=0.5):
-    m = int(round(UI / h))
-    n = int(np.ceil(c_mv.size / m))
-    pad = np.zeros(n * m)
-    pad[:c_mv.size] = c_mv
-    return np.cumsum(pad.reshape(n, m), axis=0).ravel()[:c_mv.size]
+def emg(x, tau, sig=SIG):
+    from scipy.special import erfc
+    x = np.asarray(x, float)
+    return 0.5 / tau * np.exp(np.minimum(sig ** 2 / (2 * tau ** 2) - x / tau, 700.0)) * erfc(
+        (sig / tau - x / sig) / np.sqrt(2))
 
 
-def fe_from_channel(ch_t, ch_v, g=0.6, d=10.0, dc_only=True, coupling=-0.004):
-    """A linear front end on a 32 UI span: p = g c(t - d), r = F = g (channel step)(t - d)."""
-    ct = np.array(ch_t) * 1e12
-    cv = np.array(ch_v) * 1e3
-    cdc = cv - (coupling if dc_only else 0.0) * onset(ct)
-    s = channel_steps(cdc)
+def phi(x, sig=SIG):
+    from scipy.special import ndtr
+    return ndtr(np.asarray(x, float) / sig)
+
+
+def channel_mv(t, b=B_TAIL, tau_c=TAU_C):
+    x = np.asarray(t, float) - T0
+    return (A_MAIN * (phi(x + UI / 2) - phi(x - UI / 2)) + b * tau_c * emg(x, tau_c, SIG_T)
+            + K_CPL * phi(x, SIG_T))
+
+
+def smooth_rise(x, tau, sig=SIG):
+    """A smoothed unit step through the pole tau: N(sig) * (1 - e^(-x/tau)) u(x)."""
+    return phi(x, sig) - tau * emg(x, tau, sig)
+
+
+def fe_out_mv(t, b=B_TAIL, tau_c=TAU_C):
+    """The front end's output to channel_mv, in closed form."""
+    x = np.asarray(t, float) - T0 - D_FE
+    out = np.zeros_like(x)
+    for w, tau in ((1 - SHELF, TAU_1), (SHELF, TAU_2)):
+        main = A_MAIN * (smooth_rise(x + UI / 2, tau) - smooth_rise(x - UI / 2, tau))
+        tail = b * tau_c / (tau_c - tau) * (tau_c * emg(x, tau_c, SIG_T) - tau * emg(x, tau, SIG_T))
+        out += w * (main + tail + K_CPL * smooth_rise(x, tau, SIG_T))
+    return G_FE * out
+
+
+def fe_ac(f, conj=False):
+    wt = 2j * np.pi * np.asarray(f, float) * 1e-12
+    H = G_FE * np.exp(-wt * D_FE) * ((1 - SHELF) / (1 + wt * TAU_1) + SHELF / (1 + wt * TAU_2))
+    return np.conj(H) if conj else H
+
+
+def ac_grid(top=1e11, df=1e7):
+    return np.concatenate([[1.0, 1e2, 1e4, 1e6, 3e6], np.arange(df, top + df / 2, df)])
+
+
+def ac_dict(f=None, conj=False):
+    f = ac_grid() if f is None else f
+    H = fe_ac(f, conj)
+    return {"f_hz": f.tolist(), "h_re": H.real.tolist(), "h_im": H.imag.tolist(),
+            "y_re": [0.01] * f.size, "y_im": (2 * np.pi * f * 1e-15).tolist()}
+
+
+def linear_steps_of(fun, t, n=48):
+    """A linear system's rising step from its pulse: the pulse's sum one UI apart."""
+    return sum(fun(np.asarray(t) - k * UI) for k in range(n))
+
+
+SWING = G_FE * (A_MAIN * UI + B_TAIL * TAU_C) / UI   # the settled step
+
+
+def dc_coupling(u):
+    """The coupling's level at the front end's output (closed form)."""
+    x = np.asarray(u, float) - T0 - D_FE
+    return G_FE * K_CPL * ((1 - SHELF) * smooth_rise(x, TAU_1, SIG_T)
+                           + SHELF * smooth_rise(x, TAU_2, SIG_T))
+
+
+def rest_true(x):
+    """The linear step still to come (without the coupling's level) at x ps."""
+    dc = lambda u: fe_out_mv(u) - dc_coupling(u)
+    n = int(np.max(x) / UI) + 2
+    return SWING - linear_steps_of(dc, x, n)
+
+
+def linear_case(b=B_TAIL, tau_c=TAU_C, n_ui=512, memory=None):
+    ct = np.arange(0.0, n_ui * UI + H_PS / 2, H_PS)
     t = np.arange(0.0, 32 * UI + 0.125, 0.25)
-    p = g * np.interp(t - d, ct, cdc, left=0.0)
-    r = g * np.interp(t - d, ct, s, left=0.0)
-    swing = g * s[-1]
-    return t, p, r, swing, (lambda x: g * np.interp(np.asarray(x) - d, ct, cdc, left=0.0, right=0.0)), \
-        (lambda x: g * np.interp(np.asarray(x) - d, ct, s, left=0.0, right=s[-1]))
+    p = fe_out_mv(t)
+    rise = linear_steps_of(fe_out_mv, t)
+    if memory is not None:
+        rise = rise + memory(t)
+    resp = {"t": (t * 1e-12).tolist(), "pulse": (p * 1e-3).tolist(),
+            "rise": (rise * 1e-3).tolist(), "fall": ((SWING - rise) * 1e-3).tolist(),
+            "zero_level_v": -SWING / 2e3, "ones_level_v": SWING / 2e3}
+    return {"channel": {"t": (ct * 1e-12).tolist(), "v": (channel_mv(ct, b, tau_c) * 1e-3).tolist()},
+            "ac": ac_dict(), "resp": resp}
 
 
-def test_channel_tail_known_decaying_tail():
-    ch_t, ch_v = synthetic_channel()
-    t, p, r, swing, p_true, r_true = fe_from_channel(ch_t, ch_v)
-    R = model.Responses(t * 1e-12, p * 1e-3, r * 1e-3, (swing - r) * 1e-3, -swing / 2e3,
-                        channel={"t": ch_t, "v": ch_v})
-    assert R.alpha is None and R.tail is not None
-    assert R.tail.gain == pytest.approx(0.6, rel=0.01)          # a factor of 2 would show
-    assert R.tail.coupling_mv == pytest.approx(-0.004, rel=1e-3)
-    assert R.tail.d == pytest.approx(10.0, abs=0.5)
-    x = np.array([2100.0, 3000.0, 5000.0, 10000.0])             # past the 2000 ps span
-    assert np.allclose(R.at("p", x), p_true(x), atol=0.01 * p_true(x[0]))
-    assert np.allclose(R.at("r", x), r_true(x), atol=0.3)        # the rest at 2100 ps: 14 mV
-    assert np.allclose(R.at("F", x), r_true(x), atol=0.3)
-    assert R.tail.step_ratio == pytest.approx(0.6, rel=0.02)
-    assert R.at("p", 40000.0) == 0.0                            # past the channel's run: none
-    # the tail past the span is the exponential's: its known sum, not a power law's
-    tau = 14.0 * UI
-    c_end = 0.6 * 8.0 * np.exp(-(2000.0 + UI / 2 - 10.0 - 600.0) / tau)
-    known = c_end / (1 - np.exp(-UI / tau))
-    k = np.arange(1, 4000)
-    got = np.sum(R.at("p", 2000.0 + UI / 2 + (k - 1) * UI))
-    assert got == pytest.approx(known, rel=0.02)
+def responses_of(case, **kw):
+    r = case["resp"]
+    tail = model.LinearTail(case["channel"], case["ac"])
+    return model.Responses(r["t"], r["pulse"], r["rise"], r["fall"], r["zero_level_v"],
+                           r["ones_level_v"], tail=tail, **kw), tail
 
 
-def test_channel_tail_non_decaying_and_garbled():
-    # a tail still moving at the run's end (tau 200 UI over 256 UI) cannot be carried
-    ch_t, ch_v = synthetic_channel(n_ui=256, tau_ui=200.0)
-    t, p, r, swing, _, _ = fe_from_channel(*synthetic_channel())
-    args = (t * 1e-12, p * 1e-3, r * 1e-3, (swing - r) * 1e-3, -swing / 2e3)
-    with pytest.raises(model.ModelError):
-        model.Responses(*args, channel={"t": ch_t, "v": ch_v})
-    ch_t, ch_v = synthetic_channel()
-    bad = np.array(ch_v)
-    bad[100] = np.nan
-    for ch in ({"t": ch_t, "v": bad}, {"t": ch_t[:2000], "v": ch_v[:2000]},
-               {"t": ch_t[::-1], "v": ch_v}, {"t": ch_t}, {"t": ch_t, "v": -np.array(ch_v)}):
+def test_fe_convolve_known_answer():
+    ct = np.arange(0.0, 512 * UI + H_PS / 2, H_PS)
+    y, g0 = model.fe_convolve(channel_mv(ct), H_PS, ac_grid(), fe_ac(ac_grid()))
+    want = fe_out_mv(ct)
+    assert g0 == pytest.approx(G_FE, rel=1e-9)
+    assert np.max(np.abs(y - want)) < 1e-3 * want.max()
+    # the tail itself, where a factor of 2 or a sign would show (about 2.6 mV at 1500 ps)
+    at = np.array([1500.0, 2500.0, 4000.0, 8000.0])
+    i = np.round(at / H_PS).astype(int)
+    assert np.allclose(y[i], want[i], rtol=2e-3, atol=2e-4)
+    assert want[i[0]] > 0.2
+
+
+def test_fe_convolve_refuses_a_garbled_transfer():
+    ct = np.arange(0.0, 512 * UI + H_PS / 2, H_PS)
+    c = channel_mv(ct)
+    f = ac_grid()
+    cases = [
+        (f, fe_ac(f, conj=True)),                      # time reversed: not causal
+        (f[3:], fe_ac(f[3:])),                         # no point at DC
+        (f[f <= 2e10], fe_ac(f[f <= 2e10])),           # stops where the channel's spectrum lives
+        (f[::20], fe_ac(f[::20])),                     # 200 MHz gaps: coarser than the FFT's
+        (f, np.where(np.arange(f.size) == 50, np.nan, fe_ac(f))),
+        (f[::-1], fe_ac(f[::-1])),
+    ]
+    for ff, H in cases:
         with pytest.raises(model.ModelError):
-            model.Responses(*args, channel=ch)
-    # a front-end tail of the other sign than the channel's: no positive gain
-    with pytest.raises(model.ModelError):
-        model.Responses(t * 1e-12, (p - 2 * p * (t > 1200)) * 1e-3, r * 1e-3,
-                        (swing - r) * 1e-3, -swing / 2e3, channel={"t": ch_t, "v": ch_v})
+            model.fe_convolve(c, H_PS, ff, H)
 
 
-def test_zero_run_bias_known():
-    """The pulse run's run of zeros, against its frozen reference: known from the channel's step."""
-    ch_t, ch_v = synthetic_channel(coupling=0.0)
-    T = model.ChannelTail({"t": ch_t, "v": ch_v}, 540.0)
-    assert T.d == pytest.approx(0.0, abs=0.5)
-    tau = 14.0 * UI
-    # past the main part, the step still to come is a_tail e^(-(y - 600)/tau) / (1 - e^(-UI/tau))
-    def z(t):
-        y = t + 82 * UI
-        s_inf = float(T.s_inf)
-        return -0.5 * (s_inf - 8.0 * np.exp(-(y - 600.0 + UI) / tau) / (1 - np.exp(-UI / tau)))
-    w = np.arange(-2 * UI, 6 * UI, 0.5)
+def test_linear_tail_carries_the_known_tail():
+    R, T = responses_of(linear_case())
+    assert T.fe_dc_gain == pytest.approx(G_FE)
+    assert T.coupling_mv == pytest.approx(K_CPL, rel=1e-3)
+    assert T.input_vs_termination_pct == pytest.approx(0.0, abs=1e-9)
+    # the transient and the linear response agree on the overlap: no misfit, no memory
+    assert R.tail_pulse_misfit_mv < 0.002 and R.tail_step_misfit_mv < 0.1
+    assert abs(R.r_memory_mv) < 0.02 and abs(R.F_memory_mv) < 0.02
+    x = np.array([2100.0, 3000.0, 5000.0, 8000.0])              # past the 2000 ps span
+    want_p = fe_out_mv(x) - G_FE * K_CPL                        # without the coupling's level
+    assert np.allclose(R.at("p", x), want_p, rtol=3e-3, atol=2e-4)
+    assert want_p[0] > 0.1
+    assert np.allclose(R.at("r", x), SWING - rest_true(x), atol=0.02)
+    assert np.allclose(R.at("F", x), SWING - rest_true(x), atol=0.02)
+    assert rest_true(x)[0] > 2.0                                # the rest at 2100 ps: 3.5 mV
+    assert R.at("p", 40000.0) == 0.0                            # past the channel's run: none
+    # the pulse's sum past the span against the closed form's
+    k = np.arange(0, 4000)
+    got = np.sum(R.at("p", 2000.0 + UI / 2 + k * UI))
+    want = np.sum(fe_out_mv(2000.0 + UI / 2 + k[:500] * UI) - G_FE * K_CPL)
+    assert got == pytest.approx(want, rel=1e-2)
+
+
+def test_tail_check_fails_on_a_foreign_tail():
+    case = linear_case()
+    r = case["resp"]
+    t = np.array(r["t"]) * 1e12
+    p = np.array(r["pulse"])
+    late = t > 12 * UI
+    # the misfit is the pulse's own clock-period means over the overlap (closed form) for a
+    # tail twice as large, twice them for one of the other sign
+    k = int(round(model.PERIOD_PS / 0.25))
+    w = fe_out_mv(t[t >= 16 * UI - 1e-9][-(16 * 250 // k * k):]).reshape(-1, k).mean(axis=1)
+    one = float(np.max(np.abs(w)))
+    assert one > 0.1
+    for factor, want in ((-1.0, 2 * one), (2.0, one)):
+        bad = np.where(late, factor * p, p).tolist()
+        R, _ = responses_of({**case, "resp": {**r, "pulse": bad}}, misfit_bound_mv=10.0)
+        assert R.tail_pulse_misfit_mv == pytest.approx(want, rel=0.01)
+        with pytest.raises(model.ModelError, match="tail check"):
+            responses_of({**case, "resp": {**r, "pulse": bad}}, misfit_bound_mv=0.5 * one)
+    # the transient of another channel (a tail twice as strong) fails the default bounds
+    with pytest.raises(model.ModelError, match="tail check"):
+        responses_of({**case, "channel": linear_case(b=2 * B_TAIL)["channel"]})
+
+
+def test_step_memory_decays_as_the_front_ends_slow_mode():
+    # the rise left 3 mV short of the linear step by a full-swing edge, decaying at TAU_2
+    mem = lambda t: -3.0 * np.exp(-(np.asarray(t) - 600.0) / TAU_2) * (np.asarray(t) > 600.0)
+    R, T = responses_of(linear_case(memory=mem))
+    s_end = 2000.0 - UI
+    assert R.r_memory_mv == pytest.approx(-mem(s_end), abs=0.02)      # 0.21 mV, short: +
+    assert R.tail_step_misfit_mv < 0.1
+    assert R.tail_step_linear_misfit_mv > 1.0                           # 16 UI back: 1.0 mV
+    x = np.array([2100.0, 2500.0, 3000.0, 4000.0])
+    assert np.allclose(R.at("r", x), SWING - rest_true(x) + mem(x), atol=0.01)
+    # the carried memory at 2100 ps is the slow mode's, not held and not dropped
+    assert abs(mem(2100.0)) > 0.1
+    # a difference that grows toward the span's end is no memory of this front end
+    grow = lambda t: 0.5 * np.exp((np.asarray(t) - 2000.0) / 150.0)
+    with pytest.raises(model.ModelError, match="tail check"):
+        responses_of(linear_case(memory=grow))
+
+
+def test_zero_run_bias_and_rest_known():
+    R, T = responses_of(linear_case())
+    S = lambda u: linear_steps_of(fe_out_mv, u, 100)
+    z = lambda t: -0.5 * S(np.asarray(t) + 40 * UI)
+    w = np.arange(-2 * UI, 6 * UI, H_PS)
     t = np.array([0.0, 500.0, 1500.0, 4000.0])
+    got = T.zero_run_bias(t, -40, (-2, 6))
     want = z(t) - np.mean(z(w))
-    got = T.zero_run_bias(t, -82, (-2, 6))
-    assert np.allclose(got, want, rtol=0.02, atol=1e-4)
-    assert np.all(np.diff(got) < 0)                 # the zeros go on falling: the bias is negative
-    T.gain = 0.5
-    drift = T.ref_drift_mv_per_ns(-82, (-2, 6))
-    assert drift < 0 and drift == pytest.approx(
-        0.5 * (np.mean(z(np.arange(2 * UI, 6 * UI, 0.5))) - np.mean(z(np.arange(-2 * UI, 2 * UI, 0.5))))
-        / (4 * UI) * 1e3, rel=0.02)
+    assert np.allclose(got, want, atol=5e-3)
+    assert np.max(np.abs(want)) > 0.3                  # the run of zeros still falls: -1.7 mV
+    # what the run of zeros still had to fall after its window, twice: the swing's share
+    # (the coupling's return over the run is in the window's level, and the swing leaves it out)
+    want = SWING - np.mean(S(w + 40 * UI))
+    assert T.zero_run_rest(-40, (-2, 6)) == pytest.approx(want, abs=0.02)
+    assert want > 0.1
+    drift = T.ref_drift_mv_per_ns(-40, (-2, 6))
+    half = lambda a, b: np.mean(z(np.arange(a * UI, b * UI, H_PS)))
+    assert drift == pytest.approx((half(2, 6) - half(-2, 2)) / (4 * UI) * 1e3, rel=0.02)
     with pytest.raises(model.ModelError):
-        T.zero_run_bias(np.array([40000.0]), -82, (-2, 6))   # past the channel's run
+        T.zero_run_bias(np.array([40000.0]), -40, (-2, 6))   # past the channel's run
+    with pytest.raises(model.ModelError):
+        T.zero_run_bias(t, -40, (6, -2))                     # a window that ends first
 
+
+def test_linear_tail_refuses_missing_or_garbled_inputs():
+    case = linear_case()
+    ch, ac = case["channel"], case["ac"]
+    bad_v = np.array(ch["v"])
+    bad_v[100] = np.nan
+    unsettled = linear_case(tau_c=200 * UI, n_ui=256)["channel"]
+    for c in ({"t": ch["t"], "v": bad_v}, {"t": ch["t"][:2000], "v": ch["v"][:2000]},
+              {"t": ch["t"][::-1], "v": ch["v"]}, {"t": ch["t"]}, None, unsettled,
+              {"t": ch["t"], "v": (-np.array(ch["v"])).tolist()}):
+        with pytest.raises(model.ModelError):
+            model.LinearTail(c, ac)
+    for a in ({k: v for k, v in ac.items() if k != "h_im"}, {**ac, "h_re": ac["h_re"][:-1]},
+              ac_dict(conj=True), None, {**ac, "h_re": [-x for x in ac["h_re"]]}):
+        with pytest.raises(model.ModelError):
+            model.LinearTail(ch, a)
 
 def _cal_lane(fe_offset_mv, step_mv=6.0, slicer_mv=(0.0, 0.0, 0.0, 0.0)):
     from kascaderx.behav_lane import BehavLane, linear_fe_table
@@ -469,39 +635,3 @@ def test_calibrate_front_end_beyond_its_reach_times_out():
     lane.step(0)
     cal = model.calibrate(lane)
     assert cal["fe_failed"] and cal["tfe"] == 0
-
-
-def _tail_case(gain, noise_mv=0.0, seed=3):
-    dt = 0.5
-    t = np.arange(0, 40 * model.UI_PS, dt)
-    u = 20.0 * np.exp(-t / 600.0)                  # a channel's slow tail (mV)
-    rng = np.random.default_rng(seed)
-    return t, gain * u + noise_mv * rng.standard_normal(t.size), u, dt
-
-
-def test_fit_tail_gain_known_gain():
-    t, p, u, dt = _tail_case(0.5)
-    g, rms = model.fit_tail_gain(t, p, u, dt)
-    assert g == pytest.approx(0.5, rel=1e-6) and rms < 1e-9
-    t, p, u, dt = _tail_case(0.25)
-    assert model.fit_tail_gain(t, p, u, dt)[0] == pytest.approx(0.25, rel=1e-6)
-
-
-def test_fit_tail_gain_over_corrected_tail_and_a_foreign_one():
-    # the front end's shelf over-corrects: a small tail of the other sign is fitted as it is
-    t, p, u, dt = _tail_case(-0.02)
-    g, rms = model.fit_tail_gain(t, p, u, dt)
-    assert g == pytest.approx(-0.02, rel=1e-6)
-    # a tail clearly of the other sign is no fit
-    t, p, u, dt = _tail_case(-0.3, noise_mv=0.2)
-    with pytest.raises(model.ModelError):
-        model.fit_tail_gain(t, p, u, dt)
-    t, p, u, dt = _tail_case(float("nan"))
-    with pytest.raises(model.ModelError):
-        model.fit_tail_gain(t, p, u, dt)
-
-
-def test_fit_tail_gain_needs_a_window():
-    t, p, u, dt = _tail_case(0.5)
-    with pytest.raises(model.ModelError):
-        model.fit_tail_gain(t[:100], p[:100], u[:100], dt)

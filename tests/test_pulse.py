@@ -169,3 +169,45 @@ def test_deck_stops_end_ui_after_the_last_bit(tmp_path):
     assert tstop == pytest.approx(T.t_end + pulse.END_UI * UI)
     text = deck.read_text()
     assert f"{tstop:.6e}" in text and ".option noopiter" in text
+
+
+def test_zero_pad_level_known_and_garbled():
+    # the transmitter's zero is half its 1.2 V open-circuit step below the mid level
+    assert pulse.zero_pad_level_v({"dc_gain": 0.475}) == pytest.approx(-0.285)
+    for g in (0.0, 1.2, float("nan"), -0.3):
+        with pytest.raises(MeasureError):
+            pulse.zero_pad_level_v({"dc_gain": g})
+
+
+def test_frontend_ac_deck(tmp_path):
+    from kascaderx import runenv
+    run = runenv.Run("tt", 0.7, 27.0, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, {})
+    deck, outs = pulse.write_frontend_ac_deck(run, tmp_path, 2, -0.285)
+    text = deck.read_text()
+    # the pads at the run of zeros' level, differential, 1 V ac, from a floating node
+    assert "Vsp pad_p src_cm dc -1.425000e-01 ac 0.5" in text
+    assert "Vsn pad_n src_cm dc 1.425000e-01 ac -0.5" in text
+    assert "ac dec 10 1 1e7" in text and "ac lin 10000 1e+07 1e+11" in text
+    assert "b1_0 b1_1 b2_0 b2_1" in text and "Vb1_1 b1_1_s 0 {vdd}" in text    # code 2
+    assert text.count("slicer") >= 4 and len(outs) == 2
+
+
+def test_read_frontend_ac_known_and_garbled(tmp_path):
+    head = "frequency hre him ire iim\n"
+    low = tmp_path / "low.txt"
+    high = tmp_path / "high.txt"
+    low.write_text(head + "".join(f"{f:g} 0.5 0.0 -0.01 0.0\n" for f in (1, 10, 100, 1e3, 1e4,
+                                                                          1e5, 1e6, 1e7)))
+    fs = np.linspace(1e7, 1e11, 101)
+    high.write_text(head + "".join(f"{f:g} 0.5 -0.1 -0.01 -1e-4\n" for f in fs))
+    f, h, y = pulse.read_frontend_ac([low, high])
+    assert f[0] == 1.0 and f[-1] == pytest.approx(1e11) and np.all(np.diff(f) > 0)
+    assert h[-1] == pytest.approx(0.5 - 0.1j)
+    assert y[0] == pytest.approx(0.01)           # the pads draw -i(vsp): 100 Ohm differential
+    with pytest.raises(MeasureError):
+        pulse.read_frontend_ac([low])                          # stops at 10 MHz
+    with pytest.raises(MeasureError):
+        pulse.read_frontend_ac([low, tmp_path / "missing.txt"])
+    high.write_text(head + "1e7 0.5 x -0.01 0\n")
+    with pytest.raises(MeasureError):
+        pulse.read_frontend_ac([low, high])
