@@ -415,7 +415,8 @@ class LinearTail:
         moved = abs(float(np.mean(last[half:]) - np.mean(last[:half])))
         if moved > SETTLED_TOL * float(cv.max()):
             raise ModelError(f"channel run: its tail still moves {1e3 * moved:.2f} uV over its "
-                             f"last quarter ({n_ui} UI): not settled")
+                             f"last quarter ({n_ui} UI): not settled (a channel whose tail "
+                             "outlasts the run needs a longer pulse.CHANNEL_UI)")
         f = _arr(ac["f_hz"], "front end ac: f")
         H = _arr(ac["h_re"], "front end ac: h_re", f.size) + 1j * _arr(ac["h_im"],
                                                                        "front end ac: h_im", f.size)
@@ -1272,14 +1273,15 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         draws = mismatch.draws(die)
     params = read_cdr_defaults()
     cpu = {}
-    c0 = _cpu()
-    resp = pulse.responses(run, folder / "pulse", CODES)
-    cpu["pulse"] = _cpu() - c0
-    say(f"pulse responses: {cpu['pulse']:.0f} CPU s")
+    # The channel's own run first: its delay places the pulse runs' reference window.
     c0 = _cpu()
     channel = pulse.channel_pulse(run, folder / "channel")
     cpu["channel"] = _cpu() - c0
     say(f"channel pulse ({channel['span_ui']} UI): {cpu['channel']:.0f} CPU s")
+    c0 = _cpu()
+    resp = pulse.responses(run, folder / "pulse", CODES, channel=channel)
+    cpu["pulse"] = _cpu() - c0
+    say(f"pulse responses: {cpu['pulse']:.0f} CPU s")
     c0 = _cpu()
     fe_ac = pulse.frontend_ac(run, folder / "frontend_ac", CODES, pulse.zero_pad_level_v(channel))
     cpu["frontend_ac"] = _cpu() - c0

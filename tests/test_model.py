@@ -293,7 +293,7 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
           "zero_level_v": 0.8 * r0["zero_level_v"], "ones_level_v": 0.8 * r0["ones_level_v"]}
     ac1 = {**case["ac"], "h_re": (0.8 * np.array(case["ac"]["h_re"])).tolist(),
            "h_im": (0.8 * np.array(case["ac"]["h_im"])).tolist()}
-    monkeypatch.setattr(pulse, "responses", lambda run, folder, codes: {0: r0, 1: r1})
+    monkeypatch.setattr(pulse, "responses", lambda run, folder, codes, channel: {0: r0, 1: r1})
     seen = {}
 
     def fake_ac(run, folder, codes, pad_dc_v):
