@@ -58,10 +58,13 @@ Letters, 1975 (the bang-bang detector). The rest is derived in the functions' do
 - `pd_eye`: p(t0) - sum over k != 0 of |p(t0 + k UI)|, the specification's formula (Casper).
 - `Responses`: the steps as the model uses them: the rise less the single one's tail, the fall
   against the rise carried on, all three taken against the run of zeros as it goes on settling
-  (`ChannelTail.zero_run_bias`, from the channel run), and the tail past the 32 UI span from the
-  channel's own run (`ChannelTail`, `fit_tail_gain`: the front end's gain on it fitted over 16
-  to 32 UI; docs/notes/model-pd-eye-agreement.md), which takes each step to the settled swing
-  (twice the zero level, by the circuit's mirror symmetry).
+  (`LinearTail.zero_run_bias`), and the tail past the 32 UI span from the front end's
+  small-signal transfer at the code (`pulse.frontend_ac`, ngspice .ac) applied by FFT to the
+  channel's own 512 UI run (`LinearTail`, `fe_convolve`), with no fitted gain; a step's
+  large-signal memory at the span's end is carried as the front end's own slow mode, and each
+  step goes to the settled swing (twice the zero level, by the circuit's mirror symmetry). The
+  transient and the linear response are checked on the span's last 16 UI
+  (docs/notes/model-any-channel.md).
 - `worst_levels`: the edge form of superposition, v = v_L + sum of r(t - n UI) at rising edges
   - F(t - n UI) at falling edges, searched over every bit pattern by dynamic programming on the
   last bit. With r = F = the sum of a pulse this is Casper's worst case of that pulse.
@@ -98,12 +101,17 @@ Letters, 1975 (the bang-bang detector). The rest is derived in the functions' do
   edge): stated as `kickback_ripple_mv`, not in the eye or the budget.
 - The pulse runs clock the slicers at the bench's fixed phase, not at the interpolator's:
   the kickback's place against the data is that of code 0 of a clock buffer on the bench clock.
-- The tail past the front end's measured span: the channel's own settling at the fitted gain
-  (printed: `tail_gain`, `tail_fit_rms_mv`, `tail_step_ratio`, the cursors past the span
-  `tail_beyond_span_mv`, and the run of zeros' drift the channel run predicts,
-  `ref_drift_model_mv_per_ns`, against pulse.py's reading); nothing past the channel's 512 UI
-  run. The coupling capacitors' slow return (about 10 us) is left out of the worst case, as a
-  baseline wander that the data's running disparity sets: stated as `coupling_mv_per_ui`.
+- The tail past the front end's measured span: the front end's linear response to the
+  channel's own run (printed: the overlap's misfits `tail_pulse_misfit_mv`,
+  `tail_step_misfit_mv` and each code's `tail_misfit_code<c>_mv`, the rise's memory
+  `tail_step_memory_mv`, the front end's small-signal DC gain about the run of zeros
+  `tail_fe_dc_gain`, its input against the channel run's termination
+  `tail_input_vs_termination_pct`, the cursors past the span `tail_beyond_span_mv`, what the
+  run of zeros still had to settle `swing_settling_mv`, and the run of zeros' drift the linear
+  response predicts, `ref_drift_model_mv_per_ns`, against pulse.py's reading); nothing past the
+  channel's 512 UI run. The coupling capacitors' slow return (about 10 us) is left out of the
+  worst case, as a baseline wander that the data's running disparity sets: stated as
+  `coupling_mv_per_ui`.
 - Random jitter and frequency offset are in the CDR runs; no supply noise, no crosstalk.
 
 ## Figures (model), 2026-12-19
