@@ -49,7 +49,7 @@ PRINT = ["eye_height_mv", "eye_width_ui", "timing_margin_ui", "cdr_lock_us", "bo
          "compression_pct", "rise_fall_diff_mv", "kickback_ripple_mv",
          "beyond_prbs7_mv", "pulse_alone_eye_mv", "pulse_alone_span_eye_mv",
          "tail_beyond_span_mv", "tail_misfit_mv", "tail_pulse_misfit_mv", "tail_step_misfit_mv",
-         "tail_step_memory_mv", "tail_fe_dc_gain", "tail_input_vs_termination_pct",
+         "tail_step_memory_mv", "tail_step_memory_tau_ps", "tail_fe_dc_gain", "tail_input_vs_termination_pct",
          "swing_settling_mv", "coupling_mv_per_ui", "ref_drift_model_mv_per_ns"]
 
 

@@ -85,10 +85,8 @@ def _arr(x, what, n=None):
 
 SYM_UI = (14.0, 16.0)    # the span after an edge over which rising and falling are compared
 TAIL_CHECK_UI = 16       # the overlap of the transient and the linear response: the span's last UI
-TAIL_MISFIT_MV = 1.0     # the most the pulse and the linear pulse may differ there (mV, a clock
-                         # period's mean): a small signal, where the front end is linear
-TAIL_STEP_MISFIT = 0.01  # the most the steps and their carried form may differ there, as a share
-                         # of the swing: full-swing edges, whose memory is carried (Responses)
+TAIL_MISFIT_MV = 1.0     # the most the transient and its carried form may differ there (mV, a
+                         # clock period's mean), the pulse and each step alike
 
 
 class Responses:
@@ -101,8 +99,8 @@ class Responses:
             the end of the channel's run (512 UI), zero after it;
       r(t)  the rising step, 0 -> swing, and F(t) the falling step taken as swing - level, 0 ->
             swing, both at the transmitter's full swing: the transient's to S, then the swing
-            less the linear step still to come (LinearTail.remaining) less the step's memory
-            (below);
+            less the linear step still to come (LinearTail.remaining), with the step's
+            large-signal memory decaying on it (below);
       swing the settled one-to-zero level: twice the long run of zeros' settled level (the
             circuit is mirror-symmetric: a settled run of ones sits at minus that level).
 
@@ -111,20 +109,22 @@ class Responses:
     small-signal tail is left, and the linear response carries it. No gain is fitted.
 
     The steps' memory. A full-swing edge drives the front end through its large-signal range,
-    and leaves its slow state (the level shifter's low-frequency shelf, about 0.5 ns) away from
-    where a small signal would have left it: on the bench channel at tt the measured rise lies
-    8 mV beyond the swing less the linear step still to come 16 UI into the span and 1.7 mV at
-    its end, the difference falling by a factor 0.8 a clock period. That memory (r_memory_mv,
-    F_memory_mv: the step's mean over its last two UI against the swing less the linear rest
-    there) is carried past S as the front end's own slow mode decays: its small-signal step's
-    rest from the edge's arrival on (LinearTail.memory), so the carried steps join the
-    measured ones and go to the swing. The pulse, a small signal in its tail, needs none.
+    and leaves its slow state (the level shifter's low-frequency shelf) away from where a small
+    signal would have left it: on the bench channel at tt (code 1) the measured rise lies 8 mV
+    beyond the linear form 16 UI into the span and 1.8 mV at its end, the difference falling by
+    a factor 0.8 a clock period (at ss 9.6 and 3.5 mV, 0.87 a period: slower than the
+    small-signal transfer's own slow pole, 0.5 ns at tt, so that pole cannot carry it). That
+    memory is read from the transient itself (step_memory): its size at S (r_memory_mv,
+    F_memory_mv: the step's mean over its last two UI against the linear form there) and its
+    decay over the overlap (memory_tau_ps, from the window's first and last clock periods), and
+    carried past S so; the carried steps join the measured ones and go to the swing. A
+    difference that does not decay fails. The pulse, a small signal in its tail, has none.
 
     The check, on the overlap of the two (the span's last TAIL_CHECK_UI UI, one clock period's
     mean at a time, so that the slicers' 8 GHz kickback averages out): the pulse against the
-    linear pulse (tail_pulse_misfit_mv, at most misfit_bound_mv, TAIL_MISFIT_MV), and each step
-    against its carried form taken back over the overlap (tail_step_misfit_mv, at most
-    step_misfit_share of the swing, TAIL_STEP_MISFIT); more fails. tail_step_linear_misfit_mv
+    linear pulse (tail_pulse_misfit_mv) and each step against the linear form plus its decaying
+    memory (tail_step_misfit_mv), each at most misfit_bound_mv (TAIL_MISFIT_MV, 1 mV, against
+    swings of 171 to 450 mV on the bench channel); more fails. tail_step_linear_misfit_mv
     states the steps against the linear form without the memory. The pulse's junction at S
     keeps its misfit as a step in the carried pulse.
 
@@ -148,8 +148,7 @@ class Responses:
 
     def __init__(self, t_s, pulse_v, rise_v, fall_v, zero_level_v, ones_level_v=None,
                  after_pulse_ui=None, step_ui=None, tail=None, zero_start_ui=None,
-                 ref_window_ui=None, misfit_bound_mv=TAIL_MISFIT_MV,
-                 step_misfit_share=TAIL_STEP_MISFIT):
+                 ref_window_ui=None, misfit_bound_mv=TAIL_MISFIT_MV):
         t = _arr(t_s, "t") * 1e12
         if t.size < 64 or np.any(np.diff(t) <= 0) or abs(t[0]) > 1e-6:
             raise ModelError("t must start at 0 and increase, with at least 64 points")
@@ -196,19 +195,21 @@ class Responses:
         r = rise - (self.at("p", t + after_pulse_ui * UI_PS) if after_pulse_ui else 0.0)
         r_end = float(np.mean(r[-per:]))
         s_end = S - UI_PS                      # the centre of the last two UI
-        since = s_end - (self.t_peak - UI_PS / 2)   # from the edge's arrival at the slicers
+        # the linear form of a step over the span, the coupling's level in as the run has it
+        lin = (self.swing - tail.s_inf + tail.step(t)) if tail is not None else None
 
-        def carried(level_end):
-            """A step past S: the swing less the linear step still to come, less the step's
-            memory at S (its measured level against that), decaying as the front end's slow
-            mode; and that memory (mV)."""
+        def carried(level):
+            """A step past S: the swing less the linear step still to come, and the step's
+            memory (its measured difference from the linear form at S) decaying as it decays
+            over the overlap (step_memory); with that difference, its decay and its misfit."""
             if tail is None:
-                return np.full(x.size, self.swing), 0.0
-            # against the linear form with the coupling's level in, as the run has it
-            lin_end = self.swing - tail.s_inf + np.mean(tail.step(t[-per:]))
-            mem = float(lin_end - level_end)
-            return self.swing - tail.remaining(x) - mem * tail.memory(x - s_end, since), mem
-        r_x, self.r_memory_mv = carried(r_end)
+                return np.full(x.size, self.swing), (0.0, None, float("nan"))
+            mem = step_memory(t, level - lin, k_per, S)
+            d_end, tau = mem[0], mem[1]
+            decay = np.exp(-(x - s_end) / tau) if tau else np.zeros_like(x)
+            return self.swing - tail.remaining(x) + d_end * decay, mem
+        r_x, r_mem = carried(r)
+        self.r_memory_mv, self.memory_tau_ps = -r_mem[0], r_mem[1]
         r_full = np.concatenate([r, r_x])
         if step_ui:
             # the ones' level the fall starts from: the rise carried on (its smooth tail) plus
@@ -226,7 +227,8 @@ class Responses:
         else:
             F = self.swing - fall
         F_end = float(np.mean(F[-per:]))
-        F_x, self.F_memory_mv = carried(F_end)
+        F_x, F_mem = carried(F)
+        self.F_memory_mv = -F_mem[0]
         F_full = np.concatenate([F, F_x])
         self.tail_pulse_misfit_mv = self.tail_step_misfit_mv = float("nan")
         self.tail_step_linear_misfit_mv = float("nan")
@@ -240,23 +242,16 @@ class Responses:
             tw = t[win][-n_w:]
             if n_w < 2 * k_per or tw[0] > S - 0.5 * TAIL_CHECK_UI * UI_PS:
                 raise ModelError("tail check: the measured span is too short for its overlap")
-            # the steps as carried, taken back over the overlap (the coupling's level in)
-            r_lin = self.swing - tail.s_inf + tail.step(t)
-            back = lambda mem: r_lin - mem * tail.memory(t - s_end, since)
             self.tail_pulse_misfit_mv = worst(p - tail.pulse(t))
-            self.tail_step_misfit_mv = max(worst(r - back(self.r_memory_mv)),
-                                           worst(F - back(self.F_memory_mv)))
-            self.tail_step_linear_misfit_mv = max(worst(r - r_lin), worst(F - r_lin))
-            step_bound = step_misfit_share * self.swing
-            if not (self.tail_pulse_misfit_mv <= misfit_bound_mv
-                    and self.tail_step_misfit_mv <= step_bound):
+            self.tail_step_misfit_mv = max(r_mem[2], F_mem[2])
+            self.tail_step_linear_misfit_mv = max(worst(r - lin), worst(F - lin))
+            if not self.tail_misfit_mv <= misfit_bound_mv:
                 raise ModelError(
                     f"tail check: the transient and the front end's linear response differ by "
-                    f"{self.tail_pulse_misfit_mv:.3f} mV in the pulse (bound "
-                    f"{misfit_bound_mv:g} mV) and {self.tail_step_misfit_mv:.3f} mV in the steps "
-                    f"(bound {step_bound:.2f} mV) over the span's last {TAIL_CHECK_UI} UI: the "
-                    "front end is not linear in its tail or the channel run is not this "
-                    "pulse's channel")
+                    f"{self.tail_pulse_misfit_mv:.3f} mV in the pulse and "
+                    f"{self.tail_step_misfit_mv:.3f} mV in the steps over the span's last "
+                    f"{TAIL_CHECK_UI} UI, more than {misfit_bound_mv:g} mV: the front end is not "
+                    "linear in its tail or the channel run is not this pulse's channel")
         ker = np.ones(k_per) / k_per
         near = (t >= PERIOD_PS) & (t <= SYM_UI[1] * UI_PS)
         diff = np.convolve(r - F, ker, mode="same")
@@ -290,6 +285,39 @@ class Responses:
         return np.interp(x, self.t, y, left=0.0, right=right)
 
 
+MEMORY_FLOOR_MV = 0.1    # a step's difference from its linear form below this is no memory
+
+
+def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_FLOOR_MV):
+    """A full-swing step's large-signal memory (model): d, the measured step less its linear
+    form over the span (t, ps), read over the span's last window_ui UI one clock period's mean
+    (k_per points) at a time. Returns (d_end, tau_ps, misfit_mv): d_end the last period's mean;
+    tau_ps its decay, read from the first and the last periods' means (None where every mean
+    is within floor_mv of 0: no memory, carried as none); misfit_mv the largest difference of
+    the means from that exponential (from 0 without one). A difference that does not decay
+    over the window (grows toward the span's end, or changes sign) is no memory of an edge,
+    and fails."""
+    t = np.asarray(t, float)
+    d = np.asarray(d, float)
+    sel = t >= span_ps - window_ui * UI_PS - 1e-9
+    n = int(sel.sum()) // k_per * k_per
+    if n < 3 * k_per:
+        raise ModelError("tail check: the measured span is too short for its overlap")
+    means = d[sel][-n:].reshape(-1, k_per).mean(axis=1)
+    tc = t[sel][-n:].reshape(-1, k_per).mean(axis=1)
+    if np.max(np.abs(means)) <= floor_mv:
+        return float(means[-1]), None, float(np.max(np.abs(means)))
+    d0, d1 = float(means[0]), float(means[-1])
+    if not (d0 * d1 > 0 and abs(d0) > abs(d1)):
+        raise ModelError(f"tail check: a step's difference from the front end's linear step "
+                         f"does not decay over the span's last {window_ui} UI ({d0:.3f} mV at "
+                         f"its start, {d1:.3f} mV at its end): the front end is not linear in "
+                         "its tail or the channel run is not this pulse's channel")
+    tau = float((tc[-1] - tc[0]) / math.log(d0 / d1))
+    fit = d1 * np.exp(-(tc - tc[-1]) / tau)
+    return d1, tau, float(np.max(np.abs(means - fit)))
+
+
 SETTLED_TOL = 1e-4       # the channel's run has settled when its last quarter moves less than this
                          # fraction of its peak (what is left is the coupling's slow return)
 ALIAS_TOL = 1e-4         # the most of the linear output's peak allowed in the FFT window's last
@@ -297,7 +325,7 @@ ALIAS_TOL = 1e-4         # the most of the linear output's peak allowed in the F
 SPECTRUM_LEFT = 1e-6     # the share of the channel pulse's energy allowed above the ac's top
 
 
-def fe_convolve(c, h_ps, f_hz, H, check=True):
+def fe_convolve(c, h_ps, f_hz, H):
     """The front end's output (model, linear) to an input c on the uniform grid 0, h_ps, ..
     from its small-signal transfer H at frequencies f_hz (complex; the first point, at 10 Hz or
     below, taken as DC): y = h * c with h the inverse Fourier transform of H, by FFT.
@@ -339,12 +367,12 @@ def fe_convolve(c, h_ps, f_hz, H, check=True):
     e = np.abs(C) ** 2
     if not e.sum() > 0:
         raise ModelError("front end ac: the input is zero")
-    if check and e[~inside].sum() > SPECTRUM_LEFT * e.sum():
+    if e[~inside].sum() > SPECTRUM_LEFT * e.sum():
         raise ModelError(f"front end ac: the sweep stops at {f[-1]:.3g} Hz, where the channel's "
                          "spectrum has not died away")
     y = irfft(C * Hk, N)
     wrapped = float(np.max(np.abs(y[N - N // 4:])))
-    if check and not wrapped <= ALIAS_TOL * float(np.max(np.abs(y))):
+    if not wrapped <= ALIAS_TOL * float(np.max(np.abs(y))):
         raise ModelError(f"front end ac: {wrapped * 1e3:.3g} uV before the launch against a peak "
                          f"of {np.max(np.abs(y)):.4g} mV: the response is not causal or has not "
                          f"settled within {N * h_ps / 1e3:.0f} ns")
@@ -385,7 +413,17 @@ class LinearTail:
     the run's last quarter, which must have stopped moving by SETTLED_TOL of the peak, else the
     run was too short), which the front end passes at its DC gain (fe_dc_gain): its level in y
     (coupling_out_mv, the mean of y's last quarter) is taken off y from the pulse's arrival on,
-    for the pulse beyond the span and for the steps; coupling_mv_per_ui states it. Past the channel's run (512 UI) the pulse is 0 and the steps at their swing."""
+    for the pulse beyond the span and for the steps; coupling_mv_per_ui states it. Past the
+    channel's run (512 UI) the pulse is 0 and the steps at their swing.
+
+    The operating point matters: at full swing the front end is compressed, and its
+    small-signal gain about the run of zeros is well below the balanced one (bench channel, tt:
+    0.444 at code 0 and 0.274 at code 3 here, against the ctle bench's -0.3 dB and -9.2 dB from
+    the pads at the balanced point). The tail is taken at the settled state's gain, where the
+    transient measures its own tail too (the overlap's check); a tail that arrives while the
+    slicer input is near its threshold passes at a higher gain, which the model does not
+    carry. Each step's large-signal memory (Responses, step_memory) is carried with that step,
+    and the worst case adds the edges' responses (superposition) as it does within the span."""
 
     def __init__(self, channel, ac):
         if not isinstance(channel, dict) or "t" not in channel or "v" not in channel:
@@ -424,10 +462,6 @@ class LinearTail:
         self.h, self.m, self.n_ui = h, m, n_ui
         self.ct = ct
         self.y, self.fe_dc_gain = fe_convolve(cv, h, f, H)
-        # the front end's own step response (to a unit step at its pads) less its settled
-        # level: the slow mode that a large-signal edge leaves its memory in (Responses)
-        s_fe = fe_convolve(np.ones(ct.size), h, f, H, check=False)[0]
-        self.fe_rest = s_fe - float(np.mean(s_fe[-m:]))
         if not self.y.max() > abs(self.y.min()):
             raise ModelError("front end ac: the linear pulse's largest excursion is not above "
                              "0 (an inverting transfer)")
@@ -459,15 +493,6 @@ class LinearTail:
     def pulse(self, t, dc_only=False):
         c = self.y_dc if dc_only else self.y
         return np.interp(np.asarray(t, float), self.ct, c, left=0.0, right=0.0)
-
-    def memory(self, x, since):
-        """How a deviation of the front end's slow state decays (model): its own step's rest
-        (fe_rest) `since` ps after an edge, carried x ps on, as a fraction (1 at x = 0); 0 where
-        that rest has already died away (below 1e-6 of the DC gain)."""
-        r0 = float(np.interp(since, self.ct, self.fe_rest))
-        if not abs(r0) > 1e-6 * abs(self.fe_dc_gain):
-            return np.zeros_like(np.asarray(x, float))
-        return np.interp(since + np.asarray(x, float), self.ct, self.fe_rest) / r0
 
     def step(self, t):
         return np.interp(np.asarray(t, float), self.ct, self.s_full, left=0.0)
@@ -988,7 +1013,8 @@ def code_eyes(resp, grid=PHASE_GRID_PS):
 def tail_figures(resp, tau):
     """What the tail past the measured span holds (model): the sum of the pulse's cursor
     magnitudes beyond the span at instant tau (tail_beyond_span_mv); with the linear tail, the
-    overlap's misfits (pulse, steps, the larger), the front end's small-signal DC gain about the
+    overlap's misfits (pulse, steps, the larger), the rise's memory at the span's end and its
+    decay, the front end's small-signal DC gain about the
     run of zeros, its input admittance against the channel run's termination, the coupling's
     level a UI at the front end (stated, left out of the worst case), what the run of zeros
     still had to settle (added to the swing) and the drift it predicts in the reference window
@@ -999,7 +1025,8 @@ def tail_figures(resp, tau):
     nan = float("nan")
     T = resp.tail
     out = {"tail_beyond_span_mv": beyond, "tail_misfit_mv": nan, "tail_pulse_misfit_mv": nan,
-           "tail_step_misfit_mv": nan, "tail_step_memory_mv": nan, "tail_fe_dc_gain": nan,
+           "tail_step_misfit_mv": nan, "tail_step_memory_mv": nan,
+           "tail_step_memory_tau_ps": nan, "tail_fe_dc_gain": nan,
            "tail_input_vs_termination_pct": nan, "coupling_mv_per_ui": nan,
            "swing_settling_mv": resp.swing_settling_mv, "ref_drift_model_mv_per_ns": nan}
     if T is not None:
@@ -1007,6 +1034,8 @@ def tail_figures(resp, tau):
                     "tail_pulse_misfit_mv": resp.tail_pulse_misfit_mv,
                     "tail_step_misfit_mv": resp.tail_step_misfit_mv,
                     "tail_step_memory_mv": resp.r_memory_mv,
+                    "tail_step_memory_tau_ps": (resp.memory_tau_ps if resp.memory_tau_ps
+                                                else nan),
                     "tail_fe_dc_gain": T.fe_dc_gain,
                     "tail_input_vs_termination_pct": T.input_vs_termination_pct,
                     "coupling_mv_per_ui": T.coupling_out_mv})
@@ -1084,10 +1113,11 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
         except ModelError as exc:
             raise ModelError(f"boost code {code}: {exc}") from exc
         if tail is not None:
-            say(f"code {code}: tail overlap misfit {R.tail_pulse_misfit_mv:.3f} mV (pulse, "
-                f"bound {TAIL_MISFIT_MV:g} mV), {R.tail_step_misfit_mv:.3f} mV (steps, bound "
-                f"{TAIL_STEP_MISFIT * R.swing:.2f} mV; the rise's memory at the span's end "
-                f"{R.r_memory_mv:.3f} mV); front end's small-signal DC gain "
+            say(f"code {code}: tail overlap misfit {R.tail_pulse_misfit_mv:.3f} mV (pulse), "
+                f"{R.tail_step_misfit_mv:.3f} mV (steps), bound {TAIL_MISFIT_MV:g} mV (the "
+                f"rise's memory at the span's end "
+                f"{R.r_memory_mv:.3f} mV, decaying in {R.memory_tau_ps or 0:.0f} ps); front "
+                f"end's small-signal DC gain "
                 f"{tail.fe_dc_gain:.4f}")
         taus, eye, pd_ext, pd_span = code_eyes(R)
         a, b, w = open_span(taus, eye)

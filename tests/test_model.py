@@ -550,22 +550,47 @@ def test_tail_check_fails_on_a_foreign_tail():
         responses_of({**case, "channel": linear_case(b=2 * B_TAIL)["channel"]})
 
 
-def test_step_memory_decays_as_the_front_ends_slow_mode():
-    # the rise left 3 mV short of the linear step by a full-swing edge, decaying at TAU_2
-    mem = lambda t: -3.0 * np.exp(-(np.asarray(t) - 600.0) / TAU_2) * (np.asarray(t) > 600.0)
+def test_step_memory_carried_as_it_decays():
+    # the rise left short of the linear step by a full-swing edge: 3 mV at 600 ps, decaying in
+    # 700 ps (not the front end's small-signal 500 ps)
+    tau = 700.0
+    mem = lambda t: -3.0 * np.exp(-(np.asarray(t) - 600.0) / tau) * (np.asarray(t) > 600.0)
     R, T = responses_of(linear_case(memory=mem))
     s_end = 2000.0 - UI
-    assert R.r_memory_mv == pytest.approx(-mem(s_end), abs=0.02)      # 0.21 mV, short: +
-    assert R.tail_step_misfit_mv < 0.1
-    assert R.tail_step_linear_misfit_mv > 1.0                           # 16 UI back: 1.0 mV
+    assert R.r_memory_mv == pytest.approx(-mem(s_end), abs=0.02)      # 0.45 mV, short: +
+    assert R.memory_tau_ps == pytest.approx(tau, rel=0.02)
+    assert R.tail_step_misfit_mv < 0.05
+    assert R.tail_step_linear_misfit_mv > 1.0                           # 16 UI back: 1.9 mV
     x = np.array([2100.0, 2500.0, 3000.0, 4000.0])
-    assert np.allclose(R.at("r", x), SWING - rest_true(x) + mem(x), atol=0.01)
-    # the carried memory at 2100 ps is the slow mode's, not held and not dropped
-    assert abs(mem(2100.0)) > 0.1
-    # a difference that grows toward the span's end is no memory of this front end
+    assert np.allclose(R.at("r", x), SWING - rest_true(x) + mem(x), atol=0.02)
+    # the carried memory at 2100 ps is the step's own, not held and not dropped
+    assert abs(mem(2100.0)) > 0.3
+    # a step with no difference from the linear form carries none
+    R0, _ = responses_of(linear_case())
+    assert R0.memory_tau_ps is None and abs(R0.r_memory_mv) < 0.02
+    # a difference that grows toward the span's end, or changes sign, is no memory of an edge
     grow = lambda t: 0.5 * np.exp((np.asarray(t) - 2000.0) / 150.0)
+    turn = lambda t: 2.0 * np.cos(np.pi * (np.asarray(t) - 1000.0) / 1000.0)
+    for bad in (grow, turn):
+        with pytest.raises(model.ModelError, match="does not decay"):
+            responses_of(linear_case(memory=bad))
+    # a memory of the right kind that the exponential does not follow fails the bound
+    kink = lambda t: mem(t) + 1.5 * np.exp(-((np.asarray(t) - 1500.0) / 150.0) ** 2)
     with pytest.raises(model.ModelError, match="tail check"):
-        responses_of(linear_case(memory=grow))
+        responses_of(linear_case(memory=kink))
+
+
+def test_step_memory_known_decay_and_floor():
+    t = np.arange(0.0, 32 * UI + 0.125, 0.25)
+    d = 4.0 * np.exp(-(t - 1000.0) / 600.0)
+    d_end, tau, mis = model.step_memory(t, d, 500, t[-1])
+    assert tau == pytest.approx(600.0, rel=1e-3) and mis < 1e-3
+    assert d_end == pytest.approx(np.mean(d[-500:]), rel=1e-9)
+    # below the floor: no memory, the misfit is the difference itself
+    d_end, tau, mis = model.step_memory(t, 0.05 * np.ones_like(t), 500, t[-1])
+    assert tau is None and mis == pytest.approx(0.05)
+    with pytest.raises(model.ModelError):
+        model.step_memory(t[:1000], d[:1000], 500, t[999])       # no overlap to read
 
 
 def test_zero_run_bias_and_rest_known():
