@@ -15,9 +15,12 @@ is flat over the tail's band: then its output's tail is a scaled copy of its inp
 is not flat there. Its level shifter's low-frequency shelf (a pole near 0.5 ns, from its own ac
 transfer) takes the slow part of a tail off and its equaliser lifts the fast part: on the bench
 channel the fitted gain had already come out near zero or below it (-0.0096 at tt,
-docs/notes/model-tail-fit-sign.md), and on the stub channel, whose tail holds the reflections'
-ringing, the front end's tail over the fit window runs against the pads' tail, so the fitted gain
-comes out clearly negative at every code and the model refuses it.
+docs/notes/model-tail-fit-sign.md). On a channel with less loss than the bench channel the
+slow tail at the pads is smaller for the same pulse, the shelf's undershoot outweighs it, and the
+front end's tail over the fit window runs against the pads' tail: the fitted gain comes out
+clearly negative at every code and the model refuses it, on the plain 10 dB line (-0.34 to
+-0.19) as on the stub channel, so the notch and the reflections are not the cause
+(docs/notes/model-tail-lower-loss-channels.md, the channel worker's runs).
 
 ## The method (model, from schematic runs)
 
