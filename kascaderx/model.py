@@ -206,8 +206,13 @@ class Responses:
                 return np.full(x.size, self.swing), (0.0, None, float("nan"))
             mem = step_memory(t, level - lin, k_per, S)
             d_end, tau = mem[0], mem[1]
+            lev = 0.0
+            if isinstance(d_end, tuple):
+                lev, d_end = d_end     # a settled level and one mode on it (step_memory)
             decay = np.exp(-(x - s_end) / tau) if tau else np.zeros_like(x)
-            return self.swing - tail.remaining(x) + d_end * decay, mem
+            self.step_levels_mv.append(lev)
+            return self.swing - tail.remaining(x) + lev + d_end * decay, (lev + d_end,) + mem[1:]
+        self.step_levels_mv = []
         r_x, r_mem = carried(r)
         self.r_memory_mv, self.memory_tau_ps = -r_mem[0], r_mem[1]
         r_full = np.concatenate([r, r_x])
@@ -286,6 +291,9 @@ class Responses:
 
 
 MEMORY_FLOOR_MV = 0.1    # a step's difference from its linear form below this is no memory
+STEP_LEVEL_MAX_MV = 5.0  # the most a settled step may sit from the swing (the zeros' mirror image)
+                         # and still be carried as its own level; beyond, the mirror-symmetric
+                         # swing the model assumes does not hold (at ff, 1.4 and 2.9 mV at code 0)
 
 
 def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_FLOOR_MV):
@@ -308,14 +316,32 @@ def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_F
     if np.max(np.abs(means)) <= floor_mv:
         return float(means[-1]), None, float(np.max(np.abs(means)))
     d0, d1 = float(means[0]), float(means[-1])
-    if not (d0 * d1 > 0 and abs(d0) > abs(d1)):
+    if d0 * d1 > 0 and abs(d0) > abs(d1):
+        tau = float((tc[-1] - tc[0]) / math.log(d0 / d1))
+        fit = d1 * np.exp(-(tc - tc[-1]) / tau)
+        return d1, tau, float(np.max(np.abs(means - fit)))
+    # The difference crosses zero, or settles, inside the window: a fast mode of the edge passing
+    # through a level that stays (at ff the settled ones' level lies a millivolt or so from the
+    # zeros' mirror image, which the swing assumes). Read as that level plus one decaying mode,
+    # level + a exp(-(t - t_end) / tau), least squares over tau on a geometric grid (for each
+    # tau, level and a are linear); the level is carried past the span as the step's own offset
+    # from the swing (it adds nothing to the sum's differences) and the mode decays on it.
+    best = None
+    for tau in np.geomspace(0.5 * PERIOD_PS, 16 * PERIOD_PS, 121):
+        e = np.exp(-(tc - tc[-1]) / tau)
+        A = np.stack([np.ones_like(e), e], axis=1)
+        (lev, a), *_ = np.linalg.lstsq(A, means, rcond=None)
+        mis = float(np.max(np.abs(means - lev - a * e)))
+        if best is None or mis < best[0]:
+            best = (mis, float(lev), float(a), float(tau))
+    mis, lev, a, tau = best
+    if not (abs(a) > floor_mv and tau < 16 * PERIOD_PS and abs(lev) <= STEP_LEVEL_MAX_MV):
         raise ModelError(f"tail check: a step's difference from the front end's linear step "
                          f"does not decay over the span's last {window_ui} UI ({d0:.3f} mV at "
-                         f"its start, {d1:.3f} mV at its end): the front end is not linear in "
-                         "its tail or the channel run is not this pulse's channel")
-    tau = float((tc[-1] - tc[0]) / math.log(d0 / d1))
-    fit = d1 * np.exp(-(tc - tc[-1]) / tau)
-    return d1, tau, float(np.max(np.abs(means - fit)))
+                         f"its start, {d1:.3f} mV at its end) to a level within "
+                         f"{STEP_LEVEL_MAX_MV:g} mV: the front end is not linear in its tail or "
+                         "the channel run is not this pulse's channel")
+    return (lev, a), tau, mis
 
 
 SETTLED_TOL = 1e-4       # the channel's run has settled when its last quarter moves less than this

@@ -660,3 +660,18 @@ def test_calibrate_front_end_beyond_its_reach_times_out():
     lane.step(0)
     cal = model.calibrate(lane)
     assert cal["fe_failed"] and cal["tfe"] == 0
+
+
+def test_step_memory_mode_on_a_level_known():
+    """A difference that crosses zero inside the window (the ff case): a level plus one decaying
+    mode, both read back; either sign of the level; a level beyond STEP_LEVEL_MAX_MV fails."""
+    t = np.arange(0.0, 32 * UI + 0.125, 0.25)
+    for lev in (-1.5, 2.5):
+        d = lev - lev / 3 * np.exp(-(t - t[-1]) / 300.0)     # crosses zero in the window
+        (lv, a), tau, mis = model.step_memory(t, d, 500, t[-1])
+        assert lv == pytest.approx(lev, abs=0.1) and tau == pytest.approx(300.0, rel=0.05)
+        # a: the mode at the last clock period's centre, 62.5 ps before the end
+        assert a == pytest.approx(-lev / 3 * np.exp(62.5 / 300.0), rel=0.03) and mis < 0.05
+    d = 8.0 - 8.0 / 3 * np.exp(-(t - t[-1]) / 300.0)
+    with pytest.raises(model.ModelError):
+        model.step_memory(t, d, 500, t[-1])
