@@ -1269,8 +1269,9 @@ def plots(out, folder):
     cal, cdr = tr["cal"], tr["cdr"]
     n_cal = cal["words"]
     fig, (b1, b2) = plt.subplots(2, 1, figsize=(5.2, 5.0), dpi=100)
-    tc = np.arange(n_cal) * WORD_PS * 1e-3
+    # the slicers' steps (cal["words"] also counts the front end's, which follow them)
     trace = np.array(cal["trace"])
+    tc = np.arange(len(trace)) * WORD_PS * 1e-3
     for i, name in enumerate(("de", "do", "ee", "eo")):
         b1.step(tc, trace[:, i], where="post", label=f"{name} ({tr['offsets_mv'][i]:+.0f} mV raw)")
     b1.set_ylabel("trim code")
