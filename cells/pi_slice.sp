@@ -115,6 +115,9 @@
 *   code-change peak / settling     4.04 / 0.44   4.88 / 0.58   4.02 / 0.39   (ps / ns)
 *   codes run again                 0             9             0             
 *   CPU, ngspice (s)                169           489           209           
+* Bench `pi` with 7.5 fF at ss (standalone, commit 610354d): step 2.56 ps (smallest 0.97), INL
+* 2.05 ps, edge spacing 30.50-30.65 ps, code-change peak 7.17 ps and settling 0.58 ns, 7 codes
+* run again, worst last-three spread 0.099 ps, ckd at code 0 76.72 ps, 3204 CPU s (tt, ff not run).
 * Phase grows with the code; the four quadrants repeat one step profile to within 0.1 ps: largest
 * at the quadrant's fourth to sixth codes (3.2 ps at tt, 2.6-2.7 ps at ss), smallest at its end
 * (0.75 ps at tt, 0.95 ps at ss). The largest code-change excursion comes in the first

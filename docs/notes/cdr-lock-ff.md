@@ -132,6 +132,19 @@ the row is met at the four seeds, not by much at seed 3. Per sign, tt at -300 pp
 0.836 us) and ss at +300 ppm (0.926 to 0.942 us) came out later; the row's figure (the worse
 sign) is earlier at every corner.
 
+Bench `pi` at ss (schematic, the lane's clock load, standalone on commit 610354d, folder
+build/cdr/pi_ss, 2 ngspice runs side by side): step 2.558 ps (limit 3; R4 2.67), INL 2.048 ps
+(limit 6; R4 2.41), edge spacing 30.50 to 30.65 ps, code-change peak 7.17 ps and settling
+0.584 ns (R4 7.12 ps, 0.58 ns), 7 codes retried (33, 34, 35, 37, 38, 39, 41), every code settled,
+the worst last-three spread 0.0992 ps against the 0.1 ps rule (close to it), 3204 CPU s of
+chains and retries and 339 s of light run (light: 2.52 / 2.07 ps). pi_step_ss and pi_inl_ss
+stay met. Bench `pi` was not run at tt or ff (43 CPU minutes a corner): their figures above are
+the light run's, which agreed with the bench within 0.05 ps on the 5 fF cell.
+
+Model at ff with the whole link on the new table (model.link on the saved run's blocks): eye
+232.2 mV at the CDR's instant (229.0 before), width 0.916 UI, timing margin 0.478 UI (0.453),
+cdr_lock_us 1.288 (p300 1.288, m300 1.028), dither at 0 ppm 1.88 ps peak (1.12 before).
+
 What it costs: at ss more codes need the 1 ns retry (light run 9 of 16, 489 CPU s against 185),
 so bench `pi` costs more at ss; the stage's phase lead is smaller, so every code moves later
 (ckd at code 0 in the light runs: 50.2 -> 53.7 ps at tt, 72.4 -> 75.1 ps at ss, 35.4 -> 38.1 ps
