@@ -105,11 +105,11 @@ would stop at ss (the 5 fF cell settles all 16 in their windows there). The same
 integrating capacitor takes a smaller voltage step for the same charge that a newly enabled cell
 draws at a code change, so it might have bought back the settling. Light runs: ff INL 3.35 ps,
 step 3.66 ps; model at ff 0.93 to 1.08 us over seeds 1 to 4 (error at most 0.107 UI). At ss 13
-of 16 codes needed the retry (9 with 7.5 fF alone): the settling is worse, not better. Not
-committed.
+of 16 codes needed the retry (9 with 7.5 fF alone) and code 8 was still not settled after it, so
+the light run stops there: the settling is worse, not better. Not committed.
 
 **Third attempt: coupling capacitor 7.5 fF (kept, commit 610354d).** 0.15 ns at tt. Light runs,
-schematic, one chain (largest step / INL, ps; before -> after):
+schematic, one chain (two for ff before; largest step / INL, ps; before -> after):
 
 | corner | step | INL | codes retried | code-change settling (ns) |
 |---|---|---|---|---|
