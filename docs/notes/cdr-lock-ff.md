@@ -145,6 +145,11 @@ Model at ff with the whole link on the new table (model.link on the saved run's 
 232.2 mV at the CDR's instant (229.0 before), width 0.916 UI, timing margin 0.478 UI (0.453),
 cdr_lock_us 1.288 (p300 1.288, m300 1.028), dither at 0 ppm 1.88 ps peak (1.12 before).
 
+Bench `model` itself at ff on the kept cell (standalone, commit 5318e0d, folder build/cdr/ff_new,
+2 ngspice runs side by side): cdr_lock_us_p300 = 1.288, cdr_lock_us_m300 = 1.028 (cdr_lock_us
+1.288 against 4: met), pi_step_ps 3.971, pi_inl_ps 3.683, eye_height_mv 232.2, timing_margin_ui
+0.480. tt and ss were not run again on the kept cell; their figures above are the replay.
+
 What it costs: at ss more codes need the 1 ns retry (light run 9 of 16, 489 CPU s against 185),
 so bench `pi` costs more at ss; the stage's phase lead is smaller, so every code moves later
 (ckd at code 0 in the light runs: 50.2 -> 53.7 ps at tt, 72.4 -> 75.1 ps at ss, 35.4 -> 38.1 ps
