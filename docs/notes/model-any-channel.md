@@ -20,7 +20,7 @@ slow tail at the pads is smaller for the same pulse, the shelf's undershoot outw
 front end's tail over the fit window runs against the pads' tail: the fitted gain comes out
 clearly negative at every code and the model refuses it, on the plain 10 dB line (-0.34 to
 -0.19) as on the stub channel, so the notch and the reflections are not the cause
-(docs/notes/model-tail-lower-loss-channels.md, the channel worker's runs).
+(docs/notes/model-tail-lower-loss-channels.md).
 
 ## The method (model, from schematic runs)
 
@@ -102,7 +102,7 @@ left as it is.
 ### The two test channels (tt)
 
 `tests/cases/channel_stub.sp` (12.5 dB at 8 GHz, a via stub's notch near 11 GHz and
-reflections) and `tests/cases/channel_10db.sp` (10 dB), from the channel worker's branch, merged
+reflections) and `tests/cases/channel_10db.sp` (10 dB), merged
 at `51dad18`.
 
 Transistor lane (schematic, die 1, trained; `python -m kascaderx.lane --corner tt --channel
@@ -138,21 +138,40 @@ The model's eye lies below the transistor eye on both channels, as on the bench 
 worst case holds patterns that the lane's 300 PRBS7 bits do not, docs/notes/model-link.md), and
 within the 20 % of `pd_eye_error`.
 
-### Open: ff fails the steps' check
+### ff: the steps' check failed, and how the memory is now read (fixed)
 
-Bench `model` at ff (`build/hm/model_ff`, commit `2882895`) stops at boost code 0: "tail check: a
-step's difference from the front end's linear step does not decay over the span's last 16 UI
-(3.826 mV at its start, -1.362 mV at its end)". The rise less its linear form, one clock
-period's mean at a time from 10 UI to the span's end (code 0, mV): 7.68, 5.91, 3.83, 2.06, 0.68,
--0.36, -1.09, -1.37, -1.41, -1.36; codes 1 to 3 alike (-1.11, -0.64, -0.32 mV at the end). The
-pulse agrees with the linear pulse within 0.76 mV at every code. So at ff a full-swing step
-leaves a memory that crosses zero and ends in a level about 1.4 mV short of the linear form
-that has not moved over the last 6 UI: not one decaying mode. The run of ones also ends 4 mV
-short of the zeros' mirror image there (232.4 against 236.5 mV at code 0; at tt 224.8 against
-224.6). Not found yet: whether that level is a slower large-signal mode (a longer step in the
-pulse run, 48 or 64 UI, would show it decay or stay) or the front end's own asymmetry at full
-swing (then the swing is not twice the zero level). Nothing is eased for it: ff fails on this
-commit, where run R4's fitted tail passed (229.0 mV).
+**Symptom.** Bench `model` at ff (`build/hm/model_ff`, commit `2882895`) stopped at boost code 0:
+"tail check: a step's difference from the front end's linear step does not decay over the span's
+last 16 UI (3.826 mV at its start, -1.362 mV at its end)"; codes 1 to 3 alike, read again from the
+same run folder. The rise less its linear form, one clock period's mean at a time from 10 UI to
+the span's end (code 0, mV): 7.68, 5.91, 3.83, 2.06, 0.68, -0.36, -1.09, -1.37, -1.41, -1.36; the
+fall: 7.17, 5.02, 2.76, 0.87, -0.60, -1.73, -2.52, -2.85, -2.95, -2.93. The pulse agreed with the
+linear pulse within 0.76 mV at every code.
+
+**Cause.** At ff a full-swing step's memory is a fast mode (about 270 ps) passing through zero to
+a level that stays over the last 6 UI: the settled steps sit 1.4 (rise) and 2.9 mV (fall) from the
+linear form, whose end is the swing, twice the zeros' level. The run of ones ends 4 mV short of the
+zeros' mirror image there (232.4 against 236.5 mV at code 0; at tt 224.8 against 224.6), so the
+front end is not quite mirror-symmetric at full swing at ff. One decaying mode cannot describe it.
+
+**Fix** (commit `6de953d`, `model.step_memory`). Where the difference crosses zero inside the
+window, it is read as a level plus one decaying mode, level + a exp(-(t - t_end) / tau), least
+squares over tau on a geometric grid from half a clock period to 16 (level and a linear for each
+tau), and the level is carried past the span as the step's own offset from the swing (it adds
+nothing to the sum's differences; the mode decays on it). A level beyond `STEP_LEVEL_MAX_MV`
+(5 mV), a mode within the floor, or a decay at the grid's end still fails. Where the difference
+decays without a crossing (tt, ss, the two test channels) nothing changes: the same saved runs
+give the same figures. Tested with known cases of either sign and one beyond the bound.
+
+**Figures** (bench `model` standalone at ff, commit `6de953d`, folder
+`/work/h-model/build/lead/model_ff`, KASCADERX_JOBS 3, the interpolator cell before its 7.5 fF
+coupling): `eye_height_mv` 226.01 mV (R4 229.0), `eye_width_ui` 0.912 (0.916), boost code 2, eye
+at codes 0 to 3 188.0 / 200.1 / 226.0 / 148.6 mV, `tail_misfit_mv` 0.653 (pulse; steps 0.167),
+memory 0.72 mV decaying in 273 ps, `tail_beyond_span_mv` 5.70, `tail_fe_dc_gain` 0.413. Each code's
+misfit from the same run folder, read again: 0.759 / 0.771 / 0.653 / 0.396 mV (pulse), 0.223 /
+0.212 / 0.167 / 0.110 mV (steps). On that commit the model's CDR did not lock at -300 ppm within
+its run (13 us, a lower bound) and locked in 2.23 us at +300 ppm: the lock at ff was the
+interpolator's INL's (docs/notes/cdr-lock-ff.md), which the 7.5 fF coupling then reduced.
 
 ### The fault case (tests/faults/ctle_zero_cap.patch, tt)
 
