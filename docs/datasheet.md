@@ -618,3 +618,124 @@ So the dies measured no calibration beyond its reach and no eye below its limit;
 failure was the sequencer's, which any die or corner whose code 0 lands on the data edge with a
 backward step at the wrap could meet, and it is mended. A new `make dies` on the mended commit
 has not run (about 2 hours on 8 cores; `signoff/pending`, `dies.record`).
+## 10. Any channel, device noise, the CDR at ff, the logic's energy
+
+### Channels
+
+Every run takes its channel as a file (`runenv.Run.channel`; the bench fixture under signoff,
+`--channel FILE` outside it; `make lane CHANNEL=FILE`). The channel's delay, from its own pulse
+run, sets the pulse runs' reference window and the lane's latency; delays of 2 to 10 UI are
+supported (`channel_check.DELAY_RANGE_UI`), others refused. Channel figures: bench `channel`'s
+checks run standalone at tt (schematic, ngspice ac and transient; the channel has no corner).
+
+| channel | what it is | loss at 8 GHz (dB) | pulse against FFT of S21 (% of peak) | delay (ps) |
+|---|---|---|---|---|
+| bench fixture `benches/fixtures/channel.sp` | 100-section RLGC line, skin and dielectric loss, AC coupling, pads | 15.15 | 0.062 | 509.8 |
+| `tests/cases/channel_stub.sp` | 90-section route, a 40 Ohm via barrel and a 70 Ohm open stub behind 18 Ohm: reflections, S21 dips to -19.1 dB at 11.0 GHz (6.4 dB below the route alone) | 12.49 | 0.072 | 475.4 |
+| `tests/cases/channel_10db.sp` | 80-section line, the fixture's laminate with a lighter conductor | 10.00 | 0.077 | 408.1 |
+| `tests/cases/channel_bench.s4p` fitted (`kascaderx.touchstone`) | the channel bench's own 4-port of the fixture, fitted: 2 real poles and 40 complex pairs, delay 420 ps in two lossless lines at the transmitter end, made passive (largest singular value 0.99990) | 15.1501 (file 15.1501) | 0.030 against the file's own | 509.8 |
+
+The two test channels are below the 15 dB of `channel_loss`: they are not sign-off channels, and
+the tests check that they are passive R, L, C four-ports whose loss, solved from the netlist as
+written, is the one their headers state.
+
+**The link model on any passive channel.** Past the transient's 32-UI span the model now carries
+the front end's own small-signal transfer (ngspice `.ac` at every boost code, the front end loaded
+as in the lane, its pads at a settled run of zeros' level) applied by FFT to the channel's 512-UI
+pulse: no fitted gain, so a channel whose tail the front end turns over (the stub, the 10 dB line:
+the old fit refused both) runs as the fixture does. The transient and the linear form must agree
+on the span's last 16 UI within 1 mV at every code (`tail_misfit_mv`); a full-swing step's
+large-signal memory (a few mV, decaying in 0.3 to 0.9 ns, at ff passing through zero to a level of
+1 to 3 mV) is read from the transient and carried on. What it assumes: the front end linear and
+time-invariant in the tail about its settled state (at its compressed gain there), the coupling's
+slow return left out as baseline wander, nothing past the channel's 512 UI
+(docs/notes/model-any-channel.md).
+
+**The trained lane on each channel** (tt, die 1, trained around the model of the die; design runs,
+`python -m kascaderx.lane --corner tt --channel FILE`):
+
+| channel | run | boost | bits, errors (schematic) | transistor eye (mV / UI) | model eye, die 1 (mV) | pd_eye_error (%) |
+|---|---|---|---|---|---|---|
+| bench fixture | sign-off run (section 3) | 2 | 300, 0 | 259.0 / 0.880 | 268.5 | 3.7 |
+| channel_stub | commit `8a49673` | 1 | 299, 0 | 359.4 / 0.880 | 303.1 | 15.7 |
+| channel_10db | commit `8a49673` | 0 | 298, 0 | 425.5 / 0.928 | 369.0 | 13.3 |
+| channel_bench.s4p, fitted | commit `e2c9c0b` | see below | | | | |
+
+Commit `8a49673` carried the steps' memory at the front end's small-signal pole; the final form
+(memory read from the transient) gives the same schematic runs a model eye about 1 mV higher
+(relinked without new simulation: pd_eye_error about 15.4 and 13.0 %). On both test channels the
+model lies below the transistors, as on the fixture: its worst case holds patterns the lane's 300
+PRBS7 bits do not, and a lower-loss channel leaves more of the eye to those patterns.
+
+### Device noise in the voltage budget
+
+Bench `model` measures, at its corner and every boost code, the front end's output noise at the
+slicer input (ngspice `.noise`, the Sparse solver: KLU refuses `.noise`; the front end loaded as
+in the lane, its pads driven from 50 Ohm a side through the AC coupling), integrated from the
+coupling's corner (15.9 kHz) to 1 THz, where the last decade adds under 1 % (the density has
+fallen past 45 to 63 GHz); weighting it by the slicer's integration window lowers it by about 1 %,
+so no sampling filter is applied (the figure errs high). The slicer's own input-referred noise is
+an estimate: the input pair's `.noise` with its integrating and latch nodes held at their
+mid-integration voltages from a transient, averaged over the integration window, plus the 2kT/C
+reset noise of its integrating nodes referred to the input through the measured gain. The two add
+in power; the eye net of the budget with noise is the voltage budget's net eye less 2 x 7.03 x
+sigma (each level moves by Q sigma at an estimated 1e-12).
+
+| figure (model, from schematic `.noise` and transient runs) | tt | ss | ff |
+|---|---|---|---|
+| front end, rms at codes 0 / 1 / 2 / 3 (mV) | 11.77 / 11.83 / 12.01 / 12.31 | 9.92 / 9.97 / 10.09 / 10.27 | 12.05 / 12.08 / 12.24 / 12.59 |
+| slicer: integration window (ps) / gain / node capacitance (fF) | 4.09 / 4.16 / 1.35 | 5.23 / 3.90 / 1.23 | 3.14 / 4.01 / 1.46 |
+| slicer, input-referred (mV rms): pair / reset / both | 1.66 / 0.59 / 1.76 | 1.92 / 0.74 / 2.05 | 1.63 / 0.57 / 1.73 |
+| `noise_mv_rms` at the picked code | 11.97 | 10.18 | 12.37 |
+| `eye_net_mv` / `eye_net_noise_mv` | 258.9 / 90.6 | 224.2 / 81.1 | 213.8 / 39.9 |
+| bathtub opening at 1e-12 without / with device noise (UI) | 0.82 / 0.52 | | 0.85 / 0.30 |
+
+(Design runs of bench `model`, standalone, commits `958ac97` at tt and `5926a2b` at ss and ff, on
+the tail model before the linear one.) The front end's noise is two thirds the level shifter's
+(its split tails 28 %, its 2 kOhm loads 27 %, its degeneration 10 %), a fifth the first equaliser
+stage's and a tenth the trim DAC's (tt, code 1, a separate `.noise` with each device's share).
+Noise takes 160 to 175 mV of the net eye at every corner; at ff 39.9 mV are left, below the 60 mV
+that `model_eye_height` asks of the noiseless eye (no row judges the net eye with noise). Left
+out: supply and substrate noise, crosstalk, the clock's noise beyond the 0.3 ps rms random
+jitter, the interpolators' and bias network's noise, the logic's.
+
+### The CDR at ff
+
+The model's CDR missed its 4 us stretch lock at ff (5.08 us at -300 ppm, R4) because the
+sampling phase followed the interpolator table's INL: averaged by code from 2 us on, its error
+ran -0.073 to +0.087 UI, correlated 0.94 with the table's INL, and with the loop's dither and the
+0.3 ps jitter it passed 0.125 UI where the INL is largest. Neither loop gain fixes it (KP 32 to
+128 and KI 1 to 4 tried: a larger KP grows the limit cycle; no setting locked robustly), and the
+4-word latency is the logic's pipeline. The table's INL follows the restoring stage's coupling
+time constant, fastest at ff. Three attempts on cells/pi_slice.sp (docs/notes/cdr-lock-ff.md):
+coupling 10 fF (ss's code 8 did not settle: reverted), 7.5 fF with 45 fF integrating capacitors
+(the same at ss: reverted), **7.5 fF (kept)**. Light runs (schematic, matched): step 3.07 / 2.52 /
+3.97 ps and INL 2.63 / 2.07 / 3.69 ps at tt / ss / ff (were 3.27 / 2.68 / 4.24 and 2.97 / 2.46 /
+4.54); bench `pi` at ss 2.558 / 2.048 ps (rows met; 7 codes needed the retry). The model's lock at
++300 / -300 ppm on the new tables: 0.758 / 0.836, 0.942 / 0.974 and 1.288 / 1.028 us at tt / ss /
+ff (before 0.854 / 0.740, 0.926 / 1.130, 2.232 / 5.076); over jitter seeds 2 to 4 at ff, at most
+3.20 us, with 0.126 UI peak error at seed 3: met, with a thin margin. The interpolator's step
+stays above the 3 ps stretch row at tt and ff.
+
+### The logic's energy
+
+The flow (bench `flow`) replays a trained run's inputs (the logic bench's 0 ppm case, 1,024 word
+periods after lock) on the routed netlist, checks every output bit against the RTL's at every
+2 GHz cycle, and reads the cells' switching into OpenSTA's power report (14,002 of 14,002 pins
+annotated): 1.35 / 2.25 mW at the slow / fast corner, against 2.14 / 3.59 mW at the tool's default
+activity (layout, standalone `flow/flow.py` on commit `d9028eb`'s logic). Registers that need no
+value before the clocks run now take a synchronous reset on the kit's plain flip-flop; 60 keep the
+asynchronous one (the codes at the lane's pins, the synchronisers, the training state): tie cells
+548 -> 62, cells 4,428 -> 4,210, area 568 -> 531 um^2 (docs/notes/logic-tie-cells.md). The
+activity power did not fall (1.30 / 2.16 mW before): the flip-flops' share fell by 0.04 mW and
+the clock tree's rose by 0.08 mW (docs/notes/logic-power-activity.md).
+
+| energy per bit at 16 Gb/s | slow | fast |
+|---|---|---|
+| the logic, trained activity (layout) | 0.084 pJ | 0.141 pJ |
+| the logic, default activity (layout) | 0.134 pJ | 0.224 pJ |
+| the analog lane, tt (schematic, sign-off run) | 0.082 pJ | 0.082 pJ |
+| the receiver with its logic | 0.166 pJ | 0.223 pJ |
+
+The last row adds a tt analog figure to a slow or fast logic figure; the lane's own energy at
+ss and ff is in section 3.

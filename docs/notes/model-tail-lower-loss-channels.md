@@ -39,3 +39,7 @@ tt, the sign-off lane's trims, commit 86a2e49, build/chan/lane_stub and build/ch
 where the front end is flat over the tail's band; these channels are the cases for the model's
 tail handling to be replaced by the front end's own linear transfer applied to the channel's
 pulse, after which bench `model` and the lane's training should be run on them again.
+
+**Later.** The fitted gain is gone: past the measured span the model now carries the front end's
+own small-signal transfer applied to the channel's run, and both channels run through the model,
+training and the transistor lane (docs/notes/model-any-channel.md).
