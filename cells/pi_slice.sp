@@ -42,27 +42,23 @@
 *     drains, against the 62.5 ps half period), so each node carries a rounded triangle and
 *     the weighted sum of the two clock phases crosses its mean at a time nearly linear in the
 *     weight. Common mode about 0.55 V at tt, about 110 mV peak to peak on each node.
-*  4. Restoring stage, on each side: 7.5 fF coupling capacitor into an inverter biased at its
+*  4. Restoring stage, on each side: 5 fF coupling capacitor into an inverter biased at its
 *     own threshold by a 20 kOhm feedback resistor, then three inverters. Each side switches
 *     at the mean of its own node, which is what holds the duty cycle near 50 % (xn is xp half
 *     a period later, so out_n is out_p half a period later). Weak cross-coupled inverters
 *     (1 fin) between dp and dn keep the two sides complementary.
 *     The coupling capacitor and the feedback resistor set how fast each side's bias follows its
-*     node's mean after a code change, and the same time constant sets the linearity: the
-*     faster the coupling, the squarer the two clock waveforms the stage sums, so the phase
-*     crowds at each quadrant's ends. 20 kOhm x 7.5 fF = 0.15 ns (0.11 ns at ff, 0.2 ns at ss
-*     with rfac and cfac). With 50 kOhm and 20 fF (1 ns) the phase was still 0.2-0.3 ps off 1 ns
-*     after a change at ss (docs/notes/pi-code-change-settling.md); with 5 fF (0.1 ns) the light
-*     run's INL at ff was 4.54 ps, its steps 0.40 to 4.24 ps, and the link model's CDR missed its
-*     4 us lock at ff: the phase error follows the INL as the code turns at +-300 ppm
-*     (docs/notes/cdr-lock-ff.md); 10 fF brought ff to 3.21 ps but left code 8 unsettled at ss
-*     after the bench's retry. What 7.5 fF costs: at ss, more codes need the bench's 1 ns retry
-*     (light run: 9 of 16, none with 5 fF); the capacitor divides the node's swing by about 1.07
-*     against the first inverter's input (about 0.5 fF with its wire; 1.1 with 5 fF); the
-*     coupling's high-pass corner is about 1.1 GHz at tt, well below the clock, and its phase
-*     lead moves every code earlier (ckd at code 0 in the light runs: 38.1 ps at ff, 75.1 ps at
-*     ss); the feedback resistor carries no DC current. The clock inputs' load is unchanged
-*     (the pairs' gates), and so is the clk_buf's (the output inverters).
+*     node's mean after a code change: 20 kOhm x 5 fF = 0.1 ns. With 50 kOhm and 20 fF (1 ns)
+*     the phase was still 0.2-0.3 ps off 1 ns after a change at ss
+*     (docs/notes/pi-code-change-settling.md). What the faster stage costs: the 5 fF divides the
+*     node's swing by about 1.1 against the first inverter's input (1.03 with 20 fF), the
+*     coupling's high-pass corner is about 1.6 GHz (0.16 GHz), well below the clock, and its phase
+*     lead moves every code earlier (ckd at code 0: 12.5 ps at tt, lane-load 2 ns runs; 8 ps at
+*     ss, light runs); the feedback resistor carries no DC current.
+*     The same time constant sets the linearity (the faster the coupling, the squarer the two
+*     waveforms the stage sums): 7.5 and 10 fF lowered the INL at ff (4.54 to 3.69 and 3.21 ps)
+*     but left codes unsettled at ss after the bench's retry, on die 1 as drawn or matched, so
+*     5 fF stays (docs/notes/cdr-lock-ff.md).
 *     Two DC-coupled versions were tried first (a mirror-loaded differential amplifier into
 *     inverters, with the cross-coupled pair at either place): both held the outputs stuck at
 *     some codes or at ss, where the amplifier's swing no longer spanned the inverter
@@ -98,8 +94,6 @@
 *   worst last-three spread (ps)    0.058         0.079         not run       
 *   codes run again                 0             5             not run       
 *   CPU, ngspice (s)                2372          3498          not run       
-* (The table above and the light run's below are of the 5 fF coupling; this cell's 7.5 fF
-* follows them.)
 * The light run for the link model (kascaderx/pi_meas.py light(): codes 0-15, slicers and
 * demultiplexers left out, codes 16-63 by the quadrant symmetry), same corners:
 *   ckd phase at code 0 (ps)        50.21         72.37         35.40         
@@ -107,17 +101,6 @@
 *   INL (ps)                        2.97          2.46          4.54          
 *   edge spacing (ps)               31.15-31.37   31.13-31.40   31.15-31.35   
 *   CPU, ngspice (s)                193           206           211           
-* With the 7.5 fF coupling (this cell), the same light run, one chain (KASCADERX_JOBS=1):
-*   ckd phase at code 0 (ps)        53.65         75.11         38.05         
-*   step, largest / smallest (ps)   3.07 / 0.81   2.52 / 0.90   3.97 / 0.52   
-*   INL (ps)                        2.63          2.07          3.69          
-*   edge spacing (ps)               31.15-31.37   31.12-31.40   31.15-31.35   
-*   code-change peak / settling     4.04 / 0.44   4.88 / 0.58   4.02 / 0.39   (ps / ns)
-*   codes run again                 0             9             0             
-*   CPU, ngspice (s)                169           489           209           
-* Bench `pi` with 7.5 fF at ss (standalone, commit 610354d): step 2.56 ps (smallest 0.97), INL
-* 2.05 ps, edge spacing 30.50-30.65 ps, code-change peak 7.17 ps and settling 0.58 ns, 7 codes
-* run again, worst last-three spread 0.099 ps, ckd at code 0 76.72 ps, 3204 CPU s (tt, ff not run).
 * Phase grows with the code; the four quadrants repeat one step profile to within 0.1 ps: largest
 * at the quadrant's fourth to sixth codes (3.2 ps at tt, 2.6-2.7 ps at ss), smallest at its end
 * (0.75 ps at tt, 0.95 ps at ss). The largest code-change excursion comes in the first
@@ -135,9 +118,8 @@
 * run (4.24 ps, INL 4.54 ps; the full bench was not run at ff), the step is above 3 ps, which the
 * every-corner stretch row reports as not met.
 *
-* Left for later: the steps at tt and ff are still above 3 ps (3.07 and 3.97 ps in the light
-* run with 7.5 fF); a slower coupling (10 fF: 3.57 ps, INL 3.21 ps at ff) needs the code-change
-* disturbance at its source made smaller first, or ss's codes do not settle in the bench's windows;
+* Left for later: a coupling between 5 and 20 fF (only 20 kOhm / 5 fF and 50 kOhm / 20 fF were
+* run) to bring the tt and ff steps back under 3 ps with the settling still well inside one CDR update;
 * the first-period excursion after a weight-8 change (make-before-break enables, or a larger vbn
 * capacitor); mismatch (each cell's pair and source) not yet run; duty cycle, supply current and
 * input capacitance not remeasured with this restoring stage (bench `pi` does not read them);
@@ -348,7 +330,7 @@ Cip xp vss {30f*cfac}
 Cin xn vss {30f*cfac}
 
 * restoring stage, on each side: AC coupling into a self-biased inverter (feedback resistor), then three inverters; weak cross-coupled inverters between the two sides after the third inverter
-Ccp xp ap {7.5f*cfac}
+Ccp xp ap {5f*cfac}
 Rfp ap bp {20000*rfac}
 Ni1pn bp ap vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni1pp bp ap vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
@@ -358,7 +340,7 @@ Ni3pn dp cp vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.6
 Ni3pp dp cp vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni4pn out_p dp vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Ni4pp out_p dp vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ccn xn an {7.5f*cfac}
+Ccn xn an {5f*cfac}
 Rfn an bn {20000*rfac}
 Ni1nn bn an vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni1np bn an vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07

@@ -701,21 +701,22 @@ jitter, the interpolators' and bias network's noise, the logic's.
 
 ### The CDR at ff
 
-The model's CDR missed its 4 us stretch lock at ff (5.08 us at -300 ppm, R4) because the
-sampling phase followed the interpolator table's INL: averaged by code from 2 us on, its error
-ran -0.073 to +0.087 UI, correlated 0.94 with the table's INL, and with the loop's dither and the
-0.3 ps jitter it passed 0.125 UI where the INL is largest. Neither loop gain fixes it (KP 32 to
-128 and KI 1 to 4 tried: a larger KP grows the limit cycle; no setting locked robustly), and the
-4-word latency is the logic's pipeline. The table's INL follows the restoring stage's coupling
-time constant, fastest at ff. Three attempts on cells/pi_slice.sp (docs/notes/cdr-lock-ff.md):
-coupling 10 fF (ss's code 8 did not settle: reverted), 7.5 fF with 45 fF integrating capacitors
-(the same at ss: reverted), **7.5 fF (kept)**. Light runs (schematic, matched): step 3.07 / 2.52 /
-3.97 ps and INL 2.63 / 2.07 / 3.69 ps at tt / ss / ff (were 3.27 / 2.68 / 4.24 and 2.97 / 2.46 /
-4.54); bench `pi` at ss 2.558 / 2.048 ps (rows met; 7 codes needed the retry). The model's lock at
-+300 / -300 ppm on the new tables: 0.758 / 0.836, 0.942 / 0.974 and 1.288 / 1.028 us at tt / ss /
-ff (before 0.854 / 0.740, 0.926 / 1.130, 2.232 / 5.076); over jitter seeds 2 to 4 at ff, at most
-3.20 us, with 0.126 UI peak error at seed 3: met, with a thin margin. The interpolator's step
-stays above the 3 ps stretch row at tt and ff.
+The model's CDR misses its 4 us stretch lock at ff (5.08 us at -300 ppm in R4) because the
+sampling phase follows the interpolator table's INL: averaged by code from 2 us on, its error runs
+-0.073 to +0.087 UI, correlated 0.94 with the table's INL (ff light run: steps 0.40 to 4.24 ps
+within a quadrant, INL 4.54 ps), and with the loop's dither and the 0.3 ps jitter it passes
+0.125 UI where the INL is largest; over jitter seeds 1 to 4 the lock at -300 ppm ranges from 3.8
+us to not locked in 15 us, so one run's figure is largely where its last excursion fell. Neither
+loop gain fixes it (KP 32 to 128 and KI 1 to 4 tried: a larger KP grows the limit cycle; none
+locked robustly), and the 4-word latency is the logic's pipeline. The table's INL follows the
+restoring stage's coupling time constant (Cc x Rf), fastest at ff. Three attempts on
+cells/pi_slice.sp, all reverted (docs/notes/cdr-lock-ff.md): coupling 10 fF (ss's code 8 did not
+settle after the retry), 7.5 fF with 45 fF integrating capacitors (the same), and 7.5 fF, which
+locked at ff in 1.29 us (model, matched light tables: INL 2.63 / 2.07 / 3.69 ps at tt / ss / ff)
+and kept bench `pi`'s rows at ss, but left die 1's drawn interpolators at ss with codes 4 and 8
+unsettled after the retry, which stops the sign-off lane. The stretch rows cdr_lock (ff) and
+pi_step (tt, ff) stay missed (section 8). What would allow a slower coupling: a smaller bias step
+when a slice's cell is enabled at a code change.
 
 ### The logic's energy
 

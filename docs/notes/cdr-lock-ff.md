@@ -108,7 +108,7 @@ step 3.66 ps; model at ff 0.93 to 1.08 us over seeds 1 to 4 (error at most 0.107
 of 16 codes needed the retry (9 with 7.5 fF alone) and code 8 was still not settled after it, so
 the light run stops there: the settling is worse, not better. Not committed.
 
-**Third attempt: coupling capacitor 7.5 fF (kept, commit 610354d).** 0.15 ns at tt. Light runs,
+**Third attempt: coupling capacitor 7.5 fF (kept at first, commit 610354d; reverted, below).** 0.15 ns at tt. Light runs,
 schematic, one chain (two for ff before; largest step / INL, ps; before -> after):
 
 | corner | step | INL | codes retried | code-change settling (ns) |
@@ -155,3 +155,14 @@ so bench `pi` costs more at ss; the stage's phase lead is smaller, so every code
 (ckd at code 0 in the light runs: 50.2 -> 53.7 ps at tt, 72.4 -> 75.1 ps at ss, 35.4 -> 38.1 ps
 at ff), which the CDR absorbs. The stretch row pi_step is still missed at tt and ff in the light
 runs (3.07 and 3.97 ps against 3).
+
+**Why the third attempt was reverted.** The sign-off lane is die 1, whose interpolators run as
+drawn. Die 1's light run (the lane bench's block run: `pi_meas.light` with die 1's draws) on the
+7.5 fF cell, standalone on commit `d9028eb` (folders build/die1pi/tt, ff, ss of a worktree,
+KASCADERX_JOBS 2): tt step 8.10 ps, INL 8.25 ps (9.2 on the 5 fF cell), 4 codes retried, all
+settled; ff 5.75 / 8.06 ps (8.8 before), none retried; **ss: "codes not settled within 0.1 ps
+after a retry of 1000 ps: [4, 8]"**, so bench `lane` would stop at ss before its transistor run
+(the 5 fF cell settles die 1 at ss, 14 of 16 codes in the retry window). The cell went back to
+5 fF; stretch row cdr_lock stays missed at ff. What would allow a slower coupling: a smaller
+disturbance at a code change (the slices' bias step when a cell is enabled), so that the stage's
+bias need not follow so fast; not tried here.
