@@ -659,9 +659,11 @@ slow return left out as baseline wander, nothing past the channel's 512 UI
 | bench fixture | sign-off run (section 3) | 2 | 300, 0 | 259.0 / 0.880 | 268.5 | 3.7 |
 | channel_stub | commit `8a49673` | 1 | 299, 0 | 359.4 / 0.880 | 303.1 | 15.7 |
 | channel_10db | commit `8a49673` | 0 | 298, 0 | 425.5 / 0.928 | 369.0 | 13.3 |
-| channel_bench.s4p, fitted | commit `e2c9c0b` | see below | | | | |
+| channel_bench.s4p, fitted (`make lane CHANNEL=tests/cases/channel_bench.s4p`) | commit `e2c9c0b` (the fitted tail gain) | 2 | 300, 0 | 259.2 / 0.880 | 247.7 | 4.4 |
 
-Commit `8a49673` carried the steps' memory at the front end's small-signal pole; the final form
+The fitted file's lane agrees with the fixture's own (codes 2 / 29 30 21 42 / 47 / 50 against R4's
+pi 51; latency 15.59 UI against 15.65; 0.082 pJ/b): the fit carries the channel as the lane sees
+it. Commit `8a49673` carried the steps' memory at the front end's small-signal pole; the final form
 (memory read from the transient) gives the same schematic runs a model eye about 1 mV higher
 (relinked without new simulation: pd_eye_error about 15.4 and 13.0 %). On both test channels the
 model lies below the transistors, as on the fixture: its worst case holds patterns the lane's 300
