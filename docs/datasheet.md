@@ -311,23 +311,24 @@ The voltage budget's front-end term is now the calibrated front end's: the large
 of bench ctle's 20 dies (before the trim it was the raw offset, 178.7 / 128.5 / 196.1 mV, and the
 eye net of the budget was -88 / -15 / -168 mV). The model of the lane's die (bench `lane`) takes
 die 1's interpolator tables as drawn and its slicers' and front end's offsets (section 9); bench
-`model` itself models the matched design. Past the measured span the responses follow the
-channel's measured settling times a fitted gain, which may now come out slightly below zero where
-the level shifter's shelf over-corrects the channel's tail (-0.0096 at tt, +0.084 at ss, -0.015 at
-ff; docs/notes/model-tail-fit-sign.md).
+`model` itself models the matched design. Past the measured span the responses are the front
+end's own small-signal transfer applied to the channel's measured run, with no fitted gain
+(section 10; docs/notes/model-any-channel.md).
 
 The timing margin takes off the CDR's peak dither, the interpolator's INL and step, and twice
 its worst code-change excursion from its light run (codes 0 to 15), as if every sample saw it:
-the stretch row (at least 0.25 UI) is met at every corner. The model's CDR now locks at -300 ppm
-at ff, in 5.08 us, above the 4 us of its stretch row. The margin is an estimate: peak distortion
-plus 0.3 ps rms Gaussian random jitter (Q = 7.03 at 1e-12), the CDR's dither from its own
-behavioural run; no supply noise, crosstalk or device noise.
+the stretch row (at least 0.25 UI) is met at every corner. The model's CDR misses the 4 us of its
+stretch row at ff (section 10). The margin is an estimate: peak distortion plus 0.3 ps rms
+Gaussian random jitter (Q = 7.03 at 1e-12), the CDR's dither from its own behavioural run; the
+device noise enters the voltage budget as its own figures (`noise_mv_rms`, `eye_net_noise_mv`,
+section 10) and the bathtub plot's second curve, not the rows' eye; no supply noise or crosstalk.
 
 How the model carries what superposition misses: the worst case is searched over every bit
 pattern with the full-swing rising and falling step responses (each edge's own response), so the
 front end's compression at full swing and the difference between rising and falling edges come
 from the circuit (docs/notes/model-edge-worst-case.md). Past the measured 32 UI the responses
-follow the channel's own measured settling (its 512 UI run), not an extrapolation; the 100 nF
+follow the front end's linear response to the channel's own measured run (512 UI), not an
+extrapolation or a fitted gain; the 100 nF
 coupling's slow return (about 10 us) is left out of the sum as baseline wander and stated
 (docs/notes/model-pd-eye-agreement.md). With the shelf the worst case and the transistor eye
 agree within 5.0 / 1.5 / 7.0 % (section 3), partly by two errors of opposite sign: the patterns
