@@ -689,15 +689,18 @@ sigma (each level moves by Q sigma at an estimated 1e-12).
 | front end, rms at codes 0 / 1 / 2 / 3 (mV) | 11.77 / 11.83 / 12.01 / 12.31 | 9.92 / 9.97 / 10.09 / 10.27 | 12.05 / 12.08 / 12.24 / 12.59 |
 | slicer: integration window (ps) / gain / node capacitance (fF) | 4.09 / 4.16 / 1.35 | 5.23 / 3.90 / 1.23 | 3.14 / 4.01 / 1.46 |
 | slicer, input-referred (mV rms): pair / reset / both | 1.66 / 0.59 / 1.76 | 1.92 / 0.74 / 2.05 | 1.63 / 0.57 / 1.73 |
-| `noise_mv_rms` at the picked code | 11.97 | 10.18 | 12.37 |
-| `eye_net_mv` / `eye_net_noise_mv` | 258.9 / 90.6 | 224.2 / 81.1 | 213.8 / 39.9 |
-| bathtub opening at 1e-12 without / with device noise (UI) | 0.82 / 0.52 | | 0.85 / 0.30 |
+| `noise_mv_rms` at the picked code (boost 1 / 1 / 2) | 11.97 | 10.18 | 12.37 |
+| `eye_net_mv` / `eye_net_noise_mv` | 256.3 / 88.1 | 223.6 / 80.4 | 210.8 / 36.9 |
+| bathtub opening at 1e-12 without / with device noise (UI) | 0.82 / 0.51 | 0.78 / 0.45 | 0.84 / 0.30 |
 
-(Design runs of bench `model`, standalone, commits `958ac97` at tt and `5926a2b` at ss and ff, on
-the tail model before the linear one.) The front end's noise is two thirds the level shifter's
+(The rows from `noise_mv_rms` down: sign-off run R5, bench `model`, with the linear tail; the
+parts above them: design runs of bench `model`, standalone, commits `958ac97` at tt and `5926a2b`
+at ss and ff, whose noise figures R5 repeats to 0.01 mV. The bathtub openings with noise are the
+plots' (`docs/plots/bathtub_<corner>.png`, drawn from R5's results at tt and ss and from a
+standalone run of commit `a08b5ce` at ff, whose figures R5 repeats).) The front end's noise is two thirds the level shifter's
 (its split tails 28 %, its 2 kOhm loads 27 %, its degeneration 10 %), a fifth the first equaliser
 stage's and a tenth the trim DAC's (tt, code 1, a separate `.noise` with each device's share).
-Noise takes 160 to 175 mV of the net eye at every corner; at ff 39.9 mV are left, below the 60 mV
+Noise takes 143 to 174 mV of the net eye; at ff 36.9 mV are left, below the 60 mV
 that `model_eye_height` asks of the noiseless eye (no row judges the net eye with noise). Left
 out: supply and substrate noise, crosstalk, the clock's noise beyond the 0.3 ps rms random
 jitter, the interpolators' and bias network's noise, the logic's.
