@@ -42,9 +42,8 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
 ## Results
 
 Every figure below is printed by a bench of the sign-off configuration (`signoff/kascaderx.toml`)
-in one run: **R4**, `.ci/run` (which runs `signoff run signoff/kascaderx.toml` whole) on a clean
-clone of commit `5159acb` with an empty HOME and ../shared beside it, 2026-12-20 (its first 54
-minutes beside two design runs of the dies). **Schematic** figures come from ngspice on the hand-written transistor netlists
+in one run: **R5**, `.ci/run` (which runs `signoff run signoff/kascaderx.toml` whole) on a clean
+clone of commit `495d4ba` with an empty HOME and ../shared beside it, 2026-12-20. **Schematic** figures come from ngspice on the hand-written transistor netlists
 with their stated wire loads (nothing on this kit is an extracted layout); **model** figures from
 the link model (`kascaderx/model.py`) on that corner's block simulations (estimates); **RTL** from
 Icarus; **layout** from the OpenROAD timer on the routed, extracted logic. The lane is die 1:
@@ -58,8 +57,8 @@ PRBS7 bits each, with jitter-free clocks and noiseless devices: they prove no lo
 | `lane.eye_height_mv` / `lane.eye_width_ui`, at the slicer input | schematic | 259.0 / 0.880 | 220.6 / 0.872 | 188.4 / 0.808 | at least 60 / 0.40 at ss | `eye_height_ss`, `eye_width_ss`: met |
 | `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.65 | 16.47 | 15.31 | at most 24 at ss | `latency_ss`: met |
 | `lane.energy_pj_per_bit`, the lane's supply (logic not included) | schematic | 0.082 | 0.068 | 0.104 | at most 1.0 at tt | `energy_tt`: met |
-| `lane.pd_eye_error_pct`, model against transistors, die 1 | model, schematic | 3.7 | 13.8 | 0.5 | at most 20 | `pd_eye_error`: met |
-| `model.eye_height_mv` / `model.eye_width_ui`, worst case at the CDR's instant | model | 270.6 / 0.888 | 235.4 / 0.852 | 229.0 / 0.916 | at least 60 / 0.40 | `model_eye_height`, `model_eye_width`: met |
+| `lane.pd_eye_error_pct`, model against transistors, die 1 | model, schematic | 4.6 | 14.0 | 0.8 | at most 20 | `pd_eye_error`: met |
+| `model.eye_height_mv` / `model.eye_width_ui`, worst case at the CDR's instant | model | 268.1 / 0.884 | 234.7 / 0.852 | 226.0 / 0.912 | at least 60 / 0.40 | `model_eye_height`, `model_eye_width`: met |
 | `channel.loss_8g_db` / `channel.pulse_error_pct` | schematic | 15.15 / 0.062 | | | at least 15 / at most 5 | `channel_loss`, `channel_pulse_check`: met |
 | `ctle.peaking_db`, code 3, 8 GHz over DC | schematic | 18.95 | 18.05 | 17.30 | at least 12 at ss | `ctle_peaking_ss`: met |
 | `ctle.frontend_offset_trimmed_mv`, 20 dies, boost code 0 | schematic | 4.45 | 4.08 | 6.11 | at most 10 | `frontend_offset_trimmed`: met |
@@ -71,22 +70,40 @@ PRBS7 bits each, with jitter-free clocks and noiseless devices: they prove no lo
 | `logic.failures` / `logic.cases` | RTL | 0 / 7 | | | 0 / at least 4 | `logic_failures`, `logic_cases`: met |
 | `reset.unknown_outputs`, 90 output bits over 29,999 edges | RTL | 0 | | | 0 | `reset_unknowns`: met |
 | `flow.route_violations` | layout | 0 | | | 0 | `flow_route_violations`: met |
-| `flow.setup_slack_ss_ns` / `flow.hold_slack_ss_ns`, the kit's slow library, 5 % derate | layout | 0.1208 / 0.0495 | | | at least 0 | `flow_setup_slack_ss`, `flow_hold_slack_ss`: met |
-| `flow.setup_slack_ff_ns` / `flow.hold_slack_ff_ns`, the kit's fast library | layout | 0.1794 / 0.0195 | | | at least 0 | `flow_setup_slack_ff`, `flow_hold_slack_ff`: met |
+| `flow.setup_slack_ss_ns` / `flow.hold_slack_ss_ns`, the kit's slow library, 5 % derate | layout | 0.1176 / 0.0483 | | | at least 0 | `flow_setup_slack_ss`, `flow_hold_slack_ss`: met |
+| `flow.setup_slack_ff_ns` / `flow.hold_slack_ff_ns`, the kit's fast library | layout | 0.1789 / 0.0192 | | | at least 0 | `flow_setup_slack_ff`, `flow_hold_slack_ff`: met |
 | `flow.derate_pct` / `flow.stream_clock_period_ns` / `flow.word_clock_period_ns` | layout | 5 / 0.5 / 2.0 | | | at least 5 / at most 0.5 / at most 2.0 | `flow_derate`, `flow_stream_clock`, `flow_word_clock`: met |
 
-Run R4 gave the same figures as runs R2 and R3 on every row they share but the lane's pd_eye_error at tt (3.3 % in R2, before the drawn interpolator chains' lead-in), the logic bench's cases (7: the CDR hang-up case is new) and the flow's slacks (the sequencer's retry). Die 1 at ss (schematic block runs of bench `lane`): slicers raw +4.22, +2.47, +15.16, -13.09 mV, its front end +32.4 mV raw and -0.5 mV at code 45; codes 1 / 29 30 21 41 / 45 / 13; model eye of die 1 190.2 mV.
+Run R5 gave the same schematic figures as R4 on every row (the same trained codes at every corner); the model's figures moved with its new tail (the front end's linear response to the channel's run in place of a fitted gain: eye 268.1 / 234.7 / 226.0 mV against R4's 270.6 / 235.4 / 229.0) and the flow's with the logic's synchronous resets (tie cells 548 to 62). Die 1 at ss (schematic block runs of bench `lane`): slicers raw +4.22, +2.47, +15.16, -13.09 mV, its front end +32.4 mV raw and -0.5 mV at code 45; codes 1 / 29 30 21 41 / 45 / 13; model eye of die 1 190.2 mV.
 
-Die 1, from run R4 (schematic block runs of bench `lane`): slicers de, do, ee, eo raw +3.97,
+Die 1, from run R5 (schematic block runs of bench `lane`): slicers de, do, ee, eo raw +3.97,
 +2.28, +14.16, -13.53 mV at tt (+3.91, +2.97, +13.47, -14.34 at ff); the front end +33.3 mV raw
 at boost code 2 at tt, trimmed to -1.8 mV at code 47 (+49.4 to -2.8 mV at code 45 at ff). Trained
 codes (boost / trims de do ee eo / front end / interpolator): 2 / 29 30 21 42 / 47 / 51 at tt,
 1 / 29 29 22 42 / 45 / 58 at ff. The model (matched devices, bench `model`) picks boost 1 / 1 / 2;
 its timing margin at an estimated 1e-12 is 0.49 / 0.46 / 0.45 UI (0.3 ps rms random jitter
-assumed, no other noise; stretch row met); its CDR locks in 0.85 / 1.13 / 5.08 us (the worse of
-+300 and -300 ppm; stretch row missed at ff, where it now locks at -300 ppm). The voltage budget
-nets 259 / 224 / 214 mV of the model's eye at tt / ss / ff with the front end calibrated (its term
-4.4 / 4.1 / 6.1 mV, the 20-die trimmed worst; it was -88 / -15 / -168 mV with the raw offset).
+assumed; stretch row met); its CDR locks in 0.85 / 1.13 us at tt / ss and not within its 15 us run
+at -300 ppm at ff (13 us printed, a lower bound; 2.23 us at +300 ppm; stretch row missed: the
+sampling phase follows the interpolator's INL, docs/datasheet.md section 10). The voltage budget
+nets 256 / 224 / 211 mV of the model's eye at tt / ss / ff with the front end calibrated (its term
+4.4 / 4.1 / 6.1 mV, the 20-die trimmed worst). **Device noise** (model, from schematic `.noise`
+runs: the front end's output noise at the slicer input and the slicer's input-referred estimate)
+is 11.97 / 10.18 / 12.37 mV rms; at Q = 7.03 for an estimated 1e-12 it leaves 88 / 80 / 37 mV of
+net eye (`model.eye_net_noise_mv`), and the bathtub opening at 1e-12 falls from 0.82 / 0.78 /
+0.84 to 0.51 / 0.45 / 0.30 UI (`docs/plots/bathtub_<corner>.png`). Supply noise and crosstalk
+are left out.
+
+**Channels.** The whole chain runs on any passive channel file (below, `make lane CHANNEL=FILE`).
+Design runs at tt (schematic, die 1, trained; docs/datasheet.md section 10): the project's own
+stub channel (12.5 dB at 8 GHz, reflections and a notch near 11 GHz) 0 errors in 299, eye
+359.4 mV, pd_eye_error 15.7 %; its 10 dB line 0 in 298, 425.5 mV, 13.3 %; the channel bench's own
+Touchstone file of the fixture, fitted by `kascaderx.touchstone`, 0 in 300, 259.2 mV / 0.880 UI
+(the fixture itself: 259.0 mV / 0.880 UI).
+
+**The logic's energy** (layout, the flow's power report with a trained run's activity replayed
+on the routed netlist, 100 % of its pins annotated): 1.35 / 2.25 mW at the slow / fast corner
+(2.14 / 3.59 mW at the tool's default activity), 0.084 / 0.141 pJ/b at 16 Gb/s; with the analog
+lane's 0.082 pJ/b (tt, schematic) the receiver takes 0.166 / 0.223 pJ/b.
 The wire-load sweep (`make wire-sweep`) was last run on commit `106a9d9`, before the front end's
 trim and on matched devices (`docs/wire_sweep.md`).
 
@@ -96,7 +113,8 @@ together need every trim step within 3 % at every corner, which no reference on 
 supplies and passives holds; a seventh trim bit would. signoff errors on that row instead of
 standing it as out of reach: it reads the locked row's `out_of_reach` entries as record files, and
 they are sentences (`signoff/pending`, a `tool:` row). Stretch rows missed: the interpolator's step
-at tt and ff, the CDR's lock at ff. CI's budget is missed (below). All of it is in `signoff/pending` and `docs/datasheet.md`,
+at tt and ff, the CDR's lock at ff (three attempts at the interpolator's coupling, all reverted:
+docs/notes/cdr-lock-ff.md). CI's budget is missed (below). All of it is in `signoff/pending` and `docs/datasheet.md`,
 section 8.
 
 **What is calibrated.** Each slicer's offset (its own input short, then the rule), then the front

@@ -98,7 +98,7 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 
 ### Lane, every corner, die 1, trained (schematic, with the model's eye)
 
-Bench `lane` in the sign-off runs (README, results: run R2 for tt and ff, R3 for ss): each corner
+Bench `lane` in the sign-off run R5 (README, results; R2 to R4 gave the same schematic figures): each corner
 measured its blocks and die 1's, ran the link model of die 1, trained the RTL around it in Icarus
 and ran the transistor lane with every transistor's draw on the codes found.
 
@@ -114,13 +114,13 @@ and ran the transistor lane with every transistor's draw on the codes found.
 | eye width (UI) | 0.880 | 0.872 | 0.808 |
 | latency, pad to streams (UI) | 15.65 | 16.47 | 15.31 |
 | energy (pJ/bit) | 0.082 | 0.068 | 0.104 |
-| model eye of die 1 (worst case at the CDR's instant, mV) / width (UI) | 250.3 / 0.904 | 190.2 / 0.852 | 187.5 / 0.800 |
-| `pd_eye_error_pct` | 3.3 | 13.8 | 0.5 |
-| the transistor run's CPU time (s) / a simulated UI (s) | 1093 / 2.80 | 1125 / 2.88 | 1154 / 2.96 |
+| model eye of die 1 (worst case at the CDR's instant, mV) / width (UI) | 247.1 / 0.896 | 189.8 / 0.852 | 186.8 / 0.800 |
+| `pd_eye_error_pct` | 4.6 | 14.0 | 0.8 |
+| the transistor run's CPU time (s) / a simulated UI (s), beside the other benches | 1337 / 3.43 | 1399 / 3.59 | 1485 / 3.81 |
 
 Die 1's model differs from bench `model`'s (matched devices) through its interpolators as drawn:
-at ff its model picks boost code 1 where the matched model picks 2, and its eye (187.5 mV) lies
-41 mV below the matched model's; the transistor lane agrees with die 1's model within 0.5 %.
+at ff its model picks boost code 1 where the matched model picks 2, and its eye (186.8 mV) lies
+39 mV below the matched model's; the transistor lane agrees with die 1's model within 0.8 %.
 Before the front end's trim and the dies (commit `106a9d9`, matched devices; docs/wire_sweep.md)
 the eyes were 259.1 / 241.7 / 244.4 mV and 0.872 / 0.880 / 0.920 UI.
 
@@ -282,7 +282,7 @@ ck500m edges a run.
 
 ## 4. Link model and budget
 
-From bench `model` in the sign-off run R2 (`.ci/run` on a clean clone of commit `a06757e`,
+From bench `model` in the sign-off run R5 (`.ci/run` on a clean clone of commit `495d4ba`,
 2026-12-20; README): each corner measured its blocks (pulse and step responses at every boost
 code, the channel alone over 512 UI, the slicer's light run, the front end's offset and trim over
 20 dies, the interpolator's light run; matched devices but for the 20-die runs) and ran the link
@@ -290,22 +290,24 @@ model on them (model figures from schematic inputs).
 
 | term | tt | ss | ff |
 |---|---|---|---|
-| worst-case eye at codes 0, 1, 2, 3 at the CDR's instant (mV) | 247, 271, 249, 151 | 208, 235, 205, 132 | 188, 201, 229, 152 |
+| worst-case eye at codes 0, 1, 2, 3 at the CDR's instant (mV) | 245, 268, 246, 148 | 207, 235, 204, 131 | 188, 200, 226, 149 |
 | boost code picked | 1 | 1 | 2 |
-| `eye_height_mv` at the picked code (mV) / at its best instant | 270.6 / 272.6 | 235.4 / 235.4 | 229.0 / 235.5 |
-| `eye_width_ui` | 0.888 | 0.852 | 0.916 |
+| `eye_height_mv` at the picked code (mV) / at its best instant | 268.1 / 270.1 | 234.7 / 234.8 | 226.0 / 232.8 |
+| `eye_width_ui` | 0.884 | 0.852 | 0.912 |
 | voltage: residual slicer offset (one trim step) / sensitivity (mV) | 1.41 / 0.024 | 1.47 / 0.026 | 1.47 / 0.021 |
 | voltage: front end's trimmed offset, worst of 20 dies (mV) | 4.45 | 4.08 | 6.11 |
-| eye net of the voltage budget, both sides (mV) | 258.9 | 224.2 | 213.8 |
+| eye net of the voltage budget, both sides (mV) | 256.3 | 223.6 | 210.8 |
+| device noise at the slicer input, front end and slicer in power (mV rms; section 10) | 11.97 | 10.18 | 12.37 |
+| eye net of the budget with noise, less 2 x 7.03 sigma (mV) | 88.1 | 80.4 | 36.9 |
 | timing: interpolator step / INL (light run, ps) | 3.27 / 2.97 | 2.68 / 2.46 | 4.24 / 4.54 |
 | timing: random jitter (ps rms, assumed) | 0.3 | 0.3 | 0.3 |
 | timing: CDR peak dither (ps) | 1.79 | 1.61 | 1.12 |
-| bathtub opening at an estimated 1e-12 (UI) | 0.82 | 0.78 | 0.85 |
-| `timing_margin_ui` (estimate) | 0.491 | 0.460 | 0.453 |
-| `cdr_lock_us` at +300 / -300 ppm (estimate) | 0.85 / 0.74 | 0.93 / 1.13 | 2.23 / 5.08 |
-| compression of the single bit against the settled swing (%) | 5.7 | 3.0 | 6.3 |
+| bathtub opening at an estimated 1e-12 (UI) | 0.82 | 0.78 | 0.84 |
+| `timing_margin_ui` (estimate) | 0.487 | 0.460 | 0.449 |
+| `cdr_lock_us` at +300 / -300 ppm (estimate) | 0.85 / 0.74 | 0.93 / 1.13 | 2.23 / not in 15 us (13 printed) |
+| compression of the single bit against the settled swing (%) | 4.9 | 4.1 | 4.1 |
 | settled swing at the slicer input (mV) | 392 | 330 | 300 |
-| cursors beyond PRBS7's 7-bit reach (mV) | 5.4 | 11.0 | 4.1 |
+| cursors beyond PRBS7's 7-bit reach (mV) | 7.5 | 9.8 | 9.5 |
 
 The voltage budget's front-end term is now the calibrated front end's: the largest trimmed offset
 of bench ctle's 20 dies (before the trim it was the raw offset, 178.7 / 128.5 / 196.1 mV, and the
@@ -520,10 +522,12 @@ four sides.
   closely; a seventh trim bit would (docs/notes/slicer-trim-corner.md). signoff errors on the row
   rather than standing it as out of reach: it reads the locked `out_of_reach` entries as record
   files, and they are sentences; `signoff/pending` holds it as a `tool:` row.
-- Stretch rows: the model's CDR locks at ff in 5.08 us at -300 ppm (2.23 us at +300 ppm; 0.85 and
-  1.13 us at tt and ss) against 4 us; the interpolator's step is 3.26 ps at tt and 4.29 ps at ff
-  (bench `pi`) against 3 ps. The timing margin (0.49 / 0.46 / 0.45 UI, model estimate) meets its
-  stretch row at every corner.
+- Stretch rows: the model's CDR does not lock at ff at -300 ppm within its 15 us run (13 us
+  printed, a lower bound; 2.23 us at +300 ppm; 0.85 and 1.13 us at tt and ss; R5) against 4 us:
+  the sampling phase follows the interpolator's INL, and three attempts at the interpolator's
+  coupling were reverted (section 10, docs/notes/cdr-lock-ff.md); the interpolator's step is 3.26
+  ps at tt and 4.29 ps at ff (bench `pi`) against 3 ps. The timing margin (0.49 / 0.46 / 0.45 UI,
+  model estimate) meets its stretch row at every corner.
 - Not calibrated, and seen on die 1: the interpolators' mismatch (die 1's light run: step 8.1 /
   10.3 / 5.7 ps and INL 9.2 / 8.9 / 8.8 ps at tt / ss / ff, against 3.3 / 2.7 / 4.2 and 3.0 / 2.5 /
   4.5 ps matched; the CDR tracks through it, and a drawn slice settles a code change more slowly
@@ -657,7 +661,7 @@ slow return left out as baseline wander, nothing past the channel's 512 UI
 
 | channel | run | boost | bits, errors (schematic) | transistor eye (mV / UI) | model eye, die 1 (mV) | pd_eye_error (%) |
 |---|---|---|---|---|---|---|
-| bench fixture | sign-off run (section 3) | 2 | 300, 0 | 259.0 / 0.880 | 268.5 | 3.7 |
+| bench fixture | sign-off run R5 (section 3) | 2 | 300, 0 | 259.0 / 0.880 | 247.1 | 4.6 |
 | channel_stub | commit `8a49673` | 1 | 299, 0 | 359.4 / 0.880 | 303.1 | 15.7 |
 | channel_10db | commit `8a49673` | 0 | 298, 0 | 425.5 / 0.928 | 369.0 | 13.3 |
 | channel_bench.s4p, fitted (`make lane CHANNEL=tests/cases/channel_bench.s4p`) | commit `e2c9c0b` (the fitted tail gain) | 2 | 300, 0 | 259.2 / 0.880 | 247.7 | 4.4 |
