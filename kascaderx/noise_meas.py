@@ -291,9 +291,18 @@ def frontend_figures(f, density, f_lo=F_LO):
     if not f[0] < f_lo < f[-1]:
         raise MeasureError(f"the sweep {f[0]:.3g} to {f[-1]:.3g} Hz does not hold the low bound "
                            f"{f_lo:.3g} Hz")
-    top = settled_top(f, d, f_lo)
+    try:
+        top, settled = settled_top(f, d, f_lo), True
+    except MeasureError as exc:
+        if "has not fallen" not in str(exc):
+            raise
+        # The density is still flat at the sweep's end (a front end with a broken high-frequency
+        # roll-off, e.g. its zero capacitor missing): the plain band has no top, and measure()
+        # takes the slicer's sampling window as the band instead (window_rms_mv: its sinc^2
+        # falls as 1/f^2, so the rms is bounded); band_settled says which.
+        top, settled = float(f[-1]), False
     return {"rms_mv": 1e3 * band_rms(f, d, f_lo), "f_lo_hz": float(f_lo), "f_hi_hz": top,
-            "rms_from_start_mv": 1e3 * band_rms(f, d),
+            "band_settled": settled, "rms_from_start_mv": 1e3 * band_rms(f, d),
             "density_8g_nv": 1e9 * _density_at(f, d, fm.F_NYQ)}
 
 
@@ -506,6 +515,10 @@ def measure(run, folder, codes=CODES):
     for v in fe.values():
         v["rms_slicer_window_mv"] = window_rms_mv(v["spectrum"]["f_hz"],
                                                   v["spectrum"]["v_per_rthz"], 1e-12 * sl["t_int_ps"])
+        if not v["band_settled"]:
+            # no top to the plain band (frontend_figures): the slicer's window sets it
+            v["rms_band_mv"] = v["rms_mv"]
+            v["rms_mv"] = v["rms_slicer_window_mv"]
     return {"frontend": fe, "slicer": sl}
 
 
@@ -532,7 +545,8 @@ def model_figures(noise, code, eye_net_mv, q=Q_1E12):
     tot = total_rms_mv(f_mv, s_mv)
     out = {"noise_mv_rms": tot, "noise_frontend_mv_rms": f_mv, "noise_slicer_mv_rms": s_mv,
            "eye_net_noise_mv": eye_net_noise_mv(eye_net_mv, tot, q),
-           "noise_band_lo_hz": float(fe[key]["f_lo_hz"]), "noise_band_hi_hz": float(fe[key]["f_hi_hz"])}
+           "noise_band_lo_hz": float(fe[key]["f_lo_hz"]), "noise_band_hi_hz": float(fe[key]["f_hi_hz"]),
+           "noise_band_settled": int(bool(fe[key].get("band_settled", True)))}
     if "rms_slicer_window_mv" in fe[key]:
         out["noise_frontend_window_mv_rms"] = float(fe[key]["rms_slicer_window_mv"])
     for c, v in fe.items():

@@ -269,3 +269,18 @@ def test_window_rms_of_a_one_pole_far_below_the_window():
     # a pole far above the window's reach: white to the window, S / (2 T)
     d = one_pole(f, 1e-16, 1e14)
     assert nm.window_rms_mv(f, d, 4e-12) == pytest.approx(1e3 * math.sqrt(1e-16 / 8e-12), rel=0.02)
+
+
+def test_unsettled_band_takes_the_slicer_window():
+    """A density still flat at the sweep's end has no plain band top: frontend_figures marks it,
+    and the window-weighted rms (a white density S over a window T: S / (2 T)) is what stands."""
+    f = grid(1.0, 1e12)
+    flat = np.full(f.size, 1e-8)
+    fig = nm.frontend_figures(f, flat)
+    assert fig["band_settled"] is False and fig["f_hi_hz"] == pytest.approx(1e12)
+    fig1 = nm.frontend_figures(f, one_pole(f, 1e-16, 1e9))
+    assert fig1["band_settled"] is True
+    w = nm.window_rms_mv(f, flat, 4e-12)
+    assert w == pytest.approx(1e3 * math.sqrt(1e-16 / 8e-12), rel=0.02)
+    with pytest.raises(MeasureError):
+        nm.frontend_figures(f, np.zeros(f.size))          # no noise at all still fails
