@@ -59,7 +59,7 @@ PRINT = ["eye_height_mv", "eye_width_ui", "timing_margin_ui", "cdr_lock_us", "bo
          "tail_step_memory_mv", "tail_step_memory_tau_ps", "tail_fe_dc_gain", "tail_input_vs_termination_pct",
          "swing_settling_mv", "coupling_mv_per_ui", "ref_drift_model_mv_per_ns",
          "noise_mv_rms", "noise_frontend_mv_rms", "noise_slicer_mv_rms", "eye_net_noise_mv",
-         "noise_band_lo_hz", "noise_band_hi_hz", "noise_frontend_window_mv_rms"]
+         "noise_band_lo_hz", "noise_band_hi_hz", "noise_band_settled", "noise_frontend_window_mv_rms"]
 
 
 def print_figures(out):

@@ -240,13 +240,28 @@ other tools and the kit, builds the environment, runs `make test`, runs `signoff
 each configuration in `signoff/`, prints `signoff/pending`, and prints each step's wall time and
 the CPU time of all it ran.
 
+**Run R5**, `.ci/run` on a clean clone of commit `495d4ba`, an empty HOME and ../shared beside it,
+2026-12-20: set-up 53 s, `make test` 525 passed in 119 s; the spec check OPEN, 29 of 30 items
+passed in 4082 s (the one error is slicer_trim_range, under its `tool:` row; every row met before
+stays met); **faults 4 of 5 caught in 1794 s: ctle_zero_cap was not caught**, because on the
+faulted front end (its zero capacitor 3 fF) the noise density is still flat at 1 THz, the noise
+measurement stopped bench `model` ("the noise density has not fallen by the sweep's end") and the
+model eye gave no value; `SIGNOFF FAIL`, exit 1; 6050 s (101 minutes) of wall time and 585.5 CPU
+minutes (580.3 user, 5.2 system). Mended in the next commit: a density that has not fallen by the
+sweep's end takes the slicer's sampling window as its band (`noise_band_settled = 0`) instead of
+stopping the bench, and the design's own figures, whose densities settle, do not change. The
+whole `.ci/run` has not run again on the mend (`signoff/pending`, `ci.fault_zero_cap_rerun`);
+bench `model` standalone at tt on the faulted copy of commit `78215d8` did: model eye 58.89 mV
+against the row's 60 (caught; boost 0, front-end noise 7.42 mV rms through the slicer's window).
+The results above are R5's.
+
 **Run R4**, `.ci/run` on a clean clone of commit `5159acb`, an empty HOME and ../shared beside it,
 2026-12-20 (its first 54 minutes beside two design runs of two to three ngspice runs): set-up 37 s,
 `make test` in 43 s; the spec check OPEN, 29 of 30 items passed in 3302 s (the one error is
 slicer_trim_range, under its `tool:` row); faults 5 of 5 caught in 1371 s; the lock passed;
 `SIGNOFF OPEN`, exit 0; 4754 s (79 minutes) of wall time in all and 477.5 CPU minutes (473.1
 user, 4.5 system). The previous commit's own CI on landing (`5f674b8`) passed in 4426 s.
-The results above are R4's.
+
 
 **Run R2**, `.ci/run` on a clean clone of commit `a06757e`, an empty HOME and ../shared beside it,
 2026-12-20: set-up 49 s, `make test` 380 passed in 61 s; the spec check took 2920 s (48.7 minutes)
@@ -261,8 +276,11 @@ standalone design run of it had given a model eye of 35.3 mV at ss against 60.
 **Run R3**, the same on commit `30085f7`: the lane at ss as in the results above; its spec check ended OPEN (29 of 30 items passed; the one error is slicer_trim_range, covered by its tool: row) in 3491 s of wall time, its first 16 minutes beside run R2's faults check; its faults check had not ended when this was written.
 
 **CI's budget is missed.** The aim is 60 minutes of wall time and 300 CPU minutes on a clean
-clone (CI's limit is 120 minutes; a machine of 4 cores must still land). Run R4 took 79 minutes
-and 477.5 CPU minutes: the spec check 55 minutes, the faults 23 minutes. The benches above add up
+clone (CI's limit is 120 minutes; a machine of 4 cores must still land). Run R5 took 101 minutes
+and 585.5 CPU minutes: the spec check 68 minutes, the faults 30 minutes (R4: 79 minutes, 477.5 CPU
+minutes). What grew: the model's front-end ac runs and noise runs (about 1 CPU minute a corner),
+the flow's activity replay, and a machine shared with no other run in R5 against design runs
+beside R4's first hour. The benches above add up
 to about 3 x (40 + 16 + 43 + 14 + 2) + 3 x 16 (the model's fault) + 2 x 35 (the flow and its
 fault) + 4 x 2 (the equaliser's faults) + 10 = about 480 CPU minutes, so 8 cores cannot finish
 under an hour. Where the time goes: the interpolator bench (130), the lanes (120), the model and

@@ -681,7 +681,9 @@ slicer input (ngspice `.noise`, the Sparse solver: KLU refuses `.noise`; the fro
 in the lane, its pads driven from 50 Ohm a side through the AC coupling), integrated from the
 coupling's corner (15.9 kHz) to 1 THz, where the last decade adds under 1 % (the density has
 fallen past 45 to 63 GHz); weighting it by the slicer's integration window lowers it by about 1 %,
-so no sampling filter is applied (the figure errs high). The slicer's own input-referred noise is
+so no sampling filter is applied (the figure errs high). Where the density has not fallen by
+the sweep's end (a front end whose roll-off is broken, as with the zero-capacitor fault) the
+slicer's window is the band instead (`noise_band_settled = 0`). The slicer's own input-referred noise is
 an estimate: the input pair's `.noise` with its integrating and latch nodes held at their
 mid-integration voltages from a transient, averaged over the integration window, plus the 2kT/C
 reset noise of its integrating nodes referred to the input through the measured gain. The two add
