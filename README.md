@@ -91,16 +91,16 @@ runs: the front end's output noise at the slicer input and the slicer's input-re
 is 11.97 / 10.18 / 12.37 mV rms; at Q = 7.03 for an estimated 1e-12 it leaves 88 / 80 / 37 mV of
 net eye (`model.eye_net_noise_mv`), and the bathtub opening at 1e-12 falls from 0.82 / 0.78 /
 0.84 to 0.51 / 0.45 / 0.30 UI (`docs/plots/bathtub_<corner>.png`). Supply noise and crosstalk
-are left out.
+are left out (run R5, bench `model`; the bathtub openings from R5's results).
 
 **Channels.** The whole chain runs on any passive channel file (below, `make lane CHANNEL=FILE`).
-Design runs at tt (schematic, die 1, trained; docs/datasheet.md section 10): the project's own
+Design runs at tt (schematic, die 1, trained, not run R5; docs/datasheet.md section 10): the project's own
 stub channel (12.5 dB at 8 GHz, reflections and a notch near 11 GHz) 0 errors in 299, eye
-359.4 mV, pd_eye_error 15.7 %; its 10 dB line 0 in 298, 425.5 mV, 13.3 %; the channel bench's own
+359.4 mV, pd_eye_error 15.7 %; its 10 dB line 0 in 298, 425.5 mV, 13.3 % (both on commit `8a49673`); the channel bench's own
 Touchstone file of the fixture, fitted by `kascaderx.touchstone`, 0 in 300, 259.2 mV / 0.880 UI
-(the fixture itself: 259.0 mV / 0.880 UI).
+(commit `e2c9c0b`; the fixture itself in R5: 259.0 mV / 0.880 UI).
 
-**The logic's energy** (layout, the flow's power report with a trained run's activity replayed
+**The logic's energy** (layout, run R5's bench `flow`: the power report with a trained run's activity replayed
 on the routed netlist, 100 % of its pins annotated): 1.35 / 2.25 mW at the slow / fast corner
 (2.14 / 3.59 mW at the tool's default activity), 0.084 / 0.141 pJ/b at 16 Gb/s; with the analog
 lane's 0.082 pJ/b (tt, schematic) the receiver takes 0.166 / 0.223 pJ/b.
