@@ -406,9 +406,10 @@ def user_channel(path, folder):
     one thread (in a process that has already loaded numpy it does not). A refused file is a
     one-line MeasureError naming it; nothing the lane wrote before is touched, and the fit
     replaces its own output only when every check passed."""
-    path = pathlib.Path(path)
+    path = pathlib.Path(path).resolve()
     if path.suffix.lower() != ".s4p":
         return path
+    folder = pathlib.Path(folder).resolve()     # the fit runs from ROOT, not the caller's folder
     env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
     done = subprocess.run([sys.executable, "-m", "kascaderx.touchstone", str(path), "--out", str(folder)],
                           capture_output=True, text=True, env=env, cwd=ROOT)

@@ -13,7 +13,7 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 def test_subcircuit_passes_through(tmp_path):
     path = CASES / "channel_10db.sp"
-    assert lane.user_channel(path, tmp_path / "fit") == path
+    assert lane.user_channel(path, tmp_path / "fit") == path.resolve()
     assert not (tmp_path / "fit").exists()
 
 
