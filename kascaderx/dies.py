@@ -30,6 +30,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -103,6 +104,17 @@ def _f(figs, key, spec):
     return ws._fmt(figs.get(key), spec)
 
 
+# An absolute path in a failure's text (a log under the folder the run happened to use): the
+# record names it from the repository's root, since the record outlives that machine's folders.
+_ABSOLUTE = re.compile(r"(?<![\w.])/(?:[^\s/()'\"]+/)*?(?=(?:build|docs|benches|levels|cells)/)")
+
+
+def repo_relative(text):
+    """`text` with every absolute path that runs through a folder of the repository (build/,
+    docs/, benches/, levels/, cells/) cut to its part from that folder on."""
+    return _ABSOLUTE.sub("", text)
+
+
 def verdict_of(point, limits):
     """The record's verdict on one point: 'meets every limit', or its reasons; a run that failed
     is given by its failure alone (whitespace collapsed), since every later figure is then
@@ -111,8 +123,8 @@ def verdict_of(point, limits):
     if not why:
         return "meets every limit"
     if point.get("exit") != 0:
-        return " ".join(why[0].split()) + "; no lane figures after it"
-    return "; ".join(why)
+        return repo_relative(" ".join(why[0].split())) + "; no lane figures after it"
+    return repo_relative("; ".join(why))
 
 
 def record_text(res, limits, written_on=None):

@@ -118,3 +118,19 @@ def test_record_written_again_says_so():
     assert "written again" not in dies.record_text(res, LIMITS, written_on="abc")
     text = dies.record_text(res, LIMITS, written_on="def")
     assert "written again from that run's results.json on commit `def`" in text
+
+
+def test_repo_relative_cuts_a_machine_folder_from_a_failure_log():
+    text = "ngspice failed on lane_op.sp (log /work/dies/build/dies/d3_ff/lane_op.log); see /tmp/x"
+    assert dies.repo_relative(text) == (
+        "ngspice failed on lane_op.sp (log build/dies/d3_ff/lane_op.log); see /tmp/x")
+    # a relative path, and a path outside the repository's folders, stay as they are
+    assert dies.repo_relative("log build/dies/a.log") == "log build/dies/a.log"
+    assert dies.repo_relative("kit /opt/pdk/asap7/models") == "kit /opt/pdk/asap7/models"
+
+
+def test_verdict_of_a_failed_run_names_its_log_from_the_repository():
+    bad = {"exit": 1, "reason": "lane: ngspice failed (log /home/ci/kx/build/dies/d1_tt/lane.log)",
+           "figures": {}, "corner": "tt", "die": 1}
+    v = dies.verdict_of(bad, LIMITS)
+    assert "/home/ci" not in v and "build/dies/d1_tt/lane.log" in v

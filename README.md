@@ -108,7 +108,7 @@ The wire-load sweep (`make wire-sweep`) was last run on commit `106a9d9`, before
 trim and on matched devices (`docs/wire_sweep.md`).
 
 **What is not met.** `slicer_trim_range` (at least 45 mV): 41.96 / 43.73 / 44.37 mV, out of reach
-after three recorded attempts (`docs/notes/slicer-trim-corner.md`): the step row and the range row
+after three recorded attempts (`docs/notes/slicer-trim-range-attempt-1.md` to `-3.md`): the step row and the range row
 together need every trim step within 3 % at every corner, which no reference on this kit's
 supplies and passives holds; a seventh trim bit would. signoff errors on that row instead of
 standing it as out of reach: it reads the locked row's `out_of_reach` entries as record files, and
@@ -293,7 +293,7 @@ measured and not taken is in docs/notes/pi-bench-cost.md. The open list holds it
 of a record file, finds none, and errors on the row instead of standing it as out of reach, so
 the spec check ends in ERROR even where every other item passes or is open. The row is open in
 `signoff/pending` as a `tool:` row with its best figure; the records are the three attempts of
-docs/notes/slicer-trim-corner.md.
+docs/notes/slicer-trim-range-attempt-1.md to -3.md.
 
 Nothing is signed off: only **SIGNOFF PASS** is.
 

@@ -202,7 +202,7 @@ a step carries no search resolution. The trim's unit current is a replica of the
 (gate at vdd) less a fixed share of the exact reference (bias_gen's slicer branch); within a sweep
 the steps bow about 4 % from the centre to the ends. The step and range rows together need every
 step within 1.452 to 1.5 mV at every corner (3 %): after three recorded attempts the range row
-stands as out of reach (docs/notes/slicer-trim-corner.md); the range moved by -0.27 to +0.11 mV
+stands as out of reach (docs/notes/slicer-trim-range-attempt-1.md to -3.md); the range moved by -0.27 to +0.11 mV
 with the front end's new common mode (0.5027 to 0.5013 V at tt). The largest trimmed offset is
 die 1's data slicer (-4.59 mV at tt, raw +3.97 mV): under its draws the trim's major carry, code
 32 to 31, is an 8.56 mV step (1.40 mV matched), docs/notes/slicer-trim-carry-mismatch.md.
@@ -519,7 +519,7 @@ four sides.
   broke the step row at ff; the replica at vdd less a share of the exact reference, kept): the two
   rows need every step within 3 % at every corner, and no reference here (vdd +-5 %, resistors
   +-15 %, the exact 20 uA, MOS devices only) holds a step set by current over transconductance that
-  closely; a seventh trim bit would (docs/notes/slicer-trim-corner.md). signoff errors on the row
+  closely; a seventh trim bit would (docs/notes/slicer-trim-range-attempt-1.md to -3.md). signoff errors on the row
   rather than standing it as out of reach: it reads the locked `out_of_reach` entries as record
   files, and they are sentences; `signoff/pending` holds it as a `tool:` row.
 - Stretch rows: the model's CDR does not lock at ff at -300 ppm within its 15 us run (13 us

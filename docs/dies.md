@@ -14,7 +14,7 @@ Each point is one run of the script of bench `lane` on that die and corner: the 
 | 2 | ff | 0 / 298 | 233.5 / 0.928 | 15.20 | 2 / 49 / 57 | 31 48 49 45 | +50.1 / +1.2 | +1.1 -22.3 -24.9 -18.9 | 233.3 | meets every limit |
 | 3 | tt | 0 / 302 | 253.5 / 0.864 | 15.76 | 1 / 34 / 57 | 51 11 14 28 | +8.0 / +0.8 | -25.3 +29.5 +24.6 +4.7 | 250.7 | meets every limit |
 | 3 | ss | 0 / 302 | 227.1 / 0.872 | 16.38 | 1 / 35 / 50 | 50 11 14 28 | +6.4 / -1.9 | -26.4 +30.6 +25.0 +5.3 | 195.6 | meets every limit |
-| 3 | ff | - / - | - / - | - | 2 / 33 / 59 | 49 12 15 29 | +3.3 / +0.1 | -24.4 +28.8 +23.7 +3.8 | 220.7 | run failed (exit 1): lane: ngspice failed on lane_op.sp (exit 0): Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; vpi_1#branch -nan doAnalyses: OP: Timestep too small; trouble with node "tx_p" (log /work/dies/build/dies/d; no lane figures after it |
+| 3 | ff | - / - | - / - | - | 2 / 33 / 59 | 49 12 15 29 | +3.3 / +0.1 | -24.4 +28.8 +23.7 +3.8 | 220.7 | run failed (exit 1): lane: ngspice failed on lane_op.sp (exit 0): Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; vpi_1#branch -nan doAnalyses: OP: Timestep too small; trouble with node "tx_p" (log build/dies/d; no lane figures after it |
 | 4 | tt | 0 / 300 | 253.0 / 0.848 | 15.67 | 1 / 45 / 56 | 18 33 30 50 | +46.6 / -1.1 | +18.5 -1.1 +2.0 -24.7 | 242.5 | meets every limit |
 | 4 | ss | - / - | - / - | - | - / - / - | - - - - | - / - | - - - - | - | run failed (exit 1): lane: training failed at step prbs (slicer None); no lane figures after it |
 | 4 | ff | 0 / 300 | 237.9 / 0.904 | 15.19 | 2 / 47 / 58 | 19 31 30 49 | +44.0 / -3.7 | +18.5 +0.3 +2.0 -24.2 | 219.8 | meets every limit |

@@ -27,4 +27,4 @@
   the raw offset finds other codes than the transistors' rule (die 1's `de`: code 29 from +3.97 mV
   on equal steps, where the transistors' offset is -6.91 mV; the transistors' rule finds 31).
 - Not changed: the row is met at every corner with margin (worst 5.34 mV against 10 mV), and the
-  trim's sources are sized for the range and step rows (docs/notes/slicer-trim-corner.md).
+  trim's sources are sized for the range and step rows (docs/notes/slicer-trim-range-attempt-1.md to -3.md).

@@ -1,102 +1,10 @@
-# Slicer: trim step over corners
+# Slicer trim range, attempt 3 of 3: the replica at vdd less a share of the exact reference (kept)
 
-- Symptom: with a trim unit current fixed by ib (a fixed fraction of the bench's reference), the
-  trim step at the centre of the code range was 1.46 mV at tt, 2.37 mV at ss and 1.01 mV at ff
-  (first cut, slicer_offset, no mismatch, 0.5 V common mode, schematic; figures taken from the
-  operating point, before the bias filter was settled, see "Slicer: trim bias settling").
-- Cause: the offset step is the unit current over the input pair's transconductance during the
-  evaluation, and that moves with process, supply and temperature (lower overdrive and mobility at
-  ss, 100 C, 0.665 V) while a fixed current does not.
-- Why it matters: the specification's step row (at most 1.5 mV) and range row (at least 45 mV over
-  the 31 codes from 32 to 63) together leave a step of about 1.452 to 1.5 mV at every corner, a
-  window of 3 %.
+Row `slicer_trim_range` (at least 45 mV, the smaller of the trim's two reaches from the zero-trim
+code, bench `slicer`) with row `slicer_trim_step` (at most 1.5 mV) held. One of three recorded
+attempts; the others are docs/notes/slicer-trim-range-attempt-1.md and docs/notes/slicer-trim-range-attempt-2.md.
 
-## First attempt: a unit current that follows the pair (recorded)
-
-- Design: bias_gen's slicer branch (ib_slc) is no longer a mirror of the reference but the current
-  of a replica of the input device, an nmos_slvt (l=80n, nfin=1) whose gate sits at 0.718 x vdd,
-  the equaliser's output common mode at every corner to within 11 mV (a resistor ratio, so rfac
-  does not move it), mirrored 8:3 into ib_slc. Each slicer ends its share in a diode of 30 units
-  and the trim units mirror from it, so the unit current is a fixed fraction of the replica's.
-  Replica current alone (operating point, drain at 0.4 V): 15.1 uA at tt, 0.642 x at ss, 1.504 x
-  at ff; a fixed ib with the first cut's sizes would have needed 0.62 x and 1.45 x.
-- Result, bench `slicer` (64-code sweep, no mismatch, schematic, final cell):
-
-  | corner | step 31-32 / 32-33 | smallest / largest step | mean step | reach to 0 / to 63 |
-  |---|---|---|---|---|
-  | tt | 1.281 / 1.219 mV | 1.169 / 1.319 mV | 1.242 mV | 39.8 / 38.4 mV |
-  | ss | 1.344 / 1.281 mV | 1.231 / 1.394 mV | 1.327 mV | 42.5 / 41.0 mV |
-  | ff | 1.406 / 1.281 mV | 1.281 / 1.431 mV | 1.344 mV | 43.1 / 41.6 mV |
-
-  (The offsets are found to 0.1 mV, so a single step carries up to 0.1 mV of that resolution.)
-  The mean step moves by 8 % over the corners, against a factor of 2.35 with the fixed current.
-  The step row is met at every corner; the range row is missed at every corner (38.4, 41.0,
-  41.6 mV against 45), and it cannot be met together with the step row while the step moves by
-  more than 3 %. The unit (the diode's 30 units) was chosen so that the largest step stays below
-  1.5 mV at ff.
-- Cross-points (benches/design/slicer_step.py, slicer_meas.light, step of codes 30 to
-  34, schematic):
-
-  | run | steps 30-31 / 31-32 / 32-33 / 33-34 | mean | equaliser common mode |
-  |---|---|---|---|
-  | ss corner (bench `slicer`) | 1.306 / 1.344 / 1.281 / 1.319 mV | 1.313 mV | 0.479 V |
-  | ss devices, vdd, 100 C, rfac 0.85 | 1.294 / 1.406 / 1.344 / 1.306 mV | 1.338 mV | 0.497 V |
-  | ff corner (bench `slicer`) | 1.294 / 1.406 / 1.281 / 1.319 mV | 1.325 mV | 0.517 V |
-  | ff devices, vdd, 0 C, rfac 1.15 | 1.307 / 1.343 / 1.281 / 1.319 mV | 1.313 mV | 0.502 V |
-
-  rfac moves the step by 2 % or less, so the tracking does not rest on rfac moving with the devices:
-  the replica's gate is a resistor ratio of vdd, and no resistor sets the trim current. (The
-  equaliser's common mode does move with rfac, by 18 and 15 mV here; the step follows it little.)
-- Left open: what is left is tt sitting about 7 % below ss and ff. A single replica cannot bend
-  both ends down at once: a gate ratio lower than 0.718 lowers ss and raises ff, a higher one the
-  reverse. Next attempts: a replica with the clocked tail in series (the pair's source is not at
-  vss during evaluation) and a mix with a small part of the resistor-referenced current; failing
-  those, a seventh trim bit (a range of 64 steps each way), which would need a port and the logic.
-
-## Second attempt: the steps resolved, the unit re-centred (recorded, missed)
-
-- Measurement: the no-mismatch sweep's offsets are now found to 0.01 mV (slicer_meas
-  SWEEP_RESOLUTION_MV; the specification's 0.1 mV or finer), so a step carries at most 0.01 mV of
-  search error instead of 0.1 mV. At the slow corner a trial that close to the offset can leave the
-  latch still settling at the usual read (q_p 0.55 V of 0.665 V, 105 ps after the source edge); such
-  a trial is run 15 ps longer and read 15 ps later, before the next evaluation reaches the outputs.
-  The sweeps are benches/design/slicer_sweep.py (the bench's sweep sessions alone, any resolution,
-  any code list, text substitutions on the netlist, and the corner's temperature, supply or rfac
-  replaced).
-- The first attempt's cell, 64-code sweep at 0.01 mV (slicer_sweep.py C build/trim/base_all_C,
-  schematic):
-
-  | corner | largest step (codes) | smallest step (codes) | mean step | reach to 0 / to 63 | range |
-  |---|---|---|---|---|---|
-  | tt | 1.276 mV (61-62) | 1.212 mV (28-29) | 1.239 mV | 39.69 / 38.37 mV | 38.37 mV |
-  | ss | 1.370 mV (1-2) | 1.296 mV (33-34) | 1.326 mV | 42.50 / 41.02 mV | 41.02 mV |
-  | ff | 1.382 mV (7-8) | 1.307 mV (36-37) | 1.341 mV | 42.97 / 41.54 mV | 41.54 mV |
-
-- What the finer search shows: the spread inside a sweep is real and systematic, and has two parts.
-  A bow: the steps of codes 0-4 and 59-63 are 3.8 % (tt), 4.2 % (ss) and 4.0 % (ff) larger than
-  those of codes 28-36. At the offset the input pair's two currents differ by the trim's difference
-  current, up to 64 units at the ends of the code range; the pair's differential transconductance
-  falls as that difference grows, so each further unit needs a little more input, and the offset
-  is an expansive function of the code. And a carry step: the steps across codes 7-8, 15-16, 31-32
-  and 47-48 lie 0.02 to 0.05 mV above the mean of their neighbours (the upper bits weigh slightly
-  more than the lower bits together plus one). Together, the largest step is 1.031 (tt), 1.035 (ss)
-  and 1.032 (ff) times the mean of the 31 steps from code 32 to 63, the ones that make the range.
-- Re-centre: the slicer's bias diode Nib (and its switch) from 30 to 28 units, so every unit current
-  rises (the step by 8.5 to 8.9 %, a little more than the 7.1 % of 30/28).
-  Codes 0, 31, 32, 33, 63 (slicer_sweep.py --codes ends, build/trim/a2_ends_C) and the whole sweep
-  at ff (build/trim/a2_all_ff), schematic:
-
-  | corner | steps 31-32 / 32-33 | mean step | reach to 0 / to 63 | range | largest step |
-  |---|---|---|---|---|---|
-  | tt | 1.348 / 1.324 mV | 1.345 mV | 43.08 / 41.66 mV | 41.66 mV | (about 1.38, scaled) |
-  | ss | 1.449 / 1.410 mV | 1.444 mV | 46.31 / 44.67 mV | 44.67 mV | (about 1.49, scaled) |
-  | ff | 1.481 / 1.418 mV | 1.456 mV | 46.63 / 45.07 mV | 45.07 mV | 1.509 mV (codes 1-2), whole sweep |
-
-- Why it missed: the step row fails at ff (1.509 mV), while the range at tt is still 41.7 mV. With
-  the first attempt's tracking no unit size does better: the largest step at 1.5 mV at ff leaves tt
-  at most 46.5 x 1.238 / 1.382 = 41.6 mV. Restored to 30 units.
-
-## Third attempt: the corner dependence bent (recorded; kept, range still missed)
+## What was changed, and what it gave
 
 - What moves the step. The first attempt's cell, one factor of a corner at a time (slicer_sweep.py
   --codes ends, mean step (reach to 0 + reach to 63) / 63, schematic), beside the replica current
@@ -172,7 +80,7 @@
   --dir=build/trim/settle_C): 2-cycle and 40-cycle transients agree to 0.094 mV or better at
   codes 0 and 63 at every corner, as before.
 
-## Can any reference here hold the window? (analysis)
+## Why it fell short, and whether any reference could do it
 
 - The window. The step row (every step at most 1.5 mV) and the range row (31 steps from code 32
   to 63 adding to at least 45 mV) need the mean of those 31 steps within 1.452 to 1.5 mV at every
