@@ -1,0 +1,305 @@
+"""The results tables of the README and the datasheet, written from one sign-off run's own files,
+so that every figure in them names its run by construction.
+
+    build/venv/bin/python -m kascaderx.results [--run build/signoff/kascaderx]
+        [--ci build/ci-run.txt] [--times build/ci-times.txt] [--out docs/results.md]
+        [--readme README.md]
+
+Reads, from the run folder that `signoff run signoff/kascaderx.toml` leaves:
+  spec/values.csv      every row's value at every point (row, where, value, unit, netlist)
+  spec/table.md        signoff's verdict on each row, in the order of the limits file's rows
+  spec/BENCH/POINT/command.log   each bench run's `bench_cpu_s` line (kascaderx/benchcpu.py)
+  faults/NAME/...      the planted faults' bench runs, their `bench_cpu_s` lines where present
+and, from `.ci/run`'s record of itself, build/ci-run.txt (`key value` lines: commit, date,
+cores, wall_s, signoff_wall_s, make_test_wall_s) and build/ci-times.txt (bash's `times`: this
+script's user and system time, then its children's). The limits (row names, figures, corners,
+min, max, stretch) come from signoff/kascaderx.limits.toml.
+
+Writes docs/results.md (the run, every row at every corner with its limit and signoff's status,
+and the benchmark: each bench's CPU minutes a corner, the faults', the whole run's wall and CPU
+time) and, with --readme, the same tables between the README's two marker lines.
+
+Everything it writes is read from those files; a file, a column, a row, a bench run's CPU line or
+a marker that is missing or cannot be read stops it with one line (exit 2), and nothing is
+written.
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+from kascaderx.errors import KascaderxError, run_main
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BEGIN = "<!-- results: written by `python -m kascaderx.results` from the sign-off run; do not edit by hand -->"
+END = "<!-- results: end -->"
+
+
+class ResultsError(KascaderxError):
+    """A run's file that is missing, garbled or incomplete."""
+
+
+# --------------------------------------------------------------------------- reading
+
+def read_limits(path):
+    """[(name, figure, corners or None, min, max, stretch, unit)] in the limits file's order,
+    and the list of corner names."""
+    try:
+        data = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise ResultsError(f"cannot read the limits file {path}: {exc}") from exc
+    corners = [c["name"] for c in data.get("corner", [])]
+    rows = [dict(name=r["name"], figure=r.get("figure", ""), corners=r.get("corners"),
+                 min=r.get("min"), max=r.get("max"), stretch=bool(r.get("stretch")),
+                 unit=r.get("unit", "")) for r in data.get("spec", [])]
+    if not corners or not rows:
+        raise ResultsError(f"the limits file {path} has no corners or no rows")
+    return rows, corners
+
+
+def read_values(path, corners):
+    """{row: {where: (value, netlist)}} from spec/values.csv."""
+    path = pathlib.Path(path)
+    try:
+        with open(path, newline="") as f:
+            table = list(csv.reader(f))
+    except OSError as exc:
+        raise ResultsError(f"cannot read {path}: {exc}") from exc
+    if not table or table[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise ResultsError(f"{path} does not start with the header row,where,value,unit,netlist")
+    out = {}
+    for n, line in enumerate(table[1:], start=2):
+        if len(line) != 5:
+            raise ResultsError(f"{path} line {n}: {len(line)} fields, not 5")
+        row, where, value, _unit, netlist = line
+        if where not in corners:
+            raise ResultsError(f"{path} line {n}: point {where!r} is not a corner of the limits file")
+        try:
+            number = float(value)
+        except ValueError as exc:
+            raise ResultsError(f"{path} line {n}: value {value!r} is not a number") from exc
+        if not math.isfinite(number):
+            raise ResultsError(f"{path} line {n}: value {value!r} is not finite")
+        if where in out.setdefault(row, {}):
+            raise ResultsError(f"{path} line {n}: row {row} at {where} given twice")
+        out[row][where] = (number, netlist)
+    return out
+
+
+def read_status(path, n_rows):
+    """Signoff's status of each row, in the limits file's order, from spec/table.md."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as exc:
+        raise ResultsError(f"cannot read {path}: {exc}") from exc
+    body = [l for l in lines[2:] if l.startswith("|")]
+    if not lines or not lines[0].startswith("| Row |") or len(body) != n_rows:
+        raise ResultsError(f"{path}: {len(body)} rows of results where the limits file has {n_rows}")
+    status = []
+    for l in body:
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", l)[1:-1]]
+        if len(cells) != 8 or not cells[-1]:
+            raise ResultsError(f"{path}: a row without its status: {l}")
+        status.append(cells[-1])
+    return status
+
+
+CPU_LINE = re.compile(r"^bench_cpu_s = ([0-9.]+)\s*$", re.M)
+
+
+def bench_cpu(log):
+    """The bench_cpu_s figure of one bench run's command.log (the last one printed), or None
+    when the log holds none."""
+    text = pathlib.Path(log).read_text(errors="replace")
+    found = CPU_LINE.findall(text)
+    return float(found[-1]) if found else None
+
+
+def read_benches(run):
+    """{bench: {point: CPU s}} of the spec check's bench runs (spec/BENCH/POINT/command.log).
+    A run whose log holds no bench_cpu_s line is an error: its cost would go uncounted."""
+    spec = pathlib.Path(run) / "spec"
+    out = {}
+    for log in sorted(spec.glob("*/*/command.log")):
+        bench, point = log.parent.parent.name, log.parent.name
+        cpu = bench_cpu(log)
+        if cpu is None:
+            raise ResultsError(f"{log} has no bench_cpu_s line (is the bench run through "
+                               "kascaderx.benchcpu?)")
+        out.setdefault(bench, {})[point] = cpu
+    if not out:
+        raise ResultsError(f"no bench run's command.log under {spec}")
+    return out
+
+
+def read_faults(run):
+    """{fault: CPU s or None} over every command.log under faults/NAME (None: no bench_cpu_s
+    line under it, said so in the table)."""
+    faults = pathlib.Path(run) / "faults"
+    out = {}
+    if not faults.is_dir():
+        return out
+    for folder in sorted(p for p in faults.iterdir() if p.is_dir()):
+        cpus = [bench_cpu(log) for log in sorted(folder.rglob("command.log"))]
+        cpus = [c for c in cpus if c is not None]
+        out[folder.name] = sum(cpus) if cpus else None
+    return out
+
+
+def read_ci(path):
+    """{key: text} from `.ci/run`'s `key value` record."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise ResultsError(f"cannot read {path}: {exc}") from exc
+    out = {}
+    for l in lines:
+        if l.strip():
+            key, _, value = l.strip().partition(" ")
+            out[key] = value.strip()
+    need = ("commit", "date", "cores", "wall_s", "signoff_wall_s")
+    if missing := [k for k in need if not out.get(k)]:
+        raise ResultsError(f"{path} lacks {', '.join(missing)}")
+    for k in ("cores", "wall_s", "signoff_wall_s"):
+        if not re.fullmatch(r"[0-9]+", out[k]):
+            raise ResultsError(f"{path}: {k} {out[k]!r} is not a whole number")
+    return out
+
+
+TIME = re.compile(r"^(\d+)m([0-9.]+)s$")
+
+
+def read_times(path):
+    """CPU seconds in all from bash's `times` output: two lines, each `USERmS.SSSs SYSmS.SSSs`
+    (the shell's own, then its children's)."""
+    try:
+        lines = [l.split() for l in pathlib.Path(path).read_text().splitlines() if l.strip()]
+    except OSError as exc:
+        raise ResultsError(f"cannot read {path}: {exc}") from exc
+    if len(lines) != 2 or any(len(l) != 2 for l in lines):
+        raise ResultsError(f"{path} is not the two lines of bash's times")
+    total = 0.0
+    for word in (w for l in lines for w in l):
+        m = TIME.match(word)
+        if not m:
+            raise ResultsError(f"{path}: {word!r} is not a time of the form 1m2.345s")
+        total += 60 * int(m.group(1)) + float(m.group(2))
+    return total
+
+
+# --------------------------------------------------------------------------- writing
+
+def _num(x):
+    """A figure as the table prints it: five significant digits, no trailing zeros."""
+    return "" if x is None else f"{x:.5g}"
+
+
+def _limit(row):
+    parts = []
+    if row["min"] is not None:
+        parts.append(f"at least {row['min']:g}")
+    if row["max"] is not None:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts) or "printed"
+    return text + (" (stretch)" if row["stretch"] else "")
+
+
+def tables(rows, corners, values, status, benches, faults, ci, cpu_s):
+    """The generated Markdown (a list of lines): the run, the rows, the benchmark."""
+    L = [f"Run: `.ci/run` on a clean clone of commit `{ci['commit']}`, {ci['date']}, on "
+         f"{ci['cores']} cores (`nproc`); {int(ci['wall_s']) / 60:.1f} minutes of wall time in all "
+         f"({int(ci['signoff_wall_s']) / 60:.1f} of them in `signoff run`), "
+         f"{cpu_s / 60:.1f} CPU minutes (user and system time of `.ci/run` and everything it ran, "
+         "bash's `times`). Netlist: *schematic* is ngspice on the hand-written transistor netlists "
+         "(nothing on this kit is an extracted layout), *configured* a bench that reads no "
+         "netlist of a cell (the model, the logic in Icarus, the routed logic in the timer): the "
+         "bench named before the figure's dot says which (README, Results).", "",
+         "| row | figure | " + " | ".join(corners) + " | unit | limit | signoff's status |",
+         "|---|---|" + "---|" * len(corners) + "---|---|---|"]
+    for row, st in zip(rows, status):
+        got = values.get(row["name"], {})
+        cells = [_num(got[c][0]) if c in got else "" for c in corners]
+        L.append(f"| `{row['name']}` | `{row['figure']}` | " + " | ".join(cells)
+                 + f" | {row['unit']} | {_limit(row)} | {st} |")
+    L += ["", "Each bench's CPU minutes a corner (`bench_cpu_s`, printed by kascaderx/benchcpu.py "
+          "after the bench: user and system time of the bench and every process it ran):", "",
+          "| bench | " + " | ".join(corners) + " | runs | CPU minutes in all |",
+          "|---|" + "---|" * len(corners) + "---|---|"]
+    total = 0.0
+    for bench in sorted(benches, key=lambda b: -sum(benches[b].values())):
+        pts = benches[bench]
+        cells = [f"{pts[c] / 60:.1f}" if c in pts else "" for c in corners]
+        other = [p for p in pts if p not in corners]
+        if other:
+            raise ResultsError(f"bench {bench} ran at {other}, not a corner of the limits file")
+        s = sum(pts.values())
+        total += s
+        L.append(f"| `{bench}` | " + " | ".join(cells) + f" | {len(pts)} | {s / 60:.1f} |")
+    L.append(f"| all benches of the spec check | " + " | " * len(corners) + f" | {total / 60:.1f} |")
+    if faults:
+        L += ["", "| planted fault | CPU minutes of its bench runs |", "|---|---|"]
+        for name, cpu in faults.items():
+            L.append(f"| `{name}` | " + (f"{cpu / 60:.1f}" if cpu is not None else
+                                         "not recorded: no bench_cpu_s line under its folder")
+                     + " |")
+    return L
+
+
+def document(block, ci):
+    return ["# Results of the sign-off run", "",
+            "Written by `build/venv/bin/python -m kascaderx.results` (kascaderx/results.py) from "
+            "the files of one sign-off run (`spec/values.csv`, `spec/table.md` and each bench "
+            "run's log, which signoff leaves) and `.ci/run`'s record of itself; do not edit by "
+            "hand. Every figure below is that run's.", "", *block, ""]
+
+
+def splice(text, block):
+    """`text` with the lines between BEGIN and END replaced by `block`."""
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise ResultsError("the README lacks the results markers (one BEGIN line, then one END line)")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--run", default=str(ROOT / "build/signoff/kascaderx"))
+    ap.add_argument("--limits", default=str(ROOT / "signoff/kascaderx.limits.toml"))
+    ap.add_argument("--ci", default=str(ROOT / "build/ci-run.txt"))
+    ap.add_argument("--times", default=str(ROOT / "build/ci-times.txt"))
+    ap.add_argument("--out", default=str(ROOT / "docs/results.md"))
+    ap.add_argument("--readme", help="also write the tables between this file's markers")
+    args = ap.parse_args(argv)
+    run = pathlib.Path(args.run)
+    rows, corners = read_limits(args.limits)
+    values = read_values(run / "spec/values.csv", corners)
+    unknown = sorted(set(values) - {r["name"] for r in rows})
+    if unknown:
+        raise ResultsError(f"values.csv names rows the limits file lacks: {', '.join(unknown)}")
+    status = read_status(run / "spec/table.md", len(rows))
+    benches = read_benches(run)
+    faults = read_faults(run)
+    ci = read_ci(args.ci)
+    cpu_s = read_times(args.times)
+    block = tables(rows, corners, values, status, benches, faults, ci, cpu_s)
+    readme = None
+    if args.readme:
+        readme = splice(pathlib.Path(args.readme).read_text(), block)
+    pathlib.Path(args.out).write_text("\n".join(document(block, ci)))
+    if readme is not None:
+        pathlib.Path(args.readme).write_text(readme)
+    print(f"results: {len(rows)} rows, {len(benches)} benches, run of commit {ci['commit']} "
+          f"-> {args.out}" + (f" and {args.readme}" if args.readme else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run_main("results", main))
