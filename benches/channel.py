@@ -52,8 +52,8 @@ from kascaderx import channel_check, runenv  # noqa: E402
 
 
 def fail(message):
-    print(f"channel bench: {message}", file=sys.stderr)
-    sys.exit(1)
+    """Stop the bench with one line (the entry point prints it and exits 2)."""
+    raise runenv.SetupError(message)
 
 
 def environment(standalone, corner="tt", folder=None, channel=None):
@@ -128,4 +128,5 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    from kascaderx.errors import run_main  # noqa: E402
+    sys.exit(run_main("channel bench", main))

@@ -85,8 +85,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, runenv.SetupError) as exc:
-        print(f"ctle: {exc}", file=sys.stderr)
-        sys.exit(1)
+    from kascaderx.errors import run_main  # noqa: E402
+    sys.exit(run_main("ctle", main))

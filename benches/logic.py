@@ -81,7 +81,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic_tb")]
 
-from kascaderx import train  # noqa: E402
+from kascaderx import runenv, train  # noqa: E402
 from kascaderx.behav_lane import linear_fe_table  # noqa: E402
 
 PULSE = ROOT / "tests" / "cases" / "pulse_tt.csv"
@@ -315,7 +315,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
-            sys.exit(f"logic: {tool} (Icarus Verilog) is not installed")
+            raise runenv.SetupError(f"{tool} (Icarus Verilog) is not installed")
     from kascaderx.behav_lane import BehavLane
     t_s, v = read_pulse()
     defaults = train.read_defaults()
@@ -328,7 +328,7 @@ def main():
     runner = train.build(folder)
     cases = [c for c in CASES if args.only in (None, c["name"])]
     if not cases:
-        sys.exit(f"logic: no case {args.only!r}")
+        raise runenv.SetupError(f"no case {args.only!r}")
     failures = []
     figures = {}
     words_checked = 0
@@ -394,4 +394,5 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    from kascaderx.errors import run_main  # noqa: E402
+    sys.exit(run_main("logic", main))

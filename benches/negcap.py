@@ -90,8 +90,5 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (runenv.SetupError, measure.MeasureError) as exc:
-        print(f"negcap: {exc}", file=sys.stderr)
-        sys.exit(1)
+    from kascaderx.errors import run_main  # noqa: E402
+    sys.exit(run_main("negcap", main))

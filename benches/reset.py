@@ -17,6 +17,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic_tb")]
 
+from kascaderx import runenv  # noqa: E402
+
 WORDS = 3000
 SEED = 7
 
@@ -29,7 +31,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
-            sys.exit(f"reset: {tool} (Icarus Verilog) is not installed")
+            raise runenv.SetupError(f"{tool} (Icarus Verilog) is not installed")
     from cocotb_tools.runner import get_runner
     from kascaderx.train import RTL, rtl_sources
     t0 = time.process_time()
@@ -46,10 +48,10 @@ def main():
                                             "KASCADERX_RESET_SEED": str(SEED)},
                 results_xml="reset.results.xml", log_file=folder / "reset.log")
     if not result.exists():
-        sys.exit(f"reset: the simulation wrote no result (see {folder / 'reset.log'})")
+        raise runenv.SetupError(f"the simulation wrote no result (see {folder / 'reset.log'})")
     r = json.loads(result.read_text())
     if r["edges_checked"] < 4 * WORDS:
-        sys.exit(f"reset: only {r['edges_checked']} clock edges were checked")
+        raise runenv.SetupError(f"only {r['edges_checked']} clock edges were checked")
     for name in r["unknown"]:
         print(f"unknown after reset: {name}")
     cpu = time.process_time() + sum(getattr(resource.getrusage(resource.RUSAGE_CHILDREN), f)
@@ -62,4 +64,5 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    from kascaderx.errors import run_main  # noqa: E402
+    sys.exit(run_main("reset", main))

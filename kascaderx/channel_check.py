@@ -72,6 +72,7 @@ import numpy as np
 import skrf
 
 from kascaderx import runenv
+from kascaderx.errors import KascaderxError
 
 F_LOSS = 8e9
 PORTS = ("in_p", "in_n", "out_p", "out_n")  # single-ended ports 1 to 4; see the module's text
@@ -416,7 +417,7 @@ F_TOP = 50e9
 T_STOP = 4e-9
 PULSE = "0 0 100p 0 125p {a} 162.5p {a} 187.5p 0"  # one side; the other side is its negative
 
-class ChannelRunError(RuntimeError):
+class ChannelRunError(KascaderxError, RuntimeError):
     """An ngspice run of the channel that failed or stopped short."""
 
 

@@ -35,6 +35,7 @@ import sys
 import time
 
 from kascaderx import wire_sweep as ws
+from kascaderx.errors import KascaderxError
 
 ROOT = ws.ROOT
 OUT = ROOT / "build" / "dies"
@@ -50,7 +51,7 @@ NEEDED = ("die", "bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", 
           *(f"slicer_raw_{s}_mv" for s in SLICERS))
 
 
-class DiesError(RuntimeError):
+class DiesError(KascaderxError, RuntimeError):
     """A run of dies that cannot be read, written or set up."""
 
 
@@ -238,7 +239,10 @@ def main(argv=None):
     args = ap.parse_args(argv)
     limits = ws.bars()
     if args.source:
-        res = json.loads(pathlib.Path(args.source).read_text())
+        try:
+            res = ws.read_results(args.source)
+        except ws.SweepError as exc:
+            raise DiesError(str(exc)) from exc
         if not isinstance(res, dict) or not res.get("points"):
             raise DiesError(f"{args.source}: no points")
     else:
@@ -270,8 +274,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (DiesError, ws.SweepError) as exc:
-        print(f"dies: {exc}", file=sys.stderr)
-        sys.exit(1)
+    from kascaderx.errors import run_main
+    sys.exit(run_main("dies", main))

@@ -15,10 +15,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from kascaderx.errors import KascaderxError
+
 UI = 62.5e-12  # one unit interval at 16 Gb/s
 
 
-class MeasureError(ValueError):
+class MeasureError(KascaderxError, ValueError):
     """An input that the measurement cannot use: missing, garbled or too short."""
 
 

@@ -11,6 +11,7 @@ import pathlib
 import subprocess
 import tomllib
 from dataclasses import dataclass
+from kascaderx.errors import KascaderxError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "kascaderx.limits.toml"
@@ -31,7 +32,7 @@ LOG_ERRORS = ("error", "timestep too small", "aborted", "no convergence",
               "too many parameters")
 
 
-class SetupError(RuntimeError):
+class SetupError(KascaderxError, RuntimeError):
     """A run that cannot be set up: unknown corner, missing kit, cell or channel."""
 
 

@@ -101,6 +101,7 @@ import skrf  # noqa: E402
 from skrf.vectorFitting import VectorFitting  # noqa: E402
 
 from kascaderx import channel_check as cc  # noqa: E402
+from kascaderx.errors import KascaderxError  # noqa: E402
 from kascaderx import runenv  # noqa: E402
 
 F_LOW_MAX = 10e6        # the file must start at or below this (the lane's baseline and AC coupling)
@@ -122,7 +123,7 @@ TOUCHSTONE_SUFFIX = ".s4p"
 FIT_NAME = "kx_channel_vf"  # the fitted network's own subcircuit inside the written file
 
 
-class TouchstoneError(ValueError):
+class TouchstoneError(KascaderxError, ValueError):
     """A channel file that is refused: missing, garbled, not this channel's kind, or a fit that
     does not hold it. The message is one line and names the file."""
 
@@ -748,11 +749,7 @@ def main(argv=None):
     parser.add_argument("file", help="the channel's 4-port Touchstone file (.s4p)")
     parser.add_argument("--out", required=True, help="folder for the fitted subcircuit")
     args = parser.parse_args(argv)
-    try:
-        out, figures = convert(args.file, args.out)
-    except TouchstoneError as error:
-        print(f"touchstone: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
+    out, figures = convert(args.file, args.out)
     for name, form in FIGURE_FORMATS:
         print(f"{name} = {form.format(figures[name])}")
     print(f"passivity = {figures['passivity']}")
@@ -761,4 +758,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from kascaderx.errors import run_main  # noqa: E402
+    sys.exit(run_main("touchstone", main))

@@ -17,11 +17,12 @@ time 0. Real variables and strength values are not supported: a file that has th
 import bisect
 import re
 from pathlib import Path
+from kascaderx.errors import KascaderxError
 
 _UNITS_PS = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
 
 
-class VcdError(Exception):
+class VcdError(KascaderxError):
     pass
 
 

@@ -35,6 +35,8 @@ import sys
 import time
 import tomllib
 
+from kascaderx.errors import KascaderxError
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "wire_sweep"
 RECORD = ROOT / "docs" / "wire_sweep.md"
@@ -54,7 +56,7 @@ CHECKED = {"bit_errors": "lane.bit_errors", "bits_checked": "lane.bits_checked",
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
-class SweepError(RuntimeError):
+class SweepError(KascaderxError, RuntimeError):
     """A sweep that cannot be read or written."""
 
 
@@ -311,6 +313,15 @@ def commit_of():
         return "unknown"
 
 
+def read_results(path):
+    """A sweep's results.json (written by run_points' caller); a file that is missing or is not
+    JSON is a SweepError naming it."""
+    try:
+        return json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as exc:
+        raise SweepError(f"cannot read the results file {path}: {exc}") from exc
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corners", default="tt,ss,ff")
@@ -323,7 +334,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     limits = bars()
     if args.source:
-        res = json.loads(pathlib.Path(args.source).read_text())
+        res = read_results(args.source)
         if not isinstance(res, dict) or not res.get("points"):
             raise SweepError(f"{args.source}: no points")
     else:
@@ -351,8 +362,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SweepError as exc:
-        print(f"wire-sweep: {exc}", file=sys.stderr)
-        sys.exit(1)
+    from kascaderx.errors import run_main
+    sys.exit(run_main("wire-sweep", main))

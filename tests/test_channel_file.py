@@ -127,7 +127,7 @@ def test_command_lines_refuse_a_bad_channel(tmp_path, monkeypatch, capsys):
     assert "cannot be read" in capsys.readouterr().err
     bench = [sys.executable, str(ROOT / "benches" / "channel.py")]
     done = subprocess.run(bench + ["--channel", str(bad)], capture_output=True, text=True)
-    assert done.returncode == 1 and "need --standalone" in done.stderr
+    assert done.returncode == 2 and "need --standalone" in done.stderr
     done = subprocess.run(bench + ["--standalone", "--dir", str(tmp_path / "c"), "--channel", str(bad)],
                           capture_output=True, text=True)
-    assert done.returncode == 1 and "has 2 ports" in done.stderr
+    assert done.returncode == 2 and "has 2 ports" in done.stderr

@@ -84,11 +84,11 @@ def test_written_subcircuit_replaces_the_old_one_and_says_what_it_is(converted):
     assert sorted(p.name for p in out.iterdir()) == ["channel_bench_fit.sp"]  # no temporary left
 
 
-def test_cli_error_is_one_line_and_exit_1(tmp_path, case):
+def test_cli_error_is_one_line_and_exit_2(tmp_path, case):
     two = write(skrf.Network(frequency=case.frequency, s=case.s[:, :2, :2], z0=50), tmp_path, "two")
     run = subprocess.run([sys.executable, "-m", "kascaderx.touchstone", str(two), "--out", str(tmp_path / "o")],
                          cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 1
+    assert run.returncode == 2
     assert run.stdout == ""
     lines = run.stderr.strip().splitlines()
     assert len(lines) == 1 and str(two) in lines[0] and "2-port" in lines[0]
