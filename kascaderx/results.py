@@ -139,6 +139,54 @@ def read_benches(run):
     return out
 
 
+# Figures that no row reads but the README and datasheet cite: each bench's own prints
+# (`name = number` in its command.log), at every corner it ran. A listed figure that a bench run
+# did not print is an error, so the list follows the benches.
+PRINTED = {
+    "lane": ["die", "code_boost", "code_tde", "code_tdo", "code_tee", "code_teo", "code_tfe",
+             "code_pi", "slicer_raw_de_mv", "slicer_raw_do_mv", "slicer_raw_ee_mv",
+             "slicer_raw_eo_mv", "frontend_raw_mv", "frontend_trimmed_mv", "model_eye_height_mv",
+             "train_cdr_retried", "lane_op_zero_trims", "lane_cpu_s_per_ui"],
+    "model": ["boost_code", "eye_net_mv", "noise_mv_rms", "noise_frontend_mv_rms",
+              "noise_slicer_mv_rms", "bathtub_opening_1e12_ui", "cdr_lock_us_p300",
+              "cdr_lock_us_m300", "budget_frontend_offset_mv"],
+    "ctle": [], "slicer": [], "pi": [], "channel": [], "logic": [], "reset": [], "flow": [],
+}
+FIGURE_LINE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)\s*$")
+
+
+def printed_figures(log):
+    """{name: number} of every `name = number` line of a bench run's log (the last of a name)."""
+    out = {}
+    for line in pathlib.Path(log).read_text(errors="replace").splitlines():
+        m = FIGURE_LINE.match(line.strip())
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                continue
+    return out
+
+
+def read_printed(run, printed):
+    """{(bench, name): {point: value}} for the figures of `printed` ({bench: [names]})."""
+    spec = pathlib.Path(run) / "spec"
+    out = {}
+    for bench, names in printed.items():
+        if not names:
+            continue
+        logs = sorted(spec.glob(f"{bench}/*/command.log"))
+        if not logs:
+            raise ResultsError(f"bench {bench} has no run under {spec}")
+        for log in logs:
+            got = printed_figures(log)
+            for name in names:
+                if name not in got:
+                    raise ResultsError(f"{log} does not print {name}")
+                out.setdefault((bench, name), {})[log.parent.name] = got[name]
+    return out
+
+
 def read_faults(run):
     """{fault: CPU s or None} over every command.log under faults/NAME (None: no bench_cpu_s
     line under it, said so in the table)."""
@@ -211,8 +259,9 @@ def _limit(row):
     return text + (" (stretch)" if row["stretch"] else "")
 
 
-def tables(rows, corners, values, status, benches, faults, ci, cpu_s):
-    """The generated Markdown (a list of lines): the run, the rows, the benchmark."""
+def tables(rows, corners, values, status, benches, faults, ci, cpu_s, printed=None):
+    """The generated Markdown (a list of lines): the run, the rows, the printed figures, the
+    benchmark."""
     L = [f"Run: `.ci/run` on a clean clone of commit `{ci['commit']}`, {ci['date']}, on "
          f"{ci['cores']} cores (`nproc`); {int(ci['wall_s']) / 60:.1f} minutes of wall time in all "
          f"({int(ci['signoff_wall_s']) / 60:.1f} of them in `signoff run`), "
@@ -228,6 +277,13 @@ def tables(rows, corners, values, status, benches, faults, ci, cpu_s):
         cells = [_num(got[c][0]) if c in got else "" for c in corners]
         L.append(f"| `{row['name']}` | `{row['figure']}` | " + " | ".join(cells)
                  + f" | {row['unit']} | {_limit(row)} | {st} |")
+    if printed:
+        L += ["", "Figures that the benches print beside the rows (the same run; `lane` is die 1, "
+              "*schematic* block runs and the transistor lane, `model` the link model on matched "
+              "devices):", "",
+              "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+        for (bench, name), pts in printed.items():
+            L.append(f"| `{bench}.{name}` | " + " | ".join(_num(pts.get(c)) for c in corners) + " |")
     L += ["", "Each bench's CPU minutes a corner (`bench_cpu_s`, printed by kascaderx/benchcpu.py "
           "after the bench: user and system time of the bench and every process it ran):", "",
           "| bench | " + " | ".join(corners) + " | runs | CPU minutes in all |",
@@ -287,9 +343,10 @@ def main(argv=None):
     status = read_status(run / "spec/table.md", len(rows))
     benches = read_benches(run)
     faults = read_faults(run)
+    printed = read_printed(run, PRINTED)
     ci = read_ci(args.ci)
     cpu_s = read_times(args.times)
-    block = tables(rows, corners, values, status, benches, faults, ci, cpu_s)
+    block = tables(rows, corners, values, status, benches, faults, ci, cpu_s, printed)
     readme = None
     if args.readme:
         readme = splice(pathlib.Path(args.readme).read_text(), block)

@@ -48,6 +48,12 @@ pi_step_ss,ss,2.67,ps,schematic
 """
 
 
+@pytest.fixture(autouse=True)
+def small_printed(monkeypatch):
+    """The printed figures these runs' logs hold (the product's list follows the real benches)."""
+    monkeypatch.setattr(results, "PRINTED", {"lane": ["eye_height_mv"], "pi": []})
+
+
 def make_run(tmp, values=VALUES, table=TABLE, logs=None, ci=None, times=None):
     run = tmp / "run"
     (run / "spec").mkdir(parents=True)
@@ -59,7 +65,9 @@ def make_run(tmp, values=VALUES, table=TABLE, logs=None, ci=None, times=None):
         d = run / "spec" / bench / point
         d.mkdir(parents=True)
         line = "" if cpu is None else f"bench_cpu_s = {cpu}\n"
-        (d / "command.log").write_text(f"eye_height_mv = 1\n{line}bench_wall_s = 3.0\n")
+        value = {"tt": 259.0, "ss": 220.6, "ff": 188.4}[point]
+        (d / "command.log").write_text(f"# a comment = 3\neye_height_mv = {value}\n"
+                                       f"note = text\n{line}bench_wall_s = 3.0\n")
     (tmp / "limits.toml").write_text(LIMITS)
     (tmp / "ci.txt").write_text(ci if ci is not None else
                                 "commit abc1234\ndate 2026-12-21\ncores 2\nwall_s 6000\nsignoff_wall_s 5400\n")
@@ -172,3 +180,17 @@ def test_benchcpu_refuses_a_missing_script(tmp_path, capfd):
     assert benchcpu.main([str(tmp_path / "none.py")]) == 2
     assert "no bench script" in capfd.readouterr().err
     assert benchcpu.main([]) == 2
+
+
+def test_printed_figures_at_their_corners_and_a_missing_one_fails(tmp_path, monkeypatch):
+    args = make_run(tmp_path)
+    assert results.main(args) == 0
+    assert "| `lane.eye_height_mv` | 259 | 220.6 | 188.4 |" in (tmp_path / "results.md").read_text()
+    monkeypatch.setattr(results, "PRINTED", {"lane": ["eye_height_mv", "code_pi"]})
+    (tmp_path / "results.md").unlink()
+    with pytest.raises(results.ResultsError, match="code_pi"):
+        results.main(args)
+    assert not (tmp_path / "results.md").exists()
+    monkeypatch.setattr(results, "PRINTED", {"model": ["eye_height_mv"]})
+    with pytest.raises(results.ResultsError, match="model"):
+        results.main(args)
