@@ -41,89 +41,53 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
 
 ## Results
 
-Every figure below is printed by a bench of the sign-off configuration (`signoff/kascaderx.toml`)
-in one run: **R5**, `.ci/run` (which runs `signoff run signoff/kascaderx.toml` whole) on a clean
-clone of commit `495d4ba` with an empty HOME and ../shared beside it, 2026-12-20. **Schematic** figures come from ngspice on the hand-written transistor netlists
-with their stated wire loads (nothing on this kit is an extracted layout); **model** figures from
-the link model (`kascaderx/model.py`) on that corner's block simulations (estimates); **RTL** from
-Icarus; **layout** from the OpenROAD timer on the routed, extracted logic. The lane is die 1:
-every one of its 1776 transistors carries its threshold draw (`kascaderx/mismatch.py`), and its
-codes come from training around the model of that die. Its transistor runs compare about 300
-PRBS7 bits each, with jitter-free clocks and noiseless devices: they prove no low error rate.
+Every sign-off figure is in the generated tables below (and in `docs/results.md`), written by
+`build/venv/bin/python -m kascaderx.results` from one sign-off run's own files: signoff's
+`spec/values.csv` and `spec/table.md`, each bench run's printed figures, and `.ci/run`'s record of
+itself. The tables name that run (commit, date, cores, wall and CPU time), so a figure there is
+that run's and no other's; the prose of this README and of the datasheet cites them by row or by
+`bench.figure` instead of repeating their numbers. **Schematic** figures come from ngspice on the
+hand-written transistor netlists with their stated wire loads (nothing on this kit is an
+extracted layout); **model** figures from the link model (`kascaderx/model.py`) on that corner's
+block simulations (estimates); **RTL** from Icarus; **layout** from the OpenROAD timer on the
+routed, extracted logic. The lane is die 1: every one of its transistors carries its threshold
+draw (`kascaderx/mismatch.py`), and its codes come from training around the model of that die
+(`lane.code_*`). Its transistor runs compare about 300 PRBS7 bits each (`lane.bits_checked`),
+with jitter-free clocks and noiseless devices: they prove no low error rate. The model's rates
+are estimates at Q = 7.03 (an estimated 1e-12) with 0.3 ps rms random jitter and the device
+noise of `model.noise_mv_rms` (the front end's `.noise` at the slicer input and the slicer's
+input-referred estimate); supply noise and crosstalk are left out.
 
-| figure (bench.name) | source | tt | ss | ff | limit | row |
-|---|---|---|---|---|---|---|
-| `lane.bit_errors` / `lane.bits_checked`, PRBS7 at 16 Gb/s, die 1, trained codes | schematic | 0 / 300 | 0 / 299 | 0 / 300 | 0 errors; at least 254 bits | `prbs_tt`, `prbs`, `prbs_bits`: met |
-| `lane.eye_height_mv` / `lane.eye_width_ui`, at the slicer input | schematic | 259.0 / 0.880 | 220.6 / 0.872 | 188.4 / 0.808 | at least 60 / 0.40 at ss | `eye_height_ss`, `eye_width_ss`: met |
-| `lane.latency_ui`, pad to the 2 Gb/s streams | schematic | 15.65 | 16.47 | 15.31 | at most 24 at ss | `latency_ss`: met |
-| `lane.energy_pj_per_bit`, the lane's supply (logic not included) | schematic | 0.082 | 0.068 | 0.104 | at most 1.0 at tt | `energy_tt`: met |
-| `lane.pd_eye_error_pct`, model against transistors, die 1 | model, schematic | 4.6 | 14.0 | 0.8 | at most 20 | `pd_eye_error`: met |
-| `model.eye_height_mv` / `model.eye_width_ui`, worst case at the CDR's instant | model | 268.1 / 0.884 | 234.7 / 0.852 | 226.0 / 0.912 | at least 60 / 0.40 | `model_eye_height`, `model_eye_width`: met |
-| `channel.loss_8g_db` / `channel.pulse_error_pct` | schematic | 15.15 / 0.062 | | | at least 15 / at most 5 | `channel_loss`, `channel_pulse_check`: met |
-| `ctle.peaking_db`, code 3, 8 GHz over DC | schematic | 18.95 | 18.05 | 17.30 | at least 12 at ss | `ctle_peaking_ss`: met |
-| `ctle.frontend_offset_trimmed_mv`, 20 dies, boost code 0 | schematic | 4.45 | 4.08 | 6.11 | at most 10 | `frontend_offset_trimmed`: met |
-| `ctle.frontend_offset_mv` (raw), 20 dies, boost code 0 | schematic | 59.3 | 43.0 | 75.9 | printed | `frontend_offset_raw` (stretch) |
-| `slicer.offset_trimmed_mv` / raw, 20 dies | schematic | 4.59 / 26.7 | 3.78 / 27.2 | 5.34 / 25.8 | at most 10 / printed | `slicer_offset_trimmed`: met |
-| `slicer.trim_step_mv` | schematic | 1.401 | 1.465 | 1.485 | at most 1.5 | `slicer_trim_step`: met |
-| `slicer.trim_range_mv` | schematic | 41.96 | 43.73 | 44.37 | at least 45 | `slicer_trim_range`: **not met**, out of reach |
-| `pi.step_ps` / `pi.inl_ps` | schematic | 3.26 / 2.99 | 2.67 / 2.41 | 4.29 / 4.50 | at most 3 / 6 at ss | `pi_step_ss`, `pi_inl_ss`: met |
-| `logic.failures` / `logic.cases` | RTL | 0 / 7 | | | 0 / at least 4 | `logic_failures`, `logic_cases`: met |
-| `reset.unknown_outputs`, 90 output bits over 29,999 edges | RTL | 0 | | | 0 | `reset_unknowns`: met |
-| `flow.route_violations` | layout | 0 | | | 0 | `flow_route_violations`: met |
-| `flow.setup_slack_ss_ns` / `flow.hold_slack_ss_ns`, the kit's slow library, 5 % derate | layout | 0.1176 / 0.0483 | | | at least 0 | `flow_setup_slack_ss`, `flow_hold_slack_ss`: met |
-| `flow.setup_slack_ff_ns` / `flow.hold_slack_ff_ns`, the kit's fast library | layout | 0.1789 / 0.0192 | | | at least 0 | `flow_setup_slack_ff`, `flow_hold_slack_ff`: met |
-| `flow.derate_pct` / `flow.stream_clock_period_ns` / `flow.word_clock_period_ns` | layout | 5 / 0.5 / 2.0 | | | at least 5 / at most 0.5 / at most 2.0 | `flow_derate`, `flow_stream_clock`, `flow_word_clock`: met |
-
-Run R5 gave the same schematic figures as R4 on every row (the same trained codes at every corner); the model's figures moved with its new tail (the front end's linear response to the channel's run in place of a fitted gain: eye 268.1 / 234.7 / 226.0 mV against R4's 270.6 / 235.4 / 229.0) and the flow's with the logic's synchronous resets (tie cells 548 to 62). Die 1 at ss (schematic block runs of bench `lane`): slicers raw +4.22, +2.47, +15.16, -13.09 mV, its front end +32.4 mV raw and -0.5 mV at code 45; codes 1 / 29 30 21 41 / 45 / 13; model eye of die 1 190.2 mV.
-
-Die 1, from run R5 (schematic block runs of bench `lane`): slicers de, do, ee, eo raw +3.97,
-+2.28, +14.16, -13.53 mV at tt (+3.91, +2.97, +13.47, -14.34 at ff); the front end +33.3 mV raw
-at boost code 2 at tt, trimmed to -1.8 mV at code 47 (+49.4 to -2.8 mV at code 45 at ff). Trained
-codes (boost / trims de do ee eo / front end / interpolator): 2 / 29 30 21 42 / 47 / 51 at tt,
-1 / 29 29 22 42 / 45 / 58 at ff. The model (matched devices, bench `model`) picks boost 1 / 1 / 2;
-its timing margin at an estimated 1e-12 is 0.49 / 0.46 / 0.45 UI (0.3 ps rms random jitter
-assumed; stretch row met); its CDR locks in 0.85 / 1.13 us at tt / ss and not within its 15 us run
-at -300 ppm at ff (13 us printed, a lower bound; 2.23 us at +300 ppm; stretch row missed: the
-sampling phase follows the interpolator's INL, docs/datasheet.md section 10). The voltage budget
-nets 256 / 224 / 211 mV of the model's eye at tt / ss / ff with the front end calibrated (its term
-4.4 / 4.1 / 6.1 mV, the 20-die trimmed worst). **Device noise** (model, from schematic `.noise`
-runs: the front end's output noise at the slicer input and the slicer's input-referred estimate)
-is 11.97 / 10.18 / 12.37 mV rms; at Q = 7.03 for an estimated 1e-12 it leaves 88 / 80 / 37 mV of
-net eye (`model.eye_net_noise_mv`), and the bathtub opening at 1e-12 falls from 0.82 / 0.78 /
-0.84 to 0.51 / 0.45 / 0.30 UI (`docs/plots/bathtub_<corner>.png`). Supply noise and crosstalk
-are left out (run R5, bench `model`; the bathtub openings from R5's results).
+<!-- results: written by `python -m kascaderx.results` from the sign-off run; do not edit by hand -->
+(not yet written from a sign-off run of this commit)
+<!-- results: end -->
 
 **Channels.** The whole chain runs on any passive channel file (below, `make lane CHANNEL=FILE`).
-Design runs at tt (schematic, die 1, trained, not run R5; docs/datasheet.md section 10): the project's own
-stub channel (12.5 dB at 8 GHz, reflections and a notch near 11 GHz) 0 errors in 299, eye
-359.4 mV, pd_eye_error 15.7 %; its 10 dB line 0 in 298, 425.5 mV, 13.3 % (both on commit `8a49673`); the channel bench's own
-Touchstone file of the fixture, fitted by `kascaderx.touchstone`, 0 in 300, 259.2 mV / 0.880 UI
-(commit `e2c9c0b`; the fixture itself in R5: 259.0 mV / 0.880 UI).
+Design runs at tt (schematic, die 1, trained; not sign-off runs; docs/datasheet.md section 10):
+the project's own stub channel (12.5 dB at 8 GHz, reflections and a notch near 11 GHz) 0 errors in
+299, eye 359.4 mV, pd_eye_error 15.7 %; its 10 dB line 0 in 298, 425.5 mV, 13.3 % (both on commit
+`8a49673`); the channel bench's own Touchstone file of the fixture, fitted by
+`kascaderx.touchstone`, 0 in 300, 259.2 mV / 0.880 UI (commit `e2c9c0b`).
 
-**The logic's energy** (layout, run R5's bench `flow`: the power report with a trained run's activity replayed
-on the routed netlist, 100 % of its pins annotated): 1.35 / 2.25 mW at the slow / fast corner
-(2.14 / 3.59 mW at the tool's default activity), 0.084 / 0.141 pJ/b at 16 Gb/s; with the analog
-lane's 0.082 pJ/b (tt, schematic) the receiver takes 0.166 / 0.223 pJ/b.
-The wire-load sweep (`make wire-sweep`) was last run on commit `106a9d9`, before the front end's
-trim and on matched devices (`docs/wire_sweep.md`).
+**The logic's energy** is bench `flow`'s power report with a trained run's activity replayed on
+the routed netlist (layout; `flow.*` in the tables). The receiver's energy per bit with the logic
+is the lane's `lane.energy_pj_per_bit` (schematic, tt) plus the logic's pJ/b at the slow or fast
+library (layout), both from the same sign-off run: the sum is not itself a measured figure.
 
-**What is not met.** `slicer_trim_range` (at least 45 mV): 41.96 / 43.73 / 44.37 mV, out of reach
-after three recorded attempts (`docs/notes/slicer-trim-range-attempt-1.md` to `-3.md`): the step row and the range row
-together need every trim step within 3 % at every corner, which no reference on this kit's
-supplies and passives holds; a seventh trim bit would. signoff errors on that row instead of
-standing it as out of reach: it reads the locked row's `out_of_reach` entries as record files, and
-they are sentences (`signoff/pending`, a `tool:` row). Stretch rows missed: the interpolator's step
-at tt and ff, the CDR's lock at ff (three attempts at the interpolator's coupling, all reverted:
-docs/notes/cdr-lock-ff.md). CI's budget is missed (below). All of it is in `signoff/pending` and `docs/datasheet.md`,
-section 8.
+**What is not met.** Row `slicer_trim_range` is out of reach after three recorded attempts
+(`docs/notes/slicer-trim-range-attempt-1.md` to `-3.md`, the locked row's records): the step row
+and the range row together need every trim step within 3 % at every corner, which no reference on
+this kit's supplies and passives holds; a seventh trim bit would. The stretch rows that miss are
+marked *missed* in the table; three stretch rows are not built yet (`timing_margin_noise`,
+`pi_step_die`, `pi_inl_die`). All of it is in `signoff/pending` (printed by CI) and
+docs/datasheet.md, section 8.
 
 **What is calibrated.** Each slicer's offset (its own input short, then the rule), then the front
-end's (the transmitter idle, decided by the calibrated data slicers): the front end's raw offset,
-once as large as half the eye (sigma 90 / 64 / 106 mV), is now 31 / 24 / 37 mV sigma by design
-(longer tails) and trims to at most 6.1 mV over 20 dies. Not calibrated: the interpolators'
-mismatch (die 1's light run at tt: step 8.1 ps, INL 9.2 ps against 3.3 / 3.0 matched, which the CDR
-tracks through) and each slicer trim's own step errors under mismatch (die 1's data slicer has an
-8.6 mV major-carry step; docs/notes/slicer-trim-carry-mismatch.md).
+end's (the transmitter idle, decided by the calibrated data slicers): rows
+`slicer_offset_trimmed` and `frontend_offset_trimmed` over 20 dies, against the raw
+`slicer_offset_raw` and `frontend_offset_raw`. Not calibrated: the interpolators' mismatch (die
+1's drawn interpolators, which the CDR tracks through; `pi_step_die` and `pi_inl_die` are to print
+them) and each slicer trim's own step errors under mismatch (docs/notes/slicer-trim-carry-mismatch.md).
 
 **Dies.** `make dies` ran once, on commit `5f674b8` (922 CPU minutes, 124 minutes on 8 cores): dies
 1 to 8 at tt, ss and ff, each as bench `lane` runs die 1, into the generated record `docs/dies.md`
