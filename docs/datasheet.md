@@ -6,7 +6,13 @@ page gives the conditions under which every figure is measured, how each figure 
 the figures themselves, each tagged **schematic** (ngspice on the hand-written transistor
 netlists, with the stated wire loads; no analog block on this kit is an extracted layout),
 **model** (the link model), **RTL** (the logic in Icarus) or **layout** (the OpenROAD timer on the
-synthesised logic's routed and extracted layout, section 7). Figures name the run that made them.
+synthesised logic's routed and extracted layout, section 7). The sign-off run's figures are not
+typed in here: `build/venv/bin/python -m kascaderx.results` (kascaderx/results.py) writes them
+from one sign-off run's own files into docs/results.md, which names that run (commit, date, cores,
+wall and CPU time), and this page cites them by row ("docs/results.md, row `pi_step_ss`") or by
+printed figure ("docs/results.md, `lane.code_pi`"). Figures given here as numbers are design
+runs' (each named where it is given, by its commit, command or record) or are conditions, limits
+and sizes.
 
 ## 1. Conditions the benches apply
 
@@ -27,7 +33,8 @@ ladder a side, with branches that make the series resistance grow as the square 
 frequency (skin effect) and the shunt conductance grow with frequency (dielectric loss), and it
 ends in 150 fF of pad and ESD capacitance to ground on each side. It is off chip: the same at
 every corner, unscaled by the passive spread. Its differential insertion loss at 8 GHz, pad load
-included, in a 100 Ohm differential reference, is meant to be 15 dB and is at least 15 dB.
+included, in a 100 Ohm differential reference, is meant to be 15 dB; row `channel_loss` asks at
+least 15 dB (docs/results.md, row `channel_loss`).
 
 **Clocks and bias.** Four 8 GHz square waves at 0, 90, 180 and 270 degrees, 0 V to vdd, 15 ps
 linear edges, no jitter, each from an ideal source through 100 Ohm. One reference current of
@@ -98,37 +105,36 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 
 ### Lane, every corner, die 1, trained (schematic, with the model's eye)
 
-Bench `lane` in the sign-off run R5 (README, results; R2 to R4 gave the same schematic figures): each corner
-measured its blocks and die 1's, ran the link model of die 1, trained the RTL around it in Icarus
-and ran the transistor lane with every transistor's draw on the codes found.
+Bench `lane`: at each corner it measures its blocks and die 1's, runs the link model of die 1,
+trains the RTL around it in Icarus and runs the transistor lane, every transistor with its draw,
+on the codes found. The sign-off run's figures are in docs/results.md: rows `prbs_tt`, `prbs` and
+`prbs_bits` (bit errors, bits compared), `eye_height_ss`, `eye_height`, `eye_width_ss` and
+`eye_width` (the eye at the slicer input), `latency_ss` and `latency` (pad to streams),
+`energy_tt`, `pd_eye_error` (die 1's model against the transistors), `pi_step_die` and
+`pi_inl_die` (die 1's interpolators as drawn) and `timing_margin_noise`; beside them the figures
+the bench prints: `lane.code_boost` (the model's pick for die 1, both stages), `lane.code_tde`,
+`lane.code_tdo`, `lane.code_tee` and `lane.code_teo` (the slicers' trims from the logic's
+calibration), `lane.code_tfe` with `lane.frontend_trimmed_mv` (the front end's trim code and its
+offset there), `lane.code_pi` (the logic's CDR at 0 ppm on the behavioural lane of die 1),
+`lane.model_eye_height_mv` (die 1's model, worst case at the CDR's instant),
+`lane.train_cdr_retried`, `lane.lane_op_zero_trims`, and `lane.lane_cpu_s_per_ui` (the
+transistor run's CPU seconds a simulated UI). The bench's log in the run folder
+(`spec/lane/CORNER/command.log`) also gives the training's length in 2 ns words (`train_words`),
+the model's eye width for die 1 (`model_eye_width_ui`) and the energy at every corner
+(`energy_pj_per_bit`; only tt has a row).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| boost code (model's pick for die 1, both stages) | 2 | 1 | 1 |
-| trim codes de, do, ee, eo (logic's calibration) | 29, 30, 21, 42 | 29, 30, 21, 41 | 29, 29, 22, 42 |
-| front-end trim code (logic's calibration) / the front end's offset there (mV) | 47 / -1.8 | 45 / -0.5 | 45 / -2.8 |
-| interpolator code (logic's CDR at 0 ppm, behavioural lane of die 1) | 51 | 13 | 58 |
-| training, words of 2 ns to done | 2828 | 2813 | 2690 |
-| bit errors / bits compared | 0 / 300 | 0 / 299 | 0 / 300 |
-| eye height at the slicer input (mVppd) | 259.0 | 220.6 | 188.4 |
-| eye width (UI) | 0.880 | 0.872 | 0.808 |
-| latency, pad to streams (UI) | 15.65 | 16.47 | 15.31 |
-| energy (pJ/bit) | 0.082 | 0.068 | 0.104 |
-| model eye of die 1 (worst case at the CDR's instant, mV) / width (UI) | 247.1 / 0.896 | 189.8 / 0.852 | 186.8 / 0.800 |
-| `pd_eye_error_pct` | 4.6 | 14.0 | 0.8 |
-| the transistor run's CPU time (s) / a simulated UI (s), beside the other benches | 1337 / 3.43 | 1399 / 3.59 | 1485 / 3.81 |
-
-Die 1's model differs from bench `model`'s (matched devices) through its interpolators as drawn:
-at ff its model picks boost code 1 where the matched model picks 2, and its eye (186.8 mV) lies
-39 mV below the matched model's; the transistor lane agrees with die 1's model within 0.8 %.
-Before the front end's trim and the dies (commit `106a9d9`, matched devices; docs/wire_sweep.md)
-the eyes were 259.1 / 241.7 / 244.4 mV and 0.872 / 0.880 / 0.920 UI.
+Die 1's model differs from bench `model`'s (matched devices) through its interpolators as drawn
+and its offsets, so its boost code and eye need not be the matched model's: compare
+`lane.code_boost` and `lane.model_eye_height_mv` with `model.boost_code` and row
+`model_eye_height` in docs/results.md.
 
 ### Channel (schematic, bench `channel`)
 
-Loss at 8 GHz 15.15 dB; pulse from the transient against the FFT of S21: 0.062 % of the peak;
-delay at the pulse peak 509.8 ps (`signoff sim signoff/kascaderx.toml channel --corner tt`, and
-the same to the printed digits at ss and ff standalone). The S-parameter work is scikit-rf's: four
+The sign-off run's figures: docs/results.md, rows `channel_loss` (loss at 8 GHz, at least 15 dB)
+and `channel_pulse_check` (the transient's pulse against the FFT of S21, at most 5 % of the
+peak). The bench's log also gives the delay at the pulse peak (`delay_ps`) and the peak itself
+(`pulse_peak_mv`); the channel is off chip, so it has no corner. The S-parameter work is
+scikit-rf's: four
 ac runs (each port driven in turn through 50 Ohm, the others terminated) make the single-ended
 4-port as an `skrf.Network`, `se2gmm` turns it into mixed mode, and the loss is read from its
 S21dd; the pulse prediction stays the specification's (the FFT of S21dd applied to the
@@ -141,25 +147,26 @@ a Touchstone file, `channel.s4p` in its run folder under `build/` (not committed
 
 Front end (termination, level shifter with its offset trim, both stages at the same code), four
 slicers and the slicer net's wire as load, driven from 50 Ohm a side through the 150 fF pads:
-8 GHz over DC. Bench `ctle` standalone (`benches/ctle.py --corner C`, KASCADERX_JOBS=1) on commit
-`a01a4e6`'s circuits (the later commits change comments and other blocks only), 2026-12-20; the
-sign-off run's own figures are in the README.
+8 GHz over DC. The sign-off run's figures: docs/results.md, rows `ctle_peaking_ss` and
+`ctle_peaking` (`peaking_db` at code 3: at least 12 dB at ss, and at every corner as a stretch
+row), `frontend_offset_raw` (`frontend_offset_mv`: raw, zero-trim code 32, boost code 0, the
+largest of 20 dies; printed, stretch) and `frontend_offset_trimmed` (at the calibration rule's
+code, the largest of 20 dies: at most 10 mV); the bench's CPU minutes a corner are in the
+benchmark table there. The table below is a design run: bench `ctle` standalone
+(`benches/ctle.py --corner C`, KASCADERX_JOBS=1) on commit `a01a4e6`'s circuits, 2026-12-20.
 
-| figure | tt | ss | ff | limit |
+| figure (design run, commit `a01a4e6`) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| `peaking_db` (code 3) | 19.0 dB | 18.1 dB | 17.3 dB | at least 12 at ss (`ctle_peaking_ss`: met); every corner (stretch): met |
 | peaking at codes 0, 1, 2 | 8.9, 10.8, 14.1 dB | 9.3, 11.0, 13.9 dB | 7.1, 8.9, 12.2 dB | |
 | output common mode, no mismatch | 0.501 V | 0.476 V | 0.519 V | 0.45 to 0.55 V (design) |
-| `frontend_offset_mv` (raw, zero-trim code 32, boost code 0, largest of 20 dies) / sigma | 59.3 / 31.1 mV | 43.0 / 23.5 mV | 75.9 / 37.0 mV | printed (`frontend_offset_raw`, stretch) |
-| `frontend_offset_trimmed_mv` (at the calibration rule's code, largest of 20 dies) | 4.4 mV | 4.1 mV | 6.1 mV | at most 10 (`frontend_offset_trimmed`): met |
+| raw offset (zero-trim code 32, boost code 0, 20 dies): largest / sigma | 59.3 / 31.1 mV | 43.0 / 23.5 mV | 75.9 / 37.0 mV | |
 | dies whose front-end calibration timed out | 0 | 0 | 0 | |
-| trim step / smaller reach, no mismatch, boost code 0 | 4.53 / 133.4 mV | 3.38 / 100.2 mV | 5.67 / 165.1 mV | reach at least 1.33 x the largest raw offset (design): 2.2 to 2.3 x |
+| trim step / smaller reach, no mismatch, boost code 0 | 4.53 / 133.4 mV | 3.38 / 100.2 mV | 5.67 / 165.1 mV | reach at least 1.33 x the largest raw offset (design): 2.2 to 2.3 x in this run |
 | the same at boost codes 1, 2, 3 | 3.75 / 111.7, 2.67 / 80.6, 1.63 / 49.6 mV | 2.86 / 85.4, 2.12 / 63.9, 1.36 / 41.4 mV | 4.64 / 137.4, 3.23 / 97.4, 1.92 / 58.4 mV | |
-| the bench's CPU time | 132 s | 132 s | 135 s | |
 
-**The front end's offset.** Before this design step the raw offset was 178.7 / 128.5 / 196.1 mV
-(sigma 90 / 64 / 106 mV), as large as half the eye, and nothing calibrated it. Two changes
-(docs/notes/frontend-offset.md): the split tails and their mirror diodes in the level shifter and
+**The front end's offset.** Before this design step the raw offset was as large as half the eye,
+and nothing calibrated it (docs/notes/frontend-offset.md: what was found, and the fix). Two
+changes: the split tails and their mirror diodes in the level shifter and
 both equaliser stages at l = 80 nm with twice the fins (a quarter of the threshold variance), and
 bias_gen's front-end mirrors the same (a die whose mirror draws raised every front-end current by
 28 % doubled the trim's step); then an offset trim, `cells/fe_trim.sp`: a 6-bit current DAC
@@ -177,76 +184,78 @@ at the slicer input), and leaving 5 mV would need about 9000 fins and some 100 f
 (cells/fe_trim.sp, benches/design/frontend_padswitch.sp). The logic's sequencer raises `tx_idle`
 for the step (section 5); telling the far end is the link layer's, outside this IP.
 
-**Peaking and the technique.** The negative-capacitance figures (`benches/negcap.py`: 19.00 dB with
-the pairs and 15.88 dB without at tt, 18.38 / 14.69 dB at ss, before the offset work) were not run
-again on these cells. Full-swing pulse through the channel (kascaderx/pulse.py, tt, code 1 / 2):
+**Peaking and the technique.** The negative-capacitance figures (design runs of
+`benches/negcap.py`: 19.00 dB with the pairs and 15.88 dB without at tt, 18.38 / 14.69 dB at ss,
+before the offset work) were not run again on these cells. Full-swing pulse through the channel
+(design runs of kascaderx/pulse.py, tt, code 1 / 2, recorded with commit `5a0391e`):
 peak-distortion eye 272.6 / 250.2 mV against 269.3 / 247.3 mV before the offset work.
 
 ### Slicer (schematic, bench `slicer`, 20 dies a corner)
 
-Bench `slicer` standalone (`benches/slicer.py C FOLDER`, KASCADERX_JOBS=2) on commit `61180c2`'s
-circuits, 2026-12-20. Sample k of the mismatch run is die k's data slicer `de` (k = 1 .. 20; the
-draw table kascaderx/mismatch.py, section 9).
+Sample k of the mismatch run is die k's data slicer `de` (k = 1 .. 20; the draw table
+kascaderx/mismatch.py, section 9). The sign-off run's figures: docs/results.md, rows
+`slicer_offset_raw` (`offset_raw_mv`, the largest of 20 dies; printed, stretch),
+`slicer_offset_trimmed` (at most 10 mV), `slicer_trim_step` (at most 1.5 mV) and
+`slicer_trim_range` (at least 45 mV; out of reach, section 8); the bench's CPU minutes a corner
+are in the benchmark table there. A design run, bench `slicer` standalone
+(`benches/slicer.py C FOLDER`, KASCADERX_JOBS=2) on commit `61180c2`'s circuits, 2026-12-20, also
+gave:
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| `offset_raw_mv` (largest) / sigma | 26.66 / 13.77 mV | 27.22 / 14.43 mV | 25.84 / 13.28 mV | printed (stretch) |
-| `offset_trimmed_mv` | 4.59 mV | 3.78 mV | 5.34 mV | at most 10 (`slicer_offset_trimmed`): met |
-| dies whose calibration timed out | 0 | 0 | 0 | |
-| `trim_step_mv` | 1.401 mV | 1.465 mV | 1.485 mV | at most 1.5 (`slicer_trim_step`): met |
-| `trim_range_mv` | 41.96 mV | 43.73 mV | 44.37 mV | at least 45 (`slicer_trim_range`): **not met, out of reach** |
-| the bench's CPU time | 708 s | 777 s | 905 s | |
+| figure (design run, commit `61180c2`) | tt | ss | ff |
+|---|---|---|---|
+| sigma of the raw offset over the 20 dies | 13.77 mV | 14.43 mV | 13.28 mV |
+| dies whose calibration timed out | 0 | 0 | 0 |
 
 The 64-code sweep without mismatch finds each offset to 0.01 mV (the mismatch run to 0.1 mV), so
 a step carries no search resolution. The trim's unit current is a replica of the input device
 (gate at vdd) less a fixed share of the exact reference (bias_gen's slicer branch); within a sweep
 the steps bow about 4 % from the centre to the ends. The step and range rows together need every
 step within 1.452 to 1.5 mV at every corner (3 %): after three recorded attempts the range row
-stands as out of reach (docs/notes/slicer-trim-range-attempt-1.md to -3.md); the range moved by -0.27 to +0.11 mV
-with the front end's new common mode (0.5027 to 0.5013 V at tt). The largest trimmed offset is
-die 1's data slicer (-4.59 mV at tt, raw +3.97 mV): under its draws the trim's major carry, code
-32 to 31, is an 8.56 mV step (1.40 mV matched), docs/notes/slicer-trim-carry-mismatch.md.
+stands as out of reach (docs/notes/slicer-trim-range-attempt-1.md to -3.md). In the design run
+above the largest trimmed offset was die 1's data slicer's, -4.59 mV at tt from a raw +3.97 mV:
+under its draws the trim's major carry, code 32 to 31, is an 8.56 mV step (1.40 mV matched),
+docs/notes/slicer-trim-carry-mismatch.md.
 
 ### Interpolators (schematic, bench `pi`, 64 codes, each settled, lane load)
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| `step_ps` | 3.26 ps | 2.72 ps | 4.29 ps | at most 3 at ss (`pi_step_ss`): met; every corner (stretch): not met at tt and ff |
-| `inl_ps` | 2.99 ps | 2.42 ps | 4.50 ps | at most 6 at ss (`pi_inl_ss`): met; every corner (stretch): met |
-| edge slice's spacing from the data slice | 30.69 to 30.76 ps | 30.53 to 30.64 ps | 30.76 to 30.82 ps | 31.25 ps wanted |
-| worst code-change excursion / settling | 8.41 ps / 0.40 ns | 7.13 ps / 0.58 ns | 10.65 ps / 0.39 ns | |
-| light run (model's input): step / INL | 3.27 / 2.97 ps | 2.68 / 2.46 ps | 4.24 / 4.54 ps | |
+The sign-off run's step and INL: docs/results.md, rows `pi_step_ss` (at most 3 ps at ss),
+`pi_inl_ss` (at most 6 ps at ss), and `pi_step` and `pi_inl` (the same limits at every corner,
+stretch); the bench's CPU minutes a corner are in the benchmark table there. The bench's log
+(`spec/pi/CORNER/command.log`) also gives each code's data and edge phases, the edge slice's
+spacing from the data slice (`edge_spacing_min_ps`, `edge_spacing_max_ps`; 31.25 ps wanted) and
+the worst code-change excursion and its settling time (`code_change_peak_ps`,
+`code_change_settle_ns`).
 
-Figures from the sign-off run (`.ci/run` on a clean clone of this tree's circuits, bench `pi`).
 The light run (`kascaderx/pi_meas.py` `light`, codes 0 to 15 on the four clock nets, the rest by
-the slices' quadrant symmetry, no slicer or demultiplexer on the clock nets) agrees with the full
-bench within 0.05 ps in step and in INL at every corner; its phases are 1.55 to 1.75 ps earlier
-at ss in a design run (the loads it leaves out). The restoring stage settles a code change in
-0.39 to 0.58 ns, less than the
-4 ns between two of the CDR's updates; its excursion is carried in the model's timing budget.
+the slices' quadrant symmetry, no slicer or demultiplexer on the clock nets) is what the link
+model takes; bench `model` prints its step and INL (`pi_step_ps`, `pi_inl_ps`, section 4). It
+leaves out the clock nets' loads, so its phases are not the full bench's. The restoring stage
+must settle a code change within the 4 ns between two of the CDR's updates
+(`code_change_settle_ns`); its excursion is carried in the model's timing budget.
 
 ### Logic (RTL in Icarus 13, cocotb 2.1; benches `logic` and `reset`, no corners)
 
-Bench `logic` in sign-off run R4 (commit `5159acb`, 2026-12-20), the RTL's loops closed around
-the behavioural lane on the tt pulse, each case with its own front-end offset (a linear table of
-6 mV a code, reach -192 to +186 mV from code 32):
+Bench `logic` closes the RTL's loops around the behavioural lane on the tt pulse, each case with
+its own front-end offset (a linear table of 6 mV a code, reach -192 to +186 mV from code 32); a
+case fails unless training ends as the table says:
 
-| case | front end at code 32 | result | front-end code / residual |
-|---|---|---|---|
-| 0 ppm | +40 mV | done | 39 / -2.0 mV |
-| +300 ppm | -75 mV | done | 19 / +3.0 mV |
-| -300 ppm | +117 mV | done | 52 / -3.0 mV |
-| slicer `ee` beyond its trim | -20 mV | failed at `cal`, slicer `ee` named; the front-end step never ran | 32 / - |
-| front end near its reach | +183 mV | done | 63 / -3.0 mV |
-| front end beyond its reach | -200 mV | failed at `fecal`, the front end's time-out flag set, no slicer named | 0 / - |
-| CDR hang-up: code 0 at 0.02 UI from the data's edge and a 6.5 ps backward step from code 63 to 0 | +25 mV | done after one retry (PRBS step failed at word 435, kick from code 0 to 16, CDR step entered twice); no retry in the six other cases | 37 / -5.0 mV |
-
-| figure | value | limit |
+| case | front end at code 32 | training must end |
 |---|---|---|
-| `logic.failures` / `logic.cases` | 0 / 7 | 0 failures, at least 4 cases: met |
-| `reset.unknown_outputs` | 0 of 90 output bits, over 29,999 clock edges | 0: met |
-| lock indicator after the CDR step, 0 / +300 / -300 ppm (behavioural lane, tt pulse) | 1.03 / 1.54 / 1.54 us | sequencer's time-out 4.1 us |
-| words compared after training, each ppm case | 1,024, no wrong bit | |
+| 0 ppm | +40 mV | done |
+| +300 ppm | -75 mV | done |
+| -300 ppm | +117 mV | done |
+| slicer `ee` beyond its trim | -20 mV | failed at `cal`, slicer `ee` named; the front-end step never runs |
+| front end near its reach | +183 mV | done |
+| front end beyond its reach | -200 mV | failed at `fecal`, the front end's time-out flag set, no slicer named |
+| CDR hang-up: code 0 at 0.02 UI from the data's edge and a 6.5 ps backward step from code 63 to 0 | +25 mV | done after exactly one retry (the PRBS step fails, one kick of 16 codes, the CDR step entered twice); the six other cases must train with no retry |
+
+The sign-off run's figures: docs/results.md, rows `logic_failures` and `logic_cases` (0 failures,
+at least 4 cases) and `reset_unknowns` (every output bit of rx_logic sampled at every clock edge
+after reset is released: none may be x or z). The benches' logs give the rest: `logic`'s words
+compared after training (`words_checked`; 1,024 in each ppm case, each equal to the data sent)
+and the lock indicator's time after the CDR step at 0, +300 and -300 ppm (`cdr_lock_us_0`,
+`cdr_lock_us_p300`, `cdr_lock_us_m300`, against the sequencer's time-out of 2048 words, 4.1 us);
+`reset`'s output bits and clock edges checked (`output_bits`, `edges_checked`).
 
 Each case checks that the front end's code is exactly the code the calibration rule finds on the
 behavioural lane's own decisions, and that the residual is within one step. New in the logic:
@@ -262,9 +271,10 @@ All sixteen streams in order, 64 bits, the real divider chain and clock buffers,
 ff (`benches/design/dig_demux.py CORNER 40 div`, with the two demultiplexer cells
 `demux_1to4` and `demux_1to4_late`): 0 errors on data and edges at each corner.
 
-The same runs (2026-12-19, run folders `build/design/dig_demux/CORNER_40d`, each stream loaded by
-1 fF) give the timing at the boundary to the synthesised logic, which the logic's constraints
-(`flow/rx_logic.sdc`) take, rounded outward, from the ff and ss columns:
+The same runs (2026-12-19, recorded with commit `6478f18`; run folders
+`build/design/dig_demux/CORNER_40d`, each stream loaded by 1 fF) give the timing at the boundary
+to the synthesised logic, which the logic's constraints (`flow/rx_logic.sdc`) take, rounded
+outward, from the ff and ss columns:
 
 | figure, ps (schematic, 7 ns of each run) | tt | ss | ff |
 |---|---|---|---|
@@ -282,65 +292,63 @@ ck500m edges a run.
 
 ## 4. Link model and budget
 
-From bench `model` in the sign-off run R5 (`.ci/run` on a clean clone of commit `495d4ba`,
-2026-12-20; README): each corner measured its blocks (pulse and step responses at every boost
+Bench `model`: at each corner it measures its blocks (pulse and step responses at every boost
 code, the channel alone over 512 UI, the slicer's light run, the front end's offset and trim over
-20 dies, the interpolator's light run; matched devices but for the 20-die runs) and ran the link
-model on them (model figures from schematic inputs).
+20 dies, the interpolator's light run; matched devices but for the 20-die runs) and runs the link
+model on them (model figures from schematic inputs). The sign-off run's figures are in
+docs/results.md: rows `model_eye_height`, `model_eye_height_ss` and `model_eye_width` (the worst
+case at the picked boost code and the CDR's sampling instant), `eye_net_noise`, `device_noise`,
+`timing_margin` (an estimate at 1e-12) and `cdr_lock` (an estimate, the longer of the two lock
+times); beside them the printed figures `model.boost_code` (the code picked),
+`model.budget_frontend_offset_mv` (the voltage budget's front-end term: the front end's trimmed
+offset, the worst of 20 dies), `model.eye_net_mv` (the eye net of the voltage budget, both
+sides), `model.noise_mv_rms`, `model.noise_frontend_mv_rms` and `model.noise_slicer_mv_rms`
+(device noise at the slicer input, section 10), `model.bathtub_opening_1e12_ui` (the bathtub's
+opening at an estimated 1e-12) and `model.cdr_lock_us_p300`, `model.cdr_lock_us_m300` (the lock
+at +300 and -300 ppm; a run that does not lock within its 15 us prints a lower bound). The other
+terms are in the bench's log (`spec/model/CORNER/command.log`): the worst-case eye, its best
+instant, its width and its net eye at each boost code (`eye_codeN_mv`, `eye_best_codeN_mv`,
+`eye_width_codeN_ui`, `eye_net_codeN_mv`), the residual slicer offset (one trim step) and the
+sensitivity (`budget_residual_offset_mv`, `budget_sensitivity_mv`), the interpolator's light-run
+step and INL (`pi_step_ps`, `pi_inl_ps`), the CDR's peak dither (`cdr_dither_peak_ps`), the
+single bit's compression against the settled swing (`compression_pct`), the settled swing at the
+slicer input (`swing_mv`) and the cursors beyond PRBS7's 7-bit reach (`beyond_prbs7_mv`). The
+random jitter is assumed, 0.3 ps rms at every corner (`rj_ps`).
 
-| term | tt | ss | ff |
-|---|---|---|---|
-| worst-case eye at codes 0, 1, 2, 3 at the CDR's instant (mV) | 245, 268, 246, 148 | 207, 235, 204, 131 | 188, 200, 226, 149 |
-| boost code picked | 1 | 1 | 2 |
-| `eye_height_mv` at the picked code (mV) / at its best instant | 268.1 / 270.1 | 234.7 / 234.8 | 226.0 / 232.8 |
-| `eye_width_ui` | 0.884 | 0.852 | 0.912 |
-| voltage: residual slicer offset (one trim step) / sensitivity (mV) | 1.41 / 0.024 | 1.47 / 0.026 | 1.47 / 0.021 |
-| voltage: front end's trimmed offset, worst of 20 dies (mV) | 4.45 | 4.08 | 6.11 |
-| eye net of the voltage budget, both sides (mV) | 256.3 | 223.6 | 210.8 |
-| device noise at the slicer input, front end and slicer in power (mV rms; section 10) | 11.97 | 10.18 | 12.37 |
-| eye net of the budget with noise, less 2 x 7.03 sigma (mV) | 88.1 | 80.4 | 36.9 |
-| timing: interpolator step / INL (light run, ps) | 3.27 / 2.97 | 2.68 / 2.46 | 4.24 / 4.54 |
-| timing: random jitter (ps rms, assumed) | 0.3 | 0.3 | 0.3 |
-| timing: CDR peak dither (ps) | 1.79 | 1.61 | 1.12 |
-| bathtub opening at an estimated 1e-12 (UI) | 0.82 | 0.78 | 0.84 |
-| `timing_margin_ui` (estimate) | 0.487 | 0.460 | 0.449 |
-| `cdr_lock_us` at +300 / -300 ppm (estimate) | 0.85 / 0.74 | 0.93 / 1.13 | 2.23 / not in 15 us (13 printed) |
-| compression of the single bit against the settled swing (%) | 4.9 | 4.1 | 4.1 |
-| settled swing at the slicer input (mV) | 392 | 330 | 300 |
-| cursors beyond PRBS7's 7-bit reach (mV) | 7.5 | 9.8 | 9.5 |
-
-The voltage budget's front-end term is now the calibrated front end's: the largest trimmed offset
-of bench ctle's 20 dies (before the trim it was the raw offset, 178.7 / 128.5 / 196.1 mV, and the
-eye net of the budget was -88 / -15 / -168 mV). The model of the lane's die (bench `lane`) takes
-die 1's interpolator tables as drawn and its slicers' and front end's offsets (section 9); bench
-`model` itself models the matched design. Past the measured span the responses are the front
-end's own small-signal transfer applied to the channel's measured run, with no fitted gain
-(section 10; docs/notes/model-any-channel.md).
+The voltage budget's front-end term is the calibrated front end's: the largest trimmed offset of
+bench ctle's 20 dies (before the trim it was the raw offset, and the budget's net eye was
+negative at every corner: docs/notes/frontend-offset.md, docs/notes/model-link.md). The model of
+the lane's die (bench `lane`) takes die 1's interpolator tables as drawn and its slicers' and
+front end's offsets (section 9); bench `model` itself models the matched design. Past the
+measured span the responses are the front end's own small-signal transfer applied to the
+channel's measured run, with no fitted gain (section 10; docs/notes/model-any-channel.md).
 
 The timing margin takes off the CDR's peak dither, the interpolator's INL and step, and twice
-its worst code-change excursion from its light run (codes 0 to 15), as if every sample saw it:
-the stretch row (at least 0.25 UI) is met at every corner. The model's CDR misses the 4 us of its
-stretch row at ff (section 10). The margin is an estimate: peak distortion plus 0.3 ps rms
-Gaussian random jitter (Q = 7.03 at 1e-12), the CDR's dither from its own behavioural run; the
-device noise enters the voltage budget as its own figures (`noise_mv_rms`, `eye_net_noise_mv`,
-section 10) and the bathtub plot's second curve, not the rows' eye; no supply noise or crosstalk.
+its worst code-change excursion from its light run (codes 0 to 15), as if every sample saw it;
+it is judged by the stretch row `timing_margin` (at least 0.25 UI), and the CDR's lock by the
+stretch row `cdr_lock` (at most 4 us; at ff see section 10). The margin is an estimate: peak
+distortion plus 0.3 ps rms Gaussian random jitter (Q = 7.03 at 1e-12), the CDR's dither from its
+own behavioural run; the device noise enters the voltage budget as its own figures
+(`noise_mv_rms`, `eye_net_noise_mv`, section 10) and the bathtub plot's second curve, not the
+rows' eye; no supply noise or crosstalk.
 
 How the model carries what superposition misses: the worst case is searched over every bit
 pattern with the full-swing rising and falling step responses (each edge's own response), so the
 front end's compression at full swing and the difference between rising and falling edges come
 from the circuit (docs/notes/model-edge-worst-case.md). Past the measured 32 UI the responses
 follow the front end's linear response to the channel's own measured run (512 UI), not an
-extrapolation or a fitted gain; the 100 nF
-coupling's slow return (about 10 us) is left out of the sum as baseline wander and stated
-(docs/notes/model-pd-eye-agreement.md). With the shelf the worst case and the transistor eye
-agree within 5.0 / 1.5 / 7.0 % (section 3), partly by two errors of opposite sign: the patterns
-PRBS7 lacks (now 8 to 16 mV of cursors) against superposition's optimism at the larger swing of
-code 1 (the model's PRBS7 eye over the lane's bits lies 10 % above the transistors' at tt).
+extrapolation or a fitted gain; the 100 nF coupling's slow return (about 10 us) is left out of
+the sum as baseline wander and stated (docs/notes/model-pd-eye-agreement.md). Row
+`pd_eye_error` holds the worst case and the transistor eye within 20 % of each other (the
+wire-load sweep's design run on commit `106a9d9`, section 6, gave 5.0 / 1.5 / 7.0 % at
+wsens = 1), partly by two errors of opposite sign: the patterns PRBS7 lacks (the cursors beyond
+its seven-bit reach, `beyond_prbs7_mv`) against superposition's optimism at the larger swing of
+code 1 (the design runs of docs/notes/model-pd-eye-agreement.md, its third attempt).
 
-Plots (drawn by the runs above with `--plots`): `docs/plots/bathtub_<corner>.png` and
-`docs/plots/training_<corner>.png` (calibration, with illustrative raw offsets, and the CDR's
-phase against time at +300 ppm, from the model's behavioural run with that corner's measured
-interpolator table).
+Plots (drawn by bench `model` with `--plots`; which run drew the committed ones: section 10,
+device noise): `docs/plots/bathtub_<corner>.png` and `docs/plots/training_<corner>.png`
+(calibration, with illustrative raw offsets, and the CDR's phase against time at +300 ppm, from
+the model's behavioural run with that corner's measured interpolator table).
 
 ## 5. Codes: how the lane trains
 
@@ -355,7 +363,8 @@ decision differs from the previous code's is the result. A code that would leave
 steps, is a time-out, and the sequencer names the slicer. A higher code moves the input-referred
 offset up. The calibration cancels each slicer's own offset (input pair, latch, trim sources),
 to within one step; it does not see the front end's offset, which lies before the short: only
-about 6 % of the front end's output offset reaches the shorted inputs (`cal_residual_pct`).
+about 6 % of the front end's output offset reaches the shorted inputs (`cal_residual_pct`:
+5.98 % at tt in the design runs of docs/notes/slicer-cal-switch.md).
 
 **The front end's calibration** (rtl/fe_cal.sv, after the slicers'; bench `ctle` and the model
 use the same rule). With `cal` low and `tx_idle` high (the far-end transmitter idle, so that the
@@ -392,7 +401,8 @@ output offset at each of the 64 trim codes (at the picked boost code), the trans
 where every transistor carries die 1's draw. The behavioural lane takes each slicer's trim as
 even steps of the matched step: on die 1's data slicer, whose major-carry step is 8.56 mV under
 its draws, the logic's code is 29 where the transistors' own rule would stop at 31 (-6.9 mV of
-residual against about -4.6, design runs; docs/notes/slicer-trim-carry-mismatch.md).
+residual against about -4.6; design runs on commit `61180c2`'s circuits,
+docs/notes/slicer-trim-carry-mismatch.md).
 
 ## 6. Wire loads and the wire-load sweep
 
@@ -451,29 +461,24 @@ placement, clock tree, routing and the flow's final extraction (the platform's O
 with `CORNERS = slow fast` from the kit's SS and FF Liberty lists, so that repair sees both
 corners (setup at slow, hold at fast, 20 ps hold margin and 10 ps setup margin as repair targets).
 Then `flow/readback.tcl` reads the routed database and its extracted parasitics into one OpenROAD
-timer session with both corners and the committed SDC, and prints the figures below. Figures from
-sign-off run R4 (`.ci/run` on a clean clone of commit `5159acb`, 2026-12-20: the logic with the
-front end's calibration and the sequencer's CDR retry; 1274 s wall at four threads beside the
-other benches; endpoints and cell counts read from the run's read-back log and the flow's final
-report). Earlier runs (commit `6478f18` and the release run on `4682904`, before the front end's
-calibration) gave 4,051 cells and 511 registers; the same flow on three threads had given the
-same layout by KLayout's comparison. Slow is the kit's SS library (0.63 V, 100 C),
-fast its FF library (0.77 V, 25 C): both beyond the specification's supply range at the
-corners' temperatures, so the logic is timed over a wider spread than the lane's circuits.
+timer session with both corners and the committed SDC, and prints the figures below. Slow is the
+kit's SS library (0.63 V, 100 C), fast its FF library (0.77 V, 25 C): both beyond the
+specification's supply range at the corners' temperatures, so the logic is timed over a wider
+spread than the lane's circuits.
 
-| figure (bench `flow`) | value | limit / row |
-|---|---|---|
-| `route_violations`, detailed router after its last iteration | 0 | 0: `flow_route_violations` met |
-| `setup_slack_ss_ns`, worst, slow, routed and extracted, 5 % derate | 0.1208 (endpoint `u_deser.hold_d[5]`) | at least 0: met |
-| `hold_slack_ss_ns` | 0.0495 (`u_deser.ds2[2]`) | at least 0: met |
-| `setup_slack_ff_ns` | 0.1794 (`u_deser.hold_e[25]`) | at least 0: met |
-| `hold_slack_ff_ns` | 0.0195 (`u_deser.ds1[2]`) | at least 0: met |
-| `derate_pct`, measured on the timer: late and early arrival ratios, less one | 5 | at least 5: met |
-| `stream_clock_period_ns` (ck2g) / `word_clock_period_ns` (ck500m), as the timer holds them | 0.5 / 2.0 | at most 0.5 / 2.0: met |
-| instances / cells without fill and tap / registers | 11,096 / 4,428 / 546 | |
-| of the cells: inverters, multi-input gates, tie-high cells (they hold the registers' unused set inputs), timing-repair buffers, clock buffers and inverters | 786, 2,188, 548, 277, 83 | |
-| cell area (without fill) / core area / utilisation | 568 um2 / 1,262.5 um2 / 45 % | |
-| power, the power tool's default activity (no simulated activity applied), slow / fast | 3.11 / 5.29 mW | |
+The sign-off run's figures: docs/results.md, rows `flow_route_violations` (`route_violations`,
+the detailed router after its last iteration, checked against its log: at most 0),
+`flow_setup_slack_ss` and `flow_hold_slack_ss` (the worst setup and hold slack at slow, routed
+and extracted, 5 % derate: at least 0), `flow_setup_slack_ff` and `flow_hold_slack_ff` (the same
+at fast), `flow_derate` (`derate_pct`, the late and early arrival ratios measured on the timer,
+less one: at least 5) and `flow_stream_clock`, `flow_word_clock` (ck2g's and ck500m's periods as
+the timer holds them: at most 0.5 and 2.0 ns); the bench's CPU minutes are in the benchmark table
+there. The bench's log (`spec/flow/tt/command.log`) names the worst setup endpoint at slow and
+the worst hold endpoint at fast, and prints the layout's instances, cells without fill and tap
+(`cells`), registers, tie cells, cell and core area and utilisation (`design_area_um2`,
+`core_area_um2`, `utilisation_pct`) and the power at slow and fast, at the tool's default
+activity (`power_ss_mw`, `power_ff_mw`) and with a trained run's activity (`power_act_ss_mw`,
+`power_act_ff_mw`, section 10); the flow's final report gives the cells by kind.
 
 How the derate is read back: the timer's worst setup path from a ck2g register at the slow
 corner, and its worst hold path at the fast corner, are timed with the SDC's derates and again
@@ -491,7 +496,7 @@ The constraints (`flow/rx_logic.sdc`, ps and fF):
   in ck2g periods, from the 64 holding registers to ck500m (the timer then checks 1,000 ps of
   setup and 1,000 ps of hold separation, as rtl/rx_deser.sv sets them). Setup slack on these
   paths 877 ps at slow, hold slack 925 ps at fast (`report_checks` on the layout of a development
-  run, `build/flowdev/w2`, which gave the same figures).
+  run, `build/flowdev/w2`).
 - **Streams.** d_0..d_7 and e_0..e_7 launch on ck2g's falling edge with 26 to 66 ps of
   clock-to-output (section 3, demultiplexers), 6 to 16 ps edges; sampled on ck2g's rising edge.
 - **Register port, word and codes.** Counted from ck500m's arrival at a register of the domain
@@ -501,48 +506,55 @@ The constraints (`flow/rx_logic.sdc`, ps and fF):
   no hold check (rtl/rx_logic.sv releases each domain through two registers of that domain).
 
 Nothing is left untimed: the timer's `check_setup` prints no warning on the routed layout, and
-flow.py fails on any. The logic's power adds, at the power tool's default activity, 0.18 pJ/bit at
-the slow library and 0.30 pJ/bit at the fast one to the lane's 0.075 to 0.117 pJ/bit (an estimate:
-no simulated activity).
+flow.py fails on any. The logic's power and energy per bit, at the power tool's default activity
+and at a trained run's, are in section 10.
 
-The layout (`docs/plots/layout.png`, metals M1 to M6 of the same run's GDS, drawn by
-`flow/layout_png.py`): the power grid on M5 and M6, the signal routing on M2 to M4, pins on all
-four sides.
+The layout (`docs/plots/layout.png`, metals M1 to M6 of the flow's GDS, drawn by
+`flow/layout_png.py`; the picture was committed with `4682904`, before the front end's
+calibration and the synchronous resets, so its cell count is not today's): the power grid on M5
+and M6, the signal routing on M2 to M4, pins on all four sides.
 
 ![layout](plots/layout.png)
 
 ## 8. What is not met, and what is not calibrated
 
-- `slicer.trim_range_mv` (at least 45 mV): 41.96 / 43.73 / 44.37 mV with the step row met
-  (1.401 / 1.465 / 1.485 mV), the 20-die run (section 3). Out of reach after three recorded
-  attempts (a replica-biased unit; the offsets resolved to 0.01 mV and the unit re-centred, which
-  broke the step row at ff; the replica at vdd less a share of the exact reference, kept): the two
-  rows need every step within 3 % at every corner, and no reference here (vdd +-5 %, resistors
-  +-15 %, the exact 20 uA, MOS devices only) holds a step set by current over transconductance that
-  closely; a seventh trim bit would (docs/notes/slicer-trim-range-attempt-1.md to -3.md). signoff errors on the row
+Signoff's status of every row in the sign-off run is the last column of docs/results.md; what
+the design work leaves open, and why:
+
+- `slicer.trim_range_mv` (at least 45 mV; docs/results.md, row `slicer_trim_range`, beside the
+  step row `slicer_trim_step`). Out of reach after three recorded attempts (a replica-biased unit;
+  the offsets resolved to 0.01 mV and the unit re-centred, which broke the step row at ff; the
+  replica at vdd less a share of the exact reference, kept): the two rows need every step within
+  3 % at every corner, and no reference here (vdd +-5 %, resistors +-15 %, the exact 20 uA, MOS
+  devices only) holds a step set by current over transconductance that closely; a seventh trim
+  bit would (docs/notes/slicer-trim-range-attempt-1.md to -3.md). signoff errors on the row
   rather than standing it as out of reach: it reads the locked `out_of_reach` entries as record
   files, and they are sentences; `signoff/pending` holds it as a `tool:` row.
-- Stretch rows: the model's CDR does not lock at ff at -300 ppm within its 15 us run (13 us
-  printed, a lower bound; 2.23 us at +300 ppm; 0.85 and 1.13 us at tt and ss; R5) against 4 us:
-  the sampling phase follows the interpolator's INL, and three attempts at the interpolator's
-  coupling were reverted (section 10, docs/notes/cdr-lock-ff.md); the interpolator's step is 3.26
-  ps at tt and 4.29 ps at ff (bench `pi`) against 3 ps. The timing margin (0.49 / 0.46 / 0.45 UI,
-  model estimate) meets its stretch row at every corner.
-- Not calibrated, and seen on die 1: the interpolators' mismatch (die 1's light run: step 8.1 /
-  10.3 / 5.7 ps and INL 9.2 / 8.9 / 8.8 ps at tt / ss / ff, against 3.3 / 2.7 / 4.2 and 3.0 / 2.5 /
-  4.5 ps matched; the CDR tracks through it, and a drawn slice settles a code change more slowly
-  at ss: 14 of 16 codes needed the retry window); each slicer trim's own step errors (die 1's data
-  slicer: an 8.6 mV major-carry step, which the behavioural lane's even steps do not carry, so the
-  logic's code lies two codes from the transistors' own rule's).
+- Stretch rows. The model's CDR at ff against 4 us (row `cdr_lock`; `model.cdr_lock_us_p300`,
+  `model.cdr_lock_us_m300`): the sampling phase follows the interpolator's INL, and three
+  attempts at the interpolator's coupling were reverted (section 10, docs/notes/cdr-lock-ff.md).
+  The interpolator's step against 3 ps at every corner (row `pi_step`, bench `pi`): the same
+  restoring stage sets it (at ff 4.24 ps in the light run of the design run on commit `60c3b8c`,
+  docs/notes/cdr-lock-ff.md). The timing margin, a model estimate, has its stretch
+  rows `timing_margin` and `timing_margin_noise`.
+- Not calibrated, and seen on die 1: the interpolators' mismatch (die 1's data slice as drawn:
+  rows `pi_step_die` and `pi_inl_die`, against the matched rows `pi_step` and `pi_inl`; the design
+  run of section 9 on commit `9d63e52` gave 8.07 ps of step and 9.17 ps of INL at tt against
+  3.3 / 3.0 ps matched); the CDR tracks through it, and a drawn slice settles a code change more
+  slowly than a matched one. Each slicer trim's own step errors (die 1's data slicer: an 8.6 mV
+  major-carry step, which the behavioural lane's even steps do not carry, so the logic's code
+  lies two codes from the transistors' own rule's; docs/notes/slicer-trim-carry-mismatch.md).
 - Dies beyond die 1: `make dies` ran once, on commit `5f674b8` (section 9, docs/dies.md): 22 of
   24 points met every limit; die 4 failed training at ss (the CDR's hang-up on the data edge, now
   retried by the sequencer) and die 3's run at ff stopped on the bench's operating point (now
   found again with the slicer trims at zero). Both fixes came after the run; the record has not
   been made again on them (the two points' design runs are in section 9).
-- Bench cost and CI's time: see the README's benchmark (each bench's CPU minutes a corner) and
-  sign-off sections. `pi` costs about 40 CPU minutes a corner against an aim of 15, which its
-  measurement (64 codes, each settled, the lane's clock load) does not allow
-  (docs/notes/pi-bench-cost.md); `.ci/run` misses its aim of 60 minutes and 300 CPU minutes.
+- Bench cost and CI's time: each bench's CPU minutes a corner and the whole run's wall and CPU
+  time are in docs/results.md (its first line and its benchmark table), against the aims of
+  15 CPU minutes a corner for bench `pi` and 60 minutes and 300 CPU minutes for `.ci/run`. Bench
+  `pi`'s measurement (64 codes, each settled, the lane's clock load) does not allow its aim:
+  docs/notes/pi-bench-cost.md says where its CPU goes (2772 CPU s at tt before the cuts, a
+  standalone run of commit `21c46bb`'s measurement code).
 
 ## 9. Mismatch: the draw table, die 1, and more dies
 
@@ -563,16 +575,20 @@ light run with the die's draws), builds the link model and the behavioural lane 
 the RTL around it, and runs the transistor lane with every transistor's draw (an `alter` a device)
 on the codes found, its transient starting from the matched lane's operating point on those codes
 (the drawn lane's own does not converge: docs/notes/lane-die-operating-point.md). The rows on
-`lane.*` judge die 1; the README's results give the sign-off run's figures.
+`lane.*` judge die 1; docs/results.md gives the sign-off run's figures (section 3 names them).
 
 Die 1's block runs at tt (schematic; bench `lane`'s own runs in a design run on commit `9d63e52`,
 2026-12-20): slicers de, do, ee, eo +3.97, +2.28, +14.16, -13.53 mV raw; front end +33.3 mV raw at
-boost code 2, -1.8 mV at the trained code 47; the interpolators as drawn (the light run, design
-run at tt): step 8.07 ps and INL 9.17 ps against 3.3 / 3.0 ps matched, the largest move that mismatch makes
-in any block here (which devices carry it was not analysed; the model's CDR trains on that table,
-and the bench `pi` rows, on matched devices, do not see it).
+boost code 2, -1.8 mV at the trained code 47; the interpolators as drawn (the light run with the
+die's draws): step 8.07 ps and INL 9.17 ps against 3.3 / 3.0 ps matched, the largest move that
+mismatch makes in any block here (which devices carry it was not analysed; the model's CDR trains
+on that table; the bench `pi` rows, on matched devices, do not see it, rows `pi_step_die` and
+`pi_inl_die` do). The sign-off run's die 1: docs/results.md, `lane.slicer_raw_de_mv` to
+`lane.slicer_raw_eo_mv`, `lane.frontend_raw_mv`, `lane.frontend_trimmed_mv` and the rows
+`pi_step_die`, `pi_inl_die`.
 
-**Yield, estimated** (model, from the block runs' sigmas: normal draws, the front end and the
+**Yield, estimated** (model, from the sigmas and reaches of section 3's design runs, bench `ctle`
+on commit `a01a4e6` and bench `slicer` on commit `61180c2`: normal draws, the front end and the
 four slicers independent, calibration alone; `dies.yield_estimate`): a die calibrates when its
 front end lies within the front-end trim's smaller reach at boost code 0 (133.4 / 100.2 /
 165.1 mV against a sigma of 31.1 / 23.5 / 37.0 mV: 4.3 to 4.5 sigma, 1 die in 50,000 to
@@ -591,11 +607,12 @@ bits a point, no bit error on any point that ran: a short run, no low error rate
 ff; eye width 0.808 to 0.928 UI; latency 15.15 to 16.50 UI; energy 0.068 to 0.121 pJ/b; the front
 end's raw offset -12.5 to +50.1 mV trimmed to within 3.7 mV; every slicer's raw offset within
 30.6 mV, inside its trim's reach; pd_eye_error up to 19.0 % (die 7 at ss: model 185.5 mV against
-229.2 mV), the closest any point came to a limit (20 %). Die 1 in the record equals the sign-off
-lane at tt and ss figure for figure; at ff the record's die 1 ended training one interpolator code
-later (59 against sign-off run R4's 58, the CDR's dither between two codes at the end of training)
-and its eye is 196.5 mV against R4's 188.4 mV; the block runs and the model agree to 0.1 mV, and
-what differs between the standalone script and signoff's run of it was not traced.
+229.2 mV), the closest any point came to a limit (20 %). Set beside the sign-off run of the
+time, the record's die 1 gave the same figures at tt and ss; at ff it ended training at
+interpolator code 59, one code from the sign-off run's (the CDR's dither between two codes at the
+end of training), with an eye of 196.5 mV that differed accordingly, while the block runs and the
+model agreed to 0.1 mV; what differs between the standalone script and signoff's run of it was
+not traced.
 
 Two points failed, each kept in the record with its reason, neither rerun on another seed:
 - **Die 4 at ss failed training** at the PRBS step: the CDR's hang-up. The die's interpolator
@@ -623,6 +640,7 @@ So the dies measured no calibration beyond its reach and no eye below its limit;
 failure was the sequencer's, which any die or corner whose code 0 lands on the data edge with a
 backward step at the wrap could meet, and it is mended. A new `make dies` on the mended commit
 has not run (about 2 hours on 8 cores; `signoff/pending`, `dies.record`).
+
 ## 10. Any channel, device noise, the CDR at ff, the logic's energy
 
 ### Channels
@@ -630,15 +648,16 @@ has not run (about 2 hours on 8 cores; `signoff/pending`, `dies.record`).
 Every run takes its channel as a file (`runenv.Run.channel`; the bench fixture under signoff,
 `--channel FILE` outside it; `make lane CHANNEL=FILE`). The channel's delay, from its own pulse
 run, sets the pulse runs' reference window and the lane's latency; delays of 2 to 10 UI are
-supported (`channel_check.DELAY_RANGE_UI`), others refused. Channel figures: bench `channel`'s
-checks run standalone at tt (schematic, ngspice ac and transient; the channel has no corner).
+supported (`channel_check.DELAY_RANGE_UI`), others refused. The test channels' figures: bench
+`channel`'s checks run standalone at tt (design runs; schematic, ngspice ac and transient; the
+channel has no corner); the bench fixture's are the sign-off run's.
 
 | channel | what it is | loss at 8 GHz (dB) | pulse against FFT of S21 (% of peak) | delay (ps) |
 |---|---|---|---|---|
-| bench fixture `benches/fixtures/channel.sp` | 100-section RLGC line, skin and dielectric loss, AC coupling, pads | 15.15 | 0.062 | 509.8 |
+| bench fixture `benches/fixtures/channel.sp` | 100-section RLGC line, skin and dielectric loss, AC coupling, pads | docs/results.md, row `channel_loss` | docs/results.md, row `channel_pulse_check` | `delay_ps` in bench `channel`'s log |
 | `tests/cases/channel_stub.sp` | 90-section route, a 40 Ohm via barrel and a 70 Ohm open stub behind 18 Ohm: reflections, S21 dips to -19.1 dB at 11.0 GHz (6.4 dB below the route alone) | 12.49 | 0.072 | 475.4 |
 | `tests/cases/channel_10db.sp` | 80-section line, the fixture's laminate with a lighter conductor | 10.00 | 0.077 | 408.1 |
-| `tests/cases/channel_bench.s4p` fitted (`kascaderx.touchstone`) | the channel bench's own 4-port of the fixture, fitted: 2 real poles and 40 complex pairs, delay 420 ps in two lossless lines at the transmitter end, made passive (largest singular value 0.99990) | 15.1501 (file 15.1501) | 0.030 against the file's own | 509.8 |
+| `tests/cases/channel_bench.s4p` fitted (`kascaderx.touchstone`) | the channel bench's own 4-port of the fixture, fitted: 2 real poles and 40 complex pairs, delay 420 ps in two lossless lines at the transmitter end, made passive (largest singular value 0.99990) | 15.1501 (file 15.1501) | 0.030 against the file's own | 509.8 (the file's own delay) |
 
 The two test channels are below the 15 dB of `channel_loss`: they are not sign-off channels, and
 the tests check that they are passive R, L, C four-ports whose loss, solved from the netlist as
@@ -657,21 +676,24 @@ slow return left out as baseline wander, nothing past the channel's 512 UI
 (docs/notes/model-any-channel.md).
 
 **The trained lane on each channel** (tt, die 1, trained around the model of the die; design runs,
-`python -m kascaderx.lane --corner tt --channel FILE`):
+`python -m kascaderx.lane --corner tt --channel FILE`, beside the sign-off run's lane on the
+fixture):
 
 | channel | run | boost | bits, errors (schematic) | transistor eye (mV / UI) | model eye, die 1 (mV) | pd_eye_error (%) |
 |---|---|---|---|---|---|---|
-| bench fixture | sign-off run R5 (section 3) | 2 | 300, 0 | 259.0 / 0.880 | 247.1 | 4.6 |
+| bench fixture | the sign-off run (docs/results.md; section 3 above) | `lane.code_boost` | rows `prbs_bits`, `prbs_tt` | rows `eye_height`, `eye_width` | `lane.model_eye_height_mv` | row `pd_eye_error` |
 | channel_stub | commit `8a49673` | 1 | 299, 0 | 359.4 / 0.880 | 303.1 | 15.7 |
 | channel_10db | commit `8a49673` | 0 | 298, 0 | 425.5 / 0.928 | 369.0 | 13.3 |
 | channel_bench.s4p, fitted (`make lane CHANNEL=tests/cases/channel_bench.s4p`) | commit `e2c9c0b` (the fitted tail gain) | 2 | 300, 0 | 259.2 / 0.880 | 247.7 | 4.4 |
 
-The fitted file's lane agrees with the fixture's own (codes 2 / 29 30 21 42 / 47 / 50 against R4's
-pi 51; latency 15.59 UI against 15.65; 0.082 pJ/b): the fit carries the channel as the lane sees
-it. Commit `8a49673` carried the steps' memory at the front end's small-signal pole; the final form
-(memory read from the transient) gives the same schematic runs a model eye about 1 mV higher
-(relinked without new simulation: pd_eye_error about 15.4 and 13.0 %). On both test channels the
-model lies below the transistors, as on the fixture: its worst case holds patterns the lane's 300
+The fitted file's lane (commit `e2c9c0b`) trained to codes 2 / 29 30 21 42 / 47 / 50 (boost /
+trims de do ee eo / front end / interpolator), with a latency of 15.59 UI and 0.082 pJ/b, to be
+set beside the fixture's lane in docs/results.md (`lane.code_boost` to `lane.code_pi`, rows
+`latency`, `energy_tt`): the fit carries the channel as the lane sees it, its loss and pulse
+matching the file's (table above). Commit `8a49673` carried the steps' memory at the front end's small-signal pole; the
+final form (memory read from the transient) gives the same schematic runs a model eye about 1 mV
+higher (relinked without new simulation: pd_eye_error about 15.4 and 13.0 %). On both test
+channels the model lies below the transistors: its worst case holds patterns the lane's 300
 PRBS7 bits do not, and a lower-loss channel leaves more of the eye to those patterns.
 
 ### Device noise in the voltage budget
@@ -695,39 +717,41 @@ sigma (each level moves by Q sigma at an estimated 1e-12).
 | front end, rms at codes 0 / 1 / 2 / 3 (mV) | 11.77 / 11.83 / 12.01 / 12.31 | 9.92 / 9.97 / 10.09 / 10.27 | 12.05 / 12.08 / 12.24 / 12.59 |
 | slicer: integration window (ps) / gain / node capacitance (fF) | 4.09 / 4.16 / 1.35 | 5.23 / 3.90 / 1.23 | 3.14 / 4.01 / 1.46 |
 | slicer, input-referred (mV rms): pair / reset / both | 1.66 / 0.59 / 1.76 | 1.92 / 0.74 / 2.05 | 1.63 / 0.57 / 1.73 |
-| `noise_mv_rms` at the picked code (boost 1 / 1 / 2) | 11.97 | 10.18 | 12.37 |
-| `eye_net_mv` / `eye_net_noise_mv` | 256.3 / 88.1 | 223.6 / 80.4 | 210.8 / 36.9 |
-| bathtub opening at 1e-12 without / with device noise (UI) | 0.82 / 0.51 | 0.78 / 0.45 | 0.84 / 0.30 |
 
-(The rows from `noise_mv_rms` down: sign-off run R5, bench `model`, with the linear tail; the
-parts above them: design runs of bench `model`, standalone, commits `958ac97` at tt and `5926a2b`
-at ss and ff, whose noise figures R5 repeats to 0.01 mV. The bathtub openings with noise are the
-plots' (`docs/plots/bathtub_<corner>.png`, drawn from R5's results at tt and ss and from a
-standalone run of commit `a08b5ce` at ff, whose figures R5 repeats).) The front end's noise is two thirds the level shifter's
+(Design runs of bench `model`, standalone, commits `958ac97` at tt and `5926a2b` at ss and ff.)
+The sign-off run's noise and net eyes: docs/results.md, `model.noise_mv_rms` (at the picked boost
+code, `model.boost_code`) with its parts `model.noise_frontend_mv_rms` and
+`model.noise_slicer_mv_rms`, rows `device_noise` and `eye_net_noise` (`eye_net_noise_mv`), and
+`model.eye_net_mv`, the net eye without noise. The bathtub plots (`docs/plots/bathtub_<corner>.png`)
+draw the opening at 1e-12 without and with device noise (without: `model.bathtub_opening_1e12_ui`);
+the committed ones were drawn from run R5's results at tt and ss (`model.main --from`) and from a
+standalone run of commit `a08b5ce` at ff. The front end's noise is two thirds the level shifter's
 (its split tails 28 %, its 2 kOhm loads 27 %, its degeneration 10 %), a fifth the first equaliser
 stage's and a tenth the trim DAC's (tt, code 1, a separate `.noise` with each device's share).
-Noise takes 143 to 174 mV of the net eye; at ff 36.9 mV are left, below the 60 mV
-that `model_eye_height` asks of the noiseless eye (no row judges the net eye with noise). Left
-out: supply and substrate noise, crosstalk, the clock's noise beyond the 0.3 ps rms random
-jitter, the interpolators' and bias network's noise, the logic's.
+What noise takes of the net eye is `model.eye_net_mv` less `eye_net_noise_mv`; row
+`eye_net_noise` asks only that some eye be left (at least 0 mV), where `model_eye_height` asks
+60 mV of the noiseless eye. Left out: supply and substrate noise, crosstalk, the clock's noise
+beyond the 0.3 ps rms random jitter, the interpolators' and bias network's noise, the logic's.
 
 ### The CDR at ff
 
-The model's CDR misses its 4 us stretch lock at ff (5.08 us at -300 ppm in R4) because the
-sampling phase follows the interpolator table's INL: averaged by code from 2 us on, its error runs
--0.073 to +0.087 UI, correlated 0.94 with the table's INL (ff light run: steps 0.40 to 4.24 ps
-within a quadrant, INL 4.54 ps), and with the loop's dither and the 0.3 ps jitter it passes
-0.125 UI where the INL is largest; over jitter seeds 1 to 4 the lock at -300 ppm ranges from 3.8
-us to not locked in 15 us, so one run's figure is largely where its last excursion fell. Neither
-loop gain fixes it (KP 32 to 128 and KI 1 to 4 tried: a larger KP grows the limit cycle; none
-locked robustly), and the 4-word latency is the logic's pipeline. The table's INL follows the
+The model's CDR misses its 4 us stretch lock at ff because the sampling phase follows the
+interpolator table's INL. Design run: bench `model` standalone at ff on commit `60c3b8c`
+(cdr_lock_us_m300 5.08 us), replayed by `benches/design/cdr_lock.py` (docs/notes/cdr-lock-ff.md;
+the sign-off run's lock: docs/results.md, row `cdr_lock`). Averaged by code from 2 us on, the
+phase error runs -0.073 to +0.087 UI, correlated 0.94 with the table's INL (that run's light
+interpolator run: steps 0.40 to 4.24 ps within a quadrant, INL 4.54 ps), and with the loop's
+dither and the 0.3 ps jitter it passes 0.125 UI where the INL is largest; over jitter seeds 1 to
+4 the lock at -300 ppm ranges from 3.8 us to not locked in 15 us, so one run's figure is largely
+where its last excursion fell. Neither loop gain fixes it (KP 32 to 128 and KI 1 to 4 tried: a
+larger KP grows the limit cycle; none locked robustly), and the 4-word latency is the logic's pipeline. The table's INL follows the
 restoring stage's coupling time constant (Cc x Rf), fastest at ff. Three attempts on
 cells/pi_slice.sp, all reverted (docs/notes/cdr-lock-ff.md): coupling 10 fF (ss's code 8 did not
 settle after the retry), 7.5 fF with 45 fF integrating capacitors (the same), and 7.5 fF, which
 locked at ff in 1.29 us (model, matched light tables: INL 2.63 / 2.07 / 3.69 ps at tt / ss / ff)
 and kept bench `pi`'s rows at ss, but left die 1's drawn interpolators at ss with codes 4 and 8
-unsettled after the retry, which stops the sign-off lane. The stretch rows cdr_lock (ff) and
-pi_step (tt, ff) stay missed (section 8). What would allow a slower coupling: a smaller bias step
+unsettled after the retry, which stops the sign-off lane. Section 8 lists the stretch rows this
+leaves (`cdr_lock`, `pi_step`). What would allow a slower coupling: a smaller bias step
 when a slice's cell is enabled at a code change.
 
 ### The logic's energy
@@ -739,16 +763,17 @@ annotated): 1.35 / 2.25 mW at the slow / fast corner, against 2.14 / 3.59 mW at 
 activity (layout, standalone `flow/flow.py` on commit `d9028eb`'s logic). Registers that need no
 value before the clocks run now take a synchronous reset on the kit's plain flip-flop; 60 keep the
 asynchronous one (the codes at the lane's pins, the synchronisers, the training state): tie cells
-548 -> 62, cells 4,428 -> 4,210, area 568 -> 531 um^2 (docs/notes/logic-tie-cells.md). The
-activity power did not fall (1.30 / 2.16 mW before): the flip-flops' share fell by 0.04 mW and
+548 -> 62, cells 4,428 -> 4,210, area 568 -> 531 um^2 (the routed logic of commit `60c3b8c`
+against `d9028eb`'s, docs/notes/logic-tie-cells.md). The activity power did not fall
+(1.30 / 2.16 mW on commit `60c3b8c`): the flip-flops' share fell by 0.04 mW and
 the clock tree's rose by 0.08 mW (docs/notes/logic-power-activity.md).
 
 | energy per bit at 16 Gb/s | slow | fast |
 |---|---|---|
-| the logic, trained activity (layout) | 0.084 pJ | 0.141 pJ |
-| the logic, default activity (layout) | 0.134 pJ | 0.224 pJ |
-| the analog lane, tt (schematic, sign-off run) | 0.082 pJ | 0.082 pJ |
-| the receiver with its logic | 0.166 pJ | 0.223 pJ |
+| the logic, trained activity (layout, commit `d9028eb`) | 0.084 pJ | 0.141 pJ |
+| the logic, default activity (layout, commit `d9028eb`) | 0.134 pJ | 0.224 pJ |
+| the analog lane, tt (schematic, the sign-off run) | docs/results.md, row `energy_tt` | the same |
+| the receiver with its logic | the first row plus `energy_tt` | the same |
 
 The last row adds a tt analog figure to a slow or fast logic figure; the lane's own energy at
-ss and ff is in section 3.
+ss and ff is printed by bench `lane` (`energy_pj_per_bit` in its log; only tt has a row).
