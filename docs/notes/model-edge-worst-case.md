@@ -20,4 +20,4 @@ response), and the worst case taken once with the rising step for both kinds of 
 with the falling step, the lower kept at each instant (what the two steps still differ by over
 one clock period's mean: 1.8 to 2.7 mV at tt). Then at tt: code 0 196.3 mV, code 3 138.0 mV
 worst case; over the lane's 295 PRBS7 bits the same responses give 243.5 and 169.8 mV, against
-the transistor lane's 173.5 mV at code 3 (docs/datasheet.md, section 3).
+the transistor lane's 173.5 mV at code 3 (the datasheet's lane table as it stood at commit `f97cf9a`).
