@@ -97,6 +97,7 @@ import warnings  # noqa: E402
 from pathlib import Path  # noqa: E402
 
 import numpy as np  # noqa: E402
+import scipy.optimize  # noqa: E402
 import skrf  # noqa: E402
 from skrf.vectorFitting import VectorFitting  # noqa: E402
 
@@ -358,17 +359,53 @@ UPPER_PAIRS = tuple((j, k) for j in range(4) for k in range(j, 4))
 D_MAX = 0.98                     # largest receiver-end constant (reflection far above the band)
 OUT_WEIGHT_RX = 0.01             # the charge on a change above the band against one inside it: pads
 OUT_WEIGHT_REST = 0.01           # and the through and transmitter end
+ENFORCE_ROUNDS = 40              # rounds of enforce_passivity
+PEAKS_PER_ROUND = 100            # constraint points a round adds at most (besides local maxima)
 
 
-def enforce_passivity(vf, fit_f, margin=1e-4, rounds=20, log=None):
+def _peaks(sig, floor, most=PEAKS_PER_ROUND):
+    """Indices of the grid where the largest singular value sig (on a rising grid) is above floor:
+    its local maxima there, and the rest of those samples thinned evenly to at most `most`."""
+    above = np.flatnonzero(sig > floor)
+    if len(above) == 0:
+        return above
+    left = np.concatenate([[-np.inf], sig[:-1]])
+    right = np.concatenate([sig[1:], [-np.inf]])
+    tops = above[(sig[above] >= left[above]) & (sig[above] >= right[above])]
+    thin = above[np.unique(np.round(np.linspace(0, len(above) - 1, min(most, len(above)))).astype(int))]
+    return np.union1d(tops, thin)
+
+
+def _least_distance(e, h):
+    """y of least norm with e @ y <= h (Lawson and Hanson's least-distance programme through
+    non-negative least squares); None when the constraints cannot all be met."""
+    n = e.shape[1]
+    a = np.vstack([-e.T, -h[None, :]])    # the constraints as (-e) y >= -h
+    b = np.zeros(n + 1)
+    b[-1] = 1.0
+    u, _ = scipy.optimize.nnls(a, b, maxiter=50 * a.shape[1])
+    r = a @ u - b
+    if abs(r[-1]) < 1e-12:
+        return None
+    return -r[:-1] / r[-1]
+
+
+def enforce_passivity(vf, fit_f, margin=1e-4, rounds=ENFORCE_ROUNDS, log=None):
     """Make the model's largest singular value at most 1 - margin on _check_grid by perturbing its
     residues and constants (each response with its transpose: the model stays reciprocal), the
-    least-squares change over fit_f; True when passivity_test then finds no violation band.
+    least change over fit_f; True when passivity_test then finds no violation band.
+
+    Each round takes the singular values on the grid and adds the worst samples (each local maximum
+    above 1 - margin / 10 and an even thinning of the rest) to the constraint points, which are kept
+    from round to round; every singular value above 1 - 10 margin at every constraint point is held
+    at or below 1 - margin to first order (its singular vectors), and the least-norm change that
+    meets all of them (a least-distance programme) is taken. The points of earlier rounds stay
+    constraints: a change made for today's worst samples cannot lift yesterday's above 1 again
+    (with only the round's own violations as constraints, the 40-pair fit of the bench channel
+    went round 80 to 150 GHz for 12 rounds and ended 5 times the error bound off the file).
 
     A fit's violations sit above the band, in the reflections at the pads; there the change is
-    charged lightly for the receiver-end block and heavily for the rest: a through bent out of
-    band would reach the transient (the bench's source edges have content there that the file
-    does not describe)."""
+    charged lightly: a hundredth of its charge inside the band."""
     top = float(np.max(fit_f))
     # Poles above the band, with no residue to start with: the freedom to bend the model out of
     # band at little cost inside it.
@@ -383,35 +420,41 @@ def enforce_passivity(vf, fit_f, margin=1e-4, rounds=20, log=None):
     q_out = (phi_out.conj().T @ phi_out).real
     ridge = 1e-9 * np.trace(q_in) / len(q_in) * np.eye(len(q_in))
     pairs = UPPER_PAIRS
-    blocks = []
+    m = len(q_in)
+    # the charge dx' Q_p dx of each response's change, Q_p = R_p' R_p: y = R dx turns it into |y|^2
+    to_x = []
     for j, k in pairs:
         w = 1.0 if j == k else 2.0  # an off-diagonal pair is two responses
         out = OUT_WEIGHT_RX if (j, k) in RX_PAIRS else OUT_WEIGHT_REST
-        blocks.append(w * (q_in + out * q_out + ridge))
-    big = np.zeros((len(pairs) * len(q_in),) * 2)
-    for p, block in enumerate(blocks):
-        big[p * len(q_in):(p + 1) * len(q_in), p * len(q_in):(p + 1) * len(q_in)] = block
+        r = np.linalg.cholesky(w * (q_in + out * q_out + ridge)).T
+        to_x.append(np.linalg.inv(r))
     jj = np.array([j for j, _ in pairs])
     kk = np.array([k for _, k in pairs])
+    points = np.empty(0)
     for _ in range(rounds):
         grid = _check_grid(vf, top)
-        u, sig, vh = np.linalg.svd(model_s(vf, grid))
-        bad = np.argwhere(sig > 1 - margin / 10)
+        sig = np.linalg.svd(model_s(vf, grid), compute_uv=False)
+        new = _peaks(sig[:, 0], 1 - margin / 10)
         if log:
-            log(f"enforce: largest singular value {sig.max():.6f} at {grid[np.argmax(sig.max(axis=1))]:.4g} Hz, "
-                f"{len(bad)} samples above 1 - {margin / 10:g}")
-        if len(bad) == 0:
+            log(f"enforce: largest singular value {sig.max():.6f} at {grid[np.argmax(sig[:, 0])]:.4g} Hz, "
+                f"{int(np.sum(sig[:, 0] > 1 - margin / 10))} samples above 1 - {margin / 10:g}, "
+                f"{len(points)} constraint points")
+        if len(new) == 0:
             return len(vf.passivity_test()) == 0
-        phi = _basis(vf.poles, grid[bad[:, 0]]) / scale          # (n_bad, M)
-        uu = u[bad[:, 0], :, bad[:, 1]]                           # (n_bad, 4): left singular vectors
-        vv = vh[bad[:, 0], bad[:, 1], :].conj()                   # (n_bad, 4): right singular vectors
+        points = np.union1d(points, grid[new])
+        u, sig, vh = np.linalg.svd(model_s(vf, points))
+        held = np.argwhere(sig > 1 - 10 * margin)
+        phi = _basis(vf.poles, points[held[:, 0]]) / scale       # (n_held, M)
+        uu = u[held[:, 0], :, held[:, 1]]                         # (n_held, 4): left singular vectors
+        vv = vh[held[:, 0], held[:, 1], :].conj()                 # (n_held, 4): right singular vectors
         c = np.conj(uu[:, jj]) * vv[:, kk] + np.where(jj != kk, np.conj(uu[:, kk]) * vv[:, jj], 0.0)
-        g = (c[:, :, None] * phi[:, None, :]).real.reshape(len(bad), -1)
-        h = (1 - margin) - sig[bad[:, 0], bad[:, 1]]
-        # least change with the violations pushed to the margin: minimise
-        #   sum_p dx_p' Q_p dx_p + mu |G dx - h|^2,  mu large against Q (the constraints rule)
-        mu = 1e3 * np.trace(big) / np.trace(g.T @ g)
-        dx = np.linalg.solve(big + mu * (g.T @ g), mu * (g.T @ h)).reshape(len(pairs), len(q_in)) / scale
+        g = (c[:, :, None] * phi[:, None, :]).real                # (n_held, pairs, M): d sigma / d x
+        h = (1 - margin) - sig[held[:, 0], held[:, 1]]
+        e = np.hstack([g[:, p, :] @ to_x[p] for p in range(len(pairs))])
+        y = _least_distance(e, h)
+        if y is None:
+            return False
+        dx = np.stack([to_x[p] @ y[p * m:(p + 1) * m] for p in range(len(pairs))]) / scale
         _set_coefficients(vf, _coefficients(vf) + dx)
         if vf.network is not None and vf.get_rms_error() > 2 * RMS_MAX:
             return False  # gone too far from the fit to be taken
@@ -475,29 +518,76 @@ def refit_constants(vf, fit_f):
     _set_coefficients(vf, x)
 
 
+def _vector_fit(flat, keep, pairs=None, start=None):
+    """scikit-rf's VectorFitting of flat at the indices keep, from the linear start of REAL_POLES real
+    poles and `pairs` complex pairs or from the poles `start`, its constants then set
+    (refit_constants); its error is taken against all of flat."""
+    vf = VectorFitting(flat[keep])
+    vf.max_iterations = 50
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")  # convergence is judged by the error below
+        if start is None:
+            vf.vector_fit(n_poles_real=REAL_POLES, n_poles_cmplx=pairs, init_pole_spacing="lin", fit_constant=FIT_CONSTANT)
+        else:
+            vf.poles = np.array(start, complex)
+            vf.vector_fit(init_pole_spacing="custom", fit_constant=FIT_CONSTANT)
+    vf.network = flat
+    refit_constants(vf, flat.f[keep])
+    return vf
+
+
+def restart_poles(poles, top):
+    """A start for the pole relocation again: `poles` with every complex pole whose resonance lies
+    above the band (imaginary part above 2 pi top) moved into it, the n of them to k / (n + 1) of
+    top (k = 1 .. n) with a real part of 1 % of that (the linear start's damping); None when no
+    pole is above the band.
+
+    The relocation sometimes parks a lightly damped pair above the file's top frequency, where no
+    sample holds it (on the bench channel at 30 pairs: -1.42 + 122.5j GHz, a singular value of 3.4
+    at 122 GHz, which no residue perturbation removes within the error bound); where it lands
+    depends on the last bits of the linear algebra (121.7, 122.5 or 124.8 GHz with three of
+    OpenBLAS's kernels on one machine)."""
+    poles = np.array(poles, complex)
+    above = np.flatnonzero(np.abs(poles.imag) > 2 * np.pi * top)
+    if len(above) == 0:
+        return None
+    w = 2 * np.pi * top * np.arange(1, len(above) + 1) / (len(above) + 1)
+    poles[above] = -0.01 * w + 1j * w
+    return poles
+
+
 def candidates(flat, tried):
     """VectorFitting of the delay-free network by the pole ladder: yields (vf, complex pairs, rms
-    error, through and receiver-end rms error, passivity note) for each rung that is within both
-    error bounds and passive (as fitted or once made so); what a rung failed on goes to tried."""
+    error, through and receiver-end rms error, passivity note) for each fit that is within both
+    error bounds and passive (as fitted or once made so); what a fit failed on goes to tried.
+
+    Each rung is fitted from the linear start; when that fit fails (or a later check does) and it
+    has complex poles above the band, it is fitted again from restart_poles."""
     f = flat.f
     keep = fit_points(f)
+    top = float(f[keep].max())
     for pairs in POLE_LADDER:
-        vf = VectorFitting(flat[keep])
-        vf.max_iterations = 50
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")  # convergence is judged by the error below
-            vf.vector_fit(n_poles_real=REAL_POLES, n_poles_cmplx=pairs, init_pole_spacing="lin", fit_constant=FIT_CONSTANT)
-        vf.network = flat
-        refit_constants(vf, f[keep])
-        rms, lane = float(vf.get_rms_error()), lane_error(vf)
-        if not (math.isfinite(rms) and math.isfinite(lane)) or rms > RMS_MAX or lane > RMS_LANE_MAX:
-            tried.append(f"{pairs} pairs: rms {rms:.3g} ({lane:.3g})")
-            continue
-        passive, note = _make_passive(vf, f[keep])
-        if passive is None:
-            tried.append(f"{pairs} pairs: {note}")
-            continue
-        yield passive, pairs, float(passive.get_rms_error()), lane_error(passive), note
+        vf = _vector_fit(flat, keep, pairs=pairs)
+        label = f"{pairs} pairs"
+        for attempt in (0, 1):
+            if attempt == 1:
+                start = restart_poles(vf.poles, top)
+                if start is None:
+                    break
+                moved = int(np.sum(np.abs(vf.poles.imag) > 2 * np.pi * top))
+                label = f"{pairs} pairs restarted ({moved} pole{'s' if moved > 1 else ''} moved into the band)"
+                vf = _vector_fit(flat, keep, start=start)
+            rms, lane = float(vf.get_rms_error()), lane_error(vf)
+            if not (math.isfinite(rms) and math.isfinite(lane)) or rms > RMS_MAX or lane > RMS_LANE_MAX:
+                tried.append(f"{label}: rms {rms:.3g} ({lane:.3g})")
+                continue
+            passive, note = _make_passive(copy.deepcopy(vf), f[keep])
+            if passive is None:
+                tried.append(f"{label}: {note}")
+                continue
+            if attempt == 1:
+                note = f"{note}; fitted again from a start with its poles above the band moved into it"
+            yield passive, pairs, float(passive.get_rms_error()), lane_error(passive), note
 
 
 def fit_points(f):

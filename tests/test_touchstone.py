@@ -139,6 +139,78 @@ def test_delay_free_network_of_the_known_file(case):
     assert ts.sigma_max(flat.s).max() <= 1 + 1e-6
 
 
+
+# --- the fit's pieces on known answers ------------------------------------------------------------
+
+def test_least_distance_known_answers():
+    # least norm with y1 + y2 >= 2: (1, 1); a constraint that does not bind changes nothing
+    y = ts._least_distance(np.array([[-1.0, -1.0], [1.0, 0.0]]), np.array([-2.0, 5.0]))
+    assert y == pytest.approx([1.0, 1.0], abs=1e-9)
+    # y1 <= -3 alone: (-3, 0), the sign kept
+    assert ts._least_distance(np.array([[1.0, 0.0]]), np.array([-3.0])) == pytest.approx([-3.0, 0.0], abs=1e-9)
+    # met already: no change
+    assert ts._least_distance(np.array([[1.0, 0.0]]), np.array([2.0])) == pytest.approx([0.0, 0.0], abs=1e-12)
+    # y1 <= -1 and y1 >= 1 cannot both hold
+    assert ts._least_distance(np.array([[1.0, 0.0], [-1.0, 0.0]]), np.array([-1.0, -1.0])) is None
+
+
+def test_peaks_are_the_local_maxima_above_the_floor():
+    sig = np.array([0.5, 1.2, 0.9, 1.1, 1.3, 1.05, 0.2, 1.01])
+    assert list(ts._peaks(sig, 1.0, most=0)) == [1, 4, 7]
+    assert list(ts._peaks(sig, 1.0, most=100)) == [1, 3, 4, 5, 7]
+    assert len(ts._peaks(sig, 2.0)) == 0
+
+
+def test_restart_poles_moves_only_the_poles_above_the_band():
+    w = 2 * np.pi
+    poles = np.array([-w * 3e9, w * (-0.5e9 + 20e9j), w * (-1.42e9 + 122.5e9j), w * (-55e9 + 62e9j)])
+    start = ts.restart_poles(poles, 50e9)
+    assert start[:2] == pytest.approx(poles[:2])
+    # two above the band: to 1/3 and 2/3 of the top frequency, damped 1 %
+    assert start[2:] / w == pytest.approx([(-0.01 + 1j) * 50e9 / 3, (-0.01 + 1j) * 100e9 / 3])
+    assert np.all(start.real < 0)
+    assert ts.restart_poles(poles[:2], 50e9) is None
+    assert ts.restart_poles(poles, 130e9) is None  # a wider band holds them all
+
+
+def model_active_above_the_band():
+    """A 4-port model that is passive in its band (to 50 GHz) with a pad reflection (S33, S44) that
+    rises to 1.10 at 90 GHz: constant -0.6 and a pair at -8 + 90j GHz; a one-pole through."""
+    w = 2 * np.pi
+    f = np.linspace(10e6, 50e9, 300)
+    freq = skrf.Frequency.from_f(f, unit="Hz")
+    vf = ts.VectorFitting(skrf.Network(frequency=freq, s=np.zeros((len(f), 4, 4)), z0=50))
+    vf.poles = np.array([-w * 5e9, w * (-8e9 + 90e9j)])
+    vf.residues = np.zeros((16, 2), complex)
+    vf.constant_coeff = np.zeros(16)  # real: scikit-rf takes the constants as real
+    vf.proportional_coeff = np.zeros(16)
+    for j, k in ((0, 2), (2, 0), (1, 3), (3, 1)):
+        vf.residues[4 * j + k, 0] = 0.5 * w * 5e9
+    for j in (2, 3):
+        vf.residues[4 * j + j, 1] = -0.5 * w * 8e9
+        vf.constant_coeff[4 * j + j] = -0.6
+    vf.network = skrf.Network(frequency=freq, s=ts.model_s(vf, f), z0=50)
+    return vf, f
+
+
+def test_enforce_passivity_brings_an_overshoot_above_the_band_to_the_margin():
+    vf, f = model_active_above_the_band()
+    grid = np.linspace(1e6, 500e9, 5000)
+    before = ts.sigma_max(ts.model_s(vf, grid))
+    assert before.max() == pytest.approx(1.102, abs=2e-3) and before[grid <= 50e9].max() < 0.9
+    assert len(vf.passivity_test()) > 0
+    through = ts.model_s(vf, f)[:, 2, 0]
+    margin = 1e-4
+    assert ts.enforce_passivity(vf, f, margin=margin)
+    after = ts.sigma_max(ts.model_s(vf, ts._check_grid(vf, 50e9)))
+    # pushed to 1 - margin, not far below it (a step twice the need would leave 0.9)
+    assert 1 - 2 * margin < after.max() <= 1 - margin / 10
+    assert len(vf.passivity_test()) == 0
+    # the change is charged inside the band: small there, and the through is all but untouched
+    assert vf.get_rms_error() < 1e-3
+    assert np.abs(ts.model_s(vf, f)[:, 2, 0] - through).max() < 1e-4
+
+
 # --- refused files ------------------------------------------------------------------------------
 
 def refused(path, *words):
