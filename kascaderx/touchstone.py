@@ -41,18 +41,25 @@ that was cut; `tx_reflection_cut` states its size (largest change in |S| of that
 The fit. scikit-rf's VectorFitting on the delay-free network (made reciprocal: the mean of S and
 its transpose), on FIT_POINTS of the file's frequencies (every point below 10 MHz, the rest evenly
 by index), REAL_POLES real poles and, in turn by POLE_LADDER, 10, 20, 30 then 40 complex pole
-pairs (linear initial spacing). The constants are then set (refit_constants: zero in the through
-and at the transmitter end, the receiver end's clipped to D_MAX = 0.98) and the residues solved
-again. Error bounds, against the delay-free network over all its frequencies (scikit-rf's
-get_rms_error): RMS_MAX = 2e-3 over the 16 responses and RMS_LANE_MAX = 1e-3 over the 12 that the
-received signal sees (the through both ways and the receiver-end block). Passivity: passivity_test
-(and the largest singular value on a grid, logarithmic to 1 GHz and linear to 10 x the top
-frequency); a model with violation bands goes to scikit-rf's passivity_enforce, and when that does
-not give a passive model within the bounds (its linear grid from 0 Hz does not see the AC
-coupling's kHz poles: on the bench channel it left a singular value of 6e3 near 1 Hz), to
-enforce_passivity, the same kind of residue perturbation on that grid with poles added above the
-band. The first rung that is within both bounds, passive, and passes the check below is written;
-when none does, the file is refused with what each rung failed on.
+pairs (linear initial spacing); a rung whose fit fails and has complex poles above the file's top
+frequency is fitted once more from its own poles with those moved into the band (restart_poles).
+The constants are then set (refit_constants: zero in the through and at the transmitter end, the
+receiver end's clipped to D_MAX = 0.98) and the residues solved again. Error bounds, against the
+delay-free network over all its frequencies (scikit-rf's get_rms_error): RMS_MAX = 2e-3 over the
+16 responses and RMS_LANE_MAX = 1e-3 over the 12 that the received signal sees (the through both
+ways and the receiver-end block). Passivity: passivity_test (and the largest singular value on a
+grid, logarithmic to 1 GHz and linear to 10 x the top frequency); a model with violation bands
+goes to scikit-rf's passivity_enforce, and when that does not give a passive model within the
+bounds (its linear grid from 0 Hz does not see the AC coupling's kHz poles: on the bench channel
+it left a singular value of 6e3 near 1 Hz), to enforce_passivity, a residue perturbation on that
+grid with poles added above the band whose constraint points accumulate from round to round. The
+first fit that is within both bounds, passive, and passes the check below is written; when none
+does, the file is refused with what each fit failed on.
+
+Which poles the relocation ends on depends on the last bits of the linear algebra (its systems
+have condition numbers near 2e10), so the same file can give a different fit on another machine
+or library build; the restart and the accumulating enforcement are there so that some rung passes
+whichever pole set comes out (docs/notes/touchstone-fit-machine.md).
 
 The check, against the file. The differential insertion loss at 8 GHz (channel_check's
 definition, from scikit-rf's mixed-mode S21dd) of the fitted 4-port with its lines against the
@@ -294,7 +301,8 @@ def model_s(vf, f):
 # 1 Hz. It is tried first; when it fails, enforce_passivity below does the same kind of
 # enforcement (singular-value perturbation of the residues and constants, the least change to
 # the fitted responses at the fit's frequencies) on a grid that is logarithmic to 1 GHz and linear
-# above, with the violation bands of passivity_test sampled as well.
+# above, with the violation bands of passivity_test sampled as well, and with the worst samples of
+# every round kept as constraints in the rounds after it.
 
 def _basis(poles, f):
     """Real basis of one response: S(f) = basis @ x, x = the residues (real poles: their value;

@@ -38,3 +38,12 @@ Failures met while building kascaderx/touchstone.py on the channel bench's own 4
    several threads on the shared machine. Fix: the module sets OPENBLAS_NUM_THREADS (and OMP, MKL) to 1
    unless the environment sets them, before numpy is imported (so it holds for the CLI; a process that
    imported numpy first keeps its own); the same fit takes 3 s. The tests run the fit through the CLI.
+
+6. On another machine (an AMD EPYC host) the same code refused this file on every rung. Cause: the
+   vector fit's pole set depends on rounding (condition numbers near 2e10): at 30 pairs it parked a
+   pair at -1.42 + 122.5j GHz, above the band (a singular value of 3.4 there), and enforce_passivity,
+   holding only each round's own violations, went round 70 to 150 GHz on the 40-pair fit until it
+   was 2.5 times the error bound off. Fix: the enforcement keeps every round's worst samples as
+   constraints (a least-distance step), and a failed rung with poles above the band is fitted again
+   with them moved into it; the file then passes at 30 pairs (rms 2.7e-4, pulse 0.033 %) with three
+   OpenBLAS kernels and two numpy/scipy builds. Details: touchstone-fit-machine.md.
