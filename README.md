@@ -132,20 +132,11 @@ Two commands do everything on a machine with the tools listed below:
     make lane CORNER=tt     # the main job: the lane at one corner (tt, ss or ff), trained
     make test               # the tests of the measurement code, the model, the flow's read-back and the logic
 
-**Benchmark (not a timed test): each bench's CPU minutes a corner.** Measured on this 8-core
-machine; standalone runs (KASCADERX_JOBS=1 or 2, the machine shared with one to three other runs)
-unless a sign-off run is named. Run R2 ran every bench side by side with two ngspice runs each, up
-to 16 processes on 8 cores.
-
-| bench | CPU minutes a corner | corners in CI | where it goes |
-|---|---|---|---|
-| `lane` | 36 at tt (design run of die 1), about 48 at ss | 3 | the model's block runs as bench `model` (15), die 1's block runs (the slicers 0.5, the front end 0.3, the interpolators as drawn 2 to 15, ss the most: 14 of 16 codes need the retry), training in Icarus, the matched operating point (0.4), the transistor run: 390 UI with 1776 BSIM-CMG devices and the 200-section channel, 18.2 / 19.2 CPU min at tt / ff in R2 (2.80 / 2.96 CPU s a simulated UI, aim 2.5) |
-| `model` | 16 to 17 (R2: pulse runs 8.4 to 8.8, interpolator light run 2.9 to 3.3, slicer 0.9 to 1.0, front end 0.8, the channel 0.3, the model itself 0.6 to 0.8) | 3, and 3 more in its fault | the four boost codes' pulse and step runs |
-| `pi` | 43 at tt, 43 at ss (R2's own count: 40.7 / 41.1 of chains, plus the light run's 3) | 3 | 64 codes, each settled, with the lane's clock load (1708 transistors): 47 CPU s a simulated ns; 15 is out of reach without dropping the load or the per-code measurement (docs/notes/pi-bench-cost.md) |
-| `slicer` | 14.1 to 14.4 (R2) | 3 | the 64-code sweep to 0.01 mV and the 20 dies |
-| `ctle` | 2.2 | 3, and 3 + 1 more in its two faults | the 20 dies' offset and calibration, the trim sweeps at four boost codes |
-| `flow` | 35 (17 minutes of wall time with 3 to 4 threads beside other runs; the detailed router 25 to 27) | 1, and 1 more in its fault | routing; a sparser floorplan (30 % utilisation) saved 10 % and was not kept |
-| `logic`, `reset`, `channel` | about 3, 1 and 0.3 | 1 each, and `logic` once more in its fault | Icarus |
+**Benchmark (not a timed test).** The generated tables above give each bench's CPU minutes a
+corner (`bench_cpu_s`, which `kascaderx.benchcpu` prints after every bench of the sign-off run:
+user and system time of the bench and all it ran), the planted faults' and the whole `.ci/run`'s
+wall and CPU time, on the cores that run had. Where each bench's time goes and what was cut is in
+docs/notes/ci-two-cores.md.
 
 `make lane` builds the Python environment (`build/venv`: numpy, scipy, scikit-rf, matplotlib,
 pytest and cocotb from PyPI) on first use, then does what bench `lane` does: it measures the blocks
@@ -201,65 +192,21 @@ or script it from Python with the klayout module, as `flow/layout_png.py` does
 
 CI is `.ci/run`: it installs Icarus Verilog from Debian where the machine lacks it, checks the
 other tools and the kit, builds the environment, runs `make test`, runs `signoff run` whole on
-each configuration in `signoff/`, prints `signoff/pending`, and prints each step's wall time and
-the CPU time of all it ran.
+each configuration in `signoff/`, prints `signoff/pending`, prints each step's wall time and the
+CPU time of all it ran, and leaves its record of itself in `build/ci-run.txt` and
+`build/ci-times.txt`. After a run, `build/venv/bin/python -m kascaderx.results --readme
+README.md` writes the results tables (here and in `docs/results.md`) from that run's own files;
+the tables name the run.
 
-**Run R5**, `.ci/run` on a clean clone of commit `495d4ba`, an empty HOME and ../shared beside it,
-2026-12-20: set-up 53 s, `make test` 525 passed in 119 s; the spec check OPEN, 29 of 30 items
-passed in 4082 s (the one error is slicer_trim_range, under its `tool:` row; every row met before
-stays met); **faults 4 of 5 caught in 1794 s: ctle_zero_cap was not caught**, because on the
-faulted front end (its zero capacitor 3 fF) the noise density is still flat at 1 THz, the noise
-measurement stopped bench `model` ("the noise density has not fallen by the sweep's end") and the
-model eye gave no value; `SIGNOFF FAIL`, exit 1; 6050 s (101 minutes) of wall time and 585.5 CPU
-minutes (580.3 user, 5.2 system). Mended in the next commit: a density that has not fallen by the
-sweep's end takes the slicer's sampling window as its band (`noise_band_settled = 0`) instead of
-stopping the bench, and the design's own figures, whose densities settle, do not change. The
-whole `.ci/run` has not run again on the mend (`signoff/pending`, `ci.fault_zero_cap_rerun`);
-bench `model` standalone at tt on the faulted copy of commit `78215d8` did: model eye 58.89 mV
-against the row's 60 (caught; boost 0, front-end noise 7.42 mV rms through the slicer's window).
-The results above are R5's.
+CI must fit a machine of two cores within its 120-minute limit: `.ci/run` is kept within 110
+minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), about 200 CPU minutes in
+all, with no row, corner, die, seed count, bit count or fault dropped (specification, section
+10). What each bench costs, and what was changed to make it fit, is in
+docs/notes/ci-two-cores.md; the measured wall and CPU time of the run the tables come from are in
+the tables' first line. Where the budget is not met, `signoff/pending` says so (`ci.budget`).
 
-**Run R4**, `.ci/run` on a clean clone of commit `5159acb`, an empty HOME and ../shared beside it,
-2026-12-20 (its first 54 minutes beside two design runs of two to three ngspice runs): set-up 37 s,
-`make test` in 43 s; the spec check OPEN, 29 of 30 items passed in 3302 s (the one error is
-slicer_trim_range, under its `tool:` row); faults 5 of 5 caught in 1371 s; the lock passed;
-`SIGNOFF OPEN`, exit 0; 4754 s (79 minutes) of wall time in all and 477.5 CPU minutes (473.1
-user, 4.5 system). The previous commit's own CI on landing (`5f674b8`) passed in 4426 s.
-
-
-**Run R2**, `.ci/run` on a clean clone of commit `a06757e`, an empty HOME and ../shared beside it,
-2026-12-20: set-up 49 s, `make test` 380 passed in 61 s; the spec check took 2920 s (48.7 minutes)
-and ended in error on seven items: six rows of the lane at ss, whose die-1 interpolator run did
-not settle code 7 (fixed in the next commit: a drawn chain's lead-in), and `slicer_trim_range`
-(below). Its faults check was stopped after 33 minutes to free the machine for run R3: by then
-four faults had been caught (the flow's stream period, 2 ns against 0.5, in 1228 s; the
-Alexander detector's sign, 12 failures; the boost switch's gate, 10.97 dB at ss against 12; the
-front-end trim's crossed polarity, 248.7 mV at ff against 10, in 440 s), and the model's fault
-(the equaliser's zero capacitor, three model runs under a closed eye) was still running; a
-standalone design run of it had given a model eye of 35.3 mV at ss against 60.
-**Run R3**, the same on commit `30085f7`: the lane at ss as in the results above; its spec check ended OPEN (29 of 30 items passed; the one error is slicer_trim_range, covered by its tool: row) in 3491 s of wall time, its first 16 minutes beside run R2's faults check; its faults check had not ended when this was written.
-
-**CI's budget is missed.** The aim is 60 minutes of wall time and 300 CPU minutes on a clean
-clone (CI's limit is 120 minutes; a machine of 4 cores must still land). Run R5 took 101 minutes
-and 585.5 CPU minutes: the spec check 68 minutes, the faults 30 minutes (R4: 79 minutes, 477.5 CPU
-minutes). What grew: the model's front-end ac runs and noise runs (about 1 CPU minute a corner),
-the flow's activity replay, and a machine shared with no other run in R5 against design runs
-beside R4's first hour. The benches above add up
-to about 3 x (40 + 16 + 43 + 14 + 2) + 3 x 16 (the model's fault) + 2 x 35 (the flow and its
-fault) + 4 x 2 (the equaliser's faults) + 10 = about 480 CPU minutes, so 8 cores cannot finish
-under an hour. Where the time goes: the interpolator bench (130), the lanes (120), the model and
-its fault (96), the flow and its fault (70). What was cut: the interpolator decks' solver (KLU,
-6 %), their slow-corner windows (no retries at ss, 14 %), the pulse runs' tail (5 %); what was
-measured and not taken is in docs/notes/pi-bench-cost.md. The open list holds it (`ci.budget`).
-
-**The slicer range row and signoff.** The locked `slicer_trim_range` row now carries
-`out_of_reach` with its three attempts written as sentences. signoff reads each entry as the path
-of a record file, finds none, and errors on the row instead of standing it as out of reach, so
-the spec check ends in ERROR even where every other item passes or is open. The row is open in
-`signoff/pending` as a `tool:` row with its best figure; the records are the three attempts of
-docs/notes/slicer-trim-range-attempt-1.md to -3.md.
-
-Nothing is signed off: only **SIGNOFF PASS** is.
+Nothing is signed off: only **SIGNOFF PASS** is. SIGNOFF OPEN means that all that failed is on
+the open list, `signoff/pending`, which CI prints.
 
 ### Tools the project needs
 
