@@ -109,6 +109,227 @@ def search_near(decide, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4)
     raise MeasureError(f"offset not within {half / 4:.1f} mV of {guess_mv:.1f} mV")
 
 
+X_LIN = 0.07                       # |x| (of the swing) below which the regeneration is still linear
+X_PAIR = 0.72                      # |x| (of the swing) up to which two trials either side of the
+                                   # flip are read: later times carry the regeneration's own offset
+HINTED_TRIALS = 8                  # trials placed by the estimate before plain bisection takes over
+
+
+def pair_root(pair):
+    """The input (mV) at which x would be zero, interpolated between two trials either side of
+    the flip ((v_mv, wave), (v_mv, wave)) at the latest grid time at which neither |x| exceeds
+    X_PAIR of the swing: the waveforms' early part follows the input pair alone, and the offset
+    of the latch's own devices shows only as the regeneration grows. None if no such time."""
+    (va, xa), (vb, xb) = pair
+    xa, xb = np.asarray(xa, float), np.asarray(xb, float)
+    if xa.shape != xb.shape:
+        raise MeasureError("two trials' waveforms are not on the same grid")
+    swing = max(float(np.max(np.abs(xa))), float(np.max(np.abs(xb))), 0.5)
+    ok = (np.abs(xa) <= X_PAIR * swing) & (np.abs(xb) <= X_PAIR * swing) \
+        & ((xb - xa) * (vb - va) > 0) & (np.abs(xb - xa) > 1e-6)
+    idx = np.flatnonzero(ok)
+    if not len(idx):
+        return None
+    k = idx[-1]
+    return float(vb - xb[k] * (vb - va) / (xb[k] - xa[k]))
+
+
+def regen_gain(pair):
+    """dx/dv (V a mV) at each grid time from two trials ((v_mv, wave), (v_mv, wave)) at different
+    inputs, NaN where either wave has left the linear range or the two do not differ; None when
+    a wave is missing. The waves are x = so_n - so_p on one time grid (SlicerSim.trial)."""
+    (va, xa), (vb, xb) = pair
+    if xa is None or xb is None or va == vb:
+        return None
+    xa, xb = np.asarray(xa, float), np.asarray(xb, float)
+    if xa.shape != xb.shape or xa.ndim != 1 or not (np.all(np.isfinite(xa)) and np.all(np.isfinite(xb))):
+        raise MeasureError("a trial's waveform is garbled (not finite, or not on the common grid)")
+    g = (xb - xa) / (vb - va)
+    ok = (np.abs(xa) <= _xlin(xa)) & (np.abs(xb) <= _xlin(xb)) & (g > 0) & (np.abs(xb - xa) > 1e-7)
+    return np.where(ok, g, np.nan)
+
+
+def _xlin(x):
+    # the waves are in volts; the linear range a fraction of the swing they end at
+    swing = float(np.max(np.abs(x))) if len(x) else 0.0
+    return X_LIN * max(swing, 0.5)
+
+
+def estimate_offset(points, gain=None):
+    """An estimate (mV) of the input at which the decisions flip, from trials `points` (lists of
+    (v_mv, decision, wave)). With decisions on both sides: the root of x(v) between the two
+    trials nearest the flip, at the latest grid time at which both are still in the linear part
+    of the regeneration (x then proportional to v - offset). With decisions on one side only:
+    from the trial nearest the flip and `gain` (dx/dv at each grid time), or without a gain by
+    extrapolation from the two nearest. None when the waves give nothing. Only a hint: the
+    search's answer rests on decisions alone."""
+    pts = [p for p in points if p[2] is not None]
+    if not pts:
+        return None
+    low = sorted((p for p in pts if not p[1]), key=lambda p: p[0])
+    high = sorted((p for p in pts if p[1]), key=lambda p: p[0])
+    pair = None
+    if low and high:
+        e = pair_root([(low[-1][0], low[-1][2]), (high[0][0], high[0][2])])
+        if e is not None:
+            return e
+        pair = [low[-1], high[0]]
+    elif gain is None and len(low) >= 2:
+        pair = low[-2:]
+    elif gain is None and len(high) >= 2:
+        pair = high[:2]
+    if pair is not None:
+        g = regen_gain([(pair[0][0], pair[0][2]), (pair[1][0], pair[1][2])])
+        idx = np.flatnonzero(np.isfinite(g)) if g is not None else []
+        if len(idx):
+            k = idx[-1]
+            v, x = pair[1][0], np.asarray(pair[1][2], float)
+            return float(v - x[k] / g[k])
+        if low and high:
+            return None
+    if gain is None:
+        return None
+    v, _, x = (low[-1] if low else high[0])
+    x = np.asarray(x, float)
+    gain = np.asarray(gain, float)
+    if x.shape != gain.shape:
+        raise MeasureError("a trial's waveform and the gain are not on the same grid")
+    ok = np.isfinite(gain) & (gain > 0) & (np.abs(x) <= _xlin(x)) & (np.abs(x) > 1e-6)
+    idx = np.flatnonzero(ok)
+    if not len(idx):
+        return None
+    k = idx[-1]
+    return float(v - x[k] / gain[k])
+
+
+def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4, gain=None,
+                  estimate=None, overshoot=0.0):
+    """The offset (mV) as search_near defines it, in fewer decisions: trial(v_mv) returns
+    (decision, wave), the decision True when v lies above the offset and the wave the read
+    cycle's so_n - so_p on a fixed time grid (None if not known). Each next input is placed at
+    +-0.45 x resolution about an estimate of the flip (estimate_offset: the regeneration's linear
+    part, from the trials so far, or `estimate` before any), so that two decisions often close
+    the interval; the estimate only places the trials. The answer is the middle of an interval at
+    most `resolution_mv` wide whose lower end decided low and upper end high, as the bisection's.
+    After HINTED_TRIALS placed trials without closing, plain bisection of the known interval.
+    The offset must lie within half_mv x 4**widen of the guess (else MeasureError).
+    Returns (offset_mv, info) with info {"trials": n, "gain": the gain from the last interval's
+    ends (or the given one), "lo": lower end, "hi": upper end}."""
+    if not half_mv > 0 or not resolution_mv > 0:
+        raise MeasureError(f"bad search window {half_mv} mV or resolution {resolution_mv} mV")
+    span = float(half_mv) * 4 ** widen
+    wmin, wmax = guess_mv - span, guess_mv + span
+    points = []                                  # (v, decision, wave)
+    lo = hi = None                               # (v, wave) nearest the flip on each side
+    r_in, r_max = 0.45 * resolution_mv, 0.98 * resolution_mv
+    n_hint = 0
+
+    def run(v):
+        nonlocal lo, hi
+        if any(abs(v - p[0]) < 1e-12 for p in points):
+            raise MeasureError(f"the search repeated the input {v} mV")
+        d, w = trial(v)
+        d = bool(d)
+        if w is not None:
+            w = np.asarray(w, float)
+            if w.ndim != 1 or not len(w) or not np.all(np.isfinite(w)):
+                raise MeasureError("a trial's waveform is garbled")
+        points.append((v, d, w))
+        if d and (hi is None or v < hi[0]):
+            hi = (v, w)
+        if not d and (lo is None or v > lo[0]):
+            lo = (v, w)
+        return d
+
+    def clamp(v):
+        return min(max(v, wmin), wmax)
+
+    n_expand, n_behind = 0, [0, 0]
+    while len(points) < 200:
+        if lo is not None and hi is not None:
+            if hi[0] <= lo[0]:
+                raise MeasureError(f"decisions not monotonic in the input: {lo[0]:.4f} mV decides low, "
+                                   f"{hi[0]:.4f} mV high")
+            if hi[0] - lo[0] <= resolution_mv:
+                break
+        e = None
+        if n_hint < HINTED_TRIALS:
+            e = estimate_offset(points, gain) if points else estimate
+            if e is not None and not math.isfinite(e):
+                e = None
+            # an estimate at or behind a bound that decided (the waves' noise near the flip, or
+            # a far trial's nonlinear waveform) is put just inside the bound, by steps that grow
+            # x4 each time it happens again on that side
+            if e is not None and hi is not None and e >= hi[0] - 0.5 * r_in:
+                e = hi[0] - r_max * 4 ** n_behind[1]
+                n_behind[1] += 1
+            elif e is not None and lo is not None and e <= lo[0] + 0.5 * r_in:
+                e = lo[0] + r_max * 4 ** n_behind[0]
+                n_behind[0] += 1
+            if e is not None and lo is not None and hi is not None and not lo[0] < e < hi[0]:
+                e = 0.5 * (lo[0] + hi[0])
+        if e is None:
+            # no estimate: the old search's steps (its guess, then widening x4, then bisection)
+            if lo is not None and hi is not None:
+                v = 0.5 * (lo[0] + hi[0])
+            elif not points:
+                v = guess_mv
+            else:
+                step = float(half_mv) * 4 ** n_expand
+                n_expand += 1
+                if step > 2 * span:
+                    break
+                v = clamp(lo[0] + step) if lo is not None else clamp(hi[0] - step)
+                if (lo is not None and v <= lo[0]) or (hi is not None and v >= hi[0]):
+                    break
+        else:
+            n_hint += 1
+            if lo is not None:
+                e = max(e, lo[0])
+            if hi is not None:
+                e = min(e, hi[0])
+            e = clamp(e)
+            if lo is not None and e + r_in - lo[0] <= r_max:
+                v = min(e + r_in, lo[0] + r_max)         # high here closes the interval
+            elif hi is not None and hi[0] - (e - r_in) <= r_max:
+                v = max(e - r_in, hi[0] - r_max)         # low here closes it
+            elif lo is not None and hi is not None:
+                # aim at the side the last trial did not reach; each time that fails again,
+                # aim twice as far past the estimate (an estimate biased to one end)
+                last_high = points[-1][1]
+                same = 0
+                while same < len(points) and points[-1 - same][1] == last_high:
+                    same += 1
+                m = r_in * 2 ** max(0, same - 1)
+                v = e - m if last_high else e + m
+                if not lo[0] < v < hi[0]:
+                    v = 0.5 * (lo[0] + hi[0])
+            elif lo is not None:
+                # all decisions low so far: an estimate from one side misses the latch's own
+                # offset, so it aims past the estimate by `overshoot` of the distance to go
+                # (a quarter at least once one such estimate has fallen short)
+                f = max(overshoot, 0.25) if len(points) >= 2 else overshoot
+                v = e + r_in + f * (e - lo[0])
+            elif hi is not None:
+                f = max(overshoot, 0.25) if len(points) >= 2 else overshoot
+                v = e - r_in - f * (hi[0] - e)
+            else:
+                v = e - r_in                              # the first trial, at the given estimate
+            v = clamp(v)
+            if any(abs(v - p[0]) < 1e-12 for p in points) or (lo is not None and v <= lo[0]) \
+                    or (hi is not None and v >= hi[0]):
+                n_hint = HINTED_TRIALS           # the estimate is stuck: the old steps from here
+                continue
+        run(v)
+    if lo is None or hi is None or hi[0] - lo[0] > resolution_mv:
+        raise MeasureError(f"offset not within {span:.1f} mV of {guess_mv:.1f} mV")
+    g = regen_gain([lo, hi])
+    if g is not None and gain is not None:
+        g = np.where(np.isfinite(g), g, np.asarray(gain, float))
+    return 0.5 * (lo[0] + hi[0]), {"trials": len(points), "gain": g if g is not None else gain,
+                                   "lo": lo[0], "hi": hi[0]}
+
+
 def _bisect(decide, lo, hi, resolution_mv):
     while hi - lo > resolution_mv:
         mid = 0.5 * (lo + hi)
@@ -320,6 +541,26 @@ def parse_values(text, names):
     return out
 
 
+WAVE_GRID_PS = np.arange(5.0, 60.01, 0.5)     # after the read cycle's rising source edge
+
+
+def read_wave(path, edge_s):
+    """The waveform ngspice's wrdata wrote to `path` (time, value), interpolated onto
+    edge_s + WAVE_GRID_PS; raises on a missing, empty or garbled file or one that does not
+    cover the grid."""
+    try:
+        a = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise MeasureError(f"no readable waveform in {path}: {exc}") from exc
+    if a.shape[0] < 10 or a.shape[1] < 2 or not np.all(np.isfinite(a[:, :2])):
+        raise MeasureError(f"garbled waveform in {path} ({a.shape})")
+    t, x = a[:, 0], a[:, 1]
+    grid = edge_s + WAVE_GRID_PS * 1e-12
+    if np.any(np.diff(t) < 0) or t[0] > grid[0] or t[-1] < grid[-1]:
+        raise MeasureError(f"the waveform in {path} does not cover the read cycle")
+    return np.interp(grid, t, x)
+
+
 class Session:
     """One ngspice process in pipe mode on one deck: commands in, their output back. Raises
     MeasureError on an error line, on the process ending, or on output it cannot read."""
@@ -327,7 +568,7 @@ class Session:
     SYNC = "@@SYNC@@"
 
     def __init__(self, deck, run, log, timeout=600):
-        self.deck = pathlib.Path(deck)
+        self.deck = pathlib.Path(deck).resolve()
         self.log = open(log, "w", buffering=1)
         self.timeout = timeout
         self.proc = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.deck.parent,
@@ -460,6 +701,21 @@ class SlicerSim:
     def decide_code(self, code, v_mv=0.0):
         self.set_code(code)
         return self.decide(v_mv)
+
+    def trial(self, v_mv):
+        """(decide(v_mv), wave()): the decision and the read cycle's regeneration."""
+        d = self.decide(v_mv)
+        return d, self.wave()
+
+    def wave(self):
+        """so_n - so_p (V) of the last transient at WAVE_GRID_PS after the read cycle's rising
+        source edge (x > 0 where q_p goes high), the waveform that search_hinted reads its
+        estimates from; a missing or garbled file raises."""
+        path = pathlib.Path(self.s.deck).resolve().with_suffix(".wave")
+        if path.exists():
+            path.unlink()
+        self.s.cmd(f"wrdata {path} v(xs.so_n)-v(xs.so_p)")
+        return read_wave(path, 60e-12 + (self.cycles - 1) * PERIOD)
 
     # -- figures beyond the offset -----------------------------------------------------------
 
@@ -594,6 +850,7 @@ class Bench:
         self.netlist_text = pathlib.Path(run.netlist).read_text()
         self.units = bias_diode_units(self.netlist_text)
         self.nodesets = nodesets
+        self.gain = None
 
     def lines(self):
         L = runenv.deck_head(self.run, "slicer bench") + bench_circuit(
@@ -624,7 +881,29 @@ class Bench:
         if len(ns) < 20:
             raise MeasureError(f"operating point printed only {len(ns)} nodes")
         self.nodesets = ns
+        self.make_gain()
         return ns
+
+    def make_gain(self, dv_mv=1.0):
+        """The regeneration's gain dx/dv at each grid time (regen_gain) from two trials at
+        -+dv_mv, no mismatch, code 32, cal low, before any job starts, so that every session's
+        first search can place its second trial from its first (the same for every session, so
+        the trials each job runs do not depend on the order the jobs run in)."""
+        s, sim = self.open("gain")
+        try:
+            sim.set_cal(0)
+            sim.set_code(ZERO_CODE)
+            a = sim.trial(-dv_mv)
+            b = sim.trial(dv_mv)
+        finally:
+            s.close()
+        if a[0] or not b[0]:
+            raise MeasureError(f"the no-mismatch offset at code {ZERO_CODE} is beyond +-{dv_mv} mV")
+        g = regen_gain([(-dv_mv, a[1]), (dv_mv, b[1])])
+        if g is None or not np.any(np.isfinite(g)):
+            raise MeasureError("no linear part in the regeneration of the gain trials")
+        self.gain = g
+        return g
 
 
 def apply_draws(session, draws):
@@ -637,11 +916,20 @@ def apply_draws(session, draws):
         session.cmd(line)
 
 
-def raw_offset(sim):
-    """The raw offset (mV) at the zero-trim code, cal low: the bench's search, to 0.1 mV."""
+def trial_of(sim):
+    """sim.trial, or for a simulator that gives decisions only, (decision, None)."""
+    if hasattr(sim, "trial"):
+        return sim.trial
+    return lambda v: (sim.decide(v), None)
+
+
+def raw_offset(sim, gain=None, overshoot=0.5):
+    """The raw offset (mV) at the zero-trim code, cal low: the bench's search, to 0.1 mV, within
+    +-256 mV of zero. Returns (offset, search info)."""
     sim.set_cal(0)
     sim.set_code(ZERO_CODE)
-    return search_near(sim.decide, 0.0, 16.0, widen=2)
+    return search_hinted(trial_of(sim), 0.0, 16.0, RESOLUTION_MV, widen=2, gain=gain,
+                         overshoot=overshoot)
 
 
 def die_job(bench, die, slicer="de", trimmed=True, table=None):
@@ -651,13 +939,25 @@ def die_job(bench, die, slicer="de", trimmed=True, table=None):
     dict (calibration failure noted, the code where the rule stopped kept)."""
     draws = slicer_draws(bench.netlist_text, die, slicer, table)
     s, sim = bench.open(f"die{die:02d}_{slicer}")
+    trial = trial_of(sim)
     try:
         apply_draws(s, draws)
-        raw = raw_offset(sim)
+        raw, info = raw_offset(sim, getattr(bench, "gain", None), overshoot=0.5)
+        gain = info["gain"]
         res = {"die": die, "slicer": slicer, "raw_mv": raw, "cal_failed": False}
         sim.set_cal(1)
+        last = {}
+
+        def decide_at_code(c):
+            # the rule's decision at code c, cal high, no input difference; the last one's
+            # waveform is kept as the trimmed search's first estimate
+            sim.set_code(c)
+            d, w = trial(0.0)
+            last["point"] = (0.0, d, w)
+            return d
+
         try:
-            code, trace = calibrate(lambda c: sim.decide_code(c, 0.0))
+            code, trace = calibrate(decide_at_code)
         except CalTimeout as exc:
             # the slicer is left at the code where the rule stopped (an end of the range)
             code = exc.last_code
@@ -667,8 +967,10 @@ def die_job(bench, die, slicer="de", trimmed=True, table=None):
         sim.set_code(code)
         res.update(code=code, cal_trace=trace)
         if trimmed:
-            res["trimmed_mv"] = search_near(sim.decide, 0.0, 2.0 if not res["cal_failed"] else 16.0,
-                                            widen=3)
+            guess = estimate_offset([last["point"]], gain) if "point" in last else None
+            res["trimmed_mv"], _ = search_hinted(trial, 0.0, 2.0 if not res["cal_failed"] else 16.0,
+                                                 RESOLUTION_MV, widen=3, gain=gain, estimate=guess,
+                                                 overshoot=0.5)
         res["trials"] = sim.trials
         return res
     finally:
@@ -719,6 +1021,8 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV):
     through the two before it (its window `half_mv` a code of distance), to `resolution_mv`
     (the bench's sweep uses SWEEP_RESOLUTION_MV)."""
     s, sim = bench.open(name)
+    trial = trial_of(sim)
+    gain = getattr(bench, "gain", None)
     out = {}
     try:
         sim.set_cal(0)
@@ -734,7 +1038,8 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV):
             else:
                 guess, half = 0.0, 8.0
             sim.set_code(c)
-            off = search_near(sim.decide, guess, half, resolution_mv, widen=3)
+            off, info = search_hinted(trial, guess, half, resolution_mv, widen=3, gain=gain)
+            gain = info["gain"]
             out[c] = off
             prev.append((c, off))
         return {"offsets": out, "trials": sim.trials}
@@ -751,6 +1056,8 @@ def misc_job(bench, offset32_mv=None):
         sim.set_cal(0)
         sim.set_code(ZERO_CODE)
         if offset32_mv is None:
+            # the bisection as before: sensitivity and aperture are taken about this offset,
+            # and their figures (of a few tens of uV for the sensitivity) move with its path
             offset32_mv = search_near(sim.decide, 0.0, 8.0, widen=2)
         sim.ref_mv = offset32_mv
         sens = []

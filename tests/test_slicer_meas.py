@@ -410,3 +410,172 @@ def test_die_slicer_offsets_each_slicer_its_own_draws(tmp_path, monkeypatch):
     for s, r in detail.items():
         assert abs(got[s] + (r["code"] - 32) * 1.4) <= 1.4 and not r["cal_failed"]
     assert (tmp_path / "d" / "die_slicers.json").is_file()
+
+
+# ------------------------------------------------------------------------------------------
+# The search placed by the regeneration's waveform (search_hinted, estimate_offset, read_wave)
+
+GRID = sm.WAVE_GRID_PS
+
+
+def regen_gain_table(g0=3.3e-3, tau_ps=2.6):
+    """dx/dv (V a mV) of a fake StrongARM: nothing before 15 ps, then exponential growth."""
+    g = g0 * np.exp((GRID - 19.0) / tau_ps)
+    g[GRID < 15.0] = 0.0
+    return g
+
+
+class WaveSlicer:
+    """Decisions high above `offset`, and the read cycle's so_n - so_p: tanh-limited at 0.69 V
+    of gain x (v - offset) (x (1 + bend |v - offset|): the large-signal compression), or with
+    `sign` -1 a waveform of the wrong sign."""
+
+    def __init__(self, offset, bend=0.003, sign=1.0, noise_mv=0.0, seed=0):
+        self.offset, self.bend, self.sign, self.noise = offset, bend, sign, noise_mv
+        self.gain, self.trials, self.rng = regen_gain_table(), [], np.random.default_rng(seed)
+
+    def trial(self, v):
+        dv = v - self.offset
+        self.trials.append(v)
+        # a decision within noise_mv of the offset is drawn at random (the simulator's own noise)
+        d = dv > 0 if abs(dv) > self.noise else bool(self.rng.integers(2))
+        x = 0.69 * np.tanh(self.gain * dv * (1 + self.bend * abs(dv)) / 0.69)
+        return d, self.sign * x
+
+
+@pytest.mark.parametrize("off", [7.33, -12.71, 0.04, -44.9, 25.3])
+def test_search_hinted_known_offset_few_trials(off):
+    f = WaveSlicer(off)
+    got, info = sm.search_hinted(f.trial, 0.0, 16.0, 0.1, widen=2, gain=f.gain * 1.1)
+    assert abs(got - off) <= 0.05 + 1e-9
+    assert info["hi"] - info["lo"] <= 0.1 and info["lo"] < off < info["hi"]
+    assert len(f.trials) == info["trials"] <= 7                 # the bisection takes 9 to 20
+    # the gain a factor of 2 off, or none: still the answer, in more trials
+    for gain in (f.gain * 2, f.gain * 0.5, None):
+        g = WaveSlicer(off)
+        assert abs(sm.search_hinted(g.trial, 0.0, 16.0, 0.1, widen=2, gain=gain)[0] - off) <= 0.05 + 1e-9
+
+
+def test_search_hinted_fine_resolution_near_guess():
+    counts = []
+    for off in (0.013, -0.047, 0.081, 0.0):
+        f = WaveSlicer(off)
+        got, info = sm.search_hinted(f.trial, 0.0, 0.3, 0.01, widen=3, gain=f.gain)
+        assert abs(got - off) <= 0.005 + 1e-9
+        counts.append(info["trials"])
+    assert max(counts) <= 4                                     # the bisection takes 6
+
+
+def test_search_hinted_without_waves_or_with_wrong_sign_waves():
+    # decisions alone (waves None): the old search's steps
+    f = WaveSlicer(-21.4)
+    got, info = sm.search_hinted(lambda v: (f.trial(v)[0], None), 0.0, 16.0, 0.1, widen=2)
+    assert abs(got + 21.4) <= 0.05 + 1e-9 and info["trials"] <= 16
+    # waves of the wrong sign mislead the estimate, never the answer
+    f = WaveSlicer(9.87, sign=-1.0)
+    got, _ = sm.search_hinted(f.trial, 0.0, 16.0, 0.1, widen=2, gain=f.gain)
+    assert abs(got - 9.87) <= 0.05 + 1e-9
+
+
+def test_search_hinted_noisy_decisions_near_the_offset():
+    # decisions at random within 3 uV of the offset: the answer is an interval whose low end
+    # decided low and high end high, within the resolution and the noise of the offset
+    for seed in range(5):
+        f = WaveSlicer(1.2345, noise_mv=0.003, seed=seed)
+        got, info = sm.search_hinted(f.trial, 1.2, 0.3, 0.01, widen=3, gain=f.gain)
+        assert abs(got - 1.2345) <= 0.005 + 0.003
+        assert info["hi"] - info["lo"] <= 0.01
+
+
+def test_search_hinted_outside_window_and_garbled_waves():
+    f = WaveSlicer(300.0)
+    with pytest.raises(sm.MeasureError):
+        sm.search_hinted(f.trial, 0.0, 16.0, 0.1, widen=2, gain=f.gain)      # +-256 mV at most
+    f = WaveSlicer(300.0)
+    with pytest.raises(sm.MeasureError):
+        sm.search_hinted(lambda v: (f.trial(v)[0], None), 0.0, 16.0, 0.1, widen=2)
+    bad = WaveSlicer(3.0)
+    with pytest.raises(sm.MeasureError):                       # a waveform with a NaN
+        sm.search_hinted(lambda v: (bad.trial(v)[0], np.full(len(GRID), np.nan)), 0.0, 16.0, 0.1)
+    with pytest.raises(sm.MeasureError):                       # not on the gain's grid
+        sm.search_hinted(lambda v: (bad.trial(v)[0], np.zeros(7)), 0.0, 16.0, 0.1,
+                         gain=bad.gain)
+    with pytest.raises(sm.MeasureError):
+        sm.search_hinted(bad.trial, 0.0, 0.0, 0.1)
+
+
+def test_estimate_offset_known_answers():
+    g = regen_gain_table()
+    f = WaveSlicer(2.5, bend=0.0)
+    # two trials either side: the root at the latest linear time, to a few uV
+    e = sm.estimate_offset([(2.0,) + f.trial(2.0), (3.0,) + f.trial(3.0)])
+    assert e == pytest.approx(2.5, abs=0.005)
+    # one trial and the gain: exact on a linear fake; a gain twice too large halves the step
+    p = (1.0,) + f.trial(1.0)
+    assert sm.estimate_offset([p], g) == pytest.approx(2.5, abs=0.01)
+    assert sm.estimate_offset([p], 2 * g) == pytest.approx(1.75, abs=0.01)
+    # a trial above the offset puts the estimate below it (the sign of the waveform)
+    q = (4.0,) + f.trial(4.0)
+    assert sm.estimate_offset([q], g) == pytest.approx(2.5, abs=0.01)
+    assert sm.estimate_offset([(1.0, False, None)], g) is None
+    assert sm.estimate_offset([], g) is None
+    # the gain from two trials on the linear fake is the fake's own where both are linear
+    gg = sm.regen_gain([(2.4, f.trial(2.4)[1]), (2.6, f.trial(2.6)[1])])
+    ok = np.isfinite(gg)
+    assert ok.sum() > 10 and np.allclose(gg[ok], g[ok], rtol=0.02)
+    assert not np.isfinite(gg[-1])                             # saturated at the grid's end
+
+
+def test_read_wave_good_missing_and_garbled(tmp_path):
+    edge = 185e-12
+    t = np.linspace(0, 310e-12, 400)
+    good = tmp_path / "w.wave"
+    np.savetxt(good, np.column_stack([t, 1e9 * t]))           # x = t in ns
+    w = sm.read_wave(good, edge)
+    assert w.shape == GRID.shape
+    assert w == pytest.approx((edge + GRID * 1e-12) * 1e9, rel=1e-6)
+    with pytest.raises(sm.MeasureError):
+        sm.read_wave(tmp_path / "missing.wave", edge)
+    bad = tmp_path / "bad.wave"
+    bad.write_text("0.0 1.0\nnot numbers here\n")
+    with pytest.raises(sm.MeasureError):
+        sm.read_wave(bad, edge)
+    short = tmp_path / "short.wave"
+    np.savetxt(short, np.column_stack([t[:200], t[:200]]))    # ends before the read cycle
+    with pytest.raises(sm.MeasureError):
+        sm.read_wave(short, edge)
+    nan = tmp_path / "nan.wave"
+    np.savetxt(nan, np.column_stack([t, np.where(t > 2e-10, np.nan, 0.0)]))
+    with pytest.raises(sm.MeasureError):
+        sm.read_wave(nan, edge)
+
+
+class WaveDieSim(FakeDieSim):
+    """FakeDieSim with waveforms: so_n - so_p linear in (pins - offset) on the fake gain; with
+    cal high the pins see no difference."""
+
+    def trial(self, v_mv):
+        d = self.decide(v_mv)
+        pins = 0.0 if self.cal else v_mv
+        return d, 0.69 * np.tanh(regen_gain_table() * (pins - self.offset()) / 0.69)
+
+
+class WaveDieBench(FakeDieBench):
+    gain = regen_gain_table()
+
+    def open(self, name, **kw):
+        self.opened.append(name)
+        s = RecordingSession()
+        s.close = lambda: None
+        self.sim = WaveDieSim(s, **self.kw)
+        return s, self.sim
+
+
+@pytest.mark.parametrize("die", [1, 3, 13])
+def test_die_job_with_waves_same_answers_fewer_trials(die):
+    plain, waved = sm.die_job(FakeDieBench(), die, "de"), sm.die_job(WaveDieBench(), die, "de")
+    assert waved["code"] == plain["code"] and waved["cal_trace"] == plain["cal_trace"]
+    assert abs(waved["raw_mv"] - plain["raw_mv"]) <= 0.1
+    assert abs(waved["trimmed_mv"] - plain["trimmed_mv"]) <= 0.1
+    walk = len(plain["cal_trace"])
+    assert waved["trials"] - walk <= 10 and waved["trials"] < plain["trials"]
