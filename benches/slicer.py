@@ -45,6 +45,7 @@ def measure(run, folder):
     vcm = sm.frontend_cm(run, folder)
     bench = sm.Bench(run, folder, vcm)
     bench.make_nodesets()
+    bench.make_gain()
     calls = [(sm.sweep_job, (bench, list(range(32, 64)), "sweep_up", 0.3, sm.SWEEP_RESOLUTION_MV)),
              (sm.sweep_job, (bench, list(range(32, -1, -1)), "sweep_down", 0.3, sm.SWEEP_RESOLUTION_MV)),
              (sm.misc_job, (bench,))]

@@ -110,22 +110,23 @@ def search_near(decide, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4)
 
 
 X_LIN = 0.07                       # |x| (of the swing) below which the regeneration is still linear
-X_PAIR = 0.72                      # |x| (of the swing) up to which two trials either side of the
-                                   # flip are read: later times carry the regeneration's own offset
+X_PAIR = 0.3                       # |x| (of the swing) up to which two trials either side of the
+                                   # flip are read on a die with mismatch: later times carry the
+                                   # offset of the latch's own devices (X_LIN without mismatch)
 HINTED_TRIALS = 8                  # trials placed by the estimate before plain bisection takes over
 
 
-def pair_root(pair):
+def pair_root(pair, x_pair=X_PAIR):
     """The input (mV) at which x would be zero, interpolated between two trials either side of
     the flip ((v_mv, wave), (v_mv, wave)) at the latest grid time at which neither |x| exceeds
-    X_PAIR of the swing: the waveforms' early part follows the input pair alone, and the offset
+    x_pair of the swing: the waveforms' early part follows the input pair alone, and the offset
     of the latch's own devices shows only as the regeneration grows. None if no such time."""
     (va, xa), (vb, xb) = pair
     xa, xb = np.asarray(xa, float), np.asarray(xb, float)
     if xa.shape != xb.shape:
         raise MeasureError("two trials' waveforms are not on the same grid")
     swing = max(float(np.max(np.abs(xa))), float(np.max(np.abs(xb))), 0.5)
-    ok = (np.abs(xa) <= X_PAIR * swing) & (np.abs(xb) <= X_PAIR * swing) \
+    ok = (np.abs(xa) <= x_pair * swing) & (np.abs(xb) <= x_pair * swing) \
         & ((xb - xa) * (vb - va) > 0) & (np.abs(xb - xa) > 1e-6)
     idx = np.flatnonzero(ok)
     if not len(idx):
@@ -155,7 +156,7 @@ def _xlin(x):
     return X_LIN * max(swing, 0.5)
 
 
-def estimate_offset(points, gain=None):
+def estimate_offset(points, gain=None, x_pair=X_PAIR):
     """An estimate (mV) of the input at which the decisions flip, from trials `points` (lists of
     (v_mv, decision, wave)). With decisions on both sides: the root of x(v) between the two
     trials nearest the flip, at the latest grid time at which both are still in the linear part
@@ -170,7 +171,7 @@ def estimate_offset(points, gain=None):
     high = sorted((p for p in pts if p[1]), key=lambda p: p[0])
     pair = None
     if low and high:
-        e = pair_root([(low[-1][0], low[-1][2]), (high[0][0], high[0][2])])
+        e = pair_root([(low[-1][0], low[-1][2]), (high[0][0], high[0][2])], x_pair)
         if e is not None:
             return e
         pair = [low[-1], high[0]]
@@ -203,7 +204,7 @@ def estimate_offset(points, gain=None):
 
 
 def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4, gain=None,
-                  estimate=None, overshoot=0.0):
+                  estimate=None, overshoot=0.0, x_pair=X_PAIR):
     """The offset (mV) as search_near defines it, in fewer decisions: trial(v_mv) returns
     (decision, wave), the decision True when v lies above the offset and the wave the read
     cycle's so_n - so_p on a fixed time grid (None if not known). Each next input is placed at
@@ -254,16 +255,16 @@ def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4
                 break
         e = None
         if n_hint < HINTED_TRIALS:
-            e = estimate_offset(points, gain) if points else estimate
+            e = estimate_offset(points, gain, x_pair) if points else estimate
             if e is not None and not math.isfinite(e):
                 e = None
             # an estimate at or behind a bound that decided (the waves' noise near the flip, or
             # a far trial's nonlinear waveform) is put just inside the bound, by steps that grow
             # x4 each time it happens again on that side
-            if e is not None and hi is not None and e >= hi[0] - 0.5 * r_in:
+            if e is not None and hi is not None and e > hi[0]:
                 e = hi[0] - r_max * 4 ** n_behind[1]
                 n_behind[1] += 1
-            elif e is not None and lo is not None and e <= lo[0] + 0.5 * r_in:
+            elif e is not None and lo is not None and e < lo[0]:
                 e = lo[0] + r_max * 4 ** n_behind[0]
                 n_behind[0] += 1
             if e is not None and lo is not None and hi is not None and not lo[0] < e < hi[0]:
@@ -321,6 +322,12 @@ def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4
                 n_hint = HINTED_TRIALS           # the estimate is stuck: the old steps from here
                 continue
         run(v)
+        # three placed trials in a row of one decision, each within a resolution of the last:
+        # the estimate creeps; the old steps (bisection of the interval) from here
+        if e is not None and len(points) >= 3 and len({p[1] for p in points[-3:]}) == 1 \
+                and max(abs(points[-1][0] - points[-2][0]), abs(points[-2][0] - points[-3][0])) \
+                <= resolution_mv:
+            n_hint = HINTED_TRIALS
     if lo is None or hi is None or hi[0] - lo[0] > resolution_mv:
         raise MeasureError(f"offset not within {span:.1f} mV of {guess_mv:.1f} mV")
     g = regen_gain([lo, hi])
@@ -881,7 +888,6 @@ class Bench:
         if len(ns) < 20:
             raise MeasureError(f"operating point printed only {len(ns)} nodes")
         self.nodesets = ns
-        self.make_gain()
         return ns
 
     def make_gain(self, dv_mv=1.0):
@@ -1002,6 +1008,7 @@ def die_slicers(run, folder, die):
     vcm = frontend_cm(run, folder)
     bench = Bench(run, folder, vcm)
     bench.make_nodesets()
+    bench.make_gain()
     got = run_jobs([(die_job, (bench, die, s, False, table)) for s in LANE_SLICERS])
     out = dict(zip(LANE_SLICERS, got))
     (folder / "die_slicers.json").write_text(json.dumps({"die": die, "corner": run.corner,
@@ -1038,7 +1045,10 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV):
             else:
                 guess, half = 0.0, 8.0
             sim.set_code(c)
-            off, info = search_hinted(trial, guess, half, resolution_mv, widen=3, gain=gain)
+            # no mismatch: the latch's own part of the offset is nil, and the waveforms read at
+            # the end of their linear part place the trials best (docs/notes/slicer-bench-cost.md)
+            off, info = search_hinted(trial, guess, half, resolution_mv, widen=3, gain=gain,
+                                      x_pair=X_LIN)
             gain = info["gain"]
             out[c] = off
             prev.append((c, off))
@@ -1100,6 +1110,7 @@ def light(run, folder):
     vcm = frontend_cm(run, folder)
     bench = Bench(run, folder, vcm)
     bench.make_nodesets()
+    bench.make_gain()
     up, down = run_jobs([(sweep_job, (bench, [32, 33, 34], "light_up")),
                          (sweep_job, (bench, [32, 31, 30], "light_down"))])
     m = misc_job(bench, up["offsets"][32])

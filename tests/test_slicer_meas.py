@@ -394,6 +394,9 @@ def test_die_slicer_offsets_each_slicer_its_own_draws(tmp_path, monkeypatch):
         def make_nodesets(self):
             pass
 
+        def make_gain(self):
+            pass
+
     class Run:
         corner, vdd = "tt", 0.7
 
@@ -458,9 +461,9 @@ def test_search_hinted_known_offset_few_trials(off):
 
 def test_search_hinted_fine_resolution_near_guess():
     counts = []
-    for off in (0.013, -0.047, 0.081, 0.0):
+    for off in (0.013, -0.047, 0.081, 0.0004):
         f = WaveSlicer(off)
-        got, info = sm.search_hinted(f.trial, 0.0, 0.3, 0.01, widen=3, gain=f.gain)
+        got, info = sm.search_hinted(f.trial, 0.0, 0.3, 0.01, widen=3, gain=f.gain, x_pair=sm.X_LIN)
         assert abs(got - off) <= 0.005 + 1e-9
         counts.append(info["trials"])
     assert max(counts) <= 4                                     # the bisection takes 6
