@@ -10,6 +10,8 @@ from a 100 Ohm, 15 ps-edge 8 GHz source; input through the equaliser's output re
 operating point of bias_gen and rx_frontend at boost code 3; q_p into a dff's d pin; ib from
 bias_gen's ib_slc shared with stand-ins for the three other slicers' bias diodes).
 
+First two trials at -1 / +1 mV (code 32, no mismatch) give the regeneration's gain with which
+every search places its trials (slicer_meas.search_hinted, docs/notes/slicer-bench-cost.md).
 Runs, side by side up to runenv.jobs(), one ngspice session each:
   - the 64-code trim sweep, no mismatch, in two sessions (codes 32 up to 63, 32 down to 0),
     its offsets found to sm.SWEEP_RESOLUTION_MV (0.01 mV; the specification's 0.1 mV or finer),

@@ -4,7 +4,9 @@ slicer, the slicer's bench circuit, and light(run, folder) for the link model.
 The search and the calibration are plain functions of a decision function, so that the tests can
 drive them with a fake slicer of known offset and step; on the transistors the decision function
 is one ngspice session (pipe mode) kept open for a whole sample, which takes `alter` and `tran`
-commands and keeps its netlist between them.
+commands and keeps its netlist between them. The bench's searches (search_hinted) also read each
+trial's regeneration waveform to place the next input close to the flip, so that fewer trials
+close the same interval (docs/notes/slicer-bench-cost.md); the answer rests on decisions alone.
 
 Definitions (the specification's section 4, "Figures: how each row is measured"):
   offset    the DC differential input in_p - in_n at which the slicer's decisions flip, found to
