@@ -1025,10 +1025,11 @@ def die_slicer_offsets(run, folder, die):
     return {s: float(r["raw_mv"]) for s, r in die_slicers(run, folder, die).items()}
 
 
-def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV):
+def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, placed=True):
     """Offsets (no mismatch) at `codes`, in order, each searched near the straight-line guess
     through the two before it (its window `half_mv` a code of distance), to `resolution_mv`
-    (the bench's sweep uses SWEEP_RESOLUTION_MV)."""
+    (the bench's sweep uses SWEEP_RESOLUTION_MV); placed: search_hinted, else the bisection
+    (search_near) as before."""
     s, sim = bench.open(name)
     trial = trial_of(sim)
     gain = getattr(bench, "gain", None)
@@ -1049,9 +1050,12 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV):
             sim.set_code(c)
             # no mismatch: the latch's own part of the offset is nil, and the waveforms read at
             # the end of their linear part place the trials best (docs/notes/slicer-bench-cost.md)
-            off, info = search_hinted(trial, guess, half, resolution_mv, widen=3, gain=gain,
-                                      x_pair=X_LIN)
-            gain = info["gain"]
+            if placed:
+                off, info = search_hinted(trial, guess, half, resolution_mv, widen=3, gain=gain,
+                                          x_pair=X_LIN)
+                gain = info["gain"]
+            else:
+                off = search_near(sim.decide, guess, half, resolution_mv, widen=3)
             out[c] = off
             prev.append((c, off))
         return {"offsets": out, "trials": sim.trials}
@@ -1112,9 +1116,10 @@ def light(run, folder):
     vcm = frontend_cm(run, folder)
     bench = Bench(run, folder, vcm)
     bench.make_nodesets()
-    bench.make_gain()
-    up, down = run_jobs([(sweep_job, (bench, [32, 33, 34], "light_up")),
-                         (sweep_job, (bench, [32, 31, 30], "light_down"))])
+    # the bisection as before (placed=False): the link model reads these figures, and the
+    # sensitivity is taken about the code-32 offset found here
+    up, down = run_jobs([(sweep_job, (bench, [32, 33, 34], "light_up", 0.3, RESOLUTION_MV, False)),
+                         (sweep_job, (bench, [32, 31, 30], "light_down", 0.3, RESOLUTION_MV, False))])
     m = misc_job(bench, up["offsets"][32])
     offs = dict(down["offsets"])
     offs.update(up["offsets"])

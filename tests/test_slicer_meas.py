@@ -376,6 +376,9 @@ def test_sweep_job_resolution_and_far_codes(step):
     # a finer resolution is kept: 0.01 mV resolves a step that 0.1 mV would blur
     a = sm.sweep_job(FakeBench(FakeSweepSim(1.2345)), [32, 33], "s", 0.3, 0.01)["offsets"]
     assert a[33] - a[32] == pytest.approx(1.2345, abs=0.01)
+    # the bisection as before (the light run's): the same answers
+    b = sm.sweep_job(FakeBench(FakeSweepSim(1.2345)), [32, 33], "s", 0.3, 0.01, placed=False)["offsets"]
+    assert b[33] - b[32] == pytest.approx(1.2345, abs=0.01)
 
 
 @pytest.mark.parametrize("die", [0, -2, 1.5, "3", True, None])
