@@ -5,7 +5,8 @@ at tt / ss / ff in sign-off run R5. All figures below are from the schematic (ng
 hand-written netlists), one ngspice at a time (KASCADERX_JOBS=1), on this 8-core machine shared
 with four other workers: the CPU time of a transient moves with the machine's load (from 0.33 to
 0.72 CPU s a transient between the die sessions of one run), so the transient counts are given
-beside the CPU seconds.
+beside the CPU seconds. The scripts named `build/...` below are design scripts kept in this
+worktree's build folder, not committed.
 
 ## Where it went (commit f3e6a2a, tt, `build/prof.py tt build/slicer/base_tt`, a wrapper that
 times each job of `benches/slicer.py`'s measure in turn)
@@ -157,7 +158,7 @@ the old bisection and itself on another path alike; the trim sweep's offsets mov
 
 `build/light_check.py ROOT tt FOLDER` runs `light(run)` and `die_slicers(run, 4)` at tt, ROOT the
 old code (commit f3e6a2a's slicer_meas.py) or this worktree (schematic, KASCADERX_JOBS=1):
-- `light` keeps the bisection (`sweep_job(..., placed=False)`; commit after 2d374f3): the link
+- `light` keeps the bisection (`sweep_job(..., placed=False)`, commit 9e50ec4): the link
   model reads its step, residual, sensitivity and aperture, and a placed search moved its
   sensitivity from 0.0242 to 0.0189 mV and its step from 1.406 to 1.382 mV (codes 30 to 34 at
   0.1 mV). With the bisection its figures are those of the old code to the last digit (step
