@@ -16,3 +16,13 @@ so it changes just after that clock's edge and has a whole cycle of set-up.
 change within about 100 ps just before ck2g's rising edge, where the output register sampled:
 do and eo streams took wrong bits. Fix: the output register runs on ck2g's falling edge, 250 ps
 from ck2g's rising edge, through a local inverting buffer.
+
+**Since: the load register on a local quarter-rate clock** (docs/notes/demux-quarter-rate-load.md).
+The enable of slips 1 and 2 (gb, gc, ld, ldr and the load multiplexers) is gone: the load
+register is clocked by lck, not ga or not gl (gl = ga sampled on the cell's own ck), which
+rises once in 500 ps half a period from the shift register's edges. Slip 1's lesson still
+holds: no flip-flop samples a signal launched by the edge it samples on, except a plain shift
+pair on one clock net (ga to gl in eo's cell, where cks is ck, like s0 to s1). Slip 3's fix is
+kept unchanged: the output register runs on ck2g's falling edge through the same buffer, and
+the load registers now change 90 to 200 ps after its clock edge (ck2gl rising) and settle more
+than 290 ps before the next (schematic, dig_demux probe at tt, ss, ff).
