@@ -7,13 +7,14 @@
 * even, cke) and eo (edge odd, cke_b). Each slicer's q_p feeds one demux_1to4. bias_gen turns the
 * bench's reference current into every block's bias.
 *
-* demux_1to4 has one input more than the specification's page "kascaderx blocks and ports" lists (see levels/demux_1to4.sp): cks, the
-* clock whose rising edge samples ck2g (ckd for both data demultiplexers, cke_b for both edge
-* demultiplexers, which keeps that edge clear of ck2g's own edges at every corner). It comes in two
-* versions: demux_1to4 (de) and demux_1to4_late (do, ee, eo), which loads the 4-bit group one of
-* its clock cycles later, so that the four demultiplexers cut the bit stream at the same 8-bit
-* boundary (the former static strap `late`, folded into two cells so that no static logic is
-* simulated at every time point).
+* demux_1to4 has one input more than the specification's page "kascaderx blocks and ports" lists
+* (see levels/demux_1to4.sp): cks, the clock whose rising edge samples ck2g, ckd for all four
+* demultiplexers (ck2g comes from ckd through the divider chain, so its edges keep their distance
+* from ckd's at every interpolator code, which the other three clocks do not). It comes in three
+* versions, one for each way from ckd into the slicer's own clock: demux_1to4 (de),
+* demux_1to4_late (do, ee) and demux_1to4_eo (eo), so that the four demultiplexers cut the bit
+* stream at the same 8-bit boundary (the former static strap `late`, folded into cells so that no
+* static logic is simulated at every time point).
 *
 * Stream order: d_k carries bits 8n+k. The even data demultiplexer gives d_0 d_2 d_4 d_6 on its
 * q_0..q_3 and the odd one d_1 d_3 d_5 d_7; e_k is the edge sample between bits 8n+k and 8n+k+1.
@@ -57,8 +58,8 @@ Cw_qee_n qee_n vss 0.2f
 Cw_qeo_n qeo_n vss 0.2f
 Xdde qde ckd   ckd   ck2g d_0 d_2 d_4 d_6 vdd vss demux_1to4
 Xddo qdo ckd_b ckd   ck2g d_1 d_3 d_5 d_7 vdd vss demux_1to4_late
-Xdee qee cke   cke_b ck2g e_0 e_2 e_4 e_6 vdd vss demux_1to4_late
-Xdeo qeo cke_b cke_b ck2g e_1 e_3 e_5 e_7 vdd vss demux_1to4_late
+Xdee qee cke   ckd   ck2g e_0 e_2 e_4 e_6 vdd vss demux_1to4_late
+Xdeo qeo cke_b ckd   ck2g e_1 e_3 e_5 e_7 vdd vss demux_1to4_eo
 Cw_cal cal vss 2f
 Cw_b1_0 b1_0 vss 2f
 Cw_b1_1 b1_1 vss 2f

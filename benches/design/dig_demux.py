@@ -77,8 +77,8 @@ Vdd vdd 0 {{vdd}}
 {chr(10).join(srcs)}
 Xde dde ckd ckd ck2g d0 d2 d4 d6 vdd 0 demux_1to4
 Xdo ddo ckd_b ckd ck2g d1 d3 d5 d7 vdd 0 demux_1to4_late
-Xee dee cke cke_b ck2g e0 e2 e4 e6 vdd 0 demux_1to4_late
-Xeo deo cke_b cke_b ck2g e1 e3 e5 e7 vdd 0 demux_1to4_late
+Xee dee cke ckd ck2g e0 e2 e4 e6 vdd 0 demux_1to4_late
+Xeo deo cke_b ckd ck2g e1 e3 e5 e7 vdd 0 demux_1to4_eo
 {chr(10).join(f'Cl{n} {n} 0 1f' for n in ['d%d'%k for k in range(8)]+['e%d'%k for k in range(8)])}
 .control
 set wr_singlescale
