@@ -35,11 +35,12 @@
 *                         gl2 = gl on ck (a plain shift pair);                  lck = not gl2
 *   3. Load register l0..l3: four flip-flops clocked by lck, taking (s3, s2, s1, s0). lck rises
 *      half a period from the shift register's own edges (ck's falls), so the shift register has
-*      held its value for about 60 ps before and holds it some 55 ps after: no multiplexer, no
-*      enable and no fast-clock toggling in the load register; it changes once in 500 ps.
+*      held its value for about 60 ps before and holds it 45 to 55 ps after (40 ps or more in
+*      the lane at ss, where the clocks are unevenly spaced): no multiplexer, no enable and no
+*      fast-clock toggling in the load register; it changes once in 500 ps.
 *   4. Output register: q_k = l_k sampled on the falling edge of ck2g (the rising edge of ck2gl,
 *      ck2g through a local three-inverter buffer, so the ck2g pin sees one small gate). The load
-*      registers change 200 to 350 ps after that edge and settle 150 ps or more before the next.
+*      registers change 210 to 325 ps after that edge and settle 165 ps or more before the next.
 * Timing (source phases, ckd rising at 0 mod 125 ps, ck2g rising E after ckd and falling at
 * E + 250): ga falls after R = 375 ps, the first ckd rise after ck2g's fall. The load clocks
 * rise after 500 (de: R + 125), 531.25 (ee: cksb at R + 62.5, then cke), 562.5 (do: cksb, then

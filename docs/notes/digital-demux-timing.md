@@ -19,10 +19,13 @@ from ck2g's rising edge, through a local inverting buffer.
 
 **Since: the load register on a local quarter-rate clock** (docs/notes/demux-quarter-rate-load.md).
 The enable of slips 1 and 2 (gb, gc, ld, ldr and the load multiplexers) is gone: the load
-register is clocked by lck, not ga or not gl (gl = ga sampled on the cell's own ck), which
-rises once in 500 ps half a period from the shift register's edges. Slip 1's lesson still
-holds: no flip-flop samples a signal launched by the edge it samples on, except a plain shift
-pair on one clock net (ga to gl in eo's cell, where cks is ck, like s0 to s1). Slip 3's fix is
-kept unchanged: the output register runs on ck2g's falling edge through the same buffer, and
-the load registers now change 90 to 200 ps after its clock edge (ck2gl rising) and settle more
-than 290 ps before the next (schematic, dig_demux probe at tt, ss, ff).
+register is clocked by lck, which rises once in 500 ps half a period from the shift register's
+edges. Slip 1's lesson came back in a new form in the lane at ss, where the interpolator's four
+clocks are unevenly spaced (cke_b 82 ps after ckd, not 93.75): a flip-flop sampling a signal of
+another interpolator clock's domain half a period later had 16 to 19 ps and missed by a cycle.
+Now ck2g is sampled on ckd in every cell and each step into the cell's own clock has about half
+a period or more, through ckd's local inverse where the two clocks are half a period apart.
+Slip 3's fix is kept unchanged: the output register runs on ck2g's falling edge through the same
+buffer; the load registers now change 210 to 325 ps after its clock edge (ck2gl rising) and
+settle 165 ps or more before the next (schematic, dig_demux probe at tt, ss, ff and a lane probe
+at ss).
