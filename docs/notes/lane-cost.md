@@ -45,3 +45,18 @@ anyone who tries: ngspice 45 reads at most 100 nodes on one subcircuit instance;
 
 **Measured after the changes:** see the README's benchmark line (the lane's CPU seconds a bit at
 each corner from the sign-off run).
+
+**Later: a leaner demultiplexer** (docs/notes/demux-quarter-rate-load.md). The load register on a
+local quarter-rate clock, no load multiplexers or enable on the fast clocks: 693 devices in the
+four demultiplexers instead of 881, 1588 in the lane instead of 1776. Measured (schematic, die
+1, the lane at tt on R5's trained codes, `build/venv/bin/python -m kascaderx.lane --corner tt
+--dir DIR --codes boost=2,tde=29,tdo=30,tee=21,teo=42,tfe=47,pi=51`, the former circuit from an
+unchanged copy of commit f3e6a2a and the new one at commit 77b72c8 run side by side, so both
+saw the same load of a shared machine): the transient's CPU time 911.6 s before, 798.9 s after
+(2.34 and 2.05 s a UI, -12 %); the whole command 939 and 823 CPU s. The saving follows the
+device count (-10.6 %): the cost is still device evaluation at every point, and the
+demultiplexers' share of it fell from 56 % to about the share of their devices. The same
+command on the former circuit alone earlier, on a lighter machine: 787.0 s (2.02 s a UI), which
+shows how far the machine's load moves these figures. So the lane is at about 2 CPU s a UI, not
+the 1.5 aimed at: the rest lies in blocks outside the demultiplexer (the interpolators' decoders,
+trim DACs and code inverters, 29 %, whose move into the logic changes fixed ports).
