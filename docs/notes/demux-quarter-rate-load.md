@@ -86,6 +86,29 @@ clock edges 4.4 to 18.1 within 4 to 19, stream edges 6.6 to 15.4 within 6 to 16.
 edge (ck2g's fall, through the same buffer and output flip-flops) is unchanged, so flow/ needs
 no change.
 
+**The whole lane** (schematic, die 1, `build/venv/bin/python -m kascaderx.lane --corner C --dir
+DIR --codes ...` with R5's trained codes of each corner; after: commit 77b72c8; before at tt:
+an unchanged copy of commit f3e6a2a run side by side with it; before at ss and ff: R5):
+
+| figure | tt before | tt after | ss before (R5) | ss after | ff before (R5) | ff after |
+|---|---|---|---|---|---|---|
+| bit errors / bits checked | 0 / 300 | 0 / 298 | 0 / 299 | 0 / 297 | 0 / 300 | 0 / 298 |
+| eye height, mV | 258.97 | 258.92 | 220.6 | 220.14 | 188.4 | 187.53 |
+| eye width, UI | 0.88 | 0.88 | | 0.872 | | 0.808 |
+| latency, UI | 15.65 | 13.65 | 16.47 | 14.46 | 15.31 | 13.31 |
+| energy, pJ/bit | 0.0824 | 0.0769 | 0.068 | 0.0640 | 0.104 | 0.0967 |
+| transient CPU s (a UI) | 911.6 (2.34) | 798.9 (2.05) | (2.65) | 792.5 (2.03) | (2.84) | 856.2 (2.20) |
+
+The ss and ff CPU figures before are R5's, from another machine state, and compare only
+loosely; the tt pair shared one. The lane compares the data streams only; the edge streams'
+order in the lane is from the probe runs (7 ns, 40 ck2g cycles, the same decks with every
+internal node written): in order at tt, ss and ff (each e_k read where bits 8n+k and
+8n+k+1 are equal, so the edge sample must equal them: 0 of 41 to 45 wrong at the data streams'
+lag, 10 to 20 wrong with the edges one group either way). In those probes the crossings keep
+at least 40.6 (tt) and 45.5 ps (ff) of set-up, do's gl2 17.9 and 16.5 ps of hold, and the load
+register 50.7 / 46.2 (tt) and 50.7 / 49.6 ps (ff) or more, with the clocks at cke 25.8, ckd_b
+57.5 and cke_b 85.2 ps after ckd at tt (code 51) and 28.2, 55.8 and 88.0 ps at ff (code 58).
+
 **Weighed and not taken.**
 - Output register sampling the shift register directly (no load register): the shift register
   holds a group for one ck period at a phase fixed by the slicer's clock, and the output edge
