@@ -103,10 +103,10 @@ The ss and ff CPU figures before are R5's, from another machine state, and compa
 loosely; the tt pair shared one. The lane compares the data streams only; the edge streams'
 order in the lane is from the probe runs (7 ns, 40 ck2g cycles, the same decks with every
 internal node written): in order at tt, ss and ff (each e_k read where bits 8n+k and
-8n+k+1 are equal, so the edge sample must equal them: 0 of 41 to 45 wrong at the data streams'
-lag, 10 to 20 wrong with the edges one group either way). In those probes the crossings keep
+8n+k+1 are equal, so the edge sample must equal them: 0 of 41 wrong at the data streams'
+lag, 11 to 21 wrong with the edges one group either way). In those probes the crossings keep
 at least 40.6 (tt) and 45.5 ps (ff) of set-up, do's gl2 17.9 and 16.5 ps of hold, and the load
-register 50.7 / 46.2 (tt) and 50.7 / 49.6 ps (ff) or more, with the clocks at cke 25.8, ckd_b
+register 52.2 / 46.2 (tt) and 50.7 / 49.6 ps (ff) or more, with the clocks at cke 25.8, ckd_b
 57.5 and cke_b 85.2 ps after ckd at tt (code 51) and 28.2, 55.8 and 88.0 ps at ff (code 58).
 
 **Weighed and not taken.**
