@@ -167,7 +167,7 @@ def test_unended_and_twice_defined(tmp_path):
 
 def test_real_lane():
     devs = mm.instances()
-    assert 1600 <= len(devs) <= 2000                 # 1743, then 1776 with the front end's trim
+    assert 1500 <= len(devs) <= 2000     # 1743, 1776 with the front end's trim, 1588 with the lean demultiplexers
     by = {d.path: d for d in devs}
     # the level shifter's tail as its cell states it (read here from the line itself)
     line = next(ln for ln in (mm.ROOT / "cells" / "lvl_shift.sp").read_text().splitlines()
