@@ -57,7 +57,34 @@ from kascaderx.measure import MeasureError  # noqa: E402
 
 
 def full_run(run, folder):
-    return pi_meas.measure(run, folder, list(range(pi_meas.N_CODES)), "lane", ("ckd", "cke"))
+    return pi_meas.measure(run, folder, list(range(pi_meas.N_CODES)), "next", ("ckd", "cke"))
+
+
+# The load check: these codes again with the lane's whole load, in one chain from code 63 (as the
+# first 64-code chain starts), so that 63 -> 0 (every bit flips, the largest code change) and
+# 0 -> 1 compare window by window with the next-stage chains (phase, peak, settling); 1 -> 32 is
+# the largest phase jump (60.5 ps), and codes 32 and 33 sit half a period from 0 and 1.
+LOAD_CHECK_CHAINS = ([0, 1, 32, 33],)
+
+
+def load_check(run, folder, table):
+    """The codes of LOAD_CHECK_CHAINS with load "lane": per code and net the phase with the
+    lane's load less the phase with the next-stage load (ps), the largest magnitude over them
+    (and per net), the CPU seconds, and the lane-load table."""
+    codes = [c for ch in LOAD_CHECK_CHAINS for c in ch]
+    lane, cpu, retried, _ = pi_meas.measure(run, folder, codes, "lane", ("ckd", "cke"),
+                                            chains_of=[list(ch) for ch in LOAD_CHECK_CHAINS])
+    shift = pi_meas.phase_shift(lane, table, codes)
+    out = {"load_shift_max_ps": max(abs(shift[c][n]) for c in codes for n in pi_meas.NETS)}
+    for n in pi_meas.NETS:
+        out[f"load_shift_{n}_ps"] = max((shift[c][n] for c in codes), key=abs)
+    # the peaks compare where the lane chain comes to the code from the code before it, as the
+    # 64-code chains do (63 -> 0, 0 -> 1, 32 -> 33; not 1 -> 32)
+    same = [c for ch in LOAD_CHECK_CHAINS for i, c in enumerate(ch)
+            if (ch[i - 1] if i else pi_meas.prev_code(ch[0])) == pi_meas.prev_code(c)]
+    out["load_check_peak_diff_ps"] = max(abs(lane[c][n]["peak"] - table[c][n]["peak"])
+                                         for c in same for n in pi_meas.NETS)
+    return out, shift, cpu, retried, lane
 
 
 def figures(table):
@@ -80,7 +107,8 @@ def figures(table):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--no-light", action="store_true", help="leave out the light run")
+    ap.add_argument("--light", action="store_true",
+                    help="also run the link model's light run (bench model runs it; off by default)")
     ap.add_argument("--dir", help="run folder for a run outside signoff (default build/pi/bench/CORNER)")
     args = ap.parse_args(argv)
     where = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "pi" / "bench" / args.corner
@@ -107,10 +135,17 @@ def main(argv=None):
     fig["ckd_fall_ps"] = float(np.mean(falls))
     fig["clk_buf_delay_ps"] = float(np.mean(delays))
     fig["ck2g_period_ps"] = float(np.mean(periods))
+    win = pi_meas.windows(results)
+    fig["window_periods_mean"] = float(np.mean(list(win.values())))
+    fig["window_periods_max"] = max(win.values())
     fig["cpu_s"] = cpu
     fig["codes_retried"] = len(retried)
+    check, shift, check_cpu, check_retried, lane = load_check(run, folder / "lane_check", table)
+    fig.update(check)
+    fig["load_check_cpu_s"] = check_cpu
+    fig["load_check_codes_retried"] = len(check_retried)
     light = None
-    if not args.no_light:
+    if args.light:
         light = pi_meas.light(run, folder / "light")
         fig["light_step_ps"] = light["step_ps"]
         fig["light_inl_ps"] = light["inl_ps"]
@@ -125,9 +160,19 @@ def main(argv=None):
               f"{e['ckd']['settle']:6.3f}")
     print(f"# worst code-change transient: code {worst[0]} (from {pi_meas.prev_code(worst[0])}) "
           f"on {worst[1]}; codes retried: {retried}")
+    print("# windows in periods from each code change (code: periods): "
+          + " ".join(f"{c}:{win[c]}" for c in sorted(win)))
+    print("# load check: phase with the lane's whole load less the phase with the next-stage "
+          "load, ps (code: ckd ckd_b cke cke_b; peak with lane, next)")
+    for c in sorted(shift):
+        print(f"#   {c:2d}: " + " ".join(f"{shift[c][n]:+.4f}" for n in pi_meas.NETS)
+              + f"; {max(lane[c][n]['peak'] for n in pi_meas.NETS):.3f}, "
+              f"{max(table[c][n]['peak'] for n in pi_meas.NETS):.3f}")
     (folder / "pi_result.json").write_text(json.dumps(
         {"corner": run.corner, "figures": fig, "ckd_phase_ps": ckd, "cke_phase_ps": cke,
-         "table": {str(c): table[c] for c in table},
+         "table": {str(c): table[c] for c in table}, "windows": {str(c): win[c] for c in win},
+         "load_check": {"shift_ps": {str(c): shift[c] for c in shift},
+                        "lane_table": {str(c): lane[c] for c in lane}},
          "light": light}, indent=1, default=float))
     for k, v in fig.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")

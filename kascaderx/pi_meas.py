@@ -27,6 +27,7 @@ from __future__ import annotations
 
 import os
 import pathlib
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -76,14 +77,19 @@ LANE_LOAD_INSTANCES = (("xsde", "slicer"), ("xsdo", "slicer"), ("xsee", "slicer"
                        ("xdee", "demux_1to4_late"), ("xdeo", "demux_1to4_late"))
 
 
+# With load "next" the slicers are the lane's own; the demultiplexers' clock-pin gates
+# (DEMUX_PINS_SUBCKT) are a part of the demultiplexers only and take no draw.
+NEXT_LOAD_INSTANCES = LANE_LOAD_INSTANCES[:4]
+
+
 def deck_devices(load, root=None):
     """The transistor paths (relative to rx_lane, lower case, as the draw table names them) of
     the lane's instances that a deck of `load` holds: bias_gen and rx_clocks, and with load
     "lane" the four slicers and four demultiplexers. The bench's own stand-ins (the diodes that
     end the bias lines) are not the lane's and take no draw."""
-    if load not in ("lane", "light"):
+    if load not in LOADS:
         raise ValueError(f"unknown load '{load}'")
-    inst = LANE_INSTANCES + (LANE_LOAD_INSTANCES if load == "lane" else ())
+    inst = LANE_INSTANCES + {"lane": LANE_LOAD_INSTANCES, "next": NEXT_LOAD_INSTANCES}.get(load, ())
     out = set()
     for name, sub in inst:
         devs = mismatch.instances(root, sub) if root is not None else mismatch.instances(top=sub)
@@ -94,7 +100,9 @@ def deck_devices(load, root=None):
 def deck_draws(table, load="light"):
     """The draws of a die's table ({path in rx_lane: V}, mismatch.draws) that land on a deck of
     `load`: those under the instances it holds (the others belong to blocks the deck leaves out)."""
-    inst = LANE_INSTANCES + (LANE_LOAD_INSTANCES if load == "lane" else ())
+    if load not in LOADS:
+        raise ValueError(f"unknown load '{load}'")
+    inst = LANE_INSTANCES + {"lane": LANE_LOAD_INSTANCES, "next": NEXT_LOAD_INSTANCES}.get(load, ())
     pre = tuple(f"{name}." for name, _ in inst)
     out = {p: v for p, v in table.items() if p.startswith(pre)}
     if not out:
@@ -118,13 +126,173 @@ def draw_lines(draws, load, root=None):
     return mismatch.alter_lines({p: float(v) for p, v in draws.items()})
 
 
-def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, op_only=False):
+LOADS = ("lane", "next", "light")
+
+
+# --------------------------------------------------------------------------- windows by settling
+
+@dataclass(frozen=True)
+class Until:
+    """How a deck's own script ends each code's window (until_control): at the first period
+    boundary, at least `min_periods` after the change, at which the last three rising crossings
+    of every net of `nets` since the change agree within `stop_ps`; or, unsettled, after
+    `max_periods` (the bench then retries the code or fails)."""
+    nets: tuple = NETS
+    stop_ps: float = SETTLED_PS
+    min_periods: int = 3
+    max_periods: int = 12
+
+    def __post_init__(self):
+        if not self.nets or any(n not in NETS for n in self.nets):
+            raise ValueError(f"nets must be some of {NETS}: {self.nets}")
+        if not (0 < self.stop_ps <= SETTLED_PS):
+            raise ValueError(f"stop_ps must lie in (0, {SETTLED_PS}]: {self.stop_ps}")
+        if not (3 <= self.min_periods <= self.max_periods):
+            raise ValueError("need 3 <= min_periods <= max_periods")
+
+
+def until_control(until, codes, t_start_ps, vdd, tran):
+    """The .control lines that run `tran` and change the code word itself: `codes[0]` holds from
+    the start (the deck's sources start at it) to t_start_ps, then each later code from one
+    period boundary (t_start_ps + j * 125 ps) to the boundary at which its window ends (Until).
+    The transient stops at each boundary (`stop when time`, `resume`); there the script reads
+    the last rising vdd/2 crossing of each net (`meas ... rise=last`), keeps the last three
+    since the change, and tests their spread, max(|d1|, |d2|, |d1 + d2|) with d1 and d2 the
+    two period-to-period phase moves. Each window is printed as
+    `PI_WINDOW <index> <code> <first boundary> <last boundary> <settled 0/1>` (parse_windows)."""
+    if len(codes) < 2:
+        raise ValueError("need the start code and at least one code")
+    if t_start_ps % 25 or t_start_ps <= 0:
+        raise ValueError("t_start_ps must be a positive multiple of 25 ps (exact stop times)")
+    vh = vdd / 2
+    per = PERIOD_PS * 1e-12
+    tol = until.stop_ps * 1e-12
+    out = [f"let per = {per:g}", f"let t0 = {t_start_ps * 1e-12:g}", "let jb = 0", "let tb = t0",
+           "stop when time = $&tb", tran]
+    prev = codes[0]
+    for i, code in enumerate(codes[1:]):
+        out.append(f"* code {code} (from {prev})")
+        for k in range(6):
+            old = vdd if (prev >> k) & 1 else 0.0
+            new = vdd if (code >> k) & 1 else 0.0
+            out += [f"alter vold_{k} dc = {old:g}", f"alter vnew_{k} dc = {new:g}"]
+        out += ["let tn = tb * 1e9", "alter vtch dc = $&tn", "let jon = jb", "let ton = tb",
+                "let np = 0", "let done = 0"]
+        for n in until.nets:
+            out += [f"let {n}_t1 = 0", f"let {n}_t2 = 0", f"let {n}_t3 = 0", f"let {n}_c = 0"]
+        out += ["while done = 0", "let jb = jb + 1", "let tb = t0 + jb * per",
+                "stop when time = $&tb", "resume", "let np = np + 1", "let ok = 1"]
+        for n in until.nets:
+            out += [f"meas tran {n}_x when v({n})={vh:.6g} rise=last",
+                    f"if ({n}_x >= ton) & ({n}_x > {n}_t3 + 60e-12)",
+                    f"let {n}_t1 = {n}_t2", f"let {n}_t2 = {n}_t3", f"let {n}_t3 = {n}_x",
+                    f"let {n}_c = {n}_c + 1", "end",
+                    f"if {n}_c < 3", "let ok = 0", "else",
+                    f"let d1 = abs({n}_t2 - {n}_t1 - per)", f"let d2 = abs({n}_t3 - {n}_t2 - per)",
+                    f"let d3 = abs({n}_t3 - {n}_t1 - 2 * per)",
+                    "let m1 = (d1 + d2 + abs(d1 - d2)) / 2", "let sp = (m1 + d3 + abs(m1 - d3)) / 2",
+                    f"if sp > {tol:g}", "let ok = 0", "end", "end"]
+        out += [f"if (ok = 1) & (np >= {until.min_periods})", "let done = 1", "end",
+                f"if np >= {until.max_periods}", "let done = 1", "end", "end",
+                f"echo PI_WINDOW {i} {code} $&jon $&jb $&ok"]
+        prev = code
+    out.append("echo PI_END $&jb")
+    return out
+
+
+def parse_windows(text, codes, t_start_ps):
+    """The schedule that a deck's script (until_control) ran, from its log `text`: rows as
+    schedule() gives them, (code, t_on_ps, t_off_ps), the start code first, and the list of the
+    windows that the script found settled. Raises MeasureError on a window missing, out of order,
+    of another code or not contiguous with the one before, or on no end line."""
+    wins = []
+    end = None
+    for line in text.splitlines():
+        f = line.split()
+        if f[:1] == ["PI_WINDOW"]:
+            if len(f) != 6:
+                raise MeasureError(f"garbled window line: {line!r}")
+            try:
+                wins.append(tuple(int(float(x)) for x in f[1:]))
+            except ValueError:
+                raise MeasureError(f"garbled window line: {line!r}") from None
+        elif f[:1] == ["PI_END"]:
+            end = line
+    if end is None:
+        raise MeasureError("the deck's log has no end line (PI_END): the chain did not finish")
+    if len(wins) != len(codes) - 1:
+        raise MeasureError(f"{len(wins)} windows in the log for {len(codes) - 1} codes")
+    rows = [(codes[0], 0.0, float(t_start_ps))]
+    settled = []
+    j_prev = 0
+    for i, (idx, code, j_on, j_off, ok) in enumerate(wins):
+        if idx != i or code != codes[i + 1]:
+            raise MeasureError(f"window {i}: code {code} (index {idx}), expected {codes[i + 1]}")
+        if j_on != j_prev or j_off <= j_on or ok not in (0, 1):
+            raise MeasureError(f"window {i} (code {code}): boundaries {j_on}-{j_off} after {j_prev}")
+        rows.append((code, t_start_ps + PERIOD_PS * j_on, t_start_ps + PERIOD_PS * j_off))
+        if ok:
+            settled.append(code)
+        j_prev = j_off
+    return rows, settled
+
+
+# The demultiplexers' gates that sit on the clock nets, in the lane's demux_1to4 and
+# demux_1to4_late (levels/demux_1to4.sp): the ckb inverter on ck (8 + 6 fins), the cksb inverter
+# (4 + 3 fins) and the ga flip-flop's clock pin on cks, the first ck2g buffer inverter (2 + 1 fins)
+# on ck2g. Each inverter's own load, the clock pins of the flip-flops that it drives in the demux,
+# is an inverter of the same gate fins here (a dff clock pin is 2 pmos and 4 nmos fins: nine on
+# ckb, two or three on cksb; the second ck2g buffer stage is 3 + 2 fins), so the inverters on the
+# clock nets switch into their real gate load. The flip-flops' data paths, which load only the
+# slicers' outputs, are left out.
+DEMUX_PINS_SUBCKT = """.subckt demux_clock_pins ck cks ck2g vdd vss n_cks=2
+Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nckbn ckb ck vss vss nmos_rvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
+Nlckbp ckb_l ckb vdd vdd pmos_rvt l=20n nfin=18 aseo=1.312e-14 adeo=1.312e-14 pseo=1.026e-06 pdeo=1.026e-06
+Nlckbn ckb_l ckb vss vss nmos_rvt l=20n nfin=36 aseo=2.624e-14 adeo=2.624e-14 pseo=2.0e-06 pdeo=2.0e-06
+Ncksnp cksb cks vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Ncksnn cksb cks vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Nlcksp cksb_l cksb vdd vdd pmos_rvt l=20n nfin={2*n_cks} aseo={0.729e-15*2*n_cks} adeo={0.729e-15*2*n_cks} pseo={0.54e-07*(2*n_cks+1)} pdeo={0.54e-07*(2*n_cks+1)}
+Nlcksn cksb_l cksb vss vss nmos_rvt l=20n nfin={4*n_cks} aseo={0.729e-15*4*n_cks} adeo={0.729e-15*4*n_cks} pseo={0.54e-07*(4*n_cks+1)} pdeo={0.54e-07*(4*n_cks+1)}
+Xga ck2g cks ga vdd vss dff
+Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nlc2p ck2ga_l ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Nlc2n ck2ga_l ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Cw_ckb ckb vss 0.15f
+Cw_ckb_l ckb_l vss 0.15f
+Cw_cksb cksb vss 0.15f
+Cw_cksb_l cksb_l vss 0.15f
+Cw_ck2ga ck2ga vss 0.15f
+Cw_ck2ga_l ck2ga_l vss 0.15f
+Cw_ga ga vss 0.15f
+.ends demux_clock_pins"""
+NEXT_DEMUX_PINS = True
+
+
+def next_stage_lines():
+    """The clock nets' load besides the slicers in a deck of load "next": the demultiplexers'
+    clock-pin gates (DEMUX_PINS_SUBCKT), as the lane wires them (levels/rx_lane.sp)."""
+    if not NEXT_DEMUX_PINS:
+        return []
+    out = DEMUX_PINS_SUBCKT.splitlines()
+    for sl, ck, cks, late in (("de", "ckd", "ckd", False), ("do", "ckd_b", "ckd", True),
+                              ("ee", "cke", "cke_b", True), ("eo", "cke_b", "cke_b", True)):
+        out.append(f"Xd{sl} {ck} {cks} ck2g vdd 0 demux_clock_pins n_cks={3 if late else 2}")
+    return out
+
+
+def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, op_only=False,
+               until=None):
     """One chain's deck at `path`; returns (deck, waveform file, stop time in s, vector names).
+    With `until` (an Until) each code of rows[1:] holds until it is settled (until_control: the
+    deck's own script changes the code), rows[0] is the start code and its lead-in, the other
+    rows' times are not used, and the stop time returned is the longest the chain can run.
     `draws` ({path in rx_lane: delvtrand in V}) are altered onto their devices before the
     transient (draw_lines). `ic` ({node: V}) starts the transient from those node voltages
     (`.ic`, `tran ... uic`) instead of its own operating point; `op_only` writes the operating
     point alone with every node printed (for the matched state a drawn chain starts from)."""
-    if load not in ("lane", "light"):
+    if load not in LOADS:
         raise ValueError(f"unknown load '{load}'")
     alters = draw_lines(draws, load)
     path = pathlib.Path(path)
@@ -156,27 +324,41 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
         # without the slicers, their 40 uA bias line ends in a stand-in diode
         lines.append("Nd_ib_slc ib_slc ib_slc 0 0 nmos_lvt l=20n nfin=8 aseo=5.832e-15 "
                      "adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07")
-    # code word: PWL through 1 kOhm per bit
-    tr = CODE_EDGE_PS * 1e-12
-    for k in range(6):
-        pts = []
-        level = None
-        for code, t_on, _ in rows:
-            b = (code >> k) & 1
-            t_on_s = t_on * 1e-12
-            if level is None:
-                pts.append((0.0, b))
-            elif b != level:
-                pts.append((t_on_s, level))
-                pts.append((t_on_s + tr, b))
-            level = b
-        pwl = " ".join(f"{t:.6e} {'{vdd}' if b else 0}" for t, b in pts)
-        lines.append(f"Vpi_{k} pi_{k}_s 0 PWL({pwl})")
-        lines.append(f"Rpi_{k} pi_{k}_s pi_{k} 1k")
+    if until is None:
+        # code word: PWL through 1 kOhm per bit
+        tr = CODE_EDGE_PS * 1e-12
+        for k in range(6):
+            pts = []
+            level = None
+            for code, t_on, _ in rows:
+                b = (code >> k) & 1
+                t_on_s = t_on * 1e-12
+                if level is None:
+                    pts.append((0.0, b))
+                elif b != level:
+                    pts.append((t_on_s, level))
+                    pts.append((t_on_s + tr, b))
+                level = b
+            pwl = " ".join(f"{t:.6e} {'{vdd}' if b else 0}" for t, b in pts)
+            lines.append(f"Vpi_{k} pi_{k}_s 0 PWL({pwl})")
+            lines.append(f"Rpi_{k} pi_{k}_s pi_{k} 1k")
+    else:
+        # code word: each bit from a behavioural source that ramps linearly over CODE_EDGE_PS
+        # from v(old_k) to v(new_k), starting at v(tch) ns; the deck's script alters the three
+        # DC sources at the stop where it changes the code (until_control), so the bit is
+        # continuous there and ramps as the PWL does. Through 1 kOhm per bit, as the PWL.
+        start = rows[0][0]
+        lines.append("Vtch tch 0 DC 0")
+        for k in range(6):
+            b = "{vdd}" if (start >> k) & 1 else "0"
+            lines += [f"Vold_{k} old_{k} 0 DC {b}", f"Vnew_{k} new_{k} 0 DC {b}",
+                      f"Bpi_{k} pi_{k}_s 0 V = v(old_{k}) + (v(new_{k}) - v(old_{k})) * "
+                      f"min(max((time * 1e9 - v(tch)) / {CODE_EDGE_PS * 1e-3:g}, 0), 1)",
+                      f"Rpi_{k} pi_{k}_s pi_{k} 1k"]
     lines.append("Xck ck0 ck90 ck180 ck270 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 ib_pid ib_pie "
                  "ckd ckd_b cke cke_b ck2g ck500m vdd 0 rx_clocks")
     lines += ["Cl_ck2g ck2g 0 1f", "Cl_ck500m ck500m 0 1f"]
-    if load == "lane":
+    if load in ("lane", "next"):
         # slicer input: a fixed +150 mV (about the eye of the lane) at 0.5 V common mode through 1 kOhm a side
         lines += ["Vslp slp_s 0 DC 0.575", "Rslp slp_s slc_p 1k",
                   "Vsln sln_s 0 DC 0.425", "Rsln sln_s slc_n 1k",
@@ -189,6 +371,9 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
             lines.append(f"Xs{sl} slc_p slc_n {ck} cal {trim} q{sl} q{sl}_n ib_slc vdd 0 slicer")
             lines.append(f"Cw_q{sl} q{sl} 0 0.5f")
             lines.append(f"Cw_q{sl}_n q{sl}_n 0 0.2f")
+    if load == "next":
+        lines += next_stage_lines()
+    if load == "lane":
         for sl, ck, cks, cell in (("de", "ckd", "ckd", "demux_1to4"),
                                   ("do", "ckd_b", "ckd", "demux_1to4_late"),
                                   ("ee", "cke", "cke_b", "demux_1to4_late"),
@@ -196,7 +381,10 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
             qs = " ".join(f"o{sl}_{k}" for k in range(4))
             lines.append(f"Xd{sl} q{sl} {ck} {cks} ck2g {qs} vdd 0 {cell}")
             lines += [f"Cl_o{sl}_{k} o{sl}_{k} 0 1f" for k in range(4)]
-    tstop = rows[-1][2] * 1e-12
+    if until is None:
+        tstop = rows[-1][2] * 1e-12
+    else:
+        tstop = (rows[0][2] + PERIOD_PS * until.max_periods * (len(rows) - 1)) * 1e-12
     vecs = [f"v({n})" for n in NETS] + [f"v({n})" for n in EXTRA]
     if op_only:
         lines += [".control"] + alters + ["op", "print all", "quit", ".endc", ".end"]
@@ -204,9 +392,13 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
         return path, out, tstop, vecs
     lines += [f".save {' '.join(vecs)}"]
     lines += [f".ic v({node})={val:.9g}" for node, val in (ic or {}).items()]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"] + alters + [
-              f"tran {tstep_ps:g}p {tstop:.6e} 0 {tstep_ps:g}p" + (" uic" if ic else ""),
-              f"wrdata {out} {' '.join(vecs)}", "quit", ".endc", ".end"]
+    tran = f"tran {tstep_ps:g}p {tstop:.6e} 0 {tstep_ps:g}p" + (" uic" if ic else "")
+    if until is None:
+        body = [tran]
+    else:
+        body = until_control(until, [r[0] for r in rows], rows[0][2], run.vdd, tran)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"] + alters + \
+        body + [f"wrdata {out} {' '.join(vecs)}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
     return path, out, tstop, vecs
 
@@ -310,10 +502,11 @@ def chains(n):
     return [list(range(edges[i], edges[i + 1])) for i in range(n)]
 
 
-def run_chains(run, folder, rows_list, load, workers, tstep_ps=1.0, draws=None):
+def run_chains(run, folder, rows_list, load, workers, tstep_ps=1.0, draws=None, until=None):
     """Write and run one deck a chain, side by side (each with `draws`, write_deck); returns per
     chain (rows, t, vectors) and the CPU seconds that the ngspice runs took (children's user +
-    system time)."""
+    system time). With `until` each chain's windows end where its codes settle (until_control),
+    and the rows returned are the ones its script ran (parse_windows)."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     c0 = os.times()
@@ -335,13 +528,19 @@ def run_chains(run, folder, rows_list, load, workers, tstep_ps=1.0, draws=None):
     for i, rows in enumerate(rows_list):
         sub = folder / f"chain{i}"
         sub.mkdir(exist_ok=True)
-        decks.append(write_deck(run, sub / f"chain{i}.sp", rows, load, tstep_ps, draws, ics[i]))
-    runenv.ngspice_many([d[0] for d in decks], run, workers)
+        decks.append(write_deck(run, sub / f"chain{i}.sp", rows, load, tstep_ps, draws, ics[i],
+                                until=until))
+    texts = runenv.ngspice_many([d[0] for d in decks], run, workers)
+    if until is not None:
+        rows_list = [parse_windows(text, [r[0] for r in rows], rows[0][2])[0]
+                     for text, rows in zip(texts, rows_list)]
     c1 = os.times()
     cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
     results = []
     for (deck, out, tstop, vecs), rows in zip(decks, rows_list):
         t, w = read_wrdata(out, vecs)
+        if until is not None:
+            tstop = rows[-1][2] * 1e-12
         if t[-1] < tstop * (1 - 1e-6):
             raise MeasureError(f"{deck.name} stopped at {t[-1]:.4e} s, short of {tstop:.4e} s")
         results.append((rows, t, w))
@@ -386,43 +585,27 @@ T_START_PS = 800.0       # from the DC operating point to a chain's first code c
 # a period after 800 ps of lead-in and 1 ns of retry (sign-off run, 2026-12-20). A drawn chain
 # gets 3 ns of lead-in at its start code before its first code change.
 T_START_DRAWN_PS = 3000.0
-DWELL_SMALL_PS = 750.0   # six periods a code
+DWELL_SMALL_PS = 750.0   # fixed windows (write_deck without `until`): six periods a code
 DWELL_BIG_PS = 875.0     # codes 0, 8, 16, ...: a change that moves the weight-8 cell
-RETRY_DWELL_PS = 1000.0  # a code not settled in its chain, run again alone (once)
 TSTEP_PS = 2.0           # largest time step, as the lane (docs/notes/lane-timestep.md)
 
-
-# At a corner whose resistors and capacitors are both slow (rfac x cfac above SLOW_RC, ss: 1.32),
-# the restoring stage's 20 kOhm x 5 fF follows a code change that much more slowly, and a change
-# that moves the weight-4 or the weight-8 cell needs one period more than at tt: at ss in the
-# 750 / 875 ps windows codes 8, 12, 56 and 60 were not settled and were run again alone
-# (docs/notes/pi-bench-cost.md), which cost more than the longer windows.
-SLOW_RC = 1.1
-DWELL_SLOW_PS = {4: 875.0, 8: 1000.0}   # multiples of 4 (not of 8), multiples of 8
+# The windows of the chains end where each code has settled (Until, until_control), tested by the
+# deck's own script at each period boundary: the bench's own test (the last three crossings within
+# SETTLED_PS) on all four clock nets, where the bench's settled test reads ckd and cke. At least
+# MIN_PERIODS after a change (three crossings), at most MAX_PERIODS (1.5 ns, twice the old
+# six-period window); a code not settled by then is retried alone from the code before it for up
+# to RETRY_PERIODS (3 ns), and the bench fails if it still is not settled. The windows that this
+# gives, against the fixed windows they replaced and against a tighter stop: docs/notes/pi-bench-cost.md.
+STOP_PS = SETTLED_PS
+MIN_PERIODS = 3
+MAX_PERIODS = 12
+RETRY_PERIODS = 24
+CHAIN_UNTIL = Until(NETS, STOP_PS, MIN_PERIODS, MAX_PERIODS)
+RETRY_UNTIL = Until(NETS, STOP_PS, MIN_PERIODS, RETRY_PERIODS)
 
 
 def dwell(code):
     return DWELL_BIG_PS if code % 8 == 0 else DWELL_SMALL_PS
-
-
-def dwell_slow(code):
-    if code % 8 == 0:
-        return DWELL_SLOW_PS[8]
-    return DWELL_SLOW_PS[4] if code % 4 == 0 else DWELL_SMALL_PS
-
-
-def rc_scale(corner):
-    """rfac x cfac of a corner of the locked limits file; an unknown corner raises."""
-    table = runenv.corners()
-    if corner not in table:
-        raise MeasureError(f"corner {corner!r} is not in the limits file")
-    par = table[corner].get("params", {})
-    return float(par.get("rfac", 1.0)) * float(par.get("cfac", 1.0))
-
-
-def dwell_for(corner):
-    """The window of each code at `corner`: dwell, or dwell_slow where rfac x cfac > SLOW_RC."""
-    return dwell_slow if rc_scale(corner) > SLOW_RC else dwell
 
 
 def split(codes, n):
@@ -436,27 +619,56 @@ def unsettled(table, codes, nets):
     return [c for c in codes if not all(table[c][n]["settled"] for n in nets)]
 
 
-def measure(run, folder, codes, load, settle_nets, draws=None):
-    """Each code of `codes` in chains side by side (runenv.jobs()), then every code that is not
-    settled on `settle_nets` once more alone with RETRY_DWELL_PS; raises if one still is not.
-    Returns (table as analyse() gives it, CPU seconds, codes retried)."""
+def measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None):
+    """Each code of `codes` in chains side by side (runenv.jobs(); `chains_of` gives the chains
+    instead), each window ended where the code has settled (CHAIN_UNTIL), then every code that
+    is not settled on `settle_nets` once more alone (RETRY_UNTIL); raises if one still is not.
+    Returns (table as analyse() gives it, CPU seconds, codes retried, the chains' results)."""
     folder = pathlib.Path(folder)
     jobs = runenv.jobs()
     t_start = T_START_DRAWN_PS if draws else T_START_PS
-    rows_list = [schedule(ch, t_start, dwell_for(run.corner)) for ch in split(list(codes), jobs)]
-    results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, TSTEP_PS, draws)
+    per = lambda _: PERIOD_PS   # noqa: E731  (the windows' times come from the deck's log)
+    groups = chains_of if chains_of is not None else split(list(codes), jobs)
+    rows_list = [schedule(ch, t_start, per) for ch in groups]
+    results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, TSTEP_PS, draws,
+                              until=CHAIN_UNTIL)
     table = analyse(results, run.vdd, codes=codes)
     retried = unsettled(table, codes, settle_nets)
     if retried:
-        rows_list = [schedule([c], t_start, lambda _: RETRY_DWELL_PS) for c in retried]
-        res2, cpu2 = run_chains(run, folder / "retry", rows_list, load, jobs, TSTEP_PS, draws)
+        rows_list = [schedule([c], t_start, per) for c in retried]
+        res2, cpu2 = run_chains(run, folder / "retry", rows_list, load, jobs, TSTEP_PS, draws,
+                                until=RETRY_UNTIL)
         cpu += cpu2
         table.update(analyse(res2, run.vdd, codes=retried))
         still = unsettled(table, codes, settle_nets)
         if still:
             raise MeasureError(f"codes not settled within {SETTLED_PS} ps after a retry of "
-                               f"{RETRY_DWELL_PS:g} ps: {still}")
+                               f"up to {RETRY_PERIODS} periods: {still}")
     return table, cpu, retried, results
+
+
+def windows(results):
+    """Each code's window in periods (code-change to window end) over a run's chains."""
+    return {code: round((t_off - t_on) / PERIOD_PS) for rows, _, _ in results
+            for code, t_on, t_off in rows[1:]}
+
+
+def phase_shift(table_a, table_b, codes, nets=NETS):
+    """Per code and net: table_a's settled phase less table_b's (ps), the difference taken
+    within half a period (the phases are modulo 125 ps); a phase missing or not finite in
+    either raises."""
+    out = {}
+    for c in codes:
+        out[c] = {}
+        for n in nets:
+            try:
+                a, b = float(table_a[c][n]["phase"]), float(table_b[c][n]["phase"])
+            except KeyError:
+                raise MeasureError(f"no phase of {n} at code {c} in both tables") from None
+            if not (np.isfinite(a) and np.isfinite(b)):
+                raise MeasureError(f"the phase of {n} at code {c} is not finite")
+            out[c][n] = float(unwrap_near(a - b, 0.0))
+    return out
 
 
 def edge_times(t, v, vdd, t_from=0.0):

@@ -266,17 +266,183 @@ def test_deck_runs_klu_with_pulse_clocks(tmp_path):
         assert f"{d * 1e-12:.6e} 15p 15p" in src
 
 
-def test_windows_a_period_longer_for_the_large_changes_at_the_slow_rc_corner():
-    assert pi_meas.dwell_for("tt") is pi_meas.dwell and pi_meas.dwell_for("ff") is pi_meas.dwell
-    slow = pi_meas.dwell_for("ss")
-    assert slow is pi_meas.dwell_slow
-    # every window a whole number of periods, the slow corner's never shorter
-    for c in range(64):
-        for d in (pi_meas.dwell(c), slow(c)):
-            assert d % pi_meas.PERIOD_PS == 0
-        assert slow(c) >= pi_meas.dwell(c)
-    assert [slow(c) - pi_meas.dwell(c) for c in (1, 2, 3, 4, 8, 12, 16, 60, 0)] == \
-        [0, 0, 0, 125, 125, 125, 125, 125, 125]
-    assert pi_meas.rc_scale("ss") == pytest.approx(1.15 * 1.15)
+# --------------------------------------------------------------------------- windows by settling
+
+def test_until_refuses_bad_rules():
+    with pytest.raises(ValueError):
+        pi_meas.Until(nets=("ckx",))
+    with pytest.raises(ValueError):
+        pi_meas.Until(stop_ps=0.0)
+    with pytest.raises(ValueError):
+        pi_meas.Until(stop_ps=2 * pi_meas.SETTLED_PS)       # looser than the bench's own test
+    with pytest.raises(ValueError):
+        pi_meas.Until(min_periods=2)                        # three crossings need three periods
+    with pytest.raises(ValueError):
+        pi_meas.Until(min_periods=8, max_periods=6)
+
+
+def test_until_control_changes_each_code_once_and_stops_each_period():
+    u = pi_meas.Until(("ckd", "cke"), 0.1, 3, 12)
+    lines = pi_meas.until_control(u, [63, 0, 1], 800.0, 0.7, "tran 2p 1e-08 0 2p")
+    tran = lines.index("tran 2p 1e-08 0 2p")
+    assert "let t0 = 8e-10" in lines[:tran] and "stop when time = $&tb" in lines[:tran]
+    # 63 -> 0 flips every bit: old vdd, new 0; 0 -> 1 only bit 0 goes up
+    first = lines.index("* code 0 (from 63)")
+    second = lines.index("* code 1 (from 0)")
+    assert lines[first + 1:first + 3] == ["alter vold_0 dc = 0.7", "alter vnew_0 dc = 0"]
+    assert lines[second + 1:second + 3] == ["alter vold_0 dc = 0", "alter vnew_0 dc = 0.7"]
+    assert "alter vold_5 dc = 0" in lines[second:] and "alter vnew_5 dc = 0" in lines[second:]
+    assert lines.count("resume") == 2 and lines.count("alter vtch dc = $&tn") == 2
+    # the rule: both nets read at vdd/2 every stop, 0.1 ps, 3 to 12 periods
+    assert sum(1 for l in lines if l.startswith("meas tran ckd_x when v(ckd)=0.35 rise=last")) == 2
+    assert not any("ckd_b" in l for l in lines)
+    assert "if sp > 1e-13" in lines and "if (ok = 1) & (np >= 3)" in lines and "if np >= 12" in lines
+    assert lines[-1] == "echo PI_END $&jb"
+    with pytest.raises(ValueError):
+        pi_meas.until_control(u, [5], 800.0, 0.7, "tran")
+    with pytest.raises(ValueError):
+        pi_meas.until_control(u, [5, 6], 810.0, 0.7, "tran")   # stop times not exact
+
+
+LOG = """Circuit: pi chain
+ckd_x = 1.0e-09
+PI_WINDOW 0 0 0 6 1
+PI_WINDOW 1 1 6 10 1
+PI_WINDOW 2 2 10 22 0
+PI_END 22
+"""
+
+
+def test_parse_windows_known_answer():
+    rows, settled = pi_meas.parse_windows(LOG, [63, 0, 1, 2], 800.0)
+    assert rows == [(63, 0.0, 800.0), (0, 800.0, 1550.0), (1, 1550.0, 2050.0),
+                    (2, 2050.0, 3550.0)]
+    assert settled == [0, 1]
+
+
+@pytest.mark.parametrize("bad", [
+    LOG.replace("PI_END 22\n", ""),                                   # the chain did not finish
+    LOG.replace("PI_WINDOW 1 1 6 10 1\n", ""),                        # a window missing
+    LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 5 6 10 1"),       # another code
+    LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 7 10 1"),       # a gap
+    LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 6 6 1"),        # an empty window
+    LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 6 10"),         # garbled
+    LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 six 10 1"),
+    LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 6 10 2"),
+])
+def test_parse_windows_refuses_a_broken_log(bad):
     with pytest.raises(MeasureError):
-        pi_meas.dwell_for("sf")
+        pi_meas.parse_windows(bad, [63, 0, 1, 2], 800.0)
+
+
+def test_windows_in_periods():
+    rows, _ = pi_meas.parse_windows(LOG, [63, 0, 1, 2], 800.0)
+    assert pi_meas.windows([(rows, None, None)]) == {0: 6, 1: 4, 2: 12}
+
+
+def test_phase_shift_signed_and_across_the_wrap():
+    a = {0: {"ckd": {"phase": 124.9}, "cke": {"phase": 30.0}}}
+    b = {0: {"ckd": {"phase": 0.1}, "cke": {"phase": 30.25}}}
+    d = pi_meas.phase_shift(a, b, [0], nets=("ckd", "cke"))
+    assert d[0]["ckd"] == pytest.approx(-0.2) and d[0]["cke"] == pytest.approx(-0.25)
+    assert pi_meas.phase_shift(b, a, [0], nets=("ckd",))[0]["ckd"] == pytest.approx(0.2)
+    with pytest.raises(MeasureError):
+        pi_meas.phase_shift(a, {0: {"ckd": {"phase": float("nan")}}}, [0], nets=("ckd",))
+    with pytest.raises(MeasureError):
+        pi_meas.phase_shift(a, b, [1], nets=("ckd",))
+
+
+def test_next_load_deck_holds_slicers_and_the_demux_clock_pins(tmp_path):
+    from kascaderx import runenv
+    run = runenv.standalone("tt", tmp_path)
+    rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, lambda _: 375.0)
+    lines = pi_meas.write_deck(run, tmp_path / "n.sp", rows, "next",
+                               until=pi_meas.CHAIN_UNTIL)[0].read_text().splitlines()
+    assert not any(l.endswith("levels/demux_1to4.sp") for l in lines)
+    assert sum(1 for l in lines if l.startswith("Xs") and l.endswith(" slicer")) == 4
+    pins = [l.split() for l in lines if l.startswith("Xd") and " demux_clock_pins " in l]
+    # ck, cks and ck2g of each demultiplexer as levels/rx_lane.sp wires them
+    assert sorted(p[:4] for p in pins) == [["Xdde", "ckd", "ckd", "ck2g"],
+                                           ["Xddo", "ckd_b", "ckd", "ck2g"],
+                                           ["Xdee", "cke", "cke_b", "ck2g"],
+                                           ["Xdeo", "cke_b", "cke_b", "ck2g"]]
+    assert ".subckt demux_clock_pins ck cks ck2g vdd vss n_cks=2" in lines
+    # the code word from the ramped sources that the script alters, no PWL
+    assert not any(l.startswith("Vpi_") for l in lines)
+    assert sum(1 for l in lines if l.startswith("Bpi_")) == 6 and "Vtch tch 0 DC 0" in lines
+    assert "Vold_0 old_0 0 DC 0.7" not in lines and "Vold_0 old_0 0 DC {vdd}" in lines  # code 63
+    assert lines.index("resume") > lines.index(".control")
+    # a slicer's draw lands on the next-stage deck, a demultiplexer's does not
+    dev = pi_meas.deck_devices("next")
+    assert any(p.startswith("xsde.") for p in dev) and not any(p.startswith("xdde.") for p in dev)
+    with pytest.raises(ValueError):
+        pi_meas.write_deck(run, tmp_path / "x.sp", rows, "half")
+
+
+# A clock whose phase follows the code through one RC (tau ps): the deck's own script must end
+# each window where the crossings agree, not before, and give up at max_periods.
+def synthetic_deck(tmp_path, codes, tau_ps, until, lsb_ps=2.0):
+    vdd = 0.7
+    start = codes[0]
+    lines = ["* synthetic clock", ".option klu", "Vtch tch 0 DC 0"]
+    for k in range(6):
+        b = vdd if (start >> k) & 1 else 0
+        lines += [f"Vold_{k} old_{k} 0 DC {b}", f"Vnew_{k} new_{k} 0 DC {b}",
+                  f"Bpi_{k} pi_{k} 0 V = v(old_{k}) + (v(new_{k}) - v(old_{k})) * "
+                  "min(max((time * 1e9 - v(tch)) / 0.02, 0), 1)"]
+    word = " + ".join(f"{2 ** k * lsb_ps / vdd:g} * v(pi_{k})" for k in range(6))
+    lines += [f"Bw w 0 V = {word}", f"Rf w ph {tau_ps * 1e-3:g}k", "Cf ph 0 1p"]
+    for n in pi_meas.NETS:
+        lines.append(f"B{n} {n} 0 V = {vdd / 2} * (1 + tanh(6 * sin(2 * pi * "
+                     f"(time * 1e12 - v(ph) - 7.5) / 125)))")
+    tstop = 800e-12 + 125e-12 * until.max_periods * (len(codes) - 1)
+    vecs = " ".join(f"v({n})" for n in pi_meas.NETS)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    lines += pi_meas.until_control(until, codes, 800.0, vdd, f"tran 0.5p {tstop:.6e} 0 0.5p")
+    lines += [f"wrdata {tmp_path / 'syn.txt'} {vecs}", "quit", ".endc", ".end"]
+    deck = tmp_path / "syn.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def run_synthetic(tmp_path, codes, tau_ps, until):
+    import shutil
+    import subprocess
+    from kascaderx.measure import read_wrdata
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = synthetic_deck(tmp_path, codes, tau_ps, until)
+    text = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                          text=True).stdout
+    rows, settled = pi_meas.parse_windows(text, codes, 800.0)
+    t, w = read_wrdata(tmp_path / "syn.txt", [f"v({n})" for n in pi_meas.NETS])
+    return rows, settled, t, w
+
+
+def test_until_ends_each_window_where_the_phase_has_settled(tmp_path):
+    # tau 100 ps: a step of A ps decays by exp(-1.25) a period. From 0 -> 1 (2 ps) and
+    # 1 -> 17 (32 ps) the last three crossings agree to 0.1 ps once A * exp(-1.25 k) * (1 - e^-2.5)
+    # is below 0.1: about k = 3 for 2 ps and k = 5 for 32 ps after the change's first period.
+    u = pi_meas.Until(("ckd", "cke"), 0.1, 3, 12)
+    rows, settled, t, w = run_synthetic(tmp_path, [0, 1, 17], 100.0, u)
+    assert settled == [1, 17]
+    win = pi_meas.windows([(rows, t, w)])
+    assert 3 <= win[1] <= 5 and win[17] >= win[1] + 2 and win[17] <= 8
+    table = pi_meas.analyse([(rows, t, w)], 0.7, codes=[1, 17])
+    for code, want in ((1, 2.0), (17, 34.0)):
+        assert table[code]["ckd"]["settled"] and table[code]["ckd"]["spread"] <= 0.1
+        # the settled phase is the code's (the RC's end) within the tolerance, not short of it
+        assert table[code]["ckd"]["phase"] == pytest.approx(want, abs=0.1)
+    # one boundary earlier the same test would have failed on the crossings then
+    for code, t_on, t_off in rows[1:]:
+        tc, ph = pi_meas.rising_phases(t, w["v(ckd)"], 0.7)
+        early = pi_meas.code_window(tc, ph, t_on, t_off - pi_meas.PERIOD_PS)
+        assert not early["spread"] <= 0.1 or t_off - t_on <= 3 * pi_meas.PERIOD_PS
+
+
+def test_until_gives_up_on_a_phase_too_slow_to_settle(tmp_path):
+    # tau 2 ns: after 4 periods a 2 ps step still moves by 0.1 ps a period
+    u = pi_meas.Until(("ckd",), 0.05, 3, 4)
+    rows, settled, t, w = run_synthetic(tmp_path, [0, 1], 2000.0, u)
+    assert settled == [] and pi_meas.windows([(rows, t, w)]) == {1: 4}
+    table = pi_meas.analyse([(rows, t, w)], 0.7, nets=("ckd",), codes=[1])
+    assert not table[1]["ckd"]["settled"]
