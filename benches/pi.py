@@ -1,6 +1,8 @@
-"""Bench `pi`: the interpolators at one corner, all 64 codes, each settled, both slices loaded as in
-the lane (each output through its clk_buf to one slicer's clock pin and one demultiplexer's clock
-pins, ckd also to the div2 chain, with the wires of rx_clocks; the decks are kascaderx/pi_meas.py's).
+"""Bench `pi`: the interpolators at one corner, all 64 codes, each settled, both slices loaded with
+their next stage (the specification's section 2, "Loads"): each output through its clk_buf to one
+slicer's clock pin and to the demultiplexers' clock-pin gates on that net, ckd also to the div2
+chain, with the wires of rx_clocks; the decks are kascaderx/pi_meas.py's (load "next"). A check
+at four codes against the lane's whole load is printed with the figures.
 
 Prints, as `name = number`:
   step_ps, inl_ps              section 4 of the specification on ckd (the data slice's clk_buf
@@ -15,28 +17,49 @@ Prints, as `name = number`:
   settled_spread_max_ps        worst spread of the last three crossings (two periods) of a code on
                                ckd and cke: each code is settled when this is 0.1 ps or less
   phase_code0_ps               ckd's phase at code 0
-  light_step_ps, light_inl_ps  the same figures from the link model's light run
-                               (pi_meas.light: slicers and demultiplexers left out)
-  cpu_s, light_cpu_s           CPU seconds of the bench's ngspice runs and of the light run
+  ckd_rise_ps, ckd_fall_ps, clk_buf_delay_ps, ck2g_period_ps   the clk_buf's and div2's figures
+  window_periods_mean, _max    the codes' windows, in periods from the code change
+  load_shift_max_ps            the load check: the largest |phase with the lane's whole load less
+  load_shift_<net>_ps          the phase with the next-stage load| over codes 0, 1, 32 and 33 and
+                               the four nets (per net: the signed value of largest magnitude)
+  load_check_peak_diff_ps      the same for the code-change peak
+  cpu_s, load_check_cpu_s      CPU seconds of the 64-code chains (retries included) and of the check
+  light_step_ps, light_inl_ps  only with --light: the link model's light run (pi_meas.light,
+                               slicers and demultiplexers left out). Bench `model` runs it for the
+                               model's interpolator table and bench `lane` with die 1's draws, and
+                               no row reads it from this bench, so this bench leaves it out.
+
+The load. The interpolator slice's next stage is its clk_buf; the clk_buf's next stage is every
+gate on its clock net in the lane (levels/rx_lane.sp): one slicer's clock input (cells/slicer.sp,
+the whole cell, inputs at a fixed +150 mV), the first div2 on ckd, and the demultiplexers' clock
+pins: the ckb inverter on ck, the cksb inverter and the ga flip-flop on cks, the first ck2g buffer
+inverter on ck2g, each of those inverters driving the gate fins that it drives in
+levels/demux_1to4.sp (pi_meas.DEMUX_PINS_SUBCKT). The demultiplexers' flip-flop chains load only
+the slicers' outputs, two stages away, and are left out. The slicers alone on the clock nets
+(without the demultiplexers' pins) put ckd 0.7 ps and ckd_b 0.3 ps early against the lane's load
+(tt, codes 8 and 9); with the pins the phases sit within 0.001 ps of the lane's
+(docs/notes/pi-bench-cost.md). The check (load_check) runs codes 0, 1 and 32, 33 with the lane's
+whole load at every corner and prints how far the phases move.
 
 The chains (pi_meas.measure): runenv.jobs() decks side by side, each a contiguous run of codes,
-starting from the DC operating point at the code before its first; each code holds 750 ps, or
-875 ps when it moves the weight-8 cell (a multiple of 8); at a corner whose rfac x cfac is above
-1.1 (ss) a multiple of 4 holds 875 ps and a multiple of 8 1000 ps. A code not settled at the end of its
-window on ckd or cke is run again alone, from the code before it, for 1 ns (one retry); a code
-still not settled fails the bench.
+starting from the DC operating point at the code before its first, which holds 800 ps. Each code
+then holds until it is settled, as the deck's own .control script finds it (pi_meas.Until,
+until_control): the transient stops at each period boundary, reads each clock net's last rising
+crossing, and changes the code once the last three crossings of all four nets agree within 0.1 ps
+(at least 3, at most 12 periods). A code not settled on ckd or cke in its chain runs again alone,
+from the code before it, for up to 24 periods (one retry); a code still not settled fails the
+bench.
 
-Cost (schematic, ngspice, KASCADERX_JOBS=2, standalone at tt, commit 21c46bb's decks with Sparse
-1.3): 2615 CPU s for the two chains (no code retried) and 156 s for the light run, 29.6 minutes of
-wall time; at ss (KLU) 2600 s of chains with four codes retried (8, 12, 56, 60) and 132 s of
-light run, 23.4 minutes. The decks now factor with KLU, the same solution for about 6 % less, and
-ss's longer windows for the large changes stand in for its retries: 2224 s of chains, none
-retried, and 129 s of light run at ss, 19.8 minutes. What the rest is made of, and
-what was tried and not taken (a larger step, behavioural clock sources, shorter windows):
-docs/notes/pi-bench-cost.md.
+Cost (schematic, ngspice, KASCADERX_JOBS=2, on this 8-core machine shared with other runs; CPU
+seconds of the ngspice runs): before, on the lane's whole load with fixed windows of six or seven
+periods (eight at ss for the multiples of 8), 2615 s of chains and 156 s of light run at tt (commit
+21c46bb), 2224 s and 129 s at ss (docs/notes/pi-bench-cost.md): 37 to 40 CPU minutes a corner with
+the light run. Now: FIGURES_COST. Where the rest goes: 64 codes of five or six periods on 930
+transistors (the two slices alone are 406), about 16 to 19 CPU s a simulated ns; what was tried
+and not taken (a larger step, behavioural clock sources, a tighter stop): docs/notes/pi-bench-cost.md.
 
 Run under signoff (`signoff sim signoff/kascaderx.toml pi --corner ss`) or alone:
-    build/venv/bin/python benches/pi.py --corner ss [--dir build/pi/bench/ss]
+    build/venv/bin/python benches/pi.py --corner ss [--dir build/pi/bench/ss] [--light]
 """
 
 from __future__ import annotations
@@ -60,11 +83,13 @@ def full_run(run, folder):
     return pi_meas.measure(run, folder, list(range(pi_meas.N_CODES)), "next", ("ckd", "cke"))
 
 
-# The load check: these codes again with the lane's whole load, in one chain from code 63 (as the
-# first 64-code chain starts), so that 63 -> 0 (every bit flips, the largest code change) and
-# 0 -> 1 compare window by window with the next-stage chains (phase, peak, settling); 1 -> 32 is
-# the largest phase jump (60.5 ps), and codes 32 and 33 sit half a period from 0 and 1.
-LOAD_CHECK_CHAINS = ([0, 1, 32, 33],)
+# The load check: these codes again with the lane's whole load, each chain from the DC operating
+# point at the code before its first, as the two 64-code chains start (63 -> 0 and 31 -> 32 flip
+# every bit: the largest code changes), so that phase, peak and settling compare window by window
+# with the same history. (A chain 0, 1, 32, 33 at ss (commit f41aae9's bench) read 0.067 ps at 32
+# and 0.010 ps at 33 after the 60.5 ps jump 1 -> 32, against 0.001 ps at 0 and 1: the settling
+# left within the 0.1 ps test after a jump that the 64-code chains never make, not the load.)
+LOAD_CHECK_CHAINS = ([0, 1], [32, 33])
 
 
 def load_check(run, folder, table):

@@ -8,14 +8,24 @@ with 15 ps linear edges, so the source's vdd/2 crossing is exactly T0_PS after e
 
 Decks (one chain of codes a deck): rx_clocks with both interpolator slices, their four clk_buf and
 the div2 chain, fed by the bench's four 8 GHz clocks through 100 Ohm each and biased from bias_gen
-(20 uA into iref); the code word pi_0..pi_5 from PWL sources through 1 kOhm each (the logic's
-drive). The run starts from the DC operating point (`.option rshunt=1e9`, as the lane) at the code
-before the chain's first, which holds for T_START_PS, then each code of the chain holds for its
-dwell (dwell()). With load "lane" every clock net carries what it carries in the lane: one slicer
-(cells/slicer.sp, inputs at a fixed +150 mV about a 0.5 V common mode, trim code 32, cal low) and
-its demultiplexer (levels/demux_1to4.sp, cell and cks as in levels/rx_lane.sp), ck2g the four
-demultiplexers. With load "light" the slicers and demultiplexers are left out (the clock nets
-keep their wires and the divider chain; the slicers' bias line ends in a stand-in diode).
+(20 uA into iref); the code word pi_0..pi_5 from ideal sources through 1 kOhm each (the logic's
+drive), each bit a 20 ps linear edge. The run starts from the DC operating point (`.option
+rshunt=1e9`, as the lane) at the code before the chain's first, which holds for T_START_PS; then
+each code holds until it is settled: the deck's own script (until_control) stops the transient
+at each period boundary, tests the last crossings, and changes the code when they agree (or
+after a fixed window of dwell() without it: write_deck with rows alone). The loads:
+  "next"   each clock net with its next stage as in the lane (the specification's section 2):
+           one slicer (cells/slicer.sp, inputs at a fixed +150 mV about a 0.5 V common mode, trim
+           code 32, cal low), and the demultiplexers' clock-pin gates (DEMUX_PINS_SUBCKT: the
+           gates that levels/demux_1to4.sp puts on ck, cks and ck2g, each driving the gate fins
+           it drives there); the demultiplexers' flip-flop chains, which load the slicers'
+           outputs, are left out. Bench `pi`.
+  "lane"   the lane's whole load: the slicers and the four demultiplexers (levels/demux_1to4.sp,
+           cell and cks as in levels/rx_lane.sp), ck2g the four demultiplexers. Bench `pi`'s
+           load check.
+  "light"  the slicers and demultiplexers left out (the clock nets keep their wires and the
+           divider chain; the slicers' bias line ends in a stand-in diode). The link model's
+           light run (light()).
 
 Settled: a code's last three rising crossings in its window (two periods) agree within
 SETTLED_PS. Code-change transient of a window: the largest |phase - settled phase| over its
@@ -162,8 +172,9 @@ def until_control(until, codes, t_start_ps, vdd, tran):
     `PI_WINDOW <index> <code> <first boundary> <last boundary> <settled 0/1>` (parse_windows)."""
     if len(codes) < 2:
         raise ValueError("need the start code and at least one code")
-    if t_start_ps % 25 or t_start_ps <= 0:
-        raise ValueError("t_start_ps must be a positive multiple of 25 ps (exact stop times)")
+    if t_start_ps % PERIOD_PS or t_start_ps <= 0:
+        raise ValueError("t_start_ps must be a whole number of periods (the stops on the "
+                         "clock sources' period starts)")
     vh = vdd / 2
     per = PERIOD_PS * 1e-12
     tol = until.stop_ps * 1e-12
@@ -180,8 +191,11 @@ def until_control(until, codes, t_start_ps, vdd, tran):
                 "let np = 0", "let done = 0"]
         for n in until.nets:
             out += [f"let {n}_t1 = 0", f"let {n}_t2 = 0", f"let {n}_t3 = 0", f"let {n}_c = 0"]
+        # a transient that stopped short of the boundary (aborted) ends the deck at once
         out += ["while done = 0", "let jb = jb + 1", "let tb = t0 + jb * per",
-                "stop when time = $&tb", "resume", "let np = np + 1", "let ok = 1"]
+                "stop when time = $&tb", "resume", "let tnow = time[length(time) - 1]",
+                "if tnow < tb - 1e-13", "echo PI_STALLED $&tnow", "quit", "end",
+                "let np = np + 1", "let ok = 1"]
         for n in until.nets:
             out += [f"meas tran {n}_x when v({n})={vh:.6g} rise=last",
                     f"if ({n}_x >= ton) & ({n}_x > {n}_t3 + 60e-12)",
@@ -220,6 +234,8 @@ def parse_windows(text, codes, t_start_ps):
             end = line
     if end is None:
         raise MeasureError("the deck's log has no end line (PI_END): the chain did not finish")
+    if "PI_STALLED" in text:
+        raise MeasureError("the deck's transient stopped short of a period boundary")
     if len(wins) != len(codes) - 1:
         raise MeasureError(f"{len(wins)} windows in the log for {len(codes) - 1} codes")
     rows = [(codes[0], 0.0, float(t_start_ps))]
@@ -579,7 +595,12 @@ def analyse(results, vdd, nets=NETS, codes=range(N_CODES)):
 
 
 PI_OPTIONS = ".option abstol=1e-12 vntol=1e-6 klu"   # see write_deck and docs/notes/pi-bench-cost.md
-T_START_PS = 800.0       # from the DC operating point to a chain's first code change
+# From the DC operating point to a chain's first code change: six periods, so that the code
+# changes, and the stops of until_control at each period boundary, fall on the ck0 source's
+# period start, a breakpoint of its PULSE already. With the boundaries 50 ps later (800 ps of
+# lead-in), 3.75 ps after ck90's corner, both 64-code chains at ff stopped on "timestep too
+# small" at node ck0 about 0.4 ns after a resume (docs/notes/pi-bench-cost.md).
+T_START_PS = 750.0
 # With a die's draws a chain starts from the matched operating point (run_chains), and the slices'
 # bias settles from it to the die's own more slowly: at ss, die 1's code 7 still crept by 0.05 ps
 # a period after 800 ps of lead-in and 1 ns of retry (sign-off run, 2026-12-20). A drawn chain

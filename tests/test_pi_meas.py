@@ -283,9 +283,9 @@ def test_until_refuses_bad_rules():
 
 def test_until_control_changes_each_code_once_and_stops_each_period():
     u = pi_meas.Until(("ckd", "cke"), 0.1, 3, 12)
-    lines = pi_meas.until_control(u, [63, 0, 1], 800.0, 0.7, "tran 2p 1e-08 0 2p")
+    lines = pi_meas.until_control(u, [63, 0, 1], 750.0, 0.7, "tran 2p 1e-08 0 2p")
     tran = lines.index("tran 2p 1e-08 0 2p")
-    assert "let t0 = 8e-10" in lines[:tran] and "stop when time = $&tb" in lines[:tran]
+    assert "let t0 = 7.5e-10" in lines[:tran] and "stop when time = $&tb" in lines[:tran]
     # 63 -> 0 flips every bit: old vdd, new 0; 0 -> 1 only bit 0 goes up
     first = lines.index("* code 0 (from 63)")
     second = lines.index("* code 1 (from 0)")
@@ -298,10 +298,13 @@ def test_until_control_changes_each_code_once_and_stops_each_period():
     assert not any("ckd_b" in l for l in lines)
     assert "if sp > 1e-13" in lines and "if (ok = 1) & (np >= 3)" in lines and "if np >= 12" in lines
     assert lines[-1] == "echo PI_END $&jb"
+    # a transient that did not reach the boundary ends the deck
+    guard = lines.index("if tnow < tb - 1e-13")
+    assert lines[guard - 2] == "resume" and lines[guard + 1:guard + 3] == ["echo PI_STALLED $&tnow", "quit"]
     with pytest.raises(ValueError):
         pi_meas.until_control(u, [5], 800.0, 0.7, "tran")
     with pytest.raises(ValueError):
-        pi_meas.until_control(u, [5, 6], 810.0, 0.7, "tran")   # stop times not exact
+        pi_meas.until_control(u, [5, 6], 800.0, 0.7, "tran")   # not on the period starts
 
 
 LOG = """Circuit: pi chain
@@ -314,9 +317,9 @@ PI_END 22
 
 
 def test_parse_windows_known_answer():
-    rows, settled = pi_meas.parse_windows(LOG, [63, 0, 1, 2], 800.0)
-    assert rows == [(63, 0.0, 800.0), (0, 800.0, 1550.0), (1, 1550.0, 2050.0),
-                    (2, 2050.0, 3550.0)]
+    rows, settled = pi_meas.parse_windows(LOG, [63, 0, 1, 2], 750.0)
+    assert rows == [(63, 0.0, 750.0), (0, 750.0, 1500.0), (1, 1500.0, 2000.0),
+                    (2, 2000.0, 3500.0)]
     assert settled == [0, 1]
 
 
@@ -329,6 +332,7 @@ def test_parse_windows_known_answer():
     LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 6 10"),         # garbled
     LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 six 10 1"),
     LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 6 10 2"),
+    LOG.replace("PI_END 22", "PI_STALLED 1.9e-09\nPI_END 22"),      # stopped short
 ])
 def test_parse_windows_refuses_a_broken_log(bad):
     with pytest.raises(MeasureError):
@@ -395,10 +399,10 @@ def synthetic_deck(tmp_path, codes, tau_ps, until, lsb_ps=2.0):
     for n in pi_meas.NETS:
         lines.append(f"B{n} {n} 0 V = {vdd / 2} * (1 + tanh(6 * sin(2 * pi * "
                      f"(time * 1e12 - v(ph) - 7.5) / 125)))")
-    tstop = 800e-12 + 125e-12 * until.max_periods * (len(codes) - 1)
+    tstop = 750e-12 + 125e-12 * until.max_periods * (len(codes) - 1)
     vecs = " ".join(f"v({n})" for n in pi_meas.NETS)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-    lines += pi_meas.until_control(until, codes, 800.0, vdd, f"tran 0.5p {tstop:.6e} 0 0.5p")
+    lines += pi_meas.until_control(until, codes, 750.0, vdd, f"tran 0.5p {tstop:.6e} 0 0.5p")
     lines += [f"wrdata {tmp_path / 'syn.txt'} {vecs}", "quit", ".endc", ".end"]
     deck = tmp_path / "syn.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -413,20 +417,31 @@ def run_synthetic(tmp_path, codes, tau_ps, until):
     deck = synthetic_deck(tmp_path, codes, tau_ps, until)
     text = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                           text=True).stdout
-    rows, settled = pi_meas.parse_windows(text, codes, 800.0)
+    rows, settled = pi_meas.parse_windows(text, codes, 750.0)
     t, w = read_wrdata(tmp_path / "syn.txt", [f"v({n})" for n in pi_meas.NETS])
     return rows, settled, t, w
 
 
+def expected_window(step_ps, tau_ps, tol=0.1):
+    """The window (periods) that the 0.1 ps test needs for a phase step decaying through one RC
+    that starts at the code change (the middle of the 20 ps ramp): the crossings come 7.5 ps
+    plus the phase after each period start, k = 1, 2, ..."""
+    d = [step_ps * np.exp(-(7.5 + step_ps + 125.0 * k - 10.0) / tau_ps) for k in range(40)]
+    for k in range(3, 40):
+        if abs(d[k - 3] - d[k - 1]) <= tol:
+            return k
+    raise AssertionError("no window")
+
+
 def test_until_ends_each_window_where_the_phase_has_settled(tmp_path):
-    # tau 100 ps: a step of A ps decays by exp(-1.25) a period. From 0 -> 1 (2 ps) and
-    # 1 -> 17 (32 ps) the last three crossings agree to 0.1 ps once A * exp(-1.25 k) * (1 - e^-2.5)
-    # is below 0.1: about k = 3 for 2 ps and k = 5 for 32 ps after the change's first period.
+    # tau 100 ps: a step of A ps decays by exp(-1.25) a period; 0 -> 1 is a 2 ps step, 1 -> 17 a
+    # 32 ps one, which needs about two periods more
     u = pi_meas.Until(("ckd", "cke"), 0.1, 3, 12)
     rows, settled, t, w = run_synthetic(tmp_path, [0, 1, 17], 100.0, u)
     assert settled == [1, 17]
     win = pi_meas.windows([(rows, t, w)])
-    assert 3 <= win[1] <= 5 and win[17] >= win[1] + 2 and win[17] <= 8
+    assert abs(win[1] - expected_window(2.0, 100.0)) <= 1
+    assert abs(win[17] - expected_window(32.0, 100.0)) <= 1 and win[17] >= win[1] + 2
     table = pi_meas.analyse([(rows, t, w)], 0.7, codes=[1, 17])
     for code, want in ((1, 2.0), (17, 34.0)):
         assert table[code]["ckd"]["settled"] and table[code]["ckd"]["spread"] <= 0.1
