@@ -172,9 +172,9 @@ def until_control(until, codes, t_start_ps, vdd, tran):
     `PI_WINDOW <index> <code> <first boundary> <last boundary> <settled 0/1>` (parse_windows)."""
     if len(codes) < 2:
         raise ValueError("need the start code and at least one code")
-    if t_start_ps % PERIOD_PS or t_start_ps <= 0:
-        raise ValueError("t_start_ps must be a whole number of periods (the stops on the "
-                         "clock sources' period starts)")
+    if t_start_ps % 25 or t_start_ps <= 0:
+        raise ValueError("t_start_ps must be a positive multiple of 25 ps (stop times that "
+                         "ngspice's six-digit substitution keeps exact)")
     vh = vdd / 2
     per = PERIOD_PS * 1e-12
     tol = until.stop_ps * 1e-12
@@ -256,31 +256,31 @@ def parse_windows(text, codes, t_start_ps):
 # The demultiplexers' gates that sit on the clock nets, in the lane's demux_1to4 and
 # demux_1to4_late (levels/demux_1to4.sp): the ckb inverter on ck (8 + 6 fins), the cksb inverter
 # (4 + 3 fins) and the ga flip-flop's clock pin on cks, the first ck2g buffer inverter (2 + 1 fins)
-# on ck2g. Each inverter's own load, the clock pins of the flip-flops that it drives in the demux,
-# is an inverter of the same gate fins here (a dff clock pin is 2 pmos and 4 nmos fins: nine on
-# ckb, two or three on cksb; the second ck2g buffer stage is 3 + 2 fins), so the inverters on the
-# clock nets switch into their real gate load. The flip-flops' data paths, which load only the
-# slicers' outputs, are left out.
+# on ck2g, each the demultiplexer's own devices (so the clock net sees the same gates, switching
+# into the same load). Each inverter's own load, the clock pins of the flip-flops that it drives in
+# the demux (a dff clock pin is 2 pmos and 4 nmos fins: nine on ckb, two or three on cksb; the
+# second ck2g buffer stage is 3 + 2 fins), is that many fins of gate here, each device's source
+# and drain on its rail: gate capacitance without a switching output. (Inverters of those fins with
+# only a 0.15 fF wire on their outputs, the first form, made nodes fast enough that the ff chains
+# stopped on "timestep too small": docs/notes/pi-stop-resume-ff.md.) The flip-flops' data paths,
+# which load only the slicers' outputs, are left out.
 DEMUX_PINS_SUBCKT = """.subckt demux_clock_pins ck cks ck2g vdd vss n_cks=2
 Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Nckbn ckb ck vss vss nmos_rvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
-Nlckbp ckb_l ckb vdd vdd pmos_rvt l=20n nfin=18 aseo=1.312e-14 adeo=1.312e-14 pseo=1.026e-06 pdeo=1.026e-06
-Nlckbn ckb_l ckb vss vss nmos_rvt l=20n nfin=36 aseo=2.624e-14 adeo=2.624e-14 pseo=2.0e-06 pdeo=2.0e-06
+Nlckbp vdd ckb vdd vdd pmos_rvt l=20n nfin=18 aseo=1.312e-14 adeo=1.312e-14 pseo=1.026e-06 pdeo=1.026e-06
+Nlckbn vss ckb vss vss nmos_rvt l=20n nfin=36 aseo=2.624e-14 adeo=2.624e-14 pseo=2.0e-06 pdeo=2.0e-06
 Ncksnp cksb cks vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Ncksnn cksb cks vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nlcksp cksb_l cksb vdd vdd pmos_rvt l=20n nfin={2*n_cks} aseo={0.729e-15*2*n_cks} adeo={0.729e-15*2*n_cks} pseo={0.54e-07*(2*n_cks+1)} pdeo={0.54e-07*(2*n_cks+1)}
-Nlcksn cksb_l cksb vss vss nmos_rvt l=20n nfin={4*n_cks} aseo={0.729e-15*4*n_cks} adeo={0.729e-15*4*n_cks} pseo={0.54e-07*(4*n_cks+1)} pdeo={0.54e-07*(4*n_cks+1)}
+Nlcksp vdd cksb vdd vdd pmos_rvt l=20n nfin={2*n_cks} aseo={0.729e-15*2*n_cks} adeo={0.729e-15*2*n_cks} pseo={0.54e-07*(2*n_cks+1)} pdeo={0.54e-07*(2*n_cks+1)}
+Nlcksn vss cksb vss vss nmos_rvt l=20n nfin={4*n_cks} aseo={0.729e-15*4*n_cks} adeo={0.729e-15*4*n_cks} pseo={0.54e-07*(4*n_cks+1)} pdeo={0.54e-07*(4*n_cks+1)}
 Xga ck2g cks ga vdd vss dff
 Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nlc2p ck2ga_l ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nlc2n ck2ga_l ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nlc2p vdd ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Nlc2n vss ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Cw_ckb ckb vss 0.15f
-Cw_ckb_l ckb_l vss 0.15f
 Cw_cksb cksb vss 0.15f
-Cw_cksb_l cksb_l vss 0.15f
 Cw_ck2ga ck2ga vss 0.15f
-Cw_ck2ga_l ck2ga_l vss 0.15f
 Cw_ga ga vss 0.15f
 .ends demux_clock_pins"""
 NEXT_DEMUX_PINS = True
@@ -595,12 +595,7 @@ def analyse(results, vdd, nets=NETS, codes=range(N_CODES)):
 
 
 PI_OPTIONS = ".option abstol=1e-12 vntol=1e-6 klu"   # see write_deck and docs/notes/pi-bench-cost.md
-# From the DC operating point to a chain's first code change: six periods, so that the code
-# changes, and the stops of until_control at each period boundary, fall on the ck0 source's
-# period start, a breakpoint of its PULSE already. With the boundaries 50 ps later (800 ps of
-# lead-in), 3.75 ps after ck90's corner, both 64-code chains at ff stopped on "timestep too
-# small" at node ck0 about 0.4 ns after a resume (docs/notes/pi-bench-cost.md).
-T_START_PS = 750.0
+T_START_PS = 800.0       # from the DC operating point to a chain's first code change
 # With a die's draws a chain starts from the matched operating point (run_chains), and the slices'
 # bias settles from it to the die's own more slowly: at ss, die 1's code 7 still crept by 0.05 ps
 # a period after 800 ps of lead-in and 1 ns of retry (sign-off run, 2026-12-20). A drawn chain

@@ -283,9 +283,9 @@ def test_until_refuses_bad_rules():
 
 def test_until_control_changes_each_code_once_and_stops_each_period():
     u = pi_meas.Until(("ckd", "cke"), 0.1, 3, 12)
-    lines = pi_meas.until_control(u, [63, 0, 1], 750.0, 0.7, "tran 2p 1e-08 0 2p")
+    lines = pi_meas.until_control(u, [63, 0, 1], 800.0, 0.7, "tran 2p 1e-08 0 2p")
     tran = lines.index("tran 2p 1e-08 0 2p")
-    assert "let t0 = 7.5e-10" in lines[:tran] and "stop when time = $&tb" in lines[:tran]
+    assert "let t0 = 8e-10" in lines[:tran] and "stop when time = $&tb" in lines[:tran]
     # 63 -> 0 flips every bit: old vdd, new 0; 0 -> 1 only bit 0 goes up
     first = lines.index("* code 0 (from 63)")
     second = lines.index("* code 1 (from 0)")
@@ -304,7 +304,7 @@ def test_until_control_changes_each_code_once_and_stops_each_period():
     with pytest.raises(ValueError):
         pi_meas.until_control(u, [5], 800.0, 0.7, "tran")
     with pytest.raises(ValueError):
-        pi_meas.until_control(u, [5, 6], 800.0, 0.7, "tran")   # not on the period starts
+        pi_meas.until_control(u, [5, 6], 810.0, 0.7, "tran")   # stop times not exact
 
 
 LOG = """Circuit: pi chain
@@ -317,9 +317,9 @@ PI_END 22
 
 
 def test_parse_windows_known_answer():
-    rows, settled = pi_meas.parse_windows(LOG, [63, 0, 1, 2], 750.0)
-    assert rows == [(63, 0.0, 750.0), (0, 750.0, 1500.0), (1, 1500.0, 2000.0),
-                    (2, 2000.0, 3500.0)]
+    rows, settled = pi_meas.parse_windows(LOG, [63, 0, 1, 2], 800.0)
+    assert rows == [(63, 0.0, 800.0), (0, 800.0, 1550.0), (1, 1550.0, 2050.0),
+                    (2, 2050.0, 3550.0)]
     assert settled == [0, 1]
 
 
@@ -399,10 +399,10 @@ def synthetic_deck(tmp_path, codes, tau_ps, until, lsb_ps=2.0):
     for n in pi_meas.NETS:
         lines.append(f"B{n} {n} 0 V = {vdd / 2} * (1 + tanh(6 * sin(2 * pi * "
                      f"(time * 1e12 - v(ph) - 7.5) / 125)))")
-    tstop = 750e-12 + 125e-12 * until.max_periods * (len(codes) - 1)
+    tstop = 800e-12 + 125e-12 * until.max_periods * (len(codes) - 1)
     vecs = " ".join(f"v({n})" for n in pi_meas.NETS)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-    lines += pi_meas.until_control(until, codes, 750.0, vdd, f"tran 0.5p {tstop:.6e} 0 0.5p")
+    lines += pi_meas.until_control(until, codes, 800.0, vdd, f"tran 0.5p {tstop:.6e} 0 0.5p")
     lines += [f"wrdata {tmp_path / 'syn.txt'} {vecs}", "quit", ".endc", ".end"]
     deck = tmp_path / "syn.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -417,16 +417,17 @@ def run_synthetic(tmp_path, codes, tau_ps, until):
     deck = synthetic_deck(tmp_path, codes, tau_ps, until)
     text = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                           text=True).stdout
-    rows, settled = pi_meas.parse_windows(text, codes, 750.0)
+    rows, settled = pi_meas.parse_windows(text, codes, 800.0)
     t, w = read_wrdata(tmp_path / "syn.txt", [f"v({n})" for n in pi_meas.NETS])
     return rows, settled, t, w
 
 
 def expected_window(step_ps, tau_ps, tol=0.1):
     """The window (periods) that the 0.1 ps test needs for a phase step decaying through one RC
-    that starts at the code change (the middle of the 20 ps ramp): the crossings come 7.5 ps
-    plus the phase after each period start, k = 1, 2, ..."""
-    d = [step_ps * np.exp(-(7.5 + step_ps + 125.0 * k - 10.0) / tau_ps) for k in range(40)]
+    that starts at the code change (the middle of the 20 ps ramp), 50 ps into a period: the
+    crossings come 7.5 ps plus the phase after each period start, the first 82.5 ps after the
+    change."""
+    d = [step_ps * np.exp(-(82.5 + step_ps + 125.0 * k - 10.0) / tau_ps) for k in range(40)]
     for k in range(3, 40):
         if abs(d[k - 3] - d[k - 1]) <= tol:
             return k
