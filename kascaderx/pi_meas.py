@@ -148,7 +148,7 @@ class Until:
     of every net of `nets` since the change agree within `stop_ps`; or, unsettled, after
     `max_periods` (the bench then retries the code or fails)."""
     nets: tuple = NETS
-    stop_ps: float = SETTLED_PS
+    stop_ps: float = SETTLED_PS - 0.01
     min_periods: int = 3
     max_periods: int = 12
 
@@ -606,13 +606,17 @@ DWELL_BIG_PS = 875.0     # codes 0, 8, 16, ...: a change that moves the weight-8
 TSTEP_PS = 2.0           # largest time step, as the lane (docs/notes/lane-timestep.md)
 
 # The windows of the chains end where each code has settled (Until, until_control), tested by the
-# deck's own script at each period boundary: the bench's own test (the last three crossings within
-# SETTLED_PS) on all four clock nets, where the bench's settled test reads ckd and cke. At least
+# deck's own script at each period boundary: the last three crossings of all four clock nets
+# within STOP_PS, where the bench's settled test reads ckd and cke within SETTLED_PS. STOP_PS is
+# 0.01 ps inside SETTLED_PS because the script's crossings (ngspice's meas) and the bench's (the
+# waveform file) differ by a few thousandths of a ps: at the bare 0.1 ps, code 60 at tt passed
+# the script's test and read 0.104 ps in the bench's, and was retried (commit 80a2da4). At least
 # MIN_PERIODS after a change (three crossings), at most MAX_PERIODS (1.5 ns, twice the old
 # six-period window); a code not settled by then is retried alone from the code before it for up
 # to RETRY_PERIODS (3 ns), and the bench fails if it still is not settled. The windows that this
-# gives, against the fixed windows they replaced and against a tighter stop: docs/notes/pi-bench-cost.md.
-STOP_PS = SETTLED_PS
+# gives, against the fixed windows they replaced and against a tighter stop:
+# docs/notes/pi-bench-cost.md.
+STOP_PS = SETTLED_PS - 0.01
 MIN_PERIODS = 3
 MAX_PERIODS = 12
 RETRY_PERIODS = 24

@@ -1,11 +1,121 @@
 # Interpolator bench: where its CPU goes, and what was cut
 
+## Second round: the next-stage load, windows ended by settling, no light run
+
+After the first round (below) bench `pi` still cost 37 to 40 CPU minutes a corner (chains 34 to
+37, light run 2.6 to 2.9), against an aim of about 10. Three changes, each chosen by the runs
+below (schematic, ngspice on kascaderx/pi_meas.py's decks, `KASCADERX_JOBS=2`, this 8-core
+machine shared with four other workers, so CPU seconds move by about 10 % with the load):
+
+**1. The load.** The specification's section 2 asks for each block loaded with its next stage:
+the slice's is its clk_buf, the clk_buf's every gate on its clock net in the lane. Those are one
+slicer's clock input, ckd's first div2, and, which the demultiplexers' whole cells had carried,
+their clock pins: the ckb inverter on ck (14 fins), the cksb inverter and the ga flip-flop on cks
+(7 + 6 fins), the first ck2g buffer inverter (3 fins); on ckd that is 40 of its 70 fins of gate
+load. The demultiplexers' flip-flop chains load only the slicers' outputs. A scratch chain at tt
+(codes 63 -> 8 -> 9, fixed windows, `build/exp/loadcmp.py`), phases against the lane's whole load:
+
+| load | transistors | CPU s (2.4 ns) | ckd | ckd_b | cke | cke_b |
+|---|---|---|---|---|---|---|
+| lane (slicers, four demultiplexers) | 1708 | 122.5 | - | - | - | - |
+| slicers and the demultiplexers' clock-pin gates | 922 | 49.6 | +0.0009 | +0.0002 | +0.0002 | +0.0008 ps |
+| slicers alone | 830 | 41.7 | -0.71 | -0.28 | -0.28 | -0.72 ps |
+| light (neither) | 491 | 20.9 | -1.30 | -0.88 | -0.88 | -1.32 ps |
+
+So the chains now run on load "next": the four real slicers and the demultiplexers' clock-pin
+gates (`DEMUX_PINS_SUBCKT`), each of whose inverters drives the gate fins of the flip-flop clock
+pins it drives in the demultiplexer. In the first form those fins were inverters with a 0.15 fF
+output; at ff they stopped both chains (docs/notes/pi-stop-resume-ff.md), and they are now gate
+capacitance alone (each device's source and drain on its rail). The bench checks the load at
+every corner: codes 0, 1 and 32, 33, each pair in a chain from the operating point at the code
+before, as the 64-code chains start, run again with the lane's whole load (`load_shift_*`).
+
+**2. The windows.** Each code used to hold six periods (seven for the multiples of 8, and at ss
+seven for the multiples of 4 and eight for those of 8). Now the deck's own .control script ends
+each window (`until_control`): the transient stops at each period boundary (`stop when time`,
+`resume`, which cost no more CPU a simulated ns than the same deck run straight through: 25.2 s
+for 2.30 ns against 26.6 s for 2.425 ns, side by side, light load, tt), reads each net's last
+rising crossing (`meas ... rise=last`), and changes the code (ramped sources whose levels it
+alters, the same 20 ps edge as the PWL) once the last three crossings of all four nets agree
+within 0.1 ps: the bench's own settled test, on ckd_b and cke_b too so that their settling
+figure is read on a settled window. At least 3 periods, at most 12; the retry (alone, from the
+code before, up to 24 periods) stays, and a code still not settled fails the bench.
+
+What the crossings show (tt, the chains of build/runs/pi_tt, stop at 0.05 ps): the first crossing
+after a change still sits at the old phase (0.4 to 3.4 ps off), the second 0.03 to 0.6 ps off,
+the third within about 0.1 ps; after that ckd repeats a pattern of about 0.04 ps over the
+divider's four periods (the div2 chain's state on ckd). A stop at 0.05 ps therefore runs into
+that floor: 5.84 periods a code on average at tt, 736 CPU s of chains. Read on the same
+crossings (`build/exp/sim_rule.py`), the 0.1 ps test ends the windows at 5.17 periods on average
+at tt (5.75 at ss) and leaves each code's phase within 0.048 ps (ss: 0.027 ps) of where the
+longer window put it. The synthetic test in tests/test_pi_meas.py runs the script on a clock
+whose phase follows the code through one RC and checks the windows against the decay.
+
+**3. The light run** (pi_meas.light, 16 codes, no slicers or demultiplexers) prints
+`light_step_ps` and `light_inl_ps`, which no row reads; bench `model` runs it for the model's
+interpolator table and bench `lane` with die 1's draws. Bench `pi` leaves it out (`--light`
+runs it).
+
+### The bench after the change, at every corner
+
+`/usr/bin/time -v build/venv/bin/python benches/pi.py --corner C --dir build/runs/pi_C3` (commit
+80a2da4, schematic, `KASCADERX_JOBS=2`), against sign-off run R5 (the lane's whole load, the fixed
+windows, the light run in the bench; its step and INL from the README, the other figures from
+the datasheet):
+
+| figure | tt now | tt R5 | ss now | ss R5 | ff now | ff R5 |
+|---|---|---|---|---|---|---|
+| CPU minutes, whole bench (`time -v` user) | TT_CPU | 37 to 40 | 17.8 | 37 to 40 | 17.2 | 37 to 40 |
+| chains / load check (CPU s) | TT_CH / TT_LC | 2615 (Sparse) / - | 882 / 187 | 2224 / - | 853 / 178 | - |
+| window, periods (mean / largest) | TT_WIN | 6 to 7 | 5.77 / 8 | 6 to 8 | 4.88 / 6 | 6 to 7 |
+| codes retried | TT_RET | 0 | 0 | 0 | 0 | - |
+| `step_ps` | TT_STEP | 3.26 | 2.666 | 2.67 | 4.291 | 4.29 |
+| `inl_ps` | TT_INL | 2.99 | 2.416 | 2.41 | 4.506 | 4.50 |
+| edge spacing, ps | TT_SP | 30.69 to 30.76 | 30.50 to 30.64 | 30.53 to 30.64 | 30.64 to 30.91 | 30.76 to 30.82 |
+| code-change peak / settling | TT_PK | 8.41 ps / 0.40 ns | 7.03 ps / 0.58 ns | 7.13 ps / 0.58 ns | 10.67 ps / 0.39 ns | 10.65 ps / 0.39 ns |
+| settled spread, largest | TT_SPR | - | 0.086 ps | - | 0.085 ps | - |
+| `load_shift_max_ps` (lane less next, codes 0, 1, 32, 33) | TT_LS | - | 0.0010 | - | 0.0002 | - |
+
+The R5 column's CPU minutes are R5's account (chains 34 to 37, light run 2.6 to 2.9 minutes a
+corner); its chain figures at tt and ss are the first round's own runs below (tt before KLU). Rows pi_step_ss
+(at most 3 ps) and pi_inl_ss (at most 6 ps) stay met; the stretch pi_step stays missed at tt and
+ff, as in R5, and pi_inl met. At ff the spacing's ends moved by about 0.1 ps against the
+datasheet's figures: the narrowest, code 53 (30.644 ps, its neighbours 30.73 and more), has ckd's
+and cke's crossings flat to 0.02 ps from the third on (build/runs/pi_ff3), so it is the
+settled value, not the shorter window; the datasheet's ff spacing was not re-read from R5's own
+files here.
+
+Where the CPU goes now: about 16 to 21 CPU s a simulated ns on the 922 transistors of the
+next-stage deck (ff's faster edges take more time points), 40 to 48 ns of chains, and the load
+check's 4 codes on the lane's 1708 transistors, 180 to 190 s. The aim of about 10 CPU minutes is
+not reached: the floor is the 64 codes of five to six periods each (the first crossing after a
+change never carries the new code, and the divider's 0.04 ps pattern takes half of the 0.1 ps
+test). What would take the rest, none tried: the load check in one chain of codes 0 to 3 from
+63 (one operating point and one lead-in less, about 60 CPU s, but one quadrant of the codes
+only); a shorter lead-in than 800 ps; the slicers cut down to their clock-pin devices as the
+demultiplexers are (about 280 transistors less, about 30 % of the chains, but the brief's honest
+load is the real slicer).
+
+### The light run with die 1's draws (bench lane's block run)
+
+`build/venv/bin/python build/die_light.py C die1_C 1` (this worktree's build/ folder: pi_meas.light
+with `deck_draws(mismatch.draws(1), "light")`, as model.measure_and_model calls it for bench
+lane; commit 80a2da4, schematic, `KASCADERX_JOBS=2`). Die 1's interpolators as drawn needed 14 of
+16 codes retried at ss in bench lane with the fixed windows (the drawn bias settles more slowly);
+with the windows ended by the settled test they take 6 to 8 periods at ss and none is retried:
+
+| corner | CPU s | windows, periods | codes retried | step / INL as drawn |
+|---|---|---|---|---|
+DIE_ROWS
+
+## First round (before this change)
+
 Bench `pi` (benches/pi.py, kascaderx/pi_meas.py) took 40 to 60 CPU minutes a corner against an
 aim of 15. All figures here are from ngspice on the schematic decks of kascaderx/pi_meas.py
 (the lane's load: rx_clocks with bias_gen, four slicers, four demultiplexers), run standalone
 with `KASCADERX_JOBS=2` on this machine while other benches shared it.
 
-## Where it went (tt, before)
+### Where it went (tt, before)
 
 `/usr/bin/time -v build/venv/bin/python benches/pi.py --corner tt --dir build/h_cost/pi_tt`
 (commit 21c46bb's measurement code, PULSE clock sources, Sparse 1.3): 2772 CPU s in all, 29.6
@@ -25,7 +135,7 @@ iterations a point, and 86 % of the time in evaluating the devices (matrix load)
 factoring. No step was rejected: the local truncation error never limits the step; the 2 ps
 largest step and the breakpoints do.
 
-## What was tried, on the first 1.2 ns of chain 0 (tt), against the deck as it stood
+### What was tried, on the first 1.2 ns of chain 0 (tt), against the deck as it stood
 
 | change | CPU s | time points | phase change, worst of 9 crossings a net | taken |
 |---|---|---|---|---|
@@ -66,7 +176,7 @@ to give.
 table; it measures the same rx_clocks without the slicers and demultiplexers, at 16 codes, and
 its figures are not the lane-load run's (it is the model's input), so it stays.
 
-## The whole bench at tt with behavioural clocks and KLU (not taken)
+### The whole bench at tt with behavioural clocks and KLU (not taken)
 
 `build/venv/bin/python benches/pi.py --corner tt --dir build/h_cost/pi_tt_new`, against the run
 above (schematic): chains 2040 CPU s (2615 before, -22 %), light 175 s (156; the machine was
@@ -77,7 +187,7 @@ average, cke's by 0.17 ps, the light table's by 0.19 ps. Step and INL stayed wit
 phases did not stay within 0.05 ps, and the settled spread grew towards its 0.1 ps limit: not
 taken.
 
-## Taken
+### Taken
 
 KLU alone (`PI_OPTIONS`): the same solution (0.0000 ps on every crossing of the 1.2 ns deck),
 about 6 % less CPU. The bench's cost is therefore set by what it measures: 64 codes of six or
@@ -88,7 +198,7 @@ the specification's section 2 asks for), a larger step (0.3 ps of phase at 3 ps)
 measured (the quadrant symmetry: the light run's method, which reads 48 of the 64 codes from the
 other nets and leaves out their load differences); none is taken.
 
-## ss: the retries
+### ss: the retries
 
 `/usr/bin/time -v build/venv/bin/python benches/pi.py --corner ss --dir build/h_cost/pi_ss_klu`
 (KLU, the windows as before): 2732 CPU s in all (2600 s of chains and retries, 132 s of light
