@@ -37,26 +37,31 @@ inverter on ck2g, each of those inverters driving the gate fins that it drives i
 levels/demux_1to4.sp (pi_meas.DEMUX_PINS_SUBCKT). The demultiplexers' flip-flop chains load only
 the slicers' outputs, two stages away, and are left out. The slicers alone on the clock nets
 (without the demultiplexers' pins) put ckd 0.7 ps and ckd_b 0.3 ps early against the lane's load
-(tt, codes 8 and 9); with the pins the phases sit within 0.001 ps of the lane's
-(docs/notes/pi-bench-cost.md). The check (load_check) runs codes 0, 1 and 32, 33 with the lane's
+(tt, codes 8 and 9, a scratch run); with the pins the phases sit within about 0.001 ps of the
+lane's at every corner (the load check below; docs/notes/pi-bench-cost.md). The check (load_check) runs codes 0, 1 and 32, 33 with the lane's
 whole load at every corner and prints how far the phases move.
 
 The chains (pi_meas.measure): runenv.jobs() decks side by side, each a contiguous run of codes,
 starting from the DC operating point at the code before its first, which holds 800 ps. Each code
 then holds until it is settled, as the deck's own .control script finds it (pi_meas.Until,
 until_control): the transient stops at each period boundary, reads each clock net's last rising
-crossing, and changes the code once the last three crossings of all four nets agree within 0.1 ps
-(at least 3, at most 12 periods). A code not settled on ckd or cke in its chain runs again alone,
-from the code before it, for up to 24 periods (one retry); a code still not settled fails the
-bench.
+crossing, and changes the code once the last three crossings of all four nets agree within
+0.09 ps, 0.01 ps inside the bench's settled test (the last three crossings of ckd and cke within
+0.1 ps), at least 3 and at most 12 periods after the change. A code not settled in its chain runs
+again alone, from the code before it, for up to 24 periods (one retry); a code still not settled
+fails the bench.
 
 Cost (schematic, ngspice, KASCADERX_JOBS=2, on this 8-core machine shared with other runs; CPU
 seconds of the ngspice runs): before, on the lane's whole load with fixed windows of six or seven
 periods (eight at ss for the multiples of 8), 2615 s of chains and 156 s of light run at tt (commit
 21c46bb), 2224 s and 129 s at ss (docs/notes/pi-bench-cost.md): 37 to 40 CPU minutes a corner with
-the light run. Now: FIGURES_COST. Where the rest goes: 64 codes of five or six periods on 930
-transistors (the two slices alone are 406), about 16 to 19 CPU s a simulated ns; what was tried
-and not taken (a larger step, behavioural clock sources, a tighter stop): docs/notes/pi-bench-cost.md.
+the light run. Now (`/usr/bin/time -v`, user time of the whole bench): 18.4 minutes at tt (commit
+a59bf68: 944 s of chains, 160 s of load check), 17.8 minutes at ss (882 s of chains, 187 s of load check) and 17.2 at ff (853 s, 178 s; both
+commit 80a2da4, whose stop was the bare 0.1 ps), no code retried at ss or ff. Where it goes: 64
+codes of five to six periods on the deck's 922 transistors (the two slices alone are 406), 16 to
+21 CPU s a simulated ns, and the load check's four codes on the lane's 1708. The aim of about 10
+minutes is not reached; what was tried and not taken (a larger step, behavioural clock sources, a
+tighter stop) and what is left: docs/notes/pi-bench-cost.md.
 
 Run under signoff (`signoff sim signoff/kascaderx.toml pi --corner ss`) or alone:
     build/venv/bin/python benches/pi.py --corner ss [--dir build/pi/bench/ss] [--light]

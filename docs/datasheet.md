@@ -228,10 +228,10 @@ at ss in a design run (the loads it leaves out). The restoring stage settles a c
 Since that run bench `pi` loads the clock nets with their next stage (the four slicers, the div2
 chain and the demultiplexers' clock-pin gates; the demultiplexers' flip-flop chains, which load
 the slicers' outputs, left out), ends each code's window where its last three crossings agree
-within 0.1 ps, and no longer runs the light run (bench `model` does). Design runs of the bench at
-commit 80a2da4 (`benches/pi.py --corner C`, schematic): step DS_TT / 2.666 / 4.291 ps and INL
-DS_TTI / 2.416 / 4.506 ps at tt / ss / ff; against the lane's whole load at codes 0, 1, 32 and 33
-the phases moved by at most DS_TTL / 0.0010 / 0.0002 ps (docs/notes/pi-bench-cost.md).
+within 0.1 ps, and no longer runs the light run (bench `model` does). Design runs of the bench (`benches/pi.py
+--corner C`, schematic; tt at commit a59bf68, ss and ff at 80a2da4): step 3.313 / 2.666 / 4.291 ps
+and INL 2.990 / 2.416 / 4.506 ps at tt / ss / ff; against the lane's whole load at codes 0, 1, 32 and 33
+the phases moved by at most 0.0009 / 0.0010 / 0.0002 ps (docs/notes/pi-bench-cost.md).
 
 ### Logic (RTL in Icarus 13, cocotb 2.1; benches `logic` and `reset`, no corners)
 

@@ -22,7 +22,9 @@ load. The demultiplexers' flip-flop chains load only the slicers' outputs. A scr
 | slicers alone | 830 | 41.7 | -0.71 | -0.28 | -0.28 | -0.72 ps |
 | light (neither) | 491 | 20.9 | -1.30 | -0.88 | -0.88 | -1.32 ps |
 
-So the chains now run on load "next": the four real slicers and the demultiplexers' clock-pin
+(The next-stage row is the first form of the demultiplexers' pins, below; the present form's
+shifts are the bench's own load check in the table further down.) So the chains now run on load
+"next": the four real slicers and the demultiplexers' clock-pin
 gates (`DEMUX_PINS_SUBCKT`), each of whose inverters drives the gate fins of the flip-flop clock
 pins it drives in the demultiplexer. In the first form those fins were inverters with a 0.15 fF
 output; at ff they stopped both chains (docs/notes/pi-stop-resume-ff.md), and they are now gate
@@ -37,11 +39,15 @@ each window (`until_control`): the transient stops at each period boundary (`sto
 for 2.30 ns against 26.6 s for 2.425 ns, side by side, light load, tt), reads each net's last
 rising crossing (`meas ... rise=last`), and changes the code (ramped sources whose levels it
 alters, the same 20 ps edge as the PWL) once the last three crossings of all four nets agree
-within 0.1 ps: the bench's own settled test, on ckd_b and cke_b too so that their settling
-figure is read on a settled window. At least 3 periods, at most 12; the retry (alone, from the
+within 0.09 ps: the bench's own settled test (0.1 ps, on ckd and cke) with 0.01 ps to spare for
+the difference between ngspice's `meas` and the bench's reading of the same crossings (at the
+bare 0.1 ps, commit 80a2da4, code 60 at tt passed the script and read 0.104 ps in the bench, and
+was retried), and on ckd_b and cke_b too so that their settling figure is read on a settled
+window. At least 3 periods, at most 12; the retry (alone, from the
 code before, up to 24 periods) stays, and a code still not settled fails the bench.
 
-What the crossings show (tt, the chains of build/runs/pi_tt, stop at 0.05 ps): the first crossing
+What the crossings show (tt, build/runs/pi_tt: a scratch form of this change with the first
+form of the demultiplexers' pins and the stop at 0.05 ps): the first crossing
 after a change still sits at the old phase (0.4 to 3.4 ps off), the second 0.03 to 0.6 ps off,
 the third within about 0.1 ps; after that ckd repeats a pattern of about 0.04 ps over the
 divider's four periods (the div2 chain's state on ckd). A stop at 0.05 ps therefore runs into
@@ -58,55 +64,67 @@ runs it).
 
 ### The bench after the change, at every corner
 
-`/usr/bin/time -v build/venv/bin/python benches/pi.py --corner C --dir build/runs/pi_C3` (commit
-80a2da4, schematic, `KASCADERX_JOBS=2`), against sign-off run R5 (the lane's whole load, the fixed
-windows, the light run in the bench; its step and INL from the README, the other figures from
-the datasheet):
+`/usr/bin/time -v build/venv/bin/python benches/pi.py --corner C --dir build/runs/pi_CN`
+(schematic, `KASCADERX_JOBS=2`; ss and ff at commit 80a2da4, whose stop was the bare 0.1 ps,
+folders pi_ss3 and pi_ff3; tt at a59bf68, the stop at 0.09 ps, folder pi_tt4), against
+sign-off run R5 (the lane's whole load, the fixed windows, the light run in the bench; its step
+and INL from the README, the other figures from the datasheet):
 
 | figure | tt now | tt R5 | ss now | ss R5 | ff now | ff R5 |
 |---|---|---|---|---|---|---|
-| CPU minutes, whole bench (`time -v` user) | TT_CPU | 37 to 40 | 17.8 | 37 to 40 | 17.2 | 37 to 40 |
-| chains / load check (CPU s) | TT_CH / TT_LC | 2615 (Sparse) / - | 882 / 187 | 2224 / - | 853 / 178 | - |
-| window, periods (mean / largest) | TT_WIN | 6 to 7 | 5.77 / 8 | 6 to 8 | 4.88 / 6 | 6 to 7 |
-| codes retried | TT_RET | 0 | 0 | 0 | 0 | - |
-| `step_ps` | TT_STEP | 3.26 | 2.666 | 2.67 | 4.291 | 4.29 |
-| `inl_ps` | TT_INL | 2.99 | 2.416 | 2.41 | 4.506 | 4.50 |
-| edge spacing, ps | TT_SP | 30.69 to 30.76 | 30.50 to 30.64 | 30.53 to 30.64 | 30.64 to 30.91 | 30.76 to 30.82 |
-| code-change peak / settling | TT_PK | 8.41 ps / 0.40 ns | 7.03 ps / 0.58 ns | 7.13 ps / 0.58 ns | 10.67 ps / 0.39 ns | 10.65 ps / 0.39 ns |
-| settled spread, largest | TT_SPR | - | 0.086 ps | - | 0.085 ps | - |
-| `load_shift_max_ps` (lane less next, codes 0, 1, 32, 33) | TT_LS | - | 0.0010 | - | 0.0002 | - |
+| CPU minutes, whole bench (`time -v` user) | 18.4 | 37 to 40 | 17.8 | 37 to 40 | 17.2 | 37 to 40 |
+| chains / load check (CPU s) | 944 / 160 | 2615 (Sparse) / - | 882 / 187 | 2224 / - | 853 / 178 | - |
+| window, periods (mean / largest) | 5.25 / 6 | 6 to 7 | 5.77 / 8 | 6 to 8 | 4.88 / 6 | 6 to 7 |
+| codes retried | 0 | 0 | 0 | 0 | 0 | - |
+| `step_ps` | 3.313 | 3.26 | 2.666 | 2.67 | 4.291 | 4.29 |
+| `inl_ps` | 2.990 | 2.99 | 2.416 | 2.41 | 4.506 | 4.50 |
+| edge spacing, ps | 30.58 to 30.81 | 30.69 to 30.76 | 30.50 to 30.64 | 30.53 to 30.64 | 30.64 to 30.91 | 30.76 to 30.82 |
+| code-change peak / settling | 8.44 ps / 0.40 ns | 8.41 ps / 0.40 ns | 7.03 ps / 0.58 ns | 7.13 ps / 0.58 ns | 10.67 ps / 0.39 ns | 10.65 ps / 0.39 ns |
+| settled spread, largest | 0.085 ps | - | 0.086 ps | - | 0.085 ps | - |
+| `load_shift_max_ps` (lane less next, codes 0, 1, 32, 33) | 0.0009 | - | 0.0010 | - | 0.0002 | - |
 
-The R5 column's CPU minutes are R5's account (chains 34 to 37, light run 2.6 to 2.9 minutes a
-corner); its chain figures at tt and ss are the first round's own runs below (tt before KLU). Rows pi_step_ss
-(at most 3 ps) and pi_inl_ss (at most 6 ps) stay met; the stretch pi_step stays missed at tt and
-ff, as in R5, and pi_inl met. At ff the spacing's ends moved by about 0.1 ps against the
-datasheet's figures: the narrowest, code 53 (30.644 ps, its neighbours 30.73 and more), has ckd's
-and cke's crossings flat to 0.02 ps from the third on (build/runs/pi_ff3), so it is the
-settled value, not the shorter window; the datasheet's ff spacing was not re-read from R5's own
-files here.
+The R5 column's CPU minutes are R5's as recorded (chains 34 to 37, light run 2.6 to 2.9 CPU
+minutes a corner); its chain figures at tt and ss are the first round's own runs below (tt
+before KLU). Rows pi_step_ss (at most 3 ps) and pi_inl_ss (at most 6 ps) stay met; the stretch pi_step stays missed at tt and
+ff, as in R5, and pi_inl met. At tt the step, 4 -> 5 (both codes settled, spreads 0.005 and
+0.04 ps), reads 0.05 ps above R5's (the scratch run with the stop at 0.05 ps read 3.338 ps):
+what of it is the shorter windows and what the divider's 0.04 ps pattern falling differently on
+the three crossings was not separated. The edge spacing's ends moved by up to 0.12 ps at tt and
+ff (not at ss) against the datasheet's figures; at ff the narrowest, code 53 (30.644 ps, its
+neighbours 30.73 and more), has ckd's and cke's crossings flat to 0.02 ps from the third on
+(build/runs/pi_ff3), so it is no window cut short, and the load check moves no phase by more
+than 0.001 ps. Not explained: R5's own per-code phases were not read here.
 
 Where the CPU goes now: about 16 to 21 CPU s a simulated ns on the 922 transistors of the
 next-stage deck (ff's faster edges take more time points), 40 to 48 ns of chains, and the load
 check's 4 codes on the lane's 1708 transistors, 180 to 190 s. The aim of about 10 CPU minutes is
 not reached: the floor is the 64 codes of five to six periods each (the first crossing after a
-change never carries the new code, and the divider's 0.04 ps pattern takes half of the 0.1 ps
+change does not yet carry the new code in any of these runs, and the divider's 0.04 ps pattern takes half of the 0.1 ps
 test). What would take the rest, none tried: the load check in one chain of codes 0 to 3 from
 63 (one operating point and one lead-in less, about 60 CPU s, but one quadrant of the codes
 only); a shorter lead-in than 800 ps; the slicers cut down to their clock-pin devices as the
-demultiplexers are (about 280 transistors less, about 30 % of the chains, but the brief's honest
-load is the real slicer).
+demultiplexers are (about 280 transistors less, about 30 % of the chains, but then the slicers'
+clock-pin load would rest on a stand-in of the StrongARM's nodes, where a real slicer needs no
+argument).
 
 ### The light run with die 1's draws (bench lane's block run)
 
 `build/venv/bin/python build/die_light.py C die1_C 1` (this worktree's build/ folder: pi_meas.light
 with `deck_draws(mismatch.draws(1), "light")`, as model.measure_and_model calls it for bench
-lane; commit 80a2da4, schematic, `KASCADERX_JOBS=2`). Die 1's interpolators as drawn needed 14 of
+lane; schematic, `KASCADERX_JOBS=2`; ss at commit 80a2da4, whose stop was the bare 0.1 ps, tt and
+ff at a59bf68). Die 1's interpolators as drawn needed 14 of
 16 codes retried at ss in bench lane with the fixed windows (the drawn bias settles more slowly);
 with the windows ended by the settled test they take 6 to 8 periods at ss and none is retried:
 
 | corner | CPU s | windows, periods | codes retried | step / INL as drawn |
 |---|---|---|---|---|
-DIE_ROWS
+| tt | 203 | 5 to 7 | 0 | 8.09 / 9.19 ps |
+| ss | 206 | 6 to 8 | 0 | 10.34 / 8.94 ps |
+| ff | 150 | 4 to 6 | 0 | 5.66 / 8.84 ps |
+
+The figures as drawn are the die's (the stretch rows pi_step_die and pi_inl_die read bench
+lane's, not these runs); the retry path stays for a die whose codes do not settle in 12
+periods.
 
 ## First round (before this change)
 
