@@ -38,8 +38,9 @@ levels/demux_1to4.sp (pi_meas.DEMUX_PINS_SUBCKT). The demultiplexers' flip-flop 
 the slicers' outputs, two stages away, and are left out. The slicers alone on the clock nets
 (without the demultiplexers' pins) put ckd 0.7 ps and ckd_b 0.3 ps early against the lane's load
 (tt, codes 8 and 9, a scratch run); with the pins the phases sit within about 0.001 ps of the
-lane's at every corner (the load check below; docs/notes/pi-bench-cost.md). The check (load_check) runs codes 0, 1 and 32, 33 with the lane's
-whole load at every corner and prints how far the phases move.
+lane's at every corner (the load check below; docs/notes/pi-bench-cost.md). The check (load_check)
+runs codes 0, 1 and 32, 33 with the lane's whole load at every corner and prints how far the phases
+move.
 
 The chains (pi_meas.measure): runenv.jobs() decks side by side, each a contiguous run of codes,
 starting from the DC operating point at the code before its first, which holds 800 ps. Each code
@@ -56,12 +57,12 @@ seconds of the ngspice runs): before, on the lane's whole load with fixed window
 periods (eight at ss for the multiples of 8), 2615 s of chains and 156 s of light run at tt (commit
 21c46bb), 2224 s and 129 s at ss (docs/notes/pi-bench-cost.md): 37 to 40 CPU minutes a corner with
 the light run. Now (`/usr/bin/time -v`, user time of the whole bench): 18.4 minutes at tt (commit
-a59bf68: 944 s of chains, 160 s of load check), 17.8 minutes at ss (882 s of chains, 187 s of load check) and 17.2 at ff (853 s, 178 s; both
-commit 80a2da4, whose stop was the bare 0.1 ps), no code retried at ss or ff. Where it goes: 64
-codes of five to six periods on the deck's 922 transistors (the two slices alone are 406), 16 to
-21 CPU s a simulated ns, and the load check's four codes on the lane's 1708. The aim of about 10
-minutes is not reached; what was tried and not taken (a larger step, behavioural clock sources, a
-tighter stop) and what is left: docs/notes/pi-bench-cost.md.
+a59bf68: 944 s of chains, 160 s of load check), 17.8 minutes at ss (882 s of chains, 187 s of load
+check) and 17.2 at ff (853 s, 178 s; both commit 80a2da4, whose stop was the bare 0.1 ps), no code
+retried at any corner. Where it goes: 64 codes of five to six periods on the deck's 922 transistors
+(the two slices alone are 406), 16 to 21 CPU s a simulated ns, and the load check's four codes on
+the lane's 1708. The aim of about 10 minutes is not reached; what was tried and not taken (a larger
+step, behavioural clock sources, a tighter stop) and what is left: docs/notes/pi-bench-cost.md.
 
 Run under signoff (`signoff sim signoff/kascaderx.toml pi --corner ss`) or alone:
     build/venv/bin/python benches/pi.py --corner ss [--dir build/pi/bench/ss] [--light]

@@ -83,25 +83,25 @@ and INL from the README, the other figures from the datasheet):
 | settled spread, largest | 0.085 ps | - | 0.086 ps | - | 0.085 ps | - |
 | `load_shift_max_ps` (lane less next, codes 0, 1, 32, 33) | 0.0009 | - | 0.0010 | - | 0.0002 | - |
 
-The R5 column's CPU minutes are R5's as recorded (chains 34 to 37, light run 2.6 to 2.9 CPU
-minutes a corner); its chain figures at tt and ss are the first round's own runs below (tt
-before KLU). Rows pi_step_ss (at most 3 ps) and pi_inl_ss (at most 6 ps) stay met; the stretch pi_step stays missed at tt and
-ff, as in R5, and pi_inl met. At tt the step, 4 -> 5 (both codes settled, spreads 0.005 and
-0.04 ps), reads 0.05 ps above R5's (the scratch run with the stop at 0.05 ps read 3.338 ps):
-what of it is the shorter windows and what the divider's 0.04 ps pattern falling differently on
-the three crossings was not separated. The edge spacing's ends moved by up to 0.12 ps at tt and
+The R5 column's CPU minutes are R5's as recorded (chains 34 to 37, light run 2.6 to 2.9 CPU minutes
+a corner); its chain figures at tt and ss are the first round's own runs below (tt before KLU).
+Rows pi_step_ss (at most 3 ps) and pi_inl_ss (at most 6 ps) stay met; the stretch pi_step stays
+missed at tt and ff, as in R5, and pi_inl met. At tt the step, 4 -> 5 (both codes settled, spreads
+0.005 and 0.04 ps), reads 0.05 ps above R5's (the scratch run with the stop at 0.05 ps read 3.338
+ps): what of it is the shorter windows and what the divider's 0.04 ps pattern falling differently
+on the three crossings was not separated. The edge spacing's ends moved by up to 0.12 ps at tt and
 ff (not at ss) against the datasheet's figures; at ff the narrowest, code 53 (30.644 ps, its
 neighbours 30.73 and more), has ckd's and cke's crossings flat to 0.02 ps from the third on
-(build/runs/pi_ff3), so it is no window cut short, and the load check moves no phase by more
-than 0.001 ps. Not explained: R5's own per-code phases were not read here.
+(build/runs/pi_ff3), so it is no window cut short, and the load check moves no phase by more than
+0.001 ps. Not explained: R5's own per-code phases were not read here.
 
-Where the CPU goes now: about 16 to 21 CPU s a simulated ns on the 922 transistors of the
-next-stage deck (ff's faster edges take more time points), 40 to 48 ns of chains, and the load
-check's 4 codes on the lane's 1708 transistors, 180 to 190 s. The aim of about 10 CPU minutes is
-not reached: the floor is the 64 codes of five to six periods each (the first crossing after a
-change does not yet carry the new code in any of these runs, and the divider's 0.04 ps pattern takes half of the 0.1 ps
-test). What would take the rest, none tried: the load check in one chain of codes 0 to 3 from
-63 (one operating point and one lead-in less, about 60 CPU s, but one quadrant of the codes
+Where the CPU goes now: about 16 to 21 CPU s a simulated ns on the 922 transistors of the next-
+stage deck (ff's faster edges take more time points), 40 to 48 ns of chains, and the load check's 4
+codes on the lane's 1708 transistors, 180 to 190 s. The aim of about 10 CPU minutes is not reached:
+the floor is the 64 codes of five to six periods each (the first crossing after a change does not
+yet carry the new code in any of these runs, and the divider's 0.04 ps pattern takes half of the
+0.1 ps test). What would take the rest, none tried: the load check in one chain of codes 0 to 3
+from 63 (one operating point and one lead-in less, about 60 CPU s, but one quadrant of the codes
 only); a shorter lead-in than 800 ps; the slicers cut down to their clock-pin devices as the
 demultiplexers are (about 280 transistors less, about 30 % of the chains, but then the slicers'
 clock-pin load would rest on a stand-in of the StrongARM's nodes, where a real slicer needs no
