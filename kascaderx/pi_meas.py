@@ -84,7 +84,7 @@ def schedule(codes, t_start_ps, dwell_ps):
 LANE_INSTANCES = (("xbias", "bias_gen"), ("xck", "rx_clocks"))
 LANE_LOAD_INSTANCES = (("xsde", "slicer"), ("xsdo", "slicer"), ("xsee", "slicer"),
                        ("xseo", "slicer"), ("xdde", "demux_1to4"), ("xddo", "demux_1to4_late"),
-                       ("xdee", "demux_1to4_late"), ("xdeo", "demux_1to4_late"))
+                       ("xdee", "demux_1to4_late"), ("xdeo", "demux_1to4_eo"))
 
 
 # With load "next" the slicers are the lane's own; the demultiplexers' clock-pin gates
@@ -253,37 +253,97 @@ def parse_windows(text, codes, t_start_ps):
     return rows, settled
 
 
-# The demultiplexers' gates that sit on the clock nets, in the lane's demux_1to4 and
-# demux_1to4_late (levels/demux_1to4.sp): the ckb inverter on ck (8 + 6 fins), the cksb inverter
-# (4 + 3 fins) and the ga flip-flop's clock pin on cks, the first ck2g buffer inverter (2 + 1 fins)
-# on ck2g, each the demultiplexer's own devices (so the clock net sees the same gates, switching
-# into the same load). Each inverter's own load, the clock pins of the flip-flops that it drives in
-# the demux (a dff clock pin is 2 pmos and 4 nmos fins: nine on ckb, two or three on cksb; the
-# second ck2g buffer stage is 3 + 2 fins), is that many fins of gate here, each device's source
-# and drain on its rail: gate capacitance without a switching output. (Inverters of those fins with
-# only a 0.15 fF wire on their outputs, the first form, made nodes fast enough that the ff chains
-# stopped on "timestep too small": docs/notes/pi-stop-resume-ff.md.) The flip-flops' data paths,
-# which load only the slicers' outputs, are left out.
-DEMUX_PINS_SUBCKT = """.subckt demux_clock_pins ck cks ck2g vdd vss n_cks=2
-Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Nckbn ckb ck vss vss nmos_rvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
-Nlckbp vdd ckb vdd vdd pmos_rvt l=20n nfin=18 aseo=1.312e-14 adeo=1.312e-14 pseo=1.026e-06 pdeo=1.026e-06
-Nlckbn vss ckb vss vss nmos_rvt l=20n nfin=36 aseo=2.624e-14 adeo=2.624e-14 pseo=2.0e-06 pdeo=2.0e-06
-Ncksnp cksb cks vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Ncksnn cksb cks vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nlcksp vdd cksb vdd vdd pmos_rvt l=20n nfin={2*n_cks} aseo={0.729e-15*2*n_cks} adeo={0.729e-15*2*n_cks} pseo={0.54e-07*(2*n_cks+1)} pdeo={0.54e-07*(2*n_cks+1)}
-Nlcksn vss cksb vss vss nmos_rvt l=20n nfin={4*n_cks} aseo={0.729e-15*4*n_cks} adeo={0.729e-15*4*n_cks} pseo={0.54e-07*(4*n_cks+1)} pdeo={0.54e-07*(4*n_cks+1)}
+# The demultiplexers' gates that sit on the clock nets, cell by cell as levels/demux_1to4.sp draws
+# them: on ck the ckb inverter (4 + 3 fins) and the clock pins of the load-clock flip-flops that
+# run on ck (gl in demux_1to4, gl2 in demux_1to4_late, both in demux_1to4_eo); on cks the ga
+# flip-flop's clock pin, and in demux_1to4_late the cksb inverter (3 + 2 fins) with gl's pin behind
+# it; on ck2g the first buffer inverter (2 + 1 fins). These are the demultiplexer's own devices,
+# the load-clock chain (ga, gl, gl2, the lck inverter) whole, so each clock net sees the same gates
+# switching into the same load. The inverters' own loads inside the cell, the clock pins of the
+# flip-flops they drive (four on ckb, the shift register; four on lck, the load register; a dff
+# clock pin is 2 pmos and 4 nmos fins, cells/dff.sp), and the second ck2g buffer stage (3 + 2
+# fins), are that many fins of gate here, each device's source and drain on its rail: gate
+# capacitance without a switching output. (Inverters with only a 0.15 fF wire on their outputs
+# made nodes fast enough that the ff chains stopped on "timestep too small":
+# docs/notes/pi-stop-resume-ff.md.) The flip-flops' data paths, which load only the slicers'
+# outputs, are left out.
+DEMUX_PINS_SUBCKT = """.subckt demux_1to4_clock_pins ck cks ck2g vdd vss
 Xga ck2g cks ga vdd vss dff
+Xgl ga ck gl vdd vss dff
 Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nlc2p vdd ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nlc2n vss ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ngc2p vdd ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ngc2n vss ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nlckp lck gl vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nlckn lck gl vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Nglckp vdd lck vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nglckn vss lck vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nckbn ckb ck vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ngckbp vdd ckb vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Ngckbn vss ckb vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
 Cw_ckb ckb vss 0.15f
-Cw_cksb cksb vss 0.15f
+Cw_lck lck vss 0.15f
 Cw_ck2ga ck2ga vss 0.15f
 Cw_ga ga vss 0.15f
-.ends demux_clock_pins"""
+Cw_gl gl vss 0.15f
+.ends demux_1to4_clock_pins
+
+.subckt demux_1to4_late_clock_pins ck cks ck2g vdd vss
+Xga ck2g cks ga vdd vss dff
+Ncksbp cksb cks vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncksbn cksb cks vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Xgl ga cksb gl vdd vss dff
+Xgl2 gl ck gl2 vdd vss dff
+Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ngc2p vdd ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ngc2n vss ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nlckp lck gl2 vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nlckn lck gl2 vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Nglckp vdd lck vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nglckn vss lck vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nckbn ckb ck vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ngckbp vdd ckb vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Ngckbn vss ckb vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Cw_ckb ckb vss 0.15f
+Cw_lck lck vss 0.15f
+Cw_ck2ga ck2ga vss 0.15f
+Cw_ga ga vss 0.15f
+Cw_gl gl vss 0.15f
+Cw_cksb cksb vss 0.15f
+Cw_gl2 gl2 vss 0.15f
+.ends demux_1to4_late_clock_pins
+
+.subckt demux_1to4_eo_clock_pins ck cks ck2g vdd vss
+Xga ck2g cks ga vdd vss dff
+Xgl ga ck gl vdd vss dff
+Xgl2 gl ck gl2 vdd vss dff
+Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ngc2p vdd ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ngc2n vss ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nlckp lck gl2 vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nlckn lck gl2 vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Nglckp vdd lck vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nglckn vss lck vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nckbn ckb ck vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ngckbp vdd ckb vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Ngckbn vss ckb vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Cw_ckb ckb vss 0.15f
+Cw_lck lck vss 0.15f
+Cw_ck2ga ck2ga vss 0.15f
+Cw_ga ga vss 0.15f
+Cw_gl gl vss 0.15f
+Cw_gl2 gl2 vss 0.15f
+.ends demux_1to4_eo_clock_pins"""
 NEXT_DEMUX_PINS = True
+
+# The four demultiplexers as levels/rx_lane.sp wires them: (slicer, its clock ck, cks, cell).
+LANE_DEMUX = (("de", "ckd", "ckd", "demux_1to4"), ("do", "ckd_b", "ckd", "demux_1to4_late"),
+              ("ee", "cke", "ckd", "demux_1to4_late"), ("eo", "cke_b", "ckd", "demux_1to4_eo"))
 
 
 def next_stage_lines():
@@ -292,9 +352,8 @@ def next_stage_lines():
     if not NEXT_DEMUX_PINS:
         return []
     out = DEMUX_PINS_SUBCKT.splitlines()
-    for sl, ck, cks, late in (("de", "ckd", "ckd", False), ("do", "ckd_b", "ckd", True),
-                              ("ee", "cke", "cke_b", True), ("eo", "cke_b", "cke_b", True)):
-        out.append(f"Xd{sl} {ck} {cks} ck2g vdd 0 demux_clock_pins n_cks={3 if late else 2}")
+    for sl, ck, cks, cell in LANE_DEMUX:
+        out.append(f"Xd{sl} {ck} {cks} ck2g vdd 0 {cell}_clock_pins")
     return out
 
 
@@ -390,10 +449,7 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
     if load == "next":
         lines += next_stage_lines()
     if load == "lane":
-        for sl, ck, cks, cell in (("de", "ckd", "ckd", "demux_1to4"),
-                                  ("do", "ckd_b", "ckd", "demux_1to4_late"),
-                                  ("ee", "cke", "cke_b", "demux_1to4_late"),
-                                  ("eo", "cke_b", "cke_b", "demux_1to4_late")):
+        for sl, ck, cks, cell in LANE_DEMUX:
             qs = " ".join(f"o{sl}_{k}" for k in range(4))
             lines.append(f"Xd{sl} q{sl} {ck} {cks} ck2g {qs} vdd 0 {cell}")
             lines += [f"Cl_o{sl}_{k} o{sl}_{k} 0 1f" for k in range(4)]

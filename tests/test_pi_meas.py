@@ -364,13 +364,14 @@ def test_next_load_deck_holds_slicers_and_the_demux_clock_pins(tmp_path):
                                until=pi_meas.CHAIN_UNTIL)[0].read_text().splitlines()
     assert not any(l.endswith("levels/demux_1to4.sp") for l in lines)
     assert sum(1 for l in lines if l.startswith("Xs") and l.endswith(" slicer")) == 4
-    pins = [l.split() for l in lines if l.startswith("Xd") and " demux_clock_pins " in l]
-    # ck, cks and ck2g of each demultiplexer as levels/rx_lane.sp wires them
-    assert sorted(p[:4] for p in pins) == [["Xdde", "ckd", "ckd", "ck2g"],
-                                           ["Xddo", "ckd_b", "ckd", "ck2g"],
-                                           ["Xdee", "cke", "cke_b", "ck2g"],
-                                           ["Xdeo", "cke_b", "cke_b", "ck2g"]]
-    assert ".subckt demux_clock_pins ck cks ck2g vdd vss n_cks=2" in lines
+    pins = [l.split() for l in lines if l.startswith("Xd") and l.endswith("_clock_pins")]
+    # ck, cks, ck2g and the cell of each demultiplexer exactly as levels/rx_lane.sp wires them
+    lane = [l.split() for l in (runenv.ROOT / "levels" / "rx_lane.sp").read_text().splitlines()
+            if l.startswith("Xdd") or l.startswith("Xde")]
+    want = sorted([w[0], w[2], w[3], w[4], w[-1] + "_clock_pins"] for w in lane)
+    assert len(want) == 4 and sorted(p[:4] + [p[-1]] for p in pins) == want
+    for cell in {w[-1] for w in want}:
+        assert any(l.startswith(f".subckt {cell} ck cks ck2g vdd vss") for l in lines)
     # the code word from the ramped sources that the script alters, no PWL
     assert not any(l.startswith("Vpi_") for l in lines)
     assert sum(1 for l in lines if l.startswith("Bpi_")) == 6 and "Vtch tch 0 DC 0" in lines
