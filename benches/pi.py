@@ -211,8 +211,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, runenv.SetupError) as exc:
-        print(f"pi bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    from kascaderx.errors import run_main  # noqa: E402
+    sys.exit(run_main("pi bench", main))

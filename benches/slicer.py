@@ -85,16 +85,11 @@ def main(argv=None):
     run = runenv.from_signoff()
     if run is None:
         if not argv:
-            print("usage: benches/slicer.py CORNER [FOLDER] (or run under signoff)", file=sys.stderr)
-            return 2
+            raise runenv.SetupError("usage: benches/slicer.py CORNER [FOLDER] (or run under signoff)")
         folder = pathlib.Path(argv[1] if len(argv) > 1 else runenv.ROOT / "build" / "slicer" / f"bench_{argv[0]}")
         run = runenv.standalone(argv[0], folder)
     folder = run.folder / "slicer"
-    try:
-        fig, detail = measure(run, folder)
-    except (sm.MeasureError, MeasureError, runenv.SetupError) as exc:
-        print(f"slicer bench failed: {exc}", file=sys.stderr)
-        return 1
+    fig, detail = measure(run, folder)
     cpu = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
            + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
            + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
@@ -107,4 +102,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from kascaderx.errors import run_main  # noqa: E402
+    sys.exit(run_main("slicer bench", main))

@@ -267,17 +267,12 @@ def main(argv=None):
     ap.add_argument("--under", default="", help="only paths under this prefix, e.g. xsde.")
     ap.add_argument("--root", default=str(ROOT))
     a = ap.parse_args(argv)
-    try:
-        devs = instances(a.root)
-        table = draws(a.die, devices=devs)
-    except MeasureError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 1
+    devs = instances(a.root)
+    table = draws(a.die, devices=devs)
     under = a.under.lower()
     rows = [d for d in devs if d.path.startswith(under)]
     if not rows:
-        print(f"error: no transistor under {under!r}", file=sys.stderr)
-        return 1
+        raise MeasureError(f"no transistor under {under!r}")
     print(f"# die {a.die}: {len(rows)} transistors{' under ' + under if under else ''} of rx_lane "
           f"(of {len(devs)}); sigma = 30 mV x sqrt(20 nm / L) / sqrt(nfin x m)")
     print(f"{'path':40s} {'model':10s} {'l_nm':>6s} {'nfin':>5s} {'m':>4s} {'sigma_mv':>9s} {'draw_mv':>9s}")
@@ -288,4 +283,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from kascaderx.errors import run_main
+    sys.exit(run_main("mismatch", main))

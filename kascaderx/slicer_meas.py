@@ -36,7 +36,7 @@ import threading
 
 import numpy as np
 
-from kascaderx import mismatch, runenv
+from kascaderx import measure, mismatch, runenv
 
 ZERO_CODE = 32
 N_CODES = 64
@@ -49,8 +49,9 @@ PERIOD = 125e-12
 LATE_READ = 15e-12                 # the second read of a trial whose outputs were still settling
 
 
-class MeasureError(RuntimeError):
-    """A figure that cannot be made: a failed run, a garbled output, a search that fails."""
+class MeasureError(measure.MeasureError):
+    """A figure that cannot be made: a failed run, a garbled output, a search that fails (a kind
+    of the measurement code's one MeasureError, kascaderx/measure.py)."""
 
 
 class NotAtRails(MeasureError):
@@ -1161,4 +1162,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from kascaderx.errors import run_main
+    raise SystemExit(run_main("slicer", main))

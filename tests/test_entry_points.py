@@ -33,6 +33,10 @@ CASES = {
                     "{tmp}/w.md", "--plot", "{tmp}/w.png"], "none.json"),
     "results": (["-m", "kascaderx.results", "--run", "{tmp}/none", "--out", "{tmp}/r.md"], "none"),
     "benchcpu": (["-m", "kascaderx.benchcpu", "{tmp}/none.py"], "none.py"),
+    "pi": (["benches/pi.py", "--corner", "nokit", "--dir", "{tmp}/p"], "nokit"),
+    "slicer": (["benches/slicer.py", "nokit", "{tmp}/s"], "nokit"),
+    "slicer-usage": (["benches/slicer.py"], "usage"),
+    "mismatch": (["-m", "kascaderx.mismatch", "--die", "1", "--root", "{tmp}/none"], "none"),
 }
 
 

@@ -191,4 +191,6 @@ def test_command(capsys):
     assert [r[0] for r in rows] == ["xa.nin_p", "xa.nin_n"]
     assert float(rows[0][5]) == pytest.approx(7.5, abs=1e-3)
     assert float(rows[0][6]) == pytest.approx(mm.draws(1, CASE)["xa.nin_p"] * 1e3, abs=1e-3)
-    assert mm.main(["--die", "1", "--under", "xq.", "--root", str(CASE)]) == 1
+    # no transistor under the prefix: the project's error (one line and exit 2 at the entry point)
+    with pytest.raises(mm.MeasureError, match="no transistor under"):
+        mm.main(["--die", "1", "--under", "xq.", "--root", str(CASE)])
