@@ -690,3 +690,52 @@ def test_step_memory_mode_on_a_level_known():
     d = 8.0 - 8.0 / 3 * np.exp(-(t - t[-1]) / 300.0)
     with pytest.raises(model.ModelError):
         model.step_memory(t, d, 500, t[-1])
+
+
+def test_measure_and_model_for_lane_skips_what_the_lane_does_not_use(monkeypatch, tmp_path):
+    # bench lane's model: the front end's 20-sample offset run and the noise runs are not made,
+    # and what the lane prints and trains on (code, eye, width, sampling phase, lane_params) is
+    # the full model's
+    from kascaderx import pulse
+    calls = []
+
+    def block(name, value):
+        def fn(run, folder):
+            calls.append(name)
+            return value
+        return fn
+    real_block = model.block_function
+    monkeypatch.setattr(model, "block_function", lambda module, name: (
+        block("pi", FAKE_PI) if module.endswith("pi_meas") else
+        real_block(module, name) if name == "model_figures" else
+        {"light": block("slicer", FAKE_SLICER), "offset_mismatch": block("frontend", FAKE_FE),
+         "measure": block("noise", FAKE_NOISE)}[name]))
+    case = linear_case()
+    r0 = case["resp"]
+    r1 = {**r0, **{k: (0.8 * np.array(r0[k])).tolist() for k in ("pulse", "rise", "fall")},
+          "zero_level_v": 0.8 * r0["zero_level_v"], "ones_level_v": 0.8 * r0["ones_level_v"]}
+    ac1 = {**case["ac"], "h_re": (0.8 * np.array(case["ac"]["h_re"])).tolist(),
+           "h_im": (0.8 * np.array(case["ac"]["h_im"])).tolist()}
+    monkeypatch.setattr(pulse, "responses", lambda run, folder, codes, channel: {0: r0, 1: r1})
+    monkeypatch.setattr(pulse, "frontend_ac", lambda run, folder, codes, pad_dc_v: {0: case["ac"], 1: ac1})
+    monkeypatch.setattr(pulse, "channel_pulse",
+                        lambda run, folder: {**case["channel"], "span_ui": 512, "dc_gain": 0.45})
+    real = model.read_cdr_defaults
+    monkeypatch.setattr(model, "read_cdr_defaults",
+                        lambda: real(CASES / "cdr_defaults_standin.svh"))
+
+    class Run:
+        corner = "tt"
+    kw = dict(lock_starts=(0,), settle_words=600, lock_words=(1600,))
+    full = model.measure_and_model(Run(), tmp_path / "a", **kw)
+    assert sorted(calls) == ["frontend", "noise", "pi", "slicer"]
+    calls.clear()
+    lane = model.measure_and_model(Run(), tmp_path / "b", for_lane=True, **kw)
+    assert sorted(calls) == ["pi", "slicer"]
+    assert lane["skipped"] == ["frontend", "noise"]
+    for k in ("boost_code", "eye_height_mv", "eye_width_ui", "sample_phase_ps", "cdr_tau_ps"):
+        assert lane[k] == full[k]
+    assert lane["lane_params"] == full["lane_params"]
+    # nothing that leans on a skipped run is left in the lane's result
+    for k in model.LANE_DROPPED + ("noise_mv_rms", "eye_net_noise_mv", "eye_net_code0_mv"):
+        assert k in full and k not in lane
