@@ -16,12 +16,16 @@ run of zeros it is taken against (below) see alike, and which their difference c
 extent that it does not depend on the data.
 
 One run a code (the codes side by side, up to runenv.jobs() at once). The transmitter sends
-SETTLE zeros (5 ns), then one bit of one (bit SETTLE), PULSE_TAIL zeros, STEP ones and STEP zeros.
-The slicers' clock sources stay low (slicers precharged, not deciding) until clock_start(),
-CLOCK_LEAD_PERIODS = 8 clock periods before the reference window below (with the bench fixture,
-9 clock periods before the single one is launched): the long run of zeros settles from the
-transmitter's start (its move from the mid level to the zero level) in the cheaper, unclocked
-part of the run, and the slicers then run 8 clock periods before the reference window.
+SETTLE zeros (3.5 ns), then one bit of one (bit SETTLE), PULSE_TAIL zeros, STEP ones and STEP
+zeros. The slicers' clock sources stay low (slicers precharged, not deciding) until
+clock_start(), CLOCK_LEAD_PERIODS = 4 clock periods before the reference window below (with the
+bench fixture, 5 clock periods before the single one is launched): the long run of zeros settles
+from the transmitter's start (its move from the mid level to the zero level) in the cheaper,
+unclocked part of the run, and the slicers then run 4 clock periods before the reference window.
+What the run of zeros has still to settle after the window the model takes off with the
+channel's and front end's linear response (model.LinearTail.zero_run_bias); 56 zeros and 4
+periods instead of 80 and 8 cut a run's time points by 12 % and moved the model's eye by at
+most 0.23 mV at tt, ss and ff (docs/notes/model-pulse-cost.md).
 
 The run of zeros' response, which the specification's pulse is taken against (section 4: the
 response to one bit of one in a long run of zeros at the transmitter's full swing less the
@@ -62,7 +66,9 @@ ROOT = runenv.ROOT
 UI = prbs.UI
 LEAD_UI = 8          # the transmitter's mid level before its first bit (as the lane's bench)
 HOLD_UI = 2          # prbs.write_tx's default: bit 0 starts (LEAD_UI + HOLD_UI) UI after 0
-SETTLE = 80          # zeros before the single one (5 ns: the run of zeros settles)
+SETTLE = 56          # zeros before the single one (3.5 ns; with CLOCK_LEAD_PERIODS the clocks
+                     # start 42 UI after the mid level for the shortest supported delay, 2 UI,
+                     # where check_timing asks 40)
 PULSE_BIT = SETTLE   # index of the single one
 PULSE_TAIL = 32      # zeros after the single one, before the run of ones (the pulse's span)
 STEP = 32            # ones, then zeros: the rising and the falling step
@@ -77,7 +83,7 @@ REF_PERIODS = 4
 REF_END_UI = 6       # the reference window's end (UI after the single one's launch) for the
                      # bench fixture's delay; ref_end_ui gives it for any channel
 REF_GAP_UI = 2       # the window ends at least this long before the channel's delay
-CLOCK_LEAD_PERIODS = 8   # the slicers' clocks run this many periods before the window
+CLOCK_LEAD_PERIODS = 4   # the slicers' clocks run this many periods before the window
 ONSET_FRAC = 0.01    # the channel's own pulse at the pads stays below this share of its peak up
                      # to the window's end (check_window)
 CHANNEL_SHORT_UI = 64    # the channel run that responses() makes itself when given none

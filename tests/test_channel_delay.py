@@ -27,10 +27,11 @@ def channel_run(delay_s, width=30e-12, lead=None):
 def test_the_fixtures_delay_keeps_the_window_and_the_clocks():
     # the bench fixture's measured delay (benches/channel.py, tt): 509.842 ps, 8.16 UI
     assert pulse.ref_end_ui(509.842e-12) == pulse.REF_END_UI == 6
-    # the clocks start 9 periods (18 UI) before the single one's launch, as before the window
-    # was made to follow the channel: bit 0 at 625 ps, the one launched 80 UI later
-    assert pulse.clock_start(6) == pytest.approx(625e-12 + 80 * UI - 9 * pulse.PERIOD, abs=1e-18)
-    assert pulse.clock_start(6) == pytest.approx(4.5e-9, abs=1e-18)
+    # the clocks start 5 periods (10 UI) before the single one's launch (4 before the window
+    # and the window's 4, less its 6 UI after the launch): bit 0 at 625 ps, the one launched
+    # 56 UI later
+    assert pulse.clock_start(6) == pytest.approx(625e-12 + 56 * UI - 5 * pulse.PERIOD, abs=1e-18)
+    assert pulse.clock_start(6) == pytest.approx(3.5e-9, abs=1e-18)
 
 
 @pytest.mark.parametrize("delay_ui, end", [(8.0, 6), (7.99, 4), (8.16, 6), (10.0, 8), (2.0, 0),
@@ -53,7 +54,7 @@ def test_delay_outside_the_range_fails(delay_ui):
 def test_clocks_in_the_deck_follow_the_window(tmp_path):
     run = types.SimpleNamespace(corner="tt", header=tmp_path / "h.spice", netlist=tmp_path / "c.spice",
                                 wsens=1.0, channel=runenv.FIXTURE_CHANNEL)
-    for end, start in ((6, 4.5e-9), (4, 4.375e-9)):
+    for end, start in ((6, 3.5e-9), (4, 3.375e-9)):
         text = pulse.write_deck(run, tmp_path, 1, f"p{end}", pulse.pattern_bits(), ref_end=end)[0].read_text()
         ck0 = next(x for x in text.splitlines() if x.startswith("Vck0 "))
         ck90 = next(x for x in text.splitlines() if x.startswith("Vck90 "))

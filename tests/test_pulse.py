@@ -107,7 +107,7 @@ def test_extract_states_the_run_geometry():
     r = pulse.extract(t, v, T)
     # the transmitter leaves its mid level HOLD_UI + PULSE_BIT UI before the single one, and the
     # reference window spans REF_PERIODS clock periods ending REF_END_UI after its launch
-    assert r["zero_start_ui"] == -(pulse.HOLD_UI + pulse.PULSE_BIT) == -82
+    assert r["zero_start_ui"] == -(pulse.HOLD_UI + pulse.PULSE_BIT) == -58
     assert r["ref_window_ui"] == [pulse.REF_END_UI - 8, pulse.REF_END_UI]
 
 
@@ -214,3 +214,18 @@ def test_read_frontend_ac_known_and_garbled(tmp_path):
     high.write_text(head + "1e7 0.5 x -0.01 0\n")
     with pytest.raises(MeasureError):
         pulse.read_frontend_ac([low, high])
+
+
+def test_clocks_start_late_enough_for_every_supported_delay():
+    # the clocks start at least 40 UI after the transmitter leaves its mid level for every
+    # window end the supported delays give (2 to 10 UI: ends 0 to 8 UI), and on the clock grid
+    from kascaderx import channel_check
+    lo, hi = channel_check.DELAY_RANGE_UI
+    for end in range(0, int(hi - pulse.REF_GAP_UI) + 1, 2):
+        pulse.check_timing(end)
+        start = pulse.clock_start(end)
+        assert start >= (pulse.LEAD_UI + 40) * UI - 1e-15
+    assert pulse.clock_start(0) == pytest.approx((pulse.LEAD_UI + 42) * UI, abs=1e-15)
+    # the fixture's window (6 UI): clocks from 3.5 ns, 5 periods before the single one
+    assert pulse.clock_start(6) == pytest.approx(3.5e-9, abs=1e-15)
+    assert pulse.T0 + pulse.PULSE_BIT * UI - pulse.clock_start(6) == pytest.approx(5 * pulse.PERIOD)
