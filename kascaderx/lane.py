@@ -297,9 +297,7 @@ def trained_codes(run, folder, die=DIE):
     then train the real logic around that model in Icarus. Returns (codes, model result,
     training)."""
     from kascaderx import behav_lane, model, train
-    # (for_lane: the runs whose results the lane neither prints nor trains on are left out:
-    # model.LANE_SKIPS)
-    res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die, for_lane=True)
+    res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die)
     lane = behav_lane.BehavLane(**res["lane_params"])
     tr = train.train(lane, pathlib.Path(folder) / "train", boost_code=res["boost_code"])
     if tr["status"] != "done":

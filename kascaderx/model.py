@@ -1314,17 +1314,7 @@ def _cpu():
     return time.process_time() + ch.ru_utime + ch.ru_stime
 
 
-# What the lane bench's model (measure_and_model with for_lane) leaves out: runs whose results
-# nothing in the lane prints or trains on (kascaderx/lane.py main and trained_codes: the picked
-# boost code, the model eye, its width and sampling phase, lane_params, the die's offsets).
-LANE_SKIPS = ("frontend", "noise")
-# The keys of the result that lean on a skipped run; a for_lane result does not carry them.
-LANE_DROPPED = ("eye_net_mv", "budget_frontend_offset_mv", "budget_total_mv",
-                "frontend_offsets_mv", "frontend_offset_worst_mv",
-                "frontend_offset_trimmed_worst_mv")
-
-
-def measure_and_model(run, folder, log=None, die=None, for_lane=False, **link_args):
+def measure_and_model(run, folder, log=None, die=None, **link_args):
     """Measure the blocks at run's corner and run the link model; returns a plain dict:
     the model's figures (see model.link), "boost_code", "pulse_t_s" and "pulse_v" (the pulse at
     the picked code), "ckd_phase_ps", "cke_phase_ps", "aperture_ps", "trim_step_mv",
@@ -1338,14 +1328,7 @@ def measure_and_model(run, folder, log=None, die=None, for_lane=False, **link_ar
     the behavioural lane that the logic trains around carries them; the result adds "die",
     "die_slicer_offsets_mv" (de, do, ee, eo) and "die_frontend_table_mv" (64 codes). The pulse
     responses, the slicer's step, sensitivity and aperture, and the budget's offsets stay those
-    of the matched design and of the 20-sample runs.
-
-    With `for_lane` (bench `lane`, lane.trained_codes) the runs of LANE_SKIPS are not made: the
-    front end's 20-sample offset run enters only the voltage budget, which takes the same
-    amount off every code's eye (the pick, the eye at the CDR's instant and its width do not
-    change), and the device noise only the noise figures; the lane prints neither, and trains
-    on lane_params, which carry neither. The result then holds no noise figures and none of
-    LANE_DROPPED; "skipped" names what was left out."""
+    of the matched design and of the 20-sample runs."""
     say = log or (lambda *a: None)
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -1373,11 +1356,6 @@ def measure_and_model(run, folder, log=None, die=None, for_lane=False, **link_ar
         f"{cpu['frontend_ac']:.0f} CPU s")
     blocks = {}
     for key, _, name in BLOCKS:
-        if for_lane and key in LANE_SKIPS:
-            # the budget's front-end term as 0: the same for every code (see the docstring)
-            blocks[key] = {"worst_mv": 0.0, "trimmed_worst_mv": 0.0, "offsets_mv": []}
-            say(f"{key}.{name}: not run for the lane (enters only the budget)")
-            continue
         c0 = _cpu()
         if key == "pi" and draws is not None:
             # the die's interpolators as drawn: the light run with the draws of the blocks it
@@ -1402,17 +1380,16 @@ def measure_and_model(run, folder, log=None, die=None, for_lane=False, **link_ar
     cpu["model"] = _cpu() - c0
     code = out["boost_code"]
     # device noise at the decision (kascaderx/noise_meas.py): new figures beside the budget's
-    if not (for_lane and "noise" in LANE_SKIPS):
-        c0 = _cpu()
-        noise = block_function("kascaderx.noise_meas", "measure")(run, folder / "noise")
-        cpu["noise"] = _cpu() - c0
-        out.update(block_function("kascaderx.noise_meas", "model_figures")(
-            noise, code, out["eye_net_mv"], Q_1E12))
-        out["noise"] = {"frontend": {str(c): v for c, v in noise["frontend"].items()},
-                        "slicer": noise["slicer"]}
-        say(f"noise at boost code {code}: {out['noise_mv_rms']:.2f} mV rms (front end "
-            f"{out['noise_frontend_mv_rms']:.2f}, slicer {out['noise_slicer_mv_rms']:.2f}); net "
-            f"eye with noise {out['eye_net_noise_mv']:.1f} mV: {cpu['noise']:.0f} CPU s")
+    c0 = _cpu()
+    noise = block_function("kascaderx.noise_meas", "measure")(run, folder / "noise")
+    cpu["noise"] = _cpu() - c0
+    out.update(block_function("kascaderx.noise_meas", "model_figures")(
+        noise, code, out["eye_net_mv"], Q_1E12))
+    out["noise"] = {"frontend": {str(c): v for c, v in noise["frontend"].items()},
+                    "slicer": noise["slicer"]}
+    say(f"noise at boost code {code}: {out['noise_mv_rms']:.2f} mV rms (front end "
+        f"{out['noise_frontend_mv_rms']:.2f}, slicer {out['noise_slicer_mv_rms']:.2f}); net eye "
+        f"with noise {out['eye_net_noise_mv']:.1f} mV: {cpu['noise']:.0f} CPU s")
     out.update({
         "corner": run.corner,
         "pulse_t_s": resp[code]["t"],
@@ -1430,11 +1407,6 @@ def measure_and_model(run, folder, log=None, die=None, for_lane=False, **link_ar
         "cpu_s": cpu,
         "sample_phase_ps": float(out["cdr_tau_ps"] % UI_PS),
     })
-    if for_lane:
-        for k in list(out):
-            if k in LANE_DROPPED or k.startswith("eye_net_code"):
-                del out[k]
-        out["skipped"] = list(LANE_SKIPS)
     # The behavioural lane the logic trains around: the picked code's pulse, the measured phase
     # tables and aperture, the calibrated slicers' step; offsets 0 (the transistor lane's devices
     # carry no mismatch, so its slicers' raw offsets are those of the design, about 0).
