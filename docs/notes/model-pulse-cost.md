@@ -89,5 +89,8 @@ for the fixture's window but not for a 2 UI channel) moved the eye by -0.11 mV a
 time points. The tail check's largest misfit grows at ff, code 1, from 0.77 to 0.84 mV against its
 1 mV bound (tt and ss: at most 0.45 and 0.24 mV).
 
+Bench lane runs the same four pulse runs at its corner (model.measure_and_model with the die), so
+the same share comes off its set-up.
+
 Design runs: build/runs/ in the worktree (base: `f3e6a2a`; the variants as uncommitted copies of
 kascaderx/pulse.py, 2026-12-20).

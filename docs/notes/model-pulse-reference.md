@@ -37,3 +37,7 @@ ngspice then went on and the runs completed, but `runenv.ngspice` rightly counts
 a failure, and a failed full run costs 2.5 CPU minutes. Each code's run now first tries its
 operating point alone (the deck stopped at 4 ps) with the gmin-stepping start, then with the
 plain one, and runs the pulse with the first that passes; a run stops only if both fail.
+
+**Later.** The run now settles 56 zeros (3.5 ns) and starts the slicers' clocks 4 periods before
+the reference window; the model takes the run of zeros' remaining drift off with the channel's
+and front end's linear response (docs/notes/model-pulse-cost.md).
