@@ -47,3 +47,10 @@ minutes, against the review's 40), of which the transistor run 940.7 s (2.41 CPU
 codes 2 / 29 30 21 42 / 47 / 51, the same as run R5's; 0 bit errors in 300, eye 258.97 mV,
 0.880 UI, latency 15.65 UI, energy 0.0824 pJ/bit, model eye 247.13 mV, pd_eye_error 4.57 %
 (R5: 4.6 %). (Schematic; the machine shared with four other workers, load 8 to 10.)
+
+Again on commit `5a991ef` (56 settling zeros; the front end's offset run and the noise runs still
+left out, since the run started before `2ef5aaa`), KASCADERX_JOBS=2: 1891.0 CPU s in all (the
+machine's load higher), the transistor run 937.5 s; die 1's codes 2 / 29 30 21 42 / 47 / 50 (the
+interpolator code one lower: the model's CDR instant moved with the pulse); 0 bit errors in 300,
+eye 258.18 mV, 0.880 UI, latency 15.59 UI, energy 0.0822 pJ/bit, model eye 246.14 mV,
+pd_eye_error 4.66 % (limit 20). The lane at ss and ff was not run whole.
