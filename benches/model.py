@@ -107,11 +107,9 @@ def main(argv=None):
 
 
 def entry(argv=None):
-    try:
-        return main(argv)
-    except (MeasureError, model.ModelError, runenv.SetupError, BenchError, ValueError) as exc:
-        print(f"model: {exc}", file=sys.stderr)
-        return 1
+    """main() with the project's errors as one line on stderr and exit code 2 (kascaderx/errors.py)."""
+    from kascaderx.errors import run_main
+    return run_main("model", main, argv if argv is not None else sys.argv[1:])
 
 
 if __name__ == "__main__":

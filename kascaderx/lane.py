@@ -438,12 +438,10 @@ def pd_eye_error_pct(model_mv, lane_mv):
 
 
 def entry(argv=None):
-    """main() with its failures as one line on stderr and exit code 1."""
-    try:
-        return main(argv)
-    except (MeasureError, runenv.SetupError) as exc:
-        print(f"lane: {exc}", file=sys.stderr)
-        return 1
+    """main() with the project's errors (kascaderx/errors.py: the measurement code's, the model's,
+    the set-up's, the channel fit's) as one line on stderr and exit code 2."""
+    from kascaderx.errors import run_main
+    return run_main("lane", main, argv if argv is not None else sys.argv[1:])
 
 
 if __name__ == "__main__":

@@ -59,6 +59,8 @@ import time
 
 import numpy as np
 
+from kascaderx.errors import KascaderxError
+
 UI_PS = 62.5
 PERIOD_PS = 125.0
 RJ_PS = 0.3
@@ -77,7 +79,7 @@ CDR_DEFAULTS = ROOT / "rtl" / "cdr_defaults.svh"
 CDR_NAMES = ("CDR_FRAC", "CDR_KP", "CDR_KI", "CDR_UPDATE_WORDS", "CDR_LATENCY_WORDS")
 
 
-class ModelError(ValueError):
+class ModelError(KascaderxError, ValueError):
     """An input the model cannot use: missing, garbled, or a figure it cannot make."""
 
 
@@ -1538,4 +1540,5 @@ def main(argv=None):
 
 if __name__ == "__main__":
     import sys
-    sys.exit(main())
+    from kascaderx.errors import run_main
+    sys.exit(run_main("model", main))

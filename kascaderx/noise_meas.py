@@ -573,8 +573,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, sm.MeasureError, runenv.SetupError) as exc:
-        print(f"noise: {exc}", file=sys.stderr)
-        sys.exit(1)
+    from kascaderx.errors import run_main
+    sys.exit(run_main("noise", main))

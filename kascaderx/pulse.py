@@ -628,4 +628,5 @@ def main(argv=None):
 
 if __name__ == "__main__":
     import sys
-    sys.exit(main())
+    from kascaderx.errors import run_main
+    sys.exit(run_main("pulse", main))

@@ -120,10 +120,10 @@ def test_command_lines_refuse_a_bad_channel(tmp_path, monkeypatch, capsys):
         import model as model_bench
     finally:
         sys.path.remove(str(ROOT / "benches"))
-    assert model_bench.entry(["--corner", "tt", "--dir", str(tmp_path / "m"), "--channel", str(bad)]) == 1
+    assert model_bench.entry(["--corner", "tt", "--dir", str(tmp_path / "m"), "--channel", str(bad)]) == 2
     assert "has 2 ports" in capsys.readouterr().err
     assert lane.entry(["--corner", "tt", "--dir", str(tmp_path / "l"), "--channel",
-                       str(tmp_path / "none.sp")]) == 1
+                       str(tmp_path / "none.sp")]) == 2
     assert "cannot be read" in capsys.readouterr().err
     bench = [sys.executable, str(ROOT / "benches" / "channel.py")]
     done = subprocess.run(bench + ["--channel", str(bad)], capture_output=True, text=True)

@@ -36,6 +36,11 @@ CASES = {
     "pi": (["benches/pi.py", "--corner", "nokit", "--dir", "{tmp}/p"], "nokit"),
     "slicer": (["benches/slicer.py", "nokit", "{tmp}/s"], "nokit"),
     "slicer-usage": (["benches/slicer.py"], "usage"),
+    "model": (["benches/model.py", "--corner", "nokit", "--dir", "{tmp}/m"], "nokit"),
+    "lane": (["-m", "kascaderx.lane", "--corner", "nokit", "--dir", "{tmp}/l"], "nokit"),
+    "lane-bench": (["benches/lane.py", "--corner", "nokit", "--dir", "{tmp}/lb"], "nokit"),
+    "pulse": (["-m", "kascaderx.pulse", "--corner", "nokit", "--dir", "{tmp}/pu"], "nokit"),
+    "noise": (["-m", "kascaderx.noise_meas", "--corner", "nokit", "--dir", "{tmp}/n"], "nokit"),
     "mismatch": (["-m", "kascaderx.mismatch", "--die", "1", "--root", "{tmp}/none"], "none"),
 }
 
