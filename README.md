@@ -28,7 +28,7 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
    pad_n --+     fe_trim^  (b1_*)        (b2_*)   [neg. C]   +-> slicer do (ckd_b) -> demux_1to4_late -> d_1 d_3 d_5 d_7
               (tfe_0..5)
                                                              +-> slicer ee (cke)   -> demux_1to4_late -> e_0 e_2 e_4 e_6
-                                                             +-> slicer eo (cke_b) -> demux_1to4_late -> e_1 e_3 e_5 e_7
+                                                             +-> slicer eo (cke_b) -> demux_1to4_eo   -> e_1 e_3 e_5 e_7
    ckd -> div2 -> 4 GHz -> div2 -> ck2g (2 GHz) -> div2 -> 1 GHz -> div2 -> ck500m (500 MHz)
 
    d_*, e_*, ck2g, ck500m --> rx_logic (rtl/, synthesised, routed by the stock OpenROAD flow: flow/)

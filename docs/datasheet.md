@@ -275,25 +275,25 @@ outputs `tfe_0..tfe_5` and `tx_idle` (docs/notes/logic-frontend-cal.md).
 
 ### Demultiplexers (schematic, design deck)
 
-All sixteen streams in order, 64 bits, the real divider chain and clock buffers, at tt, ss and
-ff (`benches/design/dig_demux.py CORNER 40 div`, with the two demultiplexer cells
-`demux_1to4` and `demux_1to4_late`): 0 errors on data and edges at each corner.
+Three cells (levels/demux_1to4.sp): `demux_1to4` on de, `demux_1to4_late` on do and ee,
+`demux_1to4_eo` on eo. Each is a 4-deep shift register on its slicer's clock, a load register
+clocked once every 500 ps by a local quarter-rate clock (ck2g sampled on ckd, then crossed into
+the cell's own clock with half a period or more), and the output register on ck2g's falling edge
+(docs/notes/demux-quarter-rate-load.md). All sixteen streams in order, 64 bits, the real divider
+chain and clock buffers, at tt, ss and ff (`benches/design/dig_demux.py CORNER 40 div` on commit
+`77b72c8`): 0 errors on data and edges at each corner.
 
-The same runs (2026-12-19, recorded with commit `6478f18`; run folders
-`build/design/dig_demux/CORNER_40d`, each stream loaded by 1 fF) give the timing at the boundary
-to the synthesised logic, which the logic's constraints (`flow/rx_logic.sdc`) take, rounded
-outward, from the ff and ss columns:
+The same runs (run folders `build/design/dig_demux/CORNER_40d`, each stream loaded by 1 fF) give
+the timing at the boundary to the synthesised logic, which the logic's constraints
+(`flow/rx_logic.sdc`) take, rounded outward, from the ff and ss columns; every figure lies within
+them:
 
-| figure, ps (schematic, 7 ns of each run) | tt | ss | ff |
-|---|---|---|---|
-| stream clock-to-output, from ck2g's falling vdd/2 crossing, min / max over the 16 streams | 34.9 / 47.7 | 47.8 / 65.7 | 26.9 / 36.7 |
-| of which rising outputs / falling outputs | 34.9-35.4 / 47.3-47.7 | 47.8-48.3 / 65.2-65.7 | 26.9-27.3 / 36.4-36.7 |
-| td, ck2g rising to ck500m rising (two div2 stages), min / max | 45.2 / 45.3 | 59.6 / 59.7 | 36.7 / 36.8 |
-| ck500m rises once every four ck2g rises | yes | yes | yes |
-| ck2g 20-80 % rise / fall | 12.6-12.8 / 9.7 | 18.0-18.1 / 13.3-13.4 | 9.7-9.8 / 7.6-7.7 |
-| ck500m 20-80 % rise / fall | 7.4 / 5.7-5.9 | 10.4 / 8.2 | 5.6-5.7 / 4.4-4.6 |
-| streams 20-80 % rise / fall | 10.2-10.3 / 8.8 | 15.3-15.4 / 12.6 | 7.4-7.5 / 6.6-6.7 |
-| mean period ck2g / ck500m | 500.0 / 2000.0 | 500.0 / 2000.0 | 500.0 / 2000.0 |
+| figure, ps (schematic, 7 ns of each run) | tt | ss | ff | flow/rx_logic.sdc |
+|---|---|---|---|---|
+| stream clock-to-output, from ck2g's falling vdd/2 crossing, min to max over the 16 streams | 35.0-47.6 | 47.8-65.6 | 27.0-36.7 | 26-66 |
+| td, ck2g rising to ck500m rising (two div2 stages) | 45.1-45.3 | 59.6 | 36.7-36.8 | 36-60 |
+| ck2g 20-80 % rise / fall | 12.6-12.8 / 9.7 | 18.0-18.1 / 13.3-13.4 | 9.7-9.8 / 7.6-7.7 | 4-19 |
+| streams 20-80 % rise / fall | 10.2-10.3 / 8.8 | 15.3-15.4 / 12.6 | 7.4-7.5 / 6.6-6.7 | 6-16 |
 
 The clocks come from jitter-free sources, so the spreads above are not jitter; td is read on three
 ck500m edges a run.
