@@ -21,9 +21,10 @@ window goes into the timer's power at both corners (readback.tcl, read_vcd). --a
 record; without it the bench runs the logic bench's 0 ppm case itself (benches/logic.py --only
 ppm_0, in the work folder's logic/), so that the record is of the RTL that was routed. Printed
 beside the default-activity power: power_act_ss_mw and power_act_ff_mw, activity_pins (every pin
-of every cell and port) and activity_pins_annotated (those the file set), the logic's energy per
-bit at each corner (power / 16 Gb/s), and the receiver's with the lane's analog energy per bit.
-An annotated share below MIN_ANNOTATED_PCT fails the bench.
+of every cell and port) and activity_pins_annotated (those the file set), and the logic's energy
+per bit at each corner (power / 16 Gb/s). The bench prints only what it measures here: no other
+block's energy is added to the logic's. An annotated share below MIN_ANNOTATED_PCT fails the
+bench.
 
 Any step that fails, and any result or report that is missing or cannot be read (the activity
 record among them), ends the bench with an error and no figures.
@@ -67,10 +68,6 @@ READBACK_FIGURES = [
 # loads should be annotated; far fewer means the file's names did not meet the netlist's.
 MIN_ANNOTATED_PCT = 95.0
 LINE_RATE_GBPS = 16.0
-# The lane's analog energy per bit, typical corner (schematic, ngspice): the transistor data and
-# clock path with its clock buffers, synthesised logic excluded, from run R4 (the datasheet's
-# energy row, bench lane at tt).
-LANE_ANALOG_PJ_PER_BIT = 0.082
 
 
 class FlowError(Exception):
@@ -318,9 +315,8 @@ def figures(fig, violations):
 
 
 def activity_figures(fig):
-    """The power from the trained run's activity and the energies per bit: the logic's at each
-    corner (power / 16 Gb/s), and the receiver's, the lane's analog energy per bit (tt) with
-    and without it, at each of the logic's corners."""
+    """The power from the trained run's activity and the logic's energy per bit at each corner
+    (power / 16 Gb/s), with the default activity and with the trained run's."""
     out = {
         "activity_pins": int(fig["activity_pins"]),
         "activity_pins_annotated": int(fig["activity_pins_annotated"]),
@@ -332,9 +328,6 @@ def activity_figures(fig):
         # W / (Gb/s) = 1e-9 J/b = 1e3 pJ/b
         out[f"logic_pj_per_bit_default_{c}"] = fig[f"power_{corner}_w"] / LINE_RATE_GBPS * 1e3
         out[f"logic_pj_per_bit_{c}"] = fig[f"power_act_{corner}_w"] / LINE_RATE_GBPS * 1e3
-    out["rx_pj_per_bit_without_logic"] = LANE_ANALOG_PJ_PER_BIT
-    for c in ("ss", "ff"):
-        out[f"rx_pj_per_bit_with_logic_{c}"] = LANE_ANALOG_PJ_PER_BIT + out[f"logic_pj_per_bit_{c}"]
     return out
 
 
@@ -377,8 +370,7 @@ def main(argv=None):
           f"of 2 GHz from reset, {act['bits_compared']} output bits equal to the RTL's; the "
           f"window: {act['words']} words from {act['t_start_ps'] / 1e3:.3f} ns (trained, 0 ppm, "
           f"the logic bench's behavioural lane)")
-    print(f"# energy per bit: power / {LINE_RATE_GBPS:g} Gb/s; the receiver's adds the lane's "
-          f"analog {LANE_ANALOG_PJ_PER_BIT} pJ/b (schematic, tt, run R4) to the logic's at ss or ff")
+    print(f"# energy per bit: the logic's power / {LINE_RATE_GBPS:g} Gb/s at ss or ff")
     for k, v in out.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
     print(f"flow_wall_s = {time.time() - t0:.0f}")

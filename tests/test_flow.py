@@ -185,9 +185,9 @@ def test_activity_power_known_values_and_energy_per_bit():
     assert out["logic_pj_per_bit_ss"] == pytest.approx(0.1)
     assert out["logic_pj_per_bit_ff"] == pytest.approx(0.2)
     assert out["logic_pj_per_bit_default_ss"] == pytest.approx(0.015625)
-    assert out["rx_pj_per_bit_without_logic"] == pytest.approx(0.082)
-    assert out["rx_pj_per_bit_with_logic_ss"] == pytest.approx(0.182)
-    assert out["rx_pj_per_bit_with_logic_ff"] == pytest.approx(0.282)
+    assert out["logic_pj_per_bit_default_ff"] == pytest.approx(0.0296875)
+    # only what the bench measured: no other block's energy typed in beside the logic's
+    assert not [k for k in out if k.startswith("rx_")]
 
 
 def test_tie_cells_read_back():
