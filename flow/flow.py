@@ -334,7 +334,10 @@ def activity_figures(fig):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", type=pathlib.Path)
-    ap.add_argument("--cores", type=int, default=4)
+    # Two threads: CI runs on two cores, and the detailed router and its pin access spend more
+    # CPU time the more threads share their work (docs/notes/flow-route-cost.md).
+    ap.add_argument("--cores", type=int, default=2,
+                    help="threads for the flow's steps (NUM_CORES); default 2")
     ap.add_argument("--activity", type=pathlib.Path, default=None,
                     help="the logic bench's record of its 0 ppm case (ppm_0.vcd); default: run it")
     a = ap.parse_args(argv)
