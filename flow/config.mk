@@ -47,12 +47,3 @@ export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2
 export PLACE_DENSITY       = 0.60
 
-# The power grid: the platform's own (M1 and M2 rails on the rows, M5 and M6 stripes) with the
-# cuts joining each M1 rail to its M2 rail 0.54 um apart, not at the cut layer's minimum pitch:
-# packed, they were 130,000 fixed cuts (the router's V1 region query, 137,722 shapes against
-# 16,018 with the spaced cuts) which pin access and every routing clip check their vias
-# against. With them spaced the router gave the same violation counts at each of its four
-# iterations (889, 94, 73, 0) and the same figures, its pin access and first iteration about
-# 30 % cheaper in CPU time.
-# flow/pdn.tcl gives the reasons for the pitch; docs/notes/flow-route-cost.md the runs.
-export PDN_TCL             = $(FLOW_DIR)/pdn.tcl
