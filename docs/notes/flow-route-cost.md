@@ -46,6 +46,7 @@ read-back about 63 s together.
 | flow_m5 | MAX_ROUTING_LAYER M5 (M6, M7 unused) | 1:58 / 2:02 | 834 (3:32), 86 (4:27), 63 (2:17), 9 (0:38), 5, 5, then stubborn tiles | stopped by hand at iteration 6, 5 violations left | - | - |
 | flow_pdn | the grid's M1-M2 rail cuts 0.54 um apart, not 0.036 | 1:44 / 1:33 | 889 (3:21), 94 (4:15), 73 (1:41), 0 (0:36) | 707 s | 1,095 s (no logic bench) | the same as base to the last digit |
 | flow_pad | flow_pdn and cell padding 1 site (global and detailed placement) | 0:22 / 0:24 | 877 (4:06), 97 (5:24), 51 (1:51), 1 (0:18), 1, 0 (1:19, stubborn tiles) | 824 s | 1,124 s (no logic bench) | setup / hold 0.1129 / 0.0465 ns ss, 0.1788 / 0.0186 ns ff |
+| flow_clkm2 | MIN_CLK_ROUTING_LAYER M2 (clocks on M2 to M7, not M4 to M7), commit 94294eb | 1:59 / 2:02 | 903 (4:06), 96 (4:36), then stopped by hand | - | - | - |
 | flow_final | flow_pdn's settings again, as signoff runs the bench (commit 18a4a1a, `flow.py --work build/flow_final`, no options) | 1:57 / 1:53 | 889 (3:42), 94 (4:44), 73 (2:17), 0 (0:38) | 816 s | 1,326 s (logic bench included) | the same as base to the last digit |
 
 - The top layer at M5 shrank the first iteration but left the router five violations it could not
@@ -57,6 +58,9 @@ read-back about 63 s together.
   against 4:45), the second dearer in both (4:15 and 4:44 against 3:52). What the change saves
   is inside the spread of two runs of the same settings on this machine, so it was not kept
   (commit ab17a64 puts the platform's grid back).
+- Clocks routed from M2 left the first two iterations where they were (903 and 96 violations):
+  the clocks' via stacks to M4 are not what the first iteration's markers come from. Not
+  taken; the run was stopped after its second iteration.
 - Padding every cell by a site cut both pin accesses by a factor of five (no abutting groups to
   resolve: 4,217 groups of one against 2,636), but the router then needed a stubborn-tile
   iteration for its last violation, and its iterations together cost more than the pin access
@@ -85,11 +89,10 @@ docs/plots/layout.png is drawn from this run's GDS.
 
 The aim was 10 CPU minutes for the whole bench; this is not there. What is left is the router's
 two full passes (3.5 to 4.5 CPU minutes each here) and the pin access it runs twice (about 2
-minutes each). Neither the layer range, nor the grid's cuts, nor the cell padding, nor (R5's
+minutes each). Neither the layer range, nor the clocks' layers, nor the grid's cuts, nor the cell padding, nor (R5's
 note flow-constraints.md) a sparser floorplan changed the first iteration's violation count by
-much (834 to 889), and the second iteration's cost follows that count. Not tried, for lack of
-time: the clocks routed from M2 (their via stacks to M4 at 583 sinks sit among the M2 markers),
-a hold margin below 20 ps (fewer of the 71 hold buffers), the padding with the slack it cost
+much (834 to 903), and the second iteration's cost follows that count. Not tried, for lack of
+time: a hold margin below 20 ps (fewer of the 71 hold buffers), the padding with the slack it cost
 put back, and any CPU measure steadier than one run on a machine shared with four other workers
 (the same settings gave 1,095 and 1,326 s, without and with the logic bench's 60 s or so).
 
