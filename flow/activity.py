@@ -23,6 +23,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from kascaderx import vcd as vcdlib  # noqa: E402
+from kascaderx.errors import KascaderxError  # noqa: E402
 
 TB = ROOT / "flow" / "activity_tb.v"
 SEQ_MODELS = ROOT / "flow" / "sim_seq.v"
@@ -40,8 +41,8 @@ IN_BITS, OUT_BITS = 39, 90
 SCOPE = "activity_tb/u_rx"     # the netlist's scope in the replay's VCD (read_vcd -scope)
 
 
-class ActivityError(Exception):
-    pass
+class ActivityError(KascaderxError):
+    """An activity record or replay that cannot be read or does not hold."""
 
 
 def _prefix(v):

@@ -44,6 +44,9 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FLOW_DIR = ROOT / "flow"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from kascaderx.errors import KascaderxError  # noqa: E402
 CONFIG = FLOW_DIR / "config.mk"
 SDC = FLOW_DIR / "rx_logic.sdc"
 READBACK = FLOW_DIR / "readback.tcl"
@@ -70,8 +73,8 @@ MIN_ANNOTATED_PCT = 95.0
 LINE_RATE_GBPS = 16.0
 
 
-class FlowError(Exception):
-    pass
+class FlowError(KascaderxError):
+    """A flow step that failed, or a report or figure that cannot be read."""
 
 
 def folders(work):
@@ -381,8 +384,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except FlowError as e:
-        print(f"error: {e}", file=sys.stderr)
-        sys.exit(1)
+    from kascaderx.errors import run_main  # noqa: E402
+    sys.exit(run_main("flow", main))

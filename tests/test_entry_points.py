@@ -41,6 +41,7 @@ CASES = {
     "lane-bench": (["benches/lane.py", "--corner", "nokit", "--dir", "{tmp}/lb"], "nokit"),
     "pulse": (["-m", "kascaderx.pulse", "--corner", "nokit", "--dir", "{tmp}/pu"], "nokit"),
     "noise": (["-m", "kascaderx.noise_meas", "--corner", "nokit", "--dir", "{tmp}/n"], "nokit"),
+    "flow": (["flow/flow.py", "--work", "{tmp}/f"], "FLOW_HOME"),
     "mismatch": (["-m", "kascaderx.mismatch", "--die", "1", "--root", "{tmp}/none"], "none"),
 }
 
@@ -49,8 +50,10 @@ CASES = {
 def test_entry_point_error_is_one_line_and_exit_2(tmp_path, name):
     args, word = CASES[name]
     args = [a.replace("{tmp}", str(tmp_path)) for a in args]
-    # reset's wrong input is a machine without Icarus: a PATH that holds no iverilog
-    env = {"PATH": str(tmp_path)} if name == "reset" else None
+    # reset's wrong input is a machine without Icarus (a PATH that holds no iverilog), the flow's
+    # a FLOW_HOME that holds no flow scripts
+    env = ({"PATH": str(tmp_path)} if name == "reset" else
+           {"FLOW_HOME": str(tmp_path)} if name == "flow" else None)
     done = run(args, tmp_path, env)
     lines = done.stderr.strip().splitlines()
     assert done.returncode == errors.EXIT_ERROR, done.stderr[-2000:]
