@@ -1,0 +1,43 @@
+# CI on two cores: where the time goes, what was cut
+
+**Symptom.** `.ci/run` (make test, then `signoff run signoff/kascaderx.toml` whole: every bench at
+tt, ss and ff, then the five planted faults) took 101 minutes and 585.5 CPU minutes on eight cores
+in run R5 (commit `495d4ba`), and 104 minutes and 453 CPU minutes in a later clean-clone run of
+`48b7657`. A later machine may have two cores, and CI has 120 minutes there: the specification's
+section 10 asks for 110 minutes on two cores, about 200 CPU minutes, with no row, corner, die,
+seed count, bit count or fault dropped.
+
+**Where it went** (CPU minutes a corner, that run of `48b7657`): `pi` 37 to 40 (its chains 34 to
+37), `lane` about 40 (the transistor run 17.3 to 18.5, the link model's block runs about 14, die
+1's block runs and training the rest), `model` 13 to 14 (the pulse runs 8), `flow` about 35 (run
+twice: the bench and its planted fault), `slicer` 12, `ctle` 2.5; `model` ran three more times and
+`ctle` four more in the faults.
+
+## What was changed, block by block
+
+Each figure is CPU minutes a corner, schematic, measured standalone on this 8-core machine under
+the load of the other changes' runs (load average 7 to 10), so each carries 10 to 20 % of load.
+
+| bench | before | after | what changed | record |
+|---|---|---|---|---|
+| fault `ctle_zero_cap` | 3 runs of bench model | 1 (ss) | aims at the slow corner's copy of the eye row, `model_eye_height_ss` | signoff/kascaderx.toml |
+| `pi` | 37 to 40 | 17 to 18.5 | chains on the next stages' load (four slicers, the demultiplexers' clock-pin gates, the div2 chain: 922 transistors against 1708); each code held until the deck's own script sees its last three crossings agree (3 to 12 periods, 5 to 6 on average) instead of fixed 6 to 8 periods; the light run left to bench model; a check at four codes against the whole lane's load (`load_shift_max_ps`, 0.001 ps or less) | docs/notes/pi-bench-cost.md, pi-stop-resume-ff.md |
+| die 1's drawn interpolators in `lane` | about 10 at ss (14 of 16 codes retried) | 2.5 to 3.5, no retry | the same settled windows | docs/notes/pi-bench-cost.md |
+| the lane's transistor run | 2.34 CPU s a UI at tt (side by side) | 2.05 at tt, 2.03 ss, 2.20 ff | three lean demultiplexer cells: the load register on a local quarter-rate clock, no load multiplexers or fast enable chain (693 devices against 881), latency 2 UI lower | docs/notes/demux-quarter-rate-load.md, lane-cost.md |
+| `slicer` | 12 | 5.7 to 6.6 | offset searches placed by the regeneration waveform (the same decisions, resolution and definition; every die's code unchanged) | docs/notes/slicer-bench-cost.md |
+| pulse runs (`model`, and again in `lane`) | 7161 time points a code | 6325 | 56 settling zeros instead of 80, the slicers' clocks 4 periods ahead of the window instead of 8 | docs/notes/model-pulse-cost.md |
+| `flow` | about 35 (3 to 4 threads) | about 20 (2 threads) | two threads by default; the router's own cost examined (no congestion, four iterations, pin access twice) | docs/notes/flow-route-cost.md |
+
+Tried and not taken (each in its note): the pulse as the step's difference over one UI (the front
+end does not superpose at full swing: the code-0 eye moved 32.7 mV); behavioural clocks at a 3 ps
+step in the pulse runs (6.4 mV off a 1 ps reference); a top routing layer of M5, clocks from M2,
+the power grid's rail cuts, cell padding (none cheaper within the figures); four slicer benches in
+one deck (10 %); an earlier decision read in the slicer bench (29 of 121 trials not at the rails at
+ss); dropping the front end's offset and noise runs from bench lane (row `timing_margin_noise`
+needs them).
+
+## The whole run
+
+The sign-off run the README's results tables come from names its cores, wall and CPU time there
+(the tables' first line) and each bench's CPU minutes a corner (`bench_cpu_s`). What it measured
+against the budget is below.
