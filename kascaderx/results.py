@@ -266,10 +266,9 @@ def tables(rows, corners, values, status, benches, faults, ci, cpu_s, printed=No
          f"{ci['cores']} cores (`nproc`); {int(ci['wall_s']) / 60:.1f} minutes of wall time in all "
          f"({int(ci['signoff_wall_s']) / 60:.1f} of them in `signoff run`), "
          f"{cpu_s / 60:.1f} CPU minutes (user and system time of `.ci/run` and everything it ran, "
-         "bash's `times`). Netlist: *schematic* is ngspice on the hand-written transistor netlists "
-         "(nothing on this kit is an extracted layout), *configured* a bench that reads no "
-         "netlist of a cell (the model, the logic in Icarus, the routed logic in the timer): the "
-         "bench named before the figure's dot says which (README, Results).", "",
+         "bash's `times`). The status is signoff's: *on the schematic* where the bench ran on the "
+         "hand-written transistor netlists (nothing on this kit is an extracted layout); the "
+         "bench named before the figure's dot says what made the figure (README, Results).", "",
          "| row | figure | " + " | ".join(corners) + " | unit | limit | signoff's status |",
          "|---|---|" + "---|" * len(corners) + "---|---|---|"]
     for row, st in zip(rows, status):
