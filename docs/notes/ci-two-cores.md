@@ -41,3 +41,23 @@ needs them).
 The sign-off run the README's results tables come from names its cores, wall and CPU time there
 (the tables' first line) and each bench's CPU minutes a corner (`bench_cpu_s`). What it measured
 against the budget is below.
+
+**First recorded attempt: missed.** `taskset -c 0,1 bash .ci/run` on a clean clone of `d5c8c43`
+(an empty HOME, `../shared` beside it, 2026-12-21, nothing else running on those two cores):
+131.8 minutes of wall time (set-up 37 s, `make test` 606 passed in 83 s, the spec check OPEN in
+6400 s with 31 of 32 items passed, the one open item `slicer_trim_range`, the faults 5 of 5
+caught in 1390 s), 255.7 CPU minutes; SIGNOFF OPEN, exit 0. Against 110 minutes and about 200
+CPU minutes. By bench (docs/results.md, `bench_cpu_s`): the lanes 75.3 CPU minutes, the
+interpolator bench 58.3, the model 29.7, the slicer 19.9, the flow 18.5, the equaliser 6.1, the
+rest 0.9; the faults 44.4 (the flow's 20.3, the front-end trim's 11.1, the model's 10.3). On two
+cores the lanes' transistor runs went at 1.62 to 2.22 CPU s a UI, below the loaded machine's 2.03
+to 2.20. The eight-core run that the same `.ci/run` should also be timed on was not made: the
+two-core run took the session's last two hours.
+
+What is left to cut, largest first, with estimates from these figures (not measured): the lane
+bench's repeat of the matched block runs that bench model also makes at each corner (about 8
+CPU minutes a corner: the pulse runs, the channel, the front end's ac, offset and noise runs, the
+slicer's light run); the interpolator chains' slicers as their clock-pin gates, as the
+demultiplexers already are (about 30 % of the chains, 15 CPU minutes, with `load_shift_max_ps` to
+show what it moves); the flow's detailed router (815 of its 1210 CPU s, run twice); one lane-load
+check chain instead of two in bench pi (3 CPU minutes).
