@@ -164,7 +164,7 @@ decays without a crossing (tt, ss, the two test channels) nothing changes: the s
 give the same figures. Tested with known cases of either sign and one beyond the bound.
 
 **Figures** (bench `model` standalone at ff, commit `6de953d`, folder
-`/work/h-model/build/lead/model_ff`, KASCADERX_JOBS 3, the interpolator cell before its 7.5 fF
+`build/lead/model_ff` of a worktree, KASCADERX_JOBS 3, the interpolator cell before its 7.5 fF
 coupling): `eye_height_mv` 226.01 mV (R4 229.0), `eye_width_ui` 0.912 (0.916), boost code 2, eye
 at codes 0 to 3 188.0 / 200.1 / 226.0 / 148.6 mV, `tail_misfit_mv` 0.653 (pulse; steps 0.167),
 memory 0.72 mV decaying in 273 ps, `tail_beyond_span_mv` 5.70, `tail_fe_dc_gain` 0.413. Each code's
