@@ -267,78 +267,51 @@ def parse_windows(text, codes, t_start_ps):
 # made nodes fast enough that the ff chains stopped on "timestep too small":
 # docs/notes/pi-stop-resume-ff.md.) The flip-flops' data paths, which load only the slicers'
 # outputs, are left out.
-DEMUX_PINS_SUBCKT = """.subckt demux_1to4_clock_pins ck cks ck2g vdd vss
-Xga ck2g cks ga vdd vss dff
-Xgl ga ck gl vdd vss dff
-Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ngc2p vdd ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ngc2n vss ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nlckp lck gl vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nlckn lck gl vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nglckp vdd lck vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Nglckn vss lck vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
-Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nckbn ckb ck vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ngckbp vdd ckb vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Ngckbn vss ckb vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
-Cw_ckb ckb vss 0.15f
-Cw_lck lck vss 0.15f
-Cw_ck2ga ck2ga vss 0.15f
-Cw_ga ga vss 0.15f
-Cw_gl gl vss 0.15f
-.ends demux_1to4_clock_pins
+def _mos(name, d, g, rail, kind, nfin):
+    """One regular-threshold device of `nfin` fins, its source on `rail` (the kit's 0.729 fF a fin
+    of diffusion area and 54 nm of perimeter a fin and one more, as the cells write them)."""
+    area, perim = 0.729e-15 * nfin, 0.54e-07 * (nfin + 1)
+    return (f"{name} {d} {g} {rail} {rail} {kind}_rvt l=20n nfin={nfin} aseo={area:.4g} "
+            f"adeo={area:.4g} pseo={perim:.4g} pdeo={perim:.4g}")
 
-.subckt demux_1to4_late_clock_pins ck cks ck2g vdd vss
-Xga ck2g cks ga vdd vss dff
-Ncksbp cksb cks vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncksbn cksb cks vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Xgl ga cksb gl vdd vss dff
-Xgl2 gl ck gl2 vdd vss dff
-Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ngc2p vdd ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ngc2n vss ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nlckp lck gl2 vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nlckn lck gl2 vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nglckp vdd lck vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Nglckn vss lck vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
-Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nckbn ckb ck vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ngckbp vdd ckb vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Ngckbn vss ckb vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
-Cw_ckb ckb vss 0.15f
-Cw_lck lck vss 0.15f
-Cw_ck2ga ck2ga vss 0.15f
-Cw_ga ga vss 0.15f
-Cw_gl gl vss 0.15f
-Cw_cksb cksb vss 0.15f
-Cw_gl2 gl2 vss 0.15f
-.ends demux_1to4_late_clock_pins
 
-.subckt demux_1to4_eo_clock_pins ck cks ck2g vdd vss
-Xga ck2g cks ga vdd vss dff
-Xgl ga ck gl vdd vss dff
-Xgl2 gl ck gl2 vdd vss dff
-Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ngc2p vdd ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ngc2n vss ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nlckp lck gl2 vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nlckn lck gl2 vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nglckp vdd lck vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Nglckn vss lck vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
-Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nckbn ckb ck vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ngckbp vdd ckb vdd vdd pmos_rvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Ngckbn vss ckb vss vss nmos_rvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
-Cw_ckb ckb vss 0.15f
-Cw_lck lck vss 0.15f
-Cw_ck2ga ck2ga vss 0.15f
-Cw_ga ga vss 0.15f
-Cw_gl gl vss 0.15f
-Cw_gl2 gl2 vss 0.15f
-.ends demux_1to4_eo_clock_pins"""
+def _inverter(name, out, inp, p_fins, n_fins):
+    return [_mos(f"N{name}p", out, inp, "vdd", "pmos", p_fins),
+            _mos(f"N{name}n", out, inp, "vss", "nmos", n_fins)]
+
+
+def _pin_gates(name, net, pins):
+    """`pins` TSPC clock pins on `net` as gate capacitance (cells/dff.sp: 2 pmos and 4 nmos fins
+    a pin), each device's source and drain on its rail."""
+    return [_mos(f"Ng{name}p", "vdd", net, "vdd", "pmos", 2 * pins),
+            _mos(f"Ng{name}n", "vss", net, "vss", "nmos", 4 * pins)]
+
+
+def _clock_pins_subckt(cell, control, lck_from, wires):
+    """The clock-side subcircuit of one demultiplexer cell: its load-clock chain `control` (the
+    ga, gl, gl2 flip-flops and cksb as the cell draws them), then what every cell shares: the
+    first ck2g inverter with the second's gates, the lck inverter on `lck_from` with the load
+    register's four pins, the ckb inverter with the shift register's four pins."""
+    body = (control + _inverter("c2a", "ck2ga", "ck2g", 2, 1)
+            + [_mos("Ngc2p", "vdd", "ck2ga", "vdd", "pmos", 3),
+               _mos("Ngc2n", "vss", "ck2ga", "vss", "nmos", 2)]
+            + _inverter("lck", "lck", lck_from, 4, 3) + _pin_gates("lck", "lck", 4)
+            + _inverter("ckb", "ckb", "ck", 4, 3) + _pin_gates("ckb", "ckb", 4)
+            + [f"Cw_{n} {n} vss 0.15f" for n in ("ckb", "lck", "ck2ga", "ga", "gl", *wires)])
+    name = f"{cell}_clock_pins"
+    return "\n".join([f".subckt {name} ck cks ck2g vdd vss", *body, f".ends {name}"])
+
+
+DEMUX_PINS_SUBCKT = "\n\n".join([
+    _clock_pins_subckt("demux_1to4", ["Xga ck2g cks ga vdd vss dff", "Xgl ga ck gl vdd vss dff"],
+                       "gl", []),
+    _clock_pins_subckt("demux_1to4_late",
+                       ["Xga ck2g cks ga vdd vss dff", *_inverter("cksb", "cksb", "cks", 3, 2),
+                        "Xgl ga cksb gl vdd vss dff", "Xgl2 gl ck gl2 vdd vss dff"],
+                       "gl2", ["cksb", "gl2"]),
+    _clock_pins_subckt("demux_1to4_eo", ["Xga ck2g cks ga vdd vss dff", "Xgl ga ck gl vdd vss dff",
+                                         "Xgl2 gl ck gl2 vdd vss dff"], "gl2", ["gl2"]),
+])
 NEXT_DEMUX_PINS = True
 
 # The four demultiplexers as levels/rx_lane.sp wires them: (slicer, its clock ck, cks, cell).
