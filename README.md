@@ -205,8 +205,9 @@ point did not converge on its codes, mended by a second try with the slicer trim
 (docs/datasheet.md, section 9); the record has not been made again on the mended commit
 (`signoff/pending`, `dies.record`).
 
-The eye at the slicer input at tt (die 1, a design run of bench `lane`'s script on the circuits of
-run R2), the bench channel, and the routed logic (metals M1 to M6 of the flow's GDS):
+The eye at the slicer input at tt (die 1, a design run of bench `lane`'s script, drawn with commit
+`f077e74`, before the lean demultiplexers), the bench channel, and the routed logic (metals M1 to
+M6 of the flow's GDS, the flow of this round, drawn with commit `07285b0`):
 
 ![eye at tt](docs/plots/eye_tt.png) ![channel loss](docs/plots/channel_loss.png)
 
@@ -220,7 +221,8 @@ cross-coupled NMOS pair with a capacitor between its sources (`cells/ctle_stage.
 into the node as a negative capacitance of about twice that capacitor and cancels part of the
 node's own, so the stage keeps its 8 GHz peaking without more current. Its gain loop (gm x Rl 0.46
 to 0.62 over corners, from the cell's design runs) stays below one and the capacitor blocks DC, so
-it cannot latch. What it does (`make negcap-plot`, `benches/negcap.py`, schematic: the front end
+it cannot latch. What it does (`make negcap-plot`, `benches/negcap.py`, schematic, a design run recorded with
+commit `049afa2`: the front end
 at boost code 3 with the four real slicers as its load, with and without the pairs): 8 GHz
 peaking over DC is 19.0 dB with the pairs and 15.9 dB without at tt, 18.4 dB and 14.7 dB at ss;
 the bandwidth above the peak is 17.0 GHz against 16.3 GHz at tt. (With the level shifter's
