@@ -7,7 +7,10 @@ slicers' and front end's offsets, its interpolators as drawn) and runs the link 
 trains the RTL around the model in Icarus, runs the transistor lane with every transistor's draw
 on the codes found, and prints the die, the raw offsets, the codes (code_*), the model's eye
 (model_eye_height_mv), bit_errors, bits_checked, eye_height_mv, eye_width_ui, latency_ui,
-energy_pj_per_bit and pd_eye_error_pct; it exits non-zero when a simulation fails or stops short of
+energy_pj_per_bit and pd_eye_error_pct. The matched blocks the model needs (the channel's pulse,
+the pulse runs, the front end's transfer, offset and noise runs, the slicer's light run) it
+measures or, when bench model at the same corner measured them first, reads from the run's block
+store (kascaderx/blockstore.py: the same circuit, corner and code to the bit). It exits non-zero when a simulation fails or stops short of
 its end time, when training fails, or when a figure cannot be made."""
 import pathlib
 import sys

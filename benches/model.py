@@ -19,6 +19,12 @@ eye_net_noise_mv, eye_net_mv less 2 x 7.03 x noise_mv_rms (an estimated 1e-12);
 noise_frontend_window_mv_rms, the front end's with the slicer's integration window counted (a
 check of the band's top, not in the total).
 
+Under signoff the matched blocks go through the run's block store (kascaderx/blockstore.py):
+bench lane needs the same ones at its corner, and whichever bench reaches a block first measures
+it (its decks and logs stay in that bench's folder) while the other reads the result, keyed by
+everything it depends on; the bench then prints a comment line naming the folder the decks are
+in, and its cpu_<block>_s is its own share (about 0). Outside signoff it measures them all.
+
 kascaderx.model.measure_and_model(run, folder) -> dict is what this bench and the lane bench
 call (the picked code, the pulse at that code, the phase tables, the aperture, the offsets and
 trim step, the model's eye, and lane_params: the behavioural lane's arguments).
@@ -72,6 +78,9 @@ def print_figures(out):
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}")
     for k, v in out["cpu_s"].items():
         print(f"cpu_{k}_s = {v:.1f}")
+    for k, origin in sorted(out.get("reused_blocks", {}).items()):
+        print(f"# {k}: read from the run's block store (kascaderx/blockstore.py), measured at "
+              f"{origin['corner']} in {origin['folder']}; cpu_{k}_s is this bench's share")
 
 
 def main(argv=None):

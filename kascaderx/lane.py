@@ -298,6 +298,9 @@ def trained_codes(run, folder, die=DIE):
     training)."""
     from kascaderx import behav_lane, model, train
     res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die)
+    for name, origin in sorted(res.get("reused_blocks", {}).items()):
+        print(f"# {name}: read from the run's block store (kascaderx/blockstore.py), measured at "
+              f"{origin['corner']} in {origin['folder']}")
     lane = behav_lane.BehavLane(**res["lane_params"])
     tr = train.train(lane, pathlib.Path(folder) / "train", boost_code=res["boost_code"])
     if tr["status"] != "done":

@@ -59,6 +59,7 @@ import time
 
 import numpy as np
 
+from kascaderx import blockstore
 from kascaderx.errors import KascaderxError
 
 UI_PS = 62.5
@@ -1321,7 +1322,10 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     the model's figures (see model.link), "boost_code", "pulse_t_s" and "pulse_v" (the pulse at
     the picked code), "ckd_phase_ps", "cke_phase_ps", "aperture_ps", "trim_step_mv",
     "residual_offset_mv", "frontend_offsets_mv", "pi_step_ps", "pi_inl_ps", "cdr_params",
-    "responses_summary", and "cpu_s" for each part (the channel's own run among them).
+    "responses_summary", "cpu_s" for each part (the channel's own run among them: this call's
+    CPU, about 0 for a block read from the store) and "reused_blocks" ({block: origin} for the
+    matched blocks read from the run's block store, kascaderx/blockstore.py: under signoff,
+    bench lane and bench model at one corner measure each matched block once between them).
 
     With `die` (a die of the mismatch table, kascaderx/mismatch.py; bench `lane`), the model is
     that die's (specification, section 8): its interpolators are measured as drawn (the light
@@ -1342,31 +1346,46 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         draws = mismatch.draws(die)
     params = read_cdr_defaults()
     cpu = {}
+    # The matched blocks come from the run's block store (kascaderx/blockstore.py): under
+    # signoff, whichever of bench lane and bench model reaches a block first at this corner
+    # measures it and the other reads the same result; outside signoff each measures its own.
+    store = blockstore.Store(run)
+    reused = {}
+
+    def matched(name, args, make, where):
+        c0 = _cpu()
+        value, origin = store.fetch(name, args, make, where=where)
+        cpu[name] = _cpu() - c0
+        if origin is not None:
+            reused[name] = origin
+            say(f"{name}: read from the block store, measured in {origin['folder']}")
+        return value
+
     # The channel's own run first: its delay places the pulse runs' reference window.
-    c0 = _cpu()
-    channel = pulse.channel_pulse(run, folder / "channel")
-    cpu["channel"] = _cpu() - c0
+    channel = matched("channel", {}, lambda: pulse.channel_pulse(run, folder / "channel"),
+                      folder / "channel")
     say(f"channel pulse ({channel['span_ui']} UI): {cpu['channel']:.0f} CPU s")
-    c0 = _cpu()
-    resp = pulse.responses(run, folder / "pulse", CODES, channel=channel)
-    cpu["pulse"] = _cpu() - c0
+    resp = matched("pulse", {"codes": list(CODES)},
+                   lambda: pulse.responses(run, folder / "pulse", CODES, channel=channel),
+                   folder / "pulse")
     say(f"pulse responses: {cpu['pulse']:.0f} CPU s")
-    c0 = _cpu()
-    fe_ac = pulse.frontend_ac(run, folder / "frontend_ac", CODES, pulse.zero_pad_level_v(channel))
-    cpu["frontend_ac"] = _cpu() - c0
-    say(f"front end ac, pads at {1e3 * pulse.zero_pad_level_v(channel):.1f} mV: "
-        f"{cpu['frontend_ac']:.0f} CPU s")
+    pad_dc_v = pulse.zero_pad_level_v(channel)
+    fe_ac = matched("frontend_ac", {"codes": list(CODES), "pad_dc_v": pad_dc_v},
+                    lambda: pulse.frontend_ac(run, folder / "frontend_ac", CODES, pad_dc_v),
+                    folder / "frontend_ac")
+    say(f"front end ac, pads at {1e3 * pad_dc_v:.1f} mV: {cpu['frontend_ac']:.0f} CPU s")
     blocks = {}
     for key, _, name in BLOCKS:
-        c0 = _cpu()
         if key == "pi" and draws is not None:
             # the die's interpolators as drawn: the light run with the draws of the blocks it
-            # holds (rx_clocks and bias_gen, by their rx_lane paths)
+            # holds (rx_clocks and bias_gen, by their rx_lane paths); the die's own, not stored
             from kascaderx import pi_meas
+            c0 = _cpu()
             blocks[key] = fns[key](run, folder / key, draws=pi_meas.deck_draws(draws, "light"))
+            cpu[key] = _cpu() - c0
         else:
-            blocks[key] = fns[key](run, folder / key)
-        cpu[key] = _cpu() - c0
+            blocks[key] = matched(key, {"function": name},
+                                  lambda key=key: fns[key](run, folder / key), folder / key)
         say(f"{key}.{name}: {cpu[key]:.0f} CPU s")
     die_slicers = None
     if die is not None:
@@ -1382,9 +1401,8 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     cpu["model"] = _cpu() - c0
     code = out["boost_code"]
     # device noise at the decision (kascaderx/noise_meas.py): new figures beside the budget's
-    c0 = _cpu()
-    noise = block_function("kascaderx.noise_meas", "measure")(run, folder / "noise")
-    cpu["noise"] = _cpu() - c0
+    noise = matched("noise", {}, lambda: block_function("kascaderx.noise_meas", "measure")(
+        run, folder / "noise"), folder / "noise")
     out.update(block_function("kascaderx.noise_meas", "model_figures")(
         noise, code, out["eye_net_mv"], Q_1E12))
     out["noise"] = {"frontend": {str(c): v for c, v in noise["frontend"].items()},
@@ -1407,6 +1425,7 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         "responses_summary": {str(c): {k: v for k, v in r.items() if not isinstance(v, list)}
                               for c, r in resp.items()},
         "cpu_s": cpu,
+        "reused_blocks": reused,
         "sample_phase_ps": float(out["cdr_tau_ps"] % UI_PS),
     })
     # The behavioural lane the logic trains around: the picked code's pulse, the measured phase

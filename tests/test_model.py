@@ -690,3 +690,60 @@ def test_step_memory_mode_on_a_level_known():
     d = 8.0 - 8.0 / 3 * np.exp(-(t - t[-1]) / 300.0)
     with pytest.raises(model.ModelError):
         model.step_memory(t, d, 500, t[-1])
+
+
+def test_measure_and_model_reads_matched_blocks_from_the_store(monkeypatch, tmp_path):
+    """With a block store (as under signoff), a second bench at the same corner measures none
+    of the matched blocks again and gets the same figures; a die's own interpolator run is
+    never stored."""
+    from kascaderx import blockstore, pulse, runenv
+    monkeypatch.setattr(blockstore, "ngspice_version", lambda: "ngspice-45 (stand-in)")
+    monkeypatch.setenv("KASCADERX_BLOCK_STORE", str(tmp_path / "store"))
+    calls = []
+
+    def counted(name, value):
+        def fn(*args, **kwargs):
+            calls.append(name)
+            return value
+        return fn
+    fakes = {"light": counted("slicer", FAKE_SLICER), "offset_mismatch": counted("frontend", FAKE_FE),
+             "measure": counted("noise", FAKE_NOISE)}
+    real_block = model.block_function
+
+    def fake_block(module, name):
+        if module.endswith("pi_meas"):
+            return counted("pi", FAKE_PI)
+        if name == "model_figures":
+            return real_block(module, name)
+        return fakes[name]
+    monkeypatch.setattr(model, "block_function", fake_block)
+    case = linear_case()
+    monkeypatch.setattr(pulse, "responses", counted("pulse", {0: case["resp"]}))
+    monkeypatch.setattr(pulse, "frontend_ac", counted("frontend_ac", {0: case["ac"]}))
+    monkeypatch.setattr(pulse, "channel_pulse",
+                        counted("channel", {**case["channel"], "span_ui": 512, "dc_gain": 0.45}))
+    real = model.read_cdr_defaults
+    monkeypatch.setattr(model, "read_cdr_defaults",
+                        lambda: real(CASES / "cdr_defaults_standin.svh"))
+    monkeypatch.setattr(model, "CODES", (0,))
+    kw = dict(lock_starts=(0,), settle_words=600, lock_words=(1600,))
+    first = model.measure_and_model(runenv.standalone("tt", tmp_path / "lane", cells=["rx_term"]),
+                                    tmp_path / "lane" / "model", **kw)
+    assert sorted(calls) == sorted(["channel", "pulse", "frontend_ac", "slicer", "frontend",
+                                    "pi", "noise"])
+    assert first["reused_blocks"] == {}
+    calls.clear()
+    second = model.measure_and_model(runenv.standalone("tt", tmp_path / "model", cells=["rx_term"]),
+                                     tmp_path / "model" / "model", **kw)
+    assert calls == []
+    assert sorted(second["reused_blocks"]) == ["channel", "frontend", "frontend_ac", "noise",
+                                               "pi", "pulse", "slicer"]
+    assert second["reused_blocks"]["pulse"]["folder"] == str((tmp_path / "lane" / "model" / "pulse").resolve())
+    for k in ("eye_height_mv", "eye_width_ui", "boost_code", "noise_mv_rms", "eye_net_noise_mv",
+              "timing_margin_ui", "cdr_lock_us"):
+        assert second[k] == first[k], k
+    # another corner: every block measured again
+    calls.clear()
+    model.measure_and_model(runenv.standalone("ss", tmp_path / "ss", cells=["rx_term"]),
+                            tmp_path / "ss" / "model", **kw)
+    assert len(calls) == 7
