@@ -87,34 +87,57 @@ LANE_LOAD_INSTANCES = (("xsde", "slicer"), ("xsdo", "slicer"), ("xsee", "slicer"
                        ("xdee", "demux_1to4_late"), ("xdeo", "demux_1to4_eo"))
 
 
-# With load "next" the slicers are the lane's own; the demultiplexers' clock-pin gates
+# With load "next" the slicers are the lane's instances: whole (NEXT_SLICERS "cell") or as their
+# clock-pin stand-in (NEXT_SLICERS "pins", slicer_clock_pins), whose devices kept as the cell writes
+# them take their draws by the same paths; the demultiplexers' clock-pin gates
 # (DEMUX_PINS_SUBCKT) are a part of the demultiplexers only and take no draw.
 NEXT_LOAD_INSTANCES = LANE_LOAD_INSTANCES[:4]
 
 
-def deck_devices(load, root=None):
-    """The transistor paths (relative to rx_lane, lower case, as the draw table names them) of
-    the lane's instances that a deck of `load` holds: bias_gen and rx_clocks, and with load
-    "lane" the four slicers and four demultiplexers. The bench's own stand-ins (the diodes that
-    end the bias lines) are not the lane's and take no draw."""
+def _load_instances(load):
+    """The lane's instances that a deck of `load` holds whole, and the paths of the slicer
+    devices that it holds as the cell writes them without the rest of the cell."""
     if load not in LOADS:
         raise ValueError(f"unknown load '{load}'")
-    inst = LANE_INSTANCES + {"lane": LANE_LOAD_INSTANCES, "next": NEXT_LOAD_INSTANCES}.get(load, ())
+    if load == "lane":
+        return LANE_INSTANCES + LANE_LOAD_INSTANCES, set()
+    if load == "next" and NEXT_SLICERS == "cell":
+        return LANE_INSTANCES + NEXT_LOAD_INSTANCES, set()
+    if load == "next":
+        kept = slicer_clock_pins()[1]
+        return LANE_INSTANCES, {f"{name}.{d}" for name, _ in NEXT_LOAD_INSTANCES for d in kept}
+    return LANE_INSTANCES, set()
+
+
+def deck_devices(load, root=None):
+    """The transistor paths (relative to rx_lane, lower case, as the draw table names them) of
+    the lane's instances that a deck of `load` holds: bias_gen and rx_clocks, with load "lane"
+    the four slicers and four demultiplexers, with load "next" the four slicers' devices that
+    it holds (all of them, or the stand-in's devices kept as the cell writes them). The bench's
+    own stand-ins (the diodes that end the bias lines, the stand-in's gate loads and merged trim
+    devices) are not the lane's and take no draw."""
+    inst, paths = _load_instances(load)
     out = set()
     for name, sub in inst:
         devs = mismatch.instances(root, sub) if root is not None else mismatch.instances(top=sub)
         out.update(f"{name}.{d.path}" for d in devs)
+    if paths:
+        cell = {d.path for d in (mismatch.instances(root, "slicer") if root is not None
+                                 else mismatch.instances(top="slicer"))}
+        bad = sorted(p for p in paths if p.split(".", 1)[1] not in cell)
+        if bad:
+            raise MeasureError(f"the slicers' stand-in names devices the cell lacks: {bad[:5]}")
+        out |= paths
     return out
 
 
 def deck_draws(table, load="light"):
     """The draws of a die's table ({path in rx_lane: V}, mismatch.draws) that land on a deck of
-    `load`: those under the instances it holds (the others belong to blocks the deck leaves out)."""
-    if load not in LOADS:
-        raise ValueError(f"unknown load '{load}'")
-    inst = LANE_INSTANCES + {"lane": LANE_LOAD_INSTANCES, "next": NEXT_LOAD_INSTANCES}.get(load, ())
+    `load`: those under the instances it holds, and those of the slicer devices it holds (the
+    others belong to blocks, or parts of blocks, that the deck leaves out)."""
+    inst, paths = _load_instances(load)
     pre = tuple(f"{name}." for name, _ in inst)
-    out = {p: v for p, v in table.items() if p.startswith(pre)}
+    out = {p: v for p, v in table.items() if p.startswith(pre) or p in paths}
     if not out:
         raise MeasureError(f"no draw of the table lands on the {load} deck")
     return out
@@ -314,6 +337,104 @@ DEMUX_PINS_SUBCKT = "\n\n".join([
 ])
 NEXT_DEMUX_PINS = True
 
+# The slicers' clock pins (load "next" with NEXT_SLICERS = "pins"), generated from cells/slicer.sp
+# itself so that a change of the cell follows: every device whose gate is on ck (the StrongARM's
+# clocked tail, the four precharge devices and the two equalisers), as the cell writes it; the
+# nodes their channels touch (tl, di_p, di_n, so_p, so_n) at the state and capacitance the clock
+# pin's charge depends on, so the devices whose channel lies wholly on those nodes and the rails
+# (the input pair, on the bench's fixed +150 mV, and the cross-coupled pairs) as the cell writes
+# them: the nodes precharge while ck is low and discharge and regenerate on its rising edge as in
+# the cell, so each clock device's gate-drain and gate-source charge moves as it does there; the
+# devices whose gate is on those nodes (the output inverters) as gate capacitance, source and
+# drain on their bulk's rail (nothing switches behind them: the latch and the outputs load only
+# the slicer's own decision); the devices with one channel end on those nodes (the trim DAC's
+# sources on di_p and di_n) merged by node into one device of their summed multiplier, its
+# source on its gate (ib), so each node keeps the junction and overlap capacitance of all 64
+# units; and the cell's bias diode on ib as the cell writes it, so that ib_slc is loaded as in the
+# lane (four diodes and the trim sources' gates). Left out: the trim DAC's current (64 units of
+# ib / 30 from di_p and di_n, about 5 % of the input pair's), the NOR latch, the calibration
+# switch and the trim inverters, none of them on ck. The wire capacitances of the nodes kept are
+# the cell's own. The bench's load check (benches/pi.py, the lane's whole load) measures what this
+# moves.
+SLICER_PORTS = ("in_p", "in_n", "ck", "ib", "vdd", "vss")
+SLICER_BIAS = ("nib", "nib_s")     # the cell's bias diode, kept whole
+
+
+def _slicer_lines(path=None):
+    """The element lines of cells/slicer.sp's subcircuit (comments dropped, '+' lines joined)."""
+    path = pathlib.Path(path) if path else pathlib.Path(__file__).resolve().parents[1] / "cells" / "slicer.sp"
+    body, inside = [], False
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        low = line.strip().lower()
+        if low.startswith(".subckt slicer "):
+            inside = True
+            continue
+        if low.startswith(".ends"):
+            if inside:
+                return body
+            continue
+        if inside:
+            if line.lstrip().startswith("+") and body:
+                body[-1] += " " + line.lstrip()[1:].strip()
+            else:
+                body.append(line.strip())
+    raise MeasureError(f"no subcircuit slicer in {path}")
+
+
+def slicer_clock_pins(path=None):
+    """The slicer's clock-pin stand-in as (subcircuit text, the lower-case names of the devices
+    kept as the cell writes them). Raises MeasureError when the cell has no device on ck, or
+    lacks a node, a device or the bias diode that the stand-in needs."""
+    lines = _slicer_lines(path)
+    devs = [l.split() for l in lines if l[0] in "Nn"]
+    caps = [l.split() for l in lines if l[0] in "Cc"]
+    ck = [d for d in devs if d[2] == "ck"]
+    if not ck:
+        raise MeasureError("the slicer has no device whose gate is on ck")
+    rails = {"vdd", "vss"}
+    inner = {n for d in ck for n in (d[1], d[3])} - rails
+    if not inner:
+        raise MeasureError("the slicer's clock devices touch no internal node")
+    on_inner = lambda n: n in inner or n in rails   # noqa: E731
+    core = [d for d in devs if d[2] != "ck" and on_inner(d[1]) and on_inner(d[3])]
+    gates = [d for d in devs if d[2] in inner and d not in ck and d not in core]
+    halves = [d for d in devs if d not in ck and d not in core and d not in gates
+              and (d[1] in inner) != (d[3] in inner)]
+    bias = [d for d in devs if d[0].lower() in SLICER_BIAS]
+    if len(bias) != len(SLICER_BIAS):
+        raise MeasureError("the slicer's bias diode (Nib, Nib_s) is not in the cell")
+    if not core:
+        raise MeasureError("the slicer has no device between its clock devices' nodes")
+    kept = ck + core + bias
+    out = [" ".join(d) for d in kept]
+    for d in gates:
+        rail = d[4]
+        out.append(" ".join([f"Ng{d[0][1:]}", rail, d[2], rail, rail] + d[5:]))
+    merged = {}
+    for d in halves:
+        node = d[1] if d[1] in inner else d[3]
+        params = [t for t in d[5:] if not t.lower().startswith("m=")]
+        mult = next((int(t.split("=")[1]) for t in d[5:] if t.lower().startswith("m=")), 1)
+        key = (node, d[2], d[4], " ".join(params))
+        merged[key] = merged.get(key, 0) + mult
+    for k, ((node, g, b, params), m) in enumerate(sorted(merged.items())):
+        out.append(f"Nm{k}_{node} {node} {g} {g} {b} {params} m={m}")
+    nodes = {n for l in out for n in l.split()[1:5]}
+    out += [" ".join(c) for c in caps if c[1] in nodes]
+    missing = [p for p in SLICER_PORTS if p not in nodes]
+    if missing:
+        raise MeasureError(f"the slicer's clock-pin stand-in lacks ports {missing}")
+    text = "\n".join([f".subckt slicer_clock_pins {' '.join(SLICER_PORTS)}", *out,
+                       ".ends slicer_clock_pins"])
+    return text, tuple(d[0].lower() for d in kept)
+
+
+# "cell": the four slicers whole on the clock nets; "pins": their clock-pin stand-in above.
+NEXT_SLICERS = "pins"
+
 # The four demultiplexers as levels/rx_lane.sp wires them: (slicer, its clock ck, cks, cell).
 LANE_DEMUX = (("de", "ckd", "ckd", "demux_1to4"), ("do", "ckd_b", "ckd", "demux_1to4_late"),
               ("ee", "cke", "ckd", "demux_1to4_late"), ("eo", "cke_b", "ckd", "demux_1to4_eo"))
@@ -330,8 +451,50 @@ def next_stage_lines():
     return out
 
 
+def clock_source(name, delay_s, clocks):
+    """The deck line of one 8 GHz bench clock (0 to vdd, 15 ps edges, high from its rise to half a
+    period later, `delay_s` after time 0), before its 100 Ohm: "pulse", a PULSE source with
+    linear edges (each of its corners a simulator breakpoint); "ramp", the same waveform as a
+    behavioural source of time (no breakpoint; kascaderx/lane.py's clock_wave); "smooth", a
+    behavioural source whose edges are raised cosines over the same 15 ps, 0 to 100 % (10-90 %
+    in 8.85 ps), which cross vdd/2 exactly half way, 7.5 ps after the edge starts, as the PULSE
+    does (T0_PS), with no kink for the step control to step over."""
+    per = PERIOD_PS * 1e-12
+    tr = EDGE_PS * 1e-12
+    if clocks == "pulse":
+        return (f"V{name} {name}_s 0 PULSE(0 {{vdd}} {delay_s:.6e} 15p 15p "
+                f"{per / 2 - tr:.6e} {per:.6e})")
+    if clocks not in CLOCKS:
+        raise ValueError(f"unknown clocks '{clocks}'")
+    tau = f"((time-{delay_s:.6e})-{per:.6e}*floor((time-{delay_s:.6e})/{per:.6e}))"
+    lin = f"max(0,min(min(1,{tau}/{tr:g}),({per / 2 + tr:.6e}-{tau})/{tr:g}))"
+    wave = lin if clocks == "ramp" else f"0.5*(1-cos(pi*{lin}))"
+    gate = f"u(time-{delay_s:.6e})*" if delay_s > 0 else ""
+    return f"B{name} {name}_s 0 V = {gate}{{vdd}}*{wave}"
+
+
+def stop_source(t_start_ps):
+    """The lines of the deck's stop source: a PULSE source on its own resistor, connected to
+    nothing else, whose only corners lie half a period from the script's stops (until_control:
+    t_start_ps + j * 125 ps), one a period. ngspice-45 honours a `stop when time = T` set after
+    a `resume` only if some source sets a breakpoint between the resume and T: with the bench
+    clocks as PULSE sources their corners did; with clocks that set none, the transient ran
+    through every stop to the end at the first code (measured on the load check's chains, tt,
+    and on a five-line deck: a stop source whose corners fall on the stops themselves, or a PWL
+    source, does not do it). Its triangle, 125 ps up and 125 ps down with 125 ps flat, puts a
+    corner every 125 ps and no two corners close together, so each costs one step cut."""
+    per = PERIOD_PS
+    td = (t_start_ps + per / 2) % per
+    return [f"Vstop stop_s 0 PULSE(0 1 {td:g}p {per:g}p {per:g}p {per:g}p {3 * per:g}p)",
+            "Rstop stop_s 0 1k"]
+
+
+CLOCKS = ("pulse", "ramp", "smooth")
+BENCH_CLOCKS = "ramp"       # the clocks of the decks of loads "next" and "lane"; "light" keeps PULSE
+
+
 def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, op_only=False,
-               until=None):
+               until=None, clocks=None, slicers=None):
     """One chain's deck at `path`; returns (deck, waveform file, stop time in s, vector names).
     With `until` (an Until) each code of rows[1:] holds until it is settled (until_control: the
     deck's own script changes the code), rows[0] is the start code and its lead-in, the other
@@ -355,10 +518,14 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
     # Sparse 1.3 on these decks, 6 % less CPU (docs/notes/pi-bench-cost.md).
     lines += [PI_OPTIONS, runenv.wsens_param(run), "Vdd vdd 0 {vdd}"]
     per = PERIOD_PS * 1e-12
+    if clocks is None:
+        clocks = "pulse" if load == "light" else BENCH_CLOCKS
+    if slicers is None:
+        slicers = NEXT_SLICERS if load == "next" else "cell"
+    if slicers not in ("cell", "pins") or (slicers == "pins" and load != "next"):
+        raise ValueError(f"slicers '{slicers}' with load '{load}'")
     for name, ph in (("ck0", 0), ("ck90", 90), ("ck180", 180), ("ck270", 270)):
-        delay = per * ph / 360
-        lines.append(f"V{name} {name}_s 0 PULSE(0 {v} {delay:.6e} 15p 15p "
-                     f"{per / 2 - 15e-12:.6e} {per:.6e})")
+        lines.append(clock_source(name, per * ph / 360, clocks))
         lines.append(f"R{name} {name}_s {name} 100")
     lines += ["Iref vdd iref DC 20u", "Rref vdd iref 1meg",
               "Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd 0 bias_gen"]
@@ -403,10 +570,21 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
                       f"Bpi_{k} pi_{k}_s 0 V = v(old_{k}) + (v(new_{k}) - v(old_{k})) * "
                       f"min(max((time * 1e9 - v(tch)) / {CODE_EDGE_PS * 1e-3:g}, 0), 1)",
                       f"Rpi_{k} pi_{k}_s pi_{k} 1k"]
+    if until is not None and clocks != "pulse":
+        lines += stop_source(rows[0][2])
     lines.append("Xck ck0 ck90 ck180 ck270 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 ib_pid ib_pie "
                  "ckd ckd_b cke cke_b ck2g ck500m vdd 0 rx_clocks")
     lines += ["Cl_ck2g ck2g 0 1f", "Cl_ck500m ck500m 0 1f"]
-    if load in ("lane", "next"):
+    if slicers == "pins":
+        # the slicers' clock-pin stand-in (slicer_clock_pins) on the slicers' own instance
+        # names, so that a die's draws land on the devices it keeps as the cell writes them
+        lines += ["Vslp slp_s 0 DC 0.575", "Rslp slp_s slc_p 1k",
+                  "Vsln sln_s 0 DC 0.425", "Rsln sln_s slc_n 1k",
+                  "Cw_slc_p slc_p 0 {1.5f*wsens}", "Cw_slc_n slc_n 0 {1.5f*wsens}"]
+        lines += slicer_clock_pins()[0].splitlines()
+        for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"), ("eo", "cke_b")):
+            lines.append(f"Xs{sl} slc_p slc_n {ck} ib_slc vdd 0 slicer_clock_pins")
+    elif load in ("lane", "next"):
         # slicer input: a fixed +150 mV (about the eye of the lane) at 0.5 V common mode through 1 kOhm a side
         lines += ["Vslp slp_s 0 DC 0.575", "Rslp slp_s slc_p 1k",
                   "Vsln sln_s 0 DC 0.425", "Rsln sln_s slc_n 1k",

@@ -255,15 +255,146 @@ def test_deck_carries_the_draws_before_the_transient(tmp_path):
         pi_meas.write_deck(run, tmp_path / "bad.sp", rows, "light", draws={"xck.nfoo": 0.01})
 
 
-def test_deck_runs_klu_with_pulse_clocks(tmp_path):
+def test_deck_runs_klu_with_ramp_clocks_and_light_keeps_pulse(tmp_path):
     from kascaderx import runenv
     run = runenv.standalone("tt", tmp_path)
     rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, pi_meas.dwell)
-    lines = pi_meas.write_deck(run, tmp_path / "chain.sp", rows, "lane")[0].read_text().splitlines()
-    assert pi_meas.PI_OPTIONS in lines and "klu" in pi_meas.PI_OPTIONS.split()
+    for load in ("lane", "next"):
+        lines = pi_meas.write_deck(run, tmp_path / f"{load}.sp", rows, load)[0].read_text().splitlines()
+        assert pi_meas.PI_OPTIONS in lines and "klu" in pi_meas.PI_OPTIONS.split()
+        assert not any("PULSE(" in l for l in lines)
+        for name, d in (("ck0", 0.0), ("ck90", 31.25), ("ck180", 62.5), ("ck270", 93.75)):
+            src = next(l for l in lines if l.startswith(f"B{name} {name}_s 0 V = "))
+            assert src == pi_meas.clock_source(name, d * 1e-12, "ramp")
+            assert f"R{name} {name}_s {name} 100" in lines
+    # the link model's light run keeps its PULSE sources
+    lines = pi_meas.write_deck(run, tmp_path / "l.sp", rows, "light")[0].read_text().splitlines()
     for name, d in (("ck0", 0.0), ("ck90", 31.25), ("ck180", 62.5), ("ck270", 93.75)):
         src = next(l for l in lines if l.startswith(f"V{name} {name}_s 0 PULSE(0 "))
         assert f"{d * 1e-12:.6e} 15p 15p" in src
+    with pytest.raises(ValueError):
+        pi_meas.clock_source("ck0", 0.0, "sine")
+
+
+def _run_ngspice(tmp_path, name, lines):
+    import shutil
+    import subprocess
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("clocks", ["ramp", "smooth"])
+def test_clock_sources_cross_where_the_pulse_does(tmp_path, clocks):
+    from kascaderx.measure import read_wrdata
+    vdd = 0.7
+    lines = ["* bench clocks", ".param vdd=0.7"]
+    for name, d in (("ck0", 0.0), ("ck90", 31.25), ("ck180", 62.5), ("ck270", 93.75)):
+        lines += [pi_meas.clock_source(name, d * 1e-12, clocks), f"R{name} {name}_s 0 1k",
+                  pi_meas.clock_source(name, d * 1e-12, "pulse").replace(f"V{name} {name}_s",
+                                                                         f"V{name}p {name}_p"),
+                  f"R{name}p {name}_p 0 1k"]
+    out = tmp_path / "ck.txt"
+    vecs = [f"v({n}_s)" for n in ("ck0", "ck90", "ck180", "ck270")] + ["v(ck90_p)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              "tran 0.05p 500p 0 0.05p", f"wrdata {out} {' '.join(vecs)}", "quit", ".endc", ".end"]
+    _run_ngspice(tmp_path, "ck", lines)
+    t, w = read_wrdata(out, vecs)
+    for net, d in (("ck0", 0.0), ("ck90", 31.25), ("ck180", 62.5), ("ck270", 93.75)):
+        v = w[f"v({net}_s)"]
+        up = pi_meas.crossings(t, v, vdd / 2, +1) * 1e12
+        down = pi_meas.crossings(t, v, vdd / 2, -1) * 1e12
+        want_up = [d + pi_meas.T0_PS + 125 * k for k in range(4) if d + 7.5 + 125 * k < 500]
+        assert up == pytest.approx(want_up, abs=0.01)          # the phase reference, T0_PS
+        assert down[down > d] == pytest.approx([u + 62.5 for u in want_up if u + 62.5 < 500],
+                                               abs=0.01)      # high for half a period
+        assert np.min(v) >= -1e-9 and np.max(v) == pytest.approx(vdd, abs=1e-6)
+    rise, fall = pi_meas.edge_times(t, w["v(ck90_s)"], vdd)
+    want = 12.0 if clocks == "ramp" else 15.0 * (np.arccos(-0.8) - np.arccos(0.8)) / np.pi
+    assert rise == pytest.approx(want, abs=0.02) and fall == pytest.approx(want, abs=0.02)
+    if clocks == "ramp":
+        # the same waveform as the PULSE source, point by point
+        assert np.max(np.abs(w["v(ck90_s)"] - w["v(ck90_p)"])) < 1e-3
+
+
+# --------------------------------------------------------------------------- the slicers' clock pins
+
+def _devices(text):
+    return [l.split() for l in text.splitlines() if l[:1] in "Nn"]
+
+
+def test_slicer_clock_pins_are_the_cells_clock_devices():
+    cell = pi_meas._slicer_lines()
+    text, kept = pi_meas.slicer_clock_pins()
+    devs = _devices(text)
+    assert text.splitlines()[0] == ".subckt slicer_clock_pins in_p in_n ck ib vdd vss"
+    # every device of the cell whose gate is on ck, line for line, and no other device on ck
+    on_ck = [l for l in cell if l[0] in "Nn" and l.split()[2] == "ck"]
+    assert len(on_ck) == 7 and {l.split()[0] for l in on_ck} == {
+        "Ntail", "Npr_sp", "Npr_sn", "Npr_dp", "Npr_dn", "Neq_d", "Neq_s"}
+    assert sorted(" ".join(d) for d in devs if d[2] == "ck") == sorted(on_ck)
+    # the StrongARM core and the bias diode as the cell writes them; the names kept are those
+    for name in ("Nin_p", "Nin_n", "Ncc_p", "Ncc_n", "Npc_p", "Npc_n", "Nib", "Nib_s"):
+        line = next(l for l in cell if l.split()[0] == name)
+        assert line in text.splitlines()
+    assert set(kept) == {d[0].lower() for d in devs if not d[0].startswith(("Ng", "Nm"))}
+    assert len(kept) == 15
+    # the output inverters as gate capacitance: gate on so_p / so_n, drain and source on the bulk
+    gates = [d for d in devs if d[0].startswith("Ng")]
+    assert len(gates) == 4 and all(d[1] == d[3] == d[4] and d[2] in ("so_p", "so_n") for d in gates)
+    # the trim DAC's sources on di_p and di_n merged: 64 units a side, off (source on the gate)
+    merged = {d[1]: d for d in devs if d[0].startswith("Nm")}
+    assert set(merged) == {"di_p", "di_n"}
+    for d in merged.values():
+        assert d[2] == d[3] == "ib" and "m=64" in d and "l=80n" in d
+    # nothing of the latch, the calibration switch or the trim inverters
+    assert not any(n in text.split() for n in ("q_p", "q_n", "cal", "t_0", "sb_p", "la_p"))
+
+
+def _cell_copy(tmp_path, edit):
+    src = (pi_meas.pathlib.Path(pi_meas.__file__).resolve().parents[1] / "cells" / "slicer.sp")
+    lines = [edit(l) for l in src.read_text().splitlines()]
+    path = tmp_path / "slicer.sp"
+    path.write_text("\n".join(l for l in lines if l is not None) + "\n")
+    return path
+
+
+def test_slicer_clock_pins_refuse_a_cell_that_lacks_what_they_need(tmp_path):
+    # a clock device dropped from the cell is dropped from the stand-in (generated, not copied)
+    fewer = _cell_copy(tmp_path, lambda l: None if l.startswith("Neq_s ") else l)
+    text, kept = pi_meas.slicer_clock_pins(fewer)
+    assert "neq_s" not in kept and sum(1 for d in _devices(text) if d[2] == "ck") == 6
+    # no device on ck at all
+    with pytest.raises(MeasureError):
+        pi_meas.slicer_clock_pins(_cell_copy(tmp_path, lambda l: l.replace(" ck ", " ckx ")
+                                             if l.startswith("N") else l))
+    # the bias diode missing
+    with pytest.raises(MeasureError):
+        pi_meas.slicer_clock_pins(_cell_copy(tmp_path, lambda l: None if l.startswith("Nib ") else l))
+    # no slicer subcircuit
+    with pytest.raises(MeasureError):
+        pi_meas.slicer_clock_pins(_cell_copy(tmp_path, lambda l: l.replace(".subckt slicer ",
+                                                                         ".subckt other ")))
+
+
+def test_next_load_draws_land_on_the_stand_ins_kept_devices():
+    from kascaderx import mismatch
+    dev = pi_meas.deck_devices("next")
+    kept = pi_meas.slicer_clock_pins()[1]
+    for sl in ("xsde", "xsdo", "xsee", "xseo"):
+        assert {p for p in dev if p.startswith(sl + ".")} == {f"{sl}.{k}" for k in kept}
+    assert dev - pi_meas.deck_devices("light") == {f"{sl}.{k}" for sl in ("xsde", "xsdo", "xsee", "xseo")
+                                                   for k in kept}
+    table = mismatch.draws(1)
+    share = pi_meas.deck_draws(table, "next")
+    assert set(share) == dev and all(share[p] == table[p] for p in share)
+    assert len(pi_meas.draw_lines({"xsde.ntail": 0.01}, "next")) == 1
+    for bad in ({"xsde.ntr_5p": 0.01},        # the trim DAC: merged, not the lane's device
+                {"xsde.nnr_n1": 0.01},        # the latch: left out
+                {"xsde.ngbu_pn": 0.01}):      # the stand-in's own gate load
+        with pytest.raises(MeasureError):
+            pi_meas.draw_lines(bad, "next")
 
 
 # --------------------------------------------------------------------------- windows by settling
@@ -363,7 +494,13 @@ def test_next_load_deck_holds_slicers_and_the_demux_clock_pins(tmp_path):
     lines = pi_meas.write_deck(run, tmp_path / "n.sp", rows, "next",
                                until=pi_meas.CHAIN_UNTIL)[0].read_text().splitlines()
     assert not any(l.endswith("levels/demux_1to4.sp") for l in lines)
-    assert sum(1 for l in lines if l.startswith("Xs") and l.endswith(" slicer")) == 4
+    # the slicers as their clock-pin stand-in, on the lane's instance names and clock nets
+    xs = sorted(l.split() for l in lines if l.startswith("Xs"))
+    assert xs == sorted(f"Xs{sl} slc_p slc_n {ck} ib_slc vdd 0 slicer_clock_pins".split()
+                        for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"),
+                                       ("eo", "cke_b")))
+    assert ".subckt slicer_clock_pins in_p in_n ck ib vdd vss" in lines
+    assert not any(l.endswith(" slicer") for l in lines)
     pins = [l.split() for l in lines if l.startswith("Xd") and l.endswith("_clock_pins")]
     # ck, cks, ck2g and the cell of each demultiplexer exactly as levels/rx_lane.sp wires them
     lane = [l.split() for l in (runenv.ROOT / "levels" / "rx_lane.sp").read_text().splitlines()
