@@ -89,36 +89,30 @@ def full_run(run, folder):
     return pi_meas.measure(run, folder, list(range(pi_meas.N_CODES)), "next", ("ckd", "cke"))
 
 
-# The load check: codes 0, 1, 32 and 33 again with the lane's whole load, in one chain from the DC
-# operating point at 63: 63 -> 0 and 31 -> 32 flip every bit, the largest code changes, and each
-# of the four codes comes from the code before it as in the 64-code chains, so that phase, peak
-# and settling compare window by window. Code 31 is a lead code that no figure reads: 1 -> 31 is a
-# jump that the 64-code chains never make (a chain 0, 1, 32, 33 at ss, commit f41aae9's bench,
-# read 0.067 ps at 32 after the 60.5 ps jump 1 -> 32: its settling left within the 0.1 ps test,
-# not the load), and 31's own window ends where it has settled, so 32 starts from a settled 31
-# whose leftover decays through 32's window as well. One chain instead of two ([0, 1] and
-# [32, 33], each from its own operating point and 800 ps lead-in) saves an operating point and a
-# lead-in on the lane's 1708 transistors for one code's window more (docs/notes/pi-bench-cost.md).
-LOAD_CHECK_CODES = (0, 1, 32, 33)
-LOAD_CHECK_CHAINS = ([0, 1, 31, 32, 33],)
+# The load check: these codes again with the lane's whole load, each chain from the DC operating
+# point at the code before its first, as the two 64-code chains start (63 -> 0 and 31 -> 32 flip
+# every bit: the largest code changes), so that phase, peak and settling compare window by window
+# with the same history. (A chain 0, 1, 32, 33 at ss (commit f41aae9's bench) read 0.067 ps at 32
+# and 0.010 ps at 33 after the 60.5 ps jump 1 -> 32, against 0.001 ps at 0 and 1: the settling
+# left within the 0.1 ps test after a jump that the 64-code chains never make, not the load.)
+LOAD_CHECK_CHAINS = ([0, 1], [32, 33])
 
 
 def load_check(run, folder, table):
-    """LOAD_CHECK_CODES in the chains of LOAD_CHECK_CHAINS with load "lane": per code and net
-    the phase with the lane's load less the phase with the next-stage load (ps), the largest
-    magnitude over them (and per net), the CPU seconds, and the lane-load table."""
+    """The codes of LOAD_CHECK_CHAINS with load "lane": per code and net the phase with the
+    lane's load less the phase with the next-stage load (ps), the largest magnitude over them
+    (and per net), the CPU seconds, and the lane-load table."""
     codes = [c for ch in LOAD_CHECK_CHAINS for c in ch]
     lane, cpu, retried, _ = pi_meas.measure(run, folder, codes, "lane", ("ckd", "cke"),
                                             chains_of=[list(ch) for ch in LOAD_CHECK_CHAINS])
-    check = list(LOAD_CHECK_CODES)
-    shift = pi_meas.phase_shift(lane, table, check)
-    out = {"load_shift_max_ps": max(abs(shift[c][n]) for c in check for n in pi_meas.NETS)}
+    shift = pi_meas.phase_shift(lane, table, codes)
+    out = {"load_shift_max_ps": max(abs(shift[c][n]) for c in codes for n in pi_meas.NETS)}
     for n in pi_meas.NETS:
-        out[f"load_shift_{n}_ps"] = max((shift[c][n] for c in check), key=abs)
+        out[f"load_shift_{n}_ps"] = max((shift[c][n] for c in codes), key=abs)
     # the peaks compare where the lane chain comes to the code from the code before it, as the
-    # 64-code chains do (63 -> 0, 0 -> 1, 31 -> 32, 32 -> 33)
+    # 64-code chains do (63 -> 0, 0 -> 1, 32 -> 33; not 1 -> 32)
     same = [c for ch in LOAD_CHECK_CHAINS for i, c in enumerate(ch)
-            if c in check and (ch[i - 1] if i else pi_meas.prev_code(ch[0])) == pi_meas.prev_code(c)]
+            if (ch[i - 1] if i else pi_meas.prev_code(ch[0])) == pi_meas.prev_code(c)]
     out["load_check_peak_diff_ps"] = max(abs(lane[c][n]["peak"] - table[c][n]["peak"])
                                          for c in same for n in pi_meas.NETS)
     return out, shift, cpu, retried, lane

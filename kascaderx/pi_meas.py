@@ -188,7 +188,8 @@ def until_control(until, codes, t_start_ps, vdd, tran):
     """The .control lines that run `tran` and change the code word itself: `codes[0]` holds from
     the start (the deck's sources start at it) to t_start_ps, then each later code from one
     period boundary (t_start_ps + j * 125 ps) to the boundary at which its window ends (Until).
-    The transient stops at each boundary (`stop when time`, `resume`); there the script reads
+    The transient stops at each boundary (`stop when time`, `resume`; a transient that stopped
+    short of it or ran past it ends the deck, PI_STALLED or PI_OVERRAN); there the script reads
     the last rising vdd/2 crossing of each net (`meas ... rise=last`), keeps the last three
     since the change, and tests their spread, max(|d1|, |d2|, |d1 + d2|) with d1 and d2 the
     two period-to-period phase moves. Each window is printed as
@@ -201,8 +202,12 @@ def until_control(until, codes, t_start_ps, vdd, tran):
     vh = vdd / 2
     per = PERIOD_PS * 1e-12
     tol = until.stop_ps * 1e-12
+    # a transient that ran past its stop (the simulator did not stop there: stop_source) ends
+    # the deck at once, as does one that stopped short of it
+    overran = ["let tnow = time[length(time) - 1]", "if tnow > tb + 1e-13",
+               "echo PI_OVERRAN $&tnow", "quit", "end"]
     out = [f"let per = {per:g}", f"let t0 = {t_start_ps * 1e-12:g}", "let jb = 0", "let tb = t0",
-           "stop when time = $&tb", tran]
+           "stop when time = $&tb", tran] + overran
     prev = codes[0]
     for i, code in enumerate(codes[1:]):
         out.append(f"* code {code} (from {prev})")
@@ -217,7 +222,7 @@ def until_control(until, codes, t_start_ps, vdd, tran):
         # a transient that stopped short of the boundary (aborted) ends the deck at once
         out += ["while done = 0", "let jb = jb + 1", "let tb = t0 + jb * per",
                 "stop when time = $&tb", "resume", "let tnow = time[length(time) - 1]",
-                "if tnow < tb - 1e-13", "echo PI_STALLED $&tnow", "quit", "end",
+                "if tnow < tb - 1e-13", "echo PI_STALLED $&tnow", "quit", "end"] + overran[1:] + [
                 "let np = np + 1", "let ok = 1"]
         for n in until.nets:
             out += [f"meas tran {n}_x when v({n})={vh:.6g} rise=last",
@@ -259,6 +264,8 @@ def parse_windows(text, codes, t_start_ps):
         raise MeasureError("the deck's log has no end line (PI_END): the chain did not finish")
     if "PI_STALLED" in text:
         raise MeasureError("the deck's transient stopped short of a period boundary")
+    if "PI_OVERRAN" in text:
+        raise MeasureError("the deck's transient ran past a period boundary without stopping")
     if len(wins) != len(codes) - 1:
         raise MeasureError(f"{len(wins)} windows in the log for {len(codes) - 1} codes")
     rows = [(codes[0], 0.0, float(t_start_ps))]

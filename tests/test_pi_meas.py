@@ -399,6 +399,22 @@ def test_next_load_draws_land_on_the_stand_ins_kept_devices():
 
 # --------------------------------------------------------------------------- windows by settling
 
+def test_stop_source_corners_lie_half_a_period_from_the_stops(tmp_path):
+    from kascaderx import runenv
+    assert pi_meas.stop_source(800.0) == ["Vstop stop_s 0 PULSE(0 1 112.5p 125p 125p 125p 375p)",
+                                          "Rstop stop_s 0 1k"]
+    assert pi_meas.stop_source(3000.0)[0].startswith("Vstop stop_s 0 PULSE(0 1 62.5p 125p ")
+    run = runenv.standalone("tt", tmp_path)
+    rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, lambda _: 375.0)
+    for load, want in (("next", True), ("lane", True), ("light", False)):
+        lines = pi_meas.write_deck(run, tmp_path / f"{load}.sp", rows, load,
+                                   until=pi_meas.CHAIN_UNTIL)[0].read_text().splitlines()
+        assert (pi_meas.stop_source(800.0)[0] in lines) == want
+    # fixed windows (no stops) need none
+    lines = pi_meas.write_deck(run, tmp_path / "f.sp", rows, "next")[0].read_text().splitlines()
+    assert not any(l.startswith("Vstop") for l in lines)
+
+
 def test_until_refuses_bad_rules():
     with pytest.raises(ValueError):
         pi_meas.Until(nets=("ckx",))
@@ -432,6 +448,10 @@ def test_until_control_changes_each_code_once_and_stops_each_period():
     # a transient that did not reach the boundary ends the deck
     guard = lines.index("if tnow < tb - 1e-13")
     assert lines[guard - 2] == "resume" and lines[guard + 1:guard + 3] == ["echo PI_STALLED $&tnow", "quit"]
+    # and so does one that ran past its stop, after the first transient and after every resume
+    over = [i for i, l in enumerate(lines) if l == "if tnow > tb + 1e-13"]
+    assert len(over) == 3 and lines.index("tran 2p 1e-08 0 2p") < over[0] < lines.index("resume")
+    assert all(lines[i + 1:i + 3] == ["echo PI_OVERRAN $&tnow", "quit"] for i in over)
     with pytest.raises(ValueError):
         pi_meas.until_control(u, [5], 800.0, 0.7, "tran")
     with pytest.raises(ValueError):
@@ -464,6 +484,7 @@ def test_parse_windows_known_answer():
     LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 six 10 1"),
     LOG.replace("PI_WINDOW 1 1 6 10 1", "PI_WINDOW 1 1 6 10 2"),
     LOG.replace("PI_END 22", "PI_STALLED 1.9e-09\nPI_END 22"),      # stopped short
+    LOG.replace("PI_END 22", "PI_OVERRAN 3.8e-09\nPI_END 22"),      # ran past a stop
 ])
 def test_parse_windows_refuses_a_broken_log(bad):
     with pytest.raises(MeasureError):
