@@ -30,17 +30,33 @@ Prints, as `name = number`:
                                no row reads it from this bench, so this bench leaves it out.
 
 The load. The interpolator slice's next stage is its clk_buf; the clk_buf's next stage is every
-gate on its clock net in the lane (levels/rx_lane.sp): one slicer's clock input (cells/slicer.sp,
-the whole cell, inputs at a fixed +150 mV), the first div2 on ckd, and the demultiplexers' clock
-pins: the ckb inverter on ck, the cksb inverter and the ga flip-flop on cks, the first ck2g buffer
-inverter on ck2g, each of those inverters driving the gate fins that it drives in
-levels/demux_1to4.sp (pi_meas.DEMUX_PINS_SUBCKT). The demultiplexers' flip-flop chains load only
-the slicers' outputs, two stages away, and are left out. The slicers alone on the clock nets
-(without the demultiplexers' pins) put ckd 0.7 ps and ckd_b 0.3 ps early against the lane's load
-(tt, codes 8 and 9, a scratch run); with the pins the phases sit within about 0.001 ps of the
-lane's at every corner (the load check below; docs/notes/pi-bench-cost.md). The check (load_check)
-runs codes 0, 1 and 32, 33 with the lane's whole load at every corner and prints how far the phases
-move.
+gate on its clock net in the lane (levels/rx_lane.sp): one slicer's clock input, the first div2 on
+ckd, and the demultiplexers' clock pins: the ckb inverter on ck, the cksb inverter and the ga
+flip-flop on cks, the first ck2g buffer inverter on ck2g, each of those inverters driving the
+gate fins that it drives in levels/demux_1to4.sp (pi_meas.DEMUX_PINS_SUBCKT). The slicer's clock
+input is its clock-pin stand-in (pi_meas.slicer_clock_pins, generated from cells/slicer.sp): the
+cell's seven devices on ck (clocked tail, precharge, equalisers) and the StrongARM core whose
+nodes they drain and source (input pair at the fixed +150 mV, cross-coupled pairs), so that those
+nodes precharge, discharge and regenerate as in the cell and the clock pin's charge with them;
+the output inverters as their gate capacitance, the trim DAC's 64 units a side as their junction
+and overlap capacitance on di_p and di_n, and the cell's bias diode, so that ib_slc is loaded as
+in the lane. What is left out (the latch, the trim current, the calibration switch) is not on the
+clock, and loads only the slicer's decision. The demultiplexers' flip-flop chains likewise load
+only the slicers' outputs, two stages away. The slicers alone on the clock nets (without the
+demultiplexers' pins) put ckd 0.7 ps and ckd_b 0.3 ps early against the lane's load (tt, codes 8
+and 9, a scratch run); the stand-in against the whole slicer cell moves the phases by 0.0008 ps at
+most (tt, codes 8 to 11, a scratch run), and the bench's load check (load_check) runs codes 0, 1
+and 32, 33 with the lane's whole load, the slicers and demultiplexers whole, at every corner and
+prints how far the phases move (0.0008 / 0.0012 / 0.0006 ps at tt / ss / ff;
+docs/notes/pi-bench-cost.md).
+
+The clocks. The bench's four 8 GHz clocks have 15 ps linear edges, 0 to vdd, through 100 Ohm
+(section 2), written as behavioural sources of time (pi_meas.clock_source "ramp"), which set no
+simulator breakpoints: as PULSE sources their eight corners a period each cut the step to a
+tenth, 681 time points a ns against 508 (tt, a scratch chain), and the phases' error against a
+0.5 ps step varied from code to code by 0.19 ps (0.04 ps with the ramps; the ramps' error is
+0.17 to 0.21 ps, nearly common to the codes, which the step and INL do not read). A stop source
+(pi_meas.stop_source) gives the deck's script its stops (docs/notes/pi-stops-without-breakpoints.md).
 
 The chains (pi_meas.measure): runenv.jobs() decks side by side, each a contiguous run of codes,
 starting from the DC operating point at the code before its first, which holds 800 ps. Each code
@@ -52,17 +68,15 @@ crossing, and changes the code once the last three crossings of all four nets ag
 again alone, from the code before it, for up to 24 periods (one retry); a code still not settled
 fails the bench.
 
-Cost (schematic, ngspice, KASCADERX_JOBS=2, on this 8-core machine shared with other runs; CPU
-seconds of the ngspice runs): before, on the lane's whole load with fixed windows of six or seven
-periods (eight at ss for the multiples of 8), 2615 s of chains and 156 s of light run at tt (commit
-21c46bb), 2224 s and 129 s at ss (docs/notes/pi-bench-cost.md): 37 to 40 CPU minutes a corner with
-the light run. Now (`/usr/bin/time -v`, user time of the whole bench): 18.4 minutes at tt (commit
-a59bf68: 944 s of chains, 160 s of load check), 17.8 minutes at ss (882 s of chains, 187 s of load
-check) and 17.2 at ff (853 s, 178 s; both commit 80a2da4, whose stop was the bare 0.1 ps), no code
-retried at any corner. Where it goes: 64 codes of five to six periods on the deck's 922 transistors
-(the two slices alone are 406), 16 to 21 CPU s a simulated ns, and the load check's four codes on
-the lane's 1708. The aim of about 10 minutes is not reached; what was tried and not taken (a larger
-step, behavioural clock sources, a tighter stop) and what is left: docs/notes/pi-bench-cost.md.
+Cost (schematic, ngspice, KASCADERX_JOBS=2, on this 8-core machine shared with other runs;
+`bench_cpu_s`, the CPU of the whole bench): 10.6 / 10.2 / 9.6 CPU minutes at tt / ss / ff (chains
+501 / 456 / 480 s, load check 136 / 154 / 93 s; commit cd9486f's measurement code, 2026-12-21),
+against 18.5 / 22.0 / 17.8 in the two-core sign-off run of d5c8c43 (chains 995 / 1149 / 911 s) with
+the slicers whole and PULSE clocks; no code retried at any corner. Where it goes: 64 codes of five
+to six periods on the deck's 666 transistors (the two slices alone are 406) at 508 time points a
+simulated ns, and the load check's four codes on the lane's 1708. What was measured, tried and
+not taken (a larger step, raised-cosine edges, the load check in one chain, a tighter stop):
+docs/notes/pi-bench-cost.md.
 
 Run under signoff (`signoff sim signoff/kascaderx.toml pi --corner ss`) or alone:
     build/venv/bin/python benches/pi.py --corner ss [--dir build/pi/bench/ss] [--light]

@@ -3,8 +3,11 @@ run, and the figures of the specification's section 4 (`pi.step_ps`, `pi.inl_ps`
 spacing) with the settling of each code and the transient that a code change leaves.
 
 Phases are in ps: the rising vdd/2 crossing of a clock net after the rising vdd/2 crossing of the
-bench's 0-degree clock source, modulo 125 ps. The bench's clock sources are ideal PULSE sources
-with 15 ps linear edges, so the source's vdd/2 crossing is exactly T0_PS after each period start.
+bench's 0-degree clock source, modulo 125 ps. The bench's clock sources have 15 ps linear edges
+(0 to 100 %), so the source's vdd/2 crossing is exactly T0_PS after each period start: in the
+decks of loads "next" and "lane" (bench `pi`) behavioural sources of time with that waveform
+(clock_source "ramp", BENCH_CLOCKS), which set no simulator breakpoints, with a stop source
+(stop_source) for the script's stops; in the light run's decks PULSE sources of the same waveform.
 
 Decks (one chain of codes a deck): rx_clocks with both interpolator slices, their four clk_buf and
 the div2 chain, fed by the bench's four 8 GHz clocks through 100 Ohm each and biased from bias_gen
@@ -15,11 +18,14 @@ each code holds until it is settled: the deck's own script (until_control) stops
 at each period boundary, tests the last crossings, and changes the code when they agree (or
 after a fixed window of dwell() without it: write_deck with rows alone). The loads:
   "next"   each clock net with its next stage as in the lane (the specification's section 2):
-           one slicer (cells/slicer.sp, inputs at a fixed +150 mV about a 0.5 V common mode, trim
-           code 32, cal low), and the demultiplexers' clock-pin gates (DEMUX_PINS_SUBCKT: the
-           gates that levels/demux_1to4.sp puts on ck, cks and ck2g, each driving the gate fins
-           it drives there); the demultiplexers' flip-flop chains, which load the slicers'
-           outputs, are left out. Bench `pi`.
+           one slicer's clock pin, as the slicer's clock-pin stand-in (slicer_clock_pins,
+           generated from cells/slicer.sp: the cell's devices on ck and the StrongARM core whose
+           nodes they precharge, inputs at a fixed +150 mV about a 0.5 V common mode, the bias
+           diode on ib_slc; NEXT_SLICERS "cell" puts the whole cell there, trim code 32, cal low),
+           and the demultiplexers' clock-pin gates (DEMUX_PINS_SUBCKT: the gates that
+           levels/demux_1to4.sp puts on ck, cks and ck2g, each driving the gate fins it drives
+           there); the demultiplexers' flip-flop chains and the slicers' latches, trim and
+           outputs, which load only the slicers' own decisions, are left out. Bench `pi`.
   "lane"   the lane's whole load: the slicers and the four demultiplexers (levels/demux_1to4.sp,
            cell and cks as in levels/rx_lane.sp), ck2g the four demultiplexers. Bench `pi`'s
            load check.
@@ -531,6 +537,10 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
         slicers = NEXT_SLICERS if load == "next" else "cell"
     if slicers not in ("cell", "pins") or (slicers == "pins" and load != "next"):
         raise ValueError(f"slicers '{slicers}' with load '{load}'")
+    if clocks != "pulse":
+        lines += ["* The bench clocks: 0 to vdd, 15 ps edges, through 100 Ohm, as behavioural sources of",
+                  "* time (pi_meas.clock_source), which set no simulator breakpoints: a PULSE source's",
+                  "* corners cut the step to a tenth eight times a period (docs/notes/pi-bench-cost.md)."]
     for name, ph in (("ck0", 0), ("ck90", 90), ("ck180", 180), ("ck270", 270)):
         lines.append(clock_source(name, per * ph / 360, clocks))
         lines.append(f"R{name} {name}_s {name} 100")
@@ -588,6 +598,13 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
         lines += ["Vslp slp_s 0 DC 0.575", "Rslp slp_s slc_p 1k",
                   "Vsln sln_s 0 DC 0.425", "Rsln sln_s slc_n 1k",
                   "Cw_slc_p slc_p 0 {1.5f*wsens}", "Cw_slc_n slc_n 0 {1.5f*wsens}"]
+        lines += ["* The slicers' clock pins (kascaderx/pi_meas.py slicer_clock_pins, generated from",
+                  "* cells/slicer.sp): the cell's devices on ck and the StrongARM core whose nodes they",
+                  "* precharge, as the cell writes them, so the clock pin's charge follows those nodes as",
+                  "* in the cell; the output inverters as gate capacitance, the trim DAC's sources merged",
+                  "* as off devices (their capacitance on di_p/di_n), the bias diode on ib_slc as in the",
+                  "* lane. The latch, trim current and calibration switch load only the decision. The",
+                  "* phases sit within about 0.001 ps of the whole cell's (bench pi's load check)."]
         lines += slicer_clock_pins()[0].splitlines()
         for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"), ("eo", "cke_b")):
             lines.append(f"Xs{sl} slc_p slc_n {ck} ib_slc vdd 0 slicer_clock_pins")

@@ -1,5 +1,102 @@
 # Interpolator bench: where its CPU goes, and what was cut
 
+## Third round (2026-12-21): the slicers as their clock pins, clocks without breakpoints
+
+Bench `pi` cost 18.5 / 22.0 / 17.8 CPU minutes at tt / ss / ff in the two-core sign-off run of
+d5c8c43 (`bench_cpu_s`; chains `cpu_s` 995 / 1149 / 911 s, load check 113 / 170 / 157 s). Two
+changes, each measured first on one short chain at tt, then the bench whole at every corner.
+All figures are schematic (ngspice on kascaderx/pi_meas.py's decks), on this 8-core machine
+shared with other workers, so a CPU figure moves by 10 % or more with the load; time points do
+not.
+
+**What was measured.** `build/venv/bin/python build/exp/cmp.py tt build/exp/tt NAMES` (this
+worktree's build/, scratch): one chain of codes 8, 9, 10, 11 from the operating point at 7,
+fixed windows (`dwell`: 875 / 750 ps, 3.93 ns in all), load "next", three decks at a time, each
+ngspice timed by `/usr/bin/time`; phases as the bench reads them (mean of a window's last three
+crossings), compared code by code and net by net (`build/exp/diff.py`).
+
+| deck | CPU s | time points a ns | phases less the 0.5 ps reference: smallest to largest (spread) |
+|---|---|---|---|
+| slicers whole, PULSE clocks, 2 ps (the bench before) | 73.6 | 681 | +0.049 to +0.234 ps (0.185) |
+| slicers as their clock pins, PULSE, 2 ps | 48.9 | 681 | within 0.0008 ps of the row above |
+| slicers whole, ramp clocks (B sources, same waveform), 2 ps | 64.5 | 508 | +0.168 to +0.207 ps (0.039) |
+| slicers whole, raised-cosine edges (0-100 % in 15 ps), 2 ps | 54.6 | 508 | another waveform: +0.125 to +0.169 ps against its own 1 ps run (0.044) |
+| PULSE, 1 ps | 131.0 | 1191 | +0.011 to +0.046 ps (0.035) |
+| ramp, 1 ps | 141.5 | 1008 | +0.034 to +0.044 ps (0.010) |
+| PULSE, 0.5 ps (the reference) | 245.6 | 2184 | - |
+| ramp, 0.5 ps | 234.7 | 2008 | -0.002 to +0.003 ps (0.005) |
+| slicers as their clock pins, ramp clocks, 2 ps (the bench now) | 54.3 | 508 | within 0.0008 ps of the ramp row |
+
+1. *The slicers* cost a third of the chains: the four cells are 340 of the deck's 922
+   transistors. Their internal edges do not set the step (the same 681 points a ns with them as
+   without), their devices' evaluation does. Replaced in load "next" by their clock-pin stand-in
+   (`slicer_clock_pins`, 21 devices a slicer, generated from cells/slicer.sp's own lines: the
+   seven devices on ck, the StrongARM core whose nodes they precharge, the output inverters as
+   gate capacitance, the trim DAC's 64 units a side merged as off devices on di_p and di_n, the
+   bias diode on ib_slc), the phases moved by 0.0008 ps at most: the deck is now 666
+   transistors. A die's draws land on the 15 devices a slicer that the stand-in keeps as the cell
+   writes them (`deck_draws`, `deck_devices`); a draw on a device it leaves out or merges raises.
+2. *The breakpoints.* The PULSE clocks' eight corners a period cost 173 of 681 time points a ns.
+   The B sources of the same linear waveform (`clock_source` "ramp", the lane's clock_wave shape)
+   set none: 508 points a ns. Against the 0.5 ps reference (the PULSE and the ramp agree there to
+   0.003 ps, so it is converged) the PULSE deck at 2 ps was 0.05 to 0.23 ps late, varying by
+   0.19 ps from code to code (the corners put the time points in a different place for each
+   code's crossings); the ramp deck at 2 ps is 0.17 to 0.21 ps late, 0.04 ps from code to code,
+   so the steps and INL (which do not read a shift common to the codes) come nearer the converged
+   answer, not further. The raised cosine is not taken: section 2 of the specification asks for
+   linear edges, and its 10-90 % time (8.85 ps against 12) moves the phases by +0.04 to +0.08 ps
+   against the linear edge (both at 2 ps), by 0.04 ps from code to code. A larger reference run over all 64 codes was not made.
+3. *Stops.* With no breakpoint in the deck the script's stops were lost, and the transient ran
+   through the whole chain at the first code: docs/notes/pi-stops-without-breakpoints.md (the
+   stop source, one corner a period half way between the stops, and PI_OVERRAN).
+4. *The load check in one chain* (`build/exp/lcheck.py tt build/exp/lc_tt`: codes 0, 1, 31, 32,
+   33 from 63 in one lane-load deck, 31 a lead code so that 32 comes from 31 as in the 64-code
+   chains, against the two chains [0, 1] and [32, 33]): 127 CPU s against 113 (the operating
+   point and the 800 ps lead-in saved are spent again on 31's seven periods), and 32 and 33 read
+   up to 0.026 ps off the two-chain phases (the jump 1 -> 31's leftover). Not taken: the check
+   stays in two chains.
+
+### The bench after the change, at every corner
+
+`/usr/bin/time -v build/venv/bin/python -m kascaderx.benchcpu benches/pi.py --corner C --dir
+build/pi_C` (commit cd9486f's measurement code, `KASCADERX_JOBS=2`, three corners one after the
+other, a third ngspice of scratch runs beside them), against the two-core sign-off run of d5c8c43
+(/work/ci/main's command.log of each corner):
+
+| figure | tt now | tt before | ss now | ss before | ff now | ff before |
+|---|---|---|---|---|---|---|
+| `bench_cpu_s` (CPU minutes) | 638.6 (10.6) | 1108.3 (18.5) | 611.8 (10.2) | 1319.3 (22.0) | 574.3 (9.6) | 1067.6 (17.8) |
+| `cpu_s` (chains) | 501.3 | 994.9 | 456.2 | 1149.1 | 479.8 | 910.6 |
+| `load_check_cpu_s` | 136.2 | 112.9 | 154.5 | 169.8 | 93.4 | 156.5 |
+| `step_ps` | 3.406 | 3.402 | 2.671 | 2.728 | 4.399 | 4.302 |
+| `inl_ps` | 3.006 | 2.993 | 2.444 | 2.437 | 4.532 | 4.516 |
+| `edge_spacing_min_ps` / `_max_ps` | 30.552 / 30.746 | 30.493 / 30.781 | 30.372 / 30.533 | 30.371 / 30.521 | 30.538 / 30.828 | 30.554 / 30.801 |
+| `code_change_peak_ps` | 8.531 | 8.419 | 7.031 | 7.040 | 10.770 | 10.631 |
+| `code_change_settle_ns` | 0.436 | 0.405 | 0.582 | 0.582 | 0.388 | 0.388 |
+| `settled_spread_max_ps` | 0.091 | 0.086 | 0.095 | 0.094 | 0.089 | 0.083 |
+| `phase_code0_ps` | 51.534 | 51.520 | 74.123 | 74.094 | 36.546 | 36.509 |
+| `ckd_rise_ps` / `ckd_fall_ps` | 8.328 / 8.189 | 8.273 / 8.165 | 11.376 / 10.878 | 11.361 / 10.839 | 6.887 / 6.859 | 6.842 / 6.817 |
+| `clk_buf_delay_ps` | 13.097 | 13.086 | 17.131 | 17.122 | 10.716 | 10.718 |
+| `ck2g_period_ps` | 501.496 | 501.495 | 501.279 | 501.304 | 501.618 | 501.619 |
+| `window_periods_mean` / `_max` | 5.328 / 7 | 5.328 / 7 | 6.188 / 8 | 6.078 / 8 | 4.953 / 6 | 4.938 / 6 |
+| `codes_retried`, `load_check_codes_retried` | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| `load_shift_max_ps` | 0.00079 | 0.000045 | 0.00119 | 0.00014 | 0.00064 | 0.00023 |
+| `load_shift_ckd/ckd_b/cke/cke_b_ps` (x 1e-3) | +0.79 / +0.66 / +0.20 / +0.57 | -0.04 / +0.01 / +0.01 / -0.02 | +1.19 / +1.12 / +1.00 / +1.18 | +0.05 / -0.01 / -0.02 / +0.14 | -0.29 / -0.59 / -0.64 / -0.58 | +0.02 / +0.10 / +0.15 / +0.23 |
+| `load_check_peak_diff_ps` | 0.0011 | 0.0003 | 0.0012 | 0.0015 | 0.0010 | 0.0008 |
+
+The chains cost half what they did (the stand-in a third less, the clocks a quarter of the time
+points less); the load check, on the lane's whole load, only the clocks' share, and its CPU moved
+most with the machine's load. The load shift, what the stand-in moves, grew from 1e-4 to about
+1e-3 ps at every corner, 40 times inside the 0.05 ps that would matter. The phases against the
+run before (`build/exp/vs_old.py`, per code): ckd moved by -0.08 to +0.17 ps at tt (code 35),
+-0.03 to +0.09 ps at ss, -0.07 to +0.15 ps at ff, mean +0.03 ps at each: the PULSE decks'
+code-dependent error leaving, as on the short chain. Rows pi_step_ss (at most 3 ps: 2.671) and
+pi_inl_ss (at most 6 ps: 2.444) stay met, with more margin on the step than before; the stretch
+pi_step stays missed at tt and ff (3.406, 4.399) and pi_inl met (4.532 at ff, the largest).
+
+Not run: the light run (pi_meas.light, unchanged, PULSE clocks; bench `model` and bench `lane`
+run it) in the bench; the 0.5 ps reference over more than the codes named here; a sign-off run.
+
 ## Second round: the next-stage load, windows ended by settling, no light run
 
 After the first round (below) bench `pi` still cost 37 to 40 CPU minutes a corner (chains 34 to
