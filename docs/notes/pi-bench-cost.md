@@ -90,7 +90,12 @@ most with the machine's load. The load shift, what the stand-in moves, grew from
 1e-3 ps at every corner, 40 times inside the 0.05 ps that would matter. The phases against the
 run before (`build/exp/vs_old.py`, per code): ckd moved by -0.08 to +0.17 ps at tt (code 35),
 -0.03 to +0.09 ps at ss, -0.07 to +0.15 ps at ff, mean +0.03 ps at each: the PULSE decks'
-code-dependent error leaving, as on the short chain. Rows pi_step_ss (at most 3 ps: 2.671) and
+code-dependent error leaving, as on the short chain. Checked where it moved most
+(`build/exp/cmp.py tt build/exp/tt35 base,pins_r,refr05 34,35,36`: codes 34, 35, 36 from 33,
+fixed windows, against the ramp at 0.5 ps): the PULSE deck at 2 ps read +0.12 to +0.14, +0.03 and
++0.16 to +0.19 ps at 34, 35 and 36 (a hole at 35: its steps on ckd off by -0.10 and +0.17 ps), the
+bench's deck now +0.19 to +0.20, +0.18 to +0.20 and +0.17 to +0.18 ps (steps off by -0.02 and
+-0.003 ps); CPU 49.0 s against 27.5 s, 682 against 509 time points a ns. Rows pi_step_ss (at most 3 ps: 2.671) and
 pi_inl_ss (at most 6 ps: 2.444) stay met, with more margin on the step than before; the stretch
 pi_step stays missed at tt and ff (3.406, 4.399) and pi_inl met (4.532 at ff, the largest).
 
