@@ -241,6 +241,16 @@ within 0.1 ps, and no longer runs the light run (bench `model` does). Design run
 and INL 2.990 / 2.416 / 4.506 ps at tt / ss / ff; against the lane's whole load at codes 0, 1, 32 and 33
 the phases moved by at most 0.0009 / 0.0010 / 0.0002 ps (docs/notes/pi-bench-cost.md).
 
+Since commit d539a55 the slicers in those chains are their clock-pin devices too (the seven
+devices a slicer whose gate is on its clock, the StrongARM core they precharge and the bias
+diode, generated from cells/slicer.sp; 666 transistors in a chain deck against 922), and the
+bench clocks are the same 15 ps linear edges as behavioural sources of time, which set no
+simulator breakpoints, with one stop source a period so that the deck's own stops hold
+(docs/notes/pi-stops-without-breakpoints.md). Against a 0.5 ps reference the former PULSE decks'
+phase error varied by 0.19 ps from code to code and the ramp decks' by 0.04 ps; against the
+lane's whole load the phases move by about 0.001 ps (`load_shift_max_ps`). The sign-off run's
+figures are in docs/results.md.
+
 ### Logic (RTL in Icarus 13, cocotb 2.1; benches `logic` and `reset`, no corners)
 
 Bench `logic` closes the RTL's loops around the behavioural lane on the tt pulse, each case with
