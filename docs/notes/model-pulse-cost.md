@@ -94,3 +94,118 @@ the same share comes off its set-up.
 
 Design runs: build/runs/ in the worktree (base: `f3e6a2a`; the variants as uncommitted copies of
 kascaderx/pulse.py, 2026-12-20).
+
+## 2026-12-21: the slicers' clocks as B sources of time, at a 1.8 ps largest step (measured, not taken)
+
+**The candidate** (kascaderx/pulse.py write_deck, on a branch; not in the committed code): the four 8 GHz clock sources are B sources of
+`time` with the PULSE waveform (lane.clock_wave: 0 to vdd, 15 ps linear edges, the same delays,
+100 Ohm and 0.5 fF wire), as in the lane; the transmitter stays a PWL source; the largest step
+is 1.8 ps instead of 2 ps. Each PULSE corner (eight a clock period) was a breakpoint after which
+ngspice restarts at a tenth of the step.
+
+**Design failure hit: "timestep too small" at 2 ps.** With B-source clocks and the 2 ps step both
+runs tried stopped at 6.175 ns (tt code 2: node xseo.tl, timestep 3.2e-24; ss code 1: node cal,
+2.9e-24). 6.175 ns is a corner of the transmitter's PWL, the start of the first edge of the run
+of ones, and the same instant at two corners and codes: the trap of docs/notes/lane-timestep.md
+(a PWL breakpoint that the step control, on its own step sequence, cannot get past), which the
+clocks' breakpoints had kept out of the way by re-aligning the steps every 15.6 ps. Cause: the
+step sequence against the transmitter's corners, not the circuit. Fix: another largest step
+(1.8 ps; 1.5 ps, the retry's step, also ran through), or no breakpoints at all (the transmitter
+as a B source too, which is less accurate: below). The retry path at T_STEP_RETRY = 1.5 ps
+stays for a step sequence that still meets one.
+
+**Measured at tt, boost code 2** (schematic, ngspice, the bench fixture channel; decks written by
+pulse.write_deck at commit `6ebc2ba` and varied by an uncommitted driver in build/drv/ of the
+worktree; the decks run in pairs side by side, so CPU is comparable only within a pair: (present,
+B 2 ps), (reference, B 1.5 ps), (B 1.8 ps, B clocks and transmitter)). Reference: the present
+deck at a 1 ps largest step. "Span eye": model.pd_eye from the pulse's own 32 UI (precursors
+included), best phase, and at the model's CDR instant for this code (543.0 ps).
+
+| deck | time points | Newton iterations | CPU s | max abs(dv) pulse / rise / fall against the reference (mV) | span eye best / at 543 ps (mV) |
+|---|---|---|---|---|---|
+| present: PULSE clocks, 2 ps | 6325 | 19843 | 78.7 | 3.80 / 3.54 / 3.95 | 248.99 / 232.55 |
+| B clocks, 2 ps | stopped at 6.175 ns (3116 points) | | 30.9 to the stop | | |
+| B clocks, 1.5 ps | 6877 | 20674 | 75.6 | 3.12 / 2.71 / 2.76 | 248.87 / 233.21 |
+| **B clocks, 1.8 ps (the candidate)** | 5737 | 17777 | 89.8 | 3.26 / 3.96 / 3.24 | 248.25 / 232.52 |
+| B clocks and B transmitter, 2 ps | 5133 | 16292 | 78.9 | 5.26 / 4.85 / 3.70 | 247.96 / 232.32 |
+| reference: PULSE clocks, 1 ps | 11527 | 31987 | 104.8 | 0 | 250.13 / 233.90 |
+
+extract's outputs (present / B 1.8 ps / reference): pulse peak 305.233 / 305.428 / 305.540 mV,
+zero_level -147.655 / -147.663 / -147.657 mV, ones_level 147.760 / 146.878 / 147.410 mV,
+settled 295.415 / 294.541 / 295.067 mV, ref_drift -0.233 / -0.221 / -0.233 mV/ns,
+pulse_tail_end -0.206 / -0.219 / -0.213 mV. The B transmitter removes the last breakpoints
+(-18 % iterations) but is 1.5 mV further off on the pulse and 1 mV on the span eye: not taken.
+
+**ss, boost code 1** (present and B 1.8 ps side by side, then the reference): present 6325 points,
+18956 iterations, 106.3 CPU s; B 1.8 ps 5737 points, 17179 iterations, 92.2 CPU s (-13 %);
+max abs(dv) 2.45 / 2.23 / 2.15 against 2.33 / 2.05 / 1.84 mV; span eye best 239.18 against
+239.22 mV (reference 239.79), at 552.8 ps 235.23 against 235.24 (reference 235.99); peak
+282.631 / 282.813 / 283.075 mV, ones_level 167.309 / 167.970 / 167.626 mV, settled
+332.685 / 333.346 / 333.004 mV, zero_level -165.376 / -165.376 / -165.378 mV, drift
+0.244 / 0.237 / 0.230 mV/ns, pulse_tail_end 0.006 / 0.009 / 0.001 mV.
+**The two largest moves of the bench** checked against 1 ps references (present: the two-core
+sign-off run of `d5c8c43`; B 1.8 ps: the bench runs below): ss code 3, max abs(dv)
+2.81 / 2.61 / 1.51 against 2.17 / 1.87 / 1.28 mV, span eye at 549.7 ps 119.98 against 120.12 mV
+(reference 121.05); ff code 0, max abs(dv) 3.93 / 5.38 / 6.78 against 3.69 / 6.32 / 6.16 mV,
+span eye at 547.8 ps 205.86 against 203.87 mV (reference 206.29), best 206.33 against 206.34
+(reference 206.52). So the B deck is about as far from the reference as the present one: closer
+in most of these, 0.9 mV further on ff code 0's rise and 2.0 mV on its eye at that instant.
+
+**Bench model whole** (`KASCADERX_JOBS=2 build/venv/bin/python -m kascaderx.benchcpu
+benches/model.py --corner C --dir build/model_C`, commit `321a130`, the three corners one after
+the other on the shared 8-core machine) against the two-core sign-off run of `d5c8c43` (its
+command.log; the code between differs only in pi_meas.py, whose deck text is the same to the
+byte). Model figures, before / after:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| eye_height_mv (row >= 60) | 268.045 / 268.124 | 234.859 / 235.310 | 226.214 / 226.858 |
+| eye_width_ui (row >= 0.40) | 0.884 / 0.872 | 0.852 / 0.868 | 0.912 / 0.920 |
+| timing_margin_ui (row >= 0.25) | 0.4861 / 0.4743 | 0.4606 / 0.4759 | 0.4493 / 0.4566 |
+| eye_net_noise_mv (row >= 0) | 88.057 / 88.136 | 80.590 / 81.041 | 37.155 / 37.799 |
+| cdr_lock_us (row <= 4, stretch) | 0.854 / 0.854 | 1.130 / 1.130 | 10.796 / 13.000 |
+| cdr_unlocked_runs | 0 / 0 | 0 / 0 | 0 / 1 |
+| boost_code | 1 / 1 | 1 / 1 | 2 / 2 |
+| tail_misfit_mv (the tail check, bound 1) | 0.446 / 0.458 | 0.235 / 0.240 | 0.704 / 0.715 |
+| tail misfit, largest code | 0.446 / 0.458 | 0.256 / 0.257 | 0.844 / 0.851 |
+| compression_pct | 4.70 / 4.72 | 3.68 / 4.04 | 4.37 / 4.51 |
+| pulse_alone_eye_mv | 269.79 / 269.98 | 234.56 / 234.68 | 216.18 / 216.50 |
+| kickback_ripple_mv | 22.29 / 22.63 | 16.97 / 17.22 | 19.21 / 18.60 |
+| the other codes' eyes at the CDR instant, largest move (mV) | +0.54 (code 2) | -3.02 (code 3) | +0.47 (code 3) |
+| the other codes' best eyes, largest move (mV) | -0.48 (code 3) | +0.70 (code 0) | -2.89 (code 0) |
+| cpu_pulse_s | 391.6 / 253.1 | 253.0 / 276.2 | 311.9 / 257.8 |
+| bench_cpu_s | 695.2 / 562.6 | 530.1 / 604.3 | 555.6 / 519.8 |
+
+The ff CDR row was not met before and is not now: at -300 ppm from code 16 the model's CDR no
+longer locks within its 15 us run, so cdr_lock_us is the run's lower bound, 13 us (a run on
+commit `f3e6a2a` gave 13.000 too, docs above: the ff CDR sits on an edge that sub-mV moves of the
+pulse cross). The CPU figures against the sign-off run compare two machines and loads (the other
+parts of the bench moved by -28 to +41 s); the firm figures are the time points (5737, at ff
+code 1 5742, against 6325 at every code and corner, -9 %; no run needed the retry), the iterations (-10 % at tt code 2 and ss code 1),
+and CPU side by side: ss code 1 92.2 against 106.3 s (-13 %), and bench model at tt with
+KASCADERX_JOBS=1, the old deck (a `git archive` copy of `6ebc2ba` in build/base) and the new one
+run at the same time: cpu_pulse_s 303.7 against 272.6 (-10 %), bench_cpu_s 529.4 against
+483.5. The model figures of that pair move as in the table (eye 268.045 / 268.124 mV, width
+0.884 / 0.872 UI, margin 0.4802 / 0.4683 UI); the old deck at KASCADERX_JOBS=1 gives the
+sign-off run's figures except those of the interpolator (pi_transient_ps 4.065 against 3.879,
+pi_inl_ps 2.9718 against 2.9715, and through them timing_margin_ui 0.4802 against 0.4861):
+pi_meas.light's figures depend on KASCADERX_JOBS, which this change does not touch.
+
+An earlier try (docs/notes/model-link.md, "The pulse runs": behavioural clocks on the 80-zero
+run) judged them against the PULSE deck with a 0.5 mV bound on each code's eye and did not take
+them. Judged that way this change moves the picked code's eye by +0.08 / +0.45 / +0.64 mV (tt /
+ss / ff) and the other codes' by up to 3.0 mV (ss code 3, at the CDR instant; its best eye
++0.68 mV); judged against the 1 ps reference, as here, it is about as close as the PULSE deck
+(at ss code 3 closer: span eye at 549.7 ps 120.12 against 119.98 mV, reference 121.05), so
+the move is the PULSE deck's own error at 2 ps traded for the B deck's.
+
+Not run: bench lane (it runs the same four pulse runs at its corner, so the same share comes off
+its set-up), and 1 ps references at the other corners and codes.
+
+**Not taken.** Since the block store (kascaderx/blockstore.py) each corner's pulse runs are made
+once a sign-off run, by whichever of bench lane and bench model gets there first, so the change
+would save about 30 CPU s a corner, some 1.5 CPU minutes a run. For that it needs a largest
+step picked to dodge the transmitter's PWL trap (2 ps stops, 1.8 ps runs through), it moves the
+other codes' eyes by up to 3 mV, and it sends the ff CDR's -300 ppm run past its length. The
+committed kascaderx/pulse.py keeps the PULSE clocks at 2 ps; the branch's test of the B-source
+clock deck is not in the project either.
