@@ -58,7 +58,8 @@ tenth, 681 time points a ns against 508 (tt, a scratch chain), and the phases' e
 0.17 to 0.21 ps, nearly common to the codes, which the step and INL do not read). A stop source
 (pi_meas.stop_source) gives the deck's script its stops (docs/notes/pi-stops-without-breakpoints.md).
 
-The chains (pi_meas.measure): runenv.jobs() decks side by side, each a contiguous run of codes,
+The chains (pi_meas.measure): pi_meas.CHAINS (2) decks, run runenv.jobs() side by side (the split
+does not follow KASCADERX_JOBS, so no figure does), each a contiguous run of codes,
 starting from the DC operating point at the code before its first, which holds 800 ps. Each code
 then holds until it is settled, as the deck's own .control script finds it (pi_meas.Until,
 until_control): the transient stops at each period boundary, reads each clock net's last rising

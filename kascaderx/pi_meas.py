@@ -5,9 +5,10 @@ spacing) with the settling of each code and the transient that a code change lea
 Phases are in ps: the rising vdd/2 crossing of a clock net after the rising vdd/2 crossing of the
 bench's 0-degree clock source, modulo 125 ps. The bench's clock sources have 15 ps linear edges
 (0 to 100 %), so the source's vdd/2 crossing is exactly T0_PS after each period start: in the
-decks of loads "next" and "lane" (bench `pi`) behavioural sources of time with that waveform
-(clock_source "ramp", BENCH_CLOCKS), which set no simulator breakpoints, with a stop source
-(stop_source) for the script's stops; in the light run's decks PULSE sources of the same waveform.
+decks of every load (bench `pi`'s and the light run's) behavioural sources of time with that
+waveform (clock_source "ramp", BENCH_CLOCKS), which set no simulator breakpoints, with a stop
+source (stop_source) for the script's stops. The codes go in CHAINS chains whatever the number
+of runs side by side, so that no figure depends on KASCADERX_JOBS.
 
 Decks (one chain of codes a deck): rx_clocks with both interpolator slices, their four clk_buf and
 the div2 chain, fed by the bench's four 8 GHz clocks through 100 Ohm each and biased from bias_gen
@@ -503,7 +504,7 @@ def stop_source(t_start_ps):
 
 
 CLOCKS = ("pulse", "ramp", "smooth")
-BENCH_CLOCKS = "ramp"       # the clocks of the decks of loads "next" and "lane"; "light" keeps PULSE
+BENCH_CLOCKS = "ramp"       # the clocks of every chain deck (loads "next", "lane" and "light")
 
 
 def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, op_only=False,
@@ -532,7 +533,7 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
     lines += [PI_OPTIONS, runenv.wsens_param(run), "Vdd vdd 0 {vdd}"]
     per = PERIOD_PS * 1e-12
     if clocks is None:
-        clocks = "pulse" if load == "light" else BENCH_CLOCKS
+        clocks = BENCH_CLOCKS
     if slicers is None:
         slicers = NEXT_SLICERS if load == "next" else "cell"
     if slicers not in ("cell", "pins") or (slicers == "pins" and load != "next"):
@@ -870,16 +871,23 @@ def unsettled(table, codes, nets):
     return [c for c in codes if not all(table[c][n]["settled"] for n in nets)]
 
 
+# The codes of a measurement go in CHAINS contiguous chains, whatever the number of runs side by
+# side (runenv.jobs(), KASCADERX_JOBS): a chain's first code starts from the operating point and
+# each later one from the code before it, so the split is part of the measurement, and no figure
+# may depend on how many cores ran it.
+CHAINS = 2
+
+
 def measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None):
-    """Each code of `codes` in chains side by side (runenv.jobs(); `chains_of` gives the chains
-    instead), each window ended where the code has settled (CHAIN_UNTIL), then every code that
+    """Each code of `codes` in CHAINS chains, run runenv.jobs() side by side (`chains_of` gives
+    the chains instead), each window ended where the code has settled (CHAIN_UNTIL), then every code that
     is not settled on `settle_nets` once more alone (RETRY_UNTIL); raises if one still is not.
     Returns (table as analyse() gives it, CPU seconds, codes retried, the chains' results)."""
     folder = pathlib.Path(folder)
     jobs = runenv.jobs()
     t_start = T_START_DRAWN_PS if draws else T_START_PS
     per = lambda _: PERIOD_PS   # noqa: E731  (the windows' times come from the deck's log)
-    groups = chains_of if chains_of is not None else split(list(codes), jobs)
+    groups = chains_of if chains_of is not None else split(list(codes), CHAINS)
     rows_list = [schedule(ch, t_start, per) for ch in groups]
     results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, TSTEP_PS, draws,
                               until=CHAIN_UNTIL)

@@ -255,11 +255,11 @@ def test_deck_carries_the_draws_before_the_transient(tmp_path):
         pi_meas.write_deck(run, tmp_path / "bad.sp", rows, "light", draws={"xck.nfoo": 0.01})
 
 
-def test_deck_runs_klu_with_ramp_clocks_and_light_keeps_pulse(tmp_path):
+def test_every_deck_runs_klu_with_ramp_clocks(tmp_path):
     from kascaderx import runenv
     run = runenv.standalone("tt", tmp_path)
     rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, pi_meas.dwell)
-    for load in ("lane", "next"):
+    for load in ("lane", "next", "light"):
         lines = pi_meas.write_deck(run, tmp_path / f"{load}.sp", rows, load)[0].read_text().splitlines()
         assert pi_meas.PI_OPTIONS in lines and "klu" in pi_meas.PI_OPTIONS.split()
         assert not any("PULSE(" in l for l in lines)
@@ -267,13 +267,35 @@ def test_deck_runs_klu_with_ramp_clocks_and_light_keeps_pulse(tmp_path):
             src = next(l for l in lines if l.startswith(f"B{name} {name}_s 0 V = "))
             assert src == pi_meas.clock_source(name, d * 1e-12, "ramp")
             assert f"R{name} {name}_s {name} 100" in lines
-    # the link model's light run keeps its PULSE sources
-    lines = pi_meas.write_deck(run, tmp_path / "l.sp", rows, "light")[0].read_text().splitlines()
+    # the PULSE form stays available to compare against (docs/notes/pi-bench-cost.md)
+    lines = pi_meas.write_deck(run, tmp_path / "l.sp", rows, "light",
+                               clocks="pulse")[0].read_text().splitlines()
     for name, d in (("ck0", 0.0), ("ck90", 31.25), ("ck180", 62.5), ("ck270", 93.75)):
         src = next(l for l in lines if l.startswith(f"V{name} {name}_s 0 PULSE(0 "))
         assert f"{d * 1e-12:.6e} 15p 15p" in src
     with pytest.raises(ValueError):
         pi_meas.clock_source("ck0", 0.0, "sine")
+
+
+def test_the_chains_do_not_follow_the_number_of_jobs(tmp_path, monkeypatch):
+    """The codes' split into chains is part of the measurement: the same decks whatever
+    KASCADERX_JOBS says."""
+    seen = {}
+
+    def fake_run_chains(run, folder, rows_list, load, workers, tstep_ps, draws, until):
+        seen.setdefault("groups", []).append([[r[0] for r in rows[1:]] for rows in rows_list])
+        raise RuntimeError("stop here")
+    monkeypatch.setattr(pi_meas, "run_chains", fake_run_chains)
+
+    class Run:
+        vdd = 0.7
+    for jobs in ("1", "2", "5"):
+        monkeypatch.setenv("KASCADERX_JOBS", jobs)
+        with pytest.raises(RuntimeError):
+            pi_meas.measure(Run(), tmp_path, list(range(16)), "light", pi_meas.NETS)
+    assert len(seen["groups"]) == 3 and seen["groups"][0] == seen["groups"][1] == seen["groups"][2]
+    assert len(seen["groups"][0]) == pi_meas.CHAINS == 2
+    assert seen["groups"][0] == [list(range(8)), list(range(8, 16))]
 
 
 def _run_ngspice(tmp_path, name, lines):
@@ -406,8 +428,9 @@ def test_stop_source_corners_lie_half_a_period_from_the_stops(tmp_path):
     assert pi_meas.stop_source(3000.0)[0].startswith("Vstop stop_s 0 PULSE(0 1 62.5p 125p ")
     run = runenv.standalone("tt", tmp_path)
     rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, lambda _: 375.0)
-    for load, want in (("next", True), ("lane", True), ("light", False)):
-        lines = pi_meas.write_deck(run, tmp_path / f"{load}.sp", rows, load,
+    for load, clocks, want in (("next", None, True), ("lane", None, True), ("light", None, True),
+                               ("light", "pulse", False)):
+        lines = pi_meas.write_deck(run, tmp_path / f"{load}.sp", rows, load, clocks=clocks,
                                    until=pi_meas.CHAIN_UNTIL)[0].read_text().splitlines()
         assert (pi_meas.stop_source(800.0)[0] in lines) == want
     # fixed windows (no stops) need none
