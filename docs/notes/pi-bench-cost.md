@@ -347,3 +347,25 @@ within 0.041 ps. Rows pi_step_ss (at most 3 ps) and pi_inl_ss (at most 6 ps) sta
 Not run after the change: tt as a whole (its decks changed only by KLU, which gave the same
 crossings to 0.0000 ps on the 1.2 ns deck; its windows did not change) and ff (KLU and its
 operating points there untried).
+
+## 2026-12-21, later: the light run on the ramp clocks, and its chains fixed at two
+
+The link model's light run (pi_meas.light: codes 0 to 15 on load "light", bench `model` matched
+and bench `lane` with die 1's draws) kept PULSE clocks when the chains moved to the ramps. It now
+uses the same ramps and stop source (one clock form in every interpolator deck, as in the lane's
+transistor run); measured at tt, matched, one job, in a scratch run: 71.2 CPU s against 57.4
+(-19 %), the phases moved by -0.10 to +0.20 ps, step 3.350 to 3.399 ps, INL 2.972 to 3.001 ps.
+
+The split of a measurement's codes into chains followed KASCADERX_JOBS: a chain's first code
+starts from the operating point, the others from the code before, so one job and two gave
+different figures (pi_transient_ps 4.065 against 3.879 ps at tt on the light run, and through it
+the model's timing margin 0.4802 against 0.4861 UI). pi_meas.CHAINS now fixes the split at two,
+the split every sign-off run has used (KASCADERX_JOBS defaults to 2), so the sign-off figures
+are those of before and no figure follows the number of cores; a test checks that one, two and
+five jobs write the same chains.
+
+Die 1's light run on the ramps (`pi_meas.light` with `deck_draws(mismatch.draws(1), "light")`,
+standalone runs of commit 5bd7baf's code, schematic, the three corners side by side with a
+matched tt run): no code retried at any corner; step 8.07 / 10.31 / 5.70 ps, INL 9.18 / 8.91 /
+8.84 ps, code-change transient 5.21 / 4.55 / 5.78 ps at tt / ss / ff, 123.5 / 129.1 / 123.0 CPU s
+(the chains' own); matched at tt: step 3.399 ps, INL 3.001 ps, 78.2 CPU s.
