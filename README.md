@@ -308,7 +308,11 @@ CI must fit a machine of two cores within its 120-minute limit: `.ci/run` is kep
 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), about 200 CPU minutes in
 all, with no row, corner, die, seed count, bit count or fault dropped (specification, section
 10). What each bench costs, and what was changed to make it fit, is in
-docs/notes/ci-two-cores.md; the measured wall and CPU time of the run the tables come from are in
+docs/notes/ci-two-cores.md. One of the changes is the run's block store
+(`kascaderx/blockstore.py`): bench `lane` and bench `model` need the same matched block runs at
+each corner, and under signoff whichever gets to a block first measures it and the other reads
+the result, keyed by every input it depends on (build/signoff/kascaderx/blocks, emptied with
+the run); the measured wall and CPU time of the run the tables come from are in
 the tables' first line. Where the budget is not met, `signoff/pending` says so (`ci.budget`).
 
 Nothing is signed off: only **SIGNOFF PASS** is. SIGNOFF OPEN means that all that failed is on
