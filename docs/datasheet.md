@@ -227,8 +227,9 @@ the worst code-change excursion and its settling time (`code_change_peak_ps`,
 `code_change_settle_ns`).
 
 The light run (`kascaderx/pi_meas.py` `light`, codes 0 to 15 on the four clock nets, the rest by
-the slices' quadrant symmetry, no slicer or demultiplexer on the clock nets) is what the link
-model takes; bench `model` prints its step and INL (`pi_step_ps`, `pi_inl_ps`, section 4). It
+the slices' quadrant symmetry, no slicer or demultiplexer on the clock nets; since commit 5bd7baf
+on the same breakpoint-free ramp clocks as the bench's chains, its codes in two chains whatever
+the number of cores) is what the link model takes; bench `model` prints its step and INL (`pi_step_ps`, `pi_inl_ps`, section 4). It
 leaves out the clock nets' loads, so its phases are not the full bench's. The restoring stage
 must settle a code change within the 4 ns between two of the CDR's updates
 (`code_change_settle_ns`); its excursion is carried in the model's timing budget.
@@ -313,7 +314,10 @@ ck500m edges a run.
 Bench `model`: at each corner it measures its blocks (pulse and step responses at every boost
 code, the channel alone over 512 UI, the slicer's light run, the front end's offset and trim over
 20 dies, the interpolator's light run; matched devices but for the 20-die runs) and runs the link
-model on them (model figures from schematic inputs). The sign-off run's figures are in
+model on them (model figures from schematic inputs). Under signoff the matched block runs it
+shares with bench `lane` at the same corner are made once, by whichever bench gets there first,
+and read from the run's block store by the other (`kascaderx/blockstore.py`; the bench prints a
+comment line naming the folder the decks are in). The sign-off run's figures are in
 docs/results.md: rows `model_eye_height`, `model_eye_height_ss` and `model_eye_width` (the worst
 case at the picked boost code and the CDR's sampling instant), `eye_net_noise`, `device_noise`,
 `timing_margin` (an estimate at 1e-12) and `cdr_lock` (an estimate, the longer of the two lock

@@ -61,3 +61,64 @@ slicer's light run); the interpolator chains' slicers as their clock-pin gates, 
 demultiplexers already are (about 30 % of the chains, 15 CPU minutes, with `load_shift_max_ps` to
 show what it moves); the flow's detailed router (815 of its 1210 CPU s, run twice); one lane-load
 check chain instead of two in bench pi (3 CPU minutes).
+
+## Second recorded attempt: met
+
+**What changed since the first attempt** (each measured on its own before the whole run):
+1. **The run's block store** (kascaderx/blockstore.py, commit 114b00d). Bench `lane` and bench
+   `model` both ran, at each corner, the same matched block runs for the link model: the
+   channel's pulse, the four boost codes' pulse runs, the front end's transfer, its 20-die offset
+   run and its noise, the slicer's light run (8 to 9 CPU minutes a corner). Now, under signoff,
+   the first bench to need one measures it under a lock on its key and the other reads the
+   result; the key is the SHA-256 of everything the result depends on (signoff's header and the
+   kit files it includes, the cells' netlist without its comment lines, the start-up file and
+   its OSDI model, the corner, the channel, every file of kascaderx/, cells/, levels/ and
+   benches/fixtures/, ngspice's version) with the block's name and arguments. It lives in the
+   run's own folder (build/signoff/kascaderx/blocks; a planted fault's run has its own, so a
+   patched cell is measured afresh), which signoff empties at the start of each run. Measured:
+   bench model at tt twice on one store, standalone (`KASCADERX_BLOCK_STORE`), every printed
+   figure identical, 605.1 against 36.0 CPU s. In the sign-off run bench `model` took 1.6 to 1.9
+   CPU minutes a corner against 8.8 to 11.6.
+2. **Bench pi** (commits d539a55, cd9486f): the chains' slicers as their clock-pin devices
+   (generated from cells/slicer.sp: 666 transistors a chain deck against 922) and the bench
+   clocks as breakpoint-free linear ramps with a stop source (docs/notes/pi-bench-cost.md,
+   pi-stops-without-breakpoints.md). 11.4 / 11.6 / 11.4 CPU minutes a corner against 18.5 /
+   22.0 / 17.8; against the lane's whole load the phases move by about 0.001 ps; against a
+   0.5 ps reference the ramps' error varies 0.04 ps from code to code, the PULSE decks' 0.19 ps.
+3. **The light run** (commit 5bd7baf) on the same ramps (-19 % at tt), and its chains fixed at two
+   whatever KASCADERX_JOBS (the split had moved its figures between one and two jobs).
+4. **The faults listed longest first** (commit 0e62582), so that the flow's rerun starts first
+   on two cores instead of fourth.
+
+Measured, not taken: the pulse runs' clocks as B sources (10 % fewer time points, but only at a
+1.8 ps largest step, which dodges a PWL trap, and with the other codes' eyes moved by up to 3 mV;
+about 1.5 CPU minutes a run once the block store makes them once a corner;
+docs/notes/model-pulse-cost.md); the load check in one chain (127 against 113 CPU s).
+
+**The run.** `taskset -c 0,1 bash .ci/run` on a clean clone of `48be115`, an empty HOME,
+`../shared` beside it, nothing else running on the machine, 2026-12-21:
+**106.9 minutes** of wall time (set-up 38 s, `make test` 624 passed in 78 s, the spec check OPEN
+in 4967 s with 31 of 32 items passed, the one open item `slicer_trim_range`, out of reach with
+its three records; the faults 5 of 5 caught in 1331 s) and **206.2 CPU minutes**; SIGNOFF OPEN.
+By bench, from each bench's own `bench_cpu_s` (docs/results.md): lanes 78.1 (26.7 / 26.4 / 25.0),
+pi 34.4, flow 21.2, slicer 15.6, ctle 5.4, model 5.4, the rest 0.9; the faults 42.7 (the flow's
+19.8, the model's 10.6, the front-end trim's 10.6). Every row met in the first attempt's run is
+met; the figures that moved, with their causes: die 1's trained interpolator code (50 / 13 / 58)
+and so its eye at ss (220.1 mV against 225.8), both from the light run's new clocks; the
+interpolator rows from bench pi's new clocks and load (`pi_step_ss` 2.67 against 2.73 ps).
+
+The lane's transistor run went at 2.12 / 2.07 / 1.77 CPU s a UI on these two cores, against
+1.66 / 1.62 / 2.22 in the first attempt's run on the same deck: the machine's own speed moves
+the lanes' cost by 15 to 25 % from one run to the next, so the 3 minutes of margin here are not
+a guarantee. The largest items left: the three lanes (78 CPU minutes: the transistor run 13 to
+14 a corner, die 1's blocks and training, and the matched blocks the lane measures for both
+benches), the flow and its planted fault (21 + 20), the front-end trim fault (11: each die's
+calibration walks to the rail), the model's fault (11: a patched cell, every block afresh).
+
+**Eight cores, unpinned.** The same `.ci/run` on a clean clone of `9e6140c` (the commit before
+the faults' reordering and the README's line; the same benches), eight cores, an empty HOME:
+44.0 minutes of wall time (spec check 1772 s, faults 744 s), SIGNOFF OPEN, five faults caught,
+against the specification's aim of 30 minutes (`ci.aim_eight_cores` in signoff/pending). On
+eight cores the spec check waits on its longest bench, the lane at one corner (25 to 29 minutes
+of wall time, its parts in sequence), and signoff starts the faults after it; the flow's rerun
+(12 minutes) is the longest of those.
