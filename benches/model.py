@@ -48,7 +48,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kascaderx import model, runenv  # noqa: E402
+from kascaderx import blockstore, model, runenv  # noqa: E402
 from kascaderx.measure import MeasureError  # noqa: E402
 from kascaderx.model import BenchError, measure_and_model  # noqa: E402,F401
 
@@ -78,9 +78,8 @@ def print_figures(out):
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}")
     for k, v in out["cpu_s"].items():
         print(f"cpu_{k}_s = {v:.1f}")
-    for k, origin in sorted(out.get("reused_blocks", {}).items()):
-        print(f"# {k}: read from the run's block store (kascaderx/blockstore.py), measured at "
-              f"{origin['corner']} in {origin['folder']}; cpu_{k}_s is this bench's share")
+    for line in blockstore.origin_lines(out.get("reused_blocks", {})):
+        print(line)
 
 
 def main(argv=None):

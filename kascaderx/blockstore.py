@@ -206,3 +206,11 @@ class Store:
                 pickle.dump(rec, f, protocol=pickle.HIGHEST_PROTOCOL)
             os.replace(tmp, entry)
             return value, None
+
+
+def origin_lines(reused):
+    """The comment lines a bench prints for the blocks it read from the store ({block: origin},
+    as measure_and_model's "reused_blocks" holds them), sorted by block."""
+    return [f"# {name}: read from the run's block store (kascaderx/blockstore.py), measured at "
+            f"{o['corner']} in {o['folder']}; this bench's cpu for it is its own share, about 0"
+            for name, o in sorted(reused.items())]

@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-from kascaderx import channel_check, measure, mismatch, prbs, runenv
+from kascaderx import blockstore, channel_check, measure, mismatch, prbs, runenv
 from kascaderx.measure import UI, MeasureError
 
 ROOT = runenv.ROOT
@@ -298,9 +298,8 @@ def trained_codes(run, folder, die=DIE):
     training)."""
     from kascaderx import behav_lane, model, train
     res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die)
-    for name, origin in sorted(res.get("reused_blocks", {}).items()):
-        print(f"# {name}: read from the run's block store (kascaderx/blockstore.py), measured at "
-              f"{origin['corner']} in {origin['folder']}")
+    for line in blockstore.origin_lines(res.get("reused_blocks", {})):
+        print(line)
     lane = behav_lane.BehavLane(**res["lane_params"])
     tr = train.train(lane, pathlib.Path(folder) / "train", boost_code=res["boost_code"])
     if tr["status"] != "done":

@@ -1358,7 +1358,6 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         cpu[name] = _cpu() - c0
         if origin is not None:
             reused[name] = origin
-            say(f"{name}: read from the block store, measured in {origin['folder']}")
         return value
 
     # The channel's own run first: its delay places the pulse runs' reference window.

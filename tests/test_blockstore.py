@@ -4,26 +4,12 @@ foreign entry fails; off outside signoff."""
 
 import pathlib
 import pickle
-from dataclasses import dataclass, field
-
 import numpy as np
 import pytest
 
 from kascaderx import blockstore
+from kascaderx.runenv import Run
 from kascaderx.blockstore import Store, StoreError, block_key, run_fingerprint, store_folder
-
-
-@dataclass
-class FakeRun:
-    corner: str
-    vdd: float
-    temp: float
-    header: pathlib.Path
-    netlist: pathlib.Path
-    folder: pathlib.Path
-    channel: pathlib.Path
-    env: dict = field(default_factory=dict)
-    wsens: float = 1.0
 
 
 def make_run(tmp_path, corner="tt", header_extra="", netlist_extra="", title="bench lane",
@@ -42,7 +28,7 @@ def make_run(tmp_path, corner="tt", header_extra="", netlist_extra="", title="be
                        f"M1 y a vss vss nmos_lvt l=20n nfin=2{netlist_extra}\n.ends inv\n")
     channel = tmp_path / "channel.sp"
     channel.write_text(channel_text)
-    return FakeRun(corner, 0.7, 25.0, header, netlist, tmp_path, channel)
+    return Run(corner, 0.7, 25.0, header, netlist, tmp_path, {}, 1.0, channel)
 
 
 @pytest.fixture(autouse=True)
@@ -184,3 +170,11 @@ def test_off_outside_signoff_measures_every_time(tmp_path, monkeypatch):
     for _ in range(2):
         s.fetch("pulse", {}, lambda: calls.append(1))
     assert len(calls) == 2
+
+
+def test_origin_lines_name_each_block_and_its_folder():
+    lines = blockstore.origin_lines({"pulse": {"corner": "ss", "folder": "/r/lane/ss/model/pulse"},
+                                     "channel": {"corner": "ss", "folder": "/r/lane/ss/model/channel"}})
+    assert len(lines) == 2 and lines[0].startswith("# channel: ") and lines[1].startswith("# pulse: ")
+    assert "measured at ss in /r/lane/ss/model/pulse" in lines[1]
+    assert blockstore.origin_lines({}) == []

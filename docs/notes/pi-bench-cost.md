@@ -61,7 +61,7 @@ crossings), compared code by code and net by net (`build/exp/diff.py`).
 `/usr/bin/time -v build/venv/bin/python -m kascaderx.benchcpu benches/pi.py --corner C --dir
 build/pi_C` (commit cd9486f's measurement code, `KASCADERX_JOBS=2`, three corners one after the
 other, a third ngspice of scratch runs beside them), against the two-core sign-off run of d5c8c43
-(/work/ci/main's command.log of each corner):
+(that run's `build/signoff/kascaderx/spec/pi/<corner>/command.log` in its clean clone):
 
 | figure | tt now | tt before | ss now | ss before | ff now | ff before |
 |---|---|---|---|---|---|---|
