@@ -27,8 +27,14 @@ def test_parse_known_lines():
     assert isinstance(got["bit_errors"], int) and isinstance(got["eye_height_mv"], float)
 
 
+def test_parse_passes_over_comment_lines():
+    text = "# channel file: benches/fixtures/channel.sp\nwsens = 1\n#\n# pulse: read from the store\ndie = 1\n"
+    assert ws.parse_figures(text) == {"wsens": 1, "die": 1}
+
+
 @pytest.mark.parametrize("text", ["bit_errors = 0\nsomething else\n", "eye = nan\n", "eye = inf\n",
-                                  "a b = 1\n"])
+                                  "a b = 1\n", "channel file: x.sp\nwsens = 1\n",
+                                  "wsens = 1 # one\n", "wsens = 1\n! channel file: x.sp\n"])
 def test_parse_garbled_fails(text):
     with pytest.raises(ws.SweepError):
         ws.parse_figures(text)
