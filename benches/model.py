@@ -17,7 +17,11 @@ noise_frontend_mv_rms and noise_slicer_mv_rms, the front end's at each code
 (noise_frontend_codeC_mv_rms), the band it is integrated over (noise_band_lo_hz, _hi_hz), and
 eye_net_noise_mv, eye_net_mv less 2 x 7.03 x noise_mv_rms (an estimated 1e-12);
 noise_frontend_window_mv_rms, the front end's with the slicer's integration window counted (a
-check of the band's top, not in the total).
+check of the band's top, not in the total). The matched design's timing margin with the noise
+(no row; bench lane's timing_margin_noise_ui is die 1's): bathtub_opening_noise_1e12_ui, the
+bathtub's opening at an estimated 1e-12 with 2 x 7.03 x noise_mv_rms off the worst-case eye and
+7.03 x 0.3 ps of random jitter off each side, and timing_margin_noise_ui, that opening less the
+same deductions as timing_margin_ui (model.timing_margin_noise_ui; no new run).
 
 Under signoff the matched blocks go through the run's block store (kascaderx/blockstore.py):
 bench lane needs the same ones at its corner, and whichever bench reaches a block first measures
@@ -65,7 +69,8 @@ PRINT = ["eye_height_mv", "eye_width_ui", "timing_margin_ui", "cdr_lock_us", "bo
          "tail_step_memory_mv", "tail_step_memory_tau_ps", "tail_fe_dc_gain", "tail_input_vs_termination_pct",
          "swing_settling_mv", "coupling_mv_per_ui", "ref_drift_model_mv_per_ns",
          "noise_mv_rms", "noise_frontend_mv_rms", "noise_slicer_mv_rms", "eye_net_noise_mv",
-         "noise_band_lo_hz", "noise_band_hi_hz", "noise_band_settled", "noise_frontend_window_mv_rms"]
+         "noise_band_lo_hz", "noise_band_hi_hz", "noise_band_settled", "noise_frontend_window_mv_rms",
+         "bathtub_opening_noise_1e12_ui", "timing_margin_noise_ui"]
 
 
 def print_figures(out):

@@ -7,6 +7,12 @@ at the eight 2 Gb/s data streams are compared with those sent, and the eye, late
 are measured as the datasheet defines them (docs/datasheet.md, "How each figure is measured"),
 and the model's peak-distortion eye is compared with the transistor eye.
 
+From the die's link model result, with no run of its own, it also prints the die's data
+interpolator as drawn (die_interpolator: pi_step_ps, pi_inl_ps, pi_back_step_ps,
+pi_back_step_code) and its margins with device noise (die_margin_figures:
+timing_margin_noise_ui, eye_net_noise_mv, and the model_* terms beside them); --plot-bathtub
+draws that die's bathtub with and without the noise (model.plot_bathtub_noise).
+
 Run as bench `lane` under signoff (benches/lane.py), or by `make lane CORNER=...`; outside
 signoff `--channel FILE` runs it on another channel file (a `.subckt channel in_p in_n out_p
 out_n`) in place of the bench fixture benches/fixtures/channel.sp.
@@ -311,6 +317,65 @@ def trained_codes(run, folder, die=DIE):
     return codes, res, tr
 
 
+def die_interpolator(ckd_phase_ps):
+    """The sign-off die's data interpolator as drawn (specification, section 9: lane.pi_step_ps,
+    lane.pi_inl_ps), from the data slice's 64 phases of the die's light run as the model holds
+    them (measure_and_model(die=...)["ckd_phase_ps"]): the step and INL as pi.step_ps and
+    pi.inl_ps define them (pi_meas.step_inl: unwrapped, the wrap from 63 to 0 included, the
+    largest step by magnitude), and the largest step against the direction of the others (the
+    direction of the whole span, one period forward): pi_back_step_ps its magnitude (0 when
+    every step goes forward) and pi_back_step_code the code k whose step to k + 1 (63 to 0 for
+    the wrap) it is, -1 when there is none. A table that is missing, short, not finite or does
+    not span one period raises MeasureError."""
+    from kascaderx import pi_meas
+    if ckd_phase_ps is None:
+        raise MeasureError("the die's data interpolator table is missing")
+    step, inl, steps = pi_meas.step_inl(ckd_phase_ps)
+    steps = np.asarray(steps, float)
+    forward = 1.0 if steps.sum() > 0 else -1.0
+    back = np.where(forward * steps < 0, np.abs(steps), 0.0)
+    k = int(np.argmax(back))
+    has_back = back[k] > 0
+    return {"pi_step_ps": float(step), "pi_inl_ps": float(inl),
+            "pi_back_step_ps": float(back[k]) if has_back else 0.0,
+            "pi_back_step_code": k if has_back else -1}
+
+
+def die_margin_figures(res):
+    """What bench lane prints of its die's link model result (measure_and_model(die=...), no new
+    run), in print order: the die's data interpolator as drawn (die_interpolator), the timing
+    margin with device noise (model.timing_margin_noise_ui: the bathtub with noise_mv_rms in its
+    voltage axis at Q = 7.03 and 0.3 ps rms random jitter, less twice the CDR's peak dither and
+    the interpolator's code-change transient, twice the die's INL and one step as drawn) and the
+    voltage budget's net eye with noise (eye_net_noise_mv); then, printed beside them, the
+    bathtub's openings with and without noise, the margin without noise, and the terms. A
+    missing or non-finite term raises."""
+    from kascaderx import model
+    need = ("ckd_phase_ps", "_detail", "noise_mv_rms", "eye_net_noise_mv", "cdr_dither_peak_ps",
+            "pi_transient_ps", "rj_ps", "timing_margin_ui", "bathtub_opening_1e12_ui")
+    missing = [k for k in need if res.get(k) is None]
+    if missing:
+        raise MeasureError(f"the die's model result lacks {', '.join(missing)}")
+    pi = die_interpolator(res["ckd_phase_ps"])
+    det = res["_detail"]
+    margin = model.timing_margin_noise_ui(det.get("taus"), det.get("eye"), res["noise_mv_rms"],
+                                          res["cdr_dither_peak_ps"], res["pi_transient_ps"],
+                                          pi["pi_inl_ps"], pi["pi_step_ps"], res["rj_ps"])
+    opening = model.noise_opening_ps(det["taus"], det["eye"], res["noise_mv_rms"], res["rj_ps"])
+    out = {**pi, "timing_margin_noise_ui": margin}
+    out["eye_net_noise_mv"] = float(res["eye_net_noise_mv"])
+    out["model_bathtub_opening_noise_1e12_ui"] = opening / model.UI_PS
+    out["model_bathtub_opening_1e12_ui"] = float(res["bathtub_opening_1e12_ui"])
+    out["model_timing_margin_ui"] = float(res["timing_margin_ui"])
+    out["model_noise_mv_rms"] = float(res["noise_mv_rms"])
+    out["model_cdr_dither_peak_ps"] = float(res["cdr_dither_peak_ps"])
+    out["model_pi_transient_ps"] = float(res["pi_transient_ps"])
+    for k, v in out.items():
+        if not math.isfinite(v):
+            raise MeasureError(f"the die's {k} is not finite ({v})")
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", help="corner for a run outside signoff")
@@ -325,6 +390,8 @@ def main(argv=None):
                     "fitted first (kascaderx.touchstone); default the bench fixture "
                     "benches/fixtures/channel.sp")
     ap.add_argument("--plot", help="write the eye plot here")
+    ap.add_argument("--plot-bathtub", help="write the die's bathtub with and without device noise "
+                    "here (a PNG, from the die's model result; not with --codes)")
     ap.add_argument("--codes", help="a design run on these codes instead of trained ones "
                     "(boost=B,tde=T,tdo=T,tee=T,teo=T,pi=P); the bench never uses it")
     ap.add_argument("--remeasure", action="store_true",
@@ -333,6 +400,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if args.remeasure and not (args.codes and args.dir):
         ap.error("--remeasure needs the earlier run's --codes and --dir")
+    if args.plot_bathtub and args.codes:
+        ap.error("--plot-bathtub needs the trained lane's model result, not --codes")
     if args.die < 1:
         ap.error("--die must be a whole number of 1 or more")
     folder = pathlib.Path(args.dir or ROOT / "build" / "lane" / f"{args.corner}")
@@ -359,6 +428,14 @@ def main(argv=None):
         fe_table = res["die_frontend_table_mv"]
         print(f"frontend_raw_mv = {fe_table[32]:.6g}")
         model_eye = float(res["eye_height_mv"])
+        # the die's interpolator as drawn and its margins with device noise, from the same model
+        # result (specification, section 9; no new run)
+        margins = die_margin_figures(res)
+        for k, val in margins.items():
+            print(f"{k} = {val}" if isinstance(val, int) else f"{k} = {val:.6g}")
+        if args.plot_bathtub:
+            from kascaderx import model
+            model.plot_bathtub_noise(res, args.plot_bathtub, who=f"die {args.die}")
         print(f"model_eye_height_mv = {model_eye:.6g}")
         print(f"model_sample_phase_ps = {float(res['sample_phase_ps']):.6g}")
         print(f"model_eye_width_ui = {float(res['eye_width_ui']):.6g}")

@@ -16,7 +16,9 @@ figures that the bench `model` measures at the same corner (benches/model.py):
 and it assumes 0.3 ps rms random jitter on every sampling instant.
 
 Device noise (kascaderx/noise_meas.py, measured by measure_and_model at the same corner) enters
-new figures only, never the eye, the budgets or the timing margin above: the front end's output
+new figures only, never the eye, the budgets or the timing margin above (eye_net_noise_mv, the
+bathtub's opening with noise bathtub_opening_noise_1e12_ui and the timing margin with noise
+timing_margin_noise_ui, whose bathtub has the noise in its voltage axis): the front end's output
 noise at the slicer input (ngspice `.noise` at each boost code, the lane's load, driven from the
 channel's 50 Ohm a side through the AC coupling) and the slicer's input-referred noise (an
 estimate from its integration: the pair's noise over the integration window and the integrating
@@ -827,6 +829,59 @@ def timing_margin_ui(opening_ps, dither_peak_ps, inl_ps, step_ps, ui=UI_PS):
     return (opening_ps - 2 * abs(dither_peak_ps) - 2 * abs(inl_ps) - abs(step_ps)) / ui
 
 
+def _finite(name, value, what):
+    if value is None:
+        raise ModelError(f"{what}: {name} is missing")
+    try:
+        v = float(value)
+    except (TypeError, ValueError) as exc:
+        raise ModelError(f"{what}: {name} is not a number ({value!r})") from exc
+    if not math.isfinite(v):
+        raise ModelError(f"{what}: {name} is not finite ({v})")
+    return v
+
+
+def noise_opening_ps(taus, eye_mv, noise_mv_rms, rj_ps=RJ_PS, q=Q_1E12):
+    """The bathtub's opening at an estimated 1e-12 with device noise in its voltage axis (ps):
+    at every instant each of the two worst-case levels moves towards the threshold by q sigma
+    (a Gaussian noise of sigma = noise_mv_rms at the decision, q = 7.03 for 1e-12), so the eye
+    that is open at 1e-12 is the worst-case eye less 2 q sigma; its open span then loses q x rj
+    on each side as in bathtub_opening. The two tails are taken apart (a noise error and a
+    jitter error each at 1e-12, not their joint tail), which overstates the error rate a little:
+    an estimate on the safe side (model)."""
+    what = "bathtub with noise"
+    sig = _finite("noise_mv_rms", noise_mv_rms, what)
+    if sig < 0:
+        raise ModelError(f"{what}: noise_mv_rms is negative ({sig})")
+    if taus is None or eye_mv is None:
+        raise ModelError(f"{what}: the eye against instant is missing")
+    t = np.asarray(taus, float)
+    e = np.asarray(eye_mv, float)
+    if t.ndim != 1 or t.size < 2 or e.shape != t.shape:
+        raise ModelError(f"{what}: need an eye at two or more instants, got {t.shape} and {e.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))):
+        raise ModelError(f"{what}: the eye or its instants are not finite")
+    return bathtub_opening(t, e - 2 * q * sig, _finite("rj_ps", rj_ps, what), q)[0]
+
+
+def timing_margin_noise_ui(taus, eye_mv, noise_mv_rms, dither_peak_ps, transient_ps, inl_ps,
+                           step_ps, rj_ps=RJ_PS, q=Q_1E12, ui=UI_PS):
+    """Timing margin with device noise (UI, an estimate at 1e-12; specification, section 9,
+    lane.timing_margin_noise_ui): the bathtub opening with the noise in its voltage axis
+    (noise_opening_ps: the worst-case eye less 2 x 7.03 sigma, then 7.03 x 0.3 ps rms of random
+    jitter off each side) less the same deductions as timing_margin_ui: twice the CDR's peak
+    dither with the interpolator's code-change transient added to it, twice the INL and one
+    step (the die's interpolator as drawn, where the result is a die's). Every term must be
+    given and finite (model)."""
+    what = "timing margin with noise"
+    d = _finite("dither_peak_ps", dither_peak_ps, what)
+    tr = _finite("transient_ps", transient_ps, what)
+    inl = _finite("inl_ps", inl_ps, what)
+    step = _finite("step_ps", step_ps, what)
+    opening = noise_opening_ps(taus, eye_mv, noise_mv_rms, rj_ps, q)
+    return timing_margin_ui(opening, abs(d) + abs(tr), inl, step, ui)
+
+
 # =========================================================================== phase chain
 
 def sampling_instant_ps(ckd_phase_ps, aperture_ps, t_ck0_ps=T_CK0_PS):
@@ -1409,6 +1464,14 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     say(f"noise at boost code {code}: {out['noise_mv_rms']:.2f} mV rms (front end "
         f"{out['noise_frontend_mv_rms']:.2f}, slicer {out['noise_slicer_mv_rms']:.2f}); net eye "
         f"with noise {out['eye_net_noise_mv']:.1f} mV: {cpu['noise']:.0f} CPU s")
+    # the timing margin with the noise in the bathtub's voltage axis (no new run: the picked
+    # code's eye against instant, the CDR's dither and the interpolator table already here)
+    det = out["_detail"]
+    out["bathtub_opening_noise_1e12_ui"] = noise_opening_ps(
+        det["taus"], det["eye"], out["noise_mv_rms"], out["rj_ps"]) / UI_PS
+    out["timing_margin_noise_ui"] = timing_margin_noise_ui(
+        det["taus"], det["eye"], out["noise_mv_rms"], out["cdr_dither_peak_ps"],
+        out["pi_transient_ps"], out["pi_inl_ps"], out["pi_step_ps"], out["rj_ps"])
     out.update({
         "corner": run.corner,
         "pulse_t_s": resp[code]["t"],
@@ -1540,6 +1603,44 @@ def plots(out, folder):
     b2.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(folder / f"training_{corner}.png")
+    plt.close(fig)
+
+
+def plot_bathtub_noise(out, path, who=None):
+    """One small PNG: the bathtub of a model result (measure_and_model's, with its "_detail")
+    without and with device noise in its voltage axis, the 1e-12 line, and both openings and
+    timing margins in the title (model). `who` names the result (for example "die 1")."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    det = out["_detail"]
+    taus = np.array(det["taus"], float)
+    eye = np.array(det["eye"], float)
+    sig = float(out["noise_mv_rms"])
+    x = (taus - out["eye_centre_tau_ps"]) / UI_PS
+    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    ax.plot(x, bathtub(taus, eye, out["rj_ps"]), label="without device noise")
+    ax.plot(x, bathtub(taus, eye - 2 * Q_1E12 * sig, out["rj_ps"]), ":",
+            label=f"with device noise ({sig:.1f} mV rms, 2 x {Q_1E12} sigma off the eye)")
+    ax.axhline(-12, color="grey", lw=0.6)
+    ax.axvline((out["cdr_tau_ps"] - out["eye_centre_tau_ps"]) / UI_PS, color="C3", lw=0.8,
+               label="CDR's sampling instant")
+    ax.set_ylim(-16, 0.5)
+    ax.set_xlabel("sampling instant from the eye's centre (UI)")
+    ax.set_ylabel("log10 error rate (estimate)")
+    ax.legend(fontsize=7, loc="lower left")
+    ax.grid(alpha=0.3)
+    name = f", {who}" if who else ""
+    ax.set_title(
+        f"Bathtub, {out['corner']}{name}, boost code {out['boost_code']} (model; peak distortion + "
+        f"{out['rj_ps']} ps rms RJ)\nopening at 1e-12 {out['bathtub_opening_1e12_ui']:.2f} UI, "
+        f"{out['bathtub_opening_noise_1e12_ui']:.2f} UI with noise; margin "
+        f"{out['timing_margin_ui']:.2f} UI, {out['timing_margin_noise_ui']:.2f} UI with noise",
+        fontsize=7.5)
+    fig.tight_layout()
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
     plt.close(fig)
 
 

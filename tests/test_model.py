@@ -103,6 +103,67 @@ def test_bathtub_opening_known():
     assert (a, b) == (10.0, 49.75)
 
 
+def triangle_eye():
+    """An eye of 100 mV at 30 ps falling 5 mV a ps either way: open from 10 to 50 ps."""
+    taus = np.arange(0, 62.5, 0.25)
+    return taus, 100.0 - 5.0 * np.abs(taus - 30.0)
+
+
+def test_noise_opening_known():
+    taus, eye = triangle_eye()
+    # without noise: open 10.25 .. 49.75 (the eye is 0 at 10 and 50), 39.75 ps less 2 x 7.03 x 0.3
+    assert model.noise_opening_ps(taus, eye, 0.0) == pytest.approx(39.75 - 4.218)
+    assert model.noise_opening_ps(taus, eye, 0.0) == pytest.approx(model.bathtub_opening(taus, eye)[0])
+    # 2 mV rms: the eye less 28.12 mV is open where |t - 30| < 14.376: 15.75 .. 44.25, 28.75 ps
+    assert model.noise_opening_ps(taus, eye, 2.0) == pytest.approx(28.75 - 4.218)
+    # twice the noise: |t - 30| < 8.752, 21.25 .. 38.75, 17.75 ps
+    assert model.noise_opening_ps(taus, eye, 4.0) == pytest.approx(17.75 - 4.218)
+    # the jitter's share: 0.6 ps rms takes 2 x 7.03 x 0.6 off the same eye
+    assert model.noise_opening_ps(taus, eye, 2.0, rj_ps=0.6) == pytest.approx(28.75 - 8.436)
+    # noise that shuts the eye leaves no opening
+    assert model.noise_opening_ps(taus, eye, 8.0) == 0.0
+
+
+def test_timing_margin_noise_known():
+    taus, eye = triangle_eye()
+    # opening 24.532 ps less 2 x (1 + 0.5) dither and transient, 2 x 2 INL and a 3 ps step
+    got = model.timing_margin_noise_ui(taus, eye, 2.0, 1.0, 0.5, 2.0, 3.0)
+    assert got == pytest.approx((24.532 - 3.0 - 4.0 - 3.0) / 62.5)
+    # each term moves it by its own weight, whatever its sign
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, -1.0, 0.5, 2.0, -3.0) == pytest.approx(got)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 2.0, 0.5, 2.0, 3.0) == pytest.approx(got - 2 / 62.5)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 1.0, 1.5, 2.0, 3.0) == pytest.approx(got - 2 / 62.5)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 1.0, 0.5, 3.0, 3.0) == pytest.approx(got - 2 / 62.5)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 1.0, 0.5, 2.0, 4.0) == pytest.approx(got - 1 / 62.5)
+    # the noise narrows it: 4 mV rms takes 11 ps more than 2 mV
+    assert model.timing_margin_noise_ui(taus, eye, 4.0, 1.0, 0.5, 2.0, 3.0) == pytest.approx(got - 11.0 / 62.5)
+    # with no noise it is timing_margin_ui on the noiseless opening
+    op = model.bathtub_opening(taus, eye)[0]
+    assert model.timing_margin_noise_ui(taus, eye, 0.0, 1.0, 0.5, 2.0, 3.0) == pytest.approx(
+        model.timing_margin_ui(op, 1.5, 2.0, 3.0))
+
+
+@pytest.mark.parametrize("change", [
+    {"noise_mv_rms": None}, {"noise_mv_rms": math.nan}, {"noise_mv_rms": -1.0},
+    {"noise_mv_rms": "x"}, {"dither_peak_ps": None}, {"transient_ps": math.inf},
+    {"inl_ps": math.nan}, {"step_ps": None}, {"taus": None}, {"eye_mv": None},
+    {"eye_mv": "short"}, {"eye_mv": "nan"}, {"taus": "one"}])
+def test_timing_margin_noise_refuses_a_missing_or_garbled_term(change):
+    taus, eye = triangle_eye()
+    args = {"taus": taus, "eye_mv": eye, "noise_mv_rms": 2.0, "dither_peak_ps": 1.0,
+            "transient_ps": 0.5, "inl_ps": 2.0, "step_ps": 3.0}
+    for k, v in change.items():
+        if v == "short":
+            v = eye[:-1]
+        elif v == "nan":
+            v = np.where(taus == 30.0, math.nan, eye)
+        elif v == "one":
+            v = taus[:1]
+        args[k] = v
+    with pytest.raises(model.ModelError):
+        model.timing_margin_noise_ui(**args)
+
+
 # ---------------------------------------------------------------- CDR
 
 def test_cdr_defaults_standin_and_failures(tmp_path):
@@ -334,6 +395,14 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
     assert out["noise_mv_rms"] == pytest.approx(5.0)
     assert out["eye_net_noise_mv"] == pytest.approx(out["eye_net_mv"] - 70.3)
     assert out["noise_frontend_code3_mv_rms"] == pytest.approx(9.0)
+    # the margin with noise: the picked code's eye less 2 x 7.03 x 5 mV in the bathtub
+    det = out["_detail"]
+    assert out["bathtub_opening_noise_1e12_ui"] == pytest.approx(
+        model.bathtub_opening(det["taus"], np.array(det["eye"]) - 70.3)[0] / UI)
+    assert out["bathtub_opening_noise_1e12_ui"] < out["bathtub_opening_1e12_ui"]
+    assert out["timing_margin_noise_ui"] == pytest.approx(out["bathtub_opening_noise_1e12_ui"] - (
+        2 * (out["cdr_dither_peak_ps"] + out["pi_transient_ps"]) + 2 * out["pi_inl_ps"]
+        + out["pi_step_ps"]) / UI)
     import json
     json.dumps({k: v for k, v in out.items()})      # plain, serialisable
 

@@ -1,0 +1,107 @@
+"""What bench lane prints of its die's link model result (kascaderx/lane.py die_interpolator and
+die_margin_figures): known interpolator tables (a forward line, a step backwards, two in both
+orders, one at the wrap), the margin with noise by hand, and missing or garbled inputs."""
+
+import math
+
+import numpy as np
+import pytest
+
+from kascaderx import lane, model
+from kascaderx.errors import KascaderxError
+from kascaderx.measure import MeasureError
+
+LSB = 125.0 / 64
+UI = 62.5
+
+
+def table(dips=None, start=14.0):
+    """ckd phases modulo 125 ps: the ideal line from `start` with {code: ps} added."""
+    u = start + LSB * np.arange(64)
+    for k, d in (dips or {}).items():
+        u[k] += d
+    return list(np.mod(u, 125.0))
+
+
+def test_forward_line_has_no_back_step():
+    got = lane.die_interpolator(table())
+    assert got["pi_step_ps"] == pytest.approx(LSB)
+    assert got["pi_inl_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert got["pi_back_step_ps"] == 0.0 and got["pi_back_step_code"] == -1
+
+
+def test_one_step_backwards_known():
+    # code 21 3 ps early: 20 -> 21 goes back 3 - LSB, 21 -> 22 forward LSB + 3
+    got = lane.die_interpolator(table({21: -3.0}))
+    assert got["pi_step_ps"] == pytest.approx(LSB + 3.0)
+    assert got["pi_back_step_ps"] == pytest.approx(3.0 - LSB)
+    assert got["pi_back_step_code"] == 20
+    assert got["pi_inl_ps"] == pytest.approx(3.0 - 3.0 / 64)
+    # 3 ps late instead: the step back is the next one, 21 -> 22
+    late = lane.die_interpolator(table({21: 3.0}))
+    assert late["pi_back_step_code"] == 21 and late["pi_step_ps"] == pytest.approx(LSB + 3.0)
+    assert late["pi_back_step_ps"] == pytest.approx(3.0 - LSB)
+    # a step forward of more than the others is no step back
+    wide = lane.die_interpolator(table({k: 1.0 for k in range(21, 64)}))
+    assert wide["pi_back_step_code"] == -1 and wide["pi_step_ps"] == pytest.approx(LSB + 1.0)
+
+
+@pytest.mark.parametrize("dips,code,size", [({11: -2.5, 41: -3.5}, 40, 3.5 - LSB),
+                                            ({11: -3.5, 41: -2.5}, 10, 3.5 - LSB)])
+def test_largest_back_step_in_both_orders(dips, code, size):
+    got = lane.die_interpolator(table(dips))
+    assert got["pi_back_step_code"] == code
+    assert got["pi_back_step_ps"] == pytest.approx(size)
+
+
+def test_back_step_at_the_wrap():
+    # code 63 3 ps late: 62 -> 63 forward LSB + 3, the wrap 63 -> 0 back 3 - LSB
+    got = lane.die_interpolator(table({63: 3.0}, start=100.0))
+    assert got["pi_back_step_code"] == 63
+    assert got["pi_back_step_ps"] == pytest.approx(3.0 - LSB)
+    assert got["pi_step_ps"] == pytest.approx(LSB + 3.0)
+
+
+@pytest.mark.parametrize("bad", [None, table()[:63], table()[:31] + [math.nan] + table()[32:],
+                                 [14.0] * 64])
+def test_interpolator_table_missing_or_garbled_fails(bad):
+    with pytest.raises(MeasureError):
+        lane.die_interpolator(bad)
+
+
+def die_result(**over):
+    taus = np.arange(0, 62.5, 0.25)
+    eye = 100.0 - 5.0 * np.abs(taus - 30.0)          # open 10 .. 50 ps
+    res = {"ckd_phase_ps": table({21: -3.0}), "_detail": {"taus": taus.tolist(), "eye": eye.tolist()},
+           "noise_mv_rms": 2.0, "eye_net_noise_mv": -12.5, "cdr_dither_peak_ps": 1.0,
+           "pi_transient_ps": 0.5, "rj_ps": 0.3, "timing_margin_ui": 0.4,
+           "bathtub_opening_1e12_ui": 0.57}
+    res.update(over)
+    return res
+
+
+def test_die_margin_figures_known():
+    got = lane.die_margin_figures(die_result())
+    # the opening with 2 mV rms: 28.75 ps less 2 x 7.03 x 0.3 (tests/test_model.py's eye)
+    opening = 28.75 - 2 * 7.03 * 0.3
+    inl, step = 3.0 - 3.0 / 64, LSB + 3.0
+    assert got["model_bathtub_opening_noise_1e12_ui"] == pytest.approx(opening / UI)
+    assert got["timing_margin_noise_ui"] == pytest.approx((opening - 3.0 - 2 * inl - step) / UI)
+    assert got["pi_step_ps"] == pytest.approx(step) and got["pi_inl_ps"] == pytest.approx(inl)
+    assert got["pi_back_step_code"] == 20
+    assert got["eye_net_noise_mv"] == -12.5
+    assert got["model_timing_margin_ui"] == 0.4
+    assert list(got)[:6] == ["pi_step_ps", "pi_inl_ps", "pi_back_step_ps", "pi_back_step_code",
+                             "timing_margin_noise_ui", "eye_net_noise_mv"]
+    # more noise, less margin: 4 mV rms takes 11 ps more
+    more = lane.die_margin_figures(die_result(noise_mv_rms=4.0))
+    assert more["timing_margin_noise_ui"] == pytest.approx(got["timing_margin_noise_ui"] - 11.0 / UI)
+
+
+@pytest.mark.parametrize("over", [{"noise_mv_rms": None}, {"noise_mv_rms": math.nan},
+                                  {"cdr_dither_peak_ps": math.inf}, {"pi_transient_ps": None},
+                                  {"_detail": {"taus": [0.0, 0.25]}}, {"ckd_phase_ps": None},
+                                  {"eye_net_noise_mv": math.nan}])
+def test_die_margin_figures_refuse_a_missing_or_garbled_term(over):
+    with pytest.raises(KascaderxError):
+        lane.die_margin_figures(die_result(**over))
