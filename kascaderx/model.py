@@ -1628,7 +1628,7 @@ def plot_bathtub_noise(out, path, who=None):
     ax.set_ylim(-16, 0.5)
     ax.set_xlabel("sampling instant from the eye's centre (UI)")
     ax.set_ylabel("log10 error rate (estimate)")
-    ax.legend(fontsize=7, loc="lower left")
+    ax.legend(fontsize=7, loc="center")
     ax.grid(alpha=0.3)
     name = f", {who}" if who else ""
     ax.set_title(
