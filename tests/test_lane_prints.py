@@ -105,3 +105,14 @@ def test_die_margin_figures_known():
 def test_die_margin_figures_refuse_a_missing_or_garbled_term(over):
     with pytest.raises(KascaderxError):
         lane.die_margin_figures(die_result(**over))
+
+
+def test_die_bathtub_plot_is_written(tmp_path):
+    res = die_result(corner="tt", boost_code=1, eye_centre_tau_ps=30.0, cdr_tau_ps=28.0)
+    res.update(bathtub_opening_noise_1e12_ui=0.39, timing_margin_noise_ui=0.1)
+    path = tmp_path / "sub" / "bathtub_die1_tt.png"
+    model.plot_bathtub_noise(res, path, who="die 1")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(KeyError):
+        model.plot_bathtub_noise({k: v for k, v in res.items() if k != "noise_mv_rms"},
+                                 tmp_path / "x.png")

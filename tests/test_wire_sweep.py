@@ -2,6 +2,7 @@
 the moves from wsens 1, the record, and a run of stand-in points (one failing)."""
 
 import json
+import pathlib
 import sys
 
 import pytest
@@ -98,3 +99,30 @@ def test_from_results_without_points_fails(tmp_path):
     bad.write_text(json.dumps({"points": []}))
     with pytest.raises(ws.SweepError):
         ws.main(["--from", str(bad), "--record", str(tmp_path / "x.md"), "--plot", str(tmp_path / "x.png")])
+
+
+LANE_STDOUT = pathlib.Path(__file__).parent / "cases" / "lane_stdout_tt.txt"
+
+
+def test_parse_a_real_lane_run():
+    # bench lane's stdout from a real run (signoff sim, tt, die 1; tests/cases/lane_stdout_tt.txt
+    # says which), comment lines and all
+    text = LANE_STDOUT.read_text()
+    assert text.startswith("# channel file: ")
+    got = ws.parse_figures(text)
+    assert all(name in got for name in ws.NEEDED)
+    assert got["die"] == 1 and got["wsens"] == 1 and got["bit_errors"] == 0
+    assert isinstance(got["bits_checked"], int) and got["bits_checked"] >= 254
+    # the die's prints from its model result
+    for name in ("pi_step_ps", "pi_inl_ps", "pi_back_step_ps", "pi_back_step_code",
+                 "timing_margin_noise_ui", "eye_net_noise_mv"):
+        assert name in got
+    assert isinstance(got["pi_back_step_code"], int)
+    assert got["timing_margin_noise_ui"] < got["model_timing_margin_ui"]
+    # the same run with a stray character before its first comment fails on that line
+    with pytest.raises(ws.SweepError, match="line 1 is not"):
+        ws.parse_figures(" " + text)
+    lines = text.splitlines()
+    lines[3] = "! " + lines[3]
+    with pytest.raises(ws.SweepError, match="line 4 is not"):
+        ws.parse_figures("\n".join(lines))
