@@ -105,8 +105,8 @@ LANE_STDOUT = pathlib.Path(__file__).parent / "cases" / "lane_stdout_tt.txt"
 
 
 def test_parse_a_real_lane_run():
-    # bench lane's stdout from a real run (signoff sim, tt, die 1; tests/cases/lane_stdout_tt.txt
-    # says which), comment lines and all
+    # bench lane's stdout from a real run (signoff sim, tt, die 1, commit 363d312; the run is
+    # named in docs/notes/wire-sweep-comment-lines.md), comment lines and all
     text = LANE_STDOUT.read_text()
     assert text.startswith("# channel file: ")
     got = ws.parse_figures(text)

@@ -13,7 +13,8 @@ when the lane began to print one.
 **Fix.** A line whose first character is `#` is a comment and is passed over; any other line that
 is not `name = value` (an indented comment, a trailing comment, a bare word) still fails, and a
 value that is not finite still fails. tests/test_wire_sweep.py parses the stdout of a real run of
-the lane (tests/cases/lane_stdout_tt.txt: bench `lane` under `signoff sim` at tt, die 1, its
-machine paths made relative to the clone), checks its figures, and checks that the run's lines
+the lane (tests/cases/lane_stdout_tt.txt: the command log of bench `lane` under `signoff sim
+signoff/kascaderx.toml lane --corner tt` on commit `363d312`, 2026-12-21, KASCADERX_JOBS=2, die
+1, its absolute paths cut to the clone's folders by `dies.repo_relative`), checks its figures, and checks that the run's lines
 with a stray character before a `#` fail. The dies and the sweep were not run again here (24 and
 6 lane runs, not part of CI).
