@@ -74,8 +74,13 @@ attempts to record; the rows stand missed with the figures above.
   die 1's lock runs (+300 and -300 ppm, start codes 0, 16, 32, 48) stayed unlocked for their
   15 us (`cdr_lock_us` = 13, the bound; `cdr_unlocked_runs` = 8); the matched model locks in
   0.74 to 1.19 us but at ff, -300 ppm (docs/results.md). Bench `lane` trains at 0 ppm and does
-  not print the die's lock. A step back of 3 to 5 ps at code 15 is where a bang-bang loop
-  walking the codes under offset would stall; not shown here.
+  not print the die's lock. The loop does track (the worse run's second half visits all 64 codes
+  at every corner), but its data clock leaves the +-0.125 UI window at 14 to 46 of the codes it
+  passes (the +300 ppm run: up to -0.26 / +0.23 UI at ss): die 1's edge slice sits -10.2 to
+  +13.0 ps off its 31.25 ps spacing from the data slice (worst at codes 5 and 53; code 5 is a
+  measured code), and a bang-bang loop centres the edge clock on the data's transitions, so the
+  data clock is off the data's centre by that error (read from the results' traces and tables;
+  no new run).
 - **Where the CDR sits in the noisy opening.** At 0 ppm the die's loop samples about 5.5 ps
   (tt, early end), 12.0 ps (ss, late end) and 3.4 ps (ff, early end) inside the nearer end of
   the eye that stays open with noise, before the 2.1 ps that the random jitter takes off each
