@@ -354,6 +354,49 @@ own behavioural run; the device noise enters the voltage budget as its own figur
 (`noise_mv_rms`, `eye_net_noise_mv`, section 10) and the bathtub plot's second curve, not the
 rows' eye; no supply noise or crosstalk.
 
+The margin with device noise (specification, section 9; stretch row `timing_margin_noise`, at
+least 0.25 UI, judged on the sign-off die in bench `lane`) is the same margin on a bathtub with the
+noise in its voltage axis: at every instant the picked code's worst-case eye less 2 x 7.03 x
+`noise_mv_rms` (each level moved towards the threshold by Q sigma at an estimated 1e-12), its open
+span less 7.03 x 0.3 ps of random jitter at each end, less twice the CDR's peak dither and the
+interpolator's code-change transient, twice the INL and one step (`model.timing_margin_noise_ui`).
+Bench `lane` prints it from its die's model result with no run of its own: die 1's interpolators
+as drawn (the light run with die 1's draws: codes 0 to 15 on the four clock nets, the other codes
+by the slices' quadrant symmetry, no slicers or demultiplexers on the clock nets), the CDR's dither
+on that table, the matched noise runs; beside it the die's data interpolator
+(`lane.pi_step_ps`, `lane.pi_inl_ps` as `pi.step_ps` and `pi.inl_ps` define them, the wrap from 63
+to 0 included; `lane.pi_back_step_ps` and `lane.pi_back_step_code`, the largest step backwards and
+the code it steps from), `lane.eye_net_noise_mv` (the die's net eye with noise) and, under
+`lane.model_*`, the openings and the margin without noise. It counts peak distortion over every
+pattern, the front end's and slicer's device noise at Q = 7.03, 0.3 ps rms random jitter, the
+CDR's dither, and the interpolator's transient, INL and step as drawn. It leaves out supply and
+substrate noise, crosstalk (the channel has no aggressor), the clock's own noise beyond the
+0.3 ps rms (the interpolators' and clock buffers' device noise on the instant among it), the joint
+tail of noise and jitter (each is taken at 1e-12 alone, which errs safe), the voltage budget's
+offsets and sensitivity (they are in `eye_net_noise_mv`, not in the timing axis), the loop's place
+within the opening, and frequency offset.
+
+| die 1 (model, from its schematic block runs) | tt | ss | ff |
+|---|---|---|---|
+| boost code / `noise_mv_rms` (mV) | 2 / 12.14 | 1 / 10.18 | 1 / 12.20 |
+| bathtub opening at 1e-12 without / with noise (UI) | 0.829 / 0.333 | 0.785 / 0.453 | 0.737 / 0.169 |
+| `lane.pi_step_ps` / `lane.pi_inl_ps` (ps; at most 3 / 6) | 8.07 / 9.18 | 10.31 / 8.91 | 5.70 / 8.84 |
+| `lane.pi_back_step_ps` / `lane.pi_back_step_code` | 4.64 / 15 | 5.25 / 15 | 3.24 / 15 |
+| CDR peak dither / code-change transient (ps) | 1.26 / 5.21 | 0.19 / 4.55 | 0.98 / 5.78 |
+| margin without noise, `lane.model_timing_margin_ui` (UI) | 0.199 | 0.183 | 0.146 |
+| `lane.timing_margin_noise_ui` (UI; at least 0.25) | -0.297 | -0.149 | -0.422 |
+| `lane.eye_net_noise_mv` | 64.9 | 35.7 | 0.33 |
+
+(tt: bench `lane` under `signoff sim signoff/kascaderx.toml lane --corner tt` on commit `363d312`,
+2026-12-21; ss and ff: the lane's model call, `model.measure_and_model(die=1)`, run standalone on
+the same measurement code, whose tt run gave the lane's figures; the three rows missed at every
+corner, docs/notes/lane-margin-noise.md says why: the noise takes 0.33 to 0.57 UI of the opening
+and die 1's interpolator 0.56 to 0.60 UI of deductions, the largest steps at the table's quadrant
+seams.) Plots: `docs/plots/bathtub_die1_<corner>.png`, drawn from those results by
+`model.plot_bathtub_noise`, which `python -m kascaderx.lane --plot-bathtub PATH` calls. Bench
+`model` prints the matched design's `timing_margin_noise_ui` and `bathtub_opening_noise_1e12_ui`
+(no row) from commit `363d312` on; not yet run.
+
 How the model carries what superposition misses: the worst case is searched over every bit
 pattern with the full-swing rising and falling step responses (each edge's own response), so the
 front end's compression at full swing and the difference between rising and falling edges come
@@ -747,7 +790,10 @@ code, `model.boost_code`) with its parts `model.noise_frontend_mv_rms` and
 `model.eye_net_mv`, the net eye without noise. The bathtub plots (`docs/plots/bathtub_<corner>.png`)
 draw the opening at 1e-12 without and with device noise (without: `model.bathtub_opening_1e12_ui`);
 the committed ones were drawn from run R5's results at tt and ss (`model.main --from`) and from a
-standalone run of commit `a08b5ce` at ff. The front end's noise is two thirds the level shifter's
+standalone run of commit `a08b5ce` at ff. The sign-off die's own (die 1's, bench `lane`'s model)
+are `docs/plots/bathtub_die1_<corner>.png`, with its margin with noise (section 4): its net eye
+with noise, `lane.eye_net_noise_mv`, is 64.9 / 35.7 / 0.33 mV at tt / ss / ff (model, the runs named
+there), the budget of the matched 20-die offsets on die 1's worst-case eye at its own CDR's instant. The front end's noise is two thirds the level shifter's
 (its split tails 28 %, its 2 kOhm loads 27 %, its degeneration 10 %), a fifth the first equaliser
 stage's and a tenth the trim DAC's (tt, code 1, a separate `.noise` with each device's share).
 What noise takes of the net eye is `model.eye_net_mv` less `eye_net_noise_mv`; row

@@ -77,8 +77,8 @@ attempts to record; the rows stand missed with the figures above.
   not print the die's lock. The loop does track (the worse run's second half visits all 64 codes
   at every corner), but its data clock leaves the +-0.125 UI window at 14 to 46 of the codes it
   passes (the +300 ppm run: up to -0.26 / +0.23 UI at ss): die 1's edge slice sits -10.2 to
-  +13.0 ps off its 31.25 ps spacing from the data slice (worst at codes 5 and 53; code 5 is a
-  measured code), and a bang-bang loop centres the edge clock on the data's transitions, so the
+  +13.0 ps off its 31.25 ps spacing from the data slice (its extremes at code 5, 23 at ss, and
+  53; codes 5 and 23 are measured codes of the light run's two slices), and a bang-bang loop centres the edge clock on the data's transitions, so the
   data clock is off the data's centre by that error (read from the results' traces and tables;
   no new run).
 - **Where the CDR sits in the noisy opening.** At 0 ppm the die's loop samples about 5.5 ps
