@@ -395,7 +395,9 @@ and die 1's interpolator 0.56 to 0.60 UI of deductions, the largest steps at the
 seams.) Plots: `docs/plots/bathtub_die1_<corner>.png`, drawn from those results by
 `model.plot_bathtub_noise`, which `python -m kascaderx.lane --plot-bathtub PATH` calls. Bench
 `model` prints the matched design's `timing_margin_noise_ui` and `bathtub_opening_noise_1e12_ui`
-(no row) from commit `363d312` on; not yet run.
+(no row): 0.172 and 0.509 UI at tt (model; `signoff sim signoff/kascaderx.toml model --corner tt`
+on commit `453da31`, 2026-12-21, whose rows gave the sign-off run's figures: `timing_margin_ui`
+0.480, `model.eye_height_mv` 268.05); not run at ss and ff.
 
 How the model carries what superposition misses: the worst case is searched over every bit
 pattern with the full-swing rising and falling step responses (each edge's own response), so the
@@ -792,8 +794,9 @@ draw the opening at 1e-12 without and with device noise (without: `model.bathtub
 the committed ones were drawn from run R5's results at tt and ss (`model.main --from`) and from a
 standalone run of commit `a08b5ce` at ff. The sign-off die's own (die 1's, bench `lane`'s model)
 are `docs/plots/bathtub_die1_<corner>.png`, with its margin with noise (section 4): its net eye
-with noise, `lane.eye_net_noise_mv`, is 64.9 / 35.7 / 0.33 mV at tt / ss / ff (model, the runs named
-there), the budget of the matched 20-die offsets on die 1's worst-case eye at its own CDR's instant. The front end's noise is two thirds the level shifter's
+with noise, `lane.eye_net_noise_mv`, is 64.9 / 35.7 / 0.33 mV at tt / ss / ff (model, the runs
+named there), the budget of the matched 20-die offsets on die 1's worst-case eye at its own CDR's
+instant. The front end's noise is two thirds the level shifter's
 (its split tails 28 %, its 2 kOhm loads 27 %, its degeneration 10 %), a fifth the first equaliser
 stage's and a tenth the trim DAC's (tt, code 1, a separate `.noise` with each device's share).
 What noise takes of the net eye is `model.eye_net_mv` less `eye_net_noise_mv`; row
