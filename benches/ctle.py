@@ -20,7 +20,21 @@ Prints, as `name = number` lines:
   frontend_trim_range_mv the trim's smaller reach from code 32 (to code 0 or to code 63), likewise
   frontend_trim_step_codeB_mv, frontend_trim_range_codeB_mv   the same at every boost code B
   frontend_cm_v          the output common mode, no mismatch, boost code 0, trim code 32
-  cpu_peaking_s, cpu_offset_s, cpu_trim_s   ngspice's CPU time of each part
+  headroom_least_mv      the least saturation margin (vds - vdsat) of every tail and signal pair of
+                        the front end (level shifter, trim unit sources, both stages and their
+                        negative-capacitance pairs) over a dc sweep of the transmitter's
+                        open-circuit differential from -600 to +600 mV (600 mVppd into the
+                        matched load, the full swing) at any boost code; a negative margin is
+                        a device out of saturation (the least device and where are printed)
+  headroom_least_tail_mv, headroom_least_pair_mv   the same for the tails and for the pairs
+  headroom_rest_tail_mv, headroom_rest_pair_mv     the least margin at zero input
+  headroom_least_switch_mv  the trim's steering switches (in triode by design; reported only)
+  headroom_least_codeB_mv, fullswing_gain_ratio_codeB   at boost code B: the least margin, and
+                        the gain at full swing ((out(+end) - out(-end)) over the pads' span) over
+                        the small-signal gain at zero
+  headroom_pad_reach_mv  the pads' differential at the sweep's end (the termination's 50 Ohm a
+                        side times rfac against the source's 50 Ohm)
+  cpu_peaking_s, cpu_offset_s, cpu_trim_s, cpu_headroom_s   ngspice's CPU time of each part
 How each is simulated: kascaderx/frontend_meas.py. Exits non-zero when a run fails or a figure
 cannot be made. Under signoff it reads signoff's header and netlist; outside it:
     build/venv/bin/python benches/ctle.py --corner tt [--dir build/ctle/bench_tt]
@@ -69,6 +83,19 @@ def main(argv=None):
     fig["frontend_trim_range_mv"] = sweep[0]["range_mv"]
     fig["frontend_cm_v"] = sweep[0]["cm_v"]
     fig["cpu_trim_s"] = sweep["cpu_s"]
+    c0 = fm.cpu_children()
+    devs = fm.headroom_devices()
+    hr = {code: fm.headroom(run, folder / "headroom", code, devs) for code in (0, 1, 2, 3)}
+    for role in ("tail", "pair", "switch"):
+        fig[f"headroom_least_{role}_mv"] = min(h[f"least_{role}_mv"] for h in hr.values())
+    for role in ("tail", "pair"):
+        fig[f"headroom_rest_{role}_mv"] = min(h[f"rest_{role}_mv"] for h in hr.values())
+    fig["headroom_least_mv"] = min(h["least_mv"] for h in hr.values())
+    for code, h in hr.items():
+        fig[f"headroom_least_code{code}_mv"] = h["least_mv"]
+        fig[f"fullswing_gain_ratio_code{code}"] = h["gain_ratio"]
+    fig["headroom_pad_reach_mv"] = hr[0]["pad_reach_mv"]
+    fig["cpu_headroom_s"] = fm.cpu_children() - c0
     # the samples, for the record (not figures)
     for k, (raw, trimmed, code, to) in enumerate(zip(off["offsets_mv"], off["trimmed_mv"],
                                                     off["codes"], off["timed_out"]), start=1):
@@ -79,6 +106,12 @@ def main(argv=None):
         print(f"# boost {code}: trim step {s['step_mv']:.3f} mV (smallest {s['min_step_mv']:.3f}), "
               f"reach {s['reach_down_mv']:.1f} mV (code 0) / {s['reach_up_mv']:.1f} mV (code 63), "
               f"{'monotonic' if s['monotonic'] else 'NOT monotonic'}")
+    for code, h in hr.items():
+        print(f"# headroom, boost {code}: least {h['least_mv']:+.1f} mV ({h['least_device']}, pads "
+              f"{h['least_pad_mv']:+.0f} mV); tails {h['least_tail_mv']:+.1f} mV ({h['least_tail_device']}), "
+              f"pairs {h['least_pair_mv']:+.1f} mV ({h['least_pair_device']}); at rest tails "
+              f"{h['rest_tail_mv']:+.1f}, pairs {h['rest_pair_mv']:+.1f} mV; gain small {h['gain_small']:.3f}, "
+              f"full swing {h['gain_full']:.3f}")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     return 0

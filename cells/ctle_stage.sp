@@ -100,30 +100,30 @@
 * needs a lower Rl and more current).
 .subckt ctle_stage in_p in_n out_p out_n b_0 b_1 ib vdd vss
 Nbias ib ib vss vss nmos_lvt l=80n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Ntail_p sp ib vss vss nmos_lvt l=80n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Ntail_n sn ib vss vss nmos_lvt l=80n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Rl_p vdd out_p {2000*rfac}
-Rl_n vdd out_n {2000*rfac}
-Rs3 sp sn {2620*rfac}
-Cs sp sn {30f*cfac}
-Rb0_p sp xb0_p {2200*rfac}
-Nsw0 xb0_p bn_0 xb0_n vss nmos_lvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
-Rb0_n xb0_n sn {2200*rfac}
+Ntail_p sp ib vss vss nmos_lvt l=80n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Ntail_n sn ib vss vss nmos_lvt l=80n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Rl_p vdd out_p {500*rfac}
+Rl_n vdd out_n {500*rfac}
+Rs3 sp sn {655*rfac}
+Cs sp sn {120f*cfac}
+Rb0_p sp xb0_p {550*rfac}
+Nsw0 xb0_p bn_0 xb0_n vss nmos_lvt l=20n nfin=16 m=4 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Rb0_n xb0_n sn {550*rfac}
 Ninv0_n bn_0 b_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv0_p bn_0 b_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Rb1_p sp xb1_p {1000*rfac}
-Nsw1 xb1_p bn_1 xb1_n vss nmos_lvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Rb1_n xb1_n sn {1000*rfac}
+Rb1_p sp xb1_p {250*rfac}
+Nsw1 xb1_p bn_1 xb1_n vss nmos_lvt l=20n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Rb1_n xb1_n sn {250*rfac}
 Ninv1_n bn_1 b_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv1_p bn_1 b_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 * --- negative-capacitance begin ---
-Nnc_p out_p out_n cp vss nmos_slvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nnc_n out_n out_p cn vss nmos_slvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nnct_p cp ib vss vss nmos_lvt l=40n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
-Nnct_n cn ib vss vss nmos_lvt l=40n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
-Cnc cp cn {1.6f*cfac}
+Nnc_p out_p out_n cp vss nmos_slvt l=20n nfin=4 m=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nnc_n out_n out_p cn vss nmos_slvt l=20n nfin=4 m=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nnct_p cp ib vss vss nmos_lvt l=40n nfin=5 m=4 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Nnct_n cn ib vss vss nmos_lvt l=40n nfin=5 m=4 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Cnc cp cn {6.4f*cfac}
 Cw_cp cp vss 0.15f
 Cw_cn cn vss 0.15f
 * --- negative-capacitance end ---

@@ -103,39 +103,39 @@
 * dependence on the matching of 32 units against 31; with a detector that works on live data the
 * calibration could also track.
 .subckt fe_trim out_p out_n t_0 t_1 t_2 t_3 t_4 t_5 ib vdd vss
-Nu0 d0 ib vss vss nmos_lvt l=1200n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nsp0 out_p t_0 d0 vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nsn0 out_n tb_0 d0 vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nu0 d0 ib vss vss nmos_lvt l=1200n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nsp0 out_p t_0 d0 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nsn0 out_n tb_0 d0 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ninv0_n tb_0 t_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv0_p tb_0 t_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu1 d1 ib vss vss nmos_lvt l=1200n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nsp1 out_p t_1 d1 vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nsn1 out_n tb_1 d1 vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nu1 d1 ib vss vss nmos_lvt l=1200n nfin=16 m=2 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nsp1 out_p t_1 d1 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nsn1 out_n tb_1 d1 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ninv1_n tb_1 t_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv1_p tb_1 t_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu2 d2 ib vss vss nmos_lvt l=1200n nfin=2 m=4 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nsp2 out_p t_2 d2 vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nsn2 out_n tb_2 d2 vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nu2 d2 ib vss vss nmos_lvt l=1200n nfin=16 m=4 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nsp2 out_p t_2 d2 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nsn2 out_n tb_2 d2 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ninv2_n tb_2 t_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv2_p tb_2 t_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu3 d3 ib vss vss nmos_lvt l=1200n nfin=2 m=8 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nsp3 out_p t_3 d3 vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nsn3 out_n tb_3 d3 vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nu3 d3 ib vss vss nmos_lvt l=1200n nfin=16 m=8 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nsp3 out_p t_3 d3 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nsn3 out_n tb_3 d3 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ninv3_n tb_3 t_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv3_p tb_3 t_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu4 d4 ib vss vss nmos_lvt l=1200n nfin=2 m=16 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nsp4 out_p t_4 d4 vss nmos_slvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nsn4 out_n tb_4 d4 vss nmos_slvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nu4 d4 ib vss vss nmos_lvt l=1200n nfin=16 m=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nsp4 out_p t_4 d4 vss nmos_slvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nsn4 out_n tb_4 d4 vss nmos_slvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
 Ninv4_n tb_4 t_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv4_p tb_4 t_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu5 d5 ib vss vss nmos_lvt l=1200n nfin=2 m=32 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nsp5 out_p t_5 d5 vss nmos_slvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nsn5 out_n tb_5 d5 vss nmos_slvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nu5 d5 ib vss vss nmos_lvt l=1200n nfin=16 m=32 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nsp5 out_p t_5 d5 vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Nsn5 out_n tb_5 d5 vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
 Ninv5_n tb_5 t_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv5_p tb_5 t_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nuz dz ib vss vss nmos_lvt l=1200n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nsz out_n vdd dz vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nszp out_p vss dz vss nmos_slvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nuz dz ib vss vss nmos_lvt l=1200n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nsz out_n vdd dz vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nszp out_p vss dz vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Cw_out_p out_p vss 0.15f
 Cw_out_n out_n vss 0.15f
 Cw_t_0 t_0 vss 0.15f

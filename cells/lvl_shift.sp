@@ -72,16 +72,16 @@
 * 8 GHz.
 .subckt lvl_shift in_p in_n out_p out_n ib vdd vss
 Nbias ib ib vss vss nmos_lvt l=80n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Ntail_p sp ib vss vss nmos_lvt l=80n nfin=34 aseo=2.479e-14 adeo=2.479e-14 pseo=1.89e-06 pdeo=1.89e-06
-Ntail_n sn ib vss vss nmos_lvt l=80n nfin=34 aseo=2.479e-14 adeo=2.479e-14 pseo=1.89e-06 pdeo=1.89e-06
-Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
-Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
-Rl_p vdd out_p {2000*rfac}
-Rl_n vdd out_n {2000*rfac}
-Rda_p sp xd_p {3600*rfac}
-Rdb xd_p xd_n {4750*rfac}
-Cdb xd_p xd_n {158f*cfac}
-Rda_n xd_n sn {3600*rfac}
+Ntail_p sp ib vss vss nmos_lvt l=80n nfin=34 m=8 aseo=2.479e-14 adeo=2.479e-14 pseo=1.89e-06 pdeo=1.89e-06
+Ntail_n sn ib vss vss nmos_lvt l=80n nfin=34 m=8 aseo=2.479e-14 adeo=2.479e-14 pseo=1.89e-06 pdeo=1.89e-06
+Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=20 m=8 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
+Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=20 m=8 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
+Rl_p vdd out_p {250*rfac}
+Rl_n vdd out_n {250*rfac}
+Rda_p sp xd_p {450*rfac}
+Rdb xd_p xd_n {593.75*rfac}
+Cdb xd_p xd_n {1264f*cfac}
+Rda_n xd_n sn {450*rfac}
 Cw_in_p in_p vss 0.15f
 Cw_in_n in_n vss 0.15f
 Cw_out_p out_p vss 0.15f

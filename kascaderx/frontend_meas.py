@@ -586,3 +586,230 @@ def pd_eye(t, p, ui=62.5e-12, pre=4, post=40, step=0.25e-12):
     j = int(np.argmax(eye))
     return {"eye_v": float(eye[j]), "t0": float(grid[j]), "main_v": float(main[j]),
             "cursors_v": [float(x) for x in samples[j]]}
+
+
+# --------------------------------------------------------------------------- headroom at full swing
+
+HEADROOM_VMAX = 0.6        # the transmitter's open-circuit level a side of zero (V): 600 mVppd
+                           # into a matched 100 Ohm load is 1.2 Vppd open circuit behind 100 Ohm
+HEADROOM_STEP = 0.025      # the sweep's step at the source (V)
+HEADROOM_CELLS = ("lvl_shift", "fe_trim", "ctle_stage")
+HEADROOM_ON_A = 10e-9      # a device carrying less than this at rest is off (a steering switch
+                           # on its other side), and has no saturation to keep
+ROLES = ("tail", "cascode", "pair", "switch")
+HELD = ("tail", "cascode", "pair")   # the roles held to saturation; a switch is reported only
+
+
+def _subckt_headers(root=ROOT):
+    """{name: [port, ...]} of every .subckt in root/cells and root/levels."""
+    root = pathlib.Path(root)
+    out = {}
+    for f in sorted((root / "cells").glob("*.sp")) + sorted((root / "levels").glob("*.sp")):
+        for _, s in mismatch._logical_lines(f.read_text(), f.name):
+            tok = s.lower().split()
+            if tok and tok[0] == ".subckt":
+                out[tok[1]] = tok[2:]
+    return out
+
+
+def device_role(cell, name, d, g, s, ports):
+    """What the headroom check holds a device of a front-end cell to, or None (not held):
+    'tail' (a current source: its gate on the cell's bias pin ib, not a diode), 'pair' (the signal
+    pairs: the input pairs and the negative-capacitance pair), 'switch' (the trim's steering
+    switches, gate at vdd when on: they stand on the unit sources' drains but run in triode by
+    design, so their margin is reported and not held). 'cascode' is a device whose gate is a
+    fixed bias other than ib standing on another's drain; the front end has none now. Not
+    reported: the bias diodes, the code inverters and the boost switches."""
+    n = name.lower()
+    if d == g:
+        return None
+    if g == "ib" and "ib" in ports:
+        return "tail"
+    if cell == "fe_trim" and re.match(r"ns(p|n)\d|nsz", n):
+        return "switch"
+    if re.match(r"nin_|nnc_[pn]$", n):
+        return "pair"
+    return None
+
+
+def headroom_devices(root=ROOT, top_line=None):
+    """The front end's held devices (device_role) as the decks of load_lines name them: a list
+    of dicts {path (ngspice instance path, e.g. n.xfe.xls.ntail_p), role, d, s (the drain and
+    source as ngspice vector names, '0' for ground)}. top_line: the Xfe instance line (default
+    load_lines' own)."""
+    heads = _subckt_headers(root)
+    subs = mismatch.subcircuits(root)
+    if "rx_frontend" not in subs or "rx_frontend" not in heads:
+        raise MeasureError("levels/rx_frontend.sp does not define rx_frontend")
+    if top_line is None:
+        top_line = next(ln for ln in load_lines(0) if ln.split()[0].lower() == "xfe")
+    tok = top_line.lower().split()
+    fe_ports = heads["rx_frontend"]
+    if len(tok) - 2 != len(fe_ports):
+        raise MeasureError("the Xfe line does not match rx_frontend's ports")
+    top = dict(zip(fe_ports, tok[1:-1]))
+
+    def at_top(net):
+        return "0" if net in ("0", "vss", "gnd") else net
+
+    out = []
+    for _, line in subs["rx_frontend"]:
+        t = line.lower().split()
+        if not t[0].startswith("x"):
+            continue
+        inst, cell = t[0], t[-1]
+        if cell not in HEADROOM_CELLS:
+            continue
+        conn = dict(zip(heads[cell], t[1:-1]))
+
+        def net(n, inst=inst, conn=conn):
+            if n in conn:                       # a port of the cell: the level's net
+                m = conn[n]
+                return at_top(top[m]) if m in top else f"xfe.{m}"
+            return f"xfe.{inst}.{n}"
+
+        for _, dl in subs[cell]:
+            dt = dl.lower().split()
+            if not dt[0].startswith("n") or "pmos" in dl.lower():
+                continue
+            d, g, s = dt[1], dt[2], dt[3]
+            role = device_role(cell, dt[0], d, g, s, heads[cell])
+            if role:
+                out.append({"path": f"n.xfe.{inst}.{dt[0]}", "role": role,
+                            "d": net(d), "s": net(s)})
+    if not out:
+        raise MeasureError("no held device found in the front end")
+    return out
+
+
+def _vec(node):
+    return None if node == "0" else f"v({node})"
+
+
+def write_headroom_deck(run, folder, code, devices, vmax=HEADROOM_VMAX, step=HEADROOM_STEP):
+    """The dc sweep: the transmitter's open-circuit differential from -vmax to +vmax through
+    50 Ohm a side (one floating source, so the termination sets the pads' common mode, as the
+    AC-coupled link does), the 150 fF pads, the front end at boost `code` with the lane's load;
+    written: the pads, the output, and each held device's drain, source, vdssat and current."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"headroom_c{code}.sp"
+    out = folder / f"headroom_c{code}.txt"
+    vecs = ["v(pad_p)", "v(pad_n)", "v(slc_p)", "v(slc_n)"]
+    for dv in devices:
+        vecs += [f"@{dv['path']}[vdssat]", f"@{dv['path']}[ids]"]
+        vecs += [v for v in (_vec(dv["d"]), _vec(dv["s"])) if v and v not in vecs]
+    lines = deck_head(run, f"front end dc sweep at the pads, boost code {code}, corner {run.corner}") + [
+        "Vdif src_p src_n dc 0",
+        "Rsp src_p pad_p 50",
+        "Rsn src_n pad_n 50",
+        "Cpad_p pad_p 0 150f",
+        "Cpad_n pad_n 0 150f",
+        *load_lines(code),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "save all " + " ".join(v for v in vecs if v.startswith("@")),
+        f"dc Vdif {-vmax:g} {vmax:g} {step:g}",
+        f"wrdata {out} " + " ".join(vecs),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, out
+
+
+def headroom_figures(vsrc, pad_diff, out_diff, margins, roles, vmax=HEADROOM_VMAX):
+    """Figures of one dc sweep. vsrc: the source's sweep (V), symmetric about 0 and through 0;
+    pad_diff, out_diff: the pads' and the output's differential (V); margins: {device: vds -
+    vdsat (V) over the sweep}; roles: {device: role}.
+    Returns least_mv (the least margin of every held device, HELD, over the sweep), least_device,
+    least_pad_mv (the pads' differential where it falls), least_<role>_mv and least_<role>_device
+    for each role found,
+    rest_<role>_mv (the least at zero input), pad_reach_mv (the pads' differential at the sweep's
+    ends, the larger magnitude), gain_small (the output over the pads' slope at zero), gain_full
+    ((out(+end) - out(-end)) / (pad(+end) - pad(-end))), gain_ratio = gain_full / gain_small."""
+    v = np.asarray(vsrc, float)
+    pd = np.asarray(pad_diff, float)
+    od = np.asarray(out_diff, float)
+    if v.ndim != 1 or v.size < 11 or pd.shape != v.shape or od.shape != v.shape:
+        raise MeasureError("headroom sweep: the sweep, pads and output must be equal and 11 points or more")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(pd)) and np.all(np.isfinite(od))):
+        raise MeasureError("headroom sweep: a value is not finite")
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("headroom sweep: the source does not increase")
+    if abs(v[0] + v[-1]) > 1e-9 or v[-1] < vmax * (1 - 1e-6):
+        raise MeasureError(f"headroom sweep: {v[0]:g} to {v[-1]:g} V is not -{vmax:g} to +{vmax:g} V")
+    i0 = int(np.argmin(np.abs(v)))
+    if abs(v[i0]) > 1e-9 or i0 == 0 or i0 == v.size - 1:
+        raise MeasureError("headroom sweep: no point at zero inside the sweep")
+    if not margins or set(margins) != set(roles):
+        raise MeasureError("headroom sweep: no device, or devices without a role")
+    if np.any(np.diff(pd) <= 0):
+        raise MeasureError("headroom sweep: the pads' differential does not follow the source")
+    res = {}
+    worst = (math.inf, None, None)
+    names = {}
+    for role in ROLES:
+        res[f"least_{role}_mv"] = math.inf
+        res[f"rest_{role}_mv"] = math.inf
+    for dev, m in margins.items():
+        m = np.asarray(m, float)
+        if m.shape != v.shape or not np.all(np.isfinite(m)):
+            raise MeasureError(f"headroom sweep: {dev}'s margin is missing or garbled")
+        role = roles[dev]
+        if role not in ROLES:
+            raise MeasureError(f"headroom sweep: {dev} has no known role ({role!r})")
+        k = int(np.argmin(m))
+        if 1e3 * m[k] < res[f"least_{role}_mv"]:
+            names[role] = dev
+        res[f"least_{role}_mv"] = min(res[f"least_{role}_mv"], 1e3 * m[k])
+        res[f"rest_{role}_mv"] = min(res[f"rest_{role}_mv"], 1e3 * m[i0])
+        if role in HELD and m[k] < worst[0]:
+            worst = (float(m[k]), dev, float(pd[k]))
+    res = {k: float(x) for k, x in res.items() if math.isfinite(x)}
+    if worst[1] is None:
+        raise MeasureError("headroom sweep: no held device (only switches)")
+    gs = (od[i0 + 1] - od[i0 - 1]) / (pd[i0 + 1] - pd[i0 - 1])
+    gf = (od[-1] - od[0]) / (pd[-1] - pd[0])
+    if not gs > 0:
+        raise MeasureError(f"headroom sweep: the small-signal gain {gs:.3g} is not positive "
+                           "(a swapped output or pad)")
+    res.update({f"least_{r}_device": d for r, d in names.items()})
+    res.update({"least_mv": 1e3 * worst[0], "least_device": worst[1], "least_pad_mv": 1e3 * worst[2],
+                "pad_reach_mv": 1e3 * float(max(abs(pd[0]), abs(pd[-1]))),
+                "gain_small": float(gs), "gain_full": float(gf), "gain_ratio": float(gf / gs)})
+    return res
+
+
+def headroom(run, folder, code, devices=None):
+    """The front end's saturation margins (vds - vdsat, NMOS) and its gain at full swing over the
+    dc sweep of write_headroom_deck at boost `code`: headroom_figures, with the code."""
+    code_bits(code)
+    devs = headroom_devices() if devices is None else devices
+    deck, out = write_headroom_deck(run, folder, code, devs)
+    runenv.ngspice(deck, run, deck.with_suffix(".log"))
+    names = ["v(pad_p)", "v(pad_n)", "v(slc_p)", "v(slc_n)"]
+    for dv in devs:
+        names += [f"@{dv['path']}[vdssat]", f"@{dv['path']}[ids]"]
+        names += [x for x in (_vec(dv["d"]), _vec(dv["s"])) if x and x not in names]
+    v, w = read_wrdata(out, names)
+    if v[-1] < HEADROOM_VMAX * (1 - 1e-6):
+        raise MeasureError(f"{out}: the sweep stopped at {v[-1]:.4g} V")
+    i0 = int(np.argmin(np.abs(v)))
+    margins, roles = {}, {}
+    for dv in devs:
+        ids = w[f"@{dv['path']}[ids]"]
+        if abs(ids[i0]) < HEADROOM_ON_A:
+            continue
+        vd = w[_vec(dv["d"])] if _vec(dv["d"]) else np.zeros_like(v)
+        vs = w[_vec(dv["s"])] if _vec(dv["s"]) else np.zeros_like(v)
+        name = dv["path"][2:]
+        margins[name] = vd - vs - w[f"@{dv['path']}[vdssat]"]
+        roles[name] = dv["role"]
+    res = headroom_figures(v, w["v(pad_p)"] - w["v(pad_n)"], w["v(slc_p)"] - w["v(slc_n)"],
+                           margins, roles)
+    res["code"] = code
+    return res

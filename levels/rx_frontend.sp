@@ -67,6 +67,12 @@ Cw_e1_p e1_p vss 0.85f
 Cw_e1_n e1_n vss 0.85f
 Cw_out_p out_p vss {0.85f*wsens}
 Cw_out_n out_n vss {0.85f*wsens}
+Cbw_ls_p ls_p vss {13.1f*cfac}
+Cbw_ls_n ls_n vss {13.1f*cfac}
+Cbw_e1_p e1_p vss {2.55f*cfac}
+Cbw_e1_n e1_n vss {2.55f*cfac}
+Cbw_out_p out_p vss {15.4f*cfac}
+Cbw_out_n out_n vss {15.4f*cfac}
 Cw_tfe_0 tfe_0 vss 0.15f
 Cw_tfe_1 tfe_1 vss 0.15f
 Cw_tfe_2 tfe_2 vss 0.15f

@@ -1,6 +1,7 @@
 """Known-answer tests of the front end's measurement code (kascaderx/frontend_meas.py)."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -396,3 +397,97 @@ def test_a_point_that_prints_nothing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(fm, "Session", Silent)
     with pytest.raises(MeasureError):
         fm.die_frontend(FakeRun(tmp_path), tmp_path, 1)
+
+
+# ------------------------------------------------------------------ headroom at full swing
+
+def headroom_sweep(a=0.8, b=0.25):
+    v = np.round(np.arange(-0.6, 0.6 + 1e-9, 0.025), 12)
+    pad = 0.5 * v
+    out = a * b * np.tanh(pad / b)        # small-signal gain a, compressing toward a b
+    return v, pad, out
+
+
+def test_headroom_known_answer():
+    v, pad, out = headroom_sweep()
+    m1 = 0.05 - 0.4 * np.abs(v)           # least -0.19 V at either end
+    m2 = 0.08 - 0.1 * v                   # least 0.02 V at +0.6 V
+    r = fm.headroom_figures(v, pad, out, {"a": m1, "b": m2}, {"a": "tail", "b": "pair"})
+    assert r["least_mv"] == pytest.approx(-190.0)
+    assert r["least_device"] == "a"
+    assert r["least_tail_mv"] == pytest.approx(-190.0)
+    assert r["least_pair_mv"] == pytest.approx(20.0)
+    assert r["least_pair_device"] == "b"
+    assert r["rest_tail_mv"] == pytest.approx(50.0)
+    assert r["rest_pair_mv"] == pytest.approx(80.0)
+    assert r["pad_reach_mv"] == pytest.approx(300.0)
+    # central difference of tanh over +-12.5 mV: within 0.2 % of the slope 0.8
+    assert r["gain_small"] == pytest.approx(0.8, rel=2e-3)
+    full = 0.8 * 0.25 * math.tanh(0.3 / 0.25) / 0.3
+    assert r["gain_full"] == pytest.approx(full, rel=1e-9)
+    assert r["gain_ratio"] == pytest.approx(full / 0.8, rel=2e-3)
+    assert r["gain_ratio"] < 0.9
+
+
+def test_headroom_worst_both_orders():
+    v, pad, out = headroom_sweep()
+    lo = 0.03 - 0.2 * np.abs(v)           # least -0.09 V
+    hi = 0.03 - 0.1 * np.abs(v)           # least -0.03 V
+    for names in (("x", "y"), ("y", "x")):
+        margins = {names[0]: lo, names[1]: hi}
+        r = fm.headroom_figures(v, pad, out, margins, {names[0]: "tail", names[1]: "tail"})
+        assert r["least_device"] == names[0]
+        assert r["least_mv"] == pytest.approx(-90.0)
+        margins = {names[0]: hi, names[1]: lo}
+        r = fm.headroom_figures(v, pad, out, margins, {names[0]: "tail", names[1]: "tail"})
+        assert r["least_device"] == names[1]
+
+
+def test_headroom_switch_is_reported_not_held():
+    v, pad, out = headroom_sweep()
+    r = fm.headroom_figures(v, pad, out, {"t": 0.05 + 0 * v, "s": -0.1 + 0 * v},
+                            {"t": "tail", "s": "switch"})
+    assert r["least_mv"] == pytest.approx(50.0)
+    assert r["least_switch_mv"] == pytest.approx(-100.0)
+    with pytest.raises(MeasureError):
+        fm.headroom_figures(v, pad, out, {"s": -0.1 + 0 * v}, {"s": "switch"})
+
+
+def test_headroom_garbled():
+    v, pad, out = headroom_sweep()
+    good = {"a": 0.05 + 0 * v}
+    roles = {"a": "tail"}
+    with pytest.raises(MeasureError):                      # swapped output: negative gain
+        fm.headroom_figures(v, pad, -out, good, roles)
+    with pytest.raises(MeasureError):                      # swapped pads
+        fm.headroom_figures(v, -pad, out, good, roles)
+    with pytest.raises(MeasureError):                      # not up to the full swing
+        fm.headroom_figures(v[4:-4], pad[4:-4], out[4:-4], {"a": good["a"][4:-4]}, roles)
+    with pytest.raises(MeasureError):                      # no point at zero
+        w = v + 0.0125
+        fm.headroom_figures(w, pad, out, good, roles)
+    with pytest.raises(MeasureError):                      # a margin of the wrong length
+        fm.headroom_figures(v, pad, out, {"a": good["a"][:-1]}, roles)
+    bad = out.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        fm.headroom_figures(v, pad, bad, good, roles)
+    with pytest.raises(MeasureError):                      # no device
+        fm.headroom_figures(v, pad, out, {}, {})
+    with pytest.raises(MeasureError):                      # unknown role
+        fm.headroom_figures(v, pad, out, good, {"a": "mirror"})
+
+
+def test_headroom_devices_of_the_front_end():
+    devs = {d["path"]: d for d in fm.headroom_devices()}
+    assert devs["n.xfe.xls.ntail_p"]["role"] == "tail"
+    assert devs["n.xfe.xls.ntail_p"]["d"] == "xfe.xls.sp"
+    assert devs["n.xfe.xls.ntail_p"]["s"] == "0"
+    assert devs["n.xfe.xeq2.nin_p"]["role"] == "pair"
+    assert devs["n.xfe.xeq2.nin_p"]["d"] == "slc_n"        # stage 2's drain is the slicer net
+    assert devs["n.xfe.xeq1.nnct_n"]["role"] == "tail"
+    assert devs["n.xfe.xtrim.nu5"]["role"] == "tail"
+    assert devs["n.xfe.xtrim.nsp5"]["role"] == "switch"
+    assert devs["n.xfe.xtrim.nsp5"]["d"] == "xfe.ls_p"
+    for p in devs:                                          # no diode, inverter or boost switch
+        assert not re.search(r"nbias|ninv|nsw", p)
