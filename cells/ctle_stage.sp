@@ -2,6 +2,25 @@
 * register, with a negative-capacitance pair on its output. Two identical instances in series
 * (rx_frontend); the second one drives the slicer input net.
 *
+* Noise scaling (the present sizes): this cell is the unit design described below scaled in
+* impedance by 4 for device noise: every transistor but the bias diode and the code inverters
+* carries m=4 (pair 4 x 32 fins, tails 4 x 32, boost switches 4 x 16 and 4 x 32, negative-
+* capacitance pair 4 x 4 fins and tails 4 x 5), Rl 500 Ohm, Rs3 655 Ohm, Rb0 550 Ohm, Rb1 250 Ohm,
+* Cs 120 fF, Cnc 6.4 fF. Current densities, dc levels, gm x Rl and the boost are the unit
+* design's; the tails carry 4 x 79 uA = 316 uA a side at tt. Both stages' fixed loads (the wires,
+* the four slicers on stage 2) are made up to 4 times by Cbw_e1_*, Cbw_out_* in
+* levels/rx_frontend.sp, so each node's time constant and the negative capacitance's share of
+* its node stay the unit design's. Noise: each stage's output noise falls by 4 in power. Shares
+* of the front end's output noise now (schematic .noise, lane load, commit 0788373): stage 1
+* 31.2 / 32.2 / 30.7 %, stage 2 11.0 / 24.6 / 6.8 % at tt / ss / ff (codes 1 / 1 / 2); stage 1
+* 20.1 % and stage 2 7.3 % at tt before. Peaking (bench ctle, commit 0788373, build/fe/ctle_*):
+* codes 0..3 tt 8.97, 10.79, 14.11, 18.90 dB; ss 8.97, 10.62, 13.53, 17.68 dB; ff 7.40, 9.09,
+* 12.39, 17.43 dB (the added capacitors scale with cfac, the wires they stand beside do not, so
+* ss loses 0.4 dB at code 3 and ff gains 0.1 dB against the unit design). Power: 2 x 316 uA
+* (pairs) + 2 x 82 uA (negative capacitance) = 0.79 mA a stage from vdd at tt (0.20 mA before).
+* The figures below are the unit design's and hold for this cell divided by 4 (resistances
+* times 4, currents and capacitances a quarter), except where a figure names the present sizes.
+*
 * Signal path: Nin_p, Nin_n (nmos_slvt, 32 fins, 2.5 uA a fin: gm 1.56 mS at tt, gm/Id 20 /V)
 * with Rl_p, Rl_n = 2 kOhm to vdd. Each source has its own tail (Ntail_p, Ntail_n, nmos_lvt
 * l=80n, 32 fins, 4:1 from the diode Nbias on ib, l=80n, 8 fins: 79 uA each at tt from ib =

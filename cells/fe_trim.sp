@@ -3,6 +3,23 @@
 * Code c = t_0 + 2 t_1 + 4 t_2 + 8 t_3 + 16 t_4 + 32 t_5, offset binary, zero-trim code 32; a higher
 * code lowers the front end's output offset v(slc_p) - v(slc_n).
 *
+* Noise scaling (the present sizes): scaled with the level shifter (cells/lvl_shift.sp, by 8 in
+* impedance): each unit source is 16 fins at l=1200n (2 in the unit design) and each switch 8
+* times its unit-design fins (8 for bits 0..3 and the extra unit, 16 for bit 4, 32 for bit 5), so
+* the unit current is 3.1 uA at tt (8 x 0.39 uA), 200 uA in all, against loads of 250 Ohm: the
+* step and reach at the slicer input are the unit design's (bench ctle at tt on commit 0788373,
+* boost code 0: step 4.51 mV, reach 133.3 mV, monotonic at every boost code), and the trim's noise
+* voltage on the level shifter's outputs falls by 8 in power like the stage's own. Its share of
+* the front end's output noise: 7.1 / 4.8 / 8.1 % at tt / ss / ff (codes 1 / 1 / 2, trim code
+* 32, schematic .noise; 8.3 % at tt before), of a total that fell from 11.8 to 4.9 mV rms at tt.
+* The figures below (operating points, capacitances, the sizing of the unit) are the unit
+* design's and hold for this cell divided by 8; the capacitance on the outputs is 8 times those
+* figures. The bias node ib_ls holds 8 times as much gate (about 1.2 pF at 1 GHz, calculated from
+* the 153 fF below): its pole on the diode's 0.29 mS falls near 40 MHz, on a dc line.
+* Not taken (no time in this step, recorded in docs/notes/frontend-noise.md): a sign-magnitude
+* steering inside the cell, whose units at the zero code would sink from neither output (each
+* unit dumped to vdd), so that the trim's noise would follow |code - 32|.
+*
 * Where it acts, and why there: the front end's raw offset is mostly a current difference
 * between the split tails of its three stages (docs/notes/frontend-offset.md), and the level
 * shifter's loads are the first place where a current cancels it. Trimmed there, the two

@@ -3,6 +3,41 @@
 * low-frequency gain (set below 1 here: the pads carry up to 600 mVppd on long runs, and the gain
 * that the equaliser stages add at 8 GHz must not clip the later stages).
 *
+* Noise scaling (the present sizes): this cell is the unit design described below, scaled in
+* impedance by 8 for device noise: every transistor but the bias diode carries m=8 (the tails
+* 8 x 34 fins, the pair 8 x 20 fins), Rl 250 Ohm, Rda 450 Ohm, Rdb 594 Ohm, Cdb 1.26 pF. Each
+* device runs at the unit design's current density (tails 8 x 84.5 uA = 676 uA a side at tt, the
+* mirror from the 8-fin diode now 34:1), so every dc level, vdsat and gain is the unit design's;
+* every noise current grows by 8 in power and every impedance falls by 8, so the noise voltage
+* that the stage leaves at its outputs falls by 8 in power. The fixed capacitance on the outputs
+* (the wires, stage 1's input, which is scaled by 4 only) is made up to 8 times by
+* Cbw_ls_p, Cbw_ls_n in levels/rx_frontend.sp, so the node's time constant, and the front end's
+* peaking and pulse, stay the unit design's (ctle peaking at tt 8.97 / 10.79 / 14.11 / 18.90 dB
+* at codes 0..3 against 8.9 / 10.8 / 14.1 / 19.0; bench ctle, build/fe/ctle_tt on commit
+* 0788373). Why: the front end's output noise at the slicer input was 11.8 / 10.0 / 12.2 mV rms
+* at tt / ss / ff (model.noise_frontend_mv_rms), two thirds of it this stage's (its split tails,
+* whose noise a degenerated pair passes to the loads, its 2 kOhm loads, its degeneration),
+* against the 6 mV (front end and slicer in power) that the margin at an estimated 1e-12 was
+* given. The lane's energy (0.077 pJ/b against 1.0) had room for the current; a quieter topology
+* (less degeneration, so that the tails' noise stays common mode) was weighed and not taken: the
+* degeneration is what keeps the stage linear at full swing, on which the link model's
+* superposition rests (docs/notes/frontend-noise.md).
+* Noise shares now (ngspice .noise, each device's integrated output noise from 15.9 kHz to
+* 1 THz, lane load, trim code 32, build/fe/nz_s8_4c_*, commit 0788373; schematic): this stage
+* 49.8 % at tt (code 1; its tails 20.8 %, its loads 20.1 %, its degeneration 7.3 %), 37.7 % at ss
+* (code 1), 53.4 % at ff (code 2); stage 1 31.2 / 32.2 / 30.7 %, stage 2 11.0 / 24.6 / 6.8 %, the
+* trim 7.1 / 4.8 / 8.1 %. Before the scaling (commit a92e10c, tt, code 1): this stage 64.1 %,
+* stage 1 20.1 %, the trim 8.3 %, stage 2 7.3 %. The figures for the unit design below (sizes,
+* operating points, the shelf's sizing runs) hold for this cell divided by 8, except where a
+* figure is given for the present sizes.
+* Power: 1.35 mA in the tails and 0.20 mA in the trim from vdd at tt (0.19 mA before).
+* Headroom at the transmitter's full swing (bench ctle's dc sweep, +-600 mV open circuit behind
+* 50 Ohm a side, +-321 mV at the pads at ss, boost code 1): at ss the tails fall 50 mV below
+* vdsat and the pair 78 mV below it at the sweep's ends (75 and 95 mV above it at rest); least
+* margins of tails / pair at tt 0 / -56 mV, at ff +46 / -50 mV (at rest 124 / 115 and 162 / 111
+* mV). The scaling moved none of them. Kept as a stated compression:
+* docs/notes/frontend-headroom-full-swing.md.
+*
 * Topology: Nbias (nmos_lvt, l=80n, 8 fins) ends the bias line ib in a diode; Ntail_p, Ntail_n
 * (l=80n, 34 fins each) mirror it 4.25:1 into one tail a side (84.5 uA each at tt from ib =
 * 20.4 uA). Nin_p, Nin_n (nmos_slvt, 20 fins, about 4 uA a fin, gm 1.28 mS at tt) with Rl_p, Rl_n

@@ -26,6 +26,24 @@
 *     end, 0.15 fF: 0.85 fF times wsens (the equaliser output; rx_lane adds the slicer input net
 *     across the four slicers on top of it)
 *
+* Band-holding capacitors (design capacitors, times cfac): the level shifter and its trim are
+* scaled in impedance by 8 and both stages by 4 for device noise (cells/lvl_shift.sp,
+* cells/ctle_stage.sp). A node's own devices scale with its resistors, but the wires above and
+* the four slicers do not, and stage 1's input (scaled by 4) sits on the level shifter's node
+* (scaled by 8); left alone, each node's time constant would fall, the front end's bandwidth
+* would rise and more noise would be passed (tried: 8.9 mV rms at tt, code 1, with no added
+* capacitance, against 4.9 mV with it; docs/notes/frontend-noise.md). Each capacitor brings its
+* node's fixed part up to the node's scale, from the capacitance looking into the next block
+* (ac run at 1 GHz, tt, unit design, build/fe/cap.py: stage 1's input 1.52 fF a side, stage 2's
+* 1.52 fF, the four slicers with the lane's slicer-net wire 4.28 fF):
+*   Cbw_ls_*: (8 - 1) x (0.7 + 2 x 0.15) fF of wire + (8 - 4) x 1.52 fF = 13.1 fF a side
+*   Cbw_e1_*: (4 - 1) x 0.85 fF of wire = 2.55 fF a side
+*   Cbw_out_*: (4 - 1) x (0.85 + 4.28) fF = 15.4 fF a side (fixed, not times wsens: the
+*     wire-load sweep still doubles the wires alone, which now weigh less on the node)
+* Front end's output noise at the slicer input with them (ngspice .noise as kascaderx/noise_meas.py
+* runs it, from 15.9 kHz; schematic, commit 0788373, build/fe/nz_s8_4c_*): 4.89 mV rms at tt
+* (code 1), 3.89 mV at ss (code 1), 5.50 mV at ff (code 2), against 11.83 / 9.97 / 12.24 mV before.
+*
 * Figures (schematic, ngspice; lane load: the four slicers of cells/slicer.sp, clock low, and the
 * lane's slicer net wire; bench ctle, benches/ctle.py, run standalone on these cells into
 * build/h_fe/final2_tt, final2_ss, final2_ff, 2026-12-20):

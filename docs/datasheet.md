@@ -164,6 +164,44 @@ benchmark table there. The table below is a design run: bench `ctle` standalone
 | trim step / smaller reach, no mismatch, boost code 0 | 4.53 / 133.4 mV | 3.38 / 100.2 mV | 5.67 / 165.1 mV | reach at least 1.33 x the largest raw offset (design): 2.2 to 2.3 x in this run |
 | the same at boost codes 1, 2, 3 | 3.75 / 111.7, 2.67 / 80.6, 1.63 / 49.6 mV | 2.86 / 85.4, 2.12 / 63.9, 1.36 / 41.4 mV | 4.64 / 137.4, 3.23 / 97.4, 1.92 / 58.4 mV | |
 
+**Noise scaling (commit `0788373`).** The level shifter and its trim are scaled in impedance by 8
+and both equaliser stages by 4 (transistors at m = 8 and m = 4, resistors an eighth and a quarter,
+capacitors 8 and 4 times), with capacitors on the three inter-stage nets that bring each node's
+fixed part (wires, the four slicers, stage 1's input) to the node's scale: every current density,
+dc level, gain and time constant is the unit design's, and each stage's output noise falls by its
+scale in power (docs/notes/frontend-noise.md). Design runs on commit `0788373` (bench `ctle`
+standalone, `benches/ctle.py --corner C --dir build/fe/ctle_C`, KASCADERX_JOBS=2; the noise from
+noise_meas's front-end deck, build/fe/nz_s8_4c_C; schematic):
+
+| figure (design run, commit `0788373`) | tt | ss | ff | before (`a92e10c`) tt / ss / ff |
+|---|---|---|---|---|
+| peaking at codes 0, 1, 2, 3 | 8.97, 10.79, 14.11, 18.90 dB | 8.97, 10.62, 13.53, 17.68 dB | 7.40, 9.09, 12.39, 17.43 dB | code 3: 18.95 / 18.05 / 17.30 dB |
+| front end's output noise at the slicer input (rms, boost code 1 / 1 / 2) | 4.89 mV | 3.89 mV | 5.50 mV | 11.83 / 9.97 / 12.24 mV |
+| shares of it: level shifter / stage 1 / stage 2 / trim | 49.8 / 31.2 / 11.0 / 7.1 % | 37.7 / 32.2 / 24.6 / 4.8 % | 53.4 / 30.7 / 6.8 / 8.1 % | tt: 64.1 / 20.1 / 7.3 / 8.3 % |
+| raw offset, largest of 20 dies (boost code 0) | 26.7 mV | 20.9 mV | 33.9 mV | 59.3 / 43.0 / 75.9 mV |
+| trimmed offset, largest of 20 dies; time-outs | 4.40 mV; 0 | 3.08 mV; 0 | 5.78 mV; 0 | 4.45 / 4.09 / 6.11 mV |
+| trim step / smaller reach, boost code 0 | 4.51 / 133.3 mV | 3.37 / 100.1 mV | 5.65 / 165.0 mV | 4.53 / 133.4, 3.38 / 100.2, 5.67 / 165.1 mV |
+| output common mode | 0.501 V | 0.476 V | 0.519 V | 0.501 / 0.476 / 0.519 V |
+| front end's current from vdd (calculated from the operating point's device currents) | 3.13 mA | | | 0.59 mA |
+
+The shares are each block's part of ngspice's integrated output noise (15.9 kHz to 1 THz). With
+the slicer's own noise (1.76 / 2.05 / 1.73 mV in the last recorded runs, section 10) the total is
+about 5.2 / 4.4 / 5.8 mV at tt / ss / ff (calculated in power); bench `model`'s own figure is
+`model.noise_mv_rms`. Cost to the lane: no transistor and no time point added (m multiplies within
+each instance), six capacitors added; the bench's headroom sweep adds 4 CPU seconds a corner.
+
+**Compression at full swing (a stated design choice).** Bench `ctle` sweeps the transmitter's
+open-circuit differential from -600 to +600 mV (its full 600 mVppd into a matched load) through
+50 Ohm a side at every boost code and prints the least saturation margin (vds - vdsat) of every
+tail and pair of the front end (`headroom_*`). At ss (pads +-321 mV) the level shifter's tails
+fall 50 mV and its pair 78 mV below saturation at the sweep's ends, stage 2's pair 10 mV and the
+negative-capacitance tails up to 28 mV (at rest every held device is 42 mV or more above it). The
+gain from the pads to the slicer input at full swing is 0.84 of the small-signal gain at code 1 at
+every corner (0.79 to 0.93 over codes 0..3; at ss, code 1: 0.527 against 0.629, -1.5 dB). This is
+kept: the full swing reaches the pads only on long runs, and the link model carries the
+compression in its full-swing pulse runs (docs/notes/frontend-headroom-full-swing.md, with each
+device's margin at each corner).
+
 **The front end's offset.** Before this design step the raw offset was as large as half the eye,
 and nothing calibrated it (docs/notes/frontend-offset.md: what was found, and the fix). Two
 changes: the split tails and their mirror diodes in the level shifter and

@@ -1,0 +1,48 @@
+# Front end: device noise at the slicer input, and the impedance scaling that cut it
+
+- Symptom: the front end's output noise at the slicer input (ngspice `.noise`,
+  kascaderx/noise_meas.py, from 15.9 kHz to 1 THz, lane load; schematic) was 11.83 / 9.97 /
+  12.24 mV rms at tt / ss / ff (boost codes 1 / 1 / 2, the model's picks), so
+  `model.noise_mv_rms` (with the slicer's 1.7 to 2.1 mV in power) was 12.0 / 10.2 / 12.4 mV,
+  against an aim of 6 mV at every corner for the margin at an estimated 1e-12. Referred to the
+  pads it was 32 to 54 nV/sqrt(Hz), against 0.9 nV/sqrt(Hz) for the 50 Ohm source and
+  termination.
+- Cause: the level shifter is a heavily degenerated pair (gain 0.46 at high frequency, 2 kOhm
+  loads, split tails): two thirds of the noise power was its own (tt, code 1, each device's
+  integrated noise from a `.noise` run with per-device output: tails 26.7 %, loads 25.8 %,
+  degeneration 9.4 %, pair 2.1 %), a fifth stage 1's, a twelfth the trim's. The split tails'
+  noise is differential: with 7.2 kOhm between the sources at high frequency, about 80 % of a
+  tail's noise current goes into its own side's load. 77 % of the noise power lies above 8 GHz
+  (the stages' boost and the negative capacitance), so the band is set by the front end's own
+  roll-off (50 GHz holds 98 %).
+- Fix (commit 0788373, design figures on that commit): impedance scaling. The level shifter and
+  its trim by 8 (m=8 on its transistors, resistors an eighth, capacitors 8 times, the trim's units
+  16 fins at l=1200n), both equaliser stages by 4 (they are one cell, so they scale together),
+  and capacitors on the three inter-stage nets (levels/rx_frontend.sp, Cbw_*) that bring the
+  fixed part of each node (wires, the four slicers, stage 1's input on the level shifter's
+  node) to the node's scale, so that every time constant stays where it was. Every current
+  density, dc level, gain and peaking is the unit design's; each noise voltage falls by the
+  scale in power. Front end's noise: 4.89 / 3.89 / 5.50 mV rms at tt / ss / ff (codes 1 / 1 / 2;
+  build/fe/nz_s8_4c_*, a helper that runs noise_meas's front-end deck with per-device output).
+  Shares now at tt: level shifter 49.8 %, stage 1 31.2 %, stage 2 11.0 %, trim 7.1 %.
+  Cost: the front end's current from vdd rises from about 0.59 mA to 3.13 mA at tt (the level
+  shifter 1.35 mA, trim 0.20 mA, each stage 0.79 mA): about +0.11 pJ/b at 16 Gb/s (calculated);
+  no transistor and no time point is added (m= multiplies within each instance); six capacitors
+  are added.
+- Attempts:
+  1. The same scaling without the band-holding capacitors (level shifter by 8, stages by 3): 8.91
+     mV rms at tt, code 1. The low-frequency density fell as expected (43 to 19.7 nV/sqrt(Hz)),
+     but the fixed capacitances (wires, slicers) had become small against each scaled node, the
+     bandwidth rose and the density's peak moved from about 10 GHz to 12 to 20 GHz (21 % of the
+     power below 12 GHz against 47 % before), giving back most of the gain. Not kept.
+  2. Level shifter by 8, stages by 4, with the capacitors: the figures above. Kept.
+- Weighed and not taken: a level shifter with little or no degeneration (its tails' noise then
+  common mode, lower loads at the same current: about a tenth of its noise power, calculated);
+  the degeneration keeps the stage linear at the pads' full swing, which the link model's
+  superposition and the pd_eye agreement rest on, and the low-frequency shelf would have to move
+  to a large capacitor across a small resistor. A sign-magnitude trim (units dumped to vdd at
+  the zero code, so that its noise follows |code - 32|): not built in this step; its share is
+  7 % now.
+- Slicer: unchanged (1.7 to 2.1 mV in power); the front end's share at ff leaves the total near
+  sqrt(5.50^2 + 1.73^2) = 5.77 mV (calculated from the two figures; bench model's own figure at
+  ss is in its run).
