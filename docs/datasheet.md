@@ -190,6 +190,15 @@ about 5.2 / 4.4 / 5.8 mV at tt / ss / ff (calculated in power); bench `model`'s 
 `model.noise_mv_rms`. Cost to the lane: no transistor and no time point added (m multiplies within
 each instance), six capacitors added; the bench's headroom sweep adds 4 CPU seconds a corner.
 
+The lane and the model on these cells at ss (schematic transistor lane, die 1, trained; commit
+`d8a9900`, whose circuits are `0788373`'s: `signoff sim signoff/kascaderx.toml lane --corner ss`
+with KASCADERX_JOBS=2, and `benches/model.py --corner ss` standalone): 0 bit errors in 297 bits,
+eye 231.3 mVppd and 0.856 UI (220.1 mVppd and 0.872 UI in the last sign-off run), latency
+14.46 UI (14.47), pd_eye_error 5.8 % (13.7 %), energy 0.152 pJ/b at ss (the row's corner is tt;
+not run there); boost code 1; the model's eye 235.5 mV and 0.888 UI (234.9 mV, 0.852 UI), its
+noise 4.40 mV rms (front end 3.89, slicer 2.05; 10.18 before), eye net of noise 164.5 mV (80.6).
+The lane's transient cost 2.05 CPU s a UI (2.07 before) and the bench 27.4 CPU minutes.
+
 **Compression at full swing (a stated design choice).** Bench `ctle` sweeps the transmitter's
 open-circuit differential from -600 to +600 mV (its full 600 mVppd into a matched load) through
 50 Ohm a side at every boost code and prints the least saturation margin (vds - vdsat) of every
