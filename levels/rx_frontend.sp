@@ -44,6 +44,12 @@
 * runs it, from 15.9 kHz; schematic, commit 0788373, build/fe/nz_s8_4c_*): 4.89 mV rms at tt
 * (code 1), 3.89 mV at ss (code 1), 5.50 mV at ff (code 2), against 11.83 / 9.97 / 12.24 mV before.
 *
+* Figures of the scaled front end (bench ctle standalone on commit 0788373, build/fe/ctle_tt,
+* ctle_ss, ctle_ff; schematic): 8 GHz peaking at code 3 18.90 / 17.68 / 17.43 dB at tt / ss / ff;
+* raw offset over the 20 dies, largest 26.7 / 20.9 / 33.9 mV (the scaled devices' smaller draws);
+* trimmed 4.40 / 3.08 / 5.78 mV, no time-out; trim step and reach at boost code 0 4.51 / 133.3,
+* 3.37 / 100.1, 5.65 / 165.0 mV; output common mode 0.501 / 0.476 / 0.519 V. The figures below
+* are the unit design's, before the scaling.
 * Figures (schematic, ngspice; lane load: the four slicers of cells/slicer.sp, clock low, and the
 * lane's slicer net wire; bench ctle, benches/ctle.py, run standalone on these cells into
 * build/h_fe/final2_tt, final2_ss, final2_ff, 2026-12-20):
