@@ -4,9 +4,10 @@
 * code lowers the front end's output offset v(slc_p) - v(slc_n).
 *
 * Noise scaling (the present sizes): scaled with the level shifter (cells/lvl_shift.sp, by 8 in
-* impedance): each unit source is 16 fins at l=1200n (2 in the unit design) and each switch 8
-* times its unit-design fins (8 for bits 0..3 and the extra unit, 16 for bit 4, 32 for bit 5), so
-* the unit current is 3.1 uA at tt (8 x 0.39 uA), 200 uA in all, against loads of 250 Ohm: the
+* impedance): each unit source is 6 fins at l=450n (2 fins at l=1200n in the unit design: 8 times
+* the W/L, 1.1 times the gate area) and each switch 8 times its unit-design fins (8 for bits 0..3
+* and the extra unit, 16 for bit 4, 32 for bit 5), so the unit current is 3.1 uA at tt (8 x 0.39
+* uA), 200 uA in all, against loads of 250 Ohm: the
 * step and reach at the slicer input are the unit design's (bench ctle at tt on commit 0788373,
 * boost code 0: step 4.51 mV, reach 133.3 mV, monotonic at every boost code), and the trim's noise
 * voltage on the level shifter's outputs falls by 8 in power like the stage's own. Its share of
@@ -14,8 +15,14 @@
 * 32, schematic .noise; 8.3 % at tt before), of a total that fell from 11.8 to 4.9 mV rms at tt.
 * The figures below (operating points, capacitances, the sizing of the unit) are the unit
 * design's and hold for this cell divided by 8; the capacitance on the outputs is 8 times those
-* figures. The bias node ib_ls holds 8 times as much gate (about 1.2 pF at 1 GHz, calculated from
-* the 153 fF below): its pole on the diode's 0.29 mS falls near 40 MHz, on a dc line.
+* figures. Why 6 fins at l=450n and not 16 fins at l=1200n (the plain scaling, tried first): the
+* units' gates are most of the bias node ib_ls's capacitance, and the diode that drives it was not
+* scaled, so 8 times the gate (about 1.2 pF, calculated from the 153 fF below) put the node's pole
+* near 40 MHz (a time constant of about 4 ns, 64 UI); the link model's check of a full-swing
+* step's memory failed at ff, boost code 3 (a difference from the linear step that did not decay
+* within its 16-UI window; docs/notes/frontend-noise.md). At 6 fins and l=450n the gate area is
+* the unit design's (1.1 times), so the pole is where it was (near 0.3 GHz), and a unit's threshold
+* sigma is 2.6 mV (30 mV x sqrt(20/450) / sqrt(6)), the unit design's 2.7 mV.
 * Not taken (no time in this step, recorded in docs/notes/frontend-noise.md): a sign-magnitude
 * steering inside the cell, whose units at the zero code would sink from neither output (each
 * unit dumped to vdd), so that the trim's noise would follow |code - 32|.
@@ -120,37 +127,37 @@
 * dependence on the matching of 32 units against 31; with a detector that works on live data the
 * calibration could also track.
 .subckt fe_trim out_p out_n t_0 t_1 t_2 t_3 t_4 t_5 ib vdd vss
-Nu0 d0 ib vss vss nmos_lvt l=1200n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nu0 d0 ib vss vss nmos_lvt l=450n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nsp0 out_p t_0 d0 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Nsn0 out_n tb_0 d0 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ninv0_n tb_0 t_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv0_p tb_0 t_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu1 d1 ib vss vss nmos_lvt l=1200n nfin=16 m=2 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nu1 d1 ib vss vss nmos_lvt l=450n nfin=6 m=2 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nsp1 out_p t_1 d1 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Nsn1 out_n tb_1 d1 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ninv1_n tb_1 t_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv1_p tb_1 t_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu2 d2 ib vss vss nmos_lvt l=1200n nfin=16 m=4 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nu2 d2 ib vss vss nmos_lvt l=450n nfin=6 m=4 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nsp2 out_p t_2 d2 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Nsn2 out_n tb_2 d2 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ninv2_n tb_2 t_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv2_p tb_2 t_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu3 d3 ib vss vss nmos_lvt l=1200n nfin=16 m=8 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nu3 d3 ib vss vss nmos_lvt l=450n nfin=6 m=8 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nsp3 out_p t_3 d3 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Nsn3 out_n tb_3 d3 vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ninv3_n tb_3 t_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv3_p tb_3 t_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu4 d4 ib vss vss nmos_lvt l=1200n nfin=16 m=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nu4 d4 ib vss vss nmos_lvt l=450n nfin=6 m=16 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nsp4 out_p t_4 d4 vss nmos_slvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
 Nsn4 out_n tb_4 d4 vss nmos_slvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
 Ninv4_n tb_4 t_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv4_p tb_4 t_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nu5 d5 ib vss vss nmos_lvt l=1200n nfin=16 m=32 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nu5 d5 ib vss vss nmos_lvt l=450n nfin=6 m=32 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nsp5 out_p t_5 d5 vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
 Nsn5 out_n tb_5 d5 vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
 Ninv5_n tb_5 t_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv5_p tb_5 t_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nuz dz ib vss vss nmos_lvt l=1200n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nuz dz ib vss vss nmos_lvt l=450n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nsz out_n vdd dz vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Nszp out_p vss dz vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Cw_out_p out_p vss 0.15f
