@@ -11,12 +11,12 @@
 * the four slicers on stage 2) are made up to 4 times by Cbw_e1_*, Cbw_out_* in
 * levels/rx_frontend.sp, so each node's time constant and the negative capacitance's share of
 * its node stay the unit design's. Noise: each stage's output noise falls by 4 in power. Shares
-* of the front end's output noise now (schematic .noise, lane load, commit 0788373): stage 1
-* 31.2 / 32.2 / 30.7 %, stage 2 11.0 / 24.6 / 6.8 % at tt / ss / ff (codes 1 / 1 / 2); stage 1
-* 20.1 % and stage 2 7.3 % at tt before. Peaking (bench ctle, commit 0788373, build/fe/ctle_*):
-* codes 0..3 tt 8.97, 10.79, 14.11, 18.90 dB; ss 8.97, 10.62, 13.53, 17.68 dB; ff 7.40, 9.09,
-* 12.39, 17.43 dB (the added capacitors scale with cfac, the wires they stand beside do not, so
-* ss loses 0.4 dB at code 3 and ff gains 0.1 dB against the unit design). Power: 2 x 316 uA
+* of the front end's output noise now (schematic .noise, lane load, commit 3c00939): stage 1
+* 30.9 / 32.0 / 29.7 %, stage 2 10.9 / 24.4 / 6.6 % at tt / ss / ff (codes 1 / 1 / 2); stage 1
+* 20.1 % and stage 2 7.3 % at tt before. Peaking (bench ctle, commit 3c00939, build/fe/ctle2_*):
+* codes 0..3 tt 9.10, 10.92, 14.24, 19.04 dB; ss 9.15, 10.80, 13.71, 17.86 dB; ff 7.54, 9.23,
+* 12.53, 17.57 dB (18.95 / 18.05 / 17.30 dB at code 3 before; the added capacitors scale with
+* cfac, the wires they stand beside do not). Power: 2 x 316 uA
 * (pairs) + 2 x 82 uA (negative capacitance) = 0.79 mA a stage from vdd at tt (0.20 mA before).
 * The figures below are the unit design's and hold for this cell divided by 4 (resistances
 * times 4, currents and capacitances a quarter), except where a figure names the present sizes.

@@ -8,11 +8,13 @@
 * the W/L, 1.1 times the gate area) and each switch 8 times its unit-design fins (8 for bits 0..3
 * and the extra unit, 16 for bit 4, 32 for bit 5), so the unit current is 3.1 uA at tt (8 x 0.39
 * uA), 200 uA in all, against loads of 250 Ohm: the
-* step and reach at the slicer input are the unit design's (bench ctle at tt on commit 0788373,
-* boost code 0: step 4.51 mV, reach 133.3 mV, monotonic at every boost code), and the trim's noise
-* voltage on the level shifter's outputs falls by 8 in power like the stage's own. Its share of
-* the front end's output noise: 7.1 / 4.8 / 8.1 % at tt / ss / ff (codes 1 / 1 / 2, trim code
-* 32, schematic .noise; 8.3 % at tt before), of a total that fell from 11.8 to 4.9 mV rms at tt.
+* step and reach at the slicer input are the unit design's (bench ctle on commit 3c00939, boost
+* code 0, step / smaller reach: 4.53 / 133.5 mV at tt, 3.37 / 99.9 mV at ss, 5.66 / 165.1 mV at
+* ff, monotonic at every boost code; trimmed offset over the 20 dies at most 4.67 / 3.21 / 6.67
+* mV, no time-out), and the trim's noise voltage on the level shifter's outputs falls by 8 in
+* power like the stage's own. Its share of the front end's output noise: 5.3 / 3.7 / 6.2 % at
+* tt / ss / ff (codes 1 / 1 / 2, trim code 32, schematic .noise; 8.3 % at tt before), of a total
+* that fell from 11.8 to 4.9 mV rms at tt.
 * The figures below (operating points, capacitances, the sizing of the unit) are the unit
 * design's and hold for this cell divided by 8; the capacitance on the outputs is 8 times those
 * figures. Why 6 fins at l=450n and not 16 fins at l=1200n (the plain scaling, tried first): the

@@ -41,14 +41,14 @@
 *   Cbw_out_*: (4 - 1) x (0.85 + 4.28) fF = 15.4 fF a side (fixed, not times wsens: the
 *     wire-load sweep still doubles the wires alone, which now weigh less on the node)
 * Front end's output noise at the slicer input with them (ngspice .noise as kascaderx/noise_meas.py
-* runs it, from 15.9 kHz; schematic, commit 0788373, build/fe/nz_s8_4c_*): 4.89 mV rms at tt
-* (code 1), 3.89 mV at ss (code 1), 5.50 mV at ff (code 2), against 11.83 / 9.97 / 12.24 mV before.
+* runs it, from 15.9 kHz; schematic, commit 3c00939, build/fe/nz_fin_*): 4.92 mV rms at tt
+* (code 1), 3.91 mV at ss (code 1), 5.59 mV at ff (code 2), against 11.83 / 9.97 / 12.24 mV before.
 *
-* Figures of the scaled front end (bench ctle standalone on commit 0788373, build/fe/ctle_tt,
-* ctle_ss, ctle_ff; schematic): 8 GHz peaking at code 3 18.90 / 17.68 / 17.43 dB at tt / ss / ff;
-* raw offset over the 20 dies, largest 26.7 / 20.9 / 33.9 mV (the scaled devices' smaller draws);
-* trimmed 4.40 / 3.08 / 5.78 mV, no time-out; trim step and reach at boost code 0 4.51 / 133.3,
-* 3.37 / 100.1, 5.65 / 165.0 mV; output common mode 0.501 / 0.476 / 0.519 V. The figures below
+* Figures of the scaled front end (bench ctle standalone on commit 3c00939, build/fe/ctle2_tt,
+* ctle2_ss, ctle2_ff; schematic): 8 GHz peaking at code 3 19.04 / 17.86 / 17.57 dB at tt / ss / ff;
+* raw offset over the 20 dies, largest 27.0 / 21.1 / 34.3 mV (the scaled devices' smaller draws);
+* trimmed 4.67 / 3.21 / 6.67 mV, no time-out; trim step and reach at boost code 0 4.53 / 133.5,
+* 3.37 / 99.9, 5.66 / 165.1 mV; output common mode 0.501 / 0.476 / 0.519 V. The figures below
 * are the unit design's, before the scaling.
 * Figures (schematic, ngspice; lane load: the four slicers of cells/slicer.sp, clock low, and the
 * lane's slicer net wire; bench ctle, benches/ctle.py, run standalone on these cells into

@@ -164,40 +164,44 @@ benchmark table there. The table below is a design run: bench `ctle` standalone
 | trim step / smaller reach, no mismatch, boost code 0 | 4.53 / 133.4 mV | 3.38 / 100.2 mV | 5.67 / 165.1 mV | reach at least 1.33 x the largest raw offset (design): 2.2 to 2.3 x in this run |
 | the same at boost codes 1, 2, 3 | 3.75 / 111.7, 2.67 / 80.6, 1.63 / 49.6 mV | 2.86 / 85.4, 2.12 / 63.9, 1.36 / 41.4 mV | 4.64 / 137.4, 3.23 / 97.4, 1.92 / 58.4 mV | |
 
-**Noise scaling (commit `0788373`).** The level shifter and its trim are scaled in impedance by 8
-and both equaliser stages by 4 (transistors at m = 8 and m = 4, resistors an eighth and a quarter,
-capacitors 8 and 4 times), with capacitors on the three inter-stage nets that bring each node's
-fixed part (wires, the four slicers, stage 1's input) to the node's scale: every current density,
-dc level, gain and time constant is the unit design's, and each stage's output noise falls by its
-scale in power (docs/notes/frontend-noise.md). Design runs on commit `0788373` (bench `ctle`
-standalone, `benches/ctle.py --corner C --dir build/fe/ctle_C`, KASCADERX_JOBS=2; the noise from
-noise_meas's front-end deck, build/fe/nz_s8_4c_C; schematic):
+**Noise scaling (commits `0788373`, `3c00939`).** The level shifter and its trim are scaled in
+impedance by 8 and both equaliser stages by 4 (transistors at m = 8 and m = 4, resistors an eighth
+and a quarter, capacitors 8 and 4 times; the trim's unit sources at 8 times the W/L at their old
+gate area, so that the level shifter's bias line keeps its pole), with capacitors on the three
+inter-stage nets that bring each node's fixed part (wires, the four slicers, stage 1's input) to
+the node's scale: every current density, dc level, gain and time constant is the unit design's,
+and each stage's output noise falls by its scale in power (docs/notes/frontend-noise.md, with the
+attempts). Design runs on commit `3c00939` (bench `ctle` standalone, `benches/ctle.py --corner C
+--dir build/fe/ctle2_C`; the noise shares from noise_meas's front-end deck with each device's
+integrated noise, build/fe/nz_fin_C; bench `model` standalone, `benches/model.py --corner C`;
+schematic; model figures so marked):
 
-| figure (design run, commit `0788373`) | tt | ss | ff | before (`a92e10c`) tt / ss / ff |
+| figure (design runs, commit `3c00939`) | tt | ss | ff | before: last sign-off run (`48be115`), tt / ss / ff |
 |---|---|---|---|---|
-| peaking at codes 0, 1, 2, 3 | 8.97, 10.79, 14.11, 18.90 dB | 8.97, 10.62, 13.53, 17.68 dB | 7.40, 9.09, 12.39, 17.43 dB | code 3: 18.95 / 18.05 / 17.30 dB |
-| front end's output noise at the slicer input (rms, boost code 1 / 1 / 2) | 4.89 mV | 3.89 mV | 5.50 mV | 11.83 / 9.97 / 12.24 mV |
-| shares of it: level shifter / stage 1 / stage 2 / trim | 49.8 / 31.2 / 11.0 / 7.1 % | 37.7 / 32.2 / 24.6 / 4.8 % | 53.4 / 30.7 / 6.8 / 8.1 % | tt: 64.1 / 20.1 / 7.3 / 8.3 % |
-| raw offset, largest of 20 dies (boost code 0) | 26.7 mV | 20.9 mV | 33.9 mV | 59.3 / 43.0 / 75.9 mV |
-| trimmed offset, largest of 20 dies; time-outs | 4.40 mV; 0 | 3.08 mV; 0 | 5.78 mV; 0 | 4.45 / 4.09 / 6.11 mV |
-| trim step / smaller reach, boost code 0 | 4.51 / 133.3 mV | 3.37 / 100.1 mV | 5.65 / 165.0 mV | 4.53 / 133.4, 3.38 / 100.2, 5.67 / 165.1 mV |
+| peaking at codes 0, 1, 2, 3 | 9.10, 10.92, 14.24, 19.04 dB | 9.15, 10.80, 13.71, 17.86 dB | 7.54, 9.23, 12.53, 17.57 dB | code 3: 18.95 / 18.05 / 17.30 dB |
+| front end's output noise at the slicer input (rms, boost code 1 / 1 / 2) | 4.92 mV | 3.91 mV | 5.59 mV | 11.83 / 9.97 / 12.24 mV (model) |
+| shares of it: level shifter / stage 1 / stage 2 / trim | 52.4 / 30.9 / 10.9 / 5.3 % | 39.5 / 32.0 / 24.4 / 3.7 % | 57.0 / 29.7 / 6.6 / 6.2 % | tt: 64.1 / 20.1 / 7.3 / 8.3 % |
+| `model.noise_mv_rms` (model; front end and slicer in power) | 5.22 mV | 4.42 mV (noise run alone) | 5.85 mV | 11.97 / 10.18 / 12.37 mV |
+| `model.eye_net_noise_mv` (model) | 193.0 mV | see below | 126.7 mV | 88.1 / 80.6 / 36.8 mV |
+| `model.eye_height_mv` / `eye_width_ui` (model) | 278.7 mV / 0.916 UI | see below | 225.2 mV / 0.920 UI | 268.1 / 234.9 / 225.8 mV; 0.884 / 0.852 / 0.912 UI |
+| raw offset, largest of 20 dies (boost code 0) | 27.0 mV | 21.1 mV | 34.3 mV | 59.3 / 43.0 / 75.9 mV |
+| trimmed offset, largest of 20 dies; time-outs | 4.67 mV; 0 | 3.21 mV; 0 | 6.67 mV; 0 | 4.45 / 4.09 / 6.11 mV |
+| trim step / smaller reach, boost code 0 | 4.53 / 133.5 mV | 3.37 / 99.9 mV | 5.66 / 165.1 mV | 4.53 / 133.4, 3.38 / 100.2, 5.67 / 165.1 mV |
 | output common mode | 0.501 V | 0.476 V | 0.519 V | 0.501 / 0.476 / 0.519 V |
-| front end's current from vdd (calculated from the operating point's device currents) | 3.13 mA | | | 0.59 mA |
+| bench `ctle`'s CPU (user and system, KASCADERX_JOBS=1 at tt and ss, 2 at ff) | 110 s | 91 s | 85 s | 1.7 / 1.7 / 2.0 CPU minutes (sign-off run) |
 
-The shares are each block's part of ngspice's integrated output noise (15.9 kHz to 1 THz). With
-the slicer's own noise (1.76 / 2.05 / 1.73 mV in the last recorded runs, section 10) the total is
-about 5.2 / 4.4 / 5.8 mV at tt / ss / ff (calculated in power); bench `model`'s own figure is
-`model.noise_mv_rms`. Cost to the lane: no transistor and no time point added (m multiplies within
-each instance), six capacitors added; the bench's headroom sweep adds 4 CPU seconds a corner.
+The shares are each block's part of ngspice's integrated output noise (15.9 kHz to 1 THz). The
+front end's current from vdd rises from about 0.59 mA to 3.13 mA at tt (calculated from the
+devices' currents at the operating point). Cost to the lane: no transistor and no time point
+added (m multiplies within each instance; the front end keeps its 68 transistors), six
+capacitors added; the bench's headroom sweep adds 2 to 5 CPU seconds a corner.
 
-The lane and the model on these cells at ss (schematic transistor lane, die 1, trained; commit
-`d8a9900`, whose circuits are `0788373`'s: `signoff sim signoff/kascaderx.toml lane --corner ss`
-with KASCADERX_JOBS=2, and `benches/model.py --corner ss` standalone): 0 bit errors in 297 bits,
-eye 231.3 mVppd and 0.856 UI (220.1 mVppd and 0.872 UI in the last sign-off run), latency
-14.46 UI (14.47), pd_eye_error 5.8 % (13.7 %), energy 0.152 pJ/b at ss (the row's corner is tt;
-not run there); boost code 1; the model's eye 235.5 mV and 0.888 UI (234.9 mV, 0.852 UI), its
-noise 4.40 mV rms (front end 3.89, slicer 2.05; 10.18 before), eye net of noise 164.5 mV (80.6).
-The lane's transient cost 2.05 CPU s a UI (2.07 before) and the bench 27.4 CPU minutes.
+The lane at ss on commit `3c00939` (`signoff sim signoff/kascaderx.toml lane --corner ss`,
+KASCADERX_JOBS=2; schematic transistor lane, die 1, trained): 0 bit errors in 297 bits, eye
+231.5 mVppd and 0.872 UI (220.1 mVppd and 0.872 UI in the last sign-off run), latency 14.465 UI
+(14.465), pd_eye_error 6.5 % (13.7 %), energy 0.148 pJ/b at ss (the row's corner, tt, not run:
+about 0.19 pJ/b expected from the current, calculated), boost code 1, trim code 39; its
+transient 1.91 CPU s a UI (2.07) and the bench 26.5 CPU minutes (26.4).
 
 **Compression at full swing (a stated design choice).** Bench `ctle` sweeps the transmitter's
 open-circuit differential from -600 to +600 mV (its full 600 mVppd into a matched load) through

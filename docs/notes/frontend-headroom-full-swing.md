@@ -6,7 +6,7 @@
   open-circuit differential, -600 to +600 mV, through 50 Ohm a side, one floating source so the
   termination sets the pads' common mode; every boost code; 4 s of CPU a corner for the four
   sweeps).
-- Found (bench ctle, commit 0788373, schematic; code 1, the lane's code at ss; margin at rest /
+- Found (bench ctle, commit 0788373, schematic; the same to 0.1 mV on commit 3c00939; code 1, the lane's code at ss; margin at rest /
   least over the sweep, mV):
 
   | device | tt | ss | ff |

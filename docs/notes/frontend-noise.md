@@ -22,9 +22,10 @@
   fixed part of each node (wires, the four slicers, stage 1's input on the level shifter's
   node) to the node's scale, so that every time constant stays where it was. Every current
   density, dc level, gain and peaking is the unit design's; each noise voltage falls by the
-  scale in power. Front end's noise: 4.89 / 3.89 / 5.50 mV rms at tt / ss / ff (codes 1 / 1 / 2;
-  build/fe/nz_s8_4c_*, a helper that runs noise_meas's front-end deck with per-device output).
-  Shares now at tt: level shifter 49.8 %, stage 1 31.2 %, stage 2 11.0 %, trim 7.1 %.
+  scale in power. Front end's noise on that commit: 4.89 / 3.89 / 5.50 mV rms at tt / ss / ff
+  (codes 1 / 1 / 2; build/fe/nz_s8_4c_*, a helper that runs noise_meas's front-end deck with
+  per-device output); on the final commit 3c00939 (attempt 3 below) 4.92 / 3.91 / 5.59 mV, shares
+  at tt: level shifter 52.4 %, stage 1 30.9 %, stage 2 10.9 %, trim 5.3 %.
   Cost: the front end's current from vdd rises from about 0.59 mA to 3.13 mA at tt (the level
   shifter 1.35 mA, trim 0.20 mA, each stage 0.79 mA): about +0.11 pJ/b at 16 Gb/s (calculated);
   no transistor and no time point is added (m= multiplies within each instance); six capacitors
@@ -35,7 +36,19 @@
      but the fixed capacitances (wires, slicers) had become small against each scaled node, the
      bandwidth rose and the density's peak moved from about 10 GHz to 12 to 20 GHz (21 % of the
      power below 12 GHz against 47 % before), giving back most of the gain. Not kept.
-  2. Level shifter by 8, stages by 4, with the capacitors: the figures above. Kept.
+  2. Level shifter by 8, stages by 4, with the capacitors (commit 0788373), the trim's units at 16 fins and
+     l=1200n (the plain scaling of 2 fins): the noise figures above; bench ctle, the lane at ss
+     and bench model at tt and ss ran clean. Bench model at ff failed: "tail check: a step's
+     difference from the front end's linear step does not decay over the span's last 16 UI"
+     (boost code 3; 2.12 mV at the window's start, -0.38 mV at its end). Cause: the trim's unit
+     gates are most of the capacitance of the level shifter's bias node ib_ls, whose diode was
+     not scaled; 8 times the gate area (about 1.2 pF) put the node's pole near 40 MHz, a 4 ns
+     time constant, so a full-swing step's disturbance of the bias line recovered over some 64
+     UI, past the model's 2 ns fit. Fix (commit 3c00939): the units at 6 fins and l=450n, 8 times
+     the unit design's W/L at 1.1 times its gate area (the pole back near 0.3 GHz, a unit's
+     threshold sigma 2.6 mV against 2.7 mV): attempt 3, kept. Bench model at ff then passes (code 3's step memory
+     decays in 265 ps), and the trim's step and reach are unchanged (5.66 / 165.1 mV at ff,
+     boost code 0).
 - Weighed and not taken: a level shifter with little or no degeneration (its tails' noise then
   common mode, lower loads at the same current: about a tenth of its noise power, calculated);
   the degeneration keeps the stage linear at the pads' full swing, which the link model's
@@ -43,6 +56,7 @@
   to a large capacitor across a small resistor. A sign-magnitude trim (units dumped to vdd at
   the zero code, so that its noise follows |code - 32|): not built in this step; its share is
   7 % now.
-- Slicer: unchanged (1.7 to 2.1 mV in power); the front end's share at ff leaves the total near
-  sqrt(5.50^2 + 1.73^2) = 5.77 mV (calculated from the two figures; bench model's own figure at
-  ss is in its run).
+- Slicer: unchanged (1.7 to 2.1 mV in power). Bench model (standalone, `benches/model.py
+  --corner C`) on commit 3c00939: `noise_mv_rms` 5.22 mV at tt, 5.85 mV at ff (front end 5.59 at
+  boost code 2, slicer 1.73), against 11.97 / 12.37 mV before; at ss noise_meas alone gives 4.42
+  mV (10.18 before). All within the 6 mV aimed at; ff has the least room (0.15 mV).
