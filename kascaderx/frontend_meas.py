@@ -46,6 +46,13 @@ termination's centre tap through its 50 Ohm a side.
 trim_sweep(run, folder): the trim with no mismatch, every trim code at each boost code: its
 largest adjacent step and its smaller reach from code 32 (trim_figures).
 
+headroom(run, folder, code): the saturation margin (vds - vdsat, from the device's own vdssat)
+of every tail and signal pair of the front end over a dc sweep of the transmitter's open-circuit
+differential to its full swing (+-600 mV behind 50 Ohm a side: 600 mVppd into the matched load),
+one floating source so that the termination sets the pads' common mode, and the gain at full
+swing against small-signal (headroom_devices names the devices from the cells; headroom_figures
+is the arithmetic). A cheap sweep: four dc runs a corner, one for each boost code.
+
 die_frontend(run, folder, die, code=0): one die's front end for the lane: its raw offset at the
 boost code given and its output at each of the 64 trim codes (mV, index = code).
 """
