@@ -181,9 +181,9 @@ schematic; model figures so marked):
 | peaking at codes 0, 1, 2, 3 | 9.10, 10.92, 14.24, 19.04 dB | 9.15, 10.80, 13.71, 17.86 dB | 7.54, 9.23, 12.53, 17.57 dB | code 3: 18.95 / 18.05 / 17.30 dB |
 | front end's output noise at the slicer input (rms, boost code 1 / 1 / 2) | 4.92 mV | 3.91 mV | 5.59 mV | 11.83 / 9.97 / 12.24 mV (model) |
 | shares of it: level shifter / stage 1 / stage 2 / trim | 52.4 / 30.9 / 10.9 / 5.3 % | 39.5 / 32.0 / 24.4 / 3.7 % | 57.0 / 29.7 / 6.6 / 6.2 % | tt: 64.1 / 20.1 / 7.3 / 8.3 % |
-| `model.noise_mv_rms` (model; front end and slicer in power) | 5.22 mV | 4.42 mV (noise run alone) | 5.85 mV | 11.97 / 10.18 / 12.37 mV |
-| `model.eye_net_noise_mv` (model) | 193.0 mV | see below | 126.7 mV | 88.1 / 80.6 / 36.8 mV |
-| `model.eye_height_mv` / `eye_width_ui` (model) | 278.7 mV / 0.916 UI | see below | 225.2 mV / 0.920 UI | 268.1 / 234.9 / 225.8 mV; 0.884 / 0.852 / 0.912 UI |
+| `model.noise_mv_rms` (model; front end and slicer in power) | 5.22 mV | 4.42 mV | 5.85 mV | 11.97 / 10.18 / 12.37 mV |
+| `model.eye_net_noise_mv` (model) | 193.0 mV | 167.6 mV | 126.7 mV | 88.1 / 80.6 / 36.8 mV |
+| `model.eye_height_mv` / `eye_width_ui` (model) | 278.7 mV / 0.916 UI | 239.2 mV / 0.884 UI | 225.2 mV / 0.920 UI | 268.1 / 234.9 / 225.8 mV; 0.884 / 0.852 / 0.912 UI |
 | raw offset, largest of 20 dies (boost code 0) | 27.0 mV | 21.1 mV | 34.3 mV | 59.3 / 43.0 / 75.9 mV |
 | trimmed offset, largest of 20 dies; time-outs | 4.67 mV; 0 | 3.21 mV; 0 | 6.67 mV; 0 | 4.45 / 4.09 / 6.11 mV |
 | trim step / smaller reach, boost code 0 | 4.53 / 133.5 mV | 3.37 / 99.9 mV | 5.66 / 165.1 mV | 4.53 / 133.4, 3.38 / 100.2, 5.67 / 165.1 mV |

@@ -58,5 +58,4 @@
   7 % now.
 - Slicer: unchanged (1.7 to 2.1 mV in power). Bench model (standalone, `benches/model.py
   --corner C`) on commit 3c00939: `noise_mv_rms` 5.22 mV at tt, 5.85 mV at ff (front end 5.59 at
-  boost code 2, slicer 1.73), against 11.97 / 12.37 mV before; at ss noise_meas alone gives 4.42
-  mV (10.18 before). All within the 6 mV aimed at; ff has the least room (0.15 mV).
+  boost code 2, slicer 1.73), against 11.97 / 12.37 mV before; 4.42 mV at ss (10.18 before). All within the 6 mV aimed at; ff has the least room (0.15 mV).
