@@ -2,6 +2,25 @@
 * register, with a negative-capacitance pair on its output. Two identical instances in series
 * (rx_frontend); the second one drives the slicer input net.
 *
+* Noise scaling (the present sizes): this cell is the unit design described below scaled in
+* impedance by 4 for device noise: every transistor but the bias diode and the code inverters
+* carries m=4 (pair 4 x 32 fins, tails 4 x 32, boost switches 4 x 16 and 4 x 32, negative-
+* capacitance pair 4 x 4 fins and tails 4 x 5), Rl 500 Ohm, Rs3 655 Ohm, Rb0 550 Ohm, Rb1 250 Ohm,
+* Cs 120 fF, Cnc 6.4 fF. Current densities, dc levels, gm x Rl and the boost are the unit
+* design's; the tails carry 4 x 79 uA = 316 uA a side at tt. Both stages' fixed loads (the wires,
+* the four slicers on stage 2) are made up to 4 times by Cbw_e1_*, Cbw_out_* in
+* levels/rx_frontend.sp, so each node's time constant and the negative capacitance's share of
+* its node stay the unit design's. Noise: each stage's output noise falls by 4 in power. Shares
+* of the front end's output noise now (schematic .noise, lane load, commit 3c00939): stage 1
+* 30.9 / 32.0 / 29.7 %, stage 2 10.9 / 24.4 / 6.6 % at tt / ss / ff (codes 1 / 1 / 2); stage 1
+* 20.1 % and stage 2 7.3 % at tt before. Peaking (bench ctle, commit 3c00939, build/fe/ctle2_*):
+* codes 0..3 tt 9.10, 10.92, 14.24, 19.04 dB; ss 9.15, 10.80, 13.71, 17.86 dB; ff 7.54, 9.23,
+* 12.53, 17.57 dB (18.95 / 18.05 / 17.30 dB at code 3 before; the added capacitors scale with
+* cfac, the wires they stand beside do not). Power: 2 x 316 uA
+* (pairs) + 2 x 82 uA (negative capacitance) = 0.79 mA a stage from vdd at tt (0.20 mA before).
+* The figures below are the unit design's and hold for this cell divided by 4 (resistances
+* times 4, currents and capacitances a quarter), except where a figure names the present sizes.
+*
 * Signal path: Nin_p, Nin_n (nmos_slvt, 32 fins, 2.5 uA a fin: gm 1.56 mS at tt, gm/Id 20 /V)
 * with Rl_p, Rl_n = 2 kOhm to vdd. Each source has its own tail (Ntail_p, Ntail_n, nmos_lvt
 * l=80n, 32 fins, 4:1 from the diode Nbias on ib, l=80n, 8 fins: 79 uA each at tt from ib =
@@ -100,30 +119,30 @@
 * needs a lower Rl and more current).
 .subckt ctle_stage in_p in_n out_p out_n b_0 b_1 ib vdd vss
 Nbias ib ib vss vss nmos_lvt l=80n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
-Ntail_p sp ib vss vss nmos_lvt l=80n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Ntail_n sn ib vss vss nmos_lvt l=80n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Rl_p vdd out_p {2000*rfac}
-Rl_n vdd out_n {2000*rfac}
-Rs3 sp sn {2620*rfac}
-Cs sp sn {30f*cfac}
-Rb0_p sp xb0_p {2200*rfac}
-Nsw0 xb0_p bn_0 xb0_n vss nmos_lvt l=20n nfin=16 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
-Rb0_n xb0_n sn {2200*rfac}
+Ntail_p sp ib vss vss nmos_lvt l=80n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Ntail_n sn ib vss vss nmos_lvt l=80n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Nin_n out_p in_n sn vss nmos_slvt l=20n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Rl_p vdd out_p {500*rfac}
+Rl_n vdd out_n {500*rfac}
+Rs3 sp sn {655*rfac}
+Cs sp sn {120f*cfac}
+Rb0_p sp xb0_p {550*rfac}
+Nsw0 xb0_p bn_0 xb0_n vss nmos_lvt l=20n nfin=16 m=4 aseo=1.166e-14 adeo=1.166e-14 pseo=9.18e-07 pdeo=9.18e-07
+Rb0_n xb0_n sn {550*rfac}
 Ninv0_n bn_0 b_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv0_p bn_0 b_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Rb1_p sp xb1_p {1000*rfac}
-Nsw1 xb1_p bn_1 xb1_n vss nmos_lvt l=20n nfin=32 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
-Rb1_n xb1_n sn {1000*rfac}
+Rb1_p sp xb1_p {250*rfac}
+Nsw1 xb1_p bn_1 xb1_n vss nmos_lvt l=20n nfin=32 m=4 aseo=2.333e-14 adeo=2.333e-14 pseo=1.782e-06 pdeo=1.782e-06
+Rb1_n xb1_n sn {250*rfac}
 Ninv1_n bn_1 b_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ninv1_p bn_1 b_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 * --- negative-capacitance begin ---
-Nnc_p out_p out_n cp vss nmos_slvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nnc_n out_n out_p cn vss nmos_slvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nnct_p cp ib vss vss nmos_lvt l=40n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
-Nnct_n cn ib vss vss nmos_lvt l=40n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
-Cnc cp cn {1.6f*cfac}
+Nnc_p out_p out_n cp vss nmos_slvt l=20n nfin=4 m=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nnc_n out_n out_p cn vss nmos_slvt l=20n nfin=4 m=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nnct_p cp ib vss vss nmos_lvt l=40n nfin=5 m=4 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Nnct_n cn ib vss vss nmos_lvt l=40n nfin=5 m=4 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Cnc cp cn {6.4f*cfac}
 Cw_cp cp vss 0.15f
 Cw_cn cn vss 0.15f
 * --- negative-capacitance end ---

@@ -26,6 +26,30 @@
 *     end, 0.15 fF: 0.85 fF times wsens (the equaliser output; rx_lane adds the slicer input net
 *     across the four slicers on top of it)
 *
+* Band-holding capacitors (design capacitors, times cfac): the level shifter and its trim are
+* scaled in impedance by 8 and both stages by 4 for device noise (cells/lvl_shift.sp,
+* cells/ctle_stage.sp). A node's own devices scale with its resistors, but the wires above and
+* the four slicers do not, and stage 1's input (scaled by 4) sits on the level shifter's node
+* (scaled by 8); left alone, each node's time constant would fall, the front end's bandwidth
+* would rise and more noise would be passed (tried: 8.9 mV rms at tt, code 1, with no added
+* capacitance, against 4.9 mV with it; docs/notes/frontend-noise.md). Each capacitor brings its
+* node's fixed part up to the node's scale, from the capacitance looking into the next block
+* (ac run at 1 GHz, tt, unit design, build/fe/cap.py: stage 1's input 1.52 fF a side, stage 2's
+* 1.52 fF, the four slicers with the lane's slicer-net wire 4.28 fF):
+*   Cbw_ls_*: (8 - 1) x (0.7 + 2 x 0.15) fF of wire + (8 - 4) x 1.52 fF = 13.1 fF a side
+*   Cbw_e1_*: (4 - 1) x 0.85 fF of wire = 2.55 fF a side
+*   Cbw_out_*: (4 - 1) x (0.85 + 4.28) fF = 15.4 fF a side (fixed, not times wsens: the
+*     wire-load sweep still doubles the wires alone, which now weigh less on the node)
+* Front end's output noise at the slicer input with them (ngspice .noise as kascaderx/noise_meas.py
+* runs it, from 15.9 kHz; schematic, commit 3c00939, build/fe/nz_fin_*): 4.92 mV rms at tt
+* (code 1), 3.91 mV at ss (code 1), 5.59 mV at ff (code 2), against 11.83 / 9.97 / 12.24 mV before.
+*
+* Figures of the scaled front end (bench ctle standalone on commit 3c00939, build/fe/ctle2_tt,
+* ctle2_ss, ctle2_ff; schematic): 8 GHz peaking at code 3 19.04 / 17.86 / 17.57 dB at tt / ss / ff;
+* raw offset over the 20 dies, largest 27.0 / 21.1 / 34.3 mV (the scaled devices' smaller draws);
+* trimmed 4.67 / 3.21 / 6.67 mV, no time-out; trim step and reach at boost code 0 4.53 / 133.5,
+* 3.37 / 99.9, 5.66 / 165.1 mV; output common mode 0.501 / 0.476 / 0.519 V. The figures below
+* are the unit design's, before the scaling.
 * Figures (schematic, ngspice; lane load: the four slicers of cells/slicer.sp, clock low, and the
 * lane's slicer net wire; bench ctle, benches/ctle.py, run standalone on these cells into
 * build/h_fe/final2_tt, final2_ss, final2_ff, 2026-12-20):
@@ -67,6 +91,12 @@ Cw_e1_p e1_p vss 0.85f
 Cw_e1_n e1_n vss 0.85f
 Cw_out_p out_p vss {0.85f*wsens}
 Cw_out_n out_n vss {0.85f*wsens}
+Cbw_ls_p ls_p vss {13.1f*cfac}
+Cbw_ls_n ls_n vss {13.1f*cfac}
+Cbw_e1_p e1_p vss {2.55f*cfac}
+Cbw_e1_n e1_n vss {2.55f*cfac}
+Cbw_out_p out_p vss {15.4f*cfac}
+Cbw_out_n out_n vss {15.4f*cfac}
 Cw_tfe_0 tfe_0 vss 0.15f
 Cw_tfe_1 tfe_1 vss 0.15f
 Cw_tfe_2 tfe_2 vss 0.15f

@@ -164,6 +164,57 @@ benchmark table there. The table below is a design run: bench `ctle` standalone
 | trim step / smaller reach, no mismatch, boost code 0 | 4.53 / 133.4 mV | 3.38 / 100.2 mV | 5.67 / 165.1 mV | reach at least 1.33 x the largest raw offset (design): 2.2 to 2.3 x in this run |
 | the same at boost codes 1, 2, 3 | 3.75 / 111.7, 2.67 / 80.6, 1.63 / 49.6 mV | 2.86 / 85.4, 2.12 / 63.9, 1.36 / 41.4 mV | 4.64 / 137.4, 3.23 / 97.4, 1.92 / 58.4 mV | |
 
+**Noise scaling (commits `0788373`, `3c00939`).** The level shifter and its trim are scaled in
+impedance by 8 and both equaliser stages by 4 (transistors at m = 8 and m = 4, resistors an eighth
+and a quarter, capacitors 8 and 4 times; the trim's unit sources at 8 times the W/L at their old
+gate area, so that the level shifter's bias line keeps its pole), with capacitors on the three
+inter-stage nets that bring each node's fixed part (wires, the four slicers, stage 1's input) to
+the node's scale: every current density, dc level, gain and time constant is the unit design's,
+and each stage's output noise falls by its scale in power (docs/notes/frontend-noise.md, with the
+attempts). Design runs on commit `3c00939` (bench `ctle` standalone, `benches/ctle.py --corner C
+--dir build/fe/ctle2_C`; the noise shares from noise_meas's front-end deck with each device's
+integrated noise, build/fe/nz_fin_C; bench `model` standalone, `benches/model.py --corner C`;
+schematic; model figures so marked):
+
+| figure (design runs, commit `3c00939`) | tt | ss | ff | before: last sign-off run (`48be115`), tt / ss / ff |
+|---|---|---|---|---|
+| peaking at codes 0, 1, 2, 3 | 9.10, 10.92, 14.24, 19.04 dB | 9.15, 10.80, 13.71, 17.86 dB | 7.54, 9.23, 12.53, 17.57 dB | code 3: 18.95 / 18.05 / 17.30 dB |
+| front end's output noise at the slicer input (rms, boost code 1 / 1 / 2) | 4.92 mV | 3.91 mV | 5.59 mV | 11.83 / 9.97 / 12.24 mV (model) |
+| shares of it: level shifter / stage 1 / stage 2 / trim | 52.4 / 30.9 / 10.9 / 5.3 % | 39.5 / 32.0 / 24.4 / 3.7 % | 57.0 / 29.7 / 6.6 / 6.2 % | tt: 64.1 / 20.1 / 7.3 / 8.3 % |
+| `model.noise_mv_rms` (model; front end and slicer in power) | 5.22 mV | 4.42 mV | 5.85 mV | 11.97 / 10.18 / 12.37 mV |
+| `model.eye_net_noise_mv` (model) | 193.0 mV | 167.6 mV | 126.7 mV | 88.1 / 80.6 / 36.8 mV |
+| `model.eye_height_mv` / `eye_width_ui` (model) | 278.7 mV / 0.916 UI | 239.2 mV / 0.884 UI | 225.2 mV / 0.920 UI | 268.1 / 234.9 / 225.8 mV; 0.884 / 0.852 / 0.912 UI |
+| raw offset, largest of 20 dies (boost code 0) | 27.0 mV | 21.1 mV | 34.3 mV | 59.3 / 43.0 / 75.9 mV |
+| trimmed offset, largest of 20 dies; time-outs | 4.67 mV; 0 | 3.21 mV; 0 | 6.67 mV; 0 | 4.45 / 4.09 / 6.11 mV |
+| trim step / smaller reach, boost code 0 | 4.53 / 133.5 mV | 3.37 / 99.9 mV | 5.66 / 165.1 mV | 4.53 / 133.4, 3.38 / 100.2, 5.67 / 165.1 mV |
+| output common mode | 0.501 V | 0.476 V | 0.519 V | 0.501 / 0.476 / 0.519 V |
+| bench `ctle`'s CPU (user and system, KASCADERX_JOBS=1 at tt and ss, 2 at ff) | 110 s | 91 s | 85 s | 1.7 / 1.7 / 2.0 CPU minutes (sign-off run) |
+
+The shares are each block's part of ngspice's integrated output noise (15.9 kHz to 1 THz). The
+front end's current from vdd rises from about 0.59 mA to 3.13 mA at tt (calculated from the
+devices' currents at the operating point). Cost to the lane: no transistor and no time point
+added (m multiplies within each instance; the front end keeps its 68 transistors), six
+capacitors added; the bench's headroom sweep adds 2 to 5 CPU seconds a corner.
+
+The lane at ss on commit `3c00939` (`signoff sim signoff/kascaderx.toml lane --corner ss`,
+KASCADERX_JOBS=2; schematic transistor lane, die 1, trained): 0 bit errors in 297 bits, eye
+231.5 mVppd and 0.872 UI (220.1 mVppd and 0.872 UI in the last sign-off run), latency 14.465 UI
+(14.465), pd_eye_error 6.5 % (13.7 %), energy 0.148 pJ/b at ss (the row's corner, tt, not run:
+about 0.19 pJ/b expected from the current, calculated), boost code 1, trim code 39; its
+transient 1.91 CPU s a UI (2.07) and the bench 26.5 CPU minutes (26.4).
+
+**Compression at full swing (a stated design choice).** Bench `ctle` sweeps the transmitter's
+open-circuit differential from -600 to +600 mV (its full 600 mVppd into a matched load) through
+50 Ohm a side at every boost code and prints the least saturation margin (vds - vdsat) of every
+tail and pair of the front end (`headroom_*`). At ss (pads +-321 mV) the level shifter's tails
+fall 50 mV and its pair 78 mV below saturation at the sweep's ends, stage 2's pair 10 mV and the
+negative-capacitance tails up to 28 mV (at rest every held device is 42 mV or more above it). The
+gain from the pads to the slicer input at full swing is 0.84 of the small-signal gain at code 1 at
+every corner (0.79 to 0.93 over codes 0..3; at ss, code 1: 0.527 against 0.629, -1.5 dB). This is
+kept: the full swing reaches the pads only on long runs, and the link model carries the
+compression in its full-swing pulse runs (docs/notes/frontend-headroom-full-swing.md, with each
+device's margin at each corner).
+
 **The front end's offset.** Before this design step the raw offset was as large as half the eye,
 and nothing calibrated it (docs/notes/frontend-offset.md: what was found, and the fix). Two
 changes: the split tails and their mirror diodes in the level shifter and
