@@ -13,7 +13,7 @@
 * its node stay the unit design's. Noise: each stage's output noise falls by 4 in power. Shares
 * of the front end's output noise now (schematic .noise, lane load, commit 3c00939): stage 1
 * 30.9 / 32.0 / 29.7 %, stage 2 10.9 / 24.4 / 6.6 % at tt / ss / ff (codes 1 / 1 / 2); stage 1
-* 20.1 % and stage 2 7.3 % at tt before. Peaking (bench ctle, commit 3c00939, build/fe/ctle2_*):
+* 20.1 % and stage 2 7.3 % at tt before. Peaking (bench ctle, commit 3c00939, benches/ctle.py):
 * codes 0..3 tt 9.10, 10.92, 14.24, 19.04 dB; ss 9.15, 10.80, 13.71, 17.86 dB; ff 7.54, 9.23,
 * 12.53, 17.57 dB (18.95 / 18.05 / 17.30 dB at code 3 before; the added capacitors scale with
 * cfac, the wires they stand beside do not). Power: 2 x 316 uA

@@ -13,8 +13,8 @@
 * (the wires, stage 1's input, which is scaled by 4 only) is made up to 8 times by
 * Cbw_ls_p, Cbw_ls_n in levels/rx_frontend.sp, so the node's time constant, and the front end's
 * peaking and pulse, stay the unit design's (ctle peaking at tt 9.10 / 10.92 / 14.24 / 19.04 dB
-* at codes 0..3 against 8.9 / 10.8 / 14.1 / 19.0; bench ctle, build/fe/ctle2_tt on commit
-* 3c00939). Why: the front end's output noise at the slicer input was 11.8 / 10.0 / 12.2 mV rms
+* at codes 0..3 against 8.9 / 10.8 / 14.1 / 19.0; bench ctle standalone,
+* benches/ctle.py --corner tt, commit 3c00939). Why: the front end's output noise at the slicer input was 11.8 / 10.0 / 12.2 mV rms
 * at tt / ss / ff (model.noise_frontend_mv_rms), two thirds of it this stage's (its split tails,
 * whose noise a degenerated pair passes to the loads, its 2 kOhm loads, its degeneration),
 * against the 6 mV (front end and slicer in power) that the margin at an estimated 1e-12 was
@@ -23,7 +23,7 @@
 * degeneration is what keeps the stage linear at full swing, on which the link model's
 * superposition rests (docs/notes/frontend-noise.md).
 * Noise shares now (ngspice .noise, each device's integrated output noise from 15.9 kHz to
-* 1 THz, lane load, trim code 32, build/fe/nz_fin_*, commit 3c00939; schematic): this stage
+* 1 THz, lane load, trim code 32, benches/design/frontend_noise_shares.py, commit 3c00939; schematic): this stage
 * 52.4 % at tt (code 1; its tails 21.8 %, its loads 21.2 %, its degeneration 7.7 %), 39.5 % at ss
 * (code 1), 57.0 % at ff (code 2); stage 1 30.9 / 32.0 / 29.7 %, stage 2 10.9 / 24.4 / 6.6 %, the
 * trim 5.3 / 3.7 / 6.2 %. Before the scaling (commit a92e10c, tt, code 1): this stage 64.1 %,

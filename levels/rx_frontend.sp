@@ -34,18 +34,19 @@
 * would rise and more noise would be passed (tried: 8.9 mV rms at tt, code 1, with no added
 * capacitance, against 4.9 mV with it; docs/notes/frontend-noise.md). Each capacitor brings its
 * node's fixed part up to the node's scale, from the capacitance looking into the next block
-* (ac run at 1 GHz, tt, unit design, build/fe/cap.py: stage 1's input 1.52 fF a side, stage 2's
+* (ac run at 1 GHz, tt, unit design, benches/design/frontend_node_caps.py: stage 1's input 1.52 fF a side, stage 2's
 * 1.52 fF, the four slicers with the lane's slicer-net wire 4.28 fF):
 *   Cbw_ls_*: (8 - 1) x (0.7 + 2 x 0.15) fF of wire + (8 - 4) x 1.52 fF = 13.1 fF a side
 *   Cbw_e1_*: (4 - 1) x 0.85 fF of wire = 2.55 fF a side
 *   Cbw_out_*: (4 - 1) x (0.85 + 4.28) fF = 15.4 fF a side (fixed, not times wsens: the
 *     wire-load sweep still doubles the wires alone, which now weigh less on the node)
 * Front end's output noise at the slicer input with them (ngspice .noise as kascaderx/noise_meas.py
-* runs it, from 15.9 kHz; schematic, commit 3c00939, build/fe/nz_fin_*): 4.92 mV rms at tt
+* runs it, from 15.9 kHz; schematic, commit 3c00939,
+* benches/design/frontend_noise_shares.py): 4.92 mV rms at tt
 * (code 1), 3.91 mV at ss (code 1), 5.59 mV at ff (code 2), against 11.83 / 9.97 / 12.24 mV before.
 *
-* Figures of the scaled front end (bench ctle standalone on commit 3c00939, build/fe/ctle2_tt,
-* ctle2_ss, ctle2_ff; schematic): 8 GHz peaking at code 3 19.04 / 17.86 / 17.57 dB at tt / ss / ff;
+* Figures of the scaled front end (bench ctle standalone on commit 3c00939,
+* benches/ctle.py --corner tt, ss, ff; schematic): 8 GHz peaking at code 3 19.04 / 17.86 / 17.57 dB at tt / ss / ff;
 * raw offset over the 20 dies, largest 27.0 / 21.1 / 34.3 mV (the scaled devices' smaller draws);
 * trimmed 4.67 / 3.21 / 6.67 mV, no time-out; trim step and reach at boost code 0 4.53 / 133.5,
 * 3.37 / 99.9, 5.66 / 165.1 mV; output common mode 0.501 / 0.476 / 0.519 V. The figures below

@@ -171,9 +171,8 @@ gate area, so that the level shifter's bias line keeps its pole), with capacitor
 inter-stage nets that bring each node's fixed part (wires, the four slicers, stage 1's input) to
 the node's scale: every current density, dc level, gain and time constant is the unit design's,
 and each stage's output noise falls by its scale in power (docs/notes/frontend-noise.md, with the
-attempts). Design runs on commit `3c00939` (bench `ctle` standalone, `benches/ctle.py --corner C
---dir build/fe/ctle2_C`; the noise shares from noise_meas's front-end deck with each device's
-integrated noise, build/fe/nz_fin_C; bench `model` standalone, `benches/model.py --corner C`;
+attempts). Design runs on commit `3c00939` (bench `ctle` standalone, `benches/ctle.py --corner C`; the noise shares from noise_meas's front-end deck with each device's
+integrated noise, `benches/design/frontend_noise_shares.py C CODE`; bench `model` standalone, `benches/model.py --corner C`;
 schematic; model figures so marked):
 
 | figure (design runs, commit `3c00939`) | tt | ss | ff | before: last sign-off run (`48be115`), tt / ss / ff |

@@ -23,8 +23,8 @@
   node) to the node's scale, so that every time constant stays where it was. Every current
   density, dc level, gain and peaking is the unit design's; each noise voltage falls by the
   scale in power. Front end's noise on that commit: 4.89 / 3.89 / 5.50 mV rms at tt / ss / ff
-  (codes 1 / 1 / 2; build/fe/nz_s8_4c_*, a helper that runs noise_meas's front-end deck with
-  per-device output); on the final commit 3c00939 (attempt 3 below) 4.92 / 3.91 / 5.59 mV, shares
+  (codes 1 / 1 / 2; benches/design/frontend_noise_shares.py, which runs noise_meas's front-end deck
+  with per-device output); on the final commit 3c00939 (attempt 3 below) 4.92 / 3.91 / 5.59 mV, shares
   at tt: level shifter 52.4 %, stage 1 30.9 %, stage 2 10.9 %, trim 5.3 %.
   Cost: the front end's current from vdd rises from about 0.59 mA to 3.13 mA at tt (the level
   shifter 1.35 mA, trim 0.20 mA, each stage 0.79 mA): about +0.11 pJ/b at 16 Gb/s (calculated);
