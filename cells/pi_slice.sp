@@ -32,9 +32,22 @@
 *     deck, codes 63 then 0, the two runs side by side): 175.8 s with the first cell, 157.1 s with
 *     this one (schematic; the restoring-stage change below is in it too).
 *  2. Current cells. For each of the five weights there are four cells (I+, I-, Q+, Q-), each
-*     an NMOS pair (1 fin a unit and side), a current source (3 fins a unit, gate at vbn = the
-*     ib node at all times) and a switch (3 fins a unit) from its source to vss, driven by the
-*     cell's enable. The source gates never move, so a code change does not disturb vbn (a
+*     an NMOS pair (1 fin a unit and side), a current source (3 fins a unit, l = 80 nm, gate at
+*     vbn = the ib node at all times) and a switch (3 fins a unit) from its source to vss, driven
+*     by the cell's enable.
+*     Why the sources and the bias diode are 80 nm long: with mismatch (the specification's
+*     threshold sigma, 30 mV x sqrt(20 nm / L) / sqrt(nfin x m)) the phase moves most with the
+*     slice's current and the weights' currents (docs/notes/pi-mismatch-sizing.md: die 1's draws
+*     one group at a time). At l = 20 nm a unit's sigma was 17.3 mV at a gm/Id of 16.4 /V (tt,
+*     operating point with ck0 and ck90 held high, 10.8 uA a unit): 28 % of its current; the
+*     4-fin diode's 15 mV at 14.0 /V moved all 16 units of the slice together by 21 %. At
+*     l = 80 nm with the same fins the sigmas halve (8.7 and 7.5 mV) and the longer devices sit
+*     further into inversion at the same current (gm/Id 11.6 and 10.6 /V at tt, 8.8 and 8.6 at
+*     ss): 10 % a unit and 8 % for the diode at tt (7.6 % and 6.4 % at ss). The unit current
+*     stays 10.9 uA at tt (the mirror ratio is the fins'), the device count and the junction
+*     areas (set by the fins) do not change, and the gates' fourfold area lands on vbn, which
+*     never moves. Headroom: the source's vds is 0.17 V at ss with all 16 units pulling one node
+*     (the same deck), in saturation. The source gates never move, so a code change does not disturb vbn (a
 *     gate-switched version did: see docs/notes). I- and Q- are the I+ and Q+ pairs with their clocks
 *     swapped, so every clock sees the same gate load at every code and the clock feedthrough
 *     onto xp/xn is the same on both sides.
@@ -68,11 +81,13 @@
 *     and run the transient from there; the outputs start toggling about 0.4 ns after the
 *     clocks start (the bench's first code change comes at 0.8 ns).
 *
-* Bias: 20 uA into a 4-fin diode (vbn about 0.34 V at tt); a unit cell (3 fins) is about 11 uA,
+* Bias: 20 uA into a 4-fin diode, l = 80 nm as the sources (vbn about 0.41 V at tt, 0.43 V at ss,
+* 0.39 V at ff; it was 0.34 V at l = 20 nm); a unit cell (3 fins) is about 11 uA,
 * 16 units always on into the interpolator; nothing else draws from vbn. The rest of the
 * supply current is the restoring inverters (self-biased first stage and crowbar current).
 *
-* All devices LVT, l = 20 nm; source/drain geometry from fins and gate pitch on every device;
+* All devices LVT, l = 20 nm but the current sources and the bias diode (80 nm); source/drain
+* geometry from fins and gate pitch on every device;
 * every net carries its 0.15 fF local wire load (listed at the end).
 *
 * Measured, schematic (ngspice 45), bench `pi` (benches/pi.py with the decks of kascaderx/pi_meas.py):
@@ -101,6 +116,12 @@
 *   INL (ps)                        2.97          2.46          4.54          
 *   edge spacing (ps)               31.15-31.37   31.13-31.40   31.15-31.35   
 *   CPU, ngspice (s)                193           206           211           
+* The table above is from the sources and bias diode at l = 20 nm. With them at l = 80 nm (this
+* file), bench `pi` at ss (benches/pi.py --corner ss, schematic, 2026-12-21): step 2.680 ps, INL
+* 2.454 ps, ckd phase at code 0 74.09 ps, edge spacing 30.36-30.54 ps, code-change peak 6.85 ps,
+* settling 0.58 ns, worst last-three spread 0.095 ps, no code run again; the light run with
+* matched devices 3.36 / 2.97 ps at tt and 2.66 / 2.48 ps at ss (step / INL). Die 1 as drawn (the
+* light run with its draws): docs/notes/pi-mismatch-sizing.md.
 * Phase grows with the code; the four quadrants repeat one step profile to within 0.1 ps: largest
 * at the quadrant's fourth to sixth codes (3.2 ps at tt, 2.6-2.7 ps at ss), smallest at its end
 * (0.75 ps at tt, 0.95 ps at ss). The largest code-change excursion comes in the first
@@ -121,7 +142,9 @@
 * Left for later: a coupling between 5 and 20 fF (only 20 kOhm / 5 fF and 50 kOhm / 20 fF were
 * run) to bring the tt and ff steps back under 3 ps with the settling still well inside one CDR update;
 * the first-period excursion after a weight-8 change (make-before-break enables, or a larger vbn
-* capacitor); mismatch (each cell's pair and source) not yet run; duty cycle, supply current and
+* capacitor); the restoring stage's offset between its first and second inverters, which sets a
+* die's phase offsets between the four clock nets and, with a large draw, leaves the second
+* inverter switching near the peak of its input at ss (docs/notes/pi-mismatch-sizing.md); duty cycle, supply current and
 * input capacitance not remeasured with this restoring stage (bench `pi` does not read them);
 * bench `pi` costs about 2400 CPU s at tt and 3500 at ss, over its aim of 15 CPU minutes (the
 * slicers and demultiplexers on the clock nets take about two thirds of its cost a simulated ns).
@@ -238,88 +261,88 @@ Nen_qmetp en_qm_e cb_5 c_4 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16
 Nen_qmed en_qm_e cb_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
 * bias: ib into a diode NMOS, vbn shared by every current cell
-Nbd ib ib vss vss nmos_lvt l=20n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nbd ib ib vss vss nmos_lvt l=80n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Cbias ib vss {20f*cfac}
 
 * current cells: for each weight and each of the four pairs (I+, I-, Q+, Q-), an NMOS pair, a current source whose gate stays at vbn (= ib), and a switch between its source and vss driven by the enable; the pair pulls current from xn while its first clock is high
 Nswip0 s_ip0 en_ip_0 vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsip0 t_ip0 ib s_ip0 vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsip0 t_ip0 ib s_ip0 vss nmos_lvt l=80n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaip0 xn ck0 t_ip0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbip0 xp ck180 t_ip0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswim0 s_im0 en_im_0 vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsim0 t_im0 ib s_im0 vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsim0 t_im0 ib s_im0 vss nmos_lvt l=80n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaim0 xn ck180 t_im0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbim0 xp ck0 t_im0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqp0 s_qp0 en_qp_0 vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqp0 t_qp0 ib s_qp0 vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqp0 t_qp0 ib s_qp0 vss nmos_lvt l=80n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqp0 xn ck90 t_qp0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqp0 xp ck270 t_qp0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqm0 s_qm0 en_qm_0 vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqm0 t_qm0 ib s_qm0 vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqm0 t_qm0 ib s_qm0 vss nmos_lvt l=80n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqm0 xn ck270 t_qm0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqm0 xp ck90 t_qm0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswip1 s_ip1 en_ip_1 vss vss nmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsip1 t_ip1 ib s_ip1 vss nmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsip1 t_ip1 ib s_ip1 vss nmos_lvt l=80n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaip1 xn ck0 t_ip1 vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbip1 xp ck180 t_ip1 vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswim1 s_im1 en_im_1 vss vss nmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsim1 t_im1 ib s_im1 vss nmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsim1 t_im1 ib s_im1 vss nmos_lvt l=80n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaim1 xn ck180 t_im1 vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbim1 xp ck0 t_im1 vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqp1 s_qp1 en_qp_1 vss vss nmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqp1 t_qp1 ib s_qp1 vss nmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqp1 t_qp1 ib s_qp1 vss nmos_lvt l=80n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqp1 xn ck90 t_qp1 vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqp1 xp ck270 t_qp1 vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqm1 s_qm1 en_qm_1 vss vss nmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqm1 t_qm1 ib s_qm1 vss nmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqm1 t_qm1 ib s_qm1 vss nmos_lvt l=80n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqm1 xn ck270 t_qm1 vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqm1 xp ck90 t_qm1 vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswip2 s_ip2 en_ip_2 vss vss nmos_lvt l=20n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsip2 t_ip2 ib s_ip2 vss nmos_lvt l=20n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsip2 t_ip2 ib s_ip2 vss nmos_lvt l=80n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaip2 xn ck0 t_ip2 vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbip2 xp ck180 t_ip2 vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswim2 s_im2 en_im_2 vss vss nmos_lvt l=20n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsim2 t_im2 ib s_im2 vss nmos_lvt l=20n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsim2 t_im2 ib s_im2 vss nmos_lvt l=80n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaim2 xn ck180 t_im2 vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbim2 xp ck0 t_im2 vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqp2 s_qp2 en_qp_2 vss vss nmos_lvt l=20n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqp2 t_qp2 ib s_qp2 vss nmos_lvt l=20n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqp2 t_qp2 ib s_qp2 vss nmos_lvt l=80n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqp2 xn ck90 t_qp2 vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqp2 xp ck270 t_qp2 vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqm2 s_qm2 en_qm_2 vss vss nmos_lvt l=20n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqm2 t_qm2 ib s_qm2 vss nmos_lvt l=20n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqm2 t_qm2 ib s_qm2 vss nmos_lvt l=80n nfin=3 m=4 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqm2 xn ck270 t_qm2 vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqm2 xp ck90 t_qm2 vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswip3 s_ip3 en_ip_3 vss vss nmos_lvt l=20n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsip3 t_ip3 ib s_ip3 vss nmos_lvt l=20n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsip3 t_ip3 ib s_ip3 vss nmos_lvt l=80n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaip3 xn ck0 t_ip3 vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbip3 xp ck180 t_ip3 vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswim3 s_im3 en_im_3 vss vss nmos_lvt l=20n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsim3 t_im3 ib s_im3 vss nmos_lvt l=20n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsim3 t_im3 ib s_im3 vss nmos_lvt l=80n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaim3 xn ck180 t_im3 vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbim3 xp ck0 t_im3 vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqp3 s_qp3 en_qp_3 vss vss nmos_lvt l=20n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqp3 t_qp3 ib s_qp3 vss nmos_lvt l=20n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqp3 t_qp3 ib s_qp3 vss nmos_lvt l=80n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqp3 xn ck90 t_qp3 vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqp3 xp ck270 t_qp3 vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqm3 s_qm3 en_qm_3 vss vss nmos_lvt l=20n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqm3 t_qm3 ib s_qm3 vss nmos_lvt l=20n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqm3 t_qm3 ib s_qm3 vss nmos_lvt l=80n nfin=3 m=8 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqm3 xn ck270 t_qm3 vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqm3 xp ck90 t_qm3 vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswipe s_ipe en_ip_e vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsipe t_ipe ib s_ipe vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsipe t_ipe ib s_ipe vss nmos_lvt l=80n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaipe xn ck0 t_ipe vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbipe xp ck180 t_ipe vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswime s_ime en_im_e vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsime t_ime ib s_ime vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsime t_ime ib s_ime vss nmos_lvt l=80n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaime xn ck180 t_ime vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbime xp ck0 t_ime vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqpe s_qpe en_qp_e vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqpe t_qpe ib s_qpe vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqpe t_qpe ib s_qpe vss nmos_lvt l=80n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqpe xn ck90 t_qpe vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqpe xp ck270 t_qpe vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nswqme s_qme en_qm_e vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncsqme t_qme ib s_qme vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Ncsqme t_qme ib s_qme vss nmos_lvt l=80n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npaqme xn ck270 t_qme vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npbqme xp ck90 t_qme vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 

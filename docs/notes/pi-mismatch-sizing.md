@@ -1,0 +1,78 @@
+# pi_slice: the interpolators as drawn, far outside their rows
+
+**Symptom.** With die 1's draws (kascaderx/mismatch.py, the specification's sigma) the light run
+(kascaderx/pi_meas.py `light`, codes 0 to 15 on the four clock nets, codes 16 to 63 by the
+quadrant fold) gave a step of 8.07 ps and an INL of 9.18 ps at tt, against 3.40 / 3.00 ps with
+matched devices; at ss 8.47 / 6.73 ps. (Schematic; commit a92e10c's cells; scratch script
+build/w/lightrun.py calling `pi_meas.measure(run, folder, range(16), "light", NETS, draws)` and
+`pi_meas.step_inl`, standalone runs, KASCADERX_JOBS=2, 2026-12-21.)
+
+**Analysis: which draws move the phase.** Die 1's draws on one group of devices at a time, the
+rest matched, tt, the same light run. Each net's phase less the matched phase over codes 0 to 15:
+its mean, and the spread about that mean (the part that is a step or an INL within a quadrant).
+
+| draws on                                    | ckd mean | ckd_b mean | cke mean | cke_b mean | spread about the mean |
+|---|---|---|---|---|---|
+| all 474 of rx_clocks and bias_gen's 13      | +8.67    | +3.26      | +2.78    | -0.28      | -2.4 to +3.1 |
+| current sources (Ncs*, 40)                  | -0.03    | -0.06      | -0.21    | -0.19      | -0.9 to +0.8 |
+| pairs (Npa*, Npb*, 80)                      | +0.01    | -0.09      | +0.01    | +0.05      | within 0.15 |
+| switches (Nsw*, 40)                         | +0.01    | -0.02      | +0.00    | +0.03      | within 0.1 |
+| restoring stage (Ni1-Ni4, Nxc, 40)          | +1.47    | +0.52      | +1.27    | -0.74      | -0.4 to +0.4 |
+| clock buffers (16)                          | +0.06    | +0.15      | -0.02    | -0.68      | within 0.1 |
+| bias_gen, bias diodes, decoders, div2       | +5.86    | +5.82      | +1.71    | +1.72      | -0.9 to +0.9 |
+
+Within the last group (codes 0, 4, 8, 12): bias_gen's draws alone +2.2 to +3.3 ps on the data
+slice and +1.5 to +2.3 ps on the edge slice (its shared mirror moves both slices' 20 uA); the
+decoders' draws at most 0.12 ps (static CMOS levels); one draw of +10 mV on the data slice's bias
+diode Nbd +0.38 to +0.71 ps, and -10 mV on bias_gen's Nppid (the data slice's mirror output)
++0.32 to +0.60 ps. So the phase follows the slice's current: about 0.05 ps per % of current
+(estimated from the diode's gm/Id of 14 /V), and the slice's current is set by devices of
+l = 20 nm, 4 fins: Nbd in the slice (21 % of current a sigma) and Nppid, Nppie and the shared
+Nmir, Npdio in bias_gen. The unit current sources' own draws (28 % of a unit's current a
+sigma) move the weights, the spread within a quadrant.
+
+Within the restoring stage (die 1 with one subgroup's draws left out, the sources already at
+80 nm, codes 0, 4, 8, 12): the second inverters Ni2 carry -7.6 to +3.4 ps a net, the third and
+fourth about 1 ps, the cross-coupled pair Nxc 0.15 ps. Each side's first inverter is held at its
+own threshold, so the second switches at that threshold plus the difference between the two
+inverters' thresholds, referred back to the coupled node through the first's gain: a few mV on a
+node that moves about 3 mV a ps. This is a constant offset a net, the same at every code.
+
+**What the fold does with it.** The light run takes ckd at codes 16 to 31 from cke at 0 to 15,
+32 to 47 from ckd_b and 48 to 63 from cke_b. A constant offset between two nets (the data slice
+against the edge slice, out_p against out_n) then becomes a step at the quadrant boundaries:
+die 1 at tt stepped -4.6 ps at 15 -> 16 and +8.1 ps at 63 -> 0 (cke_b at code 15 to ckd at code
+0, +8.95 ps of offset between them). On a die these are the edge slice's spacing error and the
+data clock's duty-cycle error, static; the data slice's own step at those codes (its quadrant-1
+cells against its quadrant-0 cells) is not measured by the fold. Measuring the data slice as
+drawn needs its 64 codes (about four times the light run's CPU); not done here.
+
+**Attempts.**
+1. Current sources and the bias diode at l = 80 nm, the same fins (kept). Unit current 10.9 uA
+   at tt (10.8 before); gm/Id 11.6 /V (16.4) and sigma 8.7 mV (17.3): 10 % of a unit's current a
+   sigma (28 %); the diode 8 % (21 %). Die 1, light run: tt step 5.85 ps, INL 6.26 ps (8.07 /
+   9.18); the spread within a quadrant halved (ckd -1.0 to +1.6 ps). At ss 8.14 / 6.41 ps (8.47 /
+   6.73): within each quadrant every step is 0.5 to 3.2 ps, and the fold's boundary steps carry
+   the rest (+8.1 ps at 63 -> 0). Matched, light run at tt: 3.36 / 2.97 ps (3.40 / 3.00).
+   Bench `pi` at ss (matched): step 2.680 ps, INL 2.454 ps (sign-off run of 48be115: 2.671 /
+   2.444), no code retried. Time points of the light chains at tt: 542 a simulated ns, as before;
+   the chains end a few periods sooner.
+2. With 1, the first, second and third restoring inverters at 8, 8 and 4 fins (2, 2, 2): die 1 at
+   tt 3.77 / 5.16 ps, the nets' offsets within 1.6 ps; but matched the step grew to 4.03 ps at tt
+   (INL 3.88) and to 3.06 ps at ss in the light run, over the binding 3 ps: the first inverter's
+   larger gate (and its Miller capacitance) loads the coupled node, which changes the waveform
+   that the stage sums. Not kept.
+3. With 1, the first and second at 4 fins: matched step 3.82 ps at tt (INL 3.58); not run
+   further, for the same reason.
+4. With 1, the second inverter AC-coupled and self-biased as the first (5 fF, 20 kOhm), so that
+   the first's threshold no longer sets where the second switches: the chains' operating point
+   failed at ss ("trouble with node ck0", every inverter of the chain at its threshold), and at
+   tt the matched INL rose to 4.43 ps (step 3.49). Not kept.
+
+**Left.** What still sets die 1's step and INL is the restoring stage's offset between sides and
+slices and the slice current from bias_gen (not part of the interpolator cell: its Nppid, Nppie,
+Nmir and Npdio are l = 20 nm, 4 fins, where the front end's mirrors are l = 80 nm, 20 fins for the
+same reason). A code map cannot remove a constant offset between nets; on a die it is a spacing
+and duty-cycle error, which a calibration of the edge slice's code against the data slice's (one
+offset) and of the duty cycle would take out. A faithful drawn table of the data slice would
+need 64 codes on ckd in the light run.
