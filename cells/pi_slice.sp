@@ -56,22 +56,36 @@
 *     the weighted sum of the two clock phases crosses its mean at a time nearly linear in the
 *     weight. Common mode about 0.55 V at tt, about 110 mV peak to peak on each node.
 *  4. Restoring stage, on each side: 5 fF coupling capacitor into an inverter biased at its
-*     own threshold by a 20 kOhm feedback resistor, then three inverters. Each side switches
+*     own threshold by a 40 kOhm feedback resistor, then three inverters. Each side switches
 *     at the mean of its own node, which is what holds the duty cycle near 50 % (xn is xp half
 *     a period later, so out_n is out_p half a period later). Weak cross-coupled inverters
 *     (1 fin) between dp and dn keep the two sides complementary.
 *     The coupling capacitor and the feedback resistor set how fast each side's bias follows its
-*     node's mean after a code change: 20 kOhm x 5 fF = 0.1 ns. With 50 kOhm and 20 fF (1 ns)
+*     node's mean after a code change: 40 kOhm x 5 fF = 0.2 ns. With 50 kOhm and 20 fF (1 ns)
 *     the phase was still 0.2-0.3 ps off 1 ns after a change at ss
-*     (docs/notes/pi-code-change-settling.md). What the faster stage costs: the 5 fF divides the
+*     (docs/notes/pi-code-change-settling.md). What the coupling costs: the 5 fF divides the
 *     node's swing by about 1.1 against the first inverter's input (1.03 with 20 fF), the
-*     coupling's high-pass corner is about 1.6 GHz (0.16 GHz), well below the clock, and its phase
-*     lead moves every code earlier (ckd at code 0: 12.5 ps at tt, lane-load 2 ns runs; 8 ps at
-*     ss, light runs); the feedback resistor carries no DC current.
-*     The same time constant sets the linearity (the faster the coupling, the squarer the two
-*     waveforms the stage sums): 7.5 and 10 fF lowered the INL at ff (4.54 to 3.69 and 3.21 ps)
-*     but left codes unsettled at ss after the bench's retry, on die 1 as drawn or matched, so
-*     5 fF stays (docs/notes/cdr-lock-ff.md).
+*     coupling's high-pass corner is about 0.8 GHz, well below the clock, and its phase lead
+*     moves every code earlier; the feedback resistor carries no DC current.
+*     Why 40 kOhm (20 kOhm before): the feedback resistor is also the first inverter's load at
+*     the clock frequency, so it limits that inverter's gain (gm x Rf, about 4.5 with 20 kOhm
+*     at ss), and the second inverter switches where the first one's output crosses the second's
+*     own threshold. A die's draws put the two thresholds apart by tens of mV (sigma about
+*     21 mV for the pair of 2-fin inverters), a constant phase offset on each clock net; where
+*     the offset approached the first inverter's output swing, at the quadrant's middle codes
+*     (where the summed waveform is smallest) at ss, the second inverter stopped toggling: die
+*     104's edge slice gave fewer than three crossings in a window at codes 7 to 11
+*     (docs/notes/pi-die-stall-second-inverter.md). Doubling the resistor doubles that gain
+*     limit and halves the offsets (die 1 at ss, light run: the four nets' offsets
+*     +4.4 / +3.2 / +2.6 / -0.7 ps against +6.8 / -0.0 / +2.9 / -1.4 ps with 20 kOhm, and the
+*     spread within a quadrant -0.5 to +0.5 ps against -2.1 to +2.6 ps), and the slower coupling
+*     sums less square waveforms, which also lowers the matched step and INL (light run at ss:
+*     2.48 / 1.65 ps against 2.66 / 2.48 ps). Larger first and second inverters (4 or 8 fins) also
+*     stopped the stall, but the larger first gate loads the coupled node and raised the matched
+*     step at tt to 3.8-4.0 ps (docs/notes/pi-mismatch-sizing.md).
+*     Larger coupling capacitors with 20 kOhm (7.5 and 10 fF) had lowered the INL at ff but left
+*     codes unsettled at ss after the bench's retry (docs/notes/cdr-lock-ff.md); a larger
+*     capacitor leaves the first inverter's gain where it was.
 *     Two DC-coupled versions were tried first (a mirror-loaded differential amplifier into
 *     inverters, with the cross-coupled pair at either place): both held the outputs stuck at
 *     some codes or at ss, where the amplifier's swing no longer spanned the inverter
@@ -116,12 +130,15 @@
 *   INL (ps)                        2.97          2.46          4.54          
 *   edge spacing (ps)               31.15-31.37   31.13-31.40   31.15-31.35   
 *   CPU, ngspice (s)                193           206           211           
-* The table above is from the sources and bias diode at l = 20 nm. With them at l = 80 nm (this
-* file), bench `pi` at ss (benches/pi.py --corner ss, schematic, 2026-12-21): step 2.680 ps, INL
-* 2.454 ps, ckd phase at code 0 74.09 ps, edge spacing 30.36-30.54 ps, code-change peak 6.85 ps,
-* settling 0.58 ns, worst last-three spread 0.095 ps, no code run again; the light run with
-* matched devices 3.36 / 2.97 ps at tt and 2.66 / 2.48 ps at ss (step / INL). Die 1 as drawn (the
-* light run with its draws): docs/notes/pi-mismatch-sizing.md.
+* The table above is from the sources and bias diode at l = 20 nm and the 20 kOhm feedback
+* resistor. With the sources and diode at l = 80 nm alone, bench `pi` at ss (benches/pi.py
+* --corner ss, schematic, 2026-12-21): step 2.680 ps, INL 2.454 ps. With the 40 kOhm resistor too
+* (this file), the same bench at ss: step 2.454 ps, INL 1.628 ps, edge spacing 30.38-30.55 ps,
+* code-change peak 6.82 ps, settling 0.58 ns, worst last-three spread 0.093 ps, no code run
+* again, windows 6.44 periods a code on average (6.23 with 20 kOhm: 3 % more time points,
+* 28864 against 27980, at the same 544 a simulated ns). The light run with matched devices:
+* 2.91 / 2.02 ps at tt, 2.48 / 1.65 ps at ss (step / INL). Die 1 and more dies as drawn:
+* docs/notes/pi-mismatch-sizing.md and the datasheet's interpolator section.
 * Phase grows with the code; the four quadrants repeat one step profile to within 0.1 ps: largest
 * at the quadrant's fourth to sixth codes (3.2 ps at tt, 2.6-2.7 ps at ss), smallest at its end
 * (0.75 ps at tt, 0.95 ps at ss). The largest code-change excursion comes in the first
@@ -354,7 +371,7 @@ Cin xn vss {30f*cfac}
 
 * restoring stage, on each side: AC coupling into a self-biased inverter (feedback resistor), then three inverters; weak cross-coupled inverters between the two sides after the third inverter
 Ccp xp ap {5f*cfac}
-Rfp ap bp {20000*rfac}
+Rfp ap bp {40000*rfac}
 Ni1pn bp ap vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni1pp bp ap vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni2pn cp bp vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
@@ -364,7 +381,7 @@ Ni3pp dp cp vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.6
 Ni4pn out_p dp vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Ni4pp out_p dp vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Ccn xn an {5f*cfac}
-Rfn an bn {20000*rfac}
+Rfn an bn {40000*rfac}
 Ni1nn bn an vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni1np bn an vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Ni2nn cn bn vss vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07

@@ -47,32 +47,53 @@ data clock's duty-cycle error, static; the data slice's own step at those codes 
 cells against its quadrant-0 cells) is not measured by the fold. Measuring the data slice as
 drawn needs its 64 codes (about four times the light run's CPU); not done here.
 
-**Attempts.**
+**Attempts** (light runs, schematic, standalone, each with its own matched run; die 1 unless
+said).
 1. Current sources and the bias diode at l = 80 nm, the same fins (kept). Unit current 10.9 uA
    at tt (10.8 before); gm/Id 11.6 /V (16.4) and sigma 8.7 mV (17.3): 10 % of a unit's current a
-   sigma (28 %); the diode 8 % (21 %). Die 1, light run: tt step 5.85 ps, INL 6.26 ps (8.07 /
-   9.18); the spread within a quadrant halved (ckd -1.0 to +1.6 ps). At ss 8.14 / 6.41 ps (8.47 /
-   6.73): within each quadrant every step is 0.5 to 3.2 ps, and the fold's boundary steps carry
-   the rest (+8.1 ps at 63 -> 0). Matched, light run at tt: 3.36 / 2.97 ps (3.40 / 3.00).
-   Bench `pi` at ss (matched): step 2.680 ps, INL 2.454 ps (sign-off run of 48be115: 2.671 /
-   2.444), no code retried. Time points of the light chains at tt: 542 a simulated ns, as before;
-   the chains end a few periods sooner.
+   sigma (28 %); the diode 8 % (21 %). Die 1 at tt: step 5.85 ps, INL 6.26 ps (8.07 / 9.18); the
+   spread within a quadrant halved (ckd -1.0 to +1.6 ps). At ss 8.14 / 6.41 ps (8.47 / 6.73):
+   within each quadrant every step is 0.5 to 3.2 ps, and the fold's boundary steps carry the
+   rest (+8.1 ps at 63 -> 0). Matched at tt 3.36 / 2.97 ps (3.40 / 3.00), at ss 2.66 / 2.48 ps.
+   Bench `pi` at ss (matched, this step alone): step 2.680 ps, INL 2.454 ps (the sign-off run of
+   48be115: 2.671 / 2.444), no code retried. Time points of the light chains at tt: 542 a
+   simulated ns, as before.
 2. With 1, the first, second and third restoring inverters at 8, 8 and 4 fins (2, 2, 2): die 1 at
    tt 3.77 / 5.16 ps, the nets' offsets within 1.6 ps; but matched the step grew to 4.03 ps at tt
-   (INL 3.88) and to 3.06 ps at ss in the light run, over the binding 3 ps: the first inverter's
-   larger gate (and its Miller capacitance) loads the coupled node, which changes the waveform
-   that the stage sums. Not kept.
-3. With 1, the first and second at 4 fins: matched step 3.82 ps at tt (INL 3.58); not run
-   further, for the same reason.
+   (INL 3.88) and to 3.06 ps at ss, over the binding 3 ps: the first inverter's larger gate (and
+   its Miller capacitance) loads the coupled node, which changes the waveform that the stage
+   sums. Not kept.
+3. With 1, the first three at 4 fins: matched step 3.82 ps at tt (INL 3.58); die 104 at ss
+   settled (docs/notes/pi-die-stall-second-inverter.md). Not kept, for the matched step.
 4. With 1, the second inverter AC-coupled and self-biased as the first (5 fF, 20 kOhm), so that
    the first's threshold no longer sets where the second switches: the chains' operating point
-   failed at ss ("trouble with node ck0", every inverter of the chain at its threshold), and at
-   tt the matched INL rose to 4.43 ps (step 3.49). Not kept.
+   failed at ss ("trouble with node ck0", every inverter of the chain at its threshold); at tt
+   the matched INL rose to 4.43 ps (step 3.49) and die 1 left all 16 codes unsettled in its
+   chains. Not kept.
+5. With 1, the first inverter's feedback resistor at 40 kOhm (20 kOhm), kept. It is that
+   inverter's load at 8 GHz, so its gain limit doubles and the second inverter's threshold
+   offset, referred to the coupled node, halves; the coupling's time constant doubles to 0.2 ns.
 
-**Left.** What still sets die 1's step and INL is the restoring stage's offset between sides and
-slices and the slice current from bias_gen (not part of the interpolator cell: its Nppid, Nppie,
-Nmir and Npdio are l = 20 nm, 4 fins, where the front end's mirrors are l = 80 nm, 20 fins for the
-same reason). A code map cannot remove a constant offset between nets; on a die it is a spacing
-and duty-cycle error, which a calibration of the edge slice's code against the data slice's (one
-offset) and of the duty cycle would take out. A faithful drawn table of the data slice would
-need 64 codes on ckd in the light run.
+| light run, step / INL (ps) | tt | ss | ff |
+|---|---|---|---|
+| matched, before (a92e10c's cells) | 3.40 / 3.00 | 2.68 / 2.46 (datasheet) | 4.24 / 4.54 (datasheet) |
+| matched, 1 and 5 | 2.91 / 2.02 | 2.48 / 1.65 | see the datasheet |
+| die 1, before | 8.07 / 9.18 | 8.47 / 6.73 | see the datasheet |
+| die 1, 1 alone | 5.85 / 6.26 | 8.14 / 6.41 | not run |
+| die 1, 1 and 5 | 4.13 / 4.85 | 5.74 / 4.88 | see the datasheet |
+
+With 1 and 5, die 1's four nets sit +3.2 / +2.4 / +1.8 / -0.7 ps (tt) and +4.4 / +3.2 / +2.6 /
+-0.7 ps (ss) from the matched phases (ckd, ckd_b, cke, cke_b), within +-1.1 ps of that within a
+quadrant: the largest step is the fold's 63 -> 0 (cke_b at code 15 to ckd at code 0), 4.13 ps at
+tt and 5.74 ps at ss, against 3 ps. The INL meets 6 ps.
+
+**Left.** What still sets die 1's step is the constant offset between the four nets: the
+restoring stage's threshold offsets (halved, not removed) and the slice current from bias_gen
+(not part of the interpolator cell: its Nppid, Nppie, Nmir and Npdio are l = 20 nm, 4 fins,
+where the front end's mirrors are l = 80 nm, 20 fins for the same reason). A code map cannot
+remove a constant offset between nets; on a die it is the edge slice's spacing error and the
+data clock's duty-cycle error, which a calibration of the edge slice's code against the data
+slice's (one offset) and of the duty cycle would take out. A faithful drawn table of the data
+slice would need its 64 codes on ckd in the light run (about four times its CPU). Not tried for
+lack of time: a feedback resistor above 40 kOhm (a slower coupling again), and bias_gen's
+mirrors at l = 80 nm (another cell).
