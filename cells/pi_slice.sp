@@ -136,7 +136,9 @@
 * (this file), the same bench at ss: step 2.454 ps, INL 1.628 ps, edge spacing 30.38-30.55 ps,
 * code-change peak 6.82 ps, settling 0.58 ns, worst last-three spread 0.093 ps, no code run
 * again, windows 6.44 periods a code on average (6.23 with 20 kOhm: 3 % more time points,
-* 28864 against 27980, at the same 544 a simulated ns). The light run with matched devices:
+* 28864 against 27980, at the same 544 a simulated ns); at tt: step 2.856 ps, INL 1.977 ps,
+* ckd at code 0 55.23 ps, edge spacing 30.50-30.76 ps, code-change peak 7.47 ps, settling
+* 0.50 ns, spread 0.093 ps, no code run again, 5.88 periods a code. The light run with matched devices:
 * 2.91 / 2.02 ps at tt, 2.48 / 1.65 ps at ss (step / INL). Die 1 and more dies as drawn:
 * docs/notes/pi-mismatch-sizing.md and the datasheet's interpolator section.
 * Phase grows with the code; the four quadrants repeat one step profile to within 0.1 ps: largest
@@ -156,15 +158,14 @@
 * run (4.24 ps, INL 4.54 ps; the full bench was not run at ff), the step is above 3 ps, which the
 * every-corner stretch row reports as not met.
 *
-* Left for later: a coupling between 5 and 20 fF (only 20 kOhm / 5 fF and 50 kOhm / 20 fF were
-* run) to bring the tt and ff steps back under 3 ps with the settling still well inside one CDR update;
+* Left for later: a coupling slower than 0.2 ns (a feedback resistor above 40 kOhm was not run)
+* to bring the ff step under 3 ps with the settling still well inside one CDR update;
 * the first-period excursion after a weight-8 change (make-before-break enables, or a larger vbn
-* capacitor); the restoring stage's offset between its first and second inverters, which sets a
-* die's phase offsets between the four clock nets and, with a large draw, leaves the second
-* inverter switching near the peak of its input at ss (docs/notes/pi-mismatch-sizing.md); duty cycle, supply current and
+* capacitor); the restoring stage's remaining threshold offset between its first and second
+* inverters, which sets most of a die's phase offsets between the four clock nets
+* (docs/notes/pi-mismatch-sizing.md: larger inverters load the coupled node); duty cycle, supply current and
 * input capacitance not remeasured with this restoring stage (bench `pi` does not read them);
-* bench `pi` costs about 2400 CPU s at tt and 3500 at ss, over its aim of 15 CPU minutes (the
-* slicers and demultiplexers on the clock nets take about two thirds of its cost a simulated ns).
+* bench `pi`'s cost a corner is in benches/pi.py's header and docs/results.md.
 *
 .subckt pi_slice ck0 ck90 ck180 ck270 c_0 c_1 c_2 c_3 c_4 c_5 out_p out_n ib vdd vss
 

@@ -252,6 +252,51 @@ phase error varied by 0.19 ps from code to code and the ramp decks' by 0.04 ps; 
 lane's whole load the phases move by about 0.001 ps (`load_shift_max_ps`). The sign-off run's
 figures are in docs/results.md.
 
+**Mismatch: the interpolators as drawn, dies 1 to 8** (schematic; the light run with each die's
+draws, `pi_meas.light(run, folder, draws=pi_meas.deck_draws(mismatch.draws(die), "light"))`,
+by a scratch script, not committed, that calls `pi_meas.measure` on codes 0 to 15 and
+`pi_meas.step_inl` on the folded table as `light` does and keeps each net's phases; standalone
+runs of commit a92e515's cells at each corner, KASCADERX_JOBS=2, 2026-12-21, each corner with
+its own matched run). The sizing for mismatch
+(docs/notes/pi-mismatch-sizing.md): the current sources and the slice's bias diode at l = 80 nm,
+and the first restoring inverter's feedback resistor at 40 kOhm, which also ended die 104's
+stall at ss (docs/notes/pi-die-stall-second-inverter.md). Columns: the largest step with the wrap
+63 -> 0 (section 4, `step_inl`); the largest step within a quadrant (the steps 15 -> 16,
+31 -> 32, 47 -> 48 and 63 -> 0 left out); the INL; the most negative step and where; each clock
+net's mean phase over codes 0 to 15 less the matched run's.
+
+| die, corner | step, largest (where), ps | step within a quadrant, ps | INL, ps | largest backward step (where), ps | nets' offsets ckd / ckd_b / cke / cke_b, ps | codes run again |
+|---|---|---|---|---|---|---|
+| matched, tt | 2.91 (20 -> 21) | 2.91 | 2.02 | none | 0 | 0 |
+| matched, ss | 2.48 (20 -> 21) | 2.48 | 1.65 | none | 0 | 0 |
+| matched, ff | 3.79 (54 -> 55) | 3.79 | 3.29 | none | 0 | 0 |
+| 1, tt | 4.13 (63 -> 0) | 3.42 | 4.85 | -2.10 at 47 -> 48 | +3.2 / +2.4 / +1.8 / -0.7 | 0 |
+| 1, ss | 5.74 (63 -> 0) | 2.91 | 4.88 | -3.07 at 47 -> 48 | +4.4 / +3.2 / +2.6 / -0.7 | 0 |
+| 1, ff | 4.12 (21 -> 22) | 4.12 | 4.81 | -1.01 at 47 -> 48 | +1.1 / +0.1 / +0.2 / -1.9 | 0 |
+| 2, ss | 8.45 (31 -> 32) | 2.84 | 5.63 | -4.69 at 15 -> 16 | +2.7 / +4.6 / -3.0 / +0.2 | 0 |
+| 3, ss | 4.36 (15 -> 16) | 3.25 | 4.66 | -2.41 at 63 -> 0 | -3.6 / +2.8 / -0.6 / +0.1 | 0 |
+| 4, ss | 6.95 (47 -> 48) | 2.80 | 5.81 | -3.51 at 63 -> 0 | -1.9 / -2.8 / -5.5 / +3.0 | 0 |
+| 5, ss | 2.76 (31 -> 32) | 2.71 | 3.37 | -1.47 at 15 -> 16 | -0.1 / -1.3 / -2.9 / +0.3 | 0 |
+| 6, ss | 5.27 (63 -> 0) | 2.72 | 4.40 | -1.78 at 31 -> 32 | +3.2 / -2.6 / +0.7 / -1.0 | 0 |
+| 7, ss | 7.86 (63 -> 0) | 2.83 | 5.65 | -4.52 at 47 -> 48 | +5.6 / +4.3 / +1.4 / -1.5 | 0 |
+| 8, ss | 5.27 (63 -> 0) | 2.71 | 3.80 | -2.13 at 31 -> 32 | +3.5 / -0.9 / +2.9 / -0.7 | 0 |
+
+Before the sizing (commit a92e10c's cells, the same script): die 1 8.07 / 9.18 ps (step / INL)
+at tt, 8.47 / 6.73 ps at ss, FFBEFORE at ff; matched 3.40 / 3.00 ps at tt (2.68 / 2.46 at ss and
+4.24 / 4.54 at ff in the cell's earlier light runs). Every die's INL at ss is within 6 ps (3.4 to
+5.8 ps). Within a quadrant the drawn steps at ss are 2.7 to 3.3 ps against the matched 2.48 ps
+(die 1: 3.42 ps at tt and 4.12 ps at ff against the matched 2.91 and 3.79 ps), each net within
+about 1.1 ps of its own mean; what is left of the step and most of the INL is the constant
+offset between the four nets, which the light run's fold
+(codes 16 to 63 from cke, ckd_b and cke_b at codes 0 to 15) turns into steps at 15 -> 16,
+31 -> 32, 47 -> 48 and 63 -> 0. On a die those offsets are the edge slice's spacing error and
+the data clock's duty-cycle error rather than steps of the data slice (whose own 64 codes the
+light run does not measure); their largest part is the restoring stage's threshold offset
+between its first and second inverters (halved by the 40 kOhm resistor) and the slices'
+currents from bias_gen's 20 nm mirrors. Rows `pi_step_die` and `pi_inl_die` (stretch) read
+die 1's table: INL met at tt, ss and ff, step not (4.13 / 5.74 / 4.12 ps). No backward step
+is larger than 4.7 ps (die 2 at ss, 15 -> 16); die 4's at the wrap is -3.51 ps at ss (6.5 ps in the dies record of commit 5f674b8).
+
 ### Logic (RTL in Icarus 13, cocotb 2.1; benches `logic` and `reset`, no corners)
 
 Bench `logic` closes the RTL's loops around the behavioural lane on the tt pulse, each case with
