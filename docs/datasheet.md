@@ -282,7 +282,7 @@ net's mean phase over codes 0 to 15 less the matched run's.
 | 8, ss | 5.27 (63 -> 0) | 2.71 | 3.80 | -2.13 at 31 -> 32 | +3.5 / -0.9 / +2.9 / -0.7 | 0 |
 
 Before the sizing (commit a92e10c's cells, the same script): die 1 8.07 / 9.18 ps (step / INL)
-at tt, 8.47 / 6.73 ps at ss, FFBEFORE at ff; matched 3.40 / 3.00 ps at tt (2.68 / 2.46 at ss and
+at tt, 8.47 / 6.73 ps at ss, 5.70 / 8.84 ps at ff; matched 3.40 / 3.00 ps at tt (2.68 / 2.46 at ss and
 4.24 / 4.54 at ff in the cell's earlier light runs). Every die's INL at ss is within 6 ps (3.4 to
 5.8 ps). Within a quadrant the drawn steps at ss are 2.7 to 3.3 ps against the matched 2.48 ps
 (die 1: 3.42 ps at tt and 4.12 ps at ff against the matched 2.91 and 3.79 ps), each net within
@@ -296,6 +296,16 @@ between its first and second inverters (halved by the 40 kOhm resistor) and the 
 currents from bias_gen's 20 nm mirrors. Rows `pi_step_die` and `pi_inl_die` (stretch) read
 die 1's table: INL met at tt, ss and ff, step not (4.13 / 5.74 / 4.12 ps). No backward step
 is larger than 4.7 ps (die 2 at ss, 15 -> 16); die 4's at the wrap is -3.51 ps at ss (6.5 ps in the dies record of commit 5f674b8).
+
+Bench `pi` (matched, the next-stage load, 64 codes each settled; benches/pi.py --corner C --dir
+under build/, schematic, commit a92e515's cells, 2026-12-21) with this sizing: step 2.856 / 2.454 /
+3.801 ps and INL 1.977 / 1.628 / 3.236 ps at tt / ss / ff, against the sign-off run's 3.406 /
+2.671 / 4.399 and 3.006 / 2.444 / 4.532 ps (docs/results.md): `pi_step_ss` and `pi_inl_ss` met,
+`pi_step` now met at tt and still missed at ff (stretch). Code-change peak 7.47 / 6.82 / 7.62 ps,
+settling 0.50 / 0.58 / 0.39 ns, no code run again, load check within 0.002 ps. The chains'
+windows are 5.88 / 6.44 / 5.19 periods a code on average (at ss 6.23 with the 20 kOhm resistor,
+3 % fewer time points); the light run's chains take the same 542 to 544 time points a simulated
+ns as before.
 
 ### Logic (RTL in Icarus 13, cocotb 2.1; benches `logic` and `reset`, no corners)
 

@@ -76,16 +76,19 @@ said).
 
 | light run, step / INL (ps) | tt | ss | ff |
 |---|---|---|---|
-| matched, before (a92e10c's cells) | 3.40 / 3.00 | 2.68 / 2.46 (datasheet) | 4.24 / 4.54 (datasheet) |
-| matched, 1 and 5 | 2.91 / 2.02 | 2.48 / 1.65 | see the datasheet |
-| die 1, before | 8.07 / 9.18 | 8.47 / 6.73 | see the datasheet |
+| matched, before (a92e10c's cells) | 3.40 / 3.00 | 2.68 / 2.46 (the cell's earlier light run) | 4.24 / 4.54 (the same) |
+| matched, 1 and 5 | 2.91 / 2.02 | 2.48 / 1.65 | 3.79 / 3.29 |
+| die 1, before | 8.07 / 9.18 | 8.47 / 6.73 | 5.70 / 8.84 |
 | die 1, 1 alone | 5.85 / 6.26 | 8.14 / 6.41 | not run |
-| die 1, 1 and 5 | 4.13 / 4.85 | 5.74 / 4.88 | see the datasheet |
+| die 1, 1 and 5 | 4.13 / 4.85 | 5.74 / 4.88 | 4.12 / 4.81 |
 
 With 1 and 5, die 1's four nets sit +3.2 / +2.4 / +1.8 / -0.7 ps (tt) and +4.4 / +3.2 / +2.6 /
 -0.7 ps (ss) from the matched phases (ckd, ckd_b, cke, cke_b), within +-1.1 ps of that within a
 quadrant: the largest step is the fold's 63 -> 0 (cke_b at code 15 to ckd at code 0), 4.13 ps at
-tt and 5.74 ps at ss, against 3 ps. The INL meets 6 ps.
+tt, 5.74 ps at ss (at ff 4.12 ps within a quadrant, where the matched step is 3.79 ps), against
+3 ps. The INL meets 6 ps at all three corners. Bench `pi` (matched) with 1 and 5: step 2.856 /
+2.454 / 3.801 ps, INL 1.977 / 1.628 / 3.236 ps at tt / ss / ff (sign-off run: 3.406 / 2.671 /
+4.399 and 3.006 / 2.444 / 4.532 ps).
 
 **Left.** What still sets die 1's step is the constant offset between the four nets: the
 restoring stage's threshold offsets (halved, not removed) and the slice current from bias_gen
