@@ -4,7 +4,8 @@
 (the light run with the die's draws) left codes 6 to 11 unsettled after the retry ("lane: codes
 not settled ..."), where the matched slices settle every code in their chain. Rerun on its own
 (light run, codes 6 to 11 in two chains, ss, schematic; the cell with the current sources at
-l = 80 nm and the 20 kOhm feedback resistor; scratch script build/w/lightrun.py, 2026-12-21): the
+l = 80 nm and the 20 kOhm feedback resistor; a scratch script, not committed, calling
+pi_meas.measure as the light run does, 2026-12-21): the
 data slice's nets ckd and ckd_b settled at every code (last-three spread 0.001 to 0.026 ps), but
 the edge slice's cke had fewer than three rising crossings in the window at codes 6 to 11 and
 cke_b at codes 7 to 11: not a slow settling but an output that stopped toggling (or toggled

@@ -4,7 +4,7 @@
 (kascaderx/pi_meas.py `light`, codes 0 to 15 on the four clock nets, codes 16 to 63 by the
 quadrant fold) gave a step of 8.07 ps and an INL of 9.18 ps at tt, against 3.40 / 3.00 ps with
 matched devices; at ss 8.47 / 6.73 ps. (Schematic; commit a92e10c's cells; scratch script
-build/w/lightrun.py calling `pi_meas.measure(run, folder, range(16), "light", NETS, draws)` and
+(not committed) calling `pi_meas.measure(run, folder, range(16), "light", NETS, draws)` and
 `pi_meas.step_inl`, standalone runs, KASCADERX_JOBS=2, 2026-12-21.)
 
 **Analysis: which draws move the phase.** Die 1's draws on one group of devices at a time, the
