@@ -100,3 +100,9 @@ slice's (one offset) and of the duty cycle would take out. A faithful drawn tabl
 slice would need its 64 codes on ckd in the light run (about four times its CPU). Not tried for
 lack of time: a feedback resistor above 40 kOhm (a slower coupling again), and bias_gen's
 mirrors at l = 80 nm (another cell).
+
+**Lane check.** Bench `lane` at ss (benches/lane.py --corner ss, die 1, KASCADERX_JOBS=2,
+schematic, commit a92e515's cells, 2026-12-21; 1653 CPU s): codes 1 / 29 30 21 41 / 45 / 13 (the
+sign-off run's at ss), 0 bit errors in 297, eye 228.2 mV / 0.872 UI (sign-off run of 48be115:
+220.1 mV / 0.872 UI), latency 14.39 UI (14.47), 0.0641 pJ/b at ss, model eye 233.7 mV (190.0),
+pd_eye_error 2.4 % (13.7 %). The lane at tt and ff was not run.
