@@ -4,8 +4,10 @@ Icarus 13 under cocotb 2.1 with its calibration and CDR loops closed around the 
 
 The lane: the pulse response tests/cases/pulse_tt.csv (schematic, ngspice, tt, boost code 2,
 made by kascaderx/pulse.py), ideal interpolator tables (125/64 ps a code; the edge clock 31.25 ps
-after the data clock), aperture 5 ps, random jitter 0.3 ps rms from a fixed seed a case, trim
-step 1.4 mV (the specification's limit is 1.5 mV), each slicer's offset as the case states, and
+after the data clock), aperture 5 ps, random jitter 0.3 ps rms and device noise of NOISE_MV =
+12.5 mV rms at every slicer decision (the link model's model.noise_mv_rms, 12.37 mV at ff in the
+last sign-off run, the worst corner, rounded up; one Gaussian draw a decision) from a fixed seed
+a case, trim step 1.4 mV (the specification's limit is 1.5 mV), each slicer's offset as the case states, and
 the front end's output offset at the slicer input as a linear table of FE_STEP_MV = 6 mV a code
 (a stated figure: cells/fe_trim.sp states no measured step of its final sizing yet; an earlier
 sizing's largest steps were 5.4 / 6.9 mV at tt / ff, schematic, bench ctle), each case's offset
@@ -20,6 +22,14 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
               front end -20 mV (its step is never reached)
   fe_reach    0 ppm, front end +183 mV, near the trim's reach: the rule stops at code 63
   fe_beyond   0 ppm, front end -200 mV, beyond it: at code 0 the decision is still low
+  fe_live     0 ppm, front end +30 mV, and the far-end transmitter does not go idle when the
+              logic asks (BehavLane's idle_ignored): the line carries the PRBS during the front
+              end's calibration, which must stop with the not-idle reason (TRAIN[2])
+  edge_lock   0 ppm, front end -45 mV, the interpolator code held by the register override
+              (OVR_PI) at EDGE_CODE, the ideal table's code whose data sampling instant lies
+              nearest the data's edge (edge_phase_ui): a phase parked on the data's edge. The
+              lock indicator must never read lock (STATUS[12] low at every word), and the CDR
+              step must end in its time-out
   hangup      0 ppm, front end +25 mV, both interpolator tables delayed so that code 0 (the
               code the CDR starts from) samples the data HANGUP_UI = 0.02 UI before the data's
               edge (edge_phase_ui: the median instant at which the lane's own transitions cross
@@ -27,14 +37,20 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
               that the step from 63 to 0 goes HANGUP_WRAP_PS = 6.5 ps backwards (as the
               interpolator table of the lane of die 4 at ss does there: -6.5 ps), which puts
               code 63 just past the edge. The loop then stays at codes 0 / 63 with its lock
-              indicator set (with the ideal tables alone it leaves the edge by itself), the
-              PRBS step fails once, and the sequencer's retry (train_seq: the code kicked by 16,
-              half a UI, and the CDR step run again) must bring training to done
-Checks of each case that trains (ppm_*, fe_reach, hangup): training done; each trim within one code of
-its ideal code (the code whose offset is nearest 0 mV); the front end's code exactly the code
-that the calibration rule finds on the lane's own decisions (expected_fe_code: the majority of
-the two data slicers' decisions at their trained codes, the data zero) and its residual offset
-within one front-end step of 0 mV; the transmitter idled (the logic's tx_idle) during that step
+              votes balanced (with the ideal tables alone it leaves the edge by itself); the
+              lock indicator, which also asks for data passing the PRBS7 self-check, must not
+              pass there, and the sequencer's retry (train_seq: the code kicked by 16, half a
+              UI, and the CDR step run again, taken from the CDR step on a parked window or
+              from a failed PRBS step) must bring training to done
+Checks of each case that trains (ppm_*, fe_reach, hangup): training done; each slicer's residual
+offset at its trained code within TRIM_TOL_MV = 5 mV of 0 (with the noise the rule's stop
+wanders: the Monte Carlo of the rule, rule_noise_mc, gives at most 4.1 mV over 40,000 slicers at
+12.5 mV rms, 16 words a decision and a 1.5 mV step; docs/notes/logic-cal-noise.md); the front
+end's code one that the calibration rule can find on the lane's own decisions (fe_outcomes: the
+majority over VOTE_WORDS words of the two data slicers' decisions at their trained codes, the
+data zero, each decision's probability from the noise; a reading within FE_Z = 6 standard
+deviations of the tie may go either way) and its residual offset within 10 mV of 0 (the
+specification's limit for the trimmed front end); the transmitter idled (the logic's tx_idle) during that step
 only; the CDR step passed by its lock indicator within the sequencer's time-out; after done,
 CHECK_WORDS words each equal to 32 consecutive bits that the lane sent, none lost or repeated,
 with no wrong bit; the logic's own PRBS checker counts no wrong bit over at least as many words;
@@ -45,12 +61,22 @@ entered once, no kick). hangup: the retry was taken once (train_seq's retried se
 entered twice, one kick that moved the code by +16 modulo 64) and the second CDR step passed by
 its lock indicator within the time-out.
 Checks of cal_fail: training failed at step cal, naming slicer ee and no other; the other three
-trims within one code of their ideal; the front end's step never ran (no tx_idle, code 32); no
+trims within TRIM_TOL_MV; the front end's step never ran (no tx_idle, code 32); no
 code moved other than at its loop's update.
 Checks of fe_beyond: training failed at step fecal (the front end), with the front end's own
-time-out flag set and no slicer flagged; every slicer trim within one code of its ideal; the
-front end's code where the rule stopped (expected_fe_code); no code moved other than at its
-loop's update.
+time-out flag set, the not-idle flag clear and no slicer flagged; every slicer trim within
+TRIM_TOL_MV; the front end's code where the rule can stop (fe_outcomes); no code moved other
+than at its loop's update.
+Checks of fe_live: training failed at step fecal with the not-idle flag (TRAIN[2]) set and the
+time-out flag clear, no slicer flagged, every slicer trim within TRIM_TOL_MV. (The code where it
+stopped is printed: the reading that finds the line live need not be the first. With the data
+clock on the data's edge, as at code 0 with this lane's ideal tables, the decisions are the
+crossings', and an offset of some 20 mV or more at the slicers biases them to one level: fewer
+than 3/8 of a slicer's neighbouring decisions then differ, until the rule's steps bring the
+offset down.)
+Checks of edge_lock: STATUS never showed the CDR's lock indicator set, and training failed at
+step cdr (the time-out); every slicer trim within TRIM_TOL_MV; no trim moved other than at its
+loop's update (the interpolator code is the override's).
 
 Activity record: the ppm_0 case writes ppm_0.vcd into the work folder, a VCD of rx_logic's
 top-level nets (its ports among them) from reset on, with the marker act_q high over the
@@ -85,6 +111,11 @@ from kascaderx import runenv, train  # noqa: E402
 from kascaderx.behav_lane import linear_fe_table  # noqa: E402
 
 PULSE = ROOT / "tests" / "cases" / "pulse_tt.csv"
+NOISE_MV = 12.5               # device noise at the slicer input, rms (model.noise_mv_rms, rounded up)
+VOTE_WORDS = 16               # offset_cal's and fe_cal's VOTE_WORDS: words a decision
+TRIM_TOL_MV = 5.0             # a slicer's residual offset after calibration with the noise
+FE_LIMIT_MV = 10.0            # the specification's limit for the trimmed front end
+FE_Z = 6.0                    # a front-end reading this near its tie (in its sd) may go either way
 TRIM_STEP_MV = 1.4
 FE_STEP_MV = 6.0
 APERTURE_PS = 5.0
@@ -113,6 +144,10 @@ CASES = [
      "seed": 15},
     {"name": "fe_beyond", "ppm": 0.0, "offsets_mv": [3.3, 8.1, -5.6, -9.2], "fe_mv": -200.0,
      "seed": 16, "fails": "fe"},
+    {"name": "fe_live", "ppm": 0.0, "offsets_mv": [6.2, -4.8, 2.9, 11.6], "fe_mv": 30.0,
+     "seed": 18, "fails": "fe_live"},
+    {"name": "edge_lock", "ppm": 0.0, "offsets_mv": [-3.6, 7.4, -1.2, 5.3], "fe_mv": -45.0,
+     "seed": 19, "fails": "edge"},
     {"name": "hangup", "ppm": 0.0, "offsets_mv": [-2.4, 6.1, -9.5, 4.7], "fe_mv": 25.0,
      "seed": 17, "hangup": True},
 ]
@@ -155,6 +190,20 @@ def hangup_tables(t_s, v, ckd, cke):
     return ckd2, cke2, float((p + 0.5) % 1.0 - 0.5), edge
 
 
+def edge_code(t_s, v, ckd, cke):
+    """The code of the tables (ckd, cke) whose data sampling instant lies nearest the data's edge
+    (edge_phase_ui), and its distance from the edge in UI."""
+    from kascaderx.behav_lane import BehavLane, T_CK0_PS
+    lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS)
+    edge = edge_phase_ui(lane)
+    dist = []
+    for c in range(64):
+        p = (T_CK0_PS + lane.data_phase_ps(c) + lane.aperture_ps - lane.t_peak_ps) / lane.ui
+        dist.append(abs((p - edge + 0.5) % 1.0 - 0.5))
+    c = int(np.argmin(dist))
+    return c, float(dist[c])
+
+
 def fe_table(case):
     return linear_fe_table(case["fe_mv"], FE_STEP_MV)
 
@@ -187,6 +236,100 @@ def expected_fe_code(table, offsets_mv, trims, step_mv=TRIM_STEP_MV):
         ones = sum(16 for t in thr if table[code] > t)
         return ones > 16
     return fe_rule(decide)
+
+
+def _phi(x):
+    from math import erf, sqrt
+    return 0.5 * (1.0 + erf(x / sqrt(2.0)))
+
+
+def fe_outcomes(table, offsets_mv, trims, noise_mv=NOISE_MV, words=VOTE_WORDS, z=FE_Z,
+                step_mv=TRIM_STEP_MV):
+    """The set of (code, timed out) that the front end's calibration can end with on the
+    behavioural lane with noise: the data zero, the data slicers de and do at their trained codes,
+    each decision a one with probability Phi((table[code] - threshold) / noise) (1 or 0 with no
+    noise); the reading's decision is high when more than 16 x words of its 32 x words decisions
+    are ones. A reading whose expected count of ones lies within z standard deviations (and half
+    a count) of the tie may read either way: every such branch of the rule is followed."""
+    if len(table) != 64 or len(offsets_mv) != 4 or len(trims) != 4:
+        raise ValueError("fe_outcomes: a 64-code table, four offsets and four trims")
+    if not noise_mv >= 0 or int(words) != words or words < 1:
+        raise ValueError(f"fe_outcomes: noise_mv {noise_mv!r} and words {words!r}")
+    thr = [offsets_mv[s] + (trims[s] - 32) * step_mv for s in (0, 1)]
+    n = 16 * words                  # decisions of one slicer in a reading
+
+    def readings(code):             # the decisions the reading at code can give
+        if noise_mv == 0:
+            ps = [1.0 if table[code] > t else 0.0 for t in thr]
+        else:
+            ps = [_phi((table[code] - t) / noise_mv) for t in thr]
+        mean = n * sum(ps)
+        sd = (n * sum(p * (1 - p) for p in ps)) ** 0.5
+        tie = 16 * words + 0.5
+        if abs(mean - tie) <= z * sd + 0.5 * (sd > 0):
+            return (True, False)
+        return (mean > tie,)
+
+    out = set()
+
+    def walk(code, prev, steps):
+        for q in readings(code):
+            if prev is not None and q != prev:
+                out.add((code, False))
+            elif (q and code == 63) or (not q and code == 0) or steps == 64:
+                out.add((code, True))
+            else:
+                walk(code + (1 if q else -1), q, steps + 1)
+    walk(32, None, 0)
+    return out
+
+
+def rule_noise_mc(dies=2000, noise_mv=NOISE_MV, words=VOTE_WORDS, slicer_step_mv=1.5,
+                  fe_step_mv=6.9, seed=1, cal_noise_mv=None):
+    """A Monte Carlo of the calibration rule with noise (model): for each die, two data slicers
+    with raw offsets uniform in +-40 mV trimmed by offset_cal's rule at slicer_step_mv a code,
+    then a front end with a raw offset uniform in +-150 mV and a linear table of fe_step_mv a code
+    trimmed by fe_cal's rule, decided by those two slicers; every decision a Gaussian draw of
+    noise_mv rms (cal_noise_mv, if given, for the slicers' own calibration: with their inputs
+    shorted after the front end, only the slicer's own noise reaches them), a reading the
+    majority of its 16 x words (slicer) or 32 x words (front end) decisions, ties low. Returns the largest and the 99.9th-percentile magnitudes of the slicers'
+    and of the front end's residual offsets, and the fraction of dies whose front end is left
+    above 10 mV."""
+    rng = np.random.default_rng(seed)
+
+    def rule(decide):
+        code, prev, steps = 32, None, 0
+        while True:
+            q = decide(code)
+            if prev is not None and q != prev:
+                return code
+            if (q and code == 63) or (not q and code == 0) or steps == 64:
+                return code
+            prev, code, steps = q, code + (1 if q else -1), steps + 1
+
+    def p_one(x, sigma=noise_mv):
+        return (1.0 if x > 0 else 0.0) if sigma == 0 else _phi(x / sigma)
+    sc = noise_mv if cal_noise_mv is None else cal_noise_mv
+    sl, fe = [], []
+    for _ in range(int(dies)):
+        thr = []
+        for _s in range(2):
+            o = rng.uniform(-40, 40)
+            c = rule(lambda c: rng.binomial(16 * words, p_one(-(o + (c - 32) * slicer_step_mv), sc))
+                     > 8 * words)
+            thr.append(o + (c - 32) * slicer_step_mv)
+            sl.append(abs(thr[-1]))
+        f0 = rng.uniform(-150, 150)
+
+        def fe_out(c):
+            return f0 - (c - 32) * fe_step_mv
+        c = rule(lambda c: sum(rng.binomial(16 * words, p_one(fe_out(c) - t)) for t in thr)
+                 > 16 * words)
+        fe.append(abs(fe_out(c)))
+    sl, fe = np.array(sl), np.array(fe)
+    return {"slicer_worst_mv": float(sl.max()), "slicer_q999_mv": float(np.quantile(sl, 0.999)),
+            "fe_worst_mv": float(fe.max()), "fe_q999_mv": float(np.quantile(fe, 0.999)),
+            "fe_above_10mv": float(np.mean(fe > 10.0))}
 
 
 def ideal_code(offset_mv, step_mv=TRIM_STEP_MV):
@@ -238,8 +381,10 @@ def check_case(case, r, defaults):
     for s, (got, want) in enumerate(zip(r["trims"], ideal)):
         if SLICERS[s] == bad:
             continue
-        if abs(got - want) > 1:
-            fails.append(f"{name}: trim {SLICERS[s]} = {got}, ideal {want} (more than one code off)")
+        res = case["offsets_mv"][s] + (got - 32) * TRIM_STEP_MV
+        if abs(res) > TRIM_TOL_MV:
+            fails.append(f"{name}: trim {SLICERS[s]} = {got} leaves {res:+.1f} mV, more than "
+                         f"{TRIM_TOL_MV} mV (ideal code {want})")
     if tr["code_violations"]:
         fails.append(f"{name}: {tr['code_violations']} code changes off their loop's update, "
                      f"first {tr['first_violations']}")
@@ -253,12 +398,23 @@ def check_case(case, r, defaults):
                          f"tfe {r['tfe_code']}) after the slicers' calibration failed")
         return fails
     table = fe_table(case)
-    want_fe, want_timeout = expected_fe_code(table, case["offsets_mv"], r["trims"])
-    if r["tfe_code"] != want_fe or r["fe_timed_out"] != want_timeout:
-        fails.append(f"{name}: front end's code {r['tfe_code']} (timed out {r['fe_timed_out']}), "
-                     f"the rule finds {want_fe} (timed out {want_timeout})")
     if tr["idle_words"] is None:
         fails.append(f"{name}: tx_idle never high: the front end's step did not run")
+    if bad == "fe_live":
+        if r["status"] != "failed" or r["failed_step"] != "fecal" or not r["fe_not_idle"] \
+                or r["fe_timed_out"]:
+            fails.append(f"{name}: training ended {r['status']} at step {r['failed_step']} "
+                         f"(not idle {r['fe_not_idle']}, timed out {r['fe_timed_out']}), not "
+                         f"failed at fecal for a line not idle")
+        if tr["fail_mask"]:
+            fails.append(f"{name}: slicers flagged {tr['fail_mask']}, none expected")
+        return fails
+    if r["fe_not_idle"]:
+        fails.append(f"{name}: the front end's calibration found the idle line not idle")
+    outcomes = fe_outcomes(table, case["offsets_mv"], r["trims"])
+    if (r["tfe_code"], r["fe_timed_out"]) not in outcomes:
+        fails.append(f"{name}: front end's code {r['tfe_code']} (timed out {r['fe_timed_out']}), "
+                     f"the rule can find {sorted(outcomes)}")
     if bad == "fe":
         if r["status"] != "failed" or r["failed_step"] != "fecal" or not r["fe_timed_out"]:
             fails.append(f"{name}: training ended {r['status']} at step {r['failed_step']} "
@@ -266,9 +422,17 @@ def check_case(case, r, defaults):
         if tr["fail_mask"]:
             fails.append(f"{name}: slicers flagged {tr['fail_mask']}, none expected")
         return fails
-    if abs(table[r["tfe_code"]]) > FE_STEP_MV:
+    if bad == "edge":
+        if tr["lock_seen_words"]:
+            fails.append(f"{name}: the lock indicator read lock in {tr['lock_seen_words']} words "
+                         f"with the phase parked on the data's edge")
+        if r["status"] != "failed" or r["failed_step"] != "cdr":
+            fails.append(f"{name}: training ended {r['status']} at step {r['failed_step']}, not "
+                         f"failed at cdr (the phase is held on the edge)")
+        return fails
+    if abs(table[r["tfe_code"]]) > FE_LIMIT_MV:
         fails.append(f"{name}: front end's residual offset {table[r['tfe_code']]:.1f} mV at code "
-                     f"{r['tfe_code']}, more than one step ({FE_STEP_MV} mV)")
+                     f"{r['tfe_code']}, more than {FE_LIMIT_MV} mV")
     sw = tr["state_words"]
     if tr["idle_words"] is not None and "cdr" in sw and tr["idle_words"][1] >= sw["cdr"]:
         fails.append(f"{name}: tx_idle high at word {tr['idle_words'][1]}, after the CDR step "
@@ -292,10 +456,12 @@ def check_case(case, r, defaults):
     kicks = tr["kicks"]
     if case.get("hangup"):
         moved = [(k[2] - k[1]) % 64 for k in kicks if k[1] is not None]
-        if not tr["retried"] or tr["cdr_entries"] != 2 or len(kicks) != 1 or moved != [KICK_CODES]:
-            fails.append(f"{name}: the retry: retried {tr['retried']}, CDR step entered "
-                         f"{tr['cdr_entries']} times, kicks {kicks} (one kick of +{KICK_CODES} "
-                         f"codes and two CDR steps expected)")
+        entries = 1 if tr["retry_cdr"] else 2    # from the CDR step, or after a PRBS failure
+        if not tr["retried"] or tr["cdr_entries"] != entries or len(kicks) != 1 \
+                or moved != [KICK_CODES]:
+            fails.append(f"{name}: the retry: retried {tr['retried']} (from the CDR step "
+                         f"{tr['retry_cdr']}), CDR step entered {tr['cdr_entries']} times, kicks "
+                         f"{kicks} (one kick of +{KICK_CODES} codes expected)")
         last = tr["cdr_lock_words_last"]
         if last is None or last > CDR_TIMEOUT_WORDS:
             fails.append(f"{name}: the second CDR step did not lock within {CDR_TIMEOUT_WORDS} "
@@ -310,7 +476,23 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
     ap.add_argument("--only", default=None, help="run one case")
+    ap.add_argument("--mc", type=int, default=0, metavar="DIES",
+                    help="only print the Monte Carlo of the calibration rule with noise "
+                    "(rule_noise_mc) over DIES dies, at the front end's steps 5.4, 6.1 and 6.9 mV, with 1, 8 and 16 "
+                    "words a decision, and with the slicers' own noise (2.1 mV) in their calibration")
     args = ap.parse_args()
+    if args.mc:
+        runs = [(f, w, None) for f in (5.4, 6.1, 6.9) for w in (1, 8, VOTE_WORDS)]
+        runs += [(f, VOTE_WORDS, 2.1) for f in (5.4, 6.1, 6.9)]
+        for fe_step, words, cal_noise in runs:
+            m = rule_noise_mc(dies=args.mc, words=words, fe_step_mv=fe_step, cal_noise_mv=cal_noise)
+            print(f"# rule with {NOISE_MV} mV rms (slicers' own calibration at "
+                  f"{NOISE_MV if cal_noise is None else cal_noise} mV), {words} words a decision, "
+                  f"front-end step {fe_step} mV, {args.mc} dies (model): slicers worst "
+                  f"{m['slicer_worst_mv']:.2f} mV (99.9 % {m['slicer_q999_mv']:.2f}), front end "
+                  f"worst {m['fe_worst_mv']:.2f} mV (99.9 % {m['fe_q999_mv']:.2f}), "
+                  f"{100 * m['fe_above_10mv']:.3f} % above 10 mV")
+        return
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
@@ -322,6 +504,9 @@ def main():
     ckd = [c * 125.0 / 64 for c in range(64)]
     cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
     hang_ckd, hang_cke, hang_p0, hang_edge = hangup_tables(t_s, v, ckd, cke)
+    e_code, e_dist = edge_code(t_s, v, ckd, cke)
+    print(f"# edge_lock: interpolator code held at {e_code}, its data sampling instant "
+          f"{e_dist:.4f} UI from the data's edge; noise {NOISE_MV} mV rms at every decision")
     print(f"# hangup: tables delayed so that code 0 samples at {hang_p0:+.4f} UI from the pulse's "
           f"peak, the data's edge at {hang_edge:+.4f} UI ({hang_edge - hang_p0:+.4f} UI away)")
     t0 = time.process_time()
@@ -336,13 +521,15 @@ def main():
         tables = (hang_ckd, hang_cke) if case.get("hangup") else (ckd, cke)
         lane = BehavLane(t_s, v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
                          trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
-                         fe_table_mv=fe_table(case))
+                         noise_mv=NOISE_MV, fe_table_mv=fe_table(case),
+                         idle_ignored=case.get("fails") == "fe_live")
         act = case["name"] == ACTIVITY_CASE
         try:
             r = train.run_case(runner, folder, lane, name=case["name"], boost_code=2,
                                max_words=MAX_WORDS, check_words=CHECK_WORDS,
                                vcd=folder / f"{case['name']}.vcd" if act else None,
-                               activity_words=ACTIVITY_WORDS if act else 0)
+                               activity_words=ACTIVITY_WORDS if act else 0,
+                               ovr_pi=e_code if case.get("fails") == "edge" else None)
         except Exception as exc:       # a case that cannot finish is a failed check
             failures.append(f"{case['name']}: the run did not finish: {exc}")
             continue
@@ -361,12 +548,14 @@ def main():
               if r["status"] == "failed" else "") +
               f", trims {r['trims']} (ideal {[ideal_code(o) for o in case['offsets_mv']]}), "
               f"front end {case['fe_mv']:+.0f} mV: tfe {r['tfe_code']} (rule "
-              f"{'-' if case.get('fails') in SLICERS else expected_fe_code(fe_table(case), case['offsets_mv'], r['trims'])[0]}, "
-              f"residual {fe_table(case)[r['tfe_code']]:+.1f} mV), "
+              f"{'-' if case.get('fails') in SLICERS else sorted(c for c, _ in fe_outcomes(fe_table(case), case['offsets_mv'], r['trims']))}, "
+              f"residual {fe_table(case)[r['tfe_code']]:+.1f} mV, not idle {r['fe_not_idle']}), "
               f"pi {r['pi_code']}, steps at words {tr['state_words']}, "
               f"checked {tr['check']['words']} words / {tr['check']['wrong_bits']} wrong bits, "
               f"logic's checker {tr['rtl_err_count']} over {tr['rtl_word_count']} words, "
-              f"integ {tr['integ']}, retried {tr['retried']} (kicks {tr['kicks']}), "
+              f"integ {tr['integ']}, retried {tr['retried']} (from the CDR step "
+              f"{tr['retry_cdr']}, kicks {tr['kicks']}), lock read in {tr['lock_seen_words']} "
+              f"words, "
               f"{len(f)} failed checks")
         if case["name"].startswith("ppm_"):
             tag = case["name"].replace("ppm_", "")

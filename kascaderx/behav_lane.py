@@ -3,7 +3,7 @@ the logic's bench, the lane's training and the link model's CDR run (kascaderx/m
 
     lane = BehavLane(pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                      offsets_mv=[de, do, ee, eo], trim_step_mv=1.46, ppm=0.0, rj_ps=0.3,
-                     seed=1, noise_mv=0.0, fe_table_mv=None)
+                     seed=1, noise_mv=0.0, fe_table_mv=None, idle_ignored=False)
     d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False, fe_code=32, tx_idle=False)
 
 What it models (all figures it uses come from its arguments, measured on the schematic by the
@@ -53,6 +53,9 @@ timing below):
   offsets and noise still act). Its start and end are taken as instant: the channel's settling
   into and out of the idle is not modelled (the logic waits words before its first read).
   The bits that the transmitter's sequence runs through meanwhile stay in `sent`.
+  idle_ignored=True is a far-end transmitter that does not go idle: tx_idle then changes
+  nothing and the data reach the slicers as at any other time (a line that is not idle during
+  the front end's calibration).
 - Slicers. A slicer decides 1 when its input (the data, plus the front end's offset, plus seeded
   Gaussian noise of noise_mv rms, one draw a decision) is above its offset, offset =
   offsets_mv[i] + (code - 32) x trim_step_mv (mV), code its trim code (a higher code moves the
@@ -130,7 +133,7 @@ def unwrap_phases(table_ps, what="phase table"):
 class BehavLane:
     def __init__(self, pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                  offsets_mv=(0.0, 0.0, 0.0, 0.0), trim_step_mv=1.46, ppm=0.0, rj_ps=0.3, seed=1,
-                 noise_mv=0.0, fe_table_mv=None):
+                 noise_mv=0.0, fe_table_mv=None, idle_ignored=False):
         t = _floats(pulse_t, None, "pulse_t") * 1e12          # ps
         v = _floats(pulse_v, t.size, "pulse_v") * 1e3         # mV
         if t.size < 16 or np.any(np.diff(t) <= 0):
@@ -169,6 +172,9 @@ class BehavLane:
             self.fe_table_mv = np.zeros(CODES)
         else:
             self.fe_table_mv = _floats(fe_table_mv, CODES, "fe_table_mv")
+        if not isinstance(idle_ignored, (bool, np.bool_)):
+            raise ValueError(f"idle_ignored must be True or False, not {idle_ignored!r}")
+        self.idle_ignored = bool(idle_ignored)
         self._rng = np.random.default_rng(seed)
         seq = prbs.prbs7(prbs.PERIOD, prbs.DEFAULT_SEED)
         self._bits = np.array(seq, dtype=np.int8)
@@ -259,7 +265,7 @@ class BehavLane:
         if cal:
             v = np.zeros(16)                      # the slicers' short: nothing reaches them
         else:
-            if tx_idle:
+            if tx_idle and not self.idle_ignored:
                 v = np.zeros(16)                  # no data; the front end's offset still acts
             v = v + self.fe_table_mv[fe]
         if self.noise_mv > 0:

@@ -969,19 +969,28 @@ def lock_time_us(err_ui, tol=LOCK_TOL_UI, hold_us=LOCK_HOLD_US, word_ps=WORD_PS)
     return t_lock
 
 
-def calibrate(lane, max_steps=64, start=32):
+def calibrate(lane, max_steps=64, start=32, vote_words=16):
     """The offset calibration rule (the specification's interfaces, the same in the logic's
     offset_cal and the slicer bench) run on a behavioural lane with cal high: each slicer from
-    the zero-trim code 32; its decision is the majority of its 16 decisions over one 500 MHz
-    word (ties read low); if high (offset below zero) the code steps up by one, else down; the
-    first code whose decision differs from the previous code's is the result; leaving 0..63 or
-    64 steps is a time-out. All four slicers step together, one step a word. Then the front end
-    (the logic's fe_cal, specification section 8), with cal low and the transmitter idle: its
-    decision is the majority of the word's 32 data decisions (more than 16 ones reads high; a
-    tie reads low), the same rule from its zero-trim code 32 (high: the output is above zero, a
-    higher code lowers it, so step up). Returns {"trims": [4 codes], "failed": [4 bools],
-    "trace": [[4 codes] a word], "words": n, "tfe": code, "fe_failed": bool, "fe_trace":
-    [codes a word]}."""
+    the zero-trim code 32; its decision is the majority of its decisions over vote_words 500 MHz
+    words (16 a word; more than 8 x vote_words ones reads high, a tie low: offset_cal's
+    VOTE_WORDS, 16, so that the device noise does not stop the rule early); if high (offset below
+    zero) the code steps up by one, else down; the first code whose decision differs from the
+    previous code's is the result; leaving 0..63 or 64 steps is a time-out. All four slicers step
+    together, one step a reading. Then the front end (the logic's fe_cal, specification section
+    8), with cal low and the transmitter idle: its decision is the majority of the data
+    decisions over vote_words words (32 a word; more than 16 x vote_words ones reads high, a tie
+    low), the same rule from its zero-trim code 32 (high: the output is above zero, a higher code
+    lowers it, so step up). fe_cal's idle check on each reading as well: a reading in which more
+    than 3/8 of the pairs of one data slicer's neighbouring decisions differ, and in which the
+    neighbouring data decisions that agree around a differing edge decision number less than a
+    quarter of the neighbouring data decisions that differ, is live data: the front end's step
+    stops there, failed, with fe_not_idle. (The logic's wait words after a code change are left
+    out: the behavioural lane has no pipeline.) Returns {"trims": [4 codes], "failed": [4
+    bools], "trace": [[4 codes] a word], "words": n, "tfe": code, "fe_failed": bool,
+    "fe_not_idle": bool, "fe_trace": [codes a word]}."""
+    if isinstance(vote_words, bool) or not isinstance(vote_words, int) or vote_words < 1:
+        raise ValueError(f"vote_words must be a whole number >= 1, not {vote_words!r}")
     codes = [start] * 4
     prev = [None] * 4
     done = [False] * 4
@@ -991,11 +1000,12 @@ def calibrate(lane, max_steps=64, start=32):
     hold_code = lane.pi_code if lane.pi_code is not None else 0
     while not all(done) and steps <= max_steps:
         ones = np.zeros(4)
-        for _ in range(4):
-            d, e = lane.step(hold_code, list(codes), cal=True)
-            ones += [sum(d[0::2]), sum(d[1::2]), sum(e[0::2]), sum(e[1::2])]
-        dec = [int(n > 8) for n in ones]
-        trace.append(list(codes))
+        for _ in range(vote_words):
+            for _ in range(4):
+                d, e = lane.step(hold_code, list(codes), cal=True)
+                ones += [sum(d[0::2]), sum(d[1::2]), sum(e[0::2]), sum(e[1::2])]
+            trace.append(list(codes))
+        dec = [int(n > 8 * vote_words) for n in ones]
         for i in range(4):
             if done[i]:
                 continue
@@ -1014,18 +1024,35 @@ def calibrate(lane, max_steps=64, start=32):
             failed[i] = True
     from kascaderx.frontend_meas import calibrate as rule
     fe_trace = []
+    live = []
+
+    class _NotIdle(Exception):
+        pass
 
     def fe_decision(tfe):
-        ones = 0
-        for _ in range(4):
-            d, _e = lane.step(hold_code, list(codes), cal=False, fe_code=tfe, tx_idle=True)
-            ones += sum(d)
-        fe_trace.append(tfe)
-        return ones > 16
+        ones = t1 = t2 = g = 0
+        for _ in range(vote_words):
+            dw, ew = [], []
+            for _ in range(4):
+                d, e = lane.step(hold_code, list(codes), cal=False, fe_code=tfe, tx_idle=True)
+                dw += d
+                ew += e
+            ones += sum(dw)
+            t1 += sum(dw[k] != dw[k + 1] for k in range(31))
+            t2 += sum(dw[k] != dw[k + 2] for k in range(30))
+            g += sum(dw[k] == dw[k + 1] != ew[k] for k in range(31))
+            fe_trace.append(tfe)
+        if 8 * t2 > 90 * vote_words and 4 * g < t1:
+            live.append(tfe)
+            raise _NotIdle
+        return ones > 16 * vote_words
 
-    tfe, fe_failed, _ = rule(fe_decision, start=start, max_steps=max_steps)
+    try:
+        tfe, fe_failed, _ = rule(fe_decision, start=start, max_steps=max_steps)
+    except _NotIdle:
+        tfe, fe_failed = live[0], True
     return {"trims": codes, "failed": failed, "trace": trace, "words": len(trace) + len(fe_trace),
-            "tfe": tfe, "fe_failed": fe_failed, "fe_trace": fe_trace}
+            "tfe": tfe, "fe_failed": fe_failed, "fe_not_idle": bool(live), "fe_trace": fe_trace}
 
 
 def _need(d, keys, what):

@@ -7,9 +7,14 @@ what the logic holds when training ends:
     {"status": "done" | "failed",
      "failed_step": None | "cal" | "fecal" | "cdr" | "prbs" | "bench",
      "failed_slicer": None | "de" | "do" | "ee" | "eo", "trims": [de, do, ee, eo],
-     "tfe_code": int, "fe_timed_out": bool, "pi_code": int, "words": int, "trace": {...}}
-("fecal" is the front end's calibration step: its failure names the front end; tfe_code is the
-front end's trim code that the logic holds, read from rx_regs' TFE register.)
+     "tfe_code": int, "fe_timed_out": bool, "fe_not_idle": bool, "pi_code": int, "words": int,
+     "trace": {...}}
+("fecal" is the front end's calibration step: its failure names the front end, with
+fe_timed_out (STATUS[15], the rule's own time-out) or fe_not_idle (TRAIN[2], the line was not
+idle during the step); tfe_code is the front end's trim code that the logic holds, read from
+rx_regs' TFE register.) With ovr_pi (a code), the run writes it to OVR_PI and sets OVR[1] before
+training starts, so the interpolator code at the pins stays there whatever the CDR does (the
+logic bench's case of a phase parked on the data's edge).
 The lane object is handed to the simulator's Python by pickle (folder/case.pkl); the caller's
 object is not advanced. After the sequencer reports done, the run goes on for check_words words
 and compares every word with the bits the lane sent (trace["check"]).
@@ -30,9 +35,13 @@ Checks the trace carries (the logic bench judges them):
     CDR_UPDATE_WORDS), counted afresh after a kick (a new acquisition);
   - the retry (rtl/train_seq.sv): state_entries, [step name, word] at each change of STATUS's
     step (a retried training shows cdr, prbs, cdr, prbs); cdr_entries, how often the CDR step
-    was entered; kicks, [word, code before, code after] at each kick; retried, the sequencer's
-    flag at the end (read from the hierarchy: STATUS has no free bit); cdr_lock_words is the
-    first CDR step's length, cdr_lock_words_last the last one's (None if it did not pass);
+    was entered; kicks, [word, code before, code after] at each kick; retried and retry_cdr,
+    the sequencer's flags at the end (rx_regs' TRAIN register: the retry taken, and taken in the
+    CDR step on a parked window), which must equal the sequencer's own (u_seq.retried,
+    u_seq.retry_cdr; the run raises if not); cdr_lock_words is the first CDR step's length,
+    cdr_lock_words_last the last acquisition's: from the last entry into the CDR step or the
+    last kick, whichever is later, to the PRBS step that followed (None if it did not pass);
+    lock_seen_words, the words in which STATUS showed the CDR's lock indicator set;
   - check: words compared after done, wrong bits, and the alignment found: every word must equal
     32 consecutive bits of lane.sent, each word following the last with no bit lost or repeated.
   - idle_words: the first and last word (from the start of training) in which tx_idle was high
@@ -62,7 +71,8 @@ S_DONE, S_FAILED = 5, 6
 A_CTRL, A_BOOST, A_KP, A_KI = 0x01, 0x02, 0x03, 0x04
 A_TRIM_D, A_TRIM_E, A_PI, A_STATUS = 0x09, 0x0A, 0x0B, 0x0C
 A_ERR_LO, A_ERR_HI, A_WORDS_LO, A_WORDS_HI, A_STEP_WORDS, A_INTEG = 0x0D, 0x0E, 0x0F, 0x10, 0x11, 0x12
-A_OVR_TFE, A_TFE = 0x13, 0x14
+A_OVR_TFE, A_TFE, A_TRAIN = 0x13, 0x14, 0x15
+A_OVR, A_OVR_PI = 0x05, 0x08
 
 
 def decode_status(st):
@@ -70,6 +80,11 @@ def decode_status(st):
     return {"state": st & 7, "failed_step": (st >> 3) & 7, "failed_slicer": (st >> 6) & 3,
             "fail_mask": (st >> 8) & 15, "cdr_locked": (st >> 12) & 1,
             "chk_locked": (st >> 13) & 1, "tx_idle": (st >> 14) & 1, "fe_fail": (st >> 15) & 1}
+
+
+def decode_train(tw):
+    """rx_regs' TRAIN register (0x15) as a dict of its fields (rtl/rx_regs.sv)."""
+    return {"retried": tw & 1, "retry_cdr": (tw >> 1) & 1, "fe_not_idle": (tw >> 2) & 1}
 
 CK2G_PS = 500
 WORD_PS = 2000
@@ -151,7 +166,8 @@ def run_case(runner, folder, lane, name="case", vcd=None, **args):
     return json.loads(result.read_text())
 
 
-def train(lane, folder, boost_code, max_words=20000, check_words=1024, td_ps=40, kp=None, ki=None):
+def train(lane, folder, boost_code, max_words=20000, check_words=1024, td_ps=40, kp=None, ki=None,
+          ovr_pi=None):
     """Train rx_logic around lane (a BehavLane) in Icarus; return the codes it holds (see module doc)."""
     if boost_code not in (0, 1, 2, 3):
         raise ValueError(f"boost_code must be 0..3, not {boost_code!r}")
@@ -159,17 +175,19 @@ def train(lane, folder, boost_code, max_words=20000, check_words=1024, td_ps=40,
     folder.mkdir(parents=True, exist_ok=True)
     runner = build(folder, td_ps=td_ps)
     return run_case(runner, folder, lane, name="train", boost_code=boost_code, max_words=max_words,
-                    check_words=check_words, kp=kp, ki=ki, td_ps=td_ps)
+                    check_words=check_words, kp=kp, ki=ki, td_ps=td_ps, ovr_pi=ovr_pi)
 
 
-def _last_lock_words(entries):
-    """Words from the last entry into the CDR step to the PRBS step that followed it (None if
-    the last CDR step never passed)."""
+def _last_lock_words(entries, kicks=()):
+    """Words from the start of the last acquisition (the last entry into the CDR step, or the
+    last kick in that step if later: a retry taken within the CDR step does not change the
+    step) to the PRBS step that followed it (None if the last acquisition never passed)."""
     last = None
     for k, (name, w) in enumerate(entries):
         if name == "cdr":
             nxt = entries[k + 1] if k + 1 < len(entries) else None
-            last = (nxt[1] - w) if nxt is not None and nxt[0] == "prbs" else None
+            start = max([w] + [kw for kw, *_ in kicks if kw >= w and (nxt is None or kw < nxt[1])])
+            last = (nxt[1] - start) if nxt is not None and nxt[0] == "prbs" else None
     return last
 
 
@@ -186,7 +204,7 @@ def _pack(bits):
 
 
 async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, kp=None, ki=None,
-                      td_ps=40, activity_words=0):
+                      td_ps=40, activity_words=0, ovr_pi=None):
     from cocotb.triggers import FallingEdge
     from cocotb.utils import get_sim_time
 
@@ -198,6 +216,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     filt_pd = dut.u_rx.u_filt.pd
     filt_kicked = dut.u_rx.u_filt.kicked
     seq_retried = dut.u_rx.u_seq.retried
+    seq_retry_cdr = dut.u_rx.u_seq.retry_cdr
     pd_trace = []         # the detector's pd at each CDR update
     cal_upd = dut.u_rx.u_cal.upd
     fe_upd = dut.u_rx.u_fecal.upd
@@ -220,6 +239,11 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         ops.append(("w", A_KP, int(kp)))
     if ki is not None:
         ops.append(("w", A_KI, int(ki)))
+    if ovr_pi is not None:
+        if isinstance(ovr_pi, bool) or not isinstance(ovr_pi, int) or not 0 <= ovr_pi < 64:
+            raise ValueError(f"ovr_pi must be a code 0..63, not {ovr_pi!r}")
+        ops.append(("w", A_OVR_PI, ovr_pi))
+        ops.append(("w", A_OVR, 1 << 1))
     ops.append(("w", A_CTRL, 1))
     pending = None        # the access presented in the word that is ending
     reads = {}
@@ -229,6 +253,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     state_entries = []    # [state name, word index] at each change of STATUS's step
     kicks = []            # [word index, code before, code after] at each kick of the CDR's code
     status = {}
+    lock_seen = 0         # words in which STATUS showed the CDR's lock indicator set
     final_reads = None
     done_word = None
     fail_word = None
@@ -308,6 +333,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                 if edge > reset_edges + 8:
                     status = decode_status(rdata)
                     if start_word is not None and word > start_word + 2:
+                        lock_seen += status["cdr_locked"]
                         state = status["state"]
                         name = STATE_NAMES.get(state, f"state{state}")
                         state_words.setdefault(name, word - start_word)
@@ -378,7 +404,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             timed_out = start_word is not None and word - start_word >= max_words
             if (finished or timed_out) and final_reads is None:
                 final_reads = [A_TRIM_D, A_TRIM_E, A_PI, A_TFE, A_STATUS, A_ERR_LO, A_ERR_HI,
-                               A_WORDS_LO, A_WORDS_HI, A_INTEG]
+                               A_WORDS_LO, A_WORDS_HI, A_INTEG, A_TRAIN]
                 ops.extend(("r", a, None) for a in final_reads)
             if final_reads is not None and not ops and pending is None and \
                     (act_from is None or word > act_from + activity_words):
@@ -397,6 +423,11 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         dut.e_in.value = _pack(e)
 
     sd = decode_status(reads[A_STATUS])
+    td = decode_train(reads[A_TRAIN])
+    hier = (int(seq_retried.value), int(seq_retry_cdr.value))
+    if (td["retried"], td["retry_cdr"]) != hier:
+        raise RuntimeError(f"TRAIN register reads retried {td['retried']}, retry_cdr "
+                           f"{td['retry_cdr']}; the sequencer holds {hier}")
     state = sd["state"]
     fstep = STEP_NAMES.get(sd["failed_step"], f"step{sd['failed_step']}")
     mask = sd["fail_mask"]
@@ -414,15 +445,18 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         "trims": trims_reg,
         "tfe_code": reads[A_TFE] & 63,
         "fe_timed_out": bool(sd["fe_fail"]),
+        "fe_not_idle": bool(td["fe_not_idle"]),
         "pi_code": reads[A_PI] & 63,
         "words": word - (start_word or 0),
         "trace": {
             "state_words": state_words,
             "state_entries": state_entries,
             "cdr_entries": sum(1 for n, _ in state_entries if n == "cdr"),
-            "retried": bool(int(seq_retried.value)),
+            "retried": bool(td["retried"]),
+            "retry_cdr": bool(td["retry_cdr"]),
             "kicks": kicks,
-            "cdr_lock_words_last": _last_lock_words(state_entries),
+            "lock_seen_words": lock_seen,
+            "cdr_lock_words_last": _last_lock_words(state_entries, kicks),
             "fail_mask": [SLICERS[s] for s in range(4) if mask >> s & 1],
             "cdr_lock_words": (state_words["prbs"] - state_words["cdr"])
                               if "prbs" in state_words and "cdr" in state_words else None,

@@ -28,10 +28,21 @@
 // is a separate path into acc's register input (a constant added to acc's top two bits), used
 // only in the en-low branch, so it is not in series with the update's adder.
 //
-// Lock indicator, over windows of LOCK_UPDATES updates: at the end of each window locked is set
-// when the sum of the window's pd has a magnitude of at most LOCK_SUM and no run of equal
-// non-zero pd in it (counted across windows) was longer than LOCK_RUN updates, and cleared
-// otherwise; window is high for the clock after each such evaluation. A tracked phase dithers
+// Lock indicator, over windows of LOCK_UPDATES updates: at the end of each window the votes are
+// balanced when the sum of the window's pd has a magnitude of at most LOCK_SUM and no run of equal
+// non-zero pd in it (counted across windows) was longer than LOCK_RUN updates. locked is set when
+// the votes are balanced and at most LOCK_BAD of the window's words failed the PRBS7 self-check
+// (dbad, from prbs7_chk: the training pattern's bit n = bit(n-7) xor bit(n-6)), and cleared
+// otherwise; parked is set when the votes are balanced and at least PARK_BAD words failed it, and
+// cleared otherwise; window is high for the clock after each such evaluation.
+// Why the data too: a bang-bang loop also balances its votes on its unstable equilibrium, the
+// data clock on the data's edge (docs/notes/cdr-hangup.md); there the data decisions are the
+// crossings' and fail the self-check in nearly every word (behavioural lane, tt pulse, ideal
+// tables: 63 of 63 words at the codes 0.49 UI from the centre, with and without 12.5 mV rms of
+// noise), while at every code within 0.38 UI of the centre none failed. So the votes alone are
+// not lock; the votes balanced with the data failing is the signature of the edge (parked), on
+// which train_seq kicks the code by half a UI. The counts count words with en high, one a clock
+// (a window is LOCK_UPDATES x UPDATE_WORDS = 128 words; the count saturates at 255). A tracked phase dithers
 // in a limit cycle of a few updates, so its pd balance in short runs; while the integral path
 // still slews, pd keeps one sign for tens of updates, and while the phase slips through whole
 // bits (early in an acquisition at +-300 ppm) the sum can balance but the runs stay long.
@@ -47,19 +58,23 @@ module cdr_filter #(
     parameter int LOCK_UPDATES = 64,
     parameter int LOCK_SUM     = 16,
     parameter int LOCK_RUN     = 12,
-    parameter int KICK_CODES   = 16
+    parameter int KICK_CODES   = 16,
+    parameter int LOCK_BAD     = 8,
+    parameter int PARK_BAD     = 64
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
     input  logic                   en,
     input  logic                   kick,       // one clock, en low: add KICK_CODES to the code
     input  logic signed [6:0]      vote,       // this word's vote sum from cdr_bbpd
+    input  logic                   dbad,       // a word failed the PRBS7 self-check
     input  logic [GAIN_BITS-1:0]   kp,
     input  logic [GAIN_BITS-1:0]   ki,
     output logic [5:0]             code,
     output logic                   upd,
     output logic                   kicked,     // one clock: a kick's new code is out
     output logic                   locked,
+    output logic                   parked,     // votes balanced, data failing: on the edge
     output logic                   window,     // one clock: locked was just evaluated
     output logic signed [INTEG_BITS-1:0] integ
 );
@@ -78,6 +93,9 @@ module cdr_filter #(
     logic signed [1:0]     last_pd;     // the last non-zero pd
     logic [5:0]            run;         // updates in the current run of equal non-zero pd
     logic [5:0]            maxrun;      // longest run seen in this window before this update
+    logic [7:0]            nbad;        // words of this window that failed the self-check
+    logic [7:0]            nbad_next;
+    assign nbad_next = (nbad == 8'hFF) ? nbad : nbad + 8'(dbad);
 
     assign code = acc[ACC_BITS-1:FRAC];
 
@@ -96,6 +114,12 @@ module cdr_filter #(
         else                     run_next = 6'd1;
         maxrun_next = (run_next > maxrun) ? run_next : maxrun;
     end
+
+    // the window's votes balanced (evaluated at its last update)
+    logic balanced;
+    assign balanced = ((lsum + LCK_BITS'(pd)) <= LCK_BITS'(LOCK_SUM)) &&
+                      ((lsum + LCK_BITS'(pd)) >= -LCK_BITS'(LOCK_SUM)) &&
+                      (maxrun_next <= 6'(LOCK_RUN));
 
     // integ + KI*pd with saturation, and acc + KP*pd + integ, modulo 2^ACC_BITS
     logic signed [INTEG_BITS:0] integ_next_w;
@@ -134,10 +158,12 @@ module cdr_filter #(
             lsum   <= '0;
             lcnt   <= '0;
             locked <= 1'b0;
+            parked <= 1'b0;
             window <= 1'b0;
             last_pd <= '0;
             run    <= '0;
             maxrun <= '0;
+            nbad   <= '0;
         end else if (!en) begin
             kicked <= kick;
             integ  <= '0;
@@ -147,10 +173,12 @@ module cdr_filter #(
             lsum   <= '0;
             lcnt   <= '0;
             locked <= 1'b0;
+            parked <= 1'b0;
             window <= 1'b0;
             last_pd <= '0;
             run    <= '0;
             maxrun <= '0;
+            nbad   <= '0;
         end else if (at_update) begin
             kicked <= 1'b0;
             integ <= integ_next;
@@ -160,21 +188,23 @@ module cdr_filter #(
             cnt   <= '0;
             upd   <= 1'b1;
             if (lcnt == LCK_BITS'(LOCK_UPDATES - 1)) begin
-                locked <= ((lsum + LCK_BITS'(pd)) <= LCK_BITS'(LOCK_SUM)) &&
-                          ((lsum + LCK_BITS'(pd)) >= -LCK_BITS'(LOCK_SUM)) &&
-                          (maxrun_next <= 6'(LOCK_RUN));
+                locked <= balanced && (nbad_next <= 8'(LOCK_BAD));
+                parked <= balanced && (nbad_next >= 8'(PARK_BAD));
                 lsum   <= '0;
                 lcnt   <= '0;
                 maxrun <= '0;
+                nbad   <= '0;
                 window <= 1'b1;
             end else begin
                 lsum   <= lsum + LCK_BITS'(pd);
                 lcnt   <= lcnt + 1'b1;
                 maxrun <= maxrun_next;
+                nbad   <= nbad_next;
                 window <= 1'b0;
             end
         end else begin
             kicked <= 1'b0;
+            nbad   <= nbad_next;
             vsum   <= total;
             cnt    <= cnt + 1'b1;
             upd    <= 1'b0;

@@ -14,46 +14,79 @@
 // offsets. train_seq holds its tx_idle output high while this step runs; telling the partner to go
 // idle is the link layer's part.
 //
-// Decision: the majority of the data word's 32 decisions (de's even bits and do's odd bits): high
-// when more than 16 of the 32 are ones (a tie reads low), as offset_cal reads a slicer. High means
-// the front end's output v(slc_p) - v(slc_n) is positive as the calibrated data slicers see it.
+// Decision: the majority of the data word's 32 decisions (de's even bits and do's odd bits) over
+// VOTE_WORDS words in a row: high when more than 16 x VOTE_WORDS of the 32 x VOTE_WORDS are ones
+// (a tie reads low), as offset_cal reads a slicer. High means the front end's output
+// v(slc_p) - v(slc_n) is positive as the calibrated data slicers see it. Why 16 words: the
+// device noise at the slicer input (up to 12.4 mV rms in the link model, 12.5 mV in the logic
+// bench) makes each decision a draw; over one word a wrong reading within 5 mV of the trip point
+// has a few per cent probability, and the rule stops at its first wrong reading. Over 16 words
+// (512 decisions) a wrong reading needs the output within about 3 mV of the trip point, so the
+// trimmed output stays within one trim step plus about 3 mV (docs/notes/logic-cal-noise.md).
+//
+// Idle check: the rule is only right with the line idle. On live data every reading is a near
+// tie (the data's ones and zeros), so the rule toggles at once and would report a wrong code as
+// success. Each reading therefore also counts, over its VOTE_WORDS words (within each word):
+//   t2: pairs of the same data slicer's neighbouring decisions (d[k], d[k+2]) that differ,
+//       30 pairs a word;
+//   t1: neighbouring data decisions (d[k], d[k+1]) that differ, 31 pairs a word;
+//   g:  neighbouring data decisions that agree while the edge decision between them (e[k]) does
+//       not, 31 a word.
+// On an idle line each decision is the offset plus independent noise: t2 is high only near the
+// trip point, and then the edge decisions are as random as the data's, so g is about half of t1
+// (for a probability p of a one, t1 = 2p(1-p) and g = p(1-p) of the pairs). On live data t2 is
+// about half of the pairs at any code and any phase, and the edge sample between two equal data
+// bits agrees with them (g at most 0.04 of the pairs against t1 of 0.43 to 0.50 at every one of
+// the 64 interpolator codes, behavioural lane with the tt pulse, with and without 12.5 mV of
+// noise). A reading with t2 > 3/8 of its pairs and 4 g < t1 is live data: the calibration stops
+// there with not_idle (and done), the code where it stopped. t2 alone is not enough: on an idle
+// line within the noise of the trip point it is as high as on live data. Noise-free, an idle
+// line gives t2 = 0 (each slicer constant), whatever the two slicers' residual offsets.
 //
 // Calibration rule, the same as the slicers' (and the link model's and bench ctle's): start at
 // the zero-trim code 32; read the decision; high -> code + 1 (a higher code lowers the front end's
 // output offset), low -> code - 1; read again; stop at the first code whose decision differs from
 // the previous code's decision: that code is the result. If the code would leave 0..63, or after
 // 64 steps, the calibration has failed (time-out): fail is set and the code stays where the rule
-// stopped.
+// stopped. A reading found live (the idle check below) stops the rule as well: not_idle is set
+// (fail is not) and the code stays where it was.
 //
-// Timing: after start the block lets SETTLE_WORDS words pass before its first read (the
+// Timing: after start the block lets SETTLE_WORDS words pass before its first reading (the
 // transmitter's idle reaching the slicers through the channel and the front end), and after every
-// code change WAIT_WORDS words (the trim, the front end, the slicers and the deserialiser's
-// pipeline: at least two words, as in offset_cal). upd is high for the one clock after the code
+// code change WAIT_WORDS words, before the VOTE_WORDS words of the reading (the trim, the front end, the slicers and the deserialiser's
+// pipeline: at least two words, as in offset_cal). At most 33 readings (the rule is monotonic up
+// to its first toggle): 16 + 33 x (4 + 16) = 676 words, within train_seq's FE_TIMEOUT of 1024. upd is high for the one clock after the code
 // changes (the clock in which the new code appears), start included. The code is a register that
 // changes only on this loop's update. abort (training restarted while this step ran) stops the
 // loop and leaves the code where it was, until the next start.
 module fe_cal #(
     parameter int SETTLE_WORDS = 16,
-    parameter int WAIT_WORDS   = 4
+    parameter int WAIT_WORDS   = 4,
+    parameter int VOTE_WORDS   = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,      // one clock: calibrate from code 32
     input  logic        abort,      // one clock: stop (training restarted), the code stays
     input  logic [31:0] d_word,
+    input  logic [31:0] e_word,
     output logic [5:0]  trim,       // the front end's trim code tfe
     output logic        busy,
     output logic        done,       // high once the rule stopped, until the next start
     output logic        fail,       // the rule timed out (with done)
+    output logic        not_idle,   // stopped: the line was not idle (with done)
     output logic        upd
 );
     localparam int WMAX  = (SETTLE_WORDS > WAIT_WORDS) ? SETTLE_WORDS : WAIT_WORDS;
     localparam int WBITS = $clog2(WMAX + 1) + 1;
+    localparam int ABITS = $clog2(32 * VOTE_WORDS + 1) + 1;
 
     logic [6:0]       steps;        // steps taken
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
-    logic [WBITS-1:0] wcnt;
+    logic [WBITS-1:0] wcnt;         // words still to wait
+    logic [WBITS-1:0] rcnt;         // words still to read after this one
+    logic [ABITS-1:0] acc, acc_t1, acc_t2, acc_g;   // this reading's counts so far
 
     // ones among the word's 32 data decisions, as a balanced tree of adders
     logic [15:0][1:0] c1;
@@ -68,12 +101,43 @@ module fe_cal #(
         for (int j = 0; j < 2; j++)  c4[j] = {1'b0, c3[2*j]} + {1'b0, c3[2*j+1]};
         ones = {1'b0, c4[0]} + {1'b0, c4[1]};
     end
-    logic q;
-    assign q = (ones > 6'd16);
+    // the idle check's counts of this word (see above), each a popcount tree
+    function automatic logic [5:0] popcount32(input logic [31:0] x);
+        logic [15:0][1:0] s1;
+        logic [7:0][2:0]  s2;
+        logic [3:0][3:0]  s3;
+        logic [1:0][4:0]  s4;
+        for (int j = 0; j < 16; j++) s1[j] = {1'b0, x[2*j]} + {1'b0, x[2*j+1]};
+        for (int j = 0; j < 8; j++)  s2[j] = {1'b0, s1[2*j]} + {1'b0, s1[2*j+1]};
+        for (int j = 0; j < 4; j++)  s3[j] = {1'b0, s2[2*j]} + {1'b0, s2[2*j+1]};
+        for (int j = 0; j < 2; j++)  s4[j] = {1'b0, s3[2*j]} + {1'b0, s3[2*j+1]};
+        return {1'b0, s4[0]} + {1'b0, s4[1]};
+    endfunction
+    logic [31:0] v_t1, v_t2, v_g;
+    always_comb begin
+        v_t1 = '0; v_t2 = '0; v_g = '0;
+        for (int k = 0; k < 31; k++) begin
+            v_t1[k] = d_word[k] ^ d_word[k+1];
+            v_g[k]  = ~(d_word[k] ^ d_word[k+1]) & (e_word[k] ^ d_word[k]);
+        end
+        for (int k = 0; k < 30; k++) v_t2[k] = d_word[k] ^ d_word[k+2];
+    end
 
-    logic reading, would_leave, wr, finish, timeout;
+    // the reading's totals with this word, used at its last word
+    logic [ABITS-1:0] total, tot_t1, tot_t2, tot_g;
+    assign total  = acc    + ABITS'(ones);
+    assign tot_t1 = acc_t1 + ABITS'(popcount32(v_t1));
+    assign tot_t2 = acc_t2 + ABITS'(popcount32(v_t2));
+    assign tot_g  = acc_g  + ABITS'(popcount32(v_g));
+    logic q, live;
+    assign q = (total > ABITS'(16 * VOTE_WORDS));
+    // t2 > 3/8 of its 30 x VOTE_WORDS pairs, and 4 g < t1
+    assign live = ({tot_t2, 3'b000} > {3'b000, ABITS'(90 * VOTE_WORDS)}) &&
+                  ({tot_g, 2'b00} < {2'b00, tot_t1});
+
+    logic reading, would_leave, wr, finish, timeout, busy_line;
     logic [5:0] wr_code;
-    assign reading     = busy && (wcnt == '0);
+    assign reading     = busy && (wcnt == '0) && (rcnt == '0);   // the reading's last word
     assign would_leave = (q && trim == 6'd63) || (!q && trim == 6'd0);
 
     always_comb begin
@@ -81,8 +145,12 @@ module fe_cal #(
         wr_code = trim;
         finish  = 1'b0;
         timeout = 1'b0;
+        busy_line = 1'b0;
         if (!start && !abort && reading) begin
-            if (!first && q != q_prev) begin
+            if (live) begin
+                finish    = 1'b1;                     // the line is not idle: stop here
+                busy_line = 1'b1;
+            end else if (!first && q != q_prev) begin
                 finish = 1'b1;                        // this code is the result
             end else if (would_leave || steps == 7'd64) begin
                 finish  = 1'b1;
@@ -110,9 +178,12 @@ module fe_cal #(
             q_prev <= 1'b0;
             first  <= 1'b1;
             wcnt   <= '0;
+            rcnt   <= '0;
+            acc    <= '0; acc_t1 <= '0; acc_t2 <= '0; acc_g <= '0;
             busy   <= 1'b0;
             done   <= 1'b0;
             fail   <= 1'b0;
+            not_idle <= 1'b0;
         end else begin
             upd <= wr || start;
             if (start) begin
@@ -120,25 +191,38 @@ module fe_cal #(
                 q_prev <= 1'b0;
                 first  <= 1'b1;
                 wcnt   <= WBITS'(SETTLE_WORDS);
+                rcnt   <= WBITS'(VOTE_WORDS - 1);
+                acc    <= '0; acc_t1 <= '0; acc_t2 <= '0; acc_g <= '0;
                 busy   <= 1'b1;
                 done   <= 1'b0;
                 fail   <= 1'b0;
+                not_idle <= 1'b0;
             end else if (abort) begin
                 busy   <= 1'b0;
                 done   <= 1'b0;
                 fail   <= 1'b0;
+                not_idle <= 1'b0;
             end else if (busy) begin
                 if (wcnt != '0) begin
                     wcnt <= wcnt - 1'b1;
+                end else if (rcnt != '0) begin
+                    rcnt   <= rcnt - 1'b1;            // a word of the reading: count it
+                    acc    <= total;
+                    acc_t1 <= tot_t1;
+                    acc_t2 <= tot_t2;
+                    acc_g  <= tot_g;
                 end else if (finish) begin
                     busy <= 1'b0;
                     done <= 1'b1;
                     fail <= timeout;
+                    not_idle <= busy_line;
                 end else begin
                     steps  <= steps + 7'd1;
                     q_prev <= q;
                     first  <= 1'b0;
                     wcnt   <= WBITS'(WAIT_WORDS);
+                    rcnt   <= WBITS'(VOTE_WORDS - 1);
+                    acc    <= '0; acc_t1 <= '0; acc_t2 <= '0; acc_g <= '0;
                 end
             end
         end

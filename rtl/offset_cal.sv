@@ -4,8 +4,20 @@
 //
 // A slicer's decisions in one word (rx_deser's order): de holds the even data bits word[0, 2,
 // .., 30] (streams d_0 d_2 d_4 d_6), do the odd data bits, ee the even edge bits, eo the odd edge
-// bits: 16 decisions a word each. The slicer's decision q is their majority: high when more than
-// 8 of the 16 are ones (a tie reads low).
+// bits: 16 decisions a word each. The slicer's decision q is the majority of its decisions over
+// VOTE_WORDS words in a row: high when more than 8 x VOTE_WORDS of the 16 x VOTE_WORDS are ones
+// (a tie reads low).
+//
+// Why VOTE_WORDS = 16. The slicer's own noise (and, in the link model, the whole device noise at
+// the slicer input, up to 12.4 mV rms at the slicer's input; the logic bench takes 12.5 mV) makes
+// each decision a draw. A majority over one word (16 decisions) reads the wrong sign with a few
+// per cent probability within 5 mV of the trip point, and the rule stops at its first wrong
+// reading, so a slicer could stop 10 to 17 mV from zero (a Monte Carlo of the rule at 12.5 mV rms
+// and a 1.5 mV step, docs/notes/logic-cal-noise.md). Over 16 words (256 decisions) the fraction
+// of ones has a spread of 0.031, and a wrong reading needs the slicer within about 3 mV of its
+// trip point: the largest trimmed offset in that Monte Carlo is 4.1 mV (8 words: 5.1 mV). Cost:
+// WAIT_WORDS + VOTE_WORDS = 20 words a step, at most 33 steps a slicer (the rule is monotonic up
+// to its first toggle), 4 x 33 x 20 = 2,640 words, within train_seq's CAL_TIMEOUT of 8,192.
 //
 // Calibration rule, the same as the slicer bench's and the link model's: start at the zero-trim
 // code 32; read q; if q is high the offset is below zero, so step the code up by one, else down
@@ -15,13 +27,14 @@
 // last code reached, and the next slicer is calibrated.
 //
 // Timing: after every code change (and after start, for code 32) the block lets WAIT_WORDS words
-// pass before the word whose decisions it reads, so the trim, the slicer and the deserialiser's
+// pass before the VOTE_WORDS words whose decisions it reads, so the trim, the slicer and the deserialiser's
 // pipeline have settled (the word register holds samples taken two to five ck2g cycles earlier,
 // so at least two words must pass). upd is high for the one clock after a code changes (the
 // clock in which a new code appears). Each trim output is a register that changes only on this
 // loop's update.
 module offset_cal #(
-    parameter int WAIT_WORDS = 4
+    parameter int WAIT_WORDS = 4,
+    parameter int VOTE_WORDS = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -38,14 +51,18 @@ module offset_cal #(
     output logic [1:0]  slicer,     // the slicer being trimmed (or the last one)
     output logic        upd
 );
-    localparam int WBITS = $clog2(WAIT_WORDS + 1) + 1;
+    localparam int WMAX  = (WAIT_WORDS > VOTE_WORDS) ? WAIT_WORDS : VOTE_WORDS;
+    localparam int WBITS = $clog2(WMAX + 1) + 1;
+    localparam int ABITS = $clog2(16 * VOTE_WORDS + 1) + 1;
 
     logic [1:0]       sel;          // slicer being trimmed
     logic [5:0]       code;         // its code
     logic [6:0]       steps;        // steps taken on it
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
-    logic [WBITS-1:0] wcnt;
+    logic [WBITS-1:0] wcnt;         // words still to wait
+    logic [WBITS-1:0] rcnt;         // words still to read after this one
+    logic [ABITS-1:0] acc;          // ones read so far in this reading
 
     // the selected slicer's 16 decisions
     logic [15:0] dec;
@@ -69,8 +86,11 @@ module offset_cal #(
         for (int j = 0; j < 2; j++) c3[j] = {1'b0, c2[2*j]} + {1'b0, c2[2*j+1]};
         ones = {1'b0, c3[0]} + {1'b0, c3[1]};
     end
+    // the decision, at the last word of a reading: the majority over VOTE_WORDS words
+    logic [ABITS-1:0] total;
+    assign total = acc + ABITS'(ones);
     logic q;
-    assign q = (ones > 5'd8);
+    assign q = (total > ABITS'(8 * VOTE_WORDS));
 
     // the trim registers: all four back to 32 at start, then one write a step
     logic       wr;                 // write code into slicer sel's trim this clock
@@ -100,7 +120,7 @@ module offset_cal #(
 
     // the search
     logic reading;
-    assign reading = busy && (wcnt == '0);
+    assign reading = busy && (wcnt == '0) && (rcnt == '0);   // the reading's last word
     assign slicer = sel;
     logic       would_leave;
     assign would_leave = (q && code == 6'd63) || (!q && code == 6'd0);
@@ -131,6 +151,8 @@ module offset_cal #(
             q_prev    <= 1'b0;
             first     <= 1'b1;
             wcnt      <= '0;
+            rcnt      <= '0;
+            acc       <= '0;
             busy      <= 1'b0;
             done      <= 1'b0;
             fail_mask <= '0;
@@ -141,12 +163,17 @@ module offset_cal #(
             q_prev    <= 1'b0;
             first     <= 1'b1;
             wcnt      <= WBITS'(WAIT_WORDS);
+            rcnt      <= WBITS'(VOTE_WORDS - 1);
+            acc       <= '0;
             busy      <= 1'b1;
             done      <= 1'b0;
             fail_mask <= '0;
         end else if (busy) begin
             if (wcnt != '0) begin
                 wcnt <= wcnt - 1'b1;
+            end else if (rcnt != '0) begin
+                rcnt <= rcnt - 1'b1;                  // a word of the reading: count its ones
+                acc  <= total;
             end else if (finish_slicer) begin
                 if (fail_slicer) fail_mask[sel] <= 1'b1;
                 if (sel == 2'd3) begin
@@ -158,6 +185,8 @@ module offset_cal #(
                     steps <= '0;
                     first <= 1'b1;
                     wcnt  <= WBITS'(WAIT_WORDS);
+                    rcnt  <= WBITS'(VOTE_WORDS - 1);
+                    acc   <= '0;
                 end
             end else begin
                 code   <= wr_code;
@@ -165,6 +194,8 @@ module offset_cal #(
                 q_prev <= q;
                 first  <= 1'b0;
                 wcnt   <= WBITS'(WAIT_WORDS);
+                rcnt   <= WBITS'(VOTE_WORDS - 1);
+                acc    <= '0;
             end
         end
 endmodule

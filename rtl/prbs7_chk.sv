@@ -13,6 +13,11 @@
 // en low). Losing lock: after
 // LOSS_WORDS consecutive words with more than LOSS_BITS wrong bits each, the checker unlocks,
 // keeps its counts and searches again (a slipped bit makes every later word wrong).
+//
+// self_bad: the word of the clock before failed the self-check (some bit n != bit(n-7) xor
+// bit(n-6), the previous word's last seven bits included), whatever en; registered. The CDR's
+// lock indicator counts it (rtl/cdr_filter.sv): on the training pattern a phase in the eye gives
+// none, a phase parked on the data's edge gives one nearly every word.
 module prbs7_chk #(
     parameter int LOCK_WORDS = 4,
     parameter int LOSS_WORDS = 4,
@@ -25,7 +30,8 @@ module prbs7_chk #(
     input  logic [31:0] word,        // a new word every clock
     output logic        locked,
     output logic [31:0] err_count,
-    output logic [31:0] word_count
+    output logic [31:0] word_count,
+    output logic        self_bad
 );
     // self-check of the word against its own history
     logic [6:0]  prev7;              // last seven bits of the previous word, prev7[6] the latest
@@ -79,6 +85,7 @@ module prbs7_chk #(
     // synchronous reset: nothing here reaches the lane's pins
     always_ff @(posedge clk)
         if (!rst_n) begin
+            self_bad   <= 1'b0;
             prev7      <= '0;
             locked     <= 1'b0;
             good_run   <= '0;
@@ -88,6 +95,7 @@ module prbs7_chk #(
             err_count  <= '0;
             word_count <= '0;
         end else begin
+            self_bad <= (self_err != '0);
             prev7  <= word[31:25];
             nerr_q <= nerr;
             cmp_q  <= en && locked;

@@ -32,8 +32,8 @@
 // A code at the pins changes only on its own loop's update (the slicer trims in offset_cal's
 // steps, tfe in fe_cal's, the interpolator code at cdr_filter's updates and at its one kick of
 // half a UI when train_seq retries the CDR step) or when a register override is written.
-// Whether the retry was taken (train_seq's retried) is not in rx_regs: every bit of STATUS is in
-// use; benches read it from the hierarchy (u_seq.retried).
+// Whether the retry was taken (train_seq's retried, and retry_cdr when it was taken in the CDR
+// step) is in rx_regs' TRAIN register (0x15), with the front end's not-idle stop.
 // tx_idle is high while the front end's calibration runs: the far-end transmitter must then be
 // idle (the pads' differential zero). Telling the link partner is the link layer's part; the
 // logic bench's transmitter follows the pin.
@@ -135,7 +135,8 @@ module rx_logic (
     logic [2:0]  state, failed_step;
     logic [1:0]  failed_slicer;
     logic [3:0]  fail_mask;
-    logic        cdr_locked, cdr_window, cdr_upd, chk_locked, seq_tx_idle, fe_fail;
+    logic        cdr_locked, cdr_parked, cdr_window, cdr_upd, chk_locked, seq_tx_idle;
+    logic        fe_timeout, fe_not_idle, fe_fail, chk_self_bad, cdr_retried, cdr_retry_cdr;
     logic [31:0] err_count, word_count;
     logic [15:0] step_words;
     logic signed [15:0] integ;
@@ -150,7 +151,8 @@ module rx_logic (
         .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
         .pi_code(pi_code), .trim_fe(trim_fe), .state(state), .failed_step(failed_step),
         .failed_slicer(failed_slicer), .fail_mask(fail_mask), .cdr_locked(cdr_locked),
-        .chk_locked(chk_locked), .tx_idle(seq_tx_idle), .fe_fail(fe_fail),
+        .chk_locked(chk_locked), .tx_idle(seq_tx_idle), .fe_fail(fe_timeout),
+        .fe_not_idle(fe_not_idle), .retried(cdr_retried), .retry_cdr(cdr_retry_cdr),
         .err_count(err_count), .word_count(word_count),
         .step_words(step_words), .integ(integ)
     );
@@ -158,16 +160,18 @@ module rx_logic (
     // training sequencer
     logic [1:0] cal_slicer;
     logic seq_cal, cal_start, cal_done, cdr_en, chk_en, cal_upd, fe_start, fe_done;
-    logic cdr_kick, cdr_kicked, cdr_retried;
+    logic cdr_kick, cdr_kicked;
+    assign fe_fail = fe_timeout || fe_not_idle;
     train_seq u_seq (
         .clk(ck500m), .rst_n(rst500_n), .start(start),
         .cal(seq_cal), .cal_start(cal_start), .cal_done(cal_done), .cal_fail(fail_mask),
         .cal_slicer(cal_slicer),
         .tx_idle(seq_tx_idle), .fe_start(fe_start), .fe_done(fe_done), .fe_fail(fe_fail),
         .cdr_en(cdr_en), .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
+        .cdr_parked(cdr_parked),
         .chk_en(chk_en), .chk_locked(chk_locked), .chk_errors(err_count), .chk_words(word_count),
         .state(state), .failed_step(failed_step), .failed_slicer(failed_slicer),
-        .step_words(step_words), .retried(cdr_retried)
+        .step_words(step_words), .retried(cdr_retried), .retry_cdr(cdr_retry_cdr)
     );
 
     // offset calibration
@@ -183,7 +187,8 @@ module rx_logic (
     logic fe_busy, fe_upd;
     fe_cal u_fecal (
         .clk(ck500m), .rst_n(rst500_n), .start(fe_start), .abort(start), .d_word(d_word),
-        .trim(trim_fe), .busy(fe_busy), .done(fe_done), .fail(fe_fail), .upd(fe_upd)
+        .e_word(e_word), .trim(trim_fe), .busy(fe_busy), .done(fe_done), .fail(fe_timeout),
+        .not_idle(fe_not_idle), .upd(fe_upd)
     );
 
     // CDR
@@ -192,15 +197,17 @@ module rx_logic (
         .clk(ck500m), .rst_n(rst500_n), .d_word(d_word), .e_word(e_word), .vote(vote)
     );
     cdr_filter #(.FRAC(CDR_FRAC), .UPDATE_WORDS(CDR_UPDATE_WORDS)) u_filt (
-        .clk(ck500m), .rst_n(rst500_n), .en(cdr_en), .kick(cdr_kick), .vote(vote), .kp(kp),
-        .ki(ki), .code(pi_code), .upd(cdr_upd), .kicked(cdr_kicked), .locked(cdr_locked),
+        .clk(ck500m), .rst_n(rst500_n), .en(cdr_en), .kick(cdr_kick), .vote(vote),
+        .dbad(chk_self_bad), .kp(kp), .ki(ki), .code(pi_code), .upd(cdr_upd),
+        .kicked(cdr_kicked), .locked(cdr_locked), .parked(cdr_parked),
         .window(cdr_window), .integ(integ)
     );
 
     // PRBS checker
     prbs7_chk u_chk (
         .clk(ck500m), .rst_n(rst500_n), .en(chk_en), .clear(clear), .word(d_word),
-        .locked(chk_locked), .err_count(err_count), .word_count(word_count)
+        .locked(chk_locked), .err_count(err_count), .word_count(word_count),
+        .self_bad(chk_self_bad)
     );
 
     // codes to the lane

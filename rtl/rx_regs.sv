@@ -25,7 +25,9 @@
 //                                           1 cal, 2 fecal: the front end, 3 cdr, 4 prbs),
 //                                           [7:6] failed slicer (0 de, 1 do, 2 ee, 3 eo),
 //                                           [11:8] slicers whose calibration failed,
-//                                           [12] CDR lock indicator, [13] checker locked,
+//                                           [12] CDR lock indicator (votes balanced and the
+//                                           data passing the PRBS7 self-check: it reads 1 on
+//                                           the training pattern only), [13] checker locked,
 //                                           [14] tx_idle (the front end's calibration runs),
 //                                           [15] the front end's calibration timed out
 //  0x0D ERR_LO      RO                      checker's wrong bits [15:0]
@@ -36,6 +38,13 @@
 //  0x12 INTEG       RO                      the CDR's integral path, two's complement
 //  0x13 OVR_TFE     RW      0x0020          [5:0] the front end's trim code
 //  0x14 TFE         RO                      [5:0] the front end's trained trim code
+//  0x15 TRAIN       RO                      [0] the CDR step was run again after a half-UI
+//                                           kick (train_seq's retry), [1] that retry was taken
+//                                           in the CDR step (votes balanced, data failing the
+//                                           self-check: the data clock on the data's edge)
+//                                           rather than after a failed PRBS step, [2] the front
+//                                           end's calibration stopped because the line was not
+//                                           idle (failed step 2 with STATUS[15] low)
 // The default gains come from rtl/cdr_defaults.svh. The reset values of every register are the
 // design's defaults; the codes at the lane's pins come from the logic unless an override is set.
 module rx_regs (
@@ -72,6 +81,9 @@ module rx_regs (
     input  logic        chk_locked,
     input  logic        tx_idle,
     input  logic        fe_fail,
+    input  logic        fe_not_idle,
+    input  logic        retried,
+    input  logic        retry_cdr,
     input  logic [31:0] err_count,
     input  logic [31:0] word_count,
     input  logic [15:0] step_words,
@@ -153,6 +165,7 @@ module rx_regs (
             5'h12: rd = integ;
             5'h13: rd = {10'd0, ovr_tfe_code};
             5'h14: rd = {10'd0, trim_fe};
+            5'h15: rd = {13'd0, fe_not_idle, retry_cdr, retried};
             default: rd = 16'd0;
         endcase
 

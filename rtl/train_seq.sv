@@ -14,9 +14,15 @@
 //           (2), and fe_fail in rx_regs' STATUS is set on fe_cal's own time-out.
 //   3 CDR   cal low, the CDR loop runs. Passes when the filter's lock indicator has been set at
 //           the end of LOCK_WINDOWS windows in a row; fails when not in CDR_TIMEOUT words.
+//           The lock indicator needs the votes balanced and the data passing the PRBS7
+//           self-check (rtl/cdr_filter.sv). A window with the votes balanced and the data
+//           failing (parked: the data clock on the data's edge, the loop's unstable
+//           equilibrium) takes the retry below at once, from this step, if it has not been
+//           taken yet (retry_cdr is then set); once it has, such windows count as not locked.
 //   4 PRBS  the checker runs: it must lock within PRBS_LOCK_TIMEOUT words, then count
 //           CHECK_WORDS words with no wrong bit; a wrong bit fails the step.
-//           Retry (once a training): the first time step 4 would fail (the checker not locked
+//           Retry (once a training, from step 3 as above or from step 4): the first time step 4
+//           would fail (the checker not locked
 //           within PRBS_LOCK_TIMEOUT words, or a wrong bit after lock), it does not fail. The
 //           sequencer goes back to step 3 with cdr_kick high for one clock: in that clock
 //           cdr_en is low (the filter clears its integral path, vote sum and lock indicator,
@@ -24,7 +30,8 @@
 //           interpolator code, half a UI (64 codes = 125 ps = 2 UI). Step 3 then starts again
 //           from nothing: step_words and the lock windows in a row counted from zero once the
 //           kick clock is over; the checker, disabled while step 3 runs, searches afresh in
-//           the next step 4. retried is set and stays set until the next start.
+//           the next step 4. retried is set and stays set until the next start; retry_cdr
+//           too when the retry was taken from step 3. Both are in rx_regs' TRAIN register.
 //           Why: a bang-bang loop has a second equilibrium half a UI from the eye centre, on
 //           the data edge. There the Alexander votes balance in short runs (the edge slicer
 //           sits in the open eye, the data slicers on the crossings), so the lock indicator is
@@ -35,7 +42,10 @@
 //           random but a fixed function of the bit pattern (the pulse's tails decide them, the
 //           jitter is far smaller than the eye), often equal to the bit before or the bit after,
 //           so the self-synchronising checker can lock on a few words of them and then count
-//           errors: the hang-up shows up on either path (seen in a die's trace: lock within 15
+//           errors: the hang-up shows up on either path. With the data in the lock indicator
+//           the CDR step no longer passes on the edge, and the parked window takes the retry
+//           first; the path from step 4 stays for a phase that passes the lock indicator and
+//           still fails the check (seen in a die's trace: lock within 15
 //           words of step 4, a wrong bit right after). The retry hides no error rate: step 4 is
 //           run again in full after it, and a phase in the eye with too little margin fails
 //           there, with no second retry.
@@ -45,7 +55,7 @@
 //           CDR held. Step 4 fails on its second failure of a training (a lock time-out or a
 //           wrong bit after lock, once the retry has been taken). Step 3's own time-out fails
 //           step 3 on either pass.
-// start (one clock) begins from step 1 from any state, and clears retried.
+// start (one clock) begins from step 1 from any state, and clears retried and retry_cdr.
 module train_seq #(
     parameter int CAL_TIMEOUT       = 8192,
     parameter int FE_TIMEOUT        = 1024,
@@ -73,6 +83,7 @@ module train_seq #(
     output logic       cdr_kick,       // one clock: the filter adds half a UI to its code
     input  logic       cdr_window,     // the lock indicator was just evaluated
     input  logic       cdr_locked,
+    input  logic       cdr_parked,     // votes balanced, data failing: on the data's edge
     // PRBS checker
     output logic       chk_en,
     input  logic       chk_locked,
@@ -83,7 +94,8 @@ module train_seq #(
     output logic [2:0] failed_step,    // 0 none, 1 cal, 2 fecal, 3 cdr, 4 prbs
     output logic [1:0] failed_slicer,
     output logic [15:0] step_words,    // words spent in the current step (saturates)
-    output logic       retried         // the PRBS step failed once and sent the CDR round again
+    output logic       retried,        // the CDR step was run again after a half-UI kick
+    output logic       retry_cdr       // ... and the retry was taken from the CDR step (parked)
 );
     localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_FECAL = 3'd2, S_CDR = 3'd3,
                            S_PRBS = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6;
@@ -103,16 +115,21 @@ module train_seq #(
     logic [2:0]  state_n, failed_step_n;
     logic [1:0]  failed_slicer_n, lock_run_n;
     logic [15:0] step_words_n;
-    logic        cal_start_n, fe_start_n, cdr_kick_n, retried_n;
+    logic        cal_start_n, fe_start_n, cdr_kick_n, retried_n, retry_cdr_n;
+
+    // the retry: step 3 again from nothing, after the kick
+    task automatic retry();
+        state_n      = S_CDR;
+        step_words_n = '0;
+        lock_run_n   = '0;
+        cdr_kick_n   = 1'b1;
+        retried_n    = 1'b1;
+    endtask
 
     // step 4 fails: the first time a retry of step 3 with the kick, the second time a failure
     task automatic prbs_fail();
         if (!retried) begin
-            state_n      = S_CDR;
-            step_words_n = '0;
-            lock_run_n   = '0;
-            cdr_kick_n   = 1'b1;
-            retried_n    = 1'b1;
+            retry();
         end else begin
             state_n       = S_FAIL;
             failed_step_n = F_PRBS;
@@ -132,6 +149,7 @@ module train_seq #(
         step_words_n    = step_words;
         lock_run_n      = lock_run;
         retried_n       = retried;
+        retry_cdr_n     = retry_cdr;
         cal_start_n = 1'b0;
         fe_start_n  = 1'b0;
         cdr_kick_n  = 1'b0;
@@ -144,6 +162,7 @@ module train_seq #(
             cal_start_n     = 1'b1;
             lock_run_n      = '0;
             retried_n       = 1'b0;
+            retry_cdr_n     = 1'b0;
         end else
             case (state)
                 S_CAL:
@@ -186,6 +205,9 @@ module train_seq #(
                                 state_n      = S_PRBS;
                                 step_words_n = '0;
                             end else lock_run_n = lock_run + 2'd1;
+                        end else if (cdr_parked && !retried) begin
+                            retry();                  // on the data's edge: kick now
+                            retry_cdr_n = 1'b1;
                         end else lock_run_n = '0;
                     end else if (step_words >= 16'(CDR_TIMEOUT - 1)) begin
                         state_n       = S_FAIL;
@@ -221,6 +243,7 @@ module train_seq #(
             lock_run      <= '0;
             cdr_kick      <= 1'b0;
             retried       <= 1'b0;
+            retry_cdr     <= 1'b0;
         end else begin
             failed_step   <= failed_step_n;
             failed_slicer <= failed_slicer_n;
@@ -230,5 +253,6 @@ module train_seq #(
             lock_run      <= lock_run_n;
             cdr_kick      <= cdr_kick_n;
             retried       <= retried_n;
+            retry_cdr     <= retry_cdr_n;
         end
 endmodule

@@ -229,3 +229,23 @@ def test_bad_fe_code_or_idle_raises():
             lane.step(0, fe_code=code)
     with pytest.raises(ValueError):
         lane.step(0, tx_idle="yes")
+
+
+def test_idle_ignored_keeps_the_data_on_the_line():
+    # a transmitter that does not go idle: tx_idle changes nothing, the data reach the slicers
+    lane = lane_at(20.0, offsets_mv=[-1.0, 1.0, -1.0, 1.0], idle_ignored=True)
+    d, _ = lane.step(0, tx_idle=True)
+    assert d == lane.sent[lane.bit_index:lane.bit_index + 8]
+    assert d != [1, 0] * 4                          # not the idle line's decisions
+    for bad in ("yes", 1, None):
+        with pytest.raises(ValueError):
+            lane_at(20.0, idle_ignored=bad)
+
+
+def test_noise_moves_decisions_about_a_threshold_by_its_rms():
+    # an idle line 0.5 sigma above the slicer: about Phi(0.5) = 0.69 of the decisions are ones
+    # (0.84 for a factor of 2 in the noise's rms taken as 1 sigma, 0.60 for half of it)
+    lane = lane_at(20.0, rj_ps=0.0, noise_mv=12.5, seed=3,
+                   fe_table_mv=[6.25] * 64)
+    ones = sum(sum(lane.step(0, tx_idle=True)[0]) for _ in range(2000))
+    assert ones / 16000 == pytest.approx(0.691, abs=0.02)

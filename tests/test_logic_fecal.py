@@ -1,8 +1,10 @@
 """Known answers of the front end's calibration (rtl/fe_cal.sv) in Icarus: a behavioural front
 end whose offset at the slicers is OFF - (code - 32) x 6 mV, read back as an all-ones or all-zeros
 data word; the code the calibration rule must find, in both directions, at the end of the trim's
-reach, beyond it (time-out at either end), and a tie of the word's decisions reading low. Also the
-sequencer's status layout as kascaderx/train.py decodes it."""
+reach, beyond it (time-out at either end), and a tie of the word's decisions reading low; the
+decision as a majority over the reading's words (a reading whose words disagree); the idle check
+(live data stops the rule at once with not_idle; random decisions of an idle line near its trip
+point do not). Also the sequencer's status layout as kascaderx/train.py decodes it."""
 import subprocess
 from pathlib import Path
 
@@ -15,18 +17,36 @@ ROOT = Path(__file__).resolve().parents[1]
 TB = """`timescale 1ns/1ps
 module tb;
   logic clk = 0, rst_n = 0, start = 0;
-  logic [31:0] d;
-  logic [5:0] trim; logic busy, done, fail, upd;
-  int off, mode, offs, changes_off_upd, upds;
+  logic [31:0] d, e;
+  logic [5:0] trim; logic busy, done, fail, not_idle, upd;
+  int off, mode, offs, changes_off_upd, upds, n = 0, seed = 12345;
   logic [5:0] last;
-  fe_cal #(.SETTLE_WORDS(3), .WAIT_WORDS(2)) u (.clk(clk), .rst_n(rst_n), .start(start),
-      .abort(1'b0), .d_word(d), .trim(trim), .busy(busy), .done(done), .fail(fail), .upd(upd));
+  logic [6:0] lfsr = 7'h7F;
+  fe_cal #(.SETTLE_WORDS(3), .WAIT_WORDS(2), .VOTE_WORDS(4)) u (.clk(clk), .rst_n(rst_n),
+      .start(start), .abort(1'b0), .d_word(d), .e_word(e), .trim(trim), .busy(busy),
+      .done(done), .fail(fail), .not_idle(not_idle), .upd(upd));
   always #1 clk = ~clk;
+  always @(posedge clk) n++;
   // the front end's offset at the slicers, mV: off at code 32, 6 mV lower a code
   always_comb begin
     offs = off - (int'(trim) - 32) * 6;
     if (mode == 0) d = (offs > 0) ? 32'hFFFF_FFFF : 32'h0;
-    else           d = (offs > 0) ? 32'h0000_FFFF : 32'h0;     // a tie: 16 ones of 32
+    else if (mode == 1) d = (offs > 0) ? 32'h0000_FFFF : 32'h0;     // a tie: 16 ones of 32
+    // the words of a reading disagree: one word in four all ones, the others all zeros when
+    // the offset is below 0, all ones above it (the majority over the reading decides)
+    else if (mode == 2) d = (offs > 0 || n % 4 == 0) ? 32'hFFFF_FFFF : 32'h0;
+    if (mode < 3) e = d;
+  end
+  // live data (mode 3): a PRBS7 word every clock, the edge sample between two equal bits equal
+  // to them, between two differing bits the later one; idle line at its trip point (mode 4):
+  // every decision an independent coin (the data and the edge slicers alike)
+  always @(posedge clk) if (mode >= 3) begin
+    for (int k = 0; k < 32; k++) begin
+      lfsr = {lfsr[5:0], lfsr[6] ^ lfsr[5]};
+      d[k] = lfsr[0];
+    end
+    for (int k = 0; k < 32; k++) e[k] = (k < 31) ? d[k+1] : d[k];
+    if (mode == 4) begin d = $urandom(seed); e = $urandom(seed); end
   end
   initial begin
     if (!$value$plusargs("off=%d", off)) $fatal(1, "no +off");
@@ -43,7 +63,7 @@ module tb;
       last = trim;
     end
     $display("W %0d", trim); $display("W %0d", done); $display("W %0d", fail);
-    $display("W %0d", changes_off_upd); $display("W %0d", upds);
+    $display("W %0d", changes_off_upd); $display("W %0d", upds); $display("W %0d", not_idle);
     $finish;
   end
 endmodule
@@ -73,16 +93,38 @@ def sim(tmp_path_factory):
     (200, 63, 1, 31),        # beyond it upward: still high at code 63
 ])
 def test_fe_cal_rule(sim, off, code, fail, steps):
-    got_code, done, got_fail, bad, upds = sim(off)
-    assert (got_code, done, got_fail) == (code, 1, fail)
+    got_code, done, got_fail, bad, upds, not_idle = sim(off)
+    assert (got_code, done, got_fail, not_idle) == (code, 1, fail, 0)
     assert bad == 0                                   # the code moves only with upd
     assert upds == steps                              # one a step (start's is before the count)
 
 
 def test_fe_cal_tie_reads_low(sim):
     # 16 ones of 32 read low: the code goes down from 32 to 0 though the offset is +40 mV
-    got_code, done, got_fail, bad, _ = sim(40, mode=1)
-    assert (got_code, done, got_fail, bad) == (0, 1, 1, 0)
+    got_code, done, got_fail, bad, _, not_idle = sim(40, mode=1)
+    assert (got_code, done, got_fail, bad, not_idle) == (0, 1, 1, 0, 0)
+
+
+@pytest.mark.parametrize("off, code", [(40, 39), (-75, 19)])
+def test_fe_cal_majority_over_the_reading(sim, off, code):
+    # one word of four reads high whatever the offset: the majority over the reading's four words
+    # still finds the code of an all-agreeing reading (a one-word decision would go astray)
+    got_code, done, got_fail, bad, _, not_idle = sim(off, mode=2)
+    assert (got_code, done, got_fail, bad, not_idle) == (code, 1, 0, 0, 0)
+
+
+def test_fe_cal_live_data_is_not_idle(sim):
+    # live data: the first reading is found live: stop at code 32, not_idle, no time-out
+    got_code, done, got_fail, bad, upds, not_idle = sim(40, mode=3)
+    assert (got_code, done, got_fail, bad, upds, not_idle) == (32, 1, 0, 0, 0, 1)
+
+
+def test_fe_cal_idle_noise_is_not_live(sim):
+    # an idle line at its trip point: random decisions, data and edge alike. Not live (the edge
+    # decisions disagree with equal data neighbours as often as data neighbours differ); the
+    # decisions' majority wanders, and the rule stops somewhere by its own toggle or time-out
+    got_code, done, got_fail, bad, _, not_idle = sim(0, mode=4)
+    assert (done, bad, not_idle) == (1, 0, 0)
 
 
 def test_decode_status_fields():

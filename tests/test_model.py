@@ -747,3 +747,39 @@ def test_measure_and_model_reads_matched_blocks_from_the_store(monkeypatch, tmp_
     model.measure_and_model(runenv.standalone("ss", tmp_path / "ss", cells=["rx_term"]),
                             tmp_path / "ss" / "model", **kw)
     assert len(calls) == 7
+
+
+def test_calibrate_majority_matches_the_logic_and_holds_under_noise():
+    """The model's rule takes offset_cal's and fe_cal's VOTE_WORDS; with 12.5 mV rms of noise at
+    every decision the slicers stop within 5 mV and the front end within one step plus 4 mV."""
+    import re
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    for f in ("offset_cal.sv", "fe_cal.sv"):
+        m = re.findall(r"parameter int VOTE_WORDS\s*=\s*(\d+)", (root / "rtl" / f).read_text())
+        assert m == ["16"], f
+    import inspect
+    assert inspect.signature(model.calibrate).parameters["vote_words"].default == 16
+    lane = _cal_lane(40.0, slicer_mv=(9.0, -6.5, 3.2, -12.7))
+    lane.noise_mv = 12.5
+    lane.step(0)
+    cal = model.calibrate(lane)
+    res = [o + (c - 32) * 1.46 for o, c in zip((9.0, -6.5, 3.2, -12.7), cal["trims"])]
+    assert max(abs(r) for r in res) < 5.0 and not any(cal["failed"])
+    assert abs(40.0 - (cal["tfe"] - 32) * 6.0) <= 10.0 and not cal["fe_failed"]
+    assert len(cal["fe_trace"]) % 16 == 0 and len(cal["trace"]) % 16 == 0
+    with pytest.raises(ValueError):
+        model.calibrate(lane, vote_words=0)
+
+
+def test_calibrate_live_line_is_not_idle():
+    """A transmitter that does not go idle: the front end's step stops with fe_not_idle."""
+    lane = _cal_lane(10.0)
+    lane.idle_ignored = True
+    lane.step(0)
+    cal = model.calibrate(lane)
+    assert cal["fe_not_idle"] and cal["fe_failed"]
+    lane = _cal_lane(10.0)
+    lane.step(0)
+    cal = model.calibrate(lane)
+    assert not cal["fe_not_idle"] and not cal["fe_failed"]

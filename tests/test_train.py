@@ -76,6 +76,72 @@ def test_expected_fe_code_known_answers():
         logic.expected_fe_code(t[:63], [0] * 4, [32] * 4)
 
 
+def test_fe_outcomes_known_answers():
+    # no noise: the one code expected_fe_code finds
+    for off in (40.0, -75.0, 183.0, -200.0):
+        t = logic.linear_fe_table(off, 6.0)
+        want = logic.expected_fe_code(t, [0.0] * 4, [32] * 4)
+        assert logic.fe_outcomes(t, [0.0] * 4, [32] * 4, noise_mv=0.0) == {want}
+    # with 12.5 mV rms: +40 mV at code 32 is +4 mV at code 38 and -2 mV at code 39; over 16
+    # words the reading at +4 mV is ambiguous at z = 6 (0.399 x 4 / 12.5 = 0.128 against a spread
+    # of 0.022 x 6 = 0.133), so 38, 39 and 40 can end it, nothing further
+    t = logic.linear_fe_table(40.0, 6.0)
+    assert logic.fe_outcomes(t, [0.0] * 4, [32] * 4, noise_mv=12.5) == {(38, False), (39, False),
+                                                                        (40, False)}
+    # a factor of 4 in the words halves the spread: only 39 and 40 (the -2 mV reading still ties)
+    assert logic.fe_outcomes(t, [0.0] * 4, [32] * 4, noise_mv=12.5, words=64) == {(39, False),
+                                                                                  (40, False)}
+    # the slicers' thresholds shift the tie: both data slicers at +4 mV, so code 38 sits on it
+    # (either reading), 37 is 6 mV above (high), 39 6 mV below (low)
+    got = logic.fe_outcomes(t, [4.0, 4.0, 0, 0], [32] * 4, noise_mv=12.5)
+    assert got == {(38, False), (39, False)}
+    with pytest.raises(ValueError):
+        logic.fe_outcomes(t[:63], [0] * 4, [32] * 4)
+    with pytest.raises(ValueError):
+        logic.fe_outcomes(t, [0] * 4, [32] * 4, noise_mv=-1.0)
+
+
+def test_rule_noise_mc_known_answers():
+    # no noise: a slicer stops within one step of zero, the front end within one step of the
+    # slicers' thresholds (themselves within one slicer step)
+    m = logic.rule_noise_mc(dies=300, noise_mv=0.0, words=1, slicer_step_mv=1.5, fe_step_mv=6.0)
+    assert m["slicer_worst_mv"] <= 1.5 and m["fe_worst_mv"] <= 6.0 + 1.5
+    assert m["fe_above_10mv"] == 0.0
+    # 12.5 mV rms: one word a decision leaves the rule far off; 16 words bring it back
+    one = logic.rule_noise_mc(dies=300, words=1, fe_step_mv=6.0)
+    many = logic.rule_noise_mc(dies=300, words=16, fe_step_mv=6.0)
+    assert one["slicer_worst_mv"] > 8.0 and many["slicer_worst_mv"] < 5.0
+    assert one["fe_worst_mv"] > 12.0 and many["fe_worst_mv"] < 10.0
+    # seeded: the same answer twice
+    assert logic.rule_noise_mc(dies=50, seed=4) == logic.rule_noise_mc(dies=50, seed=4)
+
+
+def test_edge_code_of_the_ideal_tables():
+    t, v = logic.read_pulse()
+    ckd = [c * 125.0 / 64 for c in range(64)]
+    cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
+    code, dist = logic.edge_code(t, v, ckd, cke)
+    assert dist < 0.5 / 32 + 1e-9                  # within half a code (1/32 UI a code)
+    # the tables delayed by 10 codes: the edge code moves 10 codes earlier
+    ckd2 = [(c + 10 * 125.0 / 64) % 125.0 for c in ckd]
+    cke2 = [(c + 10 * 125.0 / 64) % 125.0 for c in cke]
+    code2, dist2 = logic.edge_code(t, v, ckd2, cke2)
+    assert (code - code2) % 32 == 10 and dist2 == pytest.approx(dist, abs=1e-6)
+
+
+def test_last_lock_words_counts_from_a_kick_in_the_cdr_step():
+    entries = [["cal", 3], ["fecal", 500], ["cdr", 700], ["prbs", 1200], ["done", 2200]]
+    assert train._last_lock_words(entries) == 500
+    assert train._last_lock_words(entries, kicks=[[900, 0, 16]]) == 300     # kicked at 900
+    assert train._last_lock_words(entries, kicks=[[100, 0, 16]]) == 500     # before the step
+    assert train._last_lock_words([["cdr", 10], ["failed", 90]]) is None
+
+
+def test_decode_train_fields():
+    assert train.decode_train(0b101) == {"retried": 1, "retry_cdr": 0, "fe_not_idle": 1}
+    assert train.decode_train(0b010) == {"retried": 0, "retry_cdr": 1, "fe_not_idle": 0}
+
+
 def test_settle_and_dither_known_trace():
     p = np.zeros(2000)
     p[100] = 0.3
@@ -213,11 +279,11 @@ def test_cdr_filter_kick(tmp_path):
 module tb;
   logic clk = 0, rst_n = 0, en = 0, kick = 0;
   logic signed [6:0] vote = 0;
-  logic [5:0] code; logic upd, kicked, locked, window; logic signed [15:0] integ;
+  logic [5:0] code; logic upd, kicked, locked, parked, window; logic signed [15:0] integ;
   int kicked_clocks = 0;
-  cdr_filter f(.clk(clk), .rst_n(rst_n), .en(en), .kick(kick), .vote(vote), .kp(10'd48),
-               .ki(10'd2), .code(code), .upd(upd), .kicked(kicked), .locked(locked),
-               .window(window), .integ(integ));
+  cdr_filter f(.clk(clk), .rst_n(rst_n), .en(en), .kick(kick), .vote(vote), .dbad(1'b0),
+               .kp(10'd48), .ki(10'd2), .code(code), .upd(upd), .kicked(kicked),
+               .locked(locked), .parked(parked), .window(window), .integ(integ));
   always #1 clk = ~clk;
   always @(posedge clk) #0.1 if (kicked) kicked_clocks++;
   initial begin
@@ -241,12 +307,68 @@ endmodule
     assert got == [16, 32, 48, 0, 16, 21, 40, 37, 0, 37, 6]
 
 
+_LOCK_TB = """`timescale 1ns/1ps
+module tb;
+  logic clk = 0, rst_n = 0, en = 0, dbad = 0;
+  logic signed [6:0] vote = 0;
+  logic [5:0] code; logic upd, kicked, locked, parked, window; logic signed [15:0] integ;
+  int mode, k, t = 0, wins = 0, nlocked = 0, nparked = 0;
+  cdr_filter f(.clk(clk), .rst_n(rst_n), .en(en), .kick(1'b0), .vote(vote), .dbad(dbad),
+               .kp(10'd0), .ki(10'd0), .code(code), .upd(upd), .kicked(kicked),
+               .locked(locked), .parked(parked), .window(window), .integ(integ));
+  always #1 clk = ~clk;
+  // votes: balanced (pd +1, -1 in turn: the sign changes every update of two words) or one-sided
+  // (mode 1); dbad: k words of every 16 fail the self-check
+  always @(negedge clk) if (en) begin
+    t++;
+    vote = (mode == 1 || (t / 2) % 2 == 0) ? 7'sd20 : -7'sd20;
+    dbad = (t % 16) < k;
+  end
+  always @(posedge clk) #0.1 if (window) begin
+    wins++; if (locked) nlocked++; if (parked) nparked++;
+  end
+  initial begin
+    if (!$value$plusargs("mode=%d", mode)) $fatal(1, "no +mode");
+    if (!$value$plusargs("k=%d", k)) $fatal(1, "no +k");
+    @(negedge clk); @(negedge clk);
+    vote = 7'sd20; dbad = (k > 0);      // the pattern's values at t = 0, for the first clock
+    rst_n = 1; en = 1;
+    repeat (4 * 128 + 4) @(negedge clk);
+    $display("W %0d", wins); $display("W %0d", nlocked); $display("W %0d", nparked);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("mode, k, want", [
+    (0, 0, [4, 4, 0]),      # votes balanced, data clean: locked in every window
+    (0, 1, [4, 4, 0]),      # 8 of the 128 words failing: still lock (LOCK_BAD = 8)
+    (0, 2, [4, 0, 0]),      # 16 failing: neither lock nor parked
+    (0, 7, [4, 0, 0]),      # 56 failing: neither
+    (0, 8, [4, 0, 4]),      # 64 failing: parked (PARK_BAD = 64), the data clock on the edge
+    (0, 16, [4, 0, 4]),     # every word failing: parked
+    (1, 0, [4, 0, 0]),      # one-sided votes, data clean: not lock (the loop still slews)
+    (1, 16, [4, 0, 0]),     # one-sided votes, data failing: not parked either
+])
+def test_cdr_filter_lock_needs_clean_data(tmp_path, mode, k, want):
+    tb = tmp_path / "tb.sv"
+    tb.write_text(_LOCK_TB)
+    exe = tmp_path / "sim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(ROOT / "rtl" / "cdr_filter.sv")],
+                   check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(exe), f"+mode={mode}", f"+k={k}"], check=True,
+                         capture_output=True, text=True).stdout
+    got = [int(ln.split()[1]) for ln in out.splitlines() if ln.startswith("W ")]
+    assert got == want      # windows evaluated, of them locked, of them parked
+
+
 _SEQ_TB = """`timescale 1ns/1ps
 module tb;
   logic clk = 0, rst_n = 0, start = 0;
-  logic cal, cal_start, tx_idle, fe_start, cdr_en, cdr_kick, chk_en, retried;
+  logic cal, cal_start, tx_idle, fe_start, cdr_en, cdr_kick, chk_en, retried, retry_cdr;
   logic [2:0] state, failed_step; logic [1:0] failed_slicer; logic [15:0] step_words;
-  logic cdr_window = 0, chk_locked = 0;
+  logic cdr_window = 0, chk_locked = 0, cdr_locked = 1, cdr_parked = 0;
   logic [31:0] chk_errors = 0, chk_words = 0;
   int mode, kicks, kick_en, cdr_entries, prbs_entries, t;
   logic [2:0] last;
@@ -255,17 +377,25 @@ module tb;
       .clk(clk), .rst_n(rst_n), .start(start), .cal(cal), .cal_start(cal_start),
       .cal_done(1'b1), .cal_fail(4'd0), .cal_slicer(2'd0), .tx_idle(tx_idle),
       .fe_start(fe_start), .fe_done(1'b1), .fe_fail(1'b0), .cdr_en(cdr_en),
-      .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(1'b1), .chk_en(chk_en),
+      .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
+      .cdr_parked(cdr_parked), .chk_en(chk_en),
       .chk_locked(chk_locked), .chk_errors(chk_errors), .chk_words(chk_words), .state(state),
       .failed_step(failed_step), .failed_slicer(failed_slicer), .step_words(step_words),
-      .retried(retried));
+      .retried(retried), .retry_cdr(retry_cdr));
   always #1 clk = ~clk;
   // the filter's lock window every 4 clocks; the checker as the mode says, in step 4
   always @(negedge clk) begin
     t++;
     cdr_window = (t % 4 == 0);
+    // modes 5 and 6: the CDR parked on the edge (votes balanced, data failing) until a kick
+    // (mode 5), or whatever the kicks (mode 6)
+    if (mode >= 5) begin
+      cdr_parked = (mode == 6) || (kicks == 0);
+      cdr_locked = !cdr_parked;
+    end
     chk_locked = chk_en && ((mode == 1) || (mode == 2 && (prbs_entries == 2 || step_words > 2))
-                            || (mode == 3 && prbs_entries == 2) || (mode == 4 && step_words > 2));
+                            || (mode == 3 && prbs_entries == 2) || (mode == 4 && step_words > 2)
+                            || mode == 5);
     chk_errors = ((mode == 2 && prbs_entries == 1 || mode == 4) && step_words > 4) ? 1 : 0;
     chk_words = chk_locked ? chk_words + 1 : 0;
   end
@@ -283,6 +413,7 @@ module tb;
     repeat (600) @(negedge clk);
     $display("W %0d", state); $display("W %0d", failed_step); $display("W %0d", retried);
     $display("W %0d", cdr_entries); $display("W %0d", kicks); $display("W %0d", kick_en);
+    $display("W %0d", retry_cdr);
     $finish;
   end
 endmodule
@@ -290,11 +421,13 @@ endmodule
 
 
 @pytest.mark.parametrize("mode, want", [
-    (1, [5, 0, 0, 1, 0, 0]),     # the checker locks at once: done, no retry
-    (0, [6, 4, 1, 2, 1, 0]),     # never locks: one retry with one kick (cdr_en low), then fails
-    (2, [5, 0, 1, 2, 1, 0]),     # locks, a wrong bit: the retry; the second pass is clean: done
-    (3, [5, 0, 1, 2, 1, 0]),     # locks only on the second pass: done after the retry
-    (4, [6, 4, 1, 2, 1, 0]),     # a wrong bit after lock on both passes: fails at prbs
+    (1, [5, 0, 0, 1, 0, 0, 0]),  # the checker locks at once: done, no retry
+    (0, [6, 4, 1, 2, 1, 0, 0]),  # never locks: one retry with one kick (cdr_en low), then fails
+    (2, [5, 0, 1, 2, 1, 0, 0]),  # locks, a wrong bit: the retry; the second pass is clean: done
+    (3, [5, 0, 1, 2, 1, 0, 0]),  # locks only on the second pass: done after the retry
+    (4, [6, 4, 1, 2, 1, 0, 0]),  # a wrong bit after lock on both passes: fails at prbs
+    (5, [5, 0, 1, 1, 1, 0, 1]),  # parked on the edge: the retry from the CDR step, then done
+    (6, [6, 3, 1, 1, 1, 0, 1]),  # parked whatever the kick: one retry only, the CDR times out
 ])
 def test_train_seq_retry(tmp_path, mode, want):
     tb = tmp_path / "tb.sv"
@@ -305,6 +438,6 @@ def test_train_seq_retry(tmp_path, mode, want):
     out = subprocess.run(["vvp", "-n", str(exe), f"+mode={mode}"], check=True, capture_output=True,
                          text=True).stdout
     got = [int(ln.split()[1]) for ln in out.splitlines() if ln.startswith("W ")]
-    # state 5 done / 6 failed; failed_step 4 = prbs; retried; CDR steps entered; kicks; kicks
-    # with cdr_en high (must be none)
+    # state 5 done / 6 failed; failed_step 4 = prbs, 3 = cdr; retried; CDR steps entered; kicks;
+    # kicks with cdr_en high (must be none); the retry taken from the CDR step
     assert got == want
