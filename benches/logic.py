@@ -7,8 +7,9 @@ made by kascaderx/pulse.py), ideal interpolator tables (125/64 ps a code; the ed
 after the data clock), aperture 5 ps, random jitter 0.3 ps rms and device noise of NOISE_MV =
 12.5 mV rms at every slicer decision (the link model's model.noise_mv_rms, 12.37 mV at ff in the
 last sign-off run, the worst corner, rounded up; one Gaussian draw a decision) from a fixed seed
-a case, trim step 1.4 mV (the specification's limit is 1.5 mV), each slicer's offset as the case states, and
-the front end's output offset at the slicer input as a linear table of FE_STEP_MV = 6 mV a code
+a case, trim step 1.4 mV (the specification's limit is 1.5 mV), each slicer's offset as the case
+states, and the front end's output offset at the slicer input as a linear table of FE_STEP_MV =
+6 mV a code
 (a stated figure: cells/fe_trim.sp states no measured step of its final sizing yet; an earlier
 sizing's largest steps were 5.4 / 6.9 mV at tt / ff, schematic, bench ctle), each case's offset
 at the zero-trim code 32 as it states. With that step the rule reaches offsets from -192 mV
@@ -292,9 +293,9 @@ def rule_noise_mc(dies=2000, noise_mv=NOISE_MV, words=VOTE_WORDS, slicer_step_mv
     trimmed by fe_cal's rule, decided by those two slicers; every decision a Gaussian draw of
     noise_mv rms (cal_noise_mv, if given, for the slicers' own calibration: with their inputs
     shorted after the front end, only the slicer's own noise reaches them), a reading the
-    majority of its 16 x words (slicer) or 32 x words (front end) decisions, ties low. Returns the largest and the 99.9th-percentile magnitudes of the slicers'
-    and of the front end's residual offsets, and the fraction of dies whose front end is left
-    above 10 mV."""
+    majority of its 16 x words (slicer) or 32 x words (front end) decisions, ties low. Returns the
+    largest and the 99.9th-percentile magnitudes of the slicers' and of the front end's residual
+    offsets, and the fraction of dies whose front end is left above 10 mV."""
     rng = np.random.default_rng(seed)
 
     def rule(decide):

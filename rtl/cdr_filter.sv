@@ -42,10 +42,11 @@
 // noise), while at every code within 0.38 UI of the centre none failed. So the votes alone are
 // not lock; the votes balanced with the data failing is the signature of the edge (parked), on
 // which train_seq kicks the code by half a UI. The counts count words with en high, one a clock
-// (a window is LOCK_UPDATES x UPDATE_WORDS = 128 words; the count saturates at 255). A tracked phase dithers
-// in a limit cycle of a few updates, so its pd balance in short runs; while the integral path
-// still slews, pd keeps one sign for tens of updates, and while the phase slips through whole
-// bits (early in an acquisition at +-300 ppm) the sum can balance but the runs stay long.
+// (a window is LOCK_UPDATES x UPDATE_WORDS = 128 words; the count saturates at 255). A tracked
+// phase dithers in a limit cycle of a few updates, so its pd balance in short runs; while the
+// integral path still slews, pd keeps one sign for tens of updates, and while the phase slips
+// through whole bits (early in an acquisition at +-300 ppm) the sum can balance but the runs stay
+// long.
 //
 // Latency (with rx_deser and cdr_bbpd in front): a word lands in rx_deser's word register at a
 // ck500m edge W; its votes are registered at W+1; an update at W+2 puts the new code out right

@@ -36,12 +36,15 @@
 // trip point, and then the edge decisions are as random as the data's, so g is about half of t1
 // (for a probability p of a one, t1 = 2p(1-p) and g = p(1-p) of the pairs). On live data t2 is
 // about half of the pairs at any code and any phase, and the edge sample between two equal data
-// bits agrees with them (g at most 0.04 of the pairs against t1 of 0.43 to 0.50 at every one of
-// the 64 interpolator codes, behavioural lane with the tt pulse, with and without 12.5 mV of
-// noise). A reading with t2 > 3/8 of its pairs and 4 g < t1 is live data: the calibration stops
-// there with not_idle (and done), the code where it stopped. t2 alone is not enough: on an idle
-// line within the noise of the trip point it is as high as on live data. Noise-free, an idle
-// line gives t2 = 0 (each slicer constant), whatever the two slicers' residual offsets.
+// bits agrees with them (g at most 0.035 of the pairs against t1 of 0.43 to 0.50 at every second
+// one of the 64 interpolator codes, behavioural lane with the tt pulse, with and without 12.5 mV
+// of noise). A reading with t2 > 3/8 of its pairs and 4 g < t1 is live data: the calibration
+// stops there with not_idle (and done), the code where it stopped. The thresholds: live data give
+// t2 near 1/2 (a spread of about 0.02 over a reading's 480 pairs), an idle line reaches 1/2 only
+// at its trip point; 4 g / t1 is at most 0.33 on live data and about 2 on an idle line. t2 alone
+// is not enough: on an idle line within the noise of the trip point it is as high as on live data.
+// Noise-free, an idle line gives t2 = 0 (each slicer constant), whatever the two slicers' residual
+// offsets.
 //
 // Calibration rule, the same as the slicers' (and the link model's and bench ctle's): start at
 // the zero-trim code 32; read the decision; high -> code + 1 (a higher code lowers the front end's
@@ -53,9 +56,10 @@
 //
 // Timing: after start the block lets SETTLE_WORDS words pass before its first reading (the
 // transmitter's idle reaching the slicers through the channel and the front end), and after every
-// code change WAIT_WORDS words, before the VOTE_WORDS words of the reading (the trim, the front end, the slicers and the deserialiser's
-// pipeline: at least two words, as in offset_cal). At most 33 readings (the rule is monotonic up
-// to its first toggle): 16 + 33 x (4 + 16) = 676 words, within train_seq's FE_TIMEOUT of 1024. upd is high for the one clock after the code
+// code change WAIT_WORDS words (the trim, the front end, the slicers and the deserialiser's
+// pipeline: at least two words, as in offset_cal), before the VOTE_WORDS words of the reading.
+// At most 33 readings (the rule is monotonic up to its first toggle): 16 + 33 x (4 + 16) = 676
+// words, within train_seq's FE_TIMEOUT of 1024. upd is high for the one clock after the code
 // changes (the clock in which the new code appears), start included. The code is a register that
 // changes only on this loop's update. abort (training restarted while this step ran) stops the
 // loop and leaves the code where it was, until the next start.
@@ -77,7 +81,8 @@ module fe_cal #(
     output logic        not_idle,   // stopped: the line was not idle (with done)
     output logic        upd
 );
-    localparam int WMAX  = (SETTLE_WORDS > WAIT_WORDS) ? SETTLE_WORDS : WAIT_WORDS;
+    localparam int WMAX0 = (SETTLE_WORDS > WAIT_WORDS) ? SETTLE_WORDS : WAIT_WORDS;
+    localparam int WMAX  = (WMAX0 > VOTE_WORDS) ? WMAX0 : VOTE_WORDS;
     localparam int WBITS = $clog2(WMAX + 1) + 1;
     localparam int ABITS = $clog2(32 * VOTE_WORDS + 1) + 1;
 

@@ -27,11 +27,11 @@
 // last code reached, and the next slicer is calibrated.
 //
 // Timing: after every code change (and after start, for code 32) the block lets WAIT_WORDS words
-// pass before the VOTE_WORDS words whose decisions it reads, so the trim, the slicer and the deserialiser's
-// pipeline have settled (the word register holds samples taken two to five ck2g cycles earlier,
-// so at least two words must pass). upd is high for the one clock after a code changes (the
-// clock in which a new code appears). Each trim output is a register that changes only on this
-// loop's update.
+// pass before the VOTE_WORDS words whose decisions it reads, so the trim, the slicer and the
+// deserialiser's pipeline have settled (the word register holds samples taken two to five ck2g
+// cycles earlier, so at least two words must pass). upd is high for the one clock after a code
+// changes (the clock in which a new code appears). Each trim output is a register that changes
+// only on this loop's update.
 module offset_cal #(
     parameter int WAIT_WORDS = 4,
     parameter int VOTE_WORDS = 16

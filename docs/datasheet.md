@@ -255,8 +255,10 @@ figures are in docs/results.md.
 ### Logic (RTL in Icarus 13, cocotb 2.1; benches `logic` and `reset`, no corners)
 
 Bench `logic` closes the RTL's loops around the behavioural lane on the tt pulse, each case with
-its own front-end offset (a linear table of 6 mV a code, reach -192 to +186 mV from code 32); a
-case fails unless training ends as the table says:
+its own front-end offset (a linear table of 6 mV a code, reach -192 to +186 mV from code 32) and
+12.5 mV rms of device noise at every slicer decision (the link model's `model.noise_mv_rms`,
+12.37 mV at ff in the last sign-off run, rounded up; seeded); a case fails unless training ends
+as the table says:
 
 | case | front end at code 32 | training must end |
 |---|---|---|
@@ -266,7 +268,9 @@ case fails unless training ends as the table says:
 | slicer `ee` beyond its trim | -20 mV | failed at `cal`, slicer `ee` named; the front-end step never runs |
 | front end near its reach | +183 mV | done |
 | front end beyond its reach | -200 mV | failed at `fecal`, the front end's time-out flag set, no slicer named |
-| CDR hang-up: code 0 at 0.02 UI from the data's edge and a 6.5 ps backward step from code 63 to 0 | +25 mV | done after exactly one retry (the PRBS step fails, one kick of 16 codes, the CDR step entered twice); the six other cases must train with no retry |
+| the line not idle: the far-end transmitter keeps sending during the front end's step | +30 mV | failed at `fecal` with the not-idle flag (TRAIN[2]) set, the time-out flag clear |
+| a phase parked on the data's edge: the interpolator code held by OVR_PI at the code nearest the edge | -45 mV | the lock indicator never set (STATUS[12] low at every word), failed at `cdr` (time-out) |
+| CDR hang-up: code 0 at 0.02 UI from the data's edge and a 6.5 ps backward step from code 63 to 0 | +25 mV | done after exactly one retry (one kick of 16 codes: from the CDR step on a parked window, or after a failed PRBS step); the ppm cases and the front end near its reach must train with no retry |
 
 The sign-off run's figures: docs/results.md, rows `logic_failures` and `logic_cases` (0 failures,
 at least 4 cases) and `reset_unknowns` (every output bit of rx_logic sampled at every clock edge
@@ -276,8 +280,16 @@ and the lock indicator's time after the CDR step at 0, +300 and -300 ppm (`cdr_l
 `cdr_lock_us_p300`, `cdr_lock_us_m300`, against the sequencer's time-out of 2048 words, 4.1 us);
 `reset`'s output bits and clock edges checked (`output_bits`, `edges_checked`).
 
-Each case checks that the front end's code is exactly the code the calibration rule finds on the
-behavioural lane's own decisions, and that the residual is within one step. New in the logic:
+Each case checks that each slicer's residual offset is within 5 mV, that the front end's code is
+one that the calibration rule can find on the behavioural lane's own noisy decisions (a reading
+within 6 standard deviations of its tie may go either way), and that its residual is within
+10 mV. Bench `logic` on commit 2334826 (`signoff sim signoff/kascaderx.toml logic --corner tt`;
+model): 0 failures over 9 cases, 74 CPU s (43 s on commit a92e10c's 7 cases with no noise;
+docs/notes/logic-cal-noise.md, docs/notes/logic-cdr-edge-lock.md). New in the logic for the noise:
+each calibration decision a majority over 16 words, the front end's idle check, the lock indicator
+on votes and data, the retry from the CDR step, and rx_regs' TRAIN register (0x15: [0] retried,
+[1] the retry taken in the CDR step, [2] the front end's calibration stopped on a line not idle).
+Earlier in the logic:
 `rtl/fe_cal.sv` (the front end's calibration: cal low, `tx_idle` high, the majority of the word's
 32 data decisions, more than 16 ones reading high), train_seq's step `fecal` after the slicers'
 with its own 1024-word time-out, rx_regs' `OVR_TFE` (0x13, override enabled by OVR[4]) and `TFE`
@@ -379,8 +391,9 @@ the voltage budget, is the largest at the CDR's sampling instant (section 4).
 
 **Offset calibration** (rtl/offset_cal.sv; the slicer bench and the model use the same rule).
 With `cal` high (every slicer's inputs shorted by its own switch), each slicer in turn starts at
-the zero-trim code 32; each 500 MHz word the majority of that slicer's decisions is read: high
-(the offset lies below zero) steps the code up by one, low steps it down; the first code whose
+the zero-trim code 32; each reading is the majority of that slicer's decisions over 16 words in
+a row (256 decisions, a tie low), after four words for the code to settle: high (the offset lies
+below zero) steps the code up by one, low steps it down; the first code whose
 decision differs from the previous code's is the result. A code that would leave 0..63, or 64
 steps, is a time-out, and the sequencer names the slicer. A higher code moves the input-referred
 offset up. The calibration cancels each slicer's own offset (input pair, latch, trim sources),
@@ -391,8 +404,17 @@ about 6 % of the front end's output offset reaches the shorted inputs (`cal_resi
 **The front end's calibration** (rtl/fe_cal.sv, after the slicers'; bench `ctle` and the model
 use the same rule). With `cal` low and `tx_idle` high (the far-end transmitter idle, so that the
 pads' differential is zero: section 3, equaliser), the calibrated data slicers decide: the
-majority of the word's 32 data decisions (more than 16 ones reads high) is the sign of the front
-end's output offset. From the zero-trim code 32, high steps the code up (a higher code lowers the
+majority of the 32 data decisions of each of 16 words in a row (more than 256 ones of 512 reads
+high) is the sign of the front end's output offset. Sixteen words keep the device noise (12.5 mV
+rms taken) from stopping the rule early: in a Monte Carlo of the rule (model, 10,000 dies) the
+slicers stop within 4.5 mV (2.0 mV with only their own 2.1 mV of noise, the physical case with
+their inputs shorted) and the front end within 8.0 / 8.8 / 9.7 mV at trim steps of 5.4 / 6.1 /
+6.9 mV (one die of the 10,000 at 10.35 mV, step 6.1, when the slicers too calibrate in 12.5 mV);
+with one word a decision the slicers stopped up to 16 mV and the front end up to 16 to 19 mV
+from zero (docs/notes/logic-cal-noise.md). Each reading also checks that the line is idle: a
+reading in which more than 3/8 of a data slicer's neighbouring decisions (d[k], d[k+2]) differ while the edge decisions agree with equal data neighbours (fewer
+such disagreements than a quarter of the data transitions) is live data, and the step fails with
+TRAIN[2] set. From the zero-trim code 32, high steps the code up (a higher code lowers the
 output), low steps it down, and the first code whose decision differs is the result; leaving
 0..63 or 64 steps is a time-out that names the front end (step `fecal`). The code is a register
 of rx_regs (`TFE`, with the override `OVR_TFE`) that changes only on this loop's update.
@@ -403,16 +425,22 @@ transition whose edge sample equals the earlier bit, -1 otherwise; every two wor
 votes drives a second-order filter: integ <= integ + KI pd; acc <= acc + KP pd + integ (mod
 2^14); the code is acc's top six bits (KP = 48, KI = 2 in 2^-8 codes; four words from a word to
 its code taking effect). The interpolator code changes only on the filter's update, or at the
-sequencer's one kick of 16 codes (half a UI) when it retries the CDR step.
+sequencer's one kick of 16 codes (half a UI) when it retries the CDR step. The lock indicator,
+over windows of 64 updates (128 words), needs the votes balanced (sum at most 16, runs of equal
+pd at most 12) and at most 8 of the window's words failing the PRBS7 self-check; a window with
+the votes balanced and 64 or more words failing is parked (the data clock on the data's edge).
+It reads 1 only on the training pattern.
 
 **Sequence** (rtl/train_seq.sv): reset, offset calibration (each slicer, with its time-out), the
 front end's calibration (1024-word time-out, `tx_idle` high only during it), CDR lock (the
 filter's lock indicator, 2048-word time-out), PRBS7 check (rtl/prbs7_chk.sv locks to the word and
 counts errors), then done, or failed with the step (and slicer, or the front end) that failed.
-The first time the PRBS step fails (no lock within its time-out, or a wrong bit after lock), the
-sequencer instead moves the interpolator code by half a UI and runs the CDR step again from
-nothing, once: this frees a loop parked on the data's edge, the bang-bang loop's second
-equilibrium (docs/notes/cdr-hangup.md); a second PRBS failure fails the step.
+The first time the CDR step sees a parked window, or the PRBS step fails (no lock within its
+time-out, or a wrong bit after lock), the sequencer instead moves the interpolator code by half a
+UI and runs the CDR step again from nothing, once: this frees a loop parked on the data's edge,
+the bang-bang loop's second equilibrium (docs/notes/cdr-hangup.md,
+docs/notes/logic-cdr-edge-lock.md); a second PRBS failure fails the step. rx_regs' TRAIN register
+shows the retry ([0]) and whether it came from the CDR step ([1]).
 
 **In the lane bench** the lane is die 1 (section 9). The real RTL runs in Icarus around the
 behavioural lane built from the corner's block runs and die 1's own: the pulse at the picked code
