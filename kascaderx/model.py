@@ -982,9 +982,8 @@ def calibrate(lane, max_steps=64, start=32, vote_words=16):
     decisions over vote_words words (32 a word; more than 16 x vote_words ones reads high, a tie
     low), the same rule from its zero-trim code 32 (high: the output is above zero, a higher code
     lowers it, so step up). fe_cal's idle check on each reading as well: a reading in which more
-    than 3/8 of the pairs of one data slicer's neighbouring decisions differ, and in which the
-    neighbouring data decisions that agree around a differing edge decision number less than a
-    quarter of the neighbouring data decisions that differ, is live data: the front end's step
+    than 3/8 of the pairs of a data slicer's neighbouring decisions differ, and less than 1/8 of
+    the pairs of neighbouring data decisions agree around a differing edge decision, is live data: the front end's step
     stops there, failed, with fe_not_idle. (The logic's wait words after a code change are left
     out: the behavioural lane has no pipeline.) Returns {"trims": [4 codes], "failed": [4
     bools], "trace": [[4 codes] a word], "words": n, "tfe": code, "fe_failed": bool,
@@ -1030,7 +1029,7 @@ def calibrate(lane, max_steps=64, start=32, vote_words=16):
         pass
 
     def fe_decision(tfe):
-        ones = t1 = t2 = g = 0
+        ones = t2 = g = 0
         for _ in range(vote_words):
             dw, ew = [], []
             for _ in range(4):
@@ -1038,11 +1037,10 @@ def calibrate(lane, max_steps=64, start=32, vote_words=16):
                 dw += d
                 ew += e
             ones += sum(dw)
-            t1 += sum(dw[k] != dw[k + 1] for k in range(31))
             t2 += sum(dw[k] != dw[k + 2] for k in range(30))
             g += sum(dw[k] == dw[k + 1] != ew[k] for k in range(31))
             fe_trace.append(tfe)
-        if 8 * t2 > 90 * vote_words and 4 * g < t1:
+        if 8 * t2 > 90 * vote_words and 8 * g < 31 * vote_words:
             live.append(tfe)
             raise _NotIdle
         return ones > 16 * vote_words

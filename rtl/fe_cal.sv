@@ -29,19 +29,18 @@
 // success. Each reading therefore also counts, over its VOTE_WORDS words (within each word):
 //   t2: pairs of the same data slicer's neighbouring decisions (d[k], d[k+2]) that differ,
 //       30 pairs a word;
-//   t1: neighbouring data decisions (d[k], d[k+1]) that differ, 31 pairs a word;
-//   g:  neighbouring data decisions that agree while the edge decision between them (e[k]) does
-//       not, 31 a word.
-// On an idle line each decision is the offset plus independent noise: t2 is high only near the
-// trip point, and then the edge decisions are as random as the data's, so g is about half of t1
-// (for a probability p of a one, t1 = 2p(1-p) and g = p(1-p) of the pairs). On live data t2 is
-// about half of the pairs at any code and any phase, and the edge sample between two equal data
-// bits agrees with them (g at most 0.035 of the pairs against t1 of 0.43 to 0.50 at every second
-// one of the 64 interpolator codes, behavioural lane with the tt pulse, with and without 12.5 mV
-// of noise). A reading with t2 > 3/8 of its pairs and 4 g < t1 is live data: the calibration
-// stops there with not_idle (and done), the code where it stopped. The thresholds: live data give
-// t2 near 1/2 (a spread of about 0.02 over a reading's 480 pairs), an idle line reaches 1/2 only
-// at its trip point; 4 g / t1 is at most 0.33 on live data and about 2 on an idle line. t2 alone
+//   g:  neighbouring data decisions (d[k], d[k+1]) that agree while the edge decision between
+//       them (e[k]) does not, 31 a word.
+// On an idle line each decision is the offset plus independent noise: for a probability p of a
+// one, t2 is 2p(1-p) of its pairs (high only near the trip point) and g is p(1-p) of its pairs,
+// the edge decisions being as random as the data's. On live data t2 is about half of the pairs
+// at any code and any phase, and the edge sample between two equal data bits agrees with them
+// (g at most 0.035 of the pairs at every second one of the 64 interpolator codes, behavioural
+// lane with the tt pulse, with and without 12.5 mV of noise). A reading with t2 > 3/8 of its
+// pairs and g < 1/8 of its pairs is live data: the calibration stops there with not_idle (and
+// done), the code where it stopped. The thresholds: live data give t2 near 1/2 (a spread of
+// about 0.02 over a reading's 480 pairs) and g below 0.04; an idle line with t2 above 3/8 has
+// p(1-p) above 3/16, so g above 3/16, beyond 1/8. t2 alone
 // is not enough: on an idle line within the noise of the trip point it is as high as on live data.
 // Noise-free, an idle line gives t2 = 0 (each slicer constant), whatever the two slicers' residual
 // offsets.
@@ -84,14 +83,16 @@ module fe_cal #(
     localparam int WMAX0 = (SETTLE_WORDS > WAIT_WORDS) ? SETTLE_WORDS : WAIT_WORDS;
     localparam int WMAX  = (WMAX0 > VOTE_WORDS) ? WMAX0 : VOTE_WORDS;
     localparam int WBITS = $clog2(WMAX + 1) + 1;
-    localparam int ABITS = $clog2(32 * VOTE_WORDS + 1) + 1;
+    localparam int ABITS = $clog2(32 * VOTE_WORDS + 1);   // ones of a reading, 0..512
+    localparam int TBITS = $clog2(31 * VOTE_WORDS + 1);   // t2 and g of a reading, 0..496
 
     logic [6:0]       steps;        // steps taken
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
     logic [WBITS-1:0] wcnt;         // words still to wait
     logic [WBITS-1:0] rcnt;         // words still to read after this one
-    logic [ABITS-1:0] acc, acc_t1, acc_t2, acc_g;   // this reading's counts so far
+    logic [ABITS-1:0] acc;          // this reading's ones so far
+    logic [TBITS-1:0] acc_t2, acc_g;   // this reading's idle-check counts so far
 
     // ones among the word's 32 data decisions, as a balanced tree of adders
     logic [15:0][1:0] c1;
@@ -118,27 +119,24 @@ module fe_cal #(
         for (int j = 0; j < 2; j++)  s4[j] = {1'b0, s3[2*j]} + {1'b0, s3[2*j+1]};
         return {1'b0, s4[0]} + {1'b0, s4[1]};
     endfunction
-    logic [31:0] v_t1, v_t2, v_g;
+    logic [31:0] v_t2, v_g;
     always_comb begin
-        v_t1 = '0; v_t2 = '0; v_g = '0;
-        for (int k = 0; k < 31; k++) begin
-            v_t1[k] = d_word[k] ^ d_word[k+1];
-            v_g[k]  = ~(d_word[k] ^ d_word[k+1]) & (e_word[k] ^ d_word[k]);
-        end
+        v_t2 = '0; v_g = '0;
+        for (int k = 0; k < 31; k++) v_g[k] = ~(d_word[k] ^ d_word[k+1]) & (e_word[k] ^ d_word[k]);
         for (int k = 0; k < 30; k++) v_t2[k] = d_word[k] ^ d_word[k+2];
     end
 
     // the reading's totals with this word, used at its last word
-    logic [ABITS-1:0] total, tot_t1, tot_t2, tot_g;
+    logic [ABITS-1:0] total;
+    logic [TBITS-1:0] tot_t2, tot_g;
     assign total  = acc    + ABITS'(ones);
-    assign tot_t1 = acc_t1 + ABITS'(popcount32(v_t1));
-    assign tot_t2 = acc_t2 + ABITS'(popcount32(v_t2));
-    assign tot_g  = acc_g  + ABITS'(popcount32(v_g));
+    assign tot_t2 = acc_t2 + TBITS'(popcount32(v_t2));
+    assign tot_g  = acc_g  + TBITS'(popcount32(v_g));
     logic q, live;
     assign q = (total > ABITS'(16 * VOTE_WORDS));
-    // t2 > 3/8 of its 30 x VOTE_WORDS pairs, and 4 g < t1
-    assign live = ({tot_t2, 3'b000} > {3'b000, ABITS'(90 * VOTE_WORDS)}) &&
-                  ({tot_g, 2'b00} < {2'b00, tot_t1});
+    // t2 > 3/8 of its 30 x VOTE_WORDS pairs, and g < 1/8 of its 31 x VOTE_WORDS pairs
+    assign live = ({tot_t2, 3'b000} > (TBITS + 3)'(90 * VOTE_WORDS)) &&
+                  ({tot_g, 3'b000} < (TBITS + 3)'(31 * VOTE_WORDS));
 
     logic reading, would_leave, wr, finish, timeout, busy_line;
     logic [5:0] wr_code;
@@ -184,7 +182,7 @@ module fe_cal #(
             first  <= 1'b1;
             wcnt   <= '0;
             rcnt   <= '0;
-            acc    <= '0; acc_t1 <= '0; acc_t2 <= '0; acc_g <= '0;
+            acc    <= '0; acc_t2 <= '0; acc_g <= '0;
             busy   <= 1'b0;
             done   <= 1'b0;
             fail   <= 1'b0;
@@ -197,7 +195,7 @@ module fe_cal #(
                 first  <= 1'b1;
                 wcnt   <= WBITS'(SETTLE_WORDS);
                 rcnt   <= WBITS'(VOTE_WORDS - 1);
-                acc    <= '0; acc_t1 <= '0; acc_t2 <= '0; acc_g <= '0;
+                acc    <= '0; acc_t2 <= '0; acc_g <= '0;
                 busy   <= 1'b1;
                 done   <= 1'b0;
                 fail   <= 1'b0;
@@ -213,7 +211,6 @@ module fe_cal #(
                 end else if (rcnt != '0) begin
                     rcnt   <= rcnt - 1'b1;            // a word of the reading: count it
                     acc    <= total;
-                    acc_t1 <= tot_t1;
                     acc_t2 <= tot_t2;
                     acc_g  <= tot_g;
                 end else if (finish) begin
@@ -227,7 +224,7 @@ module fe_cal #(
                     first  <= 1'b0;
                     wcnt   <= WBITS'(WAIT_WORDS);
                     rcnt   <= WBITS'(VOTE_WORDS - 1);
-                    acc    <= '0; acc_t1 <= '0; acc_t2 <= '0; acc_g <= '0;
+                    acc    <= '0; acc_t2 <= '0; acc_g <= '0;
                 end
             end
         end

@@ -412,9 +412,9 @@ their inputs shorted) and the front end within 8.0 / 8.8 / 9.7 mV at trim steps 
 6.9 mV (one die of the 10,000 at 10.35 mV, step 6.1, when the slicers too calibrate in 12.5 mV);
 with one word a decision the slicers stopped up to 16 mV and the front end up to 16 to 19 mV
 from zero (docs/notes/logic-cal-noise.md). Each reading also checks that the line is idle: a
-reading in which more than 3/8 of a data slicer's neighbouring decisions (d[k], d[k+2]) differ while the edge decisions agree with equal data neighbours (fewer
-such disagreements than a quarter of the data transitions) is live data, and the step fails with
-TRAIN[2] set. From the zero-trim code 32, high steps the code up (a higher code lowers the
+reading in which more than 3/8 of a data slicer's neighbouring decisions (d[k], d[k+2]) differ
+while fewer than 1/8 of the edge decisions disagree with two equal data neighbours is live data,
+and the step fails with TRAIN[2] set. From the zero-trim code 32, high steps the code up (a higher code lowers the
 output), low steps it down, and the first code whose decision differs is the result; leaving
 0..63 or 64 steps is a time-out that names the front end (step `fecal`). The code is a register
 of rx_regs (`TFE`, with the override `OVR_TFE`) that changes only on this loop's update.

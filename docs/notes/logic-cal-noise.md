@@ -43,14 +43,15 @@ monotonic up to its first toggle): 4 x 33 x 20 = 2,640 words against CAL_TIMEOUT
 front end 16 + 33 x 20 = 676 against FE_TIMEOUT = 1,024. The time-outs are unchanged.
 
 **Fix 2: the idle check** (rtl/fe_cal.sv). Each reading also counts t2 (a data slicer's
-neighbouring decisions d[k], d[k+2] that differ), t1 (neighbouring data decisions that differ)
-and g (neighbouring data decisions that agree while the edge decision between them does not). A
-reading with t2 > 3/8 of its pairs and 4 g < t1 is live data: the step stops, failed at step 2
-with rx_regs' TRAIN[2] set and STATUS[15] (the time-out) clear. On the behavioural lane (tt pulse,
-ideal tables, every second code of the 64; `build/h_logic/stats.py`, a scratch script, not
-committed): live data gives t1 = 0.43 to 0.50 and g at most 0.035 of the pairs at every code,
-with and without 12.5 mV of noise; an idle line with independent noise gives g = t1 / 2 at any
-distance from its trip point.
+neighbouring decisions d[k], d[k+2] that differ) and g (neighbouring data decisions that agree
+while the edge decision between them does not). A reading with t2 > 3/8 of its pairs and g < 1/8
+of its pairs is live data: the step stops, failed at step 2 with rx_regs' TRAIN[2] set and
+STATUS[15] (the time-out) clear. On the behavioural lane (tt pulse, ideal tables, every second
+code of the 64; `build/h_logic/stats.py`, a scratch script, not committed): live data gives
+neighbouring data decisions differing in 0.43 to 0.50 of the pairs and g at most 0.035 of them at
+every code, with and without 12.5 mV of noise; an idle line with independent noise and a
+probability p of a one gives t2 = 2p(1-p) and g = p(1-p), so with t2 above 3/8 its g is above
+3/16.
 
 **Failures met.**
 1. Transitions alone cannot tell the line's state (analysis, before the RTL): an idle line within
@@ -62,18 +63,21 @@ distance from its trip point.
    alternating data decisions: every neighbouring pair differs and g is 0, so a rule on t1 would
    read it as live. Fix: the "many transitions" half of the test counts t2, a slicer against
    itself, which is 0 on any noise-free idle line.
-3. The bench's first check of case `fe_live` wanted the stop at code 32 (the first reading). It
-   stopped at code 34 (bench `logic`, commit 2334826's tree): at code 0 the ideal tables put the
-   data clock on the data's edge, the decisions are the crossings', and +30 mV at the slicers
-   biases them to ones, so t2 stayed under 3/8 until two steps had brought the offset to +18 mV.
-   The check now asks for the not-idle stop and prints the code.
+3. The bench's first check of case `fe_live` wanted the stop at code 32 (the first reading). With
+   the first form of the test (t2 > 3/8 and 4 g < t1, commit 2334826) it stopped at code 34: at
+   code 0 the ideal tables put the data clock on the data's edge, the decisions are the
+   crossings', and +30 mV at the slicers biases them to ones, so t2 stayed under 3/8 until two
+   steps had brought the offset to +18 mV. The check asks for the not-idle stop and prints the
+   code. With the present form (g < 1/8 in place of 4 g < t1: one count and accumulator fewer,
+   for the layout's size) it stops at code 32.
 4. The first idle-noise test of tests/test_logic_fecal.py read live: its always_comb copied the
    data word into the edge word after the random draw. The copy is now made only in the
    noise-free modes.
 
-**Runs** (commit 2334826; RTL in Icarus around the behavioural lane, model; tt pulse, schematic):
-bench `logic` (`signoff sim signoff/kascaderx.toml logic --corner tt`): 0 failures over 9
-cases, 12.5 mV rms at every decision. Every trained case's slicers within 2.3 mV and front end
+**Runs** (RTL in Icarus around the behavioural lane, model; tt pulse, schematic): bench `logic`
+(`signoff sim signoff/kascaderx.toml logic --corner tt` on commit 2334826, and
+`build/venv/bin/python benches/logic.py` on the idle check's present form): 0 failures over 9
+cases, 12.5 mV rms at every decision, the same trims and codes in both. Every trained case's slicers within 2.3 mV and front end
 within 3 mV of zero (front-end step 6 mV). `train.train` on a behavioural lane (tt pulse, ideal
 tables, die 1's raw slicer offsets at tt, a linear front end of +33.3 mV at code 32 and 6 mV a
 code; `build/h_logic/train_time.py`, a scratch script): 7.8 CPU s and 2,783 words before, 9.2 s
