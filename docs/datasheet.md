@@ -283,9 +283,10 @@ and the lock indicator's time after the CDR step at 0, +300 and -300 ppm (`cdr_l
 Each case checks that each slicer's residual offset is within 5 mV, that the front end's code is
 one that the calibration rule can find on the behavioural lane's own noisy decisions (a reading
 within 6 standard deviations of its tie may go either way), and that its residual is within
-10 mV. Bench `logic` on commit 2334826 (`signoff sim signoff/kascaderx.toml logic --corner tt`;
-model): 0 failures over 9 cases, 74 CPU s (43 s on commit a92e10c's 7 cases with no noise;
-docs/notes/logic-cal-noise.md, docs/notes/logic-cdr-edge-lock.md). New in the logic for the noise:
+10 mV. Bench `logic` on commit 1d36f0a (`build/venv/bin/python benches/logic.py`; model): 0
+failures over 9 cases, 65.2 CPU s, against 42.6 s for commit a92e10c's 7 cases with no noise run
+just before it on the same machine (docs/notes/logic-cal-noise.md,
+docs/notes/logic-cdr-edge-lock.md). New in the logic for the noise:
 each calibration decision a majority over 16 words, the front end's idle check, the lock indicator
 on votes and data, the retry from the CDR step, and rx_regs' TRAIN register (0x15: [0] retried,
 [1] the retry taken in the CDR step, [2] the front end's calibration stopped on a line not idle).

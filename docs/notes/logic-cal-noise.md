@@ -80,5 +80,23 @@ probability p of a one gives t2 = 2p(1-p) and g = p(1-p), so with t2 above 3/8 i
 cases, 12.5 mV rms at every decision, the same trims and codes in both. Every trained case's slicers within 2.3 mV and front end
 within 3 mV of zero (front-end step 6 mV). `train.train` on a behavioural lane (tt pulse, ideal
 tables, die 1's raw slicer offsets at tt, a linear front end of +33.3 mV at code 32 and 6 mV a
-code; `build/h_logic/train_time.py`, a scratch script): 7.8 CPU s and 2,783 words before, 9.2 s
-and 3,339 words after with no noise, 11.1 s with 12.5 mV rms; the same codes.
+code; `build/h_logic/train_time.py`, a scratch script): 2,783 words before (commit a92e10c),
+3,339 after (the calibration steps' 16-word readings), the same codes; CPU 7.8 s before and
+9.2 s after with no noise (11.1 s with 12.5 mV rms), each run alone, and 5.7 against 6.1 s in a
+second pair run back to back (the machine is shared: runs move by some 30 %). Bench `logic`: 42.6
+CPU s for commit a92e10c's 7 noise-free cases against 65.2 s for the 9 cases here (commit
+1d36f0a), run one after the other; bench `reset` 8.4 against 9.8 CPU s, 0 unknown outputs.
+
+**Layout** (bench `flow`, `signoff sim signoff/kascaderx.toml flow --corner tt` on commit
+1d36f0a, stock ORFS asap7 flow, two threads; layout, OpenROAD timer with 5 % derate): 0 route
+violations; setup / hold slack 0.1126 / 0.0469 ns at the slow library and 0.1794 / 0.0184 ns at
+the fast one (docs/results.md's sign-off run of 48be115: 0.1176 / 0.0483 and 0.1789 / 0.0192 ns);
+610 registers and 4,910 cells against 546 and 4,210 in logic-tie-cells.md's run, 616 um2 of
+design area against 531; power with the trained run's activity 1.38 / 2.29 mW at ss / ff. The
+bench took 1,836 CPU s (30.6 minutes; route step 798 s of wall time) against 21.2 CPU minutes in
+the sign-off run: the counters and popcounts of the 16-word readings, the idle check and the
+lock indicator's word count make a larger netlist to place and route. A first run of the flow on
+commit 2334826 (the idle check with one more count, 641 um2 after the clock tree) was stopped by
+signoff's 45-minute limit: its sources had been edited while it ran, so the flow's last step
+started again from synthesis; its first pass had spent 942 CPU s in global route (404 s of it in
+the hold repair, for one buffer) and 1,388 s in detailed route.
