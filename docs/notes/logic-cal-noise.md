@@ -93,9 +93,13 @@ violations; setup / hold slack 0.1126 / 0.0469 ns at the slow library and 0.1794
 the fast one (docs/results.md's sign-off run of 48be115: 0.1176 / 0.0483 and 0.1789 / 0.0192 ns);
 610 registers and 4,910 cells against 546 and 4,210 in logic-tie-cells.md's run, 616 um2 of
 design area against 531; power with the trained run's activity 1.38 / 2.29 mW at ss / ff. The
-bench took 1,836 CPU s (30.6 minutes; route step 798 s of wall time) against 21.2 CPU minutes in
-the sign-off run: the counters and popcounts of the 16-word readings, the idle check and the
-lock indicator's word count make a larger netlist to place and route. A first run of the flow on
+bench took 1,836 CPU s (30.6 minutes; route step 798 s of wall time) against 1,403 CPU s
+(23.4 minutes; route 604 s) for commit a92e10c's logic run right after it on the same machine
+(its figures as in the sign-off run: 0.1176 / 0.0483, 0.1789 / 0.0192 ns, 4,210 cells), and
+21.2 CPU minutes in the sign-off run: 7.2 CPU minutes (31 %) more, from the counters and
+popcounts of the 16-word readings, the idle check and the lock indicator's word count. This is
+the change's largest cost to CI; not reduced here (sharing one reading counter between
+offset_cal and fe_cal, which never run together, is the first thing to try). A first run of the flow on
 commit 2334826 (the idle check with one more count, 641 um2 after the clock tree) was stopped by
 signoff's 45-minute limit: its sources had been edited while it ran, so the flow's last step
 started again from synthesis; its first pass had spent 942 CPU s in global route (404 s of it in
