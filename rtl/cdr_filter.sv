@@ -42,7 +42,9 @@
 // noise), while at every code within 0.38 UI of the centre none failed. So the votes alone are
 // not lock; the votes balanced with the data failing is the signature of the edge (parked), on
 // which train_seq kicks the code by half a UI. The counts count words with en high, one a clock
-// (a window is LOCK_UPDATES x UPDATE_WORDS = 128 words; the count saturates at 255). A tracked
+// (a window is LOCK_UPDATES x UPDATE_WORDS = 128 words); the count saturates at PARK_BAD, which
+// leaves both decisions (at most LOCK_BAD, at least PARK_BAD) as the full count gives them, in
+// 7 bits. A tracked
 // phase dithers in a limit cycle of a few updates, so its pd balance in short runs; while the
 // integral path still slews, pd keeps one sign for tens of updates, and while the phase slips
 // through whole bits (early in an acquisition at +-300 ppm) the sum can balance but the runs stay
@@ -94,9 +96,10 @@ module cdr_filter #(
     logic signed [1:0]     last_pd;     // the last non-zero pd
     logic [5:0]            run;         // updates in the current run of equal non-zero pd
     logic [5:0]            maxrun;      // longest run seen in this window before this update
-    logic [7:0]            nbad;        // words of this window that failed the self-check
-    logic [7:0]            nbad_next;
-    assign nbad_next = (nbad == 8'hFF) ? nbad : nbad + 8'(dbad);
+    localparam int BAD_BITS = $clog2(PARK_BAD + 1);
+    logic [BAD_BITS-1:0]   nbad;        // words of this window that failed the self-check
+    logic [BAD_BITS-1:0]   nbad_next;   // (saturating at PARK_BAD)
+    assign nbad_next = (nbad >= BAD_BITS'(PARK_BAD)) ? nbad : nbad + BAD_BITS'(dbad);
 
     assign code = acc[ACC_BITS-1:FRAC];
 
@@ -189,8 +192,8 @@ module cdr_filter #(
             cnt   <= '0;
             upd   <= 1'b1;
             if (lcnt == LCK_BITS'(LOCK_UPDATES - 1)) begin
-                locked <= balanced && (nbad_next <= 8'(LOCK_BAD));
-                parked <= balanced && (nbad_next >= 8'(PARK_BAD));
+                locked <= balanced && (nbad_next <= BAD_BITS'(LOCK_BAD));
+                parked <= balanced && (nbad_next >= BAD_BITS'(PARK_BAD));
                 lsum   <= '0;
                 lcnt   <= '0;
                 maxrun <= '0;

@@ -48,15 +48,19 @@
 // Calibration rule, the same as the slicers' (and the link model's and bench ctle's): start at
 // the zero-trim code 32; read the decision; high -> code + 1 (a higher code lowers the front end's
 // output offset), low -> code - 1; read again; stop at the first code whose decision differs from
-// the previous code's decision: that code is the result. If the code would leave 0..63, or after
-// 64 steps, the calibration has failed (time-out): fail is set and the code stays where the rule
-// stopped. A reading found live (the idle check below) stops the rule as well: not_idle is set
-// (fail is not) and the code stays where it was.
+// the previous code's decision: that code is the result. If the code would leave 0..63, the
+// calibration has failed (time-out): fail is set and the code stays where the rule stopped.
+// (Every step goes the way of the first decision, since a change of it stops the rule, so the
+// code leaves 0..63 within 33 steps: the specification's bound of 64 steps needs no counter.)
+// A reading found live (the idle check above) stops the rule as well: not_idle is set (fail is
+// not) and the code stays where it was.
 //
 // Timing: after start the block lets SETTLE_WORDS words pass before its first reading (the
 // transmitter's idle reaching the slicers through the channel and the front end), and after every
 // code change WAIT_WORDS words (the trim, the front end, the slicers and the deserialiser's
 // pipeline: at least two words, as in offset_cal), before the VOTE_WORDS words of the reading.
+// One down-counter times it: loaded with SETTLE_WORDS (or WAIT_WORDS) + VOTE_WORDS - 1, it waits
+// while at VOTE_WORDS or above and reads below.
 // At most 33 readings (the rule is monotonic up to its first toggle): 16 + 33 x (4 + 16) = 676
 // words, within train_seq's FE_TIMEOUT of 1024. upd is high for the one clock after the code
 // changes (the clock in which the new code appears), start included. The code is a register that
@@ -80,19 +84,25 @@ module fe_cal #(
     output logic        not_idle,   // stopped: the line was not idle (with done)
     output logic        upd
 );
-    localparam int WMAX0 = (SETTLE_WORDS > WAIT_WORDS) ? SETTLE_WORDS : WAIT_WORDS;
-    localparam int WMAX  = (WMAX0 > VOTE_WORDS) ? WMAX0 : VOTE_WORDS;
-    localparam int WBITS = $clog2(WMAX + 1) + 1;
+    localparam int WMAX  = (SETTLE_WORDS > WAIT_WORDS) ? SETTLE_WORDS : WAIT_WORDS;
+    localparam int CBITS = $clog2(WMAX + VOTE_WORDS);       // a step's words, 0..31
+    localparam logic [CBITS-1:0] SETTLE_LOAD = CBITS'(SETTLE_WORDS + VOTE_WORDS - 1);
+    localparam logic [CBITS-1:0] STEP_LOAD   = CBITS'(WAIT_WORDS + VOTE_WORDS - 1);
     localparam int ABITS = $clog2(32 * VOTE_WORDS + 1);   // ones of a reading, 0..512
-    localparam int TBITS = $clog2(31 * VOTE_WORDS + 1);   // t2 and g of a reading, 0..496
+    // The idle check's counts need only reach their thresholds: t2 > 90 x VOTE_WORDS / 8 (180)
+    // and g < 31 x VOTE_WORDS / 8 (62). Each saturates at its limit (T2_LIM = 181, G_LIM = 62),
+    // which gives the same two decisions as the full counts in narrower counters (8 and 6 bits).
+    localparam int T2_LIM = (90 * VOTE_WORDS) / 8 + 1;       // t2 >= T2_LIM: 8 t2 > 90 VOTE_WORDS
+    localparam int G_LIM  = (31 * VOTE_WORDS + 7) / 8;       // g < G_LIM: 8 g < 31 VOTE_WORDS
+    localparam int T2BITS = $clog2(T2_LIM + 1);
+    localparam int GBITS  = $clog2(G_LIM + 1);
 
-    logic [6:0]       steps;        // steps taken
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
-    logic [WBITS-1:0] wcnt;         // words still to wait
-    logic [WBITS-1:0] rcnt;         // words still to read after this one
+    logic [CBITS-1:0] wcnt;         // words of the step still to come after this one
     logic [ABITS-1:0] acc;          // this reading's ones so far
-    logic [TBITS-1:0] acc_t2, acc_g;   // this reading's idle-check counts so far
+    logic [T2BITS-1:0] acc_t2;      // this reading's idle-check counts so far, saturating
+    logic [GBITS-1:0]  acc_g;
 
     // ones among the word's 32 data decisions, as a balanced tree of adders
     logic [15:0][1:0] c1;
@@ -128,19 +138,23 @@ module fe_cal #(
 
     // the reading's totals with this word, used at its last word
     logic [ABITS-1:0] total;
-    logic [TBITS-1:0] tot_t2, tot_g;
+    logic [T2BITS:0]   sum_t2;
+    logic [GBITS:0]    sum_g;
+    logic [T2BITS-1:0] tot_t2;
+    logic [GBITS-1:0]  tot_g;
     assign total  = acc    + ABITS'(ones);
-    assign tot_t2 = acc_t2 + TBITS'(popcount32(v_t2));
-    assign tot_g  = acc_g  + TBITS'(popcount32(v_g));
+    assign sum_t2 = (T2BITS + 1)'(acc_t2) + (T2BITS + 1)'(popcount32(v_t2));
+    assign sum_g  = (GBITS + 1)'(acc_g)  + (GBITS + 1)'(popcount32(v_g));
+    assign tot_t2 = (sum_t2 > (T2BITS + 1)'(T2_LIM)) ? T2BITS'(T2_LIM) : sum_t2[T2BITS-1:0];
+    assign tot_g  = (sum_g  > (GBITS + 1)'(G_LIM))   ? GBITS'(G_LIM)   : sum_g[GBITS-1:0];
     logic q, live;
     assign q = (total > ABITS'(16 * VOTE_WORDS));
     // t2 > 3/8 of its 30 x VOTE_WORDS pairs, and g < 1/8 of its 31 x VOTE_WORDS pairs
-    assign live = ({tot_t2, 3'b000} > (TBITS + 3)'(90 * VOTE_WORDS)) &&
-                  ({tot_g, 3'b000} < (TBITS + 3)'(31 * VOTE_WORDS));
+    assign live = (tot_t2 >= T2BITS'(T2_LIM)) && (tot_g < GBITS'(G_LIM));
 
     logic reading, would_leave, wr, finish, timeout, busy_line;
     logic [5:0] wr_code;
-    assign reading     = busy && (wcnt == '0) && (rcnt == '0);   // the reading's last word
+    assign reading     = busy && (wcnt == '0);                    // the reading's last word
     assign would_leave = (q && trim == 6'd63) || (!q && trim == 6'd0);
 
     always_comb begin
@@ -155,7 +169,7 @@ module fe_cal #(
                 busy_line = 1'b1;
             end else if (!first && q != q_prev) begin
                 finish = 1'b1;                        // this code is the result
-            end else if (would_leave || steps == 7'd64) begin
+            end else if (would_leave) begin
                 finish  = 1'b1;
                 timeout = 1'b1;                       // cannot be trimmed
             end else begin
@@ -177,11 +191,9 @@ module fe_cal #(
     always_ff @(posedge clk)
         if (!rst_n) begin
             upd    <= 1'b0;
-            steps  <= '0;
             q_prev <= 1'b0;
             first  <= 1'b1;
             wcnt   <= '0;
-            rcnt   <= '0;
             acc    <= '0; acc_t2 <= '0; acc_g <= '0;
             busy   <= 1'b0;
             done   <= 1'b0;
@@ -190,11 +202,9 @@ module fe_cal #(
         end else begin
             upd <= wr || start;
             if (start) begin
-                steps  <= '0;
-                q_prev <= 1'b0;
+                    q_prev <= 1'b0;
                 first  <= 1'b1;
-                wcnt   <= WBITS'(SETTLE_WORDS);
-                rcnt   <= WBITS'(VOTE_WORDS - 1);
+                wcnt   <= SETTLE_LOAD;
                 acc    <= '0; acc_t2 <= '0; acc_g <= '0;
                 busy   <= 1'b1;
                 done   <= 1'b0;
@@ -206,10 +216,10 @@ module fe_cal #(
                 fail   <= 1'b0;
                 not_idle <= 1'b0;
             end else if (busy) begin
-                if (wcnt != '0) begin
-                    wcnt <= wcnt - 1'b1;
-                end else if (rcnt != '0) begin
-                    rcnt   <= rcnt - 1'b1;            // a word of the reading: count it
+                if (wcnt >= CBITS'(VOTE_WORDS)) begin
+                    wcnt <= wcnt - 1'b1;              // a word of the wait
+                end else if (wcnt != '0) begin
+                    wcnt   <= wcnt - 1'b1;            // a word of the reading: count it
                     acc    <= total;
                     acc_t2 <= tot_t2;
                     acc_g  <= tot_g;
@@ -219,11 +229,9 @@ module fe_cal #(
                     fail <= timeout;
                     not_idle <= busy_line;
                 end else begin
-                    steps  <= steps + 7'd1;
                     q_prev <= q;
                     first  <= 1'b0;
-                    wcnt   <= WBITS'(WAIT_WORDS);
-                    rcnt   <= WBITS'(VOTE_WORDS - 1);
+                    wcnt   <= STEP_LOAD;
                     acc    <= '0; acc_t2 <= '0; acc_g <= '0;
                 end
             end

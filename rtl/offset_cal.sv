@@ -22,14 +22,17 @@
 // Calibration rule, the same as the slicer bench's and the link model's: start at the zero-trim
 // code 32; read q; if q is high the offset is below zero, so step the code up by one, else down
 // by one; read q again; stop at the first code whose decision differs from the previous code's
-// decision: that code is the result. If the code would leave 0..63, or after 64 steps, that
-// slicer's calibration has failed (time-out): its bit in fail_mask is set, its code stays at the
-// last code reached, and the next slicer is calibrated.
+// decision: that code is the result. If the code would leave 0..63, that slicer's calibration
+// has failed (time-out): its bit in fail_mask is set, its code stays at the last code reached,
+// and the next slicer is calibrated. (Every step goes the way of the first decision, since a
+// change of the decision stops the rule, so from code 32 the code leaves 0..63 within 33 steps:
+// the specification's bound of 64 steps is met without a step counter.)
 //
 // Timing: after every code change (and after start, for code 32) the block lets WAIT_WORDS words
 // pass before the VOTE_WORDS words whose decisions it reads, so the trim, the slicer and the
 // deserialiser's pipeline have settled (the word register holds samples taken two to five ck2g
-// cycles earlier, so at least two words must pass). upd is high for the one clock after a code
+// cycles earlier, so at least two words must pass). One down-counter times a step: loaded with
+// WAIT_WORDS + VOTE_WORDS - 1, it waits while at VOTE_WORDS or above and reads below. upd is high for the one clock after a code
 // changes (the clock in which a new code appears). Each trim output is a register that changes
 // only on this loop's update.
 module offset_cal #(
@@ -51,17 +54,15 @@ module offset_cal #(
     output logic [1:0]  slicer,     // the slicer being trimmed (or the last one)
     output logic        upd
 );
-    localparam int WMAX  = (WAIT_WORDS > VOTE_WORDS) ? WAIT_WORDS : VOTE_WORDS;
-    localparam int WBITS = $clog2(WMAX + 1) + 1;
-    localparam int ABITS = $clog2(16 * VOTE_WORDS + 1) + 1;
+    localparam int CBITS = $clog2(WAIT_WORDS + VOTE_WORDS);   // a step's words, 0..19
+    localparam int ABITS = $clog2(16 * VOTE_WORDS + 1);       // ones of a reading, 0..256
+    localparam logic [CBITS-1:0] STEP_LOAD = CBITS'(WAIT_WORDS + VOTE_WORDS - 1);
 
     logic [1:0]       sel;          // slicer being trimmed
     logic [5:0]       code;         // its code
-    logic [6:0]       steps;        // steps taken on it
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
-    logic [WBITS-1:0] wcnt;         // words still to wait
-    logic [WBITS-1:0] rcnt;         // words still to read after this one
+    logic [CBITS-1:0] wcnt;         // words of the step still to come after this one
     logic [ABITS-1:0] acc;          // ones read so far in this reading
 
     // the selected slicer's 16 decisions
@@ -120,7 +121,7 @@ module offset_cal #(
 
     // the search
     logic reading;
-    assign reading = busy && (wcnt == '0) && (rcnt == '0);   // the reading's last word
+    assign reading = busy && (wcnt == '0);                    // the reading's last word
     assign slicer = sel;
     logic       would_leave;
     assign would_leave = (q && code == 6'd63) || (!q && code == 6'd0);
@@ -133,7 +134,7 @@ module offset_cal #(
         if (!start && reading) begin
             if (!first && q != q_prev) begin
                 finish_slicer = 1'b1;                 // this code is the result
-            end else if (would_leave || steps == 7'd64) begin
+            end else if (would_leave) begin
                 finish_slicer = 1'b1;
                 fail_slicer   = 1'b1;                 // time-out: cannot be trimmed
             end else begin
@@ -147,11 +148,9 @@ module offset_cal #(
         if (!rst_n) begin
             sel       <= '0;
             code      <= 6'd32;
-            steps     <= '0;
             q_prev    <= 1'b0;
             first     <= 1'b1;
             wcnt      <= '0;
-            rcnt      <= '0;
             acc       <= '0;
             busy      <= 1'b0;
             done      <= 1'b0;
@@ -159,20 +158,18 @@ module offset_cal #(
         end else if (start) begin
             sel       <= '0;
             code      <= 6'd32;
-            steps     <= '0;
             q_prev    <= 1'b0;
             first     <= 1'b1;
-            wcnt      <= WBITS'(WAIT_WORDS);
-            rcnt      <= WBITS'(VOTE_WORDS - 1);
+            wcnt      <= STEP_LOAD;
             acc       <= '0;
             busy      <= 1'b1;
             done      <= 1'b0;
             fail_mask <= '0;
         end else if (busy) begin
-            if (wcnt != '0) begin
-                wcnt <= wcnt - 1'b1;
-            end else if (rcnt != '0) begin
-                rcnt <= rcnt - 1'b1;                  // a word of the reading: count its ones
+            if (wcnt >= CBITS'(VOTE_WORDS)) begin
+                wcnt <= wcnt - 1'b1;                  // a word of the wait
+            end else if (wcnt != '0) begin
+                wcnt <= wcnt - 1'b1;                  // a word of the reading: count its ones
                 acc  <= total;
             end else if (finish_slicer) begin
                 if (fail_slicer) fail_mask[sel] <= 1'b1;
@@ -182,19 +179,15 @@ module offset_cal #(
                 end else begin
                     sel   <= sel + 2'd1;
                     code  <= 6'd32;
-                    steps <= '0;
-                    first <= 1'b1;
-                    wcnt  <= WBITS'(WAIT_WORDS);
-                    rcnt  <= WBITS'(VOTE_WORDS - 1);
+                            first <= 1'b1;
+                    wcnt  <= STEP_LOAD;
                     acc   <= '0;
                 end
             end else begin
                 code   <= wr_code;
-                steps  <= steps + 7'd1;
                 q_prev <= q;
                 first  <= 1'b0;
-                wcnt   <= WBITS'(WAIT_WORDS);
-                rcnt   <= WBITS'(VOTE_WORDS - 1);
+                wcnt   <= STEP_LOAD;
                 acc    <= '0;
             end
         end
