@@ -55,7 +55,15 @@ module offset_cal #(
     output logic        upd
 );
     localparam int CBITS = $clog2(WAIT_WORDS + VOTE_WORDS);   // a step's words, 0..19
-    localparam int ABITS = $clog2(16 * VOTE_WORDS + 1);       // ones of a reading, 0..256
+    // The ones of a reading are needed only against Q_LIM = 8 x VOTE_WORDS + 1 (129): the
+    // counter starts the reading at 2^ABITS - Q_LIM in ABITS = clog2(Q_LIM) bits (8), so the
+    // count reaches Q_LIM exactly when an add carries out of ABITS bits, and a flag keeps that
+    // carry for the rest of the reading (the counter may wrap after it): the majority with no
+    // comparator.
+    localparam int Q_LIM = 8 * VOTE_WORDS + 1;
+    localparam int ABITS = $clog2(Q_LIM);
+    localparam int ASW   = ((ABITS > 5) ? ABITS : 5) + 1;    // the counter plus a word's 16
+    localparam logic [ABITS-1:0] A_INIT = ABITS'((1 << ABITS) - Q_LIM);
     localparam logic [CBITS-1:0] STEP_LOAD = CBITS'(WAIT_WORDS + VOTE_WORDS - 1);
 
     logic [1:0]       sel;          // slicer being trimmed
@@ -63,7 +71,8 @@ module offset_cal #(
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
     logic [CBITS-1:0] wcnt;         // words of the step still to come after this one
-    logic [ABITS-1:0] acc;          // ones read so far in this reading
+    logic [ABITS-1:0] acc;          // ones read so far in this reading, from A_INIT
+    logic             hit;          // the ones have reached Q_LIM in this reading
 
     // the selected slicer's 16 decisions
     logic [15:0] dec;
@@ -88,10 +97,12 @@ module offset_cal #(
         ones = {1'b0, c3[0]} + {1'b0, c3[1]};
     end
     // the decision, at the last word of a reading: the majority over VOTE_WORDS words
-    logic [ABITS-1:0] total;
-    assign total = acc + ABITS'(ones);
+    logic [ASW-1:0] sum;
+    logic           hit_n;
+    assign sum   = ASW'(acc) + ASW'(ones);
+    assign hit_n = hit || (sum[ASW-1:ABITS] != '0);
     logic q;
-    assign q = (total > ABITS'(8 * VOTE_WORDS));
+    assign q = hit_n;                                  // more than half of the decisions ones
 
     // the trim registers: all four back to 32 at start, then one write a step
     logic       wr;                 // write code into slicer sel's trim this clock
@@ -151,7 +162,8 @@ module offset_cal #(
             q_prev    <= 1'b0;
             first     <= 1'b1;
             wcnt      <= '0;
-            acc       <= '0;
+            acc       <= A_INIT;
+            hit       <= 1'b0;
             busy      <= 1'b0;
             done      <= 1'b0;
             fail_mask <= '0;
@@ -161,7 +173,8 @@ module offset_cal #(
             q_prev    <= 1'b0;
             first     <= 1'b1;
             wcnt      <= STEP_LOAD;
-            acc       <= '0;
+            acc       <= A_INIT;
+            hit       <= 1'b0;
             busy      <= 1'b1;
             done      <= 1'b0;
             fail_mask <= '0;
@@ -170,7 +183,8 @@ module offset_cal #(
                 wcnt <= wcnt - 1'b1;                  // a word of the wait
             end else if (wcnt != '0) begin
                 wcnt <= wcnt - 1'b1;                  // a word of the reading: count its ones
-                acc  <= total;
+                acc  <= sum[ABITS-1:0];
+                hit  <= hit_n;
             end else if (finish_slicer) begin
                 if (fail_slicer) fail_mask[sel] <= 1'b1;
                 if (sel == 2'd3) begin
@@ -181,14 +195,16 @@ module offset_cal #(
                     code  <= 6'd32;
                             first <= 1'b1;
                     wcnt  <= STEP_LOAD;
-                    acc   <= '0;
+                    acc   <= A_INIT;
+                    hit   <= 1'b0;
                 end
             end else begin
                 code   <= wr_code;
                 q_prev <= q;
                 first  <= 1'b0;
                 wcnt   <= STEP_LOAD;
-                acc    <= '0;
+                acc    <= A_INIT;
+                hit    <= 1'b0;
             end
         end
 endmodule
