@@ -82,54 +82,40 @@ module fe_cal #(
     output logic        done,       // high once the rule stopped, until the next start
     output logic        fail,       // the rule timed out (with done)
     output logic        not_idle,   // stopped: the line was not idle (with done)
-    output logic        upd
+    output logic        upd,
+    // the shared majority reading (cal_reader, fed the data word): its controls, and q
+    output logic        rd_clr,     // a reading starts (32 decisions a word)
+    output logic        rd_add,     // this word is a word of the reading, not its last
+    input  logic        rd_q        // the majority over the reading, at its last word
 );
     localparam int WMAX  = (SETTLE_WORDS > WAIT_WORDS) ? SETTLE_WORDS : WAIT_WORDS;
     localparam int CBITS = $clog2(WMAX + VOTE_WORDS);       // a step's words, 0..31
     localparam logic [CBITS-1:0] SETTLE_LOAD = CBITS'(SETTLE_WORDS + VOTE_WORDS - 1);
     localparam logic [CBITS-1:0] STEP_LOAD   = CBITS'(WAIT_WORDS + VOTE_WORDS - 1);
-    // A reading's three counts are needed only against their thresholds: the ones against
-    // Q_LIM (q: ones >= 16 x VOTE_WORDS + 1 = 257), t2 against T2_LIM (8 t2 > 90 x VOTE_WORDS:
-    // t2 >= 181) and g against G_LIM (8 g < 31 x VOTE_WORDS: g < 62). So each counter starts the
-    // reading at 2^BITS - LIM in BITS = clog2(LIM) bits (9, 8 and 6): the count reaches LIM
-    // exactly when an add carries out of BITS bits, and a flag keeps that carry for the rest of
-    // the reading (the counter may wrap after it). The same decisions as full counts and
-    // comparators, in narrower counters and no comparator.
-    localparam int Q_LIM  = 16 * VOTE_WORDS + 1;             // q: ones >= Q_LIM
+    // The decision's count (the ones) is cal_reader's, shared with offset_cal. The idle check's
+    // two counts are needed only against their thresholds: t2 against T2_LIM (8 t2 > 90 x
+    // VOTE_WORDS: t2 >= 181) and g against G_LIM (8 g < 31 x VOTE_WORDS: g < 62). So each
+    // counter starts the reading at 2^BITS - LIM in BITS = clog2(LIM) bits (8 and 6): the count
+    // reaches LIM exactly when an add carries out of BITS bits, and a flag keeps that carry for
+    // the rest of the reading (the counter may wrap after it). The same decisions as full counts
+    // and comparators, in narrower counters and no comparator (as cal_reader's).
     localparam int T2_LIM = (90 * VOTE_WORDS) / 8 + 1;       // t2 >= T2_LIM: 8 t2 > 90 VOTE_WORDS
     localparam int G_LIM  = (31 * VOTE_WORDS + 7) / 8;       // g < G_LIM: 8 g < 31 VOTE_WORDS
-    localparam int ABITS  = $clog2(Q_LIM);
     localparam int T2BITS = $clog2(T2_LIM);
     localparam int GBITS  = $clog2(G_LIM);
     // the sums' widths: the counter plus a word's count (at most 32) without overflow
-    localparam int ASW  = ((ABITS > 6) ? ABITS : 6) + 1;
     localparam int T2SW = ((T2BITS > 6) ? T2BITS : 6) + 1;
     localparam int GSW  = ((GBITS > 6) ? GBITS : 6) + 1;
-    localparam logic [ABITS-1:0]  A_INIT  = ABITS'((1 << ABITS) - Q_LIM);
     localparam logic [T2BITS-1:0] T2_INIT = T2BITS'((1 << T2BITS) - T2_LIM);
     localparam logic [GBITS-1:0]  G_INIT  = GBITS'((1 << GBITS) - G_LIM);
 
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
     logic [CBITS-1:0] wcnt;         // words of the step still to come after this one
-    logic [ABITS-1:0]  acc;         // this reading's ones so far, from A_INIT
     logic [T2BITS-1:0] acc_t2;      // this reading's idle-check counts so far, from their INITs
     logic [GBITS-1:0]  acc_g;
-    logic              hit, hit_t2, hit_g;   // the count has reached its limit in this reading
+    logic              hit_t2, hit_g;   // the count has reached its limit in this reading
 
-    // ones among the word's 32 data decisions, as a balanced tree of adders
-    logic [15:0][1:0] c1;
-    logic [7:0][2:0]  c2;
-    logic [3:0][3:0]  c3;
-    logic [1:0][4:0]  c4;
-    logic [5:0]       ones;
-    always_comb begin
-        for (int j = 0; j < 16; j++) c1[j] = {1'b0, d_word[2*j]} + {1'b0, d_word[2*j+1]};
-        for (int j = 0; j < 8; j++)  c2[j] = {1'b0, c1[2*j]} + {1'b0, c1[2*j+1]};
-        for (int j = 0; j < 4; j++)  c3[j] = {1'b0, c2[2*j]} + {1'b0, c2[2*j+1]};
-        for (int j = 0; j < 2; j++)  c4[j] = {1'b0, c3[2*j]} + {1'b0, c3[2*j+1]};
-        ones = {1'b0, c4[0]} + {1'b0, c4[1]};
-    end
     // the idle check's counts of this word (see above), each a popcount tree
     function automatic logic [5:0] popcount32(input logic [31:0] x);
         logic [15:0][1:0] s1;
@@ -150,24 +136,23 @@ module fe_cal #(
     end
 
     // the reading's totals with this word, used at its last word
-    logic [ASW-1:0]  sum;
     logic [T2SW-1:0] sum_t2;
     logic [GSW-1:0]  sum_g;
-    logic            hit_n, hit_t2_n, hit_g_n;
-    assign sum    = ASW'(acc)     + ASW'(ones);
+    logic            hit_t2_n, hit_g_n;
     assign sum_t2 = T2SW'(acc_t2) + T2SW'(popcount32(v_t2));
     assign sum_g  = GSW'(acc_g)   + GSW'(popcount32(v_g));
-    assign hit_n    = hit    || (sum[ASW-1:ABITS] != '0);
     assign hit_t2_n = hit_t2 || (sum_t2[T2SW-1:T2BITS] != '0);
     assign hit_g_n  = hit_g  || (sum_g[GSW-1:GBITS] != '0);
     logic q, live;
-    assign q = hit_n;                                  // more than half of the decisions ones
+    assign q = rd_q;                                   // more than half of the decisions ones
     // t2 > 3/8 of its 30 x VOTE_WORDS pairs, and g < 1/8 of its 31 x VOTE_WORDS pairs
     assign live = hit_t2_n && !hit_g_n;
 
     logic reading, would_leave, wr, finish, timeout, busy_line;
     logic [5:0] wr_code;
     assign reading     = busy && (wcnt == '0);                    // the reading's last word
+    assign rd_clr      = start || reading;
+    assign rd_add      = !start && !abort && busy && (wcnt < CBITS'(VOTE_WORDS)) && (wcnt != '0);
     assign would_leave = (q && trim == 6'd63) || (!q && trim == 6'd0);
 
     always_comb begin
@@ -207,8 +192,8 @@ module fe_cal #(
             q_prev <= 1'b0;
             first  <= 1'b1;
             wcnt   <= '0;
-            acc    <= A_INIT; acc_t2 <= T2_INIT; acc_g <= G_INIT;
-            hit    <= 1'b0;   hit_t2 <= 1'b0;    hit_g <= 1'b0;
+            acc_t2 <= T2_INIT; acc_g <= G_INIT;
+            hit_t2 <= 1'b0;    hit_g <= 1'b0;
             busy   <= 1'b0;
             done   <= 1'b0;
             fail   <= 1'b0;
@@ -219,8 +204,8 @@ module fe_cal #(
                     q_prev <= 1'b0;
                 first  <= 1'b1;
                 wcnt   <= SETTLE_LOAD;
-                acc    <= A_INIT; acc_t2 <= T2_INIT; acc_g <= G_INIT;
-                hit    <= 1'b0;   hit_t2 <= 1'b0;    hit_g <= 1'b0;
+                acc_t2 <= T2_INIT; acc_g <= G_INIT;
+                hit_t2 <= 1'b0;    hit_g <= 1'b0;
                 busy   <= 1'b1;
                 done   <= 1'b0;
                 fail   <= 1'b0;
@@ -235,10 +220,8 @@ module fe_cal #(
                     wcnt <= wcnt - 1'b1;              // a word of the wait
                 end else if (wcnt != '0) begin
                     wcnt   <= wcnt - 1'b1;            // a word of the reading: count it
-                    acc    <= sum[ABITS-1:0];
                     acc_t2 <= sum_t2[T2BITS-1:0];
                     acc_g  <= sum_g[GBITS-1:0];
-                    hit    <= hit_n;
                     hit_t2 <= hit_t2_n;
                     hit_g  <= hit_g_n;
                 end else if (finish) begin
@@ -250,8 +233,8 @@ module fe_cal #(
                     q_prev <= q;
                     first  <= 1'b0;
                     wcnt   <= STEP_LOAD;
-                    acc    <= A_INIT; acc_t2 <= T2_INIT; acc_g <= G_INIT;
-                    hit    <= 1'b0;   hit_t2 <= 1'b0;    hit_g <= 1'b0;
+                    acc_t2 <= T2_INIT; acc_g <= G_INIT;
+                    hit_t2 <= 1'b0;    hit_g <= 1'b0;
                 end
             end
         end

@@ -52,18 +52,13 @@ module offset_cal #(
     output logic        done,       // high once all four are through, until the next start
     output logic [3:0]  fail_mask,  // bit s: slicer s (0 de, 1 do, 2 ee, 3 eo) failed
     output logic [1:0]  slicer,     // the slicer being trimmed (or the last one)
-    output logic        upd
+    output logic        upd,
+    // the shared majority reading (cal_reader): its controls, and q
+    output logic        rd_clr,     // a reading starts (16 decisions a word)
+    output logic        rd_add,     // this word is a word of the reading, not its last
+    input  logic        rd_q        // the majority over the reading, at its last word
 );
     localparam int CBITS = $clog2(WAIT_WORDS + VOTE_WORDS);   // a step's words, 0..19
-    // The ones of a reading are needed only against Q_LIM = 8 x VOTE_WORDS + 1 (129): the
-    // counter starts the reading at 2^ABITS - Q_LIM in ABITS = clog2(Q_LIM) bits (8), so the
-    // count reaches Q_LIM exactly when an add carries out of ABITS bits, and a flag keeps that
-    // carry for the rest of the reading (the counter may wrap after it): the majority with no
-    // comparator.
-    localparam int Q_LIM = 8 * VOTE_WORDS + 1;
-    localparam int ABITS = $clog2(Q_LIM);
-    localparam int ASW   = ((ABITS > 5) ? ABITS : 5) + 1;    // the counter plus a word's 16
-    localparam logic [ABITS-1:0] A_INIT = ABITS'((1 << ABITS) - Q_LIM);
     localparam logic [CBITS-1:0] STEP_LOAD = CBITS'(WAIT_WORDS + VOTE_WORDS - 1);
 
     logic [1:0]       sel;          // slicer being trimmed
@@ -71,38 +66,13 @@ module offset_cal #(
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
     logic [CBITS-1:0] wcnt;         // words of the step still to come after this one
-    logic [ABITS-1:0] acc;          // ones read so far in this reading, from A_INIT
-    logic             hit;          // the ones have reached Q_LIM in this reading
 
-    // the selected slicer's 16 decisions
-    logic [15:0] dec;
-    always_comb
-        for (int j = 0; j < 16; j++)
-            case (sel)
-                2'd0: dec[j] = d_word[2*j];
-                2'd1: dec[j] = d_word[2*j + 1];
-                2'd2: dec[j] = e_word[2*j];
-                default: dec[j] = e_word[2*j + 1];
-            endcase
-
-    // ones among the 16 decisions, as a balanced tree of adders
-    logic [7:0][1:0] c1;
-    logic [3:0][2:0] c2;
-    logic [1:0][3:0] c3;
-    logic [4:0]      ones;
-    always_comb begin
-        for (int j = 0; j < 8; j++) c1[j] = {1'b0, dec[2*j]} + {1'b0, dec[2*j+1]};
-        for (int j = 0; j < 4; j++) c2[j] = {1'b0, c1[2*j]} + {1'b0, c1[2*j+1]};
-        for (int j = 0; j < 2; j++) c3[j] = {1'b0, c2[2*j]} + {1'b0, c2[2*j+1]};
-        ones = {1'b0, c3[0]} + {1'b0, c3[1]};
-    end
-    // the decision, at the last word of a reading: the majority over VOTE_WORDS words
-    logic [ASW-1:0] sum;
-    logic           hit_n;
-    assign sum   = ASW'(acc) + ASW'(ones);
-    assign hit_n = hit || (sum[ASW-1:ABITS] != '0);
+    // the reading: cal_reader (shared with fe_cal) counts the selected slicer's 16 decisions
+    // over the reading's words (rx_logic hands it the word's bits of slicer `slicer`, the others
+    // zero) and gives the majority q at its last word; this loop clears it at each reading's
+    // start and names the words to add
     logic q;
-    assign q = hit_n;                                  // more than half of the decisions ones
+    assign q = rd_q;
 
     // the trim registers: all four back to 32 at start, then one write a step
     logic       wr;                 // write code into slicer sel's trim this clock
@@ -133,6 +103,8 @@ module offset_cal #(
     // the search
     logic reading;
     assign reading = busy && (wcnt == '0);                    // the reading's last word
+    assign rd_clr  = start || reading;
+    assign rd_add  = !start && busy && (wcnt < CBITS'(VOTE_WORDS)) && (wcnt != '0);
     assign slicer = sel;
     logic       would_leave;
     assign would_leave = (q && code == 6'd63) || (!q && code == 6'd0);
@@ -162,8 +134,6 @@ module offset_cal #(
             q_prev    <= 1'b0;
             first     <= 1'b1;
             wcnt      <= '0;
-            acc       <= A_INIT;
-            hit       <= 1'b0;
             busy      <= 1'b0;
             done      <= 1'b0;
             fail_mask <= '0;
@@ -173,8 +143,6 @@ module offset_cal #(
             q_prev    <= 1'b0;
             first     <= 1'b1;
             wcnt      <= STEP_LOAD;
-            acc       <= A_INIT;
-            hit       <= 1'b0;
             busy      <= 1'b1;
             done      <= 1'b0;
             fail_mask <= '0;
@@ -182,9 +150,7 @@ module offset_cal #(
             if (wcnt >= CBITS'(VOTE_WORDS)) begin
                 wcnt <= wcnt - 1'b1;                  // a word of the wait
             end else if (wcnt != '0) begin
-                wcnt <= wcnt - 1'b1;                  // a word of the reading: count its ones
-                acc  <= sum[ABITS-1:0];
-                hit  <= hit_n;
+                wcnt <= wcnt - 1'b1;                  // a word of the reading (rd_add)
             end else if (finish_slicer) begin
                 if (fail_slicer) fail_mask[sel] <= 1'b1;
                 if (sel == 2'd3) begin
@@ -195,16 +161,12 @@ module offset_cal #(
                     code  <= 6'd32;
                             first <= 1'b1;
                     wcnt  <= STEP_LOAD;
-                    acc   <= A_INIT;
-                    hit   <= 1'b0;
                 end
             end else begin
                 code   <= wr_code;
                 q_prev <= q;
                 first  <= 1'b0;
                 wcnt   <= STEP_LOAD;
-                acc    <= A_INIT;
-                hit    <= 1'b0;
             end
         end
 endmodule

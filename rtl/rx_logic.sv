@@ -5,6 +5,8 @@
 //   rx_deser   d_0..d_7, e_0..e_7 (2 GHz, ck2g) -> data word and edge word (500 MHz, ck500m)
 //   offset_cal slicer trims tde, tdo, tee, teo with cal high
 //   fe_cal     the front end's trim tfe with cal low and the far-end transmitter idle (tx_idle)
+//   cal_reader the majority reading of offset_cal and of fe_cal (one counter for both: they
+//              never run together)
 //   cdr_bbpd   Alexander votes from the data and edge words
 //   cdr_filter second-order loop -> interpolator code pi_0..pi_5
 //   prbs7_chk  PRBS7 checker on the data word (it holds a prbs7_gen)
@@ -176,11 +178,13 @@ module rx_logic (
 
     // offset calibration
     logic cal_busy;
+    logic [31:0] rd_bits;
+    logic oc_rd_clr, oc_rd_add, fe_rd_clr, fe_rd_add, rd_q;   // the shared reading
     offset_cal u_cal (
         .clk(ck500m), .rst_n(rst500_n), .start(cal_start), .d_word(d_word), .e_word(e_word),
         .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
         .busy(cal_busy), .done(cal_done), .fail_mask(fail_mask), .slicer(cal_slicer),
-        .upd(cal_upd)
+        .upd(cal_upd), .rd_clr(oc_rd_clr), .rd_add(oc_rd_add), .rd_q(rd_q)
     );
 
     // the front end's offset calibration
@@ -188,7 +192,20 @@ module rx_logic (
     fe_cal u_fecal (
         .clk(ck500m), .rst_n(rst500_n), .start(fe_start), .abort(start), .d_word(d_word),
         .e_word(e_word), .trim(trim_fe), .busy(fe_busy), .done(fe_done), .fail(fe_timeout),
-        .not_idle(fe_not_idle), .upd(fe_upd)
+        .not_idle(fe_not_idle), .upd(fe_upd), .rd_clr(fe_rd_clr), .rd_add(fe_rd_add),
+        .rd_q(rd_q)
+    );
+
+    // the majority reading both calibrations use (never at once): while offset_cal is busy the
+    // bits of its selected slicer (de the data word's even bits, do its odd ones, ee and eo the
+    // edge word's), the others zero; else the whole data word for fe_cal
+    always_comb
+        for (int j = 0; j < 32; j++)
+            rd_bits[j] = ((!cal_busy || cal_slicer == {1'b0, j[0]}) && d_word[j]) ||
+                         (cal_busy && cal_slicer == {1'b1, j[0]} && e_word[j]);
+    cal_reader u_read (
+        .clk(ck500m), .rst_n(rst500_n), .clr_n(oc_rd_clr), .clr_w(fe_rd_clr),
+        .add(oc_rd_add || fe_rd_add), .bits(rd_bits), .q(rd_q)
     );
 
     // CDR

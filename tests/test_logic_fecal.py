@@ -19,12 +19,17 @@ module tb;
   logic clk = 0, rst_n = 0, start = 0;
   logic [31:0] d, e;
   logic [5:0] trim; logic busy, done, fail, not_idle, upd;
+  logic rd_clr, rd_add, rd_q;
   int off, mode, offs, changes_off_upd, upds, n = 0, seed = 12345;
   logic [5:0] last;
   logic [6:0] lfsr = 7'h7F;
   fe_cal #(.SETTLE_WORDS(3), .WAIT_WORDS(2), .VOTE_WORDS(4)) u (.clk(clk), .rst_n(rst_n),
       .start(start), .abort(1'b0), .d_word(d), .e_word(e), .trim(trim), .busy(busy),
-      .done(done), .fail(fail), .not_idle(not_idle), .upd(upd));
+      .done(done), .fail(fail), .not_idle(not_idle), .upd(upd), .rd_clr(rd_clr),
+      .rd_add(rd_add), .rd_q(rd_q));
+  // the majority reading fe_cal shares with offset_cal in rx_logic, as rx_logic wires it
+  cal_reader #(.VOTE_WORDS(4)) r (.clk(clk), .rst_n(rst_n), .clr_n(1'b0), .clr_w(rd_clr),
+      .add(rd_add), .bits(d), .q(rd_q));
   always #1 clk = ~clk;
   always @(posedge clk) n++;
   // the front end's offset at the slicers, mV: off at code 32, 6 mV lower a code
@@ -76,7 +81,8 @@ def sim(tmp_path_factory):
     (d / "tb.sv").write_text(TB)
     exe = d / "sim.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(d / "tb.sv"),
-                    str(ROOT / "rtl" / "fe_cal.sv")], check=True, capture_output=True)
+                    str(ROOT / "rtl" / "fe_cal.sv"), str(ROOT / "rtl" / "cal_reader.sv")],
+                   check=True, capture_output=True)
 
     def run(off, mode=0):
         out = subprocess.run(["vvp", "-n", str(exe), f"+off={off}", f"+mode={mode}"], check=True,
