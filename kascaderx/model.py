@@ -1548,7 +1548,7 @@ def plots(out, folder):
     for i, name in enumerate(("de", "do", "ee", "eo")):
         b1.step(tc, trace[:, i], where="post", label=f"{name} ({tr['offsets_mv'][i]:+.0f} mV raw)")
     b1.set_ylabel("trim code")
-    b1.set_xlabel("time from the start of calibration (ns), one step a 2 ns word")
+    b1.set_xlabel("time from the start of calibration (ns), one step a 16-word reading (32 ns)")
     b1.legend(fontsize=7, ncol=2)
     b1.grid(alpha=0.3)
     b1.set_title(f"Behavioural training run, {corner}, boost {out['boost_code']} (model{note}):\n"

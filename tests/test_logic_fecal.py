@@ -140,3 +140,61 @@ def test_decode_status_fields():
                  "cdr_locked": 1, "chk_locked": 0, "tx_idle": 1, "fe_fail": 1}
     assert train.STEP_NAMES[d["failed_step"]] == "fecal"
     assert train.STATE_NAMES[6] == "failed" and train.STATE_NAMES[2] == "fecal"
+
+
+READER_TB = """`timescale 1ns/1ps
+module tb;
+  logic clk = 0, rst_n = 0, clr_n = 0, clr_w = 0, add = 0;
+  logic [31:0] bits = 0;
+  logic q;
+  int ones[4];
+  cal_reader #(.VOTE_WORDS(4)) r (.clk(clk), .rst_n(rst_n), .clr_n(clr_n), .clr_w(clr_w),
+      .add(add), .bits(bits), .q(q));
+  always #1 clk = ~clk;
+  // a word with n ones among the bits the loop reads (16 of them narrow, 32 wide)
+  function automatic logic [31:0] word(input int n);
+    return (n >= 32) ? 32'hFFFF_FFFF : ((32'd1 << n) - 1);
+  endfunction
+  task automatic reading(input bit wide);
+    @(negedge clk); clr_n = !wide; clr_w = wide; @(negedge clk); clr_n = 0; clr_w = 0;
+    for (int w = 0; w < 4; w++) begin
+      bits = word(ones[w]); add = (w < 3);
+      #0.5;
+      if (w == 3) $display("W %0d", q);
+      @(negedge clk);
+    end
+    add = 0;
+  endtask
+  initial begin
+    @(negedge clk); @(negedge clk); rst_n = 1;
+    // narrow (offset_cal, 16 a word x 4 words): more than 32 ones reads high, 32 (a tie) low
+    ones = '{8, 8, 8, 9};   reading(0);
+    ones = '{8, 8, 8, 8};   reading(0);
+    ones = '{16, 16, 1, 0}; reading(0);
+    ones = '{0, 1, 16, 16}; reading(0);
+    // wide (fe_cal, 32 a word x 4 words): more than 64 ones reads high, 64 low; a count that
+    // passes its limit early stays high however many words follow
+    ones = '{16, 16, 16, 17}; reading(1);
+    ones = '{16, 16, 16, 16}; reading(1);
+    ones = '{32, 32, 32, 32}; reading(1);
+    ones = '{32, 32, 1, 0};   reading(1);
+    ones = '{0, 0, 0, 0};     reading(1);
+    // the limit is the mode's at the clear: 33 ones is high narrow and low wide
+    ones = '{9, 8, 8, 8};     reading(1);
+    ones = '{9, 8, 8, 8};     reading(0);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_cal_reader_majority_both_widths(tmp_path):
+    # known answers of the shared reading, in both of its widths, both orders of an unequal
+    # reading, a tie, and the flag that keeps a count past its limit
+    (tmp_path / "tb.sv").write_text(READER_TB)
+    exe = tmp_path / "sim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tmp_path / "tb.sv"),
+                    str(ROOT / "rtl" / "cal_reader.sv")], check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True)
+    got = [int(l.split()[1]) for l in out.stdout.splitlines() if l.startswith("W ")]
+    assert got == [1, 0, 1, 1, 1, 0, 1, 1, 0, 0, 1]

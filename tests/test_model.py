@@ -755,7 +755,7 @@ def test_calibrate_majority_matches_the_logic_and_holds_under_noise():
     import re
     from pathlib import Path
     root = Path(__file__).resolve().parents[1]
-    for f in ("offset_cal.sv", "fe_cal.sv"):
+    for f in ("offset_cal.sv", "fe_cal.sv", "cal_reader.sv"):
         m = re.findall(r"parameter int VOTE_WORDS\s*=\s*(\d+)", (root / "rtl" / f).read_text())
         assert m == ["16"], f
     import inspect

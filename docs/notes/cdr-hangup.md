@@ -32,6 +32,8 @@ no error rate, since the second pass must still check its words with no wrong bi
 rx_regs' STATUS is in use, so whether the retry was taken is not a register field; the training
 harness reads it from the sequencer (trace "retried") and the lane bench prints it
 (train_cdr_retried).
+(Later: the retry is now a register field, TRAIN (0x15) in rx_regs, and a window parked on the
+data's edge takes it from the CDR step: docs/notes/logic-cdr-edge-lock.md.)
 
 **Checks.** The logic bench has a case `hangup`: its interpolator tables are the bench's ideal
 ones delayed so that code 0 samples 0.02 UI before the data's edge, with code 63 moved to give the

@@ -21,3 +21,6 @@ phase settles, at most 8 after it (the limit cycle of a tracked bang-bang loop).
 cases, the same seeds and lane, the indicator passed after 641 to 897 words, each after the
 phase had settled (328 to 474 words); the case above went from 257 to 769 words (settled at 398).
 The logic bench's three ppm cases are unchanged in outcome (done, no wrong bit).
+(Later: the indicator also asks for the data to pass the PRBS7 self-check, a window balanced on
+the data's edge is parked and takes the retry, and the retry is a register field, TRAIN (0x15):
+docs/notes/logic-cdr-edge-lock.md.)
