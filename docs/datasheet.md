@@ -290,6 +290,11 @@ docs/notes/logic-cdr-edge-lock.md). New in the logic for the noise:
 each calibration decision a majority over 16 words, the front end's idle check, the lock indicator
 on votes and data, the retry from the CDR step, and rx_regs' TRAIN register (0x15: [0] retried,
 [1] the retry taken in the CDR step, [2] the front end's calibration stopped on a line not idle).
+The two calibrations read through one majority count (rtl/cal_reader.sv; they never run
+together), their counts are kept against their thresholds by the counter's carry, and the rule's
+step counters (never the bound that stops it) are gone: the same decisions at every word (the
+nine cases' lines unchanged) in 4,612 cells of layout in place of 4,910 (4,210 before the noise
+work; bench `flow` on commit 5f291a6, every flow row met; docs/notes/logic-cells-budget.md).
 Earlier in the logic:
 `rtl/fe_cal.sv` (the front end's calibration: cal low, `tx_idle` high, the majority of the word's
 32 data decisions, more than 16 ones reading high), train_seq's step `fecal` after the slicers'
