@@ -4,24 +4,40 @@
 //
 // A slicer's decisions in one word (rx_deser's order): de holds the even data bits word[0, 2,
 // .., 30] (streams d_0 d_2 d_4 d_6), do the odd data bits, ee the even edge bits, eo the odd edge
-// bits: 16 decisions a word each. The slicer's decision q is their majority: high when more than
-// 8 of the 16 are ones (a tie reads low).
+// bits: 16 decisions a word each. The slicer's decision q is the majority of its decisions over
+// VOTE_WORDS words in a row: high when more than 8 x VOTE_WORDS of the 16 x VOTE_WORDS are ones
+// (a tie reads low).
+//
+// Why VOTE_WORDS = 16. The slicer's own noise (and, in the link model, the whole device noise at
+// the slicer input, up to 12.4 mV rms at the slicer's input; the logic bench takes 12.5 mV) makes
+// each decision a draw. A majority over one word (16 decisions) reads the wrong sign with a few
+// per cent probability within 5 mV of the trip point, and the rule stops at its first wrong
+// reading, so a slicer could stop 10 to 17 mV from zero (a Monte Carlo of the rule at 12.5 mV rms
+// and a 1.5 mV step, docs/notes/logic-cal-noise.md). Over 16 words (256 decisions) the fraction
+// of ones has a spread of 0.031, and a wrong reading needs the slicer within about 3 mV of its
+// trip point: the largest trimmed offset in that Monte Carlo is 4.1 mV (8 words: 5.1 mV). Cost:
+// WAIT_WORDS + VOTE_WORDS = 20 words a step, at most 33 steps a slicer (the rule is monotonic up
+// to its first toggle), 4 x 33 x 20 = 2,640 words, within train_seq's CAL_TIMEOUT of 8,192.
 //
 // Calibration rule, the same as the slicer bench's and the link model's: start at the zero-trim
 // code 32; read q; if q is high the offset is below zero, so step the code up by one, else down
 // by one; read q again; stop at the first code whose decision differs from the previous code's
-// decision: that code is the result. If the code would leave 0..63, or after 64 steps, that
-// slicer's calibration has failed (time-out): its bit in fail_mask is set, its code stays at the
-// last code reached, and the next slicer is calibrated.
+// decision: that code is the result. If the code would leave 0..63, that slicer's calibration
+// has failed (time-out): its bit in fail_mask is set, its code stays at the last code reached,
+// and the next slicer is calibrated. (Every step goes the way of the first decision, since a
+// change of the decision stops the rule, so from code 32 the code leaves 0..63 within 33 steps:
+// the specification's bound of 64 steps is met without a step counter.)
 //
 // Timing: after every code change (and after start, for code 32) the block lets WAIT_WORDS words
-// pass before the word whose decisions it reads, so the trim, the slicer and the deserialiser's
-// pipeline have settled (the word register holds samples taken two to five ck2g cycles earlier,
-// so at least two words must pass). upd is high for the one clock after a code changes (the
-// clock in which a new code appears). Each trim output is a register that changes only on this
-// loop's update.
+// pass before the VOTE_WORDS words whose decisions it reads, so the trim, the slicer and the
+// deserialiser's pipeline have settled (the word register holds samples taken two to five ck2g
+// cycles earlier, so at least two words must pass). One down-counter times a step: loaded with
+// WAIT_WORDS + VOTE_WORDS - 1, it waits while at VOTE_WORDS or above and reads below. upd is high for the one clock after a code
+// changes (the clock in which a new code appears). Each trim output is a register that changes
+// only on this loop's update.
 module offset_cal #(
-    parameter int WAIT_WORDS = 4
+    parameter int WAIT_WORDS = 4,
+    parameter int VOTE_WORDS = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -36,41 +52,27 @@ module offset_cal #(
     output logic        done,       // high once all four are through, until the next start
     output logic [3:0]  fail_mask,  // bit s: slicer s (0 de, 1 do, 2 ee, 3 eo) failed
     output logic [1:0]  slicer,     // the slicer being trimmed (or the last one)
-    output logic        upd
+    output logic        upd,
+    // the shared majority reading (cal_reader): its controls, and q
+    output logic        rd_clr,     // a reading starts (16 decisions a word)
+    output logic        rd_add,     // this word is a word of the reading, not its last
+    input  logic        rd_q        // the majority over the reading, at its last word
 );
-    localparam int WBITS = $clog2(WAIT_WORDS + 1) + 1;
+    localparam int CBITS = $clog2(WAIT_WORDS + VOTE_WORDS);   // a step's words, 0..19
+    localparam logic [CBITS-1:0] STEP_LOAD = CBITS'(WAIT_WORDS + VOTE_WORDS - 1);
 
     logic [1:0]       sel;          // slicer being trimmed
     logic [5:0]       code;         // its code
-    logic [6:0]       steps;        // steps taken on it
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
-    logic [WBITS-1:0] wcnt;
+    logic [CBITS-1:0] wcnt;         // words of the step still to come after this one
 
-    // the selected slicer's 16 decisions
-    logic [15:0] dec;
-    always_comb
-        for (int j = 0; j < 16; j++)
-            case (sel)
-                2'd0: dec[j] = d_word[2*j];
-                2'd1: dec[j] = d_word[2*j + 1];
-                2'd2: dec[j] = e_word[2*j];
-                default: dec[j] = e_word[2*j + 1];
-            endcase
-
-    // ones among the 16 decisions, as a balanced tree of adders
-    logic [7:0][1:0] c1;
-    logic [3:0][2:0] c2;
-    logic [1:0][3:0] c3;
-    logic [4:0]      ones;
-    always_comb begin
-        for (int j = 0; j < 8; j++) c1[j] = {1'b0, dec[2*j]} + {1'b0, dec[2*j+1]};
-        for (int j = 0; j < 4; j++) c2[j] = {1'b0, c1[2*j]} + {1'b0, c1[2*j+1]};
-        for (int j = 0; j < 2; j++) c3[j] = {1'b0, c2[2*j]} + {1'b0, c2[2*j+1]};
-        ones = {1'b0, c3[0]} + {1'b0, c3[1]};
-    end
+    // the reading: cal_reader (shared with fe_cal) counts the selected slicer's 16 decisions
+    // over the reading's words (rx_logic hands it the word's bits of slicer `slicer`, the others
+    // zero) and gives the majority q at its last word; this loop clears it at each reading's
+    // start and names the words to add
     logic q;
-    assign q = (ones > 5'd8);
+    assign q = rd_q;
 
     // the trim registers: all four back to 32 at start, then one write a step
     logic       wr;                 // write code into slicer sel's trim this clock
@@ -100,7 +102,9 @@ module offset_cal #(
 
     // the search
     logic reading;
-    assign reading = busy && (wcnt == '0);
+    assign reading = busy && (wcnt == '0);                    // the reading's last word
+    assign rd_clr  = start || reading;
+    assign rd_add  = !start && busy && (wcnt < CBITS'(VOTE_WORDS)) && (wcnt != '0);
     assign slicer = sel;
     logic       would_leave;
     assign would_leave = (q && code == 6'd63) || (!q && code == 6'd0);
@@ -113,7 +117,7 @@ module offset_cal #(
         if (!start && reading) begin
             if (!first && q != q_prev) begin
                 finish_slicer = 1'b1;                 // this code is the result
-            end else if (would_leave || steps == 7'd64) begin
+            end else if (would_leave) begin
                 finish_slicer = 1'b1;
                 fail_slicer   = 1'b1;                 // time-out: cannot be trimmed
             end else begin
@@ -127,7 +131,6 @@ module offset_cal #(
         if (!rst_n) begin
             sel       <= '0;
             code      <= 6'd32;
-            steps     <= '0;
             q_prev    <= 1'b0;
             first     <= 1'b1;
             wcnt      <= '0;
@@ -137,16 +140,17 @@ module offset_cal #(
         end else if (start) begin
             sel       <= '0;
             code      <= 6'd32;
-            steps     <= '0;
             q_prev    <= 1'b0;
             first     <= 1'b1;
-            wcnt      <= WBITS'(WAIT_WORDS);
+            wcnt      <= STEP_LOAD;
             busy      <= 1'b1;
             done      <= 1'b0;
             fail_mask <= '0;
         end else if (busy) begin
-            if (wcnt != '0) begin
-                wcnt <= wcnt - 1'b1;
+            if (wcnt >= CBITS'(VOTE_WORDS)) begin
+                wcnt <= wcnt - 1'b1;                  // a word of the wait
+            end else if (wcnt != '0) begin
+                wcnt <= wcnt - 1'b1;                  // a word of the reading (rd_add)
             end else if (finish_slicer) begin
                 if (fail_slicer) fail_mask[sel] <= 1'b1;
                 if (sel == 2'd3) begin
@@ -155,16 +159,14 @@ module offset_cal #(
                 end else begin
                     sel   <= sel + 2'd1;
                     code  <= 6'd32;
-                    steps <= '0;
-                    first <= 1'b1;
-                    wcnt  <= WBITS'(WAIT_WORDS);
+                            first <= 1'b1;
+                    wcnt  <= STEP_LOAD;
                 end
             end else begin
                 code   <= wr_code;
-                steps  <= steps + 7'd1;
                 q_prev <= q;
                 first  <= 1'b0;
-                wcnt   <= WBITS'(WAIT_WORDS);
+                wcnt   <= STEP_LOAD;
             end
         end
 endmodule

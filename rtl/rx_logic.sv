@@ -5,6 +5,8 @@
 //   rx_deser   d_0..d_7, e_0..e_7 (2 GHz, ck2g) -> data word and edge word (500 MHz, ck500m)
 //   offset_cal slicer trims tde, tdo, tee, teo with cal high
 //   fe_cal     the front end's trim tfe with cal low and the far-end transmitter idle (tx_idle)
+//   cal_reader the majority reading of offset_cal and of fe_cal (one counter for both: they
+//              never run together)
 //   cdr_bbpd   Alexander votes from the data and edge words
 //   cdr_filter second-order loop -> interpolator code pi_0..pi_5
 //   prbs7_chk  PRBS7 checker on the data word (it holds a prbs7_gen)
@@ -32,8 +34,8 @@
 // A code at the pins changes only on its own loop's update (the slicer trims in offset_cal's
 // steps, tfe in fe_cal's, the interpolator code at cdr_filter's updates and at its one kick of
 // half a UI when train_seq retries the CDR step) or when a register override is written.
-// Whether the retry was taken (train_seq's retried) is not in rx_regs: every bit of STATUS is in
-// use; benches read it from the hierarchy (u_seq.retried).
+// Whether the retry was taken (train_seq's retried, and retry_cdr when it was taken in the CDR
+// step) is in rx_regs' TRAIN register (0x15), with the front end's not-idle stop.
 // tx_idle is high while the front end's calibration runs: the far-end transmitter must then be
 // idle (the pads' differential zero). Telling the link partner is the link layer's part; the
 // logic bench's transmitter follows the pin.
@@ -135,7 +137,8 @@ module rx_logic (
     logic [2:0]  state, failed_step;
     logic [1:0]  failed_slicer;
     logic [3:0]  fail_mask;
-    logic        cdr_locked, cdr_window, cdr_upd, chk_locked, seq_tx_idle, fe_fail;
+    logic        cdr_locked, cdr_parked, cdr_window, cdr_upd, chk_locked, seq_tx_idle;
+    logic        fe_timeout, fe_not_idle, fe_fail, chk_self_bad, cdr_retried, cdr_retry_cdr;
     logic [31:0] err_count, word_count;
     logic [15:0] step_words;
     logic signed [15:0] integ;
@@ -150,7 +153,8 @@ module rx_logic (
         .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
         .pi_code(pi_code), .trim_fe(trim_fe), .state(state), .failed_step(failed_step),
         .failed_slicer(failed_slicer), .fail_mask(fail_mask), .cdr_locked(cdr_locked),
-        .chk_locked(chk_locked), .tx_idle(seq_tx_idle), .fe_fail(fe_fail),
+        .chk_locked(chk_locked), .tx_idle(seq_tx_idle), .fe_fail(fe_timeout),
+        .fe_not_idle(fe_not_idle), .retried(cdr_retried), .retry_cdr(cdr_retry_cdr),
         .err_count(err_count), .word_count(word_count),
         .step_words(step_words), .integ(integ)
     );
@@ -158,32 +162,50 @@ module rx_logic (
     // training sequencer
     logic [1:0] cal_slicer;
     logic seq_cal, cal_start, cal_done, cdr_en, chk_en, cal_upd, fe_start, fe_done;
-    logic cdr_kick, cdr_kicked, cdr_retried;
+    logic cdr_kick, cdr_kicked;
+    assign fe_fail = fe_timeout || fe_not_idle;
     train_seq u_seq (
         .clk(ck500m), .rst_n(rst500_n), .start(start),
         .cal(seq_cal), .cal_start(cal_start), .cal_done(cal_done), .cal_fail(fail_mask),
         .cal_slicer(cal_slicer),
         .tx_idle(seq_tx_idle), .fe_start(fe_start), .fe_done(fe_done), .fe_fail(fe_fail),
         .cdr_en(cdr_en), .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
+        .cdr_parked(cdr_parked),
         .chk_en(chk_en), .chk_locked(chk_locked), .chk_errors(err_count), .chk_words(word_count),
         .state(state), .failed_step(failed_step), .failed_slicer(failed_slicer),
-        .step_words(step_words), .retried(cdr_retried)
+        .step_words(step_words), .retried(cdr_retried), .retry_cdr(cdr_retry_cdr)
     );
 
     // offset calibration
     logic cal_busy;
+    logic [31:0] rd_bits;
+    logic oc_rd_clr, oc_rd_add, fe_rd_clr, fe_rd_add, rd_q;   // the shared reading
     offset_cal u_cal (
         .clk(ck500m), .rst_n(rst500_n), .start(cal_start), .d_word(d_word), .e_word(e_word),
         .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
         .busy(cal_busy), .done(cal_done), .fail_mask(fail_mask), .slicer(cal_slicer),
-        .upd(cal_upd)
+        .upd(cal_upd), .rd_clr(oc_rd_clr), .rd_add(oc_rd_add), .rd_q(rd_q)
     );
 
     // the front end's offset calibration
     logic fe_busy, fe_upd;
     fe_cal u_fecal (
         .clk(ck500m), .rst_n(rst500_n), .start(fe_start), .abort(start), .d_word(d_word),
-        .trim(trim_fe), .busy(fe_busy), .done(fe_done), .fail(fe_fail), .upd(fe_upd)
+        .e_word(e_word), .trim(trim_fe), .busy(fe_busy), .done(fe_done), .fail(fe_timeout),
+        .not_idle(fe_not_idle), .upd(fe_upd), .rd_clr(fe_rd_clr), .rd_add(fe_rd_add),
+        .rd_q(rd_q)
+    );
+
+    // the majority reading both calibrations use (never at once): while offset_cal is busy the
+    // bits of its selected slicer (de the data word's even bits, do its odd ones, ee and eo the
+    // edge word's), the others zero; else the whole data word for fe_cal
+    always_comb
+        for (int j = 0; j < 32; j++)
+            rd_bits[j] = ((!cal_busy || cal_slicer == {1'b0, j[0]}) && d_word[j]) ||
+                         (cal_busy && cal_slicer == {1'b1, j[0]} && e_word[j]);
+    cal_reader u_read (
+        .clk(ck500m), .rst_n(rst500_n), .clr_n(oc_rd_clr), .clr_w(fe_rd_clr),
+        .add(oc_rd_add || fe_rd_add), .bits(rd_bits), .q(rd_q)
     );
 
     // CDR
@@ -192,15 +214,17 @@ module rx_logic (
         .clk(ck500m), .rst_n(rst500_n), .d_word(d_word), .e_word(e_word), .vote(vote)
     );
     cdr_filter #(.FRAC(CDR_FRAC), .UPDATE_WORDS(CDR_UPDATE_WORDS)) u_filt (
-        .clk(ck500m), .rst_n(rst500_n), .en(cdr_en), .kick(cdr_kick), .vote(vote), .kp(kp),
-        .ki(ki), .code(pi_code), .upd(cdr_upd), .kicked(cdr_kicked), .locked(cdr_locked),
+        .clk(ck500m), .rst_n(rst500_n), .en(cdr_en), .kick(cdr_kick), .vote(vote),
+        .dbad(chk_self_bad), .kp(kp), .ki(ki), .code(pi_code), .upd(cdr_upd),
+        .kicked(cdr_kicked), .locked(cdr_locked), .parked(cdr_parked),
         .window(cdr_window), .integ(integ)
     );
 
     // PRBS checker
     prbs7_chk u_chk (
         .clk(ck500m), .rst_n(rst500_n), .en(chk_en), .clear(clear), .word(d_word),
-        .locked(chk_locked), .err_count(err_count), .word_count(word_count)
+        .locked(chk_locked), .err_count(err_count), .word_count(word_count),
+        .self_bad(chk_self_bad)
     );
 
     // codes to the lane
