@@ -1516,14 +1516,17 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         "sample_phase_ps": float(out["cdr_tau_ps"] % UI_PS),
     })
     # The behavioural lane the logic trains around: the picked code's pulse, the measured phase
-    # tables and aperture, the calibrated slicers' step; offsets 0 (the transistor lane's devices
-    # carry no mismatch, so its slicers' raw offsets are those of the design, about 0).
+    # tables and aperture, the calibrated slicers' step; offsets 0 (the matched design's slicers'
+    # raw offsets, about 0; a die's are set below); and the device noise of this corner
+    # (noise_mv_rms, the front end's and the slicer's in power) on every decision, from a fixed
+    # seed, so that training decides under the noise the lane has (during the slicers' own
+    # calibration their inputs are shorted behind the front end, so this overstates their noise).
     out["lane_params"] = {
         "pulse_t": resp[code]["t"], "pulse_v": resp[code]["pulse"],
         "ckd_phase_ps": out["ckd_phase_ps"], "cke_phase_ps": out["cke_phase_ps"],
         "aperture_ps": out["aperture_ps"], "offsets_mv": [0.0, 0.0, 0.0, 0.0],
         "trim_step_mv": out["trim_step_mv"], "ppm": 0.0, "rj_ps": RJ_PS, "seed": 1,
-        "noise_mv": 0.0}
+        "noise_mv": float(out["noise_mv_rms"])}
     if die is not None:
         from kascaderx import frontend_meas
         c0 = _cpu()

@@ -545,6 +545,8 @@ the model's behavioural run with that corner's measured interpolator table).
 **Boost.** The link model picks the code (the same on both stages) whose worst-case eye, net of
 the voltage budget, is the largest at the CDR's sampling instant (section 4).
 
+**Noise in training.** Bench `lane` trains the logic around a behavioural lane that carries the corner's device noise (`model.noise_mv_rms` of that run, Gaussian, one draw a decision, a fixed seed) on every decision, the data slicers' and the edge slicers', in every step: the slicers' own calibration included, where the physical slicers see only their own noise behind the input short (about 2 mV), so that step is judged under more noise than it has.
+
 **Offset calibration** (rtl/offset_cal.sv; the slicer bench and the model use the same rule).
 With `cal` high (every slicer's inputs shorted by its own switch), each slicer in turn starts at
 the zero-trim code 32; each reading is the majority of that slicer's decisions over 16 words in
