@@ -2,9 +2,21 @@
 * ib pin, where the block ends it in a diode NMOS to vss.
 *
 * Two references:
-*  1. The bench's 20 uA into iref (1 MOhm across the bench's source): Nref, a diode nmos_lvt of
-*     4 fins; Nmir (4 fins) mirrors it 1:1 into the PMOS diode Npdio (pmos_lvt, 4 fins), whose
-*     gate pg drives Nppid and Nppie (20 uA each into ib_pid, ib_pie).
+*  1. The bench's 20 uA into iref (1 MOhm across the bench's source): Nref, a diode nmos_lvt
+*     (l=80n, 16 fins); Nmir (the same) mirrors it 1:1 into the PMOS diode Npdio (pmos_lvt, l=80n,
+*     12 fins), whose gate pg drives Nppid and Nppie (the same as Npdio; 20 uA each into ib_pid,
+*     ib_pie, the two interpolator slices). Why l=80n: these mirrors set each slice's current, and
+*     a slice's phase follows its current (about 0.05 ps a %). At l=20n and 4 fins (the first cut)
+*     their 15 mV of threshold sigma a device moved a slice's current by 15 to 20 % a sigma, and
+*     the difference between Nppid and Nppie is a constant phase offset between the data and edge
+*     slices, which a die's light run folds into steps at codes 15->16, 31->32, 47->48 and 63->0
+*     (docs/notes/pi-mismatch-sizing.md, third attempt, where the figures are).
+*     At l=80n the sigma is 3.75 mV (16 fins) and 4.33 mV (12 fins). Why 12 fins and not 16 for
+*     the PMOS: pg also drives branch 3's Npsub (l=20n), and at 16 fins (the first cut's W/L) the
+*     longer diode's Vsg fell by 18 mV at tt, so Npsub lost 19 % of its 5.2 uA and the slicers'
+*     current would have moved by about 4 %; at 12 fins pg is within 3.1 mV of the first cut's at tt,
+*     ss and ff and ib_slc's diode current within 0.6 %. Nref and Nmir (NMOS, not on pg) keep the
+*     same W/L as before at four times the length.
 *  3. For the slicers (ib_slc, the net the four slicers share), a current that follows the slicer's
 *     input-pair gain, so that the trim step (trim current over the pair's transconductance) moves
 *     less over corners. Two parts meet at the PMOS diode Nsprd (3 fins), mirrored 2:1 by Npslc
@@ -49,21 +61,26 @@
 * Measured (frontend_op.sp, front end loaded as in the lane, the slicer and interpolator lines
 * ended in stand-in diodes, before the slicer branch 3 was added): ib_pid and ib_pie 19.7 uA at tt;
 * 18.8 uA at ss; 20.9 uA at ff. Saturation margins at ss (|vds| - |vdsat|): 101 mV or more.
+* With branch 1 at l=80n (operating point of pi_meas's light deck, code 0, the slices' own bias
+* diodes on ib_pid and ib_pie): Nppid and Nppie 20.0 / 18.8 / 20.8 uA at tt / ss / ff, against
+* 19.4 / 17.9 / 20.8 uA with the l=20n mirrors in the same deck; Npsub 5.34 / 5.02 / 5.64 uA
+* (5.17 / 4.95 / 5.41), Nsprd 21.5 / 13.7 / 31.7 uA (21.6 / 13.7 / 31.9); the front-end branch
+* unchanged (Npls 20.45 / 17.20 / 25.91 uA).
 * Current from vdd at tt: 180 uA, of which 80 uA leaves on ib_slc, ib_pid, ib_pie and 61 uA on
 * ib_ls, ib_eq1, ib_eq2 (the bench's 20 uA into iref comes from the bench).
-* Left for later: the 1:1 mirrors lose 5 % at ss (vds mismatch between the diodes and the outputs,
-* with the short channel's output conductance); cascoded or vds-matched outputs if a block needs
-* its current closer than that.
+* Left for later: the 1:1 mirrors lose current at ss (vds mismatch between the diodes and the
+* outputs, with the channel's output conductance): Nppid carries 7 % less than Npdio at ss in the
+* light deck (10 % at l=20n); cascoded or vds-matched outputs if a block needs its current closer.
 .subckt bias_gen iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd vss
-Nref iref iref vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nmir pg iref vss vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Npdio pg pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nref iref iref vss vss nmos_lvt l=80n nfin=16 aseo=1.1664e-14 adeo=1.1664e-14 pseo=9.18e-07 pdeo=9.18e-07
+Nmir pg iref vss vss nmos_lvt l=80n nfin=16 aseo=1.1664e-14 adeo=1.1664e-14 pseo=9.18e-07 pdeo=9.18e-07
+Npdio pg pg vdd vdd pmos_lvt l=80n nfin=12 aseo=8.748e-15 adeo=8.748e-15 pseo=7.02e-07 pdeo=7.02e-07
 Nsrep pr vdd vss vss nmos_slvt l=63n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Npsub pr pg vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nsprd pr pr vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npslc ib_slc pr vdd vdd pmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nppid ib_pid pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nppie ib_pie pg vdd vdd pmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nppid ib_pid pg vdd vdd pmos_lvt l=80n nfin=12 aseo=8.748e-15 adeo=8.748e-15 pseo=7.02e-07 pdeo=7.02e-07
+Nppie ib_pie pg vdd vdd pmos_lvt l=80n nfin=12 aseo=8.748e-15 adeo=8.748e-15 pseo=7.02e-07 pdeo=7.02e-07
 Npfe pf pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Rref pf vss {18200*rfac}
 Npls ib_ls pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06

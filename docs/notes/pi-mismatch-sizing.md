@@ -106,3 +106,46 @@ schematic, commit a92e515's cells, 2026-12-21; 1653 CPU s): codes 1 / 29 30 21 4
 sign-off run's at ss), 0 bit errors in 297, eye 228.2 mV / 0.872 UI (sign-off run of 48be115:
 220.1 mV / 0.872 UI), latency 14.39 UI (14.47), 0.0641 pJ/b at ss, model eye 233.7 mV (190.0),
 pd_eye_error 2.4 % (13.7 %). The lane at tt and ff was not run.
+
+**Third attempt at die 1's step: bias_gen's interpolator mirrors at l = 80 nm** (kept). What was
+left after attempts 1 and 5 included the slices' currents, which bias_gen's branch 1 sets: Nref,
+Nmir, Npdio, Nppid and Nppie at l = 20 nm, 4 fins, 15 mV of threshold sigma each (15 to 20 % of
+a slice's current a sigma). Nppid against Nppie is a constant offset between the data and the
+edge slice; Nref, Nmir and Npdio move both slices' currents together. Change (no new transistor):
+Nref and Nmir at l = 80 nm, 16 fins (the same W/L, sigma 3.75 mV); Npdio, Nppid and Nppie at
+l = 80 nm, 12 fins (sigma 4.33 mV). Why 12 fins and not 16 for the PMOS: pg also drives the
+slicers' branch (Npsub, l = 20 nm); at 16 fins the longer diode's Vsg fell 18 mV at tt, Npsub lost
+19 % of its 5.2 uA and the slicers' diode current rose about 4 %; at 12 fins pg is within 3.1 mV
+of before and the slicers' diode current within 0.6 % at tt, ss and ff. Operating point (the
+light deck at code 0, a scratch script printing bias_gen's device currents, schematic):
+Nppid and Nppie 20.0 / 18.8 / 20.8 uA at tt / ss / ff (19.4 / 17.9 / 20.8 before: the longer
+outputs lose less to their vds), the front-end mirrors unchanged (Npls 20.45 / 17.20 / 25.91 uA).
+
+| light run, step / INL (ps) | tt | ss | ff |
+|---|---|---|---|
+| matched, 1 and 5 (before) | 2.91 / 2.02 | 2.48 / 1.65 | 3.79 / 3.29 |
+| matched, with the mirrors | 2.90 / 2.01 | 2.46 / 1.62 | 3.79 / 3.29 |
+| die 1, 1 and 5 (before) | 4.13 / 4.85 | 5.74 / 4.88 | 4.12 / 4.81 |
+| die 1, with the mirrors | 3.55 / 4.20 | 4.91 / 4.41 | 4.00 / 4.55 |
+
+(Schematic; standalone light runs of the worktree's cells on commit 508cac5 with this bias_gen,
+KASCADERX_JOBS=2, 2026-12-21, the same scratch script as attempts 1 to 5.) Die 1's largest
+backward step: -1.62 / -2.64 / -0.62 ps at 47 -> 48 (-2.10 / -3.07 / -1.01 before). Its nets now
+sit +1.5 / +1.4 / +1.3 / -1.2 ps (tt), +2.4 / +2.0 / +1.6 / -1.6 ps (ss) and +0.3 / +0.0 / +0.6 /
+-1.7 ps (ff) from the matched phases (ckd, ckd_b, cke, cke_b): the data and edge slices now differ
+by at most 0.8 ps at ss (1.8 ps before), and what is left is the offset between each slice's two
+outputs (cke against cke_b 3.2 ps at ss), the restoring stage's threshold offsets. The step still
+misses 3 ps at every corner: at tt and ss the fold's 63 -> 0 (cke_b at code 15 to ckd at code 0),
+at ff 21 -> 22 within a quadrant (the matched step there is 3.79 ps). The matched phases moved by
+at most 0.19 ps (ss), the matched light run's step and INL by at most 0.03 ps.
+Bench `pi` (matched, the next-stage load; benches/pi.py --corner ss --dir under build/,
+schematic, the same cells, KASCADERX_JOBS=2): step 2.454 ps, INL 1.605 ps at ss (2.454 / 1.628
+with 1 and 5), code-change peak 6.86 ps, settling 0.58 ns, no code run again, load shift
+0.0019 ps: `pi_step_ss` and `pi_inl_ss` stay met. Cost: no transistor added; the chains'
+windows 6.52 periods a code at ss (6.44 before, +1.2 %), the light run's chains' simulated
+length within -1 to +3 % of before at the three corners. The CPU seconds of these runs (bench
+`pi` at ss 694 s against 537 s; the light runs 146 to 159 s against 79 to 122 s) rose with the
+machine's load rather than the deck: the bench's load check, the same fixed work on both
+cells, took 179 s against 127 s in the same runs; a clean figure needs a quiet machine and was
+not taken. Energy: Nppid and Nppie carry about 0.6 uA more each at tt, about 1.2 uA from vdd,
+under 0.1 % of the lane's current (0.082 pJ/b stays, to the digits quoted).
