@@ -99,7 +99,7 @@ data clock's duty-cycle error, which a calibration of the edge slice's code agai
 slice's (one offset) and of the duty cycle would take out. A faithful drawn table of the data
 slice would need its 64 codes on ckd in the light run (about four times its CPU). Not tried for
 lack of time: a feedback resistor above 40 kOhm (a slower coupling again), and bias_gen's
-mirrors at l = 80 nm (another cell).
+mirrors at l = 80 nm (another cell; tried since, the third attempt below).
 
 **Lane check.** Bench `lane` at ss (benches/lane.py --corner ss, die 1, KASCADERX_JOBS=2,
 schematic, commit a92e515's cells, 2026-12-21; 1653 CPU s): codes 1 / 29 30 21 41 / 45 / 13 (the
@@ -149,3 +149,13 @@ machine's load rather than the deck: the bench's load check, the same fixed work
 cells, took 179 s against 127 s in the same runs; a clean figure needs a quiet machine and was
 not taken. Energy: Nppid and Nppie carry about 0.6 uA more each at tt, about 1.2 uA from vdd,
 under 0.1 % of the lane's current (0.082 pJ/b stays, to the digits quoted).
+Bench `pi` at tt and ff too (the same command and cells): step 2.846 / 3.787 ps, INL 1.964 /
+3.236 ps (2.856 / 3.801 and 1.977 / 3.236 with 1 and 5), no code run again: `pi_inl` met at every
+corner, `pi_step` met at tt and missed at ff (stretch) as before. Dies 2 and 4 at ss (light run,
+the same cells): die 2 8.61 / 5.71 ps (8.45 / 5.63 before), backward -4.76 ps at 15 -> 16; die 4
+6.78 / 5.73 ps (6.95 / 5.81), backward -3.37 ps at 63 -> 0. Die 2's data slice sits about 5 ps
+from its edge slice, which the mirrors no longer set (the slices' own bias diodes and restoring
+stages; not split further), so the change helps a die only as far as its mirror draws mattered.
+Found on the way (operating point at ss, not changed here): Nppid's |vds| is 0.232 V against a
+|vdsat| of 0.243 V at l = 80 nm (gm/Id 9.0 /V), which is why it carries 7 % less than Npdio at ss;
+at tt 0.289 / 0.180 V. A lower slice diode voltage or cascoded outputs would take that out.
