@@ -310,12 +310,13 @@ runs at each corner, KASCADERX_JOBS=2, 2026-12-21, each corner with its own matc
 sizing for mismatch (docs/notes/pi-mismatch-sizing.md): the current sources and the slice's bias
 diode at l = 80 nm, and the first restoring inverter's feedback resistor at 40 kOhm, which also
 ended die 104's stall at ss (docs/notes/pi-die-stall-second-inverter.md); since commit 9742768
-also bias_gen's interpolator mirrors (Nref, Nmir, Npdio, Nppid, Nppie) at l = 80 nm. The matched
-and die 1 rows and the rows marked "with the mirrors" are from commit 9742768's cells, the other
-rows of dies 2 to 8 from commit a92e515's (before the mirrors); dies 3, 5, 6 and 8 were not rerun
-with the mirrors. Die 2's offsets (its data slice about 5 ps from its edge slice at ss) are set by what
-the mirrors no longer set (each slice's own bias diode and restoring stage; not split further):
-its step grew 0.16 ps with the mirrors, die 4's fell 0.17 ps. Columns: the largest step with the wrap
+also bias_gen's interpolator mirrors (Nref, Nmir, Npdio, Nppid, Nppie) at l = 80 nm. Every row
+is from commit 9742768's cells. Before the mirrors (commit a92e515's cells) dies 2 to 8 at
+ss stepped 8.45 / 4.36 / 6.95 / 2.76 / 5.27 / 7.86 / 5.27 ps with INL 5.63 / 4.66 / 5.81 / 3.37 /
+4.40 / 5.65 / 3.80 ps; with them 8.61 / 4.55 / 6.78 / 2.83 / 4.61 / 7.22 / 5.15 ps and 5.71 /
+4.72 / 5.73 / 3.31 / 3.94 / 5.22 / 3.50 ps. Die 2's data slice sits about 5 ps from its edge
+slice at ss, set by what the mirrors no longer set (each slice's own bias diode and restoring
+stage; not split further), and its step grew 0.16 ps. Columns: the largest step with the wrap
 63 -> 0 (section 4, `step_inl`); the largest step within a quadrant (the steps 15 -> 16,
 31 -> 32, 47 -> 48 and 63 -> 0 left out); the INL; the most negative step and where; each clock
 net's mean phase over codes 0 to 15 less the matched run's.
@@ -328,25 +329,22 @@ net's mean phase over codes 0 to 15 less the matched run's.
 | 1, tt | 3.55 (63 -> 0) | 3.27 | 4.20 | -1.62 at 47 -> 48 | +1.5 / +1.4 / +1.3 / -1.2 | 0 |
 | 1, ss | 4.91 (63 -> 0) | 2.82 | 4.41 | -2.64 at 47 -> 48 | +2.4 / +2.0 / +1.6 / -1.6 | 0 |
 | 1, ff | 4.00 (21 -> 22) | 4.00 | 4.55 | -0.62 at 47 -> 48 | +0.3 / +0.0 / +0.6 / -1.7 | 0 |
-| 2, ss | 8.45 (31 -> 32) | 2.84 | 5.63 | -4.69 at 15 -> 16 | +2.7 / +4.6 / -3.0 / +0.2 | 0 |
-| 2, ss, with the mirrors | 8.61 (31 -> 32) | 2.85 | 5.71 | -4.76 at 15 -> 16 | +3.1 / +5.0 / -2.8 / +0.5 | 0 |
-| 3, ss | 4.36 (15 -> 16) | 3.25 | 4.66 | -2.41 at 63 -> 0 | -3.6 / +2.8 / -0.6 / +0.1 | 0 |
-| 4, ss | 6.95 (47 -> 48) | 2.80 | 5.81 | -3.51 at 63 -> 0 | -1.9 / -2.8 / -5.5 / +3.0 | 0 |
-| 4, ss, with the mirrors | 6.78 (47 -> 48) | 2.77 | 5.73 | -3.37 at 63 -> 0 | -1.6 / -2.5 / -5.3 / +3.2 | 0 |
-| 5, ss | 2.76 (31 -> 32) | 2.71 | 3.37 | -1.47 at 15 -> 16 | -0.1 / -1.3 / -2.9 / +0.3 | 0 |
-| 6, ss | 5.27 (63 -> 0) | 2.72 | 4.40 | -1.78 at 31 -> 32 | +3.2 / -2.6 / +0.7 / -1.0 | 0 |
-| 7, ss | 7.86 (63 -> 0) | 2.83 | 5.65 | -4.52 at 47 -> 48 | +5.6 / +4.3 / +1.4 / -1.5 | 0 |
-| 8, ss | 5.27 (63 -> 0) | 2.71 | 3.80 | -2.13 at 31 -> 32 | +3.5 / -0.9 / +2.9 / -0.7 | 0 |
+| 2, ss | 8.61 (31 -> 32) | 2.85 | 5.71 | -4.76 at 15 -> 16 | +3.1 / +5.0 / -2.8 / +0.5 | 0 |
+| 3, ss | 4.55 (15 -> 16) | 3.28 | 4.72 | -2.62 at 63 -> 0 | -3.6 / +2.7 / -0.3 / +0.4 | 0 |
+| 4, ss | 6.78 (47 -> 48) | 2.77 | 5.73 | -3.37 at 63 -> 0 | -1.6 / -2.5 / -5.3 / +3.2 | 0 |
+| 5, ss | 2.83 (31 -> 32) | 2.72 | 3.31 | -1.45 at 15 -> 16 | -0.1 / -1.2 / -2.9 / +0.0 | 0 |
+| 6, ss | 4.61 (63 -> 0) | 2.71 | 3.94 | -1.80 at 31 -> 32 | +2.3 / -2.8 / +0.5 / -1.0 | 0 |
+| 7, ss | 7.22 (63 -> 0) | 2.75 | 5.22 | -3.91 at 47 -> 48 | +4.8 / +3.5 / +1.1 / -1.6 | 0 |
+| 8, ss | 5.15 (63 -> 0) | 2.68 | 3.50 | -1.64 at 31 -> 32 | +2.6 / -1.5 / +1.8 / -1.4 | 0 |
 
 Before the sizing (commit a92e10c's cells, the same script): die 1 8.07 / 9.18 ps (step / INL)
 at tt, 8.47 / 6.73 ps at ss, 5.70 / 8.84 ps at ff; matched 3.40 / 3.00 ps at tt (2.68 / 2.46 at ss and
 4.24 / 4.54 at ff in the cell's earlier light runs); with a92e515's cells (before the mirrors)
 die 1 was 4.13 / 4.85 ps at tt, 5.74 / 4.88 ps at ss and 4.12 / 4.81 ps at ff, its largest
 backward step -2.10 / -3.07 / -1.01 ps at 47 -> 48, its nets +4.4 / +3.2 / +2.6 / -0.7 ps from
-the matched at ss. Every die's INL at ss is within 6 ps (3.4 to 5.8 ps, dies 2 to 8 before the
-mirrors). Within a quadrant the drawn steps at ss are 2.7 to 3.3 ps against the matched 2.48 ps
-(dies 2 to 8, before the mirrors; die 1 with them: 3.27 / 2.82 / 4.00 ps at tt / ss / ff against
-the matched 2.90 / 2.46 / 3.79 ps), each net within
+the matched at ss. Every die's INL at ss is within 6 ps (3.3 to 5.7 ps). Within a quadrant the
+drawn steps at ss are 2.7 to 3.3 ps against the matched 2.46 ps (die 1: 3.27 / 2.82 / 4.00 ps at
+tt / ss / ff against the matched 2.90 / 2.46 / 3.79 ps), each net within
 about 1.1 ps of its own mean; what is left of the step and most of the INL is the constant
 offset between the four nets, which the light run's fold
 (codes 16 to 63 from cke, ckd_b and cke_b at codes 0 to 15) turns into steps at 15 -> 16,
@@ -359,9 +357,9 @@ and edge slices differ by at most 0.8 ps at ss, 1.8 ps before; what is left is e
 out_p against out_n, 3.2 ps on the edge slice at ss). Rows `pi_step_die` and `pi_inl_die`
 (stretch) read die 1's table: INL met at tt, ss and ff, step not (3.55 / 4.91 / 4.00 ps; 4.13 /
 5.74 / 4.12 ps before the mirrors). No backward step
-is larger than 4.8 ps (die 2 at ss, 15 -> 16: -4.69 ps before the mirrors, -4.76 ps with them);
-die 4's at the wrap is -3.37 ps at ss with the mirrors (-3.51 ps before them, 6.5 ps in the dies
-record of commit 5f674b8).
+is larger than 4.8 ps (die 2 at ss, 15 -> 16: -4.76 ps; -4.69 ps before the mirrors); die 4's at
+the wrap is -3.37 ps at ss (-3.51 ps before the mirrors, 6.5 ps in the dies record of commit
+5f674b8).
 
 Bench `pi` (matched, the next-stage load, 64 codes each settled; benches/pi.py --corner C --dir
 under build/, schematic, commit a92e515's cells, 2026-12-21) with this sizing: step 2.856 / 2.454 /

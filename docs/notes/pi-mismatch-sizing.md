@@ -156,6 +156,10 @@ the same cells): die 2 8.61 / 5.71 ps (8.45 / 5.63 before), backward -4.76 ps at
 6.78 / 5.73 ps (6.95 / 5.81), backward -3.37 ps at 63 -> 0. Die 2's data slice sits about 5 ps
 from its edge slice, which the mirrors no longer set (the slices' own bias diodes and restoring
 stages; not split further), so the change helps a die only as far as its mirror draws mattered.
+Dies 3 and 5 to 8 at ss too (the same runs): step 4.55 / 2.83 / 4.61 / 7.22 / 5.15 ps (4.36 /
+2.76 / 5.27 / 7.86 / 5.27 before), INL 4.72 / 3.31 / 3.94 / 5.22 / 3.50 ps (4.66 / 3.37 / 4.40 /
+5.65 / 3.80): five of the eight dies better, three (2, 3, 5) up 0.07 to 0.19 ps; every die's INL
+within 6 ps (3.31 to 5.73 ps).
 Found on the way (operating point at ss, not changed here): Nppid's |vds| is 0.232 V against a
 |vdsat| of 0.243 V at l = 80 nm (gm/Id 9.0 /V), which is why it carries 7 % less than Npdio at ss;
 at tt 0.289 / 0.180 V. A lower slice diode voltage or cascoded outputs would take that out.
