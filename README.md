@@ -182,16 +182,23 @@ library (layout), both from the same sign-off run: the sum is not itself a measu
 (`docs/notes/slicer-trim-range-attempt-1.md` to `-3.md`, the locked row's records): the step row
 and the range row together need every trim step within 3 % at every corner, which no reference on
 this kit's supplies and passives holds; a seventh trim bit would. The stretch rows that miss are
-marked *missed* in the table; three stretch rows are not built yet (`timing_margin_noise`,
-`pi_step_die`, `pi_inl_die`). All of it is in `signoff/pending` (printed by CI) and
-docs/datasheet.md, section 8.
+marked *missed* in the table. Among them are the sign-off die's margin with device noise
+(`timing_margin_noise`) and its data interpolator's step as drawn (`pi_step_die`), each after
+three recorded attempts (docs/notes/timing-margin-noise-attempts.md): the front end's noise
+halved and more, the interpolator's sources and restoring stage sized for mismatch, and its bias
+mirrors. All of it is in `signoff/pending` (printed by CI) and docs/datasheet.md, section 8.
 
 **What is calibrated.** Each slicer's offset (its own input short, then the rule), then the front
 end's (the transmitter idle, decided by the calibrated data slicers): rows
 `slicer_offset_trimmed` and `frontend_offset_trimmed` over 20 dies, against the raw
-`slicer_offset_raw` and `frontend_offset_raw`. Not calibrated: the interpolators' mismatch (die
-1's drawn interpolators, which the CDR tracks through; `pi_step_die` and `pi_inl_die` are to print
-them) and each slicer trim's own step errors under mismatch (docs/notes/slicer-trim-carry-mismatch.md).
+`slicer_offset_raw` and `frontend_offset_raw`. Every calibration decision is a majority over 16
+words, the front end's calibration fails plainly when the line is not idle, the CDR's lock
+indicator asks for data that passes the PRBS7 check (a phase parked on the data's edge is not
+lock), and the sequencer's retry is a register field (docs/datasheet.md, sections 3 and 5). Bench
+`lane` trains under the corner's device noise (`model.noise_mv_rms`, seeded). Not calibrated: the
+interpolators' mismatch (die 1's drawn interpolators, which the CDR tracks through; rows
+`pi_step_die` and `pi_inl_die` judge them) and each slicer trim's own step errors under mismatch
+(docs/notes/slicer-trim-carry-mismatch.md).
 
 **Dies.** `make dies` ran once, on commit `5f674b8` (922 CPU minutes, 124 minutes on 8 cores): dies
 1 to 8 at tt, ss and ff, each as bench `lane` runs die 1, into the generated record `docs/dies.md`
