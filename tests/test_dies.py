@@ -134,3 +134,12 @@ def test_verdict_of_a_failed_run_names_its_log_from_the_repository():
            "figures": {}, "corner": "tt", "die": 1}
     v = dies.verdict_of(bad, LIMITS)
     assert "/home/ci" not in v and "build/dies/d1_tt/lane.log" in v
+
+
+def test_scope_names_what_the_run_covered():
+    pts = [{"die": d, "corner": c} for d in range(1, 9) for c in ("ff", "tt", "ss")]
+    assert dies.scope(pts) == "dies 1 to 8 at tt, ss and ff"
+    assert dies.scope([{"die": d, "corner": "ss"} for d in (8, 1, 2, 3, 4, 5, 6, 7)]) == "dies 1 to 8 at ss"
+    assert dies.scope([{"die": 3, "corner": "ss"}, {"die": 1, "corner": "ff"}]) == "dies 1, 3 at ss and ff"
+    assert dies.scope([{"die": 2, "corner": "tt"}]) == "die 2 at tt"
+    assert dies.scope([]) == "no point run"

@@ -763,12 +763,18 @@ the design work leaves open, and why:
   The interpolator's step against 3 ps at every corner (row `pi_step`, bench `pi`): the same
   restoring stage sets it (at ff 4.24 ps in the light run of the design run on commit `60c3b8c`,
   docs/notes/cdr-lock-ff.md). The timing margin, a model estimate, has its stretch
-  rows `timing_margin` and `timing_margin_noise`.
+  rows `timing_margin` (the matched design, no device noise) and `timing_margin_noise` (die 1,
+  the device noise in the bathtub's voltage axis, its interpolators as drawn).
+- Die 1's margin with noise and its interpolator's step as drawn (rows `timing_margin_noise` and
+  `pi_step_die`, stretch): open after three recorded attempts, the front end's noise, the
+  interpolator's sources and restoring stage, and its bias mirrors
+  (docs/notes/timing-margin-noise-attempts.md). The die's INL (row `pi_inl_die`) is within its
+  6 ps. What is left is the offset between the four clock nets, which the light run's table shows
+  as steps at the quadrants' seams (section 3, interpolators).
 - Not calibrated, and seen on die 1: the interpolators' mismatch (die 1's data slice as drawn:
-  rows `pi_step_die` and `pi_inl_die`, against the matched rows `pi_step` and `pi_inl`; the design
-  run of section 9 on commit `9d63e52` gave 8.07 ps of step and 9.17 ps of INL at tt against
-  3.3 / 3.0 ps matched); the CDR tracks through it, and a drawn slice settles a code change more
-  slowly than a matched one. Each slicer trim's own step errors (die 1's data slicer: an 8.6 mV
+  rows `pi_step_die` and `pi_inl_die`, against the matched rows `pi_step` and `pi_inl`; before the
+  sizing for mismatch, the design run of section 9 on commit `9d63e52` gave 8.07 ps of step and
+  9.17 ps of INL at tt against 3.3 / 3.0 ps matched); the CDR tracks through it. Each slicer trim's own step errors (die 1's data slicer: an 8.6 mV
   major-carry step, which the behavioural lane's even steps do not carry, so the logic's code
   lies two codes from the transistors' own rule's; docs/notes/slicer-trim-carry-mismatch.md).
 - Dies beyond die 1: `make dies` ran once, on commit `5f674b8` (section 9, docs/dies.md): 22 of

@@ -1,4 +1,4 @@
-# The sign-off die's margin with device noise, and its interpolator's step as drawn: three attempts
+# The sign-off die's margin with device noise (met at the third attempt) and its interpolator's step as drawn (missed after three)
 
 Rows `timing_margin_noise` (`lane.timing_margin_noise_ui`, at least 0.25 UI) and `pi_step_die`
 (`lane.pi_step_ps`, at most 3 ps), both stretch, judge die 1 as bench `lane` measures it: its
@@ -33,6 +33,13 @@ bias_gen's interpolator mirrors at 80 nm. Die 1's step / INL 3.55 / 4.20, 4.91 /
 misses 3 ps: what is left is the offset between each slice's two outputs (cke against cke_b 3.2 ps
 at ss), which the light run's table, built from the four clock nets, shows as steps at the
 quadrants' seams, and which the restoring stage sets.
+
+## Result
+On the merge of all three (commit 8762589; die 1's model step, `model.measure_and_model(die=1)`
+as bench lane runs it, at each corner, plotted by `model.plot_bathtub_noise` into
+docs/plots/bathtub_die1_CORNER.png): margin with noise 0.348 / 0.299 / 0.261 UI at tt / ss / ff,
+against 0.25: met at every corner, at ff by 0.011 UI. Die 1's step as drawn 3.55 / 4.91 / 4.00 ps
+still misses 3 ps. The sign-off run's own figures are in docs/results.md.
 
 ## What is left
 The step and the margin at the corners where it misses are set by the seams between the clock
