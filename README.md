@@ -200,17 +200,14 @@ interpolators' mismatch (die 1's drawn interpolators, which the CDR tracks throu
 `pi_step_die` and `pi_inl_die` judge them) and each slicer trim's own step errors under mismatch
 (docs/notes/slicer-trim-carry-mismatch.md).
 
-**Dies.** `make dies` ran once, on commit `5f674b8` (922 CPU minutes, 124 minutes on 8 cores): dies
-1 to 8 at tt, ss and ff, each as bench `lane` runs die 1, into the generated record `docs/dies.md`
-and `docs/plots/dies.png`. 22 of the 24 points met every limit (schematic, about 300 PRBS7 bits
-each, no bit error; eye height 196.5 to 263.7 mV, width 0.808 to 0.928 UI; every calibration
-within its reach; pd_eye_error up to 19.0 % against 20). Two failed and are kept as they failed:
-die 4 at ss in training, a CDR hang-up on the data's edge (docs/notes/cdr-hangup.md), mended in
-the sequencer by one retry with a half-UI kick; die 3 at ff in the bench, whose matched operating
-point did not converge on its codes, mended by a second try with the slicer trims at zero
-(docs/notes/lane-die-operating-point.md). Both points pass in design runs after the mends
-(docs/datasheet.md, section 9); the record has not been made again on the mended commit
-(`signoff/pending`, `dies.record`).
+**Dies.** `make dies` runs dies 1 to 8 at tt, ss and ff, each as bench `lane` runs die 1, into
+the generated record `docs/dies.md` and `docs/plots/dies.png`. It was made again at ss only, on
+commit `8762589` (the current front end, interpolators and logic): 8 of 8 points met every limit
+(schematic, about 300 PRBS7 bits each; a short run proves no low error rate). Dies 1 to 8 at tt
+and ff have not been run on the current design (`signoff/pending`, `dies.record`); their last
+record, on commit `5f674b8`, had two failures that were mended afterwards (die 4 at ss in
+training, docs/notes/cdr-hangup.md; die 3 at ff on the bench's operating point,
+docs/notes/lane-die-operating-point.md).
 
 The eye at the slicer input at tt (die 1, a design run of bench `lane`'s script, drawn with commit
 `f077e74`, before the lean demultiplexers), the bench channel, and the routed logic (metals M1 to

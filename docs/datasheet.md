@@ -777,11 +777,10 @@ the design work leaves open, and why:
   9.17 ps of INL at tt against 3.3 / 3.0 ps matched); the CDR tracks through it. Each slicer trim's own step errors (die 1's data slicer: an 8.6 mV
   major-carry step, which the behavioural lane's even steps do not carry, so the logic's code
   lies two codes from the transistors' own rule's; docs/notes/slicer-trim-carry-mismatch.md).
-- Dies beyond die 1: `make dies` ran once, on commit `5f674b8` (section 9, docs/dies.md): 22 of
-  24 points met every limit; die 4 failed training at ss (the CDR's hang-up on the data edge, now
-  retried by the sequencer) and die 3's run at ff stopped on the bench's operating point (now
-  found again with the slicer trims at zero). Both fixes came after the run; the record has not
-  been made again on them (the two points' design runs are in section 9).
+- Dies beyond die 1: `make dies` was made again at ss only, on commit `8762589` (docs/dies.md:
+  dies 1 to 8, 8 of 8 met every limit). Dies 1 to 8 at tt and ff have not been run on the
+  current design; their last record (commit `5f674b8`, on the earlier front end, interpolators
+  and logic) had 22 of 24 points meeting every limit, the two failures mended after it (section 9).
 - Bench cost and CI's time: each bench's CPU minutes a corner and the whole run's wall and CPU
   time are in docs/results.md (its first line and its benchmark table), against the aims of
   15 CPU minutes a corner for bench `pi` and 60 minutes and 300 CPU minutes for `.ci/run`. Bench
@@ -832,8 +831,12 @@ is what limits it; the front end's trim is not. Twenty samples a corner set thes
 (an estimate, not a yield measurement), and a die that calibrates can still fail on its eye.
 
 **More dies** (`make dies`, kascaderx/dies.py; the generated record docs/dies.md and
-docs/plots/dies.png). Dies 1 to 8 at tt, ss and ff, each run as bench `lane` runs die 1, once, on
-commit `5f674b8`, 2026-12-20 (922 CPU minutes, 124 minutes on 8 cores). **22 of the 24 points met
+docs/plots/dies.png). The record now in docs/dies.md is of dies 1 to 8 at ss, on commit
+`8762589` (the quieter front end, the interpolators sized for mismatch, the logic's decisions
+under noise), 2026-12-21: 8 of 8 points met every limit (schematic, about 300 PRBS7 bits a point;
+191 CPU minutes, 52 minutes with four points side by side). The earlier record, described next,
+was of the design before those changes: dies 1 to 8 at tt, ss and ff, each run as bench `lane`
+runs die 1, once, on commit `5f674b8`, 2026-12-20 (922 CPU minutes, 124 minutes on 8 cores). **22 of the 24 points met
 every limit; 6 of the 8 dies met every limit at all three corners** (schematic, about 300 PRBS7
 bits a point, no bit error on any point that ran: a short run, no low error rate shown). Over the
 22 points (schematic): eye height 239.9 to 263.7 mV at tt, 220.6 to 237.5 at ss, 196.5 to 252.1 at
@@ -871,8 +874,8 @@ Two points failed, each kept in the record with its reason, neither rerun on ano
 
 So the dies measured no calibration beyond its reach and no eye below its limit; the one design
 failure was the sequencer's, which any die or corner whose code 0 lands on the data edge with a
-backward step at the wrap could meet, and it is mended. A new `make dies` on the mended commit
-has not run (about 2 hours on 8 cores; `signoff/pending`, `dies.record`).
+backward step at the wrap could meet, and it is mended. On the current design `make dies` has
+run at ss only (above); tt and ff are open (`signoff/pending`, `dies.record`).
 
 ## 10. Any channel, device noise, the CDR at ff, the logic's energy
 
