@@ -518,7 +518,23 @@ tail of noise and jitter (each is taken at 1e-12 alone, which errs safe), the vo
 offsets and sensitivity (they are in `eye_net_noise_mv`, not in the timing axis), the loop's place
 within the opening, and frequency offset.
 
-| die 1 (model, from its schematic block runs) | tt | ss | ff |
+On the current design (the quieter front end, the interpolators sized for mismatch; die 1's model
+step, `model.measure_and_model(die=1)` as bench lane calls it, run standalone on commit
+`8762589`, 2026-12-21; the sign-off run's own figures are in docs/results.md):
+
+| die 1 (model, from its schematic block runs), commit `8762589` | tt | ss | ff |
+|---|---|---|---|
+| boost code / `noise_mv_rms` (mV) | 1 / 5.22 | 1 / 4.42 | 2 / 5.85 |
+| bathtub opening at 1e-12 without / with noise (UI) | 0.849 / 0.705 | 0.817 / 0.673 | 0.853 / 0.669 |
+| `lane.pi_step_ps` / `lane.pi_inl_ps` (ps; at most 3 / 6) | 3.55 / 4.20 | 4.91 / 4.41 | 4.00 / 4.55 |
+| margin without noise, `lane.model_timing_margin_ui` (UI) | 0.492 | 0.443 | 0.445 |
+| `lane.timing_margin_noise_ui` (UI; at least 0.25) | 0.348 | 0.299 | 0.261 |
+| `lane.eye_net_noise_mv` | 186.3 | 169.9 | 132.2 |
+
+The plots `docs/plots/bathtub_die1_<corner>.png` are drawn from these results. Before the
+redesign (the cells of commit `363d312`), the same figures were:
+
+| die 1 (model, from its schematic block runs), before | tt | ss | ff |
 |---|---|---|---|
 | boost code / `noise_mv_rms` (mV) | 2 / 12.14 | 1 / 10.18 | 1 / 12.20 |
 | bathtub opening at 1e-12 without / with noise (UI) | 0.829 / 0.333 | 0.785 / 0.453 | 0.737 / 0.169 |
@@ -534,8 +550,8 @@ within the opening, and frequency offset.
 the same measurement code, whose tt run gave the lane's figures; the three rows missed at every
 corner, docs/notes/lane-margin-noise.md says why: the noise takes 0.33 to 0.57 UI of the opening
 and die 1's interpolator 0.56 to 0.60 UI of deductions, the largest steps at the table's quadrant
-seams.) Plots: `docs/plots/bathtub_die1_<corner>.png`, drawn from those results by
-`model.plot_bathtub_noise`, which `python -m kascaderx.lane --plot-bathtub PATH` calls. Bench
+seams.) The plots are drawn by `model.plot_bathtub_noise`, which `python -m kascaderx.lane
+--plot-bathtub PATH` calls. Bench
 `model` prints the matched design's `timing_margin_noise_ui` and `bathtub_opening_noise_1e12_ui`
 (no row): 0.172 and 0.509 UI at tt (model; `signoff sim signoff/kascaderx.toml model --corner tt`
 on commit `453da31`, 2026-12-21, whose rows gave the sign-off run's figures: `timing_margin_ui`
