@@ -86,3 +86,6 @@ attempts to record; the rows stand missed with the figures above.
   the eye that stays open with noise, before the 2.1 ps that the random jitter takes off each
   end: the margin is the opening's width less its deductions and does not count the loop's
   place in it.
+
+## Afterwards
+The front end was made quieter and the interpolators were sized for mismatch; with both, die 1's margin with noise meets 0.25 UI at every corner in design runs (docs/notes/timing-margin-noise-attempts.md).
