@@ -182,11 +182,12 @@ library (layout), both from the same sign-off run: the sum is not itself a measu
 (`docs/notes/slicer-trim-range-attempt-1.md` to `-3.md`, the locked row's records): the step row
 and the range row together need every trim step within 3 % at every corner, which no reference on
 this kit's supplies and passives holds; a seventh trim bit would. The stretch rows that miss are
-marked *missed* in the table. Among them are the sign-off die's margin with device noise
-(`timing_margin_noise`) and its data interpolator's step as drawn (`pi_step_die`), each after
-three recorded attempts (docs/notes/timing-margin-noise-attempts.md): the front end's noise
-halved and more, the interpolator's sources and restoring stage sized for mismatch, and its bias
-mirrors. All of it is in `signoff/pending` (printed by CI) and docs/datasheet.md, section 8.
+marked *missed* in the table. Among them is the sign-off die's data interpolator step as drawn
+(`pi_step_die`), after three recorded attempts (docs/notes/timing-margin-noise-attempts.md): the
+front end's noise more than halved, the interpolator's sources and restoring stage sized for
+mismatch, and its bias mirrors; the same three brought the die's margin with device noise
+(`timing_margin_noise`) over its 0.25 UI at every corner. All of it is in `signoff/pending`
+(printed by CI) and docs/datasheet.md, section 8.
 
 **What is calibrated.** Each slicer's offset (its own input short, then the rule), then the front
 end's (the transmitter idle, decided by the calibrated data slicers): rows

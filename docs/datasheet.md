@@ -781,10 +781,10 @@ the design work leaves open, and why:
   docs/notes/cdr-lock-ff.md). The timing margin, a model estimate, has its stretch
   rows `timing_margin` (the matched design, no device noise) and `timing_margin_noise` (die 1,
   the device noise in the bathtub's voltage axis, its interpolators as drawn).
-- Die 1's margin with noise and its interpolator's step as drawn (rows `timing_margin_noise` and
-  `pi_step_die`, stretch): open after three recorded attempts, the front end's noise, the
-  interpolator's sources and restoring stage, and its bias mirrors
-  (docs/notes/timing-margin-noise-attempts.md). The die's INL (row `pi_inl_die`) is within its
+- Die 1's interpolator step as drawn (row `pi_step_die`, stretch): open after three recorded
+  attempts, the front end's noise, the interpolator's sources and restoring stage, and its bias
+  mirrors (docs/notes/timing-margin-noise-attempts.md), which brought die 1's margin with noise
+  (row `timing_margin_noise`) over its limit at every corner. The die's INL (row `pi_inl_die`) is within its
   6 ps. What is left is the offset between the four clock nets, which the light run's table shows
   as steps at the quadrants' seams (section 3, interpolators).
 - Not calibrated, and seen on die 1: the interpolators' mismatch (die 1's data slice as drawn:
