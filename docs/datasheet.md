@@ -773,12 +773,11 @@ the design work leaves open, and why:
   bit would (docs/notes/slicer-trim-range-attempt-1.md to -3.md). signoff errors on the row
   rather than standing it as out of reach: it reads the locked `out_of_reach` entries as record
   files, and they are sentences; `signoff/pending` holds it as a `tool:` row.
-- Stretch rows. The model's CDR at ff against 4 us (row `cdr_lock`; `model.cdr_lock_us_p300`,
-  `model.cdr_lock_us_m300`): the sampling phase follows the interpolator's INL, and three
-  attempts at the interpolator's coupling were reverted (section 10, docs/notes/cdr-lock-ff.md).
-  The interpolator's step against 3 ps at every corner (row `pi_step`, bench `pi`): the same
-  restoring stage sets it (at ff 4.24 ps in the light run of the design run on commit `60c3b8c`,
-  docs/notes/cdr-lock-ff.md). The timing margin, a model estimate, has its stretch
+- Stretch rows. The interpolator's step against 3 ps at ff (row `pi_step`, bench `pi`; met at tt
+  and ss since the sizing for mismatch): the restoring stage sets it (docs/notes/cdr-lock-ff.md,
+  docs/notes/pi-mismatch-sizing.md). The model's CDR at ff (row `cdr_lock`), missed until the
+  interpolators were sized for mismatch (their INL at ff fell from 4.5 to 3.2 ps), now locks
+  within its 4 us at every corner (section 10). The timing margin, a model estimate, has its stretch
   rows `timing_margin` (the matched design, no device noise) and `timing_margin_noise` (die 1,
   the device noise in the bathtub's voltage axis, its interpolators as drawn).
 - Die 1's interpolator step as drawn (row `pi_step_die`, stretch): open after three recorded
@@ -991,7 +990,12 @@ beyond the 0.3 ps rms random jitter, the interpolators' and bias network's noise
 
 ### The CDR at ff
 
-The model's CDR misses its 4 us stretch lock at ff because the sampling phase follows the
+Since the interpolators were sized for mismatch (docs/notes/pi-mismatch-sizing.md; matched INL
+at ff 3.2 ps where it was 4.5), the model's CDR locks within its 4 us at every corner (row
+`cdr_lock` in docs/results.md). What follows is the earlier miss and its analysis, kept as the
+record of what set it.
+
+The model's CDR missed its 4 us stretch lock at ff because the sampling phase follows the
 interpolator table's INL. Design run: bench `model` standalone at ff on commit `60c3b8c`
 (cdr_lock_us_m300 5.08 us), replayed by `benches/design/cdr_lock.py` (docs/notes/cdr-lock-ff.md;
 the sign-off run's lock: docs/results.md, row `cdr_lock`). Averaged by code from 2 us on, the
