@@ -775,9 +775,9 @@ the design work leaves open, and why:
   files, and they are sentences; `signoff/pending` holds it as a `tool:` row.
 - Stretch rows. The interpolator's step against 3 ps at ff (row `pi_step`, bench `pi`; met at tt
   and ss since the sizing for mismatch): the restoring stage sets it (docs/notes/cdr-lock-ff.md,
-  docs/notes/pi-mismatch-sizing.md). The model's CDR at ff (row `cdr_lock`), missed until the
-  interpolators were sized for mismatch (their INL at ff fell from 4.5 to 3.2 ps), now locks
-  within its 4 us at every corner (section 10). The timing margin, a model estimate, has its stretch
+  docs/notes/pi-mismatch-sizing.md). The model's CDR at ff (row `cdr_lock`), missed before the
+  quieter front end and the interpolators' sizing for mismatch (with which the matched INL at ff
+  fell from 4.5 to 3.2 ps), now locks within its 4 us at every corner (section 10). The timing margin, a model estimate, has its stretch
   rows `timing_margin` (the matched design, no device noise) and `timing_margin_noise` (die 1,
   the device noise in the bathtub's voltage axis, its interpolators as drawn).
 - Die 1's interpolator step as drawn (row `pi_step_die`, stretch): open after three recorded
@@ -990,8 +990,9 @@ beyond the 0.3 ps rms random jitter, the interpolators' and bias network's noise
 
 ### The CDR at ff
 
-Since the interpolators were sized for mismatch (docs/notes/pi-mismatch-sizing.md; matched INL
-at ff 3.2 ps where it was 4.5), the model's CDR locks within its 4 us at every corner (row
+Since the quieter front end and the interpolators' sizing for mismatch
+(docs/notes/pi-mismatch-sizing.md; matched INL at ff 3.2 ps where it was 4.5; which of the two
+did it was not separated), the model's CDR locks within its 4 us at every corner (row
 `cdr_lock` in docs/results.md). What follows is the earlier miss and its analysis, kept as the
 record of what set it.
 
