@@ -122,3 +122,16 @@ against the specification's aim of 30 minutes (`ci.aim_eight_cores` in signoff/p
 eight cores the spec check waits on its longest bench, the lane at one corner (25 to 29 minutes
 of wall time, its parts in sequence), and signoff starts the faults after it; the flow's rerun
 (12 minutes) is the longest of those.
+
+## Missed again after the calibration under noise (commit 8762589)
+`.ci/run` under `taskset -c 0,1` on a clean clone of 8762589 (empty HOME, `../shared` beside
+it, 2026-12-21): 112.8 minutes of wall time and 217.9 CPU minutes, SIGNOFF OPEN, five faults
+caught in 1318 s, exit 0 (docs/results.md). Against the 106.9 minutes of 48be115: the logic's
+calibration under noise (a majority over 16 words, the front end's idle check, the lock
+indicator on the PRBS7 check) grew rx_logic from 4,210 to 4,612 cells (4,910 before a shared
+majority counter, docs/notes/logic-cells-budget.md), and bench flow, which CI runs twice (the
+bench and the fault flow_stream_period), from about 1,400 to 1,775 CPU s in design runs; the spec
+check took 5356 s against 4967. The lanes cost 76.9 CPU minutes against 78.1. Other work (four
+die runs and three model runs) shared the machine's other six cores during the run. What is left
+to cut: the idle check's two 32-bit popcounts (about 480 of fe_cal's cells), the flow's detailed
+route, the trim fault's and the model fault's reruns. Kept open as `ci.budget_two_cores`.
