@@ -318,10 +318,11 @@ docs/notes/ci-two-cores.md. One of the changes is the run's block store
 each corner, and under signoff whichever gets to a block first measures it and the other reads
 the result, keyed by every input it depends on (build/signoff/kascaderx/blocks, emptied with
 the run); the measured wall and CPU time of the run the tables come from are in
-the tables' first line (a two-core run, within the budget). The same
-`.ci/run` on eight cores took 44.0 minutes against the specification's aim of 30, which
-`signoff/pending` keeps open (`ci.aim_eight_cores`); were the two-core budget missed, it would
-say so there too.
+the tables' first line (a two-core run). That run missed the budget: the logic's calibration
+under noise made the routed logic larger, and CI routes it twice (the bench and a planted
+fault); `signoff/pending` keeps it open (`ci.budget_two_cores`, with its cause). The same
+`.ci/run` on eight cores took 44.0 minutes on an earlier commit against the specification's aim
+of 30, also kept open (`ci.aim_eight_cores`).
 
 Nothing is signed off: only **SIGNOFF PASS** is. SIGNOFF OPEN means that all that failed is on
 the open list, `signoff/pending`, which CI prints.
