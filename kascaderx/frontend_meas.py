@@ -129,6 +129,14 @@ def load_lines(code, frontend="rx_frontend"):
     return out
 
 
+def pads_load_control(code):
+    """The lines every front-end deck shares after its source: the pads' 150 fF a side, the lane's
+    load at boost `code` (load_lines), and the opening of the control block with the wrdata
+    settings (one scale, vector names, 8 digits)."""
+    return ["Cpad_p pad_p 0 150f", "Cpad_n pad_n 0 150f", *load_lines(code), ".control",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+
+
 def deck_head(run, title, netlist=None, frontend_text=None):
     """Header, cells (or a replacement netlist), the front-end level (or a replacement text)."""
     lines = [f"* {title}", f".include {run.header}", f".include {netlist or run.netlist}"]
@@ -153,13 +161,7 @@ def write_peaking_deck(run, folder, code, netlist=None, tag=""):
         "Vsn src_n src_cm dc 0 ac -0.5",
         "Rsp src_p pad_p 50",
         "Rsn src_n pad_n 50",
-        "Cpad_p pad_p 0 150f",
-        "Cpad_n pad_n 0 150f",
-        *load_lines(code),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
+        *pads_load_control(code),
         "ac dec 40 1 1e11",
         "let hd = mag(v(slc_p)-v(slc_n))",
         "let hpad = mag(v(pad_p)-v(pad_n))",
@@ -710,13 +712,7 @@ def write_headroom_deck(run, folder, code, devices, vmax=HEADROOM_VMAX, step=HEA
         "Vdif src_p src_n dc 0",
         "Rsp src_p pad_p 50",
         "Rsn src_n pad_n 50",
-        "Cpad_p pad_p 0 150f",
-        "Cpad_n pad_n 0 150f",
-        *load_lines(code),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
+        *pads_load_control(code),
         "save all " + " ".join(v for v in vecs if v.startswith("@")),
         f"dc Vdif {-vmax:g} {vmax:g} {step:g}",
         f"wrdata {out} " + " ".join(vecs),
