@@ -321,7 +321,7 @@ the run); the measured wall and CPU time of the run the tables come from are in
 the tables' first line (a two-core run). That run missed the budget: the logic's calibration
 under noise made the routed logic larger, and CI routes it twice (the bench and a planted
 fault); `signoff/pending` keeps it open (`ci.budget_two_cores`, with its cause). The same
-`.ci/run` on eight cores took 44.0 minutes on an earlier commit against the specification's aim
+`.ci/run` on eight cores took 44.0 minutes on commit `9e6140c` (unpinned, a clean clone) against the specification's aim
 of 30, also kept open (`ci.aim_eight_cores`).
 
 Nothing is signed off: only **SIGNOFF PASS** is. SIGNOFF OPEN means that all that failed is on
