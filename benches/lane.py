@@ -16,7 +16,9 @@ device noise in its voltage axis at Q = 7.03 and 0.3 ps rms random jitter, less 
 peak dither and the interpolator's code-change transient, twice the die's INL and one step);
 the voltage budget's net eye with noise (eye_net_noise_mv); and beside them, with model_ before
 the model's own names, the openings with and without noise, the margin without noise, the
-noise, the dither and the transient. Outside signoff --plot-bathtub PATH draws the die's bathtub
+noise, the dither and the transient; and the die's CDR lock at +-300 ppm from the same model
+run (model_cdr_lock_us, the worse of the two as model.cdr_lock_us defines it, each beside it, and
+model_cdr_unlocked_runs). Outside signoff --plot-bathtub PATH draws the die's bathtub
 with and without the noise. The matched blocks the model needs (the channel's pulse,
 the pulse runs, the front end's transfer, offset and noise runs, the slicer's light run) it
 measures or, when bench model at the same corner measured them first, reads from the run's block

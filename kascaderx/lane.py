@@ -10,7 +10,8 @@ and the model's peak-distortion eye is compared with the transistor eye.
 From the die's link model result, with no run of its own, it also prints the die's data
 interpolator as drawn (die_interpolator: pi_step_ps, pi_inl_ps, pi_back_step_ps,
 pi_back_step_code) and its margins with device noise (die_margin_figures:
-timing_margin_noise_ui, eye_net_noise_mv, and the model_* terms beside them); --plot-bathtub
+timing_margin_noise_ui, eye_net_noise_mv, and the model_* terms beside them) and its CDR lock
+at +-300 ppm (model_cdr_lock_us); --plot-bathtub
 draws that die's bathtub with and without the noise (model.plot_bathtub_noise).
 
 Run as bench `lane` under signoff (benches/lane.py), or by `make lane CORNER=...`; outside
@@ -348,11 +349,15 @@ def die_margin_figures(res):
     voltage axis at Q = 7.03 and 0.3 ps rms random jitter, less twice the CDR's peak dither and
     the interpolator's code-change transient, twice the die's INL and one step as drawn) and the
     voltage budget's net eye with noise (eye_net_noise_mv); then, printed beside them, the
-    bathtub's openings with and without noise, the margin without noise, and the terms. A
-    missing or non-finite term raises."""
+    bathtub's openings with and without noise, the margin without noise, and the terms; and the
+    die's CDR lock at +-300 ppm (model_cdr_lock_us, the worse of the two as model.cdr_lock_us
+    defines it, with each and the count of lock runs that never locked, whose bound then stands
+    as the figure), from the lock runs that model.link made on the die's blocks. A missing or
+    non-finite term raises."""
     from kascaderx import model
     need = ("ckd_phase_ps", "_detail", "noise_mv_rms", "eye_net_noise_mv", "cdr_dither_peak_ps",
-            "pi_transient_ps", "rj_ps", "timing_margin_ui", "bathtub_opening_1e12_ui")
+            "pi_transient_ps", "rj_ps", "timing_margin_ui", "bathtub_opening_1e12_ui",
+            "cdr_lock_us", "cdr_lock_us_p300", "cdr_lock_us_m300", "cdr_unlocked_runs")
     missing = [k for k in need if res.get(k) is None]
     if missing:
         raise MeasureError(f"the die's model result lacks {', '.join(missing)}")
@@ -370,6 +375,10 @@ def die_margin_figures(res):
     out["model_noise_mv_rms"] = float(res["noise_mv_rms"])
     out["model_cdr_dither_peak_ps"] = float(res["cdr_dither_peak_ps"])
     out["model_pi_transient_ps"] = float(res["pi_transient_ps"])
+    out["model_cdr_lock_us"] = float(res["cdr_lock_us"])
+    out["model_cdr_lock_us_p300"] = float(res["cdr_lock_us_p300"])
+    out["model_cdr_lock_us_m300"] = float(res["cdr_lock_us_m300"])
+    out["model_cdr_unlocked_runs"] = int(res["cdr_unlocked_runs"])
     for k, v in out.items():
         if not math.isfinite(v):
             raise MeasureError(f"the die's {k} is not finite ({v})")

@@ -75,7 +75,8 @@ def die_result(**over):
     res = {"ckd_phase_ps": table({21: -3.0}), "_detail": {"taus": taus.tolist(), "eye": eye.tolist()},
            "noise_mv_rms": 2.0, "eye_net_noise_mv": -12.5, "cdr_dither_peak_ps": 1.0,
            "pi_transient_ps": 0.5, "rj_ps": 0.3, "timing_margin_ui": 0.4,
-           "bathtub_opening_1e12_ui": 0.57}
+           "bathtub_opening_1e12_ui": 0.57, "cdr_lock_us": 1.25, "cdr_lock_us_p300": 0.75,
+           "cdr_lock_us_m300": 1.25, "cdr_unlocked_runs": 0}
     res.update(over)
     return res
 
@@ -91,6 +92,9 @@ def test_die_margin_figures_known():
     assert got["pi_back_step_code"] == 20
     assert got["eye_net_noise_mv"] == -12.5
     assert got["model_timing_margin_ui"] == 0.4
+    # the die's CDR lock: the worse of +300 and -300 ppm, as the model gave it, each beside it
+    assert (got["model_cdr_lock_us"], got["model_cdr_lock_us_p300"],
+            got["model_cdr_lock_us_m300"], got["model_cdr_unlocked_runs"]) == (1.25, 0.75, 1.25, 0)
     assert list(got)[:6] == ["pi_step_ps", "pi_inl_ps", "pi_back_step_ps", "pi_back_step_code",
                              "timing_margin_noise_ui", "eye_net_noise_mv"]
     # more noise, less margin: 4 mV rms takes 11 ps more
@@ -101,7 +105,8 @@ def test_die_margin_figures_known():
 @pytest.mark.parametrize("over", [{"noise_mv_rms": None}, {"noise_mv_rms": math.nan},
                                   {"cdr_dither_peak_ps": math.inf}, {"pi_transient_ps": None},
                                   {"_detail": {"taus": [0.0, 0.25]}}, {"ckd_phase_ps": None},
-                                  {"eye_net_noise_mv": math.nan}])
+                                  {"eye_net_noise_mv": math.nan}, {"cdr_lock_us": None},
+                                  {"cdr_lock_us_m300": math.nan}, {"cdr_unlocked_runs": None}])
 def test_die_margin_figures_refuse_a_missing_or_garbled_term(over):
     with pytest.raises(KascaderxError):
         lane.die_margin_figures(die_result(**over))
