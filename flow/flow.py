@@ -86,10 +86,21 @@ def make_cmd(flow_home, work, target, cores):
             f"WORK_HOME={work}", f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={cores}", target]
 
 
+def make_env():
+    """The environment for the stock flow's make: this one without the variables that an outer
+    make passes down (MAKEFLAGS, MFLAGS, MAKELEVEL), whose command-line assignments (`make sim
+    CORNER=tt` sets CORNER) would override flow/config.mk's own (its CORNER = WC, the slow
+    library) and leave synthesis with no library."""
+    env = dict(os.environ)
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(name, None)
+    return env
+
+
 def make_var(flow_home, work, name):
     """A variable as the stock Makefile sets it with this design's configuration."""
     out = subprocess.run(make_cmd(flow_home, work, f"print-{name}", 1), capture_output=True,
-                         text=True)
+                         text=True, env=make_env())
     m = re.search(rf"^{re.escape(name)}: (.*)$", out.stdout, re.M)
     if out.returncode != 0 or not m or not m.group(1).strip():
         raise FlowError(f"the flow does not set {name}: {out.stderr.strip()[-300:]}")
@@ -104,7 +115,7 @@ def run_steps(flow_home, work, cores, log):
             f.write(f"\n#### {target}\n")
             f.flush()
             rc = subprocess.run(make_cmd(flow_home, work, target, cores), stdout=f,
-                                stderr=subprocess.STDOUT).returncode
+                                stderr=subprocess.STDOUT, env=make_env()).returncode
         if rc != 0:
             raise FlowError(f"flow step {target} failed (exit {rc}); see {log}")
         if not (d["results"] / result).is_file():

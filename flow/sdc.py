@@ -49,7 +49,7 @@ def synthesise(flow_home, work, log):
     """The stock flow's synthesis target alone, one thread; returns the netlist's database."""
     with open(log, "a") as f:
         rc = subprocess.run(orfs.make_cmd(flow_home, work, "synth", 1), stdout=f,
-                            stderr=subprocess.STDOUT).returncode
+                            stderr=subprocess.STDOUT, env=orfs.make_env()).returncode
     if rc != 0:
         raise SdcError(f"synthesis failed (exit {rc}); see {log}")
     odb = orfs.folders(work)["results"] / "1_synth.odb"

@@ -235,3 +235,15 @@ def test_a_missing_activity_record_fails(tmp_path):
     empty.write_text("")
     with pytest.raises(flow.FlowError, match="missing or empty"):
         flow.activity_record(tmp_path, empty)
+
+
+def test_make_env_drops_an_outer_make_s_assignments(monkeypatch):
+    # `make sim CORNER=tt` hands CORNER=tt to every make below it through MAKEFLAGS, which would
+    # override flow/config.mk's CORNER = WC; the stock flow's make must not see it
+    monkeypatch.setenv("MAKEFLAGS", " -- CORNER=tt BENCH=sdc")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("MFLAGS", "")
+    monkeypatch.setenv("FLOW_HOME", "/somewhere")
+    env = flow.make_env()
+    assert not {"MAKEFLAGS", "MAKELEVEL", "MFLAGS"} & set(env)
+    assert env["FLOW_HOME"] == "/somewhere"
