@@ -453,17 +453,23 @@ ck500m edges a run.
 
 ## 4. Link model and budget
 
-Bench `model`: at each corner it measures its blocks (pulse and step responses at every boost
-code, the channel alone over 512 UI, the slicer's light run, the front end's offset and trim over
-20 dies, the interpolator's light run; matched devices but for the 20-die runs) and runs the link
-model on them (model figures from schematic inputs). Under signoff the matched block runs it
-shares with bench `lane` at the same corner are made once, by whichever bench gets there first,
-and read from the run's block store by the other (`kascaderx/blockstore.py`; the bench prints a
-comment line naming the folder the decks are in). The sign-off run's figures are in
-docs/results.md: rows `model_eye_height`, `model_eye_height_ss` and `model_eye_width` (the worst
-case at the picked boost code and the CDR's sampling instant), `eye_net_noise`, `device_noise`,
-`timing_margin` (an estimate at 1e-12) and `cdr_lock` (an estimate, the longer of the two lock
-times); beside them the printed figures `model.boost_code` (the code picked),
+Bench `model`: it measures its blocks (pulse and step responses at every boost code, the channel
+alone over 512 UI, the slicer's light run, the front end's offset and trim over 20 dies, the
+interpolator's light run; matched devices but for the 20-die runs) and runs the link model on
+them (model figures from schematic inputs). Its one row is `model_eye_height_ss`, so signoff runs
+it at ss alone (`make model CORNER=...` runs it at any corner); the model's rows at every corner
+judge the sign-off die's model, the one that trained the lane, which bench `lane` prints from die
+1's block runs: `model_eye_height` and `model_eye_width` (`lane.model_eye_height_mv`,
+`lane.model_eye_width_ui`: the worst case at the picked boost code and the CDR's sampling
+instant), `eye_net_noise` (`lane.eye_net_noise_mv`), `device_noise` (`lane.model_noise_mv_rms`),
+`timing_margin` (`lane.model_timing_margin_ui`, an estimate at 1e-12) and `cdr_lock`
+(`lane.model_cdr_lock_us`, an estimate, the longer of the two lock times; beside it
+`lane.model_cdr_lock_us_p300`, `_m300` and `lane.model_cdr_unlocked_runs`). Under signoff the
+matched block runs bench `model` shares with bench `lane` at ss are made once, by whichever bench
+gets there first, and read from the run's block store by the other (`kascaderx/blockstore.py`;
+the bench prints a comment line naming the folder the decks are in); at tt and ff bench `lane`
+measures them itself. The sign-off run's figures are in docs/results.md; beside the rows bench
+`model` prints `model.boost_code` (the code picked),
 `model.budget_frontend_offset_mv` (the voltage budget's front-end term: the front end's trimmed
 offset, the worst of 20 dies), `model.eye_net_mv` (the eye net of the voltage budget, both
 sides), `model.noise_mv_rms`, `model.noise_frontend_mv_rms` and `model.noise_slicer_mv_rms`
@@ -749,7 +755,15 @@ The constraints (`flow/rx_logic.sdc`, ps and fF):
   no hold check (rtl/rx_logic.sv releases each domain through two registers of that domain).
 
 Nothing is left untimed: the timer's `check_setup` prints no warning on the routed layout, and
-flow.py fails on any. The logic's power and energy per bit, at the power tool's default activity
+flow.py fails on any. Bench `sdc` (`flow/sdc.py`, `flow/sdc_readback.tcl`) reads the same
+constraints back before placement: the stock flow's synthesis target alone (the same
+configuration), then one timer session with the kit's slow library reads `flow/rx_logic.sdc` on
+the synthesised netlist (`1_synth.odb`) and prints each clock's period (rows `sdc_stream_clock`
+and `sdc_word_clock`: ck2g at most 0.5 ns, ck500m at most 2 ns) and how many clocks it holds; a
+clock on another port, a clock the logic lacks or a `check_setup` warning fails it. It prints no
+slack (before placement the clocks are ideal and the wires unknown). It costs about half a CPU
+minute, where bench `flow` costs about 20, so the planted slip in the constraints
+(`flow_stream_period`) aims at it. The logic's power and energy per bit, at the power tool's default activity
 and at a trained run's, are in section 10.
 
 The layout (`docs/plots/layout.png`, metals M1 to M6 of the flow's GDS, drawn by
