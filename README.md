@@ -186,7 +186,9 @@ marked *missed* in the table. Among them is the sign-off die's data interpolator
 (`pi_step_die`), after three recorded attempts (docs/notes/timing-margin-noise-attempts.md): the
 front end's noise more than halved, the interpolator's sources and restoring stage sized for
 mismatch, and its bias mirrors; the same three brought the die's margin with device noise
-(`timing_margin_noise`) over its 0.25 UI at every corner. All of it is in `signoff/pending`
+(`timing_margin_noise`) over its 0.25 UI at every corner. The sign-off die's model CDR does not
+lock at +300 ppm (stretch row `cdr_lock`, now judged on die 1's own model; it locks at -300 ppm;
+docs/notes/die-cdr-lock-plus-300-ppm.md, no design change tried yet). All of it is in `signoff/pending`
 (printed by CI) and docs/datasheet.md, section 8.
 
 **What is calibrated.** Each slicer's offset (its own input short, then the rule), then the front
@@ -202,13 +204,14 @@ interpolators' mismatch (die 1's drawn interpolators, which the CDR tracks throu
 (docs/notes/slicer-trim-carry-mismatch.md).
 
 **Dies.** `make dies` runs dies 1 to 8 at tt, ss and ff, each as bench `lane` runs die 1, into
-the generated record `docs/dies.md` and `docs/plots/dies.png`. It was made again at ss only, on
-commit `8762589` (the current front end, interpolators and logic): 8 of 8 points met every limit
-(schematic, about 300 PRBS7 bits each; a short run proves no low error rate). Dies 1 to 8 at tt
-and ff have not been run on the current design (`signoff/pending`, `dies.record`); their last
-record, on commit `5f674b8`, had two failures that were mended afterwards (die 4 at ss in
-training, docs/notes/cdr-hangup.md; die 3 at ff on the bench's operating point,
-docs/notes/lane-die-operating-point.md).
+the generated record `docs/dies.md` and `docs/plots/dies.png`. On the current front end,
+interpolators and logic it was made in two runs: dies 1 to 8 at ss on commit `8762589`
+(`docs/dies.md`, 8 of 8 points met every limit) and at tt and ff on commit `6078849`
+(`docs/dies-tt-ff.md` and `docs/plots/dies-tt-ff.png`, written by the same generator with
+`--corners tt,ff --record docs/dies-tt-ff.md --plot docs/plots/dies-tt-ff.png`; 16 of 16 points
+met every limit; 495 CPU minutes, 70 minutes on eight cores). The commits between the two change
+no cell, level, RTL or model code (bench lane's printing of the die's CDR lock, docs and the open
+list). Each point is schematic, about 300 PRBS7 bits: a short run proves no low error rate.
 
 The eye at the slicer input at tt (die 1, a design run of bench `lane`'s script, drawn with commit
 `f077e74`, before the lean demultiplexers), the bench channel, and the routed logic (metals M1 to
@@ -351,7 +354,7 @@ the open list, `signoff/pending`, which CI prints.
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file (`rx_logic` on top) |
 | `benches/` | signoff command benches (`channel`, `lane`, `model`, `ctle`, `slicer`, `pi`, `logic`, `reset`), bench fixtures (`fixtures/`: transmitter and channel), the logic bench's cocotb tests (`logic_tb/`) and design decks (`design/`) |
 | `kascaderx/` | Python: measurement code (`measure.py`, `channel_check.py`, `frontend_meas.py`, `slicer_meas.py`, `pi_meas.py`), the link model (`model.py`, `pulse.py`, `behav_lane.py`), training (`train.py`), the lane (`lane.py`), the draw table of the dies' mismatch (`mismatch.py`), the wire-load sweep (`wire_sweep.py`), the dies (`dies.py`), PRBS7 and transmitter (`prbs.py`), the run set-up (`runenv.py`) |
-| `flow/` | the logic's layout: `flow.py` (bench `flow`), the ORFS configuration `config.mk`, the constraints `rx_logic.sdc`, the timer read-back `readback.tcl`, the layout plot `layout_png.py` |
+| `flow/` | the logic's layout: `flow.py` (bench `flow`), the ORFS configuration `config.mk`, the constraints `rx_logic.sdc`, the timer read-back `readback.tcl`, bench `sdc` (`sdc.py` and its read-back `sdc_readback.tcl`: the constraints' clocks on the synthesised netlist), the layout plot `layout_png.py` |
 | `tests/` | pytest tests; `cases/` the inputs the project writes, `faults/` the planted faults |
 | `docs/` | datasheet, design conventions, design notes (one a failure: cause and fix), plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
