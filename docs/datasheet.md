@@ -904,7 +904,12 @@ Two points failed, each kept in the record with its reason, neither rerun on ano
 So the dies measured no calibration beyond its reach and no eye below its limit; the one design
 failure was the sequencer's, which any die or corner whose code 0 lands on the data edge with a
 backward step at the wrap could meet, and it is mended. On the current design `make dies` has
-run at ss only (above); tt and ff are open (`signoff/pending`, `dies.record`).
+run at ss (above, commit `8762589`, `docs/dies.md`: 8 of 8 points met every limit) and at tt and
+ff (commit `6078849`, `docs/dies-tt-ff.md` and `docs/plots/dies-tt-ff.png`, the same generator:
+16 of 16 points met every limit, schematic, about 300 PRBS7 bits each). The commits between the
+two change no cell, level, RTL or model code. Of the same 16 points' model runs (model), 14 do
+not lock their CDR at +300 ppm within 15 us, die 1 among them; at -300 ppm die 1 locks in 0.74 us
+(tt) and 0.94 us (ff): docs/notes/die-cdr-lock-plus-300-ppm.md.
 
 ## 10. Any channel, device noise, the CDR at ff, the logic's energy
 

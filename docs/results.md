@@ -2,7 +2,7 @@
 
 Written by `build/venv/bin/python -m kascaderx.results` (kascaderx/results.py) from the files of one sign-off run (`spec/values.csv`, `spec/table.md` and each bench run's log, which signoff leaves) and `.ci/run`'s record of itself; do not edit by hand. Every figure below is that run's.
 
-Run: `.ci/run` on a clean clone of commit `8762589`, 2026-12-21, on 2 cores (`nproc`); 112.8 minutes of wall time in all (111.5 of them in `signoff run`), 217.9 CPU minutes (user and system time of `.ci/run` and everything it ran, bash's `times`). The status is signoff's: *on the schematic* where the bench ran on the hand-written transistor netlists (nothing on this kit is an extracted layout); the bench named before the figure's dot says what made the figure (README, Results).
+Run: `.ci/run` on a clean clone of commit `7994da6`, 2026-12-21, on 2 cores (`nproc`); 94.4 minutes of wall time in all (92.2 of them in `signoff run`), 182.1 CPU minutes (user and system time of `.ci/run` and everything it ran, bash's `times`). The status is signoff's: *on the schematic* where the bench ran on the hand-written transistor netlists (nothing on this kit is an extracted layout); the bench named before the figure's dot says what made the figure (README, Results).
 
 | row | figure | tt | ss | ff | unit | limit | signoff's status |
 |---|---|---|---|---|---|---|---|
@@ -26,6 +26,7 @@ Run: `.ci/run` on a clean clone of commit `8762589`, 2026-12-21, on 2 cores (`np
 | `slicer_trim_step` | `slicer.trim_step_mv` | 1.388 | 1.4611 | 1.4702 | mV | at most 1.5 | met on the schematic |
 | `slicer_trim_range` | `slicer.trim_range_mv` | 41.648 | 43.566 | 44.065 | mV | at least 45 | missed on the schematic |
 | `frontend_offset_trimmed` | `ctle.frontend_offset_trimmed_mv` | 4.674 | 3.2113 | 6.6696 | mV | at most 10 | met on the schematic |
+| `frontend_offset_trimmed_ss` | `ctle.frontend_offset_trimmed_mv` |  | 3.2113 |  | mV | at most 10 | met on the schematic |
 | `frontend_offset_raw` | `ctle.frontend_offset_mv` | 27.005 | 21.068 | 34.276 | mV | printed (stretch) | measured on the schematic (stretch) |
 | `pi_step_ss` | `pi.step_ps` |  | 2.4544 |  | ps | at most 3 | met on the schematic |
 | `pi_inl_ss` | `pi.inl_ps` |  | 1.6051 |  | ps | at most 6 | met on the schematic |
@@ -33,14 +34,14 @@ Run: `.ci/run` on a clean clone of commit `8762589`, 2026-12-21, on 2 cores (`np
 | `pi_inl` | `pi.inl_ps` | 1.9639 | 1.6051 | 3.2356 | ps | at most 6 (stretch) | met on the schematic (stretch) |
 | `pi_step_die` | `lane.pi_step_ps` | 3.5481 | 4.9076 | 3.9961 | ps | at most 3 (stretch) | missed on the schematic (stretch) |
 | `pi_inl_die` | `lane.pi_inl_ps` | 4.2008 | 4.4068 | 4.5532 | ps | at most 6 (stretch) | met on the schematic (stretch) |
-| `model_eye_height` | `model.eye_height_mv` | 281.26 | 239.19 | 225.49 | mV | at least 60 | met on the schematic |
-| `model_eye_width` | `model.eye_width_ui` | 0.916 | 0.884 | 0.92 | UI | at least 0.4 | met on the schematic |
+| `model_eye_height` | `lane.model_eye_height_mv` | 271.92 | 241.29 | 230.68 | mV | at least 60 | met on the schematic |
+| `model_eye_width` | `lane.model_eye_width_ui` | 0.916 | 0.884 | 0.92 | UI | at least 0.4 | met on the schematic |
 | `model_eye_height_ss` | `model.eye_height_mv` |  | 239.19 |  | mV | at least 60 | met on the schematic |
-| `eye_net_noise` | `model.eye_net_noise_mv` | 195.6 | 167.78 | 126.97 | mV | at least 0 | met on the schematic |
-| `device_noise` | `model.noise_mv_rms` | 5.2242 | 4.4187 | 5.8462 | mV | printed (stretch) | measured on the schematic (stretch) |
-| `timing_margin` | `model.timing_margin_ui` | 0.57624 | 0.5482 | 0.50995 | UI | at least 0.25 (stretch) | met on the schematic (stretch) |
+| `eye_net_noise` | `lane.eye_net_noise_mv` | 186.26 | 169.88 | 132.17 | mV | at least 0 | met on the schematic |
+| `device_noise` | `lane.model_noise_mv_rms` | 5.2242 | 4.4187 | 5.8462 | mV | printed (stretch) | measured on the schematic (stretch) |
+| `timing_margin` | `lane.model_timing_margin_ui` | 0.49156 | 0.44346 | 0.44486 | UI | at least 0.25 (stretch) | met on the schematic (stretch) |
 | `timing_margin_noise` | `lane.timing_margin_noise_ui` | 0.34756 | 0.29946 | 0.26086 | UI | at least 0.25 (stretch) | met on the schematic (stretch) |
-| `cdr_lock` | `model.cdr_lock_us` | 0.87 | 0.934 | 0.938 | us | at most 4 (stretch) | met on the schematic (stretch) |
+| `cdr_lock` | `lane.model_cdr_lock_us` | 13 | 12.466 | 13 | us | at most 4 (stretch) | missed on the schematic (stretch) |
 | `logic_failures` | `logic.failures` | 0 |  |  |  | at most 0 | met |
 | `logic_cases` | `logic.cases` | 9 |  |  | cases | at least 4 | met |
 | `reset_unknowns` | `reset.unknown_outputs` | 0 |  |  | bits | at most 0 | met |
@@ -52,6 +53,21 @@ Run: `.ci/run` on a clean clone of commit `8762589`, 2026-12-21, on 2 cores (`np
 | `flow_derate` | `flow.derate_pct` | 5 |  |  | % | at least 5 | met |
 | `flow_word_clock` | `flow.word_clock_period_ns` | 2 |  |  | ns | at most 2 | met |
 | `flow_stream_clock` | `flow.stream_clock_period_ns` | 0.5 |  |  | ns | at most 0.5 | met |
+| `dfe_channel_loss` | `channel.long_loss_8g_db` |  |  |  | dB | at least 25 | not measured |
+| `dfe_channel_pulse_check` | `channel.long_pulse_error_pct` |  |  |  | % | at most 5 | not measured |
+| `dfe_model_eye_height` | `lane.dfe_model_eye_height_mv` |  |  |  | mV | at least 60 | not measured |
+| `dfe_model_off_eye_height` | `lane.dfe_model_off_eye_height_mv` |  |  |  | mV | printed (stretch) | not measured (stretch) |
+| `dfe_prbs_ss` | `dfe.bit_errors` |  |  |  |  | at most 0 | not measured |
+| `dfe_bits_ss` | `dfe.bits_checked` |  |  |  | bits | at least 254 | not measured |
+| `dfe_eye_height_ss` | `dfe.eye_height_mv` |  |  |  | mVppd | at least 60 | not measured |
+| `dfe_eye_width_ss` | `dfe.eye_width_ui` |  |  |  | UI | at least 0.4 | not measured |
+| `dfe_latency_ss` | `dfe.latency_ui` |  |  |  | UI | at most 24 | not measured |
+| `dfe_pd_eye_error_ss` | `dfe.pd_eye_error_pct` |  |  |  | % | at most 20 | not measured |
+| `dfe_h1_error_ss` | `dfe.h1_error_pct` |  |  |  | % | at most 20 | not measured |
+| `dfe_energy_ss` | `dfe.energy_pj_per_bit` |  |  |  | pJ/bit | at most 1 (stretch) | not measured (stretch) |
+| `sdc_word_clock` | `sdc.word_clock_period_ns` | 2 |  |  | ns | at most 2 | met |
+| `sdc_stream_clock` | `sdc.stream_clock_period_ns` | 0.5 |  |  | ns | at most 0.5 | met |
+| `dfe_model_eye_net_noise` | `lane.dfe_model_eye_net_noise_mv` |  |  |  | mV | at least 0 (stretch) | not measured (stretch) |
 
 Figures that the benches print beside the rows (the same run; `lane` is die 1, *schematic* block runs and the transistor lane, `model` the link model on matched devices):
 
@@ -72,38 +88,42 @@ Figures that the benches print beside the rows (the same run; `lane` is die 1, *
 | `lane.frontend_raw_mv` | 21.253 | 16.231 | 19.101 |
 | `lane.frontend_trimmed_mv` | -2.0493 | -1.7838 | -0.81973 |
 | `lane.model_eye_height_mv` | 271.92 | 241.29 | 230.68 |
+| `lane.model_cdr_lock_us_p300` | 13 | 12.466 | 13 |
+| `lane.model_cdr_lock_us_m300` | 0.74 | 1.378 | 0.944 |
+| `lane.model_cdr_unlocked_runs` | 3 | 0 | 4 |
 | `lane.train_cdr_retried` | 0 | 0 | 0 |
 | `lane.lane_op_zero_trims` | 0 | 0 | 0 |
-| `lane.lane_cpu_s_per_ui` | 2.061 | 2.0322 | 2.202 |
-| `model.boost_code` | 1 | 1 | 2 |
-| `model.eye_net_mv` | 269.05 | 229.9 | 209.17 |
-| `model.noise_mv_rms` | 5.2242 | 4.4187 | 5.8462 |
-| `model.noise_frontend_mv_rms` | 4.9177 | 3.9129 | 5.5856 |
-| `model.noise_slicer_mv_rms` | 1.7632 | 2.0528 | 1.7259 |
-| `model.bathtub_opening_1e12_ui` | 0.84851 | 0.81651 | 0.85251 |
-| `model.cdr_lock_us_p300` | 0.814 | 0.91 | 0.862 |
-| `model.cdr_lock_us_m300` | 0.87 | 0.934 | 0.938 |
-| `model.budget_frontend_offset_mv` | 4.674 | 3.2113 | 6.6696 |
+| `lane.lane_cpu_s_per_ui` | 1.9364 | 1.8797 | 2.0092 |
+| `model.boost_code` |  | 1 |  |
+| `model.eye_net_mv` |  | 229.9 |  |
+| `model.noise_mv_rms` |  | 4.4187 |  |
+| `model.noise_frontend_mv_rms` |  | 3.9129 |  |
+| `model.noise_slicer_mv_rms` |  | 2.0528 |  |
+| `model.bathtub_opening_1e12_ui` |  | 0.81651 |  |
+| `model.cdr_lock_us_p300` |  | 0.91 |  |
+| `model.cdr_lock_us_m300` |  | 0.934 |  |
+| `model.budget_frontend_offset_mv` |  | 3.2113 |  |
 
 Each bench's CPU minutes a corner (`bench_cpu_s`, printed by kascaderx/benchcpu.py after the bench: user and system time of the bench and every process it ran):
 
 | bench | tt | ss | ff | runs | CPU minutes in all |
 |---|---|---|---|---|---|
-| `lane` | 24.6 | 24.2 | 28.1 | 3 | 76.9 |
-| `pi` | 14.4 | 14.5 | 13.0 | 3 | 41.9 |
-| `flow` | 24.7 |  |  | 1 | 24.7 |
-| `slicer` | 6.3 | 5.6 | 5.4 | 3 | 17.4 |
-| `model` | 1.8 | 2.4 | 2.1 | 3 | 6.3 |
-| `ctle` | 1.7 | 1.7 | 1.9 | 3 | 5.3 |
+| `lane` | 23.6 | 23.0 | 26.6 | 3 | 73.2 |
+| `pi` | 13.3 | 12.6 | 11.7 | 3 | 37.6 |
+| `flow` | 25.5 |  |  | 1 | 25.5 |
+| `slicer` | 6.3 | 5.6 | 6.4 | 3 | 18.4 |
+| `ctle` | 1.7 | 1.6 | 1.6 | 3 | 4.8 |
+| `model` |  | 2.1 |  | 1 | 2.1 |
 | `logic` | 1.0 |  |  | 1 | 1.0 |
+| `sdc` | 0.4 |  |  | 1 | 0.4 |
 | `channel` | 0.3 |  |  | 1 | 0.3 |
 | `reset` | 0.2 |  |  | 1 | 0.2 |
-| all benches of the spec check |  |  |  |  | 173.9 |
+| all benches of the spec check |  |  |  |  | 163.6 |
 
 | planted fault | CPU minutes of its bench runs |
 |---|---|
-| `ctle_boost_switch_gate` | 1.3 |
-| `ctle_zero_cap` | 8.0 |
-| `flow_stream_period` | 22.1 |
-| `frontend_trim_polarity` | 9.8 |
-| `logic_bbpd_sign` | 0.8 |
+| `ctle_boost_switch_gate` | 1.4 |
+| `ctle_zero_cap` | 9.6 |
+| `flow_stream_period` | 0.5 |
+| `frontend_trim_polarity` | 3.3 |
+| `logic_bbpd_sign` | 1.1 |

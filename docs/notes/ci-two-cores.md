@@ -135,3 +135,26 @@ check took 5356 s against 4967. The lanes cost 76.9 CPU minutes against 78.1. Ot
 die runs and three model runs) shared the machine's other six cores during the run. What is left
 to cut: the idle check's two 32-bit popcounts (about 480 of fe_cal's cells), the flow's detailed
 route, the trim fault's and the model fault's reruns. Kept open as `ci.budget_two_cores`.
+
+## Met again (commit 7994da6)
+`.ci/run` under `taskset -c 0,1` on a clean clone of 7994da6 (empty HOME, `../shared` beside
+it, 2026-12-21): 94.4 minutes of wall time and 182.1 CPU minutes, SIGNOFF OPEN, five faults
+caught in 500 s, exit 0 (docs/results.md). The machine's other six cores were idle during it
+(the run of 8762589 had four die runs and three model runs beside it, so the two are not a clean
+comparison of the benches alone). What changed, each from that run's own `bench_cpu_s`:
+
+| item | 8762589 | 7994da6 | what changed |
+|---|---|---|---|
+| fault `flow_stream_period` | 22.1 | 0.5 | aims at row `sdc_stream_clock` of the new bench `sdc` (flow/sdc.py: the stock flow's synthesis alone, then the timer reads flow/rx_logic.sdc on the synthesised netlist), not at the routed flow's own read-back |
+| fault `frontend_trim_polarity` | 9.8 | 3.3 | aims at row `frontend_offset_trimmed_ss`: one corner of bench ctle, not three |
+| bench `model` | 6.3 (three corners) | 2.1 (ss) | its one row is now `model_eye_height_ss`; the model's rows at every corner are the sign-off die's, printed by bench lane |
+| bench `lane` | 76.9 | 73.2 | at tt and ff it now measures the matched blocks alone (bench model no longer runs there); the host's load moves the transistor run's cost by more than that |
+| bench `sdc` | none | 0.4 | new |
+| the spec check's wall time | 5356 s | 5031 s | |
+| the faults' wall time | 1318 s | 500 s | |
+
+On two cores the spec check ended on bench `flow` alone (its detailed route, about 13 minutes of
+wall time on two threads, started after the three interpolator runs), and the faults ran after
+it. The run's block store is still in (bench lane and bench model share the matched blocks at ss);
+removing it, as the specification's section 5 now asks, costs the matched block runs once more
+at ss.

@@ -18,7 +18,10 @@ locks at -300 ppm in 0.74 us at tt and 0.94 us at ff. `make dies` at tt and ff o
 | 7 | 13 / 13 | 11.16 / 13 | 4 / 5 |
 | 8 | 13 / 13 | 0.85 / 0.95 | 1 / 4 |
 
-The matched model (bench model, the same loop and gains) locks at both offsets in under 1 us.
+At ss (bench lane in the two-core sign-off run of 7994da6, docs/results.md) every one of die 1's
+lock runs locks, but at +300 ppm only after 12.47 us (against 1.38 us at -300 ppm): the same
+asymmetry. The matched model (bench model, the same loop and gains) locks at both offsets in
+under 1 us.
 Every one of these points carried data without error in its transistor run, which is trained at
 0 ppm (docs/dies-tt-ff.md: 16 of 16 met every limit).
 
