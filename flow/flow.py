@@ -345,6 +345,28 @@ def activity_figures(fig):
     return out
 
 
+def set_up(given, name):
+    """What a bench on the stock flow needs before it starts: FLOW_HOME holding the flow scripts,
+    make, openroad and yosys on PATH, and its work folder made empty (`given`, else
+    $SIGNOFF_DIR/NAME when signoff runs the bench, else build/NAME). Returns (flow_home, work)."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (pathlib.Path(flow_home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold the OpenROAD flow scripts")
+    for tool in ("make", "openroad", "yosys"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+    if given:
+        work = pathlib.Path(given).resolve()
+    elif os.environ.get("SIGNOFF_DIR"):
+        work = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve() / name
+    else:
+        work = ROOT / "build" / name
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    return flow_home, work
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", type=pathlib.Path)
@@ -355,21 +377,7 @@ def main(argv=None):
     ap.add_argument("--activity", type=pathlib.Path, default=None,
                     help="the logic bench's record of its 0 ppm case (ppm_0.vcd); default: run it")
     a = ap.parse_args(argv)
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not (pathlib.Path(flow_home) / "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not hold the OpenROAD flow scripts")
-    for tool in ("make", "openroad", "yosys"):
-        if shutil.which(tool) is None:
-            raise FlowError(f"{tool} is not on PATH")
-    if a.work:
-        work = a.work.resolve()
-    elif os.environ.get("SIGNOFF_DIR"):
-        work = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
-    else:
-        work = ROOT / "build" / "flow"
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    flow_home, work = set_up(a.work, "flow")
     log = work / "flow.log"
     t0 = time.time()
     record = activity_record(work, a.activity)

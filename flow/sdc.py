@@ -23,7 +23,6 @@ import argparse
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -127,21 +126,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", type=pathlib.Path)
     a = ap.parse_args(argv)
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not (pathlib.Path(flow_home) / "Makefile").is_file():
-        raise SdcError("FLOW_HOME does not hold the OpenROAD flow scripts")
-    for tool in ("make", "openroad", "yosys"):
-        if shutil.which(tool) is None:
-            raise SdcError(f"{tool} is not on PATH")
-    if a.work:
-        work = a.work.resolve()
-    elif os.environ.get("SIGNOFF_DIR"):
-        work = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve() / "sdc"
-    else:
-        work = ROOT / "build" / "sdc"
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    flow_home, work = orfs.set_up(a.work, "sdc")
     t0 = time.time()
     synthesise(flow_home, work, work / "synth.log")
     out = readback(flow_home, work, work / "readback.log")

@@ -247,3 +247,33 @@ def test_make_env_drops_an_outer_make_s_assignments(monkeypatch):
     env = flow.make_env()
     assert not {"MAKEFLAGS", "MAKELEVEL", "MFLAGS"} & set(env)
     assert env["FLOW_HOME"] == "/somewhere"
+
+
+def test_set_up_refuses_a_missing_flow_home(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
+    with pytest.raises(flow.FlowError, match="FLOW_HOME"):
+        flow.set_up(tmp_path / "w", "sdc")
+    monkeypatch.delenv("FLOW_HOME")
+    with pytest.raises(flow.FlowError, match="FLOW_HOME"):
+        flow.set_up(tmp_path / "w", "sdc")
+
+
+def test_set_up_empties_the_bench_s_own_folder(monkeypatch, tmp_path):
+    home = tmp_path / "orfs"
+    home.mkdir()
+    (home / "Makefile").write_text("all:\n")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: "/bin/" + tool)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    old = tmp_path / "run" / "sdc" / "left.txt"
+    old.parent.mkdir(parents=True)
+    old.write_text("from an earlier run")
+    got_home, work = flow.set_up(None, "sdc")
+    assert (got_home, work) == (str(home), (tmp_path / "run" / "sdc").resolve())
+    assert work.is_dir() and not any(work.iterdir())
+    # a folder given wins over signoff's
+    _, work = flow.set_up(tmp_path / "mine", "flow")
+    assert work == (tmp_path / "mine").resolve()
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: None if tool == "yosys" else "/bin/x")
+    with pytest.raises(flow.FlowError, match="yosys is not on PATH"):
+        flow.set_up(None, "sdc")
