@@ -88,7 +88,7 @@ def make_cmd(flow_home, work, target, cores):
 
 def make_env():
     """The environment for the stock flow's make: this one without the variables that an outer
-    make passes down (MAKEFLAGS, MFLAGS, MAKELEVEL), whose command-line assignments (`make sim
+    make passes down (MAKEFLAGS, MFLAGS, MAKELEVEL, MAKEOVERRIDES), whose command-line assignments (`make sim
     CORNER=tt` sets CORNER) would override flow/config.mk's own (its CORNER = WC, the slow
     library) and leave synthesis with no library."""
     env = dict(os.environ)

@@ -55,7 +55,7 @@ draw (`kascaderx/mismatch.py`), and its codes come from training around the mode
 (`lane.code_*`). Its transistor runs compare about 300 PRBS7 bits each (`lane.bits_checked`),
 with jitter-free clocks and noiseless devices: they prove no low error rate. The model's rates
 are estimates at Q = 7.03 (an estimated 1e-12) with 0.3 ps rms random jitter and the device
-noise of `model.noise_mv_rms` (the front end's `.noise` at the slicer input and the slicer's
+noise of `lane.model_noise_mv_rms` (the sign-off die's, measured as the specification defines `model.noise_mv_rms`: the front end's `.noise` at the slicer input and the slicer's
 input-referred estimate); supply noise and crosstalk are left out.
 
 <!-- results: written by `python -m kascaderx.results` from the sign-off run; do not edit by hand -->
@@ -218,7 +218,7 @@ end's (the transmitter idle, decided by the calibrated data slicers): rows
 words, the front end's calibration fails plainly when the line is not idle, the CDR's lock
 indicator asks for data that passes the PRBS7 check (a phase parked on the data's edge is not
 lock), and the sequencer's retry is a register field (docs/datasheet.md, sections 3 and 5). Bench
-`lane` trains under the corner's device noise (`model.noise_mv_rms`, seeded). Not calibrated: the
+`lane` trains under the corner's device noise (`lane.model_noise_mv_rms`, seeded). Not calibrated: the
 interpolators' mismatch (die 1's drawn interpolators, which the CDR tracks through; rows
 `pi_step_die` and `pi_inl_die` judge them) and each slicer trim's own step errors under mismatch
 (docs/notes/slicer-trim-carry-mismatch.md).
