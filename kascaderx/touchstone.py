@@ -148,6 +148,8 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         _fail(path, "no such file")
+    check_name(path)
+    check_data(path)
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore")
@@ -181,6 +183,133 @@ def read(path):
         _fail(path, f"not passive: largest singular value of S is {sigma[worst]:.6g} at "
                     f"{f[worst] / 1e9:.6g} GHz, above 1 + {PASSIVITY_TOL:g}")
     return net
+
+
+TOUCHSTONE_NAME = re.compile(r"\.s(\d+)p$", re.IGNORECASE)  # a Touchstone 1 file's name: .sNp, N ports
+
+
+def named_ports(path):
+    """The port count that a Touchstone file's name states (N of .sNp), or None for any other name."""
+    m = TOUCHSTONE_NAME.search(Path(path).name)
+    return int(m.group(1)) if m else None
+
+
+def check_name(path):
+    """Refuse (TouchstoneError) a name that is not a 4-port Touchstone file's (.s4p), before reading."""
+    path = Path(path)
+    ports = named_ports(path)
+    if ports is None:
+        kind = f"it ends in {path.suffix!r}" if path.suffix else "it has no suffix"
+        _fail(path, f"not a Touchstone file name ({kind}): the channel's 4-port Touchstone file is named "
+                    f"{TOUCHSTONE_SUFFIX}")
+    if ports != 4:
+        _fail(path, f"a {ports}-port Touchstone file (by its name, {path.suffix}), not the 4-port in_p, in_n, "
+                    f"out_p, out_n: the lane takes a 4-port Touchstone file ({TOUCHSTONE_SUFFIX}) or a SPICE "
+                    f"subcircuit ({', '.join(SUBCKT_SUFFIXES)}: .subckt channel in_p in_n out_p out_n)")
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def check_data(path, ports=4):
+    """Refuse (TouchstoneError) a Touchstone file whose data cannot be a whole `ports`-port network,
+    before scikit-rf parses it: empty, with no data, with a word where a number belongs, or with a
+    count of numbers that does not fill whole points (a frequency and ports**2 complex values, or
+    the half matrix that Touchstone 2's [Matrix Format] Lower or Upper holds; Touchstone 1 rows
+    of 4 ports and more wrap over several lines, so numbers are counted, not lines). In a
+    Touchstone 2 file ([Version]) the numbers are those of [Network Data], and a [Number of
+    Frequencies] must match. Returns the number of points."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        _fail(path, "cannot be read as text (not a Touchstone file)")
+    except OSError as error:
+        _fail(path, f"cannot be read ({error.strerror or type(error).__name__})")
+    if not text.strip():
+        _fail(path, "is empty (no option line, no data)")
+    lines = text.splitlines()
+    version2 = any(line.strip().lower().startswith("[version]") for line in lines)
+    per = 1 + 2 * ports * ports
+    declared = None
+    in_data = not version2
+    tokens = []  # (line number, token)
+    for number, raw in enumerate(lines, 1):
+        line = raw.partition("!")[0].strip()
+        if not line or line.startswith("#"):
+            continue
+        if line.startswith("["):
+            key, _, rest = line.lower().partition("]")
+            key += "]"
+            in_data = key == "[network data]"
+            if key == "[matrix format]" and rest.split()[:1] in (["lower"], ["upper"]):
+                per = 1 + ports * (ports + 1)
+            if key == "[number of frequencies]" and rest.split()[:1] and rest.split()[0].isdigit():
+                declared = int(rest.split()[0])
+            continue
+        if in_data:
+            tokens.extend((number, token) for token in line.split())
+    if not tokens:
+        _fail(path, "holds no data (comments, an option line or keywords alone)")
+    words = [k for k, (_, token) in enumerate(tokens) if not _is_number(token)]
+    cut = False
+    if words == [len(tokens) - 1] and not text.endswith("\n"):
+        tokens, cut = tokens[:-1], True  # its last number cut short: counted as missing
+    elif words:
+        number, token = tokens[words[0]]
+        _fail(path, f"line {number} holds {token!r}, which is not a number (data lines hold numbers alone)")
+    count = len(tokens)
+    points, over = divmod(count, per)
+    if over or cut:
+        _fail(path, f"truncated: its data are {count} numbers{' and a cut one' if cut else ''}, not whole "
+                    f"{ports}-port points of {per} numbers each (a frequency and the S-parameters' "
+                    f"{(per - 1) // 2} complex values): {points} points and {over} numbers, "
+                    f"{(points + 1) * per} numbers expected for {points + 1} points")
+    if declared is not None and declared != points:
+        _fail(path, f"truncated: its data are {points} points ({count} numbers), its [Number of Frequencies] "
+                    f"says {declared} ({declared * per} numbers expected)")
+    return points
+
+
+def _has_space(path):
+    return any(c.isspace() for c in str(path))
+
+
+def fit_file(path, folder, transient=True):
+    """convert(path, folder) for the lane and the CLI, with the name and the folder checked first:
+    a name that is not a 4-port Touchstone file's is refused at once, and so is an output folder
+    whose path holds white space (the fit's transient includes the subcircuit written there, and
+    ngspice's .include takes no spaces). A file whose own name holds white space is fitted
+    through a link of a name without it in a temporary folder, so the subcircuit is named after
+    that (spaces as underscores) and its header names the file itself; a refusal names the file
+    as given."""
+    path, folder = Path(path), Path(folder)
+    if not path.is_file():
+        _fail(path, "no such file")
+    check_name(path)
+    if _has_space(folder.resolve()):
+        _fail(folder, "the output folder's path holds a space, which the fit's ngspice check cannot "
+                      "include from; choose a folder without spaces")
+    if not _has_space(path.name):
+        return convert(path, folder, transient=transient)
+    with tempfile.TemporaryDirectory(prefix="kascaderx_channel.") as tmp:
+        link = Path(tmp) / re.sub(r"\s", "_", path.name)
+        try:
+            link.symlink_to(path.resolve())
+        except OSError:
+            shutil.copyfile(path, link)
+        try:
+            return convert(link, folder, transient=transient)
+        except TouchstoneError as error:
+            text = str(error)
+            if text.startswith(f"{link}: "):
+                text = f"{path}: " + text[len(f"{link}: "):]
+            raise TouchstoneError(text) from None
 
 
 def sigma_max(s):
@@ -820,14 +949,16 @@ def check_subcircuit(path):
 
 def channel_subcircuit(path, folder):
     """A SPICE subcircuit file (`.subckt channel in_p in_n out_p out_n`) for the channel given as
-    path: a .sp, .cir or .lib subcircuit is checked and passed through; a .s4p Touchstone file is
-    fitted into folder (convert); anything else is refused (TouchstoneError)."""
+    path: a .sp, .cir or .lib subcircuit is checked and passed through (or, when its path holds
+    white space, a file in folder that includes it: runenv.spaceless_channel); a .s4p Touchstone
+    file is fitted into folder (fit_file); a Touchstone file of another port count, and anything
+    else, is refused (TouchstoneError)."""
     path = Path(path)
     suffix = path.suffix.lower()
     if suffix in SUBCKT_SUFFIXES:
-        return check_subcircuit(path).resolve()
-    if suffix == TOUCHSTONE_SUFFIX:
-        return convert(path, folder)[0]
+        return runenv.spaceless_channel(check_subcircuit(path), folder)
+    if named_ports(path) is not None:
+        return fit_file(path, folder)[0]
     _fail(path, f"not a channel file: a SPICE subcircuit ({', '.join(SUBCKT_SUFFIXES)}) or a 4-port "
                 f"Touchstone file ({TOUCHSTONE_SUFFIX}) is needed")
 
@@ -847,7 +978,7 @@ def main(argv=None):
     parser.add_argument("file", help="the channel's 4-port Touchstone file (.s4p)")
     parser.add_argument("--out", required=True, help="folder for the fitted subcircuit")
     args = parser.parse_args(argv)
-    out, figures = convert(args.file, args.out)
+    out, figures = fit_file(args.file, args.out)
     for name, form in FIGURE_FORMATS:
         print(f"{name} = {form.format(figures[name])}")
     print(f"passivity = {figures['passivity']}")

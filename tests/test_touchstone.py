@@ -239,6 +239,137 @@ def test_garbled_file(tmp_path, garble):
     refused(bad)
 
 
+def data_lines(text):
+    """The indices of the lines of a Touchstone text that hold data (not comments nor the option line)."""
+    return [k for k, line in enumerate(text.splitlines()) if line.strip() and line.lstrip()[0] not in "!#["]
+
+
+@pytest.mark.parametrize("cut, numbers", [
+    ("half of the last line", "35340 numbers,"),   # 1071 points of 33; the last line's 8 numbers: 4 and "-0.73"
+    ("inside the last number", "35342 numbers and a cut one"),   # "-0.4912433825426" to "-0.49124338254e"
+    ("a line in the middle", "35335 numbers,"),    # 8 numbers of one line gone
+    ("the last line", "35335 numbers,"),
+])
+def test_truncated_file(tmp_path, cut, numbers):
+    lines = CASE.read_text().splitlines()
+    data = data_lines(CASE.read_text())
+    if cut == "half of the last line":
+        last = lines[-1].split()
+        text = "\n".join(lines[:-1] + [" ".join(last[:4] + [last[6][:5]])])
+    elif cut == "inside the last number":
+        text = "\n".join(lines[:-1] + [lines[-1][:-3] + "e"])
+    else:
+        gone = data[len(data) // 2] if cut == "a line in the middle" else data[-1]
+        text = "\n".join(lines[:gone] + lines[gone + 1:]) + "\n"
+    bad = tmp_path / "cut.s4p"
+    bad.write_text(text)
+    message = refused(bad, "truncated", numbers, "of 33 numbers", "35343 numbers expected for 1071 points")
+    assert "cannot reshape" not in message
+
+
+def test_points_out_of_order(tmp_path):
+    lines = CASE.read_text().splitlines()
+    data = data_lines(CASE.read_text())
+    # points 101 and 102 (four lines each) swapped: whole in count, the frequencies fall back once
+    first, second = data[400:404], data[404:408]
+    order = list(range(len(lines)))
+    order[first[0]:second[-1] + 1] = second + first
+    bad = tmp_path / "swapped.s4p"
+    bad.write_text("\n".join(lines[k] for k in order) + "\n")
+    refused(bad, "do not rise")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "is empty"),
+    ("\n  \n", "is empty"),
+    ("! a comment\n! and another\n", "holds no data"),
+    ("! a comment\n# Hz S RI R 50\n", "holds no data"),
+])
+def test_empty_file(tmp_path, text, words):
+    bad = tmp_path / "empty.s4p"
+    bad.write_text(text)
+    message = refused(bad, words)
+    assert "Ran out of input" not in message
+
+
+def touchstone_2(net, lower=False, points=None):
+    """net (a 4-port) as Touchstone 2 text: full matrix, or its lower half ([Matrix Format] Lower)."""
+    rows = ["! written by tests/test_touchstone.py", "[Version] 2.0", "# Hz S RI R 50", "[Number of Ports] 4",
+            f"[Number of Frequencies] {points or len(net.f)}", "[Reference] 50 50", "50 50"]
+    rows += ["[Matrix Format] Lower"] if lower else []
+    rows.append("[Network Data]")
+    for f, s in zip(net.f, net.s):
+        for i in range(4):
+            values = [s[i, j] for j in range(4) if j <= i or not lower]
+            rows.append((f"{float(f)!r} " if i == 0 else "") +
+                        " ".join(f"{float(v.real)!r} {float(v.imag)!r}" for v in values))
+    return "\n".join(rows + ["[End]"]) + "\n"
+
+
+def test_touchstone_2_counts_its_network_data(tmp_path, case):
+    for lower in (False, True):
+        path = tmp_path / f"v2_{int(lower)}.s4p"
+        path.write_text(touchstone_2(case, lower))
+        assert ts.check_data(path) == len(case.f)
+        assert np.abs(ts.read(path).s - case.s).max() < 1e-9
+    short = tmp_path / "short.s4p"
+    short.write_text(touchstone_2(case, points=len(case.f) + 1))
+    refused(short, "truncated", "[Number of Frequencies]")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("channel.s1p", "1-port Touchstone"), ("channel.s3p", "3-port Touchstone"),
+    ("channel.S8P", "8-port Touchstone"), ("channel.s2p", "2-port Touchstone"),
+    ("channel.txt", "not a Touchstone file name"), ("channel", "not a Touchstone file name"),
+    ("channel.ts", "not a Touchstone file name"),
+])
+def test_refused_by_name_before_it_is_read(tmp_path, name, words):
+    path = tmp_path / name
+    path.write_text(CASE.read_text())          # 4-port data: the name alone is refused
+    message = refused(path, words, ".s4p")
+    with pytest.raises(ts.TouchstoneError, match=words):
+        ts.convert(path, tmp_path / "out")     # at once, before any fit
+    with pytest.raises(ts.TouchstoneError, match=words):
+        ts.fit_file(path, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+    if name.lower().endswith("p"):
+        assert "SPICE subcircuit" in message
+
+
+def test_cli_refusals_are_one_line(tmp_path, capsys):
+    from kascaderx import errors
+    cases = {"x.txt": CASE.read_text(), "empty.s4p": "", "cut.s4p": CASE.read_text()[:100000],
+             "two.s2p": "# Hz S RI R 50\n1e7 0 0 1 0 1 0 0 0\n"}
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        assert errors.run_main("touchstone", ts.main, [str(tmp_path / name), "--out", str(tmp_path / "o")]) == 2
+        captured = capsys.readouterr()
+        lines = captured.err.strip().splitlines()
+        assert captured.out == "" and len(lines) == 1 and lines[0].startswith(f"touchstone: {tmp_path / name}: ")
+    assert not (tmp_path / "o").exists()
+
+
+def test_a_name_with_spaces_is_fitted_through_a_link(tmp_path, monkeypatch):
+    folder = tmp_path / "my channels"
+    folder.mkdir()
+    source = folder / "long cable.s4p"
+    source.write_text(CASE.read_text())
+    seen = []
+
+    def fake(path, out, transient=True):
+        seen.append(Path(path))
+        assert " " not in Path(path).name and Path(path).resolve() == source.resolve()
+        ts._fail(path, "no fit passes (a stand-in)")
+    monkeypatch.setattr(ts, "convert", fake)
+    with pytest.raises(ts.TouchstoneError) as info:
+        ts.fit_file(source, tmp_path / "out")
+    assert str(info.value) == f"{source}: no fit passes (a stand-in)"
+    assert seen[0].name == "long_cable.s4p" and not seen[0].exists()  # the link is gone again
+    with pytest.raises(ts.TouchstoneError, match="output folder's path holds a space"):
+        ts.fit_file(CASE, tmp_path / "out dir")
+    assert len(seen) == 1 and not (tmp_path / "out dir").exists()
+
+
 def test_two_port_file(tmp_path, case):
     two = write(skrf.Network(frequency=case.frequency, s=case.s[:, :2, :2], z0=50), tmp_path, "two")
     refused(two, "2-port")
@@ -308,6 +439,7 @@ def test_subcircuit_passed_through_or_refused(tmp_path):
         "twice.sp": ".subckt channel a b c d\n.ends\n.subckt channel a b c d\n.ends\n",
         "channel.txt": ".subckt channel a b c d\n.ends\n",
         "channel.s2p": "# Hz S RI R 50\n",
+        "channel.s3p": "# Hz S RI R 50\n",
     }
     for name, text in cases.items():
         path = tmp_path / name
@@ -317,6 +449,12 @@ def test_subcircuit_passed_through_or_refused(tmp_path):
             ts.channel_subcircuit(path, tmp_path)
         assert str(path) in str(info.value)
     assert not list(tmp_path.glob("*_fit.sp"))
+    spaced = tmp_path / "my dir" / "my channel.sp"
+    spaced.parent.mkdir()
+    spaced.write_text(FIXTURE.read_text())
+    wrapper = ts.channel_subcircuit(spaced, tmp_path / "work")
+    assert wrapper.parent == (tmp_path / "work").resolve() and " " not in wrapper.name
+    assert f'.include "{spaced.resolve()}"' in wrapper.read_text()
 
 
 def test_module_states_its_bounds():
