@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import os
 import pathlib
+import re
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -41,23 +42,45 @@ class SetupError(KascaderxError, RuntimeError):
 FIXTURE_CHANNEL = ROOT / "benches" / "fixtures" / "channel.sp"
 
 
-def check_channel(path):
-    """The channel file `path`, resolved, after checking that it is a file that defines the
-    subcircuit `channel` once, with four ports (transmitter end +, -, receiver end +, -);
-    SetupError otherwise. Continuation lines (`+`) are joined; parameters (`name=value`, after
-    an optional `params:`) are not ports."""
-    path = pathlib.Path(path).expanduser().resolve()
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as exc:
-        raise SetupError(f"channel file {path}: cannot be read ({exc.strerror or exc})") from None
+INCLUDE_LINE = re.compile(r"""^\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))""", re.IGNORECASE)
+
+
+def _spice_lines(path, seen):
+    """The lines of the SPICE file `path` with continuation lines (`+`) joined, and those of every
+    file it includes (`.include` or `.inc`, a name quoted or not, relative to the including file's
+    folder) that exists, each file once."""
+    seen.add(path)
     lines = []
-    for raw in text.splitlines():
+    for raw in path.read_text(errors="replace").splitlines():
         line = raw.strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    out = []
+    for line in lines:
+        out.append(line)
+        m = INCLUDE_LINE.match(line)
+        if m:
+            target = (path.parent / pathlib.Path(next(g for g in m.groups() if g)).expanduser()).resolve()
+            if target.is_file() and target not in seen:
+                try:
+                    out.extend(_spice_lines(target, seen))
+                except OSError:
+                    pass                    # ngspice names an include it cannot read
+    return out
+
+
+def check_channel(path):
+    """The channel file `path`, resolved, after checking that it, with the files it includes,
+    defines the subcircuit `channel` once, with four ports (transmitter end +, -, receiver end +,
+    -); SetupError otherwise. Continuation lines (`+`) are joined; parameters (`name=value`, after
+    an optional `params:`) are not ports."""
+    path = pathlib.Path(path).expanduser().resolve()
+    try:
+        lines = _spice_lines(path, set())
+    except OSError as exc:
+        raise SetupError(f"channel file {path}: cannot be read ({exc.strerror or exc})") from None
     defs = [line.split() for line in lines
             if line.lower().startswith(".subckt") and len(line.split()) > 1
             and line.split()[1].lower() == "channel"]
@@ -70,6 +93,30 @@ def check_channel(path):
         raise SetupError(f"channel file {path}: '.subckt channel' has {len(ports)} ports "
                          f"({' '.join(ports) or 'none'}), not 4 (in_p in_n out_p out_n)")
     return path
+
+
+def spaceless_channel(path, folder):
+    """The channel file `path` (resolved) as the decks can include it: itself, or, when its path
+    holds white space (every deck's `.include` of the channel is unquoted, and ngspice ends the
+    name at a space), folder/channel_NAME, NAME the file's name with its white space as
+    underscores, a file of one quoted `.include` of it (written here; the file's own relative
+    includes still resolve from its folder). A name holding a double quote or a line break as
+    well is refused (SetupError)."""
+    path = pathlib.Path(path).expanduser().resolve()
+    if not any(c.isspace() for c in str(path)):
+        return path
+    if any(c in str(path) for c in "\"\n\r"):
+        raise SetupError(f"channel file {path}: its path holds a space and a double quote or line "
+                         "break, which ngspice cannot include; rename it")
+    folder = pathlib.Path(folder).resolve()
+    if any(c.isspace() for c in str(folder)):
+        raise SetupError(f"channel file {path}: its path holds a space, and so does the folder {folder} "
+                         "meant for a file that includes it")
+    folder.mkdir(parents=True, exist_ok=True)
+    wrapper = folder / ("channel_" + re.sub(r"\s", "_", path.name))
+    wrapper.write_text(f"* the channel file, included by its quoted path (which holds a space): {path}\n"
+                       f'.include "{path}"\n')
+    return wrapper
 
 
 @dataclass

@@ -131,3 +131,50 @@ def test_command_lines_refuse_a_bad_channel(tmp_path, monkeypatch, capsys):
     done = subprocess.run(bench + ["--standalone", "--dir", str(tmp_path / "c"), "--channel", str(bad)],
                           capture_output=True, text=True)
     assert done.returncode == 2 and "has 2 ports" in done.stderr
+
+
+def test_included_definition_counts(tmp_path):
+    (tmp_path / "parts").mkdir()
+    (tmp_path / "parts" / "inner.sp").write_text(FOUR)
+    outer = tmp_path / "outer.sp"
+    outer.write_text("* the channel from another file\n.include parts/inner.sp\n")
+    assert runenv.check_channel(outer) == outer.resolve()
+    quoted = tmp_path / "quoted.sp"
+    quoted.write_text(f'.INC "{tmp_path / "parts" / "inner.sp"}"\n')
+    assert runenv.check_channel(quoted) == quoted.resolve()
+    twice = tmp_path / "twice.sp"
+    twice.write_text(FOUR + ".include parts/inner.sp\n")
+    with pytest.raises(runenv.SetupError, match="defined 2 times"):
+        runenv.check_channel(twice)
+    loop = tmp_path / "loop.sp"
+    loop.write_text(".include loop.sp\n.include none.sp\n")
+    with pytest.raises(runenv.SetupError, match="no '.subckt channel"):
+        runenv.check_channel(loop)
+
+
+def test_a_channel_path_with_spaces_is_included_by_a_spaceless_name(tmp_path):
+    folder = tmp_path / "my channels"
+    (folder / "parts").mkdir(parents=True)
+    (folder / "parts" / "inner part.sp").write_text(FOUR)
+    spaced = folder / "long cable.sp"
+    spaced.write_text('* relative, quoted\n.include "parts/inner part.sp"\n')
+    plain = tmp_path / "plain.sp"
+    plain.write_text(FOUR)
+    assert runenv.spaceless_channel(plain, tmp_path / "w") == plain.resolve()
+    assert not (tmp_path / "w").exists()
+    wrapper = runenv.spaceless_channel(runenv.check_channel(spaced), tmp_path / "w")
+    assert wrapper == (tmp_path / "w" / "channel_long_cable.sp").resolve()
+    run = runenv.standalone("tt", tmp_path / "run", channel=wrapper)
+    for text in (lane.write_deck(run, tmp_path / "run", CODES)[0].read_text(),
+                 pulse.write_channel_deck(run, tmp_path / "c", n_ui=64)[0].read_text(),
+                 channel_check.tran_deck(run.header, run.netlist, run.channel)):
+        check_names(text, wrapper)
+        assert not any(" " in line.split(None, 1)[1] for line in includes(text))
+    # ngspice reads the channel through it, the file's own relative include too
+    deck = tmp_path / "w" / "op.sp"
+    deck.write_text(f"* op\n.include {wrapper}\nv1 a 0 1\nv2 b 0 0\nx1 a b c d channel\n"
+                    "r3 c 0 10\nr4 d 0 10\n.control\nop\nprint v(c)\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0 and "v(c) = 5.0" in done.stdout, done.stdout + done.stderr
+    with pytest.raises(runenv.SetupError, match="so does the folder"):
+        runenv.spaceless_channel(spaced, tmp_path / "w w")
