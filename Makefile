@@ -58,15 +58,16 @@ check-kit:
 check-corner: venv
 	@$(PY) -c 'import sys; from kascaderx import runenv; c = runenv.corners(); sys.exit(0 if "$(CORNER)" in c else "error: unknown corner \"$(CORNER)\"; corners: " + " ".join(c))'
 
-# With CHANNEL the run goes to build/lane/user/NAME/CORNER and its eye stays there (the
-# datasheet's plots are the bench fixture's).
+# With CHANNEL the run goes to build/lane/user/STEM_SUFFIX_HASH/CORNER, one folder to each file
+# (kascaderx.lane.user_folder, which the run prints), and its eye stays there (the datasheet's
+# plots are the bench fixture's). CHANNEL stays one quoted word: a name may hold spaces.
 lane: check-kit check-corner
 ifeq ($(strip $(CHANNEL)),)
 	$(PY) -m kascaderx.lane --corner $(CORNER) --dir build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png
 	@mkdir -p docs/plots && cp build/lane/eye_$(CORNER).png docs/plots/eye_$(CORNER).png
 else
-	@[ -f "$(CHANNEL)" ] || { echo "error: no channel file $(CHANNEL)"; exit 2; }
-	$(PY) -m kascaderx.lane --corner $(CORNER) --channel "$(abspath $(CHANNEL))" --dir build/lane/user/$(basename $(notdir $(CHANNEL)))/$(CORNER) --plot build/lane/user/$(basename $(notdir $(CHANNEL)))/eye_$(CORNER).png
+	@[ -f "$(CHANNEL)" ] || { echo "error: no channel file \"$(CHANNEL)\""; exit 2; }
+	$(PY) -m kascaderx.lane --corner $(CORNER) --channel "$(CHANNEL)"
 endif
 
 wire-sweep: check-kit venv

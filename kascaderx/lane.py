@@ -22,9 +22,11 @@ out_n`) in place of the bench fixture benches/fixtures/channel.sp.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -397,7 +399,8 @@ def main(argv=None):
     ap.add_argument("--channel", help="the channel, outside signoff only: a SPICE subcircuit "
                     "(.subckt channel in_p in_n out_p out_n) or a 4-port Touchstone file (.s4p), "
                     "fitted first (kascaderx.touchstone); default the bench fixture "
-                    "benches/fixtures/channel.sp")
+                    "benches/fixtures/channel.sp; without --dir the run goes to the file's own "
+                    "folder (user_folder) and, without --plot, its eye plot too")
     ap.add_argument("--plot", help="write the eye plot here")
     ap.add_argument("--plot-bathtub", help="write the die's bathtub with and without device noise "
                     "here (a PNG, from the die's model result; not with --codes)")
@@ -413,7 +416,7 @@ def main(argv=None):
         ap.error("--plot-bathtub needs the trained lane's model result, not --codes")
     if args.die < 1:
         ap.error("--die must be a whole number of 1 or more")
-    folder = pathlib.Path(args.dir or ROOT / "build" / "lane" / f"{args.corner}")
+    folder, args.plot = run_folder(args.dir, args.channel, args.corner, args.plot)
     channel = user_channel(args.channel, folder / "channel_fit") if args.channel else None
     run = runenv.bench_run(args.corner, folder, wsens=args.wsens, channel=channel)
     folder = run.folder
@@ -485,24 +488,67 @@ def main(argv=None):
     return 0
 
 
+# A Touchstone file's name (.sNp, N ports): the lane fits a 4-port one and refuses the rest
+# (kascaderx.touchstone says which).
+TOUCHSTONE_NAME = re.compile(r"\.s\d+p$", re.IGNORECASE)
+
+
+def user_folder(path):
+    """The folder of the lane's runs on the user's channel file `path` (make lane CHANNEL=FILE):
+    build/lane/user/STEM_SUFFIX_HASH, STEM and SUFFIX the file's (any character but letters,
+    digits, `.`, `+` and `-` as `_`), HASH the first 8 hex digits of the sha256 of its resolved
+    path: one folder to each file, so that cable.sp and cable.s4p, or a/cable.s4p and
+    b/cable.s4p, never share one, and the same file always finds its own."""
+    path = pathlib.Path(path).expanduser().resolve()
+    def clean(text):
+        return re.sub(r"[^A-Za-z0-9.+-]", "_", text) or "_"
+    digest = hashlib.sha256(str(path).encode()).hexdigest()[:8]
+    suffix = path.suffix.lstrip(".")
+    stem = path.stem if suffix else path.name
+    return ROOT / "build" / "lane" / "user" / "_".join([clean(stem)] + ([clean(suffix)] if suffix else []) + [digest])
+
+
+def run_folder(folder, channel, corner, plot):
+    """The run's folder and eye plot: --dir and --plot as given; with --channel and no --dir,
+    user_folder(channel)/CORNER and (without --plot) user_folder(channel)/eye_CORNER.png, both
+    printed; without either, build/lane/CORNER. A folder whose path holds white space is refused
+    (SetupError) before anything runs: the decks include the run's files from it, and ngspice's
+    .include ends a name at a space."""
+    if folder is None and channel:
+        base = user_folder(channel)
+        folder = base / str(corner)
+        plot = plot or str(base / f"eye_{corner}.png")
+        print(f"# run folder: {folder}")
+        print(f"# eye plot: {plot}")
+    folder = pathlib.Path(folder or ROOT / "build" / "lane" / f"{corner}")
+    if any(c.isspace() for c in str(folder.resolve())):
+        raise runenv.SetupError(f"run folder {folder.resolve()}: its path holds a space, which ngspice's "
+                                ".include cannot take; choose a folder without spaces")
+    return folder, plot
+
+
 def user_channel(path, folder):
-    """The channel file for --channel: a SPICE subcircuit is passed through (runenv checks its
-    `.subckt channel`); a 4-port Touchstone file (.s4p) is fitted into a passive subcircuit in
-    folder by kascaderx.touchstone, whose figures (the fit's loss and pulse against the file's,
-    its pole count, passivity, the delay put back as lossless lines) are printed here as
-    channel_fit_NAME = value. The fit runs as its own process, where its linear algebra keeps
+    """The channel file for --channel: a SPICE subcircuit is checked (runenv.check_channel) and
+    passed through (when its path holds white space, as a file in folder that includes it by its
+    quoted path: runenv.spaceless_channel); a 4-port Touchstone file (.s4p) is fitted into a
+    passive subcircuit in folder by kascaderx.touchstone, whose figures (the fit's loss and pulse
+    against the file's, its pole count, passivity, the delay put back as lossless lines) are
+    printed here as channel_fit_NAME = value; a Touchstone file of another port count (.sNp) is
+    refused by it at once. The fit runs as its own process, where its linear algebra keeps
     one thread (in a process that has already loaded numpy it does not). A refused file is a
-    one-line MeasureError naming it; nothing the lane wrote before is touched, and the fit
-    replaces its own output only when every check passed."""
+    one-line MeasureError (or SetupError) naming it; nothing the lane wrote before is touched,
+    and the fit replaces its own output only when every check passed."""
     path = pathlib.Path(path).resolve()
-    if path.suffix.lower() != ".s4p":
-        return path
+    if not TOUCHSTONE_NAME.search(path.name):
+        return runenv.spaceless_channel(runenv.check_channel(path), folder)
     folder = pathlib.Path(folder).resolve()     # the fit runs from ROOT, not the caller's folder
     env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
     done = subprocess.run([sys.executable, "-m", "kascaderx.touchstone", str(path), "--out", str(folder)],
                           capture_output=True, text=True, env=env, cwd=ROOT)
     if done.returncode != 0:
         last = (done.stderr.strip().splitlines() or ["the fit stopped with no message"])[-1]
+        # the fit's own line, `touchstone: PATH: fault`, without the file named twice
+        last = last.removeprefix(f"touchstone: {path}: ")
         raise MeasureError(f"channel {path}: {last}")
     out = None
     for line in done.stdout.splitlines():
