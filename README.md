@@ -297,7 +297,9 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
 
 **A user's own channel.** `make lane CHANNEL=FILE [CORNER=tt]` runs the whole chain (block runs,
 link model, training in Icarus, the transistor lane) on the channel in FILE instead of the bench
-fixture, into `build/lane/user/NAME/CORNER` (the eye plot stays there). FILE is either a SPICE
+fixture, into `build/lane/user/STEM_SUFFIX_HASH/CORNER`, a folder of its own to each file
+(`kascaderx.lane.user_folder`, HASH from the file's full path; the run prints it, and the eye plot
+stays there); FILE may hold spaces (quote it). FILE is either a SPICE
 subcircuit `.subckt channel in_p in_n out_p out_n` (in_p/in_n at the transmitter, out_p/out_n at
 the pads), used as it is, or a 4-port Touchstone file (`.s4p`, ports 1 in_p, 2 in_n, 3 out_p,
 4 out_n, 50 Ohm each, as the channel bench writes them), which `kascaderx.touchstone` fits first
@@ -305,7 +307,8 @@ into a passive subcircuit with scikit-rf's `VectorFitting`: the delay to the imp
 front taken out and put back as two lossless 50 Ohm lines at the transmitter end, passivity
 tested and enforced, and the fit's loss at 8 GHz (within 0.1 dB) and its pulse in ngspice (within
 1 % of the peak) checked against the file's own; its figures print as `channel_fit_*`. A file
-that is missing, garbled, not 4-port, short of 10 MHz to 20 GHz, not passive (a singular value of
+that is missing, empty, truncated, garbled, not 4-port (by its name too: `.s2p` and the like),
+short of 10 MHz to 20 GHz, not passive (a singular value of
 S above 1.001) or fitted worse than those bounds is refused with one line naming it; the fit
 replaces its output only when every check passed. The channel's delay sets the pulse runs'
 reference window and the lane's latency; delays of 2 to 10 UI are supported and others refused.
