@@ -528,9 +528,9 @@ def run_folder(folder, channel, corner, plot):
 
 
 def user_channel(path, folder):
-    """The channel file for --channel: a SPICE subcircuit is checked (runenv.check_channel) and
-    passed through (when its path holds white space, as a file in folder that includes it by its
-    quoted path: runenv.spaceless_channel); a 4-port Touchstone file (.s4p) is fitted into a
+    """The channel file for --channel: a SPICE subcircuit is passed through (runenv checks its
+    `.subckt channel`, and includes it through a file of its own when its path holds white
+    space: runenv.spaceless_channel); a 4-port Touchstone file (.s4p) is fitted into a
     passive subcircuit in folder by kascaderx.touchstone, whose figures (the fit's loss and pulse
     against the file's, its pole count, passivity, the delay put back as lossless lines) are
     printed here as channel_fit_NAME = value; a Touchstone file of another port count (.sNp) is
@@ -540,7 +540,7 @@ def user_channel(path, folder):
     and the fit replaces its own output only when every check passed."""
     path = pathlib.Path(path).resolve()
     if not TOUCHSTONE_NAME.search(path.name):
-        return runenv.spaceless_channel(runenv.check_channel(path), folder)
+        return path
     folder = pathlib.Path(folder).resolve()     # the fit runs from ROOT, not the caller's folder
     env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
     done = subprocess.run([sys.executable, "-m", "kascaderx.touchstone", str(path), "--out", str(folder)],

@@ -160,7 +160,8 @@ def from_signoff():
 def standalone(corner, folder, cells=CELLS, wsens=1.0, channel=None):
     """Write header, netlist and start-up file for `corner` into `folder` (created); `wsens`
     is the run's wire-load scale on the equaliser output and slicer input nets; `channel` the
-    channel file (default the bench fixture), checked by check_channel."""
+    channel file (default the bench fixture), checked by check_channel, and included through a
+    file in `folder` when its path holds white space (spaceless_channel)."""
     channel = check_channel(FIXTURE_CHANNEL if channel is None else channel)
     table = corners()
     if corner not in table:
@@ -172,7 +173,11 @@ def standalone(corner, folder, cells=CELLS, wsens=1.0, channel=None):
         if not need.is_file():
             raise SetupError(f"kit file missing: {need} (is PDK_ROOT the ASAP7 kit's root?)")
     folder = pathlib.Path(folder).resolve()
+    if any(c.isspace() for c in str(folder)):
+        raise SetupError(f"run folder {folder}: its path holds a space, which ngspice's .include "
+                         "cannot take; choose a folder without spaces")
     folder.mkdir(parents=True, exist_ok=True)
+    channel = spaceless_channel(channel, folder)
     header = folder / "header.spice"
     lines = [f"* {corner}", f".include {model}", ".option seed=1", f".temp {c['temp']}",
              f".param vdd={c['vdd']}"]

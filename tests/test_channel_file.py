@@ -178,3 +178,6 @@ def test_a_channel_path_with_spaces_is_included_by_a_spaceless_name(tmp_path):
     assert done.returncode == 0 and "v(c) = 5.0" in done.stdout, done.stdout + done.stderr
     with pytest.raises(runenv.SetupError, match="so does the folder"):
         runenv.spaceless_channel(spaced, tmp_path / "w w")
+    with pytest.raises(runenv.SetupError, match="holds a space") as err:
+        runenv.standalone("tt", tmp_path / "my run", cells=["rx_term"], channel=plain)
+    assert "\n" not in str(err.value) and not (tmp_path / "my run").exists()

@@ -90,15 +90,17 @@ def test_subcircuit_with_spaces_passes_through_a_spaceless_file(tmp_path):
     spaced = tmp_path / "my folder" / "long cable.sp"
     spaced.parent.mkdir()
     spaced.write_text((CASES / "channel_10db.sp").read_text())
-    got = lane.user_channel(spaced, tmp_path / "fit")
-    assert got == (tmp_path / "fit" / "channel_long_cable.sp").resolve()
-    assert f'.include "{spaced}"' in got.read_text()
+    assert lane.user_channel(spaced, tmp_path / "fit") == spaced
+    run = lane.runenv.standalone("tt", tmp_path / "run", cells=["rx_term"], channel=spaced)
+    assert run.channel == (tmp_path / "run" / "channel_long_cable.sp").resolve()
+    assert f'.include "{spaced}"' in run.channel.read_text()
+    assert lane.runenv.channel_include(run) == f".include {run.channel}"
     bad = tmp_path / "my folder" / "no channel.sp"
     bad.write_text("* nothing\n")
     with pytest.raises(lane.runenv.SetupError) as err:
-        lane.user_channel(bad, tmp_path / "fit2")
+        lane.runenv.standalone("tt", tmp_path / "run2", cells=["rx_term"], channel=bad)
     one_line(err, str(bad), "no '.subckt channel")
-    assert not (tmp_path / "fit2").exists()
+    assert not (tmp_path / "run2").exists()
 
 
 def test_each_channel_file_has_its_own_folder(tmp_path):
