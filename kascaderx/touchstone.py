@@ -199,7 +199,8 @@ def check_name(path):
     path = Path(path)
     ports = named_ports(path)
     if ports is None:
-        kind = f"it ends in {path.suffix!r}" if path.suffix else "it has no suffix"
+        kind = ("a Touchstone 2 name, which does not say the port count" if path.suffix.lower() == ".ts" else
+                f"it ends in {path.suffix!r}" if path.suffix else "it has no suffix")
         _fail(path, f"not a Touchstone file name ({kind}): the channel's 4-port Touchstone file is named "
                     f"{TOUCHSTONE_SUFFIX}")
     if ports != 4:
@@ -226,9 +227,7 @@ def check_data(path, ports=4):
     Frequencies] must match. Returns the number of points."""
     path = Path(path)
     try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        _fail(path, "cannot be read as text (not a Touchstone file)")
+        text = path.read_text(errors="replace")  # (a comment need not be UTF-8)
     except OSError as error:
         _fail(path, f"cannot be read ({error.strerror or type(error).__name__})")
     if not text.strip():
@@ -268,7 +267,7 @@ def check_data(path, ports=4):
     if over or cut:
         _fail(path, f"truncated: its data are {count} numbers{' and a cut one' if cut else ''}, not whole "
                     f"{ports}-port points of {per} numbers each (a frequency and the S-parameters' "
-                    f"{(per - 1) // 2} complex values): {points} points and {over} numbers, "
+                    f"{(per - 1) // 2} complex values): {points} whole points and {over} numbers over, "
                     f"{(points + 1) * per} numbers expected for {points + 1} points")
     if declared is not None and declared != points:
         _fail(path, f"truncated: its data are {points} points ({count} numbers), its [Number of Frequencies] "

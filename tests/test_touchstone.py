@@ -306,6 +306,12 @@ def touchstone_2(net, lower=False, points=None):
     return "\n".join(rows + ["[End]"]) + "\n"
 
 
+def test_comments_need_not_be_utf8(tmp_path):
+    path = tmp_path / "latin.s4p"
+    path.write_bytes("! r\xe9sistance 50 \xb5m\n".encode("latin-1") + CASE.read_bytes())
+    assert ts.check_data(path) == 1071
+
+
 def test_touchstone_2_counts_its_network_data(tmp_path, case):
     for lower in (False, True):
         path = tmp_path / f"v2_{int(lower)}.s4p"
