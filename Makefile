@@ -31,6 +31,7 @@
 SHELL := /bin/bash
 CORNER ?= tt
 CHANNEL ?=
+GATE_NS ?=
 BENCH ?=
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -67,7 +68,7 @@ ifeq ($(strip $(CHANNEL)),)
 	@mkdir -p docs/plots && cp build/lane/eye_$(CORNER).png docs/plots/eye_$(CORNER).png
 else
 	@[ -f "$(CHANNEL)" ] || { echo "error: no channel file \"$(CHANNEL)\""; exit 2; }
-	$(PY) -m kascaderx.lane --corner $(CORNER) --channel "$(CHANNEL)"
+	$(PY) -m kascaderx.lane --corner $(CORNER) --channel "$(CHANNEL)" $(if $(strip $(GATE_NS)),--channel-gate-ns $(GATE_NS))
 endif
 
 wire-sweep: check-kit venv

@@ -120,6 +120,7 @@ def main():
     print(f"loss_8g_db = {figures['loss_8g_db']:.4f}")
     print(f"pulse_error_pct = {figures['pulse_error_pct']:.4f}")
     print(f"delay_ps = {figures['delay_ps']:.3f}")
+    print(f"predicted_delay_ps = {figures['predicted_delay_ps']:.3f}")
     print(f"pulse_peak_mv = {figures['peak_v'] * 1e3:.3f}")
     print(f"Touchstone file of the channel's 4-port (ports in_p in_n out_p out_n, 50 Ohm): {touchstone}")
     if args.plot:

@@ -353,6 +353,43 @@ def pulse_error_pct(vout, vpred):
     return float(np.max(np.abs(vout - vpred)) / peak * 100)
 
 
+SOURCE_CENTRE = 143.75e-12  # the source pulse's half-height centre (PULSE)
+TAIL_AFTER_PEAK = 3.3e-9    # the transient runs this long past the pulse's peak (T_STOP for the fixture)
+
+
+def source_pulse(t):
+    """The bench's one-bit source (PULSE, both sides), open-circuit differential volts at t (s)."""
+    corners = [float(x.rstrip("p")) * 1e-12 if x != "0" else 0.0 for x in PULSE.split()[0::2]]
+    return np.interp(np.asarray(t, float), corners, [0.0, 0.0, 0.6, 0.6, 0.0])
+
+
+def flight_delay(f, s21):
+    """The delay (s) of a channel from its S21dd alone, before any transient: the peak of the
+    pulse that predict makes for the bench's one-bit source (source_pulse) less the source's
+    centre, as delay_ps is read from the transient. The record is half the inverse of the
+    sweep's smallest step above 10 MHz (the longest delay the sweep resolves; at least 4 ns,
+    at most 400 ns), on a 0.5 ps grid."""
+    f, s21 = np.asarray(f, float), np.asarray(s21, complex)
+    upper = f[f >= 10e6]
+    if len(upper) < 3:
+        raise ValueError("too few frequencies above 10 MHz for the channel's delay")
+    span = min(max(0.5 / float(np.diff(upper).min()), 4e-9), 400e-9)
+    dt = 0.5e-12
+    t = np.arange(0.0, span, dt)
+    vin = source_pulse(t)
+    vout = predict(f, s21, t, vin, dt=dt, window=max(1e-6, 4 * span))
+    if vout.max() <= 0 or vout.max() < abs(vout.min()):
+        raise ValueError("the predicted pulse is not a positive pulse (inverted or missing)")
+    return peak_time(t, vout) - half_height_centre(t, vin)
+
+
+def tran_stop(delay_s):
+    """The pulse transient's length for a channel of delay delay_s: T_STOP, or, where the pulse
+    would come later, TAIL_AFTER_PEAK past its peak, rounded up to 0.5 ns."""
+    need = SOURCE_CENTRE + delay_s + TAIL_AFTER_PEAK
+    return max(T_STOP, math.ceil(need / 0.5e-9 - 1e-9) * 0.5e-9)
+
+
 def _figures(f, s21, loss, t, vin, vout, settle):
     t, vin, vout = (np.asarray(a, float) for a in (t, vin, vout))
     peak = vout.max()
@@ -484,13 +521,13 @@ def ac_deck(header, netlist, channel=runenv.FIXTURE_CHANNEL):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def tran_deck(header, netlist, channel=runenv.FIXTURE_CHANNEL):
+def tran_deck(header, netlist, channel=runenv.FIXTURE_CHANNEL, t_stop=T_STOP):
     lines = _deck_head("* kascaderx channel: one-bit pulse, 50 Ohm per side into 50 Ohm per side", header, netlist,
                        channel)
     lines += ["rsp sp in_p 50", "rsn sn in_n 50", "rlp out_p 0 50", "rln out_n 0 50"]
     lines += [f"vsp sp 0 pwl({PULSE.format(a=0.3)})", f"vsn sn 0 pwl({PULSE.format(a=-0.3)})", ".control",
               "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "option noinit",
-              f"tran 0.5p {T_STOP:g} 0 0.5p", "let vin = v(sp)-v(sn)", "let vout = v(out_p)-v(out_n)",
+              f"tran 0.5p {t_stop:g} 0 0.5p", "let vin = v(sp)-v(sn)", "let vout = v(out_p)-v(out_n)",
               "wrdata channel_tran.txt vin vout"]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -505,15 +542,15 @@ def run_deck(run, folder, name, text):
     runenv.ngspice(deck, run, folder / f"{name}.log")
 
 
-def simulate_tran(run, folder):
-    """Run the pulse transient; (t, vin, vout) after checking that it reached its end."""
+def simulate_tran(run, folder, t_stop=T_STOP):
+    """Run the pulse transient for t_stop; (t, vin, vout) after checking that it reached its end."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "channel_tran.txt").unlink(missing_ok=True)  # never read an earlier run's file
-    run_deck(run, folder, "channel_tran", tran_deck(run.header, run.netlist, run.channel))
+    run_deck(run, folder, "channel_tran", tran_deck(run.header, run.netlist, run.channel, t_stop))
     t, vin, vout = read_tran(folder / "channel_tran.txt")
-    if t[-1] < T_STOP * (1 - 1e-9):
-        raise ChannelRunError(f"the transient stopped at {t[-1]:.6g} s, not {T_STOP:.6g} s")
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise ChannelRunError(f"the transient stopped at {t[-1]:.6g} s, not {t_stop:.6g} s")
     return t, vin, vout
 
 
@@ -533,11 +570,17 @@ def simulate_ac(run, folder):
 
 
 def measure(run, folder):
-    """Both runs and the figures (the dict of check_network, with the 4-port under network)."""
+    """Both runs and the figures (the dict of check_network, with the 4-port under network, and
+    the delay that the ac run predicts before the transient, predicted_delay_ps). The ac run
+    comes first: the transient runs for tran_stop of the delay it predicts, so a channel of any
+    delay is measured whole."""
     net = simulate_ac(run, folder)
-    t, vin, vout = simulate_tran(run, folder)
+    fd, s21 = differential_s21(net)
+    ahead = flight_delay(fd, s21)
+    t, vin, vout = simulate_tran(run, folder, tran_stop(ahead))
     figures = check_network(net, t, vin, vout)
     figures["network"] = net
+    figures["predicted_delay_ps"] = ahead * 1e12
     return figures
 
 

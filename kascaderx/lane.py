@@ -401,6 +401,10 @@ def main(argv=None):
                     "fitted first (kascaderx.touchstone); default the bench fixture "
                     "benches/fixtures/channel.sp; without --dir the run goes to the file's own "
                     "folder (user_folder) and, without --plot, its eye plot too")
+    ap.add_argument("--channel-gate-ns", type=float,
+                    help="with --channel: the fit's time gate in ns (kascaderx.touchstone --gate-ns), "
+                    "asked for where a long channel's far-end reflections keep the fit from holding "
+                    "it; default none")
     ap.add_argument("--plot", help="write the eye plot here")
     ap.add_argument("--plot-bathtub", help="write the die's bathtub with and without device noise "
                     "here (a PNG, from the die's model result; not with --codes)")
@@ -416,17 +420,25 @@ def main(argv=None):
         ap.error("--plot-bathtub needs the trained lane's model result, not --codes")
     if args.die < 1:
         ap.error("--die must be a whole number of 1 or more")
+    if args.channel_gate_ns is not None and not args.channel:
+        ap.error("--channel-gate-ns needs --channel")
     folder, args.plot = run_folder(args.dir, args.channel, args.corner, args.plot)
-    channel = user_channel(args.channel, folder / "channel_fit") if args.channel else None
+    channel = user_channel(args.channel, folder / "channel_fit", args.channel_gate_ns) if args.channel else None
     run = runenv.bench_run(args.corner, folder, wsens=args.wsens, channel=channel)
+    if args.channel and not TOUCHSTONE_NAME.search(pathlib.Path(args.channel).name):
+        run = long_subcircuit(run, args, folder)
     folder = run.folder
     model_eye = None
     print(f"# channel file: {run.channel}")
     print(f"wsens = {run.wsens:g}")
     print(f"die = {args.die}")
-    # The channel's delay (for the latency) first: a channel outside the delays the lane
-    # supports (channel_check.DELAY_RANGE_UI) fails here, before the long runs.
+    # The run's channel delay (for the latency) first, from its pulse transient: the lane's runs
+    # are built for channel_check.DELAY_RANGE_UI, and a user's channel outside it runs with its
+    # bulk delay out (user_channel, long_subcircuit), its own delay printed apart.
     chan = channel_check.channel_delay(run, folder)
+    if not args.channel:
+        print(f"channel_delay_ps = {chan * 1e12:.6g}")
+    print(f"run_channel_delay_ps = {chan * 1e12:.6g}")
     draws = mismatch.draws(args.die)
     fe_table = None
     if args.codes:
@@ -527,14 +539,39 @@ def run_folder(folder, channel, corner, plot):
     return folder, plot
 
 
-def user_channel(path, folder):
+def long_subcircuit(run, args, folder):
+    """The run for a user's SPICE channel: its delay first, from its own ac run (channel_check:
+    the pulse that its S21dd predicts; no transient), printed as channel_delay_ps; a channel
+    whose delay lies outside channel_check.DELAY_RANGE_UI goes through the ac run's 4-port
+    (written as folder/channel_fit/STEM_ac.s4p) into the fit (user_channel) and runs as that,
+    with its bulk delay out (kascaderx.touchstone.run_lines); a channel within it runs as
+    given."""
+    net = channel_check.simulate_ac(run, pathlib.Path(folder) / "channel_ac")
+    fd, s21 = channel_check.differential_s21(net)
+    delay = channel_check.flight_delay(fd, s21)
+    print(f"channel_delay_ps = {delay * 1e12:.6g}")
+    lo, hi = channel_check.DELAY_RANGE_UI
+    if lo <= delay / channel_check.UI_S <= hi:
+        return run
+    print(f"# channel delay {delay / channel_check.UI_S:.2f} UI, outside the {lo:g} to {hi:g} UI the lane's runs "
+          "are built for: the channel runs as the fit of its ac run with its bulk delay out")
+    fit_dir = pathlib.Path(folder) / "channel_fit"
+    s4p = channel_check.write_touchstone(net, fit_dir, name=f"{pathlib.Path(args.channel).stem}_ac",
+                                         source=pathlib.Path(args.channel).resolve())
+    channel = user_channel(s4p, fit_dir, args.channel_gate_ns, delay_name="channel_ac_delay_ps")
+    return runenv.bench_run(args.corner, folder, wsens=args.wsens, channel=channel)
+
+
+def user_channel(path, folder, gate_ns=None, delay_name="channel_delay_ps"):
     """The channel file for --channel: a SPICE subcircuit is passed through (runenv checks its
     `.subckt channel`, and includes it through a file of its own when its path holds white
     space: runenv.spaceless_channel); a 4-port Touchstone file (.s4p) is fitted into a
     passive subcircuit in folder by kascaderx.touchstone, whose figures (the fit's loss and pulse
     against the file's, its pole count, passivity, the delay put back as lossless lines) are
-    printed here as channel_fit_NAME = value; a Touchstone file of another port count (.sNp) is
-    refused by it at once. The fit runs as its own process, where its linear algebra keeps
+    printed here as channel_fit_NAME = value, and the file's channel delay as `delay_name`
+    (channel_delay_ps); the lane runs the fit's run subcircuit (its lines shortened where the
+    delay lies outside channel_check.DELAY_RANGE_UI), and gate_ns, when given, is the fit's time
+    gate. A Touchstone file of another port count (.sNp) is refused by it at once. The fit runs as its own process, where its linear algebra keeps
     one thread (in a process that has already loaded numpy it does not). A refused file is a
     one-line MeasureError (or SetupError) naming it; nothing the lane wrote before is touched,
     and the fit replaces its own output only when every check passed."""
@@ -543,7 +580,8 @@ def user_channel(path, folder):
         return path
     folder = pathlib.Path(folder).resolve()     # the fit runs from ROOT, not the caller's folder
     env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
-    done = subprocess.run([sys.executable, "-m", "kascaderx.touchstone", str(path), "--out", str(folder)],
+    gate = ["--gate-ns", repr(float(gate_ns))] if gate_ns is not None else []
+    done = subprocess.run([sys.executable, "-m", "kascaderx.touchstone", str(path), "--out", str(folder)] + gate,
                           capture_output=True, text=True, env=env, cwd=ROOT)
     if done.returncode != 0:
         last = (done.stderr.strip().splitlines() or ["the fit stopped with no message"])[-1]
@@ -555,8 +593,10 @@ def user_channel(path, folder):
         name, sep, value = (x.strip() for x in line.partition("="))
         if not sep:
             raise MeasureError(f"channel {path}: the fit printed an unparsed line: {line!r}")
-        if name == "subcircuit":
+        if name == "run_subcircuit":
             out = pathlib.Path(value)
+        elif name == "channel_delay_ps":
+            print(f"{delay_name} = {value}")
         else:
             print(f"channel_fit_{name} = {value}")
     if out is None or not out.is_file():

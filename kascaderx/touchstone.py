@@ -121,9 +121,13 @@ TAPER_START = 0.8       # the transmitter-end gate's taper: from this fraction o
 FIT_POINTS = 500        # frequencies handed to the fit above 10 MHz (the error is taken on all)
 REAL_POLES = 2
 FIT_CONSTANT = True     # the fit has constants (refit_constants then sets them)
-POLE_LADDER = (10, 20, 30, 40)  # complex pole pairs tried in turn
-RMS_MAX = 2e-3          # rms error bound of the fit over the 16 responses (get_rms_error)
-RMS_LANE_MAX = 1e-3     # and over the 12 that the received signal sees (through and receiver end)
+POLE_LADDER = (10, 20, 30, 40, 60)  # complex pole pairs tried in turn
+REL_MAX = 0.05          # the fit's error over the 16 responses, relative to their own size (rel_error)
+REL_THROUGH_MAX = 0.005 # over the through (S31, S32, S41, S42 and their transposes)
+REL_RX_MAX = 0.02       # over the receiver-end block (S33, S34, S43, S44)
+R_MISMATCHED = 75.0     # Ohm a side: the second pulse check's loads, a receiver 20 % off 50 Ohm
+RUN_DELAY_UI = 8.0      # the delay the lane's runs see of a channel outside DELAY_RANGE_UI (the
+                        # bench fixture's is 8.16 UI); within the range a channel runs as it is
 LOSS_DIFF_MAX = 0.1     # dB, fit against file at 8 GHz
 PULSE_ERROR_MAX = 1.0   # % of the transient pulse's peak
 SUBCKT_SUFFIXES = (".sp", ".cir", ".lib")
@@ -279,7 +283,7 @@ def _has_space(path):
     return any(c.isspace() for c in str(path))
 
 
-def fit_file(path, folder, transient=True):
+def fit_file(path, folder, transient=True, gate_ns=None, report=None):
     """convert(path, folder) for the lane and the CLI, with the name and the folder checked first:
     a name that is not a 4-port Touchstone file's is refused at once, and so is an output folder
     whose path holds white space (the fit's transient includes the subcircuit written there, and
@@ -295,7 +299,7 @@ def fit_file(path, folder, transient=True):
         _fail(folder, "the output folder's path holds a space, which the fit's ngspice check cannot "
                       "include from; choose a folder without spaces")
     if not _has_space(path.name):
-        return convert(path, folder, transient=transient)
+        return convert(path, folder, transient=transient, gate_ns=gate_ns, report=report)
     with tempfile.TemporaryDirectory(prefix="kascaderx_channel.") as tmp:
         link = Path(tmp) / re.sub(r"\s", "_", path.name)
         try:
@@ -303,7 +307,7 @@ def fit_file(path, folder, transient=True):
         except OSError:
             shutil.copyfile(path, link)
         try:
-            return convert(link, folder, transient=transient)
+            return convert(link, folder, transient=transient, gate_ns=gate_ns, report=report)
         except TouchstoneError as error:
             text = str(error)
             if text.startswith(f"{link}: "):
@@ -592,17 +596,56 @@ def enforce_passivity(vf, fit_f, margin=1e-4, rounds=ENFORCE_ROUNDS, log=None):
             return False
         dx = np.stack([to_x[p] @ y[p * m:(p + 1) * m] for p in range(len(pairs))]) / scale
         _set_coefficients(vf, _coefficients(vf) + dx)
-        if vf.network is not None and vf.get_rms_error() > 2 * RMS_MAX:
+        if vf.network is not None and errors(vf)["rel_error"] > 2 * REL_MAX:
             return False  # gone too far from the fit to be taken
     return False
 
 
-LANE_BLOCKS = ([2, 3], [0, 1, 2, 3]), ([0, 1], [2, 3])  # (rows, columns): receiver-end rows, through back
+THROUGH = ((2, 0), (2, 1), (3, 0), (3, 1))   # 0-based (row, column): the through, one way
+RX_END = ((2, 2), (2, 3), (3, 2), (3, 3))    # the receiver-end block
 
 
-def lane_error(vf):
-    """rms error (get_rms_error's measure) over the through and receiver-end responses."""
-    return float(math.sqrt(sum(vf.get_rms_error(rows, cols) ** 2 for rows, cols in LANE_BLOCKS)))
+def rel_error(model, target, pairs=None):
+    """The fit's error relative to the response: the root of the summed |model - target|^2 over
+    every frequency and the responses `pairs` (all 16 when None), over the root of the summed
+    |target|^2 (arrays (n, 4, 4)). A bound on it holds a small response (a reflection of a few
+    per cent) as tightly as a large one, and a measured file's noise, which is much the same
+    at every point, counts against the whole response rather than against 1."""
+    model, target = np.asarray(model, complex), np.asarray(target, complex)
+    if pairs is not None:
+        rows, cols = zip(*pairs)
+        model, target = model[:, rows, cols], target[:, rows, cols]
+    size = float(np.sum(np.abs(target) ** 2))
+    if not size > 0:
+        raise ValueError("the response is zero")
+    return float(math.sqrt(np.sum(np.abs(model - target) ** 2) / size))
+
+
+def errors(vf):
+    """The fit's errors against the network it was fitted to (vf.network, at all its
+    frequencies): rel_error over all 16 responses, the through and the receiver-end block, and
+    scikit-rf's absolute rms error (get_rms_error) over all 16 (stated, not bounded)."""
+    net = vf.network
+    m = model_s(vf, net.f)
+    return {"rel_error": rel_error(m, net.s), "rel_error_through": rel_error(m, net.s, THROUGH),
+            "rel_error_rx": rel_error(m, net.s, RX_END), "rms_error": float(vf.get_rms_error())}
+
+
+def within(err):
+    """True when errors() are all within their bounds."""
+    return (all(math.isfinite(v) for v in err.values()) and err["rel_error"] <= REL_MAX
+            and err["rel_error_through"] <= REL_THROUGH_MAX and err["rel_error_rx"] <= REL_RX_MAX)
+
+
+def error_text(err):
+    return (f"{100 * err['rel_error']:.3g} % ({100 * err['rel_error_through']:.3g} % through, "
+            f"{100 * err['rel_error_rx']:.3g} % receiver end)")
+
+
+def badness(err):
+    """How far errors() are from their bounds: the largest error over its bound (1 at a bound)."""
+    return max(err["rel_error"] / REL_MAX, err["rel_error_through"] / REL_THROUGH_MAX,
+               err["rel_error_rx"] / REL_RX_MAX)
 
 
 def _make_passive(vf, fit_f):
@@ -618,15 +661,15 @@ def _make_passive(vf, fit_f):
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
         trial.passivity_enforce(n_samples=200, f_max=top)
-    if (len(trial.passivity_test()) == 0 and trial.get_rms_error() <= RMS_MAX and lane_error(trial) <= RMS_LANE_MAX
+    if (len(trial.passivity_test()) == 0 and within(errors(trial))
             and sigma_max(model_s(trial, _check_grid(trial, top))).max() <= 1.0):
         return trial, f"made passive by scikit-rf's passivity_enforce (violation bands before: {where}); passivity_test passes"
     trial = copy.deepcopy(vf)
     if not enforce_passivity(trial, fit_f):
         return None, f"not passive ({where}) and could not be made so"
-    if trial.get_rms_error() > RMS_MAX or lane_error(trial) > RMS_LANE_MAX:
-        return None, (f"made passive only at an rms error of {trial.get_rms_error():.3g} (through and receiver end "
-                      f"{lane_error(trial):.3g})")
+    err = errors(trial)
+    if not within(err):
+        return None, f"made passive only at an error of {error_text(err)}"
     return trial, (f"made passive by residue perturbation (kascaderx.touchstone.enforce_passivity, "
                    f"{len(OUT_REAL) + len(OUT_PAIRS)} poles added above the band; violation bands before: {where}; "
                    "scikit-rf's passivity_enforce did not hold the fit); passivity_test passes")
@@ -692,10 +735,11 @@ def restart_poles(poles, top):
     return poles
 
 
-def candidates(flat, tried):
-    """VectorFitting of the delay-free network by the pole ladder: yields (vf, complex pairs, rms
-    error, through and receiver-end rms error, passivity note) for each fit that is within both
-    error bounds and passive (as fitted or once made so); what a fit failed on goes to tried.
+def candidates(flat, tried, best=None):
+    """VectorFitting of the delay-free network by the pole ladder: yields (vf, complex pairs,
+    errors(), passivity note) for each fit that is within the error bounds (within) and passive
+    (as fitted or once made so); what a fit failed on goes to tried, and the fit nearest its
+    bounds (badness) to best (a dict: label, errors) when one is given.
 
     Each rung is fitted from the linear start; when that fit fails (or a later check does) and it
     has complex poles above the band, it is fitted again from restart_poles."""
@@ -713,9 +757,12 @@ def candidates(flat, tried):
                 moved = int(np.sum(np.abs(vf.poles.imag) > 2 * np.pi * top))
                 label = f"{pairs} pairs restarted ({moved} pole{'s' if moved > 1 else ''} moved into the band)"
                 vf = _vector_fit(flat, keep, start=start)
-            rms, lane = float(vf.get_rms_error()), lane_error(vf)
-            if not (math.isfinite(rms) and math.isfinite(lane)) or rms > RMS_MAX or lane > RMS_LANE_MAX:
-                tried.append(f"{label}: rms {rms:.3g} ({lane:.3g})")
+            err = errors(vf)
+            if best is not None and all(math.isfinite(v) for v in err.values()) and (
+                    not best or badness(err) < badness(best["errors"])):
+                best.update(label=label, errors=err)
+            if not within(err):
+                tried.append(f"{label}: error {error_text(err)}")
                 continue
             passive, note = _make_passive(copy.deepcopy(vf), f[keep])
             if passive is None:
@@ -723,7 +770,7 @@ def candidates(flat, tried):
                 continue
             if attempt == 1:
                 note = f"{note}; fitted again from a start with its poles above the band moved into it"
-            yield passive, pairs, float(passive.get_rms_error()), lane_error(passive), note
+            yield passive, pairs, errors(passive), note
 
 
 def fit_points(f):
@@ -757,40 +804,67 @@ def _fit_netlist(vf):
     return "\n".join(out) + "\n"
 
 
-def subcircuit_text(source, figures, fit_netlist):
-    """The written file: header, the fitted network, and `channel` with its lines."""
-    td = figures["line_delay_ps"]
+def subcircuit_text(source, figures, fit_netlist, run=False):
+    """The written file: header, the fitted network, and `channel` with its lines: the file's
+    line delay (line_delay_ps), or with run=True the run's (run_line_delay_ps)."""
+    td = figures["run_line_delay_ps" if run else "line_delay_ps"]
+    gate = figures["gate_ns"]
+    what = ("* channel: a user's channel fitted from a Touchstone file, for the lane's runs: its bulk delay"
+            if run else "* channel: a user's channel fitted from a Touchstone file, its delay as the file has it")
     head = [
-        "* channel: a user's channel fitted from a Touchstone file (generated file, do not edit:",
-        "*   written by kascaderx/touchstone.py, `python -m kascaderx.touchstone FILE --out DIR`)",
+        what,
+        "*   (generated file, do not edit: written by kascaderx/touchstone.py,",
+        "*   `python -m kascaderx.touchstone FILE --out DIR`)",
         f"* source       {source}",
         f"* source sha256 {figures['source_sha256']}",
         "* .subckt channel in_p in_n out_p out_n (transmitter end in_p, in_n; receiver end, the pads, out_p, out_n)",
         "*",
         f"* fit          scikit-rf VectorFitting, {figures['real_poles']} real poles and {figures['complex_pairs']} complex pole pairs"
-        f" ({figures['model_order']} poles), rms error {figures['rms_error']:.3g} over the 16 responses",
-        f"*              (bound {RMS_MAX:g}); through and receiver-end block alone {figures['rms_error_lane']:.3g}",
+        f" ({figures['model_order']} poles); error relative to the response (rel_error): {100 * figures['rel_error']:.3g} %",
+        f"*              over the 16 responses (bound {100 * REL_MAX:g} %), {100 * figures['rel_error_through']:.3g} % over the through "
+        f"(bound {100 * REL_THROUGH_MAX:g} %),",
+        f"*              {100 * figures['rel_error_rx']:.3g} % over the receiver-end block (bound {100 * REL_RX_MAX:g} %); "
+        f"rms error {figures['rms_error']:.3g}",
     ] + ["* passivity    " + line if k == 0 else "*              " + line
          for k, line in enumerate(textwrap.wrap(figures["passivity"], 84))] + [
+        f"* delay        {figures['channel_delay_ps']:.2f} ps: the file's channel delay (the peak of the pulse its S21dd",
+        "*              predicts for the bench's one-bit source, less the source's centre), known before the fit",
         f"* bulk delay   {figures['bulk_delay_ps']:.2f} ps (slope of the differential through's phase to 8 GHz)",
-        f"* line delay   {td:.2f} ps: the front of the through's impulse response less one period of the",
+        f"* line delay   {figures['line_delay_ps']:.2f} ps: the front of the through's impulse response less one period of the",
         "*              top frequency (a causal remainder for the fit; see kascaderx/touchstone.py)",
+        ("* gate         none: every response as the file has it after the delay is out" if gate is None else
+         f"* gate         {gate:g} ns (asked for): every response of the delay-free network cut from {gate:g} ns on, at most "
+         f"{figures['gate_cut']:.3g} in |S|"),
         "*",
         f"* Where the delay sits: two lossless 50 Ohm lines (T elements, TD = {td:.2f} ps), one on in_p and",
         "* one on in_n, between the ports and the fitted network; the receiver end (out_p, out_n) is the",
-        "* fitted network's own. What that does to the reflections: the receiver-end reflections and the",
+        "* fitted network's own.",
+    ]
+    if run:
+        head += [
+            f"* In this file the lines are {figures['delay_out_ps']:.2f} ps shorter than the file's {figures['line_delay_ps']:.2f} ps:",
+            f"* the lane's runs see a delay of {figures['run_delay_ps']:.2f} ps ({figures['run_delay_ps'] / cc.UI_S:.2f} UI), within the 2 to",
+            "* 10 UI they are built for, and the rest of the channel's flight is stated apart (channel_delay_ps).",
+            "* A lossless matched line at a matched source is a pure delay of what is received, so the",
+            "* received waveform is the file's, earlier by that much.",
+        ] if figures["delay_out_ps"] != 0 else [
+            "* The lines are the file's: its delay lies within the 2 to 10 UI the lane's runs are built for.",
+        ]
+    head += [
+        "* What that does to the reflections: the receiver-end reflections and the",
         "* through are the file's (to the fit's error). The transmitter-end reflections (in_p and in_n",
-        f"* among themselves) are the file's from {2 * td:.2f} ps (two line delays) on: the part before that",
+        f"* among themselves) are the file's from {2 * figures['line_delay_ps']:.2f} ps (two line delays) on: the part before that",
         "* (the transmitter end's own discontinuities and the line up to about its far end) was cut before",
         f"* the fit, at most {figures['tx_reflection_cut']:.3g} in |S|. A matched 50 Ohm-per-side source (the bench's, the lane's)",
         "* absorbs what returns to the transmitter end, so the received waveform does not depend on it.",
         "*",
-        "* Check against the source file (kascaderx.touchstone):",
+        "* Check against the source file (kascaderx.touchstone), on the run's lines:",
         f"*   differential insertion loss at 8 GHz: file {figures['loss_8g_db_file']:.4f} dB, fit {figures['loss_8g_db_fit']:.4f} dB"
         f" (bound {LOSS_DIFF_MAX:g} dB apart)",
-        f"*   pulse: ngspice transient of this file (50 Ohm a side source, 50 Ohm loads) against the file's",
-        f"*   FFT prediction: largest difference {figures['pulse_error_pct']:.4f} % of the peak (bound {PULSE_ERROR_MAX:g} %),",
-        f"*   peak {figures['pulse_peak_mv']:.3f} mV, delay {figures['delay_ps']:.3f} ps",
+        "*   pulse: ngspice transient (50 Ohm a side source, 50 Ohm loads) against the file's FFT",
+        f"*   prediction: largest difference {figures['pulse_error_pct']:.4f} % of the peak (bound {PULSE_ERROR_MAX:g} %),",
+        f"*   peak {figures['pulse_peak_mv']:.3f} mV, delay {figures['delay_ps']:.3f} ps; into {R_MISMATCHED:g} Ohm loads (a receiver",
+        f"*   that reflects, so that the receiver-end block counts): {figures['pulse_error_mismatched_pct']:.4f} % (bound {PULSE_ERROR_MAX:g} %)",
         "",
     ]
     body = [line for line in fit_netlist.splitlines()]
@@ -809,80 +883,199 @@ def subcircuit_text(source, figures, fit_netlist):
 
 # --- the transient check ---------------------------------------------------------------------------
 
-def tran_deck(subckt):
-    """channel_check's pulse deck (its source, loads, step and records) around `subckt`."""
-    lines = ["* kascaderx touchstone fit: one-bit pulse, 50 Ohm per side into 50 Ohm per side",
+def tran_deck(subckt, r_load=50.0, t_stop=cc.T_STOP, name="channel_tran.txt"):
+    """channel_check's pulse deck (its source, step and records) around `subckt`, r_load Ohm a side."""
+    lines = [f"* kascaderx touchstone fit: one-bit pulse, 50 Ohm per side into {r_load:g} Ohm per side",
              f".include {subckt}", "xch in_p in_n out_p out_n channel",
-             "rsp sp in_p 50", "rsn sn in_n 50", "rlp out_p 0 50", "rln out_n 0 50",
+             "rsp sp in_p 50", "rsn sn in_n 50", f"rlp out_p 0 {r_load:g}", f"rln out_n 0 {r_load:g}",
              f"vsp sp 0 pwl({cc.PULSE.format(a=0.3)})", f"vsn sn 0 pwl({cc.PULSE.format(a=-0.3)})", ".control",
              "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "option noinit",
-             f"tran 0.5p {cc.T_STOP:g} 0 0.5p", "let vin = v(sp)-v(sn)", "let vout = v(out_p)-v(out_n)",
-             "wrdata channel_tran.txt vin vout", ".endc", ".end", ""]
+             f"tran 0.5p {t_stop:g} 0 0.5p", "let vin = v(sp)-v(sn)", "let vout = v(out_p)-v(out_n)",
+             f"wrdata {name} vin vout", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(subckt, folder):
-    """The pulse transient of `subckt` in folder: (t, vin, vout) after checking it reached its end."""
+def simulate(subckt, folder, r_load=50.0, t_stop=cc.T_STOP):
+    """The pulse transient of `subckt` in folder into r_load Ohm a side, t_stop long: (t, vin,
+    vout) after checking it reached its end."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / "channel_tran.sp"
-    deck.write_text(tran_deck(Path(subckt).resolve()))
+    stem = "channel_tran" if r_load == 50.0 else f"channel_tran_{r_load:g}"
+    deck = folder / f"{stem}.sp"
+    (folder / f"{stem}.txt").unlink(missing_ok=True)  # never read an earlier run's file
+    deck.write_text(tran_deck(Path(subckt).resolve(), r_load, t_stop, f"{stem}.txt"))
     run = types.SimpleNamespace(env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    runenv.ngspice(deck, run, folder / "channel_tran.log")
-    t, vin, vout = cc.read_tran(folder / "channel_tran.txt")
-    if t[-1] < cc.T_STOP * (1 - 1e-9):
-        raise cc.ChannelRunError(f"the transient stopped at {t[-1]:.6g} s, not {cc.T_STOP:.6g} s")
+    runenv.ngspice(deck, run, folder / f"{stem}.log")
+    t, vin, vout = cc.read_tran(folder / f"{stem}.txt")
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise cc.ChannelRunError(f"the transient stopped at {t[-1]:.6g} s, not {t_stop:.6g} s")
     return t, vin, vout
 
 
-def channel_delay(subckt, folder):
-    """The delay (s) at the pulse peak of the channel in the SPICE file `subckt` (either kind
-    channel_subcircuit returns), from the bench's pulse transient (simulate) in folder: the
-    counterpart of channel_check.channel_delay, which runs the fixture."""
-    t, vin, vout = simulate(subckt, folder)
-    if vout.max() <= 0 or vout.max() < abs(vout.min()):
-        raise ValueError("the transient pulse is not a positive pulse (inverted or missing)")
-    return cc.peak_time(t, vout) - cc.half_height_centre(t, vin)
+def loaded_s21(net, r_load):
+    """The transfer H(f) from the bench's source (50 Ohm a side, matched) to the differential
+    voltage across r_load Ohm a side at the receiver end, in predict's form (vout = H vin / 2;
+    S21dd itself for 50 Ohm): with the load's reflection G = (r_load - 50) / (r_load + 50) on
+    ports 3 and 4, the waves leaving them are b_r = (I - G S_rr)^-1 S_rt a_t, the voltage
+    there sqrt(50) (1 + G) b_r, and a_t = (a, -a) for the differential source, so
+    H = (1 + G) (M33 - M34 - M43 + M44) / 2 with M = (I - G S_rr)^-1 S_rt."""
+    s = np.asarray(net.s, complex)
+    g = (r_load - cc.Z0) / (r_load + cc.Z0)
+    s_rr, s_rt = s[:, 2:, 2:], s[:, 2:, :2]
+    m = np.linalg.solve(np.eye(2)[None] - g * s_rr, s_rt)
+    return (1 + g) * (m[:, 0, 0] - m[:, 0, 1] - m[:, 1, 0] + m[:, 1, 1]) / 2
+
+
+def after_part(f, s, t_gate):
+    """The part of the response s(f) (at the rising frequencies f) that arrives from t_gate on:
+    the impulse response on a uniform grid (late_part's, under the top-band taper so that what
+    arrives near t = 0 does not ring past the gate), its samples from t_gate to the record's end,
+    transformed back to f. s less this is s gated at t_gate; the top band keeps what the taper
+    took of the late part (there a channel's far-end reflections are far below the through)."""
+    f, s = np.asarray(f, float), np.asarray(s, complex)
+    fu, su = _uniform(f, s * top_taper(f, f[-1]))
+    n = len(fu) - 1
+    h = np.fft.irfft(su, 2 * n)
+    dt = 1 / (2 * fu[-1])
+    t = np.arange(2 * n) * dt
+    t = np.where(t >= n * dt, t - 2 * n * dt, t)
+    if t_gate >= t.max():
+        raise ValueError(f"a gate at {t_gate * 1e9:.4g} ns lies beyond the file's record of {t.max() * 1e9:.4g} ns "
+                         "(half the inverse of its frequency step)")
+    part = np.where(t >= t_gate, h, 0.0)
+    on_grid = np.fft.rfft(part)
+    return np.interp(f, fu, on_grid.real) + 1j * np.interp(f, fu, on_grid.imag)
+
+
+def gated(flat, t_gate):
+    """flat (the delay-free network) with every response cut from t_gate on (after_part), kept
+    reciprocal; and the largest change in |S| over the through and the receiver-end block."""
+    f = flat.f
+    s = flat.s.copy()
+    for j in range(4):
+        for k in range(j, 4):
+            s[:, j, k] = s[:, j, k] - after_part(f, s[:, j, k], t_gate)
+            s[:, k, j] = s[:, j, k]
+    rows, cols = zip(*(THROUGH + RX_END))
+    cut = float(np.abs(s[:, rows, cols] - flat.s[:, rows, cols]).max())
+    out = skrf.Network(frequency=flat.frequency, s=s, z0=cc.Z0, name="delay_free_gated", port_names=list(cc.PORTS))
+    return out, cut
+
+
+def late_share(flat, t_from):
+    """The largest |S| of what arrives from t_from on (after_part), over the through and the
+    receiver-end block, against the largest |S| of that block: how much of the channel's far-end
+    reflections a gate at t_from would take (the refusal's hint)."""
+    f = flat.f
+    worst = 0.0
+    for pairs in (THROUGH, RX_END):
+        peak = max(float(np.abs(flat.s[:, j, k]).max()) for j, k in pairs)
+        late = max(float(np.abs(after_part(f, flat.s[:, j, k], t_from)).max()) for j, k in pairs)
+        worst = max(worst, late / peak if peak > 0 else 0.0)
+    return worst
+
+
+def run_lines(line, delay):
+    """The run's line delay (s) for a channel whose file has `line` s of line and `delay` s of
+    delay (channel_check's delay: the pulse's peak less the source's centre): the file's line
+    when the delay lies within channel_check.DELAY_RANGE_UI, else the line moved by what puts the
+    delay at RUN_DELAY_UI (never below 0); with the run's delay. None for the run's delay when
+    even no line leaves it above the range (the pulse peaks that long after its front)."""
+    lo, hi = cc.DELAY_RANGE_UI
+    if lo <= delay / cc.UI_S <= hi:
+        return line, delay
+    run = max(0.0, line + RUN_DELAY_UI * cc.UI_S - delay)
+    run_delay = delay - (line - run)
+    return run, (run_delay if run_delay / cc.UI_S <= hi else None)
+
+
+def shifted(net, delta):
+    """net with the delay delta (s) taken off its transmitter-end ports (ports 1 and 2)."""
+    d = np.array([delta, delta, 0.0, 0.0])
+    f = net.f
+    return cc.network(f, net.s * np.exp(2j * np.pi * f[:, None, None] * (d[None, :, None] + d[None, None, :])))
 
 
 # --- the whole job ---------------------------------------------------------------------------------
 
-def convert(path, folder, transient=True):
-    """Fit the Touchstone file `path` and write folder/<stem>_fit.sp; (its path, the figures).
-    The first rung of the pole ladder that passes every check is written. transient=False leaves
-    out the ngspice pulse check (and then writes nothing: (None, the figures))."""
+def _temp_beside(final):
+    handle, name = tempfile.mkstemp(prefix=f".{final.name}.", suffix=".tmp", dir=final.parent)
+    os.close(handle)
+    return Path(name)
+
+
+def _publish(temp, final):
+    """Rename temp to final with the umask's mode (mkstemp's file is the owner's alone)."""
+    umask = os.umask(0)
+    os.umask(umask)
+    os.chmod(temp, 0o666 & ~umask)
+    os.replace(temp, final)
+
+
+def convert(path, folder, transient=True, gate_ns=None, report=None):
+    """Fit the Touchstone file `path` and write folder/<stem>_fit.sp (the channel with the file's
+    delay) and, for a channel whose delay lies outside channel_check.DELAY_RANGE_UI,
+    folder/<stem>_run.sp (the same with the run's lines, run_lines); (the path of the one the
+    lane's runs take, the figures). The channel's delay (channel_check.flight_delay of the
+    file's S21dd) comes first, before any fit, and goes to report("channel_delay_ps", value) when
+    given. gate_ns (asked for by the user; None: no gate) cuts every response of the delay-free
+    network from that time on (gated). The first rung of the pole ladder that passes every
+    check is written; when none does, the refusal names each rung's fault and the best try.
+    transient=False leaves out the ngspice pulse checks (and then writes nothing: (None, the
+    figures))."""
     path = Path(path)
     net = read(path)
     f = net.f
     fd, s21 = cc.differential_s21(net)
     try:
+        delay = cc.flight_delay(fd, s21)
         bulk = cc.bulk_delay(fd, s21)
         front = front_delay(fd, s21)
     except ValueError as error:
         _fail(path, str(error))
+    if report is not None:
+        report("channel_delay_ps", delay * 1e12)
+    said = f"channel delay {delay * 1e12:.1f} ps ({delay / cc.UI_S:.1f} UI)"
     line = max(0.0, min(bulk, front - 1 / f[-1]))
+    run_line, run_delay = run_lines(line, delay)
+    if run_delay is None:
+        _fail(path, f"{said}: its pulse peaks {(delay - line) / cc.UI_S:.3g} UI after its front, more than the "
+                    f"{cc.DELAY_RANGE_UI[1]:g} UI that the lane's runs are built for, whatever delay is taken out")
     flat, cut = delay_free(net, line)
+    gate_cut = 0.0
+    if gate_ns is not None:
+        if not (math.isfinite(gate_ns) and gate_ns > 0):
+            _fail(path, f"a gate of {gate_ns} ns: the gate is a time after the front, above 0")
+        try:
+            flat, gate_cut = gated(flat, gate_ns * 1e-9)
+        except ValueError as error:
+            _fail(path, str(error))
     loss_file = cc.loss_db(fd, s21)
+    net_run = shifted(net, line - run_line)
     base = {
         "source_sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
         "f_min_hz": float(f[0]), "f_max_hz": float(f[-1]), "points": len(f),
-        "sigma_max_file": float(sigma_max(net.s).max()),
+        "sigma_max_file": float(sigma_max(net.s).max()), "channel_delay_ps": delay * 1e12,
         "bulk_delay_ps": bulk * 1e12, "front_ps": front * 1e12, "line_delay_ps": line * 1e12,
+        "run_line_delay_ps": run_line * 1e12, "run_delay_ps": run_delay * 1e12,
+        "delay_out_ps": (line - run_line) * 1e12, "gate_ns": gate_ns, "gate_cut": gate_cut,
         "tx_reflection_cut": cut, "real_poles": REAL_POLES, "loss_8g_db_file": loss_file,
     }
     folder = Path(folder)
     final = folder / f"{path.stem}_fit.sp"
-    tried = []
-    work = temp = None
+    run_final = final if run_line == line else folder / f"{path.stem}_run.sp"
+    tried, best = [], {}
+    work = None
+    temps = []
     try:
-        for vf, pairs, rms, lane, note in candidates(flat, tried):
+        for vf, pairs, err, note in candidates(flat, tried, best):
             s_fit = model_s(vf, f)
             ffit, s21_fit = cc.differential_s21(with_lines(f, s_fit, line))
             loss_fit = cc.loss_db(ffit, s21_fit)
-            figures = dict(base, complex_pairs=pairs, model_order=REAL_POLES + 2 * pairs, rms_error=rms,
-                           rms_error_lane=lane, passivity=note, sigma_max_fit=float(sigma_max(s_fit).max()),
-                           loss_8g_db_fit=loss_fit, loss_8g_diff_db=loss_fit - loss_file)
+            figures = dict(base, complex_pairs=pairs, model_order=REAL_POLES + 2 * pairs, passivity=note,
+                           sigma_max_fit=float(sigma_max(s_fit).max()), loss_8g_db_fit=loss_fit,
+                           loss_8g_diff_db=loss_fit - loss_file, **err)
             if abs(loss_fit - loss_file) > LOSS_DIFF_MAX:
                 tried.append(f"{pairs} pairs: loss at 8 GHz {loss_fit:.4f} dB against the file's {loss_file:.4f} dB")
                 continue
@@ -890,37 +1083,55 @@ def convert(path, folder, transient=True):
                 return None, figures
             if work is None:
                 folder.mkdir(parents=True, exist_ok=True)
-                handle, name = tempfile.mkstemp(prefix=f".{final.name}.", suffix=".tmp", dir=folder)
-                os.close(handle)
-                temp = Path(name)
+                temps = [_temp_beside(final)] + ([_temp_beside(run_final)] if run_final != final else [])
                 work = Path(tempfile.mkdtemp(prefix=f"{final.stem}_check.", dir=folder))
+            temp_run = temps[-1]
             fit_netlist = _fit_netlist(vf)
-            pending = dict(figures, pulse_error_pct=float("nan"), pulse_peak_mv=float("nan"), delay_ps=float("nan"))
-            temp.write_text(subcircuit_text(path.resolve(), pending, fit_netlist))
+            pending = dict(figures, pulse_error_pct=float("nan"), pulse_peak_mv=float("nan"), delay_ps=float("nan"),
+                           pulse_error_mismatched_pct=float("nan"))
+            temp_run.write_text(subcircuit_text(path.resolve(), pending, fit_netlist, run=True))
             try:
-                t, vin, vout = simulate(temp, work)
-                check = cc.check_network(net, t, vin, vout)
+                t_stop = cc.tran_stop(run_delay)
+                t, vin, vout = simulate(temp_run, work, 50.0, t_stop)
+                check = cc.check_network(net_run, t, vin, vout)
+                t2, vin2, vout2 = simulate(temp_run, work, R_MISMATCHED, t_stop)
+                mismatched = cc.pulse_error_pct(vout2, cc.predict(f, loaded_s21(net_run, R_MISMATCHED), t2, vin2))
             except (runenv.SetupError, cc.ChannelRunError, ValueError, OSError) as error:
                 tried.append(f"{pairs} pairs: transient failed ({' '.join(str(error).split())})")
                 continue
             figures.update(pulse_error_pct=check["pulse_error_pct"], pulse_peak_mv=check["peak_v"] * 1e3,
-                           delay_ps=check["delay_ps"])
-            if check["pulse_error_pct"] > PULSE_ERROR_MAX:
-                tried.append(f"{pairs} pairs: pulse {check['pulse_error_pct']:.3g} % of its peak from the file's")
+                           delay_ps=check["delay_ps"], pulse_error_mismatched_pct=mismatched)
+            if check["pulse_error_pct"] > PULSE_ERROR_MAX or mismatched > PULSE_ERROR_MAX:
+                tried.append(f"{pairs} pairs: pulse {check['pulse_error_pct']:.3g} % of its peak from the file's "
+                             f"({mismatched:.3g} % into {R_MISMATCHED:g} Ohm)")
                 continue
-            temp.write_text(subcircuit_text(path.resolve(), figures, fit_netlist))
-            umask = os.umask(0)
-            os.umask(umask)
-            os.chmod(temp, 0o666 & ~umask)  # mkstemp's file is the owner's alone
-            os.replace(temp, final)
+            if run_final != final:
+                temps[0].write_text(subcircuit_text(path.resolve(), figures, fit_netlist))
+            temp_run.write_text(subcircuit_text(path.resolve(), figures, fit_netlist, run=run_final != final))
+            for temp, out in zip(temps, [final, run_final] if run_final != final else [final]):
+                _publish(temp, out)
             shutil.rmtree(work, ignore_errors=True)
-            return final, figures
+            figures["fit_subcircuit"] = str(final)
+            return run_final, figures
     finally:
-        if temp is not None:
+        for temp in temps:
             temp.unlink(missing_ok=True)
     kept = f"; the last transient's deck and log are in {work}" if work is not None else ""
-    _fail(path, f"no fit passes (rms error {RMS_MAX:g}, through and receiver end {RMS_LANE_MAX:g}, passive, loss "
-                f"within {LOSS_DIFF_MAX:g} dB at 8 GHz, pulse within {PULSE_ERROR_MAX:g} %): " + "; ".join(tried) + kept)
+    tail = f"; best try {best['label']}: error {error_text(best['errors'])}" if best else ""
+    if gate_ns is None and line > FLIGHT_HINT_MIN:
+        share = late_share(flat, line)
+        if share > LATE_HINT:
+            gate = math.floor(line * 1e10) / 10
+            tail += (f"; {100 * share:.2g} % of the through's or the receiver end's largest |S| arrives one flight "
+                     f"({line * 1e9:.3g} ns) or more after the front: far-end reflections, which a rational fit of the "
+                     f"delay-free network does not hold; a gate cuts them (--gate-ns {gate:g}, make lane GATE_NS={gate:g})")
+    _fail(path, f"{said}: no fit passes (error {100 * REL_MAX:g} %, through {100 * REL_THROUGH_MAX:g} %, receiver end "
+                f"{100 * REL_RX_MAX:g} %, passive, loss within {LOSS_DIFF_MAX:g} dB at 8 GHz, pulse within "
+                f"{PULSE_ERROR_MAX:g} % into 50 and {R_MISMATCHED:g} Ohm): " + "; ".join(tried) + tail + kept)
+
+
+FLIGHT_HINT_MIN = 2e-9   # a refusal names the far-end reflections only for a flight longer than this
+LATE_HINT = 5e-3         # and only when they hold more than this share of the block's largest |S|
 
 
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+channel((?:\s+[^\s=]+)*)\s*$", re.IGNORECASE)
@@ -965,10 +1176,13 @@ def channel_subcircuit(path, folder):
 FIGURE_FORMATS = (
     ("f_min_hz", "{:.6g}"), ("f_max_hz", "{:.6g}"), ("points", "{}"), ("sigma_max_file", "{:.6f}"),
     ("bulk_delay_ps", "{:.3f}"), ("front_ps", "{:.3f}"), ("line_delay_ps", "{:.3f}"),
-    ("tx_reflection_cut", "{:.4g}"), ("complex_pairs", "{}"), ("model_order", "{}"),
-    ("rms_error", "{:.4g}"), ("rms_error_lane", "{:.4g}"), ("sigma_max_fit", "{:.6f}"),
+    ("run_line_delay_ps", "{:.3f}"), ("run_delay_ps", "{:.3f}"), ("delay_out_ps", "{:.3f}"),
+    ("gate_cut", "{:.4g}"), ("tx_reflection_cut", "{:.4g}"), ("complex_pairs", "{}"), ("model_order", "{}"),
+    ("rel_error", "{:.4g}"), ("rel_error_through", "{:.4g}"), ("rel_error_rx", "{:.4g}"), ("rms_error", "{:.4g}"),
+    ("sigma_max_fit", "{:.6f}"),
     ("loss_8g_db_file", "{:.4f}"), ("loss_8g_db_fit", "{:.4f}"), ("loss_8g_diff_db", "{:.4f}"),
-    ("pulse_error_pct", "{:.4f}"), ("pulse_peak_mv", "{:.3f}"), ("delay_ps", "{:.3f}"),
+    ("pulse_error_pct", "{:.4f}"), ("pulse_error_mismatched_pct", "{:.4f}"), ("pulse_peak_mv", "{:.3f}"),
+    ("delay_ps", "{:.3f}"),
 )
 
 
@@ -976,12 +1190,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("file", help="the channel's 4-port Touchstone file (.s4p)")
     parser.add_argument("--out", required=True, help="folder for the fitted subcircuit")
+    parser.add_argument("--gate-ns", type=float, help="cut every response of the delay-free network from this "
+                        "time on (ns after the front): the far-end reflections of a long channel, which a "
+                        "rational fit does not hold; default no gate")
     args = parser.parse_args(argv)
-    out, figures = fit_file(args.file, args.out)
+
+    def report(name, value):
+        print(f"{name} = {value:.3f}", flush=True)
+    out, figures = fit_file(args.file, args.out, gate_ns=args.gate_ns, report=report)
+    print(f"gate_ns = {'none' if figures['gate_ns'] is None else format(figures['gate_ns'], 'g')}")
     for name, form in FIGURE_FORMATS:
         print(f"{name} = {form.format(figures[name])}")
     print(f"passivity = {figures['passivity']}")
-    print(f"subcircuit = {out}")
+    print(f"subcircuit = {figures['fit_subcircuit']}")
+    print(f"run_subcircuit = {out}")
     return 0
 
 

@@ -362,7 +362,7 @@ def test_a_name_with_spaces_is_fitted_through_a_link(tmp_path, monkeypatch):
     source.write_text(CASE.read_text())
     seen = []
 
-    def fake(path, out, transient=True):
+    def fake(path, out, transient=True, gate_ns=None, report=None):
         seen.append(Path(path))
         assert " " not in Path(path).name and Path(path).resolve() == source.resolve()
         ts._fail(path, "no fit passes (a stand-in)")
@@ -424,7 +424,7 @@ def test_refusal_leaves_an_earlier_file(tmp_path, case, monkeypatch):
     out.mkdir()
     earlier = out / "channel_bench_fit.sp"
     earlier.write_text("* earlier\n")
-    monkeypatch.setattr(ts, "candidates", lambda flat, tried: iter(()))  # no rung passes
+    monkeypatch.setattr(ts, "candidates", lambda flat, tried, best=None: iter(()))  # no rung passes
     with pytest.raises(ts.TouchstoneError, match="no fit passes"):
         ts.convert(CASE, out)
     assert earlier.read_text() == "* earlier\n"
@@ -464,7 +464,7 @@ def test_subcircuit_passed_through_or_refused(tmp_path):
 
 
 def test_module_states_its_bounds():
-    for name in ("F_LOW_MAX", "F_HIGH_MIN", "STEP_MAX", "PASSIVITY_TOL", "RMS_MAX", "RMS_LANE_MAX",
+    for name in ("F_LOW_MAX", "F_HIGH_MIN", "STEP_MAX", "PASSIVITY_TOL", "REL_MAX", "REL_THROUGH_MAX", "REL_RX_MAX",
                  "LOSS_DIFF_MAX", "PULSE_ERROR_MAX"):
         assert math.isfinite(getattr(ts, name)) and getattr(ts, name) > 0
     assert ts.POLE_LADDER == tuple(sorted(ts.POLE_LADDER))
