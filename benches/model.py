@@ -66,7 +66,7 @@ PRINT = ["eye_height_mv", "eye_width_ui", "timing_margin_ui", "cdr_lock_us", "bo
          "compression_pct", "rise_fall_diff_mv", "kickback_ripple_mv",
          "beyond_prbs7_mv", "pulse_alone_eye_mv", "pulse_alone_span_eye_mv",
          "tail_beyond_span_mv", "tail_misfit_mv", "tail_pulse_misfit_mv", "tail_step_misfit_mv",
-         "tail_step_memory_mv", "tail_step_memory_tau_ps", "tail_fe_dc_gain", "tail_input_vs_termination_pct",
+         "tail_step_memory_mv", "tail_step_memory_tau_ps", "tail_fe_dc_gain", "tail_input_vs_termination_pct", "tail_term_ohm",
          "swing_settling_mv", "coupling_mv_per_ui", "ref_drift_model_mv_per_ns",
          "noise_mv_rms", "noise_frontend_mv_rms", "noise_slicer_mv_rms", "eye_net_noise_mv",
          "noise_band_lo_hz", "noise_band_hi_hz", "noise_band_settled", "noise_frontend_window_mv_rms",

@@ -128,8 +128,9 @@ class Responses:
     and leaves its slow state (the level shifter's low-frequency shelf) away from where a small
     signal would have left it: on the bench channel at tt (code 1) the measured rise lies 8 mV
     beyond the linear form 16 UI into the span and 1.8 mV at its end, the difference falling by
-    a factor 0.8 a clock period (at ss 9.6 and 3.5 mV, 0.87 a period: slower than the
-    small-signal transfer's own slow pole, 0.5 ns at tt, so that pole cannot carry it). That
+    a factor 0.8 a clock period (at ss, with the channel run terminated as the front end is
+    there, 11.5 and 3.4 mV, 0.84 a period, decaying in 0.72 ns: slower than the small-signal
+    transfer's own slow pole, 0.5 ns at tt, so that pole cannot carry it). That
     memory is read from the transient itself (step_memory): its size at S (r_memory_mv,
     F_memory_mv: the step's mean over its last two UI against the linear form there) and its
     decay over the overlap (memory_tau_ps, from the window's first and last clock periods), and
@@ -446,8 +447,14 @@ class LinearTail:
     state (clock low, the lighter of its two states; the tail's band is far below the clock,
     where the slicers' input capacitance hardly counts), the slicers' kickback left to the
     transient's span. The channel run's pads are terminated by pulse.channel_pulse's stand-in
-    for the front end (50 Ohm and its pad wire a side), not the front end's own input:
-    input_vs_termination_pct states the largest difference of the two admittances up to 8 GHz.
+    for the front end: rx_term's resistor at the run's corner (the channel dict's term_ohm,
+    50 Ohm x rfac a side: 42.5 Ohm at ff, 57.5 Ohm at ss) and its pad wire, not the front end's
+    own input; input_vs_termination_pct states the largest difference of the two admittances up
+    to 8 GHz (the rest: the front end's input capacitance). The stand-in must follow the corner:
+    the pads' reflection sets the channel's echoes between the pads and a via or a cable end,
+    and the channel's level at the pads sets the operating point of the .ac (pulse.frontend_ac,
+    pads at pulse.zero_pad_level_v); with a fixed 50 Ohm a channel with echoes failed this check
+    at ff (docs/notes/model-tail-termination.md).
     The coupling's slow return (the 100 nF capacitors return the pads to 0 V over about 10 us)
     is left out of the peak-distortion sum as baseline wander set by the data's running
     disparity, not intersymbol interference from a bit's neighbours: past the channel's own
@@ -513,13 +520,20 @@ class LinearTail:
         self.coupling_out_mv = float(np.mean(self.y[-q * m:]))
         self.t_arrival = float(ct[int(np.argmax(cv >= 0.01 * cv.max()))])
         self.y_dc = self.y - self.coupling_out_mv * (ct >= self.t_arrival)
+        if "term_ohm" not in channel:
+            raise ModelError("channel run: no term_ohm (the stand-in termination a side it was "
+                             "run with)")
+        term = float(_arr([channel["term_ohm"]], "channel run: term_ohm", 1)[0])
+        if not 10.0 <= term <= 200.0:
+            raise ModelError(f"channel run: term_ohm {term:g} Ohm is no termination a side")
+        self.term_ohm = term
         self.input_vs_termination_pct = float("nan")
         if "y_re" in ac and "y_im" in ac:
             from kascaderx.pulse import PAD_WIRE_F
             Y = _arr(ac["y_re"], "front end ac: y_re", f.size) + 1j * _arr(
                 ac["y_im"], "front end ac: y_im", f.size)
-            # the stand-in, differential: 50 Ohm and the pad wire a side, in series
-            Y_st = 1.0 / 100.0 + 2j * np.pi * f * PAD_WIRE_F / 2
+            # the stand-in, differential: term_ohm and the pad wire a side, in series
+            Y_st = 1.0 / (2 * term) + 2j * np.pi * f * PAD_WIRE_F / 2
             band = f <= 8e9
             self.input_vs_termination_pct = float(np.max(np.abs(Y[band] / Y_st[band] - 1)) * 100)
 
@@ -1135,7 +1149,8 @@ def tail_figures(resp, tau):
     magnitudes beyond the span at instant tau (tail_beyond_span_mv); with the linear tail, the
     overlap's misfits (pulse, steps, the larger), the rise's memory at the span's end and its
     decay, the front end's small-signal DC gain about the
-    run of zeros, its input admittance against the channel run's termination, the coupling's
+    run of zeros, its input admittance against the channel run's termination and that
+    termination a side (tail_term_ohm), the coupling's
     level a UI at the front end (stated, left out of the worst case), what the run of zeros
     still had to settle (added to the swing) and the drift it predicts in the reference window
     (against pulse.py's reading of it). NaN where there is no tail."""
@@ -1147,7 +1162,7 @@ def tail_figures(resp, tau):
     out = {"tail_beyond_span_mv": beyond, "tail_misfit_mv": nan, "tail_pulse_misfit_mv": nan,
            "tail_step_misfit_mv": nan, "tail_step_memory_mv": nan,
            "tail_step_memory_tau_ps": nan, "tail_fe_dc_gain": nan,
-           "tail_input_vs_termination_pct": nan, "coupling_mv_per_ui": nan,
+           "tail_input_vs_termination_pct": nan, "tail_term_ohm": nan, "coupling_mv_per_ui": nan,
            "swing_settling_mv": resp.swing_settling_mv, "ref_drift_model_mv_per_ns": nan}
     if T is not None:
         out.update({"tail_misfit_mv": resp.tail_misfit_mv,
@@ -1158,6 +1173,7 @@ def tail_figures(resp, tau):
                                                 else nan),
                     "tail_fe_dc_gain": T.fe_dc_gain,
                     "tail_input_vs_termination_pct": T.input_vs_termination_pct,
+                    "tail_term_ohm": T.term_ohm,
                     "coupling_mv_per_ui": T.coupling_out_mv})
         if resp.zero_start_ui is not None:
             out["ref_drift_model_mv_per_ns"] = T.ref_drift_mv_per_ns(resp.zero_start_ui,

@@ -379,11 +379,27 @@ CHANNEL_LAUNCH_UI = 8    # the single one's launch after time 0
 CHANNEL_T_STEP = 2e-12   # print step and largest step
 CHANNEL_DT = 0.5e-12     # grid of the returned response (UI / 125)
 PAD_WIRE_F = 2e-15       # rx_frontend's pad wire, a side
+TERM_OHM = 50.0          # rx_term's resistor a side (Rt_p, Rt_n) before the corner's rfac
+
+
+def term_ohm(run):
+    """The receiver's termination a side at run's corner (Ohm): rx_term's TERM_OHM times the
+    corner's rfac (the limits file's corner table, which the run's header also comes from).
+    SetupError for a corner the table does not hold or one without rfac."""
+    table = runenv.corners()
+    c = table.get(run.corner)
+    rfac = None if c is None else c.get("params", {}).get("rfac")
+    if not isinstance(rfac, (int, float)) or not rfac > 0:
+        raise runenv.SetupError(f"corner {run.corner!r}: no rfac in the limits file's corner table")
+    return TERM_OHM * float(rfac)
 
 
 def write_channel_deck(run, folder, n_ui=CHANNEL_UI, t_max=CHANNEL_T_STEP):
     """The run's channel alone (run.channel, with its coupling and pads) between the bench
-    transmitter's 50 Ohm a side and the receiver's 50 Ohm a side termination with the front
+    transmitter's 50 Ohm a side and a stand-in for the front end's input: rx_term's resistor a
+    side at the corner (50 Ohm x rfac, so 42.5 Ohm at ff and 57.5 Ohm at ss: the front end's own
+    input resistance, which sets how much of each wave the pads reflect back into the channel,
+    and so the channel's echoes between the pads and its via or cable ends) with the front
     end's pad wire, sending one bit of one at the transmitter's full swing (each side moves by
     vod_oc / 2 = 0.6 V open circuit, 25 ps edges centred on the bit's boundaries) from a
     differential 0 V that has held since time 0. The channel is linear, so this is its response
@@ -409,8 +425,8 @@ def write_channel_deck(run, folder, n_ui=CHANNEL_UI, t_max=CHANNEL_T_STEP):
         f"Vsn src_n 0 {src(-1)}",
         "Rsp src_p tx_p 50",
         "Rsn src_n tx_n 50",
-        "Rtp pad_p 0 50",
-        "Rtn pad_n 0 50",
+        f"Rtp pad_p 0 {{{TERM_OHM:g}*rfac}}",
+        f"Rtn pad_n 0 {{{TERM_OHM:g}*rfac}}",
         f"Cwp pad_p 0 {PAD_WIRE_F:g}",
         f"Cwn pad_n 0 {PAD_WIRE_F:g}",
         ".save v(pad_p) v(pad_n)",
@@ -449,14 +465,16 @@ def channel_grid(t, v, t_launch, n_ui, dt=CHANNEL_DT):
 def channel_pulse(run, folder, n_ui=CHANNEL_UI):
     """The channel's pulse response at the pads (differential, volts) to one bit of one at the
     transmitter's full swing, from its launch, on a CHANNEL_DT grid to n_ui UI (ngspice,
-    linear): {"t", "v", "dt_s", "span_ui", "dc_gain"} (dc_gain: the pulse's sum over its span
-    per UI against the 1.2 V open-circuit step)."""
+    linear): {"t", "v", "dt_s", "span_ui", "dc_gain", "term_ohm"} (dc_gain: the pulse's sum
+    over its span per UI against the 1.2 V open-circuit step; term_ohm: the resistor a side the
+    pads were terminated with, term_ohm(run))."""
+    term = term_ohm(run)
     deck, tl, tstop, out = write_channel_deck(run, folder, n_ui)
     runenv.ngspice(deck, run, deck.with_suffix(".log"))
     tt, w = measure.read_wrdata(out, ["v(pad_p)", "v(pad_n)"])
     g, c = channel_grid(tt, w["v(pad_p)"] - w["v(pad_n)"], tl, n_ui)
     return {"t": g.tolist(), "v": c.tolist(), "dt_s": CHANNEL_DT, "span_ui": n_ui,
-            "dc_gain": float(np.sum(c) * CHANNEL_DT / UI / 1.2)}
+            "dc_gain": float(np.sum(c) * CHANNEL_DT / UI / 1.2), "term_ohm": term}
 
 
 # The front end's own small-signal transfer, pads to slicer input, for the link model's tail

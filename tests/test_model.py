@@ -547,7 +547,8 @@ def linear_case(b=B_TAIL, tau_c=TAU_C, n_ui=512, memory=None):
     resp = {"t": (t * 1e-12).tolist(), "pulse": (p * 1e-3).tolist(),
             "rise": (rise * 1e-3).tolist(), "fall": ((SWING - rise) * 1e-3).tolist(),
             "zero_level_v": -SWING / 2e3, "ones_level_v": SWING / 2e3}
-    return {"channel": {"t": (ct * 1e-12).tolist(), "v": (channel_mv(ct, b, tau_c) * 1e-3).tolist()},
+    return {"channel": {"t": (ct * 1e-12).tolist(), "v": (channel_mv(ct, b, tau_c) * 1e-3).tolist(),
+                        "term_ohm": 50.0},
             "ac": ac_dict(), "resp": resp}
 
 
@@ -609,6 +610,21 @@ def test_linear_tail_carries_the_known_tail():
     got = np.sum(R.at("p", 2000.0 + UI / 2 + k * UI))
     want = np.sum(fe_out_mv(2000.0 + UI / 2 + k[:500] * UI) - G_FE * K_CPL)
     assert got == pytest.approx(want, rel=1e-2)
+
+
+def test_input_vs_termination_against_the_corners_stand_in():
+    """The front end's input (the case's ac: 100 Ohm differential and the pad wire) against the
+    channel run's stand-in at term_ohm a side: 0 at 50 Ohm; against ff's 42.5 Ohm the stand-in
+    draws 100 / 85 of the input's current at low frequency, so the input differs by 15 %
+    (42.5 Ohm taken as the differential resistor, a factor 2 off, would give 57.5 %)."""
+    case = linear_case()
+    T50 = model.LinearTail(case["channel"], case["ac"])
+    assert T50.term_ohm == 50.0 and T50.input_vs_termination_pct == pytest.approx(0.0, abs=1e-9)
+    T42 = model.LinearTail({**case["channel"], "term_ohm": 42.5}, case["ac"])
+    assert T42.term_ohm == 42.5
+    assert T42.input_vs_termination_pct == pytest.approx(15.0, abs=0.01)
+    R, _ = responses_of({**case, "channel": {**case["channel"], "term_ohm": 57.5}})
+    assert model.tail_figures(R, 560.0)["tail_term_ohm"] == 57.5
 
 
 def test_tail_check_fails_on_a_foreign_tail():
@@ -707,9 +723,12 @@ def test_linear_tail_refuses_missing_or_garbled_inputs():
     bad_v = np.array(ch["v"])
     bad_v[100] = np.nan
     unsettled = linear_case(tau_c=200 * UI, n_ui=256)["channel"]
+    no_term = {k: v for k, v in ch.items() if k != "term_ohm"}
     for c in ({"t": ch["t"], "v": bad_v}, {"t": ch["t"][:2000], "v": ch["v"][:2000]},
               {"t": ch["t"][::-1], "v": ch["v"]}, {"t": ch["t"]}, None, unsettled,
-              {"t": ch["t"], "v": (-np.array(ch["v"])).tolist()}):
+              {"t": ch["t"], "v": (-np.array(ch["v"])).tolist()},
+              no_term, {**ch, "term_ohm": "fifty"}, {**ch, "term_ohm": 0.0},
+              {**ch, "term_ohm": float("nan")}):
         with pytest.raises(model.ModelError):
             model.LinearTail(c, ac)
     for a in ({k: v for k, v in ac.items() if k != "h_im"}, {**ac, "h_re": ac["h_re"][:-1]},

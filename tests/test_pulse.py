@@ -146,8 +146,20 @@ def test_channel_deck(tmp_path):
     # each side moves 0.6 V open circuit, opposite signs, from 0 V, through 50 Ohm into 50 Ohm
     assert " 0.6 " in text.split("Vsp", 1)[1].splitlines()[0]
     assert " -0.6 " in text.split("Vsn", 1)[1].splitlines()[0]
-    assert "Rsp src_p tx_p 50" in text and "Rtp pad_p 0 50" in text
+    # the pads terminated as the front end's input is at the corner: rx_term's 50 Ohm x rfac
+    assert "Rsp src_p tx_p 50" in text and "Rtp pad_p 0 {50*rfac}" in text
+    assert "Rtn pad_n 0 {50*rfac}" in text and "Rtp pad_p 0 50\n" not in text
     assert f"{tstop:.6e}" in text and str(out) in text
+
+
+def test_term_ohm_follows_the_corner():
+    import types
+    from kascaderx import runenv
+    want = {"tt": 50.0, "ss": 57.5, "ff": 42.5}
+    for corner, ohm in want.items():
+        assert pulse.term_ohm(types.SimpleNamespace(corner=corner)) == pytest.approx(ohm)
+    with pytest.raises(runenv.SetupError):
+        pulse.term_ohm(types.SimpleNamespace(corner="nosuch"))
 
 
 def test_run_ends_just_past_the_fall_window():
