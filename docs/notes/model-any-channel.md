@@ -181,3 +181,6 @@ Bench `model` at tt on commit `2882895` with the patch applied to a copy of the 
 60.25 mV at tt. The change moves the fault's eye down by 1.35 mV, so the fault is now caught at tt
 as well as at ss. Its tail check passes at every code (pulse 0.47 / 0.48 / 0.42 / 0.29 mV, steps
 0.10 / 0.11 / 0.10 / 0.07 mV).
+
+**Later.** The channel run's stand-in now follows the corner (50 Ohm x rfac a side); with the
+fixed 50 Ohm a channel with echoes failed the check at ff (docs/notes/model-tail-termination.md).

@@ -69,6 +69,5 @@ neither carries past the span nor takes out of the check. It was not carried: in
 memory of the edges has the same form as an error of the linear tail (a channel run with a
 stronger or weaker slow tail gives the pulse and the steps differences of opposite sign whose
 ratio is the edge pair's, e^(UI/tau) - 1), so a pulse memory read from the overlap would take
-away the check's only hold on a wrong channel run. It uses 73 % of the bound at ff code 1 on the scratch channel. The swing's settling term
-(swing_settling_mv) at ss on the scratch channel went from +0.0 to -0.43 mV with the new run; not
-looked into.
+away the check's only hold on a wrong channel run. It uses 73 % of the bound at ff code 1 on the scratch channel. The swing's settling term at ss on the scratch channel is
+-0.44 mV before and -0.43 mV after (0.03 on the fixture); not looked into.
