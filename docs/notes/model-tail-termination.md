@@ -59,9 +59,11 @@ fix, build/tail/model_ss_fixture_after):
 | channel_stub.sp ff, before | fails | 0.958 / 1.529 (code 0) | |
 | channel_stub.sp ff, after | 341.8 / 0.900 / 0 | 0.595 / 0.038 | -0.59 / 416 |
 | fixture ss, before | 239.19 / 0.884 / 1 | 0.057 / 0.266 | -3.79 / 878 |
-| fixture ss, after | 239.4 / 0.884 / 1 | 0.301 / 0.062 | -3.44 / 723 |
+| fixture ss, after (whole bench run) | 239.41 / 0.884 / 1 | 0.301 / 0.062 | -3.44 / 723 |
 
-Each code's misfit at ff after: 0.720 / 0.728 / 0.618 / 0.372 mV.
+Each code's misfit at ff after: 0.720 / 0.728 / 0.618 / 0.372 mV. Fixture ss, whole run: timing margin
+0.5482 before, 0.5477 UI after; channel run 18.5 and 20.0 CPU s, ac 23.5 and 22.9 CPU s (no change
+in cost).
 
 **Left alone.** With the termination right the pulse shows a memory of its own at every corner
 (ff -0.72, tt -0.68, ss -0.30 mV at 17 UI, decaying in about 0.4 to 0.55 ns), which the model
