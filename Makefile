@@ -4,14 +4,20 @@
 #                                    Icarus, then the transistor lane on the codes found: bit errors,
 #                                    bits compared, eye, latency, energy, model against transistors;
 #                                    docs/plots/eye_CORNER.png
-#   make lane CHANNEL=FILE [CORNER=tt]  the same on a user's channel: FILE is either a SPICE
-#                                    subcircuit (.sp/.cir/.lib holding `.subckt channel in_p in_n
-#                                    out_p out_n`), used as it is, or a 4-port Touchstone file
-#                                    (.s4p, ports 1 in_p, 2 in_n, 3 out_p, 4 out_n, 50 Ohm), fitted
-#                                    first into a passive subcircuit by kascaderx.touchstone (its
-#                                    figures, and the refusals of a file it cannot hold, there)
-#   build/venv/bin/python -m kascaderx.touchstone FILE.s4p --out DIR
-#                                    the fit alone: DIR/FILE_fit.sp and its figures against the file
+#   make lane CHANNEL=FILE [CORNER=tt] [GATE_NS=T]  the same on a user's channel: FILE is either
+#                                    a SPICE subcircuit (.sp/.cir/.lib holding `.subckt channel
+#                                    in_p in_n out_p out_n`), used as it is when its delay lies
+#                                    within 2 to 10 UI and through the fit of its own ac run
+#                                    otherwise, or a 4-port Touchstone file (.s4p, ports 1 in_p,
+#                                    2 in_n, 3 out_p, 4 out_n, 50 Ohm), fitted first into a passive
+#                                    subcircuit by kascaderx.touchstone (its figures, and the
+#                                    refusals of a file it cannot hold, there); a channel of any
+#                                    delay runs with its bulk delay out, printed apart as
+#                                    channel_delay_ps; GATE_NS=T asks the fit to cut the far-end
+#                                    reflections from T ns after the front (a long cable's)
+#   build/venv/bin/python -m kascaderx.touchstone FILE.s4p --out DIR [--gate-ns T]
+#                                    the fit alone: DIR/FILE_fit.sp (and DIR/FILE_run.sp, the
+#                                    lane's, for a delay outside 2 to 10 UI) and its figures
 #   make model [CORNER=tt]           bench `model` alone; docs/plots/bathtub_CORNER.png and
 #                                    docs/plots/training_CORNER.png from its run
 #   make test                        the measurement code's tests

@@ -207,6 +207,17 @@ class Responses:
             self.swing += self.swing_settling_mv
         self.t_meas, self.p_meas, self.rise_meas, self.fall_meas = t, p, rise, fall
         p_x = tail.pulse(x, dc_only=True) if tail is not None else np.zeros_like(x)
+        self.pulse_memory_mv, self.pulse_memory_tau_ps = 0.0, None
+        self.pulse_tail_gain = float("nan")
+        self.tail_pulse_misfit_mv = self.tail_pulse_linear_misfit_mv = float("nan")
+        if tail is not None:
+            # the pulse's own large-signal memory, carried as the steps' is (pulse_memory)
+            a, tau, gain, mis, lin_mis = pulse_memory(t, p - tail.pulse(t), tail.pulse(t), k_per, S)
+            self.pulse_tail_gain, self.tail_pulse_linear_misfit_mv = gain, lin_mis
+            self.tail_pulse_misfit_mv = mis
+            if tau:
+                self.pulse_memory_mv, self.pulse_memory_tau_ps = a, tau
+                p_x = p_x + a * np.exp(-(x - (S - 0.5 * PERIOD_PS)) / tau)
         self.p = np.concatenate([p, p_x])
         self.r = self.F = None
         r = rise - (self.at("p", t + after_pulse_ui * UI_PS) if after_pulse_ui else 0.0)
@@ -252,7 +263,7 @@ class Responses:
         F_x, F_mem = carried(F)
         self.F_memory_mv = -F_mem[0]
         F_full = np.concatenate([F, F_x])
-        self.tail_pulse_misfit_mv = self.tail_step_misfit_mv = float("nan")
+        self.tail_step_misfit_mv = float("nan")
         self.tail_step_linear_misfit_mv = float("nan")
         if tail is not None:
             win = t >= S - TAIL_CHECK_UI * UI_PS - 1e-9
@@ -264,7 +275,6 @@ class Responses:
             tw = t[win][-n_w:]
             if n_w < 2 * k_per or tw[0] > S - 0.5 * TAIL_CHECK_UI * UI_PS:
                 raise ModelError("tail check: the measured span is too short for its overlap")
-            self.tail_pulse_misfit_mv = worst(p - tail.pulse(t))
             self.tail_step_misfit_mv = max(r_mem[2], F_mem[2])
             self.tail_step_linear_misfit_mv = max(worst(r - lin), worst(F - lin))
             if not self.tail_misfit_mv <= misfit_bound_mv:
@@ -305,6 +315,56 @@ class Responses:
         x = np.asarray(times, float)
         right = 0.0 if which == "p" else self.swing
         return np.interp(x, self.t, y, left=0.0, right=right)
+
+
+PULSE_GAIN_MAX = 0.1     # the most of the linear tail's own shape a pulse's memory may hold (pulse_memory)
+
+
+def pulse_memory(t, d, lin, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=None):
+    """The pulse's own large-signal memory (model): d, the measured pulse less its linear form
+    lin over the span (t, ps), read one clock period's mean (k_per points) at a time over the
+    span's last window_ui UI. Returns (a_mv, tau_ps, gain, misfit_mv, linear_misfit_mv).
+
+    A full-swing bit drives the front end through its large-signal range, as a step's edge
+    does, and leaves its slow state a little away from where the small signal would have left
+    it (bench channel and the long test channel at tt, code 0: -0.7 to -1.0 mV 16 UI into the
+    span, decaying in 0.4 to 0.6 ns). It is read as a * exp(-(t - t_end) / tau), t_end the
+    last period's centre, and carried past the span on the linear pulse. What tells it from a
+    wrong channel run: a wrong tail differs from the linear one in the linear tail's own shape
+    (a tail twice as large is the linear tail once more), so the means are fitted, for each tau
+    of a geometric grid, as a e + g lin (least squares), and the best tau's g (gain: the share
+    of the linear tail's shape in the difference) must be within PULSE_GAIN_MAX; then a alone is
+    fitted at that tau and misfit_mv is the largest difference of the means from a e. Where g
+    is beyond it, or the difference is within floor_mv (MEMORY_FLOOR_MV) everywhere, or the
+    fit does not lower the largest difference, no memory is carried (tau None, a 0) and
+    misfit_mv is linear_misfit_mv, the largest |mean| of d itself, as without the memory."""
+    floor_mv = MEMORY_FLOOR_MV if floor_mv is None else floor_mv
+    t, d, lin = (np.asarray(v, float) for v in (t, d, lin))
+    sel = t >= span_ps - window_ui * UI_PS - 1e-9
+    n = int(sel.sum()) // k_per * k_per
+    if n < 3 * k_per:
+        raise ModelError("tail check: the measured span is too short for its overlap")
+    means = d[sel][-n:].reshape(-1, k_per).mean(axis=1)
+    lm = lin[sel][-n:].reshape(-1, k_per).mean(axis=1)
+    tc = t[sel][-n:].reshape(-1, k_per).mean(axis=1)
+    lin_mis = float(np.max(np.abs(means)))
+    none = (0.0, None, float("nan"), lin_mis, lin_mis)
+    if lin_mis <= floor_mv:
+        return none
+    best = None
+    for tau in np.geomspace(0.5 * PERIOD_PS, 16 * PERIOD_PS, 121):
+        e = np.exp(-(tc - tc[-1]) / tau)
+        (a, g), *_ = np.linalg.lstsq(np.stack([e, lm], axis=1), means, rcond=None)
+        res = float(np.max(np.abs(means - a * e - g * lm)))
+        if best is None or res < best[0]:
+            best = (res, float(tau), float(g))
+    _, tau, g = best
+    e = np.exp(-(tc - tc[-1]) / tau)
+    a = float(e @ means / (e @ e))
+    mis = float(np.max(np.abs(means - a * e)))
+    if not (abs(g) <= PULSE_GAIN_MAX and mis < lin_mis):
+        return (0.0, None, g, lin_mis, lin_mis)
+    return a, tau, g, mis, lin_mis
 
 
 MEMORY_FLOOR_MV = 0.1    # a step's difference from its linear form below this is no memory
@@ -1160,6 +1220,8 @@ def tail_figures(resp, tau):
     nan = float("nan")
     T = resp.tail
     out = {"tail_beyond_span_mv": beyond, "tail_misfit_mv": nan, "tail_pulse_misfit_mv": nan,
+           "tail_pulse_linear_misfit_mv": nan, "tail_pulse_memory_mv": nan,
+           "tail_pulse_memory_tau_ps": nan, "tail_pulse_gain": nan,
            "tail_step_misfit_mv": nan, "tail_step_memory_mv": nan,
            "tail_step_memory_tau_ps": nan, "tail_fe_dc_gain": nan,
            "tail_input_vs_termination_pct": nan, "tail_term_ohm": nan, "coupling_mv_per_ui": nan,
@@ -1167,6 +1229,11 @@ def tail_figures(resp, tau):
     if T is not None:
         out.update({"tail_misfit_mv": resp.tail_misfit_mv,
                     "tail_pulse_misfit_mv": resp.tail_pulse_misfit_mv,
+                    "tail_pulse_linear_misfit_mv": resp.tail_pulse_linear_misfit_mv,
+                    "tail_pulse_memory_mv": resp.pulse_memory_mv,
+                    "tail_pulse_memory_tau_ps": (resp.pulse_memory_tau_ps if resp.pulse_memory_tau_ps
+                                                 else nan),
+                    "tail_pulse_gain": resp.pulse_tail_gain,
                     "tail_step_misfit_mv": resp.tail_step_misfit_mv,
                     "tail_step_memory_mv": resp.r_memory_mv,
                     "tail_step_memory_tau_ps": (resp.memory_tau_ps if resp.memory_tau_ps

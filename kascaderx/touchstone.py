@@ -11,10 +11,15 @@ file) when it is missing, unreadable or garbled, not a 4-port, too narrow or too
 step above STEP_MAX = 100 MHz anywhere up to 20 GHz), or not passive (largest singular value of
 S above 1 + PASSIVITY_TOL = 1 + 1e-3 at any frequency).
 
-The delay. The through of a 0.1 m-class channel is some hundred ps of delay on a lossy response,
-which a rational fit over tens of GHz cannot hold in few poles: it is taken out and put back as
-two lossless 50 Ohm lines (ngspice T elements), one on each transmitter-end port, so that the
-fitted network keeps the receiver end as the file has it. Two delays are stated:
+The delay. First, before any fit or run, the channel's delay as the benches read it
+(channel_delay_ps: the peak of the pulse that the file's S21dd predicts for the bench's one-bit
+source, channel_check.flight_delay, less the source's centre): a file is never refused for it.
+A file whose frequency step cannot hold that delay is refused (its record, half the inverse of
+its largest step, must be at least RECORD_MARGIN = 1.25 times the delay).
+The through of a channel is some hundred ps to many ns of delay on a lossy response, which a
+rational fit over tens of GHz cannot hold: it is taken out and put back as two lossless 50 Ohm
+lines (ngspice T elements), one on each transmitter-end port, so that the fitted network keeps
+the receiver end as the file has it. Two more delays are stated:
   bulk_delay_ps   the slope of the differential through's unwrapped phase to 8 GHz
                   (channel_check.bulk_delay): the delay at the middle of the pulse.
   line_delay_ps   the delay in the lines: the front of the differential through's impulse
@@ -25,6 +30,15 @@ The line delay is the smaller of the two because what is left must be causal: on
 phase delay lies behind the response's front (the bench channel: 510 ps against a front near
 440 ps), and taking the phase delay out leaves a response that starts before t = 0, which no
 rational model with stable poles follows (its vector fit misses by 0.2 in |S21dd|).
+
+Two subcircuits. <stem>_fit.sp is the channel with the file's own lines. The lane's runs are
+built for a delay of channel_check.DELAY_RANGE_UI (2 to 10 UI: the pulse runs' reference
+window, the transients' lengths); for a channel whose delay lies outside it, <stem>_run.sp has
+the same fitted network behind lines that put the delay at RUN_DELAY_UI = 8 UI (run_lines:
+delay_out_ps shorter, or longer for a channel of under 2 UI), and the lane runs that one and
+states the channel's own delay apart: the flight time is not the receiver's latency. A lossless
+matched line at a matched source is a pure delay of what is received, so what the receiver sees
+is the file's, earlier by delay_out_ps. Within the range the lane runs <stem>_fit.sp itself.
 
 The reflections. Taking the lines off the transmitter-end ports makes the transmitter-end
 reflections (the block of in_p and in_n among themselves) arrive 2 line delays early, and the part
@@ -38,49 +52,68 @@ file's. The bench and the lane drive the channel from a matched 50 Ohm-per-side 
 absorbs what returns to the transmitter end, so the received waveform does not depend on the part
 that was cut; `tx_reflection_cut` states its size (largest change in |S| of that block).
 
+The gate, where the user asks for it (--gate-ns T, make lane GATE_NS=T). A long channel's
+far-end reflections (the receiver end's echo off the transmitter end, the through's echo of its
+two ends) arrive two flights after what they echo: a delay of many ns inside the delay-free
+network, which no rational fit of it holds (the test file tests/cases/channel_long.s4p: 3.9 % of
+the receiver end's largest |S| and 1.2 % of the through, two flights of 8 ns on). The gate cuts
+every response of the delay-free network from T on (gated, after_part: on the file's own
+frequency grid, so that nothing of a response many ns long is lost to interpolation) and states
+the largest change (gate_cut); the channel the lane then sees is the file's without those
+reflections. Without a gate nothing is cut, and a refusal names the far-end reflections when a
+flight of more than FLIGHT_HINT_MIN holds more than LATE_HINT of a block's largest |S| after it.
+
 The fit. scikit-rf's VectorFitting on the delay-free network (made reciprocal: the mean of S and
 its transpose), on FIT_POINTS of the file's frequencies (every point below 10 MHz, the rest evenly
-by index), REAL_POLES real poles and, in turn by POLE_LADDER, 10, 20, 30 then 40 complex pole
-pairs (linear initial spacing); a rung whose fit fails and has complex poles above the file's top
-frequency is fitted once more from its own poles with those moved into the band (restart_poles).
-The constants are then set (refit_constants: zero in the through and at the transmitter end, the
-receiver end's clipped to D_MAX = 0.98) and the residues solved again. Error bounds, against the
-delay-free network over all its frequencies (scikit-rf's get_rms_error): RMS_MAX = 2e-3 over the
-16 responses and RMS_LANE_MAX = 1e-3 over the 12 that the received signal sees (the through both
-ways and the receiver-end block). Passivity: passivity_test (and the largest singular value on a
-grid, logarithmic to 1 GHz and linear to 10 x the top frequency); a model with violation bands
-goes to scikit-rf's passivity_enforce, and when that does not give a passive model within the
-bounds (its linear grid from 0 Hz does not see the AC coupling's kHz poles: on the bench channel
-it left a singular value of 6e3 near 1 Hz), to enforce_passivity, a residue perturbation on that
-grid with poles added above the band whose constraint points accumulate from round to round. The
-first fit that is within both bounds, passive, and passes the check below is written; when none
-does, the file is refused with what each fit failed on.
+by index), REAL_POLES real poles and, in turn by POLE_LADDER, 10, 20, 30, 40 then 60 complex
+pole pairs (linear initial spacing); a rung whose fit fails and has complex poles above the
+file's top frequency is fitted once more from its own poles with those moved into the band
+(restart_poles). The constants are then set (refit_constants: zero in the through and at the
+transmitter end, the receiver end's clipped to D_MAX = 0.98) and the residues solved again.
+Error bounds, against the network it was fitted to over all its frequencies, relative to the
+response (rel_error: the summed squared error over the summed squared response, its root), so
+that a small reflection is held as tightly as the through and a measured file's noise, much the
+same at every point, counts against the response and not against 1: REL_MAX = 5 % over the 16
+responses, REL_THROUGH_MAX = 0.5 % over the through (about 0.04 dB rms) and REL_RX_MAX = 2 % over
+the receiver-end block; scikit-rf's absolute rms error is stated beside them. Passivity:
+passivity_test (and the largest singular value on a grid, logarithmic to 1 GHz and linear to
+10 x the top frequency); a model with violation bands goes to scikit-rf's passivity_enforce, and
+when that does not give a passive model within the bounds (its linear grid from 0 Hz does not see
+the AC coupling's kHz poles: on the bench channel it left a singular value of 6e3 near 1 Hz), to
+enforce_passivity, a residue perturbation on that grid with poles added above the band whose
+constraint points accumulate from round to round; the note written says which. The first fit
+that is within the bounds, passive, and passes the checks below is written; when none does, the
+file is refused with what each rung failed on and the best try (the fit nearest its bounds).
 
 Which poles the relocation ends on depends on the last bits of the linear algebra (its systems
 have condition numbers near 2e10), so the same file can give a different fit on another machine
 or library build; the restart and the accumulating enforcement are there so that some rung passes
 whichever pole set comes out (docs/notes/touchstone-fit-machine.md).
 
-The check, against the file. The differential insertion loss at 8 GHz (channel_check's
-definition, from scikit-rf's mixed-mode S21dd) of the fitted 4-port with its lines against the
-file's, at most LOSS_DIFF_MAX = 0.1 dB apart; the fit's pulse, an ngspice transient of the written
-subcircuit between the channel bench's source (50 Ohm a side, the one-bit pulse of
-channel_check.PULSE) and 50 Ohm loads, against the pulse that channel_check.predict makes from
-the file's own S21dd for the same source, at most PULSE_ERROR_MAX = 1 % of the transient's peak
-apart (largest difference over the record, channel_check.pulse_error_pct).
+The check, against the file, on the run's subcircuit. The differential insertion loss at 8 GHz
+(channel_check's definition, from scikit-rf's mixed-mode S21dd) of the fitted 4-port with its
+lines against the file's, at most LOSS_DIFF_MAX = 0.1 dB apart; the fit's pulse, an ngspice
+transient of the run's subcircuit between the channel bench's source (50 Ohm a side, the one-bit
+pulse of channel_check.PULSE) and 50 Ohm loads, against the pulse that channel_check.predict
+makes from the file's own S21dd (its delay moved as the run's lines are) for the same source, at
+most PULSE_ERROR_MAX = 1 % of the transient's peak apart (largest difference over the record,
+channel_check.pulse_error_pct); and the same into R_MISMATCHED = 75 Ohm loads against the file's
+transfer into them (loaded_s21), a receiver that reflects 20 %, so that the receiver-end block
+counts as the lane's receiver sees it.
 
 The netlist is scikit-rf's write_spice_subcircuit_s with its resistors written as conductances
 (G elements): its states sit on 1 F, so a pole of more than 160 GHz of real part gets a resistor
 below 1e-12 Ohm, which ngspice silently raises to 1e-12 Ohm (on the bench channel a 1.7 % error in
 the through at every frequency, a 2 to 5 % pulse error).
 
-Nothing already written is lost: the subcircuit is written under a temporary name beside its
+Nothing already written is lost: each subcircuit is written under a temporary name beside its
 final one and renamed only when every check has passed (the transient's deck and log go into a
 temporary folder beside it, removed on success and kept, and named, on a failed run).
 
-CLI: `python -m kascaderx.touchstone FILE --out DIR` prints the figures as `name = value` lines
-and the path of the written subcircuit (`subcircuit = PATH`); an error is one line on stderr and
-exit status 1.
+CLI: `python -m kascaderx.touchstone FILE --out DIR [--gate-ns T]` prints the channel's delay
+first (`channel_delay_ps = X`, before the fit), then the figures as `name = value` lines, the
+path of the channel as the file has it (`subcircuit = PATH`) and of the one the lane runs
+(`run_subcircuit = PATH`); an error is one line on stderr and exit status 2.
 """
 
 import os
@@ -369,8 +402,8 @@ def late_part(f, s, t_gate):
     the whole record, past any gate. Every sample before t_gate goes, negative times included
     (the band-limited spread of what arrives near t = 0), less the record's quiet level first: the
     slow part of the response, longer than the record (the AC coupling's), folds into a
-    near-constant level over it (its mean over the record's second quarter), and it belongs to the
-    late part. The result is the tapered s less the part before the gate, so below the grid's
+    near-constant level over it (its mean over the record's last quarter before its wrap, after
+    a long channel's reflections have arrived), and it belongs to the late part. The result is the tapered s less the part before the gate, so below the grid's
     first step (where the slow part lives) it is s itself less that part's sum."""
     f, s = np.asarray(f, float), np.asarray(s, complex)
     tapered = s * top_taper(f, f[-1])
@@ -380,7 +413,7 @@ def late_part(f, s, t_gate):
     dt = 1 / (2 * fu[-1])
     t = np.arange(2 * n) * dt
     t = np.where(t >= n * dt, t - 2 * n * dt, t)
-    quiet = (t >= n * dt / 4) & (t < n * dt / 2)
+    quiet = (t >= 0.75 * n * dt) & (t < n * dt)
     level = float(np.mean(h[quiet])) if quiet.any() else 0.0
     seg = t < t_gate
     part = np.where(seg, h - level, 0.0)
@@ -927,25 +960,91 @@ def loaded_s21(net, r_load):
     return (1 + g) * (m[:, 0, 0] - m[:, 0, 1] - m[:, 1, 0] + m[:, 1, 1]) / 2
 
 
+def _band_grid(f):
+    """The file's band for the gate: (indices of its points from 10 MHz up, the uniform grid
+    f0 + k df they lie on or are resampled to). A file stepped evenly from 10 MHz (a network
+    analyser's, the channel bench's) is its own grid; another is resampled to its smallest step."""
+    f = np.asarray(f, float)
+    band = np.flatnonzero(f >= 10e6 * (1 - 1e-6))
+    if len(band) < 16:
+        raise ValueError("too few frequencies above 10 MHz for a time gate")
+    fb = f[band]
+    steps = np.diff(fb)
+    df = float(steps.min())
+    if np.ptp(steps) <= 1e-3 * df:
+        df = float(steps.mean())
+    k = int(round((fb[-1] - fb[0]) / df))
+    return band, fb[0] + df * np.arange(k + 1)
+
+
 def after_part(f, s, t_gate):
-    """The part of the response s(f) (at the rising frequencies f) that arrives from t_gate on:
-    the impulse response on a uniform grid (late_part's, under the top-band taper so that what
-    arrives near t = 0 does not ring past the gate), its samples from t_gate to the record's end,
-    transformed back to f. s less this is s gated at t_gate; the top band keeps what the taper
-    took of the late part (there a channel's far-end reflections are far below the through)."""
+    """The part of the response s(f) (at the rising frequencies f) that arrives from t_gate on.
+
+    On the band from 10 MHz up (_band_grid: the file's own even steps f0 + k df, so that no
+    interpolation shrinks a response of many ns, which turns by radians a step), the response
+    under the top-band taper (so that what arrives near t = 0 does not ring past the gate) is
+    taken to time as the real impulse response whose spectrum is those points and their mirror
+    images: with f0 a whole number of steps (f0 = m df) it is periodic in P = 1/df (the bins
+    below m held at the first point's value, its real part at 0 Hz); with f0 half a step off
+    (f0 = (m + 1/2) df, as an analyser's 10 MHz start and 20 MHz step) only the odd harmonics
+    of df / 2 are there, and it changes sign every P. The samples whose time, folded into
+    (-P/2, P/2], lies from t_gate on are kept and taken back to the same frequencies (the two
+    transforms are exact inverses there), less the record's quiet level (its mean from three
+    quarters of P/2 on, after a long channel's reflections): the 0 Hz value that the file does
+    not give, and the slow part of a response longer than the record (an AC coupling's), fold
+    into a near-constant level over it, which is no reflection and is not gated. Another grid is resampled to one from 0 Hz with the
+    bulk delay taken out first (as front_delay does). Below the band (the points a channel
+    bench's ac run has under 10 MHz) the part is its value at the band's first point, falling in
+    proportion to the frequency to nothing at 0 Hz: a gate acts on times, and below the inverse
+    of the record it can tell no arrival from another, so the response there stays the file's
+    (its AC coupling and its levels at 0 Hz among it). s less this is s gated at t_gate; the top band keeps what the taper took of
+    the late part (there a channel's far-end reflections are far below the through). ValueError
+    for a gate beyond three quarters of P/2 (the record's end folds onto its start)."""
     f, s = np.asarray(f, float), np.asarray(s, complex)
-    fu, su = _uniform(f, s * top_taper(f, f[-1]))
-    n = len(fu) - 1
-    h = np.fft.irfft(su, 2 * n)
-    dt = 1 / (2 * fu[-1])
-    t = np.arange(2 * n) * dt
-    t = np.where(t >= n * dt, t - 2 * n * dt, t)
-    if t_gate >= t.max():
-        raise ValueError(f"a gate at {t_gate * 1e9:.4g} ns lies beyond the file's record of {t.max() * 1e9:.4g} ns "
-                         "(half the inverse of its frequency step)")
-    part = np.where(t >= t_gate, h, 0.0)
-    on_grid = np.fft.rfft(part)
-    return np.interp(f, fu, on_grid.real) + 1j * np.interp(f, fu, on_grid.imag)
+    band, fu = _band_grid(f)
+    df = float(fu[1] - fu[0])
+    half = 1 / (2 * df)
+    if not t_gate < 0.75 * half:
+        raise ValueError(f"a gate at {t_gate * 1e9:.4g} ns lies too near the end of the file's record of "
+                         f"{half * 1e9:.4g} ns (half the inverse of its frequency step): at most {0.75 * half * 1e9:.4g} ns")
+    fb, sb = f[band], s[band]
+    on_grid = len(fb) == len(fu) and np.allclose(fb, fu, rtol=0, atol=1e-3 * df)
+    ratio = fu[0] / df
+    whole, halfway = abs(ratio - round(ratio)) < 1e-3, abs(ratio - math.floor(ratio) - 0.5) < 1e-3
+    if on_grid and (whole or halfway):
+        c = sb.copy()
+    else:
+        # onto k df from df up, the bulk delay out for the interpolation and back after it
+        fu = df * np.arange(max(1, int(math.ceil(fb[0] / df - 1e-6))), int(math.floor(fb[-1] / df + 1e-6)) + 1)
+        tau = cc.bulk_delay(fb, sb) if np.sum(fb <= cc.F_LOSS) >= 3 else 0.0
+        flat = sb * np.exp(2j * np.pi * fb * tau)
+        c = (np.interp(fu, fb, flat.real) + 1j * np.interp(fu, fb, flat.imag)) * np.exp(-2j * np.pi * fu * tau)
+        ratio, whole, halfway, on_grid = fu[0] / df, True, False, False
+    c = c * top_taper(fu, fb[-1])
+    if whole:
+        base, first, stride = df, int(round(ratio)), 1
+    else:
+        base, first, stride = df / 2, int(round(2 * ratio)), 2
+    bins = first + stride * np.arange(len(fu))
+    n_t = 1 << int(math.ceil(math.log2(4 * (bins[-1] + 1))))
+    spec = np.zeros(n_t // 2 + 1, complex)
+    spec[bins] = c
+    if whole:
+        spec[1:first] = c[0]
+        spec[0] = c[0].real
+    h = np.fft.irfft(spec, n_t)
+    t = np.arange(n_t) / (n_t * base)
+    folded = np.mod(t + half, 2 * half) - half
+    quiet = folded >= 0.75 * half
+    level = float(np.mean(h[quiet]))
+    part = np.where(folded >= t_gate, h - level, 0.0)
+    back = np.fft.rfft(part)[bins]
+    late_band = back if on_grid else np.interp(fb, fu, back.real) + 1j * np.interp(fb, fu, back.imag)
+    out = np.zeros(len(f), complex)
+    out[band] = late_band
+    low = np.setdiff1d(np.arange(len(f)), band)
+    out[low] = late_band[0] * f[low] / f[band[0]]
+    return out
 
 
 def gated(flat, t_gate):
@@ -1036,6 +1135,11 @@ def convert(path, folder, transient=True, gate_ns=None, report=None):
         _fail(path, str(error))
     if report is not None:
         report("channel_delay_ps", delay * 1e12)
+    record = 0.5 / float(np.diff(f[f >= 10e6 * (1 - 1e-6)]).max())
+    if delay * RECORD_MARGIN > record:
+        _fail(path, f"channel delay {delay * 1e12:.1f} ps: its frequency step of {0.5e-6 / record:.4g} MHz holds "
+                    f"a record of {record * 1e9:.4g} ns, shorter than {RECORD_MARGIN:g} times the delay: the file "
+                    "cannot tell this channel from an earlier copy of it; measure it with a finer step")
     said = f"channel delay {delay * 1e12:.1f} ps ({delay / cc.UI_S:.1f} UI)"
     line = max(0.0, min(bulk, front - 1 / f[-1]))
     run_line, run_delay = run_lines(line, delay)
@@ -1130,6 +1234,7 @@ def convert(path, folder, transient=True, gate_ns=None, report=None):
                 f"{PULSE_ERROR_MAX:g} % into 50 and {R_MISMATCHED:g} Ohm): " + "; ".join(tried) + tail + kept)
 
 
+RECORD_MARGIN = 1.25     # the file's record (half the inverse of its largest step) against its delay
 FLIGHT_HINT_MIN = 2e-9   # a refusal names the far-end reflections only for a flight longer than this
 LATE_HINT = 5e-3         # and only when they hold more than this share of the block's largest |S|
 
