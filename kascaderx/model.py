@@ -135,11 +135,17 @@ class Responses:
     F_memory_mv: the step's mean over its last two UI against the linear form there) and its
     decay over the overlap (memory_tau_ps, from the window's first and last clock periods), and
     carried past S so; the carried steps join the measured ones and go to the swing. A
-    difference that does not decay fails. The pulse, a small signal in its tail, has none.
+    difference that does not decay fails. The pulse has a memory of the same kind, smaller (its
+    full-swing excursion lasts one UI: on a stub channel with a short cable, code 0, -0.68, -0.30
+    and -0.72 mV 16 UI into the span at tt, ss and ff, decaying in about 0.4 to 0.55 ns:
+    docs/notes/model-tail-termination.md); pulse_memory reads it, told from a wrong channel run by the share
+    of the linear tail's own shape in the difference (pulse_tail_gain, at most PULSE_GAIN_MAX),
+    and carries it past S on the linear pulse (pulse_memory_mv, pulse_memory_tau_ps).
 
     The check, on the overlap of the two (the span's last TAIL_CHECK_UI UI, one clock period's
     mean at a time, so that the slicers' 8 GHz kickback averages out): the pulse against the
-    linear pulse (tail_pulse_misfit_mv) and each step against the linear form plus its decaying
+    linear pulse plus its decaying memory (tail_pulse_misfit_mv; tail_pulse_linear_misfit_mv
+    without the memory) and each step against the linear form plus its decaying
     memory (tail_step_misfit_mv), each at most misfit_bound_mv (TAIL_MISFIT_MV, 1 mV, against
     swings of 171 to 450 mV on the bench channel); more fails. tail_step_linear_misfit_mv
     states the steps against the linear form without the memory. The pulse's junction at S
@@ -327,9 +333,10 @@ def pulse_memory(t, d, lin, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=No
 
     A full-swing bit drives the front end through its large-signal range, as a step's edge
     does, and leaves its slow state a little away from where the small signal would have left
-    it (bench channel and the long test channel at tt, code 0: -0.7 to -1.0 mV 16 UI into the
-    span, decaying in 0.4 to 0.6 ns). It is read as a * exp(-(t - t_end) / tau), t_end the
-    last period's centre, and carried past the span on the linear pulse. What tells it from a
+    it (a stub channel with a short cable, code 0: -0.3 to -0.72 mV 16 UI into the span,
+    decaying in about 0.4 to 0.55 ns; docs/notes/model-tail-termination.md). It is read as
+    a * exp(-(t - t_end) / tau), t_end the last period's centre, and carried past the span on
+    the linear pulse. What tells it from a
     wrong channel run: a wrong tail differs from the linear one in the linear tail's own shape
     (a tail twice as large is the linear tail once more), so the means are fitted, for each tau
     of a geometric grid, as a e + g lin (least squares), and the best tau's g (gain: the share

@@ -40,6 +40,19 @@ states the channel's own delay apart: the flight time is not the receiver's late
 matched line at a matched source is a pure delay of what is received, so what the receiver sees
 is the file's, earlier by delay_out_ps. Within the range the lane runs <stem>_fit.sp itself.
 
+The AC coupling. A file that starts above COUPLING_F_MIN = 1 MHz (a network analyser's, from
+10 MHz) says nothing of the channel where a coupling acts, and a fit of it alone holds its lowest
+point to 0 Hz: a DC-coupled channel, through which the transmitter's common mode (0.35 V) pulls
+the receiver's pads off the 0.55 V that rx_term sets behind the coupling the link has (on
+tests/cases/channel_long.s4p the model's tail check then missed by 1.1 mV at tt:
+docs/notes/fit-dc-coupling.md). The network fitted is then the file's held at its lowest point down to 1 Hz
+(10 points a decade, as the channel bench's ac run) with the bench channel's coupling,
+COUPLING_C = 100 nF, in series at in_p and in_n (with_coupling; 0.16 Ohm at 10 MHz, so nothing of
+it shows at the file's frequencies), and the written files say so (coupling_added). Series
+capacitors put into the written subcircuit instead, between the source and the lines or the lines
+and the fitted network, made each of the model's pulse runs ten times slower in ngspice (over
+15 minutes against 1.5). A file with points below 1 MHz is used as it is, its coupling its own.
+
 The reflections. Taking the lines off the transmitter-end ports makes the transmitter-end
 reflections (the block of in_p and in_n among themselves) arrive 2 line delays early, and the part
 of them that arrives before 2 line delays (the transmitter end's own discontinuities and the line
@@ -150,6 +163,8 @@ F_HIGH_MIN = 20e9       # and reach at least this (1.25 x the bit rate, 2.5 x it
 STEP_MAX = 100e6        # largest frequency step up to F_HIGH_MIN: resolves up to 5 ns of delay
 PASSIVITY_TOL = 1e-3    # largest singular value of the file's S allowed above 1
 FRONT_FRACTION = 0.01   # the impulse's front: first reaches this fraction of its peak
+COUPLING_F_MIN = 1e6     # a file that starts above this says nothing of an AC coupling: one is added
+COUPLING_C = 100e-9      # the coupling added, a side (the bench channel's)
 TAPER_START = 0.8       # the transmitter-end gate's taper: from this fraction of the top frequency
 FIT_POINTS = 500        # frequencies handed to the fit above 10 MHz (the error is taken on all)
 REAL_POLES = 2
@@ -346,6 +361,50 @@ def fit_file(path, folder, transient=True, gate_ns=None, report=None):
             if text.startswith(f"{link}: "):
                 text = f"{path}: " + text[len(f"{link}: "):]
             raise TouchstoneError(text) from None
+
+
+def series_at(s, k, z, z0=cc.Z0):
+    """s (n, N, N) with the impedance z (n,) in series at port k (reference z0 on every port): the
+    series element's 2-port T = [[z, 2 z0], [2 z0, z]] / (z + 2 z0), its second port joined to
+    port k, its first the new port k."""
+    s = np.array(s, complex)
+    t11 = t22 = z / (z + 2 * z0)
+    t12 = t21 = 2 * z0 / (z + 2 * z0)
+    d = 1 - t22 * s[:, k, k]
+    col = s[:, :, k].copy()                 # S_ik
+    row = s[:, k, :].copy()                 # S_kj
+    out = s + (col * t22[:, None] / d[:, None])[:, :, None] * row[:, None, :]
+    out[:, :, k] = col * (t21 / d)[:, None]
+    out[:, k, :] = row * (t12 / d)[:, None]
+    out[:, k, k] = t11 + t12 * s[:, k, k] * t21 / d
+    return out
+
+
+def with_coupling(net, line, c=COUPLING_C):
+    """net (ports in_p, in_n, out_p, out_n) as the lane's link has it: below its lowest point f0,
+    on 10 points a decade from 1 Hz (as the channel bench's ac run), each response held at a real
+    level with its own share of the lines' delay (line on in_p and in_n: e^(-j w (d_j + d_k)),
+    as delay_free takes it out): the real part of s(f0) with that delay out (a response at 0 Hz
+    is real), made reciprocal and scaled, where its largest singular value is above 1 - 1e-4,
+    to that (so that the coupled network below is passive too); and c in series at in_p and in_n at every
+    frequency (the bench channel's AC coupling; at 10 MHz 0.16 Ohm)."""
+    f = net.f
+    low = np.logspace(0, 7, 71)
+    low = low[low < f[0] * (1 - 1e-6)]
+    d = np.array([line, line, 0.0, 0.0])
+    pair = d[:, None] + d[None, :]
+    level = (net.s[0] * np.exp(2j * np.pi * f[0] * pair)).real
+    level = 0.5 * (level + level.T)
+    top = float(np.linalg.svd(level, compute_uv=False).max())
+    if top > 1 - 1e-4:
+        level = level * (1 - 1e-4) / top
+    s_low = level[None] * np.exp(-2j * np.pi * low[:, None, None] * pair[None])
+    f_all = np.concatenate([low, f])
+    s_all = np.concatenate([s_low, net.s])
+    z = 1 / (2j * np.pi * f_all * c)
+    for k in (0, 1):
+        s_all = series_at(s_all, k, z)
+    return cc.network(f_all, s_all, name=net.name)
 
 
 def sigma_max(s):
@@ -901,12 +960,21 @@ def subcircuit_text(source, figures, fit_netlist, run=False):
         "",
     ]
     body = [line for line in fit_netlist.splitlines()]
+    if figures["coupling_added"]:
+        head[-1:-1] = [
+            f"* AC coupling added: the file starts at {figures['f_min_hz'] / 1e6:.4g} MHz and says nothing of the channel",
+            "* where a coupling acts; the network fitted is the file's held at its lowest point down to 1 Hz with",
+            f"* {COUPLING_C * 1e9:g} nF in series at in_p and in_n (the bench channel's coupling; kascaderx.touchstone",
+            "* with_coupling), so that the receiver sets its own input common mode as it does on the bench channel.",
+        ]
+    ports, caps = ("in_p", "in_n"), []
     tail = [
         "",
-        "* the channel: the lines at the transmitter end, then the fitted network",
+        "* the channel: " + ("the AC coupling, " if caps else "") + "the lines at the transmitter end, then the fitted network",
         ".subckt channel in_p in_n out_p out_n",
-        f"tlp in_p 0 lp 0 z0=50 td={td:.6g}p",
-        f"tln in_n 0 ln 0 z0=50 td={td:.6g}p",
+        *caps,
+        f"tlp {ports[0]} 0 lp 0 z0=50 td={td:.6g}p",
+        f"tln {ports[1]} 0 ln 0 z0=50 td={td:.6g}p",
         f"xfit lp ln out_p out_n {FIT_NAME}",
         ".ends channel",
         "",
@@ -1125,14 +1193,21 @@ def convert(path, folder, transient=True, gate_ns=None, report=None):
     figures))."""
     path = Path(path)
     net = read(path)
-    f = net.f
-    fd, s21 = cc.differential_s21(net)
-    try:
-        delay = cc.flight_delay(fd, s21)
-        bulk = cc.bulk_delay(fd, s21)
-        front = front_delay(fd, s21)
-    except ValueError as error:
-        _fail(path, str(error))
+    f_first = float(net.f[0])
+    coupled = f_first > COUPLING_F_MIN
+    for attempt in (0, 1):
+        f = net.f
+        fd, s21 = cc.differential_s21(net)
+        try:
+            delay = cc.flight_delay(fd, s21)
+            bulk = cc.bulk_delay(fd, s21)
+            front = front_delay(fd, s21)
+        except ValueError as error:
+            _fail(path, str(error))
+        line = max(0.0, min(bulk, front - 1 / f[-1]))
+        if attempt == 1 or not coupled:
+            break
+        net = with_coupling(net, line)
     if report is not None:
         report("channel_delay_ps", delay * 1e12)
     record = 0.5 / float(np.diff(f[f >= 10e6 * (1 - 1e-6)]).max())
@@ -1141,7 +1216,6 @@ def convert(path, folder, transient=True, gate_ns=None, report=None):
                     f"a record of {record * 1e9:.4g} ns, shorter than {RECORD_MARGIN:g} times the delay: the file "
                     "cannot tell this channel from an earlier copy of it; measure it with a finer step")
     said = f"channel delay {delay * 1e12:.1f} ps ({delay / cc.UI_S:.1f} UI)"
-    line = max(0.0, min(bulk, front - 1 / f[-1]))
     run_line, run_delay = run_lines(line, delay)
     if run_delay is None:
         _fail(path, f"{said}: its pulse peaks {(delay - line) / cc.UI_S:.3g} UI after its front, more than the "
@@ -1159,11 +1233,12 @@ def convert(path, folder, transient=True, gate_ns=None, report=None):
     net_run = shifted(net, line - run_line)
     base = {
         "source_sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
-        "f_min_hz": float(f[0]), "f_max_hz": float(f[-1]), "points": len(f),
+        "f_min_hz": f_first, "f_max_hz": float(f[-1]), "points": len(f),
         "sigma_max_file": float(sigma_max(net.s).max()), "channel_delay_ps": delay * 1e12,
         "bulk_delay_ps": bulk * 1e12, "front_ps": front * 1e12, "line_delay_ps": line * 1e12,
         "run_line_delay_ps": run_line * 1e12, "run_delay_ps": run_delay * 1e12,
         "delay_out_ps": (line - run_line) * 1e12, "gate_ns": gate_ns, "gate_cut": gate_cut,
+        "coupling_added": coupled,
         "tx_reflection_cut": cut, "real_poles": REAL_POLES, "loss_8g_db_file": loss_file,
     }
     folder = Path(folder)
@@ -1282,7 +1357,7 @@ FIGURE_FORMATS = (
     ("f_min_hz", "{:.6g}"), ("f_max_hz", "{:.6g}"), ("points", "{}"), ("sigma_max_file", "{:.6f}"),
     ("bulk_delay_ps", "{:.3f}"), ("front_ps", "{:.3f}"), ("line_delay_ps", "{:.3f}"),
     ("run_line_delay_ps", "{:.3f}"), ("run_delay_ps", "{:.3f}"), ("delay_out_ps", "{:.3f}"),
-    ("gate_cut", "{:.4g}"), ("tx_reflection_cut", "{:.4g}"), ("complex_pairs", "{}"), ("model_order", "{}"),
+    ("gate_cut", "{:.4g}"), ("coupling_added", "{:d}"), ("tx_reflection_cut", "{:.4g}"), ("complex_pairs", "{}"), ("model_order", "{}"),
     ("rel_error", "{:.4g}"), ("rel_error_through", "{:.4g}"), ("rel_error_rx", "{:.4g}"), ("rms_error", "{:.4g}"),
     ("sigma_max_fit", "{:.6f}"),
     ("loss_8g_db_file", "{:.4f}"), ("loss_8g_db_fit", "{:.4f}"), ("loss_8g_diff_db", "{:.4f}"),

@@ -287,3 +287,37 @@ def test_long_subcircuit_passes_a_channel_within_the_range(tmp_path, monkeypatch
     run = types.SimpleNamespace(channel=tmp_path / "short.sp")
     args = types.SimpleNamespace(channel=str(tmp_path / "short.sp"), channel_gate_ns=None, corner="tt", wsens=1.0)
     assert lane.long_subcircuit(run, args, tmp_path) is run
+
+
+# --- the AC coupling a file from 10 MHz is given ------------------------------------------------------
+
+def test_series_at_known_answers():
+    f = grid()
+    s = through(f, rx=0.2).s
+    assert np.allclose(ts.series_at(s, 0, np.zeros(len(f))), s)            # nothing in series
+    openp = ts.series_at(s, 0, np.full(len(f), 1e12))                        # an open at port 1
+    assert np.allclose(openp[:, 0, 0], 1.0, atol=1e-9) and np.allclose(openp[:, 2, 0], 0.0, atol=1e-9)
+    # with port 1 open, port 3 sees the through's far end open: 0.2 + 1 * 1 / (1 - 0)
+    assert np.allclose(openp[:, 2, 2], 1.2, atol=1e-9)
+    # 50 Ohm in series with a matched through: S11 = 50 / 150, S31 = 100 / 150
+    r = ts.series_at(through(f).s, 0, np.full(len(f), 50.0))
+    assert np.allclose(r[:, 0, 0], 1 / 3) and np.allclose(r[:, 2, 0], 2 / 3) and np.allclose(r[:, 0, 2], 2 / 3)
+
+
+def test_with_coupling_blocks_dc_and_keeps_the_band():
+    f = grid()
+    s = np.zeros((len(f), 4, 4), complex)
+    line = 2e-9
+    for a, b in ((2, 0), (3, 1)):
+        s[:, a, b] = s[:, b, a] = 0.9 * pole(f) * np.exp(-2j * np.pi * f * line)
+    s[:, 2, 2] = s[:, 3, 3] = 0.1
+    out = ts.with_coupling(cc.network(f, s), line)
+    assert out.f[0] == pytest.approx(1.0) and np.all(np.diff(out.f) > 0)
+    band = out.f >= 10e6
+    assert np.abs(out.s[band] - s).max() < 2e-3                       # 0.16 Ohm at 10 MHz
+    assert abs(out.s[0, 2, 0]) < 1e-3 and abs(out.s[0, 0, 0]) > 0.999  # 1 Hz: the caps are open
+    assert ts.sigma_max(out.s).max() <= 1 + 1e-9
+    # below the band the through is real with the lines' delay out, at the first point's level
+    k = np.searchsorted(out.f, 5e6)          # where the coupling adds 0.3 Ohm
+    held = out.s[k, 2, 0] * np.exp(2j * np.pi * out.f[k] * line)
+    assert held.real == pytest.approx(0.9 * abs(pole(f[:1])[0]), rel=0.01) and abs(held.imag) < 0.01

@@ -537,10 +537,12 @@ def rest_true(x):
     return SWING - linear_steps_of(dc, x, n)
 
 
-def linear_case(b=B_TAIL, tau_c=TAU_C, n_ui=512, memory=None):
+def linear_case(b=B_TAIL, tau_c=TAU_C, n_ui=512, memory=None, pulse_memory=None):
     ct = np.arange(0.0, n_ui * UI + H_PS / 2, H_PS)
     t = np.arange(0.0, 32 * UI + 0.125, 0.25)
     p = fe_out_mv(t)
+    if pulse_memory is not None:
+        p = p + pulse_memory(t)
     rise = linear_steps_of(fe_out_mv, t)
     if memory is not None:
         rise = rise + memory(t)
@@ -678,6 +680,43 @@ def test_step_memory_carried_as_it_decays():
     kink = lambda t: mem(t) + 1.5 * np.exp(-((np.asarray(t) - 1500.0) / 150.0) ** 2)
     with pytest.raises(model.ModelError, match="tail check"):
         responses_of(linear_case(memory=kink))
+
+
+def test_pulse_memory_carried_as_it_decays():
+    # the pulse left below its linear form by the full-swing bit: 1.2 mV at 1000 ps, decaying
+    # in 450 ps (the long test channel's kind at tt); without its memory it would fail the check
+    tau = 450.0
+    mem = lambda t: -1.2 * np.exp(-(np.asarray(t) - 1000.0) / tau) * (np.asarray(t) > 600.0)
+    R, T = responses_of(linear_case(pulse_memory=mem))
+    t_end = 2000.0 - model.PERIOD_PS / 2
+    assert R.pulse_memory_tau_ps == pytest.approx(tau, rel=0.03)
+    assert R.pulse_memory_mv == pytest.approx(mem(t_end), rel=0.03)      # -0.13 mV: the sign kept
+    assert R.tail_pulse_misfit_mv < 0.02 < 0.5 < R.tail_pulse_linear_misfit_mv
+    assert abs(R.pulse_tail_gain) < 0.05
+    # carried past the span on the linear pulse
+    x = np.array([2100.0, 2600.0])
+    assert np.allclose(R.at("p", x) - (fe_out_mv(x) - G_FE * K_CPL), mem(x), atol=0.01)
+    # the same case without the memory carries none
+    R0, _ = responses_of(linear_case())
+    assert R0.pulse_memory_tau_ps is None and R0.pulse_memory_mv == 0.0
+
+
+def test_pulse_memory_known_answers_and_refusals():
+    t = np.arange(0.0, 2000.0 + 0.125, 0.25)
+    k = 500
+    # the linear tail with a channel's echoes in it (not an exponential), 1 mV or so
+    lin = 1.0 * np.cos(2 * np.pi * t / 700.0) * np.exp(-t / 3000.0) + 0.3
+    d = -0.8 * np.exp(-(t - t[-1] + model.PERIOD_PS / 2) / 400.0)
+    a, tau, g, mis, lin_mis = model.pulse_memory(t, d, lin, k, t[-1])
+    assert tau == pytest.approx(400.0, rel=0.03) and a == pytest.approx(-0.8, rel=0.03)
+    assert abs(g) < 0.05 and mis < 0.02 and lin_mis > 0.8 * 0.99
+    # a difference in the linear tail's own shape (a tail 1.5 times the linear one) is no memory
+    a, tau, g, mis, lin_mis = model.pulse_memory(t, 0.5 * lin, lin, k, t[-1])
+    assert tau is None and a == 0.0 and g == pytest.approx(0.5, abs=0.02) and mis == lin_mis
+    # within the floor: none
+    assert model.pulse_memory(t, 0.05 + 0 * t, lin, k, t[-1])[1] is None
+    with pytest.raises(model.ModelError, match="too short"):
+        model.pulse_memory(t[:600], d[:600], lin[:600], k, t[599])
 
 
 def test_step_memory_known_decay_and_floor():

@@ -295,24 +295,44 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
                                     # docs/plots/dies.png (about 15 CPU hours, 2 hours on 8 cores)
     make signoff                    # signoff run on every configuration in signoff/
 
-**A user's own channel.** `make lane CHANNEL=FILE [CORNER=tt]` runs the whole chain (block runs,
-link model, training in Icarus, the transistor lane) on the channel in FILE instead of the bench
-fixture, into `build/lane/user/STEM_SUFFIX_HASH/CORNER`, a folder of its own to each file
-(`kascaderx.lane.user_folder`, HASH from the file's full path; the run prints it, and the eye plot
-stays there); FILE may hold spaces (quote it). FILE is either a SPICE
-subcircuit `.subckt channel in_p in_n out_p out_n` (in_p/in_n at the transmitter, out_p/out_n at
-the pads), used as it is, or a 4-port Touchstone file (`.s4p`, ports 1 in_p, 2 in_n, 3 out_p,
-4 out_n, 50 Ohm each, as the channel bench writes them), which `kascaderx.touchstone` fits first
-into a passive subcircuit with scikit-rf's `VectorFitting`: the delay to the impulse response's
-front taken out and put back as two lossless 50 Ohm lines at the transmitter end, passivity
-tested and enforced, and the fit's loss at 8 GHz (within 0.1 dB) and its pulse in ngspice (within
-1 % of the peak) checked against the file's own; its figures print as `channel_fit_*`. A file
-that is missing, empty, truncated, garbled, not 4-port (by its name too: `.s2p` and the like),
-short of 10 MHz to 20 GHz, not passive (a singular value of
-S above 1.001) or fitted worse than those bounds is refused with one line naming it; the fit
-replaces its output only when every check passed. The channel's delay sets the pulse runs'
-reference window and the lane's latency; delays of 2 to 10 UI are supported and others refused.
-The fit alone: `build/venv/bin/python -m kascaderx.touchstone FILE.s4p --out DIR`.
+**A user's own channel.** `make lane CHANNEL=FILE [CORNER=tt] [GATE_NS=T]` runs the whole chain
+(block runs, link model, training in Icarus, the transistor lane) on the channel in FILE instead
+of the bench fixture, into `build/lane/user/STEM_SUFFIX_HASH/CORNER`, a folder of its own to each
+file (`kascaderx.lane.user_folder`, HASH from the file's full path; the run prints it, and the eye
+plot stays there); FILE may hold spaces (quote it). FILE is either a SPICE subcircuit
+`.subckt channel in_p in_n out_p out_n` (in_p/in_n at the transmitter, out_p/out_n at the pads)
+or a 4-port Touchstone file (`.s4p`, ports 1 in_p, 2 in_n, 3 out_p, 4 out_n, 50 Ohm each, as the
+channel bench writes them, a measured file of a network analyser alike), which
+`kascaderx.touchstone` fits first into a passive subcircuit with scikit-rf's `VectorFitting`.
+
+- **Any delay.** The channel's delay (`channel_delay_ps`: the peak of the pulse its S21dd predicts
+  for the bench's one-bit source) comes first, before any fit or run, and a file is never refused
+  for it. The lane's runs are built for 2 to 10 UI; a channel outside that runs with its bulk
+  delay out (`channel_fit_delay_out_ps`), its own delay printed apart: the flight time is not the
+  receiver's latency. A Touchstone file gets shorter lossless lines at its transmitter end (a pure
+  delay of what is received, with the matched source the lane has); a SPICE subcircuit outside
+  the range runs as the fit of its own ac run (`STEM_ac.s4p` in the run folder).
+- **The fit.** The delay to the impulse response's front is taken out and put back as two lossless
+  50 Ohm lines; error bounds relative to the response (0.5 % over the through, 2 % over the
+  receiver end, 5 % over all 16 responses), so that a measured file's noise counts against the
+  response; pole pairs 10 to 60 in turn; passivity tested and enforced, and said which; the fit's
+  loss at 8 GHz (within 0.1 dB) and its pulse in ngspice (within 1 % of the peak, into 50 Ohm and
+  into 75 Ohm loads) checked against the file's own. Its figures print as `channel_fit_*`. When no
+  fit passes, the refusal lists each try and the best one.
+- **Far-end reflections.** A long channel's echoes between its ends arrive two flights later, a
+  delay no rational fit holds; `GATE_NS=T` asks the fit to cut every response from T ns after the
+  front (on the file's own frequency grid), and the refusal of an ungated fit says when they are
+  what stopped it and which gate would cut them. The gate is never applied unasked.
+- **Refused in one line** naming the file: missing, empty, truncated, garbled, not 4-port (by its
+  name too: `.s2p` and the like), short of 10 MHz to 20 GHz, a step too coarse for its own delay,
+  not passive (a singular value of S above 1.001), or fitted worse than those bounds. The fit
+  replaces its output only when every check passed.
+
+The fit alone: `build/venv/bin/python -m kascaderx.touchstone FILE.s4p --out DIR [--gate-ns T]`.
+The project's measured-like test file is `tests/cases/channel_long.s4p` (written by
+`tests/cases/write_channel_long_s4p.py` from `tests/cases/channel_long.sp`: a 7.5 ns cable
+between two board routes with a via stub, 8.0 ns of flight, 12.5 dB at 8 GHz, 10 MHz to 40 GHz in
+20 MHz steps, seeded measurement noise on every point).
 
 **The layout.** `make flow` leaves the routed logic in
 `build/flow/results/asap7/rx_logic/base/` (`6_final.gds`, `6_final.odb`, `6_final.spef`), the
