@@ -101,6 +101,7 @@ def _arr(x, what, n=None):
 
 SYM_UI = (14.0, 16.0)    # the span after an edge over which rising and falling are compared
 TAIL_CHECK_UI = 16       # the overlap of the transient and the linear response: the span's last UI
+MAIN_UI = 4              # the channel pulse's main part ends this long after its peak (main_gain)
 TAIL_MISFIT_MV = 1.0     # the most the transient and its carried form may differ there (mV, a
                          # clock period's mean), the pulse and each step alike
 
@@ -135,17 +136,16 @@ class Responses:
     F_memory_mv: the step's mean over its last two UI against the linear form there) and its
     decay over the overlap (memory_tau_ps, from the window's first and last clock periods), and
     carried past S so; the carried steps join the measured ones and go to the swing. A
-    difference that does not decay fails. The pulse has a memory of the same kind, smaller (its
-    full-swing excursion lasts one UI: on a stub channel with a short cable, code 0, -0.68, -0.30
-    and -0.72 mV 16 UI into the span at tt, ss and ff, decaying in about 0.4 to 0.55 ns:
-    docs/notes/model-tail-termination.md); pulse_memory reads it, told from a wrong channel run by the share
-    of the linear tail's own shape in the difference (pulse_tail_gain, at most PULSE_GAIN_MAX),
-    and carries it past S on the linear pulse (pulse_memory_mv, pulse_memory_tau_ps).
+    difference that does not decay fails. The pulse's own large excursion is compressed too: the
+    slow part of the front end's response to it (the undershoot its low-frequency shelf leaves)
+    is read at a gain pulse_main_gain (main_gain: 0.66 at tt and ff, 0.92 at ss on the long test
+    channel), while what the channel brings later passes at the linear gain; the pulse is carried
+    past S so.
 
     The check, on the overlap of the two (the span's last TAIL_CHECK_UI UI, one clock period's
     mean at a time, so that the slicers' 8 GHz kickback averages out): the pulse against the
-    linear pulse plus its decaying memory (tail_pulse_misfit_mv; tail_pulse_linear_misfit_mv
-    without the memory) and each step against the linear form plus its decaying
+    linear pulse with its main part at that gain (tail_pulse_misfit_mv; tail_pulse_linear_misfit_mv
+    without it) and each step against the linear form plus its decaying
     memory (tail_step_misfit_mv), each at most misfit_bound_mv (TAIL_MISFIT_MV, 1 mV, against
     swings of 171 to 450 mV on the bench channel); more fails. tail_step_linear_misfit_mv
     states the steps against the linear form without the memory. The pulse's junction at S
@@ -213,17 +213,14 @@ class Responses:
             self.swing += self.swing_settling_mv
         self.t_meas, self.p_meas, self.rise_meas, self.fall_meas = t, p, rise, fall
         p_x = tail.pulse(x, dc_only=True) if tail is not None else np.zeros_like(x)
-        self.pulse_memory_mv, self.pulse_memory_tau_ps = 0.0, None
-        self.pulse_tail_gain = float("nan")
+        self.pulse_main_gain = 1.0
         self.tail_pulse_misfit_mv = self.tail_pulse_linear_misfit_mv = float("nan")
         if tail is not None:
-            # the pulse's own large-signal memory, carried as the steps' is (pulse_memory)
-            a, tau, gain, mis, lin_mis = pulse_memory(t, p - tail.pulse(t), tail.pulse(t), k_per, S)
-            self.pulse_tail_gain, self.tail_pulse_linear_misfit_mv = gain, lin_mis
-            self.tail_pulse_misfit_mv = mis
-            if tau:
-                self.pulse_memory_mv, self.pulse_memory_tau_ps = a, tau
-                p_x = p_x + a * np.exp(-(x - (S - 0.5 * PERIOD_PS)) / tau)
+            # the front end's compression of the bit's own large excursion (main_gain)
+            g, mis, lin_mis = main_gain(t, p, tail.pulse(t), tail.pulse_main(t), k_per, S)
+            self.pulse_main_gain, self.tail_pulse_misfit_mv = g, mis
+            self.tail_pulse_linear_misfit_mv = lin_mis
+            p_x = p_x - (1.0 - g) * tail.pulse_main(x)
         self.p = np.concatenate([p, p_x])
         self.r = self.F = None
         r = rise - (self.at("p", t + after_pulse_ui * UI_PS) if after_pulse_ui else 0.0)
@@ -323,55 +320,49 @@ class Responses:
         return np.interp(x, self.t, y, left=0.0, right=right)
 
 
-PULSE_GAIN_MAX = 0.1     # the most of the linear tail's own shape a pulse's memory may hold (pulse_memory)
+MAIN_GAIN_RANGE = (0.25, 1.05)  # the main part's gain main_gain may find: compression lowers it
 
 
-def pulse_memory(t, d, lin, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=None):
-    """The pulse's own large-signal memory (model): d, the measured pulse less its linear form
-    lin over the span (t, ps), read one clock period's mean (k_per points) at a time over the
-    span's last window_ui UI. Returns (a_mv, tau_ps, gain, misfit_mv, linear_misfit_mv).
+def main_gain(t, p, lin, lin_main, k_per, span_ps, window_ui=TAIL_CHECK_UI):
+    """The gain g at which the front end passes the slow part of its response to the bit's own
+    large excursion (model): p, the measured pulse, against its linear form lin over the span (t,
+    ps), read one clock period's mean (k_per points) at a time over the span's last window_ui
+    UI. lin_main is the linear response to the channel pulse's main part alone
+    (LinearTail.pulse_main: the pulse up to MAIN_UI after its peak); lin - lin_main, the
+    response to what arrives later (the channel's own tail and echoes), stays linear. Returns
+    (g, misfit_mv, linear_misfit_mv).
 
-    A full-swing bit drives the front end through its large-signal range, as a step's edge
-    does, and leaves its slow state a little away from where the small signal would have left
-    it (a stub channel with a short cable, code 0: -0.3 to -0.72 mV 16 UI into the span,
-    decaying in about 0.4 to 0.55 ns; docs/notes/model-tail-termination.md). It is read as
-    a * exp(-(t - t_end) / tau), t_end the last period's centre, and carried past the span on
-    the linear pulse. What tells it from a
-    wrong channel run: a wrong tail differs from the linear one in the linear tail's own shape
-    (a tail twice as large is the linear tail once more), so the means are fitted, for each tau
-    of a geometric grid, as a e + g lin (least squares), and the best tau's g (gain: the share
-    of the linear tail's shape in the difference) must be within PULSE_GAIN_MAX; then a alone is
-    fitted at that tau and misfit_mv is the largest difference of the means from a e. Where g
-    is beyond it, or the difference is within floor_mv (MEMORY_FLOOR_MV) everywhere, or the
-    fit does not lower the largest difference, no memory is carried (tau None, a 0) and
-    misfit_mv is linear_misfit_mv, the largest |mean| of d itself, as without the memory."""
-    floor_mv = MEMORY_FLOOR_MV if floor_mv is None else floor_mv
-    t, d, lin = (np.asarray(v, float) for v in (t, d, lin))
+    Why: the bit's full swing drives the front end through its large-signal range, and the
+    slow state that its low-frequency shelf leaves behind (the undershoot after the bit) follows
+    the compressed excursion, not the small-signal one: on the long test channel
+    (tests/cases/channel_long.s4p, boost code 0) the measured pulse over 16 to 32 UI lies 1.08 mV
+    (tt) and 1.23 mV (ff) from the linear form, and 0.13 and 0.08 mV from it with the main
+    part's slow response at g = 0.67 and 0.66 (0.92 at ss, where the front end is less
+    compressed). g is the least-squares fit of the means of p - (lin - lin_main) to those of
+    lin_main; misfit_mv is the largest difference left. What it leaves to the check: the shape of
+    the late part is the linear one, and only the main part's size is read, within
+    MAIN_GAIN_RANGE: a wrong channel run (its late arrivals not this pulse's) is no change of
+    that size. Where g is outside the range or does not lower the largest difference, g is 1 and
+    misfit_mv is linear_misfit_mv, the largest |mean| of p - lin, as without it."""
+    t, p, lin, lin_main = (np.asarray(v, float) for v in (t, p, lin, lin_main))
     sel = t >= span_ps - window_ui * UI_PS - 1e-9
     n = int(sel.sum()) // k_per * k_per
     if n < 3 * k_per:
         raise ModelError("tail check: the measured span is too short for its overlap")
-    means = d[sel][-n:].reshape(-1, k_per).mean(axis=1)
-    lm = lin[sel][-n:].reshape(-1, k_per).mean(axis=1)
-    tc = t[sel][-n:].reshape(-1, k_per).mean(axis=1)
-    lin_mis = float(np.max(np.abs(means)))
-    none = (0.0, None, float("nan"), lin_mis, lin_mis)
-    if lin_mis <= floor_mv:
-        return none
-    best = None
-    for tau in np.geomspace(0.5 * PERIOD_PS, 16 * PERIOD_PS, 121):
-        e = np.exp(-(tc - tc[-1]) / tau)
-        (a, g), *_ = np.linalg.lstsq(np.stack([e, lm], axis=1), means, rcond=None)
-        res = float(np.max(np.abs(means - a * e - g * lm)))
-        if best is None or res < best[0]:
-            best = (res, float(tau), float(g))
-    _, tau, g = best
-    e = np.exp(-(tc - tc[-1]) / tau)
-    a = float(e @ means / (e @ e))
-    mis = float(np.max(np.abs(means - a * e)))
-    if not (abs(g) <= PULSE_GAIN_MAX and mis < lin_mis):
-        return (0.0, None, g, lin_mis, lin_mis)
-    return a, tau, g, mis, lin_mis
+
+    def means(v):
+        return v[sel][-n:].reshape(-1, k_per).mean(axis=1)
+    lin_mis = float(np.max(np.abs(means(p - lin))))
+    a = means(lin_main)
+    d = means(p - (lin - lin_main))
+    if not float(a @ a) > 0:
+        return 1.0, lin_mis, lin_mis
+    g = float(a @ d / (a @ a))
+    mis = float(np.max(np.abs(d - g * a)))
+    lo, hi = MAIN_GAIN_RANGE
+    if not (lo <= g <= hi and mis < lin_mis):
+        return 1.0, lin_mis, lin_mis
+    return g, mis, lin_mis
 
 
 MEMORY_FLOOR_MV = 0.1    # a step's difference from its linear form below this is no memory
@@ -584,6 +575,11 @@ class LinearTail:
         # the coupling's level at the front end, as the output's last quarter holds it (the
         # input's level at the DC gain, to within the FFT's grid), taken off from the pulse's
         # arrival (its first 1 % of the peak) on
+        # the response to the pulse's main part alone: up to MAIN_UI after its peak, then a
+        # half cosine to nothing over one UI (main_gain)
+        t_peak = float(ct[int(np.argmax(cv))])
+        x = np.clip((t_peak + (MAIN_UI + 1) * UI_PS - ct) / UI_PS, 0.0, 1.0)
+        self.y_main = fe_convolve(cv * (0.5 - 0.5 * np.cos(np.pi * x)), h, f, H)[0]
         self.coupling_out_mv = float(np.mean(self.y[-q * m:]))
         self.t_arrival = float(ct[int(np.argmax(cv >= 0.01 * cv.max()))])
         self.y_dc = self.y - self.coupling_out_mv * (ct >= self.t_arrival)
@@ -616,6 +612,9 @@ class LinearTail:
     def pulse(self, t, dc_only=False):
         c = self.y_dc if dc_only else self.y
         return np.interp(np.asarray(t, float), self.ct, c, left=0.0, right=0.0)
+
+    def pulse_main(self, t):
+        return np.interp(np.asarray(t, float), self.ct, self.y_main, left=0.0, right=0.0)
 
     def step(self, t):
         return np.interp(np.asarray(t, float), self.ct, self.s_full, left=0.0)
@@ -1227,8 +1226,7 @@ def tail_figures(resp, tau):
     nan = float("nan")
     T = resp.tail
     out = {"tail_beyond_span_mv": beyond, "tail_misfit_mv": nan, "tail_pulse_misfit_mv": nan,
-           "tail_pulse_linear_misfit_mv": nan, "tail_pulse_memory_mv": nan,
-           "tail_pulse_memory_tau_ps": nan, "tail_pulse_gain": nan,
+           "tail_pulse_linear_misfit_mv": nan, "tail_pulse_main_gain": nan,
            "tail_step_misfit_mv": nan, "tail_step_memory_mv": nan,
            "tail_step_memory_tau_ps": nan, "tail_fe_dc_gain": nan,
            "tail_input_vs_termination_pct": nan, "tail_term_ohm": nan, "coupling_mv_per_ui": nan,
@@ -1237,10 +1235,7 @@ def tail_figures(resp, tau):
         out.update({"tail_misfit_mv": resp.tail_misfit_mv,
                     "tail_pulse_misfit_mv": resp.tail_pulse_misfit_mv,
                     "tail_pulse_linear_misfit_mv": resp.tail_pulse_linear_misfit_mv,
-                    "tail_pulse_memory_mv": resp.pulse_memory_mv,
-                    "tail_pulse_memory_tau_ps": (resp.pulse_memory_tau_ps if resp.pulse_memory_tau_ps
-                                                 else nan),
-                    "tail_pulse_gain": resp.pulse_tail_gain,
+                    "tail_pulse_main_gain": resp.pulse_main_gain,
                     "tail_step_misfit_mv": resp.tail_step_misfit_mv,
                     "tail_step_memory_mv": resp.r_memory_mv,
                     "tail_step_memory_tau_ps": (resp.memory_tau_ps if resp.memory_tau_ps

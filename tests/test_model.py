@@ -537,12 +537,10 @@ def rest_true(x):
     return SWING - linear_steps_of(dc, x, n)
 
 
-def linear_case(b=B_TAIL, tau_c=TAU_C, n_ui=512, memory=None, pulse_memory=None):
+def linear_case(b=B_TAIL, tau_c=TAU_C, n_ui=512, memory=None):
     ct = np.arange(0.0, n_ui * UI + H_PS / 2, H_PS)
     t = np.arange(0.0, 32 * UI + 0.125, 0.25)
     p = fe_out_mv(t)
-    if pulse_memory is not None:
-        p = p + pulse_memory(t)
     rise = linear_steps_of(fe_out_mv, t)
     if memory is not None:
         rise = rise + memory(t)
@@ -644,7 +642,13 @@ def test_tail_check_fails_on_a_foreign_tail():
     for factor, want in ((-1.0, 2 * one), (2.0, one)):
         bad = np.where(late, factor * p, p).tolist()
         R, _ = responses_of({**case, "resp": {**r, "pulse": bad}}, misfit_bound_mv=10.0)
-        assert R.tail_pulse_misfit_mv == pytest.approx(want, rel=0.01)
+        assert R.tail_pulse_linear_misfit_mv == pytest.approx(want, rel=0.01)
+        if factor < 0:
+            # the other sign is no compression of the main part: nothing is taken up
+            assert R.pulse_main_gain == 1.0 and R.tail_pulse_misfit_mv == pytest.approx(want, rel=0.01)
+        else:
+            # twice the tail: the main part's gain (main_gain) takes up part of it, not half
+            assert R.pulse_main_gain < 1.0 and R.tail_pulse_misfit_mv > 0.5 * want
         with pytest.raises(model.ModelError, match="tail check"):
             responses_of({**case, "resp": {**r, "pulse": bad}}, misfit_bound_mv=0.5 * one)
     # the transient of another channel (a tail twice as strong) fails the default bounds
@@ -682,41 +686,43 @@ def test_step_memory_carried_as_it_decays():
         responses_of(linear_case(memory=kink))
 
 
-def test_pulse_memory_carried_as_it_decays():
-    # the pulse left below its linear form by the full-swing bit: 1.2 mV at 1000 ps, decaying
-    # in 450 ps (the long test channel's kind at tt); without its memory it would fail the check
-    tau = 450.0
-    mem = lambda t: -1.2 * np.exp(-(np.asarray(t) - 1000.0) / tau) * (np.asarray(t) > 600.0)
-    R, T = responses_of(linear_case(pulse_memory=mem))
-    t_end = 2000.0 - model.PERIOD_PS / 2
-    assert R.pulse_memory_tau_ps == pytest.approx(tau, rel=0.03)
-    assert R.pulse_memory_mv == pytest.approx(mem(t_end), rel=0.03)      # -0.13 mV: the sign kept
-    assert R.tail_pulse_misfit_mv < 0.02 < 0.5 < R.tail_pulse_linear_misfit_mv
-    assert abs(R.pulse_tail_gain) < 0.05
-    # carried past the span on the linear pulse
+def test_main_part_compressed_is_read_and_carried():
+    # the measured pulse with the slow response to its main part at 0.65 of the linear one (the
+    # long test channel's kind at tt): read, and carried past the span so
+    case = linear_case()
+    tail = model.LinearTail(case["channel"], case["ac"])
+    r = case["resp"]
+    t = np.array(r["t"]) * 1e12
+    squeezed = (np.array(r["pulse"]) * 1e3 - 0.35 * tail.pulse_main(t)) * 1e-3
+    R, T = responses_of({**case, "resp": {**r, "pulse": squeezed.tolist()}})
+    assert R.pulse_main_gain == pytest.approx(0.65, abs=0.01)
+    assert R.tail_pulse_misfit_mv < 0.02 < R.tail_pulse_linear_misfit_mv
     x = np.array([2100.0, 2600.0])
-    assert np.allclose(R.at("p", x) - (fe_out_mv(x) - G_FE * K_CPL), mem(x), atol=0.01)
-    # the same case without the memory carries none
+    assert np.allclose(R.at("p", x), T.pulse(x, dc_only=True) - 0.35 * T.pulse_main(x), atol=0.01)
+    assert abs(T.pulse_main(x)[0]) > 0.05                     # the main part's tail is there to see
+    # the linear case as it is: gain 1, nothing changed
     R0, _ = responses_of(linear_case())
-    assert R0.pulse_memory_tau_ps is None and R0.pulse_memory_mv == 0.0
+    assert R0.pulse_main_gain == pytest.approx(1.0, abs=0.01)
 
 
-def test_pulse_memory_known_answers_and_refusals():
+def test_main_gain_known_answers_and_refusals():
     t = np.arange(0.0, 2000.0 + 0.125, 0.25)
     k = 500
-    # the linear tail with a channel's echoes in it (not an exponential), 1 mV or so
-    lin = 1.0 * np.cos(2 * np.pi * t / 700.0) * np.exp(-t / 3000.0) + 0.3
-    d = -0.8 * np.exp(-(t - t[-1] + model.PERIOD_PS / 2) / 400.0)
-    a, tau, g, mis, lin_mis = model.pulse_memory(t, d, lin, k, t[-1])
-    assert tau == pytest.approx(400.0, rel=0.03) and a == pytest.approx(-0.8, rel=0.03)
-    assert abs(g) < 0.05 and mis < 0.02 and lin_mis > 0.8 * 0.99
-    # a difference in the linear tail's own shape (a tail 1.5 times the linear one) is no memory
-    a, tau, g, mis, lin_mis = model.pulse_memory(t, 0.5 * lin, lin, k, t[-1])
-    assert tau is None and a == 0.0 and g == pytest.approx(0.5, abs=0.02) and mis == lin_mis
-    # within the floor: none
-    assert model.pulse_memory(t, 0.05 + 0 * t, lin, k, t[-1])[1] is None
+    main = -2.0 * np.exp(-t / 500.0)
+    rest = 0.8 * np.cos(2 * np.pi * t / 700.0) * np.exp(-t / 3000.0) + 0.3
+    lin = main + rest
+    g, mis, lin_mis = model.main_gain(t, rest + 0.6 * main, lin, main, k, t[-1])
+    assert g == pytest.approx(0.6, abs=1e-6) and mis < 1e-6 and lin_mis > 0.05
+    # the main part's slow response twice as large, or of the other sign, is no compression:
+    # gain 1, the misfit as without it
+    for bad in (rest + 2 * main, rest - 0.5 * main):
+        g, mis, lin_mis = model.main_gain(t, bad, lin, main, k, t[-1])
+        sel = t >= t[-1] - 16 * model.UI_PS - 1e-9
+        n = int(sel.sum()) // k * k
+        assert g == 1.0 and mis == lin_mis == pytest.approx(np.max(np.abs(
+            (bad - lin)[sel][-n:].reshape(-1, k).mean(axis=1))))
     with pytest.raises(model.ModelError, match="too short"):
-        model.pulse_memory(t[:600], d[:600], lin[:600], k, t[599])
+        model.main_gain(t[:600], lin[:600], lin[:600], main[:600], k, t[599])
 
 
 def test_step_memory_known_decay_and_floor():
