@@ -472,9 +472,12 @@ class ChannelRunError(KascaderxError, RuntimeError):
 #   lane.py    runs 40 UI past the last bit sent: the delay and the lane's own latency from the
 #              pads to the streams (15 to 16.5 UI in sign-off runs) fit within it up to 10 UI
 #              of delay with 13 UI to spare.
-#   this file  runs the channel's pulse transient for T_STOP (4 ns) from a pulse at 100 ps and
-#              asks its last 5 % to be below 5 % of the peak (_figures).
-# Outside the range the benches refuse the channel (check_delay) rather than measure it wrongly.
+#   this file  runs the lane's channel-delay transient for T_STOP (4 ns) from a pulse at 100 ps
+#              and asks its last 5 % to be below 5 % of the peak (_figures); the channel bench's
+#              own transient is as long as the delay its ac run predicts (tran_stop).
+# A run whose channel lies outside the range is refused (check_delay) rather than measured wrongly;
+# a user's channel of any delay is brought into it first by taking its bulk delay out
+# (kascaderx.touchstone.run_lines, lane.long_subcircuit), its own delay printed apart.
 DELAY_RANGE_UI = (2.0, 10.0)
 UI_S = 62.5e-12
 

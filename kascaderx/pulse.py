@@ -36,7 +36,8 @@ repeated. The window follows the run's channel: it ends ref_end_ui(delay) UI aft
 one's launch, the even number of UI (whole clock periods, so the clocks keep their phase to the
 data) at least 2 UI before the channel's delay (6 UI for the bench fixture's 8.16 UI), and
 check_window refuses a channel whose own pulse at the pads has passed 1 % of its peak by then.
-The delays supported are channel_check.DELAY_RANGE_UI (2 to 10 UI). What the reference leaves
+The delays supported are channel_check.DELAY_RANGE_UI (2 to 10 UI; a user's channel outside it runs
+with its bulk delay out, kascaderx.lane.user_channel). What the reference leaves
 is its drift: the long run of zeros is still settling at a fraction of a mV a ns;
 `ref_drift_mv_per_ns` gives it (from the two halves of the window).
 

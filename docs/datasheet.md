@@ -916,9 +916,12 @@ not lock their CDR at +300 ppm within 15 us, die 1 among them; at -300 ppm die 1
 ### Channels
 
 Every run takes its channel as a file (`runenv.Run.channel`; the bench fixture under signoff,
-`--channel FILE` outside it; `make lane CHANNEL=FILE`). The channel's delay, from its own pulse
-run, sets the pulse runs' reference window and the lane's latency; delays of 2 to 10 UI are
-supported (`channel_check.DELAY_RANGE_UI`), others refused. The test channels' figures: bench
+`--channel FILE` outside it; `make lane CHANNEL=FILE`). The runs are built for a channel delay of
+2 to 10 UI (`channel_check.DELAY_RANGE_UI`: the pulse runs' reference window, the transients'
+lengths); the run's channel delay, from its own pulse run, sets the window and the lane's
+latency. A user's channel of any delay runs with its bulk delay out: its own delay
+(`channel_delay_ps`, from its S21dd before any run) is printed apart, and a file is never refused
+for it (below, "A long channel"). The test channels' figures: bench
 `channel`'s checks run standalone at tt (design runs; schematic, ngspice ac and transient; the
 channel has no corner); the bench fixture's are the sign-off run's.
 
