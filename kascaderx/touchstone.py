@@ -1193,7 +1193,7 @@ def convert(path, folder, transient=True, gate_ns=None, report=None):
     figures))."""
     path = Path(path)
     net = read(path)
-    f_first = float(net.f[0])
+    f_first, n_file = float(net.f[0]), len(net.f)
     coupled = f_first > COUPLING_F_MIN
     for attempt in (0, 1):
         f = net.f
@@ -1233,7 +1233,7 @@ def convert(path, folder, transient=True, gate_ns=None, report=None):
     net_run = shifted(net, line - run_line)
     base = {
         "source_sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
-        "f_min_hz": f_first, "f_max_hz": float(f[-1]), "points": len(f),
+        "f_min_hz": f_first, "f_max_hz": float(f[-1]), "points": n_file,
         "sigma_max_file": float(sigma_max(net.s).max()), "channel_delay_ps": delay * 1e12,
         "bulk_delay_ps": bulk * 1e12, "front_ps": front * 1e12, "line_delay_ps": line * 1e12,
         "run_line_delay_ps": run_line * 1e12, "run_delay_ps": run_delay * 1e12,

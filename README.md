@@ -191,7 +191,12 @@ Design runs at tt (schematic, die 1, trained; not sign-off runs; docs/datasheet.
 the project's own stub channel (12.5 dB at 8 GHz, reflections and a notch near 11 GHz) 0 errors in
 299, eye 359.4 mV, pd_eye_error 15.7 %; its 10 dB line 0 in 298, 425.5 mV, 13.3 % (both on commit
 `8a49673`); the channel bench's own Touchstone file of the fixture, fitted by
-`kascaderx.touchstone`, 0 in 300, 259.2 mV / 0.880 UI (commit `e2c9c0b`).
+`kascaderx.touchstone`, 0 in 300, 259.2 mV / 0.880 UI (commit `e2c9c0b`). The measured-like long
+channel (`tests/cases/channel_long.s4p`: 7975 ps of flight, 127.6 UI, printed apart and taken out
+of the runs; `GATE_NS=7.8`; commit `ba0b7f5`): 0 errors in 298 / 295 / 298 at tt / ss / ff,
+eye 393.4 / 352.8 / 335.3 mV, model 480.9 / 410.6 / 407.4 mV, pd_eye_error 22.2 / 16.4 / 21.5 %
+(above 20 % at tt and ff: listed in `signoff/pending`); the same cable as a subcircuit at tt 0 in
+298, 356.4 mV, 7.2 % (docs/datasheet.md section 10).
 
 **The logic's energy** is bench `flow`'s power report with a trained run's activity replayed on
 the routed netlist (layout; `flow.*` in the tables). The receiver's energy per bit with the logic

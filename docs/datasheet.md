@@ -930,11 +930,14 @@ channel has no corner); the bench fixture's are the sign-off run's.
 | bench fixture `benches/fixtures/channel.sp` | 100-section RLGC line, skin and dielectric loss, AC coupling, pads | docs/results.md, row `channel_loss` | docs/results.md, row `channel_pulse_check` | `delay_ps` in bench `channel`'s log |
 | `tests/cases/channel_stub.sp` | 90-section route, a 40 Ohm via barrel and a 70 Ohm open stub behind 18 Ohm: reflections, S21 dips to -19.1 dB at 11.0 GHz (6.4 dB below the route alone) | 12.49 | 0.072 | 475.4 |
 | `tests/cases/channel_10db.sp` | 80-section line, the fixture's laminate with a lighter conductor | 10.00 | 0.077 | 408.1 |
+| `tests/cases/channel_long.sp` | the stub channel's route with a 7.5 ns, 46 Ohm lossless cable after its first 45 ps: 128 UI of flight, echoes two flights later | 12.49 | 0.069 (a transient of 11.5 ns, as long as its delay asks) | 7975.3 (127.6 UI; 7975.3 predicted from its ac run first) |
+| `tests/cases/channel_long.s4p` fitted (`kascaderx.touchstone --gate-ns 7.8`) | the long channel's 4-port from the channel bench, kept as a network analyser gives it (10 MHz to 40 GHz in 20 MHz steps, 2000 points) with seeded noise on every point; fitted with the bench channel's AC coupling added below 10 MHz, its far-end reflections gated from 7.8 ns (at most 0.042 in \|S\|): 2 real poles and 20 complex pairs, error 0.35 % over the through and 0.85 % over the receiver end, passive after residue perturbation (largest singular value 0.99993) | 12.534 (file 12.517) | 0.077 into 50 Ohm, 0.100 into 75 Ohm, against the file's own | 7975.3 (the file's own, from its S21dd before the fit); the lane's runs see 500.0 ps, 7475.3 ps taken out |
 | `tests/cases/channel_bench.s4p` fitted (`kascaderx.touchstone`) | the channel bench's own 4-port of the fixture, fitted: 2 real poles and 40 complex pairs, delay 420 ps in two lossless lines at the transmitter end, made passive (largest singular value 0.99990) | 15.1501 (file 15.1501) | 0.030 against the file's own | 509.8 (the file's own delay) |
 
-The two test channels are below the 15 dB of `channel_loss`: they are not sign-off channels, and
-the tests check that they are passive R, L, C four-ports whose loss, solved from the netlist as
-written, is the one their headers state.
+The test channels are below the 15 dB of `channel_loss`: they are not sign-off channels, and
+the tests check that the stub and 10 dB channels are passive R, L, C four-ports whose loss, solved
+from the netlist as written, is the one their headers state, and that the measured-like file
+holds the figures its header gives (loss, delay, noise floor).
 
 **The link model on any passive channel.** Past the transient's 32-UI span the model now carries
 the front end's own small-signal transfer (ngspice `.ac` at every boost code, the front end loaded
@@ -968,6 +971,36 @@ final form (memory read from the transient) gives the same schematic runs a mode
 higher (relinked without new simulation: pd_eye_error about 15.4 and 13.0 %). On both test
 channels the model lies below the transistors: its worst case holds patterns the lane's 300
 PRBS7 bits do not, and a lower-loss channel leaves more of the eye to those patterns.
+
+**A long channel, measured-like, at every corner** (die 1, trained around the model of the die;
+design runs of commit `ba0b7f5`, schematic, about 300 PRBS7 bits each; not sign-off runs):
+`make lane CHANNEL=tests/cases/channel_long.s4p GATE_NS=7.8 CORNER=tt|ss|ff`, and the same cable
+as its SPICE subcircuit, `make lane CHANNEL=tests/cases/channel_long.sp GATE_NS=7.8`, whose
+127.6-UI delay sends it through the fit of its own ac run (points from 1 Hz, its own coupling;
+through 0.28 %, receiver end 0.45 %, pulse 0.114 % and 0.129 %). The channel's 7975 ps of flight
+is printed apart (`channel_delay_ps`); the lane ran 500 ps of it. Without `GATE_NS` the fit
+refuses the file in one line (best try 40 pairs: 1.05 % over the through, 2.7 % over the receiver
+end) that names its far-end reflections (4.2 % of the largest |S| of the through or the receiver
+end, one flight after the front) and the gate that cuts them; nothing is gated unasked.
+
+| channel file | corner | boost | bits, errors | transistor eye (mV / UI) | model eye (mV) | pd_eye_error (%) | latency (UI) | energy (pJ/b) |
+|---|---|---|---|---|---|---|---|---|
+| `channel_long.s4p` | tt | 0 | 298, 0 | 393.4 / 0.904 | 480.9 | 22.2 | 13.67 | 0.182 |
+| `channel_long.s4p` | ss | 0 | 295, 0 | 352.8 / 0.888 | 410.6 | 16.4 | 14.35 | 0.146 |
+| `channel_long.s4p` | ff | 0 | 298, 0 | 335.3 / 0.880 | 407.4 | 21.5 | 13.24 | 0.240 |
+| `channel_long.sp` | tt | 0 | 298, 0 | 356.4 / 0.912 | 382.1 | 7.2 | 13.64 | 0.186 |
+
+The latency is the receiver's, from the pads: the fixture's lane has 13.68 UI at tt
+(docs/results.md, row `latency`). The model lies above the transistors on this channel by 16 to
+22 %, more than the 20 % that row `pd_eye_error` asks of the bench channel at tt and ff; the
+cause is not established (signoff/pending, `channel.long_pd_eye_error`). What the fit assumes:
+the file's ports as the channel bench writes them, a matched 50 Ohm source (the transmitter-end
+reflections before two line delays are cut), the channel's response below 10 MHz held at its
+lowest point behind the bench channel's coupling, and, with a gate, nothing of the channel after
+it. What the model assumes on top of its section above: the slow response to the bit's own
+large excursion passes at a gain read from the transient (0.59 to 0.67 at tt and ff, 0.84 to
+0.92 at ss, every boost code: docs/notes/model-main-gain.md), the later arrivals linear.
+Eye at tt: `docs/plots/eye_channel_long_tt.png`.
 
 ### Device noise in the voltage budget
 

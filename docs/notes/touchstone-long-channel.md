@@ -34,8 +34,12 @@ delay over 10 UI.
    pairs (through 0.07 %, pulse 0.04 %), where it passed at 30 before.
 2. A gate where the user asks for it (`--gate-ns`, `make lane GATE_NS=`), and a refusal that names
    the far-end reflections and the gate that would cut them; with a gate of 7.8 ns the file passes
-   at 20 pairs (through 0.21 %, receiver end 0.15 %, pulse 0.047 % into 50 Ohm and 0.045 % into
-   75 Ohm).
+   at 20 pairs (before the coupling of docs/notes/fit-dc-coupling.md was added: through 0.21 %,
+   receiver end 0.15 %, pulse 0.047 % into 50 Ohm and 0.045 % into 75 Ohm; with it 0.35 %,
+   0.85 %, 0.077 % and 0.100 %). Without the gate the refusal now reads "... best try 40 pairs:
+   error 2.31 % (1.05 % through, 2.7 % receiver end); 4.2 % of the through's or the receiver
+   end's largest |S| arrives one flight (7.88 ns) or more after the front: far-end reflections
+   ...; a gate cuts them (--gate-ns 7.8, make lane GATE_NS=7.8)".
 3. The gate works on the file's own grid (after_part): the real impulse response whose spectrum is
    the file's points and their mirror images, on whole or half steps from 0 Hz, gated and taken
    back to the same points exactly; a test holds an echo of 0.05 at 16 ns to 2e-3 on both grids.
