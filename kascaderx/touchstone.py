@@ -1180,6 +1180,19 @@ def _publish(temp, final):
     os.replace(temp, final)
 
 
+def _delays(path, net):
+    """(f, S21dd, channel delay, bulk delay, front, line delay) of net, in seconds; a delay that
+    cannot be read refuses the file (TouchstoneError naming path)."""
+    fd, s21 = cc.differential_s21(net)
+    try:
+        delay = cc.flight_delay(fd, s21)
+        bulk = cc.bulk_delay(fd, s21)
+        front = front_delay(fd, s21)
+    except ValueError as error:
+        _fail(path, str(error))
+    return fd, s21, delay, bulk, front, max(0.0, min(bulk, front - 1 / net.f[-1]))
+
+
 def convert(path, folder, transient=True, gate_ns=None, report=None):
     """Fit the Touchstone file `path` and write folder/<stem>_fit.sp (the channel with the file's
     delay) and, for a channel whose delay lies outside channel_check.DELAY_RANGE_UI,
@@ -1195,19 +1208,11 @@ def convert(path, folder, transient=True, gate_ns=None, report=None):
     net = read(path)
     f_first, n_file = float(net.f[0]), len(net.f)
     coupled = f_first > COUPLING_F_MIN
-    for attempt in (0, 1):
-        f = net.f
-        fd, s21 = cc.differential_s21(net)
-        try:
-            delay = cc.flight_delay(fd, s21)
-            bulk = cc.bulk_delay(fd, s21)
-            front = front_delay(fd, s21)
-        except ValueError as error:
-            _fail(path, str(error))
-        line = max(0.0, min(bulk, front - 1 / f[-1]))
-        if attempt == 1 or not coupled:
-            break
+    fd, s21, delay, bulk, front, line = _delays(path, net)
+    if coupled:
         net = with_coupling(net, line)
+        fd, s21, delay, bulk, front, line = _delays(path, net)
+    f = net.f
     if report is not None:
         report("channel_delay_ps", delay * 1e12)
     record = 0.5 / float(np.diff(f[f >= 10e6 * (1 - 1e-6)]).max())
