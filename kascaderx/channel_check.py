@@ -496,9 +496,9 @@ def check_delay(delay_s, source="the channel"):
 def _deck_head(title, header, netlist, channel):
     return [
         title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {channel}",
+        runenv.include(header),
+        runenv.include(netlist),
+        runenv.include(channel),
         "xch in_p in_n out_p out_n channel",
     ]
 

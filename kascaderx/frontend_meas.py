@@ -139,9 +139,9 @@ def pads_load_control(code):
 
 def deck_head(run, title, netlist=None, frontend_text=None):
     """Header, cells (or a replacement netlist), the front-end level (or a replacement text)."""
-    lines = [f"* {title}", f".include {run.header}", f".include {netlist or run.netlist}"]
+    lines = [f"* {title}", runenv.include(run.header), runenv.include(netlist or run.netlist)]
     if frontend_text is None:
-        lines.append(f".include {ROOT / 'levels' / 'rx_frontend.sp'}")
+        lines.append(runenv.include(ROOT / 'levels' / 'rx_frontend.sp'))
     else:
         lines += frontend_text.splitlines()
     lines += [runenv.wsens_param(run), ".option rshunt=1e9 itl1=500 abstol=1e-10 vntol=1e-5", OP_OPTIONS]
@@ -165,7 +165,7 @@ def write_peaking_deck(run, folder, code, netlist=None, tag=""):
         "ac dec 40 1 1e11",
         "let hd = mag(v(slc_p)-v(slc_n))",
         "let hpad = mag(v(pad_p)-v(pad_n))",
-        f"wrdata {out} hd hpad",
+        f"wrdata {runenv.spice_path(out)} hd hpad",
         "quit",
         ".endc",
         ".end",
@@ -715,7 +715,7 @@ def write_headroom_deck(run, folder, code, devices, vmax=HEADROOM_VMAX, step=HEA
         *pads_load_control(code),
         "save all " + " ".join(v for v in vecs if v.startswith("@")),
         f"dc Vdif {-vmax:g} {vmax:g} {step:g}",
-        f"wrdata {out} " + " ".join(vecs),
+        f"wrdata {runenv.spice_path(out)} " + " ".join(vecs),
         "quit",
         ".endc",
         ".end",

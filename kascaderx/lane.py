@@ -136,14 +136,14 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
     deck = folder / (op_name if op_only else "lane.sp")
     text = [
         f"* kascaderx lane, corner {run.corner}, PRBS7 seed {SEED:#x}, {N_BITS} bits",
-        f".include {run.header}",
-        f".include {run.netlist}",
-        f".include {folder / 'tx_prbs7.sp'}",
+        runenv.include(run.header),
+        runenv.include(run.netlist),
+        runenv.include(folder / 'tx_prbs7.sp'),
         runenv.channel_include(run),
-        f".include {ROOT / 'levels' / 'rx_frontend.sp'}",
-        f".include {ROOT / 'levels' / 'rx_clocks.sp'}",
-        f".include {ROOT / 'levels' / 'demux_1to4.sp'}",
-        f".include {ROOT / 'levels' / 'rx_lane.sp'}",
+        runenv.include(ROOT / 'levels' / 'rx_frontend.sp'),
+        runenv.include(ROOT / 'levels' / 'rx_clocks.sp'),
+        runenv.include(ROOT / 'levels' / 'demux_1to4.sp'),
+        runenv.include(ROOT / 'levels' / 'rx_lane.sp'),
         runenv.wsens_param(run),
         # 1 GOhm from every node to ground (1 nA at 1 V) lets the operating point of the
         # sixty-odd flip-flops converge; with it, current and voltage tolerances of 0.1 nA and
@@ -166,7 +166,7 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
         "option numdgt=8",
         *(["op", "print all"] if op_only else
           [f"tran {T_STEP:g} {tstop:.6e} 0 {T_MAX:g}" + (" uic" if ic else ""),
-           f"wrdata {folder / 'lane.txt'} {' '.join(probes)}"]),
+           f"wrdata {runenv.spice_path(folder / 'lane.txt')} {' '.join(probes)}"]),
         "quit",
         ".endc",
         ".end",
@@ -523,9 +523,9 @@ def user_folder(path):
 def run_folder(folder, channel, corner, plot):
     """The run's folder and eye plot: --dir and --plot as given; with --channel and no --dir,
     user_folder(channel)/CORNER and (without --plot) user_folder(channel)/eye_CORNER.png, both
-    printed; without either, build/lane/CORNER. A folder whose path holds white space is refused
-    (SetupError) before anything runs: the decks include the run's files from it, and ngspice's
-    .include ends a name at a space."""
+    printed; without either, build/lane/CORNER. A folder whose path ngspice cannot name even in
+    quotes (runenv.spice_path: a `$`, a quote, a tab, ...) is refused (SetupError) before anything
+    runs; one with spaces is named in quotes."""
     if folder is None and channel:
         base = user_folder(channel)
         folder = base / str(corner)
@@ -533,9 +533,7 @@ def run_folder(folder, channel, corner, plot):
         print(f"# run folder: {folder}")
         print(f"# eye plot: {plot}")
     folder = pathlib.Path(folder or ROOT / "build" / "lane" / f"{corner}")
-    if any(c.isspace() for c in str(folder.resolve())):
-        raise runenv.SetupError(f"run folder {folder.resolve()}: its path holds a space, which ngspice's "
-                                ".include cannot take; choose a folder without spaces")
+    runenv.spice_path(folder.resolve())
     return folder, plot
 
 
@@ -564,8 +562,8 @@ def long_subcircuit(run, args, folder):
 
 def user_channel(path, folder, gate_ns=None, delay_name="channel_delay_ps"):
     """The channel file for --channel: a SPICE subcircuit is passed through (runenv checks its
-    `.subckt channel`, and includes it through a file of its own when its path holds white
-    space: runenv.spaceless_channel); a 4-port Touchstone file (.s4p) is fitted into a
+    `.subckt channel`, and the decks name it in quotes where its path holds a space:
+    runenv.spice_path); a 4-port Touchstone file (.s4p) is fitted into a
     passive subcircuit in folder by kascaderx.touchstone, whose figures (the fit's loss and pulse
     against the file's, its pole count, passivity, the delay put back as lossless lines) are
     printed here as channel_fit_NAME = value, and the file's channel delay as `delay_name`

@@ -259,7 +259,7 @@ def write_frontend_deck(run, folder, code, sweep=SWEEP):
         "print v(slc_p) v(slc_n)",
         f"noise v(slc_p,slc_n) Vsp dec {ppd} {f0:g} {f1:g}",
         "setplot noise1",
-        f"wrdata {out} onoise_spectrum",
+        f"wrdata {runenv.spice_path(out)} onoise_spectrum",
         "quit",
         ".endc",
         ".end",
@@ -380,7 +380,7 @@ def _tran_lines(bench, dv, out):
     tstop = 60e-12 + 2 * sm.PERIOD
     return lines + [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                     f"tran 0.05p {tstop:.6e} 0 0.1p uic",
-                    f"wrdata {out} v(ck) v(xs.di_p) v(xs.di_n) v(xs.so_p) v(xs.so_n)",
+                    f"wrdata {runenv.spice_path(out)} v(ck) v(xs.di_p) v(xs.di_n) v(xs.so_p) v(xs.so_n)",
                     "quit", ".endc", ".end"]
 
 
@@ -425,7 +425,7 @@ def _probe_lines(run, netlist_text, vcm, units, bias, ac_cap=False, sweep=SLICER
     else:
         f0, f1, ppd = sweep
         lines += [f"noise v(hp,hn) Vinp dec {ppd} {f0:g} {f1:g}", "setplot noise1",
-                  f"wrdata {out} inoise_spectrum onoise_spectrum"]
+                  f"wrdata {runenv.spice_path(out)} inoise_spectrum onoise_spectrum"]
     return lines + ["quit", ".endc", ".end"]
 
 

@@ -646,7 +646,7 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
     else:
         body = until_control(until, [r[0] for r in rows], rows[0][2], run.vdd, tran)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"] + alters + \
-        body + [f"wrdata {out} {' '.join(vecs)}", "quit", ".endc", ".end"]
+        body + [f"wrdata {runenv.spice_path(out)} {' '.join(vecs)}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
     return path, out, tstop, vecs
 

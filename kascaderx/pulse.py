@@ -173,7 +173,7 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     lines = runenv.deck_head(run, f"kascaderx pulse response run '{name}', boost code {code}, "
                              f"corner {run.corner}", levels=["rx_frontend"])
     lines += [
-        f".include {txsub}",
+        runenv.include(txsub),
         runenv.channel_include(run),
         runenv.wsens_param(run),
         "Vdd vdd 0 {vdd}",
@@ -233,7 +233,7 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
         "set wr_vecnames",
         "option numdgt=8",
         f"tran {t_max:g} {tstop:.6e} 0 {t_max:g}",
-        f"wrdata {out} v(slc_p) v(slc_n)",
+        f"wrdata {runenv.spice_path(out)} v(slc_p) v(slc_n)",
         "quit",
         ".endc",
         ".end",
@@ -436,7 +436,7 @@ def write_channel_deck(run, folder, n_ui=CHANNEL_UI, t_max=CHANNEL_T_STEP):
         "set wr_vecnames",
         "option numdgt=10",
         f"tran {t_max:g} {tstop:.6e} 0 {t_max:g}",
-        f"wrdata {out} v(pad_p) v(pad_n)",
+        f"wrdata {runenv.spice_path(out)} v(pad_p) v(pad_n)",
         "quit",
         ".endc",
         ".end",
@@ -528,7 +528,7 @@ def write_frontend_ac_deck(run, folder, code, pad_dc_v):
             "let him = imag(v(slc_p)-v(slc_n))",
             "let ire = real(i(vsp))",
             "let iim = imag(i(vsp))",
-            f"wrdata {out} hre him ire iim",
+            f"wrdata {runenv.spice_path(out)} hre him ire iim",
         ]
     lines += ["quit", ".endc", ".end"]
     deck = folder / f"fe_ac_b{code}.sp"

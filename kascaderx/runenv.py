@@ -95,28 +95,42 @@ def check_channel(path):
     return path
 
 
-def spaceless_channel(path, folder):
-    """The channel file `path` (resolved) as the decks can include it: itself, or, when its path
-    holds white space (every deck's `.include` of the channel is unquoted, and ngspice ends the
-    name at a space), folder/channel_NAME, NAME the file's name with its white space as
-    underscores, a file of one quoted `.include` of it (written here; the file's own relative
-    includes still resolve from its folder). A name holding a double quote or a line break as
-    well is refused (SetupError)."""
-    path = pathlib.Path(path).expanduser().resolve()
-    if not any(c.isspace() for c in str(path)):
-        return path
-    if any(c in str(path) for c in "\"\n\r"):
-        raise SetupError(f"channel file {path}: its path holds a space and a double quote or line "
-                         "break, which ngspice cannot include; rename it")
-    folder = pathlib.Path(folder).resolve()
-    if any(c.isspace() for c in str(folder)):
-        raise SetupError(f"channel file {path}: its path holds a space, and so does the folder {folder} "
-                         "meant for a file that includes it")
-    folder.mkdir(parents=True, exist_ok=True)
-    wrapper = folder / ("channel_" + re.sub(r"\s", "_", path.name))
-    wrapper.write_text(f"* the channel file, included by its quoted path (which holds a space): {path}\n"
-                       f'.include "{path}"\n')
-    return wrapper
+# How a path goes into a deck. On ngspice 45 (tests/test_spice_paths.py runs each case): a name in
+# single quotes is read whole, spaces, `; ( ) # & * [ ] ? !` and non-ASCII letters included, by a
+# netlist's `.include`, a control block's `wrdata` and a start-up file's `osdi`; in double quotes
+# `.include` reads it but `osdi` keeps the quotes as part of the name (and `wrdata` too, writing
+# nothing and saying only "No such file"). Even in single quotes the control block expands `$NAME`
+# and a command in backquotes, drops `{` and `}`, and ends the name at a tab. A bare name ends at
+# a space.
+SPICE_BARE = re.compile(r"[A-Za-z0-9_./+-]+")
+SPICE_UNQUOTABLE = set("$`{}'\"")
+
+
+def spice_path(path):
+    """The text that names `path` (as given, made absolute by the caller where it matters) in an
+    ngspice deck, start-up file or control command: itself when it holds only letters, digits and
+    `_ . / + -`, else itself in single quotes. A path holding a character that ngspice reads even
+    inside quotes (`$`, a backquote, `{`, `}`, a quote, a tab, a line break or another control
+    character) is refused (SetupError, one line) before anything runs."""
+    text = str(path)
+    if not text:
+        raise SetupError("an empty path, which no deck can name")
+    if bad := spice_unquotable(text):
+        raise SetupError(f"path {text!r} holds {bad}, which an ngspice deck cannot name even in quotes; "
+                         "rename or move it")
+    return text if SPICE_BARE.fullmatch(text) else f"'{text}'"
+
+
+def spice_unquotable(text):
+    """The characters of `text` that spice_path refuses, each as Python writes it between quotes
+    ('$', '\\t', ...), joined by spaces; '' when there is none."""
+    return " ".join(repr(c) for c in sorted({c for c in str(text) if c in SPICE_UNQUOTABLE
+                                             or not c.isprintable() or (c.isspace() and c != " ")}))
+
+
+def include(path):
+    """The deck line that includes the file `path` (spice_path)."""
+    return f".include {spice_path(path)}"
 
 
 @dataclass
@@ -144,13 +158,17 @@ def corners():
 
 
 def from_signoff():
-    """The run that signoff set up, or None outside signoff."""
+    """The run that signoff set up, or None outside signoff. The paths that the decks name (its
+    header, netlist and folder, and the project's own files) are checked by spice_path first."""
     if "SIGNOFF_HEADER" not in os.environ:
         return None
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
                 "SIGNOFF_TEMP"):
         if not os.environ.get(key):
             raise SetupError(f"signoff run without {key}")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        spice_path(pathlib.Path(os.environ[key]).resolve())
+    spice_path(ROOT)
     return Run(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                float(os.environ["SIGNOFF_TEMP"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
                pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
@@ -160,8 +178,9 @@ def from_signoff():
 def standalone(corner, folder, cells=CELLS, wsens=1.0, channel=None):
     """Write header, netlist and start-up file for `corner` into `folder` (created); `wsens`
     is the run's wire-load scale on the equaliser output and slicer input nets; `channel` the
-    channel file (default the bench fixture), checked by check_channel, and included through a
-    file in `folder` when its path holds white space (spaceless_channel)."""
+    channel file (default the bench fixture), checked by check_channel. Every path that the decks
+    name (the folder, the project's own files, the kit's, the channel) is checked by spice_path
+    before anything is written."""
     channel = check_channel(FIXTURE_CHANNEL if channel is None else channel)
     table = corners()
     if corner not in table:
@@ -173,13 +192,11 @@ def standalone(corner, folder, cells=CELLS, wsens=1.0, channel=None):
         if not need.is_file():
             raise SetupError(f"kit file missing: {need} (is PDK_ROOT the ASAP7 kit's root?)")
     folder = pathlib.Path(folder).resolve()
-    if any(c.isspace() for c in str(folder)):
-        raise SetupError(f"run folder {folder}: its path holds a space, which ngspice's .include "
-                         "cannot take; choose a folder without spaces")
+    for path in (folder, ROOT, model, osdi, channel):
+        spice_path(path)
     folder.mkdir(parents=True, exist_ok=True)
-    channel = spaceless_channel(channel, folder)
     header = folder / "header.spice"
-    lines = [f"* {corner}", f".include {model}", ".option seed=1", f".temp {c['temp']}",
+    lines = [f"* {corner}", include(model), ".option seed=1", f".temp {c['temp']}",
              f".param vdd={c['vdd']}"]
     lines += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
     header.write_text("\n".join(lines) + "\n")
@@ -192,7 +209,7 @@ def standalone(corner, folder, cells=CELLS, wsens=1.0, channel=None):
         text.append(path.read_text())
     netlist.write_text("\n".join(text))
     (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
+        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {spice_path(osdi)}\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     if not (isinstance(wsens, (int, float)) and 0.0 < float(wsens) < 10.0):
         raise SetupError(f"wsens {wsens!r} is not a scale between 0 and 10")
@@ -263,7 +280,7 @@ def wsens_param(run):
 
 def channel_include(run):
     """The deck line that includes the run's channel file (subcircuit `channel`)."""
-    return f".include {run.channel}"
+    return include(run.channel)
 
 
 def deck_head(run, title, levels=()):
@@ -271,11 +288,11 @@ def deck_head(run, title, levels=()):
     named (files in levels/, without .sp) and the simulator options the blocks need (1 GOhm from
     every node to ground for the flip-flops' operating point, tight current and voltage
     tolerances for Newton's speed: docs/notes/lane-operating-point.md)."""
-    lines = [f"* {title}", f".include {run.header}", f".include {run.netlist}"]
+    lines = [f"* {title}", include(run.header), include(run.netlist)]
     for name in levels:
         path = LEVELS / f"{name}.sp"
         if not path.is_file():
             raise SetupError(f"level file missing: {path}")
-        lines.append(f".include {path}")
+        lines.append(include(path))
     lines.append(".option rshunt=1e9 itl1=500 abstol=1e-10 vntol=1e-5")
     return lines

@@ -724,7 +724,7 @@ class SlicerSim:
         path = pathlib.Path(self.s.deck).resolve().with_suffix(".wave")
         if path.exists():
             path.unlink()
-        self.s.cmd(f"wrdata {path} v(xs.so_n)-v(xs.so_p)")
+        self.s.cmd(f"wrdata {runenv.spice_path(path)} v(xs.so_n)-v(xs.so_p)")
         return read_wave(path, 60e-12 + (self.cycles - 1) * PERIOD)
 
     # -- figures beyond the offset -----------------------------------------------------------

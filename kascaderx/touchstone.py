@@ -334,18 +334,22 @@ def _has_space(path):
 def fit_file(path, folder, transient=True, gate_ns=None, report=None):
     """convert(path, folder) for the lane and the CLI, with the name and the folder checked first:
     a name that is not a 4-port Touchstone file's is refused at once, and so is an output folder
-    whose path holds white space (the fit's transient includes the subcircuit written there, and
-    ngspice's .include takes no spaces). A file whose own name holds white space is fitted
-    through a link of a name without it in a temporary folder, so the subcircuit is named after
-    that (spaces as underscores) and its header names the file itself; a refusal names the file
-    as given."""
+    that an ngspice deck cannot name even in quotes (runenv.spice_path: the fit's transient
+    includes the subcircuit written there; a folder with spaces is named in quotes) and a file
+    whose path holds a line break or another control character (its header names the file in a
+    comment line). A file whose own name holds white space is fitted through a link of a name
+    without it in a temporary folder, so the subcircuit is named after that (spaces as
+    underscores) and its header names the file itself; a refusal names the file as given."""
     path, folder = Path(path), Path(folder)
     if not path.is_file():
         _fail(path, "no such file")
     check_name(path)
-    if _has_space(folder.resolve()):
-        _fail(folder, "the output folder's path holds a space, which the fit's ngspice check cannot "
-                      "include from; choose a folder without spaces")
+    if bad := runenv.spice_unquotable(folder.resolve()):
+        _fail(folder, f"the output folder's path holds {bad}, which the fit's ngspice check cannot name "
+                      "even in quotes; choose another folder")
+    if not str(path.resolve()).isprintable():
+        _fail(path, "its path holds a line break or another control character, which the fit's header "
+                    "cannot name; rename it")
     if not _has_space(path.name):
         return convert(path, folder, transient=transient, gate_ns=gate_ns, report=report)
     with tempfile.TemporaryDirectory(prefix="kascaderx_channel.") as tmp:
@@ -987,12 +991,12 @@ def subcircuit_text(source, figures, fit_netlist, run=False):
 def tran_deck(subckt, r_load=50.0, t_stop=cc.T_STOP, name="channel_tran.txt"):
     """channel_check's pulse deck (its source, step and records) around `subckt`, r_load Ohm a side."""
     lines = [f"* kascaderx touchstone fit: one-bit pulse, 50 Ohm per side into {r_load:g} Ohm per side",
-             f".include {subckt}", "xch in_p in_n out_p out_n channel",
+             runenv.include(subckt), "xch in_p in_n out_p out_n channel",
              "rsp sp in_p 50", "rsn sn in_n 50", f"rlp out_p 0 {r_load:g}", f"rln out_n 0 {r_load:g}",
              f"vsp sp 0 pwl({cc.PULSE.format(a=0.3)})", f"vsn sn 0 pwl({cc.PULSE.format(a=-0.3)})", ".control",
              "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "option noinit",
              f"tran 0.5p {t_stop:g} 0 0.5p", "let vin = v(sp)-v(sn)", "let vout = v(out_p)-v(out_n)",
-             f"wrdata {name} vin vout", ".endc", ".end", ""]
+             f"wrdata {runenv.spice_path(name)} vin vout", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -1344,14 +1348,14 @@ def check_subcircuit(path):
 
 def channel_subcircuit(path, folder):
     """A SPICE subcircuit file (`.subckt channel in_p in_n out_p out_n`) for the channel given as
-    path: a .sp, .cir or .lib subcircuit is checked and passed through (or, when its path holds
-    white space, a file in folder that includes it: runenv.spaceless_channel); a .s4p Touchstone
+    path: a .sp, .cir or .lib subcircuit is checked and passed through, resolved (the decks name
+    a path with spaces in quotes: runenv.spice_path); a .s4p Touchstone
     file is fitted into folder (fit_file); a Touchstone file of another port count, and anything
     else, is refused (TouchstoneError)."""
     path = Path(path)
     suffix = path.suffix.lower()
     if suffix in SUBCKT_SUFFIXES:
-        return runenv.spaceless_channel(check_subcircuit(path), folder)
+        return check_subcircuit(path).resolve()
     if named_ports(path) is not None:
         return fit_file(path, folder)[0]
     _fail(path, f"not a channel file: a SPICE subcircuit ({', '.join(SUBCKT_SUFFIXES)}) or a 4-port "

@@ -152,32 +152,46 @@ def test_included_definition_counts(tmp_path):
         runenv.check_channel(loop)
 
 
-def test_a_channel_path_with_spaces_is_included_by_a_spaceless_name(tmp_path):
+def test_a_channel_path_with_spaces_is_named_in_quotes_and_read(tmp_path):
     folder = tmp_path / "my channels"
     (folder / "parts").mkdir(parents=True)
     (folder / "parts" / "inner part.sp").write_text(FOUR)
-    spaced = folder / "long cable.sp"
+    spaced = folder / "long channel.sp"
     spaced.write_text('* relative, quoted\n.include "parts/inner part.sp"\n')
-    plain = tmp_path / "plain.sp"
-    plain.write_text(FOUR)
-    assert runenv.spaceless_channel(plain, tmp_path / "w") == plain.resolve()
-    assert not (tmp_path / "w").exists()
-    wrapper = runenv.spaceless_channel(runenv.check_channel(spaced), tmp_path / "w")
-    assert wrapper == (tmp_path / "w" / "channel_long_cable.sp").resolve()
-    run = runenv.standalone("tt", tmp_path / "run", channel=wrapper)
-    for text in (lane.write_deck(run, tmp_path / "run", CODES)[0].read_text(),
-                 pulse.write_channel_deck(run, tmp_path / "c", n_ui=64)[0].read_text(),
+    # the run folder holds a space too
+    run = runenv.standalone("tt", tmp_path / "my run", channel=spaced)
+    assert run.channel == spaced.resolve() and run.folder == (tmp_path / "my run").resolve()
+    quoted = f"'{spaced.resolve()}'"
+    for text in (lane.write_deck(run, run.folder, CODES)[0].read_text(),
+                 pulse.write_channel_deck(run, tmp_path / "c d", n_ui=64)[0].read_text(),
                  channel_check.tran_deck(run.header, run.netlist, run.channel)):
-        check_names(text, wrapper)
-        assert not any(" " in line.split(None, 1)[1] for line in includes(text))
-    # ngspice reads the channel through it, the file's own relative include too
-    deck = tmp_path / "w" / "op.sp"
-    deck.write_text(f"* op\n.include {wrapper}\nv1 a 0 1\nv2 b 0 0\nx1 a b c d channel\n"
-                    "r3 c 0 10\nr4 d 0 10\n.control\nop\nprint v(c)\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0 and "v(c) = 5.0" in done.stdout, done.stdout + done.stderr
-    with pytest.raises(runenv.SetupError, match="so does the folder"):
-        runenv.spaceless_channel(spaced, tmp_path / "w w")
-    with pytest.raises(runenv.SetupError, match="holds a space") as err:
-        runenv.standalone("tt", tmp_path / "my run", cells=["rx_term"], channel=plain)
-    assert "\n" not in str(err.value) and not (tmp_path / "my run").exists()
+        check_names(text, quoted)
+        for line in includes(text):
+            name = line.split(None, 1)[1]
+            # one name a line: bare without a space, or whole in single quotes
+            assert (" " not in name) or (name[0] == name[-1] == "'" and name.count("'") == 2), line
+    assert "osdi '" not in (run.folder / ".spiceinit").read_text()   # the kit's path needs none
+    # ngspice reads the channel by its quoted name, the file's own relative include too, from a
+    # folder with a space, and writes its wrdata file there
+    deck = run.folder / "op.sp"
+    out = run.folder / "op out.txt"
+    deck.write_text(f"* op\n{runenv.channel_include(run)}\nv1 a 0 1\nv2 b 0 0\nx1 a b c d channel\n"
+                    "r3 c 0 10\nr4 d 0 10\n.control\nop\nprint v(c)\nset wr_singlescale\nset wr_vecnames\n"
+                    f"wrdata {runenv.spice_path(out)} v(c)\n.endc\n.end\n")
+    text = runenv.ngspice(deck, run, run.folder / "op.log")
+    assert "v(c) = 5.0" in text, text
+    assert out.read_text().split()[-1].startswith("5.0")
+
+
+def test_a_channel_path_that_no_deck_can_name_is_refused_before_any_run(tmp_path):
+    bad = tmp_path / "cost$5"
+    bad.mkdir()
+    (bad / "cable.sp").write_text(FOUR)
+    with pytest.raises(runenv.SetupError) as err:
+        runenv.standalone("tt", tmp_path / "run", cells=["rx_term"], channel=bad / "cable.sp")
+    assert "\n" not in str(err.value) and "'$'" in str(err.value) and str(bad) in str(err.value)
+    assert not (tmp_path / "run").exists()
+    with pytest.raises(runenv.SetupError) as err:
+        runenv.standalone("tt", tmp_path / "run\tx", cells=["rx_term"])
+    assert "\n" not in str(err.value) and "'\\t'" in str(err.value)
+    assert not (tmp_path / "run\tx").exists()

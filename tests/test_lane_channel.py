@@ -86,15 +86,15 @@ def test_truncated_or_empty_touchstone_refused(tmp_path, text, words):
     assert not (tmp_path / "fit").exists()
 
 
-def test_subcircuit_with_spaces_passes_through_a_spaceless_file(tmp_path):
+def test_subcircuit_with_spaces_passes_through_named_in_quotes(tmp_path):
     spaced = tmp_path / "my folder" / "long cable.sp"
     spaced.parent.mkdir()
     spaced.write_text((CASES / "channel_10db.sp").read_text())
     assert lane.user_channel(spaced, tmp_path / "fit") == spaced
     run = lane.runenv.standalone("tt", tmp_path / "run", cells=["rx_term"], channel=spaced)
-    assert run.channel == (tmp_path / "run" / "channel_long_cable.sp").resolve()
-    assert f'.include "{spaced}"' in run.channel.read_text()
-    assert lane.runenv.channel_include(run) == f".include {run.channel}"
+    assert run.channel == spaced.resolve()
+    assert lane.runenv.channel_include(run) == f".include '{spaced.resolve()}'"
+    assert sorted(p.name for p in (tmp_path / "run").iterdir()) == [".spiceinit", "cells.spice", "header.spice"]
     bad = tmp_path / "my folder" / "no channel.sp"
     bad.write_text("* nothing\n")
     with pytest.raises(lane.runenv.SetupError) as err:
@@ -127,9 +127,10 @@ def test_run_folder(tmp_path, capsys):
     assert f"# run folder: {folder}" in out and f"# eye plot: {plot}" in out
     assert lane.run_folder(str(tmp_path / "d"), str(channel), "tt", "e.png") == (tmp_path / "d", "e.png")
     assert lane.run_folder(None, None, "ss", None) == (lane.ROOT / "build" / "lane" / "ss", None)
+    assert lane.run_folder(str(tmp_path / "my runs"), str(channel), "tt", None)[0] == tmp_path / "my runs"
     with pytest.raises(lane.runenv.SetupError) as err:
-        lane.run_folder(str(tmp_path / "my runs"), str(channel), "tt", None)
-    one_line(err, "holds a space")
+        lane.run_folder(str(tmp_path / "my `runs`"), str(channel), "tt", None)
+    one_line(err, "'`'", "cannot name")
 
 
 def test_make_passes_the_channel_as_one_word():

@@ -371,9 +371,22 @@ def test_a_name_with_spaces_is_fitted_through_a_link(tmp_path, monkeypatch):
         ts.fit_file(source, tmp_path / "out")
     assert str(info.value) == f"{source}: no fit passes (a stand-in)"
     assert seen[0].name == "long_cable.s4p" and not seen[0].exists()  # the link is gone again
-    with pytest.raises(ts.TouchstoneError, match="output folder's path holds a space"):
-        ts.fit_file(CASE, tmp_path / "out dir")
-    assert len(seen) == 1 and not (tmp_path / "out dir").exists()
+    # an output folder with a space is named in quotes (the stand-in sees it); one that no deck
+    # can name is refused before any fit, in one line
+    with pytest.raises(ts.TouchstoneError, match="a stand-in"):
+        ts.fit_file(source, tmp_path / "out dir")
+    assert len(seen) == 2
+    for bad, shown in (("out$dir", "'$'"), ("out\tdir", "'\\t'")):
+        with pytest.raises(ts.TouchstoneError) as info:
+            ts.fit_file(source, tmp_path / bad)
+        msg = str(info.value)
+        assert "\n" not in msg and shown in msg and "cannot name" in msg
+    assert len(seen) == 2 and not (tmp_path / "out$dir").exists()
+    newline = tmp_path / "line\nbreak.s4p"
+    newline.write_text(CASE.read_text())
+    with pytest.raises(ts.TouchstoneError, match="line break"):
+        ts.fit_file(newline, tmp_path / "out")
+    assert len(seen) == 2
 
 
 def test_two_port_file(tmp_path, case):
@@ -458,9 +471,8 @@ def test_subcircuit_passed_through_or_refused(tmp_path):
     spaced = tmp_path / "my dir" / "my channel.sp"
     spaced.parent.mkdir()
     spaced.write_text(FIXTURE.read_text())
-    wrapper = ts.channel_subcircuit(spaced, tmp_path / "work")
-    assert wrapper.parent == (tmp_path / "work").resolve() and " " not in wrapper.name
-    assert f'.include "{spaced.resolve()}"' in wrapper.read_text()
+    assert ts.channel_subcircuit(spaced, tmp_path / "work") == spaced.resolve()
+    assert not (tmp_path / "work").exists()
 
 
 def test_module_states_its_bounds():
