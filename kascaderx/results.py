@@ -7,7 +7,8 @@ so that every figure in them names its run by construction.
 
 Reads, from the run folder that `signoff run signoff/kascaderx.toml` leaves:
   spec/values.csv      every row's value at every point (row, where, value, unit, netlist)
-  spec/table.md        signoff's verdict on each row, in the order of the limits file's rows
+  spec/table.md        signoff's verdict on each row, a line each, named by the row's `about`
+                       (its name where it has none), matched to the limits file's rows by that
   spec/BENCH/POINT/command.log   each bench run's `bench_cpu_s` line (kascaderx/benchcpu.py)
   faults/NAME/...      the planted faults' bench runs, their `bench_cpu_s` lines where present
 and, from `.ci/run`'s record of itself, build/ci-run.txt (`key value` lines: commit, date,
@@ -48,8 +49,8 @@ class ResultsError(KascaderxError):
 # --------------------------------------------------------------------------- reading
 
 def read_limits(path):
-    """[(name, figure, corners or None, min, max, stretch, unit)] in the limits file's order,
-    and the list of corner names."""
+    """[{name, figure, corners or None, min, max, stretch, unit, about}] in the limits file's
+    order, and the list of corner names."""
     try:
         data = tomllib.loads(pathlib.Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:
@@ -57,7 +58,7 @@ def read_limits(path):
     corners = [c["name"] for c in data.get("corner", [])]
     rows = [dict(name=r["name"], figure=r.get("figure", ""), corners=r.get("corners"),
                  min=r.get("min"), max=r.get("max"), stretch=bool(r.get("stretch")),
-                 unit=r.get("unit", "")) for r in data.get("spec", [])]
+                 unit=r.get("unit", ""), about=r.get("about", "")) for r in data.get("spec", [])]
     if not corners or not rows:
         raise ResultsError(f"the limits file {path} has no corners or no rows")
     return rows, corners
@@ -92,22 +93,51 @@ def read_values(path, corners):
     return out
 
 
-def read_status(path, n_rows):
-    """Signoff's status of each row, in the limits file's order, from spec/table.md."""
+def table_label(row):
+    """The text that signoff's spec/table.md gives a row in its first column: the row's `about`,
+    else its name, each `|` written as `\\|`."""
+    return (row.get("about") or row["name"]).replace("|", r"\|")
+
+
+def read_status(path, rows):
+    """{row name: signoff's status} from spec/table.md, each line matched to its row of `rows`
+    (read_limits) by the label signoff gives it (table_label), never by position. A line of no
+    row, a row given twice or not at all, a line that is not the table's eight cells, a unit that
+    is not the row's, or two rows of one label, is an error."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as exc:
         raise ResultsError(f"cannot read {path}: {exc}") from exc
-    body = [l for l in lines[2:] if l.startswith("|")]
-    if not lines or not lines[0].startswith("| Row |") or len(body) != n_rows:
-        raise ResultsError(f"{path}: {len(body)} rows of results where the limits file has {n_rows}")
-    status = []
-    for l in body:
-        cells = [c.strip() for c in re.split(r"(?<!\\)\|", l)[1:-1]]
+    if len(lines) < 2 or not lines[0].startswith("| Row |") or not re.fullmatch(r"(\|---)+\|", lines[1]):
+        raise ResultsError(f"{path} does not start with signoff's header line '| Row | ...' and its rule")
+    by_label = {}
+    for row in rows:
+        label = table_label(row)
+        if label in by_label:
+            raise ResultsError(f"rows {by_label[label]['name']} and {row['name']} share the label "
+                               f"{label!r} in {path}: their lines cannot be told apart")
+        by_label[label] = row
+    status = {}
+    for n, line in enumerate(lines[2:], start=3):
+        if not line.strip():
+            continue
+        if not line.startswith("|"):
+            raise ResultsError(f"{path} line {n}: not a table line: {line}")
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line)[1:-1]]
         if len(cells) != 8 or not cells[-1]:
-            raise ResultsError(f"{path}: a row without its status: {l}")
-        status.append(cells[-1])
+            raise ResultsError(f"{path} line {n}: not the eight cells of a row with its status: {line}")
+        row = by_label.get(cells[0])
+        if row is None:
+            raise ResultsError(f"{path} line {n}: {cells[0]!r} is no row of the limits file")
+        if row["name"] in status:
+            raise ResultsError(f"{path} line {n}: row {row['name']} ({cells[0]!r}) given twice")
+        if cells[3] != row["unit"]:
+            raise ResultsError(f"{path} line {n}: row {row['name']} in {cells[3]!r}, where the limits "
+                               f"file has {row['unit']!r}")
+        status[row["name"]] = cells[-1]
+    if missing := [r["name"] for r in rows if r["name"] not in status]:
+        raise ResultsError(f"{path} lacks the rows {', '.join(missing)}")
     return status
 
 
@@ -264,7 +294,7 @@ def _limit(row):
 def tables(rows, corners, values, status, benches, faults, ci, cpu_s, printed=None):
     """The generated Markdown (a list of lines): the run, the rows, the printed figures, the
     benchmark."""
-    L = [f"Run: `.ci/run` on a clean clone of commit `{ci['commit']}`, {ci['date']}, on "
+    L = [f"Run: `.ci/run` on commit `{ci['commit']}`, {ci['date']}, on "
          f"{ci['cores']} cores (`nproc`); {int(ci['wall_s']) / 60:.1f} minutes of wall time in all "
          f"({int(ci['signoff_wall_s']) / 60:.1f} of them in `signoff run`), "
          f"{cpu_s / 60:.1f} CPU minutes (user and system time of `.ci/run` and everything it ran, "
@@ -273,7 +303,8 @@ def tables(rows, corners, values, status, benches, faults, ci, cpu_s, printed=No
          "bench named before the figure's dot says what made the figure (README, Results).", "",
          "| row | figure | " + " | ".join(corners) + " | unit | limit | signoff's status |",
          "|---|---|" + "---|" * len(corners) + "---|---|---|"]
-    for row, st in zip(rows, status):
+    for row in rows:
+        st = status[row["name"]]
         got = values.get(row["name"], {})
         cells = [_num(got[c][0]) if c in got else "" for c in corners]
         L.append(f"| `{row['name']}` | `{row['figure']}` | " + " | ".join(cells)
@@ -341,7 +372,7 @@ def main(argv=None):
     unknown = sorted(set(values) - {r["name"] for r in rows})
     if unknown:
         raise ResultsError(f"values.csv names rows the limits file lacks: {', '.join(unknown)}")
-    status = read_status(run / "spec/table.md", len(rows))
+    status = read_status(run / "spec/table.md", rows)
     benches = read_benches(run)
     faults = read_faults(run)
     printed = read_printed(run, PRINTED)

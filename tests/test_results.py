@@ -19,12 +19,14 @@ name = "eye_height"
 figure = "lane.eye_height_mv"
 min = 60
 unit = "mV"
+about = "Eye"
 [[spec]]
 name = "pi_step_ss"
 figure = "pi.step_ps"
 max = 3
 unit = "ps"
 corners = ["ss"]
+about = "Step | slow"
 [[spec]]
 name = "pi_step_die"
 figure = "lane.pi_step_ps"
@@ -33,12 +35,14 @@ unit = "ps"
 stretch = true
 '''
 
-TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+# as signoff writes it: each row named by its `about` (a `|` in it as `\|`), or by its name
+HEAD = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Eye | at least 60 | 188.4 | mV | ff | 188.4 | 259 | met on the schematic |
-| Step | at most 3 | 2.67 | ps | ss | 2.67 | 2.67 | met on the schematic |
-| Die step | at most 3 |  | ps |  |  |  | not measured (stretch) |
 """
+EYE = "| Eye | at least 60 | 188.4 | mV | ff | 188.4 | 259 | met on the schematic |\n"
+STEP = "| Step \\| slow | at most 3 | 2.67 | ps | ss | 2.67 | 2.67 | met on the schematic |\n"
+DIE = "| pi_step_die | at most 3 |  | ps |  |  |  | not measured (stretch) |\n"
+TABLE = HEAD + EYE + STEP + DIE
 
 VALUES = """row,where,value,unit,netlist
 eye_height,tt,259.0,mV,schematic
@@ -95,6 +99,53 @@ def test_known_run_gives_each_figure_at_its_corner(tmp_path):
     assert "| 46.0 |" in text
 
 
+def test_status_is_matched_by_row_name_in_any_order(tmp_path):
+    """The table's lines in another order (and a blank line) give each row its own status."""
+    table = HEAD + DIE + "\n" + STEP.replace("met on the schematic", "not met on the schematic") + EYE
+    args = make_run(tmp_path, table=table)
+    assert results.main(args) == 0
+    text = (tmp_path / "results.md").read_text()
+    assert "| `eye_height` | `lane.eye_height_mv` | 259 | 220.6 | 188.4 | mV | at least 60 | met on the schematic |" in text
+    assert "| `pi_step_ss` | `pi.step_ps` |  | 2.67 |  | ps | at most 3 | not met on the schematic |" in text
+    assert "| `pi_step_die` | `lane.pi_step_ps` |  |  |  | ps | at most 3 (stretch) | not measured (stretch) |" in text
+    # the rows stay in the limits file's order
+    assert text.index("`eye_height`") < text.index("`pi_step_ss`") < text.index("`pi_step_die`")
+
+
+# The table that `signoff sim signoff/kascaderx.toml sdc` wrote (build/signoff/kascaderx.sim.sdc,
+# commit 2a30630), its two lines in the other order.
+SIM_SDC = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Period of the 2 GHz stream clock as the timer reads the constraints on the synthesised netlist | at most 0.5 | 0.5 | ns | tt | 0.5 | 0.5 | met |
+| Period of the 500 MHz word clock as the timer reads the constraints on the synthesised netlist | at most 2 | 2 | ns | tt | 2 | 2 | met |
+"""
+
+
+def test_signoffs_own_table_matches_the_limits_files_rows(tmp_path):
+    rows, _ = results.read_limits(pathlib.Path(__file__).resolve().parents[1] / "signoff/kascaderx.limits.toml")
+    rows = [r for r in rows if r["name"] in ("sdc_word_clock", "sdc_stream_clock")]
+    assert [r["name"] for r in rows] == ["sdc_word_clock", "sdc_stream_clock"]
+    path = tmp_path / "table.md"
+    path.write_text(SIM_SDC.replace("0.5 | 0.5 | met", "0.5 | 0.5 | not met"))
+    assert results.read_status(path, rows) == {"sdc_word_clock": "met", "sdc_stream_clock": "not met"}
+
+
+def test_two_rows_of_one_label_cannot_be_matched(tmp_path):
+    args = make_run(tmp_path)
+    (tmp_path / "limits.toml").write_text(LIMITS.replace('about = "Step | slow"', 'about = "Eye"'))
+    with pytest.raises(results.ResultsError, match="share the label"):
+        results.main(args)
+    assert not (tmp_path / "results.md").exists()
+
+
+def test_the_run_line_claims_only_what_the_record_holds(tmp_path):
+    args = make_run(tmp_path)
+    assert results.main(args) == 0
+    text = (tmp_path / "results.md").read_text()
+    assert "Run: `.ci/run` on commit `abc1234`, 2026-12-21, on 2 cores" in text
+    assert "clean" not in text
+
+
 def test_benches_ordered_by_total_either_way(tmp_path):
     args = make_run(tmp_path, logs={("lane", "tt"): 60.0, ("pi", "ss"): 600.0})
     assert results.main(args) == 0
@@ -119,7 +170,6 @@ def test_readme_block_is_replaced_between_markers(tmp_path):
     dict(values=VALUES.replace("259.0", "abc")),                               # not a number
     dict(values=VALUES + "eye_height,tt_hot,1,mV,schematic\n"),                # unknown point
     dict(values=VALUES + "other_row,tt,1,mV,schematic\n"),                     # unknown row
-    dict(table=TABLE.rsplit("\n", 2)[0] + "\n"),                               # a row missing
     dict(logs={("lane", "tt"): None}),                                         # no cpu line
     dict(logs={}),                                                             # no bench ran
     dict(ci="commit abc\ndate 2026-12-21\ncores two\nwall_s 1\nsignoff_wall_s 1\n"),
@@ -131,6 +181,27 @@ def test_garbled_or_missing_input_fails_and_writes_nothing(tmp_path, change):
     args = make_run(tmp_path, **change)
     with pytest.raises(results.ResultsError):
         results.main(args)
+    assert not (tmp_path / "results.md").exists()
+
+
+@pytest.mark.parametrize("table, words", [
+    (HEAD + EYE + STEP, "lacks the rows pi_step_die"),
+    (HEAD + DIE + STEP + DIE + EYE, "row pi_step_die ('pi_step_die') given twice"),
+    (HEAD + EYE + STEP + DIE.replace("pi_step_die", "Die step"), "'Die step' is no row"),
+    (HEAD + EYE + STEP.replace("Step \\| slow", "Step | slow") + DIE, "line 4: not the eight cells"),
+    (HEAD + EYE + STEP + DIE.replace(" | ps | ", " | ns | "), "row pi_step_die in 'ns'"),
+    (HEAD + EYE + STEP + "| pi_step_die | at most 3 |  | ps |  |  |\n", "line 5: not the eight cells"),
+    (HEAD + EYE + STEP + DIE.replace("not measured (stretch)", ""), "line 5: not the eight cells"),
+    (HEAD + EYE + "garbled line\n" + STEP + DIE, "line 4: not a table line"),
+    (HEAD.replace("| Row |", "| Name |") + EYE + STEP + DIE, "header line"),
+    (HEAD.replace("|---|---|---|---|---|---|---|---|", "| x |") + EYE + STEP + DIE, "header line"),
+    ("", "header line"),
+])
+def test_a_garbled_or_incomplete_status_table_fails_and_writes_nothing(tmp_path, table, words):
+    args = make_run(tmp_path, table=table)
+    with pytest.raises(results.ResultsError) as err:
+        results.main(args)
+    assert words in str(err.value) and "\n" not in str(err.value)
     assert not (tmp_path / "results.md").exists()
 
 
