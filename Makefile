@@ -26,7 +26,8 @@
 #                                    docs/plots/wire_sweep.png (not part of CI)
 #   make dies                        the lane as dies 1 to 8 at every corner (24 runs of the script of
 #                                    bench `lane`, side by side): docs/dies.md and docs/plots/dies.png
-#                                    (not part of CI; about an hour on eight cores)
+#                                    (not part of CI; 686 CPU minutes, its two recorded runs:
+#                                    docs/dies.md at ss, docs/dies-tt-ff.md at tt and ff)
 #   make sim BENCH=name CORNER=tt    one signoff bench at one corner (signoff sim)
 #   make channel-plot                docs/plots/channel_loss.png from a run of the channel bench
 #   make negcap-plot                 the technique with and without: docs/plots/negcap_effect.png

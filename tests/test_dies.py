@@ -8,6 +8,8 @@ import pytest
 from kascaderx import dies
 from kascaderx import wire_sweep as ws
 
+import plotcheck
+
 LIMITS = {"lane.bit_errors": [("prbs", None, 0, None)],
           "lane.eye_height_mv": [("eye_height_ss", 60, None, ["ss"])]}
 
@@ -78,8 +80,9 @@ def test_misses_and_record():
     assert "-60.0 / +2.5" in text
 
 
-def test_main_rewrites_the_record_from_a_kept_run(tmp_path):
+def test_main_rewrites_the_record_from_a_kept_run(tmp_path, monkeypatch):
     import json
+    kept = plotcheck.capture(monkeypatch)
     ok = {"die": 1, "corner": "tt", "exit": 0, "figures": figures(), "cpu_s": 10.0, "wall_s": 5.0}
     bad = {"die": 2, "corner": "tt", "exit": 1, "reason": "lane: the run stopped short",
            "figures": {}, "cpu_s": 3.0, "wall_s": 2.0}
@@ -91,7 +94,22 @@ def test_main_rewrites_the_record_from_a_kept_run(tmp_path):
     # a point failed: the record is written and the exit code says so
     assert dies.main(["--from", str(src), "--record", str(rec), "--plot", str(png)]) == 1
     text = rec.read_text()
-    assert "the run stopped short" in text and png.stat().st_size > 1000
+    assert "the run stopped short" in text
+    # the plot: 7.4 x 3.2 in at 90 dpi; die 1 at tt (x 1 - 0.2) with its eye of 200 mV, met;
+    # die 2, whose run printed no eye, as an x on the axis's floor marked "failed"; die 1's front
+    # end offsets, raw -60 mV (open) and trimmed +2.5 mV (filled)
+    assert plotcheck.png_size(png) == (666, 288)
+    eye_ax, fe_ax = kept[-1].axes
+    eyes = [(x, y, line.get_marker()) for line in eye_ax.get_lines()
+            for x, y in zip(line.get_xdata(), line.get_ydata())]
+    assert (pytest.approx(0.8), pytest.approx(200.0), "o") in eyes
+    floor = eye_ax.get_ylim()[0]
+    failed = [(x, y) for x, y, m in eyes if m == "x"]
+    assert failed == [(pytest.approx(1.8), pytest.approx(failed[0][1]))] and floor < failed[0][1] < 200.0
+    assert [t.get_text() for t in eye_ax.texts] == ["failed"]
+    offsets = sorted((float(line.get_ydata()[0]), line.get_markerfacecolor() == "none")
+                     for line in fe_ax.get_lines())
+    assert offsets == [(-60.0, True), (2.5, False)]
     src.write_text(json.dumps({"points": []}))
     with pytest.raises(dies.DiesError):
         dies.main(["--from", str(src), "--record", str(rec), "--plot", str(png)])

@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 
 from kascaderx import lane, model
+
+import plotcheck
 from kascaderx.errors import KascaderxError
 from kascaderx.measure import MeasureError
 
@@ -112,12 +114,61 @@ def test_die_margin_figures_refuse_a_missing_or_garbled_term(over):
         lane.die_margin_figures(die_result(**over))
 
 
-def test_die_bathtub_plot_is_written(tmp_path):
-    res = die_result(corner="tt", boost_code=1, eye_centre_tau_ps=30.0, cdr_tau_ps=28.0)
+def ber_log10(taus, a, b, rj):
+    """log10 of Q((t - a) / rj) + Q((b - t) / rj), each 1 outside (a, b): the bathtub of an eye
+    open from a to b ps, written out here, apart from the model's code."""
+    out = []
+    for t in taus:
+        pl = 0.5 * math.erfc((t - a) / (rj * math.sqrt(2))) if t > a else 1.0
+        pr = 0.5 * math.erfc((b - t) / (rj * math.sqrt(2))) if t < b else 1.0
+        out.append(math.log10(max(min(pl + pr, 1.0), 1e-300)))
+    return np.array(out)
+
+
+def bathtub_result(noise_mv_rms=2.0):
+    res = die_result(corner="tt", boost_code=1, eye_centre_tau_ps=30.0, cdr_tau_ps=28.0,
+                     noise_mv_rms=noise_mv_rms)
     res.update(bathtub_opening_noise_1e12_ui=0.39, timing_margin_noise_ui=0.1)
+    return res
+
+
+def test_die_bathtub_plot_shows_both_curves_and_the_cdrs_instant(tmp_path, monkeypatch):
+    """The eye 100 - 5 |t - 30| mV on a 0.25 ps grid is open (above 0) from 10.25 to 49.75 ps;
+    with 2 mV rms of noise, 2 x 7.03 x 2 = 28.12 mV off it, from 15.75 to 44.25 ps (the open
+    span's ends are grid instants: model.open_span). x is in UI from the eye's centre (30 ps),
+    the CDR's instant at 28 ps is -0.032 UI."""
+    kept = plotcheck.capture(monkeypatch)
+    res = bathtub_result()
     path = tmp_path / "sub" / "bathtub_die1_tt.png"
     model.plot_bathtub_noise(res, path, who="die 1")
-    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert plotcheck.png_size(path) == (500, 340)          # 5.0 x 3.4 in at 100 dpi
+    (ax,) = kept[-1].axes
+    got = plotcheck.curves(ax)
+    taus = np.array(res["_detail"]["taus"])
+    x_without, y_without = got["without device noise"]
+    (x_with, y_with), = [v for k, v in got.items() if k.startswith("with device noise (2.0 mV rms")]
+    np.testing.assert_allclose(x_without, (taus - 30.0) / UI)
+    np.testing.assert_allclose(x_with, x_without)
+    np.testing.assert_allclose(y_without, ber_log10(taus, 10.25, 49.75, 0.3), atol=1e-9)
+    np.testing.assert_allclose(y_with, ber_log10(taus, 15.75, 44.25, 0.3), atol=1e-9)
+    # the noise narrows the bathtub, never widens it
+    assert np.all(y_with >= y_without - 1e-12) and np.any(y_with > y_without + 1)
+    cdr, = [v for k, v in got.items() if k == "CDR's sampling instant"]
+    assert np.allclose(cdr[0], -2.0 / UI)
+    assert any(np.allclose(y, -12.0) and len(set(y)) == 1 for k, (x, y) in got.items() if k.startswith("_"))
+    title = ax.get_title()
+    assert "die 1" in title and "tt" in title and "0.57 UI" in title and "0.39 UI with noise" in title
+    assert "margin 0.40 UI, 0.10 UI with noise" in title
+
+
+def test_die_bathtub_plot_differs_with_the_noise_and_refuses_a_missing_term(tmp_path):
+    a, b, c = tmp_path / "a.png", tmp_path / "b.png", tmp_path / "c.png"
+    model.plot_bathtub_noise(bathtub_result(2.0), a, who="die 1")
+    model.plot_bathtub_noise(bathtub_result(4.0), b, who="die 1")
+    model.plot_bathtub_noise(bathtub_result(2.0), c, who="die 1")
+    assert a.read_bytes() != b.read_bytes() and a.read_bytes() == c.read_bytes()
+    res = bathtub_result()
     with pytest.raises(KeyError):
         model.plot_bathtub_noise({k: v for k, v in res.items() if k != "noise_mv_rms"},
                                  tmp_path / "x.png")
+    assert not (tmp_path / "x.png").exists()

@@ -415,7 +415,11 @@ def test_die_slicer_offsets_each_slicer_its_own_draws(tmp_path, monkeypatch):
     detail = sm.die_slicers(Run(), tmp_path / "d", 4)
     for s, r in detail.items():
         assert abs(got[s] + (r["code"] - 32) * 1.4) <= 1.4 and not r["cal_failed"]
-    assert (tmp_path / "d" / "die_slicers.json").is_file()
+    # the run's record holds what the call returned, for this die and corner
+    import json
+    record = json.loads((tmp_path / "d" / "die_slicers.json").read_text())
+    assert (record["die"], record["corner"], record["vcm_v"]) == (4, "tt", 0.45)
+    assert record["slicers"] == json.loads(json.dumps(detail))
 
 
 # ------------------------------------------------------------------------------------------

@@ -231,10 +231,11 @@ interpolators' mismatch (die 1's drawn interpolators, which the CDR tracks throu
 **Dies.** `make dies` runs dies 1 to 8 at tt, ss and ff, each as bench `lane` runs die 1, into
 the generated record `docs/dies.md` and `docs/plots/dies.png`. On the current front end,
 interpolators and logic it was made in two runs: dies 1 to 8 at ss on commit `8762589`
-(`docs/dies.md`, 8 of 8 points met every limit) and at tt and ff on commit `6078849`
+(`docs/dies.md`, 8 of 8 points met every limit; 191 CPU minutes, 52 minutes with four points side
+by side) and at tt and ff on commit `6078849`
 (`docs/dies-tt-ff.md` and `docs/plots/dies-tt-ff.png`, written by the same generator with
 `--corners tt,ff --record docs/dies-tt-ff.md --plot docs/plots/dies-tt-ff.png`; 16 of 16 points
-met every limit; 495 CPU minutes, 70 minutes on eight cores). The commits between the two change
+met every limit; 495 CPU minutes, 70 minutes with eight points side by side). The commits between the two change
 no cell, level, RTL or model code (bench lane's printing of the die's CDR lock, docs and the open
 list). Each point is schematic, about 300 PRBS7 bits: a short run proves no low error rate.
 
@@ -252,9 +253,10 @@ The equaliser output is the slicer input, the node most sensitive to parasitics:
 their calibration switches and their kickback sit on it at 0.7 V. Each equaliser stage carries a
 cross-coupled NMOS pair with a capacitor between its sources (`cells/ctle_stage.sp`), which looks
 into the node as a negative capacitance of about twice that capacitor and cancels part of the
-node's own, so the stage keeps its 8 GHz peaking without more current. Its gain loop (gm x Rl 0.46
-to 0.62 over corners, from the cell's design runs) stays below one and the capacitor blocks DC, so
-it cannot latch. What it does (`make negcap-plot`, `benches/negcap.py`, schematic, a design run recorded with
+node's own, so the stage keeps its 8 GHz peaking without more current. Its gain loop (gm x Rl
+0.56 / 0.47 / 0.63 at tt / ss / ff: the pair's gm in the operating point of
+`benches/design/frontend_op.sp` at boost code 3, commit `44a03b0`, times its load resistor) stays
+below one and the capacitor blocks DC, so it cannot latch. What it does (`make negcap-plot`, `benches/negcap.py`, schematic, a design run recorded with
 commit `049afa2`: the front end
 at boost code 3 with the four real slicers as its load, with and without the pairs): 8 GHz
 peaking over DC is 19.0 dB with the pairs and 15.9 dB without at tt, 18.4 dB and 14.7 dB at ss;
@@ -297,7 +299,8 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
     make negcap-plot                # the technique with and without: docs/plots/negcap_effect.png
     make wire-sweep                 # the lane at wsens = 1 and 2 at every corner: docs/wire_sweep.md
     make dies                       # the lane as dies 1 to 8 at every corner: docs/dies.md and
-                                    # docs/plots/dies.png (about 15 CPU hours, 2 hours on 8 cores)
+                                    # docs/plots/dies.png (686 CPU minutes: its two recorded
+                                    # runs, docs/dies.md's at ss and docs/dies-tt-ff.md's)
     make signoff                    # signoff run on every configuration in signoff/
 
 **A user's own channel.** `make lane CHANNEL=FILE [CORNER=tt] [GATE_NS=T]` runs the whole chain
