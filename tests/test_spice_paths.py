@@ -139,3 +139,24 @@ def test_signoffs_paths_are_checked_before_any_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "$cells.spice"))
     with pytest.raises(runenv.SetupError, match="cannot name"):
         runenv.from_signoff()
+
+
+def test_a_pipe_session_writes_by_the_quoted_name(tmp_path):
+    """slicer_meas's pipe-mode session (its commands typed, as the slicer bench's wrdata is):
+    the same quoted form, from a folder with a space."""
+    import types
+    from kascaderx import slicer_meas
+    folder = tmp_path / "my run"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "sub part.sp").write_text(SUB)
+    deck = folder / "deck.sp"
+    deck.write_text(f"* pipe\n{runenv.include(folder / 'sub part.sp')}\nv1 1 0 1\nx1 1 0 rdiv\n.end\n")
+    run = types.SimpleNamespace(env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    s = slicer_meas.Session(deck, run, folder / "pipe.log", timeout=60)
+    try:
+        s.cmd("op")
+        s.cmd(f"wrdata {runenv.spice_path(folder / 'out file.txt')} i(v1)")
+    finally:
+        s.close()
+    assert float((folder / "out file.txt").read_text().split()[-1]) == pytest.approx(-1e-3, rel=1e-6)
