@@ -37,6 +37,10 @@
     exit 0, pulse peak 330.7 mV at 544.2 ps, zero level -195.90 mV; 98.9 CPU s. The same run in
     a plain folder on the fixture (`--dir build/pulse_plain`, same commit): the same figures and
     a byte-identical waveform file (pulse_b1.txt, 6326 lines); 94.5 CPU s.
+  - `python -m kascaderx.touchstone "build/space run/my channels/bench channel.s4p" --out
+    "build/space run/fit out"` (a copy of tests/cases/channel_bench.s4p; commit 2a30630's code,
+    the old code refusing such an output folder): exit 0, 20 pole pairs, loss at 8 GHz 15.1521 dB
+    against the file's 15.1501, pulse_error_pct 0.0391, written as bench_channel_fit.sp; 9.1 CPU s.
 - Not changed: benches/design/frontend_pulse.py and benches/design/dig_demux.py (design scripts)
   still write bare `.include` and `wrdata` lines, and kascaderx/blockstore.py's fingerprint reads
   an include's name only up to a space.
