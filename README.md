@@ -307,7 +307,7 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
 (block runs, link model, training in Icarus, the transistor lane) on the channel in FILE instead
 of the bench fixture, into `build/lane/user/STEM_SUFFIX_HASH/CORNER`, a folder of its own to each
 file (`kascaderx.lane.user_folder`, HASH from the file's full path; the run prints it, and the eye
-plot stays there); FILE may hold spaces (quote it). FILE is either a SPICE subcircuit
+plot stays there); FILE may hold spaces (quote it). Run folders and the project's own folder may hold spaces too (the decks name them in quotes); a path holding `$`, a backquote, `{`, `}`, a quote, a tab or a line break is refused in one line, since ngspice cannot name it even in quotes (docs/notes/deck-paths-quoting.md). FILE is either a SPICE subcircuit
 `.subckt channel in_p in_n out_p out_n` (in_p/in_n at the transmitter, out_p/out_n at the pads)
 or a 4-port Touchstone file (`.s4p`, ports 1 in_p, 2 in_n, 3 out_p, 4 out_n, 50 Ohm each, as the
 channel bench writes them, a measured file of a network analyser alike), which
