@@ -47,6 +47,17 @@ SWEEP_RESOLUTION_MV = 0.01
 SAMPLES = 20                       # the mismatch run: sample k is die k, k = 1 .. 20
 PERIOD = 125e-12
 LATE_READ = 15e-12                 # the second read of a trial whose outputs were still settling
+T_EDGE = 60e-12                    # the clock source's first rising vdd/2 crossing (bench_circuit)
+READ_AT = 105e-12                  # a decision is read this long after its cycle's source edge
+# A decision's transient ends this long after its last read (SlicerSim): the time steps up to the
+# read are those of a longer run (the next breakpoint, the clock's corner at 302.5 ps, lies beyond
+# it), so every decision and waveform is the same as with the 2 cycles run whole, for 15 ps less
+# (docs/notes/slicer-bench-cost.md).
+READ_TAIL = 5e-12
+# The vectors that the sessions' transients keep (Bench.open: ngspice's `save`), every one that a
+# SlicerSim reads: the outputs, the StrongARM's outputs (wave, resolves), the clock pin and the
+# inputs (misc_job); the other nodes' waveforms are not stored.
+SAVED = ("v(q_p)", "v(q_n)", "v(xs.so_p)", "v(xs.so_n)", "v(ck)", "v(in_p)", "v(in_n)")
 
 
 class MeasureError(measure.MeasureError):
@@ -631,15 +642,16 @@ class Session:
 
 class SlicerSim:
     """Decisions of one slicer in a Session: set the input, the code and cal, run a short
-    transient of `cycles` clock periods from the precharge state (see Bench), and read q_p and q_n
-    105 ps after each of the last `read` rising source edges (the trim bias settles within the
+    transient of `cycles` clock periods from the precharge state (see Bench), ending READ_TAIL
+    after its last read, and read q_p and q_n READ_AT (105 ps) after each of the last `read`
+    rising source edges (the trim bias settles within the
     first cycle: see the cell's header and benches/design/slicer_settle.py). decide() returns True when q_p is high on most of
     them; an output off its rails, a run that stops short or a missing value raises."""
 
     def __init__(self, session, run, vcm, cycles=2, read=1, tstep="0.5p", tmax="2p", uic=True):
         self.s, self.vcm, self.vdd, self.uic = session, vcm, run.vdd, uic
         self.cycles, self.read, self.tstep, self.tmax = cycles, read, tstep, tmax
-        self.tstop = 60e-12 + cycles * PERIOD
+        self.tstop = T_EDGE + (cycles - 1) * PERIOD + READ_AT + READ_TAIL
         self.trials = 0
         self.code = None
         self.cal = None
@@ -679,7 +691,7 @@ class SlicerSim:
         cycle's rising source edge; NotAtRails when an output is off its rail there."""
         ups = []
         for k in range(self.cycles - self.read + 1, self.cycles + 1):
-            t = 60e-12 + (k - 1) * PERIOD + 105e-12 + late
+            t = T_EDGE + (k - 1) * PERIOD + READ_AT + late
             self.s.cmd(f"meas tran qp_{k} find v(q_p) at={t:.6e}")
             self.s.cmd(f"meas tran qn_{k} find v(q_n) at={t:.6e}")
             qp, qn = self.s.values([f"qp_{k}", f"qn_{k}"])
@@ -725,7 +737,7 @@ class SlicerSim:
         if path.exists():
             path.unlink()
         self.s.cmd(f"wrdata {path} v(xs.so_n)-v(xs.so_p)")
-        return read_wave(path, 60e-12 + (self.cycles - 1) * PERIOD)
+        return read_wave(path, T_EDGE + (self.cycles - 1) * PERIOD)
 
     # -- figures beyond the offset -----------------------------------------------------------
 
@@ -868,14 +880,18 @@ class Bench:
             cal_standins=cal_switch_standins(self.netlist_text))
         return L + list(self.nodesets or []) + [".end"]
 
-    def open(self, name, **kw):
+    def open(self, name, save=True, **kw):
+        """A session on the bench's deck and its SlicerSim; `save`: its transients keep only the
+        vectors that a SlicerSim reads (SAVED)."""
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(self.lines()) + "\n")
         s = Session(deck, self.run, self.folder / f"{name}.log")
+        if save:
+            s.cmd("save " + " ".join(SAVED))
         return s, SlicerSim(s, self.run, self.vcm, **kw)
 
     def make_nodesets(self, kind="ic"):
-        s, _ = self.open("nodeset")
+        s, _ = self.open("nodeset", save=False)
         try:
             s.cmd("op")
             out = s.cmd("print all")

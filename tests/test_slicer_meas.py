@@ -585,3 +585,96 @@ def test_die_job_with_waves_same_answers_fewer_trials(die):
     assert abs(waved["trimmed_mv"] - plain["trimmed_mv"]) <= 0.1
     walk = len(plain["cal_trace"])
     assert waved["trials"] - walk <= 10 and waved["trials"] < plain["trials"]
+
+
+class CommandLogSession(FakeSession):
+    """FakeSession that also keeps every command it was given, on a deck in `folder`."""
+
+    def __init__(self, levels, folder):
+        super().__init__(levels)
+        self.sent = []
+        self.deck = pathlib.Path(folder) / "bench.sp"
+
+    def cmd(self, text):
+        self.sent.append(text)
+        return super().cmd(text)
+
+
+def test_transient_ends_just_after_the_last_read():
+    # 2 cycles, read on cycle 2: the read at 60 + 125 + 105 = 290 ps, the run to 295 ps (not 310)
+    reads = []
+
+    def levels(t):
+        reads.append(t)
+        return (0.69, 0.01)
+
+    fs = FakeSession(levels)
+    sim = sm.SlicerSim(fs, FakeRun(), 0.5)
+    assert sim.decide(0.0) is True
+    assert reads[-1] == pytest.approx(290e-12)
+    assert fs.tstops == [pytest.approx(295e-12)]
+    # 3 cycles, the last 2 read: reads at 290 and 415 ps, the run to 420 ps
+    reads.clear()
+    fs = FakeSession(levels)
+    sim = sm.SlicerSim(fs, FakeRun(), 0.5, cycles=3, read=2)
+    sim.decide(0.0)
+    assert sorted(set(reads)) == [pytest.approx(290e-12), pytest.approx(415e-12)]
+    assert fs.tstops == [pytest.approx(420e-12)]
+    # a late read still lies inside its longer run
+    late = 290e-12 + sm.LATE_READ
+    fs = FakeSession(lambda t: (0.45, 0.02) if t < 291e-12 else (0.69, 0.01))
+    sm.SlicerSim(fs, FakeRun(), 0.5).decide(0.0)
+    assert fs.tstops[1] == pytest.approx(310e-12) and fs.tstops[1] > late
+
+
+def test_saved_vectors_hold_every_vector_the_sim_reads(tmp_path):
+    # every v(...) named in the commands of a decision, a waveform, the clock edges, resolves and
+    # the calibration residual is one that the sessions keep
+    import re
+    fs = CommandLogSession(lambda t: (0.69, 0.01), tmp_path)
+    sim = sm.SlicerSim(fs, FakeRun(), 0.5)
+    sim.decide(1.0)
+    try:
+        sim.wave()
+    except sm.MeasureError:
+        pass                                   # no waveform file from a fake session
+    fs.meas.update({f"tck_{k}": 1e-10 * k for k in (1, 2, 3)})
+    sim.clock_edges()
+    named = {m.group(0) for c in fs.sent for m in re.finditer(r"v\([a-z_.]+\)", c)}
+    assert named and named <= set(sm.SAVED), named - set(sm.SAVED)
+    assert {"v(q_p)", "v(q_n)", "v(xs.so_p)", "v(xs.so_n)", "v(ck)"} <= named
+    # the inputs that misc_job reads (cal_residual, sampling_instant)
+    src = pathlib.Path(sm.__file__).read_text()
+    used = set(re.findall(r"v\((?:xs\.)?[a-z_]+\)", src[src.index("class SlicerSim"):src.index("def frontend_cm")]))
+    assert used <= set(sm.SAVED), used - set(sm.SAVED)
+
+
+def test_bench_sessions_keep_the_read_vectors_and_the_nodeset_session_all(tmp_path, monkeypatch):
+    # the trial sessions store only SAVED; the operating point's session prints every node
+    sent = {}
+
+    class Sess:
+        def __init__(self, deck, run, log):
+            self.deck, self.cmds = deck, []
+            sent[pathlib.Path(deck).stem] = self.cmds
+
+        def cmd(self, text):
+            self.cmds.append(text)
+            return "v(a) = 0.1\n" * 30 if text == "print all" else ""
+
+        def close(self):
+            pass
+
+    class Run:
+        vdd, wsens = 0.7, 1.0
+        header = netlist = tmp_path / "cells.sp"
+
+    Run.netlist.write_text(NETLIST.replace("R1 a b", "Nib ib ib e vss nmos_lvt l=80n nfin=1 m=3\n"
+                                           "Ncal_sn in_p cal in_n vss nmos_lvt l=20n nfin=1\n"
+                                           "Ncal_sp in_p calb in_n vdd pmos_lvt l=20n nfin=1\nR1 a b"))
+    monkeypatch.setattr(sm, "Session", Sess)
+    bench = sm.Bench(Run(), tmp_path / "b", 0.5)
+    bench.make_nodesets()
+    bench.open("trial")
+    assert not any(c.startswith("save") for c in sent["nodeset"])
+    assert sent["trial"] == ["save " + " ".join(sm.SAVED)]
