@@ -1,5 +1,49 @@
 # Interpolator bench: where its CPU goes, and what was cut
 
+## Fourth round (2026-12-22): nothing cut; where the rest goes, and what was tried
+
+Bench `pi` at tt, commit 44a03b0, `make sim BENCH=pi CORNER=tt` with `KASCADERX_JOBS=1` (the two
+chains one after the other), on this 8-core machine with a load average of 10 to 17 (six workers),
+so CPU seconds are inflated against a quiet machine and compare only side by side: `bench_cpu_s`
+859.2 (chains 734.2, load check 124.4), every figure the same as the last clean run of this
+commit, on eight busy cores (step 2.846 ps, INL 1.964 ps, spacing 30.504 to 30.755 ps, peak 7.475 ps, settle
+0.500 ns, spread 0.096 ps, window mean 5.86 periods, load shift 0.0008 ps, no code retried).
+Scratch runs: `build/exp/pi_x.py tt build/exp/pi_tt LOAD VARIANT CODES` (one chain with the
+bench's settled windows, CPU of its ngspice), `build/exp/win_an.py` and `build/exp/stop2.py` (the
+bench run's own logs and waveforms), all schematic, in this worktree's build/ (not committed).
+
+**Where it goes.** The next-stage deck holds 747 transistors: the two slices 406 (of which their
+static decoders 204, whose inputs move only at a code change), clk_buf and div2 chain 68,
+bias_gen and stand-in diodes 16, the slicers' clock-pin stand-ins 84, the demultiplexers' clock
+pins 173 (of which 11 TSPC flip-flops, 121). The 64 codes take 375 periods of window (46.9 ns)
+and the two 800 ps lead-ins 1.6 ns, at 543 time points a simulated ns: 500 are the 2 ps largest
+step, the rest the two breakpoints a period (the script's stop at the period boundary and the
+stop source's corner half a period later), each followed by steps of 0.2, 0.4, 0.8 and 1.6 ps
+(68 points a period against the 62.5 of the 2 ps step alone). The load check is 2 decks of 2.3 ns on the
+lane's 1708 transistors; their operating points cost 4.5 CPU s each (0.9 s on the next-stage
+deck): not worth cutting.
+
+**What was tried** (none taken; each row a scratch chain at tt against the same chain as the bench
+runs it):
+
+| change | saving | what it moves | why not taken |
+|---|---|---|---|
+| the demultiplexers' load-clock flip-flops (ga, gl, gl2) as the gate capacitance of their clock pins, outputs tied low (codes 8 to 11 from 7) | 71.6 against 78.2 CPU s (8 %), the same 2123 time points | ckd +0.056 to +0.073 ps, cke_b +0.022 to +0.033, ckd_b and cke +0.012 to +0.017 ps | 70 to 90 times the load check's 0.0008 ps: a switching flip-flop's clock pin does not load like a static gate |
+| the script's settled test on ckd and cke only, the nets the bench's test reads (the bench run's own waveforms, each window ended where those two alone pass) | 20 of 375 periods (5.3 %) | step +0.022 ps; phases by up to 0.062 (ckd), 0.144 (ckd_b), 0.033 (cke), 0.061 ps (cke_b); 4 windows of ckd_b and 9 of cke_b above 0.1 ps | the complementary nets' phases, the load check's compare and the settling figures would rest on unsettled windows |
+| lead-in 400 ps, not 800 (codes 0, 1 from 63) | none: 2.275 against 2.300 ns | code 0 needs 9 periods, not 6; its peak 2.37 against 1.33 ps, ckd +0.044 ps | the settling from the operating point takes about 1.5 ns either way; code 0's window absorbs what the lead-in saves |
+| the operating point with the four clocks at vdd/2 (their mean), the waveform from t > 0; lead-in 800 / 400 ps | 2.175 / 2.025 against 2.300 ns (2.7 % of the bench at most, most of it in the load check) | code 0: ckd -0.026 / +0.037 ps; code 1 (400 ps): ckd_b -0.045 ps | a few per cent for code 0's and 32's phases moved by 0.04 ps, where the 63 -> 0 step is read |
+| the stop source's corner on the stop itself (one breakpoint a period, not two) | would be about 2.7 points a period (4 %) | - | ngspice-45 does not stop at it (docs/notes/pi-stops-without-breakpoints.md) |
+
+Not tried: a larger step (the second and first rounds: 0.3 ps of phase at 3 ps), fewer codes or
+corners in the load check (the specification's section 10). The windows are the settling itself:
+after a change the first crossing still has the old phase, the second is 0.03 to 0.6 ps off, the
+third about 0.1 ps, and ckd carries the divider's 0.04 ps pattern, so the three crossings within
+0.09 ps come at the fifth or sixth period (the net that ended a window last, chain 0 at tt: ckd
+12, cke_b 7, cke 4 of 23). What would take a quarter to a third of the chains is the slices'
+static decoders, 204 of the 747 transistors evaluated at every time point: with the code
+arriving decoded from the logic (the blocks page allows it) they leave the deck. That is the
+cells' change, not this bench's.
+
 ## Third round (2026-12-21): the slicers as their clock pins, clocks without breakpoints
 
 Bench `pi` cost 18.5 / 22.0 / 17.8 CPU minutes at tt / ss / ff in the two-core sign-off run of

@@ -8,6 +8,81 @@ with four other workers: the CPU time of a transient moves with the machine's lo
 beside the CPU seconds. The scripts named `build/...` below are design scripts kept in this
 worktree's build folder, not committed.
 
+## Second round (2026-12-22): the transient's tail and its stored vectors
+
+Commit 44a03b0's bench, `make sim BENCH=slicer CORNER=tt`, `KASCADERX_JOBS=1`, on this machine with
+a load average of 10 to 17 (six workers): 648 transients, `bench_cpu_s` 506.1 (the last clean
+run of the same commit, on eight busy cores: 427 CPU s; a transient costs 0.52 to 0.92 CPU s with the load).
+Scratch runs: `build/exp/sl_op.py tt FOLDER VARIANT...` (the bench's deck and sessions, one
+session a variant: searches of codes 32, 33, 34 at 0.01 mV from the straight-line guesses and
+codes 0 and 63 from +-42 mV, then die 5's raw offset, calibration walk and trimmed offset: 47
+transients as the bench runs them; ngspice's own CPU from /proc), `build/exp/sl_pts.py`
+(time points of one trial), all schematic, in this worktree's build/ (not committed).
+
+**Where it goes.** One trial is 2 clock cycles from the code-32 precharge state (`uic`), 310 ps,
+197 time points (10 to 13 every 20 ps, the 2 ps largest step and the clock's corners; 25 in the
+first 20 ps, the start), 3.1 Newton iterations a point, 92 % of the CPU in the devices' load
+(`rusage all`: factor 2.4 %, truncation 2.2 %). The deck is 344 equations, the slicer cell's 85
+transistors of about 120 (of them the trim bits' six inverters, 12).
+
+**Taken** (commit 42f7cc2; every decision the same as before, so every figure is):
+- The transient ends `READ_TAIL` = 5 ps after the decision's read (295 ps, not 310): the read
+  lies 105 ps after the read cycle's source edge and the next breakpoint, the clock's corner at
+  302.5 ps, lies beyond it, so the time steps up to the read are the longer run's. The second,
+  late read of a trial still settling (15 ps later) runs to 310 ps and reads at 305 ps. misc_job
+  keeps its 3-cycle runs as they were.
+- The trial sessions store only the vectors the bench reads (`SAVED`, ngspice's `save` before the
+  first transient: the outputs, the StrongARM's outputs, the clock pin, the inputs); the session
+  that takes the operating point for the initial conditions prints every node as before.
+
+On the scratch set, the two side by side in turn, three runs of each: 39.3 against 42.9 CPU s
+(8 %), the same 47 transients, every offset, code and trimmed offset to the last digit.
+
+| run (make sim BENCH=slicer, KASCADERX_JOBS=1) | tt | ss | ff |
+|---|---|---|---|
+| before: 44a03b0's `benches/slicer.py CORNER FOLDER` (runenv.standalone's set-up), side by side with the run below, its `cpu_s` | 605.0 | 545.3 | 514.1 |
+| after: 42f7cc2, `make sim BENCH=slicer CORNER=...`, its `cpu_s` (`bench_cpu_s`) | 571.2 (572.7) | 512.8 (514.2) | 476.2 (477.5) |
+| saving | 5.6 % | 6.0 % | 7.4 % |
+| transients, before and after | 648 | 643 | 649 (650 on the standalone set-up) |
+
+Every figure, every sweep offset, every die's raw offset, code, trace and trimmed offset and
+the misc job's figures are those of the last clean run of 44a03b0 at the same corner
+(`build/signoff/kascaderx/spec/slicer/<corner>/slicer/slicer_results.json`) to the last digit
+(`build/exp/slcmp.py`): offset_trimmed 4.5717 / 3.7678 / 649 (650 on the standalone set-up)IM mV, trim step 1.3880 / 1.4611 /
+1.4702 mV, trim range 41.648 / 43.566 / 44.065 mV, raw 26.637 / 27.226 / 25.828 mV at tt / ss /
+ff. (The bench script on runenv.standalone's set-up reads differently in the fifth digit: its
+header lacks signoff's `reltol=1e-3` line.)
+
+The link model's light run (`light`, benches model and lane; `build/exp/light_run.py ROOT tt
+FOLDER`, 44a03b0's package and this one side by side): step 1.40625 mV, sensitivity 0.024222 mV,
+aperture 2.8835 ps, residual 5.96986 %, the five offsets, all the same; 59.1 against 60.0 CPU s
+(its 3-cycle misc runs, half its trials, are as they were).
+
+**Tried and not taken** (the scratch set at tt against the bench as it runs):
+
+| change | CPU a transient | what it moves | why not |
+|---|---|---|---|
+| an operating point at the trial's own code and input (`.nodeset` from the code-32 one), then 1 cycle, 185 ps | 0.527 against 0.524 s | code 0 -0.78, 63 +0.46, 33 +0.10, 34 -0.14 mV; die 5 raw -0.31, trimmed -0.15 mV | the operating point costs what the first cycle does, and the first evaluation's memory is part of the decision |
+| the same operating point, then 2 cycles | 0.719 s | within 0.03 mV | dearer |
+| 3 cycles, read on the third | 0.721 s | within 0.034 mV (code 0 +0.025, 63 -0.034) | dearer; shows the second cycle is near the clocked steady state |
+| largest step 3 ps | (the load moved) | code 0 +1.77, 63 -1.71, 33 -0.05 mV; die 5 calibrates to 46, not 45, trimmed +0.90 mV | moves every figure |
+| largest step 4 ps | - | "timestep too small" on ckin at 202.5 ps | fails |
+| first step from tstep 2 ps, not 0.5 | 195 points, not 197 | - | 1 % |
+
+What each transient costs is its length at the 2 ps step: 2 cycles of which the first carries the
+memory of an evaluation at the same input into the read cycle. The searches are near their
+floor (2.8 transients a sweep code, where 3 is the usual least: the guess, then one each side of
+its estimate), and the calibration walk is the rule (31 % of the transients). The slicer cell's
+trim inverters (12 of about 120 transistors) would leave the deck with a decoded trim word from
+the logic (the blocks page allows it); that is the cell's change, not this bench's.
+
+**Noticed, not changed: the offsets move with the time step.** With a 1 ps largest step (1.304
+CPU s a transient) the scratch set reads code 0 +0.80 mV, 63 -0.78 mV, 33 -0.023 mV, 34 -0.045 mV
+and die 5's raw offset +0.54 mV, trimmed +0.26 mV against the bench's 2 ps: the sweep's ends
+(and so the trim range) carry about 0.8 mV, and a step about 0.02 mV, of time-step error, more
+than the sweep's 0.01 mV resolution. A run at 0.5 ps would tell how far 1 ps is from converged;
+not made.
+
 ## Where it went (commit f3e6a2a, tt, `build/prof.py tt build/slicer/base_tt`, a wrapper that
 times each job of `benches/slicer.py`'s measure in turn)
 
