@@ -32,6 +32,7 @@ runs it):
 | the script's settled test on ckd and cke only, the nets the bench's test reads (the bench run's own waveforms, each window ended where those two alone pass) | 20 of 375 periods (5.3 %) | step +0.022 ps; phases by up to 0.062 (ckd), 0.144 (ckd_b), 0.033 (cke), 0.061 ps (cke_b); 4 windows of ckd_b and 9 of cke_b above 0.1 ps | the complementary nets' phases, the load check's compare and the settling figures would rest on unsettled windows |
 | lead-in 400 ps, not 800 (codes 0, 1 from 63) | none: 2.275 against 2.300 ns | code 0 needs 9 periods, not 6; its peak 2.37 against 1.33 ps, ckd +0.044 ps | the settling from the operating point takes about 1.5 ns either way; code 0's window absorbs what the lead-in saves |
 | the operating point with the four clocks at vdd/2 (their mean), the waveform from t > 0; lead-in 800 / 400 ps | 2.175 / 2.025 against 2.300 ns (2.7 % of the bench at most, most of it in the load check) | code 0: ckd -0.026 / +0.037 ps; code 1 (400 ps): ckd_b -0.045 ps | a few per cent for code 0's and 32's phases moved by 0.04 ps, where the 63 -> 0 step is read |
+| `.option bypass=1` (codes 8, 9 from 7) | none: 46.8 against 45.9 CPU s, the same 1307 time points | nothing (every phase to the fourth decimal) | the device models are evaluated at every iteration whatever their inputs do |
 | the stop source's corner on the stop itself (one breakpoint a period, not two) | would be about 2.7 points a period (4 %) | - | ngspice-45 does not stop at it (docs/notes/pi-stops-without-breakpoints.md) |
 
 Not tried: a larger step (the second and first rounds: 0.3 ps of phase at 3 ps), fewer codes or
