@@ -38,7 +38,7 @@ transistors of about 120 (of them the trim bits' six inverters, 12).
 On the scratch set, the two side by side in turn, three runs of each: 39.3 against 42.9 CPU s
 (8 %), the same 47 transients, every offset, code and trimmed offset to the last digit.
 
-| run (make sim BENCH=slicer, KASCADERX_JOBS=1) | tt | ss | ff |
+| run (KASCADERX_JOBS=1, the two side by side at each corner) | tt | ss | ff |
 |---|---|---|---|
 | before: 44a03b0's `benches/slicer.py CORNER FOLDER` (runenv.standalone's set-up), side by side with the run below, its `cpu_s` | 605.0 | 545.3 | 514.1 |
 | after: 42f7cc2, `make sim BENCH=slicer CORNER=...`, its `cpu_s` (`bench_cpu_s`) | 571.2 (572.7) | 512.8 (514.2) | 476.2 (477.5) |
@@ -48,7 +48,7 @@ On the scratch set, the two side by side in turn, three runs of each: 39.3 again
 Every figure, every sweep offset, every die's raw offset, code, trace and trimmed offset and
 the misc job's figures are those of the last clean run of 44a03b0 at the same corner
 (`build/signoff/kascaderx/spec/slicer/<corner>/slicer/slicer_results.json`) to the last digit
-(`build/exp/slcmp.py`): offset_trimmed 4.5717 / 3.7678 / 649 (650 on the standalone set-up)IM mV, trim step 1.3880 / 1.4611 /
+(`build/exp/slcmp.py`): offset_trimmed 4.5717 / 3.7678 / 5.2931 mV, trim step 1.3880 / 1.4611 /
 1.4702 mV, trim range 41.648 / 43.566 / 44.065 mV, raw 26.637 / 27.226 / 25.828 mV at tt / ss /
 ff. (The bench script on runenv.standalone's set-up reads differently in the fifth digit: its
 header lacks signoff's `reltol=1e-3` line.)
