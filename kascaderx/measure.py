@@ -444,6 +444,37 @@ def mean_period(t, v, vdd, edge=+1):
     return float((e[-1] - e[0]) / (e.size - 1))
 
 
+def setup_hold(t, v_clk, v_data, vdd, t0=None):
+    """Set-up and hold of one flip-flop input against the rising edges of its clock, read at
+    vdd/2: for each rising vdd/2 crossing of the clock at or after `t0` (default: the whole
+    run), the set-up is the time from the data's last vdd/2 crossing before the edge (either
+    direction) to the edge, and the hold the time from the edge to the data's first crossing at
+    or after it. An edge with no data crossing before it has no set-up, and one with none after
+    it no hold; those drop out of that array.
+
+    Returns (setup, hold), arrays (s) in time order. Raises MeasureError on a clock with fewer
+    than two rising crossings after t0, or data with no crossing on either side of any of them
+    (a net that never switches: nothing is timed)."""
+    t, vc = _wave(t, v_clk, "clock")
+    _, vd = _wave(t, v_data, "data")
+    edges = crossings(t, vc, vdd / 2, +1)
+    if t0 is not None:
+        edges = edges[edges >= t0]
+    if edges.size < 2:
+        raise MeasureError("the clock has fewer than two rising crossings of vdd/2"
+                           + ("" if t0 is None else f" after {t0:.4e} s"))
+    x = np.sort(np.concatenate((crossings(t, vd, vdd / 2, +1), crossings(t, vd, vdd / 2, -1))))
+    # for each edge, the index of the first data crossing at or after it
+    k = np.searchsorted(x, edges, side="left")
+    before = k > 0
+    after = k < x.size
+    setup = edges[before] - x[k[before] - 1]
+    hold = x[k[after]] - edges[after]
+    if setup.size == 0 and hold.size == 0:
+        raise MeasureError("the data never crosses vdd/2: no set-up or hold to time")
+    return setup, hold
+
+
 def span(values):
     """(smallest, largest) over one array or a list of arrays of measured values. Raises
     MeasureError on no value at all, an empty array in the list, or a value that is not finite."""

@@ -23,9 +23,19 @@ It prints, from the schematic's waveform of this run:
     stream outputs pooled;
     the mean period of ck2g and of ck500m (with div), from their rising vdd/2 crossings.
 
-    python benches/design/dig_demux.py CORNER [E_PS] [div] [remeasure]
+  - then the set-up and hold of every flip-flop input of the four demultiplexers, read at vdd/2
+    against its clock's rising crossings over the run from T0 (kascaderx/measure.py setup_hold):
+    the flip-flops and their nets are read from levels/demux_1to4.sp itself, so that a change of
+    the cells follows; the least set-up and hold of each register (shift register s, ga, gl,
+    gl2, load register l, output register o) in each cell, then the least over the crossings
+    from one clock to another (ga, gl, gl2 and the load register).
+
+    python benches/design/dig_demux.py CORNER [E_PS] [div] [skew=PS] [remeasure]
+`skew=PS` delays ckd_b's source (and the odd data slicer's data, which follows its clock) by PS
+ps against the other three clocks' sources (negative: earlier).
 `remeasure` reads the run folder's waveform (w.txt) again and simulates nothing.
-Work folder: build/design/dig_demux/CORNER_E[d] (d with div)."""
+The run exits with status 1 where a data or edge stream is out of order or a bit is wrong.
+Work folder: build/design/dig_demux/CORNER_E[d][_sPS] (d with div, _sPS with a skew)."""
 import pathlib, sys, numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -33,10 +43,14 @@ from kascaderx import runenv, measure
 args = sys.argv[1:]
 REMEASURE = 'remeasure' in args  # read the run folder's waveform again, no new simulation
 args = [a for a in args if a != 'remeasure']
+SKEW = 0.0  # ckd_b's source against the others' (s)
+for a in [a for a in args if a.startswith('skew=')]:
+    SKEW = float(a.split('=', 1)[1]) * 1e-12
+args = [a for a in args if not a.startswith('skew=')]
 corner = args[0] if len(args) > 0 else 'tt'
 E = float(args[1]) * 1e-12 if len(args) > 1 else 40e-12
 DIV = len(args) > 2
-TAG = f"{corner}_{int(round(E*1e12))}" + ("d" if DIV else "")
+TAG = f"{corner}_{int(round(E*1e12))}" + ("d" if DIV else "") + (f"_s{SKEW*1e12:g}" if SKEW else "")
 WORK = ROOT / 'build' / 'design' / 'dig_demux' / TAG
 run = runenv.standalone(corner, WORK, cells=['clk_buf', 'dff', 'div2'])
 rng = np.random.default_rng(3)
@@ -53,12 +67,12 @@ def pwl(times_vals):
     return " ".join(f"{t:.5e} {v*vdd:.4f}" for t, v in pts)
 T0 = 1e-9
 srcs = []
-for name, bits, off in (("dde", b[0::2], 0), ("ddo", b[1::2], 62.5e-12), ("dee", ev[0::2], 31.25e-12), ("deo", ev[1::2], 93.75e-12)):
+for name, bits, off in (("dde", b[0::2], 0), ("ddo", b[1::2], 62.5e-12 + SKEW), ("dee", ev[0::2], 31.25e-12), ("deo", ev[1::2], 93.75e-12)):
     tv = [(T0 + off + 125e-12 * k + 25e-12, int(x)) for k, x in enumerate(bits)]
     srcs.append(f"V{name} {name} 0 PWL({pwl(tv)})")
 per = 125e-12
 for name, ph in (("ckd", 0), ("cke", 90), ("ckd_b", 180), ("cke_b", 270)):
-    srcs.append(f"V{name} {name}_s 0 PULSE(0 {{vdd}} {per*ph/360:.4e} 15p 15p {per/2-15e-12:.4e} {per:.4e})")
+    srcs.append(f"V{name} {name}_s 0 PULSE(0 {{vdd}} {per*ph/360 + (SKEW if name == 'ckd_b' else 0):.4e} 15p 15p {per/2-15e-12:.4e} {per:.4e})")
     srcs.append(f"R{name} {name}_s {name}_r 100")
     srcs.append(f"X{name} {name}_r {name} vdd 0 clk_buf")
     srcs.append(f"C{name} {name} 0 3f")
@@ -68,6 +82,61 @@ if DIV:
 else:
     srcs.append(f"Vck2g ck2g_s 0 PULSE(0 {{vdd}} {E-7.5e-12:.4e} 15p 15p {250e-12-15e-12:.4e} 500e-12)")
     srcs.append("Rck2g ck2g_s ck2g 100")
+# The four demultiplexers as levels/rx_lane.sp wires them: (instance, data, ck, cks, cell, outputs).
+DEMUXES = (("xde", "dde", "ckd", "ckd", "demux_1to4", "d0 d2 d4 d6"),
+           ("xdo", "ddo", "ckd_b", "ckd", "demux_1to4_late", "d1 d3 d5 d7"),
+           ("xee", "dee", "cke", "ckd", "demux_1to4_late", "e0 e2 e4 e6"),
+           ("xeo", "deo", "cke_b", "ckd", "demux_1to4_eo", "e1 e3 e5 e7"))
+
+
+def level_flops(path=ROOT / 'levels' / 'demux_1to4.sp'):
+    """{cell: (ports, [(flip-flop, data net, clock net)])} of every subcircuit of the level file
+    that holds dff instances, read from its X lines (continuation lines joined)."""
+    lines = []
+    for raw in pathlib.Path(path).read_text().splitlines():
+        x = raw.strip()
+        if x.startswith('+') and lines:
+            lines[-1] += ' ' + x[1:]
+        elif x and not x.startswith('*'):
+            lines.append(x)
+    out, cur = {}, None
+    for x in lines:
+        tok = x.split()
+        if tok[0].lower() == '.subckt':
+            cur = tok[1].lower()
+            out[cur] = (tok[2:], [])
+        elif tok[0].lower() == '.ends':
+            cur = None
+        elif cur and tok[0][0] in 'xX' and tok[-1].lower() == 'dff':
+            if len(tok) != 7:
+                sys.exit(f"FAIL: {path}: a dff line that is not 'X d ck q vdd vss dff': {x}")
+            out[cur][1].append((tok[0].lower(), tok[1].lower(), tok[2].lower()))
+    return out
+
+
+FLOPS = level_flops()
+def flop_nets(inst, data, ck, cks, cell, outs):
+    """[(register, flip-flop, data net, clock net)] of one instance, as the deck names its nets
+    (a port by the deck's net, an internal net as inst.net); the register is the flip-flop's
+    name less its digits (xs0 -> s, xgl2 -> gl2, xl3 -> l)."""
+    if cell not in FLOPS or not FLOPS[cell][1]:
+        sys.exit(f"FAIL: levels/demux_1to4.sp has no flip-flops in {cell}")
+    ports, flops = FLOPS[cell]
+    wired = [data, ck, cks, 'ck2g', *outs.split(), 'vdd', '0']
+    if len(ports) != len(wired):
+        sys.exit(f"FAIL: {cell} has ports {ports}, the bench wires {len(wired)}")
+    pmap = dict(zip([p.lower() for p in ports], wired))
+    net = lambda n: pmap.get(n, f"{inst}.{n}")
+    out = []
+    for f, d_, c_ in flops:
+        reg = f[1:].rstrip('0123456789') if not f[1:].startswith('g') else f[1:]
+        out.append((reg, f, net(d_), net(c_)))
+    return out
+
+
+TIMED = {d[0]: flop_nets(*d) for d in DEMUXES}
+TIMED_NETS = sorted({n for fl in TIMED.values() for _, _, d_, c_ in fl for n in (d_, c_)})
+
 deck = f"""* demux test
 .include {run.header}
 .include {run.netlist}
@@ -75,16 +144,14 @@ deck = f"""* demux test
 .option rshunt=1e9 itl1=500
 Vdd vdd 0 {{vdd}}
 {chr(10).join(srcs)}
-Xde dde ckd ckd ck2g d0 d2 d4 d6 vdd 0 demux_1to4
-Xdo ddo ckd_b ckd ck2g d1 d3 d5 d7 vdd 0 demux_1to4_late
-Xee dee cke ckd ck2g e0 e2 e4 e6 vdd 0 demux_1to4_late
-Xeo deo cke_b ckd ck2g e1 e3 e5 e7 vdd 0 demux_1to4_eo
+{chr(10).join(f"{i} {d_} {c_} {s_} ck2g {o_} vdd 0 {cell}" for i, d_, c_, s_, cell, o_ in DEMUXES)}
 {chr(10).join(f'Cl{n} {n} 0 1f' for n in ['d%d'%k for k in range(8)]+['e%d'%k for k in range(8)])}
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2p {T0 + NB/2*125e-12:.4e} 0 2p
 wrdata {WORK}/w.txt v(ck2g) {'v(ck500m) ' if DIV else ''}{' '.join('v(d%d)'%k for k in range(8))} {' '.join('v(e%d)'%k for k in range(8))} i(vdd)
+wrdata {WORK}/ff.txt {' '.join(f'v({n})' for n in TIMED_NETS)}
 quit
 .endc
 .end
@@ -173,5 +240,37 @@ trans('d0..d7, e0..e7', tw, [w['v(%s)' % o][win] for o in outs])
 print(f"period ck2g (ps): mean {ps(measure.mean_period(t, ck2g, vdd))}")
 if DIV:
     print(f"period ck500m (ps): mean {ps(measure.mean_period(t, ck500m, vdd))}")
+# 5. set-up and hold of every flip-flop input of the four cells, at vdd/2, over the run from T0
+tf, wf = measure.read_wrdata(f'{WORK}/ff.txt', [f'v({n})' for n in TIMED_NETS])
+keep = tf >= T0
+least = {}   # (cell instance, register) -> [set-up, hold, flip-flop of each]
+for inst, fl in TIMED.items():
+    for reg, f, d_, c_ in fl:
+        su, ho = measure.setup_hold(tf, wf[f'v({c_})'], wf[f'v({d_})'], vdd, t0=T0 + 125e-12)
+        cur = least.setdefault((inst, reg), [np.inf, np.inf, '', '', d_, c_])
+        if su.size and su.min() < cur[0]:
+            cur[0], cur[2] = float(su.min()), f
+        if ho.size and ho.min() < cur[1]:
+            cur[1], cur[3] = float(ho.min()), f
+print(f"flip-flop set-up / hold at vdd/2, least over the run from {(T0 + 125e-12)*1e9:g} ns (ps)"
+      f"{'' if not SKEW else f', ckd_b skewed by {SKEW*1e12:+g} ps'}:")
+for (inst, reg), (su, ho, fs, fh, d_, c_) in least.items():
+    if not (np.isfinite(su) and np.isfinite(ho)):
+        sys.exit(f"FAIL: {inst} register {reg}: no set-up or no hold timed ({d_} on {c_})")
+    print(f"  {inst[1:]} {reg:4s} {d_.split('.')[-1] if reg not in ('s', 'l', 'o') else '':>5s}"
+          f" on {c_.split('.')[-1]:6s} setup {ps(su):>6s} hold {ps(ho):>6s}")
+cross = [(su, ho, inst, reg) for (inst, reg), (su, ho, *_r) in least.items() if reg in ('ga', 'gl', 'gl2', 'l')]
+su_min = min(cross); ho_min = min(cross, key=lambda c: c[1])
+print(f"crossings between clocks (ga, gl, gl2, load register): least set-up {ps(su_min[0])} "
+      f"({su_min[2][1:]} {su_min[3]}), least hold {ps(ho_min[1])} ({ho_min[2][1:]} {ho_min[3]})")
+fails = []
+if err or n == 0:
+    fails.append(f"data streams: {err} errors in {n} bits at lag {lag}")
+edge_err = int(np.count_nonzero(re_[lo:hi] != ev[lo-lag:hi-lag]))
+if edge_err:
+    fails.append(f"edge streams: {edge_err} errors at the data streams' lag")
 if ratio_fail:
-    sys.exit(f"FAIL: ck500m does not divide ck2g by 4: {ratio_fail}")
+    fails.append(f"ck500m does not divide ck2g by 4: {ratio_fail}")
+if fails:
+    sys.exit("FAIL: " + "; ".join(fails))
+print("all sixteen streams in order: 0 errors")
