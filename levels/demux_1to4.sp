@@ -1,5 +1,6 @@
-* demux_1to4 (a level above its leaf cells, the dff flip-flops; .included by the decks, never
-* listed as a cell): CMOS 1:4 demultiplexer from one slicer's 8 Gb/s output to four 2 Gb/s streams,
+* demux_1to4 (a level above its leaf cells, the dff flip-flops and the clock inverters inv_3n4p,
+* inv_2n3p and ckbuf_inv3; it holds instances and its nets' wires only, no device of its own;
+* .included by the decks, never listed as a cell): CMOS 1:4 demultiplexer from one slicer's 8 Gb/s output to four 2 Gb/s streams,
 * outputs launched by the falling edge of ck2g. Four in the lane (levels/rx_lane.sp): de, do, ee, eo.
 *
 * Ports: d       the slicer's q_p (rail to rail, held for its whole clock period)
@@ -51,31 +52,25 @@
 * benches/design/dig_demux.py, and in the lane at ss, where the clocks are unevenly spaced).
 * The output register samples them at E + 750: one ck period (2 UI) less latency than the
 * former circuit, whose groups waited from 437.5 to 531.25 ps for the same edge.
-* Sizes: flip-flops as in cells/dff.sp. ckb inverter 3n/4p: it clocks four flip-flops (about 24
-* fins of gate and their wire), an inverter fan-out of about 3.5 for a sharp edge (the former
-* 6n/8p clocked nine). lck inverter 3n/4p for the same four-flop load; it is the only load on gl
-* or gl2, whose 2-fin output inverter so sees 7 fins. cksb inverter 2n/3p for one flip-flop's
-* clock (6 fins), fan-out 1.2, so its edge is as sharp as the clock nets'. ck2g buffer 1n/2p
-* (the pin's one small gate), 2n/3p, then 4n/6p (four flip-flops). All regular-threshold,
-* l = 20 nm.
-* Every internal net carries its 0.15 fF local wire load; the ports' wires are the level above's.
+* Sizes: flip-flops as in cells/dff.sp. ckb inverter cells/inv_3n4p.sp (3n/4p): it clocks four
+* flip-flops (about 24 fins of gate and their wire), an inverter fan-out of about 3.5 for a sharp
+* edge (the former 6n/8p clocked nine). lck inverter inv_3n4p for the same four-flop load; it is
+* the only load on gl or gl2, whose 2-fin output inverter so sees 7 fins. cksb inverter
+* cells/inv_2n3p.sp (2n/3p) for one flip-flop's clock (6 fins), fan-out 1.2, so its edge is as
+* sharp as the clock nets'. ck2g buffer cells/ckbuf_inv3.sp: 1n/2p (the pin's one small gate),
+* 2n/3p, then 4n/6p (four flip-flops). All regular-threshold, l = 20 nm.
+* Every internal net of the level carries its 0.15 fF local wire load (the leaf cells carry their
+* own internal nets'); the ports' wires are the level above's.
 .subckt demux_1to4 d ck cks ck2g q_0 q_1 q_2 q_3 vdd vss
-Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nckbn ckb ck vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Xckb ck ckb vdd vss inv_3n4p
 Xs0 d ckb s0 vdd vss dff
 Xs1 s0 ckb s1 vdd vss dff
 Xs2 s1 ckb s2 vdd vss dff
 Xs3 s2 ckb s3 vdd vss dff
 Xga ck2g cks ga vdd vss dff
 Xgl ga ck gl vdd vss dff
-Nlckp lck gl vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nlckn lck gl vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nc2bp ck2gb ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nc2bn ck2gb ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nc2cp ck2gl ck2gb vdd vdd pmos_rvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
-Nc2cn ck2gl ck2gb vss vss nmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Xlck gl lck vdd vss inv_3n4p
+Xck2g ck2g ck2gl vdd vss ckbuf_inv3
 Xl0 s3 lck l0 vdd vss dff
 Xo0 l0 ck2gl q_0 vdd vss dff
 Xl1 s2 lck l1 vdd vss dff
@@ -86,8 +81,6 @@ Xl3 s0 lck l3 vdd vss dff
 Xo3 l3 ck2gl q_3 vdd vss dff
 * wire loads, local nets
 Cw_ckb ckb vss 0.15f
-Cw_ck2ga ck2ga vss 0.15f
-Cw_ck2gb ck2gb vss 0.15f
 Cw_ck2gl ck2gl vss 0.15f
 Cw_s0 s0 vss 0.15f
 Cw_s1 s1 vss 0.15f
@@ -104,25 +97,17 @@ Cw_l3 l3 vss 0.15f
 
 
 .subckt demux_1to4_late d ck cks ck2g q_0 q_1 q_2 q_3 vdd vss
-Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nckbn ckb ck vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Xckb ck ckb vdd vss inv_3n4p
 Xs0 d ckb s0 vdd vss dff
 Xs1 s0 ckb s1 vdd vss dff
 Xs2 s1 ckb s2 vdd vss dff
 Xs3 s2 ckb s3 vdd vss dff
 Xga ck2g cks ga vdd vss dff
-Ncksbp cksb cks vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncksbn cksb cks vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Xcksb cks cksb vdd vss inv_2n3p
 Xgl ga cksb gl vdd vss dff
 Xgl2 gl ck gl2 vdd vss dff
-Nlckp lck gl2 vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nlckn lck gl2 vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nc2bp ck2gb ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nc2bn ck2gb ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nc2cp ck2gl ck2gb vdd vdd pmos_rvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
-Nc2cn ck2gl ck2gb vss vss nmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Xlck gl2 lck vdd vss inv_3n4p
+Xck2g ck2g ck2gl vdd vss ckbuf_inv3
 Xl0 s3 lck l0 vdd vss dff
 Xo0 l0 ck2gl q_0 vdd vss dff
 Xl1 s2 lck l1 vdd vss dff
@@ -133,8 +118,6 @@ Xl3 s0 lck l3 vdd vss dff
 Xo3 l3 ck2gl q_3 vdd vss dff
 * wire loads, local nets
 Cw_ckb ckb vss 0.15f
-Cw_ck2ga ck2ga vss 0.15f
-Cw_ck2gb ck2gb vss 0.15f
 Cw_ck2gl ck2gl vss 0.15f
 Cw_s0 s0 vss 0.15f
 Cw_s1 s1 vss 0.15f
@@ -153,8 +136,7 @@ Cw_l3 l3 vss 0.15f
 
 
 .subckt demux_1to4_eo d ck cks ck2g q_0 q_1 q_2 q_3 vdd vss
-Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nckbn ckb ck vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
+Xckb ck ckb vdd vss inv_3n4p
 Xs0 d ckb s0 vdd vss dff
 Xs1 s0 ckb s1 vdd vss dff
 Xs2 s1 ckb s2 vdd vss dff
@@ -162,14 +144,8 @@ Xs3 s2 ckb s3 vdd vss dff
 Xga ck2g cks ga vdd vss dff
 Xgl ga ck gl vdd vss dff
 Xgl2 gl ck gl2 vdd vss dff
-Nlckp lck gl2 vdd vdd pmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nlckn lck gl2 vss vss nmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nc2ap ck2ga ck2g vdd vdd pmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nc2an ck2ga ck2g vss vss nmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nc2bp ck2gb ck2ga vdd vdd pmos_rvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nc2bn ck2gb ck2ga vss vss nmos_rvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
-Nc2cp ck2gl ck2gb vdd vdd pmos_rvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
-Nc2cn ck2gl ck2gb vss vss nmos_rvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Xlck gl2 lck vdd vss inv_3n4p
+Xck2g ck2g ck2gl vdd vss ckbuf_inv3
 Xl0 s3 lck l0 vdd vss dff
 Xo0 l0 ck2gl q_0 vdd vss dff
 Xl1 s2 lck l1 vdd vss dff
@@ -180,8 +156,6 @@ Xl3 s0 lck l3 vdd vss dff
 Xo3 l3 ck2gl q_3 vdd vss dff
 * wire loads, local nets
 Cw_ckb ckb vss 0.15f
-Cw_ck2ga ck2ga vss 0.15f
-Cw_ck2gb ck2gb vss 0.15f
 Cw_ck2gl ck2gl vss 0.15f
 Cw_s0 s0 vss 0.15f
 Cw_s1 s1 vss 0.15f

@@ -52,7 +52,7 @@ E = float(args[1]) * 1e-12 if len(args) > 1 else 40e-12
 DIV = len(args) > 2
 TAG = f"{corner}_{int(round(E*1e12))}" + ("d" if DIV else "") + (f"_s{SKEW*1e12:g}" if SKEW else "")
 WORK = ROOT / 'build' / 'design' / 'dig_demux' / TAG
-run = runenv.standalone(corner, WORK, cells=['clk_buf', 'dff', 'div2'])
+run = runenv.standalone(corner, WORK, cells=['clk_buf', 'dff', 'div2', 'inv_3n4p', 'inv_2n3p', 'ckbuf_inv3'])
 rng = np.random.default_rng(3)
 NB = 96
 b = rng.integers(0, 2, NB); ev = rng.integers(0, 2, NB)
