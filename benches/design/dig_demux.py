@@ -90,7 +90,7 @@ DEMUXES = (("xde", "dde", "ckd", "ckd", "demux_1to4", "d0 d2 d4 d6"),
 
 
 def level_flops(path=ROOT / 'levels' / 'demux_1to4.sp'):
-    """{cell: (ports, [(flip-flop, data net, clock net)])} of every subcircuit of the level file
+    """{cell: (ports, [(flip-flop, data net, clock net, output net)])} of every subcircuit of the level file
     that holds dff instances, read from its X lines (continuation lines joined)."""
     lines = []
     for raw in pathlib.Path(path).read_text().splitlines():
@@ -110,15 +110,17 @@ def level_flops(path=ROOT / 'levels' / 'demux_1to4.sp'):
         elif cur and tok[0][0] in 'xX' and tok[-1].lower() == 'dff':
             if len(tok) != 7:
                 sys.exit(f"FAIL: {path}: a dff line that is not 'X d ck q vdd vss dff': {x}")
-            out[cur][1].append((tok[0].lower(), tok[1].lower(), tok[2].lower()))
+            out[cur][1].append((tok[0].lower(), tok[1].lower(), tok[2].lower(), tok[3].lower()))
     return out
 
 
 FLOPS = level_flops()
 def flop_nets(inst, data, ck, cks, cell, outs):
-    """[(register, flip-flop, data net, clock net)] of one instance, as the deck names its nets
-    (a port by the deck's net, an internal net as inst.net); the register is the flip-flop's
-    name less its digits (xs0 -> s, xgl2 -> gl2, xl3 -> l)."""
+    """[(register, flip-flop, data net, clock net, launching clock net)] of one instance, as the
+    deck names its nets (a port by the deck's net, an internal net as inst.net); the register is
+    the flip-flop's name less its digits (xs0 -> s, xgl2 -> gl2, xl3 -> l); the launching clock
+    is the clock of the flip-flop whose output is the data net, or None for data from a port
+    (the slicer's output, ck2g)."""
     if cell not in FLOPS or not FLOPS[cell][1]:
         sys.exit(f"FAIL: levels/demux_1to4.sp has no flip-flops in {cell}")
     ports, flops = FLOPS[cell]
@@ -127,15 +129,16 @@ def flop_nets(inst, data, ck, cks, cell, outs):
         sys.exit(f"FAIL: {cell} has ports {ports}, the bench wires {len(wired)}")
     pmap = dict(zip([p.lower() for p in ports], wired))
     net = lambda n: pmap.get(n, f"{inst}.{n}")
+    launch = {q_: c_ for _, _, c_, q_ in flops}
     out = []
-    for f, d_, c_ in flops:
+    for f, d_, c_, _ in flops:
         reg = f[1:].rstrip('0123456789') if not f[1:].startswith('g') else f[1:]
-        out.append((reg, f, net(d_), net(c_)))
+        out.append((reg, f, net(d_), net(c_), net(launch[d_]) if d_ in launch else None))
     return out
 
 
 TIMED = {d[0]: flop_nets(*d) for d in DEMUXES}
-TIMED_NETS = sorted({n for fl in TIMED.values() for _, _, d_, c_ in fl for n in (d_, c_)})
+TIMED_NETS = sorted({n for fl in TIMED.values() for _, _, d_, c_, _ in fl for n in (d_, c_)})
 
 deck = f"""* demux test
 .include {run.header}
@@ -243,26 +246,33 @@ if DIV:
 # 5. set-up and hold of every flip-flop input of the four cells, at vdd/2, over the run from T0
 tf, wf = measure.read_wrdata(f'{WORK}/ff.txt', [f'v({n})' for n in TIMED_NETS])
 keep = tf >= T0
-least = {}   # (cell instance, register) -> [set-up, hold, flip-flop of each]
+least = {}   # (cell instance, register) -> [set-up, hold, flip-flop of each, data, clock, launch]
 for inst, fl in TIMED.items():
-    for reg, f, d_, c_ in fl:
+    for reg, f, d_, c_, l_ in fl:
         su, ho = measure.setup_hold(tf, wf[f'v({c_})'], wf[f'v({d_})'], vdd, t0=T0 + 125e-12)
-        cur = least.setdefault((inst, reg), [np.inf, np.inf, '', '', d_, c_])
+        cur = least.setdefault((inst, reg), [np.inf, np.inf, '', '', d_, c_, l_])
         if su.size and su.min() < cur[0]:
             cur[0], cur[2] = float(su.min()), f
         if ho.size and ho.min() < cur[1]:
             cur[1], cur[3] = float(ho.min()), f
 print(f"flip-flop set-up / hold at vdd/2, least over the run from {(T0 + 125e-12)*1e9:g} ns (ps)"
       f"{'' if not SKEW else f', ckd_b skewed by {SKEW*1e12:+g} ps'}:")
-for (inst, reg), (su, ho, fs, fh, d_, c_) in least.items():
+short = lambda x: x.split('.')[-1] if x else 'port'
+for (inst, reg), (su, ho, fs, fh, d_, c_, l_) in least.items():
     if not (np.isfinite(su) and np.isfinite(ho)):
         sys.exit(f"FAIL: {inst} register {reg}: no set-up or no hold timed ({d_} on {c_})")
-    print(f"  {inst[1:]} {reg:4s} {d_.split('.')[-1] if reg not in ('s', 'l', 'o') else '':>5s}"
-          f" on {c_.split('.')[-1]:6s} setup {ps(su):>6s} hold {ps(ho):>6s}")
-cross = [(su, ho, inst, reg) for (inst, reg), (su, ho, *_r) in least.items() if reg in ('ga', 'gl', 'gl2', 'l')]
-su_min = min(cross); ho_min = min(cross, key=lambda c: c[1])
-print(f"crossings between clocks (ga, gl, gl2, load register): least set-up {ps(su_min[0])} "
-      f"({su_min[2][1:]} {su_min[3]}), least hold {ps(ho_min[1])} ({ho_min[2][1:]} {ho_min[3]})")
+    print(f"  {inst[1:]} {reg:4s} {short(d_) if reg not in ('s', 'l', 'o') else '':>5s}"
+          f" on {short(c_):6s} setup {ps(su):>6s} hold {ps(ho):>6s}   (launched on {short(l_)})")
+# a crossing: data launched on another clock net than the one that samples it (or from a port
+# other than the slicer's output, which the slicer launches on the cell's own ck)
+cross = [(su, ho, inst, reg) for (inst, reg), (su, ho, fs, fh, d_, c_, l_) in least.items()
+         if l_ != c_ and reg != 's']
+plain = [(su, ho, inst, reg) for (inst, reg), (su, ho, fs, fh, d_, c_, l_) in least.items()
+         if l_ == c_]
+for label, group in (("crossings between clocks", cross), ("shift pairs on one clock net", plain)):
+    su_min = min(group); ho_min = min(group, key=lambda c: c[1])
+    print(f"{label} ({', '.join(sorted({g[3] for g in group}))}): least set-up {ps(su_min[0])} "
+          f"({su_min[2][1:]} {su_min[3]}), least hold {ps(ho_min[1])} ({ho_min[2][1:]} {ho_min[3]})")
 fails = []
 if err or n == 0:
     fails.append(f"data streams: {err} errors in {n} bits at lag {lag}")
