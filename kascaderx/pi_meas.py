@@ -90,7 +90,7 @@ def schedule(codes, t_start_ps, dwell_ps):
 # a draw keyed by its path in rx_lane (kascaderx/mismatch.py) lands on the same device here.
 LANE_INSTANCES = (("xbias", "bias_gen"), ("xck", "rx_clocks"))
 LANE_LOAD_INSTANCES = (("xsde", "slicer"), ("xsdo", "slicer"), ("xsee", "slicer"),
-                       ("xseo", "slicer"), ("xdde", "demux_1to4"), ("xddo", "demux_1to4_late"),
+                       ("xseo", "slicer"), ("xdde", "demux_1to4"), ("xddo", "demux_1to4_do"),
                        ("xdee", "demux_1to4_late"), ("xdeo", "demux_1to4_eo"))
 
 
@@ -294,7 +294,7 @@ def parse_windows(text, codes, t_start_ps):
 # them: on ck the ckb inverter (4 + 3 fins) and the clock pins of the load-clock flip-flops that
 # run on ck (gl in demux_1to4, gl2 in demux_1to4_late, both in demux_1to4_eo); on cks the ga
 # flip-flop's clock pin, and in demux_1to4_late the cksb inverter (3 + 2 fins) with gl's pin behind
-# it; on ck2g the first buffer inverter (2 + 1 fins). These are the demultiplexer's own devices,
+# it, in demux_1to4_do the same inverter with gl's and gl2's pins behind it; on ck2g the first buffer inverter (2 + 1 fins). These are the demultiplexer's own devices,
 # the load-clock chain (ga, gl, gl2, the lck inverter) whole, so each clock net sees the same gates
 # switching into the same load. The inverters' own loads inside the cell, the clock pins of the
 # flip-flops they drive (four on ckb, the shift register; four on lck, the load register; a dff
@@ -345,6 +345,10 @@ DEMUX_PINS_SUBCKT = "\n\n".join([
     _clock_pins_subckt("demux_1to4_late",
                        ["Xga ck2g cks ga vdd vss dff", *_inverter("cksb", "cksb", "cks", 3, 2),
                         "Xgl ga cksb gl vdd vss dff", "Xgl2 gl ck gl2 vdd vss dff"],
+                       "gl2", ["cksb", "gl2"]),
+    _clock_pins_subckt("demux_1to4_do",
+                       ["Xga ck2g cks ga vdd vss dff", *_inverter("cksb", "cksb", "cks", 3, 2),
+                        "Xgl ga cksb gl vdd vss dff", "Xgl2 gl cksb gl2 vdd vss dff"],
                        "gl2", ["cksb", "gl2"]),
     _clock_pins_subckt("demux_1to4_eo", ["Xga ck2g cks ga vdd vss dff", "Xgl ga ck gl vdd vss dff",
                                          "Xgl2 gl ck gl2 vdd vss dff"], "gl2", ["gl2"]),
@@ -450,7 +454,7 @@ def slicer_clock_pins(path=None):
 NEXT_SLICERS = "pins"
 
 # The four demultiplexers as levels/rx_lane.sp wires them: (slicer, its clock ck, cks, cell).
-LANE_DEMUX = (("de", "ckd", "ckd", "demux_1to4"), ("do", "ckd_b", "ckd", "demux_1to4_late"),
+LANE_DEMUX = (("de", "ckd", "ckd", "demux_1to4"), ("do", "ckd_b", "ckd", "demux_1to4_do"),
               ("ee", "cke", "ckd", "demux_1to4_late"), ("eo", "cke_b", "ckd", "demux_1to4_eo"))
 
 

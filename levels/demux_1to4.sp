@@ -15,10 +15,10 @@
 *                before, came 19 ps after ck2g's fall there and missed it).
 *        ck2g    the 2 GHz stream clock from the divider chain
 *        q_0..q_3  the streams, q_0 the earliest bit of each group of four
-* Three versions, one for each way from ckd to the cell's own clock: demux_1to4 (de, ck = ckd),
-* demux_1to4_late (do and ee, whose clocks lie about half a period or less after ckd) and
-* demux_1to4_eo (eo, cke_b, about three quarters of a period after ckd). They differ only in the
-* one or two flip-flops of step 2.
+* Four versions, one for each way from ckd to the cell's own clock: demux_1to4 (de, ck = ckd),
+* demux_1to4_late (ee, cke, about a quarter of a period after ckd), demux_1to4_do (do, ckd_b,
+* half a period after ckd) and demux_1to4_eo (eo, cke_b, about three quarters of a period after
+* ckd). They differ only in the one or two flip-flops of step 2.
 *
 * Topology (every flip-flop a cells/dff.sp, positive-edge, single-phase clock; 14 flip-flops in
 * demux_1to4 and 15 in the others, against 16 and 17 with the load multiplexers before):
@@ -30,12 +30,21 @@
 *      period less a flip-flop delay of set-up and more of hold, whatever the code:
 *        demux_1to4:      gl = ga on ck (ckd itself, a plain shift pair);      lck = not gl
 *        demux_1to4_late: gl = ga on cksb = not cks (local inverter, so the step is ckd's own
-*                         high time, not the skew of two interpolator outputs), gl2 = gl on ck;
-*                         lck = not gl2
+*                         high time, not the skew of two interpolator outputs), gl2 = gl on ck
+*                         (cke, about 94 ps after cksb); lck = not gl2
+*        demux_1to4_do:   gl = ga on cksb, gl2 = gl on cksb (a plain shift pair on one net);
+*                         lck = not gl2. ckd_b, do's own clock, rises at nominally the instant
+*                         cksb does, so gl2 on ckd_b (this cell's former form, demux_1to4_late)
+*                         crossed between two clocks with no set-up or hold of its own: its hold
+*                         was the flip-flop's clock-to-output and cksb's delay less the skew of
+*                         ckd_b against ckd's fall. Now the one crossing into ck's domain is the
+*                         load register's (step 3), half a period from ck's rising edges.
 *        demux_1to4_eo:   gl = ga on ck (cke_b, three quarters of a period after ckd),
 *                         gl2 = gl on ck (a plain shift pair);                  lck = not gl2
 *   3. Load register l0..l3: four flip-flops clocked by lck, taking (s3, s2, s1, s0). lck rises
-*      half a period from the shift register's own edges (ck's falls), so the shift register has
+*      half a period from the shift register's own edges (ck's falls; in demux_1to4_do cksb's
+*      rises, ckd's falls, stand for ck's rises, so a skew of ckd_b against ckd moves lck against
+*      the shift register by as much, out of about 45 ps on either side), so the shift register has
 *      held its value for about 60 ps before and holds it 45 to 55 ps after (40 ps or more in
 *      the lane at ss, where the clocks are unevenly spaced): no multiplexer, no enable and no
 *      fast-clock toggling in the load register; it changes once in 500 ps.
@@ -45,7 +54,7 @@
 * Timing (source phases, ckd rising at 0 mod 125 ps, ck2g rising E after ckd and falling at
 * E + 250): ga falls after R = 375 ps, the first ckd rise after ck2g's fall. The load clocks
 * rise after 500 (de: R + 125), 531.25 (ee: cksb at R + 62.5, then cke), 562.5 (do: cksb, then
-* ckd_b) and 593.75 ps (eo: cke_b at R + 93.75, then cke_b), so the groups taken hold the
+* cksb again) and 593.75 ps (eo: cke_b at R + 93.75, then cke_b), so the groups taken hold the
 * decisions up to 375 (de), 406.25 (ee), 437.5 (do) and 468.75 ps (eo): de, ee, do, eo in the
 * order bits and edges arrive, and d_0..d_7 carry bits 8n..8n+7, e_k the edge between bits 8n+k
 * and 8n+k+1 (checked at tt, ss and ff with the real divider chain,
@@ -56,8 +65,8 @@
 * flip-flops (about 24 fins of gate and their wire), an inverter fan-out of about 3.5 for a sharp
 * edge (the former 6n/8p clocked nine). lck inverter inv_3n4p for the same four-flop load; it is
 * the only load on gl or gl2, whose 2-fin output inverter so sees 7 fins. cksb inverter
-* cells/inv_2n3p.sp (2n/3p) for one flip-flop's clock (6 fins), fan-out 1.2, so its edge is as
-* sharp as the clock nets'. ck2g buffer cells/ckbuf_inv3.sp: 1n/2p (the pin's one small gate),
+* cells/inv_2n3p.sp (2n/3p) for one flip-flop's clock (6 fins; two in demux_1to4_do, 12 fins),
+* fan-out 1.2 (2.4), so its edge is about as sharp as the clock nets'. ck2g buffer cells/ckbuf_inv3.sp: 1n/2p (the pin's one small gate),
 * 2n/3p, then 4n/6p (four flip-flops). All regular-threshold, l = 20 nm.
 * Every internal net of the level carries its 0.15 fF local wire load (the leaf cells carry their
 * own internal nets'); the ports' wires are the level above's.
@@ -133,6 +142,45 @@ Cw_l1 l1 vss 0.15f
 Cw_l2 l2 vss 0.15f
 Cw_l3 l3 vss 0.15f
 .ends demux_1to4_late
+
+
+.subckt demux_1to4_do d ck cks ck2g q_0 q_1 q_2 q_3 vdd vss
+Xckb ck ckb vdd vss inv_3n4p
+Xs0 d ckb s0 vdd vss dff
+Xs1 s0 ckb s1 vdd vss dff
+Xs2 s1 ckb s2 vdd vss dff
+Xs3 s2 ckb s3 vdd vss dff
+Xga ck2g cks ga vdd vss dff
+Xcksb cks cksb vdd vss inv_2n3p
+Xgl ga cksb gl vdd vss dff
+Xgl2 gl cksb gl2 vdd vss dff
+Xlck gl2 lck vdd vss inv_3n4p
+Xck2g ck2g ck2gl vdd vss ckbuf_inv3
+Xl0 s3 lck l0 vdd vss dff
+Xo0 l0 ck2gl q_0 vdd vss dff
+Xl1 s2 lck l1 vdd vss dff
+Xo1 l1 ck2gl q_1 vdd vss dff
+Xl2 s1 lck l2 vdd vss dff
+Xo2 l2 ck2gl q_2 vdd vss dff
+Xl3 s0 lck l3 vdd vss dff
+Xo3 l3 ck2gl q_3 vdd vss dff
+* wire loads, local nets
+Cw_ckb ckb vss 0.15f
+Cw_ck2gl ck2gl vss 0.15f
+Cw_s0 s0 vss 0.15f
+Cw_s1 s1 vss 0.15f
+Cw_s2 s2 vss 0.15f
+Cw_s3 s3 vss 0.15f
+Cw_ga ga vss 0.15f
+Cw_gl gl vss 0.15f
+Cw_cksb cksb vss 0.15f
+Cw_gl2 gl2 vss 0.15f
+Cw_lck lck vss 0.15f
+Cw_l0 l0 vss 0.15f
+Cw_l1 l1 vss 0.15f
+Cw_l2 l2 vss 0.15f
+Cw_l3 l3 vss 0.15f
+.ends demux_1to4_do
 
 
 .subckt demux_1to4_eo d ck cks ck2g q_0 q_1 q_2 q_3 vdd vss

@@ -10,10 +10,10 @@
 * demux_1to4 has one input more than the specification's page "kascaderx blocks and ports" lists
 * (see levels/demux_1to4.sp): cks, the clock whose rising edge samples ck2g, ckd for all four
 * demultiplexers (ck2g comes from ckd through the divider chain, so its edges keep their distance
-* from ckd's at every interpolator code, which the other three clocks do not). It comes in three
+* from ckd's at every interpolator code, which the other three clocks do not). It comes in four
 * versions, one for each way from ckd into the slicer's own clock: demux_1to4 (de),
-* demux_1to4_late (do, ee) and demux_1to4_eo (eo), so that the four demultiplexers cut the bit
-* stream at the same 8-bit boundary (the former static strap `late`, folded into cells so that no
+* demux_1to4_late (ee), demux_1to4_do (do) and demux_1to4_eo (eo), so that the four
+* demultiplexers cut the bit stream at the same 8-bit boundary (the former static strap `late`, folded into cells so that no
 * static logic is simulated at every time point).
 *
 * Stream order: d_k carries bits 8n+k. The even data demultiplexer gives d_0 d_2 d_4 d_6 on its
@@ -57,7 +57,7 @@ Cw_qdo_n qdo_n vss 0.2f
 Cw_qee_n qee_n vss 0.2f
 Cw_qeo_n qeo_n vss 0.2f
 Xdde qde ckd   ckd   ck2g d_0 d_2 d_4 d_6 vdd vss demux_1to4
-Xddo qdo ckd_b ckd   ck2g d_1 d_3 d_5 d_7 vdd vss demux_1to4_late
+Xddo qdo ckd_b ckd   ck2g d_1 d_3 d_5 d_7 vdd vss demux_1to4_do
 Xdee qee cke   ckd   ck2g e_0 e_2 e_4 e_6 vdd vss demux_1to4_late
 Xdeo qeo cke_b ckd   ck2g e_1 e_3 e_5 e_7 vdd vss demux_1to4_eo
 Cw_cal cal vss 2f

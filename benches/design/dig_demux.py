@@ -84,7 +84,7 @@ else:
     srcs.append("Rck2g ck2g_s ck2g 100")
 # The four demultiplexers as levels/rx_lane.sp wires them: (instance, data, ck, cks, cell, outputs).
 DEMUXES = (("xde", "dde", "ckd", "ckd", "demux_1to4", "d0 d2 d4 d6"),
-           ("xdo", "ddo", "ckd_b", "ckd", "demux_1to4_late", "d1 d3 d5 d7"),
+           ("xdo", "ddo", "ckd_b", "ckd", "demux_1to4_do", "d1 d3 d5 d7"),
            ("xee", "dee", "cke", "ckd", "demux_1to4_late", "e0 e2 e4 e6"),
            ("xeo", "deo", "cke_b", "ckd", "demux_1to4_eo", "e1 e3 e5 e7"))
 
