@@ -34,7 +34,15 @@ Prints, as `name = number` lines:
                         the small-signal gain at zero
   headroom_pad_reach_mv  the pads' differential at the sweep's end (the termination's 50 Ohm a
                         side times rfac against the source's 50 Ohm)
-  cpu_peaking_s, cpu_offset_s, cpu_trim_s, cpu_headroom_s   ngspice's CPU time of each part
+                        (a comment line names the device, the boost code and the pads'
+                        differential where headroom_least_mv falls)
+  bias_ls_pole_ghz      the pole of the level shifter's bias node ib_ls (its tails' and the
+                        trim's gates on the diode's conductance), from the node's impedance in an
+                        ac sweep with the front end at rest, boost code 0 (frontend_meas.bias_pole)
+  bias_ls_r_ohm, bias_ls_c_ff, bias_ls_tau_ui   that node's dc resistance, the capacitance the
+                        pole implies, and its time constant in unit intervals
+  cpu_peaking_s, cpu_offset_s, cpu_trim_s, cpu_headroom_s, cpu_bias_pole_s   ngspice's CPU time of
+                        each part
 How each is simulated: kascaderx/frontend_meas.py. Exits non-zero when a run fails or a figure
 cannot be made. Under signoff it reads signoff's header and netlist; outside it:
     build/venv/bin/python benches/ctle.py --corner tt [--dir build/ctle/bench_tt]
@@ -95,7 +103,15 @@ def main(argv=None):
         fig[f"headroom_least_code{code}_mv"] = h["least_mv"]
         fig[f"fullswing_gain_ratio_code{code}"] = h["gain_ratio"]
     fig["headroom_pad_reach_mv"] = hr[0]["pad_reach_mv"]
+    worst = fm.headroom_worst(hr)
     fig["cpu_headroom_s"] = fm.cpu_children() - c0
+    c0 = fm.cpu_children()
+    bp = fm.bias_pole(run, folder / "bias_pole", 0)
+    fig["bias_ls_pole_ghz"] = bp["pole_ghz"]
+    fig["bias_ls_r_ohm"] = bp["r_ohm"]
+    fig["bias_ls_c_ff"] = bp["c_ff"]
+    fig["bias_ls_tau_ui"] = bp["tau_ui"]
+    fig["cpu_bias_pole_s"] = fm.cpu_children() - c0
     # the samples, for the record (not figures)
     for k, (raw, trimmed, code, to) in enumerate(zip(off["offsets_mv"], off["trimmed_mv"],
                                                     off["codes"], off["timed_out"]), start=1):
@@ -112,6 +128,8 @@ def main(argv=None):
               f"pairs {h['least_pair_mv']:+.1f} mV ({h['least_pair_device']}); at rest tails "
               f"{h['rest_tail_mv']:+.1f}, pairs {h['rest_pair_mv']:+.1f} mV; gain small {h['gain_small']:.3f}, "
               f"full swing {h['gain_full']:.3f}")
+    print(f"# headroom_least_mv: {worst[0]:+.1f} mV, {worst[1]} at boost code {worst[2]}, "
+          f"pads {worst[3]:+.0f} mV")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -41,7 +41,10 @@
 *  2. For the front end (ib_ls, ib_eq1, ib_eq2), a resistor-referenced current: the PMOS diode Npfe
 *     (pmos_lvt, l=80n, 20 fins) into Rref = 18.2 kOhm to vss, I = (vdd - Vsg) / Rref = 20.4 uA at
 *     tt (17.1 uA at ss, 25.8 uA at ff, measured at lvl_shift's diode in bench ctle's deck),
-*     mirrored 1:1 by Npls, Npeq1 and Npeq2 (the same size). Why l=80n and 20 fins (5 fins at
+*     mirrored 1:1 by Npeq1 and Npeq2 (the same size) and 8:1 by Npls (eight units of the same
+*     size: lvl_shift's bias diode is scaled by 8 with its tails, so that the bias node ib_ls,
+*     which the tails' and the trim's gates load, has its pole at 1.49 GHz at tt rather than
+*     0.203 GHz; bench ctle's bias_ls_pole_ghz, docs/notes/frontend-bias-pole.md). Why l=80n and 20 fins (5 fins at
 *     l=20n and Rref = 17.5 kOhm in the first cut): a threshold difference between Npfe and one
 *     mirror moves that block's whole current, its output common mode and its gain, and the front
 *     end's offset trim (cells/fe_trim.sp) steps in proportion to ib_ls: with 13.4 mV of threshold
@@ -83,7 +86,7 @@ Nppid ib_pid pg vdd vdd pmos_lvt l=80n nfin=12 aseo=8.748e-15 adeo=8.748e-15 pse
 Nppie ib_pie pg vdd vdd pmos_lvt l=80n nfin=12 aseo=8.748e-15 adeo=8.748e-15 pseo=7.02e-07 pdeo=7.02e-07
 Npfe pf pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Rref pf vss {18200*rfac}
-Npls ib_ls pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
+Npls ib_ls pf vdd vdd pmos_lvt l=80n nfin=20 m=8 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Npeq1 ib_eq1 pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Npeq2 ib_eq2 pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Cw_iref iref vss 0.15f

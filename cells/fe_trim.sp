@@ -23,8 +23,12 @@
 * near 40 MHz (a time constant of about 4 ns, 64 UI); the link model's check of a full-swing
 * step's memory failed at ff, boost code 3 (a difference from the linear step that did not decay
 * within its 16-UI window; docs/notes/frontend-noise.md). At 6 fins and l=450n the gate area is
-* the unit design's (1.1 times), so the pole is where it was (near 0.3 GHz), and a unit's threshold
-* sigma is 2.6 mV (30 mV x sqrt(20/450) / sqrt(6)), the unit design's 2.7 mV.
+* the unit design's (1.1 times), and a unit's threshold sigma is 2.6 mV (30 mV x sqrt(20/450) /
+* sqrt(6)), the unit design's 2.7 mV. With the level shifter's eight-times tails also on the node
+* and the diode still the unit design's, the node held 240 fF on 3.26 kOhm, a pole at 0.203 GHz
+* (12.6 UI; bench ctle's bias_ls_pole_ghz at tt, schematic), not the 0.3 GHz once calculated for
+* the trim alone. Now the diode (lvl_shift's Nbias) and its current are scaled by 8 with the tails
+* (docs/notes/frontend-bias-pole.md): 262 fF on 408 Ohm, a pole at 1.49 GHz (1.7 UI) at tt.
 * Not taken (no time in this step, recorded in docs/notes/frontend-noise.md): a sign-magnitude
 * steering inside the cell, whose units at the zero code would sink from neither output (each
 * unit dumped to vdd), so that the trim's noise would follow |code - 32|.
@@ -48,8 +52,9 @@
 * bias diode, the switches are transistors.
 *
 * Sizes and their reasons:
-*   Unit sources mirror lvl_shift's bias diode (its Nbias, nmos_lvt l=80n nfin=8 on ib = ib_ls,
-*   20 uA at tt from bias_gen's resistor-referenced branch). Same flavour and the same gate as
+*   Unit sources mirror lvl_shift's bias diode (its Nbias, nmos_lvt l=80n nfin=8, in the unit
+*   design on 20 uA at tt from bias_gen's resistor-referenced branch; in the cell eight units of
+*   it on ib = ib_ls, 163 uA, the same current density). Same flavour and the same gate as
 *   the level shifter's tails, so the step follows the tail current, the current whose mismatch
 *   it cancels, over corners and over the front-end bias current's own spread: I_u = 0.38 uA
 *   from 20 uA (benches/design/frontend_trim.sp, every corner within 1 %; l=1200n, 2 fins is
@@ -86,6 +91,7 @@
 *   shifter's diode and long tails hold 153 fF at 1 GHz (1.7 fF in the first cut's diode and
 *   tails; benches/design/frontend_tailcap.sp, tt): with the diode's gm, about 0.29 mS (gm/Id near
 *   14 /V at 20 uA, calculated), a pole near 0.3 GHz on a dc bias line, which is what it carries.
+*   (The cell as it is: see the pole figures above, measured.)
 *
 * Step and reach at the slicer input (bench ctle, kascaderx/frontend_meas.py trim_sweep: the
 * front end with its lane load, no mismatch, all 64 codes at each boost code; schematic, ngspice,

@@ -4,10 +4,11 @@
 * that the equaliser stages add at 8 GHz must not clip the later stages).
 *
 * Noise scaling (the present sizes): this cell is the unit design described below, scaled in
-* impedance by 8 for device noise: every transistor but the bias diode carries m=8 (the tails
-* 8 x 34 fins, the pair 8 x 20 fins), Rl 250 Ohm, Rda 450 Ohm, Rdb 594 Ohm, Cdb 1.26 pF. Each
-* device runs at the unit design's current density (tails 8 x 84.5 uA = 676 uA a side at tt, the
-* mirror from the 8-fin diode now 34:1), so every dc level, vdsat and gain is the unit design's;
+* impedance by 8 for device noise: every transistor carries m=8 (the tails 8 x 34 fins, the pair
+* 8 x 20 fins, the bias diode 8 x 8 fins on eight times the unit design's bias current, bias_gen's
+* Npls), Rl 250 Ohm, Rda 450 Ohm, Rdb 594 Ohm, Cdb 1.26 pF. Each device runs at the unit design's
+* current density (tails 8 x 84.5 uA = 676 uA a side at tt, mirrored 4.25:1 from the diode's
+* 8 x 20.4 uA), so every dc level, vdsat and gain is the unit design's;
 * every noise current grows by 8 in power and every impedance falls by 8, so the noise voltage
 * that the stage leaves at its outputs falls by 8 in power. The fixed capacitance on the outputs
 * (the wires, stage 1's input, which is scaled by 4 only) is made up to 8 times by
@@ -40,7 +41,13 @@
 *
 * Topology: Nbias (nmos_lvt, l=80n, 8 fins) ends the bias line ib in a diode; Ntail_p, Ntail_n
 * (l=80n, 34 fins each) mirror it 4.25:1 into one tail a side (84.5 uA each at tt from ib =
-* 20.4 uA). Nin_p, Nin_n (nmos_slvt, 20 fins, about 4 uA a fin, gm 1.28 mS at tt) with Rl_p, Rl_n
+* 20.4 uA; in this cell, eight units of each, 163 uA in the diode).
+* Bias node ib (the tails' and the trim's gates, cells/fe_trim.sp): with the diode and its current
+* scaled by 8 with the tails, its conductance is eight times the unit design's and the node's pole
+* 1.49 / 1.35 / 1.55 GHz at tt / ss / ff (time constant 1.7 UI at tt; bench ctle's
+* bias_ls_pole_ghz, an ac probe into the node, boost code 0, schematic), against 0.203 / 0.185 /
+* 0.208 GHz (12.6 UI at tt: 240 fF on 3.26 kOhm) with the unscaled 8-fin diode on 20 uA, whose
+* pole was a full-swing step's memory over about 12 UI. Nin_p, Nin_n (nmos_slvt, 20 fins, about 4 uA a fin, gm 1.28 mS at tt) with Rl_p, Rl_n
 * = 2 kOhm to vdd. The front end's offset trim (cells/fe_trim.sp) sinks its 64 units from these
 * loads, half from each at the zero-trim code (12.5 uA a side at tt), from this cell's ib net.
 * Tails and diode, why l=80n and 34 fins: the split tails' threshold difference is a current
@@ -106,7 +113,7 @@
 * Left for later: a small capacitor across Rda_p and Rda_n to lift the stage's own roll-off at
 * 8 GHz.
 .subckt lvl_shift in_p in_n out_p out_n ib vdd vss
-Nbias ib ib vss vss nmos_lvt l=80n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
+Nbias ib ib vss vss nmos_lvt l=80n nfin=8 m=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ntail_p sp ib vss vss nmos_lvt l=80n nfin=34 m=8 aseo=2.479e-14 adeo=2.479e-14 pseo=1.89e-06 pdeo=1.89e-06
 Ntail_n sn ib vss vss nmos_lvt l=80n nfin=34 m=8 aseo=2.479e-14 adeo=2.479e-14 pseo=1.89e-06 pdeo=1.89e-06
 Nin_p out_n in_p sp vss nmos_slvt l=20n nfin=20 m=8 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06

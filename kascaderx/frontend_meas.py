@@ -816,3 +816,101 @@ def headroom(run, folder, code, devices=None):
                            margins, roles)
     res["code"] = code
     return res
+
+
+def headroom_worst(per_code):
+    """The least held margin over several boost codes' headroom results ({code: headroom()}):
+    (least_mv, device, code, least_pad_mv), the device and code where it falls (the first code
+    on a tie). No result, or a result without its least, raises."""
+    if not per_code:
+        raise MeasureError("headroom: no boost code's result to take the least of")
+    worst = None
+    for code in sorted(per_code):
+        h = per_code[code]
+        try:
+            m, dev, pad = float(h["least_mv"]), h["least_device"], float(h["least_pad_mv"])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"headroom at boost code {code}: no least margin") from None
+        if not math.isfinite(m) or not dev:
+            raise MeasureError(f"headroom at boost code {code}: least margin {m!r} of {dev!r}")
+        if worst is None or m < worst[0]:
+            worst = (m, dev, code, pad)
+    return worst
+
+
+# --------------------------------------------------------------------------- the level shifter's bias node
+
+BIAS_POLE_NET = "ib_ls"     # the level shifter's and the trim's bias line (rx_frontend's port)
+
+
+def write_bias_pole_deck(run, folder, code=OFFSET_CODE, net=BIAS_POLE_NET):
+    """The front end with its bias and the lane's load at boost `code`, the pads at rest (the
+    peaking deck's floating source with no ac), and a 1 A ac probe current into the bias node
+    `net` (dc 0, so the operating point is the lane's): the node's impedance from 1 Hz to
+    100 GHz, 40 points a decade."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"bias_pole_c{code}.txt"
+    deck = folder / f"bias_pole_c{code}.sp"
+    text = deck_head(run, f"impedance of the bias node {net}, boost code {code}, lane load, "
+                     f"corner {run.corner}") + [
+        "Vsp src_p src_cm dc 0",
+        "Vsn src_n src_cm dc 0",
+        "Rsp src_p pad_p 50",
+        "Rsn src_n pad_n 50",
+        f"Iprobe 0 {net} dc 0 ac 1",
+        *pads_load_control(code),
+        "ac dec 40 1 1e11",
+        f"let zb = mag(v({net}))",
+        f"wrdata {out} zb",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(text) + "\n")
+    return deck, out
+
+
+def pole_from_impedance(f, z, ui=62.5e-12):
+    """The dominant pole of a node from its impedance magnitude |Z(f)| (Ohm), f (Hz) increasing
+    from 10 Hz or below, where |Z| must be flat (its dc resistance): r_ohm = |Z| there; pole_ghz,
+    the first frequency where |Z| falls through r / sqrt 2 (log |Z| interpolated against log f);
+    c_ff = 1 / (2 pi pole r), the capacitance that the node's resistance sees; tau_ui, the time
+    constant 1 / (2 pi pole) in unit intervals `ui`."""
+    f = np.asarray(f, dtype=float)
+    z = np.asarray(z, dtype=float)
+    if f.ndim != 1 or f.shape != z.shape or f.size < 10:
+        raise MeasureError("impedance: f and |Z| must be one-dimensional, equal and ten points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z))) or np.any(z <= 0) or f[0] <= 0:
+        raise MeasureError("impedance: non-finite, zero or negative values")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("impedance: frequency does not increase")
+    if f[0] > 10.0:
+        raise MeasureError(f"impedance sweep starts at {f[0]:.3g} Hz: no point at DC (10 Hz or below)")
+    if abs(z[1] / z[0] - 1) > 1e-3:
+        raise MeasureError("impedance: not flat at the sweep's first points (not its dc resistance)")
+    r = float(z[0])
+    lvl = r / math.sqrt(2)
+    below = np.nonzero(z < lvl)[0]
+    if below.size == 0:
+        raise MeasureError("impedance: the sweep ends before |Z| falls to its dc value / sqrt 2")
+    j = int(below[0])
+    lf = np.interp(math.log(lvl), [math.log(z[j]), math.log(z[j - 1])],
+                   [math.log(f[j]), math.log(f[j - 1])])
+    fp = float(math.exp(lf))
+    return {"r_ohm": r, "pole_ghz": fp / 1e9, "c_ff": 1e15 / (2 * math.pi * fp * r),
+            "tau_ui": 1.0 / (2 * math.pi * fp) / ui}
+
+
+def bias_pole(run, folder, code=OFFSET_CODE, net=BIAS_POLE_NET):
+    """The bias node's dc resistance, pole, capacitance and time constant at boost `code`
+    (pole_from_impedance on write_bias_pole_deck's sweep)."""
+    code_bits(code)
+    deck, out = write_bias_pole_deck(run, folder, code, net)
+    runenv.ngspice(deck, run, deck.with_suffix(".log"))
+    f, w = read_wrdata(out, ["zb"])
+    if f[-1] < 1e11 * (1 - 1e-6):
+        raise MeasureError(f"the ac sweep stopped at {f[-1]:.4g} Hz, short of 100 GHz")
+    res = pole_from_impedance(f, w["zb"])
+    res["code"] = code
+    return res

@@ -554,8 +554,10 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
     for n in ("ib_ls", "ib_eq1", "ib_eq2", "ib_slc", "ib_pid", "ib_pie"):
         lines.append(f"Cw_{n} {n} 0 3.5f")
     # the front end's bias lines end in stand-in diodes (the front end is not in this bench)
+    # (ib_ls carries eight times the others' current, into eight times the diode)
     for n in ("ib_ls", "ib_eq1", "ib_eq2"):
-        lines.append(f"Nd_{n} {n} {n} 0 0 nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 "
+        mult = " m=8" if n == "ib_ls" else ""
+        lines.append(f"Nd_{n} {n} {n} 0 0 nmos_lvt l=20n nfin=4{mult} aseo=2.916e-15 adeo=2.916e-15 "
                      "pseo=2.7e-07 pdeo=2.7e-07")
     if load == "light":
         # without the slicers, their 40 uA bias line ends in a stand-in diode
