@@ -4,14 +4,22 @@
 * Two references:
 *  1. The bench's 20 uA into iref (1 MOhm across the bench's source): Nref, a diode nmos_lvt
 *     (l=80n, 16 fins); Nmir (the same) mirrors it 1:1 into the PMOS diode Npdio (pmos_lvt, l=80n,
-*     12 fins), whose gate pg drives Nppid and Nppie (the same as Npdio; 20 uA each into ib_pid,
-*     ib_pie, the two interpolator slices). Why l=80n: these mirrors set each slice's current, and
+*     12 fins), whose gate pg drives branch 3's Npsub; Nmii (the same as Nmir) mirrors it 1:1
+*     into a second PMOS diode Npdii (pmos_lvt, l=80n, 48 fins), whose gate pgi drives Nppid and
+*     Nppie (the same as Npdii; about 20 uA each into ib_pid, ib_pie, the two interpolator
+*     slices). Why a diode of their own at 48 fins: the slices' bias diodes hold ib_pid and
+*     ib_pie at 0.43 V at ss, so the mirrors have 0.22 V across them there; at 12 fins (on pg)
+*     their vdsat was 0.243 V, 11 mV out of saturation at ss (a 7 % current loss) and 42 mV in it
+*     at ss and 0 C. At 48 fins the current density is a quarter and vdsat 0.159 V at ss: 62.9 mV
+*     of margin, the least over tt, ss and ff at their own temperatures and at 0 and 100 C
+*     (benches/design/bias_sat.py; docs/notes/bias-gen-pi-mirror-saturation.md). pg stays on its
+*     12-fin diode, so Npsub's current and the slicers' bias do not move. Why l=80n: these mirrors set each slice's current, and
 *     a slice's phase follows its current (about 0.05 ps a %). At l=20n and 4 fins (the first cut)
 *     their 15 mV of threshold sigma a device moved a slice's current by 15 to 20 % a sigma, and
 *     the difference between Nppid and Nppie is a constant phase offset between the data and edge
 *     slices, which a die's light run folds into steps at codes 15->16, 31->32, 47->48 and 63->0
 *     (docs/notes/pi-mismatch-sizing.md, third attempt, where the figures are).
-*     At l=80n the sigma is 3.75 mV (16 fins) and 4.33 mV (12 fins). Why 12 fins and not 16 for
+*     At l=80n the sigma is 3.75 mV (16 fins), 4.33 mV (12 fins) and 2.17 mV (48 fins). Why 12 fins and not 16 for
 *     the PMOS: pg also drives branch 3's Npsub (l=20n), and at 16 fins (the first cut's W/L) the
 *     longer diode's Vsg fell by 18 mV at tt, so Npsub lost 19 % of its 5.2 uA and the slicers'
 *     current would have moved by about 4 %; at 12 fins pg is within 3.1 mV of the first cut's at tt,
@@ -65,15 +73,18 @@
 * ended in stand-in diodes, before the slicer branch 3 was added): ib_pid and ib_pie 19.7 uA at tt;
 * 18.8 uA at ss; 20.9 uA at ff. Saturation margins at ss (|vds| - |vdsat|): 101 mV or more.
 * With branch 1 at l=80n (operating point of pi_meas's light deck, code 0, the slices' own bias
-* diodes on ib_pid and ib_pie): Nppid and Nppie 20.0 / 18.8 / 20.8 uA at tt / ss / ff, against
+* diodes on ib_pid and ib_pie): Nppid and Nppie 20.0 / 18.8 / 20.8 uA at tt / ss / ff on pg's
+* 12-fin diode, 20.9 / 20.5 / 21.4 uA on pgi's 48-fin diode (benches/design/bias_sat.py), against
 * 19.4 / 17.9 / 20.8 uA with the l=20n mirrors in the same deck; Npsub 5.34 / 5.02 / 5.64 uA
 * (5.17 / 4.95 / 5.41), Nsprd 21.5 / 13.7 / 31.7 uA (21.6 / 13.7 / 31.9); the front-end branch
 * unchanged (Npls 20.45 / 17.20 / 25.91 uA).
-* Current from vdd at tt: 180 uA, of which 80 uA leaves on ib_slc, ib_pid, ib_pie and 61 uA on
-* ib_ls, ib_eq1, ib_eq2 (the bench's 20 uA into iref comes from the bench).
-* Left for later: the 1:1 mirrors lose current at ss (vds mismatch between the diodes and the
-* outputs, with the channel's output conductance): Nppid carries 7 % less than Npdio at ss in the
-* light deck (10 % at l=20n); cascoded or vds-matched outputs if a block needs its current closer.
+* Current from vdd at tt: about 378 uA (the sum of the branch currents that
+* benches/design/bias_sat.py prints at tt), of which 86 uA leaves on ib_slc, ib_pid, ib_pie and
+* 204 uA on ib_ls, ib_eq1, ib_eq2 (the bench's 20 uA into iref comes from the bench).
+* Left for later: the 1:1 mirrors' currents still follow their drain voltage (vds mismatch between
+* the diodes and the outputs, with the channel's output conductance): Nppid carries 20.5 / 20.9 /
+* 21.4 uA at ss / tt / ff for the bench's 20 uA; cascoded or vds-matched outputs if a block needs
+* its current closer.
 .subckt bias_gen iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd vss
 Nref iref iref vss vss nmos_lvt l=80n nfin=16 aseo=1.1664e-14 adeo=1.1664e-14 pseo=9.18e-07 pdeo=9.18e-07
 Nmir pg iref vss vss nmos_lvt l=80n nfin=16 aseo=1.1664e-14 adeo=1.1664e-14 pseo=9.18e-07 pdeo=9.18e-07
@@ -82,8 +93,10 @@ Nsrep pr vdd vss vss nmos_slvt l=63n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.0
 Npsub pr pg vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nsprd pr pr vdd vdd pmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
 Npslc ib_slc pr vdd vdd pmos_lvt l=20n nfin=3 m=2 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Nppid ib_pid pg vdd vdd pmos_lvt l=80n nfin=12 aseo=8.748e-15 adeo=8.748e-15 pseo=7.02e-07 pdeo=7.02e-07
-Nppie ib_pie pg vdd vdd pmos_lvt l=80n nfin=12 aseo=8.748e-15 adeo=8.748e-15 pseo=7.02e-07 pdeo=7.02e-07
+Nmii pgi iref vss vss nmos_lvt l=80n nfin=16 aseo=1.1664e-14 adeo=1.1664e-14 pseo=9.18e-07 pdeo=9.18e-07
+Npdii pgi pgi vdd vdd pmos_lvt l=80n nfin=48 aseo=3.499e-14 adeo=3.499e-14 pseo=2.646e-06 pdeo=2.646e-06
+Nppid ib_pid pgi vdd vdd pmos_lvt l=80n nfin=48 aseo=3.499e-14 adeo=3.499e-14 pseo=2.646e-06 pdeo=2.646e-06
+Nppie ib_pie pgi vdd vdd pmos_lvt l=80n nfin=48 aseo=3.499e-14 adeo=3.499e-14 pseo=2.646e-06 pdeo=2.646e-06
 Npfe pf pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Rref pf vss {18200*rfac}
 Npls ib_ls pf vdd vdd pmos_lvt l=80n nfin=20 m=8 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
@@ -91,6 +104,7 @@ Npeq1 ib_eq1 pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pse
 Npeq2 ib_eq2 pf vdd vdd pmos_lvt l=80n nfin=20 aseo=1.458e-14 adeo=1.458e-14 pseo=1.134e-06 pdeo=1.134e-06
 Cw_iref iref vss 0.15f
 Cw_pg pg vss 0.15f
+Cw_pgi pgi vss 0.15f
 Cw_pf pf vss 0.15f
 Cw_ib_ls ib_ls vss 0.15f
 Cw_ib_eq1 ib_eq1 vss 0.15f
