@@ -294,9 +294,9 @@ def parse_windows(text, codes, t_start_ps):
 # them: on ck the ckb inverter (4 + 3 fins) and the clock pins of the load-clock flip-flops that
 # run on ck (gl in demux_1to4, gl2 in demux_1to4_late, both in demux_1to4_eo); on cks the ga
 # flip-flop's clock pin, and in demux_1to4_late the cksb inverter (3 + 2 fins) with gl's pin behind
-# it, in demux_1to4_do the same inverter with gl's and gl2's pins behind it; on ck2g the first buffer inverter (2 + 1 fins). These are the demultiplexer's own devices,
-# the load-clock chain (ga, gl, gl2, the lck inverter) whole, so each clock net sees the same gates
-# switching into the same load. The inverters' own loads inside the cell, the clock pins of the
+# it (in demux_1to4_do with gl's and gl2's pins behind it); on ck2g the first buffer inverter
+# (2 + 1 fins). These are the demultiplexer's own devices, the load-clock chain (ga, gl, gl2,
+# the lck inverter) whole, so each clock net sees the same gates switching into the same load. The inverters' own loads inside the cell, the clock pins of the
 # flip-flops they drive (four on ckb, the shift register; four on lck, the load register; a dff
 # clock pin is 2 pmos and 4 nmos fins, cells/dff.sp), and the second ck2g buffer stage (3 + 2
 # fins), are that many fins of gate here, each device's source and drain on its rail: gate

@@ -13,8 +13,8 @@
 * from ckd's at every interpolator code, which the other three clocks do not). It comes in four
 * versions, one for each way from ckd into the slicer's own clock: demux_1to4 (de),
 * demux_1to4_late (ee), demux_1to4_do (do) and demux_1to4_eo (eo), so that the four
-* demultiplexers cut the bit stream at the same 8-bit boundary (the former static strap `late`, folded into cells so that no
-* static logic is simulated at every time point).
+* demultiplexers cut the bit stream at the same 8-bit boundary (the former static strap `late`,
+* folded into cells so that no static logic is simulated at every time point).
 *
 * Stream order: d_k carries bits 8n+k. The even data demultiplexer gives d_0 d_2 d_4 d_6 on its
 * q_0..q_3 and the odd one d_1 d_3 d_5 d_7; e_k is the edge sample between bits 8n+k and 8n+k+1.
