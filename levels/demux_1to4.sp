@@ -38,7 +38,8 @@
 *                         crossed between two clocks with no set-up or hold of its own: its hold
 *                         was the flip-flop's clock-to-output and cksb's delay less the skew of
 *                         ckd_b against ckd's fall. Now the one crossing into ck's domain is the
-*                         load register's (step 3), half a period from ck's rising edges.
+*                         load register's (step 3), half a period from the shift register's
+*                         edges (docs/notes/demux-do-crossing.md).
 *        demux_1to4_eo:   gl = ga on ck (cke_b, three quarters of a period after ckd),
 *                         gl2 = gl on ck (a plain shift pair);                  lck = not gl2
 *   3. Load register l0..l3: four flip-flops clocked by lck, taking (s3, s2, s1, s0). lck rises
@@ -46,7 +47,9 @@
 *      rises, ckd's falls, stand for ck's rises, so a skew of ckd_b against ckd moves lck against
 *      the shift register by as much, out of about 45 ps on either side), so the shift register has
 *      held its value for about 60 ps before and holds it 45 to 55 ps after (40 ps or more in
-*      the lane at ss, where the clocks are unevenly spaced): no multiplexer, no enable and no
+*      the lane at ss, where the clocks are unevenly spaced; in demux_1to4_do, whose lck follows
+*      cksb's inverter rather than ckd_b's buffer, 70 to 72 ps before and 35 to 47 ps after at
+*      tt, ss and ff, benches/design/dig_demux.py CORNER 40 div, commit 3af570b): no multiplexer, no enable and no
 *      fast-clock toggling in the load register; it changes once in 500 ps.
 *   4. Output register: q_k = l_k sampled on the falling edge of ck2g (the rising edge of ck2gl,
 *      ck2g through a local three-inverter buffer, so the ck2g pin sees one small gate). The load
