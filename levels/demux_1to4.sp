@@ -48,7 +48,7 @@
 *      the shift register by as much, out of about 45 ps on either side), so the shift register has
 *      held its value for about 60 ps before and holds it 45 to 55 ps after (40 ps or more in
 *      the lane at ss, where the clocks are unevenly spaced; in demux_1to4_do, whose lck follows
-*      cksb's inverter rather than ckd_b's buffer, 70 to 72 ps before and 35 to 47 ps after at
+*      cksb's inverter rather than ckd_b's buffer, 68 to 72 ps before and 35 to 47 ps after at
 *      tt, ss and ff, benches/design/dig_demux.py CORNER 40 div, commit 3af570b): no multiplexer, no enable and no
 *      fast-clock toggling in the load register; it changes once in 500 ps.
 *   4. Output register: q_k = l_k sampled on the falling edge of ck2g (the rising edge of ck2gl,
