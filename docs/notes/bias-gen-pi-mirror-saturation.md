@@ -37,3 +37,9 @@
   7.47 / 7.45 ps settling in 0.500 / 0.500 ns, settled spread 0.096 / 0.089 ps, phase at code 0
   55.23 / 55.24 ps, clk_buf delay 13.10 / 13.10 ps, ck2g period 501.35 / 501.36 ps, load shift at
   most 0.0008 / 0.0008 ps, windows at most 8 / 8 periods; no code retried.
+- Bench pi at ff, before (/work/cirun/main) / after (commit a75de20's circuit, which is 131ecd2's,
+  KASCADERX_JOBS=2): step 3.787 / 3.777 ps (the stretch row at ff, already pending at 3.79 ps,
+  stays missed), INL 3.236 / 3.224 ps, edge spacing 30.56 to 30.82 / 30.59 to 30.81 ps, worst
+  code-change transient 7.62 / 7.50 ps settling in 0.392 / 0.392 ns, settled spread 0.092 /
+  0.091 ps, phase at code 0 40.57 / 40.65 ps, load shift at most 0.0006 / 0.0006 ps, windows at
+  most 6 / 6 periods; no code retried.
