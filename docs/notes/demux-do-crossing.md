@@ -58,3 +58,9 @@
   draws). fdc1ed6 also carries the level shifter's bias diode (docs/notes/frontend-bias-pole.md)
   and bias_gen's interpolator mirrors (docs/notes/bias-gen-pi-mirror-saturation.md), whose
   currents are the energy's rise.
+- The level's own 32 transistors (the ckb, lck and cksb inverters and the ck2g buffer) moved into
+  leaf cells first (cells/inv_3n4p.sp, inv_2n3p.sp, ckbuf_inv3.sp; commit c590ce3), same
+  devices, sizes and wires: 1588 transistors in the lane, 177 under xddo, as before
+  (`python -m kascaderx.mismatch --die 1 --under xddo.`), and the design bench at ff (no skew)
+  gave the same figures to the printed digit (supply power 380.41068 uW, every set-up, hold, tco
+  and edge) on a5a0cf0's bench against the circuit before.
