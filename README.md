@@ -25,7 +25,7 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
           ckd  ckd_b        cke  cke_b                           |
    pad_p --+ |                  |                                |
            rx_term -> lvl_shift -> ctle_stage -> ctle_stage --+-> slicer de (ckd)   -> demux_1to4      -> d_0 d_2 d_4 d_6
-   pad_n --+     fe_trim^  (b1_*)        (b2_*)   [neg. C]   +-> slicer do (ckd_b) -> demux_1to4_late -> d_1 d_3 d_5 d_7
+   pad_n --+     fe_trim^  (b1_*)        (b2_*)   [neg. C]   +-> slicer do (ckd_b) -> demux_1to4_do   -> d_1 d_3 d_5 d_7
               (tfe_0..5)
                                                              +-> slicer ee (cke)   -> demux_1to4_late -> e_0 e_2 e_4 e_6
                                                              +-> slicer eo (cke_b) -> demux_1to4_eo   -> e_1 e_3 e_5 e_7

@@ -167,7 +167,7 @@ benchmark table there. The table below is a design run: bench `ctle` standalone
 **Noise scaling (commits `0788373`, `3c00939`).** The level shifter and its trim are scaled in
 impedance by 8 and both equaliser stages by 4 (transistors at m = 8 and m = 4, resistors an eighth
 and a quarter, capacitors 8 and 4 times; the trim's unit sources at 8 times the W/L at their old
-gate area, so that the level shifter's bias line keeps its pole), with capacitors on the three
+gate area, so that the level shifter's bias line keeps its pole; since commit `e186332` its bias diode is scaled with its current too, m = 8, which moves the bias node ib_ls's pole, with the level shifter's tails on it, from 0.20 / 0.19 / 0.21 to 1.49 / 1.35 / 1.55 GHz at tt / ss / ff, bench ctle's `bias_ls_pole_ghz` in standalone runs, docs/notes/frontend-bias-pole.md), with capacitors on the three
 inter-stage nets that bring each node's fixed part (wires, the four slicers, stage 1's input) to
 the node's scale: every current density, dc level, gain and time constant is the unit design's,
 and each stage's output noise falls by its scale in power (docs/notes/frontend-noise.md, with the
@@ -310,7 +310,7 @@ runs at each corner, KASCADERX_JOBS=2, 2026-12-21, each corner with its own matc
 sizing for mismatch (docs/notes/pi-mismatch-sizing.md): the current sources and the slice's bias
 diode at l = 80 nm, and the first restoring inverter's feedback resistor at 40 kOhm, which also
 ended die 104's stall at ss (docs/notes/pi-die-stall-second-inverter.md); since commit 9742768
-also bias_gen's interpolator mirrors (Nref, Nmir, Npdio, Nppid, Nppie) at l = 80 nm. Every row
+also bias_gen's interpolator mirrors (Nref, Nmir, Npdio, Nppid, Nppie) at l = 80 nm. Since commit `fdc1ed6` Nppid and Nppie mirror a diode branch of their own (Nmii, Npdii), 48 fins each, which keeps them 62.9 mV or more in saturation at every corner (`benches/design/bias_sat.py`; docs/notes/bias-gen-pi-mirror-saturation.md); the die rows below are from the earlier cells. Every row
 is from commit 9742768's cells. Before the mirrors (commit a92e515's cells) dies 2 to 8 at
 ss stepped 8.45 / 4.36 / 6.95 / 2.76 / 5.27 / 7.86 / 5.27 ps with INL 5.63 / 4.66 / 5.81 / 3.37 /
 4.40 / 5.65 / 3.80 ps; with them 8.61 / 4.55 / 6.78 / 2.83 / 4.61 / 7.22 / 5.15 ps and 5.71 /
@@ -428,13 +428,19 @@ outputs `tfe_0..tfe_5` and `tx_idle` (docs/notes/logic-frontend-cal.md).
 
 ### Demultiplexers (schematic, design deck)
 
-Three cells (levels/demux_1to4.sp): `demux_1to4` on de, `demux_1to4_late` on do and ee,
-`demux_1to4_eo` on eo. Each is a 4-deep shift register on its slicer's clock, a load register
+Four cells (levels/demux_1to4.sp): `demux_1to4` on de, `demux_1to4_late` on ee,
+`demux_1to4_do` on do, `demux_1to4_eo` on eo; their clock inverters and the ck2g buffer are the
+leaf cells `inv_3n4p`, `inv_2n3p` and `ckbuf_inv3`, so that the level holds instances only. Each is a 4-deep shift register on its slicer's clock, a load register
 clocked once every 500 ps by a local quarter-rate clock (ck2g sampled on ckd, then crossed into
 the cell's own clock with half a period or more), and the output register on ck2g's falling edge
 (docs/notes/demux-quarter-rate-load.md). All sixteen streams in order, 64 bits, the real divider
 chain and clock buffers, at tt, ss and ff (`benches/design/dig_demux.py CORNER 40 div` on commit
-`77b72c8`): 0 errors on data and edges at each corner.
+`77b72c8`): 0 errors on data and edges at each corner. Since commit `3af570b` do's load
+register takes its data from the shift register on the same clock net (`cksb`), so that no
+crossing falls on nominally the same instant: with ckd_b skewed -15 to +15 ps against ckd at ff
+all sixteen streams stay in order, do's load register keeps 53.4 / 46.6 ps or more of set-up /
+hold, and the least margin of any crossing between clocks is 34.7 ps, at ss (`dig_demux.py`
+with `skew=PS`, commit `3af570b`, schematic; docs/notes/demux-do-crossing.md).
 
 The same runs (run folders `build/design/dig_demux/CORNER_40d`, each stream loaded by 1 fF) give
 the timing at the boundary to the synthesised logic, which the logic's constraints
