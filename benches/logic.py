@@ -5,9 +5,12 @@ Icarus 13 under cocotb 2.1 with its calibration and CDR loops closed around the 
 The lane: the pulse response tests/cases/pulse_tt.csv (schematic, ngspice, tt, boost code 2,
 made by kascaderx/pulse.py), ideal interpolator tables (125/64 ps a code; the edge clock 31.25 ps
 after the data clock), aperture 5 ps, random jitter 0.3 ps rms and device noise of NOISE_MV =
-12.5 mV rms at every slicer decision (the link model's model.noise_mv_rms, 12.37 mV at ff in the
-last sign-off run, the worst corner, rounded up; one Gaussian draw a decision) from a fixed seed
-a case, trim step 1.4 mV (the specification's limit is 1.5 mV), each slicer's offset as the case
+5.85 mV rms at every slicer decision, one Gaussian draw a decision (a stated figure, not read from
+a run of this bench: the link model's device noise at the slicer input, lane.model_noise_mv_rms,
+is 5.22 / 4.42 / 5.85 mV at tt / ss / ff for die 1, schematic, in the two-core sign-off run of
+commit 7994da6, and bench model's matched model gives 4.42 mV at ss; the cases take the largest,
+and the cases edge_off_ss and edge_off_ff take NOISE_LOW_MV = 4.42 mV and 5.85 mV) from a fixed
+seed a case, trim step 1.4 mV (the specification's limit is 1.5 mV), each slicer's offset as the case
 states, and the front end's output offset at the slicer input as a linear table of FE_STEP_MV =
 6 mV a code
 (a stated figure: cells/fe_trim.sp states no measured step of its final sizing yet; an earlier
@@ -21,6 +24,20 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
   ppm_m300    -300 ppm, front end +117 mV
   cal_fail    0 ppm, slicer ee at -58 mV, beyond the trim's reach (code 32 + 41.4 is past 63);
               front end -20 mV (its step is never reached)
+  cal_fail_low  0 ppm, slicer do at +58 mV, beyond the trim's reach downward (code 32 - 41.4 is
+              below 0): its calibration fails at code 0
+  cal_fail_two  0 ppm, slicers de at -60 mV (fails at code 63) and eo at +60 mV (fails at code 0)
+              at once: both flagged in the fail mask, the sequencer naming the first (de)
+  edge_off_ss, edge_off_ff  0 ppm, both edge slicers EDGE_OFF_MV = +4 mV off in operation (an
+              offset their calibration with cal high does not see: BehavLane's
+              uncal_offsets_mv), at NOISE_LOW_MV = 4.42 mV and at NOISE_MV = 5.85 mV rms; the
+              front end's offset at code 32 chosen so that the rule's last reading falls where
+              the data slicers' probability of a one is near 0.28 and the edge slicers' far
+              lower, where the idle check before this one (edge decisions taken as likely to be
+              ones as the data's) found an idle line live (with it, edge_off_ss stopped with
+              not_idle and edge_off_ff passed by its draws; --idle-mc counts the rate over a
+              seeded set of calibrations); the front end's calibration must not stop with
+              not_idle, and training must come to done
   fe_reach    0 ppm, front end +183 mV, near the trim's reach: the rule stops at code 63
   fe_beyond   0 ppm, front end -200 mV, beyond it: at code 0 the decision is still low
   fe_live     0 ppm, front end +30 mV, and the far-end transmitter does not go idle when the
@@ -43,10 +60,10 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
               pass there, and the sequencer's retry (train_seq: the code kicked by 16, half a
               UI, and the CDR step run again, taken from the CDR step on a parked window or
               from a failed PRBS step) must bring training to done
-Checks of each case that trains (ppm_*, fe_reach, hangup): training done; each slicer's residual
+Checks of each case that trains (ppm_*, fe_reach, edge_off_*, hangup): training done; each slicer's residual
 offset at its trained code within TRIM_TOL_MV = 5 mV of 0 (with the noise the rule's stop
-wanders: the Monte Carlo of the rule, rule_noise_mc, gives at most 4.1 mV over 40,000 slicers at
-12.5 mV rms, 16 words a decision and a 1.5 mV step; docs/notes/logic-cal-noise.md); the front
+wanders: the Monte Carlo of the rule, rule_noise_mc, gave at most 4.1 mV over 40,000 slicers at
+12.5 mV rms, 16 words a decision and a 1.5 mV step, commit 2334826; docs/notes/logic-cal-noise.md); the front
 end's code one that the calibration rule can find on the lane's own decisions (fe_outcomes: the
 majority over VOTE_WORDS words of the two data slicers' decisions at their trained codes, the
 data zero, each decision's probability from the noise; a reading within FE_Z = 6 standard
@@ -57,13 +74,15 @@ CHECK_WORDS words each equal to 32 consecutive bits that the lane sent, none los
 with no wrong bit; the logic's own PRBS checker counts no wrong bit over at least as many words;
 no interpolator code or trim moved other than at its own loop's update (or, for the
 interpolator code, at the retry's kick); the CDR's updates CDR_UPDATE_WORDS words apart within
-each acquisition. The ppm_* and fe_reach cases train at the first pass: no retry (the CDR step
+each acquisition. The ppm_*, fe_reach and edge_off_* cases train at the first pass: no retry (the CDR step
 entered once, no kick). hangup: the retry was taken once (train_seq's retried set, the CDR step
 entered twice, one kick that moved the code by +16 modulo 64) and the second CDR step passed by
 its lock indicator within the time-out.
-Checks of cal_fail: training failed at step cal, naming slicer ee and no other; the other three
-trims within TRIM_TOL_MV; the front end's step never ran (no tx_idle, code 32); no
-code moved other than at its loop's update.
+Checks of cal_fail, cal_fail_low and cal_fail_two: training failed at step cal, naming the
+first flagged slicer (ee; do; de), the fail mask holding the slicers beyond reach and no other;
+each of those at the code where its rule left the range (63 upward, 0 downward); the other trims
+within TRIM_TOL_MV; the front end's step never ran (no tx_idle, code 32); no code moved other
+than at its loop's update.
 Checks of fe_beyond: training failed at step fecal (the front end), with the front end's own
 time-out flag set, the not-idle flag clear and no slicer flagged; every slicer trim within
 TRIM_TOL_MV; the front end's code where the rule can stop (fe_outcomes); no code moved other
@@ -112,8 +131,12 @@ from kascaderx import runenv, train  # noqa: E402
 from kascaderx.behav_lane import linear_fe_table  # noqa: E402
 
 PULSE = ROOT / "tests" / "cases" / "pulse_tt.csv"
-NOISE_MV = 12.5               # device noise at the slicer input, rms (model.noise_mv_rms, rounded up)
-VOTE_WORDS = 16               # offset_cal's and fe_cal's VOTE_WORDS: words a decision
+NOISE_MV = 5.85               # device noise at the slicer input, rms (lane.model_noise_mv_rms at
+                              # ff, the largest of the three corners: see the docstring)
+NOISE_LOW_MV = 4.42           # the smallest (ss)
+NOISE_CORNERS_MV = {"tt": 5.22, "ss": 4.42, "ff": 5.85}   # the same run's three figures
+EDGE_OFF_MV = 4.0             # edge_off_*: both edge slicers this far off in operation
+VOTE_WORDS = train.read_vote_words()   # offset_cal's and fe_cal's: words a decision
 TRIM_TOL_MV = 5.0             # a slicer's residual offset after calibration with the noise
 FE_LIMIT_MV = 10.0            # the specification's limit for the trimmed front end
 FE_Z = 6.0                    # a front-end reading this near its tie (in its sd) may go either way
@@ -141,6 +164,10 @@ CASES = [
      "seed": 13},
     {"name": "cal_fail", "ppm": 0.0, "offsets_mv": [5.0, -3.0, -58.0, 7.5], "fe_mv": -20.0,
      "seed": 14, "fails": "ee"},
+    {"name": "cal_fail_low", "ppm": 0.0, "offsets_mv": [-4.3, 58.0, 6.6, -2.8], "fe_mv": 35.0,
+     "seed": 20, "fails": "do"},
+    {"name": "cal_fail_two", "ppm": 0.0, "offsets_mv": [-60.0, 3.9, -7.1, 60.0], "fe_mv": -30.0,
+     "seed": 21, "fails": "de,eo"},
     {"name": "fe_reach", "ppm": 0.0, "offsets_mv": [-7.7, 4.4, 10.1, -1.9], "fe_mv": 183.0,
      "seed": 15},
     {"name": "fe_beyond", "ppm": 0.0, "offsets_mv": [3.3, 8.1, -5.6, -9.2], "fe_mv": -200.0,
@@ -151,6 +178,13 @@ CASES = [
      "seed": 19, "fails": "edge"},
     {"name": "hangup", "ppm": 0.0, "offsets_mv": [-2.4, 6.1, -9.5, 4.7], "fe_mv": 25.0,
      "seed": 17, "hangup": True},
+    # the rule steps up from code 32 to its toggle at code 37, where the front end's offset is
+    # about -2.6 mV (-3.4 mV) at the data slicers: a probability of a one near 0.28 at 4.42 mV
+    # (5.85 mV) rms, the edge slicers' near 0.07, 4 mV higher
+    {"name": "edge_off_ss", "ppm": 0.0, "offsets_mv": [2.7, -5.3, 8.4, -6.1], "fe_mv": 27.4,
+     "seed": 22, "noise_mv": NOISE_LOW_MV, "uncal_mv": [0.0, 0.0, EDGE_OFF_MV, EDGE_OFF_MV]},
+    {"name": "edge_off_ff", "ppm": 0.0, "offsets_mv": [-6.8, 3.5, -2.2, 9.7], "fe_mv": 26.6,
+     "seed": 23, "noise_mv": NOISE_MV, "uncal_mv": [0.0, 0.0, EDGE_OFF_MV, EDGE_OFF_MV]},
 ]
 
 
@@ -207,6 +241,11 @@ def edge_code(t_s, v, ckd, cke):
 
 def fe_table(case):
     return linear_fe_table(case["fe_mv"], FE_STEP_MV)
+
+
+def operating_offsets(case):
+    """The case's slicer offsets with cal low: its offsets plus those its calibration does not see."""
+    return [o + u for o, u in zip(case["offsets_mv"], case.get("uncal_mv", [0.0] * 4))]
 
 
 def fe_rule(decide, start=32, max_steps=64):
@@ -333,6 +372,154 @@ def rule_noise_mc(dies=2000, noise_mv=NOISE_MV, words=VOTE_WORDS, slicer_step_mv
             "fe_above_10mv": float(np.mean(fe > 10.0))}
 
 
+def idle_counts(dw, ew, words):
+    """The idle check's counts of fe_cal over a reading (rtl/fe_cal.sv): dw and ew are the
+    reading's data and edge words as (n, 32) arrays of 0 / 1 (bit k of word w at [w, k]); the
+    counts take the first `words` of them. Returns (t2, g, r): pairs (d[k], d[k+2]) that
+    differ; triples with d[k] = d[k+1] != e[k]; the same with the data pair two bits on,
+    d[k+2] = d[k+3] != e[k] (indices modulo 32), k = 0..30."""
+    dw = np.asarray(dw, dtype=int)[:words]
+    ew = np.asarray(ew, dtype=int)[:words]
+    if dw.shape != (words, 32) or ew.shape != (words, 32):
+        raise ValueError(f"idle_counts: need {words} data and edge words of 32 bits")
+    k = np.arange(31)
+    t2 = int(np.sum(dw[:, :30] != dw[:, 2:32]))
+    g = int(np.sum((dw[:, k] == dw[:, k + 1]) & (ew[:, k] != dw[:, k])))
+    a, b = dw[:, (k + 2) % 32], dw[:, (k + 3) % 32]
+    r = int(np.sum((a == b) & (ew[:, k] != a)))
+    return t2, g, r
+
+
+def idle_live(t2, g, r, words):
+    """fe_cal's idle check on a reading's counts over `words` words: live when more than 3/8 of
+    the 30 x words pairs differ (t2) and 8 g < 3 r."""
+    return 8 * t2 > 90 * words and 8 * g < 3 * r
+
+
+def idle_live_before(t2, g, words):
+    """The idle check that stood before (commit 44a03b0): t2 > 3/8 of its pairs and g below 1/8
+    of its 31 x words triples, both over all the reading's words."""
+    return 8 * t2 > 90 * words and 8 * g < 31 * words
+
+
+def idle_tables(cals, noise_mv, edge_mv, seed, fe_step_mv=FE_STEP_MV, words=None,
+                fe_range_mv=150.0, resid_mv=0.7):
+    """Decisions of an idle line for the idle check's count (idle_mc): for each of `cals`
+    calibrations, a front end whose offset at the slicer input is f0 - (code - 32) x fe_step_mv
+    (f0 uniform in +-fe_range_mv) and four slicer thresholds, the data slicers' uniform in
+    +-resid_mv (half a trim step: what the calibration leaves) and the edge slicers' edge_mv
+    higher (each with its own +-resid_mv); every decision the offset plus a Gaussian draw of
+    noise_mv rms against its slicer's threshold (data bit k from de for k even, do for k odd; edge
+    bit k from ee, eo alike). Yields, a calibration at a time, (f0, thresholds, words) with words
+    a (64, VOTE_WORDS) array of {e, d} as 64-bit integers (bit k of d at k, of e at 32 + k)."""
+    words = VOTE_WORDS if words is None else words
+    if int(cals) != cals or cals < 1 or not noise_mv > 0:
+        raise ValueError(f"idle_tables: cals {cals!r} and noise_mv {noise_mv!r}")
+    rng = np.random.default_rng(seed)
+    sl = np.arange(32) % 2
+    fe_code = np.arange(64)
+    for _ in range(int(cals)):
+        f0 = rng.uniform(-fe_range_mv, fe_range_mv)
+        thr = rng.uniform(-resid_mv, resid_mv, 4)
+        thr[2:] += edge_mv
+        fe = f0 - (fe_code - 32) * fe_step_mv                        # (64,)
+        vd = fe[:, None, None] + rng.normal(0.0, noise_mv, (64, words, 32))
+        ve = fe[:, None, None] + rng.normal(0.0, noise_mv, (64, words, 32))
+        d = (vd > thr[sl]).astype(np.uint64)
+        e = (ve > thr[2 + sl]).astype(np.uint64)
+        sh = np.arange(32, dtype=np.uint64)
+        packed = (np.sum(d << sh, axis=-1, dtype=np.uint64)
+                  | np.sum(e << (sh + np.uint64(32)), axis=-1, dtype=np.uint64))
+        yield f0, thr, packed
+
+
+def idle_mc(folder, cals, settings, fe_cal_src=None, seed=1000):
+    """The idle check's count on the RTL: fe_cal (fe_cal_src, default rtl/fe_cal.sv) and
+    rtl/cal_reader.sv in Icarus (benches/logic_tb/idle_mc_tb.sv) run `cals` calibrations of an
+    idle line (idle_tables) for each (noise_mv, edge_mv) in settings, seed + the setting's index.
+    Every not_idle is false (the line is idle). Returns a list of dicts a setting: noise_mv,
+    edge_mv, cals, not_idle, timed_out, above_10mv (the front end's residual at the code where the
+    rule stopped, against the data slicers' mean threshold), worst_words."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    src = Path(fe_cal_src) if fe_cal_src else ROOT / "rtl" / "fe_cal.sv"
+    if not src.is_file():
+        raise runenv.SetupError(f"{src}: no such fe_cal source")
+    exe = folder / "idle_mc.vvp"
+    import subprocess
+    cmd = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-P", f"idle_mc_tb.CALS={int(cals)}",
+           "-P", f"idle_mc_tb.VOTE={VOTE_WORDS}", "-s", "idle_mc_tb", "-o", str(exe),
+           str(ROOT / "benches" / "logic_tb" / "idle_mc_tb.sv"), str(src),
+           str(ROOT / "rtl" / "cal_reader.sv")]
+    done = subprocess.run(cmd, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise runenv.SetupError(f"iverilog failed on the idle check's count: "
+                                f"{done.stderr.strip()[-400:]}")
+    out = []
+    for n, (noise, edge) in enumerate(settings):
+        table = folder / f"idle_{n}.hex"
+        cal_info = []
+        with open(table, "w") as f:
+            for f0, thr, packed in idle_tables(cals, noise, edge, seed + n):
+                cal_info.append((f0, thr))
+                f.write("\n".join(f"{int(x):016x}" for x in packed.ravel()))
+                f.write("\n")
+        run = subprocess.run(["vvp", "-n", str(exe), f"+table={table}"], capture_output=True,
+                             text=True)
+        rows = [ln.split()[1:] for ln in run.stdout.splitlines() if ln.startswith("C ")]
+        if run.returncode != 0 or len(rows) != cals:
+            raise runenv.SetupError(f"the idle check's count ran {len(rows)} of {cals} "
+                                    f"calibrations: {(run.stdout + run.stderr).strip()[-400:]}")
+        table.unlink()
+        ni = to = above = worst = 0
+        for (i, code, fail, nid, words), (f0, thr) in zip(
+                (tuple(int(x) for x in r) for r in rows), cal_info):
+            ni += nid
+            to += fail
+            resid = f0 - (code - 32) * FE_STEP_MV - 0.5 * (thr[0] + thr[1])
+            above += (not nid) and abs(resid) > FE_LIMIT_MV
+            worst = max(worst, words)
+        out.append({"noise_mv": noise, "edge_mv": edge, "cals": cals, "not_idle": ni,
+                    "timed_out": to, "above_10mv": above, "worst_words": worst})
+    return out
+
+
+def idle_stats(t_s, v, noise_mv, fe_mv=(-8.0, -4.0, 0.0, 4.0, 8.0), readings=4, seed=500):
+    """The idle check's counts on live data: the behavioural lane (the bench's pulse, ideal
+    tables, the bench's jitter and aperture, noise_mv rms) at every interpolator code and each
+    front-end offset in fe_mv, `readings` readings of VOTE_WORDS words each, counted over their
+    first VOTE_WORDS - 1 words as fe_cal counts them. Returns the smallest t2 fraction, the
+    largest g fraction, the largest g / r, and the readings that the check finds live against
+    all readings (now, and by the check before)."""
+    from kascaderx.behav_lane import BehavLane
+    ckd = [c * 125.0 / 64 for c in range(64)]
+    cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
+    iw = VOTE_WORDS - 1
+    t2_min, g_max, ratio_max, live, live_before, n = 1.0, 0.0, 0.0, 0, 0, 0
+    for code in range(64):
+        for j, fe in enumerate(fe_mv):
+            lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS, rj_ps=RJ_PS, noise_mv=noise_mv,
+                             seed=seed + 64 * j + code, fe_table_mv=[fe] * 64)
+            for _ in range(readings):
+                dw = np.zeros((VOTE_WORDS, 32), int)
+                ew = np.zeros((VOTE_WORDS, 32), int)
+                for w in range(VOTE_WORDS):
+                    for c in range(4):
+                        d, e = lane.step(code)
+                        dw[w, 8 * c:8 * c + 8] = d
+                        ew[w, 8 * c:8 * c + 8] = e
+                t2, g, r = idle_counts(dw, ew, iw)
+                t2b, gb, _ = idle_counts(dw, ew, VOTE_WORDS)
+                n += 1
+                live += idle_live(t2, g, r, iw)
+                live_before += idle_live_before(t2b, gb, VOTE_WORDS)
+                t2_min = min(t2_min, t2 / (30 * iw))
+                g_max = max(g_max, g / (31 * iw))
+                ratio_max = max(ratio_max, g / r if r else float("inf"))
+    return {"t2_min": t2_min, "g_max": g_max, "ratio_max": ratio_max, "live": live,
+            "live_before": live_before, "readings": n}
+
+
 def ideal_code(offset_mv, step_mv=TRIM_STEP_MV):
     """The trim code whose offset, offset_mv + (code - 32) step, is nearest 0 (within 0..63)."""
     codes = np.arange(64)
@@ -340,15 +527,23 @@ def ideal_code(offset_mv, step_mv=TRIM_STEP_MV):
 
 
 def read_pulse(path=PULSE):
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing (the pulse response the bench closes its loops through)")
-    with open(path) as f:
-        lines = [ln for ln in f if not ln.startswith("#")]
+    """The bench's pulse response (t_s, v_diff_v) from its CSV; a missing, unreadable or garbled
+    file raises runenv.SetupError (one line from run_main, exit 2)."""
+    path = Path(path)
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f if not ln.startswith("#")]
+    except OSError as exc:
+        raise runenv.SetupError(f"{path}: the pulse response the bench closes its loops through "
+                                f"cannot be read ({exc.strerror or exc})") from exc
     if not lines or lines[0].strip() != "t_s,v_diff_v":
-        raise ValueError(f"{path}: header 't_s,v_diff_v' missing")
-    data = np.loadtxt(lines[1:], delimiter=",", ndmin=2)
-    if data.shape[1] != 2 or data.shape[0] < 16:
-        raise ValueError(f"{path}: need two columns and at least 16 rows")
+        raise runenv.SetupError(f"{path}: header 't_s,v_diff_v' missing")
+    try:
+        data = np.loadtxt(lines[1:], delimiter=",", ndmin=2)
+    except ValueError as exc:
+        raise runenv.SetupError(f"{path}: not two columns of numbers ({exc})") from exc
+    if data.shape[1] != 2 or data.shape[0] < 16 or not np.all(np.isfinite(data)):
+        raise runenv.SetupError(f"{path}: need two columns of finite numbers and at least 16 rows")
     return data[:, 0], data[:, 1]
 
 
@@ -379,8 +574,10 @@ def check_case(case, r, defaults):
     tr = r["trace"]
     ideal = [ideal_code(o) for o in case["offsets_mv"]]
     bad = case.get("fails")
+    flagged = bad.split(",") if bad and all(b in SLICERS for b in bad.split(",")) else []
+    noise = case.get("noise_mv", NOISE_MV)
     for s, (got, want) in enumerate(zip(r["trims"], ideal)):
-        if SLICERS[s] == bad:
+        if SLICERS[s] in flagged:
             continue
         res = case["offsets_mv"][s] + (got - 32) * TRIM_STEP_MV
         if abs(res) > TRIM_TOL_MV:
@@ -389,11 +586,19 @@ def check_case(case, r, defaults):
     if tr["code_violations"]:
         fails.append(f"{name}: {tr['code_violations']} code changes off their loop's update, "
                      f"first {tr['first_violations']}")
-    if bad in SLICERS:
+    if flagged:
         if r["status"] != "failed" or r["failed_step"] != "cal":
             fails.append(f"{name}: training ended {r['status']} at step {r['failed_step']}, not failed at cal")
-        if r["failed_slicer"] != bad or tr["fail_mask"] != [bad]:
-            fails.append(f"{name}: named slicer {r['failed_slicer']} (mask {tr['fail_mask']}), not {bad}")
+        want = sorted(flagged, key=SLICERS.index)
+        if r["failed_slicer"] != want[0] or tr["fail_mask"] != want:
+            fails.append(f"{name}: named slicer {r['failed_slicer']} (mask {tr['fail_mask']}), not "
+                         f"{want[0]} (mask {want})")
+        for b in flagged:
+            k = SLICERS.index(b)
+            edge = 0 if case["offsets_mv"][k] > 0 else 63    # the way its rule walks
+            if r["trims"][k] != edge:
+                fails.append(f"{name}: slicer {b} beyond reach left at code {r['trims'][k]}, not "
+                             f"at {edge} where its rule leaves the range")
         if tr["idle_words"] is not None or r["tfe_code"] != 32:
             fails.append(f"{name}: the front end's step ran (idle words {tr['idle_words']}, "
                          f"tfe {r['tfe_code']}) after the slicers' calibration failed")
@@ -412,7 +617,7 @@ def check_case(case, r, defaults):
         return fails
     if r["fe_not_idle"]:
         fails.append(f"{name}: the front end's calibration found the idle line not idle")
-    outcomes = fe_outcomes(table, case["offsets_mv"], r["trims"])
+    outcomes = fe_outcomes(table, operating_offsets(case), r["trims"], noise_mv=noise)
     if (r["tfe_code"], r["fe_timed_out"]) not in outcomes:
         fails.append(f"{name}: front end's code {r['tfe_code']} (timed out {r['fe_timed_out']}), "
                      f"the rule can find {sorted(outcomes)}")
@@ -481,7 +686,39 @@ def main():
                     help="only print the Monte Carlo of the calibration rule with noise "
                     "(rule_noise_mc) over DIES dies, at the front end's steps 5.4, 6.1 and 6.9 mV, with 1, 8 and 16 "
                     "words a decision, and with the slicers' own noise (2.1 mV) in their calibration")
+    ap.add_argument("--pulse", default=str(PULSE), help="the pulse response (CSV)")
+    ap.add_argument("--idle-mc", type=int, default=0, metavar="CALS",
+                    help="only count the idle check's false not_idle on the RTL (idle_mc): CALS "
+                    "calibrations of an idle line at each of the three corners' noise, with both "
+                    "edge slicers EDGE_OFF_MV above, below and level with the data slicers")
+    ap.add_argument("--fe-cal", default=None, metavar="FILE",
+                    help="with --idle-mc: the fe_cal source to count (default rtl/fe_cal.sv; an "
+                    "earlier one by `git show REV:rtl/fe_cal.sv > FILE`)")
+    ap.add_argument("--idle-stats", action="store_true",
+                    help="only print the idle check's counts on live data (idle_stats) at "
+                    "NOISE_LOW_MV and NOISE_MV")
     args = ap.parse_args()
+    if args.idle_mc:
+        settings = [(nz, ed) for ed in (EDGE_OFF_MV, -EDGE_OFF_MV, 0.0)
+                    for nz in sorted(NOISE_CORNERS_MV.values())]
+        src = args.fe_cal or str(ROOT / "rtl" / "fe_cal.sv")
+        for m in idle_mc(Path(args.dir) / "idle_mc", args.idle_mc, settings, args.fe_cal):
+            print(f"# idle line, {m['cals']} calibrations (seeded), {m['noise_mv']} mV rms, edge "
+                  f"slicers {m['edge_mv']:+.1f} mV off, front end uniform in +-150 mV at "
+                  f"{FE_STEP_MV} mV a code, RTL {src} in Icarus: false not_idle {m['not_idle']} "
+                  f"({100 * m['not_idle'] / m['cals']:.1f} %), timed out {m['timed_out']}, "
+                  f"above {FE_LIMIT_MV} mV {m['above_10mv']}, longest {m['worst_words']} words")
+        return
+    if args.idle_stats:
+        t_s, v = read_pulse(args.pulse)
+        for nz in (NOISE_LOW_MV, NOISE_MV):
+            m = idle_stats(t_s, v, nz)
+            print(f"# live data, behavioural lane (model, the bench's pulse, ideal tables), {nz} mV "
+                  f"rms, every code, front end -8 to +8 mV, {m['readings']} readings: t2 at "
+                  f"least {m['t2_min']:.3f} of its pairs, g at most {m['g_max']:.3f} of its "
+                  f"triples, g / r at most {m['ratio_max']:.3f}; found live {m['live']} "
+                  f"(by the check before: {m['live_before']})")
+        return
     if args.mc:
         runs = [(f, w, None) for f in (5.4, 6.1, 6.9) for w in (1, 8, VOTE_WORDS)]
         runs += [(f, VOTE_WORDS, 2.1) for f in (5.4, 6.1, 6.9)]
@@ -500,14 +737,15 @@ def main():
         if shutil.which(tool) is None:
             raise runenv.SetupError(f"{tool} (Icarus Verilog) is not installed")
     from kascaderx.behav_lane import BehavLane
-    t_s, v = read_pulse()
+    t_s, v = read_pulse(args.pulse)
     defaults = train.read_defaults()
     ckd = [c * 125.0 / 64 for c in range(64)]
     cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
     hang_ckd, hang_cke, hang_p0, hang_edge = hangup_tables(t_s, v, ckd, cke)
     e_code, e_dist = edge_code(t_s, v, ckd, cke)
     print(f"# edge_lock: interpolator code held at {e_code}, its data sampling instant "
-          f"{e_dist:.4f} UI from the data's edge; noise {NOISE_MV} mV rms at every decision")
+          f"{e_dist:.4f} UI from the data's edge; noise {NOISE_MV} mV rms at every decision "
+          f"(edge_off_ss: {NOISE_LOW_MV} mV)")
     print(f"# hangup: tables delayed so that code 0 samples at {hang_p0:+.4f} UI from the pulse's "
           f"peak, the data's edge at {hang_edge:+.4f} UI ({hang_edge - hang_p0:+.4f} UI away)")
     t0 = time.process_time()
@@ -522,8 +760,9 @@ def main():
         tables = (hang_ckd, hang_cke) if case.get("hangup") else (ckd, cke)
         lane = BehavLane(t_s, v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
                          trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
-                         noise_mv=NOISE_MV, fe_table_mv=fe_table(case),
-                         idle_ignored=case.get("fails") == "fe_live")
+                         noise_mv=case.get("noise_mv", NOISE_MV), fe_table_mv=fe_table(case),
+                         idle_ignored=case.get("fails") == "fe_live",
+                         uncal_offsets_mv=case.get("uncal_mv", [0.0] * 4))
         act = case["name"] == ACTIVITY_CASE
         try:
             r = train.run_case(runner, folder, lane, name=case["name"], boost_code=2,
@@ -549,7 +788,7 @@ def main():
               if r["status"] == "failed" else "") +
               f", trims {r['trims']} (ideal {[ideal_code(o) for o in case['offsets_mv']]}), "
               f"front end {case['fe_mv']:+.0f} mV: tfe {r['tfe_code']} (rule "
-              f"{'-' if case.get('fails') in SLICERS else sorted(c for c, _ in fe_outcomes(fe_table(case), case['offsets_mv'], r['trims']))}, "
+              f"{'-' if r['failed_step'] == 'cal' else sorted(c for c, _ in fe_outcomes(fe_table(case), operating_offsets(case), r['trims'], noise_mv=case.get('noise_mv', NOISE_MV)))}, "
               f"residual {fe_table(case)[r['tfe_code']]:+.1f} mV, not idle {r['fe_not_idle']}), "
               f"pi {r['pi_code']}, steps at words {tr['state_words']}, "
               f"checked {tr['check']['words']} words / {tr['check']['wrong_bits']} wrong bits, "

@@ -1,7 +1,16 @@
-"""Bench `reset`: rx_logic in Icarus (cocotb), every output bit known (no x or z) at every clock
-edge after reset is released. Inputs are known (0) during reset and random from a fixed seed
-after it (benches/logic_tb/reset_test.py). Prints unknown_outputs (bits that were ever x or z),
-output_bits, edges_checked, cpu_s. Exits non-zero when the simulation cannot run.
+"""Bench `reset`: rx_logic in Icarus (cocotb). First the codes at the lane's pins during reset,
+before the clocks run (both clocks held low, every input 0, rst_n low): each code bit must be
+known (no x or z), and each code is compared with its reset value (boost 3 on both stages, cal
+and tx_idle low, every trim 32, the front end's too, interpolator code 0). Then every output bit
+known at every clock edge after reset is released, the inputs random from a fixed seed after it
+(benches/logic_tb/reset_test.py). Prints, for the codes in reset, one comment line a code with
+its value (x for one not known), a line for each code bit x or z and for each code not at its
+reset value, unknown_in_reset (those bits), reset_code_bits and reset_codes_wrong; for the run
+after release, a line for each output bit that was ever x or z and unknown_after_release; then
+unknown_outputs (the two unknown counts together: output bits x or z during reset before the
+clocks or at any clock edge after release), output_bits, edges_checked, cpu_s. The word and the
+register read data are taken on the word clock and need no value before it runs: their values in
+reset are printed in a comment, not counted. Exits non-zero when the simulation cannot run.
 
     build/venv/bin/python benches/reset.py [--dir FOLDER]
 Work folder: $SIGNOFF_DIR under signoff, else build/logic/reset."""
@@ -52,12 +61,29 @@ def main():
     r = json.loads(result.read_text())
     if r["edges_checked"] < 4 * WORDS:
         raise runenv.SetupError(f"only {r['edges_checked']} clock edges were checked")
+    ir = r.get("in_reset")
+    if not ir or not ir.get("expected") or set(ir.get("codes", {})) != set(ir["expected"]):
+        raise runenv.SetupError("the simulation did not read the codes in reset")
+    print(f"# in reset, before the clocks run ({ir['ps']} ps after rst_n went low, both clocks "
+          f"low, inputs 0): the codes at the pins; Icarus, RTL")
+    for code, val in ir["codes"].items():
+        print(f"# {code} = {'x' if val is None else val} (reset value {ir['expected'][code]})")
+    print(f"# word = {ir['not_clocked']['word']}, reg_rdata = {ir['not_clocked']['reg_rdata']} "
+          f"(taken on the word clock: no value needed before it runs)")
+    for name in ir["unknown"]:
+        print(f"unknown in reset: {name}")
+    for code in ir["wrong"]:
+        print(f"wrong in reset: {code} = {ir['codes'][code]}, not {ir['expected'][code]}")
     for name in r["unknown"]:
         print(f"unknown after reset: {name}")
     cpu = time.process_time() + sum(getattr(resource.getrusage(resource.RUSAGE_CHILDREN), f)
                                     for f in ("ru_utime", "ru_stime")) - t0
+    print(f"unknown_in_reset = {len(ir['unknown'])}")
+    print(f"reset_code_bits = {ir['code_bits']}")
+    print(f"reset_codes_wrong = {len(ir['wrong'])}")
     print(f"# {WORDS} words after reset, inputs random from seed {SEED}; Icarus, RTL")
-    print(f"unknown_outputs = {r['unknown_outputs']}")
+    print(f"unknown_after_release = {r['unknown_outputs']}")
+    print(f"unknown_outputs = {r['unknown_outputs'] + len(ir['unknown'])}")
     print(f"output_bits = {r['output_bits']}")
     print(f"edges_checked = {r['edges_checked']}")
     print(f"cpu_s = {cpu:.1f}")

@@ -3,7 +3,8 @@ the logic's bench, the lane's training and the link model's CDR run (kascaderx/m
 
     lane = BehavLane(pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                      offsets_mv=[de, do, ee, eo], trim_step_mv=1.46, ppm=0.0, rj_ps=0.3,
-                     seed=1, noise_mv=0.0, fe_table_mv=None, idle_ignored=False)
+                     seed=1, noise_mv=0.0, fe_table_mv=None, idle_ignored=False,
+                     uncal_offsets_mv=(0, 0, 0, 0))
     d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False, fe_code=32, tx_idle=False)
 
 What it models (all figures it uses come from its arguments, measured on the schematic by the
@@ -62,6 +63,11 @@ timing below):
   offset up). With cal high every slicer's input is 0 V (its short at the slicer, after the
   front end, so the front end's offset does not reach it either), and it decides 1 exactly when
   its offset is below 0 (noise aside).
+- Offsets the calibration does not see. uncal_offsets_mv (mV, one a slicer, default zeros) adds
+  to a slicer's offset with cal low only: what differs between the slicer's input shorted by its
+  switch and its input from the front end (the switch's charge, a mismatch between the two
+  paths). Its calibration with cal high leaves it as a residual offset in operation (the logic
+  bench's cases with the edge slicers' thresholds off the data slicers').
 
 Raises ValueError on a missing or garbled argument.
 """
@@ -133,7 +139,8 @@ def unwrap_phases(table_ps, what="phase table"):
 class BehavLane:
     def __init__(self, pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                  offsets_mv=(0.0, 0.0, 0.0, 0.0), trim_step_mv=1.46, ppm=0.0, rj_ps=0.3, seed=1,
-                 noise_mv=0.0, fe_table_mv=None, idle_ignored=False):
+                 noise_mv=0.0, fe_table_mv=None, idle_ignored=False,
+                 uncal_offsets_mv=(0.0, 0.0, 0.0, 0.0)):
         t = _floats(pulse_t, None, "pulse_t") * 1e12          # ps
         v = _floats(pulse_v, t.size, "pulse_v") * 1e3         # mV
         if t.size < 16 or np.any(np.diff(t) <= 0):
@@ -161,6 +168,7 @@ class BehavLane:
         self._de = (ue - self._ud) % PERIOD_PS
         self.aperture_ps = float(_floats([aperture_ps], 1, "aperture_ps")[0])
         self.offsets_mv = _floats(offsets_mv, 4, "offsets_mv")
+        self.uncal_offsets_mv = _floats(uncal_offsets_mv, 4, "uncal_offsets_mv")
         self.trim_step_mv = float(_floats([trim_step_mv], 1, "trim_step_mv")[0])
         if not self.trim_step_mv > 0:
             raise ValueError("trim_step_mv must be above 0")
@@ -268,6 +276,7 @@ class BehavLane:
             if tx_idle and not self.idle_ignored:
                 v = np.zeros(16)                  # no data; the front end's offset still acts
             v = v + self.fe_table_mv[fe]
+            offs = offs + self.uncal_offsets_mv    # seen in operation, not by the calibration
         if self.noise_mv > 0:
             v = v + self._rng.normal(0.0, self.noise_mv, 16)
         thr = np.concatenate([offs[self._slicer_d], offs[self._slicer_e]])

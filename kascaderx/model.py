@@ -1104,27 +1104,33 @@ def lock_time_us(err_ui, tol=LOCK_TOL_UI, hold_us=LOCK_HOLD_US, word_ps=WORD_PS)
     return t_lock
 
 
-def calibrate(lane, max_steps=64, start=32, vote_words=16):
+def calibrate(lane, max_steps=64, start=32, vote_words=None):
     """The offset calibration rule (the specification's interfaces, the same in the logic's
     offset_cal and the slicer bench) run on a behavioural lane with cal high: each slicer from
     the zero-trim code 32; its decision is the majority of its decisions over vote_words 500 MHz
     words (16 a word; more than 8 x vote_words ones reads high, a tie low: offset_cal's
-    VOTE_WORDS, 16, so that the device noise does not stop the rule early); if high (offset below
+    VOTE_WORDS from rtl/cal_defaults.svh when None, so that the device noise does not stop the
+    rule early); if high (offset below
     zero) the code steps up by one, else down; the first code whose decision differs from the
     previous code's is the result; leaving 0..63 or 64 steps is a time-out. All four slicers step
     together, one step a reading. Then the front end (the logic's fe_cal, specification section
     8), with cal low and the transmitter idle: its decision is the majority of the data
     decisions over vote_words words (32 a word; more than 16 x vote_words ones reads high, a tie
     low), the same rule from its zero-trim code 32 (high: the output is above zero, a higher code
-    lowers it, so step up). fe_cal's idle check on each reading as well: a reading in which more
-    than 3/8 of the pairs of a data slicer's neighbouring decisions differ, and less than 1/8 of
-    the pairs of neighbouring data decisions agree around a differing edge decision, is live data: the front end's step
-    stops there, failed, with fe_not_idle. (The logic's wait words after a code change are left
+    lowers it, so step up). fe_cal's idle check on each reading as well, over its first
+    vote_words - 1 words: a reading in which more than 3/8 of the pairs of a data slicer's
+    decisions two apart differ (t2), and 8 g < 3 r (g: neighbouring data decisions that agree
+    around a differing edge decision; r: the same with the data pair two bits on), is live data
+    (benches/logic.py idle_counts and idle_live, rtl/fe_cal.sv): the front end's step stops
+    there, failed, with fe_not_idle. (The logic's wait words after a code change are left
     out: the behavioural lane has no pipeline.) Returns {"trims": [4 codes], "failed": [4
     bools], "trace": [[4 codes] a word], "words": n, "tfe": code, "fe_failed": bool,
     "fe_not_idle": bool, "fe_trace": [codes a word]}."""
-    if isinstance(vote_words, bool) or not isinstance(vote_words, int) or vote_words < 1:
-        raise ValueError(f"vote_words must be a whole number >= 1, not {vote_words!r}")
+    if vote_words is None:
+        from kascaderx.train import read_vote_words
+        vote_words = read_vote_words()
+    if isinstance(vote_words, bool) or not isinstance(vote_words, int) or vote_words < 2:
+        raise ValueError(f"vote_words must be a whole number >= 2, not {vote_words!r}")
     codes = [start] * 4
     prev = [None] * 4
     done = [False] * 4
@@ -1164,18 +1170,20 @@ def calibrate(lane, max_steps=64, start=32, vote_words=16):
         pass
 
     def fe_decision(tfe):
-        ones = t2 = g = 0
-        for _ in range(vote_words):
+        ones = t2 = g = r = 0
+        for w in range(vote_words):
             dw, ew = [], []
             for _ in range(4):
                 d, e = lane.step(hold_code, list(codes), cal=False, fe_code=tfe, tx_idle=True)
                 dw += d
                 ew += e
             ones += sum(dw)
-            t2 += sum(dw[k] != dw[k + 2] for k in range(30))
-            g += sum(dw[k] == dw[k + 1] != ew[k] for k in range(31))
+            if w < vote_words - 1:             # the check leaves the reading's last word out
+                t2 += sum(dw[k] != dw[k + 2] for k in range(30))
+                g += sum(dw[k] == dw[k + 1] != ew[k] for k in range(31))
+                r += sum(dw[(k + 2) % 32] == dw[(k + 3) % 32] != ew[k] for k in range(31))
             fe_trace.append(tfe)
-        if 8 * t2 > 90 * vote_words and 8 * g < 31 * vote_words:
+        if 8 * t2 > 90 * (vote_words - 1) and 8 * g < 3 * r:
             live.append(tfe)
             raise _NotIdle
         return ones > 16 * vote_words

@@ -59,6 +59,8 @@ import sys
 import time
 from pathlib import Path
 
+from kascaderx.errors import KascaderxError
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TB = ROOT / "benches" / "logic_tb"
@@ -91,22 +93,48 @@ WORD_PS = 2000
 _DEFAULT_NAMES = ("CDR_FRAC", "CDR_KP", "CDR_KI", "CDR_UPDATE_WORDS", "CDR_LATENCY_WORDS")
 
 
+class TrainError(KascaderxError, ValueError):
+    """An argument, a lane's answer or an RTL file that training cannot use."""
+
+
+class TrainRunError(KascaderxError, RuntimeError):
+    """A simulator run of training that did not give its result."""
+
+
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as exc:
+        raise TrainError(f"{path}: cannot be read ({exc.strerror or exc})") from exc
+
+
 def read_defaults(path=RTL / "cdr_defaults.svh"):
     """The CDR's default loop parameters from rtl/cdr_defaults.svh; raises if one is missing."""
-    text = Path(path).read_text()
+    text = _read(path)
     out = {}
     for name in _DEFAULT_NAMES:
         m = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text, re.M)
         if len(m) != 1:
-            raise ValueError(f"{path}: expected one line 'localparam int {name} = N;', found {len(m)}")
+            raise TrainError(f"{path}: expected one line 'localparam int {name} = N;', found {len(m)}")
         out[name] = int(m[0])
     return out
+
+
+def read_vote_words(path=RTL / "cal_defaults.svh"):
+    """The calibration's words a decision (VOTE_WORDS of offset_cal, fe_cal and cal_reader) from
+    rtl/cal_defaults.svh, its one place; raises unless there is exactly one line
+    '`define CAL_VOTE_WORDS N' with N at least 2."""
+    text = _read(path)
+    m = re.findall(r"^\s*`define\s+CAL_VOTE_WORDS\s+(\d+)\s*$", text, re.M)
+    if len(m) != 1 or int(m[0]) < 2:
+        raise TrainError(f"{path}: expected one line '`define CAL_VOTE_WORDS N' (N >= 2), found {m}")
+    return int(m[0])
 
 
 def rtl_sources():
     srcs = sorted(RTL.glob("*.sv"))
     if not srcs:
-        raise FileNotFoundError(f"no RTL in {RTL}")
+        raise TrainError(f"no RTL in {RTL}")
     return srcs
 
 
@@ -162,7 +190,7 @@ def run_case(runner, folder, lane, name="case", vcd=None, **args):
                 extra_env={"KASCADERX_CASE": str(case), "KASCADERX_RESULT": str(result)},
                 results_xml=f"{name}.results.xml", log_file=folder / f"{name}.log")
     if not result.exists():
-        raise RuntimeError(f"the simulation of {name} wrote no result (see {folder / (name + '.log')})")
+        raise TrainRunError(f"the simulation of {name} wrote no result (see {folder / (name + '.log')})")
     return json.loads(result.read_text())
 
 
@@ -170,7 +198,7 @@ def train(lane, folder, boost_code, max_words=20000, check_words=1024, td_ps=40,
           ovr_pi=None):
     """Train rx_logic around lane (a BehavLane) in Icarus; return the codes it holds (see module doc)."""
     if boost_code not in (0, 1, 2, 3):
-        raise ValueError(f"boost_code must be 0..3, not {boost_code!r}")
+        raise TrainError(f"boost_code must be 0..3, not {boost_code!r}")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = build(folder, td_ps=td_ps)
@@ -198,7 +226,7 @@ def _pack(bits):
     v = 0
     for k, b in enumerate(bits):
         if b not in (0, 1):
-            raise ValueError(f"lane returned a stream value {b!r}, not 0 or 1")
+            raise TrainError(f"lane returned a stream value {b!r}, not 0 or 1")
         v |= b << k
     return v
 
@@ -241,7 +269,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         ops.append(("w", A_KI, int(ki)))
     if ovr_pi is not None:
         if isinstance(ovr_pi, bool) or not isinstance(ovr_pi, int) or not 0 <= ovr_pi < 64:
-            raise ValueError(f"ovr_pi must be a code 0..63, not {ovr_pi!r}")
+            raise TrainError(f"ovr_pi must be a code 0..63, not {ovr_pi!r}")
         ops.append(("w", A_OVR_PI, ovr_pi))
         ops.append(("w", A_OVR, 1 << 1))
     ops.append(("w", A_CTRL, 1))
@@ -279,7 +307,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     t_cpu = time.process_time()
 
     if not 0 <= td_ps < 500:
-        raise ValueError(f"td_ps must be 0..499, not {td_ps!r}")
+        raise TrainError(f"td_ps must be 0..499, not {td_ps!r}")
     phase_off = 0 if td_ps < 250 else 1         # ck500m rises at 2000 j + td_ps
     reset_edges = 16
     edge = 0
@@ -426,7 +454,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     td = decode_train(reads[A_TRAIN])
     hier = (int(seq_retried.value), int(seq_retry_cdr.value))
     if (td["retried"], td["retry_cdr"]) != hier:
-        raise RuntimeError(f"TRAIN register reads retried {td['retried']}, retry_cdr "
+        raise TrainRunError(f"TRAIN register reads retried {td['retried']}, retry_cdr "
                            f"{td['retry_cdr']}; the sequencer holds {hier}")
     state = sd["state"]
     fstep = STEP_NAMES.get(sd["failed_step"], f"step{sd['failed_step']}")

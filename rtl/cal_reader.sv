@@ -15,8 +15,9 @@
 // bits, and the flag hit keeps that carry for the rest of the reading (the counter may wrap after
 // it). This is the same decision as a full count and a comparator, with no comparator, and one
 // popcount tree and counter serve both loops (before, each loop had its own: the layout's cost).
+`include "cal_defaults.svh"
 module cal_reader #(
-    parameter int VOTE_WORDS = 16
+    parameter int VOTE_WORDS = `CAL_VOTE_WORDS
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -37,9 +37,9 @@
 // cleared otherwise; window is high for the clock after each such evaluation.
 // Why the data too: a bang-bang loop also balances its votes on its unstable equilibrium, the
 // data clock on the data's edge (docs/notes/cdr-hangup.md); there the data decisions are the
-// crossings' and fail the self-check in nearly every word (behavioural lane, tt pulse, ideal
-// tables: 63 of 63 words at the codes 0.49 UI from the centre, with and without 12.5 mV rms of
-// noise), while at every code within 0.38 UI of the centre none failed. So the votes alone are
+// crossings' and fail the self-check in nearly every word, while with the data clock in the eye
+// they pass it (docs/notes/logic-cdr-edge-lock.md holds the counts, from a design-time run on
+// the behavioural lane that the repository does not keep). So the votes alone are
 // not lock; the votes balanced with the data failing is the signature of the edge (parked), on
 // which train_seq kicks the code by half a UI. The counts count words with en high, one a clock
 // (a window is LOCK_UPDATES x UPDATE_WORDS = 128 words); the count saturates at PARK_BAD, which

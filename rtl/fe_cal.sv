@@ -18,32 +18,42 @@
 // VOTE_WORDS words in a row: high when more than 16 x VOTE_WORDS of the 32 x VOTE_WORDS are ones
 // (a tie reads low), as offset_cal reads a slicer. High means the front end's output
 // v(slc_p) - v(slc_n) is positive as the calibrated data slicers see it. Why 16 words: the
-// device noise at the slicer input (up to 12.4 mV rms in the link model, 12.5 mV in the logic
-// bench) makes each decision a draw; over one word a wrong reading within 5 mV of the trip point
-// has a few per cent probability, and the rule stops at its first wrong reading. Over 16 words
-// (512 decisions) a wrong reading needs the output within about 3 mV of the trip point, so the
-// trimmed output stays within one trim step plus about 3 mV (docs/notes/logic-cal-noise.md).
+// device noise at the slicer input makes each decision a draw, and the rule stops at its first
+// wrong reading; a majority over 16 words (512 decisions) goes wrong only within a few mV of the
+// trip point (docs/notes/logic-cal-noise.md holds the Monte Carlo of the rule and its run).
 //
 // Idle check: the rule is only right with the line idle. On live data every reading is a near
 // tie (the data's ones and zeros), so the rule toggles at once and would report a wrong code as
-// success. Each reading therefore also counts, over its VOTE_WORDS words (within each word):
-//   t2: pairs of the same data slicer's neighbouring decisions (d[k], d[k+2]) that differ,
-//       30 pairs a word;
+// success. Each reading therefore also counts, over its first VOTE_WORDS - 1 words (the words it
+// adds; the last word's counts are left out, so that the check is read from registers alone):
+//   t2: pairs of the same data slicer's decisions two apart (d[k], d[k+2]) that differ, 30 pairs a
+//       word;
 //   g:  neighbouring data decisions (d[k], d[k+1]) that agree while the edge decision between
-//       them (e[k]) does not, 31 a word.
-// On an idle line each decision is the offset plus independent noise: for a probability p of a
-// one, t2 is 2p(1-p) of its pairs (high only near the trip point) and g is p(1-p) of its pairs,
-// the edge decisions being as random as the data's. On live data t2 is about half of the pairs
-// at any code and any phase, and the edge sample between two equal data bits agrees with them
-// (g at most 0.035 of the pairs at every second one of the 64 interpolator codes, behavioural
-// lane with the tt pulse, with and without 12.5 mV of noise). A reading with t2 > 3/8 of its
-// pairs and g < 1/8 of its pairs is live data: the calibration stops there with not_idle (and
-// done), the code where it stopped. The thresholds: live data give t2 near 1/2 (a spread of
-// about 0.02 over a reading's 480 pairs) and g below 0.04; an idle line with t2 above 3/8 has
-// p(1-p) above 3/16, so g above 3/16, beyond 1/8. t2 alone
-// is not enough: on an idle line within the noise of the trip point it is as high as on live data.
-// Noise-free, an idle line gives t2 = 0 (each slicer constant), whatever the two slicers' residual
-// offsets.
+//       them (e[k]) does not, 31 triples a word (k = 0..30);
+//   r:  the same count with the data pair moved two bits on (d[k+2], d[k+3], indices modulo 32)
+//       and the same edge decision e[k], 31 triples a word: the reference for g.
+// On an idle line each decision is its slicer's own draw (the front end's offset, the slicer's
+// threshold, the noise), independent of every other decision. Then d[k+2] comes from the same
+// slicer as d[k] (de or do) and d[k+3] from the same as d[k+1], so g and r have the same
+// expectation whatever the four slicers' probabilities of a one are: the edge slicers' thresholds
+// may differ from the data slicers' (their calibration leaves each its own residual). On live
+// data the edge sample between two equal data bits agrees with them, so g is small, while e[k]
+// and the bits two and three on are unrelated and r is about a quarter of its triples. t2 is
+// 2p(1-p) of its pairs on an idle line (p a data slicer's probability of a one: high only near
+// the trip point) and about half of them on live data at any code and phase.
+// A reading with t2 > 3/8 of its pairs and 8 g < 3 r is live data: the calibration stops there
+// with not_idle (and done), the code where it stopped. t2 alone is not enough: on an idle line
+// within the noise of the trip point it is as high as on live data. The ratio 3/8 lies between
+// what live data give and an idle line's 1: on the behavioural lane (model; the tt pulse, ideal
+// tables, every interpolator code, front-end offsets of -8 to +8 mV, 1,280 readings at each of
+// 4.42 and 5.85 mV rms) every reading was live, g / r at most 0.157, g at most 0.054 of its
+// triples and t2 at least 0.451 of its pairs (`benches/logic.py --idle-stats`; the run is in
+// docs/notes/logic-idle-check-thresholds.md).
+// The criterion before this one (g below 1/8 of its triples) took the edge slicers' probability
+// of a one to be the data slicers': with both edge slicers 4 mV off, it found an idle line live
+// in 10.5 to 13.3 % of 1,000 seeded calibrations a setting at 4.42 to 5.85 mV rms, this one in
+// none (`benches/logic.py --idle-mc 1000`, RTL in Icarus; the same note).
+// Noise-free, an idle line gives t2 = 0 (each slicer constant), whatever the residual offsets.
 //
 // Calibration rule, the same as the slicers' (and the link model's and bench ctle's): start at
 // the zero-trim code 32; read the decision; high -> code + 1 (a higher code lowers the front end's
@@ -61,15 +71,18 @@
 // pipeline: at least two words, as in offset_cal), before the VOTE_WORDS words of the reading.
 // One down-counter times it: loaded with SETTLE_WORDS (or WAIT_WORDS) + VOTE_WORDS - 1, it waits
 // while at VOTE_WORDS or above and reads below.
-// At most 33 readings (the rule is monotonic up to its first toggle): 16 + 33 x (4 + 16) = 676
-// words, within train_seq's FE_TIMEOUT of 1024. upd is high for the one clock after the code
+// At most 33 readings (the rule is monotonic up to its first toggle), the first after
+// SETTLE_WORDS + VOTE_WORDS words and each further one WAIT_WORDS + VOTE_WORDS later:
+// (16 + 16) + 32 x (4 + 16) = 672 words from start to done whatever the decisions (train_seq
+// needs no time-out of its own for this step). upd is high for the one clock after the code
 // changes (the clock in which the new code appears), start included. The code is a register that
 // changes only on this loop's update. abort (training restarted while this step ran) stops the
 // loop and leaves the code where it was, until the next start.
+`include "cal_defaults.svh"
 module fe_cal #(
     parameter int SETTLE_WORDS = 16,
     parameter int WAIT_WORDS   = 4,
-    parameter int VOTE_WORDS   = 16
+    parameter int VOTE_WORDS   = `CAL_VOTE_WORDS
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -89,32 +102,31 @@ module fe_cal #(
     input  logic        rd_q        // the majority over the reading, at its last word
 );
     localparam int WMAX  = (SETTLE_WORDS > WAIT_WORDS) ? SETTLE_WORDS : WAIT_WORDS;
-    localparam int CBITS = $clog2(WMAX + VOTE_WORDS);       // a step's words, 0..31
+    localparam int CBITS = $clog2(WMAX + VOTE_WORDS);       // a step's words
     localparam logic [CBITS-1:0] SETTLE_LOAD = CBITS'(SETTLE_WORDS + VOTE_WORDS - 1);
     localparam logic [CBITS-1:0] STEP_LOAD   = CBITS'(WAIT_WORDS + VOTE_WORDS - 1);
-    // The decision's count (the ones) is cal_reader's, shared with offset_cal. The idle check's
-    // two counts are needed only against their thresholds: t2 against T2_LIM (8 t2 > 90 x
-    // VOTE_WORDS: t2 >= 181) and g against G_LIM (8 g < 31 x VOTE_WORDS: g < 62). So each
-    // counter starts the reading at 2^BITS - LIM in BITS = clog2(LIM) bits (8 and 6): the count
-    // reaches LIM exactly when an add carries out of BITS bits, and a flag keeps that carry for
-    // the rest of the reading (the counter may wrap after it). The same decisions as full counts
-    // and comparators, in narrower counters and no comparator (as cal_reader's).
-    localparam int T2_LIM = (90 * VOTE_WORDS) / 8 + 1;       // t2 >= T2_LIM: 8 t2 > 90 VOTE_WORDS
-    localparam int G_LIM  = (31 * VOTE_WORDS + 7) / 8;       // g < G_LIM: 8 g < 31 VOTE_WORDS
+    // The decision's count (the ones) is cal_reader's, shared with offset_cal. The idle check
+    // counts the reading's first IW = VOTE_WORDS - 1 words (the words with rd_add), so that at the
+    // reading's last word it is read from registers alone.
+    //   t2 is needed only against its threshold, 8 t2 > 90 x IW (t2 >= T2_LIM): its counter
+    //   starts the reading at 2^T2BITS - T2_LIM, so the count reaches T2_LIM exactly when an add
+    //   carries out of T2BITS bits, and a flag keeps that carry for the rest of the reading (the
+    //   counter may wrap after it): the same decision as a full count and a comparator.
+    //   g and r are needed only as the sign of 8 g - 3 r: one signed accumulator takes
+    //   8 x (this word's g) - 3 x (this word's r) a word, and its sign bit is the decision.
+    localparam int IW     = VOTE_WORDS - 1;
+    localparam int T2_LIM = (90 * IW) / 8 + 1;              // t2 >= T2_LIM: 8 t2 > 90 IW
     localparam int T2BITS = $clog2(T2_LIM);
-    localparam int GBITS  = $clog2(G_LIM);
-    // the sums' widths: the counter plus a word's count (at most 32) without overflow
-    localparam int T2SW = ((T2BITS > 6) ? T2BITS : 6) + 1;
-    localparam int GSW  = ((GBITS > 6) ? GBITS : 6) + 1;
+    localparam int T2SW   = ((T2BITS > 6) ? T2BITS : 6) + 1; // the counter plus a word's 30
     localparam logic [T2BITS-1:0] T2_INIT = T2BITS'((1 << T2BITS) - T2_LIM);
-    localparam logic [GBITS-1:0]  G_INIT  = GBITS'((1 << GBITS) - G_LIM);
+    localparam int GRW    = $clog2(8 * 31 * IW + 1) + 1;     // -3 x 31 IW .. 8 x 31 IW, signed
 
     logic             q_prev;       // decision at the previous code
     logic             first;        // reading the decision at code 32
     logic [CBITS-1:0] wcnt;         // words of the step still to come after this one
-    logic [T2BITS-1:0] acc_t2;      // this reading's idle-check counts so far, from their INITs
-    logic [GBITS-1:0]  acc_g;
-    logic              hit_t2, hit_g;   // the count has reached its limit in this reading
+    logic [T2BITS-1:0] acc_t2;      // this reading's t2 so far, from T2_INIT
+    logic              hit_t2;      // t2 has reached T2_LIM in this reading
+    logic signed [GRW-1:0] acc_gr;  // this reading's 8 g - 3 r so far
 
     // the idle check's counts of this word (see above), each a popcount tree
     function automatic logic [5:0] popcount32(input logic [31:0] x);
@@ -128,25 +140,32 @@ module fe_cal #(
         for (int j = 0; j < 2; j++)  s4[j] = {1'b0, s3[2*j]} + {1'b0, s3[2*j+1]};
         return {1'b0, s4[0]} + {1'b0, s4[1]};
     endfunction
-    logic [31:0] v_t2, v_g;
+    logic [31:0] v_t2, v_g, v_r;
     always_comb begin
-        v_t2 = '0; v_g = '0;
-        for (int k = 0; k < 31; k++) v_g[k] = ~(d_word[k] ^ d_word[k+1]) & (e_word[k] ^ d_word[k]);
+        v_t2 = '0; v_g = '0; v_r = '0;
+        for (int k = 0; k < 31; k++) begin
+            v_g[k] = ~(d_word[k] ^ d_word[k+1]) & (e_word[k] ^ d_word[k]);
+            v_r[k] = ~(d_word[(k+2)%32] ^ d_word[(k+3)%32]) & (e_word[k] ^ d_word[(k+2)%32]);
+        end
         for (int k = 0; k < 30; k++) v_t2[k] = d_word[k] ^ d_word[k+2];
     end
 
-    // the reading's totals with this word, used at its last word
+    // the reading's counts with this word added (on the words with rd_add)
     logic [T2SW-1:0] sum_t2;
-    logic [GSW-1:0]  sum_g;
-    logic            hit_t2_n, hit_g_n;
-    assign sum_t2 = T2SW'(acc_t2) + T2SW'(popcount32(v_t2));
-    assign sum_g  = GSW'(acc_g)   + GSW'(popcount32(v_g));
+    logic            hit_t2_n;
+    logic [5:0]      n_g, n_r;
+    logic signed [GRW-1:0] sum_gr;
+    assign sum_t2   = T2SW'(acc_t2) + T2SW'(popcount32(v_t2));
     assign hit_t2_n = hit_t2 || (sum_t2[T2SW-1:T2BITS] != '0);
-    assign hit_g_n  = hit_g  || (sum_g[GSW-1:GBITS] != '0);
+    assign n_g = popcount32(v_g);
+    assign n_r = popcount32(v_r);
+    assign sum_gr = acc_gr + $signed({{(GRW-9){1'b0}}, n_g, 3'b000})
+                           - $signed({{(GRW-7){1'b0}}, n_r, 1'b0})
+                           - $signed({{(GRW-6){1'b0}}, n_r});
     logic q, live;
     assign q = rd_q;                                   // more than half of the decisions ones
-    // t2 > 3/8 of its 30 x VOTE_WORDS pairs, and g < 1/8 of its 31 x VOTE_WORDS pairs
-    assign live = hit_t2_n && !hit_g_n;
+    // t2 > 3/8 of its 30 x IW pairs, and 8 g < 3 r: both from registers
+    assign live = hit_t2 && acc_gr[GRW-1];
 
     logic reading, would_leave, wr, finish, timeout, busy_line;
     logic [5:0] wr_code;
@@ -192,8 +211,8 @@ module fe_cal #(
             q_prev <= 1'b0;
             first  <= 1'b1;
             wcnt   <= '0;
-            acc_t2 <= T2_INIT; acc_g <= G_INIT;
-            hit_t2 <= 1'b0;    hit_g <= 1'b0;
+            acc_t2 <= T2_INIT; acc_gr <= '0;
+            hit_t2 <= 1'b0;
             busy   <= 1'b0;
             done   <= 1'b0;
             fail   <= 1'b0;
@@ -201,11 +220,11 @@ module fe_cal #(
         end else begin
             upd <= wr || start;
             if (start) begin
-                    q_prev <= 1'b0;
+                q_prev <= 1'b0;
                 first  <= 1'b1;
                 wcnt   <= SETTLE_LOAD;
-                acc_t2 <= T2_INIT; acc_g <= G_INIT;
-                hit_t2 <= 1'b0;    hit_g <= 1'b0;
+                acc_t2 <= T2_INIT; acc_gr <= '0;
+                hit_t2 <= 1'b0;
                 busy   <= 1'b1;
                 done   <= 1'b0;
                 fail   <= 1'b0;
@@ -221,9 +240,8 @@ module fe_cal #(
                 end else if (wcnt != '0) begin
                     wcnt   <= wcnt - 1'b1;            // a word of the reading: count it
                     acc_t2 <= sum_t2[T2BITS-1:0];
-                    acc_g  <= sum_g[GBITS-1:0];
+                    acc_gr <= sum_gr;
                     hit_t2 <= hit_t2_n;
-                    hit_g  <= hit_g_n;
                 end else if (finish) begin
                     busy <= 1'b0;
                     done <= 1'b1;
@@ -233,8 +251,8 @@ module fe_cal #(
                     q_prev <= q;
                     first  <= 1'b0;
                     wcnt   <= STEP_LOAD;
-                    acc_t2 <= T2_INIT; acc_g <= G_INIT;
-                    hit_t2 <= 1'b0;    hit_g <= 1'b0;
+                    acc_t2 <= T2_INIT; acc_gr <= '0;
+                    hit_t2 <= 1'b0;
                 end
             end
         end

@@ -8,16 +8,20 @@
 // VOTE_WORDS words in a row: high when more than 8 x VOTE_WORDS of the 16 x VOTE_WORDS are ones
 // (a tie reads low).
 //
-// Why VOTE_WORDS = 16. The slicer's own noise (and, in the link model, the whole device noise at
-// the slicer input, up to 12.4 mV rms at the slicer's input; the logic bench takes 12.5 mV) makes
-// each decision a draw. A majority over one word (16 decisions) reads the wrong sign with a few
-// per cent probability within 5 mV of the trip point, and the rule stops at its first wrong
-// reading, so a slicer could stop 10 to 17 mV from zero (a Monte Carlo of the rule at 12.5 mV rms
-// and a 1.5 mV step, docs/notes/logic-cal-noise.md). Over 16 words (256 decisions) the fraction
-// of ones has a spread of 0.031, and a wrong reading needs the slicer within about 3 mV of its
-// trip point: the largest trimmed offset in that Monte Carlo is 4.1 mV (8 words: 5.1 mV). Cost:
-// WAIT_WORDS + VOTE_WORDS = 20 words a step, at most 33 steps a slicer (the rule is monotonic up
-// to its first toggle), 4 x 33 x 20 = 2,640 words, within train_seq's CAL_TIMEOUT of 8,192.
+// Why VOTE_WORDS = 16 (rtl/cal_defaults.svh). The noise at the slicer makes each decision a draw,
+// and the rule stops at its first wrong reading. A majority over one word (16 decisions) reads
+// the wrong sign with a few per cent probability within 5 mV of the trip point, so a slicer could
+// stop 10 to 17 mV from zero; over 16 words (256 decisions) the fraction of ones has a spread of
+// 0.031, and a wrong reading needs the slicer within about 3 mV of its trip point (a Monte Carlo
+// of the rule at 12.5 mV rms and a 1.5 mV step, commit 2334826, `benches/logic.py --mc 10000`:
+// largest trimmed offset 4.1 mV over 16 words, 5.1 mV over 8; docs/notes/logic-cal-noise.md).
+// That noise is above today's: the link model's device noise at the slicer input is 4.42 to
+// 5.85 mV rms at the three corners (lane.model_noise_mv_rms, die 1, schematic, the two-core
+// sign-off run of commit 7994da6), and with cal high only the slicer's own noise reaches it.
+// Bound: WAIT_WORDS + VOTE_WORDS = 20 words a step, at most 33 readings a slicer (the rule is
+// monotonic up to its first toggle: from code 32 it stops, or leaves 0..63, within 33 readings,
+// whatever the decisions), so at most 4 x 33 x 20 = 2,640 words from start to done for any
+// input, a slicer's output stuck included (tests/test_logic_cal.py runs that case).
 //
 // Calibration rule, the same as the slicer bench's and the link model's: start at the zero-trim
 // code 32; read q; if q is high the offset is below zero, so step the code up by one, else down
@@ -35,9 +39,10 @@
 // WAIT_WORDS + VOTE_WORDS - 1, it waits while at VOTE_WORDS or above and reads below. upd is high for the one clock after a code
 // changes (the clock in which a new code appears). Each trim output is a register that changes
 // only on this loop's update.
+`include "cal_defaults.svh"
 module offset_cal #(
     parameter int WAIT_WORDS = 4,
-    parameter int VOTE_WORDS = 16
+    parameter int VOTE_WORDS = `CAL_VOTE_WORDS
 ) (
     input  logic        clk,
     input  logic        rst_n,

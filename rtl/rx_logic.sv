@@ -11,7 +11,8 @@
 //   cdr_filter second-order loop -> interpolator code pi_0..pi_5
 //   prbs7_chk  PRBS7 checker on the data word (it holds a prbs7_gen)
 //   train_seq  slicer calibration, front-end calibration, CDR lock, PRBS check, done or
-//              failed, each with a time-out
+//              failed (the CDR and PRBS steps with time-outs; the calibrations are bounded by
+//              their rule)
 //   rx_regs    boost codes b1, b2, loop gains, overrides, trained codes, status, error count
 //
 // Clocks: ck2g (2 GHz) and ck500m (500 MHz) from the lane's divider chain; ck500m rises once
@@ -167,7 +168,6 @@ module rx_logic (
     train_seq u_seq (
         .clk(ck500m), .rst_n(rst500_n), .start(start),
         .cal(seq_cal), .cal_start(cal_start), .cal_done(cal_done), .cal_fail(fail_mask),
-        .cal_slicer(cal_slicer),
         .tx_idle(seq_tx_idle), .fe_start(fe_start), .fe_done(fe_done), .fe_fail(fe_fail),
         .cdr_en(cdr_en), .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
         .cdr_parked(cdr_parked),

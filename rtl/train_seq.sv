@@ -1,17 +1,23 @@
 `timescale 1ns / 1ps
 // train_seq: training sequencer of kascaderx, one clock = one 500 MHz word.
 //
-// Steps, each with its own time-out (in words):
+// Steps:
 //   1 CAL   cal high, offset_cal trims de, do, ee, eo in turn. Fails when offset_cal flags a
-//           slicer (its own time-out: the code would leave 0..63, or 64 steps) or when it is not
-//           through in CAL_TIMEOUT words. failed_slicer names the first flagged slicer
-//           (0 de, 1 do, 2 ee, 3 eo), or on that time-out with none flagged the slicer being
-//           trimmed; fail_mask in rx_regs has the flagged ones.
+//           slicer (its own time-out: the code would leave 0..63). failed_slicer names the first
+//           flagged slicer (0 de, 1 do, 2 ee, 3 eo); fail_mask in rx_regs has the flagged ones.
 //   2 FECAL cal low, tx_idle high (the far-end transmitter is to be idle: the pads' differential
 //           zero), fe_cal trims the front end's offset, decided by the calibrated data slicers.
-//           Fails when fe_cal reports its own time-out (the code would leave 0..63, or 64 steps)
-//           or when it is not through in FE_TIMEOUT words: failed_step then names the front end
-//           (2), and fe_fail in rx_regs' STATUS is set on fe_cal's own time-out.
+//           Fails when fe_cal reports its own time-out (the code would leave 0..63) or a line
+//           not idle: failed_step then names the front end (2), with fe_fail (STATUS[15]) or
+//           fe_not_idle (TRAIN[2]) in rx_regs.
+//           Steps 1 and 2 need no time-out of their own here: each calibration is bounded by
+//           its rule whatever the slicers decide (a stuck slicer output included). The rule is
+//           monotonic up to its first toggle, so from code 32 it stops, or would leave 0..63,
+//           within 33 readings: offset_cal is done within 4 x 33 x (4 + 16) = 2,640 words of
+//           its start and fe_cal within (16 + 16) + 32 x (4 + 16) = 672 (their WAIT_WORDS,
+//           SETTLE_WORDS and VOTE_WORDS; tests/test_logic_cal.py times both with stuck
+//           outputs). Time-outs of 8,192 and 1,024 words stood here before and could never
+//           fire, so they were taken out rather than left untested.
 //   3 CDR   cal low, the CDR loop runs. Passes when the filter's lock indicator has been set at
 //           the end of LOCK_WINDOWS windows in a row; fails when not in CDR_TIMEOUT words.
 //           The lock indicator needs the votes balanced and the data passing the PRBS7
@@ -57,8 +63,6 @@
 //           step 3 on either pass.
 // start (one clock) begins from step 1 from any state, and clears retried and retry_cdr.
 module train_seq #(
-    parameter int CAL_TIMEOUT       = 8192,
-    parameter int FE_TIMEOUT        = 1024,
     parameter int CDR_TIMEOUT       = 2048,
     parameter int LOCK_WINDOWS      = 2,
     parameter int PRBS_LOCK_TIMEOUT = 256,
@@ -72,7 +76,6 @@ module train_seq #(
     output logic       cal_start,
     input  logic       cal_done,
     input  logic [3:0] cal_fail,
-    input  logic [1:0] cal_slicer,     // the slicer offset_cal is on
     // the front end's offset calibration
     output logic       tx_idle,        // the front end's step runs: far-end transmitter idle
     output logic       fe_start,
@@ -176,10 +179,6 @@ module train_seq #(
                             step_words_n = '0;
                             fe_start_n   = 1'b1;
                         end
-                    end else if (step_words >= 16'(CAL_TIMEOUT - 1)) begin
-                        state_n         = S_FAIL;
-                        failed_step_n   = F_CAL;
-                        failed_slicer_n = (cal_fail != 4'd0) ? first_set(cal_fail) : cal_slicer;
                     end
                 S_FECAL:
                     if (fe_done && !fe_start) begin
@@ -190,9 +189,6 @@ module train_seq #(
                             state_n      = S_CDR;
                             step_words_n = '0;
                         end
-                    end else if (step_words >= 16'(FE_TIMEOUT - 1)) begin
-                        state_n       = S_FAIL;
-                        failed_step_n = F_FECAL;
                     end
                 S_CDR: begin
                     if (cdr_kick) begin

@@ -25,6 +25,8 @@ CASES = {
     "negcap": (["benches/negcap.py", "--corners", "nokit"], "nokit"),
     "channel": (["benches/channel.py", "--channel", "{tmp}/none.sp"], "--standalone"),
     "logic": (["benches/logic.py", "--dir", "{tmp}/l", "--only", "no_such_case"], "no_such_case"),
+    "logic-pulse": (["benches/logic.py", "--dir", "{tmp}/l2", "--pulse", "{tmp}/none.csv"],
+                    "none.csv"),
     "reset": (["benches/reset.py", "--dir", "{tmp}/r"], "Icarus"),
     "touchstone": (["-m", "kascaderx.touchstone", "{tmp}/none.s4p", "--out", "{tmp}/o"], "none.s4p"),
     "dies": (["-m", "kascaderx.dies", "--from", "{tmp}/none.json", "--record", "{tmp}/d.md",

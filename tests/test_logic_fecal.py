@@ -80,7 +80,7 @@ def sim(tmp_path_factory):
     d = tmp_path_factory.mktemp("fecal")
     (d / "tb.sv").write_text(TB)
     exe = d / "sim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(d / "tb.sv"),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(exe), str(d / "tb.sv"),
                     str(ROOT / "rtl" / "fe_cal.sv"), str(ROOT / "rtl" / "cal_reader.sv")],
                    check=True, capture_output=True)
 
@@ -193,8 +193,9 @@ def test_cal_reader_majority_both_widths(tmp_path):
     # reading, a tie, and the flag that keeps a count past its limit
     (tmp_path / "tb.sv").write_text(READER_TB)
     exe = tmp_path / "sim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tmp_path / "tb.sv"),
-                    str(ROOT / "rtl" / "cal_reader.sv")], check=True, capture_output=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(exe),
+                    str(tmp_path / "tb.sv"), str(ROOT / "rtl" / "cal_reader.sv")], check=True,
+                   capture_output=True)
     out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True)
     got = [int(l.split()[1]) for l in out.stdout.splitlines() if l.startswith("W ")]
     assert got == [1, 0, 1, 1, 1, 0, 1, 1, 0, 0, 1]

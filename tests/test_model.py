@@ -889,10 +889,12 @@ def test_calibrate_majority_matches_the_logic_and_holds_under_noise():
     from pathlib import Path
     root = Path(__file__).resolve().parents[1]
     for f in ("offset_cal.sv", "fe_cal.sv", "cal_reader.sv"):
-        m = re.findall(r"parameter int VOTE_WORDS\s*=\s*(\d+)", (root / "rtl" / f).read_text())
-        assert m == ["16"], f
+        m = re.findall(r"parameter int VOTE_WORDS\s*=\s*(\S+)", (root / "rtl" / f).read_text())
+        assert m == ["`CAL_VOTE_WORDS"], f
     import inspect
-    assert inspect.signature(model.calibrate).parameters["vote_words"].default == 16
+    from kascaderx import train
+    assert inspect.signature(model.calibrate).parameters["vote_words"].default is None
+    assert train.read_vote_words() == 16
     lane = _cal_lane(40.0, slicer_mv=(9.0, -6.5, 3.2, -12.7))
     lane.noise_mv = 12.5
     lane.step(0)

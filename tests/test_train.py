@@ -30,13 +30,43 @@ def test_read_defaults_known_and_garbled(tmp_path):
     assert train.read_defaults(f) == {"CDR_FRAC": 8, "CDR_KP": 48, "CDR_KI": 2,
                                       "CDR_UPDATE_WORDS": 2, "CDR_LATENCY_WORDS": 4}
     f.write_text(text.replace("localparam int CDR_KI = 2;", ""))
-    with pytest.raises(ValueError):
+    with pytest.raises(train.TrainError):
         train.read_defaults(f)
     f.write_text(text + "\nlocalparam int CDR_KP = 7;")
-    with pytest.raises(ValueError):
+    with pytest.raises(train.TrainError):
         train.read_defaults(f)
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(train.TrainError, match="missing.svh"):
         train.read_defaults(tmp_path / "missing.svh")
+
+
+def test_read_vote_words_one_place_known_and_garbled(tmp_path):
+    # the one place of VOTE_WORDS: the three modules take it as their default, none its own
+    import re
+    assert train.read_vote_words() == 16
+    for name in ("offset_cal.sv", "fe_cal.sv", "cal_reader.sv"):
+        text = (train.RTL / name).read_text()
+        assert re.findall(r"parameter int VOTE_WORDS\s*=\s*(\S+)", text) == ["`CAL_VOTE_WORDS"]
+    assert not re.search(r"VOTE_WORDS\s*\(", (train.RTL / "rx_logic.sv").read_text())
+    f = tmp_path / "c.svh"
+    f.write_text("`define CAL_VOTE_WORDS 8\n")
+    assert train.read_vote_words(f) == 8
+    for bad in ("", "`define CAL_VOTE_WORDS 1\n", "`define CAL_VOTE_WORDS 8\n`define CAL_VOTE_WORDS 9\n",
+                "`define CAL_VOTE_WORDS x\n"):
+        f.write_text(bad)
+        with pytest.raises(train.TrainError):
+            train.read_vote_words(f)
+    with pytest.raises(train.TrainError, match="none.svh"):
+        train.read_vote_words(tmp_path / "none.svh")
+
+
+def test_train_errors_are_the_projects():
+    from kascaderx.errors import KascaderxError
+    assert issubclass(train.TrainError, KascaderxError)
+    assert issubclass(train.TrainRunError, KascaderxError)
+    with pytest.raises(train.TrainError):
+        train._pack([2])
+    with pytest.raises(train.TrainError):
+        train.train(None, "/nonexistent", boost_code=4)
 
 
 def test_pack_bit_order():
@@ -108,8 +138,8 @@ def test_rule_noise_mc_known_answers():
     assert m["slicer_worst_mv"] <= 1.5 and m["fe_worst_mv"] <= 6.0 + 1.5
     assert m["fe_above_10mv"] == 0.0
     # 12.5 mV rms: one word a decision leaves the rule far off; 16 words bring it back
-    one = logic.rule_noise_mc(dies=300, words=1, fe_step_mv=6.0)
-    many = logic.rule_noise_mc(dies=300, words=16, fe_step_mv=6.0)
+    one = logic.rule_noise_mc(dies=300, noise_mv=12.5, words=1, fe_step_mv=6.0)
+    many = logic.rule_noise_mc(dies=300, noise_mv=12.5, words=16, fe_step_mv=6.0)
     assert one["slicer_worst_mv"] > 8.0 and many["slicer_worst_mv"] < 5.0
     assert one["fe_worst_mv"] > 12.0 and many["fe_worst_mv"] < 10.0
     # seeded: the same answer twice
@@ -160,14 +190,18 @@ def test_settle_and_dither_known_trace():
 
 
 def test_read_pulse_missing_and_garbled(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    from kascaderx.runenv import SetupError
+    with pytest.raises(SetupError, match="none.csv"):
         logic.read_pulse(tmp_path / "none.csv")
     f = tmp_path / "p.csv"
     f.write_text("# a comment\ntime,volts\n" + "\n".join(f"{k}e-12,0.1" for k in range(20)))
-    with pytest.raises(ValueError):
+    with pytest.raises(SetupError):
         logic.read_pulse(f)
     f.write_text("# a comment\nt_s,v_diff_v\n0,0.1\n1e-12,0.2\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(SetupError):
+        logic.read_pulse(f)
+    f.write_text("# a comment\nt_s,v_diff_v\n" + "\n".join(f"{k}e-12,x" for k in range(20)))
+    with pytest.raises(SetupError):
         logic.read_pulse(f)
     f.write_text("# a comment\nt_s,v_diff_v\n" + "\n".join(f"{k}e-12,{k / 100}" for k in range(20)))
     t, v = logic.read_pulse(f)
@@ -372,10 +406,10 @@ module tb;
   logic [31:0] chk_errors = 0, chk_words = 0;
   int mode, kicks, kick_en, cdr_entries, prbs_entries, t;
   logic [2:0] last;
-  train_seq #(.CAL_TIMEOUT(64), .FE_TIMEOUT(64), .CDR_TIMEOUT(64), .LOCK_WINDOWS(2),
+  train_seq #(.CDR_TIMEOUT(64), .LOCK_WINDOWS(2),
               .PRBS_LOCK_TIMEOUT(16), .CHECK_WORDS(8)) s (
       .clk(clk), .rst_n(rst_n), .start(start), .cal(cal), .cal_start(cal_start),
-      .cal_done(1'b1), .cal_fail(4'd0), .cal_slicer(2'd0), .tx_idle(tx_idle),
+      .cal_done(1'b1), .cal_fail(4'd0), .tx_idle(tx_idle),
       .fe_start(fe_start), .fe_done(1'b1), .fe_fail(1'b0), .cdr_en(cdr_en),
       .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
       .cdr_parked(cdr_parked), .chk_en(chk_en),

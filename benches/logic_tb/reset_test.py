@@ -1,8 +1,14 @@
-"""cocotb test module of the reset bench: rx_logic alone in Icarus. Inputs known (0) through
-reset, then random from a fixed seed (streams every ck2g cycle, register accesses every word,
-training restarts among them); every output bit is read at every rising and falling edge of
-ck2g and ck500m from reset's release on, and each bit ever x or z is counted once.
-The count goes as JSON to KASCADERX_RESULT."""
+"""cocotb test module of the reset bench: rx_logic alone in Icarus. First the codes before the
+clocks run: both clocks held low, every input known (0), rst_n driven low, and after
+IN_RESET_PS every code output (the boost codes, cal, tx_idle, the four slicer trims, the
+interpolator code and the front end's trim: what reaches the lane's pins) is read once, each bit
+that is x or z counted, and each code compared with its reset value (RESET_CODES). The word and
+the register read data are taken on the word clock and need no value before it runs: they are
+read there too and reported, not counted. Then the clocks start with rst_n still low; after ten
+word clocks reset is released, the inputs go random from a fixed seed (streams every ck2g cycle,
+register accesses every word, training restarts among them), and every output bit is read at
+every rising and falling edge of ck2g and ck500m, each bit ever x or z counted once.
+The counts go as JSON to KASCADERX_RESULT."""
 import json
 import os
 import random
@@ -11,8 +17,29 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-OUTPUTS = (["word", "reg_rdata", "b1_0", "b1_1", "b2_0", "b2_1", "cal", "tx_idle"]
-           + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo", "pi", "tfe") for k in range(6)])
+CODES = (["b1_0", "b1_1", "b2_0", "b2_1", "cal", "tx_idle"]
+         + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo", "pi", "tfe") for k in range(6)])
+OUTPUTS = ["word", "reg_rdata"] + CODES
+IN_RESET_PS = 1000
+# the codes' values in reset (rtl/rx_logic.sv): boost 3 on both stages, cal and tx_idle low,
+# every trim 32 (the front end's too), interpolator code 0
+RESET_CODES = {"b1": 3, "b2": 3, "cal": 0, "tx_idle": 0, "tde": 32, "tdo": 32, "tee": 32,
+               "teo": 32, "pi": 0, "tfe": 32}
+
+
+def code_values(bits):
+    """The codes from their bits ({name: '0' / '1' / 'x' / 'z'}): {code: int, or None when a bit
+    is not 0 or 1}."""
+    out = {}
+    for code in RESET_CODES:
+        names = [code] if code in bits else [f"{code}_{k}" for k in range(6 if code not in
+                                                                          ("b1", "b2") else 2)]
+        if any(n not in bits for n in names):
+            raise KeyError(f"code {code}: bits {names} not all read")
+        vals = [bits[n] for n in names]
+        out[code] = (None if any(v not in "01" for v in vals)
+                     else sum(int(v) << k for k, v in enumerate(vals)))
+    return out
 
 
 def _unknown_bits(handle):
@@ -32,6 +59,20 @@ async def reset_outputs_known(dut):
     dut.reg_wr.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
+    dut.ck2g.value = 0
+    dut.ck500m.value = 0
+    # in reset, before any clock edge: the codes at the pins
+    await Timer(IN_RESET_PS, unit="ps")
+    in_reset_unknown = []
+    bits = {}
+    for name in CODES:
+        v = str(getattr(dut, name).value)
+        bits[name] = v
+        if v not in ("0", "1"):
+            in_reset_unknown.append(name)
+    codes = code_values(bits)
+    wrong = sorted(c for c, v in codes.items() if v is not None and v != RESET_CODES[c])
+    not_clocked = {n: str(getattr(dut, n).value) for n in ("word", "reg_rdata")}
     cocotb.start_soon(Clock(dut.ck2g, 500, unit="ps").start(start_high=False))
     await Timer(40, unit="ps")
     cocotb.start_soon(Clock(dut.ck500m, 2000, unit="ps").start(start_high=False))
@@ -85,4 +126,8 @@ async def reset_outputs_known(dut):
     with open(os.environ["KASCADERX_RESULT"], "w") as f:
         json.dump({"unknown_outputs": len(unknown), "output_bits": bits_total,
                    "edges_checked": edges[0], "words": words, "seed": seed,
-                   "unknown": sorted(f"{a}[{b}]" for a, b in unknown)[:50]}, f)
+                   "unknown": sorted(f"{a}[{b}]" for a, b in unknown)[:50],
+                   "in_reset": {"ps": IN_RESET_PS, "code_bits": len(CODES),
+                                "unknown": in_reset_unknown, "codes": codes,
+                                "expected": RESET_CODES, "wrong": wrong,
+                                "not_clocked": not_clocked}}, f)
