@@ -16,16 +16,13 @@
 // and it keeps the proportional dither (its step times the loop delay in updates) near one code.
 // Run: the logic bench (benches/logic.py: the RTL in Icarus, its loops closed around the
 // behavioural lane (model) with the tt pulse response tests/cases/pulse_tt.csv (schematic,
-// boost code 2), ideal interpolator tables, 0.3 ps rms jitter, one seed a case, each case with
-// its front end's offset calibrated first (+40, -75, +117 mV at code 32);
-// `build/venv/bin/python benches/logic.py --dir build/h_logic/logic_final`): the CDR step's
-// lock indicator passed 1.03 us after the step began at 0 ppm, 1.54 us at +300 and 1.54 us at
+// boost code 2), ideal interpolator tables, 0.3 ps rms jitter, 5.85 mV rms of noise at every
+// decision, one seed a case, each case with its front end's offset calibrated first (+40, -75,
+// +117 mV at code 32); `make sim BENCH=logic CORNER=tt` on commit 3d56462): the CDR step's lock
+// indicator passed 1.03 us after the step began at 0 ppm, 1.54 us at +300 and 1.79 us at
 // -300 ppm; the data sampling phase stayed within 0.125 UI of its mean over the last 512 words
-// from 0.14 us (0 ppm), 0.75 us (+300 ppm) and 0.64 us (-300 ppm) on; its largest distance from
-// that mean over those words was 0.029, 0.039 and 0.036 UI (1.8 to 2.4 ps, jitter included).
-// Before the front end's step (no front-end offset, `signoff sim signoff/kascaderx.toml logic
-// --corner tt`) the same bench gave 1.03 / 1.54 / 1.28 us; with the first pulse (boost code 3)
-// 1.03 / 1.28 / 1.28 us.
+// from 0.16 us (0 ppm), 0.63 us (+300 ppm) and 0.92 us (-300 ppm) on; its largest distance from
+// that mean over those words was 0.035, 0.038 and 0.038 UI (2.2 to 2.4 ps, jitter included).
 //
 // Latency: the code computed from word n (the 32 bits of 2 GHz cycles 4n..4n+3 at rx_logic's
 // stream inputs) is in force for every cycle of word n + CDR_LATENCY_WORDS on (it reaches the
