@@ -12,8 +12,8 @@
 //
 // Clock relation relied on. ck2g and ck500m come from the lane's one divide-by-two chain on the
 // data clock (ckd / 4 = ck2g, ck2g / 4 = ck500m), so ck500m has exactly one rising edge every four
-// ck2g rising edges, a fixed delay td after one of them (the two div2 stages between them, some
-// tens of ps). The design relies on that and on td staying within 0 to 0.4 ns: the toggle below
+// ck2g rising edges, a fixed delay td after one of them (the two div2 stages between them). The
+// design relies on that and on td staying within 0 to 0.4 ns: the toggle below
 // then changes at least a flip-flop's set-up time before the next ck2g edge, and the word
 // register samples the holding register at least 0.6 ns after it changed and before it changes
 // again. It does not need the two edges to coincide. (The logic bench's zero-delay simulation

@@ -51,8 +51,9 @@
 //           errors: the hang-up shows up on either path. With the data in the lock indicator
 //           the CDR step no longer passes on the edge, and the parked window takes the retry
 //           first; the path from step 4 stays for a phase that passes the lock indicator and
-//           still fails the check (seen in a die's trace: lock within 15
-//           words of step 4, a wrong bit right after). The retry hides no error rate: step 4 is
+//           still fails the check (seen in die 4's training at ss in make dies on commit
+//           5f674b8, docs/notes/cdr-hangup.md: lock within 15 words of step 4, a wrong bit
+//           right after). The retry hides no error rate: step 4 is
 //           run again in full after it, and a phase in the eye with too little margin fails
 //           there, with no second retry.
 //   DONE    the CDR goes on tracking (its code changes only on its updates), the checker goes

@@ -65,6 +65,18 @@ edge_off_ss stopped at code 37 with not_idle and failed training at step 2 (7 fa
 edge_off_ff trained (its readings' draws passed the old bound), as the count's 11 % leads one to
 expect of a single case.
 
+**Layout.** Bench `flow`'s script on commit 7b1c9d1 (`build/venv/bin/python -m
+kascaderx.benchcpu flow/flow.py --work build/after/flow_direct`, the stock ORFS asap7 flow, two
+threads; layout, OpenROAD timer with 5 % derate; the same RTL as commit 3d56462): 0 route
+violations; setup / hold slack 0.0815 / 0.0478 ns at the slow library and 0.1773 / 0.0159 ns at
+the fast one (the two-core sign-off run of commit 7994da6, whose RTL is commit 44a03b0's, in
+docs/results.md: 0.0712 / 0.0487 and 0.178 / 0.0199 ns); 4,766 cells, 575 registers, 596 um2
+of design area; power with the trained run's activity 1.36 / 2.26 mW at ss / ff. Synthesis
+alone (bench `sdc`'s work folders): 567.7 um2 of cells against 545.7 for commit 44a03b0.
+2,950 CPU s and 31 minutes of wall time on a machine with a load near 8 (`make sim BENCH=flow`
+of the same tree ran at the same time as another flow and was stopped by the bench's 45-minute
+limit in detailed routing; the sign-off run's figure for the flow is 25.5 CPU minutes).
+
 **What it leaves.** The check and its counts take each decision's noise as independent of its
 neighbours'. The front end's noise has much of its power above 8 GHz (its noise deck), and a
 data and an edge sample 31 ps apart share part of it: that correlation makes an edge decision
