@@ -98,7 +98,7 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 | `pi.step_ps`, `pi.inl_ps` | Both slices in rx_clocks, each output through its clk_buf to the slicer and demultiplexer clock pins as in the lane (the data slice also to the divider chain), from the DC operating point; each code held until its last three rising crossings agree within 0.1 ps: the data clock's rising vdd/2 crossing after the 0-degree source's, unwrapped; the largest step between adjacent codes (63 to 0 included) and the largest difference from the ideal 125/64 ps a code with the mean removed. Also the edge slice's spacing and the worst code-change excursion and its settling time. |
 | `model.*` | See section 4. |
 | `logic.failures`, `logic.cases` | The RTL in Icarus (cocotb) around the behavioural lane: cases at 0, +300 and -300 ppm and one slicer beyond its trim range; checks: every trim within one code of its ideal, lock within the sequencer's time-out, 1,024 words after training equal to the data sent, the right slicer named on a time-out, no code moving between its loop's updates. |
-| `reset.unknown_outputs` | Every output bit of rx_logic sampled at every clock edge after reset is released, inputs from a fixed seed, in Icarus: bits that are x or z. |
+| `reset.unknown_outputs` | The code bits at rx_logic's pins during reset, before the clocks run, and every output bit sampled at every clock edge after reset is released, inputs from a fixed seed, in Icarus: bits that are x or z. |
 | `flow.*` | rx_logic through the kit's stock OpenROAD flow to a routed, extracted layout; `route_violations` from the detailed router's last iteration (its metrics, checked against its log); the slacks, the derate and the periods read back from the OpenROAD timer on that layout with both corners loaded (section 7). |
 
 ## 3. Figures
@@ -380,9 +380,9 @@ check within 0.002 ps, windows 5.86 / 6.52 / 5.16 periods a code: `pi_step_ss`, 
 
 Bench `logic` closes the RTL's loops around the behavioural lane on the tt pulse, each case with
 its own front-end offset (a linear table of 6 mV a code, reach -192 to +186 mV from code 32) and
-12.5 mV rms of device noise at every slicer decision (the link model's `model.noise_mv_rms`,
-12.37 mV at ff in the last sign-off run, rounded up; seeded); a case fails unless training ends
-as the table says:
+5.85 mV rms of device noise at every slicer decision (`lane.model_noise_mv_rms` at ff, die 1,
+the two-core sign-off run of 7994da6; seeded; the case `edge_off_ss` at that run's ss figure,
+4.42 mV); a case fails unless training ends as the table says:
 
 | case | front end at code 32 | training must end |
 |---|---|---|
@@ -394,6 +394,9 @@ as the table says:
 | front end beyond its reach | -200 mV | failed at `fecal`, the front end's time-out flag set, no slicer named |
 | the line not idle: the far-end transmitter keeps sending during the front end's step | +30 mV | failed at `fecal` with the not-idle flag (TRAIN[2]) set, the time-out flag clear |
 | a phase parked on the data's edge: the interpolator code held by OVR_PI at the code nearest the edge | -45 mV | the lock indicator never set (STATUS[12] low at every word), failed at `cdr` (time-out) |
+| slicer `do` beyond its trim downward | +35 mV | failed at `cal`, slicer `do` named, its code 0 |
+| slicers `de` and `eo` beyond reach at once | -30 mV | failed at `cal`, both flagged, `de` named |
+| both edge slicers +4 mV off in operation, 4.42 / 5.85 mV rms (`edge_off_ss`, `edge_off_ff`) | +27.4 / +26.6 mV | done, the not-idle flag clear |
 | CDR hang-up: code 0 at 0.02 UI from the data's edge and a 6.5 ps backward step from code 63 to 0 | +25 mV | done after exactly one retry (one kick of 16 codes: from the CDR step on a parked window, or after a failed PRBS step); the ppm cases and the front end near its reach must train with no retry |
 
 The sign-off run's figures: docs/results.md, rows `logic_failures` and `logic_cases` (0 failures,
@@ -422,7 +425,7 @@ work; bench `flow` on commit 5f291a6, every flow row met; docs/notes/logic-cells
 Earlier in the logic:
 `rtl/fe_cal.sv` (the front end's calibration: cal low, `tx_idle` high, the majority of the word's
 32 data decisions, more than 16 ones reading high), train_seq's step `fecal` after the slicers'
-with its own 1024-word time-out, rx_regs' `OVR_TFE` (0x13, override enabled by OVR[4]) and `TFE`
+(bounded by its rule, at most 672 words), rx_regs' `OVR_TFE` (0x13, override enabled by OVR[4]) and `TFE`
 (0x14, the trained code), the STATUS bit that names the front end's time-out, and rx_logic's
 outputs `tfe_0..tfe_5` and `tx_idle` (docs/notes/logic-frontend-cal.md).
 
@@ -611,15 +614,20 @@ use the same rule). With `cal` low and `tx_idle` high (the far-end transmitter i
 pads' differential is zero: section 3, equaliser), the calibrated data slicers decide: the
 majority of the 32 data decisions of each of 16 words in a row (more than 256 ones of 512 reads
 high) is the sign of the front end's output offset. Sixteen words keep the device noise (12.5 mV
-rms taken) from stopping the rule early: in a Monte Carlo of the rule (model, 10,000 dies) the
+rms taken in this Monte Carlo, above the 4.4 to 5.9 mV the sign-off die's model measures) from stopping the rule early: in a Monte Carlo of the rule (model, 10,000 dies) the
 slicers stop within 4.5 mV (2.0 mV with only their own 2.1 mV of noise, the physical case with
 their inputs shorted) and the front end within 8.0 / 8.8 / 9.7 mV at trim steps of 5.4 / 6.1 /
 6.9 mV (one die of the 10,000 at 10.35 mV, step 6.1, when the slicers too calibrate in 12.5 mV);
 with one word a decision the slicers stopped up to 16 mV and the front end up to 16 to 19 mV
 from zero (docs/notes/logic-cal-noise.md). Each reading also checks that the line is idle: a
-reading in which more than 3/8 of a data slicer's neighbouring decisions (d[k], d[k+2]) differ
-while fewer than 1/8 of the edge decisions disagree with two equal data neighbours is live data,
-and the step fails with TRAIN[2] set. From the zero-trim code 32, high steps the code up (a higher code lowers the
+reading in which more than 3/8 of a data slicer's decisions two apart (d[k], d[k+2]) differ and
+8 g < 3 r (g: edge decisions that disagree with two equal data neighbours; r: the same triples
+with the data pair moved two bits on, whose expectation equals g's on an idle line whatever the
+four slicers' thresholds), counted over the reading's first 15 words, is live data, and the step
+fails with TRAIN[2] set; over 1,000 seeded calibrations at each of 4.42, 5.22 and 5.85 mV rms with
+both edge slicers 4 mV off, the former criterion (edge disagreements under 1/8) read 10.5 to
+13.3 % of idle lines as live and this one none (`benches/logic.py --idle-mc 1000`, RTL in Icarus;
+docs/notes/logic-idle-check-thresholds.md). From the zero-trim code 32, high steps the code up (a higher code lowers the
 output), low steps it down, and the first code whose decision differs is the result; leaving
 0..63 or 64 steps is a time-out that names the front end (step `fecal`). The code is a register
 of rx_regs (`TFE`, with the override `OVR_TFE`) that changes only on this loop's update.
@@ -636,8 +644,9 @@ pd at most 12) and at most 8 of the window's words failing the PRBS7 self-check;
 the votes balanced and 64 or more words failing is parked (the data clock on the data's edge).
 It reads 1 only on the training pattern.
 
-**Sequence** (rtl/train_seq.sv): reset, offset calibration (each slicer, with its time-out), the
-front end's calibration (1024-word time-out, `tx_idle` high only during it), CDR lock (the
+**Sequence** (rtl/train_seq.sv): reset, offset calibration (bounded by its rule: at most 2,640
+words), the front end's calibration (at most 672 words, `tx_idle` high only during it; neither
+needs a time-out of the sequencer's, docs/notes/logic-cal-timeouts.md), CDR lock (the
 filter's lock indicator, 2048-word time-out), PRBS7 check (rtl/prbs7_chk.sv locks to the word and
 counts errors), then done, or failed with the step (and slicer, or the front end) that failed.
 The first time the CDR step sees a parked window, or the PRBS step fails (no lock within its
