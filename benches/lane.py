@@ -2,28 +2,50 @@
 """Command bench `lane`: the whole lane at signoff's corner (kascaderx/lane.py).
 
 Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR. The lane is
-die 1 of the mismatch table (kascaderx/mismatch.py): it measures the blocks and die 1's (its
-slicers' and front end's offsets, its interpolators as drawn) and runs the link model of that die,
-trains the RTL around the model in Icarus, runs the transistor lane with every transistor's draw
-on the codes found, and prints the die, the raw offsets, the codes (code_*), the model's eye
-(model_eye_height_mv), bit_errors, bits_checked, eye_height_mv, eye_width_ui, latency_ui,
-energy_pj_per_bit and pd_eye_error_pct. From the die's model result (no new run) it prints the
-die's data interpolator as drawn, pi_step_ps and pi_inl_ps (as pi.step_ps and pi.inl_ps define
-them, the wrap from 63 to 0 included) with the largest step against the direction of the others
-(pi_back_step_ps, its magnitude, 0 when there is none, and pi_back_step_code, the code it steps
-from, -1 when there is none); timing_margin_noise_ui (the bathtub at an estimated 1e-12 with the
-device noise in its voltage axis at Q = 7.03 and 0.3 ps rms random jitter, less twice the CDR's
-peak dither and the interpolator's code-change transient, twice the die's INL and one step);
-the voltage budget's net eye with noise (eye_net_noise_mv); and beside them, with model_ before
-the model's own names, the openings with and without noise, the margin without noise, the
-noise, the dither and the transient; and the die's CDR lock at +-300 ppm from the same model
-run (model_cdr_lock_us, the worse of the two as model.cdr_lock_us defines it, each beside it, and
-model_cdr_unlocked_runs). Outside signoff --plot-bathtub PATH draws the die's bathtub
-with and without the noise. The matched blocks the model needs (the channel's pulse,
-the pulse runs, the front end's transfer, offset and noise runs, the slicer's light run) it
-measures or, when bench model at the same corner measured them first, reads from the run's block
-store (kascaderx/blockstore.py: the same circuit, corner and code to the bit). It exits non-zero when a simulation fails or stops short of
-its end time, when training fails, or when a figure cannot be made."""
+die 1 of the mismatch table (kascaderx/mismatch.py), and so is its link model: it measures die
+1's blocks, runs the link model of that die, trains the RTL around the model in Icarus, runs the
+transistor lane with every transistor's draw on the codes found, and prints the die, the raw
+offsets, the codes (code_*), the model's eye (model_eye_height_mv), bit_errors, bits_checked,
+eye_height_mv, eye_width_ui, latency_ui, energy_pj_per_bit and pd_eye_error_pct. From the die's
+model result (no new run) it prints the die's data interpolator as drawn, pi_step_ps and
+pi_inl_ps (as pi.step_ps and pi.inl_ps define them, the wrap from 63 to 0 included) with the
+largest step against the direction of the others (pi_back_step_ps, its magnitude, 0 when there
+is none, and pi_back_step_code, the code it steps from, -1 when there is none);
+timing_margin_noise_ui (the bathtub at an estimated 1e-12 where the eye less the voltage budget
+and 2 x 7.03 x the device noise is open, 0.3 ps rms random jitter off each side, less twice the
+CDR's peak dither and the interpolator's code-change transient, twice the die's INL and one
+step); the voltage budget's net eye with noise (eye_net_noise_mv); and beside them, with model_
+before the model's own names, the openings with and without the budget and noise, the margin
+without noise, the noise, the budget and its terms, the dither and the transient, the die's
+slicer step and aperture, and each of the model's parts' CPU seconds (model_cpu_PART_s); and
+the die's CDR lock at +-300 ppm from the same model run (model_cdr_lock_us, the worse of the two
+as model.cdr_lock_us defines it, each beside it, and model_cdr_unlocked_runs). Outside signoff
+--plot-bathtub PATH draws the die's bathtub with and without the budget and noise.
+
+Which of its runs are die 1's (each with die 1's draws, by rx_lane instance path, in this
+bench's own folder; kascaderx/model.py measure_and_model with a die):
+- the front end's trim at each boost code (the calibration rule on its output) and, at the
+  picked code, its output at all 64 trim codes (the table the logic trains on, and the budget's
+  front-end offset at the trained trim);
+- the pulse and step runs of channel and front end at boost codes 0 to 3 (bias_gen, the front
+  end and the four slicers with their draws, the front end at its trim), the front end's ac at
+  each code and its noise (.noise) at each code, likewise;
+- its four slicers on the slicer bench: raw offsets, the rule's codes, trimmed offsets and trim
+  steps there; the data slicers' sensitivity and aperture at their codes (the budget's residual
+  offset and sensitivity);
+- its interpolators as drawn (the light run with the draws on rx_clocks and bias_gen);
+- the transistor lane, every transistor with its draw.
+Kept matched, and why: the channel's own run (no transistors: the channel, its coupling and the
+pads are passive, so the die has nothing to draw there); the pulse runs' clock buffers
+(stand-ins for the lane's clock tree, which that deck does not hold); the slicer's noise
+estimate (its frozen-integration deck is taken about the matched slicer's balanced point, from
+transients at +-0.5 mV about zero input, which a die's offset of several mV would leave on one
+side); and the transistor lane's starting state, the matched lane's operating point
+(kascaderx/lane.py matched_ic: with every draw the lane's own does not converge). Bench lane runs
+no 20-sample offset run and no matched slicer light run: those are bench ctle's, bench slicer's
+and bench model's. Nothing is read from another bench's or run's files. It exits non-zero when a
+simulation fails or stops short of its end time, when training fails, or when a figure cannot
+be made."""
 import pathlib
 import sys
 

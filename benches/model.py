@@ -19,19 +19,19 @@ eye_net_noise_mv, eye_net_mv less 2 x 7.03 x noise_mv_rms (an estimated 1e-12);
 noise_frontend_window_mv_rms, the front end's with the slicer's integration window counted (a
 check of the band's top, not in the total). The matched design's timing margin with the noise
 (no row; bench lane's timing_margin_noise_ui is die 1's): bathtub_opening_noise_1e12_ui, the
-bathtub's opening at an estimated 1e-12 with 2 x 7.03 x noise_mv_rms off the worst-case eye and
-7.03 x 0.3 ps of random jitter off each side, and timing_margin_noise_ui, that opening less the
-same deductions as timing_margin_ui (model.timing_margin_noise_ui; no new run).
+bathtub's opening at an estimated 1e-12 with the voltage budget (budget_total_mv) and
+2 x 7.03 x noise_mv_rms off the worst-case eye and 7.03 x 0.3 ps of random jitter off each
+side, and timing_margin_noise_ui, that opening less the same deductions as timing_margin_ui
+(model.timing_margin_noise_ui; no new run).
 
-Under signoff the matched blocks go through the run's block store (kascaderx/blockstore.py):
-bench lane needs the same ones at its corner, and whichever bench reaches a block first measures
-it (its decks and logs stay in that bench's folder) while the other reads the result, keyed by
-everything it depends on; the bench then prints a comment line naming the folder the decks are
-in, and its cpu_<block>_s is its own share (about 0). Outside signoff it measures them all.
+It measures every block itself, in its own folder, and reads nothing that another bench or
+run wrote; under signoff it runs at the slow corner alone (its one row, model_eye_height_ss);
+the model's rows at every corner are the sign-off die's, printed by bench lane from its own
+runs of that die's blocks.
 
-kascaderx.model.measure_and_model(run, folder) -> dict is what this bench and the lane bench
-call (the picked code, the pulse at that code, the phase tables, the aperture, the offsets and
-trim step, the model's eye, and lane_params: the behavioural lane's arguments).
+kascaderx.model.measure_and_model(run, folder) -> dict is what this bench calls (the picked code,
+the pulse at that code, the phase tables, the aperture, the offsets and trim step, the model's
+eye, and lane_params: the behavioural lane's arguments); bench lane calls it with its die.
 
 Run under signoff (`signoff sim signoff/kascaderx.toml model --corner tt`) or standalone:
     build/venv/bin/python benches/model.py --corner tt [--plots docs/plots] [--channel FILE]
@@ -52,7 +52,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kascaderx import blockstore, model, runenv  # noqa: E402
+from kascaderx import model, runenv  # noqa: E402
 from kascaderx.measure import MeasureError  # noqa: E402
 from kascaderx.model import BenchError, measure_and_model  # noqa: E402,F401
 
@@ -83,8 +83,6 @@ def print_figures(out):
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}")
     for k, v in out["cpu_s"].items():
         print(f"cpu_{k}_s = {v:.1f}")
-    for line in blockstore.origin_lines(out.get("reused_blocks", {})):
-        print(line)
 
 
 def main(argv=None):

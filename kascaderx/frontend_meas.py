@@ -91,9 +91,11 @@ def code_bits(code):
     return code & 1, (code >> 1) & 1
 
 
-def load_lines(code, frontend="rx_frontend"):
-    """The front end at `code` (both stages), its bias, and the lane's slicer load (clock low)."""
+def load_lines(code, frontend="rx_frontend", tfe=None):
+    """The front end at `code` (both stages), its bias, and the lane's slicer load (clock low);
+    its offset trim at `tfe` (default the zero-trim code 32)."""
     b0, b1 = code_bits(code)
+    tbits = trim_bits(32 if tfe is None else tfe)
     v = "{vdd}"
     out = [
         "Vdd vdd 0 {vdd}",
@@ -110,9 +112,10 @@ def load_lines(code, frontend="rx_frontend"):
         out.append(f"V{name} {name}_s 0 {v if bit else 0}")
         out.append(f"R{name} {name}_s {name} 1k")
         out.append(f"Cw_{name} {name} 0 2f")
-    # the front end's offset trim at its zero-trim code 32 (tfe_5 high), as the lane's other codes
+    # the front end's offset trim (at its zero-trim code 32 unless `tfe` is given), as the
+    # lane's other codes
     for k in range(6):
-        out.append(f"Vtfe_{k} tfe_{k}_s 0 {v if k == 5 else 0}")
+        out.append(f"Vtfe_{k} tfe_{k}_s 0 {v if tbits[k] else 0}")
         out.append(f"Rtfe_{k} tfe_{k}_s tfe_{k} 1k")
         out.append(f"Cw_tfe_{k} tfe_{k} 0 2f")
     out.append(f"Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 {TFE_PINS} ib_ls ib_eq1 ib_eq2 vdd 0 {frontend}")
@@ -129,12 +132,38 @@ def load_lines(code, frontend="rx_frontend"):
     return out
 
 
-def pads_load_control(code):
+def pads_load_control(code, tfe=None, draws=None):
     """The lines every front-end deck shares after its source: the pads' 150 fF a side, the lane's
-    load at boost `code` (load_lines), and the opening of the control block with the wrdata
-    settings (one scale, vector names, 8 digits)."""
-    return ["Cpad_p pad_p 0 150f", "Cpad_n pad_n 0 150f", *load_lines(code), ".control",
+    load at boost `code` and trim `tfe` (load_lines), and the opening of the control block with
+    the wrdata settings (one scale, vector names, 8 digits); `draws` (load_draws' result, by the
+    deck's instance paths) go in by `alter` there, before any analysis."""
+    return ["Cpad_p pad_p 0 150f", "Cpad_n pad_n 0 150f", *load_lines(code, tfe=tfe), ".control",
+            *mismatch.alter_lines(draws or {}),
             "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+
+
+# The lane's slicers (rx_lane's Xsde .. Xseo) and their instances in load_lines (Xs_de .. Xs_eo).
+LOAD_SLICERS = {"xsde.": "xs_de.", "xsdo.": "xs_do.", "xsee.": "xs_ee.", "xseo.": "xs_eo."}
+
+
+def load_draws(table):
+    """The draws of a die's table ({rx_lane path: V}, mismatch.draws) that land on a deck of
+    load_lines, by that deck's instance paths: the front end's (xfe.) and bias_gen's (xbias.)
+    under their own names, and the four slicers' (rx_lane's xsde. .. xseo.) as the deck's
+    xs_de. .. xs_eo.; the rest of the lane (its clocks and demultiplexers) is not in the deck.
+    A table with nothing under one of those instances raises (it is not a die of this lane)."""
+    out = {}
+    for under in (FE_UNDER, BIAS_UNDER):
+        got = {p: float(v) for p, v in table.items() if p.startswith(under)}
+        if not got:
+            raise MeasureError(f"the die's table has no draw under {under}")
+        out.update(got)
+    for under, as_prefix in LOAD_SLICERS.items():
+        try:
+            out.update(mismatch.subset(table, under, as_prefix))
+        except MeasureError as exc:
+            raise MeasureError(f"the die's table: {exc}") from None
+    return out
 
 
 def deck_head(run, title, netlist=None, frontend_text=None):
@@ -556,6 +585,33 @@ def die_frontend(run, folder, die, code=OFFSET_CODE, root=ROOT):
     finally:
         sim.close()
     return {"die": die, "code": code, "raw_mv": table[ZERO_CODE], "table_mv": table, "cm_v": cm}
+
+
+def die_frontend_trims(run, folder, die, codes=(0, 1, 2, 3), root=ROOT):
+    """One die's front end (its draws, frontend_paths, as die_frontend) at each boost code of
+    `codes`, in one session: raw_mv (the output at the zero-trim code 32), code (the trim code the
+    calibration rule finds, each decision the sign of the output: calibrate), timed_out and
+    trimmed_mv (the output there). {boost code: {...}}: the trim the die's pulse, ac and noise
+    runs carry at that boost code (model.measure_and_model with a die)."""
+    codes = list(codes)
+    for c in codes:
+        code_bits(c)
+    if not codes:
+        raise MeasureError("no boost code for the die's front-end trims")
+    folder = pathlib.Path(folder)
+    deck = write_trim_deck(run, folder, f"die{die}_trims", codes[0])
+    sim = TrimSim(run, deck, folder / f"die{die}_trims.log",
+                  frontend_draws(die, root, devices=frontend_paths(root)), codes[0])
+    out = {}
+    try:
+        for c in codes:
+            raw = sim.output_mv(ZERO_CODE, c)
+            code, timed_out, steps = calibrate(lambda t, c=c: sim.output_mv(t, c) > 0)
+            out[c] = {"raw_mv": raw, "code": int(code), "timed_out": bool(timed_out),
+                      "steps": steps, "trimmed_mv": sim.output_mv(code, c)}
+    finally:
+        sim.close()
+    return out
 
 
 def offset_stats(offsets_mv):

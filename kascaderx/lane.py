@@ -2,7 +2,8 @@
 rx_lane, at one corner, as one die (every transistor with its draw of the mismatch table; die 1
 by default, the sign-off lane's), with the codes that training found at that corner (the link
 model's boost code; the logic's slicer trims, front-end trim and interpolator code, trained around
-the model of that die in Icarus); then the bits
+the model of that die in Icarus, whose block runs are that die's own: measure_and_model with the
+die, benches/lane.py lists them); then the bits
 at the eight 2 Gb/s data streams are compared with those sent, and the eye, latency and energy
 are measured as the datasheet defines them (docs/datasheet.md, "How each figure is measured"),
 and the model's peak-distortion eye is compared with the transistor eye.
@@ -33,7 +34,7 @@ import sys
 
 import numpy as np
 
-from kascaderx import blockstore, channel_check, measure, mismatch, prbs, runenv
+from kascaderx import channel_check, measure, mismatch, prbs, runenv
 from kascaderx.measure import UI, MeasureError
 
 ROOT = runenv.ROOT
@@ -301,14 +302,14 @@ def parse_codes(text):
 
 
 def trained_codes(run, folder, die=DIE):
-    """Measure the blocks and run the link model at this corner (the bench `model`'s work), with
-    die `die`'s block runs (its slicers' and front end's offsets, its interpolators as drawn),
-    then train the real logic around that model in Icarus. Returns (codes, model result,
-    training)."""
+    """Measure die `die`'s blocks and run its link model at this corner
+    (model.measure_and_model with the die: every block run that can be the die's is, in this
+    run's own folder), then train the real logic around that model in Icarus; the model's
+    voltage budget then takes the die's front-end output at the trained trim code (its table,
+    model.die_budget), and every figure that takes the budget follows. Returns (codes, model
+    result, training)."""
     from kascaderx import behav_lane, model, train
     res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die)
-    for line in blockstore.origin_lines(res.get("reused_blocks", {})):
-        print(line)
     lane = behav_lane.BehavLane(**res["lane_params"])
     tr = train.train(lane, pathlib.Path(folder) / "train", boost_code=res["boost_code"])
     if tr["status"] != "done":
@@ -317,6 +318,7 @@ def trained_codes(run, folder, die=DIE):
     codes = {"boost": int(res["boost_code"]), "pi": int(tr["pi_code"]),
              "tfe": int(tr.get("tfe_code", 32))}
     codes.update({sl: int(c) for sl, c in zip(SLICERS, tr["trims"])})
+    model.die_budget(res, res["die_frontend_table_mv"][codes["tfe"]])
     return codes, res, tr
 
 
@@ -344,21 +346,48 @@ def die_interpolator(ckd_phase_ps):
             "pi_back_step_code": k if has_back else -1}
 
 
+DIE_MODEL_KEYS = ("budget_residual_offset_mv", "budget_frontend_offset_mv",
+                  "budget_sensitivity_mv", "trim_step_mv", "aperture_ps", "pulse_tfe_code")
+
+
+def die_model_figures(res):
+    """The die's own block figures that its link model took (measure_and_model(die=...), after
+    die_budget), printed by bench lane with model_ before each name: the budget's terms (the
+    data slicers' larger trimmed offset, the front end's output at the trained trim, the
+    data slicers' larger sensitivity), the largest trim step of the four slicers, the aperture,
+    the front-end trim its pulse runs carried at the picked code; then model_cpu_PART_s, each of
+    the model's parts' CPU seconds (children's included). A missing or non-finite one raises."""
+    out = {}
+    for k in DIE_MODEL_KEYS:
+        v = res.get(k)
+        if v is None:
+            raise MeasureError(f"the die's model result lacks {k}")
+        out[f"model_{k}"] = int(v) if k.endswith("_code") else float(v)
+    for part, sec in (res.get("cpu_s") or {}).items():
+        out[f"model_cpu_{part}_s"] = float(sec)
+    for k, v in out.items():
+        if not math.isfinite(v):
+            raise MeasureError(f"the die's {k} is not finite ({v})")
+    return out
+
+
 def die_margin_figures(res):
     """What bench lane prints of its die's link model result (measure_and_model(die=...), no new
     run), in print order: the die's data interpolator as drawn (die_interpolator), the timing
-    margin with device noise (model.timing_margin_noise_ui: the bathtub with noise_mv_rms in its
-    voltage axis at Q = 7.03 and 0.3 ps rms random jitter, less twice the CDR's peak dither and
-    the interpolator's code-change transient, twice the die's INL and one step as drawn) and the
-    voltage budget's net eye with noise (eye_net_noise_mv); then, printed beside them, the
-    bathtub's openings with and without noise, the margin without noise, and the terms; and the
+    margin with device noise (model.timing_margin_noise_ui: the bathtub with the voltage budget
+    (budget_total_mv) and 2 x 7.03 x noise_mv_rms in its voltage axis and 0.3 ps rms random
+    jitter, less twice the CDR's peak dither and the interpolator's code-change transient, twice
+    the die's INL and one step as drawn) and the voltage budget's net eye with noise
+    (eye_net_noise_mv); then, printed beside them, the bathtub's openings with and without the
+    budget and noise, the margin without noise, the budget, and the terms; and the
     die's CDR lock at +-300 ppm (model_cdr_lock_us, the worse of the two as model.cdr_lock_us
     defines it, with each and the count of lock runs that never locked, whose bound then stands
     as the figure), from the lock runs that model.link made on the die's blocks. A missing or
     non-finite term raises."""
     from kascaderx import model
-    need = ("ckd_phase_ps", "_detail", "noise_mv_rms", "eye_net_noise_mv", "cdr_dither_peak_ps",
-            "pi_transient_ps", "rj_ps", "timing_margin_ui", "bathtub_opening_1e12_ui",
+    need = ("ckd_phase_ps", "_detail", "noise_mv_rms", "budget_total_mv", "eye_net_noise_mv",
+            "cdr_dither_peak_ps", "pi_transient_ps", "rj_ps", "timing_margin_ui",
+            "bathtub_opening_1e12_ui",
             "cdr_lock_us", "cdr_lock_us_p300", "cdr_lock_us_m300", "cdr_unlocked_runs")
     missing = [k for k in need if res.get(k) is None]
     if missing:
@@ -366,14 +395,17 @@ def die_margin_figures(res):
     pi = die_interpolator(res["ckd_phase_ps"])
     det = res["_detail"]
     margin = model.timing_margin_noise_ui(det.get("taus"), det.get("eye"), res["noise_mv_rms"],
-                                          res["cdr_dither_peak_ps"], res["pi_transient_ps"],
-                                          pi["pi_inl_ps"], pi["pi_step_ps"], res["rj_ps"])
-    opening = model.noise_opening_ps(det["taus"], det["eye"], res["noise_mv_rms"], res["rj_ps"])
+                                          res["budget_total_mv"], res["cdr_dither_peak_ps"],
+                                          res["pi_transient_ps"], pi["pi_inl_ps"],
+                                          pi["pi_step_ps"], res["rj_ps"])
+    opening = model.noise_opening_ps(det["taus"], det["eye"], res["noise_mv_rms"],
+                                     res["budget_total_mv"], res["rj_ps"])
     out = {**pi, "timing_margin_noise_ui": margin}
     out["eye_net_noise_mv"] = float(res["eye_net_noise_mv"])
     out["model_bathtub_opening_noise_1e12_ui"] = opening / model.UI_PS
     out["model_bathtub_opening_1e12_ui"] = float(res["bathtub_opening_1e12_ui"])
     out["model_timing_margin_ui"] = float(res["timing_margin_ui"])
+    out["model_budget_total_mv"] = float(res["budget_total_mv"])
     out["model_noise_mv_rms"] = float(res["noise_mv_rms"])
     out["model_cdr_dither_peak_ps"] = float(res["cdr_dither_peak_ps"])
     out["model_pi_transient_ps"] = float(res["pi_transient_ps"])
@@ -463,6 +495,8 @@ def main(argv=None):
         print(f"model_eye_height_mv = {model_eye:.6g}")
         print(f"model_sample_phase_ps = {float(res['sample_phase_ps']):.6g}")
         print(f"model_eye_width_ui = {float(res['eye_width_ui']):.6g}")
+        for k, val in die_model_figures(res).items():
+            print(f"{k} = {val}" if isinstance(val, int) else f"{k} = {val:.6g}")
         print(f"train_words = {tr['words']}")
         # 1 when the sequencer's PRBS step failed once and the CDR step was run again after a
         # half-UI kick of the interpolator code (rtl/train_seq.sv), 0 when it trained at once

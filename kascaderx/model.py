@@ -61,7 +61,6 @@ import time
 
 import numpy as np
 
-from kascaderx import blockstore
 from kascaderx.errors import KascaderxError
 
 UI_PS = 62.5
@@ -921,18 +920,24 @@ def _finite(name, value, what):
     return v
 
 
-def noise_opening_ps(taus, eye_mv, noise_mv_rms, rj_ps=RJ_PS, q=Q_1E12):
-    """The bathtub's opening at an estimated 1e-12 with device noise in its voltage axis (ps):
-    at every instant each of the two worst-case levels moves towards the threshold by q sigma
-    (a Gaussian noise of sigma = noise_mv_rms at the decision, q = 7.03 for 1e-12), so the eye
-    that is open at 1e-12 is the worst-case eye less 2 q sigma; its open span then loses q x rj
-    on each side as in bathtub_opening. The two tails are taken apart (a noise error and a
-    jitter error each at 1e-12, not their joint tail), which overstates the error rate a little:
-    an estimate on the safe side (model)."""
+def noise_opening_ps(taus, eye_mv, noise_mv_rms, budget_mv, rj_ps=RJ_PS, q=Q_1E12):
+    """The bathtub's opening at an estimated 1e-12 with device noise and the voltage budget in its
+    voltage axis (ps): at every instant the decision needs the voltage budget (budget_mv, the
+    budget's total_mv: twice the slicer's residual offset, the front end's trimmed offset and the
+    sensitivity, as eye_net_mv takes it) and each of the two worst-case levels moves towards the
+    threshold by q sigma (a Gaussian noise of sigma = noise_mv_rms at the decision, q = 7.03 for
+    1e-12), so the eye that is open at 1e-12 is where the worst-case eye less budget_mv less
+    2 q sigma is above 0 (at the CDR's instant that is eye_net_noise_mv); its open span then
+    loses q x rj on each side as in bathtub_opening. The two tails are taken apart (a noise error
+    and a jitter error each at 1e-12, not their joint tail), which overstates the error rate a
+    little: an estimate on the safe side (model)."""
     what = "bathtub with noise"
     sig = _finite("noise_mv_rms", noise_mv_rms, what)
     if sig < 0:
         raise ModelError(f"{what}: noise_mv_rms is negative ({sig})")
+    bud = _finite("budget_mv", budget_mv, what)
+    if bud < 0:
+        raise ModelError(f"{what}: budget_mv is negative ({bud})")
     if taus is None or eye_mv is None:
         raise ModelError(f"{what}: the eye against instant is missing")
     t = np.asarray(taus, float)
@@ -941,24 +946,24 @@ def noise_opening_ps(taus, eye_mv, noise_mv_rms, rj_ps=RJ_PS, q=Q_1E12):
         raise ModelError(f"{what}: need an eye at two or more instants, got {t.shape} and {e.shape}")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))):
         raise ModelError(f"{what}: the eye or its instants are not finite")
-    return bathtub_opening(t, e - 2 * q * sig, _finite("rj_ps", rj_ps, what), q)[0]
+    return bathtub_opening(t, e - bud - 2 * q * sig, _finite("rj_ps", rj_ps, what), q)[0]
 
 
-def timing_margin_noise_ui(taus, eye_mv, noise_mv_rms, dither_peak_ps, transient_ps, inl_ps,
-                           step_ps, rj_ps=RJ_PS, q=Q_1E12, ui=UI_PS):
+def timing_margin_noise_ui(taus, eye_mv, noise_mv_rms, budget_mv, dither_peak_ps, transient_ps,
+                           inl_ps, step_ps, rj_ps=RJ_PS, q=Q_1E12, ui=UI_PS):
     """Timing margin with device noise (UI, an estimate at 1e-12; specification, section 9,
-    lane.timing_margin_noise_ui): the bathtub opening with the noise in its voltage axis
-    (noise_opening_ps: the worst-case eye less 2 x 7.03 sigma, then 7.03 x 0.3 ps rms of random
-    jitter off each side) less the same deductions as timing_margin_ui: twice the CDR's peak
-    dither with the interpolator's code-change transient added to it, twice the INL and one
-    step (the die's interpolator as drawn, where the result is a die's). Every term must be
-    given and finite (model)."""
+    lane.timing_margin_noise_ui): the bathtub opening with the voltage budget and the noise in
+    its voltage axis (noise_opening_ps: where the worst-case eye less budget_mv less 2 x 7.03
+    sigma is above 0, then 7.03 x 0.3 ps rms of random jitter off each side) less the same
+    deductions as timing_margin_ui: twice the CDR's peak dither with the interpolator's
+    code-change transient added to it, twice the INL and one step (the die's interpolator as
+    drawn, where the result is a die's). Every term must be given and finite (model)."""
     what = "timing margin with noise"
     d = _finite("dither_peak_ps", dither_peak_ps, what)
     tr = _finite("transient_ps", transient_ps, what)
     inl = _finite("inl_ps", inl_ps, what)
     step = _finite("step_ps", step_ps, what)
-    opening = noise_opening_ps(taus, eye_mv, noise_mv_rms, rj_ps, q)
+    opening = noise_opening_ps(taus, eye_mv, noise_mv_rms, budget_mv, rj_ps, q)
     return timing_margin_ui(opening, abs(d) + abs(tr), inl, step, ui)
 
 
@@ -1487,19 +1492,34 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     the model's figures (see model.link), "boost_code", "pulse_t_s" and "pulse_v" (the pulse at
     the picked code), "ckd_phase_ps", "cke_phase_ps", "aperture_ps", "trim_step_mv",
     "residual_offset_mv", "frontend_offsets_mv", "pi_step_ps", "pi_inl_ps", "cdr_params",
-    "responses_summary", "cpu_s" for each part (the channel's own run among them: this call's
-    CPU, about 0 for a block read from the store) and "reused_blocks" ({block: origin} for the
-    matched blocks read from the run's block store, kascaderx/blockstore.py: under signoff,
-    bench lane and bench model at one corner measure each matched block once between them).
+    "responses_summary", and "cpu_s" for each part (this call's own CPU seconds, the channel's
+    run among them). Every block is measured here, in `folder`: nothing is read from another
+    bench's or run's files.
 
-    With `die` (a die of the mismatch table, kascaderx/mismatch.py; bench `lane`), the model is
-    that die's (specification, section 8): its interpolators are measured as drawn (the light
-    run with the die's draws on rx_clocks), its four slicers' raw offsets and its front end's
-    output offset at each trim code (at the picked boost code) come from its own block runs, and
-    the behavioural lane that the logic trains around carries them; the result adds "die",
-    "die_slicer_offsets_mv" (de, do, ee, eo) and "die_frontend_table_mv" (64 codes). The pulse
-    responses, the slicer's step, sensitivity and aperture, and the budget's offsets stay those
-    of the matched design and of the 20-sample runs."""
+    Without `die` (bench model): the matched design, every block without mismatch, the budget's
+    front-end offset the largest trimmed offset of the 20-sample run (frontend_meas.
+    offset_mismatch) and the slicer's figures its light run's (slicer_meas.light).
+
+    With `die` (a die of the mismatch table, kascaderx/mismatch.py; bench lane), the model is
+    that die's (specification, sections 5 and 8), each run with the die's own draws by their
+    rx_lane instance paths: its front end's trim at each boost code first (frontend_meas.
+    die_frontend_trims: the code the calibration rule finds on its output, each decision the
+    output's sign); then the pulse and step runs (pulse.responses) and the front end's ac
+    (pulse.frontend_ac) and noise (noise_meas, front end's part) at each code with the draws of
+    bias_gen, the front end and the four slicers and the front end at that trim; its four
+    slicers on the slicer bench (slicer_meas.die_slicers with light: raw offsets, the rule's
+    codes, trimmed offsets and steps there, and the data slicers' sensitivity and aperture at
+    their codes: die_light), its interpolators as drawn (the light run with the draws on
+    rx_clocks and bias_gen), and, at the picked code, its front end's output at each of the 64
+    trim codes (frontend_meas.die_frontend) for the behavioural lane the logic trains around.
+    The voltage budget is the die's: the data slicers' larger trimmed offset and sensitivity,
+    and the front end's trimmed offset at the rule's trim of the picked code (which the lane
+    replaces with the table at its trained trim: die_budget). Kept matched, and why: the channel
+    run (no transistors: the channel, its coupling and the pads are passive), the pulse runs'
+    clock buffers (stand-ins for the lane's clock tree, which the deck does not hold), and the
+    slicer's noise estimate (noise_meas.measure says why). The result adds "die",
+    "die_slicer_offsets_mv" (de, do, ee, eo), "die_slicer_light", "die_frontend_trims" and
+    "die_frontend_table_mv" (64 codes)."""
     say = log or (lambda *a: None)
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -1511,62 +1531,64 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         draws = mismatch.draws(die)
     params = read_cdr_defaults()
     cpu = {}
-    # The matched blocks come from the run's block store (kascaderx/blockstore.py): under
-    # signoff, whichever of bench lane and bench model reaches a block first at this corner
-    # measures it and the other reads the same result; outside signoff each measures its own.
-    store = blockstore.Store(run)
-    reused = {}
 
-    def matched(name, args, make, where):
+    def timed(name, make):
         c0 = _cpu()
-        value, origin = store.fetch(name, args, make, where=where)
+        value = make()
         cpu[name] = _cpu() - c0
-        if origin is not None:
-            reused[name] = origin
         return value
 
     # The channel's own run first: its delay places the pulse runs' reference window.
-    channel = matched("channel", {}, lambda: pulse.channel_pulse(run, folder / "channel"),
-                      folder / "channel")
+    channel = timed("channel", lambda: pulse.channel_pulse(run, folder / "channel"))
     say(f"channel pulse ({channel['span_ui']} UI): {cpu['channel']:.0f} CPU s")
-    resp = matched("pulse", {"codes": list(CODES)},
-                   lambda: pulse.responses(run, folder / "pulse", CODES, channel=channel),
-                   folder / "pulse")
+    die_args, trims = {}, None
+    if die is not None:
+        from kascaderx import frontend_meas
+        trims = timed("die_frontend_trims", lambda: frontend_meas.die_frontend_trims(
+            run, folder / "die_frontend", die, CODES))
+        die_args = {"draws": draws, "tfe": {c: trims[c]["code"] for c in CODES}}
+        say(f"die {die} front end's trims by boost code "
+            f"{ {c: trims[c]['code'] for c in CODES} }: {cpu['die_frontend_trims']:.0f} CPU s")
+    resp = timed("pulse", lambda: pulse.responses(run, folder / "pulse", CODES, channel=channel,
+                                                  **die_args))
     say(f"pulse responses: {cpu['pulse']:.0f} CPU s")
     pad_dc_v = pulse.zero_pad_level_v(channel)
-    fe_ac = matched("frontend_ac", {"codes": list(CODES), "pad_dc_v": pad_dc_v},
-                    lambda: pulse.frontend_ac(run, folder / "frontend_ac", CODES, pad_dc_v),
-                    folder / "frontend_ac")
+    fe_ac = timed("frontend_ac", lambda: pulse.frontend_ac(run, folder / "frontend_ac", CODES,
+                                                           pad_dc_v, **die_args))
     say(f"front end ac, pads at {1e3 * pad_dc_v:.1f} mV: {cpu['frontend_ac']:.0f} CPU s")
     blocks = {}
-    for key, _, name in BLOCKS:
-        if key == "pi" and draws is not None:
-            # the die's interpolators as drawn: the light run with the draws of the blocks it
-            # holds (rx_clocks and bias_gen, by their rx_lane paths); the die's own, not stored
-            from kascaderx import pi_meas
-            c0 = _cpu()
-            blocks[key] = fns[key](run, folder / key, draws=pi_meas.deck_draws(draws, "light"))
-            cpu[key] = _cpu() - c0
-        else:
-            blocks[key] = matched(key, {"function": name},
-                                  lambda key=key: fns[key](run, folder / key), folder / key)
-        say(f"{key}.{name}: {cpu[key]:.0f} CPU s")
     die_slicers = None
-    if die is not None:
-        from kascaderx import slicer_meas
-        c0 = _cpu()
-        got = slicer_meas.die_slicer_offsets(run, folder / "die_slicers", die)
-        die_slicers = [float(got[s]) for s in ("de", "do", "ee", "eo")]
-        cpu["die_slicers"] = _cpu() - c0
-        say(f"die {die} slicers' raw offsets {die_slicers} mV: {cpu['die_slicers']:.0f} CPU s")
+    if die is None:
+        for key, _, name in BLOCKS:
+            blocks[key] = timed(key, lambda key=key: fns[key](run, folder / key))
+            say(f"{key}.{name}: {cpu[key]:.0f} CPU s")
+    else:
+        from kascaderx import pi_meas, slicer_meas
+        # the die's interpolators as drawn: the light run with the draws of the blocks it holds
+        # (rx_clocks and bias_gen, by their rx_lane paths)
+        blocks["pi"] = timed("pi", lambda: fns["pi"](run, folder / "pi",
+                                                     draws=pi_meas.deck_draws(draws, "light")))
+        say(f"pi.light (die {die}): {cpu['pi']:.0f} CPU s")
+        got = timed("die_slicers", lambda: slicer_meas.die_slicers(run, folder / "die_slicers",
+                                                                   die, light=True))
+        die_slicers = [float(got[s]["raw_mv"]) for s in ("de", "do", "ee", "eo")]
+        blocks["slicer"] = got["light"]
+        say(f"die {die} slicers' raw offsets {die_slicers} mV, trimmed "
+            f"{got['light']['trimmed_mv']} mV: {cpu['die_slicers']:.0f} CPU s")
+        # the front end's offset in the budget until the lane has its trained trim (die_budget):
+        # the trimmed offset at the rule's trim, the largest of the four boost codes'
+        worst = max(CODES, key=lambda c: abs(trims[c]["trimmed_mv"]))
+        blocks["frontend"] = {"worst_mv": max(abs(trims[c]["raw_mv"]) for c in CODES),
+                              "trimmed_worst_mv": abs(trims[worst]["trimmed_mv"]),
+                              "offsets_mv": [trims[c]["raw_mv"] for c in CODES]}
     c0 = _cpu()
     out = link(resp, blocks["slicer"], blocks["frontend"], blocks["pi"], params, log=say,
                channel=channel, frontend_ac=fe_ac, **link_args)
     cpu["model"] = _cpu() - c0
     code = out["boost_code"]
     # device noise at the decision (kascaderx/noise_meas.py): new figures beside the budget's
-    noise = matched("noise", {}, lambda: block_function("kascaderx.noise_meas", "measure")(
-        run, folder / "noise"), folder / "noise")
+    noise = timed("noise", lambda: block_function("kascaderx.noise_meas", "measure")(
+        run, folder / "noise", **die_args))
     out.update(block_function("kascaderx.noise_meas", "model_figures")(
         noise, code, out["eye_net_mv"], Q_1E12))
     out["noise"] = {"frontend": {str(c): v for c, v in noise["frontend"].items()},
@@ -1574,14 +1596,7 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     say(f"noise at boost code {code}: {out['noise_mv_rms']:.2f} mV rms (front end "
         f"{out['noise_frontend_mv_rms']:.2f}, slicer {out['noise_slicer_mv_rms']:.2f}); net eye "
         f"with noise {out['eye_net_noise_mv']:.1f} mV: {cpu['noise']:.0f} CPU s")
-    # the timing margin with the noise in the bathtub's voltage axis (no new run: the picked
-    # code's eye against instant, the CDR's dither and the interpolator table already here)
-    det = out["_detail"]
-    out["bathtub_opening_noise_1e12_ui"] = noise_opening_ps(
-        det["taus"], det["eye"], out["noise_mv_rms"], out["rj_ps"]) / UI_PS
-    out["timing_margin_noise_ui"] = timing_margin_noise_ui(
-        det["taus"], det["eye"], out["noise_mv_rms"], out["cdr_dither_peak_ps"],
-        out["pi_transient_ps"], out["pi_inl_ps"], out["pi_step_ps"], out["rj_ps"])
+    noise_margins(out)
     out.update({
         "corner": run.corner,
         "pulse_t_s": resp[code]["t"],
@@ -1597,7 +1612,6 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         "responses_summary": {str(c): {k: v for k, v in r.items() if not isinstance(v, list)}
                               for c, r in resp.items()},
         "cpu_s": cpu,
-        "reused_blocks": reused,
         "sample_phase_ps": float(out["cdr_tau_ps"] % UI_PS),
     })
     # The behavioural lane the logic trains around: the picked code's pulse, the measured phase
@@ -1614,15 +1628,57 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         "noise_mv": float(out["noise_mv_rms"])}
     if die is not None:
         from kascaderx import frontend_meas
-        c0 = _cpu()
-        fe = frontend_meas.die_frontend(run, folder / "die_frontend", die, code=code)
-        cpu["die_frontend"] = _cpu() - c0
+        fe = timed("die_frontend", lambda: frontend_meas.die_frontend(
+            run, folder / "die_frontend", die, code=code))
         table = [float(x) for x in fe["table_mv"]]
         _arr(table, "the die's front-end trim table", 64)
         say(f"die {die} front end at boost code {code}: {table[32]:+.1f} mV raw: "
             f"{cpu['die_frontend']:.0f} CPU s")
-        out.update(die=int(die), die_slicer_offsets_mv=die_slicers, die_frontend_table_mv=table)
+        out.update(die=int(die), die_slicer_offsets_mv=die_slicers, die_frontend_table_mv=table,
+                   die_slicer_light=blocks["slicer"],
+                   die_frontend_trims={str(c): v for c, v in trims.items()},
+                   pulse_tfe_code=int(trims[code]["code"]))
         out["lane_params"].update(offsets_mv=list(die_slicers), fe_table_mv=table)
+    return out
+
+
+def noise_margins(out):
+    """The margin figures with device noise from a model result (no new run: the picked code's
+    eye against instant, the budget, the CDR's dither and the interpolator table already in
+    it): bathtub_opening_noise_1e12_ui and timing_margin_noise_ui, set in `out`."""
+    det = out["_detail"]
+    out["bathtub_opening_noise_1e12_ui"] = noise_opening_ps(
+        det["taus"], det["eye"], out["noise_mv_rms"], out["budget_total_mv"], out["rj_ps"]) / UI_PS
+    out["timing_margin_noise_ui"] = timing_margin_noise_ui(
+        det["taus"], det["eye"], out["noise_mv_rms"], out["budget_total_mv"],
+        out["cdr_dither_peak_ps"], out["pi_transient_ps"], out["pi_inl_ps"], out["pi_step_ps"],
+        out["rj_ps"])
+
+
+def die_budget(out, frontend_offset_mv):
+    """A die's model result (measure_and_model(die=...)) with the front end's offset in its
+    voltage budget replaced by `frontend_offset_mv`, the die's own output at the trim the lane
+    trained (its front-end table at that code), and every figure that takes the budget made
+    again from it (no new run): budget_frontend_offset_mv, budget_total_mv, eye_net_mv and each
+    code's eye_net_codeC_mv, eye_net_noise_mv, and the margins with noise (noise_margins). The
+    budget is one figure for every code, so the picked code does not move. Returns `out`."""
+    fo = _finite("frontend_offset_mv", frontend_offset_mv, "the die's budget")
+    need = ("budget_residual_offset_mv", "budget_sensitivity_mv", "budget_total_mv",
+            "eye_height_mv", "noise_mv_rms", "boost_code")
+    missing = [k for k in need if out.get(k) is None]
+    if missing:
+        raise ModelError(f"the die's budget: the model result lacks {', '.join(missing)}")
+    b = voltage_budget(out["budget_residual_offset_mv"], fo, out["budget_sensitivity_mv"])
+    shift = b["total_mv"] - float(out["budget_total_mv"])
+    out["budget_frontend_offset_mv"] = b["frontend_offset_mv"]
+    out["budget_total_mv"] = b["total_mv"]
+    out["eye_net_mv"] = float(out["eye_net_mv"]) - shift
+    for k in [k for k in out if k.startswith("eye_net_code")]:
+        out[k] = float(out[k]) - shift
+    from kascaderx import noise_meas
+    out["eye_net_noise_mv"] = noise_meas.eye_net_noise_mv(out["eye_net_mv"], out["noise_mv_rms"],
+                                                          Q_1E12)
+    noise_margins(out)
     return out
 
 
@@ -1661,9 +1717,11 @@ def plots(out, folder):
     a1.plot(x, eye, label="worst case, edge form (model eye)")
     a1.plot(x, det["pd_ext"], "--", label="worst case, pulse alone")
     sig = out.get("noise_mv_rms")
+    bud = float(out.get("budget_total_mv", 0.0))
     if sig is not None:
-        a1.plot(x, eye - 2 * Q_1E12 * sig, ":",
-                label=f"less device noise at 1e-12 (2 x {Q_1E12} x {sig:.1f} mV rms)")
+        a1.plot(x, eye - bud - 2 * Q_1E12 * sig, ":",
+                label=f"less the budget ({bud:.1f} mV) and device noise at 1e-12 "
+                      f"(2 x {Q_1E12} x {sig:.1f} mV rms)")
     a1.axhline(0, color="grey", lw=0.6)
     a1.axvline((out["cdr_tau_ps"] - out["eye_centre_tau_ps"]) / UI_PS, color="C3", lw=0.8,
                label="CDR's sampling instant")
@@ -1674,8 +1732,8 @@ def plots(out, folder):
                  f"{src}{note})", fontsize=8)
     a2.plot(x, bathtub(taus, eye, out["rj_ps"]), label="without device noise")
     if sig is not None:
-        a2.plot(x, bathtub(taus, eye - 2 * Q_1E12 * sig, out["rj_ps"]), ":",
-                label="with device noise (its eye at 1e-12)")
+        a2.plot(x, bathtub(taus, eye - bud - 2 * Q_1E12 * sig, out["rj_ps"]), ":",
+                label="with the budget and device noise (its eye at 1e-12)")
         a2.legend(fontsize=7)
     a2.axhline(-12, color="grey", lw=0.6)
     a2.set_ylim(-16, 0.5)
@@ -1684,8 +1742,8 @@ def plots(out, folder):
     a2.set_title(f"bathtub: peak distortion + {out['rj_ps']} ps rms random jitter; "
                  f"opening at 1e-12 {out['bathtub_opening_1e12_ui']:.2f} UI"
                  + ("" if sig is None else
-                    f"\n({bathtub_opening(taus, eye - 2 * Q_1E12 * sig, out['rj_ps'])[0] / UI_PS:.2f}"
-                    " UI with device noise)"), fontsize=8)
+                    f"\n({bathtub_opening(taus, eye - bud - 2 * Q_1E12 * sig, out['rj_ps'])[0] / UI_PS:.2f}"
+                    " UI with the budget and device noise)"), fontsize=8)
     a2.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(folder / f"bathtub_{corner}.png")
@@ -1730,11 +1788,13 @@ def plot_bathtub_noise(out, path, who=None):
     taus = np.array(det["taus"], float)
     eye = np.array(det["eye"], float)
     sig = float(out["noise_mv_rms"])
+    bud = float(out["budget_total_mv"])
     x = (taus - out["eye_centre_tau_ps"]) / UI_PS
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     ax.plot(x, bathtub(taus, eye, out["rj_ps"]), label="without device noise")
-    ax.plot(x, bathtub(taus, eye - 2 * Q_1E12 * sig, out["rj_ps"]), ":",
-            label=f"with device noise ({sig:.1f} mV rms, 2 x {Q_1E12} sigma off the eye)")
+    ax.plot(x, bathtub(taus, eye - bud - 2 * Q_1E12 * sig, out["rj_ps"]), ":",
+            label=f"with the budget ({bud:.1f} mV) and device noise ({sig:.1f} mV rms, "
+                  f"2 x {Q_1E12} sigma) off the eye")
     ax.axhline(-12, color="grey", lw=0.6)
     ax.axvline((out["cdr_tau_ps"] - out["eye_centre_tau_ps"]) / UI_PS, color="C3", lw=0.8,
                label="CDR's sampling instant")

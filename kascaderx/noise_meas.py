@@ -235,8 +235,10 @@ def read_noise(path, names=("onoise_spectrum",)):
 
 # --------------------------------------------------------------------------- front end
 
-def write_frontend_deck(run, folder, code, sweep=SWEEP):
-    """The front end's noise deck at boost `code` (see the module's text); returns (deck, out)."""
+def write_frontend_deck(run, folder, code, sweep=SWEEP, tfe=None, draws=None):
+    """The front end's noise deck at boost `code` (see the module's text), its trim at `tfe`
+    (default 32) and `draws` (a die's, frontend_meas.load_draws' result) on by `alter`;
+    returns (deck, out)."""
     fm.code_bits(code)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -254,7 +256,7 @@ def write_frontend_deck(run, folder, code, sweep=SWEEP):
         f"Rsn src_n ac_n {R_SOURCE:g}",
         f"Cacp ac_p pad_p {C_AC:g}",
         f"Cacn ac_n pad_n {C_AC:g}",
-        *fm.pads_load_control(code),
+        *fm.pads_load_control(code, tfe=tfe, draws=draws),
         "op",
         "print v(slc_p) v(slc_n)",
         f"noise v(slc_p,slc_n) Vsp dec {ppd} {f0:g} {f1:g}",
@@ -300,11 +302,18 @@ def frontend_figures(f, density, f_lo=F_LO):
             "density_8g_nv": 1e9 * _density_at(f, d, fm.F_NYQ)}
 
 
-def frontend_noise(run, folder, codes=CODES):
+def frontend_noise(run, folder, codes=CODES, draws=None, tfe=None):
     """The front end's output noise at the slicer input at each boost code: {code: figures}
-    (frontend_figures, plus the operating point's common mode cm_v)."""
+    (frontend_figures, plus the operating point's common mode cm_v). A die's runs: `draws` (its
+    table, mismatch.draws; frontend_meas.load_draws picks the deck's devices) and `tfe`
+    ({boost code: trim code}, every code asked)."""
     folder = pathlib.Path(folder)
-    decks = {c: write_frontend_deck(run, folder, c) for c in codes}
+    if draws is not None:
+        draws = fm.load_draws(draws)
+    if tfe is not None and any(c not in tfe for c in codes):
+        raise MeasureError(f"no front-end trim code for boost codes {[c for c in codes if c not in tfe]}")
+    decks = {c: write_frontend_deck(run, folder, c, tfe=None if tfe is None else int(tfe[c]),
+                                    draws=draws) for c in codes}
     logs = runenv.ngspice_many([d for d, _ in decks.values()], run)
     out = {}
     for (c, (deck, path)), log in zip(decks.items(), logs):
@@ -501,10 +510,14 @@ def slicer_noise(run, folder):
 
 # --------------------------------------------------------------------------- for the model
 
-def measure(run, folder, codes=CODES):
-    """Both parts at the run's corner: {"frontend": {code: figures}, "slicer": figures}."""
+def measure(run, folder, codes=CODES, draws=None, tfe=None):
+    """Both parts at the run's corner: {"frontend": {code: figures}, "slicer": figures}. With a
+    die's `draws` and front-end trims `tfe` (frontend_noise) the front end's part is that die's;
+    the slicer's estimate stays the matched slicer's (its frozen integration is taken about the
+    matched slicer's balanced point, from transients at +-0.5 mV about zero input, which a die's
+    offset of several mV would leave on one side)."""
     folder = pathlib.Path(folder)
-    fe = frontend_noise(run, folder / "frontend", codes)
+    fe = frontend_noise(run, folder / "frontend", codes, draws=draws, tfe=tfe)
     sl = slicer_noise(run, folder / "slicer")
     for v in fe.values():
         v["rms_slicer_window_mv"] = window_rms_mv(v["spectrum"]["f_hz"],

@@ -27,6 +27,12 @@ channel's and front end's linear response (model.LinearTail.zero_run_bias); 56 z
 periods instead of 80 and 8 cut a run's time points by 12 % and moved the model's eye by at
 most 0.23 mV at tt, ss and ff (docs/notes/model-pulse-cost.md).
 
+A die's runs (the link model of a die, bench lane): the same deck with the die's draws on
+bias_gen, the front end and the four slicers (deck_draws: the deck names them as rx_lane does,
+Xbias, Xfe, Xsde .. Xseo), put on by `alter` before the run, and the front end at the trim its
+own calibration rule finds at that boost code (frontend_meas.die_frontend_trims); the deck's
+clock buffers stand in for the lane's clock tree and carry none.
+
 The run of zeros' response, which the specification's pulse is taken against (section 4: the
 response to one bit of one in a long run of zeros at the transmitter's full swing less the
 response to the run of zeros), is read from the same run: the clocked run of zeros is periodic
@@ -156,11 +162,33 @@ def _check_codes(codes):
 START_OPTIONS = ((".option noopiter",), ())   # operating-point starts, tried in this order
 
 
+# The deck's instances that carry a die's draws under rx_lane's own names (deck_draws): bias_gen,
+# the front end and the four slicers. The deck's clock buffers stand in for the lane's clock
+# tree (rx_clocks, not in the deck) and carry none.
+DIE_UNDER = ("xbias.", "xfe.", "xsde.", "xsdo.", "xsee.", "xseo.")
+
+
+def deck_draws(table):
+    """The draws of a die's table ({rx_lane path: V}, mismatch.draws) that land on the pulse
+    deck: those under DIE_UNDER, whose instance names the deck shares with rx_lane. A table with
+    nothing under one of them raises (it is not a die of this lane)."""
+    out = {}
+    for under in DIE_UNDER:
+        got = {p: float(v) for p, v in table.items() if p.startswith(under)}
+        if not got:
+            raise MeasureError(f"the die's table has no draw under {under}")
+        out.update(got)
+    return out
+
+
 def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[0], tstop=None,
-               ref_end=REF_END_UI):
+               ref_end=REF_END_UI, tfe=None, draws=None):
     """One deck: transmitter sending `bits` -> channel -> front end at boost `code` with the
-    lane's slicer load, the clocks starting at clock_start(ref_end). Returns (deck path, Tx,
-    tstop, waveform file)."""
+    lane's slicer load, the clocks starting at clock_start(ref_end); the front end's trim at
+    `tfe` (default its zero-trim code 32) and `draws` (deck_draws' result: a die's) put on by
+    `alter` before the run. Returns (deck path, Tx, tstop, waveform file)."""
+    from kascaderx import frontend_meas, mismatch
+    tbits = frontend_meas.trim_bits(32 if tfe is None else tfe)
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     tag = f"{name}_b{code}"
@@ -203,8 +231,9 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     level("cal", 0)
     level("tlo", 0)
     level("thi", 1)
-    # the front end's offset trim at its zero-trim code 32: tfe_5 high, the others low
-    lines.append("Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 tlo tlo tlo tlo tlo thi "
+    # the front end's offset trim (its zero-trim code 32, tfe_5 high, unless `tfe` is given)
+    trim = " ".join("thi" if b else "tlo" for b in tbits)
+    lines.append(f"Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 {trim} "
                  "ib_ls ib_eq1 ib_eq2 vdd 0 rx_frontend")
     lines.append("Cw_slc_p slc_p 0 {1.5f*wsens}")
     lines.append("Cw_slc_n slc_n 0 {1.5f*wsens}")
@@ -229,6 +258,7 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     lines += [
         ".save v(slc_p) v(slc_n)",
         ".control",
+        *mismatch.alter_lines(draws or {}),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
@@ -316,13 +346,20 @@ def extract(t, v, tx, dt=DT, ref_end=REF_END_UI):
             "pulse_tail_end_mv": float(np.mean(tail)) * 1e3}
 
 
-def responses(run, folder, codes=(0, 1, 2, 3), channel=None):
+def responses(run, folder, codes=(0, 1, 2, 3), channel=None, draws=None, tfe=None):
     """{code: {"t", "pulse", "rise", "fall", "zero_level_v", "ones_level_v", "settled_v",
     "ref_drift_mv_per_ns", "pulse_tail_end_mv", "dt_s", "code"}} at run's corner (schematic,
     ngspice), time from the transmitter's launch of the bit, volts. `channel` is the run's
     channel run (channel_pulse's dict), which places the reference window (ref_end_ui,
-    check_window); without it, a CHANNEL_SHORT_UI channel run is made first in folder/channel."""
+    check_window); without it, a CHANNEL_SHORT_UI channel run is made first in folder/channel.
+    A die's runs: `draws` (its table, mismatch.draws; deck_draws picks the deck's devices) and
+    `tfe` ({boost code: front-end trim code}, every code asked; "tfe" in each result)."""
     codes = _check_codes(codes)
+    if draws is not None:
+        draws = deck_draws(draws)
+    if tfe is not None and any(c not in tfe for c in codes):
+        raise MeasureError(f"no front-end trim code for boost codes {[c for c in codes if c not in tfe]}")
+    trim = (lambda c: None) if tfe is None else (lambda c: int(tfe[c]))
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if channel is None:
@@ -337,7 +374,7 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None):
         last = None
         for k, extra in enumerate(START_OPTIONS):
             deck, _, _, _ = write_deck(run, folder, code, f"op{k}", pattern_bits(), extra=extra,
-                                       tstop=4e-12, ref_end=ref_end)
+                                       tstop=4e-12, ref_end=ref_end, tfe=trim(code), draws=draws)
             try:
                 runenv.ngspice(deck, run, deck.with_suffix(".log"))
                 return extra
@@ -348,7 +385,7 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None):
     def one(code):
         extra = start_options(code)
         deck, tx, tstop, out = write_deck(run, folder, code, "pulse", pattern_bits(), extra=extra,
-                                          ref_end=ref_end)
+                                          ref_end=ref_end, tfe=trim(code), draws=draws)
         try:
             runenv.ngspice(deck, run, deck.with_suffix(".log"))
         except runenv.SetupError as exc:
@@ -357,12 +394,15 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None):
             # A breakpoint of the transmitter's PWL that the step control cannot get past
             # (docs/notes/lane-timestep.md): a second try with another largest step.
             deck, tx, tstop, out = write_deck(run, folder, code, "pulse_retry", pattern_bits(),
-                                              t_max=T_STEP_RETRY, extra=extra, ref_end=ref_end)
+                                              t_max=T_STEP_RETRY, extra=extra, ref_end=ref_end,
+                                              tfe=trim(code), draws=draws)
             runenv.ngspice(deck, run, deck.with_suffix(".log"))
         t, v = read_diff(out, tstop)
         r = extract(t, v, tx, ref_end=ref_end)
         r["dt_s"] = DT
         r["code"] = code
+        if tfe is not None:
+            r["tfe"] = trim(code)
         return r
 
     from concurrent.futures import ThreadPoolExecutor
@@ -495,7 +535,7 @@ def zero_pad_level_v(channel):
     return -0.6 * g
 
 
-def write_frontend_ac_deck(run, folder, code, pad_dc_v):
+def write_frontend_ac_deck(run, folder, code, pad_dc_v, tfe=None, draws=None):
     """The front end at boost `code` (both stages), biased and loaded as in the lane (the
     slicers precharged: frontend_meas.load_lines), its pads driven by two ideal sources from a
     node that nothing else touches: a differential pad_dc_v at DC (the run of zeros' level, so
@@ -503,8 +543,10 @@ def write_frontend_ac_deck(run, folder, code, pad_dc_v):
     mirror symmetry the run of ones' is its mirror image and has the same transfer) and 1 V
     differential ac. The termination sets the pads' common mode, as in the AC-coupled lane.
     Writes hd = v(slc_p) - v(slc_n) (real and imaginary parts) and the pads' differential input
-    current, one file for each sweep. Returns (deck, [low file, high file])."""
-    from kascaderx import frontend_meas
+    current, one file for each sweep. A die's run: the front end's trim at `tfe` (default 32)
+    and `draws` (frontend_meas.load_draws' result) by `alter` before the sweeps. Returns (deck,
+    [low file, high file])."""
+    from kascaderx import frontend_meas, mismatch
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     n_lin = int(round(AC_TOP / AC_DF))
@@ -515,8 +557,9 @@ def write_frontend_ac_deck(run, folder, code, pad_dc_v):
     lines += [
         f"Vsp pad_p src_cm dc {pad_dc_v / 2:.6e} ac 0.5",
         f"Vsn pad_n src_cm dc {-pad_dc_v / 2:.6e} ac -0.5",
-        *frontend_meas.load_lines(code),
+        *frontend_meas.load_lines(code, tfe=tfe),
         ".control",
+        *mismatch.alter_lines(draws or {}),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
@@ -560,15 +603,23 @@ def read_frontend_ac(paths):
     return f, h, y
 
 
-def frontend_ac(run, folder, codes, pad_dc_v):
+def frontend_ac(run, folder, codes, pad_dc_v, draws=None, tfe=None):
     """{code: {"f_hz", "h_re", "h_im", "y_re", "y_im", "pad_dc_v", "code"}}: the front end's
     small-signal transfer from the pads' differential voltage to the slicer input's (H) and
     its differential input admittance (Y) at each boost code (schematic, ngspice .ac), about
-    the run of zeros' operating point (write_frontend_ac_deck). One run a code, side by side."""
+    the run of zeros' operating point (write_frontend_ac_deck). One run a code, side by side.
+    A die's runs: `draws` (its table, mismatch.draws; frontend_meas.load_draws picks the deck's
+    devices) and `tfe` ({boost code: front-end trim code}, every code asked)."""
+    from kascaderx import frontend_meas
     codes = _check_codes(codes)
+    if draws is not None:
+        draws = frontend_meas.load_draws(draws)
+    if tfe is not None and any(c not in tfe for c in codes):
+        raise MeasureError(f"no front-end trim code for boost codes {[c for c in codes if c not in tfe]}")
 
     def one(code):
-        deck, outs = write_frontend_ac_deck(run, folder, code, pad_dc_v)
+        deck, outs = write_frontend_ac_deck(run, folder, code, pad_dc_v,
+                                            tfe=None if tfe is None else int(tfe[code]), draws=draws)
         runenv.ngspice(deck, run, deck.with_suffix(".log"))
         f, h, y = read_frontend_ac(outs)
         return {"f_hz": f.tolist(), "h_re": h.real.tolist(), "h_im": h.imag.tolist(),

@@ -941,11 +941,13 @@ def raw_offset(sim, gain=None, overshoot=0.5):
                          overshoot=overshoot)
 
 
-def die_job(bench, die, slicer="de", trimmed=True, table=None):
+def die_job(bench, die, slicer="de", trimmed=True, table=None, step=False):
     """Die `die`'s slicer `slicer` (its draws from the table, onto the bench's Xs): raw offset at
     code 32, the calibration rule with cal high and no input difference, and (`trimmed`) the
-    offset at the code found. `table`: die `die`'s draw table when the caller has it. Returns a
-    dict (calibration failure noted, the code where the rule stopped kept)."""
+    offset at the code found; with `step` (and `trimmed`) also the offset at the code the rule
+    read before it (the next code towards 32 where the rule failed), step_code, and step_mv, the
+    trim step between the two a code. `table`: die `die`'s draw table when the caller has it.
+    Returns a dict (calibration failure noted, the code where the rule stopped kept)."""
     draws = slicer_draws(bench.netlist_text, die, slicer, table)
     s, sim = bench.open(f"die{die:02d}_{slicer}")
     trial = trial_of(sim)
@@ -980,6 +982,25 @@ def die_job(bench, die, slicer="de", trimmed=True, table=None):
             res["trimmed_mv"], _ = search_hinted(trial, 0.0, 2.0 if not res["cal_failed"] else 16.0,
                                                  RESOLUTION_MV, widen=3, gain=gain, estimate=guess,
                                                  overshoot=0.5)
+            if step:
+                if trace is not None and len(trace) >= 2:
+                    other = trace[-2][0]
+                else:
+                    other = code + 1 if code < ZERO_CODE else code - 1
+                sim.set_code(other)
+                # the trim's offset rises with the code (trim_figures): about a step a code
+                # from the trimmed offset, searched as the bench's sweep searches a code
+                near = res["trimmed_mv"] + (other - code) * STEP_GUESS_MV
+                off, _ = search_hinted(trial, near, 1.0, RESOLUTION_MV, widen=3, gain=gain,
+                                       overshoot=0.5)
+                res["step_code"] = other
+                res["step_code_mv"] = off
+                res["step_mv"] = (res["trimmed_mv"] - off) / (code - other)
+                if not res["step_mv"] > 0:
+                    raise MeasureError(f"die {die} slicer {slicer}: trim not monotonic between "
+                                       f"codes {other} and {code} ({off:.2f} and "
+                                       f"{res['trimmed_mv']:.2f} mV)")
+                sim.set_code(code)
         res["trials"] = sim.trials
         return res
     finally:
@@ -993,13 +1014,19 @@ def die_number(die):
     return int(die)
 
 
-def die_slicers(run, folder, die):
+def die_slicers(run, folder, die, light=False):
     """Die `die`'s four slicers, each on the slicer bench with its own draws (rx_lane's Xsde,
     Xsdo, Xsee, Xseo onto the bench's Xs), four sessions side by side up to runenv.jobs(): for
     each, the raw input-referred offset at code 32 (the bench's search, to 0.1 mV) and the code
     that the calibration rule finds (a cross-check of the logic's training; cal_failed when it
     times out). Returns {"de": {...}, "do": ..., "ee": ..., "eo": ...}, each die_job's dict
-    without the trimmed offset, and writes it to folder/die_slicers.json."""
+    without the trimmed offset, and writes it to folder/die_slicers.json.
+
+    With `light` (the link model of the die, in place of the matched slicer's light run), each
+    also carries its trimmed offset at the rule's code and its trim step there (die_job with
+    trimmed and step), and the two data slicers (de, do) each get misc_job at their own code with
+    their own draws (sensitivity, aperture, the calibration short's residual); the result adds
+    "light": die_light's figures."""
     import json
     die = die_number(die)
     folder = pathlib.Path(folder)
@@ -1012,11 +1039,48 @@ def die_slicers(run, folder, die):
     bench = Bench(run, folder, vcm)
     bench.make_nodesets()
     bench.make_gain()
-    got = run_jobs([(die_job, (bench, die, s, False, table)) for s in LANE_SLICERS])
+    got = run_jobs([(die_job, (bench, die, s, light, table, light)) for s in LANE_SLICERS])
     out = dict(zip(LANE_SLICERS, got))
+    if light:
+        misc = run_jobs([(misc_job, (bench, out[s]["trimmed_mv"], out[s]["code"],
+                                     slicer_draws(bench.netlist_text, die, s, table), f"misc_{s}"))
+                         for s in DATA_SLICERS])
+        for s, m in zip(DATA_SLICERS, misc):
+            out[s]["misc"] = m
+        out["light"] = die_light(out)
     (folder / "die_slicers.json").write_text(json.dumps({"die": die, "corner": run.corner,
                                                          "vcm_v": vcm, "slicers": out}, indent=1))
     return out
+
+
+DATA_SLICERS = ("de", "do")        # the data slicers: the voltage budget's decision
+STEP_GUESS_MV = 1.4                # where the next code's offset is first sought (about the
+                                   # trim step at every corner: the slicer bench's trim_step_mv)
+
+
+def die_light(slicers):
+    """The link model's slicer figures of a die (what light() gives for the matched slicer),
+    from die_slicers(light=True)'s per-slicer results: trim_step_mv, the largest of the four
+    slicers' steps at their codes; residual_offset_mv, the larger trimmed offset (magnitude) of
+    the two data slicers, which the voltage budget's decision is; sensitivity_mv, the larger of
+    theirs; aperture_ps, de's (the slicer on ckd, whose interpolator table the model places the
+    instant with; do's beside it as aperture_do_ps). A missing or non-finite figure raises."""
+    try:
+        steps = [float(slicers[s]["step_mv"]) for s in LANE_SLICERS]
+        res = [abs(float(slicers[s]["trimmed_mv"])) for s in DATA_SLICERS]
+        sens = [float(slicers[s]["misc"]["sensitivity_mv"]) for s in DATA_SLICERS]
+        ap = {s: float(slicers[s]["misc"]["aperture_ps"]) for s in DATA_SLICERS}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise MeasureError(f"the die's slicer figures are incomplete ({exc!r})") from None
+    vals = steps + res + sens + list(ap.values())
+    if not all(math.isfinite(v) for v in vals) or min(steps) <= 0 or min(sens) <= 0:
+        raise MeasureError(f"the die's slicer figures are not finite and positive: {vals}")
+    return {"trim_step_mv": max(steps), "residual_offset_mv": max(res),
+            "sensitivity_mv": max(sens), "aperture_ps": ap["de"], "aperture_do_ps": ap["do"],
+            "cal_residual_pct": max(float(slicers[s]["misc"]["cal_residual_pct"]) for s in DATA_SLICERS),
+            "trimmed_mv": {s: float(slicers[s]["trimmed_mv"]) for s in LANE_SLICERS},
+            "steps_mv": dict(zip(LANE_SLICERS, steps)),
+            "codes": {s: int(slicers[s]["code"]) for s in LANE_SLICERS}}
 
 
 def die_slicer_offsets(run, folder, die):
@@ -1064,14 +1128,17 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, plac
         s.close()
 
 
-def misc_job(bench, offset32_mv=None):
-    """Sensitivity, aperture and the calibration residual, no mismatch, code 32 (its offset
-    searched here when not given)."""
-    s, sim = bench.open("misc", cycles=3, read=2)
+def misc_job(bench, offset32_mv=None, code=ZERO_CODE, draws=None, name="misc"):
+    """Sensitivity, aperture and the calibration residual at trim `code` (32), no mismatch unless
+    `draws` (a die's slicer, slicer_draws' result) are given; the offset at that code searched
+    here when not given (offset32_mv)."""
+    s, sim = bench.open(name, cycles=3, read=2)
     sim.tstop = 60e-12 + 3 * PERIOD
     try:
+        if draws:
+            apply_draws(s, draws)
         sim.set_cal(0)
-        sim.set_code(ZERO_CODE)
+        sim.set_code(code)
         if offset32_mv is None:
             # the bisection as before: sensitivity and aperture are taken about this offset,
             # and their figures (of a few tens of uV for the sensitivity) move with its path

@@ -62,8 +62,8 @@ class SweepError(KascaderxError, RuntimeError):
 
 def parse_figures(text):
     """The `name = value` lines of a lane run's stdout as a dict of floats (ints where whole).
-    Comment lines, whose first character is '#' (the lane's `# channel file: ...` and the block
-    store's lines), are passed over; any other non-empty line is an error: an unparsed line is
+    Comment lines, whose first character is '#' (the lane's `# channel file: ...` and `# run
+    folder: ...`), are passed over; any other non-empty line is an error: an unparsed line is
     never skipped."""
     out = {}
     for n, line in enumerate(text.splitlines(), start=1):

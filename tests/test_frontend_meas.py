@@ -491,3 +491,37 @@ def test_headroom_devices_of_the_front_end():
     assert devs["n.xfe.xtrim.nsp5"]["d"] == "xfe.ls_p"
     for p in devs:                                          # no diode, inverter or boost switch
         assert not re.search(r"nbias|ninv|nsw", p)
+
+
+def test_load_draws_rename_the_lane_slicers():
+    from kascaderx import mismatch
+    table = mismatch.draws(5)
+    d = fm.load_draws(table)
+    for lane_name, deck_name in fm.LOAD_SLICERS.items():
+        lane_devs = {p[len(lane_name):]: v for p, v in table.items() if p.startswith(lane_name)}
+        deck_devs = {p[len(deck_name):]: v for p, v in d.items() if p.startswith(deck_name)}
+        assert lane_devs == deck_devs and lane_devs
+    assert {p: v for p, v in d.items() if p.startswith(("xfe.", "xbias."))} == {
+        p: v for p, v in table.items() if p.startswith(("xfe.", "xbias."))}
+    assert not any(p.startswith(("xsde.", "xck.", "xdde.")) for p in d)
+    with pytest.raises(MeasureError):
+        fm.load_draws({p: v for p, v in table.items() if not p.startswith("xseo.")})
+    with pytest.raises(MeasureError):
+        fm.load_draws({p: v for p, v in table.items() if not p.startswith("xbias.")})
+
+
+def test_die_frontend_trims_on_a_stand_in(tmp_path, monkeypatch):
+    monkeypatch.setattr(fm, "Session", FakeSession)
+    got = fm.die_frontend_trims(FakeRun(tmp_path), tmp_path, 4, codes=(0, 2))
+    want = 10e3 * sum(fm.frontend_draws(4).values())
+    code, timed_out, _, out = fm.calibrate_table([want - 5.0 * (c - 32) for c in range(64)])
+    assert sorted(got) == [0, 2]
+    for c in (0, 2):
+        assert got[c]["raw_mv"] == pytest.approx(want, abs=1e-3)
+        assert got[c]["code"] == code and got[c]["timed_out"] == timed_out
+        assert got[c]["trimmed_mv"] == pytest.approx(out, abs=1e-3)
+        assert got[c]["timed_out"] or abs(got[c]["trimmed_mv"]) <= 5.0 + 1e-6
+    with pytest.raises(MeasureError):
+        fm.die_frontend_trims(FakeRun(tmp_path), tmp_path, 4, codes=(0, 4))
+    with pytest.raises(MeasureError):
+        fm.die_frontend_trims(FakeRun(tmp_path), tmp_path, 4, codes=())

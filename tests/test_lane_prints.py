@@ -73,7 +73,7 @@ def die_result(**over):
     taus = np.arange(0, 62.5, 0.25)
     eye = 100.0 - 5.0 * np.abs(taus - 30.0)          # open 10 .. 50 ps
     res = {"ckd_phase_ps": table({21: -3.0}), "_detail": {"taus": taus.tolist(), "eye": eye.tolist()},
-           "noise_mv_rms": 2.0, "eye_net_noise_mv": -12.5, "cdr_dither_peak_ps": 1.0,
+           "noise_mv_rms": 2.0, "budget_total_mv": 10.0, "eye_net_noise_mv": -12.5, "cdr_dither_peak_ps": 1.0,
            "pi_transient_ps": 0.5, "rj_ps": 0.3, "timing_margin_ui": 0.4,
            "bathtub_opening_1e12_ui": 0.57, "cdr_lock_us": 1.25, "cdr_lock_us_p300": 0.75,
            "cdr_lock_us_m300": 1.25, "cdr_unlocked_runs": 0}
@@ -83,8 +83,9 @@ def die_result(**over):
 
 def test_die_margin_figures_known():
     got = lane.die_margin_figures(die_result())
-    # the opening with 2 mV rms: 28.75 ps less 2 x 7.03 x 0.3 (tests/test_model.py's eye)
-    opening = 28.75 - 2 * 7.03 * 0.3
+    # the opening with a 10 mV budget and 2 mV rms (tests/test_model.py's eye): the eye less
+    # 38.12 mV is open where |t - 30| < 12.376, 17.75 .. 42.25 ps, 24.75 ps, less 2 x 7.03 x 0.3
+    opening = 24.75 - 2 * 7.03 * 0.3
     inl, step = 3.0 - 3.0 / 64, LSB + 3.0
     assert got["model_bathtub_opening_noise_1e12_ui"] == pytest.approx(opening / UI)
     assert got["timing_margin_noise_ui"] == pytest.approx((opening - 3.0 - 2 * inl - step) / UI)
@@ -92,6 +93,11 @@ def test_die_margin_figures_known():
     assert got["pi_back_step_code"] == 20
     assert got["eye_net_noise_mv"] == -12.5
     assert got["model_timing_margin_ui"] == 0.4
+    assert got["model_budget_total_mv"] == 10.0
+    # the budget counts: without it the opening is the noise's alone, 28.75 ps
+    free = lane.die_margin_figures(die_result(budget_total_mv=0.0))
+    assert free["model_bathtub_opening_noise_1e12_ui"] == pytest.approx((28.75 - 4.218) / UI)
+    assert free["timing_margin_noise_ui"] == pytest.approx(got["timing_margin_noise_ui"] + 4.0 / UI)
     # the die's CDR lock: the worse of +300 and -300 ppm, as the model gave it, each beside it
     assert (got["model_cdr_lock_us"], got["model_cdr_lock_us_p300"],
             got["model_cdr_lock_us_m300"], got["model_cdr_unlocked_runs"]) == (1.25, 0.75, 1.25, 0)
@@ -103,6 +109,7 @@ def test_die_margin_figures_known():
 
 
 @pytest.mark.parametrize("over", [{"noise_mv_rms": None}, {"noise_mv_rms": math.nan},
+                                  {"budget_total_mv": None}, {"budget_total_mv": math.nan},
                                   {"cdr_dither_peak_ps": math.inf}, {"pi_transient_ps": None},
                                   {"_detail": {"taus": [0.0, 0.25]}}, {"ckd_phase_ps": None},
                                   {"eye_net_noise_mv": math.nan}, {"cdr_lock_us": None},
@@ -121,3 +128,18 @@ def test_die_bathtub_plot_is_written(tmp_path):
     with pytest.raises(KeyError):
         model.plot_bathtub_noise({k: v for k, v in res.items() if k != "noise_mv_rms"},
                                  tmp_path / "x.png")
+
+
+def test_die_model_figures_known_and_refused():
+    res = {"budget_residual_offset_mv": 0.4, "budget_frontend_offset_mv": 1.8,
+           "budget_sensitivity_mv": 0.03, "trim_step_mv": 1.5, "aperture_ps": 3.6,
+           "pulse_tfe_code": 39, "cpu_s": {"pulse": 120.0, "die_slicers": 95.5}}
+    got = lane.die_model_figures(res)
+    assert got == {"model_budget_residual_offset_mv": 0.4, "model_budget_frontend_offset_mv": 1.8,
+                   "model_budget_sensitivity_mv": 0.03, "model_trim_step_mv": 1.5,
+                   "model_aperture_ps": 3.6, "model_pulse_tfe_code": 39,
+                   "model_cpu_pulse_s": 120.0, "model_cpu_die_slicers_s": 95.5}
+    assert isinstance(got["model_pulse_tfe_code"], int)
+    for over in ({"trim_step_mv": None}, {"aperture_ps": math.nan}, {"cpu_s": {"pulse": math.inf}}):
+        with pytest.raises(MeasureError):
+            lane.die_model_figures({**res, **over})

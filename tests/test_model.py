@@ -111,47 +111,71 @@ def triangle_eye():
 
 def test_noise_opening_known():
     taus, eye = triangle_eye()
-    # without noise: open 10.25 .. 49.75 (the eye is 0 at 10 and 50), 39.75 ps less 2 x 7.03 x 0.3
-    assert model.noise_opening_ps(taus, eye, 0.0) == pytest.approx(39.75 - 4.218)
-    assert model.noise_opening_ps(taus, eye, 0.0) == pytest.approx(model.bathtub_opening(taus, eye)[0])
+    # without noise or budget: open 10.25 .. 49.75 (the eye is 0 at 10 and 50), 39.75 ps less
+    # 2 x 7.03 x 0.3
+    assert model.noise_opening_ps(taus, eye, 0.0, 0.0) == pytest.approx(39.75 - 4.218)
+    assert model.noise_opening_ps(taus, eye, 0.0, 0.0) == pytest.approx(model.bathtub_opening(taus, eye)[0])
     # 2 mV rms: the eye less 28.12 mV is open where |t - 30| < 14.376: 15.75 .. 44.25, 28.75 ps
-    assert model.noise_opening_ps(taus, eye, 2.0) == pytest.approx(28.75 - 4.218)
+    assert model.noise_opening_ps(taus, eye, 2.0, 0.0) == pytest.approx(28.75 - 4.218)
     # twice the noise: |t - 30| < 8.752, 21.25 .. 38.75, 17.75 ps
-    assert model.noise_opening_ps(taus, eye, 4.0) == pytest.approx(17.75 - 4.218)
+    assert model.noise_opening_ps(taus, eye, 4.0, 0.0) == pytest.approx(17.75 - 4.218)
     # the jitter's share: 0.6 ps rms takes 2 x 7.03 x 0.6 off the same eye
-    assert model.noise_opening_ps(taus, eye, 2.0, rj_ps=0.6) == pytest.approx(28.75 - 8.436)
+    assert model.noise_opening_ps(taus, eye, 2.0, 0.0, rj_ps=0.6) == pytest.approx(28.75 - 8.436)
     # noise that shuts the eye leaves no opening
-    assert model.noise_opening_ps(taus, eye, 8.0) == 0.0
+    assert model.noise_opening_ps(taus, eye, 8.0, 0.0) == 0.0
+
+
+def test_noise_opening_takes_the_voltage_budget_off_the_eye():
+    taus, eye = triangle_eye()
+    # a 40 mV budget and 2 mV rms: the eye less 68.12 mV is open where |t - 30| < 6.376:
+    # 23.75 .. 36.25, 12.75 ps, less 2 x 7.03 x 0.3 (not the 28.75 ps of the noise alone)
+    assert model.noise_opening_ps(taus, eye, 2.0, 40.0) == pytest.approx(12.75 - 4.218)
+    # the budget alone, 40 mV: |t - 30| < 12, 18.25 .. 41.75, 23.75 ps
+    assert model.noise_opening_ps(taus, eye, 0.0, 40.0) == pytest.approx(23.75 - 4.218)
+    # budget and noise weigh alike in mV: 28.12 mV of budget is 2 mV rms of noise
+    assert model.noise_opening_ps(taus, eye, 0.0, 2 * 7.03 * 2.0) == pytest.approx(
+        model.noise_opening_ps(taus, eye, 2.0, 0.0))
+    # a budget as large as the eye shuts it
+    assert model.noise_opening_ps(taus, eye, 0.0, 100.0) == 0.0
+    for bad in (None, math.nan, -1.0, "x"):
+        with pytest.raises(model.ModelError):
+            model.noise_opening_ps(taus, eye, 2.0, bad)
 
 
 def test_timing_margin_noise_known():
     taus, eye = triangle_eye()
     # opening 24.532 ps less 2 x (1 + 0.5) dither and transient, 2 x 2 INL and a 3 ps step
-    got = model.timing_margin_noise_ui(taus, eye, 2.0, 1.0, 0.5, 2.0, 3.0)
+    got = model.timing_margin_noise_ui(taus, eye, 2.0, 0.0, 1.0, 0.5, 2.0, 3.0)
     assert got == pytest.approx((24.532 - 3.0 - 4.0 - 3.0) / 62.5)
     # each term moves it by its own weight, whatever its sign
-    assert model.timing_margin_noise_ui(taus, eye, 2.0, -1.0, 0.5, 2.0, -3.0) == pytest.approx(got)
-    assert model.timing_margin_noise_ui(taus, eye, 2.0, 2.0, 0.5, 2.0, 3.0) == pytest.approx(got - 2 / 62.5)
-    assert model.timing_margin_noise_ui(taus, eye, 2.0, 1.0, 1.5, 2.0, 3.0) == pytest.approx(got - 2 / 62.5)
-    assert model.timing_margin_noise_ui(taus, eye, 2.0, 1.0, 0.5, 3.0, 3.0) == pytest.approx(got - 2 / 62.5)
-    assert model.timing_margin_noise_ui(taus, eye, 2.0, 1.0, 0.5, 2.0, 4.0) == pytest.approx(got - 1 / 62.5)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 0.0, -1.0, 0.5, 2.0, -3.0) == pytest.approx(got)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 0.0, 2.0, 0.5, 2.0, 3.0) == pytest.approx(got - 2 / 62.5)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 0.0, 1.0, 1.5, 2.0, 3.0) == pytest.approx(got - 2 / 62.5)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 0.0, 1.0, 0.5, 3.0, 3.0) == pytest.approx(got - 2 / 62.5)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 0.0, 1.0, 0.5, 2.0, 4.0) == pytest.approx(got - 1 / 62.5)
     # the noise narrows it: 4 mV rms takes 11 ps more than 2 mV
-    assert model.timing_margin_noise_ui(taus, eye, 4.0, 1.0, 0.5, 2.0, 3.0) == pytest.approx(got - 11.0 / 62.5)
-    # with no noise it is timing_margin_ui on the noiseless opening
+    assert model.timing_margin_noise_ui(taus, eye, 4.0, 0.0, 1.0, 0.5, 2.0, 3.0) == pytest.approx(got - 11.0 / 62.5)
+    # with no noise and no budget it is timing_margin_ui on the noiseless opening
     op = model.bathtub_opening(taus, eye)[0]
-    assert model.timing_margin_noise_ui(taus, eye, 0.0, 1.0, 0.5, 2.0, 3.0) == pytest.approx(
+    assert model.timing_margin_noise_ui(taus, eye, 0.0, 0.0, 1.0, 0.5, 2.0, 3.0) == pytest.approx(
         model.timing_margin_ui(op, 1.5, 2.0, 3.0))
+    # the budget narrows it: 40 mV with the 2 mV rms, opening 8.532 ps, 16 ps less
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 40.0, 1.0, 0.5, 2.0, 3.0) == pytest.approx(
+        (8.532 - 3.0 - 4.0 - 3.0) / 62.5)
+    assert model.timing_margin_noise_ui(taus, eye, 2.0, 40.0, 1.0, 0.5, 2.0, 3.0) == pytest.approx(
+        got - 16.0 / 62.5)
 
 
 @pytest.mark.parametrize("change", [
     {"noise_mv_rms": None}, {"noise_mv_rms": math.nan}, {"noise_mv_rms": -1.0},
-    {"noise_mv_rms": "x"}, {"dither_peak_ps": None}, {"transient_ps": math.inf},
+    {"noise_mv_rms": "x"}, {"budget_mv": None}, {"budget_mv": math.nan}, {"budget_mv": -2.0},
+    {"dither_peak_ps": None}, {"transient_ps": math.inf},
     {"inl_ps": math.nan}, {"step_ps": None}, {"taus": None}, {"eye_mv": None},
     {"eye_mv": "short"}, {"eye_mv": "nan"}, {"taus": "one"}])
 def test_timing_margin_noise_refuses_a_missing_or_garbled_term(change):
     taus, eye = triangle_eye()
-    args = {"taus": taus, "eye_mv": eye, "noise_mv_rms": 2.0, "dither_peak_ps": 1.0,
-            "transient_ps": 0.5, "inl_ps": 2.0, "step_ps": 3.0}
+    args = {"taus": taus, "eye_mv": eye, "noise_mv_rms": 2.0, "budget_mv": 10.0,
+            "dither_peak_ps": 1.0, "transient_ps": 0.5, "inl_ps": 2.0, "step_ps": 3.0}
     for k, v in change.items():
         if v == "short":
             v = eye[:-1]
@@ -162,6 +186,10 @@ def test_timing_margin_noise_refuses_a_missing_or_garbled_term(change):
         args[k] = v
     with pytest.raises(model.ModelError):
         model.timing_margin_noise_ui(**args)
+    if change == {"budget_mv": None}:
+        del args["budget_mv"]
+        with pytest.raises(TypeError):          # no default: the budget must be given
+            model.timing_margin_noise_ui(**args)
 
 
 # ---------------------------------------------------------------- CDR
@@ -398,7 +426,9 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
     # the margin with noise: the picked code's eye less 2 x 7.03 x 5 mV in the bathtub
     det = out["_detail"]
     assert out["bathtub_opening_noise_1e12_ui"] == pytest.approx(
-        model.bathtub_opening(det["taus"], np.array(det["eye"]) - 70.3)[0] / UI)
+        model.bathtub_opening(det["taus"], np.array(det["eye"]) - out["budget_total_mv"] - 70.3)[0] / UI)
+    # the budget: 2 x (1.46 residual + 0.5 front end + 1.0 sensitivity)
+    assert out["budget_total_mv"] == pytest.approx(2 * (1.46 + 0.5 + 1.0))
     assert out["bathtub_opening_noise_1e12_ui"] < out["bathtub_opening_1e12_ui"]
     assert out["timing_margin_noise_ui"] == pytest.approx(out["bathtub_opening_noise_1e12_ui"] - (
         2 * (out["cdr_dither_peak_ps"] + out["pi_transient_ps"]) + 2 * out["pi_inl_ps"]
@@ -825,61 +855,131 @@ def test_step_memory_mode_on_a_level_known():
         model.step_memory(t, d, 500, t[-1])
 
 
-def test_measure_and_model_reads_matched_blocks_from_the_store(monkeypatch, tmp_path):
-    """With a block store (as under signoff), a second bench at the same corner measures none
-    of the matched blocks again and gets the same figures; a die's own interpolator run is
-    never stored."""
-    from kascaderx import blockstore, pulse, runenv
-    monkeypatch.setattr(blockstore, "ngspice_version", lambda: "ngspice-45 (stand-in)")
-    monkeypatch.setenv("KASCADERX_BLOCK_STORE", str(tmp_path / "store"))
-    calls = []
+def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path):
+    """With a die (bench lane) every block run that can be the die's gets the die's draws (and
+    the front end the trim its rule finds at each code); the matched 20-sample offset run and
+    the matched slicer light run are not run; the budget is the die's, and die_budget moves it
+    to the trained trim's offset with every figure that takes it."""
+    from kascaderx import frontend_meas, mismatch, pulse, slicer_meas
+    calls = {}
 
-    def counted(name, value):
-        def fn(*args, **kwargs):
-            calls.append(name)
-            return value
+    def refuse(name):
+        def fn(*a, **k):
+            raise AssertionError(f"the matched {name} ran for a die")
         return fn
-    fakes = {"light": counted("slicer", FAKE_SLICER), "offset_mismatch": counted("frontend", FAKE_FE),
-             "measure": counted("noise", FAKE_NOISE)}
+    fakes = {"light": refuse("slicer light run"), "offset_mismatch": refuse("20-sample offset run")}
+
+    def fake_noise(run, folder, draws=None, tfe=None):
+        calls["noise"] = (draws, tfe)
+        return FAKE_NOISE
+
+    def fake_pi(run, folder, draws=None):
+        calls["pi"] = draws
+        return FAKE_PI
     real_block = model.block_function
 
     def fake_block(module, name):
         if module.endswith("pi_meas"):
-            return counted("pi", FAKE_PI)
+            return fake_pi
         if name == "model_figures":
             return real_block(module, name)
+        if name == "measure":
+            return fake_noise
         return fakes[name]
     monkeypatch.setattr(model, "block_function", fake_block)
+    monkeypatch.setattr(model, "CODES", (0, 1))
     case = linear_case()
-    monkeypatch.setattr(pulse, "responses", counted("pulse", {0: case["resp"]}))
-    monkeypatch.setattr(pulse, "frontend_ac", counted("frontend_ac", {0: case["ac"]}))
+    r0 = case["resp"]
+    r1 = {**r0, **{k: (0.8 * np.array(r0[k])).tolist() for k in ("pulse", "rise", "fall")},
+          "zero_level_v": 0.8 * r0["zero_level_v"], "ones_level_v": 0.8 * r0["ones_level_v"]}
+    ac1 = {**case["ac"], "h_re": (0.8 * np.array(case["ac"]["h_re"])).tolist(),
+           "h_im": (0.8 * np.array(case["ac"]["h_im"])).tolist()}
+    trims = {0: {"raw_mv": 16.0, "code": 39, "timed_out": False, "steps": 7, "trimmed_mv": -1.5},
+             1: {"raw_mv": 14.0, "code": 38, "timed_out": False, "steps": 6, "trimmed_mv": 0.75}}
+
+    def fake_trims(run, folder, die, codes):
+        calls["trims"] = (die, tuple(codes))
+        return trims
+
+    def fake_resp(run, folder, codes, channel=None, draws=None, tfe=None):
+        calls["pulse"] = (draws, tfe)
+        return {0: r0, 1: r1}
+
+    def fake_ac(run, folder, codes, pad_dc_v, draws=None, tfe=None):
+        calls["ac"] = (draws, tfe)
+        return {0: case["ac"], 1: ac1}
+    light = {"trim_step_mv": 1.5, "residual_offset_mv": 0.4, "sensitivity_mv": 0.2,
+             "aperture_ps": 4.0, "trimmed_mv": {"de": 0.4, "do": -0.1, "ee": 0.3, "eo": 0.2}}
+
+    def fake_slicers(run, folder, die, light=False):
+        calls["slicers"] = (die, light)
+        return {"de": {"raw_mv": 4.0}, "do": {"raw_mv": 2.5}, "ee": {"raw_mv": 15.0},
+                "eo": {"raw_mv": -13.0}, "light": dict(LIGHT)}
+    LIGHT = light
+    table = [0.5 * (c - 40) for c in range(64)]
+
+    def fake_fe(run, folder, die, code=0):
+        calls["die_frontend"] = (die, code)
+        return {"table_mv": table}
+    monkeypatch.setattr(frontend_meas, "die_frontend_trims", fake_trims)
+    monkeypatch.setattr(frontend_meas, "die_frontend", fake_fe)
+    monkeypatch.setattr(slicer_meas, "die_slicers", fake_slicers)
+    monkeypatch.setattr(pulse, "responses", fake_resp)
+    monkeypatch.setattr(pulse, "frontend_ac", fake_ac)
     monkeypatch.setattr(pulse, "channel_pulse",
-                        counted("channel", {**case["channel"], "span_ui": 512, "dc_gain": 0.45}))
+                        lambda run, folder: {**case["channel"], "span_ui": 512, "dc_gain": 0.45})
     real = model.read_cdr_defaults
     monkeypatch.setattr(model, "read_cdr_defaults",
                         lambda: real(CASES / "cdr_defaults_standin.svh"))
-    monkeypatch.setattr(model, "CODES", (0,))
-    kw = dict(lock_starts=(0,), settle_words=600, lock_words=(1600,))
-    first = model.measure_and_model(runenv.standalone("tt", tmp_path / "lane", cells=["rx_term"]),
-                                    tmp_path / "lane" / "model", **kw)
-    assert sorted(calls) == sorted(["channel", "pulse", "frontend_ac", "slicer", "frontend",
-                                    "pi", "noise"])
-    assert first["reused_blocks"] == {}
-    calls.clear()
-    second = model.measure_and_model(runenv.standalone("tt", tmp_path / "model", cells=["rx_term"]),
-                                     tmp_path / "model" / "model", **kw)
-    assert calls == []
-    assert sorted(second["reused_blocks"]) == ["channel", "frontend", "frontend_ac", "noise",
-                                               "pi", "pulse", "slicer"]
-    assert second["reused_blocks"]["pulse"]["folder"] == str((tmp_path / "lane" / "model" / "pulse").resolve())
-    for k in ("eye_height_mv", "eye_width_ui", "boost_code", "noise_mv_rms", "eye_net_noise_mv",
-              "timing_margin_ui", "cdr_lock_us"):
-        assert second[k] == first[k], k
-    # another corner: every block measured again
-    calls.clear()
-    model.measure_and_model(runenv.standalone("ss", tmp_path / "ss", cells=["rx_term"]),
-                            tmp_path / "ss" / "model", **kw)
-    assert len(calls) == 7
+
+    class Run:
+        corner = "tt"
+    out = model.measure_and_model(Run(), tmp_path, die=3, lock_starts=(0,), settle_words=600,
+                                  lock_words=(1600,))
+    want = mismatch.draws(3)
+    assert calls["trims"] == (3, (0, 1))
+    for k in ("pulse", "ac", "noise"):
+        assert calls[k][0] == want, k                       # the die's own table
+        assert calls[k][1] == {0: 39, 1: 38}, k             # the front end at the rule's trims
+    assert calls["pi"] and all(p in want for p in calls["pi"])
+    assert calls["slicers"] == (3, True)
+    assert calls["die_frontend"] == (3, out["boost_code"])
+    assert out["die"] == 3 and out["die_slicer_offsets_mv"] == [4.0, 2.5, 15.0, -13.0]
+    assert out["lane_params"]["offsets_mv"] == [4.0, 2.5, 15.0, -13.0]
+    assert out["lane_params"]["fe_table_mv"] == table
+    assert out["trim_step_mv"] == 1.5 and out["aperture_ps"] == 4.0
+    assert out["pulse_tfe_code"] == trims[out["boost_code"]]["code"]
+    # the die's budget: its data slicers' residual and sensitivity, and until training the
+    # larger of the codes' trimmed front-end offsets (1.5 mV at code 0, not code 1's 0.75)
+    assert out["budget_residual_offset_mv"] == 0.4 and out["budget_sensitivity_mv"] == 0.2
+    assert out["budget_frontend_offset_mv"] == 1.5
+    assert out["budget_total_mv"] == pytest.approx(2 * (0.4 + 1.5 + 0.2))
+    assert "frontend" not in out["cpu_s"] and "slicer" not in out["cpu_s"]
+    assert set(out["cpu_s"]) >= {"channel", "die_frontend_trims", "pulse", "frontend_ac", "pi",
+                                 "die_slicers", "model", "noise", "die_frontend"}
+    # the lane's trained trim 42: the table gives +1.0 mV there; every budget figure follows
+    before = dict(out)
+    det = out["_detail"]
+    model.die_budget(out, table[42])
+    assert out["budget_frontend_offset_mv"] == pytest.approx(1.0)
+    assert out["budget_total_mv"] == pytest.approx(2 * (0.4 + 1.0 + 0.2))
+    assert out["eye_net_mv"] == pytest.approx(before["eye_net_mv"] + 1.0)
+    for c in (0, 1):
+        assert out[f"eye_net_code{c}_mv"] == pytest.approx(before[f"eye_net_code{c}_mv"] + 1.0)
+    assert out["eye_net_noise_mv"] == pytest.approx(out["eye_net_mv"] - 2 * 7.03 * 5.0)
+    assert out["timing_margin_noise_ui"] == pytest.approx(model.timing_margin_noise_ui(
+        det["taus"], det["eye"], 5.0, 2 * (0.4 + 1.0 + 0.2), out["cdr_dither_peak_ps"],
+        out["pi_transient_ps"], out["pi_inl_ps"], out["pi_step_ps"], out["rj_ps"]))
+    assert out["timing_margin_noise_ui"] > before["timing_margin_noise_ui"]
+    assert out["boost_code"] == before["boost_code"]
+    # a negative trained offset counts by its size; a missing or garbled one fails
+    model.die_budget(out, -1.0)
+    assert out["budget_frontend_offset_mv"] == pytest.approx(1.0)
+    for bad in (None, math.nan, "x"):
+        with pytest.raises(model.ModelError):
+            model.die_budget(dict(out), bad)
+    with pytest.raises(model.ModelError):
+        model.die_budget({k: v for k, v in out.items() if k != "budget_total_mv"}, 1.0)
 
 
 def test_calibrate_majority_matches_the_logic_and_holds_under_noise():

@@ -284,3 +284,17 @@ def test_unsettled_band_takes_the_slicer_window():
     assert w == pytest.approx(1e3 * math.sqrt(1e-16 / 8e-12), rel=0.02)
     with pytest.raises(MeasureError):
         nm.frontend_figures(f, np.zeros(f.size))          # no noise at all still fails
+
+
+def test_a_die_noise_deck_carries_its_draws_and_trim(tmp_path):
+    from kascaderx import mismatch
+    d = nm.fm.load_draws(mismatch.draws(3))
+    deck, _ = nm.write_frontend_deck(fake_run(tmp_path), tmp_path, 1, tfe=40, draws=d)
+    lines = deck.read_text().lower().splitlines()
+    alters = [ln for ln in lines if ln.startswith("alter @n.")]
+    assert len(alters) == len(d)
+    assert lines.index(alters[-1]) < lines.index("op")
+    assert "vtfe_3 tfe_3_s 0 {vdd}" in lines and "vtfe_5 tfe_5_s 0 {vdd}" in lines   # 40 = 101000
+    assert "vtfe_0 tfe_0_s 0 0" in lines
+    with pytest.raises(MeasureError):
+        nm.frontend_noise(fake_run(tmp_path), tmp_path, (0, 1), draws=mismatch.draws(3), tfe={1: 32})

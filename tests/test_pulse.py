@@ -241,3 +241,51 @@ def test_clocks_start_late_enough_for_every_supported_delay():
     # the fixture's window (6 UI): clocks from 3.5 ns, 5 periods before the single one
     assert pulse.clock_start(6) == pytest.approx(3.5e-9, abs=1e-15)
     assert pulse.T0 + pulse.PULSE_BIT * UI - pulse.clock_start(6) == pytest.approx(5 * pulse.PERIOD)
+
+
+def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
+    """A die's pulse deck: the draws of bias_gen, the front end and the four slicers by their
+    rx_lane paths (the deck's own instance names), each by alter before the run, and the front
+    end at the trim asked (39 = 100111: t_0, t_1, t_2 and t_5 high); the deck's clock buffers
+    carry none. A table without one of those instances fails."""
+    import types
+    from kascaderx import mismatch, runenv
+    table = mismatch.draws(2)
+    d = pulse.deck_draws(table)
+    assert set(d) == {p for p in table if p.startswith(pulse.DIE_UNDER)}
+    assert any(p.startswith("xsee.") for p in d) and not any(p.startswith("xck.") for p in d)
+    run = types.SimpleNamespace(corner="tt", header=tmp_path / "h.spice",
+                                netlist=tmp_path / "c.spice", wsens=1.0,
+                                channel=runenv.FIXTURE_CHANNEL)
+    deck = pulse.write_deck(run, tmp_path, 1, "pulse", pulse.pattern_bits(), tfe=39, draws=d)[0]
+    text = deck.read_text().splitlines()
+    xfe = next(ln for ln in text if ln.startswith("Xfe "))
+    assert xfe.split()[9:15] == ["thi", "thi", "thi", "tlo", "tlo", "thi"]
+    alters = [ln for ln in text if ln.startswith("alter @n.")]
+    assert len(alters) == len(d)
+    assert text.index(alters[0]) > text.index(".control") and text.index(alters[-1]) < next(
+        i for i, ln in enumerate(text) if ln.startswith("tran "))
+    p = "xfe.xls.ntail_p"
+    assert f"alter @n.{p}[delvtrand] = {table[p]:.6e}" in alters
+    # the matched deck: trim 32, no alter
+    plain = pulse.write_deck(run, tmp_path, 1, "plain", pulse.pattern_bits())[0].read_text()
+    assert "tlo tlo tlo tlo tlo thi" in plain and "alter @" not in plain
+    with pytest.raises(MeasureError):
+        pulse.deck_draws({k: v for k, v in table.items() if not k.startswith("xsdo.")})
+
+
+def test_a_die_ac_deck_carries_its_draws_and_trim(tmp_path):
+    from kascaderx import frontend_meas, mismatch, runenv
+    run = runenv.Run("tt", 0.7, 27.0, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, {})
+    d = frontend_meas.load_draws(mismatch.draws(2))
+    deck, _ = pulse.write_frontend_ac_deck(run, tmp_path, 1, -0.285, tfe=26, draws=d)
+    text = deck.read_text().splitlines()
+    # 26 = 011010: t_1, t_3 and t_4 high
+    assert [ln for ln in text if ln.startswith("Vtfe_")] == [
+        "Vtfe_0 tfe_0_s 0 0", "Vtfe_1 tfe_1_s 0 {vdd}", "Vtfe_2 tfe_2_s 0 0",
+        "Vtfe_3 tfe_3_s 0 {vdd}", "Vtfe_4 tfe_4_s 0 {vdd}", "Vtfe_5 tfe_5_s 0 0"]
+    alters = [ln for ln in text if ln.startswith("alter @n.")]
+    assert len(alters) == len(d) and any(ln.startswith("alter @n.xs_de.") for ln in alters)
+    assert text.index(alters[-1]) < next(i for i, ln in enumerate(text) if ln.startswith("ac "))
+    with pytest.raises(MeasureError):
+        pulse.frontend_ac(run, tmp_path, [0, 1], -0.285, tfe={0: 32})

@@ -585,3 +585,50 @@ def test_die_job_with_waves_same_answers_fewer_trials(die):
     assert abs(waved["trimmed_mv"] - plain["trimmed_mv"]) <= 0.1
     walk = len(plain["cal_trace"])
     assert waved["trials"] - walk <= 10 and waved["trials"] < plain["trials"]
+
+
+@pytest.mark.parametrize("die", [1, 2, 3])
+def test_die_job_step_known(die):
+    """With step, the offset at the code the rule read before its last: the step between them
+    a code, the fake's 1.4 mV (or 0.9), to the search's resolution over the codes apart."""
+    for step in (1.4, 0.9):
+        r = sm.die_job(FakeDieBench(step=step), die, "do", trimmed=True, step=True)
+        assert abs(r["step_code"] - r["code"]) == 1
+        assert abs(r["step_code_mv"] - (r["trimmed_mv"] - (r["code"] - r["step_code"]) * step)) <= 0.1 + 1e-9
+        assert r["step_mv"] == pytest.approx(step, abs=0.1)
+
+
+def light_slicers(over=None):
+    out = {s: {"step_mv": 1.4 + 0.01 * k, "trimmed_mv": (0.3, -0.6, 0.9, -1.2)[k], "code": 30 + k}
+           for k, s in enumerate(("de", "do", "ee", "eo"))}
+    out["de"]["misc"] = {"sensitivity_mv": 0.02, "aperture_ps": 3.6, "cal_residual_pct": 0.1}
+    out["do"]["misc"] = {"sensitivity_mv": 0.05, "aperture_ps": 3.9, "cal_residual_pct": 0.2}
+    for (s, k), v in (over or {}).items():
+        if k.startswith("misc."):
+            out[s]["misc"][k[5:]] = v
+        else:
+            out[s][k] = v
+    return out
+
+
+def test_die_light_known_and_refused():
+    got = sm.die_light(light_slicers())
+    # the largest step of the four, the data slicers' larger trimmed offset (|-0.6|, not the
+    # edge slicers' 1.2) and sensitivity, de's aperture with do's beside it
+    assert got["trim_step_mv"] == pytest.approx(1.43)
+    assert got["residual_offset_mv"] == pytest.approx(0.6)
+    assert got["sensitivity_mv"] == pytest.approx(0.05)
+    assert got["aperture_ps"] == 3.6 and got["aperture_do_ps"] == 3.9
+    assert got["codes"] == {"de": 30, "do": 31, "ee": 32, "eo": 33}
+    # in the other order the other one is the worst
+    swapped = sm.die_light(light_slicers({("de", "trimmed_mv"): -0.7, ("do", "trimmed_mv"): 0.2,
+                                          ("de", "misc.sensitivity_mv"): 0.08}))
+    assert swapped["residual_offset_mv"] == pytest.approx(0.7) and swapped["sensitivity_mv"] == 0.08
+    for over in ({("ee", "step_mv"): None}, {("do", "misc.aperture_ps"): float("nan")},
+                 {("de", "step_mv"): -1.0}, {("do", "misc.sensitivity_mv"): 0.0}):
+        with pytest.raises(sm.MeasureError):
+            sm.die_light(light_slicers(over))
+    bad = light_slicers()
+    del bad["do"]["misc"]
+    with pytest.raises(sm.MeasureError):
+        sm.die_light(bad)

@@ -29,7 +29,7 @@ def test_parse_known_lines():
 
 
 def test_parse_passes_over_comment_lines():
-    text = "# channel file: benches/fixtures/channel.sp\nwsens = 1\n#\n# pulse: read from the store\ndie = 1\n"
+    text = "# channel file: benches/fixtures/channel.sp\nwsens = 1\n#\n# run folder: build/lane/tt\ndie = 1\n"
     assert ws.parse_figures(text) == {"wsens": 1, "die": 1}
 
 

@@ -78,7 +78,9 @@ check chain instead of two in bench pi (3 CPU minutes).
    patched cell is measured afresh), which signoff empties at the start of each run. Measured:
    bench model at tt twice on one store, standalone (`KASCADERX_BLOCK_STORE`), every printed
    figure identical, 605.1 against 36.0 CPU s. In the sign-off run bench `model` took 1.6 to 1.9
-   CPU minutes a corner against 8.8 to 11.6.
+   CPU minutes a corner against 8.8 to 11.6. (Removed since: the specification's section 5
+   asks that benches share no results, and bench lane now runs its die's own block runs in
+   place of the matched ones; docs/notes/lane-die-model.md.)
 2. **Bench pi** (commits d539a55, cd9486f): the chains' slicers as their clock-pin devices
    (generated from cells/slicer.sp: 666 transistors a chain deck against 922) and the bench
    clocks as breakpoint-free linear ramps with a stop source (docs/notes/pi-bench-cost.md,
@@ -155,6 +157,6 @@ comparison of the benches alone). What changed, each from that run's own `bench_
 
 On two cores the spec check ended on bench `flow` alone (its detailed route, about 13 minutes of
 wall time on two threads, started after the three interpolator runs), and the faults ran after
-it. The run's block store is still in (bench lane and bench model share the matched blocks at ss);
-removing it, as the specification's section 5 now asks, costs the matched block runs once more
-at ss.
+it. The run's block store was still in for that run (bench lane and bench model shared the matched
+blocks at ss); it has since been removed, and bench lane's model made its die's
+(docs/notes/lane-die-model.md).

@@ -202,9 +202,10 @@ the move is the PULSE deck's own error at 2 ps traded for the B deck's.
 Not run: bench lane (it runs the same four pulse runs at its corner, so the same share comes off
 its set-up), and 1 ps references at the other corners and codes.
 
-**Not taken.** Since the block store (kascaderx/blockstore.py) each corner's pulse runs are made
-once a sign-off run, by whichever of bench lane and bench model gets there first, so the change
-would save about 30 CPU s a corner, some 1.5 CPU minutes a run. For that it needs a largest
+**Not taken.** With the block store of that time each corner's pulse runs were made once a
+sign-off run, by whichever of bench lane and bench model got there first, so the change would
+have saved about 30 CPU s a corner, some 1.5 CPU minutes a run (the store has since been
+removed: bench lane runs its die's own pulse runs and bench model its matched ones). For that it needs a largest
 step picked to dodge the transmitter's PWL trap (2 ps stops, 1.8 ps runs through), it moves the
 other codes' eyes by up to 3 mV, and it sends the ff CDR's -300 ppm run past its length. The
 committed kascaderx/pulse.py keeps the PULSE clocks at 2 ps; the branch's test of the B-source

@@ -5,8 +5,8 @@ the lane did: kascaderx/wire_sweep.py's `parse_figures`, which both targets run 
 stdout, stopped with "line 1 is not 'name = value'".
 
 **Cause.** The script of bench `lane` (kascaderx/lane.py) prints `# channel file: ...` as its
-first line, and the block store's lines (`# pulse: read from the run's block store ...`) where
-blocks are reused; `parse_figures` took only `name = value` and blank lines, so a comment line
+first line, and at the time also the block store's lines where blocks were reused (the store
+has since been removed: every bench measures its own blocks); `parse_figures` took only `name = value` and blank lines, so a comment line
 failed the whole run. Its tests fed it hand-written lines with no comment, so nothing caught it
 when the lane began to print one.
 
