@@ -31,8 +31,9 @@ bench's own folder; kascaderx/model.py measure_and_model with a die):
   end and the four slicers with their draws, the front end at its trim), the front end's ac at
   each code and its noise (.noise) at each code, likewise;
 - its four slicers on the slicer bench: raw offsets, the rule's codes, trimmed offsets and trim
-  steps there; the data slicers' sensitivity and aperture at their codes (the budget's residual
-  offset and sensitivity);
+  steps there; the data slicers' sensitivity and aperture at their codes (the budget's
+  sensitivity), and after training the data slicers' offsets at the trained codes (the budget's
+  residual offset);
 - its interpolators as drawn (the light run with the draws on rx_clocks and bias_gen);
 - the transistor lane, every transistor with its draw.
 Kept matched, and why: the channel's own run (no transistors: the channel, its coupling and the

@@ -318,8 +318,23 @@ def trained_codes(run, folder, die=DIE):
     codes = {"boost": int(res["boost_code"]), "pi": int(tr["pi_code"]),
              "tfe": int(tr.get("tfe_code", 32))}
     codes.update({sl: int(c) for sl, c in zip(SLICERS, tr["trims"])})
-    model.die_budget(res, res["die_frontend_table_mv"][codes["tfe"]])
+    # the budget's offsets at the trained codes: the front end's from its table, the data
+    # slicers' measured there (the behavioural lane's equal trim steps can land elsewhere than
+    # the transistors' rule: docs/notes/slicer-trim-carry-mismatch.md)
+    from kascaderx import slicer_meas
+    cpu0 = _cpu_children()
+    at = slicer_meas.die_slicer_offsets_at(run, pathlib.Path(folder) / "model" / "die_slicers_trained",
+                                           die, {"de": codes["tde"], "do": codes["tdo"]})
+    res["cpu_s"]["die_slicers_trained"] = _cpu_children() - cpu0
+    res["die_slicer_trained_mv"] = at
+    model.die_budget(res, res["die_frontend_table_mv"][codes["tfe"]],
+                     max(abs(v) for v in at.values()))
     return codes, res, tr
+
+
+def _cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def die_interpolator(ckd_phase_ps):
@@ -348,6 +363,7 @@ def die_interpolator(ckd_phase_ps):
 
 DIE_MODEL_KEYS = ("budget_residual_offset_mv", "budget_frontend_offset_mv",
                   "budget_sensitivity_mv", "trim_step_mv", "aperture_ps", "pulse_tfe_code")
+DIE_SLICER_KEYS = ("flip_step_mv", "aperture_do_ps")
 
 
 def die_model_figures(res):
@@ -355,14 +371,24 @@ def die_model_figures(res):
     die_budget), printed by bench lane with model_ before each name: the budget's terms (the
     data slicers' larger trimmed offset, the front end's output at the trained trim, the
     data slicers' larger sensitivity), the largest trim step of the four slicers, the aperture,
-    the front-end trim its pulse runs carried at the picked code; then model_cpu_PART_s, each of
-    the model's parts' CPU seconds (children's included). A missing or non-finite one raises."""
+    the front-end trim its pulse runs carried at the picked code; model_slicer_flip_step_mv (the
+    largest step at the four slicers' calibration flips, where a carry's shows) and
+    model_slicer_aperture_do_ps; the data slicers' offsets at their trained codes
+    (model_slicer_de_trained_mv, _do_); then model_cpu_PART_s, each of the model's parts' CPU
+    seconds (children's included). A missing or non-finite one raises."""
     out = {}
     for k in DIE_MODEL_KEYS:
         v = res.get(k)
         if v is None:
             raise MeasureError(f"the die's model result lacks {k}")
         out[f"model_{k}"] = int(v) if k.endswith("_code") else float(v)
+    light = res.get("die_slicer_light") or {}
+    for k in DIE_SLICER_KEYS:
+        if light.get(k) is None:
+            raise MeasureError(f"the die's slicer figures lack {k}")
+        out[f"model_slicer_{k}"] = float(light[k])
+    for s, v in (res.get("die_slicer_trained_mv") or {}).items():
+        out[f"model_slicer_{s}_trained_mv"] = float(v)
     for part, sec in (res.get("cpu_s") or {}).items():
         out[f"model_cpu_{part}_s"] = float(sec)
     for k, v in out.items():

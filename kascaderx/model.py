@@ -1513,8 +1513,9 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     rx_clocks and bias_gen), and, at the picked code, its front end's output at each of the 64
     trim codes (frontend_meas.die_frontend) for the behavioural lane the logic trains around.
     The voltage budget is the die's: the data slicers' larger trimmed offset and sensitivity,
-    and the front end's trimmed offset at the rule's trim of the picked code (which the lane
-    replaces with the table at its trained trim: die_budget). Kept matched, and why: the channel
+    and the front end's trimmed offset at the rule's trim (the largest of the codes'); the lane
+    replaces both offsets with the die's own at the codes it trained (die_budget: the front
+    end's table at its trim, the data slicers measured at theirs). Kept matched, and why: the channel
     run (no transistors: the channel, its coupling and the pads are passive), the pulse runs'
     clock buffers (stand-ins for the lane's clock tree, which the deck does not hold), and the
     slicer's noise estimate (noise_meas.measure says why). The result adds "die",
@@ -1655,21 +1656,26 @@ def noise_margins(out):
         out["rj_ps"])
 
 
-def die_budget(out, frontend_offset_mv):
-    """A die's model result (measure_and_model(die=...)) with the front end's offset in its
-    voltage budget replaced by `frontend_offset_mv`, the die's own output at the trim the lane
-    trained (its front-end table at that code), and every figure that takes the budget made
-    again from it (no new run): budget_frontend_offset_mv, budget_total_mv, eye_net_mv and each
-    code's eye_net_codeC_mv, eye_net_noise_mv, and the margins with noise (noise_margins). The
-    budget is one figure for every code, so the picked code does not move. Returns `out`."""
+def die_budget(out, frontend_offset_mv, residual_offset_mv):
+    """A die's model result (measure_and_model(die=...)) with the offsets in its voltage budget
+    replaced by the die's own at the codes the lane trained: `frontend_offset_mv`, its front
+    end's output at the trained trim (its front-end table at that code), and
+    `residual_offset_mv`, the larger offset of its two data slicers at their trained trims
+    (slicer_meas.die_slicer_offsets_at); every figure that takes the budget is made again from
+    them (no new run): budget_residual_offset_mv, budget_frontend_offset_mv, budget_total_mv,
+    eye_net_mv and each code's eye_net_codeC_mv, eye_net_noise_mv, and the margins with noise
+    (noise_margins). The budget is one figure for every code, so the picked code does not move.
+    Returns `out`."""
     fo = _finite("frontend_offset_mv", frontend_offset_mv, "the die's budget")
+    ro = _finite("residual_offset_mv", residual_offset_mv, "the die's budget")
     need = ("budget_residual_offset_mv", "budget_sensitivity_mv", "budget_total_mv",
             "eye_height_mv", "noise_mv_rms", "boost_code")
     missing = [k for k in need if out.get(k) is None]
     if missing:
         raise ModelError(f"the die's budget: the model result lacks {', '.join(missing)}")
-    b = voltage_budget(out["budget_residual_offset_mv"], fo, out["budget_sensitivity_mv"])
+    b = voltage_budget(ro, fo, out["budget_sensitivity_mv"])
     shift = b["total_mv"] - float(out["budget_total_mv"])
+    out["budget_residual_offset_mv"] = b["residual_offset_mv"]
     out["budget_frontend_offset_mv"] = b["frontend_offset_mv"]
     out["budget_total_mv"] = b["total_mv"]
     out["eye_net_mv"] = float(out["eye_net_mv"]) - shift

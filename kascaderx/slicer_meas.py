@@ -945,8 +945,12 @@ def die_job(bench, die, slicer="de", trimmed=True, table=None, step=False):
     """Die `die`'s slicer `slicer` (its draws from the table, onto the bench's Xs): raw offset at
     code 32, the calibration rule with cal high and no input difference, and (`trimmed`) the
     offset at the code found; with `step` (and `trimmed`) also the offset at the code the rule
-    read before it (the next code towards 32 where the rule failed), step_code, and step_mv, the
-    trim step between the two a code. `table`: die `die`'s draw table when the caller has it.
+    read before it (step_code; the next code towards 32 where the rule failed) and step_mv, the
+    trim step between the two a code (the flip step, which bounds the rule's residual: at a
+    carry of the trim's bits it is the difference of two groups of sources, each with its own
+    draws, docs/notes/slicer-trim-carry-mismatch.md), and the offset at the code on the other
+    side of the one found (lsb_code) and lsb_step_mv, the step between those two a code.
+    `table`: die `die`'s draw table when the caller has it.
     Returns a dict (calibration failure noted, the code where the rule stopped kept)."""
     draws = slicer_draws(bench.netlist_text, die, slicer, table)
     s, sim = bench.open(f"die{die:02d}_{slicer}")
@@ -996,10 +1000,23 @@ def die_job(bench, die, slicer="de", trimmed=True, table=None, step=False):
                 res["step_code"] = other
                 res["step_code_mv"] = off
                 res["step_mv"] = (res["trimmed_mv"] - off) / (code - other)
-                if not res["step_mv"] > 0:
-                    raise MeasureError(f"die {die} slicer {slicer}: trim not monotonic between "
-                                       f"codes {other} and {code} ({off:.2f} and "
-                                       f"{res['trimmed_mv']:.2f} mV)")
+                # the code on the far side of the one found (at an end of the range, the one
+                # beyond the flip's other code instead)
+                ref_code, ref_mv = code, res["trimmed_mv"]
+                far = code + (code - other)
+                if not 0 <= far < N_CODES:
+                    ref_code, ref_mv, far = other, off, other + (other - code)
+                sim.set_code(far)
+                near = ref_mv + (far - ref_code) * STEP_GUESS_MV
+                off_far, _ = search_hinted(trial, near, 1.0, RESOLUTION_MV, widen=3, gain=gain,
+                                           overshoot=0.5)
+                res["lsb_code"] = far
+                res["lsb_code_mv"] = off_far
+                res["lsb_step_mv"] = (off_far - ref_mv) / (far - ref_code)
+                for k, (a, b) in (("step_mv", (other, code)), ("lsb_step_mv", (ref_code, far))):
+                    if not res[k] > 0:
+                        raise MeasureError(f"die {die} slicer {slicer}: trim not monotonic between "
+                                           f"codes {min(a, b)} and {max(a, b)} ({res[k]:.2f} mV a code)")
                 sim.set_code(code)
         res["trials"] = sim.trials
         return res
@@ -1061,26 +1078,70 @@ STEP_GUESS_MV = 1.4                # where the next code's offset is first sough
 def die_light(slicers):
     """The link model's slicer figures of a die (what light() gives for the matched slicer),
     from die_slicers(light=True)'s per-slicer results: trim_step_mv, the largest of the four
-    slicers' steps at their codes; residual_offset_mv, the larger trimmed offset (magnitude) of
-    the two data slicers, which the voltage budget's decision is; sensitivity_mv, the larger of
-    theirs; aperture_ps, de's (the slicer on ckd, whose interpolator table the model places the
-    instant with; do's beside it as aperture_do_ps). A missing or non-finite figure raises."""
+    slicers' steps beside their codes away from the flip (lsb_step_mv: the step the behavioural
+    lane's trim takes, equal steps from the raw offset), flip_step_mv, the largest of their flip
+    steps (step_mv, which can be a carry's); residual_offset_mv, the larger trimmed offset
+    (magnitude) at the rule's code of the two data slicers, which the voltage budget's decision
+    is (the lane replaces it with their offsets at its trained codes: die_budget);
+    sensitivity_mv, the larger of theirs; aperture_ps, de's (the slicer on ckd, whose
+    interpolator table the model places the instant with; do's beside it as aperture_do_ps). A
+    missing or non-finite figure raises."""
     try:
-        steps = [float(slicers[s]["step_mv"]) for s in LANE_SLICERS]
+        flips = [float(slicers[s]["step_mv"]) for s in LANE_SLICERS]
+        steps = [float(slicers[s]["lsb_step_mv"]) for s in LANE_SLICERS]
         res = [abs(float(slicers[s]["trimmed_mv"])) for s in DATA_SLICERS]
         sens = [float(slicers[s]["misc"]["sensitivity_mv"]) for s in DATA_SLICERS]
         ap = {s: float(slicers[s]["misc"]["aperture_ps"]) for s in DATA_SLICERS}
     except (KeyError, TypeError, ValueError) as exc:
         raise MeasureError(f"the die's slicer figures are incomplete ({exc!r})") from None
-    vals = steps + res + sens + list(ap.values())
-    if not all(math.isfinite(v) for v in vals) or min(steps) <= 0 or min(sens) <= 0:
+    vals = steps + flips + res + sens + list(ap.values())
+    if (not all(math.isfinite(v) for v in vals) or min(steps) <= 0 or min(flips) <= 0
+            or min(sens) <= 0):
         raise MeasureError(f"the die's slicer figures are not finite and positive: {vals}")
-    return {"trim_step_mv": max(steps), "residual_offset_mv": max(res),
+    return {"trim_step_mv": max(steps), "flip_step_mv": max(flips), "residual_offset_mv": max(res),
             "sensitivity_mv": max(sens), "aperture_ps": ap["de"], "aperture_do_ps": ap["do"],
             "cal_residual_pct": max(float(slicers[s]["misc"]["cal_residual_pct"]) for s in DATA_SLICERS),
             "trimmed_mv": {s: float(slicers[s]["trimmed_mv"]) for s in LANE_SLICERS},
             "steps_mv": dict(zip(LANE_SLICERS, steps)),
             "codes": {s: int(slicers[s]["code"]) for s in LANE_SLICERS}}
+
+
+def die_slicer_offsets_at(run, folder, die, codes):
+    """Die `die`'s slicers' input-referred offsets (mV, cal low, the bench's search to 0.1 mV) at
+    the trim codes given ({"de": code, ...}, any of the four): the residual each keeps at the
+    codes the lane runs with. One session a slicer, side by side up to runenv.jobs()."""
+    die = die_number(die)
+    bad = [s for s in codes if s not in LANE_SLICERS]
+    if not codes or bad:
+        raise MeasureError(f"slicers to read at their codes: {sorted(codes)} ({', '.join(LANE_SLICERS)})")
+    for s, c in codes.items():
+        if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c < N_CODES:
+            raise MeasureError(f"slicer {s}: trim code {c!r} is not 0..63")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        table = mismatch.draws(die)
+    except mismatch.MeasureError as exc:
+        raise MeasureError(str(exc)) from exc
+    vcm = frontend_cm(run, folder)
+    bench = Bench(run, folder, vcm)
+    bench.make_nodesets()
+    bench.make_gain()
+
+    def one(s, code):
+        draws = slicer_draws(bench.netlist_text, die, s, table)
+        sess, sim = bench.open(f"die{die:02d}_{s}_at{code}")
+        try:
+            apply_draws(sess, draws)
+            sim.set_cal(0)
+            sim.set_code(int(code))
+            off, _ = search_hinted(trial_of(sim), 0.0, 2.0, RESOLUTION_MV, widen=3,
+                                   gain=getattr(bench, "gain", None), overshoot=0.5)
+            return off
+        finally:
+            sess.close()
+    got = run_jobs([(one, (s, c)) for s, c in codes.items()])
+    return dict(zip(codes, got))
 
 
 def die_slicer_offsets(run, folder, die):

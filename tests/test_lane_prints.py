@@ -133,13 +133,18 @@ def test_die_bathtub_plot_is_written(tmp_path):
 def test_die_model_figures_known_and_refused():
     res = {"budget_residual_offset_mv": 0.4, "budget_frontend_offset_mv": 1.8,
            "budget_sensitivity_mv": 0.03, "trim_step_mv": 1.5, "aperture_ps": 3.6,
-           "pulse_tfe_code": 39, "cpu_s": {"pulse": 120.0, "die_slicers": 95.5}}
+           "pulse_tfe_code": 39, "cpu_s": {"pulse": 120.0, "die_slicers": 95.5},
+           "die_slicer_light": {"flip_step_mv": 8.0, "aperture_do_ps": 3.0},
+           "die_slicer_trained_mv": {"de": -7.5, "do": 0.6}}
     got = lane.die_model_figures(res)
     assert got == {"model_budget_residual_offset_mv": 0.4, "model_budget_frontend_offset_mv": 1.8,
                    "model_budget_sensitivity_mv": 0.03, "model_trim_step_mv": 1.5,
                    "model_aperture_ps": 3.6, "model_pulse_tfe_code": 39,
+                   "model_slicer_flip_step_mv": 8.0, "model_slicer_aperture_do_ps": 3.0,
+                   "model_slicer_de_trained_mv": -7.5, "model_slicer_do_trained_mv": 0.6,
                    "model_cpu_pulse_s": 120.0, "model_cpu_die_slicers_s": 95.5}
     assert isinstance(got["model_pulse_tfe_code"], int)
-    for over in ({"trim_step_mv": None}, {"aperture_ps": math.nan}, {"cpu_s": {"pulse": math.inf}}):
+    for over in ({"trim_step_mv": None}, {"aperture_ps": math.nan}, {"cpu_s": {"pulse": math.inf}},
+                 {"die_slicer_light": {"flip_step_mv": 8.0}}, {"die_slicer_light": None}):
         with pytest.raises(MeasureError):
             lane.die_model_figures({**res, **over})

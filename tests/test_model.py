@@ -957,12 +957,17 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
     assert "frontend" not in out["cpu_s"] and "slicer" not in out["cpu_s"]
     assert set(out["cpu_s"]) >= {"channel", "die_frontend_trims", "pulse", "frontend_ac", "pi",
                                  "die_slicers", "model", "noise", "die_frontend"}
-    # the lane's trained trim 42: the table gives +1.0 mV there; every budget figure follows
+    # the lane's trained trim 42: the table gives +1.0 mV there, and its data slicers keep
+    # 0.9 mV at their trained codes; every budget figure follows
     before = dict(out)
     det = out["_detail"]
-    model.die_budget(out, table[42])
+    model.die_budget(out, table[42], 0.9)
     assert out["budget_frontend_offset_mv"] == pytest.approx(1.0)
-    assert out["budget_total_mv"] == pytest.approx(2 * (0.4 + 1.0 + 0.2))
+    assert out["budget_residual_offset_mv"] == pytest.approx(0.9)
+    assert out["budget_total_mv"] == pytest.approx(2 * (0.9 + 1.0 + 0.2))
+    # 2 x (0.9 + 1.0) against 2 x (0.4 + 1.5): the same total, so the same figures
+    assert out["eye_net_mv"] == pytest.approx(before["eye_net_mv"])
+    model.die_budget(out, table[42], 0.4)
     assert out["eye_net_mv"] == pytest.approx(before["eye_net_mv"] + 1.0)
     for c in (0, 1):
         assert out[f"eye_net_code{c}_mv"] == pytest.approx(before[f"eye_net_code{c}_mv"] + 1.0)
@@ -972,14 +977,20 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
         out["pi_transient_ps"], out["pi_inl_ps"], out["pi_step_ps"], out["rj_ps"]))
     assert out["timing_margin_noise_ui"] > before["timing_margin_noise_ui"]
     assert out["boost_code"] == before["boost_code"]
+    # a larger residual at the trained codes narrows it again
+    model.die_budget(out, table[42], 3.0)
+    assert out["eye_net_mv"] == pytest.approx(before["eye_net_mv"] - 4.2)
     # a negative trained offset counts by its size; a missing or garbled one fails
-    model.die_budget(out, -1.0)
+    model.die_budget(out, -1.0, -0.4)
     assert out["budget_frontend_offset_mv"] == pytest.approx(1.0)
+    assert out["budget_residual_offset_mv"] == pytest.approx(0.4)
     for bad in (None, math.nan, "x"):
         with pytest.raises(model.ModelError):
-            model.die_budget(dict(out), bad)
+            model.die_budget(dict(out), bad, 0.4)
+        with pytest.raises(model.ModelError):
+            model.die_budget(dict(out), 1.0, bad)
     with pytest.raises(model.ModelError):
-        model.die_budget({k: v for k, v in out.items() if k != "budget_total_mv"}, 1.0)
+        model.die_budget({k: v for k, v in out.items() if k != "budget_total_mv"}, 1.0, 0.4)
 
 
 def test_calibrate_majority_matches_the_logic_and_holds_under_noise():

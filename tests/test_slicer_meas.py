@@ -596,10 +596,41 @@ def test_die_job_step_known(die):
         assert abs(r["step_code"] - r["code"]) == 1
         assert abs(r["step_code_mv"] - (r["trimmed_mv"] - (r["code"] - r["step_code"]) * step)) <= 0.1 + 1e-9
         assert r["step_mv"] == pytest.approx(step, abs=0.1)
+        # the step on the far side of the code found, away from the flip
+        assert r["lsb_code"] - r["code"] == r["code"] - r["step_code"]
+        assert r["lsb_step_mv"] == pytest.approx(step, abs=0.1)
+
+
+def test_die_slicer_offsets_at_the_codes_given(tmp_path, monkeypatch):
+    class Bench(FakeDieBench):
+        def __init__(self, run, folder, vcm):
+            super().__init__()
+
+        def make_nodesets(self):
+            pass
+
+        def make_gain(self):
+            pass
+
+    class Run:
+        corner, vdd = "tt", 0.7
+
+    monkeypatch.setattr(sm, "frontend_cm", lambda run, folder: 0.45)
+    monkeypatch.setattr(sm, "Bench", Bench)
+    table = mismatch.draws(2)
+    got = sm.die_slicer_offsets_at(Run(), tmp_path / "t", 2, {"de": 28, "do": 35})
+    assert list(got) == ["de", "do"]
+    for s, inst, code in (("de", "xsde", 28), ("do", "xsdo", 35)):
+        want = (table[f"{inst}.nin_n"] - table[f"{inst}.nin_p"]) * 1e3 + (code - 32) * 1.4
+        assert abs(got[s] - want) <= 0.05 + 1e-9, s
+    for bad in ({}, {"dx": 30}, {"de": 64}, {"de": -1}, {"de": True}):
+        with pytest.raises(sm.MeasureError):
+            sm.die_slicer_offsets_at(Run(), tmp_path / "t", 2, bad)
 
 
 def light_slicers(over=None):
-    out = {s: {"step_mv": 1.4 + 0.01 * k, "trimmed_mv": (0.3, -0.6, 0.9, -1.2)[k], "code": 30 + k}
+    out = {s: {"step_mv": (8.5, 1.5, 3.4, 1.3)[k], "lsb_step_mv": 1.4 + 0.01 * k,
+               "trimmed_mv": (0.3, -0.6, 0.9, -1.2)[k], "code": 30 + k}
            for k, s in enumerate(("de", "do", "ee", "eo"))}
     out["de"]["misc"] = {"sensitivity_mv": 0.02, "aperture_ps": 3.6, "cal_residual_pct": 0.1}
     out["do"]["misc"] = {"sensitivity_mv": 0.05, "aperture_ps": 3.9, "cal_residual_pct": 0.2}
@@ -615,7 +646,9 @@ def test_die_light_known_and_refused():
     got = sm.die_light(light_slicers())
     # the largest step of the four, the data slicers' larger trimmed offset (|-0.6|, not the
     # edge slicers' 1.2) and sensitivity, de's aperture with do's beside it
+    # the equal steps' size away from the flips (not de's carry of 8.5 mV), the flips' largest
     assert got["trim_step_mv"] == pytest.approx(1.43)
+    assert got["flip_step_mv"] == pytest.approx(8.5)
     assert got["residual_offset_mv"] == pytest.approx(0.6)
     assert got["sensitivity_mv"] == pytest.approx(0.05)
     assert got["aperture_ps"] == 3.6 and got["aperture_do_ps"] == 3.9
@@ -624,7 +657,8 @@ def test_die_light_known_and_refused():
     swapped = sm.die_light(light_slicers({("de", "trimmed_mv"): -0.7, ("do", "trimmed_mv"): 0.2,
                                           ("de", "misc.sensitivity_mv"): 0.08}))
     assert swapped["residual_offset_mv"] == pytest.approx(0.7) and swapped["sensitivity_mv"] == 0.08
-    for over in ({("ee", "step_mv"): None}, {("do", "misc.aperture_ps"): float("nan")},
+    for over in ({("ee", "step_mv"): None}, {("eo", "lsb_step_mv"): None},
+                 {("do", "misc.aperture_ps"): float("nan")},
                  {("de", "step_mv"): -1.0}, {("do", "misc.sensitivity_mv"): 0.0}):
         with pytest.raises(sm.MeasureError):
             sm.die_light(light_slicers(over))
