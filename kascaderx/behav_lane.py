@@ -3,7 +3,8 @@ the logic's bench, the lane's training and the link model's CDR run (kascaderx/m
 
     lane = BehavLane(pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                      offsets_mv=[de, do, ee, eo], trim_step_mv=1.46, ppm=0.0, rj_ps=0.3,
-                     seed=1, noise_mv=0.0, fe_table_mv=None, idle_ignored=False)
+                     seed=1, noise_mv=0.0, fe_table_mv=None, idle_ignored=False,
+                     slicer_tables_mv=None)
     d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False, fe_code=32, tx_idle=False)
 
 What it models (all figures it uses come from its arguments, measured on the schematic by the
@@ -59,7 +60,9 @@ timing below):
 - Slicers. A slicer decides 1 when its input (the data, plus the front end's offset, plus seeded
   Gaussian noise of noise_mv rms, one draw a decision) is above its offset, offset =
   offsets_mv[i] + (code - 32) x trim_step_mv (mV), code its trim code (a higher code moves the
-  offset up). With cal high every slicer's input is 0 V (its short at the slicer, after the
+  offset up); or, where slicer_tables_mv is given (four 64-entry tables, de, do, ee, eo, mV by
+  trim code: a die's, whose steps differ, kascaderx/slicer_meas.py die_trim_tables), that
+  slicer's table at its code, offsets_mv and trim_step_mv then unused for the threshold. With cal high every slicer's input is 0 V (its short at the slicer, after the
   front end, so the front end's offset does not reach it either), and it decides 1 exactly when
   its offset is below 0 (noise aside).
 
@@ -133,7 +136,7 @@ def unwrap_phases(table_ps, what="phase table"):
 class BehavLane:
     def __init__(self, pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                  offsets_mv=(0.0, 0.0, 0.0, 0.0), trim_step_mv=1.46, ppm=0.0, rj_ps=0.3, seed=1,
-                 noise_mv=0.0, fe_table_mv=None, idle_ignored=False):
+                 noise_mv=0.0, fe_table_mv=None, idle_ignored=False, slicer_tables_mv=None):
         t = _floats(pulse_t, None, "pulse_t") * 1e12          # ps
         v = _floats(pulse_v, t.size, "pulse_v") * 1e3         # mV
         if t.size < 16 or np.any(np.diff(t) <= 0):
@@ -172,6 +175,13 @@ class BehavLane:
             self.fe_table_mv = np.zeros(CODES)
         else:
             self.fe_table_mv = _floats(fe_table_mv, CODES, "fe_table_mv")
+        if slicer_tables_mv is None:
+            self.slicer_tables_mv = None
+        else:
+            if len(slicer_tables_mv) != 4:
+                raise ValueError("slicer_tables_mv must hold four tables (de, do, ee, eo)")
+            self.slicer_tables_mv = np.array([_floats(tb, CODES, f"slicer_tables_mv[{i}]")
+                                              for i, tb in enumerate(slicer_tables_mv)])
         if not isinstance(idle_ignored, (bool, np.bool_)):
             raise ValueError(f"idle_ignored must be True or False, not {idle_ignored!r}")
         self.idle_ignored = bool(idle_ignored)
@@ -252,7 +262,10 @@ class BehavLane:
         else:
             self._set_code(self._pending)
         self._pending = int(pi_code)
-        offs = self.offsets_mv + (np.array(trims, dtype=float) - ZERO_TRIM) * self.trim_step_mv
+        if self.slicer_tables_mv is not None:
+            offs = self.slicer_tables_mv[np.arange(4), np.array(trims, dtype=int)]
+        else:
+            offs = self.offsets_mv + (np.array(trims, dtype=float) - ZERO_TRIM) * self.trim_step_mv
         c = self.pi_code
         t_d = (self.cycle * 4 * PERIOD_PS + T_CK0_PS + self.data_phase_ps() + self.aperture_ps
                + self._j_offset)

@@ -1511,7 +1511,10 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     codes, trimmed offsets and steps there, and the data slicers' sensitivity and aperture at
     their codes: die_light), its interpolators as drawn (the light run with the draws on
     rx_clocks and bias_gen), and, at the picked code, its front end's output at each of the 64
-    trim codes (frontend_meas.die_frontend) for the behavioural lane the logic trains around.
+    trim codes (frontend_meas.die_frontend) for the behavioural lane the logic trains around,
+    which carries the four slicers' trim tables from their measured codes
+    (slicer_meas.die_trim_tables: straight through the offsets at 32, at the rule's code and
+    the codes on each side of it, on the slicer's own step beyond).
     The voltage budget is the die's: the data slicers' larger trimmed offset and sensitivity,
     and the front end's trimmed offset at the rule's trim (the largest of the codes'); the lane
     replaces both offsets with the die's own at the codes it trained (die_budget: the front
@@ -1572,6 +1575,7 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         say(f"pi.light (die {die}): {cpu['pi']:.0f} CPU s")
         got = timed("die_slicers", lambda: slicer_meas.die_slicers(run, folder / "die_slicers",
                                                                    die, light=True))
+        slicer_runs = got
         die_slicers = [float(got[s]["raw_mv"]) for s in ("de", "do", "ee", "eo")]
         blocks["slicer"] = got["light"]
         say(f"die {die} slicers' raw offsets {die_slicers} mV, trimmed "
@@ -1639,7 +1643,11 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
                    die_slicer_light=blocks["slicer"],
                    die_frontend_trims={str(c): v for c, v in trims.items()},
                    pulse_tfe_code=int(trims[code]["code"]))
-        out["lane_params"].update(offsets_mv=list(die_slicers), fe_table_mv=table)
+        # the die's slicers as measured about their flips (slicer_meas.die_trim_tables), so that
+        # training's rule stops where the transistors' rule does across a carry's step
+        from kascaderx import slicer_meas
+        out["lane_params"].update(offsets_mv=list(die_slicers), fe_table_mv=table,
+                                  slicer_tables_mv=slicer_meas.die_trim_tables(slicer_runs))
     return out
 
 

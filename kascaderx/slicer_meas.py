@@ -1106,6 +1106,51 @@ def die_light(slicers):
             "codes": {s: int(slicers[s]["code"]) for s in LANE_SLICERS}}
 
 
+def die_trim_table(points_mv, step_mv):
+    """A slicer's trim table (64 offsets in mV, index = code) from the offsets measured at a few
+    codes ({code: mV}, at least two, rising with the code): straight between the measured codes
+    and, beyond the lowest and the highest, on `step_mv` a code (its step away from the flip).
+    What the behavioural lane trains on for a die's slicer: the codes the calibration rule reads
+    about its flip are measured, so it stops where the transistors' rule does; the rest are a
+    straight line through them. Fewer than two points, a code outside 0..63, offsets that do not
+    rise with the code, or a step that is not positive raise."""
+    try:
+        pts = sorted((int(c), float(v)) for c, v in points_mv.items())
+        step = float(step_mv)
+    except (AttributeError, TypeError, ValueError) as exc:
+        raise MeasureError(f"a trim table's points: {exc}") from None
+    if len(pts) < 2 or any(not 0 <= c < N_CODES for c, _ in pts):
+        raise MeasureError(f"a trim table needs two or more codes within 0..63, not {pts}")
+    xs = np.array([c for c, _ in pts], float)
+    ys = np.array([v for _, v in pts], float)
+    if not np.all(np.isfinite(ys)) or not math.isfinite(step) or step <= 0:
+        raise MeasureError(f"a trim table's offsets or step are not finite and positive: {pts}, {step}")
+    if np.any(np.diff(ys) <= 0):
+        raise MeasureError(f"a trim table's offsets do not rise with the code: {pts}")
+    codes = np.arange(N_CODES, dtype=float)
+    table = np.interp(codes, xs, ys)
+    table = np.where(codes < xs[0], ys[0] + (codes - xs[0]) * step, table)
+    table = np.where(codes > xs[-1], ys[-1] + (codes - xs[-1]) * step, table)
+    return [float(v) for v in table]
+
+
+def die_trim_tables(slicers):
+    """The four slicers' trim tables (die_trim_table) from die_slicers(light=True)'s results:
+    each from its offsets at code 32 (raw), at the rule's code (trimmed), at the code read before
+    it and at the one beyond (step_code, lsb_code), on its own lsb step. [de, do, ee, eo]."""
+    out = []
+    for s in LANE_SLICERS:
+        r = slicers.get(s) or {}
+        try:
+            pts = {ZERO_CODE: r["raw_mv"], r["code"]: r["trimmed_mv"],
+                   r["step_code"]: r["step_code_mv"], r["lsb_code"]: r["lsb_code_mv"]}
+            step = r["lsb_step_mv"]
+        except KeyError as exc:
+            raise MeasureError(f"slicer {s}: no {exc} for its trim table") from None
+        out.append(die_trim_table(pts, step))
+    return out
+
+
 def die_slicer_offsets_at(run, folder, die, codes):
     """Die `die`'s slicers' input-referred offsets (mV, cal low, the bench's search to 0.1 mV) at
     the trim codes given ({"de": code, ...}, any of the four): the residual each keeps at the

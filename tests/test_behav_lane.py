@@ -126,6 +126,9 @@ def test_jitter_seeded():
     dict(ckd_phase_ps=[0.0] * 63),
     dict(offsets_mv=[0, 0, 0]),
     dict(trim_step_mv=0.0),
+    dict(slicer_tables_mv=[[0.0] * 64] * 3),
+    dict(slicer_tables_mv=[[0.0] * 64] * 3 + [[0.0] * 63]),
+    dict(slicer_tables_mv=[[0.0] * 64] * 3 + [[0.0] * 63 + [float("nan")]]),
 ])
 def test_garbled_inputs_raise(bad):
     args = dict(pulse_t=[k * 1e-12 for k in range(23)], pulse_v=[0.1] * 23,
@@ -249,3 +252,20 @@ def test_noise_moves_decisions_about_a_threshold_by_its_rms():
                    fe_table_mv=[6.25] * 64)
     ones = sum(sum(lane.step(0, tx_idle=True)[0]) for _ in range(2000))
     assert ones / 16000 == pytest.approx(0.691, abs=0.02)
+
+
+def test_slicer_tables_set_each_slicer_threshold():
+    """With the die's tables each slicer's threshold is its table at its code, not the equal
+    steps: de's table jumps 8 mV between 31 and 32; with cal high it decides 1 exactly where its
+    offset is below 0."""
+    de = [-4.0 - (31 - c) * 1.0 if c <= 31 else 4.0 + (c - 32) * 1.0 for c in range(64)]
+    flat = [(c - 32) * 1.5 for c in range(64)]
+    lane = lane_at(20.0, slicer_tables_mv=[de, flat, flat, flat])
+    d, _ = lane.step(0, trim_codes=(31, 32, 32, 32), cal=True)
+    assert d[0] == 1 and d[2] == 1               # de at 31: -4 mV, below 0
+    d, _ = lane.step(0, trim_codes=(32, 31, 32, 32), cal=True)
+    assert d[0] == 0 and d[1] == 1               # de at 32: +4 mV; do at 31: -1.5 mV
+    # the equal steps give de -1.5 mV at 31 and 0 at 32: at 33 it is +1.5, still above 0
+    plain = lane_at(20.0)
+    d, _ = plain.step(0, trim_codes=(33, 31, 32, 32), cal=True)
+    assert d[0] == 0 and d[1] == 1

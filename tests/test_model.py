@@ -913,8 +913,17 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
 
     def fake_slicers(run, folder, die, light=False):
         calls["slicers"] = (die, light)
-        return {"de": {"raw_mv": 4.0}, "do": {"raw_mv": 2.5}, "ee": {"raw_mv": 15.0},
-                "eo": {"raw_mv": -13.0}, "light": dict(LIGHT)}
+        out = {s: {"raw_mv": raw, "code": code, "trimmed_mv": raw + (code - 32) * 1.5,
+                   "step_code": code + (1 if code < 32 else -1),
+                   "step_code_mv": raw + (code + (1 if code < 32 else -1) - 32) * 1.5,
+                   "lsb_code": code - (1 if code < 32 else -1),
+                   "lsb_code_mv": raw + (code - (1 if code < 32 else -1) - 32) * 1.5,
+                   "lsb_step_mv": 1.5}
+               for s, raw, code in (("de", 4.0, 29), ("do", 2.5, 30), ("ee", 15.0, 22),
+                                    ("eo", -13.0, 41))}
+        out["de"]["trimmed_mv"] = -4.0          # a carry's step between 30 and 29
+        out["de"]["lsb_code_mv"] = -5.5
+        return {**out, "light": dict(LIGHT)}
     LIGHT = light
     table = [0.5 * (c - 40) for c in range(64)]
 
@@ -947,6 +956,10 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
     assert out["die"] == 3 and out["die_slicer_offsets_mv"] == [4.0, 2.5, 15.0, -13.0]
     assert out["lane_params"]["offsets_mv"] == [4.0, 2.5, 15.0, -13.0]
     assert out["lane_params"]["fe_table_mv"] == table
+    # the behavioural lane's slicers: each die slicer's table through its measured codes
+    tabs = out["lane_params"]["slicer_tables_mv"]
+    assert len(tabs) == 4 and tabs[0][32] == 4.0 and tabs[0][29] == -4.0 and tabs[0][28] == -5.5
+    assert tabs[3][41] == pytest.approx(-13.0 + 9 * 1.5) and tabs[3][63] == pytest.approx(-13.0 + 31 * 1.5)
     assert out["trim_step_mv"] == 1.5 and out["aperture_ps"] == 4.0
     assert out["pulse_tfe_code"] == trims[out["boost_code"]]["code"]
     # the die's budget: its data slicers' residual and sensitivity, and until training the

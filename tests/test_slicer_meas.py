@@ -666,3 +666,30 @@ def test_die_light_known_and_refused():
     del bad["do"]["misc"]
     with pytest.raises(sm.MeasureError):
         sm.die_light(bad)
+
+
+def test_die_trim_table_known_and_refused():
+    # de of die 1 at ss: +4.20 at 32, -3.77 at 31 (a carry's 7.97 mV), -4.82 at 30, 1.05 beyond
+    t = sm.die_trim_table({32: 4.20, 31: -3.77, 30: -4.82}, 1.05)
+    assert len(t) == 64
+    assert t[32] == pytest.approx(4.20) and t[31] == pytest.approx(-3.77) and t[30] == pytest.approx(-4.82)
+    assert t[29] == pytest.approx(-5.87) and t[0] == pytest.approx(-4.82 - 30 * 1.05)
+    assert t[33] == pytest.approx(5.25) and t[63] == pytest.approx(4.20 + 31 * 1.05)
+    # straight between measured codes far apart: ee, 15.09 at 32 and 2.94 at 24
+    e = sm.die_trim_table({32: 15.09, 24: 2.94, 23: -0.44, 22: -1.80}, 1.36)
+    assert e[28] == pytest.approx((15.09 + 2.94) / 2)
+    # the rule on the table stops where the transistors' rule did
+    code, _ = sm.calibrate(lambda c: t[c] < 0)
+    assert code == 31
+    for bad in ({32: 1.0}, {32: 1.0, 64: 2.0}, {32: 1.0, 31: 2.0}, {32: float("nan"), 31: -1.0}):
+        with pytest.raises(sm.MeasureError):
+            sm.die_trim_table(bad, 1.4)
+    with pytest.raises(sm.MeasureError):
+        sm.die_trim_table({32: 1.0, 31: -1.0}, 0.0)
+    slicers = {s: {"raw_mv": 1.0, "code": 31, "trimmed_mv": -0.4, "step_code": 32,
+                   "step_code_mv": 1.0, "lsb_code": 30, "lsb_code_mv": -1.8, "lsb_step_mv": 1.4}
+               for s in ("de", "do", "ee", "eo")}
+    assert len(sm.die_trim_tables(slicers)) == 4
+    del slicers["eo"]["lsb_code"]
+    with pytest.raises(sm.MeasureError):
+        sm.die_trim_tables(slicers)
