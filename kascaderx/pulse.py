@@ -368,11 +368,19 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None, draws=None, tfe=Non
     check_window(channel, ref_end)
     check_timing(ref_end)
 
+    # A die's decks try the plain start first: with die 1's draws at ff (boost code 0) the
+    # gmin-stepping start's operating point converged and its 4 ps run then crawled without end
+    # (21 CPU minutes without reaching 4 ps; the plain start's run took 4.6 s), while a start
+    # that fails is an error the next one follows (docs/notes/lane-die-model.md).
+    order = list(enumerate(START_OPTIONS))
+    if draws is not None:
+        order = order[::-1]
+
     def start_options(code):
         """The first operating-point start whose short run (the operating point and 4 ps) has
         no failure in its log; raises if none."""
         last = None
-        for k, extra in enumerate(START_OPTIONS):
+        for k, extra in order:
             deck, _, _, _ = write_deck(run, folder, code, f"op{k}", pattern_bits(), extra=extra,
                                        tstop=4e-12, ref_end=ref_end, tfe=trim(code), draws=draws)
             try:
