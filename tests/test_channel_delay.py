@@ -2,6 +2,7 @@
 delay is outside what the benches support, or whose pulse starts before the window ends, fails."""
 
 import math
+import pathlib
 import types
 
 import numpy as np
@@ -98,3 +99,27 @@ def test_channel_delay_outside_the_range_fails(tmp_path, monkeypatch):
         else:
             with pytest.raises(runenv.SetupError, match="channel.sp: delay"):
                 channel_check.channel_delay(run, tmp_path)
+
+
+def test_a_die_tries_the_plain_start_first(tmp_path, monkeypatch):
+    """The matched decks try the gmin-stepping start first (op0) and the plain one after it
+    (op1); a die's decks the other way round, each start that fails followed by the next, and
+    none left a failure."""
+    from kascaderx import mismatch
+    tried = []
+
+    def fail(deck, run, log):
+        tried.append(pathlib.Path(deck).name)
+        raise runenv.SetupError("stand-in: no run")
+    monkeypatch.setattr(runenv, "ngspice", fail)
+    run = types.SimpleNamespace(corner="tt", header=tmp_path / "h.spice", netlist=tmp_path / "c.spice",
+                                wsens=1.0, channel=runenv.FIXTURE_CHANNEL)
+    with pytest.raises(runenv.SetupError):
+        pulse.responses(run, tmp_path / "m", [1], channel=channel_run(6.6 * UI))
+    assert tried == ["op0_b1.sp", "op1_b1.sp"]
+    tried.clear()
+    with pytest.raises(runenv.SetupError):
+        pulse.responses(run, tmp_path / "d", [1], channel=channel_run(6.6 * UI),
+                        draws=mismatch.draws(1), tfe={1: 39})
+    assert tried == ["op1_b1.sp", "op0_b1.sp"]
+    assert ".option noopiter" not in (tmp_path / "d" / "op1_b1.sp").read_text()
