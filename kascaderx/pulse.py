@@ -368,7 +368,8 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None, draws=None, tfe=Non
     check_window(channel, ref_end)
     check_timing(ref_end)
 
-    # A die's decks try the plain start first: with die 1's draws at ff (boost code 0) the
+    # A die's decks try the plain start first: with die 1's draws at ff (boost code 0; bench
+    # lane at ff on commit fc77de2, build/final-lane-ff) the
     # gmin-stepping start's operating point converged and its 4 ps run then crawled without end
     # (21 CPU minutes without reaching 4 ps; the plain start's run took 4.6 s), while a start
     # that fails is an error the next one follows (docs/notes/lane-die-model.md).

@@ -23,7 +23,9 @@ bench lane's print of it (tests/test_lane_prints.py). The plots draw the same cu
 - bench model at ss (matched blocks, budget 9.29 mV; `make sim BENCH=model CORNER=ss` on
   a65b5d3 against 44a03b0): timing_margin_noise_ui 0.403749 -> 0.383749 UI, its opening
   0.672512 -> 0.652512 UI.
-- bench lane at ss (die 1, its own budget 16.02 mV, a65b5d3): 0.24742 UI (0.29967 before, on
-  matched blocks without the budget), below the stretch row's 0.25: see
-  docs/notes/lane-die-model.md for the die's residual that makes most of that budget.
-FF_LINE
+- bench lane (die 1, its own budget, commit 02a175d, `make sim BENCH=lane CORNER=ss` and
+  `CORNER=ff`): at ss 0.25542 UI with an 11.12 mV budget (0.29967 before, on matched blocks
+  without the budget), met; at ff 0.177093 UI with an 18.12 mV budget (0.260976 before), below
+  the stretch row's 0.25: to be listed as pending with that figure. docs/notes/lane-die-model.md
+  has the budget's terms (a65b5d3's 0.24742 at ss came from a training that set the data slicer
+  across its carry, since fixed).
