@@ -957,11 +957,17 @@ def raw_offset(sim, gain=None, overshoot=0.5):
                          overshoot=overshoot)
 
 
-def die_job(bench, die, slicer="de", trimmed=True, table=None):
+def die_job(bench, die, slicer="de", trimmed=True, table=None, step=False):
     """Die `die`'s slicer `slicer` (its draws from the table, onto the bench's Xs): raw offset at
     code 32, the calibration rule with cal high and no input difference, and (`trimmed`) the
-    offset at the code found. `table`: die `die`'s draw table when the caller has it. Returns a
-    dict (calibration failure noted, the code where the rule stopped kept)."""
+    offset at the code found; with `step` (and `trimmed`) also the offset at the code the rule
+    read before it (step_code; the next code towards 32 where the rule failed) and step_mv, the
+    trim step between the two a code (the flip step, which bounds the rule's residual: at a
+    carry of the trim's bits it is the difference of two groups of sources, each with its own
+    draws, docs/notes/slicer-trim-carry-mismatch.md), and the offset at the code on the other
+    side of the one found (lsb_code) and lsb_step_mv, the step between those two a code.
+    `table`: die `die`'s draw table when the caller has it.
+    Returns a dict (calibration failure noted, the code where the rule stopped kept)."""
     draws = slicer_draws(bench.netlist_text, die, slicer, table)
     s, sim = bench.open(f"die{die:02d}_{slicer}")
     trial = trial_of(sim)
@@ -996,6 +1002,38 @@ def die_job(bench, die, slicer="de", trimmed=True, table=None):
             res["trimmed_mv"], _ = search_hinted(trial, 0.0, 2.0 if not res["cal_failed"] else 16.0,
                                                  RESOLUTION_MV, widen=3, gain=gain, estimate=guess,
                                                  overshoot=0.5)
+            if step:
+                if trace is not None and len(trace) >= 2:
+                    other = trace[-2][0]
+                else:
+                    other = code + 1 if code < ZERO_CODE else code - 1
+                sim.set_code(other)
+                # the trim's offset rises with the code (trim_figures): about a step a code
+                # from the trimmed offset, searched as the bench's sweep searches a code
+                near = res["trimmed_mv"] + (other - code) * STEP_GUESS_MV
+                off, _ = search_hinted(trial, near, 1.0, RESOLUTION_MV, widen=3, gain=gain,
+                                       overshoot=0.5)
+                res["step_code"] = other
+                res["step_code_mv"] = off
+                res["step_mv"] = (res["trimmed_mv"] - off) / (code - other)
+                # the code on the far side of the one found (at an end of the range, the one
+                # beyond the flip's other code instead)
+                ref_code, ref_mv = code, res["trimmed_mv"]
+                far = code + (code - other)
+                if not 0 <= far < N_CODES:
+                    ref_code, ref_mv, far = other, off, other + (other - code)
+                sim.set_code(far)
+                near = ref_mv + (far - ref_code) * STEP_GUESS_MV
+                off_far, _ = search_hinted(trial, near, 1.0, RESOLUTION_MV, widen=3, gain=gain,
+                                           overshoot=0.5)
+                res["lsb_code"] = far
+                res["lsb_code_mv"] = off_far
+                res["lsb_step_mv"] = (off_far - ref_mv) / (far - ref_code)
+                for k, (a, b) in (("step_mv", (other, code)), ("lsb_step_mv", (ref_code, far))):
+                    if not res[k] > 0:
+                        raise MeasureError(f"die {die} slicer {slicer}: trim not monotonic between "
+                                           f"codes {min(a, b)} and {max(a, b)} ({res[k]:.2f} mV a code)")
+                sim.set_code(code)
         res["trials"] = sim.trials
         return res
     finally:
@@ -1009,13 +1047,19 @@ def die_number(die):
     return int(die)
 
 
-def die_slicers(run, folder, die):
+def die_slicers(run, folder, die, light=False):
     """Die `die`'s four slicers, each on the slicer bench with its own draws (rx_lane's Xsde,
     Xsdo, Xsee, Xseo onto the bench's Xs), four sessions side by side up to runenv.jobs(): for
     each, the raw input-referred offset at code 32 (the bench's search, to 0.1 mV) and the code
     that the calibration rule finds (a cross-check of the logic's training; cal_failed when it
     times out). Returns {"de": {...}, "do": ..., "ee": ..., "eo": ...}, each die_job's dict
-    without the trimmed offset, and writes it to folder/die_slicers.json."""
+    without the trimmed offset, and writes it to folder/die_slicers.json.
+
+    With `light` (the link model of the die, in place of the matched slicer's light run), each
+    also carries its trimmed offset at the rule's code and its trim step there (die_job with
+    trimmed and step), and the two data slicers (de, do) each get misc_job at their own code with
+    their own draws (sensitivity, aperture, the calibration short's residual); the result adds
+    "light": die_light's figures."""
     import json
     die = die_number(die)
     folder = pathlib.Path(folder)
@@ -1028,11 +1072,137 @@ def die_slicers(run, folder, die):
     bench = Bench(run, folder, vcm)
     bench.make_nodesets()
     bench.make_gain()
-    got = run_jobs([(die_job, (bench, die, s, False, table)) for s in LANE_SLICERS])
+    got = run_jobs([(die_job, (bench, die, s, light, table, light)) for s in LANE_SLICERS])
     out = dict(zip(LANE_SLICERS, got))
+    if light:
+        misc = run_jobs([(misc_job, (bench, out[s]["trimmed_mv"], out[s]["code"],
+                                     slicer_draws(bench.netlist_text, die, s, table), f"misc_{s}"))
+                         for s in DATA_SLICERS])
+        for s, m in zip(DATA_SLICERS, misc):
+            out[s]["misc"] = m
+        out["light"] = die_light(out)
     (folder / "die_slicers.json").write_text(json.dumps({"die": die, "corner": run.corner,
                                                          "vcm_v": vcm, "slicers": out}, indent=1))
     return out
+
+
+DATA_SLICERS = ("de", "do")        # the data slicers: the voltage budget's decision
+STEP_GUESS_MV = 1.4                # where the next code's offset is first sought (about the
+                                   # trim step at every corner: the slicer bench's trim_step_mv)
+
+
+def die_light(slicers):
+    """The link model's slicer figures of a die (what light() gives for the matched slicer),
+    from die_slicers(light=True)'s per-slicer results: trim_step_mv, the largest of the four
+    slicers' steps beside their codes away from the flip (lsb_step_mv: the step the behavioural
+    lane's trim takes, equal steps from the raw offset), flip_step_mv, the largest of their flip
+    steps (step_mv, which can be a carry's); residual_offset_mv, the larger trimmed offset
+    (magnitude) at the rule's code of the two data slicers, which the voltage budget's decision
+    is (the lane replaces it with their offsets at its trained codes: die_budget);
+    sensitivity_mv, the larger of theirs; aperture_ps, de's (the slicer on ckd, whose
+    interpolator table the model places the instant with; do's beside it as aperture_do_ps). A
+    missing or non-finite figure raises."""
+    try:
+        flips = [float(slicers[s]["step_mv"]) for s in LANE_SLICERS]
+        steps = [float(slicers[s]["lsb_step_mv"]) for s in LANE_SLICERS]
+        res = [abs(float(slicers[s]["trimmed_mv"])) for s in DATA_SLICERS]
+        sens = [float(slicers[s]["misc"]["sensitivity_mv"]) for s in DATA_SLICERS]
+        ap = {s: float(slicers[s]["misc"]["aperture_ps"]) for s in DATA_SLICERS}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise MeasureError(f"the die's slicer figures are incomplete ({exc!r})") from None
+    vals = steps + flips + res + sens + list(ap.values())
+    if (not all(math.isfinite(v) for v in vals) or min(steps) <= 0 or min(flips) <= 0
+            or min(sens) <= 0):
+        raise MeasureError(f"the die's slicer figures are not finite and positive: {vals}")
+    return {"trim_step_mv": max(steps), "flip_step_mv": max(flips), "residual_offset_mv": max(res),
+            "sensitivity_mv": max(sens), "aperture_ps": ap["de"], "aperture_do_ps": ap["do"],
+            "cal_residual_pct": max(float(slicers[s]["misc"]["cal_residual_pct"]) for s in DATA_SLICERS),
+            "trimmed_mv": {s: float(slicers[s]["trimmed_mv"]) for s in LANE_SLICERS},
+            "steps_mv": dict(zip(LANE_SLICERS, steps)),
+            "codes": {s: int(slicers[s]["code"]) for s in LANE_SLICERS}}
+
+
+def die_trim_table(points_mv, step_mv):
+    """A slicer's trim table (64 offsets in mV, index = code) from the offsets measured at a few
+    codes ({code: mV}, at least two, rising with the code): straight between the measured codes
+    and, beyond the lowest and the highest, on `step_mv` a code (its step away from the flip).
+    What the behavioural lane trains on for a die's slicer: the codes the calibration rule reads
+    about its flip are measured, so it stops where the transistors' rule does; the rest are a
+    straight line through them. Fewer than two points, a code outside 0..63, offsets that do not
+    rise with the code, or a step that is not positive raise."""
+    try:
+        pts = sorted((int(c), float(v)) for c, v in points_mv.items())
+        step = float(step_mv)
+    except (AttributeError, TypeError, ValueError) as exc:
+        raise MeasureError(f"a trim table's points: {exc}") from None
+    if len(pts) < 2 or any(not 0 <= c < N_CODES for c, _ in pts):
+        raise MeasureError(f"a trim table needs two or more codes within 0..63, not {pts}")
+    xs = np.array([c for c, _ in pts], float)
+    ys = np.array([v for _, v in pts], float)
+    if not np.all(np.isfinite(ys)) or not math.isfinite(step) or step <= 0:
+        raise MeasureError(f"a trim table's offsets or step are not finite and positive: {pts}, {step}")
+    if np.any(np.diff(ys) <= 0):
+        raise MeasureError(f"a trim table's offsets do not rise with the code: {pts}")
+    codes = np.arange(N_CODES, dtype=float)
+    table = np.interp(codes, xs, ys)
+    table = np.where(codes < xs[0], ys[0] + (codes - xs[0]) * step, table)
+    table = np.where(codes > xs[-1], ys[-1] + (codes - xs[-1]) * step, table)
+    return [float(v) for v in table]
+
+
+def die_trim_tables(slicers):
+    """The four slicers' trim tables (die_trim_table) from die_slicers(light=True)'s results:
+    each from its offsets at code 32 (raw), at the rule's code (trimmed), at the code read before
+    it and at the one beyond (step_code, lsb_code), on its own lsb step. [de, do, ee, eo]."""
+    out = []
+    for s in LANE_SLICERS:
+        r = slicers.get(s) or {}
+        try:
+            pts = {ZERO_CODE: r["raw_mv"], r["code"]: r["trimmed_mv"],
+                   r["step_code"]: r["step_code_mv"], r["lsb_code"]: r["lsb_code_mv"]}
+            step = r["lsb_step_mv"]
+        except KeyError as exc:
+            raise MeasureError(f"slicer {s}: no {exc} for its trim table") from None
+        out.append(die_trim_table(pts, step))
+    return out
+
+
+def die_slicer_offsets_at(run, folder, die, codes):
+    """Die `die`'s slicers' input-referred offsets (mV, cal low, the bench's search to 0.1 mV) at
+    the trim codes given ({"de": code, ...}, any of the four): the residual each keeps at the
+    codes the lane runs with. One session a slicer, side by side up to runenv.jobs()."""
+    die = die_number(die)
+    bad = [s for s in codes if s not in LANE_SLICERS]
+    if not codes or bad:
+        raise MeasureError(f"slicers to read at their codes: {sorted(codes)} ({', '.join(LANE_SLICERS)})")
+    for s, c in codes.items():
+        if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c < N_CODES:
+            raise MeasureError(f"slicer {s}: trim code {c!r} is not 0..63")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        table = mismatch.draws(die)
+    except mismatch.MeasureError as exc:
+        raise MeasureError(str(exc)) from exc
+    vcm = frontend_cm(run, folder)
+    bench = Bench(run, folder, vcm)
+    bench.make_nodesets()
+    bench.make_gain()
+
+    def one(s, code):
+        draws = slicer_draws(bench.netlist_text, die, s, table)
+        sess, sim = bench.open(f"die{die:02d}_{s}_at{code}")
+        try:
+            apply_draws(sess, draws)
+            sim.set_cal(0)
+            sim.set_code(int(code))
+            off, _ = search_hinted(trial_of(sim), 0.0, 2.0, RESOLUTION_MV, widen=3,
+                                   gain=getattr(bench, "gain", None), overshoot=0.5)
+            return off
+        finally:
+            sess.close()
+    got = run_jobs([(one, (s, c)) for s, c in codes.items()])
+    return dict(zip(codes, got))
 
 
 def die_slicer_offsets(run, folder, die):
@@ -1080,14 +1250,17 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, plac
         s.close()
 
 
-def misc_job(bench, offset32_mv=None):
-    """Sensitivity, aperture and the calibration residual, no mismatch, code 32 (its offset
-    searched here when not given)."""
-    s, sim = bench.open("misc", cycles=3, read=2)
+def misc_job(bench, offset32_mv=None, code=ZERO_CODE, draws=None, name="misc"):
+    """Sensitivity, aperture and the calibration residual at trim `code` (32), no mismatch unless
+    `draws` (a die's slicer, slicer_draws' result) are given; the offset at that code searched
+    here when not given (offset32_mv)."""
+    s, sim = bench.open(name, cycles=3, read=2)
     sim.tstop = 60e-12 + 3 * PERIOD
     try:
+        if draws:
+            apply_draws(s, draws)
         sim.set_cal(0)
-        sim.set_code(ZERO_CODE)
+        sim.set_code(code)
         if offset32_mv is None:
             # the bisection as before: sensitivity and aperture are taken about this offset,
             # and their figures (of a few tens of uV for the sensitivity) move with its path

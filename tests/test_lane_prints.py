@@ -75,7 +75,7 @@ def die_result(**over):
     taus = np.arange(0, 62.5, 0.25)
     eye = 100.0 - 5.0 * np.abs(taus - 30.0)          # open 10 .. 50 ps
     res = {"ckd_phase_ps": table({21: -3.0}), "_detail": {"taus": taus.tolist(), "eye": eye.tolist()},
-           "noise_mv_rms": 2.0, "eye_net_noise_mv": -12.5, "cdr_dither_peak_ps": 1.0,
+           "noise_mv_rms": 2.0, "budget_total_mv": 10.0, "eye_net_noise_mv": -12.5, "cdr_dither_peak_ps": 1.0,
            "pi_transient_ps": 0.5, "rj_ps": 0.3, "timing_margin_ui": 0.4,
            "bathtub_opening_1e12_ui": 0.57, "cdr_lock_us": 1.25, "cdr_lock_us_p300": 0.75,
            "cdr_lock_us_m300": 1.25, "cdr_unlocked_runs": 0}
@@ -85,8 +85,9 @@ def die_result(**over):
 
 def test_die_margin_figures_known():
     got = lane.die_margin_figures(die_result())
-    # the opening with 2 mV rms: 28.75 ps less 2 x 7.03 x 0.3 (tests/test_model.py's eye)
-    opening = 28.75 - 2 * 7.03 * 0.3
+    # the opening with a 10 mV budget and 2 mV rms (tests/test_model.py's eye): the eye less
+    # 38.12 mV is open where |t - 30| < 12.376, 17.75 .. 42.25 ps, 24.75 ps, less 2 x 7.03 x 0.3
+    opening = 24.75 - 2 * 7.03 * 0.3
     inl, step = 3.0 - 3.0 / 64, LSB + 3.0
     assert got["model_bathtub_opening_noise_1e12_ui"] == pytest.approx(opening / UI)
     assert got["timing_margin_noise_ui"] == pytest.approx((opening - 3.0 - 2 * inl - step) / UI)
@@ -94,6 +95,11 @@ def test_die_margin_figures_known():
     assert got["pi_back_step_code"] == 20
     assert got["eye_net_noise_mv"] == -12.5
     assert got["model_timing_margin_ui"] == 0.4
+    assert got["model_budget_total_mv"] == 10.0
+    # the budget counts: without it the opening is the noise's alone, 28.75 ps
+    free = lane.die_margin_figures(die_result(budget_total_mv=0.0))
+    assert free["model_bathtub_opening_noise_1e12_ui"] == pytest.approx((28.75 - 4.218) / UI)
+    assert free["timing_margin_noise_ui"] == pytest.approx(got["timing_margin_noise_ui"] + 4.0 / UI)
     # the die's CDR lock: the worse of +300 and -300 ppm, as the model gave it, each beside it
     assert (got["model_cdr_lock_us"], got["model_cdr_lock_us_p300"],
             got["model_cdr_lock_us_m300"], got["model_cdr_unlocked_runs"]) == (1.25, 0.75, 1.25, 0)
@@ -105,6 +111,7 @@ def test_die_margin_figures_known():
 
 
 @pytest.mark.parametrize("over", [{"noise_mv_rms": None}, {"noise_mv_rms": math.nan},
+                                  {"budget_total_mv": None}, {"budget_total_mv": math.nan},
                                   {"cdr_dither_peak_ps": math.inf}, {"pi_transient_ps": None},
                                   {"_detail": {"taus": [0.0, 0.25]}}, {"ckd_phase_ps": None},
                                   {"eye_net_noise_mv": math.nan}, {"cdr_lock_us": None},
@@ -134,8 +141,8 @@ def bathtub_result(noise_mv_rms=2.0):
 
 def test_die_bathtub_plot_shows_both_curves_and_the_cdrs_instant(tmp_path, monkeypatch):
     """The eye 100 - 5 |t - 30| mV on a 0.25 ps grid is open (above 0) from 10.25 to 49.75 ps;
-    with 2 mV rms of noise, 2 x 7.03 x 2 = 28.12 mV off it, from 15.75 to 44.25 ps (the open
-    span's ends are grid instants: model.open_span). x is in UI from the eye's centre (30 ps),
+    with the result's 10 mV budget and 2 mV rms of noise, 10 + 2 x 7.03 x 2 = 38.12 mV off it,
+    from 17.75 to 42.25 ps (the open span's ends are grid instants: model.open_span). x is in UI from the eye's centre (30 ps),
     the CDR's instant at 28 ps is -0.032 UI."""
     kept = plotcheck.capture(monkeypatch)
     res = bathtub_result()
@@ -146,11 +153,11 @@ def test_die_bathtub_plot_shows_both_curves_and_the_cdrs_instant(tmp_path, monke
     got = plotcheck.curves(ax)
     taus = np.array(res["_detail"]["taus"])
     x_without, y_without = got["without device noise"]
-    (x_with, y_with), = [v for k, v in got.items() if k.startswith("with device noise (2.0 mV rms")]
+    (x_with, y_with), = [v for k, v in got.items() if k.startswith("with the budget (10.0 mV) and device noise (2.0 mV rms")]
     np.testing.assert_allclose(x_without, (taus - 30.0) / UI)
     np.testing.assert_allclose(x_with, x_without)
     np.testing.assert_allclose(y_without, ber_log10(taus, 10.25, 49.75, 0.3), atol=1e-9)
-    np.testing.assert_allclose(y_with, ber_log10(taus, 15.75, 44.25, 0.3), atol=1e-9)
+    np.testing.assert_allclose(y_with, ber_log10(taus, 17.75, 42.25, 0.3), atol=1e-9)
     # the noise narrows the bathtub, never widens it
     assert np.all(y_with >= y_without - 1e-12) and np.any(y_with > y_without + 1)
     cdr, = [v for k, v in got.items() if k == "CDR's sampling instant"]
@@ -172,3 +179,23 @@ def test_die_bathtub_plot_differs_with_the_noise_and_refuses_a_missing_term(tmp_
         model.plot_bathtub_noise({k: v for k, v in res.items() if k != "noise_mv_rms"},
                                  tmp_path / "x.png")
     assert not (tmp_path / "x.png").exists()
+
+
+def test_die_model_figures_known_and_refused():
+    res = {"budget_residual_offset_mv": 0.4, "budget_frontend_offset_mv": 1.8,
+           "budget_sensitivity_mv": 0.03, "trim_step_mv": 1.5, "aperture_ps": 3.6,
+           "pulse_tfe_code": 39, "cpu_s": {"pulse": 120.0, "die_slicers": 95.5},
+           "die_slicer_light": {"flip_step_mv": 8.0, "aperture_do_ps": 3.0},
+           "die_slicer_trained_mv": {"de": -7.5, "do": 0.6}}
+    got = lane.die_model_figures(res)
+    assert got == {"model_budget_residual_offset_mv": 0.4, "model_budget_frontend_offset_mv": 1.8,
+                   "model_budget_sensitivity_mv": 0.03, "model_trim_step_mv": 1.5,
+                   "model_aperture_ps": 3.6, "model_pulse_tfe_code": 39,
+                   "model_slicer_flip_step_mv": 8.0, "model_slicer_aperture_do_ps": 3.0,
+                   "model_slicer_de_trained_mv": -7.5, "model_slicer_do_trained_mv": 0.6,
+                   "model_cpu_pulse_s": 120.0, "model_cpu_die_slicers_s": 95.5}
+    assert isinstance(got["model_pulse_tfe_code"], int)
+    for over in ({"trim_step_mv": None}, {"aperture_ps": math.nan}, {"cpu_s": {"pulse": math.inf}},
+                 {"die_slicer_light": {"flip_step_mv": 8.0}}, {"die_slicer_light": None}):
+        with pytest.raises(MeasureError):
+            lane.die_model_figures({**res, **over})

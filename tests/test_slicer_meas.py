@@ -682,3 +682,109 @@ def test_bench_sessions_keep_the_read_vectors_and_the_nodeset_session_all(tmp_pa
     bench.open("trial")
     assert not any(c.startswith("save") for c in sent["nodeset"])
     assert sent["trial"] == ["save " + " ".join(sm.SAVED)]
+@pytest.mark.parametrize("die", [1, 2, 3])
+def test_die_job_step_known(die):
+    """With step, the offset at the code the rule read before its last: the step between them
+    a code, the fake's 1.4 mV (or 0.9), to the search's resolution over the codes apart."""
+    for step in (1.4, 0.9):
+        r = sm.die_job(FakeDieBench(step=step), die, "do", trimmed=True, step=True)
+        assert abs(r["step_code"] - r["code"]) == 1
+        assert abs(r["step_code_mv"] - (r["trimmed_mv"] - (r["code"] - r["step_code"]) * step)) <= 0.1 + 1e-9
+        assert r["step_mv"] == pytest.approx(step, abs=0.1)
+        # the step on the far side of the code found, away from the flip
+        assert r["lsb_code"] - r["code"] == r["code"] - r["step_code"]
+        assert r["lsb_step_mv"] == pytest.approx(step, abs=0.1)
+
+
+def test_die_slicer_offsets_at_the_codes_given(tmp_path, monkeypatch):
+    class Bench(FakeDieBench):
+        def __init__(self, run, folder, vcm):
+            super().__init__()
+
+        def make_nodesets(self):
+            pass
+
+        def make_gain(self):
+            pass
+
+    class Run:
+        corner, vdd = "tt", 0.7
+
+    monkeypatch.setattr(sm, "frontend_cm", lambda run, folder: 0.45)
+    monkeypatch.setattr(sm, "Bench", Bench)
+    table = mismatch.draws(2)
+    got = sm.die_slicer_offsets_at(Run(), tmp_path / "t", 2, {"de": 28, "do": 35})
+    assert list(got) == ["de", "do"]
+    for s, inst, code in (("de", "xsde", 28), ("do", "xsdo", 35)):
+        want = (table[f"{inst}.nin_n"] - table[f"{inst}.nin_p"]) * 1e3 + (code - 32) * 1.4
+        assert abs(got[s] - want) <= 0.05 + 1e-9, s
+    for bad in ({}, {"dx": 30}, {"de": 64}, {"de": -1}, {"de": True}):
+        with pytest.raises(sm.MeasureError):
+            sm.die_slicer_offsets_at(Run(), tmp_path / "t", 2, bad)
+
+
+def light_slicers(over=None):
+    out = {s: {"step_mv": (8.5, 1.5, 3.4, 1.3)[k], "lsb_step_mv": 1.4 + 0.01 * k,
+               "trimmed_mv": (0.3, -0.6, 0.9, -1.2)[k], "code": 30 + k}
+           for k, s in enumerate(("de", "do", "ee", "eo"))}
+    out["de"]["misc"] = {"sensitivity_mv": 0.02, "aperture_ps": 3.6, "cal_residual_pct": 0.1}
+    out["do"]["misc"] = {"sensitivity_mv": 0.05, "aperture_ps": 3.9, "cal_residual_pct": 0.2}
+    for (s, k), v in (over or {}).items():
+        if k.startswith("misc."):
+            out[s]["misc"][k[5:]] = v
+        else:
+            out[s][k] = v
+    return out
+
+
+def test_die_light_known_and_refused():
+    got = sm.die_light(light_slicers())
+    # the largest step of the four, the data slicers' larger trimmed offset (|-0.6|, not the
+    # edge slicers' 1.2) and sensitivity, de's aperture with do's beside it
+    # the equal steps' size away from the flips (not de's carry of 8.5 mV), the flips' largest
+    assert got["trim_step_mv"] == pytest.approx(1.43)
+    assert got["flip_step_mv"] == pytest.approx(8.5)
+    assert got["residual_offset_mv"] == pytest.approx(0.6)
+    assert got["sensitivity_mv"] == pytest.approx(0.05)
+    assert got["aperture_ps"] == 3.6 and got["aperture_do_ps"] == 3.9
+    assert got["codes"] == {"de": 30, "do": 31, "ee": 32, "eo": 33}
+    # in the other order the other one is the worst
+    swapped = sm.die_light(light_slicers({("de", "trimmed_mv"): -0.7, ("do", "trimmed_mv"): 0.2,
+                                          ("de", "misc.sensitivity_mv"): 0.08}))
+    assert swapped["residual_offset_mv"] == pytest.approx(0.7) and swapped["sensitivity_mv"] == 0.08
+    for over in ({("ee", "step_mv"): None}, {("eo", "lsb_step_mv"): None},
+                 {("do", "misc.aperture_ps"): float("nan")},
+                 {("de", "step_mv"): -1.0}, {("do", "misc.sensitivity_mv"): 0.0}):
+        with pytest.raises(sm.MeasureError):
+            sm.die_light(light_slicers(over))
+    bad = light_slicers()
+    del bad["do"]["misc"]
+    with pytest.raises(sm.MeasureError):
+        sm.die_light(bad)
+
+
+def test_die_trim_table_known_and_refused():
+    # de of die 1 at ss: +4.20 at 32, -3.77 at 31 (a carry's 7.97 mV), -4.82 at 30, 1.05 beyond
+    t = sm.die_trim_table({32: 4.20, 31: -3.77, 30: -4.82}, 1.05)
+    assert len(t) == 64
+    assert t[32] == pytest.approx(4.20) and t[31] == pytest.approx(-3.77) and t[30] == pytest.approx(-4.82)
+    assert t[29] == pytest.approx(-5.87) and t[0] == pytest.approx(-4.82 - 30 * 1.05)
+    assert t[33] == pytest.approx(5.25) and t[63] == pytest.approx(4.20 + 31 * 1.05)
+    # straight between measured codes far apart: ee, 15.09 at 32 and 2.94 at 24
+    e = sm.die_trim_table({32: 15.09, 24: 2.94, 23: -0.44, 22: -1.80}, 1.36)
+    assert e[28] == pytest.approx((15.09 + 2.94) / 2)
+    # the rule on the table stops where the transistors' rule did
+    code, _ = sm.calibrate(lambda c: t[c] < 0)
+    assert code == 31
+    for bad in ({32: 1.0}, {32: 1.0, 64: 2.0}, {32: 1.0, 31: 2.0}, {32: float("nan"), 31: -1.0}):
+        with pytest.raises(sm.MeasureError):
+            sm.die_trim_table(bad, 1.4)
+    with pytest.raises(sm.MeasureError):
+        sm.die_trim_table({32: 1.0, 31: -1.0}, 0.0)
+    slicers = {s: {"raw_mv": 1.0, "code": 31, "trimmed_mv": -0.4, "step_code": 32,
+                   "step_code_mv": 1.0, "lsb_code": 30, "lsb_code_mv": -1.8, "lsb_step_mv": 1.4}
+               for s in ("de", "do", "ee", "eo")}
+    assert len(sm.die_trim_tables(slicers)) == 4
+    del slicers["eo"]["lsb_code"]
+    with pytest.raises(sm.MeasureError):
+        sm.die_trim_tables(slicers)
