@@ -373,12 +373,12 @@ aims at bench `sdc` (the constraints read back on the synthesised netlist, 0.5 C
 instead of rerunning the routed flow (22.1), the trim fault at the slow corner's trimmed offset
 (3.3 against 9.8), and bench `model` runs at ss alone now that the model's rows at every corner
 are the sign-off die's, which bench `lane` prints. What each bench costs, and what was changed
-before, is in docs/notes/ci-two-cores.md. One earlier change is still in: the run's block store
-(`kascaderx/blockstore.py`), through which bench `lane` and bench `model` at ss share their
-matched block runs (whichever gets to a block first measures it and the other reads the result,
-keyed by every input it depends on, build/signoff/kascaderx/blocks, emptied with the run). The
-specification now asks that benches share no results (section 5); the store's removal, and its
-cost, are still to do. The same `.ci/run` on eight cores took 44.0 minutes on commit `9e6140c`
+before, is in docs/notes/ci-two-cores.md. The run's block store that bench `lane` and bench `model` once
+shared is gone (specification, section 5): every bench measures its own blocks in its own folder.
+Bench `lane`'s link model is die 1's own: every block run that can carry the die's draws does
+(benches/lane.py lists them, and the few that stay matched, with why), and it no longer runs the
+matched 20-sample offset run or the matched slicer light run, about 3.7 CPU minutes a corner fewer
+at ff in a standalone run (docs/notes/lane-die-model.md). The same `.ci/run` on eight cores took 44.0 minutes on commit `9e6140c`
 (unpinned, a clean clone) against the specification's aim of 30, kept open
 (`ci.aim_eight_cores`).
 

@@ -473,11 +473,12 @@ judge the sign-off die's model, the one that trained the lane, which bench `lane
 instant), `eye_net_noise` (`lane.eye_net_noise_mv`), `device_noise` (`lane.model_noise_mv_rms`),
 `timing_margin` (`lane.model_timing_margin_ui`, an estimate at 1e-12) and `cdr_lock`
 (`lane.model_cdr_lock_us`, an estimate, the longer of the two lock times; beside it
-`lane.model_cdr_lock_us_p300`, `_m300` and `lane.model_cdr_unlocked_runs`). Under signoff the
-matched block runs bench `model` shares with bench `lane` at ss are made once, by whichever bench
-gets there first, and read from the run's block store by the other (`kascaderx/blockstore.py`;
-the bench prints a comment line naming the folder the decks are in); at tt and ff bench `lane`
-measures them itself. The sign-off run's figures are in docs/results.md; beside the rows bench
+`lane.model_cdr_lock_us_p300`, `_m300` and `lane.model_cdr_unlocked_runs`). Each bench measures
+its own blocks: bench `lane` runs die 1's own for its model (the front end's trim at each boost
+code, the pulse and step runs, the front end's ac and noise with the die's draws, its four
+slicers, its interpolators as drawn; benches/lane.py names the few runs that stay matched and
+why), and the voltage budget is the die's own at the trained codes (the front end's table at the
+trained trim, the data slicers measured at their trained trims; docs/notes/lane-die-model.md). The sign-off run's figures are in docs/results.md; beside the rows bench
 `model` prints `model.boost_code` (the code picked),
 `model.budget_frontend_offset_mv` (the voltage budget's front-end term: the front end's trimmed
 offset, the worst of 20 dies), `model.eye_net_mv` (the eye net of the voltage budget, both
@@ -513,14 +514,15 @@ rows' eye; no supply noise or crosstalk.
 
 The margin with device noise (specification, section 9; stretch row `timing_margin_noise`, at
 least 0.25 UI, judged on the sign-off die in bench `lane`) is the same margin on a bathtub with the
-noise in its voltage axis: at every instant the picked code's worst-case eye less 2 x 7.03 x
-`noise_mv_rms` (each level moved towards the threshold by Q sigma at an estimated 1e-12), its open
+noise and the voltage budget in its voltage axis: at every instant the picked code's worst-case
+eye less the voltage budget (`budget_total_mv`: offsets and sensitivity, as `eye_net_noise_mv`
+takes them) less 2 x 7.03 x `noise_mv_rms` (each level moved towards the threshold by Q sigma at an estimated 1e-12), its open
 span less 7.03 x 0.3 ps of random jitter at each end, less twice the CDR's peak dither and the
 interpolator's code-change transient, twice the INL and one step (`model.timing_margin_noise_ui`).
 Bench `lane` prints it from its die's model result with no run of its own: die 1's interpolators
 as drawn (the light run with die 1's draws: codes 0 to 15 on the four clock nets, the other codes
 by the slices' quadrant symmetry, no slicers or demultiplexers on the clock nets), the CDR's dither
-on that table, the matched noise runs; beside it the die's data interpolator
+on that table, the die's noise runs; beside it the die's data interpolator
 (`lane.pi_step_ps`, `lane.pi_inl_ps` as `pi.step_ps` and `pi.inl_ps` define them, the wrap from 63
 to 0 included; `lane.pi_back_step_ps` and `lane.pi_back_step_code`, the largest step backwards and
 the code it steps from), `lane.eye_net_noise_mv` (the die's net eye with noise) and, under
