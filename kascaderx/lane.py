@@ -50,10 +50,20 @@ ZERO_TRIM = 32                 # a slicer trim's zero code (cells/slicer.sp)
 # before any run. make dies runs other dies through the same script (--die).
 DIE = 1
 
-N_BITS = 340                # PRBS7 bits sent: 64 settling, at least 254 compared, and margin
-TAIL_UI = 40                # the run goes on this long past the last bit (write_deck)
+# The run's length (docs/notes/lane-settle-tail.md). The die's lane starts from the matched
+# operating point (matched_ic) and the transmitter from its mid level; the received bits that
+# the streams present before SETTLE_UI fall in the settling time: by then the slicer input
+# repeats with the PRBS7 period to within 2.5 mV at the sampling instant, against 0.3 to 0.5 mV
+# once settled (benches/design/lane_settle.py on runs at tt and ss). The transmitter sends
+# until the run stops, RUN_UI after time 0, so that every received bit up to the end is a
+# PRBS7 bit: the channel's delay and the lane's pipeline (a bit is read 14 to 21 UI after it
+# reaches the pads) take no idle tail. Between SETTLE_UI and RUN_UI the streams present 296
+# or 304 bits (whole 2 GHz cycles of 8 bits, as ck2g's phase falls), all compared.
 LEAD_UI = 8                 # UIs of mid level before the first bit (defines the operating point)
-SETTLE_BITS = 64            # received bits before this index fall in the settling time
+HOLD_UI = 2                 # prbs.write_tx's default: the first bit's level from LEAD_UI on
+RUN_UI = 362                # the transient's length from time 0 (write_deck)
+SETTLE_UI = 64              # received bits read before this instant fall in the settling time
+N_BITS = RUN_UI - LEAD_UI - HOLD_UI   # PRBS7 bits sent: the transmitter runs to the end
 MIN_BITS = 254
 SEED = 0x7F
 IREF = 20e-6
@@ -92,12 +102,13 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
     sent = prbs.prbs7(N_BITS, SEED)
     # The transmitter as B sources of time (the same PWL corners, no simulator breakpoints):
     # docs/notes/lane-cost.md
-    tx = prbs.write_tx(folder / "tx_prbs7.sp", sent, lead_ui=LEAD_UI, breakpoints=False)
+    tx = prbs.write_tx(folder / "tx_prbs7.sp", sent, lead_ui=LEAD_UI, hold_ui=HOLD_UI,
+                       breakpoints=False)
     if tstop is None:
-        # 40 UI past the last bit: the channel's delay (at most 10 UI,
-        # channel_check.DELAY_RANGE_UI, checked by channel_delay) and the lane's own latency
-        # from the pads to the streams (15 to 16.5 UI) with 13 UI or more to spare
-        tstop = tx.t_end + TAIL_UI * UI
+        # the transmitter's last bit ends as the run stops: the bits still in the channel (its
+        # delay at most 10 UI, channel_check.DELAY_RANGE_UI) and in the lane's pipeline at the
+        # end are sent and not compared (see RUN_UI)
+        tstop = RUN_UI * UI
     v = "{vdd}"
     src = []
     # Codes: static levels from ideal DC sources, each through 1 kOhm (the logic's drive).
@@ -207,6 +218,20 @@ def matched_ic(run, folder, codes, ngspice=None):
                             "nor with the slicer trims at zero: " + " | ".join(errors))
 
 
+def settle_bits(edges, settle=SETTLE_UI * UI, read_before=12e-12):
+    """How many received bits fall in the settling time: measure.sample_streams reads the 8
+    bits that launch edge k presents just before edge k + 1 (`read_before` earlier); those read
+    before `settle` are skipped. A whole number of 8-bit groups; MeasureError where no edge is
+    read after `settle`."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("fewer than two stream clock edges")
+    reads = edges[1:] - read_before
+    if not np.any(reads >= settle):
+        raise MeasureError(f"no stream output is read after the settling time ({settle:.4e} s)")
+    return 8 * int(np.count_nonzero(reads < settle))
+
+
 def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot=None, die=None):
     """The lane's figures from its waveform file: bit errors, bits compared, eye height and
     width, latency, energy, and where the data clock samples against the eye's centre."""
@@ -218,8 +243,9 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
     edges = measure.crossings(t, w["v(ck2g)"], vdd / 2, -1)
     streams = [w[f"v(d_{k})"] for k in range(8)]
     received = measure.sample_streams(t, streams, edges, vdd)
-    lag, errors, compared = measure.align(received, sent, SETTLE_BITS, MIN_BITS)
-    idx = np.arange(SETTLE_BITS, SETTLE_BITS + compared)       # received index
+    skip = settle_bits(edges)
+    lag, errors, compared = measure.align(received, sent, skip, MIN_BITS)
+    idx = np.arange(skip, skip + compared)       # received index
     sent_idx = idx - lag
     # Latency: pad centre of each compared bit to its stream output event.
     ev = [measure.output_events(t, streams[k], edges, vdd)[0] for k in range(8)]
@@ -238,6 +264,7 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
     fig = {
         "bit_errors": errors,
         "bits_checked": compared,
+        "settle_bits": skip,
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width_ui,
         "latency_ui": lat / UI,
