@@ -21,14 +21,15 @@
 * The figures below are the unit design's and hold for this cell divided by 4 (resistances
 * times 4, currents and capacitances a quarter), except where a figure names the present sizes.
 *
-* Signal path: Nin_p, Nin_n (nmos_slvt, 32 fins, 2.5 uA a fin: gm 1.56 mS at tt, gm/Id 20 /V)
+* Signal path: Nin_p, Nin_n (nmos_slvt, 32 fins, 2.5 uA a fin: gm 1.56 mS at tt, gm/Id 20 /V in the
+* unit design's operating point of commit 448d294)
 * with Rl_p, Rl_n = 2 kOhm to vdd. Each source has its own tail (Ntail_p, Ntail_n, nmos_lvt
 * l=80n, 32 fins, 4:1 from the diode Nbias on ib, l=80n, 8 fins: 79 uA each at tt from ib =
-* 20.4 uA). Tails and diode at l=80n with twice the fins of the first cut (l=20n, 16 and 4 fins):
+* 20.4 uA, operating point of commit 61180c2). Tails and diode at l=80n with twice the fins of the first cut (l=20n, 16 and 4 fins):
 * the split tails' threshold difference is a current difference in the loads, a large part of
 * the front end's output offset (docs/notes/frontend-offset.md); this cuts each tail's threshold
 * sigma from 7.5 mV to 2.7 mV at about the same gm/Id, moves the saturation margin of the tails
-* at ss from 124 mV to 69 mV (stage 1; frontend_op.sp, code 3), and puts 2.16 fF of tail drain on
+* at ss from 124 mV to 69 mV (stage 1; frontend_op.sp, code 3, commit a7cbe1b), and puts 2.16 fF of tail drain on
 * each source node against 0.87 fF (benches/design/frontend_tailcap.sp, tt, 1 GHz; beside Cs,
 * 30 fF between the sources, it lowers the zero by about 2 %, calculated). Between the two
 * sources: Rs3 2.62 kOhm in parallel with Cs 30 fF, and two switched branches. Half circuit:
@@ -42,7 +43,7 @@
 * virtual ground, so its capacitance loads nothing. Nswk's gate is bn_k, the inverse of b_k (a
 * minimum CMOS inverter from vdd), so b_k = 1 opens branch k and raises Rs. Switch on-resistance
 * (an operating point of a 4-fin nmos_lvt alone, gate at vdd, source and drain at 0.2 V, where the
-* stage's sources sit): 1.7 kOhm at tt, 2.5 kOhm at ss, 1.3 kOhm at ff, so about 0.43 kOhm for
+* stage's sources sit; commit 448d294): 1.7 kOhm at tt, 2.5 kOhm at ss, 1.3 kOhm at ff, so about 0.43 kOhm for
 * 16 fins and 0.21 kOhm for 32 at tt, a tenth of its branch. Effective Rs at tt (calculated):
 *   code 3: Rs3 alone, 2.62 kOhm;
 *   code 2: Rs3 || branch 0 (2 x 2.2 kOhm + 16-fin switch, 4.8 kOhm): 1.70 kOhm;
@@ -54,7 +55,7 @@
 * the best code sits well below the one that the small-signal peaking against the channel's
 * 15 dB loss suggests: with the first cut's codes (10.2 to 15.3 dB) the eye grew as the code fell
 * (docs/notes/frontend-boost-range.md). With a single Rs swept (benches/design/frontend_pulse.py
-* --rs3, run then with 8 zeros before the one, and the first slicer cell), the eye was largest near
+* --rs3, commit 1d2fbc4, run then with 8 zeros before the one, and the first slicer cell), the eye was largest near
 * 1.2 kOhm at ss, 1.3 to 1.4 kOhm at tt and 1.6 kOhm at ff; codes 1 and 2 bracket those, and
 * codes 0 and 3 lie beyond them on either side. Code 3 keeps Rs3 = 2.62 kOhm for the 12 dB of
 * peaking at 8 GHz that the specification asks of the top code.
@@ -68,7 +69,7 @@
 *     tt 9.0, 10.9, 14.2, 19.0 dB; ss 9.6, 11.3, 14.2, 18.4 dB; ff 7.1, 8.8, 12.1, 17.2 dB before
 *     them (before the shelf: tt 6.2, 8.0, 11.4, 16.2; ss 7.0, 8.6, 11.5, 15.7; ff 4.3, 6.0, 9.3,
 *     14.3).
-*   Full-swing pulse through the channel (benches/design/frontend_pulse.py, each corner, before
+*   Full-swing pulse through the channel (benches/design/frontend_pulse.py, commit 1d2fbc4, each corner, before
 *   the level shifter's shelf; the link model's own runs give the figures with it),
 *   peak-distortion eye p(t0) - sum |p(t0 + k UI)| at the best phase, codes 0, 1, 2, 3:
 *     tt 188, 212, 198, 131 mV; ss 168, 186, 168, 129 mV; ff 147, 159, 173, 128 mV:
@@ -87,31 +88,32 @@
 * Negative capacitance (the design's technique): Nnc_p, Nnc_n (nmos_slvt, 4 fins) cross-coupled on
 * out_p, out_n, each source with its own tail (Nnct_p, Nnct_n, l=40n, 5 fins, 20.4 uA at tt from
 * the same diode; l=80n with 8 fins left 23 mV of saturation margin at ss, l=40n with 5 fins 42 mV,
-* the first cut's l=20n, 4 fins 81 mV on the old diode), and Cnc between the two sources. Looking into the drains, the pair is -(2/gm + 1/(s Cnc))
+* the first cut's l=20n, 4 fins 81 mV on the old diode; operating points of commit 61180c2), and Cnc between the two sources. Looking into the drains, the pair is -(2/gm + 1/(s Cnc))
 * differentially: about -2 Cnc a side to ground, in series with -2/gm. Cnc blocks dc, so the pair
-* cannot latch at dc; its gm x Rl is 0.56 at tt (gm 0.28 mS), 0.47 at ss and 0.63 at ff, below 1,
+* cannot latch at dc; its gm x Rl is 0.56 at tt (gm 0.28 mS), 0.47 at ss and 0.63 at ff (unit design's
+* operating point, commit 448d294), below 1,
 * so its negative conductance at high frequency (at most gm a side) stays below the 1/Rl of the load
 * and the node's real part stays positive at every frequency. Sizing: both stages are identical,
 * and stage 1's output node (stage 2's input, wire and its own drains: 3.5 fF a side without the
-* block, 1 MHz to 1 GHz, tt) is the lighter of the two, so Cnc is bounded by it. Cnc = 1.6 fF
+* block, 1 MHz to 1 GHz, tt, benches/design/frontend_zout.sp at commit 1d2fbc4) is the lighter of the two, so Cnc is bounded by it. Cnc = 1.6 fF
 * (1.3 fF in the first cut, raised when the slicer's input pair and calibration switch grew and
 * the slicer node with them): stage 1's node keeps 0.87 fF a side at 1 GHz at tt, 0.64 fF at ss,
 * 1.36 fF at ff, and the lowest real part of either node's admittance, 1 MHz to 100 GHz, is
 * 0.42 mS a side at tt, 0.37 mS at ss, 0.52 mS at ff (benches/design/frontend_zout.sp, the four
-* real slicers as load, each corner). With the slicer cell of 07:18 (its input behind series
+* real slicers as load, each corner, commit 1d2fbc4). With the slicer cell of 07:18 (its input behind series
 * switches, the heaviest load met), code 3's 8 GHz peaking at tt was 14.4 dB at 1.3 fF, 15.1 dB at
-* 1.6 fF, 15.9 dB at 2.0 fF (kascaderx/frontend_meas.py peaking on copies of this cell); 2.0 fF
+* 1.6 fF, 15.9 dB at 2.0 fF (kascaderx/frontend_meas.py peaking on copies of this cell, commit 1d2fbc4); 2.0 fF
 * would cancel more than stage 1's node holds.
 * Its effect (benches/negcap.py: the front end at code 3 with these cells against a copy without
 * the block, the four real slicers as load, with the level shifter's shelf, before the long
-* tails and the front end's trim): 8 GHz peaking
+* tails and the front end's trim; the unit design, commit 049afa2's cells): 8 GHz peaking
 * 19.0 dB with, 15.9 dB without at tt, 18.4 / 14.7 dB at ss; bandwidth above the peak 17.0 /
 * 16.3 GHz at tt (before the shelf: 16.2 / 13.1 dB at tt, 15.7 / 12.0 dB at ss).
 * See docs/notes/frontend-negative-capacitance.md.
 * The block's lines are between the two marker comments so a bench can make a copy without it.
 *
-* Current at tt: 2 x 79 uA (pair) + 2 x 20 uA (negative capacitance) = 198 uA from vdd, plus the
-* 20 uA of ib (from bias_gen).
+* Current at tt (the unit design, from the operating-point figures above): 2 x 79 uA (pair) +
+* 2 x 20 uA (negative capacitance) = 198 uA from vdd, plus the 20 uA of ib (from bias_gen).
 * Left for later: a switched Cs to keep the zero fixed as Rs changes (at code 0 it sits near
 * 5.5 GHz); the stages' compression at full swing, which moves the best code below the one the
 * small-signal peaking suggests (a lower level-shifter gain would keep the pulse's main cursor

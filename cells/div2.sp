@@ -17,10 +17,12 @@
 * Sizes: evaluating stacks 2 fins, Np4 2 fins (it drives stage 1 and the output inverter), the rest 1 fin, as in cells/dff.sp; the output inverter that
 * drives q is 10 fins (the next divider's clock pin, and for ck2g four demultiplexers' clock pins,
 * about 20 fins of gate, and 4.5 fF of wire); q_b drives only its wire, 1 fin.
-* Measured in bench `pi` (benches/pi.py, schematic, the chain of four in rx_clocks on ckd with the
-* lane's loads): ck2g's mean period over each chain after its start tt 501.3, ss 501.3 ps, so the
-* chain divides by four from the DC operating point; the 0.2-0.3 % above 500 ps is ckd's own phase
-* ramp over the codes (half a period over a chain's 32 codes).
+* Measured in the lane (kascaderx.lane --codes with the last sign-off run's codes, die 1 as drawn,
+* commit 44a03b0, schematic): ck2g's mean period after the first 40 UI 500.002 ps at tt, ss
+* and ff, so the chain divides by four from the lane's matched operating point. Earlier, in
+* bench `pi` at commit d3963b5 (the chain of four on ckd with the lane's loads of then): 501.3 ps at
+* tt and ss over each chain of codes, the 0.2-0.3 % above 500 ps ckd's own phase ramp over the
+* codes (half a period over a chain's 32 codes).
 * Every internal net carries its 0.15 fF local wire load; the ports' wires are the level above's.
 .subckt div2 ck q q_b vdd vss
 Np1 xa qb vdd vdd pmos_rvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07

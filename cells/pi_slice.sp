@@ -29,8 +29,8 @@
 *     stacked devices that both inputs turn off (such a node stopped the operating point at ss:
 *     docs/notes/pi-bench-operating-point.md). All 1 fin: its outputs only hold switch gates.
 *     CPU of a 2 ns run of rx_clocks at tt with the lane's loads (kascaderx/pi_meas.py's lane-load
-*     deck, codes 63 then 0, the two runs side by side): 175.8 s with the first cell, 157.1 s with
-*     this one (schematic; the restoring-stage change below is in it too).
+*     deck, codes 63 then 0, the two runs side by side, commit d3963b5's cells): 175.8 s with the
+*     first cell, 157.1 s with this decoder (schematic; the 20 kOhm restoring stage in both).
 *  2. Current cells. For each of the five weights there are four cells (I+, I-, Q+, Q-), each
 *     an NMOS pair (1 fin a unit and side), a current source (3 fins a unit, l = 80 nm, gate at
 *     vbn = the ib node at all times) and a switch (3 fins a unit) from its source to vss, driven
@@ -47,14 +47,16 @@
 *     stays 10.9 uA at tt (the mirror ratio is the fins'), the device count and the junction
 *     areas (set by the fins) do not change, and the gates' fourfold area lands on vbn, which
 *     never moves. Headroom: the source's vds is 0.17 V at ss with all 16 units pulling one node
-*     (the same deck), in saturation. The source gates never move, so a code change does not disturb vbn (a
+*     (the same deck), in saturation. (These operating-point figures: commit 89247cb's cells,
+*     before bias_gen's mirrors at l = 80 nm raised the slice's 19.4 uA to 20.0 uA at tt,
+*     docs/notes/pi-mismatch-sizing.md.) The source gates never move, so a code change does not disturb vbn (a
 *     gate-switched version did: see docs/notes). I- and Q- are the I+ and Q+ pairs with their clocks
 *     swapped, so every clock sees the same gate load at every code and the clock feedthrough
 *     onto xp/xn is the same on both sides.
-*  3. Integrating load: 2 kOhm to vdd and 30 fF on each of xp, xn (tau about 70-80 ps with the
-*     drains, against the 62.5 ps half period), so each node carries a rounded triangle and
+*  3. Integrating load: 2 kOhm to vdd and 30 fF on each of xp, xn (tau 60 ps from these two
+*     alone, more with the drains, against the 62.5 ps half period), so each node carries a rounded triangle and
 *     the weighted sum of the two clock phases crosses its mean at a time nearly linear in the
-*     weight. Common mode about 0.55 V at tt, about 110 mV peak to peak on each node.
+*     weight.
 *  4. Restoring stage, on each side: 5 fF coupling capacitor into an inverter biased at its
 *     own threshold by a 40 kOhm feedback resistor, then three inverters. Each side switches
 *     at the mean of its own node, which is what holds the duty cycle near 50 % (xn is xp half
@@ -63,24 +65,26 @@
 *     The coupling capacitor and the feedback resistor set how fast each side's bias follows its
 *     node's mean after a code change: 40 kOhm x 5 fF = 0.2 ns. With 50 kOhm and 20 fF (1 ns)
 *     the phase was still 0.2-0.3 ps off 1 ns after a change at ss
-*     (docs/notes/pi-code-change-settling.md). What the coupling costs: the 5 fF divides the
-*     node's swing by about 1.1 against the first inverter's input (1.03 with 20 fF), the
-*     coupling's high-pass corner is about 0.8 GHz, well below the clock, and its phase lead
+*     (docs/notes/pi-code-change-settling.md). What the coupling costs (calculated): the 5 fF
+*     divides the node's swing by about 1.1 against the first inverter's input, about 0.5 fF
+*     (1.03 with 20 fF), the coupling's high-pass corner is 0.8 GHz, well below the clock, and its phase lead
 *     moves every code earlier; the feedback resistor carries no DC current.
 *     Why 40 kOhm (20 kOhm before): the feedback resistor is also the first inverter's load at
 *     the clock frequency, so it limits that inverter's gain (gm x Rf, about 4.5 with 20 kOhm
-*     at ss), and the second inverter switches where the first one's output crosses the second's
+*     at ss, from the devices' gm in an operating point of that form,
+*     docs/notes/pi-die-stall-second-inverter.md), and the second inverter switches where the first one's output crosses the second's
 *     own threshold. A die's draws put the two thresholds apart by tens of mV (sigma about
-*     21 mV for the pair of 2-fin inverters), a constant phase offset on each clock net; where
+*     21 mV for the pair of 2-fin inverters, from the specification's sigma), a constant phase offset on each clock net; where
 *     the offset approached the first inverter's output swing, at the quadrant's middle codes
 *     (where the summed waveform is smallest) at ss, the second inverter stopped toggling: die
 *     104's edge slice gave fewer than three crossings in a window at codes 7 to 11
 *     (docs/notes/pi-die-stall-second-inverter.md). Doubling the resistor doubles that gain
-*     limit and halves the offsets (die 1 at ss, light run: the four nets' offsets
+*     limit and halves the offsets (die 1 at ss, light run of commit a92e515's cells, before
+*     bias_gen's mirrors at l = 80 nm, docs/notes/pi-mismatch-sizing.md: the four nets' offsets
 *     +4.4 / +3.2 / +2.6 / -0.7 ps against +6.8 / -0.0 / +2.9 / -1.4 ps with 20 kOhm, and the
 *     spread within a quadrant -0.5 to +0.5 ps against -2.1 to +2.6 ps), and the slower coupling
-*     sums less square waveforms, which also lowers the matched step and INL (light run at ss:
-*     2.48 / 1.65 ps against 2.66 / 2.48 ps). Larger first and second inverters (4 or 8 fins) also
+*     sums less square waveforms, which also lowers the matched step and INL (light run at ss,
+*     the same note's attempt 5: 2.48 / 1.65 ps against 2.66 / 2.48 ps). Larger first and second inverters (4 or 8 fins) also
 *     stopped the stall, but the larger first gate loads the coupled node and raised the matched
 *     step at tt to 3.8-4.0 ps (docs/notes/pi-mismatch-sizing.md).
 *     Larger coupling capacitors with 20 kOhm (7.5 and 10 fF) had lowered the INL at ff but left
@@ -92,12 +96,13 @@
 *     threshold (docs/notes). With the clocks stopped this version rests with its inverters at
 *     their thresholds, a defined DC state: the benches (bench `pi`, kascaderx/pi_meas.py) and
 *     the lane start it from the DC operating point (`.option rshunt=1e9`, as the lane's deck)
-*     and run the transient from there; the outputs start toggling about 0.4 ns after the
-*     clocks start (the bench's first code change comes at 0.8 ns).
+*     and run the transient from there; the outputs toggle before the bench's first code
+*     change (kascaderx/pi_meas.py).
 *
-* Bias: 20 uA into a 4-fin diode, l = 80 nm as the sources (vbn about 0.41 V at tt, 0.43 V at ss,
-* 0.39 V at ff; it was 0.34 V at l = 20 nm); a unit cell (3 fins) is about 11 uA,
-* 16 units always on into the interpolator; nothing else draws from vbn. The rest of the
+* Bias: 20 uA into a 4-fin diode, l = 80 nm as the sources (vbn 0.411 V at tt, 0.433 V at ss,
+* 0.389 V at ff: the lane's matched operating point, clocks low, kascaderx.lane --codes with the
+* last sign-off run's codes, commit 44a03b0, schematic); a unit cell (3 fins) is about 11 uA
+* (the fins' ratio), 16 units always on into the interpolator; nothing else draws from vbn. The rest of the
 * supply current is the restoring inverters (self-biased first stage and crowbar current).
 *
 * All devices LVT, l = 20 nm but the current sources and the bias diode (80 nm); source/drain
@@ -106,57 +111,33 @@
 *
 * Measured, schematic (ngspice 45), bench `pi` (benches/pi.py with the decks of kascaderx/pi_meas.py):
 * rx_clocks (both slices, four clk_buf, the div2 chain, the level's wires) with bias_gen (20 uA
-* into iref), the bench's four 8 GHz clocks through 100 Ohm, and on each clock net one slicer
-* (trim code 32, +150 mV at its input) and one demux_1to4, as in the lane. From the DC operating
-* point, two chains of codes side by side, 750 ps a code (875 ps for multiples of 8), a code not
-* settled run again alone for 1 ns. Phase = rising vdd/2 crossing of ckd (the data slice's
-* clk_buf output) after the ck0 source's rising vdd/2 crossing, mod 125 ps; a code is settled
-* when its last three rising crossings (two periods) on ckd and cke agree within 0.1 ps.
-*                                   tt            ss            ff            
-*   ckd phase at code 0 (ps)        51.48         73.95         not run       
-*   step, largest, 63->0 incl. (ps) 3.26          2.67          not run       
-*   step, smallest (ps)             0.74          0.95          not run       
-*   INL, mean removed (ps)          2.99          2.42          not run       
-*   edge spacing cke-ckd (ps)       30.69-30.76   30.53-30.63   not run       (31.25 wanted)
-*   code-change peak (ps)           8.41          7.12          not run       
-*   code-change settling (ns)       0.40          0.58          not run       (to 0.2 ps)
-*   worst last-three spread (ps)    0.058         0.079         not run       
-*   codes run again                 0             5             not run       
-*   CPU, ngspice (s)                2372          3498          not run       
-* The light run for the link model (kascaderx/pi_meas.py light(): codes 0-15, slicers and
-* demultiplexers left out, codes 16-63 by the quadrant symmetry), same corners:
-*   ckd phase at code 0 (ps)        50.21         72.37         35.40         
-*   step, largest / smallest (ps)   3.27 / 0.72   2.68 / 0.83   4.24 / 0.40   
-*   INL (ps)                        2.97          2.46          4.54          
-*   edge spacing (ps)               31.15-31.37   31.13-31.40   31.15-31.35   
-*   CPU, ngspice (s)                193           206           211           
-* The table above is from the sources and bias diode at l = 20 nm and the 20 kOhm feedback
-* resistor. With the sources and diode at l = 80 nm alone, bench `pi` at ss (benches/pi.py
-* --corner ss, schematic, 2026-12-21): step 2.680 ps, INL 2.454 ps. With the 40 kOhm resistor too
-* (this file), the same bench at ss: step 2.454 ps, INL 1.628 ps, edge spacing 30.38-30.55 ps,
-* code-change peak 6.82 ps, settling 0.58 ns, worst last-three spread 0.093 ps, no code run
-* again, windows 6.44 periods a code on average (6.23 with 20 kOhm: 3 % more time points,
-* 28864 against 27980, at the same 544 a simulated ns); at tt: step 2.856 ps, INL 1.977 ps,
-* ckd at code 0 55.23 ps, edge spacing 30.50-30.76 ps, code-change peak 7.47 ps, settling
-* 0.50 ns, spread 0.093 ps, no code run again, 5.88 periods a code. The light run with matched devices:
-* 2.91 / 2.02 ps at tt, 2.48 / 1.65 ps at ss (step / INL). Die 1 and more dies as drawn:
-* docs/notes/pi-mismatch-sizing.md and the datasheet's interpolator section.
-* Phase grows with the code; the four quadrants repeat one step profile to within 0.1 ps: largest
-* at the quadrant's fourth to sixth codes (3.2 ps at tt, 2.6-2.7 ps at ss), smallest at its end
-* (0.75 ps at tt, 0.95 ps at ss). The largest code-change excursion comes in the first
-* periods after a change that moves the weight-8 cell one way and the 1, 2 and 4 cells the other
-* (55 -> 56 on ckd, 23 -> 24 on ckd_b at ss; 7 -> 8 and 39 -> 40 smaller): newly enabled sources
-* charge from vbn. The link model's timing budget carries code_change_peak_ps for
-* code_change_settle_ns after each CDR update.
-* Against the 50 kOhm / 20 fF restoring stage (an earlier run, ss, 2 ns a code, not this bench:
-* largest step 2.27 ps, INL 1.13 ps, up to 8 ps off for about 0.9 ns after 39 -> 40; and
-* benches/design/pi_sweep.sp at tt, 0.5 ns a code, stand-in loads: 2.57 ps, 1.39 ps), this stage
-* settles in 0.40 ns at tt and 0.58 ns at ss, but its largest step is 3.26 ps at tt and 2.67 ps
-* at ss and its INL 2.99 and 2.42 ps: the cost of the faster coupling, most likely because its
-* phase lead follows the node waveform's shape, which changes over the quadrant. The
-* specification's step limit (3 ps, binding at ss) is met at ss; at tt, and at ff in the light
-* run (4.24 ps, INL 4.54 ps; the full bench was not run at ff), the step is above 3 ps, which the
-* every-corner stretch row reports as not met.
+* into iref), the bench's four 8 GHz clocks through 100 Ohm, and on each clock net the lane's load.
+* From the DC operating point, two chains of codes side by side, a code not settled run again
+* alone. Phase = rising vdd/2 crossing of ckd (the data slice's clk_buf output) after the ck0
+* source's rising vdd/2 crossing, mod 125 ps; a code is settled when its last three rising
+* crossings (two periods) on ckd and cke agree within 0.1 ps. This cell with bias_gen's
+* interpolator mirrors at l = 80 nm (the sign-off run of commit 7994da6 on a clean clone,
+* 2026-12-21, docs/results.md):
+*                                   tt            ss            ff
+*   step, largest, 63->0 incl. (ps) 2.846         2.454         3.787
+*   INL, mean removed (ps)          1.964         1.605         3.236
+* and, from the same cells' bench `pi` at ss before that sign-off run (docs/notes/pi-mismatch-
+* sizing.md, third attempt): code-change peak 6.86 ps, settling 0.58 ns, no code run again; at
+* tt and ff no code run again. The light run for the link model (kascaderx/pi_meas.py light():
+* codes 0-15, slicers and demultiplexers left out, codes 16-63 by the quadrant symmetry), the
+* same cells, matched: step / INL 2.90 / 2.01 ps at tt, 2.46 / 1.62 ps at ss, 3.79 / 3.29 ps at
+* ff (the same note). Die 1 and more dies as drawn: the same note and the datasheet's
+* interpolator section. The step misses the every-corner stretch row's 3 ps at ff and meets the
+* ss row (3 ps, binding at ss).
+* Earlier forms of this cell, each figure that form's own run: with the sources and diode at
+* l = 20 nm and the 20 kOhm feedback resistor (commit d3963b5, bench `pi`): step 3.26 / 2.67 ps,
+* INL 2.99 / 2.42 ps, code-change settling 0.40 / 0.58 ns at tt / ss; with a 50 kOhm / 20 fF
+* restoring stage before that (an earlier run at ss, 2 ns a code, not bench `pi`): step 2.27 ps,
+* INL 1.13 ps, up to 8 ps off for about 0.9 ns after 39 -> 40.
+* The largest code-change excursion comes in the first periods after a change that moves the
+* weight-8 cell one way and the 1, 2 and 4 cells the other (55 -> 56 on ckd, 23 -> 24 on ckd_b at
+* ss, commit d3963b5's bench `pi`): newly enabled sources charge from vbn. The link model's
+* timing budget carries code_change_peak_ps for code_change_settle_ns after each CDR update.
 *
 * Left for later: a coupling slower than 0.2 ns (a feedback resistor above 40 kOhm was not run)
 * to bring the ff step under 3 ps with the settling still well inside one CDR update;

@@ -22,49 +22,58 @@
 * load on its outputs); the equaliser's own output offset is shorted out of the measurement, except
 * for the residual figure below, and is not cancelled.
 *
-* Bias: ib (from bias_gen's ib_slc, shared by the four slicers, 11.0 uA each at tt) ends in its own
+* Bias: ib (from bias_gen's ib_slc, shared by the four slicers, 11.0 uA each at tt, below) ends in its own
 * diode here. ib_slc is a replica of the input pair's device less a share of the bench's reference
 * (bias_gen, branch 3), so the trim's unit current follows the pair's gain (design note "Slicer: trim
 * step over corners"). Static current of the trim DAC: 64 units of ib / 30, whatever the code, from
 * vdd through di_p/di_n.
 *
-* Input capacitance on the equaliser output (slicer_cin, schematic, tt, one input, wire, input device and
-* switch): 0.64 fF with ck low, 1.35 fF with ck high (first cut 0.33 / 0.68 fF), so the lane's four
-* slicers add about 1.3 to 2.7 fF a side to the equaliser output against the first cut.
-* Bias current (operating point of bias_gen into four of these diodes, schematic): ib_slc 44.1 uA at tt,
-* 28.4 uA at ss, 65.4 uA at ff (11.0 / 7.1 / 16.3 uA a slicer).
+* Input capacitance on the equaliser output (benches/design/slicer_cin.sp, schematic, tt, one
+* input, wire, input device and switch; this cell at commit 5a1d088): 0.64 fF with ck low, 1.35 fF
+* with ck high (first cut 0.33 / 0.68 fF), so the lane's four slicers add about 1.3 to 2.7 fF a
+* side to the equaliser output against the first cut.
+* Bias current (operating point of bias_gen into four of these diodes, schematic, commit 189c67d):
+* ib_slc 44.1 uA at tt, 28.4 uA at ss, 65.4 uA at ff (11.0 / 7.1 / 16.3 uA a slicer); bias_gen's
+* interpolator mirrors at l = 80 nm (commit 9742768) moved it by under 0.6 % (light deck's
+* operating point, docs/notes/pi-mismatch-sizing.md).
 * Clock load: 12 nmos fins (tail) and 12 pmos fins (precharge and equalisers) of gate, plus 0.15 fF.
 *
-* Figures, bench `slicer` (benches/slicer.py C build/trim/final_C, its standalone form, schematic,
-* this cell and bias_gen's current slicer branch; one slicer as in the lane, input through
+* Figures, bench `slicer` (benches/slicer.py: one slicer as in the lane, input through
 * 2 kOhm x rfac a side at the equaliser's output common mode from the front end's operating point,
-* 20 mismatch seeds; the no-mismatch sweep's offsets found to 0.01 mV):
+* 20 mismatch samples, sample k = die k; schematic), the sign-off run of commit 7994da6 on a clean
+* clone, 2026-12-21 (docs/results.md):
 *                                     tt       ss       ff
-*   equaliser output common mode     0.503    0.479    0.517 V
-*   raw offset, largest / sigma      37.3/16.9 37.8/17.5 37.0/16.5 mV   (first cut, tt: 51.9/22.6)
-*   trimmed offset, largest          3.41     2.47     4.59 mV          (specification: at most 10)
-*   seeds whose calibration failed   0        0        0
-*   trim step, largest of 63         1.405    1.477    1.477 mV         (at most 1.5: met)
-*   trim range, smaller reach        42.05    44.00    44.26 mV         (at least 45: missed)
-*   calibration residual             5.98     7.49     4.88 %           (four switches on the net)
-*   sensitivity                      0.024    0.026    0.021 mV
-*   aperture (after ck's vdd/2 rise) 2.88     3.63     2.13 ps
-*   bench cost                       717      695      664 CPU s
+*   raw offset, largest              26.64    27.23    25.83 mV
+*   trimmed offset, largest          4.57     3.77     5.29 mV          (specification: at most 10)
+*   trim step, largest of 63         1.388    1.461    1.470 mV         (at most 1.5: met)
+*   trim range, smaller reach        41.65    43.57    44.07 mV         (at least 45: missed)
+*   bench cost                       6.3      5.6      6.4 CPU minutes
+* Earlier, this cell in bench `slicer` at commit 189c67d (standalone into build/trim/final_C, 20
+* seeds of the mismatch table of then, the front end of then; the offsets of the no-mismatch
+* sweep found to 0.01 mV): equaliser output common mode 0.503 / 0.479 / 0.517 V; raw offset
+* largest / sigma 37.3/16.9, 37.8/17.5, 37.0/16.5 mV (first cut at tt: 51.9/22.6); trimmed
+* 3.41 / 2.47 / 4.59 mV, no seed's calibration failed; trim step 1.405 / 1.477 / 1.477 mV and
+* range 42.05 / 44.00 / 44.26 mV; calibration residual 5.98 / 7.49 / 4.88 % (four switches on the
+* net); sensitivity 0.024 / 0.026 / 0.021 mV; aperture (after ck's vdd/2 rise) 2.88 / 3.63 /
+* 2.13 ps; 717 / 695 / 664 CPU s, at tt / ss / ff.
 * The sensitivity lies below the 0.1 mV to which the offsets of the mismatch run are found (ngspice's
 * devices are noiseless): read it as "under 0.1 mV". The offset at code 32 without mismatch is 0.01 mV
-* or less at every corner.
-* Steps over the 64-code sweep (no mismatch): smallest / mean / largest 1.321 / 1.358 / 1.405 mV at tt,
-* 1.384 / 1.422 / 1.477 at ss, 1.395 / 1.429 / 1.477 at ff (first cut, centre step: 1.46 / 2.37 / 1.01).
+* or less at every corner (the same run).
+* Steps over the 64-code sweep (no mismatch, the same run): smallest / mean / largest 1.321 / 1.358 /
+* 1.405 mV at tt, 1.384 / 1.422 / 1.477 at ss, 1.395 / 1.429 / 1.477 at ff (first cut, centre step:
+* 1.46 / 2.37 / 1.01).
 * The steps at the ends of the code range are about 4 % larger than at its centre (the pair's
 * transconductance falls as the trim's difference current grows), and the steps across codes 7-8,
 * 15-16, 31-32 and 47-48 about 0.02 to 0.05 mV larger than their neighbours.
-* Cross-points (benches/design/slicer_sweep.py --codes ends, schematic, mean step over the 63 codes):
+* Cross-points (benches/design/slicer_sweep.py --codes ends, schematic, mean step over the 63 codes,
+* commit 189c67d):
 *   ss devices, supply and temperature with rfac 0.85: 1.469 mV against 1.422 at ss (+3.3 %); ff with
 *   rfac 1.15: 1.406 mV against 1.429 at ff (-1.6 %). No resistor sets ib_slc; rfac reaches the step
 *   through the equaliser's common mode and the input network. At +3.3 % the largest step there would
-*   be about 1.52 mV (estimated from the ss sweep, not measured): the step row holds at the three
+*   be about 1.52 mV (estimated from the ss sweep, not measured): the step row held at the three
 *   corners with 1.5 % to spare, and not at that cross-point.
-* Bias settling (benches/design/slicer_settle.py C --dir=build/trim/settle_C, schematic, no mismatch):
+* Bias settling (benches/design/slicer_settle.py C --dir=build/trim/settle_C, schematic, no mismatch,
+* commit 189c67d):
 *   2-cycle against 40-cycle transients, offset at codes 0 / 63, to 0.05 mV: tt -43.498 / 42.058
 *   against -43.452 / 42.058 mV; ss -45.561 / 44.027 against -45.467 / 44.073; ff -45.795 / 44.261
 *   against -45.748 / 44.261. At most 0.094 mV apart (ss), as with the first form of the bias branch.
@@ -85,7 +94,7 @@
 
 * StrongARM core. Input pair slvt 16 fins: the lowest threshold gives the most overdrive at a
 * 0.45-0.55 V input common mode; 16 fins (sigma 7.5 mV a device) because the pair carries the raw
-* offset one to one (design runs at tt: +10 mV of delvtrand on one input device moves the offset by
+* offset one to one (design runs at tt, commit 5a1d088: +10 mV of delvtrand on one input device moves the offset by
 * 10.1 mV, on one cross-coupled nmos by 5.6 mV, on a trim source of 32 units by 7.5 mV, on the
 * cross-coupled pmos, precharge and output inverters by 0.5 mV or less; with 8 fins on the pair and 4
 * on the cross-coupled nmos the 20-seed sigma was 22.6 mV). Clocked tail 12 fins (8 before, scaled
@@ -126,10 +135,10 @@ Nnr_p4 q_p q_n la_p vdd pmos_lvt l=20n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo
 
 * Calibration short: a transmission gate across in_p/in_n, nmos_slvt 8 fins (the lowest threshold,
 * since its gate overdrive is only vdd minus the 0.5 V common mode) and pmos_lvt 8 fins, on while cal
-* is high; its inverter makes calb. 1.02 kOhm at tt (slicer_cin; the first cut's 1-fin gate was 9.9 kOhm and
+* is high; its inverter makes calb. 1.02 kOhm at tt (slicer_cin, commit 5a1d088; the first cut's 1-fin gate was 9.9 kOhm and
 * left 71 % of the drive from 2 kOhm a side). The lane's four slicers share one cal line, so their four
-* switches short the equaliser output together: about 250 Ohm against the equaliser's 4 kOhm
-* differential output resistance. A short at the input pair's gates behind series gates was tried
+* switches short the equaliser output together: about 250 Ohm (calculated) against the equaliser's
+* 1 kOhm differential output resistance (2 Rl, cells/ctle_stage.sp's present sizes). A short at the input pair's gates behind series gates was tried
 * first and dropped (design note "Slicer: the calibration short did not short").
 Ncal_in calb cal vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ncal_ip calb cal vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
@@ -139,7 +148,7 @@ Ncal_sp in_p calb in_n vdd pmos_lvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 p
 * Bias: the ib current (about 11 uA at tt; it follows the input pair's gain, see bias_gen) ends in a
 * diode of 30 units (nmos_lvt l=80n nfin=1) with a 1-fin switch a unit under it, so that the diode
 * sees the same source drop as every trim cell. The trim sources' gates sit on ib itself: the
-* 200 kOhm / 200 fF filter of the first cut (40 ns) made the trim step depend on how long the slicer
+* 200 kOhm / 200 fF filter of the first cut (40 ns, commit 5441c6c) made the trim step depend on how long the slicer
 * had been clocked (its gate settled 10 mV below the operating point, a third less step); with the
 * gates on the diode the clocked kick on them settles within a clock cycle, and the diode and the
 * sources see the same gate waveform, so their average currents stay in ratio.
