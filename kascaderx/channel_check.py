@@ -469,9 +469,11 @@ class ChannelRunError(KascaderxError, RuntimeError):
 #              from 16 UI (model.TAIL_FIT_UI): up to 10 UI of delay, the pulse's peak (0.5 UI
 #              after the delay at the pads, a little later at the slicers) stays 5 UI or more
 #              before the fit begins, and 21 UI or more of its tail are measured.
-#   lane.py    runs 40 UI past the last bit sent: the delay and the lane's own latency from the
-#              pads to the streams (15 to 16.5 UI in sign-off runs) fit within it up to 10 UI
-#              of delay with 13 UI to spare.
+#   lane.py    sends until its run stops (RUN_UI): the bits that the delay and the lane's own
+#              pipeline hold at the end are sent and not compared, so the delay only moves which
+#              sent bits are compared; the settling is skipped by time (SETTLE_UI, the first
+#              compared bit at the pads at about 44 to 46 UI), so up to 10 UI of delay that bit
+#              still has 24 UI or more of data before it (docs/notes/lane-settle-tail.md).
 #   this file  runs the lane's channel-delay transient for T_STOP (4 ns) from a pulse at 100 ps
 #              and asks its last 5 % to be below 5 % of the peak (_figures); the channel bench's
 #              own transient is as long as the delay its ac run predicts (tran_stop).
