@@ -60,3 +60,7 @@ command on the former circuit alone earlier, on a lighter machine: 787.0 s (2.02
 shows how far the machine's load moves these figures. So the lane is at about 2 CPU s a UI, not
 the 1.5 aimed at: the rest lies in blocks outside the demultiplexer (the interpolators' decoders,
 trim DACs and code inverters, 29 %, whose move into the logic changes fixed ports).
+
+**Later still.** The run's length: docs/notes/lane-settle-tail.md (362 UI in place of 390, the
+bits compared kept). The interpolators' decoders moved into the logic, measured and not taken:
+docs/notes/lane-decoded-pi-code.md.

@@ -16,7 +16,8 @@ build/lc/base/C --codes ...` with the last sign-off run's codes, die 1 as drawn,
 | ss | 297 | 0 | 235.420 | 0.864 | 14.3649 | 0.150565 | 852.5 | 2.186 |
 | ff | 298 | 0 | 246.833 | 0.936 | 13.1802 | 0.242770 | 1212.9 | 3.110 |
 
-**Where the 92 UI that are not compared went** (build/lc/timing.py, a scratch script, on the
+**Where the 92 UI that are not compared went** (build/lc/timing.py, a scratch script under the
+worktree's build/, not committed, as are build/lc/perbit.py, offline.py and oldmeas.py below, on the
 same runs): the first compared bit reached the pads at 60.7 UI (tt) and 61.7 UI (ss); the last
 compared bit, the last one sent, reached them at 357.7 UI and was read at 377.3 UI (tt) and
 378.7 UI (ss): a bit is read 13.7 to 20.7 UI (tt) and 14.0 to 21.0 UI (ss) after it reaches the
