@@ -14,8 +14,9 @@
 * flip-flops each through hundreds of bits; this cell has half the devices of a static
 * transmission-gate flip-flop with clocked keepers, and one clock pin of four gates. Its
 * dynamic nodes hold for at most half a clock period: 62.5 ps on the 8 GHz clocks and 250 ps on
-* the 2 GHz output clock, against node capacitances of about 0.3 fF plus wire; regular-threshold
-* devices keep the leakage over that time to millivolts at 100 C.
+* the 2 GHz output clock, against node capacitances of about 0.3 fF plus wire (estimated);
+* regular-threshold devices keep the leakage over that time small (not measured on this cell: the
+* demultiplexer bench, benches/design/dig_demux.py, checks the streams at 100 C, the ss corner).
 * Sizes: 1 fin on the data and precharge devices, 2 fins on the stacked evaluation devices
 * (Nn2, Nn3, Nn4, Nn5: a stack of two needs twice the width for the same pull-down), and 2 fins
 * on the output inverter.
