@@ -5,7 +5,9 @@
 * rx_term (50 Ohm a side, pad common mode 0.785 x vdd) -> lvl_shift (common mode to 0.5 V,
 * low-frequency gain) -> ctle_stage Xeq1 (code b1_1 b1_0) -> ctle_stage Xeq2 (code b2_1 b2_0) ->
 * out_p, out_n, the equaliser output, which is the slicer input net in rx_lane. Bias currents
-* ib_ls, ib_eq1, ib_eq2 come from bias_gen (about 20 uA each at tt, resistor referenced).
+* ib_ls, ib_eq1, ib_eq2 come from bias_gen (about 20 uA each at tt, resistor referenced: ib_ls
+* 20.45 uA at tt, 17.20 at ss, 25.91 at ff in the operating point of docs/notes/pi-mismatch-sizing.md's
+* third attempt, commit 9742768's bias_gen).
 * Offset trim: fe_trim Xtrim (cells/fe_trim.sp), a 6-bit differential current DAC on the level
 * shifter's outputs ls_p, ls_n, code tfe_5 .. tfe_0 (offset binary, zero-trim code 32; a higher
 * code lowers v(out_p) - v(out_n)), its unit currents mirrored from the level shifter's own bias
