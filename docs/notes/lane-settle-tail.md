@@ -87,6 +87,17 @@ pd_eye_error moves with the eye alone (the model's eye does not depend on the ru
 with the sign-off run's model eyes (271.92 / 241.29 / 230.68 mV, docs/results.md) from 0.1399 /
 2.4934 / 6.5441 % to 0.1414 / 2.4934 / 6.4402 % at tt / ss / ff, against 20 %.
 
+**The whole bench on the cut** (commit `9ff5705`, the training and the die's model runs
+included): `make sim BENCH=lane CORNER=tt` (signoff sim, KASCADERX_JOBS=1) trained the same
+codes as above and gave 0 errors in 304 bits, eye 272.305 mV, 0.872 UI, latency 13.6787 UI,
+model eye 271.924 mV, pd_eye_error 0.1399 % (the sign-off run of 7994da6: 0.1384 % on 272.30
+mV), lane_cpu_s 772.5 (2.134 s a UI), 1531 CPU s for the whole command; at ss, benches/lane.py
+--corner ss --dir build/lc/bench/ss outside signoff (the same job count): the same codes, 0 in
+296, 235.420 mV, 0.864 UI, 14.3649 UI, model eye 241.504 mV, pd_eye_error 2.584 % (sign-off:
+2.4955 % on a model eye of 241.29 mV, the difference the model's and not the lane's),
+lane_cpu_s 770.0 (2.127 s a UI), 1526 CPU s in all. The whole bench at ff was not run on the
+cut.
+
 **Saving.** 362 UI in place of 390 (-7.2 %). The work follows: 11325 time points at tt and ss,
 11326 at ff, against 12200 / 12200 / 12201 (-7.2 %), the same deck up to 362 UI. The CPU seconds
 above moved with the machine's load far more than that (the cut runs ran at load 10 to 14
