@@ -82,7 +82,7 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 |---|---|
 | `channel.loss_8g_db` | -20 log10 of the channel's differential S21 at 8 GHz from an ac run, pad and ESD load included, 50 Ohm a side source and load. |
 | `channel.pulse_error_pct` | A 62.5 ps pulse (25 ps edges) through the channel in a transient, against the same pulse predicted from the FFT of the channel's S21 from an ac run of the same netlist, with the delay taken out for the transform and put back: the largest difference over the response, in % of the pulse peak. |
-| `lane.bit_errors` | The eight data streams are read just before each 2 GHz launch edge and interleaved (stream k holds bit 8n+k); the received sequence is aligned with the bits sent at the offset with fewest errors (searched within one PRBS7 period, a tie being an error); errors are counted over every received bit after the first 64 (settling). |
+| `lane.bit_errors` | The eight data streams are read just before each 2 GHz launch edge and interleaved (stream k holds bit 8n+k); the received sequence is aligned with the bits sent at the offset with fewest errors (searched within one PRBS7 period, a tie being an error); errors are counted over every received bit that the streams present from 64 UI of the run on (the bits read earlier fall in the settling time: 48 bits on the sign-off die at tt, ss and ff); the run is 362 UI and the transmitter sends until it stops (docs/notes/lane-settle-tail.md). |
 | `lane.bits_checked` | The bits compared in that window. |
 | `lane.eye_height_mv` | The differential voltage at the data slicers' input net, over the compared bits, folded at one UI (the fold's origin from the cross-correlation of that voltage with the bits sent): at each phase of a 0.5 ps grid, the lowest one less the highest zero; the largest over phase. |
 | `lane.eye_width_ui` | From the same fold: the longest run of phases, taken round the UI, over which every one lies above 0 V and every zero below it. |
