@@ -59,7 +59,7 @@ noise of `lane.model_noise_mv_rms` (the sign-off die's, measured as the specific
 input-referred estimate); supply noise and crosstalk are left out.
 
 <!-- results: written by `python -m kascaderx.results` from the sign-off run; do not edit by hand -->
-Run: `.ci/run` on a clean clone of commit `7994da6`, 2026-12-21, on 2 cores (`nproc`); 94.4 minutes of wall time in all (92.2 of them in `signoff run`), 182.1 CPU minutes (user and system time of `.ci/run` and everything it ran, bash's `times`). The status is signoff's: *on the schematic* where the bench ran on the hand-written transistor netlists (nothing on this kit is an extracted layout); the bench named before the figure's dot says what made the figure (README, Results).
+Run: `.ci/run` on commit `30dc58d`, 2026-12-22, on 2 cores (`nproc`); 111.9 minutes of wall time in all (108.0 of them in `signoff run`), 216.3 CPU minutes (user and system time of `.ci/run` and everything it ran, bash's `times`). The status is signoff's: *on the schematic* where the bench ran on the hand-written transistor netlists (nothing on this kit is an extracted layout); the bench named before the figure's dot says what made the figure (README, Results).
 
 | row | figure | tt | ss | ff | unit | limit | signoff's status |
 |---|---|---|---|---|---|---|---|
@@ -67,46 +67,46 @@ Run: `.ci/run` on a clean clone of commit `7994da6`, 2026-12-21, on 2 cores (`np
 | `channel_pulse_check` | `channel.pulse_error_pct` | 0.0621 |  |  | % | at most 5 | met on the schematic |
 | `prbs_tt` | `lane.bit_errors` | 0 |  |  |  | at most 0 | met on the schematic |
 | `prbs` | `lane.bit_errors` | 0 | 0 | 0 |  | at most 0 | met on the schematic |
-| `prbs_bits` | `lane.bits_checked` | 298 | 297 | 298 | bits | at least 254 | met on the schematic |
-| `eye_height_ss` | `lane.eye_height_mv` |  | 235.42 |  | mVppd | at least 60 | met on the schematic |
+| `prbs_bits` | `lane.bits_checked` | 304 | 296 | 304 | bits | at least 254 | met on the schematic |
+| `eye_height_ss` | `lane.eye_height_mv` |  | 236.36 |  | mVppd | at least 60 | met on the schematic |
 | `eye_width_ss` | `lane.eye_width_ui` |  | 0.864 |  | UI | at least 0.4 | met on the schematic |
-| `eye_height` | `lane.eye_height_mv` | 272.3 | 235.42 | 246.83 | mVppd | at least 60 (stretch) | met on the schematic (stretch) |
-| `eye_width` | `lane.eye_width_ui` | 0.872 | 0.864 | 0.936 | UI | at least 0.4 (stretch) | met on the schematic (stretch) |
-| `latency_ss` | `lane.latency_ui` |  | 14.365 |  | UI | at most 24 | met on the schematic |
-| `latency` | `lane.latency_ui` | 13.679 | 14.365 | 13.18 | UI | at most 24 (stretch) | met on the schematic (stretch) |
-| `energy_tt` | `lane.energy_pj_per_bit` | 0.18613 |  |  | pJ/bit | at most 1 | met on the schematic |
-| `pd_eye_error` | `lane.pd_eye_error_pct` | 0.13844 | 2.4955 | 6.5425 | % | at most 20 | met on the schematic |
+| `eye_height` | `lane.eye_height_mv` | 274.73 | 236.36 | 249.02 | mVppd | at least 60 (stretch) | met on the schematic (stretch) |
+| `eye_width` | `lane.eye_width_ui` | 0.864 | 0.864 | 0.92 | UI | at least 0.4 (stretch) | met on the schematic (stretch) |
+| `latency_ss` | `lane.latency_ui` |  | 14.301 |  | UI | at most 24 | met on the schematic |
+| `latency` | `lane.latency_ui` | 13.649 | 14.301 | 13.162 | UI | at most 24 (stretch) | met on the schematic (stretch) |
+| `energy_tt` | `lane.energy_pj_per_bit` | 0.19803 |  |  | pJ/bit | at most 1 | met on the schematic |
+| `pd_eye_error` | `lane.pd_eye_error_pct` | 2.4481 | 1.4959 | 8.0461 | % | at most 20 | met on the schematic |
 | `ctle_peaking_ss` | `ctle.peaking_db` |  | 17.861 |  | dB | at least 12 | met on the schematic |
-| `ctle_peaking` | `ctle.peaking_db` | 19.038 | 17.861 | 17.566 | dB | at least 12 (stretch) | met on the schematic (stretch) |
-| `slicer_offset_trimmed` | `slicer.offset_trimmed_mv` | 4.5717 | 3.7679 | 5.2931 | mV | at most 10 | met on the schematic |
+| `ctle_peaking` | `ctle.peaking_db` | 19.037 | 17.861 | 17.566 | dB | at least 12 (stretch) | met on the schematic (stretch) |
+| `slicer_offset_trimmed` | `slicer.offset_trimmed_mv` | 4.572 | 3.7673 | 5.2934 | mV | at most 10 | met on the schematic |
 | `slicer_offset_raw` | `slicer.offset_raw_mv` | 26.637 | 27.226 | 25.828 | mV | printed (stretch) | measured on the schematic (stretch) |
-| `slicer_trim_step` | `slicer.trim_step_mv` | 1.388 | 1.4611 | 1.4702 | mV | at most 1.5 | met on the schematic |
-| `slicer_trim_range` | `slicer.trim_range_mv` | 41.648 | 43.566 | 44.065 | mV | at least 45 | missed on the schematic |
-| `frontend_offset_trimmed` | `ctle.frontend_offset_trimmed_mv` | 4.674 | 3.2113 | 6.6696 | mV | at most 10 | met on the schematic |
-| `frontend_offset_trimmed_ss` | `ctle.frontend_offset_trimmed_mv` |  | 3.2113 |  | mV | at most 10 | met on the schematic |
-| `frontend_offset_raw` | `ctle.frontend_offset_mv` | 27.005 | 21.068 | 34.276 | mV | printed (stretch) | measured on the schematic (stretch) |
-| `pi_step_ss` | `pi.step_ps` |  | 2.4544 |  | ps | at most 3 | met on the schematic |
-| `pi_inl_ss` | `pi.inl_ps` |  | 1.6051 |  | ps | at most 6 | met on the schematic |
-| `pi_step` | `pi.step_ps` | 2.846 | 2.4544 | 3.7874 | ps | at most 3 (stretch) | missed on the schematic (stretch) |
-| `pi_inl` | `pi.inl_ps` | 1.9639 | 1.6051 | 3.2356 | ps | at most 6 (stretch) | met on the schematic (stretch) |
-| `pi_step_die` | `lane.pi_step_ps` | 3.5481 | 4.9076 | 3.9961 | ps | at most 3 (stretch) | missed on the schematic (stretch) |
-| `pi_inl_die` | `lane.pi_inl_ps` | 4.2008 | 4.4068 | 4.5532 | ps | at most 6 (stretch) | met on the schematic (stretch) |
-| `model_eye_height` | `lane.model_eye_height_mv` | 271.92 | 241.29 | 230.68 | mV | at least 60 | met on the schematic |
-| `model_eye_width` | `lane.model_eye_width_ui` | 0.916 | 0.884 | 0.92 | UI | at least 0.4 | met on the schematic |
-| `model_eye_height_ss` | `model.eye_height_mv` |  | 239.19 |  | mV | at least 60 | met on the schematic |
-| `eye_net_noise` | `lane.eye_net_noise_mv` | 186.26 | 169.88 | 132.17 | mV | at least 0 | met on the schematic |
-| `device_noise` | `lane.model_noise_mv_rms` | 5.2242 | 4.4187 | 5.8462 | mV | printed (stretch) | measured on the schematic (stretch) |
-| `timing_margin` | `lane.model_timing_margin_ui` | 0.49156 | 0.44346 | 0.44486 | UI | at least 0.25 (stretch) | met on the schematic (stretch) |
-| `timing_margin_noise` | `lane.timing_margin_noise_ui` | 0.34756 | 0.29946 | 0.26086 | UI | at least 0.25 (stretch) | met on the schematic (stretch) |
-| `cdr_lock` | `lane.model_cdr_lock_us` | 13 | 12.466 | 13 | us | at most 4 (stretch) | missed on the schematic (stretch) |
+| `slicer_trim_step` | `slicer.trim_step_mv` | 1.3881 | 1.4611 | 1.4702 | mV | at most 1.5 | met on the schematic |
+| `slicer_trim_range` | `slicer.trim_range_mv` | 41.651 | 43.561 | 44.068 | mV | at least 45 | missed on the schematic |
+| `frontend_offset_trimmed` | `ctle.frontend_offset_trimmed_mv` | 4.6444 | 3.4766 | 7.0049 | mV | at most 10 | met on the schematic |
+| `frontend_offset_trimmed_ss` | `ctle.frontend_offset_trimmed_mv` |  | 3.4766 |  | mV | at most 10 | met on the schematic |
+| `frontend_offset_raw` | `ctle.frontend_offset_mv` | 27.291 | 21.133 | 34.693 | mV | printed (stretch) | measured on the schematic (stretch) |
+| `pi_step_ss` | `pi.step_ps` |  | 2.4536 |  | ps | at most 3 | met on the schematic |
+| `pi_inl_ss` | `pi.inl_ps` |  | 1.5372 |  | ps | at most 6 | met on the schematic |
+| `pi_step` | `pi.step_ps` | 2.8618 | 2.4536 | 3.7771 | ps | at most 3 (stretch) | missed on the schematic (stretch) |
+| `pi_inl` | `pi.inl_ps` | 1.9483 | 1.5372 | 3.2241 | ps | at most 6 (stretch) | met on the schematic (stretch) |
+| `pi_step_die` | `lane.pi_step_ps` | 3.5126 | 4.8003 | 3.9765 | ps | at most 3 (stretch) | missed on the schematic (stretch) |
+| `pi_inl_die` | `lane.pi_inl_ps` | 4.0896 | 4.2985 | 4.5377 | ps | at most 6 (stretch) | met on the schematic (stretch) |
+| `model_eye_height` | `lane.model_eye_height_mv` | 268 | 232.82 | 228.98 | mV | at least 60 | met on the schematic |
+| `model_eye_width` | `lane.model_eye_width_ui` | 0.916 | 0.876 | 0.912 | UI | at least 0.4 | met on the schematic |
+| `model_eye_height_ss` | `model.eye_height_mv` |  | 240.02 |  | mV | at least 60 | met on the schematic |
+| `eye_net_noise` | `lane.eye_net_noise_mv` | 178.49 | 157.89 | 125.67 | mV | at least 0 | met on the schematic |
+| `device_noise` | `lane.model_noise_mv_rms` | 5.2152 | 4.406 | 5.8374 | mV | printed (stretch) | measured on the schematic (stretch) |
+| `timing_margin` | `lane.model_timing_margin_ui` | 0.4949 | 0.40524 | 0.43698 | UI | at least 0.25 (stretch) | met on the schematic (stretch) |
+| `timing_margin_noise` | `lane.timing_margin_noise_ui` | 0.3069 | 0.22924 | 0.16098 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) |
+| `cdr_lock` | `lane.model_cdr_lock_us` | 2.924 | 11.418 | 13 | us | at most 4 (stretch) | missed on the schematic (stretch) |
 | `logic_failures` | `logic.failures` | 0 |  |  |  | at most 0 | met |
-| `logic_cases` | `logic.cases` | 9 |  |  | cases | at least 4 | met |
+| `logic_cases` | `logic.cases` | 13 |  |  | cases | at least 4 | met |
 | `reset_unknowns` | `reset.unknown_outputs` | 0 |  |  | bits | at most 0 | met |
 | `flow_route_violations` | `flow.route_violations` | 0 |  |  |  | at most 0 | met |
-| `flow_setup_slack_ss` | `flow.setup_slack_ss_ns` | 0.0712 |  |  | ns | at least 0 | met |
-| `flow_hold_slack_ss` | `flow.hold_slack_ss_ns` | 0.0487 |  |  | ns | at least 0 | met |
-| `flow_setup_slack_ff` | `flow.setup_slack_ff_ns` | 0.178 |  |  | ns | at least 0 | met |
-| `flow_hold_slack_ff` | `flow.hold_slack_ff_ns` | 0.0199 |  |  | ns | at least 0 | met |
+| `flow_setup_slack_ss` | `flow.setup_slack_ss_ns` | 0.0815 |  |  | ns | at least 0 | met |
+| `flow_hold_slack_ss` | `flow.hold_slack_ss_ns` | 0.0478 |  |  | ns | at least 0 | met |
+| `flow_setup_slack_ff` | `flow.setup_slack_ff_ns` | 0.1773 |  |  | ns | at least 0 | met |
+| `flow_hold_slack_ff` | `flow.hold_slack_ff_ns` | 0.0159 |  |  | ns | at least 0 | met |
 | `flow_derate` | `flow.derate_pct` | 5 |  |  | % | at least 5 | met |
 | `flow_word_clock` | `flow.word_clock_period_ns` | 2 |  |  | ns | at most 2 | met |
 | `flow_stream_clock` | `flow.stream_clock_period_ns` | 0.5 |  |  | ns | at most 0.5 | met |
@@ -132,58 +132,58 @@ Figures that the benches print beside the rows (the same run; `lane` is die 1, *
 |---|---|---|---|
 | `lane.die` | 1 | 1 | 1 |
 | `lane.code_boost` | 1 | 1 | 2 |
-| `lane.code_tde` | 29 | 28 | 29 |
-| `lane.code_tdo` | 30 | 30 | 30 |
-| `lane.code_tee` | 21 | 21 | 23 |
-| `lane.code_teo` | 42 | 41 | 43 |
-| `lane.code_tfe` | 39 | 39 | 39 |
-| `lane.code_pi` | 53 | 14 | 56 |
-| `lane.slicer_raw_de_mv` | 3.9647 | 4.2189 | 3.8889 |
-| `lane.slicer_raw_do_mv` | 2.3066 | 2.4855 | 2.9584 |
-| `lane.slicer_raw_ee_mv` | 14.134 | 15.094 | 13.439 |
-| `lane.slicer_raw_eo_mv` | -13.547 | -13.087 | -14.333 |
-| `lane.frontend_raw_mv` | 21.253 | 16.231 | 19.101 |
-| `lane.frontend_trimmed_mv` | -2.0493 | -1.7838 | -0.81973 |
-| `lane.model_eye_height_mv` | 271.92 | 241.29 | 230.68 |
-| `lane.model_cdr_lock_us_p300` | 13 | 12.466 | 13 |
-| `lane.model_cdr_lock_us_m300` | 0.74 | 1.378 | 0.944 |
-| `lane.model_cdr_unlocked_runs` | 3 | 0 | 4 |
+| `lane.code_tde` | 31 | 31 | 31 |
+| `lane.code_tdo` | 31 | 31 | 30 |
+| `lane.code_tee` | 23 | 23 | 23 |
+| `lane.code_teo` | 42 | 41 | 42 |
+| `lane.code_tfe` | 39 | 39 | 40 |
+| `lane.code_pi` | 53 | 13 | 56 |
+| `lane.slicer_raw_de_mv` | 3.9649 | 4.2191 | 3.889 |
+| `lane.slicer_raw_do_mv` | 2.3066 | 2.4853 | 2.9584 |
+| `lane.slicer_raw_ee_mv` | 14.135 | 15.094 | 13.44 |
+| `lane.slicer_raw_eo_mv` | -13.547 | -13.092 | -14.333 |
+| `lane.frontend_raw_mv` | 21.395 | 16.34 | 19.224 |
+| `lane.frontend_trimmed_mv` | -3.5126 | -2.7174 | -5.3233 |
+| `lane.model_eye_height_mv` | 268 | 232.82 | 228.98 |
+| `lane.model_cdr_lock_us_p300` | 2.924 | 11.418 | 13 |
+| `lane.model_cdr_lock_us_m300` | 0.874 | 1.378 | 0.836 |
+| `lane.model_cdr_unlocked_runs` | 0 | 0 | 4 |
 | `lane.train_cdr_retried` | 0 | 0 | 0 |
 | `lane.lane_op_zero_trims` | 0 | 0 | 0 |
-| `lane.lane_cpu_s_per_ui` | 1.9364 | 1.8797 | 2.0092 |
+| `lane.lane_cpu_s_per_ui` | 1.7987 | 1.8215 | 2.1864 |
 | `model.boost_code` |  | 1 |  |
-| `model.eye_net_mv` |  | 229.9 |  |
+| `model.eye_net_mv` |  | 230.2 |  |
 | `model.noise_mv_rms` |  | 4.4187 |  |
 | `model.noise_frontend_mv_rms` |  | 3.9129 |  |
 | `model.noise_slicer_mv_rms` |  | 2.0528 |  |
 | `model.bathtub_opening_1e12_ui` |  | 0.81651 |  |
-| `model.cdr_lock_us_p300` |  | 0.91 |  |
-| `model.cdr_lock_us_m300` |  | 0.934 |  |
-| `model.budget_frontend_offset_mv` |  | 3.2113 |  |
+| `model.cdr_lock_us_p300` |  | 0.934 |  |
+| `model.cdr_lock_us_m300` |  | 0.97 |  |
+| `model.budget_frontend_offset_mv` |  | 3.4766 |  |
 
 Each bench's CPU minutes a corner (`bench_cpu_s`, printed by kascaderx/benchcpu.py after the bench: user and system time of the bench and every process it ran):
 
 | bench | tt | ss | ff | runs | CPU minutes in all |
 |---|---|---|---|---|---|
-| `lane` | 23.6 | 23.0 | 26.6 | 3 | 73.2 |
-| `pi` | 13.3 | 12.6 | 11.7 | 3 | 37.6 |
-| `flow` | 25.5 |  |  | 1 | 25.5 |
-| `slicer` | 6.3 | 5.6 | 6.4 | 3 | 18.4 |
-| `ctle` | 1.7 | 1.6 | 1.6 | 3 | 4.8 |
-| `model` |  | 2.1 |  | 1 | 2.1 |
-| `logic` | 1.0 |  |  | 1 | 1.0 |
+| `lane` | 26.1 | 25.9 | 25.5 | 3 | 77.4 |
+| `flow` | 42.6 |  |  | 1 | 42.6 |
+| `pi` | 13.3 | 15.0 | 12.7 | 3 | 41.0 |
+| `slicer` | 4.8 | 4.8 | 7.7 | 3 | 17.3 |
+| `model` |  | 9.7 |  | 1 | 9.7 |
+| `ctle` | 1.7 | 1.5 | 1.5 | 3 | 4.6 |
+| `logic` | 1.8 |  |  | 1 | 1.8 |
+| `channel` | 0.6 |  |  | 1 | 0.6 |
 | `sdc` | 0.4 |  |  | 1 | 0.4 |
-| `channel` | 0.3 |  |  | 1 | 0.3 |
 | `reset` | 0.2 |  |  | 1 | 0.2 |
-| all benches of the spec check |  |  |  |  | 163.6 |
+| all benches of the spec check |  |  |  |  | 195.6 |
 
 | planted fault | CPU minutes of its bench runs |
 |---|---|
-| `ctle_boost_switch_gate` | 1.4 |
-| `ctle_zero_cap` | 9.6 |
+| `ctle_boost_switch_gate` | 1.5 |
+| `ctle_zero_cap` | 9.4 |
 | `flow_stream_period` | 0.5 |
-| `frontend_trim_polarity` | 3.3 |
-| `logic_bbpd_sign` | 1.1 |
+| `frontend_trim_polarity` | 3.4 |
+| `logic_bbpd_sign` | 1.5 |
 <!-- results: end -->
 
 **Channels.** The whole chain runs on any passive channel file (below, `make lane CHANNEL=FILE`).

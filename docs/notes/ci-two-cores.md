@@ -160,3 +160,27 @@ wall time on two threads, started after the three interpolator runs), and the fa
 it. The run's block store was still in for that run (bench lane and bench model shared the matched
 blocks at ss); it has since been removed, and bench lane's model made its die's
 (docs/notes/lane-die-model.md).
+
+## Missed after the store's removal (commit 30dc58d)
+`.ci/run` under `taskset -c 0,1` on a clean clone of 30dc58d (empty HOME, `../shared` beside it,
+2026-12-22, the machine's other six cores idle): 111.9 minutes of wall time and 216.3 CPU minutes
+(set-up 54 s, make test 880 passed in 177 s, the spec check OPEN in 5975 s, the faults 5 of 5 in
+506 s), SIGNOFF OPEN, exit 0; against the specification's 110 minutes and this work's aim of 85.
+By bench, CPU minutes in all, against the run of 7994da6 (docs/results.md holds this run's own
+table):
+
+| bench | 7994da6 | 30dc58d | what changed |
+|---|---|---|---|
+| `lane` | 73.2 | 77.4 | the block store gone and the model made die 1's own (its pulse, ac, noise, slicer and trim runs with the die's draws; docs/notes/lane-die-model.md): the model's runs about 900 CPU s a corner, of which the four codes' pulse runs 448 s and the die's slicers 132 s at tt; the transistor run 362 UI in place of 390 (docs/notes/lane-settle-tail.md), 1.80 / 1.82 / 2.19 CPU s a UI at tt / ss / ff |
+| `flow` | 25.5 | 42.6 | the logic grew with the idle check's reference count (a third popcount and a signed accumulator: 4,695 cells synthesised against 4,563); its detailed route ran last and alone on its two threads (25.4 minutes of wall time) |
+| `pi` | 37.6 | 41.0 | bias_gen's interpolator mirrors on a diode of their own; the machine's share between the two jobs moves these figures too |
+| `model` (ss) | 2.1 | 9.7 | measures every block itself (it read most of them from the store before) |
+| `slicer` | 18.4 | 17.3 | transients end after the read, only the read vectors kept (docs/notes/slicer-bench-cost.md) |
+| `ctle` | 4.8 | 4.6 | the bias node's pole added, run cheaper elsewhere |
+
+Where the next cuts lie, from these figures (not measured yet): the decoded interpolator code
+(branch work in docs/notes/lane-decoded-pi-code.md: 11.5 to 17.6 % of the transistor run a UI at
+tt, and 204 of the 747 transistors of bench pi's chains); the lane's die pulse runs (448 CPU s a
+corner); the flow's growth from the idle check (a cheaper reference count, or the route's own
+cost); and the order in which signoff starts the benches (the locked rows' order) leaves the flow
+to end the spec check alone. Kept open as `ci.budget_two_cores`.
