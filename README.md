@@ -366,19 +366,18 @@ the tables name the run.
 CI must fit a machine of two cores within its 120-minute limit: `.ci/run` is kept within 110
 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), about 200 CPU minutes in
 all, with no row, corner, die, seed count, bit count or fault dropped (specification, section
-10). The run the tables come from is such a run: 94.4 minutes of wall time and 182.1 CPU minutes
-(commit `7994da6`, the machine's other six cores idle), against 112.8 and 217.9 on `8762589`
-(with other work on the other six cores). What moved it: the planted slip in the constraints
-aims at bench `sdc` (the constraints read back on the synthesised netlist, 0.5 CPU minutes)
-instead of rerunning the routed flow (22.1), the trim fault at the slow corner's trimmed offset
-(3.3 against 9.8), and bench `model` runs at ss alone now that the model's rows at every corner
-are the sign-off die's, which bench `lane` prints. What each bench costs, and what was changed
-before, is in docs/notes/ci-two-cores.md. The run's block store that bench `lane` and bench `model` once
-shared is gone (specification, section 5): every bench measures its own blocks in its own folder.
-Bench `lane`'s link model is die 1's own: every block run that can carry the die's draws does
-(benches/lane.py lists them, and the few that stay matched, with why), and it no longer runs the
-matched 20-sample offset run or the matched slicer light run, about 3.7 CPU minutes a corner fewer
-at ff in a standalone run (docs/notes/lane-die-model.md). The same `.ci/run` on eight cores took 44.0 minutes on commit `9e6140c`
+10). The run the tables come from misses it: 111.9 minutes of wall time and 216.3 CPU minutes
+(commit `30dc58d`, the machine's other six cores idle, exit 0, SIGNOFF OPEN), against 94.4 and
+182.1 on `7994da6`; it is listed as `ci.budget_two_cores`. What moved it: the run's block store
+that bench `lane` and bench `model` once shared is gone (specification, section 5), so every
+bench measures its own blocks in its own folder (bench `model` at ss 9.7 CPU minutes against
+2.1); bench `lane`'s link model is die 1's own, every block run that can carry the die's draws
+doing so (benches/lane.py lists them, and the few that stay matched, with why; 77.4 CPU minutes
+for three corners against 73.2, with the transistor run cut from 390 to 362 UI); and bench `flow`
+grew from 25.5 to 42.6 CPU minutes, its detailed route ending the spec check alone (the logic
+grew by 3 % in cells with the idle check's reference count; why the route's cost grew by more is
+not established). What each bench costs, what was changed before and where the next
+cuts lie is in docs/notes/ci-two-cores.md. The same `.ci/run` on eight cores took 44.0 minutes on commit `9e6140c`
 (unpinned, a clean clone) against the specification's aim of 30, kept open
 (`ci.aim_eight_cores`).
 

@@ -172,7 +172,7 @@ table):
 | bench | 7994da6 | 30dc58d | what changed |
 |---|---|---|---|
 | `lane` | 73.2 | 77.4 | the block store gone and the model made die 1's own (its pulse, ac, noise, slicer and trim runs with the die's draws; docs/notes/lane-die-model.md): the model's runs about 900 CPU s a corner, of which the four codes' pulse runs 448 s and the die's slicers 132 s at tt; the transistor run 362 UI in place of 390 (docs/notes/lane-settle-tail.md), 1.80 / 1.82 / 2.19 CPU s a UI at tt / ss / ff |
-| `flow` | 25.5 | 42.6 | the logic grew with the idle check's reference count (a third popcount and a signed accumulator: 4,695 cells synthesised against 4,563); its detailed route ran last and alone on its two threads (25.4 minutes of wall time) |
+| `flow` | 25.5 | 42.6 | the logic grew with the idle check's reference count (a third popcount and a signed accumulator: 4,695 cells synthesised against 4,563, 3 %); why the route's cost grew by far more is not established; its detailed route ran last and alone on its two threads (the bench 25.4 minutes of wall time) |
 | `pi` | 37.6 | 41.0 | bias_gen's interpolator mirrors on a diode of their own; the machine's share between the two jobs moves these figures too |
 | `model` (ss) | 2.1 | 9.7 | measures every block itself (it read most of them from the store before) |
 | `slicer` | 18.4 | 17.3 | transients end after the read, only the read vectors kept (docs/notes/slicer-bench-cost.md) |
