@@ -23,7 +23,7 @@
   20.9 / 20.5 / 21.4 uA at tt / ss / ff (20.0 / 18.8 / 20.8 before). The slicer replica Nsrep
   (gate at vdd, below saturation by design) is printed and not held.
 - Bench pi (`make sim BENCH=pi CORNER=ss`, schematic), before (the last sign-off run of the main
-  line, /work/cirun/main) / after (commit 131ecd2, KASCADERX_JOBS=1): step 2.454 / 2.454 ps, INL
+  line, the eight-core clean-clone sign-off run of commit 44a03b0) / after (commit 131ecd2, KASCADERX_JOBS=1): step 2.454 / 2.454 ps, INL
   1.605 / 1.537 ps, edge spacing 30.37 to 30.55 / 30.38 to 30.54 ps, worst code-change transient
   6.86 / 6.76 ps settling in 0.581 / 0.581 ns, settled spread 0.094 / 0.086 ps, phase at code 0
   75.23 / 74.97 ps, clk_buf delay 17.13 / 17.13 ps, ckd rise / fall 11.38 / 10.89 and 11.35 /
@@ -32,12 +32,12 @@
   after run shared the machine with a lane run).
 - The lane's energy at tt rose from 0.1861 to 0.1980 pJ/b with this and the level shifter's bias
   diode (docs/notes/frontend-bias-pole.md), given codes, die 1 (docs/notes/demux-do-crossing.md).
-- Bench pi at tt, before (/work/cirun/main) / after (commit 131ecd2): step 2.846 / 2.862 ps, INL
+- Bench pi at tt, before (the eight-core clean-clone sign-off run of commit 44a03b0) / after (commit 131ecd2): step 2.846 / 2.862 ps, INL
   1.964 / 1.948 ps, edge spacing 30.50 to 30.75 / 30.51 to 30.75 ps, worst code-change transient
   7.47 / 7.45 ps settling in 0.500 / 0.500 ns, settled spread 0.096 / 0.089 ps, phase at code 0
   55.23 / 55.24 ps, clk_buf delay 13.10 / 13.10 ps, ck2g period 501.35 / 501.36 ps, load shift at
   most 0.0008 / 0.0008 ps, windows at most 8 / 8 periods; no code retried.
-- Bench pi at ff, before (/work/cirun/main) / after (commit a75de20's circuit, which is 131ecd2's,
+- Bench pi at ff, before (the eight-core clean-clone sign-off run of commit 44a03b0) / after (commit a75de20's circuit, which is 131ecd2's,
   KASCADERX_JOBS=2): step 3.787 / 3.777 ps (the stretch row at ff, already pending at 3.79 ps,
   stays missed), INL 3.236 / 3.224 ps, edge spacing 30.56 to 30.82 / 30.59 to 30.81 ps, worst
   code-change transient 7.62 / 7.50 ps settling in 0.392 / 0.392 ns, settled spread 0.092 /

@@ -43,7 +43,7 @@
   logic is unchanged: tco 27.0 to 65.6 ps, as before at tt, ss and ff.
 - The whole lane on given codes (`build/venv/bin/python -m kascaderx.lane --corner C --dir DIR
   --codes ...`, die 1, schematic), against the last sign-off run of the main line
-  (/work/cirun/main, same codes):
+  (the eight-core clean-clone sign-off run of commit 44a03b0, same codes):
 
   | figure | tt before | tt, 3af570b | tt, fdc1ed6 | ss before | ss, fdc1ed6 | ff before | ff, fdc1ed6 |
   |---|---|---|---|---|---|---|---|
