@@ -1047,6 +1047,22 @@ def die_number(die):
     return int(die)
 
 
+def _die_bench(run, folder, die):
+    """Die `die`'s draws (mismatch.draws), the slicer bench in `folder` with its nodesets and gain
+    run made, and the front end's common mode it runs at (frontend_cm), for the die's slicer
+    runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        table = mismatch.draws(die)
+    except mismatch.MeasureError as exc:
+        raise MeasureError(str(exc)) from exc
+    vcm = frontend_cm(run, folder)
+    bench = Bench(run, folder, vcm)
+    bench.make_nodesets()
+    bench.make_gain()
+    return table, bench, vcm
+
+
 def die_slicers(run, folder, die, light=False):
     """Die `die`'s four slicers, each on the slicer bench with its own draws (rx_lane's Xsde,
     Xsdo, Xsee, Xseo onto the bench's Xs), four sessions side by side up to runenv.jobs(): for
@@ -1063,15 +1079,7 @@ def die_slicers(run, folder, die, light=False):
     import json
     die = die_number(die)
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        table = mismatch.draws(die)
-    except mismatch.MeasureError as exc:
-        raise MeasureError(str(exc)) from exc
-    vcm = frontend_cm(run, folder)
-    bench = Bench(run, folder, vcm)
-    bench.make_nodesets()
-    bench.make_gain()
+    table, bench, vcm = _die_bench(run, folder, die)
     got = run_jobs([(die_job, (bench, die, s, light, table, light)) for s in LANE_SLICERS])
     out = dict(zip(LANE_SLICERS, got))
     if light:
@@ -1179,15 +1187,7 @@ def die_slicer_offsets_at(run, folder, die, codes):
         if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c < N_CODES:
             raise MeasureError(f"slicer {s}: trim code {c!r} is not 0..63")
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        table = mismatch.draws(die)
-    except mismatch.MeasureError as exc:
-        raise MeasureError(str(exc)) from exc
-    vcm = frontend_cm(run, folder)
-    bench = Bench(run, folder, vcm)
-    bench.make_nodesets()
-    bench.make_gain()
+    table, bench, vcm = _die_bench(run, folder, die)
 
     def one(s, code):
         draws = slicer_draws(bench.netlist_text, die, s, table)
