@@ -918,7 +918,7 @@ def write_bias_pole_deck(run, folder, code=OFFSET_CODE, net=BIAS_POLE_NET):
         *pads_load_control(code),
         "ac dec 40 1 1e11",
         f"let zb = mag(v({net}))",
-        f"wrdata {out} zb",
+        f"wrdata {runenv.spice_path(out)} zb",
         "quit",
         ".endc",
         ".end",

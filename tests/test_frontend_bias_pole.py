@@ -64,3 +64,18 @@ def test_headroom_worst_bad_input_fails():
         fm.headroom_worst({0: {"least_device": "x"}})
     with pytest.raises(MeasureError):
         fm.headroom_worst({0: {"least_mv": float("nan"), "least_device": "x", "least_pad_mv": 0}})
+
+
+def test_bias_pole_deck_runs_in_a_folder_with_a_space(tmp_path):
+    """The bias node's deck names its wrdata file as runenv.spice_path gives it (in single quotes
+    for a folder with a space, as its .include lines): bench ctle's bias-pole run in such a folder
+    writes its sweep there and reads it back (one ac sweep of the front end at tt, under a second)."""
+    from kascaderx import runenv
+    folder = tmp_path / "my run" / "bias pole"
+    run = runenv.standalone("tt", tmp_path / "my run")
+    deck, out = fm.write_bias_pole_deck(run, folder, 0)
+    lines = [line for line in deck.read_text().splitlines() if line.startswith("wrdata ")]
+    assert lines == [f"wrdata {runenv.spice_path(out)} zb"] and lines[0].startswith("wrdata '")
+    res = fm.bias_pole(run, folder, 0)
+    assert out.is_file()
+    assert 0.5 < res["pole_ghz"] < 5 and 100 < res["r_ohm"] < 2000     # 1.49 GHz, 408 Ohm at tt
