@@ -71,7 +71,8 @@ timing below):
   paths). Its calibration with cal high leaves it as a residual offset in operation (the logic
   bench's cases with the edge slicers' thresholds off the data slicers').
 
-Raises ValueError on a missing or garbled argument.
+Raises BehavLaneError (the project's error, kascaderx/errors.py, and a ValueError) on a missing
+or garbled argument.
 """
 
 from __future__ import annotations
@@ -81,6 +82,7 @@ import math
 import numpy as np
 
 from kascaderx import prbs
+from kascaderx.errors import KascaderxError
 
 UI_PS = 62.5
 PERIOD_PS = 125.0
@@ -90,6 +92,10 @@ CODES = 64
 ZERO_TRIM = 32
 
 
+class BehavLaneError(KascaderxError, ValueError):
+    """An argument of the behavioural lane that is missing or garbled (one line)."""
+
+
 def linear_fe_table(offset_mv, step_mv):
     """A front-end offset table (64 values, mV, index = trim code) that is offset_mv at the
     zero-trim code 32 and falls by step_mv a code (a higher code lowers the front end's output
@@ -97,13 +103,13 @@ def linear_fe_table(offset_mv, step_mv):
     off = float(_floats([offset_mv], 1, "offset_mv")[0])
     step = float(_floats([step_mv], 1, "step_mv")[0])
     if not step > 0:
-        raise ValueError(f"step_mv must be above 0, not {step_mv!r}")
+        raise BehavLaneError(f"step_mv must be above 0, not {step_mv!r}")
     return [off - (c - ZERO_TRIM) * step for c in range(CODES)]
 
 
 def _code(x, what):
     if isinstance(x, bool) or not isinstance(x, (int, np.integer)) or not 0 <= x < CODES:
-        raise ValueError(f"{what} must be a whole number 0..63, not {x!r}")
+        raise BehavLaneError(f"{what} must be a whole number 0..63, not {x!r}")
     return int(x)
 
 
@@ -111,11 +117,11 @@ def _floats(x, n, what):
     try:
         arr = np.array(x, dtype=float).ravel()
     except (TypeError, ValueError) as exc:
-        raise ValueError(f"{what}: not a list of numbers") from exc
+        raise BehavLaneError(f"{what}: not a list of numbers") from exc
     if n is not None and arr.size != n:
-        raise ValueError(f"{what}: {arr.size} values, need {n}")
+        raise BehavLaneError(f"{what}: {arr.size} values, need {n}")
     if not np.all(np.isfinite(arr)):
-        raise ValueError(f"{what}: a value is not finite")
+        raise BehavLaneError(f"{what}: a value is not finite")
     return arr
 
 
@@ -132,9 +138,9 @@ def unwrap_phases(table_ps, what="phase table"):
         u[c] = u[c - 1] + step
     wrap = u[0] + PERIOD_PS - u[-1]
     if not -PERIOD_PS / 2 < wrap < PERIOD_PS / 2 or abs(u[-1] - u[0] - (PERIOD_PS - wrap)) > 1e-9:
-        raise ValueError(f"{what}: does not span one period over 64 codes")
+        raise BehavLaneError(f"{what}: does not span one period over 64 codes")
     if not u[-1] - u[0] > PERIOD_PS / 2:
-        raise ValueError(f"{what}: spans {u[-1] - u[0]:.1f} ps over 64 codes, not about 125 ps")
+        raise BehavLaneError(f"{what}: spans {u[-1] - u[0]:.1f} ps over 64 codes, not about 125 ps")
     return u
 
 
@@ -146,14 +152,14 @@ class BehavLane:
         t = _floats(pulse_t, None, "pulse_t") * 1e12          # ps
         v = _floats(pulse_v, t.size, "pulse_v") * 1e3         # mV
         if t.size < 16 or np.any(np.diff(t) <= 0):
-            raise ValueError("pulse_t must increase, with at least 16 points")
+            raise BehavLaneError("pulse_t must increase, with at least 16 points")
         if t[0] < -1e-6:
-            raise ValueError("pulse_t starts before the launch of the bit (t < 0)")
+            raise BehavLaneError("pulse_t starts before the launch of the bit (t < 0)")
         if not np.max(np.abs(v)) > 0:
-            raise ValueError("pulse_v is zero")
+            raise BehavLaneError("pulse_v is zero")
         self.ppm = float(ppm)
         if not abs(self.ppm) < 1e4:
-            raise ValueError(f"ppm {ppm!r} out of range")
+            raise BehavLaneError(f"ppm {ppm!r} out of range")
         self.ui = UI_PS / (1 + self.ppm * 1e-6)               # the data's UI, ps
         t_end = float(t[-1])
         n = int(math.ceil(t_end / GRID_PS)) + 2
@@ -173,11 +179,11 @@ class BehavLane:
         self.uncal_offsets_mv = _floats(uncal_offsets_mv, 4, "uncal_offsets_mv")
         self.trim_step_mv = float(_floats([trim_step_mv], 1, "trim_step_mv")[0])
         if not self.trim_step_mv > 0:
-            raise ValueError("trim_step_mv must be above 0")
+            raise BehavLaneError("trim_step_mv must be above 0")
         self.rj_ps = float(rj_ps)
         self.noise_mv = float(noise_mv)
         if self.rj_ps < 0 or self.noise_mv < 0 or not math.isfinite(self.rj_ps + self.noise_mv):
-            raise ValueError("rj_ps and noise_mv must be >= 0")
+            raise BehavLaneError("rj_ps and noise_mv must be >= 0")
         if fe_table_mv is None:
             self.fe_table_mv = np.zeros(CODES)
         else:
@@ -186,11 +192,11 @@ class BehavLane:
             self.slicer_tables_mv = None
         else:
             if len(slicer_tables_mv) != 4:
-                raise ValueError("slicer_tables_mv must hold four tables (de, do, ee, eo)")
+                raise BehavLaneError("slicer_tables_mv must hold four tables (de, do, ee, eo)")
             self.slicer_tables_mv = np.array([_floats(tb, CODES, f"slicer_tables_mv[{i}]")
                                               for i, tb in enumerate(slicer_tables_mv)])
         if not isinstance(idle_ignored, (bool, np.bool_)):
-            raise ValueError(f"idle_ignored must be True or False, not {idle_ignored!r}")
+            raise BehavLaneError(f"idle_ignored must be True or False, not {idle_ignored!r}")
         self.idle_ignored = bool(idle_ignored)
         self._rng = np.random.default_rng(seed)
         seq = prbs.prbs7(prbs.PERIOD, prbs.DEFAULT_SEED)
@@ -256,14 +262,14 @@ class BehavLane:
         trim codes, cal, the front end's trim code fe_code and tx_idle on this one."""
         if isinstance(pi_code, bool) or not isinstance(pi_code, (int, np.integer)) \
                 or not 0 <= pi_code < CODES:
-            raise ValueError(f"pi_code must be a whole number 0..63, not {pi_code!r}")
+            raise BehavLaneError(f"pi_code must be a whole number 0..63, not {pi_code!r}")
         trims = list(trim_codes)
         if len(trims) != 4 or any(isinstance(c, bool) or not isinstance(c, (int, np.integer))
                                   or not 0 <= c < CODES for c in trims):
-            raise ValueError(f"trim_codes must be four whole numbers 0..63, not {trim_codes!r}")
+            raise BehavLaneError(f"trim_codes must be four whole numbers 0..63, not {trim_codes!r}")
         fe = _code(fe_code, "fe_code")
         if not isinstance(tx_idle, (bool, np.bool_)) or not isinstance(cal, (bool, np.bool_)):
-            raise ValueError(f"cal and tx_idle must be True or False, not {cal!r}, {tx_idle!r}")
+            raise BehavLaneError(f"cal and tx_idle must be True or False, not {cal!r}, {tx_idle!r}")
         if self._pending is None:
             self._set_code(int(pi_code))       # the first call: nothing earlier to hold
         else:

@@ -56,7 +56,8 @@ Files are ngspice `wrdata` output with `set wr_vecnames` and `set wr_singlescale
   differential ac (check, read_ac): header `frequency s21 s21`, S21dd itself, one or more
         sweeps joined the same way;
   tran: header `time vin vout`.
-Anything missing, garbled, non-finite or too short raises ValueError (FileNotFoundError for a
+Anything missing, garbled, non-finite or too short raises ChannelDataError, the project's error
+(kascaderx/errors.py) and a ValueError (ChannelFileMissing, also a FileNotFoundError, for a
 missing file); so does a Touchstone file that scikit-rf cannot parse or that is not this
 channel's 4-port with named ports (read_touchstone).
 
@@ -80,38 +81,52 @@ Z0 = 50.0  # reference impedance of each single-ended port (100 Ohm differential
 DB_FLOOR = 20 * math.log10(np.finfo(float).tiny)  # stands in for the dB of an exact zero
 
 
+class ChannelDataError(KascaderxError, ValueError):
+    """Channel data that cannot be used (a wrdata or Touchstone file, S-parameters, a pulse): one
+    line naming what is wrong. A ValueError too, for the callers that catch one."""
+
+
+class ChannelFileMissing(KascaderxError, FileNotFoundError):
+    """A channel file (wrdata or Touchstone) that is not there: one line naming it."""
+
+
 def _read_columns(path, names):
     path = Path(path)
-    text = path.read_text()  # FileNotFoundError for a missing file
+    if not path.is_file():
+        raise ChannelFileMissing(f"no such file {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise ChannelDataError(f"{path}: cannot read ({type(exc).__name__}: {exc})") from None
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
-        raise ValueError(f"{path}: empty")
+        raise ChannelDataError(f"{path}: empty")
     header = lines[0].split()
     if header != list(names):
-        raise ValueError(f"{path}: header {header} is not {list(names)}")
+        raise ChannelDataError(f"{path}: header {header} is not {list(names)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         if len(words) != len(names):
-            raise ValueError(f"{path}: line {number} has {len(words)} columns, not {len(names)}")
+            raise ChannelDataError(f"{path}: line {number} has {len(words)} columns, not {len(names)}")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
-            raise ValueError(f"{path}: line {number} is not numbers: {line.strip()[:60]}") from None
+            raise ChannelDataError(f"{path}: line {number} is not numbers: {line.strip()[:60]}") from None
     data = np.array(rows, dtype=float)
     if len(data) < 3:
-        raise ValueError(f"{path}: only {len(data)} data rows")
+        raise ChannelDataError(f"{path}: only {len(data)} data rows")
     if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: holds a value that is not finite")
+        raise ChannelDataError(f"{path}: holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: its {names[0]} column does not rise strictly")
+        raise ChannelDataError(f"{path}: its {names[0]} column does not rise strictly")
     return data
 
 
 def read_ac(*paths):
     """(f, s21) from one or more ac wrdata files, joined; a repeated frequency is kept once."""
     if not paths:
-        raise ValueError("no ac file given")
+        raise ChannelDataError("no ac file given")
     parts = [_read_columns(path, ["frequency", "s21", "s21"]) for path in paths]
     data = np.concatenate(parts)
     data = data[np.argsort(data[:, 0], kind="stable")]
@@ -119,7 +134,7 @@ def read_ac(*paths):
     data = data[keep]
     f, s21 = data[:, 0], data[:, 1] + 1j * data[:, 2]
     if f[0] < 0:
-        raise ValueError("negative frequency in the ac data")
+        raise ChannelDataError("negative frequency in the ac data")
     return f, s21
 
 
@@ -133,7 +148,7 @@ def _loss_from_db(f, db, f0):
     """-db at f0, interpolated in dB between the two nearest points."""
     f, db = np.asarray(f, float), np.asarray(db, float)
     if not f[0] <= f0 <= f[-1]:
-        raise ValueError(f"the ac sweep ({f[0]:.3g} to {f[-1]:.3g} Hz) does not reach {f0:.3g} Hz")
+        raise ChannelDataError(f"the ac sweep ({f[0]:.3g} to {f[-1]:.3g} Hz) does not reach {f0:.3g} Hz")
     return float(-np.interp(f0, f, np.maximum(db, DB_FLOOR)))
 
 
@@ -160,17 +175,17 @@ def read_sparams(*sweeps):
     same frequencies; the sweeps are joined in frequency order, a repeated frequency kept once
     (the first sweep's)."""
     if not sweeps:
-        raise ValueError("no ac sweep given")
+        raise ChannelDataError("no ac sweep given")
     fs, ss = [], []
     for paths in sweeps:
         paths = list(paths)
         if len(paths) != 4:
-            raise ValueError(f"a sweep needs the files of 4 driven ports, not {len(paths)}")
+            raise ChannelDataError(f"a sweep needs the files of 4 driven ports, not {len(paths)}")
         columns = [read_drive(path, k) for k, path in enumerate(paths, start=1)]
         f = columns[0][0]
         for path, (fk, _) in zip(paths[1:], columns[1:]):
             if len(fk) != len(f) or np.any(fk != f):
-                raise ValueError(f"{path}: its frequencies are not those of {paths[0]}")
+                raise ChannelDataError(f"{path}: its frequencies are not those of {paths[0]}")
         fs.append(f)
         ss.append(np.stack([col for _, col in columns], axis=2))  # s[:, j, k]: port k driven
     f, s = np.concatenate(fs), np.concatenate(ss)
@@ -185,13 +200,13 @@ def network(f, s, name="channel"):
     at the frequencies f (Hz), 50 Ohm per port, ports named PORTS."""
     f, s = np.asarray(f, float), np.asarray(s, complex)
     if s.ndim != 3 or s.shape[1:] != (4, 4) or len(f) != len(s):
-        raise ValueError(f"S-parameters of shape {s.shape} for {len(f)} frequencies are not a 4-port's")
+        raise ChannelDataError(f"S-parameters of shape {s.shape} for {len(f)} frequencies are not a 4-port's")
     if len(f) < 3:
-        raise ValueError(f"only {len(f)} frequencies")
+        raise ChannelDataError(f"only {len(f)} frequencies")
     if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
-        raise ValueError("the S-parameters hold a value that is not finite")
+        raise ChannelDataError("the S-parameters hold a value that is not finite")
     if f[0] < 0 or np.any(np.diff(f) <= 0):
-        raise ValueError("the frequencies are negative or do not rise strictly")
+        raise ChannelDataError("the frequencies are negative or do not rise strictly")
     return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s, z0=Z0, name=name,
                         port_names=list(PORTS))
 
@@ -200,18 +215,18 @@ def _in_port_order(net):
     """A copy of net with its ports in the order PORTS and 50 Ohm per port, after checking that
     it is a 4-port named with PORTS whose data are finite and whose frequencies rise."""
     if not isinstance(net, skrf.Network):
-        raise ValueError(f"not an skrf.Network: {type(net).__name__}")
+        raise ChannelDataError(f"not an skrf.Network: {type(net).__name__}")
     if net.nports != 4:
-        raise ValueError(f"the network has {net.nports} ports, not 4")
+        raise ChannelDataError(f"the network has {net.nports} ports, not 4")
     names = list(net.port_names or [])
     if sorted(names) != sorted(PORTS):
-        raise ValueError(f"the network's ports are named {names or 'nothing'}, not {list(PORTS)} in some order")
+        raise ChannelDataError(f"the network's ports are named {names or 'nothing'}, not {list(PORTS)} in some order")
     if len(net.f) < 3:
-        raise ValueError(f"the network has only {len(net.f)} frequencies")
+        raise ChannelDataError(f"the network has only {len(net.f)} frequencies")
     if not (np.all(np.isfinite(net.f)) and np.all(np.isfinite(net.s)) and np.all(np.isfinite(net.z0))):
-        raise ValueError("the network holds a value that is not finite")
+        raise ChannelDataError("the network holds a value that is not finite")
     if net.f[0] < 0 or np.any(np.diff(net.f) <= 0):
-        raise ValueError("the network's frequencies are negative or do not rise strictly")
+        raise ChannelDataError("the network's frequencies are negative or do not rise strictly")
     net = net.copy()
     if names != list(PORTS):
         net.renumber(list(PORTS), list(range(4)))
@@ -251,15 +266,15 @@ def write_touchstone(net, folder, name="channel", source=runenv.FIXTURE_CHANNEL)
 
 def read_touchstone(path):
     """The 4-port from a Touchstone file, checked as _in_port_order checks it (ports named
-    PORTS in some order); FileNotFoundError for a missing file, ValueError for one that
+    PORTS in some order); ChannelFileMissing for a missing file, ChannelDataError for one that
     scikit-rf cannot parse or that is not such a 4-port."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"no Touchstone file {path}")
+        raise ChannelFileMissing(f"no Touchstone file {path}")
     try:
         net = skrf.Network(str(path))
     except Exception as error:  # the parser's own errors are of many kinds
-        raise ValueError(f"{path}: not a Touchstone file that scikit-rf can read ({type(error).__name__}: {error})") from None
+        raise ChannelDataError(f"{path}: not a Touchstone file that scikit-rf can read ({type(error).__name__}: {error})") from None
     _in_port_order(net)
     return net
 
@@ -270,7 +285,7 @@ def bulk_delay(f, s21, fmax=F_LOSS):
     phase = np.unwrap(np.angle(s21))
     band = (f > 0) & (f <= fmax)
     if band.sum() < 3:
-        raise ValueError("too few ac points below the delay fit's top frequency")
+        raise ChannelDataError("too few ac points below the delay fit's top frequency")
     w = 2 * np.pi * f[band]
     slope = np.polyfit(w, phase[band], 1)[0]
     return max(0.0, -float(slope))
@@ -293,7 +308,7 @@ def predict(f, s21, t, vin, dt=1e-12, window=1e-6, tau=None):
     x[: len(grid)] = np.interp(grid, t, vin)
     fk = np.fft.rfftfreq(n, dt)
     if fk[-1] < f[-1]:
-        raise ValueError(f"dt {dt:g} s is too coarse for the ac data up to {f[-1]:.3g} Hz")
+        raise ChannelDataError(f"dt {dt:g} s is too coarse for the ac data up to {f[-1]:.3g} Hz")
     flat = s21 * np.exp(2j * np.pi * f * tau)
     inside = fk <= f[-1]
     h = np.zeros(len(fk), complex)
@@ -304,7 +319,7 @@ def predict(f, s21, t, vin, dt=1e-12, window=1e-6, tau=None):
     product = np.abs(h * spectrum)
     top = inside & (fk >= 0.9 * f[-1])
     if product.max() == 0 or product[top].max() > 1e-3 * product.max():
-        raise ValueError(f"the ac sweep stops at {f[-1]:.3g} Hz, before S21 times the source spectrum has died away")
+        raise ChannelDataError(f"the ac sweep stops at {f[-1]:.3g} Hz, before S21 times the source spectrum has died away")
     y = np.fft.irfft(h * spectrum, n) / 2
     return np.interp(t, grid, y[: len(grid)])
 
@@ -315,12 +330,12 @@ def half_height_centre(t, v):
     base = v[0]
     height = v.max() - base
     if height <= 0 or height < base - v.min():
-        raise ValueError("the source holds no positive pulse")
+        raise ChannelDataError("the source holds no positive pulse")
     half = base + height / 2
     above = v > half
     edges = np.flatnonzero(np.diff(above.astype(int)))
     if len(edges) != 2:
-        raise ValueError(f"the source crosses half its height {len(edges)} times, not twice (one pulse)")
+        raise ChannelDataError(f"the source crosses half its height {len(edges)} times, not twice (one pulse)")
 
     def cross(k):
         return t[k] + (half - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
@@ -333,7 +348,7 @@ def peak_time(t, v):
     t, v = np.asarray(t, float), np.asarray(v, float)
     k = int(np.argmax(v))
     if k == 0 or k == len(v) - 1:
-        raise ValueError("the pulse peaks at the end of the record")
+        raise ChannelDataError("the pulse peaks at the end of the record")
     t0, t1, t2 = t[k - 1 : k + 2]
     v0, v1, v2 = v[k - 1 : k + 2]
     # Newton form p(t) = v0 + d1 (t - t0) + c (t - t0)(t - t1); its vertex is where p' = 0
@@ -349,7 +364,7 @@ def pulse_error_pct(vout, vpred):
     vout, vpred = np.asarray(vout, float), np.asarray(vpred, float)
     peak = vout.max()
     if peak <= 0:
-        raise ValueError("the transient pulse has no positive peak")
+        raise ChannelDataError("the transient pulse has no positive peak")
     return float(np.max(np.abs(vout - vpred)) / peak * 100)
 
 
@@ -369,17 +384,27 @@ def flight_delay(f, s21):
     centre, as delay_ps is read from the transient. The record is half the inverse of the
     sweep's smallest step above 10 MHz (the longest delay the sweep resolves; at least 4 ns,
     at most 400 ns), on a 0.5 ps grid."""
-    f, s21 = np.asarray(f, float), np.asarray(s21, complex)
+    try:
+        f, s21 = np.asarray(f, float), np.asarray(s21, complex)
+    except (TypeError, ValueError):
+        raise ChannelDataError("the channel's delay: f and S21 must be arrays of numbers") from None
+    if f.ndim != 1 or f.shape != s21.shape:
+        raise ChannelDataError(f"the channel's delay: f of shape {f.shape} and S21 of shape {s21.shape} "
+                               "are not one sweep")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s21))):
+        raise ChannelDataError("the channel's delay: the sweep holds a value that is not finite")
+    if np.any(np.diff(f) <= 0):
+        raise ChannelDataError("the channel's delay: the frequencies do not rise strictly")
     upper = f[f >= 10e6]
     if len(upper) < 3:
-        raise ValueError("too few frequencies above 10 MHz for the channel's delay")
+        raise ChannelDataError("too few frequencies above 10 MHz for the channel's delay")
     span = min(max(0.5 / float(np.diff(upper).min()), 4e-9), 400e-9)
     dt = 0.5e-12
     t = np.arange(0.0, span, dt)
     vin = source_pulse(t)
     vout = predict(f, s21, t, vin, dt=dt, window=max(1e-6, 4 * span))
     if vout.max() <= 0 or vout.max() < abs(vout.min()):
-        raise ValueError("the predicted pulse is not a positive pulse (inverted or missing)")
+        raise ChannelDataError("the predicted pulse is not a positive pulse (inverted or missing)")
     return peak_time(t, vout) - half_height_centre(t, vin)
 
 
@@ -394,10 +419,10 @@ def _figures(f, s21, loss, t, vin, vout, settle):
     t, vin, vout = (np.asarray(a, float) for a in (t, vin, vout))
     peak = vout.max()
     if peak <= 0 or peak < abs(vout.min()):
-        raise ValueError("the transient pulse is not a positive pulse (inverted or missing)")
+        raise ChannelDataError("the transient pulse is not a positive pulse (inverted or missing)")
     tail = t >= t[-1] - settle * (t[-1] - t[0])
     if np.max(np.abs(vout[tail])) > 0.05 * peak:
-        raise ValueError("the transient ends before the pulse has died away to 5 % of its peak")
+        raise ChannelDataError("the transient ends before the pulse has died away to 5 % of its peak")
     vpred = predict(f, s21, t, vin)
     return {
         "loss_8g_db": loss,
@@ -595,5 +620,5 @@ def channel_delay(run, folder):
     t, vin, vout = simulate_tran(run, Path(folder) / "channel")
     peak = vout.max()
     if peak <= 0 or peak < abs(vout.min()):
-        raise ValueError("the transient pulse is not a positive pulse (inverted or missing)")
+        raise ChannelDataError("the transient pulse is not a positive pulse (inverted or missing)")
     return check_delay(peak_time(t, vout) - half_height_centre(t, vin), f"channel {run.channel}")

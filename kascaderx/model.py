@@ -1135,7 +1135,7 @@ def calibrate(lane, max_steps=64, start=32, vote_words=None):
         from kascaderx.train import read_vote_words
         vote_words = read_vote_words()
     if isinstance(vote_words, bool) or not isinstance(vote_words, int) or vote_words < 2:
-        raise ValueError(f"vote_words must be a whole number >= 2, not {vote_words!r}")
+        raise ModelError(f"vote_words must be a whole number >= 2, not {vote_words!r}")
     codes = [start] * 4
     prev = [None] * 4
     done = [False] * 4

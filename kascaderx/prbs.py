@@ -24,6 +24,8 @@ receiver with a baseline offset of a whole bit for the link's 10 us time constan
 from dataclasses import dataclass
 from pathlib import Path
 
+from kascaderx.errors import KascaderxError
+
 UI = 62.5e-12
 TR = 25e-12
 DEFAULT_SEED = 0x7F
@@ -33,12 +35,16 @@ DEFAULT_T0 = (LEAD_UI + HOLD_UI) * UI  # bit 0 starts here by default
 PERIOD = 127
 
 
+class PrbsError(KascaderxError, ValueError):
+    """A bit count, seed, bit index or transmitter setting that cannot be used (one line)."""
+
+
 def prbs7(nbits, seed=DEFAULT_SEED):
     """The first nbits bits (0 or 1) of PRBS7 from a 7-bit seed (1 to 127)."""
     if isinstance(nbits, bool) or not isinstance(nbits, int) or nbits < 0:
-        raise ValueError(f"nbits must be a whole number >= 0, not {nbits!r}")
+        raise PrbsError(f"nbits must be a whole number >= 0, not {nbits!r}")
     if isinstance(seed, bool) or not isinstance(seed, int) or not 1 <= seed <= 0x7F:
-        raise ValueError(f"the seed must be an integer from 1 to 127 (0 locks the register), not {seed!r}")
+        raise PrbsError(f"the seed must be an integer from 1 to 127 (0 locks the register), not {seed!r}")
     state, bits = seed, []
     for _ in range(nbits):
         bits.append((state >> 6) & 1)
@@ -50,7 +56,7 @@ def prbs7(nbits, seed=DEFAULT_SEED):
 def bit_centre(i, ui=UI, t0=DEFAULT_T0):
     """Launch time (s) of the centre of bit i at the transmitter's source."""
     if i < 0:
-        raise ValueError(f"bit index must be >= 0, not {i}")
+        raise PrbsError(f"bit index must be >= 0, not {i}")
     return t0 + (i + 0.5) * ui
 
 
@@ -67,7 +73,7 @@ class Tx:
     def start(self, i):
         """Start of bit i: the middle of the edge into it (where it differs from bit i-1)."""
         if not 0 <= i < self.nbits:
-            raise ValueError(f"bit {i} is not among the {self.nbits} sent")
+            raise PrbsError(f"bit {i} is not among the {self.nbits} sent")
         return self.t0 + i * self.ui
 
     def centre(self, i):
@@ -94,11 +100,11 @@ def _volts(v):
 
 def _start_time(ui, tr, t0, lead_ui, hold_ui):
     if not (ui > 0 and 0 < tr <= ui and lead_ui >= 0 and hold_ui >= 0):
-        raise ValueError(f"need ui > 0, 0 < tr <= ui and lead_ui, hold_ui >= 0 (ui={ui}, tr={tr})")
+        raise PrbsError(f"need ui > 0, 0 < tr <= ui and lead_ui, hold_ui >= 0 (ui={ui}, tr={tr})")
     if t0 is None:
         t0 = (lead_ui + hold_ui) * ui
     if t0 - hold_ui * ui < tr / 2:
-        raise ValueError(f"t0 = {t0} s leaves less than tr/2 at the common mode before the first bit's level")
+        raise PrbsError(f"t0 = {t0} s leaves less than tr/2 at the common mode before the first bit's level")
     return t0
 
 
@@ -106,9 +112,9 @@ def pwl_points(bits, ui=UI, tr=TR, low=0.0, high=1.0, t0=None, lead_ui=LEAD_UI, 
     """(time, level) corners of one side's PWL: high for a 1, low for a 0, the middle at start."""
     bits = list(bits)
     if not bits:
-        raise ValueError("no bits to send")
+        raise PrbsError("no bits to send")
     if any(isinstance(b, bool) or b not in (0, 1) for b in bits):
-        raise ValueError("bits must be 0 or 1")
+        raise PrbsError("bits must be 0 or 1")
     t0 = _start_time(ui, tr, t0, lead_ui, hold_ui)
     level = [low, high]
     middle = (low + high) / 2
@@ -137,7 +143,7 @@ def write_tx(path, bits, ui=UI, tr=TR, vod_oc=1.2, vcm=0.35, t0=None, rs=50.0, s
     edge (a PWL source's corners each restart ngspice's integration at 0.1 x the step).
     """
     if not (vod_oc > 0 and rs > 0):
-        raise ValueError("vod_oc and rs must be positive")
+        raise PrbsError("vod_oc and rs must be positive")
     bits = list(bits)
     t0 = _start_time(ui, tr, t0, lead_ui, hold_ui)
     amp = vod_oc / 4

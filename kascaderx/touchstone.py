@@ -444,7 +444,7 @@ def front_delay(f, s21, fraction=FRONT_FRACTION):
     causal = t < t[-1] / 2  # the second half of the record is negative time
     peak = np.abs(h[causal]).max()
     if peak <= 0:
-        raise ValueError("the through is zero")
+        raise TouchstoneError("the through is zero")
     first = int(np.argmax(np.abs(h[causal]) >= fraction * peak))
     return float(t[first])
 
@@ -713,7 +713,7 @@ def rel_error(model, target, pairs=None):
         model, target = model[:, rows, cols], target[:, rows, cols]
     size = float(np.sum(np.abs(target) ** 2))
     if not size > 0:
-        raise ValueError("the response is zero")
+        raise TouchstoneError("the response is zero")
     return float(math.sqrt(np.sum(np.abs(model - target) ** 2) / size))
 
 
@@ -1039,7 +1039,7 @@ def _band_grid(f):
     f = np.asarray(f, float)
     band = np.flatnonzero(f >= 10e6 * (1 - 1e-6))
     if len(band) < 16:
-        raise ValueError("too few frequencies above 10 MHz for a time gate")
+        raise TouchstoneError("too few frequencies above 10 MHz for a time gate")
     fb = f[band]
     steps = np.diff(fb)
     df = float(steps.min())
@@ -1077,7 +1077,7 @@ def after_part(f, s, t_gate):
     df = float(fu[1] - fu[0])
     half = 1 / (2 * df)
     if not t_gate < 0.75 * half:
-        raise ValueError(f"a gate at {t_gate * 1e9:.4g} ns lies too near the end of the file's record of "
+        raise TouchstoneError(f"a gate at {t_gate * 1e9:.4g} ns lies too near the end of the file's record of "
                          f"{half * 1e9:.4g} ns (half the inverse of its frequency step): at most {0.75 * half * 1e9:.4g} ns")
     fb, sb = f[band], s[band]
     on_grid = len(fb) == len(fu) and np.allclose(fb, fu, rtol=0, atol=1e-3 * df)

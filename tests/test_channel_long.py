@@ -52,10 +52,29 @@ def test_flight_delay_follows_a_pure_delay_both_ways():
 
 def test_flight_delay_refuses_an_inverted_or_thin_channel():
     f = grid()
-    with pytest.raises(ValueError, match="not a positive pulse"):
+    with pytest.raises(cc.ChannelDataError, match="not a positive pulse"):
         cc.flight_delay(f, -pole(f))
-    with pytest.raises(ValueError, match="too few"):
+    with pytest.raises(cc.ChannelDataError, match="too few"):
         cc.flight_delay(f[:2], pole(f[:2]))
+
+
+@pytest.mark.parametrize("garble", ["short S21", "nan", "falling f", "words"])
+def test_flight_delay_refuses_a_garbled_sweep_with_the_projects_error(garble):
+    """What the lane hands flight_delay (a user's channel's sweep) fails as the project's error,
+    which the entry point prints as one line (errors.run_main), never a bare ValueError."""
+    from kascaderx.errors import KascaderxError, run_main
+    f, s21 = grid(), pole(grid())
+    if garble == "short S21":
+        s21 = s21[:-1]
+    elif garble == "nan":
+        s21 = s21.copy(); s21[10] = np.nan
+    elif garble == "falling f":
+        f, s21 = f[::-1], s21[::-1]
+    else:
+        f = ["ten", "MHz"]
+    with pytest.raises(KascaderxError):
+        cc.flight_delay(f, s21)
+    assert run_main("lane", lambda: cc.flight_delay(f, s21)) == 2
 
 
 def test_tran_stop_keeps_the_fixture_and_grows_with_the_delay():
