@@ -60,15 +60,17 @@
 * codes 0 and 3 lie beyond them on either side. Code 3 keeps Rs3 = 2.62 kOhm for the 12 dB of
 * peaking at 8 GHz that the specification asks of the top code.
 * Front end (termination, level shifter, both stages at the same code, lane load: the four
-* slicers of cells/slicer.sp as it stood at 08:14 on 2026-12-19, its circuit unchanged since
-* 07:30, 16-fin input pair; clock low), schematic, ngspice, design figures:
+* slicers of cells/slicer.sp as in commit 5a1d088, 16-fin input pair; clock low), schematic,
+* ngspice, design figures:
 *   8 GHz peaking over DC, codes 0, 1, 2, 3 (benches/ctle.py, kascaderx/frontend_meas.py), with
-*   the level shifter's low-frequency shelf (cells/lvl_shift.sp), 2026-12-19:
+*   the level shifter's low-frequency shelf (cells/lvl_shift.sp):
 *     tt 8.9, 10.8, 14.1, 19.0 dB; ss 9.3, 11.0, 13.9, 18.1 dB; ff 7.1, 8.9, 12.2, 17.3 dB with
-*     the long tails and the front end's offset trim (build/h_fe/final2_*, 2026-12-20);
+*     the long tails and the front end's offset trim (benches/ctle.py --corner tt, ss, ff
+*     standalone on the cells of commit a01a4e6, which brought these figures);
 *     tt 9.0, 10.9, 14.2, 19.0 dB; ss 9.6, 11.3, 14.2, 18.4 dB; ff 7.1, 8.8, 12.1, 17.2 dB before
-*     them (before the shelf: tt 6.2, 8.0, 11.4, 16.2; ss 7.0, 8.6, 11.5, 15.7; ff 4.3, 6.0, 9.3,
-*     14.3).
+*     them (the cells of commit 1cde61e; before the shelf, the cells of commit 1d2fbc4: tt 6.2,
+*     8.0, 11.4, 16.2; ss 7.0, 8.6, 11.5, 15.7; ff 4.3, 6.0, 9.3, 14.3; bench ctle at each corner,
+*     its folders and exact command not recorded).
 *   Full-swing pulse through the channel (benches/design/frontend_pulse.py, commit 1d2fbc4, each corner, before
 *   the level shifter's shelf; the link model's own runs give the figures with it),
 *   peak-distortion eye p(t0) - sum |p(t0 + k UI)| at the best phase, codes 0, 1, 2, 3:

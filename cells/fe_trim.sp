@@ -95,7 +95,8 @@
 *
 * Step and reach at the slicer input (bench ctle, kascaderx/frontend_meas.py trim_sweep: the
 * front end with its lane load, no mismatch, all 64 codes at each boost code; schematic, ngspice,
-* build/h_fe/final2_tt, final2_ss, final2_ff): largest adjacent step / smaller reach from code 32
+* benches/ctle.py --corner tt, ss, ff standalone on the cells of commit a01a4e6, which brought
+* these figures): largest adjacent step / smaller reach from code 32
 * (the reach to code 63; the reach to code 0 is one step more), mV:
 *   boost code    0              1              2              3
 *   tt        4.53 / 133.4   3.75 / 111.7   2.67 / 80.6    1.63 / 49.6

@@ -73,11 +73,13 @@
 * back. Above about 1 GHz Cdb shorts Rdb
 * and the pair sees 7.2 kOhm, at low frequency 12 kOhm (each with the tails' output resistance
 * across its halves). The full-swing pulse at tt (kascaderx/pulse.py responses, lane load;
-* peak-distortion eye over cursors -2 .. +20 at the best phase, build/h_fe/pulse_*): before the
-* trim and the long tails / Rda 3.8 kOhm / these values, code 1: eye 269.3 / 257.4 / 272.6 mV,
-* main cursor 323.4 / 312.2 / 323.7 mV, settled swing 397.7 / 392.2 / 391.2 mV; code 2: eye
-* 247.3 / 242.0 / 250.2 mV, main cursor 281.3 / 275.4 / 285.5 mV (the long tails on the first
-* cut's resistors: 249.0 and 235.2 mV). So the stage is a
+* peak-distortion eye over cursors -2 .. +20 at the best phase; schematic): before the trim and
+* the long tails (the cells of commit 049afa2) / Rda 3.8 kOhm (the cells of commit 6984236, which
+* brought the first two columns) / these values (commit a01a4e6, which brought the third), code
+* 1: eye 269.3 / 257.4 / 272.6 mV, main cursor 323.4 / 312.2 / 323.7 mV, settled swing 397.7 /
+* 392.2 / 391.2 mV; code 2: eye 247.3 / 242.0 / 250.2 mV, main cursor 281.3 / 275.4 / 285.5 mV
+* (the long tails on the first cut's resistors: 249.0 and 235.2 mV, run not recorded); the runs'
+* exact commands not recorded. So the stage is a
 * low-frequency shelf, zero 1 / (2 pi Rdb Cdb) = 0.21 GHz, pole 0.33 GHz at tt (calculated for
 * the first cut): it
 * takes off the pulse the slowly decaying part of its tail that the two 2 GHz equaliser zeros

@@ -55,8 +55,8 @@
 * 3.37 / 99.9, 5.66 / 165.1 mV; output common mode 0.501 / 0.476 / 0.519 V. The figures below
 * are the unit design's, before the scaling.
 * Figures (schematic, ngspice; lane load: the four slicers of cells/slicer.sp, clock low, and the
-* lane's slicer net wire; bench ctle, benches/ctle.py, run standalone on these cells into
-* build/h_fe/final2_tt, final2_ss, final2_ff, 2026-12-20):
+* lane's slicer net wire; bench ctle, benches/ctle.py --corner tt, ss, ff, run standalone on the
+* cells of commit a01a4e6, which brought these figures):
 *   8 GHz peaking over DC at code 3: 19.0 dB (tt), 18.1 dB (ss), 17.3 dB (ff) (19.0 / 18.4 / 17.2
 *   before the long tails and the trim); codes 0..2 and the pulse in cells/ctle_stage.sp and
 *   cells/lvl_shift.sp. Low-frequency gain from the pads at code 3: -9.2 dB (tt), -10.5 dB (ss),
