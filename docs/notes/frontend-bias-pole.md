@@ -22,7 +22,7 @@
   Same current density, so every tail, trim unit and dc level is as before; the node's
   conductance is eight times. The interpolator bench's stand-in diode on ib_ls (pi_meas) follows.
   Cost: 143 uA more from vdd at tt (about 0.1 mW, 6 fJ/b at 16 Gb/s).
-- After (bench ctle, `benches/ctle.py --corner C --dir build/ctle/r3_C`, schematic):
+- After (bench ctle, `benches/ctle.py --corner C` standalone on the circuit of commit e186332, schematic):
 
   | corner | pole, GHz | dc resistance, Ohm | capacitance, fF | time constant, UI |
   |---|---|---|---|---|

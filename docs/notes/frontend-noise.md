@@ -45,8 +45,16 @@
      not scaled; 8 times the gate area (about 1.2 pF) put the node's pole near 40 MHz, a 4 ns
      time constant, so a full-swing step's disturbance of the bias line recovered over some 64
      UI, past the model's 2 ns fit. Fix (commit 3c00939): the units at 6 fins and l=450n, 8 times
-     the unit design's W/L at 1.1 times its gate area (the pole back near 0.3 GHz, a unit's
-     threshold sigma 2.6 mV against 2.7 mV): attempt 3, kept. Bench model at ff then passes (code 3's step memory
+     the unit design's W/L at 1.1 times its gate area (a unit's threshold sigma 2.6 mV against
+     2.7 mV): attempt 3, kept. The node's pole was then taken to be back near 0.3 GHz, a figure
+     calculated from the units alone; measured with the level shifter's tails on the node as
+     well (bench ctle's `bias_ls_pole_ghz`, circuit of commit a5a0cf0, schematic) it was 0.203 /
+     0.185 / 0.208 GHz at tt / ss / ff, a 12-UI memory, and the level shifter's bias diode was
+     then scaled with its current (commit e186332): 1.49 / 1.35 / 1.55 GHz (design note "Front
+     end: the level shifter's bias node was a 12-UI memory"). The same figures, 1.491 / 1.345 /
+     1.549 GHz (408.0 / 561.1 / 304.7 Ohm at dc), from kascaderx/frontend_meas.py bias_pole (the
+     function behind `bias_ls_pole_ghz`) called alone at boost code 0 at each corner on commit
+     b339a63, schematic, 441 ac points a corner, 0.8 CPU s in all. Bench model at ff then passes (code 3's step memory
      decays in 265 ps), and the trim's step and reach are unchanged (5.66 / 165.1 mV at ff,
      boost code 0).
 - Weighed and not taken: a level shifter with little or no degeneration (its tails' noise then
