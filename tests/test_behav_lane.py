@@ -113,11 +113,23 @@ def test_frequency_offset_slips_bits():
     assert drift == pytest.approx(8 * n * 300e-6, abs=1.0)
 
 
+def decisions(lane, cycles=25):
+    return [lane.step(0) for _ in range(cycles)]
+
+
 def test_jitter_seeded():
-    a = lane_at(20.0, rj_ps=0.3, seed=4)
-    b = lane_at(20.0, rj_ps=0.3, seed=4)
-    for _ in range(5):
-        assert a.step(0) == b.step(0)
+    """Sampling on the rectangle's rising edge, where 2 ps of jitter moves a sample to either
+    side: one seed repeats its decisions exactly, two seeds give other decisions, and the
+    jitter reaches the decisions (they differ from those without it)."""
+    a = decisions(lane_at(0.0, rj_ps=2.0, seed=4))
+    assert a == decisions(lane_at(0.0, rj_ps=2.0, seed=4))
+    assert a != decisions(lane_at(0.0, rj_ps=2.0, seed=99))
+    assert a != decisions(lane_at(0.0, rj_ps=0.0, seed=4))
+    # the jitter is rms 2 ps, not far more: 20 ps into the bit every decision is the bit sent
+    lane = lane_at(20.0, rj_ps=2.0, seed=4)
+    for _ in range(25):
+        d, _ = lane.step(0)
+        assert d == lane.sent[lane.bit_index:lane.bit_index + 8]
 
 
 @pytest.mark.parametrize("bad", [
