@@ -44,6 +44,46 @@ def test_code_values_unknown_bit_and_missing_bit():
         reset_test.code_values(b)
 
 
+def module_ports(text, module="rx_logic"):
+    """{direction: [port names]} of an ANSI-style SystemVerilog module header in `text` (comments
+    dropped; a direction keyword carries over to the names after it, as in the language)."""
+    import re
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    head = re.search(rf"\bmodule\s+{module}\b\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", text, flags=re.S)
+    assert head, f"no ANSI header of module {module}"
+    ports, direction = {}, None
+    for item in head.group(1).split(","):
+        words = re.sub(r"\[[^\]]*\]", " ", item).split()
+        assert words, f"an empty port in {module}'s header"
+        if words[0] in ("input", "output", "inout"):
+            direction = words[0]
+        assert direction, f"{module}: a port before any direction"
+        ports.setdefault(direction, []).append(words[-1])
+    return ports
+
+
+def test_module_ports_known_answer():
+    text = """// module rx_logic (input logic not_this);
+    module rx_logic (
+        input  logic        ck,   // clock
+        output logic [31:0] word,
+        output logic        a_0, a_1,
+        /* output logic gone, */
+        input  logic [4:0]  addr,
+        output logic        b
+    );"""
+    assert module_ports(text) == {"input": ["ck", "addr"], "output": ["word", "a_0", "a_1", "b"]}
+
+
 def test_code_list_covers_every_code_bit():
-    assert len(reset_test.CODES) == 4 + 2 + 6 * 6
-    assert set(reset_test.OUTPUTS) - set(reset_test.CODES) == {"word", "reg_rdata"}
+    """Every output port of rx_logic (rtl/rx_logic.sv, read from its header, whatever its ports
+    are named) is read by the reset bench: the codes, each in CODES, and the word and register
+    read data that it reads on the word clock; and the bench reads no port that rx_logic lacks."""
+    outputs = module_ports((ROOT / "rtl" / "rx_logic.sv").read_text())["output"]
+    assert len(outputs) == len(set(outputs)) and len(outputs) > 2
+    clocked = {"word", "reg_rdata"}
+    assert clocked <= set(outputs)
+    missing = [p for p in outputs if p not in clocked and p not in reset_test.CODES]
+    assert not missing, f"code ports of rx_logic the reset bench does not read: {missing}"
+    assert set(reset_test.OUTPUTS) == set(outputs), set(reset_test.OUTPUTS) ^ set(outputs)
+    assert len(reset_test.OUTPUTS) == len(set(reset_test.OUTPUTS))
