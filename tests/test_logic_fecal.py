@@ -20,7 +20,7 @@ module tb;
   logic [31:0] d, e;
   logic [5:0] trim; logic busy, done, fail, not_idle, upd;
   logic rd_clr, rd_add, rd_q;
-  int off, mode, offs, changes_off_upd, upds, n = 0, seed = 12345;
+  int off, mode, offs, changes_off_upd, upds, n = 0, seed = 12345, eoff, pmd, pme;
   logic [5:0] last;
   logic [6:0] lfsr = 7'h7F;
   fe_cal #(.SETTLE_WORDS(3), .WAIT_WORDS(2), .VOTE_WORDS(4)) u (.clk(clk), .rst_n(rst_n),
@@ -52,10 +52,26 @@ module tb;
     end
     for (int k = 0; k < 32; k++) e[k] = (k < 31) ? d[k+1] : d[k];
     if (mode == 4) begin d = $urandom(seed); e = $urandom(seed); end
+    // an idle line through a noisy front end (mode 5): every decision its slicer's own draw, a
+    // one with probability p = 0.5 + v / 12 mV clipped to 0..1 (in per mille), v the front end's
+    // offset at the data slicers and that plus +eoff mV at the edge slicers (their residuals):
+    // unequal probabilities, which move with the code
+    if (mode == 5) begin
+      pmd = 500 + offs * 1000 / 12;
+      pme = 500 + (offs + eoff) * 1000 / 12;
+      if (pmd < 0) pmd = 0; if (pmd > 1000) pmd = 1000;
+      if (pme < 0) pme = 0; if (pme > 1000) pme = 1000;
+      for (int k = 0; k < 32; k++) begin
+        d[k] = (($random(seed) & 32'h7FFF_FFFF) % 1000) < pmd;
+        e[k] = (($random(seed) & 32'h7FFF_FFFF) % 1000) < pme;
+      end
+    end
   end
   initial begin
     if (!$value$plusargs("off=%d", off)) $fatal(1, "no +off");
     if (!$value$plusargs("mode=%d", mode)) mode = 0;
+    if (!$value$plusargs("eoff=%d", eoff)) eoff = 0;
+    if (!$value$plusargs("seed=%d", seed)) seed = 12345;
     changes_off_upd = 0; upds = 0;
     @(negedge clk); @(negedge clk);
     rst_n = 1;
@@ -84,9 +100,9 @@ def sim(tmp_path_factory):
                     str(ROOT / "rtl" / "fe_cal.sv"), str(ROOT / "rtl" / "cal_reader.sv")],
                    check=True, capture_output=True)
 
-    def run(off, mode=0):
-        out = subprocess.run(["vvp", "-n", str(exe), f"+off={off}", f"+mode={mode}"], check=True,
-                             capture_output=True, text=True).stdout
+    def run(off, mode=0, eoff=0, seed=12345):
+        out = subprocess.run(["vvp", "-n", str(exe), f"+off={off}", f"+mode={mode}", f"+eoff={eoff}",
+                              f"+seed={seed}"], check=True, capture_output=True, text=True).stdout
         return [int(ln.split()[1]) for ln in out.splitlines() if ln.startswith("W ")]
     return run
 
@@ -131,6 +147,24 @@ def test_fe_cal_idle_noise_is_not_live(sim):
     # decisions' majority wanders, and the rule stops somewhere by its own toggle or time-out
     got_code, done, got_fail, bad, _, not_idle = sim(0, mode=4)
     assert (done, bad, not_idle) == (1, 0, 0)
+
+
+@pytest.mark.parametrize("off, eoff, code, steps", [
+    (40, 4, 39, 7),        # code up; at 38 the data slicers' p is 0.83, at 39 0.33 (t2 0.44 > 3/8)
+    (40, -4, 39, 7),       # the edge slicers' p below the data slicers', not above
+    (-75, 4, 19, 13),      # code down; at 20 p is 0.25, at 19 0.75 (t2 0.375)
+    (-75, -4, 19, 13),
+])
+@pytest.mark.parametrize("seed", [12345, 777])
+def test_fe_cal_noisy_idle_line_finds_the_code(sim, off, eoff, code, steps, seed):
+    """An idle line with device noise: each decision a one with its slicer's own probability,
+    the data and the edge slicers' unequal (edge slicers 4 mV above or below) and moving with the
+    code. The idle check does not take it for live data (t2 is above 3/8 of its pairs at the trip
+    point, but g and r share their expectation), and the rule finds the noise-free code (its two
+    neighbours' probabilities, 0.25 to 0.83, lie far enough from a half for a reading of four words)."""
+    got_code, done, got_fail, bad, upds, not_idle = sim(off, mode=5, eoff=eoff, seed=seed)
+    assert (got_code, done, got_fail, bad, not_idle) == (code, 1, 0, 0, 0)
+    assert upds == steps
 
 
 def test_decode_status_fields():
