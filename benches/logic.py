@@ -2,8 +2,9 @@
 Icarus 13 under cocotb 2.1 with its calibration and CDR loops closed around the behavioural lane
 (kascaderx/behav_lane.py) through kascaderx/train.py, one simulator run a case.
 
-The lane: the pulse response tests/cases/pulse_tt.csv (schematic, ngspice, tt, boost code 2,
-made by kascaderx/pulse.py), ideal interpolator tables (125/64 ps a code; the edge clock 31.25 ps
+The lane: the pulse response tests/cases/pulse_tt.csv (schematic, ngspice, tt, boost code 1, the
+code the link model picks at tt in the sign-off results (lane.code_boost); made by
+kascaderx/pulse.py on commit f620813, its first line the command), ideal interpolator tables (125/64 ps a code; the edge clock 31.25 ps
 after the data clock), aperture 5 ps, random jitter 0.3 ps rms and device noise of NOISE_MV =
 5.85 mV rms at every slicer decision, one Gaussian draw a decision (a stated figure, not read from
 a run of this bench: the link model's device noise at the slicer input, lane.model_noise_mv_rms,

@@ -96,10 +96,63 @@ def test_csv_round_trip_and_garbled(tmp_path):
         pulse.read_csv(f)
 
 
-def test_committed_pulse_case_reads():
+# The full-swing pulse's peak at the slicer input at tt by boost code, mV, and its time, ps
+# (python -m kascaderx.pulse --corner tt --codes 0,1,2,3, schematic, commit f620813): the codes'
+# peaks lie 9.4 mV or more apart, so a case whose content is another code's, or another
+# circuit's, is told from its header.
+PULSE_PEAK_TT_MV = {0: 340.1, 1: 330.7, 2: 310.6, 3: 283.3}
+PULSE_PEAK_TT_PS = {0: 546.5, 1: 544.2, 2: 540.2, 3: 538.2}
+
+
+def case_header(path):
+    """(corner, code, header line) that the generator wrote in the case's first line."""
+    import re
+    head = path.read_text().splitlines()[0]
+    corner = re.search(r"corner (\w+), boost code (\d) on both stages", head)
+    command = re.search(r"python -m kascaderx\.pulse --corner (\w+) --codes ([\d,]+) --csv <this file> "
+                        r"--csv-code (\d)", head)
+    assert head.startswith("# full-swing pulse response at the slicer input, schematic") and corner and command, head
+    assert command.group(1) == corner.group(1) and command.group(3) == corner.group(2), head
+    assert corner.group(2) in command.group(2).split(","), head
+    return corner.group(1), int(corner.group(2)), head
+
+
+def test_committed_pulse_case_is_what_its_header_states():
+    """The case's header (corner, boost code, the generator's command) against its content: the
+    peak and its time are the stated code's at the stated corner (the recorded run above, within
+    3 mV and 2 ps), the record the generator's (0 to 2 ns on a 0.25 ps grid), at rest before the
+    bit, and no other code's peak lies as near."""
     import pathlib
-    t, v = pulse.read_csv(pathlib.Path(__file__).parent / "cases" / "pulse_tt.csv")
-    assert v.max() > 0.1 and 400e-12 < t[int(np.argmax(v))] < 700e-12
+    path = pathlib.Path(__file__).parent / "cases" / "pulse_tt.csv"
+    corner, code, _ = case_header(path)
+    assert corner == "tt"
+    t, v = pulse.read_csv(path)
+    assert len(t) == 8001 and t[0] == 0 and t[-1] == pytest.approx(2e-9)
+    assert np.allclose(np.diff(t), 0.25e-12, rtol=1e-6)
+    peak_mv, at_ps = v.max() * 1e3, t[int(np.argmax(v))] * 1e12
+    assert peak_mv == pytest.approx(PULSE_PEAK_TT_MV[code], abs=3.0), (code, peak_mv)
+    assert at_ps == pytest.approx(PULSE_PEAK_TT_PS[code], abs=2.0), (code, at_ps)
+    nearest = min(PULSE_PEAK_TT_MV, key=lambda c: abs(PULSE_PEAK_TT_MV[c] - peak_mv))
+    assert nearest == code
+    assert np.max(np.abs(v[t < 100e-12])) < 1e-3          # at rest before the bit reaches the slicer
+
+
+def test_pulse_case_header_check_catches_a_mislabelled_case(tmp_path):
+    """The stale case (made on commit f97cf9a: code 2 in its header, a peak of 286.1 mV) and a
+    case whose header and command disagree both fail the check above."""
+    t = np.arange(8001) * 0.25e-12
+    v = 0.2861 * np.exp(-((t - 544.25e-12) / 40e-12) ** 2)
+    head = ("full-swing pulse response at the slicer input, schematic (ngspice), corner tt, boost code 2 on "
+            "both stages, time from the transmitter's launch of the bit; made by kascaderx/pulse.py: python -m "
+            "kascaderx.pulse --corner tt --codes 0,1,2,3 --csv <this file> --csv-code 2")
+    f = tmp_path / "p.csv"
+    pulse.write_csv(f, t, v, head)
+    corner, code, _ = case_header(f)
+    assert (corner, code) == ("tt", 2)
+    assert abs(v.max() * 1e3 - PULSE_PEAK_TT_MV[code]) > 3.0        # the content is not code 2's
+    pulse.write_csv(f, t, v, head.replace("--csv-code 2", "--csv-code 1"))
+    with pytest.raises(AssertionError):
+        case_header(f)
 
 
 def test_extract_states_the_run_geometry():

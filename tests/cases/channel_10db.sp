@@ -53,7 +53,8 @@
 *   build/chan/model_10db, commit fc8ee2e: benches/model.py --corner tt --channel <this file>):
 *   the front end's full-swing pulse at the slicer input gives a peak-distortion eye over its
 *   measured 32-UI span (cursors -4 to +23, no tail beyond) of 436.7, 386.4, 291.2 and 183.8 mV
-*   at boost codes 0 to 3 (the bench fixture at code 2: 199.5 mV, tests/cases/pulse_tt.csv).
+*   at boost codes 0 to 3 (the bench fixture at code 2: 199.5 mV, from the logic bench's pulse
+*   case as made on commit f97cf9a).
 *   The link model itself stops on this channel: its tail fit gives -0.34 (code 0), below the
 *   -0.1 it accepts (docs/notes/model-tail-lower-loss-channels.md).
 *   The transistor lane on it, a design run on given codes (not trained: the model that training

@@ -75,7 +75,8 @@
 *   build/chan/model_stub, commit fc8ee2e: benches/model.py --corner tt --channel <this file>):
 *   the front end's full-swing pulse at the slicer input gives a peak-distortion eye over its
 *   measured 32-UI span (cursors -4 to +22, no tail beyond) of 365.7, 367.1, 290.0 and 172.1 mV
-*   at boost codes 0 to 3 (the bench fixture at code 2: 199.5 mV, tests/cases/pulse_tt.csv).
+*   at boost codes 0 to 3 (the bench fixture at code 2: 199.5 mV, from the logic bench's pulse
+*   case as made on commit f97cf9a).
 *   The link model itself stops on this channel: its tail fit gives -0.37 (code 0), below the
 *   -0.1 it accepts (docs/notes/model-tail-lower-loss-channels.md).
 *   The transistor lane on it, a design run on given codes (not trained: the model that training

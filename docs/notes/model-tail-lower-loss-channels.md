@@ -30,7 +30,8 @@ does not allow.
 **What the front end does with them.** The measured pulses are clean: the peak-distortion eye
 over the measured 32-UI span alone (no tail beyond it; kascaderx/frontend_meas.py pd_eye, cursors
 -4 to +22) is 367.1 mV for the stub channel at boost code 1 and 436.7 mV for the 10 dB channel at
-code 0, against 199.5 mV for the fixture at code 2 (tests/cases/pulse_tt.csv), all schematic, tt.
+code 0, against 199.5 mV for the fixture at code 2 (the logic bench's pulse case as made on commit
+f97cf9a; the case remade at code 1 on commit f620813 gives 285.3 mV), all schematic, tt.
 The transistor lane on them (design runs on given codes, since training needs the model: die 1,
 tt, the sign-off lane's trims, commit 86a2e49, build/chan/lane_stub and build/chan/lane_10db):
 0 bit errors in 300 and 298, eyes 332.2 mV / 0.864 UI and 394.9 mV / 0.904 UI.
