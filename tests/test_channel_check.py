@@ -259,12 +259,42 @@ def test_attenuators_built_in_skrf_in_both_orders():
     assert cc.loss_db(f, s21) == pytest.approx(6.0, abs=1e-9)
 
 
+def series_r(r_p, r_n, z_in, z_out, f=F4):
+    """The 4-port of a series resistor on each side (r_p from in_p to out_p, r_n from in_n to
+    out_n, nothing coupled), in the order PORTS, at real references z_in on ports 1 and 2 and
+    z_out on ports 3 and 4, in closed form: S11 = (R + Zo - Zi) / (R + Zi + Zo), S33 = (R + Zi -
+    Zo) / (R + Zi + Zo), S31 = S13 = 2 sqrt(Zi Zo) / (R + Zi + Zo)."""
+    s = np.zeros((len(f), 4, 4), complex)
+    for a, b, r in ((0, 2, r_p), (1, 3, r_n)):
+        d = r + z_in + z_out
+        s[:, a, a] = (r + z_out - z_in) / d
+        s[:, b, b] = (r + z_in - z_out) / d
+        s[:, b, a] = s[:, a, b] = 2 * np.sqrt(z_in * z_out) / d
+    return s
+
+
 def test_other_reference_impedance_is_renormalised():
-    net = as_network(thru(0.5, 0.5, 0.5, 0.5), cc.PORTS)
-    at75 = net.copy()
-    at75.renormalize(75)
-    assert not np.allclose(at75.s[:, 2, 0], 0.5)  # the same 4-port, other numbers
-    np.testing.assert_allclose(cc.differential_s21(at75)[1], 0.5, atol=1e-12)
+    """A file at other references (75 Ohm at the transmitter end, 60 Ohm at the receiver's) is
+    taken to the 50 Ohm the rest of the code assumes: the series resistors of 50 and 100 Ohm give
+    S21dd = (100/150 + 100/200) / 2 = 0.58333 and Sdd11 = (50/150 + 100/200) / 2 = 0.41667 at
+    50 Ohm (at the file's own references they read 0.64806 and 0.27545; scikit-rf's renormalisation
+    holds them to about 1e-8)."""
+    net = skrf.Network(frequency=skrf.Frequency.from_f(F4, unit="Hz"), s=series_r(50.0, 100.0, 75.0, 60.0),
+                       z0=[75.0, 75.0, 60.0, 60.0], port_names=list(cc.PORTS))
+    np.testing.assert_allclose(cc.differential_s21(net)[1], (100 / 150 + 100 / 200) / 2, rtol=0, atol=1e-7)
+    mm = cc.mixed_mode(net)
+    np.testing.assert_allclose(mm.s[:, 0, 0], (50 / 150 + 100 / 200) / 2, rtol=0, atol=1e-7)
+    np.testing.assert_allclose(mm.z0[0], [100, 100, 25, 25])
+    # only the receiver end at another reference (50 Ohm in, 75 Ohm out): the same answer
+    half = skrf.Network(frequency=skrf.Frequency.from_f(F4, unit="Hz"), s=series_r(50.0, 100.0, 50.0, 75.0),
+                        z0=[50.0, 50.0, 75.0, 75.0], port_names=list(cc.PORTS))
+    np.testing.assert_allclose(cc.differential_s21(half)[1], 0.583333333333, rtol=0, atol=1e-7)
+    # the same resistors at 50 Ohm from the start, in the other port order: the same answer
+    at50 = as_network(reorder(series_r(50.0, 100.0, 50.0, 50.0), OTHER_ORDER), OTHER_ORDER)
+    np.testing.assert_allclose(cc.differential_s21(at50)[1], 0.583333333333, rtol=0, atol=1e-9)
+    # and the file's own numbers are not the answer: the check is not passed by leaving them
+    own = series_r(50.0, 100.0, 75.0, 60.0)
+    assert abs((own[0, 2, 0] + own[0, 3, 1]) / 2 - 0.58333) > 0.03
 
 
 def test_pole_and_delay_through_the_4port():
