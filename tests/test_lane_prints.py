@@ -121,15 +121,43 @@ def test_die_margin_figures_refuse_a_missing_or_garbled_term(over):
         lane.die_margin_figures(die_result(**over))
 
 
-def ber_log10(taus, a, b, rj):
-    """log10 of Q((t - a) / rj) + Q((b - t) / rj), each 1 outside (a, b): the bathtub of an eye
-    open from a to b ps, written out here, apart from the model's code."""
-    out = []
-    for t in taus:
-        pl = 0.5 * math.erfc((t - a) / (rj * math.sqrt(2))) if t > a else 1.0
-        pr = 0.5 * math.erfc((b - t) / (rj * math.sqrt(2))) if t < b else 1.0
-        out.append(math.log10(max(min(pl + pr, 1.0), 1e-300)))
-    return np.array(out)
+# log10 of the one-sided Gaussian tail 0.5 erfc(Q / sqrt 2), typed in (tables of the normal
+# distribution): Q = 2.5 gives 6.2097e-3, Q = 5 2.8665e-7, Q = 7.03 1.0327e-12 (the 1e-12 point of
+# the model's Q_1E12), Q = 7.5 3.1909e-14
+LOG10_TAIL = {2.5: -2.20693, 5.0: -6.54265, 7.03: -11.98604, 7.5: -13.49609}
+
+
+def at(taus, y, t):
+    """y at the grid instant t (ps)."""
+    (k,), = np.nonzero(np.isclose(taus, t))
+    return y[k]
+
+
+def check_bathtub(taus, y, a, b, rj):
+    """The bathtub of an eye open from a to b ps (grid instants) with rj ps rms: log10 1 = 0 at
+    and outside the ends; 2.5, 5 and 7.5 sigma inside either end the typed-in tails; far inside
+    below 1e-16 (the other side's tail no longer adds)."""
+    assert np.all(y[(taus <= a + 1e-9) | (taus >= b - 1e-9)] == 0.0)
+    for q in (2.5, 5.0, 7.5):
+        assert at(taus, y, a + q * rj) == pytest.approx(LOG10_TAIL[q], abs=1e-4), (q, "left")
+        assert at(taus, y, b - q * rj) == pytest.approx(LOG10_TAIL[q], abs=1e-4), (q, "right")
+    assert at(taus, y, (a + b) / 2) < -16
+
+
+def test_bathtub_known_answers_in_both_directions():
+    """model.bathtub on the eye 100 - 5 |t - 30| mV (open 10.25 to 49.75 ps on the 0.25 ps
+    grid): at 0.3 ps rms the tails above; at 0.75 / 7.03 ps rms the instant 0.75 ps inside an
+    end is 7.03 sigma from it, 1.03e-12 (log10 -11.986); an eye skewed to one side moves its
+    bathtub with it."""
+    taus = np.arange(0, 62.5, 0.25)
+    eye = 100.0 - 5.0 * np.abs(taus - 30.0)
+    check_bathtub(taus, model.bathtub(taus, eye, 0.3), 10.25, 49.75, 0.3)
+    y = model.bathtub(taus, eye, 0.75 / 7.03)
+    assert at(taus, y, 11.0) == pytest.approx(LOG10_TAIL[7.03], abs=1e-4)
+    assert at(taus, y, 49.0) == pytest.approx(LOG10_TAIL[7.03], abs=1e-4)
+    skew = np.where(taus < 30.0, 100.0 - 5.0 * (30.0 - taus), 100.0 - 10.0 * (taus - 30.0))
+    check_bathtub(taus, model.bathtub(taus, skew, 0.3), 10.25, 39.75, 0.3)     # open 10 .. 40 ps
+    check_bathtub(taus, model.bathtub(taus, skew[::-1], 0.3), 62.25 - 39.75, 62.25 - 10.25, 0.3)
 
 
 def bathtub_result(noise_mv_rms=2.0):
@@ -156,8 +184,8 @@ def test_die_bathtub_plot_shows_both_curves_and_the_cdrs_instant(tmp_path, monke
     (x_with, y_with), = [v for k, v in got.items() if k.startswith("with the budget (10.0 mV) and device noise (2.0 mV rms")]
     np.testing.assert_allclose(x_without, (taus - 30.0) / UI)
     np.testing.assert_allclose(x_with, x_without)
-    np.testing.assert_allclose(y_without, ber_log10(taus, 10.25, 49.75, 0.3), atol=1e-9)
-    np.testing.assert_allclose(y_with, ber_log10(taus, 17.75, 42.25, 0.3), atol=1e-9)
+    check_bathtub(taus, np.asarray(y_without), 10.25, 49.75, 0.3)
+    check_bathtub(taus, np.asarray(y_with), 17.75, 42.25, 0.3)
     # the noise narrows the bathtub, never widens it
     assert np.all(y_with >= y_without - 1e-12) and np.any(y_with > y_without + 1)
     cdr, = [v for k, v in got.items() if k == "CDR's sampling instant"]
