@@ -61,7 +61,8 @@
 *     mismatch run, draws on bias_gen alone), beyond the 10 mV that the trim must leave. At l=80n
 *     and 20 fins the sigma is 3.4 mV; Rref went from 17.5 to 18.2 kOhm to keep the current (the
 *     longer diode's Vsg is lower). Saturation margin of the mirror outputs at ss: 113 mV
-*     (frontend_op.sp). Why not the bench's reference: the
+*     (frontend_op.sp; 113.5 mV for Npls, Npeq1 and Npeq2 in benches/design/bias_sat.py ss on
+*     commit afb50ba, schematic). Why not the bench's reference: the
 *     front-end stages are resistor loaded, and their output common mode is vdd - I x Rl. With a
 *     fixed I, the slow corner (vdd -5 %, Rl +15 %) and the fast one (vdd +5 %, Rl -15 %) cannot both
 *     stay in the 0.45 V to 0.55 V that the slicers need: an I x Rl drop of D gives 0.665 - 1.15 D at
@@ -69,9 +70,17 @@
 *     I ~ (vdd - Vsg) / Rref, I x Rl is a ratio of resistors times vdd - Vsg, and the equaliser output
 *     common mode stays at 0.48 V (ss) to 0.52 V (ff). The stages' gm x Rl, and so their gain and
 *     boost, then hardly move with rfac either.
-* Measured (frontend_op.sp, front end loaded as in the lane, the slicer and interpolator lines
-* ended in stand-in diodes, before the slicer branch 3 was added): ib_pid and ib_pie 19.7 uA at tt;
-* 18.8 uA at ss; 20.9 uA at ff. Saturation margins at ss (|vds| - |vdsat|): 101 mV or more.
+* Measured on the first cut (benches/design/frontend_op.sp, commit 448d294, schematic: the front
+* end loaded as in the lane, the slicer and interpolator lines ended in stand-in diodes, before
+* the slicer branch 3 was added): ib_pid and ib_pie 19.7 uA at tt; 18.8 uA at ss; 20.9 uA at ff;
+* saturation margins at ss (|vds| - |vdsat|) 101 mV or more in that deck. Its stand-in diodes are
+* not the slices' own: on those, the interpolator mirrors on pg (l=80n, 12 fins, circuit of commit
+* e186332) were 11 mV out of saturation at ss (above). The cell as it is: 62.9 mV or more at tt,
+* ss and ff at their own temperatures and at the temperature ends (tt at 0 and 100 C, ss at 0 C,
+* ff at 100 C), Nppid the least at ss (benches/design/bias_sat.py CORNER [TEMP_C], each device
+* read on the blocks' own diodes, commit fdc1ed6, schematic; design note "bias_gen: the
+* interpolator mirrors out of saturation at ss"; the seven runs repeated on commit afb50ba give
+* the same least margins, 165.0 / 62.9 / 242.9 mV at tt / ss / ff).
 * With branch 1 at l=80n (operating point of pi_meas's light deck, code 0, the slices' own bias
 * diodes on ib_pid and ib_pie): Nppid and Nppie 20.0 / 18.8 / 20.8 uA at tt / ss / ff on pg's
 * 12-fin diode, 20.9 / 20.5 / 21.4 uA on pgi's 48-fin diode (benches/design/bias_sat.py), against
