@@ -48,7 +48,7 @@
 *   trim step, largest of 63         1.388    1.461    1.470 mV         (at most 1.5: met)
 *   trim range, smaller reach        41.65    43.57    44.07 mV         (at least 45: missed)
 *   bench cost                       6.3      5.6      6.4 CPU minutes
-* Earlier, this cell in bench `slicer` at commit 189c67d (standalone into build/trim/final_C, 20
+* Earlier, this cell in bench `slicer` at commit 189c67d (benches/slicer.py run standalone, 20
 * seeds of the mismatch table of then, the front end of then; the offsets of the no-mismatch
 * sweep found to 0.01 mV): equaliser output common mode 0.503 / 0.479 / 0.517 V; raw offset
 * largest / sigma 37.3/16.9, 37.8/17.5, 37.0/16.5 mV (first cut at tt: 51.9/22.6); trimmed
@@ -72,7 +72,7 @@
 *   through the equaliser's common mode and the input network. At +3.3 % the largest step there would
 *   be about 1.52 mV (estimated from the ss sweep, not measured): the step row held at the three
 *   corners with 1.5 % to spare, and not at that cross-point.
-* Bias settling (benches/design/slicer_settle.py C --dir=build/trim/settle_C, schematic, no mismatch,
+* Bias settling (benches/design/slicer_settle.py at corner C, schematic, no mismatch,
 * commit 189c67d):
 *   2-cycle against 40-cycle transients, offset at codes 0 / 63, to 0.05 mV: tt -43.498 / 42.058
 *   against -43.452 / 42.058 mV; ss -45.561 / 44.027 against -45.467 / 44.073; ff -45.795 / 44.261
