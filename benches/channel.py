@@ -37,7 +37,9 @@ the pairs as (1, 3) and (2, 4) needs the ports renumbered first.
 It exits non-zero when a run fails (ngspice's exit code, an error in its log, a run that stops
 short), a figure cannot be made or the channel file is missing or defines no four-port
 `channel`. With --plot PATH it also writes a PNG of |S21dd| in dB to 20 GHz with the 8 GHz point
-marked. With --standalone it writes its own header and netlist for --corner (default tt) into
+marked (drawn by kascaderx/run_plots.py, naming the commit it ran on). Every run leaves that
+plot's data in its folder, plot_channel_loss.json (|S21dd| in dB from 10 MHz to 20 GHz and the
+loss at 8 GHz), from which kascaderx.results draws the sign-off run's plot. With --standalone it writes its own header and netlist for --corner (default tt) into
 --dir (default build/channel) and runs there on --channel (default the fixture).
 """
 
@@ -73,28 +75,12 @@ def environment(standalone, corner="tt", folder=None, channel=None):
     return run
 
 
-def plot(path, f, s21, loss, title="bench channel"):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    import numpy as np
-
-    band = (f >= 10e6) & (f <= 20e9)
-    fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=90)
-    ax.plot(f[band] / 1e9, 20 * np.log10(np.abs(s21[band])), color="tab:blue", lw=1.2)
-    ax.plot([8], [-loss], "o", color="tab:red")
-    ax.annotate(f"8 GHz: -{loss:.2f} dB", (8, -loss), textcoords="offset points", xytext=(8, 8), fontsize=8)
-    ax.set_xlim(0, 20)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("|S21dd| (dB)")
-    ax.set_title(f"{title}, 100 Ohm differential reference (ac run)", fontsize=9)
-    ax.grid(True, lw=0.4)
-    fig.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
+def plot(path, f, s21, loss, title="bench channel", label=None):
+    """The PNG of |S21dd| (kascaderx/run_plots.py draw_channel), naming its run (`label`,
+    default the tree's commit: run_plots.design_label)."""
+    from kascaderx import run_plots
+    data = run_plots.read_back(run_plots.channel_data(f, s21, loss, title=title))
+    return run_plots.draw_channel(data, path, label or run_plots.design_label("make channel-plot"))
 
 
 def main():
@@ -123,8 +109,14 @@ def main():
     print(f"predicted_delay_ps = {figures['predicted_delay_ps']:.3f}")
     print(f"pulse_peak_mv = {figures['peak_v'] * 1e3:.3f}")
     print(f"Touchstone file of the channel's 4-port (ports in_p in_n out_p out_n, 50 Ohm): {touchstone}")
+    # the plot's data, a report artefact of this run (kascaderx.results draws the sign-off
+    # run's plot from it: kascaderx/run_plots.py)
+    from kascaderx import run_plots
+    title = "bench channel" if run.channel == runenv.FIXTURE_CHANNEL else run.channel.name
+    data = run_plots.channel_data(figures["f"], figures["s21"], figures["loss_8g_db"],
+                                  corner=run.corner, title=title)
+    run_plots.write_data(run.folder / run_plots.CHANNEL_FILE, data)
     if args.plot:
-        title = "bench channel" if run.channel == runenv.FIXTURE_CHANNEL else run.channel.name
         plot(args.plot, figures["f"], figures["s21"], figures["loss_8g_db"], title)
 
 

@@ -22,7 +22,10 @@ check of the band's top, not in the total). The matched design's timing margin w
 bathtub's opening at an estimated 1e-12 with the voltage budget (budget_total_mv) and
 2 x 7.03 x noise_mv_rms off the worst-case eye and 7.03 x 0.3 ps of random jitter off each
 side, and timing_margin_noise_ui, that opening less the same deductions as timing_margin_ui
-(model.timing_margin_noise_ui; no new run).
+(model.timing_margin_noise_ui; no new run). Its plots' data stay in its run folder
+(plot_bathtub.json, plot_training.json: kascaderx/run_plots.py), with the training plot's lock
+time printed beside the figures (training_plot_lock_us, and training_plot_locked: 1 when that
+behavioural run locked, 0 when it did not and the figure is its length).
 
 It measures every block itself, in its own folder, and reads nothing that another bench or
 run wrote; under signoff it runs at the slow corner alone (its one row, model_eye_height_ss);
@@ -105,8 +108,23 @@ def main(argv=None):
     if args.json:
         pathlib.Path(args.json).write_text(json.dumps({**out, "_detail": detail}))
     print_figures(out)
+    # the plots' data, report artefacts of this run (kascaderx/run_plots.py; kascaderx.results
+    # draws the sign-off run's plots from them): the bathtub, and the behavioural training run
+    from kascaderx import run_plots
+    full = {**out, "_detail": detail}
+    bath = run_plots.model_bathtub_data(full)
+    train = run_plots.training_data(full, model.training_run(full))
+    run_plots.write_data(folder / run_plots.MODEL_BATHTUB_FILE, bath)
+    run_plots.write_data(folder / run_plots.TRAINING_FILE, train)
+    for k in ("training_plot_lock_us", "training_plot_locked"):
+        v = train["figures"][k]
+        print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}")
     if args.plots:
-        model.plots({**out, "_detail": detail}, pathlib.Path(args.plots))
+        label = run_plots.design_label(f"benches/model.py --corner {run.corner}")
+        run_plots.draw_model_bathtub(run_plots.read_back(bath),
+                                     pathlib.Path(args.plots) / f"bathtub_{run.corner}.png", label)
+        run_plots.draw_training(run_plots.read_back(train),
+                                pathlib.Path(args.plots) / f"training_{run.corner}.png", label)
     if not all(map(math.isfinite, (out["cdr_lock_us_p300"], out["cdr_lock_us_m300"]))):
         print("model: the CDR's lock time is not a number (cdr_lock_us)", file=sys.stderr)
         return 1

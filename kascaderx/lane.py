@@ -12,8 +12,10 @@ From the die's link model result, with no run of its own, it also prints the die
 interpolator as drawn (die_interpolator: pi_step_ps, pi_inl_ps, pi_back_step_ps,
 pi_back_step_code) and its margins with device noise (die_margin_figures:
 timing_margin_noise_ui, eye_net_noise_mv, and the model_* terms beside them) and its CDR lock
-at +-300 ppm (model_cdr_lock_us); --plot-bathtub
-draws that die's bathtub with and without the noise (model.plot_bathtub_noise).
+at +-300 ppm (model_cdr_lock_us). It leaves in its run folder the data of its eye plot and of
+the die's bathtub with and without the noise (kascaderx/run_plots.py: plot_eye.json,
+plot_bathtub_die.json), from which kascaderx.results draws the sign-off run's plots; --plot and
+--plot-bathtub draw them for a design run.
 
 Run as bench `lane` under signoff (benches/lane.py), or by `make lane CORNER=...`; outside
 signoff `--channel FILE` runs it on another channel file (a `.subckt channel in_p in_n out_p
@@ -285,30 +287,13 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
     fig["ckd_phase_ps"] = ck_phase * 1e12
     fig["eye_centre_phase_ps"] = eye_phase * 1e12
     fig["pi_code_for_centre"] = int(round(pi_code + lead / (125e-12 / 64))) % 64
+    # the eye plot's data, a report artefact of this run (kascaderx/run_plots.py)
+    from kascaderx import run_plots
+    data = run_plots.eye_data(t, vd, sent[j0:j1 + 1], tx.start(j0) + d, eye, run.corner, die=die)
+    run_plots.write_data(pathlib.Path(folder) / run_plots.EYE_FILE, data)
     if plot:
-        plot_eye(t, vd, sent[j0:j1 + 1], tx.start(j0) + d, eye, run.corner, plot, die=die)
+        run_plots.draw_eye(run_plots.read_back(data), plot, run_plots.design_label(f"kascaderx.lane --corner {run.corner}"))
     return fig
-
-
-def plot_eye(t, v, bits, t_first, eye, corner, path, die=None):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    ph = np.arange(0, 2 * UI, 0.5e-12)
-    for j in range(len(bits) - 2):
-        tt = t_first + j * UI - UI / 2 + ph
-        ax.plot((ph - UI / 2) * 1e12, np.interp(tt, t, v) * 1e3, color="C0", lw=0.3, alpha=0.4)
-    ax.set_xlabel("phase (ps)")
-    ax.set_ylabel("slicer input (mV, differential)")
-    who = f", die {die}" if die is not None else ""
-    ax.set_title(f"Eye at the slicer input, {corner}{who} (schematic): "
-                 f"{eye.height*1e3:.0f} mV, {eye.width_ui:.2f} UI")
-    ax.title.set_fontsize(8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
 
 
 def parse_codes(text):
@@ -542,9 +527,13 @@ def main(argv=None):
         margins = die_margin_figures(res)
         for k, val in margins.items():
             print(f"{k} = {val}" if isinstance(val, int) else f"{k} = {val:.6g}")
+        # the die's bathtub plot's data, a report artefact of this run (kascaderx/run_plots.py)
+        from kascaderx import run_plots
+        bath = run_plots.die_bathtub_data(res, margins, args.die)
+        run_plots.write_data(folder / run_plots.DIE_BATHTUB_FILE, bath)
         if args.plot_bathtub:
-            from kascaderx import model
-            model.plot_bathtub_noise(res, args.plot_bathtub, who=f"die {args.die}")
+            run_plots.draw_die_bathtub(run_plots.read_back(bath), args.plot_bathtub, run_plots.design_label(
+                f"kascaderx.lane --corner {run.corner} --die {args.die}"))
         print(f"model_eye_height_mv = {model_eye:.6g}")
         print(f"model_sample_phase_ps = {float(res['sample_phase_ps']):.6g}")
         print(f"model_eye_width_ui = {float(res['eye_width_ui']):.6g}")

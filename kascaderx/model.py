@@ -1721,122 +1721,30 @@ def training_run(out, offsets_mv=(9.0, -6.0, 3.0, -12.0), ppm=300.0, words=2500,
     return {"cal": cal, "cdr": cdr, "offsets_mv": list(offsets_mv), "ppm": ppm}
 
 
-def plots(out, folder):
-    """docs/plots/bathtub_<corner>.png and training_<corner>.png from a bench result (model)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def plots(out, folder, label=None):
+    """bathtub_<corner>.png and training_<corner>.png of a bench result (model) in `folder`,
+    drawn by kascaderx/run_plots.py from the same data that bench model leaves in its run folder
+    (run_plots.model_bathtub_data, training_data); `label` names the run (default the tree's
+    commit, run_plots.design_label). Returns the two data dicts."""
+    from kascaderx import run_plots
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    corner = out["corner"]
-    det = out["_detail"]
-    note = ("; stand-in interpolator table" if out.get("pi_standin") else "")
-    src = out.get("source", "the schematic block runs of benches/model.py")
-    taus = np.array(det["taus"])
-    eye = np.array(det["eye"])
-    x = (taus - out["eye_centre_tau_ps"]) / UI_PS
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.2, 5.0), dpi=100, sharex=True)
-    a1.plot(x, eye, label="worst case, edge form (model eye)")
-    a1.plot(x, det["pd_ext"], "--", label="worst case, pulse alone")
-    sig = out.get("noise_mv_rms")
-    bud = float(out.get("budget_total_mv", 0.0))
-    if sig is not None:
-        a1.plot(x, eye - bud - 2 * Q_1E12 * sig, ":",
-                label=f"less the budget ({bud:.1f} mV) and device noise at 1e-12 "
-                      f"(2 x {Q_1E12} x {sig:.1f} mV rms)")
-    a1.axhline(0, color="grey", lw=0.6)
-    a1.axvline((out["cdr_tau_ps"] - out["eye_centre_tau_ps"]) / UI_PS, color="C3", lw=0.8,
-               label="CDR's sampling instant")
-    a1.set_ylabel("eye (mV)")
-    a1.legend(fontsize=7)
-    a1.grid(alpha=0.3)
-    a1.set_title(f"Link model, {corner}, boost code {out['boost_code']} (model, from\n"
-                 f"{src}{note})", fontsize=8)
-    a2.plot(x, bathtub(taus, eye, out["rj_ps"]), label="without device noise")
-    if sig is not None:
-        a2.plot(x, bathtub(taus, eye - bud - 2 * Q_1E12 * sig, out["rj_ps"]), ":",
-                label="with the budget and device noise (its eye at 1e-12)")
-        a2.legend(fontsize=7)
-    a2.axhline(-12, color="grey", lw=0.6)
-    a2.set_ylim(-16, 0.5)
-    a2.set_xlabel("sampling instant from the eye's centre (UI)")
-    a2.set_ylabel("log10 error rate (estimate)")
-    a2.set_title(f"bathtub: peak distortion + {out['rj_ps']} ps rms random jitter; "
-                 f"opening at 1e-12 {out['bathtub_opening_1e12_ui']:.2f} UI"
-                 + ("" if sig is None else
-                    f"\n({bathtub_opening(taus, eye - bud - 2 * Q_1E12 * sig, out['rj_ps'])[0] / UI_PS:.2f}"
-                    " UI with the budget and device noise)"), fontsize=8)
-    a2.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(folder / f"bathtub_{corner}.png")
-    plt.close(fig)
-    tr = training_run(out)
-    cal, cdr = tr["cal"], tr["cdr"]
-    n_cal = cal["words"]                  # the slicers' words, then the front end's
-    fig, (b1, b2) = plt.subplots(2, 1, figsize=(5.2, 5.0), dpi=100)
-    trace = np.array(cal["trace"])
-    tc = np.arange(len(trace)) * WORD_PS * 1e-3
-    for i, name in enumerate(("de", "do", "ee", "eo")):
-        b1.step(tc, trace[:, i], where="post", label=f"{name} ({tr['offsets_mv'][i]:+.0f} mV raw)")
-    b1.set_ylabel("trim code")
-    b1.set_xlabel("time from the start of calibration (ns), one step a 16-word reading (32 ns)")
-    b1.legend(fontsize=7, ncol=2)
-    b1.grid(alpha=0.3)
-    b1.set_title(f"Behavioural training run, {corner}, boost {out['boost_code']} (model{note}):\n"
-                 f"calibration (illustrative raw offsets), then the CDR from code 0 at "
-                 f"{tr['ppm']:+.0f} ppm", fontsize=8)
-    tw = (n_cal + np.arange(len(cdr["err_ui"]))) * WORD_PS * 1e-6
-    b2.plot(tw, cdr["err_ui"], lw=0.7)
-    b2.axhspan(-LOCK_TOL_UI, LOCK_TOL_UI, color="C2", alpha=0.15, label="+-0.125 UI")
-    b2.set_xlabel("time from the start of training (us)")
-    b2.set_title(f"CDR: locked (+-0.125 UI to the end) after {lock_time_us(cdr['err_ui']) or float('nan'):.2f} us "
-                 f"from enable", fontsize=8)
-    b2.set_ylabel("sampling phase - data centre (UI)")
-    b2.legend(fontsize=7)
-    b2.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(folder / f"training_{corner}.png")
-    plt.close(fig)
+    label = label or run_plots.design_label(f"benches/model.py --corner {out['corner']}")
+    bath = run_plots.model_bathtub_data(out)
+    train = run_plots.training_data(out, training_run(out))
+    run_plots.draw_model_bathtub(run_plots.read_back(bath), folder / f"bathtub_{out['corner']}.png", label)
+    run_plots.draw_training(run_plots.read_back(train), folder / f"training_{out['corner']}.png", label)
+    return bath, train
 
 
-def plot_bathtub_noise(out, path, who=None):
-    """One small PNG: the bathtub of a model result (measure_and_model's, with its "_detail")
-    without and with device noise in its voltage axis, the 1e-12 line, and both openings and
-    timing margins in the title (model). `who` names the result (for example "die 1")."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    det = out["_detail"]
-    taus = np.array(det["taus"], float)
-    eye = np.array(det["eye"], float)
-    sig = float(out["noise_mv_rms"])
-    bud = float(out["budget_total_mv"])
-    x = (taus - out["eye_centre_tau_ps"]) / UI_PS
-    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    ax.plot(x, bathtub(taus, eye, out["rj_ps"]), label="without device noise")
-    ax.plot(x, bathtub(taus, eye - bud - 2 * Q_1E12 * sig, out["rj_ps"]), ":",
-            label=f"with the budget ({bud:.1f} mV) and device noise ({sig:.1f} mV rms, "
-                  f"2 x {Q_1E12} sigma) off the eye")
-    ax.axhline(-12, color="grey", lw=0.6)
-    ax.axvline((out["cdr_tau_ps"] - out["eye_centre_tau_ps"]) / UI_PS, color="C3", lw=0.8,
-               label="CDR's sampling instant")
-    ax.set_ylim(-16, 0.5)
-    ax.set_xlabel("sampling instant from the eye's centre (UI)")
-    ax.set_ylabel("log10 error rate (estimate)")
-    ax.legend(fontsize=7, loc="center")
-    ax.grid(alpha=0.3)
-    name = f", {who}" if who else ""
-    ax.set_title(
-        f"Bathtub, {out['corner']}{name}, boost code {out['boost_code']} (model; peak distortion + "
-        f"{out['rj_ps']} ps rms RJ)\nopening at 1e-12 {out['bathtub_opening_1e12_ui']:.2f} UI, "
-        f"{out['bathtub_opening_noise_1e12_ui']:.2f} UI with noise; margin "
-        f"{out['timing_margin_ui']:.2f} UI, {out['timing_margin_noise_ui']:.2f} UI with noise",
-        fontsize=7.5)
-    fig.tight_layout()
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
+def plot_bathtub_noise(out, margins, path, die, label=None):
+    """One small PNG: the bathtub of a die's model result (measure_and_model's, with its
+    "_detail") without and with device noise in its voltage axis, and the openings and timing
+    margins that bench lane prints of it (`margins`: lane.die_margin_figures), drawn by
+    kascaderx/run_plots.py (model)."""
+    from kascaderx import run_plots
+    data = run_plots.die_bathtub_data(out, margins, die)
+    return run_plots.draw_die_bathtub(run_plots.read_back(data), path,
+                                      label or run_plots.design_label(f"die {die}"))
 
 
 def main(argv=None):

@@ -143,12 +143,14 @@ def test_die_bathtub_plot_shows_both_curves_and_the_cdrs_instant(tmp_path, monke
     """The eye 100 - 5 |t - 30| mV on a 0.25 ps grid is open (above 0) from 10.25 to 49.75 ps;
     with the result's 10 mV budget and 2 mV rms of noise, 10 + 2 x 7.03 x 2 = 38.12 mV off it,
     from 17.75 to 42.25 ps (the open span's ends are grid instants: model.open_span). x is in UI from the eye's centre (30 ps),
-    the CDR's instant at 28 ps is -0.032 UI."""
+    the CDR's instant at 28 ps is -0.032 UI. The title holds the margins that bench lane prints
+    (die_margin_figures: the die's interpolator as drawn), not the result's own."""
     kept = plotcheck.capture(monkeypatch)
     res = bathtub_result()
+    margins = lane.die_margin_figures(res)
     path = tmp_path / "sub" / "bathtub_die1_tt.png"
-    model.plot_bathtub_noise(res, path, who="die 1")
-    assert plotcheck.png_size(path) == (500, 340)          # 5.0 x 3.4 in at 100 dpi
+    model.plot_bathtub_noise(res, margins, path, 1, label="design run of commit abc1234")
+    assert plotcheck.png_size(path) == (500, 360)          # 5.0 x 3.6 in at 100 dpi
     (ax,) = kept[-1].axes
     got = plotcheck.curves(ax)
     taus = np.array(res["_detail"]["taus"])
@@ -164,20 +166,29 @@ def test_die_bathtub_plot_shows_both_curves_and_the_cdrs_instant(tmp_path, monke
     assert np.allclose(cdr[0], -2.0 / UI)
     assert any(np.allclose(y, -12.0) and len(set(y)) == 1 for k, (x, y) in got.items() if k.startswith("_"))
     title = ax.get_title()
-    assert "die 1" in title and "tt" in title and "0.57 UI" in title and "0.39 UI with noise" in title
-    assert "margin 0.40 UI, 0.10 UI with noise" in title
+    opening = (24.75 - 2 * 7.03 * 0.3) / UI
+    inl, step = 3.0 - 3.0 / 64, LSB + 3.0
+    margin = (24.75 - 2 * 7.03 * 0.3 - 3.0 - 2 * inl - step) / UI
+    assert "die 1" in title and "tt" in title and "0.57 UI" in title
+    assert f"{opening:.5g} UI with noise" in title
+    assert f"margin 0.4 UI, {margin:.5g} UI with noise" in title
+    assert "commit abc1234" in title
 
 
 def test_die_bathtub_plot_differs_with_the_noise_and_refuses_a_missing_term(tmp_path):
     a, b, c = tmp_path / "a.png", tmp_path / "b.png", tmp_path / "c.png"
-    model.plot_bathtub_noise(bathtub_result(2.0), a, who="die 1")
-    model.plot_bathtub_noise(bathtub_result(4.0), b, who="die 1")
-    model.plot_bathtub_noise(bathtub_result(2.0), c, who="die 1")
+    for path, noise in ((a, 2.0), (b, 4.0), (c, 2.0)):
+        res = bathtub_result(noise)
+        model.plot_bathtub_noise(res, lane.die_margin_figures(res), path, 1, label="x")
     assert a.read_bytes() != b.read_bytes() and a.read_bytes() == c.read_bytes()
     res = bathtub_result()
+    margins = lane.die_margin_figures(res)
     with pytest.raises(KeyError):
-        model.plot_bathtub_noise({k: v for k, v in res.items() if k != "noise_mv_rms"},
-                                 tmp_path / "x.png")
+        model.plot_bathtub_noise({k: v for k, v in res.items() if k != "noise_mv_rms"}, margins,
+                                 tmp_path / "x.png", 1, label="x")
+    with pytest.raises(KascaderxError, match="timing_margin_noise_ui"):
+        model.plot_bathtub_noise(res, {**margins, "timing_margin_noise_ui": float("nan")},
+                                 tmp_path / "x.png", 1, label="x")
     assert not (tmp_path / "x.png").exists()
 
 
