@@ -3,7 +3,7 @@ so that every figure in them names its run by construction.
 
     build/venv/bin/python -m kascaderx.results [--run build/signoff/kascaderx]
         [--ci build/ci-run.txt] [--times build/ci-times.txt] [--out docs/results.md]
-        [--readme README.md]
+        [--readme README.md] [--datasheet docs/datasheet.md] [--plots docs/plots | --no-plots]
 
 Reads, from the run folder that `signoff run signoff/kascaderx.toml` leaves:
   spec/values.csv      every row's value at every point (row, where, value, unit, netlist)
@@ -18,11 +18,18 @@ min, max, stretch) come from signoff/kascaderx.limits.toml.
 
 Writes docs/results.md (the run, every row at every corner with its limit and signoff's status,
 and the benchmark: each bench's CPU minutes a corner, the faults', the whole run's wall and CPU
-time) and, with --readme, the same tables between the README's two marker lines.
+time) and, with --readme, the same tables between the README's two marker lines; with
+--datasheet, the key figures (KEY_ROWS: each at its corners with its limit, signoff's status
+and whether schematic or model made it) between the datasheet's two key-figure marker lines.
+It draws the plots of the sign-off figures into --plots (default docs/plots; --no-plots leaves
+them) from the data files that the benches left in the same run's folders (spec/BENCH/POINT/
+plot_*.json, kascaderx/run_plots.py), each figure on them checked against that bench run's own
+log and values.csv first, each plot titled with the run's commit, and prints the figures it
+wrote on each.
 
-Everything it writes is read from those files; a file, a column, a row, a bench run's CPU line or
-a marker that is missing or cannot be read stops it with one line (exit 2), and nothing is
-written.
+Everything it writes is read from those files; a file, a column, a row, a bench run's CPU line,
+a marker or a plot's data file that is missing or cannot be read, or a plot's figure that is not
+the run's, stops it with one line (exit 2), and nothing is written.
 """
 
 from __future__ import annotations
@@ -35,11 +42,35 @@ import re
 import sys
 import tomllib
 
+from kascaderx import run_plots
 from kascaderx.errors import KascaderxError, run_main
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BEGIN = "<!-- results: written by `python -m kascaderx.results` from the sign-off run; do not edit by hand -->"
 END = "<!-- results: end -->"
+KEY_BEGIN = ("<!-- key figures: written by `python -m kascaderx.results --datasheet` from the "
+             "sign-off run; do not edit by hand -->")
+KEY_END = "<!-- key figures: end -->"
+
+# The datasheet's key figures: the rows a reviewer reads first, in this order, each with words
+# for it and what made its figure (schematic: the bench's transistor runs; model: the link model
+# on the sign-off die's schematic block runs; model against schematic: the two eyes compared).
+KEY_ROWS = [
+    ("prbs", "PRBS7 bit errors", "schematic"),
+    ("prbs_bits", "bits compared", "schematic"),
+    ("eye_height_ss", "eye height at the slicer input", "schematic"),
+    ("eye_width_ss", "eye width", "schematic"),
+    ("ctle_peaking_ss", "equaliser peaking, 8 GHz over DC", "schematic"),
+    ("slicer_offset_trimmed", "slicer offset after trim", "schematic"),
+    ("frontend_offset_trimmed", "front-end offset after trim", "schematic"),
+    ("pi_step_ss", "interpolator step", "schematic"),
+    ("pi_inl_ss", "interpolator INL", "schematic"),
+    ("latency_ss", "latency, pad to stream output", "schematic"),
+    ("energy_tt", "energy a bit", "schematic"),
+    ("pd_eye_error", "model eye against transistor eye", "model against schematic"),
+    ("timing_margin_noise", "timing margin at 1e-12 with device noise", "model"),
+    ("cdr_lock", "CDR lock at +-300 ppm", "model"),
+]
 
 
 class ResultsError(KascaderxError):
@@ -348,13 +379,73 @@ def document(block, ci):
             "hand. Every figure below is that run's.", "", *block, ""]
 
 
-def splice(text, block):
-    """`text` with the lines between BEGIN and END replaced by `block`."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ResultsError("the README lacks the results markers (one BEGIN line, then one END line)")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail
+def splice(text, block, begin=BEGIN, end=END, what="the README"):
+    """`text` with the lines between `begin` and `end` replaced by `block`."""
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"{what} lacks the {'results' if begin == BEGIN else 'key-figure'} "
+                           "markers (one BEGIN line, then one END line)")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + "\n".join(block) + "\n" + end + tail
+
+
+def _made_by(tag, netlists):
+    net = " and ".join(sorted(netlists))
+    if tag == "schematic":
+        return net
+    if tag == "model":
+        return f"model (the link model on the sign-off die's {net} block runs)"
+    return f"model against {net}"
+
+
+def key_figures(rows, corners, values, status, ci, key_rows=None):
+    """The datasheet's key figures (a list of lines): each row of `key_rows` (KEY_ROWS) at each
+    corner it holds at, its limit, signoff's status and what made it. A row that the limits file
+    lacks, or that values.csv lacks at one of its corners, is an error."""
+    by_name = {r["name"]: r for r in rows}
+    L = [f"Key figures of the sign-off run on commit `{ci['commit']}`, {ci['date']} (every row at "
+         "every corner: docs/results.md, which names the run; how each is measured: section 2).",
+         "", "| figure | row | " + " | ".join(corners) + " | unit | limit | signoff's status | made by |",
+         "|---|---|" + "---|" * len(corners) + "---|---|---|---|"]
+    for name, words, tag in key_rows or KEY_ROWS:
+        row = by_name.get(name)
+        if row is None:
+            raise ResultsError(f"the key figure row {name} is not a row of the limits file")
+        got = values.get(name, {})
+        want = row["corners"] or corners
+        if missing := [c for c in want if c not in got]:
+            raise ResultsError(f"the key figure row {name} has no value at {', '.join(missing)} "
+                               "in values.csv")
+        cells = [_num(got[c][0]) if c in got else "" for c in corners]
+        made = _made_by(tag, {got[c][1] for c in want})
+        L.append(f"| {words} | `{name}` | " + " | ".join(cells)
+                 + f" | {row['unit']} | {_limit(row)} | {status[name]} | {made} |")
+    return L
+
+
+def plot_sources(run, rows, values):
+    """(printed_of, values_of) for run_plots.load_run: a bench run's printed figures, and
+    values.csv's figures of that bench at that point by the name the bench prints them by."""
+    spec = pathlib.Path(run) / "spec"
+
+    def printed_of(bench, point):
+        log = spec / bench / point / "command.log"
+        try:
+            return printed_figures(log)
+        except OSError as exc:
+            raise ResultsError(f"cannot read {log}: {exc.strerror or exc}") from exc
+
+    def values_of(bench, point):
+        out = {}
+        for r in rows:
+            b, _, name = r["figure"].partition(".")
+            if b == bench and point in values.get(r["name"], {}):
+                v = values[r["name"]][point][0]
+                if name in out and not run_plots.close(out[name], v):
+                    raise ResultsError(f"values.csv gives {r['figure']} at {point} two values")
+                out[name] = v
+        return out
+    return printed_of, values_of
 
 
 def main(argv=None):
@@ -365,6 +456,11 @@ def main(argv=None):
     ap.add_argument("--times", default=str(ROOT / "build/ci-times.txt"))
     ap.add_argument("--out", default=str(ROOT / "docs/results.md"))
     ap.add_argument("--readme", help="also write the tables between this file's markers")
+    ap.add_argument("--datasheet", help="also write the key figures between this file's key-figure "
+                    "markers")
+    ap.add_argument("--plots", default=str(ROOT / "docs/plots"),
+                    help="draw the sign-off run's plots here (default docs/plots)")
+    ap.add_argument("--no-plots", action="store_true", help="leave the plots as they are")
     args = ap.parse_args(argv)
     run = pathlib.Path(args.run)
     rows, corners = read_limits(args.limits)
@@ -379,15 +475,35 @@ def main(argv=None):
     ci = read_ci(args.ci)
     cpu_s = read_times(args.times)
     block = tables(rows, corners, values, status, benches, faults, ci, cpu_s, printed)
-    readme = None
+    readme = sheet = loaded = None
     if args.readme:
-        readme = splice(pathlib.Path(args.readme).read_text(), block)
+        readme = splice(_read(args.readme), block)
+    if args.datasheet:
+        sheet = splice(_read(args.datasheet), key_figures(rows, corners, values, status, ci),
+                       KEY_BEGIN, KEY_END, "the datasheet")
+    if not args.no_plots:
+        try:
+            loaded = run_plots.load_run(run, corners, *plot_sources(run, rows, values))
+        except run_plots.PlotDataError as exc:
+            raise ResultsError(str(exc)) from exc
     pathlib.Path(args.out).write_text("\n".join(document(block, ci)))
     if readme is not None:
         pathlib.Path(args.readme).write_text(readme)
+    if sheet is not None:
+        pathlib.Path(args.datasheet).write_text(sheet)
     print(f"results: {len(rows)} rows, {len(benches)} benches, run of commit {ci['commit']} "
-          f"-> {args.out}" + (f" and {args.readme}" if args.readme else ""))
+          f"-> {args.out}" + (f" and {args.readme}" if args.readme else "")
+          + (f" and {args.datasheet}" if args.datasheet else ""))
+    if loaded is not None:
+        run_plots.draw_run(loaded, args.plots, ci["commit"])
     return 0
+
+
+def _read(path):
+    try:
+        return pathlib.Path(path).read_text()
+    except OSError as exc:
+        raise ResultsError(f"cannot read {path}: {exc.strerror or exc}") from exc
 
 
 if __name__ == "__main__":

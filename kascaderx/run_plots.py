@@ -380,7 +380,7 @@ def draw_model_bathtub(data, path, label):
     plt = _plt()
     c, p, f = data["curves"], data["params"], data["figures"]
     x = c["x_ui"]
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.2, 5.4), dpi=100, sharex=True)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.6, 5.8), dpi=100, sharex=True)
     a1.plot(x, c["eye_mv"], label="worst case, edge form (model eye)")
     a1.plot(x, c["eye_pulse_mv"], "--", label="worst case, pulse alone")
     a1.plot(x, c["eye_net_noise_mv"], ":",
@@ -393,7 +393,7 @@ def draw_model_bathtub(data, path, label):
     a1.grid(alpha=0.3)
     a1.set_title(f"Link model, {data['corner']}, boost code {f['boost_code']} (model, from "
                  f"{data.get('source', '')}):\neye {num(f['eye_height_mv'])} mV at the CDR's "
-                 f"instant; {label}", fontsize=8)
+                 f"instant\n{label}", fontsize=7.5)
     a2.plot(x, c["log10_ber"], label="without device noise")
     a2.plot(x, c["log10_ber_noise"], ":", label="with the budget and device noise (its eye at 1e-12)")
     a2.legend(fontsize=7)

@@ -77,7 +77,7 @@ def make_run(tmp, values=VALUES, table=TABLE, logs=None, ci=None, times=None):
                                 "commit abc1234\ndate 2026-12-21\ncores 2\nwall_s 6000\nsignoff_wall_s 5400\n")
     (tmp / "times.txt").write_text(times if times is not None else "0m1.500s 0m0.500s\n100m30.000s 2m0.000s\n")
     return ["--run", str(run), "--limits", str(tmp / "limits.toml"), "--ci", str(tmp / "ci.txt"),
-            "--times", str(tmp / "times.txt"), "--out", str(tmp / "results.md")]
+            "--times", str(tmp / "times.txt"), "--out", str(tmp / "results.md"), "--no-plots"]
 
 
 def test_known_run_gives_each_figure_at_its_corner(tmp_path):

@@ -14,6 +14,18 @@ printed figure ("docs/results.md, `lane.code_pi`"). Figures given here as number
 runs' (each named where it is given, by its commit, command or record) or are conditions, limits
 and sizes.
 
+**Key figures.** The rows a reviewer reads first, each at its corners with its limit, signoff's
+status and what made it, are written below by `build/venv/bin/python -m kascaderx.results
+--datasheet docs/datasheet.md` from the same sign-off run as docs/results.md (kascaderx/results.py,
+KEY_ROWS); the run's plots (docs/plots/eye_tt.png, bathtub_die1_CORNER.png, bathtub_ss.png,
+training_ss.png, channel_loss.png) are drawn by the same command from that run's own data files
+(kascaderx/run_plots.py), each naming the run's commit in its title.
+
+<!-- key figures: written by `python -m kascaderx.results --datasheet` from the sign-off run; do not edit by hand -->
+Not yet written from a sign-off run: `python -m kascaderx.results --datasheet docs/datasheet.md`
+writes this table.
+<!-- key figures: end -->
+
 ## 1. Conditions the benches apply
 
 **Data rate.** 16 Gb/s NRZ: one UI is 62.5 ps and the Nyquist frequency 8 GHz. The receiver
