@@ -3,7 +3,9 @@
 #                                    and the link model, the logic trained around the model in
 #                                    Icarus, then the transistor lane on the codes found: bit errors,
 #                                    bits compared, eye, latency, energy, model against transistors;
-#                                    docs/plots/eye_CORNER.png
+#                                    build/lane/eye_CORNER.png and bathtub_die1_CORNER.png (a design
+#                                    run's, naming its commit; docs/plots holds the sign-off run's,
+#                                    make results)
 #   make lane CHANNEL=FILE [CORNER=tt] [GATE_NS=T]  the same on a user's channel: FILE is either
 #                                    a SPICE subcircuit (.sp/.cir/.lib holding `.subckt channel
 #                                    in_p in_n out_p out_n`), used as it is when its delay lies
@@ -18,8 +20,8 @@
 #   build/venv/bin/python -m kascaderx.touchstone FILE.s4p --out DIR [--gate-ns T]
 #                                    the fit alone: DIR/FILE_fit.sp (and DIR/FILE_run.sp, the
 #                                    lane's, for a delay outside 2 to 10 UI) and its figures
-#   make model [CORNER=tt]           bench `model` alone; docs/plots/bathtub_CORNER.png and
-#                                    docs/plots/training_CORNER.png from its run
+#   make model [CORNER=tt]           bench `model` alone; build/model/CORNER/plots/bathtub_CORNER.png
+#                                    and training_CORNER.png from its run (naming its commit)
 #   make test                        the measurement code's tests
 #   make wire-sweep                  the lane at wsens = 1 and 2 at every corner (six runs of the
 #                                    script of bench `lane`, side by side): docs/wire_sweep.md and
@@ -29,7 +31,12 @@
 #                                    (not part of CI; 686 CPU minutes, its two recorded runs:
 #                                    docs/dies.md at ss, docs/dies-tt-ff.md at tt and ff)
 #   make sim BENCH=name CORNER=tt    one signoff bench at one corner (signoff sim)
-#   make channel-plot                docs/plots/channel_loss.png from a run of the channel bench
+#   make channel-plot                build/channel_loss.png from a run of the channel bench (naming
+#                                    its commit)
+#   make results                     from the sign-off run (build/signoff/kascaderx) and .ci/run's
+#                                    record (build/ci-run.txt, ci-times.txt): docs/results.md, the
+#                                    README's tables, the datasheet's key figures and the plots of
+#                                    the sign-off figures in docs/plots (kascaderx/results.py)
 #   make negcap-plot                 the technique with and without: docs/plots/negcap_effect.png
 #   make flow                        bench `flow`: rx_logic through the stock OpenROAD flow (asap7) into
 #                                    build/flow, its figures read back from the timer after routing
@@ -47,7 +54,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 
-.PHONY: venv test lane model sim wire-sweep dies channel-plot negcap-plot flow layout-plot signoff check-corner check-kit clean
+.PHONY: venv test lane model results sim wire-sweep dies channel-plot negcap-plot flow layout-plot signoff check-corner check-kit clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -71,8 +78,8 @@ check-corner: venv
 # plots are the bench fixture's). CHANNEL stays one quoted word: a name may hold spaces.
 lane: check-kit check-corner
 ifeq ($(strip $(CHANNEL)),)
-	$(PY) -m kascaderx.lane --corner $(CORNER) --dir build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png
-	@mkdir -p docs/plots && cp build/lane/eye_$(CORNER).png docs/plots/eye_$(CORNER).png
+	$(PY) -m kascaderx.lane --corner $(CORNER) --dir build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png \
+		--plot-bathtub build/lane/bathtub_die1_$(CORNER).png
 else
 	@[ -f "$(CHANNEL)" ] || { echo "error: no channel file \"$(CHANNEL)\""; exit 2; }
 	$(PY) -m kascaderx.lane --corner $(CORNER) --channel "$(CHANNEL)" $(if $(strip $(GATE_NS)),--channel-gate-ns $(GATE_NS))
@@ -85,7 +92,7 @@ dies: check-kit venv
 	$(PY) -m kascaderx.dies
 
 model: check-kit check-corner
-	$(PY) benches/model.py --corner $(CORNER) --dir build/model/$(CORNER) --plots docs/plots
+	$(PY) benches/model.py --corner $(CORNER) --dir build/model/$(CORNER) --plots build/model/$(CORNER)/plots
 
 sim: check-kit check-corner
 	@$(PY) -c 'import sys, tomllib; b = [x["name"] for x in tomllib.load(open("$(CONFIG)", "rb")).get("bench", [])]; sys.exit(0 if "$(BENCH)" in b else "error: unknown bench \"$(BENCH)\"; benches: " + " ".join(b))'
@@ -93,7 +100,9 @@ sim: check-kit check-corner
 
 channel-plot: check-kit venv
 	$(PY) benches/channel.py --standalone --plot build/channel_loss.png
-	@mkdir -p docs/plots && cp build/channel_loss.png docs/plots/channel_loss.png
+
+results: venv
+	$(PY) -m kascaderx.results --readme README.md --datasheet docs/datasheet.md
 
 negcap-plot: check-kit venv
 	$(PY) benches/negcap.py --corners tt,ss --plot build/negcap_effect.png

@@ -20,7 +20,10 @@ without noise, the noise, the budget and its terms, the dither and the transient
 slicer step and aperture, and each of the model's parts' CPU seconds (model_cpu_PART_s); and
 the die's CDR lock at +-300 ppm from the same model run (model_cdr_lock_us, the worse of the two
 as model.cdr_lock_us defines it, each beside it, and model_cdr_unlocked_runs). Outside signoff
---plot-bathtub PATH draws the die's bathtub with and without the budget and noise.
+--plot-bathtub PATH draws the die's bathtub with and without the budget and noise. Every run
+leaves in its folder the data of its eye plot and of the die's bathtub (plot_eye.json,
+plot_bathtub_die.json; kascaderx/run_plots.py), report artefacts from which kascaderx.results
+draws the sign-off run's plots; no bench reads them.
 
 Which of its runs are die 1's (each with die 1's draws, by rx_lane instance path, in this
 bench's own folder; kascaderx/model.py measure_and_model with a die):

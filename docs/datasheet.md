@@ -153,7 +153,9 @@ S21dd; the pulse prediction stays the specification's (the FFT of S21dd applied 
 transient's own source waveform, delay taken out and put back), which scikit-rf's windowed
 impulse response does not compute (`kascaderx/channel_check.py`). The bench writes the 4-port as
 a Touchstone file, `channel.s4p` in its run folder under `build/` (not committed): ports 1 in_p,
-2 in_n, 3 out_p, 4 out_n, 50 Ohm each. Plot: `docs/plots/channel_loss.png` (`make channel-plot`).
+2 in_n, 3 out_p, 4 out_n, 50 Ohm each. Plot: `docs/plots/channel_loss.png`, the sign-off run's
+(drawn by `python -m kascaderx.results` from the bench's `plot_channel_loss.json`, the run's
+commit in its title); `make channel-plot` draws a design run's into `build/`, naming its commit.
 
 ### Equaliser and its offset trim (schematic, bench `ctle`)
 
@@ -560,7 +562,10 @@ step, `model.measure_and_model(die=1)` as bench lane calls it, run standalone on
 | `lane.timing_margin_noise_ui` (UI; at least 0.25) | 0.348 | 0.299 | 0.261 |
 | `lane.eye_net_noise_mv` | 186.3 | 169.9 | 132.2 |
 
-The plots `docs/plots/bathtub_die1_<corner>.png` are drawn from these results. Before the
+The plots `docs/plots/bathtub_die1_<corner>.png` are the sign-off run's, not these design runs':
+`python -m kascaderx.results` draws them from the data that bench lane leaves in its run folder
+(`plot_bathtub_die.json`), with the figures that run printed (docs/results.md, rows
+`timing_margin` and `timing_margin_noise`) and its commit in each title. Before the
 redesign (the cells of commit `363d312`), the same figures were:
 
 | die 1 (model, from its schematic block runs), before | tt | ss | ff |
@@ -579,8 +584,8 @@ redesign (the cells of commit `363d312`), the same figures were:
 the same measurement code, whose tt run gave the lane's figures; the three rows missed at every
 corner, docs/notes/lane-margin-noise.md says why: the noise takes 0.33 to 0.57 UI of the opening
 and die 1's interpolator 0.56 to 0.60 UI of deductions, the largest steps at the table's quadrant
-seams.) The plots are drawn by `model.plot_bathtub_noise`, which `python -m kascaderx.lane
---plot-bathtub PATH` calls. Bench
+seams.) A design run draws the same plot with `python -m kascaderx.lane
+--plot-bathtub PATH` (kascaderx/run_plots.py), naming its own commit. Bench
 `model` prints the matched design's `timing_margin_noise_ui` and `bathtub_opening_noise_1e12_ui`
 (no row): 0.172 and 0.509 UI at tt (model; `signoff sim signoff/kascaderx.toml model --corner tt`
 on commit `453da31`, 2026-12-21, whose rows gave the sign-off run's figures: `timing_margin_ui`
@@ -599,10 +604,12 @@ wsens = 1), partly by two errors of opposite sign: the patterns PRBS7 lacks (the
 its seven-bit reach, `beyond_prbs7_mv`) against superposition's optimism at the larger swing of
 code 1 (the design runs of docs/notes/model-pd-eye-agreement.md, its third attempt).
 
-Plots (drawn by bench `model` with `--plots`; which run drew the committed ones: section 10,
-device noise): `docs/plots/bathtub_<corner>.png` and `docs/plots/training_<corner>.png`
-(calibration, with illustrative raw offsets, and the CDR's phase against time at +300 ppm, from
-the model's behavioural run with that corner's measured interpolator table).
+Plots: `docs/plots/bathtub_ss.png` and `docs/plots/training_ss.png` (calibration, with
+illustrative raw offsets, and the CDR's phase against time at +300 ppm, from the model's
+behavioural run with the corner's measured interpolator table), the sign-off run's bench `model`
+at ss, drawn by `python -m kascaderx.results` from the data that bench leaves in its run folder
+(`plot_bathtub.json`, `plot_training.json`), the run's commit in each title; bench `model`
+with `--plots DIR` (`make model`) draws a design run's at any corner, naming its commit.
 
 ## 5. Codes: how the lane trains
 
@@ -1057,10 +1064,9 @@ sigma (each level moves by Q sigma at an estimated 1e-12).
 The sign-off run's noise and net eyes: docs/results.md, `model.noise_mv_rms` (at the picked boost
 code, `model.boost_code`) with its parts `model.noise_frontend_mv_rms` and
 `model.noise_slicer_mv_rms`, rows `device_noise` and `eye_net_noise` (`eye_net_noise_mv`), and
-`model.eye_net_mv`, the net eye without noise. The bathtub plots (`docs/plots/bathtub_<corner>.png`)
-draw the opening at 1e-12 without and with device noise (without: `model.bathtub_opening_1e12_ui`);
-the committed ones were drawn from run R5's results at tt and ss (`model.main --from`) and from a
-standalone run of commit `a08b5ce` at ff. The sign-off die's own (die 1's, bench `lane`'s model)
+`model.eye_net_mv`, the net eye without noise. The bathtub plot (`docs/plots/bathtub_ss.png`,
+the sign-off run's) draws the opening at 1e-12 without and with device noise (without:
+`model.bathtub_opening_1e12_ui`). The sign-off die's own (die 1's, bench `lane`'s model)
 are `docs/plots/bathtub_die1_<corner>.png`, with its margin with noise (section 4): its net eye
 with noise, `lane.eye_net_noise_mv`, is 64.9 / 35.7 / 0.33 mV at tt / ss / ff (model, the runs
 named there), the budget of the matched 20-die offsets on die 1's worst-case eye at its own CDR's
