@@ -8,8 +8,10 @@
   0.161 UI (model). No plot named the run that drew it.
 - Cause: no bench left its plot's data under signoff (bench lane and bench model drew only
   outside it, with `--plot`, `--plot-bathtub`, `--plots`), so the plots could only come from
-  separate runs; and the die bathtub's title took the margin from the die's model result, whose
-  interpolator terms are the matched design's, not the die's as drawn that bench lane prints.
+  separate runs; and the die bathtub's title took its margin with noise from the die's model
+  result (model.noise_margins, on the interpolator step and INL of the model's own light-run
+  figures), which need not be the figure bench lane prints (lane.die_interpolator: step and INL
+  as pi.step_ps and pi.inl_ps define them, the wrap from 63 to 0 included).
 - Fix: each bench leaves the small data file of its plot in its own run folder (bench lane:
   `plot_eye.json` and `plot_bathtub_die.json` at each corner; bench model: `plot_bathtub.json`
   and `plot_training.json`; bench channel: `plot_channel_loss.json`), holding the figures the
