@@ -415,17 +415,18 @@ def draw_training(data, path, label):
     """Bench model's behavioural training run: calibration, then the CDR (model)."""
     plt = _plt()
     c, p, f = data["curves"], data["params"], data["figures"]
-    fig, (b1, b2) = plt.subplots(2, 1, figsize=(5.2, 5.2), dpi=100)
+    fig, (b1, b2) = plt.subplots(2, 1, figsize=(5.6, 5.6), dpi=100)
     for n in ("de", "do", "ee", "eo"):
         b1.step(c["cal_t_ns"], c[f"cal_{n}"], where="post",
                 label=f"{n} ({p[f'offset_{n}_mv']:+.0f} mV raw)")
     b1.set_ylabel("trim code")
-    b1.set_xlabel("time from the start of calibration (ns), one step a 16-word reading (32 ns)")
+    b1.set_xlabel("time from the start of calibration (ns; a step is one 16-word reading, 32 ns)",
+                  fontsize=8)
     b1.legend(fontsize=7, ncol=2)
     b1.grid(alpha=0.3)
     b1.set_title(f"Behavioural training run, {data['corner']}, boost {f['boost_code']} (model):\n"
                  f"calibration (illustrative raw offsets), then the CDR from code 0 at "
-                 f"{p['ppm']:+.0f} ppm; {label}", fontsize=8)
+                 f"{p['ppm']:+.0f} ppm\n{label}", fontsize=7.5)
     b2.plot(c["cdr_t_us"], c["cdr_err_ui"], lw=0.7)
     tol = p["lock_tol_ui"]
     b2.axhspan(-tol, tol, color="C2", alpha=0.15, label=f"+-{tol:g} UI")
