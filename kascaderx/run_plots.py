@@ -206,7 +206,7 @@ def eye_data(t, v, bits, t_first, eye, corner, die=None, step=0.5e-12, ui=62.5e-
     over `bits` from t_first (measure.fold_eye's arguments) and its Eye: one trace of 2 UI a bit,
     from half a UI before the bit to half a UI after the next (phase 0 the bit's start), in mV."""
     bits = np.asarray(bits)
-    ph = np.arange(0, 2 * ui, step)
+    ph = np.arange(int(round(2 * ui / step))) * step
     traces = []
     for j in range(len(bits) - 2):
         tt = t_first + j * ui - ui / 2 + ph

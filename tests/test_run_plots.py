@@ -248,3 +248,30 @@ def test_the_datasheet_holds_the_key_figure_markers_once():
 def test_made_data_refuses_a_non_finite_figure():
     with pytest.raises(run_plots.PlotDataError, match="loss_8g_db is not finite"):
         run_plots.channel_data([1e9, 8e9], [0.5, 0.2], float("nan"))
+
+
+def test_eye_data_of_a_known_waveform():
+    """A +-100 mV NRZ of 25 ps linear edges from 0 s: folded, its opening at the best phase is
+    the eye's height (200 mV, flat between the edges), one 2-UI trace a bit but the last two."""
+    import numpy as np
+    from kascaderx import measure
+    ui = 62.5e-12
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0]
+    t = np.arange(-ui, (len(bits) + 1) * ui, 0.25e-12)
+    level = np.array([2 * b - 1 for b in bits], float) * 0.1
+    # each bit's edge from its start to 25 ps after it, from the bit before's level
+    before = np.concatenate([level[:1], level[:-1]])
+    v = np.interp(t, (np.arange(len(bits)) * ui)[:, None].repeat(2, 1).ravel()
+                  + np.tile([0, 25e-12], len(bits)), np.column_stack([before, level]).ravel())
+    eye = measure.fold_eye(t, v, bits, 0.0)
+    data = run_plots.read_back(run_plots.eye_data(t, v, bits, 0.0, eye, "tt", die=1))
+    assert data["figures"]["eye_height_mv"] == pytest.approx(200.0)
+    assert data["params"]["low_one_mv"] - data["params"]["high_zero_mv"] == pytest.approx(200.0)
+    assert 25.0 - 1e-9 <= data["params"]["best_phase_ps"] < 62.5   # after the edge, not in it
+    assert data["curves"]["traces_mv"].shape == (len(bits) - 2, 250)
+    assert data["curves"]["phase_ps"][0] == pytest.approx(-31.25)
+
+
+def test_a_design_runs_plot_names_its_command_and_commit():
+    label = run_plots.design_label("make lane")
+    assert re.fullmatch(r"design run `make lane` on commit \w+( \+ changes)?", label)
