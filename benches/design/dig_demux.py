@@ -141,9 +141,9 @@ TIMED = {d[0]: flop_nets(*d) for d in DEMUXES}
 TIMED_NETS = sorted({n for fl in TIMED.values() for _, _, d_, c_, _ in fl for n in (d_, c_)})
 
 deck = f"""* demux test
-.include {run.header}
-.include {run.netlist}
-.include {ROOT / 'levels' / 'demux_1to4.sp'}
+{runenv.include(run.header)}
+{runenv.include(run.netlist)}
+{runenv.include(ROOT / 'levels' / 'demux_1to4.sp')}
 .option rshunt=1e9 itl1=500
 Vdd vdd 0 {{vdd}}
 {chr(10).join(srcs)}
@@ -153,8 +153,8 @@ Vdd vdd 0 {{vdd}}
 set wr_singlescale
 set wr_vecnames
 tran 2p {T0 + NB/2*125e-12:.4e} 0 2p
-wrdata {WORK}/w.txt v(ck2g) {'v(ck500m) ' if DIV else ''}{' '.join('v(d%d)'%k for k in range(8))} {' '.join('v(e%d)'%k for k in range(8))} i(vdd)
-wrdata {WORK}/ff.txt {' '.join(f'v({n})' for n in TIMED_NETS)}
+wrdata {runenv.spice_path(WORK / 'w.txt')} v(ck2g) {'v(ck500m) ' if DIV else ''}{' '.join('v(d%d)'%k for k in range(8))} {' '.join('v(e%d)'%k for k in range(8))} i(vdd)
+wrdata {runenv.spice_path(WORK / 'ff.txt')} {' '.join(f'v({n})' for n in TIMED_NETS)}
 quit
 .endc
 .end

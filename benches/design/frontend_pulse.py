@@ -78,13 +78,13 @@ def write_deck(run, folder, code, name, bits, netlist=None, clock=False):
     if clock:
         load = clocked(load)
     lines = fm.deck_head(run, f"front end pulse ({name}), code {code}, corner {run.corner}", netlist)
-    lines += [f".include {tx.path}", runenv.channel_include(run),
+    lines += [runenv.include(tx.path), runenv.channel_include(run),
               "Xtx tx_p tx_n tx_prbs7", "Xch tx_p tx_n pad_p pad_n channel",
               *load,
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               f"tran 1p {tstop:.6e} 0 2p",
               "let vd = v(slc_p)-v(slc_n)",
-              f"wrdata {out} vd",
+              f"wrdata {runenv.spice_path(out)} vd",
               "quit", ".endc", ".end"]
     deck = folder / f"{name}_c{code}.sp"
     deck.write_text("\n".join(lines) + "\n")
