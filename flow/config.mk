@@ -21,7 +21,17 @@ export SDC_FILE            = $(FLOW_DIR)/rx_logic.sdc
 # 0.39 fJ) and an inverter do the same work; nothing here needs the x4 drive. So DFFHQx4 is not
 # used. The platform sets its list of cells not to use after this file is read, so the list is
 # the platform's own (its config.mk) with that cell added, held with override.
-override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_R
+#
+# AO221x1 and AO221x2 are not used either: the detailed router's M2 end-of-line keep-out between
+# the wires that reach their adjacent input pins B2, B1 and C was the last thing it cleared. With
+# them (bench flow, flow/flow.py on this configuration as at commit 0866504) its iterations ended
+# at 878 / 134 / 81 / 6 / 6 markers, and a stubborn-tiles iteration then took 8.5 CPU minutes and
+# 3.7 GB to clear the last 6, all at AO221x1 cells. The same run with these two cells added (AOI221
+# takes their place; 4,671 cells): 827 / 99 / 50 / 4 / 4, the stubborn iteration 1:47 of CPU (at
+# one OA211x2 cell), the detailed router 9:56 of CPU in all against 19.7 minutes, 0 violations,
+# every slack met (docs/notes/flow-route-cost.md).
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_R \
+                                 AO221x1_ASAP7_75t_R AO221x2_ASAP7_75t_R
 
 # Synthesis maps and sizes against the slow library (the kit's SS, 0.63 V, 100 C): the paths are
 # short, and the slow corner is where setup binds. (The platform's default corner is the fast one.)

@@ -10,8 +10,11 @@ in one OpenROAD session with the slow and the fast corner. Prints, as `name = va
 route_violations (the detailed router's last count), setup_slack_ss_ns, hold_slack_ss_ns,
 setup_slack_ff_ns, hold_slack_ff_ns (worst, from the timer on the routed, extracted layout;
 ss is the kit's slow library, ff its fast one), derate_pct (the smaller of the early and the late
-derate the timer applied, measured on it), stream_clock_period_ns and word_clock_period_ns, and the
-layout's size and power.
+derate the timer applied, measured on it), stream_clock_period_ns and word_clock_period_ns, the
+layout's size and power, and the detailed router's cost from its log: droute_iterations (how many
+iterations it ran), droute_extra_iterations (those that were not optimization iterations: stubborn
+or guides tiles), droute_markers_0, droute_markers_1 ... (each iteration's violation count at its
+end) and droute_iterations_cpu_s (their CPU seconds together).
 
 Power from a trained run's activity: the logic bench's record of its 0 ppm case (benches/logic.py
 writes ppm_0.vcd: rx_logic's ports in the RTL from reset on, the window of ACTIVITY_WORDS words
@@ -147,6 +150,93 @@ def route_violations(work):
     if int(counts[-1]) != n:
         raise FlowError(f"detailed route: metrics say {n} violations, log says {counts[-1]}")
     return n
+
+
+# The detailed router's log (OpenROAD's FlexDR): each iteration starts with a line
+# "Start 0th optimization iteration." (or "... stubborn tiles iteration.", "... guides tiles
+# iteration."), ends with "Number of violations = N." and the iteration's "cpu time = H:MM:SS"
+# line, and the routing with "Complete detail routing.".
+DR_START = re.compile(r"\bStart (\d+)(st|nd|rd|th) ([a-z][a-z ]*?) iteration\.\s*$")
+DR_COUNT = re.compile(r"\bNumber of violations = (\d+)\.\s*$")
+DR_CPU = re.compile(r"\bcpu time = (\d+):(\d\d):(\d\d),")
+DR_DONE = "Complete detail routing."
+
+
+def droute_iterations(text):
+    """The detailed router's iterations from its log, in order: a list of {"kind", "markers",
+    "cpu_s"} (the iteration's kind, its violation count at its end, its CPU seconds). The
+    iterations must be numbered 0, 1, 2 ... with the right ordinal, each with one count and one
+    CPU time before the next starts, and the log must end its routing; else FlowError."""
+    its, cur = [], None
+
+    def close(where):
+        if cur is None:
+            return
+        if cur["markers"] is None or cur["cpu_s"] is None:
+            raise FlowError(f"detailed-route log: iteration {len(its)} ({cur['kind']}) has no "
+                            f"{'violation count' if cur['markers'] is None else 'cpu time'} "
+                            f"before {where}")
+        its.append(cur)
+
+    done = False
+    for ln in text.splitlines():
+        m = DR_START.search(ln)
+        if m:
+            close(f"iteration {len(its) + 1}")
+            n, suffix = int(m.group(1)), m.group(2)
+            want = "th" if n % 100 in (11, 12, 13) else {1: "st", 2: "nd", 3: "rd"}.get(n % 10, "th")
+            if n != len(its) or suffix != want:
+                raise FlowError(f"detailed-route log: iteration {m.group(1)}{suffix} where "
+                                f"iteration {len(its)} was due")
+            cur = {"kind": m.group(3), "markers": None, "cpu_s": None}
+            continue
+        m = DR_COUNT.search(ln)
+        if m:
+            if cur is None or cur["markers"] is not None:
+                raise FlowError(f"detailed-route log: a violation count outside an iteration: {ln.strip()!r}")
+            cur["markers"] = int(m.group(1))
+            continue
+        m = DR_CPU.search(ln)
+        if m and cur is not None and cur["markers"] is not None and cur["cpu_s"] is None:
+            h, mi, sec = (int(g) for g in m.groups())
+            if mi > 59 or sec > 59:
+                raise FlowError(f"detailed-route log: an unreadable cpu time: {ln.strip()!r}")
+            cur["cpu_s"] = 3600 * h + 60 * mi + sec
+            continue
+        if DR_DONE in ln:
+            close("the end of routing")
+            cur, done = None, True
+    if not done:
+        raise FlowError("detailed-route log: the routing never completes (no "
+                        f"{DR_DONE!r} line)")
+    if not its:
+        raise FlowError("detailed-route log: no iteration")
+    return its
+
+
+def route_iterations(work, violations):
+    """The detailed router's iterations (droute_iterations) from the flow's log; the last one's
+    count must be the violation count the metrics give."""
+    logf = folders(work)["logs"] / "5_2_route.log"
+    if not logf.is_file():
+        raise FlowError(f"no detailed-route log ({logf})")
+    its = droute_iterations(logf.read_text())
+    if its[-1]["markers"] != violations:
+        raise FlowError(f"detailed route: the last iteration ends at {its[-1]['markers']} "
+                        f"violations, the metrics say {violations}")
+    return its
+
+
+def droute_figures(its):
+    """The detailed router's figures: its iteration count, the iterations other than its
+    optimization iterations (stubborn tiles, guides tiles), each iteration's marker count at its
+    end (droute_markers_0 ...) and their CPU seconds together."""
+    out = {"droute_iterations": len(its),
+           "droute_extra_iterations": sum(1 for i in its if i["kind"] != "optimization")}
+    for k, i in enumerate(its):
+        out[f"droute_markers_{k}"] = i["markers"]
+    out["droute_iterations_cpu_s"] = sum(i["cpu_s"] for i in its)
+    return out
 
 
 def activity_record(work, given):
@@ -383,9 +473,11 @@ def main(argv=None):
     record = activity_record(work, a.activity)
     run_steps(flow_home, work, a.cores, log)
     violations = route_violations(work)
+    its = route_iterations(work, violations)
     act = replay_activity(flow_home, work, record)
     fig = readback(flow_home, work, work / "readback.log", act)
     out = figures(fig, violations)
+    out.update(droute_figures(its))
     out.update(activity_figures(fig))
     print(f"# rx_logic, stock ORFS asap7 flow, routed and extracted; timer: OpenROAD, "
           f"slow = the kit's SS library, fast = its FF library; work folder {work}")
@@ -395,6 +487,8 @@ def main(argv=None):
           f"of 2 GHz from reset, {act['bits_compared']} output bits equal to the RTL's; the "
           f"window: {act['words']} words from {act['t_start_ps'] / 1e3:.3f} ns (trained, 0 ppm, "
           f"the logic bench's behavioural lane)")
+    print("# detailed route: " + ", ".join(f"{k}: {i['kind']}, {i['markers']} markers, "
+                                           f"{i['cpu_s']} CPU s" for k, i in enumerate(its)))
     print(f"# energy per bit: the logic's power / {LINE_RATE_GBPS:g} Gb/s at ss or ff")
     for k, v in out.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")

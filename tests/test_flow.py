@@ -277,3 +277,58 @@ def test_set_up_empties_the_bench_s_own_folder(monkeypatch, tmp_path):
     monkeypatch.setattr(flow.shutil, "which", lambda tool: None if tool == "yosys" else "/bin/x")
     with pytest.raises(flow.FlowError, match="yosys is not on PATH"):
         flow.set_up(None, "sdc")
+
+
+# --- the detailed router's iterations from its log ------------------------------------------------
+DR_LOG = (ROOT / "tests" / "cases" / "droute_log_excerpt.log").read_text()
+
+
+def test_droute_iterations_known_answer():
+    its = flow.droute_iterations(DR_LOG)
+    assert [i["markers"] for i in its] == [827, 99, 50, 4, 4, 0]
+    assert [i["kind"] for i in its] == ["optimization"] * 5 + ["stubborn tiles"]
+    assert [i["cpu_s"] for i in its] == [245, 220, 90, 31, 12, 107]
+    fig = flow.droute_figures(its)
+    assert fig["droute_iterations"] == 6 and fig["droute_extra_iterations"] == 1
+    assert [fig[f"droute_markers_{k}"] for k in range(6)] == [827, 99, 50, 4, 4, 0]
+    assert "droute_markers_6" not in fig
+    assert fig["droute_iterations_cpu_s"] == 705
+
+
+def test_route_iterations_reads_the_flow_s_log(tmp_path):
+    w = route_folder(tmp_path, {"detailedroute__route__drc_errors": 0}, DR_LOG)
+    assert len(flow.route_iterations(w, flow.route_violations(w))) == 6
+    with pytest.raises(flow.FlowError, match="metrics say 3"):
+        flow.route_iterations(w, 3)
+
+
+def test_route_iterations_missing_log_fails(tmp_path):
+    w = route_folder(tmp_path, {"detailedroute__route__drc_errors": 0}, None)
+    with pytest.raises(flow.FlowError, match="no detailed-route log"):
+        flow.route_iterations(w, 0)
+
+
+@pytest.mark.parametrize("old,new,what", [
+    ("[INFO DRT-0199]   Number of violations = 50.\n", "", "no violation count"),
+    ("[INFO DRT-0267] cpu time = 00:00:31, elapsed", "[INFO DRT-0267] cpu tim = 00:00:31, elapsed",
+     "no cpu time"),
+    ("Number of violations = 99.", "Number of violations = 9x.", "no violation count"),
+    ("Start 3rd optimization", "Start 3th optimization", "iteration 3th"),
+    ("Start 2nd optimization iteration.\n[INFO DRT-0199]   Number of violations = 50.\n"
+     "[INFO DRT-0267] cpu time = 00:01:30, elapsed time = 00:00:46, memory = 1700.00 (MB), "
+     "peak = 1900.00 (MB)\n", "", "iteration 3rd"),
+    ("Complete detail routing.", "Complete detail", "never completes"),
+    ("cpu time = 00:01:47,", "cpu time = 00:61:47,", "unreadable cpu time"),
+    ("Start 5th stubborn tiles iteration.\n", "", "outside an iteration"),
+])
+def test_droute_iterations_garbled_log_fails(old, new, what):
+    assert old in DR_LOG
+    with pytest.raises(flow.FlowError, match=what):
+        flow.droute_iterations(DR_LOG.replace(old, new))
+
+
+@pytest.mark.parametrize("text", ["", "[INFO DRT-0198] Complete detail routing.\n",
+                                  DR_LOG.split("[INFO DRT-0195]")[0]])
+def test_droute_iterations_log_without_iterations_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.droute_iterations(text)
