@@ -22,6 +22,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+from kascaderx import pi_code  # noqa: E402
 from kascaderx import vcd as vcdlib  # noqa: E402
 from kascaderx.errors import KascaderxError  # noqa: E402
 
@@ -35,9 +36,12 @@ CK2G_PS, WORD_PS = 500, 2000
 # flow/activity_tb.v's stimulus bits, most significant first, and its outputs in OUT_ORDER
 INPUTS = (["rst_n"] + [f"d_{k}" for k in range(7, -1, -1)] + [f"e_{k}" for k in range(7, -1, -1)]
           + ["reg_wr", "reg_addr", "reg_wdata"])
+# (the interpolator code as its 20 decoded enables, pi_ip_0 .. pi_qm_e in kascaderx/pi_code.py's
+# bit order)
 OUTPUTS = (["word", "reg_rdata", "b1_0", "b1_1", "b2_0", "b2_1", "cal", "tx_idle"]
-           + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo", "pi", "tfe") for k in range(6)])
-IN_BITS, OUT_BITS = 39, 90
+           + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo") for k in range(6)]
+           + pi_code.names("pi") + [f"tfe_{k}" for k in range(6)])
+IN_BITS, OUT_BITS = 39, 104
 SCOPE = "activity_tb/u_rx"     # the netlist's scope in the replay's VCD (read_vcd -scope)
 
 
@@ -109,7 +113,7 @@ def window(v):
 def stimulus(v):
     """The replay's cycles from the RTL record: (stim, expected, (t0, t1, words, td)). stim[i] is
     the 39-bit input vector of 2 GHz cycle i as a hex string (as of ck2g's fall at 250 + 500 i
-    ps), expected[i] the 90 output bits (MSB first, '0' / '1' / 'x') as of the rising edge that
+    ps), expected[i] the 104 output bits (MSB first, '0' / '1' / 'x') as of the rising edge that
     ends cycle i (500 (i + 1) ps); cycles up to the window's end."""
     top, _ = _prefix(v)
     t0, t1, words, td = window(v)

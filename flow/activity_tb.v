@@ -18,7 +18,9 @@
 //                of the window [T_START, T_END) is counted once; the marker at T_END - 1 ps
 //                closes the file's time span on the window's end.
 // OUT_ORDER, most significant first: word[31:0], reg_rdata[15:0], b1_0, b1_1, b2_0, b2_1, cal,
-// tx_idle, tde_0..5, tdo_0..5, tee_0..5, teo_0..5, pi_0..5, tfe_0..5 (90 bits).
+// tx_idle, tde_0..5, tdo_0..5, tee_0..5, teo_0..5, pi_ip_0 .. pi_qm_e (the interpolator code's
+// 20 decoded enables in kascaderx/pi_code.py's bit order: pi_ip_0..3, pi_ip_e, pi_im_0..3,
+// pi_im_e, pi_qp_..., pi_qm_...), tfe_0..5 (104 bits).
 `timescale 1ps / 1ps
 module activity_tb;
     parameter integer TD_PS   = 40;
@@ -52,7 +54,8 @@ module activity_tb;
     wire [31:0] word;
     wire [15:0] reg_rdata;
     wire b1_0, b1_1, b2_0, b2_1, cal, tx_idle;
-    wire [5:0] tde, tdo, tee, teo, pi, tfe;
+    wire [5:0] tde, tdo, tee, teo, tfe;
+    wire [19:0] pi_en;          // bit 5 p + j: pi_ip_0 is bit 0, pi_qm_e bit 19
 
     rx_logic u_rx (
         .ck2g(ck2g), .ck500m(ck500m), .rst_n(rst_n),
@@ -63,7 +66,10 @@ module activity_tb;
         .tdo_0(tdo[0]), .tdo_1(tdo[1]), .tdo_2(tdo[2]), .tdo_3(tdo[3]), .tdo_4(tdo[4]), .tdo_5(tdo[5]),
         .tee_0(tee[0]), .tee_1(tee[1]), .tee_2(tee[2]), .tee_3(tee[3]), .tee_4(tee[4]), .tee_5(tee[5]),
         .teo_0(teo[0]), .teo_1(teo[1]), .teo_2(teo[2]), .teo_3(teo[3]), .teo_4(teo[4]), .teo_5(teo[5]),
-        .pi_0(pi[0]), .pi_1(pi[1]), .pi_2(pi[2]), .pi_3(pi[3]), .pi_4(pi[4]), .pi_5(pi[5]),
+        .pi_ip_0(pi_en[0]), .pi_ip_1(pi_en[1]), .pi_ip_2(pi_en[2]), .pi_ip_3(pi_en[3]), .pi_ip_e(pi_en[4]),
+        .pi_im_0(pi_en[5]), .pi_im_1(pi_en[6]), .pi_im_2(pi_en[7]), .pi_im_3(pi_en[8]), .pi_im_e(pi_en[9]),
+        .pi_qp_0(pi_en[10]), .pi_qp_1(pi_en[11]), .pi_qp_2(pi_en[12]), .pi_qp_3(pi_en[13]), .pi_qp_e(pi_en[14]),
+        .pi_qm_0(pi_en[15]), .pi_qm_1(pi_en[16]), .pi_qm_2(pi_en[17]), .pi_qm_3(pi_en[18]), .pi_qm_e(pi_en[19]),
         .tfe_0(tfe[0]), .tfe_1(tfe[1]), .tfe_2(tfe[2]), .tfe_3(tfe[3]), .tfe_4(tfe[4]), .tfe_5(tfe[5]),
         .tx_idle(tx_idle),
         .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata)
@@ -73,8 +79,13 @@ module activity_tb;
     function [5:0] rev6(input [5:0] x);
         rev6 = {x[0], x[1], x[2], x[3], x[4], x[5]};
     endfunction
-    wire [89:0] outs = {word, reg_rdata, b1_0, b1_1, b2_0, b2_1, cal, tx_idle,
-                        rev6(tde), rev6(tdo), rev6(tee), rev6(teo), rev6(pi), rev6(tfe)};
+    // the enables bit 0 (pi_ip_0) first, as OUT_ORDER lists them
+    function [19:0] rev20(input [19:0] x);
+        integer k;
+        for (k = 0; k < 20; k = k + 1) rev20[19 - k] = x[k];
+    endfunction
+    wire [103:0] outs = {word, reg_rdata, b1_0, b1_1, b2_0, b2_1, cal, tx_idle,
+                         rev6(tde), rev6(tdo), rev6(tee), rev6(teo), rev20(pi_en), rev6(tfe)};
 
     task apply(input integer i);
         {rst_n, d, e, reg_wr, reg_addr, reg_wdata} = stim[i];

@@ -76,3 +76,24 @@ def weights(code):
     i = sum(UNITS[w] * (en[f"en_ip_{w}"] - en[f"en_im_{w}"]) for w in WEIGHTS)
     q = sum(UNITS[w] * (en[f"en_qp_{w}"] - en[f"en_qm_{w}"]) for w in WEIGHTS)
     return i, q
+
+
+_CODE_OF = None
+
+
+def code_of(w):
+    """The 6-bit code whose decoded word is `w` (the inverse of word): for the benches that read
+    the word at rx_logic's pins and need the code. A word that is not one of the 64 codes' words
+    (not five one-hot words of four in a pattern the decoder makes), or not a whole number, is a
+    PiCodeError."""
+    global _CODE_OF
+    if _CODE_OF is None:
+        _CODE_OF = {word(c): c for c in range(N_CODES)}
+        assert len(_CODE_OF) == N_CODES
+    if isinstance(w, bool) or not isinstance(w, int):
+        raise PiCodeError(f"decoded word {w!r} is not a whole number")
+    if w not in _CODE_OF:
+        raise PiCodeError(f"decoded word 0x{w:05x} is not the word of any interpolator code"
+                          if 0 <= w < 1 << N_ENABLES else
+                          f"decoded word {w} is not a {N_ENABLES}-bit word")
+    return _CODE_OF[w]

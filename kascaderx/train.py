@@ -21,7 +21,8 @@ and compares every word with the bits the lane sent (trace["check"]).
 
 The loop in the simulator (closed_loop) runs once a 2 GHz cycle, on ck2g's falling edge, as the
 lane's demultiplexer launches its streams: it reads the codes at rx_logic's pins (interpolator
-code, four trims, the front end's trim tfe, cal) and its tx_idle pin, calls lane.step() with
+code, from its decoded word by pi_code.code_of, four trims, the front end's trim tfe, cal) and its
+tx_idle pin, calls lane.step() with
 them (tx_idle high: the far-end transmitter idle, the lane's data zero; low: PRBS7) and drives
 the sixteen streams that it returns; ck2g samples them on its next rising edge. Registers are
 written and read through rx_logic's register port (rx_regs), one access a word; between
@@ -60,6 +61,7 @@ import time
 from pathlib import Path
 
 from kascaderx.errors import KascaderxError
+from kascaderx import pi_code
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -322,7 +324,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         edge += 1
         if edge == reset_edges:
             dut.rst_n.value = 1
-        pi = int(dut.pi.value)
+        pi = pi_code.code_of(int(dut.pi_en.value))   # the code, from its decoded word at the pins
         trims_raw = int(dut.trims.value)
         cal = int(dut.cal.value)
         tfe = int(dut.tfe.value)

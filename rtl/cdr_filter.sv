@@ -52,7 +52,8 @@
 //
 // Latency (with rx_deser and cdr_bbpd in front): a word lands in rx_deser's word register at a
 // ck500m edge W; its votes are registered at W+1; an update at W+2 puts the new code out right
-// after W+2.
+// after W+2 (and rx_logic's pi_decode its decoded word at the lane's pins at the same edge, from
+// code_next).
 module cdr_filter #(
     parameter int FRAC         = 8,
     parameter int UPDATE_WORDS = 2,
@@ -74,6 +75,7 @@ module cdr_filter #(
     input  logic [GAIN_BITS-1:0]   kp,
     input  logic [GAIN_BITS-1:0]   ki,
     output logic [5:0]             code,
+    output logic [5:0]             code_next,  // the code after this clock edge (acc's input)
     output logic                   upd,
     output logic                   kicked,     // one clock: a kick's new code is out
     output logic                   locked,
@@ -142,15 +144,22 @@ module cdr_filter #(
         integ_term = ACC_BITS'(integ);     // two's complement, sign-extended or cut: modulo 2^ACC_BITS
     end
 
-    // acc holds the interpolator code at the lane's pins (its top bits): an asynchronous reset,
-    // so that the code is known before the clocks run. It changes only at a kick (en low) and at
-    // an update. The rest of the filter takes a synchronous reset (the plain flip-flop).
+    // acc holds the interpolator code (its top bits), whose decode reaches the lane's pins: an
+    // asynchronous reset, so that the code is known before the clocks run. It changes only at a
+    // kick (en low) and at an update. acc_next is its register's input, and code_next its top
+    // bits: rx_logic's pi_decode registers their decode at the same edge, so the decoded word
+    // follows the code with no clock of delay. The rest of the filter takes a synchronous reset
+    // (the plain flip-flop).
+    logic [ACC_BITS-1:0] acc_next;
+    always_comb
+        if (!en)            acc_next = kick ? acc + KICK_ACC : acc;
+        else if (at_update) acc_next = acc + kp_term + integ_term;
+        else                acc_next = acc;
+    assign code_next = acc_next[ACC_BITS-1:FRAC];
+
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)         acc <= '0;
-        else if (!en) begin
-            if (kick)       acc <= acc + KICK_ACC;
-        end else if (at_update)
-                            acc <= acc + kp_term + integ_term;
+        if (!rst_n) acc <= '0;
+        else        acc <= acc_next;
 
     always_ff @(posedge clk)
         if (!rst_n) begin

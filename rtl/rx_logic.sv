@@ -8,7 +8,9 @@
 //   cal_reader the majority reading of offset_cal and of fe_cal (one counter for both: they
 //              never run together)
 //   cdr_bbpd   Alexander votes from the data and edge words
-//   cdr_filter second-order loop -> interpolator code pi_0..pi_5
+//   cdr_filter second-order loop -> the 6-bit interpolator code
+//   pi_decode  the code (or its override) decoded into the slices' 20 current-cell enables,
+//              registered: pins pi_ip_0 .. pi_ip_3, pi_ip_e, pi_im_0 .. pi_qm_e
 //   prbs7_chk  PRBS7 checker on the data word (it holds a prbs7_gen)
 //   train_seq  slicer calibration, front-end calibration, CDR lock, PRBS check, done or
 //              failed (the CDR and PRBS steps with time-outs; the calibrations are bounded by
@@ -23,15 +25,24 @@
 // every flip-flop; its release reaches each domain through those two flip-flops of that domain,
 // so every flip-flop leaves reset on a clock edge. The flip-flops whose values reach the lane's
 // pins (the codes, cal, tx_idle and what selects them: offset_cal's and fe_cal's trims,
-// cdr_filter's accumulator, train_seq's state, rx_regs' boost and override selects) take
-// rst500_n asynchronously, so that the codes are known before the clocks run. All others take
+// cdr_filter's accumulator, pi_decode's word, train_seq's state, rx_regs' boost and override
+// selects) take rst500_n asynchronously, so that the codes are known before the clocks run
+// (pi_decode's word resets to the decode of code 0). All others take
 // it (or rst2g_n) synchronously, at the clock edges while it is held (the kit's plain flip-flop:
 // the asynchronous one would need a tie cell on its unused set input); the word and the
 // register read data are taken on the word clock, so they need no value before it runs. The
 // stream samples in rx_deser have no reset (see there).
 // After reset the codes at the pins are: boost 3 on both stages, every trim 32 (the front end's
-// tfe too), cal low, tx_idle low, interpolator code 0; training starts when CTRL[0] is written
+// tfe too), cal low, tx_idle low, interpolator code 0, decoded: pi_ip_0 .. pi_ip_e high (every
+// current unit on I+), the other 15 enables low; training starts when CTRL[0] is written
 // (rx_regs).
+// The interpolator's code reaches the lane decoded, as the slices' 20 current-cell enables, in
+// the bit order of kascaderx/pi_code.py (bit 5 p + j for pair p of ip, im, qp, qm and weight j of
+// 0, 1, 2, 3, e; the pins pi_ip_0 .. pi_qm_e in that order); for each weight exactly one of its
+// four enables is high. pi_decode's register takes the decode of the code that the code's own
+// registers take at the same edge (cdr_filter's accumulator, or rx_regs' override when OVR[1]
+// is set), so the word at the pins is the decode of the code with no clock of delay, and all 20
+// pins change at one ck500m edge.
 // A code at the pins changes only on its own loop's update (the slicer trims in offset_cal's
 // steps, tfe in fe_cal's, the interpolator code at cdr_filter's updates and at its one kick of
 // half a UI when train_seq retries the CDR step) or when a register override is written.
@@ -90,12 +101,26 @@ module rx_logic (
     output logic        teo_3,
     output logic        teo_4,
     output logic        teo_5,
-    output logic        pi_0,
-    output logic        pi_1,
-    output logic        pi_2,
-    output logic        pi_3,
-    output logic        pi_4,
-    output logic        pi_5,
+    output logic        pi_ip_0,
+    output logic        pi_ip_1,
+    output logic        pi_ip_2,
+    output logic        pi_ip_3,
+    output logic        pi_ip_e,
+    output logic        pi_im_0,
+    output logic        pi_im_1,
+    output logic        pi_im_2,
+    output logic        pi_im_3,
+    output logic        pi_im_e,
+    output logic        pi_qp_0,
+    output logic        pi_qp_1,
+    output logic        pi_qp_2,
+    output logic        pi_qp_3,
+    output logic        pi_qp_e,
+    output logic        pi_qm_0,
+    output logic        pi_qm_1,
+    output logic        pi_qm_2,
+    output logic        pi_qm_3,
+    output logic        pi_qm_e,
     output logic        tfe_0,
     output logic        tfe_1,
     output logic        tfe_2,
@@ -133,8 +158,9 @@ module rx_logic (
     logic        start, clear, ovr_trim, ovr_pi, ovr_cal, ovr_cal_val, ovr_tfe;
     logic [1:0]  b1, b2;
     logic [9:0]  kp, ki;
-    logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_pi_code;
-    logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, pi_code, ovr_tfe_code, trim_fe;
+    logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_pi_code, ovr_pi_code_next;
+    logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, pi_code, pi_code_next, ovr_tfe_code, trim_fe;
+    logic        ovr_pi_next;
     logic [2:0]  state, failed_step;
     logic [1:0]  failed_slicer;
     logic [3:0]  fail_mask;
@@ -150,7 +176,8 @@ module rx_logic (
         .start(start), .clear(clear), .b1(b1), .b2(b2), .kp(kp), .ki(ki),
         .ovr_trim(ovr_trim), .ovr_pi(ovr_pi), .ovr_cal(ovr_cal), .ovr_cal_val(ovr_cal_val),
         .ovr_de(ovr_de), .ovr_do(ovr_do), .ovr_ee(ovr_ee), .ovr_eo(ovr_eo),
-        .ovr_pi_code(ovr_pi_code), .ovr_tfe(ovr_tfe), .ovr_tfe_code(ovr_tfe_code),
+        .ovr_pi_code(ovr_pi_code), .ovr_pi_next(ovr_pi_next),
+        .ovr_pi_code_next(ovr_pi_code_next), .ovr_tfe(ovr_tfe), .ovr_tfe_code(ovr_tfe_code),
         .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
         .pi_code(pi_code), .trim_fe(trim_fe), .state(state), .failed_step(failed_step),
         .failed_slicer(failed_slicer), .fail_mask(fail_mask), .cdr_locked(cdr_locked),
@@ -215,7 +242,8 @@ module rx_logic (
     );
     cdr_filter #(.FRAC(CDR_FRAC), .UPDATE_WORDS(CDR_UPDATE_WORDS)) u_filt (
         .clk(ck500m), .rst_n(rst500_n), .en(cdr_en), .kick(cdr_kick), .vote(vote),
-        .dbad(chk_self_bad), .kp(kp), .ki(ki), .code(pi_code), .upd(cdr_upd),
+        .dbad(chk_self_bad), .kp(kp), .ki(ki), .code(pi_code), .code_next(pi_code_next),
+        .upd(cdr_upd),
         .kicked(cdr_kicked), .locked(cdr_locked), .parked(cdr_parked),
         .window(cdr_window), .integ(integ)
     );
@@ -228,12 +256,11 @@ module rx_logic (
     );
 
     // codes to the lane
-    logic [5:0] o_de, o_do, o_ee, o_eo, o_pi, o_fe;
+    logic [5:0] o_de, o_do, o_ee, o_eo, o_fe;
     assign o_de = ovr_trim ? ovr_de : trim_de;
     assign o_do = ovr_trim ? ovr_do : trim_do;
     assign o_ee = ovr_trim ? ovr_ee : trim_ee;
     assign o_eo = ovr_trim ? ovr_eo : trim_eo;
-    assign o_pi = ovr_pi ? ovr_pi_code : pi_code;
     assign o_fe = ovr_tfe ? ovr_tfe_code : trim_fe;
     assign tx_idle = seq_tx_idle;
     assign cal  = ovr_cal ? ovr_cal_val : seq_cal;
@@ -243,6 +270,16 @@ module rx_logic (
     assign {tdo_5, tdo_4, tdo_3, tdo_2, tdo_1, tdo_0} = o_do;
     assign {tee_5, tee_4, tee_3, tee_2, tee_1, tee_0} = o_ee;
     assign {teo_5, teo_4, teo_3, teo_2, teo_1, teo_0} = o_eo;
-    assign {pi_5, pi_4, pi_3, pi_2, pi_1, pi_0} = o_pi;
+    // the interpolator code: the CDR's, or the override's with OVR[1] set, as it is after this
+    // edge, decoded and registered at it (pi_decode)
+    logic [19:0] pi_en;
+    pi_decode u_pidec (
+        .clk(ck500m), .rst_n(rst500_n),
+        .code_next(ovr_pi_next ? ovr_pi_code_next : pi_code_next), .en(pi_en)
+    );
+    assign {pi_qm_e, pi_qm_3, pi_qm_2, pi_qm_1, pi_qm_0,
+            pi_qp_e, pi_qp_3, pi_qp_2, pi_qp_1, pi_qp_0,
+            pi_im_e, pi_im_3, pi_im_2, pi_im_1, pi_im_0,
+            pi_ip_e, pi_ip_3, pi_ip_2, pi_ip_1, pi_ip_0} = pi_en;
     assign {tfe_5, tfe_4, tfe_3, tfe_2, tfe_1, tfe_0} = o_fe;
 endmodule

@@ -69,6 +69,8 @@ module rx_regs (
     output logic [5:0]  ovr_tfe_code,
     output logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo,
     output logic [5:0]  ovr_pi_code,
+    output logic        ovr_pi_next,       // ovr_pi and ovr_pi_code after this clock edge
+    output logic [5:0]  ovr_pi_code_next,  // (their registers' inputs)
     // what the logic holds
     input  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo,
     input  logic [5:0]  pi_code,
@@ -106,16 +108,23 @@ module rx_regs (
     // run: an asynchronous reset. Every other register here is seen only through them or on the
     // word clock (the override codes reach the pins only once their select is written), and takes
     // a synchronous reset (the plain flip-flop, no tie cell for an asynchronous set input).
+    // The interpolator code's override select and override code are also given as their
+    // registers' inputs (ovr_pi_next, ovr_pi_code_next): rx_logic's pi_decode registers the
+    // decode of the code at the pins after each edge at that same edge.
+    logic [4:0] ovr_next;
+    assign ovr_next    = (reg_wr && reg_addr == 5'h05) ? reg_wdata[4:0] : ovr;
+    assign ovr_pi_next = ovr_next[1];
+    assign ovr_pi_code_next = !rst_n ? 6'd0 :
+                              (reg_wr && reg_addr == 5'h08) ? reg_wdata[5:0] : ovr_pi_code;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             boost       <= 4'hF;
             ovr         <= '0;
-        end else if (reg_wr)
-            case (reg_addr)
-                5'h02: boost <= reg_wdata[3:0];
-                5'h05: ovr <= reg_wdata[4:0];
-                default: ;
-            endcase
+        end else begin
+            if (reg_wr && reg_addr == 5'h02) boost <= reg_wdata[3:0];
+            ovr <= ovr_next;
+        end
 
     always_ff @(posedge clk)
         if (!rst_n) begin
@@ -124,7 +133,6 @@ module rx_regs (
             kp          <= 10'(CDR_KP);
             ki          <= 10'(CDR_KI);
             ovr_de      <= 6'd32; ovr_do <= 6'd32; ovr_ee <= 6'd32; ovr_eo <= 6'd32;
-            ovr_pi_code <= '0;
             ovr_tfe_code <= 6'd32;
         end else begin
             start <= reg_wr && reg_addr == 5'h01 && reg_wdata[0];
@@ -135,11 +143,13 @@ module rx_regs (
                     5'h04: ki <= reg_wdata[9:0];
                     5'h06: begin ovr_de <= reg_wdata[5:0]; ovr_do <= reg_wdata[13:8]; end
                     5'h07: begin ovr_ee <= reg_wdata[5:0]; ovr_eo <= reg_wdata[13:8]; end
-                    5'h08: ovr_pi_code <= reg_wdata[5:0];
                     5'h13: ovr_tfe_code <= reg_wdata[5:0];
                     default: ;
                 endcase
         end
+
+    always_ff @(posedge clk)
+        ovr_pi_code <= ovr_pi_code_next;      // synchronous reset to 0 (ovr_pi_code_next)
 
     logic [15:0] rd;
     always_comb

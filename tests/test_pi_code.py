@@ -50,3 +50,30 @@ def test_names_order():
 def test_bad_code_fails(bad):
     with pytest.raises(pi_code.PiCodeError):
         pi_code.enables(bad)
+
+
+def test_code_of_inverts_word():
+    for code in range(64):
+        assert pi_code.code_of(pi_code.word(code)) == code
+    assert pi_code.code_of(0b11111) == 0
+    # code 5: Q+ on weights 1 and 4 (bits 10, 12), the rest of I+ (bits 1, 3, 4)
+    assert pi_code.code_of((1 << 10) | (1 << 12) | (1 << 1) | (1 << 3) | (1 << 4)) == 5
+
+
+@pytest.mark.parametrize("bad", [
+    0,                                   # no cell on
+    0b11111 | (1 << 5),                  # two cells of weight 0 (I+ and I-)
+    0b11110,                             # weight 0 has no cell
+    (1 << 10) | 0b11110 | (1 << 19),     # one-hot per weight but I+ and Q- with Q+: no code
+    pi_code.word(5) ^ (1 << 1) ^ (1 << 6),   # weight 1 moved from I+ to I-: mixed signs of I
+    1 << 20, -1,
+])
+def test_code_of_a_word_of_no_code_fails(bad):
+    with pytest.raises(pi_code.PiCodeError):
+        pi_code.code_of(bad)
+
+
+@pytest.mark.parametrize("bad", [None, "31", 3.0, True])
+def test_code_of_a_word_that_is_not_a_number_fails(bad):
+    with pytest.raises(pi_code.PiCodeError):
+        pi_code.code_of(bad)

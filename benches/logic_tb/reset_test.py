@@ -1,9 +1,9 @@
 """cocotb test module of the reset bench: rx_logic alone in Icarus. First the codes before the
 clocks run: both clocks held low, every input known (0), rst_n driven low, and after
 IN_RESET_PS every code output (the boost codes, cal, tx_idle, the four slicer trims, the
-interpolator code and the front end's trim: what reaches the lane's pins) is read once, each bit
-that is x or z counted, and each code compared with its reset value (RESET_CODES). The word and
-the register read data are taken on the word clock and need no value before it runs: they are
+interpolator code's 20 decoded enables and the front end's trim: what reaches the lane's pins) is
+read once, each bit that is x or z counted, and each code compared with its reset value
+(RESET_CODES). The word and the register read data are taken on the word clock and need no value before it runs: they are
 read there too and reported, not counted. Then the clocks start with rst_n still low; after ten
 word clocks reset is released, the inputs go random from a fixed seed (streams every ck2g cycle,
 register accesses every word, training restarts among them), and every output bit is read at
@@ -17,28 +17,51 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from kascaderx import pi_code
+
+# the interpolator code reaches the pins decoded: its 20 enables pi_ip_0 .. pi_qm_e
+PI_BITS = pi_code.names("pi")
 CODES = (["b1_0", "b1_1", "b2_0", "b2_1", "cal", "tx_idle"]
-         + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo", "pi", "tfe") for k in range(6)])
+         + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo") for k in range(6)]
+         + PI_BITS + [f"tfe_{k}" for k in range(6)])
 OUTPUTS = ["word", "reg_rdata"] + CODES
 IN_RESET_PS = 1000
 # the codes' values in reset (rtl/rx_logic.sv): boost 3 on both stages, cal and tx_idle low,
-# every trim 32 (the front end's too), interpolator code 0
+# every trim 32 (the front end's too), interpolator code 0 (its decoded word: pi_ip_0 .. pi_ip_e
+# high, the other 15 enables low)
 RESET_CODES = {"b1": 3, "b2": 3, "cal": 0, "tx_idle": 0, "tde": 32, "tdo": 32, "tee": 32,
                "teo": 32, "pi": 0, "tfe": 32}
 
 
+def _bit_names(code, bits):
+    if code in bits:
+        return [code]
+    if code == "pi":
+        return PI_BITS
+    return [f"{code}_{k}" for k in range(2 if code in ("b1", "b2") else 6)]
+
+
 def code_values(bits):
     """The codes from their bits ({name: '0' / '1' / 'x' / 'z'}): {code: int, or None when a bit
-    is not 0 or 1}."""
+    is not 0 or 1}. The interpolator code is read back from its decoded word (bit k the k-th of
+    PI_BITS) by pi_code.code_of; a word that is no code's reads as the string 'word 0x.....',
+    which is no code's reset value."""
     out = {}
     for code in RESET_CODES:
-        names = [code] if code in bits else [f"{code}_{k}" for k in range(6 if code not in
-                                                                          ("b1", "b2") else 2)]
+        names = _bit_names(code, bits)
         if any(n not in bits for n in names):
             raise KeyError(f"code {code}: bits {names} not all read")
         vals = [bits[n] for n in names]
-        out[code] = (None if any(v not in "01" for v in vals)
-                     else sum(int(v) << k for k, v in enumerate(vals)))
+        if any(v not in "01" for v in vals):
+            out[code] = None
+            continue
+        val = sum(int(v) << k for k, v in enumerate(vals))
+        if code == "pi":
+            try:
+                val = pi_code.code_of(val)
+            except pi_code.PiCodeError:
+                val = f"word 0x{val:05x}"
+        out[code] = val
     return out
 
 

@@ -20,7 +20,7 @@ module tb_rx_logic #(
     output logic [15:0] reg_rdata,
     output logic [31:0] word,
     output logic [23:0] trims,      // {eo, ee, do, de}
-    output logic [5:0]  pi,
+    output logic [19:0] pi_en,      // the interpolator code decoded (kascaderx/pi_code.py's order)
     output logic [5:0]  tfe,        // the front end's trim
     output logic        tx_idle,    // the front end's calibration runs: the transmitter idles
     output logic        cal,
@@ -67,7 +67,10 @@ module tb_rx_logic #(
         .tdo_0(trims[6]),  .tdo_1(trims[7]),  .tdo_2(trims[8]),  .tdo_3(trims[9]),  .tdo_4(trims[10]), .tdo_5(trims[11]),
         .tee_0(trims[12]), .tee_1(trims[13]), .tee_2(trims[14]), .tee_3(trims[15]), .tee_4(trims[16]), .tee_5(trims[17]),
         .teo_0(trims[18]), .teo_1(trims[19]), .teo_2(trims[20]), .teo_3(trims[21]), .teo_4(trims[22]), .teo_5(trims[23]),
-        .pi_0(pi[0]), .pi_1(pi[1]), .pi_2(pi[2]), .pi_3(pi[3]), .pi_4(pi[4]), .pi_5(pi[5]),
+        .pi_ip_0(pi_en[0]), .pi_ip_1(pi_en[1]), .pi_ip_2(pi_en[2]), .pi_ip_3(pi_en[3]), .pi_ip_e(pi_en[4]),
+        .pi_im_0(pi_en[5]), .pi_im_1(pi_en[6]), .pi_im_2(pi_en[7]), .pi_im_3(pi_en[8]), .pi_im_e(pi_en[9]),
+        .pi_qp_0(pi_en[10]), .pi_qp_1(pi_en[11]), .pi_qp_2(pi_en[12]), .pi_qp_3(pi_en[13]), .pi_qp_e(pi_en[14]),
+        .pi_qm_0(pi_en[15]), .pi_qm_1(pi_en[16]), .pi_qm_2(pi_en[17]), .pi_qm_3(pi_en[18]), .pi_qm_e(pi_en[19]),
         .tfe_0(tfe[0]), .tfe_1(tfe[1]), .tfe_2(tfe[2]), .tfe_3(tfe[3]), .tfe_4(tfe[4]), .tfe_5(tfe[5]),
         .tx_idle(tx_idle),
         .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata)
