@@ -12,8 +12,8 @@ setup_slack_ff_ns, hold_slack_ff_ns (worst, from the timer on the routed, extrac
 ss is the kit's slow library, ff its fast one), derate_pct (the smaller of the early and the late
 derate the timer applied, measured on it), stream_clock_period_ns and word_clock_period_ns, the
 layout's size and power, and the detailed router's cost from its log: droute_iterations (how many
-iterations it ran), droute_extra_iterations (those that were not optimization iterations: stubborn
-or guides tiles), droute_markers_0, droute_markers_1 ... (each iteration's violation count at its
+iterations it ran), droute_stubborn_iterations (its stubborn-tiles iterations, its last resort on
+a few markers it could not clear), droute_markers_0, droute_markers_1 ... (each iteration's violation count at its
 end) and droute_iterations_cpu_s (their CPU seconds together).
 
 Power from a trained run's activity: the logic bench's record of its 0 ppm case (benches/logic.py
@@ -228,11 +228,11 @@ def route_iterations(work, violations):
 
 
 def droute_figures(its):
-    """The detailed router's figures: its iteration count, the iterations other than its
-    optimization iterations (stubborn tiles, guides tiles), each iteration's marker count at its
-    end (droute_markers_0 ...) and their CPU seconds together."""
+    """The detailed router's figures: its iteration count, its stubborn-tiles iterations (the
+    router's last resort on a few markers it could not clear), each iteration's marker count at
+    its end (droute_markers_0 ...) and their CPU seconds together."""
     out = {"droute_iterations": len(its),
-           "droute_extra_iterations": sum(1 for i in its if i["kind"] != "optimization")}
+           "droute_stubborn_iterations": sum(1 for i in its if i["kind"] == "stubborn tiles")}
     for k, i in enumerate(its):
         out[f"droute_markers_{k}"] = i["markers"]
     out["droute_iterations_cpu_s"] = sum(i["cpu_s"] for i in its)

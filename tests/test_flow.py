@@ -289,7 +289,7 @@ def test_droute_iterations_known_answer():
     assert [i["kind"] for i in its] == ["optimization"] * 5 + ["stubborn tiles"]
     assert [i["cpu_s"] for i in its] == [245, 220, 90, 31, 12, 107]
     fig = flow.droute_figures(its)
-    assert fig["droute_iterations"] == 6 and fig["droute_extra_iterations"] == 1
+    assert fig["droute_iterations"] == 6 and fig["droute_stubborn_iterations"] == 1
     assert [fig[f"droute_markers_{k}"] for k in range(6)] == [827, 99, 50, 4, 4, 0]
     assert "droute_markers_6" not in fig
     assert fig["droute_iterations_cpu_s"] == 705
@@ -332,3 +332,10 @@ def test_droute_iterations_garbled_log_fails(old, new, what):
 def test_droute_iterations_log_without_iterations_fails(text):
     with pytest.raises(flow.FlowError):
         flow.droute_iterations(text)
+
+
+def test_a_guides_tiles_iteration_is_not_a_stubborn_one():
+    its = flow.droute_iterations(DR_LOG.replace("Start 3rd optimization", "Start 3rd guides tiles"))
+    assert its[3]["kind"] == "guides tiles" and its[3]["markers"] == 4
+    assert flow.droute_figures(its)["droute_stubborn_iterations"] == 1
+    assert flow.droute_figures(its[:5])["droute_stubborn_iterations"] == 0
