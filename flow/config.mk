@@ -24,12 +24,14 @@ export SDC_FILE            = $(FLOW_DIR)/rx_logic.sdc
 #
 # AO221x1 and AO221x2 are not used either: the detailed router's M2 end-of-line keep-out between
 # the wires that reach their adjacent input pins B2, B1 and C was the last thing it cleared. With
-# them (bench flow, flow/flow.py on this configuration as at commit 0866504) its iterations ended
-# at 878 / 134 / 81 / 6 / 6 markers, and a stubborn-tiles iteration then took 8.5 CPU minutes and
-# 3.7 GB to clear the last 6, all at AO221x1 cells. The same run with these two cells added (AOI221
-# takes their place; 4,671 cells): 827 / 99 / 50 / 4 / 4, the stubborn iteration 1:47 of CPU (at
-# one OA211x2 cell), the detailed router 9:56 of CPU in all against 19.7 minutes, 0 violations,
-# every slack met (docs/notes/flow-route-cost.md).
+# them (bench flow on the configuration of commit 0866504) its iterations ended at
+# 878 / 134 / 81 / 6 / 6 markers, and a stubborn-tiles iteration then took 8.5 CPU minutes and
+# 3.7 GB to clear the last 6, all at AO221x1 cells; the detailed router took 19.7 of the bench's
+# 25.7 CPU minutes. Without them (AOI221 takes their place; `make sim BENCH=flow CORNER=tt` on
+# commit a917436): 4,769 cells, 827 / 99 / 50 / 4 / 4 / 0 markers, the stubborn iteration 106 CPU s,
+# the detailed router 9:56 of CPU, the bench 1,002 CPU s, 0 violations and every slack met. Leaving OA211x2 out too ends the routing without a stubborn iteration but costs
+# as much again in the repair after global routing and 27 ps of setup slack: not taken
+# (docs/notes/flow-route-cost.md).
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_R \
                                  AO221x1_ASAP7_75t_R AO221x2_ASAP7_75t_R
 

@@ -105,3 +105,56 @@ against the row's at most 0.5, so the row flow_stream_clock fails and the fault 
 other figures: word clock 2.0 ns, 0 route violations, setup / hold 0.1206 / 0.0462 ns at ss and
 0.6899 / 0.0180 ns at ff, derate 5 %, 4,206 cells, 100 % of 13,993 pins annotated; 1,375 s of
 CPU (22.9 minutes), 14:42 of wall time.
+
+## The AO221 cells and the stubborn-tiles iteration (2026-12-22)
+
+By then bench flow on the configuration of commit 0866504 took 25.7 CPU minutes, 19.7 of them
+in the detailed router: its iterations ended at 878 / 134 / 81 / 6 / 6 markers and a
+stubborn-tiles iteration (the router's last resort on a few markers it has not cleared) then
+took 8.5 CPU minutes and 3.7 GB to clear the last 6, every one of them the M2 end-of-line
+keep-out between the wires reaching the adjacent input pins B2, B1 and C of an AO221x1 cell.
+AO221x1 and AO221x2 are now on the list of cells not to use (flow/config.mk, commit a917436;
+AOI221 takes their place). Bench flow prints the router's iterations from its log since that
+commit (droute_iterations, droute_stubborn_iterations, droute_markers_0 ..., each iteration's
+count at its end, and droute_iterations_cpu_s; a log it cannot read fails the bench).
+
+Runs (layout, stock ORFS asap7 flow at two threads; `make sim BENCH=flow CORNER=tt` unless said,
+its bench_cpu_s; the direct runs are `python -m kascaderx.benchcpu flow/flow.py --work ...` in a
+copy of the named commit with only the list of cells changed). "Route step" is 5_2_route's CPU
+(user + system), "grt step" 5_1_grt's (global route, its pin access and the timing repair after
+it); the iterations' kinds are optimization but for g (guides tiles) and s (stubborn tiles).
+
+| run | logic | cells not used (besides the platform's and DFFHQx4) | cells / registers | markers at each iteration's end (CPU s) | route step / grt step CPU s | setup / hold ss (ns) | setup / hold ff (ns) | bench CPU s |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| flow_ao221, commit a917436 | binary code | AO221x1, AO221x2 | 4,769 / 575 | 827 (168), 99 (202), 50 (90), 4 g (25), 4 g (2), 0 s (106) | 684 / 133 | 0.0780 / 0.0481 | 0.1781 / 0.0193 | 1,001.9 |
+| flow_oa211, direct, dae3399 | binary code | and OA211x2 | 4,773 / 575 | 666 (159), 85 (199), 49 (72), 0 g (19) | 536 / 278 | 0.0514 / 0.0514 | 0.1706 / 0.0196 | 996.7 |
+| flow_decoded, commit a1e8566 | decoded code (docs/notes/logic-pi-decode.md) | AO221x1, AO221x2 | 4,862 / 595 | 925 (172), 91 (201), 42 (91), 2 g (22), 2 g (2), 0 s (201) | 782 / 124 | 0.1057 / 0.0470 | 0.1783 / 0.0161 | 1,099.5 |
+| flow_decoded_oa211, direct, a1e8566 | decoded code | and OA211x2 | 4,850 / 595 | 850 (189), 98 (246), 76 (61), 4 g (20), 4 g (1), 0 s (69) | 684 / 219 | 0.0874 / 0.0505 | 0.1715 / 0.0186 | 1,099.9 |
+
+Every run: 0 violations, derate 5 %, stream clock 0.5 ns and word clock 2.0 ns read back, 100 %
+of the activity's pins annotated. The detailed router's own total (its log's last cpu time) was
+9:56 in flow_ao221, 7:31 in flow_oa211, 11:31 in flow_decoded and 9:48 in flow_decoded_oa211.
+
+- **AO221 out.** The stubborn iteration fell from 8.5 CPU minutes to 106 s and the detailed
+  route from 19.7 CPU minutes to 9:56 by the router's own count (11.4 minutes for the whole route
+  step); the bench took 1,002 CPU s (16.7 minutes) against 25.7 minutes, at 0.0780 ns of setup
+  slack at ss. Kept.
+- **OA211x2 out too** (the cell the remaining markers sat at in an earlier run of the same
+  configuration). On the binary-code logic the router then ended after a guides-tiles iteration
+  with no stubborn one (2:25 less CPU in the route step), but the timing repair after global
+  routing worked harder (86 s against 19 s: 77 endpoints under the 10 ps margin against 72, 37
+  cells resized against 13, 6 hold buffers against none), so the bench's CPU was the same
+  (996.7 against 1,001.9 s), and setup slack at ss fell from 0.0780 to 0.0514 ns. On the decoded
+  logic a stubborn iteration came back anyway (4 markers, 69 s), the bench's CPU was again the
+  same (1,099.9 against 1,099.5 s) and setup at ss fell from 0.1057 to 0.0874 ns. Not taken.
+- **What the decoded logic's stubborn iteration clears.** A copy of flow_decoded's work folder,
+  its detailed route run again with a marker report after every iteration
+  (`DETAILED_ROUTE_ARGS="-droute_end_iter 5 -verbose 1 -drc_report_iter_step 1"`, the same 925 /
+  91 / 42 / 2 / 2 markers): after iteration 4, an M1 metal spacing between the B input and the
+  output of a NAND3x1 cell, and an M3 short between a signal net and VDD over an OA21x2 cell.
+  Two ordinary cells of many, not one cell's pin pattern as AO221x1's was: no cell was taken
+  out for them. The stubborn iteration is 201 of the bench's 1,099.5 CPU s there.
+
+What is left: the stubborn iteration comes and goes with the placement (0, 69, 106 or 201 CPU s
+above), and the two optimization passes (about 3 and 3.5 CPU minutes) with the pin access
+(about 1.3 minutes, twice) are the router's fixed cost.
