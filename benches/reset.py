@@ -8,7 +8,10 @@ its value (x for one not known), a line for each code bit x or z and for each co
 reset value, unknown_in_reset (those bits), reset_code_bits and reset_codes_wrong; for the run
 after release, a line for each output bit that was ever x or z and unknown_after_release; then
 unknown_outputs (the two unknown counts together: output bits x or z during reset before the
-clocks or at any clock edge after release), output_bits, edges_checked, cpu_s. The word and the
+clocks or at any clock edge after release), output_bits, edges_checked, cpu_s; and
+pi_word_mismatches, the words (ck500m falling edges after release) at which the interpolator's
+decoded word at the pins was not pi_code.word of the code the registers hold (the override's with
+OVR[1] set, else the CDR's): one or more fails the bench, after its figures. The word and the
 register read data are taken on the word clock and need no value before it runs: their values in
 reset are printed in a comment, not counted. Exits non-zero when the simulation cannot run.
 
@@ -27,9 +30,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic_tb")]
 
 from kascaderx import runenv  # noqa: E402
+from kascaderx.errors import KascaderxError  # noqa: E402
 
 WORDS = 3000
 SEED = 7
+
+
+class ResetBenchError(KascaderxError):
+    """A check of the reset bench that ran and failed."""
 
 
 def main():
@@ -82,11 +90,23 @@ def main():
     print(f"reset_code_bits = {ir['code_bits']}")
     print(f"reset_codes_wrong = {len(ir['wrong'])}")
     print(f"# {WORDS} words after reset, inputs random from seed {SEED}; Icarus, RTL")
+    pw = r.get("pi_word")
+    if not pw or pw["checked"] < WORDS - 20 or not pw["with_override"] or pw["codes"] < 2:
+        raise runenv.SetupError(f"the interpolator word's check did not run through both of its "
+                                f"sources ({pw})")
+    print(f"# the interpolator's decoded word against the code held: {pw['checked']} words "
+          f"checked, {pw['with_override']} with the override selected, {pw['codes']} codes seen")
+    if pw["mismatches"]:
+        print(f"interpolator word wrong: {pw['first']}")
+    print(f"pi_word_mismatches = {pw['mismatches']}")
     print(f"unknown_after_release = {r['unknown_outputs']}")
     print(f"unknown_outputs = {r['unknown_outputs'] + len(ir['unknown'])}")
     print(f"output_bits = {r['output_bits']}")
     print(f"edges_checked = {r['edges_checked']}")
     print(f"cpu_s = {cpu:.1f}")
+    if pw["mismatches"]:
+        raise ResetBenchError(f"the interpolator's decoded word differs from the code held at "
+                              f"{pw['mismatches']} words, first {pw['first']}")
 
 
 if __name__ == "__main__":

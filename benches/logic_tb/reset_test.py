@@ -7,7 +7,10 @@ read once, each bit that is x or z counted, and each code compared with its rese
 read there too and reported, not counted. Then the clocks start with rst_n still low; after ten
 word clocks reset is released, the inputs go random from a fixed seed (streams every ck2g cycle,
 register accesses every word, training restarts among them), and every output bit is read at
-every rising and falling edge of ck2g and ck500m, each bit ever x or z counted once.
+every rising and falling edge of ck2g and ck500m, each bit ever x or z counted once. At every
+falling edge of ck500m after release the interpolator's decoded word at the pins is compared
+with pi_code.word of the code the registers hold (the override's when OVR[1] is set, else the
+CDR's).
 The counts go as JSON to KASCADERX_RESULT."""
 import json
 import os
@@ -16,6 +19,7 @@ import random
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from kascaderx import pi_code
 
@@ -123,6 +127,37 @@ async def reset_outputs_known(dut):
     cocotb.start_soon(watch(dut.ck2g))
     cocotb.start_soon(watch(dut.ck500m))
 
+    # The decoded word at the pins against the code the registers hold, at every falling edge of
+    # ck500m after release (mid-word, everything settled): word(OVR[1] ? OVR_PI : the CDR's
+    # code), so that the decode of the code's next value (rtl/pi_decode.sv) is checked through
+    # the random register writes, the override's among them.
+    pi_handles = [getattr(dut, n) for n in PI_BITS]
+    pi_check = {"checked": 0, "with_override": 0, "codes": set(), "mismatches": 0, "first": None}
+
+    async def watch_pi():
+        while True:
+            await FallingEdge(dut.ck500m)
+            if not released[0]:
+                continue
+            bits = [str(h.value) for h in pi_handles]
+            regs = (str(dut.u_regs.ovr.value), str(dut.u_regs.ovr_pi_code.value),
+                    str(dut.u_filt.code.value))
+            if any(b not in "01" for b in bits) or any(set(r) - {"0", "1"} for r in regs):
+                continue                          # counted as unknown above
+            got = sum(int(b) << k for k, b in enumerate(bits))
+            ovr = (int(regs[0], 2) >> 1) & 1
+            code = int(regs[1], 2) if ovr else int(regs[2], 2)
+            pi_check["checked"] += 1
+            pi_check["with_override"] += ovr
+            pi_check["codes"].add(code)
+            if got != pi_code.word(code):
+                pi_check["mismatches"] += 1
+                if pi_check["first"] is None:
+                    pi_check["first"] = (f"at {get_sim_time('ps')} ps: code {code} "
+                                         f"(override {ovr}), word 0x{got:05x}")
+
+    cocotb.start_soon(watch_pi())
+
     for _ in range(10):
         await FallingEdge(dut.ck500m)
     dut.rst_n.value = 1
@@ -150,6 +185,11 @@ async def reset_outputs_known(dut):
         json.dump({"unknown_outputs": len(unknown), "output_bits": bits_total,
                    "edges_checked": edges[0], "words": words, "seed": seed,
                    "unknown": sorted(f"{a}[{b}]" for a, b in unknown)[:50],
+                   "pi_word": {"checked": pi_check["checked"],
+                               "with_override": pi_check["with_override"],
+                               "codes": len(pi_check["codes"]),
+                               "mismatches": pi_check["mismatches"],
+                               "first": pi_check["first"]},
                    "in_reset": {"ps": IN_RESET_PS, "code_bits": len(CODES),
                                 "unknown": in_reset_unknown, "codes": codes,
                                 "expected": RESET_CODES, "wrong": wrong,

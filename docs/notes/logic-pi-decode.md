@@ -28,7 +28,13 @@ that read the code at the pins (kascaderx/train.py for the logic bench, the rese
 reading in benches/logic_tb/reset_test.py) read it back from the word with pi_code.code_of,
 which raises for a word that is no code's; tests/test_pi_code.py covers it, and
 tests/test_reset_codes.py now takes the list of outputs it checks from rtl/rx_logic.sv's port
-list. The flow's replay (flow/activity.py, flow/activity_tb.v) compares 104 output bits a cycle
+list. The reset bench also compares, at every falling edge of ck500m after release (3,000 words
+of random inputs and register writes, seed 7), the word at the pins with pi_code.word of the
+code the registers hold (the override's when OVR[1] is set, else the CDR's): 0 mismatches, 1,295
+of the words with the override selected, 16 codes seen (`make sim BENCH=reset CORNER=tt`).
+Planted in a copy (benches/reset.py run on the copy, not kept as a fault patch), an override
+path one word late (pi_decode fed from the override's registers rather than their inputs) gives
+21 mismatches, the first at 1,501 ns, and fails the bench. The flow's replay (flow/activity.py, flow/activity_tb.v) compares 104 output bits a cycle
 (90 before) between the routed netlist and the RTL; tests/cases/activity_record.vcd, a
 hand-typed record with no generator, was edited to the 20 enables (code 0 then code 1 at
 2040 ps).
@@ -42,7 +48,7 @@ hand-typed record with no generator, was edited to the 20 enables (code 0 then c
 | logic: CDR lock at 0 / +300 / -300 ppm (us) | 1.026 / 1.538 / 1.794 | 1.026 / 1.538 / 1.794 |
 | logic: phase settle at 0 / +300 / -300 ppm (us) | 0.16 / 0.632 / 0.92 | 0.16 / 0.632 / 0.92 |
 | logic: bench_cpu_s | 55.8 | 54.7 |
-| reset: unknown outputs / output bits / code bits | 0 / 90 / 42 | 0 / 104 / 56 |
+| reset: unknown outputs / output bits / code bits | 0 / 90 / 42 | 0 / 104 / 56 (pi_word_mismatches 0, commit of this note) |
 | sdc: stream / word clock (ns), bench_cpu_s | 0.5 / 2.0, 17.7 | 0.5 / 2.0, 16.4 |
 | flow: cells / registers / tie cells | 4,769 / 575 / 62 | 4,862 / 595 / 82 |
 | flow: design area (um2) / core (um2) | 602 / 1,400.4 | 608 / 1,418.6 |
