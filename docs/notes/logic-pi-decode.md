@@ -48,7 +48,7 @@ hand-typed record with no generator, was edited to the 20 enables (code 0 then c
 | logic: CDR lock at 0 / +300 / -300 ppm (us) | 1.026 / 1.538 / 1.794 | 1.026 / 1.538 / 1.794 |
 | logic: phase settle at 0 / +300 / -300 ppm (us) | 0.16 / 0.632 / 0.92 | 0.16 / 0.632 / 0.92 |
 | logic: bench_cpu_s | 55.8 | 54.7 |
-| reset: unknown outputs / output bits / code bits | 0 / 90 / 42 | 0 / 104 / 56 (pi_word_mismatches 0, commit of this note) |
+| reset: unknown outputs / output bits / code bits | 0 / 90 / 42 | 0 / 104 / 56 (pi_word_mismatches 0, commit a525863) |
 | sdc: stream / word clock (ns), bench_cpu_s | 0.5 / 2.0, 17.7 | 0.5 / 2.0, 16.4 |
 | flow: cells / registers / tie cells | 4,769 / 575 / 62 | 4,862 / 595 / 82 |
 | flow: design area (um2) / core (um2) | 602 / 1,400.4 | 608 / 1,418.6 |
