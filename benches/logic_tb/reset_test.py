@@ -1,13 +1,16 @@
 """cocotb test module of the reset bench: rx_logic alone in Icarus. First the codes before the
 clocks run: both clocks held low, every input known (0), rst_n driven low, and after
 IN_RESET_PS every code output (the boost codes, cal, tx_idle, the four slicer trims, the
-interpolator code and the front end's trim: what reaches the lane's pins) is read once, each bit
-that is x or z counted, and each code compared with its reset value (RESET_CODES). The word and
-the register read data are taken on the word clock and need no value before it runs: they are
+interpolator code's 20 decoded enables and the front end's trim: what reaches the lane's pins) is
+read once, each bit that is x or z counted, and each code compared with its reset value
+(RESET_CODES). The word and the register read data are taken on the word clock and need no value before it runs: they are
 read there too and reported, not counted. Then the clocks start with rst_n still low; after ten
 word clocks reset is released, the inputs go random from a fixed seed (streams every ck2g cycle,
 register accesses every word, training restarts among them), and every output bit is read at
-every rising and falling edge of ck2g and ck500m, each bit ever x or z counted once.
+every rising and falling edge of ck2g and ck500m, each bit ever x or z counted once. At every
+falling edge of ck500m after release the interpolator's decoded word at the pins is compared
+with pi_code.word of the code the registers hold (the override's when OVR[1] is set, else the
+CDR's).
 The counts go as JSON to KASCADERX_RESULT."""
 import json
 import os
@@ -16,29 +19,53 @@ import random
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
+from kascaderx import pi_code
+
+# the interpolator code reaches the pins decoded: its 20 enables pi_ip_0 .. pi_qm_e
+PI_BITS = pi_code.names("pi")
 CODES = (["b1_0", "b1_1", "b2_0", "b2_1", "cal", "tx_idle"]
-         + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo", "pi", "tfe") for k in range(6)])
+         + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo") for k in range(6)]
+         + PI_BITS + [f"tfe_{k}" for k in range(6)])
 OUTPUTS = ["word", "reg_rdata"] + CODES
 IN_RESET_PS = 1000
 # the codes' values in reset (rtl/rx_logic.sv): boost 3 on both stages, cal and tx_idle low,
-# every trim 32 (the front end's too), interpolator code 0
+# every trim 32 (the front end's too), interpolator code 0 (its decoded word: pi_ip_0 .. pi_ip_e
+# high, the other 15 enables low)
 RESET_CODES = {"b1": 3, "b2": 3, "cal": 0, "tx_idle": 0, "tde": 32, "tdo": 32, "tee": 32,
                "teo": 32, "pi": 0, "tfe": 32}
 
 
+def _bit_names(code, bits):
+    if code in bits:
+        return [code]
+    if code == "pi":
+        return PI_BITS
+    return [f"{code}_{k}" for k in range(2 if code in ("b1", "b2") else 6)]
+
+
 def code_values(bits):
     """The codes from their bits ({name: '0' / '1' / 'x' / 'z'}): {code: int, or None when a bit
-    is not 0 or 1}."""
+    is not 0 or 1}. The interpolator code is read back from its decoded word (bit k the k-th of
+    PI_BITS) by pi_code.code_of; a word that is no code's reads as the string 'word 0x.....',
+    which is no code's reset value."""
     out = {}
     for code in RESET_CODES:
-        names = [code] if code in bits else [f"{code}_{k}" for k in range(6 if code not in
-                                                                          ("b1", "b2") else 2)]
+        names = _bit_names(code, bits)
         if any(n not in bits for n in names):
             raise KeyError(f"code {code}: bits {names} not all read")
         vals = [bits[n] for n in names]
-        out[code] = (None if any(v not in "01" for v in vals)
-                     else sum(int(v) << k for k, v in enumerate(vals)))
+        if any(v not in "01" for v in vals):
+            out[code] = None
+            continue
+        val = sum(int(v) << k for k, v in enumerate(vals))
+        if code == "pi":
+            try:
+                val = pi_code.code_of(val)
+            except pi_code.PiCodeError:
+                val = f"word 0x{val:05x}"
+        out[code] = val
     return out
 
 
@@ -100,6 +127,37 @@ async def reset_outputs_known(dut):
     cocotb.start_soon(watch(dut.ck2g))
     cocotb.start_soon(watch(dut.ck500m))
 
+    # The decoded word at the pins against the code the registers hold, at every falling edge of
+    # ck500m after release (mid-word, everything settled): word(OVR[1] ? OVR_PI : the CDR's
+    # code), so that the decode of the code's next value (rtl/pi_decode.sv) is checked through
+    # the random register writes, the override's among them.
+    pi_handles = [getattr(dut, n) for n in PI_BITS]
+    pi_check = {"checked": 0, "with_override": 0, "codes": set(), "mismatches": 0, "first": None}
+
+    async def watch_pi():
+        while True:
+            await FallingEdge(dut.ck500m)
+            if not released[0]:
+                continue
+            bits = [str(h.value) for h in pi_handles]
+            regs = (str(dut.u_regs.ovr.value), str(dut.u_regs.ovr_pi_code.value),
+                    str(dut.u_filt.code.value))
+            if any(b not in "01" for b in bits) or any(set(r) - {"0", "1"} for r in regs):
+                continue                          # counted as unknown above
+            got = sum(int(b) << k for k, b in enumerate(bits))
+            ovr = (int(regs[0], 2) >> 1) & 1
+            code = int(regs[1], 2) if ovr else int(regs[2], 2)
+            pi_check["checked"] += 1
+            pi_check["with_override"] += ovr
+            pi_check["codes"].add(code)
+            if got != pi_code.word(code):
+                pi_check["mismatches"] += 1
+                if pi_check["first"] is None:
+                    pi_check["first"] = (f"at {get_sim_time('ps')} ps: code {code} "
+                                         f"(override {ovr}), word 0x{got:05x}")
+
+    cocotb.start_soon(watch_pi())
+
     for _ in range(10):
         await FallingEdge(dut.ck500m)
     dut.rst_n.value = 1
@@ -127,6 +185,11 @@ async def reset_outputs_known(dut):
         json.dump({"unknown_outputs": len(unknown), "output_bits": bits_total,
                    "edges_checked": edges[0], "words": words, "seed": seed,
                    "unknown": sorted(f"{a}[{b}]" for a, b in unknown)[:50],
+                   "pi_word": {"checked": pi_check["checked"],
+                               "with_override": pi_check["with_override"],
+                               "codes": len(pi_check["codes"]),
+                               "mismatches": pi_check["mismatches"],
+                               "first": pi_check["first"]},
                    "in_reset": {"ps": IN_RESET_PS, "code_bits": len(CODES),
                                 "unknown": in_reset_unknown, "codes": codes,
                                 "expected": RESET_CODES, "wrong": wrong,
