@@ -34,7 +34,7 @@ import sys
 
 import numpy as np
 
-from kascaderx import channel_check, measure, mismatch, prbs, runenv
+from kascaderx import channel_check, measure, mismatch, prbs, pulse, runenv
 from kascaderx.measure import UI, MeasureError
 
 ROOT = runenv.ROOT
@@ -424,6 +424,31 @@ def die_model_figures(res):
     return out
 
 
+def load_check_figures(res):
+    """The whole-cell check of the pulse decks' slicer load from the die's model result
+    (measure_and_model(die=...): pulse.load_check at the picked boost code), in print order:
+    pulse_load_error_mv (the largest difference of the slicer-input waveform, whole slicers
+    against the load, over the reference window and the pulse), pulse_load_pulse_error_mv (of
+    the pulse read from each), pulse_load_bound_mv, pulse_load_code, pulse_load_points_whole and
+    pulse_load_points_load (time points to the whole run's end). A missing or non-finite one
+    raises."""
+    chk = res.get("pulse_load_check")
+    if not isinstance(chk, dict):
+        raise MeasureError("the die's model result lacks the slicer load's check")
+    out = {}
+    for name, key, kind in (("pulse_load_error_mv", "error_mv", float),
+                            ("pulse_load_pulse_error_mv", "pulse_error_mv", float),
+                            ("pulse_load_bound_mv", "bound_mv", float),
+                            ("pulse_load_code", "code", int),
+                            ("pulse_load_points_whole", "points_whole", int),
+                            ("pulse_load_points_load", "points_load", int)):
+        v = chk.get(key)
+        if v is None or isinstance(v, bool) or not math.isfinite(float(v)):
+            raise MeasureError(f"the slicer load's check lacks {key} or it is not finite")
+        out[name] = kind(v)
+    return out
+
+
 def die_margin_figures(res):
     """What bench lane prints of its die's link model result (measure_and_model(die=...), no new
     run), in print order: the die's data interpolator as drawn (die_interpolator), the timing
@@ -550,6 +575,12 @@ def main(argv=None):
         print(f"model_eye_width_ui = {float(res['eye_width_ui']):.6g}")
         for k, val in die_model_figures(res).items():
             print(f"{k} = {val}" if isinstance(val, int) else f"{k} = {val:.6g}")
+        # the pulse decks' slicer load against whole slicers (kascaderx/pulse.py load_check):
+        # printed, then judged against its bound (a MeasureError, one line, over it)
+        chk = load_check_figures(res)
+        for k, val in chk.items():
+            print(f"{k} = {val}" if isinstance(val, int) else f"{k} = {val:.6g}")
+        pulse.check_load_error(res["pulse_load_check"])
         print(f"train_words = {tr['words']}")
         # 1 when the sequencer's PRBS step failed once and the CDR step was run again after a
         # half-UI kick of the interpolator code (rtl/train_seq.sv), 0 when it trained at once

@@ -1647,6 +1647,14 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         _arr(table, "the die's front-end trim table", 64)
         say(f"die {die} front end at boost code {code}: {table[32]:+.1f} mV raw: "
             f"{cpu['die_frontend']:.0f} CPU s")
+        # the pulse decks' slicer load against whole slicers, at the picked code (bench lane
+        # prints and judges it: lane.load_check_figures)
+        chk = timed("pulse_load_check", lambda: pulse.load_check(
+            run, folder / "pulse_load_check", code, resp[code], channel, table=draws,
+            tfe=trims[code]["code"]))
+        say(f"slicer load against whole slicers at boost code {code}: {chk['error_mv']:.3f} mV "
+            f"(pulse {chk['pulse_error_mv']:.3f} mV): {cpu['pulse_load_check']:.0f} CPU s")
+        out["pulse_load_check"] = chk
         out.update(die=int(die), die_slicer_offsets_mv=die_slicers, die_frontend_table_mv=table,
                    die_slicer_light=blocks["slicer"],
                    die_frontend_trims={str(c): v for c, v in trims.items()},

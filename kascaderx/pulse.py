@@ -96,6 +96,7 @@ ONSET_FRAC = 0.01    # the channel's own pulse at the pads stays below this shar
 CHANNEL_SHORT_UI = 64    # the channel run that responses() makes itself when given none
 IREF = 20e-6
 SLICER_CLOCKS = (("de", "ck0"), ("do", "ck180"), ("ee", "ck90"), ("eo", "ck270"))
+LOAD_CELL = ROOT / "cells" / "slicer_load.sp"
 
 
 def pattern_bits():
@@ -168,26 +169,46 @@ START_OPTIONS = ((".option noopiter",), ())   # operating-point starts, tried in
 DIE_UNDER = ("xbias.", "xfe.", "xsde.", "xsdo.", "xsee.", "xseo.")
 
 
-def deck_draws(table):
+SLICERS = ("load", "whole")   # the pulse deck's slicers: slicer_load (the runs) or slicer
+
+
+def deck_draws(table, slicers="load"):
     """The draws of a die's table ({rx_lane path: V}, mismatch.draws) that land on the pulse
-    deck: those under DIE_UNDER, whose instance names the deck shares with rx_lane. A table with
-    nothing under one of them raises (it is not a die of this lane)."""
+    deck: those under DIE_UNDER, whose instance names the deck shares with rx_lane. With
+    slicers="load" each slicer's draws are mapped onto cells/slicer_load.sp
+    (slicer_load.load_draws: kept as they are, merged devices their parts' unit-weighted mean,
+    the latch's and the trim inverters' dropped); with "whole", every draw of the cell. A table
+    with nothing under one of them raises (it is not a die of this lane)."""
+    from kascaderx import slicer_load
+    if slicers not in SLICERS:
+        raise MeasureError(f"the pulse deck's slicers are one of {SLICERS}, not {slicers!r}")
     out = {}
     for under in DIE_UNDER:
         got = {p: float(v) for p, v in table.items() if p.startswith(under)}
         if not got:
             raise MeasureError(f"the die's table has no draw under {under}")
+        if slicers == "load" and under.startswith("xs"):
+            try:
+                got = {under + n: v for n, v in slicer_load.load_draws(
+                    {p[len(under):]: v for p, v in got.items()}).items()}
+            except MeasureError as exc:
+                raise MeasureError(f"the die's draws under {under}: {exc}") from None
         out.update(got)
     return out
 
 
 def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[0], tstop=None,
-               ref_end=REF_END_UI, tfe=None, draws=None):
+               ref_end=REF_END_UI, tfe=None, draws=None, slicers="load"):
     """One deck: transmitter sending `bits` -> channel -> front end at boost `code` with the
     lane's slicer load, the clocks starting at clock_start(ref_end); the front end's trim at
-    `tfe` (default its zero-trim code 32) and `draws` (deck_draws' result: a die's) put on by
-    `alter` before the run. Returns (deck path, Tx, tstop, waveform file)."""
+    `tfe` (default its zero-trim code 32) and `draws` (deck_draws' result for the same
+    `slicers`: a die's) put on by `alter` before the run. The four slicers are slicer_load
+    (cells/slicer_load.sp, the slicer's input side at code 32; slicers="load", the pulse runs')
+    or whole slicers (slicers="whole", load_check's comparison). Returns (deck path, Tx, tstop,
+    waveform file)."""
     from kascaderx import frontend_meas, mismatch
+    if slicers not in SLICERS:
+        raise MeasureError(f"the pulse deck's slicers are one of {SLICERS}, not {slicers!r}")
     tbits = frontend_meas.trim_bits(32 if tfe is None else tfe)
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -199,7 +220,13 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     tstop = tx.t_end + END_UI * UI if tstop is None else tstop
     v = "{vdd}"
     lines = runenv.deck_head(run, f"kascaderx pulse response run '{name}', boost code {code}, "
-                             f"corner {run.corner}", levels=["rx_frontend"])
+                             f"corner {run.corner}, {slicers} slicers", levels=["rx_frontend"])
+    if slicers == "load":
+        # a bench load, not a cell of the IP: included here as the levels are, not from the
+        # run's cell netlist (cells/slicer_load.sp says why)
+        if not LOAD_CELL.is_file():
+            raise runenv.SetupError(f"cell file missing: {LOAD_CELL}")
+        lines.append(runenv.include(LOAD_CELL))
     lines += [
         runenv.include(txsub),
         runenv.channel_include(run),
@@ -246,10 +273,14 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     for sl, ck in SLICER_CLOCKS:
         lines.append(f"Xb{sl} {ck} ck_{sl} vdd 0 clk_buf")
         lines.append(f"Cw_ck_{sl} ck_{sl} 0 3f")
-        lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal tlo tlo tlo tlo tlo thi q_{sl} qn_{sl} ib_slc "
-                     f"vdd 0 slicer")
-        lines.append(f"Cw_q_{sl} q_{sl} 0 0.5f")
-        lines.append(f"Cw_qn_{sl} qn_{sl} 0 0.2f")
+        if slicers == "load":
+            # the slicer's input side at code 32, without the latch and its outputs' wires
+            lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal ib_slc vdd 0 slicer_load")
+        else:
+            lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal tlo tlo tlo tlo tlo thi q_{sl} qn_{sl} "
+                         "ib_slc vdd 0 slicer")
+            lines.append(f"Cw_q_{sl} q_{sl} 0 0.5f")
+            lines.append(f"Cw_qn_{sl} qn_{sl} 0 0.2f")
     out = folder / f"{tag}.txt"
     # The operating point's start (start_options): its first plain Newton try can meet a
     # singular matrix at a node that only gates drive (a slicer's calibration inverter), and so
@@ -393,6 +424,7 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None, draws=None, tfe=Non
 
     def one(code):
         extra = start_options(code)
+        t_max = T_STEP
         deck, tx, tstop, out = write_deck(run, folder, code, "pulse", pattern_bits(), extra=extra,
                                           ref_end=ref_end, tfe=trim(code), draws=draws)
         try:
@@ -402,14 +434,20 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None, draws=None, tfe=Non
                 raise
             # A breakpoint of the transmitter's PWL that the step control cannot get past
             # (docs/notes/lane-timestep.md): a second try with another largest step.
+            t_max = T_STEP_RETRY
             deck, tx, tstop, out = write_deck(run, folder, code, "pulse_retry", pattern_bits(),
-                                              t_max=T_STEP_RETRY, extra=extra, ref_end=ref_end,
+                                              t_max=t_max, extra=extra, ref_end=ref_end,
                                               tfe=trim(code), draws=draws)
             runenv.ngspice(deck, run, deck.with_suffix(".log"))
         t, v = read_diff(out, tstop)
         r = extract(t, v, tx, ref_end=ref_end)
         r["dt_s"] = DT
         r["code"] = code
+        # what load_check needs to run the same deck with whole slicers
+        r["wave_file"] = str(out)
+        r["t_max_s"] = t_max
+        r["start"] = list(extra)
+        r["points"] = int(t.size)
         if tfe is not None:
             r["tfe"] = trim(code)
         return r
@@ -418,6 +456,116 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None, draws=None, tfe=Non
     with ThreadPoolExecutor(max_workers=runenv.jobs()) as pool:
         done = {code: pool.submit(one, code) for code in codes}
         return {code: f.result() for code, f in done.items()}
+
+
+# The whole-cell check of the pulse decks' slicer load (bench lane, at the boost code its model
+# picks, at each corner): the same deck with four whole slicers, run from time 0 to the end of
+# the single one's pulse (the reference window and the pulse are all the check reads of it; the
+# run of ones and zeros after it would double the run), against the load's run of the same code.
+# Its bound: the pulse decks' own time-step error is 2.6 to 3.8 mV (the slicer-input waveform at
+# a 2 ps against a 1 ps largest step, docs/notes/lane-timestep.md); a load that moves the
+# waveform by a fifth of the smallest of those is still well inside what the decks resolve.
+LOAD_BOUND_MV = 0.5
+LOAD_CHECK_END_STEPS = 4     # the whole run stops this many largest steps past the pulse's end
+
+
+def load_window(ref_end=REF_END_UI):
+    """(t0, t1), s: the run of zeros' reference window's start to the single one's pulse's end,
+    the span of the waveform that the pulse is read from (pattern_bits' single one)."""
+    launch = T0 + PULSE_BIT * UI
+    return launch + ref_end * UI - REF_PERIODS * PERIOD, launch + PULSE_TAIL * UI
+
+
+def _wave(tv, what):
+    t, v = (np.asarray(x, float) for x in tv)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 10 or not np.all(np.isfinite(t)) \
+            or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasureError(f"load check: the {what} waveform is garbled (too few points, a value "
+                           "not finite or time not increasing)")
+    return t, v
+
+
+def waveform_error_mv(load, whole, t0, t1, dt=DT):
+    """The largest |whole - load| of two waveforms ((t, v) each, volts) over [t0, t1] on a dt
+    grid, in mV; raises where a waveform is garbled or does not cover the span."""
+    ta, va = _wave(load, "load's")
+    tb, vb = _wave(whole, "whole slicers'")
+    if not t1 > t0:
+        raise MeasureError("load check: an empty window")
+    grid = np.arange(t0, t1 + dt / 2, dt)
+    for t, what in ((ta, "load's"), (tb, "whole slicers'")):
+        if t[0] > t0 + 1e-15 or t[-1] < grid[-1] - 1e-15:
+            raise MeasureError(f"load check: the {what} run covers {t[0]:.4e} to {t[-1]:.4e} s, "
+                               f"not the window {t0:.4e} to {t1:.4e} s")
+    return float(np.max(np.abs(np.interp(grid, tb, vb) - np.interp(grid, ta, va)))) * 1e3
+
+
+def pulse_of(tv, tx, ref_end=REF_END_UI, dt=DT):
+    """The single one's pulse (as extract reads it: the waveform less the run of zeros'
+    periodic reference) from a run that reaches the pulse's end: (grid from launch, volts)."""
+    t, v = _wave(tv, "run's")
+    ref, _, _ = periodic_reference(t, v, tx.start(PULSE_BIT) + ref_end * UI)
+    return window(t, v - ref(t), tx.start(PULSE_BIT), dt, PULSE_TAIL * UI)
+
+
+def load_check(run, folder, code, result, channel, table=None, tfe=None):
+    """The load's run at boost `code` (`result`: responses()' dict for that code, with its
+    waveform file, largest step and start) against the same deck with whole slicers, from time 0
+    to the pulse's end: {"code", "error_mv" (the largest difference of the differential
+    slicer-input waveform over load_window), "pulse_error_mv" (the largest difference of the
+    pulse read from each), "bound_mv", "points_load", "points_whole" (time points over the
+    whole run's span)}. `table` is the die's draw table (mismatch.draws) when the runs are a
+    die's, `tfe` its front-end trim at that code. It does not judge: the bench compares error_mv
+    and pulse_error_mv with bound_mv."""
+    for k in ("wave_file", "t_max_s", "start"):
+        if k not in result:
+            raise MeasureError(f"load check: the pulse result lacks {k}")
+    ref_end = ref_end_ui(channel_delay_s(channel))
+    draws = None if table is None else deck_draws(table, slicers="whole")
+    bits = pattern_bits()
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    t_max = float(result["t_max_s"])
+    t0, t1 = load_window(ref_end)
+    tstop = t1 + LOAD_CHECK_END_STEPS * t_max
+    starts = [tuple(result["start"])] + [s for s in START_OPTIONS if s != tuple(result["start"])]
+    last = None
+    for extra in starts:
+        deck, tx, tstop, out = write_deck(run, folder, code, "whole", bits, t_max=t_max,
+                                          extra=extra, tstop=tstop, ref_end=ref_end, tfe=tfe,
+                                          draws=draws, slicers="whole")
+        try:
+            runenv.ngspice(deck, run, deck.with_suffix(".log"))
+            break
+        except runenv.SetupError as exc:
+            last = exc
+    else:
+        raise last
+    whole = read_diff(out, tstop)
+    t_load, v_load = read_diff(result["wave_file"], t1)
+    load = (t_load, v_load)
+    err = waveform_error_mv(load, whole, t0, t1)
+    g, p_load = pulse_of(load, tx, ref_end)
+    _, p_whole = pulse_of(whole, tx, ref_end)
+    return {"code": int(code), "error_mv": err,
+            "pulse_error_mv": float(np.max(np.abs(p_whole - p_load))) * 1e3,
+            "bound_mv": LOAD_BOUND_MV,
+            "points_load": int(np.sum(t_load <= tstop)), "points_whole": int(whole[0].size)}
+
+
+def check_load_error(chk):
+    """Raise MeasureError (one line) where a load_check result is over its bound or garbled."""
+    try:
+        err, perr, bound = (float(chk[k]) for k in ("error_mv", "pulse_error_mv", "bound_mv"))
+    except (KeyError, TypeError, ValueError) as exc:
+        raise MeasureError(f"the slicer load's check result is incomplete: {exc}") from None
+    if not all(math.isfinite(x) for x in (err, perr, bound)) or not bound > 0:
+        raise MeasureError("the slicer load's check result is not finite")
+    worst = max(err, perr)
+    if worst > bound:
+        raise MeasureError(f"the pulse decks' slicer load moves the slicer-input waveform by "
+                           f"{worst:.3f} mV against whole slicers at boost code {chk.get('code')}, "
+                           f"over its {bound:g} mV bound")
 
 
 # The channel's own run (linear: R, L and C only), for the tail the model carries past SPAN.

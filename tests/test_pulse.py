@@ -250,10 +250,21 @@ def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
     carry none. A table without one of those instances fails."""
     import types
     from kascaderx import mismatch, runenv
+    from kascaderx import slicer_load
     table = mismatch.draws(2)
+    whole = pulse.deck_draws(table, slicers="whole")
+    assert set(whole) == {p for p in table if p.startswith(pulse.DIE_UNDER)}
+    assert any(p.startswith("xsee.") for p in whole) and not any(p.startswith("xck.") for p in whole)
+    # the load's: bias_gen's and the front end's as they are, each slicer's mapped onto the load
     d = pulse.deck_draws(table)
-    assert set(d) == {p for p in table if p.startswith(pulse.DIE_UNDER)}
-    assert any(p.startswith("xsee.") for p in d) and not any(p.startswith("xck.") for p in d)
+    kept, merged, dropped = slicer_load.check()
+    assert {p: v for p, v in d.items() if not p.startswith("xs")} == {
+        p: v for p, v in whole.items() if not p.startswith("xs")}
+    for sl in ("xsde.", "xsdo.", "xsee.", "xseo."):
+        assert {p[len(sl):] for p in d if p.startswith(sl)} == set(kept) | set(merged)
+        assert d[sl + "nin_p"] == table[sl + "nin_p"] and sl + "nnr_n1" not in d
+    with pytest.raises(MeasureError):
+        pulse.deck_draws(table, slicers="half")
     run = types.SimpleNamespace(corner="tt", header=tmp_path / "h.spice",
                                 netlist=tmp_path / "c.spice", wsens=1.0,
                                 channel=runenv.FIXTURE_CHANNEL)
@@ -270,6 +281,15 @@ def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
     # the matched deck: trim 32, no alter
     plain = pulse.write_deck(run, tmp_path, 1, "plain", pulse.pattern_bits())[0].read_text()
     assert "tlo tlo tlo tlo tlo thi" in plain and "alter @" not in plain
+    # the four slicers: the load, included from its file, or whole slicers at code 32
+    assert plain.count(" slicer_load\n") == 4 and " slicer\n" not in plain
+    assert runenv.include(pulse.LOAD_CELL) in plain
+    full = pulse.write_deck(run, tmp_path, 1, "full", pulse.pattern_bits(),
+                            slicers="whole")[0].read_text()
+    assert full.count(" slicer\n") == 4 and "slicer_load" not in full
+    assert "Xsde slc_p slc_n ck_de cal tlo tlo tlo tlo tlo thi q_de qn_de ib_slc vdd 0 slicer" in full
+    with pytest.raises(MeasureError):
+        pulse.write_deck(run, tmp_path, 1, "x", pulse.pattern_bits(), slicers="half")
     with pytest.raises(MeasureError):
         pulse.deck_draws({k: v for k, v in table.items() if not k.startswith("xsdo.")})
 

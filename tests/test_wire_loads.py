@@ -11,7 +11,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 FILES = sorted((ROOT / "cells").glob("*.sp")) + sorted((ROOT / "levels").glob("*.sp"))
 # The nets of that one net, as each subcircuit names them.
 SENSITIVE = {"slicer": {"in_p", "in_n"}, "rx_frontend": {"out_p", "out_n"},
-             "rx_lane": {"slc_p", "slc_n"}}
+             "rx_lane": {"slc_p", "slc_n"},
+             # the pulse decks' load of the slicer's input side (a bench load, as the cell)
+             "slicer_load": {"in_p", "in_n"}}
 
 
 def capacitors(text):
@@ -60,7 +62,8 @@ def test_only_the_sensitive_net_scales():
     scaled = sorted((s, n) for s, el in caps.items() for n, _, _, v in el if "wsens" in v)
     assert scaled == [("rx_frontend", "Cw_out_n"), ("rx_frontend", "Cw_out_p"),
                       ("rx_lane", "Cw_slc_n"), ("rx_lane", "Cw_slc_p"),
-                      ("slicer", "Cw_in_n"), ("slicer", "Cw_in_p")]
+                      ("slicer", "Cw_in_n"), ("slicer", "Cw_in_p"),
+                      ("slicer_load", "Cw_in_n"), ("slicer_load", "Cw_in_p")]
 
 
 def test_the_net_carries_its_stated_wire():
@@ -70,6 +73,7 @@ def test_the_net_carries_its_stated_wire():
     assert val[("rx_frontend", "Cw_out_p")] == "{0.85f*wsens}"
     assert val[("rx_lane", "Cw_slc_p")] == "{1.5f*wsens}"
     assert val[("slicer", "Cw_in_p")] == "{0.15f*wsens}"
+    assert val[("slicer_load", "Cw_in_p")] == val[("slicer", "Cw_in_p")]
     # stage 1's output, the inter-stage net, is fixed
     assert val[("rx_frontend", "Cw_e1_p")] == "0.85f"
 
