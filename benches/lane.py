@@ -28,8 +28,13 @@ bench's own folder; kascaderx/model.py measure_and_model with a die):
   picked code, its output at all 64 trim codes (the table the logic trains on, and the budget's
   front-end offset at the trained trim);
 - the pulse and step runs of channel and front end at boost codes 0 to 3 (bias_gen, the front
-  end and the four slicers with their draws, the front end at its trim), the front end's ac at
-  each code and its noise (.noise) at each code, likewise;
+  end and the four slicers' input sides, cells/slicer_load.sp, with their draws, the front end at
+  its trim), and at the boost code the model picks one more run of that deck with four whole
+  slicers, to the pulse's end, against the load's (pulse_load_error_mv, the largest difference
+  of the slicer-input waveform over the reference window and the pulse, and
+  pulse_load_pulse_error_mv, of the pulse read from each, each beside pulse_load_bound_mv: the
+  bench fails over it); the front end's ac at each code and its noise (.noise) at each code,
+  likewise;
 - its four slicers on the slicer bench: raw offsets, the rule's codes, trimmed offsets and trim
   steps there; the data slicers' sensitivity and aperture at their codes (the budget's
   sensitivity), and after training the data slicers' offsets at the trained codes (the budget's

@@ -2,7 +2,8 @@
 """Bench `model`: the link model at one corner (specification, sections 4 and 5).
 
 It measures its blocks itself at the corner (schematic, ngspice): the pulse and step responses
-of channel and front end at boost codes 0 to 3 (kascaderx/pulse.py), the channel's own pulse
+of channel and front end at boost codes 0 to 3 (kascaderx/pulse.py; the front end loaded by the
+slicers' input sides, cells/slicer_load.sp), the channel's own pulse
 response over 512 UI (pulse.channel_pulse) and the front end's small-signal transfer at each
 code (pulse.frontend_ac, ngspice .ac: with the channel's pulse it makes the tail the model
 carries past the front end's measured span), the slicer's trim step, residual offset, sensitivity and aperture

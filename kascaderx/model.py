@@ -1522,7 +1522,9 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     trim codes (frontend_meas.die_frontend) for the behavioural lane the logic trains around,
     which carries the four slicers' trim tables from their measured codes
     (slicer_meas.die_trim_tables: straight through the offsets at 32, at the rule's code and
-    the codes on each side of it, on the slicer's own step beyond).
+    the codes on each side of it, on the slicer's own step beyond), and at that code the pulse
+    deck with four whole slicers against its slicer load (pulse.load_check: "pulse_load_check",
+    which bench lane prints and judges).
     The voltage budget is the die's: the data slicers' larger trimmed offset and sensitivity,
     and the front end's trimmed offset at the rule's trim (the largest of the codes'); the lane
     replaces both offsets with the die's own at the codes it trained (die_budget: the front

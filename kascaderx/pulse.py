@@ -6,10 +6,14 @@ the bench transmitter (kascaderx/prbs.py write_tx: 600 mVppd into a matched 100 
 side, 25 ps linear edges) -> the run's channel (run.channel: the bench fixture
 benches/fixtures/channel.sp, AC coupling and pads, unless a run outside signoff names another)
 -> the front end (levels/rx_frontend.sp) with its bias from bias_gen, loaded as in the lane
-(levels/rx_lane.sp): the slicer net's wire (1.5 fF a side) and four slicers (cells/slicer.sp) at
-the zero-trim code 32, cal low, each clocked as in the lane from the bench's 8 GHz clock sources
-(0 to vdd, 15 ps edges, 100 Ohm) through one clk_buf (ck0 -> de, ck180 -> do, ck90 -> ee,
-ck270 -> eo), each clock net with the lane's 3 fF wire and each slicer output with its wires.
+(levels/rx_lane.sp): the slicer net's wire (1.5 fF a side) and four slicers' input sides
+(cells/slicer_load.sp: the slicer's own transistors without its latch and trim inverters, its
+trim DAC merged by state at the zero-trim code 32; that file says what it keeps and why), cal
+low, each clocked as in the lane from the bench's 8 GHz clock sources (0 to vdd, 15 ps edges,
+100 Ohm) through one clk_buf (ck0 -> de, ck180 -> do, ck90 -> ee, ck270 -> eo), each clock net
+with the lane's 3 fF wire. The deck holds 241 transistors against the 441 of four whole slicers
+(cells/slicer.sp at code 32, with their outputs' wires: write_deck's slicers="whole", which
+load_check runs at one boost code against the load's run; bench lane prints and judges it).
 The interpolators are not in the deck: the slicers' clock phase against the data does not move
 what the front end's output does except through the slicers' kickback, which the pulse and the
 run of zeros it is taken against (below) see alike, and which their difference cancels to the
@@ -29,7 +33,8 @@ most 0.23 mV at tt, ss and ff (docs/notes/model-pulse-cost.md).
 
 A die's runs (the link model of a die, bench lane): the same deck with the die's draws on
 bias_gen, the front end and the four slicers (deck_draws: the deck names them as rx_lane does,
-Xbias, Xfe, Xsde .. Xseo), put on by `alter` before the run, and the front end at the trim its
+Xbias, Xfe, Xsde .. Xseo; each slicer's mapped onto its load by kascaderx/slicer_load.py), put
+on by `alter` before the run, and the front end at the trim its
 own calibration rule finds at that boost code (frontend_meas.die_frontend_trims); the deck's
 clock buffers stand in for the lane's clock tree and carry none.
 

@@ -199,3 +199,18 @@ def test_die_model_figures_known_and_refused():
                  {"die_slicer_light": {"flip_step_mv": 8.0}}, {"die_slicer_light": None}):
         with pytest.raises(MeasureError):
             lane.die_model_figures({**res, **over})
+
+
+def test_load_check_figures_known_and_refused():
+    chk = {"code": 1, "error_mv": 0.031, "pulse_error_mv": 0.044, "bound_mv": 0.5,
+           "points_load": 5100, "points_whole": 5230}
+    got = lane.load_check_figures({"pulse_load_check": chk})
+    assert got == {"pulse_load_error_mv": 0.031, "pulse_load_pulse_error_mv": 0.044,
+                   "pulse_load_bound_mv": 0.5, "pulse_load_code": 1,
+                   "pulse_load_points_whole": 5230, "pulse_load_points_load": 5100}
+    assert isinstance(got["pulse_load_code"], int)
+    for over in ({"error_mv": None}, {"pulse_error_mv": math.nan}, {"code": True}):
+        with pytest.raises(MeasureError):
+            lane.load_check_figures({"pulse_load_check": {**chk, **over}})
+    with pytest.raises(MeasureError):
+        lane.load_check_figures({})
