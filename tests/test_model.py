@@ -398,6 +398,12 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
         seen["pad_dc_v"] = pad_dc_v
         return {0: case["ac"], 1: ac1}
     monkeypatch.setattr(pulse, "frontend_ac", fake_ac)
+
+    def fake_check(run, folder, code, result, channel, table=None, tfe=None):
+        calls["load_check"] = (code, table, tfe)
+        return {"code": code, "error_mv": 0.03, "pulse_error_mv": 0.04, "bound_mv": 0.5,
+                "points_load": 10, "points_whole": 11}
+    monkeypatch.setattr(pulse, "load_check", fake_check)
     monkeypatch.setattr(pulse, "channel_pulse",
                         lambda run, folder: {**case["channel"], "span_ui": 512, "dc_gain": 0.45})
     real = model.read_cdr_defaults
@@ -935,6 +941,12 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
     monkeypatch.setattr(slicer_meas, "die_slicers", fake_slicers)
     monkeypatch.setattr(pulse, "responses", fake_resp)
     monkeypatch.setattr(pulse, "frontend_ac", fake_ac)
+
+    def fake_check(run, folder, code, result, channel, table=None, tfe=None):
+        calls["load_check"] = (code, table, tfe)
+        return {"code": code, "error_mv": 0.03, "pulse_error_mv": 0.04, "bound_mv": 0.5,
+                "points_load": 10, "points_whole": 11}
+    monkeypatch.setattr(pulse, "load_check", fake_check)
     monkeypatch.setattr(pulse, "channel_pulse",
                         lambda run, folder: {**case["channel"], "span_ui": 512, "dc_gain": 0.45})
     real = model.read_cdr_defaults
@@ -953,6 +965,9 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
     assert calls["pi"] and all(p in want for p in calls["pi"])
     assert calls["slicers"] == (3, True)
     assert calls["die_frontend"] == (3, out["boost_code"])
+    # the slicer load's check at the picked code, with the die's table and that code's trim
+    assert calls["load_check"] == (out["boost_code"], want, {0: 39, 1: 38}[out["boost_code"]])
+    assert out["pulse_load_check"]["error_mv"] == 0.03 and "pulse_load_check" in out["cpu_s"]
     assert out["die"] == 3 and out["die_slicer_offsets_mv"] == [4.0, 2.5, 15.0, -13.0]
     assert out["lane_params"]["offsets_mv"] == [4.0, 2.5, 15.0, -13.0]
     assert out["lane_params"]["fe_table_mv"] == table
