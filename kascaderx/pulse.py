@@ -467,9 +467,12 @@ def responses(run, folder, codes=(0, 1, 2, 3), channel=None, draws=None, tfe=Non
 # picks, at each corner): the same deck with four whole slicers, run from time 0 to the end of
 # the single one's pulse (the reference window and the pulse are all the check reads of it; the
 # run of ones and zeros after it would double the run), against the load's run of the same code.
-# Its bound: the pulse decks' own time-step error is 2.6 to 3.8 mV (the slicer-input waveform at
-# a 2 ps against a 1 ps largest step, docs/notes/lane-timestep.md); a load that moves the
-# waveform by a fifth of the smallest of those is still well inside what the decks resolve.
+# Its bound: the pulse decks' own time-step error is 2.6 to 3.8 mV (the pulse at the decks' 2 ps
+# largest step against a 1 ps run: 2.6 mV at ss, boost code 1, 3.80 mV at tt, code 2; design note
+# "Link model: what the pulse runs cost, and the cheaper runs that were tried"); a load that
+# moves the waveform by a fifth of the smallest of those stays well inside what the decks
+# resolve, and is still ten times what the load was measured to move (design note "Pulse decks:
+# the slicers' input-side load").
 LOAD_BOUND_MV = 0.5
 LOAD_CHECK_END_STEPS = 4     # the whole run stops this many largest steps past the pulse's end
 
