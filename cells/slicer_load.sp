@@ -60,10 +60,18 @@
 * 0.9 fF on e_mp and e_mn (the six merged nodes' wires a side); none on the nodes dropped.
 *
 * Devices: 35 against the cell's 85, so a pulse deck holds 241 against 441.
-* Figures (the load against the whole cell, the slicer-input waveform of one pulse run) are in
-* the design note "Pulse decks: the slicers' input-side load"; bench lane checks it at one boost
-* code at each corner (pulse_load_error_mv against pulse_load_bound_mv, kascaderx/pulse.py
-* load_check).
+* Figures (schematic, ngspice; design note "Pulse decks: the slicers' input-side load"), this
+* load (commits 8ca6e35, 468ea62) against four whole slicers (commit dae3399), side by side:
+*   die 1 at tt, boost codes 0..3 (bench lane's pulse runs, driven by the same calls): 136.0
+*   against 229.5 CPU s, 6325 time points a deck in both; the slicer-input waveform over the
+*   reference window and the pulse at most 0.059 mV apart, the extracted pulse 0.069 mV;
+*   bench model at ss (make sim BENCH=model CORNER=ss): bench_cpu_s 235.3 against 298.1,
+*   cpu_pulse_s 98.5 against 159.6; eye_height_mv 240.069 against 240.017; the waveform at most
+*   0.030 mV apart, the pulse 0.039 mV.
+* The decks' own time-step error is 2.6 to 3.8 mV (design note "Link model: what the pulse runs
+* cost, and the cheaper runs that were tried"). Bench lane checks the load at one boost code at
+* each corner against whole slicers (pulse_load_error_mv, bound pulse_load_bound_mv = 0.5 mV;
+* kascaderx/pulse.py load_check): at tt, code 1, 0.052 mV (pulse 0.067 mV), 29.1 CPU s.
 .subckt slicer_load in_p in_n ck cal ib vdd vss
 
 * StrongARM core, as drawn.
