@@ -384,7 +384,9 @@ def extract(t, v, tx, dt=DT, ref_end=REF_END_UI):
 
 def responses(run, folder, codes=(0, 1, 2, 3), channel=None, draws=None, tfe=None):
     """{code: {"t", "pulse", "rise", "fall", "zero_level_v", "ones_level_v", "settled_v",
-    "ref_drift_mv_per_ns", "pulse_tail_end_mv", "dt_s", "code"}} at run's corner (schematic,
+    "ref_drift_mv_per_ns", "pulse_tail_end_mv", "dt_s", "code", and for load_check "wave_file",
+    "t_max_s", "start" (the run's waveform file, largest step and operating-point start) and
+    "points" (its time points)}} at run's corner (schematic,
     ngspice), time from the transmitter's launch of the bit, volts. `channel` is the run's
     channel run (channel_pulse's dict), which places the reference window (ref_end_ui,
     check_window); without it, a CHANNEL_SHORT_UI channel run is made first in folder/channel.
