@@ -71,7 +71,8 @@
 * The decks' own time-step error is 2.6 to 3.8 mV (design note "Link model: what the pulse runs
 * cost, and the cheaper runs that were tried"). Bench lane checks the load at one boost code at
 * each corner against whole slicers (pulse_load_error_mv, bound pulse_load_bound_mv = 0.5 mV;
-* kascaderx/pulse.py load_check): at tt, code 1, 0.052 mV (pulse 0.067 mV), 29.1 CPU s.
+* kascaderx/pulse.py load_check), die 1 at the picked code: tt, code 1, 0.052 mV (pulse
+* 0.067 mV); ss, code 1, 0.034 (0.048); ff, code 2, 0.073 (0.091); 22 to 29 CPU s each.
 .subckt slicer_load in_p in_n ck cal ib vdd vss
 
 * StrongARM core, as drawn.

@@ -106,6 +106,44 @@ times the largest difference measured. The run stops at the pulse's end: the ref
 the pulse are all that is compared, and the run of ones and zeros after them would take as long
 again.
 
-Its cost, die 1 at tt, code 1 (the same driver, commit 8ca6e35): 29.1 CPU s, 3548 time points
-(the load's run holds 3547 to the same time); error 0.052 mV, pulse 0.067 mV. Bench lane at tt so
-runs its four pulse decks and the check in about 165 CPU s where the four whole decks took 230.
+Its cost and figures, die 1, the corner's picked code (the driver above, commit 8ca6e35, the
+same calls as bench lane): 3548 time points (the load's run holds 3547 to the same time), against
+6325 for a whole pulse deck;
+
+| corner, code | pulse_load_error_mv | pulse_load_pulse_error_mv | CPU s |
+|---|---|---|---|
+| tt, 1 | 0.052 | 0.067 | 29.1 (23.5 in bench lane below) |
+| ss, 1 | 0.034 | 0.048 | 22.2 |
+| ff, 2 | 0.073 | 0.091 | 21.6 |
+
+(the four load decks at ss and ff took 104.8 and 116.6 CPU s in those runs).
+
+**Bench lane at tt** (`make sim BENCH=lane CORNER=tt`, commit 4ab55a9 against dae3399, one after
+the other, each beside other runs of this work on the shared machine, so CPU compares roughly):
+bit_errors 0 of 304 in both; every row that dae3399 meets is met but the stretch row cdr_lock (below), and pi_step_die misses on both (3.51 ps, pending); the transistor lane's figures are the
+same to the last digit (eye_height_mv 274.728, eye_width_ui 0.864, latency_ui 13.6486,
+energy_pj_per_bit 0.198033, codes boost 1, tde 31, tdo 31, tee 23, teo 42, tfe 39, pi 53, the
+same as the sign-off results' tt column); the model's eye 268.030 against 268.002 mV,
+pd_eye_error_pct 2.438 against 2.448, timing_margin_noise_ui 0.30668 against 0.30690,
+eye_net_noise_mv 178.517 against 178.490; model_cpu_pulse_s 103.3 against 197.6, with the check's
+23.5; bench_cpu_s 788.5 against 825.7 (the transistor lane alone, unchanged, took 448.2 against
+407.7 there: the machine's load). pulse_load_error_mv 0.052, pulse_load_pulse_error_mv 0.067 (the
+bound 0.5), at code 1.
+
+**What moved: the die's CDR lock at +300 ppm at tt**, model_cdr_lock_us 9.794 us against 2.924
+(the stretch row cdr_lock, at most 4 us, so missed at tt where dae3399 meets it; -300 ppm 0.874
+us in both). It is not the load: the link model of die 1 at tt run again on the two runs'
+pulse responses, the same die blocks otherwise (a driver that runs model.measure_and_model's
+block runs once and model.link on each set of responses, commit 4ab55a9), gives 2.924 us on
+dae3399's responses and 9.794 on the load's, and on dae3399's responses nudged by amounts below
+the load's: a 0.02 mV ripple on the pulse, 10.836 us; 0.05 mV at three phases, 5.632, 13.0
+(not locked within the 15 us run) and 10.836; a slow 0.05 mV ripple, 13.0; the pulse scaled by
+1 +- 1e-4, 2.924. The lock time at +300 ppm of this die at tt takes any value from 2.9 to over
+13 us for changes of the pulse fifty times below the decks' own time-step error, so dae3399's
+2.924 us is one draw of that spread, not a margin; the row stays a stretch row that gates
+nothing (its pending entry says the cause is not yet established at ss and ff, where it misses
+on both commits).
+
+**The ctle_zero_cap fault is still caught** (tests/faults/ctle_zero_cap.patch applied to a copy,
+`make sim BENCH=model CORNER=ss`): eye_height_mv 55.301 mV against 60 at commit 4ab55a9
+(bench_cpu_s 234.9, cpu_pulse_s 102.0), 55.296 mV at dae3399 (392.5, 231.5).
