@@ -52,7 +52,7 @@ noise).
 
 **Die 1 at tt, the four boost codes** (bench lane's pulse runs: die 1's draws, the front end at
 the trims its rule finds, 38 / 38 / 39 / 40), a driver of the same calls as bench lane
-(frontend_meas.die_frontend_trims, pulse.responses, pulse.load_check), commit 8ca6e35 against
+(frontend_meas.die_frontend_trims, pulse.responses, pulse.load_check; not committed), commit 8ca6e35 against
 dae3399, the two side by side, KASCADERX_JOBS = 2 each, on the shared 8-core machine:
 
 | | dae3399 (whole slicers) | 8ca6e35 (slicer_load) |
@@ -119,7 +119,7 @@ same calls as bench lane): 3548 time points (the load's run holds 3547 to the sa
 (the four load decks at ss and ff took 104.8 and 116.6 CPU s in those runs).
 
 **Bench lane at tt** (`make sim BENCH=lane CORNER=tt`, commit 4ab55a9 against dae3399, one after
-the other, each beside other runs of this work on the shared machine, so CPU compares roughly):
+the other, each beside other runs on the shared machine, so CPU compares roughly):
 bit_errors 0 of 304 in both; every row that dae3399 meets is met but the stretch row cdr_lock (below), and pi_step_die misses on both (3.51 ps, pending); the transistor lane's figures are the
 same to the last digit (eye_height_mv 274.728, eye_width_ui 0.864, latency_ui 13.6486,
 energy_pj_per_bit 0.198033, codes boost 1, tde 31, tdo 31, tee 23, teo 42, tfe 39, pi 53, the
@@ -133,8 +133,8 @@ bound 0.5), at code 1.
 **What moved: the die's CDR lock at +300 ppm at tt**, model_cdr_lock_us 9.794 us against 2.924
 (the stretch row cdr_lock, at most 4 us, so missed at tt where dae3399 meets it; -300 ppm 0.874
 us in both). It is not the load: the link model of die 1 at tt run again on the two runs'
-pulse responses, the same die blocks otherwise (a driver that runs model.measure_and_model's
-block runs once and model.link on each set of responses, commit 4ab55a9), gives 2.924 us on
+pulse responses, the same die blocks otherwise (a driver, not committed, that runs model.measure_and_model's
+block runs once and model.link on each set of responses, commit 9d8b1b7), gives 2.924 us on
 dae3399's responses and 9.794 on the load's, and on dae3399's responses nudged by amounts below
 the load's: a 0.02 mV ripple on the pulse, 10.836 us; 0.05 mV at three phases, 5.632, 13.0
 (not locked within the 15 us run) and 10.836; a slow 0.05 mV ripple, 13.0; the pulse scaled by
