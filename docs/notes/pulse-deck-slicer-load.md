@@ -106,8 +106,8 @@ times the largest difference measured. The run stops at the pulse's end: the ref
 the pulse are all that is compared, and the run of ones and zeros after them would take as long
 again.
 
-Its cost and figures, die 1, the corner's picked code (the driver above, commit 8ca6e35, the
-same calls as bench lane): 3548 time points (the load's run holds 3547 to the same time), against
+Its cost and figures, die 1, the corner's picked code (the driver above, the same calls as
+bench lane; commit 8ca6e35 at tt, 9d8b1b7 at ss and ff, the same code): 3548 time points (the load's run holds 3547 to the same time), against
 6325 for a whole pulse deck;
 
 | corner, code | pulse_load_error_mv | pulse_load_pulse_error_mv | CPU s |
