@@ -1522,7 +1522,9 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     trim codes (frontend_meas.die_frontend) for the behavioural lane the logic trains around,
     which carries the four slicers' trim tables from their measured codes
     (slicer_meas.die_trim_tables: straight through the offsets at 32, at the rule's code and
-    the codes on each side of it, on the slicer's own step beyond).
+    the codes on each side of it, on the slicer's own step beyond), and at that code the pulse
+    deck with four whole slicers against its slicer load (pulse.load_check: "pulse_load_check",
+    which bench lane prints and judges).
     The voltage budget is the die's: the data slicers' larger trimmed offset and sensitivity,
     and the front end's trimmed offset at the rule's trim (the largest of the codes'); the lane
     replaces both offsets with the die's own at the codes it trained (die_budget: the front
@@ -1647,6 +1649,14 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         _arr(table, "the die's front-end trim table", 64)
         say(f"die {die} front end at boost code {code}: {table[32]:+.1f} mV raw: "
             f"{cpu['die_frontend']:.0f} CPU s")
+        # the pulse decks' slicer load against whole slicers, at the picked code (bench lane
+        # prints and judges it: lane.load_check_figures)
+        chk = timed("pulse_load_check", lambda: pulse.load_check(
+            run, folder / "pulse_load_check", code, resp[code], channel, table=draws,
+            tfe=trims[code]["code"]))
+        say(f"slicer load against whole slicers at boost code {code}: {chk['error_mv']:.3f} mV "
+            f"(pulse {chk['pulse_error_mv']:.3f} mV): {cpu['pulse_load_check']:.0f} CPU s")
+        out["pulse_load_check"] = chk
         out.update(die=int(die), die_slicer_offsets_mv=die_slicers, die_frontend_table_mv=table,
                    die_slicer_light=blocks["slicer"],
                    die_frontend_trims={str(c): v for c, v in trims.items()},
