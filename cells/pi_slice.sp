@@ -1,36 +1,49 @@
 * pi_slice: current-integrating phase interpolator slice for the 8 GHz half-rate clocks
 *
 * Ports: ck0 ck90 ck180 ck270   the bench's four quadrature 8 GHz clocks, 0 to vdd (CMOS levels)
-*        c_0 .. c_5             interpolator code, static CMOS levels, c_0 the LSB; 64 codes over
-*                               the 125 ps period, phase (delay) growing with the code. Each bit
-*                               drives gates and transmission-gate channels of the decoder (no DC
-*                               current).
+*        en_ip_0 .. en_qm_e     the interpolator code decoded: 20 current-cell enables, static
+*                               CMOS levels from the logic (rx_logic's registered word, see
+*                               "Why the code arrives decoded"), in kascaderx/pi_code.py's order:
+*                               en_ip_0 en_ip_1 en_ip_2 en_ip_3 en_ip_e, then the same for im, qp
+*                               and qm. Each drives the gate of one cell's switch (no DC current).
 *        out_p out_n            complementary rail-to-rail clock outputs, each into one clk_buf;
 *                               out_n rises half a period after out_p
 *        ib                     20 uA bias current in (from bias_gen), terminated in a diode NMOS
 *        vdd vss
 *
+* The enables. Five weights, 1, 2, 4, 8 units (index 0 to 3) and one extra unit (e), each with
+* four cells: I+ (ip: clock ck0 on xn's side, ck180 on xp's), I- (im: the same pair with its
+* clocks swapped), Q+ (qp: ck90 / ck270) and Q- (qm: ck270 / ck90). en_<pair>_<weight> high turns
+* that cell's current on. Exactly one of each weight's four is high (five one-hot words of four),
+* so 16 units are always on and the word sets the signed I and Q weights whose sum sets the phase.
+* For the 6-bit code c = c_5..c_0 (what the logic's decoder, rtl/pi_decode.sv, and
+* kascaderx/pi_code.py compute): b_j = c_j xor c_4 (j = 0..3), b_e = c_4; a weight goes to Q when
+* its b is 1 and to I when it is 0; I is negative when c_5 xor c_4, Q negative when c_5. So the Q
+* weight is k (c_4 = 0) or 16 - k (c_4 = 1) for k = c_3..c_0, the quadrants run +I to +Q, +Q to
+* -I, -I to -Q, -Q to +I, the phase (delay) grows with the code over the 125 ps period in 64
+* codes, and 63 wraps to 0 by one step. Code 0: en_ip_* all high; code 16: en_qp_*; code 32:
+* en_im_*; code 48: en_qm_*.
+*
 * Topology
-*  1. Decoder (static CMOS, transmission-gate multiplexers). The two MSBs pick the quadrant, the
-*     four LSBs the weight. b_j = c_j xor c_4 (j = 0..3): a transmission-gate multiplexer passes
-*     c_j while c_4 is low and cb_j while it is high; bb_j is its complement from an inverter.
-*     sim = c_5 xor c_4 the same way, sip its complement. b_e = c_4 for one extra unit cell. A cell
-*     of weight 2^j (and the extra unit) goes to the Q pairs when its b is 1 and to the I pairs
-*     when it is 0, so 16 units are always on and the Q weight is k (c_4 = 0) or 16 - k (c_4 = 1)
-*     for k = c_3..c_0. Sign of I: negative when c_5 xor c_4; sign of Q: negative when c_5.
-*     Each cell enable is an AND of its weight bit and its sign: one transmission gate that
-*     passes the weight bit while the sign is true and one NMOS pull-down while it is false
-*     (en_ip = bb and sip, en_im = bb and sim, en_qp = b and cb_5, en_qm = b and c_5).
-*     Quadrant 0: +I to +Q, 1: +Q to -I, 2: -I to -Q, 3: -Q to +I: the phase is monotonic and
-*     63 wraps to 0 by one step.
-*     Why this form: the decoder's inputs never move in a lane run, yet every device of it is
-*     evaluated at every time point. The NOR/AOI decoder it replaces had 172 devices for the
-*     same function; this one has 102 (the slice 203 instead of 273), and it has no node between
-*     stacked devices that both inputs turn off (such a node stopped the operating point at ss:
-*     docs/notes/pi-bench-operating-point.md). All 1 fin: its outputs only hold switch gates.
-*     CPU of a 2 ns run of rx_clocks at tt with the lane's loads (kascaderx/pi_meas.py's lane-load
-*     deck, codes 63 then 0, the two runs side by side, commit d3963b5's cells): 175.8 s with the
-*     first cell, 157.1 s with this decoder (schematic; the 20 kOhm restoring stage in both).
+*  1. Why the code arrives decoded. The code never moves in a lane run, yet every device of a
+*     decoder inside the slice was evaluated at every time point: the binary-code form of this
+*     cell (commit dae3399) decoded c_0..c_5 itself with 102 devices (code inverters,
+*     transmission-gate XOR multiplexers, and a transmission gate and pull-down a cell enable),
+*     204 of the lane's 1588 transistors and 204 of bench pi's 747. Decoded in the logic
+*     (rx_logic registers the word, so all enables that move change on one clock edge), the slice
+*     has 101 devices instead of 203 and the lane 1384 transistors; rx_lane's instance has 82
+*     nodes instead of 68 (ngspice reads at most 100 on one instance). The binary form's decoder
+*     gives exactly this word: an operating point of that cell alone for each of the 64 codes (tt,
+*     each bit from an ideal DC source, 20 uA into ib) put all 1280 enables at their
+*     kascaderx/pi_code.py levels, the highest low at 4.3 uV and the lowest high at 0.6998 V
+*     (schematic, ngspice 45, commit dae3399's cell).
+*     An earlier measurement of the same change (an earlier run of this change on the cells of
+*     commit 36f8c18, schematic, kascaderx.lane --codes with the sign-off codes then, die 1 as
+*     drawn, 362 UI): at tt and ss the same eye within 0.001 mV, the data clock within 0.002 ps
+*     and the same 11325 time points, and, side by side on the first 100 UI, 11.5 to 17.6 % less
+*     CPU a UI. This form's own runs: docs/notes/lane-decoded-pi-code.md.
+*     Each enable's gate load here is one switch (3 fins times the weight's multiplier) and its
+*     0.15 fF local wire; the wire from the logic to both slices is rx_clocks'.
 *  2. Current cells. For each of the five weights there are four cells (I+, I-, Q+, Q-), each
 *     an NMOS pair (1 fin a unit and side), a current source (3 fins a unit, l = 80 nm, gate at
 *     vbn = the ib node at all times) and a switch (3 fins a unit) from its source to vss, driven
@@ -115,9 +128,10 @@
 * From the DC operating point, two chains of codes side by side, a code not settled run again
 * alone. Phase = rising vdd/2 crossing of ckd (the data slice's clk_buf output) after the ck0
 * source's rising vdd/2 crossing, mod 125 ps; a code is settled when its last three rising
-* crossings (two periods) on ckd and cke agree within 0.1 ps. This cell with bias_gen's
-* interpolator mirrors at l = 80 nm (the sign-off run of commit 7994da6 on a clean clone,
-* 2026-12-21, docs/results.md):
+* crossings (two periods) on ckd and cke agree within 0.1 ps. The binary-code form of this cell
+* (its own decoder, the same current cells and restoring stage) with bias_gen's interpolator
+* mirrors at l = 80 nm (the sign-off run of commit 7994da6 on a clean clone, 2026-12-21,
+* docs/results.md):
 *                                   tt            ss            ff
 *   step, largest, 63->0 incl. (ps) 2.846         2.454         3.787
 *   INL, mean removed (ps)          1.964         1.605         3.236
@@ -133,7 +147,13 @@
 * l = 20 nm and the 20 kOhm feedback resistor (commit d3963b5, bench `pi`): step 3.26 / 2.67 ps,
 * INL 2.99 / 2.42 ps, code-change settling 0.40 / 0.58 ns at tt / ss; with a 50 kOhm / 20 fF
 * restoring stage before that (an earlier run at ss, 2 ns a code, not bench `pi`): step 2.27 ps,
-* INL 1.13 ps, up to 8 ps off for about 0.9 ns after 39 -> 40.
+* INL 1.13 ps, up to 8 ps off for about 0.9 ns after 39 -> 40. The binary-code form's decoder
+* was first NOR/AOI gates (172 devices, the slice 273), then transmission-gate multiplexers (102
+* devices, with no node between stacked devices that both inputs turn off: such a node stopped
+* the operating point at ss, docs/notes/pi-bench-operating-point.md): CPU of a 2 ns run of
+* rx_clocks at tt with the lane's loads (kascaderx/pi_meas.py's lane-load deck, codes 63 then 0,
+* the two runs side by side, commit d3963b5's cells) 175.8 s with the first, 157.1 s with the
+* second (schematic).
 * The largest code-change excursion comes in the first periods after a change that moves the
 * weight-8 cell one way and the 1, 2 and 4 cells the other (55 -> 56 on ckd, 23 -> 24 on ckd_b at
 * ss, commit d3963b5's bench `pi`): newly enabled sources charge from vbn. The link model's
@@ -148,116 +168,10 @@
 * input capacitance not remeasured with this restoring stage (bench `pi` does not read them);
 * bench `pi`'s cost a corner is in benches/pi.py's header and docs/results.md.
 *
-.subckt pi_slice ck0 ck90 ck180 ck270 c_0 c_1 c_2 c_3 c_4 c_5 out_p out_n ib vdd vss
-
-* code decoder (static CMOS, transmission-gate multiplexers): complements, XOR of each LSB with c_4, signs, cell enables
-* complements of the code bits
-Nic0n cb_0 c_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic0p cb_0 c_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic1n cb_1 c_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic1p cb_1 c_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic2n cb_2 c_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic2p cb_2 c_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic3n cb_3 c_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic3p cb_3 c_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic4n cb_4 c_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic4p cb_4 c_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic5n cb_5 c_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nic5p cb_5 c_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-* b_j = c_j xor c_4: c_j while c_4 is low, cb_j while it is high; bb_j its complement
-Nxb0an b_0 cb_4 c_0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb0ap b_0 c_4 c_0 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb0bn b_0 c_4 cb_0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb0bp b_0 cb_4 cb_0 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib0n bb_0 b_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib0p bb_0 b_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb1an b_1 cb_4 c_1 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb1ap b_1 c_4 c_1 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb1bn b_1 c_4 cb_1 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb1bp b_1 cb_4 cb_1 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib1n bb_1 b_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib1p bb_1 b_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb2an b_2 cb_4 c_2 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb2ap b_2 c_4 c_2 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb2bn b_2 c_4 cb_2 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb2bp b_2 cb_4 cb_2 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib2n bb_2 b_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib2p bb_2 b_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb3an b_3 cb_4 c_3 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb3ap b_3 c_4 c_3 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb3bn b_3 c_4 cb_3 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxb3bp b_3 cb_4 cb_3 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib3n bb_3 b_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib3p bb_3 b_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-* sim = c_5 xor c_4 (I negative), sip its complement
-Nxsiman sim cb_4 c_5 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxsimap sim c_4 c_5 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxsimbn sim c_4 cb_5 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nxsimbp sim cb_4 cb_5 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nisipn sip sim vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nisipp sip sim vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-* cell enables: weight bit AND sign, a transmission gate (sign true) and a pull-down (sign false);
-* en_ip = bb and sip, en_im = bb and sim, en_qp = b and cb_5, en_qm = b and c_5 (the extra unit: b = c_4)
-Nen_ip0tn en_ip_0 sip bb_0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip0tp en_ip_0 sim bb_0 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip0d en_ip_0 sim vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im0tn en_im_0 sim bb_0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im0tp en_im_0 sip bb_0 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im0d en_im_0 sip vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp0tn en_qp_0 cb_5 b_0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp0tp en_qp_0 c_5 b_0 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp0d en_qp_0 c_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm0tn en_qm_0 c_5 b_0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm0tp en_qm_0 cb_5 b_0 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm0d en_qm_0 cb_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip1tn en_ip_1 sip bb_1 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip1tp en_ip_1 sim bb_1 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip1d en_ip_1 sim vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im1tn en_im_1 sim bb_1 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im1tp en_im_1 sip bb_1 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im1d en_im_1 sip vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp1tn en_qp_1 cb_5 b_1 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp1tp en_qp_1 c_5 b_1 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp1d en_qp_1 c_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm1tn en_qm_1 c_5 b_1 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm1tp en_qm_1 cb_5 b_1 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm1d en_qm_1 cb_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip2tn en_ip_2 sip bb_2 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip2tp en_ip_2 sim bb_2 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip2d en_ip_2 sim vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im2tn en_im_2 sim bb_2 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im2tp en_im_2 sip bb_2 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im2d en_im_2 sip vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp2tn en_qp_2 cb_5 b_2 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp2tp en_qp_2 c_5 b_2 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp2d en_qp_2 c_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm2tn en_qm_2 c_5 b_2 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm2tp en_qm_2 cb_5 b_2 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm2d en_qm_2 cb_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip3tn en_ip_3 sip bb_3 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip3tp en_ip_3 sim bb_3 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ip3d en_ip_3 sim vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im3tn en_im_3 sim bb_3 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im3tp en_im_3 sip bb_3 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_im3d en_im_3 sip vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp3tn en_qp_3 cb_5 b_3 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp3tp en_qp_3 c_5 b_3 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qp3d en_qp_3 c_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm3tn en_qm_3 c_5 b_3 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm3tp en_qm_3 cb_5 b_3 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qm3d en_qm_3 cb_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ipetn en_ip_e sip cb_4 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_ipetp en_ip_e sim cb_4 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_iped en_ip_e sim vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_imetn en_im_e sim cb_4 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_imetp en_im_e sip cb_4 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_imed en_im_e sip vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qpetn en_qp_e cb_5 c_4 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qpetp en_qp_e c_5 c_4 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qped en_qp_e c_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qmetn en_qm_e c_5 c_4 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qmetp en_qm_e cb_5 c_4 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nen_qmed en_qm_e cb_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+.subckt pi_slice ck0 ck90 ck180 ck270
++ en_ip_0 en_ip_1 en_ip_2 en_ip_3 en_ip_e en_im_0 en_im_1 en_im_2 en_im_3 en_im_e
++ en_qp_0 en_qp_1 en_qp_2 en_qp_3 en_qp_e en_qm_0 en_qm_1 en_qm_2 en_qm_3 en_qm_e
++ out_p out_n ib vdd vss
 
 * bias: ib into a diode NMOS, vbn shared by every current cell
 Nbd ib ib vss vss nmos_lvt l=80n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
@@ -380,28 +294,8 @@ Nxcnp dp dn vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e
 * wire loads: 0.15 fF on every net of the block (local nets)
 Cw_an an vss 0.15f
 Cw_ap ap vss 0.15f
-Cw_b_0 b_0 vss 0.15f
-Cw_b_1 b_1 vss 0.15f
-Cw_b_2 b_2 vss 0.15f
-Cw_b_3 b_3 vss 0.15f
-Cw_bb_0 bb_0 vss 0.15f
-Cw_bb_1 bb_1 vss 0.15f
-Cw_bb_2 bb_2 vss 0.15f
-Cw_bb_3 bb_3 vss 0.15f
 Cw_bn bn vss 0.15f
 Cw_bp bp vss 0.15f
-Cw_c_0 c_0 vss 0.15f
-Cw_c_1 c_1 vss 0.15f
-Cw_c_2 c_2 vss 0.15f
-Cw_c_3 c_3 vss 0.15f
-Cw_c_4 c_4 vss 0.15f
-Cw_c_5 c_5 vss 0.15f
-Cw_cb_0 cb_0 vss 0.15f
-Cw_cb_1 cb_1 vss 0.15f
-Cw_cb_2 cb_2 vss 0.15f
-Cw_cb_3 cb_3 vss 0.15f
-Cw_cb_4 cb_4 vss 0.15f
-Cw_cb_5 cb_5 vss 0.15f
 Cw_ck0 ck0 vss 0.15f
 Cw_ck180 ck180 vss 0.15f
 Cw_ck270 ck270 vss 0.15f
@@ -453,8 +347,6 @@ Cw_s_qp1 s_qp1 vss 0.15f
 Cw_s_qp2 s_qp2 vss 0.15f
 Cw_s_qp3 s_qp3 vss 0.15f
 Cw_s_qpe s_qpe vss 0.15f
-Cw_sim sim vss 0.15f
-Cw_sip sip vss 0.15f
 Cw_t_im0 t_im0 vss 0.15f
 Cw_t_im1 t_im1 vss 0.15f
 Cw_t_im2 t_im2 vss 0.15f

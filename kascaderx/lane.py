@@ -34,7 +34,7 @@ import sys
 
 import numpy as np
 
-from kascaderx import channel_check, measure, mismatch, prbs, runenv
+from kascaderx import channel_check, measure, mismatch, pi_code, prbs, runenv
 from kascaderx.measure import UI, MeasureError
 
 ROOT = runenv.ROOT
@@ -124,8 +124,10 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
             code(f"{sl}_{k}", b)
     for k, b in enumerate(bits_of(codes["tfe"])):
         code(f"tfe_{k}", b)
-    for k, b in enumerate(bits_of(codes["pi"])):
-        code(f"pi_{k}", b)
+    # the interpolator code arrives decoded (cells/pi_slice.sp): its 20 enables as the logic's
+    # registered word gives them, each as static as a code bit and driven the same way
+    for name, b in zip(pi_code.names("pi"), pi_code.enables(codes["pi"]).values()):
+        code(name, b)
     code("cal", 0)
     # Clocks: four 8 GHz squares, 0 to vdd, 15 ps linear edges, through 100 Ohm each.
     for name, ph in (("ck0", 0), ("ck90", 90), ("ck180", 180), ("ck270", 270)):
@@ -138,7 +140,7 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
               "b2_0", "b2_1", "cal"]
              + [f"{s}_{k}" for s in ("tde", "tdo", "tee", "teo") for k in range(6)]
              + [f"tfe_{k}" for k in range(6)]
-             + [f"pi_{k}" for k in range(6)]
+             + pi_code.names("pi")
              + [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]
              + ["ck2g", "ck500m", "vdd", "0"])
     loads = [f"Cl_{n} {n} 0 1f" for n in [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]

@@ -12,8 +12,9 @@ of runs side by side, so that no figure depends on KASCADERX_JOBS.
 
 Decks (one chain of codes a deck): rx_clocks with both interpolator slices, their four clk_buf and
 the div2 chain, fed by the bench's four 8 GHz clocks through 100 Ohm each and biased from bias_gen
-(20 uA into iref); the code word pi_0..pi_5 from ideal sources through 1 kOhm each (the logic's
-drive), each bit a 20 ps linear edge. The run starts from the DC operating point (`.option
+(20 uA into iref); the interpolator code decoded as the logic gives it (cells/pi_slice.sp): the
+20 enables pi_ip_0 .. pi_qm_e of kascaderx/pi_code.py, each from an ideal source through 1 kOhm
+(the logic's drive), each enable that a code change moves a 20 ps linear edge (word_levels). The run starts from the DC operating point (`.option
 rshunt=1e9`, as the lane) at the code before the chain's first, which holds for T_START_PS; then
 each code holds until it is settled: the deck's own script (until_control) stops the transient
 at each period boundary, tests the last crossings, and changes the code when they agree (or
@@ -48,7 +49,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kascaderx import mismatch, runenv
+from kascaderx import mismatch, pi_code, runenv
 from kascaderx.measure import MeasureError, crossings, read_op_print, read_wrdata
 
 PERIOD_PS = 125.0
@@ -68,8 +69,15 @@ def prev_code(code):
     return (code - 1) % N_CODES
 
 
-def bits_of(code):
-    return [(code >> k) & 1 for k in range(6)]
+# The decoded code word on rx_clocks' ports (kascaderx/pi_code.py's order): source and node names
+# pi_ip_0 .. pi_qm_e; WORD_KEYS their suffixes (ip_0 .. qm_e) for the sources' own names.
+WORD = tuple(pi_code.names("pi"))
+WORD_KEYS = tuple(n[len("pi_"):] for n in WORD)
+
+
+def word_levels(code):
+    """The 20 enables of `code` (0 or 1) in WORD's order, as the logic's decoder gives them."""
+    return list(pi_code.enables(code).values())
 
 
 # --------------------------------------------------------------------------- decks
@@ -216,12 +224,18 @@ def until_control(until, codes, t_start_ps, vdd, tran):
     out = [f"let per = {per:g}", f"let t0 = {t_start_ps * 1e-12:g}", "let jb = 0", "let tb = t0",
            "stop when time = $&tb", tran] + overran
     prev = codes[0]
+    # each enable's (old, new) pair as the sources hold it: the deck starts with both at codes[0]
+    state = {k: (b, b) for k, b in zip(WORD_KEYS, word_levels(prev))}
     for i, code in enumerate(codes[1:]):
         out.append(f"* code {code} (from {prev})")
-        for k in range(6):
-            old = vdd if (prev >> k) & 1 else 0.0
-            new = vdd if (code >> k) & 1 else 0.0
-            out += [f"alter vold_{k} dc = {old:g}", f"alter vnew_{k} dc = {new:g}"]
+        # an enable that the change moves ramps from its old to its new level; one that an
+        # earlier change moved is set to hold its level (old = new), the others are left alone
+        for k, old, new in zip(WORD_KEYS, word_levels(prev), word_levels(code)):
+            if state[k][0] != old:
+                out.append(f"alter vold_{k} dc = {vdd * old:g}")
+            if state[k][1] != new:
+                out.append(f"alter vnew_{k} dc = {vdd * new:g}")
+            state[k] = (old, new)
         out += ["let tn = tb * 1e9", "alter vtch dc = $&tn", "let jon = jb", "let ton = tb",
                 "let np = 0", "let done = 0"]
         for n in until.nets:
@@ -564,13 +578,14 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
         lines.append("Nd_ib_slc ib_slc ib_slc 0 0 nmos_lvt l=20n nfin=8 aseo=5.832e-15 "
                      "adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07")
     if until is None:
-        # code word: PWL through 1 kOhm per bit
+        # the decoded code word: PWL through 1 kOhm an enable, each that a change moves a
+        # CODE_EDGE_PS linear edge
         tr = CODE_EDGE_PS * 1e-12
-        for k in range(6):
+        for j, name in enumerate(WORD):
             pts = []
             level = None
             for code, t_on, _ in rows:
-                b = (code >> k) & 1
+                b = word_levels(code)[j]
                 t_on_s = t_on * 1e-12
                 if level is None:
                     pts.append((0.0, b))
@@ -579,24 +594,25 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
                     pts.append((t_on_s + tr, b))
                 level = b
             pwl = " ".join(f"{t:.6e} {'{vdd}' if b else 0}" for t, b in pts)
-            lines.append(f"Vpi_{k} pi_{k}_s 0 PWL({pwl})")
-            lines.append(f"Rpi_{k} pi_{k}_s pi_{k} 1k")
+            lines.append(f"V{name} {name}_s 0 PWL({pwl})")
+            lines.append(f"R{name} {name}_s {name} 1k")
     else:
-        # code word: each bit from a behavioural source that ramps linearly over CODE_EDGE_PS
-        # from v(old_k) to v(new_k), starting at v(tch) ns; the deck's script alters the three
-        # DC sources at the stop where it changes the code (until_control), so the bit is
-        # continuous there and ramps as the PWL does. Through 1 kOhm per bit, as the PWL.
+        # the decoded code word: each enable from a behavioural source that ramps linearly over
+        # CODE_EDGE_PS from v(old_x) to v(new_x), starting at v(tch) ns; the deck's script alters
+        # the DC sources of the enables that a change moves at the stop where it changes the code
+        # (until_control), so each is continuous there and ramps as the PWL does. Through 1 kOhm
+        # an enable, as the PWL.
         start = rows[0][0]
         lines.append("Vtch tch 0 DC 0")
-        for k in range(6):
-            b = "{vdd}" if (start >> k) & 1 else "0"
-            lines += [f"Vold_{k} old_{k} 0 DC {b}", f"Vnew_{k} new_{k} 0 DC {b}",
-                      f"Bpi_{k} pi_{k}_s 0 V = v(old_{k}) + (v(new_{k}) - v(old_{k})) * "
+        for k, name, b in zip(WORD_KEYS, WORD, word_levels(start)):
+            lvl = "{vdd}" if b else "0"
+            lines += [f"Vold_{k} old_{k} 0 DC {lvl}", f"Vnew_{k} new_{k} 0 DC {lvl}",
+                      f"B{name} {name}_s 0 V = v(old_{k}) + (v(new_{k}) - v(old_{k})) * "
                       f"min(max((time * 1e9 - v(tch)) / {CODE_EDGE_PS * 1e-3:g}, 0), 1)",
-                      f"Rpi_{k} pi_{k}_s pi_{k} 1k"]
+                      f"R{name} {name}_s {name} 1k"]
     if until is not None and clocks != "pulse":
         lines += stop_source(rows[0][2])
-    lines.append("Xck ck0 ck90 ck180 ck270 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 ib_pid ib_pie "
+    lines.append("Xck ck0 ck90 ck180 ck270 " + " ".join(WORD) + " ib_pid ib_pie "
                  "ckd ckd_b cke cke_b ck2g ck500m vdd 0 rx_clocks")
     lines += ["Cl_ck2g ck2g 0 1f", "Cl_ck500m ck500m 0 1f"]
     if slicers == "pins":

@@ -1,9 +1,12 @@
 * rx_clocks: the clock half of the kascaderx lane (a level above the leaf cells; .included by the
 * decks, never listed as a cell).
 *
-* Two current-integrating interpolator slices share the 6-bit word pi_5..pi_0. The data slice takes
-* the bench's clocks in order; the edge slice takes them turned by 90 degrees (ck90 on its ck0
-* input, and so on), so with the same code it runs 31.25 ps (half a UI) behind the data slice.
+* Two current-integrating interpolator slices share the decoded interpolator code: the 20 enables
+* pi_ip_0 .. pi_qm_e (kascaderx/pi_code.py's order and function, one a current cell, five one-hot
+* words of four; the logic decodes and registers the 6-bit code, cells/pi_slice.sp says why), on
+* the slices' en_ip_0 .. en_qm_e. The data slice takes the bench's clocks in order; the edge slice
+* takes them turned by 90 degrees (ck90 on its ck0 input, and so on), so with the same word it runs
+* 31.25 ps (half a UI) behind the data slice.
 * Each slice's complementary outputs go through one clk_buf each: ckd, ckd_b (data) and cke,
 * cke_b (edge). A chain of four div2 on ckd gives 4 GHz, 2 GHz (ck2g), 1 GHz and 500 MHz (ck500m).
 *
@@ -15,11 +18,22 @@
 *   div2 to div2 inside the chain             ~3 um     0.5 fF
 *   ck2g (last-but-two div2 to four demultiplexers, the next div2 and the logic): ~25 um, 4.5 fF
 *   ck500m (to the logic)                     ~10 um    2 fF
-*   pi code bits (static)                     ~10 um    2 fF each, shared by both slices
-.subckt rx_clocks ck0 ck90 ck180 ck270 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 ib_pid ib_pie
-+ ckd ckd_b cke cke_b ck2g ck500m vdd vss
-Xpid ck0 ck90 ck180 ck270 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 pid_p pid_n ib_pid vdd vss pi_slice
-Xpie ck90 ck180 ck270 ck0 pi_0 pi_1 pi_2 pi_3 pi_4 pi_5 pie_p pie_n ib_pie vdd vss pi_slice
+*   pi enables (static)                       ~10 um    2 fF each, shared by both slices: the same
+*     route as the binary code's six bits took, from the logic's register beside the slicers'
+*     demultiplexers to the two slices, 20 lines instead of 6; each enable's own gate load is in
+*     the slice (one switch and 0.15 fF)
+.subckt rx_clocks ck0 ck90 ck180 ck270
++ pi_ip_0 pi_ip_1 pi_ip_2 pi_ip_3 pi_ip_e pi_im_0 pi_im_1 pi_im_2 pi_im_3 pi_im_e
++ pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e
++ ib_pid ib_pie ckd ckd_b cke cke_b ck2g ck500m vdd vss
+Xpid ck0 ck90 ck180 ck270
++ pi_ip_0 pi_ip_1 pi_ip_2 pi_ip_3 pi_ip_e pi_im_0 pi_im_1 pi_im_2 pi_im_3 pi_im_e
++ pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e
++ pid_p pid_n ib_pid vdd vss pi_slice
+Xpie ck90 ck180 ck270 ck0
++ pi_ip_0 pi_ip_1 pi_ip_2 pi_ip_3 pi_ip_e pi_im_0 pi_im_1 pi_im_2 pi_im_3 pi_im_e
++ pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e
++ pie_p pie_n ib_pie vdd vss pi_slice
 Cw_pid_p pid_p vss 0.5f
 Cw_pid_n pid_n vss 0.5f
 Cw_pie_p pie_p vss 0.5f
@@ -44,10 +58,24 @@ Cw_ck1g   ck1g   vss 0.5f
 Cw_ck1g_b ck1g_b vss 0.15f
 Cw_ck500m ck500m vss 2f
 Cw_ck500m_b ck500m_b vss 0.15f
-Cw_pi0 pi_0 vss 2f
-Cw_pi1 pi_1 vss 2f
-Cw_pi2 pi_2 vss 2f
-Cw_pi3 pi_3 vss 2f
-Cw_pi4 pi_4 vss 2f
-Cw_pi5 pi_5 vss 2f
+Cw_pi_ip_0 pi_ip_0 vss 2f
+Cw_pi_ip_1 pi_ip_1 vss 2f
+Cw_pi_ip_2 pi_ip_2 vss 2f
+Cw_pi_ip_3 pi_ip_3 vss 2f
+Cw_pi_ip_e pi_ip_e vss 2f
+Cw_pi_im_0 pi_im_0 vss 2f
+Cw_pi_im_1 pi_im_1 vss 2f
+Cw_pi_im_2 pi_im_2 vss 2f
+Cw_pi_im_3 pi_im_3 vss 2f
+Cw_pi_im_e pi_im_e vss 2f
+Cw_pi_qp_0 pi_qp_0 vss 2f
+Cw_pi_qp_1 pi_qp_1 vss 2f
+Cw_pi_qp_2 pi_qp_2 vss 2f
+Cw_pi_qp_3 pi_qp_3 vss 2f
+Cw_pi_qp_e pi_qp_e vss 2f
+Cw_pi_qm_0 pi_qm_0 vss 2f
+Cw_pi_qm_1 pi_qm_1 vss 2f
+Cw_pi_qm_2 pi_qm_2 vss 2f
+Cw_pi_qm_3 pi_qm_3 vss 2f
+Cw_pi_qm_e pi_qm_e vss 2f
 .ends rx_clocks

@@ -167,7 +167,10 @@ def test_unended_and_twice_defined(tmp_path):
 
 def test_real_lane():
     devs = mm.instances()
-    assert 1500 <= len(devs) <= 2000     # 1743, 1776 with the front end's trim, 1588 with the lean demultiplexers
+    # 1743, 1776 with the front end's trim, 1590 with the lean demultiplexers, 1386 with the
+    # interpolator code decoded in the logic (each slice 101 devices, no decoder)
+    assert 1300 <= len(devs) <= 2000
+    assert sum(p.startswith("xck.xpid.") for p in (d.path for d in devs)) == 101
     by = {d.path: d for d in devs}
     # the level shifter's tail as its cell states it (read here from the line itself)
     line = next(ln for ln in (mm.ROOT / "cells" / "lvl_shift.sp").read_text().splitlines()

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from kascaderx import pi_meas
+from kascaderx import pi_code, pi_meas
 from kascaderx.measure import MeasureError
 
 LSB = 125.0 / 64
@@ -201,7 +201,7 @@ def test_deck_devices_follow_the_lane():
     light = pi_meas.deck_devices("light")
     lane = pi_meas.deck_devices("lane")
     # the interpolator slices, their buffers and bias_gen under rx_lane's own instance names
-    assert "xck.xpid.nic0n" in light and "xck.xpie.nic0n" in light
+    assert "xck.xpid.nswip0" in light and "xck.xpie.nswip0" in light
     assert any(p.startswith("xck.xbd.") for p in light) and any(p.startswith("xbias.") for p in light)
     # the slicers and demultiplexers only with the lane's load
     assert not any(p.startswith(("xsde.", "xdde.")) for p in light)
@@ -223,8 +223,8 @@ def test_deck_draws_pick_the_decks_share_of_a_die():
 
 
 def test_draw_lines_land_on_the_device_or_fail():
-    lines = pi_meas.draw_lines({"xck.xpid.nic0n": 0.004, "xbias.nmir": -0.002}, "light")
-    assert lines == ["alter @n.xck.xpid.nic0n[delvtrand] = 4.000000e-03",
+    lines = pi_meas.draw_lines({"xck.xpid.nswip0": 0.004, "xbias.nmir": -0.002}, "light")
+    assert lines == ["alter @n.xck.xpid.nswip0[delvtrand] = 4.000000e-03",
                      "alter @n.xbias.nmir[delvtrand] = -2.000000e-03"]
     assert pi_meas.draw_lines(None, "light") == [] and pi_meas.draw_lines({}, "lane") == []
     # a slicer's draw lands with the lane's load, not on the light deck
@@ -234,8 +234,8 @@ def test_draw_lines_land_on_the_device_or_fail():
                 {"xck.xpid.nnothere": 0.01},             # no such device
                 {"xfe.xls.ntail_p": 0.01},               # the front end: not in the deck
                 {"XCK.XPID.NIC0N": 0.01},                # not the table's lower case
-                {"xck.xpid.nic0n": float("nan")},
-                {"xck.xpid.nic0n": "4m"}):
+                {"xck.xpid.nswip0": float("nan")},
+                {"xck.xpid.nswip0": "4m"}):
         with pytest.raises(MeasureError):
             pi_meas.draw_lines(bad, "light")
 
@@ -245,14 +245,33 @@ def test_deck_carries_the_draws_before_the_transient(tmp_path):
     run = runenv.standalone("tt", tmp_path)
     rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, pi_meas.dwell)
     deck = pi_meas.write_deck(run, tmp_path / "chain.sp", rows, "light",
-                              draws={"xck.xpie.nic0n": -0.003})[0]
+                              draws={"xck.xpie.nswip0": -0.003})[0]
     lines = deck.read_text().splitlines()
-    alt = lines.index("alter @n.xck.xpie.nic0n[delvtrand] = -3.000000e-03")
+    alt = lines.index("alter @n.xck.xpie.nswip0[delvtrand] = -3.000000e-03")
     tran = next(i for i, l in enumerate(lines) if l.startswith("tran "))
     assert lines.index(".control") < alt < tran
     assert any(l.startswith("Xck ") and l.endswith(" rx_clocks") for l in lines)
     with pytest.raises(MeasureError):
         pi_meas.write_deck(run, tmp_path / "bad.sp", rows, "light", draws={"xck.nfoo": 0.01})
+
+
+def test_fixed_window_deck_ramps_the_enables_that_change(tmp_path):
+    # schedule([0, 1]): 63 from 0 to 800 ps, 0 to 1675 ps (a weight-8 dwell), then 1; each enable a PWL through
+    # 1 kOhm with a 20 ps edge where its level changes, and flat where it does not
+    from kascaderx import runenv
+    run = runenv.standalone("tt", tmp_path)
+    rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, pi_meas.dwell)
+    assert [r[:2] for r in rows] == [(63, 0.0), (0, 800.0), (1, 1675.0)]
+    lines = pi_meas.write_deck(run, tmp_path / "chain.sp", rows, "light")[0].read_text().splitlines()
+    pwl = {l.split()[0][1:]: l.split(" ", 3)[3] for l in lines if l.startswith("Vpi_")}
+    assert list(pwl) == pi_code.names("pi")
+    assert pwl["pi_ip_e"] == "PWL(0.000000e+00 0 8.000000e-10 0 8.200000e-10 {vdd})"
+    assert pwl["pi_qm_e"] == "PWL(0.000000e+00 {vdd} 8.000000e-10 {vdd} 8.200000e-10 0)"
+    assert pwl["pi_ip_0"] == "PWL(0.000000e+00 {vdd} 1.675000e-09 {vdd} 1.695000e-09 0)"
+    assert pwl["pi_qp_0"] == "PWL(0.000000e+00 0 1.675000e-09 0 1.695000e-09 {vdd})"
+    assert pwl["pi_ip_3"] == "PWL(0.000000e+00 {vdd})" and pwl["pi_im_0"] == "PWL(0.000000e+00 0)"
+    assert "Rpi_ip_0 pi_ip_0_s pi_ip_0 1k" in lines
+    assert not any(l.startswith(("Bpi_", "Vold_")) for l in lines)
 
 
 def test_every_deck_runs_klu_with_ramp_clocks(tmp_path):
@@ -456,12 +475,16 @@ def test_until_control_changes_each_code_once_and_stops_each_period():
     lines = pi_meas.until_control(u, [63, 0, 1], 800.0, 0.7, "tran 2p 1e-08 0 2p")
     tran = lines.index("tran 2p 1e-08 0 2p")
     assert "let t0 = 8e-10" in lines[:tran] and "stop when time = $&tb" in lines[:tran]
-    # 63 -> 0 flips every bit: old vdd, new 0; 0 -> 1 only bit 0 goes up
+    # the decoded word: 63 -> 0 moves the extra unit from Q- to I+ (the 1..8 cells stay on I+);
+    # 0 -> 1 moves the unit cell from I+ to Q+, and the two enables of the first change now hold
     first = lines.index("* code 0 (from 63)")
     second = lines.index("* code 1 (from 0)")
-    assert lines[first + 1:first + 3] == ["alter vold_0 dc = 0.7", "alter vnew_0 dc = 0"]
-    assert lines[second + 1:second + 3] == ["alter vold_0 dc = 0", "alter vnew_0 dc = 0.7"]
-    assert "alter vold_5 dc = 0" in lines[second:] and "alter vnew_5 dc = 0" in lines[second:]
+    after = lines.index("let tn = tb * 1e9", second)
+    assert lines[first + 1:lines.index("let tn = tb * 1e9", first)] == [
+        "alter vnew_ip_e dc = 0.7", "alter vnew_qm_e dc = 0"]
+    assert lines[second + 1:after] == [
+        "alter vnew_ip_0 dc = 0", "alter vold_ip_e dc = 0.7", "alter vnew_qp_0 dc = 0.7",
+        "alter vold_qm_e dc = 0"]
     assert lines.count("resume") == 2 and lines.count("alter vtch dc = $&tn") == 2
     # the rule: both nets read at vdd/2 every stop, 0.1 ps, 3 to 12 periods
     assert sum(1 for l in lines if l.startswith("meas tran ckd_x when v(ckd)=0.35 rise=last")) == 2
@@ -553,10 +576,18 @@ def test_next_load_deck_holds_slicers_and_the_demux_clock_pins(tmp_path):
     assert len(want) == 4 and sorted(p[:4] + [p[-1]] for p in pins) == want
     for cell in {w[-1] for w in want}:
         assert any(l.startswith(f".subckt {cell} ck cks ck2g vdd vss") for l in lines)
-    # the code word from the ramped sources that the script alters, no PWL
+    # the decoded word from the ramped sources that the script alters, no PWL, on rx_clocks'
+    # ports in pi_code's order
     assert not any(l.startswith("Vpi_") for l in lines)
-    assert sum(1 for l in lines if l.startswith("Bpi_")) == 6 and "Vtch tch 0 DC 0" in lines
-    assert "Vold_0 old_0 0 DC 0.7" not in lines and "Vold_0 old_0 0 DC {vdd}" in lines  # code 63
+    assert sum(1 for l in lines if l.startswith("Bpi_")) == 20 and "Vtch tch 0 DC 0" in lines
+    assert "Bpi_qm_e pi_qm_e_s 0 V = v(old_qm_e) + (v(new_qm_e) - v(old_qm_e)) * " \
+        "min(max((time * 1e9 - v(tch)) / 0.02, 0), 1)" in lines
+    assert "Rpi_qm_e pi_qm_e_s pi_qm_e 1k" in lines
+    # the start code 63: I+ weights 1..8 and the extra unit on Q-
+    on = [l.split()[0][len("Vold_"):] for l in lines if l.startswith("Vold_") and l.endswith("{vdd}")]
+    assert on == ["ip_0", "ip_1", "ip_2", "ip_3", "qm_e"]
+    xck = next(l for l in lines if l.startswith("Xck ")).split()
+    assert xck[5:25] == pi_code.names("pi") and xck[-1] == "rx_clocks"
     assert lines.index("resume") > lines.index(".control")
     # a slicer's draw lands on the next-stage deck, a demultiplexer's does not
     dev = pi_meas.deck_devices("next")
@@ -571,12 +602,15 @@ def synthetic_deck(tmp_path, codes, tau_ps, until, lsb_ps=2.0):
     vdd = 0.7
     start = codes[0]
     lines = ["* synthetic clock", ".option klu", "Vtch tch 0 DC 0"]
-    for k in range(6):
-        b = vdd if (start >> k) & 1 else 0
-        lines += [f"Vold_{k} old_{k} 0 DC {b}", f"Vnew_{k} new_{k} 0 DC {b}",
+    for k, b in zip(pi_meas.WORD_KEYS, pi_meas.word_levels(start)):
+        lines += [f"Vold_{k} old_{k} 0 DC {vdd * b}", f"Vnew_{k} new_{k} 0 DC {vdd * b}",
                   f"Bpi_{k} pi_{k} 0 V = v(old_{k}) + (v(new_{k}) - v(old_{k})) * "
                   "min(max((time * 1e9 - v(tch)) / 0.02, 0), 1)"]
-    word = " + ".join(f"{2 ** k * lsb_ps / vdd:g} * v(pi_{k})" for k in range(6))
+    # the phase lsb_ps times the code over the first two quadrants (codes 0 to 31): a unit on I+
+    # counts 0, on Q+ 1, on I- 2, on Q- 3 steps
+    per = {"ip": 0, "qp": 1, "im": 2, "qm": 3}
+    word = " + ".join(f"{pi_code.UNITS[k.split('_')[1]] * per[k.split('_')[0]] * lsb_ps / vdd:g} "
+                      f"* v(pi_{k})" for k in pi_meas.WORD_KEYS if per[k.split('_')[0]])
     lines += [f"Bw w 0 V = {word}", f"Rf w ph {tau_ps * 1e-3:g}k", "Cf ph 0 1p"]
     for n in pi_meas.NETS:
         lines.append(f"B{n} {n} 0 V = {vdd / 2} * (1 + tanh(6 * sin(2 * pi * "

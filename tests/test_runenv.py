@@ -47,6 +47,30 @@ def test_lane_deck_carries_the_die_and_the_trim_code(tmp_path):
     assert [levels[k] != "0" for k in range(6)] == [False, False, True, False, True, False]
 
 
+def test_lane_deck_drives_the_decoded_interpolator_code(tmp_path):
+    """The interpolator code reaches rx_lane as its 20 enables (kascaderx/pi_code.py), each from
+    a static source through 1 kOhm as the code bits are, on the ports where rx_lane has them."""
+    from kascaderx import lane, pi_code
+    run = runenv.standalone("tt", tmp_path)
+    for pi in (54, 9):
+        codes = {"boost": 1, "tde": 31, "tdo": 31, "tee": 31, "teo": 31, "tfe": 32, "pi": pi}
+        lines = lane.write_deck(run, tmp_path, codes)[0].read_text().splitlines()
+        assert not any(x.startswith("Vpi_0 ") for x in lines)
+        want = pi_code.enables(pi)
+        for en, name in zip(pi_code.names(), pi_code.names("pi")):
+            v = next(x for x in lines if x.startswith(f"V{name} ")).split()
+            assert v[1:3] == [f"{name}_s", "0"] and (v[-1] != "0") == bool(want[en]), (pi, name)
+            assert f"R{name} {name}_s {name} 1k" in lines
+        # the deck's Xlane ports are rx_lane's, in its order
+        xl = next(x for x in lines if x.startswith("Xlane ")).split()[1:-1]
+        text = (runenv.ROOT / "levels" / "rx_lane.sp").read_text().replace("\n+", " ")
+        sub = next(x for x in text.splitlines() if x.startswith(".subckt rx_lane ")).split()[2:]
+        assert len(xl) == len(sub) == 82
+        assert [a for a, b in zip(xl, sub) if a != b] == ["0"]       # vss is the deck's ground
+    on = [n for n, x in zip(pi_code.names("pi"), pi_code.enables(9).values()) if x]
+    assert on == ["pi_ip_1", "pi_ip_2", "pi_ip_e", "pi_qp_0", "pi_qp_3"]
+
+
 def test_bench_run_outside_signoff_needs_a_corner(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(runenv.SetupError):
