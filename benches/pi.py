@@ -75,7 +75,12 @@ Cost (schematic, ngspice, KASCADERX_JOBS=2, on this 8-core machine shared with o
 against 18.5 / 22.0 / 17.8 in the two-core sign-off run of d5c8c43 (chains 995 / 1149 / 911 s) with
 the slicers whole and PULSE clocks; no code retried at any corner. Where it goes: 64 codes of five
 to six periods on the deck's 666 transistors (the two slices alone are 406) at 508 time points a
-simulated ns, and the load check's four codes on the lane's 1708. What was measured, tried and
+simulated ns, and the load check's four codes on the lane's 1708. With the interpolator code
+decoded in the logic (cells/pi_slice.sp: 101 devices a slice, its decoder gone) the chain deck has
+545 transistors against 749 on commit dae3399 (each counted by flattening the deck), and the bench
+took 324 / 310 CPU s at tt / ss (chains 249 / 248 s, load check 74 / 61 s; commit 9c5cf65) against
+431 / 420 s (348 / 348, 83 / 72 s) for dae3399's bench run side by side with it, at the same 543.5
+time points a simulated ns (docs/notes/lane-decoded-pi-code.md). What was measured, tried and
 not taken (a larger step, raised-cosine edges, the load check in one chain, a tighter stop):
 docs/notes/pi-bench-cost.md.
 

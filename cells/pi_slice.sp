@@ -41,7 +41,16 @@
 *     commit 36f8c18, schematic, kascaderx.lane --codes with the sign-off codes then, die 1 as
 *     drawn, 362 UI): at tt and ss the same eye within 0.001 mV, the data clock within 0.002 ps
 *     and the same 11325 time points, and, side by side on the first 100 UI, 11.5 to 17.6 % less
-*     CPU a UI. This form's own runs: docs/notes/lane-decoded-pi-code.md.
+*     CPU a UI. This form's bench `pi` (make sim BENCH=pi, commit 9c5cf65, schematic, ngspice
+*     45), run side by side with the binary-code form's (commit dae3399), tt / ss: step 2.873 /
+*     2.438 ps against 2.862 / 2.454 ps, INL 1.950 / 1.538 against 1.948 / 1.537 ps, each code's
+*     settled phase within 0.075 ps of the binary form's; code-change peak 2.89 / 2.95 ps against
+*     7.45 / 6.76 ps and settling 0.38 / 0.52 ns against 0.50 / 0.58 ns (the binary form's own
+*     decoder passed through other words when c_4 and the low bits changed together, 23 -> 24 and
+*     55 -> 56; here every enable that a change moves switches at once, each a 20 ps edge, as the
+*     logic's register gives them); the same 543.5 time points a simulated ns; the whole bench
+*     324 / 310 CPU s against 431 / 420 s (25 / 26 % less), its 64-code chains 249 / 248 s against
+*     348 / 348 s. The lane on given codes and the counts: docs/notes/lane-decoded-pi-code.md.
 *     Each enable's gate load here is one switch (3 fins times the weight's multiplier) and its
 *     0.15 fF local wire; the wire from the logic to both slices is rx_clocks'.
 *  2. Current cells. For each of the five weights there are four cells (I+, I-, Q+, Q-), each
@@ -156,13 +165,17 @@
 * second (schematic).
 * The largest code-change excursion comes in the first periods after a change that moves the
 * weight-8 cell one way and the 1, 2 and 4 cells the other (55 -> 56 on ckd, 23 -> 24 on ckd_b at
-* ss, commit d3963b5's bench `pi`): newly enabled sources charge from vbn. The link model's
-* timing budget carries code_change_peak_ps for code_change_settle_ns after each CDR update.
+* ss, commit d3963b5's bench `pi`, the binary-code form): newly enabled sources charge from vbn.
+* With the enables from the logic the four such changes (7 -> 8, 23 -> 24, 39 -> 40, 55 -> 56)
+* are the worst and nearly alike, 2.86 to 2.95 ps at tt and ss (commit 9c5cf65's bench `pi`).
+* The link model's timing budget carries code_change_peak_ps for code_change_settle_ns after
+* each CDR update.
 *
 * Left for later: a coupling slower than 0.2 ns (a feedback resistor above 40 kOhm was not run)
 * to bring the ff step under 3 ps with the settling still well inside one CDR update;
 * the first-period excursion after a weight-8 change (make-before-break enables, or a larger vbn
-* capacitor); the restoring stage's remaining threshold offset between its first and second
+* capacitor); the skew between the logic's 20 enable outputs at a code change (bench `pi` switches
+* them together, so its code-change peak leaves it out); the restoring stage's remaining threshold offset between its first and second
 * inverters, which sets most of a die's phase offsets between the four clock nets
 * (docs/notes/pi-mismatch-sizing.md: larger inverters load the coupled node); duty cycle, supply current and
 * input capacitance not remeasured with this restoring stage (bench `pi` does not read them);
