@@ -29,28 +29,32 @@
 *     decoder inside the slice was evaluated at every time point: the binary-code form of this
 *     cell (commit dae3399) decoded c_0..c_5 itself with 102 devices (code inverters,
 *     transmission-gate XOR multiplexers, and a transmission gate and pull-down a cell enable),
-*     204 of the lane's 1588 transistors and 204 of bench pi's 747. Decoded in the logic
-*     (rx_logic registers the word, so all enables that move change on one clock edge), the slice
-*     has 101 devices instead of 203 and the lane 1384 transistors; rx_lane's instance has 82
+*     204 of the lane's 1590 transistors and 204 of bench pi's chain deck's 749 (kascaderx/
+*     mismatch.py's table, and the deck flattened, at dae3399). Decoded in the logic (rx_logic
+*     registers the word, so all enables that move change on one clock edge), the slice has 101
+*     devices instead of 203, the lane 1386 and the chain deck 545; rx_lane's instance has 82
 *     nodes instead of 68 (ngspice reads at most 100 on one instance). The binary form's decoder
-*     gives exactly this word: an operating point of that cell alone for each of the 64 codes (tt,
-*     each bit from an ideal DC source, 20 uA into ib) put all 1280 enables at their
+*     gives exactly this word: an operating point of that cell alone for each of the 64 codes
+*     (tt, each bit from an ideal DC source, 20 uA into ib) put all 1280 enables at their
 *     kascaderx/pi_code.py levels, the highest low at 4.3 uV and the lowest high at 0.6998 V
 *     (schematic, ngspice 45, commit dae3399's cell).
-*     An earlier measurement of the same change (an earlier run of this change on the cells of
-*     commit 36f8c18, schematic, kascaderx.lane --codes with the sign-off codes then, die 1 as
-*     drawn, 362 UI): at tt and ss the same eye within 0.001 mV, the data clock within 0.002 ps
-*     and the same 11325 time points, and, side by side on the first 100 UI, 11.5 to 17.6 % less
-*     CPU a UI. This form's bench `pi` (make sim BENCH=pi, commit 9c5cf65, schematic, ngspice
-*     45), run side by side with the binary-code form's (commit dae3399), tt / ss: step 2.873 /
-*     2.438 ps against 2.862 / 2.454 ps, INL 1.950 / 1.538 against 1.948 / 1.537 ps, each code's
-*     settled phase within 0.075 ps of the binary form's; code-change peak 2.89 / 2.95 ps against
-*     7.45 / 6.76 ps and settling 0.38 / 0.52 ns against 0.50 / 0.58 ns (the binary form's own
-*     decoder passed through other words when c_4 and the low bits changed together, 23 -> 24 and
-*     55 -> 56; here every enable that a change moves switches at once, each a 20 ps edge, as the
-*     logic's register gives them); the same 543.5 time points a simulated ns; the whole bench
-*     324 / 310 CPU s against 431 / 420 s (25 / 26 % less), its 64-code chains 249 / 248 s against
-*     348 / 348 s. The lane on given codes and the counts: docs/notes/lane-decoded-pi-code.md.
+*     An earlier run of the same change (on the cells of commit 36f8c18, schematic,
+*     kascaderx.lane --codes with the sign-off codes of that time, die 1 as drawn, 362 UI): at tt
+*     and ss the same eye within 0.001 mV, the data clock within 0.002 ps and the same 11325 time
+*     points, and, side by side on the first 100 UI, 11.5 to 17.6 % less CPU a UI.
+*     This form's bench `pi` (make sim BENCH=pi, commit 9c5cf65, schematic, ngspice 45), run
+*     side by side with the binary-code form's (commit dae3399), tt / ss: step 2.873 / 2.438 ps
+*     against 2.862 / 2.454 ps, INL 1.950 / 1.538 against 1.948 / 1.537 ps, each code's settled
+*     phase within 0.075 ps of the binary form's; code-change peak 2.89 / 2.95 ps against 7.45 /
+*     6.76 ps and settling 0.38 / 0.52 ns against 0.50 / 0.58 ns (the binary form's worst were
+*     23 -> 24 and 55 -> 56, where its decoder passed the low bits' complements and its enables
+*     did not all move at once; here every enable that a change moves switches at once, each a
+*     20 ps edge, as the logic's register gives them); the same 543.5 time points a simulated ns;
+*     the whole bench 324 / 310 CPU s against 431 / 420 s (25 / 26 % less), its 64-code chains
+*     249 / 248 s against 348 / 348 s. The lane on the tt codes of docs/results.md (kascaderx.lane
+*     --codes, die 1, commit 9c5cf65 against dae3399 side by side): no bit error in either, the
+*     same eye (274.728 mV), width and 11325 time points, the data clock 0.0013 ps apart, 1.057
+*     against 1.253 CPU s a UI. The counts: docs/notes/lane-decoded-pi-code.md.
 *     Each enable's gate load here is one switch (3 fins times the weight's multiplier) and its
 *     0.15 fF local wire; the wire from the logic to both slices is rx_clocks'.
 *  2. Current cells. For each of the five weights there are four cells (I+, I-, Q+, Q-), each
@@ -175,8 +179,8 @@
 * to bring the ff step under 3 ps with the settling still well inside one CDR update;
 * the first-period excursion after a weight-8 change (make-before-break enables, or a larger vbn
 * capacitor); the skew between the logic's 20 enable outputs at a code change (bench `pi` switches
-* them together, so its code-change peak leaves it out); the restoring stage's remaining threshold offset between its first and second
-* inverters, which sets most of a die's phase offsets between the four clock nets
+* them together, so its code-change peak leaves it out); the restoring stage's remaining threshold
+* offset between its first and second inverters, which sets most of a die's phase offsets between the four clock nets
 * (docs/notes/pi-mismatch-sizing.md: larger inverters load the coupled node); duty cycle, supply current and
 * input capacitance not remeasured with this restoring stage (bench `pi` does not read them);
 * bench `pi`'s cost a corner is in benches/pi.py's header and docs/results.md.
