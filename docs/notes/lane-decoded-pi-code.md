@@ -92,14 +92,19 @@ boost=1,tde=31,tdo=31,tee=23,teo=42,tfe=39,pi=53`, docs/results.md's tt codes, d
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | binary | 304 | 0 | 274.728 | 0.864 | 13.6486 | 0.198033 | 44.4991 | 11325 | 453.4 | 1.2525 |
 | tt | decoded | 304 | 0 | 274.728 | 0.864 | 13.6485 | 0.198028 | 44.4978 | 11325 | 382.7 | 1.0571 (-15.6 %) |
+| ss | binary | 296 | 0 | 236.359 | 0.864 | 14.3007 | 0.159811 | 49.4828 | 11325 | 388.7 | 1.0737 |
+| ss | decoded | 296 | 0 | 236.357 | 0.864 | 14.3007 | 0.159803 | 49.4802 | 11325 | 352.3 | 0.9732 (-9.4 %) |
 
-LANE_SS_ROWS
+(ss: `--corner ss --codes boost=1,tde=31,tdo=31,tee=23,teo=41,tfe=39,pi=13`, docs/results.md's ss
+codes, the pair started together after the tt pair.) The eye within 0.002 mV, the data clock
+within 0.003 ps, the energy 0.003 to 0.005 % lower (the decoders' leakage), the same time points.
 
 The first 100 UI of each tt deck alone (the same deck and `.ic` state, `tran` cut to 6.25 ns,
 `rusage all`, CPU by /usr/bin/time; the two started together, twice): the same 3140 time points
 and 12934 / 12928 iterations (decoded / binary), 6726 / 7164 circuit equations; 132.2 against
-144.1 CPU s (-8.3 %) and 110.5 against 125.9 s (-12.2 %). With the full runs' -15.6 %, the
-decoded code saves 8 to 16 % of the lane's cost a UI, about its 12.8 % of the devices; the CPU of
+144.1 CPU s (-8.3 %) and 110.5 against 125.9 s (-12.2 %). With the full runs' -15.6 % (tt) and
+-9.4 % (ss), the decoded code saves 8 to 16 % of the lane's cost a UI, about its 12.8 % of the
+devices; the CPU of
 a run moves by several per cent with the machine's load, which is why each pair ran side by side.
 
 **An earlier run of the same change** (on the cells of commit `36f8c18`, since changed; the
