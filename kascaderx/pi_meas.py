@@ -14,11 +14,12 @@ Decks (one chain of codes a deck): rx_clocks with both interpolator slices, thei
 the div2 chain, fed by the bench's four 8 GHz clocks through 100 Ohm each and biased from bias_gen
 (20 uA into iref); the interpolator code decoded as the logic gives it (cells/pi_slice.sp): the
 20 enables pi_ip_0 .. pi_qm_e of kascaderx/pi_code.py, each from an ideal source through 1 kOhm
-(the logic's drive), each enable that a code change moves a 20 ps linear edge (word_levels). The run starts from the DC operating point (`.option
-rshunt=1e9`, as the lane) at the code before the chain's first, which holds for T_START_PS; then
-each code holds until it is settled: the deck's own script (until_control) stops the transient
-at each period boundary, tests the last crossings, and changes the code when they agree (or
-after a fixed window of dwell() without it: write_deck with rows alone). The loads:
+(the logic's drive), each enable that a code change moves a 20 ps linear edge (word_levels). The
+run starts from the DC operating point (`.option rshunt=1e9`, as the lane) at the code before the
+chain's first, which holds for T_START_PS; then each code holds until it is settled: the deck's
+own script (until_control) stops the transient at each period boundary, tests the last
+crossings, and changes the code when they agree (or after a fixed window of dwell() without it:
+write_deck with rows alone). The loads:
   "next"   each clock net with its next stage as in the lane (the specification's section 2):
            one slicer's clock pin, as the slicer's clock-pin stand-in (slicer_clock_pins,
            generated from cells/slicer.sp: the cell's devices on ck and the StrongARM core whose
