@@ -65,6 +65,15 @@ weight-8 cell (7 -> 8, 23 -> 24, 39 -> 40, 55 -> 56) are the worst and alike, 2.
 tt and 2.93 to 2.95 ps at ss (the newly enabled sources charge from vbn). What this leaves out:
 the skew between the logic's 20 outputs at a change (the bench switches them together).
 
+At ff (`make sim BENCH=pi CORNER=ff`, the same pair of commits started together): step 3.7733
+against 3.7771 ps (both miss the every-corner stretch row's 3 ps, as docs/results.md has it), INL
+3.2346 against 3.2241 ps, code-change peak 3.82 against 7.50 ps, settling 0.360 against 0.392 ns,
+no code run again, the settled phases within 0.037 ps, 325 against 333 periods of windows and
+22946 against 23490 chain time points, bench_cpu_s 272.5 against 379.9 (-28.3 %; chains 205.5
+against 297.8 s). Its load check moved from 0.0006 to 0.043 ps (code 32 on ckd, 0.025 ps on
+ckd_b), the two runs each settled to the bench's 0.1 ps; at tt and ss the load check stays at
+0.0008 and 0.0022 ps.
+
 One chain alone with `rusage all` (bench pi's chain 0, codes 0 to 31, load "next", tt,
 standalone run, written by each commit's pi_meas; the two started together): 13003 time points
 and 52438 iterations, 1525 circuit equations, 111.6 CPU s (decoded) against 13207 points, 53231
