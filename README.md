@@ -19,7 +19,8 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
                       |                                     |
              +--------+--------+                        bias_gen --> every block's bias
              |                 |
-        pi_slice (data)   pi_slice (edge, inputs turned 90 deg)   <-- pi_0..5 (shared word)
+        pi_slice (data)   pi_slice (edge, inputs turned 90 deg)   <-- pi_ip_0 .. pi_qm_e (shared word:
+                                                                       the code decoded, 20 enables)
              |                 |
          clk_buf x2        clk_buf x2 ---------------------------+
           ckd  ckd_b        cke  cke_b                           |
@@ -35,7 +36,8 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
                                  rx_deser -> word[31:0], edge[31:0] at 500 MHz
                                  offset_cal -> cal, tde/tdo/tee/teo_0..5   (each slicer trimmed in turn)
                                  fe_cal -> tfe_0..5, tx_idle                (then the front end, by the slicers)
-                                 cdr_bbpd -> cdr_filter -> pi_0..5          (Alexander, proportional + integral)
+                                 cdr_bbpd -> cdr_filter -> pi_decode -> pi_ip_0 .. pi_qm_e  (Alexander,
+                                                           proportional + integral; the code decoded and registered)
                                  train_seq, prbs7_gen, prbs7_chk, rx_regs -> b1_*, b2_*, status
 ```
 
@@ -239,9 +241,11 @@ met every limit; 495 CPU minutes, 70 minutes with eight points side by side). Th
 no cell, level, RTL or model code (bench lane's printing of the die's CDR lock, docs and the open
 list). Each point is schematic, about 300 PRBS7 bits: a short run proves no low error rate.
 
-The eye at the slicer input at tt (die 1, a design run of bench `lane`'s script, drawn with commit
-`f077e74`, before the lean demultiplexers), the bench channel, and the routed logic (metals M1 to
-M6 of the flow's GDS, the flow of this round, drawn with commit `07285b0`):
+The eye at the slicer input at tt (die 1, schematic) and the bench channel's loss are the sign-off
+run's of the tables above (bench `lane` and bench `channel`, drawn by `make results` from the files
+those benches leave in their run folders; each title names the run's commit); the routed logic
+(metals M1 to M6 of the flow's GDS) is a picture drawn with commit `07285b0` by `make layout-plot`,
+before the logic's later growth:
 
 ![eye at tt](docs/plots/eye_tt.png) ![channel loss](docs/plots/channel_loss.png)
 
@@ -285,14 +289,15 @@ at the corner and runs the link model (boost code, worst-case eye, budgets, CDR 
 real logic around the model in Icarus (trim and interpolator codes), runs PRBS7 through the bench
 transmitter, channel and pads into the transistor lane on those codes, and prints the codes, bit
 errors, bits compared, eye height and width, latency, energy and the model's eye against the
-transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
+transistors'; it writes `build/lane/eye_CORNER.png` and `build/lane/bathtub_die1_CORNER.png` (a design run's
+plots, each naming its commit; `docs/plots` holds the sign-off run's, drawn by `make results`). Other targets:
 
     make lane CHANNEL=my.s4p        # the whole chain on a user's channel (below)
-    make model CORNER=ss            # bench model alone; docs/plots/bathtub_ss.png, training_ss.png
+    make model CORNER=ss            # bench model alone; build/model/ss/plots/ (bathtub, training run)
     make sim BENCH=pi CORNER=ss     # one signoff bench at one corner (signoff sim)
     make flow                       # bench flow: rx_logic through the stock OpenROAD flow into build/flow
     make layout-plot                # docs/plots/layout.png from build/flow's GDS
-    make channel-plot               # docs/plots/channel_loss.png from a channel run; it also writes
+    make channel-plot               # build/channel_loss.png from a channel run; it also writes
                                     # the channel's 4-port, build/channel/channel.s4p (Touchstone:
                                     # ports 1 in_p, 2 in_n, 3 out_p, 4 out_n, 50 Ohm each), which
                                     # skrf.Network and other S-parameter tools read
@@ -302,6 +307,8 @@ transistors'; it writes `docs/plots/eye_CORNER.png`. Other targets:
                                     # docs/plots/dies.png (686 CPU minutes: its two recorded
                                     # runs, docs/dies.md's at ss and docs/dies-tt-ff.md's)
     make signoff                    # signoff run on every configuration in signoff/
+    make results                    # after a sign-off run: docs/results.md, the tables here, the
+                                    # datasheet's key figures and docs/plots' sign-off plots
 
 **A user's own channel.** `make lane CHANNEL=FILE [CORNER=tt] [GATE_NS=T]` runs the whole chain
 (block runs, link model, training in Icarus, the transistor lane) on the channel in FILE instead
@@ -359,9 +366,11 @@ CI is `.ci/run`: it installs Icarus Verilog from Debian where the machine lacks 
 other tools and the kit, builds the environment, runs `make test`, runs `signoff run` whole on
 each configuration in `signoff/`, prints `signoff/pending`, prints each step's wall time and the
 CPU time of all it ran, and leaves its record of itself in `build/ci-run.txt` and
-`build/ci-times.txt`. After a run, `build/venv/bin/python -m kascaderx.results --readme
-README.md` writes the results tables (here and in `docs/results.md`) from that run's own files;
-the tables name the run.
+`build/ci-times.txt`. After a run, `make results` (`build/venv/bin/python -m kascaderx.results --readme
+README.md --datasheet docs/datasheet.md`) writes the results tables (here and in `docs/results.md`),
+the datasheet's first-page key figures and the plots of the sign-off figures (`docs/plots/eye_tt.png`,
+`bathtub_die1_CORNER.png`, `bathtub_ss.png`, `training_ss.png`, `channel_loss.png`) from that run's own
+files; the tables and each plot's title name the run's commit.
 
 CI must fit a machine of two cores within its 120-minute limit: `.ci/run` is kept within 110
 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), about 200 CPU minutes in
