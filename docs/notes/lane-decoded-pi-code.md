@@ -121,8 +121,30 @@ lane on the sign-off codes of that time, die 1, 362 UI): the same 11325 time poi
 within 0.001 mV and the data clock within 0.002 ps at tt and ss, and 11.5 to 17.6 % less CPU a UI
 on the first 100 UI side by side; the present figures above agree with it.
 
-**Not run here.** Bench lane (`make sim BENCH=lane`) trains the logic in Icarus; the logic that
-puts out the decoded word (rtl/pi_decode.sv, rx_logic's 20 ports pi_ip_0 .. pi_qm_e) is built on
-its own branch, so on this one rx_logic still puts out pi_0 .. pi_5 and bench lane, the flow and
-the logic benches were not run. kascaderx/lane.py drives the 20 enables from pi_code.enables of
-the lane's code, so the lane deck does not depend on which logic trained the code.
+**Bench lane with the logic's decoded word.** Bench lane trains the logic in Icarus, and the
+logic that puts out the decoded word (rtl/pi_decode.sv, rx_logic's 20 ports pi_ip_0 .. pi_qm_e)
+is built on its own branch: on this branch rx_logic still puts out pi_0 .. pi_5. The bench was
+run on a merge of this branch's commit `c9273ba` with that branch's commit `148bc29` (a
+throwaway worktree, not committed; the merge had no conflict): `make sim BENCH=lane CORNER=tt`
+started together with the same bench on `dae3399`, then `CORNER=ss` alone (schematic, die 1):
+
+| figure | tt dae3399 | tt merged | ss merged (dae3399 in docs/results.md) |
+|---|---|---|---|
+| trained codes (boost, tde, tdo, tee, teo, tfe, pi) | 1, 31, 31, 23, 42, 39, 53 | the same | 1, 31, 31, 23, 41, 39, 14 (pi 13) |
+| bit errors / bits | 0 / 304 | 0 / 304 | 0 / 296 (0 / 296) |
+| eye (mV), width (UI) | 274.728, 0.864 | 274.728, 0.864 | 237.834, 0.864 (236.36, 0.864) |
+| latency (UI) | 13.6486 | 13.6485 | 14.3179 (14.301) |
+| energy (pJ/b) | 0.198033 | 0.198028 | 0.159829 |
+| model_pi_transient_ps (die 1's light run) | 3.8032 | 3.2144 | 2.6320 |
+| model timing margin (UI) | 0.4949 | 0.5145 | 0.4625 (0.40524) |
+| timing margin with noise (UI) | 0.3069 | 0.3265 | 0.2865 (0.22924) |
+| model CDR lock (us) | 2.924 | 2.716 | 1.378 (11.418) |
+| lane time points | 11325 | 11325 | 11325 |
+| lane_cpu_s, lane_cpu_s_per_ui | 383.8, 1.0603 | 334.3, 0.9234 (-12.9 %) | 328.0, 0.9061 |
+| bench_cpu_s | 783.6 | 700.4 (-10.6 %) | 671.0 |
+
+The tt pair's transistor figures are the --codes runs' above. The model's figures move with the
+light run's smaller code-change transient: at ss the timing margin with noise rises above the
+stretch row's 0.25 UI and the CDR's lock at +300 ppm falls from 11.418 to 0.982 us (the model's
+run, not a transistor one); at ss the training stopped at interpolator code 14 instead of 13, so
+the ss lane's figures are those of another code. ff was not run.
