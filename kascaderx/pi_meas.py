@@ -114,7 +114,7 @@ def _load_instances(load):
     """The lane's instances that a deck of `load` holds whole, and the paths of the slicer
     devices that it holds as the cell writes them without the rest of the cell."""
     if load not in LOADS:
-        raise ValueError(f"unknown load '{load}'")
+        raise MeasureError(f"unknown load '{load}'")
     if load == "lane":
         return LANE_INSTANCES + LANE_LOAD_INSTANCES, set()
     if load == "next" and NEXT_SLICERS == "cell":
@@ -193,11 +193,11 @@ class Until:
 
     def __post_init__(self):
         if not self.nets or any(n not in NETS for n in self.nets):
-            raise ValueError(f"nets must be some of {NETS}: {self.nets}")
+            raise MeasureError(f"nets must be some of {NETS}: {self.nets}")
         if not (0 < self.stop_ps <= SETTLED_PS):
-            raise ValueError(f"stop_ps must lie in (0, {SETTLED_PS}]: {self.stop_ps}")
+            raise MeasureError(f"stop_ps must lie in (0, {SETTLED_PS}]: {self.stop_ps}")
         if not (3 <= self.min_periods <= self.max_periods):
-            raise ValueError("need 3 <= min_periods <= max_periods")
+            raise MeasureError("need 3 <= min_periods <= max_periods")
 
 
 def until_control(until, codes, t_start_ps, vdd, tran):
@@ -211,9 +211,9 @@ def until_control(until, codes, t_start_ps, vdd, tran):
     two period-to-period phase moves. Each window is printed as
     `PI_WINDOW <index> <code> <first boundary> <last boundary> <settled 0/1>` (parse_windows)."""
     if len(codes) < 2:
-        raise ValueError("need the start code and at least one code")
+        raise MeasureError("need the start code and at least one code")
     if t_start_ps % 25 or t_start_ps <= 0:
-        raise ValueError("t_start_ps must be a positive multiple of 25 ps (stop times that "
+        raise MeasureError("t_start_ps must be a positive multiple of 25 ps (stop times that "
                          "ngspice's six-digit substitution keeps exact)")
     vh = vdd / 2
     per = PERIOD_PS * 1e-12
@@ -498,7 +498,7 @@ def clock_source(name, delay_s, clocks):
         return (f"V{name} {name}_s 0 PULSE(0 {{vdd}} {delay_s:.6e} 15p 15p "
                 f"{per / 2 - tr:.6e} {per:.6e})")
     if clocks not in CLOCKS:
-        raise ValueError(f"unknown clocks '{clocks}'")
+        raise MeasureError(f"unknown clocks '{clocks}'")
     tau = f"((time-{delay_s:.6e})-{per:.6e}*floor((time-{delay_s:.6e})/{per:.6e}))"
     lin = f"max(0,min(min(1,{tau}/{tr:g}),({per / 2 + tr:.6e}-{tau})/{tr:g}))"
     wave = lin if clocks == "ramp" else f"0.5*(1-cos(pi*{lin}))"
@@ -537,7 +537,7 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
     (`.ic`, `tran ... uic`) instead of its own operating point; `op_only` writes the operating
     point alone with every node printed (for the matched state a drawn chain starts from)."""
     if load not in LOADS:
-        raise ValueError(f"unknown load '{load}'")
+        raise MeasureError(f"unknown load '{load}'")
     alters = draw_lines(draws, load)
     path = pathlib.Path(path)
     out = path.with_suffix(".txt")
@@ -556,7 +556,7 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
     if slicers is None:
         slicers = NEXT_SLICERS if load == "next" else "cell"
     if slicers not in ("cell", "pins") or (slicers == "pins" and load != "next"):
-        raise ValueError(f"slicers '{slicers}' with load '{load}'")
+        raise MeasureError(f"slicers '{slicers}' with load '{load}'")
     if clocks != "pulse":
         lines += ["* The bench clocks: 0 to vdd, 15 ps edges, through 100 Ohm, as behavioural sources of",
                   "* time (pi_meas.clock_source), which set no simulator breakpoints: a PULSE source's",
