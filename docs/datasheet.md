@@ -308,7 +308,8 @@ the phases moved by at most 0.0009 / 0.0010 / 0.0002 ps (docs/notes/pi-bench-cos
 
 Since commit d539a55 the slicers in those chains are their clock-pin devices too (the seven
 devices a slicer whose gate is on its clock, the StrongARM core they precharge and the bias
-diode, generated from cells/slicer.sp; 666 transistors in a chain deck against 922), and the
+diode, generated from cells/slicer.sp; 666 transistors in a chain deck against 922, 545 since the
+code is decoded in the logic), and the
 bench clocks are the same 15 ps linear edges as behavioural sources of time, which set no
 simulator breakpoints, with one stop source a period so that the deck's own stops hold
 (docs/notes/pi-stops-without-breakpoints.md). Against a 0.5 ps reference the former PULSE decks'
@@ -389,6 +390,20 @@ With bias_gen's interpolator mirrors at l = 80 nm (commit 9742768's cells, the s
 code-change peak 7.47 / 6.86 / 7.62 ps, settling 0.50 / 0.58 / 0.39 ns, no code run again, load
 check within 0.002 ps, windows 5.86 / 6.52 / 5.16 periods a code: `pi_step_ss`, `pi_inl_ss` and
 `pi_inl` met, `pi_step` met at tt and missed at ff (stretch), as before.
+
+**The code decoded in the logic** (since commit `9c5cf65`). The slices take the code as the 20
+current-cell enables of `kascaderx/pi_code.py` (five one-hot words of four, one a weight), which
+the logic decodes from the next code and registers on the code's own clock edge
+(`rtl/pi_decode.sv`: no added loop latency, the word changes on one edge); their 102-device
+decoders are gone (pi_slice 203 to 101 devices, the lane 1590 to 1386, bench pi's chain deck 749 to
+545). The old decoder gave exactly pi_code's 1280 enables for the 64 codes (one operating point a
+code, tt). Bench pi side by side with the binary form (schematic, commits `9c5cf65` against
+`dae3399`, docs/notes/lane-decoded-pi-code.md): step 2.873 / 2.438 / 3.773 ps against 2.862 / 2.454 /
+3.777 ps at tt / ss / ff, INL within 0.011 ps, every settled phase within 0.075 ps; the code-change
+peak 2.89 / 2.95 / 3.82 ps against 7.45 / 6.76 / 7.50 ps (every enable that a change moves now
+switches at once; the four changes that move the weight-8 cell are the worst), settling 0.38 /
+0.52 / 0.36 ns; 25 to 28 % less CPU for the bench. Not modelled: the skew between the logic's 20
+outputs at a change (the bench switches them together).
 
 ### Logic (RTL in Icarus 13, cocotb 2.1; benches `logic` and `reset`, no corners)
 
