@@ -507,7 +507,19 @@ its own blocks: bench `lane` runs die 1's own for its model (the front end's tri
 code, the pulse and step runs, the front end's ac and noise with the die's draws, its four
 slicers, its interpolators as drawn; benches/lane.py names the few runs that stay matched and
 why), and the voltage budget is the die's own at the trained codes (the front end's table at the
-trained trim, the data slicers measured at their trained trims; docs/notes/lane-die-model.md). The sign-off run's figures are in docs/results.md; beside the rows bench
+trained trim, the data slicers measured at their trained trims; docs/notes/lane-die-model.md).
+The pulse and step runs (both benches, and so the fault that reruns bench `model`) load the front end
+with four `slicer_load` instances (`cells/slicer_load.sp`): each slicer's input side as drawn, with
+the same device names so a die's draws land on the same devices (the StrongARM core, the output
+inverters as gate load, the calibration switch, the bias diode, trim bit 5), the trim cells at code
+32 merged by state into single devices of the same units, the NOR latch and the trim inverters left
+out (`kascaderx/slicer_load.py` checks that every device of the slicer is kept, merged or left out
+exactly once); 241 devices a deck against 441, 41 % less CPU for the pulse runs and the waveform
+within 0.06 mV (docs/notes/pulse-deck-slicer-load.md). Bench `lane` runs one deck with whole
+slicers at the picked boost code at every corner against it and fails when they differ by more
+than `lane.pulse_load_bound_mv` (0.5 mV, a fifth of the decks' own time-step error):
+`lane.pulse_load_error_mv` and `lane.pulse_load_pulse_error_mv` in its log.
+The sign-off run's figures are in docs/results.md; beside the rows bench
 `model` prints `model.boost_code` (the code picked),
 `model.budget_frontend_offset_mv` (the voltage budget's front-end term: the front end's trimmed
 offset, the worst of 20 dies), `model.eye_net_mv` (the eye net of the voltage budget, both
