@@ -347,20 +347,25 @@ def draw_eye(data, path, label):
     return dict(f)
 
 
+def _bathtub_axes(ax, c, noise_label):
+    """A bathtub's two curves (log10 error rate against instant, without and with the noise),
+    the 1e-12 line and the axes' labels and range."""
+    ax.plot(c["x_ui"], c["log10_ber"], label="without device noise")
+    ax.plot(c["x_ui"], c["log10_ber_noise"], ":", label=noise_label)
+    ax.axhline(-12, color="grey", lw=0.6)
+    ax.set_ylim(-16, 0.5)
+    ax.set_xlabel("sampling instant from the eye's centre (UI)")
+    ax.set_ylabel("log10 error rate (estimate)")
+
+
 def draw_die_bathtub(data, path, label):
     """The die's bathtub without and with the budget and device noise (model)."""
     plt = _plt()
     c, p, f = data["curves"], data["params"], data["figures"]
     fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=100)
-    ax.plot(c["x_ui"], c["log10_ber"], label="without device noise")
-    ax.plot(c["x_ui"], c["log10_ber_noise"], ":",
-            label=f"with the budget ({p['budget_mv']:.1f} mV) and device noise "
-                  f"({p['noise_mv_rms']:.1f} mV rms, 2 x {Q_1E12} sigma) off the eye")
-    ax.axhline(-12, color="grey", lw=0.6)
     ax.axvline(p["cdr_x_ui"], color="C3", lw=0.8, label="CDR's sampling instant")
-    ax.set_ylim(-16, 0.5)
-    ax.set_xlabel("sampling instant from the eye's centre (UI)")
-    ax.set_ylabel("log10 error rate (estimate)")
+    _bathtub_axes(ax, c, f"with the budget ({p['budget_mv']:.1f} mV) and device noise "
+                         f"({p['noise_mv_rms']:.1f} mV rms, 2 x {Q_1E12} sigma) off the eye")
     ax.legend(fontsize=7, loc="center")
     ax.grid(alpha=0.3)
     ax.set_title(
@@ -394,13 +399,8 @@ def draw_model_bathtub(data, path, label):
     a1.set_title(f"Link model, {data['corner']}, boost code {f['boost_code']} (model, from "
                  f"{data.get('source', '')}):\neye {num(f['eye_height_mv'])} mV at the CDR's "
                  f"instant\n{label}", fontsize=7.5)
-    a2.plot(x, c["log10_ber"], label="without device noise")
-    a2.plot(x, c["log10_ber_noise"], ":", label="with the budget and device noise (its eye at 1e-12)")
+    _bathtub_axes(a2, c, "with the budget and device noise (its eye at 1e-12)")
     a2.legend(fontsize=7)
-    a2.axhline(-12, color="grey", lw=0.6)
-    a2.set_ylim(-16, 0.5)
-    a2.set_xlabel("sampling instant from the eye's centre (UI)")
-    a2.set_ylabel("log10 error rate (estimate)")
     a2.set_title(f"bathtub: peak distortion + {p['rj_ps']:g} ps rms random jitter; opening at "
                  f"1e-12 {num(f['bathtub_opening_1e12_ui'])} UI\n"
                  f"({num(f['bathtub_opening_noise_1e12_ui'])} UI with the budget and device noise)",
