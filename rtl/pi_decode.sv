@@ -5,7 +5,7 @@
 //
 // Why in the logic: each slice decoded the 6-bit code itself, with static gates (code inverters,
 // XOR multiplexers and cell enables) whose inputs move only when the code does, yet the
-// transistor lane's simulator evaluates them at every time point: 204 of the lane's 1588
+// transistor lane's simulator evaluates them at every time point: 204 of the lane's 1590 (at dae3399)
 // transistors (docs/notes/lane-decoded-pi-code.md). The block ports (the interpolator's code
 // input) allow the code to arrive decoded, so the decoder moves here, where it is 20 flip-flops
 // and a few gates of the synthesised logic.

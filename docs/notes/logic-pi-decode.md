@@ -1,7 +1,7 @@
 # Logic: the interpolator code decoded in rx_logic
 
 **Why.** The two interpolator slices decoded the 6-bit code with static gates of their own
-(code inverters, XOR multiplexers and cell enables): 204 of the lane's 1588 transistors, whose
+(code inverters, XOR multiplexers and cell enables): 204 of the lane's 1590 transistors (commit dae3399's table), whose
 inputs move only when the code does, yet which the transistor lane evaluates at every time
 point (docs/notes/lane-decoded-pi-code.md, "Which static devices cost what"). The blocks page
 (its interpolator row and rx_lane's ports) lets the code arrive decoded, so the decoder moves
