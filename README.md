@@ -212,11 +212,13 @@ this kit's supplies and passives holds; a seventh trim bit would. The stretch ro
 marked *missed* in the table. Among them is the sign-off die's data interpolator step as drawn
 (`pi_step_die`), after three recorded attempts (docs/notes/timing-margin-noise-attempts.md): the
 front end's noise more than halved, the interpolator's sources and restoring stage sized for
-mismatch, and its bias mirrors; the same three brought the die's margin with device noise
-(`timing_margin_noise`) over its 0.25 UI at every corner. The sign-off die's model CDR does not
-lock at +300 ppm (stretch row `cdr_lock`, now judged on die 1's own model; it locks at -300 ppm;
-docs/notes/die-cdr-lock-plus-300-ppm.md, no design change tried yet). All of it is in `signoff/pending`
-(printed by CI) and docs/datasheet.md, section 8.
+mismatch, and its bias mirrors. The die's margin with device noise (`timing_margin_noise`)
+meets its 0.25 UI at tt and ss and misses it at ff, where die 1's own voltage budget and noise take
+the rest. The sign-off die's model CDR does not lock at +300 ppm at ff (stretch row `cdr_lock`,
+judged on die 1's own model; it locks at -300 ppm, and at both offsets at tt and ss); its lock time
+there is hypersensitive to its inputs (docs/notes/pulse-deck-slicer-load.md,
+docs/notes/die-cdr-lock-plus-300-ppm.md). All of it is in `signoff/pending` (printed by CI) and
+docs/datasheet.md, section 8.
 
 **What is calibrated.** Each slicer's offset (its own input short, then the rule), then the front
 end's (the transmitter idle, decided by the calibrated data slicers): rows

@@ -184,3 +184,49 @@ tt, and 204 of the 747 transistors of bench pi's chains); the lane's die pulse r
 corner); the flow's growth from the idle check (a cheaper reference count, or the route's own
 cost); and the order in which signoff starts the benches (the locked rows' order) leaves the flow
 to end the spec check alone. Kept open as `ci.budget_two_cores`.
+
+## Cut by the three levers (commits 1a50e71 and 7e22013)
+Three changes, each measured on its own against the bench it changes (the notes named below
+hold the runs, side by side on this machine), then the whole spec check against 0866504 on the
+same host in the same hour:
+
+1. **The flow's route** (docs/notes/flow-route-cost.md): AO221x1 and AO221x2 kept out of synthesis
+   (`DONT_USE_CELLS`, flow/config.mk), whose adjacent input pins left the M2 end-of-line markers
+   that only the router's slow stubborn-tiles iteration cleared. The detailed route's iterations
+   cleared 878 / 134 / 81 / 6 / 6 markers before (its stubborn iteration 8.5 CPU minutes), 827 /
+   99 / 50 / 4 / 4 / 0 after (106 s) and, on the logic grown by the decoded interpolator word,
+   925 / 91 / 42 / 2 / 2 / 0 (201 s); bench flow now prints them (`flow.droute_iterations`,
+   `flow.droute_markers_N`, `flow.droute_stubborn_iterations`). Every flow row met at equal slack.
+2. **The pulse decks' slicer load** (docs/notes/pulse-deck-slicer-load.md): each deck's four
+   slicers are `slicer_load` instances, the slicer's input side as drawn (241 devices a deck
+   against 441, the same 6325 time points): die 1's four pulse runs 136.0 against 229.5 CPU s at
+   tt side by side, bench model at ss 235.3 against 298.1 s, the waveform within 0.06 mV; bench
+   lane checks one deck with whole slicers at each corner (`lane.pulse_load_error_mv`, bound 0.5
+   mV; 21 to 22 CPU s a corner).
+3. **The interpolator code decoded in the logic** (docs/notes/lane-decoded-pi-code.md,
+   docs/notes/logic-pi-decode.md): the slices' decoders gone (the lane 1590 to 1386 devices, bench
+   pi's chain deck 749 to 545), the same time points; bench pi 25 to 28 % less CPU side by side,
+   the lane's transistor run 9 to 16 % less a UI side by side.
+
+**The spec check, same host, same hour** (`.ci/run` on clean clones, eight cores unpinned, an
+empty HOME, `../shared` beside each, one after the other on 2026-12-22: 1a50e71 from 13:47, then
+0866504 from 14:07; each bench's `bench_cpu_s` summed over its corners, CPU minutes):
+
+| bench | 0866504 | 1a50e71 | change |
+|---|---|---|---|
+| `lane` (three corners) | 44.6 | 32.3 | -27.6 % |
+| `flow` | 25.4 | 17.2 | -32.1 % |
+| `pi` (three corners) | 21.9 | 14.6 | -33.5 % |
+| `slicer` (three corners) | 9.8 | 9.7 | -0.4 % |
+| `model` (ss) | 5.7 | 3.5 | -37.9 % |
+| `ctle` (three corners) | 2.5 | 2.4 | -3.2 % |
+| `logic`, `sdc`, `channel`, `reset` | 1.6 | 1.5 | |
+| all benches of the spec check | 111.5 | 81.4 | **-27.1 %** |
+
+The lane's transistor run: `lane.lane_cpu_s_per_ui` 1.231 / 1.261 / 1.327 against 0.905 / 0.841 /
+0.960 at tt / ss / ff (0866504 against 1a50e71; the same 362 UI). Whole `.ci/run`: 25.4 against
+19.2 minutes of wall time, 122.7 against 91.1 CPU minutes; the faults 171 s against 130 s (5 of 5
+caught in both; `ctle_zero_cap`'s rerun of bench model 4.9 against 3.5 CPU minutes). The
+specification's aim of 30 minutes on eight cores is met (19.2 minutes). Every row met on 0866504
+is met on 1a50e71; SIGNOFF OPEN on both; of the stretch rows, `timing_margin_noise` is now met at
+ss (0.287 UI: die 1's code-change transient fell with the decoded word) and `cdr_lock` at ss.
