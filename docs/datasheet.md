@@ -852,15 +852,17 @@ the design work leaves open, and why:
   files, and they are sentences; `signoff/pending` holds it as a `tool:` row.
 - Stretch rows. The interpolator's step against 3 ps at ff (row `pi_step`, bench `pi`; met at tt
   and ss since the sizing for mismatch): the restoring stage sets it (docs/notes/cdr-lock-ff.md,
-  docs/notes/pi-mismatch-sizing.md). The model's CDR at ff (row `cdr_lock`), missed before the
-  quieter front end and the interpolators' sizing for mismatch (with which the matched INL at ff
-  fell from 4.5 to 3.2 ps), now locks within its 4 us at every corner (section 10). The timing margin, a model estimate, has its stretch
+  docs/notes/pi-mismatch-sizing.md). The model's CDR (row `cdr_lock`, die 1's own model): at ff
+  it does not lock at +300 ppm within its 15 us runs, at tt and ss it meets the row; its lock
+  time at +300 ppm moves by several microseconds for pulse changes of 0.02 to 0.05 mV
+  (docs/notes/pulse-deck-slicer-load.md), so a met corner is no margin
+  (docs/notes/die-cdr-lock-plus-300-ppm.md). The timing margin, a model estimate, has its stretch
   rows `timing_margin` (the matched design, no device noise) and `timing_margin_noise` (die 1,
-  the device noise in the bathtub's voltage axis, its interpolators as drawn).
+  the device noise in the bathtub's voltage axis, its interpolators as drawn): met at tt and ss,
+  missed at ff (die 1's own voltage budget and noise).
 - Die 1's interpolator step as drawn (row `pi_step_die`, stretch): open after three recorded
   attempts, the front end's noise, the interpolator's sources and restoring stage, and its bias
-  mirrors (docs/notes/timing-margin-noise-attempts.md), which brought die 1's margin with noise
-  (row `timing_margin_noise`) over its limit at every corner. The die's INL (row `pi_inl_die`) is within its
+  mirrors (docs/notes/timing-margin-noise-attempts.md). The die's INL (row `pi_inl_die`) is within its
   6 ps. What is left is the offset between the four clock nets, which the light run's table shows
   as steps at the quadrants' seams (section 3, interpolators).
 - Not calibrated, and seen on die 1: the interpolators' mismatch (die 1's data slice as drawn:
@@ -873,9 +875,13 @@ the design work leaves open, and why:
   dies 1 to 8, 8 of 8 met every limit). Dies 1 to 8 at tt and ff have not been run on the
   current design; their last record (commit `5f674b8`, on the earlier front end, interpolators
   and logic) had 22 of 24 points meeting every limit, the two failures mended after it (section 9).
+- Dies at ff on commit `b4defd3` (docs/dies-ff.md): dies 1, 6, 7 and 8 meet every limit; dies 2,
+  3, 4 and 5 stop in the die model's checks before any transistor run (`signoff/pending`,
+  `make.dies_die_model`).
 - Bench cost and CI's time: each bench's CPU minutes a corner and the whole run's wall and CPU
-  time are in docs/results.md (its first line and its benchmark table), against the aims of
-  15 CPU minutes a corner for bench `pi` and 60 minutes and 300 CPU minutes for `.ci/run`. Bench
+  time are in docs/results.md (its first line and its benchmark table); the specification keeps
+  `.ci/run` within 110 minutes on two cores, and docs/notes/ci-two-cores.md holds each run of it
+  and what each cut saved. Bench
   `pi`'s measurement (64 codes, each settled, the lane's clock load) does not allow its aim:
   docs/notes/pi-bench-cost.md says where its CPU goes (2772 CPU s at tt before the cuts, a
   standalone run of commit `21c46bb`'s measurement code).
