@@ -22,8 +22,24 @@ training_ss.png, channel_loss.png) are drawn by the same command from that run's
 (kascaderx/run_plots.py), each naming the run's commit in its title.
 
 <!-- key figures: written by `python -m kascaderx.results --datasheet` from the sign-off run; do not edit by hand -->
-Not yet written from a sign-off run: `python -m kascaderx.results --datasheet docs/datasheet.md`
-writes this table.
+Key figures of the sign-off run on commit `7e22013`, 2026-12-22 (every row at every corner: docs/results.md, which names the run; how each is measured: section 2).
+
+| figure | row | tt | ss | ff | unit | limit | signoff's status | made by |
+|---|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors | `prbs` | 0 | 0 | 0 |  | at most 0 | met on the schematic | schematic |
+| bits compared | `prbs_bits` | 304 | 296 | 304 | bits | at least 254 | met on the schematic | schematic |
+| eye height at the slicer input | `eye_height_ss` |  | 237.83 |  | mVppd | at least 60 | met on the schematic | schematic |
+| eye width | `eye_width_ss` |  | 0.864 |  | UI | at least 0.4 | met on the schematic | schematic |
+| equaliser peaking, 8 GHz over DC | `ctle_peaking_ss` |  | 17.861 |  | dB | at least 12 | met on the schematic | schematic |
+| slicer offset after trim | `slicer_offset_trimmed` | 4.572 | 3.7673 | 5.2934 | mV | at most 10 | met on the schematic | schematic |
+| front-end offset after trim | `frontend_offset_trimmed` | 4.6444 | 3.4766 | 7.0049 | mV | at most 10 | met on the schematic | schematic |
+| interpolator step | `pi_step_ss` |  | 2.4376 |  | ps | at most 3 | met on the schematic | schematic |
+| interpolator INL | `pi_inl_ss` |  | 1.5376 |  | ps | at most 6 | met on the schematic | schematic |
+| latency, pad to stream output | `latency_ss` |  | 14.318 |  | UI | at most 24 | met on the schematic | schematic |
+| energy a bit | `energy_tt` | 0.19803 |  |  | pJ/bit | at most 1 | met on the schematic | schematic |
+| model eye against transistor eye | `pd_eye_error` | 2.2811 | 2.046 | 8.0966 | % | at most 20 | met on the schematic | model against schematic |
+| timing margin at 1e-12 with device noise | `timing_margin_noise` | 0.32676 | 0.28681 | 0.19152 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
+| CDR lock at +-300 ppm | `cdr_lock` | 2.716 | 1.378 | 13 | us | at most 4 (stretch) | missed on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
 <!-- key figures: end -->
 
 ## 1. Conditions the benches apply

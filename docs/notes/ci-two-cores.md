@@ -230,3 +230,27 @@ caught in both; `ctle_zero_cap`'s rerun of bench model 4.9 against 3.5 CPU minut
 specification's aim of 30 minutes on eight cores is met (19.2 minutes). Every row met on 0866504
 is met on 1a50e71; SIGNOFF OPEN on both; of the stretch rows, `timing_margin_noise` is now met at
 ss (0.287 UI: die 1's code-change transient fell with the decoded word) and `cdr_lock` at ss.
+
+## Met on two cores (commit 7e22013)
+`.ci/run` under `taskset -c 0,1` on a clean clone of 7e22013 (the commits after 1a50e71 change a
+comment of the logic, the open list, docs, the plots' drawing code and pi_meas's error class;
+`env -i` with the machine's tool paths, an empty HOME, `../shared` beside it, the machine's other
+six cores idle, 2026-12-22 from 14:35): **51.0 minutes of wall time and 97.4 CPU minutes**
+(set-up 19 s, make test 80 s, `signoff run` 2960 s of which the faults 244 s, 5 of 5 caught),
+SIGNOFF OPEN, exit 0, every figure equal to the eight-core run of 1a50e71's; docs/results.md
+holds its tables. Against the specification's 110 minutes and this work's aim of 85, on the
+host of this run: were a host 1.6 times slower (the spread seen between runs of the same work
+here), the same run would take about 82 minutes. The spec check's benches took 87.5 CPU minutes
+(81.4 in the eight-core run an hour before; the lane's transistor run 1.03 to 1.06 CPU s a UI
+against 0.84 to 0.96 there, the two cores shared by two or three ngspice runs). Against the
+two-core run of 30dc58d (111.9 minutes, 216.3 CPU minutes, a slower day: its lane ran 1.80 to 2.19
+CPU s a UI on the same 362 UI) the ratio of CPU minutes, 0.45, mixes the levers with the host's
+speed; the same-hour comparison above (-27.1 %) is the levers' own. The row `ci.budget_two_cores`
+is removed from the open list; the eight-core aim's row too (19.2 minutes on 1a50e71).
+
+Where the time goes now (this run, CPU minutes): the lane 35.8 (11.6 to 12.5 a corner: its block
+runs for the die's model and the training about 5.5 minutes, the 362-UI transistor run 6.2 to
+6.4), the flow 18.6 (most of it the detailed route), bench pi 15.1, bench slicer 10.1, bench model
+3.7, bench ctle 2.8. Room for the DFE mode, which needs about 35 to 45 CPU minutes of its own (its
+transistor lane at ss and the long channel's pulse runs of die 1 at every corner): on this host
+about 20 more minutes of wall time on two cores.
