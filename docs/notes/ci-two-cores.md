@@ -254,3 +254,8 @@ runs for the die's model and the training about 5.5 minutes, the 362-UI transist
 3.7, bench ctle 2.8. Room for the DFE mode, which needs about 35 to 45 CPU minutes of its own (its
 transistor lane at ss and the long channel's pulse runs of die 1 at every corner): on this host
 about 20 more minutes of wall time on two cores.
+
+A last `.ci/run` on eight cores, unpinned, on a clean clone of bb5526e (the results of the
+two-core run written in; docs, plots and the open list since 7e22013): 22.2 minutes of wall time
+and 106.6 CPU minutes (the spec check's benches 95.5), exit 0, SIGNOFF OPEN, five faults caught in
+152 s, every row's figure equal to the two-core run's.
