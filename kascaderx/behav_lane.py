@@ -4,8 +4,10 @@ the logic's bench, the lane's training and the link model's CDR run (kascaderx/m
     lane = BehavLane(pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                      offsets_mv=[de, do, ee, eo], trim_step_mv=1.46, ppm=0.0, rj_ps=0.3,
                      seed=1, noise_mv=0.0, fe_table_mv=None, idle_ignored=False,
-                     uncal_offsets_mv=(0, 0, 0, 0), slicer_tables_mv=None)
-    d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False, fe_code=32, tx_idle=False)
+                     uncal_offsets_mv=(0, 0, 0, 0), slicer_tables_mv=None,
+                     ckd_b_phase_ps=None, cke_b_phase_ps=None, skew_trim_ps=None)
+    d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False, fe_code=32, tx_idle=False,
+                     skew_code=8)
 
 What it models (all figures it uses come from its arguments, measured on the schematic by the
 block benches and kascaderx/pulse.py; this module adds none of its own but the bench's clock
@@ -32,7 +34,13 @@ timing below):
   (the interpolator bench's table: data slice and its clk_buf, modulo 125 ps), ckd_b 62.5 ps after ckd,
   cke cke_phase_ps[code] after the crossing, cke_b 62.5 ps after cke; each slicer samples
   aperture_ps after its clock's rising vdd/2 crossing, plus seeded Gaussian jitter of rj_ps rms,
-  one draw an instant.
+  one draw an instant. A die's four nets as measured: ckd_b_phase_ps and cke_b_phase_ps (64-code
+  tables like ckd_phase_ps, each net's own rising crossing) replace the two odd nets' 62.5 ps;
+  each is taken within half a period of where the even net + 62.5 ps puts it.
+- The edge clock's skew trim. skew_trim_ps (16 values, ps) is cke_b's delay at each code of the
+  trim (tsk, 0..15) less its delay at the reset code SKEW_RESET (8), so entry 8 is 0; it adds to
+  cke_b's phase at the skew_code passed to step() (a static trim, in effect on that call, as the
+  slicer trims). None (the default) is zeros: the trim moves nothing.
 - One call is one 2 GHz cycle, clock periods 4n .. 4n+3: d[k] for k = 0, 2, 4, 6 from the data
   slicer de on ckd's four rising edges and d[k] for k = 1, 3, 5, 7 from do on ckd_b's, in time
   order; e[k] is the edge sample after d[k]: ee on cke (k even) and eo on cke_b (k odd), i.e.
@@ -90,6 +98,8 @@ T_CK0_PS = 7.5           # the bench's 0-degree clock source: vdd/2 crossing of 
 GRID_PS = 0.05           # grid of the resampled pulse
 CODES = 64
 ZERO_TRIM = 32
+SKEW_CODES = 16          # the edge clock's skew trim, tsk: 4 bits
+SKEW_RESET = 8           # its reset code, at which the phase tables are measured
 
 
 class BehavLaneError(KascaderxError, ValueError):
@@ -144,11 +154,19 @@ def unwrap_phases(table_ps, what="phase table"):
     return u
 
 
+def _odd_lag(table_ps, even_unwrapped, half, what):
+    """An odd net's lag (ps) behind its even net at each code: its table's phase less the even
+    net's unwrapped phase, taken within half a period of `half` (62.5 ps)."""
+    t = _floats(table_ps, CODES, what)
+    return half + (t - even_unwrapped - half + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
+
+
 class BehavLane:
     def __init__(self, pulse_t, pulse_v, ckd_phase_ps, cke_phase_ps, aperture_ps,
                  offsets_mv=(0.0, 0.0, 0.0, 0.0), trim_step_mv=1.46, ppm=0.0, rj_ps=0.3, seed=1,
                  noise_mv=0.0, fe_table_mv=None, idle_ignored=False,
-                 uncal_offsets_mv=(0.0, 0.0, 0.0, 0.0), slicer_tables_mv=None):
+                 uncal_offsets_mv=(0.0, 0.0, 0.0, 0.0), slicer_tables_mv=None,
+                 ckd_b_phase_ps=None, cke_b_phase_ps=None, skew_trim_ps=None):
         t = _floats(pulse_t, None, "pulse_t") * 1e12          # ps
         v = _floats(pulse_v, t.size, "pulse_v") * 1e3         # mV
         if t.size < 16 or np.any(np.diff(t) <= 0):
@@ -174,6 +192,27 @@ class BehavLane:
         ue = unwrap_phases(cke_phase_ps, "cke_phase_ps")
         # The edge clock's lag behind the data clock at each code, taken in [0, 125) ps.
         self._de = (ue - self._ud) % PERIOD_PS
+        # Each clock net's lag behind ckd at each code, by sample j % 2 of a clock period: data
+        # (ckd, ckd_b) and edge (cke, cke_b); the odd nets 62.5 ps after the even ones unless
+        # their own tables are given.
+        half = PERIOD_PS / 2
+        self._lag_d = np.stack([np.zeros(CODES), np.full(CODES, half)])
+        self._lag_e = np.stack([self._de, self._de + half])
+        if ckd_b_phase_ps is not None:
+            self._lag_d[1] = _odd_lag(ckd_b_phase_ps, self._ud, half, "ckd_b_phase_ps")
+        if cke_b_phase_ps is not None:
+            self._lag_e[1] = _odd_lag(cke_b_phase_ps, self._ud + self._de, half,
+                                      "cke_b_phase_ps") + self._de
+        if skew_trim_ps is None:
+            self.skew_trim_ps = np.zeros(SKEW_CODES)
+        else:
+            self.skew_trim_ps = _floats(skew_trim_ps, SKEW_CODES, "skew_trim_ps")
+            if self.skew_trim_ps[SKEW_RESET] != 0.0:
+                raise BehavLaneError(f"skew_trim_ps[{SKEW_RESET}] must be 0 (the table is cke_b's "
+                                     f"delay less its delay at the reset code), not "
+                                     f"{self.skew_trim_ps[SKEW_RESET]!r}")
+            if not np.all(np.abs(self.skew_trim_ps) < half / 2):
+                raise BehavLaneError("skew_trim_ps: a value of a quarter period or more")
         self.aperture_ps = float(_floats([aperture_ps], 1, "aperture_ps")[0])
         self.offsets_mv = _floats(offsets_mv, 4, "offsets_mv")
         self.uncal_offsets_mv = _floats(uncal_offsets_mv, 4, "uncal_offsets_mv")
@@ -210,7 +249,8 @@ class BehavLane:
         self._unwrapped = None         # code travelled, unwrapped (code + 64 x turns)
         # within a cycle: sample j = 0..7 at clock period j // 2, data clock (j even) or its
         # complement (j odd, 62.5 ps later)
-        self._j_offset = np.arange(8) // 2 * PERIOD_PS + (np.arange(8) % 2) * (PERIOD_PS / 2)
+        self._j_offset = np.arange(8) // 2 * PERIOD_PS
+        self._j_odd = np.arange(8) % 2
         self._slicer_d = np.arange(8) % 2          # 0 = de, 1 = do
         self._slicer_e = 2 + np.arange(8) % 2      # 2 = ee, 3 = eo
 
@@ -257,9 +297,10 @@ class BehavLane:
 
     # ----------------------------------------------------------------- one cycle
     def step(self, pi_code, trim_codes=(ZERO_TRIM,) * 4, cal=False, fe_code=ZERO_TRIM,
-             tx_idle=False):
+             tx_idle=False, skew_code=SKEW_RESET):
         """One 2 GHz cycle: (d, e), two lists of 8 ints. `pi_code` takes effect on the next call;
-        trim codes, cal, the front end's trim code fe_code and tx_idle on this one."""
+        trim codes, cal, the front end's trim code fe_code, tx_idle and the edge clock's skew trim
+        skew_code (0..15) on this one."""
         if isinstance(pi_code, bool) or not isinstance(pi_code, (int, np.integer)) \
                 or not 0 <= pi_code < CODES:
             raise BehavLaneError(f"pi_code must be a whole number 0..63, not {pi_code!r}")
@@ -268,6 +309,9 @@ class BehavLane:
                                   or not 0 <= c < CODES for c in trims):
             raise BehavLaneError(f"trim_codes must be four whole numbers 0..63, not {trim_codes!r}")
         fe = _code(fe_code, "fe_code")
+        if isinstance(skew_code, bool) or not isinstance(skew_code, (int, np.integer)) \
+                or not 0 <= skew_code < SKEW_CODES:
+            raise BehavLaneError(f"skew_code must be a whole number 0..15, not {skew_code!r}")
         if not isinstance(tx_idle, (bool, np.bool_)) or not isinstance(cal, (bool, np.bool_)):
             raise BehavLaneError(f"cal and tx_idle must be True or False, not {cal!r}, {tx_idle!r}")
         if self._pending is None:
@@ -280,9 +324,10 @@ class BehavLane:
         else:
             offs = self.offsets_mv + (np.array(trims, dtype=float) - ZERO_TRIM) * self.trim_step_mv
         c = self.pi_code
-        t_d = (self.cycle * 4 * PERIOD_PS + T_CK0_PS + self.data_phase_ps() + self.aperture_ps
-               + self._j_offset)
-        t_e = t_d + self._de[c]
+        t0 = (self.cycle * 4 * PERIOD_PS + T_CK0_PS + self.data_phase_ps() + self.aperture_ps
+              + self._j_offset)
+        t_d = t0 + self._lag_d[self._j_odd, c]
+        t_e = t0 + self._lag_e[self._j_odd, c] + self._j_odd * self.skew_trim_ps[int(skew_code)]
         times = np.concatenate([t_d, t_e])
         if self.rj_ps > 0:
             times = times + self._rng.normal(0.0, self.rj_ps, times.size)

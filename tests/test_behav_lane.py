@@ -281,3 +281,95 @@ def test_slicer_tables_set_each_slicer_threshold():
     plain = lane_at(20.0)
     d, _ = plain.step(0, trim_codes=(33, 31, 32, 32), cal=True)
     assert d[0] == 0 and d[1] == 1
+
+
+# ---------------------------------------------------------------- four clock nets, the skew trim
+
+def four_net_lane(sample_in_bit_ps, ckd_b_extra=0.0, cke_b_extra=0.0, **kw):
+    """lane_at's lane with its odd nets given as tables: ckd_b and cke_b each 62.5 ps after its
+    even net plus the extra (ps)."""
+    t, v = rect_pulse()
+    aperture = 10.0
+    ckd0 = (500.0 + sample_in_bit_ps - T_CK0_PS - aperture) % 125
+    args = dict(offsets_mv=[0, 0, 0, 0], trim_step_mv=1.5, rj_ps=0.0)
+    args.update(kw)
+    return BehavLane(t, v, table(ckd0), table(ckd0 + 31.25), aperture,
+                     ckd_b_phase_ps=table(ckd0 + 62.5 + ckd_b_extra),
+                     cke_b_phase_ps=table(ckd0 + 31.25 + 62.5 + cke_b_extra), **args)
+
+
+def test_odd_net_tables_at_their_default_change_nothing():
+    """The odd nets' tables given as the even nets' + 62.5 ps decide exactly as without them,
+    jitter and noise draws included."""
+    a, b = lane_at(20.0, rj_ps=2.0, noise_mv=1.0, seed=3), \
+        four_net_lane(20.0, rj_ps=2.0, noise_mv=1.0, seed=3)
+    for _ in range(20):
+        assert a.step(0) == b.step(0)
+
+
+@pytest.mark.parametrize("start, extra, odd_moves", [(20.0, +15.0, True), (40.0, -15.0, True),
+                                                     (20.0, -15.0, False), (40.0, +15.0, False)])
+def test_cke_b_table_moves_only_the_odd_edge_samples(start, extra, odd_moves):
+    """cke_b 15 ps late: eo's sample (51.25 ps into the bit at 20 ps) crosses into the next bit;
+    15 ps early at 40 ps (8.75 ps into the next bit) it comes back into the data's bit; the even
+    edge samples stay; the other way round neither crosses."""
+    lane = four_net_lane(start, cke_b_extra=extra)
+    for _ in range(10):
+        d, e = lane.step(0)
+        i = lane.bit_index
+        assert d == lane.sent[i:i + 8]
+        same, nxt = lane.sent[i:i + 8], lane.sent[i + 1:i + 9]
+        even = same if start == 20.0 else nxt
+        odd = (nxt if start == 20.0 else same) if odd_moves else even
+        assert e[0::2] == even[0::2]
+        assert e[1::2] == odd[1::2]
+
+
+def test_ckd_b_table_moves_the_odd_data_samples():
+    """ckd_b 45 ps late: do samples 65 ps into the bit, the next bit's first 2.5 ps; de stays."""
+    lane = four_net_lane(20.0, ckd_b_extra=45.0)
+    for _ in range(10):
+        d, _ = lane.step(0)
+        i = lane.bit_index
+        assert d[0::2] == lane.sent[i:i + 8][0::2]
+        assert d[1::2] == lane.sent[i + 1:i + 9][1::2]
+
+
+def test_skew_trim_moves_cke_b_by_its_table_at_the_code():
+    """A trim table whose code 12 adds 15 ps and code 3 takes 15 ps off: at 20 ps into the bit,
+    code 12 puts eo's sample in the next bit and code 3 does not; at 40 ps, code 3 brings it back
+    into the data's bit and code 12 does not; code 8 (the reset, 0 ps) is the lane without it."""
+    trim = [0.0] * 16
+    trim[12], trim[3] = 15.0, -15.0
+    for start, code, moves in ((20.0, 12, True), (20.0, 3, False), (40.0, 3, True),
+                               (40.0, 12, False), (20.0, 8, False)):
+        lane = four_net_lane(start, skew_trim_ps=trim)
+        for _ in range(8):
+            d, e = lane.step(0, skew_code=code)
+            i = lane.bit_index
+            same, nxt = lane.sent[i:i + 8], lane.sent[i + 1:i + 9]
+            even = same if start == 20.0 else nxt
+            odd = (nxt if start == 20.0 else same) if moves else even
+            assert e[0::2] == even[0::2]
+            assert e[1::2] == odd[1::2]
+
+
+@pytest.mark.parametrize("bad", [
+    dict(skew_trim_ps=[0.0] * 15),
+    dict(skew_trim_ps=[1.0] * 16),                       # entry 8 not 0
+    dict(skew_trim_ps=[0.0] * 8 + [0.0] + [40.0] * 7),   # a quarter period or more
+    dict(skew_trim_ps=[0.0] * 8 + [0.0] + [float("nan")] * 7),
+    dict(cke_b_phase_ps=[0.0] * 63),
+    dict(ckd_b_phase_ps=[0.0] * 63 + [float("inf")]),
+])
+def test_four_net_garbled_inputs_raise(bad):
+    with pytest.raises(ValueError):
+        four_net_lane(20.0, **bad) if "ckd_b_phase_ps" not in bad and "cke_b_phase_ps" not in bad \
+            else BehavLane(*rect_pulse(), table(0), table(31.25), 10.0, **bad)
+
+
+def test_bad_skew_code_raises():
+    lane = lane_at(20.0)
+    for bad in (16, -1, True, 8.0):
+        with pytest.raises(ValueError):
+            lane.step(0, skew_code=bad)
