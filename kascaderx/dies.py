@@ -48,7 +48,13 @@ NEEDED = ("die", "bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", 
           "energy_pj_per_bit", "code_boost", "code_tde", "code_tdo", "code_tee", "code_teo",
           "code_tfe", "code_pi", "model_eye_height_mv", "pd_eye_error_pct",
           "frontend_raw_mv", "frontend_trimmed_mv",
-          *(f"slicer_raw_{s}_mv" for s in SLICERS))
+          *(f"slicer_raw_{s}_mv" for s in SLICERS),
+          "code_tsk", "timing_margin_noise_ui", "model_cdr_lock_us_p300", "model_cdr_lock_us_m300",
+          "pi_edge_skew_ps", "pi_edge_skew_trimmed_ps")
+# The die's model CDR must lock within the specification's cdr_lock row at both offsets (a
+# stretch row of the sign-off die, which the limits file holds; a die that does not lock is
+# recorded as a miss here).
+LOCK_ROW = "cdr_lock"
 
 
 class DiesError(KascaderxError, RuntimeError):
@@ -71,14 +77,32 @@ def parse_dies(text):
     return sorted(out)
 
 
-def misses(point, limits):
+def lock_limit_us(limits_path=ws.LIMITS):
+    """The cdr_lock row's bound (us) from the locked limits file; raises if it is not there."""
+    import tomllib
+    with open(limits_path, "rb") as f:
+        rows = [r for r in tomllib.load(f).get("spec", []) if r.get("name") == LOCK_ROW]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        raise DiesError(f"{limits_path}: no single {LOCK_ROW} row with a max")
+    return float(rows[0]["max"])
+
+
+def misses(point, limits, lock_us=None):
     """The reasons a die misses at its corner: a failed run (training or lane), a figure missing,
-    or a limit missed (wire_sweep.misses on the lane's and the model's figures)."""
+    a limit missed (wire_sweep.misses on the lane's and the model's figures), or its model CDR
+    not locked within lock_us (the cdr_lock row's bound; None reads it) at +300 or -300 ppm."""
     why = ws.misses(point, limits)
     figs = point.get("figures", {})
     for name in NEEDED:
         if name not in figs and f"no {name} printed" not in why:
             why.append(f"no {name} printed")
+    bound = lock_limit_us() if lock_us is None else float(lock_us)
+    for ppm in ("p300", "m300"):
+        val = figs.get(f"model_cdr_lock_us_{ppm}")
+        if isinstance(val, (int, float)) and not val <= bound:
+            sign = "+" if ppm[0] == "p" else "-"
+            why.append(f"{LOCK_ROW}: the model CDR locks in {val:.3g} us at {sign}300 ppm, "
+                       f"above {bound:g}")
     return why
 
 
@@ -168,10 +192,17 @@ def record_text(res, limits, written_on=None):
          "end's offsets are at the slicer input at the lane's boost code: raw at the zero-trim "
          "code 32, trimmed at the trained code (the die's front-end run, schematic).",
          "",
+         "The last columns are the die's model (its own block runs): the margin at an estimated "
+         "1e-12 with device noise (`timing_margin_noise_ui`), the CDR's lock time at +300 and "
+         "-300 ppm at the trained codes, and the edge clock's skew against the data clock (the "
+         "worst over the 64 codes and both phases, `pi_edge_skew_ps`) at the trim's reset code "
+         "and at the code the logic trained (tsk).",
+         "",
          "| die | corner | bit errors / bits | eye mV / UI | latency UI | boost / tfe / pi "
          "| trims de do ee eo | front end raw / trimmed mV | slicers raw de do ee eo mV "
-         "| model eye mV | verdict |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| model eye mV | margin noise UI | lock +300 / -300 us | tsk | edge skew ps reset / "
+         "trained | verdict |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     ok = 0
     for p in pts:
         f = p.get("figures", {})
@@ -185,7 +216,12 @@ def record_text(res, limits, written_on=None):
             f"| {' '.join(_f(f, 'code_t' + s, 'd') for s in SLICERS)} "
             f"| {_f(f, 'frontend_raw_mv', '+.1f')} / {_f(f, 'frontend_trimmed_mv', '+.1f')} "
             f"| {' '.join(_f(f, f'slicer_raw_{s}_mv', '+.1f') for s in SLICERS)} "
-            f"| {_f(f, 'model_eye_height_mv', '.1f')} | {verdict} |")
+            f"| {_f(f, 'model_eye_height_mv', '.1f')} "
+            f"| {_f(f, 'timing_margin_noise_ui', '.3f')} "
+            f"| {_f(f, 'model_cdr_lock_us_p300', '.2f')} / {_f(f, 'model_cdr_lock_us_m300', '.2f')} "
+            f"| {_f(f, 'code_tsk', 'd')} "
+            f"| {_f(f, 'pi_edge_skew_ps', '+.2f')} / {_f(f, 'pi_edge_skew_trimmed_ps', '+.2f')} "
+            f"| {verdict} |")
     L += ["", f"{ok} of {len(pts)} points meet every limit (schematic, about 300 PRBS7 bits each: a "
           "short run proves no low error rate).", "",
           "Cost of each point (the whole script; the transistor run alone):", "",

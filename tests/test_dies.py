@@ -161,3 +161,29 @@ def test_scope_names_what_the_run_covered():
     assert dies.scope([{"die": 3, "corner": "ss"}, {"die": 1, "corner": "ff"}]) == "dies 1, 3 at ss and ff"
     assert dies.scope([{"die": 2, "corner": "tt"}]) == "die 2 at tt"
     assert dies.scope([]) == "no point run"
+
+
+def test_lock_limit_from_the_locked_file():
+    assert dies.lock_limit_us() == 4.0
+
+
+def test_lock_limit_missing_row_refused(tmp_path):
+    p = tmp_path / "limits.toml"
+    p.write_text('[[spec]]\nname = "other"\nfigure = "x"\nmax = 1\n')
+    with pytest.raises(dies.DiesError):
+        dies.lock_limit_us(p)
+
+
+@pytest.mark.parametrize("p300, m300, bad", [(4.5, 1.0, "+300"), (1.0, 4.5, "-300"),
+                                             (1.0, 3.99, None)])
+def test_a_die_that_does_not_lock_is_a_miss(p300, m300, bad):
+    """The model CDR's lock above the cdr_lock row's 4 us at either offset is recorded, named by
+    its offset; both under it is no miss."""
+    pt = {"die": 2, "corner": "ff", "exit": 0,
+          "figures": figures(model_cdr_lock_us_p300=p300, model_cdr_lock_us_m300=m300)}
+    why = dies.misses(pt, LIMITS)
+    locks = [w for w in why if w.startswith("cdr_lock")]
+    if bad is None:
+        assert locks == []
+    else:
+        assert len(locks) == 1 and f"at {bad} ppm" in locks[0]
