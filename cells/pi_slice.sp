@@ -32,9 +32,10 @@
 *     204 of the lane's 1590 transistors and 204 of bench pi's chain deck's 749 (kascaderx/
 *     mismatch.py's table, and the deck flattened, at dae3399). Decoded in the logic (rx_logic
 *     registers the word, so all enables that move change on one clock edge), the slice has 101
-*     devices instead of 203, the lane 1386 and the chain deck 545; rx_lane's instance has 82
-*     nodes instead of 68 (ngspice reads at most 100 on one instance). The binary form's decoder
-*     gives exactly this word: an operating point of that cell alone for each of the 64 codes
+*     devices instead of 203, the lane 1386 and the chain deck 545 (1434 and 593 since the skew
+*     trim's four clk_trim cells replaced the four clk_buf, cells/clk_trim.sp); rx_lane's instance
+*     has 82 nodes instead of 68 (86 with the skew trim's four bits; ngspice reads at most 100
+*     on one instance). The binary form's decoder gives exactly this word: an operating point of that cell alone for each of the 64 codes
 *     (tt, each bit from an ideal DC source, 20 uA into ib) put all 1280 enables at their
 *     kascaderx/pi_code.py levels, the highest low at 4.3 uV and the lowest high at 0.6998 V
 *     (schematic, ngspice 45, commit dae3399's cell).

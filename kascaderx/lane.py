@@ -36,7 +36,7 @@ import sys
 
 import numpy as np
 
-from kascaderx import channel_check, measure, mismatch, pi_code, prbs, pulse, runenv
+from kascaderx import channel_check, measure, mismatch, pi_code, prbs, pulse, runenv, skew_code
 from kascaderx.measure import UI, MeasureError
 
 ROOT = runenv.ROOT
@@ -96,11 +96,12 @@ def bits_of(code, width=6):
 def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=False,
                op_name="lane_op.sp"):
     """The lane's deck for `run`'s corner, wire-load scale (run.wsens) and `codes` (keys boost,
-    tde, tdo, tee, teo, tfe, pi); `draws` (mismatch.draws of a die: delvtrand by instance path
-    under rx_lane) goes onto every transistor of Xlane by `alter` before the analysis; `ic`
-    ({node: volts}) makes the transient start from those node voltages (`.ic`, `tran ... uic`)
-    instead of its own operating point; `op_only` writes the operating point alone, every node
-    printed (deck `op_name`). Returns (deck path, bits sent, tx object, tstop, probes)."""
+    tde, tdo, tee, teo, tfe, pi; tsk, the edge clock's skew trim, 8 where it is missing);
+    `draws` (mismatch.draws of a die: delvtrand by instance path under rx_lane) goes onto every
+    transistor of Xlane by `alter` before the analysis; `ic` ({node: volts}) makes the transient
+    start from those node voltages (`.ic`, `tran ... uic`) instead of its own operating point;
+    `op_only` writes the operating point alone, every node printed (deck `op_name`). Returns
+    (deck path, bits sent, tx object, tstop, probes)."""
     folder = pathlib.Path(folder)
     sent = prbs.prbs7(N_BITS, SEED)
     # The transmitter as B sources of time (the same PWL corners, no simulator breakpoints):
@@ -126,6 +127,9 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
             code(f"{sl}_{k}", b)
     for k, b in enumerate(bits_of(codes["tfe"])):
         code(f"tfe_{k}", b)
+    # the edge clock's skew trim (cells/clk_trim.sp on cke_b), reset code 8 unless told
+    for name, b in zip(skew_code.names(), skew_code.bits(codes.get("tsk", skew_code.RESET))):
+        code(name, b)
     # the interpolator code arrives decoded (cells/pi_slice.sp): its 20 enables as the logic's
     # registered word gives them, each as static as a code bit and driven the same way
     for name, b in zip(pi_code.names("pi"), pi_code.enables(codes["pi"]).values()):
@@ -142,6 +146,7 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
               "b2_0", "b2_1", "cal"]
              + [f"{s}_{k}" for s in ("tde", "tdo", "tee", "teo") for k in range(6)]
              + [f"tfe_{k}" for k in range(6)]
+             + skew_code.names()
              + pi_code.names("pi")
              + [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]
              + ["ck2g", "ck500m", "vdd", "0"])
@@ -300,7 +305,8 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
 
 def parse_codes(text):
     """'boost=1,tde=32,tdo=32,tee=32,teo=32,tfe=32,pi=11' -> dict, every key present and in
-    range (tfe, the front end's trim, 32 where it is left out: its zero-trim code)."""
+    range (tfe, the front end's trim, 32 where it is left out: its zero-trim code; tsk, the edge
+    clock's skew trim, 0 .. 15, 8 where it is left out: its reset code)."""
     codes = {}
     for item in text.split(","):
         key, _, value = item.partition("=")
@@ -308,7 +314,9 @@ def parse_codes(text):
             raise runenv.SetupError(f"code '{item}' is not KEY=NUMBER")
         codes[key.strip()] = int(value)
     codes.setdefault("tfe", 32)
-    need = {"boost": 3, **{sl: 63 for sl in SLICERS}, "tfe": 63, "pi": 63}
+    codes.setdefault("tsk", skew_code.RESET)
+    need = {"boost": 3, **{sl: 63 for sl in SLICERS}, "tfe": 63, "pi": 63,
+            "tsk": skew_code.CODES - 1}
     for key, top in need.items():
         if key not in codes or not 0 <= codes[key] <= top:
             raise runenv.SetupError(f"code {key} missing or outside 0..{top}")

@@ -50,7 +50,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kascaderx import mismatch, pi_code, runenv
+from kascaderx import mismatch, pi_code, runenv, skew_code
 from kascaderx.measure import MeasureError, crossings, read_op_print, read_wrdata
 
 PERIOD_PS = 125.0
@@ -527,7 +527,7 @@ BENCH_CLOCKS = "ramp"       # the clocks of every chain deck (loads "next", "lan
 
 
 def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, op_only=False,
-               until=None, clocks=None, slicers=None):
+               until=None, clocks=None, slicers=None, tsk=skew_code.RESET, script=None):
     """One chain's deck at `path`; returns (deck, waveform file, stop time in s, vector names).
     With `until` (an Until) each code of rows[1:] holds until it is settled (until_control: the
     deck's own script changes the code), rows[0] is the start code and its lead-in, the other
@@ -535,7 +535,13 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
     `draws` ({path in rx_lane: delvtrand in V}) are altered onto their devices before the
     transient (draw_lines). `ic` ({node: V}) starts the transient from those node voltages
     (`.ic`, `tran ... uic`) instead of its own operating point; `op_only` writes the operating
-    point alone with every node printed (for the matched state a drawn chain starts from)."""
+    point alone with every node printed (for the matched state a drawn chain starts from).
+    `tsk`: the edge clock's skew trim code on rx_clocks' tsk_0 .. tsk_3 (static, each bit from a
+    source through 1 kOhm as the enables; reset code 8 unless told), or a list of skew codes, the
+    first the start code, whose bits ramp over CODE_EDGE_PS from v(told_k) to v(tnew_k) at v(tch)
+    ns, as the enables' do (needs `until`; kascaderx/skew_meas.py's chains). `script`: a function
+    of the transient line that returns the deck's .control body in place of until_control's
+    (with `until`; the chains of skew codes change the trim, not the interpolator code)."""
     if load not in LOADS:
         raise MeasureError(f"unknown load '{load}'")
     alters = draw_lines(draws, load)
@@ -611,9 +617,24 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
                       f"B{name} {name}_s 0 V = v(old_{k}) + (v(new_{k}) - v(old_{k})) * "
                       f"min(max((time * 1e9 - v(tch)) / {CODE_EDGE_PS * 1e-3:g}, 0), 1)",
                       f"R{name} {name}_s {name} 1k"]
+    if isinstance(tsk, (list, tuple)):
+        # a chain of skew codes: each bit ramps between the levels that the script sets
+        if until is None or script is None or not tsk:
+            raise MeasureError("a chain of skew codes needs until, a script and a start code")
+        for k, b in enumerate(skew_code.bits(tsk[0])):
+            lvl = "{vdd}" if b else "0"
+            lines += [f"Vtold_{k} told_{k} 0 DC {lvl}", f"Vtnew_{k} tnew_{k} 0 DC {lvl}",
+                      f"Btsk_{k} tsk_{k}_s 0 V = v(told_{k}) + (v(tnew_{k}) - v(told_{k})) * "
+                      f"min(max((time * 1e9 - v(tch)) / {CODE_EDGE_PS * 1e-3:g}, 0), 1)",
+                      f"Rtsk_{k} tsk_{k}_s tsk_{k} 1k"]
+    else:
+        # the skew trim's code, static, driven as the enables are (through 1 kOhm a bit)
+        for k, b in enumerate(skew_code.bits(tsk)):
+            lines += [f"Vtsk_{k} tsk_{k}_s 0 DC {'{vdd}' if b else 0}", f"Rtsk_{k} tsk_{k}_s tsk_{k} 1k"]
     if until is not None and clocks != "pulse":
         lines += stop_source(rows[0][2])
-    lines.append("Xck ck0 ck90 ck180 ck270 " + " ".join(WORD) + " ib_pid ib_pie "
+    lines.append("Xck ck0 ck90 ck180 ck270 " + " ".join(WORD) + " " + " ".join(skew_code.names())
+                 + " ib_pid ib_pie "
                  "ckd ckd_b cke cke_b ck2g ck500m vdd 0 rx_clocks")
     lines += ["Cl_ck2g ck2g 0 1f", "Cl_ck500m ck500m 0 1f"]
     if slicers == "pins":
@@ -666,6 +687,8 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
     tran = f"tran {tstep_ps:g}p {tstop:.6e} 0 {tstep_ps:g}p" + (" uic" if ic else "")
     if until is None:
         body = [tran]
+    elif script is not None:
+        body = script(tran)
     else:
         body = until_control(until, [r[0] for r in rows], rows[0][2], run.vdd, tran)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"] + alters + \

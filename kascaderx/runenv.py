@@ -16,7 +16,7 @@ from kascaderx.errors import KascaderxError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "kascaderx.limits.toml"
-CELLS = ["rx_term", "lvl_shift", "fe_trim", "ctle_stage", "slicer", "pi_slice", "clk_buf", "div2",
+CELLS = ["rx_term", "lvl_shift", "fe_trim", "ctle_stage", "slicer", "pi_slice", "clk_buf", "clk_trim", "div2",
          "dff", "bias_gen", "inv_3n4p", "inv_2n3p", "ckbuf_inv3"]
 LEVELS = ROOT / "levels"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -7,8 +7,13 @@
 * the slices' en_ip_0 .. en_qm_e. The data slice takes the bench's clocks in order; the edge slice
 * takes them turned by 90 degrees (ck90 on its ck0 input, and so on), so with the same word it runs
 * 31.25 ps (half a UI) behind the data slice.
-* Each slice's complementary outputs go through one clk_buf each: ckd, ckd_b (data) and cke,
-* cke_b (edge). A chain of four div2 on ckd gives 4 GHz, 2 GHz (ck2g), 1 GHz and 500 MHz (ck500m).
+* Each slice's complementary outputs go through one clk_trim each (cells/clk_trim.sp: a clock
+* buffer with a 4-bit switched delay): ckd, ckd_b (data) and cke, cke_b (edge). cke_b's delay is
+* the skew trim, code tsk_0 .. tsk_3 (tsk_0 the LSB, reset code 8, a higher code later) from the
+* logic's register; ckd, ckd_b and cke have their codes tied to 8 (t3 to vdd, t0 .. t2 to vss), so
+* the four nets keep the same cell, load and delay at the reset code, and the data clock keeps its
+* place against the edge clock. A chain of four div2 on ckd gives 4 GHz, 2 GHz (ck2g), 1 GHz and
+* 500 MHz (ck500m).
 *
 * Wires between blocks (explicit capacitors to vss; they do not scale with cfac). Length estimates
 * assume the slices, buffers and dividers sit in a row beside the four slicers, at about
@@ -22,10 +27,15 @@
 *     route as the binary code's six bits took, from the logic's register beside the slicers'
 *     demultiplexers to the two slices, 20 lines instead of 6; each enable's own gate load is in
 *     the slice (one switch and 0.15 fF)
+*   tsk_0 .. tsk_3 (static)                   ~10 um    2 fF each, the same route from the logic's
+*     register to the edge slice's clk_trim on cke_b; each bit's gate load is in the cell (its
+*     switch, 2 to 16 fins)
+* Transistors: two pi_slice (101 each), four clk_trim (16 each), four div2; with bias_gen the deck
+* of bench pi's chains holds 593 (545 with four clk_buf of 4 devices each).
 .subckt rx_clocks ck0 ck90 ck180 ck270
 + pi_ip_0 pi_ip_1 pi_ip_2 pi_ip_3 pi_ip_e pi_im_0 pi_im_1 pi_im_2 pi_im_3 pi_im_e
 + pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e
-+ ib_pid ib_pie ckd ckd_b cke cke_b ck2g ck500m vdd vss
++ tsk_0 tsk_1 tsk_2 tsk_3 ib_pid ib_pie ckd ckd_b cke cke_b ck2g ck500m vdd vss
 Xpid ck0 ck90 ck180 ck270
 + pi_ip_0 pi_ip_1 pi_ip_2 pi_ip_3 pi_ip_e pi_im_0 pi_im_1 pi_im_2 pi_im_3 pi_im_e
 + pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e
@@ -38,10 +48,10 @@ Cw_pid_p pid_p vss 0.5f
 Cw_pid_n pid_n vss 0.5f
 Cw_pie_p pie_p vss 0.5f
 Cw_pie_n pie_n vss 0.5f
-Xbd  pid_p ckd   vdd vss clk_buf
-Xbdb pid_n ckd_b vdd vss clk_buf
-Xbe  pie_p cke   vdd vss clk_buf
-Xbeb pie_n cke_b vdd vss clk_buf
+Xbd  pid_p ckd   vss vss vss vdd vdd vss clk_trim
+Xbdb pid_n ckd_b vss vss vss vdd vdd vss clk_trim
+Xbe  pie_p cke   vss vss vss vdd vdd vss clk_trim
+Xbeb pie_n cke_b tsk_0 tsk_1 tsk_2 tsk_3 vdd vss clk_trim
 Cw_ckd   ckd   vss 3f
 Cw_ckd_b ckd_b vss 3f
 Cw_cke   cke   vss 3f
@@ -78,4 +88,8 @@ Cw_pi_qm_1 pi_qm_1 vss 2f
 Cw_pi_qm_2 pi_qm_2 vss 2f
 Cw_pi_qm_3 pi_qm_3 vss 2f
 Cw_pi_qm_e pi_qm_e vss 2f
+Cw_tsk_0 tsk_0 vss 2f
+Cw_tsk_1 tsk_1 vss 2f
+Cw_tsk_2 tsk_2 vss 2f
+Cw_tsk_3 tsk_3 vss 2f
 .ends rx_clocks

@@ -19,8 +19,16 @@
 * The interpolator code arrives from the logic decoded: the 20 enables pi_ip_0 .. pi_qm_e
 * (kascaderx/pi_code.py's order and function) stand where the binary code's pi_0 .. pi_5 stood, as
 * the page "kascaderx blocks and ports" allows for a decoded code (cells/pi_slice.sp says why). This
-* subcircuit then has 82 ports (68 with the binary code), under the 100 nodes that ngspice reads on
-* one instance; their wires (2 fF each) are in levels/rx_clocks.sp.
+* subcircuit then has 86 ports (82 before the skew trim's tsk_0 .. tsk_3, 68 with the binary code),
+* under the 100 nodes that ngspice reads on one instance; their wires (2 fF each) are in
+* levels/rx_clocks.sp.
+*
+* The edge clock's skew trim arrives from the logic as tsk_0 .. tsk_3 (tsk_0 the LSB, reset code 8,
+* static), on the edge slice's clk_trim on cke_b in rx_clocks (cells/clk_trim.sp); their wires
+* (2 fF each) are in levels/rx_clocks.sp.
+*
+* Transistors: 1434 (kascaderx/mismatch.py's table of this subcircuit): 1386 with clk_buf on the
+* four clock nets, 48 more with the four clk_trim cells (16 devices each against clk_buf's 4).
 *
 * Stream order: d_k carries bits 8n+k. The even data demultiplexer gives d_0 d_2 d_4 d_6 on its
 * q_0..q_3 and the odd one d_1 d_3 d_5 d_7; e_k is the edge sample between bits 8n+k and 8n+k+1.
@@ -34,7 +42,7 @@
 .subckt rx_lane pad_p pad_n ck0 ck90 ck180 ck270 iref b1_0 b1_1 b2_0 b2_1 cal
 + tde_0 tde_1 tde_2 tde_3 tde_4 tde_5 tdo_0 tdo_1 tdo_2 tdo_3 tdo_4 tdo_5
 + tee_0 tee_1 tee_2 tee_3 tee_4 tee_5 teo_0 teo_1 teo_2 teo_3 teo_4 teo_5
-+ tfe_0 tfe_1 tfe_2 tfe_3 tfe_4 tfe_5
++ tfe_0 tfe_1 tfe_2 tfe_3 tfe_4 tfe_5 tsk_0 tsk_1 tsk_2 tsk_3
 + pi_ip_0 pi_ip_1 pi_ip_2 pi_ip_3 pi_ip_e pi_im_0 pi_im_1 pi_im_2 pi_im_3 pi_im_e
 + pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e
 + d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 e_0 e_1 e_2 e_3 e_4 e_5 e_6 e_7 ck2g ck500m vdd vss
@@ -52,7 +60,7 @@ Cw_slc_n slc_n vss {1.5f*wsens}
 Xck ck0 ck90 ck180 ck270
 + pi_ip_0 pi_ip_1 pi_ip_2 pi_ip_3 pi_ip_e pi_im_0 pi_im_1 pi_im_2 pi_im_3 pi_im_e
 + pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e
-+ ib_pid ib_pie ckd ckd_b cke cke_b ck2g ck500m vdd vss rx_clocks
++ tsk_0 tsk_1 tsk_2 tsk_3 ib_pid ib_pie ckd ckd_b cke cke_b ck2g ck500m vdd vss rx_clocks
 Xsde slc_p slc_n ckd   cal tde_0 tde_1 tde_2 tde_3 tde_4 tde_5 qde qde_n ib_slc vdd vss slicer
 Xsdo slc_p slc_n ckd_b cal tdo_0 tdo_1 tdo_2 tdo_3 tdo_4 tdo_5 qdo qdo_n ib_slc vdd vss slicer
 Xsee slc_p slc_n cke   cal tee_0 tee_1 tee_2 tee_3 tee_4 tee_5 qee qee_n ib_slc vdd vss slicer

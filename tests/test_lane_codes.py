@@ -29,9 +29,14 @@ def test_pd_eye_error_refuses_no_eye(model_mv, lane_mv):
 
 def test_parse_codes():
     c = lane.parse_codes("boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11")
-    assert c == {"boost": 1, "tde": 30, "tdo": 33, "tee": 32, "teo": 31, "tfe": 32, "pi": 11}
+    assert c == {"boost": 1, "tde": 30, "tdo": 33, "tee": 32, "teo": 31, "tfe": 32, "tsk": 8,
+                 "pi": 11}
     c = lane.parse_codes("boost=1,tde=30,tdo=33,tee=32,teo=31,tfe=20,pi=11")
     assert c["tfe"] == 20
+    # the skew trim: its reset code 8 where left out, any of 0 .. 15 where given
+    c = lane.parse_codes("boost=1,tde=30,tdo=33,tee=32,teo=31,tsk=15,pi=11")
+    assert c["tsk"] == 15 and c["tfe"] == 32
+    assert lane.parse_codes("boost=1,tde=30,tdo=33,tee=32,teo=31,tsk=0,pi=11")["tsk"] == 0
 
 
 @pytest.mark.parametrize("text", ["boost=1,tde=30,tdo=33,tee=32,teo=31",          # pi missing
@@ -39,6 +44,8 @@ def test_parse_codes():
                                   "boost=1,tde=64,tdo=33,tee=32,teo=31,pi=11",    # trim > 63
                                   "boost=1,tde=x,tdo=33,tee=32,teo=31,pi=11",     # garbled
                                   "boost=1,tde=30,tdo=33,tee=32,teo=31,tfe=64,pi=11",  # tfe > 63
+                                  "boost=1,tde=30,tdo=33,tee=32,teo=31,tsk=16,pi=11",  # tsk > 15
+                                  "boost=1,tde=30,tdo=33,tee=32,teo=31,tsk=-1,pi=11",  # tsk < 0
                                   ""])
 def test_parse_codes_refuses(text):
     with pytest.raises(runenv.SetupError):

@@ -168,7 +168,8 @@ def test_unended_and_twice_defined(tmp_path):
 def test_real_lane():
     devs = mm.instances()
     # 1743, 1776 with the front end's trim, 1590 with the lean demultiplexers, 1386 with the
-    # interpolator code decoded in the logic (each slice 101 devices, no decoder)
+    # interpolator code decoded in the logic (each slice 101 devices, no decoder), 1434 with the
+    # skew trim's clk_trim on the four clock nets (16 devices each, clk_buf's 4)
     assert 1300 <= len(devs) <= 2000
     assert sum(p.startswith("xck.xpid.") for p in (d.path for d in devs)) == 101
     by = {d.path: d for d in devs}

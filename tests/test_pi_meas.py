@@ -678,3 +678,29 @@ def test_until_gives_up_on_a_phase_too_slow_to_settle(tmp_path):
     assert settled == [] and pi_meas.windows([(rows, t, w)]) == {1: 4}
     table = pi_meas.analyse([(rows, t, w)], 0.7, nets=("ckd",), codes=[1])
     assert not table[1]["ckd"]["settled"]
+
+
+def test_deck_drives_the_skew_trim_on_rx_clocks_ports(tmp_path):
+    """rx_clocks' tsk_0 .. tsk_3 (after pi_qm_e) from static sources through 1 kOhm: the reset
+    code 8 unless told, the code given otherwise; a code out of 0 .. 15 fails."""
+    from kascaderx import runenv
+    run = runenv.standalone("tt", tmp_path)
+    rows = pi_meas.schedule([0, 1], pi_meas.T_START_PS, pi_meas.dwell)
+    for kw, want in (({}, ["0", "0", "0", "{vdd}"]), ({"tsk": 3}, ["{vdd}", "{vdd}", "0", "0"])):
+        lines = pi_meas.write_deck(run, tmp_path / "c.sp", rows, "light", **kw)[0].read_text().splitlines()
+        assert [next(l for l in lines if l.startswith(f"Vtsk_{k} tsk_{k}_s 0 DC ")).split()[-1]
+                for k in range(4)] == want
+        assert all(f"Rtsk_{k} tsk_{k}_s tsk_{k} 1k" in lines for k in range(4))
+        xck = next(l for l in lines if l.startswith("Xck ")).split()
+        assert xck[24:31] == ["pi_qm_e", "tsk_0", "tsk_1", "tsk_2", "tsk_3", "ib_pid", "ib_pie"]
+    sub = (pi_meas.pathlib.Path(runenv.ROOT) / "levels" / "rx_clocks.sp").read_text()
+    ports = next(l for l in sub.replace("\n+", " ").splitlines() if l.startswith(".subckt rx_clocks"))
+    # the deck's Xck ports are rx_clocks', in its order (vss is the deck's ground)
+    assert [a for a, b in zip(xck[1:-1], ports.split()[2:]) if a != b] == ["0"]
+    assert len(ports.split()) - 2 == len(xck) - 2
+    for bad in (16, -1, 2.5, True):
+        with pytest.raises(MeasureError):
+            pi_meas.write_deck(run, tmp_path / "b.sp", rows, "light", tsk=bad)
+    # a chain of skew codes needs the deck's own script
+    with pytest.raises(MeasureError):
+        pi_meas.write_deck(run, tmp_path / "b.sp", rows, "light", tsk=[8, 9])

@@ -65,7 +65,7 @@ def test_lane_deck_drives_the_decoded_interpolator_code(tmp_path):
         xl = next(x for x in lines if x.startswith("Xlane ")).split()[1:-1]
         text = (runenv.ROOT / "levels" / "rx_lane.sp").read_text().replace("\n+", " ")
         sub = next(x for x in text.splitlines() if x.startswith(".subckt rx_lane ")).split()[2:]
-        assert len(xl) == len(sub) == 82
+        assert len(xl) == len(sub) == 86
         assert [a for a, b in zip(xl, sub) if a != b] == ["0"]       # vss is the deck's ground
     on = [n for n, x in zip(pi_code.names("pi"), pi_code.enables(9).values()) if x]
     assert on == ["pi_ip_1", "pi_ip_2", "pi_ip_e", "pi_qp_0", "pi_qp_3"]
@@ -124,3 +124,24 @@ def test_lane_deck_from_given_node_voltages(tmp_path):
     text = op.read_text().splitlines()
     assert "op" in text and "print all" in text and not any(x.startswith("tran ") for x in text)
     assert not any(x.startswith(".save") for x in text)       # every node, not the probes
+
+
+def test_lane_deck_drives_the_skew_trim(tmp_path):
+    """The edge clock's skew trim reaches rx_lane as tsk_0 .. tsk_3 (tsk_0 the LSB), each from a
+    static source through 1 kOhm as the other codes are: code 8 where the codes leave it out,
+    the code given otherwise, on the ports after tfe_5."""
+    from kascaderx import lane
+    run = runenv.standalone("tt", tmp_path)
+    base = {"boost": 1, "tde": 31, "tdo": 31, "tee": 31, "teo": 31, "tfe": 32, "pi": 9}
+    for codes, want in ((base, [0, 0, 0, 1]), (dict(base, tsk=5), [1, 0, 1, 0]),
+                        (dict(base, tsk=14), [0, 1, 1, 1])):
+        lines = lane.write_deck(run, tmp_path, codes)[0].read_text().splitlines()
+        for k, b in enumerate(want):
+            v = next(x for x in lines if x.startswith(f"Vtsk_{k} ")).split()
+            assert v[1:3] == [f"tsk_{k}_s", "0"] and (v[-1] != "0") == bool(b), (codes, k)
+            assert f"Rtsk_{k} tsk_{k}_s tsk_{k} 1k" in lines
+        xl = next(x for x in lines if x.startswith("Xlane ")).split()[1:-1]
+        i = xl.index("tfe_5")
+        assert xl[i + 1:i + 6] == ["tsk_0", "tsk_1", "tsk_2", "tsk_3", "pi_ip_0"]
+    with pytest.raises(Exception):
+        lane.write_deck(run, tmp_path, dict(base, tsk=16))

@@ -325,7 +325,7 @@ the phases moved by at most 0.0009 / 0.0010 / 0.0002 ps (docs/notes/pi-bench-cos
 Since commit d539a55 the slicers in those chains are their clock-pin devices too (the seven
 devices a slicer whose gate is on its clock, the StrongARM core they precharge and the bias
 diode, generated from cells/slicer.sp; 666 transistors in a chain deck against 922, 545 since the
-code is decoded in the logic), and the
+code is decoded in the logic, 593 with the skew trim's four clk_trim cells), and the
 bench clocks are the same 15 ps linear edges as behavioural sources of time, which set no
 simulator breakpoints, with one stop source a period so that the deck's own stops hold
 (docs/notes/pi-stops-without-breakpoints.md). Against a 0.5 ps reference the former PULSE decks'
@@ -412,7 +412,8 @@ current-cell enables of `kascaderx/pi_code.py` (five one-hot words of four, one 
 the logic decodes from the next code and registers on the code's own clock edge
 (`rtl/pi_decode.sv`: no added loop latency, the word changes on one edge); their 102-device
 decoders are gone (pi_slice 203 to 101 devices, the lane 1590 to 1386, bench pi's chain deck 749 to
-545). The old decoder gave exactly pi_code's 1280 enables for the 64 codes (one operating point a
+545; with the edge clock's skew trim, four clk_trim cells in place of the four clk_buf, the lane holds
+1434 and the chain deck 593). The old decoder gave exactly pi_code's 1280 enables for the 64 codes (one operating point a
 code, tt). Bench pi side by side with the binary form (schematic, commits `9c5cf65` against
 `dae3399`, docs/notes/lane-decoded-pi-code.md): step 2.873 / 2.438 / 3.773 ps against 2.862 / 2.454 /
 3.777 ps at tt / ss / ff, INL within 0.011 ps, every settled phase within 0.075 ps; the code-change
