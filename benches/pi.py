@@ -24,6 +24,13 @@ Prints, as `name = number`:
                                the four nets (per net: the signed value of largest magnitude)
   load_check_peak_diff_ps      the same for the code-change peak
   cpu_s, load_check_cpu_s      CPU seconds of the 64-code chains (retries included) and of the check
+  skew_trim_range_ps           the edge clock's skew trim (cells/clk_trim.sp on cke_b, kascaderx/
+  skew_trim_step_ps            skew_meas.py die_skew_table, matched): cke_b's phase less cke's at
+  skew_trim_skew_ps            each of the 16 skew codes at interpolator code 8 on the light load,
+  skew_trim_ckd_b_skew_ps      less at the reset code 8; range = code 15 less code 0, step the
+  skew_trim_cpu_s              largest |difference| of adjacent codes; skew = cke_b less cke less
+  skew_trim_codes_retried      62.5 ps at code 8 (ckd_b's against ckd beside it, not trimmed);
+                               printed figures, no limits (the table with them)
   light_step_ps, light_inl_ps  only with --light: the link model's light run (pi_meas.light,
                                slicers and demultiplexers left out). Bench `model` runs it for the
                                model's interpolator table and bench `lane` with die 1's draws, and
@@ -100,7 +107,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from kascaderx import pi_meas, runenv  # noqa: E402
+from kascaderx import pi_meas, runenv, skew_meas  # noqa: E402
 from kascaderx.measure import MeasureError  # noqa: E402
 
 
@@ -195,6 +202,13 @@ def main(argv=None):
     fig.update(check)
     fig["load_check_cpu_s"] = check_cpu
     fig["load_check_codes_retried"] = len(check_retried)
+    skew = skew_meas.die_skew_table(run, folder / "skew")
+    fig["skew_trim_range_ps"] = skew["range_ps"]
+    fig["skew_trim_step_ps"] = skew["step_ps"]
+    fig["skew_trim_skew_ps"] = skew["skew_ps"]
+    fig["skew_trim_ckd_b_skew_ps"] = skew["ckd_b_skew_ps"]
+    fig["skew_trim_cpu_s"] = skew["cpu_s"]
+    fig["skew_trim_codes_retried"] = skew["codes_retried"]
     light = None
     if args.light:
         light = pi_meas.light(run, folder / "light")
@@ -219,12 +233,19 @@ def main(argv=None):
         print(f"#   {c:2d}: " + " ".join(f"{shift[c][n]:+.4f}" for n in pi_meas.NETS)
               + f"; {max(lane[c][n]['peak'] for n in pi_meas.NETS):.3f}, "
               f"{max(table[c][n]['peak'] for n in pi_meas.NETS):.3f}")
+    print(f"# skew trim (light load, interpolator code {skew_meas.PI_CODE}): cke_b less cke at each "
+          "skew code less at code 8, ps; cke_b's 10-90 % rise and fall in the code's window, ps")
+    for c in range(len(skew["table_ps"])):
+        r, f = skew["cke_b_edges_ps"][c]
+        nxt = (f"{skew['table_ps'][c + 1] - skew['table_ps'][c]:+.3f}"
+               if c + 1 < len(skew["table_ps"]) else "")
+        print(f"#   {c:2d}: {skew['table_ps'][c]:+8.3f}  step to next {nxt:>7s}  rise {r:.2f} fall {f:.2f}")
     (folder / "pi_result.json").write_text(json.dumps(
         {"corner": run.corner, "figures": fig, "ckd_phase_ps": ckd, "cke_phase_ps": cke,
          "table": {str(c): table[c] for c in table}, "windows": {str(c): win[c] for c in win},
          "load_check": {"shift_ps": {str(c): shift[c] for c in shift},
                         "lane_table": {str(c): lane[c] for c in lane}},
-         "light": light}, indent=1, default=float))
+         "skew_trim": skew, "light": light}, indent=1, default=float))
     for k, v in fig.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     return 0
