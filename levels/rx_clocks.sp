@@ -18,7 +18,7 @@
 * Wires between blocks (explicit capacitors to vss; they do not scale with cfac). Length estimates
 * assume the slices, buffers and dividers sit in a row beside the four slicers, at about
 * 0.18 fF/um for a minimum-width middle-metal wire with its neighbours:
-*   interpolator output to its clk_buf        ~3 um     0.5 fF
+*   interpolator output to its clk_trim       ~3 um     0.5 fF
 *   ckd, ckd_b, cke, cke_b (buffer to slicer, demultiplexer and, for ckd, the first div2): ~15 um, 3 fF
 *   div2 to div2 inside the chain             ~3 um     0.5 fF
 *   ck2g (last-but-two div2 to four demultiplexers, the next div2 and the logic): ~25 um, 4.5 fF
@@ -28,10 +28,11 @@
 *     demultiplexers to the two slices, 20 lines instead of 6; each enable's own gate load is in
 *     the slice (one switch and 0.15 fF)
 *   tsk_0 .. tsk_3 (static)                   ~10 um    2 fF each, the same route from the logic's
-*     register to the edge slice's clk_trim on cke_b; each bit's gate load is in the cell (its
-*     switch, 2 to 16 fins)
-* Transistors: two pi_slice (101 each), four clk_trim (16 each), four div2; with bias_gen the deck
-* of bench pi's chains holds 593 (545 with four clk_buf of 4 devices each).
+*     register to the edge slice's clk_trim on cke_b; each bit's gate load is in the cell (bit
+*     k's switch, 2^k fins)
+* Transistors: 318, two pi_slice (101 each), four clk_trim (16 each) and four div2 (13 each)
+* (kascaderx/mismatch.py's table); 270 with the four clk_buf (4 each) that clk_trim replaced.
+* Bench pi's chain deck holds 593 (545 with clk_buf).
 .subckt rx_clocks ck0 ck90 ck180 ck270
 + pi_ip_0 pi_ip_1 pi_ip_2 pi_ip_3 pi_ip_e pi_im_0 pi_im_1 pi_im_2 pi_im_3 pi_im_e
 + pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e

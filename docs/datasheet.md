@@ -123,7 +123,7 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 | `slicer.offset_trimmed_mv` | Each seed trimmed by the calibration rule (below, "Codes"), with cal high, then its offset searched again at the code found; the largest magnitude. A seed whose calibration times out is measured at the code where the rule stopped and counted in `cal_failures`. |
 | `slicer.trim_step_mv`, `slicer.trim_range_mv` | Offset at each of the 64 codes without mismatch: the largest step between adjacent codes; the smaller of the reaches from code 32 to code 0 and to code 63. |
 | `slicer.cal_residual_pct` | With cal high on all four slicers (the lane's net), the differential left across a slicer's inputs as a share of a differential driven from the equaliser's output resistance. |
-| `pi.step_ps`, `pi.inl_ps` | Both slices in rx_clocks, each output through its clk_buf to the slicer and demultiplexer clock pins as in the lane (the data slice also to the divider chain), from the DC operating point; each code held until its last three rising crossings agree within 0.1 ps: the data clock's rising vdd/2 crossing after the 0-degree source's, unwrapped; the largest step between adjacent codes (63 to 0 included) and the largest difference from the ideal 125/64 ps a code with the mean removed. Also the edge slice's spacing and the worst code-change excursion and its settling time. |
+| `pi.step_ps`, `pi.inl_ps` | Both slices in rx_clocks, each output through its clk_trim (its skew code at 8) to the slicer and demultiplexer clock pins as in the lane (the data slice also to the divider chain), from the DC operating point; each code held until its last three rising crossings agree within 0.1 ps: the data clock's rising vdd/2 crossing after the 0-degree source's, unwrapped; the largest step between adjacent codes (63 to 0 included) and the largest difference from the ideal 125/64 ps a code with the mean removed. Also the edge slice's spacing and the worst code-change excursion and its settling time. |
 | `model.*` | See section 4. |
 | `logic.failures`, `logic.cases` | The RTL in Icarus (cocotb) around the behavioural lane: cases at 0, +300 and -300 ppm and one slicer beyond its trim range; checks: every trim within one code of its ideal, lock within the sequencer's time-out, 1,024 words after training equal to the data sent, the right slicer named on a time-out, no code moving between its loop's updates. |
 | `reset.unknown_outputs` | The code bits at rx_logic's pins during reset, before the clocks run, and every output bit sampled at every clock edge after reset is released, inputs from a fixed seed, in Icarus: bits that are x or z. |
