@@ -95,11 +95,12 @@ and code 13 within 0.27 ps at ss, so die 1 is inside at every corner, close to t
 *Not met on die 1:* its largest step at ss is 0.666 ps, at the carry 7 -> 8, over the 0.6 ps that
 the matched cell keeps (0.568 ps). Cause: the bank's units are one fin each, threshold sigma 30 mV
 (kascaderx/mismatch.py), and die 1's draws make bit 0 weigh 0.541 ps against bit 1's 1.019 ps
-(1.88 times) and bit 3 4.310 ps (7.97 times), so the carry steps by bit 3 less bits 0 to 2. Left
-for later: units of two fins each (sigma / sqrt(2)) with a pull-up about twice as strong keep the
-matched step; on the sizing deck that form lost about 6 % of the range at ss (2 + 2 fins with 7
-fins of pull-up: 8.10 ps against 8.66 ps, the steps falling from 0.563 to 0.481 ps over the
-codes), and was not run on rx_clocks.
+(1.88 times) and bit 3 4.310 ps (7.97 times), so the carry steps by bit 3 less bits 0 to 2.
+*Tried:* units of two fins each (sigma / sqrt(2)) with 7 fins of pull-up at 20 nm (the same
+scratch runs, ss, commit 8d513be's tree with that bank): die 1's largest step 0.655 ps, still at
+7 -> 8, and matched 0.593 ps with the steps falling from 0.583 to 0.501 ps over the codes, +3.736
+ps above the reset code against +3.891: the carry's excess is not the bank's own draws alone, and
+the form gave less range for no step. Not taken; the carry step on the die is left open.
 
 **Edges and delay.** One buffer against one clk_trim on the same drive and load (a scratch deck:
 each fed from a clk_buf on a 12 ps edge, 3 fF and three clk_buf inputs on its output, its own
