@@ -123,7 +123,7 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 | `slicer.offset_trimmed_mv` | Each seed trimmed by the calibration rule (below, "Codes"), with cal high, then its offset searched again at the code found; the largest magnitude. A seed whose calibration times out is measured at the code where the rule stopped and counted in `cal_failures`. |
 | `slicer.trim_step_mv`, `slicer.trim_range_mv` | Offset at each of the 64 codes without mismatch: the largest step between adjacent codes; the smaller of the reaches from code 32 to code 0 and to code 63. |
 | `slicer.cal_residual_pct` | With cal high on all four slicers (the lane's net), the differential left across a slicer's inputs as a share of a differential driven from the equaliser's output resistance. |
-| `pi.step_ps`, `pi.inl_ps` | Both slices in rx_clocks, each output through its clk_buf to the slicer and demultiplexer clock pins as in the lane (the data slice also to the divider chain), from the DC operating point; each code held until its last three rising crossings agree within 0.1 ps: the data clock's rising vdd/2 crossing after the 0-degree source's, unwrapped; the largest step between adjacent codes (63 to 0 included) and the largest difference from the ideal 125/64 ps a code with the mean removed. Also the edge slice's spacing and the worst code-change excursion and its settling time. |
+| `pi.step_ps`, `pi.inl_ps` | Both slices in rx_clocks, each output through its clk_trim (its skew code at 8) to the slicer and demultiplexer clock pins as in the lane (the data slice also to the divider chain), from the DC operating point; each code held until its last three rising crossings agree within 0.1 ps: the data clock's rising vdd/2 crossing after the 0-degree source's, unwrapped; the largest step between adjacent codes (63 to 0 included) and the largest difference from the ideal 125/64 ps a code with the mean removed. Also the edge slice's spacing and the worst code-change excursion and its settling time. |
 | `model.*` | See section 4. |
 | `logic.failures`, `logic.cases` | The RTL in Icarus (cocotb) around the behavioural lane: cases at 0, +300 and -300 ppm and one slicer beyond its trim range; checks: every trim within one code of its ideal, lock within the sequencer's time-out, 1,024 words after training equal to the data sent, the right slicer named on a time-out, no code moving between its loop's updates. |
 | `reset.unknown_outputs` | The code bits at rx_logic's pins during reset, before the clocks run, and every output bit sampled at every clock edge after reset is released, inputs from a fixed seed, in Icarus: bits that are x or z. |
@@ -325,7 +325,7 @@ the phases moved by at most 0.0009 / 0.0010 / 0.0002 ps (docs/notes/pi-bench-cos
 Since commit d539a55 the slicers in those chains are their clock-pin devices too (the seven
 devices a slicer whose gate is on its clock, the StrongARM core they precharge and the bias
 diode, generated from cells/slicer.sp; 666 transistors in a chain deck against 922, 545 since the
-code is decoded in the logic), and the
+code is decoded in the logic, 593 with the skew trim's four clk_trim cells), and the
 bench clocks are the same 15 ps linear edges as behavioural sources of time, which set no
 simulator breakpoints, with one stop source a period so that the deck's own stops hold
 (docs/notes/pi-stops-without-breakpoints.md). Against a 0.5 ps reference the former PULSE decks'
@@ -412,7 +412,8 @@ current-cell enables of `kascaderx/pi_code.py` (five one-hot words of four, one 
 the logic decodes from the next code and registers on the code's own clock edge
 (`rtl/pi_decode.sv`: no added loop latency, the word changes on one edge); their 102-device
 decoders are gone (pi_slice 203 to 101 devices, the lane 1590 to 1386, bench pi's chain deck 749 to
-545). The old decoder gave exactly pi_code's 1280 enables for the 64 codes (one operating point a
+545; with the edge clock's skew trim, four clk_trim cells in place of the four clk_buf, the lane holds
+1434 and the chain deck 593). The old decoder gave exactly pi_code's 1280 enables for the 64 codes (one operating point a
 code, tt). Bench pi side by side with the binary form (schematic, commits `9c5cf65` against
 `dae3399`, docs/notes/lane-decoded-pi-code.md): step 2.873 / 2.438 / 3.773 ps against 2.862 / 2.454 /
 3.777 ps at tt / ss / ff, INL within 0.011 ps, every settled phase within 0.075 ps; the code-change
