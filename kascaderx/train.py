@@ -7,23 +7,27 @@ what the logic holds when training ends:
     {"status": "done" | "failed",
      "failed_step": None | "cal" | "fecal" | "cdr" | "prbs" | "bench",
      "failed_slicer": None | "de" | "do" | "ee" | "eo", "trims": [de, do, ee, eo],
-     "tfe_code": int, "fe_timed_out": bool, "fe_not_idle": bool, "pi_code": int, "words": int,
-     "trace": {...}}
+     "tfe_code": int, "fe_timed_out": bool, "fe_not_idle": bool, "pi_code": int,
+     "tsk_code": int, "skew_timed_out": bool, "words": int, "trace": {...}}
 ("fecal" is the front end's calibration step: its failure names the front end, with
 fe_timed_out (STATUS[15], the rule's own time-out) or fe_not_idle (TRAIN[2], the line was not
 idle during the step); tfe_code is the front end's trim code that the logic holds, read from
-rx_regs' TFE register.) With ovr_pi (a code), the run writes it to OVR_PI and sets OVR[1] before
+rx_regs' TFE register; tsk_code the edge clock's skew trim code that the training holds, read
+from its TSK register, and skew_timed_out its skew step's time-out flag, TRAIN[3]: the code
+would have left 0..15, and training went on at the range's end, rtl/skew_cal.sv.) With ovr_pi (a code), the run writes it to OVR_PI and sets OVR[1] before
 training starts, so the interpolator code at the pins stays there whatever the CDR does (the
-logic bench's case of a phase parked on the data's edge).
+logic bench's case of a phase parked on the data's edge). With ovr_tsk (a code 0..15), it writes
+that code to OVR_TSK and sets OVR[5]: the skew trim at the pins is then the override's, and the
+sequencer passes over its skew step.
 The lane object is handed to the simulator's Python by pickle (folder/case.pkl); the caller's
 object is not advanced. After the sequencer reports done, the run goes on for check_words words
 and compares every word with the bits the lane sent (trace["check"]).
 
 The loop in the simulator (closed_loop) runs once a 2 GHz cycle, on ck2g's falling edge, as the
 lane's demultiplexer launches its streams: it reads the codes at rx_logic's pins (interpolator
-code, from its decoded word by pi_code.code_of, four trims, the front end's trim tfe, cal) and its
-tx_idle pin, calls lane.step() with
-them (tx_idle high: the far-end transmitter idle, the lane's data zero; low: PRBS7) and drives
+code, from its decoded word by pi_code.code_of, four trims, the front end's trim tfe, the edge
+clock's skew trim tsk from tsk_0 .. tsk_3, cal) and its tx_idle pin, calls lane.step() with
+them (tsk as skew_code) (tx_idle high: the far-end transmitter idle, the lane's data zero; low: PRBS7) and drives
 the sixteen streams that it returns; ck2g samples them on its next rising edge. Registers are
 written and read through rx_logic's register port (rx_regs), one access a word; between
 accesses it polls STATUS.
@@ -31,7 +35,8 @@ accesses it polls STATUS.
 Checks the trace carries (the logic bench judges them):
   - code_violations: an interpolator code or trim that changed other than right after its own
     loop's update (cdr_filter's upd, or its kicked after the sequencer's retry kick, for the
-    interpolator code; offset_cal's upd; fe_cal's upd for tfe), or between two ck500m edges;
+    interpolator code; offset_cal's upd; fe_cal's upd for tfe; skew_cal's upd for tsk), or
+    between two ck500m edges;
   - update_spacing: the words between successive CDR updates while the CDR runs (each must be
     CDR_UPDATE_WORDS), counted afresh after a kick (a new acquisition);
   - the retry (rtl/train_seq.sv): state_entries, [step name, word] at each change of STATUS's
@@ -39,15 +44,18 @@ Checks the trace carries (the logic bench judges them):
     was entered; kicks, [word, code before, code after] at each kick; retried and retry_cdr,
     the sequencer's flags at the end (rx_regs' TRAIN register: the retry taken, and taken in the
     CDR step on a parked window), which must equal the sequencer's own (u_seq.retried,
-    u_seq.retry_cdr; the run raises if not); cdr_lock_words is the first CDR step's length,
+    u_seq.retry_cdr; the run raises if not); cdr_lock_words is the first CDR step's length (to
+    the step that followed it: skew, or prbs with the skew trim's override set),
     cdr_lock_words_last the last acquisition's: from the last entry into the CDR step or the
-    last kick, whichever is later, to the PRBS step that followed (None if it did not pass);
+    last kick, whichever is later, to the skew or PRBS step that followed (None if it did not
+    pass); skew_words, the first skew step's length (None if it never ended);
     lock_seen_words, the words in which STATUS showed the CDR's lock indicator set;
   - check: words compared after done, wrong bits, and the alignment found: every word must equal
     32 consecutive bits of lane.sent, each word following the last with no bit lost or repeated.
   - idle_words: the first and last word (from the start of training) in which tx_idle was high
     (None if never), idle_cycles and idle_data_ones: the 2 GHz cycles in that time and the ones
-    among their data decisions; tfe_trace: (word, tfe) at each change of the front end's trim.
+    among their data decisions; tfe_trace: (word, tfe) at each change of the front end's trim;
+    tsk_trace: (word, tsk) at each change of the skew trim at the pins.
 Traces: pd_trace, the loop's pd at each CDR update; one entry a word from the start of
 training: pi_trace (the code at the pins) and, where
 the lane offers sample_time_ps(), t_peak_ps and ui (the project's BehavLane does),
@@ -68,7 +76,8 @@ RTL = ROOT / "rtl"
 TB = ROOT / "benches" / "logic_tb"
 SLICERS = ("de", "do", "ee", "eo")
 STEP_NAMES = {0: None, 1: "cal", 2: "fecal", 3: "cdr", 4: "prbs"}
-STATE_NAMES = {0: "idle", 1: "cal", 2: "fecal", 3: "cdr", 4: "prbs", 5: "done", 6: "failed"}
+STATE_NAMES = {0: "idle", 1: "cal", 2: "fecal", 3: "cdr", 4: "prbs", 5: "done", 6: "failed",
+               7: "skew"}
 S_DONE, S_FAILED = 5, 6
 
 # rx_regs addresses
@@ -77,6 +86,7 @@ A_TRIM_D, A_TRIM_E, A_PI, A_STATUS = 0x09, 0x0A, 0x0B, 0x0C
 A_ERR_LO, A_ERR_HI, A_WORDS_LO, A_WORDS_HI, A_STEP_WORDS, A_INTEG = 0x0D, 0x0E, 0x0F, 0x10, 0x11, 0x12
 A_OVR_TFE, A_TFE, A_TRAIN = 0x13, 0x14, 0x15
 A_OVR, A_OVR_PI = 0x05, 0x08
+A_OVR_TSK, A_TSK = 0x16, 0x17
 
 
 def decode_status(st):
@@ -88,11 +98,13 @@ def decode_status(st):
 
 def decode_train(tw):
     """rx_regs' TRAIN register (0x15) as a dict of its fields (rtl/rx_regs.sv)."""
-    return {"retried": tw & 1, "retry_cdr": (tw >> 1) & 1, "fe_not_idle": (tw >> 2) & 1}
+    return {"retried": tw & 1, "retry_cdr": (tw >> 1) & 1, "fe_not_idle": (tw >> 2) & 1,
+            "skew_timed_out": (tw >> 3) & 1}
 
 CK2G_PS = 500
 WORD_PS = 2000
 _DEFAULT_NAMES = ("CDR_FRAC", "CDR_KP", "CDR_KI", "CDR_UPDATE_WORDS", "CDR_LATENCY_WORDS")
+_SKEW_NAMES = ("SKEW_RESET", "SKEW_WAIT_WORDS", "SKEW_VOTE_WORDS")
 
 
 class TrainError(KascaderxError, ValueError):
@@ -131,6 +143,23 @@ def read_vote_words(path=RTL / "cal_defaults.svh"):
     if len(m) != 1 or int(m[0]) < 2:
         raise TrainError(f"{path}: expected one line '`define CAL_VOTE_WORDS N' (N >= 2), found {m}")
     return int(m[0])
+
+
+def read_skew_defaults(path=RTL / "skew_defaults.svh"):
+    """The skew step's parameters from rtl/skew_defaults.svh, its one place: {"SKEW_RESET",
+    "SKEW_WAIT_WORDS", "SKEW_VOTE_WORDS"}; raises unless each has exactly one line
+    '`define NAME N', the reset code within 0..15 and the vote words at least 1."""
+    text = _read(path)
+    out = {}
+    for name in _SKEW_NAMES:
+        m = re.findall(rf"^\s*`define\s+{name}\s+(\d+)\s*$", text, re.M)
+        if len(m) != 1:
+            raise TrainError(f"{path}: expected one line '`define {name} N', found {m}")
+        out[name] = int(m[0])
+    if out["SKEW_RESET"] > 15 or out["SKEW_VOTE_WORDS"] < 1:
+        raise TrainError(f"{path}: SKEW_RESET must be 0..15 and SKEW_VOTE_WORDS at least 1, "
+                         f"not {out['SKEW_RESET']} and {out['SKEW_VOTE_WORDS']}")
+    return out
 
 
 def rtl_sources():
@@ -197,7 +226,7 @@ def run_case(runner, folder, lane, name="case", vcd=None, **args):
 
 
 def train(lane, folder, boost_code, max_words=20000, check_words=1024, td_ps=40, kp=None, ki=None,
-          ovr_pi=None):
+          ovr_pi=None, ovr_tsk=None):
     """Train rx_logic around lane (a BehavLane) in Icarus; return the codes it holds (see module doc)."""
     if boost_code not in (0, 1, 2, 3):
         raise TrainError(f"boost_code must be 0..3, not {boost_code!r}")
@@ -205,20 +234,36 @@ def train(lane, folder, boost_code, max_words=20000, check_words=1024, td_ps=40,
     folder.mkdir(parents=True, exist_ok=True)
     runner = build(folder, td_ps=td_ps)
     return run_case(runner, folder, lane, name="train", boost_code=boost_code, max_words=max_words,
-                    check_words=check_words, kp=kp, ki=ki, td_ps=td_ps, ovr_pi=ovr_pi)
+                    check_words=check_words, kp=kp, ki=ki, td_ps=td_ps, ovr_pi=ovr_pi,
+                    ovr_tsk=ovr_tsk)
 
 
 def _last_lock_words(entries, kicks=()):
     """Words from the start of the last acquisition (the last entry into the CDR step, or the
     last kick in that step if later: a retry taken within the CDR step does not change the
-    step) to the PRBS step that followed it (None if the last acquisition never passed)."""
+    step) to the step that followed it, skew or prbs (None if the last acquisition never
+    passed)."""
     last = None
     for k, (name, w) in enumerate(entries):
         if name == "cdr":
             nxt = entries[k + 1] if k + 1 < len(entries) else None
             start = max([w] + [kw for kw, *_ in kicks if kw >= w and (nxt is None or kw < nxt[1])])
-            last = (nxt[1] - start) if nxt is not None and nxt[0] == "prbs" else None
+            last = (nxt[1] - start) if nxt is not None and nxt[0] in PASSED_CDR else None
     return last
+
+
+PASSED_CDR = ("skew", "prbs")     # the steps that follow a CDR step that passed
+
+
+def _step_words(entries, name, after):
+    """Words of the first `name` step: from its first entry to the next entry if that is one of
+    `after` (None if it never entered or never ended so)."""
+    for k, (n, w) in enumerate(entries):
+        if n == name:
+            if k + 1 < len(entries) and entries[k + 1][0] in after:
+                return entries[k + 1][1] - w
+            return None
+    return None
 
 
 # ---------------------------------------------------------------------------------------------
@@ -234,7 +279,7 @@ def _pack(bits):
 
 
 async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, kp=None, ki=None,
-                      td_ps=40, activity_words=0, ovr_pi=None):
+                      td_ps=40, activity_words=0, ovr_pi=None, ovr_tsk=None):
     from cocotb.triggers import FallingEdge
     from cocotb.utils import get_sim_time
 
@@ -250,6 +295,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     pd_trace = []         # the detector's pd at each CDR update
     cal_upd = dut.u_rx.u_cal.upd
     fe_upd = dut.u_rx.u_fecal.upd
+    skew_upd = dut.u_rx.u_skew.upd
 
     dut.rst_n.value = 0
     dut.d_in.value = 0
@@ -269,11 +315,19 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         ops.append(("w", A_KP, int(kp)))
     if ki is not None:
         ops.append(("w", A_KI, int(ki)))
+    ovr_bits = 0
     if ovr_pi is not None:
         if isinstance(ovr_pi, bool) or not isinstance(ovr_pi, int) or not 0 <= ovr_pi < 64:
             raise TrainError(f"ovr_pi must be a code 0..63, not {ovr_pi!r}")
         ops.append(("w", A_OVR_PI, ovr_pi))
-        ops.append(("w", A_OVR, 1 << 1))
+        ovr_bits |= 1 << 1
+    if ovr_tsk is not None:
+        if isinstance(ovr_tsk, bool) or not isinstance(ovr_tsk, int) or not 0 <= ovr_tsk < 16:
+            raise TrainError(f"ovr_tsk must be a code 0..15, not {ovr_tsk!r}")
+        ops.append(("w", A_OVR_TSK, ovr_tsk))
+        ovr_bits |= 1 << 5
+    if ovr_bits:
+        ops.append(("w", A_OVR, ovr_bits))
     ops.append(("w", A_CTRL, 1))
     pending = None        # the access presented in the word that is ending
     reads = {}
@@ -294,10 +348,11 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     viol = []
     upd_gaps = []
     last_upd_word = None
-    prev_pi = prev_trims = prev_tfe = None
+    prev_pi = prev_trims = prev_tfe = prev_tsk = None
     pi_trace = []
     trim_trace = []
     tfe_trace = []        # (word, tfe) at each change of the front end's trim
+    tsk_trace = []        # (word, tsk) at each change of the skew trim at the pins
     idle_words = []       # words from the start of training in which tx_idle was high
     idle_decisions = []   # ones among the data word's 32 bits in each such word (the lane's)
     phase_trace = []      # the data sampling instant's place in the bit, in UI (0 = pulse peak)
@@ -328,6 +383,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         trims_raw = int(dut.trims.value)
         cal = int(dut.cal.value)
         tfe = int(dut.tfe.value)
+        tsk = int(dut.tsk.value)
         tx_idle = int(dut.tx_idle.value)
         trims = [(trims_raw >> (6 * s)) & 63 for s in range(4)]
 
@@ -337,6 +393,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             fk = int(filt_kicked.value)
             cu = int(cal_upd.value)
             feu = int(fe_upd.value)
+            sku = int(skew_upd.value)
             if fk:
                 last_upd_word = None                 # a new acquisition: spacing counted afresh
                 if start_word is not None:
@@ -352,6 +409,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                     viol.append((word, "trims", prev_trims, trims))
                 if prev_tfe is not None and tfe != prev_tfe and not feu:
                     viol.append((word, "tfe", prev_tfe, tfe))
+                if prev_tsk is not None and tsk != prev_tsk and not sku:
+                    viol.append((word, "tsk", prev_tsk, tsk))
             # register port: finish the last access, present the next
             rdata = int(dut.reg_rdata.value)
             if pending is not None:
@@ -420,9 +479,11 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                     trim_trace.append((word - start_word, trims))
                 if tfe != prev_tfe:
                     tfe_trace.append((word - start_word, tfe))
+                if tsk != prev_tsk:
+                    tsk_trace.append((word - start_word, tsk))
                 if tx_idle:
                     idle_words.append(word - start_word)
-            prev_pi, prev_trims, prev_tfe = pi, trims, tfe
+            prev_pi, prev_trims, prev_tfe, prev_tsk = pi, trims, tfe, tsk
             # the end of the run
             if done_word is None and fail_word is None:
                 if state == S_DONE:
@@ -434,7 +495,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             timed_out = start_word is not None and word - start_word >= max_words
             if (finished or timed_out) and final_reads is None:
                 final_reads = [A_TRIM_D, A_TRIM_E, A_PI, A_TFE, A_STATUS, A_ERR_LO, A_ERR_HI,
-                               A_WORDS_LO, A_WORDS_HI, A_INTEG, A_TRAIN]
+                               A_WORDS_LO, A_WORDS_HI, A_INTEG, A_TRAIN, A_TSK]
                 ops.extend(("r", a, None) for a in final_reads)
             if final_reads is not None and not ops and pending is None and \
                     (act_from is None or word > act_from + activity_words):
@@ -442,10 +503,12 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         else:
             if i % 4 == (phase_off + 3) % 4 and start_word is not None and int(filt_at.value):
                 pd_trace.append(int(filt_pd.value.to_signed()))   # the pd the next edge takes
-            if start_word is not None and (pi != prev_pi or trims != prev_trims or tfe != prev_tfe):
+            if start_word is not None and (pi != prev_pi or trims != prev_trims or tfe != prev_tfe
+                                           or tsk != prev_tsk):
                 viol.append((i / 4, "between ck500m edges", prev_pi, pi))
 
-        d, e = lane.step(pi, trims, cal=bool(cal), fe_code=tfe, tx_idle=bool(tx_idle))
+        d, e = lane.step(pi, trims, cal=bool(cal), fe_code=tfe, tx_idle=bool(tx_idle),
+                         skew_code=tsk)
         if tx_idle and start_word is not None:
             idle_decisions.append(sum(d))
         call_bits[i] = int(lane.bit_index)
@@ -477,6 +540,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         "fe_timed_out": bool(sd["fe_fail"]),
         "fe_not_idle": bool(td["fe_not_idle"]),
         "pi_code": reads[A_PI] & 63,
+        "tsk_code": reads[A_TSK] & 15,
+        "skew_timed_out": bool(td["skew_timed_out"]),
         "words": word - (start_word or 0),
         "trace": {
             "state_words": state_words,
@@ -488,8 +553,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             "lock_seen_words": lock_seen,
             "cdr_lock_words_last": _last_lock_words(state_entries, kicks),
             "fail_mask": [SLICERS[s] for s in range(4) if mask >> s & 1],
-            "cdr_lock_words": (state_words["prbs"] - state_words["cdr"])
-                              if "prbs" in state_words and "cdr" in state_words else None,
+            "cdr_lock_words": _step_words(state_entries, "cdr", PASSED_CDR),
+            "skew_words": _step_words(state_entries, "skew", ("prbs",)),
             "check": check,
             "rtl_err_count": reads[A_ERR_LO] | (reads[A_ERR_HI] << 16),
             "rtl_word_count": reads[A_WORDS_LO] | (reads[A_WORDS_HI] << 16),
@@ -506,6 +571,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             "trim_trace": trim_trace,
             "tfe_trace": tfe_trace,
             "tfe_at_pins": prev_tfe,
+            "tsk_trace": tsk_trace,
+            "tsk_at_pins": prev_tsk,
             "idle_words": [idle_words[0], idle_words[-1]] if idle_words else None,
             "idle_data_ones": sum(idle_decisions),
             "idle_cycles": len(idle_decisions),

@@ -12,9 +12,11 @@
 //   pi_decode  the code (or its override) decoded into the slices' 20 current-cell enables,
 //              registered: pins pi_ip_0 .. pi_ip_3, pi_ip_e, pi_im_0 .. pi_qm_e
 //   prbs7_chk  PRBS7 checker on the data word (it holds a prbs7_gen)
-//   train_seq  slicer calibration, front-end calibration, CDR lock, PRBS check, done or
-//              failed (the CDR and PRBS steps with time-outs; the calibrations are bounded by
-//              their rule)
+//   skew_cal   the edge clock's skew trim tsk (cke_b against cke + 62.5 ps) from the edge
+//              slicers' Alexander votes taken apart, with the CDR tracking
+//   train_seq  slicer calibration, front-end calibration, CDR lock, skew trim, PRBS check,
+//              done or failed (the CDR and PRBS steps with time-outs; the calibrations and the
+//              skew trim are bounded by their rule)
 //   rx_regs    boost codes b1, b2, loop gains, overrides, trained codes, status, error count
 //
 // Clocks: ck2g (2 GHz) and ck500m (500 MHz) from the lane's divider chain; ck500m rises once
@@ -24,7 +26,8 @@
 // Reset: rst_n low resets the two synchronisers below at once (asynchronously), and through them
 // every flip-flop; its release reaches each domain through those two flip-flops of that domain,
 // so every flip-flop leaves reset on a clock edge. The flip-flops whose values reach the lane's
-// pins (the codes, cal, tx_idle and what selects them: offset_cal's and fe_cal's trims,
+// pins (the codes, cal, tx_idle and what selects them: offset_cal's, fe_cal's and skew_cal's
+// trims,
 // cdr_filter's accumulator, pi_decode's word, train_seq's state, rx_regs' boost and override
 // selects) take rst500_n asynchronously, so that the codes are known before the clocks run
 // (pi_decode's word resets to the decode of code 0). All others take
@@ -33,7 +36,7 @@
 // register read data are taken on the word clock, so they need no value before it runs. The
 // stream samples in rx_deser have no reset (see there).
 // After reset the codes at the pins are: boost 3 on both stages, every trim 32 (the front end's
-// tfe too), cal low, tx_idle low, interpolator code 0, decoded: pi_ip_0 .. pi_ip_e high (every
+// tfe too), the skew trim tsk 8 (SKEW_RESET), cal low, tx_idle low, interpolator code 0, decoded: pi_ip_0 .. pi_ip_e high (every
 // current unit on I+), the other 15 enables low; training starts when CTRL[0] is written
 // (rx_regs).
 // The interpolator's code reaches the lane decoded, as the slices' 20 current-cell enables, in
@@ -44,7 +47,7 @@
 // is set), so the word at the pins is the decode of the code with no clock of delay, and all 20
 // pins change at one ck500m edge.
 // A code at the pins changes only on its own loop's update (the slicer trims in offset_cal's
-// steps, tfe in fe_cal's, the interpolator code at cdr_filter's updates and at its one kick of
+// steps, tfe in fe_cal's, tsk in skew_cal's, the interpolator code at cdr_filter's updates and at its one kick of
 // half a UI when train_seq retries the CDR step) or when a register override is written.
 // Whether the retry was taken (train_seq's retried, and retry_cdr when it was taken in the CDR
 // step) is in rx_regs' TRAIN register (0x15), with the front end's not-idle stop.
@@ -127,6 +130,10 @@ module rx_logic (
     output logic        tfe_3,
     output logic        tfe_4,
     output logic        tfe_5,
+    output logic        tsk_0,
+    output logic        tsk_1,
+    output logic        tsk_2,
+    output logic        tsk_3,
     output logic        tx_idle,
     input  logic        reg_wr,
     input  logic [4:0]  reg_addr,
@@ -155,7 +162,9 @@ module rx_logic (
     assign word = d_word;
 
     // registers
-    logic        start, clear, ovr_trim, ovr_pi, ovr_cal, ovr_cal_val, ovr_tfe;
+    logic        start, clear, ovr_trim, ovr_pi, ovr_cal, ovr_cal_val, ovr_tfe, ovr_tsk;
+    logic [3:0]  ovr_tsk_code, trim_sk;
+    logic        skew_timed_out;
     logic [1:0]  b1, b2;
     logic [9:0]  kp, ki;
     logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_pi_code, ovr_pi_code_next;
@@ -178,6 +187,8 @@ module rx_logic (
         .ovr_de(ovr_de), .ovr_do(ovr_do), .ovr_ee(ovr_ee), .ovr_eo(ovr_eo),
         .ovr_pi_code(ovr_pi_code), .ovr_pi_next(ovr_pi_next),
         .ovr_pi_code_next(ovr_pi_code_next), .ovr_tfe(ovr_tfe), .ovr_tfe_code(ovr_tfe_code),
+        .ovr_tsk(ovr_tsk), .ovr_tsk_code(ovr_tsk_code), .tsk(trim_sk),
+        .skew_timed_out(skew_timed_out),
         .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
         .pi_code(pi_code), .trim_fe(trim_fe), .state(state), .failed_step(failed_step),
         .failed_slicer(failed_slicer), .fail_mask(fail_mask), .cdr_locked(cdr_locked),
@@ -190,7 +201,7 @@ module rx_logic (
     // training sequencer
     logic [1:0] cal_slicer;
     logic seq_cal, cal_start, cal_done, cdr_en, chk_en, cal_upd, fe_start, fe_done;
-    logic cdr_kick, cdr_kicked;
+    logic cdr_kick, cdr_kicked, skew_start, skew_done;
     assign fe_fail = fe_timeout || fe_not_idle;
     train_seq u_seq (
         .clk(ck500m), .rst_n(rst500_n), .start(start),
@@ -198,6 +209,7 @@ module rx_logic (
         .tx_idle(seq_tx_idle), .fe_start(fe_start), .fe_done(fe_done), .fe_fail(fe_fail),
         .cdr_en(cdr_en), .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
         .cdr_parked(cdr_parked),
+        .skew_start(skew_start), .skew_done(skew_done), .skew_skip(ovr_tsk),
         .chk_en(chk_en), .chk_locked(chk_locked), .chk_errors(err_count), .chk_words(word_count),
         .state(state), .failed_step(failed_step), .failed_slicer(failed_slicer),
         .step_words(step_words), .retried(cdr_retried), .retry_cdr(cdr_retry_cdr)
@@ -235,6 +247,14 @@ module rx_logic (
         .add(oc_rd_add || fe_rd_add), .bits(rd_bits), .q(rd_q)
     );
 
+    // the edge clock's skew trim
+    logic skew_busy, skew_upd;
+    skew_cal u_skew (
+        .clk(ck500m), .rst_n(rst500_n), .start(skew_start), .abort(start), .d_word(d_word),
+        .e_word(e_word), .code(trim_sk), .busy(skew_busy), .done(skew_done),
+        .timed_out(skew_timed_out), .upd(skew_upd)
+    );
+
     // CDR
     logic signed [6:0] vote;
     cdr_bbpd u_bbpd (
@@ -257,11 +277,13 @@ module rx_logic (
 
     // codes to the lane
     logic [5:0] o_de, o_do, o_ee, o_eo, o_fe;
+    logic [3:0] o_sk;
     assign o_de = ovr_trim ? ovr_de : trim_de;
     assign o_do = ovr_trim ? ovr_do : trim_do;
     assign o_ee = ovr_trim ? ovr_ee : trim_ee;
     assign o_eo = ovr_trim ? ovr_eo : trim_eo;
     assign o_fe = ovr_tfe ? ovr_tfe_code : trim_fe;
+    assign o_sk = ovr_tsk ? ovr_tsk_code : trim_sk;
     assign tx_idle = seq_tx_idle;
     assign cal  = ovr_cal ? ovr_cal_val : seq_cal;
     assign {b1_1, b1_0} = b1;
@@ -282,4 +304,5 @@ module rx_logic (
             pi_im_e, pi_im_3, pi_im_2, pi_im_1, pi_im_0,
             pi_ip_e, pi_ip_3, pi_ip_2, pi_ip_1, pi_ip_0} = pi_en;
     assign {tfe_5, tfe_4, tfe_3, tfe_2, tfe_1, tfe_0} = o_fe;
+    assign {tsk_3, tsk_2, tsk_1, tsk_0} = o_sk;
 endmodule

@@ -13,7 +13,9 @@
 //  0x04 CDR_KI      RW      CDR_KI          [9:0] integral gain, 2^-CDR_FRAC codes an update
 //  0x05 OVR         RW      0x0000          [0] trims from OVR_TRIM_D/E, [1] interpolator code
 //                                           from OVR_PI, [2] cal pin from [3], [3] cal value,
-//                                           [4] the front end's trim from OVR_TFE
+//                                           [4] the front end's trim from OVR_TFE, [5] the
+//                                           edge clock's skew trim from OVR_TSK (training then
+//                                           passes over its skew step)
 //  0x06 OVR_TRIM_D  RW      0x2020          [5:0] de, [13:8] do
 //  0x07 OVR_TRIM_E  RW      0x2020          [5:0] ee, [13:8] eo
 //  0x08 OVR_PI      RW      0x0000          [5:0] interpolator code
@@ -21,7 +23,7 @@
 //  0x0A TRIM_E      RO                      trained trims: [5:0] ee, [13:8] eo
 //  0x0B PI          RO                      [5:0] the CDR's code
 //  0x0C STATUS      RO                      [2:0] step (0 idle, 1 cal, 2 fecal, 3 cdr, 4 prbs,
-//                                           5 done, 6 failed), [5:3] failed step (0 none,
+//                                           5 done, 6 failed, 7 skew), [5:3] failed step (0 none,
 //                                           1 cal, 2 fecal: the front end, 3 cdr, 4 prbs),
 //                                           [7:6] failed slicer (0 de, 1 do, 2 ee, 3 eo),
 //                                           [11:8] slicers whose calibration failed,
@@ -44,7 +46,13 @@
 //                                           self-check: the data clock on the data's edge)
 //                                           rather than after a failed PRBS step, [2] the front
 //                                           end's calibration stopped because the line was not
-//                                           idle (failed step 2 with STATUS[15] low)
+//                                           idle (failed step 2 with STATUS[15] low), [3] the
+//                                           skew step timed out: its code would have left 0..15
+//                                           and stays at the range's end (training goes on;
+//                                           rtl/skew_cal.sv). STATUS has no bit left, so the
+//                                           flag is here, with the other steps' stop reasons
+//  0x16 OVR_TSK     RW      0x0008          [3:0] the edge clock's skew trim code (SKEW_RESET)
+//  0x17 TSK         RO                      [3:0] the skew trim code the training holds
 // The default gains come from rtl/cdr_defaults.svh. The reset values of every register are the
 // design's defaults; the codes at the lane's pins come from the logic unless an override is set.
 module rx_regs (
@@ -67,6 +75,8 @@ module rx_regs (
     output logic        ovr_cal_val,
     output logic        ovr_tfe,
     output logic [5:0]  ovr_tfe_code,
+    output logic        ovr_tsk,
+    output logic [3:0]  ovr_tsk_code,
     output logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo,
     output logic [5:0]  ovr_pi_code,
     output logic        ovr_pi_next,       // ovr_pi and ovr_pi_code after this clock edge
@@ -75,6 +85,8 @@ module rx_regs (
     input  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo,
     input  logic [5:0]  pi_code,
     input  logic [5:0]  trim_fe,
+    input  logic [3:0]  tsk,
+    input  logic        skew_timed_out,
     input  logic [2:0]  state,
     input  logic [2:0]  failed_step,
     input  logic [1:0]  failed_slicer,
@@ -92,9 +104,10 @@ module rx_regs (
     input  logic [15:0] integ
 );
 `include "cdr_defaults.svh"
+`include "skew_defaults.svh"
 
     logic [3:0] boost;
-    logic [4:0] ovr;
+    logic [5:0] ovr;
     assign b1          = boost[1:0];
     assign b2          = boost[3:2];
     assign ovr_trim    = ovr[0];
@@ -102,6 +115,7 @@ module rx_regs (
     assign ovr_cal     = ovr[2];
     assign ovr_cal_val = ovr[3];
     assign ovr_tfe     = ovr[4];
+    assign ovr_tsk     = ovr[5];
 
     // Reset. The boost codes and the override selects reach the lane's pins (b1, b2, and which
     // code drives each trim, the interpolator code and cal), so they are known before the clocks
@@ -111,8 +125,8 @@ module rx_regs (
     // The interpolator code's override select and override code are also given as their
     // registers' inputs (ovr_pi_next, ovr_pi_code_next): rx_logic's pi_decode registers the
     // decode of the code at the pins after each edge at that same edge.
-    logic [4:0] ovr_next;
-    assign ovr_next    = (reg_wr && reg_addr == 5'h05) ? reg_wdata[4:0] : ovr;
+    logic [5:0] ovr_next;
+    assign ovr_next    = (reg_wr && reg_addr == 5'h05) ? reg_wdata[5:0] : ovr;
     assign ovr_pi_next = ovr_next[1];
     assign ovr_pi_code_next = !rst_n ? 6'd0 :
                               (reg_wr && reg_addr == 5'h08) ? reg_wdata[5:0] : ovr_pi_code;
@@ -134,6 +148,7 @@ module rx_regs (
             ki          <= 10'(CDR_KI);
             ovr_de      <= 6'd32; ovr_do <= 6'd32; ovr_ee <= 6'd32; ovr_eo <= 6'd32;
             ovr_tfe_code <= 6'd32;
+            ovr_tsk_code <= 4'(`SKEW_RESET);
         end else begin
             start <= reg_wr && reg_addr == 5'h01 && reg_wdata[0];
             clear <= reg_wr && reg_addr == 5'h01 && reg_wdata[1];
@@ -144,6 +159,7 @@ module rx_regs (
                     5'h06: begin ovr_de <= reg_wdata[5:0]; ovr_do <= reg_wdata[13:8]; end
                     5'h07: begin ovr_ee <= reg_wdata[5:0]; ovr_eo <= reg_wdata[13:8]; end
                     5'h13: ovr_tfe_code <= reg_wdata[5:0];
+                    5'h16: ovr_tsk_code <= reg_wdata[3:0];
                     default: ;
                 endcase
         end
@@ -158,7 +174,7 @@ module rx_regs (
             5'h02: rd = {12'd0, boost};
             5'h03: rd = {6'd0, kp};
             5'h04: rd = {6'd0, ki};
-            5'h05: rd = {11'd0, ovr};
+            5'h05: rd = {10'd0, ovr};
             5'h06: rd = {2'd0, ovr_do, 2'd0, ovr_de};
             5'h07: rd = {2'd0, ovr_eo, 2'd0, ovr_ee};
             5'h08: rd = {10'd0, ovr_pi_code};
@@ -175,7 +191,9 @@ module rx_regs (
             5'h12: rd = integ;
             5'h13: rd = {10'd0, ovr_tfe_code};
             5'h14: rd = {10'd0, trim_fe};
-            5'h15: rd = {13'd0, fe_not_idle, retry_cdr, retried};
+            5'h15: rd = {12'd0, skew_timed_out, fe_not_idle, retry_cdr, retried};
+            5'h16: rd = {12'd0, ovr_tsk_code};
+            5'h17: rd = {12'd0, tsk};
             default: rd = 16'd0;
         endcase
 

@@ -18,13 +18,24 @@
 //           SETTLE_WORDS and VOTE_WORDS; tests/test_logic_cal.py times both with stuck
 //           outputs). Time-outs of 8,192 and 1,024 words stood here before and could never
 //           fire, so they were taken out rather than left untested.
-//   3 CDR   cal low, the CDR loop runs. Passes when the filter's lock indicator has been set at
+//   3 CDR   cal low, the CDR loop runs. Passes (on to step 7, SKEW) when the filter's lock indicator has been set at
 //           the end of LOCK_WINDOWS windows in a row; fails when not in CDR_TIMEOUT words.
 //           The lock indicator needs the votes balanced and the data passing the PRBS7
 //           self-check (rtl/cdr_filter.sv). A window with the votes balanced and the data
 //           failing (parked: the data clock on the data's edge, the loop's unstable
 //           equilibrium) takes the retry below at once, from this step, if it has not been
 //           taken yet (retry_cdr is then set); once it has, such windows count as not locked.
+//   7 SKEW  (after step 3, before step 4; numbered 7 so that the other steps keep their
+//           numbers) the edge clock's skew trim: skew_cal trims tsk with the CDR tracking
+//           (cdr_en stays high) and the training pattern at the pads. It cannot fail: a
+//           time-out of its rule (the code would leave 0..15) leaves the code at the range's
+//           end with a flag (rx_regs' TRAIN[3]), and step 4 follows as after a result (why:
+//           rtl/skew_cal.sv). Bounded by its rule like steps 1 and 2, within 9 readings, 2,385
+//           words with its defaults: no time-out here. With the trim's register override set
+//           (skew_skip, rx_regs' OVR[5]) the code at the pins is the override's, so the step
+//           is passed over: step 3 goes straight on to step 4. After a retry (below) step 3
+//           passes into this step again, from code 8: the first pass may have trimmed on a
+//           lock that the retry found false.
 //   4 PRBS  the checker runs: it must lock within PRBS_LOCK_TIMEOUT words, then count
 //           CHECK_WORDS words with no wrong bit; a wrong bit fails the step.
 //           Retry (once a training, from step 3 as above or from step 4): the first time step 4
@@ -62,7 +73,8 @@
 //           CDR held. Step 4 fails on its second failure of a training (a lock time-out or a
 //           wrong bit after lock, once the retry has been taken). Step 3's own time-out fails
 //           step 3 on either pass.
-// start (one clock) begins from step 1 from any state, and clears retried and retry_cdr.
+// start (one clock) begins from step 1 from any state, and clears retried and retry_cdr (and
+// aborts skew_cal if it runs).
 module train_seq #(
     parameter int CDR_TIMEOUT       = 2048,
     parameter int LOCK_WINDOWS      = 2,
@@ -88,13 +100,18 @@ module train_seq #(
     input  logic       cdr_window,     // the lock indicator was just evaluated
     input  logic       cdr_locked,
     input  logic       cdr_parked,     // votes balanced, data failing: on the data's edge
+    // the edge clock's skew trim
+    output logic       skew_start,
+    input  logic       skew_done,
+    input  logic       skew_skip,      // the trim's override is set: no skew step
     // PRBS checker
     output logic       chk_en,
     input  logic       chk_locked,
     input  logic [31:0] chk_errors,
     input  logic [31:0] chk_words,
     // status
-    output logic [2:0] state,          // 0 idle, 1 cal, 2 fecal, 3 cdr, 4 prbs, 5 done, 6 failed
+    output logic [2:0] state,          // 0 idle, 1 cal, 2 fecal, 3 cdr, 4 prbs, 5 done, 6 failed,
+                                       // 7 skew
     output logic [2:0] failed_step,    // 0 none, 1 cal, 2 fecal, 3 cdr, 4 prbs
     output logic [1:0] failed_slicer,
     output logic [15:0] step_words,    // words spent in the current step (saturates)
@@ -102,7 +119,7 @@ module train_seq #(
     output logic       retry_cdr       // ... and the retry was taken from the CDR step (parked)
 );
     localparam logic [2:0] S_IDLE = 3'd0, S_CAL = 3'd1, S_FECAL = 3'd2, S_CDR = 3'd3,
-                           S_PRBS = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6;
+                           S_PRBS = 3'd4, S_DONE = 3'd5, S_FAIL = 3'd6, S_SKEW = 3'd7;
     localparam logic [2:0] F_NONE = 3'd0, F_CAL = 3'd1, F_FECAL = 3'd2, F_CDR = 3'd3,
                            F_PRBS = 3'd4;
 
@@ -119,7 +136,7 @@ module train_seq #(
     logic [2:0]  state_n, failed_step_n;
     logic [1:0]  failed_slicer_n, lock_run_n;
     logic [15:0] step_words_n;
-    logic        cal_start_n, fe_start_n, cdr_kick_n, retried_n, retry_cdr_n;
+    logic        cal_start_n, fe_start_n, cdr_kick_n, retried_n, retry_cdr_n, skew_start_n;
 
     // the retry: step 3 again from nothing, after the kick
     task automatic retry();
@@ -142,7 +159,8 @@ module train_seq #(
 
     assign cal     = (state == S_CAL);
     assign tx_idle = (state == S_FECAL);
-    assign cdr_en = ((state == S_CDR) || (state == S_PRBS) || (state == S_DONE)) && !cdr_kick;
+    assign cdr_en = ((state == S_CDR) || (state == S_SKEW) || (state == S_PRBS) ||
+                     (state == S_DONE)) && !cdr_kick;
     assign chk_en = (state == S_PRBS) || (state == S_DONE);
 
     // one clock a word
@@ -157,6 +175,7 @@ module train_seq #(
         cal_start_n = 1'b0;
         fe_start_n  = 1'b0;
         cdr_kick_n  = 1'b0;
+        skew_start_n = 1'b0;
         if (step_words != 16'hFFFF) step_words_n = step_words + 16'd1;
         if (start) begin
             state_n         = S_CAL;
@@ -199,8 +218,12 @@ module train_seq #(
                     end else if (cdr_window) begin
                         if (cdr_locked) begin
                             if (lock_run == 2'(LOCK_WINDOWS - 1)) begin
-                                state_n      = S_PRBS;
                                 step_words_n = '0;
+                                if (skew_skip) state_n = S_PRBS;
+                                else begin
+                                    state_n      = S_SKEW;
+                                    skew_start_n = 1'b1;
+                                end
                             end else lock_run_n = lock_run + 2'd1;
                         end else if (cdr_parked && !retried) begin
                             retry();                  // on the data's edge: kick now
@@ -211,6 +234,11 @@ module train_seq #(
                         failed_step_n = F_CDR;
                     end
                 end
+                S_SKEW:
+                    if (skew_done && !skew_start) begin
+                        state_n      = S_PRBS;
+                        step_words_n = '0;
+                    end
                 S_PRBS:
                     if (!chk_locked) begin
                         if (step_words >= 16'(PRBS_LOCK_TIMEOUT - 1)) prbs_fail();
@@ -239,6 +267,7 @@ module train_seq #(
             fe_start      <= 1'b0;
             lock_run      <= '0;
             cdr_kick      <= 1'b0;
+            skew_start    <= 1'b0;
             retried       <= 1'b0;
             retry_cdr     <= 1'b0;
         end else begin
@@ -249,6 +278,7 @@ module train_seq #(
             fe_start      <= fe_start_n;
             lock_run      <= lock_run_n;
             cdr_kick      <= cdr_kick_n;
+            skew_start    <= skew_start_n;
             retried       <= retried_n;
             retry_cdr     <= retry_cdr_n;
         end

@@ -22,6 +22,7 @@ module tb_rx_logic #(
     output logic [23:0] trims,      // {eo, ee, do, de}
     output logic [19:0] pi_en,      // the interpolator code decoded (kascaderx/pi_code.py's order)
     output logic [5:0]  tfe,        // the front end's trim
+    output logic [3:0]  tsk,        // the edge clock's skew trim
     output logic        tx_idle,    // the front end's calibration runs: the transmitter idles
     output logic        cal,
     output logic [3:0]  boost,      // {b2_1, b2_0, b1_1, b1_0}
@@ -72,6 +73,7 @@ module tb_rx_logic #(
         .pi_qp_0(pi_en[10]), .pi_qp_1(pi_en[11]), .pi_qp_2(pi_en[12]), .pi_qp_3(pi_en[13]), .pi_qp_e(pi_en[14]),
         .pi_qm_0(pi_en[15]), .pi_qm_1(pi_en[16]), .pi_qm_2(pi_en[17]), .pi_qm_3(pi_en[18]), .pi_qm_e(pi_en[19]),
         .tfe_0(tfe[0]), .tfe_1(tfe[1]), .tfe_2(tfe[2]), .tfe_3(tfe[3]), .tfe_4(tfe[4]), .tfe_5(tfe[5]),
+        .tsk_0(tsk[0]), .tsk_1(tsk[1]), .tsk_2(tsk[2]), .tsk_3(tsk[3]),
         .tx_idle(tx_idle),
         .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata)
     );
