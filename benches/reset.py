@@ -1,7 +1,8 @@
 """Bench `reset`: rx_logic in Icarus (cocotb). First the codes at the lane's pins during reset,
 before the clocks run (both clocks held low, every input 0, rst_n low): each code bit must be
 known (no x or z), and each code is compared with its reset value (boost 3 on both stages, cal
-and tx_idle low, every trim 32, the front end's too, interpolator code 0). Then every output bit
+and tx_idle low, every trim 32, the front end's too, interpolator code 0, the edge clock's skew
+trim 8). Then every output bit
 known at every clock edge after reset is released, the inputs random from a fixed seed after it
 (benches/logic_tb/reset_test.py). Prints, for the codes in reset, one comment line a code with
 its value (x for one not known), a line for each code bit x or z and for each code not at its

@@ -40,8 +40,9 @@ INPUTS = (["rst_n"] + [f"d_{k}" for k in range(7, -1, -1)] + [f"e_{k}" for k in 
 # bit order)
 OUTPUTS = (["word", "reg_rdata", "b1_0", "b1_1", "b2_0", "b2_1", "cal", "tx_idle"]
            + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo") for k in range(6)]
-           + pi_code.names("pi") + [f"tfe_{k}" for k in range(6)])
-IN_BITS, OUT_BITS = 39, 104
+           + pi_code.names("pi") + [f"tfe_{k}" for k in range(6)]
+           + [f"tsk_{k}" for k in range(4)])
+IN_BITS, OUT_BITS = 39, 108
 SCOPE = "activity_tb/u_rx"     # the netlist's scope in the replay's VCD (read_vcd -scope)
 
 
@@ -113,7 +114,7 @@ def window(v):
 def stimulus(v):
     """The replay's cycles from the RTL record: (stim, expected, (t0, t1, words, td)). stim[i] is
     the 39-bit input vector of 2 GHz cycle i as a hex string (as of ck2g's fall at 250 + 500 i
-    ps), expected[i] the 104 output bits (MSB first, '0' / '1' / 'x') as of the rising edge that
+    ps), expected[i] the 108 output bits (MSB first, '0' / '1' / 'x') as of the rising edge that
     ends cycle i (500 (i + 1) ps); cycles up to the window's end."""
     top, _ = _prefix(v)
     t0, t1, words, td = window(v)

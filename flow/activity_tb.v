@@ -20,7 +20,7 @@
 // OUT_ORDER, most significant first: word[31:0], reg_rdata[15:0], b1_0, b1_1, b2_0, b2_1, cal,
 // tx_idle, tde_0..5, tdo_0..5, tee_0..5, teo_0..5, pi_ip_0 .. pi_qm_e (the interpolator code's
 // 20 decoded enables in kascaderx/pi_code.py's bit order: pi_ip_0..3, pi_ip_e, pi_im_0..3,
-// pi_im_e, pi_qp_..., pi_qm_...), tfe_0..5 (104 bits).
+// pi_im_e, pi_qp_..., pi_qm_...), tfe_0..5, tsk_0..3 (108 bits).
 `timescale 1ps / 1ps
 module activity_tb;
     parameter integer TD_PS   = 40;
@@ -55,6 +55,7 @@ module activity_tb;
     wire [15:0] reg_rdata;
     wire b1_0, b1_1, b2_0, b2_1, cal, tx_idle;
     wire [5:0] tde, tdo, tee, teo, tfe;
+    wire [3:0] tsk;
     wire [19:0] pi_en;          // bit 5 p + j: pi_ip_0 is bit 0, pi_qm_e bit 19
 
     rx_logic u_rx (
@@ -71,6 +72,7 @@ module activity_tb;
         .pi_qp_0(pi_en[10]), .pi_qp_1(pi_en[11]), .pi_qp_2(pi_en[12]), .pi_qp_3(pi_en[13]), .pi_qp_e(pi_en[14]),
         .pi_qm_0(pi_en[15]), .pi_qm_1(pi_en[16]), .pi_qm_2(pi_en[17]), .pi_qm_3(pi_en[18]), .pi_qm_e(pi_en[19]),
         .tfe_0(tfe[0]), .tfe_1(tfe[1]), .tfe_2(tfe[2]), .tfe_3(tfe[3]), .tfe_4(tfe[4]), .tfe_5(tfe[5]),
+        .tsk_0(tsk[0]), .tsk_1(tsk[1]), .tsk_2(tsk[2]), .tsk_3(tsk[3]),
         .tx_idle(tx_idle),
         .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata)
     );
@@ -79,13 +81,17 @@ module activity_tb;
     function [5:0] rev6(input [5:0] x);
         rev6 = {x[0], x[1], x[2], x[3], x[4], x[5]};
     endfunction
+    function [3:0] rev4(input [3:0] x);
+        rev4 = {x[0], x[1], x[2], x[3]};
+    endfunction
     // the enables bit 0 (pi_ip_0) first, as OUT_ORDER lists them
     function [19:0] rev20(input [19:0] x);
         integer k;
         for (k = 0; k < 20; k = k + 1) rev20[19 - k] = x[k];
     endfunction
-    wire [103:0] outs = {word, reg_rdata, b1_0, b1_1, b2_0, b2_1, cal, tx_idle,
-                         rev6(tde), rev6(tdo), rev6(tee), rev6(teo), rev20(pi_en), rev6(tfe)};
+    wire [107:0] outs = {word, reg_rdata, b1_0, b1_1, b2_0, b2_1, cal, tx_idle,
+                         rev6(tde), rev6(tdo), rev6(tee), rev6(teo), rev20(pi_en), rev6(tfe),
+                         rev4(tsk)};
 
     task apply(input integer i);
         {rst_n, d, e, reg_wr, reg_addr, reg_wdata} = stim[i];

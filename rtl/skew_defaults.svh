@@ -6,5 +6,5 @@
 `define KASCADERX_SKEW_DEFAULTS
 `define SKEW_RESET 8
 `define SKEW_WAIT_WORDS 8
-`define SKEW_VOTE_WORDS 256
+`define SKEW_VOTE_WORDS 128
 `endif

@@ -109,13 +109,14 @@ def test_stimulus_of_the_record():
     # the word as of the rising edge that ends cycle 4 (2500 ps): 0x12345678 from 2040 ps on
     assert expected[3][:32] == "0" * 32
     assert int(expected[4][:32], 2) == 0x12345678
-    # the interpolator code's enables from bit 78 of 104 on (32 word + 16 rdata + 6 + 4 x 6
+    # the interpolator code's enables from bit 78 of 108 on (32 word + 16 rdata + 6 + 4 x 6
     # trims): code 0 (pi_ip_0 .. pi_ip_e high) before 2040 ps, code 1 after it (pi_ip_0 low,
     # pi_qp_0, bit 78 + 10, high)
-    assert len(expected[3]) == activity.OUT_BITS == 104
+    assert len(expected[3]) == activity.OUT_BITS == 108
     assert expected[3][78:98] == "11111" + "0" * 15
     assert expected[4][78:98] == "01111" + "00000" + "10000" + "00000"
-    assert expected[4][98:] == "000001"          # tfe 32, bit 0 first
+    assert expected[4][98:104] == "000001"       # tfe 32, bit 0 first
+    assert expected[4][104:] == "0001"           # tsk 8 (its reset code), bit 0 first
     assert win == (10040, 14040, 2, 40)
 
 

@@ -398,7 +398,8 @@ module tb;
   train_seq s (.clk(clk), .rst_n(rst_n), .start(start), .cal(cal), .cal_start(cal_start),
       .cal_done(cal_done), .cal_fail(4'd0), .tx_idle(tx_idle), .fe_start(fe_start),
       .fe_done(fe_done), .fe_fail(1'b0), .cdr_en(cdr_en), .cdr_kick(cdr_kick),
-      .cdr_window(1'b0), .cdr_locked(1'b0), .cdr_parked(1'b0), .chk_en(chk_en),
+      .cdr_window(1'b0), .cdr_locked(1'b0), .cdr_parked(1'b0), .skew_start(),
+      .skew_done(1'b1), .skew_skip(1'b0), .chk_en(chk_en),
       .chk_locked(1'b0), .chk_errors(32'd0), .chk_words(32'd0), .state(state),
       .failed_step(failed_step), .failed_slicer(failed_slicer), .step_words(step_words),
       .retried(retried), .retry_cdr(retry_cdr));

@@ -25,7 +25,7 @@ def _bits(**codes):
             for k, name in enumerate(pi_code.names("pi")):
                 out[name] = str((w >> k) & 1) if w is not None else val
         else:
-            n = 2 if code in ("b1", "b2") else 6
+            n = {"b1": 2, "b2": 2, "tsk": 4}.get(code, 6)
             for k in range(n):
                 out[f"{code}_{k}"] = str((val >> k) & 1) if isinstance(val, int) else val
     return out
@@ -33,7 +33,7 @@ def _bits(**codes):
 
 def test_code_values_known_answers():
     vals = {"b1": 1, "b2": 2, "cal": 0, "tx_idle": 1, "tde": 32, "tdo": 1, "tee": 62,
-            "teo": 5, "pi": 21, "tfe": 48}
+            "teo": 5, "pi": 21, "tfe": 48, "tsk": 13}
     got = reset_test.code_values(_bits(**vals))
     assert got == vals
     # the reset values themselves read back as such

@@ -168,8 +168,10 @@ def test_last_lock_words_counts_from_a_kick_in_the_cdr_step():
 
 
 def test_decode_train_fields():
-    assert train.decode_train(0b101) == {"retried": 1, "retry_cdr": 0, "fe_not_idle": 1}
-    assert train.decode_train(0b010) == {"retried": 0, "retry_cdr": 1, "fe_not_idle": 0}
+    assert train.decode_train(0b101) == {"retried": 1, "retry_cdr": 0, "fe_not_idle": 1,
+                                         "skew_timed_out": 0}
+    assert train.decode_train(0b1010) == {"retried": 0, "retry_cdr": 1, "fe_not_idle": 0,
+                                          "skew_timed_out": 1}
 
 
 def test_settle_and_dither_known_trace():
@@ -412,7 +414,8 @@ module tb;
       .cal_done(1'b1), .cal_fail(4'd0), .tx_idle(tx_idle),
       .fe_start(fe_start), .fe_done(1'b1), .fe_fail(1'b0), .cdr_en(cdr_en),
       .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
-      .cdr_parked(cdr_parked), .chk_en(chk_en),
+      .cdr_parked(cdr_parked), .skew_start(), .skew_done(1'b1), .skew_skip(1'b0),
+      .chk_en(chk_en),
       .chk_locked(chk_locked), .chk_errors(chk_errors), .chk_words(chk_words), .state(state),
       .failed_step(failed_step), .failed_slicer(failed_slicer), .step_words(step_words),
       .retried(retried), .retry_cdr(retry_cdr));

@@ -1,7 +1,8 @@
 """cocotb test module of the reset bench: rx_logic alone in Icarus. First the codes before the
 clocks run: both clocks held low, every input known (0), rst_n driven low, and after
 IN_RESET_PS every code output (the boost codes, cal, tx_idle, the four slicer trims, the
-interpolator code's 20 decoded enables and the front end's trim: what reaches the lane's pins) is
+interpolator code's 20 decoded enables, the front end's trim and the edge clock's skew trim tsk:
+what reaches the lane's pins) is
 read once, each bit that is x or z counted, and each code compared with its reset value
 (RESET_CODES). The word and the register read data are taken on the word clock and need no value before it runs: they are
 read there too and reported, not counted. Then the clocks start with rst_n still low; after ten
@@ -27,14 +28,15 @@ from kascaderx import pi_code
 PI_BITS = pi_code.names("pi")
 CODES = (["b1_0", "b1_1", "b2_0", "b2_1", "cal", "tx_idle"]
          + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo") for k in range(6)]
-         + PI_BITS + [f"tfe_{k}" for k in range(6)])
+         + PI_BITS + [f"tfe_{k}" for k in range(6)] + [f"tsk_{k}" for k in range(4)])
 OUTPUTS = ["word", "reg_rdata"] + CODES
 IN_RESET_PS = 1000
 # the codes' values in reset (rtl/rx_logic.sv): boost 3 on both stages, cal and tx_idle low,
 # every trim 32 (the front end's too), interpolator code 0 (its decoded word: pi_ip_0 .. pi_ip_e
-# high, the other 15 enables low)
+# high, the other 15 enables low), the skew trim tsk 8 (SKEW_RESET, rtl/skew_defaults.svh)
 RESET_CODES = {"b1": 3, "b2": 3, "cal": 0, "tx_idle": 0, "tde": 32, "tdo": 32, "tee": 32,
-               "teo": 32, "pi": 0, "tfe": 32}
+               "teo": 32, "pi": 0, "tfe": 32, "tsk": 8}
+CODE_BITS = {"b1": 2, "b2": 2, "tsk": 4}      # the others' bits: 6 (cal and tx_idle one each)
 
 
 def _bit_names(code, bits):
@@ -42,7 +44,7 @@ def _bit_names(code, bits):
         return [code]
     if code == "pi":
         return PI_BITS
-    return [f"{code}_{k}" for k in range(2 if code in ("b1", "b2") else 6)]
+    return [f"{code}_{k}" for k in range(CODE_BITS.get(code, 6))]
 
 
 def code_values(bits):
