@@ -29,6 +29,21 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
               below 0): its calibration fails at code 0
   cal_fail_two  0 ppm, slicers de at -60 mV (fails at code 63) and eo at +60 mV (fails at code 0)
               at once: both flagged in the fail mask, the sequencer naming the first (de)
+  skew_early  0 ppm, front end -15 mV, cke_b SKEW_PS = 2.5 ps early against cke + 62.5 ps
+              (BehavLane's cke_b_phase_ps, the ideal table + 62.5 - 2.5 ps) and the edge clock's
+              skew trim as the stated table SKEW_TRIM_PS (0.43 to 0.60 ps a code, not linear,
+              entry 8 zero; a measured-like table: the trim's measured one comes from
+              kascaderx/skew_meas.py): the skew step must leave tsk at a code whose residual
+              skew (SKEW_PS against the table's entry) is within the table's largest step
+  skew_late   the same with cke_b 2.5 ps late (front end +55 mV): the trim steps down
+  skew_beyond cke_b SKEW_BEYOND_PS = 5 ps early, beyond the trim's reach (its table's top entry
+              is 3.67 ps): the skew step's rule leaves the range at code 15, the time-out flag
+              (TRAIN[3]) is set and training goes on to done at code 15 (rtl/skew_cal.sv: a
+              time-out does not fail training)
+  skew_ovr    cke_b 2.5 ps early, the trim's register override (OVR_TSK, OVR[5]) at code
+              SKEW_OVR_CODE = 3, far from the code training would find: the code at the pins
+              stays 3 at every word, the sequencer passes over the skew step (no time-out flag,
+              the trained code still the reset code 8), and training comes to done
   edge_off_ss, edge_off_ff  0 ppm, both edge slicers EDGE_OFF_MV = +4 mV off in operation (an
               offset their calibration with cal high does not see: BehavLane's
               uncal_offsets_mv), at NOISE_LOW_MV = 4.42 mV and at NOISE_MV = 5.85 mV rms; the
@@ -61,7 +76,7 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
               pass there, and the sequencer's retry (train_seq: the code kicked by 16, half a
               UI, and the CDR step run again, taken from the CDR step on a parked window or
               from a failed PRBS step) must bring training to done
-Checks of each case that trains (ppm_*, fe_reach, edge_off_*, hangup): training done; each slicer's residual
+Checks of each case that trains (ppm_*, fe_reach, edge_off_*, hangup, skew_*): training done; each slicer's residual
 offset at its trained code within TRIM_TOL_MV = 5 mV of 0 (with the noise the rule's stop
 wanders: the Monte Carlo of the rule, rule_noise_mc, gave at most 4.1 mV over 40,000 slicers at
 12.5 mV rms, 16 words a decision and a 1.5 mV step, commit 2334826; docs/notes/logic-cal-noise.md); the front
@@ -74,7 +89,9 @@ only; the CDR step passed by its lock indicator within the sequencer's time-out;
 CHECK_WORDS words each equal to 32 consecutive bits that the lane sent, none lost or repeated,
 with no wrong bit; the logic's own PRBS checker counts no wrong bit over at least as many words;
 no interpolator code or trim moved other than at its own loop's update (or, for the
-interpolator code, at the retry's kick); the CDR's updates CDR_UPDATE_WORDS words apart within
+interpolator code, at the retry's kick; tsk at skew_cal's); the skew step (entered once after
+each CDR step that passed, unless overridden) ended within its rule's bound, SKEW_BOUND_WORDS;
+the CDR's updates CDR_UPDATE_WORDS words apart within
 each acquisition. The ppm_*, fe_reach and edge_off_* cases train at the first pass: no retry (the CDR step
 entered once, no kick). hangup: the retry was taken once (train_seq's retried set, the CDR step
 entered twice, one kick that moved the code by +16 modulo 64) and the second CDR step passed by
@@ -106,14 +123,18 @@ compared after done (benches/logic_tb/tb_rx_logic.sv). The flow (flow/flow.py --
 its inputs on the routed netlist for the power with that activity. The case fails a check when
 the window did not close within the run.
 
-Prints one line a failed check, then failures, cases, words_checked, and for each ppm case the
+Prints one line a failed check, then failures, cases, words_checked, skew_words_0 (the words the
+skew step adds to ppm_0's training: the step's length, from the CDR step's pass to the PRBS
+step) and skew_words_max (the longest skew step of any case), and for each ppm case the
 time from the CDR step's start to the lock indicator's pass (cdr_lock_us_*), the time after which
 the data sampling phase stays within 0.125 UI of its mean over the last 512 words
 (phase_settle_us_*) and its largest distance from that mean over those words (phase_dither_ui_*,
 jitter included), then cpu_s (the bench's CPU time with its simulator runs). Exits non-zero when the
 bench itself cannot run (no simulator, no lane, no pulse, a build that fails).
 
-    build/venv/bin/python benches/logic.py [--dir FOLDER] [--only CASE]
+    build/venv/bin/python benches/logic.py [--dir FOLDER] [--only CASE] [--skew-stats]
+--skew-stats prints the skew step's vote statistics on the behavioural lane instead (skew_stats:
+eo's votes less ee's a word, their mean and spread, at residual skews of -1 to +1 ps).
 Work folder: $SIGNOFF_DIR under signoff, else build/logic/bench."""
 import argparse
 import os
@@ -155,6 +176,18 @@ SLICERS = train.SLICERS
 KICK_CODES = 16               # cdr_filter's KICK_CODES: half a UI
 HANGUP_UI = 0.02              # hangup: code 0 this far before the data's edge
 HANGUP_WRAP_PS = 6.5          # hangup: the interpolator's step from code 63 to 0, backwards
+# The edge clock's skew trim: a stated, measured-like table (cke_b's delay at each code less at
+# code 8, ps), built from unequal steps of 0.43 to 0.60 ps
+SKEW_STEPS_PS = [0.44, 0.52, 0.47, 0.58, 0.49, 0.55, 0.43, 0.51, 0.56, 0.46, 0.53, 0.60, 0.45,
+                 0.50, 0.57]
+SKEW_TRIM_PS = [round(sum(SKEW_STEPS_PS[:c]) - sum(SKEW_STEPS_PS[:8]), 4) for c in range(16)]
+SKEW_PS = 2.5                 # skew_early / skew_late: cke_b this far off cke + 62.5 ps
+SKEW_BEYOND_PS = 5.0          # skew_beyond: cke_b this far early, beyond the trim's reach
+SKEW_OVR_CODE = 3             # skew_ovr: the override's code
+SKEW = train.read_skew_defaults()
+# the skew step's bound: 9 readings (the rule from code 8) of WAIT + VOTE + 1 words each, and
+# the step's first clock
+SKEW_BOUND_WORDS = 9 * (SKEW["SKEW_WAIT_WORDS"] + SKEW["SKEW_VOTE_WORDS"] + 1) + 2
 
 CASES = [
     {"name": "ppm_0", "ppm": 0.0, "offsets_mv": [9.0, -6.5, 3.2, -12.7], "fe_mv": 40.0,
@@ -179,6 +212,14 @@ CASES = [
      "seed": 19, "fails": "edge"},
     {"name": "hangup", "ppm": 0.0, "offsets_mv": [-2.4, 6.1, -9.5, 4.7], "fe_mv": 25.0,
      "seed": 17, "hangup": True},
+    {"name": "skew_early", "ppm": 0.0, "offsets_mv": [4.4, -8.2, 6.3, -3.1], "fe_mv": -15.0,
+     "seed": 24, "skew_ps": -SKEW_PS},
+    {"name": "skew_late", "ppm": 0.0, "offsets_mv": [-5.9, 2.6, -4.0, 8.8], "fe_mv": 55.0,
+     "seed": 25, "skew_ps": SKEW_PS},
+    {"name": "skew_beyond", "ppm": 0.0, "offsets_mv": [7.1, 1.8, -6.6, -2.3], "fe_mv": -60.0,
+     "seed": 26, "skew_ps": -SKEW_BEYOND_PS},
+    {"name": "skew_ovr", "ppm": 0.0, "offsets_mv": [-1.5, -7.3, 5.2, 3.4], "fe_mv": 10.0,
+     "seed": 27, "skew_ps": -SKEW_PS, "ovr_tsk": SKEW_OVR_CODE},
     # the rule steps up from code 32 to its toggle at code 37, where the front end's offset is
     # about -2.6 mV (-3.4 mV) at the data slicers: a probability of a one near 0.28 at 4.42 mV
     # (5.85 mV) rms, the edge slicers' near 0.07, 4 mV higher
@@ -521,6 +562,96 @@ def idle_stats(t_s, v, noise_mv, fe_mv=(-8.0, -4.0, 0.0, 4.0, 8.0), readings=4, 
             "live_before": live_before, "readings": n}
 
 
+def skew_tables(skew_ps, cke):
+    """cke_b's table for a case whose cke_b lies skew_ps off cke + 62.5 ps (negative: early), on
+    the edge clock's table cke (ps, modulo 125)."""
+    if not abs(float(skew_ps)) < 31.25 or len(cke) != 64:
+        raise ValueError(f"skew_tables: skew {skew_ps!r} ps and a 64-code table")
+    return [(c + 62.5 + float(skew_ps)) % 125.0 for c in cke]
+
+
+def skew_residual_ps(skew_ps, code, table=SKEW_TRIM_PS):
+    """The edge clocks' residual skew (ps) at trim code `code`: cke_b's skew at the reset code
+    (skew_ps, negative early) plus the trim's delay at the code against code 8."""
+    if len(table) != 16 or not 0 <= int(code) <= 15 or int(code) != code:
+        raise ValueError(f"skew_residual_ps: a 16-code table and a code 0..15, not {code!r}")
+    return float(skew_ps) + float(table[int(code)])
+
+
+def skew_step_ps(table=SKEW_TRIM_PS):
+    """The table's largest step between adjacent codes (ps): the tolerance of a trained code."""
+    if len(table) != 16:
+        raise ValueError("skew_step_ps: a 16-code table")
+    return float(np.max(np.abs(np.diff(np.asarray(table, float)))))
+
+
+def skew_steps(entries):
+    """Each skew step's length in words from a training's state entries ([name, word] at each
+    change of step): from its entry to the next entry (None for one that did not end)."""
+    out = []
+    for k, (name, w) in enumerate(entries):
+        if name == "skew":
+            out.append(entries[k + 1][1] - w if k + 1 < len(entries) else None)
+    return out
+
+
+def skew_votes(dw, ew):
+    """The skew step's votes (rtl/skew_cal.sv) of consecutive words: dw and ew are (n, 32) arrays
+    of 0 / 1 (bit k of word w at [w, k]), the pairs running on across the words' boundaries.
+    Returns (n - 1) values, one a word from the second on (its pairs with the boundary pair
+    before it): the Alexander votes (+1 early: the edge sample equal to the older bit; -1 late)
+    of eo's samples (odd k) less those of ee's (even k)."""
+    dw = np.asarray(dw, dtype=int)
+    ew = np.asarray(ew, dtype=int)
+    if dw.ndim != 2 or dw.shape[1] != 32 or ew.shape != dw.shape or dw.shape[0] < 2:
+        raise ValueError("skew_votes: two or more data and edge words of 32 bits")
+    d = dw.ravel()
+    e = ew.ravel()
+    vote = np.where(d[:-1] != d[1:], np.where(e[:-1] == d[:-1], 1, -1), 0)    # pair k, E[k]
+    sign = np.where(np.arange(vote.size) % 2 == 1, 1, -1)                     # eo +, ee -
+    per = (vote * sign)[31:]                      # from E[31] of word 0 on: word 1's pairs
+    return per[:32 * (dw.shape[0] - 1)].reshape(-1, 32).sum(axis=1)
+
+
+def skew_stats(t_s, v, skews_ps=(-1.0, -0.5, 0.0, 0.5, 1.0), words=2000, seed=600):
+    """The skew step's vote statistics on the behavioural lane (the bench's pulse, ideal tables,
+    jitter, aperture and NOISE_MV): for each residual skew of cke_b (skew_tables), at the
+    interpolator code where the votes of both edge slicers together change from early to late
+    (the CDR's lock point, found over 160 words a code) and at the code after it, `words`
+    words of skew_votes. Returns a list of dicts: skew_ps, code, mean and sd a word."""
+    from kascaderx.behav_lane import BehavLane
+    ckd = [c * 125.0 / 64 for c in range(64)]
+    cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
+
+    def run(ckeb, code, n, s):
+        lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS, rj_ps=RJ_PS, seed=s, noise_mv=NOISE_MV,
+                         cke_b_phase_ps=ckeb)
+        d, e = [], []
+        for _ in range(4 * n):
+            a, b = lane.step(code)
+            d.append(a)
+            e.append(b)
+        return np.array(d).reshape(n, 32), np.array(e).reshape(n, 32)
+    out = []
+    for sk in skews_ps:
+        ckeb = skew_tables(sk, cke)
+        tot = []
+        for code in range(64):
+            dw, ew = run(ckeb, code, 40, seed)
+            dd, ee = dw.ravel(), ew.ravel()
+            tot.append(int(np.sum(np.where(dd[:-1] != dd[1:],
+                                           np.where(ee[:-1] == dd[:-1], 1, -1), 0))))
+        lock = [c for c in range(64) if tot[c] > 0 and tot[(c + 1) % 64] <= 0]
+        if not lock:
+            raise runenv.SetupError(f"skew_stats: no lock point at a skew of {sk} ps")
+        for code in (lock[0], (lock[0] + 1) % 64):
+            dw, ew = run(ckeb, code, words + 1, seed + 1)
+            x = skew_votes(dw, ew)
+            out.append({"skew_ps": sk, "code": code, "mean": float(x.mean()),
+                        "sd": float(x.std())})
+    return out
+
+
 def ideal_code(offset_mv, step_mv=TRIM_STEP_MV):
     """The trim code whose offset, offset_mv + (code - 32) step, is nearest 0 (within 0..63)."""
     codes = np.arange(64)
@@ -676,6 +807,46 @@ def check_case(case, r, defaults):
     elif tr["retried"] or tr["cdr_entries"] != 1 or kicks:
         fails.append(f"{name}: the retry was taken (retried {tr['retried']}, CDR step entered "
                      f"{tr['cdr_entries']} times, kicks {kicks}); the first pass should train")
+    fails += check_skew(case, r)
+    return fails
+
+
+def check_skew(case, r):
+    """The failed checks of a trained case's skew step, as strings."""
+    fails = []
+    name = case["name"]
+    tr = r["trace"]
+    steps = skew_steps(tr["state_entries"])
+    passed = sum(1 for k, (n, _) in enumerate(tr["state_entries"])
+                 if n == "cdr" and k + 1 < len(tr["state_entries"])
+                 and tr["state_entries"][k + 1][0] in train.PASSED_CDR)
+    ovr = case.get("ovr_tsk")
+    if ovr is not None:
+        held = {c for _, c in tr["tsk_trace"]}
+        if steps or held != {ovr} or r["skew_timed_out"] or r["tsk_code"] != SKEW["SKEW_RESET"]:
+            fails.append(f"{name}: the override at code {ovr}: codes at the pins {sorted(held)}, "
+                         f"skew steps {steps}, timed out {r['skew_timed_out']}, trained code "
+                         f"{r['tsk_code']} (the step passed over: the reset code expected)")
+        return fails
+    if len(steps) != passed or any(s is None or s > SKEW_BOUND_WORDS for s in steps):
+        fails.append(f"{name}: skew steps of {steps} words after {passed} CDR steps that passed "
+                     f"(each within {SKEW_BOUND_WORDS} words expected)")
+    if tr["tsk_at_pins"] != r["tsk_code"]:
+        fails.append(f"{name}: tsk {tr['tsk_at_pins']} at the pins, {r['tsk_code']} in the TSK "
+                     f"register")
+    sk = case.get("skew_ps")
+    if sk is None:
+        return fails
+    if abs(sk) > max(abs(SKEW_TRIM_PS[0]), abs(SKEW_TRIM_PS[15])):
+        want = 15 if sk < 0 else 0
+        if not r["skew_timed_out"] or r["tsk_code"] != want:
+            fails.append(f"{name}: skew {sk:+.2f} ps beyond the trim: tsk {r['tsk_code']} (timed "
+                         f"out {r['skew_timed_out']}), not the time-out at code {want}")
+        return fails
+    res = skew_residual_ps(sk, r["tsk_code"])
+    if r["skew_timed_out"] or abs(res) > skew_step_ps():
+        fails.append(f"{name}: tsk {r['tsk_code']} leaves {res:+.2f} ps of skew, more than the "
+                     f"trim's step {skew_step_ps():.2f} ps (timed out {r['skew_timed_out']})")
     return fails
 
 
@@ -695,6 +866,9 @@ def main():
     ap.add_argument("--fe-cal", default=None, metavar="FILE",
                     help="with --idle-mc: the fe_cal source to count (default rtl/fe_cal.sv; an "
                     "earlier one by `git show REV:rtl/fe_cal.sv > FILE`)")
+    ap.add_argument("--skew-stats", action="store_true",
+                    help="only print the skew step's vote statistics on the behavioural lane "
+                    "(skew_stats)")
     ap.add_argument("--idle-stats", action="store_true",
                     help="only print the idle check's counts on live data (idle_stats) at "
                     "NOISE_LOW_MV and NOISE_MV")
@@ -709,6 +883,13 @@ def main():
                   f"{FE_STEP_MV} mV a code, RTL {src} in Icarus: false not_idle {m['not_idle']} "
                   f"({100 * m['not_idle'] / m['cals']:.1f} %), timed out {m['timed_out']}, "
                   f"above {FE_LIMIT_MV} mV {m['above_10mv']}, longest {m['worst_words']} words")
+        return
+    if args.skew_stats:
+        t_s, v = read_pulse(args.pulse)
+        for m in skew_stats(t_s, v):
+            print(f"# skew step's votes, behavioural lane (model, the bench's pulse, ideal tables, "
+                  f"{NOISE_MV} mV rms, {RJ_PS} ps rms): cke_b {m['skew_ps']:+.2f} ps, code "
+                  f"{m['code']}: eo's votes less ee's {m['mean']:+.3f} a word, sd {m['sd']:.2f}")
         return
     if args.idle_stats:
         t_s, v = read_pulse(args.pulse)
@@ -757,20 +938,26 @@ def main():
     failures = []
     figures = {}
     words_checked = 0
+    skew_max = 0
     for case in cases:
         tables = (hang_ckd, hang_cke) if case.get("hangup") else (ckd, cke)
+        skew = {}
+        if "skew_ps" in case:
+            skew = {"cke_b_phase_ps": skew_tables(case["skew_ps"], tables[1]),
+                    "skew_trim_ps": SKEW_TRIM_PS}
         lane = BehavLane(t_s, v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
                          trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
                          noise_mv=case.get("noise_mv", NOISE_MV), fe_table_mv=fe_table(case),
                          idle_ignored=case.get("fails") == "fe_live",
-                         uncal_offsets_mv=case.get("uncal_mv", [0.0] * 4))
+                         uncal_offsets_mv=case.get("uncal_mv", [0.0] * 4), **skew)
         act = case["name"] == ACTIVITY_CASE
         try:
             r = train.run_case(runner, folder, lane, name=case["name"], boost_code=2,
                                max_words=MAX_WORDS, check_words=CHECK_WORDS,
                                vcd=folder / f"{case['name']}.vcd" if act else None,
                                activity_words=ACTIVITY_WORDS if act else 0,
-                               ovr_pi=e_code if case.get("fails") == "edge" else None)
+                               ovr_pi=e_code if case.get("fails") == "edge" else None,
+                               ovr_tsk=case.get("ovr_tsk"))
         except Exception as exc:       # a case that cannot finish is a failed check
             failures.append(f"{case['name']}: the run did not finish: {exc}")
             continue
@@ -785,6 +972,11 @@ def main():
                       f"from word {aw[0] + 1} after the start of training (trained, 0 ppm)")
         failures += f
         words_checked += tr["check"]["words"]
+        sw = [s for s in skew_steps(tr["state_entries"]) if s is not None]
+        if sw:
+            skew_max = max([skew_max] + sw)
+            if case["name"] == "ppm_0":
+                figures["skew_words_0"] = sw[0]
         print(f"# {case['name']}: {r['status']}" + (f" at {r['failed_step']} ({r['failed_slicer']})"
               if r["status"] == "failed" else "") +
               f", trims {r['trims']} (ideal {[ideal_code(o) for o in case['offsets_mv']]}), "
@@ -794,6 +986,11 @@ def main():
               f"pi {r['pi_code']}, steps at words {tr['state_words']}, "
               f"checked {tr['check']['words']} words / {tr['check']['wrong_bits']} wrong bits, "
               f"logic's checker {tr['rtl_err_count']} over {tr['rtl_word_count']} words, "
+              f"tsk {r['tsk_code']} (at the pins {tr['tsk_at_pins']}, timed out "
+              f"{r['skew_timed_out']}"
+              + (f", residual {skew_residual_ps(case['skew_ps'], tr['tsk_at_pins']):+.2f} ps of "
+                 f"{case['skew_ps']:+.2f}" if "skew_ps" in case else "")
+              + f", skew steps {skew_steps(tr['state_entries'])} words), "
               f"integ {tr['integ']}, retried {tr['retried']} (from the CDR step "
               f"{tr['retry_cdr']}, kicks {tr['kicks']}), lock read in {tr['lock_seen_words']} "
               f"words, "
@@ -818,8 +1015,9 @@ def main():
     print(f"failures = {len(failures)}")
     print(f"cases = {len(cases)}")
     print(f"words_checked = {words_checked}")
+    print(f"skew_words_max = {skew_max}")
     for k, val in figures.items():
-        print(f"{k} = {val:.3f}")
+        print(f"{k} = {val:.3f}" if isinstance(val, float) else f"{k} = {val}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -102,8 +102,8 @@ set_false_path -hold -from [get_ports rst_n]
 # --------------------------------------------------------------------------------------- outputs
 # The word goes to the port's user, who registers it on the same word clock: half the period is
 # left for the wire and that register's set-up; its hold is taken as zero.
-# The codes (boost, the slicers' trims, the front end's trim tfe, cal, and the interpolator code
-# decoded into its 20 current-cell enables pi_ip_0 .. pi_qm_e) go to the lane's analog blocks,
+# The codes (boost, the slicers' trims, the front end's trim tfe, the edge clock's skew trim tsk,
+# cal, and the interpolator code decoded into its 20 current-cell enables pi_ip_0 .. pi_qm_e) go to the lane's analog blocks,
 # which have no clock: a code must settle within half a word period, and the lane takes any order
 # of its bits (a code changes at most once every cdr_filter update or calibration step, many words
 # apart; the 20 enables come from one register of ck500m, rtl/pi_decode.sv).
@@ -114,8 +114,8 @@ set outs [all_outputs]
 set_output_delay -clock ck500m -reference_pin $ref500 -max [expr {$t_word / 2}] $outs
 set_output_delay -clock ck500m -reference_pin $ref500 -min 0 $outs
 # Loads: a code bit drives about 10 um of wire (2 fF, levels/rx_clocks.sp) and the gates it sets
-# (an enable's current-cell switch in each of the two interpolator slices, or a slicer's trim
-# switches, about 1 fF); the word and
+# (an enable's current-cell switch in each of the two interpolator slices, a slicer's trim
+# switches, or the skew trim's switches on cke_b, about 1 fF); the word and
 # the read data drive a register's pin and a short wire.
-set_load 3.0 [get_ports {b1_* b2_* cal tde_* tdo_* tee_* teo_* tfe_* pi_*}]
+set_load 3.0 [get_ports {b1_* b2_* cal tde_* tdo_* tee_* teo_* tfe_* tsk_* pi_*}]
 set_load 1.5 [get_ports {word* reg_rdata* tx_idle}]
