@@ -39,7 +39,7 @@
 // Bound: the rule is monotonic up to its first toggle (every step goes the way of the first
 // decision), so from code 8 it stops, or would leave 0..15, within 9 readings whatever the
 // votes (8 down to 0 and the reading there: 9; 8 up to 15: 8), so within
-// 9 x (WAIT_WORDS + VOTE_WORDS + 1) words of its start: 2,385 with the defaults. train_seq needs
+// 9 x (WAIT_WORDS + VOTE_WORDS + 1) words of its start: 1,233 with the defaults. train_seq needs
 // no time-out of its own for the step (tests/test_logic_skew.py times the bound with the
 // votes stuck either way).
 //
@@ -53,8 +53,23 @@
 // is a register that changes only on this loop's update. abort (training restarted while the
 // step runs) stops the loop and leaves the code where it was, until the next start.
 //
-// Why VOTE_WORDS = 256 and WAIT_WORDS = 8 (rtl/skew_defaults.svh): see the logic bench's skew
-// cases (benches/logic.py) and docs/notes/logic-skew-cal.md, which hold the runs.
+// Why VOTE_WORDS = 128 (rtl/skew_defaults.svh). The rule stops at its first wrong reading, so a
+// reading must be right whenever the residual skew is a trim step (about 0.5 ps) or more. On
+// the behavioural lane (model: the logic bench's tt pulse, ideal interpolator tables, 0.3 ps rms
+// jitter, 5.85 mV rms of noise at every decision; `benches/logic.py --skew-stats` on commit
+// c7f7800), at the two interpolator codes either side of the CDR's lock point, eo's votes less
+// ee's were +1.90 to +2.08 a word (sd 3.11 to 3.76) with cke_b 0.5 ps early, -1.15 to -2.62
+// (sd 2.71 to 4.18) 0.5 ps late, +0.00 to +0.08 (sd 2.91 to 3.98) with no skew, and +3.4 to
+// +4.6 / -1.7 to -5.5 at 1 ps early / late. Over 128 words the weakest of those at 0.5 ps
+// (-1.15, sd 2.71) lies 4.8 sd from the tie, over 64 words 3.4 sd: 128 leaves room for a die
+// whose crossings spread wider than the model's. With no skew the mean is zero within its
+// spread: each reading is then a toss, and the rule stops at the first change of the tosses.
+// Why WAIT_WORDS = 8: the trim reaches the word register within two words (the deserialiser's
+// two to five ck2g cycles) and this block's vote register one word later; a step of eo by
+// 0.5 ps moves the CDR's balance point by a quarter of a ps, less than its proportional step
+// (48 / 256 codes, 0.37 ps) moves it at each update, every two words: 8 words cover both with
+// room. The logic bench's skew cases (benches/logic.py; docs/notes/logic-skew-cal.md) hold the
+// step's codes and its words on the RTL.
 `include "skew_defaults.svh"
 module skew_cal #(
     parameter int WAIT_WORDS = `SKEW_WAIT_WORDS,

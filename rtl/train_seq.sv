@@ -30,7 +30,7 @@
 //           (cdr_en stays high) and the training pattern at the pads. It cannot fail: a
 //           time-out of its rule (the code would leave 0..15) leaves the code at the range's
 //           end with a flag (rx_regs' TRAIN[3]), and step 4 follows as after a result (why:
-//           rtl/skew_cal.sv). Bounded by its rule like steps 1 and 2, within 9 readings, 2,385
+//           rtl/skew_cal.sv). Bounded by its rule like steps 1 and 2, within 9 readings, 1,233
 //           words with its defaults: no time-out here. With the trim's register override set
 //           (skew_skip, rx_regs' OVR[5]) the code at the pins is the override's, so the step
 //           is passed over: step 3 goes straight on to step 4. After a retry (below) step 3

@@ -405,3 +405,14 @@ endmodule
         wait = SK["SKEW_WAIT_WORDS"]
         want = int(votes[wait - 1:wait - 1 + SK["SKEW_VOTE_WORDS"]].sum())
         assert codes == [9 if want > 0 else 7], (codes, want, trial)
+
+
+def test_skew_stats_sign_on_the_behavioural_lane():
+    # cke_b 1 ps early against 1 ps late, on the bench's lane: eo's votes less ee's of opposite
+    # signs and well away from zero (the model's +3.4 / -5.5 a word at the lock point's codes)
+    t_s, v = logic.read_pulse()
+    got = logic.skew_stats(t_s, v, skews_ps=(-1.0, 1.0), words=200)
+    assert [g["skew_ps"] for g in got] == [-1.0, -1.0, 1.0, 1.0]
+    assert all(g["mean"] > 1.0 for g in got[:2]) and all(g["mean"] < -1.0 for g in got[2:])
+    assert all(1.0 < g["sd"] < 8.0 for g in got)
+    assert got[1]["code"] == (got[0]["code"] + 1) % 64
