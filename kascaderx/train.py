@@ -40,8 +40,8 @@ Checks the trace carries (the logic bench judges them):
   - update_spacing: the words between successive CDR updates while the CDR runs (each must be
     CDR_UPDATE_WORDS), counted afresh after a kick (a new acquisition);
   - the retry (rtl/train_seq.sv): state_entries, [step name, word] at each change of STATUS's
-    step (a retried training shows cdr, prbs, cdr, prbs); cdr_entries, how often the CDR step
-    was entered; kicks, [word, code before, code after] at each kick; retried and retry_cdr,
+    step (a retried training shows cdr, skew, prbs, cdr, skew, prbs); cdr_entries, how often
+    the CDR step was entered; kicks, [word, code before, code after] at each kick; retried and retry_cdr,
     the sequencer's flags at the end (rx_regs' TRAIN register: the retry taken, and taken in the
     CDR step on a parked window), which must equal the sequencer's own (u_seq.retried,
     u_seq.retry_cdr; the run raises if not); cdr_lock_words is the first CDR step's length (to
