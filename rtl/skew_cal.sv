@@ -43,6 +43,11 @@
 // no time-out of its own for the step (tests/test_logic_skew.py times the bound with the
 // votes stuck either way).
 //
+// Power: the transitions are gated with busy, so that outside the step (the rest of training
+// and every word after it) the popcount trees, the vote register and the accumulator hold still
+// while the words keep changing: the step runs once a training, the words never stop. busy
+// rises at start, WAIT_WORDS words before the first word the reading adds.
+//
 // Timing: after start (code 8) and after every code change the block lets WAIT_WORDS words pass
 // (the trim reaching cke_b, the deserialiser's pipeline of two to five ck2g cycles, this
 // block's vote register, and the CDR moving the data clock by half the trim's step, which its
@@ -101,7 +106,7 @@ module skew_cal #(
     logic [31:0] dp, ep, trans, early, for_up, for_dn;
     assign dp     = {d_word[30:0], d_last};
     assign ep     = {e_word[30:0], e_last};
-    assign trans  = dp ^ d_word;
+    assign trans  = (dp ^ d_word) & {32{busy}};    // quiet outside the step (see below)
     assign early  = ~(ep ^ dp);
     assign for_up = trans & ~(early ^ EO_POS);      // eo early, or ee late
     assign for_dn = trans & (early ^ EO_POS);       // eo late, or ee early
