@@ -23,8 +23,9 @@
 //  0x0A TRIM_E      RO                      trained trims: [5:0] ee, [13:8] eo
 //  0x0B PI          RO                      [5:0] the CDR's code
 //  0x0C STATUS      RO                      [2:0] step (0 idle, 1 cal, 2 fecal, 3 cdr, 4 prbs,
-//                                           5 done, 6 failed, 7 skew), [5:3] failed step (0 none,
-//                                           1 cal, 2 fecal: the front end, 3 cdr, 4 prbs),
+//                                           5 done, 6 failed, 7 skew), [5:3] failed step
+//                                           (0 none, 1 cal, 2 fecal: the front end, 3 cdr,
+//                                           4 prbs),
 //                                           [7:6] failed slicer (0 de, 1 do, 2 ee, 3 eo),
 //                                           [11:8] slicers whose calibration failed,
 //                                           [12] CDR lock indicator (votes balanced and the

@@ -18,8 +18,9 @@
 //           SETTLE_WORDS and VOTE_WORDS; tests/test_logic_cal.py times both with stuck
 //           outputs). Time-outs of 8,192 and 1,024 words stood here before and could never
 //           fire, so they were taken out rather than left untested.
-//   3 CDR   cal low, the CDR loop runs. Passes (on to step 7, SKEW) when the filter's lock indicator has been set at
-//           the end of LOCK_WINDOWS windows in a row; fails when not in CDR_TIMEOUT words.
+//   3 CDR   cal low, the CDR loop runs. Passes (on to step 7, SKEW) when the filter's lock
+//           indicator has been set at the end of LOCK_WINDOWS windows in a row; fails when not
+//           in CDR_TIMEOUT words.
 //           The lock indicator needs the votes balanced and the data passing the PRBS7
 //           self-check (rtl/cdr_filter.sv). A window with the votes balanced and the data
 //           failing (parked: the data clock on the data's edge, the loop's unstable
