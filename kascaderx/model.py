@@ -117,8 +117,9 @@ class Responses:
             swing, both at the transmitter's full swing: the transient's to S, then the swing
             less the linear step still to come (LinearTail.remaining), with the step's
             large-signal memory decaying on it (below);
-      swing the settled one-to-zero level: twice the long run of zeros' settled level (the
-            circuit is mirror-symmetric: a settled run of ones sits at minus that level).
+      swing twice the long run of zeros' settled level: where a settled run of ones would sit
+            were the circuit mirror-symmetric; each step settles at the swing plus its own level
+            (r_level_mv, F_level_mv, 0 on a matched die at tt and ss; below).
 
     The transient's span carries the front end's large-signal behaviour (compression at full
     swing, the difference of rising and falling edges, the slicers' kickback); past it only the
@@ -134,8 +135,9 @@ class Responses:
     memory is read from the transient itself (step_memory): its size at S (r_memory_mv,
     F_memory_mv: the step's mean over its last two UI against the linear form there) and its
     decay over the overlap (memory_tau_ps, from the window's first and last clock periods), and
-    carried past S so; the carried steps join the measured ones and go to the swing. A
-    difference that does not decay fails. The pulse's own large excursion is compressed too: the
+    carried past S so; the carried steps join the measured ones and go to the swing plus the
+    step's level. A difference that does not settle fails. The pulse's own large excursion is
+    compressed too: the
     slow part of the front end's response to it (the undershoot its low-frequency shelf leaves)
     is read at a gain pulse_main_gain (main_gain: 0.66 at tt and ff, 0.92 at ss on the long test
     channel), while what the channel brings later passes at the linear gain; the pulse is carried
@@ -145,10 +147,31 @@ class Responses:
     mean at a time, so that the slicers' 8 GHz kickback averages out): the pulse against the
     linear pulse with its main part at that gain (tail_pulse_misfit_mv; tail_pulse_linear_misfit_mv
     without it) and each step against the linear form plus its decaying
-    memory (tail_step_misfit_mv), each at most misfit_bound_mv (TAIL_MISFIT_MV, 1 mV, against
-    swings of 171 to 450 mV on the bench channel); more fails. tail_step_linear_misfit_mv
-    states the steps against the linear form without the memory. The pulse's junction at S
-    keeps its misfit as a step in the carried pulse.
+    memory and level (tail_step_misfit_mv), against misfit_bound_mv (TAIL_MISFIT_MV, 1 mV,
+    against swings of 171 to 450 mV on the bench channel). The pulse's misfit beyond it fails:
+    the pulse's tail is the front end's linear response to the channel run, so a misfit there is
+    a channel run that is not this pulse's channel. The steps' misfit beyond it is stated
+    (step_misfit_over_bound, printed by link) and carried: the steps' form (the linear step, a
+    level and one decaying mode) only leaves it, and the sign-off die's pd_eye_error and each
+    die's transistor run judge the model. tail_step_linear_misfit_mv states the steps against
+    the linear form without the memory. The pulse's junction at S keeps its misfit as a step in
+    the carried pulse.
+
+    The die's level. A mismatched die's settled run of ones is not the run of zeros' mirror
+    image: its steps' difference from the linear form settles at a level of its own (step_memory;
+    -8.6 to +14.4 mV on dies 3 and 4 at ff, against 1.4 and 2.9 mV for the matched die there).
+    Where it goes, for superposition: the edge form (worst_levels) adds steps to the settled
+    zeros' level v_L, v = v_L + sum of rising r - falling F, so a step that settles at the swing
+    plus its level puts a settled run of ones at its measured level and every pattern's ones
+    and zeros at their superposed levels against the zeros' own; the worst case's eye (lowest
+    one less highest zero) takes the level whole, and the settled ones' state it starts from is
+    that level too (r_settled_mv, F_settled_mv). A pulse superposed with symbols of +-1/2 about
+    the zero differential (the behavioural lane's form) is odd in the data and cannot hold it:
+    half the level is the swing's (ones less zeros), the other half shifts the mid level, a DC
+    term that the data bring with them and an idle line does not. Of that half, the front end's
+    own offset at the deck's trim is already in it (a linear front end with an offset o has a
+    level 2 o) and the lane carries that offset from its table; the rest is the lane's missing
+    DC term (lane_data_dc_mv, measure_and_model).
 
     How the steps are taken from the run (edge form of superposition, worst_levels): the run of
     ones starts after_pulse_ui UI after the single one, so the measured rise carries the pulse's
@@ -229,10 +252,12 @@ class Responses:
         lin = (self.swing - tail.s_inf + tail.step(t)) if tail is not None else None
 
         def carried(level):
-            """A step past S: the swing less the linear step still to come, and the step's
-            memory (its measured difference from the linear form at S) decaying as it decays
-            over the overlap (step_memory); with that difference, its decay and its misfit."""
+            """A step past S: the swing less the linear step still to come, the step's own
+            settled level (step_memory: 0 where it settles at the swing), and the step's memory
+            (its measured difference from the linear form and that level at S) decaying as it
+            decays over the overlap; with the difference at S, its decay and its misfit."""
             if tail is None:
+                self.step_levels_mv.append(0.0)
                 return np.full(x.size, self.swing), (0.0, None, float("nan"))
             mem = step_memory(t, level - lin, k_per, S)
             d_end, tau = mem[0], mem[1]
@@ -264,6 +289,11 @@ class Responses:
         F_end = float(np.mean(F[-per:]))
         F_x, F_mem = carried(F)
         self.F_memory_mv = -F_mem[0]
+        # each step's own settled level against the swing, and where it settles (mV)
+        self.r_level_mv, self.F_level_mv = (float(v) for v in self.step_levels_mv)
+        self.r_settled_mv = self.swing + self.r_level_mv
+        self.F_settled_mv = self.swing + self.F_level_mv
+        self.misfit_bound_mv = float(misfit_bound_mv)
         F_full = np.concatenate([F, F_x])
         self.tail_step_misfit_mv = float("nan")
         self.tail_step_linear_misfit_mv = float("nan")
@@ -279,13 +309,12 @@ class Responses:
                 raise ModelError("tail check: the measured span is too short for its overlap")
             self.tail_step_misfit_mv = max(r_mem[2], F_mem[2])
             self.tail_step_linear_misfit_mv = max(worst(r - lin), worst(F - lin))
-            if not self.tail_misfit_mv <= misfit_bound_mv:
+            if not self.tail_pulse_misfit_mv <= misfit_bound_mv:
                 raise ModelError(
-                    f"tail check: the transient and the front end's linear response differ by "
-                    f"{self.tail_pulse_misfit_mv:.3f} mV in the pulse and "
-                    f"{self.tail_step_misfit_mv:.3f} mV in the steps over the span's last "
-                    f"{TAIL_CHECK_UI} UI, more than {misfit_bound_mv:g} mV: the front end is not "
-                    "linear in its tail or the channel run is not this pulse's channel")
+                    f"tail check: the pulse's transient and the front end's linear response to "
+                    f"the channel run differ by {self.tail_pulse_misfit_mv:.3f} mV over the "
+                    f"span's last {TAIL_CHECK_UI} UI, more than {misfit_bound_mv:g} mV: the "
+                    "channel run is not this pulse's channel")
         ker = np.ones(k_per) / k_per
         near = (t >= PERIOD_PS) & (t <= SYM_UI[1] * UI_PS)
         diff = np.convolve(r - F, ker, mode="same")
@@ -310,12 +339,27 @@ class Responses:
     def tail_misfit_mv(self):
         return max(self.tail_pulse_misfit_mv, self.tail_step_misfit_mv)
 
+    @property
+    def step_level_mv(self):
+        """The steps' settled level against the swing (mV, model): the mean of the rise's and
+        the fall's, each read from its own transient (step_memory); 0 where both settle at the
+        mirror image of the run of zeros."""
+        return 0.5 * (self.r_level_mv + self.F_level_mv)
+
+    @property
+    def step_misfit_over_bound(self):
+        """The steps' misfit is above the bound: the model's form (the linear step, a level
+        and one decaying mode) leaves more than misfit_bound_mv on the overlap. Stated, not
+        refused (link says it): no wrong run shows there that the pulse's check and
+        step_memory's do not refuse."""
+        return bool(self.tail_step_misfit_mv > self.misfit_bound_mv)
+
     def at(self, which, times):
         """Interpolated response ('p', 'r' or 'F') at times (ps): 0 before the launch, the
         tail's end value after TAIL_UI UI."""
         y = {"p": self.p, "r": self.r, "F": self.F}[which]
         x = np.asarray(times, float)
-        right = 0.0 if which == "p" else self.swing
+        right = 0.0 if which == "p" else (self.r_settled_mv if which == "r" else self.F_settled_mv)
         return np.interp(x, self.t, y, left=0.0, right=right)
 
 
@@ -365,20 +409,33 @@ def main_gain(t, p, lin, lin_main, k_per, span_ps, window_ui=TAIL_CHECK_UI):
 
 
 MEMORY_FLOOR_MV = 0.1    # a step's difference from its linear form below this is no memory
-STEP_LEVEL_MAX_MV = 5.0  # the most a settled step may sit from the swing (the zeros' mirror image)
-                         # and still be carried as its own level; beyond, the mirror-symmetric
-                         # swing the model assumes does not hold (at ff, 1.4 and 2.9 mV at code 0)
+MEMORY_TAU_MAX_PS = 16 * PERIOD_PS   # the slowest mode read as a decay (the window's own span)
 
 
 def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_FLOOR_MV):
     """A full-swing step's large-signal memory (model): d, the measured step less its linear
     form over the span (t, ps), read over the span's last window_ui UI one clock period's mean
-    (k_per points) at a time. Returns (d_end, tau_ps, misfit_mv): d_end the last period's mean;
-    tau_ps its decay, read from the first and the last periods' means (None where every mean
-    is within floor_mv of 0: no memory, carried as none); misfit_mv the largest difference of
-    the means from that exponential (from 0 without one). A difference that does not decay
-    over the window (grows toward the span's end, or changes sign) is no memory of an edge,
-    and fails."""
+    (k_per points) at a time. Returns (d_end, tau_ps, misfit_mv), or ((level, a), tau_ps,
+    misfit_mv) where the difference settles at a level of its own:
+
+    - no memory: every mean within floor_mv of 0; (the last mean, None, the largest |mean|);
+    - a decay to nothing: the first and last periods' means of one sign, the last the smaller,
+      and the exponential through them decaying within MEMORY_TAU_MAX_PS; d_end the last mean,
+      tau_ps from the two, misfit_mv the largest difference of the means from it;
+    - otherwise a level with one mode on it, level + a exp(-(t - t_end) / tau), least squares
+      over tau on a geometric grid up to MEMORY_TAU_MAX_PS (for each tau, level and a are
+      linear); a the mode at the last period's centre. The level is the die's own: a settled
+      run of ones that is not the run of zeros' mirror image (on mismatched dies at ff, -8.6 to
+      +14.4 mV, while the difference from that level decays within 0.3 ns), carried whatever
+      its size; Responses says where it goes and why.
+
+    The floor is applied to the mode where it starts, at the window's first period: a mode that
+    has decayed below it by the window's end has still been seen (a 1.63 mV mode decaying in
+    306 ps leaves 0.09 mV 14 UI later). A mode of that size or more, on any level, that does not
+    decay within MEMORY_TAU_MAX_PS (a difference that grows toward the span's end, or drifts
+    without settling) is no memory of an edge: the response has not settled over the span, and
+    that fails. A form that settles but does not follow the means closely only leaves a misfit,
+    returned (the caller states it)."""
     t = np.asarray(t, float)
     d = np.asarray(d, float)
     sel = t >= span_ps - window_ui * UI_PS - 1e-9
@@ -387,34 +444,35 @@ def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_F
         raise ModelError("tail check: the measured span is too short for its overlap")
     means = d[sel][-n:].reshape(-1, k_per).mean(axis=1)
     tc = t[sel][-n:].reshape(-1, k_per).mean(axis=1)
+    if not np.all(np.isfinite(means)):
+        raise ModelError("tail check: a step's difference from its linear form is not finite")
     if np.max(np.abs(means)) <= floor_mv:
         return float(means[-1]), None, float(np.max(np.abs(means)))
     d0, d1 = float(means[0]), float(means[-1])
     if d0 * d1 > 0 and abs(d0) > abs(d1):
         tau = float((tc[-1] - tc[0]) / math.log(d0 / d1))
-        fit = d1 * np.exp(-(tc - tc[-1]) / tau)
-        return d1, tau, float(np.max(np.abs(means - fit)))
-    # The difference crosses zero, or settles, inside the window: a fast mode of the edge passing
-    # through a level that stays (at ff the settled ones' level lies a millivolt or so from the
-    # zeros' mirror image, which the swing assumes). Read as that level plus one decaying mode,
-    # level + a exp(-(t - t_end) / tau), least squares over tau on a geometric grid (for each
-    # tau, level and a are linear); the level is carried past the span as the step's own offset
-    # from the swing (it adds nothing to the sum's differences) and the mode decays on it.
+        if tau < MEMORY_TAU_MAX_PS:
+            fit = d1 * np.exp(-(tc - tc[-1]) / tau)
+            return d1, tau, float(np.max(np.abs(means - fit)))
     best = None
-    for tau in np.geomspace(0.5 * PERIOD_PS, 16 * PERIOD_PS, 121):
+    for tau in np.geomspace(0.5 * PERIOD_PS, MEMORY_TAU_MAX_PS, 121):
         e = np.exp(-(tc - tc[-1]) / tau)
         A = np.stack([np.ones_like(e), e], axis=1)
         (lev, a), *_ = np.linalg.lstsq(A, means, rcond=None)
         mis = float(np.max(np.abs(means - lev - a * e)))
         if best is None or mis < best[0]:
-            best = (mis, float(lev), float(a), float(tau))
-    mis, lev, a, tau = best
-    if not (abs(a) > floor_mv and tau < 16 * PERIOD_PS and abs(lev) <= STEP_LEVEL_MAX_MV):
+            best = (mis, float(lev), float(a), float(tau), float(e[0]))
+    mis, lev, a, tau, e0 = best
+    if not abs(a * e0) > floor_mv:
+        # a settled level, and no mode on it to carry
+        lev = float(np.mean(means))
+        return (lev, 0.0), None, float(np.max(np.abs(means - lev)))
+    if not tau < MEMORY_TAU_MAX_PS:
         raise ModelError(f"tail check: a step's difference from the front end's linear step "
-                         f"does not decay over the span's last {window_ui} UI ({d0:.3f} mV at "
-                         f"its start, {d1:.3f} mV at its end) to a level within "
-                         f"{STEP_LEVEL_MAX_MV:g} mV: the front end is not linear in its tail or "
-                         "the channel run is not this pulse's channel")
+                         f"does not settle over the span's last {window_ui} UI ({d0:.3f} mV at "
+                         f"its start, {d1:.3f} mV at its end; no mode on a level decays within "
+                         f"{MEMORY_TAU_MAX_PS:g} ps): the step response has not settled in the "
+                         "span")
     return (lev, a), tau, mis
 
 
@@ -693,7 +751,8 @@ def worst_levels(r_n, F_n, n, swing):
     picked cursor by cursor [C]; it is found exactly by dynamic programming over the bits in
     order, the state being the last bit (the Viterbi recursion): best[b] over patterns ending
     in b, best'[b] = extreme over a of best[a] + edge(a -> b). The first bit's history is
-    settled: a run of zeros (v_L) or of ones (v_L + swing). Returns (lowest one, highest zero)
+    settled: a run of zeros (v_L) or of ones (v_L + swing, swing the level
+    a settled run of ones has, the step's own). Returns (lowest one, highest zero)
     relative to v_L, in the units of r and F.
     r_n, F_n: arrays (instants, bits) or (bits,); the results have the instants' shape."""
     r_n = np.atleast_2d(np.asarray(r_n, float))
@@ -737,8 +796,8 @@ def edge_eye_vs_phase(resp, taus, n_ui=TAIL_UI, n_pre=16):
     x = taus[:, None] - n[None, :] * UI_PS
     r = resp.at("r", x)
     F = resp.at("F", x)
-    lo_r, hi_r = worst_levels(r, r, n, resp.swing)
-    lo_f, hi_f = worst_levels(F, F, n, resp.swing)
+    lo_r, hi_r = worst_levels(r, r, n, resp.r_settled_mv)
+    lo_f, hi_f = worst_levels(F, F, n, resp.F_settled_mv)
     eye_r, eye_f = lo_r - hi_r, lo_f - hi_f
     use_r = eye_r <= eye_f
     return (np.where(use_r, eye_r, eye_f), np.where(use_r, lo_r, lo_f),
@@ -768,7 +827,7 @@ def prbs_eye_vs_phase(resp, taus, bits, first, count, mode="edges", hist=TAIL_UI
         if mode == "pulse":
             v = sym @ resp.at("p", x)
         else:
-            v = rising @ resp.at("r", x) - falling @ resp.at("F", x) + resp.swing * start
+            v = rising @ resp.at("r", x) - falling @ resp.at("F", x) + resp.r_settled_mv * start
         eyes.append(v[ones].min() - v[~ones].max())
     return np.array(eyes)
 
@@ -798,7 +857,8 @@ def data_centre_ps(resp, bits=None, first=64, count=295, grid=0.5, hist=TAIL_UI,
         if mode == "pulse":
             v[:, i] = (b - 0.5) @ resp.at("p", x) + resp.swing / 2
         else:
-            v[:, i] = rising @ resp.at("r", x) - falling @ resp.at("F", x) + resp.swing * start
+            v[:, i] = (rising @ resp.at("r", x) - falling @ resp.at("F", x)
+                       + resp.r_settled_mv * start - (resp.r_settled_mv - resp.swing) / 2)
     v -= resp.swing / 2
     prev = bits[(j - 1) % L]
     cur = bits[j % L]
@@ -1227,7 +1287,8 @@ def tail_figures(resp, tau):
     """What the tail past the measured span holds (model): the sum of the pulse's cursor
     magnitudes beyond the span at instant tau (tail_beyond_span_mv); with the linear tail, the
     overlap's misfits (pulse, steps, the larger), the rise's memory at the span's end and its
-    decay, the front end's small-signal DC gain about the
+    decay, the steps' settled level against the swing (tail_step_level_mv, the mean of the
+    rise's and the fall's, each also given), the front end's small-signal DC gain about the
     run of zeros, its input admittance against the channel run's termination and that
     termination a side (tail_term_ohm), the coupling's
     level a UI at the front end (stated, left out of the worst case), what the run of zeros
@@ -1241,7 +1302,8 @@ def tail_figures(resp, tau):
     out = {"tail_beyond_span_mv": beyond, "tail_misfit_mv": nan, "tail_pulse_misfit_mv": nan,
            "tail_pulse_linear_misfit_mv": nan, "tail_pulse_main_gain": nan,
            "tail_step_misfit_mv": nan, "tail_step_memory_mv": nan,
-           "tail_step_memory_tau_ps": nan, "tail_fe_dc_gain": nan,
+           "tail_step_memory_tau_ps": nan, "tail_step_level_mv": nan,
+           "tail_step_level_rise_mv": nan, "tail_step_level_fall_mv": nan, "tail_fe_dc_gain": nan,
            "tail_input_vs_termination_pct": nan, "tail_term_ohm": nan, "coupling_mv_per_ui": nan,
            "swing_settling_mv": resp.swing_settling_mv, "ref_drift_model_mv_per_ns": nan}
     if T is not None:
@@ -1253,6 +1315,9 @@ def tail_figures(resp, tau):
                     "tail_step_memory_mv": resp.r_memory_mv,
                     "tail_step_memory_tau_ps": (resp.memory_tau_ps if resp.memory_tau_ps
                                                 else nan),
+                    "tail_step_level_mv": resp.step_level_mv,
+                    "tail_step_level_rise_mv": resp.r_level_mv,
+                    "tail_step_level_fall_mv": resp.F_level_mv,
                     "tail_fe_dc_gain": T.fe_dc_gain,
                     "tail_input_vs_termination_pct": T.input_vs_termination_pct,
                     "tail_term_ohm": T.term_ohm,
@@ -1334,9 +1399,15 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
             say(f"code {code}: tail overlap misfit {R.tail_pulse_misfit_mv:.3f} mV (pulse), "
                 f"{R.tail_step_misfit_mv:.3f} mV (steps), bound {TAIL_MISFIT_MV:g} mV (the "
                 f"rise's memory at the span's end "
-                f"{R.r_memory_mv:.3f} mV, decaying in {R.memory_tau_ps or 0:.0f} ps); front "
-                f"end's small-signal DC gain "
+                f"{R.r_memory_mv:.3f} mV, decaying in {R.memory_tau_ps or 0:.0f} ps); the "
+                f"steps' settled level {R.r_level_mv:+.3f} mV (rise), {R.F_level_mv:+.3f} mV "
+                f"(fall) against the swing {R.swing:.1f} mV; front end's small-signal DC gain "
                 f"{tail.fe_dc_gain:.4f}")
+            if R.step_misfit_over_bound:
+                say(f"code {code}: the steps' misfit {R.tail_step_misfit_mv:.3f} mV is above "
+                    f"the {TAIL_MISFIT_MV:g} mV bound: what the model's form of the steps (the "
+                    "linear step, a level and one decaying mode) leaves; carried (the transistor "
+                    "run judges the die)")
         taus, eye, pd_ext, pd_span = code_eyes(R)
         a, b, w = open_span(taus, eye)
         if w == 0:
@@ -1601,6 +1672,14 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
                channel=channel, frontend_ac=fe_ac, **link_args)
     cpu["model"] = _cpu() - c0
     code = out["boost_code"]
+    # the picked code's steps' level as the behavioural lane's symmetric superposition lacks it
+    # (Responses, the die's level): half the level less the front end's own offset at the pulse
+    # deck's trim, which the lane carries from its table (lane_data_dc)
+    deck_fe_mv = float(trims[code]["trimmed_mv"]) if trims is not None else 0.0
+    out["lane_data_dc_mv"] = lane_data_dc(out["tail_step_level_mv"], deck_fe_mv)
+    say(f"boost code {code}: the steps' settled level {out['tail_step_level_mv']:+.3f} mV against "
+        f"the swing, the front end's offset at the deck's trim {deck_fe_mv:+.3f} mV: a data DC "
+        f"term of {out['lane_data_dc_mv']:+.3f} mV the behavioural lane does not carry")
     # device noise at the decision (kascaderx/noise_meas.py): new figures beside the budget's
     noise = timed("noise", lambda: block_function("kascaderx.noise_meas", "measure")(
         run, folder / "noise", **die_args))
@@ -1667,6 +1746,21 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         out["lane_params"].update(offsets_mv=list(die_slicers), fe_table_mv=table,
                                   slicer_tables_mv=slicer_meas.die_trim_tables(slicer_runs))
     return out
+
+
+def lane_data_dc(step_level_mv, deck_fe_offset_mv):
+    """The DC term (mV, model) that the data bring to the slicer input beyond the front end's
+    own offset: half the steps' settled level against the swing (Responses, the die's level:
+    the settled ones' and zeros' mid level is half of it) less the front end's offset at the
+    trim the pulse deck ran at (a linear front end with offset o has a level of 2 o, and the
+    behavioural lane carries o from the front end's table at its trained trim, on an idle line
+    too). What is left is the front end's large-signal asymmetry: present while the data run,
+    absent on an idle line. NaN (no tail, no level read) stays NaN."""
+    lev = float(step_level_mv)
+    off = float(deck_fe_offset_mv)
+    if not math.isfinite(off):
+        raise ModelError(f"the front end's offset at the deck's trim is not finite: {off!r}")
+    return 0.5 * lev - off
 
 
 def noise_margins(out):

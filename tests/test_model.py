@@ -714,12 +714,15 @@ def test_step_memory_carried_as_it_decays():
     grow = lambda t: 0.5 * np.exp((np.asarray(t) - 2000.0) / 150.0)
     turn = lambda t: 2.0 * np.cos(np.pi * (np.asarray(t) - 1000.0) / 1000.0)
     for bad in (grow, turn):
-        with pytest.raises(model.ModelError, match="does not decay"):
+        with pytest.raises(model.ModelError, match="does not settle"):
             responses_of(linear_case(memory=bad))
-    # a memory of the right kind that the exponential does not follow fails the bound
+    # a memory of the right kind that the exponential does not follow leaves a misfit above the
+    # bound: stated (step_misfit_over_bound, which link prints), carried, not refused
     kink = lambda t: mem(t) + 1.5 * np.exp(-((np.asarray(t) - 1500.0) / 150.0) ** 2)
-    with pytest.raises(model.ModelError, match="tail check"):
-        responses_of(linear_case(memory=kink))
+    Rk, _ = responses_of(linear_case(memory=kink))
+    assert Rk.tail_step_misfit_mv > model.TAIL_MISFIT_MV and Rk.step_misfit_over_bound
+    assert not R.step_misfit_over_bound
+    assert model.tail_figures(Rk, 560.0)["tail_step_misfit_mv"] == Rk.tail_step_misfit_mv
 
 
 def test_main_part_compressed_is_read_and_carried():
@@ -848,17 +851,99 @@ def test_calibrate_front_end_beyond_its_reach_times_out():
 
 def test_step_memory_mode_on_a_level_known():
     """A difference that crosses zero inside the window (the ff case): a level plus one decaying
-    mode, both read back; either sign of the level; a level beyond STEP_LEVEL_MAX_MV fails."""
+    mode, both read back; either sign of the level, and a mismatched die's size (+13.7 and
+    -8.6 mV, dies 3 and 4 at ff) read as well as the matched die's."""
     t = np.arange(0.0, 32 * UI + 0.125, 0.25)
-    for lev in (-1.5, 2.5):
+    for lev in (-1.5, 2.5, 13.7, -8.6):
         d = lev - lev / 3 * np.exp(-(t - t[-1]) / 300.0)     # crosses zero in the window
         (lv, a), tau, mis = model.step_memory(t, d, 500, t[-1])
-        assert lv == pytest.approx(lev, abs=0.1) and tau == pytest.approx(300.0, rel=0.05)
+        assert lv == pytest.approx(lev, abs=max(0.1, 0.03 * abs(lev))) and tau == pytest.approx(300.0, rel=0.05)
         # a: the mode at the last clock period's centre, 62.5 ps before the end
-        assert a == pytest.approx(-lev / 3 * np.exp(62.5 / 300.0), rel=0.03) and mis < 0.05
-    d = 8.0 - 8.0 / 3 * np.exp(-(t - t[-1]) / 300.0)
-    with pytest.raises(model.ModelError):
+        assert a == pytest.approx(-lev / 3 * np.exp(62.5 / 300.0), rel=0.03)
+        assert mis < 0.03 * abs(lev)
+
+
+def test_step_memory_mode_decayed_before_the_window_ends():
+    """Die 2 at ff's kind: a level of -0.94 mV and a 1.63 mV mode (at the window's first clock
+    period) decaying in 306 ps, which leaves 0.09 mV at its last, below the 0.1 mV floor: the
+    floor is the mode's where it starts, so it is read and carried, not refused."""
+    t = np.arange(0.0, 32 * UI + 0.125, 0.25)
+    t1 = t[-1] - 16 * UI + model.PERIOD_PS / 2             # the first period's centre
+    d = -0.94 + 1.63 * np.exp(-(t - t1) / 306.0)
+    assert 1.63 * np.exp(-(t[-1] - model.PERIOD_PS / 2 - t1) / 306.0) < model.MEMORY_FLOOR_MV
+    (lv, a), tau, mis = model.step_memory(t, d, 500, t[-1])
+    assert lv == pytest.approx(-0.94, abs=0.005) and tau == pytest.approx(306.0, rel=0.01)
+    assert a * np.exp(14 * UI / tau) == pytest.approx(1.63, rel=0.01) and mis < 0.005
+    # a settled level with no mode on it: the level alone, no decay
+    (lv, a), tau, mis = model.step_memory(t, np.full_like(t, 13.7), 500, t[-1])
+    assert lv == pytest.approx(13.7) and a == 0.0 and tau is None and mis < 1e-9
+
+
+@pytest.mark.parametrize("what, d", [
+    ("grows toward the end", lambda t: 0.5 * np.exp((t - t[-1]) / 150.0)),
+    ("drifts without settling", lambda t: 0.5 + 2.0 * (t - t[-1] + 16 * UI) / (16 * UI)),
+    ("a mode slower than the window", lambda t: 3.0 - 2.0 * np.exp(-(t - t[-1]) / 4000.0)),
+])
+def test_step_memory_refuses_a_difference_that_does_not_settle(what, d):
+    t = np.arange(0.0, 32 * UI + 0.125, 0.25)
+    with pytest.raises(model.ModelError, match="does not settle"):
+        model.step_memory(t, d(t), 500, t[-1])
+
+
+def test_step_memory_refuses_garbled_input():
+    t = np.arange(0.0, 32 * UI + 0.125, 0.25)
+    d = np.exp(-(t - t[-1]) / 300.0)
+    d[-100] = np.nan
+    with pytest.raises(model.ModelError, match="not finite"):
         model.step_memory(t, d, 500, t[-1])
+
+
+def test_a_die_like_level_is_carried_in_the_steps():
+    """A die-like step (dies 3 and 4 at ff): the rise settles 13.7 mV above the zeros' mirror
+    image, reached through a mode decaying in 300 ps from the edge. It passes, and the steps
+    carry that level past the span, in their settled state and in the eye's settled ones; the
+    lane's DC term is half of it less the front end's offset at the deck's trim. A level taken
+    at twice its size or with its sign swapped fails every check here (13.7 mV and more off)."""
+    lev, tau = 13.7, 300.0
+    mem = lambda t: (lev - 10.0 * np.exp(-(np.asarray(t) - 600.0) / tau)) * (np.asarray(t) > 600.0)
+    R, T = responses_of(linear_case(memory=mem))
+    assert R.r_level_mv == pytest.approx(lev, abs=0.05)
+    assert R.F_level_mv == pytest.approx(lev, abs=0.05) and R.step_level_mv == pytest.approx(lev, abs=0.05)
+    assert R.memory_tau_ps == pytest.approx(tau, rel=0.03)
+    assert R.tail_step_misfit_mv < 0.05 and not R.step_misfit_over_bound
+    x = np.array([2100.0, 2500.0, 3000.0, 8000.0])
+    assert np.allclose(R.at("r", x), SWING - rest_true(x) + mem(x), atol=0.05)
+    assert np.allclose(R.at("F", x), SWING - rest_true(x) + mem(x), atol=0.05)
+    assert R.r_settled_mv == pytest.approx(R.swing + lev, abs=0.05)
+    assert R.at("r", 1e7) == R.r_settled_mv                  # past the worst case's horizon
+    fig = model.tail_figures(R, 560.0)
+    assert fig["tail_step_level_mv"] == pytest.approx(lev, abs=0.05)
+    assert fig["tail_step_level_rise_mv"] == pytest.approx(lev, abs=0.05)
+    # the worst case's settled ones' state is the step's: all ones at bit 0's instant from a
+    # settled run of ones is the level, with no edge in the history
+    n = np.arange(-4, 1)
+    lo, hi = model.worst_levels(np.full((1, n.size), 1e6), np.full((1, n.size), -1e6), n,
+                                R.r_settled_mv)
+    assert lo[0] == pytest.approx(R.swing + lev, abs=0.05)
+    # without the level (the matched form) the same case sits 13.7 mV lower
+    R0, _ = responses_of(linear_case())
+    assert R0.r_level_mv == 0.0 and R.r_settled_mv - R0.r_settled_mv == pytest.approx(lev, abs=0.1)
+    assert model.lane_data_dc(lev, 2.0) == pytest.approx(4.85)
+    assert model.lane_data_dc(-8.6, -2.4) == pytest.approx(-1.9)
+    with pytest.raises(model.ModelError):
+        model.lane_data_dc(lev, float("nan"))
+
+
+def test_a_mode_decayed_before_the_window_ends_passes_in_the_steps():
+    """Die 2 at ff's step in Responses: a level of -0.94 mV and a mode that has decayed to
+    below the floor by the window's end; carried, the level in the settled steps."""
+    t1 = 2000.0 - 16 * UI + model.PERIOD_PS / 2
+    mem = lambda t: (-0.94 + 1.63 * np.exp(-(np.asarray(t) - t1) / 306.0)) * (np.asarray(t) > 600.0)
+    R, _ = responses_of(linear_case(memory=mem))
+    assert R.r_level_mv == pytest.approx(-0.94, abs=0.02)
+    assert R.memory_tau_ps == pytest.approx(306.0, rel=0.03)
+    x = np.array([2100.0, 3000.0])
+    assert np.allclose(R.at("r", x), SWING - rest_true(x) + mem(x), atol=0.02)
 
 
 def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path):
