@@ -1742,9 +1742,19 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
                    pulse_tfe_code=int(trims[code]["code"]))
         # the die's slicers as measured about their flips (slicer_meas.die_trim_tables), so that
         # training's rule stops where the transistors' rule does across a carry's step
+        # (steps against the code, a weak bit's, carried as measured; a table the rule cannot
+        # trim refused there)
         from kascaderx import slicer_meas
+        tables = slicer_meas.die_trim_tables(slicer_runs)
+        names = ("de", "do", "ee", "eo")
+        rule = {s: slicer_meas.rule_code(tb) for s, tb in zip(names, tables)}
+        back = {s: round(min(np.diff(tb)), 3) for s, tb in zip(names, tables) if min(np.diff(tb)) <= 0}
+        say(f"die {die} slicers' trim tables: the rule's codes {rule} (the transistors' "
+            f"{ {s: int(slicer_runs[s]['code']) for s in names} }); steps against the code "
+            f"(least, mV a code) {back or 'none'}")
+        out["die_slicer_table_codes"] = rule
         out["lane_params"].update(offsets_mv=list(die_slicers), fe_table_mv=table,
-                                  slicer_tables_mv=slicer_meas.die_trim_tables(slicer_runs))
+                                  slicer_tables_mv=tables)
     return out
 
 

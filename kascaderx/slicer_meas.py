@@ -1029,10 +1029,11 @@ def die_job(bench, die, slicer="de", trimmed=True, table=None, step=False):
                 res["lsb_code"] = far
                 res["lsb_code_mv"] = off_far
                 res["lsb_step_mv"] = (off_far - ref_mv) / (far - ref_code)
-                for k, (a, b) in (("step_mv", (other, code)), ("lsb_step_mv", (ref_code, far))):
-                    if not res[k] > 0:
-                        raise MeasureError(f"die {die} slicer {slicer}: trim not monotonic between "
-                                           f"codes {min(a, b)} and {max(a, b)} ({res[k]:.2f} mV a code)")
+                # a step against the code (a weak bit at a carry) is the die's, carried as
+                # measured: the trim table (die_trim_table) judges what the rule can trim
+                for k, v in (("step_mv", res["step_mv"]), ("lsb_step_mv", res["lsb_step_mv"])):
+                    if not math.isfinite(v):
+                        raise MeasureError(f"die {die} slicer {slicer}: its {k} is not finite")
                 sim.set_code(code)
         res["trials"] = sim.trials
         return res
@@ -1109,7 +1110,8 @@ def die_light(slicers):
     is (the lane replaces it with their offsets at its trained codes: die_budget);
     sensitivity_mv, the larger of theirs; aperture_ps, de's (the slicer on ckd, whose
     interpolator table the model places the instant with; do's beside it as aperture_do_ps). A
-    missing or non-finite figure raises."""
+    slicer's own step may be against the code (a weak bit at a carry: die 5's de at ff); the
+    largest of the four must still be a step up. A missing or non-finite figure raises."""
     try:
         flips = [float(slicers[s]["step_mv"]) for s in LANE_SLICERS]
         steps = [float(slicers[s]["lsb_step_mv"]) for s in LANE_SLICERS]
@@ -1119,9 +1121,12 @@ def die_light(slicers):
     except (KeyError, TypeError, ValueError) as exc:
         raise MeasureError(f"the die's slicer figures are incomplete ({exc!r})") from None
     vals = steps + flips + res + sens + list(ap.values())
-    if (not all(math.isfinite(v) for v in vals) or min(steps) <= 0 or min(flips) <= 0
+    # a slicer's step may run against the code (measured so, carried in its trim table); the
+    # largest of the four is the behavioural lane's trim step and must be a step up
+    if (not all(math.isfinite(v) for v in vals) or max(steps) <= 0 or max(flips) <= 0
             or min(sens) <= 0):
-        raise MeasureError(f"the die's slicer figures are not finite and positive: {vals}")
+        raise MeasureError(f"the die's slicer figures are not finite, or no step and no "
+                           f"sensitivity is positive: {vals}")
     return {"trim_step_mv": max(steps), "flip_step_mv": max(flips), "residual_offset_mv": max(res),
             "sensitivity_mv": max(sens), "aperture_ps": ap["de"], "aperture_do_ps": ap["do"],
             "cal_residual_pct": max(float(slicers[s]["misc"]["cal_residual_pct"]) for s in DATA_SLICERS),
@@ -1132,12 +1137,18 @@ def die_light(slicers):
 
 def die_trim_table(points_mv, step_mv):
     """A slicer's trim table (64 offsets in mV, index = code) from the offsets measured at a few
-    codes ({code: mV}, at least two, rising with the code): straight between the measured codes
-    and, beyond the lowest and the highest, on `step_mv` a code (its step away from the flip).
-    What the behavioural lane trains on for a die's slicer: the codes the calibration rule reads
-    about its flip are measured, so it stops where the transistors' rule does; the rest are a
-    straight line through them. Fewer than two points, a code outside 0..63, offsets that do not
-    rise with the code, or a step that is not positive raise."""
+    codes ({code: mV}, at least two): straight between the measured codes, each segment as
+    measured (a step against the code included: a weak bit at a carry of the trim, as die 5's de
+    at ff, +0.508 to +0.429 mV between codes 43 and 44), and beyond the lowest and the highest
+    on `step_mv` a code (the slicer's step away from the flip) where that is a step up, else on
+    the measured codes' mean step (the highest code's offset less the lowest's, a code). What
+    the behavioural lane trains on for a die's slicer: the codes the calibration rule reads
+    about its flip are measured, so the lane's rule (rule_code: the first code whose decision
+    differs, rtl/offset_cal.sv) stops where the transistors' rule does.
+
+    Refused (MeasureError, one line): fewer than two points, a code outside 0..63, a value
+    that is not a finite number, no step up to extend the table on, and a table the rule cannot
+    trim (rule_code: from code 32 it never reaches the other sign within 0..63)."""
     try:
         pts = sorted((int(c), float(v)) for c, v in points_mv.items())
         step = float(step_mv)
@@ -1147,21 +1158,51 @@ def die_trim_table(points_mv, step_mv):
         raise MeasureError(f"a trim table needs two or more codes within 0..63, not {pts}")
     xs = np.array([c for c, _ in pts], float)
     ys = np.array([v for _, v in pts], float)
-    if not np.all(np.isfinite(ys)) or not math.isfinite(step) or step <= 0:
-        raise MeasureError(f"a trim table's offsets or step are not finite and positive: {pts}, {step}")
-    if np.any(np.diff(ys) <= 0):
-        raise MeasureError(f"a trim table's offsets do not rise with the code: {pts}")
+    if not np.all(np.isfinite(ys)) or not math.isfinite(step):
+        raise MeasureError(f"a trim table's offsets or step are not finite: {pts}, {step}")
+    if not step > 0:
+        step = float((ys[-1] - ys[0]) / (xs[-1] - xs[0]))
+    if not step > 0:
+        raise MeasureError(f"a trim table's offsets fall from its lowest code to its highest "
+                           f"and its step is not positive: no step to extend it on: {pts}")
     codes = np.arange(N_CODES, dtype=float)
     table = np.interp(codes, xs, ys)
     table = np.where(codes < xs[0], ys[0] + (codes - xs[0]) * step, table)
     table = np.where(codes > xs[-1], ys[-1] + (codes - xs[-1]) * step, table)
-    return [float(v) for v in table]
+    table = [float(v) for v in table]
+    rule_code(table)
+    return table
+
+
+def rule_code(table_mv, start=ZERO_CODE):
+    """The code the calibration rule (calibrate; rtl/offset_cal.sv) finds on a trim table (64
+    offsets, mV, index = code), each decision as the behavioural lane makes it with cal high and
+    no noise: high when the offset is below 0. From `start` the rule steps the way of the first
+    decision to the first code whose decision differs, steps against the code on the way
+    included. A table on which the rule leaves 0..63 (it never crosses zero that way) cannot be
+    trimmed, and raises MeasureError."""
+    try:
+        tab = None if isinstance(table_mv, (dict, str)) else np.asarray(table_mv, float).ravel()
+    except (TypeError, ValueError):
+        tab = None
+    if tab is None or tab.size != N_CODES or not np.all(np.isfinite(tab)):
+        raise MeasureError(f"a trim table needs {N_CODES} finite offsets")
+    try:
+        code, _ = calibrate(lambda c: bool(tab[c] < 0), start=start)
+    except CalTimeout as exc:
+        raise MeasureError(f"a trim table the rule cannot trim: from code {start} "
+                           f"({tab[start]:+.2f} mV) it never crosses zero within 0..63 "
+                           f"({tab[0]:+.2f} mV at code 0, {tab[-1]:+.2f} mV at 63)") from exc
+    return code
 
 
 def die_trim_tables(slicers):
     """The four slicers' trim tables (die_trim_table) from die_slicers(light=True)'s results:
     each from its offsets at code 32 (raw), at the rule's code (trimmed), at the code read before
-    it and at the one beyond (step_code, lsb_code), on its own lsb step. [de, do, ee, eo]."""
+    it and at the one beyond (step_code, lsb_code), as measured, on its own lsb step beyond
+    where that is a step up. [de, do, ee, eo]. A slicer's table refused names the slicer."""
+    if not isinstance(slicers, dict):
+        raise MeasureError("the die's slicers for their trim tables: not a dict by slicer")
     out = []
     for s in LANE_SLICERS:
         r = slicers.get(s) or {}
@@ -1171,7 +1212,12 @@ def die_trim_tables(slicers):
             step = r["lsb_step_mv"]
         except KeyError as exc:
             raise MeasureError(f"slicer {s}: no {exc} for its trim table") from None
-        out.append(die_trim_table(pts, step))
+        except TypeError:
+            raise MeasureError(f"slicer {s}: its results are not a dict of figures") from None
+        try:
+            out.append(die_trim_table(pts, step))
+        except MeasureError as exc:
+            raise MeasureError(f"slicer {s}: {exc}") from None
     return out
 
 

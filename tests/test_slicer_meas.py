@@ -682,6 +682,49 @@ def test_bench_sessions_keep_the_read_vectors_and_the_nodeset_session_all(tmp_pa
     bench.open("trial")
     assert not any(c.startswith("save") for c in sent["nodeset"])
     assert sent["trial"] == ["save " + " ".join(sm.SAVED)]
+class TableDieSim(FakeDieSim):
+    """FakeDieSim whose trim follows a table of steps a code (mV) from code 32, a weak bit's
+    backward step in it, in place of one equal step."""
+
+    def __init__(self, session, steps=None, **kw):
+        super().__init__(session, **kw)
+        self.steps = steps
+
+    def offset(self):
+        base = (self.dvt("nin_n") - self.dvt("nin_p")) * 1e3 * self.gain
+        c = self.code
+        lo, hi = sorted((32, c))
+        return base + (1 if c >= 32 else -1) * sum(self.steps[k] for k in range(lo, hi))
+
+
+class TableDieBench(FakeDieBench):
+    def open(self, name, **kw):
+        self.opened.append(name)
+        s = RecordingSession()
+        s.close = lambda: None
+        return s, TableDieSim(s, **self.kw)
+
+
+def test_die_job_carries_a_step_against_the_code():
+    """A slicer whose step beyond the rule's code runs against the code (-0.08 mV from the
+    code found to the next): the step is carried as measured, not refused; the table made of it
+    stops the rule where the slicer's own rule stopped."""
+    d = mismatch.subset(mismatch.draws(2), "xsde.", "xs.")
+    raw = (d["xs.nin_n"] - d["xs.nin_p"]) * 1e3
+    steps = [1.4] * 64
+    # the code the rule finds with equal steps, then the step beyond it made backward
+    code = 32 + int(math.floor(-raw / 1.4)) + 1 if raw < 0 else 32 - int(math.floor(raw / 1.4))
+    k = code if raw < 0 else code - 1           # the step from the code found, away from 32
+    steps[k] = -0.08
+    r = sm.die_job(TableDieBench(steps=steps), 2, "de", trimmed=True, step=True)
+    assert r["code"] == code and r["lsb_step_mv"] == pytest.approx(-0.08, abs=0.1)
+    assert r["lsb_step_mv"] < 0.1 and r["step_mv"] == pytest.approx(1.4, abs=0.1)
+    t = sm.die_trim_table({32: r["raw_mv"], r["code"]: r["trimmed_mv"],
+                           r["step_code"]: r["step_code_mv"], r["lsb_code"]: r["lsb_code_mv"]},
+                          r["lsb_step_mv"])
+    assert sm.rule_code(t) == r["code"]
+
+
 @pytest.mark.parametrize("die", [1, 2, 3])
 def test_die_job_step_known(die):
     """With step, the offset at the code the rule read before its last: the step between them
@@ -752,9 +795,15 @@ def test_die_light_known_and_refused():
     swapped = sm.die_light(light_slicers({("de", "trimmed_mv"): -0.7, ("do", "trimmed_mv"): 0.2,
                                           ("de", "misc.sensitivity_mv"): 0.08}))
     assert swapped["residual_offset_mv"] == pytest.approx(0.7) and swapped["sensitivity_mv"] == 0.08
+    # a slicer's step against the code (die 5's de at ff beyond its code) is carried; the
+    # lane's trim step is still the largest of the four
+    back = sm.die_light(light_slicers({("de", "lsb_step_mv"): -0.079, ("do", "step_mv"): -0.32}))
+    assert back["steps_mv"]["de"] == pytest.approx(-0.079)
+    assert back["trim_step_mv"] == pytest.approx(1.43) and back["flip_step_mv"] == pytest.approx(8.5)
+    no_up = {(s, "lsb_step_mv"): -0.1 for s in ("de", "do", "ee", "eo")}
     for over in ({("ee", "step_mv"): None}, {("eo", "lsb_step_mv"): None},
-                 {("do", "misc.aperture_ps"): float("nan")},
-                 {("de", "step_mv"): -1.0}, {("do", "misc.sensitivity_mv"): 0.0}):
+                 {("do", "misc.aperture_ps"): float("nan")}, no_up,
+                 {("do", "misc.sensitivity_mv"): 0.0}):
         with pytest.raises(sm.MeasureError):
             sm.die_light(light_slicers(over))
     bad = light_slicers()
@@ -776,15 +825,74 @@ def test_die_trim_table_known_and_refused():
     # the rule on the table stops where the transistors' rule did
     code, _ = sm.calibrate(lambda c: t[c] < 0)
     assert code == 31
-    for bad in ({32: 1.0}, {32: 1.0, 64: 2.0}, {32: 1.0, 31: 2.0}, {32: float("nan"), 31: -1.0}):
+    for bad in ({32: 1.0}, {32: 1.0, 64: 2.0}, {32: float("nan"), 31: -1.0}, {32: "x", 31: 1.0},
+                {"code": 1.0, 31: 1.0}, [32, 31], None):
         with pytest.raises(sm.MeasureError):
             sm.die_trim_table(bad, 1.4)
-    with pytest.raises(sm.MeasureError):
-        sm.die_trim_table({32: 1.0, 31: -1.0}, 0.0)
+    # no step up to extend on: the step given is not one and the offsets fall across the codes
+    with pytest.raises(sm.MeasureError, match="no step"):
+        sm.die_trim_table({32: 1.0, 31: 2.0}, 0.0)
+    # a step that is not one: extended on the measured codes' mean step
+    m = sm.die_trim_table({32: 1.0, 31: -1.0}, 0.0)
+    assert m[33] == pytest.approx(3.0) and m[29] == pytest.approx(-5.0)
+
+
+def test_die_trim_table_carries_a_step_against_the_code():
+    """Die 5's de at ff: -13.6 mV at 32, the rule's code 43 at +0.508 mV after -0.9 mV at 42,
+    and +0.429 mV at 44 (its bit 2 weak: a step of -0.079 mV a code). The table holds the
+    backward step as measured, the rule on it finds 43 as the transistors' rule did, and the
+    table goes on beyond 44 on the measured codes' mean step, not down."""
+    pts = {32: -13.6, 43: 0.508, 42: -0.9, 44: 0.429}
+    t = sm.die_trim_table(pts, 0.429 - 0.508)
+    for c, v in pts.items():
+        assert t[c] == pytest.approx(v)
+    assert t[44] - t[43] == pytest.approx(-0.079)
+    mean = (0.429 + 13.6) / 12
+    assert t[45] == pytest.approx(0.429 + mean) and t[63] == pytest.approx(0.429 + 19 * mean)
+    assert t[37] == pytest.approx(-13.6 + 5 * (13.6 - 0.9) / 10)
+    assert sm.rule_code(t) == 43
+    # the rule read on the table the way the logic's rule reads it (calibrate)
+    code, trace = sm.calibrate(lambda c: t[c] < 0)
+    assert code == 43 and trace[0] == (32, True) and trace[-2] == (42, True)
+    # a backward step on the rule's way: the rule stops at the first code whose decision
+    # differs, not where the table first rises through zero for good. Offsets -1.0 at 32,
+    # +0.2 at 33, -0.3 at 34 (a weak bit), +1.5 at 35: the rule's code is 33, from either side
+    b = sm.die_trim_table({32: -1.0, 33: 0.2, 34: -0.3, 35: 1.5}, 1.4)
+    assert b[34] == pytest.approx(-0.3) and sm.rule_code(b) == 33
+    # and coming down from above: +0.6 at 32, -0.2 at 31, +0.1 at 30: the rule stops at 31
+    d = sm.die_trim_table({32: 0.6, 31: -0.2, 30: 0.1}, 1.4)
+    assert sm.rule_code(d) == 31
+
+
+def test_die_trim_table_refuses_what_the_rule_cannot_trim():
+    # a raw offset of +60 mV on 1.4 mV a code: code 0 still +15 mV above zero
+    with pytest.raises(sm.MeasureError, match="never crosses zero"):
+        sm.die_trim_table({32: 60.0, 31: 58.6, 30: 57.2}, 1.4)
+    # -60 mV the other way
+    with pytest.raises(sm.MeasureError, match="never crosses zero"):
+        sm.die_trim_table({32: -60.0, 33: -58.6, 34: -57.2}, 1.4)
+    # crossing zero, but only on the side the rule does not go (below 0 at 32, rising towards
+    # 0 and falling again: the table crosses zero below code 32 only)
+    with pytest.raises(sm.MeasureError, match="cannot trim"):
+        sm.rule_code([5.0 - 0.5 * c if c < 20 else -5.0 - 0.01 * c for c in range(64)])
+    for bad in ([0.0] * 63, [float("nan")] * 64, {"a": 1}, "table"):
+        with pytest.raises(sm.MeasureError):
+            sm.rule_code(bad)
     slicers = {s: {"raw_mv": 1.0, "code": 31, "trimmed_mv": -0.4, "step_code": 32,
                    "step_code_mv": 1.0, "lsb_code": 30, "lsb_code_mv": -1.8, "lsb_step_mv": 1.4}
                for s in ("de", "do", "ee", "eo")}
     assert len(sm.die_trim_tables(slicers)) == 4
     del slicers["eo"]["lsb_code"]
-    with pytest.raises(sm.MeasureError):
+    with pytest.raises(sm.MeasureError, match="slicer eo"):
         sm.die_trim_tables(slicers)
+    for bad in (None, [1, 2], {"de": "garbled"}):
+        with pytest.raises(sm.MeasureError):
+            sm.die_trim_tables(bad)
+    # one slicer whose table the rule cannot trim names itself
+    far = {s: {"raw_mv": 1.0, "code": 31, "trimmed_mv": -0.4, "step_code": 32,
+               "step_code_mv": 1.0, "lsb_code": 30, "lsb_code_mv": -1.8, "lsb_step_mv": 1.4}
+           for s in ("de", "do", "ee", "eo")}
+    far["do"].update(raw_mv=70.0, code=0, trimmed_mv=26.6, step_code=1, step_code_mv=28.0,
+                     lsb_code=2, lsb_code_mv=29.4)
+    with pytest.raises(sm.MeasureError, match="slicer do: .*cannot trim"):
+        sm.die_trim_tables(far)
