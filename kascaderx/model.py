@@ -1533,6 +1533,7 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
         out[f"eye_width_code{c}_ui"] = v["span"][2] / UI_PS
         out[f"pulse_alone_eye_code{c}_mv"] = float(np.interp(v["cdr_tau_ps"], v["taus"], v["pd_ext"]))
         out[f"tail_misfit_code{c}_mv"] = v["resp"].tail_misfit_mv
+        out[f"tail_step_level_code{c}_mv"] = v["resp"].step_level_mv
     out["_detail"] = {"taus": taus.tolist(), "eye": eye.tolist(), "pd_ext": P["pd_ext"].tolist(),
                       "traces": {str(k): v for k, v in traces.items()},
                       "run0_err_ui": run0["err_ui"], "run0_codes": run0["codes"]}
