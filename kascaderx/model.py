@@ -1593,8 +1593,13 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     rx_clocks and bias_gen), and, at the picked code, its front end's output at each of the 64
     trim codes (frontend_meas.die_frontend) for the behavioural lane the logic trains around,
     which carries the four slicers' trim tables from their measured codes
-    (slicer_meas.die_trim_tables: straight through the offsets at 32, at the rule's code and
-    the codes on each side of it, on the slicer's own step beyond), and at that code the pulse
+    (slicer_meas.die_lane_slicers: straight through the offsets at 32, at the rule's code and
+    the codes on each side of it, steps against the code included, on the slicer's own step
+    beyond; shifted as the rule's own decisions with cal high place the threshold, the shift
+    taken back in operation as uncal_offsets_mv, so that the lane's rule stops where the
+    transistors' did; "die_slicer_table_codes" and "die_slicer_cal_shift_mv" state both), and
+    "lane_data_dc_mv", the data's DC term that the lane's symmetric superposition lacks
+    (lane_data_dc, Responses on the die's level), and at that code the pulse
     deck with four whole slicers against its slicer load (pulse.load_check: "pulse_load_check",
     which bench lane prints and judges).
     The voltage budget is the die's: the data slicers' larger trimmed offset and sensitivity,
@@ -1746,16 +1751,21 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         # (steps against the code, a weak bit's, carried as measured; a table the rule cannot
         # trim refused there)
         from kascaderx import slicer_meas
-        tables = slicer_meas.die_trim_tables(slicer_runs)
+        # and the rule reads each slicer's threshold with cal high, shifted from the offsets
+        # measured with cal low as its own decisions place it (slicer_meas.die_lane_slicers)
+        ls = slicer_meas.die_lane_slicers(slicer_runs)
         names = ("de", "do", "ee", "eo")
-        rule = {s: slicer_meas.rule_code(tb) for s, tb in zip(names, tables)}
-        back = {s: round(min(np.diff(tb)), 3) for s, tb in zip(names, tables) if min(np.diff(tb)) <= 0}
-        say(f"die {die} slicers' trim tables: the rule's codes {rule} (the transistors' "
-            f"{ {s: int(slicer_runs[s]['code']) for s in names} }); steps against the code "
+        back = {s: round(float(min(np.diff(tb))), 3) for s, tb in zip(names, ls["tables_mv"])
+                if min(np.diff(tb)) <= 0}
+        shifts = {s: (None if v is None else round(v, 3)) for s, v in ls["shift_mv"].items()}
+        say(f"die {die} slicers' trim tables: the rule's codes {ls['rule_codes']} (the "
+            f"transistors' {ls['codes']}); cal-high shifts {shifts} mV; steps against the code "
             f"(least, mV a code) {back or 'none'}")
-        out["die_slicer_table_codes"] = rule
+        out["die_slicer_table_codes"] = ls["rule_codes"]
+        out["die_slicer_cal_shift_mv"] = ls["shift_mv"]
         out["lane_params"].update(offsets_mv=list(die_slicers), fe_table_mv=table,
-                                  slicer_tables_mv=tables)
+                                  slicer_tables_mv=ls["tables_mv"],
+                                  uncal_offsets_mv=ls["uncal_offsets_mv"])
     return out
 
 

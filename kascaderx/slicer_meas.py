@@ -1221,6 +1221,70 @@ def die_trim_tables(slicers):
     return out
 
 
+def cal_shift_mv(r):
+    """How far a die slicer's threshold with cal high (its inputs shorted by the calibration
+    switch, where the rule reads it) sits from its measured offset with cal low (mV), as the
+    rule's own decisions bound it: die_job's result r, its trace of (code, decision) read with
+    cal high and its offsets measured with cal low at code 32, at the code read before the last
+    and at the rule's code. A decision high says the threshold with cal high is below 0 there,
+    low says above, so each bounds the shift on one side. 0 where 0 meets every bound (the
+    offsets already have the decisions' signs); else the middle of the bounds (die 2's eo at
+    ff: +1.51 mV measured at code 48 where the rule read high, +2.82 at 49 where it read low, so
+    the shift lies between -2.82 and -1.51 mV: -2.17). None where no shift meets them all (no
+    trace, or decisions a constant shift cannot give)."""
+    try:
+        trace = r.get("cal_trace")
+        pts = {ZERO_CODE: float(r["raw_mv"]), int(r["step_code"]): float(r["step_code_mv"]),
+               int(r["code"]): float(r["trimmed_mv"])}
+    except (AttributeError, KeyError, TypeError, ValueError) as exc:
+        raise MeasureError(f"a slicer's rule and offsets for its cal shift: {exc!r}") from None
+    if not trace:
+        return None
+    lo, hi = -math.inf, math.inf
+    try:
+        for c, d in trace:
+            if int(c) in pts:
+                if d:
+                    hi = min(hi, -pts[int(c)])
+                else:
+                    lo = max(lo, -pts[int(c)])
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"a slicer's rule trace is garbled: {exc!r}") from None
+    if not all(math.isfinite(v) for v in pts.values()) or not lo < hi:
+        return None
+    if lo < 0.0 < hi:
+        return 0.0
+    return 0.5 * (lo + hi)
+
+
+def die_lane_slicers(slicers):
+    """The behavioural lane's slicers for a die, from die_slicers(light=True)'s results, so that
+    its calibration rule meets the transistors' and its operation the measured offsets: for
+    each slicer its measured trim table (die_trim_tables, cal low) shifted by cal_shift_mv
+    (the threshold the rule reads, cal high: the lane's slicer_tables_mv) and minus that shift as
+    the offset the calibration does not see (uncal_offsets_mv, added in operation only), so
+    that in operation the lane's threshold is the measured table. Returns {"tables_mv": [de,
+    do, ee, eo], "uncal_offsets_mv": [...], "shift_mv": {slicer: mV or None}, "rule_codes":
+    {slicer: the rule's code on the lane's table}, "codes": {slicer: the transistors' rule's
+    code}}. A shift None (no constant shift gives the trace's decisions) is carried as 0, its
+    rule's code then stated beside the transistors'."""
+    tables = die_trim_tables(slicers)
+    out = {"tables_mv": [], "uncal_offsets_mv": [], "shift_mv": {}, "rule_codes": {}, "codes": {}}
+    for s, tb in zip(LANE_SLICERS, tables):
+        shift = cal_shift_mv(slicers[s])
+        d = shift or 0.0
+        lane = [v + d for v in tb]
+        try:
+            out["rule_codes"][s] = rule_code(lane)
+        except MeasureError as exc:
+            raise MeasureError(f"slicer {s}: {exc}") from None
+        out["tables_mv"].append(lane)
+        out["uncal_offsets_mv"].append(-d)
+        out["shift_mv"][s] = shift
+        out["codes"][s] = int(slicers[s]["code"])
+    return out
+
+
 def die_slicer_offsets_at(run, folder, die, codes):
     """Die `die`'s slicers' input-referred offsets (mV, cal low, the bench's search to 0.1 mV) at
     the trim codes given ({"de": code, ...}, any of the four): the residual each keeps at the

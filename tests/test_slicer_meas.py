@@ -896,3 +896,75 @@ def test_die_trim_table_refuses_what_the_rule_cannot_trim():
                      lsb_code=2, lsb_code_mv=29.4)
     with pytest.raises(sm.MeasureError, match="slicer do: .*cannot trim"):
         sm.die_trim_tables(far)
+
+
+def die2_eo():
+    """Die 2's eo at ff as measured (make-free run of model.measure_and_model at ff): raw
+    -18.91 mV, the rule's code 49 read low, 48 read high, offsets with cal low +1.51 mV at 48
+    and +2.82 mV at 49, +4.59 at 50."""
+    trace = [(c, True) for c in range(32, 49)] + [(49, False)]
+    return {"raw_mv": -18.91, "code": 49, "trimmed_mv": 2.82, "step_code": 48,
+            "step_code_mv": 1.51, "lsb_code": 50, "lsb_code_mv": 4.59, "lsb_step_mv": 1.77,
+            "cal_trace": trace}
+
+
+def test_cal_shift_known_and_refused():
+    r = die2_eo()
+    # the rule read high at 48 (+1.51 mV with cal low) and low at 49 (+2.82): the threshold with
+    # cal high lies 1.51 to 2.82 mV below the measured offsets; the middle
+    assert sm.cal_shift_mv(r) == pytest.approx(-(1.51 + 2.82) / 2)
+    # the other way round (an offset above zero at 32, the rule walking down): +
+    down = {"raw_mv": 18.91, "code": 15, "trimmed_mv": -2.82, "step_code": 16,
+            "step_code_mv": -1.51, "cal_trace": [(c, False) for c in range(32, 15, -1)] + [(15, True)]}
+    assert sm.cal_shift_mv(down) == pytest.approx((1.51 + 2.82) / 2)
+    # offsets that already have the decisions' signs: no shift
+    ok = {**r, "step_code_mv": -0.7, "trimmed_mv": 0.6}
+    assert sm.cal_shift_mv(ok) == 0.0
+    # no trace, or decisions no constant shift gives: None
+    assert sm.cal_shift_mv({**r, "cal_trace": None}) is None
+    assert sm.cal_shift_mv({**r, "trimmed_mv": 1.0}) is None      # high at +1.51, low at +1.0
+    for bad in ({**r, "raw_mv": "x"}, {k: v for k, v in r.items() if k != "step_code"}, None,
+                {**r, "cal_trace": [(32,)]}):
+        with pytest.raises(sm.MeasureError):
+            sm.cal_shift_mv(bad)
+
+
+def test_die_lane_slicers_meet_the_transistors_rule():
+    """The lane's table for die 2's eo: the measured table alone stops the rule at 47 (its
+    offset +1.51 mV at 48, where the transistors' rule with cal high read high); shifted by the
+    cal-high shift it stops at 49, as the transistors' did, and in operation (the shift taken
+    back as the offset the calibration does not see) the threshold is the measured table."""
+    plain = {"raw_mv": 1.0, "code": 31, "trimmed_mv": -0.4, "step_code": 32, "step_code_mv": 1.0,
+             "lsb_code": 30, "lsb_code_mv": -1.8, "lsb_step_mv": 1.4,
+             "cal_trace": [(32, False), (31, True)]}
+    slicers = {"de": dict(plain), "do": dict(plain), "ee": dict(plain), "eo": die2_eo()}
+    measured = sm.die_trim_tables(slicers)
+    assert sm.rule_code(measured[3]) == 47
+    got = sm.die_lane_slicers(slicers)
+    assert got["rule_codes"] == {"de": 31, "do": 31, "ee": 31, "eo": 49} == got["codes"]
+    d = -(1.51 + 2.82) / 2
+    assert got["shift_mv"]["eo"] == pytest.approx(d) and got["shift_mv"]["de"] == 0.0
+    assert got["uncal_offsets_mv"] == pytest.approx([0.0, 0.0, 0.0, -d])
+    for k in range(4):
+        # with cal low (operation) the lane's threshold is the measured table
+        assert np.allclose(np.array(got["tables_mv"][k]) + got["uncal_offsets_mv"][k], measured[k])
+    assert got["tables_mv"][3][49] == pytest.approx(2.82 + d)
+    # the lane itself: its rule with cal high (no noise) stops at 49
+    from kascaderx.behav_lane import BehavLane
+    t = np.arange(0, 40 * 62.5, 0.5) * 1e-12
+    p = 0.2 * np.exp(-((t * 1e12 - 100.0) / 20.0) ** 2)
+    ph = [(c * 125.0 / 64) % 125.0 for c in range(64)]
+    lane = BehavLane(t, p, ph, [(x + 31.25) % 125.0 for x in ph], 5.0, rj_ps=0.0,
+                     slicer_tables_mv=got["tables_mv"], uncal_offsets_mv=got["uncal_offsets_mv"])
+    code = 32
+    trims = [32, 32, 32, 32]
+    for _ in range(40):
+        trims[3] = code
+        lane.step(0, trim_codes=trims, cal=True)
+        d_w, e_w = lane.step(0, trim_codes=trims, cal=True)
+        q = sum(e_w[1::2]) > len(e_w[1::2]) / 2           # eo's decisions: the odd edge bits
+        if code != 32 and q != prev:
+            break
+        prev = q
+        code += 1 if q else -1
+    assert code == 49
