@@ -419,15 +419,19 @@ def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_F
     misfit_mv) where the difference settles at a level of its own:
 
     - no memory: every mean within floor_mv of 0; (the last mean, None, the largest |mean|);
-    - a decay to nothing: the first and last periods' means of one sign, the last the smaller,
-      and the exponential through them decaying within MEMORY_TAU_MAX_PS; d_end the last mean,
-      tau_ps from the two, misfit_mv the largest difference of the means from it;
+    - a decay to nothing (the mirror image the matched circuit has): the first and last
+      periods' means of one sign, the last the smaller, and the exponential through them
+      decaying within MEMORY_TAU_MAX_PS; d_end the last mean, tau_ps from the two, misfit_mv
+      the largest difference of the means from it. Taken where it leaves no more than floor_mv
+      (the matched die at ss: 0.023 to 0.039 mV, decaying in 0.66 ns), or where the form
+      below fits no better;
     - otherwise a level with one mode on it, level + a exp(-(t - t_end) / tau), least squares
       over tau on a geometric grid up to MEMORY_TAU_MAX_PS (for each tau, level and a are
       linear); a the mode at the last period's centre. The level is the die's own: a settled
-      run of ones that is not the run of zeros' mirror image (on mismatched dies at ff, -8.6 to
-      +14.4 mV, while the difference from that level decays within 0.3 ns), carried whatever
-      its size; Responses says where it goes and why.
+      run of ones that is not the run of zeros' mirror image, carried whatever its size;
+      Responses says where it goes and why. On the mismatched dies at ff the decay to nothing
+      reads 0.9 to 2.3 ns and leaves 0.4 to 1.1 mV where a level of 1.4 to 5.3 mV with a mode of
+      265 to 330 ps leaves 0.03 to 0.1 mV.
 
     The floor is applied to the mode where it starts, at the window's first period: a mode that
     has decayed below it by the window's end has still been seen (a 1.63 mV mode decaying in
@@ -449,11 +453,14 @@ def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_F
     if np.max(np.abs(means)) <= floor_mv:
         return float(means[-1]), None, float(np.max(np.abs(means)))
     d0, d1 = float(means[0]), float(means[-1])
+    decay = None
     if d0 * d1 > 0 and abs(d0) > abs(d1):
         tau = float((tc[-1] - tc[0]) / math.log(d0 / d1))
         if tau < MEMORY_TAU_MAX_PS:
             fit = d1 * np.exp(-(tc - tc[-1]) / tau)
-            return d1, tau, float(np.max(np.abs(means - fit)))
+            decay = (d1, tau, float(np.max(np.abs(means - fit))))
+            if decay[2] <= floor_mv:
+                return decay
     best = None
     for tau in np.geomspace(0.5 * PERIOD_PS, MEMORY_TAU_MAX_PS, 121):
         e = np.exp(-(tc - tc[-1]) / tau)
@@ -466,7 +473,10 @@ def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_F
     if not abs(a * e0) > floor_mv:
         # a settled level, and no mode on it to carry
         lev = float(np.mean(means))
-        return (lev, 0.0), None, float(np.max(np.abs(means - lev)))
+        level = ((lev, 0.0), None, float(np.max(np.abs(means - lev))))
+        return decay if decay is not None and decay[2] <= level[2] else level
+    if decay is not None and (decay[2] <= mis or not tau < MEMORY_TAU_MAX_PS):
+        return decay
     if not tau < MEMORY_TAU_MAX_PS:
         raise ModelError(f"tail check: a step's difference from the front end's linear step "
                          f"does not settle over the span's last {window_ui} UI ({d0:.3f} mV at "

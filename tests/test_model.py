@@ -718,7 +718,7 @@ def test_step_memory_carried_as_it_decays():
             responses_of(linear_case(memory=bad))
     # a memory of the right kind that the exponential does not follow leaves a misfit above the
     # bound: stated (step_misfit_over_bound, which link prints), carried, not refused
-    kink = lambda t: mem(t) + 1.5 * np.exp(-((np.asarray(t) - 1500.0) / 150.0) ** 2)
+    kink = lambda t: mem(t) + 3.0 * np.exp(-((np.asarray(t) - 1500.0) / 150.0) ** 2)
     Rk, _ = responses_of(linear_case(memory=kink))
     assert Rk.tail_step_misfit_mv > model.TAIL_MISFIT_MV and Rk.step_misfit_over_bound
     assert not R.step_misfit_over_bound
@@ -1142,3 +1142,20 @@ def test_calibrate_live_line_is_not_idle():
     lane.step(0)
     cal = model.calibrate(lane)
     assert not cal["fe_not_idle"] and not cal["fe_failed"]
+
+
+def test_step_memory_takes_the_level_where_the_decay_to_nothing_does_not_fit():
+    """Die 4's rise at ff (code 0) in kind: 6.9 mV at the window's start falling to 2.6 mV, a
+    level of +2.29 mV with a 300 ps mode. A decay to nothing through the first and last means
+    (900 ps) leaves about 1 mV; the level with its mode is taken. A plain decay (the matched die
+    at ss: 663 ps) is still read as one, its level 0."""
+    t = np.arange(0.0, 32 * UI + 0.125, 0.25)
+    t1 = t[-1] - 16 * UI + model.PERIOD_PS / 2
+    d = 2.29 + 4.6 * np.exp(-(t - t1) / 300.0)
+    (lv, a), tau, mis = model.step_memory(t, d, 500, t[-1])
+    assert lv == pytest.approx(2.29, abs=0.03) and tau == pytest.approx(300.0, rel=0.03)
+    assert mis < 0.02
+    d = 2.8 * np.exp(-(t - t1) / 663.0)
+    d_end, tau, mis = model.step_memory(t, d, 500, t[-1])
+    assert not isinstance(d_end, tuple) and tau == pytest.approx(663.0, rel=1e-3)
+    assert d_end == pytest.approx(2.8 * np.exp(-14 * UI / 663.0), rel=3e-3)
