@@ -901,11 +901,13 @@ def unsettled(table, codes, nets):
 CHAINS = 2
 
 
-def measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None):
+def measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None, counts=None):
     """Each code of `codes` in CHAINS chains, run runenv.jobs() side by side (`chains_of` gives
     the chains instead), each window ended where the code has settled (CHAIN_UNTIL), then every code that
     is not settled on `settle_nets` once more alone (RETRY_UNTIL); raises if one still is not.
-    Returns (table as analyse() gives it, CPU seconds, codes retried, the chains' results)."""
+    Returns (table as analyse() gives it, CPU seconds, codes retried, the chains' results).
+    `counts` (a dict), when given, receives "time_points": the time points of every transient
+    run (the chains' and the retries' waveform files)."""
     folder = pathlib.Path(folder)
     jobs = runenv.jobs()
     t_start = T_START_DRAWN_PS if draws else T_START_PS
@@ -915,17 +917,21 @@ def measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None):
     results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, TSTEP_PS, draws,
                               until=CHAIN_UNTIL)
     table = analyse(results, run.vdd, codes=codes)
+    points = sum(len(t) for _, t, _ in results)
     retried = unsettled(table, codes, settle_nets)
     if retried:
         rows_list = [schedule([c], t_start, per) for c in retried]
         res2, cpu2 = run_chains(run, folder / "retry", rows_list, load, jobs, TSTEP_PS, draws,
                                 until=RETRY_UNTIL)
         cpu += cpu2
+        points += sum(len(t) for _, t, _ in res2)
         table.update(analyse(res2, run.vdd, codes=retried))
         still = unsettled(table, codes, settle_nets)
         if still:
             raise MeasureError(f"codes not settled within {SETTLED_PS} ps after a retry of "
                                f"up to {RETRY_PERIODS} periods: {still}")
+    if counts is not None:
+        counts["time_points"] = int(points)
     return table, cpu, retried, results
 
 
@@ -1038,3 +1044,141 @@ def light(run, folder, draws=None):
                           "difference between the four nets' loads (the div2 chain on ckd only) "
                           "is left out. rx_clocks itself (slices, clk_buf, wires, div2 chain) "
                           "and bias_gen are in."}
+
+
+# --------------------------------------------------------------------------- a die's four nets
+
+DATA_NETS = ("ckd", "ckd_b")          # the clock nets that sample data (the data clock's phases)
+# Each edge net against its data net (the edge slice a quarter period behind the data slice),
+# and each odd net against its even net (half a period behind).
+EDGE_PAIRS = (("cke", "ckd"), ("cke_b", "ckd_b"))
+ODD_PAIRS = (("ckd_b", "ckd"), ("cke_b", "cke"))
+TABLE_KEYS = {net: f"{net}_phase_ps" for net in NETS}
+
+
+def back_step(steps):
+    """The largest step against the direction of the others (the direction of the whole span,
+    one period forward) in a table's 64 steps (step_inl's, the wrap 63 -> 0 last): (its
+    magnitude, the code k whose step to k + 1 it is), (0.0, -1) when every step goes forward."""
+    steps = np.asarray(steps, float)
+    forward = 1.0 if steps.sum() > 0 else -1.0
+    back = np.where(forward * steps < 0, np.abs(steps), 0.0)
+    k = int(np.argmax(back))
+    if not back[k] > 0:
+        return 0.0, -1
+    return float(back[k]), k
+
+
+def net_skew(phases, ref_phases, offset_ps):
+    """One net's phase against another's plus `offset_ps` at each of the 64 codes, each taken
+    within half a period of 0 (ps): (the signed value of the largest magnitude, its code, the 64
+    differences). A positive value is the net late against where the other puts it."""
+    a = np.asarray(phases, float)
+    b = np.asarray(ref_phases, float)
+    if a.shape != (N_CODES,) or b.shape != (N_CODES,):
+        raise MeasureError(f"need {N_CODES} phases of each net, got {a.shape} and {b.shape}")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasureError("a phase is not finite")
+    d = unwrap_near(a - b - offset_ps, 0.0)
+    k = int(np.argmax(np.abs(d)))
+    return float(d[k]), k, d
+
+
+def _tables(tables):
+    """The four nets' 64-code tables from `tables` ({net: phases} or {net_phase_ps: phases}), as
+    arrays; a net missing, short or not finite raises."""
+    out = {}
+    for net in NETS:
+        t = tables.get(net, tables.get(TABLE_KEYS[net]))
+        if t is None:
+            raise MeasureError(f"no phase table of {net}")
+        arr = np.asarray(t, dtype=float)
+        if arr.shape != (N_CODES,):
+            raise MeasureError(f"the table of {net} holds {arr.size} codes, not {N_CODES}")
+        if not np.all(np.isfinite(arr)):
+            raise MeasureError(f"the table of {net} has a phase that is not finite")
+        out[net] = arr
+    return out
+
+
+def four_net_figures(tables):
+    """The figures of the four clock nets' 64-code tables, none folded (specification, section
+    9, lane.pi_step_ps and lane.pi_inl_ps; `tables` {net or net_phase_ps: 64 phases, ps}):
+
+      step_ps, inl_ps      over the data nets (DATA_NETS: ckd and ckd_b), each as step_inl
+                           defines it on the net's own 64 codes (the wrap 63 -> 0 included), the
+                           worst over the two nets, with the net it is on (step_net, inl_net);
+      back_step_ps, back_step_code, back_step_net
+                           the largest step against the direction of the others over the data
+                           nets (back_step): its magnitude, the code it steps from and its net
+                           (0.0, -1 and "" when there is none);
+      nets                 {net: {"step_ps", "inl_ps", "back_step_ps", "back_step_code"}} of
+                           each data net;
+      edge_skew_ps, edge_skew_net, edge_skew_code
+                           the edge nets against their data nets + 31.25 ps (cke against ckd,
+                           cke_b against ckd_b; net_skew): the signed value of the largest
+                           magnitude over the codes and both phases, the edge net it is on and
+                           its code; edge_skew_even_ps (cke) and edge_skew_odd_ps (cke_b) each;
+      odd_skew_ckd_b_ps, odd_skew_cke_b_ps (and _code)
+                           each odd net against its even net + 62.5 ps (ckd_b against ckd, cke_b
+                           against cke), the signed value of the largest magnitude over codes.
+
+    A table missing, short, not finite or not spanning one period raises MeasureError."""
+    t = _tables(tables)
+    nets = {}
+    for net in DATA_NETS:
+        step, inl, steps = step_inl(t[net])
+        b, k = back_step(steps)
+        nets[net] = {"step_ps": float(step), "inl_ps": float(inl), "back_step_ps": b,
+                     "back_step_code": k}
+    out = {"nets": nets}
+    for key in ("step_ps", "inl_ps", "back_step_ps"):
+        # the worst over the data nets; the first of DATA_NETS on a tie
+        net = max(DATA_NETS, key=lambda n: (nets[n][key], -DATA_NETS.index(n)))
+        out[key] = nets[net][key]
+        out[key[:-3] + "_net"] = net
+    if out["back_step_ps"] > 0:
+        out["back_step_code"] = nets[out["back_step_net"]]["back_step_code"]
+    else:
+        out.update(back_step_ps=0.0, back_step_code=-1, back_step_net="")
+    edge = {}
+    for e, d in EDGE_PAIRS:
+        edge[e] = net_skew(t[e], t[d], SPACING_PS)[:2]
+    worst = max((n for n, _ in EDGE_PAIRS), key=lambda n: (abs(edge[n][0]), n == "cke"))
+    out.update(edge_skew_ps=edge[worst][0], edge_skew_net=worst, edge_skew_code=edge[worst][1],
+               edge_skew_even_ps=edge["cke"][0], edge_skew_odd_ps=edge["cke_b"][0])
+    for o, ev in ODD_PAIRS:
+        v, k, _ = net_skew(t[o], t[ev], PERIOD_PS / 2)
+        out[f"odd_skew_{o}_ps"] = v
+        out[f"odd_skew_{o}_code"] = k
+    return out
+
+
+def die_tables(run, folder, draws=None, counts=None):
+    """A die's interpolators for its link model, from the light load (as light() states it: the
+    slicers and demultiplexers left out of the clock nets' load; rx_clocks whole and bias_gen
+    in) with `draws` (a die's draws by rx_lane path, as light() takes them; deck_draws(table)
+    picks a whole table's share): all 64 codes, each settled on all four clock nets and none
+    taken from another code or net. Returns the four tables (ckd_phase_ps, ckd_b_phase_ps,
+    cke_phase_ps, cke_b_phase_ps, ps, each net's own rising vdd/2 crossing after the bench's
+    0-degree clock's), four_net_figures of them (step_ps and inl_ps the worst over the data
+    nets, named; the back step; pi_edge_skew_ps, the edge nets against their data nets + 31.25
+    ps; each odd net against its even net + 62.5 ps), the code-change transient over the 64
+    codes and four nets (code_change_transient_ps, code_change_settle_ns), and the run's counts:
+    cpu_s, codes_retried, time_points (the transients' time points), draws."""
+    codes = list(range(N_CODES))
+    got = {}
+    table, cpu, retried, _ = measure(run, folder, codes, "light", NETS, draws, counts=got)
+    tables = {TABLE_KEYS[net]: [float(table[c][net]["phase"]) for c in codes] for net in NETS}
+    fig = four_net_figures(tables)
+    peak, settle = worst_code_change(table, codes)
+    out = {**tables, **{k: v for k, v in fig.items()}}
+    out.update(pi_edge_skew_ps=fig["edge_skew_ps"], code_change_transient_ps=peak,
+               code_change_settle_ns=settle, cpu_s=float(cpu), codes_retried=len(retried),
+               time_points=int(got["time_points"]), draws=len(draws or {}),
+               leaves_out="the slicers and demultiplexers on ckd, ckd_b, cke and cke_b (their "
+                          "clock pins). rx_clocks itself (slices, clk_buf, wires, div2 chain) "
+                          "and bias_gen are in; every code is measured on every net.")
+    if counts is not None:
+        counts.update(got)
+    return out

@@ -678,3 +678,125 @@ def test_until_gives_up_on_a_phase_too_slow_to_settle(tmp_path):
     assert settled == [] and pi_meas.windows([(rows, t, w)]) == {1: 4}
     table = pi_meas.analyse([(rows, t, w)], 0.7, nets=("ckd",), codes=[1])
     assert not table[1]["ckd"]["settled"]
+
+
+# ---------------------------------------------------------------- a die's four nets, none folded
+
+def four_tables(plant=None, start=14.0):
+    """Ideal four-net tables (ckd_b half a period behind ckd, cke a quarter, cke_b three
+    quarters), with `plant` {net: {code: ps}} added."""
+    ckd = start + LSB * np.arange(64)
+    base = {"ckd": ckd, "ckd_b": ckd + 62.5, "cke": ckd + 31.25, "cke_b": ckd + 93.75}
+    out = {}
+    for net, ph in base.items():
+        ph = ph.copy()
+        for code, ps in (plant or {}).get(net, {}).items():
+            ph[code] += ps
+        out[f"{net}_phase_ps"] = np.mod(ph, 125.0).tolist()
+    return out
+
+
+def test_four_net_ideal_tables():
+    got = pi_meas.four_net_figures(four_tables())
+    assert got["step_ps"] == pytest.approx(LSB) and got["inl_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert (got["back_step_ps"], got["back_step_code"], got["back_step_net"]) == (0.0, -1, "")
+    for k in ("edge_skew_ps", "edge_skew_even_ps", "edge_skew_odd_ps", "odd_skew_ckd_b_ps",
+              "odd_skew_cke_b_ps"):
+        assert got[k] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("cke,cke_b,value,net", [(3.0, -1.0, 3.0, "cke"), (1.0, -3.0, -3.0, "cke_b"),
+                                                 (-1.5, 0.75, -1.5, "cke")])
+def test_edge_skew_signed_worst_over_both_phases(cke, cke_b, value, net):
+    # a skew planted over codes 48 to 63 of each edge net: the larger magnitude wins, sign kept
+    plant = {"cke": {c: cke for c in range(48, 64)}, "cke_b": {c: cke_b for c in range(48, 64)}}
+    got = pi_meas.four_net_figures(four_tables(plant))
+    assert got["edge_skew_ps"] == pytest.approx(value) and got["edge_skew_net"] == net
+    assert got["edge_skew_even_ps"] == pytest.approx(cke)
+    assert got["edge_skew_odd_ps"] == pytest.approx(cke_b)
+    assert 48 <= got["edge_skew_code"] <= 63
+    # cke_b against cke + 62.5 sees both; ckd_b against ckd sees neither
+    assert got["odd_skew_cke_b_ps"] == pytest.approx(cke_b - cke)
+    assert got["odd_skew_ckd_b_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_data_net_late_shows_as_its_edge_net_early():
+    got = pi_meas.four_net_figures(four_tables({"ckd_b": {10: 2.0}}))
+    assert got["edge_skew_ps"] == pytest.approx(-2.0) and got["edge_skew_net"] == "cke_b"
+    assert got["edge_skew_code"] == 10
+    assert got["odd_skew_ckd_b_ps"] == pytest.approx(2.0) and got["odd_skew_ckd_b_code"] == 10
+    assert got["step_net"] == "ckd_b" and got["step_ps"] == pytest.approx(LSB + 2.0)
+
+
+@pytest.mark.parametrize("a,b,step_net,inl_net", [(3.0, 2.0, "ckd", "ckd"), (2.0, 3.0, "ckd_b", "ckd_b")])
+def test_step_and_inl_worst_over_the_data_nets_in_both_orders(a, b, step_net, inl_net):
+    got = pi_meas.four_net_figures(four_tables({"ckd": {20: a}, "ckd_b": {40: b}}))
+    assert got["step_net"] == step_net and got["inl_net"] == inl_net
+    assert got["step_ps"] == pytest.approx(LSB + max(a, b))
+    assert got["inl_ps"] == pytest.approx(max(a, b) * (1 - 1 / 64))
+    assert got["nets"]["ckd"]["step_ps"] == pytest.approx(LSB + a)
+    assert got["nets"]["ckd_b"]["step_ps"] == pytest.approx(LSB + b)
+    # the edge nets are not data nets: a larger error there moves no step or INL
+    got = pi_meas.four_net_figures(four_tables({"ckd": {20: a}, "ckd_b": {40: b},
+                                                "cke_b": {30: 6.0}}))
+    assert got["step_ps"] == pytest.approx(LSB + max(a, b))
+
+
+def test_back_step_named_on_its_net():
+    got = pi_meas.four_net_figures(four_tables({"ckd_b": {21: -3.0}, "ckd": {5: -1.0}}))
+    assert got["back_step_net"] == "ckd_b" and got["back_step_code"] == 20
+    assert got["back_step_ps"] == pytest.approx(3.0 - LSB)
+    assert got["nets"]["ckd"]["back_step_ps"] == 0.0 and got["nets"]["ckd"]["back_step_code"] == -1
+    # the wrap 63 -> 0
+    got = pi_meas.four_net_figures(four_tables({"ckd": {63: 3.0}}))
+    assert got["back_step_net"] == "ckd" and got["back_step_code"] == 63
+
+
+@pytest.mark.parametrize("bad", ["short", "missing", "nan", "backwards"])
+def test_four_net_figures_refuse_a_table_missing_or_garbled(bad):
+    t = four_tables()
+    if bad == "short":
+        t["cke_b_phase_ps"] = t["cke_b_phase_ps"][:63]
+    elif bad == "missing":
+        del t["ckd_b_phase_ps"]
+    elif bad == "nan":
+        t["cke_phase_ps"][7] = float("nan")
+    else:
+        t["ckd_b_phase_ps"] = t["ckd_b_phase_ps"][::-1]
+    with pytest.raises(MeasureError):
+        pi_meas.four_net_figures(t)
+
+
+def test_die_tables_measure_every_code_of_every_net(monkeypatch, tmp_path):
+    """die_tables measures the 64 codes on the four nets (no fold) and returns each net's own
+    table; a code that the run lacks fails."""
+    t = four_tables({"cke_b": {c: -2.5 for c in range(48, 64)}})
+    seen = {}
+
+    def fake_measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None, counts=None):
+        seen.update(codes=list(codes), load=load, nets=settle_nets, draws=draws)
+        counts["time_points"] = 1234
+        table = {c: {n: {"phase": t[f"{n}_phase_ps"][c], "peak": 1.0 + (c == 40) * n.startswith("cke"),
+                         "settle": 0.2} for n in pi_meas.NETS} for c in codes}
+        return table, 99.0, [3], None
+    monkeypatch.setattr(pi_meas, "measure", fake_measure)
+
+    class Run:
+        vdd = 0.7
+    got = pi_meas.die_tables(Run(), tmp_path, draws={"xck.x": 0.01})
+    assert seen["codes"] == list(range(64)) and seen["load"] == "light"
+    assert tuple(seen["nets"]) == pi_meas.NETS
+    for net in pi_meas.NETS:
+        assert got[f"{net}_phase_ps"] == pytest.approx(t[f"{net}_phase_ps"])
+    assert got["pi_edge_skew_ps"] == pytest.approx(-2.5) and got["edge_skew_net"] == "cke_b"
+    assert got["odd_skew_cke_b_ps"] == pytest.approx(-2.5)
+    assert got["code_change_transient_ps"] == 2.0
+    assert (got["cpu_s"], got["codes_retried"], got["time_points"], got["draws"]) == (99.0, 1, 1234, 1)
+
+    def short_measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None, counts=None):
+        table, *rest = fake_measure(run, folder, codes, load, settle_nets, draws, chains_of, counts)
+        table[37]["ckd_b"]["phase"] = float("nan")
+        return (table, *rest)
+    monkeypatch.setattr(pi_meas, "measure", short_measure)
+    with pytest.raises(MeasureError):
+        pi_meas.die_tables(Run(), tmp_path)
