@@ -61,6 +61,7 @@ import time
 
 import numpy as np
 
+from kascaderx.behav_lane import SKEW_RESET
 from kascaderx.errors import KascaderxError
 
 UI_PS = 62.5
@@ -1043,7 +1044,7 @@ def cdr_update(state, pd, kp, ki, frac):
 
 
 def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_tau_ps=None,
-            fe_code=32):
+            fe_code=32, skew_code=SKEW_RESET):
     """The CDR loop closed around a behavioural lane (kascaderx/behav_lane.py) for `words`
     500 MHz words (4 cycles each) from CDR enable at start_code (the specification's section 6
     equations and the logic's header): the detector's vote sum over each word [A], an update
@@ -1051,7 +1052,8 @@ def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_ta
     code computed from word n in force for every cycle of word n + CDR_LATENCY_WORDS on. The
     lane takes a code on the call after the one it is given, so each call is given the code of
     the next cycle (with a latency under 2 words the code comes one cycle late). fe_code is the
-    front end's trim code (held; the lane's fe_table_mv gives its offset).
+    front end's trim code (held; the lane's fe_table_mv gives its offset), skew_code the edge
+    clock's skew trim code (held; the lane's skew_trim_ps gives cke_b's move).
     Returns per word: code, and the data clock's nominal sampling instant against
     centre_tau_ps (the data's centre, ps after a bit's launch), in UI in [-0.5, 0.5)."""
     frac, kp, ki = params["CDR_FRAC"], params["CDR_KP"], params["CDR_KI"]
@@ -1068,14 +1070,14 @@ def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_ta
             state["code"] = pending.pop(0)[1]
         return state["code"]
 
-    lane.step(start_code, list(trims), fe_code=fe_code)     # the enable: the start code in
+    lane.step(start_code, list(trims), fe_code=fe_code, skew_code=skew_code)   # the enable
     for w in range(words):
         current = code_at(w)
         d_all, e_all = [], []
         t_first = None
         for s in range(4):
             nxt = current if s < 3 else code_at(w + 1)
-            d, e = lane.step(nxt, list(trims), fe_code=fe_code)
+            d, e = lane.step(nxt, list(trims), fe_code=fe_code, skew_code=skew_code)
             if s == 0:
                 t_first = lane.sample_time_ps(lane.cycle - 1)
             d_all += d
@@ -1278,35 +1280,155 @@ def beyond_prbs7(resp, tau):
     return float(a.sum() - best)
 
 
+# The interpolator's tables that the behavioural lane takes (BehavLane's arguments): the two
+# even nets' always; the odd nets' (None: the even net's + 62.5 ps) and cke_b's skew trim table
+# (None: no move at any code) where the interpolator result gives them.
+PI_TABLES = ("ckd_phase_ps", "cke_phase_ps")
+PI_ODD_TABLES = ("ckd_b_phase_ps", "cke_b_phase_ps")
+SKEW_TABLE = "skew_trim_ps"
+
+
+def lane_tables(pi):
+    """The behavioural lane's table arguments from an interpolator result (pi_meas.light's two
+    tables, or pi_meas.die_tables' four, with skew_trim_ps where the die has one): ckd_phase_ps,
+    cke_phase_ps, ckd_b_phase_ps, cke_b_phase_ps (64 values each, or None) and skew_trim_ps (16
+    values, or None). A table of the wrong length or not finite raises ModelError."""
+    out = {}
+    for k in PI_TABLES + PI_ODD_TABLES + (SKEW_TABLE,):
+        v = pi.get(k)
+        if v is None and k in PI_TABLES:
+            raise ModelError(f"interpolator: no '{k}'")
+        out[k] = None if v is None else _arr(v, k, 16 if k == SKEW_TABLE else 64).tolist()
+    return out
+
+
 def cdr_settle(resp, pi, slicer, params, ppm=0.0, words=1500, start_code=0, seed=1,
                rj_ps=RJ_PS, centre_tau=None):
     """A CDR run on the behavioural lane of one code (its pulse, the interpolator tables, the
-    aperture, calibrated slicers): returns the run and the lane."""
+    aperture, calibrated slicers; the skew trim at its reset code): returns the run and the
+    lane."""
     from kascaderx.behav_lane import BehavLane
-    lane = BehavLane(resp.t_meas * 1e-12, resp.p_meas * 1e-3, pi["ckd_phase_ps"],
-                     pi["cke_phase_ps"], slicer["aperture_ps"], offsets_mv=[0, 0, 0, 0],
-                     trim_step_mv=slicer["trim_step_mv"], ppm=ppm, rj_ps=rj_ps, seed=seed)
+    lane = BehavLane(resp.t_meas * 1e-12, resp.p_meas * 1e-3, aperture_ps=slicer["aperture_ps"],
+                     offsets_mv=[0, 0, 0, 0], trim_step_mv=slicer["trim_step_mv"], ppm=ppm,
+                     rj_ps=rj_ps, seed=seed, **lane_tables(pi))
     run = run_cdr(lane, params, words, start_code=start_code, centre_tau_ps=centre_tau)
     return run, lane
 
 
+LOCK_STARTS = (0, 16, 32, 48)
+LOCK_WORDS = (3000, 7500)
+LOCK_SEED = 1
+
+
+def lock_lane(resp, pi, slicer, rj_ps=RJ_PS):
+    """The behavioural lane of the model's lock runs as BehavLane's keyword arguments (plain
+    lists, without ppm and seed, which each run sets): the picked code's pulse as the model
+    carries it over the measured span (Responses' t_meas and p_meas, in s and V), the
+    interpolator's tables and skew trim table (lane_tables), the aperture, the calibrated
+    slicers (offsets 0, the slicer's trim step) and the random jitter; no device noise."""
+    return {"pulse_t": (np.asarray(resp.t_meas) * 1e-12).tolist(),
+            "pulse_v": (np.asarray(resp.p_meas) * 1e-3).tolist(),
+            **lane_tables(pi), "aperture_ps": float(slicer["aperture_ps"]),
+            "offsets_mv": [0.0, 0.0, 0.0, 0.0], "trim_step_mv": float(slicer["trim_step_mv"]),
+            "rj_ps": float(rj_ps)}
+
+
+def lock_runs(lane_args, params, centre_tau_ps, skew_code=SKEW_RESET, starts=LOCK_STARTS,
+              words=LOCK_WORDS, seed=LOCK_SEED, log=None):
+    """The CDR's lock at +300 and -300 ppm (specification, section 4, model.cdr_lock_us) on the
+    behavioural lane of `lane_args` (BehavLane's keyword arguments without ppm and seed:
+    lock_lane's, or a trained lane's) with the edge clock's skew trim at `skew_code` (held
+    through every run): from each start code, a run of words[0] words, then of each longer
+    length in turn until one locks (lock_time_us against the data's centre centre_tau_ps), each
+    with jitter seed `seed`; the worst over the starts at each offset. A start that never locks
+    stands at its longest run's length less the hold (a bound that misses any limit below it,
+    never passes one), counted in cdr_unlocked_runs; a bound under LOCK_BOUND_MIN_US raises.
+    Returns cdr_lock_us (the worse offset), cdr_lock_us_p300, cdr_lock_us_m300,
+    cdr_unlocked_runs, cdr_lock_skew_code and "traces" {ppm: the worst start's run}."""
+    from kascaderx.behav_lane import BehavLane
+    say = log or (lambda *a: None)
+    if "ppm" in lane_args or "seed" in lane_args:
+        raise ModelError("the lock runs set ppm and seed themselves: lane_args must not hold them")
+    lock, traces, unlocked = {}, {}, []
+    for ppm in (300.0, -300.0):
+        worst = 0.0
+        for start in starts:
+            t_lock = None
+            for n in words:
+                lane = BehavLane(**lane_args, ppm=ppm, seed=seed)
+                run = run_cdr(lane, params, n, start_code=start, centre_tau_ps=centre_tau_ps,
+                              skew_code=skew_code)
+                t_lock = lock_time_us(run["err_ui"])
+                if t_lock is not None:
+                    break
+            if t_lock is None:
+                # Not locked within the longest run: the lock time is longer than the run less
+                # its hold time, so that bound stands as the figure (a miss of any limit below
+                # it, never a pass), and unlocked records it.
+                t_lock = n * WORD_PS * 1e-6 - LOCK_HOLD_US
+                if t_lock < LOCK_BOUND_MIN_US:
+                    raise ModelError(f"the CDR does not lock at {ppm:+.0f} ppm in a run too short "
+                                     f"to bound its lock time above {LOCK_BOUND_MIN_US:g} us")
+                unlocked.append((ppm, start))
+                say(f"the CDR does not lock at {ppm:+.0f} ppm from code {start} in "
+                    f"{n * WORD_PS * 1e-6:.0f} us (skew code {skew_code}): lock time above "
+                    f"{t_lock:.0f} us")
+            if t_lock >= worst:
+                worst = t_lock
+                traces[ppm] = {"start_code": start, "err_ui": run["err_ui"], "codes": run["codes"]}
+        lock[ppm] = worst
+    return {"cdr_lock_us": max(lock.values()), "cdr_lock_us_p300": lock[300.0],
+            "cdr_lock_us_m300": lock[-300.0], "cdr_unlocked_runs": len(unlocked),
+            "cdr_lock_skew_code": int(skew_code), "traces": traces}
+
+
+LOCK_KEYS = ("cdr_lock_us", "cdr_lock_us_p300", "cdr_lock_us_m300", "cdr_unlocked_runs",
+             "cdr_lock_skew_code")
+
+
+def lock_at_skew(out, skew_code, log=None):
+    """A model result's lock figures (LOCK_KEYS) made again at the edge clock's skew trim code
+    `skew_code` on the result's own lock lane ("lock_lane", with the interpolator's tables and
+    skew trim table) and data centre, with the lock runs' starts, lengths and seed: for the
+    lane as trained (the trim code that training leaves). The runs are seeded, so at the code
+    the result's runs were made at (cdr_lock_skew_code) they would give the same figures: those
+    are kept without a run. Sets the figures and the traces in `out` and returns `out`."""
+    need = ("lock_lane", "cdr_params", "data_centre_tau_ps", "cdr_lock_skew_code", "_detail")
+    missing = [k for k in need if out.get(k) is None]
+    if missing:
+        raise ModelError(f"the lock at a skew code: the model result lacks {', '.join(missing)}")
+    if isinstance(skew_code, bool) or not isinstance(skew_code, (int, np.integer)):
+        raise ModelError(f"skew_code must be a whole number, not {skew_code!r}")
+    if int(skew_code) == int(out["cdr_lock_skew_code"]):
+        return out
+    params = {k: int(v) for k, v in out["cdr_params"].items()}
+    got = lock_runs(out["lock_lane"], params, float(out["data_centre_tau_ps"]),
+                    skew_code=int(skew_code), log=log)
+    out["_detail"]["traces"] = {str(k): v for k, v in got.pop("traces").items()}
+    out.update(got)
+    return out
+
+
 def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
-         lock_starts=(0, 16, 32, 48), settle_words=1500, lock_words=(3000, 7500), channel=None,
+         lock_starts=LOCK_STARTS, settle_words=1500, lock_words=LOCK_WORDS, channel=None,
          frontend_ac=None, span_only=False):
     """The whole link model at one corner (every figure a model figure). responses: pulse.py's
     {code: {...}}; slicer: slicer_meas.light's; frontend: frontend_meas.offset_mismatch's; pi:
     pi_meas.light's; params: read_cdr_defaults'; channel: pulse.channel_pulse's; frontend_ac:
     pulse.frontend_ac's, a transfer for every code of responses (the two make each code's
     LinearTail). Without them it fails, unless span_only (the responses then end at their
-    span: for synthetic pulses that end within it). Returns a plain dict (see
-    benches/model.py)."""
+    span: for synthetic pulses that end within it). The interpolator's tables are the two even
+    nets' (light: the odd nets 62.5 ps behind them) or the four nets' as measured (die_tables),
+    with cke_b's skew trim table where pi gives one (skew_trim_ps): every CDR run (the settling,
+    the dither, the lock runs) is on the lane of those tables, the lock runs at the trim's reset
+    code (lock_runs; lock_at_skew makes them again at another code). Returns a plain dict (see
+    benches/model.py), with "lock_lane", the lock runs' lane."""
     t_cpu = time.process_time()
     say = log or (lambda *a: None)
     _need(slicer, ("trim_step_mv", "residual_offset_mv", "sensitivity_mv", "aperture_ps"), "slicer")
     _need(frontend, ("worst_mv", "trimmed_worst_mv"), "front end offset")
     _need(pi, ("ckd_phase_ps", "cke_phase_ps", "step_ps", "inl_ps"), "interpolator")
-    _arr(pi["ckd_phase_ps"], "ckd_phase_ps", 64)
-    _arr(pi["cke_phase_ps"], "cke_phase_ps", 64)
+    lane_tables(pi)
     if not responses:
         raise ModelError("no pulse responses")
     if not span_only and (channel is None or frontend_ac is None):
@@ -1377,38 +1499,14 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
     e0 = np.array(run0["err_ui"][-settle_words:]) * UI_PS
     dither_peak = float(np.max(np.abs(e0 - e0.mean())))
     mean_off = float(e0.mean())
-    lock = {}
-    traces = {}
-    unlocked = []
-    for ppm in (300.0, -300.0):
-        worst = 0.0
-        for start in lock_starts:
-            t_lock = None
-            for words in lock_words:
-                run, _ = cdr_settle(R, pi, slicer, params, ppm, words=words, start_code=start,
-                                    rj_ps=rj_ps, centre_tau=dcentre)
-                t_lock = lock_time_us(run["err_ui"])
-                if t_lock is not None:
-                    break
-            if t_lock is None:
-                # Not locked within the longest run: the lock time is longer than the run less
-                # its hold time, so that bound stands as the figure (a miss of any limit below
-                # it, never a pass), and unlocked records it.
-                t_lock = words * WORD_PS * 1e-6 - LOCK_HOLD_US
-                if t_lock < LOCK_BOUND_MIN_US:
-                    raise ModelError(f"the CDR does not lock at {ppm:+.0f} ppm in a run too short "
-                                     f"to bound its lock time above {LOCK_BOUND_MIN_US:g} us")
-                unlocked.append((ppm, start))
-                say(f"the CDR does not lock at {ppm:+.0f} ppm from code {start} in "
-                    f"{words * WORD_PS * 1e-6:.0f} us: lock time above {t_lock:.0f} us")
-            if t_lock >= worst:
-                worst = t_lock
-                traces[ppm] = {"start_code": start, "err_ui": run["err_ui"], "codes": run["codes"]}
-        lock[ppm] = worst
+    lane_args = lock_lane(R, pi, slicer, rj_ps)
+    locked = lock_runs(lane_args, params, dcentre, SKEW_RESET, lock_starts, lock_words, log=say)
+    traces = locked.pop("traces")
     inl, step = float(pi["inl_ps"]), float(pi["step_ps"])
-    # The interpolator's worst code-change excursion (its light run, codes 0 to 15, which hold a
-    # mid-quadrant change), taken as if every sample saw it: pessimistic, since it settles within
-    # code_change_settle_ns of a change and the loop changes the code at most once an update.
+    # The interpolator's worst code-change excursion (the light run's codes 0 to 15, which hold a
+    # mid-quadrant change, or a die's 64 codes on the four nets), taken as if every sample saw
+    # it: pessimistic, since it settles within code_change_settle_ns of a change and the loop
+    # changes the code at most once an update.
     transient = float(pi["code_change_transient_ps"])
     margin = timing_margin_ui(opening, dither_peak + transient, inl, step)
     # the phase chain: the code whose data clock samples at the model eye's centre
@@ -1431,10 +1529,7 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
         "code_for_centre": code_centre,
         "timing_margin_ui": margin,
         "bathtub_opening_1e12_ui": opening / UI_PS,
-        "cdr_lock_us": max(lock.values()),
-        "cdr_lock_us_p300": lock[300.0],
-        "cdr_lock_us_m300": lock[-300.0],
-        "cdr_unlocked_runs": len(unlocked),
+        **locked,
         "cdr_dither_peak_ps": dither_peak,
         "cdr_mean_offset_ps": mean_off,
         "pi_step_ps": step, "pi_inl_ps": inl, "pi_transient_ps": transient,
@@ -1462,6 +1557,7 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
         out[f"eye_width_code{c}_ui"] = v["span"][2] / UI_PS
         out[f"pulse_alone_eye_code{c}_mv"] = float(np.interp(v["cdr_tau_ps"], v["taus"], v["pd_ext"]))
         out[f"tail_misfit_code{c}_mv"] = v["resp"].tail_misfit_mv
+    out["lock_lane"] = lane_args
     out["_detail"] = {"taus": taus.tolist(), "eye": eye.tolist(), "pd_ext": P["pd_ext"].tolist(),
                       "traces": {str(k): v for k, v in traces.items()},
                       "run0_err_ui": run0["err_ui"], "run0_codes": run0["codes"]}
@@ -1470,6 +1566,7 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
 
 
 CODES = (0, 1, 2, 3)
+DIE_PI = "die_tables"        # a die's interpolators (kascaderx/pi_meas.py): 64 codes, four nets
 BLOCKS = (("slicer", "kascaderx.slicer_meas", "light"),
           ("frontend", "kascaderx.frontend_meas", "offset_mismatch"),
           ("pi", "kascaderx.pi_meas", "light"))
@@ -1498,7 +1595,9 @@ def _cpu():
 def measure_and_model(run, folder, log=None, die=None, **link_args):
     """Measure the blocks at run's corner and run the link model; returns a plain dict:
     the model's figures (see model.link), "boost_code", "pulse_t_s" and "pulse_v" (the pulse at
-    the picked code), "ckd_phase_ps", "cke_phase_ps", "aperture_ps", "trim_step_mv",
+    the picked code), "ckd_phase_ps", "cke_phase_ps", "ckd_b_phase_ps", "cke_b_phase_ps"
+    (None for the matched design: the even nets' + 62.5 ps), "skew_trim_ps" (cke_b's trim table,
+    None where the run has none), "aperture_ps", "trim_step_mv",
     "residual_offset_mv", "frontend_offsets_mv", "pi_step_ps", "pi_inl_ps", "cdr_params",
     "responses_summary", and "cpu_s" for each part (this call's own CPU seconds, the channel's
     run among them). Every block is measured here, in `folder`: nothing is read from another
@@ -1517,8 +1616,11 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     bias_gen, the front end and the four slicers and the front end at that trim; its four
     slicers on the slicer bench (slicer_meas.die_slicers with light: raw offsets, the rule's
     codes, trimmed offsets and steps there, and the data slicers' sensitivity and aperture at
-    their codes: die_light), its interpolators as drawn (the light run with the draws on
-    rx_clocks and bias_gen), and, at the picked code, its front end's output at each of the 64
+    their codes: die_light), its interpolators as drawn (pi_meas.die_tables: the light load
+    with the draws on rx_clocks and bias_gen, all 64 codes on the four clock nets, none folded;
+    the model's CDR runs, lane_params and the budget's step and INL, the worst over the two data
+    nets, all take these tables; "pi_time_points" and "pi_codes_retried" are its counts), and,
+    at the picked code, its front end's output at each of the 64
     trim codes (frontend_meas.die_frontend) for the behavioural lane the logic trains around,
     which carries the four slicers' trim tables from their measured codes
     (slicer_meas.die_trim_tables: straight through the offsets at 32, at the rule's code and
@@ -1578,11 +1680,21 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
             say(f"{key}.{name}: {cpu[key]:.0f} CPU s")
     else:
         from kascaderx import pi_meas, slicer_meas
-        # the die's interpolators as drawn: the light run with the draws of the blocks it holds
-        # (rx_clocks and bias_gen, by their rx_lane paths)
-        blocks["pi"] = timed("pi", lambda: fns["pi"](run, folder / "pi",
-                                                     draws=pi_meas.deck_draws(draws, "light")))
-        say(f"pi.light (die {die}): {cpu['pi']:.0f} CPU s")
+        # the die's interpolators as drawn: the light load with the draws of the blocks it holds
+        # (rx_clocks and bias_gen, by their rx_lane paths), all 64 codes on the four clock nets
+        # (pi_meas.die_tables: none folded from another code or net)
+        pi_draws = pi_meas.deck_draws(draws, "light")
+        blocks["pi"] = timed("pi", lambda: block_function("kascaderx.pi_meas", DIE_PI)(
+            run, folder / "pi", draws=pi_draws))
+        say(f"pi.{DIE_PI} (die {die}): step {blocks['pi']['step_ps']:.2f} ps on "
+            f"{blocks['pi']['step_net']}, INL {blocks['pi']['inl_ps']:.2f} ps on "
+            f"{blocks['pi']['inl_net']}, edge skew {blocks['pi']['pi_edge_skew_ps']:+.2f} ps on "
+            f"{blocks['pi']['edge_skew_net']}: {cpu['pi']:.0f} CPU s, "
+            f"{blocks['pi']['time_points']} time points, {blocks['pi']['codes_retried']} codes "
+            "retried")
+        # cke_b's skew trim table (16 codes, ps, 0 at the reset code) where the die's run has
+        # one; None moves nothing at any code
+        blocks["pi"]["skew_trim_ps"] = None
         got = timed("die_slicers", lambda: slicer_meas.die_slicers(run, folder / "die_slicers",
                                                                    die, light=True))
         slicer_runs = got
@@ -1616,8 +1728,7 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         "corner": run.corner,
         "pulse_t_s": resp[code]["t"],
         "pulse_v": resp[code]["pulse"],
-        "ckd_phase_ps": list(blocks["pi"]["ckd_phase_ps"]),
-        "cke_phase_ps": list(blocks["pi"]["cke_phase_ps"]),
+        **lane_tables(blocks["pi"]),
         "residual_offset_mv": float(blocks["slicer"]["residual_offset_mv"]),
         "sensitivity_mv": float(blocks["slicer"]["sensitivity_mv"]),
         "frontend_offsets_mv": list(blocks["frontend"]["offsets_mv"]),
@@ -1636,8 +1747,7 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     # seed, so that training decides under the noise the lane has (during the slicers' own
     # calibration their inputs are shorted behind the front end, so this overstates their noise).
     out["lane_params"] = {
-        "pulse_t": resp[code]["t"], "pulse_v": resp[code]["pulse"],
-        "ckd_phase_ps": out["ckd_phase_ps"], "cke_phase_ps": out["cke_phase_ps"],
+        "pulse_t": resp[code]["t"], "pulse_v": resp[code]["pulse"], **lane_tables(out),
         "aperture_ps": out["aperture_ps"], "offsets_mv": [0.0, 0.0, 0.0, 0.0],
         "trim_step_mv": out["trim_step_mv"], "ppm": 0.0, "rj_ps": RJ_PS, "seed": 1,
         "noise_mv": float(out["noise_mv_rms"])}
@@ -1657,6 +1767,8 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         say(f"slicer load against whole slicers at boost code {code}: {chk['error_mv']:.3f} mV "
             f"(pulse {chk['pulse_error_mv']:.3f} mV): {cpu['pulse_load_check']:.0f} CPU s")
         out["pulse_load_check"] = chk
+        out.update(pi_time_points=int(blocks["pi"]["time_points"]),
+                   pi_codes_retried=int(blocks["pi"]["codes_retried"]))
         out.update(die=int(die), die_slicer_offsets_mv=die_slicers, die_frontend_table_mv=table,
                    die_slicer_light=blocks["slicer"],
                    die_frontend_trims={str(c): v for c, v in trims.items()},

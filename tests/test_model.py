@@ -330,6 +330,13 @@ FAKE_FE = {"offsets_mv": [1.0, -2.0], "worst_mv": 2.0, "trimmed_worst_mv": 0.5}
 FAKE_PI = {"ckd_phase_ps": [(14 + c * 125 / 64) % 125 for c in range(64)],
            "cke_phase_ps": [(45.25 + c * 125 / 64) % 125 for c in range(64)],
            "step_ps": 2.5, "inl_ps": 1.5, "code_change_transient_ps": 4.0}
+# A die's four nets (pi_meas.die_tables): cke_b 2.5 ps early over codes 48 to 63
+FAKE_DIE_PI = {**FAKE_PI,
+               "ckd_b_phase_ps": [(76.5 + c * 125 / 64) % 125 for c in range(64)],
+               "cke_b_phase_ps": [(107.75 + c * 125 / 64 - 2.5 * (c >= 48)) % 125 for c in range(64)],
+               "step_ps": 2.75, "inl_ps": 1.25, "step_net": "ckd_b", "inl_net": "ckd",
+               "pi_edge_skew_ps": -2.5, "edge_skew_net": "cke_b", "time_points": 4321,
+               "codes_retried": 2}
 
 
 def test_link_with_fake_blocks_picks_the_larger_eye():
@@ -881,11 +888,12 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
 
     def fake_pi(run, folder, draws=None):
         calls["pi"] = draws
-        return FAKE_PI
+        return dict(FAKE_DIE_PI)
     real_block = model.block_function
 
     def fake_block(module, name):
         if module.endswith("pi_meas"):
+            calls["pi_function"] = name
             return fake_pi
         if name == "model_figures":
             return real_block(module, name)
@@ -963,6 +971,16 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
         assert calls[k][0] == want, k                       # the die's own table
         assert calls[k][1] == {0: 39, 1: 38}, k             # the front end at the rule's trims
     assert calls["pi"] and all(p in want for p in calls["pi"])
+    # the die's interpolators: all 64 codes on the four nets, every table on to the lanes
+    assert calls["pi_function"] == "die_tables"
+    for k in ("ckd_phase_ps", "ckd_b_phase_ps", "cke_phase_ps", "cke_b_phase_ps"):
+        assert out[k] == pytest.approx(FAKE_DIE_PI[k]), k
+        assert out["lane_params"][k] == pytest.approx(FAKE_DIE_PI[k]), k
+        assert out["lock_lane"][k] == pytest.approx(FAKE_DIE_PI[k]), k
+    assert out["skew_trim_ps"] is None and out["lane_params"]["skew_trim_ps"] is None
+    assert out["pi_step_ps"] == FAKE_DIE_PI["step_ps"] and out["pi_inl_ps"] == FAKE_DIE_PI["inl_ps"]
+    assert out["pi_time_points"] == 4321 and out["pi_codes_retried"] == 2
+    assert out["cdr_lock_skew_code"] == 8
     assert calls["slicers"] == (3, True)
     assert calls["die_frontend"] == (3, out["boost_code"])
     # the slicer load's check at the picked code, with the die's table and that code's trim
@@ -1057,3 +1075,94 @@ def test_calibrate_live_line_is_not_idle():
     lane.step(0)
     cal = model.calibrate(lane)
     assert not cal["fe_not_idle"] and not cal["fe_failed"]
+
+
+# ---------------------------------------------------------------- the lock runs at a skew code
+
+def _linked(pi=None, **kw):
+    p = model.read_cdr_defaults(CASES / "cdr_defaults_standin.svh")
+    out = model.link(fake_responses(), FAKE_SLICER, FAKE_FE, pi or FAKE_PI, p, lock_starts=(0, 32),
+                     settle_words=600, lock_words=(1600,), span_only=True, **kw)
+    out["cdr_params"] = p
+    return out, p
+
+
+def test_link_lock_is_lock_runs_on_its_lock_lane_at_the_reset_code():
+    out, p = _linked()
+    got = model.lock_runs(out["lock_lane"], p, out["data_centre_tau_ps"], 8, starts=(0, 32),
+                          words=(1600,))
+    for k in model.LOCK_KEYS:
+        assert got[k] == out[k], k
+    assert out["cdr_lock_skew_code"] == 8
+    assert out["lock_lane"]["ckd_b_phase_ps"] is None and out["lock_lane"]["skew_trim_ps"] is None
+    assert "ppm" not in out["lock_lane"] and "seed" not in out["lock_lane"]
+    with pytest.raises(model.ModelError, match="ppm and seed"):
+        model.lock_runs({**out["lock_lane"], "ppm": 300.0}, p, out["data_centre_tau_ps"])
+
+
+def test_link_carries_the_four_nets_and_the_trim_to_every_cdr_run(monkeypatch):
+    trim = [0.4 * (c - 8) for c in range(16)]
+    pi = {**FAKE_PI, "ckd_b_phase_ps": [(76.5 + c * 125 / 64) % 125 for c in range(64)],
+          "cke_b_phase_ps": [(104.0 + c * 125 / 64) % 125 for c in range(64)], "skew_trim_ps": trim}
+    from kascaderx import behav_lane
+    made = []
+    real = behav_lane.BehavLane
+
+    def spy(*a, **k):
+        made.append(k)
+        return real(*a, **k)
+    monkeypatch.setattr(behav_lane, "BehavLane", spy)
+    out, _ = _linked(pi)
+    assert made and all(k["cke_b_phase_ps"] == pytest.approx(pi["cke_b_phase_ps"]) and
+                        k["ckd_b_phase_ps"] == pytest.approx(pi["ckd_b_phase_ps"]) and
+                        k["skew_trim_ps"] == pytest.approx(trim) for k in made)
+    assert out["lock_lane"]["skew_trim_ps"] == pytest.approx(trim)
+    with pytest.raises(model.ModelError):
+        _linked({**pi, "cke_b_phase_ps": pi["cke_b_phase_ps"][:63]})
+    with pytest.raises(model.ModelError):
+        _linked({**pi, "skew_trim_ps": trim[:15]})
+
+
+def test_lock_runs_hold_the_skew_code_through_every_step(monkeypatch):
+    out, p = _linked()
+    seen = []
+    real = model.run_cdr
+
+    def spy(lane, params, words, **k):
+        seen.append(k["skew_code"])
+        return real(lane, params, words, **k)
+    monkeypatch.setattr(model, "run_cdr", spy)
+    model.lock_runs(out["lock_lane"], p, out["data_centre_tau_ps"], 3, starts=(0,), words=(1600,))
+    assert seen == [3, 3]                       # +300 and -300 ppm
+    # a trim that moves cke_b by a quarter UI at code 3: the loop sees it
+    lane = {**out["lock_lane"], "skew_trim_ps": [6.0 * (c == 3) for c in range(16)]}
+    monkeypatch.setattr(model, "run_cdr", real)
+    at8 = model.lock_runs(lane, p, out["data_centre_tau_ps"], 8, starts=(0,), words=(3200,))
+    at3 = model.lock_runs(lane, p, out["data_centre_tau_ps"], 3, starts=(0,), words=(3200,))
+    assert at8["traces"][300.0]["codes"] != at3["traces"][300.0]["codes"]
+    assert at3["cdr_lock_skew_code"] == 3
+
+
+def test_lock_at_skew_reruns_only_at_another_code(monkeypatch):
+    out, p = _linked()
+    calls = []
+
+    def fake_lock_runs(lane_args, params, centre, skew_code=8, **k):
+        calls.append((skew_code, centre, k))
+        return {"cdr_lock_us": 2.5, "cdr_lock_us_p300": 2.5, "cdr_lock_us_m300": 1.0,
+                "cdr_unlocked_runs": 0, "cdr_lock_skew_code": skew_code,
+                "traces": {300.0: {"start_code": 0, "err_ui": [], "codes": []}}}
+    monkeypatch.setattr(model, "lock_runs", fake_lock_runs)
+    before = {k: out[k] for k in model.LOCK_KEYS}
+    model.lock_at_skew(out, 8)
+    assert calls == [] and {k: out[k] for k in model.LOCK_KEYS} == before
+    model.lock_at_skew(out, 11)
+    assert [c[0] for c in calls] == [11] and calls[0][1] == out["data_centre_tau_ps"]
+    assert calls[0][2] == {"log": None}          # the lock runs' own starts, lengths and seed
+    assert (out["cdr_lock_us_p300"], out["cdr_lock_skew_code"]) == (2.5, 11)
+    assert list(out["_detail"]["traces"]) == ["300.0"]
+    for bad in ({"lock_lane": None}, {"cdr_lock_skew_code": None}):
+        with pytest.raises(model.ModelError):
+            model.lock_at_skew({**out, **bad}, 3)
+    with pytest.raises(model.ModelError):
+        model.lock_at_skew(out, 3.0)
