@@ -7,19 +7,30 @@ die 1 of the mismatch table (kascaderx/mismatch.py), and so is its link model: i
 transistor lane with every transistor's draw on the codes found, and prints the die, the raw
 offsets, the codes (code_*), the model's eye (model_eye_height_mv), bit_errors, bits_checked,
 eye_height_mv, eye_width_ui, latency_ui, energy_pj_per_bit and pd_eye_error_pct. From the die's
-model result (no new run) it prints the die's data interpolator as drawn, pi_step_ps and
-pi_inl_ps (as pi.step_ps and pi.inl_ps define them, the wrap from 63 to 0 included) with the
-largest step against the direction of the others (pi_back_step_ps, its magnitude, 0 when there
-is none, and pi_back_step_code, the code it steps from, -1 when there is none);
-timing_margin_noise_ui (the bathtub at an estimated 1e-12 where the eye less the voltage budget
+model result (no new run) it prints the die's interpolators as drawn, each of the four clock
+nets measured at all 64 codes (none taken from another code or net): pi_step_ps and pi_inl_ps
+(as pi.step_ps and pi.inl_ps define them, the wrap from 63 to 0 included, the worst over the
+two nets that sample data, ckd and ckd_b) with the largest step against the direction of the
+others over both (pi_back_step_ps, its magnitude, 0 when there is none, and pi_back_step_code,
+the code it steps from, -1 when there is none); each data net's step and INL (pi_step_ckd_ps,
+pi_step_ckd_b_ps, pi_inl_ckd_ps, pi_inl_ckd_b_ps); pi_edge_skew_ps, each edge net against its
+data net + 31.25 ps (cke against ckd, cke_b against ckd_b), the signed value of the largest
+magnitude over the codes and both phases (negative: the edge net early), with its code
+(pi_edge_skew_code) and each phase's (pi_edge_skew_cke_ps, pi_edge_skew_cke_b_ps); each odd net
+against its even net + 62.5 ps, signed likewise (pi_odd_skew_ckd_b_ps: ckd_b against ckd;
+pi_odd_skew_cke_b_ps: cke_b against cke); pi_edge_skew_trimmed_ps, the edge skew with cke_b
+moved by the die's skew trim table at the trained skew code (no table: as measured); a comment
+line names the net of each worst figure; timing_margin_noise_ui (the bathtub at an estimated 1e-12 where the eye less the voltage budget
 and 2 x 7.03 x the device noise is open, 0.3 ps rms random jitter off each side, less twice the
 CDR's peak dither and the interpolator's code-change transient, twice the die's INL and one
 step); the voltage budget's net eye with noise (eye_net_noise_mv); and beside them, with model_
 before the model's own names, the openings with and without the budget and noise, the margin
 without noise, the noise, the budget and its terms, the dither and the transient, the die's
-slicer step and aperture, and each of the model's parts' CPU seconds (model_cpu_PART_s); and
-the die's CDR lock at +-300 ppm from the same model run (model_cdr_lock_us, the worse of the two
-as model.cdr_lock_us defines it, each beside it, and model_cdr_unlocked_runs). Outside signoff
+slicer step and aperture, the interpolators' run's time points and codes retried
+(model_pi_time_points, model_pi_codes_retried), and each of the model's parts' CPU seconds
+(model_cpu_PART_s); and the die's CDR lock at +-300 ppm on the model's lane at the edge clock's
+skew trim code that training left (model_cdr_lock_us, the worse of the two as model.cdr_lock_us
+defines it, each beside it, model_cdr_unlocked_runs, and model_cdr_lock_skew_code, that code). Outside signoff
 --plot-bathtub PATH draws the die's bathtub with and without the budget and noise. Every run
 leaves in its folder the data of its eye plot and of the die's bathtub (plot_eye.json,
 plot_bathtub_die.json; kascaderx/run_plots.py), report artefacts from which kascaderx.results
@@ -42,7 +53,8 @@ bench's own folder; kascaderx/model.py measure_and_model with a die):
   steps there; the data slicers' sensitivity and aperture at their codes (the budget's
   sensitivity), and after training the data slicers' offsets at the trained codes (the budget's
   residual offset);
-- its interpolators as drawn (the light run with the draws on rx_clocks and bias_gen);
+- its interpolators as drawn (the light load with the draws on rx_clocks and bias_gen, all 64
+  codes on each of the four clock nets; every CDR run of its model takes the four tables);
 - the transistor lane, every transistor with its draw.
 Kept matched, and why: the channel's own run (no transistors: the channel, its coupling and the
 pads are passive, so the die has nothing to draw there); the pulse runs' clock buffers

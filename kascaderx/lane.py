@@ -8,11 +8,14 @@ at the eight 2 Gb/s data streams are compared with those sent, and the eye, late
 are measured as the datasheet defines them (docs/datasheet.md, "How each figure is measured"),
 and the model's peak-distortion eye is compared with the transistor eye.
 
-From the die's link model result, with no run of its own, it also prints the die's data
-interpolator as drawn (die_interpolator: pi_step_ps, pi_inl_ps, pi_back_step_ps,
-pi_back_step_code) and its margins with device noise (die_margin_figures:
+From the die's link model result, with no run of its own, it also prints the die's
+interpolators as drawn, all 64 codes on each of the four clock nets (die_interpolator:
+pi_step_ps, pi_inl_ps, the worst over the data nets ckd and ckd_b, pi_back_step_ps,
+pi_back_step_code, each data net's step and INL, pi_edge_skew_ps and the odd nets' skews, and a
+comment line naming the nets) and its margins with device noise (die_margin_figures:
 timing_margin_noise_ui, eye_net_noise_mv, and the model_* terms beside them) and its CDR lock
-at +-300 ppm (model_cdr_lock_us). It leaves in its run folder the data of its eye plot and of
+at +-300 ppm (model_cdr_lock_us), made on the lane at the edge clock's skew trim code that
+training left (model.lock_at_skew). It leaves in its run folder the data of its eye plot and of
 the die's bathtub with and without the noise (kascaderx/run_plots.py: plot_eye.json,
 plot_bathtub_die.json), from which kascaderx.results draws the sign-off run's plots; --plot and
 --plot-bathtub draw them for a design run.
@@ -343,6 +346,12 @@ def trained_codes(run, folder, die=DIE):
     res["die_slicer_trained_mv"] = at
     model.die_budget(res, res["die_frontend_table_mv"][codes["tfe"]],
                      max(abs(v) for v in at.values()))
+    # the model's lock at +-300 ppm on the lane as trained: the lock runs at the edge clock's
+    # skew trim code that training left (the reset code where training sets none)
+    cpu0 = _cpu_children()
+    c0 = _cpu_self()
+    model.lock_at_skew(res, int(tr.get("tsk_code", behav_lane.SKEW_RESET)))
+    res["cpu_s"]["lock_trained"] = _cpu_children() - cpu0 + _cpu_self() - c0
     return codes, res, tr
 
 
@@ -351,32 +360,77 @@ def _cpu_children():
     return r.ru_utime + r.ru_stime
 
 
-def die_interpolator(ckd_phase_ps):
-    """The sign-off die's data interpolator as drawn (specification, section 9: lane.pi_step_ps,
-    lane.pi_inl_ps), from the data slice's 64 phases of the die's light run as the model holds
-    them (measure_and_model(die=...)["ckd_phase_ps"]): the step and INL as pi.step_ps and
-    pi.inl_ps define them (pi_meas.step_inl: unwrapped, the wrap from 63 to 0 included, the
-    largest step by magnitude), and the largest step against the direction of the others (the
-    direction of the whole span, one period forward): pi_back_step_ps its magnitude (0 when
-    every step goes forward) and pi_back_step_code the code k whose step to k + 1 (63 to 0 for
-    the wrap) it is, -1 when there is none. A table that is missing, short, not finite or does
-    not span one period raises MeasureError."""
+def _cpu_self():
+    r = resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime
+
+
+def die_interpolator(tables):
+    """The sign-off die's interpolators as drawn (specification, section 9: lane.pi_step_ps,
+    lane.pi_inl_ps), from the four clock nets' 64-code tables of the die's light-load run as the
+    model holds them (measure_and_model(die=...): ckd_phase_ps, ckd_b_phase_ps, cke_phase_ps,
+    cke_b_phase_ps; pi_meas.four_net_figures), in print order: pi_step_ps and pi_inl_ps, the
+    worst over the two nets that sample data (ckd and ckd_b), each as pi.step_ps and pi.inl_ps
+    define them on the net's own 64 codes (unwrapped, the wrap from 63 to 0 included, the
+    largest step by magnitude); the largest step against the direction of the others over both
+    (pi_back_step_ps, its magnitude, 0 when every step goes forward, and pi_back_step_code, the
+    code k whose step to k + 1 it is, 63 to 0 for the wrap, -1 when there is none); each data
+    net's own step and INL (pi_step_ckd_ps, pi_step_ckd_b_ps, pi_inl_ckd_ps, pi_inl_ckd_b_ps);
+    pi_edge_skew_ps, the edge nets against their data nets + 31.25 ps (cke against ckd, cke_b
+    against ckd_b), the signed value of the largest magnitude over codes and both phases
+    (positive: the edge net late), with its code (pi_edge_skew_code) and each phase's
+    (pi_edge_skew_cke_ps, pi_edge_skew_cke_b_ps); and each odd net against its even net + 62.5
+    ps (pi_odd_skew_ckd_b_ps: ckd_b against ckd; pi_odd_skew_cke_b_ps: cke_b against cke),
+    likewise signed. die_interpolator_nets names the nets. A table that is missing, short, not
+    finite or does not span one period raises MeasureError."""
     from kascaderx import pi_meas
-    if ckd_phase_ps is None:
-        raise MeasureError("the die's data interpolator table is missing")
-    step, inl, steps = pi_meas.step_inl(ckd_phase_ps)
-    steps = np.asarray(steps, float)
-    forward = 1.0 if steps.sum() > 0 else -1.0
-    back = np.where(forward * steps < 0, np.abs(steps), 0.0)
-    k = int(np.argmax(back))
-    has_back = back[k] > 0
-    return {"pi_step_ps": float(step), "pi_inl_ps": float(inl),
-            "pi_back_step_ps": float(back[k]) if has_back else 0.0,
-            "pi_back_step_code": k if has_back else -1}
+    if not isinstance(tables, dict):
+        raise MeasureError("the die's interpolator tables are missing")
+    f = pi_meas.four_net_figures(tables)
+    n = f["nets"]
+    return {"pi_step_ps": f["step_ps"], "pi_inl_ps": f["inl_ps"],
+            "pi_back_step_ps": f["back_step_ps"], "pi_back_step_code": int(f["back_step_code"]),
+            "pi_step_ckd_ps": n["ckd"]["step_ps"], "pi_step_ckd_b_ps": n["ckd_b"]["step_ps"],
+            "pi_inl_ckd_ps": n["ckd"]["inl_ps"], "pi_inl_ckd_b_ps": n["ckd_b"]["inl_ps"],
+            "pi_edge_skew_ps": f["edge_skew_ps"], "pi_edge_skew_code": int(f["edge_skew_code"]),
+            "pi_edge_skew_cke_ps": f["edge_skew_even_ps"],
+            "pi_edge_skew_cke_b_ps": f["edge_skew_odd_ps"],
+            "pi_odd_skew_ckd_b_ps": f["odd_skew_ckd_b_ps"],
+            "pi_odd_skew_cke_b_ps": f["odd_skew_cke_b_ps"]}
+
+
+def die_interpolator_nets(tables):
+    """One comment line that names the nets of die_interpolator's worst figures."""
+    from kascaderx import pi_meas
+    f = pi_meas.four_net_figures(tables)
+    back = f"on {f['back_step_net']}" if f["back_step_net"] else "none"
+    return (f"# pi_step_ps on {f['step_net']}, pi_inl_ps on {f['inl_net']} (of ckd, ckd_b); "
+            f"pi_back_step_ps {back}; pi_edge_skew_ps on {f['edge_skew_net']} (cke against ckd "
+            "+ 31.25 ps, cke_b against ckd_b + 31.25 ps); pi_odd_skew_ckd_b_ps is ckd_b against "
+            "ckd + 62.5 ps, pi_odd_skew_cke_b_ps cke_b against cke + 62.5 ps")
+
+
+def trimmed_edge_skew(tables, skew_code):
+    """pi_edge_skew_ps with cke_b at the skew trim's code `skew_code` (0..15): cke_b's table moved
+    by the die's trim table at that code (skew_trim_ps, 0 at the reset code 8; no table moves
+    nothing), as the behavioural lane moves it. Raises MeasureError on a code out of range."""
+    from kascaderx import pi_meas
+    if isinstance(skew_code, bool) or not isinstance(skew_code, int) or not 0 <= skew_code < 16:
+        raise MeasureError(f"the skew trim code must be a whole number 0..15, not {skew_code!r}")
+    trim = tables.get("skew_trim_ps")
+    move = 0.0
+    if trim is not None:
+        if len(trim) != 16 or not all(math.isfinite(float(x)) for x in trim):
+            raise MeasureError("the die's skew trim table is not 16 finite values")
+        move = float(trim[skew_code])
+    t = dict(tables)
+    t["cke_b_phase_ps"] = [float(x) + move for x in tables["cke_b_phase_ps"]]
+    return float(pi_meas.four_net_figures(t)["edge_skew_ps"])
 
 
 DIE_MODEL_KEYS = ("budget_residual_offset_mv", "budget_frontend_offset_mv",
-                  "budget_sensitivity_mv", "trim_step_mv", "aperture_ps", "pulse_tfe_code")
+                  "budget_sensitivity_mv", "trim_step_mv", "aperture_ps", "pulse_tfe_code",
+                  "pi_time_points", "pi_codes_retried")
 DIE_SLICER_KEYS = ("flip_step_mv", "aperture_do_ps")
 
 
@@ -385,7 +439,8 @@ def die_model_figures(res):
     die_budget), printed by bench lane with model_ before each name: the budget's terms (the
     data slicers' larger trimmed offset, the front end's output at the trained trim, the
     data slicers' larger sensitivity), the largest trim step of the four slicers, the aperture,
-    the front-end trim its pulse runs carried at the picked code; model_slicer_flip_step_mv (the
+    the front-end trim its pulse runs carried at the picked code, the interpolators' run's time
+    points and codes retried (model_pi_time_points, model_pi_codes_retried); model_slicer_flip_step_mv (the
     largest step at the four slicers' calibration flips, where a carry's shows) and
     model_slicer_aperture_do_ps; the data slicers' offsets at their trained codes
     (model_slicer_de_trained_mv, _do_); then model_cpu_PART_s, each of the model's parts' CPU
@@ -395,7 +450,7 @@ def die_model_figures(res):
         v = res.get(k)
         if v is None:
             raise MeasureError(f"the die's model result lacks {k}")
-        out[f"model_{k}"] = int(v) if k.endswith("_code") else float(v)
+        out[f"model_{k}"] = int(v) if k.endswith(("_code", "_points", "_retried")) else float(v)
     light = res.get("die_slicer_light") or {}
     for k in DIE_SLICER_KEYS:
         if light.get(k) is None:
@@ -438,8 +493,10 @@ def load_check_figures(res):
 
 def die_margin_figures(res):
     """What bench lane prints of its die's link model result (measure_and_model(die=...), no new
-    run), in print order: the die's data interpolator as drawn (die_interpolator), the timing
-    margin with device noise (model.timing_margin_noise_ui: the bathtub with the voltage budget
+    run), in print order: the die's interpolators as drawn (die_interpolator: the data nets'
+    step and INL, the back step, the edge and odd nets' skews) and pi_edge_skew_trimmed_ps (the
+    edge skew with cke_b at the skew code the lock runs were made at, trimmed_edge_skew), the
+    timing margin with device noise (model.timing_margin_noise_ui: the bathtub with the voltage budget
     (budget_total_mv) and 2 x 7.03 x noise_mv_rms in its voltage axis and 0.3 ps rms random
     jitter, less twice the CDR's peak dither and the interpolator's code-change transient, twice
     the die's INL and one step as drawn) and the voltage budget's net eye with noise
@@ -447,17 +504,20 @@ def die_margin_figures(res):
     budget and noise, the margin without noise, the budget, and the terms; and the
     die's CDR lock at +-300 ppm (model_cdr_lock_us, the worse of the two as model.cdr_lock_us
     defines it, with each and the count of lock runs that never locked, whose bound then stands
-    as the figure), from the lock runs that model.link made on the die's blocks. A missing or
-    non-finite term raises."""
+    as the figure, and model_cdr_lock_skew_code, the edge clock's skew trim code of the lock
+    runs: the trained code once trained_codes has made them again there, model.lock_at_skew),
+    from the lock runs on the die's blocks. A missing or non-finite term raises."""
     from kascaderx import model
-    need = ("ckd_phase_ps", "_detail", "noise_mv_rms", "budget_total_mv", "eye_net_noise_mv",
+    need = ("ckd_phase_ps", "ckd_b_phase_ps", "cke_phase_ps", "cke_b_phase_ps", "_detail",
+            "noise_mv_rms", "budget_total_mv", "eye_net_noise_mv",
             "cdr_dither_peak_ps", "pi_transient_ps", "rj_ps", "timing_margin_ui",
             "bathtub_opening_1e12_ui",
-            "cdr_lock_us", "cdr_lock_us_p300", "cdr_lock_us_m300", "cdr_unlocked_runs")
+            "cdr_lock_us", "cdr_lock_us_p300", "cdr_lock_us_m300", "cdr_unlocked_runs",
+            "cdr_lock_skew_code")
     missing = [k for k in need if res.get(k) is None]
     if missing:
         raise MeasureError(f"the die's model result lacks {', '.join(missing)}")
-    pi = die_interpolator(res["ckd_phase_ps"])
+    pi = die_interpolator(res)
     det = res["_detail"]
     margin = model.timing_margin_noise_ui(det.get("taus"), det.get("eye"), res["noise_mv_rms"],
                                           res["budget_total_mv"], res["cdr_dither_peak_ps"],
@@ -465,7 +525,8 @@ def die_margin_figures(res):
                                           pi["pi_step_ps"], res["rj_ps"])
     opening = model.noise_opening_ps(det["taus"], det["eye"], res["noise_mv_rms"],
                                      res["budget_total_mv"], res["rj_ps"])
-    out = {**pi, "timing_margin_noise_ui": margin}
+    out = {**pi, "pi_edge_skew_trimmed_ps": trimmed_edge_skew(res, int(res["cdr_lock_skew_code"])),
+           "timing_margin_noise_ui": margin}
     out["eye_net_noise_mv"] = float(res["eye_net_noise_mv"])
     out["model_bathtub_opening_noise_1e12_ui"] = opening / model.UI_PS
     out["model_bathtub_opening_1e12_ui"] = float(res["bathtub_opening_1e12_ui"])
@@ -478,6 +539,7 @@ def die_margin_figures(res):
     out["model_cdr_lock_us_p300"] = float(res["cdr_lock_us_p300"])
     out["model_cdr_lock_us_m300"] = float(res["cdr_lock_us_m300"])
     out["model_cdr_unlocked_runs"] = int(res["cdr_unlocked_runs"])
+    out["model_cdr_lock_skew_code"] = int(res["cdr_lock_skew_code"])
     for k, v in out.items():
         if not math.isfinite(v):
             raise MeasureError(f"the die's {k} is not finite ({v})")
@@ -552,6 +614,7 @@ def main(argv=None):
         # the die's interpolator as drawn and its margins with device noise, from the same model
         # result (specification, section 9; no new run)
         margins = die_margin_figures(res)
+        print(die_interpolator_nets(res))
         for k, val in margins.items():
             print(f"{k} = {val}" if isinstance(val, int) else f"{k} = {val:.6g}")
         # the die's bathtub plot's data, a report artefact of this run (kascaderx/run_plots.py)

@@ -1123,7 +1123,8 @@ def four_net_figures(tables):
                            each odd net against its even net + 62.5 ps (ckd_b against ckd, cke_b
                            against cke), the signed value of the largest magnitude over codes.
 
-    A table missing, short, not finite or not spanning one period raises MeasureError."""
+    A table missing, short, not finite or not spanning one period (any of the four) raises
+    MeasureError."""
     t = _tables(tables)
     nets = {}
     for net in DATA_NETS:
@@ -1131,6 +1132,9 @@ def four_net_figures(tables):
         b, k = back_step(steps)
         nets[net] = {"step_ps": float(step), "inl_ps": float(inl), "back_step_ps": b,
                      "back_step_code": k}
+    for net in NETS:
+        if net not in DATA_NETS:
+            step_inl(t[net])        # an edge net's table must span one period too (else raises)
     out = {"nets": nets}
     for key in ("step_ps", "inl_ps", "back_step_ps"):
         # the worst over the data nets; the first of DATA_NETS on a tie

@@ -25,8 +25,21 @@ def table(dips=None, start=14.0):
     return list(np.mod(u, 125.0))
 
 
+def four(ckd, ckd_b=None, cke_b_dips=None):
+    """The four nets' tables: ckd as given, ckd_b as given or ckd + 62.5 ps, cke ckd + 31.25 ps,
+    cke_b ckd_b + 31.25 ps with {code: ps} added."""
+    ckd = np.asarray(ckd, float)
+    ckd_b = np.mod(ckd + 62.5, 125.0) if ckd_b is None else np.asarray(ckd_b, float)
+    cke_b = ckd_b + 31.25
+    for k, d in (cke_b_dips or {}).items():
+        cke_b[k] += d
+    return {"ckd_phase_ps": list(ckd), "ckd_b_phase_ps": list(ckd_b),
+            "cke_phase_ps": list(np.mod(ckd + 31.25, 125.0)),
+            "cke_b_phase_ps": list(np.mod(cke_b, 125.0))}
+
+
 def test_forward_line_has_no_back_step():
-    got = lane.die_interpolator(table())
+    got = lane.die_interpolator(four(table()))
     assert got["pi_step_ps"] == pytest.approx(LSB)
     assert got["pi_inl_ps"] == pytest.approx(0.0, abs=1e-9)
     assert got["pi_back_step_ps"] == 0.0 and got["pi_back_step_code"] == -1
@@ -34,31 +47,31 @@ def test_forward_line_has_no_back_step():
 
 def test_one_step_backwards_known():
     # code 21 3 ps early: 20 -> 21 goes back 3 - LSB, 21 -> 22 forward LSB + 3
-    got = lane.die_interpolator(table({21: -3.0}))
+    got = lane.die_interpolator(four(table({21: -3.0})))
     assert got["pi_step_ps"] == pytest.approx(LSB + 3.0)
     assert got["pi_back_step_ps"] == pytest.approx(3.0 - LSB)
     assert got["pi_back_step_code"] == 20
     assert got["pi_inl_ps"] == pytest.approx(3.0 - 3.0 / 64)
     # 3 ps late instead: the step back is the next one, 21 -> 22
-    late = lane.die_interpolator(table({21: 3.0}))
+    late = lane.die_interpolator(four(table({21: 3.0})))
     assert late["pi_back_step_code"] == 21 and late["pi_step_ps"] == pytest.approx(LSB + 3.0)
     assert late["pi_back_step_ps"] == pytest.approx(3.0 - LSB)
     # a step forward of more than the others is no step back
-    wide = lane.die_interpolator(table({k: 1.0 for k in range(21, 64)}))
+    wide = lane.die_interpolator(four(table({k: 1.0 for k in range(21, 64)})))
     assert wide["pi_back_step_code"] == -1 and wide["pi_step_ps"] == pytest.approx(LSB + 1.0)
 
 
 @pytest.mark.parametrize("dips,code,size", [({11: -2.5, 41: -3.5}, 40, 3.5 - LSB),
                                             ({11: -3.5, 41: -2.5}, 10, 3.5 - LSB)])
 def test_largest_back_step_in_both_orders(dips, code, size):
-    got = lane.die_interpolator(table(dips))
+    got = lane.die_interpolator(four(table(dips)))
     assert got["pi_back_step_code"] == code
     assert got["pi_back_step_ps"] == pytest.approx(size)
 
 
 def test_back_step_at_the_wrap():
     # code 63 3 ps late: 62 -> 63 forward LSB + 3, the wrap 63 -> 0 back 3 - LSB
-    got = lane.die_interpolator(table({63: 3.0}, start=100.0))
+    got = lane.die_interpolator(four(table({63: 3.0}, start=100.0)))
     assert got["pi_back_step_code"] == 63
     assert got["pi_back_step_ps"] == pytest.approx(3.0 - LSB)
     assert got["pi_step_ps"] == pytest.approx(LSB + 3.0)
@@ -66,15 +79,72 @@ def test_back_step_at_the_wrap():
 
 @pytest.mark.parametrize("bad", [None, table()[:63], table()[:31] + [math.nan] + table()[32:],
                                  [14.0] * 64])
-def test_interpolator_table_missing_or_garbled_fails(bad):
+@pytest.mark.parametrize("net", ["ckd_phase_ps", "ckd_b_phase_ps", "cke_b_phase_ps"])
+def test_interpolator_table_missing_or_garbled_fails(bad, net):
+    t = four(table())
+    t[net] = bad
     with pytest.raises(MeasureError):
-        lane.die_interpolator(bad)
+        lane.die_interpolator(t)
+    with pytest.raises(MeasureError):
+        lane.die_interpolator(None)
+
+
+@pytest.mark.parametrize("a,b,net", [(3.0, 2.0, "ckd"), (2.0, 3.0, "ckd_b")])
+def test_the_worst_data_net_in_both_orders(a, b, net):
+    # ckd's code 21 and ckd_b's code 41 early: the step, the INL and the back step are the
+    # larger's, and the comment line names its net
+    ckd_b = np.mod(np.asarray(table({41: -b})) + 62.5, 125.0)
+    t = four(table({21: -a}), ckd_b)
+    got = lane.die_interpolator(t)
+    assert got["pi_step_ps"] == pytest.approx(LSB + max(a, b))
+    assert got["pi_inl_ps"] == pytest.approx(max(a, b) * (1 - 1 / 64))
+    assert got["pi_back_step_code"] == (20 if net == "ckd" else 40)
+    assert got["pi_step_ckd_ps"] == pytest.approx(LSB + a)
+    assert got["pi_step_ckd_b_ps"] == pytest.approx(LSB + b)
+    assert got["pi_inl_ckd_b_ps"] == pytest.approx(b * (1 - 1 / 64))
+    line = lane.die_interpolator_nets(t)
+    assert line.startswith("#") and f"pi_step_ps on {net}," in line
+    assert f"pi_back_step_ps on {net};" in line
+
+
+def test_edge_and_odd_skews_signed():
+    # cke_b 2.5 ps early over codes 48 to 63: the edge skew and cke_b against cke
+    got = lane.die_interpolator(four(table(), cke_b_dips={c: -2.5 for c in range(48, 64)}))
+    assert got["pi_edge_skew_ps"] == pytest.approx(-2.5) and 48 <= got["pi_edge_skew_code"] <= 63
+    assert got["pi_edge_skew_cke_b_ps"] == pytest.approx(-2.5)
+    assert got["pi_edge_skew_cke_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert got["pi_odd_skew_cke_b_ps"] == pytest.approx(-2.5)
+    assert got["pi_odd_skew_ckd_b_ps"] == pytest.approx(0.0, abs=1e-9)
+    # ckd_b 1.5 ps late: cke_b reads 1.5 ps early against it, and ckd_b late against ckd
+    ckd_b = np.mod(np.asarray(table()) + 64.0, 125.0)
+    got = lane.die_interpolator(four(table(), ckd_b))
+    assert got["pi_odd_skew_ckd_b_ps"] == pytest.approx(1.5)
+    assert got["pi_edge_skew_cke_b_ps"] == pytest.approx(0.0, abs=1e-9)   # cke_b follows ckd_b here
+    got = lane.die_interpolator({**four(table(), ckd_b), "cke_b_phase_ps": four(table())["cke_b_phase_ps"]})
+    assert got["pi_edge_skew_ps"] == pytest.approx(-1.5)
+
+
+def test_trimmed_edge_skew_moves_cke_b_by_the_trim_at_the_code():
+    t = four(table(), cke_b_dips={c: -2.5 for c in range(48, 64)})
+    trim = [0.75 * (c - 8) for c in range(16)]
+    assert lane.trimmed_edge_skew(t, 8) == pytest.approx(-2.5)         # no table: no move
+    assert lane.trimmed_edge_skew({**t, "skew_trim_ps": trim}, 8) == pytest.approx(-2.5)
+    # code 10 delays cke_b 1.5 ps: codes 48..63 are -1.0, the rest +1.5 late
+    assert lane.trimmed_edge_skew({**t, "skew_trim_ps": trim}, 10) == pytest.approx(1.5)
+    assert lane.trimmed_edge_skew({**t, "skew_trim_ps": trim}, 6) == pytest.approx(-4.0)
+    for bad in (16, -1, 8.0, True):
+        with pytest.raises(MeasureError):
+            lane.trimmed_edge_skew({**t, "skew_trim_ps": trim}, bad)
+    with pytest.raises(MeasureError):
+        lane.trimmed_edge_skew({**t, "skew_trim_ps": trim[:15]}, 8)
 
 
 def die_result(**over):
     taus = np.arange(0, 62.5, 0.25)
     eye = 100.0 - 5.0 * np.abs(taus - 30.0)          # open 10 .. 50 ps
-    res = {"ckd_phase_ps": table({21: -3.0}), "_detail": {"taus": taus.tolist(), "eye": eye.tolist()},
+    res = {**four(table({21: -3.0}), cke_b_dips={c: -2.5 for c in range(48, 64)}),
+           "skew_trim_ps": [0.5 * (c - 8) for c in range(16)], "cdr_lock_skew_code": 11,
+           "_detail": {"taus": taus.tolist(), "eye": eye.tolist()},
            "noise_mv_rms": 2.0, "budget_total_mv": 10.0, "eye_net_noise_mv": -12.5, "cdr_dither_peak_ps": 1.0,
            "pi_transient_ps": 0.5, "rj_ps": 0.3, "timing_margin_ui": 0.4,
            "bathtub_opening_1e12_ui": 0.57, "cdr_lock_us": 1.25, "cdr_lock_us_p300": 0.75,
@@ -103,8 +173,15 @@ def test_die_margin_figures_known():
     # the die's CDR lock: the worse of +300 and -300 ppm, as the model gave it, each beside it
     assert (got["model_cdr_lock_us"], got["model_cdr_lock_us_p300"],
             got["model_cdr_lock_us_m300"], got["model_cdr_unlocked_runs"]) == (1.25, 0.75, 1.25, 0)
-    assert list(got)[:6] == ["pi_step_ps", "pi_inl_ps", "pi_back_step_ps", "pi_back_step_code",
-                             "timing_margin_noise_ui", "eye_net_noise_mv"]
+    assert got["model_cdr_lock_skew_code"] == 11
+    assert list(got)[:4] == ["pi_step_ps", "pi_inl_ps", "pi_back_step_ps", "pi_back_step_code"]
+    assert list(got)[8:17] == ["pi_edge_skew_ps", "pi_edge_skew_code", "pi_edge_skew_cke_ps",
+                               "pi_edge_skew_cke_b_ps", "pi_odd_skew_ckd_b_ps",
+                               "pi_odd_skew_cke_b_ps", "pi_edge_skew_trimmed_ps",
+                               "timing_margin_noise_ui", "eye_net_noise_mv"]
+    # the edge skew as measured and with cke_b at the lock runs' skew code (11: +1.5 ps)
+    assert got["pi_edge_skew_ps"] == pytest.approx(-2.5)
+    assert got["pi_edge_skew_trimmed_ps"] == pytest.approx(1.5)
     # more noise, less margin: 4 mV rms takes 11 ps more
     more = lane.die_margin_figures(die_result(noise_mv_rms=4.0))
     assert more["timing_margin_noise_ui"] == pytest.approx(got["timing_margin_noise_ui"] - 11.0 / UI)
@@ -115,7 +192,9 @@ def test_die_margin_figures_known():
                                   {"cdr_dither_peak_ps": math.inf}, {"pi_transient_ps": None},
                                   {"_detail": {"taus": [0.0, 0.25]}}, {"ckd_phase_ps": None},
                                   {"eye_net_noise_mv": math.nan}, {"cdr_lock_us": None},
-                                  {"cdr_lock_us_m300": math.nan}, {"cdr_unlocked_runs": None}])
+                                  {"cdr_lock_us_m300": math.nan}, {"cdr_unlocked_runs": None},
+                                  {"ckd_b_phase_ps": None}, {"cke_b_phase_ps": table()[:60]},
+                                  {"cdr_lock_skew_code": None}])
 def test_die_margin_figures_refuse_a_missing_or_garbled_term(over):
     with pytest.raises(KascaderxError):
         lane.die_margin_figures(die_result(**over))
@@ -223,17 +302,18 @@ def test_die_bathtub_plot_differs_with_the_noise_and_refuses_a_missing_term(tmp_
 def test_die_model_figures_known_and_refused():
     res = {"budget_residual_offset_mv": 0.4, "budget_frontend_offset_mv": 1.8,
            "budget_sensitivity_mv": 0.03, "trim_step_mv": 1.5, "aperture_ps": 3.6,
-           "pulse_tfe_code": 39, "cpu_s": {"pulse": 120.0, "die_slicers": 95.5},
+           "pulse_tfe_code": 39, "pi_time_points": 25242, "pi_codes_retried": 1, "cpu_s": {"pulse": 120.0, "die_slicers": 95.5},
            "die_slicer_light": {"flip_step_mv": 8.0, "aperture_do_ps": 3.0},
            "die_slicer_trained_mv": {"de": -7.5, "do": 0.6}}
     got = lane.die_model_figures(res)
     assert got == {"model_budget_residual_offset_mv": 0.4, "model_budget_frontend_offset_mv": 1.8,
                    "model_budget_sensitivity_mv": 0.03, "model_trim_step_mv": 1.5,
                    "model_aperture_ps": 3.6, "model_pulse_tfe_code": 39,
+                   "model_pi_time_points": 25242, "model_pi_codes_retried": 1,
                    "model_slicer_flip_step_mv": 8.0, "model_slicer_aperture_do_ps": 3.0,
                    "model_slicer_de_trained_mv": -7.5, "model_slicer_do_trained_mv": 0.6,
                    "model_cpu_pulse_s": 120.0, "model_cpu_die_slicers_s": 95.5}
-    assert isinstance(got["model_pulse_tfe_code"], int)
+    assert isinstance(got["model_pulse_tfe_code"], int) and isinstance(got["model_pi_time_points"], int)
     for over in ({"trim_step_mv": None}, {"aperture_ps": math.nan}, {"cpu_s": {"pulse": math.inf}},
                  {"die_slicer_light": {"flip_step_mv": 8.0}}, {"die_slicer_light": None}):
         with pytest.raises(MeasureError):
@@ -253,3 +333,24 @@ def test_load_check_figures_known_and_refused():
             lane.load_check_figures({"pulse_load_check": {**chk, **over}})
     with pytest.raises(MeasureError):
         lane.load_check_figures({})
+
+
+@pytest.mark.parametrize("tr_extra,code", [({"tsk_code": 11}, 11), ({}, 8), ({"tsk_code": 3}, 3)])
+def test_trained_codes_make_the_lock_at_the_trained_skew_code(monkeypatch, tmp_path, tr_extra, code):
+    """The lock figures bench lane prints are the lane's as trained: trained_codes makes the
+    model's lock runs again at the skew code training left (8, the reset code, where it gives
+    none)."""
+    from kascaderx import behav_lane, slicer_meas, train
+    res = {"lane_params": {}, "boost_code": 1, "cpu_s": {}, "die_frontend_table_mv": [0.0] * 64}
+    monkeypatch.setattr(model, "measure_and_model", lambda run, folder, die: res)
+    monkeypatch.setattr(behav_lane, "BehavLane", lambda **k: "lane")
+    monkeypatch.setattr(train, "train", lambda lane_, folder, boost_code: {
+        "status": "done", "pi_code": 20, "trims": [30, 31, 32, 33], "tfe_code": 35, **tr_extra})
+    monkeypatch.setattr(slicer_meas, "die_slicer_offsets_at", lambda *a: {"de": 0.5, "do": -0.25})
+    monkeypatch.setattr(model, "die_budget", lambda out, fo, ro: out)
+    seen = []
+    monkeypatch.setattr(model, "lock_at_skew", lambda out, skew_code, log=None: seen.append(skew_code))
+    codes, got, tr = lane.trained_codes(None, tmp_path, die=1)
+    assert seen == [code] and type(seen[0]) is int
+    assert "lock_trained" in got["cpu_s"]
+    assert codes["pi"] == 20 and codes["tfe"] == 35

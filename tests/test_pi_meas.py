@@ -752,7 +752,7 @@ def test_back_step_named_on_its_net():
     assert got["back_step_net"] == "ckd" and got["back_step_code"] == 63
 
 
-@pytest.mark.parametrize("bad", ["short", "missing", "nan", "backwards"])
+@pytest.mark.parametrize("bad", ["short", "missing", "nan", "backwards", "flat edge net"])
 def test_four_net_figures_refuse_a_table_missing_or_garbled(bad):
     t = four_tables()
     if bad == "short":
@@ -761,8 +761,10 @@ def test_four_net_figures_refuse_a_table_missing_or_garbled(bad):
         del t["ckd_b_phase_ps"]
     elif bad == "nan":
         t["cke_phase_ps"][7] = float("nan")
-    else:
+    elif bad == "backwards":
         t["ckd_b_phase_ps"] = t["ckd_b_phase_ps"][::-1]
+    else:
+        t["cke_phase_ps"] = [40.0] * 64
     with pytest.raises(MeasureError):
         pi_meas.four_net_figures(t)
 
