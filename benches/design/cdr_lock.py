@@ -13,13 +13,20 @@ interpolator's light run), so the lane, the data's centre and the lock rule are 
 
 A VARIANT is a comma-separated list of settings (none: the run as it is):
     inl=S       the interpolator tables' deviation from the straight line (mean removed) scaled
-                by S (0: ideal tables at the same mean phase and edge spacing)
-    pi=FILE     the tables of a light run (JSON with ckd_phase_ps and cke_phase_ps)
+                by S (0: ideal tables at the same mean phase and edge spacing), each table the
+                variant holds (two, or the four nets')
+    pi=FILE     the tables of an interpolator run: JSON with ckd_phase_ps and cke_phase_ps (a
+                light run: the odd nets 62.5 ps behind), or with the four nets' tables as well
+                (ckd_b_phase_ps and cke_b_phase_ps: a die's run, pi_meas.die_tables, as
+                benches/design/pi_die.py leaves it in die_tables.json), and skew_trim_ps (cke_b's
+                trim table, 16 values) where it holds one
+    skew=N      the edge clock's skew trim code of the lock runs (default 8, the reset code)
     kp=N ki=N lat=N upd=N   CDR_KP, CDR_KI, CDR_LATENCY_WORDS, CDR_UPDATE_WORDS
     seed=N      the lane's jitter seed (the bench uses 1)
     rj=PS       the random jitter (the bench uses 0.3 ps rms)
-For each variant it prints the lock time at +300 and -300 ppm as model.link finds it (the worst
-of the four starting codes, each run 3000 words, then 7500 if it has not locked), and, for the
+For each variant it prints the lock time at +300 and -300 ppm as model.link finds it
+(model.lock_runs: the worst of the four starting codes, each run 3000 words, then 7500 if it has
+not locked, on the lane of the variant's tables), and, for the
 worst start's run at each sign, the part of the sampling phase's error that follows the code
 within a quadrant (its mean at each code modulo 16 from 2 us on) against the data clock's INL,
 and the rest (dither and jitter) about it.
@@ -53,8 +60,8 @@ def saved_log(deck, run, log):
 
 
 def replay(corner, folder):
-    """The saved run's inputs of model.link: (Responses of the picked code, slicer, interpolator,
-    the data's centre, the saved result)."""
+    """The saved run's inputs of model.link: (Responses of the picked code with its linear tail,
+    slicer, interpolator, the data's centre, the saved result)."""
     folder = pathlib.Path(folder).resolve()
     saved = json.loads((folder / "model" / f"model_{corner}.json").read_text())
     # standalone() writes the run's header and netlist again (from cells/ as they are now):
@@ -66,8 +73,10 @@ def replay(corner, folder):
     try:
         run = runenv.standalone(corner, folder)
         f = folder / "model"
-        resp = pulse.responses(run, f / "pulse", model.CODES)
         channel = pulse.channel_pulse(run, f / "channel")
+        resp = pulse.responses(run, f / "pulse", model.CODES, channel=channel)
+        ac = pulse.frontend_ac(run, f / "frontend_ac", model.CODES,
+                               pulse.zero_pad_level_v(channel))
         sl = slicer_meas.light(run, f / "slicer")
         frontend_meas.offset_mismatch(run, f / "frontend")
         pi = pi_meas.light(run, f / "pi")
@@ -78,10 +87,11 @@ def replay(corner, folder):
     if pi["ckd_phase_ps"] != saved["ckd_phase_ps"]:
         raise SystemExit("the replayed interpolator table is not the saved run's")
     r = resp[saved["boost_code"]]
+    code = saved["boost_code"]
     R = model.Responses(r["t"], r["pulse"], r["rise"], r["fall"], r["zero_level_v"],
                         r.get("ones_level_v"), r.get("after_pulse_ui"), r.get("step_ui"),
-                        channel=channel, zero_start_ui=r.get("zero_start_ui"),
-                        ref_window_ui=r.get("ref_window_ui"))
+                        tail=model.LinearTail(channel, ac.get(code, ac.get(str(code)))),
+                        zero_start_ui=r.get("zero_start_ui"), ref_window_ui=r.get("ref_window_ui"))
     return R, sl, pi, saved["data_centre_tau_ps"], saved
 
 
@@ -91,10 +101,16 @@ def inl_ps(table):
     return dev - dev.mean()
 
 
+TABLES = model.PI_TABLES + model.PI_ODD_TABLES
+
+
 def scaled(pi, s):
-    """pi's two tables with their deviation from the straight line (mean removed) scaled by s."""
+    """pi's tables (two, or the four nets' where it holds them) with each one's deviation from
+    the straight line (mean removed) scaled by s."""
     out = dict(pi)
-    for k in ("ckd_phase_ps", "cke_phase_ps"):
+    for k in TABLES:
+        if pi.get(k) is None:
+            continue
         u = unwrap_phases(pi[k])
         line = np.arange(64) * LSB_PS
         dev = u - line
@@ -103,25 +119,13 @@ def scaled(pi, s):
     return out
 
 
-def lock(R, sl, pi, params, centre, seed=1, rj=0.3, starts=(0, 16, 32, 48), words=(3000, 7500)):
-    """As model.link: per ppm sign the worst lock time over the starts, and that start's run."""
-    out = {}
-    for ppm in (300.0, -300.0):
-        worst = (-1.0, None, None)
-        for s in starts:
-            t = None
-            for w in words:
-                run, _ = model.cdr_settle(R, pi, sl, params, ppm, words=w, start_code=s, seed=seed,
-                                          rj_ps=rj, centre_tau=centre)
-                t = model.lock_time_us(run["err_ui"])
-                if t is not None:
-                    break
-            if t is None:
-                t = w * model.WORD_PS * 1e-6 - model.LOCK_HOLD_US
-            if t >= worst[0]:
-                worst = (t, s, run)
-        out[ppm] = worst
-    return out
+def lock(R, sl, pi, params, centre, seed=1, rj=0.3, skew=model.SKEW_RESET):
+    """As model.link (model.lock_runs on the lane of pi's tables, at skew trim code `skew`): per
+    ppm sign (the worst lock time over the starts, that start, its run)."""
+    got = model.lock_runs(model.lock_lane(R, pi, sl, rj), params, centre, skew_code=skew,
+                          seed=seed)
+    return {ppm: (got[f"cdr_lock_us_{tag}"], got["traces"][ppm]["start_code"], got["traces"][ppm])
+            for ppm, tag in ((300.0, "p300"), (-300.0, "m300"))}
 
 
 def profile(run, inl, from_word=1000):
@@ -147,13 +151,16 @@ def main(argv=None):
     R, sl, pi0, centre, _ = replay(args.corner, args.dir)
     base = model.read_cdr_defaults()
     for v in args.variants or [""]:
-        params, pi, seed, rj = dict(base), pi0, 1, 0.3
+        params, pi, seed, rj, skew = dict(base), pi0, 1, 0.3, model.SKEW_RESET
         for part in filter(None, v.split(",")):
             k, _, x = part.partition("=")
             if k == "inl":
                 pi = scaled(pi, float(x))
             elif k == "pi":
                 pi = json.loads(pathlib.Path(x).read_text())
+                model.lane_tables(pi)          # two or four 64-code tables, or it fails here
+            elif k == "skew":
+                skew = int(x)
             elif k in PARAM:
                 params[PARAM[k]] = int(x)
             elif k == "seed":
@@ -163,8 +170,10 @@ def main(argv=None):
             else:
                 raise SystemExit(f"unknown setting {part!r}")
         inl = inl_ps(pi["ckd_phase_ps"])
-        res = lock(R, sl, pi, params, centre, seed=seed, rj=rj)
-        line = [f"{args.corner} [{v or 'as run'}] INL {np.abs(inl).max():.2f} ps:"]
+        res = lock(R, sl, pi, params, centre, seed=seed, rj=rj, skew=skew)
+        nets = "four nets" if pi.get("ckd_b_phase_ps") is not None else "two nets"
+        line = [f"{args.corner} [{v or 'as run'}] ({nets}, skew code {skew}) ckd's INL "
+                f"{np.abs(inl).max():.2f} ps:"]
         for ppm in (300.0, -300.0):
             t, s, run = res[ppm]
             p = profile(run, inl)
