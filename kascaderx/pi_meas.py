@@ -901,27 +901,29 @@ def unsettled(table, codes, nets):
 CHAINS = 2
 
 
-def measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None, counts=None):
+def measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None, counts=None,
+            tstep_ps=TSTEP_PS):
     """Each code of `codes` in CHAINS chains, run runenv.jobs() side by side (`chains_of` gives
     the chains instead), each window ended where the code has settled (CHAIN_UNTIL), then every code that
     is not settled on `settle_nets` once more alone (RETRY_UNTIL); raises if one still is not.
     Returns (table as analyse() gives it, CPU seconds, codes retried, the chains' results).
     `counts` (a dict), when given, receives "time_points": the time points of every transient
-    run (the chains' and the retries' waveform files)."""
+    run (the chains' and the retries' waveform files); `tstep_ps` is the decks' largest time
+    step."""
     folder = pathlib.Path(folder)
     jobs = runenv.jobs()
     t_start = T_START_DRAWN_PS if draws else T_START_PS
     per = lambda _: PERIOD_PS   # noqa: E731  (the windows' times come from the deck's log)
     groups = chains_of if chains_of is not None else split(list(codes), CHAINS)
     rows_list = [schedule(ch, t_start, per) for ch in groups]
-    results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, TSTEP_PS, draws,
+    results, cpu = run_chains(run, folder / "chains", rows_list, load, jobs, tstep_ps, draws,
                               until=CHAIN_UNTIL)
     table = analyse(results, run.vdd, codes=codes)
     points = sum(len(t) for _, t, _ in results)
     retried = unsettled(table, codes, settle_nets)
     if retried:
         rows_list = [schedule([c], t_start, per) for c in retried]
-        res2, cpu2 = run_chains(run, folder / "retry", rows_list, load, jobs, TSTEP_PS, draws,
+        res2, cpu2 = run_chains(run, folder / "retry", rows_list, load, jobs, tstep_ps, draws,
                                 until=RETRY_UNTIL)
         cpu += cpu2
         points += sum(len(t) for _, t, _ in res2)
@@ -1158,7 +1160,7 @@ def four_net_figures(tables):
     return out
 
 
-def die_tables(run, folder, draws=None, counts=None):
+def die_tables(run, folder, draws=None, counts=None, tstep_ps=TSTEP_PS):
     """A die's interpolators for its link model, from the light load (as light() states it: the
     slicers and demultiplexers left out of the clock nets' load; rx_clocks whole and bias_gen
     in) with `draws` (a die's draws by rx_lane path, as light() takes them; deck_draws(table)
@@ -1169,10 +1171,12 @@ def die_tables(run, folder, draws=None, counts=None):
     nets, named; the back step; pi_edge_skew_ps, the edge nets against their data nets + 31.25
     ps; each odd net against its even net + 62.5 ps), the code-change transient over the 64
     codes and four nets (code_change_transient_ps, code_change_settle_ns), and the run's counts:
-    cpu_s, codes_retried, time_points (the transients' time points), draws."""
+    cpu_s, codes_retried, time_points (the transients' time points), draws. `tstep_ps`: the
+    decks' largest time step (TSTEP_PS, as every chain deck)."""
     codes = list(range(N_CODES))
     got = {}
-    table, cpu, retried, _ = measure(run, folder, codes, "light", NETS, draws, counts=got)
+    table, cpu, retried, _ = measure(run, folder, codes, "light", NETS, draws, counts=got,
+                                     tstep_ps=tstep_ps)
     tables = {TABLE_KEYS[net]: [float(table[c][net]["phase"]) for c in codes] for net in NETS}
     fig = four_net_figures(tables)
     peak, settle = worst_code_change(table, codes)

@@ -775,8 +775,9 @@ def test_die_tables_measure_every_code_of_every_net(monkeypatch, tmp_path):
     t = four_tables({"cke_b": {c: -2.5 for c in range(48, 64)}})
     seen = {}
 
-    def fake_measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None, counts=None):
-        seen.update(codes=list(codes), load=load, nets=settle_nets, draws=draws)
+    def fake_measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None, counts=None,
+                     tstep_ps=None):
+        seen.update(codes=list(codes), load=load, nets=settle_nets, draws=draws, tstep=tstep_ps)
         counts["time_points"] = 1234
         table = {c: {n: {"phase": t[f"{n}_phase_ps"][c], "peak": 1.0 + (c == 40) * n.startswith("cke"),
                          "settle": 0.2} for n in pi_meas.NETS} for c in codes}
@@ -787,6 +788,7 @@ def test_die_tables_measure_every_code_of_every_net(monkeypatch, tmp_path):
         vdd = 0.7
     got = pi_meas.die_tables(Run(), tmp_path, draws={"xck.x": 0.01})
     assert seen["codes"] == list(range(64)) and seen["load"] == "light"
+    assert seen["tstep"] == pi_meas.TSTEP_PS
     assert tuple(seen["nets"]) == pi_meas.NETS
     for net in pi_meas.NETS:
         assert got[f"{net}_phase_ps"] == pytest.approx(t[f"{net}_phase_ps"])
@@ -795,7 +797,8 @@ def test_die_tables_measure_every_code_of_every_net(monkeypatch, tmp_path):
     assert got["code_change_transient_ps"] == 2.0
     assert (got["cpu_s"], got["codes_retried"], got["time_points"], got["draws"]) == (99.0, 1, 1234, 1)
 
-    def short_measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None, counts=None):
+    def short_measure(run, folder, codes, load, settle_nets, draws=None, chains_of=None, counts=None,
+                      tstep_ps=None):
         table, *rest = fake_measure(run, folder, codes, load, settle_nets, draws, chains_of, counts)
         table[37]["ckd_b"]["phase"] = float("nan")
         return (table, *rest)

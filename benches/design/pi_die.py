@@ -7,6 +7,7 @@ symmetry) with the same draws and prints its data table's step and INL beside th
 code's folded phase against the measured one. Every figure is a schematic figure of this run.
 
     build/venv/bin/python benches/design/pi_die.py --corner tt --die 1 --dir build/pi_die/tt [--fold]
+        [--tstep-ps PS --against build/pi_die/tt/die_tables.json]
 """
 
 from __future__ import annotations
@@ -30,11 +31,15 @@ def main(argv=None):
     ap.add_argument("--die", type=int, default=1)
     ap.add_argument("--dir", required=True)
     ap.add_argument("--fold", action="store_true", help="also the folded light run")
+    ap.add_argument("--tstep-ps", type=float, default=pi_meas.TSTEP_PS,
+                    help="the decks' largest time step (default pi_meas.TSTEP_PS)")
+    ap.add_argument("--against", help="a die_tables.json of an earlier run: print each net's "
+                    "largest phase difference from it")
     args = ap.parse_args(argv)
     folder = pathlib.Path(args.dir).resolve()
     run = runenv.standalone(args.corner, folder)
     draws = pi_meas.deck_draws(mismatch.draws(args.die), "light")
-    got = pi_meas.die_tables(run, folder / "die_tables", draws=draws)
+    got = pi_meas.die_tables(run, folder / "die_tables", draws=draws, tstep_ps=args.tstep_ps)
     (folder / "die_tables.json").write_text(json.dumps(got, indent=1))
     print(f"corner = {args.corner}\ndie = {args.die}")
     for net, f in got["nets"].items():
@@ -50,6 +55,12 @@ def main(argv=None):
               "time_points", "draws"):
         v = got[k]
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.4f}")
+    if args.against:
+        ref = json.loads(pathlib.Path(args.against).read_text())
+        for net in pi_meas.NETS:
+            k = pi_meas.TABLE_KEYS[net]
+            d = pi_meas.unwrap_near(np.asarray(got[k]) - np.asarray(ref[k]), 0)
+            print(f"against_{net}_max_ps = {np.abs(d).max():.4f}")
     if args.fold:
         lt = pi_meas.light(run, folder / "light", draws=draws)
         (folder / "light.json").write_text(json.dumps(lt, indent=1))
