@@ -1389,11 +1389,12 @@ LOCK_KEYS = ("cdr_lock_us", "cdr_lock_us_p300", "cdr_lock_us_m300", "cdr_unlocke
 def lock_at_skew(out, skew_code, log=None):
     """A model result's lock figures (LOCK_KEYS) made again at the edge clock's skew trim code
     `skew_code` on the result's own lock lane ("lock_lane", with the interpolator's tables and
-    skew trim table) and data centre, with the lock runs' starts, lengths and seed: for the
-    lane as trained (the trim code that training leaves). The runs are seeded, so at the code
+    skew trim table) and data centre, with the result's lock runs' starts, lengths and seed
+    ("lock_runs"): for the lane as trained (the trim code that training leaves). The runs are seeded, so at the code
     the result's runs were made at (cdr_lock_skew_code) they would give the same figures: those
     are kept without a run. Sets the figures and the traces in `out` and returns `out`."""
-    need = ("lock_lane", "cdr_params", "data_centre_tau_ps", "cdr_lock_skew_code", "_detail")
+    need = ("lock_lane", "lock_runs", "cdr_params", "data_centre_tau_ps", "cdr_lock_skew_code",
+            "_detail")
     missing = [k for k in need if out.get(k) is None]
     if missing:
         raise ModelError(f"the lock at a skew code: the model result lacks {', '.join(missing)}")
@@ -1402,8 +1403,10 @@ def lock_at_skew(out, skew_code, log=None):
     if int(skew_code) == int(out["cdr_lock_skew_code"]):
         return out
     params = {k: int(v) for k, v in out["cdr_params"].items()}
+    how = out["lock_runs"]
     got = lock_runs(out["lock_lane"], params, float(out["data_centre_tau_ps"]),
-                    skew_code=int(skew_code), log=log)
+                    skew_code=int(skew_code), starts=tuple(how["starts"]),
+                    words=tuple(how["words"]), seed=int(how["seed"]), log=log)
     out["_detail"]["traces"] = {str(k): v for k, v in got.pop("traces").items()}
     out.update(got)
     return out
@@ -1558,6 +1561,8 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
         out[f"pulse_alone_eye_code{c}_mv"] = float(np.interp(v["cdr_tau_ps"], v["taus"], v["pd_ext"]))
         out[f"tail_misfit_code{c}_mv"] = v["resp"].tail_misfit_mv
     out["lock_lane"] = lane_args
+    out["lock_runs"] = {"starts": [int(c) for c in lock_starts], "words": [int(n) for n in lock_words],
+                        "seed": LOCK_SEED}
     out["_detail"] = {"taus": taus.tolist(), "eye": eye.tolist(), "pd_ext": P["pd_ext"].tolist(),
                       "traces": {str(k): v for k, v in traces.items()},
                       "run0_err_ui": run0["err_ui"], "run0_codes": run0["codes"]}

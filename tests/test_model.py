@@ -1158,10 +1158,11 @@ def test_lock_at_skew_reruns_only_at_another_code(monkeypatch):
     assert calls == [] and {k: out[k] for k in model.LOCK_KEYS} == before
     model.lock_at_skew(out, 11)
     assert [c[0] for c in calls] == [11] and calls[0][1] == out["data_centre_tau_ps"]
-    assert calls[0][2] == {"log": None}          # the lock runs' own starts, lengths and seed
+    # the result's own lock runs' starts, lengths and seed
+    assert calls[0][2] == {"starts": (0, 32), "words": (1600,), "seed": 1, "log": None}
     assert (out["cdr_lock_us_p300"], out["cdr_lock_skew_code"]) == (2.5, 11)
     assert list(out["_detail"]["traces"]) == ["300.0"]
-    for bad in ({"lock_lane": None}, {"cdr_lock_skew_code": None}):
+    for bad in ({"lock_lane": None}, {"cdr_lock_skew_code": None}, {"lock_runs": None}):
         with pytest.raises(model.ModelError):
             model.lock_at_skew({**out, **bad}, 3)
     with pytest.raises(model.ModelError):
