@@ -1836,8 +1836,8 @@ def training_run(out, offsets_mv=(9.0, -6.0, 3.0, -12.0), ppm=300.0, words=2500,
     calibration rule on slicers with the raw offsets given (illustrative values, stated in the
     plot), then the CDR from code 0 at ppm, on the behavioural lane of the picked code."""
     from kascaderx.behav_lane import BehavLane
-    lane = BehavLane(out["pulse_t_s"], out["pulse_v"], out["ckd_phase_ps"], out["cke_phase_ps"],
-                     out["aperture_ps"], offsets_mv=list(offsets_mv),
+    lane = BehavLane(out["pulse_t_s"], out["pulse_v"], aperture_ps=out["aperture_ps"],
+                     **lane_tables(out), offsets_mv=list(offsets_mv),
                      trim_step_mv=out["trim_step_mv"], ppm=ppm, rj_ps=out["rj_ps"], seed=seed)
     lane.step(0)
     cal = calibrate(lane)
