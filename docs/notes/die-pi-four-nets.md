@@ -66,4 +66,4 @@ took 418.4 / 379.4 / 431.4 CPU s here against 374 / 372 / 385 there). A cheaper 
 (`benches/design/pi_die.py --corner tt --die 1 --dir build/pi_die/tt_t4 --tstep-ps 4 --against
 build/pi_die/tt/die_tables.json`, commit e7d73e8) took 94.9 CPU s and 14120 time points, but
 moved the phases by up to 0.72 / 0.73 / 0.70 / 0.76 ps (ckd / ckd_b / cke / cke_b), against the
-0.05 ps asked of a cheaper deck: not taken.
+0.05 ps within which a cheaper deck would have to keep them: not taken.
