@@ -91,9 +91,9 @@ and with the step's transitions gated by busy (commit 201f9eb, below):
 The worst setup endpoint at ss is the interpolator code's decode register in all three
 (u_pidec.en[8], en[6], en[7]: the CDR's update into pi_decode), not the new step's logic; its
 slack falls with the larger placement. (The runs' CPU is not compared: they did not run side by
-side.) The step costs 570 cells (+11.7 %) and 44 registers (skew_cal's 42, rx_regs' override
-code's 4 less the 2 of the wider OVR register counted already): two popcount trees of 32 bits,
-the 15-bit accumulator, the step's counter and the code.
+side.) The step costs 570 cells (+11.7 %) and 44 flip-flops (the RTL adds 47: skew_cal's 41,
+rx_regs' 5 for OVR_TSK and OVR[5], train_seq's skew_start; the synthesised netlist keeps 44):
+two popcount trees of 32 bits, the 14-bit accumulator, the step's 8-bit counter and the code.
 
 **A cost met and mended: the trees toggled after the step.** With the step as first written
 (commit c7f7800) the default-activity power at ss rose from 3.50 to 4.87 mW and the trained
