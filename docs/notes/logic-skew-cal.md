@@ -55,7 +55,7 @@ zero; SKEW_TRIM_PS in benches/logic.py):
 | skew_ovr | 2.5 ps early, override at code 3 | 3 at every word | -5.06 ps | passed over | done |
 
 The step adds 550 words (1.1 us) to ppm_0's training (4 readings: with no skew and a trim that
-moves nothing there, each reading is a toss) and 276 to 688 words to the other cases that
+moves nothing there, each reading is a toss) and 276 to 687 words to the other cases that
 train; the longest step of any case is 1,098 words. Every printed figure of the bench before is
 unchanged (cdr_lock_us 1.026 / 1.538 / 1.794 at 0 / +300 / -300 ppm; phase settle and dither
 the same to 0.001 UI). CPU: the bench took 114.0 CPU s against 67.1 for the unchanged bench
