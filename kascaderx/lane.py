@@ -340,8 +340,10 @@ def trained_codes(run, folder, die=DIE):
     if tr["status"] != "done":
         raise MeasureError(f"training failed at step {tr.get('failed_step')}"
                            f" (slicer {tr.get('failed_slicer')})")
+    if not isinstance(tr.get("tsk_code"), int) or isinstance(tr.get("tsk_code"), bool):
+        raise MeasureError(f"training gave no skew trim code (tsk_code {tr.get('tsk_code')!r})")
     codes = {"boost": int(res["boost_code"]), "pi": int(tr["pi_code"]),
-             "tfe": int(tr.get("tfe_code", 32))}
+             "tfe": int(tr.get("tfe_code", 32)), "tsk": int(tr["tsk_code"])}
     codes.update({sl: int(c) for sl, c in zip(SLICERS, tr["trims"])})
     # the budget's offsets at the trained codes: the front end's from its table, the data
     # slicers' measured there (the behavioural lane's equal trim steps can land elsewhere than
@@ -358,7 +360,7 @@ def trained_codes(run, folder, die=DIE):
     # skew trim code that training left (the reset code where training sets none)
     cpu0 = _cpu_children()
     c0 = _cpu_self()
-    model.lock_at_skew(res, int(tr.get("tsk_code", behav_lane.SKEW_RESET)))
+    model.lock_at_skew(res, codes["tsk"])
     res["cpu_s"]["lock_trained"] = _cpu_children() - cpu0 + _cpu_self() - c0
     return codes, res, tr
 
@@ -647,7 +649,10 @@ def main(argv=None):
         # 1 when the sequencer's PRBS step failed once and the CDR step was run again after a
         # half-UI kick of the interpolator code (rtl/train_seq.sv), 0 when it trained at once
         print(f"train_cdr_retried = {int(bool(tr['trace'].get('retried', False)))}")
-    for key in ("boost", *SLICERS, "tfe", "pi"):
+        # 1 when the skew trim's step left its range (rtl/skew_cal.sv: training goes on at the
+        # range's end code), 0 when its rule ended inside it
+        print(f"train_skew_timed_out = {int(bool(tr['skew_timed_out']))}")
+    for key in ("boost", *SLICERS, "tfe", "pi", "tsk"):
         print(f"code_{key} = {codes[key]}")
     if fe_table is not None:
         # the front end's output offset at the trained trim code, from the die's front-end run

@@ -1784,9 +1784,16 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
             f"{blocks['pi']['edge_skew_net']}: {cpu['pi']:.0f} CPU s, "
             f"{blocks['pi']['time_points']} time points, {blocks['pi']['codes_retried']} codes "
             "retried")
-        # cke_b's skew trim table (16 codes, ps, 0 at the reset code) where the die's run has
-        # one; None moves nothing at any code
-        blocks["pi"]["skew_trim_ps"] = None
+        # cke_b's skew trim table (16 codes, ps, 0 at the reset code): the die's own, measured
+        # on the light load with the same draws at one interpolator code (kascaderx/skew_meas.py)
+        from kascaderx import skew_meas
+        skew = timed("skew", lambda: skew_meas.die_skew_table(run, folder / "skew", draws=pi_draws))
+        blocks["pi"]["skew_trim_ps"] = [float(x) for x in skew["table_ps"]]
+        blocks["pi"]["skew_trim"] = {k: skew[k] for k in ("step_ps", "range_ps", "skew_ps")
+                                     if k in skew}
+        say(f"skew trim (die {die}): range {skew['range_ps']:.2f} ps, largest step "
+            f"{skew['step_ps']:.3f} ps, cke_b against cke + 62.5 ps at the reset code "
+            f"{skew.get('skew_ps', float('nan')):+.2f} ps: {cpu['skew']:.0f} CPU s")
         got = timed("die_slicers", lambda: slicer_meas.die_slicers(run, folder / "die_slicers",
                                                                    die, light=True))
         slicer_runs = got

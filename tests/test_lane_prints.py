@@ -335,11 +335,12 @@ def test_load_check_figures_known_and_refused():
         lane.load_check_figures({})
 
 
-@pytest.mark.parametrize("tr_extra,code", [({"tsk_code": 11}, 11), ({}, 8), ({"tsk_code": 3}, 3)])
+@pytest.mark.parametrize("tr_extra,code", [({"tsk_code": 11}, 11), ({}, None), ({"tsk_code": 3}, 3),
+                                           ({"tsk_code": "3"}, None)])
 def test_trained_codes_make_the_lock_at_the_trained_skew_code(monkeypatch, tmp_path, tr_extra, code):
     """The lock figures bench lane prints are the lane's as trained: trained_codes makes the
-    model's lock runs again at the skew code training left (8, the reset code, where it gives
-    none)."""
+    model's lock runs again at the skew code training left, and the transistor lane's codes carry
+    it; a training result without one fails."""
     from kascaderx import behav_lane, slicer_meas, train
     res = {"lane_params": {}, "boost_code": 1, "cpu_s": {}, "die_frontend_table_mv": [0.0] * 64}
     monkeypatch.setattr(model, "measure_and_model", lambda run, folder, die: res)
@@ -350,7 +351,13 @@ def test_trained_codes_make_the_lock_at_the_trained_skew_code(monkeypatch, tmp_p
     monkeypatch.setattr(model, "die_budget", lambda out, fo, ro: out)
     seen = []
     monkeypatch.setattr(model, "lock_at_skew", lambda out, skew_code, log=None: seen.append(skew_code))
+    if code is None:
+        # a training result without a whole skew trim code fails (one line), never a default
+        with pytest.raises(MeasureError):
+            lane.trained_codes(None, tmp_path, die=1)
+        return
     codes, got, tr = lane.trained_codes(None, tmp_path, die=1)
     assert seen == [code] and type(seen[0]) is int
+    assert codes["tsk"] == code
     assert "lock_trained" in got["cpu_s"]
     assert codes["pi"] == 20 and codes["tfe"] == 35

@@ -1045,6 +1045,14 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
     real = model.read_cdr_defaults
     monkeypatch.setattr(model, "read_cdr_defaults",
                         lambda: real(CASES / "cdr_defaults_standin.svh"))
+    from kascaderx import skew_meas
+    skew_table = [0.4 * (c - 8) + (0.05 if c == 12 else 0.0) for c in range(16)]
+
+    def fake_skew(run, folder, draws=None):
+        calls["skew"] = draws
+        return {"table_ps": list(skew_table), "step_ps": 0.45, "range_ps": 6.0, "skew_ps": -2.1,
+                "cpu_s": 1.0}
+    monkeypatch.setattr(skew_meas, "die_skew_table", fake_skew)
 
     class Run:
         corner = "tt"
@@ -1062,7 +1070,10 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
         assert out[k] == pytest.approx(FAKE_DIE_PI[k]), k
         assert out["lane_params"][k] == pytest.approx(FAKE_DIE_PI[k]), k
         assert out["lock_lane"][k] == pytest.approx(FAKE_DIE_PI[k]), k
-    assert out["skew_trim_ps"] is None and out["lane_params"]["skew_trim_ps"] is None
+    # the die's own skew trim table, measured with the interpolators' draws, on to the lanes
+    assert calls["skew"] == calls["pi"]
+    assert out["skew_trim_ps"] == skew_table and out["lane_params"]["skew_trim_ps"] == skew_table
+    assert out["lock_lane"]["skew_trim_ps"] == skew_table
     assert out["pi_step_ps"] == FAKE_DIE_PI["step_ps"] and out["pi_inl_ps"] == FAKE_DIE_PI["inl_ps"]
     assert out["pi_time_points"] == 4321 and out["pi_codes_retried"] == 2
     assert out["cdr_lock_skew_code"] == 8
@@ -1087,7 +1098,7 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
     assert out["budget_total_mv"] == pytest.approx(2 * (0.4 + 1.5 + 0.2))
     assert "frontend" not in out["cpu_s"] and "slicer" not in out["cpu_s"]
     assert set(out["cpu_s"]) >= {"channel", "die_frontend_trims", "pulse", "frontend_ac", "pi",
-                                 "die_slicers", "model", "noise", "die_frontend"}
+                                 "skew", "die_slicers", "model", "noise", "die_frontend"}
     # the lane's trained trim 42: the table gives +1.0 mV there, and its data slicers keep
     # 0.9 mV at their trained codes; every budget figure follows
     before = dict(out)
