@@ -37,21 +37,19 @@
 * Sizes:
 *   Nan/Nap  6 + 6 fins, as clk_buf's first stage: the same load on the pi_slice output (about
 *            0.6 fF of gate, estimated), so the interpolator runs as it did on clk_buf.
-*   Ncn/Ncp  3 fins; 5 fins at l = 28 nm: the pull-up's drive sets the step (a step goes as a
-*            unit's capacitance over the pull-up's current). 4 fins at 20 nm gave a largest step
-*            of 0.606 ps at ss (range 8.66 ps), 9 fins at 40 nm 0.413 ps (5.75 ps); 5 fins at
-*            28 nm lies between, 0.583 ps (8.28 ps), under the 0.6 ps aimed for at every corner
-*            (skew_meas on rx_clocks, ss, matched, 2 ps time step). The smallest unit (one fin
-*            each) with a weaker pull-up would trade range for step the same way; larger units
-*            with a stronger pull-up made the steps fall off with the code (2 + 2 fins a unit
-*            with 7 fins of pull-up: 0.563 to 0.481 ps at ss on the sizing deck).
+*   Ncn/Ncp  3 fins; 4 fins at l = 36 nm: the pull-up's drive and the unit's capacitance set the
+*            step (a step goes as a unit's capacitance over the pull-up's current), and the step
+*            sets the reach, 8 steps below the reset code and 7 above. Sized so that the reach
+*            below code 8 covers the latest die of dies 1 to 8 (die 4, cke_b late) plus 1 ps at
+*            every corner; ff binds, where the fixed 1 ps is the largest share of the reach
+*            (docs/notes/pi-skew-trim.md has the runs).
 *   Ndn/Ndp  8 + 6 fins: drive the output stage's 54 fins; the wider NMOS pulls n3 down for
 *            out's rising edge (rise at code 0, ss, light load: 6.99 ps against 7.55 ps with
 *            6 fins) and lowers the inverter's threshold, which shortened the step by 2 %.
 *   Nbn/Nbp  6 x 4 NMOS + 6 x 5 PMOS fins, clk_buf's output stage for the heaviest net, ckd
 *            (about 17 fF with the gates, estimated; cells/clk_buf.sp says why).
-*   bank     unit = NMOS switch 1 fin + PMOS capacitor 1 fin (the smallest devices); bit k has
-*            2^k units (m = 2^k, one instance a bit).
+*   bank     unit = NMOS switch 2 fins + PMOS capacitor 2 fins; bit k has 2^k units (m = 2^k, one
+*            instance a bit).
 *   The four devices of clk_buf keep their names (Nan, Nap, Nbn, Nbp) and places (first and
 *   output stage), so that a die's draws by instance path (kascaderx/mismatch.py) on the lane's
 *   clock buffers, xck.xbd.nan and so on, are the draws that clk_buf's devices had: the die stays
@@ -68,19 +66,19 @@
 Nan mid in vss vss nmos_lvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nap mid in vdd vdd pmos_lvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Ncn dl mid vss vss nmos_lvt l=20n nfin=3 aseo=2.187e-15 adeo=2.187e-15 pseo=2.16e-07 pdeo=2.16e-07
-Ncp dl mid vdd vdd pmos_lvt l=28n nfin=5 aseo=3.645e-15 adeo=3.645e-15 pseo=3.24e-07 pdeo=3.24e-07
+Ncp dl mid vdd vdd pmos_lvt l=36n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Ndn n3 dl vss vss nmos_lvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 Ndp n3 dl vdd vdd pmos_lvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nbn out n3 vss vss nmos_lvt l=20n nfin=6 m=4 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
 Nbp out n3 vdd vdd pmos_lvt l=20n nfin=6 m=5 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
-Nsw0 dl t0 c0 vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nsw1 dl t1 c1 vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nsw2 dl t2 c2 vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nsw3 dl t3 c3 vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ncap0 vdd c0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ncap1 vdd c1 vdd vdd pmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ncap2 vdd c2 vdd vdd pmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ncap3 vdd c3 vdd vdd pmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nsw0 dl t0 c0 vss nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nsw1 dl t1 c1 vss nmos_lvt l=20n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nsw2 dl t2 c2 vss nmos_lvt l=20n nfin=2 m=4 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nsw3 dl t3 c3 vss nmos_lvt l=20n nfin=2 m=8 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ncap0 vdd c0 vdd vdd pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ncap1 vdd c1 vdd vdd pmos_lvt l=20n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ncap2 vdd c2 vdd vdd pmos_lvt l=20n nfin=2 m=4 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Ncap3 vdd c3 vdd vdd pmos_lvt l=20n nfin=2 m=8 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Cw_in in vss 0.15f
 Cw_mid mid vss 0.15f
 Cw_dl dl vss 0.15f
