@@ -32,24 +32,33 @@
 *     the range was 7.28 ps at ss and 5.72 ps at tt, only +2.7 ps above the reset code
 *     (kascaderx/skew_meas.py on rx_clocks, light load, matched, 2 ps time step). Here the
 *     trimmed node's driver takes mid's sharp edge (the first inverter drives only 8 fins), and
-*     the steps are even (0.33 to 0.37 ps at ff, 0.5 ps time step).
+*     the steps are even (matched, bench pi: 0.822 to 0.865 ps at ff, 1.220 to 1.391 ps at ss).
 *
 * Sizes:
 *   Nan/Nap  6 + 6 fins, as clk_buf's first stage: the same load on the pi_slice output (about
 *            0.6 fF of gate, estimated), so the interpolator runs as it did on clk_buf.
-*   Ncn/Ncp  3 fins; 4 fins at l = 36 nm: the pull-up's drive and the unit's capacitance set the
-*            step (a step goes as a unit's capacitance over the pull-up's current), and the step
-*            sets the reach, 8 steps below the reset code and 7 above. Sized so that the reach
-*            below code 8 covers the latest die of dies 1 to 8 (die 4, cke_b late) plus 1 ps at
-*            every corner; ff binds, where the fixed 1 ps is the largest share of the reach
-*            (docs/notes/pi-skew-trim.md has the runs).
+*   Ncn/Ncp  3 fins; 4 fins at l = 36 nm. A step goes as a unit's capacitance over the pull-up's
+*            current, and with 16 binary codes the reach is 8 steps below the reset code and 7
+*            above. The reach must cover the dies' skews plus 1 ps at every corner: below code 8
+*            die 4's cke_b, late by +6.19 / +8.94 / +5.78 ps at tt / ss / ff, so 7.2 / 9.9 / 6.8
+*            ps, against 8.65 / 11.55 / 7.07 ps on die 4 with this cell; ff binds (the trim's delay falls from ss to ff about as the die's skew does, and
+*            the fixed 1 ps is the largest share there). The bank's unit doubled (below) and the
+*            pull-up weakened from the first sizing's 5 fins at 28 nm: 4 fins at 28 nm reached
+*            6.34 ps below code 8 on die 4 at ff, 4 fins at 32 nm 6.70 ps, short of 6.8; at 36 nm
+*            7.07 ps. The step that follows, matched (bench pi, commit 4fc6a13): 1.050 / 1.391 /
+*            0.865 ps at tt / ss / ff, range 15.42 / 20.09 / 12.73 ps. A finer step for the
+*            same reach needs a fifth bit.
 *   Ndn/Ndp  8 + 6 fins: drive the output stage's 54 fins; the wider NMOS pulls n3 down for
 *            out's rising edge (rise at code 0, ss, light load: 6.99 ps against 7.55 ps with
-*            6 fins) and lowers the inverter's threshold, which shortened the step by 2 %.
+*            6 fins, on the first sizing) and lowers the inverter's threshold, which shortened
+*            the step by 2 %.
 *   Nbn/Nbp  6 x 4 NMOS + 6 x 5 PMOS fins, clk_buf's output stage for the heaviest net, ckd
 *            (about 17 fF with the gates, estimated; cells/clk_buf.sp says why).
 *   bank     unit = NMOS switch 2 fins + PMOS capacitor 2 fins; bit k has 2^k units (m = 2^k, one
-*            instance a bit).
+*            instance a bit). Twice the first sizing's 1 + 1 fins: on the 5-fin pull-up at 28 nm
+*            that alone gave die 4 -6.06 / -7.96 / -5.05 ps below code 8 at tt / ss / ff, 16 to
+*            32 % short; two fins also halve each unit's threshold variance, which sets the
+*            steps' spread on a die (the carry 7 -> 8 weighs bit 3 against bits 0 to 2).
 *   The four devices of clk_buf keep their names (Nan, Nap, Nbn, Nbp) and places (first and
 *   output stage), so that a die's draws by instance path (kascaderx/mismatch.py) on the lane's
 *   clock buffers, xck.xbd.nan and so on, are the draws that clk_buf's devices had: the die stays
@@ -61,6 +70,8 @@
 * local wire on each net of the chain; on each bank node c_k 0.04 fF a unit (the node runs along
 * its 2^k units, about 0.2 um of wire a unit), so that wire keeps the bits binary (a fixed 0.1 fF
 * on each node made bit 0 about 1.4 times its share on the sizing deck, with an earlier unit).
+* The die tables, the forms and sizes tried (schematic, scratch runs of skew_meas.die_skew_table,
+* 0.5 ps time step): docs/notes/pi-skew-trim.md.
 *
 .subckt clk_trim in out t0 t1 t2 t3 vdd vss
 Nan mid in vss vss nmos_lvt l=20n nfin=6 aseo=4.374e-15 adeo=4.374e-15 pseo=3.78e-07 pdeo=3.78e-07
