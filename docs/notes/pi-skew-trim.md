@@ -55,16 +55,15 @@ and then the step was widened for the dies' reach (item 4):
    it trims there is dl's rise, so the capacitor is a PMOS on vdd (inverted from 0 V to about
    vdd - |Vtp|, the whole range the NMOS switch passes); the pull-up's drive sets the step.
 3. The pull-up at 4 fins, 20 nm: largest step 0.606 ps at ss (range 8.66 ps); 9 fins at 40 nm
-   0.413 ps (5.75 ps); 5 fins at 28 nm, the first sizing, 0.583 ps (8.28 ps), all at ss with a 2 ps time
-   step. Larger units with a stronger pull-up made the steps fall off with the code again (2 + 2
+   0.413 ps (5.75 ps); 5 fins at 28 nm, the first sizing, 0.583 ps (8.28 ps), all at ss with a
+   2 ps time step. Larger units with a stronger pull-up made the steps fall off with the code again (2 + 2
    fins with 7 fins of pull-up: 0.563 to 0.481 ps at ss, sizing deck).
-
 4. The reach (above) with the bank on dl. Each try measured with skew_meas.die_skew_table (a
    scratch script calling it with `pi_meas.deck_draws(mismatch.draws(4), "light")` for die 4, or
    no draws for the matched cell; KASCADERX_JOBS=1, 0.5 ps time step, commit 894b01f's tree with
    the sizes in place). Units of 2 + 2 fins, pull-up 5 fins at 28 nm: matched at ss step 0.965 ps,
    range 13.89 ps; die 4 reached -6.06 / -7.96 / -5.05 ps below code 8 at tt / ss / ff against
-   its skew + 1 ps of 7.01 / 9.65 / 6.68 ps, short by 16 to 32 %. The same units with the pull-up
+   its skew + 1 ps of 7.01 / 9.65 / 6.68 ps, 0.95 / 1.69 / 1.63 ps short. The same units with the pull-up
    at 4 fins, 28 nm: matched at ss step 1.202 ps, range 17.34 ps; die 4 at ff -6.34 against 6.81
    ps. 4 fins at 32 nm: die 4 at ff -6.70 against 6.80 ps, 0.1 ps short. 4 fins at 36 nm, the
    cell's: die 4 at ff -7.07 against 6.78 ps. The steps stay even on the weaker pull-up (largest
@@ -165,8 +164,8 @@ supply source; commit 4fc6a13's cells, 0.2 ps step, about 7 CPU s a corner):
 | ff | 5.35 / 5.60 | 5.01 / 5.16 / 5.28 | 5.68 / 6.05 / 6.39 | 8.51 / 14.89 / 21.66 / 27.56 |
 
 The rising edge, which the slicers use, is faster than clk_buf's at every code at tt and ff and up
-to code 8 at ss (0.34 ps slower than clk_buf's at code 15, ss: dl's slower rise on the full bank
-shows through the two restoring stages); the falling edge is 0.1 to 1.4 ps slower (the bank
+to code 8 at ss (at code 15, ss, 0.34 ps slower than clk_buf's; the first sizing's was faster at
+every code); the falling edge is 0.1 to 1.4 ps slower (the bank
 loads dl's fall too). The first sizing's rise at code 0 / 8 / 15 was 6.20 / 6.26 / 6.31 ps at tt
 and its code 8 delay 19.04 ps. On bench pi's next-stage load at tt (run A) ckd rises in 7.898 ps
 and falls in 8.595 ps (ss 10.888 / 11.457, ff 6.525 / 7.229), against 7.665 / 8.400 ps at tt on
