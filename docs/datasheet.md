@@ -334,6 +334,17 @@ phase error varied by 0.19 ps from code to code and the ramp decks' by 0.04 ps; 
 lane's whole load the phases move by about 0.001 ps (`load_shift_max_ps`). The sign-off run's
 figures are in docs/results.md.
 
+**A die's interpolators in its model** (bench lane, make dies; since the four-net tables,
+docs/notes/die-pi-four-nets.md): `pi_meas.die_tables`, the light load with the die's draws, all
+64 codes each settled on the four clock nets, none folded; `lane.pi_step_ps` and
+`lane.pi_inl_ps` are the worst over the two data nets (ckd, ckd_b), a backward step named, and
+the bench prints the edge nets' skew against the data nets (`pi_edge_skew_ps`, cke against ckd
++ 31.25 ps and cke_b against ckd_b + 31.25 ps, the signed value of the largest magnitude), each
+odd net against its even net + 62.5 ps, and the edge skew with `cke_b` at the trained trim code
+(`pi_edge_skew_trimmed_ps`). The fold of the table below (codes 16 to 63 from the other nets at
+codes 0 to 15) moved `cke_b`'s own skew into the data clock's codes 48 to 63; the light run stays
+the matched bench model's. The folded figures below are kept as they were measured.
+
 **Mismatch: the interpolators as drawn, dies 1 to 8** (schematic; the light run with each die's
 draws, `pi_meas.light(run, folder, draws=pi_meas.deck_draws(mismatch.draws(die), "light"))`,
 by a scratch script, not committed, that calls `pi_meas.measure` on codes 0 to 15 and
@@ -710,10 +721,29 @@ pd at most 12) and at most 8 of the window's words failing the PRBS7 self-check;
 the votes balanced and 64 or more words failing is parked (the data clock on the data's edge).
 It reads 1 only on the training pattern.
 
+**The edge clock's skew trim** (rtl/skew_cal.sv, defaults in rtl/skew_defaults.svh; the circuit
+cells/clk_trim.sp). The two edge slicers sample the data's transitions on `cke` (ee, the even
+edge samples) and `cke_b` (eo, the odd ones); the CDR balances their votes together, so a die
+whose `cke_b` is not half a period after `cke` locks with the two split about the transitions.
+With the CDR running and at the lane's 0 ppm, each reading sums the Alexander votes of eo less
+those of ee over 128 words, after 8 words for a code change to settle: above zero (eo's clock
+early) steps the trim code `tsk` up (a higher code delays `cke_b`), else down, from the reset
+code 8; the first code whose decision differs is the result (at most 9 readings, 1,233 words).
+Leaving 0..15 holds the range's end code and sets TRAIN[3], and training goes on to the PRBS
+step: the trim only improves the CDR's lock, and the PRBS step still judges the data. The code is
+a register of rx_regs (`TSK`, 0x17, with the override `OVR_TSK`, 0x16, selected by OVR[5]) that
+changes only on this loop's update. The trim is a 4-bit binary bank of switched MOS capacitors
+inside `cke_b`'s clock buffer (the same cell on the other three nets, held at code 8, so the four
+nets keep their loads); its range and largest step (bench `pi`, matched, commit `4fc6a13`): 15.42
+/ 20.09 / 12.73 ps and 1.050 / 1.391 / 0.865 ps at tt / ss / ff, sized so that its reach on each
+side of code 8 covers dies 1 to 8 plus 1 ps at every corner (docs/notes/pi-skew-trim.md); a finer
+step with the same reach needs a fifth bit.
+
 **Sequence** (rtl/train_seq.sv): reset, offset calibration (bounded by its rule: at most 2,640
 words), the front end's calibration (at most 672 words, `tx_idle` high only during it; neither
 needs a time-out of the sequencer's, docs/notes/logic-cal-timeouts.md), CDR lock (the
-filter's lock indicator, 2048-word time-out), PRBS7 check (rtl/prbs7_chk.sv locks to the word and
+filter's lock indicator, 2048-word time-out), the edge clock's skew trim (state 7, at most 1,233
+words, skipped under its override, run again from code 8 after a retry), PRBS7 check (rtl/prbs7_chk.sv locks to the word and
 counts errors), then done, or failed with the step (and slicer, or the front end) that failed.
 The first time the CDR step sees a parked window, or the PRBS step fails (no lock within its
 time-out, or a wrong bit after lock), the sequencer instead moves the interpolator code by half a
@@ -724,7 +754,9 @@ shows the retry ([0]) and whether it came from the CDR step ([1]).
 
 **In the lane bench** the lane is die 1 (section 9). The real RTL runs in Icarus around the
 behavioural lane built from the corner's block runs and die 1's own: the pulse at the picked code
-(matched devices), the interpolators' phase tables from their light run with die 1's draws, the
+(matched devices), the interpolators' phase tables over all 64 codes on the four clock nets with
+die 1's draws (`pi_meas.die_tables`, none folded) and `cke_b`'s skew trim table measured with the
+same draws (`skew_meas.die_skew_table`), the
 slicer's aperture and trim step (matched), die 1's four slicers' raw offsets and its front end's
 output offset at each of the 64 trim codes (at the picked boost code), the transmitter idle while
 `tx_idle` is high; at 0 ppm. The codes it holds when training ends go into the transistor deck,
