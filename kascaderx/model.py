@@ -159,7 +159,9 @@ class Responses:
 
     The die's level. A mismatched die's settled run of ones is not the run of zeros' mirror
     image: its steps' difference from the linear form settles at a level of its own (step_memory;
-    -8.6 to +14.4 mV on dies 3 and 4 at ff, against 1.4 and 2.9 mV for the matched die there).
+    model, model.measure_and_model with the die on commit 0d98b8b: -8.6 mV on die 3 at ff, boost
+    code 0, +5.3 mV on die 4 at ff, code 1, 0 on the matched die at ss; the design note "The die's
+    own link model: three checks that stopped mismatched dies before their transistor runs").
     Where it goes, for superposition: the edge form (worst_levels) adds steps to the settled
     zeros' level v_L, v = v_L + sum of rising r - falling F, so a step that settles at the swing
     plus its level puts a settled run of ones at its measured level and every pattern's ones
@@ -423,19 +425,20 @@ def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_F
       periods' means of one sign, the last the smaller, and the exponential through them
       decaying within MEMORY_TAU_MAX_PS; d_end the last mean, tau_ps from the two, misfit_mv
       the largest difference of the means from it. Taken where it leaves no more than floor_mv
-      (the matched die at ss: 0.023 to 0.039 mV, decaying in 0.66 ns), or where the form
-      below fits no better;
+      (the matched die at ss: 0.023 to 0.039 mV, decaying in 0.66 ns; model, bench model at ss
+      on commit 0d98b8b), or where the form below fits no better;
     - otherwise a level with one mode on it, level + a exp(-(t - t_end) / tau), least squares
       over tau on a geometric grid up to MEMORY_TAU_MAX_PS (for each tau, level and a are
       linear); a the mode at the last period's centre. The level is the die's own: a settled
       run of ones that is not the run of zeros' mirror image, carried whatever its size;
-      Responses says where it goes and why. On the mismatched dies at ff the decay to nothing
-      reads 0.9 to 2.3 ns and leaves 0.4 to 1.1 mV where a level of 1.4 to 5.3 mV with a mode of
-      265 to 330 ps leaves 0.03 to 0.1 mV.
+      Responses says where it goes and why. On the rises of dies 4 and 5 at ff the decay to
+      nothing reads 0.9 to 1.6 ns and leaves 0.46 to 1.09 mV where a level of 1.4 to 5.3 mV with
+      a mode of 289 to 324 ps leaves 0.029 to 0.102 mV (model, model.measure_and_model with the
+      die on commit 0d98b8b; the design note named in Responses).
 
     The floor is applied to the mode where it starts, at the window's first period: a mode that
-    has decayed below it by the window's end has still been seen (a 1.63 mV mode decaying in
-    306 ps leaves 0.09 mV 14 UI later). A mode of that size or more, on any level, that does not
+    has decayed below it by the window's end has still been seen (die 2's rise at ff, code 3,
+    the same runs: a 1.6 mV mode decaying in 306 ps leaves 0.09 mV 14 UI later). A mode of that size or more, on any level, that does not
     decay within MEMORY_TAU_MAX_PS (a difference that grows toward the span's end, or drifts
     without settling) is no memory of an edge: the response has not settled over the span, and
     that fails. A form that settles but does not follow the means closely only leaves a misfit,

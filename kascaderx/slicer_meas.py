@@ -1139,7 +1139,8 @@ def die_trim_table(points_mv, step_mv):
     """A slicer's trim table (64 offsets in mV, index = code) from the offsets measured at a few
     codes ({code: mV}, at least two): straight between the measured codes, each segment as
     measured (a step against the code included: a weak bit at a carry of the trim, as die 5's de
-    at ff, +0.508 to +0.429 mV between codes 43 and 44), and beyond the lowest and the highest
+    at ff, +0.517 to +0.451 mV between codes 43 and 44, schematic, the slicer bench with the
+    die's draws on commit 0d98b8b), and beyond the lowest and the highest
     on `step_mv` a code (the slicer's step away from the flip) where that is a step up, else on
     the measured codes' mean step (the highest code's offset less the lowest's, a code). What
     the behavioural lane trains on for a die's slicer: the codes the calibration rule reads
@@ -1228,8 +1229,9 @@ def cal_shift_mv(r):
     cal high and its offsets measured with cal low at code 32, at the code read before the last
     and at the rule's code. A decision high says the threshold with cal high is below 0 there,
     low says above, so each bounds the shift on one side. 0 where 0 meets every bound (the
-    offsets already have the decisions' signs); else the middle of the bounds (die 2's eo at
-    ff: +1.51 mV measured at code 48 where the rule read high, +2.82 at 49 where it read low, so
+    offsets already have the decisions' signs); else the middle of the bounds, the shift with
+    the most room on both sides (die 2's eo at ff, schematic, the slicer bench with the die's
+    draws on commit 0d98b8b: +1.51 mV measured at code 48 where the rule read high, +2.82 at 49 where it read low, so
     the shift lies between -2.82 and -1.51 mV: -2.17). None where no shift meets them all (no
     trace, or decisions a constant shift cannot give)."""
     try:

@@ -851,8 +851,8 @@ def test_calibrate_front_end_beyond_its_reach_times_out():
 
 def test_step_memory_mode_on_a_level_known():
     """A difference that crosses zero inside the window (the ff case): a level plus one decaying
-    mode, both read back; either sign of the level, and a mismatched die's size (+13.7 and
-    -8.6 mV, dies 3 and 4 at ff) read as well as the matched die's."""
+    mode, both read back; either sign of the level, and levels of a mismatched die's size
+    (+13.7 mV, and -8.6 mV as die 3's at ff, code 0) read as well as small ones."""
     t = np.arange(0.0, 32 * UI + 0.125, 0.25)
     for lev in (-1.5, 2.5, 13.7, -8.6):
         d = lev - lev / 3 * np.exp(-(t - t[-1]) / 300.0)     # crosses zero in the window
@@ -864,7 +864,8 @@ def test_step_memory_mode_on_a_level_known():
 
 
 def test_step_memory_mode_decayed_before_the_window_ends():
-    """Die 2 at ff's kind: a level of -0.94 mV and a 1.63 mV mode (at the window's first clock
+    """Die 2 at ff's kind (its rise at code 3, model, model.measure_and_model with die 2 at ff
+    on commit 0d98b8b): a level of -0.94 mV and a 1.63 mV mode (at the window's first clock
     period) decaying in 306 ps, which leaves 0.09 mV at its last, below the 0.1 mV floor: the
     floor is the mode's where it starts, so it is read and carried, not refused."""
     t = np.arange(0.0, 32 * UI + 0.125, 0.25)
@@ -899,7 +900,7 @@ def test_step_memory_refuses_garbled_input():
 
 
 def test_a_die_like_level_is_carried_in_the_steps():
-    """A die-like step (dies 3 and 4 at ff): the rise settles 13.7 mV above the zeros' mirror
+    """A die-like step: the rise settles 13.7 mV above the zeros' mirror
     image, reached through a mode decaying in 300 ps from the edge. It passes, and the steps
     carry that level past the span, in their settled state and in the eye's settled ones; the
     lane's DC term is half of it less the front end's offset at the deck's trim. A level taken
@@ -1145,8 +1146,9 @@ def test_calibrate_live_line_is_not_idle():
 
 
 def test_step_memory_takes_the_level_where_the_decay_to_nothing_does_not_fit():
-    """Die 4's rise at ff (code 0) in kind: 6.9 mV at the window's start falling to 2.6 mV, a
-    level of +2.29 mV with a 300 ps mode. A decay to nothing through the first and last means
+    """Die 4's rise at ff (code 0; model, model.measure_and_model with die 4 at ff on commit
+    0d98b8b) in kind: 6.9 mV at the window's start falling to 2.6 mV, a level of +2.29 mV with
+    a 300 ps mode. A decay to nothing through the first and last means
     (900 ps) leaves about 1 mV; the level with its mode is taken. A plain decay (the matched die
     at ss: 663 ps) is still read as one, its level 0."""
     t = np.arange(0.0, 32 * UI + 0.125, 0.25)

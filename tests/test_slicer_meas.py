@@ -838,18 +838,19 @@ def test_die_trim_table_known_and_refused():
 
 
 def test_die_trim_table_carries_a_step_against_the_code():
-    """Die 5's de at ff: -13.6 mV at 32, the rule's code 43 at +0.508 mV after -0.9 mV at 42,
-    and +0.429 mV at 44 (its bit 2 weak: a step of -0.079 mV a code). The table holds the
-    backward step as measured, the rule on it finds 43 as the transistors' rule did, and the
-    table goes on beyond 44 on the measured codes' mean step, not down."""
-    pts = {32: -13.6, 43: 0.508, 42: -0.9, 44: 0.429}
-    t = sm.die_trim_table(pts, 0.429 - 0.508)
+    """Die 5's de at ff (schematic, the slicer bench with the die's draws, model.measure_and_model
+    with die 5 at ff on commit 0d98b8b): -13.55 mV at 32, the rule's code 43 at +0.517 mV after
+    -0.633 mV at 42, and +0.451 mV at 44 (its bit 2 weak: a step of -0.066 mV a code). The table
+    holds the backward step as measured, the rule on it finds 43 as the transistors' rule did,
+    and the table goes on beyond 44 on the measured codes' mean step, not down."""
+    pts = {32: -13.55, 43: 0.517, 42: -0.633, 44: 0.451}
+    t = sm.die_trim_table(pts, 0.451 - 0.517)
     for c, v in pts.items():
         assert t[c] == pytest.approx(v)
-    assert t[44] - t[43] == pytest.approx(-0.079)
-    mean = (0.429 + 13.6) / 12
-    assert t[45] == pytest.approx(0.429 + mean) and t[63] == pytest.approx(0.429 + 19 * mean)
-    assert t[37] == pytest.approx(-13.6 + 5 * (13.6 - 0.9) / 10)
+    assert t[44] - t[43] == pytest.approx(-0.066)
+    mean = (0.451 + 13.55) / 12
+    assert t[45] == pytest.approx(0.451 + mean) and t[63] == pytest.approx(0.451 + 19 * mean)
+    assert t[37] == pytest.approx(-13.55 + 5 * (13.55 - 0.633) / 10)
     assert sm.rule_code(t) == 43
     # the rule read on the table the way the logic's rule reads it (calibrate)
     code, trace = sm.calibrate(lambda c: t[c] < 0)
@@ -899,9 +900,9 @@ def test_die_trim_table_refuses_what_the_rule_cannot_trim():
 
 
 def die2_eo():
-    """Die 2's eo at ff as measured (make-free run of model.measure_and_model at ff): raw
-    -18.91 mV, the rule's code 49 read low, 48 read high, offsets with cal low +1.51 mV at 48
-    and +2.82 mV at 49, +4.59 at 50."""
+    """Die 2's eo at ff (schematic, the slicer bench with the die's draws,
+    model.measure_and_model with die 2 at ff on commit 0d98b8b): raw -18.91 mV, the rule's code 49
+    read low, 48 read high, offsets with cal low +1.51 mV at 48 and +2.82 mV at 49, +4.59 at 50."""
     trace = [(c, True) for c in range(32, 49)] + [(49, False)]
     return {"raw_mv": -18.91, "code": 49, "trimmed_mv": 2.82, "step_code": 48,
             "step_code_mv": 1.51, "lsb_code": 50, "lsb_code_mv": 4.59, "lsb_step_mv": 1.77,
