@@ -123,8 +123,22 @@ Not reproduced on this design: the slicer points that the run of `0866504` stopp
 de at ff. The steps' levels here (at most 8.8 mV) are below the 13.7 and 14.4 mV read on die 4 at
 ff before the pulse decks' slicer load changed.
 
-The sign-off die: die 1's model eye (the edge form's best, model, the same runs) moves from
-279.12 to 279.57 mV at tt and from 235.72 to 237.58 mV at ss (boost code 1, where its level of
-+1.9 mV is now carried; at ff it was read already). Bench model at ss (the matched die, `make
-sim BENCH=model CORNER=ss` on `0d98b8b`, 236.8 CPU s) gives every model figure of the sign-off
-run of `7e22013` unchanged: its steps decay to nothing within the floor.
+The sign-off die. Bench lane (die 1) on commit `9061059` (`make sim BENCH=lane CORNER=tt`,
+`signoff sim signoff/kascaderx.toml lane --corner ss` and `--corner ff` with their own `--out`;
+719, 694 and 720 CPU s) trains the same codes and its transistor figures are those of the
+sign-off run of `7e22013`: 0 errors in 304, 296 and 304 bits, eyes 274.729, 237.834 and 249.02
+mV, widths 0.864, 0.864 and 0.92 UI, latencies 13.6485, 14.3179 and 13.1624 UI at tt, ss and
+ff; noise, the margin with noise and the CDR's lock as before. What moves is the model of the
+die (model figures): its eye from 268.46 to 268.931 mV at tt, 232.97 to 234.827 mV at ss and
+228.85 to 230.651 mV at ff, so pd_eye_error from 2.2811 to 2.11039 %, 2.046 to 1.26434 % and
+8.0966 to 7.37631 %, eye_net_noise by the same millivolts (179.419, 159.892, 127.338 mV), the
+model's eye width 0.876 to 0.88 UI at ss and 0.912 to 0.916 UI at ff, and timing_margin 0.46281
+to 0.466809 UI at ss and 0.46752 to 0.471523 UI at ff. Why: at tt and ss the rise at the
+picked code 1 settles +2.0 and +1.9 mV above the mirror image, carried now where the decay to
+nothing was taken before (its level form leaves 0.025 and 0.015 mV); at ff the steps' level at
+code 2 (-1.8 mV) was read before too, but the worst case started its patterns from a run of
+ones at the mirror image, so a zero after a fall from it sat 1.8 mV high; it now starts from the
+steps' own settled level. Bench model at ss (the matched die, `make sim BENCH=model CORNER=ss`
+on `0d98b8b`, 236.8 CPU s) gives every model figure of the sign-off run of `7e22013` unchanged
+(eye 240.18 mV, net 230.36 mV, bathtub 0.81651 UI, lock 0.934 / 0.97 us, noise 4.4187 mV rms):
+its steps decay to nothing within the floor.
