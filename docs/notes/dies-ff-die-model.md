@@ -120,8 +120,10 @@ table as on the transistors, +0.517 mV there.
 
 Not reproduced on this design: the slicer points that the run of `0866504` stopped between codes
 35 and 36 and between 39 and 40; on the points above the only step against the code is die 5's
-de at ff. The steps' levels here (at most 8.8 mV) are below the 13.7 and 14.4 mV read on die 4 at
-ff before the pulse decks' slicer load changed.
+de at ff. The steps' levels here are at most 8.8 mV in magnitude; the larger ones read on
+commit `0866504` (13.7 and 14.4 mV at ff) are not reproduced on this design, whose pulse decks
+have changed since (their slicer load, commit `8ca6e35`, among others); what moved them is not
+traced here.
 
 The sign-off die. Bench lane (die 1) on commit `9061059` (`make sim BENCH=lane CORNER=tt`,
 `signoff sim signoff/kascaderx.toml lane --corner ss` and `--corner ff` with their own `--out`;
