@@ -5,7 +5,8 @@ the logic's bench, the lane's training and the link model's CDR run (kascaderx/m
                      offsets_mv=[de, do, ee, eo], trim_step_mv=1.46, ppm=0.0, rj_ps=0.3,
                      seed=1, noise_mv=0.0, fe_table_mv=None, idle_ignored=False,
                      uncal_offsets_mv=(0, 0, 0, 0), slicer_tables_mv=None,
-                     ckd_b_phase_ps=None, cke_b_phase_ps=None, skew_trim_ps=None)
+                     ckd_b_phase_ps=None, cke_b_phase_ps=None, skew_trim_ps=None,
+                     data_dc_mv=0.0)
     d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False, fe_code=32, tx_idle=False,
                      skew_code=8)
 
@@ -57,6 +58,10 @@ timing below):
   the trim's interface states). It adds to every slicer's input at the code passed to step()
   (fe_code, in effect on that call). None (the default) is a table of zeros: no front-end offset,
   whatever the code.
+- The data's DC term. data_dc_mv (mV, default 0) adds to every slicer's input while data run
+  (not with cal high, nor while the transmitter is idle): the part of a die's level of ones
+  against zeros that linear superposition of one pulse about zero cannot hold (the link model's
+  lane_data_dc_mv, kascaderx/model.py).
 - The front end's calibration condition. tx_idle=True is the far-end transmitter idle: the
   data's share of the slicer input is zero on that call (the front end's offset, the slicers'
   offsets and noise still act). Its start and end are taken as instant: the channel's settling
@@ -166,7 +171,7 @@ class BehavLane:
                  offsets_mv=(0.0, 0.0, 0.0, 0.0), trim_step_mv=1.46, ppm=0.0, rj_ps=0.3, seed=1,
                  noise_mv=0.0, fe_table_mv=None, idle_ignored=False,
                  uncal_offsets_mv=(0.0, 0.0, 0.0, 0.0), slicer_tables_mv=None,
-                 ckd_b_phase_ps=None, cke_b_phase_ps=None, skew_trim_ps=None):
+                 ckd_b_phase_ps=None, cke_b_phase_ps=None, skew_trim_ps=None, data_dc_mv=0.0):
         t = _floats(pulse_t, None, "pulse_t") * 1e12          # ps
         v = _floats(pulse_v, t.size, "pulse_v") * 1e3         # mV
         if t.size < 16 or np.any(np.diff(t) <= 0):
@@ -219,6 +224,7 @@ class BehavLane:
         self.trim_step_mv = float(_floats([trim_step_mv], 1, "trim_step_mv")[0])
         if not self.trim_step_mv > 0:
             raise BehavLaneError("trim_step_mv must be above 0")
+        self.data_dc_mv = float(_floats([data_dc_mv], 1, "data_dc_mv")[0])
         self.rj_ps = float(rj_ps)
         self.noise_mv = float(noise_mv)
         if self.rj_ps < 0 or self.noise_mv < 0 or not math.isfinite(self.rj_ps + self.noise_mv):
@@ -338,6 +344,8 @@ class BehavLane:
         else:
             if tx_idle and not self.idle_ignored:
                 v = np.zeros(16)                  # no data; the front end's offset still acts
+            else:
+                v = v + self.data_dc_mv           # the data's own DC term, while data run
             v = v + self.fe_table_mv[fe]
             offs = offs + self.uncal_offsets_mv    # seen in operation, not by the calibration
         if self.noise_mv > 0:

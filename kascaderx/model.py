@@ -1822,7 +1822,8 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     out["lane_data_dc_mv"] = lane_data_dc(out["tail_step_level_mv"], deck_fe_mv)
     say(f"boost code {code}: the steps' settled level {out['tail_step_level_mv']:+.3f} mV against "
         f"the swing, the front end's offset at the deck's trim {deck_fe_mv:+.3f} mV: a data DC "
-        f"term of {out['lane_data_dc_mv']:+.3f} mV the behavioural lane does not carry")
+        f"term of {out['lane_data_dc_mv']:+.3f} mV, which the die's training lane carries "
+        "(data_dc_mv; the lock runs' lane leaves it out)")
     # device noise at the decision (kascaderx/noise_meas.py): new figures beside the budget's
     noise = timed("noise", lambda: block_function("kascaderx.noise_meas", "measure")(
         run, folder / "noise", **die_args))
@@ -1902,7 +1903,8 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
         out["die_slicer_cal_shift_mv"] = ls["shift_mv"]
         out["lane_params"].update(offsets_mv=list(die_slicers), fe_table_mv=table,
                                   slicer_tables_mv=ls["tables_mv"],
-                                  uncal_offsets_mv=ls["uncal_offsets_mv"])
+                                  uncal_offsets_mv=ls["uncal_offsets_mv"],
+                                  data_dc_mv=float(out["lane_data_dc_mv"]))
     return out
 
 

@@ -373,3 +373,24 @@ def test_bad_skew_code_raises():
     for bad in (16, -1, True, 8.0):
         with pytest.raises(ValueError):
             lane.step(0, skew_code=bad)
+
+
+def test_data_dc_term_acts_only_while_data_run():
+    """A data DC term of +150 mV lifts the +-100 mV data above every slicer's threshold (all
+    ones); -150 mV gives all zeros; with the transmitter idle or cal high it is gone (the front
+    end's offset, 0 here, and the slicer offsets alone decide: -1 mV offsets read 1)."""
+    for dc, want in ((150.0, 1), (-150.0, 0)):
+        lane = lane_at(20.0, data_dc_mv=dc)
+        for _ in range(5):
+            d, e = lane.step(0)
+            assert d == [want] * 8 and e == [want] * 8
+        lane = lane_at(20.0, data_dc_mv=dc, offsets_mv=[-1, -1, -1, -1])
+        for kw in ({"tx_idle": True}, {"cal": True}):
+            d, e = lane.step(0, **kw)
+            assert d == [1] * 8 and e == [1] * 8
+    # 0 (the default) changes nothing
+    a, b = lane_at(20.0), lane_at(20.0, data_dc_mv=0.0)
+    for _ in range(5):
+        assert a.step(0) == b.step(0)
+    with pytest.raises(ValueError):
+        lane_at(20.0, data_dc_mv=float("nan"))

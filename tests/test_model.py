@@ -1086,6 +1086,8 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
     assert out["die"] == 3 and out["die_slicer_offsets_mv"] == [4.0, 2.5, 15.0, -13.0]
     assert out["lane_params"]["offsets_mv"] == [4.0, 2.5, 15.0, -13.0]
     assert out["lane_params"]["fe_table_mv"] == table
+    # the data's DC term that the symmetric superposition lacks goes into the training lane
+    assert out["lane_params"]["data_dc_mv"] == out["lane_data_dc_mv"]
     # the behavioural lane's slicers: each die slicer's table through its measured codes
     tabs = out["lane_params"]["slicer_tables_mv"]
     assert len(tabs) == 4 and tabs[0][32] == 4.0 and tabs[0][29] == -4.0 and tabs[0][28] == -5.5
