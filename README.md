@@ -5,8 +5,8 @@ word at 500 MHz: termination, a two-stage continuous-time equaliser with a 6-bit
 its first stage, four half-rate slicers with 6-bit offset trims, two phase interpolators and a
 divider chain, four 1:4 demultiplexers into eight 2 Gb/s data streams and eight edge streams, and
 synthesised logic that makes the word and trains the lane (each slicer's offset calibration, then
-the front end's, a second-order bang-bang CDR, a sequencer with time-outs, PRBS7 generator and
-checker, a register block). The sign-off lane is one die: every transistor carries its own
+the front end's, a second-order bang-bang CDR, the edge clock's skew trim, a sequencer with
+time-outs, PRBS7 generator and checker, a register block). The sign-off lane is one die: every transistor carries its own
 threshold draw (die 1 of the project's draw table), and the lane trains itself around that die. It is a pre-layout design on the ASAP7
 predictive FinFET models at 0.7 V +-5 %, 0 to 100 C: hand-written SPICE circuits in ngspice 45,
 synthesisable SystemVerilog taken through the kit's stock OpenROAD flow to a routed layout, and a
@@ -22,8 +22,9 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
         pi_slice (data)   pi_slice (edge, inputs turned 90 deg)   <-- pi_ip_0 .. pi_qm_e (shared word:
                                                                        the code decoded, 20 enables)
              |                 |
-         clk_buf x2        clk_buf x2 ---------------------------+
-          ckd  ckd_b        cke  cke_b                           |
+        clk_trim x2       clk_trim x2 <-- tsk_0..3 (cke_b's skew trim; the other three held at code 8)
+          ckd  ckd_b        cke  cke_b ---------------------------+
+                                                                 |
    pad_p --+ |                  |                                |
            rx_term -> lvl_shift -> ctle_stage -> ctle_stage --+-> slicer de (ckd)   -> demux_1to4      -> d_0 d_2 d_4 d_6
    pad_n --+     fe_trim^  (b1_*)        (b2_*)   [neg. C]   +-> slicer do (ckd_b) -> demux_1to4_do   -> d_1 d_3 d_5 d_7
@@ -38,6 +39,8 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
                                  fe_cal -> tfe_0..5, tx_idle                (then the front end, by the slicers)
                                  cdr_bbpd -> cdr_filter -> pi_decode -> pi_ip_0 .. pi_qm_e  (Alexander,
                                                            proportional + integral; the code decoded and registered)
+                                 skew_cal -> tsk_0..3                       (cke_b against cke: the edge
+                                                           slicers' votes balanced, after the CDR locks)
                                  train_seq, prbs7_gen, prbs7_chk, rx_regs -> b1_*, b2_*, status
 ```
 
@@ -227,8 +230,11 @@ end's (the transmitter idle, decided by the calibrated data slicers): rows
 words, the front end's calibration fails plainly when the line is not idle, the CDR's lock
 indicator asks for data that passes the PRBS7 check (a phase parked on the data's edge is not
 lock), and the sequencer's retry is a register field (docs/datasheet.md, sections 3 and 5). Bench
-`lane` trains under the corner's device noise (`lane.model_noise_mv_rms`, seeded). Not calibrated: the
-interpolators' mismatch (die 1's drawn interpolators, which the CDR tracks through; rows
+`lane` trains under the corner's device noise (`lane.model_noise_mv_rms`, seeded). The edge clock's
+skew is trimmed: after the CDR locks, the logic sets `cke_b`'s delay trim so that the two edge
+slicers' votes about the data's transitions balance (rtl/skew_cal.sv, cells/clk_trim.sp;
+docs/datasheet.md section 5). Not calibrated: the rest of the interpolators' mismatch (die 1's
+drawn interpolators over all 64 codes on the four clock nets, which the CDR tracks through; rows
 `pi_step_die` and `pi_inl_die` judge them) and each slicer trim's own step errors under mismatch
 (docs/notes/slicer-trim-carry-mismatch.md).
 
