@@ -208,11 +208,14 @@ PRINTED = {
              "code_pi", "slicer_raw_de_mv", "slicer_raw_do_mv", "slicer_raw_ee_mv",
              "slicer_raw_eo_mv", "frontend_raw_mv", "frontend_trimmed_mv", "model_eye_height_mv",
              "model_cdr_lock_us_p300", "model_cdr_lock_us_m300", "model_cdr_unlocked_runs",
-             "train_cdr_retried", "lane_op_zero_trims", "lane_cpu_s_per_ui"],
+             "train_cdr_retried", "lane_op_zero_trims", "lane_cpu_s_per_ui", "code_tsk",
+             "train_skew_timed_out", "pi_edge_skew_ps", "pi_edge_skew_trimmed_ps",
+             "pi_odd_skew_ckd_b_ps", "pi_odd_skew_cke_b_ps", "model_cdr_lock_skew_code"],
     "model": ["boost_code", "eye_net_mv", "noise_mv_rms", "noise_frontend_mv_rms",
               "noise_slicer_mv_rms", "bathtub_opening_1e12_ui", "cdr_lock_us_p300",
               "cdr_lock_us_m300", "budget_frontend_offset_mv"],
-    "ctle": [], "slicer": [], "pi": [], "channel": [], "logic": [], "reset": [], "flow": [],
+    "ctle": [], "slicer": [], "pi": ["skew_trim_range_ps", "skew_trim_step_ps"], "channel": [],
+    "logic": [], "reset": [], "flow": [],
     "sdc": [],
 }
 FIGURE_LINE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)\s*$")
