@@ -200,7 +200,8 @@ class Until:
             raise MeasureError("need 3 <= min_periods <= max_periods")
 
 
-def until_control(until, codes, t_start_ps, vdd, tran):
+def until_control(until, codes, t_start_ps, vdd, tran, levels=None, sources=("vold", "vnew"),
+                  what="code"):
     """The .control lines that run `tran` and change the code word itself: `codes[0]` holds from
     the start (the deck's sources start at it) to t_start_ps, then each later code from one
     period boundary (t_start_ps + j * 125 ps) to the boundary at which its window ends (Until).
@@ -209,9 +210,15 @@ def until_control(until, codes, t_start_ps, vdd, tran):
     the last rising vdd/2 crossing of each net (`meas ... rise=last`), keeps the last three
     since the change, and tests their spread, max(|d1|, |d2|, |d1 + d2|) with d1 and d2 the
     two period-to-period phase moves. Each window is printed as
-    `PI_WINDOW <index> <code> <first boundary> <last boundary> <settled 0/1>` (parse_windows)."""
+    `PI_WINDOW <index> <code> <first boundary> <last boundary> <settled 0/1>` (parse_windows).
+    `levels(code)` gives the code's sources as {key: 0 or 1} (default: the 20 enables,
+    word_levels by WORD_KEYS), ramped by the sources named sources[0]_key (old) and
+    sources[1]_key (new) of write_deck; `what` names the code in the deck's comments (another
+    static code run this way, the skew trim's: kascaderx/skew_meas.py)."""
+    if levels is None:
+        levels = lambda c: dict(zip(WORD_KEYS, word_levels(c)))   # noqa: E731
     if len(codes) < 2:
-        raise MeasureError("need the start code and at least one code")
+        raise MeasureError(f"need the start {what} and at least one {what}")
     if t_start_ps % 25 or t_start_ps <= 0:
         raise MeasureError("t_start_ps must be a positive multiple of 25 ps (stop times that "
                          "ngspice's six-digit substitution keeps exact)")
@@ -225,17 +232,20 @@ def until_control(until, codes, t_start_ps, vdd, tran):
     out = [f"let per = {per:g}", f"let t0 = {t_start_ps * 1e-12:g}", "let jb = 0", "let tb = t0",
            "stop when time = $&tb", tran] + overran
     prev = codes[0]
-    # each enable's (old, new) pair as the sources hold it: the deck starts with both at codes[0]
-    state = {k: (b, b) for k, b in zip(WORD_KEYS, word_levels(prev))}
+    src_old, src_new = sources
+    # each source's (old, new) pair as the deck holds it: it starts with both at codes[0]
+    state = {k: (b, b) for k, b in levels(prev).items()}
     for i, code in enumerate(codes[1:]):
-        out.append(f"* code {code} (from {prev})")
-        # an enable that the change moves ramps from its old to its new level; one that an
+        out.append(f"* {what} {code} (from {prev})")
+        # a source that the change moves ramps from its old to its new level; one that an
         # earlier change moved is set to hold its level (old = new), the others are left alone
-        for k, old, new in zip(WORD_KEYS, word_levels(prev), word_levels(code)):
+        before, after = levels(prev), levels(code)
+        for k in state:
+            old, new = before[k], after[k]
             if state[k][0] != old:
-                out.append(f"alter vold_{k} dc = {vdd * old:g}")
+                out.append(f"alter {src_old}_{k} dc = {vdd * old:g}")
             if state[k][1] != new:
-                out.append(f"alter vnew_{k} dc = {vdd * new:g}")
+                out.append(f"alter {src_new}_{k} dc = {vdd * new:g}")
             state[k] = (old, new)
         out += ["let tn = tb * 1e9", "alter vtch dc = $&tn", "let jon = jb", "let ton = tb",
                 "let np = 0", "let done = 0"]

@@ -107,57 +107,17 @@ def skew_control(until, codes, t_start_ps, vdd, tran):
     """The .control lines that run `tran` and change the skew code itself: `codes[0]` holds from
     the start (the deck's trim sources start at it, pi_meas.write_deck with tsk a list) to
     t_start_ps, then each later code from one period boundary to the boundary at which its window
-    ends (`until`, a pi_meas.Until), as pi_meas.until_control does for the interpolator code: at
-    each change the bits that move ramp from their old to their new level (vtold_k, vtnew_k), and
-    each window is printed as `PI_WINDOW <index> <code> <first boundary> <last boundary>
-    <settled 0/1>`, so pi_meas.parse_windows reads the log."""
+    ends (`until`, a pi_meas.Until): pi_meas.until_control with the trim's four bits as the
+    sources that ramp at a change (vtold_k, vtnew_k), each window printed as `PI_WINDOW <index>
+    <code> <first boundary> <last boundary> <settled 0/1>`, so pi_meas.parse_windows reads the
+    log."""
     if len(codes) < 2:
         raise MeasureError("need the start code and at least one skew code")
     for c in codes:
         skew_code.bits(c)
-    if t_start_ps % 25 or t_start_ps <= 0:
-        raise MeasureError("t_start_ps must be a positive multiple of 25 ps")
-    vh = vdd / 2
-    per = pi_meas.PERIOD_PS * 1e-12
-    tol = until.stop_ps * 1e-12
-    overran = ["let tnow = time[length(time) - 1]", "if tnow > tb + 1e-13",
-               "echo PI_OVERRAN $&tnow", "quit", "end"]
-    out = [f"let per = {per:g}", f"let t0 = {t_start_ps * 1e-12:g}", "let jb = 0", "let tb = t0",
-           "stop when time = $&tb", tran] + overran
-    prev = codes[0]
-    state = {k: (b, b) for k, b in enumerate(skew_code.bits(prev))}
-    for i, code in enumerate(codes[1:]):
-        out.append(f"* skew code {code} (from {prev})")
-        for k, (old, new) in enumerate(zip(skew_code.bits(prev), skew_code.bits(code))):
-            if state[k][0] != old:
-                out.append(f"alter vtold_{k} dc = {vdd * old:g}")
-            if state[k][1] != new:
-                out.append(f"alter vtnew_{k} dc = {vdd * new:g}")
-            state[k] = (old, new)
-        out += ["let tn = tb * 1e9", "alter vtch dc = $&tn", "let jon = jb", "let ton = tb",
-                "let np = 0", "let done = 0"]
-        for n in until.nets:
-            out += [f"let {n}_t1 = 0", f"let {n}_t2 = 0", f"let {n}_t3 = 0", f"let {n}_c = 0"]
-        out += ["while done = 0", "let jb = jb + 1", "let tb = t0 + jb * per",
-                "stop when time = $&tb", "resume", "let tnow = time[length(time) - 1]",
-                "if tnow < tb - 1e-13", "echo PI_STALLED $&tnow", "quit", "end"] + overran[1:] + [
-                "let np = np + 1", "let ok = 1"]
-        for n in until.nets:
-            out += [f"meas tran {n}_x when v({n})={vh:.6g} rise=last",
-                    f"if ({n}_x >= ton) & ({n}_x > {n}_t3 + 60e-12)",
-                    f"let {n}_t1 = {n}_t2", f"let {n}_t2 = {n}_t3", f"let {n}_t3 = {n}_x",
-                    f"let {n}_c = {n}_c + 1", "end",
-                    f"if {n}_c < 3", "let ok = 0", "else",
-                    f"let d1 = abs({n}_t2 - {n}_t1 - per)", f"let d2 = abs({n}_t3 - {n}_t2 - per)",
-                    f"let d3 = abs({n}_t3 - {n}_t1 - 2 * per)",
-                    "let m1 = (d1 + d2 + abs(d1 - d2)) / 2", "let sp = (m1 + d3 + abs(m1 - d3)) / 2",
-                    f"if sp > {tol:g}", "let ok = 0", "end", "end"]
-        out += [f"if (ok = 1) & (np >= {until.min_periods})", "let done = 1", "end",
-                f"if np >= {until.max_periods}", "let done = 1", "end", "end",
-                f"echo PI_WINDOW {i} {code} $&jon $&jb $&ok"]
-        prev = code
-    out.append("echo PI_END $&jb")
-    return out
+    return pi_meas.until_control(until, codes, t_start_ps, vdd, tran,
+                                 levels=lambda c: dict(enumerate(skew_code.bits(c))),
+                                 sources=("vtold", "vtnew"), what="skew code")
 
 
 def write_chain(run, path, codes, t_start_ps, until, draws=None, ic=None, op_only=False,
