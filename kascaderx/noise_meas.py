@@ -235,18 +235,35 @@ def read_noise(path, names=("onoise_spectrum",)):
 
 # --------------------------------------------------------------------------- front end
 
-def write_frontend_deck(run, folder, code, sweep=SWEEP, tfe=None, draws=None):
+# The operating point's starts of the front end's noise deck, tried in this order: the front
+# end's own (frontend_meas.OP_OPTIONS: no plain Newton try, no gmin stepping), then the same with
+# gmin stepping. Under Sparse 1.3 (NOISE_OPTIONS) the first fails on some dies where KLU's runs of
+# the same circuit converge (die 8 at ss, boost code 3: source stepping failed); with gmin
+# stepping it converges to the same point (v(slc_p), v(slc_n) within 0.1 uV; design run on
+# commit d3ebbf5's deck, ngspice 45).
+NOISE_STARTS = (fm.OP_OPTIONS, ".option noopiter")
+
+
+def write_frontend_deck(run, folder, code, sweep=SWEEP, tfe=None, draws=None, start=0):
     """The front end's noise deck at boost `code` (see the module's text), its trim at `tfe`
-    (default 32) and `draws` (a die's, frontend_meas.load_draws' result) on by `alter`;
-    returns (deck, out)."""
+    (default 32) and `draws` (a die's, frontend_meas.load_draws' result) on by `alter`, the
+    operating point from NOISE_STARTS[start] (a later start's deck and output are named
+    _start<k>); returns (deck, out)."""
     fm.code_bits(code)
+    if isinstance(start, bool) or start not in range(len(NOISE_STARTS)):
+        raise MeasureError(f"start must be 0..{len(NOISE_STARTS) - 1}, not {start!r}")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"frontend_c{code}.sp"
-    out = folder / f"frontend_c{code}.txt"
+    stem = f"frontend_c{code}" + (f"_start{start}" if start else "")
+    deck = folder / f"{stem}.sp"
+    out = folder / f"{stem}.txt"
     f0, f1, ppd = sweep
-    lines = fm.deck_head(run, f"front end output noise, boost code {code}, lane load, "
-                              f"corner {run.corner}") + [
+    head = fm.deck_head(run, f"front end output noise, boost code {code}, lane load, "
+                             f"corner {run.corner}")
+    if head.count(fm.OP_OPTIONS) != 1:
+        raise MeasureError("the front end's deck head does not hold its operating-point options once")
+    head = [NOISE_STARTS[start] if line == fm.OP_OPTIONS else line for line in head]
+    lines = head + [
         NOISE_OPTIONS,
         # the transmitter's source a side (the noise input; its common node floats, as in the
         # ac bench) through the link's AC coupling onto the pads
@@ -312,11 +329,22 @@ def frontend_noise(run, folder, codes=CODES, draws=None, tfe=None):
         draws = fm.load_draws(draws)
     if tfe is not None and any(c not in tfe for c in codes):
         raise MeasureError(f"no front-end trim code for boost codes {[c for c in codes if c not in tfe]}")
-    decks = {c: write_frontend_deck(run, folder, c, tfe=None if tfe is None else int(tfe[c]),
-                                    draws=draws) for c in codes}
-    logs = runenv.ngspice_many([d for d, _ in decks.values()], run)
+    def one(c):
+        """Code c's deck run from its first start that finds an operating point: (deck, out,
+        log, start). A failure that is not the operating point's, or the last start's, raises."""
+        for start in range(len(NOISE_STARTS)):
+            deck, path = write_frontend_deck(run, folder, c, tfe=None if tfe is None else
+                                             int(tfe[c]), draws=draws, start=start)
+            try:
+                return deck, path, runenv.ngspice(deck, run, deck.with_suffix(".log")), start
+            except runenv.SetupError as exc:
+                if start + 1 == len(NOISE_STARTS) or "operating point" not in str(exc).lower():
+                    raise
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=runenv.jobs()) as pool:
+        runs = dict(zip(codes, pool.map(one, codes)))
     out = {}
-    for (c, (deck, path)), log in zip(decks.items(), logs):
+    for c, (deck, path, log, start) in runs.items():
         vp, vn = _values(log, ["v(slc_p)", "v(slc_n)"])
         cm = (vp + vn) / 2
         if not 0.3 < cm < 0.65:
@@ -324,7 +352,7 @@ def frontend_noise(run, folder, codes=CODES, draws=None, tfe=None):
         f, cols = read_noise(path)
         if f[0] > SWEEP[0] * 1.001 or f[-1] < SWEEP[1] * 0.999:
             raise MeasureError(f"{path}: the sweep stops short ({f[0]:.3g} to {f[-1]:.3g} Hz)")
-        out[c] = {**frontend_figures(f, cols["onoise_spectrum"]), "cm_v": cm,
+        out[c] = {**frontend_figures(f, cols["onoise_spectrum"]), "cm_v": cm, "op_start": start,
                   "spectrum": {"f_hz": f.tolist(), "v_per_rthz": cols["onoise_spectrum"].tolist()}}
     return out
 

@@ -298,3 +298,66 @@ def test_a_die_noise_deck_carries_its_draws_and_trim(tmp_path):
     assert "vtfe_0 tfe_0_s 0 0" in lines
     with pytest.raises(MeasureError):
         nm.frontend_noise(fake_run(tmp_path), tmp_path, (0, 1), draws=mismatch.draws(3), tfe={1: 32})
+
+
+def test_frontend_deck_starts(tmp_path):
+    """Start 0 holds the front end's own operating-point options, start 1 gmin stepping in
+    their place (its own deck and output names); another start fails."""
+    d0, o0 = nm.write_frontend_deck(fake_run(tmp_path), tmp_path, 3)
+    d1, o1 = nm.write_frontend_deck(fake_run(tmp_path), tmp_path, 3, start=1)
+    l0, l1 = d0.read_text().splitlines(), d1.read_text().splitlines()
+    assert nm.fm.OP_OPTIONS in l0 and ".option noopiter" not in l0
+    assert ".option noopiter" in l1 and nm.fm.OP_OPTIONS not in l1
+    assert d1.name == "frontend_c3_start1.sp" and o1.name == "frontend_c3_start1.txt"
+    # the two decks differ in the start's line and the output's name, nowhere else
+    assert len(l0) == len(l1)
+    diff = [(a, b) for a, b in zip(l0, l1) if a != b]
+    assert diff[0] == (nm.fm.OP_OPTIONS, ".option noopiter")
+    assert len(diff) == 2 and diff[1][0].startswith("wrdata") and o1.name in diff[1][1]
+    for bad in (2, -1, True):
+        with pytest.raises(MeasureError):
+            nm.write_frontend_deck(fake_run(tmp_path), tmp_path, 3, start=bad)
+
+
+def _noise_log(deck, cm=0.454):
+    """A fake ngspice run: the log's operating point and a flat-then-falling density file."""
+    f = grid(1.0, 1e12)
+    d = one_pole(f, 1e-16, 5e9)
+    out = pathlib.Path(str(deck)[:-3] + ".txt")
+    out.write_text("frequency onoise_spectrum\n" + "\n".join(f"{a:.9e} {b:.9e}" for a, b in zip(f, d)))
+    return f"v(slc_p) = {cm:.8e}\nv(slc_n) = {cm:.8e}\n"
+
+
+@pytest.mark.parametrize("fail_first, message, want_start", [
+    (False, None, 0),
+    (True, "Error: The operating point could not be simulated successfully.", 1),
+    (True, "Error: no such vector onoise_spectrum", None),
+])
+def test_frontend_noise_falls_back_on_a_failed_operating_point(monkeypatch, tmp_path, fail_first,
+                                                               message, want_start):
+    """A code whose first start's operating point fails runs again from gmin stepping and says
+    so (op_start 1); a failure of another kind is not retried and raises."""
+    seen = []
+
+    def fake_ngspice(deck, run, log):
+        seen.append(pathlib.Path(deck).name)
+        if fail_first and "_start" not in pathlib.Path(deck).name:
+            raise runenv.SetupError(f"ngspice failed on {pathlib.Path(deck).name} (exit 0): {message}")
+        return _noise_log(deck)
+    monkeypatch.setattr(runenv, "ngspice", fake_ngspice)
+    if want_start is None:
+        with pytest.raises(runenv.SetupError):
+            nm.frontend_noise(fake_run(tmp_path), tmp_path, (3,))
+        assert seen == ["frontend_c3.sp"]
+        return
+    got = nm.frontend_noise(fake_run(tmp_path), tmp_path, (3,))
+    assert got[3]["op_start"] == want_start
+    assert seen == (["frontend_c3.sp", "frontend_c3_start1.sp"] if want_start else ["frontend_c3.sp"])
+
+
+def test_frontend_noise_second_start_failing_raises(monkeypatch, tmp_path):
+    def fake_ngspice(deck, run, log):
+        raise runenv.SetupError("ngspice failed: Error: The operating point could not be simulated")
+    monkeypatch.setattr(runenv, "ngspice", fake_ngspice)
+    with pytest.raises(runenv.SetupError):
+        nm.frontend_noise(fake_run(tmp_path), tmp_path, (3,))
