@@ -28,8 +28,8 @@
 #                                    docs/plots/wire_sweep.png (not part of CI)
 #   make dies                        the lane as dies 1 to 8 at every corner (24 runs of the script of
 #                                    bench `lane`, side by side): docs/dies.md and docs/plots/dies.png
-#                                    (not part of CI; 686 CPU minutes, its two recorded runs:
-#                                    docs/dies.md at ss, docs/dies-tt-ff.md at tt and ff)
+#                                    (not part of CI; 414 CPU minutes, 77 minutes with six points
+#                                    side by side, its recorded run)
 #   make sim BENCH=name CORNER=tt    one signoff bench at one corner (signoff sim)
 #   make channel-plot                build/channel_loss.png from a run of the channel bench (naming
 #                                    its commit)

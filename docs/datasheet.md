@@ -22,24 +22,24 @@ training_ss.png, channel_loss.png) are drawn by the same command from that run's
 (kascaderx/run_plots.py), each naming the run's commit in its title.
 
 <!-- key figures: written by `python -m kascaderx.results --datasheet` from the sign-off run; do not edit by hand -->
-Key figures of the sign-off run on commit `7e22013`, 2026-12-22 (every row at every corner: docs/results.md, which names the run; how each is measured: section 2).
+Key figures of the sign-off run on commit `d3ebbf5`, 2026-12-22 (every row at every corner: docs/results.md, which names the run; how each is measured: section 2).
 
 | figure | row | tt | ss | ff | unit | limit | signoff's status | made by |
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 bit errors | `prbs` | 0 | 0 | 0 |  | at most 0 | met on the schematic | schematic |
-| bits compared | `prbs_bits` | 304 | 296 | 304 | bits | at least 254 | met on the schematic | schematic |
-| eye height at the slicer input | `eye_height_ss` |  | 237.83 |  | mVppd | at least 60 | met on the schematic | schematic |
+| bits compared | `prbs_bits` | 296 | 296 | 304 | bits | at least 254 | met on the schematic | schematic |
+| eye height at the slicer input | `eye_height_ss` |  | 237.57 |  | mVppd | at least 60 | met on the schematic | schematic |
 | eye width | `eye_width_ss` |  | 0.864 |  | UI | at least 0.4 | met on the schematic | schematic |
 | equaliser peaking, 8 GHz over DC | `ctle_peaking_ss` |  | 17.861 |  | dB | at least 12 | met on the schematic | schematic |
 | slicer offset after trim | `slicer_offset_trimmed` | 4.572 | 3.7673 | 5.2934 | mV | at most 10 | met on the schematic | schematic |
 | front-end offset after trim | `frontend_offset_trimmed` | 4.6444 | 3.4766 | 7.0049 | mV | at most 10 | met on the schematic | schematic |
-| interpolator step | `pi_step_ss` |  | 2.4376 |  | ps | at most 3 | met on the schematic | schematic |
-| interpolator INL | `pi_inl_ss` |  | 1.5376 |  | ps | at most 6 | met on the schematic | schematic |
-| latency, pad to stream output | `latency_ss` |  | 14.318 |  | UI | at most 24 | met on the schematic | schematic |
-| energy a bit | `energy_tt` | 0.19803 |  |  | pJ/bit | at most 1 | met on the schematic | schematic |
-| model eye against transistor eye | `pd_eye_error` | 2.2811 | 2.046 | 8.0966 | % | at most 20 | met on the schematic | model against schematic |
-| timing margin at 1e-12 with device noise | `timing_margin_noise` | 0.32676 | 0.28681 | 0.19152 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
-| CDR lock at +-300 ppm | `cdr_lock` | 2.716 | 1.378 | 13 | us | at most 4 (stretch) | missed on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
+| interpolator step | `pi_step_ss` |  | 2.455 |  | ps | at most 3 | met on the schematic | schematic |
+| interpolator INL | `pi_inl_ss` |  | 1.52 |  | ps | at most 6 | met on the schematic | schematic |
+| latency, pad to stream output | `latency_ss` |  | 14.308 |  | UI | at most 24 | met on the schematic | schematic |
+| energy a bit | `energy_tt` | 0.20209 |  |  | pJ/bit | at most 1 | met on the schematic | schematic |
+| model eye against transistor eye | `pd_eye_error` | 1.838 | 1.37 | 3.3461 | % | at most 20 | met on the schematic | model against schematic |
+| timing margin at 1e-12 with device noise | `timing_margin_noise` | 0.40999 | 0.39635 | 0.16809 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
+| CDR lock at +-300 ppm | `cdr_lock` | 0.95 | 1.018 | 1.132 | us | at most 4 (stretch) | met on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
 <!-- key figures: end -->
 
 ## 1. Conditions the benches apply
@@ -902,14 +902,16 @@ the design work leaves open, and why:
   files, and they are sentences; `signoff/pending` holds it as a `tool:` row.
 - Stretch rows. The interpolator's step against 3 ps at ff (row `pi_step`, bench `pi`; met at tt
   and ss since the sizing for mismatch): the restoring stage sets it (docs/notes/cdr-lock-ff.md,
-  docs/notes/pi-mismatch-sizing.md). The model's CDR (row `cdr_lock`, die 1's own model): at ff
-  it does not lock at +300 ppm within its 15 us runs, at tt and ss it meets the row; its lock
-  time at +300 ppm moves by several microseconds for pulse changes of 0.02 to 0.05 mV
-  (docs/notes/pulse-deck-slicer-load.md), so a met corner is no margin
-  (docs/notes/die-cdr-lock-plus-300-ppm.md). The timing margin, a model estimate, has its stretch
-  rows `timing_margin` (the matched design, no device noise) and `timing_margin_noise` (die 1,
-  the device noise in the bathtub's voltage axis, its interpolators as drawn): met at tt and ss,
-  missed at ff (die 1's own voltage budget and noise).
+  docs/notes/pi-mismatch-sizing.md). The model's CDR (row `cdr_lock`, die 1's own model): met at
+  every corner at both offsets since the die's interpolators are measured over all 64 codes on
+  the four nets and the edge clock's skew is trimmed (it did not lock at +300 ppm at ff before;
+  docs/notes/die-cdr-lock-plus-300-ppm.md); on the other dies it still misses where the edge
+  slice sits off its spacing from the data slice (above). The timing margin, a model estimate,
+  has its stretch rows `timing_margin` (the matched design, no device noise) and
+  `timing_margin_noise` (die 1, the device noise in the bathtub's voltage axis, its interpolators
+  as drawn): met at tt and ss, missed at ff, where the device noise, twice the code-change
+  transient over the 64 codes, twice the data interpolator's INL, its step and twice the CDR's
+  dither take it (`signoff/pending`, `stretch.timing_margin_noise`, gives each).
 - Die 1's interpolator step as drawn (row `pi_step_die`, stretch): open after three recorded
   attempts, the front end's noise, the interpolator's sources and restoring stage, and its bias
   mirrors (docs/notes/timing-margin-noise-attempts.md). The die's INL (row `pi_inl_die`) is within its
@@ -921,13 +923,12 @@ the design work leaves open, and why:
   9.17 ps of INL at tt against 3.3 / 3.0 ps matched); the CDR tracks through it. Each slicer trim's own step errors (die 1's data slicer: an 8.6 mV
   major-carry step, which the behavioural lane's even steps do not carry, so the logic's code
   lies two codes from the transistors' own rule's; docs/notes/slicer-trim-carry-mismatch.md).
-- Dies beyond die 1: `make dies` was made again at ss only, on commit `8762589` (docs/dies.md:
-  dies 1 to 8, 8 of 8 met every limit). Dies 1 to 8 at tt and ff have not been run on the
-  current design; their last record (commit `5f674b8`, on the earlier front end, interpolators
-  and logic) had 22 of 24 points meeting every limit, the two failures mended after it (section 9).
-- Dies at ff on commit `b4defd3` (docs/dies-ff.md): dies 1, 6, 7 and 8 meet every limit; dies 2,
-  3, 4 and 5 stop in the die model's checks before any transistor run (`signoff/pending`,
-  `make.dies_die_model`).
+- Dies beyond die 1: `make dies` on commit `d3ebbf5` (docs/dies.md, dies 1 to 8 at tt, ss and
+  ff): no point stops in a check of the die's model; every point that ran trained and carried its
+  bits without error; die 8 at ss stopped in its front end's noise run and was run again alone on
+  commit `0acdf6b` (docs/dies-die8-ss.md); the model CDR misses row `cdr_lock` on 12 of the 23
+  points, most of them where the edge slice sits 3.8 to 6.3 ps off its spacing from the data
+  slice (`signoff/pending`, `make.dies_lock`; docs/notes/die-cdr-lock-plus-300-ppm.md).
 - Bench cost and CI's time: each bench's CPU minutes a corner and the whole run's wall and CPU
   time are in docs/results.md (its first line and its benchmark table); the specification keeps
   `.ci/run` within 110 minutes on two cores, and docs/notes/ci-two-cores.md holds each run of it
@@ -979,10 +980,15 @@ is what limits it; the front end's trim is not. Twenty samples a corner set thes
 (an estimate, not a yield measurement), and a die that calibrates can still fail on its eye.
 
 **More dies** (`make dies`, kascaderx/dies.py; the generated record docs/dies.md and
-docs/plots/dies.png). The record now in docs/dies.md is of dies 1 to 8 at ss, on commit
-`8762589` (the quieter front end, the interpolators sized for mismatch, the logic's decisions
-under noise), 2026-12-21: 8 of 8 points met every limit (schematic, about 300 PRBS7 bits a point;
-191 CPU minutes, 52 minutes with four points side by side). The earlier record, described next,
+docs/plots/dies.png). The record now in docs/dies.md is of dies 1 to 8 at tt, ss and ff on
+commit `d3ebbf5`, 2026-12-22 (the die's model carrying its own level and trim tables, its
+interpolators over all 64 codes on the four nets, the edge clock's skew trimmed; 414 CPU
+minutes, 77 minutes with six points side by side): each point's eye, codes, offsets, margin with
+device noise, lock at +-300 ppm, skew trim code and edge skew before and after the trim are
+there, and section 8 says what it left. The records before it (dies 1 to 8 at ss on commit
+`8762589`, 8 of 8 points meeting every limit; at tt and ff on commit `6078849`, 16 of 16; at ff on
+commit `b4defd3`, 4 of 8, the others stopped in the die model's checks) are in the repository's
+history. The earlier record, described next,
 was of the design before those changes: dies 1 to 8 at tt, ss and ff, each run as bench `lane`
 runs die 1, once, on commit `5f674b8`, 2026-12-20 (922 CPU minutes, 124 minutes on 8 cores). **22 of the 24 points met
 every limit; 6 of the 8 dies met every limit at all three corners** (schematic, about 300 PRBS7
@@ -1022,13 +1028,11 @@ Two points failed, each kept in the record with its reason, neither rerun on ano
 
 So the dies measured no calibration beyond its reach and no eye below its limit; the one design
 failure was the sequencer's, which any die or corner whose code 0 lands on the data edge with a
-backward step at the wrap could meet, and it is mended. On the current design `make dies` has
-run at ss (above, commit `8762589`, `docs/dies.md`: 8 of 8 points met every limit) and at tt and
-ff (commit `6078849`, `docs/dies-tt-ff.md` and `docs/plots/dies-tt-ff.png`, the same generator:
-16 of 16 points met every limit, schematic, about 300 PRBS7 bits each). The commits between the
-two change no cell, level, RTL or model code. Of the same 16 points' model runs (model), 14 do
-not lock their CDR at +300 ppm within 15 us, die 1 among them; at -300 ppm die 1 locks in 0.74 us
-(tt) and 0.94 us (ff): docs/notes/die-cdr-lock-plus-300-ppm.md.
+backward step at the wrap could meet, and it is mended. On the current design `make dies` ran on
+commit `d3ebbf5` (docs/dies.md, above). Before the four-net tables and the skew trim (commit
+`6078849`'s record at tt and ff) 14 of 16 points' model CDR did not lock at +300 ppm within 15
+us, die 1 among them; now die 1 locks at every corner and 11 of the 23 points that ran lock at both
+offsets: docs/notes/die-cdr-lock-plus-300-ppm.md.
 
 ## 10. Any channel, device noise, the CDR at ff, the logic's energy
 
