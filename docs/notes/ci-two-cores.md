@@ -259,3 +259,24 @@ A last `.ci/run` on eight cores, unpinned, on a clean clone of bb5526e (the resu
 two-core run written in; docs, plots and the open list since 7e22013): 22.2 minutes of wall time
 and 106.6 CPU minutes (the spec check's benches 95.5), exit 0, SIGNOFF OPEN, five faults caught in
 152 s, every row's figure equal to the two-core run's.
+
+## The die's 64-code interpolators and the edge clock's skew trim (commit d3ebbf5)
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of d3ebbf5 (empty HOME, `../shared` beside it,
+`env -i` with the tool paths; the other six cores ran `make dies` meanwhile): **67.5 minutes of
+wall time and 129.3 CPU minutes**, exit 0, SIGNOFF OPEN, five faults caught in 312 s. Against the
+two-core run of 7e22013 (51.0 minutes, 97.4 CPU minutes) the benches' CPU grew by about 29 CPU
+minutes, where the work grew:
+- bench lane 52.6 CPU minutes (35.8): a corner's block runs now measure the die's interpolators
+  over all 64 codes on the four nets (156 to 178 CPU s against the folded run's 16 codes) and
+  `cke_b`'s trim table (123 to 128 CPU s, its 16 codes in two chains at a 0.5 ps time step); the
+  training runs the skew step; the transistor run 1.16 to 1.23 CPU s a UI (1.03 to 1.06 before,
+  the two cores shared with the other six busy);
+- bench pi 24.1 CPU minutes (15.1): the trim's range and step at every corner, and the four
+  clk_trim cells in every chain deck;
+- the flow 18.4 (18.6), bench slicer 11.5 (10.1), bench model 4.5 (3.7), bench ctle 2.9 (2.8),
+  bench logic 1.6 (its four skew cases and the step in the others).
+Within section 10's 110 minutes on two cores; were the host 1.6 times slower, about 108 minutes,
+which leaves the DFE mode (about 35 to 45 CPU minutes of its own) no room on such a host: the next
+cut is the skew table's time step or a shorter chain (the 0.5 ps step was taken because 2 ps
+beat against the steps at ff, docs/notes/pi-skew-trim.md).
