@@ -254,8 +254,9 @@ and the edge clock's skew before and after it. Its run on commit `d3ebbf5` (the 
 minutes, 77 minutes with six points side by side): no point stops in a check of the die's model,
 and every point that ran trained and carried its bits without error; die 8 at ss stopped in its
 front end's noise run (no operating point under that run's solver) and was run again alone on
-commit `0acdf6b`, which gives that run a second start (`docs/dies-die8-ss.md`). The dies' model
-CDR misses the 4 us of row `cdr_lock` at +300 or -300 ppm on 12 of the 23 points (dies 2 and 4 at
+commit `0acdf6b`, which gives that run a second start (`docs/dies-die8-ss.md`: it then met every
+limit, 0 errors in 304 bits, its CDR locking in 0.80 / 0.92 us). The dies' model CDR misses the 4
+us of row `cdr_lock` at +300 or -300 ppm on 12 of the 24 points (dies 2 and 4 at
 every corner, dies 3 and 5 at two, dies 7 and 8 at one); die 1, the sign-off die, and die 6 lock
 at every corner. Most of the misses lie where the edge slice sits furthest off its spacing from
 the data slice, which the skew trim does not take out (docs/notes/die-cdr-lock-plus-300-ppm.md; `signoff/pending`,

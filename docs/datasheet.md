@@ -926,8 +926,8 @@ the design work leaves open, and why:
 - Dies beyond die 1: `make dies` on commit `d3ebbf5` (docs/dies.md, dies 1 to 8 at tt, ss and
   ff): no point stops in a check of the die's model; every point that ran trained and carried its
   bits without error; die 8 at ss stopped in its front end's noise run and was run again alone on
-  commit `0acdf6b` (docs/dies-die8-ss.md); the model CDR misses row `cdr_lock` on 12 of the 23
-  points, most of them where the edge slice sits 3.8 to 6.3 ps off its spacing from the data
+  commit `0acdf6b` (docs/dies-die8-ss.md: every limit met); the model CDR misses row `cdr_lock`
+  on 12 of the 24 points, most of them where the edge slice sits 3.8 to 6.3 ps off its spacing from the data
   slice (`signoff/pending`, `make.dies_lock`; docs/notes/die-cdr-lock-plus-300-ppm.md).
 - Bench cost and CI's time: each bench's CPU minutes a corner and the whole run's wall and CPU
   time are in docs/results.md (its first line and its benchmark table); the specification keeps
@@ -1031,7 +1031,7 @@ failure was the sequencer's, which any die or corner whose code 0 lands on the d
 backward step at the wrap could meet, and it is mended. On the current design `make dies` ran on
 commit `d3ebbf5` (docs/dies.md, above). Before the four-net tables and the skew trim (commit
 `6078849`'s record at tt and ff) 14 of 16 points' model CDR did not lock at +300 ppm within 15
-us, die 1 among them; now die 1 locks at every corner and 11 of the 23 points that ran lock at both
+us, die 1 among them; now die 1 locks at every corner and 12 of the 24 points lock at both
 offsets: docs/notes/die-cdr-lock-plus-300-ppm.md.
 
 ## 10. Any channel, device noise, the CDR at ff, the logic's energy

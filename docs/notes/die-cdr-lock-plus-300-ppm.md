@@ -68,8 +68,8 @@ d3ebbf5, points die 1 at tt / ss / ff): trained skew code 11 / 11 / 12, lock 0.9
 **What is left: mostly the edge slice's spacing from the data slice.** On the other dies of
 that run the misses follow the edge clock's spacing error against the data clock
 (`pi_edge_skew_cke_ps`, cke against ckd + 31.25 ps, the worst over the 64 codes) more than
-`cke_b`'s own skew: of the 23 points that ran (docs/dies.md gives each), the 11 that lock at both
-offsets have spacing errors of 1.6 to 5.2 ps (die 1 and die 6 at every corner, 1.6 to 2.9 ps), and
+`cke_b`'s own skew: of the 24 points (docs/dies.md gives each, and docs/dies-die8-ss.md die 8 at ss,
+run again), the 12 that lock at both offsets have spacing errors of 1.6 to 5.2 ps (die 1 and die 6 at every corner, 1.6 to 2.9 ps), and
 the 12 that miss 2.3 to 6.3 ps, dies 2 and 4 (4.3 to 6.3 ps) at every corner; die 8 at ff misses
 at -300 ppm with 2.3 ps, so the spacing is not the whole of it. The trim balances `cke_b` against
 `cke`, so after it both edge clocks carry `cke`'s error, and the data clock sits that far from the
