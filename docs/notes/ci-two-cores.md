@@ -280,3 +280,8 @@ Within section 10's 110 minutes on two cores; were the host 1.6 times slower, ab
 which leaves the DFE mode (about 35 to 45 CPU minutes of its own) no room on such a host: the next
 cut is the skew table's time step or a shorter chain (the 0.5 ps step was taken because 2 ps
 beat against the steps at ff, docs/notes/pi-skew-trim.md).
+
+`.ci/run` on eight cores, unpinned, on a clean clone of f2a122d (d3ebbf5 with its results
+written in, the skew chains' script shared with pi_meas's, the front end's noise deck's second
+start): 25.7 minutes of wall time, the spec check's benches 122.8 CPU minutes, exit 0, SIGNOFF
+OPEN, five faults caught in 146 s; every row's figure equal to the two-core run's of d3ebbf5.
