@@ -94,7 +94,7 @@ import math
 
 import numpy as np
 
-from kascaderx import prbs
+from kascaderx import prbs, skew_code
 from kascaderx.errors import KascaderxError
 
 UI_PS = 62.5
@@ -103,8 +103,8 @@ T_CK0_PS = 7.5           # the bench's 0-degree clock source: vdd/2 crossing of 
 GRID_PS = 0.05           # grid of the resampled pulse
 CODES = 64
 ZERO_TRIM = 32
-SKEW_CODES = 16          # the edge clock's skew trim, tsk: 4 bits
-SKEW_RESET = 8           # its reset code, at which the phase tables are measured
+SKEW_CODES = skew_code.CODES    # the edge clock's skew trim, tsk (kascaderx/skew_code.py)
+SKEW_RESET = skew_code.RESET    # its reset code, at which the phase tables are measured
 
 
 class BehavLaneError(KascaderxError, ValueError):

@@ -806,49 +806,60 @@ def chains(n):
     return [list(range(edges[i], edges[i + 1])) for i in range(n)]
 
 
-def run_chains(run, folder, rows_list, load, workers, tstep_ps=1.0, draws=None, until=None):
-    """Write and run one deck a chain, side by side (each with `draws`, write_deck); returns per
-    chain (rows, t, vectors) and the CPU seconds that the ngspice runs took (children's user +
-    system time). With `until` each chain's windows end where its codes settle (until_control),
-    and the rows returned are the ones its script ran (parse_windows)."""
+def run_decks(run, folder, n, write, parse, workers, drawn):
+    """Write and run n chain decks side by side and read them back: write(i, path, ic, op_only)
+    returns write_deck's (deck, out, tstop, vecs) for chain i; parse(i, text) its (rows, tstop
+    in s) from the run's log (None: the rows and tstop it was written with). A drawn chain
+    (`drawn`) starts from the matched chain's operating point at its first code: its own does
+    not converge (the clock buffers' inputs sit near their threshold:
+    docs/notes/lane-die-operating-point.md), and it settles to its own state in its lead-in
+    window (rows[0], which no figure reads). Returns per chain (rows, t, vectors) and the CPU
+    seconds that the ngspice runs took (children's user + system time); a run that stops short
+    of its tstop raises."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     c0 = os.times()
-    ics = [None] * len(rows_list)
-    if draws:
-        # With a die's draws the chain's own operating point does not converge (the clock
-        # buffers' inputs sit near their threshold: docs/notes/lane-die-operating-point.md): each
-        # drawn chain starts from the matched chain's operating point at its first code, and
-        # settles to its own state in its lead-in window (rows[0], which no figure reads).
-        ops = []
-        for i, rows in enumerate(rows_list):
-            sub = folder / f"chain{i}"
-            sub.mkdir(exist_ok=True)
-            ops.append(write_deck(run, sub / f"chain{i}_op.sp", rows, load, tstep_ps,
-                                  op_only=True)[0])
+    ics = [None] * n
+    subs = []
+    for i in range(n):
+        subs.append(folder / f"chain{i}")
+        subs[-1].mkdir(exist_ok=True)
+    if drawn:
+        ops = [write(i, subs[i] / f"chain{i}_op.sp", None, True)[0] for i in range(n)]
         texts = runenv.ngspice_many(ops, run, workers)
         ics = [read_op_print(text, min_nodes=50) for text in texts]
-    decks = []
-    for i, rows in enumerate(rows_list):
-        sub = folder / f"chain{i}"
-        sub.mkdir(exist_ok=True)
-        decks.append(write_deck(run, sub / f"chain{i}.sp", rows, load, tstep_ps, draws, ics[i],
-                                until=until))
+    decks = [write(i, subs[i] / f"chain{i}.sp", ics[i], False) for i in range(n)]
     texts = runenv.ngspice_many([d[0] for d in decks], run, workers)
-    if until is not None:
-        rows_list = [parse_windows(text, [r[0] for r in rows], rows[0][2])[0]
-                     for text, rows in zip(texts, rows_list)]
+    parsed = [parse(i, text) for i, text in enumerate(texts)]
     c1 = os.times()
     cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
     results = []
-    for (deck, out, tstop, vecs), rows in zip(decks, rows_list):
+    for (deck, out, tstop, vecs), (rows, stop) in zip(decks, parsed):
         t, w = read_wrdata(out, vecs)
-        if until is not None:
-            tstop = rows[-1][2] * 1e-12
-        if t[-1] < tstop * (1 - 1e-6):
-            raise MeasureError(f"{deck.name} stopped at {t[-1]:.4e} s, short of {tstop:.4e} s")
+        stop = tstop if stop is None else stop
+        if t[-1] < stop * (1 - 1e-6):
+            raise MeasureError(f"{deck.name} stopped at {t[-1]:.4e} s, short of {stop:.4e} s")
         results.append((rows, t, w))
     return results, cpu
+
+
+def run_chains(run, folder, rows_list, load, workers, tstep_ps=1.0, draws=None, until=None):
+    """Write and run one deck a chain, side by side (each with `draws`, write_deck; run_decks);
+    returns per chain (rows, t, vectors) and the CPU seconds that the ngspice runs took. With
+    `until` each chain's windows end where its codes settle (until_control), and the rows
+    returned are the ones its script ran (parse_windows)."""
+    def write(i, path, ic, op_only):
+        if op_only:
+            return write_deck(run, path, rows_list[i], load, tstep_ps, op_only=True)
+        return write_deck(run, path, rows_list[i], load, tstep_ps, draws, ic, until=until)
+
+    def parse(i, text):
+        rows = rows_list[i]
+        if until is None:
+            return rows, None
+        got = parse_windows(text, [r[0] for r in rows], rows[0][2])[0]
+        return got, got[-1][2] * 1e-12
+    return run_decks(run, folder, len(rows_list), write, parse, workers, bool(draws))
 
 
 def analyse(results, vdd, nets=NETS, codes=range(N_CODES)):

@@ -30,13 +30,12 @@ ckd (measured, not trimmed).
 
 from __future__ import annotations
 
-import os
 import pathlib
 
 import numpy as np
 
 from kascaderx import pi_meas, runenv, skew_code
-from kascaderx.measure import MeasureError, read_op_print, read_wrdata
+from kascaderx.measure import MeasureError
 
 PI_CODE = 8                 # the interpolator code held while the trim's codes are measured
 LOAD = "light"
@@ -136,44 +135,21 @@ def write_chain(run, path, codes, t_start_ps, until, draws=None, ic=None, op_onl
 
 def run_chains(run, folder, chains, until, draws=None, workers=None):
     """Each chain of `chains` (lists of skew codes) from the code before its first, side by
-    side; returns per chain (rows as pi_meas.parse_windows gives them, t, vectors) and the CPU
-    seconds of the ngspice runs (children's user + system time)."""
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    workers = workers or runenv.jobs()
+    side (pi_meas.run_decks); returns per chain (rows as pi_meas.parse_windows gives them, t,
+    vectors) and the CPU seconds of the ngspice runs (children's user + system time)."""
     t_start = pi_meas.T_START_DRAWN_PS if draws else pi_meas.T_START_PS
     lists = [[prev_code(ch[0])] + list(ch) for ch in chains]
-    c0 = os.times()
-    ics = [None] * len(lists)
-    if draws:
-        # a drawn chain starts from the matched operating point at its start code (the die's own
-        # does not converge: docs/notes/lane-die-operating-point.md) and settles to its own
-        # state in the lead-in, which no figure reads
-        ops = []
-        for i, codes in enumerate(lists):
-            sub = folder / f"chain{i}"
-            sub.mkdir(exist_ok=True)
-            ops.append(write_chain(run, sub / f"chain{i}_op.sp", codes, t_start, until,
-                                   op_only=True)[0])
-        texts = runenv.ngspice_many(ops, run, workers)
-        ics = [read_op_print(text, min_nodes=50) for text in texts]
-    decks = []
-    for i, codes in enumerate(lists):
-        sub = folder / f"chain{i}"
-        sub.mkdir(exist_ok=True)
-        decks.append(write_chain(run, sub / f"chain{i}.sp", codes, t_start, until, draws, ics[i]))
-    texts = runenv.ngspice_many([d[0] for d in decks], run, workers)
-    c1 = os.times()
-    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
-    results = []
-    for (deck, out, _, vecs), codes, text in zip(decks, lists, texts):
-        rows = pi_meas.parse_windows(text, codes, t_start)[0]
-        t, w = read_wrdata(out, vecs)
-        if t[-1] < rows[-1][2] * 1e-12 * (1 - 1e-6):
-            raise MeasureError(f"{deck.name} stopped at {t[-1]:.4e} s, short of "
-                               f"{rows[-1][2] * 1e-12:.4e} s")
-        results.append((rows, t, w))
-    return results, cpu
+
+    def write(i, path, ic, op_only):
+        if op_only:
+            return write_chain(run, path, lists[i], t_start, until, op_only=True)
+        return write_chain(run, path, lists[i], t_start, until, draws, ic)
+
+    def parse(i, text):
+        rows = pi_meas.parse_windows(text, lists[i], t_start)[0]
+        return rows, rows[-1][2] * 1e-12
+    return pi_meas.run_decks(run, folder, len(lists), write, parse, workers or runenv.jobs(),
+                             bool(draws))
 
 
 def edges(results, vdd, net="cke_b"):

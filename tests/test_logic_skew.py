@@ -267,6 +267,10 @@ def test_rx_regs_skew_registers(tmp_path):
 def test_read_skew_defaults_one_place_known_and_garbled(tmp_path):
     d = train.read_skew_defaults()
     assert d["SKEW_RESET"] == 8 and d["SKEW_WAIT_WORDS"] >= 3 and d["SKEW_VOTE_WORDS"] >= 1
+    # the Python side's reset code and width (decks, behavioural lane) are the RTL's
+    from kascaderx import behav_lane, skew_code
+    assert skew_code.RESET == behav_lane.SKEW_RESET == d["SKEW_RESET"]
+    assert skew_code.CODES == behav_lane.SKEW_CODES == 1 << len(skew_code.names())
     # skew_cal takes them as its defaults, rx_logic overrides neither
     text = (RTL / "skew_cal.sv").read_text()
     assert re.findall(r"parameter int VOTE_WORDS\s*=\s*(\S+)", text) == ["`SKEW_VOTE_WORDS"]
