@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from kascaderx import model
+from kascaderx import model, model_meas
 from kascaderx.behav_lane import BehavLane, T_CK0_PS
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -390,7 +390,7 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
         if name == "model_figures":
             return real_block(module, name)
         return fakes[name]
-    monkeypatch.setattr(model, "block_function", fake_block)
+    monkeypatch.setattr(model_meas, "block_function", fake_block)
     case = linear_case()
     r0 = case["resp"]
     # code 1: the same front end at 0.8 times the gain, its transient and its transfer alike
@@ -414,7 +414,7 @@ def test_measure_and_model_plumbing(monkeypatch, tmp_path):
     monkeypatch.setattr(pulse, "channel_pulse",
                         lambda run, folder: {**case["channel"], "span_ui": 512, "dc_gain": 0.45})
     real = model.read_cdr_defaults
-    monkeypatch.setattr(model, "read_cdr_defaults",
+    monkeypatch.setattr(model_meas, "read_cdr_defaults",
                         lambda: real(CASES / "cdr_defaults_standin.svh"))
     class Run:
         corner = "tt"
@@ -986,8 +986,8 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
         if name == "measure":
             return fake_noise
         return fakes[name]
-    monkeypatch.setattr(model, "block_function", fake_block)
-    monkeypatch.setattr(model, "CODES", (0, 1))
+    monkeypatch.setattr(model_meas, "block_function", fake_block)
+    monkeypatch.setattr(model_meas, "CODES", (0, 1))
     case = linear_case()
     r0 = case["resp"]
     r1 = {**r0, **{k: (0.8 * np.array(r0[k])).tolist() for k in ("pulse", "rise", "fall")},
@@ -1044,7 +1044,7 @@ def test_measure_and_model_with_a_die_runs_the_die_blocks(monkeypatch, tmp_path)
     monkeypatch.setattr(pulse, "channel_pulse",
                         lambda run, folder: {**case["channel"], "span_ui": 512, "dc_gain": 0.45})
     real = model.read_cdr_defaults
-    monkeypatch.setattr(model, "read_cdr_defaults",
+    monkeypatch.setattr(model_meas, "read_cdr_defaults",
                         lambda: real(CASES / "cdr_defaults_standin.svh"))
     from kascaderx import skew_meas
     skew_table = [0.4 * (c - 8) + (0.05 if c == 12 else 0.0) for c in range(16)]
