@@ -161,7 +161,8 @@ class Responses:
 
     Without a tail (tail=None) the responses end at their span (the pulse at 0, the steps at
     the swing): for pulses that have ended within it, as in the tests' synthetic cases; the
-    bench always gives one (link)."""
+    bench always gives one (link).
+    Follows: the specification, section 4 (model.eye_height_mv's pulse); [T] section 1.1."""
 
     def __init__(self, t_s, pulse_v, rise_v, fall_v, zero_level_v, ones_level_v=None,
                  after_pulse_ui=None, step_ui=None, tail=None, zero_start_ui=None,
@@ -358,7 +359,8 @@ def main_gain(t, p, lin, lin_main, k_per, span_ps, window_ui=TAIL_CHECK_UI):
     the late part is the linear one, and only the main part's size is read, within
     MAIN_GAIN_RANGE: a wrong channel run (its late arrivals not this pulse's) is no change of
     that size. Where g is outside the range or does not lower the largest difference, g is 1 and
-    misfit_mv is linear_misfit_mv, the largest |mean| of p - lin, as without it."""
+    misfit_mv is linear_misfit_mv, the largest |mean| of p - lin, as without it.
+    Follows: derived here (the pulse's compression, in the tail's check); no outside source."""
     t, p, lin, lin_main = (np.asarray(v, float) for v in (t, p, lin, lin_main))
     sel = t >= span_ps - window_ui * UI_PS - 1e-9
     n = int(sel.sum()) // k_per * k_per
@@ -412,7 +414,8 @@ def step_memory(t, d, k_per, span_ps, window_ui=TAIL_CHECK_UI, floor_mv=MEMORY_F
     decay within MEMORY_TAU_MAX_PS (a difference that grows toward the span's end, or drifts
     without settling) is no memory of an edge: the response has not settled over the span, and
     that fails. A form that settles but does not follow the means closely only leaves a misfit,
-    returned (the caller states it)."""
+    returned (the caller states it).
+    Follows: derived here (a full-swing step's memory, Responses); no outside source."""
     t = np.asarray(t, float)
     d = np.asarray(d, float)
     sel = t >= span_ps - window_ui * UI_PS - 1e-9
@@ -479,7 +482,8 @@ def fe_convolve(c, h_ps, f_hz, H):
     the window fails it. H is
     interpolated (real and imaginary parts, linear in f) onto the FFT's grid, whose spacing the
     sweep's must not exceed twice; above the sweep's top it is taken as 0, which the channel's
-    spectrum must allow (at most SPECTRUM_LEFT of its energy there). Returns (y, H(0))."""
+    spectrum must allow (at most SPECTRUM_LEFT of its energy there). Returns (y, H(0)).
+    Follows: derived here (a linear, causal convolution by FFT); no outside source."""
     c = np.asarray(c, float)
     f = _arr(f_hz, "front end ac: f")
     H = np.asarray(H, complex).ravel()
@@ -570,7 +574,8 @@ class LinearTail:
     transient measures its own tail too (the overlap's check); a tail that arrives while the
     slicer input is near its threshold passes at a higher gain, which the model does not
     carry. Each step's large-signal memory (Responses, step_memory) is carried with that step,
-    and the worst case adds the edges' responses (superposition) as it does within the span."""
+    and the worst case adds the edges' responses (superposition) as it does within the span.
+    Follows: [T] section 1.1 (a linear channel's spread pulse); the tail derived here."""
 
     def __init__(self, channel, ac):
         if not isinstance(channel, dict) or "t" not in channel or "v" not in channel:
@@ -704,7 +709,8 @@ class LinearTail:
 def cursors(resp_at, tau, ui=UI_PS, n_ui=TAIL_UI, n_pre=16):
     """The cursors of a pulse sampled at tau (ps after the launch of the bit): p(tau + k UI)
     for k = -n_pre .. n_ui (k < 0: bits launched after this one, the precursors), as an array
-    whose index n_pre is the main cursor. [T] section 2.2.2, equation (2.10)."""
+    whose index n_pre is the main cursor. [T] section 2.2.2, equation (2.10).
+    Follows: [T] section 2.2.2, equation (2.10)."""
     k = np.arange(-n_pre, n_ui + 1)
     return resp_at(tau + k * ui), n_pre
 
@@ -712,13 +718,15 @@ def cursors(resp_at, tau, ui=UI_PS, n_ui=TAIL_UI, n_pre=16):
 def pd_eye(c, main):
     """Peak-distortion worst-case eye of a pulse from its cursors: the lowest one less the
     highest zero, with each symbol a +-1/2 step of the full-swing pulse (the specification's
-    section 4, model.eye_height_mv): p(t0) - sum over k != 0 of |p(t0 + k UI)|. [C]."""
+    section 4, model.eye_height_mv): p(t0) - sum over k != 0 of |p(t0 + k UI)|. [C].
+    Follows: the specification, section 4 (model.eye_height_mv); [C]."""
     c = np.asarray(c, float)
     return float(c[main] - (np.sum(np.abs(c)) - abs(c[main])))
 
 
 def pd_eye_vs_phase(resp, taus, n_ui=TAIL_UI):
-    """pd_eye at each sampling instant taus (ps after the launch), from the pulse alone."""
+    """pd_eye at each sampling instant taus (ps after the launch), from the pulse alone.
+    Follows: the specification, section 4 (model.eye_height_mv); [C]."""
     return np.array([pd_eye(*cursors(lambda x: resp.at("p", x), tau, n_ui=n_ui)) for tau in taus])
 
 
@@ -737,7 +745,8 @@ def worst_levels(r_n, F_n, n, swing):
     settled: a run of zeros (v_L) or of ones (v_L + swing, swing the level
     a settled run of ones has, the step's own). Returns (lowest one, highest zero)
     relative to v_L, in the units of r and F.
-    r_n, F_n: arrays (instants, bits) or (bits,); the results have the instants' shape."""
+    r_n, F_n: arrays (instants, bits) or (bits,); the results have the instants' shape.
+    Follows: [T] equation (2.10) in its edge form, searched exactly (derived here); [C]."""
     r_n = np.atleast_2d(np.asarray(r_n, float))
     F_n = np.atleast_2d(np.asarray(F_n, float))
     hits = np.nonzero(np.asarray(n) == 0)[0]
@@ -773,7 +782,8 @@ def edge_eye_vs_phase(resp, taus, n_ui=TAIL_UI, n_pre=16):
     falls short), and the difference between rising and falling edges moves the eye by the
     worse of the two. Mixing both steps in one pattern search would let it add up their
     differences over thousands of edges, which there are mostly the runs' window effects and
-    the slicers' kickback ripple (rise_fall_diff_mv states what is left)."""
+    the slicers' kickback ripple (rise_fall_diff_mv states what is left).
+    Follows: [C], on each full-swing step's own pulse (derived here)."""
     taus = np.asarray(taus, float)
     n = np.arange(-n_ui, n_pre + 1)
     x = taus[:, None] - n[None, :] * UI_PS
@@ -791,7 +801,8 @@ def prbs_eye_vs_phase(resp, taus, bits, first, count, mode="edges", hist=TAIL_UI
     """The eye over a given bit sequence (bits, periodic: bit n is bits[n % len]) at instants
     taus, bits first .. first+count-1 checked: lowest one less highest zero (mV), by the edge
     form of superposition (mode 'edges', worst_levels' equation) or by the pulse (mode 'pulse',
-    [T] equation (2.10)). The check against the transistor lane's eye over the same bits."""
+    [T] equation (2.10)). The check against the transistor lane's eye over the same bits.
+    Follows: [T] section 2.2.2, equation (2.10), over a given bit sequence."""
     bits = np.asarray(bits, int)
     L = bits.size
     ks = np.arange(-16, hist)                    # bit j - k reaches bit j's instant k UI late
@@ -821,7 +832,8 @@ def data_centre_ps(resp, bits=None, first=64, count=295, grid=0.5, hist=TAIL_UI,
     bang-bang loop centres its edge clock on these crossings; the data clock then samples half
     a UI (the edge slice's spacing) away. The reference for model.cdr_lock_us's +-0.125 UI.
     mode 'pulse': the data as the behavioural lane that the CDR runs on makes them
-    (superposition of the pulse, [T] (2.10)); 'edges': the edge form (worst_levels')."""
+    (superposition of the pulse, [T] (2.10)); 'edges': the edge form (worst_levels').
+    Follows: the specification, section 4 (model.cdr_lock_us: the data's centre); [T] (2.10)."""
     from kascaderx import prbs
     bits = np.asarray(prbs.prbs7(prbs.PERIOD) if bits is None else bits, int)
     L = bits.size
@@ -861,7 +873,8 @@ def data_centre_ps(resp, bits=None, first=64, count=295, grid=0.5, hist=TAIL_UI,
 def open_span(taus, eye):
     """The longest run of instants over which the eye stays above 0, as (start, stop, width)
     in the instants' units; (nan, nan, 0) if it never opens. Model definition of
-    model.eye_width_ui (specification, section 4)."""
+    model.eye_width_ui (specification, section 4).
+    Follows: the specification, section 4 (model.eye_width_ui)."""
     taus = np.asarray(taus, float)
     ok = np.asarray(eye, float) > 0
     best = (math.nan, math.nan, 0.0)
@@ -885,7 +898,8 @@ def open_span(taus, eye):
 
 def pick_code(eyes):
     """The boost code with the largest eye (net of the voltage budget): {code: eye} -> code; a
-    tie goes to the lower code (less boost, less noise and power) (model)."""
+    tie goes to the lower code (less boost, less noise and power) (model).
+    Follows: the specification, section 1 (the model picks the boost code); the tie rule here."""
     if not eyes:
         raise ModelError("no boost code to pick from")
     vals = {int(c): float(v) for c, v in eyes.items()}
@@ -902,7 +916,8 @@ def voltage_budget(residual_offset_mv, frontend_offset_mv, sensitivity_mv):
     run, bench ctle's frontend_offset_trimmed_mv: the front end's trim, decided by the
     calibrated slicers, specification section 8), and the sensitivity (the least input from the
     threshold that the slicer resolves). Each side of the eye loses all three: the eye less
-    twice the sum is what is left (model)."""
+    twice the sum is what is left (model).
+    Follows: the specification, sections 1 (the voltage budget) and 8 (the front end's trim)."""
     terms = {"residual_offset_mv": abs(float(residual_offset_mv)),
              "frontend_offset_mv": abs(float(frontend_offset_mv)),
              "sensitivity_mv": abs(float(sensitivity_mv))}
@@ -919,14 +934,16 @@ def bathtub_opening(taus, eye_mv, rj_ps=RJ_PS, q=Q_1E12):
     span (peak distortion) less q x rj on each side, q = 7.03 for 1e-12 of a Gaussian tail.
     An error is counted whenever the jittered instant leaves the peak-distortion opening (the
     worst pattern taken as present at every bit: no transition density below 1), so the
-    estimate is the opening of one Gaussian edge on each side at 1e-12 (model)."""
+    estimate is the opening of one Gaussian edge on each side at 1e-12 (model).
+    Follows: the specification, section 4 (model.timing_margin_ui: the bathtub at 1e-12)."""
     a, b, w = open_span(taus, eye_mv)
     return max(0.0, w - 2 * q * rj_ps), a, b
 
 
 def bathtub(taus, eye_mv, rj_ps=RJ_PS):
     """log10 of the estimated error rate against sampling instant: the Gaussian tails of the
-    jittered instant beyond the two ends of the open span, Q(d / rj) each (model)."""
+    jittered instant beyond the two ends of the open span, Q(d / rj) each (model).
+    Follows: the specification, section 4 (model.timing_margin_ui); a Gaussian tail each side."""
     from math import erfc
     a, b, w = open_span(taus, eye_mv)
     out = []
@@ -944,7 +961,8 @@ def timing_margin_ui(opening_ps, dither_peak_ps, inl_ps, step_ps, ui=UI_PS):
     """Timing margin (UI, an estimate): the bathtub opening at 1e-12 less what moves the
     sampling instant away from where the loop means it: the CDR's peak dither and the
     interpolator's INL, either way (twice each), and its step (the code grid puts the instant
-    within half a step of any place: a step in all) (model; specification, section 4)."""
+    within half a step of any place: a step in all) (model; specification, section 4).
+    Follows: the specification, section 4 (model.timing_margin_ui)."""
     vals = [opening_ps, dither_peak_ps, inl_ps, step_ps]
     if not all(math.isfinite(float(v)) for v in vals):
         raise ModelError("timing margin: a term is not finite")
@@ -973,7 +991,8 @@ def noise_opening_ps(taus, eye_mv, noise_mv_rms, budget_mv, rj_ps=RJ_PS, q=Q_1E1
     2 q sigma is above 0 (at the CDR's instant that is eye_net_noise_mv); its open span then
     loses q x rj on each side as in bathtub_opening. The two tails are taken apart (a noise error
     and a jitter error each at 1e-12, not their joint tail), which overstates the error rate a
-    little: an estimate on the safe side (model)."""
+    little: an estimate on the safe side (model).
+    Follows: the specification, section 9 (the margins with device noise at 1e-12)."""
     what = "bathtub with noise"
     sig = _finite("noise_mv_rms", noise_mv_rms, what)
     if sig < 0:
@@ -1000,7 +1019,8 @@ def timing_margin_noise_ui(taus, eye_mv, noise_mv_rms, budget_mv, dither_peak_ps
     sigma is above 0, then 7.03 x 0.3 ps rms of random jitter off each side) less the same
     deductions as timing_margin_ui: twice the CDR's peak dither with the interpolator's
     code-change transient added to it, twice the INL and one step (the die's interpolator as
-    drawn, where the result is a die's). Every term must be given and finite (model)."""
+    drawn, where the result is a die's). Every term must be given and finite (model).
+    Follows: the specification, section 9 (lane.timing_margin_noise_ui)."""
     what = "timing margin with noise"
     d = _finite("dither_peak_ps", dither_peak_ps, what)
     tr = _finite("transient_ps", transient_ps, what)
@@ -1019,13 +1039,15 @@ def sampling_instant_ps(ckd_phase_ps, aperture_ps, t_ck0_ps=T_CK0_PS):
     clock periods after time 0); ckd rises ckd_phase later (the interpolator bench's table, clock
     buffer included) and the slicer decides aperture later. So the instant, from the launch of
     the bit it falls in, is (t_ck0 + ckd_phase + aperture) mod UI; ckd_b's half of the samples
-    fall 62.5 ps later, the same place in the next bit (model)."""
+    fall 62.5 ps later, the same place in the next bit (model).
+    Follows: the specification, section 2 (the bench's clocks); the phase chain derived here."""
     return float((t_ck0_ps + ckd_phase_ps + aperture_ps) % UI_PS)
 
 
 def tau_of_phase(phase_ps, t_peak_ps, ui=UI_PS):
     """The sampling instant (ps after the launch of the bit it samples) that a phase within the
-    UI (sampling_instant_ps) gives: the one within half a UI of the pulse's peak."""
+    UI (sampling_instant_ps) gives: the one within half a UI of the pulse's peak.
+    Follows: derived here (the phase chain); no outside source."""
     n = round((t_peak_ps - phase_ps) / ui)
     return phase_ps + n * ui
 
@@ -1038,7 +1060,8 @@ def bbpd_vote(d_word, e_word, d_prev_last):
     edge sample between them votes +1 (clock early) when it equals D[k], else -1. Returns the
     vote sum. e_word[k] is the edge sample between d_word[k] and d_word[k+1]; the edge sample
     between the previous word's last bit and d_word[0] is the previous word's last one,
-    passed as d_prev_last = (last data bit, last edge sample) or None."""
+    passed as d_prev_last = (last data bit, last edge sample) or None.
+    Follows: [A]; rtl/cdr_bbpd.sv."""
     s = 0
     if d_prev_last is not None:
         dl, el = d_prev_last
@@ -1054,7 +1077,8 @@ def cdr_update(state, pd, kp, ki, frac):
     """One loop update (the specification's cdr_filter equations):
         integ <= integ + KI pd;  acc <= (acc + KP pd + integ) mod 2^(6 + FRAC)  (the old integ);
         code = acc >> FRAC.
-    state = (acc, integ); returns (acc, integ, code)."""
+    state = (acc, integ); returns (acc, integ, code).
+    Follows: rtl/cdr_filter.sv's equations (the blocks page, cdr_filter)."""
     acc, integ = state
     acc_new = (acc + kp * pd + integ) % (1 << (6 + frac))
     integ_new = integ + ki * pd
@@ -1073,7 +1097,8 @@ def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_ta
     front end's trim code (held; the lane's fe_table_mv gives its offset), skew_code the edge
     clock's skew trim code (held; the lane's skew_trim_ps gives cke_b's move).
     Returns per word: code, and the data clock's nominal sampling instant against
-    centre_tau_ps (the data's centre, ps after a bit's launch), in UI in [-0.5, 0.5)."""
+    centre_tau_ps (the data's centre, ps after a bit's launch), in UI in [-0.5, 0.5).
+    Follows: rtl/cdr_bbpd.sv and rtl/cdr_filter.sv with rtl/cdr_defaults.svh; [A]."""
     frac, kp, ki = params["CDR_FRAC"], params["CDR_KP"], params["CDR_KI"]
     upd, lat = params["CDR_UPDATE_WORDS"], params["CDR_LATENCY_WORDS"]
     acc, integ = start_code << frac, 0
@@ -1118,7 +1143,8 @@ def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_ta
 def lock_time_us(err_ui, tol=LOCK_TOL_UI, hold_us=LOCK_HOLD_US, word_ps=WORD_PS):
     """From CDR enable to the time after which the sampling phase stays within +-tol UI of the
     data's centre (data_centre_ps) to the end of the run, which must last hold_us longer (specification,
-    section 4, model.cdr_lock_us). Returns None if the run never locks that long."""
+    section 4, model.cdr_lock_us). Returns None if the run never locks that long.
+    Follows: the specification, section 4 (model.cdr_lock_us)."""
     e = np.abs(np.asarray(err_ui, float))
     bad = np.nonzero(e > tol)[0]
     first_ok = 0 if bad.size == 0 else int(bad[-1]) + 1
@@ -1150,7 +1176,8 @@ def calibrate(lane, max_steps=64, start=32, vote_words=None):
     there, failed, with fe_not_idle. (The logic's wait words after a code change are left
     out: the behavioural lane has no pipeline.) Returns {"trims": [4 codes], "failed": [4
     bools], "trace": [[4 codes] a word], "words": n, "tfe": code, "fe_failed": bool,
-    "fe_not_idle": bool, "fe_trace": [codes a word]}."""
+    "fe_not_idle": bool, "fe_trace": [codes a word]}.
+    Follows: rtl/offset_cal.sv and rtl/fe_cal.sv (the specification, section 8)."""
     if vote_words is None:
         from kascaderx.train import read_vote_words
         vote_words = read_vote_words()
@@ -1224,7 +1251,8 @@ def calibrate(lane, max_steps=64, start=32, vote_words=None):
 def code_eyes(resp, grid=PHASE_GRID_PS):
     """The eyes of one code against the sampling instant over one UI centred on the pulse's
     peak: the model's worst-case eye (edge_eye_vs_phase), the pulse-alone peak-distortion eye
-    (the specification's formula) and the pulse-alone one over the measured span only."""
+    (the specification's formula) and the pulse-alone one over the measured span only.
+    Follows: the specification, section 4 (model.eye_height_mv); [C]."""
     taus = resp.t_peak - UI_PS / 2 + np.arange(0.0, UI_PS, grid)
     eye, lo, hi = edge_eye_vs_phase(resp, taus)
     pd_ext = pd_eye_vs_phase(resp, taus)
@@ -1244,7 +1272,8 @@ def tail_figures(resp, tau):
     termination a side (tail_term_ohm), the coupling's
     level a UI at the front end (stated, left out of the worst case), what the run of zeros
     still had to settle (added to the swing) and the drift it predicts in the reference window
-    (against pulse.py's reading of it). NaN where there is no tail."""
+    (against pulse.py's reading of it). NaN where there is no tail.
+    Follows: derived here (what the tail holds: Responses, LinearTail); no outside source."""
     c, main = cursors(lambda x: resp.at("p", x), tau)
     k = np.arange(c.size) - main
     beyond = float(np.sum(np.abs(c[tau + k * UI_PS > resp.span])))
@@ -1285,7 +1314,8 @@ def beyond_prbs7(resp, tau):
     most) at instant tau, mV. PRBS7 holds every 7-bit pattern but all zeros, so within such a
     window it reaches the worst case (but for the one pattern); cursors beyond it (runs of more
     than 6 zeros or 7 ones, and the channel's long tail) add to the worst case and are set by
-    the sequence in PRBS7."""
+    the sequence in PRBS7.
+    Follows: [C] over a seven-bit window (derived here)."""
     c, main = cursors(lambda x: resp.at("p", x), tau)
     a = np.abs(c)
     best = 0.0
@@ -1306,7 +1336,8 @@ def lane_tables(pi):
     """The behavioural lane's table arguments from an interpolator result (pi_meas.light's two
     tables, or pi_meas.die_tables' four, with skew_trim_ps where the die has one): ckd_phase_ps,
     cke_phase_ps, ckd_b_phase_ps, cke_b_phase_ps (64 values each, or None) and skew_trim_ps (16
-    values, or None). A table of the wrong length or not finite raises ModelError."""
+    values, or None). A table of the wrong length or not finite raises ModelError.
+    Follows: kascaderx/behav_lane.py's table arguments (kascaderx/pi_meas.py's tables)."""
     out = {}
     for k in PI_TABLES + PI_ODD_TABLES + (SKEW_TABLE,):
         v = pi.get(k)
@@ -1324,7 +1355,8 @@ def lane_data_dc(step_level_mv, deck_fe_offset_mv):
     trim the pulse deck ran at (a linear front end with offset o has a level of 2 o, and the
     behavioural lane carries o from the front end's table at its trained trim, on an idle line
     too). What is left is the front end's large-signal asymmetry: present while the data run,
-    absent on an idle line. NaN (no tail, no level read) stays NaN."""
+    absent on an idle line. NaN (no tail, no level read) stays NaN.
+    Follows: derived here (Responses, the die's level); no outside source."""
     lev = float(step_level_mv)
     off = float(deck_fe_offset_mv)
     if not math.isfinite(off):
@@ -1335,7 +1367,8 @@ def lane_data_dc(step_level_mv, deck_fe_offset_mv):
 def noise_margins(out):
     """The margin figures with device noise from a model result (no new run: the picked code's
     eye against instant, the budget, the CDR's dither and the interpolator table already in
-    it): bathtub_opening_noise_1e12_ui and timing_margin_noise_ui, set in `out`."""
+    it): bathtub_opening_noise_1e12_ui and timing_margin_noise_ui, set in `out`.
+    Follows: the specification, section 9 (the margins with device noise at 1e-12)."""
     det = out["_detail"]
     out["bathtub_opening_noise_1e12_ui"] = noise_opening_ps(
         det["taus"], det["eye"], out["noise_mv_rms"], out["budget_total_mv"], out["rj_ps"]) / UI_PS
@@ -1354,7 +1387,8 @@ def die_budget(out, frontend_offset_mv, residual_offset_mv):
     them (no new run): budget_residual_offset_mv, budget_frontend_offset_mv, budget_total_mv,
     eye_net_mv and each code's eye_net_codeC_mv, eye_net_noise_mv, and the margins with noise
     (noise_margins). The budget is one figure for every code, so the picked code does not move.
-    Returns `out`."""
+    Returns `out`.
+    Follows: the specification, section 8 (the lane as one die, with its own offsets)."""
     fo = _finite("frontend_offset_mv", frontend_offset_mv, "the die's budget")
     ro = _finite("residual_offset_mv", residual_offset_mv, "the die's budget")
     need = ("budget_residual_offset_mv", "budget_sensitivity_mv", "budget_total_mv",

@@ -40,3 +40,14 @@ def test_the_link_stays_in_model():
     for n in ("measure_and_model", "block_function", "plots", "link"):
         assert not hasattr(model_eq, n), n
 
+
+
+def test_every_equation_cites_what_it_follows():
+    import inspect
+    eqs = [(n, v) for n, v in vars(model_eq).items()
+           if (inspect.isfunction(v) or inspect.isclass(v)) and v.__module__ == model_eq.__name__
+           and not n.startswith("_") and n != "ModelError"]
+    assert len(eqs) > 30
+    for n, v in eqs:
+        lines = [ln.strip() for ln in (v.__doc__ or "").splitlines()]
+        assert sum(ln.startswith("Follows: ") for ln in lines) == 1, n
