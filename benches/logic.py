@@ -149,7 +149,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic_tb")]
 
-from kascaderx import runenv, train  # noqa: E402
+from kascaderx import model_logic, runenv, train  # noqa: E402
+# the rules and the model's side of the checks (kascaderx/cal_rules.py, model_logic.py)
+from kascaderx.cal_rules import idle_counts, idle_live, skew_votes  # noqa: E402,F401
+from kascaderx.model_logic import (edge_phase_ui, fe_rule, idle_live_before,  # noqa: E402,F401
+                                   skew_tables)
 from kascaderx.behav_lane import linear_fe_table  # noqa: E402
 
 PULSE = ROOT / "tests" / "cases" / "pulse_tt.csv"
@@ -230,22 +234,6 @@ CASES = [
 ]
 
 
-def edge_phase_ui(lane, words=64):
-    """Where the data's transitions cross the mid level on lane (a fresh BehavLane at 0 ppm, its
-    own superposition of the pulse), in UI from the pulse's peak in [-0.5, 0.5): the median over
-    `words` words' worth of PRBS7 bits. A bang-bang loop's unstable equilibrium samples the data
-    there (its edge clock then sits in the eye's centre)."""
-    ui = lane.ui
-    t = np.arange(0.0, words * 32 * ui, 0.25) + 64 * ui
-    v = lane.voltage_mv(t)
-    k = np.nonzero(np.sign(v[:-1]) != np.sign(v[1:]))[0]
-    tc = t[k] + 0.25 * v[k] / (v[k] - v[k + 1])
-    x = (tc - lane.t_peak_ps) / ui
-    x = (x + 0.5) % 1.0 - 0.5
-    # the crossings gather near +-0.5: take them around the circle's point opposite the peak
-    return float((np.median(x % 1.0) + 0.5) % 1.0 - 0.5)
-
-
 def hangup_tables(t_s, v, ckd, cke):
     """The interpolator tables of the hangup case: ckd and cke delayed alike (the edge clock
     stays 31.25 ps after the data clock) so that code 0's data sampling instant is HANGUP_UI
@@ -290,189 +278,33 @@ def operating_offsets(case):
     return [o + u for o, u in zip(case["offsets_mv"], case.get("uncal_mv", [0.0] * 4))]
 
 
-def fe_rule(decide, start=32, max_steps=64):
-    """The calibration rule (interfaces: the same as the slicers') on a decision function of the
-    code: (code where it stops, timed out). decide(code) is True for a high decision."""
-    code, prev, steps = start, None, 0
-    while True:
-        q = bool(decide(code))
-        if prev is not None and q != prev:
-            return code, False
-        if (q and code == 63) or (not q and code == 0) or steps == max_steps:
-            return code, True
-        prev = q
-        code += 1 if q else -1
-        steps += 1
-
-
 def expected_fe_code(table, offsets_mv, trims, step_mv=TRIM_STEP_MV):
-    """The code the front end's calibration should find on the behavioural lane: the data zero
-    (transmitter idle), no noise, the data slicers de and do at their trained codes; the decision
-    is the majority of the word's 32 data decisions (16 from each slicer; a tie reads low), so it
-    is high only when the front end's offset is above both slicers' thresholds."""
-    if len(table) != 64 or len(offsets_mv) != 4 or len(trims) != 4:
-        raise ValueError("expected_fe_code: a 64-code table, four offsets and four trims")
-    thr = [offsets_mv[s] + (trims[s] - 32) * step_mv for s in (0, 1)]
-
-    def decide(code):
-        ones = sum(16 for t in thr if table[code] > t)
-        return ones > 16
-    return fe_rule(decide)
-
-
-def _phi(x):
-    from math import erf, sqrt
-    return 0.5 * (1.0 + erf(x / sqrt(2.0)))
+    """The front end's code without noise (kascaderx/model_logic.py) at this bench's trim step."""
+    return model_logic.expected_fe_code(table, offsets_mv, trims, step_mv)
 
 
 def fe_outcomes(table, offsets_mv, trims, noise_mv=NOISE_MV, words=VOTE_WORDS, z=FE_Z,
                 step_mv=TRIM_STEP_MV):
-    """The set of (code, timed out) that the front end's calibration can end with on the
-    behavioural lane with noise: the data zero, the data slicers de and do at their trained codes,
-    each decision a one with probability Phi((table[code] - threshold) / noise) (1 or 0 with no
-    noise); the reading's decision is high when more than 16 x words of its 32 x words decisions
-    are ones. A reading whose expected count of ones lies within z standard deviations (and half
-    a count) of the tie may read either way: every such branch of the rule is followed."""
-    if len(table) != 64 or len(offsets_mv) != 4 or len(trims) != 4:
-        raise ValueError("fe_outcomes: a 64-code table, four offsets and four trims")
-    if not noise_mv >= 0 or int(words) != words or words < 1:
-        raise ValueError(f"fe_outcomes: noise_mv {noise_mv!r} and words {words!r}")
-    thr = [offsets_mv[s] + (trims[s] - 32) * step_mv for s in (0, 1)]
-    n = 16 * words                  # decisions of one slicer in a reading
-
-    def readings(code):             # the decisions the reading at code can give
-        if noise_mv == 0:
-            ps = [1.0 if table[code] > t else 0.0 for t in thr]
-        else:
-            ps = [_phi((table[code] - t) / noise_mv) for t in thr]
-        mean = n * sum(ps)
-        sd = (n * sum(p * (1 - p) for p in ps)) ** 0.5
-        tie = 16 * words + 0.5
-        if abs(mean - tie) <= z * sd + 0.5 * (sd > 0):
-            return (True, False)
-        return (mean > tie,)
-
-    out = set()
-
-    def walk(code, prev, steps):
-        for q in readings(code):
-            if prev is not None and q != prev:
-                out.add((code, False))
-            elif (q and code == 63) or (not q and code == 0) or steps == 64:
-                out.add((code, True))
-            else:
-                walk(code + (1 if q else -1), q, steps + 1)
-    walk(32, None, 0)
-    return out
+    """The front end's outcomes with noise (kascaderx/model_logic.py) at this bench's noise, words
+    a decision, FE_Z and trim step."""
+    return model_logic.fe_outcomes(table, offsets_mv, trims, noise_mv, words, z, step_mv)
 
 
 def rule_noise_mc(dies=2000, noise_mv=NOISE_MV, words=VOTE_WORDS, slicer_step_mv=1.5,
                   fe_step_mv=6.9, seed=1, cal_noise_mv=None):
-    """A Monte Carlo of the calibration rule with noise (model): for each die, two data slicers
-    with raw offsets uniform in +-40 mV trimmed by offset_cal's rule at slicer_step_mv a code,
-    then a front end with a raw offset uniform in +-150 mV and a linear table of fe_step_mv a code
-    trimmed by fe_cal's rule, decided by those two slicers; every decision a Gaussian draw of
-    noise_mv rms (cal_noise_mv, if given, for the slicers' own calibration: with their inputs
-    shorted after the front end, only the slicer's own noise reaches them), a reading the
-    majority of its 16 x words (slicer) or 32 x words (front end) decisions, ties low. Returns the
-    largest and the 99.9th-percentile magnitudes of the slicers' and of the front end's residual
-    offsets, and the fraction of dies whose front end is left above 10 mV."""
-    rng = np.random.default_rng(seed)
-
-    def rule(decide):
-        code, prev, steps = 32, None, 0
-        while True:
-            q = decide(code)
-            if prev is not None and q != prev:
-                return code
-            if (q and code == 63) or (not q and code == 0) or steps == 64:
-                return code
-            prev, code, steps = q, code + (1 if q else -1), steps + 1
-
-    def p_one(x, sigma=noise_mv):
-        return (1.0 if x > 0 else 0.0) if sigma == 0 else _phi(x / sigma)
-    sc = noise_mv if cal_noise_mv is None else cal_noise_mv
-    sl, fe = [], []
-    for _ in range(int(dies)):
-        thr = []
-        for _s in range(2):
-            o = rng.uniform(-40, 40)
-            c = rule(lambda c: rng.binomial(16 * words, p_one(-(o + (c - 32) * slicer_step_mv), sc))
-                     > 8 * words)
-            thr.append(o + (c - 32) * slicer_step_mv)
-            sl.append(abs(thr[-1]))
-        f0 = rng.uniform(-150, 150)
-
-        def fe_out(c):
-            return f0 - (c - 32) * fe_step_mv
-        c = rule(lambda c: sum(rng.binomial(16 * words, p_one(fe_out(c) - t)) for t in thr)
-                 > 16 * words)
-        fe.append(abs(fe_out(c)))
-    sl, fe = np.array(sl), np.array(fe)
-    return {"slicer_worst_mv": float(sl.max()), "slicer_q999_mv": float(np.quantile(sl, 0.999)),
-            "fe_worst_mv": float(fe.max()), "fe_q999_mv": float(np.quantile(fe, 0.999)),
-            "fe_above_10mv": float(np.mean(fe > 10.0))}
-
-
-def idle_counts(dw, ew, words):
-    """The idle check's counts of fe_cal over a reading (rtl/fe_cal.sv): dw and ew are the
-    reading's data and edge words as (n, 32) arrays of 0 / 1 (bit k of word w at [w, k]); the
-    counts take the first `words` of them. Returns (t2, g, r): pairs (d[k], d[k+2]) that
-    differ; triples with d[k] = d[k+1] != e[k]; the same with the data pair two bits on,
-    d[k+2] = d[k+3] != e[k] (indices modulo 32), k = 0..30."""
-    dw = np.asarray(dw, dtype=int)[:words]
-    ew = np.asarray(ew, dtype=int)[:words]
-    if dw.shape != (words, 32) or ew.shape != (words, 32):
-        raise ValueError(f"idle_counts: need {words} data and edge words of 32 bits")
-    k = np.arange(31)
-    t2 = int(np.sum(dw[:, :30] != dw[:, 2:32]))
-    g = int(np.sum((dw[:, k] == dw[:, k + 1]) & (ew[:, k] != dw[:, k])))
-    a, b = dw[:, (k + 2) % 32], dw[:, (k + 3) % 32]
-    r = int(np.sum((a == b) & (ew[:, k] != a)))
-    return t2, g, r
-
-
-def idle_live(t2, g, r, words):
-    """fe_cal's idle check on a reading's counts over `words` words: live when more than 3/8 of
-    the 30 x words pairs differ (t2) and 8 g < 3 r."""
-    return 8 * t2 > 90 * words and 8 * g < 3 * r
-
-
-def idle_live_before(t2, g, words):
-    """The idle check that stood before (commit 44a03b0): t2 > 3/8 of its pairs and g below 1/8
-    of its 31 x words triples, both over all the reading's words."""
-    return 8 * t2 > 90 * words and 8 * g < 31 * words
+    """The Monte Carlo of the calibration rules with noise (kascaderx/model_logic.py) at this
+    bench's noise and words a decision."""
+    return model_logic.rule_noise_mc(dies, noise_mv, words, slicer_step_mv, fe_step_mv, seed,
+                                     cal_noise_mv)
 
 
 def idle_tables(cals, noise_mv, edge_mv, seed, fe_step_mv=FE_STEP_MV, words=None,
                 fe_range_mv=150.0, resid_mv=0.7):
-    """Decisions of an idle line for the idle check's count (idle_mc): for each of `cals`
-    calibrations, a front end whose offset at the slicer input is f0 - (code - 32) x fe_step_mv
-    (f0 uniform in +-fe_range_mv) and four slicer thresholds, the data slicers' uniform in
-    +-resid_mv (half a trim step: what the calibration leaves) and the edge slicers' edge_mv
-    higher (each with its own +-resid_mv); every decision the offset plus a Gaussian draw of
-    noise_mv rms against its slicer's threshold (data bit k from de for k even, do for k odd; edge
-    bit k from ee, eo alike). Yields, a calibration at a time, (f0, thresholds, words) with words
-    a (64, VOTE_WORDS) array of {e, d} as 64-bit integers (bit k of d at k, of e at 32 + k)."""
+    """An idle line's decisions (kascaderx/model_logic.py) at this bench's front-end step and
+    words a decision (VOTE_WORDS when words is None)."""
     words = VOTE_WORDS if words is None else words
-    if int(cals) != cals or cals < 1 or not noise_mv > 0:
-        raise ValueError(f"idle_tables: cals {cals!r} and noise_mv {noise_mv!r}")
-    rng = np.random.default_rng(seed)
-    sl = np.arange(32) % 2
-    fe_code = np.arange(64)
-    for _ in range(int(cals)):
-        f0 = rng.uniform(-fe_range_mv, fe_range_mv)
-        thr = rng.uniform(-resid_mv, resid_mv, 4)
-        thr[2:] += edge_mv
-        fe = f0 - (fe_code - 32) * fe_step_mv                        # (64,)
-        vd = fe[:, None, None] + rng.normal(0.0, noise_mv, (64, words, 32))
-        ve = fe[:, None, None] + rng.normal(0.0, noise_mv, (64, words, 32))
-        d = (vd > thr[sl]).astype(np.uint64)
-        e = (ve > thr[2 + sl]).astype(np.uint64)
-        sh = np.arange(32, dtype=np.uint64)
-        packed = (np.sum(d << sh, axis=-1, dtype=np.uint64)
-                  | np.sum(e << (sh + np.uint64(32)), axis=-1, dtype=np.uint64))
-        yield f0, thr, packed
+    return model_logic.idle_tables(cals, noise_mv, edge_mv, seed, fe_step_mv, words, fe_range_mv,
+                                   resid_mv)
 
 
 def idle_mc(folder, cals, settings, fe_cal_src=None, seed=1000):
@@ -527,47 +359,10 @@ def idle_mc(folder, cals, settings, fe_cal_src=None, seed=1000):
 
 
 def idle_stats(t_s, v, noise_mv, fe_mv=(-8.0, -4.0, 0.0, 4.0, 8.0), readings=4, seed=500):
-    """The idle check's counts on live data: the behavioural lane (the bench's pulse, ideal
-    tables, the bench's jitter and aperture, noise_mv rms) at every interpolator code and each
-    front-end offset in fe_mv, `readings` readings of VOTE_WORDS words each, counted over their
-    first VOTE_WORDS - 1 words as fe_cal counts them. Returns the smallest t2 fraction, the
-    largest g fraction, the largest g / r, and the readings that the check finds live against
-    all readings (now, and by the check before)."""
-    from kascaderx.behav_lane import BehavLane
-    ckd = [c * 125.0 / 64 for c in range(64)]
-    cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
-    iw = VOTE_WORDS - 1
-    t2_min, g_max, ratio_max, live, live_before, n = 1.0, 0.0, 0.0, 0, 0, 0
-    for code in range(64):
-        for j, fe in enumerate(fe_mv):
-            lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS, rj_ps=RJ_PS, noise_mv=noise_mv,
-                             seed=seed + 64 * j + code, fe_table_mv=[fe] * 64)
-            for _ in range(readings):
-                dw = np.zeros((VOTE_WORDS, 32), int)
-                ew = np.zeros((VOTE_WORDS, 32), int)
-                for w in range(VOTE_WORDS):
-                    for c in range(4):
-                        d, e = lane.step(code)
-                        dw[w, 8 * c:8 * c + 8] = d
-                        ew[w, 8 * c:8 * c + 8] = e
-                t2, g, r = idle_counts(dw, ew, iw)
-                t2b, gb, _ = idle_counts(dw, ew, VOTE_WORDS)
-                n += 1
-                live += idle_live(t2, g, r, iw)
-                live_before += idle_live_before(t2b, gb, VOTE_WORDS)
-                t2_min = min(t2_min, t2 / (30 * iw))
-                g_max = max(g_max, g / (31 * iw))
-                ratio_max = max(ratio_max, g / r if r else float("inf"))
-    return {"t2_min": t2_min, "g_max": g_max, "ratio_max": ratio_max, "live": live,
-            "live_before": live_before, "readings": n}
-
-
-def skew_tables(skew_ps, cke):
-    """cke_b's table for a case whose cke_b lies skew_ps off cke + 62.5 ps (negative: early), on
-    the edge clock's table cke (ps, modulo 125)."""
-    if not abs(float(skew_ps)) < 31.25 or len(cke) != 64:
-        raise ValueError(f"skew_tables: skew {skew_ps!r} ps and a 64-code table")
-    return [(c + 62.5 + float(skew_ps)) % 125.0 for c in cke]
+    """The idle check's counts on live data (kascaderx/model_logic.py) at this bench's words a
+    decision, aperture and jitter."""
+    return model_logic.idle_stats(t_s, v, noise_mv, VOTE_WORDS, APERTURE_PS, RJ_PS, fe_mv,
+                                  readings, seed)
 
 
 def skew_residual_ps(skew_ps, code, table=SKEW_TRIM_PS):
@@ -595,67 +390,15 @@ def skew_steps(entries):
     return out
 
 
-def skew_votes(dw, ew):
-    """The skew step's votes (rtl/skew_cal.sv) of consecutive words: dw and ew are (n, 32) arrays
-    of 0 / 1 (bit k of word w at [w, k]), the pairs running on across the words' boundaries.
-    Returns (n - 1) values, one a word from the second on (its pairs with the boundary pair
-    before it): the Alexander votes (+1 early: the edge sample equal to the older bit; -1 late)
-    of eo's samples (odd k) less those of ee's (even k)."""
-    dw = np.asarray(dw, dtype=int)
-    ew = np.asarray(ew, dtype=int)
-    if dw.ndim != 2 or dw.shape[1] != 32 or ew.shape != dw.shape or dw.shape[0] < 2:
-        raise ValueError("skew_votes: two or more data and edge words of 32 bits")
-    d = dw.ravel()
-    e = ew.ravel()
-    vote = np.where(d[:-1] != d[1:], np.where(e[:-1] == d[:-1], 1, -1), 0)    # pair k, E[k]
-    sign = np.where(np.arange(vote.size) % 2 == 1, 1, -1)                     # eo +, ee -
-    per = (vote * sign)[31:]                      # from E[31] of word 0 on: word 1's pairs
-    return per[:32 * (dw.shape[0] - 1)].reshape(-1, 32).sum(axis=1)
-
-
 def skew_stats(t_s, v, skews_ps=(-1.0, -0.5, 0.0, 0.5, 1.0), words=2000, seed=600):
-    """The skew step's vote statistics on the behavioural lane (the bench's pulse, ideal tables,
-    jitter, aperture and NOISE_MV): for each residual skew of cke_b (skew_tables), at the
-    interpolator code where the votes of both edge slicers together change from early to late
-    (the CDR's lock point, found over 160 words a code) and at the code after it, `words`
-    words of skew_votes. Returns a list of dicts: skew_ps, code, mean and sd a word."""
-    from kascaderx.behav_lane import BehavLane
-    ckd = [c * 125.0 / 64 for c in range(64)]
-    cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
-
-    def run(ckeb, code, n, s):
-        lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS, rj_ps=RJ_PS, seed=s, noise_mv=NOISE_MV,
-                         cke_b_phase_ps=ckeb)
-        d, e = [], []
-        for _ in range(4 * n):
-            a, b = lane.step(code)
-            d.append(a)
-            e.append(b)
-        return np.array(d).reshape(n, 32), np.array(e).reshape(n, 32)
-    out = []
-    for sk in skews_ps:
-        ckeb = skew_tables(sk, cke)
-        tot = []
-        for code in range(64):
-            dw, ew = run(ckeb, code, 40, seed)
-            dd, ee = dw.ravel(), ew.ravel()
-            tot.append(int(np.sum(np.where(dd[:-1] != dd[1:],
-                                           np.where(ee[:-1] == dd[:-1], 1, -1), 0))))
-        lock = [c for c in range(64) if tot[c] > 0 and tot[(c + 1) % 64] <= 0]
-        if not lock:
-            raise runenv.SetupError(f"skew_stats: no lock point at a skew of {sk} ps")
-        for code in (lock[0], (lock[0] + 1) % 64):
-            dw, ew = run(ckeb, code, words + 1, seed + 1)
-            x = skew_votes(dw, ew)
-            out.append({"skew_ps": sk, "code": code, "mean": float(x.mean()),
-                        "sd": float(x.std())})
-    return out
+    """The skew step's vote statistics (kascaderx/model_logic.py) at this bench's noise, aperture
+    and jitter."""
+    return model_logic.skew_stats(t_s, v, NOISE_MV, APERTURE_PS, RJ_PS, skews_ps, words, seed)
 
 
 def ideal_code(offset_mv, step_mv=TRIM_STEP_MV):
-    """The trim code whose offset, offset_mv + (code - 32) step, is nearest 0 (within 0..63)."""
-    codes = np.arange(64)
-    return int(codes[np.argmin(np.abs(offset_mv + (codes - 32) * step_mv))])
+    """The ideal trim code (kascaderx/model_logic.py) at this bench's trim step."""
+    return model_logic.ideal_code(offset_mv, step_mv)
 
 
 def read_pulse(path=PULSE):
