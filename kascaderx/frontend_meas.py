@@ -66,7 +66,7 @@ import resource
 
 import numpy as np
 
-from kascaderx import mismatch, runenv
+from kascaderx import cal_rules, mismatch, runenv
 from kascaderx.measure import MeasureError, read_wrdata
 from kascaderx import slicer_meas
 
@@ -293,25 +293,14 @@ def trim_bits(code):
 
 
 def calibrate(decide, start=ZERO_CODE, max_steps=MAX_STEPS):
-    """The calibration rule (the slicers' and the front end's): start at `start`, read the
-    decision (decide(code) -> True when the output is high); high -> code + 1, low -> code - 1;
-    read again; stop at the first code whose decision differs from the previous code's. Leaving
-    0..63, or more steps than max_steps, is a time-out and the code stays where the rule stopped.
-    Returns (code, timed_out, steps)."""
-    code = start
-    trim_bits(code)
-    prev = bool(decide(code))
-    steps = 0
-    while True:
-        nxt = code + 1 if prev else code - 1
-        if not 0 <= nxt < N_CODES or steps >= max_steps:
-            return code, True, steps
-        steps += 1
-        code = nxt
-        d = bool(decide(code))
-        if d != prev:
-            return code, False, steps
-        prev = d
+    """The calibration rule (the slicers' and the front end's: kascaderx/cal_rules.py trim_walk;
+    rtl/fe_cal.sv): start at `start`, read the decision (decide(code) -> True when the output is
+    high); high -> code + 1, low -> code - 1; read again; stop at the first code whose decision
+    differs from the previous code's. Leaving 0..63, or more steps than max_steps, is a time-out
+    and the code stays where the rule stopped. Returns (code, timed_out, steps)."""
+    trim_bits(start)
+    code, timed_out, steps, _ = cal_rules.trim_walk(decide, start, max_steps, N_CODES)
+    return code, timed_out, steps
 
 
 def calibrate_table(table_mv, start=ZERO_CODE):

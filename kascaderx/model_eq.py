@@ -33,6 +33,10 @@ import numpy as np
 
 from kascaderx.behav_lane import SKEW_RESET
 from kascaderx.errors import KascaderxError
+# the logic's rules, one form each (kascaderx/cal_rules.py); bbpd_vote and cdr_update stay
+# importable from here and from kascaderx.model
+from kascaderx.cal_rules import (bbpd_vote, cdr_update, idle_counts, idle_live,  # noqa: F401
+                                 reading_high, trim_step, trim_walk)
 
 UI_PS = 62.5
 PERIOD_PS = 125.0
@@ -1054,37 +1058,6 @@ def tau_of_phase(phase_ps, t_peak_ps, ui=UI_PS):
 
 # =========================================================================== CDR
 
-def bbpd_vote(d_word, e_word, d_prev_last):
-    """Alexander detector over one word [A] (specification's rule): for each k with
-    D[k] != D[k+1] (D[-1] is the previous word's last bit, taken with this word's first), the
-    edge sample between them votes +1 (clock early) when it equals D[k], else -1. Returns the
-    vote sum. e_word[k] is the edge sample between d_word[k] and d_word[k+1]; the edge sample
-    between the previous word's last bit and d_word[0] is the previous word's last one,
-    passed as d_prev_last = (last data bit, last edge sample) or None.
-    Follows: [A]; rtl/cdr_bbpd.sv."""
-    s = 0
-    if d_prev_last is not None:
-        dl, el = d_prev_last
-        if dl != d_word[0]:
-            s += 1 if el == dl else -1
-    for k in range(len(d_word) - 1):
-        if d_word[k] != d_word[k + 1]:
-            s += 1 if e_word[k] == d_word[k] else -1
-    return s
-
-
-def cdr_update(state, pd, kp, ki, frac):
-    """One loop update (the specification's cdr_filter equations):
-        integ <= integ + KI pd;  acc <= (acc + KP pd + integ) mod 2^(6 + FRAC)  (the old integ);
-        code = acc >> FRAC.
-    state = (acc, integ); returns (acc, integ, code).
-    Follows: rtl/cdr_filter.sv's equations (the blocks page, cdr_filter)."""
-    acc, integ = state
-    acc_new = (acc + kp * pd + integ) % (1 << (6 + frac))
-    integ_new = integ + ki * pd
-    return acc_new, integ_new, acc_new >> frac
-
-
 def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_tau_ps=None,
             fe_code=32, skew_code=SKEW_RESET):
     """The CDR loop closed around a behavioural lane (kascaderx/behav_lane.py) for `words`
@@ -1172,7 +1145,7 @@ def calibrate(lane, max_steps=64, start=32, vote_words=None):
     vote_words - 1 words: a reading in which more than 3/8 of the pairs of a data slicer's
     decisions two apart differ (t2), and 8 g < 3 r (g: neighbouring data decisions that agree
     around a differing edge decision; r: the same with the data pair two bits on), is live data
-    (benches/logic.py idle_counts and idle_live, rtl/fe_cal.sv): the front end's step stops
+    (kascaderx/cal_rules.py idle_counts and idle_live, rtl/fe_cal.sv): the front end's step stops
     there, failed, with fe_not_idle. (The logic's wait words after a code change are left
     out: the behavioural lane has no pipeline.) Returns {"trims": [4 codes], "failed": [4
     bools], "trace": [[4 codes] a word], "words": n, "tfe": code, "fe_failed": bool,
@@ -1197,24 +1170,21 @@ def calibrate(lane, max_steps=64, start=32, vote_words=None):
                 d, e = lane.step(hold_code, list(codes), cal=True)
                 ones += [sum(d[0::2]), sum(d[1::2]), sum(e[0::2]), sum(e[1::2])]
             trace.append(list(codes))
-        dec = [int(n > 8 * vote_words) for n in ones]
+        dec = [int(reading_high(n, vote_words, 16)) for n in ones]
         for i in range(4):
             if done[i]:
                 continue
-            if prev[i] is not None and dec[i] != prev[i]:
-                done[i] = True
-                continue
+            state, nxt = trim_step(codes[i], dec[i], prev[i])
             prev[i] = dec[i]
-            nxt = codes[i] + (1 if dec[i] else -1)
-            if not 0 <= nxt <= 63:
-                done[i] = failed[i] = True
+            if state != "step":
+                done[i] = True
+                failed[i] = state == "fail"
                 continue
             codes[i] = nxt
         steps += 1
     for i in range(4):
         if not done[i]:
             failed[i] = True
-    from kascaderx.frontend_meas import calibrate as rule
     fe_trace = []
     live = []
 
@@ -1222,26 +1192,26 @@ def calibrate(lane, max_steps=64, start=32, vote_words=None):
         pass
 
     def fe_decision(tfe):
-        ones = t2 = g = r = 0
-        for w in range(vote_words):
+        ones = 0
+        dws, ews = [], []
+        for _ in range(vote_words):
             dw, ew = [], []
             for _ in range(4):
                 d, e = lane.step(hold_code, list(codes), cal=False, fe_code=tfe, tx_idle=True)
                 dw += d
                 ew += e
             ones += sum(dw)
-            if w < vote_words - 1:             # the check leaves the reading's last word out
-                t2 += sum(dw[k] != dw[k + 2] for k in range(30))
-                g += sum(dw[k] == dw[k + 1] != ew[k] for k in range(31))
-                r += sum(dw[(k + 2) % 32] == dw[(k + 3) % 32] != ew[k] for k in range(31))
+            dws.append(dw)
+            ews.append(ew)
             fe_trace.append(tfe)
-        if 8 * t2 > 90 * (vote_words - 1) and 8 * g < 3 * r:
+        # the check leaves the reading's last word out
+        if idle_live(*idle_counts(dws, ews, vote_words - 1), vote_words - 1):
             live.append(tfe)
             raise _NotIdle
-        return ones > 16 * vote_words
+        return reading_high(ones, vote_words, 32)
 
     try:
-        tfe, fe_failed, _ = rule(fe_decision, start=start, max_steps=max_steps)
+        tfe, fe_failed, _, _ = trim_walk(fe_decision, start=start, max_steps=max_steps)
     except _NotIdle:
         tfe, fe_failed = live[0], True
     return {"trims": codes, "failed": failed, "trace": trace, "words": len(trace) + len(fe_trace),

@@ -15,7 +15,8 @@ from __future__ import annotations
 import numpy as np
 
 from kascaderx import runenv
-from kascaderx.cal_rules import idle_counts, idle_live, skew_votes
+from kascaderx.cal_rules import (alexander_votes, idle_counts, idle_live, reading_high,
+                                 reading_limit, skew_votes, trim_step, trim_walk)
 
 
 def edge_phase_ui(lane, words=64):
@@ -35,18 +36,11 @@ def edge_phase_ui(lane, words=64):
 
 
 def fe_rule(decide, start=32, max_steps=64):
-    """The calibration rule (interfaces: the same as the slicers') on a decision function of the
-    code: (code where it stops, timed out). decide(code) is True for a high decision."""
-    code, prev, steps = start, None, 0
-    while True:
-        q = bool(decide(code))
-        if prev is not None and q != prev:
-            return code, False
-        if (q and code == 63) or (not q and code == 0) or steps == max_steps:
-            return code, True
-        prev = q
-        code += 1 if q else -1
-        steps += 1
+    """The calibration rule (interfaces: the same as the slicers'; cal_rules.trim_walk) on a
+    decision function of the code: (code where it stops, timed out). decide(code) is True for a
+    high decision."""
+    code, timed_out, _, _ = trim_walk(decide, start, max_steps)
+    return code, timed_out
 
 
 def expected_fe_code(table, offsets_mv, trims, step_mv):
@@ -60,7 +54,7 @@ def expected_fe_code(table, offsets_mv, trims, step_mv):
 
     def decide(code):
         ones = sum(16 for t in thr if table[code] > t)
-        return ones > 16
+        return reading_high(ones, 1, 32)
     return fe_rule(decide)
 
 
@@ -90,7 +84,7 @@ def fe_outcomes(table, offsets_mv, trims, noise_mv, words, z, step_mv):
             ps = [_phi((table[code] - t) / noise_mv) for t in thr]
         mean = n * sum(ps)
         sd = (n * sum(p * (1 - p) for p in ps)) ** 0.5
-        tie = 16 * words + 0.5
+        tie = reading_limit(words, 32) - 0.5
         if abs(mean - tie) <= z * sd + 0.5 * (sd > 0):
             return (True, False)
         return (mean > tie,)
@@ -99,12 +93,13 @@ def fe_outcomes(table, offsets_mv, trims, noise_mv, words, z, step_mv):
 
     def walk(code, prev, steps):
         for q in readings(code):
-            if prev is not None and q != prev:
+            state, nxt = trim_step(code, q, prev)
+            if state == "done":
                 out.add((code, False))
-            elif (q and code == 63) or (not q and code == 0) or steps == 64:
+            elif state == "fail" or steps == 64:
                 out.add((code, True))
             else:
-                walk(code + (1 if q else -1), q, steps + 1)
+                walk(nxt, q, steps + 1)
     walk(32, None, 0)
     return out
 
@@ -123,14 +118,7 @@ def rule_noise_mc(dies, noise_mv, words, slicer_step_mv=1.5, fe_step_mv=6.9, see
     rng = np.random.default_rng(seed)
 
     def rule(decide):
-        code, prev, steps = 32, None, 0
-        while True:
-            q = decide(code)
-            if prev is not None and q != prev:
-                return code
-            if (q and code == 63) or (not q and code == 0) or steps == 64:
-                return code
-            prev, code, steps = q, code + (1 if q else -1), steps + 1
+        return trim_walk(decide, 32, 64)[0]
 
     def p_one(x, sigma=noise_mv):
         return (1.0 if x > 0 else 0.0) if sigma == 0 else _phi(x / sigma)
@@ -140,16 +128,16 @@ def rule_noise_mc(dies, noise_mv, words, slicer_step_mv=1.5, fe_step_mv=6.9, see
         thr = []
         for _s in range(2):
             o = rng.uniform(-40, 40)
-            c = rule(lambda c: rng.binomial(16 * words, p_one(-(o + (c - 32) * slicer_step_mv), sc))
-                     > 8 * words)
+            c = rule(lambda c: reading_high(
+                rng.binomial(16 * words, p_one(-(o + (c - 32) * slicer_step_mv), sc)), words, 16))
             thr.append(o + (c - 32) * slicer_step_mv)
             sl.append(abs(thr[-1]))
         f0 = rng.uniform(-150, 150)
 
         def fe_out(c):
             return f0 - (c - 32) * fe_step_mv
-        c = rule(lambda c: sum(rng.binomial(16 * words, p_one(fe_out(c) - t)) for t in thr)
-                 > 16 * words)
+        c = rule(lambda c: reading_high(
+            sum(rng.binomial(16 * words, p_one(fe_out(c) - t)) for t in thr), words, 32))
         fe.append(abs(fe_out(c)))
     sl, fe = np.array(sl), np.array(fe)
     return {"slicer_worst_mv": float(sl.max()), "slicer_q999_mv": float(np.quantile(sl, 0.999)),
@@ -265,8 +253,7 @@ def skew_stats(t_s, v, noise_mv, aperture_ps, rj_ps, skews_ps=(-1.0, -0.5, 0.0, 
         for code in range(64):
             dw, ew = run(ckeb, code, 40, seed)
             dd, ee = dw.ravel(), ew.ravel()
-            tot.append(int(np.sum(np.where(dd[:-1] != dd[1:],
-                                           np.where(ee[:-1] == dd[:-1], 1, -1), 0))))
+            tot.append(int(np.sum(alexander_votes(dd, ee[:-1]))))
         lock = [c for c in range(64) if tot[c] > 0 and tot[(c + 1) % 64] <= 0]
         if not lock:
             raise runenv.SetupError(f"skew_stats: no lock point at a skew of {sk} ps")

@@ -36,7 +36,7 @@ import threading
 
 import numpy as np
 
-from kascaderx import measure, mismatch, runenv
+from kascaderx import cal_rules, measure, mismatch, runenv
 
 ZERO_CODE = 32
 N_CODES = 64
@@ -362,23 +362,16 @@ def _bisect(decide, lo, hi, resolution_mv):
 
 
 def calibrate(decide_at_code, start=ZERO_CODE, n_codes=N_CODES, max_steps=N_CODES):
-    """The calibration rule on decide_at_code(code) -> q_p (True high). Returns (code, trace) with
-    trace the list of (code, decision) read; raises CalTimeout when the code would leave
-    0..n_codes-1 or after max_steps steps."""
-    code = start
-    prev = bool(decide_at_code(code))
-    trace = [(code, prev)]
-    for _ in range(max_steps):
-        nxt = code + 1 if prev else code - 1
-        if nxt < 0 or nxt > n_codes - 1:
-            raise CalTimeout(f"calibration left the code range at code {code}", code)
-        code = nxt
-        d = bool(decide_at_code(code))
-        trace.append((code, d))
-        if d != prev:
-            return code, trace
-        prev = d
-    raise CalTimeout(f"calibration did not end within {max_steps} steps", code)
+    """The calibration rule (kascaderx/cal_rules.py trim_walk; rtl/offset_cal.sv) on
+    decide_at_code(code) -> q_p (True high). Returns (code, trace) with trace the list of (code,
+    decision) read; raises CalTimeout when the code would leave 0..n_codes-1 or after max_steps
+    steps."""
+    code, timed_out, steps, trace = cal_rules.trim_walk(decide_at_code, start, max_steps, n_codes)
+    if timed_out and steps < max_steps:
+        raise CalTimeout(f"calibration left the code range at code {code}", code)
+    if timed_out:
+        raise CalTimeout(f"calibration did not end within {max_steps} steps", code)
+    return code, trace
 
 
 def trim_figures(offsets_mv):
