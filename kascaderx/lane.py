@@ -14,8 +14,8 @@ pi_step_ps, pi_inl_ps, the worst over the data nets ckd and ckd_b, pi_back_step_
 pi_back_step_code, each data net's step and INL, pi_edge_skew_ps and the odd nets' skews, and a
 comment line naming the nets) and its margins with device noise (die_margin_figures:
 timing_margin_noise_ui, eye_net_noise_mv, and the model_* terms beside them) and its CDR lock
-at +-300 ppm (model_cdr_lock_us), made on the lane at the edge clock's skew trim code that
-training left (model.lock_at_skew). It leaves in its run folder the data of its eye plot and of
+at +-300 ppm (model_cdr_lock_us), made once, on the lane at the edge clock's skew trim code that
+training left (model.lock_at_skew; the model's link leaves them out, lock=False). It leaves in its run folder the data of its eye plot and of
 the die's bathtub with and without the noise (kascaderx/run_plots.py: plot_eye.json,
 plot_bathtub_die.json), from which kascaderx.results draws the sign-off run's plots; --plot and
 --plot-bathtub draw them for a design run.
@@ -334,7 +334,8 @@ def trained_codes(run, folder, die=DIE):
     model.die_budget), and every figure that takes the budget follows. Returns (codes, model
     result, training)."""
     from kascaderx import behav_lane, model, train
-    res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die)
+    # the model's lock runs are made once, below, at the skew code that training leaves
+    res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die, lock=False)
     lane = behav_lane.BehavLane(**res["lane_params"])
     tr = train.train(lane, pathlib.Path(folder) / "train", boost_code=res["boost_code"])
     if tr["status"] != "done":

@@ -1470,15 +1470,18 @@ def lock_at_skew(out, skew_code, log=None):
     skew trim table) and data centre, with the result's lock runs' starts, lengths and seed
     ("lock_runs"): for the lane as trained (the trim code that training leaves). The runs are seeded, so at the code
     the result's runs were made at (cdr_lock_skew_code) they would give the same figures: those
-    are kept without a run. Sets the figures and the traces in `out` and returns `out`."""
-    need = ("lock_lane", "lock_runs", "cdr_params", "data_centre_tau_ps", "cdr_lock_skew_code",
-            "_detail")
+    are kept without a run. A result whose lock runs were left out (link with lock False: "cdr_lock_skew_code"
+    None) gets them here. Sets the figures and the traces in `out` and returns `out`."""
+    need = ("lock_lane", "lock_runs", "cdr_params", "data_centre_tau_ps", "_detail")
+    if "cdr_lock_skew_code" not in out:
+        raise ModelError("the lock at a skew code: the model result lacks cdr_lock_skew_code")
     missing = [k for k in need if out.get(k) is None]
     if missing:
         raise ModelError(f"the lock at a skew code: the model result lacks {', '.join(missing)}")
     if isinstance(skew_code, bool) or not isinstance(skew_code, (int, np.integer)):
         raise ModelError(f"skew_code must be a whole number, not {skew_code!r}")
-    if int(skew_code) == int(out["cdr_lock_skew_code"]):
+    made = out["cdr_lock_skew_code"]
+    if made is not None and int(skew_code) == int(made):
         return out
     params = {k: int(v) for k, v in out["cdr_params"].items()}
     how = out["lock_runs"]
@@ -1492,7 +1495,7 @@ def lock_at_skew(out, skew_code, log=None):
 
 def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
          lock_starts=LOCK_STARTS, settle_words=1500, lock_words=LOCK_WORDS, channel=None,
-         frontend_ac=None, span_only=False):
+         frontend_ac=None, span_only=False, lock=True):
     """The whole link model at one corner (every figure a model figure). responses: pulse.py's
     {code: {...}}; slicer: slicer_meas.light's; frontend: frontend_meas.offset_mismatch's; pi:
     pi_meas.light's; params: read_cdr_defaults'; channel: pulse.channel_pulse's; frontend_ac:
@@ -1502,7 +1505,9 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
     nets' (light: the odd nets 62.5 ps behind them) or the four nets' as measured (die_tables),
     with cke_b's skew trim table where pi gives one (skew_trim_ps): every CDR run (the settling,
     the dither, the lock runs) is on the lane of those tables, the lock runs at the trim's reset
-    code (lock_runs; lock_at_skew makes them again at another code). Returns a plain dict (see
+    code (lock_runs; lock_at_skew makes them again at another code). With lock False the lock
+    runs are left to lock_at_skew (bench lane makes them once, at the code that training leaves):
+    LOCK_KEYS stand at None and the result holds no lock traces. Returns a plain dict (see
     benches/model.py), with "lock_lane", the lock runs' lane."""
     t_cpu = time.process_time()
     say = log or (lambda *a: None)
@@ -1587,8 +1592,11 @@ def link(responses, slicer, frontend, pi, params, rj_ps=RJ_PS, log=None,
     dither_peak = float(np.max(np.abs(e0 - e0.mean())))
     mean_off = float(e0.mean())
     lane_args = lock_lane(R, pi, slicer, rj_ps)
-    locked = lock_runs(lane_args, params, dcentre, SKEW_RESET, lock_starts, lock_words, log=say)
-    traces = locked.pop("traces")
+    if lock:
+        locked = lock_runs(lane_args, params, dcentre, SKEW_RESET, lock_starts, lock_words, log=say)
+        traces = locked.pop("traces")
+    else:
+        locked, traces = {k: None for k in LOCK_KEYS}, {}
     inl, step = float(pi["inl_ps"]), float(pi["step_ps"])
     # The interpolator's worst code-change excursion (the light run's codes 0 to 15, which hold a
     # mid-quadrant change, or a die's 64 codes on the four nets), taken as if every sample saw

@@ -343,7 +343,9 @@ def test_trained_codes_make_the_lock_at_the_trained_skew_code(monkeypatch, tmp_p
     it; a training result without one fails."""
     from kascaderx import behav_lane, slicer_meas, train
     res = {"lane_params": {}, "boost_code": 1, "cpu_s": {}, "die_frontend_table_mv": [0.0] * 64}
-    monkeypatch.setattr(model, "measure_and_model", lambda run, folder, die: res)
+    asked = []
+    monkeypatch.setattr(model, "measure_and_model",
+                        lambda run, folder, die, **k: asked.append(k) or res)
     monkeypatch.setattr(behav_lane, "BehavLane", lambda **k: "lane")
     monkeypatch.setattr(train, "train", lambda lane_, folder, boost_code: {
         "status": "done", "pi_code": 20, "trims": [30, 31, 32, 33], "tfe_code": 35, **tr_extra})
@@ -357,6 +359,8 @@ def test_trained_codes_make_the_lock_at_the_trained_skew_code(monkeypatch, tmp_p
             lane.trained_codes(None, tmp_path, die=1)
         return
     codes, got, tr = lane.trained_codes(None, tmp_path, die=1)
+    # the link's own lock runs (at the reset code) left out: one pass, at the trained code
+    assert asked == [{"lock": False}]
     assert seen == [code] and type(seen[0]) is int
     assert codes["tsk"] == code
     assert "lock_trained" in got["cpu_s"]

@@ -1217,6 +1217,28 @@ def test_link_lock_is_lock_runs_on_its_lock_lane_at_the_reset_code():
         model.lock_runs({**out["lock_lane"], "ppm": 300.0}, p, out["data_centre_tau_ps"])
 
 
+def test_link_without_lock_leaves_the_runs_to_lock_at_skew():
+    """lock=False: no lock runs in link (its figures None, no traces); lock_at_skew then makes
+    them, and at the reset code gives link's own figures to the digit, at another code the
+    lock_runs of that code."""
+    full, p = _linked()
+    out, _ = _linked(lock=False)
+    assert all(out[k] is None for k in model.LOCK_KEYS) and out["_detail"]["traces"] == {}
+    for k in ("eye_height_mv", "timing_margin_ui", "cdr_dither_peak_ps", "data_centre_tau_ps"):
+        assert out[k] == full[k], k
+    model.lock_at_skew(out, 8)
+    for k in model.LOCK_KEYS:
+        assert out[k] == full[k], k
+    assert out["_detail"]["traces"].keys() == full["_detail"]["traces"].keys()
+    other, _ = _linked(lock=False)
+    model.lock_at_skew(other, 3)
+    got = model.lock_runs(other["lock_lane"], p, other["data_centre_tau_ps"], 3, starts=(0, 32),
+                          words=(1600,))
+    assert other["cdr_lock_skew_code"] == 3
+    for k in model.LOCK_KEYS:
+        assert other[k] == got[k], k
+
+
 def test_link_carries_the_four_nets_and_the_trim_to_every_cdr_run(monkeypatch):
     trim = [0.4 * (c - 8) for c in range(16)]
     pi = {**FAKE_PI, "ckd_b_phase_ps": [(76.5 + c * 125 / 64) % 125 for c in range(64)],
@@ -1279,8 +1301,15 @@ def test_lock_at_skew_reruns_only_at_another_code(monkeypatch):
     assert calls[0][2] == {"starts": (0, 32), "words": (1600,), "seed": 1, "log": None}
     assert (out["cdr_lock_us_p300"], out["cdr_lock_skew_code"]) == (2.5, 11)
     assert list(out["_detail"]["traces"]) == ["300.0"]
-    for bad in ({"lock_lane": None}, {"cdr_lock_skew_code": None}, {"lock_runs": None}):
+    for bad in ({"lock_lane": None}, {"lock_runs": None}, {"cdr_params": None}):
         with pytest.raises(model.ModelError):
             model.lock_at_skew({**out, **bad}, 3)
+    with pytest.raises(model.ModelError):
+        model.lock_at_skew({k: v for k, v in out.items() if k != "cdr_lock_skew_code"}, 3)
+    # a result whose link left the lock runs out (lock=False) gets them at any code, 8 too
+    calls.clear()
+    left = {**out, **{k: None for k in model.LOCK_KEYS}}
+    model.lock_at_skew(left, 8)
+    assert [c[0] for c in calls] == [8] and left["cdr_lock_skew_code"] == 8
     with pytest.raises(model.ModelError):
         model.lock_at_skew(out, 3.0)
