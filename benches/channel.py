@@ -21,6 +21,13 @@ and prints, from kascaderx.channel_check:
   delay_ps = Z         the transient pulse's peak less the source pulse's centre
   pulse_peak_mv = P    the transient pulse's peak, differential
 
+Beside them, the long bench channel of the DFE mode (benches/fixtures/channel_long.sp, subcircuit
+`channel_long`; specification, section 11), measured the same way by its own two runs in the
+folder long/ of the run's folder (channel_check.measure on runenv.long_channel_run):
+  long_loss_8g_db, long_pulse_error_pct, long_delay_ps, long_predicted_delay_ps,
+  long_pulse_peak_mv   as the five above, for the long channel
+and its 4-port as long/channel_long.s4p.
+
 It also writes the 4-port as the Touchstone file channel.s4p into the run's folder and prints a
 line naming it. The file holds single-ended S-parameters, real and imaginary parts, frequency in
 Hz, every port referred to 50 Ohm (`# Hz S RI R 50.0`), ports in this order (also in its
@@ -75,6 +82,26 @@ def environment(standalone, corner="tt", folder=None, channel=None):
     return run
 
 
+def long_figures(run):
+    """The long bench channel's figures, measured as the bench channel's (channel_check.measure)
+    by runs of its own in run.folder/long, with its 4-port written there as channel_long.s4p:
+    {name: text} in print order. A failed run or figure stops the bench (fail)."""
+    folder = run.folder / "long"
+    try:
+        long_run = runenv.long_channel_run(run, folder)
+        fig = channel_check.measure(long_run, folder)
+        s4p = channel_check.write_touchstone(fig["network"], folder, name="channel_long",
+                                             source=runenv.FIXTURE_CHANNEL_LONG)
+    except (OSError, ValueError, channel_check.ChannelRunError, runenv.SetupError) as error:
+        fail(f"long channel: {error}")
+    print(f"# long channel file: {runenv.FIXTURE_CHANNEL_LONG} (its 4-port: {s4p})")
+    return {"long_loss_8g_db": f"{fig['loss_8g_db']:.4f}",
+            "long_pulse_error_pct": f"{fig['pulse_error_pct']:.4f}",
+            "long_delay_ps": f"{fig['delay_ps']:.3f}",
+            "long_predicted_delay_ps": f"{fig['predicted_delay_ps']:.3f}",
+            "long_pulse_peak_mv": f"{fig['peak_v'] * 1e3:.3f}"}
+
+
 def plot(path, f, s21, loss, title="bench channel", label=None):
     """The PNG of |S21dd| (kascaderx/run_plots.py draw_channel), naming its run (`label`,
     default the tree's commit: run_plots.design_label)."""
@@ -109,6 +136,9 @@ def main():
     print(f"predicted_delay_ps = {figures['predicted_delay_ps']:.3f}")
     print(f"pulse_peak_mv = {figures['peak_v'] * 1e3:.3f}")
     print(f"Touchstone file of the channel's 4-port (ports in_p in_n out_p out_n, 50 Ohm): {touchstone}")
+    # the long bench channel (specification, section 11): its own runs, in its own folder
+    for name, value in long_figures(run).items():
+        print(f"{name} = {value}")
     # the plot's data, a report artefact of this run (kascaderx.results draws the sign-off
     # run's plot from it: kascaderx/run_plots.py)
     from kascaderx import run_plots

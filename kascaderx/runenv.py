@@ -40,6 +40,11 @@ class SetupError(KascaderxError, RuntimeError):
 # The bench channel (off chip, the same at every corner). Every sign-off run uses it; a run
 # outside signoff may name another file holding a `.subckt channel in_p in_n out_p out_n`.
 FIXTURE_CHANNEL = ROOT / "benches" / "fixtures" / "channel.sp"
+# The long bench channel of the DFE mode (specification, section 11): subcircuit `channel_long`,
+# the same ports; a run on it includes the file that long_channel_file writes in its folder.
+FIXTURE_CHANNEL_LONG = ROOT / "benches" / "fixtures" / "channel_long.sp"
+LONG_SUBCKT = "channel_long"
+LONG_FILE = "channel_long_as_channel.sp"
 
 
 INCLUDE_LINE = re.compile(r"""^\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))""", re.IGNORECASE)
@@ -215,6 +220,41 @@ def standalone(corner, folder, cells=CELLS, wsens=1.0, channel=None):
         raise SetupError(f"wsens {wsens!r} is not a scale between 0 and 10")
     return Run(corner, float(c["vdd"]), float(c["temp"]), header, netlist, folder, env,
                float(wsens), channel)
+
+
+def long_channel_file(folder, fixture=FIXTURE_CHANNEL_LONG):
+    """Write folder/LONG_FILE, which includes the long bench channel's file `fixture` and defines
+    the subcircuit `channel` (the name every deck instantiates) as one instance of
+    `channel_long`; return its path after check_channel. SetupError where the fixture is
+    missing or defines no `.subckt channel_long` with four ports."""
+    fixture = pathlib.Path(fixture).expanduser().resolve()
+    if not fixture.is_file():
+        raise SetupError(f"long channel file missing: {fixture}")
+    defs = [line.split() for line in _spice_lines(fixture, set())
+            if line.lower().startswith(".subckt") and len(line.split()) > 1
+            and line.split()[1].lower() == LONG_SUBCKT]
+    if len(defs) != 1 or len([w for w in defs[0][2:] if "=" not in w]) != 4:
+        raise SetupError(f"long channel file {fixture}: no single four-port "
+                         f"'.subckt {LONG_SUBCKT} in_p in_n out_p out_n'")
+    folder = pathlib.Path(folder).resolve()
+    spice_path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / LONG_FILE
+    path.write_text(f"* the long bench channel ({fixture.name}) under the name the decks use\n"
+                    f"{include(fixture)}\n"
+                    ".subckt channel in_p in_n out_p out_n\n"
+                    f"Xlong in_p in_n out_p out_n {LONG_SUBCKT}\n"
+                    ".ends channel\n")
+    return check_channel(path)
+
+
+def long_channel_run(run, folder, fixture=FIXTURE_CHANNEL_LONG):
+    """A copy of `run` (the same corner, header, netlist, environment and wsens) whose decks
+    include the long bench channel (long_channel_file, written in `folder`); run itself is not
+    changed. Under signoff too: the long channel is a second bench fixture (specification,
+    section 11), which the benches run beside the bench channel in folders of their own."""
+    import dataclasses
+    return dataclasses.replace(run, channel=long_channel_file(folder, fixture))
 
 
 def bench_run(corner, folder, cells=CELLS, wsens=1.0, channel=None):

@@ -76,12 +76,12 @@ def flatten(subs, name, nodes, prefix, out):
             out.append((w[0][0].lower(), node(w[1]), node(w[2]), value(w[3])))
 
 
-def s21dd(path, freqs):
-    """S21dd of the file's `channel` in a 50 Ohm a side reference (the channel bench's: sources
-    +-1/2 V open circuit behind 50 Ohm, 50 Ohm loads, S21dd = 2 V(out, differential))."""
+def s21dd(path, freqs, name="channel"):
+    """S21dd of the file's subcircuit `name` in a 50 Ohm a side reference (the channel bench's:
+    sources +-1/2 V open circuit behind 50 Ohm, 50 Ohm loads, S21dd = 2 V(out, differential))."""
     subs = check_elements(path)
     elems = []
-    flatten(subs, "channel", ["in_p", "in_n", "out_p", "out_n"], "", elems)
+    flatten(subs, name, ["in_p", "in_n", "out_p", "out_n"], "", elems)
     names = sorted({n for _, a, b, _ in elems for n in (a, b)} - {"0"})
     index = {n: k for k, n in enumerate(names)}
     out = []
@@ -119,6 +119,20 @@ def test_case_channel_is_a_passive_four_port_of_the_stated_loss(name, loss):
 def test_the_solver_on_the_fixture():
     got = -20 * np.log10(abs(s21dd(runenv.FIXTURE_CHANNEL, [8e9])[0]))
     assert got == pytest.approx(15.150, abs=0.02)
+
+
+def test_the_long_fixture_is_passive_and_26_db_down():
+    """The long bench channel (benches/fixtures/channel_long.sp, subcircuit channel_long): R, L
+    and C only, every value positive, 26.05 dB at 8 GHz as its header states (the bench's ac run
+    measured 26.045 dB on commit 6b77ec8's tree with the fixture added), well above the bench
+    channel's 15.15 dB and falling with frequency."""
+    path = runenv.FIXTURE_CHANNEL_LONG
+    subs = check_elements(path)
+    assert {"channel_long", "channel_long_seg", "channel_long_ten"} <= set(subs)
+    assert "channel" not in subs              # the run's wrapper gives the decks' name
+    got = -20 * np.log10(abs(s21dd(path, [1e9, 4e9, 8e9], name="channel_long")))
+    assert got[2] == pytest.approx(26.046, abs=0.02)
+    assert got[0] == pytest.approx(7.178, abs=0.02) and got[1] == pytest.approx(15.937, abs=0.02)
 
 
 def test_the_stub_channel_has_its_notch_and_the_line_has_none():
