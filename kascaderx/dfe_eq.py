@@ -153,8 +153,9 @@ def pick(candidates, table):
     instant}, "code_tau_ps" {code: its instant}}."""
     if not isinstance(candidates, dict) or not candidates:
         raise DfeModelError("the DFE pick: no boost code to pick from")
-    rows_h = check_h_table(table)
-    hs = np.array([h for _, h in rows_h])
+    ideal = table is None
+    rows_h = None if ideal else check_h_table(table)
+    hs = None if ideal else np.array([h for _, h in rows_h])
     per = {}
     for code, cand in candidates.items():
         if not isinstance(cand, dict) or any(k not in cand for k in ("taus", "rows", "main")):
@@ -166,10 +167,14 @@ def pick(candidates, table):
             raise DfeModelError(f"the DFE pick: boost code {code} has {taus.size} instants for "
                                 f"{a.shape[0]} cursor rows")
         p1 = a[:, m + 1]
-        k = np.argmin(np.abs(p1[:, None] - 2.0 * hs[None, :]), axis=1)   # first minimum: lower code
-        eyes = np.array([dfe_eye_mv(a[i], m, hs[k[i]]) for i in range(a.shape[0])])
+        if ideal:
+            hrow = [(-1, float(x) / 2) for x in p1]
+        else:
+            k = np.argmin(np.abs(p1[:, None] - 2.0 * hs[None, :]), axis=1)   # first: lower code
+            hrow = [rows_h[int(j)] for j in k]
+        eyes = np.array([dfe_eye_mv(a[i], m, hrow[i][1]) for i in range(a.shape[0])])
         i = int(np.argmax(eyes))
-        per[int(code)] = {"eye": float(eyes[i]), "i": i, "h": rows_h[int(k[i])], "taus": taus,
+        per[int(code)] = {"eye": float(eyes[i]), "i": i, "h": hrow[i], "taus": taus,
                           "rows": a, "main": m, "eyes": eyes}
     code = pick_code({c: v["eye"] for c, v in per.items()})
     P = per[code]

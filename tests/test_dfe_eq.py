@@ -49,6 +49,11 @@ def test_the_pick_takes_the_best_code_and_phase_in_either_order():
     # the same eye at two codes: the lower one
     got = de.pick({2: a, 3: a}, table)
     assert got["boost_code"] == 2
+    # no table: h = p1 / 2 exactly, code -1; a coarse table's eye stays below it
+    ideal = de.pick({0: a}, None)
+    assert ideal["h_code"] == -1 and ideal["h_mv"] == 20.0 and ideal["eye_mv"] == pytest.approx(90.0)
+    coarse = de.pick({0: a}, [(0, 0.0), (1, 15.0)])
+    assert coarse["h_code"] == 1 and coarse["eye_mv"] == pytest.approx(90.0 - 10.0)
 
 
 def test_the_net_eye_is_noise_meas_own_budget():
