@@ -36,6 +36,19 @@ leaves in its folder the data of its eye plot and of the die's bathtub (plot_eye
 plot_bathtub_die.json; kascaderx/run_plots.py), report artefacts from which kascaderx.results
 draws the sign-off run's plots; no bench reads them.
 
+The DFE mode's model for die 1 on the long bench channel (benches/fixtures/channel_long.sp;
+specification, section 11; kascaderx/dfe_model.py), before the transistor lane: the long
+channel's own run, the pulse and step runs of the long channel and die 1's front end at boost
+codes 0 to 3 and the front end's ac at each code about that channel's run of zeros (die 1's
+draws, the front end at its trims), in the folder dfe/; from them and die 1's model result
+dfe_model_off_eye_height_mv (lane.model_eye_height_mv's eye there, the DFE off, at the code
+the model picks: dfe_model_off_boost_code), the DFE eye with h = p1 / 2 exactly
+(dfe_model_ideal_*), and, with the h table of die 1's +h slicer de, dfe_model_eye_height_mv and
+dfe_model_eye_net_noise_mv with the boost code, h code, h, cursors (p1, h2, h3, pre1), phase,
+the CDR's lock point on that eye, the error propagation and the CPU seconds of these runs
+(dfe_model_cpu_*). Where the tree has no threshold DAC measurement (slicer_meas.h_table) a
+comment line says so and the figures that need the table are not printed.
+
 Which of its runs are die 1's (each with die 1's draws, by rx_lane instance path, in this
 bench's own folder; kascaderx/model.py measure_and_model with a die):
 - the front end's trim at each boost code (the calibration rule on its output) and, at the

@@ -224,8 +224,12 @@ def figures(runs, res, h_table=None):
     for c in sorted(resps):
         out[f"off_eye_code{c}_mv"] = float(off[f"eye_code{c}_mv"])
     for c in sorted(resps):
+        sig_c = noise_at(res, c)
+        out[f"noise_code{c}_mv_rms"] = sig_c
         if h_table is not None:
-            out[f"eye_code{c}_mv"] = dfe_eq.pick({c: cands[c]}, h_table)["eye_mv"]
+            eye_c = dfe_eq.pick({c: cands[c]}, h_table)["eye_mv"]
+            out[f"eye_code{c}_mv"] = eye_c
+            out[f"eye_net_noise_code{c}_mv"] = dfe_eq.net_eye_noise_mv(eye_c, budget, sig_c)
         ic = dfe_eq.pick({c: cands[c]}, None)
         cc = dfe_eq.cursor_figures(ic["cursors"], ic["main"])
         out[f"ideal_eye_code{c}_mv"] = ic["eye_mv"]

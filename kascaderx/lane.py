@@ -574,6 +574,9 @@ def main(argv=None):
                     help="with --channel: the fit's time gate in ns (kascaderx.touchstone --gate-ns), "
                     "asked for where a long channel's far-end reflections keep the fit from holding "
                     "it; default none")
+    ap.add_argument("--dfe-h-step-mv", type=float,
+                    help="the DFE model on a straight h table of this step (a design run outside "
+                    "signoff, before a measured table; kascaderx/dfe_model.py)")
     ap.add_argument("--plot", help="write the eye plot here")
     ap.add_argument("--plot-bathtub", help="write the die's bathtub with and without device noise "
                     "here (a PNG, from the die's model result; not with --codes)")
@@ -652,6 +655,12 @@ def main(argv=None):
         # 1 when the skew trim's step left its range (rtl/skew_cal.sv: training goes on at the
         # range's end code), 0 when its rule ended inside it
         print(f"train_skew_timed_out = {int(bool(tr['skew_timed_out']))}")
+        # the DFE mode's model for the die on the long bench channel (kascaderx/dfe_model.py;
+        # specification, section 11): its own block runs, in its own folder
+        from kascaderx import dfe_model
+        for k, val in dfe_model.lane_figures(run, folder / "dfe", res, args.die,
+                                             args.dfe_h_step_mv).items():
+            print(f"{k} = {val}" if isinstance(val, int) else f"{k} = {val:.6g}")
     for key in ("boost", *SLICERS, "tfe", "pi", "tsk"):
         print(f"code_{key} = {codes[key]}")
     if fe_table is not None:

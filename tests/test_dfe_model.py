@@ -76,6 +76,8 @@ def test_the_figures_on_a_linear_case():
     assert fig["cdr_tau_from_peak_ps"] == pytest.approx(model.data_centre_ps(R) - R.t_peak)
     assert fig["eye_after_error_mv"] == pytest.approx(eye + abs(p1 - 2 * h) - abs(p1 + 2 * h))
     assert fig["cpu_s"] >= 3.5 and fig["pulse_points"] == 1234
+    assert fig["noise_code0_mv_rms"] == pytest.approx(sigma)
+    assert fig["eye_net_noise_code0_mv"] == pytest.approx(fig["eye_net_noise_mv"])
 
 
 def test_without_a_table_only_the_ideal_figures():
