@@ -492,7 +492,7 @@ def idle_mc(folder, cals, settings, fe_cal_src=None, seed=1000):
     cmd = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-P", f"idle_mc_tb.CALS={int(cals)}",
            "-P", f"idle_mc_tb.VOTE={VOTE_WORDS}", "-s", "idle_mc_tb", "-o", str(exe),
            str(ROOT / "benches" / "logic_tb" / "idle_mc_tb.sv"), str(src),
-           str(ROOT / "rtl" / "cal_reader.sv")]
+           str(ROOT / "rtl" / "cal_reader.sv"), str(ROOT / "rtl" / "popcount32.sv")]
     done = subprocess.run(cmd, capture_output=True, text=True)
     if done.returncode != 0:
         raise runenv.SetupError(f"iverilog failed on the idle check's count: "

@@ -6,9 +6,10 @@ the logic's bench, the lane's training and the link model's CDR run (kascaderx/m
                      seed=1, noise_mv=0.0, fe_table_mv=None, idle_ignored=False,
                      uncal_offsets_mv=(0, 0, 0, 0), slicer_tables_mv=None,
                      ckd_b_phase_ps=None, cke_b_phase_ps=None, skew_trim_ps=None,
-                     data_dc_mv=0.0)
+                     data_dc_mv=0.0, dfe=None)
     d, e = lane.step(pi_code, trim_codes=[de, do, ee, eo], cal=False, fe_code=32, tx_idle=False,
-                     skew_code=8)
+                     skew_code=8, dfe_en=False, h_code=0, lv_code=0, dfe_trims=(32, 32, 32))
+    x = lane.x            # the call's four error decisions (DFE mode)
 
 What it models (all figures it uses come from its arguments, measured on the schematic by the
 block benches and kascaderx/pulse.py; this module adds none of its own but the bench's clock
@@ -84,6 +85,27 @@ timing below):
   paths). Its calibration with cal high leaves it as a residual offset in operation (the logic
   bench's cases with the edge slicers' thresholds off the data slicers').
 
+- The DFE mode (specification, section 11: half rate, one tap, loop-unrolled). dfe=None (the
+  default) is the first mode's lane: no further slicers, and step() then takes only dfe_en=False,
+  h_code=0, lv_code=0 (the codes the logic holds with its DFE mode off; anything else raises),
+  draws no further random numbers, and lane.x is four zeros. dfe, a dict, adds three slicers:
+    {"offsets_mv": [ne, no, xe], "uncal_offsets_mv": [ne, no, xe] (default zeros),
+     "slicer_tables_mv": None | [three 64-entry trim tables, ne, no, xe],
+     "h_tables_mv": {"de": 64 values, "do": ..., "ne": ..., "no": ..., "xe": ...}}
+  ne samples with de (on ckd, the same jittered instant: one clock edge), no with do (ckd_b),
+  the error slicer xe with de (ckd); each decision has its own noise draw of noise_mv rms, and
+  each of the three its offset, trim (dfe_trims, as trim_codes: offsets_mv + (code - 32) x
+  trim_step_mv, or its table) and uncal offset as the four first slicers have theirs. The
+  threshold DAC (the slicer's h_0..h_5, hs): h_tables_mv[s][code] (mV, signed as the slicer's
+  wiring makes it: de, do and xe move up, ne and no down; entry 0 is 0) adds to slicer s's
+  threshold, at h_code for de, do, ne and no and at lv_code for xe, with cal high too (the logic
+  holds both codes at 0 during its calibration). With dfe_en (the selection dfe_sel after the SR
+  latches), d[k] is the even half's (k even) or odd half's selected decision: the +h slicer's
+  (de, do) when the other half's selected decision for the bit before is 1, else the -h
+  slicer's (ne, no); d[0]'s select is the last selected decision of the call before (0 before
+  the first call). dfe_en low: d[k] is the +h slicer's, as in the first mode. x[k] (lane.x, the
+  streams x_0..x_3) is xe's decision at bit 8n + 2k, the instant of d[2k].
+
 Raises BehavLaneError (the project's error, kascaderx/errors.py, and a ValueError) on a missing
 or garbled argument.
 """
@@ -140,6 +162,46 @@ def _floats(x, n, what):
     return arr
 
 
+DFE_SLICERS = ("ne", "no", "xe")
+H_SIGNS = {"de": 1, "do": 1, "xe": 1, "ne": -1, "no": -1}
+
+
+def _dfe_args(dfe):
+    """The DFE mode's dict checked: (offsets, uncal offsets, trim tables or None, the five h
+    tables as a (5, 64) array in the order de, do, ne, no, xe)."""
+    if not isinstance(dfe, dict):
+        raise BehavLaneError(f"dfe must be a dict or None, not {type(dfe).__name__}")
+    unknown = set(dfe) - {"offsets_mv", "uncal_offsets_mv", "slicer_tables_mv", "h_tables_mv"}
+    if unknown:
+        raise BehavLaneError(f"dfe: unknown keys {sorted(unknown)}")
+    for key in ("offsets_mv", "h_tables_mv"):
+        if key not in dfe:
+            raise BehavLaneError(f"dfe: {key} missing")
+    offs = _floats(dfe["offsets_mv"], 3, "dfe offsets_mv")
+    uncal = _floats(dfe.get("uncal_offsets_mv", (0.0, 0.0, 0.0)), 3, "dfe uncal_offsets_mv")
+    tabs = dfe.get("slicer_tables_mv")
+    if tabs is not None:
+        if len(tabs) != 3:
+            raise BehavLaneError("dfe slicer_tables_mv must hold three tables (ne, no, xe)")
+        tabs = np.array([_floats(tb, CODES, f"dfe slicer_tables_mv[{i}]")
+                         for i, tb in enumerate(tabs)])
+    ht = dfe["h_tables_mv"]
+    if not isinstance(ht, dict) or set(ht) != set(H_SIGNS):
+        raise BehavLaneError(f"dfe h_tables_mv must be a dict of the five slicers "
+                             f"{sorted(H_SIGNS)}, not {ht if not isinstance(ht, dict) else sorted(ht)}")
+    rows = []
+    for s in ("de", "do", "ne", "no", "xe"):
+        row = _floats(ht[s], CODES, f"dfe h_tables_mv[{s!r}]")
+        if row[0] != 0.0:
+            raise BehavLaneError(f"dfe h_tables_mv[{s!r}][0] must be 0 (the shift against code 0), "
+                                 f"not {row[0]!r}")
+        if not row[-1] * H_SIGNS[s] > 0:
+            raise BehavLaneError(f"dfe h_tables_mv[{s!r}]: code 63 shifts {row[-1]:+.2f} mV; "
+                                 f"{s} moves {'up' if H_SIGNS[s] > 0 else 'down'}")
+        rows.append(row)
+    return offs, uncal, tabs, np.array(rows)
+
+
 def unwrap_phases(table_ps, what="phase table"):
     """A 64-code phase table (ps, modulo 125) as increasing phases: the table's values with
     multiples of 125 ps added so that every step between adjacent codes, 63 -> 0 included (as
@@ -171,7 +233,8 @@ class BehavLane:
                  offsets_mv=(0.0, 0.0, 0.0, 0.0), trim_step_mv=1.46, ppm=0.0, rj_ps=0.3, seed=1,
                  noise_mv=0.0, fe_table_mv=None, idle_ignored=False,
                  uncal_offsets_mv=(0.0, 0.0, 0.0, 0.0), slicer_tables_mv=None,
-                 ckd_b_phase_ps=None, cke_b_phase_ps=None, skew_trim_ps=None, data_dc_mv=0.0):
+                 ckd_b_phase_ps=None, cke_b_phase_ps=None, skew_trim_ps=None, data_dc_mv=0.0,
+                 dfe=None):
         t = _floats(pulse_t, None, "pulse_t") * 1e12          # ps
         v = _floats(pulse_v, t.size, "pulse_v") * 1e3         # mV
         if t.size < 16 or np.any(np.diff(t) <= 0):
@@ -259,6 +322,14 @@ class BehavLane:
         self._j_odd = np.arange(8) % 2
         self._slicer_d = np.arange(8) % 2          # 0 = de, 1 = do
         self._slicer_e = 2 + np.arange(8) % 2      # 2 = ee, 3 = eo
+        self.x = [0, 0, 0, 0]          # the last call's error decisions (DFE mode)
+        self._last_sel = 0             # the last selected decision (DFE mode's select)
+        if dfe is None:
+            self.dfe = None
+        else:
+            offs, uncal, tabs, hts = _dfe_args(dfe)
+            self.dfe = {"offsets_mv": offs, "uncal_offsets_mv": uncal, "slicer_tables_mv": tabs,
+                        "h_tables_mv": hts}
 
     # ----------------------------------------------------------------- phase
     def _set_code(self, code):
@@ -303,10 +374,12 @@ class BehavLane:
 
     # ----------------------------------------------------------------- one cycle
     def step(self, pi_code, trim_codes=(ZERO_TRIM,) * 4, cal=False, fe_code=ZERO_TRIM,
-             tx_idle=False, skew_code=SKEW_RESET):
+             tx_idle=False, skew_code=SKEW_RESET, dfe_en=False, h_code=0, lv_code=0,
+             dfe_trims=(ZERO_TRIM,) * 3):
         """One 2 GHz cycle: (d, e), two lists of 8 ints. `pi_code` takes effect on the next call;
-        trim codes, cal, the front end's trim code fe_code, tx_idle and the edge clock's skew trim
-        skew_code (0..15) on this one."""
+        trim codes, cal, the front end's trim code fe_code, tx_idle, the edge clock's skew trim
+        skew_code (0..15) and the DFE mode's dfe_en, h_code, lv_code and dfe_trims (ne, no, xe)
+        on this one. The call's error decisions are then in self.x."""
         if isinstance(pi_code, bool) or not isinstance(pi_code, (int, np.integer)) \
                 or not 0 <= pi_code < CODES:
             raise BehavLaneError(f"pi_code must be a whole number 0..63, not {pi_code!r}")
@@ -320,6 +393,17 @@ class BehavLane:
             raise BehavLaneError(f"skew_code must be a whole number 0..15, not {skew_code!r}")
         if not isinstance(tx_idle, (bool, np.bool_)) or not isinstance(cal, (bool, np.bool_)):
             raise BehavLaneError(f"cal and tx_idle must be True or False, not {cal!r}, {tx_idle!r}")
+        if not isinstance(dfe_en, (bool, np.bool_)):
+            raise BehavLaneError(f"dfe_en must be True or False, not {dfe_en!r}")
+        hc = _code(h_code, "h_code")
+        lc = _code(lv_code, "lv_code")
+        dtr = list(dfe_trims)
+        if len(dtr) != 3:
+            raise BehavLaneError(f"dfe_trims must be three codes (ne, no, xe), not {dfe_trims!r}")
+        dtr = [_code(c, "dfe_trims") for c in dtr]
+        if self.dfe is None and (dfe_en or hc or lc):
+            raise BehavLaneError(f"a lane without the DFE mode takes dfe_en False and h_code, "
+                                 f"lv_code 0, not {dfe_en!r}, {h_code!r}, {lv_code!r}")
         if self._pending is None:
             self._set_code(int(pi_code))       # the first call: nothing earlier to hold
         else:
@@ -348,11 +432,53 @@ class BehavLane:
                 v = v + self.data_dc_mv           # the data's own DC term, while data run
             v = v + self.fe_table_mv[fe]
             offs = offs + self.uncal_offsets_mv    # seen in operation, not by the calibration
+        v_data = v[:8]                            # the data slicers' input, noise aside
         if self.noise_mv > 0:
             v = v + self._rng.normal(0.0, self.noise_mv, 16)
+        if self.dfe is not None:
+            hts = self.dfe["h_tables_mv"]
+            offs = offs.copy()
+            offs[0] += hts[0, hc]                 # de, do: the +h slicers
+            offs[1] += hts[1, hc]
         thr = np.concatenate([offs[self._slicer_d], offs[self._slicer_e]])
         dec = (v > thr).astype(int)
+        d = dec[:8].tolist()
+        if self.dfe is not None:
+            d, self.x = self._dfe_decide(v_data, d, cal, dtr, hc, lc, dfe_en)
         self.bit_index = main
         self._extend(self.bit_index + 8)
         self.cycle += 1
-        return dec[:8].tolist(), dec[8:].tolist()
+        return d, dec[8:].tolist()
+
+    def _dfe_decide(self, v_data, plus, cal, trims, hc, lc, dfe_en):
+        """The DFE mode's decisions of one call: the -h slicers ne (even bits) and no (odd bits)
+        and the error slicer xe (even bits) on the data slicers' input v_data (8 values, noise
+        aside: each slicer draws its own), then the selection. Returns (d, x)."""
+        dfe = self.dfe
+        tr = np.array(trims, dtype=int)
+        if dfe["slicer_tables_mv"] is not None:
+            offs = dfe["slicer_tables_mv"][np.arange(3), tr]
+        else:
+            offs = dfe["offsets_mv"] + (tr - ZERO_TRIM) * self.trim_step_mv
+        if not cal:
+            offs = offs + dfe["uncal_offsets_mv"]
+        hts = dfe["h_tables_mv"]
+        thr_n = np.where(self._slicer_d == 0, offs[0] + hts[2, hc], offs[1] + hts[3, hc])
+        thr_x = offs[2] + hts[4, lc]
+        v_n = v_data.copy()
+        v_x = v_data[0::2].copy()
+        if self.noise_mv > 0:
+            v_n = v_n + self._rng.normal(0.0, self.noise_mv, 8)
+            v_x = v_x + self._rng.normal(0.0, self.noise_mv, 4)
+        minus = (v_n > thr_n).astype(int).tolist()
+        x = (v_x > thr_x).astype(int).tolist()
+        if not dfe_en:
+            d = list(plus)
+        else:
+            d = []
+            sel = self._last_sel
+            for k in range(8):
+                sel = plus[k] if sel else minus[k]
+                d.append(int(sel))
+        self._last_sel = d[-1]
+        return d, x

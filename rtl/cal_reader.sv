@@ -34,19 +34,9 @@ module cal_reader #(
     localparam logic [BITS-1:0] W_INIT = BITS'((1 << BITS) - W_LIM);
     localparam logic [BITS-1:0] N_INIT = BITS'((1 << BITS) - N_LIM);
 
-    // ones among the word's 32 decisions, as a balanced tree of adders
-    logic [15:0][1:0] c1;
-    logic [7:0][2:0]  c2;
-    logic [3:0][3:0]  c3;
-    logic [1:0][4:0]  c4;
+    // ones among the word's 32 decisions (rtl/popcount32.sv)
     logic [5:0]       ones;
-    always_comb begin
-        for (int j = 0; j < 16; j++) c1[j] = {1'b0, bits[2*j]} + {1'b0, bits[2*j+1]};
-        for (int j = 0; j < 8; j++)  c2[j] = {1'b0, c1[2*j]} + {1'b0, c1[2*j+1]};
-        for (int j = 0; j < 4; j++)  c3[j] = {1'b0, c2[2*j]} + {1'b0, c2[2*j+1]};
-        for (int j = 0; j < 2; j++)  c4[j] = {1'b0, c3[2*j]} + {1'b0, c3[2*j+1]};
-        ones = {1'b0, c4[0]} + {1'b0, c4[1]};
-    end
+    popcount32 u_pc (.x(bits), .n(ones));
 
     logic [BITS-1:0] acc;           // this reading's ones so far, from its INIT
     logic            hit;           // the ones have reached the limit in this reading

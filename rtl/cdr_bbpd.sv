@@ -29,24 +29,12 @@ module cdr_bbpd (
     assign trans = dp ^ dn;
     assign early = ~(ep ^ dp);
 
-    // ones in a 32-bit vector, as a balanced tree of adders (five adder levels)
-    function automatic logic [5:0] popcount32(input logic [31:0] x);
-        logic [15:0][1:0] s1;
-        logic [7:0][2:0]  s2;
-        logic [3:0][3:0]  s3;
-        logic [1:0][4:0]  s4;
-        for (int j = 0; j < 16; j++) s1[j] = {1'b0, x[2*j]} + {1'b0, x[2*j+1]};
-        for (int j = 0; j < 8; j++)  s2[j] = {1'b0, s1[2*j]} + {1'b0, s1[2*j+1]};
-        for (int j = 0; j < 4; j++)  s3[j] = {1'b0, s2[2*j]} + {1'b0, s2[2*j+1]};
-        for (int j = 0; j < 2; j++)  s4[j] = {1'b0, s3[2*j]} + {1'b0, s3[2*j+1]};
-        return {1'b0, s4[0]} + {1'b0, s4[1]};
-    endfunction
 
     // votes: +1 for each transition whose edge sample equals the earlier bit, -1 for the others
     logic [5:0] n_early, n_late;
     logic signed [6:0] sum;
-    assign n_early = popcount32(trans & early);
-    assign n_late  = popcount32(trans & ~early);
+    popcount32 u_pc_early (.x(trans & early), .n(n_early));
+    popcount32 u_pc_late  (.x(trans & ~early), .n(n_late));
     assign sum     = $signed({1'b0, n_early}) - $signed({1'b0, n_late});
 
     // synchronous reset: nothing here reaches the lane's pins

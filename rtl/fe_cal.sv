@@ -129,17 +129,6 @@ module fe_cal #(
     logic signed [GRW-1:0] acc_gr;  // this reading's 8 g - 3 r so far
 
     // the idle check's counts of this word (see above), each a popcount tree
-    function automatic logic [5:0] popcount32(input logic [31:0] x);
-        logic [15:0][1:0] s1;
-        logic [7:0][2:0]  s2;
-        logic [3:0][3:0]  s3;
-        logic [1:0][4:0]  s4;
-        for (int j = 0; j < 16; j++) s1[j] = {1'b0, x[2*j]} + {1'b0, x[2*j+1]};
-        for (int j = 0; j < 8; j++)  s2[j] = {1'b0, s1[2*j]} + {1'b0, s1[2*j+1]};
-        for (int j = 0; j < 4; j++)  s3[j] = {1'b0, s2[2*j]} + {1'b0, s2[2*j+1]};
-        for (int j = 0; j < 2; j++)  s4[j] = {1'b0, s3[2*j]} + {1'b0, s3[2*j+1]};
-        return {1'b0, s4[0]} + {1'b0, s4[1]};
-    endfunction
     logic [31:0] v_t2, v_g, v_r;
     always_comb begin
         v_t2 = '0; v_g = '0; v_r = '0;
@@ -155,10 +144,12 @@ module fe_cal #(
     logic            hit_t2_n;
     logic [5:0]      n_g, n_r;
     logic signed [GRW-1:0] sum_gr;
-    assign sum_t2   = T2SW'(acc_t2) + T2SW'(popcount32(v_t2));
+    logic [5:0]      n_t2;
+    popcount32 u_pc_t2 (.x(v_t2), .n(n_t2));
+    assign sum_t2   = T2SW'(acc_t2) + T2SW'(n_t2);
     assign hit_t2_n = hit_t2 || (sum_t2[T2SW-1:T2BITS] != '0);
-    assign n_g = popcount32(v_g);
-    assign n_r = popcount32(v_r);
+    popcount32 u_pc_g (.x(v_g), .n(n_g));
+    popcount32 u_pc_r (.x(v_r), .n(n_r));
     assign sum_gr = acc_gr + $signed({{(GRW-9){1'b0}}, n_g, 3'b000})
                            - $signed({{(GRW-7){1'b0}}, n_r, 1'b0})
                            - $signed({{(GRW-6){1'b0}}, n_r});

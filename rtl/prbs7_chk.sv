@@ -55,24 +55,12 @@ module prbs7_chk #(
     logic [31:0] ref_err;
     assign ref_err = gen_word ^ word;
 
-    // ones in a 32-bit vector, as a balanced tree of adders (five adder levels)
-    function automatic logic [5:0] popcount32(input logic [31:0] x);
-        logic [15:0][1:0] s1;
-        logic [7:0][2:0]  s2;
-        logic [3:0][3:0]  s3;
-        logic [1:0][4:0]  s4;
-        for (int j = 0; j < 16; j++) s1[j] = {1'b0, x[2*j]} + {1'b0, x[2*j+1]};
-        for (int j = 0; j < 8; j++)  s2[j] = {1'b0, s1[2*j]} + {1'b0, s1[2*j+1]};
-        for (int j = 0; j < 4; j++)  s3[j] = {1'b0, s2[2*j]} + {1'b0, s2[2*j+1]};
-        for (int j = 0; j < 2; j++)  s4[j] = {1'b0, s3[2*j]} + {1'b0, s3[2*j+1]};
-        return {1'b0, s4[0]} + {1'b0, s4[1]};
-    endfunction
 
     // the comparison is registered (nerr_q, cmp_q) and counted a clock later, which keeps the
     // generator, the comparison and the popcount apart from the 32-bit counters
     logic [5:0]  nerr, nerr_q;
     logic        cmp_q;              // nerr_q holds a comparison made while locked
-    assign nerr = popcount32(ref_err);
+    popcount32 u_pc (.x(ref_err), .n(nerr));
     logic [32:0] err_sum;            // the count plus the registered wrong bits, with its carry
     assign err_sum = {1'b0, err_count} + 33'(nerr_q);
 

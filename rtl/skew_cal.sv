@@ -111,20 +111,11 @@ module skew_cal #(
     assign for_up = trans & ~(early ^ EO_POS);      // eo early, or ee late
     assign for_dn = trans & (early ^ EO_POS);       // eo late, or ee early
 
-    // ones in a 32-bit vector, as a balanced tree of adders (five adder levels)
-    function automatic logic [5:0] popcount32(input logic [31:0] x);
-        logic [15:0][1:0] s1;
-        logic [7:0][2:0]  s2;
-        logic [3:0][3:0]  s3;
-        logic [1:0][4:0]  s4;
-        for (int j = 0; j < 16; j++) s1[j] = {1'b0, x[2*j]} + {1'b0, x[2*j+1]};
-        for (int j = 0; j < 8; j++)  s2[j] = {1'b0, s1[2*j]} + {1'b0, s1[2*j+1]};
-        for (int j = 0; j < 4; j++)  s3[j] = {1'b0, s2[2*j]} + {1'b0, s2[2*j+1]};
-        for (int j = 0; j < 2; j++)  s4[j] = {1'b0, s3[2*j]} + {1'b0, s3[2*j+1]};
-        return {1'b0, s4[0]} + {1'b0, s4[1]};
-    endfunction
     logic signed [6:0] wv_n, wv;        // -32..+32
-    assign wv_n = $signed({1'b0, popcount32(for_up)}) - $signed({1'b0, popcount32(for_dn)});
+    logic [5:0] n_up, n_dn;
+    popcount32 u_pc_up (.x(for_up), .n(n_up));
+    popcount32 u_pc_dn (.x(for_dn), .n(n_dn));
+    assign wv_n = $signed({1'b0, n_up}) - $signed({1'b0, n_dn});
 
     logic             q_prev;           // decision at the previous code
     logic             first;            // reading the decision at code SKEW_RESET

@@ -90,7 +90,7 @@ endmodule
 
 @pytest.fixture(scope="module")
 def oc(tmp_path_factory):
-    exe = _build(tmp_path_factory.mktemp("oc"), OC_TB, "offset_cal.sv", "cal_reader.sv")
+    exe = _build(tmp_path_factory.mktemp("oc"), OC_TB, "offset_cal.sv", "cal_reader.sv", "popcount32.sv")
     return lambda *plus: _run(exe, *plus)
 
 
@@ -163,7 +163,7 @@ endmodule
 def test_fe_cal_is_bounded_with_its_decisions_stuck(tmp_path, stuck, code, words):
     # the bound that replaced train_seq's FE_TIMEOUT: 672 words at most (the count here takes
     # the start's clock too, as offset_cal's above)
-    exe = _build(tmp_path, FE_STUCK_TB, "fe_cal.sv", "cal_reader.sv")
+    exe = _build(tmp_path, FE_STUCK_TB, "fe_cal.sv", "cal_reader.sv", "popcount32.sv")
     assert _run(exe, f"+stuck={stuck}") == [code, 1, 0, words]
     assert words <= 672 + 1
 
@@ -199,7 +199,8 @@ def idle_tb(tmp_path_factory):
             subprocess.run(["iverilog", "-g2012", "-I", str(RTL), "-P", f"idle_mc_tb.CALS={n}",
                             "-P", f"idle_mc_tb.VOTE={vote}", "-s", "idle_mc_tb", "-o", str(exe),
                             str(ROOT / "benches" / "logic_tb" / "idle_mc_tb.sv"),
-                            str(RTL / "fe_cal.sv"), str(RTL / "cal_reader.sv")],
+                            str(RTL / "fe_cal.sv"), str(RTL / "cal_reader.sv"),
+                            str(RTL / "popcount32.sv")],
                            check=True, capture_output=True)
             built[n, vote] = exe
         table = folder / "t.hex"
@@ -383,7 +384,7 @@ endmodule
 
 @pytest.mark.parametrize("v", [2, 3, 16, 31])
 def test_cal_reader_other_vote_words(tmp_path, v):
-    exe = _build(tmp_path, READER_TB, "cal_reader.sv", params=[f"tb.V={v}"])
+    exe = _build(tmp_path, READER_TB, "cal_reader.sv", "popcount32.sv", params=[f"tb.V={v}"])
     assert _run(exe) == [0, 1, 1, 0, 1, 0, 1]
 
 

@@ -97,7 +97,8 @@ def sim(tmp_path_factory):
     (d / "tb.sv").write_text(TB)
     exe = d / "sim.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(exe), str(d / "tb.sv"),
-                    str(ROOT / "rtl" / "fe_cal.sv"), str(ROOT / "rtl" / "cal_reader.sv")],
+                    str(ROOT / "rtl" / "fe_cal.sv"), str(ROOT / "rtl" / "cal_reader.sv"),
+                    str(ROOT / "rtl" / "popcount32.sv")],
                    check=True, capture_output=True)
 
     def run(off, mode=0, eoff=0, seed=12345):
@@ -228,7 +229,8 @@ def test_cal_reader_majority_both_widths(tmp_path):
     (tmp_path / "tb.sv").write_text(READER_TB)
     exe = tmp_path / "sim.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(exe),
-                    str(tmp_path / "tb.sv"), str(ROOT / "rtl" / "cal_reader.sv")], check=True,
+                    str(tmp_path / "tb.sv"), str(ROOT / "rtl" / "cal_reader.sv"),
+                    str(ROOT / "rtl" / "popcount32.sv")], check=True,
                    capture_output=True)
     out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True)
     got = [int(l.split()[1]) for l in out.stdout.splitlines() if l.startswith("W ")]

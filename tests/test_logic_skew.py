@@ -98,7 +98,7 @@ endmodule
 
 @pytest.fixture(scope="module")
 def sc(tmp_path_factory):
-    exe = _build(tmp_path_factory.mktemp("sc"), SC_TB, "skew_cal.sv")
+    exe = _build(tmp_path_factory.mktemp("sc"), SC_TB, "skew_cal.sv", "popcount32.sv")
     return lambda *plus: _run(exe, *plus)
 
 
@@ -401,7 +401,7 @@ endmodule
         (folder / "tb.sv").write_text(tb)
         exe = folder / "sim.vvp"
         subprocess.run(["iverilog", "-g2012", "-I", str(RTL), "-o", str(exe), str(folder / "tb.sv"),
-                        str(RTL / "skew_cal.sv")], check=True, capture_output=True)
+                        str(RTL / "skew_cal.sv"), str(RTL / "popcount32.sv")], check=True, capture_output=True)
         out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True,
                              cwd=folder).stdout
         codes = [int(ln.split()[1]) for ln in out.splitlines() if ln.startswith("W ")]

@@ -267,7 +267,7 @@ module tb;
   end
 endmodule
 """
-    got = [int(x) for x in _run_icarus(tmp_path, tb, ["cdr_bbpd.sv"])]
+    got = [int(x) for x in _run_icarus(tmp_path, tb, ["cdr_bbpd.sv", "popcount32.sv"])]
     # third: the pair across the boundary (previous D[31] = 0, this D[0] = 0) makes no vote
     assert got == [32, -32, 0, 0]
 
@@ -301,7 +301,7 @@ module tb;
   end
 endmodule
 """
-    errs, nw, locked = [int(x) for x in _run_icarus(tmp_path, tb, ["prbs7_chk.sv", "prbs7_gen.sv"])]
+    errs, nw, locked = [int(x) for x in _run_icarus(tmp_path, tb, ["prbs7_chk.sv", "prbs7_gen.sv", "popcount32.sv"])]
     # word 0 fails its self-check (no history after reset), words 1..4 pass, the generator is
     # seeded from word 4, words 5..39 are compared (35) and counted a clock later; the all-zero
     # word after them is compared but not yet counted when the counts are read
