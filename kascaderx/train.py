@@ -8,7 +8,16 @@ what the logic holds when training ends:
      "failed_step": None | "cal" | "fecal" | "cdr" | "prbs" | "bench",
      "failed_slicer": None | "de" | "do" | "ee" | "eo", "trims": [de, do, ee, eo],
      "tfe_code": int, "fe_timed_out": bool, "fe_not_idle": bool, "pi_code": int,
-     "tsk_code": int, "skew_timed_out": bool, "words": int, "trace": {...}}
+     "tsk_code": int, "skew_timed_out": bool, "words": int, "trace": {...},
+     "dfe": bool, "h_code": int, "dlev_code": int, "lv_code": int, "dfe_trims": [ne, no, xe],
+     "dfe_timed_out": bool, "dfe_saturated": bool}
+(the DFE mode's keys: with dfe=True the run writes DFE_CTRL[0] before training starts, so that
+the logic calibrates ne, no and xe too and runs its DFE step (rtl/train_seq.sv, step 8);
+failed_step is then "dfe" for that step's time-out, dfe_timed_out its flag (TRAIN[5]) and
+dfe_saturated the loop's saturation flag (TRAIN[6]: h at 63, or dlev at 63 or 0), h_code,
+dlev_code and lv_code the loop's codes (rx_regs' H and DLEV), dfe_trims the trained trims of ne,
+no and xe (TRIM_N, TRIM_X); failed_slicer may name ne, no or xe. Without dfe they read the
+first mode's: h 0, lv 0, dlev 32, trims 32.)
 ("fecal" is the front end's calibration step: its failure names the front end, with
 fe_timed_out (STATUS[15], the rule's own time-out) or fe_not_idle (TRAIN[2], the line was not
 idle during the step); tfe_code is the front end's trim code that the logic holds, read from
@@ -23,6 +32,12 @@ The lane object is handed to the simulator's Python by pickle (folder/case.pkl);
 object is not advanced. After the sequencer reports done, the run goes on for check_words words
 and compares every word with the bits the lane sent (trace["check"]).
 
+The DFE mode's pins. The loop reads dfe_en, h, lv and the trims of ne, no and xe at the pins and
+hands them to lane.step() (dfe_en, h_code, lv_code, dfe_trims) when the lane has the DFE mode
+(its attribute dfe is not None); it drives the error streams x_0..x_3 from lane.x. A lane without
+the DFE mode gets the first mode's arguments, and a pin of the DFE away from its first-mode value
+(dfe_en 1, h or lv not 0) is then an error of the run (TrainError).
+
 The loop in the simulator (closed_loop) runs once a 2 GHz cycle, on ck2g's falling edge, as the
 lane's demultiplexer launches its streams: it reads the codes at rx_logic's pins (interpolator
 code, from its decoded word by pi_code.code_of, four trims, the front end's trim tfe, the edge
@@ -35,8 +50,10 @@ accesses it polls STATUS.
 Checks the trace carries (the logic bench judges them):
   - code_violations: an interpolator code or trim that changed other than right after its own
     loop's update (cdr_filter's upd, or its kicked after the sequencer's retry kick, for the
-    interpolator code; offset_cal's upd; fe_cal's upd for tfe; skew_cal's upd for tsk), or
-    between two ck500m edges;
+    interpolator code; offset_cal's upd; fe_cal's upd for tfe; skew_cal's upd for tsk; dfe_lms's
+    upd for h and lv; offset_cal's upd for the trims of ne, no and xe; for dfe_en offset_cal's or
+    dfe_lms's upd, a change of the sequencer's step or its retry kick), or between two ck500m
+    edges;
   - update_spacing: the words between successive CDR updates while the CDR runs (each must be
     CDR_UPDATE_WORDS), counted afresh after a kick (a new acquisition);
   - the retry (rtl/train_seq.sv): state_entries, [step name, word] at each change of STATUS's
@@ -55,7 +72,9 @@ Checks the trace carries (the logic bench judges them):
   - idle_words: the first and last word (from the start of training) in which tx_idle was high
     (None if never), idle_cycles and idle_data_ones: the 2 GHz cycles in that time and the ones
     among their data decisions; tfe_trace: (word, tfe) at each change of the front end's trim;
-    tsk_trace: (word, tsk) at each change of the skew trim at the pins.
+    tsk_trace: (word, tsk) at each change of the skew trim at the pins; h_trace: (word, h) at each
+    change of h at the pins, lv_trace likewise for lv, dfe_en_words: [first, last] word with
+    dfe_en high (None if never), dtrim_trace: (word, [ne, no, xe]) at each change at the pins.
 Traces: pd_trace, the loop's pd at each CDR update; one entry a word from the start of
 training: pi_trace (the code at the pins) and, where
 the lane offers sample_time_ps(), t_peak_ps and ui (the project's BehavLane does),
@@ -75,9 +94,10 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TB = ROOT / "benches" / "logic_tb"
 SLICERS = ("de", "do", "ee", "eo")
-STEP_NAMES = {0: None, 1: "cal", 2: "fecal", 3: "cdr", 4: "prbs"}
+ALL_SLICERS = ("de", "do", "ee", "eo", "ne", "no", "xe")     # offset_cal's order (DFE mode)
+STEP_NAMES = {0: None, 1: "cal", 2: "fecal", 3: "cdr", 4: "prbs", 5: "dfe"}
 STATE_NAMES = {0: "idle", 1: "cal", 2: "fecal", 3: "cdr", 4: "prbs", 5: "done", 6: "failed",
-               7: "skew"}
+               7: "skew", 8: "dfe"}
 S_DONE, S_FAILED = 5, 6
 
 # rx_regs addresses
@@ -87,19 +107,25 @@ A_ERR_LO, A_ERR_HI, A_WORDS_LO, A_WORDS_HI, A_STEP_WORDS, A_INTEG = 0x0D, 0x0E, 
 A_OVR_TFE, A_TFE, A_TRAIN = 0x13, 0x14, 0x15
 A_OVR, A_OVR_PI = 0x05, 0x08
 A_OVR_TSK, A_TSK = 0x16, 0x17
+A_DFE_CTRL, A_OVR_H, A_OVR_DLEV, A_H, A_DLEV = 0x18, 0x19, 0x1A, 0x1B, 0x1C
+A_OVR_TRIM_N, A_TRIM_X, A_TRIM_N = 0x1D, 0x1E, 0x1F
 
 
 def decode_status(st):
-    """rx_regs' STATUS register (0x0C) as a dict of its fields (rtl/rx_regs.sv)."""
-    return {"state": st & 7, "failed_step": (st >> 3) & 7, "failed_slicer": (st >> 6) & 3,
-            "fail_mask": (st >> 8) & 15, "cdr_locked": (st >> 12) & 1,
-            "chk_locked": (st >> 13) & 1, "tx_idle": (st >> 14) & 1, "fe_fail": (st >> 15) & 1}
+    """rx_regs' STATUS register (0x0C) as a dict of its fields (rtl/rx_regs.sv): the step is
+    {STATUS[15], STATUS[2:0]} (8, the DFE step, sets bit 15); the failed slicer's low two bits and
+    the mask of de, do, ee, eo."""
+    return {"state": (st & 7) | ((st >> 15) & 1) << 3, "failed_step": (st >> 3) & 7,
+            "failed_slicer": (st >> 6) & 3, "fail_mask": (st >> 8) & 15,
+            "cdr_locked": (st >> 12) & 1, "chk_locked": (st >> 13) & 1, "tx_idle": (st >> 14) & 1}
 
 
 def decode_train(tw):
     """rx_regs' TRAIN register (0x15) as a dict of its fields (rtl/rx_regs.sv)."""
     return {"retried": tw & 1, "retry_cdr": (tw >> 1) & 1, "fe_not_idle": (tw >> 2) & 1,
-            "skew_timed_out": (tw >> 3) & 1}
+            "skew_timed_out": (tw >> 3) & 1, "fe_fail": (tw >> 4) & 1,
+            "dfe_timed_out": (tw >> 5) & 1, "dfe_saturated": (tw >> 6) & 1,
+            "failed_slicer_hi": (tw >> 7) & 1, "fail_mask_hi": (tw >> 8) & 7}
 
 CK2G_PS = 500
 WORD_PS = 2000
@@ -226,8 +252,11 @@ def run_case(runner, folder, lane, name="case", vcd=None, **args):
 
 
 def train(lane, folder, boost_code, max_words=20000, check_words=1024, td_ps=40, kp=None, ki=None,
-          ovr_pi=None, ovr_tsk=None):
-    """Train rx_logic around lane (a BehavLane) in Icarus; return the codes it holds (see module doc)."""
+          ovr_pi=None, ovr_tsk=None, dfe=False):
+    """Train rx_logic around lane (a BehavLane) in Icarus; return the codes it holds (see module
+    doc). dfe=True trains the DFE mode (the lane must have it)."""
+    if not isinstance(dfe, bool):
+        raise TrainError(f"dfe must be True or False, not {dfe!r}")
     if boost_code not in (0, 1, 2, 3):
         raise TrainError(f"boost_code must be 0..3, not {boost_code!r}")
     folder = Path(folder).resolve()
@@ -235,7 +264,7 @@ def train(lane, folder, boost_code, max_words=20000, check_words=1024, td_ps=40,
     runner = build(folder, td_ps=td_ps)
     return run_case(runner, folder, lane, name="train", boost_code=boost_code, max_words=max_words,
                     check_words=check_words, kp=kp, ki=ki, td_ps=td_ps, ovr_pi=ovr_pi,
-                    ovr_tsk=ovr_tsk)
+                    ovr_tsk=ovr_tsk, dfe=dfe)
 
 
 def _last_lock_words(entries, kicks=()):
@@ -279,7 +308,7 @@ def _pack(bits):
 
 
 async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, kp=None, ki=None,
-                      td_ps=40, activity_words=0, ovr_pi=None, ovr_tsk=None):
+                      td_ps=40, activity_words=0, ovr_pi=None, ovr_tsk=None, dfe=False):
     from cocotb.triggers import FallingEdge
     from cocotb.utils import get_sim_time
 
@@ -296,10 +325,17 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     cal_upd = dut.u_rx.u_cal.upd
     fe_upd = dut.u_rx.u_fecal.upd
     skew_upd = dut.u_rx.u_skew.upd
+    lms_upd = dut.u_rx.u_lms.upd
+    seq_state = dut.u_rx.u_seq.state
+    seq_kick = dut.u_rx.u_seq.cdr_kick
+    lane_dfe = getattr(lane, "dfe", None) is not None
+    if dfe and not lane_dfe:
+        raise TrainError("dfe=True needs a lane with the DFE mode (BehavLane's dfe)")
 
     dut.rst_n.value = 0
     dut.d_in.value = 0
     dut.e_in.value = 0
+    dut.x_in.value = 0
     dut.reg_wr.value = 0
     dut.reg_addr.value = A_STATUS
     dut.reg_wdata.value = 0
@@ -328,6 +364,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         ovr_bits |= 1 << 5
     if ovr_bits:
         ops.append(("w", A_OVR, ovr_bits))
+    if dfe:
+        ops.append(("w", A_DFE_CTRL, 1))
     ops.append(("w", A_CTRL, 1))
     pending = None        # the access presented in the word that is ending
     reads = {}
@@ -349,6 +387,11 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     upd_gaps = []
     last_upd_word = None
     prev_pi = prev_trims = prev_tfe = prev_tsk = None
+    prev_dfe = prev_state = None  # (dfe_en, h, lv, [ne, no, xe]) at the pins; the sequencer's step
+    h_trace = []          # (word, h) at each change of h at the pins
+    lv_trace = []         # (word, lv) at each change of lv at the pins
+    dtrim_trace = []      # (word, [ne, no, xe]) at each change of their trims at the pins
+    dfe_en_words = []     # words with dfe_en high
     pi_trace = []
     trim_trace = []
     tfe_trace = []        # (word, tfe) at each change of the front end's trim
@@ -386,6 +429,9 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
         tsk = int(dut.tsk.value)
         tx_idle = int(dut.tx_idle.value)
         trims = [(trims_raw >> (6 * s)) & 63 for s in range(4)]
+        dtr_raw = int(dut.dtrims.value)
+        dfe_pins = (int(dut.dfe_en.value), int(dut.h.value), int(dut.lv.value),
+                    [(dtr_raw >> (6 * s)) & 63 for s in range(3)])
 
         if word_phase:
             word = (i - phase_off) // 4
@@ -394,6 +440,9 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             cu = int(cal_upd.value)
             feu = int(fe_upd.value)
             sku = int(skew_upd.value)
+            lmu = int(lms_upd.value)
+            st_now = int(seq_state.value)
+            kick_now = int(seq_kick.value)
             if fk:
                 last_upd_word = None                 # a new acquisition: spacing counted afresh
                 if start_word is not None:
@@ -411,6 +460,15 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                     viol.append((word, "tfe", prev_tfe, tfe))
                 if prev_tsk is not None and tsk != prev_tsk and not sku:
                     viol.append((word, "tsk", prev_tsk, tsk))
+                if prev_dfe is not None:
+                    if dfe_pins[0] != prev_dfe[0] and not (cu or lmu or kick_now
+                                                           or st_now != prev_state):
+                        viol.append((word, "dfe_en", prev_dfe[0], dfe_pins[0]))
+                    for k, nm in ((1, "h"), (2, "lv")):
+                        if dfe_pins[k] != prev_dfe[k] and not lmu:
+                            viol.append((word, nm, prev_dfe[k], dfe_pins[k]))
+                    if dfe_pins[3] != prev_dfe[3] and not cu:
+                        viol.append((word, "dfe_trims", prev_dfe[3], dfe_pins[3]))
             # register port: finish the last access, present the next
             rdata = int(dut.reg_rdata.value)
             if pending is not None:
@@ -483,7 +541,16 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                     tsk_trace.append((word - start_word, tsk))
                 if tx_idle:
                     idle_words.append(word - start_word)
+                if prev_dfe is None or dfe_pins[1] != prev_dfe[1]:
+                    h_trace.append((word - start_word, dfe_pins[1]))
+                if prev_dfe is None or dfe_pins[2] != prev_dfe[2]:
+                    lv_trace.append((word - start_word, dfe_pins[2]))
+                if prev_dfe is None or dfe_pins[3] != prev_dfe[3]:
+                    dtrim_trace.append((word - start_word, dfe_pins[3]))
+                if dfe_pins[0]:
+                    dfe_en_words.append(word - start_word)
             prev_pi, prev_trims, prev_tfe, prev_tsk = pi, trims, tfe, tsk
+            prev_dfe, prev_state = dfe_pins, st_now
             # the end of the run
             if done_word is None and fail_word is None:
                 if state == S_DONE:
@@ -495,7 +562,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             timed_out = start_word is not None and word - start_word >= max_words
             if (finished or timed_out) and final_reads is None:
                 final_reads = [A_TRIM_D, A_TRIM_E, A_PI, A_TFE, A_STATUS, A_ERR_LO, A_ERR_HI,
-                               A_WORDS_LO, A_WORDS_HI, A_INTEG, A_TRAIN, A_TSK]
+                               A_WORDS_LO, A_WORDS_HI, A_INTEG, A_TRAIN, A_TSK, A_H, A_DLEV,
+                               A_TRIM_N, A_TRIM_X]
                 ops.extend(("r", a, None) for a in final_reads)
             if final_reads is not None and not ops and pending is None and \
                     (act_from is None or word > act_from + activity_words):
@@ -504,11 +572,20 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             if i % 4 == (phase_off + 3) % 4 and start_word is not None and int(filt_at.value):
                 pd_trace.append(int(filt_pd.value.to_signed()))   # the pd the next edge takes
             if start_word is not None and (pi != prev_pi or trims != prev_trims or tfe != prev_tfe
-                                           or tsk != prev_tsk):
+                                           or tsk != prev_tsk or dfe_pins != prev_dfe):
                 viol.append((i / 4, "between ck500m edges", prev_pi, pi))
 
-        d, e = lane.step(pi, trims, cal=bool(cal), fe_code=tfe, tx_idle=bool(tx_idle),
-                         skew_code=tsk)
+        if lane_dfe:
+            d, e = lane.step(pi, trims, cal=bool(cal), fe_code=tfe, tx_idle=bool(tx_idle),
+                             skew_code=tsk, dfe_en=bool(dfe_pins[0]), h_code=dfe_pins[1],
+                             lv_code=dfe_pins[2], dfe_trims=dfe_pins[3])
+            dut.x_in.value = _pack(lane.x)
+        else:
+            if dfe_pins[0] or dfe_pins[1] or dfe_pins[2]:
+                raise TrainError(f"the logic drives the DFE mode's pins (dfe_en, h, lv = "
+                                 f"{dfe_pins[:3]}) into a lane without the DFE mode")
+            d, e = lane.step(pi, trims, cal=bool(cal), fe_code=tfe, tx_idle=bool(tx_idle),
+                             skew_code=tsk)
         if tx_idle and start_word is not None:
             idle_decisions.append(sum(d))
         call_bits[i] = int(lane.bit_index)
@@ -523,7 +600,8 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
                            f"{td['retry_cdr']}; the sequencer holds {hier}")
     state = sd["state"]
     fstep = STEP_NAMES.get(sd["failed_step"], f"step{sd['failed_step']}")
-    mask = sd["fail_mask"]
+    mask = sd["fail_mask"] | (td["fail_mask_hi"] << 4)
+    fslicer = sd["failed_slicer"] | (td["failed_slicer_hi"] << 2)
     res_status = "done" if state == S_DONE else "failed"
     if state not in (S_DONE, S_FAILED):
         fstep = "bench"       # the bench's own word limit ended the run before the sequencer did
@@ -534,15 +612,23 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
     return {
         "status": res_status,
         "failed_step": fstep if res_status == "failed" else None,
-        "failed_slicer": SLICERS[sd["failed_slicer"]] if fstep == "cal" else None,
+        "failed_slicer": ALL_SLICERS[fslicer] if fstep == "cal" else None,
         "trims": trims_reg,
         "tfe_code": reads[A_TFE] & 63,
-        "fe_timed_out": bool(sd["fe_fail"]),
+        "fe_timed_out": bool(td["fe_fail"]),
         "fe_not_idle": bool(td["fe_not_idle"]),
         "pi_code": reads[A_PI] & 63,
         "tsk_code": reads[A_TSK] & 15,
         "skew_timed_out": bool(td["skew_timed_out"]),
         "words": word - (start_word or 0),
+        "dfe": bool(dfe),
+        "h_code": reads[A_H] & 63,
+        "lv_code": (reads[A_H] >> 8) & 63,
+        "dlev_code": reads[A_DLEV] & 63,
+        "dfe_trims": [reads[A_TRIM_N] & 63, (reads[A_TRIM_N] >> 8) & 63,
+                      (reads[A_TRIM_X] >> 8) & 63],
+        "dfe_timed_out": bool(td["dfe_timed_out"]),
+        "dfe_saturated": bool(td["dfe_saturated"]),
         "trace": {
             "state_words": state_words,
             "state_entries": state_entries,
@@ -552,7 +638,7 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             "kicks": kicks,
             "lock_seen_words": lock_seen,
             "cdr_lock_words_last": _last_lock_words(state_entries, kicks),
-            "fail_mask": [SLICERS[s] for s in range(4) if mask >> s & 1],
+            "fail_mask": [ALL_SLICERS[s] for s in range(7) if mask >> s & 1],
             "cdr_lock_words": _step_words(state_entries, "cdr", PASSED_CDR),
             "skew_words": _step_words(state_entries, "skew", ("prbs",)),
             "check": check,
@@ -573,6 +659,11 @@ async def closed_loop(dut, lane, boost_code, max_words=20000, check_words=1024, 
             "tfe_at_pins": prev_tfe,
             "tsk_trace": tsk_trace,
             "tsk_at_pins": prev_tsk,
+            "h_trace": h_trace,
+            "lv_trace": lv_trace,
+            "dtrim_trace": dtrim_trace,
+            "dfe_at_pins": prev_dfe,
+            "dfe_en_words": [dfe_en_words[0], dfe_en_words[-1]] if dfe_en_words else None,
             "idle_words": [idle_words[0], idle_words[-1]] if idle_words else None,
             "idle_data_ones": sum(idle_decisions),
             "idle_cycles": len(idle_decisions),

@@ -8,7 +8,9 @@
 // consecutive 2 GHz cycles, the earliest in the lowest byte: word[8m+k] is d_k of cycle m
 // (m = 0 earliest), so word[0] is the first bit of the word to arrive and word[31] the last;
 // edge[8m+k] is e_k of cycle m, the edge sample between word[8m+k] and the next bit (edge[31]
-// lies between word[31] and the next word's word[0]).
+// lies between word[31] and the next word's word[0]). The DFE mode's error streams x_0..x_3
+// (x_k: the error sample of bit 8n+2k, taken with d_2k) go the same way into a 16-bit error word:
+// x_w[4m+k] is x_k of cycle m, the error sample of word[8m+2k], so x_w[j] belongs to word[2j].
 //
 // Clock relation relied on. ck2g and ck500m come from the lane's one divide-by-two chain on the
 // data clock (ckd / 4 = ck2g, ck2g / 4 = ck500m), so ck500m has exactly one rising edge every four
@@ -45,7 +47,7 @@
 // lane's pins, and the word's user takes the word on the word clock, so no register needs its
 // value before the clocks run: the reset is taken at the clock edges while it is held (the plain
 // flip-flop of the kit, no tie cell for an asynchronous flip-flop's set input). The stream
-// samples ds* and es* have no reset: they hold the streams of the last three cycles, and the
+// samples ds*, es* and xs* have no reset: they hold the streams of the last three cycles, and the
 // holding register takes them only when ld is high, which it is not until two word clock edges
 // after rst500_n's release, long after they have been filled.
 module rx_deser (
@@ -55,8 +57,10 @@ module rx_deser (
     input  logic        rst500_n,
     input  logic [7:0]  d,        // d[k] = stream d_k
     input  logic [7:0]  e,        // e[k] = stream e_k
+    input  logic [3:0]  x,        // x[k] = stream x_k (the DFE mode's error samples)
     output logic [31:0] word,
-    output logic [31:0] edge_w
+    output logic [31:0] edge_w,
+    output logic [15:0] x_w
 );
     // ck500m domain: the word-rate toggle
     logic tog;
@@ -67,22 +71,26 @@ module rx_deser (
     // ck2g domain: sample, shift, mark, hold
     logic [7:0]  ds0, ds1, ds2;  // ds0 the newest cycle, ds2 the oldest
     logic [7:0]  es0, es1, es2;
+    logic [3:0]  xs0, xs1, xs2;
     logic        tog_a, ld;
     logic [31:0] hold_d, hold_e;
+    logic [15:0] hold_x;
     always_ff @(posedge ck2g) begin
         ds0 <= d; ds1 <= ds0; ds2 <= ds1;
         es0 <= e; es1 <= es0; es2 <= es1;
+        xs0 <= x; xs1 <= xs0; xs2 <= xs1;
     end
     always_ff @(posedge ck2g)
         if (!rst2g_n) begin
             tog_a <= 1'b0; ld <= 1'b0;
-            hold_d <= '0; hold_e <= '0;
+            hold_d <= '0; hold_e <= '0; hold_x <= '0;
         end else begin
             tog_a <= tog;
             ld    <= tog ^ tog_a;      // high for the one ck2g cycle after ck500m rose
             if (ld) begin
                 hold_d <= {d, ds0, ds1, ds2};
                 hold_e <= {e, es0, es1, es2};
+                hold_x <= {x, xs0, xs1, xs2};
             end
         end
 
@@ -91,8 +99,10 @@ module rx_deser (
         if (!rst500_n) begin
             word   <= '0;
             edge_w <= '0;
+            x_w    <= '0;
         end else begin
             word   <= hold_d;
             edge_w <= hold_e;
+            x_w    <= hold_x;
         end
 endmodule

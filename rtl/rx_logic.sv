@@ -3,7 +3,7 @@
 // lane, and the register port.
 //
 //   rx_deser   d_0..d_7, e_0..e_7 (2 GHz, ck2g) -> data word and edge word (500 MHz, ck500m)
-//   offset_cal slicer trims tde, tdo, tee, teo with cal high
+//   offset_cal slicer trims tde, tdo, tee, teo with cal high (in the DFE mode tne, tno, txe too)
 //   fe_cal     the front end's trim tfe with cal low and the far-end transmitter idle (tx_idle)
 //   cal_reader the majority reading of offset_cal and of fe_cal (one counter for both: they
 //              never run together)
@@ -14,8 +14,11 @@
 //   prbs7_chk  PRBS7 checker on the data word (it holds a prbs7_gen)
 //   skew_cal   the edge clock's skew trim tsk (cke_b against cke + 62.5 ps) from the edge
 //              slicers' Alexander votes taken apart, with the CDR tracking
-//   train_seq  slicer calibration, front-end calibration, CDR lock, skew trim, PRBS check,
-//              done or failed (the CDR and PRBS steps with time-outs; the calibrations and the
+//   dfe_lms    the DFE mode's sign-sign LMS: h (the speculative slicers' threshold code h_0..h_5)
+//              and the data level, from the error slicer's decisions x_0..x_3 (the error word),
+//              its hopping threshold code lv_0..lv_5
+//   train_seq  slicer calibration, front-end calibration, CDR lock, skew trim, (in the DFE mode)
+//              the DFE's adaptation, PRBS check, done or failed (the CDR and PRBS steps with time-outs; the calibrations and the
 //              skew trim are bounded by their rule)
 //   rx_regs    boost codes b1, b2, loop gains, overrides, trained codes, status, error count
 //
@@ -51,6 +54,14 @@
 // half a UI when train_seq retries the CDR step) or when a register override is written.
 // Whether the retry was taken (train_seq's retried, and retry_cdr when it was taken in the CDR
 // step) is in rx_regs' TRAIN register (0x15), with the front end's not-idle stop.
+// The DFE mode (specification, section 11; rx_regs' DFE_CTRL[0]). dfe_en, the selection's enable
+// (dfe_sel after the SR latches: d_0..d_7 then carry the selected decisions), is high with the
+// mode while offset_cal trims ne or no (the other half's two slicers then held at trim code 63, so
+// that the half's stream carries the trimmed slicer's decisions: rtl/offset_cal.sv) and from the
+// DFE step on (train_seq's dfe_on); low otherwise, and always low without the mode. h and lv at
+// the pins are dfe_lms's (0 until its step starts, so 0 during the calibration) or, with OVR[6],
+// rx_regs' OVR_H and OVR_DLEV. Without the mode every pin of the DFE holds its reset value (dfe_en
+// 0, h 0, lv 0, tne, tno, txe 32) and the logic is the first mode's, word for word.
 // tx_idle is high while the front end's calibration runs: the far-end transmitter must then be
 // idle (the pads' differential zero). Telling the link partner is the link layer's part; the
 // logic bench's transmitter follows the pin.
@@ -74,6 +85,10 @@ module rx_logic (
     input  logic        e_5,
     input  logic        e_6,
     input  logic        e_7,
+    input  logic        x_0,
+    input  logic        x_1,
+    input  logic        x_2,
+    input  logic        x_3,
     output logic [31:0] word,
     output logic        b1_0,
     output logic        b1_1,
@@ -134,6 +149,37 @@ module rx_logic (
     output logic        tsk_1,
     output logic        tsk_2,
     output logic        tsk_3,
+    output logic        dfe_en,
+    output logic        h_0,
+    output logic        h_1,
+    output logic        h_2,
+    output logic        h_3,
+    output logic        h_4,
+    output logic        h_5,
+    output logic        lv_0,
+    output logic        lv_1,
+    output logic        lv_2,
+    output logic        lv_3,
+    output logic        lv_4,
+    output logic        lv_5,
+    output logic        tne_0,
+    output logic        tne_1,
+    output logic        tne_2,
+    output logic        tne_3,
+    output logic        tne_4,
+    output logic        tne_5,
+    output logic        tno_0,
+    output logic        tno_1,
+    output logic        tno_2,
+    output logic        tno_3,
+    output logic        tno_4,
+    output logic        tno_5,
+    output logic        txe_0,
+    output logic        txe_1,
+    output logic        txe_2,
+    output logic        txe_3,
+    output logic        txe_4,
+    output logic        txe_5,
     output logic        tx_idle,
     input  logic        reg_wr,
     input  logic [4:0]  reg_addr,
@@ -153,11 +199,13 @@ module rx_logic (
 
     // 1:4 stage
     logic [31:0] d_word, e_word;
+    logic [15:0] x_word;
     rx_deser u_deser (
         .ck2g(ck2g), .ck500m(ck500m), .rst2g_n(rst2g_n), .rst500_n(rst500_n),
         .d({d_7, d_6, d_5, d_4, d_3, d_2, d_1, d_0}),
         .e({e_7, e_6, e_5, e_4, e_3, e_2, e_1, e_0}),
-        .word(d_word), .edge_w(e_word)
+        .x({x_3, x_2, x_1, x_0}),
+        .word(d_word), .edge_w(e_word), .x_w(x_word)
     );
     assign word = d_word;
 
@@ -170,9 +218,13 @@ module rx_logic (
     logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_pi_code, ovr_pi_code_next;
     logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, pi_code, pi_code_next, ovr_tfe_code, trim_fe;
     logic        ovr_pi_next;
-    logic [2:0]  state, failed_step;
-    logic [1:0]  failed_slicer;
-    logic [3:0]  fail_mask;
+    logic [3:0]  state;
+    logic [2:0]  failed_step, failed_slicer;
+    logic [6:0]  fail_mask;
+    logic        dfe_mode, dfe_track, ovr_dfe;
+    logic [5:0]  ovr_h, ovr_dlev, ovr_ne, ovr_no, ovr_xe, trim_ne, trim_no, trim_xe;
+    logic [5:0]  lms_h, lms_dlev, lms_lv;
+    logic        dfe_timed_out, lms_sat;
     logic        cdr_locked, cdr_parked, cdr_window, cdr_upd, chk_locked, seq_tx_idle;
     logic        fe_timeout, fe_not_idle, fe_fail, chk_self_bad, cdr_retried, cdr_retry_cdr;
     logic [31:0] err_count, word_count;
@@ -186,6 +238,10 @@ module rx_logic (
         .ovr_trim(ovr_trim), .ovr_pi(ovr_pi), .ovr_cal(ovr_cal), .ovr_cal_val(ovr_cal_val),
         .ovr_de(ovr_de), .ovr_do(ovr_do), .ovr_ee(ovr_ee), .ovr_eo(ovr_eo),
         .ovr_pi_code(ovr_pi_code), .ovr_pi_next(ovr_pi_next),
+        .dfe_mode(dfe_mode), .dfe_track(dfe_track), .ovr_dfe(ovr_dfe), .ovr_h(ovr_h),
+        .ovr_dlev(ovr_dlev), .ovr_ne(ovr_ne), .ovr_no(ovr_no), .ovr_xe(ovr_xe),
+        .trim_ne(trim_ne), .trim_no(trim_no), .trim_xe(trim_xe), .h(lms_h), .dlev(lms_dlev),
+        .lv(lms_lv), .dfe_timed_out(dfe_timed_out), .dfe_saturated(lms_sat),
         .ovr_pi_code_next(ovr_pi_code_next), .ovr_tfe(ovr_tfe), .ovr_tfe_code(ovr_tfe_code),
         .ovr_tsk(ovr_tsk), .ovr_tsk_code(ovr_tsk_code), .tsk(trim_sk),
         .skew_timed_out(skew_timed_out),
@@ -199,7 +255,8 @@ module rx_logic (
     );
 
     // training sequencer
-    logic [1:0] cal_slicer;
+    logic [2:0] cal_slicer;
+    logic dfe_start, dfe_abort, dfe_on, dfe_done, force_odd, force_even;
     logic seq_cal, cal_start, cal_done, cdr_en, chk_en, cal_upd, fe_start, fe_done;
     logic cdr_kick, cdr_kicked, skew_start, skew_done;
     assign fe_fail = fe_timeout || fe_not_idle;
@@ -210,6 +267,8 @@ module rx_logic (
         .cdr_en(cdr_en), .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
         .cdr_parked(cdr_parked),
         .skew_start(skew_start), .skew_done(skew_done), .skew_skip(ovr_tsk),
+        .dfe_mode(dfe_mode), .dfe_skip(ovr_dfe), .dfe_start(dfe_start), .dfe_abort(dfe_abort),
+        .dfe_on(dfe_on), .dfe_done(dfe_done),
         .chk_en(chk_en), .chk_locked(chk_locked), .chk_errors(err_count), .chk_words(word_count),
         .state(state), .failed_step(failed_step), .failed_slicer(failed_slicer),
         .step_words(step_words), .retried(cdr_retried), .retry_cdr(cdr_retry_cdr)
@@ -220,9 +279,12 @@ module rx_logic (
     logic [31:0] rd_bits;
     logic oc_rd_clr, oc_rd_add, fe_rd_clr, fe_rd_add, rd_q;   // the shared reading
     offset_cal u_cal (
-        .clk(ck500m), .rst_n(rst500_n), .start(cal_start), .d_word(d_word), .e_word(e_word),
+        .clk(ck500m), .rst_n(rst500_n), .start(cal_start), .dfe(dfe_mode), .d_word(d_word),
+        .e_word(e_word),
         .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
+        .trim_ne(trim_ne), .trim_no(trim_no), .trim_xe(trim_xe),
         .busy(cal_busy), .done(cal_done), .fail_mask(fail_mask), .slicer(cal_slicer),
+        .force_odd(force_odd), .force_even(force_even),
         .upd(cal_upd), .rd_clr(oc_rd_clr), .rd_add(oc_rd_add), .rd_q(rd_q)
     );
 
@@ -236,12 +298,22 @@ module rx_logic (
     );
 
     // the majority reading both calibrations use (never at once): while offset_cal is busy the
-    // bits of its selected slicer (de the data word's even bits, do its odd ones, ee and eo the
-    // edge word's), the others zero; else the whole data word for fe_cal
+    // bits of its selected slicer (de and ne the data word's even bits, do and no its odd ones,
+    // ee and eo the edge word's, xe the error word's 16), the others zero; else the whole data
+    // word for fe_cal. The selection is registered (rd_sel: data even, data odd, edge even, edge
+    // odd, error word), a clock after the slicer changes: every reading starts WAIT_WORDS words
+    // or more after it (offset_cal, fe_cal), and the paths into the reading start at a flip-flop.
+    logic [4:0] rd_sel;
+    always_ff @(posedge ck500m)
+        if (!rst500_n)     rd_sel <= 5'b00011;
+        else if (cal_busy) rd_sel <= {cal_slicer == 3'd6, cal_slicer == 3'd3, cal_slicer == 3'd2,
+                                      cal_slicer == 3'd1 || cal_slicer == 3'd5,
+                                      cal_slicer == 3'd0 || cal_slicer == 3'd4};
+        else               rd_sel <= 5'b00011;
     always_comb
         for (int j = 0; j < 32; j++)
-            rd_bits[j] = ((!cal_busy || cal_slicer == {1'b0, j[0]}) && d_word[j]) ||
-                         (cal_busy && cal_slicer == {1'b1, j[0]} && e_word[j]);
+            rd_bits[j] = (rd_sel[j % 2] && d_word[j]) || (rd_sel[2 + j % 2] && e_word[j]) ||
+                         (j < 16 && rd_sel[4] && x_word[j % 16]);
     cal_reader u_read (
         .clk(ck500m), .rst_n(rst500_n), .clr_n(oc_rd_clr), .clr_w(fe_rd_clr),
         .add(oc_rd_add || fe_rd_add), .bits(rd_bits), .q(rd_q)
@@ -268,6 +340,15 @@ module rx_logic (
         .window(cdr_window), .integ(integ)
     );
 
+    // the DFE mode's adaptation
+    logic lms_busy, lms_upd;
+    dfe_lms u_lms (
+        .clk(ck500m), .rst_n(rst500_n), .start(dfe_start), .abort(dfe_abort), .track(dfe_track),
+        .d_word(d_word), .x_word(x_word), .h(lms_h), .dlev(lms_dlev), .lv(lms_lv),
+        .busy(lms_busy), .done(dfe_done), .saturated(lms_sat), .upd(lms_upd)
+    );
+    assign dfe_timed_out = (failed_step == 3'd5);
+
     // PRBS checker
     prbs7_chk u_chk (
         .clk(ck500m), .rst_n(rst500_n), .en(chk_en), .clear(clear), .word(d_word),
@@ -278,8 +359,9 @@ module rx_logic (
     // codes to the lane
     logic [5:0] o_de, o_do, o_ee, o_eo, o_fe;
     logic [3:0] o_sk;
-    assign o_de = ovr_trim ? ovr_de : trim_de;
-    assign o_do = ovr_trim ? ovr_do : trim_do;
+    // while ne is trimmed do and no stand at code 63, while no is trimmed de and ne (offset_cal)
+    assign o_de = ovr_trim ? ovr_de : (force_even ? 6'd63 : trim_de);
+    assign o_do = ovr_trim ? ovr_do : (force_odd ? 6'd63 : trim_do);
     assign o_ee = ovr_trim ? ovr_ee : trim_ee;
     assign o_eo = ovr_trim ? ovr_eo : trim_eo;
     assign o_fe = ovr_tfe ? ovr_tfe_code : trim_fe;
@@ -305,4 +387,17 @@ module rx_logic (
             pi_ip_e, pi_ip_3, pi_ip_2, pi_ip_1, pi_ip_0} = pi_en;
     assign {tfe_5, tfe_4, tfe_3, tfe_2, tfe_1, tfe_0} = o_fe;
     assign {tsk_3, tsk_2, tsk_1, tsk_0} = o_sk;
+    // the DFE mode's pins
+    logic [5:0] o_ne, o_no, o_xe, o_h, o_lv;
+    assign o_ne = ovr_trim ? ovr_ne : (force_even ? 6'd63 : trim_ne);
+    assign o_no = ovr_trim ? ovr_no : (force_odd ? 6'd63 : trim_no);
+    assign o_xe = ovr_trim ? ovr_xe : trim_xe;
+    assign o_h  = ovr_dfe ? ovr_h : lms_h;
+    assign o_lv = ovr_dfe ? ovr_dlev : lms_lv;
+    assign dfe_en = dfe_mode && (force_odd || force_even || dfe_on);
+    assign {h_5, h_4, h_3, h_2, h_1, h_0} = o_h;
+    assign {lv_5, lv_4, lv_3, lv_2, lv_1, lv_0} = o_lv;
+    assign {tne_5, tne_4, tne_3, tne_2, tne_1, tne_0} = o_ne;
+    assign {tno_5, tno_4, tno_3, tno_2, tno_1, tno_0} = o_no;
+    assign {txe_5, txe_4, txe_3, txe_2, txe_1, txe_0} = o_xe;
 endmodule

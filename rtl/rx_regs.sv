@@ -11,28 +11,35 @@
 //  0x02 BOOST       RW      0x000F          [1:0] first stage b1, [3:2] second stage b2
 //  0x03 CDR_KP      RW      CDR_KP          [9:0] proportional gain, 2^-CDR_FRAC codes
 //  0x04 CDR_KI      RW      CDR_KI          [9:0] integral gain, 2^-CDR_FRAC codes an update
-//  0x05 OVR         RW      0x0000          [0] trims from OVR_TRIM_D/E, [1] interpolator code
+//  0x05 OVR         RW      0x0000          [0] trims from OVR_TRIM_D/E (and the DFE's three
+//                                           from OVR_TRIM_N, OVR_TRIM_X), [1] interpolator code
 //                                           from OVR_PI, [2] cal pin from [3], [3] cal value,
 //                                           [4] the front end's trim from OVR_TFE, [5] the
 //                                           edge clock's skew trim from OVR_TSK (training then
-//                                           passes over its skew step)
+//                                           passes over its skew step), [6] the DFE codes at
+//                                           the pins from OVR_H (h) and OVR_DLEV (lv; training
+//                                           then passes over its DFE step)
 //  0x06 OVR_TRIM_D  RW      0x2020          [5:0] de, [13:8] do
 //  0x07 OVR_TRIM_E  RW      0x2020          [5:0] ee, [13:8] eo
 //  0x08 OVR_PI      RW      0x0000          [5:0] interpolator code
 //  0x09 TRIM_D      RO                      trained trims: [5:0] de, [13:8] do
 //  0x0A TRIM_E      RO                      trained trims: [5:0] ee, [13:8] eo
 //  0x0B PI          RO                      [5:0] the CDR's code
-//  0x0C STATUS      RO                      [2:0] step (0 idle, 1 cal, 2 fecal, 3 cdr, 4 prbs,
-//                                           5 done, 6 failed, 7 skew), [5:3] failed step
-//                                           (0 none, 1 cal, 2 fecal: the front end, 3 cdr,
-//                                           4 prbs),
-//                                           [7:6] failed slicer (0 de, 1 do, 2 ee, 3 eo),
-//                                           [11:8] slicers whose calibration failed,
+//  0x0C STATUS      RO                      {[15], [2:0]} step (0 idle, 1 cal, 2 fecal, 3 cdr,
+//                                           4 prbs, 5 done, 6 failed, 7 skew, 8 dfe: [15] is
+//                                           the step's bit 3, 0 in the first mode), [5:3]
+//                                           failed step (0 none, 1 cal, 2 fecal: the front end,
+//                                           3 cdr, 4 prbs, 5 dfe),
+//                                           [7:6] failed slicer (0 de, 1 do, 2 ee, 3 eo; its
+//                                           bit 2 in TRAIN[7]: 4 ne, 5 no, 6 xe),
+//                                           [11:8] slicers de, do, ee, eo whose calibration
+//                                           failed (ne, no, xe: TRAIN[10:8]),
 //                                           [12] CDR lock indicator (votes balanced and the
 //                                           data passing the PRBS7 self-check: it reads 1 on
 //                                           the training pattern only), [13] checker locked,
-//                                           [14] tx_idle (the front end's calibration runs),
-//                                           [15] the front end's calibration timed out
+//                                           [14] tx_idle (the front end's calibration runs).
+//                                           (The front end's time-out flag, here at [15] before
+//                                           the DFE mode's step 8 took the bit, is TRAIN[4].)
 //  0x0D ERR_LO      RO                      checker's wrong bits [15:0]
 //  0x0E ERR_HI      RO                      checker's wrong bits [31:16]
 //  0x0F WORDS_LO    RO                      words the checker compared [15:0]
@@ -51,9 +58,29 @@
 //                                           skew step timed out: its code would have left 0..15
 //                                           and stays at the range's end (training goes on;
 //                                           rtl/skew_cal.sv). STATUS has no bit left, so the
-//                                           flag is here, with the other steps' stop reasons
+//                                           flag is here, with the other steps' stop reasons;
+//                                           [4] the front end's calibration timed out (its
+//                                           code would have left 0..63), [5] the DFE step timed
+//                                           out (failed step 5), [6] the DFE loop's codes at a
+//                                           range's end (h at 63, dlev at 63 or 0: saturated,
+//                                           as they are now), [7] the failed slicer's bit 2,
+//                                           [10:8] ne, no, xe's calibration failed
 //  0x16 OVR_TSK     RW      0x0008          [3:0] the edge clock's skew trim code (SKEW_RESET)
 //  0x17 TSK         RO                      [3:0] the skew trim code the training holds
+//  0x18 DFE_CTRL    RW      0x0000          [0] the DFE mode (training calibrates ne, no, xe
+//                                           too and runs its DFE step; dfe_en at the pin as
+//                                           rtl/rx_logic.sv states), [1] track: dfe_lms goes
+//                                           on adapting after its step (else its codes freeze
+//                                           when the step passes)
+//  0x19 OVR_H       RW      0x0000          [5:0] h at the pins with OVR[6]
+//  0x1A OVR_DLEV    RW      0x0000          [5:0] the error slicer's code lv at the pins with
+//                                           OVR[6] (the data level as xe's code: no hop)
+//  0x1B H           RO                      [5:0] the loop's h, [13:8] its lv (xe's code)
+//  0x1C DLEV        RO                      [5:0] the loop's data level dlev
+//  0x1D OVR_TRIM_N  RW      0x2020          [5:0] ne, [13:8] no (with OVR[0])
+//  0x1E TRIM_X      RW/RO   0x0020          [5:0] xe's override (RW, with OVR[0]); [13:8] xe's
+//                                           trained trim (RO)
+//  0x1F TRIM_N      RO                      trained trims: [5:0] ne, [13:8] no
 // The default gains come from rtl/cdr_defaults.svh. The reset values of every register are the
 // design's defaults; the codes at the lane's pins come from the logic unless an override is set.
 module rx_regs (
@@ -80,6 +107,10 @@ module rx_regs (
     output logic [3:0]  ovr_tsk_code,
     output logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo,
     output logic [5:0]  ovr_pi_code,
+    output logic        dfe_mode,
+    output logic        dfe_track,
+    output logic        ovr_dfe,
+    output logic [5:0]  ovr_h, ovr_dlev, ovr_ne, ovr_no, ovr_xe,
     output logic        ovr_pi_next,       // ovr_pi and ovr_pi_code after this clock edge
     output logic [5:0]  ovr_pi_code_next,  // (their registers' inputs)
     // what the logic holds
@@ -88,10 +119,14 @@ module rx_regs (
     input  logic [5:0]  trim_fe,
     input  logic [3:0]  tsk,
     input  logic        skew_timed_out,
-    input  logic [2:0]  state,
+    input  logic [5:0]  trim_ne, trim_no, trim_xe,
+    input  logic [5:0]  h, dlev, lv,
+    input  logic        dfe_timed_out,
+    input  logic        dfe_saturated,
+    input  logic [3:0]  state,
     input  logic [2:0]  failed_step,
-    input  logic [1:0]  failed_slicer,
-    input  logic [3:0]  fail_mask,
+    input  logic [2:0]  failed_slicer,
+    input  logic [6:0]  fail_mask,
     input  logic        cdr_locked,
     input  logic        chk_locked,
     input  logic        tx_idle,
@@ -108,7 +143,11 @@ module rx_regs (
 `include "skew_defaults.svh"
 
     logic [3:0] boost;
-    logic [5:0] ovr;
+    logic [6:0] ovr;
+    logic [1:0] dfe_ctrl;
+    assign dfe_mode    = dfe_ctrl[0];
+    assign dfe_track   = dfe_ctrl[1];
+    assign ovr_dfe     = ovr[6];
     assign b1          = boost[1:0];
     assign b2          = boost[3:2];
     assign ovr_trim    = ovr[0];
@@ -126,8 +165,8 @@ module rx_regs (
     // The interpolator code's override select and override code are also given as their
     // registers' inputs (ovr_pi_next, ovr_pi_code_next): rx_logic's pi_decode registers the
     // decode of the code at the pins after each edge at that same edge.
-    logic [5:0] ovr_next;
-    assign ovr_next    = (reg_wr && reg_addr == 5'h05) ? reg_wdata[5:0] : ovr;
+    logic [6:0] ovr_next;
+    assign ovr_next    = (reg_wr && reg_addr == 5'h05) ? reg_wdata[6:0] : ovr;
     assign ovr_pi_next = ovr_next[1];
     assign ovr_pi_code_next = !rst_n ? 6'd0 :
                               (reg_wr && reg_addr == 5'h08) ? reg_wdata[5:0] : ovr_pi_code;
@@ -136,8 +175,10 @@ module rx_regs (
         if (!rst_n) begin
             boost       <= 4'hF;
             ovr         <= '0;
+            dfe_ctrl    <= '0;
         end else begin
             if (reg_wr && reg_addr == 5'h02) boost <= reg_wdata[3:0];
+            if (reg_wr && reg_addr == 5'h18) dfe_ctrl <= reg_wdata[1:0];
             ovr <= ovr_next;
         end
 
@@ -150,6 +191,8 @@ module rx_regs (
             ovr_de      <= 6'd32; ovr_do <= 6'd32; ovr_ee <= 6'd32; ovr_eo <= 6'd32;
             ovr_tfe_code <= 6'd32;
             ovr_tsk_code <= 4'(`SKEW_RESET);
+            ovr_h <= 6'd0; ovr_dlev <= 6'd0;
+            ovr_ne <= 6'd32; ovr_no <= 6'd32; ovr_xe <= 6'd32;
         end else begin
             start <= reg_wr && reg_addr == 5'h01 && reg_wdata[0];
             clear <= reg_wr && reg_addr == 5'h01 && reg_wdata[1];
@@ -161,6 +204,10 @@ module rx_regs (
                     5'h07: begin ovr_ee <= reg_wdata[5:0]; ovr_eo <= reg_wdata[13:8]; end
                     5'h13: ovr_tfe_code <= reg_wdata[5:0];
                     5'h16: ovr_tsk_code <= reg_wdata[3:0];
+                    5'h19: ovr_h <= reg_wdata[5:0];
+                    5'h1A: ovr_dlev <= reg_wdata[5:0];
+                    5'h1D: begin ovr_ne <= reg_wdata[5:0]; ovr_no <= reg_wdata[13:8]; end
+                    5'h1E: ovr_xe <= reg_wdata[5:0];
                     default: ;
                 endcase
         end
@@ -175,15 +222,15 @@ module rx_regs (
             5'h02: rd = {12'd0, boost};
             5'h03: rd = {6'd0, kp};
             5'h04: rd = {6'd0, ki};
-            5'h05: rd = {10'd0, ovr};
+            5'h05: rd = {9'd0, ovr};
             5'h06: rd = {2'd0, ovr_do, 2'd0, ovr_de};
             5'h07: rd = {2'd0, ovr_eo, 2'd0, ovr_ee};
             5'h08: rd = {10'd0, ovr_pi_code};
             5'h09: rd = {2'd0, trim_do, 2'd0, trim_de};
             5'h0A: rd = {2'd0, trim_eo, 2'd0, trim_ee};
             5'h0B: rd = {10'd0, pi_code};
-            5'h0C: rd = {fe_fail, tx_idle, chk_locked, cdr_locked, fail_mask, failed_slicer,
-                         failed_step, state};
+            5'h0C: rd = {state[3], tx_idle, chk_locked, cdr_locked, fail_mask[3:0],
+                         failed_slicer[1:0], failed_step, state[2:0]};
             5'h0D: rd = err_count[15:0];
             5'h0E: rd = err_count[31:16];
             5'h0F: rd = word_count[15:0];
@@ -192,9 +239,18 @@ module rx_regs (
             5'h12: rd = integ;
             5'h13: rd = {10'd0, ovr_tfe_code};
             5'h14: rd = {10'd0, trim_fe};
-            5'h15: rd = {12'd0, skew_timed_out, fe_not_idle, retry_cdr, retried};
+            5'h15: rd = {5'd0, fail_mask[6:4], failed_slicer[2], dfe_saturated, dfe_timed_out,
+                         fe_fail, skew_timed_out, fe_not_idle, retry_cdr, retried};
             5'h16: rd = {12'd0, ovr_tsk_code};
             5'h17: rd = {12'd0, tsk};
+            5'h18: rd = {14'd0, dfe_ctrl};
+            5'h19: rd = {10'd0, ovr_h};
+            5'h1A: rd = {10'd0, ovr_dlev};
+            5'h1B: rd = {2'd0, lv, 2'd0, h};
+            5'h1C: rd = {10'd0, dlev};
+            5'h1D: rd = {2'd0, ovr_no, 2'd0, ovr_ne};
+            5'h1E: rd = {2'd0, trim_xe, 2'd0, ovr_xe};
+            5'h1F: rd = {2'd0, trim_no, 2'd0, trim_ne};
             default: rd = 16'd0;
         endcase
 

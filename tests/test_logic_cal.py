@@ -49,7 +49,7 @@ module tb;
   logic busy, done, upd, rd_clr, rd_add, rd_q;
   logic [3:0] mask; logic [1:0] slicer;
   int off[4], o0, o1, o2, o3, mode, stuck, n;
-  offset_cal #(.WAIT_WORDS(4)) u (.clk(clk), .rst_n(rst_n), .start(start), .d_word(d),
+  offset_cal #(.WAIT_WORDS(4)) u (.clk(clk), .rst_n(rst_n), .start(start), .dfe(1'b0), .d_word(d),
       .e_word(e), .trim_de(t0), .trim_do(t1), .trim_ee(t2), .trim_eo(t3), .busy(busy),
       .done(done), .fail_mask(mask), .slicer(slicer), .upd(upd), .rd_clr(rd_clr),
       .rd_add(rd_add), .rd_q(rd_q));
@@ -400,7 +400,7 @@ module tb;
       .cal_done(cal_done), .cal_fail(4'd0), .tx_idle(tx_idle), .fe_start(fe_start),
       .fe_done(fe_done), .fe_fail(1'b0), .cdr_en(cdr_en), .cdr_kick(cdr_kick),
       .cdr_window(1'b0), .cdr_locked(1'b0), .cdr_parked(1'b0), .skew_start(),
-      .skew_done(1'b1), .skew_skip(1'b0), .chk_en(chk_en),
+      .skew_done(1'b1), .skew_skip(1'b0), .dfe_mode(1'b0), .dfe_skip(1'b0), .dfe_done(1'b0), .chk_en(chk_en),
       .chk_locked(1'b0), .chk_errors(32'd0), .chk_words(32'd0), .state(state),
       .failed_step(failed_step), .failed_slicer(failed_slicer), .step_words(step_words),
       .retried(retried), .retry_cdr(retry_cdr));

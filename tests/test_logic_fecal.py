@@ -169,12 +169,16 @@ def test_fe_cal_noisy_idle_line_finds_the_code(sim, off, eoff, code, steps, seed
 
 
 def test_decode_status_fields():
-    st = (5 << 0) | (2 << 3) | (3 << 6) | (0b1010 << 8) | (1 << 12) | (0 << 13) | (1 << 14) | (1 << 15)
+    st = (5 << 0) | (2 << 3) | (3 << 6) | (0b1010 << 8) | (1 << 12) | (0 << 13) | (1 << 14)
     d = train.decode_status(st)
     assert d == {"state": 5, "failed_step": 2, "failed_slicer": 3, "fail_mask": 0b1010,
-                 "cdr_locked": 1, "chk_locked": 0, "tx_idle": 1, "fe_fail": 1}
+                 "cdr_locked": 1, "chk_locked": 0, "tx_idle": 1}
     assert train.STEP_NAMES[d["failed_step"]] == "fecal"
     assert train.STATE_NAMES[6] == "failed" and train.STATE_NAMES[2] == "fecal"
+    # STATUS[15] is the step's bit 3: the DFE step reads 8, not idle
+    d = train.decode_status((1 << 15) | (5 << 3))
+    assert d["state"] == 8 and train.STATE_NAMES[8] == "dfe"
+    assert train.STEP_NAMES[d["failed_step"]] == "dfe"
 
 
 READER_TB = """`timescale 1ns/1ps

@@ -156,7 +156,7 @@ module tb;
       .cal_done(1'b1), .cal_fail(4'd0), .tx_idle(tx_idle), .fe_start(fe_start),
       .fe_done(1'b1), .fe_fail(1'b0), .cdr_en(cdr_en), .cdr_kick(cdr_kick),
       .cdr_window(cdr_window), .cdr_locked(1'b1), .cdr_parked(1'b0), .skew_start(skew_start),
-      .skew_done(skew_done), .skew_skip(skip), .chk_en(chk_en), .chk_locked(chk_en),
+      .skew_done(skew_done), .skew_skip(skip), .dfe_mode(1'b0), .dfe_skip(1'b0), .dfe_done(1'b0), .chk_en(chk_en), .chk_locked(chk_en),
       .chk_errors(32'd0), .chk_words(chk_en ? 32'd5000 : 32'd0), .state(state),
       .failed_step(failed_step), .failed_slicer(failed_slicer), .step_words(step_words),
       .retried(retried), .retry_cdr(retry_cdr));
@@ -234,7 +234,9 @@ module tb;
       .tsk(4'd11), .skew_timed_out(sto), .state(3'd7), .failed_step(3'd0),
       .failed_slicer(2'd0), .fail_mask(4'd0), .cdr_locked(1'b0), .chk_locked(1'b0),
       .tx_idle(1'b0), .fe_fail(1'b0), .fe_not_idle(1'b0), .retried(1'b0), .retry_cdr(1'b0),
-      .err_count(32'd0), .word_count(32'd0), .step_words(16'd0), .integ(16'd0));
+      .err_count(32'd0), .word_count(32'd0), .step_words(16'd0), .integ(16'd0),
+      .trim_ne(6'd0), .trim_no(6'd0), .trim_xe(6'd0), .h(6'd0), .dlev(6'd0), .lv(6'd0),
+      .dfe_timed_out(1'b0), .dfe_saturated(1'b0));
   always #1 clk = ~clk;
   task automatic rd(input logic [4:0] a);
     reg_addr = a; @(negedge clk); @(negedge clk); $display("W %0d", reg_rdata);

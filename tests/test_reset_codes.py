@@ -18,7 +18,7 @@ from kascaderx import pi_code  # noqa: E402
 def _bits(**codes):
     out = {}
     for code, val in codes.items():
-        if code in ("cal", "tx_idle"):
+        if code in ("cal", "tx_idle", "dfe_en"):
             out[code] = str(val)
         elif code == "pi":               # the decoded word at the pins
             w = pi_code.word(val) if isinstance(val, int) else None
@@ -33,7 +33,8 @@ def _bits(**codes):
 
 def test_code_values_known_answers():
     vals = {"b1": 1, "b2": 2, "cal": 0, "tx_idle": 1, "tde": 32, "tdo": 1, "tee": 62,
-            "teo": 5, "pi": 21, "tfe": 48, "tsk": 13}
+            "teo": 5, "pi": 21, "tfe": 48, "tsk": 13, "dfe_en": 1, "h": 17, "lv": 54, "tne": 3,
+            "tno": 60, "txe": 33}
     got = reset_test.code_values(_bits(**vals))
     assert got == vals
     # the reset values themselves read back as such

@@ -168,10 +168,18 @@ def test_last_lock_words_counts_from_a_kick_in_the_cdr_step():
 
 
 def test_decode_train_fields():
+    zero = {"fe_fail": 0, "dfe_timed_out": 0, "dfe_saturated": 0, "failed_slicer_hi": 0,
+            "fail_mask_hi": 0}
     assert train.decode_train(0b101) == {"retried": 1, "retry_cdr": 0, "fe_not_idle": 1,
-                                         "skew_timed_out": 0}
+                                         "skew_timed_out": 0, **zero}
     assert train.decode_train(0b1010) == {"retried": 0, "retry_cdr": 1, "fe_not_idle": 0,
-                                          "skew_timed_out": 1}
+                                          "skew_timed_out": 1, **zero}
+    # the DFE mode's bits and the front end's time-out (TRAIN[4], once STATUS[15])
+    d = train.decode_train((1 << 4) | (1 << 6) | (1 << 7) | (0b101 << 8))
+    assert d == {"retried": 0, "retry_cdr": 0, "fe_not_idle": 0, "skew_timed_out": 0,
+                 "fe_fail": 1, "dfe_timed_out": 0, "dfe_saturated": 1, "failed_slicer_hi": 1,
+                 "fail_mask_hi": 0b101}
+    assert train.decode_train(1 << 5)["dfe_timed_out"] == 1
 
 
 def test_settle_and_dither_known_trace():
@@ -414,7 +422,7 @@ module tb;
       .cal_done(1'b1), .cal_fail(4'd0), .tx_idle(tx_idle),
       .fe_start(fe_start), .fe_done(1'b1), .fe_fail(1'b0), .cdr_en(cdr_en),
       .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
-      .cdr_parked(cdr_parked), .skew_start(), .skew_done(1'b1), .skew_skip(1'b0),
+      .cdr_parked(cdr_parked), .skew_start(), .skew_done(1'b1), .skew_skip(1'b0), .dfe_mode(1'b0), .dfe_skip(1'b0), .dfe_done(1'b0),
       .chk_en(chk_en),
       .chk_locked(chk_locked), .chk_errors(chk_errors), .chk_words(chk_words), .state(state),
       .failed_step(failed_step), .failed_slicer(failed_slicer), .step_words(step_words),
@@ -470,7 +478,8 @@ def test_train_seq_retry(tmp_path, mode, want):
     tb = tmp_path / "tb.sv"
     tb.write_text(_SEQ_TB)
     exe = tmp_path / "sim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(ROOT / "rtl" / "train_seq.sv")],
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(exe), str(tb),
+                    str(ROOT / "rtl" / "train_seq.sv")],
                    check=True, capture_output=True)
     out = subprocess.run(["vvp", "-n", str(exe), f"+mode={mode}"], check=True, capture_output=True,
                          text=True).stdout

@@ -1,8 +1,8 @@
 """cocotb test module of the reset bench: rx_logic alone in Icarus. First the codes before the
 clocks run: both clocks held low, every input known (0), rst_n driven low, and after
 IN_RESET_PS every code output (the boost codes, cal, tx_idle, the four slicer trims, the
-interpolator code's 20 decoded enables, the front end's trim and the edge clock's skew trim tsk:
-what reaches the lane's pins) is
+interpolator code's 20 decoded enables, the front end's trim, the edge clock's skew trim tsk,
+and the DFE mode's dfe_en, h, lv and the trims of ne, no and xe: what reaches the lane's pins) is
 read once, each bit that is x or z counted, and each code compared with its reset value
 (RESET_CODES). The word and the register read data are taken on the word clock and need no value before it runs: they are
 read there too and reported, not counted. Then the clocks start with rst_n still low; after ten
@@ -28,14 +28,17 @@ from kascaderx import pi_code
 PI_BITS = pi_code.names("pi")
 CODES = (["b1_0", "b1_1", "b2_0", "b2_1", "cal", "tx_idle"]
          + [f"{t}_{k}" for t in ("tde", "tdo", "tee", "teo") for k in range(6)]
-         + PI_BITS + [f"tfe_{k}" for k in range(6)] + [f"tsk_{k}" for k in range(4)])
+         + PI_BITS + [f"tfe_{k}" for k in range(6)] + [f"tsk_{k}" for k in range(4)]
+         + ["dfe_en"] + [f"{t}_{k}" for t in ("h", "lv", "tne", "tno", "txe") for k in range(6)])
 OUTPUTS = ["word", "reg_rdata"] + CODES
 IN_RESET_PS = 1000
 # the codes' values in reset (rtl/rx_logic.sv): boost 3 on both stages, cal and tx_idle low,
 # every trim 32 (the front end's too), interpolator code 0 (its decoded word: pi_ip_0 .. pi_ip_e
-# high, the other 15 enables low), the skew trim tsk 8 (SKEW_RESET, rtl/skew_defaults.svh)
+# high, the other 15 enables low), the skew trim tsk 8 (SKEW_RESET, rtl/skew_defaults.svh); the
+# DFE mode's pins as in the first mode: dfe_en low, h and lv 0, the trims of ne, no, xe 32
 RESET_CODES = {"b1": 3, "b2": 3, "cal": 0, "tx_idle": 0, "tde": 32, "tdo": 32, "tee": 32,
-               "teo": 32, "pi": 0, "tfe": 32, "tsk": 8}
+               "teo": 32, "pi": 0, "tfe": 32, "tsk": 8, "dfe_en": 0, "h": 0, "lv": 0,
+               "tne": 32, "tno": 32, "txe": 32}
 CODE_BITS = {"b1": 2, "b2": 2, "tsk": 4}      # the others' bits: 6 (cal and tx_idle one each)
 
 
@@ -85,6 +88,8 @@ async def reset_outputs_known(dut):
     for k in range(8):
         getattr(dut, f"d_{k}").value = 0
         getattr(dut, f"e_{k}").value = 0
+    for k in range(4):
+        getattr(dut, f"x_{k}").value = 0
     dut.reg_wr.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
@@ -170,6 +175,8 @@ async def reset_outputs_known(dut):
         for k in range(8):
             getattr(dut, f"d_{k}").value = rng.getrandbits(1)
             getattr(dut, f"e_{k}").value = rng.getrandbits(1)
+        for k in range(4):
+            getattr(dut, f"x_{k}").value = rng.getrandbits(1)
         if n % 4 == 0:
             r = rng.random()
             if r < 0.02:

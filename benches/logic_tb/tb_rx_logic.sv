@@ -13,6 +13,7 @@ module tb_rx_logic #(
     input  logic        rst_n,
     input  logic [7:0]  d_in,
     input  logic [7:0]  e_in,
+    input  logic [3:0]  x_in,       // the DFE mode's error streams x_0..x_3
     input  logic        reg_wr,
     input  logic [4:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -24,6 +25,10 @@ module tb_rx_logic #(
     output logic [5:0]  tfe,        // the front end's trim
     output logic [3:0]  tsk,        // the edge clock's skew trim
     output logic        tx_idle,    // the front end's calibration runs: the transmitter idles
+    output logic        dfe_en,     // the DFE mode's selection enable
+    output logic [5:0]  h,          // the speculative slicers' threshold code
+    output logic [5:0]  lv,         // the error slicer's code
+    output logic [17:0] dtrims,     // {xe, no, ne}
     output logic        cal,
     output logic [3:0]  boost,      // {b2_1, b2_0, b1_1, b1_0}
     output logic        ck2g,
@@ -61,6 +66,7 @@ module tb_rx_logic #(
         .d_4(d_in[4]), .d_5(d_in[5]), .d_6(d_in[6]), .d_7(d_in[7]),
         .e_0(e_in[0]), .e_1(e_in[1]), .e_2(e_in[2]), .e_3(e_in[3]),
         .e_4(e_in[4]), .e_5(e_in[5]), .e_6(e_in[6]), .e_7(e_in[7]),
+        .x_0(x_in[0]), .x_1(x_in[1]), .x_2(x_in[2]), .x_3(x_in[3]),
         .word(word),
         .b1_0(boost[0]), .b1_1(boost[1]), .b2_0(boost[2]), .b2_1(boost[3]),
         .cal(cal),
@@ -74,6 +80,12 @@ module tb_rx_logic #(
         .pi_qm_0(pi_en[15]), .pi_qm_1(pi_en[16]), .pi_qm_2(pi_en[17]), .pi_qm_3(pi_en[18]), .pi_qm_e(pi_en[19]),
         .tfe_0(tfe[0]), .tfe_1(tfe[1]), .tfe_2(tfe[2]), .tfe_3(tfe[3]), .tfe_4(tfe[4]), .tfe_5(tfe[5]),
         .tsk_0(tsk[0]), .tsk_1(tsk[1]), .tsk_2(tsk[2]), .tsk_3(tsk[3]),
+        .dfe_en(dfe_en),
+        .h_0(h[0]), .h_1(h[1]), .h_2(h[2]), .h_3(h[3]), .h_4(h[4]), .h_5(h[5]),
+        .lv_0(lv[0]), .lv_1(lv[1]), .lv_2(lv[2]), .lv_3(lv[3]), .lv_4(lv[4]), .lv_5(lv[5]),
+        .tne_0(dtrims[0]),  .tne_1(dtrims[1]),  .tne_2(dtrims[2]),  .tne_3(dtrims[3]),  .tne_4(dtrims[4]),  .tne_5(dtrims[5]),
+        .tno_0(dtrims[6]),  .tno_1(dtrims[7]),  .tno_2(dtrims[8]),  .tno_3(dtrims[9]),  .tno_4(dtrims[10]), .tno_5(dtrims[11]),
+        .txe_0(dtrims[12]), .txe_1(dtrims[13]), .txe_2(dtrims[14]), .txe_3(dtrims[15]), .txe_4(dtrims[16]), .txe_5(dtrims[17]),
         .tx_idle(tx_idle),
         .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata)
     );
