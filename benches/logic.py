@@ -76,6 +76,37 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
               pass there, and the sequencer's retry (train_seq: the code kicked by 16, half a
               UI, and the CDR step run again, taken from the CDR step on a parked window or
               from a failed PRBS step) must bring training to done
+The DFE mode (specification, section 11; rtl/dfe_lms.sv), each with the DFE's three slicers ne,
+no, xe in the lane (offsets as the case states, dfe_offsets_mv), the threshold DAC's tables a
+stated 1.44 to 1.47 mV a code (H_TABLES_MV: not measured; the interface's target), and the
+training of the DFE mode (train(..., dfe=True): DFE_CTRL[0]) unless it says otherwise:
+  dfe_long    the long channel's stand-in, tests/cases/pulse_dfe_long.csv (a construction from
+              the tt pulse, model: tests/cases/write_pulse_dfe.py; p0 107.0 mV, p1 50.9 mV full
+              swing at the peak): from h = 0 the loop must bring H(h) (de's table) within
+              H1_TOL_PCT = 20 % of p1 / 2 at the trained phase (the CDR's mean sampling phase over
+              the last 512 words) and keep it there from update DFE_CONVERGE_UPDATES = 64 or
+              sooner (an update a DFE_BLOCK_LEN = 21-word block), without the saturation flag
+  dfe_bench   the bench channel's pulse (PULSE, p1 / 2 about 0.5 mV): h stays within 2 codes of
+              0; the level of a one (165 mV at the slicer) lies above the error slicer's range, so
+              dlev pins at 63 with the saturation flag set, and training goes on to done
+  dfe_beyond  tests/cases/pulse_dfe_beyond.csv (p1 / 2 = 96.9 mV at the peak, beyond the
+              DAC's 91 mV): the loop's codes saturate (dlev 63, the flag set: TRAIN[6]) and
+              training goes on to done, its data checked as in every case (rtl/dfe_lms.sv: the
+              step passes with the flag, the PRBS step judges the data)
+  dfe_stuck   the long stand-in with the error decision stuck at 1 in operation (BehavLane's
+              x_stuck, with cal low): the DFE step never settles and training fails at step dfe
+              by its time-out (DFE_TIMEOUT words from the step's entry, TRAIN[5])
+  dfe_off     the bench channel's pulse, the DFE's devices in the lane, the first mode's
+              training (no DFE_CTRL write): dfe_en never high, h and lv 0 and the trims of ne, no,
+              xe 32 at every word, and every first-mode check of the cases that train
+Checks of each DFE case that trains (dfe_long, dfe_bench, dfe_beyond): every check of the
+first mode's trained cases below (the four first slicers, the front end, the CDR, the skew step,
+the words after training with no wrong bit, no code off its loop's update: for h and lv
+dfe_lms's update, for the trims of ne, no and xe offset_cal's, for dfe_en offset_cal's or
+dfe_lms's update, the sequencer's step or its kick), and the trims of ne, no and xe within
+TRIM_TOL_MV; the DFE step entered once; dfe_en high from then to the end; h and lv at the pins
+those of the H register. dfe_stuck: training failed at dfe by its time-out, the DFE step
+DFE_TIMEOUT words long, the seven trims within TRIM_TOL_MV, no code off its loop's update.
 Checks of each case that trains (ppm_*, fe_reach, edge_off_*, hangup, skew_*): training done; each slicer's residual
 offset at its trained code within TRIM_TOL_MV = 5 mV of 0 (with the noise the rule's stop
 wanders: the Monte Carlo of the rule, rule_noise_mc, gave at most 4.1 mV over 40,000 slicers at
@@ -125,7 +156,9 @@ the window did not close within the run.
 
 Prints one line a failed check, then failures, cases, words_checked, skew_words_0 (the words the
 skew step adds to ppm_0's training: the step's length, from the CDR step's pass to the PRBS
-step) and skew_words_max (the longest skew step of any case), and for each ppm case the
+step) and skew_words_max (the longest skew step of any case), for dfe_long
+dfe_h1_error_pct_long (abs(H(h) - p1 / 2) / (p1 / 2) x 100), dfe_updates_long (the update from
+which h stays within H1_TOL_PCT) and dfe_step_words_long (the DFE step's words), and for each ppm case the
 time from the CDR step's start to the lock indicator's pass (cdr_lock_us_*), the time after which
 the data sampling phase stays within 0.125 UI of its mean over the last 512 words
 (phase_settle_us_*) and its largest distance from that mean over those words (phase_dither_ui_*,
@@ -153,6 +186,20 @@ from kascaderx import runenv, train  # noqa: E402
 from kascaderx.behav_lane import linear_fe_table  # noqa: E402
 
 PULSE = ROOT / "tests" / "cases" / "pulse_tt.csv"
+# the DFE mode's pulses: constructions from PULSE (model), tests/cases/write_pulse_dfe.py
+PULSE_DFE = {"long": ROOT / "tests" / "cases" / "pulse_dfe_long.csv",
+             "beyond": ROOT / "tests" / "cases" / "pulse_dfe_beyond.csv"}
+# The threshold DAC's tables (mV a code, signed as each slicer's wiring: de, do, xe up, ne, no
+# down), stated figures, not measured: the interface's target of about 1.5 mV a code and at
+# least 90 mV at code 63, with unequal slopes among the five slicers (1.44 to 1.47 mV a code,
+# 90.7 to 92.6 mV at code 63) so that a loop that took one slicer's table for another's shows
+H_STEP_MV = {"de": 1.45, "do": 1.47, "ne": -1.44, "no": -1.46, "xe": 1.45}
+H_TABLES_MV = {s: [round(c * st, 4) for c in range(64)] for s, st in H_STEP_MV.items()}
+H1_TOL_PCT = 20.0             # the trained h against half the first post-cursor (dfe_long)
+DFE = train.read_dfe_defaults()
+DFE_BLOCK_LEN = DFE["DFE_WAIT_WORDS"] + DFE["DFE_BLOCK_WORDS"] + 1     # words an update
+DFE_CONVERGE_UPDATES = 64     # dfe_long: h within H1_TOL_PCT of p1 / 2 from this update on
+DFE_MAX_WORDS = 14000
 NOISE_MV = 5.85               # device noise at the slicer input, rms (lane.model_noise_mv_rms at
                               # ff, the largest of the three corners: see the docstring)
 NOISE_LOW_MV = 4.42           # the smallest (ss)
@@ -227,6 +274,18 @@ CASES = [
      "seed": 22, "noise_mv": NOISE_LOW_MV, "uncal_mv": [0.0, 0.0, EDGE_OFF_MV, EDGE_OFF_MV]},
     {"name": "edge_off_ff", "ppm": 0.0, "offsets_mv": [-6.8, 3.5, -2.2, 9.7], "fe_mv": 26.6,
      "seed": 23, "noise_mv": NOISE_MV, "uncal_mv": [0.0, 0.0, EDGE_OFF_MV, EDGE_OFF_MV]},
+    # the DFE mode (rtl/dfe_lms.sv): "dfe" names the check, "pulse" the lane's pulse response,
+    # dfe_offsets_mv the offsets of ne, no, xe
+    {"name": "dfe_long", "ppm": 0.0, "offsets_mv": [6.1, -9.4, 3.7, -4.5], "fe_mv": 35.0,
+     "seed": 31, "pulse": "long", "dfe": "long", "dfe_offsets_mv": [-7.3, 10.2, 5.6]},
+    {"name": "dfe_bench", "ppm": 0.0, "offsets_mv": [-3.2, 5.5, -8.1, 2.0], "fe_mv": -25.0,
+     "seed": 32, "pulse": "bench", "dfe": "bench", "dfe_offsets_mv": [8.8, -4.6, -11.9]},
+    {"name": "dfe_beyond", "ppm": 0.0, "offsets_mv": [4.9, 1.3, -6.2, 7.7], "fe_mv": 15.0,
+     "seed": 33, "pulse": "beyond", "dfe": "beyond", "dfe_offsets_mv": [-2.5, 6.7, 9.1]},
+    {"name": "dfe_stuck", "ppm": 0.0, "offsets_mv": [-5.1, 8.3, 2.2, -6.6], "fe_mv": -40.0,
+     "seed": 34, "pulse": "long", "dfe": "stuck", "dfe_offsets_mv": [3.4, -8.9, -1.7]},
+    {"name": "dfe_off", "ppm": 0.0, "offsets_mv": [7.4, -2.9, -5.5, 1.1], "fe_mv": 20.0,
+     "seed": 35, "pulse": "bench", "dfe": "off", "dfe_offsets_mv": [12.5, -13.0, 9.9]},
 ]
 
 
@@ -850,6 +909,134 @@ def check_skew(case, r):
     return fails
 
 
+def dfe_lane_args(case):
+    """The DFE mode's dict of a case's lane (BehavLane's dfe), or None for a first-mode case."""
+    if "dfe" not in case:
+        return None
+    out = {"offsets_mv": case["dfe_offsets_mv"], "h_tables_mv": H_TABLES_MV}
+    if case["dfe"] == "stuck":
+        out["x_stuck"] = 1
+    return out
+
+
+def half_post_cursor_mv(t_s, v, phase_ui):
+    """Half the first post-cursor, p(t0 + UI) / 2 in mV, of the pulse (t_s, v) at the sampling
+    phase phase_ui (UI from the pulse's peak, as the trace's phase_trace): t0 = the peak's time
+    plus phase_ui UI (the BehavLane's peak: the largest magnitude)."""
+    t_ps = np.asarray(t_s, float) * 1e12
+    vv = np.asarray(v, float)
+    if t_ps.size < 16 or vv.shape != t_ps.shape or not np.all(np.isfinite(vv)):
+        raise ValueError("half_post_cursor_mv: a pulse of 16 or more finite points")
+    if not np.isfinite(phase_ui) or abs(phase_ui) > 0.5:
+        raise ValueError(f"half_post_cursor_mv: phase {phase_ui!r} UI is not within half a UI")
+    t0 = t_ps[int(np.argmax(np.abs(vv)))] + phase_ui * 62.5
+    return float(np.interp(t0 + 62.5, t_ps, vv)) * 1e3 / 2
+
+
+def converge_updates(h_trace, entry_word, target_mv, tol_pct, table=H_TABLES_MV["de"],
+                     block=DFE_BLOCK_LEN):
+    """The updates of the DFE step (block words each, from its entry word) after which h at the
+    pins stays within tol_pct of target_mv (by table, mV a code) to the trace's end; None if the
+    last h is not within it. h_trace: (word, h) at each change."""
+    if not target_mv > 0:
+        raise ValueError(f"converge_updates: target {target_mv!r} mV must be above 0")
+    ok_from = None
+    for w, h in h_trace:
+        inside = abs(table[h] - target_mv) <= tol_pct / 100 * target_mv
+        if inside and ok_from is None:
+            ok_from = w
+        elif not inside:
+            ok_from = None
+    if ok_from is None:
+        return None
+    return max(0, -(-(ok_from - entry_word) // block))
+
+
+def check_dfe(case, r, defaults, t_s, v):
+    """The failed checks of a DFE case, as strings (the first mode's checks of check_case for the
+    cases that train, then the DFE's)."""
+    name = case["name"]
+    kind = case["dfe"]
+    tr = r["trace"]
+    fails = []
+    entries = tr["state_entries"]
+    dfe_at = [w for n, w in entries if n == "dfe"]
+    for k, off in enumerate(case["dfe_offsets_mv"]):
+        got = r["dfe_trims"][k]
+        res = off + (got - 32) * TRIM_STEP_MV
+        if kind == "off":
+            if got != 32:
+                fails.append(f"{name}: the first mode left trim {('ne', 'no', 'xe')[k]} at "
+                             f"{got}, not 32")
+        elif abs(res) > TRIM_TOL_MV:
+            fails.append(f"{name}: trim {('ne', 'no', 'xe')[k]} = {got} leaves {res:+.1f} mV, "
+                         f"more than {TRIM_TOL_MV} mV (ideal code {ideal_code(off)})")
+    if kind == "stuck":
+        if r["status"] != "failed" or r["failed_step"] != "dfe" or not r["dfe_timed_out"]:
+            fails.append(f"{name}: training ended {r['status']} at step {r['failed_step']} "
+                         f"(DFE timed out {r['dfe_timed_out']}), not failed at dfe by its "
+                         f"time-out")
+        tail = [w for n, w in entries if n == "failed"]
+        if len(dfe_at) != 1 or not tail or \
+                not DFE["DFE_TIMEOUT"] - 2 <= tail[0] - dfe_at[0] <= DFE["DFE_TIMEOUT"] + 2:
+            fails.append(f"{name}: the DFE step from word {dfe_at} to the failure {tail}, not "
+                         f"its time-out of {DFE['DFE_TIMEOUT']} words")
+        for s, got in enumerate(r["trims"]):
+            res = case["offsets_mv"][s] + (got - 32) * TRIM_STEP_MV
+            if abs(res) > TRIM_TOL_MV:
+                fails.append(f"{name}: trim {SLICERS[s]} = {got} leaves {res:+.1f} mV")
+        if tr["code_violations"]:
+            fails.append(f"{name}: {tr['code_violations']} code changes off their loop's "
+                         f"update, first {tr['first_violations']}")
+        return fails
+    fails += check_case(case, r, defaults)
+    if kind == "off":
+        if tr["dfe_en_words"] is not None or dfe_at or r["h_code"] != 0 or tr["h_trace"] or \
+                tr["lv_trace"] or tr["dtrim_trace"] or tr["dfe_at_pins"][:3] != [0, 0, 0]:
+            fails.append(f"{name}: the first mode moved the DFE's pins: dfe_en words "
+                         f"{tr['dfe_en_words']}, DFE steps at {dfe_at}, h {r['h_code']}, h trace "
+                         f"{tr['h_trace'][:4]}, lv trace {tr['lv_trace'][:4]}, trims of ne, no, "
+                         f"xe {tr['dtrim_trace'][:4]}, at the pins {tr['dfe_at_pins']}")
+        return fails
+    if len(dfe_at) != 1:
+        fails.append(f"{name}: the DFE step entered at words {dfe_at}, once expected")
+        return fails
+    en = tr["dfe_en_words"]
+    if en is None or en[1] < r["words"] - 2:
+        fails.append(f"{name}: dfe_en high over words {en}, not to the end (word {r['words']})")
+    if tr["dfe_at_pins"][1] != r["h_code"] or tr["dfe_at_pins"][2] != r["lv_code"]:
+        fails.append(f"{name}: h, lv at the pins {tr['dfe_at_pins'][1:3]}, the registers "
+                     f"{r['h_code']}, {r['lv_code']}")
+    phase = float(np.mean(tr["phase_trace"][-512:]))
+    h1 = half_post_cursor_mv(t_s, v, phase)
+    h_mv = H_TABLES_MV["de"][r["h_code"]]
+    r["h1_model_mv"], r["h_mv"] = h1, h_mv
+    if kind == "long":
+        err = abs(h_mv - h1) / h1 * 100
+        r["h1_error_pct"] = err
+        upd = converge_updates(tr["h_trace"], dfe_at[0], h1, H1_TOL_PCT)
+        r["converge_updates"] = upd
+        if err > H1_TOL_PCT or r["dfe_saturated"]:
+            fails.append(f"{name}: h code {r['h_code']} ({h_mv:.1f} mV) against p1 / 2 = "
+                         f"{h1:.1f} mV: {err:.1f} % (at most {H1_TOL_PCT} %), saturated "
+                         f"{r['dfe_saturated']}")
+        if upd is None or upd > DFE_CONVERGE_UPDATES:
+            fails.append(f"{name}: h within {H1_TOL_PCT} % of p1 / 2 from update {upd}, not "
+                         f"within {DFE_CONVERGE_UPDATES}")
+    elif kind == "bench":
+        if r["h_code"] > 2 or not r["dfe_saturated"] or r["dlev_code"] != 63:
+            fails.append(f"{name}: the bench channel (p1 / 2 = {h1:.2f} mV): h code "
+                         f"{r['h_code']} (at most 2 expected), dlev {r['dlev_code']} and "
+                         f"saturated {r['dfe_saturated']} (the level beyond xe's range: 63, "
+                         f"True expected)")
+    elif kind == "beyond":
+        if not r["dfe_saturated"] or r["dlev_code"] != 63:
+            fails.append(f"{name}: p1 / 2 = {h1:.1f} mV beyond the DAC's range: dlev "
+                         f"{r['dlev_code']}, saturated {r['dfe_saturated']} (63, True "
+                         f"expected)")
+    return fails
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
@@ -939,21 +1126,28 @@ def main():
     figures = {}
     words_checked = 0
     skew_max = 0
+    pulses = {"bench": (t_s, v)}
+    for key, path in PULSE_DFE.items():
+        pulses[key] = read_pulse(path)
     for case in cases:
         tables = (hang_ckd, hang_cke) if case.get("hangup") else (ckd, cke)
+        c_t, c_v = pulses[case.get("pulse", "bench")]
         skew = {}
         if "skew_ps" in case:
             skew = {"cke_b_phase_ps": skew_tables(case["skew_ps"], tables[1]),
                     "skew_trim_ps": SKEW_TRIM_PS}
-        lane = BehavLane(t_s, v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
+        lane = BehavLane(c_t, c_v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
                          trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
                          noise_mv=case.get("noise_mv", NOISE_MV), fe_table_mv=fe_table(case),
                          idle_ignored=case.get("fails") == "fe_live",
-                         uncal_offsets_mv=case.get("uncal_mv", [0.0] * 4), **skew)
+                         uncal_offsets_mv=case.get("uncal_mv", [0.0] * 4), dfe=dfe_lane_args(case),
+                         **skew)
+        dfe_mode = case.get("dfe") not in (None, "off")
         act = case["name"] == ACTIVITY_CASE
         try:
             r = train.run_case(runner, folder, lane, name=case["name"], boost_code=2,
-                               max_words=MAX_WORDS, check_words=CHECK_WORDS,
+                               max_words=DFE_MAX_WORDS if dfe_mode else MAX_WORDS,
+                               check_words=CHECK_WORDS, dfe=dfe_mode,
                                vcd=folder / f"{case['name']}.vcd" if act else None,
                                activity_words=ACTIVITY_WORDS if act else 0,
                                ovr_pi=e_code if case.get("fails") == "edge" else None,
@@ -962,7 +1156,8 @@ def main():
             failures.append(f"{case['name']}: the run did not finish: {exc}")
             continue
         tr = r["trace"]
-        f = check_case(case, r, defaults)
+        f = check_dfe(case, r, defaults, c_t, c_v) if "dfe" in case else \
+            check_case(case, r, defaults)
         if act:
             aw = tr.get("activity_window")
             if aw is None or aw[1] != ACTIVITY_WORDS:
@@ -995,6 +1190,25 @@ def main():
               f"{tr['retry_cdr']}, kicks {tr['kicks']}), lock read in {tr['lock_seen_words']} "
               f"words, "
               f"{len(f)} failed checks")
+        if "dfe" in case:
+            ent = tr["state_entries"]
+            dw = [ent[k + 1][1] - w for k, (n, w) in enumerate(ent) if n == "dfe" and k + 1 < len(ent)]
+            print(f"# {case['name']} (DFE mode, {case['dfe']}): h {r['h_code']}"
+                  + (f" ({r['h_mv']:.1f} mV against p1 / 2 = {r['h1_model_mv']:.1f} mV at the "
+                     f"trained phase)" if "h_mv" in r else "")
+                  + f", dlev {r['dlev_code']}, lv {r['lv_code']}, saturated "
+                  f"{r['dfe_saturated']}, timed out {r['dfe_timed_out']}, trims ne, no, xe "
+                  f"{r['dfe_trims']} (ideal {[ideal_code(o) for o in case['dfe_offsets_mv']]}), "
+                  f"DFE step words {dw}, h changes {len(tr['h_trace'])}"
+                  + (f", within {H1_TOL_PCT:.0f} % from update {r['converge_updates']}"
+                     if "converge_updates" in r else ""))
+            if case["dfe"] == "long":
+                if "h1_error_pct" in r:
+                    figures["dfe_h1_error_pct_long"] = r["h1_error_pct"]
+                if r.get("converge_updates") is not None:
+                    figures["dfe_updates_long"] = r["converge_updates"]
+                if dw:
+                    figures["dfe_step_words_long"] = dw[0]
         if case["name"].startswith("ppm_"):
             tag = case["name"].replace("ppm_", "")
             if tr["cdr_lock_words"] is not None:

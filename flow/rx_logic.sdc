@@ -51,24 +51,26 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ------------------------------------------------------------------- the crossing inside rx_deser
-# The holding registers hold_d and hold_e (ck2g) load only when ld is high, one ck2g cycle in
+# The holding registers hold_d, hold_e and hold_x (ck2g) load only when ld is high, one ck2g cycle in
 # four, at the ck2g edge two edges after the one that ck500m follows; the word registers (ck500m)
 # take them at the next ck500m edge, two ck2g periods later, and the holding registers change
 # again two ck2g periods after that (rtl/rx_deser.sv, "Clock relation relied on"). So setup has
 # two ck2g periods from the launch, not one (-setup 2 counted in the launch clock's periods), and
 # the hold check belongs to the load four ck2g edges after the launch, not the next edge (-hold 3
-# in the launch clock's periods). The paths are these 64 registers' Q to the 64 word and edge
-# registers and nothing else (no other ck2g register reaches a ck500m register). The logic bench's
-# order checks (benches/logic.py) show that the word carries the bits of the holding register.
-set hold_regs [get_cells {u_deser.hold_d* u_deser.hold_e*}]
+# in the launch clock's periods). The paths are these 80 registers' Q to the 80 word, edge and
+# error-word registers and nothing else (no other ck2g register reaches a ck500m register). The
+# logic bench's order checks (benches/logic.py) show that the word carries the bits of the
+# holding register (and its DFE cases that the error word carries the error samples).
+set hold_regs [get_cells {u_deser.hold_d* u_deser.hold_e* u_deser.hold_x*}]
 set_multicycle_path -setup 2 -start -from $hold_regs -to [get_clocks ck500m]
 set_multicycle_path -hold 3 -start -from $hold_regs -to [get_clocks ck500m]
 
 # ---------------------------------------------------------------------------------------- inputs
-# The streams d_0..d_7 and e_0..e_7 are launched by the demultiplexers' output registers on
+# The streams d_0..d_7 and e_0..e_7 (and the DFE mode's error streams x_0..x_3, from a
+# demux_1to4 like d's) are launched by the demultiplexers' output registers on
 # ck2g's falling edge (levels/demux_1to4.sp) from the same ck2g net that reaches the ck2g pin
 # here, and are sampled on ck2g's rising edge.
-set streams [get_ports {d_* e_*}]
+set streams [get_ports {d_* e_* x_*}]
 set_input_delay -clock ck2g -clock_fall -max $tco_max $streams
 set_input_delay -clock ck2g -clock_fall -min $tco_min $streams
 set_input_transition -min $tr_stream_min $streams
@@ -115,7 +117,9 @@ set_output_delay -clock ck500m -reference_pin $ref500 -max [expr {$t_word / 2}] 
 set_output_delay -clock ck500m -reference_pin $ref500 -min 0 $outs
 # Loads: a code bit drives about 10 um of wire (2 fF, levels/rx_clocks.sp) and the gates it sets
 # (an enable's current-cell switch in each of the two interpolator slices, a slicer's trim
-# switches, or the skew trim's switches on cke_b, about 1 fF); the word and
-# the read data drive a register's pin and a short wire.
-set_load 3.0 [get_ports {b1_* b2_* cal tde_* tdo_* tee_* teo_* tfe_* tsk_* pi_*}]
+# switches, or the skew trim's switches on cke_b, about 1 fF; the DFE mode's codes alike: h and
+# the trims of ne, no, xe a slicer's DAC switches, lv the error slicer's, dfe_en the two dfe_sel
+# cells' enables); the word and the read data drive a register's pin and a short wire.
+set_load 3.0 [get_ports {b1_* b2_* cal tde_* tdo_* tee_* teo_* tfe_* tsk_* pi_* dfe_en h_* lv_*
+                         tne_* tno_* txe_*}]
 set_load 1.5 [get_ports {word* reg_rdata* tx_idle}]

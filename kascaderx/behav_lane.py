@@ -91,7 +91,8 @@ timing below):
   draws no further random numbers, and lane.x is four zeros. dfe, a dict, adds three slicers:
     {"offsets_mv": [ne, no, xe], "uncal_offsets_mv": [ne, no, xe] (default zeros),
      "slicer_tables_mv": None | [three 64-entry trim tables, ne, no, xe],
-     "h_tables_mv": {"de": 64 values, "do": ..., "ne": ..., "no": ..., "xe": ...}}
+     "h_tables_mv": {"de": 64 values, "do": ..., "ne": ..., "no": ..., "xe": ...},
+     "x_stuck": None (default) | 0 | 1}
   ne samples with de (on ckd, the same jittered instant: one clock edge), no with do (ckd_b),
   the error slicer xe with de (ckd); each decision has its own noise draw of noise_mv rms, and
   each of the three its offset, trim (dfe_trims, as trim_codes: offsets_mv + (code - 32) x
@@ -104,7 +105,11 @@ timing below):
   (de, do) when the other half's selected decision for the bit before is 1, else the -h
   slicer's (ne, no); d[0]'s select is the last selected decision of the call before (0 before
   the first call). dfe_en low: d[k] is the +h slicer's, as in the first mode. x[k] (lane.x, the
-  streams x_0..x_3) is xe's decision at bit 8n + 2k, the instant of d[2k].
+  streams x_0..x_3) is xe's decision at bit 8n + 2k, the instant of d[2k]. x_stuck 0 or 1
+  is a lane whose error decision is stuck at that level in operation (a fault of the lane, for
+  the logic bench: xe's input path from the front end open or shorted beyond the calibration's
+  short, so that with cal high xe decides as any slicer and with cal low every x[k] is
+  x_stuck, whatever the input; xe's noise is still drawn).
 
 Raises BehavLaneError (the project's error, kascaderx/errors.py, and a ValueError) on a missing
 or garbled argument.
@@ -168,10 +173,11 @@ H_SIGNS = {"de": 1, "do": 1, "xe": 1, "ne": -1, "no": -1}
 
 def _dfe_args(dfe):
     """The DFE mode's dict checked: (offsets, uncal offsets, trim tables or None, the five h
-    tables as a (5, 64) array in the order de, do, ne, no, xe)."""
+    tables as a (5, 64) array in the order de, do, ne, no, xe, x_stuck)."""
     if not isinstance(dfe, dict):
         raise BehavLaneError(f"dfe must be a dict or None, not {type(dfe).__name__}")
-    unknown = set(dfe) - {"offsets_mv", "uncal_offsets_mv", "slicer_tables_mv", "h_tables_mv"}
+    unknown = set(dfe) - {"offsets_mv", "uncal_offsets_mv", "slicer_tables_mv", "h_tables_mv",
+                          "x_stuck"}
     if unknown:
         raise BehavLaneError(f"dfe: unknown keys {sorted(unknown)}")
     for key in ("offsets_mv", "h_tables_mv"):
@@ -199,7 +205,10 @@ def _dfe_args(dfe):
             raise BehavLaneError(f"dfe h_tables_mv[{s!r}]: code 63 shifts {row[-1]:+.2f} mV; "
                                  f"{s} moves {'up' if H_SIGNS[s] > 0 else 'down'}")
         rows.append(row)
-    return offs, uncal, tabs, np.array(rows)
+    stuck = dfe.get("x_stuck")
+    if stuck is not None and (isinstance(stuck, bool) or stuck not in (0, 1)):
+        raise BehavLaneError(f"dfe x_stuck must be None, 0 or 1, not {stuck!r}")
+    return offs, uncal, tabs, np.array(rows), stuck
 
 
 def unwrap_phases(table_ps, what="phase table"):
@@ -327,9 +336,9 @@ class BehavLane:
         if dfe is None:
             self.dfe = None
         else:
-            offs, uncal, tabs, hts = _dfe_args(dfe)
+            offs, uncal, tabs, hts, stuck = _dfe_args(dfe)
             self.dfe = {"offsets_mv": offs, "uncal_offsets_mv": uncal, "slicer_tables_mv": tabs,
-                        "h_tables_mv": hts}
+                        "h_tables_mv": hts, "x_stuck": stuck}
 
     # ----------------------------------------------------------------- phase
     def _set_code(self, code):
@@ -472,6 +481,8 @@ class BehavLane:
             v_x = v_x + self._rng.normal(0.0, self.noise_mv, 4)
         minus = (v_n > thr_n).astype(int).tolist()
         x = (v_x > thr_x).astype(int).tolist()
+        if dfe["x_stuck"] is not None and not cal:
+            x = [int(dfe["x_stuck"])] * 4
         if not dfe_en:
             d = list(plus)
         else:

@@ -188,6 +188,27 @@ def read_skew_defaults(path=RTL / "skew_defaults.svh"):
     return out
 
 
+_DFE_NAMES = ("DFE_WAIT_WORDS", "DFE_BLOCK_WORDS", "DFE_WIN_BLOCKS", "DFE_BAL_LIM",
+              "DFE_DLEV_START", "DFE_TIMEOUT")
+
+
+def read_dfe_defaults(path=RTL / "dfe_defaults.svh"):
+    """The DFE mode's loop parameters and its step's time-out from rtl/dfe_defaults.svh, their one
+    place: {name: int} for each of _DFE_NAMES; raises unless each has exactly one line
+    '`define NAME N', the block and window at least 1 word and block, the start level 0..63."""
+    text = _read(path)
+    out = {}
+    for name in _DFE_NAMES:
+        m = re.findall(rf"^\s*`define\s+{name}\s+(\d+)\s*$", text, re.M)
+        if len(m) != 1:
+            raise TrainError(f"{path}: expected one line '`define {name} N', found {m}")
+        out[name] = int(m[0])
+    if out["DFE_BLOCK_WORDS"] < 1 or out["DFE_WIN_BLOCKS"] < 1 or out["DFE_DLEV_START"] > 63:
+        raise TrainError(f"{path}: DFE_BLOCK_WORDS and DFE_WIN_BLOCKS must be at least 1 and "
+                         f"DFE_DLEV_START 0..63, not {out}")
+    return out
+
+
 def rtl_sources():
     srcs = sorted(RTL.glob("*.sv"))
     if not srcs:

@@ -206,6 +206,8 @@ def test_noise_reaches_each_dfe_decision():
     {"h_tables_mv": {**h_tables(), "do": [0.0] * 63}},
     {"slicer_tables_mv": [[0.0] * 64] * 2},
     {"colour": 1},
+    {"x_stuck": 2},
+    {"x_stuck": True},
 ])
 def test_garbled_dfe_arguments_raise(bad):
     with pytest.raises(ValueError):
@@ -218,3 +220,16 @@ def test_bad_dfe_codes_raise():
                {"dfe_trims": (32, 32, 64)}):
         with pytest.raises(ValueError):
             lane.step(0, **kw)
+
+
+def test_error_slicer_stuck():
+    for level in (0, 1):
+        lane = dfe_lane(dfe={"x_stuck": level})
+        for lv in (0, 63):
+            lane.step(0, lv_code=lv)
+            assert lane.x == [level] * 4
+    # with cal high xe decides by its offset as any slicer: -4 mV decides 1, +4 mV 0
+    for off, want in ((-4.0, 1), (4.0, 0)):
+        lane = dfe_lane(dfe_offsets_mv=(0, 0, off), dfe={"x_stuck": 1 - want})
+        lane.step(0, cal=True)
+        assert lane.x == [want] * 4

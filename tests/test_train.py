@@ -487,3 +487,22 @@ def test_train_seq_retry(tmp_path, mode, want):
     # state 5 done / 6 failed; failed_step 4 = prbs, 3 = cdr; retried; CDR steps entered; kicks;
     # kicks with cdr_en high (must be none); the retry taken from the CDR step
     assert got == want
+
+
+def test_read_dfe_defaults(tmp_path):
+    d = train.read_dfe_defaults()
+    assert d == {"DFE_WAIT_WORDS": 4, "DFE_BLOCK_WORDS": 16, "DFE_WIN_BLOCKS": 16,
+                 "DFE_BAL_LIM": 8, "DFE_DLEV_START": 32, "DFE_TIMEOUT": 4096}
+    # dfe_lms and train_seq take them from there, and rx_logic leaves them so
+    text = (train.RTL / "dfe_lms.sv").read_text()
+    for name in ("WAIT_WORDS", "BLOCK_WORDS", "WIN_BLOCKS", "BAL_LIM", "DLEV_START"):
+        assert f"parameter int {name:<11} = `DFE_{name}" in text, name
+    assert "DFE_TIMEOUT       = `DFE_TIMEOUT" in (train.RTL / "train_seq.sv").read_text()
+    assert "dfe_lms u_lms (" in (train.RTL / "rx_logic.sv").read_text()
+    bad = tmp_path / "d.svh"
+    bad.write_text((train.RTL / "dfe_defaults.svh").read_text().replace("`define DFE_BAL_LIM 8\n", ""))
+    with pytest.raises(train.TrainError):
+        train.read_dfe_defaults(bad)
+    bad.write_text((train.RTL / "dfe_defaults.svh").read_text().replace("BLOCK_WORDS 16", "BLOCK_WORDS 0"))
+    with pytest.raises(train.TrainError):
+        train.read_dfe_defaults(bad)
