@@ -49,7 +49,7 @@ module tb;
   logic busy, done, upd, rd_clr, rd_add, rd_q;
   logic [3:0] mask; logic [1:0] slicer;
   int off[4], o0, o1, o2, o3, mode, stuck, n;
-  offset_cal #(.WAIT_WORDS(4)) u (.clk(clk), .rst_n(rst_n), .start(start), .d_word(d),
+  offset_cal #(.WAIT_WORDS(4)) u (.clk(clk), .rst_n(rst_n), .start(start), .dfe(1'b0), .d_word(d),
       .e_word(e), .trim_de(t0), .trim_do(t1), .trim_ee(t2), .trim_eo(t3), .busy(busy),
       .done(done), .fail_mask(mask), .slicer(slicer), .upd(upd), .rd_clr(rd_clr),
       .rd_add(rd_add), .rd_q(rd_q));
@@ -90,7 +90,7 @@ endmodule
 
 @pytest.fixture(scope="module")
 def oc(tmp_path_factory):
-    exe = _build(tmp_path_factory.mktemp("oc"), OC_TB, "offset_cal.sv", "cal_reader.sv")
+    exe = _build(tmp_path_factory.mktemp("oc"), OC_TB, "offset_cal.sv", "cal_reader.sv", "popcount32.sv")
     return lambda *plus: _run(exe, *plus)
 
 
@@ -163,7 +163,7 @@ endmodule
 def test_fe_cal_is_bounded_with_its_decisions_stuck(tmp_path, stuck, code, words):
     # the bound that replaced train_seq's FE_TIMEOUT: 672 words at most (the count here takes
     # the start's clock too, as offset_cal's above)
-    exe = _build(tmp_path, FE_STUCK_TB, "fe_cal.sv", "cal_reader.sv")
+    exe = _build(tmp_path, FE_STUCK_TB, "fe_cal.sv", "cal_reader.sv", "popcount32.sv")
     assert _run(exe, f"+stuck={stuck}") == [code, 1, 0, words]
     assert words <= 672 + 1
 
@@ -199,7 +199,8 @@ def idle_tb(tmp_path_factory):
             subprocess.run(["iverilog", "-g2012", "-I", str(RTL), "-P", f"idle_mc_tb.CALS={n}",
                             "-P", f"idle_mc_tb.VOTE={vote}", "-s", "idle_mc_tb", "-o", str(exe),
                             str(ROOT / "benches" / "logic_tb" / "idle_mc_tb.sv"),
-                            str(RTL / "fe_cal.sv"), str(RTL / "cal_reader.sv")],
+                            str(RTL / "fe_cal.sv"), str(RTL / "cal_reader.sv"),
+                            str(RTL / "popcount32.sv")],
                            check=True, capture_output=True)
             built[n, vote] = exe
         table = folder / "t.hex"
@@ -383,7 +384,7 @@ endmodule
 
 @pytest.mark.parametrize("v", [2, 3, 16, 31])
 def test_cal_reader_other_vote_words(tmp_path, v):
-    exe = _build(tmp_path, READER_TB, "cal_reader.sv", params=[f"tb.V={v}"])
+    exe = _build(tmp_path, READER_TB, "cal_reader.sv", "popcount32.sv", params=[f"tb.V={v}"])
     assert _run(exe) == [0, 1, 1, 0, 1, 0, 1]
 
 
@@ -399,7 +400,7 @@ module tb;
       .cal_done(cal_done), .cal_fail(4'd0), .tx_idle(tx_idle), .fe_start(fe_start),
       .fe_done(fe_done), .fe_fail(1'b0), .cdr_en(cdr_en), .cdr_kick(cdr_kick),
       .cdr_window(1'b0), .cdr_locked(1'b0), .cdr_parked(1'b0), .skew_start(),
-      .skew_done(1'b1), .skew_skip(1'b0), .chk_en(chk_en),
+      .skew_done(1'b1), .skew_skip(1'b0), .dfe_mode(1'b0), .dfe_skip(1'b0), .dfe_done(1'b0), .chk_en(chk_en),
       .chk_locked(1'b0), .chk_errors(32'd0), .chk_words(32'd0), .state(state),
       .failed_step(failed_step), .failed_slicer(failed_slicer), .step_words(step_words),
       .retried(retried), .retry_cdr(retry_cdr));
