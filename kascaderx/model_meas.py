@@ -74,7 +74,7 @@ def _cpu():
     return time.process_time() + ch.ru_utime + ch.ru_stime
 
 
-def measure_and_model(run, folder, log=None, die=None, **link_args):
+def measure_and_model(run, folder, log=None, die=None, runs_out=None, **link_args):
     """Measure the blocks at run's corner and run the link model; returns a plain dict:
     the model's figures (see model.link), "boost_code", "pulse_t_s" and "pulse_v" (the pulse at
     the picked code), "ckd_phase_ps", "cke_phase_ps", "ckd_b_phase_ps", "cke_b_phase_ps"
@@ -122,7 +122,12 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     clock buffers (stand-ins for the lane's clock tree, which the deck does not hold), and the
     slicer's noise estimate (noise_meas.measure says why). The result adds "die",
     "die_slicer_offsets_mv" (de, do, ee, eo), "die_slicer_light", "die_frontend_trims" and
-    "die_frontend_table_mv" (64 codes)."""
+    "die_frontend_table_mv" (64 codes).
+
+    `runs_out`, a dict where given, receives the runs themselves as this call made them, for a
+    caller that builds more on the same runs (bench dfe: the DFE model on the long channel's
+    runs of the die): "channel" (pulse.channel_pulse's), "responses" (pulse.responses', every
+    code) and "frontend_ac" (pulse.frontend_ac's); the result is the same with or without it."""
     say = log or (lambda *a: None)
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -160,6 +165,8 @@ def measure_and_model(run, folder, log=None, die=None, **link_args):
     fe_ac = timed("frontend_ac", lambda: pulse.frontend_ac(run, folder / "frontend_ac", CODES,
                                                            pad_dc_v, **die_args))
     say(f"front end ac, pads at {1e3 * pad_dc_v:.1f} mV: {cpu['frontend_ac']:.0f} CPU s")
+    if runs_out is not None:
+        runs_out.update(channel=channel, responses=resp, frontend_ac=fe_ac, pad_dc_v=pad_dc_v)
     blocks = {}
     die_slicers = None
     if die is None:

@@ -41,6 +41,7 @@ CASES = {
     "model": (["benches/model.py", "--corner", "nokit", "--dir", "{tmp}/m"], "nokit"),
     "lane": (["-m", "kascaderx.lane", "--corner", "nokit", "--dir", "{tmp}/l"], "nokit"),
     "lane-bench": (["benches/lane.py", "--corner", "nokit", "--dir", "{tmp}/lb"], "nokit"),
+    "dfe-bench": (["benches/dfe.py", "--corner", "nokit", "--dir", "{tmp}/dfe"], "nokit"),
     "pulse": (["-m", "kascaderx.pulse", "--corner", "nokit", "--dir", "{tmp}/pu"], "nokit"),
     "noise": (["-m", "kascaderx.noise_meas", "--corner", "nokit", "--dir", "{tmp}/n"], "nokit"),
     "flow": (["flow/flow.py", "--work", "{tmp}/f"], "FLOW_HOME"),
