@@ -54,7 +54,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 
-.PHONY: venv test lane model results sim wire-sweep dies channel-plot negcap-plot flow layout-plot signoff check-corner check-kit clean
+.PHONY: venv test lane dfe-corners model results sim wire-sweep dies channel-plot negcap-plot flow layout-plot signoff check-corner check-kit clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -84,6 +84,17 @@ else
 	@[ -f "$(CHANNEL)" ] || { echo "error: no channel file \"$(CHANNEL)\""; exit 2; }
 	$(PY) -m kascaderx.lane --corner $(CORNER) --channel "$(CHANNEL)" $(if $(strip $(GATE_NS)),--channel-gate-ns $(GATE_NS))
 endif
+
+# The DFE lane (bench dfe's script) at tt, ss and ff outside signoff, one after another
+# (specification, section 11: CI holds the slow corner; this runs all three), each corner's
+# figures and CPU seconds, failures too, in build/dfe/CORNER.log; a corner that fails is named
+# and the others still run; the target fails when one did.
+dfe-corners: check-kit venv
+	@mkdir -p build/dfe
+	@fail=""; for c in tt ss ff; do \
+	  $(PY) -m kascaderx.benchcpu benches/dfe.py --corner $$c --dir build/dfe/$$c > build/dfe/$$c.log 2>&1 \
+	    || { echo "dfe $$c: failed (build/dfe/$$c.log)"; fail="$$fail $$c"; }; done; \
+	[ -z "$$fail" ] || { echo "dfe-corners: failed at$$fail"; exit 1; }
 
 wire-sweep: check-kit venv
 	$(PY) -m kascaderx.wire_sweep
