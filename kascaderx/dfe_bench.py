@@ -94,8 +94,11 @@ def _finite(name, v):
 # --------------------------------------------------------------------------- h tables
 def measured_pairs(points, slicer="de"):
     """A slicer's measured h codes as dfe_eq's table, [(code, mV)] by code: {code: mV} (or
-    pairs), each code a whole number 0..63 once, code 0 there at 0 mV, each shift finite and
-    signed as the slicer moves (H_SIGN: de, do, xe up; ne, no down) at every code but 0."""
+    pairs), each code a whole number 0..63 once, code 0 there at 0 mV, each shift finite, and
+    the highest code's shift signed as the slicer moves (H_SIGN: de, do, xe up; ne, no down),
+    as the behavioural lane asks of code 63. A lower code may shift the other way (a die's
+    draws on the DAC's switches onto the integrating nodes, which every code but 0 turns on:
+    wrong_way_codes counts them) and is carried as measured."""
     what = f"slicer {slicer}'s h table"
     if slicer not in H_SIGN:
         raise MeasureError(f"no slicer {slicer!r} with a threshold DAC (one of {', '.join(H_SIGN)})")
@@ -115,13 +118,19 @@ def measured_pairs(points, slicer="de"):
         out[int(c)] = _finite(f"{what} at code {int(c)}", v)
     if out.get(0) != 0.0:
         raise MeasureError(f"{what}: code 0 must be there at 0 mV (each shift is against it)")
-    wrong = [c for c, v in out.items() if c and not v * H_SIGN[slicer] > 0]
-    if wrong:
-        raise MeasureError(f"{what}: codes {wrong} shift the wrong way ({slicer} moves "
-                           f"{'up' if H_SIGN[slicer] > 0 else 'down'})")
     if len(out) < 2:
         raise MeasureError(f"{what}: one code measured, at least two needed")
+    top = max(out)
+    if not out[top] * H_SIGN[slicer] > 0:
+        raise MeasureError(f"{what}: its highest code {top} shifts the wrong way "
+                           f"({out[top]:+.3f} mV; {slicer} moves "
+                           f"{'up' if H_SIGN[slicer] > 0 else 'down'})")
     return sorted(out.items())
+
+
+def wrong_way_codes(points, slicer):
+    """The measured codes (0 aside) whose shift has the other sign than the slicer's (H_SIGN)."""
+    return [c for c, v in measured_pairs(points, slicer) if c and not v * H_SIGN[slicer] > 0]
 
 
 def grid_table(points, slicer="de"):
@@ -395,6 +404,7 @@ def run_bench(run, folder, die=DIE, say=print):
         out[f"dfe_slicer_rule_code_{s}"] = int(dsl[s]["code"])
     for s in H_SLICERS:
         out[f"dfe_h_table_{s}_code63_mv"] = float(meas[s][63])
+        out[f"dfe_h_table_{s}_wrong_way_codes"] = len(wrong_way_codes(meas[s], s))
         out[f"dfe_h_table_{s}_trained_mv"] = float(grids[s][hc]) if s != "de" else h_mv
     out["dfe_h_codes_measured"] = int(sum(len(v) for v in meas.values()))
     for k, v in dm.items():

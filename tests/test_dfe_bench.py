@@ -20,6 +20,7 @@ def test_measured_pairs_sorted_and_signed():
 @pytest.mark.parametrize("points, slicer", [
     ({0: 0.0, 1: -0.5}, "de"),          # de moves up
     ({0: 0.0, 1: 0.5}, "no"),           # no moves down
+    ({0: 0.0, 1: -0.2, 63: -90.0}, "xe"),   # xe moves up: its highest code the wrong way
     ({1: 0.5, 2: 1.0}, "xe"),           # no code 0
     ({0: 0.3, 1: 0.5}, "do"),           # code 0 not 0
     ({0: 0.0}, "de"),                   # one code
@@ -32,6 +33,14 @@ def test_measured_pairs_sorted_and_signed():
 def test_measured_pairs_refuses(points, slicer):
     with pytest.raises(MeasureError):
         dfe_bench.measured_pairs(points, slicer)
+
+
+def test_a_low_code_the_wrong_way_is_carried_and_counted():
+    pts = {0: 0.0, 1: 0.69, 2: 0.2, 4: -1.0, 63: -92.0}
+    assert dfe_bench.measured_pairs(pts, "ne")[1] == (1, 0.69)
+    assert dfe_bench.wrong_way_codes(pts, "ne") == [1, 2]
+    assert dfe_bench.wrong_way_codes({0: 0.0, 1: 0.3, 63: 90.0}, "de") == []
+    assert dfe_bench.wrong_way_codes({0: 0.0, 1: -0.3, 63: 90.0}, "de") == [1]
 
 
 def test_grid_table_straight_between_measured_codes():
@@ -68,7 +77,7 @@ def test_h_tables_calls_each_slicer_with_the_die():
 
 def test_h_tables_refuses_a_wrong_sign_and_a_missing_measurement(monkeypatch):
     def wrong(run, folder, slicer, die, codes, corner):
-        return [(c, 1.5 * c) for c in codes]          # ne and no moving up
+        return [(c, 1.5 * c) for c in codes]          # ne and no moving up at code 63
     with pytest.raises(MeasureError, match="wrong way"):
         dfe_bench.h_tables(_Run(), "/tmp/x", 1, (0, 1, 63), measure=wrong)
     monkeypatch.delattr(slicer_meas, "h_table", raising=False)
