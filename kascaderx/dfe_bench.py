@@ -68,7 +68,11 @@ H_SIGN = {"de": 1, "do": 1, "xe": 1, "ne": -1, "no": -1}
 # The h codes measured on every slicer: every code to 10 (the speculative threshold's codes,
 # h about p1 / 2 of 5 to 8 mV on the long channel: model, kascaderx/dfe_model.py at tt and ss),
 # then wider apart to 63 (the error slicer's level, about p0 / 2).
-H_GRID = (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 12, 14, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 63)
+H_GRID = (0, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 63)
+# The offset search's resolution on the h tables (mV): a twentieth of the smallest step the DAC
+# makes (about 1 mV at code 2, slicer design note), 0.7 % of an h of 7 mV; the slicer bench's own
+# sweep searches to 0.01 mV, which costs about a third more trials a code.
+H_RESOLUTION_MV = 0.05
 H_CODES = 64
 T_CK0_PS = 7.5           # the bench's 0-degree clock's vdd/2 crossing (behav_lane.T_CK0_PS)
 
@@ -155,7 +159,8 @@ def h_tables(run, folder, die, codes, slicers=H_SLICERS, measure=None):
         raise MeasureError("the tree has no threshold DAC measurement (kascaderx/slicer_meas.py "
                            "h_table): the DFE lane's h tables cannot be made")
     folder = pathlib.Path(folder)
-    calls = [(fn, (run, folder / s, s, die, list(codes), run.corner)) for s in slicers]
+    calls = [(fn, (run, folder / s, s, die, list(codes), run.corner, H_RESOLUTION_MV))
+             for s in slicers]
     got = slicer_meas.run_jobs(calls)
     out = {}
     for s, table in zip(slicers, got):
@@ -320,6 +325,7 @@ def run_bench(run, folder, die=DIE, say=print):
         c0 = _cpu()
         value = make()
         cpu[name] = _cpu() - c0
+        say(f"# {name}: {cpu[name]:.1f} CPU s")
         return value
 
     # 1. die 1's block runs on the long channel and its model there (the DFE off)
@@ -336,8 +342,13 @@ def run_bench(run, folder, die=DIE, say=print):
     c0 = _cpu()
     resps = dfe_model.responses_of(dm_runs)
     cands = dfe_model.candidates(resps)
+    for s in H_SLICERS:
+        say(f"# h table of {s} (die {die}, mV by code): "
+            + ", ".join(f"{c}: {v:+.3f}" for c, v in sorted(meas[s].items())))
     pick = dfe_eq.pick(cands, measured_pairs(meas["de"], "de"))
     cpu["dfe_pick"] = _cpu() - c0
+    say(f"# the DFE model's pick: boost {pick['boost_code']}, h code {pick['h_code']} "
+        f"({pick['h_mv']:.3f} mV), eye {pick['eye_mv']:.2f} mV")
     code = int(pick["boost_code"])
     if code != int(res["boost_code"]):
         # the die's training lane (its pulse, front-end table and data level) is built at the
@@ -353,6 +364,8 @@ def run_bench(run, folder, die=DIE, say=print):
         raise MeasureError(f"DFE training failed at step {tr.get('failed_step')} (slicer "
                            f"{tr.get('failed_slicer')}, DFE time-out {tr.get('dfe_timed_out')})")
     codes = lane_codes(res, tr)
+    say("# trained codes: " + ", ".join(f"{k} {v}" for k, v in codes.items())
+        + f"; dlev {tr.get('dlev_code')}, {tr.get('words')} words")
     # 5. the trained h code measured on de where the grid lacks it
     hc = codes["h"]
     if hc not in meas["de"]:

@@ -65,7 +65,8 @@ class _Run:
 def test_h_tables_calls_each_slicer_with_the_die():
     seen = []
 
-    def fake(run, folder, slicer, die, codes, corner):
+    def fake(run, folder, slicer, die, codes, corner, resolution_mv):
+        assert resolution_mv == dfe_bench.H_RESOLUTION_MV
         seen.append((slicer, die, tuple(codes), corner))
         sign = dfe_bench.H_SIGN[slicer]
         return [(c, sign * 1.5 * c) for c in codes]
@@ -76,7 +77,7 @@ def test_h_tables_calls_each_slicer_with_the_die():
 
 
 def test_h_tables_refuses_a_wrong_sign_and_a_missing_measurement(monkeypatch):
-    def wrong(run, folder, slicer, die, codes, corner):
+    def wrong(run, folder, slicer, die, codes, corner, resolution_mv):
         return [(c, 1.5 * c) for c in codes]          # ne and no moving up at code 63
     with pytest.raises(MeasureError, match="wrong way"):
         dfe_bench.h_tables(_Run(), "/tmp/x", 1, (0, 1, 63), measure=wrong)
