@@ -65,13 +65,23 @@ UI_PS = UI * 1e12
 H_SLICERS = ("de", "do", "ne", "no", "xe")       # behav_lane.H_SIGNS' five, in its order
 DFE_SLICERS = ("ne", "no", "xe")
 H_SIGN = {"de": 1, "do": 1, "xe": 1, "ne": -1, "no": -1}
-# The h codes measured on every slicer: every code to 10 (the speculative threshold's codes,
-# h about p1 / 2 of 5 to 8 mV on the long channel: model, kascaderx/dfe_model.py at tt and ss),
-# then wider apart to 63 (the error slicer's level, about p0 / 2).
-H_GRID = (0, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 63)
-# The offset search's resolution on the h tables (mV): a twentieth of the smallest step the DAC
-# makes (about 1 mV at code 2, slicer design note), 0.7 % of an h of 7 mV; the slicer bench's own
-# sweep searches to 0.01 mV, which costs about a third more trials a code.
+# The h codes measured (every code that training's loop can visit, measured, since a die's DAC
+# need not step evenly nor always up: slicer design note). The speculative slicers (de, do, ne,
+# no): every code 0 to 16 (h about p1 / 2, 5 to 8 mV on the long channel, model,
+# kascaderx/dfe_model.py at tt and ss, within the first 16 codes of the DAC at every corner) and
+# 63. The error slicer xe: every code 20 to 56 (its level lv = dlev + or - h about p0 / 2, 50 to
+# 65 mV on the long channel, from the loop's start at code 32) and 0 and 63. The codes between
+# (17 to 62 on the speculative slicers, 1 to 19 and 57 to 62 on xe) only carry the behavioural
+# lane's table between its measured ends, straight (grid_table); a trained h code among them
+# is measured before a figure reads it.
+H_CODES_SPEC = tuple(range(0, 17)) + (63,)
+H_CODES_XE = (0,) + tuple(range(20, 57)) + (63,)
+H_CODES_OF = {"de": H_CODES_SPEC, "do": H_CODES_SPEC, "ne": H_CODES_SPEC, "no": H_CODES_SPEC,
+              "xe": H_CODES_XE}
+H_GRID = H_CODES_SPEC      # the codes of every slicer's table where one set is asked for
+# The offset search's resolution on the h tables (mV): a twentieth of the DAC's step near its
+# low codes (about 1 mV, slicer design note), 0.7 % of an h of 7 mV; the slicer bench's own
+# sweep searches to 0.01 mV, which costs more trials a code.
 H_RESOLUTION_MV = 0.05
 H_CODES = 64
 T_CK0_PS = 7.5           # the bench's 0-degree clock's vdd/2 crossing (behav_lane.T_CK0_PS)
@@ -151,15 +161,21 @@ def grid_table(points, slicer="de"):
 
 
 def h_tables(run, folder, die, codes, slicers=H_SLICERS, measure=None):
-    """Die `die`'s threshold tables of `slicers` at `codes` (slicer_meas.h_table with the die's
-    draws, each in folder/SLICER, side by side up to runenv.jobs()): {slicer: {code: mV}}."""
+    """Die `die`'s threshold tables of `slicers` (slicer_meas.h_table with the die's draws, each
+    in folder/SLICER, side by side up to runenv.jobs()): {slicer: {code: mV}}. `codes`: one set
+    of codes for every slicer, or {slicer: codes}."""
     from kascaderx import slicer_meas
     fn = measure or getattr(slicer_meas, "h_table", None)
     if fn is None:
         raise MeasureError("the tree has no threshold DAC measurement (kascaderx/slicer_meas.py "
                            "h_table): the DFE lane's h tables cannot be made")
     folder = pathlib.Path(folder)
-    calls = [(fn, (run, folder / s, s, die, list(codes), run.corner, H_RESOLUTION_MV))
+    def of(s):
+        c = codes.get(s) if isinstance(codes, dict) else codes
+        if c is None:
+            raise MeasureError(f"no h codes given for slicer {s}")
+        return list(c)
+    calls = [(fn, (run, folder / s, s, die, of(s), run.corner, H_RESOLUTION_MV))
              for s in slicers]
     got = slicer_meas.run_jobs(calls)
     out = {}
@@ -334,7 +350,7 @@ def run_bench(run, folder, die=DIE, say=print):
                                                          lock=False, runs_out=runs))
     # 2. its DFE slicers and the five threshold tables at the grid's codes
     dsl = timed("dfe_slicers", lambda: dfe_slicer_runs(long_run, folder / "dfe_slicers", die))
-    meas = timed("h_tables", lambda: h_tables(long_run, folder / "h_table", die, H_GRID))
+    meas = timed("h_tables", lambda: h_tables(long_run, folder / "h_table", die, H_CODES_OF))
     # 3. the model's DFE pick on de's measured codes, on the same runs
     dm_runs = {"channel": runs["channel"], "responses": runs["responses"],
                "frontend_ac": runs["frontend_ac"], "cpu_s": {},
@@ -368,6 +384,7 @@ def run_bench(run, folder, die=DIE, say=print):
         + f"; dlev {tr.get('dlev_code')}, {tr.get('words')} words")
     # 5. the trained h code measured on de where the grid lacks it
     hc = codes["h"]
+    say(f"# h code {hc}: measured on de {'already' if hc in meas['de'] else 'now'}")
     if hc not in meas["de"]:
         more = timed("h_trained", lambda: h_tables(long_run, folder / "h_trained", die, [hc],
                                                    slicers=("de",)))
@@ -419,6 +436,7 @@ def run_bench(run, folder, die=DIE, say=print):
         out[f"dfe_h_table_{s}_code63_mv"] = float(meas[s][63])
         out[f"dfe_h_table_{s}_wrong_way_codes"] = len(wrong_way_codes(meas[s], s))
         out[f"dfe_h_table_{s}_trained_mv"] = float(grids[s][hc]) if s != "de" else h_mv
+        out[f"dfe_h_table_{s}_trained_measured"] = int(hc in meas[s])
     out["dfe_h_codes_measured"] = int(sum(len(v) for v in meas.values()))
     for k, v in dm.items():
         out[f"dfe_model_{k}"] = v

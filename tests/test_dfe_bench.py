@@ -74,6 +74,13 @@ def test_h_tables_calls_each_slicer_with_the_die():
     assert sorted(s for s, *_ in seen) == sorted(dfe_bench.H_SLICERS)
     assert all(d == 1 and c == (0, 1, 63) and k == "ss" for _, d, c, k in seen)
     assert got["de"][63] == pytest.approx(94.5) and got["ne"][63] == pytest.approx(-94.5)
+    seen.clear()
+    got = dfe_bench.h_tables(_Run(), "/tmp/x", 1, dfe_bench.H_CODES_OF, measure=fake)
+    by = {s: c for s, _, c, _ in seen}
+    assert by["xe"] == dfe_bench.H_CODES_XE and by["no"] == dfe_bench.H_CODES_SPEC
+    assert 40 in got["xe"] and 40 not in got["de"] and 16 in got["ne"]
+    with pytest.raises(MeasureError, match="no h codes given for slicer do"):
+        dfe_bench.h_tables(_Run(), "/tmp/x", 1, {"de": (0, 63)}, measure=fake)
 
 
 def test_h_tables_refuses_a_wrong_sign_and_a_missing_measurement(monkeypatch):
