@@ -474,7 +474,9 @@ def main(argv=None):
     folder = pathlib.Path(args.dir or runenv.ROOT / "build" / "dfe" / f"{args.corner}")
     run = runenv.bench_run(args.corner, folder)
     folder = run.folder
-    for k, v in run_bench(run, folder, die=args.die).items():
+    def say(line):
+        print(line, flush=True)         # the parts' lines as they are made, for a long run's log
+    for k, v in run_bench(run, folder, die=args.die, say=say).items():
         print(f"{k} = {v}" if isinstance(v, (int, np.integer)) else f"{k} = {v:.6g}")
     return 0
 
