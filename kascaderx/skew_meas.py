@@ -41,12 +41,15 @@ PI_CODE = 8                 # the interpolator code held while the trim's codes 
 LOAD = "light"
 CHAINS = ([0, 1, 2, 3, 4, 5, 6, 7], [8, 9, 10, 11, 12, 13, 14, 15])
 SETTLE_NETS = ("cke", "cke_b")
-# The chains' largest time step, a quarter of pi_meas's 2 ps: a step of the trim is 0.3 to 0.6 ps,
-# and the crossings' interpolation between time points about 2 ps apart moved with the code (at
-# ff, whose edges are 4 ps, the steps read 0.28 to 0.44 ps in a beat of about six codes, the rise
-# times with them; at 0.5 ps, 0.33 to 0.37 ps: docs/notes/pi-skew-trim.md). At 1 ps the deck's
-# first stop was lost (PI_OVERRAN) at ff, which parse_windows refuses.
-TSTEP_PS = 0.5
+# The chains' largest time step, 0.75 ps against pi_meas's 2 ps: a step of the trim is 0.8 to 1.4
+# ps, and at 2 ps the table moved with the code against the time points (the first sizing at ff,
+# whose edges are 4 ps: steps of 0.28 to 0.44 ps in a beat of about six codes, 0.33 to 0.37 ps at
+# 0.5 ps, docs/notes/pi-skew-trim.md; this cell at ff, matched: entries up to 0.16 ps off the 0.5
+# ps table, 0.10 ps with cubic crossings). At 0.75 ps every entry lies within 0.01 ps of the 0.5
+# ps table (matched at tt and ff, die 1 at ss and ff) on two thirds of the time points
+# (docs/notes/ci-cut-dfe-room.md). At 1 ps the decks lose their stops (PI_OVERRAN, which
+# parse_windows refuses) at tt and ff, matched and drawn.
+TSTEP_PS = 0.75
 HALF_PS = pi_meas.PERIOD_PS / 2
 
 
