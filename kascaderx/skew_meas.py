@@ -6,10 +6,10 @@ left out of the clock nets' load), with a die's draws where given.
 The chains. The 16 codes go in CHAINS contiguous chains of skew codes ([0..7] and [8..15]), each
 a deck of its own, run runenv.jobs() side by side (the split does not follow KASCADERX_JOBS, so no
 figure does). A chain starts from the DC operating point at the skew code before its first
-(modulo 16: 15 before 0, 7 before 8), held for pi_meas's lead-in (T_START_PS, or T_START_DRAWN_PS
-with a die's draws, whose chains start from the matched operating point at that code as pi_meas's
-drawn chains do); then each code holds until it is settled, as pi_meas's chains settle the
-interpolator codes: the deck's own script (skew_control, the form of pi_meas.until_control with
+(modulo 16: 15 before 0, 7 before 8), held for a lead-in (pi_meas.T_START_PS, or this module's
+T_START_DRAWN_PS with a die's draws, whose chains start from the matched operating point at that
+code as pi_meas's drawn chains do); then each code holds until it is settled, as pi_meas's chains
+settle the interpolator codes: the deck's own script (skew_control, the form of pi_meas.until_control with
 the trim's four bits in place of the interpolator's enables) stops the transient at each period
 boundary, reads each clock net's last rising vdd/2 crossing, and changes the code once the last
 three crossings of all four nets agree within pi_meas.STOP_PS, at least MIN_PERIODS and at most
@@ -50,6 +50,13 @@ SETTLE_NETS = ("cke", "cke_b")
 # (docs/notes/ci-cut-dfe-room.md). At 1 ps the decks lose their stops (PI_OVERRAN, which
 # parse_windows refuses) at tt and ff, matched and drawn.
 TSTEP_PS = 0.75
+# A drawn chain's lead-in at its start code (from the matched operating point, pi_meas.run_decks):
+# 1.5 ns, not the interpolator chains' pi_meas.T_START_DRAWN_PS (3 ns, set for the slices' bias
+# creeping at an interpolator code change). Die 1 at ss, 0.75 ps step: with 1.5 ns every code
+# settles in 3 periods, as with 3 ns, and every entry lies within 0.005 ps of the 3 ns, 0.5 ps
+# table; with 0.8 ns codes 0 and 8 took 6 periods and the others 4, the bias still moving
+# (docs/notes/ci-cut-dfe-room.md). A matched chain keeps pi_meas.T_START_PS.
+T_START_DRAWN_PS = 1500.0
 HALF_PS = pi_meas.PERIOD_PS / 2
 
 
@@ -140,7 +147,7 @@ def run_chains(run, folder, chains, until, draws=None, workers=None):
     """Each chain of `chains` (lists of skew codes) from the code before its first, side by
     side (pi_meas.run_decks); returns per chain (rows as pi_meas.parse_windows gives them, t,
     vectors) and the CPU seconds of the ngspice runs (children's user + system time)."""
-    t_start = pi_meas.T_START_DRAWN_PS if draws else pi_meas.T_START_PS
+    t_start = T_START_DRAWN_PS if draws else pi_meas.T_START_PS
     lists = [[prev_code(ch[0])] + list(ch) for ch in chains]
 
     def write(i, path, ic, op_only):

@@ -134,3 +134,28 @@ def test_the_chain_deck_ramps_the_trim_and_holds_the_interpolator_code(tmp_path)
     assert [next(l for l in op if l.startswith(f"Vtsk_{k} ")).split()[-1] for k in range(4)] == \
         ["{vdd}", "{vdd}", "{vdd}", "0"]
     assert "op" in op and not any(l.startswith("Btsk_") for l in op)
+
+
+@pytest.mark.parametrize("draws,lead", [(None, pi_meas.T_START_PS),
+                                        ({"xck.x": 0.01}, skew_meas.T_START_DRAWN_PS)])
+def test_the_chains_lead_in_and_time_step(monkeypatch, draws, lead):
+    """Each chain holds its start code (the code before its first) for the lead-in: the matched
+    chains pi_meas's, the drawn ones this module's 1.5 ns (not the interpolator chains' 3 ns);
+    every deck at TSTEP_PS (0.75 ps), and the drawn chains start from the matched operating
+    point (run_decks' drawn flag)."""
+    seen = {}
+
+    def fake_run_decks(run, folder, n, write, parse, workers, drawn):
+        seen.update(n=n, drawn=drawn)
+        for i in range(n):
+            write(i, f"chain{i}.sp", None, False)
+        return [], 0.0
+    monkeypatch.setattr(pi_meas, "run_decks", fake_run_decks)
+    got = []
+    monkeypatch.setattr(skew_meas, "write_chain",
+                        lambda run, path, codes, t_start, until, *a, **k: got.append((codes, t_start)))
+    skew_meas.run_chains(None, "unused", skew_meas.CHAINS, pi_meas.CHAIN_UNTIL, draws)
+    assert seen == {"n": 2, "drawn": bool(draws)}
+    assert skew_meas.TSTEP_PS == 0.75 and skew_meas.T_START_DRAWN_PS == 1500.0
+    assert lead == (1500.0 if draws else 800.0)
+    assert got == [([15] + list(range(8)), lead), ([7] + list(range(8, 16)), lead)]
