@@ -20,7 +20,7 @@ channel).
 
 The figures (kascaderx/dfe_eq.py for the equations):
   the off eye: model.link on the long channel's responses with the die's blocks, its lock runs
-      left out (lock_starts=()): lane.model_eye_height_mv's eye at the boost code that link
+      left out (lock=False): lane.model_eye_height_mv's eye at the boost code that link
       picks there (dfe_model_off_*);
   the DFE eye: at every boost code, the full-swing pulse's cursors (model.cursors of
       Responses.at("p")) at instants 0.25 ps apart over one UI centred on the pulse's peak, and
@@ -127,8 +127,8 @@ def candidates(resps, grid=GRID_PS):
 
 def off_eye(runs, res):
     """model.link on the long channel's responses with the die's blocks (its slicers, front-end
-    offsets, interpolator tables and CDR parameters from res), the lock runs left out: the DFE
-    off (lane.model_eye_height_mv's eye there)."""
+    offsets, interpolator tables and CDR parameters from res), the lock runs left out
+    (lock=False): the DFE off (lane.model_eye_height_mv's eye there)."""
     _need(res, ("die_slicer_light", "frontend_offset_worst_mv", "frontend_offset_trimmed_worst_mv",
                 "frontend_offsets_mv", "ckd_phase_ps", "cke_phase_ps", "pi_step_ps", "pi_inl_ps",
                 "pi_transient_ps", "cdr_params"))
@@ -139,7 +139,7 @@ def off_eye(runs, res):
           "code_change_transient_ps": res["pi_transient_ps"]}
     params = {k: int(v) for k, v in res["cdr_params"].items()}
     return model.link(runs["responses"], res["die_slicer_light"], frontend, pi, params,
-                      lock_starts=(), channel=runs["channel"], frontend_ac=runs["frontend_ac"])
+                      lock=False, channel=runs["channel"], frontend_ac=runs["frontend_ac"])
 
 
 def noise_at(res, code):

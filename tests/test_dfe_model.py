@@ -64,7 +64,7 @@ def test_the_figures_on_a_linear_case():
     off = model.link(runs["responses"], tm.FAKE_SLICER, {"worst_mv": 2.0, "trimmed_worst_mv": 0.5,
                      "offsets_mv": [1.0, -2.0]}, {**model.lane_tables(tm.FAKE_DIE_PI), "step_ps": 2.75,
                      "inl_ps": 1.25, "code_change_transient_ps": 4.0}, res["cdr_params"],
-                     lock_starts=(), channel=runs["channel"], frontend_ac=runs["frontend_ac"])
+                     lock=False, channel=runs["channel"], frontend_ac=runs["frontend_ac"])
     assert fig["off_eye_height_mv"] == pytest.approx(off["eye_height_mv"])
     assert fig["eye_height_mv"] > fig["off_eye_height_mv"]
     # the ideal DAC's eye bounds the table's, and the net eye takes the budget and the noise
