@@ -63,7 +63,7 @@ def _need(res, keys):
         raise DfeRunError(f"the die's model result lacks {', '.join(missing)}")
 
 
-def long_runs(run, folder, res, draws, codes=CODES):
+def long_runs(run, folder, res, draws, codes=CODES, fixture=runenv.FIXTURE_CHANNEL_LONG):
     """The long channel's runs for the die whose model result is `res` and whose draws are
     `draws` (mismatch.draws): {"channel", "responses", "frontend_ac", "cpu_s" {part: CPU s},
     "points" (the pulse runs' time points, all codes)} (schematic, ngspice), in `folder`."""
@@ -75,7 +75,7 @@ def long_runs(run, folder, res, draws, codes=CODES):
         raise DfeRunError("the die's model result holds no front-end trim code for every boost "
                           "code") from None
     folder = pathlib.Path(folder).resolve()
-    long_run = runenv.long_channel_run(run, folder)
+    long_run = runenv.long_channel_run(run, folder, fixture)
     cpu = {}
 
     def timed(name, make):
@@ -269,7 +269,7 @@ def h_table_for(run, folder, die, step_mv=None):
     return dfe_eq.check_h_table(table), f"# dfe h table: die {die}'s slicer de, measured"
 
 
-def lane_figures(run, folder, res, die, step_mv=None, say=print):
+def lane_figures(run, folder, res, die, step_mv=None, say=print, fixture=runenv.FIXTURE_CHANNEL_LONG):
     """Bench lane's DFE part for die `die` (its model result res after trained_codes): the h
     table, the long runs and the figures, as {dfe_model_NAME: value}; the table's comment line
     goes to say."""
@@ -279,7 +279,7 @@ def lane_figures(run, folder, res, die, step_mv=None, say=print):
     table, line = h_table_for(run, folder / "h_table", die, step_mv)
     cpu_table = model._cpu() - c0
     say(line)
-    runs = long_runs(run, folder, res, mismatch.draws(die))
+    runs = long_runs(run, folder, res, mismatch.draws(die), fixture=fixture)
     fig = figures(runs, res, table)
     fig["cpu_h_table_s"] = cpu_table
     fig["cpu_s"] += cpu_table
@@ -292,6 +292,9 @@ def main(argv=None):
     ap.add_argument("--dir", required=True)
     ap.add_argument("--die", type=int, default=1)
     ap.add_argument("--h-step-mv", type=float, help="a straight h table (design runs only)")
+    ap.add_argument("--long-fixture", default=str(runenv.FIXTURE_CHANNEL_LONG),
+                    help="another file defining .subckt channel_long (design runs only; default "
+                    "the long bench channel)")
     args = ap.parse_args(argv)
     if runenv.from_signoff() is not None:
         raise runenv.SetupError("kascaderx.dfe_model is a design run; under signoff bench lane runs it")
@@ -302,7 +305,9 @@ def main(argv=None):
     print(f"die = {args.die}")
     print(f"model_eye_height_mv = {float(res['eye_height_mv']):.6g}")
     print(f"model_boost_code = {int(res['boost_code'])}")
-    for k, v in lane_figures(run, run.folder / "dfe", res, args.die, args.h_step_mv).items():
+    print(f"# long channel: {pathlib.Path(args.long_fixture).resolve()}")
+    for k, v in lane_figures(run, run.folder / "dfe", res, args.die, args.h_step_mv,
+                             fixture=args.long_fixture).items():
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}")
     return 0
 

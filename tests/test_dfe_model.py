@@ -120,6 +120,12 @@ def test_long_runs_use_the_long_channel_and_the_dies_trims(tmp_path, monkeypatch
     assert seen["tfe"] == {0: 30, 1: 31, 2: 32, 3: 33} == seen["ac_tfe"]
     assert seen["draws"] == {"x": 1} and seen["pad"] == pytest.approx(-0.3)
     assert got["points"] == 10 + 11 + 12 + 13
+    # another channel_long file (a design run's) goes into the run's wrapper instead
+    other = tmp_path / "other_long.sp"
+    other.write_text(".subckt channel_long in_p in_n out_p out_n\nr1 in_p out_p 1\n"
+                     "r2 in_n out_n 1\n.ends\n")
+    dfe_model.long_runs(run, tmp_path / "dfe3", fake_res(), {}, fixture=other)
+    assert f".include {other}" in seen["channel"].read_text().splitlines()
     res = fake_res()
     res["die_frontend_trims"] = {"0": {"code": 30}}
     with pytest.raises(dfe_model.DfeRunError):
