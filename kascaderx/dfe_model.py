@@ -20,7 +20,7 @@ channel).
 
 The figures (kascaderx/dfe_eq.py for the equations):
   the off eye: model.link on the long channel's responses with the die's blocks, its lock runs
-      left out (lock_starts=()): lane.model_eye_height_mv's eye at the boost code that link
+      left out (lock=False): lane.model_eye_height_mv's eye at the boost code that link
       picks there (dfe_model_off_*);
   the DFE eye: at every boost code, the full-swing pulse's cursors (model.cursors of
       Responses.at("p")) at instants 0.25 ps apart over one UI centred on the pulse's peak, and
@@ -63,7 +63,7 @@ def _need(res, keys):
         raise DfeRunError(f"the die's model result lacks {', '.join(missing)}")
 
 
-def long_runs(run, folder, res, draws, codes=CODES):
+def long_runs(run, folder, res, draws, codes=CODES, fixture=runenv.FIXTURE_CHANNEL_LONG):
     """The long channel's runs for the die whose model result is `res` and whose draws are
     `draws` (mismatch.draws): {"channel", "responses", "frontend_ac", "cpu_s" {part: CPU s},
     "points" (the pulse runs' time points, all codes)} (schematic, ngspice), in `folder`."""
@@ -75,7 +75,7 @@ def long_runs(run, folder, res, draws, codes=CODES):
         raise DfeRunError("the die's model result holds no front-end trim code for every boost "
                           "code") from None
     folder = pathlib.Path(folder).resolve()
-    long_run = runenv.long_channel_run(run, folder)
+    long_run = runenv.long_channel_run(run, folder, fixture)
     cpu = {}
 
     def timed(name, make):
@@ -127,8 +127,8 @@ def candidates(resps, grid=GRID_PS):
 
 def off_eye(runs, res):
     """model.link on the long channel's responses with the die's blocks (its slicers, front-end
-    offsets, interpolator tables and CDR parameters from res), the lock runs left out: the DFE
-    off (lane.model_eye_height_mv's eye there)."""
+    offsets, interpolator tables and CDR parameters from res), the lock runs left out
+    (lock=False): the DFE off (lane.model_eye_height_mv's eye there)."""
     _need(res, ("die_slicer_light", "frontend_offset_worst_mv", "frontend_offset_trimmed_worst_mv",
                 "frontend_offsets_mv", "ckd_phase_ps", "cke_phase_ps", "pi_step_ps", "pi_inl_ps",
                 "pi_transient_ps", "cdr_params"))
@@ -139,7 +139,7 @@ def off_eye(runs, res):
           "code_change_transient_ps": res["pi_transient_ps"]}
     params = {k: int(v) for k, v in res["cdr_params"].items()}
     return model.link(runs["responses"], res["die_slicer_light"], frontend, pi, params,
-                      lock_starts=(), channel=runs["channel"], frontend_ac=runs["frontend_ac"])
+                      lock=False, channel=runs["channel"], frontend_ac=runs["frontend_ac"])
 
 
 def noise_at(res, code):
@@ -269,7 +269,7 @@ def h_table_for(run, folder, die, step_mv=None):
     return dfe_eq.check_h_table(table), f"# dfe h table: die {die}'s slicer de, measured"
 
 
-def lane_figures(run, folder, res, die, step_mv=None, say=print):
+def lane_figures(run, folder, res, die, step_mv=None, say=print, fixture=runenv.FIXTURE_CHANNEL_LONG):
     """Bench lane's DFE part for die `die` (its model result res after trained_codes): the h
     table, the long runs and the figures, as {dfe_model_NAME: value}; the table's comment line
     goes to say."""
@@ -279,7 +279,7 @@ def lane_figures(run, folder, res, die, step_mv=None, say=print):
     table, line = h_table_for(run, folder / "h_table", die, step_mv)
     cpu_table = model._cpu() - c0
     say(line)
-    runs = long_runs(run, folder, res, mismatch.draws(die))
+    runs = long_runs(run, folder, res, mismatch.draws(die), fixture=fixture)
     fig = figures(runs, res, table)
     fig["cpu_h_table_s"] = cpu_table
     fig["cpu_s"] += cpu_table
@@ -292,6 +292,9 @@ def main(argv=None):
     ap.add_argument("--dir", required=True)
     ap.add_argument("--die", type=int, default=1)
     ap.add_argument("--h-step-mv", type=float, help="a straight h table (design runs only)")
+    ap.add_argument("--long-fixture", default=str(runenv.FIXTURE_CHANNEL_LONG),
+                    help="another file defining .subckt channel_long (design runs only; default "
+                    "the long bench channel)")
     args = ap.parse_args(argv)
     if runenv.from_signoff() is not None:
         raise runenv.SetupError("kascaderx.dfe_model is a design run; under signoff bench lane runs it")
@@ -302,7 +305,9 @@ def main(argv=None):
     print(f"die = {args.die}")
     print(f"model_eye_height_mv = {float(res['eye_height_mv']):.6g}")
     print(f"model_boost_code = {int(res['boost_code'])}")
-    for k, v in lane_figures(run, run.folder / "dfe", res, args.die, args.h_step_mv).items():
+    print(f"# long channel: {pathlib.Path(args.long_fixture).resolve()}")
+    for k, v in lane_figures(run, run.folder / "dfe", res, args.die, args.h_step_mv,
+                             fixture=args.long_fixture).items():
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}")
     return 0
 
