@@ -30,7 +30,7 @@
 // every flip-flop; its release reaches each domain through those two flip-flops of that domain,
 // so every flip-flop leaves reset on a clock edge. The flip-flops whose values reach the lane's
 // pins (the codes, cal, tx_idle and what selects them: offset_cal's, fe_cal's and skew_cal's
-// trims,
+// trims, offset_cal's forced halves, dfe_lms's h and lv, train_seq's dfe_on, rx_regs' DFE_CTRL,
 // cdr_filter's accumulator, pi_decode's word, train_seq's state, rx_regs' boost and override
 // selects) take rst500_n asynchronously, so that the codes are known before the clocks run
 // (pi_decode's word resets to the decode of code 0). All others take
@@ -39,7 +39,8 @@
 // register read data are taken on the word clock, so they need no value before it runs. The
 // stream samples in rx_deser have no reset (see there).
 // After reset the codes at the pins are: boost 3 on both stages, every trim 32 (the front end's
-// tfe too), the skew trim tsk 8 (SKEW_RESET), cal low, tx_idle low, interpolator code 0, decoded: pi_ip_0 .. pi_ip_e high (every
+// tfe too, and tne, tno, txe), the skew trim tsk 8 (SKEW_RESET), cal low, tx_idle low, dfe_en
+// low, h 0, lv 0, interpolator code 0, decoded: pi_ip_0 .. pi_ip_e high (every
 // current unit on I+), the other 15 enables low; training starts when CTRL[0] is written
 // (rx_regs).
 // The interpolator's code reaches the lane decoded, as the slices' 20 current-cell enables, in
