@@ -70,6 +70,31 @@ with 25 % to spare) therefore bears on xe's range as much as on the speculative 
 
 ## Runs
 
-Listed with their commands in the branch's report and below as they were made; the logic bench's
-figures are in the bench's own output (dfe_h1_error_pct_long, dfe_updates_long,
-dfe_step_words_long).
+- The logic bench (`build/venv/bin/python benches/logic.py --dir build/logic_final`, the tree of
+  commit 1082de5; RTL in Icarus around the behavioural lane, model; noise 5.85 mV rms at every
+  decision, 0.3 ps rms jitter, the threshold DAC's stated tables of 1.44 to 1.47 mV a code):
+  0 failures over 22 cases (the first mode's 17 and the DFE's 5), 15,360 words compared after
+  training with no wrong bit. dfe_long (the long channel's stand-in, tests/cases/
+  pulse_dfe_long.csv): h code 16, 23.2 mV against p1 / 2 = 24.4 mV at the trained phase
+  (dfe_h1_error_pct_long = 5.0 %), within 20 % from update 16 on (the bound stated: 64), dlev 36
+  (52 mV, half of the 107 mV main cursor: 53.5 mV), the DFE step 1,346 words (two windows: the
+  fewest it can take), the trims of ne, no, xe within a code of their ideal. dfe_bench: h 0, dlev
+  63 with the saturation flag (the level of a one above xe's range), step 1,346 words.
+  dfe_beyond: h 15, dlev 63, saturated, step 2,690 words, training done and its data clean.
+  dfe_stuck: failed at dfe after 4,096 words, the time-out flag set. dfe_off: dfe_en never high,
+  h, lv 0 and the three trims 32 throughout. 157.1 CPU s, against 106.8 CPU s for the same
+  command on a copy of commit 6b77ec8 run side by side (17 cases): the five DFE cases add some
+  50 CPU s; the first mode's 17 cases print line for line what the copy printed.
+- dfe_long at four more seeds (41 to 44; seeds 42 and 43 at +300 and -300 ppm), the bench's
+  functions driven by a scratch script that the repository does not keep: h codes 16, 16, 17,
+  18 (errors 5.2, 5.0, 0.7, 6.7 %), within 20 % from updates 14 to 15, every DFE check met.
+- tests/test_logic_dfe.py (dfe_lms alone, a model error slicer, 4 mV rms): H(h) within two codes
+  of B and H(dlev) of A at (A, B) = (60, 25), (40, 30), (55, 10) mV, done at word 671 to 1,343;
+  stuck at 1 or 0 never done in 4,000 words; a level beyond the range done and saturated.
+- The planted fault tests/faults/logic_dfe_lms_sign.patch on a copy of this tree: the logic
+  bench gives 9 failed checks (dfe_long and dfe_beyond fail at step dfe by its time-out).
+- bench reset (`build/venv/bin/python benches/reset.py --dir build/reset_m2`, commit 1e087d7's
+  RTL): 0 unknown outputs of 139 output bits (90 before: dfe_en, h, lv and the three trims added),
+  29,999 edges, 9.2 CPU s. Its random register writes reach DFE_CTRL and the overrides.
+- bench sdc (`make sim BENCH=sdc CORNER=tt`): both clocks read back (2 and 0.5 ns), 27.7 CPU s.
+- bench flow: docs/notes/logic-dfe-flow.md.
