@@ -21,10 +21,16 @@ Runs, side by side up to runenv.jobs(), one ngspice session each:
     each instance's draw from its die and its path) are altered onto the bench's slicer Xs: raw
     offset at code 32; the calibration rule with cal high and no input difference; the offset at
     the code found;
-  - sensitivity, aperture and the calibration short's residual (no mismatch, code 32).
+  - sensitivity, aperture and the calibration short's residual (no mismatch, code 32);
+  - the threshold DAC's sweep (slicer_meas.h_job): no mismatch, trim at code 32, hs high (as
+    the +h data slicers and the error slicer are wired), codes 0 up to 63 in one session, each
+    offset found to H_RESOLUTION_MV; the shift at each code against code 0.
+Every run but the threshold sweep has the threshold DAC at code 0 (h_0..h_5 low, hs high).
 Prints offset_raw_mv, offset_raw_sigma_mv, offset_trimmed_mv, cal_failures, trim_step_mv,
-trim_range_mv, cal_residual_pct, sensitivity_mv, aperture_ps, vcm_v and cpu_s (CPU seconds of
-the ngspice runs and this script); exits non-zero when a run fails or a figure cannot be made.
+trim_range_mv, cal_residual_pct, sensitivity_mv, aperture_ps, h_step_mv (the threshold DAC's
+largest step between adjacent codes of the 63, no mismatch), h_range_mv (its shift at code 63
+against code 0), vcm_v and cpu_s (CPU seconds of the ngspice runs and this script); exits
+non-zero when a run fails or a figure cannot be made.
 """
 import json
 import pathlib
@@ -41,6 +47,11 @@ from kascaderx import slicer_meas as sm  # noqa: E402
 from kascaderx.measure import MeasureError  # noqa: E402
 
 
+# The threshold sweep's search resolution: its steps are differences of two offsets, each to
+# half of this.
+H_RESOLUTION_MV = sm.SWEEP_RESOLUTION_MV
+
+
 def measure(run, folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -48,17 +59,20 @@ def measure(run, folder):
     bench = sm.Bench(run, folder, vcm)
     bench.make_nodesets()
     bench.make_gain()
-    calls = [(sm.sweep_job, (bench, list(range(32, 64)), "sweep_up", 0.3, sm.SWEEP_RESOLUTION_MV)),
+    # the threshold sweep, the longest session, first
+    calls = [(sm.h_job, (bench, "de", list(range(sm.N_CODES)), None, None, H_RESOLUTION_MV, "h_sweep")),
+             (sm.sweep_job, (bench, list(range(32, 64)), "sweep_up", 0.3, sm.SWEEP_RESOLUTION_MV)),
              (sm.sweep_job, (bench, list(range(32, -1, -1)), "sweep_down", 0.3, sm.SWEEP_RESOLUTION_MV)),
              (sm.misc_job, (bench,))]
     calls += [(sm.die_job, (bench, k, "de")) for k in range(1, sm.SAMPLES + 1)]
     results = sm.run_jobs(calls)
-    up, down, misc, samples = results[0], results[1], results[2], results[3:]
+    hsw, up, down, misc, samples = results[0], results[1], results[2], results[3], results[4:]
     offs = dict(down["offsets"])
     offs.update(up["offsets"])
     if sorted(offs) != list(range(sm.N_CODES)):
         raise sm.MeasureError("the trim sweep is missing codes")
     step, reach = sm.trim_figures([offs[c] for c in range(sm.N_CODES)])
+    h_step, h_range = sm.h_figures(hsw["table"])
     raw = [r["raw_mv"] for r in samples]
     trimmed = [r["trimmed_mv"] for r in samples]
     fig = {
@@ -71,11 +85,15 @@ def measure(run, folder):
         "cal_residual_pct": misc["cal_residual_pct"],
         "sensitivity_mv": misc["sensitivity_mv"],
         "aperture_ps": misc["aperture_ps"],
+        "h_step_mv": h_step,
+        "h_range_mv": h_range,
         "vcm_v": vcm,
     }
     detail = {"figures": fig, "sweep_mv": {str(c): offs[c] for c in range(sm.N_CODES)},
+              "h_mv": {str(c): v for c, v in hsw["table"]}, "h_trials": hsw["trials"],
               "dies": samples, "misc": misc,
-              "trials": up["trials"] + down["trials"] + misc["trials"] + sum(r["trials"] for r in samples)}
+              "trials": hsw["trials"] + up["trials"] + down["trials"] + misc["trials"]
+              + sum(r["trials"] for r in samples)}
     return fig, detail
 
 

@@ -1,9 +1,13 @@
-* slicer: StrongARM comparator with an SR latch, a 6-bit current trim and an input short for
-* offset calibration. One of four in the lane (de, do, ee, eo).
+* slicer: StrongARM comparator with an SR latch, a 6-bit current trim, a 6-bit threshold DAC
+* with a sign, and an input short for offset calibration. One of four in the first mode's lane
+* (de, do, ee, eo); the DFE mode adds the -h slicers ne, no and the error slicer xe.
 *
 * Ports: in_p in_n (data, differential, common mode 0.45-0.55 V from the equaliser), ck (rail-to-rail
 * clock from clk_buf), cal (high: in_p shorted to in_n), t_0..t_5 (trim code, t_0 the least
-* significant bit, static 0/vdd), q_p q_n (decision, rail to rail), ib (bias current in), vdd, vss.
+* significant bit, static 0/vdd), h_0..h_5 (threshold code, h_0 the least significant bit, static
+* 0/vdd), hs (the threshold's sign, static: high, the code moves the threshold, the in_p - in_n
+* at which the decisions flip, up by H(code); low, down by H(code); code 0: no shift), q_p q_n
+* (decision, rail to rail), ib (bias current in), vdd, vss.
 *
 * Operation. While ck is low the four StrongARM nodes (di_p, di_n under the cross-coupled pair, so_p,
 * so_n above it) are precharged to vdd and equalised, and the NOR latch holds the last decision. The
@@ -90,7 +94,7 @@
 * - The front end was re-tuned to this cell's larger input capacitance (cells/ctle_stage.sp: the
 *   negative capacitance raised from 1.3 to 1.6 fF).
 *
-.subckt slicer in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 q_p q_n ib vdd vss
+.subckt slicer in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 h_0 h_1 h_2 h_3 h_4 h_5 hs q_p q_n ib vdd vss
 
 * StrongARM core. Input pair slvt 16 fins: the lowest threshold gives the most overdrive at a
 * 0.45-0.55 V input common mode; 16 fins (sigma 7.5 mV a device) because the pair carries the raw
@@ -219,6 +223,84 @@ Ntr_s5n e_5n t_5 vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 
 Ntr_k5p e_5p t_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_k5n e_5n tb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
+* Threshold DAC (the DFE's speculative +-h and the error slicer's level): one set of current
+* sources whose sum the sign steers onto one integrating node. hs high sinks it from di_n, which
+* moves the threshold up (as a higher trim code does), hs low from di_p (down).
+* - Sources: bit k is Nh_k, nmos_lvt l=46n nfin=1 m=2^k, gate on ib (as the trim's sources, so
+*   its unit follows the input pair's gain over the corners the way the trim's does), drain on
+*   the DAC's node hd; under it its switch Nh_mk (gate h_k, 1 fin a unit, l=20n as the trim's) to
+*   vss and its park Nh_bk (1 fin, gate hbb_k = not h_k), which holds the source node at ib while
+*   the bit is off (design note "Slicer: trim DAC floating source node").
+* - Steering: hd to hxn through Nh_gn (gate hs) and to hxp through Nh_gp (gate hsb); hxn to di_n
+*   through Nh_an and hxp to di_p through Nh_ap (gate en, the OR of the six bits: a static NOR6
+*   Nhz_* and the inverter Nhe_*). At code 0 both Nh_an and Nh_ap are off: di_p and di_n each see
+*   one off switch, and nothing of the DAC draws current. At every other code both are on, so what
+*   joins each integrating node to the DAC does not change with the code (design note "Slicer:
+*   the threshold DAC's switches onto the integrating nodes, one a bit"); the selected side also
+*   carries hd.
+* - Unit: a 1-fin l=46n source carries about 1.5 trim units (ib / 30) at the operating point,
+*   chosen so that the range reaches at least 90 mV at tt, the corner of the smallest steps. The
+*   threshold grows faster than the current: a current sunk from one node also lowers that node's
+*   precharge level (design note "Slicer: the threshold DAC's first cut"), so the steps grow from
+*   about 0.4 / 1 mV at codes 1 / 2 to about 2.8 mV at the top. A DAC that moves a standing current
+*   between the nodes (as the trim) was tried and not kept (design note "Slicer: a threshold DAC
+*   with a standing current").
+* - Switch sizes: Nh_gn, Nh_gp, Nh_an, Nh_ap 4 fins: they carry the DAC's whole current, about
+*   35 uA at code 63 at tt; the code logic is 1 fin.
+* Static current: 0 at code 0; at code c about c x 0.55 uA at tt (the unit's share of ib_slc),
+* from vdd through the selected node's precharge pmos while ck is low and through the input pair
+* while it is high. Devices: 50 (the cell 135 against 85 before the DAC).
+Nhs_n hsb hs vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhs_p hsb hs vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_gn hxn hs hd vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nh_gp hxp hsb hd vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nh_an di_n en hxn vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nh_ap di_p en hxp vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nhz_n0 enb h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n1 enb h_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n2 enb h_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n3 enb h_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n4 enb h_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n5 enb h_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p0 hz_1 h_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p1 hz_2 h_1 hz_1 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p2 hz_3 h_2 hz_2 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p3 hz_4 h_3 hz_3 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p4 hz_5 h_4 hz_4 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p5 enb h_5 hz_5 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhe_n en enb vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhe_p en enb vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_0n hbb_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_0p hbb_0 h_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_0 hd ib ha_0 vss nmos_lvt l=46n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m0 ha_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b0 ha_0 hbb_0 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_1n hbb_1 h_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_1p hbb_1 h_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_1 hd ib ha_1 vss nmos_lvt l=46n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m1 ha_1 h_1 vss vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b1 ha_1 hbb_1 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_2n hbb_2 h_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_2p hbb_2 h_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_2 hd ib ha_2 vss nmos_lvt l=46n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m2 ha_2 h_2 vss vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b2 ha_2 hbb_2 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_3n hbb_3 h_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_3p hbb_3 h_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_3 hd ib ha_3 vss nmos_lvt l=46n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m3 ha_3 h_3 vss vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b3 ha_3 hbb_3 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_4n hbb_4 h_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_4p hbb_4 h_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_4 hd ib ha_4 vss nmos_lvt l=46n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m4 ha_4 h_4 vss vss nmos_lvt l=20n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b4 ha_4 hbb_4 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_5n hbb_5 h_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_5p hbb_5 h_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_5 hd ib ha_5 vss nmos_lvt l=46n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m5 ha_5 h_5 vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b5 ha_5 hbb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+
 * Wire loads: 0.15 fF on every local net; the inputs, the most sensitive nets, scale with wsens.
 Cw_in_p in_p vss {0.15f*wsens}
 Cw_in_n in_n vss {0.15f*wsens}
@@ -264,4 +346,34 @@ Cw_e_4p e_4p vss 0.15f
 Cw_e_4n e_4n vss 0.15f
 Cw_e_5p e_5p vss 0.15f
 Cw_e_5n e_5n vss 0.15f
+Cw_hs hs vss 0.15f
+Cw_hsb hsb vss 0.15f
+Cw_hd hd vss 0.3f
+Cw_hxn hxn vss 0.15f
+Cw_hxp hxp vss 0.15f
+Cw_en en vss 0.15f
+Cw_enb enb vss 0.15f
+Cw_hz_1 hz_1 vss 0.15f
+Cw_hz_2 hz_2 vss 0.15f
+Cw_hz_3 hz_3 vss 0.15f
+Cw_hz_4 hz_4 vss 0.15f
+Cw_hz_5 hz_5 vss 0.15f
+Cw_h_0 h_0 vss 0.15f
+Cw_hbb_0 hbb_0 vss 0.15f
+Cw_ha_0 ha_0 vss 0.15f
+Cw_h_1 h_1 vss 0.15f
+Cw_hbb_1 hbb_1 vss 0.15f
+Cw_ha_1 ha_1 vss 0.15f
+Cw_h_2 h_2 vss 0.15f
+Cw_hbb_2 hbb_2 vss 0.15f
+Cw_ha_2 ha_2 vss 0.15f
+Cw_h_3 h_3 vss 0.15f
+Cw_hbb_3 hbb_3 vss 0.15f
+Cw_ha_3 ha_3 vss 0.15f
+Cw_h_4 h_4 vss 0.15f
+Cw_hbb_4 hbb_4 vss 0.15f
+Cw_ha_4 ha_4 vss 0.15f
+Cw_h_5 h_5 vss 0.15f
+Cw_hbb_5 hbb_5 vss 0.15f
+Cw_ha_5 ha_5 vss 0.15f
 .ends slicer

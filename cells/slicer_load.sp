@@ -49,7 +49,13 @@
 *   six wires' 0.9 fF (6 x 0.15 fF): that node only carries the switches' static current.
 *   A die's draws on the merged devices: each carries the unit-weighted mean of its parts' draws
 *   (kascaderx/slicer_load.py load_draws), which holds their summed current to first order.
-* Dropped (20 devices; their draws dropped by name, kascaderx/slicer_load.py DROPPED):
+* The threshold DAC at code 0 (h_0..h_5 low, so its enable en low): its two switches onto di_p
+*   and di_n (Nh_ap, Nh_an, 4 fins each, off) kept as drawn with en tied to vss, their far nodes
+*   hxp, hxn with the cell's wires; the rest of the DAC lies behind those off switches (its
+*   sources, their switches and parks on static nodes, the sign switches, the code logic) and is
+*   dropped (48 devices).
+* Dropped (20 devices of the core's cell and 48 of the threshold DAC; their draws dropped by name,
+* kascaderx/slicer_load.py DROPPED):
 * - the NOR latch (Nnr_*, 8): it sits behind the output inverters and only holds the decision,
 *   which the pulse runs do not read; what it gave the core was the gate load on sb_p/sb_n,
 *   two stages from the input, reaching so_p/so_n only through the inverters' 1- and 2-fin
@@ -59,7 +65,8 @@
 * Wires: the cell's 0.15 fF on every node kept (in_p, in_n scaled with wsens, as in the cell);
 * 0.9 fF on e_mp and e_mn (the six merged nodes' wires a side); none on the nodes dropped.
 *
-* Devices: 35 against the cell's 85, so a pulse deck holds 241 against 441.
+* Devices: 37 against the cell's 135, so a pulse deck holds 249 against 641 (35 against 85 before
+* the threshold DAC: the figures below are of that load).
 * Figures (schematic, ngspice; design note "Pulse decks: the slicers' input-side load"), this
 * load (commits 8ca6e35, 468ea62) against four whole slicers (commit dae3399), side by side:
 *   die 1 at tt, boost codes 0..3 (bench lane's pulse runs, driven by the same calls): 136.0
@@ -123,6 +130,12 @@ Nmtr_n di_n ib e_mn vss nmos_lvt l=80n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 p
 Nmtr_sn e_mn vss vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nmtr_kn e_mn vdd ib vss nmos_lvt l=20n nfin=1 m=6 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
+* Threshold DAC at code 0: its switches onto di_p and di_n (Nh_ap, Nh_an), off with the code's
+* enable en low (tied to vss here); what lies behind them is static and dropped, their far
+* nodes hxn, hxp left with their wires (the decks' 1 GOhm shunts hold them).
+Nh_an di_n vss hxn vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nh_ap di_p vss hxp vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+
 * Wire loads: the cell's, on the nodes kept.
 Cw_in_p in_p vss {0.15f*wsens}
 Cw_in_n in_n vss {0.15f*wsens}
@@ -142,4 +155,6 @@ Cw_e_5p e_5p vss 0.15f
 Cw_e_5n e_5n vss 0.15f
 Cw_e_mp e_mp vss 0.9f
 Cw_e_mn e_mn vss 0.9f
+Cw_hxn hxn vss 0.15f
+Cw_hxp hxp vss 0.15f
 .ends slicer_load

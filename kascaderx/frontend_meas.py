@@ -126,7 +126,7 @@ def load_lines(code, frontend="rx_frontend", tfe=None):
             "Vcal cal_s 0 0", "Rcal cal_s cal 1k", "Cw_cal cal 0 2f",
             "Vthi thi_s 0 {vdd}", "Rthi thi_s thi 1k", "Vtlo tlo_s 0 0", "Rtlo tlo_s tlo 1k"]
     for k, s in enumerate(("de", "do", "ee", "eo")):
-        out.append(f"Xs_{s} slc_p slc_n ck cal tlo tlo tlo tlo tlo thi q_{s} qn_{s} ib_slc vdd 0 slicer")
+        out.append(f"Xs_{s} slc_p slc_n ck cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_{s} qn_{s} ib_slc vdd 0 slicer")
         out.append(f"Cw_q_{s} q_{s} 0 0.5f")
         out.append(f"Cw_qn_{s} qn_{s} 0 0.2f")
     return out

@@ -451,7 +451,7 @@ def _probe_lines(run, netlist_text, vcm, units, bias, ac_cap=False, sweep=SLICER
               f"Vdp hdp 0 dc {bias['di']:.6f}" + (" ac 1" if ac_cap else ""),
               f"Vdn hdn 0 dc {bias['di']:.6f}",
               f"Vsop hsp 0 dc {bias['so']:.6f}", f"Vson hsn 0 dc {bias['so']:.6f}",
-              "Xs in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 q_p q_n ib vdd 0 hdp hdn hsp hsn slicer_probe",
+              "Xs in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 0 0 0 0 0 0 vdd q_p q_n ib vdd 0 hdp hdn hsp hsn slicer_probe",
               "Cw_qp q_p 0 0.5f", "Cw_qn q_n 0 0.2f",
               "Hp hp 0 Vdp 1", "Hn hn 0 Vdn 1",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "op",

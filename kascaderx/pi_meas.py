@@ -400,6 +400,8 @@ NEXT_DEMUX_PINS = True
 # the cell's own. The bench's load check (benches/pi.py, the lane's whole load) measures what this
 # moves.
 SLICER_PORTS = ("in_p", "in_n", "ck", "ib", "vdd", "vss")
+# the slicers' threshold DAC off in this bench's decks: code 0 (h_0..h_5 low), hs high
+SLICER_H_OFF = "0 0 0 0 0 0 vdd"
 SLICER_BIAS = ("nib", "nib_s")     # the cell's bias diode, kept whole
 
 
@@ -673,7 +675,7 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
                   f"Vthi thi_s 0 DC {v}", "Rthi thi_s thi 1k", "Cw_thi thi 0 2f"]
         trim = "tlo tlo tlo tlo tlo thi"   # code 32
         for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"), ("eo", "cke_b")):
-            lines.append(f"Xs{sl} slc_p slc_n {ck} cal {trim} q{sl} q{sl}_n ib_slc vdd 0 slicer")
+            lines.append(f"Xs{sl} slc_p slc_n {ck} cal {trim} {SLICER_H_OFF} q{sl} q{sl}_n ib_slc vdd 0 slicer")
             lines.append(f"Cw_q{sl} q{sl} 0 0.5f")
             lines.append(f"Cw_q{sl}_n q{sl}_n 0 0.2f")
     if load == "next":

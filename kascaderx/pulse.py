@@ -11,8 +11,8 @@ benches/fixtures/channel.sp, AC coupling and pads, unless a run outside signoff 
 trim DAC merged by state at the zero-trim code 32; that file says what it keeps and why), cal
 low, each clocked as in the lane from the bench's 8 GHz clock sources (0 to vdd, 15 ps edges,
 100 Ohm) through one clk_buf (ck0 -> de, ck180 -> do, ck90 -> ee, ck270 -> eo), each clock net
-with the lane's 3 fF wire. The deck holds 241 transistors against the 441 of four whole slicers
-(cells/slicer.sp at code 32, with their outputs' wires: write_deck's slicers="whole", which
+with the lane's 3 fF wire. The deck holds 249 transistors against the 641 of four whole slicers
+(cells/slicer.sp at trim code 32 and threshold code 0, with their outputs' wires: write_deck's slicers="whole", which
 load_check runs at one boost code against the load's run; bench lane prints and judges it).
 The interpolators are not in the deck: the slicers' clock phase against the data does not move
 what the front end's output does except through the slicers' kickback, which the pulse and the
@@ -282,7 +282,7 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
             # the slicer's input side at code 32, without the latch and its outputs' wires
             lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal ib_slc vdd 0 slicer_load")
         else:
-            lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal tlo tlo tlo tlo tlo thi q_{sl} qn_{sl} "
+            lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_{sl} qn_{sl} "
                          "ib_slc vdd 0 slicer")
             lines.append(f"Cw_q_{sl} q_{sl} 0 0.5f")
             lines.append(f"Cw_qn_{sl} qn_{sl} 0 0.2f")

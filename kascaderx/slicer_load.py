@@ -27,7 +27,9 @@ PORTS = ("in_p", "in_n", "ck", "cal", "ib", "vdd", "vss")
 # The trim code lines at code 32 (t_5 high, the rest low) and their inverses: the rail each
 # ties to in the load.
 TIED = {**{f"t_{k}": "vss" for k in range(5)}, "t_5": "vdd",
-        **{f"tb_{k}": "vdd" for k in range(5)}, "tb_5": "vss"}
+        **{f"tb_{k}": "vdd" for k in range(5)}, "tb_5": "vss",
+        # the threshold DAC at code 0: h_0..h_5 low, so its enable en low
+        "en": "vss"}
 
 # The fixed cell and bits 0..4 of the trim DAC, by state at code 32 (lower case).
 _LOW = ("f", "0", "1", "2", "3", "4")
@@ -40,11 +42,21 @@ MERGED = {
     "nmtr_kn": ("ntr_kfn",) + tuple(f"ntr_k{b}n" for b in _LOW[1:]),         # their parks, on
 }
 
+# The threshold DAC at code 0 (h_0..h_5 low) is behind its two switches onto di_p and di_n
+# (Nh_ap, Nh_an: en low, off), kept as drawn with their far nodes tied to vss.
+
 # Dropped, with their draws: the NOR latch (it only holds the decision, which the pulse runs do
 # not read) and the trim code inverters (static at code 32; what they drove is tied to the same
 # rails).
 DROPPED = (tuple(f"nnr_{s}{k}" for s in "np" for k in range(1, 5))
-           + tuple(f"ntb_{k}{s}" for k in range(6) for s in "np"))
+           + tuple(f"ntb_{k}{s}" for k in range(6) for s in "np")
+           # and the rest of the threshold DAC: at code 0 its switches onto di_p and di_n are
+           # off, and what lies behind them (sources, their switches and parks, the sign
+           # switches, the code inverters) holds static levels and reaches neither node
+           + ("nhs_n", "nhs_p", "nh_gn", "nh_gp", "nhe_n", "nhe_p")
+           + tuple(f"nhz_{s}{k}" for s in "np" for k in range(6))
+           + tuple(f"nhb_{k}{s}" for k in range(6) for s in "np")
+           + tuple(f"nh_{d}{k}" for k in range(6) for d in ("", "m", "b")))
 
 
 def _devices(path, name):

@@ -407,6 +407,14 @@ def worst_abs(values):
 # Mismatch: die k's draws of one of the lane's slicers (kascaderx/mismatch.py)
 
 LANE_SLICERS = {"de": "xsde.", "do": "xsdo.", "ee": "xsee.", "eo": "xseo."}
+# The DFE mode's slicers (rx_lane's Xsne, Xsno, Xsxe): the -h slicers of the two halves and the
+# error slicer; their draws exist once the lane holds them.
+DFE_SLICERS = {"ne": "xsne.", "no": "xsno.", "xe": "xsxe."}
+ALL_SLICERS = {**LANE_SLICERS, **DFE_SLICERS}
+# The sign each slicer's threshold DAC is wired with (hs high: the code moves the threshold up):
+# the +h slicers de, do and the error slicer xe high, the -h slicers ne, no low; the edge
+# slicers' hs is high and their code 0.
+H_SIGN = {"de": True, "do": True, "ee": True, "eo": True, "ne": False, "no": False, "xe": True}
 BENCH_SLICER = "xs."               # the bench's slicer instance Xs
 
 
@@ -431,11 +439,11 @@ def slicer_draws(netlist_text, die, slicer="de", table=None):
     `table` is die `die`'s whole draw table when the caller has it (mismatch.draws(die)).
     The devices must be those of subcircuit `slicer` in the bench's netlist, one for one: a
     netlist whose slicer differs from the draw table's raises."""
-    if slicer not in LANE_SLICERS:
-        raise MeasureError(f"no lane slicer {slicer!r} (one of {', '.join(LANE_SLICERS)})")
+    if slicer not in ALL_SLICERS:
+        raise MeasureError(f"no lane slicer {slicer!r} (one of {', '.join(ALL_SLICERS)})")
     try:
         table = mismatch.draws(die) if table is None else table
-        got = mismatch.subset(table, LANE_SLICERS[slicer], BENCH_SLICER)
+        got = mismatch.subset(table, ALL_SLICERS[slicer], BENCH_SLICER)
     except mismatch.MeasureError as exc:
         raise MeasureError(str(exc)) from exc
     want = set()
@@ -488,7 +496,7 @@ def cal_switch_standins(netlist_text, copies=3):
 
 
 def bench_circuit(run, vcm, slicer="slicer", code=ZERO_CODE, cal=0, extra=(), diode_units=38,
-                  cal_standins=()):
+                  cal_standins=(), h_code=0, hs=1):
     """Deck lines (after runenv.deck_head) of one slicer as in the lane: clock from a 100 Ohm,
     15 ps-edge 8 GHz source through a clk_buf onto the lane's 3 fF clock wire; input from DC
     sources through the equaliser's output resistance, 2 kOhm x rfac a side, onto the equaliser
@@ -498,8 +506,9 @@ def bench_circuit(run, vcm, slicer="slicer", code=ZERO_CODE, cal=0, extra=(), di
     1 MOhm across it) on the lane's 3.5 fF wire, shared as in the lane with three stand-ins for the
     other slicers' bias diodes (`diode_units` each), bias_gen's other outputs into 4-fin diodes;
     `cal_standins`, the three other slicers' calibration switches on the input net; cal and the
-    trim bits from ideal levels through 1 kOhm with 2 fF of wire. Source rising edge (50 %) at
-    60 ps + k x 125 ps."""
+    trim bits from ideal levels through 1 kOhm with 2 fF of wire, and so are the threshold DAC's
+    code h_0..h_5 (`h_code`, 0 unless given) and its sign hs (`hs`, high unless given: the
+    data slicer de's). Source rising edge (50 %) at 60 ps + k x 125 ps."""
     L = [runenv.wsens_param(run),
          "Vdds vdds 0 {vdd}", "Vddb vddb 0 {vdd}",
          "Vckg ckg 0 pulse(0 {vdd} 52.5p 15p 15p 47.5p 125p)", "Rckg ckg ckin 100",
@@ -522,7 +531,10 @@ def bench_circuit(run, vcm, slicer="slicer", code=ZERO_CODE, cal=0, extra=(), di
     L += list(cal_standins)
     for k, b in enumerate(bits_of(code)):
         L += [f"Vt{k} t{k}_s 0 {'{vdd}' if b else 0}", f"Rt{k} t{k}_s t_{k} 1k", f"Cw_t{k} t_{k} 0 2f"]
-    L += [f"Xs in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 q_p q_n ib vdds 0 {slicer}",
+    for k, b in enumerate(bits_of(h_code)):
+        L += [f"Vh{k} h{k}_s 0 {'{vdd}' if b else 0}", f"Rh{k} h{k}_s h_{k} 1k", f"Cw_h{k} h_{k} 0 2f"]
+    L += [f"Vhs hs_s 0 {'{vdd}' if hs else 0}", "Rhs hs_s hs 1k", "Cw_hs hs 0 2f"]
+    L += [f"Xs in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 h_0 h_1 h_2 h_3 h_4 h_5 hs q_p q_n ib vdds 0 {slicer}",
           "Cw_qp q_p 0 0.5f", "Cw_qn q_n 0 0.2f",
           "Xld q_p ckl qld vddb 0 dff", "Cw_qld qld 0 0.15f"]
     L += list(extra)
@@ -655,6 +667,8 @@ class SlicerSim:
         self.trials = 0
         self.code = None
         self.cal = None
+        self.h_code = 0            # the deck's own levels (bench_circuit): code 0, hs high
+        self.hs = True
 
     def set_code(self, code):
         if code == self.code:
@@ -662,6 +676,18 @@ class SlicerSim:
         for k, b in enumerate(bits_of(code)):
             self.s.cmd(f"alter vt{k} dc = {self.vdd if b else 0}")
         self.code = code
+
+    def set_h(self, code, hs=None):
+        """The threshold DAC's code (0..63) and, where given, its sign hs (True high: up)."""
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < N_CODES:
+            raise MeasureError(f"threshold code {code!r} is not 0..63")
+        if code != self.h_code:
+            for k, b in enumerate(bits_of(int(code))):
+                self.s.cmd(f"alter vh{k} dc = {self.vdd if b else 0}")
+            self.h_code = int(code)
+        if hs is not None and bool(hs) != self.hs:
+            self.s.cmd(f"alter vhs dc = {self.vdd if hs else 0}")
+            self.hs = bool(hs)
 
     def set_cal(self, cal):
         if cal == self.cal:
@@ -1324,17 +1350,30 @@ def die_slicer_offsets(run, folder, die):
     return {s: float(r["raw_mv"]) for s, r in die_slicers(run, folder, die).items()}
 
 
-def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, placed=True):
-    """Offsets (no mismatch) at `codes`, in order, each searched near the straight-line guess
-    through the two before it (its window `half_mv` a code of distance), to `resolution_mv`
-    (the bench's sweep uses SWEEP_RESOLUTION_MV); placed: search_hinted, else the bisection
-    (search_near) as before."""
+def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, placed=True,
+              knob="trim", hs=True, draws=None):
+    """Offsets (no mismatch unless `draws`, a die's slicer as slicer_draws gives it) at `codes`,
+    in order, each searched near the straight-line guess through the two before it (its window
+    `half_mv` a code of distance), to `resolution_mv` (the bench's sweep uses
+    SWEEP_RESOLUTION_MV); placed: search_hinted, else the bisection (search_near) as before.
+    knob "trim": the codes are trim codes (threshold DAC at code 0); "h": they are threshold DAC
+    codes with sign `hs`, the trim at the zero-trim code 32."""
+    if knob not in ("trim", "h"):
+        raise MeasureError(f"a sweep is of the trim or of the threshold DAC, not {knob!r}")
     s, sim = bench.open(name)
     trial = trial_of(sim)
     gain = getattr(bench, "gain", None)
     out = {}
     try:
+        if draws:
+            apply_draws(s, draws)
         sim.set_cal(0)
+        if knob == "h":
+            sim.set_code(ZERO_CODE)
+            sim.set_h(0, hs)
+            setter = sim.set_h
+        else:
+            setter = sim.set_code
         prev = []
         for c in codes:
             if len(prev) >= 2:
@@ -1346,7 +1385,7 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, plac
                 guess, half = prev[-1][1], 2.0
             else:
                 guess, half = 0.0, 8.0
-            sim.set_code(c)
+            setter(c)
             # no mismatch: the latch's own part of the offset is nil, and the waveforms read at
             # the end of their linear part place the trials best (docs/notes/slicer-bench-cost.md)
             if placed:
@@ -1360,6 +1399,110 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, plac
         return {"offsets": out, "trials": sim.trials}
     finally:
         s.close()
+
+
+def h_shifts(offsets_mv, sign):
+    """The threshold DAC's table from the offsets measured at its codes ({code: mV}, code 0
+    among them): [(code, offset(code) - offset(0))] by code. `sign` True (hs high) wants every
+    shift at or above 0, False at or below: a shift of the other sign by more than the search's
+    own spread (0.05 mV) says the DAC is wired the other way, and raises, as do a code outside
+    0..63, a missing code 0 and a value that is not a finite number."""
+    try:
+        pts = sorted((int(c), float(v)) for c, v in dict(offsets_mv).items())
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"the threshold DAC's offsets: {exc}") from None
+    if not pts or any(not 0 <= c < N_CODES for c, _ in pts) or pts[0][0] != 0:
+        raise MeasureError(f"the threshold DAC's offsets need code 0 and codes within 0..63: "
+                           f"{[c for c, _ in pts]}")
+    if not all(math.isfinite(v) for _, v in pts):
+        raise MeasureError("an offset of the threshold DAC is not finite")
+    base = pts[0][1]
+    out = [(c, v - base) for c, v in pts]
+    bad = [(c, d) for c, d in out if (d < -0.05 if sign else d > 0.05)]
+    if bad:
+        raise MeasureError(f"the threshold moves the wrong way for hs {'high' if sign else 'low'}: "
+                           f"code {bad[0][0]} shifts it {bad[0][1]:+.3f} mV")
+    return out
+
+
+def h_figures(table):
+    """From the threshold DAC's table at all 64 codes (h_shifts' list, no mismatch): (the
+    largest step between adjacent codes, the shift at code 63), both as magnitudes. A table
+    that is not the 64 codes, or whose shift does not grow with the code, raises."""
+    try:
+        codes = [int(c) for c, _ in table]
+        vals = np.array([float(v) for _, v in table])
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"a threshold table is garbled: {exc}") from None
+    if codes != list(range(N_CODES)) or not np.all(np.isfinite(vals)):
+        raise MeasureError(f"a threshold table needs the {N_CODES} codes in order, finite")
+    mag = vals * (1.0 if vals[-1] >= 0 else -1.0)
+    steps = np.diff(mag)
+    if np.any(steps <= 0):
+        bad = int(np.argmin(steps))
+        raise MeasureError(f"threshold DAC not monotonic: code {bad} to {bad + 1} steps "
+                           f"{steps[bad]:.3f} mV")
+    return float(np.max(steps)), float(mag[-1])
+
+
+def h_job(bench, slicer="de", codes=range(N_CODES), die=None, table=None,
+          resolution_mv=SWEEP_RESOLUTION_MV, name=None):
+    """One slicer's threshold table on the slicer bench: the bench's sweep (sweep_job, knob
+    "h") at `codes` in rising order, code 0 first (added where not given: the shifts are
+    against it), trim at the zero-trim code 32, cal low, the sign as the slicer is wired
+    (H_SIGN), with die `die`'s draws of that slicer (slicer_draws) where a die is given.
+    Returns {"table": h_shifts' list at the codes asked, "offsets": {code: mV},
+    "trials": n}."""
+    if slicer not in H_SIGN:
+        raise MeasureError(f"no slicer {slicer!r} (one of {', '.join(H_SIGN)})")
+    try:
+        given = list(codes)
+    except TypeError:
+        raise MeasureError(f"threshold codes: not a list of codes: {codes!r}") from None
+    if not given or any(isinstance(c, bool) or not isinstance(c, (int, np.integer))
+                        or not 0 <= c < N_CODES for c in given):
+        raise MeasureError(f"threshold codes must be whole numbers within 0..63, not {given!r}")
+    want = sorted({int(c) for c in given})
+    draws = None
+    if die is not None:
+        draws = slicer_draws(bench.netlist_text, die_number(die), slicer, table)
+    run_codes = want if want[0] == 0 else [0] + want
+    tag = name or (f"h_{slicer}" + (f"_die{die:02d}" if die is not None else ""))
+    got = sweep_job(bench, run_codes, tag, 0.3, resolution_mv, True, "h", H_SIGN[slicer], draws)
+    tab = h_shifts(got["offsets"], H_SIGN[slicer])
+    return {"table": [(c, v) for c, v in tab if c in want], "offsets": got["offsets"],
+            "trials": got["trials"]}
+
+
+def h_table(run, folder, slicer="de", die=None, codes=range(N_CODES), corner=None,
+            resolution_mv=SWEEP_RESOLUTION_MV):
+    """The threshold shift (mV, signed as the slicer's hs makes it: de, do, xe up, ne, no
+    down) that the threshold DAC makes at each code of `codes` against code 0, the slicer
+    alone as bench slicer runs it (bench_circuit at the corner's equaliser common mode, trim at
+    code 32), by the bench's offset search to `resolution_mv` (0.01 mV, as its trim sweep),
+    with die `die`'s draws of that slicer where a die is given (k = 1, 2, ...).
+    Returns [(code, mV)] by code, code 0's entry 0 where code 0 is asked for; each code given
+    is measured (no interpolation). `run` None: a run of its own for `corner` in `folder`;
+    a run and a corner that differ raise. Cost: about 3 transients a code, 64 codes about
+    190 transients (about 75 CPU s at tt, bench slicer's rate of 0.39 CPU s a transient);
+    a subset of codes costs in proportion."""
+    if run is None:
+        if not corner:
+            raise MeasureError("a threshold table needs a run or a corner")
+        run = runenv.standalone(corner, pathlib.Path(folder) / "run")
+    elif corner is not None and corner != run.corner:
+        raise MeasureError(f"the run is at corner {run.corner}, not {corner}")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = _h_bench(run, folder)
+    return h_job(bench, slicer, codes, die, None, resolution_mv)["table"]
+
+
+def _h_bench(run, folder):
+    bench = Bench(run, folder, frontend_cm(run, folder))
+    bench.make_nodesets()
+    bench.make_gain()
+    return bench
 
 
 def misc_job(bench, offset32_mv=None, code=ZERO_CODE, draws=None, name="misc"):

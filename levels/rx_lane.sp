@@ -27,8 +27,13 @@
 * static), on the edge slice's clk_trim on cke_b in rx_clocks (cells/clk_trim.sp); their wires
 * (2 fF each) are in levels/rx_clocks.sp.
 *
-* Transistors: 1434 (kascaderx/mismatch.py's table of this subcircuit): 1386 with clk_buf on the
-* four clock nets, 48 more with the four clk_trim cells (16 devices each against clk_buf's 4).
+* Transistors: 1634 (kascaderx/mismatch.py's table of this subcircuit): 1386 with clk_buf on the
+* four clock nets, 48 more with the four clk_trim cells (16 devices each against clk_buf's 4),
+* 200 more with the slicers' threshold DACs (50 devices each).
+*
+* The slicers' threshold DACs (cells/slicer.sp, ports h_0..h_5 hs) are held at code 0 here, h_0..h_5
+* tied to vss and hs to vdd: the first mode's lane, with the DACs' devices in place (their two
+* off switches on each slicer's integrating nodes and their sources' gates on ib_slc).
 *
 * Stream order: d_k carries bits 8n+k. The even data demultiplexer gives d_0 d_2 d_4 d_6 on its
 * q_0..q_3 and the odd one d_1 d_3 d_5 d_7; e_k is the edge sample between bits 8n+k and 8n+k+1.
@@ -61,10 +66,10 @@ Xck ck0 ck90 ck180 ck270
 + pi_ip_0 pi_ip_1 pi_ip_2 pi_ip_3 pi_ip_e pi_im_0 pi_im_1 pi_im_2 pi_im_3 pi_im_e
 + pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e
 + tsk_0 tsk_1 tsk_2 tsk_3 ib_pid ib_pie ckd ckd_b cke cke_b ck2g ck500m vdd vss rx_clocks
-Xsde slc_p slc_n ckd   cal tde_0 tde_1 tde_2 tde_3 tde_4 tde_5 qde qde_n ib_slc vdd vss slicer
-Xsdo slc_p slc_n ckd_b cal tdo_0 tdo_1 tdo_2 tdo_3 tdo_4 tdo_5 qdo qdo_n ib_slc vdd vss slicer
-Xsee slc_p slc_n cke   cal tee_0 tee_1 tee_2 tee_3 tee_4 tee_5 qee qee_n ib_slc vdd vss slicer
-Xseo slc_p slc_n cke_b cal teo_0 teo_1 teo_2 teo_3 teo_4 teo_5 qeo qeo_n ib_slc vdd vss slicer
+Xsde slc_p slc_n ckd   cal tde_0 tde_1 tde_2 tde_3 tde_4 tde_5 vss vss vss vss vss vss vdd qde qde_n ib_slc vdd vss slicer
+Xsdo slc_p slc_n ckd_b cal tdo_0 tdo_1 tdo_2 tdo_3 tdo_4 tdo_5 vss vss vss vss vss vss vdd qdo qdo_n ib_slc vdd vss slicer
+Xsee slc_p slc_n cke   cal tee_0 tee_1 tee_2 tee_3 tee_4 tee_5 vss vss vss vss vss vss vdd qee qee_n ib_slc vdd vss slicer
+Xseo slc_p slc_n cke_b cal teo_0 teo_1 teo_2 teo_3 teo_4 teo_5 vss vss vss vss vss vss vdd qeo qeo_n ib_slc vdd vss slicer
 Cw_qde qde vss 0.5f
 Cw_qdo qdo vss 0.5f
 Cw_qee qee vss 0.5f

@@ -340,7 +340,7 @@ def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
     full = pulse.write_deck(run, tmp_path, 1, "full", pulse.pattern_bits(),
                             slicers="whole")[0].read_text()
     assert full.count(" slicer\n") == 4 and "slicer_load" not in full
-    assert "Xsde slc_p slc_n ck_de cal tlo tlo tlo tlo tlo thi q_de qn_de ib_slc vdd 0 slicer" in full
+    assert "Xsde slc_p slc_n ck_de cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_de qn_de ib_slc vdd 0 slicer" in full
     with pytest.raises(MeasureError):
         pulse.write_deck(run, tmp_path, 1, "x", pulse.pattern_bits(), slicers="half")
     with pytest.raises(MeasureError):

@@ -12,10 +12,13 @@ UI = pulse.UI
 
 def test_the_load_holds_the_cells_devices():
     kept, merged, dropped = slicer_load.check()
-    assert len(kept) == 29 and len(merged) == 6 and len(dropped) == 20
-    assert sum(len(p) for p in merged.values()) == 36           # 29 + 36 + 20 = the cell's 85
+    assert len(kept) == 31 and len(merged) == 6 and len(dropped) == 68
+    # 31 + 36 + 68 = the cell's 135 (the threshold DAC's two switches onto di_p and di_n kept,
+    # the rest of it dropped)
+    assert sum(len(p) for p in merged.values()) == 36
     cell, _ = slicer_load._devices(slicer_load.CELL_FILE, "slicer")
-    assert len(cell) == 85
+    assert len(cell) == 135
+    assert "nh_an" in kept and "nh_ap" in kept
     for core in ("ntail", "nin_p", "nin_n", "ncc_p", "ncal_sn", "nib", "nbu_pn", "ntr_5n"):
         assert core in kept
     assert not any(n.startswith(("nnr_", "ntb_")) for n in kept)

@@ -969,3 +969,156 @@ def test_die_lane_slicers_meet_the_transistors_rule():
         prev = q
         code += 1 if q else -1
     assert code == 49
+
+
+# ------------------------------------------------------------------------------------------
+# The threshold DAC's table (h_shifts, h_figures, h_job, h_table)
+
+class FakeHSim:
+    """A slicer whose threshold moves with its threshold code: offset = the draws' input pair
+    term (as FakeDieSim) + sign x H(code), H(c) = step x c + curve x c^2, sign +1 with hs high;
+    the trim code must stay at 32 while the threshold code moves."""
+
+    def __init__(self, session, step=1.5, curve=0.004):
+        self.s, self.step, self.curve = session, step, curve
+        self.code, self.h, self.hs, self.trials = None, 0, True, 0
+
+    def draw_term(self):
+        got = {}
+        for c in self.s.cmds:
+            for dev in ("nin_p", "nin_n"):
+                if c.startswith(f"alter @n.xs.{dev}[delvtrand] = "):
+                    got[dev] = float(c.split("=")[1])
+        return (got.get("nin_n", 0.0) - got.get("nin_p", 0.0)) * 1e3
+
+    def H(self, c):
+        return self.step * c + self.curve * c * c
+
+    def offset(self):
+        assert self.code == 32
+        return self.draw_term() + (1 if self.hs else -1) * self.H(self.h)
+
+    def set_cal(self, cal):
+        assert not cal
+
+    def set_code(self, code):
+        self.code = code
+
+    def set_h(self, code, hs=None):
+        self.h = code
+        if hs is not None:
+            self.hs = bool(hs)
+
+    def decide(self, v_mv):
+        self.trials += 1
+        return v_mv > self.offset()
+
+
+class FakeHBench:
+    netlist_text = SLICER_NET
+
+    def __init__(self, **kw):
+        self.kw, self.opened, self.sims = kw, [], []
+
+    def open(self, name, **kw):
+        self.opened.append(name)
+        s = RecordingSession()
+        s.close = lambda: None
+        sim = FakeHSim(s, **self.kw)
+        self.sims.append(sim)
+        return s, sim
+
+
+@pytest.mark.parametrize("slicer,sign", [("de", 1), ("ne", -1), ("xe", 1), ("no", -1)])
+def test_h_job_known_table_signed_as_wired(slicer, sign):
+    bench = FakeHBench()
+    got = sm.h_job(bench, slicer)
+    sim = bench.sims[0]
+    assert [c for c, _ in got["table"]] == list(range(64))
+    for c, v in got["table"]:
+        assert abs(v - sign * sim.H(c)) <= 0.01, (c, v)
+    assert got["table"][0] == (0, 0.0)
+    # a 0.01 mV search: each step is the model's to 0.02 mV (a factor of 2 or a swapped sign
+    # would be far off)
+    steps = np.diff([v for _, v in got["table"]])
+    assert np.allclose(steps, sign * np.diff([sim.H(c) for c in range(64)]), atol=0.02)
+
+
+def test_h_job_subset_measures_code_0_and_returns_what_was_asked():
+    bench = FakeHBench(step=1.2, curve=0.0)
+    got = sm.h_job(bench, "de", codes=[63, 8])
+    assert [c for c, _ in got["table"]] == [8, 63]
+    assert sorted(got["offsets"]) == [0, 8, 63]
+    assert got["table"][0][1] == pytest.approx(9.6, abs=0.01)
+    assert got["table"][1][1] == pytest.approx(75.6, abs=0.01)
+
+
+@pytest.mark.parametrize("die", [1, 4])
+def test_h_job_with_a_die_carries_its_draws_and_its_own_zero(die):
+    d = mismatch.subset(mismatch.draws(die), "xsde.", "xs.")
+    raw = (d["xs.nin_n"] - d["xs.nin_p"]) * 1e3
+    bench = FakeHBench()
+    got = sm.h_job(bench, "de", codes=[0, 1, 40], die=die)
+    assert bench.opened == [f"h_de_die{die:02d}"]
+    assert got["offsets"][0] == pytest.approx(raw, abs=0.01)
+    # the shift is against the die's own code 0, so the raw offset drops out
+    assert got["table"][2][1] == pytest.approx(bench.sims[0].H(40), abs=0.01)
+    cmds = bench.sims[0].s.cmds
+    assert f"alter @n.xs.nin_p[delvtrand] = {d['xs.nin_p']:.6e}" in cmds
+    # the lane holds no -h slicer yet: its draws cannot be had, in one line
+    with pytest.raises(sm.MeasureError):
+        sm.h_job(FakeHBench(), "ne", codes=[0, 1], die=die)
+
+
+@pytest.mark.parametrize("codes", [[64], [-1, 3], [True, 2], ["3"], [1.5], [], None])
+def test_h_job_bad_codes(codes):
+    with pytest.raises(sm.MeasureError):
+        sm.h_job(FakeHBench(), "de", codes=codes)
+
+
+def test_h_job_bad_slicer_and_die():
+    with pytest.raises(sm.MeasureError):
+        sm.h_job(FakeHBench(), "dx")
+    with pytest.raises(sm.MeasureError):
+        sm.h_job(FakeHBench(), "de", codes=[0, 1], die=0)
+
+
+def test_h_table_run_and_corner(tmp_path, monkeypatch):
+    class Run:
+        corner, vdd = "ss", 0.665
+    monkeypatch.setattr(sm, "_h_bench", lambda run, folder: FakeHBench(step=1.4, curve=0.0))
+    got = sm.h_table(Run(), tmp_path, "do", codes=[0, 2, 63], corner="ss")
+    assert got == [(0, 0.0), (2, pytest.approx(2.8, abs=0.01)), (63, pytest.approx(88.2, abs=0.01))]
+    with pytest.raises(sm.MeasureError):
+        sm.h_table(Run(), tmp_path, "do", corner="tt")
+    with pytest.raises(sm.MeasureError):
+        sm.h_table(None, tmp_path, "do")
+
+
+def test_h_shifts_known_and_refused():
+    assert sm.h_shifts({0: 2.0, 1: 3.5, 3: 6.5}, True) == [(0, 0.0), (1, 1.5), (3, 4.5)]
+    assert sm.h_shifts({3: -4.0, 0: 0.5}, False) == [(0, 0.0), (3, -4.5)]
+    for bad, sign in (({0: 0.0, 1: -1.0}, True),        # wired the other way
+                      ({0: 0.0, 1: 1.0}, False),
+                      ({1: 1.0, 2: 2.0}, True),         # no code 0
+                      ({0: 0.0, 64: 1.0}, True),
+                      ({0: 0.0, 1: float("nan")}, True),
+                      ({0: 0.0, 1: "x"}, True), ("garbled", True)):
+        with pytest.raises(sm.MeasureError):
+            sm.h_shifts(bad, sign)
+
+
+def test_h_figures_known_both_orders_and_refused():
+    # the largest step at the top, then at the bottom; the range is the shift at 63
+    up = [(c, 1.4 * c + (0.5 if c == 63 else 0.0)) for c in range(64)]
+    assert sm.h_figures(up) == (pytest.approx(1.9), pytest.approx(88.7))
+    low = [(c, 1.4 * c + (0.5 if c >= 1 else 0.0)) for c in range(64)]
+    assert sm.h_figures(low) == (pytest.approx(1.9), pytest.approx(88.7))
+    # hs low: magnitudes
+    assert sm.h_figures([(c, -v) for c, v in up]) == (pytest.approx(1.9), pytest.approx(88.7))
+    with pytest.raises(sm.MeasureError):
+        sm.h_figures(up[:63])
+    with pytest.raises(sm.MeasureError):
+        sm.h_figures([(c, 1.0 if c == 10 else 1.4 * c) for c in range(64)])   # a step back
+    with pytest.raises(sm.MeasureError):
+        sm.h_figures([(c, float("inf")) for c in range(64)])

@@ -22,10 +22,10 @@ Vthi thi_s vss {vdd}
 Rthi thi_s thi 1k
 Vtlo tlo_s vss 0
 Rtlo tlo_s tlo 1k
-Xs_de in_p in_n ck cal tlo tlo tlo tlo tlo thi q_de qn_de ib vdd vss slicer
-Xs_do in_p in_n ck cal tlo tlo tlo tlo tlo thi q_do qn_do ib vdd vss slicer
-Xs_ee in_p in_n ck cal tlo tlo tlo tlo tlo thi q_ee qn_ee ib vdd vss slicer
-Xs_eo in_p in_n ck cal tlo tlo tlo tlo tlo thi q_eo qn_eo ib vdd vss slicer
+Xs_de in_p in_n ck cal tlo tlo tlo tlo tlo thi vss vss vss vss vss vss vdd q_de qn_de ib vdd vss slicer
+Xs_do in_p in_n ck cal tlo tlo tlo tlo tlo thi vss vss vss vss vss vss vdd q_do qn_do ib vdd vss slicer
+Xs_ee in_p in_n ck cal tlo tlo tlo tlo tlo thi vss vss vss vss vss vss vdd q_ee qn_ee ib vdd vss slicer
+Xs_eo in_p in_n ck cal tlo tlo tlo tlo tlo thi vss vss vss vss vss vss vdd q_eo qn_eo ib vdd vss slicer
 Cw_q_de q_de vss 0.5f
 Cw_q_do q_do vss 0.5f
 Cw_q_ee q_ee vss 0.5f

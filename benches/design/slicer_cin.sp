@@ -34,7 +34,7 @@ Vt2 t_2 0 0
 Vt3 t_3 0 0
 Vt4 t_4 0 0
 Vt5 t_5 0 {vdd}
-Xs in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 q_p q_n ib vdds 0 slicer
+Xs in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 0 0 0 0 0 0 vdds q_p q_n ib vdds 0 slicer
 Nlpn lp q_p 0 0 nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nlpp lp q_p vddb vddb pmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nlnn ln q_n 0 0 nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
@@ -50,7 +50,7 @@ Vs2n s2n 0 0.495
 Rs2p s2p in2_p 1k
 Rs2n s2n in2_n 1k
 Vcal2 cal2 0 {vdd}
-Xs2 in2_p in2_n ck cal2 t_0 t_1 t_2 t_3 t_4 t_5 q2_p q2_n ib vdds 0 slicer
+Xs2 in2_p in2_n ck cal2 t_0 t_1 t_2 t_3 t_4 t_5 0 0 0 0 0 0 vdds q2_p q2_n ib vdds 0 slicer
 Cq2p q2_p 0 0.5f
 Cq2n q2_n 0 0.5f
 

@@ -51,7 +51,7 @@ Vt3 t_3 0 0
 Vt4 t_4 0 0
 Vt5 t_5 0 {vdd}
 
-Xs in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 q_p q_n ib vdds 0 slicer
+Xs in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 0 0 0 0 0 0 vdds q_p q_n ib vdds 0 slicer
 
 * demultiplexer input on each output, plus 0.5 fF of wire
 Nlpn lp q_p 0 0 nmos_lvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
