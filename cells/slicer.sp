@@ -225,37 +225,43 @@ Ntr_k5n e_5n tb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=
 
 * Threshold DAC (the DFE's speculative +-h and the error slicer's level): one set of current
 * sources whose sum the sign steers onto one integrating node. hs high sinks it from di_n, which
-* moves the threshold up (as a higher trim code does), hs low from di_p (down).
-* - Sources: bit k is Nh_k, nmos_lvt l=46n nfin=1 m=2^k, gate on ib (as the trim's sources, so
-*   its unit follows the input pair's gain over the corners the way the trim's does), drain on
-*   the DAC's node hd; under it its switch Nh_mk (gate h_k, 1 fin a unit, l=20n as the trim's) to
-*   vss and its park Nh_bk (1 fin, gate hbb_k = not h_k), which holds the source node at ib while
-*   the bit is off (design note "Slicer: trim DAC floating source node").
-* - Steering: hd to hxn through Nh_gn (gate hs) and to hxp through Nh_gp (gate hsb); hxn to di_n
-*   through Nh_an and hxp to di_p through Nh_ap (gate en, the OR of the six bits: a static NOR6
-*   Nhz_* and the inverter Nhe_*). At code 0 both Nh_an and Nh_ap are off: di_p and di_n each see
-*   one off switch, and nothing of the DAC draws current. At every other code both are on, so what
-*   joins each integrating node to the DAC does not change with the code (design note "Slicer:
-*   the threshold DAC's switches onto the integrating nodes, one a bit"); the selected side also
-*   carries hd.
-* - Unit: a 1-fin l=46n source carries about 1.5 trim units (ib / 30) at the operating point,
+* moves the threshold up (as a higher trim code does), hs low from di_p (down); code 0 draws
+* nothing and the DAC is cut off from di_p, di_n and ib.
+* - Sources: bit k is Nh_k, nmos_lvt l=60n nfin=1 m=2^k, drain on the DAC's node hd, gate on the
+*   DAC's gate line hg; under it its switch Nh_mk (gate h_k, 1 fin a unit, l=20n, as the trim's)
+*   to vss and its park Nh_bk (1 fin, gate hbb_k = not h_k), which holds the source node at hg
+*   while the bit is off (design note "Slicer: trim DAC floating source node").
+* - Gate line: hg is joined to ib by Nhg_t (4 fins, gate en) at every code but 0, where Nhg_d
+*   pulls it to vss: at code 0 ib carries one off switch instead of the DAC's gates and parked
+*   nodes, which, on ib, made the trim step 1.1 % larger (the clocked kick on ib that the trim's
+*   sources and the diode share is smaller with more capacitance on it; bench slicer at tt,
+*   schematic, run with the gates and parks on ib on the working tree of commit 6b77ec8 with
+*   the cell changed: trim_step_mv 1.4054 against 1.3881, trim_range_mv 42.092 against 41.651,
+*   offset_trimmed_mv 4.6557 against 4.572, main's unchanged bench run side by side).
+* - Steering: hd to hxn through Nh_gn (gate hs, 4 fins) and to hxp through Nh_gp (gate hsb); hxn
+*   to di_n through Nh_an and hxp to di_p through Nh_ap (nmos_slvt 2 fins, gate en, the OR of
+*   the six bits: a static NOR6 Nhz_* and the inverter Nhe_*). At code 0 both are off: di_p and
+*   di_n each carry one off 2-fin switch (a 4-fin lvt one there took 0.36 % off the trim step,
+*   2-fin slvt 0.19 %, design runs below). At every other code both are on, so what joins each
+*   integrating node to the DAC does not change with the code (design note "Slicer: the threshold
+*   DAC's switches onto the integrating nodes, one a bit"); the selected side also carries hd.
+*   slvt for the most drive a fin: they carry the DAC's whole current (about 30 uA at code 63).
+* - Unit: a 1-fin l=60n source carries about 1.26 trim units (ib / 30) at the operating point,
 *   chosen so that the range reaches at least 90 mV at tt, the corner of the smallest steps. The
 *   threshold grows faster than the current: a current sunk from one node also lowers that node's
 *   precharge level (design note "Slicer: the threshold DAC's first cut"), so the steps grow from
-*   about 0.4 / 1 mV at codes 1 / 2 to about 2.8 mV at the top. A DAC that moves a standing current
+*   about 1 mV at the low codes to about 3 mV at the top. A DAC that moves a standing current
 *   between the nodes (as the trim) was tried and not kept (design note "Slicer: a threshold DAC
 *   with a standing current").
-* - Switch sizes: Nh_gn, Nh_gp, Nh_an, Nh_ap 4 fins: they carry the DAC's whole current, about
-*   35 uA at code 63 at tt; the code logic is 1 fin.
-* Static current: 0 at code 0; at code c about c x 0.55 uA at tt (the unit's share of ib_slc),
+* Static current: 0 at code 0; at code c about c x 0.46 uA at tt (the unit's share of ib_slc),
 * from vdd through the selected node's precharge pmos while ck is low and through the input pair
-* while it is high. Devices: 50 (the cell 135 against 85 before the DAC).
+* while it is high. Devices: 52 (the cell 137 against 85 before the DAC).
 Nhs_n hsb hs vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhs_p hsb hs vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_gn hxn hs hd vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Nh_gp hxp hsb hd vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nh_an di_n en hxn vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nh_ap di_p en hxp vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nh_an di_n en hxn vss nmos_slvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nh_ap di_p en hxp vss nmos_slvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nhz_n0 enb h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhz_n1 enb h_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhz_n2 enb h_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
@@ -270,36 +276,38 @@ Nhz_p4 hz_5 h_4 hz_4 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=
 Nhz_p5 enb h_5 hz_5 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhe_n en enb vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhe_p en enb vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhg_t ib en hg vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nhg_d hg enb vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_0n hbb_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_0p hbb_0 h_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_0 hd ib ha_0 vss nmos_lvt l=46n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_0 hd hg ha_0 vss nmos_lvt l=60n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m0 ha_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b0 ha_0 hbb_0 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b0 ha_0 hbb_0 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_1n hbb_1 h_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_1p hbb_1 h_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_1 hd ib ha_1 vss nmos_lvt l=46n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_1 hd hg ha_1 vss nmos_lvt l=60n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m1 ha_1 h_1 vss vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b1 ha_1 hbb_1 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b1 ha_1 hbb_1 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_2n hbb_2 h_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_2p hbb_2 h_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_2 hd ib ha_2 vss nmos_lvt l=46n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_2 hd hg ha_2 vss nmos_lvt l=60n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m2 ha_2 h_2 vss vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b2 ha_2 hbb_2 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b2 ha_2 hbb_2 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_3n hbb_3 h_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_3p hbb_3 h_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_3 hd ib ha_3 vss nmos_lvt l=46n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_3 hd hg ha_3 vss nmos_lvt l=60n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m3 ha_3 h_3 vss vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b3 ha_3 hbb_3 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b3 ha_3 hbb_3 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_4n hbb_4 h_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_4p hbb_4 h_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_4 hd ib ha_4 vss nmos_lvt l=46n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_4 hd hg ha_4 vss nmos_lvt l=60n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m4 ha_4 h_4 vss vss nmos_lvt l=20n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b4 ha_4 hbb_4 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b4 ha_4 hbb_4 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_5n hbb_5 h_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_5p hbb_5 h_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_5 hd ib ha_5 vss nmos_lvt l=46n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_5 hd hg ha_5 vss nmos_lvt l=60n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m5 ha_5 h_5 vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b5 ha_5 hbb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b5 ha_5 hbb_5 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
 * Wire loads: 0.15 fF on every local net; the inputs, the most sensitive nets, scale with wsens.
 Cw_in_p in_p vss {0.15f*wsens}
@@ -351,6 +359,7 @@ Cw_hsb hsb vss 0.15f
 Cw_hd hd vss 0.3f
 Cw_hxn hxn vss 0.15f
 Cw_hxp hxp vss 0.15f
+Cw_hg hg vss 0.15f
 Cw_en en vss 0.15f
 Cw_enb enb vss 0.15f
 Cw_hz_1 hz_1 vss 0.15f

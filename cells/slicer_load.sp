@@ -50,7 +50,7 @@
 *   A die's draws on the merged devices: each carries the unit-weighted mean of its parts' draws
 *   (kascaderx/slicer_load.py load_draws), which holds their summed current to first order.
 * The threshold DAC at code 0 (h_0..h_5 low, so its enable en low): its two switches onto di_p
-*   and di_n (Nh_ap, Nh_an, 4 fins each, off) kept as drawn with en tied to vss, their far nodes
+*   and di_n (Nh_ap, Nh_an, nmos_slvt 2 fins each, off) kept as drawn with en tied to vss, their far nodes
 *   hxp, hxn with the cell's wires; the rest of the DAC lies behind those off switches (its
 *   sources, their switches and parks on static nodes, the sign switches, the code logic) and is
 *   dropped (48 devices).
@@ -133,8 +133,8 @@ Nmtr_kn e_mn vdd ib vss nmos_lvt l=20n nfin=1 m=6 aseo=7.29e-16 adeo=7.29e-16 ps
 * Threshold DAC at code 0: its switches onto di_p and di_n (Nh_ap, Nh_an), off with the code's
 * enable en low (tied to vss here); what lies behind them is static and dropped, their far
 * nodes hxn, hxp left with their wires (the decks' 1 GOhm shunts hold them).
-Nh_an di_n vss hxn vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
-Nh_ap di_p vss hxp vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nh_an di_n vss hxn vss nmos_slvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nh_ap di_p vss hxp vss nmos_slvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 
 * Wire loads: the cell's, on the nodes kept.
 Cw_in_p in_p vss {0.15f*wsens}
