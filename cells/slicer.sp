@@ -52,6 +52,29 @@
 *   trim step, largest of 63         1.388    1.461    1.470 mV         (at most 1.5: met)
 *   trim range, smaller reach        41.65    43.57    44.07 mV         (at least 45: missed)
 *   bench cost                       6.3      5.6      6.4 CPU minutes
+* With the threshold DAC (this cell at commit f1be705), bench `slicer` at tt (`make sim BENCH=slicer
+* CORNER=tt`, schematic), side by side with the unchanged bench of commit 6b77ec8 in a second
+* worktree started at the same time (the DAC at code 0 in every run but its own sweep):
+*                                     f1be705   6b77ec8
+*   raw offset, largest              26.588    26.637 mV      (sigma 13.723 against 13.761)
+*   trimmed offset, largest          4.5683    4.572 mV
+*   trim step, largest of 63         1.3849    1.3881 mV
+*   trim range, smaller reach        41.572    41.651 mV      (0.079 mV less: the two off switches
+*                                                              on di_p, di_n; design note "Slicer:
+*                                                              the threshold DAC at code 0 moved
+*                                                              the trim step")
+*   calibration residual             5.9699    5.9699 %
+*   sensitivity                      0.0223    0.0242 mV      (below the 0.1 mV search: "under 0.1")
+*   aperture                         2.8843    2.8835 ps
+*   threshold DAC, hs high, no mismatch, trim code 32, its 64 codes to 0.01 mV:
+*     shift at code 63 (h_range_mv)  98.26 mV; at codes 1 / 16 / 32 / 48: 1.23 / 17.09 / 38.36 /
+*     64.88 mV; largest step (h_step_mv) 2.702 mV (codes 62-63), smallest 0.875 mV (1-2), mean
+*     1.560 mV; the first step 1.23 mV holds the DAC's turn-on (the switches onto di_p, di_n and
+*     hd joining the selected side); the carry 31-32 1.88 mV against 1.37 / 1.47 mV either side.
+*   bench cost                       431.4     229.8 CPU s    (878 transients against 648: the
+*                                                              threshold sweep's 229, and 0.49
+*                                                              against 0.354 CPU s a transient,
+*                                                              the DAC's 52 devices)
 * Earlier, this cell in bench `slicer` at commit 189c67d (benches/slicer.py run standalone, 20
 * seeds of the mismatch table of then, the front end of then; the offsets of the no-mismatch
 * sweep found to 0.01 mV): equaliser output common mode 0.503 / 0.479 / 0.517 V; raw offset

@@ -5,6 +5,10 @@ of cells/ or on a variant of them made by exact text substitutions in the run's 
 
     build/venv/bin/python benches/design/slicer_sweep.py CORNER FOLDER [--res MV]
         [--codes all|ends|C,C,...] [--sub 'OLD=>NEW' ...] [--temp C] [--vdd V] [--rfac F]
+        [--knob trim|h] [--hs 0|1]
+
+--knob h sweeps the threshold DAC's code instead (trim at code 32, sign --hs, default high),
+in one session from code 0 up (slicer_meas.h_job), and prints each code's shift against code 0.
 
 `ends` is codes 32, 33, 31, 63 and 0 (the two reaches and the steps either side of code 32).
 Each --sub must match exactly once in the netlist (otherwise the script stops). Prints the
@@ -56,6 +60,8 @@ def main(argv=None):
     ap.add_argument("--temp", type=float, help="replace the corner's temperature (C)")
     ap.add_argument("--vdd", type=float, help="replace the corner's supply (V)")
     ap.add_argument("--rfac", type=float, help="replace the corner's rfac and cfac")
+    ap.add_argument("--knob", choices=("trim", "h"), default="trim")
+    ap.add_argument("--hs", type=int, choices=(0, 1), default=1)
     a = ap.parse_args(argv)
     folder = pathlib.Path(a.folder).resolve()
     run = runenv.standalone(a.corner, folder)
@@ -75,6 +81,15 @@ def main(argv=None):
     vcm = sm.frontend_cm(run, folder)
     bench = sm.Bench(run, folder, vcm)
     bench.make_nodesets()
+    if a.knob == "h":
+        codes = list(range(sm.N_CODES)) if a.codes == "all" else sorted({int(c) for c in a.codes.split(",")})
+        res = sm.h_job(bench, "de" if a.hs else "ne", codes, resolution_mv=a.res, name="hsweep")
+        print(f"corner = {a.corner}, hs = {a.hs}, vcm = {vcm:.4f} V, resolution = {a.res} mV, subs = {a.sub}")
+        for c, v in res["table"]:
+            print(f"h_shift_mv_code_{c} = {v:.4f}")
+        ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}, trials = {res['trials']}")
+        return
     lists = code_lists(a.codes)
     res = sm.run_jobs([(sm.sweep_job, (bench, l, f"sweep{k}", 0.3, a.res)) for k, l in enumerate(lists)])
     offs = {}

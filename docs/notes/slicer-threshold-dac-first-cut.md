@@ -8,7 +8,7 @@
   step would give 84 mV); the same cell with a unit a third as large (l=56n, m = 2^k) gave
   0.759 mV at code 1 and 76.0 mV at code 63, with the carry step 31 to 32 at 2.09 mV against
   1.08 mV for 32 to 33 (schematic, tt, no mismatch, trim code 32, the slicer bench's sweep
-  session at 0.01 mV: `build/dac/hsweep.py tt` on the working tree of commit 6b77ec8 with the
+  session at 0.01 mV: a scratch script running the bench's threshold sweep (as `benches/design/slicer_sweep.py tt FOLDER --knob h --codes ...` now does) on the working tree of commit 6b77ec8 with the
   cell changed).
 - Cause, two parts. (1) The off bits were not alike on the two sides: with hs high an off bit's
   di_n-side source node was joined through its closed sign switch to hb_k and the magnitude

@@ -7,7 +7,7 @@
   only their off switches (an OR of the bits without logic).
 - Symptom: steps of 4.74 mV at the carry 15 to 16, 5.41 mV at 31 to 32 and 0.28 mV at 32 to 33
   against about 1.3 mV around them, with hs high and low alike (schematic, tt, no mismatch,
-  trim code 32, `build/dac/hsweep.py tt` on the working tree of commit 6b77ec8 with the cell
+  trim code 32, a scratch script running the bench's threshold sweep (as `benches/design/slicer_sweep.py tt FOLDER --knob h --codes ...` now does) on the working tree of commit 6b77ec8 with the cell
   changed).
 - Cause: the number of parallel switches that conduct is the number of set bits, so the
   resistance between each integrating node and the DAC (and how much of the shared node's

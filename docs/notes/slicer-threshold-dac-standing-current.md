@@ -9,7 +9,7 @@
   while a NOR of the six bits says the code is not 0 (and pulled to vss while it is). 108 devices.
 - Symptom: +4.709 mV at code 1 with hs high, -1.708 mV with hs low; +102.5 mV at code 31 and
   +91.2 mV at code 32 (a step back), +157.8 mV at code 63; hs low -53.2 / -66.5 / -134.6 mV
-  (schematic, tt, no mismatch, trim code 32, `build/dac/hsweep.py tt` on the working tree of
+  (schematic, tt, no mismatch, trim code 32, a scratch script running the bench's threshold sweep (as `benches/design/slicer_sweep.py tt FOLDER --knob h --codes ...` now does) on the working tree of
   commit 6b77ec8 with the cell changed).
 - Cause: (1) the standing current of 126 units (37 uA at tt) at every code but 0 pulls both
   integrating nodes down while ck is low (operating point: di_p / di_n 0.669 V at code 0, 0.621 /
