@@ -1445,6 +1445,10 @@ def h_figures(table):
     return float(np.max(steps)), float(mag[-1])
 
 
+# A subset of threshold codes for a cheaper table (h_table's codes): every fourth code and 63.
+LANE_H_CODES = tuple(range(0, N_CODES, 4)) + (N_CODES - 1,)
+
+
 def h_job(bench, slicer="de", codes=range(N_CODES), die=None, table=None,
           resolution_mv=SWEEP_RESOLUTION_MV, name=None):
     """One slicer's threshold table on the slicer bench: the bench's sweep (sweep_job, knob
@@ -1483,9 +1487,12 @@ def h_table(run, folder, slicer="de", die=None, codes=range(N_CODES), corner=Non
     with die `die`'s draws of that slicer where a die is given (k = 1, 2, ...).
     Returns [(code, mV)] by code, code 0's entry 0 where code 0 is asked for; each code given
     is measured (no interpolation). `run` None: a run of its own for `corner` in `folder`;
-    a run and a corner that differ raise. Cost: about 3 transients a code, 64 codes about
-    190 transients (about 75 CPU s at tt, bench slicer's rate of 0.39 CPU s a transient);
-    a subset of codes costs in proportion."""
+    a run and a corner that differ raise. Cost: bench slicer's own sweep of the 64 codes took
+    229 transients at tt (3.6 a code; about 112 CPU s at that run's 0.49 CPU s a transient,
+    schematic, commit f1be705), besides the bench's set-up (common mode, operating point, two
+    gain trials). LANE_H_CODES is a measured subset of 17 codes (every fourth and 63) from which
+    a model may pick a code; its searches start further from their offsets, so they take more
+    transients a code."""
     if run is None:
         if not corner:
             raise MeasureError("a threshold table needs a run or a corner")

@@ -1122,3 +1122,13 @@ def test_h_figures_known_both_orders_and_refused():
         sm.h_figures([(c, 1.0 if c == 10 else 1.4 * c) for c in range(64)])   # a step back
     with pytest.raises(sm.MeasureError):
         sm.h_figures([(c, float("inf")) for c in range(64)])
+
+
+def test_h_job_on_the_lane_subset():
+    assert sm.LANE_H_CODES[0] == 0 and sm.LANE_H_CODES[-1] == 63 and len(sm.LANE_H_CODES) == 17
+    bench = FakeHBench(step=1.3, curve=0.01)
+    got = sm.h_job(bench, "no", codes=sm.LANE_H_CODES)
+    sim = bench.sims[0]
+    assert [c for c, _ in got["table"]] == list(sm.LANE_H_CODES)
+    for c, v in got["table"]:
+        assert abs(v + sim.H(c)) <= 0.01
