@@ -139,5 +139,7 @@ against 125.2 at tt) and a longer tail beyond the third post-cursor (28.0 mV aga
 one tap takes only p1 (13.7 mV at code 3). The front end's boost is already at its top code.
 **Fix.** Not made here; the choices, each a design decision: a channel nearer the 25 dB floor
 (the fixture is 26.04 dB, the specification asks at least 25; a design run on a 25.25 dB
-variant is below), more boost or a lower-frequency zero in the front end (a first-mode change),
-or taps beyond the first, which on this channel reach at most h2 + h3 = 8.1 mV at ff.
+variant stopped in the model's tail check at boost code 0 and gave no figure: design note "A
+lower-loss variant of the long channel stopped in the model's tail check"), more boost or a
+lower-frequency zero in the front end (a first-mode change), or taps beyond the first, which on
+this channel reach at most h2 + h3 = 8.1 mV at ff.
