@@ -250,10 +250,14 @@ def figures(runs, res, h_table=None):
 def h_table_for(run, folder, die, step_mv=None):
     """The h table bench lane uses, and a comment line naming it: with step_mv (a design run
     outside signoff only) a straight table; else die `die`'s measured table of its +h slicer `de`
-    (kascaderx/slicer_meas.py h_table, the slicer bench with the die's draws at this corner),
-    the slicer whose DAC sets the even half's +h threshold, the one whose step the table's
-    pick reads; else, where that measurement is not in the tree, None (the table's figures are
-    then not printed, and the line says so)."""
+    (kascaderx/slicer_meas.py h_table, the slicer bench with the die's draws at this corner);
+    else, where that measurement is not in the tree, None (the table's figures are then not
+    printed, and the line says so). Why de: the section's eye takes h as the +h slicer's
+    threshold shift (de and do are the +h slicers; ne and no the -h ones, the same DAC steered
+    down), and de is the even half's, on ckd with the error slicer xe, whose error samples are
+    the even half's bits: the h code that the logic adapts is read against that half's +h
+    slicer. One table for both halves is the model's simplification: do's, ne's and no's
+    tables differ from de's by their own draws, which the DFE lane's transistors carry."""
     if step_mv is not None:
         if runenv.from_signoff() is not None:
             raise runenv.SetupError("a straight h table is for design runs outside signoff")

@@ -20,6 +20,10 @@ the die's bathtub with and without the noise (kascaderx/run_plots.py: plot_eye.j
 plot_bathtub_die.json), from which kascaderx.results draws the sign-off run's plots; --plot and
 --plot-bathtub draw them for a design run.
 
+Before the transistor lane it also prints the DFE mode's model for the die on the long bench
+channel (kascaderx/dfe_model.py: the long channel's block runs with the die's draws, in the
+folder dfe/; dfe_model_* figures, specification section 11).
+
 Run as bench `lane` under signoff (benches/lane.py), or by `make lane CORNER=...`; outside
 signoff `--channel FILE` runs it on another channel file (a `.subckt channel in_p in_n out_p
 out_n`) in place of the bench fixture benches/fixtures/channel.sp.
