@@ -86,6 +86,9 @@ training of the DFE mode (train(..., dfe=True): DFE_CTRL[0]) unless it says othe
               H1_TOL_PCT = 20 % of p1 / 2 at the trained phase (the CDR's mean sampling phase over
               the last 512 words) and keep it there from update DFE_CONVERGE_UPDATES = 64 or
               sooner (an update a DFE_BLOCK_LEN = 21-word block), without the saturation flag
+  dfe_chan    the long bench channel's own pulse, tests/cases/pulse_long_tt.csv (schematic,
+              tt, boost code 2, benches/fixtures/channel_long.sp: tests/cases/write_pulse_long.py;
+              p0 138.6 mV, p1 28.3 mV at the peak): the checks of dfe_long
   dfe_bench   the bench channel's pulse (PULSE, p1 / 2 about 0.5 mV): h stays within 2 codes of
               0; the level of a one (165 mV at the slicer) lies above the error slicer's range, so
               dlev pins at 63 with the saturation flag set, and training goes on to done
@@ -156,9 +159,9 @@ the window did not close within the run.
 
 Prints one line a failed check, then failures, cases, words_checked, skew_words_0 (the words the
 skew step adds to ppm_0's training: the step's length, from the CDR step's pass to the PRBS
-step) and skew_words_max (the longest skew step of any case), for dfe_long
-dfe_h1_error_pct_long (abs(H(h) - p1 / 2) / (p1 / 2) x 100), dfe_updates_long (the update from
-which h stays within H1_TOL_PCT) and dfe_step_words_long (the DFE step's words), and for each ppm case the
+step) and skew_words_max (the longest skew step of any case), for dfe_long (and dfe_chan, under
+the tag chan) dfe_h1_error_pct_long (abs(H(h) - p1 / 2) / (p1 / 2) x 100), dfe_updates_long (the
+update from which h stays within H1_TOL_PCT) and dfe_step_words_long (the DFE step's words), and for each ppm case the
 time from the CDR step's start to the lock indicator's pass (cdr_lock_us_*), the time after which
 the data sampling phase stays within 0.125 UI of its mean over the last 512 words
 (phase_settle_us_*) and its largest distance from that mean over those words (phase_dither_ui_*,
@@ -192,7 +195,10 @@ from kascaderx.behav_lane import linear_fe_table  # noqa: E402
 PULSE = ROOT / "tests" / "cases" / "pulse_tt.csv"
 # the DFE mode's pulses: constructions from PULSE (model), tests/cases/write_pulse_dfe.py
 PULSE_DFE = {"long": ROOT / "tests" / "cases" / "pulse_dfe_long.csv",
-             "beyond": ROOT / "tests" / "cases" / "pulse_dfe_beyond.csv"}
+             "beyond": ROOT / "tests" / "cases" / "pulse_dfe_beyond.csv",
+             # the long bench channel's own pulse (schematic, tt, boost code 2):
+             # tests/cases/write_pulse_long.py
+             "chan": ROOT / "tests" / "cases" / "pulse_long_tt.csv"}
 # The threshold DAC's tables (mV a code, signed as each slicer's wiring: de, do, xe up, ne, no
 # down), stated figures, not measured: the interface's target of about 1.5 mV a code and at
 # least 90 mV at code 63, with unequal slopes among the five slicers (1.44 to 1.47 mV a code,
@@ -282,6 +288,8 @@ CASES = [
     # dfe_offsets_mv the offsets of ne, no, xe
     {"name": "dfe_long", "ppm": 0.0, "offsets_mv": [6.1, -9.4, 3.7, -4.5], "fe_mv": 35.0,
      "seed": 31, "pulse": "long", "dfe": "long", "dfe_offsets_mv": [-7.3, 10.2, 5.6]},
+    {"name": "dfe_chan", "ppm": 0.0, "offsets_mv": [-8.6, 2.4, 7.9, -3.3], "fe_mv": -55.0,
+     "seed": 36, "pulse": "chan", "dfe": "long", "dfe_offsets_mv": [4.2, -6.8, -9.5]},
     {"name": "dfe_bench", "ppm": 0.0, "offsets_mv": [-3.2, 5.5, -8.1, 2.0], "fe_mv": -25.0,
      "seed": 32, "pulse": "bench", "dfe": "bench", "dfe_offsets_mv": [8.8, -4.6, -11.9]},
     {"name": "dfe_beyond", "ppm": 0.0, "offsets_mv": [4.9, 1.3, -6.2, 7.7], "fe_mv": 15.0,
@@ -946,12 +954,13 @@ def main():
                   + (f", within {H1_TOL_PCT:.0f} % from update {r['converge_updates']}"
                      if "converge_updates" in r else ""))
             if case["dfe"] == "long":
+                tag = case["pulse"]             # long: the stand-in; chan: the long channel's
                 if "h1_error_pct" in r:
-                    figures["dfe_h1_error_pct_long"] = r["h1_error_pct"]
+                    figures[f"dfe_h1_error_pct_{tag}"] = r["h1_error_pct"]
                 if r.get("converge_updates") is not None:
-                    figures["dfe_updates_long"] = r["converge_updates"]
+                    figures[f"dfe_updates_{tag}"] = r["converge_updates"]
                 if dw:
-                    figures["dfe_step_words_long"] = dw[0]
+                    figures[f"dfe_step_words_{tag}"] = dw[0]
         if case["name"].startswith("ppm_"):
             tag = case["name"].replace("ppm_", "")
             if tr["cdr_lock_words"] is not None:

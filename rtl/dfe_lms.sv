@@ -36,9 +36,10 @@
 // Settling, over windows of 2 x WIN_BLOCKS blocks (WIN_BLOCKS of each hop): a hop is settled in a
 // window when the sum of its sigmas lies within +-BAL_LIM (a bang-bang loop dithering about its
 // point; while it slews its sigmas keep one sign), or when at every one of its blocks in the
-// window sigma was +1 with lv or dlev at 63 (pinned up: the level of its ones lies above xe's
-// range, as the bench channel's full swing does, 165 mV at the slicer input against xe's
-// 90 mV). Pinned down (0) never settles: the data slicers take those samples for ones, above
+// window sigma was +1 with dlev at 63 (pinned up: the level of its ones lies above xe's range,
+// as the bench channel's full swing does, 165 mV at the slicer input against xe's 90 mV; with
+// only lv at 63 and dlev below, the hop +1 still moves dlev and h up together, a slew, not a
+// pin). Pinned down (0) never settles: the data slicers take those samples for ones, above
 // their threshold near 0, so the error slicer cannot rightly put them below H(0).
 // The error slicer's check: the samples whose data bit is 0 lie below 0, so below xe's
 // threshold H(lv) >= 0 whatever the code (in an open eye, noise aside). A word in which one or
@@ -52,8 +53,14 @@
 // the codes are; train_seq's step passes with it (rx_regs' TRAIN[6] holds it) and the PRBS step
 // judges the data, as for the skew trim's time-out.
 //
-// Freeze. After done the codes hold (no update) unless track is high, in which case the blocks go
-// on and the codes keep following the data (done stays set). start (one clock) begins from h = 0,
+// Freeze. The decision that sets done (without track) puts h at the mean of the h codes that the
+// window's 32 blocks ran with (their sum, 11 bits, plus 16, shifted right by 5: rounded), and lv
+// at clamp(dlev -+ that h) for the next hop as at any decision: a bang-bang loop dithers a code
+// or two about its point, and a freeze at one of its steps would keep that step's error (on the
+// long bench channel at tt the frozen h scattered over codes 7 to 10 about 9.5 without the mean,
+// docs/notes/logic-dfe-lms.md). After done the codes hold (no update) unless track is high, in
+// which case the blocks go on, the codes keep following the data and no mean is taken (done
+// stays set). start (one clock) begins from h = 0,
 // dlev = DLEV_START, hop +1; abort (training restarted, or the sequencer's retry of its CDR step)
 // stops the loop and puts h and lv back to 0, until the next start. Every code is a register that
 // changes only at start, at abort and at a block's decision; upd is high for the one clock after
@@ -116,6 +123,8 @@ module dfe_lms #(
     logic signed [ABITS-1:0] acc;   // this block's vote so far
     logic [WBITS-1:0]        bcnt;  // blocks of the window so far
     logic signed [SBITS-1:0] sum_p, sum_m;   // the window's sigma sums, hop +1 and hop -1
+    localparam int HBITS = 6 + WBITS + 1;
+    logic [HBITS-1:0]        hsum;  // the window's h codes so far, a block each
     logic                    pin_p, pin_m;   // each hop pinned up at every block so far
     localparam int ZBITS = $clog2(BLOCK_WORDS + 1);
     logic [ZBITS-1:0]        zc;    // this block's words with a data-0 sample above
@@ -125,7 +134,10 @@ module dfe_lms #(
     logic        deciding;
     logic signed [1:0] sigma;
     logic [6:0]  u_n, w_n;          // the next codes before clamping (dlev + h, dlev - h + 63)
-    logic [5:0]  dlev_n, h_n, lv_n;
+    logic [5:0]  dlev_n, h_n, h_d, lv_n;
+    logic        freeze;            // this decision sets done without track: h to the mean
+    logic [HBITS-1:0] hsum_n;       // the window's sum with this block's h
+    logic [5:0]  h_mean;
     logic        pinned, win_end, bal_p, bal_m, settled;
     assign deciding = busy && (wcnt == '0) && !start && !abort;
     assign sigma    = (acc == '0) ? 2'sd0 : (acc[ABITS-1] ? -2'sd1 : 2'sd1);
@@ -142,14 +154,16 @@ module dfe_lms #(
                 if (h != 6'd0)  h_n = h - 6'd1;
             end
         end
-        // the next block's hop is !hop: lv = clamp(dlev_n - h_n) after a +1 block, else
-        // clamp(dlev_n + h_n)
-        u_n = {1'b0, dlev_n} + {1'b0, h_n};
-        w_n = {1'b0, dlev_n} - {1'b0, h_n};           // negative: bit 6 set
+        // the freeze takes the window's mean in place of this step
+        h_d = freeze ? h_mean : h_n;
+        // the next block's hop is !hop: lv = clamp(dlev_n - h_d) after a +1 block, else
+        // clamp(dlev_n + h_d)
+        u_n = {1'b0, dlev_n} + {1'b0, h_d};
+        w_n = {1'b0, dlev_n} - {1'b0, h_d};           // negative: bit 6 set
         if (hop) lv_n = w_n[6] ? 6'd0 : w_n[5:0];
         else     lv_n = u_n[6] ? 6'd63 : u_n[5:0];
     end
-    assign pinned  = (sigma == 2'sd1) && (lv == 6'd63 || dlev == 6'd63);
+    assign pinned  = (sigma == 2'sd1) && (dlev == 6'd63);
     assign win_end = (bcnt == WBITS'(2 * WIN_BLOCKS - 1));
     // the sums with this block's sigma added (its hop's), against the limit
     logic signed [SBITS-1:0] sp_n, sm_n;
@@ -162,6 +176,13 @@ module dfe_lms #(
     assign settled = (bal_p || (pin_p && (!hop || pinned))) &&
                      (bal_m || (pin_m && (hop || pinned))) && !zbad_n;
     assign saturated = (h == 6'd63) || (dlev == 6'd63) || (dlev == 6'd0);
+    // the window's mean h, rounded (2 x WIN_BLOCKS blocks: a power of two with the defaults)
+    localparam int WSHIFT = $clog2(2 * WIN_BLOCKS);
+    logic [HBITS-1:0] hround;
+    assign hsum_n = hsum + HBITS'(h);
+    assign hround = hsum_n + HBITS'(1 << (WSHIFT - 1));
+    assign h_mean = 6'(hround >> WSHIFT);
+    assign freeze = win_end && settled && !track && !done;
 
     // The codes reach the lane's pins: an asynchronous reset, so that they are known before the
     // clocks run. The rest takes a synchronous reset (the plain flip-flop).
@@ -182,7 +203,7 @@ module dfe_lms #(
             lv   <= 6'd0;
             hop  <= 1'b1;
         end else if (deciding) begin
-            h    <= h_n;
+            h    <= h_d;
             dlev <= dlev_n;
             lv   <= lv_n;
             hop  <= !hop;
@@ -201,6 +222,7 @@ module dfe_lms #(
             bcnt   <= '0;
             sum_p  <= '0;
             sum_m  <= '0;
+            hsum   <= '0;
             pin_p  <= 1'b1;
             pin_m  <= 1'b1;
             busy   <= 1'b0;
@@ -216,6 +238,7 @@ module dfe_lms #(
                 bcnt  <= '0;
                 sum_p <= '0;
                 sum_m <= '0;
+                hsum  <= '0;
                 pin_p <= 1'b1;
                 pin_m <= 1'b1;
                 zc    <= '0;
@@ -238,6 +261,7 @@ module dfe_lms #(
                         bcnt  <= '0;
                         sum_p <= '0;
                         sum_m <= '0;
+                        hsum  <= '0;
                         pin_p <= 1'b1;
                         pin_m <= 1'b1;
                         if (settled) begin
@@ -247,6 +271,7 @@ module dfe_lms #(
                     end else begin
                         bcnt  <= bcnt + 1'b1;
                         zbad  <= zbad_n;
+                        hsum  <= hsum_n;
                         sum_p <= sp_n;
                         sum_m <= sm_n;
                         if (hop) pin_p <= pin_p && pinned;

@@ -96,14 +96,20 @@ def test_lms_settles_at_half_the_post_cursor(lms, a_mv, b_mv, seed):
     assert 0 <= end["done_at"] < 2000
     # frozen after done: no update after the window that set it
     assert all(w <= end["done_at"] for w, *_ in ups)
-    # one code a step: h and dlev move by at most one at each update, and the hop's lv is
-    # dlev + h and dlev - h by turns
+    # one code a step: h and dlev move by at most one at each update but the last, and the hop's
+    # lv is dlev + h and dlev - h by turns
     prev = (0, 32)
     for k, (w, h, dlev, lv) in enumerate(ups):
-        assert abs(h - prev[0]) <= 1 and abs(dlev - prev[1]) <= 1
+        if k < len(ups) - 1:
+            assert abs(h - prev[0]) <= 1 and abs(dlev - prev[1]) <= 1
         want = dlev - h if k % 2 == 0 else dlev + h
         assert lv == min(63, max(0, want))
         prev = (h, dlev)
+    # the last update (the freeze) puts h at the rounded mean of the codes that the window's 32
+    # blocks ran with: the codes after the 32 updates before it
+    window = ([0] + [h for _, h, _, _ in ups])[-33:-1]      # h is 0 before the first update
+    assert len(window) == 32 and ups[-1][1] == (sum(window) + 16) // 32
+    assert ups[-1][2] == ups[-2][2] or abs(ups[-1][2] - ups[-2][2]) == 1
 
 
 @pytest.mark.parametrize("mode", [1, 2])

@@ -19,8 +19,12 @@ and an error decision stuck at 1 produces the same signs at the same codes: from
 that the loop counts (data bit 1) alone the two cannot be told apart.
 
 **Fix** (rtl/dfe_lms.sv).
-1. Pinned up is read from the codes as they are: sigma +1 with lv or dlev at 63 (with dlev at
-   63 the hop -1's push moves only h, as a clamp does). Pinned down (sigma -1 at 0) never
+1. Pinned up is read from the codes as they are: sigma +1 with dlev at 63 (then the hop -1's
+   push moves only h, as a clamp does). A first form also took lv at 63 with dlev below as
+   pinned: the hop +1 then still moves dlev and h up together, a slew along h that the rule
+   took for settled; on dfe_lms's test of a level beyond the range (tests/test_logic_dfe.py) the
+   window's mean h (the freeze, docs/notes/logic-dfe-lms.md) came out at 19 against the 22 where
+   dlev reaches 63, and the form was dropped. Pinned down (sigma -1 at 0) never
    settles: the samples counted are ones by the data slicers' own decision, above a threshold
    near 0, so an error slicer that puts them all below H(0) >= 0 is wrong, not the channel.
 2. The error slicer's check on the zeros: a sample whose data bit is 0 lies below 0 and so below
