@@ -22,11 +22,13 @@ loops closed around the behavioural lane, kascaderx/behav_lane.py) unless it say
   some 64 a block) and the word of the decision: 21 words an update. The word's vote is one
   popcount32 of {counted and above, not (counted and below)} less 16.
 - Settling: windows of 32 blocks (16 of each hop); a hop settles when its sigmas sum within +-8,
-  or when it stood pinned up at every one of its blocks (sigma +1 with lv or dlev at 63: its
-  level above xe's range). The error slicer's check on the zeros spoils a window in which a
+  or when it stood pinned up at every one of its blocks (sigma +1 with dlev at 63: its level
+  above xe's range). The error slicer's check on the zeros spoils a window in which a
   block has more than 8 words with a data-0 sample above xe's threshold (docs/notes/
   logic-dfe-settle-rule.md). done at the end of the first window with both hops settled and the
   check held; then the codes freeze (DFE_CTRL[1], track, keeps the loop running after done).
+  The freezing decision puts h at the rounded mean of the 32 codes the window's blocks ran with
+  (see the failure below), lv at clamp(dlev -+ that h) for the next hop.
 - saturated: h at 63, or dlev at 63 or 0 (TRAIN[6]).
 
 ## Training in the DFE mode (rtl/train_seq.sv, rtl/offset_cal.sv, rtl/rx_logic.sv)
@@ -68,33 +70,48 @@ dlev at 63 (the bench channel at full swing, 165 mV: h stays near 0 there, which
 its 0.5 mV post-cursor). The specification's h1 range rule (the largest h1 on the long channel
 with 25 % to spare) therefore bears on xe's range as much as on the speculative slicers' DAC.
 
+## A failure met: the frozen code kept the dither's step
+
+**Symptom.** On the long bench channel's own pulse (schematic, tt, boost code 2, case dfe_chan:
+p1 / 2 = 13.8 mV at the trained phase, 9.5 codes), the frozen h was 7 to 10 over seven seeds (the
+bench's seed 36 and 51 to 56 of a scratch script driving the bench's functions, not kept; two
+of them at +300 and -300 ppm), and seed 54 left h at 7: 10.2 mV, 25.9 % from p1 / 2, beyond the
+bench's 20 %. **Cause.** A bang-bang loop dithers: u and w each step two codes about their
+points, so h steps one code a block about its own, and the freeze took whatever step the last
+block had made; at 9.5 codes one code is 10 %. **Fix.** The freezing decision sets h to the
+rounded mean of the window's 32 codes (one adder into an 11-bit sum, and the sum shifted, some
+tens of cells): the same seven runs then froze at 10, 10, 10, 10, 10, 9 (5.1 to 6.7 %), and
+dfe_long's stand-in (seeds 31 and 41 to 44) at 17 in every run (0.7 to 0.9 %, 16 to 18 before).
+
 ## Runs
 
-- The logic bench (`build/venv/bin/python benches/logic.py --dir build/logic_final`, the tree of
-  commit 1082de5; RTL in Icarus around the behavioural lane, model; noise 5.85 mV rms at every
-  decision, 0.3 ps rms jitter, the threshold DAC's stated tables of 1.44 to 1.47 mV a code):
-  0 failures over 22 cases (the first mode's 17 and the DFE's 5), 15,360 words compared after
-  training with no wrong bit. dfe_long (the long channel's stand-in, tests/cases/
-  pulse_dfe_long.csv): h code 16, 23.2 mV against p1 / 2 = 24.4 mV at the trained phase
-  (dfe_h1_error_pct_long = 5.0 %), within 20 % from update 16 on (the bound stated: 64), dlev 36
-  (52 mV, half of the 107 mV main cursor: 53.5 mV), the DFE step 1,346 words (two windows: the
-  fewest it can take), the trims of ne, no, xe within a code of their ideal. dfe_bench: h 0, dlev
-  63 with the saturation flag (the level of a one above xe's range), step 1,346 words.
-  dfe_beyond: h 15, dlev 63, saturated, step 2,690 words, training done and its data clean.
-  dfe_stuck: failed at dfe after 4,096 words, the time-out flag set. dfe_off: dfe_en never high,
-  h, lv 0 and the three trims 32 throughout. 157.1 CPU s, against 106.8 CPU s for the same
-  command on a copy of commit 6b77ec8 run side by side (17 cases): the five DFE cases add some
-  50 CPU s; the first mode's 17 cases print line for line what the copy printed.
-- dfe_long at four more seeds (41 to 44; seeds 42 and 43 at +300 and -300 ppm), the bench's
-  functions driven by a scratch script that the repository does not keep: h codes 16, 16, 17,
-  18 (errors 5.2, 5.0, 0.7, 6.7 %), within 20 % from updates 14 to 15, every DFE check met.
+- The logic bench (`build/venv/bin/python benches/logic.py --dir build/logic_avg`, the tree of
+  commit 4c56b82, dfe-integ merged; RTL in Icarus around the behavioural lane, model; noise
+  5.85 mV rms at every decision, 0.3 ps rms jitter, the threshold DAC's stated tables of 1.44 to
+  1.47 mV a code): 0 failures over 23 cases (the first mode's 17 and the DFE's 6).
+  dfe_long (the long channel's stand-in, tests/cases/pulse_dfe_long.csv): h code 17, 24.6 mV
+  against p1 / 2 = 24.4 mV at the trained phase (dfe_h1_error_pct_long = 0.9 %), within 20 %
+  from update 16 on (the bound stated: 64), dlev 36 (52 mV, half of the 107 mV main cursor:
+  53.5 mV), the DFE step 1,346 words (two windows: the fewest it can take), the trims of ne, no,
+  xe within a code of their ideal. dfe_chan (the long bench channel's own pulse, schematic, tt,
+  code 2): h 10, 14.5 mV against 13.8 mV (5.3 %), within 20 % from update 49 (the freeze's mean
+  brings it in), dlev 50. dfe_bench: h 1, dlev 63 with the saturation flag (the level of a one
+  above xe's range). dfe_beyond: h 16, dlev 63, saturated, step 2,690 words, training done and
+  its data clean. dfe_stuck: failed at dfe after 4,096 words, the time-out flag set. dfe_off:
+  dfe_en never high, h, lv 0 and the three trims 32 throughout. 186.5 CPU s on a loaded machine
+  (a scratch run of seven seeds beside it).
+- On commit 1082de5 (before the mean and dfe_chan), the same command and a copy of commit
+  6b77ec8 run side by side: 157.1 CPU s for 22 cases against 106.8 CPU s for 17: the DFE cases
+  add some 50 CPU s, dfe_chan some 12 more; the first mode's 17 cases printed line for line what
+  the copy printed.
 - tests/test_logic_dfe.py (dfe_lms alone, a model error slicer, 4 mV rms): H(h) within two codes
   of B and H(dlev) of A at (A, B) = (60, 25), (40, 30), (55, 10) mV, done at word 671 to 1,343;
   stuck at 1 or 0 never done in 4,000 words; a level beyond the range done and saturated.
-- The planted fault tests/faults/logic_dfe_lms_sign.patch on a copy of this tree: the logic
-  bench gives 9 failed checks (dfe_long and dfe_beyond fail at step dfe by its time-out).
-- bench reset (`build/venv/bin/python benches/reset.py --dir build/reset_m2`, commit 1e087d7's
+- The planted fault tests/faults/logic_dfe_lms_sign.patch on a copy of commit 4c56b82's tree:
+  the logic bench gives 14 failed checks (dfe_long, dfe_chan and dfe_beyond fail at step dfe by
+  its time-out); on commit 1e087d7's, 9 (dfe_long and dfe_beyond).
+- bench reset (`build/venv/bin/python benches/reset.py --dir build/reset_m3`, commit 4c56b82's
   RTL): 0 unknown outputs of 139 output bits (90 before: dfe_en, h, lv and the three trims added),
-  29,999 edges, 9.2 CPU s. Its random register writes reach DFE_CTRL and the overrides.
+  29,999 edges, 8.2 CPU s. Its random register writes reach DFE_CTRL and the overrides.
 - bench sdc (`make sim BENCH=sdc CORNER=tt`): both clocks read back (2 and 0.5 ns), 27.7 CPU s.
 - bench flow: docs/notes/logic-dfe-flow.md.
