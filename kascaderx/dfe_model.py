@@ -189,6 +189,7 @@ def figures(runs, res, h_table=None):
     out = {}
     if h_table is not None:
         out["eye_height_mv"] = main_pick["eye_mv"]
+        out.update(table_figures(h_table))
     out["off_eye_height_mv"] = float(off["eye_height_mv"])
     if h_table is not None:
         out["eye_net_noise_mv"] = dfe_eq.net_eye_noise_mv(main_pick["eye_mv"], budget, sigma)
@@ -245,6 +246,19 @@ def figures(runs, res, h_table=None):
         if isinstance(v, float) and not math.isfinite(v):
             raise dfe_eq.DfeModelError(f"the DFE model's {k} is not finite ({v})")
     return out
+
+
+def table_figures(h_table):
+    """What the h table is (mV, the DAC's shift against code 0): h_table_code1_mv (its first
+    step), h_table_step_mv (its largest step between adjacent codes given, by magnitude),
+    h_table_range_mv (its shift at its top code) and h_table_top_code."""
+    rows = dfe_eq.check_h_table(h_table)
+    codes = [c for c, _ in rows]
+    mv = [h for _, h in rows]
+    first = dict(rows).get(1)
+    return {"h_table_code1_mv": float("nan") if first is None else first,
+            "h_table_step_mv": max(abs(b - a) for a, b in zip(mv, mv[1:])),
+            "h_table_range_mv": mv[-1], "h_table_top_code": codes[-1]}
 
 
 def h_table_for(run, folder, die, step_mv=None):

@@ -80,9 +80,18 @@ def test_the_figures_on_a_linear_case():
     assert fig["eye_net_noise_code0_mv"] == pytest.approx(fig["eye_net_noise_mv"])
 
 
+def test_the_tables_own_figures():
+    got = dfe_model.table_figures([(0, 0.0), (1, 6.5), (2, 7.0), (3, 9.5), (63, 40.0)])
+    assert got == {"h_table_code1_mv": 6.5, "h_table_step_mv": 30.5, "h_table_range_mv": 40.0,
+                   "h_table_top_code": 63}
+    got = dfe_model.table_figures([(3, 9.5), (0, 0.0), (1, -2.0), (2, -7.0)])   # down, unsorted
+    assert got["h_table_step_mv"] == 16.5 and got["h_table_code1_mv"] == -2.0
+
+
 def test_without_a_table_only_the_ideal_figures():
     fig = dfe_model.figures(fake_runs(), fake_res(), None)
-    for name in ("eye_height_mv", "eye_net_noise_mv", "h_code", "h_code_at_cdr"):
+    for name in ("eye_height_mv", "eye_net_noise_mv", "h_code", "h_code_at_cdr",
+                 "h_table_step_mv"):
         assert name not in fig
     assert fig["h_error_pct"] == pytest.approx(0.0) and fig["ideal_eye_mv"] > 0
 
