@@ -87,6 +87,24 @@ one, (p0 + p1) / 2 above the mid level at the pick: 67.1 / 65.1 / 57.9 mV, with 
 1.5 mV of eye (abs(p1 - 2 h) at most one step); the table pick's eye is 0.07 / 0.11 / 1.28 mV
 below the ideal DAC's (ff: p1 / 2 = 6.86 mV falls between codes 4 and 5).
 
+## With die 1's measured table at ss
+
+One design run with the slicer's threshold DAC of commit 595dbac merged onto commit 6ece3e7 (a
+merge made for the run, on no branch; `python -m kascaderx.dfe_model --corner ss --dir
+build/dfe/ss`, so bench lane's own table: die 1's slicer de, slicer_meas.h_table). The table
+(schematic, mV against code 0, from a separate call of h_table at ss for die 1's de on the same
+merge): code 1 6.57, 2 7.88, 3 9.05, 4 8.43, 8 16.52, 16 22.14, 32 50.14, 48 77.95, 63 125.40;
+its first step is 6.57 mV, it steps back at 4, 12, 16, 20, 28, 36, 44, 48, 52 and 60 (down by up
+to 5.95 mV, 47 to 48), and its largest step up is 8.76 mV (55 to 56). With it the ss figures
+are: DFE eye 66.54 mV at boost code 3 and h code 4 (8.43 mV against p1 / 2 = 8.39 mV at the
+picked instant, 6.5 ps before the peak), off eye 53.41 mV, net eye with noise -9.48 mV; at the
+lock point the best code is 1 (6.57 mV; p1 / 2 there is smaller than the first step allows to
+match) and the eye there 60.35 mV, 4.1 mV below the straight table's 64.49 mV; the eye after a
+wrong decision 33.00 mV, the second error's estimate 3.7e-6. The table's 63 codes reach 125 mV,
+past the 84 mV that the error slicer needs. For the logic: between 6.57 mV and 0 there is no
+code, and the steps back let sign-sign LMS settle between two codes that are not neighbours in
+h. The h table's run cost 174.8 CPU s of that run's 371.2 CPU s for the DFE part.
+
 ## Where the CDR's lock phase falls on the DFE's eye
 
 The CDR keeps its Alexander detector on the edge slicers (code 0 of the DAC), so it locks where
