@@ -78,7 +78,8 @@ def dfe_eye_mv(c, main, h_mv):
     """The DFE eye [S11]: p0 - sum over k not 0 or 1 of abs(p_k) - abs(p_1 - 2 h) (mV). c may be
     one cursor row or one row a sampling phase (then an array, one eye a phase). A swapped sign
     of h (the -h slicer deciding where the +h one should) gives p0 - sum - abs(p1 + 2 h): the eye
-    after a wrong decision (error_propagation)."""
+    after a wrong decision (error_propagation).
+    Follows: the specification, section 11 (lane.dfe_model_eye_height_mv); [T4]."""
     a, m = _cursors(c, main)
     h = _number("h_mv", h_mv, "the DFE eye")
     rest = np.sum(np.abs(a), axis=-1) - np.abs(a[..., m]) - np.abs(a[..., m + 1])
@@ -87,7 +88,8 @@ def dfe_eye_mv(c, main, h_mv):
 
 
 def off_eye_mv(c, main):
-    """The first mode's eye of the same cursors [S4], the DFE off (model.pd_eye)."""
+    """The first mode's eye of the same cursors [S4], the DFE off (model.pd_eye).
+    Follows: the specification, section 4 (model.eye_height_mv's pulse form)."""
     a, m = _cursors(c, main)
     if a.ndim != 1:
         return np.array([pd_eye(row, m) for row in a])
@@ -97,7 +99,8 @@ def off_eye_mv(c, main):
 def check_h_table(table):
     """The h table as a list of (code, mV), codes ascending: each entry a pair of a whole code
     in 0..63 (each code once) and a finite shift; code 0 present with a shift of 0 (the table is
-    each code's shift against code 0); at least two codes."""
+    each code's shift against code 0); at least two codes.
+    Follows: the specification, section 11 (h1, a code of a stated range and step)."""
     what = "the h table"
     if table is None:
         raise DfeModelError(f"{what} is missing")
@@ -126,7 +129,8 @@ def check_h_table(table):
 
 def straight_h_table(step_mv, codes=H_CODES):
     """A straight table, code x step_mv, for design runs and tests before a measured one (never a
-    bench's figure)."""
+    bench's figure).
+    Follows: derived here (a stand-in for design runs); no outside source."""
     step = _number("step_mv", step_mv, "a straight h table")
     if step <= 0:
         raise DfeModelError(f"a straight h table: step {step} mV is not positive")
@@ -135,7 +139,8 @@ def straight_h_table(step_mv, codes=H_CODES):
 
 def best_h(p1_mv, table):
     """The table's code whose shift h makes abs(p1 - 2 h) least [S11] (the eye's only term in h):
-    (code, h mV); on a tie the lower code."""
+    (code, h mV); on a tie the lower code.
+    Follows: the specification, section 11 (the eye's term abs(p1 - 2 h))."""
     rows = check_h_table(table)
     p1 = _number("p1_mv", p1_mv, "the h pick")
     best = min(rows, key=lambda r: (abs(p1 - 2.0 * r[1]), r[0]))
@@ -150,7 +155,8 @@ def pick(candidates, table):
     earliest); the code is model.pick_code's over the codes' largest eyes (on a tie the lower).
     Returns {"boost_code", "h_code", "h_mv", "tau_ps", "eye_mv", "cursors" (the picked row),
     "main", "code_eyes_mv" {code: its largest eye}, "code_h" {code: (h code, h mV) at its
-    instant}, "code_tau_ps" {code: its instant}}."""
+    instant}, "code_tau_ps" {code: its instant}}.
+    Follows: the specification, section 11 (the boost code, h1 code and phase the model picks)."""
     if not isinstance(candidates, dict) or not candidates:
         raise DfeModelError("the DFE pick: no boost code to pick from")
     ideal = table is None
@@ -190,7 +196,9 @@ def pick(candidates, table):
 def net_eye_noise_mv(dfe_eye, budget_total_mv, noise_mv_rms, q=Q_1E12):
     """The DFE eye's net eye with device noise [S9]: the DFE eye less the voltage budget's total
     (budget_total_mv: twice the slicer's residual offset, the front end's trimmed offset and the
-    sensitivity, model.voltage_budget) less 2 q sigma, by noise_meas.eye_net_noise_mv."""
+    sensitivity, model.voltage_budget) less 2 q sigma, by noise_meas.eye_net_noise_mv.
+    Follows: the specification, section 9 (lane.eye_net_noise_mv's budget) and section 11
+    (lane.dfe_model_eye_net_noise_mv)."""
     from kascaderx import noise_meas
     from kascaderx.measure import MeasureError
     what = "the DFE net eye"
@@ -205,7 +213,8 @@ def net_eye_noise_mv(dfe_eye, budget_total_mv, noise_mv_rms, q=Q_1E12):
 
 
 def h1_error_pct(h_mv, p1_mv):
-    """abs(h - p1 / 2) / (p1 / 2) x 100 [S11, dfe.h1_error_pct]; p1 must be positive."""
+    """abs(h - p1 / 2) / (p1 / 2) x 100 [S11, dfe.h1_error_pct]; p1 must be positive.
+    Follows: the specification, section 11 (dfe.h1_error_pct)."""
     h = _number("h_mv", h_mv, "h1 error")
     p1 = _number("p1_mv", p1_mv, "h1 error")
     if p1 <= 0:
@@ -219,7 +228,8 @@ def isi_exceed(cursors, margin_mv, sigma_mv, grid=ISI_GRID_MV, exact=ISI_EXACT_M
     derived here: the statistical eye of the residual ISI). Cursors of magnitude at least `exact`
     enter one by one (each splits the distribution into two shifted halves, on a grid of `grid`
     mV); the rest are taken as one Gaussian of their variance sum c_k^2 / 4, added to the
-    noise's."""
+    noise's.
+    Follows: derived here (the statistical eye of random data); no outside source."""
     c = np.abs(np.asarray(cursors, float).ravel())
     if c.size and not np.all(np.isfinite(c)):
         raise DfeModelError("the residual ISI: a cursor is not finite")
@@ -273,7 +283,8 @@ def error_propagation(c, main, h_mv, sigma_mv, budget_total_mv):
       burst_mean_bits     1 / (1 - p_second_error), the mean length of an error burst that this
                           estimate gives (each further error taken with the same probability).
     Left out: that the first error makes its own pattern likelier (its ISI was adverse), and the
-    errors' correlation through the CDR."""
+    errors' correlation through the CDR.
+    Follows: [T4] (the other half's decision selects the slicer); derived here (the estimate)."""
     a, m = _cursors(c, main)
     if a.ndim != 1:
         raise DfeModelError("error propagation: one cursor row")
@@ -299,7 +310,8 @@ def cursor_figures(c, main):
     (the second and third post-cursors, which the one-tap DFE leaves), the first precursor
     (pre1_mv, p(t0 - UI)), and the residual ISI: the sum of abs(p_k) over k not 0 or 1
     (isi_rest_mv), of which the precursors' part (isi_pre_mv) and the post-cursors' beyond the
-    third (isi_tail_mv). mV."""
+    third (isi_tail_mv). mV.
+    Follows: the specification, section 11 (h1, and the taps the one-tap DFE leaves)."""
     a, m = _cursors(c, main)
     if a.ndim != 1:
         raise DfeModelError("cursor figures: one cursor row")

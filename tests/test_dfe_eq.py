@@ -145,3 +145,13 @@ def test_garbled_input_fails_in_one_line(call):
     with pytest.raises(de.DfeModelError) as err:
         call()
     assert "\n" not in str(err.value) and str(err.value)
+
+
+def test_every_equation_cites_what_it_follows():
+    import inspect
+    eqs = [(n, v) for n, v in vars(de).items()
+           if inspect.isfunction(v) and v.__module__ == de.__name__ and not n.startswith("_")]
+    assert len(eqs) >= 11
+    for n, v in eqs:
+        lines = [ln.strip() for ln in (v.__doc__ or "").splitlines()]
+        assert sum(ln.startswith("Follows: ") for ln in lines) == 1, n
