@@ -99,7 +99,11 @@ dfe_long's stand-in (seeds 31 and 41 to 44) at 17 in every run (0.7 to 0.9 %, 16
   above xe's range). dfe_beyond: h 16, dlev 63, saturated, step 2,690 words, training done and
   its data clean. dfe_stuck: failed at dfe after 4,096 words, the time-out flag set. dfe_off:
   dfe_en never high, h, lv 0 and the three trims 32 throughout. 186.5 CPU s on a loaded machine
-  (a scratch run of seven seeds beside it).
+  (a scratch run of seven seeds beside it). The same command on commit 0c1859a's tree and on a
+  copy of commit 6b77ec8, started together side by side: 167.1 CPU s for 23 cases against 96.0
+  CPU s for 17, the first mode's 17 cases line for line alike: the six DFE cases cost some
+  71 CPU s a run (the bench runs in CI, and its two planted faults, logic_bbpd_sign and
+  logic_dfe_lms_sign, rerun it).
 - On commit 1082de5 (before the mean and dfe_chan), the same command and a copy of commit
   6b77ec8 run side by side: 157.1 CPU s for 22 cases against 106.8 CPU s for 17: the DFE cases
   add some 50 CPU s, dfe_chan some 12 more; the first mode's 17 cases printed line for line what
