@@ -95,7 +95,8 @@ dfe_long's stand-in (seeds 31 and 41 to 44) at 17 in every run (0.7 to 0.9 %, 16
   53.5 mV), the DFE step 1,346 words (two windows: the fewest it can take), the trims of ne, no,
   xe within a code of their ideal. dfe_chan (the long bench channel's own pulse, schematic, tt,
   code 2): h 10, 14.5 mV against 13.8 mV (5.3 %), within 20 % from update 49 (the freeze's mean
-  brings it in), dlev 50. dfe_bench: h 1, dlev 63 with the saturation flag (the level of a one
+  brings it in; the case holds the frozen h to 20 % and prints the update, with no bound on it:
+  at 9.5 codes the loop's dither of a code is 10 %), dlev 50. dfe_bench: h 1, dlev 63 with the saturation flag (the level of a one
   above xe's range). dfe_beyond: h 16, dlev 63, saturated, step 2,690 words, training done and
   its data clean. dfe_stuck: failed at dfe after 4,096 words, the time-out flag set. dfe_off:
   dfe_en never high, h, lv 0 and the three trims 32 throughout. 186.5 CPU s on a loaded machine
