@@ -75,6 +75,22 @@
 *                                                              threshold sweep's 229, and 0.49
 *                                                              against 0.354 CPU s a transient,
 *                                                              the DAC's 52 devices)
+* The same bench at ss and ff on commit 595dbac (this cell; `make sim BENCH=slicer CORNER=C`,
+* schematic), against the sign-off run of d3ebbf5 in docs/results.md (not side by side):
+*                                     ss (595dbac / d3ebbf5)    ff (595dbac / d3ebbf5)
+*   raw offset, largest              27.150 / 27.226 mV        25.789 / 25.828 mV
+*   trimmed offset, largest          3.7727 / 3.7673 mV        5.3121 / 5.2934 mV
+*   trim step, largest of 63         1.4591 / 1.4611 mV        1.4691 / 1.4702 mV
+*   trim range, smaller reach        43.510 / 43.561 mV        44.051 / 44.068 mV
+*   threshold DAC: h_range_mv 114.08 mV at ss, 98.43 mV at ff (98.26 at tt: the range is at least
+*   98 mV at every corner); h_step_mv 3.918 mV at ss (codes 62-63), 2.638 at ff (61-62); first
+*   step (code 0 to 1, the turn-on with it) 3.82 mV at ss, 0.12 mV at ff, 1.23 at tt; the steps
+*   at the carries 15-16, 31-32, 47-48 are 1.01 / 1.02 / 0.81 mV at ss against about 1.4 / 1.8 /
+*   2.4 around them (a set bit adds about 0.1 mV beyond its weight at ss), 1.28 / 1.97 / 2.33 mV
+*   at ff against about 1.1 / 1.4 / 1.9 (about 0.14 mV less a set bit at ff and tt); every step is
+*   positive at the three corners.
+*   bench cost 528.7 CPU s at ss (1034 transients, 388 of them the threshold sweep), 482.9 at ff
+*   (960, 309), on a machine shared with other runs (the sign-off run's 216 / 222 CPU s).
 * Earlier, this cell in bench `slicer` at commit 189c67d (benches/slicer.py run standalone, 20
 * seeds of the mismatch table of then, the front end of then; the offsets of the no-mismatch
 * sweep found to 0.01 mV): equaliser output common mode 0.503 / 0.479 / 0.517 V; raw offset

@@ -1450,7 +1450,7 @@ LANE_H_CODES = tuple(range(0, N_CODES, 4)) + (N_CODES - 1,)
 
 
 def h_job(bench, slicer="de", codes=range(N_CODES), die=None, table=None,
-          resolution_mv=SWEEP_RESOLUTION_MV, name=None):
+          resolution_mv=SWEEP_RESOLUTION_MV, name=None, half_mv=0.3):
     """One slicer's threshold table on the slicer bench: the bench's sweep (sweep_job, knob
     "h") at `codes` in rising order, code 0 first (added where not given: the shifts are
     against it), trim at the zero-trim code 32, cal low, the sign as the slicer is wired
@@ -1472,7 +1472,7 @@ def h_job(bench, slicer="de", codes=range(N_CODES), die=None, table=None,
         draws = slicer_draws(bench.netlist_text, die_number(die), slicer, table)
     run_codes = want if want[0] == 0 else [0] + want
     tag = name or (f"h_{slicer}" + (f"_die{die:02d}" if die is not None else ""))
-    got = sweep_job(bench, run_codes, tag, 0.3, resolution_mv, True, "h", H_SIGN[slicer], draws)
+    got = sweep_job(bench, run_codes, tag, half_mv, resolution_mv, True, "h", H_SIGN[slicer], draws)
     tab = h_shifts(got["offsets"], H_SIGN[slicer])
     return {"table": [(c, v) for c, v in tab if c in want], "offsets": got["offsets"],
             "trials": got["trials"]}
