@@ -33,7 +33,11 @@
 *
 * The slicers' threshold DACs (cells/slicer.sp, ports h_0..h_5 hs) are held at code 0 here, h_0..h_5
 * tied to vss and hs to vdd: the first mode's lane, with the DACs' devices in place (their two
-* off switches on each slicer's integrating nodes and their sources' gates on ib_slc).
+* off switches on each slicer's integrating nodes, the rest of each DAC behind them and cut off
+* from ib_slc). This lane at tt (`make sim BENCH=lane CORNER=tt` on commit 595dbac, schematic,
+* die 1): 0 bit errors of 296, eye 274.842 mV and 0.864 UI against 274.52 mV and 0.864 UI in
+* docs/results.md (sign-off run of d3ebbf5), energy 0.201955 against 0.20209 pJ/bit, latency
+* 13.655 against 13.633 UI; 1233.9 CPU s, 1.298 CPU s a UI against 1.229.
 *
 * Stream order: d_k carries bits 8n+k. The even data demultiplexer gives d_0 d_2 d_4 d_6 on its
 * q_0..q_3 and the odd one d_1 d_3 d_5 d_7; e_k is the edge sample between bits 8n+k and 8n+k+1.

@@ -13,10 +13,13 @@
   mV (`benches/design/slicer_sweep.py ss FOLDER --knob h --codes 0,1,2,3,14,15,16,17,30,31,32,33,
   34,46,47,48,49,62,63` with `--sub` edits of the five parks, on commit bcc5945's cells, against
   the same run unedited: 43.422 to 44.440 mV at 31-32). Not kept.
+- Also tried, the same runs: the six parks on nmos_rvt (31-32 0.97 mV, 15-16 1.01, 47-48 0.80),
+  and the six magnitude switches on nmos_rvt (1.02 / 1.00 / 0.81): no change, so leakage through
+  those devices at 100 C is not what adds the per-bit amount.
 - Cause: not established. What the per-bit amount does not follow is the bit's weight, so it
-  lies in what each bit has once whatever its size: its 1-fin park and the wire on its source
-  node. Next to try: the parks on rvt (less leakage at 100 C), and a run at ss devices and 25 C
-  to part temperature from process.
+  lies in what each bit has once whatever its size (its park's gate and junctions, the wire on its
+  source node). Next to try: a run at ss devices and 25 C to part temperature from process, and
+  the wire of each source node scaled with the bit.
 - Why it matters: the DFE's training moves h by one code a step; a carry step of 0.8 mV where
   its neighbours are 2.4 mV is a coarser point in the table, not a reversal. The model reads the
   measured table (slicer_meas.h_table).
