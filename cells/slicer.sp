@@ -266,7 +266,7 @@ Ntr_k5n e_5n tb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=
 * sources whose sum the sign steers onto one integrating node. hs high sinks it from di_n, which
 * moves the threshold up (as a higher trim code does), hs low from di_p (down); code 0 draws
 * nothing and the DAC is cut off from di_p, di_n and ib.
-* - Sources: bit k is Nh_k, nmos_lvt l=140n nfin=2 m=2^k, drain on the DAC's node hd, gate on the
+* - Sources: bit k is Nh_k, nmos_lvt l=60n nfin=1 m=2^k, drain on the DAC's node hd, gate on the
 *   DAC's gate line hg; under it its switch Nh_mk (gate h_k, 1 fin a unit, l=20n, as the trim's)
 *   to vss and its park Nh_bk (1 fin, gate hbb_k = not h_k), which holds the source node at hg
 *   while the bit is off (design note "Slicer: trim DAC floating source node").
@@ -285,19 +285,14 @@ Ntr_k5n e_5n tb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=
 *   integrating node to the DAC does not change with the code (design note "Slicer: the threshold
 *   DAC's switches onto the integrating nodes, one a bit"); the selected side also carries hd.
 *   slvt for the most drive a fin: they carry the DAC's whole current (about 30 uA at code 63).
-* - Unit: a 2-fin l=140n source, chosen so that the range reaches at least 90 mV at tt and ff,
-*   the corners of the smallest steps; four times the area of the 1-fin l=60n unit of commit
-*   f1be705 for about the same current, so that a die's bit 5 and bits 0..4 differ less: die 1's
-*   do at tt with the 1-fin unit fell by 5.7 mV from code 28 to 32 (a step back at the major
-*   carry), with a 2-fin l=150n unit by 0.3 mV (`h_table` on LANE_H_CODES, schematic, design
-*   runs on commit 128c3a5's cells with the unit changed; design note "Slicer: the threshold
-*   DAC's major carry under mismatch"). The
+* - Unit: a 1-fin l=60n source carries about 1.26 trim units (ib / 30) at the operating point,
+*   chosen so that the range reaches at least 90 mV at tt, the corner of the smallest steps. The
 *   threshold grows faster than the current: a current sunk from one node also lowers that node's
 *   precharge level (design note "Slicer: the threshold DAC's first cut"), so the steps grow from
 *   about 1 mV at the low codes to about 3 mV at the top. A DAC that moves a standing current
 *   between the nodes (as the trim) was tried and not kept (design note "Slicer: a threshold DAC
 *   with a standing current").
-* Static current: 0 at code 0; at code c about c x 0.5 uA at tt (the unit's share of ib_slc),
+* Static current: 0 at code 0; at code c about c x 0.46 uA at tt (the unit's share of ib_slc),
 * from vdd through the selected node's precharge pmos while ck is low and through the input pair
 * while it is high. Devices: 52 (the cell 137 against 85 before the DAC).
 Nhs_n hsb hs vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
@@ -324,32 +319,32 @@ Nhg_t ib en hg vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e
 Nhg_d hg enb vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_0n hbb_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_0p hbb_0 h_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_0 hd hg ha_0 vss nmos_lvt l=140n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nh_0 hd hg ha_0 vss nmos_lvt l=60n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m0 ha_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_b0 ha_0 hbb_0 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_1n hbb_1 h_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_1p hbb_1 h_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_1 hd hg ha_1 vss nmos_lvt l=140n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nh_1 hd hg ha_1 vss nmos_lvt l=60n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m1 ha_1 h_1 vss vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_b1 ha_1 hbb_1 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_2n hbb_2 h_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_2p hbb_2 h_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_2 hd hg ha_2 vss nmos_lvt l=140n nfin=2 m=4 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nh_2 hd hg ha_2 vss nmos_lvt l=60n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m2 ha_2 h_2 vss vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_b2 ha_2 hbb_2 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_3n hbb_3 h_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_3p hbb_3 h_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_3 hd hg ha_3 vss nmos_lvt l=140n nfin=2 m=8 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nh_3 hd hg ha_3 vss nmos_lvt l=60n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m3 ha_3 h_3 vss vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_b3 ha_3 hbb_3 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_4n hbb_4 h_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_4p hbb_4 h_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_4 hd hg ha_4 vss nmos_lvt l=140n nfin=2 m=16 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nh_4 hd hg ha_4 vss nmos_lvt l=60n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m4 ha_4 h_4 vss vss nmos_lvt l=20n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_b4 ha_4 hbb_4 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_5n hbb_5 h_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhb_5p hbb_5 h_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_5 hd hg ha_5 vss nmos_lvt l=140n nfin=2 m=32 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nh_5 hd hg ha_5 vss nmos_lvt l=60n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_m5 ha_5 h_5 vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_b5 ha_5 hbb_5 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 

@@ -12,8 +12,13 @@
   a few mV of threshold move their currents by several %, and 32 units of a few % are several
   steps (the trim's carry has the same cause: design note "Slicer: the trim's step at the major
   carry under mismatch").
-- Fix: four times the area for about the same current, a 2-fin source of about 2.3 times the
-  length (l=140n; l=120n and l=150n were run): die 1's do then steps back by 0.3 mV at the carry
-  (l=150n: 46.86 to 46.56 mV from code 28 to 32), within the search's resolution of a flat step.
-  The larger sources put more capacitance on hd, so the DAC's turn-on (code 0 to 1) is larger
-  (cells/slicer.sp gives the measured figures).
+- Tried (commit 5e800df): four times the area for about the same current, a 2-fin source of
+  l=140n (l=120n and l=150n were run on LANE_H_CODES first: die 1's do then stepped back by
+  only 0.8 and 0.3 mV at the carry, 56.34 to 55.53 and 46.86 to 46.56 mV from code 28 to 32).
+  Bench slicer at ss then stopped: "threshold DAC not monotonic: code 47 to 48 steps -1.807 mV"
+  with no mismatch (`make sim BENCH=slicer CORNER=ss` on commit 5e800df, schematic, 532.0 CPU
+  s), where the 1-fin unit's step there is +0.81 mV: the per-set-bit amount at ss (design note
+  "Slicer: the threshold DAC's steps at the carries") grew with the larger sources. Reverted to
+  the 1-fin l=60n unit.
+- Open: the 1-fin unit's step back under mismatch stays (5.7 mV on die 1's do at tt). A larger
+  unit needs the per-set-bit amount at ss found and removed first.
