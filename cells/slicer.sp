@@ -124,6 +124,16 @@
 * wsens = 2 and input common modes 0.45 / 0.55 V. First cut (slicer_tran, tt): clock-to-q 28.8 / 38.5 ps.
 *
 * Left for later:
+* - Threshold DAC, steps: about 0.9 mV at the low codes to 2.7 mV at the top at tt (3.9 at ss),
+*   against a target of about 1.5 mV (the mean is 1.56 mV at tt); the carries' steps off their
+*   neighbours by a per-set-bit amount whose sign turns with the corner (design note "Slicer: the
+*   threshold DAC's steps at the carries", cause not established).
+* - Threshold DAC under mismatch: a die's bit 5 against bits 0..4 can step back at the major
+*   carry (die 1's do at tt: 42.39 mV at code 28, 36.67 mV at code 32; design note "Slicer: the
+*   threshold DAC's major carry under mismatch"); a larger unit was not monotonic at ss.
+* - Bench cost: bench slicer takes about 1.9 times main's CPU (431.4 against 229.8 CPU s at tt,
+*   side by side), against the +25 % asked: the threshold sweep's transients (229 at tt, 388 at
+*   ss) and the DAC's 52 devices in every transient (0.49 against 0.354 CPU s a transient).
 * - Trim range 42.05 / 44.00 / 44.26 mV against the 45 mV row: out of reach with this trim (design
 *   note "Slicer: trim step over corners": the step's mean still moves 5.2 % over the corners, and
 *   inside a sweep the largest step is 1.04 times the mean, against the 3.3 % that the step and
