@@ -53,8 +53,8 @@
 *   and di_n (Nh_ap, Nh_an, nmos_slvt 2 fins each, off) kept as drawn with en tied to vss, their far nodes
 *   hxp, hxn with the cell's wires; the rest of the DAC lies behind those off switches (its
 *   sources, their switches and parks on static nodes, the sign switches, the code logic) and is
-*   dropped (48 devices).
-* Dropped (20 devices of the core's cell and 48 of the threshold DAC; their draws dropped by name,
+*   dropped (50 devices).
+* Dropped (20 devices of the core's cell and 50 of the threshold DAC; their draws dropped by name,
 * kascaderx/slicer_load.py DROPPED):
 * - the NOR latch (Nnr_*, 8): it sits behind the output inverters and only holds the decision,
 *   which the pulse runs do not read; what it gave the core was the gate load on sb_p/sb_n,
@@ -65,7 +65,7 @@
 * Wires: the cell's 0.15 fF on every node kept (in_p, in_n scaled with wsens, as in the cell);
 * 0.9 fF on e_mp and e_mn (the six merged nodes' wires a side); none on the nodes dropped.
 *
-* Devices: 37 against the cell's 135, so a pulse deck holds 249 against 641 (35 against 85 before
+* Devices: 37 against the cell's 137, so a pulse deck holds 249 against 649 (35 against 85 before
 * the threshold DAC: the figures below are of that load).
 * Figures (schematic, ngspice; design note "Pulse decks: the slicers' input-side load"), this
 * load (commits 8ca6e35, 468ea62) against four whole slicers (commit dae3399), side by side:

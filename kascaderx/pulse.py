@@ -11,7 +11,7 @@ benches/fixtures/channel.sp, AC coupling and pads, unless a run outside signoff 
 trim DAC merged by state at the zero-trim code 32; that file says what it keeps and why), cal
 low, each clocked as in the lane from the bench's 8 GHz clock sources (0 to vdd, 15 ps edges,
 100 Ohm) through one clk_buf (ck0 -> de, ck180 -> do, ck90 -> ee, ck270 -> eo), each clock net
-with the lane's 3 fF wire. The deck holds 249 transistors against the 641 of four whole slicers
+with the lane's 3 fF wire. The deck holds 249 transistors against the 649 of four whole slicers
 (cells/slicer.sp at trim code 32 and threshold code 0, with their outputs' wires: write_deck's slicers="whole", which
 load_check runs at one boost code against the load's run; bench lane prints and judges it).
 The interpolators are not in the deck: the slicers' clock phase against the data does not move

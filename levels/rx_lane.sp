@@ -27,9 +27,9 @@
 * static), on the edge slice's clk_trim on cke_b in rx_clocks (cells/clk_trim.sp); their wires
 * (2 fF each) are in levels/rx_clocks.sp.
 *
-* Transistors: 1634 (kascaderx/mismatch.py's table of this subcircuit): 1386 with clk_buf on the
+* Transistors: 1642 (kascaderx/mismatch.py's table of this subcircuit): 1386 with clk_buf on the
 * four clock nets, 48 more with the four clk_trim cells (16 devices each against clk_buf's 4),
-* 200 more with the slicers' threshold DACs (50 devices each).
+* 208 more with the slicers' threshold DACs (52 devices each).
 *
 * The slicers' threshold DACs (cells/slicer.sp, ports h_0..h_5 hs) are held at code 0 here, h_0..h_5
 * tied to vss and hs to vdd: the first mode's lane, with the DACs' devices in place (their two
