@@ -44,11 +44,11 @@ SETTLE_NETS = ("cke", "cke_b")
 # The chains' largest time step, 0.75 ps against pi_meas's 2 ps: a step of the trim is 0.8 to 1.4
 # ps, and at 2 ps the table moved with the code against the time points (the first sizing at ff,
 # whose edges are 4 ps: steps of 0.28 to 0.44 ps in a beat of about six codes, 0.33 to 0.37 ps at
-# 0.5 ps, docs/notes/pi-skew-trim.md; this cell at ff, matched: entries up to 0.16 ps off the 0.5
-# ps table, 0.10 ps with cubic crossings). At 0.75 ps every entry lies within 0.01 ps of the 0.5
+# 0.5 ps, docs/notes/pi-skew-trim.md; this cell at ff, matched: entries up to 0.19 ps off the 0.5
+# ps table, 0.15 ps with cubic crossings). At 0.75 ps every entry lies within 0.01 ps of the 0.5
 # ps table (matched at tt and ff, die 1 at ss and ff) on two thirds of the time points
 # (docs/notes/ci-cut-dfe-room.md). At 1 ps the decks lose their stops (PI_OVERRAN, which
-# parse_windows refuses) at tt and ff, matched and drawn.
+# parse_windows refuses): matched at tt and ff, with die 1's draws at tt.
 TSTEP_PS = 0.75
 # A drawn chain's lead-in at its start code (from the matched operating point, pi_meas.run_decks):
 # 1.5 ns, not the interpolator chains' pi_meas.T_START_DRAWN_PS (3 ns, set for the slices' bias

@@ -124,7 +124,7 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 | `slicer.trim_step_mv`, `slicer.trim_range_mv` | Offset at each of the 64 codes without mismatch: the largest step between adjacent codes; the smaller of the reaches from code 32 to code 0 and to code 63. |
 | `slicer.cal_residual_pct` | With cal high on all four slicers (the lane's net), the differential left across a slicer's inputs as a share of a differential driven from the equaliser's output resistance. |
 | `pi.step_ps`, `pi.inl_ps` | Both slices in rx_clocks, each output through its clk_trim (its skew code at 8) to the slicer and demultiplexer clock pins as in the lane (the data slice also to the divider chain), from the DC operating point; each code held until its last three rising crossings agree within 0.1 ps: the data clock's rising vdd/2 crossing after the 0-degree source's, unwrapped; the largest step between adjacent codes (63 to 0 included) and the largest difference from the ideal 125/64 ps a code with the mean removed. Also the edge slice's spacing and the worst code-change excursion and its settling time. |
-| `pi.skew_trim_range_ps`, `pi.skew_trim_step_ps` | The edge clock's skew trim (clk_trim on cke_b, 4-bit code `tsk`, reset code 8), printed by bench pi without a limit: rx_clocks on the light load without mismatch at interpolator code 8, the 16 skew codes in two chains from the DC operating point, each code held until its last three rising crossings agree within 0.1 ps, 0.5 ps time step; cke_b's rising vdd/2 crossing less cke's at each code less at code 8: code 15 less code 0, and the largest step between adjacent codes. |
+| `pi.skew_trim_range_ps`, `pi.skew_trim_step_ps` | The edge clock's skew trim (clk_trim on cke_b, 4-bit code `tsk`, reset code 8), printed by bench pi without a limit: rx_clocks on the light load without mismatch at interpolator code 8, the 16 skew codes in two chains from the DC operating point, each code held until its last three rising crossings agree within 0.1 ps, 0.75 ps time step; cke_b's rising vdd/2 crossing less cke's at each code less at code 8: code 15 less code 0, and the largest step between adjacent codes. |
 | `model.*` | See section 4. |
 | `logic.failures`, `logic.cases` | The RTL in Icarus (cocotb) around the behavioural lane: cases at 0, +300 and -300 ppm and one slicer beyond its trim range; checks: every trim within one code of its ideal, lock within the sequencer's time-out, 1,024 words after training equal to the data sent, the right slicer named on a time-out, no code moving between its loop's updates. |
 | `reset.unknown_outputs` | The code bits at rx_logic's pins during reset, before the clocks run, and every output bit sampled at every clock edge after reset is released, inputs from a fixed seed, in Icarus: bits that are x or z. |

@@ -14,3 +14,6 @@ depends on where the corners fall against the step, not on the circuit.
 channel run. The lane uses `tran 2p TSTOP 0 2p`: the time-step control still takes smaller steps
 where the waveforms need them (about 1.4 ps on average in the demultiplexer bench), and it costs
 half of what 0.8 ps does (measured on that bench: 360 time points for 0.5 ns against 739).
+
+**Later.** A 3 ps largest step on the B-source deck: 25 % less CPU at tt and the eye within 1.2 mV at tt
+and ss, but "Timestep too small" at ff at 2.5 and 3 ps; not taken (docs/notes/ci-cut-dfe-room.md).

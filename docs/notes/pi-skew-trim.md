@@ -186,3 +186,7 @@ counts. The lane at tt on the first sizing (`make sim BENCH=lane CORNER=tt`, com
 bits, bench CPU 749.1 s (lane transient 389.6 s, 1.076 CPU s a UI, 11325 rows of waveform
 written). Bench lane has not run on this sizing, whose clock nets run 7.7 ps later at tt than
 the first sizing's.
+
+**Later.** The chains run at a 0.75 ps largest step and a drawn chain's lead-in is 1.5 ns: every table
+entry within 0.01 ps of the 0.5 ps, 3 ns runs at each corner, with two thirds of the time points or
+fewer (docs/notes/ci-cut-dfe-room.md).
