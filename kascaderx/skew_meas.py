@@ -41,7 +41,7 @@ PI_CODE = 8                 # the interpolator code held while the trim's codes 
 LOAD = "light"
 CHAINS = ([0, 1, 2, 3, 4, 5, 6, 7], [8, 9, 10, 11, 12, 13, 14, 15])
 SETTLE_NETS = ("cke", "cke_b")
-# The chains' largest time step, 0.75 ps against pi_meas's 2 ps: a step of the trim is 0.8 to 1.4
+# The chains' largest time step, 0.75 ps against pi_meas's 2 ps: a step of the trim is 0.8 to 1.5
 # ps, and at 2 ps the table moved with the code against the time points (the first sizing at ff,
 # whose edges are 4 ps: steps of 0.28 to 0.44 ps in a beat of about six codes, 0.33 to 0.37 ps at
 # 0.5 ps, docs/notes/pi-skew-trim.md; this cell at ff, matched: entries up to 0.19 ps off the 0.5
