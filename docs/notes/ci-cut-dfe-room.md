@@ -87,6 +87,16 @@ eye 274.517 mVppd, 0.864 UI, latency 13.6325 UI, energy 0.202094 pJ/bit, the tra
 11), model_cdr_lock_us 0.95 (0.922 / 0.95), pi_edge_skew_trimmed_ps -1.89685 (at code 11 the
 trimmed worst is cke's, which the trim does not move).
 
+**Bench lane at ff, side by side** (the same commands with `--corner ff`, commit 0ae154e against
+6b77ec8, started together at 23:21): `bench_cpu_s` 963.5 against 1035.8 (-72.3 s); the skew
+table 68.5 against 119.0 CPU s, the link model 4.6 against 25.2 (at ff its lock runs cost more),
+the transistor run 402.9 against 414.2 (11,326 time points both). Every printed figure the same
+but one: pi_edge_skew_trimmed_ps 2.39696 against 2.39502 (die 1's table at the trained code 12,
+0.002 ps); 0 errors in 304 bits, eye 227.999 mVppd, 0.808 UI, latency 13.2197 UI, energy 0.263975
+pJ/bit, the codes (tsk 12, pi 53), model_cdr_lock_us 1.132 (1.132 / 1.064). The stretch rows
+pi_step_die and timing_margin_noise stay missed at ff with the same figures (4.23622 ps, 0.16809
+UI), as in the sign-off run of d3ebbf5.
+
 **Bench pi at tt** (`signoff sim ... pi --corner tt` on 45a76d1, 23:10, load average about 9,
 against the base run on 6b77ec8 at 21:45, load average 10 to 20, not side by side):
 `bench_cpu_s` 429.9 against 545.3; the skew table 54.1 against 95.2 CPU s (the chains 298.2
@@ -98,10 +108,10 @@ longer (its linear reading between time points 0.75 ps apart). Every interpolato
 (step_ps 2.85471, inl_ps 2.03066, the spacing, the transient, the load check's shift) the same
 to the digit.
 
-**The whole run, estimated from these** (not a sign-off run): bench lane about 57 s at tt, about
-60 s at ss and about 45 s at ff (the skew table's pairs above, the lock runs' 8 to 9 s); bench pi
-about 41 s at tt, 24 s at ff (side by side, matched) and about 30 s at ss; no planted fault reruns
-either bench. About 255 CPU s, 4.3 CPU minutes, in all.
+**The whole run, estimated from these** (not a sign-off run): bench lane 57 s at tt and 72 s at ff
+(measured side by side), about 60 s at ss (the skew table's pair at ss, 105.5 against 53.6 CPU s,
+and the lock runs' 8 to 9 s); bench pi about 41 s at tt, 24 s at ff (the matched pair above) and
+about 30 s at ss; no planted fault reruns either bench. About 285 CPU s, 4.7 CPU minutes, in all.
 
 ## Tried and not taken
 
@@ -138,7 +148,7 @@ either bench. About 255 CPU s, 4.3 CPU minutes, in all.
 
 ## What is left
 
-Against the aim of 15 CPU minutes this work cut about 4.3 (estimated from the corner runs above;
+Against the aim of 15 CPU minutes this work cut about 4.7 (estimated from the corner runs above;
 a whole sign-off run was not made). The rest of the room would come from the transistor lane (40
 to 45 % of bench lane at every corner), where a 3 ps step saved 25 % at tt and held the eye within
 1.2 mV at tt and ss but stopped at ff: the next step is to find what fails there (each failure
