@@ -20,7 +20,7 @@ channel).
 
 The figures (kascaderx/dfe_eq.py for the equations):
   the off eye: model.link on the long channel's responses with the die's blocks, its lock runs
-      left out (lock_starts=()): lane.model_eye_height_mv's eye at the boost code that link
+      left out (lock=False): lane.model_eye_height_mv's eye at the boost code that link
       picks there (dfe_model_off_*);
   the DFE eye: at every boost code, the full-swing pulse's cursors (model.cursors of
       Responses.at("p")) at instants 0.25 ps apart over one UI centred on the pulse's peak, and
@@ -63,7 +63,7 @@ def _need(res, keys):
         raise DfeRunError(f"the die's model result lacks {', '.join(missing)}")
 
 
-def long_runs(run, folder, res, draws, codes=CODES):
+def long_runs(run, folder, res, draws, codes=CODES, fixture=runenv.FIXTURE_CHANNEL_LONG):
     """The long channel's runs for the die whose model result is `res` and whose draws are
     `draws` (mismatch.draws): {"channel", "responses", "frontend_ac", "cpu_s" {part: CPU s},
     "points" (the pulse runs' time points, all codes)} (schematic, ngspice), in `folder`."""
@@ -75,7 +75,7 @@ def long_runs(run, folder, res, draws, codes=CODES):
         raise DfeRunError("the die's model result holds no front-end trim code for every boost "
                           "code") from None
     folder = pathlib.Path(folder).resolve()
-    long_run = runenv.long_channel_run(run, folder)
+    long_run = runenv.long_channel_run(run, folder, fixture)
     cpu = {}
 
     def timed(name, make):
@@ -127,8 +127,8 @@ def candidates(resps, grid=GRID_PS):
 
 def off_eye(runs, res):
     """model.link on the long channel's responses with the die's blocks (its slicers, front-end
-    offsets, interpolator tables and CDR parameters from res), the lock runs left out: the DFE
-    off (lane.model_eye_height_mv's eye there)."""
+    offsets, interpolator tables and CDR parameters from res), the lock runs left out
+    (lock=False): the DFE off (lane.model_eye_height_mv's eye there)."""
     _need(res, ("die_slicer_light", "frontend_offset_worst_mv", "frontend_offset_trimmed_worst_mv",
                 "frontend_offsets_mv", "ckd_phase_ps", "cke_phase_ps", "pi_step_ps", "pi_inl_ps",
                 "pi_transient_ps", "cdr_params"))
@@ -139,7 +139,7 @@ def off_eye(runs, res):
           "code_change_transient_ps": res["pi_transient_ps"]}
     params = {k: int(v) for k, v in res["cdr_params"].items()}
     return model.link(runs["responses"], res["die_slicer_light"], frontend, pi, params,
-                      lock_starts=(), channel=runs["channel"], frontend_ac=runs["frontend_ac"])
+                      lock=False, channel=runs["channel"], frontend_ac=runs["frontend_ac"])
 
 
 def noise_at(res, code):
@@ -189,6 +189,7 @@ def figures(runs, res, h_table=None):
     out = {}
     if h_table is not None:
         out["eye_height_mv"] = main_pick["eye_mv"]
+        out.update(table_figures(h_table))
     out["off_eye_height_mv"] = float(off["eye_height_mv"])
     if h_table is not None:
         out["eye_net_noise_mv"] = dfe_eq.net_eye_noise_mv(main_pick["eye_mv"], budget, sigma)
@@ -247,13 +248,30 @@ def figures(runs, res, h_table=None):
     return out
 
 
+def table_figures(h_table):
+    """What the h table is (mV, the DAC's shift against code 0): h_table_code1_mv (its first
+    step), h_table_step_mv (its largest step between adjacent codes given, by magnitude),
+    h_table_range_mv (its shift at its top code) and h_table_top_code."""
+    rows = dfe_eq.check_h_table(h_table)
+    codes = [c for c, _ in rows]
+    mv = [h for _, h in rows]
+    first = dict(rows).get(1)
+    return {"h_table_code1_mv": float("nan") if first is None else first,
+            "h_table_step_mv": max(abs(b - a) for a, b in zip(mv, mv[1:])),
+            "h_table_range_mv": mv[-1], "h_table_top_code": codes[-1]}
+
+
 def h_table_for(run, folder, die, step_mv=None):
     """The h table bench lane uses, and a comment line naming it: with step_mv (a design run
     outside signoff only) a straight table; else die `die`'s measured table of its +h slicer `de`
-    (kascaderx/slicer_meas.py h_table, the slicer bench with the die's draws at this corner),
-    the slicer whose DAC sets the even half's +h threshold, the one whose step the table's
-    pick reads; else, where that measurement is not in the tree, None (the table's figures are
-    then not printed, and the line says so)."""
+    (kascaderx/slicer_meas.py h_table, the slicer bench with the die's draws at this corner);
+    else, where that measurement is not in the tree, None (the table's figures are then not
+    printed, and the line says so). Why de: the section's eye takes h as the +h slicer's
+    threshold shift (de and do are the +h slicers; ne and no the -h ones, the same DAC steered
+    down), and de is the even half's, on ckd with the error slicer xe, whose error samples are
+    the even half's bits: the h code that the logic adapts is read against that half's +h
+    slicer. One table for both halves is the model's simplification: do's, ne's and no's
+    tables differ from de's by their own draws, which the DFE lane's transistors carry."""
     if step_mv is not None:
         if runenv.from_signoff() is not None:
             raise runenv.SetupError("a straight h table is for design runs outside signoff")
@@ -269,7 +287,7 @@ def h_table_for(run, folder, die, step_mv=None):
     return dfe_eq.check_h_table(table), f"# dfe h table: die {die}'s slicer de, measured"
 
 
-def lane_figures(run, folder, res, die, step_mv=None, say=print):
+def lane_figures(run, folder, res, die, step_mv=None, say=print, fixture=runenv.FIXTURE_CHANNEL_LONG):
     """Bench lane's DFE part for die `die` (its model result res after trained_codes): the h
     table, the long runs and the figures, as {dfe_model_NAME: value}; the table's comment line
     goes to say."""
@@ -279,7 +297,7 @@ def lane_figures(run, folder, res, die, step_mv=None, say=print):
     table, line = h_table_for(run, folder / "h_table", die, step_mv)
     cpu_table = model._cpu() - c0
     say(line)
-    runs = long_runs(run, folder, res, mismatch.draws(die))
+    runs = long_runs(run, folder, res, mismatch.draws(die), fixture=fixture)
     fig = figures(runs, res, table)
     fig["cpu_h_table_s"] = cpu_table
     fig["cpu_s"] += cpu_table
@@ -292,6 +310,9 @@ def main(argv=None):
     ap.add_argument("--dir", required=True)
     ap.add_argument("--die", type=int, default=1)
     ap.add_argument("--h-step-mv", type=float, help="a straight h table (design runs only)")
+    ap.add_argument("--long-fixture", default=str(runenv.FIXTURE_CHANNEL_LONG),
+                    help="another file defining .subckt channel_long (design runs only; default "
+                    "the long bench channel)")
     args = ap.parse_args(argv)
     if runenv.from_signoff() is not None:
         raise runenv.SetupError("kascaderx.dfe_model is a design run; under signoff bench lane runs it")
@@ -302,7 +323,9 @@ def main(argv=None):
     print(f"die = {args.die}")
     print(f"model_eye_height_mv = {float(res['eye_height_mv']):.6g}")
     print(f"model_boost_code = {int(res['boost_code'])}")
-    for k, v in lane_figures(run, run.folder / "dfe", res, args.die, args.h_step_mv).items():
+    print(f"# long channel: {pathlib.Path(args.long_fixture).resolve()}")
+    for k, v in lane_figures(run, run.folder / "dfe", res, args.die, args.h_step_mv,
+                             fixture=args.long_fixture).items():
         print(f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.6g}")
     return 0
 

@@ -64,7 +64,7 @@ def test_the_figures_on_a_linear_case():
     off = model.link(runs["responses"], tm.FAKE_SLICER, {"worst_mv": 2.0, "trimmed_worst_mv": 0.5,
                      "offsets_mv": [1.0, -2.0]}, {**model.lane_tables(tm.FAKE_DIE_PI), "step_ps": 2.75,
                      "inl_ps": 1.25, "code_change_transient_ps": 4.0}, res["cdr_params"],
-                     lock_starts=(), channel=runs["channel"], frontend_ac=runs["frontend_ac"])
+                     lock=False, channel=runs["channel"], frontend_ac=runs["frontend_ac"])
     assert fig["off_eye_height_mv"] == pytest.approx(off["eye_height_mv"])
     assert fig["eye_height_mv"] > fig["off_eye_height_mv"]
     # the ideal DAC's eye bounds the table's, and the net eye takes the budget and the noise
@@ -80,9 +80,18 @@ def test_the_figures_on_a_linear_case():
     assert fig["eye_net_noise_code0_mv"] == pytest.approx(fig["eye_net_noise_mv"])
 
 
+def test_the_tables_own_figures():
+    got = dfe_model.table_figures([(0, 0.0), (1, 6.5), (2, 7.0), (3, 9.5), (63, 40.0)])
+    assert got == {"h_table_code1_mv": 6.5, "h_table_step_mv": 30.5, "h_table_range_mv": 40.0,
+                   "h_table_top_code": 63}
+    got = dfe_model.table_figures([(3, 9.5), (0, 0.0), (1, -2.0), (2, -7.0)])   # down, unsorted
+    assert got["h_table_step_mv"] == 16.5 and got["h_table_code1_mv"] == -2.0
+
+
 def test_without_a_table_only_the_ideal_figures():
     fig = dfe_model.figures(fake_runs(), fake_res(), None)
-    for name in ("eye_height_mv", "eye_net_noise_mv", "h_code", "h_code_at_cdr"):
+    for name in ("eye_height_mv", "eye_net_noise_mv", "h_code", "h_code_at_cdr",
+                 "h_table_step_mv"):
         assert name not in fig
     assert fig["h_error_pct"] == pytest.approx(0.0) and fig["ideal_eye_mv"] > 0
 
@@ -120,6 +129,12 @@ def test_long_runs_use_the_long_channel_and_the_dies_trims(tmp_path, monkeypatch
     assert seen["tfe"] == {0: 30, 1: 31, 2: 32, 3: 33} == seen["ac_tfe"]
     assert seen["draws"] == {"x": 1} and seen["pad"] == pytest.approx(-0.3)
     assert got["points"] == 10 + 11 + 12 + 13
+    # another channel_long file (a design run's) goes into the run's wrapper instead
+    other = tmp_path / "other_long.sp"
+    other.write_text(".subckt channel_long in_p in_n out_p out_n\nr1 in_p out_p 1\n"
+                     "r2 in_n out_n 1\n.ends\n")
+    dfe_model.long_runs(run, tmp_path / "dfe3", fake_res(), {}, fixture=other)
+    assert f".include {other}" in seen["channel"].read_text().splitlines()
     res = fake_res()
     res["die_frontend_trims"] = {"0": {"code": 30}}
     with pytest.raises(dfe_model.DfeRunError):
