@@ -182,6 +182,79 @@ def fold_eye(t, v, bits, t_first, step=0.5e-12, ui=UI):
     return Eye(float(opening[k]), width / nph, float(phases[k]), phases, low_one, high_zero)
 
 
+@dataclass
+class DfeEye:
+    height: float        # V, the smaller of the two subsets' largest openings (negative: shut)
+    width_ui: float      # the smaller of the two subsets' widths
+    after_one: Eye       # the subset whose previous bit is 1, about +h (Eye's fields as fold_eye's
+    after_zero: Eye      # but height / width against the subset's threshold); after 0, about -h
+    h: float             # V, the threshold offset the subsets were read against
+
+
+def _subset_eye(vs, cur, th, phases, nph):
+    """One subset's Eye about its threshold `th`: at each phase twice the smaller of (lowest one
+    less th) and (th less highest zero); the height the largest over phase, the width the longest
+    circular run of phases with every one above th and every zero below it."""
+    ones, zeros = vs[cur == 1], vs[cur == 0]
+    low_one, high_zero = ones.min(axis=0), zeros.max(axis=0)
+    opening = 2.0 * np.minimum(low_one - th, th - high_zero)
+    k = int(np.argmax(opening))
+    ok = (low_one > th) & (high_zero < th)
+    if ok.all():
+        width = nph
+    elif not ok.any():
+        width = 0
+    else:
+        roll = np.roll(ok, -int(np.argmin(ok)))
+        width = run = 0
+        for x in roll:
+            run = run + 1 if x else 0
+            width = max(width, run)
+    return Eye(float(opening[k]), width / nph, float(phases[k]), phases, low_one, high_zero)
+
+
+def fold_dfe_eye(t, v, bits, t_first, h, step=0.5e-12, ui=UI):
+    """The DFE mode's eye (specification, section 11, dfe.eye_height_mv and dfe.eye_width_ui):
+    the differential waveform v(t) folded at one UI over `bits` (bit j in [t_first + j*ui,
+    t_first + (j+1)*ui)) and split by the previous bit. Bit 0 serves only as bit 1's previous
+    bit; bits 1.. are folded. The subset after a 1 is read about the threshold +h, the subset
+    after a 0 about -h (h in V, signed as trained: positive where the first post-cursor is).
+    For each subset, at each phase of a grid of `step` (at most 0.5 ps), twice the smaller of
+    (lowest one less the threshold) and (the threshold less the highest zero): its height the
+    largest over phase; its width the longest span of phases (round the UI) over which its ones
+    all lie above the threshold and its zeros below. The eye is the smaller of the two subsets'
+    heights (negative where a threshold lies outside its subset's eye) and of their widths.
+    A subset without both ones and zeros, a window outside the waveform, a value that is not
+    finite or a grid coarser than 0.5 ps raises MeasureError."""
+    if step > 0.5e-12 + 1e-18:
+        raise MeasureError("phase grid coarser than 0.5 ps")
+    if not math.isfinite(float(h)):
+        raise MeasureError(f"the DFE eye's threshold offset is not finite ({h!r})")
+    b = np.asarray(bits, dtype=int)
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if b.size < 9:
+        raise MeasureError("the DFE eye needs at least nine bits")
+    if t.size != v.size or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the DFE eye's waveform is empty, of unequal length or not finite")
+    t_end = t_first + b.size * ui
+    if t_first + ui < t[0] or t_end > t[-1]:
+        raise MeasureError("the folded window runs outside the waveform")
+    prev, cur = b[:-1], b[1:]
+    for p in (1, 0):
+        sub = cur[prev == p]
+        if sub.size == 0 or np.all(sub == sub[0]):
+            raise MeasureError(f"the subset after a {p} needs both ones and zeros")
+    nph = int(round(ui / step))
+    phases = np.arange(nph) * (ui / nph)
+    times = t_first + np.arange(1, b.size)[:, None] * ui + phases[None, :]
+    vs = np.interp(times.ravel(), t, v).reshape(times.shape)
+    one = _subset_eye(vs[prev == 1], cur[prev == 1], float(h), phases, nph)
+    zero = _subset_eye(vs[prev == 0], cur[prev == 0], -float(h), phases, nph)
+    return DfeEye(min(one.height, zero.height), min(one.width_ui, zero.width_ui), one, zero,
+                  float(h))
+
+
 def delay_by_correlation(t, v, bits, t_bit0, ui=UI, search=(0.0, 1e-9), step=0.25e-12):
     """Delay that best lines the waveform up with the ideal NRZ of `bits` launched with bit 0
     starting at t_bit0: the lag of the largest cross-correlation within `search`, the waveform
