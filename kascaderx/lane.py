@@ -50,6 +50,11 @@ ROOT = runenv.ROOT
 # corner's block runs. SLICERS orders the trim codes as the logic and the model do.
 SLICERS = ("tde", "tdo", "tee", "teo")
 ZERO_TRIM = 32                 # a slicer trim's zero code (cells/slicer.sp)
+# The DFE mode's codes (levels/rx_lane.sp): dfe_en, the speculative threshold code h, the error
+# slicer's level code lv and the trims of its three slicers ne, no, xe. The first mode's values
+# (dfe_en 0, h 0, lv 0, the trims at their zero code) stand where a code is not given.
+DFE_TRIMS = ("tne", "tno", "txe")
+FIRST_MODE = {"dfe_en": 0, "h": 0, "lv": 0, **{t: ZERO_TRIM for t in DFE_TRIMS}}
 
 # The sign-off lane is one die: die 1 of the mismatch table (kascaderx/mismatch.py; the
 # specification's section 8), every transistor of rx_lane with its own threshold draw, fixed here
@@ -99,7 +104,8 @@ def bits_of(code, width=6):
 def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=False,
                op_name="lane_op.sp"):
     """The lane's deck for `run`'s corner, wire-load scale (run.wsens) and `codes` (keys boost,
-    tde, tdo, tee, teo, tfe, pi; tsk, the edge clock's skew trim, 8 where it is missing);
+    tde, tdo, tee, teo, tfe, pi; tsk, the edge clock's skew trim, 8 where it is missing; the DFE
+    mode's dfe_en, h, lv, tne, tno, txe, FIRST_MODE's where missing);
     `draws` (mismatch.draws of a die: delvtrand by instance path under rx_lane) goes onto every
     transistor of Xlane by `alter` before the analysis; `ic` ({node: volts}) makes the transient
     start from those node voltages (`.ic`, `tran ... uic`) instead of its own operating point;
@@ -133,6 +139,12 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
     # the edge clock's skew trim (cells/clk_trim.sp on cke_b), reset code 8 unless told
     for name, b in zip(skew_code.names(), skew_code.bits(codes.get("tsk", skew_code.RESET))):
         code(name, b)
+    # the DFE mode's codes, the first mode's where not given
+    dfe = {k: codes.get(k, v) for k, v in FIRST_MODE.items()}
+    code("dfe_en", dfe["dfe_en"])
+    for key in ("h", "lv", *DFE_TRIMS):
+        for k, b in enumerate(bits_of(dfe[key])):
+            code(f"{key}_{k}", b)
     # the interpolator code arrives decoded (cells/pi_slice.sp): its 20 enables as the logic's
     # registered word gives them, each as static as a code bit and driven the same way
     for name, b in zip(pi_code.names("pi"), pi_code.enables(codes["pi"]).values()):
@@ -150,13 +162,15 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
              + [f"{s}_{k}" for s in ("tde", "tdo", "tee", "teo") for k in range(6)]
              + [f"tfe_{k}" for k in range(6)]
              + skew_code.names()
+             + lane_dfe_ports()
              + pi_code.names("pi")
              + [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]
+             + [f"x_{k}" for k in range(4)]
              + ["ck2g", "ck500m", "vdd", "0"])
     loads = [f"Cl_{n} {n} 0 1f" for n in [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]
-             + ["ck2g", "ck500m"]]
+             + [f"x_{k}" for k in range(4)] + ["ck2g", "ck500m"]]
     probes = ["v(xlane.slc_p)", "v(xlane.slc_n)", "v(ck2g)", "v(xlane.ckd)", "i(vdd)"] + \
-        [f"v(d_{k})" for k in range(8)]
+        [f"v(d_{k})" for k in range(8)] + [f"v(x_{k})" for k in range(4)]
     deck = folder / (op_name if op_only else "lane.sp")
     text = [
         f"* kascaderx lane, corner {run.corner}, PRBS7 seed {SEED:#x}, {N_BITS} bits",
@@ -199,6 +213,12 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
     return deck, sent, tx, tstop, probes
 
 
+def lane_dfe_ports():
+    """rx_lane's DFE code ports in their order (after tsk_3): dfe_en, h_0..h_5, lv_0..lv_5,
+    tne_0..tne_5, tno_0..tno_5, txe_0..txe_5."""
+    return ["dfe_en"] + [f"{key}_{k}" for key in ("h", "lv", *DFE_TRIMS) for k in range(6)]
+
+
 def matched_ic(run, folder, codes, ngspice=None):
     """The node voltages of the matched lane's operating point (no draws), from a run of
     write_deck(op_only=True): ({node: volts}, the codes it was found on). A die's lane starts its
@@ -214,7 +234,7 @@ def matched_ic(run, folder, codes, ngspice=None):
     the die's; the transient then runs on the die's own codes from that state, and the trims'
     currents settle within the lead-in as the draws do. The second result's codes say so."""
     run_ng = ngspice or runenv.ngspice
-    zero = {**codes, **{sl: ZERO_TRIM for sl in SLICERS}}
+    zero = {**codes, **{sl: ZERO_TRIM for sl in SLICERS + DFE_TRIMS if sl in codes or sl in SLICERS}}
     tries = [("lane_op.sp", dict(codes))]
     if zero != codes:
         tries.append(("lane_op_zero_trims.sp", zero))
@@ -245,9 +265,14 @@ def settle_bits(edges, settle=SETTLE_UI * UI, read_before=12e-12):
     return 8 * int(np.count_nonzero(reads < settle))
 
 
-def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot=None, die=None):
+def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot=None, die=None,
+                 h_mv=None):
     """The lane's figures from its waveform file: bit errors, bits compared, eye height and
-    width, latency, energy, and where the data clock samples against the eye's centre."""
+    width, latency, energy, and where the data clock samples against the eye's centre. With
+    `h_mv` (the DFE mode's threshold offset at the slicer input, mV, signed as the h code makes
+    it on the +h slicers) the DFE mode's eye too (specification, section 11: dfe_eye_height_mv
+    and dfe_eye_width_ui, measure.fold_dfe_eye over the same compared window, split by the
+    previous bit sent, about +h and -h), with each subset's height and best phase."""
     t, w = measure.read_wrdata(pathlib.Path(folder) / "lane.txt", probes)
     if t[-1] < tstop * (1 - 1e-6):
         raise MeasureError(f"the run stopped at {t[-1]:.4e} s, short of {tstop:.4e} s")
@@ -271,6 +296,13 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
     # (the search reaches 24 UI: the channel's delay, at most 10 UI, and the front end's)
     d = measure.delay_by_correlation(t, vd, sent[j0:j1 + 1], tx.start(j0), search=(0, 1.5e-9))
     eye = measure.fold_eye(t, vd, sent[j0:j1 + 1], tx.start(j0) + d)
+    dfe_eye = None
+    if h_mv is not None:
+        if j0 < 1:
+            raise MeasureError("the compared window's first bit has no bit sent before it")
+        # bit j0 - 1 stands as the first compared bit's previous bit
+        dfe_eye = measure.fold_dfe_eye(t, vd, sent[j0 - 1:j1 + 1], tx.start(j0 - 1) + d,
+                                       float(h_mv) * 1e-3)
     # Energy over whole 2 GHz cycles inside the compared window.
     e0, e1 = measure.whole_cycles(edges, pad_centre[0], pad_centre[-1])
     energy = measure.energy_per_bit(t, w["i(vdd)"], vdd, e0, e1)
@@ -285,6 +317,16 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
         "lag_bits": lag,
         "slicer_delay_ps": d * 1e12,
     }
+    if dfe_eye is not None:
+        fig.update({
+            "dfe_eye_height_mv": dfe_eye.height * 1e3,
+            "dfe_eye_width_ui": dfe_eye.width_ui,
+            "dfe_eye_after_one_mv": dfe_eye.after_one.height * 1e3,
+            "dfe_eye_after_zero_mv": dfe_eye.after_zero.height * 1e3,
+            "dfe_eye_after_one_phase_ps": dfe_eye.after_one.best_phase * 1e12,
+            "dfe_eye_after_zero_phase_ps": dfe_eye.after_zero.best_phase * 1e12,
+            "dfe_h_mv": float(h_mv),
+        })
     # Where the data clock samples against the eye's centre, for the interpolator code's rule:
     # both as phases within one UI from t = 0 (the bench's 0 degree clock rises at 0).
     ckd = measure.crossings(t, w["v(xlane.ckd)"], vdd / 2, +1)
@@ -306,10 +348,41 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
     return fig
 
 
+def run_dfe_lane(run, folder, codes, h_mv, die=DIE, chan_delay=None):
+    """The transistor lane in the DFE mode on `run`'s channel (the long channel's run: runenv's
+    bench_run or standalone with channel=...): die `die`'s draws, `codes` (parse_codes' keys,
+    dfe_en 1; h, lv and the three DFE trims as given), from the matched operating point, one
+    transient of RUN_UI; then measure_lane with `h_mv`, the threshold offset (mV at the slicer
+    input) that the h code makes (from the die's h table: slicer_meas.h_table), so that the
+    figures hold the DFE eye (dfe_eye_height_mv, dfe_eye_width_ui) beside the bit errors, bits,
+    latency and energy of the selected decisions on d_0..d_7. `chan_delay` (s): the channel's
+    delay for the latency, measured here (channel_check.channel_delay) where not given. Adds
+    lane_cpu_s (the transient's CPU seconds) and lane_op_zero_trims. For bench dfe."""
+    if int(codes.get("dfe_en", 0)) != 1:
+        raise MeasureError("run_dfe_lane runs the DFE mode: codes need dfe_en=1")
+    if h_mv is None or not math.isfinite(float(h_mv)):
+        raise MeasureError(f"the DFE eye needs the h code's threshold offset, not {h_mv!r}")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    chan = channel_check.channel_delay(run, folder) if chan_delay is None else chan_delay
+    draws = mismatch.draws(die)
+    ic, op_codes = matched_ic(run, folder, codes)
+    deck, sent, tx, tstop, probes = write_deck(run, folder, codes, draws=draws, ic=ic)
+    cpu0 = _cpu_children()
+    runenv.ngspice(deck, run, folder / "lane.log")
+    cpu = _cpu_children() - cpu0
+    fig = measure_lane(run, folder, sent, tx, tstop, probes, chan, codes["pi"], die=die, h_mv=h_mv)
+    fig["lane_cpu_s"] = cpu
+    fig["lane_op_zero_trims"] = int(op_codes != codes)
+    fig["channel_delay_ps"] = chan * 1e12
+    return fig
+
+
 def parse_codes(text):
     """'boost=1,tde=32,tdo=32,tee=32,teo=32,tfe=32,pi=11' -> dict, every key present and in
     range (tfe, the front end's trim, 32 where it is left out: its zero-trim code; tsk, the edge
-    clock's skew trim, 0 .. 15, 8 where it is left out: its reset code)."""
+    clock's skew trim, 0 .. 15, 8 where it is left out: its reset code; the DFE mode's dfe_en
+    0 .. 1, h, lv, tne, tno, txe 0 .. 63, the first mode's values where left out: FIRST_MODE)."""
     codes = {}
     for item in text.split(","):
         key, _, value = item.partition("=")
@@ -318,8 +391,11 @@ def parse_codes(text):
         codes[key.strip()] = int(value)
     codes.setdefault("tfe", 32)
     codes.setdefault("tsk", skew_code.RESET)
+    for key, v in FIRST_MODE.items():
+        codes.setdefault(key, v)
     need = {"boost": 3, **{sl: 63 for sl in SLICERS}, "tfe": 63, "pi": 63,
-            "tsk": skew_code.CODES - 1}
+            "tsk": skew_code.CODES - 1, "dfe_en": 1, "h": 63, "lv": 63,
+            **{t: 63 for t in DFE_TRIMS}}
     for key, top in need.items():
         if key not in codes or not 0 <= codes[key] <= top:
             raise runenv.SetupError(f"code {key} missing or outside 0..{top}")
@@ -579,10 +655,16 @@ def main(argv=None):
                     "here (a PNG, from the die's model result; not with --codes)")
     ap.add_argument("--codes", help="a design run on these codes instead of trained ones "
                     "(boost=B,tde=T,tdo=T,tee=T,teo=T,pi=P); the bench never uses it")
+    ap.add_argument("--h-mv", type=float,
+                    help="with --codes: the DFE mode's threshold offset (mV at the slicer input) "
+                    "that the h code makes, from its h table; the run then also measures the DFE "
+                    "eye split by the previous bit (dfe_eye_height_mv, dfe_eye_width_ui)")
     ap.add_argument("--remeasure", action="store_true",
                     help="with --codes and --dir: measure (and --plot) the waveform that an earlier "
                     "run on those codes left in --dir, without simulating it again")
     args = ap.parse_args(argv)
+    if args.h_mv is not None and not args.codes:
+        ap.error("--h-mv needs --codes (a design run of the DFE mode)")
     if args.remeasure and not (args.codes and args.dir):
         ap.error("--remeasure needs the earlier run's --codes and --dir")
     if args.plot_bathtub and args.codes:
@@ -654,6 +736,9 @@ def main(argv=None):
         print(f"train_skew_timed_out = {int(bool(tr['skew_timed_out']))}")
     for key in ("boost", *SLICERS, "tfe", "pi", "tsk"):
         print(f"code_{key} = {codes[key]}")
+    if args.codes and codes.get("dfe_en"):
+        for key in FIRST_MODE:
+            print(f"code_{key} = {codes[key]}")
     if fe_table is not None:
         # the front end's output offset at the trained trim code, from the die's front-end run
         print(f"frontend_trimmed_mv = {fe_table[codes['tfe']]:.6g}")
@@ -672,7 +757,7 @@ def main(argv=None):
         runenv.ngspice(deck, run, folder / "lane.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
     fig = measure_lane(run, folder, sent, tx, tstop, probes, chan, codes["pi"], plot=args.plot,
-                       die=args.die)
+                       die=args.die, h_mv=args.h_mv)
     if model_eye is not None:
         fig["pd_eye_error_pct"] = pd_eye_error_pct(model_eye, fig["eye_height_mv"])
     # The transistor run's own CPU time (a benchmark figure, printed only): seconds a simulated

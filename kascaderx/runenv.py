@@ -17,7 +17,7 @@ from kascaderx.errors import KascaderxError
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "kascaderx.limits.toml"
 CELLS = ["rx_term", "lvl_shift", "fe_trim", "ctle_stage", "slicer", "pi_slice", "clk_buf", "clk_trim", "div2",
-         "dff", "bias_gen", "inv_3n4p", "inv_2n3p", "ckbuf_inv3"]
+         "dff", "bias_gen", "inv_3n4p", "inv_2n3p", "ckbuf_inv3", "dfe_sel", "dfe_bias"]
 LEVELS = ROOT / "levels"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}

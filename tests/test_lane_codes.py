@@ -29,8 +29,12 @@ def test_pd_eye_error_refuses_no_eye(model_mv, lane_mv):
 
 def test_parse_codes():
     c = lane.parse_codes("boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11")
+    # the DFE mode's codes at the first mode's values where left out
     assert c == {"boost": 1, "tde": 30, "tdo": 33, "tee": 32, "teo": 31, "tfe": 32, "tsk": 8,
-                 "pi": 11}
+                 "pi": 11, "dfe_en": 0, "h": 0, "lv": 0, "tne": 32, "tno": 32, "txe": 32}
+    c = lane.parse_codes("boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11,dfe_en=1,h=17,lv=40,"
+                         "tne=29,tno=35,txe=63")
+    assert (c["dfe_en"], c["h"], c["lv"], c["tne"], c["tno"], c["txe"]) == (1, 17, 40, 29, 35, 63)
     c = lane.parse_codes("boost=1,tde=30,tdo=33,tee=32,teo=31,tfe=20,pi=11")
     assert c["tfe"] == 20
     # the skew trim: its reset code 8 where left out, any of 0 .. 15 where given
@@ -46,6 +50,10 @@ def test_parse_codes():
                                   "boost=1,tde=30,tdo=33,tee=32,teo=31,tfe=64,pi=11",  # tfe > 63
                                   "boost=1,tde=30,tdo=33,tee=32,teo=31,tsk=16,pi=11",  # tsk > 15
                                   "boost=1,tde=30,tdo=33,tee=32,teo=31,tsk=-1,pi=11",  # tsk < 0
+                                  "boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11,dfe_en=2",  # not 0/1
+                                  "boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11,h=64",      # h > 63
+                                  "boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11,lv=-1",     # lv < 0
+                                  "boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11,txe=64",    # trim > 63
                                   ""])
 def test_parse_codes_refuses(text):
     with pytest.raises(runenv.SetupError):
@@ -108,3 +116,58 @@ def test_matched_ic_does_not_retry_the_same_codes(monkeypatch, tmp_path):
     with pytest.raises(runenv.SetupError):
         lane.matched_ic(None, tmp_path, zero, ngspice=ng)
     assert len(seen) == 1
+
+
+def _lane_ports():
+    """rx_lane's ports as levels/rx_lane.sp declares them (continuation lines joined)."""
+    text = (lane.ROOT / "levels" / "rx_lane.sp").read_text().splitlines()
+    i = next(k for k, ln in enumerate(text) if ln.lower().startswith(".subckt rx_lane"))
+    words = text[i].split()[2:]
+    for ln in text[i + 1:]:
+        if not ln.startswith("+"):
+            break
+        words += ln[1:].split()
+    return words
+
+
+def _deck(tmp_path, codes):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    run = runenv.Run("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice",
+                     tmp_path, {}, 1.0, runenv.FIXTURE_CHANNEL)
+    deck = lane.write_deck(run, tmp_path, lane.parse_codes(codes))[0]
+    return deck.read_text().splitlines()
+
+
+def test_deck_wires_every_lane_port_in_order(tmp_path):
+    lines = _deck(tmp_path, "boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11")
+    xl = next(ln for ln in lines if ln.startswith("Xlane "))
+    wired = xl.split()[1:-1]
+    ports = _lane_ports()
+    assert len(ports) == 121 and len(wired) == len(ports)
+    # the deck's ground stands for vss; every other port by its own name, in order
+    assert [("vss" if w == "0" else w) for w in wired] == ports
+    i = ports.index("tsk_3")
+    assert ports[i + 1:i + 32] == lane.lane_dfe_ports()
+    assert ports[ports.index("e_7") + 1:ports.index("e_7") + 5] == ["x_0", "x_1", "x_2", "x_3"]
+
+
+def _level(lines, net):
+    src = next(ln for ln in lines if ln.startswith(f"V{net} "))
+    return src.split()[-1]
+
+
+def test_deck_codes_first_mode_and_dfe(tmp_path):
+    first = _deck(tmp_path / "a", "boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11")
+    assert _level(first, "dfe_en") == "0"
+    assert all(_level(first, f"h_{k}") == "0" and _level(first, f"lv_{k}") == "0" for k in range(6))
+    # trims at 32: bit 5 high only
+    for t in ("tne", "tno", "txe"):
+        assert [_level(first, f"{t}_{k}") for k in range(6)] == ["0"] * 5 + ["{vdd}"]
+    dfe = _deck(tmp_path / "b", "boost=1,tde=30,tdo=33,tee=32,teo=31,pi=11,dfe_en=1,h=5,lv=40,"
+                                "tne=1,tno=62,txe=32")
+    assert _level(dfe, "dfe_en") == "{vdd}"
+    # h = 5 = 000101 (h_0 the LSB), lv = 40 = 101000; a swapped bit order would read 101000 for h
+    assert [_level(dfe, f"h_{k}") for k in range(6)] == ["{vdd}", "0", "{vdd}", "0", "0", "0"]
+    assert [_level(dfe, f"lv_{k}") for k in range(6)] == ["0", "0", "0", "{vdd}", "0", "{vdd}"]
+    assert [_level(dfe, f"tne_{k}") for k in range(6)] == ["{vdd}"] + ["0"] * 5
+    assert [_level(dfe, f"tno_{k}") for k in range(6)] == ["0"] + ["{vdd}"] * 5

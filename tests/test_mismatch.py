@@ -169,8 +169,9 @@ def test_real_lane():
     devs = mm.instances()
     # 1743, 1776 with the front end's trim, 1590 with the lean demultiplexers, 1386 with the
     # interpolator code decoded in the logic (each slice 101 devices, no decoder), 1434 with the
-    # skew trim's clk_trim on the four clock nets (16 devices each, clk_buf's 4)
-    assert 1300 <= len(devs) <= 2000
+    # skew trim's clk_trim on the four clock nets (16 devices each, clk_buf's 4); then the DFE
+    # mode's three slicers, two dfe_sel, the error slicer's demux_1to4 and dfe_bias
+    assert 1800 <= len(devs) <= 2800
     assert sum(p.startswith("xck.xpid.") for p in (d.path for d in devs)) == 101
     by = {d.path: d for d in devs}
     # the level shifter's tail as its cell states it (read here from the line itself)
@@ -183,6 +184,12 @@ def test_real_lane():
     assert by["xsdo.nin_n"].model == "nmos_slvt"
     assert by["xbias.npfe"].model == "pmos_lvt"
     assert any(p.startswith("xck.xpid.") for p in by) and any(p.startswith("xdde.xs0.") for p in by)
+    # the DFE mode's instances carry draws by their own paths, as the first mode's do
+    for inst in ("xsne.", "xsno.", "xsxe."):
+        assert by[inst + "nin_p"].sigma == pytest.approx(7.5e-3)
+    assert sum(p.startswith("xsle.") for p in by) == 16 and sum(p.startswith("xslo.") for p in by) == 16
+    assert any(p.startswith("xdxe.xs0.") for p in by) and "xdbias.ncp" in by
+    assert by["xdbias.ncp"].m == 30
     slicers = [sum(p.startswith(s) for p in by) for s in ("xsde.", "xsdo.", "xsee.", "xseo.")]
     assert len(set(slicers)) == 1 and slicers[0] > 50
     assert len(mm.draws(1)) == len(devs)

@@ -67,11 +67,12 @@ def test_only_the_sensitive_net_scales():
 
 
 def test_the_net_carries_its_stated_wire():
-    """0.85 fF (rx_frontend) + 1.5 fF (rx_lane) + 4 x 0.15 fF (four slicers) a side, x wsens."""
+    """0.85 fF (rx_frontend) + 2.6 fF (rx_lane, across seven slicers: the first mode's four and
+    the DFE mode's three) + 7 x 0.15 fF (the slicers) a side, x wsens."""
     caps = all_caps()
     val = {(s, n): v for s, el in caps.items() for n, _, _, v in el}
     assert val[("rx_frontend", "Cw_out_p")] == "{0.85f*wsens}"
-    assert val[("rx_lane", "Cw_slc_p")] == "{1.5f*wsens}"
+    assert val[("rx_lane", "Cw_slc_p")] == "{2.6f*wsens}"
     assert val[("slicer", "Cw_in_p")] == "{0.15f*wsens}"
     assert val[("slicer_load", "Cw_in_p")] == val[("slicer", "Cw_in_p")]
     # stage 1's output, the inter-stage net, is fixed
