@@ -4,9 +4,10 @@ output offset over the mismatch run, for the equaliser bench (benches/ctle.py) a
 What is simulated (both functions): the front end of levels/rx_frontend.sp (rx_term, lvl_shift,
 two ctle_stage at the same boost code) with its bias from bias_gen (the bench's 20 uA into iref,
 1 MOhm across the source, the lane's 3.5 fF bias-line wires), loaded as in the lane
-(levels/rx_lane.sp): the slicer net's wire, 1.5 fF a side times wsens, and the four slicers of
-cells/slicer.sp with their input pairs, calibration switches and wires, at the zero-trim code 32,
-cal low, each output with the lane's 0.5 fF / 0.2 fF wires. The interpolator bias lines end in
+(levels/rx_lane.sp): the slicer net's wire, 2.6 fF a side times wsens, and the seven slicers of
+cells/slicer.sp (the first mode's four and the DFE mode's ne, no, xe on their bias copy dfe_bias:
+kascaderx/dfe_load.py) with their input pairs, calibration switches and wires, at the zero-trim
+code 32, cal low, each output with the lane's 0.5 fF / 0.2 fF wires. The interpolator bias lines end in
 4-fin diodes standing for the interpolators' own. Code inputs come from ideal levels through
 1 kOhm, as the lane's bench drives them, with the lane's 2 fF code wires.
 
@@ -66,12 +67,12 @@ import resource
 
 import numpy as np
 
-from kascaderx import mismatch, runenv
+from kascaderx import dfe_load, mismatch, runenv
 from kascaderx.measure import MeasureError, read_wrdata
 from kascaderx import slicer_meas
 
 ROOT = runenv.ROOT
-CELLS = ["rx_term", "lvl_shift", "fe_trim", "ctle_stage", "slicer", "bias_gen"]
+CELLS = ["rx_term", "lvl_shift", "fe_trim", "ctle_stage", "slicer", "bias_gen", "dfe_bias"]
 IREF = 20e-6
 F_NYQ = 8e9
 OFFSET_CODE = 0
@@ -119,8 +120,8 @@ def load_lines(code, frontend="rx_frontend", tfe=None):
         out.append(f"Rtfe_{k} tfe_{k}_s tfe_{k} 1k")
         out.append(f"Cw_tfe_{k} tfe_{k} 0 2f")
     out.append(f"Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 {TFE_PINS} ib_ls ib_eq1 ib_eq2 vdd 0 {frontend}")
-    out.append("Cw_slc_p slc_p 0 {1.5f*wsens}")
-    out.append("Cw_slc_n slc_n 0 {1.5f*wsens}")
+    # the slicer net's wire across the lane's seven slicers (kascaderx/dfe_load.py)
+    out += dfe_load.slc_wire_lines()
     # slicer static inputs: clock low through 100 Ohm, cal low and trim code 32 through 1 kOhm
     out += ["Vck ck_s 0 0", "Rck ck_s ck 100", "Cw_ck ck 0 3f",
             "Vcal cal_s 0 0", "Rcal cal_s cal 1k", "Cw_cal cal 0 2f",
@@ -129,6 +130,8 @@ def load_lines(code, frontend="rx_frontend", tfe=None):
         out.append(f"Xs_{s} slc_p slc_n ck cal tlo tlo tlo tlo tlo thi q_{s} qn_{s} ib_slc vdd 0 slicer")
         out.append(f"Cw_q_{s} q_{s} 0 0.5f")
         out.append(f"Cw_qn_{s} qn_{s} 0 0.2f")
+    # the DFE mode's three slicers (ne, no, xe) on their bias copy, clock low, code 0, trim 32
+    out += dfe_load.bias_lines() + dfe_load.whole_slicer_lines("ck", sep="_")
     return out
 
 
@@ -142,8 +145,10 @@ def pads_load_control(code, tfe=None, draws=None):
             "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
 
 
-# The lane's slicers (rx_lane's Xsde .. Xseo) and their instances in load_lines (Xs_de .. Xs_eo).
-LOAD_SLICERS = {"xsde.": "xs_de.", "xsdo.": "xs_do.", "xsee.": "xs_ee.", "xseo.": "xs_eo."}
+# The lane's slicers (rx_lane's Xsde .. Xseo, and the DFE mode's Xsne, Xsno, Xsxe) and their
+# instances in load_lines (Xs_de .. Xs_xe); the DFE slicers' bias copy under its own name.
+LOAD_SLICERS = {"xsde.": "xs_de.", "xsdo.": "xs_do.", "xsee.": "xs_ee.", "xseo.": "xs_eo.",
+                "xsne.": "xs_ne.", "xsno.": "xs_no.", "xsxe.": "xs_xe.", "xdbias.": "xdbias."}
 
 
 def load_draws(table):

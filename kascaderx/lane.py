@@ -303,6 +303,14 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
         # bit j0 - 1 stands as the first compared bit's previous bit
         dfe_eye = measure.fold_dfe_eye(t, vd, sent[j0 - 1:j1 + 1], tx.start(j0 - 1) + d,
                                        float(h_mv) * 1e-3)
+        # the first post-cursor as the waveform shows it: at the plain eye's best phase, the
+        # mean of the bits after a 1 less the mean after a 0 (the other cursors average out
+        # over the PRBS), p(t0 + UI) of the full-swing pulse; h's target is half of it
+        win = sent[j0 - 1:j1 + 1]
+        at = tx.start(j0) + d + eye.best_phase + np.arange(j1 - j0 + 1) * UI
+        vals = np.interp(at, t, vd)
+        prev = np.asarray(win[:-1])
+        p1_mv = (vals[prev == 1].mean() - vals[prev == 0].mean()) * 1e3
     # Energy over whole 2 GHz cycles inside the compared window.
     e0, e1 = measure.whole_cycles(edges, pad_centre[0], pad_centre[-1])
     energy = measure.energy_per_bit(t, w["i(vdd)"], vdd, e0, e1)
@@ -326,6 +334,7 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
             "dfe_eye_after_one_phase_ps": dfe_eye.after_one.best_phase * 1e12,
             "dfe_eye_after_zero_phase_ps": dfe_eye.after_zero.best_phase * 1e12,
             "dfe_h_mv": float(h_mv),
+            "dfe_p1_mv": float(p1_mv),
         })
     # Where the data clock samples against the eye's centre, for the interpolator code's rule:
     # both as phases within one UI from t = 0 (the bench's 0 degree clock rises at 0).
@@ -353,7 +362,8 @@ def run_dfe_lane(run, folder, codes, h_mv, die=DIE, chan_delay=None):
     bench_run or standalone with channel=...): die `die`'s draws, `codes` (parse_codes' keys,
     dfe_en 1; h, lv and the three DFE trims as given), from the matched operating point, one
     transient of RUN_UI; then measure_lane with `h_mv`, the threshold offset (mV at the slicer
-    input) that the h code makes (from the die's h table: slicer_meas.h_table), so that the
+    input) that the h code makes (from the die's h table: slicer_meas.h_table; die None: the
+    matched lane, no draws), so that the
     figures hold the DFE eye (dfe_eye_height_mv, dfe_eye_width_ui) beside the bit errors, bits,
     latency and energy of the selected decisions on d_0..d_7. `chan_delay` (s): the channel's
     delay for the latency, measured here (channel_check.channel_delay) where not given. Adds
@@ -365,7 +375,7 @@ def run_dfe_lane(run, folder, codes, h_mv, die=DIE, chan_delay=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     chan = channel_check.channel_delay(run, folder) if chan_delay is None else chan_delay
-    draws = mismatch.draws(die)
+    draws = mismatch.draws(die) if die is not None else None
     ic, op_codes = matched_ic(run, folder, codes)
     deck, sent, tx, tstop, probes = write_deck(run, folder, codes, draws=draws, ic=ic)
     cpu0 = _cpu_children()

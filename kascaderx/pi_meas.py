@@ -50,7 +50,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kascaderx import mismatch, pi_code, runenv, skew_code
+from kascaderx import dfe_load, mismatch, pi_code, runenv, skew_code
 from kascaderx.measure import MeasureError, crossings, read_op_print, read_wrdata
 
 PERIOD_PS = 125.0
@@ -98,16 +98,26 @@ def schedule(codes, t_start_ps, dwell_ps):
 # The lane's instances that a deck holds, named as in levels/rx_lane.sp (instance, subcircuit):
 # a draw keyed by its path in rx_lane (kascaderx/mismatch.py) lands on the same device here.
 LANE_INSTANCES = (("xbias", "bias_gen"), ("xck", "rx_clocks"))
-LANE_LOAD_INSTANCES = (("xsde", "slicer"), ("xsdo", "slicer"), ("xsee", "slicer"),
-                       ("xseo", "slicer"), ("xdde", "demux_1to4"), ("xddo", "demux_1to4_do"),
-                       ("xdee", "demux_1to4_late"), ("xdeo", "demux_1to4_eo"))
+# The lane's seven slicers (the first mode's four and the DFE mode's ne, no, xe), its five
+# demultiplexers (xe's a demux_1to4 on ckd, as de's) and the DFE slicers' bias copy.
+SLICER_INSTANCES = (("xsde", "slicer"), ("xsdo", "slicer"), ("xsee", "slicer"),
+                    ("xseo", "slicer"), ("xsne", "slicer"), ("xsno", "slicer"), ("xsxe", "slicer"))
+BIAS_COPY_INSTANCES = (("xdbias", "dfe_bias"),)
+LANE_LOAD_INSTANCES = SLICER_INSTANCES + (("xdde", "demux_1to4"), ("xddo", "demux_1to4_do"),
+                                          ("xdee", "demux_1to4_late"), ("xdeo", "demux_1to4_eo"),
+                                          ("xdxe", "demux_1to4")) + BIAS_COPY_INSTANCES
 
 
 # With load "next" the slicers are the lane's instances: whole (NEXT_SLICERS "cell") or as their
 # clock-pin stand-in (NEXT_SLICERS "pins", slicer_clock_pins), whose devices kept as the cell writes
 # them take their draws by the same paths; the demultiplexers' clock-pin gates
-# (DEMUX_PINS_SUBCKT) are a part of the demultiplexers only and take no draw.
-NEXT_LOAD_INSTANCES = LANE_LOAD_INSTANCES[:4]
+# (DEMUX_PINS_SUBCKT) are a part of the demultiplexers only and take no draw. The DFE slicers'
+# bias copy is whole in both.
+NEXT_LOAD_INSTANCES = SLICER_INSTANCES + BIAS_COPY_INSTANCES
+# The lane's slicers and their clock nets (levels/rx_lane.sp).
+LANE_SLICER_CLOCKS = (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"), ("eo", "cke_b"),
+                      ("ne", "ckd"), ("no", "ckd_b"), ("xe", "ckd"))
+DFE_SLICERS = ("ne", "no", "xe")
 
 
 def _load_instances(load):
@@ -121,7 +131,8 @@ def _load_instances(load):
         return LANE_INSTANCES + NEXT_LOAD_INSTANCES, set()
     if load == "next":
         kept = slicer_clock_pins()[1]
-        return LANE_INSTANCES, {f"{name}.{d}" for name, _ in NEXT_LOAD_INSTANCES for d in kept}
+        return LANE_INSTANCES + BIAS_COPY_INSTANCES, {f"{name}.{d}" for name, _ in SLICER_INSTANCES
+                                                      for d in kept}
     return LANE_INSTANCES, set()
 
 
@@ -316,7 +327,8 @@ def parse_windows(text, codes, t_start_ps):
 
 
 # The demultiplexers' gates that sit on the clock nets, cell by cell as levels/demux_1to4.sp draws
-# them: on ck the ckb inverter (4 + 3 fins) and the clock pins of the load-clock flip-flops that
+# them: on ck the ckb inverter (4 + 3 fins; in demux_1to4 and demux_1to4_do the first of six
+# delay inverters, 3 + 2 fins each, before it) and the clock pins of the load-clock flip-flops that
 # run on ck (gl in demux_1to4, gl2 in demux_1to4_late, both in demux_1to4_eo); on cks the ga
 # flip-flop's clock pin, and in demux_1to4_late the cksb inverter (3 + 2 fins) with gl's pin behind
 # it (in demux_1to4_do with gl's and gl2's pins behind it); on ck2g the first buffer inverter
@@ -349,24 +361,36 @@ def _pin_gates(name, net, pins):
             _mos(f"Ng{name}n", "vss", net, "vss", "nmos", 4 * pins)]
 
 
-def _clock_pins_subckt(cell, control, lck_from, wires):
+# the delay inverters before ckb in demux_1to4 and demux_1to4_do (levels/demux_1to4.sp)
+DEMUX_DELAY_STAGES = 6
+
+
+def _clock_pins_subckt(cell, control, lck_from, wires, ckb_delayed=False):
     """The clock-side subcircuit of one demultiplexer cell: its load-clock chain `control` (the
     ga, gl, gl2 flip-flops and cksb as the cell draws them), then what every cell shares: the
     first ck2g inverter with the second's gates, the lck inverter on `lck_from` with the load
-    register's four pins, the ckb inverter with the shift register's four pins."""
+    register's four pins, the ckb inverter with the shift register's four pins; with
+    `ckb_delayed` (demux_1to4 and demux_1to4_do) ckb's inverter behind the cell's six delay
+    inverters (3 + 2 fins each) on ck."""
+    ckb_in = f"ckd{DEMUX_DELAY_STAGES}" if ckb_delayed else "ck"
+    delay = ([x for k in range(1, DEMUX_DELAY_STAGES + 1) for x in _inverter(f"ckd{k}", f"ckd{k}",
+                                                         "ck" if k == 1 else f"ckd{k - 1}", 3, 2)]
+             if ckb_delayed else [])
     body = (control + _inverter("c2a", "ck2ga", "ck2g", 2, 1)
             + [_mos("Ngc2p", "vdd", "ck2ga", "vdd", "pmos", 3),
                _mos("Ngc2n", "vss", "ck2ga", "vss", "nmos", 2)]
             + _inverter("lck", "lck", lck_from, 4, 3) + _pin_gates("lck", "lck", 4)
-            + _inverter("ckb", "ckb", "ck", 4, 3) + _pin_gates("ckb", "ckb", 4)
-            + [f"Cw_{n} {n} vss 0.15f" for n in ("ckb", "lck", "ck2ga", "ga", "gl", *wires)])
+            + delay + _inverter("ckb", "ckb", ckb_in, 4, 3) + _pin_gates("ckb", "ckb", 4)
+            + [f"Cw_{n} {n} vss 0.15f" for n in ("ckb", "lck", "ck2ga", "ga", "gl", *wires,
+                                                  *((f"ckd{k}" for k in range(1, DEMUX_DELAY_STAGES + 1))
+                                                    if ckb_delayed else ()))])
     name = f"{cell}_clock_pins"
     return "\n".join([f".subckt {name} ck cks ck2g vdd vss", *body, f".ends {name}"])
 
 
 DEMUX_PINS_SUBCKT = "\n\n".join([
     _clock_pins_subckt("demux_1to4", ["Xga ck2g cks ga vdd vss dff", "Xgl ga ck gl vdd vss dff"],
-                       "gl", []),
+                       "gl", [], ckb_delayed=True),
     _clock_pins_subckt("demux_1to4_late",
                        ["Xga ck2g cks ga vdd vss dff", *_inverter("cksb", "cksb", "cks", 3, 2),
                         "Xgl ga cksb gl vdd vss dff", "Xgl2 gl ck gl2 vdd vss dff"],
@@ -374,7 +398,7 @@ DEMUX_PINS_SUBCKT = "\n\n".join([
     _clock_pins_subckt("demux_1to4_do",
                        ["Xga ck2g cks ga vdd vss dff", *_inverter("cksb", "cksb", "cks", 3, 2),
                         "Xgl ga cksb gl vdd vss dff", "Xgl2 gl cksb gl2 vdd vss dff"],
-                       "gl2", ["cksb", "gl2"]),
+                       "gl2", ["cksb", "gl2"], ckb_delayed=True),
     _clock_pins_subckt("demux_1to4_eo", ["Xga ck2g cks ga vdd vss dff", "Xgl ga ck gl vdd vss dff",
                                          "Xgl2 gl ck gl2 vdd vss dff"], "gl2", ["gl2"]),
 ])
@@ -480,7 +504,8 @@ NEXT_SLICERS = "pins"
 
 # The four demultiplexers as levels/rx_lane.sp wires them: (slicer, its clock ck, cks, cell).
 LANE_DEMUX = (("de", "ckd", "ckd", "demux_1to4"), ("do", "ckd_b", "ckd", "demux_1to4_do"),
-              ("ee", "cke", "ckd", "demux_1to4_late"), ("eo", "cke_b", "ckd", "demux_1to4_eo"))
+              ("ee", "cke", "ckd", "demux_1to4_late"), ("eo", "cke_b", "ckd", "demux_1to4_eo"),
+              ("xe", "ckd", "ckd", "demux_1to4"))
 
 
 def next_stage_lines():
@@ -652,7 +677,7 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
         # names, so that a die's draws land on the devices it keeps as the cell writes them
         lines += ["Vslp slp_s 0 DC 0.575", "Rslp slp_s slc_p 1k",
                   "Vsln sln_s 0 DC 0.425", "Rsln sln_s slc_n 1k",
-                  "Cw_slc_p slc_p 0 {1.5f*wsens}", "Cw_slc_n slc_n 0 {1.5f*wsens}"]
+                  *dfe_load.slc_wire_lines()]
         lines += ["* The slicers' clock pins (kascaderx/pi_meas.py slicer_clock_pins, generated from",
                   "* cells/slicer.sp): the cell's devices on ck and the StrongARM core whose nodes they",
                   "* precharge, as the cell writes them, so the clock pin's charge follows those nodes as",
@@ -663,11 +688,15 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
         lines += slicer_clock_pins()[0].splitlines()
         for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"), ("eo", "cke_b")):
             lines.append(f"Xs{sl} slc_p slc_n {ck} ib_slc vdd 0 slicer_clock_pins")
+        # the DFE mode's three on their bias copy (kascaderx/dfe_load.py), as rx_lane has them
+        lines += dfe_load.bias_lines()
+        for sl, ck in LANE_SLICER_CLOCKS[4:]:
+            lines.append(f"Xs{sl} slc_p slc_n {ck} ib_dfe vdd 0 slicer_clock_pins")
     elif load in ("lane", "next"):
         # slicer input: a fixed +150 mV (about the eye of the lane) at 0.5 V common mode through 1 kOhm a side
         lines += ["Vslp slp_s 0 DC 0.575", "Rslp slp_s slc_p 1k",
                   "Vsln sln_s 0 DC 0.425", "Rsln sln_s slc_n 1k",
-                  "Cw_slc_p slc_p 0 {1.5f*wsens}", "Cw_slc_n slc_n 0 {1.5f*wsens}",
+                  *dfe_load.slc_wire_lines(),
                   "Vcal cal_s 0 DC 0", "Rcal cal_s cal 1k", "Cw_cal cal 0 2f",
                   "Vtlo tlo_s 0 DC 0", "Rtlo tlo_s tlo 1k", "Cw_tlo tlo 0 2f",
                   f"Vthi thi_s 0 DC {v}", "Rthi thi_s thi 1k", "Cw_thi thi 0 2f"]
@@ -676,6 +705,12 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
             lines.append(f"Xs{sl} slc_p slc_n {ck} cal {trim} q{sl} q{sl}_n ib_slc vdd 0 slicer")
             lines.append(f"Cw_q{sl} q{sl} 0 0.5f")
             lines.append(f"Cw_q{sl}_n q{sl}_n 0 0.2f")
+        # the DFE mode's three whole, on their bias copy, DAC code 0 (kascaderx/dfe_load.py)
+        lines += dfe_load.bias_lines()
+        lines += dfe_load.whole_slicer_lines(dict(LANE_SLICER_CLOCKS[4:]), trim=trim)
+    if load in ("lane", "next"):
+        # the clock wire that the DFE slicers' and xe demultiplexer's pins add (rx_lane)
+        lines += [f"Cw_{n}_dfe {n} 0 {c}" for n, c in dfe_load.CLOCK_WIRE.items()]
     if load == "next":
         lines += next_stage_lines()
     if load == "lane":

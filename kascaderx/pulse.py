@@ -6,12 +6,13 @@ the bench transmitter (kascaderx/prbs.py write_tx: 600 mVppd into a matched 100 
 side, 25 ps linear edges) -> the run's channel (run.channel: the bench fixture
 benches/fixtures/channel.sp, AC coupling and pads, unless a run outside signoff names another)
 -> the front end (levels/rx_frontend.sp) with its bias from bias_gen, loaded as in the lane
-(levels/rx_lane.sp): the slicer net's wire (1.5 fF a side) and four slicers' input sides
+(levels/rx_lane.sp): the slicer net's wire (2.6 fF a side) and seven slicers' input sides
 (cells/slicer_load.sp: the slicer's own transistors without its latch and trim inverters, its
 trim DAC merged by state at the zero-trim code 32; that file says what it keeps and why), cal
 low, each clocked as in the lane from the bench's 8 GHz clock sources (0 to vdd, 15 ps edges,
-100 Ohm) through one clk_buf (ck0 -> de, ck180 -> do, ck90 -> ee, ck270 -> eo), each clock net
-with the lane's 3 fF wire. The deck holds 241 transistors against the 441 of four whole slicers
+100 Ohm) through one clk_buf (ck0 -> de, ck180 -> do, ck90 -> ee, ck270 -> eo; the DFE mode's
+ck0 -> ne, ck180 -> no, ck0 -> xe, on their bias copy dfe_bias: kascaderx/dfe_load.py), each
+clock net with the lane's 3 fF wire. With the first mode's four slicers alone the deck held 241 transistors against the 441 of four whole slicers
 (cells/slicer.sp at code 32, with their outputs' wires: write_deck's slicers="whole", which
 load_check runs at one boost code against the load's run; bench lane prints and judges it).
 The interpolators are not in the deck: the slicers' clock phase against the data does not move
@@ -32,8 +33,8 @@ periods instead of 80 and 8 cut a run's time points by 12 % and moved the model'
 most 0.23 mV at tt, ss and ff (docs/notes/model-pulse-cost.md).
 
 A die's runs (the link model of a die, bench lane): the same deck with the die's draws on
-bias_gen, the front end and the four slicers (deck_draws: the deck names them as rx_lane does,
-Xbias, Xfe, Xsde .. Xseo; each slicer's mapped onto its load by kascaderx/slicer_load.py), put
+bias_gen, the front end, the seven slicers and dfe_bias (deck_draws: the deck names them as
+rx_lane does, Xbias, Xfe, Xsde .. Xseo, Xsne, Xsno, Xsxe, Xdbias; each slicer's mapped onto its load by kascaderx/slicer_load.py), put
 on by `alter` before the run, and the front end at the trim its
 own calibration rule finds at that boost code (frontend_meas.die_frontend_trims); the deck's
 clock buffers stand in for the lane's clock tree and carry none.
@@ -71,7 +72,7 @@ import pathlib
 
 import numpy as np
 
-from kascaderx import measure, prbs, runenv
+from kascaderx import dfe_load, measure, prbs, runenv
 from kascaderx.measure import MeasureError
 
 ROOT = runenv.ROOT
@@ -171,7 +172,8 @@ START_OPTIONS = ((".option noopiter",), ())   # operating-point starts, tried in
 # The deck's instances that carry a die's draws under rx_lane's own names (deck_draws): bias_gen,
 # the front end and the four slicers. The deck's clock buffers stand in for the lane's clock
 # tree (rx_clocks, not in the deck) and carry none.
-DIE_UNDER = ("xbias.", "xfe.", "xsde.", "xsdo.", "xsee.", "xseo.")
+DIE_UNDER = ("xbias.", "xfe.", "xsde.", "xsdo.", "xsee.", "xseo.", "xsne.", "xsno.", "xsxe.",
+             "xdbias.")
 
 
 SLICERS = ("load", "whole")   # the pulse deck's slicers: slicer_load (the runs) or slicer
@@ -267,8 +269,8 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
     trim = " ".join("thi" if b else "tlo" for b in tbits)
     lines.append(f"Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 {trim} "
                  "ib_ls ib_eq1 ib_eq2 vdd 0 rx_frontend")
-    lines.append("Cw_slc_p slc_p 0 {1.5f*wsens}")
-    lines.append("Cw_slc_n slc_n 0 {1.5f*wsens}")
+    # the slicer net's wire across the lane's seven slicers (kascaderx/dfe_load.py)
+    lines += dfe_load.slc_wire_lines()
     for ph, ck in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = clock_start(ref_end) + PERIOD * ph / 4
         lines.append(f"V{ck} {ck}_s 0 PULSE(0 {v} {delay:.4e} 15p 15p {PERIOD / 2 - 15e-12:.4e} "
@@ -286,6 +288,17 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
                          "ib_slc vdd 0 slicer")
             lines.append(f"Cw_q_{sl} q_{sl} 0 0.5f")
             lines.append(f"Cw_qn_{sl} qn_{sl} 0 0.2f")
+    # the DFE mode's three slicers (ne, no, xe: kascaderx/dfe_load.py) on their bias copy, each
+    # on its own buffer of the phase that stands for its clock, as the four above
+    lines += dfe_load.bias_lines()
+    for sl, _, ck, _ in dfe_load.SLICERS:
+        lines.append(f"Xb{sl} {ck} ck_{sl} vdd 0 clk_buf")
+        lines.append(f"Cw_ck_{sl} ck_{sl} 0 3f")
+        if slicers == "load":
+            lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal ib_dfe vdd 0 slicer_load")
+    if slicers != "load":
+        lines += dfe_load.whole_slicer_lines({sl: f"ck_{sl}" for sl in dfe_load.NAMES}, sep="_",
+                                             prefix="Xs")
     out = folder / f"{tag}.txt"
     # The operating point's start (start_options): its first plain Newton try can meet a
     # singular matrix at a node that only gates drive (a slicer's calibration inverter), and so

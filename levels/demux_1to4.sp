@@ -23,7 +23,15 @@
 * Topology (every flip-flop a cells/dff.sp, positive-edge, single-phase clock; 14 flip-flops in
 * demux_1to4 and 15 in the others, against 16 and 17 with the load multiplexers before):
 *   1. ckb = not ck. A 4-deep shift register on ckb (the falling edge of ck, the middle of the
-*      slicer output's valid window): s0 the newest bit, s3 the oldest.
+*      slicer output's valid window): s0 the newest bit, s3 the oldest. In demux_1to4 and
+*      demux_1to4_do (the data halves, behind dfe_sel, and the error slicer xe) ckb comes from ck
+*      through seven inverters (six inv_2n3p, then inv_3n4p) instead of one: the selected
+*      decision settles the slicer's clock-to-output plus dfe_sel after ck's rise (67 ps at ss)
+*      and holds to the other half's next decision plus dfe_sel's select path (124 ps after
+*      ck's rise at ff, 166 at ss), and the flip-flop's set-up for falling data is 17 to 23 ps,
+*      so the capture sits six inverters later than ck's fall, about the window's middle
+*      (design notes "DFE selection timing" and "DFE selection: the shift register took the
+*      selected decision too early at ss").
 *   2. Local quarter-rate load clock lck, rising once every 500 ps a flip-flop delay and an
 *      inverter after a rising edge of ck. ga = ck2g sampled on cks (ckd): a 2 GHz square wave
 *      in the ckd domain. Then into the cell's own clock, each step with at least about half a
@@ -64,7 +72,9 @@
 * benches/design/dig_demux.py, and in the lane at ss, where the clocks are unevenly spaced).
 * The output register samples them at E + 750: one ck period (2 UI) less latency than the
 * former circuit, whose groups waited from 437.5 to 531.25 ps for the same edge.
-* Sizes: flip-flops as in cells/dff.sp. ckb inverter cells/inv_3n4p.sp (3n/4p): it clocks four
+* Sizes: flip-flops as in cells/dff.sp. The delay inverters before ckb in demux_1to4 and
+* demux_1to4_do: inv_2n3p six times (5 fins on ck, lighter than the single inv_3n4p before;
+* each drives the next's 5 or 7 fins, for about 4 to 7 ps a stage). ckb inverter cells/inv_3n4p.sp (3n/4p): it clocks four
 * flip-flops (about 24 fins of gate and their wire), an inverter fan-out of about 3.5 for a sharp
 * edge (the former 6n/8p clocked nine). lck inverter inv_3n4p for the same four-flop load; it is
 * the only load on gl or gl2, whose 2-fin output inverter so sees 7 fins. cksb inverter
@@ -74,7 +84,13 @@
 * Every internal net of the level carries its 0.15 fF local wire load (the leaf cells carry their
 * own internal nets'); the ports' wires are the level above's.
 .subckt demux_1to4 d ck cks ck2g q_0 q_1 q_2 q_3 vdd vss
-Xckb ck ckb vdd vss inv_3n4p
+Xckd1 ck ckd1 vdd vss inv_2n3p
+Xckd2 ckd1 ckd2 vdd vss inv_2n3p
+Xckd3 ckd2 ckd3 vdd vss inv_2n3p
+Xckd4 ckd3 ckd4 vdd vss inv_2n3p
+Xckd5 ckd4 ckd5 vdd vss inv_2n3p
+Xckd6 ckd5 ckd6 vdd vss inv_2n3p
+Xckb ckd6 ckb vdd vss inv_3n4p
 Xs0 d ckb s0 vdd vss dff
 Xs1 s0 ckb s1 vdd vss dff
 Xs2 s1 ckb s2 vdd vss dff
@@ -93,6 +109,12 @@ Xl3 s0 lck l3 vdd vss dff
 Xo3 l3 ck2gl q_3 vdd vss dff
 * wire loads, local nets
 Cw_ckb ckb vss 0.15f
+Cw_ckd1 ckd1 vss 0.15f
+Cw_ckd2 ckd2 vss 0.15f
+Cw_ckd3 ckd3 vss 0.15f
+Cw_ckd4 ckd4 vss 0.15f
+Cw_ckd5 ckd5 vss 0.15f
+Cw_ckd6 ckd6 vss 0.15f
 Cw_ck2gl ck2gl vss 0.15f
 Cw_s0 s0 vss 0.15f
 Cw_s1 s1 vss 0.15f
@@ -148,7 +170,13 @@ Cw_l3 l3 vss 0.15f
 
 
 .subckt demux_1to4_do d ck cks ck2g q_0 q_1 q_2 q_3 vdd vss
-Xckb ck ckb vdd vss inv_3n4p
+Xckd1 ck ckd1 vdd vss inv_2n3p
+Xckd2 ckd1 ckd2 vdd vss inv_2n3p
+Xckd3 ckd2 ckd3 vdd vss inv_2n3p
+Xckd4 ckd3 ckd4 vdd vss inv_2n3p
+Xckd5 ckd4 ckd5 vdd vss inv_2n3p
+Xckd6 ckd5 ckd6 vdd vss inv_2n3p
+Xckb ckd6 ckb vdd vss inv_3n4p
 Xs0 d ckb s0 vdd vss dff
 Xs1 s0 ckb s1 vdd vss dff
 Xs2 s1 ckb s2 vdd vss dff
@@ -169,6 +197,12 @@ Xl3 s0 lck l3 vdd vss dff
 Xo3 l3 ck2gl q_3 vdd vss dff
 * wire loads, local nets
 Cw_ckb ckb vss 0.15f
+Cw_ckd1 ckd1 vss 0.15f
+Cw_ckd2 ckd2 vss 0.15f
+Cw_ckd3 ckd3 vss 0.15f
+Cw_ckd4 ckd4 vss 0.15f
+Cw_ckd5 ckd5 vss 0.15f
+Cw_ckd6 ckd6 vss 0.15f
 Cw_ck2gl ck2gl vss 0.15f
 Cw_s0 s0 vss 0.15f
 Cw_s1 s1 vss 0.15f

@@ -423,10 +423,12 @@ def test_next_load_draws_land_on_the_stand_ins_kept_devices():
     from kascaderx import mismatch
     dev = pi_meas.deck_devices("next")
     kept = pi_meas.slicer_clock_pins()[1]
-    for sl in ("xsde", "xsdo", "xsee", "xseo"):
+    seven = ("xsde", "xsdo", "xsee", "xseo", "xsne", "xsno", "xsxe")
+    for sl in seven:
         assert {p for p in dev if p.startswith(sl + ".")} == {f"{sl}.{k}" for k in kept}
-    assert dev - pi_meas.deck_devices("light") == {f"{sl}.{k}" for sl in ("xsde", "xsdo", "xsee", "xseo")
-                                                   for k in kept}
+    # the seven slicers' kept devices and the DFE slicers' bias copy, whole
+    assert dev - pi_meas.deck_devices("light") == {f"{sl}.{k}" for sl in seven for k in kept} | {
+        "xdbias.ncp", "xdbias.ncs", "xdbias.npd", "xdbias.npm"}
     table = mismatch.draws(1)
     share = pi_meas.deck_draws(table, "next")
     assert set(share) == dev and all(share[p] == table[p] for p in share)
@@ -563,17 +565,21 @@ def test_next_load_deck_holds_slicers_and_the_demux_clock_pins(tmp_path):
     assert not any(l.endswith("levels/demux_1to4.sp") for l in lines)
     # the slicers as their clock-pin stand-in, on the lane's instance names and clock nets
     xs = sorted(l.split() for l in lines if l.startswith("Xs"))
-    assert xs == sorted(f"Xs{sl} slc_p slc_n {ck} ib_slc vdd 0 slicer_clock_pins".split()
-                        for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"),
-                                       ("eo", "cke_b")))
+    assert xs == sorted([f"Xs{sl} slc_p slc_n {ck} ib_slc vdd 0 slicer_clock_pins".split()
+                         for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"),
+                                        ("eo", "cke_b"))]
+                        + [f"Xs{sl} slc_p slc_n {ck} ib_dfe vdd 0 slicer_clock_pins".split()
+                           for sl, ck in (("ne", "ckd"), ("no", "ckd_b"), ("xe", "ckd"))])
+    assert "Xdbias ib_slc ib_dfe vdd 0 dfe_bias" in lines
+    assert "Cw_ckd_dfe ckd 0 1.0f" in lines and "Cw_ckd_b_dfe ckd_b 0 0.5f" in lines
     assert ".subckt slicer_clock_pins in_p in_n ck ib vdd vss" in lines
     assert not any(l.endswith(" slicer") for l in lines)
     pins = [l.split() for l in lines if l.startswith("Xd") and l.endswith("_clock_pins")]
     # ck, cks, ck2g and the cell of each demultiplexer exactly as levels/rx_lane.sp wires them
     lane = [l.split() for l in (runenv.ROOT / "levels" / "rx_lane.sp").read_text().splitlines()
-            if l.startswith("Xdd") or l.startswith("Xde")]
+            if l.startswith(("Xdd", "Xde", "Xdx"))]
     want = sorted([w[0], w[2], w[3], w[4], w[-1] + "_clock_pins"] for w in lane)
-    assert len(want) == 4 and sorted(p[:4] + [p[-1]] for p in pins) == want
+    assert len(want) == 5 and sorted(p[:4] + [p[-1]] for p in pins) == want
     for cell in {w[-1] for w in want}:
         assert any(l.startswith(f".subckt {cell} ck cks ck2g vdd vss") for l in lines)
     # the decoded word from the ramped sources that the script alters, no PWL, on rx_clocks'
@@ -831,3 +837,22 @@ def test_die_tables_measure_every_code_of_every_net(monkeypatch, tmp_path):
     monkeypatch.setattr(pi_meas, "measure", short_measure)
     with pytest.raises(MeasureError):
         pi_meas.die_tables(Run(), tmp_path)
+
+
+def test_demux_clock_pins_follow_the_cells_delay_chain():
+    # the stand-in's delay inverters before ckb are as many as demux_1to4 and demux_1to4_do draw
+    from kascaderx import runenv
+    text = (runenv.ROOT / "levels" / "demux_1to4.sp").read_text()
+    for cell in ("demux_1to4", "demux_1to4_do"):
+        body = text[text.index(f".subckt {cell} "):text.index(f".ends {cell}\n")]
+        chain = [ln for ln in body.splitlines() if ln.startswith("Xckd")]
+        assert len(chain) == pi_meas.DEMUX_DELAY_STAGES
+        assert f"Xckb ckd{pi_meas.DEMUX_DELAY_STAGES} ckb vdd vss inv_3n4p" in body
+        pins = pi_meas.DEMUX_PINS_SUBCKT.split(f".subckt {cell}_clock_pins ")[1].split(".ends")[0]
+        # two devices an inverter, the first on ck, ckb's inverter on the last
+        assert sum(1 for ln in pins.splitlines() if ln.startswith("Nckd")) == 2 * pi_meas.DEMUX_DELAY_STAGES
+        assert any(ln.startswith("Nckd1p ckd1 ck ") for ln in pins.splitlines())
+        assert any(ln.startswith(f"Nckbp ckb ckd{pi_meas.DEMUX_DELAY_STAGES} ") for ln in pins.splitlines())
+    for cell in ("demux_1to4_late", "demux_1to4_eo"):
+        body = text[text.index(f".subckt {cell} "):text.index(f".ends {cell}\n")]
+        assert "Xckb ck ckb vdd vss inv_3n4p" in body and "Xckd" not in body

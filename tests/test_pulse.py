@@ -313,7 +313,7 @@ def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
     kept, merged, dropped = slicer_load.check()
     assert {p: v for p, v in d.items() if not p.startswith("xs")} == {
         p: v for p, v in whole.items() if not p.startswith("xs")}
-    for sl in ("xsde.", "xsdo.", "xsee.", "xseo."):
+    for sl in ("xsde.", "xsdo.", "xsee.", "xseo.", "xsne.", "xsno.", "xsxe."):
         assert {p[len(sl):] for p in d if p.startswith(sl)} == set(kept) | set(merged)
         assert d[sl + "nin_p"] == table[sl + "nin_p"] and sl + "nnr_n1" not in d
     with pytest.raises(MeasureError):
@@ -334,12 +334,17 @@ def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
     # the matched deck: trim 32, no alter
     plain = pulse.write_deck(run, tmp_path, 1, "plain", pulse.pattern_bits())[0].read_text()
     assert "tlo tlo tlo tlo tlo thi" in plain and "alter @" not in plain
-    # the four slicers: the load, included from its file, or whole slicers at code 32
-    assert plain.count(" slicer_load\n") == 4 and " slicer\n" not in plain
+    # the seven slicers (the first mode's four and the DFE mode's ne, no, xe on dfe_bias's
+    # ib_dfe): the load, included from its file, or whole slicers at code 32
+    assert plain.count(" slicer_load\n") == 7 and " slicer\n" not in plain
+    assert plain.count(" ib_dfe vdd 0 slicer_load\n") == 3
+    assert "Xdbias ib_slc ib_dfe vdd 0 dfe_bias" in plain
+    assert "Cw_slc_p slc_p 0 {2.6f*wsens}" in plain
     assert runenv.include(pulse.LOAD_CELL) in plain
     full = pulse.write_deck(run, tmp_path, 1, "full", pulse.pattern_bits(),
                             slicers="whole")[0].read_text()
-    assert full.count(" slicer\n") == 4 and "slicer_load" not in full
+    assert full.count(" slicer\n") == 7 and "slicer_load" not in full
+    assert full.count(" ib_dfe vdd 0 slicer\n") == 3
     assert "Xsde slc_p slc_n ck_de cal tlo tlo tlo tlo tlo thi q_de qn_de ib_slc vdd 0 slicer" in full
     with pytest.raises(MeasureError):
         pulse.write_deck(run, tmp_path, 1, "x", pulse.pattern_bits(), slicers="half")

@@ -5,9 +5,9 @@ half's demultiplexer (levels/demux_1to4.sp: demux_1to4 on ckd for the even half,
 on ckd_b for the odd one), ck2g from the chain of four div2 on ckd, the clocks from clk_buf
 cells driven by 15 ps-edge sources through 100 Ohm with 3 fF of wire each.
 
-The slicers' thresholds stand apart by their trims (no DAC is needed to time the path): the +h
-slicers (de, do) at trim code HI, the -h slicers (ne, no) at code LO, about +42 and -43 mV at
-every corner (the slicer's figures). The input net is driven from 1 kOhm with 5 fF a side at a
+The slicers' thresholds stand apart by their trims (no DAC is needed to time the path; the
+threshold DAC, where the cell has one, at code 0): the +h slicers (de, do) at trim code HI, the
+-h slicers (ne, no) at code LO, about +42 and -43 mV at every corner (the slicer's figures). The input net is driven from 1 kOhm with 5 fF a side at a
 0.5 V common mode, each bit's level held from a quarter period before its sampling clock's rise
 to a quarter period after (10 ps edges), the levels a seeded random choice of -120, -10, +10
 and +120 mV: a +-10 mV bit lies between the two thresholds, so its decision is the selected
@@ -19,18 +19,19 @@ decision by the slicer that the previous selected decision picks) in order at on
 and prints, read at vdd/2 over the run from T0 (ps):
   tcq       the slicers' clock-to-output: own data clock's rise to q_n's crossing (max, min),
             of the +h and -h slicers of both halves;
-  tsel_d    dfe_sel's data path: q_n's crossing to q's that follows it within 40 ps where s
+  tsel_d    dfe_sel's data path: q_n's crossing to q's that follows it within 80 ps where s
             did not cross in that time (max, min);
-  tsel_s    dfe_sel's select path: s's crossing to q's within 40 ps where neither q_n crossed;
+  tsel_s    dfe_sel's select path: s's crossing to q's within 80 ps where neither q_n crossed;
   t_valid   clock's rise to q's last crossing before the capture (max: the start of the valid
             window) and to its first crossing after it (min: the end);
   capture   the shift register's first flip-flop's clock (the demultiplexer's ckb) rising,
             from the data clock's rise (mean);
   setup / hold  of that flip-flop's input (the selected output) against ckb, least over the run
             (kascaderx/measure.py setup_hold), for each half;
-and the flip-flop's own need at that corner (a row of cells/dff.sp flip-flops, each on its own inv_3n4p
-clock inverter, each with its data changing a set time before the rise, or after it: the least
-set-up and hold at which it still takes the new value, or keeps the old, 2 ps apart).
+and the flip-flop's own need at that corner (rows of cells/dff.sp flip-flops, each on its own
+inv_3n4p clock inverter, each with its data rising or falling a set time before the rise, or
+after it: the least set-up and hold at which it still takes the new value, or keeps the old,
+2 ps apart, the worse of the two directions).
 
     python benches/design/dfe_sel_timing.py CORNER [skew=PS] [en=0]
 skew=PS delays ckd_b's source by PS ps (negative: earlier), the die's spacing error between the
@@ -122,9 +123,13 @@ def trim(code):
     return " ".join("hi" if (code >> k) & 1 else "lo" for k in range(6))
 
 
+# the slicer's threshold DAC ports (h_0 .. h_5 hs, after t_5), where the cell has them: code 0
+SLICER_PORTS = next(ln.split()[2:] for ln in (ROOT / "cells" / "slicer.sp").read_text().splitlines()
+                    if ln.startswith(".subckt slicer "))
+DAC = " lo lo lo lo lo lo lo" if "hs" in SLICER_PORTS else ""
 SLICERS = (("de", "ckd", HI), ("ne", "ckd", LO), ("do", "ckd_b", HI), ("no", "ckd_b", LO))
 for s, ck, code in SLICERS:
-    src.append(f"Xs{s} slc_p slc_n {ck} lo {trim(code)} q{s} q{s}_n ib_slc vdd 0 slicer")
+    src.append(f"Xs{s} slc_p slc_n {ck} lo {trim(code)}{DAC} q{s} q{s}_n ib_slc vdd 0 slicer")
     src.append(f"Cw_q{s} q{s} 0 0.2f")
     src.append(f"Cw_q{s}_n q{s}_n 0 0.5f")
 src += ["Xsle qde_n qne_n sel_o dfe_en sel_e vdd 0 dfe_sel",
@@ -134,21 +139,23 @@ src += ["Xsle qde_n qne_n sel_o dfe_en sel_e vdd 0 dfe_sel",
         "Xddo sel_o ckd_b ckd ck2g d1 d3 d5 d7 vdd 0 demux_1to4_do",
         *(f"Cl{k} d{k} 0 1f" for k in range(8))]
 
-# the flip-flop's own set-up and hold: flip-flops whose data step 0 -> 1 at dt before the clock's
-# rise (set-up row, dt -20..30 ps of the source, negative: after it) or 1 -> 0 at dt after it (hold row, dt -10..20 ps, negative:
-# before the rise), so each flop sees one step at one offset; each flop's clock from its own
-# inv_3n4p (as the demultiplexer's ckb) loaded with 1 fF more (about three more flip-flops'
-# clock pins, as ckb carries four), all inverters on one 10 ps-edge source through 100 Ohm
+# the flip-flop's own set-up and hold: flip-flops whose data step at dt before the clock's rise
+# (set-up rows, dt -20..30 ps of the source, negative: after it) or at dt after it (hold rows,
+# dt -10..20 ps, negative: before the rise), each row once rising (0 -> 1) and once falling
+# (1 -> 0), so each flop sees one step at one offset; each flop's clock from its own inv_3n4p
+# (as the demultiplexer's ckb) loaded with 1 fF more (about three more flip-flops' clock pins,
+# as ckb carries four), all inverters on one 10 ps-edge source through 100 Ohm
 FF_T = T0 + 4 * PER
 SU = list(range(-20, 31, 2))
 HO = list(range(-10, 21, 2))
+ROWS = (("sr", SU, +1), ("sf", SU, -1), ("hr", HO, +1), ("hf", HO, -1))
 src += [f"Vckf ckf_s 0 PULSE({{vdd}} 0 {FF_T - 5e-12 - PER:.5e} 10p 10p {PER / 2 - 10e-12:.5e} {PER:.5e})",
         "Rckf ckf_s ckf 100"]
-for row, ks in (("su", SU), ("ho", HO)):
+for row, ks, sense in ROWS:
     for k in ks:
         tag = f"{row}{k + 30}"
-        t = FF_T - k * 1e-12 if row == "su" else FF_T + k * 1e-12
-        a, b = ("0", "{vdd}") if row == "su" else ("{vdd}", "0")
+        t = FF_T - k * 1e-12 if row[0] == "s" else FF_T + k * 1e-12
+        a, b = ("0", "{vdd}") if sense > 0 else ("{vdd}", "0")
         src += [f"Xi{tag} ckf ckb{tag} vdd 0 inv_3n4p", f"Cck{tag} ckb{tag} 0 1.15f",
                 f"V{tag} d{tag}_s 0 PWL(0 {a} {t - 5e-12:.5e} {a} {t + 5e-12:.5e} {b})",
                 f"R{tag} d{tag}_s d{tag} 100",
@@ -157,7 +164,7 @@ for row, ks in (("su", SU), ("ho", HO)):
 TSTOP = T0 + NB * UI + 4 * PER
 probes = (["v(ckd)", "v(ckd_b)", "v(ck2g)", "v(xdde.ckb)", "v(xddo.ckb)", "v(sel_e)", "v(sel_o)"]
           + [f"v(q{s}_n)" for s, _, _ in SLICERS] + [f"v(d{k})" for k in range(8)])
-ffprobes = [f"v(ckbsu{SU[0] + 30})"] + [f"v(qsu{k + 30})" for k in SU] + [f"v(qho{k + 30})" for k in HO]
+ffprobes = [f"v(ckbsr{SU[0] + 30})"] + [f"v(q{row}{k + 30})" for row, ks, _ in ROWS for k in ks]
 deck = "\n".join([
     f"* dfe_sel timing, corner {corner}, ckd_b skew {SKEW * 1e12:+g} ps, dfe_en {EN}",
     runenv.include(run.header), runenv.include(run.netlist),
@@ -206,7 +213,7 @@ a, z = measure.span(tcq)
 print(f"tcq  slicer clock rise to q_n (ps): min {ps(a)} max {ps(z)} over {tcq.size} changes")
 
 
-def follow(src_x, out_x, other_x, limit=40e-12):
+def follow(src_x, out_x, other_x, limit=80e-12):
     """Delays from each crossing of src_x to the first crossing of out_x after it, within
     limit, where no crossing of other_x falls between."""
     out = []
@@ -251,26 +258,31 @@ for half, sel, (pa, pb), s_net, ckn, ckb in (
 
 # 3. the flip-flop's own need
 tf, wf = measure.read_wrdata(WORK / "ff.txt", ffprobes)
-rise = measure.crossings(tf, wf[f"v(ckbsu{SU[0] + 30})"], vdd / 2, +1)
+rise = measure.crossings(tf, wf[f"v(ckbsr{SU[0] + 30})"], vdd / 2, +1)
 edge = rise[np.argmin(np.abs(rise - (FF_T + 20e-12)))]
 read_at = edge + 0.45 * PER
 i = int(np.searchsorted(tf, read_at))
-took_new = [k for k in SU if wf[f"v(qsu{k + 30})"][i] > vdd / 2]
-kept_old = [k for k in HO if wf[f"v(qho{k + 30})"][i] > vdd / 2]
-# set-up: data k ps before the ckf edge source's nominal instant; referred to the measured edge
-off = (edge - FF_T) * 1e12
-need_su = min(k for k in took_new if all(j in took_new for j in SU if j >= k)) if took_new else None
-need_ho = min(k for k in kept_old if all(j in kept_old for j in HO if j >= k)) if kept_old else None
-if need_su is None or need_ho is None:
-    fails.append("the flip-flop's own set-up or hold row never took the bit")
-else:
-    print(f"flip-flop need (cells/dff.sp on a buffered clock, data 10 ps edges, at vdd/2): "
-          f"set-up {need_su + off:.1f} ps, hold {need_ho - off:.1f} ps "
-          f"(steps of 2 ps; measured edge {off:+.1f} ps from the source's nominal instant)")
+off = (edge - FF_T) * 1e12       # the measured edge against the source's nominal instant (ps)
+need = {}
+for row, ks, sense in ROWS:
+    high = [k for k in ks if wf[f"v(q{row}{k + 30})"][i] > vdd / 2]
+    # set-up rows: the flop took the new value (high after a rise); hold rows: it kept the old
+    ok = [k for k in ks if (k in high) == ((sense > 0) == (row[0] == "s"))]
+    good = [k for k in ok if all(j in ok for j in ks if j >= k)]
+    if not good or good[0] == ks[0]:
+        fails.append(f"the flip-flop's {row} row found no edge of its need inside its range")
+        continue
+    need[row] = good[0] + off if row[0] == "s" else good[0] - off
+if len(need) == 4:
+    su_need = max(need["sr"], need["sf"])
+    ho_need = max(need["hr"], need["hf"])
+    print(f"flip-flop need (cells/dff.sp on an inv_3n4p clock, data 10 ps edges, at vdd/2, steps "
+          f"of 2 ps): set-up {su_need:.1f} ps (rising data {need['sr']:.1f}, falling "
+          f"{need['sf']:.1f}), hold {ho_need:.1f} ps (rising {need['hr']:.1f}, falling {need['hf']:.1f})")
     for half, d_path, s_path, cap_d, su, ho, _ in rows:
         if su.size and ho.size:
-            print(f"  {half}: set-up slack {ps(su.min() - (need_su + off) * 1e-12)}, hold slack "
-                  f"{ps(ho.min() - (need_ho - off) * 1e-12)} ps")
+            print(f"  {half}: set-up slack {ps(su.min() - su_need * 1e-12)}, hold slack "
+                  f"{ps(ho.min() - ho_need * 1e-12)} ps")
 if fails:
     sys.exit("FAIL: " + "; ".join(fails))
 print("streams in order and every margin timed")
