@@ -21,8 +21,14 @@ set-up as 22.7 ps at ss for falling data (16.7 at tt; rising data -5.3 and -3.3)
 19.4 ps that the selected decision left (it settled 66.7 ps after the clock at ss, dfe_sel's
 data path up to 31 ps there): 15 errors in 144, set-up slack -3.3 ps, hold slack 72 ps.
 
+**Third try.** Four inverters before ckb: capture 97.7 ps after the clock at ss, set-up slack
+8.4 ps (0 errors), hold slack at ff 36.5 ps. The slack at ss was taken as too small for the
+lane's decisions nearer their thresholds than the deck's 32 mV (a StrongARM's clock-to-output
+grows with the log of the overdrive's inverse), and the hold at ff had room.
+
 **Fix.** In demux_1to4 and demux_1to4_do (the data halves and the error slicer's) ckb comes from
-ck through five inverters (four inv_2n3p, then the inv_3n4p) instead of one, so the capture sits
-about four inverter delays later than ck's fall, about the middle of the window; the deck's
-flip-flop rows time both directions of data and take the worse. Figures after the fix: design
-note "DFE selection timing".
+ck through seven inverters (six inv_2n3p, then the inv_3n4p) instead of one, so the capture sits
+about six inverter delays later than ck's fall, near the middle of the window: at ss 109.4 ps
+after the clock, set-up slack 20.2 ps, hold slack 48.8 ps; at ff with ckd_b 8 ps early (the
+worst hold) 89.7 ps, hold slack 21.6 ps. The deck's flip-flop rows time both directions of data
+and take the worse. All the figures: design note "DFE selection timing".
