@@ -76,6 +76,37 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
               pass there, and the sequencer's retry (train_seq: the code kicked by 16, half a
               UI, and the CDR step run again, taken from the CDR step on a parked window or
               from a failed PRBS step) must bring training to done
+The DFE mode (specification, section 11; rtl/dfe_lms.sv), each with the DFE's three slicers ne,
+no, xe in the lane (offsets as the case states, dfe_offsets_mv), the threshold DAC's tables a
+stated 1.44 to 1.47 mV a code (H_TABLES_MV: not measured; the interface's target), and the
+training of the DFE mode (train(..., dfe=True): DFE_CTRL[0]) unless it says otherwise:
+  dfe_long    the long channel's stand-in, tests/cases/pulse_dfe_long.csv (a construction from
+              the tt pulse, model: tests/cases/write_pulse_dfe.py; p0 107.0 mV, p1 50.9 mV full
+              swing at the peak): from h = 0 the loop must bring H(h) (de's table) within
+              H1_TOL_PCT = 20 % of p1 / 2 at the trained phase (the CDR's mean sampling phase over
+              the last 512 words) and keep it there from update DFE_CONVERGE_UPDATES = 64 or
+              sooner (an update a DFE_BLOCK_LEN = 21-word block), without the saturation flag
+  dfe_bench   the bench channel's pulse (PULSE, p1 / 2 about 0.5 mV): h stays within 2 codes of
+              0; the level of a one (165 mV at the slicer) lies above the error slicer's range, so
+              dlev pins at 63 with the saturation flag set, and training goes on to done
+  dfe_beyond  tests/cases/pulse_dfe_beyond.csv (p1 / 2 = 96.9 mV at the peak, beyond the
+              DAC's 91 mV): the loop's codes saturate (dlev 63, the flag set: TRAIN[6]) and
+              training goes on to done, its data checked as in every case (rtl/dfe_lms.sv: the
+              step passes with the flag, the PRBS step judges the data)
+  dfe_stuck   the long stand-in with the error decision stuck at 1 in operation (BehavLane's
+              x_stuck, with cal low): the DFE step never settles and training fails at step dfe
+              by its time-out (DFE_TIMEOUT words from the step's entry, TRAIN[5])
+  dfe_off     the bench channel's pulse, the DFE's devices in the lane, the first mode's
+              training (no DFE_CTRL write): dfe_en never high, h and lv 0 and the trims of ne, no,
+              xe 32 at every word, and every first-mode check of the cases that train
+Checks of each DFE case that trains (dfe_long, dfe_bench, dfe_beyond): every check of the
+first mode's trained cases below (the four first slicers, the front end, the CDR, the skew step,
+the words after training with no wrong bit, no code off its loop's update: for h and lv
+dfe_lms's update, for the trims of ne, no and xe offset_cal's, for dfe_en offset_cal's or
+dfe_lms's update, the sequencer's step or its kick), and the trims of ne, no and xe within
+TRIM_TOL_MV; the DFE step entered once; dfe_en high from then to the end; h and lv at the pins
+those of the H register. dfe_stuck: training failed at dfe by its time-out, the DFE step
+DFE_TIMEOUT words long, the seven trims within TRIM_TOL_MV, no code off its loop's update.
 Checks of each case that trains (ppm_*, fe_reach, edge_off_*, hangup, skew_*): training done; each slicer's residual
 offset at its trained code within TRIM_TOL_MV = 5 mV of 0 (with the noise the rule's stop
 wanders: the Monte Carlo of the rule, rule_noise_mc, gave at most 4.1 mV over 40,000 slicers at
@@ -125,7 +156,9 @@ the window did not close within the run.
 
 Prints one line a failed check, then failures, cases, words_checked, skew_words_0 (the words the
 skew step adds to ppm_0's training: the step's length, from the CDR step's pass to the PRBS
-step) and skew_words_max (the longest skew step of any case), and for each ppm case the
+step) and skew_words_max (the longest skew step of any case), for dfe_long
+dfe_h1_error_pct_long (abs(H(h) - p1 / 2) / (p1 / 2) x 100), dfe_updates_long (the update from
+which h stays within H1_TOL_PCT) and dfe_step_words_long (the DFE step's words), and for each ppm case the
 time from the CDR step's start to the lock indicator's pass (cdr_lock_us_*), the time after which
 the data sampling phase stays within 0.125 UI of its mean over the last 512 words
 (phase_settle_us_*) and its largest distance from that mean over those words (phase_dither_ui_*,
@@ -149,10 +182,28 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic_tb")]
 
-from kascaderx import runenv, train  # noqa: E402
+from kascaderx import model_logic, runenv, train  # noqa: E402
+# the rules and the model's side of the checks (kascaderx/cal_rules.py, model_logic.py)
+from kascaderx.cal_rules import idle_counts, idle_live, skew_votes  # noqa: E402,F401
+from kascaderx.model_logic import (edge_phase_ui, fe_rule, idle_live_before,  # noqa: E402,F401
+                                   skew_tables)
 from kascaderx.behav_lane import linear_fe_table  # noqa: E402
 
 PULSE = ROOT / "tests" / "cases" / "pulse_tt.csv"
+# the DFE mode's pulses: constructions from PULSE (model), tests/cases/write_pulse_dfe.py
+PULSE_DFE = {"long": ROOT / "tests" / "cases" / "pulse_dfe_long.csv",
+             "beyond": ROOT / "tests" / "cases" / "pulse_dfe_beyond.csv"}
+# The threshold DAC's tables (mV a code, signed as each slicer's wiring: de, do, xe up, ne, no
+# down), stated figures, not measured: the interface's target of about 1.5 mV a code and at
+# least 90 mV at code 63, with unequal slopes among the five slicers (1.44 to 1.47 mV a code,
+# 90.7 to 92.6 mV at code 63) so that a loop that took one slicer's table for another's shows
+H_STEP_MV = {"de": 1.45, "do": 1.47, "ne": -1.44, "no": -1.46, "xe": 1.45}
+H_TABLES_MV = {s: [round(c * st, 4) for c in range(64)] for s, st in H_STEP_MV.items()}
+H1_TOL_PCT = 20.0             # the trained h against half the first post-cursor (dfe_long)
+DFE = train.read_dfe_defaults()
+DFE_BLOCK_LEN = DFE["DFE_WAIT_WORDS"] + DFE["DFE_BLOCK_WORDS"] + 1     # words an update
+DFE_CONVERGE_UPDATES = 64     # dfe_long: h within H1_TOL_PCT of p1 / 2 from this update on
+DFE_MAX_WORDS = 14000
 NOISE_MV = 5.85               # device noise at the slicer input, rms (lane.model_noise_mv_rms at
                               # ff, the largest of the three corners: see the docstring)
 NOISE_LOW_MV = 4.42           # the smallest (ss)
@@ -227,23 +278,19 @@ CASES = [
      "seed": 22, "noise_mv": NOISE_LOW_MV, "uncal_mv": [0.0, 0.0, EDGE_OFF_MV, EDGE_OFF_MV]},
     {"name": "edge_off_ff", "ppm": 0.0, "offsets_mv": [-6.8, 3.5, -2.2, 9.7], "fe_mv": 26.6,
      "seed": 23, "noise_mv": NOISE_MV, "uncal_mv": [0.0, 0.0, EDGE_OFF_MV, EDGE_OFF_MV]},
+    # the DFE mode (rtl/dfe_lms.sv): "dfe" names the check, "pulse" the lane's pulse response,
+    # dfe_offsets_mv the offsets of ne, no, xe
+    {"name": "dfe_long", "ppm": 0.0, "offsets_mv": [6.1, -9.4, 3.7, -4.5], "fe_mv": 35.0,
+     "seed": 31, "pulse": "long", "dfe": "long", "dfe_offsets_mv": [-7.3, 10.2, 5.6]},
+    {"name": "dfe_bench", "ppm": 0.0, "offsets_mv": [-3.2, 5.5, -8.1, 2.0], "fe_mv": -25.0,
+     "seed": 32, "pulse": "bench", "dfe": "bench", "dfe_offsets_mv": [8.8, -4.6, -11.9]},
+    {"name": "dfe_beyond", "ppm": 0.0, "offsets_mv": [4.9, 1.3, -6.2, 7.7], "fe_mv": 15.0,
+     "seed": 33, "pulse": "beyond", "dfe": "beyond", "dfe_offsets_mv": [-2.5, 6.7, 9.1]},
+    {"name": "dfe_stuck", "ppm": 0.0, "offsets_mv": [-5.1, 8.3, 2.2, -6.6], "fe_mv": -40.0,
+     "seed": 34, "pulse": "long", "dfe": "stuck", "dfe_offsets_mv": [3.4, -8.9, -1.7]},
+    {"name": "dfe_off", "ppm": 0.0, "offsets_mv": [7.4, -2.9, -5.5, 1.1], "fe_mv": 20.0,
+     "seed": 35, "pulse": "bench", "dfe": "off", "dfe_offsets_mv": [12.5, -13.0, 9.9]},
 ]
-
-
-def edge_phase_ui(lane, words=64):
-    """Where the data's transitions cross the mid level on lane (a fresh BehavLane at 0 ppm, its
-    own superposition of the pulse), in UI from the pulse's peak in [-0.5, 0.5): the median over
-    `words` words' worth of PRBS7 bits. A bang-bang loop's unstable equilibrium samples the data
-    there (its edge clock then sits in the eye's centre)."""
-    ui = lane.ui
-    t = np.arange(0.0, words * 32 * ui, 0.25) + 64 * ui
-    v = lane.voltage_mv(t)
-    k = np.nonzero(np.sign(v[:-1]) != np.sign(v[1:]))[0]
-    tc = t[k] + 0.25 * v[k] / (v[k] - v[k + 1])
-    x = (tc - lane.t_peak_ps) / ui
-    x = (x + 0.5) % 1.0 - 0.5
-    # the crossings gather near +-0.5: take them around the circle's point opposite the peak
-    return float((np.median(x % 1.0) + 0.5) % 1.0 - 0.5)
 
 
 def hangup_tables(t_s, v, ckd, cke):
@@ -290,189 +337,33 @@ def operating_offsets(case):
     return [o + u for o, u in zip(case["offsets_mv"], case.get("uncal_mv", [0.0] * 4))]
 
 
-def fe_rule(decide, start=32, max_steps=64):
-    """The calibration rule (interfaces: the same as the slicers') on a decision function of the
-    code: (code where it stops, timed out). decide(code) is True for a high decision."""
-    code, prev, steps = start, None, 0
-    while True:
-        q = bool(decide(code))
-        if prev is not None and q != prev:
-            return code, False
-        if (q and code == 63) or (not q and code == 0) or steps == max_steps:
-            return code, True
-        prev = q
-        code += 1 if q else -1
-        steps += 1
-
-
 def expected_fe_code(table, offsets_mv, trims, step_mv=TRIM_STEP_MV):
-    """The code the front end's calibration should find on the behavioural lane: the data zero
-    (transmitter idle), no noise, the data slicers de and do at their trained codes; the decision
-    is the majority of the word's 32 data decisions (16 from each slicer; a tie reads low), so it
-    is high only when the front end's offset is above both slicers' thresholds."""
-    if len(table) != 64 or len(offsets_mv) != 4 or len(trims) != 4:
-        raise ValueError("expected_fe_code: a 64-code table, four offsets and four trims")
-    thr = [offsets_mv[s] + (trims[s] - 32) * step_mv for s in (0, 1)]
-
-    def decide(code):
-        ones = sum(16 for t in thr if table[code] > t)
-        return ones > 16
-    return fe_rule(decide)
-
-
-def _phi(x):
-    from math import erf, sqrt
-    return 0.5 * (1.0 + erf(x / sqrt(2.0)))
+    """The front end's code without noise (kascaderx/model_logic.py) at this bench's trim step."""
+    return model_logic.expected_fe_code(table, offsets_mv, trims, step_mv)
 
 
 def fe_outcomes(table, offsets_mv, trims, noise_mv=NOISE_MV, words=VOTE_WORDS, z=FE_Z,
                 step_mv=TRIM_STEP_MV):
-    """The set of (code, timed out) that the front end's calibration can end with on the
-    behavioural lane with noise: the data zero, the data slicers de and do at their trained codes,
-    each decision a one with probability Phi((table[code] - threshold) / noise) (1 or 0 with no
-    noise); the reading's decision is high when more than 16 x words of its 32 x words decisions
-    are ones. A reading whose expected count of ones lies within z standard deviations (and half
-    a count) of the tie may read either way: every such branch of the rule is followed."""
-    if len(table) != 64 or len(offsets_mv) != 4 or len(trims) != 4:
-        raise ValueError("fe_outcomes: a 64-code table, four offsets and four trims")
-    if not noise_mv >= 0 or int(words) != words or words < 1:
-        raise ValueError(f"fe_outcomes: noise_mv {noise_mv!r} and words {words!r}")
-    thr = [offsets_mv[s] + (trims[s] - 32) * step_mv for s in (0, 1)]
-    n = 16 * words                  # decisions of one slicer in a reading
-
-    def readings(code):             # the decisions the reading at code can give
-        if noise_mv == 0:
-            ps = [1.0 if table[code] > t else 0.0 for t in thr]
-        else:
-            ps = [_phi((table[code] - t) / noise_mv) for t in thr]
-        mean = n * sum(ps)
-        sd = (n * sum(p * (1 - p) for p in ps)) ** 0.5
-        tie = 16 * words + 0.5
-        if abs(mean - tie) <= z * sd + 0.5 * (sd > 0):
-            return (True, False)
-        return (mean > tie,)
-
-    out = set()
-
-    def walk(code, prev, steps):
-        for q in readings(code):
-            if prev is not None and q != prev:
-                out.add((code, False))
-            elif (q and code == 63) or (not q and code == 0) or steps == 64:
-                out.add((code, True))
-            else:
-                walk(code + (1 if q else -1), q, steps + 1)
-    walk(32, None, 0)
-    return out
+    """The front end's outcomes with noise (kascaderx/model_logic.py) at this bench's noise, words
+    a decision, FE_Z and trim step."""
+    return model_logic.fe_outcomes(table, offsets_mv, trims, noise_mv, words, z, step_mv)
 
 
 def rule_noise_mc(dies=2000, noise_mv=NOISE_MV, words=VOTE_WORDS, slicer_step_mv=1.5,
                   fe_step_mv=6.9, seed=1, cal_noise_mv=None):
-    """A Monte Carlo of the calibration rule with noise (model): for each die, two data slicers
-    with raw offsets uniform in +-40 mV trimmed by offset_cal's rule at slicer_step_mv a code,
-    then a front end with a raw offset uniform in +-150 mV and a linear table of fe_step_mv a code
-    trimmed by fe_cal's rule, decided by those two slicers; every decision a Gaussian draw of
-    noise_mv rms (cal_noise_mv, if given, for the slicers' own calibration: with their inputs
-    shorted after the front end, only the slicer's own noise reaches them), a reading the
-    majority of its 16 x words (slicer) or 32 x words (front end) decisions, ties low. Returns the
-    largest and the 99.9th-percentile magnitudes of the slicers' and of the front end's residual
-    offsets, and the fraction of dies whose front end is left above 10 mV."""
-    rng = np.random.default_rng(seed)
-
-    def rule(decide):
-        code, prev, steps = 32, None, 0
-        while True:
-            q = decide(code)
-            if prev is not None and q != prev:
-                return code
-            if (q and code == 63) or (not q and code == 0) or steps == 64:
-                return code
-            prev, code, steps = q, code + (1 if q else -1), steps + 1
-
-    def p_one(x, sigma=noise_mv):
-        return (1.0 if x > 0 else 0.0) if sigma == 0 else _phi(x / sigma)
-    sc = noise_mv if cal_noise_mv is None else cal_noise_mv
-    sl, fe = [], []
-    for _ in range(int(dies)):
-        thr = []
-        for _s in range(2):
-            o = rng.uniform(-40, 40)
-            c = rule(lambda c: rng.binomial(16 * words, p_one(-(o + (c - 32) * slicer_step_mv), sc))
-                     > 8 * words)
-            thr.append(o + (c - 32) * slicer_step_mv)
-            sl.append(abs(thr[-1]))
-        f0 = rng.uniform(-150, 150)
-
-        def fe_out(c):
-            return f0 - (c - 32) * fe_step_mv
-        c = rule(lambda c: sum(rng.binomial(16 * words, p_one(fe_out(c) - t)) for t in thr)
-                 > 16 * words)
-        fe.append(abs(fe_out(c)))
-    sl, fe = np.array(sl), np.array(fe)
-    return {"slicer_worst_mv": float(sl.max()), "slicer_q999_mv": float(np.quantile(sl, 0.999)),
-            "fe_worst_mv": float(fe.max()), "fe_q999_mv": float(np.quantile(fe, 0.999)),
-            "fe_above_10mv": float(np.mean(fe > 10.0))}
-
-
-def idle_counts(dw, ew, words):
-    """The idle check's counts of fe_cal over a reading (rtl/fe_cal.sv): dw and ew are the
-    reading's data and edge words as (n, 32) arrays of 0 / 1 (bit k of word w at [w, k]); the
-    counts take the first `words` of them. Returns (t2, g, r): pairs (d[k], d[k+2]) that
-    differ; triples with d[k] = d[k+1] != e[k]; the same with the data pair two bits on,
-    d[k+2] = d[k+3] != e[k] (indices modulo 32), k = 0..30."""
-    dw = np.asarray(dw, dtype=int)[:words]
-    ew = np.asarray(ew, dtype=int)[:words]
-    if dw.shape != (words, 32) or ew.shape != (words, 32):
-        raise ValueError(f"idle_counts: need {words} data and edge words of 32 bits")
-    k = np.arange(31)
-    t2 = int(np.sum(dw[:, :30] != dw[:, 2:32]))
-    g = int(np.sum((dw[:, k] == dw[:, k + 1]) & (ew[:, k] != dw[:, k])))
-    a, b = dw[:, (k + 2) % 32], dw[:, (k + 3) % 32]
-    r = int(np.sum((a == b) & (ew[:, k] != a)))
-    return t2, g, r
-
-
-def idle_live(t2, g, r, words):
-    """fe_cal's idle check on a reading's counts over `words` words: live when more than 3/8 of
-    the 30 x words pairs differ (t2) and 8 g < 3 r."""
-    return 8 * t2 > 90 * words and 8 * g < 3 * r
-
-
-def idle_live_before(t2, g, words):
-    """The idle check that stood before (commit 44a03b0): t2 > 3/8 of its pairs and g below 1/8
-    of its 31 x words triples, both over all the reading's words."""
-    return 8 * t2 > 90 * words and 8 * g < 31 * words
+    """The Monte Carlo of the calibration rules with noise (kascaderx/model_logic.py) at this
+    bench's noise and words a decision."""
+    return model_logic.rule_noise_mc(dies, noise_mv, words, slicer_step_mv, fe_step_mv, seed,
+                                     cal_noise_mv)
 
 
 def idle_tables(cals, noise_mv, edge_mv, seed, fe_step_mv=FE_STEP_MV, words=None,
                 fe_range_mv=150.0, resid_mv=0.7):
-    """Decisions of an idle line for the idle check's count (idle_mc): for each of `cals`
-    calibrations, a front end whose offset at the slicer input is f0 - (code - 32) x fe_step_mv
-    (f0 uniform in +-fe_range_mv) and four slicer thresholds, the data slicers' uniform in
-    +-resid_mv (half a trim step: what the calibration leaves) and the edge slicers' edge_mv
-    higher (each with its own +-resid_mv); every decision the offset plus a Gaussian draw of
-    noise_mv rms against its slicer's threshold (data bit k from de for k even, do for k odd; edge
-    bit k from ee, eo alike). Yields, a calibration at a time, (f0, thresholds, words) with words
-    a (64, VOTE_WORDS) array of {e, d} as 64-bit integers (bit k of d at k, of e at 32 + k)."""
+    """An idle line's decisions (kascaderx/model_logic.py) at this bench's front-end step and
+    words a decision (VOTE_WORDS when words is None)."""
     words = VOTE_WORDS if words is None else words
-    if int(cals) != cals or cals < 1 or not noise_mv > 0:
-        raise ValueError(f"idle_tables: cals {cals!r} and noise_mv {noise_mv!r}")
-    rng = np.random.default_rng(seed)
-    sl = np.arange(32) % 2
-    fe_code = np.arange(64)
-    for _ in range(int(cals)):
-        f0 = rng.uniform(-fe_range_mv, fe_range_mv)
-        thr = rng.uniform(-resid_mv, resid_mv, 4)
-        thr[2:] += edge_mv
-        fe = f0 - (fe_code - 32) * fe_step_mv                        # (64,)
-        vd = fe[:, None, None] + rng.normal(0.0, noise_mv, (64, words, 32))
-        ve = fe[:, None, None] + rng.normal(0.0, noise_mv, (64, words, 32))
-        d = (vd > thr[sl]).astype(np.uint64)
-        e = (ve > thr[2 + sl]).astype(np.uint64)
-        sh = np.arange(32, dtype=np.uint64)
-        packed = (np.sum(d << sh, axis=-1, dtype=np.uint64)
-                  | np.sum(e << (sh + np.uint64(32)), axis=-1, dtype=np.uint64))
-        yield f0, thr, packed
+    return model_logic.idle_tables(cals, noise_mv, edge_mv, seed, fe_step_mv, words, fe_range_mv,
+                                   resid_mv)
 
 
 def idle_mc(folder, cals, settings, fe_cal_src=None, seed=1000):
@@ -492,7 +383,7 @@ def idle_mc(folder, cals, settings, fe_cal_src=None, seed=1000):
     cmd = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-P", f"idle_mc_tb.CALS={int(cals)}",
            "-P", f"idle_mc_tb.VOTE={VOTE_WORDS}", "-s", "idle_mc_tb", "-o", str(exe),
            str(ROOT / "benches" / "logic_tb" / "idle_mc_tb.sv"), str(src),
-           str(ROOT / "rtl" / "cal_reader.sv")]
+           str(ROOT / "rtl" / "cal_reader.sv"), str(ROOT / "rtl" / "popcount32.sv")]
     done = subprocess.run(cmd, capture_output=True, text=True)
     if done.returncode != 0:
         raise runenv.SetupError(f"iverilog failed on the idle check's count: "
@@ -527,47 +418,10 @@ def idle_mc(folder, cals, settings, fe_cal_src=None, seed=1000):
 
 
 def idle_stats(t_s, v, noise_mv, fe_mv=(-8.0, -4.0, 0.0, 4.0, 8.0), readings=4, seed=500):
-    """The idle check's counts on live data: the behavioural lane (the bench's pulse, ideal
-    tables, the bench's jitter and aperture, noise_mv rms) at every interpolator code and each
-    front-end offset in fe_mv, `readings` readings of VOTE_WORDS words each, counted over their
-    first VOTE_WORDS - 1 words as fe_cal counts them. Returns the smallest t2 fraction, the
-    largest g fraction, the largest g / r, and the readings that the check finds live against
-    all readings (now, and by the check before)."""
-    from kascaderx.behav_lane import BehavLane
-    ckd = [c * 125.0 / 64 for c in range(64)]
-    cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
-    iw = VOTE_WORDS - 1
-    t2_min, g_max, ratio_max, live, live_before, n = 1.0, 0.0, 0.0, 0, 0, 0
-    for code in range(64):
-        for j, fe in enumerate(fe_mv):
-            lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS, rj_ps=RJ_PS, noise_mv=noise_mv,
-                             seed=seed + 64 * j + code, fe_table_mv=[fe] * 64)
-            for _ in range(readings):
-                dw = np.zeros((VOTE_WORDS, 32), int)
-                ew = np.zeros((VOTE_WORDS, 32), int)
-                for w in range(VOTE_WORDS):
-                    for c in range(4):
-                        d, e = lane.step(code)
-                        dw[w, 8 * c:8 * c + 8] = d
-                        ew[w, 8 * c:8 * c + 8] = e
-                t2, g, r = idle_counts(dw, ew, iw)
-                t2b, gb, _ = idle_counts(dw, ew, VOTE_WORDS)
-                n += 1
-                live += idle_live(t2, g, r, iw)
-                live_before += idle_live_before(t2b, gb, VOTE_WORDS)
-                t2_min = min(t2_min, t2 / (30 * iw))
-                g_max = max(g_max, g / (31 * iw))
-                ratio_max = max(ratio_max, g / r if r else float("inf"))
-    return {"t2_min": t2_min, "g_max": g_max, "ratio_max": ratio_max, "live": live,
-            "live_before": live_before, "readings": n}
-
-
-def skew_tables(skew_ps, cke):
-    """cke_b's table for a case whose cke_b lies skew_ps off cke + 62.5 ps (negative: early), on
-    the edge clock's table cke (ps, modulo 125)."""
-    if not abs(float(skew_ps)) < 31.25 or len(cke) != 64:
-        raise ValueError(f"skew_tables: skew {skew_ps!r} ps and a 64-code table")
-    return [(c + 62.5 + float(skew_ps)) % 125.0 for c in cke]
+    """The idle check's counts on live data (kascaderx/model_logic.py) at this bench's words a
+    decision, aperture and jitter."""
+    return model_logic.idle_stats(t_s, v, noise_mv, VOTE_WORDS, APERTURE_PS, RJ_PS, fe_mv,
+                                  readings, seed)
 
 
 def skew_residual_ps(skew_ps, code, table=SKEW_TRIM_PS):
@@ -595,67 +449,15 @@ def skew_steps(entries):
     return out
 
 
-def skew_votes(dw, ew):
-    """The skew step's votes (rtl/skew_cal.sv) of consecutive words: dw and ew are (n, 32) arrays
-    of 0 / 1 (bit k of word w at [w, k]), the pairs running on across the words' boundaries.
-    Returns (n - 1) values, one a word from the second on (its pairs with the boundary pair
-    before it): the Alexander votes (+1 early: the edge sample equal to the older bit; -1 late)
-    of eo's samples (odd k) less those of ee's (even k)."""
-    dw = np.asarray(dw, dtype=int)
-    ew = np.asarray(ew, dtype=int)
-    if dw.ndim != 2 or dw.shape[1] != 32 or ew.shape != dw.shape or dw.shape[0] < 2:
-        raise ValueError("skew_votes: two or more data and edge words of 32 bits")
-    d = dw.ravel()
-    e = ew.ravel()
-    vote = np.where(d[:-1] != d[1:], np.where(e[:-1] == d[:-1], 1, -1), 0)    # pair k, E[k]
-    sign = np.where(np.arange(vote.size) % 2 == 1, 1, -1)                     # eo +, ee -
-    per = (vote * sign)[31:]                      # from E[31] of word 0 on: word 1's pairs
-    return per[:32 * (dw.shape[0] - 1)].reshape(-1, 32).sum(axis=1)
-
-
 def skew_stats(t_s, v, skews_ps=(-1.0, -0.5, 0.0, 0.5, 1.0), words=2000, seed=600):
-    """The skew step's vote statistics on the behavioural lane (the bench's pulse, ideal tables,
-    jitter, aperture and NOISE_MV): for each residual skew of cke_b (skew_tables), at the
-    interpolator code where the votes of both edge slicers together change from early to late
-    (the CDR's lock point, found over 160 words a code) and at the code after it, `words`
-    words of skew_votes. Returns a list of dicts: skew_ps, code, mean and sd a word."""
-    from kascaderx.behav_lane import BehavLane
-    ckd = [c * 125.0 / 64 for c in range(64)]
-    cke = [(c * 125.0 / 64 + 31.25) % 125.0 for c in range(64)]
-
-    def run(ckeb, code, n, s):
-        lane = BehavLane(t_s, v, ckd, cke, APERTURE_PS, rj_ps=RJ_PS, seed=s, noise_mv=NOISE_MV,
-                         cke_b_phase_ps=ckeb)
-        d, e = [], []
-        for _ in range(4 * n):
-            a, b = lane.step(code)
-            d.append(a)
-            e.append(b)
-        return np.array(d).reshape(n, 32), np.array(e).reshape(n, 32)
-    out = []
-    for sk in skews_ps:
-        ckeb = skew_tables(sk, cke)
-        tot = []
-        for code in range(64):
-            dw, ew = run(ckeb, code, 40, seed)
-            dd, ee = dw.ravel(), ew.ravel()
-            tot.append(int(np.sum(np.where(dd[:-1] != dd[1:],
-                                           np.where(ee[:-1] == dd[:-1], 1, -1), 0))))
-        lock = [c for c in range(64) if tot[c] > 0 and tot[(c + 1) % 64] <= 0]
-        if not lock:
-            raise runenv.SetupError(f"skew_stats: no lock point at a skew of {sk} ps")
-        for code in (lock[0], (lock[0] + 1) % 64):
-            dw, ew = run(ckeb, code, words + 1, seed + 1)
-            x = skew_votes(dw, ew)
-            out.append({"skew_ps": sk, "code": code, "mean": float(x.mean()),
-                        "sd": float(x.std())})
-    return out
+    """The skew step's vote statistics (kascaderx/model_logic.py) at this bench's noise, aperture
+    and jitter."""
+    return model_logic.skew_stats(t_s, v, NOISE_MV, APERTURE_PS, RJ_PS, skews_ps, words, seed)
 
 
 def ideal_code(offset_mv, step_mv=TRIM_STEP_MV):
-    """The trim code whose offset, offset_mv + (code - 32) step, is nearest 0 (within 0..63)."""
-    codes = np.arange(64)
-    return int(codes[np.argmin(np.abs(offset_mv + (codes - 32) * step_mv))])
+    """The ideal trim code (kascaderx/model_logic.py) at this bench's trim step."""
+    return model_logic.ideal_code(offset_mv, step_mv)
 
 
 def read_pulse(path=PULSE):
@@ -850,6 +652,134 @@ def check_skew(case, r):
     return fails
 
 
+def dfe_lane_args(case):
+    """The DFE mode's dict of a case's lane (BehavLane's dfe), or None for a first-mode case."""
+    if "dfe" not in case:
+        return None
+    out = {"offsets_mv": case["dfe_offsets_mv"], "h_tables_mv": H_TABLES_MV}
+    if case["dfe"] == "stuck":
+        out["x_stuck"] = 1
+    return out
+
+
+def half_post_cursor_mv(t_s, v, phase_ui):
+    """Half the first post-cursor, p(t0 + UI) / 2 in mV, of the pulse (t_s, v) at the sampling
+    phase phase_ui (UI from the pulse's peak, as the trace's phase_trace): t0 = the peak's time
+    plus phase_ui UI (the BehavLane's peak: the largest magnitude)."""
+    t_ps = np.asarray(t_s, float) * 1e12
+    vv = np.asarray(v, float)
+    if t_ps.size < 16 or vv.shape != t_ps.shape or not np.all(np.isfinite(vv)):
+        raise ValueError("half_post_cursor_mv: a pulse of 16 or more finite points")
+    if not np.isfinite(phase_ui) or abs(phase_ui) > 0.5:
+        raise ValueError(f"half_post_cursor_mv: phase {phase_ui!r} UI is not within half a UI")
+    t0 = t_ps[int(np.argmax(np.abs(vv)))] + phase_ui * 62.5
+    return float(np.interp(t0 + 62.5, t_ps, vv)) * 1e3 / 2
+
+
+def converge_updates(h_trace, entry_word, target_mv, tol_pct, table=H_TABLES_MV["de"],
+                     block=DFE_BLOCK_LEN):
+    """The updates of the DFE step (block words each, from its entry word) after which h at the
+    pins stays within tol_pct of target_mv (by table, mV a code) to the trace's end; None if the
+    last h is not within it. h_trace: (word, h) at each change."""
+    if not target_mv > 0:
+        raise ValueError(f"converge_updates: target {target_mv!r} mV must be above 0")
+    ok_from = None
+    for w, h in h_trace:
+        inside = abs(table[h] - target_mv) <= tol_pct / 100 * target_mv
+        if inside and ok_from is None:
+            ok_from = w
+        elif not inside:
+            ok_from = None
+    if ok_from is None:
+        return None
+    return max(0, -(-(ok_from - entry_word) // block))
+
+
+def check_dfe(case, r, defaults, t_s, v):
+    """The failed checks of a DFE case, as strings (the first mode's checks of check_case for the
+    cases that train, then the DFE's)."""
+    name = case["name"]
+    kind = case["dfe"]
+    tr = r["trace"]
+    fails = []
+    entries = tr["state_entries"]
+    dfe_at = [w for n, w in entries if n == "dfe"]
+    for k, off in enumerate(case["dfe_offsets_mv"]):
+        got = r["dfe_trims"][k]
+        res = off + (got - 32) * TRIM_STEP_MV
+        if kind == "off":
+            if got != 32:
+                fails.append(f"{name}: the first mode left trim {('ne', 'no', 'xe')[k]} at "
+                             f"{got}, not 32")
+        elif abs(res) > TRIM_TOL_MV:
+            fails.append(f"{name}: trim {('ne', 'no', 'xe')[k]} = {got} leaves {res:+.1f} mV, "
+                         f"more than {TRIM_TOL_MV} mV (ideal code {ideal_code(off)})")
+    if kind == "stuck":
+        if r["status"] != "failed" or r["failed_step"] != "dfe" or not r["dfe_timed_out"]:
+            fails.append(f"{name}: training ended {r['status']} at step {r['failed_step']} "
+                         f"(DFE timed out {r['dfe_timed_out']}), not failed at dfe by its "
+                         f"time-out")
+        tail = [w for n, w in entries if n == "failed"]
+        if len(dfe_at) != 1 or not tail or \
+                not DFE["DFE_TIMEOUT"] - 2 <= tail[0] - dfe_at[0] <= DFE["DFE_TIMEOUT"] + 2:
+            fails.append(f"{name}: the DFE step from word {dfe_at} to the failure {tail}, not "
+                         f"its time-out of {DFE['DFE_TIMEOUT']} words")
+        for s, got in enumerate(r["trims"]):
+            res = case["offsets_mv"][s] + (got - 32) * TRIM_STEP_MV
+            if abs(res) > TRIM_TOL_MV:
+                fails.append(f"{name}: trim {SLICERS[s]} = {got} leaves {res:+.1f} mV")
+        if tr["code_violations"]:
+            fails.append(f"{name}: {tr['code_violations']} code changes off their loop's "
+                         f"update, first {tr['first_violations']}")
+        return fails
+    fails += check_case(case, r, defaults)
+    if kind == "off":
+        if tr["dfe_en_words"] is not None or dfe_at or r["h_code"] != 0 or tr["h_trace"] or \
+                tr["lv_trace"] or tr["dtrim_trace"] or tr["dfe_at_pins"][:3] != [0, 0, 0]:
+            fails.append(f"{name}: the first mode moved the DFE's pins: dfe_en words "
+                         f"{tr['dfe_en_words']}, DFE steps at {dfe_at}, h {r['h_code']}, h trace "
+                         f"{tr['h_trace'][:4]}, lv trace {tr['lv_trace'][:4]}, trims of ne, no, "
+                         f"xe {tr['dtrim_trace'][:4]}, at the pins {tr['dfe_at_pins']}")
+        return fails
+    if len(dfe_at) != 1:
+        fails.append(f"{name}: the DFE step entered at words {dfe_at}, once expected")
+        return fails
+    en = tr["dfe_en_words"]
+    if en is None or en[1] < r["words"] - 2:
+        fails.append(f"{name}: dfe_en high over words {en}, not to the end (word {r['words']})")
+    if tr["dfe_at_pins"][1] != r["h_code"] or tr["dfe_at_pins"][2] != r["lv_code"]:
+        fails.append(f"{name}: h, lv at the pins {tr['dfe_at_pins'][1:3]}, the registers "
+                     f"{r['h_code']}, {r['lv_code']}")
+    phase = float(np.mean(tr["phase_trace"][-512:]))
+    h1 = half_post_cursor_mv(t_s, v, phase)
+    h_mv = H_TABLES_MV["de"][r["h_code"]]
+    r["h1_model_mv"], r["h_mv"] = h1, h_mv
+    if kind == "long":
+        err = abs(h_mv - h1) / h1 * 100
+        r["h1_error_pct"] = err
+        upd = converge_updates(tr["h_trace"], dfe_at[0], h1, H1_TOL_PCT)
+        r["converge_updates"] = upd
+        if err > H1_TOL_PCT or r["dfe_saturated"]:
+            fails.append(f"{name}: h code {r['h_code']} ({h_mv:.1f} mV) against p1 / 2 = "
+                         f"{h1:.1f} mV: {err:.1f} % (at most {H1_TOL_PCT} %), saturated "
+                         f"{r['dfe_saturated']}")
+        if upd is None or upd > DFE_CONVERGE_UPDATES:
+            fails.append(f"{name}: h within {H1_TOL_PCT} % of p1 / 2 from update {upd}, not "
+                         f"within {DFE_CONVERGE_UPDATES}")
+    elif kind == "bench":
+        if r["h_code"] > 2 or not r["dfe_saturated"] or r["dlev_code"] != 63:
+            fails.append(f"{name}: the bench channel (p1 / 2 = {h1:.2f} mV): h code "
+                         f"{r['h_code']} (at most 2 expected), dlev {r['dlev_code']} and "
+                         f"saturated {r['dfe_saturated']} (the level beyond xe's range: 63, "
+                         f"True expected)")
+    elif kind == "beyond":
+        if not r["dfe_saturated"] or r["dlev_code"] != 63:
+            fails.append(f"{name}: p1 / 2 = {h1:.1f} mV beyond the DAC's range: dlev "
+                         f"{r['dlev_code']}, saturated {r['dfe_saturated']} (63, True "
+                         f"expected)")
+    return fails
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
@@ -939,21 +869,28 @@ def main():
     figures = {}
     words_checked = 0
     skew_max = 0
+    pulses = {"bench": (t_s, v)}
+    for key, path in PULSE_DFE.items():
+        pulses[key] = read_pulse(path)
     for case in cases:
         tables = (hang_ckd, hang_cke) if case.get("hangup") else (ckd, cke)
+        c_t, c_v = pulses[case.get("pulse", "bench")]
         skew = {}
         if "skew_ps" in case:
             skew = {"cke_b_phase_ps": skew_tables(case["skew_ps"], tables[1]),
                     "skew_trim_ps": SKEW_TRIM_PS}
-        lane = BehavLane(t_s, v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
+        lane = BehavLane(c_t, c_v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
                          trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
                          noise_mv=case.get("noise_mv", NOISE_MV), fe_table_mv=fe_table(case),
                          idle_ignored=case.get("fails") == "fe_live",
-                         uncal_offsets_mv=case.get("uncal_mv", [0.0] * 4), **skew)
+                         uncal_offsets_mv=case.get("uncal_mv", [0.0] * 4), dfe=dfe_lane_args(case),
+                         **skew)
+        dfe_mode = case.get("dfe") not in (None, "off")
         act = case["name"] == ACTIVITY_CASE
         try:
             r = train.run_case(runner, folder, lane, name=case["name"], boost_code=2,
-                               max_words=MAX_WORDS, check_words=CHECK_WORDS,
+                               max_words=DFE_MAX_WORDS if dfe_mode else MAX_WORDS,
+                               check_words=CHECK_WORDS, dfe=dfe_mode,
                                vcd=folder / f"{case['name']}.vcd" if act else None,
                                activity_words=ACTIVITY_WORDS if act else 0,
                                ovr_pi=e_code if case.get("fails") == "edge" else None,
@@ -962,7 +899,8 @@ def main():
             failures.append(f"{case['name']}: the run did not finish: {exc}")
             continue
         tr = r["trace"]
-        f = check_case(case, r, defaults)
+        f = check_dfe(case, r, defaults, c_t, c_v) if "dfe" in case else \
+            check_case(case, r, defaults)
         if act:
             aw = tr.get("activity_window")
             if aw is None or aw[1] != ACTIVITY_WORDS:
@@ -995,6 +933,25 @@ def main():
               f"{tr['retry_cdr']}, kicks {tr['kicks']}), lock read in {tr['lock_seen_words']} "
               f"words, "
               f"{len(f)} failed checks")
+        if "dfe" in case:
+            ent = tr["state_entries"]
+            dw = [ent[k + 1][1] - w for k, (n, w) in enumerate(ent) if n == "dfe" and k + 1 < len(ent)]
+            print(f"# {case['name']} (DFE mode, {case['dfe']}): h {r['h_code']}"
+                  + (f" ({r['h_mv']:.1f} mV against p1 / 2 = {r['h1_model_mv']:.1f} mV at the "
+                     f"trained phase)" if "h_mv" in r else "")
+                  + f", dlev {r['dlev_code']}, lv {r['lv_code']}, saturated "
+                  f"{r['dfe_saturated']}, timed out {r['dfe_timed_out']}, trims ne, no, xe "
+                  f"{r['dfe_trims']} (ideal {[ideal_code(o) for o in case['dfe_offsets_mv']]}), "
+                  f"DFE step words {dw}, h changes {len(tr['h_trace'])}"
+                  + (f", within {H1_TOL_PCT:.0f} % from update {r['converge_updates']}"
+                     if "converge_updates" in r else ""))
+            if case["dfe"] == "long":
+                if "h1_error_pct" in r:
+                    figures["dfe_h1_error_pct_long"] = r["h1_error_pct"]
+                if r.get("converge_updates") is not None:
+                    figures["dfe_updates_long"] = r["converge_updates"]
+                if dw:
+                    figures["dfe_step_words_long"] = dw[0]
         if case["name"].startswith("ppm_"):
             tag = case["name"].replace("ppm_", "")
             if tr["cdr_lock_words"] is not None:

@@ -14,8 +14,8 @@ pi_step_ps, pi_inl_ps, the worst over the data nets ckd and ckd_b, pi_back_step_
 pi_back_step_code, each data net's step and INL, pi_edge_skew_ps and the odd nets' skews, and a
 comment line naming the nets) and its margins with device noise (die_margin_figures:
 timing_margin_noise_ui, eye_net_noise_mv, and the model_* terms beside them) and its CDR lock
-at +-300 ppm (model_cdr_lock_us), made on the lane at the edge clock's skew trim code that
-training left (model.lock_at_skew). It leaves in its run folder the data of its eye plot and of
+at +-300 ppm (model_cdr_lock_us), made once, on the lane at the edge clock's skew trim code that
+training left (model.lock_at_skew; the model's link leaves them out, lock=False). It leaves in its run folder the data of its eye plot and of
 the die's bathtub with and without the noise (kascaderx/run_plots.py: plot_eye.json,
 plot_bathtub_die.json), from which kascaderx.results draws the sign-off run's plots; --plot and
 --plot-bathtub draw them for a design run.
@@ -420,7 +420,8 @@ def trained_codes(run, folder, die=DIE):
     model.die_budget), and every figure that takes the budget follows. Returns (codes, model
     result, training)."""
     from kascaderx import behav_lane, model, train
-    res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die)
+    # the model's lock runs are made once, below, at the skew code that training leaves
+    res = model.measure_and_model(run, pathlib.Path(folder) / "model", die=die, lock=False)
     lane = behav_lane.BehavLane(**res["lane_params"])
     tr = train.train(lane, pathlib.Path(folder) / "train", boost_code=res["boost_code"])
     if tr["status"] != "done":
@@ -660,6 +661,9 @@ def main(argv=None):
                     help="with --channel: the fit's time gate in ns (kascaderx.touchstone --gate-ns), "
                     "asked for where a long channel's far-end reflections keep the fit from holding "
                     "it; default none")
+    ap.add_argument("--dfe-h-step-mv", type=float,
+                    help="the DFE model on a straight h table of this step (a design run outside "
+                    "signoff, before a measured table; kascaderx/dfe_model.py)")
     ap.add_argument("--plot", help="write the eye plot here")
     ap.add_argument("--plot-bathtub", help="write the die's bathtub with and without device noise "
                     "here (a PNG, from the die's model result; not with --codes)")
@@ -744,6 +748,12 @@ def main(argv=None):
         # 1 when the skew trim's step left its range (rtl/skew_cal.sv: training goes on at the
         # range's end code), 0 when its rule ended inside it
         print(f"train_skew_timed_out = {int(bool(tr['skew_timed_out']))}")
+        # the DFE mode's model for the die on the long bench channel (kascaderx/dfe_model.py;
+        # specification, section 11): its own block runs, in its own folder
+        from kascaderx import dfe_model
+        for k, val in dfe_model.lane_figures(run, folder / "dfe", res, args.die,
+                                             args.dfe_h_step_mv).items():
+            print(f"{k} = {val}" if isinstance(val, int) else f"{k} = {val:.6g}")
     for key in ("boost", *SLICERS, "tfe", "pi", "tsk"):
         print(f"code_{key} = {codes[key]}")
     if args.codes and codes.get("dfe_en"):

@@ -168,10 +168,18 @@ def test_last_lock_words_counts_from_a_kick_in_the_cdr_step():
 
 
 def test_decode_train_fields():
+    zero = {"fe_fail": 0, "dfe_timed_out": 0, "dfe_saturated": 0, "failed_slicer_hi": 0,
+            "fail_mask_hi": 0}
     assert train.decode_train(0b101) == {"retried": 1, "retry_cdr": 0, "fe_not_idle": 1,
-                                         "skew_timed_out": 0}
+                                         "skew_timed_out": 0, **zero}
     assert train.decode_train(0b1010) == {"retried": 0, "retry_cdr": 1, "fe_not_idle": 0,
-                                          "skew_timed_out": 1}
+                                          "skew_timed_out": 1, **zero}
+    # the DFE mode's bits and the front end's time-out (TRAIN[4], once STATUS[15])
+    d = train.decode_train((1 << 4) | (1 << 6) | (1 << 7) | (0b101 << 8))
+    assert d == {"retried": 0, "retry_cdr": 0, "fe_not_idle": 0, "skew_timed_out": 0,
+                 "fe_fail": 1, "dfe_timed_out": 0, "dfe_saturated": 1, "failed_slicer_hi": 1,
+                 "fail_mask_hi": 0b101}
+    assert train.decode_train(1 << 5)["dfe_timed_out"] == 1
 
 
 def test_settle_and_dither_known_trace():
@@ -267,7 +275,7 @@ module tb;
   end
 endmodule
 """
-    got = [int(x) for x in _run_icarus(tmp_path, tb, ["cdr_bbpd.sv"])]
+    got = [int(x) for x in _run_icarus(tmp_path, tb, ["cdr_bbpd.sv", "popcount32.sv"])]
     # third: the pair across the boundary (previous D[31] = 0, this D[0] = 0) makes no vote
     assert got == [32, -32, 0, 0]
 
@@ -301,7 +309,7 @@ module tb;
   end
 endmodule
 """
-    errs, nw, locked = [int(x) for x in _run_icarus(tmp_path, tb, ["prbs7_chk.sv", "prbs7_gen.sv"])]
+    errs, nw, locked = [int(x) for x in _run_icarus(tmp_path, tb, ["prbs7_chk.sv", "prbs7_gen.sv", "popcount32.sv"])]
     # word 0 fails its self-check (no history after reset), words 1..4 pass, the generator is
     # seeded from word 4, words 5..39 are compared (35) and counted a clock later; the all-zero
     # word after them is compared but not yet counted when the counts are read
@@ -414,7 +422,7 @@ module tb;
       .cal_done(1'b1), .cal_fail(4'd0), .tx_idle(tx_idle),
       .fe_start(fe_start), .fe_done(1'b1), .fe_fail(1'b0), .cdr_en(cdr_en),
       .cdr_kick(cdr_kick), .cdr_window(cdr_window), .cdr_locked(cdr_locked),
-      .cdr_parked(cdr_parked), .skew_start(), .skew_done(1'b1), .skew_skip(1'b0),
+      .cdr_parked(cdr_parked), .skew_start(), .skew_done(1'b1), .skew_skip(1'b0), .dfe_mode(1'b0), .dfe_skip(1'b0), .dfe_done(1'b0),
       .chk_en(chk_en),
       .chk_locked(chk_locked), .chk_errors(chk_errors), .chk_words(chk_words), .state(state),
       .failed_step(failed_step), .failed_slicer(failed_slicer), .step_words(step_words),
@@ -470,7 +478,8 @@ def test_train_seq_retry(tmp_path, mode, want):
     tb = tmp_path / "tb.sv"
     tb.write_text(_SEQ_TB)
     exe = tmp_path / "sim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(ROOT / "rtl" / "train_seq.sv")],
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(exe), str(tb),
+                    str(ROOT / "rtl" / "train_seq.sv")],
                    check=True, capture_output=True)
     out = subprocess.run(["vvp", "-n", str(exe), f"+mode={mode}"], check=True, capture_output=True,
                          text=True).stdout
@@ -478,3 +487,22 @@ def test_train_seq_retry(tmp_path, mode, want):
     # state 5 done / 6 failed; failed_step 4 = prbs, 3 = cdr; retried; CDR steps entered; kicks;
     # kicks with cdr_en high (must be none); the retry taken from the CDR step
     assert got == want
+
+
+def test_read_dfe_defaults(tmp_path):
+    d = train.read_dfe_defaults()
+    assert d == {"DFE_WAIT_WORDS": 4, "DFE_BLOCK_WORDS": 16, "DFE_WIN_BLOCKS": 16,
+                 "DFE_BAL_LIM": 8, "DFE_DLEV_START": 32, "DFE_TIMEOUT": 4096}
+    # dfe_lms and train_seq take them from there, and rx_logic leaves them so
+    text = (train.RTL / "dfe_lms.sv").read_text()
+    for name in ("WAIT_WORDS", "BLOCK_WORDS", "WIN_BLOCKS", "BAL_LIM", "DLEV_START"):
+        assert f"parameter int {name:<11} = `DFE_{name}" in text, name
+    assert "DFE_TIMEOUT       = `DFE_TIMEOUT" in (train.RTL / "train_seq.sv").read_text()
+    assert "dfe_lms u_lms (" in (train.RTL / "rx_logic.sv").read_text()
+    bad = tmp_path / "d.svh"
+    bad.write_text((train.RTL / "dfe_defaults.svh").read_text().replace("`define DFE_BAL_LIM 8\n", ""))
+    with pytest.raises(train.TrainError):
+        train.read_dfe_defaults(bad)
+    bad.write_text((train.RTL / "dfe_defaults.svh").read_text().replace("BLOCK_WORDS 16", "BLOCK_WORDS 0"))
+    with pytest.raises(train.TrainError):
+        train.read_dfe_defaults(bad)
