@@ -1,9 +1,13 @@
-* slicer: StrongARM comparator with an SR latch, a 6-bit current trim and an input short for
-* offset calibration. One of four in the lane (de, do, ee, eo).
+* slicer: StrongARM comparator with an SR latch, a 6-bit current trim, a 6-bit threshold DAC
+* with a sign, and an input short for offset calibration. One of four in the first mode's lane
+* (de, do, ee, eo); the DFE mode adds the -h slicers ne, no and the error slicer xe.
 *
 * Ports: in_p in_n (data, differential, common mode 0.45-0.55 V from the equaliser), ck (rail-to-rail
 * clock from clk_buf), cal (high: in_p shorted to in_n), t_0..t_5 (trim code, t_0 the least
-* significant bit, static 0/vdd), q_p q_n (decision, rail to rail), ib (bias current in), vdd, vss.
+* significant bit, static 0/vdd), h_0..h_5 (threshold code, h_0 the least significant bit, static
+* 0/vdd), hs (the threshold's sign, static: high, the code moves the threshold, the in_p - in_n
+* at which the decisions flip, up by H(code); low, down by H(code); code 0: no shift), q_p q_n
+* (decision, rail to rail), ib (bias current in), vdd, vss.
 *
 * Operation. While ck is low the four StrongARM nodes (di_p, di_n under the cross-coupled pair, so_p,
 * so_n above it) are precharged to vdd and equalised, and the NOR latch holds the last decision. The
@@ -48,6 +52,29 @@
 *   trim step, largest of 63         1.388    1.461    1.470 mV         (at most 1.5: met)
 *   trim range, smaller reach        41.65    43.57    44.07 mV         (at least 45: missed)
 *   bench cost                       6.3      5.6      6.4 CPU minutes
+* With the threshold DAC (this cell at commit f1be705), bench `slicer` at tt (`make sim BENCH=slicer
+* CORNER=tt`, schematic), side by side with the unchanged bench of commit 6b77ec8 in a second
+* worktree started at the same time (the DAC at code 0 in every run but its own sweep):
+*                                     f1be705   6b77ec8
+*   raw offset, largest              26.588    26.637 mV      (sigma 13.723 against 13.761)
+*   trimmed offset, largest          4.5683    4.572 mV
+*   trim step, largest of 63         1.3849    1.3881 mV
+*   trim range, smaller reach        41.572    41.651 mV      (0.079 mV less: the two off switches
+*                                                              on di_p, di_n; design note "Slicer:
+*                                                              the threshold DAC at code 0 moved
+*                                                              the trim step")
+*   calibration residual             5.9699    5.9699 %
+*   sensitivity                      0.0223    0.0242 mV      (below the 0.1 mV search: "under 0.1")
+*   aperture                         2.8843    2.8835 ps
+*   threshold DAC, hs high, no mismatch, trim code 32, its 64 codes to 0.01 mV:
+*     shift at code 63 (h_range_mv)  98.26 mV; at codes 1 / 16 / 32 / 48: 1.23 / 17.09 / 38.36 /
+*     64.88 mV; largest step (h_step_mv) 2.702 mV (codes 62-63), smallest 0.875 mV (1-2), mean
+*     1.560 mV; the first step 1.23 mV holds the DAC's turn-on (the switches onto di_p, di_n and
+*     hd joining the selected side); the carry 31-32 1.88 mV against 1.37 / 1.47 mV either side.
+*   bench cost                       431.4     229.8 CPU s    (878 transients against 648: the
+*                                                              threshold sweep's 229, and 0.49
+*                                                              against 0.354 CPU s a transient,
+*                                                              the DAC's 52 devices)
 * Earlier, this cell in bench `slicer` at commit 189c67d (benches/slicer.py run standalone, 20
 * seeds of the mismatch table of then, the front end of then; the offsets of the no-mismatch
 * sweep found to 0.01 mV): equaliser output common mode 0.503 / 0.479 / 0.517 V; raw offset
@@ -90,7 +117,7 @@
 * - The front end was re-tuned to this cell's larger input capacitance (cells/ctle_stage.sp: the
 *   negative capacitance raised from 1.3 to 1.6 fF).
 *
-.subckt slicer in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 q_p q_n ib vdd vss
+.subckt slicer in_p in_n ck cal t_0 t_1 t_2 t_3 t_4 t_5 h_0 h_1 h_2 h_3 h_4 h_5 hs q_p q_n ib vdd vss
 
 * StrongARM core. Input pair slvt 16 fins: the lowest threshold gives the most overdrive at a
 * 0.45-0.55 V input common mode; 16 fins (sigma 7.5 mV a device) because the pair carries the raw
@@ -219,6 +246,92 @@ Ntr_s5n e_5n t_5 vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 
 Ntr_k5p e_5p t_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_k5n e_5n tb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
+* Threshold DAC (the DFE's speculative +-h and the error slicer's level): one set of current
+* sources whose sum the sign steers onto one integrating node. hs high sinks it from di_n, which
+* moves the threshold up (as a higher trim code does), hs low from di_p (down); code 0 draws
+* nothing and the DAC is cut off from di_p, di_n and ib.
+* - Sources: bit k is Nh_k, nmos_lvt l=60n nfin=1 m=2^k, drain on the DAC's node hd, gate on the
+*   DAC's gate line hg; under it its switch Nh_mk (gate h_k, 1 fin a unit, l=20n, as the trim's)
+*   to vss and its park Nh_bk (1 fin, gate hbb_k = not h_k), which holds the source node at hg
+*   while the bit is off (design note "Slicer: trim DAC floating source node").
+* - Gate line: hg is joined to ib by Nhg_t (4 fins, gate en) at every code but 0, where Nhg_d
+*   pulls it to vss: at code 0 ib carries one off switch instead of the DAC's gates and parked
+*   nodes, which, on ib, made the trim step 1.1 % larger (the clocked kick on ib that the trim's
+*   sources and the diode share is smaller with more capacitance on it; bench slicer at tt,
+*   schematic, run with the gates and parks on ib on the working tree of commit 6b77ec8 with
+*   the cell changed: trim_step_mv 1.4054 against 1.3881, trim_range_mv 42.092 against 41.651,
+*   offset_trimmed_mv 4.6557 against 4.572, main's unchanged bench run side by side).
+* - Steering: hd to hxn through Nh_gn (gate hs, 4 fins) and to hxp through Nh_gp (gate hsb); hxn
+*   to di_n through Nh_an and hxp to di_p through Nh_ap (nmos_slvt 2 fins, gate en, the OR of
+*   the six bits: a static NOR6 Nhz_* and the inverter Nhe_*). At code 0 both are off: di_p and
+*   di_n each carry one off 2-fin switch (a 4-fin lvt one there took 0.36 % off the trim step,
+*   2-fin slvt 0.19 %, design runs below). At every other code both are on, so what joins each
+*   integrating node to the DAC does not change with the code (design note "Slicer: the threshold
+*   DAC's switches onto the integrating nodes, one a bit"); the selected side also carries hd.
+*   slvt for the most drive a fin: they carry the DAC's whole current (about 30 uA at code 63).
+* - Unit: a 1-fin l=60n source carries about 1.26 trim units (ib / 30) at the operating point,
+*   chosen so that the range reaches at least 90 mV at tt, the corner of the smallest steps. The
+*   threshold grows faster than the current: a current sunk from one node also lowers that node's
+*   precharge level (design note "Slicer: the threshold DAC's first cut"), so the steps grow from
+*   about 1 mV at the low codes to about 3 mV at the top. A DAC that moves a standing current
+*   between the nodes (as the trim) was tried and not kept (design note "Slicer: a threshold DAC
+*   with a standing current").
+* Static current: 0 at code 0; at code c about c x 0.46 uA at tt (the unit's share of ib_slc),
+* from vdd through the selected node's precharge pmos while ck is low and through the input pair
+* while it is high. Devices: 52 (the cell 137 against 85 before the DAC).
+Nhs_n hsb hs vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhs_p hsb hs vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_gn hxn hs hd vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nh_gp hxp hsb hd vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nh_an di_n en hxn vss nmos_slvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nh_ap di_p en hxp vss nmos_slvt l=20n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
+Nhz_n0 enb h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n1 enb h_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n2 enb h_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n3 enb h_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n4 enb h_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_n5 enb h_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p0 hz_1 h_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p1 hz_2 h_1 hz_1 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p2 hz_3 h_2 hz_2 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p3 hz_4 h_3 hz_3 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p4 hz_5 h_4 hz_4 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhz_p5 enb h_5 hz_5 vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhe_n en enb vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhe_p en enb vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhg_t ib en hg vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
+Nhg_d hg enb vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_0n hbb_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_0p hbb_0 h_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_0 hd hg ha_0 vss nmos_lvt l=60n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m0 ha_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b0 ha_0 hbb_0 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_1n hbb_1 h_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_1p hbb_1 h_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_1 hd hg ha_1 vss nmos_lvt l=60n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m1 ha_1 h_1 vss vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b1 ha_1 hbb_1 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_2n hbb_2 h_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_2p hbb_2 h_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_2 hd hg ha_2 vss nmos_lvt l=60n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m2 ha_2 h_2 vss vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b2 ha_2 hbb_2 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_3n hbb_3 h_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_3p hbb_3 h_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_3 hd hg ha_3 vss nmos_lvt l=60n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m3 ha_3 h_3 vss vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b3 ha_3 hbb_3 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_4n hbb_4 h_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_4p hbb_4 h_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_4 hd hg ha_4 vss nmos_lvt l=60n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m4 ha_4 h_4 vss vss nmos_lvt l=20n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b4 ha_4 hbb_4 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_5n hbb_5 h_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nhb_5p hbb_5 h_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_5 hd hg ha_5 vss nmos_lvt l=60n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_m5 ha_5 h_5 vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b5 ha_5 hbb_5 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+
 * Wire loads: 0.15 fF on every local net; the inputs, the most sensitive nets, scale with wsens.
 Cw_in_p in_p vss {0.15f*wsens}
 Cw_in_n in_n vss {0.15f*wsens}
@@ -264,4 +377,35 @@ Cw_e_4p e_4p vss 0.15f
 Cw_e_4n e_4n vss 0.15f
 Cw_e_5p e_5p vss 0.15f
 Cw_e_5n e_5n vss 0.15f
+Cw_hs hs vss 0.15f
+Cw_hsb hsb vss 0.15f
+Cw_hd hd vss 0.3f
+Cw_hxn hxn vss 0.15f
+Cw_hxp hxp vss 0.15f
+Cw_hg hg vss 0.15f
+Cw_en en vss 0.15f
+Cw_enb enb vss 0.15f
+Cw_hz_1 hz_1 vss 0.15f
+Cw_hz_2 hz_2 vss 0.15f
+Cw_hz_3 hz_3 vss 0.15f
+Cw_hz_4 hz_4 vss 0.15f
+Cw_hz_5 hz_5 vss 0.15f
+Cw_h_0 h_0 vss 0.15f
+Cw_hbb_0 hbb_0 vss 0.15f
+Cw_ha_0 ha_0 vss 0.15f
+Cw_h_1 h_1 vss 0.15f
+Cw_hbb_1 hbb_1 vss 0.15f
+Cw_ha_1 ha_1 vss 0.15f
+Cw_h_2 h_2 vss 0.15f
+Cw_hbb_2 hbb_2 vss 0.15f
+Cw_ha_2 ha_2 vss 0.15f
+Cw_h_3 h_3 vss 0.15f
+Cw_hbb_3 hbb_3 vss 0.15f
+Cw_ha_3 ha_3 vss 0.15f
+Cw_h_4 h_4 vss 0.15f
+Cw_hbb_4 hbb_4 vss 0.15f
+Cw_ha_4 ha_4 vss 0.15f
+Cw_h_5 h_5 vss 0.15f
+Cw_hbb_5 hbb_5 vss 0.15f
+Cw_ha_5 ha_5 vss 0.15f
 .ends slicer

@@ -50,9 +50,11 @@
 * static), on the edge slice's clk_trim on cke_b in rx_clocks (cells/clk_trim.sp); their wires
 * (2 fF each) are in levels/rx_clocks.sp.
 *
-* Transistors: TRANSISTORS (kascaderx/mismatch.py's table of this subcircuit): 1434 before the DFE
-* mode (1386 with clk_buf on the four clock nets, 48 more with the four clk_trim cells), then
-* three slicers, two dfe_sel (16 each), xe's demux_1to4 and dfe_bias.
+* Transistors: 2289 (kascaderx/mismatch.py's table of this subcircuit): 1434 before the DFE mode
+* (1386 with clk_buf on the four clock nets, 48 more with the four clk_trim cells), 1642 with the
+* four slicers' threshold DACs (52 devices each, 137 a slicer), then the DFE mode's: three slicers
+* (411), two dfe_sel (32), xe's demux_1to4 (176, its ckb delay inverters included), dfe_bias (4)
+* and the ckb delay inverters of the de and do demultiplexers (12 each, levels/demux_1to4.sp).
 *
 * Stream order: d_k carries bits 8n+k. The even data demultiplexer gives d_0 d_2 d_4 d_6 on its
 * q_0..q_3 and the odd one d_1 d_3 d_5 d_7; e_k is the edge sample between bits 8n+k and 8n+k+1;

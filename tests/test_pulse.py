@@ -345,7 +345,7 @@ def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
                             slicers="whole")[0].read_text()
     assert full.count(" slicer\n") == 7 and "slicer_load" not in full
     assert full.count(" ib_dfe vdd 0 slicer\n") == 3
-    assert "Xsde slc_p slc_n ck_de cal tlo tlo tlo tlo tlo thi q_de qn_de ib_slc vdd 0 slicer" in full
+    assert "Xsde slc_p slc_n ck_de cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_de qn_de ib_slc vdd 0 slicer" in full
     with pytest.raises(MeasureError):
         pulse.write_deck(run, tmp_path, 1, "x", pulse.pattern_bits(), slicers="half")
     with pytest.raises(MeasureError):
