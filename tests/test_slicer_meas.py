@@ -1065,9 +1065,15 @@ def test_h_job_with_a_die_carries_its_draws_and_its_own_zero(die):
     assert got["table"][2][1] == pytest.approx(bench.sims[0].H(40), abs=0.01)
     cmds = bench.sims[0].s.cmds
     assert f"alter @n.xs.nin_p[delvtrand] = {d['xs.nin_p']:.6e}" in cmds
-    # the lane holds no -h slicer yet: its draws cannot be had, in one line
+    # the lane's -h slicer ne carries its own draws (levels/rx_lane.sp's Xsne), unlike de's
+    dn = mismatch.subset(mismatch.draws(die), "xsne.", "xs.")
+    bench_ne = FakeHBench()
+    sm.h_job(bench_ne, "ne", codes=[0, 1], die=die)
+    assert f"alter @n.xs.nin_p[delvtrand] = {dn['xs.nin_p']:.6e}" in bench_ne.sims[0].s.cmds
+    assert dn["xs.nin_p"] != d["xs.nin_p"]
+    # a slicer the lane does not hold: its draws cannot be had, in one line
     with pytest.raises(sm.MeasureError):
-        sm.h_job(FakeHBench(), "ne", codes=[0, 1], die=die)
+        sm.h_job(FakeHBench(), "zz", codes=[0, 1], die=die)
 
 
 @pytest.mark.parametrize("codes", [[64], [-1, 3], [True, 2], ["3"], [1.5], [], None])
