@@ -82,6 +82,30 @@ TFE_PINS = " ".join(f"tfe_{k}" for k in range(6))   # the front end's trim code 
 # pass through singular matrices (at the slicers' calibration-switch gates) on some corners.
 # Skipping both (noopiter, gminsteps=0) converges at once on every corner tried.
 OP_OPTIONS = ".option noopiter gminsteps=0"
+# With the DFE mode's three slicers and dfe_bias on the decks (seven slicers' latches, ib_dfe's
+# mirror), source stepping alone failed at tt on the ac deck of boost code 2 ("trouble with node
+# xbias.pg"), while the same deck with gmin stepping allowed converged: a deck whose operating
+# point fails with OP_OPTIONS is run once more with OP_FALLBACK (run_deck; design note
+# "Front end decks: the operating point with seven slicers").
+OP_FALLBACK = ".option noopiter"
+
+
+def run_deck(deck, run):
+    """ngspice on a front-end deck (its log beside it): where the operating point fails and the
+    deck holds OP_OPTIONS, the deck is written again as NAME_gmin.sp with OP_FALLBACK in its
+    place (the same output files) and run once more; its log's text is returned. Any other
+    failure, or the second run's, raises as runenv.ngspice does."""
+    deck = pathlib.Path(deck)
+    try:
+        return runenv.ngspice(deck, run, deck.with_suffix(".log"))
+    except runenv.SetupError as exc:
+        text = deck.read_text()
+        if "operating point" not in str(exc).lower() or OP_OPTIONS not in text.splitlines():
+            raise
+    again = deck.with_name(deck.stem + "_gmin.sp")
+    again.write_text("\n".join(OP_FALLBACK if ln == OP_OPTIONS else ln
+                               for ln in text.splitlines()) + "\n")
+    return runenv.ngspice(again, run, again.with_suffix(".log"))
 
 
 # --------------------------------------------------------------------------- deck parts
@@ -271,7 +295,7 @@ def peaking(run, folder, code, netlist=None, tag=""):
     peak_db, f3db_ghz, dc_gain_db (from the pads), h_dc, h_8g."""
     code_bits(code)
     deck, out = write_peaking_deck(run, folder, code, netlist, tag)
-    runenv.ngspice(deck, run, deck.with_suffix(".log"))
+    run_deck(deck, run)
     f, w = read_ac(out)
     if f[-1] < 1e11 * (1 - 1e-6):
         raise MeasureError(f"the ac sweep stopped at {f[-1]:.4g} Hz, short of 100 GHz")
@@ -843,7 +867,7 @@ def headroom(run, folder, code, devices=None):
     code_bits(code)
     devs = headroom_devices() if devices is None else devices
     deck, out = write_headroom_deck(run, folder, code, devs)
-    runenv.ngspice(deck, run, deck.with_suffix(".log"))
+    run_deck(deck, run)
     names = ["v(pad_p)", "v(pad_n)", "v(slc_p)", "v(slc_n)"]
     for dv in devs:
         names += [f"@{dv['path']}[vdssat]", f"@{dv['path']}[ids]"]
@@ -957,7 +981,7 @@ def bias_pole(run, folder, code=OFFSET_CODE, net=BIAS_POLE_NET):
     (pole_from_impedance on write_bias_pole_deck's sweep)."""
     code_bits(code)
     deck, out = write_bias_pole_deck(run, folder, code, net)
-    runenv.ngspice(deck, run, deck.with_suffix(".log"))
+    run_deck(deck, run)
     f, w = read_wrdata(out, ["zb"])
     if f[-1] < 1e11 * (1 - 1e-6):
         raise MeasureError(f"the ac sweep stopped at {f[-1]:.4g} Hz, short of 100 GHz")

@@ -801,7 +801,7 @@ def frontend_ac(run, folder, codes, pad_dc_v, draws=None, tfe=None):
     def one(code):
         deck, outs = write_frontend_ac_deck(run, folder, code, pad_dc_v,
                                             tfe=None if tfe is None else int(tfe[code]), draws=draws)
-        runenv.ngspice(deck, run, deck.with_suffix(".log"))
+        frontend_meas.run_deck(deck, run)
         f, h, y = read_frontend_ac(outs)
         return {"f_hz": f.tolist(), "h_re": h.real.tolist(), "h_im": h.imag.tolist(),
                 "y_re": y.real.tolist(), "y_im": y.imag.tolist(), "pad_dc_v": float(pad_dc_v),

@@ -525,3 +525,45 @@ def test_die_frontend_trims_on_a_stand_in(tmp_path, monkeypatch):
         fm.die_frontend_trims(FakeRun(tmp_path), tmp_path, 4, codes=(0, 4))
     with pytest.raises(MeasureError):
         fm.die_frontend_trims(FakeRun(tmp_path), tmp_path, 4, codes=())
+
+
+def test_run_deck_retries_the_operating_point_with_gmin_stepping(tmp_path, monkeypatch):
+    from kascaderx import frontend_meas as fm, runenv
+    deck = tmp_path / "fe.sp"
+    deck.write_text("* deck\n" + fm.OP_OPTIONS + "\nR1 a 0 1\n.end\n")
+    seen = []
+
+    def fake(d, run, log):
+        seen.append(d.name)
+        if fm.OP_OPTIONS in d.read_text().splitlines():
+            raise runenv.SetupError("ngspice failed on fe.sp: The operating point could not be simulated")
+        return "ok " + d.name
+    monkeypatch.setattr(runenv, "ngspice", fake)
+    assert fm.run_deck(deck, None) == "ok fe_gmin.sp"
+    assert seen == ["fe.sp", "fe_gmin.sp"]
+    again = (tmp_path / "fe_gmin.sp").read_text().splitlines()
+    assert fm.OP_FALLBACK in again and fm.OP_OPTIONS not in again and "R1 a 0 1" in again
+
+
+def test_run_deck_raises_other_failures_and_a_second_failure(tmp_path, monkeypatch):
+    from kascaderx import frontend_meas as fm, runenv
+    deck = tmp_path / "fe.sp"
+    deck.write_text(fm.OP_OPTIONS + "\n.end\n")
+
+    def other(d, run, log):
+        raise runenv.SetupError("ngspice failed: unknown subckt")
+    monkeypatch.setattr(runenv, "ngspice", other)
+    with pytest.raises(runenv.SetupError, match="unknown subckt"):
+        fm.run_deck(deck, None)
+
+    def always_op(d, run, log):
+        raise runenv.SetupError(f"ngspice failed on {d.name}: The operating point could not be simulated")
+    monkeypatch.setattr(runenv, "ngspice", always_op)
+    with pytest.raises(runenv.SetupError, match="fe_gmin.sp"):
+        fm.run_deck(deck, None)
+    # a deck without the options line is not rewritten
+    plain = tmp_path / "plain.sp"
+    plain.write_text(".end\n")
+    with pytest.raises(runenv.SetupError, match="plain.sp"):
+        fm.run_deck(plain, None)
+    assert not (tmp_path / "plain_gmin.sp").exists()
