@@ -34,9 +34,11 @@
 * input (1 + 2 fins) and about 1.2 fF of wire: 2 fins on every AOI device, so that each pull-down
 * stack of two and each pull-up pair in series have about one 1-fin device's drive into about
 * 2 fF, for a stage delay near a slicer output inverter's. Its a_n / b_n input is 2n + 2p fins on
-* the slicer's q_n, about the flip-flop input (1n + 1p) that its q_p drove in the first mode plus
-* 2 fins: the SR latch's 5-fin pull-ups and 2-fin pull-downs move it within a few ps (design deck
-* benches/design/dfe_sel_timing.py). The nor (1-fin nmos, 2-fin pmos in series for the rise) and
+* the slicer's q_n, the flip-flop input (1n + 1p) that q_p drove in the first mode plus 2 fins.
+* Measured (benches/design/dfe_sel_timing.py, schematic, commit ba44159's cells; design note "DFE
+* selection timing"): the slicer's clock-to-output into it, largest, 32.2 / 42.4 / 26.0 ps at tt /
+* ss / ff; the data path (q_n to q) 22.3 / 31.0 / 17.2 ps; the select path (s to q) 38.5 / 53.0 /
+* 29.5 ps. The nor (1-fin nmos, 2-fin pmos in series for the rise) and
 * the sh inverter (2n/2p) drive the AOI's select gates (4 fins each side). All lvt, l = 20 nm
 * (the slicer's latch is lvt; the data path sits in the budget).
 * Every internal net carries its 0.15 fF local wire load; the ports' wires are the level above's.
