@@ -101,6 +101,14 @@ def clock_wave(delay, per=CK_PERIOD, tr=CK_EDGE, high="{vdd}"):
     return f"u(time-{delay:.6e})*{wave}" if delay > 0 else wave
 
 
+# The deck's supply node. Not `vdd`: on an instance of more than 100 nodes ngspice 45 reads a
+# node token from the 101st on as the parameter of that name where one exists (the header's
+# .param vdd), so the lane's vdd port (its 120th) became a node named "{vdd}" that nothing
+# drove and the whole lane sat at 0 V (docs/notes/lane-deck-param-node.md; tests/
+# test_lane_codes.py). A name that no parameter has is read as a node.
+SUPPLY = "vsup"
+
+
 def bits_of(code, width=6):
     return [(code >> k) & 1 for k in range(width)]
 
@@ -159,8 +167,8 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
         src.append(f"B{name} {name}_s 0 V = {clock_wave(CK_PERIOD * ph / 360)}")
         src.append(f"R{name} {name}_s {name} 100")
     # Reference current into iref from vdd, with 1 MOhm across the source.
-    src.append(f"Iref vdd iref DC {IREF:g}")
-    src.append("Rref vdd iref 1meg")
+    src.append(f"Iref {SUPPLY} iref DC {IREF:g}")
+    src.append(f"Rref {SUPPLY} iref 1meg")
     ports = (["pad_p", "pad_n", "ck0", "ck90", "ck180", "ck270", "iref", "b1_0", "b1_1",
               "b2_0", "b2_1", "cal"]
              + [f"{s}_{k}" for s in ("tde", "tdo", "tee", "teo") for k in range(6)]
@@ -170,7 +178,7 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
              + pi_code.names("pi")
              + [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]
              + [f"x_{k}" for k in range(4)]
-             + ["ck2g", "ck500m", "vdd", "0"])
+             + ["ck2g", "ck500m", SUPPLY, "0"])
     loads = [f"Cl_{n} {n} 0 1f" for n in [f"d_{k}" for k in range(8)] + [f"e_{k}" for k in range(8)]
              + [f"x_{k}" for k in range(4)] + ["ck2g", "ck500m"]]
     probes = ["v(xlane.slc_p)", "v(xlane.slc_n)", "v(ck2g)", "v(xlane.ckd)", "i(vdd)"] + \
@@ -192,7 +200,7 @@ def write_deck(run, folder, codes, tstop=None, draws=None, ic=None, op_only=Fals
         # 10 uV keep Newton at about 3.5 iterations a time point instead of 10:
         # docs/notes/lane-operating-point.md
         ".option rshunt=1e9 itl1=500 abstol=1e-10 vntol=1e-5",
-        "Vdd vdd 0 {vdd}",
+        f"Vdd {SUPPLY} 0 {{vdd}}",
         "Xtx tx_p tx_n tx_prbs7",
         "Xch tx_p tx_n pad_p pad_n channel",
         *src,

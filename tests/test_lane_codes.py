@@ -1,6 +1,7 @@
 """The lane's own small measurements: the model-against-transistor eye error and the parsing of
 a design run's codes."""
 import math
+import re
 
 import pytest
 
@@ -144,8 +145,15 @@ def test_deck_wires_every_lane_port_in_order(tmp_path):
     wired = xl.split()[1:-1]
     ports = _lane_ports()
     assert len(ports) == 121 and len(wired) == len(ports)
-    # the deck's ground stands for vss; every other port by its own name, in order
-    assert [("vss" if w == "0" else w) for w in wired] == ports
+    # the deck's ground stands for vss and its supply node for vdd; every other port by its own
+    # name, in order
+    assert wired[-2:] == [lane.SUPPLY, "0"]
+    assert [{"0": "vss", lane.SUPPLY: "vdd"}.get(w, w) for w in wired] == ports
+    # no node past the 100th on the instance may carry a parameter's name (ngspice 45 reads it
+    # as that parameter): the header's and the cells' parameters
+    params = {"vdd", "rfac", "cfac", "wsens"}
+    assert not params & {w.lower() for w in wired[100:]}
+    assert f"Vdd {lane.SUPPLY} 0 {{vdd}}" in lines
     i = ports.index("tsk_3")
     assert ports[i + 1:i + 32] == lane.lane_dfe_ports()
     assert ports[ports.index("e_7") + 1:ports.index("e_7") + 5] == ["x_0", "x_1", "x_2", "x_3"]
@@ -171,3 +179,30 @@ def test_deck_codes_first_mode_and_dfe(tmp_path):
     assert [_level(dfe, f"lv_{k}") for k in range(6)] == ["0", "0", "0", "{vdd}", "0", "{vdd}"]
     assert [_level(dfe, f"tne_{k}") for k in range(6)] == ["{vdd}"] + ["0"] * 5
     assert [_level(dfe, f"tno_{k}") for k in range(6)] == ["0"] + ["{vdd}"] * 5
+
+
+def _wide_instance_mid(tmp_path, supply):
+    """ngspice on a 121-node instance whose 120th node is `supply` (driven at 0.7 V) and whose
+    subcircuit divides its vdd port by two: the divider's mid-point (V)."""
+    import subprocess
+    n = 121
+    ports = [f"p{k}" for k in range(n - 2)] + ["vdd", "vss"]
+    deck = tmp_path / f"wide_{supply}.sp"
+    deck.write_text("* wide\n.param vdd=0.7\n"
+                    f".subckt big {' '.join(ports)}\nR1 vdd mid 1k\nR2 mid vss 1k\n.ends big\n"
+                    f"Vdd {supply} 0 {{vdd}}\n"
+                    f"Xb {' '.join(f'n{k}' for k in range(n - 2))} {supply} 0 big\n"
+                    ".control\nop\nprint v(xb.mid)\n.endc\n.end\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                         cwd=tmp_path, env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    m = re.search(r"v\(xb\.mid\)\s*=\s*(\S+)", out.stdout)
+    assert m, out.stdout + out.stderr
+    return float(m.group(1))
+
+
+def test_the_supply_node_is_read_as_a_node_past_the_hundredth(tmp_path):
+    # the lane deck's supply name reaches the subcircuit; `vdd` there would be read as the
+    # parameter and leave the port undriven (the reason for lane.SUPPLY)
+    assert _wide_instance_mid(tmp_path, lane.SUPPLY) == pytest.approx(0.35, abs=1e-6)
+    assert _wide_instance_mid(tmp_path, "vdd") == pytest.approx(0.0, abs=1e-6)
