@@ -37,9 +37,10 @@
 * (kascaderx/pi_code.py's order and function) stand where the binary code's pi_0 .. pi_5 stood, as
 * the page "kascaderx blocks and ports" allows for a decoded code (cells/pi_slice.sp says why). With
 * the DFE mode's 31 static code ports after tsk_3 and its four x streams after e_7, this
-* subcircuit has 121 ports (86 before the DFE, 82 before the skew trim's tsk_0 .. tsk_3); ngspice
-* 45 reads them on one instance (the lane deck's node voltages at its operating point are the
-* check). The interpolator code's and the skew trim's wires (2 fF each) are in levels/rx_clocks.sp.
+* subcircuit has 121 ports (86 before the DFE, 82 before the skew trim's tsk_0 .. tsk_3). ngspice
+* 45 reads them on one instance, but a node from the 101st on that has a parameter's name is read
+* as that parameter: the deck's supply node is not called vdd (kascaderx/lane.py SUPPLY; design
+* note "Lane deck: the supply port read as a parameter past the hundredth node"). The interpolator code's and the skew trim's wires (2 fF each) are in levels/rx_clocks.sp.
 *
 * DFE codes (static, from the logic's registers, each bit's wire 2 fF here): dfe_en; h_0 .. h_5
 * (the speculative threshold offset, h_0 the LSB) to de, do (hs high) and ne, no (hs low); lv_0 ..
