@@ -65,8 +65,9 @@ def test_lane_deck_drives_the_decoded_interpolator_code(tmp_path):
         xl = next(x for x in lines if x.startswith("Xlane ")).split()[1:-1]
         text = (runenv.ROOT / "levels" / "rx_lane.sp").read_text().replace("\n+", " ")
         sub = next(x for x in text.splitlines() if x.startswith(".subckt rx_lane ")).split()[2:]
-        assert len(xl) == len(sub) == 86
-        assert [a for a, b in zip(xl, sub) if a != b] == ["0"]       # vss is the deck's ground
+        assert len(xl) == len(sub) == 121
+        # vdd is the deck's supply node (lane.SUPPLY), vss its ground
+        assert [a for a, b in zip(xl, sub) if a != b] == [lane.SUPPLY, "0"]
     on = [n for n, x in zip(pi_code.names("pi"), pi_code.enables(9).values()) if x]
     assert on == ["pi_ip_1", "pi_ip_2", "pi_ip_e", "pi_qp_0", "pi_qp_3"]
 
@@ -142,6 +143,8 @@ def test_lane_deck_drives_the_skew_trim(tmp_path):
             assert f"Rtsk_{k} tsk_{k}_s tsk_{k} 1k" in lines
         xl = next(x for x in lines if x.startswith("Xlane ")).split()[1:-1]
         i = xl.index("tfe_5")
-        assert xl[i + 1:i + 6] == ["tsk_0", "tsk_1", "tsk_2", "tsk_3", "pi_ip_0"]
+        # the skew trim, then the DFE mode's codes (dfe_en first), then the interpolator's
+        assert xl[i + 1:i + 6] == ["tsk_0", "tsk_1", "tsk_2", "tsk_3", "dfe_en"]
+        assert xl[i + 5 + 31] == "pi_ip_0"
     with pytest.raises(Exception):
         lane.write_deck(run, tmp_path, dict(base, tsk=16))
