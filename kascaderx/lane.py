@@ -315,14 +315,18 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
         # bit j0 - 1 stands as the first compared bit's previous bit
         dfe_eye = measure.fold_dfe_eye(t, vd, sent[j0 - 1:j1 + 1], tx.start(j0 - 1) + d,
                                        float(h_mv) * 1e-3)
-        # the first post-cursor as the waveform shows it: at the plain eye's best phase, the
-        # mean of the bits after a 1 less the mean after a 0 (the other cursors average out
-        # over the PRBS), p(t0 + UI) of the full-swing pulse; h's target is half of it
-        win = sent[j0 - 1:j1 + 1]
-        at = tx.start(j0) + d + eye.best_phase + np.arange(j1 - j0 + 1) * UI
-        vals = np.interp(at, t, vd)
-        prev = np.asarray(win[:-1])
-        p1_mv = (vals[prev == 1].mean() - vals[prev == 0].mean()) * 1e3
+        # the first post-cursor as the waveform shows it: at a phase, the mean of the bits
+        # after a 1 less the mean after a 0 (the other cursors average out over the PRBS),
+        # p(t0 + UI) of the full-swing pulse; h's target is half of it. Read at the DFE eye's
+        # phase (the mean of its two subsets' best phases) and at the plain eye's.
+        prev = np.asarray(sent[j0 - 1:j1])
+
+        def p1_at(phase):
+            at = tx.start(j0) + d + phase + np.arange(j1 - j0 + 1) * UI
+            vals = np.interp(at, t, vd)
+            return (vals[prev == 1].mean() - vals[prev == 0].mean()) * 1e3
+        dfe_phase = 0.5 * (dfe_eye.after_one.best_phase + dfe_eye.after_zero.best_phase)
+        p1_mv, p1_plain_mv = p1_at(dfe_phase), p1_at(eye.best_phase)
     # Energy over whole 2 GHz cycles inside the compared window.
     e0, e1 = measure.whole_cycles(edges, pad_centre[0], pad_centre[-1])
     energy = measure.energy_per_bit(t, w["i(vdd)"], vdd, e0, e1)
@@ -347,6 +351,8 @@ def measure_lane(run, folder, sent, tx, tstop, probes, chan_delay, pi_code, plot
             "dfe_eye_after_zero_phase_ps": dfe_eye.after_zero.best_phase * 1e12,
             "dfe_h_mv": float(h_mv),
             "dfe_p1_mv": float(p1_mv),
+            "dfe_p1_plain_phase_mv": float(p1_plain_mv),
+            "eye_best_phase_ps": eye.best_phase * 1e12,
         })
     # Where the data clock samples against the eye's centre, for the interpolator code's rule:
     # both as phases within one UI from t = 0 (the bench's 0 degree clock rises at 0).

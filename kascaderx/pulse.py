@@ -298,8 +298,8 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
         if slicers == "load":
             lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal ib_dfe vdd 0 slicer_load")
     if slicers != "load":
-        lines += dfe_load.whole_slicer_lines({sl: f"ck_{sl}" for sl in dfe_load.NAMES}, sep="_",
-                                             prefix="Xs")
+        # on rx_lane's instance names (Xsne, ...), as deck_draws keys their draws
+        lines += dfe_load.whole_slicer_lines({sl: f"ck_{sl}" for sl in dfe_load.NAMES}, prefix="Xs")
     out = folder / f"{tag}.txt"
     # The operating point's start (start_options): its first plain Newton try can meet a
     # singular matrix at a node that only gates drive (a slicer's calibration inverter), and so

@@ -345,6 +345,13 @@ def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
                             slicers="whole")[0].read_text()
     assert full.count(" slicer\n") == 7 and "slicer_load" not in full
     assert full.count(" ib_dfe vdd 0 slicer\n") == 3
+    # the DFE slicers on rx_lane's instance names, so that their draws (xsne. ...) land
+    assert all(any(ln.startswith(f"Xs{sl} slc_p slc_n ck_{sl} ") for ln in full.splitlines())
+               for sl in ("ne", "no", "xe"))
+    whole_d = pulse.deck_draws(table, slicers="whole")
+    fd = pulse.write_deck(run, tmp_path, 1, "fulld", pulse.pattern_bits(), slicers="whole",
+                          draws=whole_d)[0].read_text()
+    assert f"alter @n.xsne.nin_p[delvtrand] = {table['xsne.nin_p']:.6e}" in fd
     assert "Xsde slc_p slc_n ck_de cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_de qn_de ib_slc vdd 0 slicer" in full
     with pytest.raises(MeasureError):
         pulse.write_deck(run, tmp_path, 1, "x", pulse.pattern_bits(), slicers="half")
