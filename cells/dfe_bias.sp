@@ -19,8 +19,11 @@
 *   Ncp    nmos_lvt l=80n nfin=1 m=30, gate ib_ref: the slicer diode's copy; its drain sits on the
 *          pmos diode (about vdd less 0.3 V) where the slicer's diode sits at its own gate
 *          voltage: the copy's longer drain voltage costs a few % of current through its output
-*          conductance at l=80n (the lane's operating point gives the currents: design note "DFE
-*          selection timing").
+*          conductance at l=80n. Measured (benches/design/dfe_bias_op.py CORNER, schematic,
+*          operating point, no mismatch, commit 995197e's cells): the four slicers on ib_slc
+*          10.970 / 7.083 / 16.253 uA each, the three on ib_dfe 11.116 / 7.260 / 16.562 uA, 1.33 /
+*          2.50 / 1.90 % more, at tt / ss / ff (their trim and threshold steps so that much
+*          larger).
 *   Ncs    nmos_lvt l=20n nfin=1 m=30, gate vdd: the copy of the slicer diode's switch.
 *   Npd    pmos_lvt l=80n nfin=4: the diode, about 3 uA a fin at tt (11 uA), so its source-gate
 *          voltage stays near threshold and the mirror's output (ib_out at the slicers' diode

@@ -23,7 +23,8 @@ WORK = ROOT / "build" / "design" / "dfe_bias_op" / corner
 run = runenv.standalone(corner, WORK, cells=["slicer", "bias_gen", "dfe_bias"])
 FIRST, DFE = ("de", "do", "ee", "eo"), ("ne", "no", "xe")
 lines = [f"* dfe_bias operating point, corner {corner}", runenv.include(run.header),
-         runenv.include(run.netlist), ".option rshunt=1e9 itl1=500", "Vdd vdd 0 {vdd}",
+         runenv.include(run.netlist), runenv.wsens_param(run), ".option rshunt=1e9 itl1=500",
+         "Vdd vdd 0 {vdd}",
          "Iref vdd iref DC 20u", "Rref vdd iref 1meg",
          "Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd 0 bias_gen",
          *(f"Cw_{n} {n} 0 3.5f" for n in ("ib_ls", "ib_eq1", "ib_eq2", "ib_slc", "ib_pid", "ib_pie")),
