@@ -32,7 +32,11 @@ main cursor; the error slicer's decisions are not compared here).
 | where the eye's centre asks the interpolator code to be | 6 (the run's 63) |
 | CPU of the transient | 672.0 s (694.2 s with the operating point); 11323 time points; 2289 transistors |
 
-The DFE eye lies 13.0 mV above the plain eye of the same waveform, short of the pulse's
-prediction of the DFE's gain (20.2 mV) because the run's phase (code 63) sits about 7 codes from
-the centre its eye asks for, where the post-cursor is smaller; the bits were all right there.
+The DFE eye lies 13.0 mV above the plain eye of the same waveform. Each is read at its own best
+phase (the fold's grid, whatever the interpolator code): the subsets' at 26.5 and 27.5 ps, the
+plain eye's at 36.0 ps, where the post-cursor it suffers is 5.5 mV rather than 20.1, so the two
+differ by less than the post-cursor at the DFE's phase. The pulse runs' 67.6 and 47.4 mV compare
+both at the DFE's phase; the model against the transistors at the same codes and phase is bench
+dfe's dfe.pd_eye_error_pct, not made here. The sampling phase of the run (code 63) sits 7 codes
+(13.7 ps) from the plain eye's centre; the bits were all right there.
 Not run: the DFE mode with a die's draws and trained codes (bench dfe's), tt and ff.
