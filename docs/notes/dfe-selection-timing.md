@@ -64,6 +64,8 @@ skew figures of the document "Dies" reach 8.8 ps, and the lane's own ckd_b-to-ck
 **What the deck does not cover.** Its slicers decide at 32 mV of overdrive or more: a decision
 nearer its threshold takes longer (a StrongARM's regeneration, about its time constant for each
 halving of the overdrive), which the 19.8 ps of set-up slack at ss covers for about two to three
-halvings more. Mismatch of the slicers, dfe_sel and the flip-flops is not drawn here. The runs
-were made before the slicer's threshold DAC (its two switches on the integrating nodes) was
-merged; the lane runs (bench lane, the DFE mode's design run) are on the DAC's cell.
+halvings more. Mismatch of the slicers, dfe_sel and the flip-flops is not drawn here. The table's
+runs were made before the slicer's threshold DAC (its two switches on the integrating nodes) was
+merged; run again at ss on the DAC's cell (the DAC at code 0, commit e7a449c): clock-to-output
+42.4 / 29.5 ps, data path 31.0 / 4.4, select path 53.0 / 49.5, capture 109.4 / 109.2, set-up
+slack 19.7 ps, hold slack 48.9 ps, 0 errors in 144: as before to 0.1 ps.
