@@ -95,20 +95,51 @@ def long_runs(run, folder, res, draws, codes=CODES, fixture=runenv.FIXTURE_CHANN
             "tfe": tfe}
 
 
+def _responses(runs, code):
+    r = runs["responses"][code]
+    ac = runs["frontend_ac"][code]
+    return model.Responses(
+        r["t"], r["pulse"], r["rise"], r["fall"], r["zero_level_v"], r.get("ones_level_v"),
+        r.get("after_pulse_ui"), r.get("step_ui"),
+        tail=model.LinearTail(runs["channel"], ac), zero_start_ui=r.get("zero_start_ui"),
+        ref_window_ui=r.get("ref_window_ui"))
+
+
 def responses_of(runs):
     """{code: model.Responses} of the long runs, each carried past its span by its LinearTail."""
     out = {}
-    for code, r in runs["responses"].items():
-        ac = runs["frontend_ac"][code]
+    for code in runs["responses"]:
         try:
-            out[int(code)] = model.Responses(
-                r["t"], r["pulse"], r["rise"], r["fall"], r["zero_level_v"], r.get("ones_level_v"),
-                r.get("after_pulse_ui"), r.get("step_ui"),
-                tail=model.LinearTail(runs["channel"], ac), zero_start_ui=r.get("zero_start_ui"),
-                ref_window_ui=r.get("ref_window_ui"))
+            out[int(code)] = _responses(runs, code)
         except model.ModelError as exc:
             raise dfe_eq.DfeModelError(f"long channel, boost code {code}: {exc}") from exc
     return out
+
+
+def modelled_runs(runs):
+    """The long runs split by what the model can carry: (runs of the boost codes whose responses
+    pass model.Responses' checks, {code: the check's message} of those refused). A refused code
+    (on the long channel with the seven slicers' load: boost code 1 at tt, whose step keeps a
+    2.3 ns memory where the check allows 2 ns; schematic, die 1, dfe-lane's bench lane run) is
+    left out of the DFE pick and of the off eye's link, and the caller prints it (bench lane:
+    dfe_model_codes_refused and one comment line a code); the picked eye is then the largest
+    over the codes modelled. No code modelled fails."""
+    keep, refused = {}, {}
+    for code in runs["responses"]:
+        try:
+            _responses(runs, code)
+            keep[code] = True
+        except model.ModelError as exc:
+            refused[int(code)] = str(exc)
+    if not keep:
+        raise dfe_eq.DfeModelError("long channel: no boost code's responses pass the model's "
+                                   "checks: " + "; ".join(f"code {c}: {m}" for c, m in
+                                                         sorted(refused.items())))
+    ok = dict(runs)
+    ok["responses"] = {c: r for c, r in runs["responses"].items() if c in keep}
+    ok["frontend_ac"] = {c: a for c, a in runs["frontend_ac"].items()
+                         if c in keep or str(c) in {str(k) for k in keep}}
+    return ok, refused
 
 
 def candidates(resps, grid=GRID_PS):
@@ -298,7 +329,11 @@ def lane_figures(run, folder, res, die, step_mv=None, say=print, fixture=runenv.
     cpu_table = model._cpu() - c0
     say(line)
     runs = long_runs(run, folder, res, mismatch.draws(die), fixture=fixture)
+    runs, refused = modelled_runs(runs)
+    for code, why in sorted(refused.items()):
+        say(f"# dfe model: boost code {code} left out of the pick: {why}")
     fig = figures(runs, res, table)
+    fig["codes_refused"] = len(refused)
     fig["cpu_h_table_s"] = cpu_table
     fig["cpu_s"] += cpu_table
     return {f"dfe_model_{k}": v for k, v in fig.items()}

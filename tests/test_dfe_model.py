@@ -167,3 +167,33 @@ def test_the_h_tables_source(tmp_path, monkeypatch):
         monkeypatch.setenv(key, val)
     with pytest.raises(runenv.SetupError):
         dfe_model.h_table_for(run, tmp_path, 1, step_mv=1.5)
+
+
+def test_modelled_runs_leaves_out_a_refused_code_and_names_it(monkeypatch):
+    from kascaderx import dfe_model, model
+
+    def fake(runs, code):
+        if int(code) == 1:
+            raise model.ModelError("tail check: the step response has not settled in the span")
+        return object()
+
+    monkeypatch.setattr(dfe_model, "_responses", fake)
+    runs = {"responses": {0: "r0", 1: "r1", 3: "r3"}, "frontend_ac": {0: "a0", 1: "a1", 3: "a3"},
+            "channel": "ch", "cpu_s": {}}
+    ok, refused = dfe_model.modelled_runs(runs)
+    assert sorted(ok["responses"]) == [0, 3] and sorted(ok["frontend_ac"]) == [0, 3]
+    assert list(refused) == [1] and "not settled" in refused[1]
+    assert sorted(runs["responses"]) == [0, 1, 3]          # the caller's runs are not changed
+
+
+def test_modelled_runs_fails_when_no_code_is_modelled(monkeypatch):
+    import pytest
+    from kascaderx import dfe_eq, dfe_model, model
+
+    def fake(runs, code):
+        raise model.ModelError("tail check: refused")
+
+    monkeypatch.setattr(dfe_model, "_responses", fake)
+    runs = {"responses": {2: "r2", 3: "r3"}, "frontend_ac": {2: "a2", 3: "a3"}}
+    with pytest.raises(dfe_eq.DfeModelError, match="no boost code"):
+        dfe_model.modelled_runs(runs)
