@@ -170,19 +170,27 @@ def _xlin(x):
     return X_LIN * max(swing, 0.5)
 
 
-def estimate_offset(points, gain=None, x_pair=X_PAIR):
+def estimate_offset(points, gain=None, x_pair=X_PAIR, nearest=False):
     """An estimate (mV) of the input at which the decisions flip, from trials `points` (lists of
     (v_mv, decision, wave)). With decisions on both sides: the root of x(v) between the two
     trials nearest the flip, at the latest grid time at which both are still in the linear part
     of the regeneration (x then proportional to v - offset). With decisions on one side only:
     from the trial nearest the flip and `gain` (dx/dv at each grid time), or without a gain by
-    extrapolation from the two nearest. None when the waves give nothing. Only a hint: the
-    search's answer rests on decisions alone."""
+    extrapolation from the two nearest. With `nearest` (and a gain): from one trial alone, the
+    nearer to the flip of the two nearest on each side (the one whose own estimate lies closer
+    to it), so that a far trial's waveform, whose linear part ends early, does not pull the
+    estimate (the threshold sweep: sweep_job). None when the waves give nothing. Only a hint:
+    the search's answer rests on decisions alone."""
     pts = [p for p in points if p[2] is not None]
     if not pts:
         return None
     low = sorted((p for p in pts if not p[1]), key=lambda p: p[0])
     high = sorted((p for p in pts if p[1]), key=lambda p: p[0])
+    if nearest and gain is not None:
+        got = [(abs(e - p[0]), e) for p in (low[-1:] + high[:1])
+               for e in [_gain_estimate(p[0], p[2], gain)] if e is not None]
+        if got:
+            return min(got)[1]
     pair = None
     if low and high:
         e = pair_root([(low[-1][0], low[-1][2]), (high[0][0], high[0][2])], x_pair)
@@ -205,6 +213,12 @@ def estimate_offset(points, gain=None, x_pair=X_PAIR):
     if gain is None:
         return None
     v, _, x = (low[-1] if low else high[0])
+    return _gain_estimate(v, x, gain)
+
+
+def _gain_estimate(v, x, gain):
+    """The flip estimated from one trial (input v mV, waveform x) and the gain dx/dv: v - x / g
+    at the latest grid time at which x is still in the linear part; None if no such time."""
     x = np.asarray(x, float)
     gain = np.asarray(gain, float)
     if x.shape != gain.shape:
@@ -218,7 +232,7 @@ def estimate_offset(points, gain=None, x_pair=X_PAIR):
 
 
 def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4, gain=None,
-                  estimate=None, overshoot=0.0, x_pair=X_PAIR):
+                  estimate=None, overshoot=0.0, x_pair=X_PAIR, nearest=False):
     """The offset (mV) as search_near defines it, in fewer decisions: trial(v_mv) returns
     (decision, wave), the decision True when v lies above the offset and the wave the read
     cycle's so_n - so_p on a fixed time grid (None if not known). Each next input is placed at
@@ -227,7 +241,8 @@ def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4
     the interval; the estimate only places the trials. The answer is the middle of an interval at
     most `resolution_mv` wide whose lower end decided low and upper end high, as the bisection's.
     After HINTED_TRIALS placed trials without closing, plain bisection of the known interval.
-    The offset must lie within half_mv x 4**widen of the guess (else MeasureError).
+    The offset must lie within half_mv x 4**widen of the guess (else MeasureError). `nearest`:
+    the estimates from the trial nearest the flip alone (estimate_offset's `nearest`).
     Returns (offset_mv, info) with info {"trials": n, "gain": the gain from the last interval's
     ends (or the given one), "lo": lower end, "hi": upper end}."""
     if not half_mv > 0 or not resolution_mv > 0:
@@ -269,7 +284,7 @@ def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4
                 break
         e = None
         if n_hint < HINTED_TRIALS:
-            e = estimate_offset(points, gain, x_pair) if points else estimate
+            e = estimate_offset(points, gain, x_pair, nearest) if points else estimate
             if e is not None and not math.isfinite(e):
                 e = None
             # an estimate at or behind a bound that decided (the waves' noise near the flip, or
@@ -1343,6 +1358,51 @@ def die_slicer_offsets(run, folder, die):
     return {s: float(r["raw_mv"]) for s, r in die_slicers(run, folder, die).items()}
 
 
+def _trailing_zeros(n):
+    k = 0
+    while n and not n & 1:
+        n >>= 1
+        k += 1
+    return k
+
+
+def h_guess(known, code):
+    """Where the threshold sweep first tries code `code`'s offset, from the offsets `known`
+    ({code: mV}) of the codes measured before it; None when it has nothing to go on (sweep_job
+    then extrapolates). The codes are on a grid of stride d (the last code measured, code - d):
+    the step into `code` turns on the same bits as the step into code - p, p = d x 2^(t + 1)
+    with t the trailing zeros of code / d, so it is guessed as that step carried on by its
+    change over p (2 s(code - p) - s(code - 2p), s(k) the step from k - d to k), or that step
+    alone where only one of that kind is known. A step out of code 0 (the DAC's turn-on, design
+    note "Slicer: the threshold DAC's first cut") is not used. Only a guess: every code is
+    searched to the sweep's resolution from it. A known offset that is not finite raises."""
+    for c, v in known.items():
+        if not math.isfinite(float(v)):
+            raise MeasureError(f"the threshold sweep's offset at code {c} is not finite")
+    if not known:
+        return None
+    last = max(c for c in known if c < code) if any(c < code for c in known) else None
+    if last is None:
+        return None
+    d = code - last
+    if code % d:
+        return None
+    p = d * 2 ** (_trailing_zeros(code // d) + 1)
+
+    def step(k):
+        # the step from k - d to k, if both are known and k - d is not code 0
+        if k - d >= d and k in known and k - d in known:
+            return float(known[k]) - float(known[k - d])
+        return None
+
+    s1, s2 = step(code - p), step(code - 2 * p)
+    if s1 is not None and s2 is not None:
+        return float(known[last]) + 2 * s1 - s2
+    if s1 is not None:
+        return float(known[last]) + s1
+    return None
+
+
 def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, placed=True,
               knob="trim", hs=True, draws=None):
     """Offsets (no mismatch unless `draws`, a die's slicer as slicer_draws gives it) at `codes`,
@@ -1350,7 +1410,10 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, plac
     `half_mv` a code of distance), to `resolution_mv` (the bench's sweep uses
     SWEEP_RESOLUTION_MV); placed: search_hinted, else the bisection (search_near) as before.
     knob "trim": the codes are trim codes (threshold DAC at code 0); "h": they are threshold DAC
-    codes with sign `hs`, the trim at the zero-trim code 32."""
+    codes with sign `hs`, the trim at the zero-trim code 32, each code first tried at h_guess
+    (the step of the same bits before it) where it has one, and its search's estimates taken
+    from the trial nearest the flip (search_hinted's `nearest`): the same definition and
+    resolution, fewer transients (docs/notes/slicer-threshold-sweep-cost.md)."""
     if knob not in ("trim", "h"):
         raise MeasureError(f"a sweep is of the trim or of the threshold DAC, not {knob!r}")
     s, sim = bench.open(name)
@@ -1378,12 +1441,16 @@ def sweep_job(bench, codes, name, half_mv=0.3, resolution_mv=RESOLUTION_MV, plac
                 guess, half = prev[-1][1], 2.0
             else:
                 guess, half = 0.0, 8.0
+            if knob == "h" and placed:
+                g = h_guess(dict(prev), c)
+                if g is not None:
+                    guess = g
             setter(c)
             # no mismatch: the latch's own part of the offset is nil, and the waveforms read at
             # the end of their linear part place the trials best (docs/notes/slicer-bench-cost.md)
             if placed:
                 off, info = search_hinted(trial, guess, half, resolution_mv, widen=3, gain=gain,
-                                          x_pair=X_LIN)
+                                          x_pair=X_LIN, nearest=knob == "h")
                 gain = info["gain"]
             else:
                 off = search_near(sim.decide, guess, half, resolution_mv, widen=3)

@@ -1132,3 +1132,114 @@ def test_h_job_on_the_lane_subset():
     assert [c for c, _ in got["table"]] == list(sm.LANE_H_CODES)
     for c, v in got["table"]:
         assert abs(v + sim.H(c)) <= 0.01
+
+
+# ------------------------------------------------------------------------------------------
+# The threshold sweep's cheaper searches (h_guess, estimate_offset's nearest)
+
+def binary_dac(c, w=(1.0, 2.1, 3.9, 8.3, 15.8, 33.0), bend=0.002):
+    """A DAC of unequal binary weights with a bow: its step into a code depends on the bits the
+    step turns on, as the threshold DAC's does."""
+    return sum(wk for k, wk in enumerate(w) if c >> k & 1) + bend * c * c
+
+
+@pytest.mark.parametrize("stride", [1, 4])
+def test_h_guess_known_answer_on_a_binary_dac(stride):
+    codes = list(range(0, 64, stride))
+    for bend in (0.0, 0.002):
+        got, lin_err = 0, []
+        for i, c in enumerate(codes[1:], 1):
+            known = {k: binary_dac(k, bend=bend) for k in codes[:i]}
+            g = sm.h_guess(known, c)
+            if g is None:
+                continue
+            got += 1
+            p = stride * 2 ** (sm._trailing_zeros(c // stride) + 1)
+            if bend == 0.0 or c - 2 * p >= 2 * stride:
+                # two steps of its kind behind it: the bow is carried on too
+                assert g == pytest.approx(binary_dac(c, bend=bend), abs=1e-9), c
+            else:
+                # one: off by the bow's change over p codes only
+                assert g == pytest.approx(binary_dac(c, bend=bend), abs=2.01 * bend * p * p), c
+            lin_err.append(abs(2 * known[codes[i - 1]] - known[codes[i - 2]] - binary_dac(c, bend=bend)))
+        # every code from the second of its kind on is guessed; a straight line misses the carries
+        # codes 3, 5, 6, 7, 9.. of the full sweep (all but 0..4 and the powers of 2); on the
+        # stride-4 grid 20, 24, 28, 36..60
+        assert got == (56 if stride == 1 else 10)
+        assert max(lin_err) > 0.5
+
+
+def test_h_guess_refuses_and_declines():
+    assert sm.h_guess({}, 5) is None
+    assert sm.h_guess({0: 0.0, 1: 1.0}, 2) is None            # only the turn-on step behind it
+    assert sm.h_guess({0: 0.0, 4: 4.0, 8: 8.1}, 63) is None    # 63 is not on the stride-4 grid
+    with pytest.raises(sm.MeasureError):
+        sm.h_guess({0: 0.0, 1: 1.0, 2: float("nan"), 3: 3.0}, 4)
+
+
+@pytest.mark.parametrize("far", [-0.9, 1.4])
+def test_estimate_offset_nearest_reads_the_near_trial(far):
+    off = 0.3
+    f = WaveSlicer(off)
+    near = off + (0.004 if far < off else -0.004)          # the near trial on the other side
+    pts = [(v,) + tuple(f.trial(v)) for v in (far, near)]
+    e = sm.estimate_offset(pts, f.gain, sm.X_LIN, nearest=True)
+    assert abs(e - off) <= 0.0005
+    # in both orders of the trials, and the far trial alone is a worse estimate
+    assert sm.estimate_offset(pts[::-1], f.gain, sm.X_LIN, nearest=True) == e
+    lone = sm.estimate_offset(pts[:1], f.gain, sm.X_LIN, nearest=True)
+    assert lone is None or abs(lone - off) > abs(e - off)
+    # no gain: the two-sided estimate as before
+    assert sm.estimate_offset(pts, None, sm.X_LIN, nearest=True) == sm.estimate_offset(pts, None, sm.X_LIN)
+
+
+def test_estimate_offset_nearest_garbled_gain_fails():
+    f = WaveSlicer(0.3)
+    pts = [(0.29,) + tuple(f.trial(0.29))]
+    with pytest.raises(sm.MeasureError):
+        sm.estimate_offset(pts, f.gain[:-3], sm.X_LIN, nearest=True)
+
+
+class FakeHWaveSim(FakeHSim):
+    """FakeHSim on binary_dac, with the read cycle's regeneration waveform (WaveSlicer's)."""
+
+    def __init__(self, session, **kw):
+        super().__init__(session, **kw)
+        self.gain_table = regen_gain_table()
+
+    def H(self, c):
+        return binary_dac(c)
+
+    def trial(self, v):
+        d = self.decide(v)
+        dv = v - self.offset()
+        return d, 0.69 * np.tanh(self.gain_table * dv * (1 + 0.003 * abs(dv)) / 0.69)
+
+
+class FakeHWaveBench(FakeHBench):
+    def __init__(self):
+        super().__init__()
+        self.gain = regen_gain_table() * 1.05
+
+    def open(self, name, **kw):
+        s = RecordingSession()
+        s.close = lambda: None
+        sim = FakeHWaveSim(s)
+        self.sims.append(sim)
+        return s, sim
+
+
+@pytest.mark.parametrize("slicer,sign", [("de", 1), ("no", -1)])
+def test_h_job_placed_sweep_known_table_few_trials(slicer, sign):
+    bench = FakeHWaveBench()
+    got = sm.h_job(bench, slicer)
+    sim = bench.sims[0]
+    for c, v in got["table"]:
+        assert abs(v - sign * binary_dac(c)) <= 0.01, (c, v)
+    steps = np.diff([v for _, v in got["table"]])
+    assert np.allclose(steps, sign * np.diff([binary_dac(c) for c in range(64)]), atol=0.01)
+    # most codes close in two or three decisions
+    assert got["trials"] == sim.trials <= 3 * 64
+    sub = sm.h_job(FakeHWaveBench(), slicer, codes=sm.LANE_H_CODES)
+    for c, v in sub["table"]:
+        assert abs(v - sign * binary_dac(c)) <= 0.01, (c, v)
