@@ -242,7 +242,9 @@ def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4
     most `resolution_mv` wide whose lower end decided low and upper end high, as the bisection's.
     After HINTED_TRIALS placed trials without closing, plain bisection of the known interval.
     The offset must lie within half_mv x 4**widen of the guess (else MeasureError). `nearest`:
-    the estimates from the trial nearest the flip alone (estimate_offset's `nearest`).
+    the estimates from the trial nearest the flip alone (estimate_offset's `nearest`), and a
+    bound up to 1.08 x resolution from the estimate is closed by one trial at 0.98 x resolution
+    from that bound.
     Returns (offset_mv, info) with info {"trials": n, "gain": the gain from the last interval's
     ends (or the given one), "lo": lower end, "hi": upper end}."""
     if not half_mv > 0 or not resolution_mv > 0:
@@ -252,6 +254,10 @@ def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4
     points = []                                  # (v, decision, wave)
     lo = hi = None                               # (v, wave) nearest the flip on each side
     r_in, r_max = 0.45 * resolution_mv, 0.98 * resolution_mv
+    # with `nearest`, a bound within r_max + r_near of the estimate is closed by one trial at
+    # r_max from it (the estimate from a trial that near is good to a few uV); a trial that
+    # decides the other way than the estimate says only moves that bound
+    r_near = 0.1 * resolution_mv
     n_hint = 0
 
     def run(v):
@@ -323,6 +329,10 @@ def search_hinted(trial, guess_mv, half_mv, resolution_mv=RESOLUTION_MV, widen=4
                 v = min(e + r_in, lo[0] + r_max)         # high here closes the interval
             elif hi is not None and hi[0] - (e - r_in) <= r_max:
                 v = max(e - r_in, hi[0] - r_max)         # low here closes it
+            elif nearest and lo is not None and lo[0] + r_max >= e + r_near:
+                v = lo[0] + r_max                        # high here, within r_near, closes it
+            elif nearest and hi is not None and hi[0] - r_max <= e - r_near:
+                v = hi[0] - r_max
             elif lo is not None and hi is not None:
                 # aim at the side the last trial did not reach; each time that fails again,
                 # aim twice as far past the estimate (an estimate biased to one end)
