@@ -24,7 +24,8 @@ Runs, side by side up to runenv.jobs(), one ngspice session each:
   - sensitivity, aperture and the calibration short's residual (no mismatch, code 32);
   - the threshold DAC's sweep (slicer_meas.h_job): no mismatch, trim at code 32, hs high (as
     the +h data slicers and the error slicer are wired), codes 0 up to 63 in one session, each
-    offset found to H_RESOLUTION_MV; the shift at each code against code 0.
+    offset found to H_RESOLUTION_MV, each code's search first placed at the step of its own bits
+    before it (slicer_meas.h_guess); the shift at each code against code 0.
 Every run but the threshold sweep has the threshold DAC at code 0 (h_0..h_5 low, hs high).
 Prints offset_raw_mv, offset_raw_sigma_mv, offset_trimmed_mv, cal_failures, trim_step_mv,
 trim_range_mv, cal_residual_pct, sensitivity_mv, aperture_ps, h_step_mv (the threshold DAC's

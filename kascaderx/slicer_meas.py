@@ -1557,12 +1557,12 @@ def h_table(run, folder, slicer="de", die=None, codes=range(N_CODES), corner=Non
     with die `die`'s draws of that slicer where a die is given (k = 1, 2, ...).
     Returns [(code, mV)] by code, code 0's entry 0 where code 0 is asked for; each code given
     is measured (no interpolation). `run` None: a run of its own for `corner` in `folder`;
-    a run and a corner that differ raise. Cost: bench slicer's own sweep of the 64 codes took
-    229 transients at tt (3.6 a code; about 112 CPU s at that run's 0.49 CPU s a transient,
-    schematic, commit f1be705), besides the bench's set-up (common mode, operating point, two
-    gain trials). LANE_H_CODES is a measured subset of 17 codes (every fourth and 63) from which
-    a model may pick a code; its searches start further from their offsets, so they take more
-    transients a code."""
+    a run and a corner that differ raise. Cost: the 64 codes take 190 transients at tt and 198
+    at ss (95.2 / 90.0 CPU s, this call on commit de8b6b7, schematic; 229 / 389 before h_guess
+    and the nearest-trial estimates, docs/notes/slicer-threshold-sweep-cost.md), besides the
+    bench's set-up (common mode, operating point, two gain trials). LANE_H_CODES is a measured
+    subset of 17 codes (every fourth and 63) from which a model may pick a code; its searches
+    start further from their offsets, so they take more transients a code."""
     if run is None:
         if not corner:
             raise MeasureError("a threshold table needs a run or a corner")
