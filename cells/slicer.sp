@@ -134,6 +134,12 @@
 * - Bench cost: bench slicer takes about 1.9 times main's CPU (431.4 against 229.8 CPU s at tt,
 *   side by side), against the +25 % asked: the threshold sweep's transients (229 at tt, 388 at
 *   ss) and the DAC's 52 devices in every transient (0.49 against 0.354 CPU s a transient).
+*   The sweep's searches placed by the step of each code's own bits (slicer_meas.h_guess,
+*   commit de8b6b7, `benches/slicer.py C FOLDER` standalone, schematic, side by side with commit
+*   e71eff0): 190 / 198 sweep transients at tt / ss against 229 / 389, the bench 433.7 / 427.7
+*   CPU s against 459.6 / 515.8; h_step_mv 2.7024 / 3.9151 mV against 2.7021 / 3.9175, h_range_mv
+*   98.261 / 114.075 mV as before, every other figure the same (design note "Slicer: the
+*   threshold sweep's cost, and what was cut").
 * - Trim range 42.05 / 44.00 / 44.26 mV against the 45 mV row: out of reach with this trim (design
 *   note "Slicer: trim step over corners": the step's mean still moves 5.2 % over the corners, and
 *   inside a sweep the largest step is 1.04 times the mean, against the 3.3 % that the step and
