@@ -80,6 +80,12 @@ h_step_mv 2.70240 against 2.70212 mV at tt and 3.91515 against 3.91749 mV at ss,
 0.0044 / 0.0057 mV a code). One trial at code 33 (tt, de8b6b7's deck, input 0): 188 time
 points, 604 Newton iterations, 498 equations (ngspice `rusage all`).
 
+h_table on the lane's subset with a die's draws, `slicer_meas.h_table(None, FOLDER, "do",
+die=1, codes=slicer_meas.LANE_H_CODES, corner="tt")` (schematic, the two runs one after the
+other, not side by side): 175 transients and 82.4 CPU s on commit e71eff0, 89 and 49.0 CPU s on
+commit de8b6b7; the 17 shifts within 0.0055 mV of each other (die 1's do: 42.393 / 42.395 mV at
+code 28, 36.672 / 36.669 mV at code 32, 109.366 / 109.371 mV at code 63).
+
 ## Not done
 
 - Reading a trial's decision early (before the usual 105 ps) and running on only where the
