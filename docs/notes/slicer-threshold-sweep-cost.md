@@ -15,10 +15,10 @@ Commit e71eff0's sweep, `slicer_meas.h_table(None, FOLDER, "de", corner=C)` (the
 and its threshold sweep alone, runenv.standalone, schematic), the trials read from the session's
 log:
 
-| corner | transients | a code: 2 / 3 / 4-5 / 6 or more | CPU s |
-|---|---|---|---|
-| tt | 229 | 4 / 43 / 11 / 6 | 109.3 |
-| ss | 389 | 0 / 7 / 18 / 39 | 180.6 |
+| corner | transients | CPU s |
+|---|---|---|
+| tt | 229 | 109.3 |
+| ss | 389 | 180.6 |
 
 Two causes:
 - The first trial of each code was placed on the straight line through the two codes before it.
@@ -53,9 +53,9 @@ sessions at a time on a machine shared with other runs):
 
 | corner | transients | a code: 2 / 3 / 4 / 5 or more | CPU s | h_step_mv | h_range_mv |
 |---|---|---|---|---|---|
-| tt, e71eff0 | 229 | | 109.3 | 2.70212 | 98.2604 |
+| tt, e71eff0 | 229 | 4 / 43 / 0 / 17 | 109.3 | 2.70212 | 98.2604 |
 | tt, de8b6b7 | 190 | 15 / 38 / 9 / 2 | 95.2 | 2.70240 | 98.2609 |
-| ss, e71eff0 | 389 | | 180.6 | 3.91749 | 114.0749 |
+| ss, e71eff0 | 389 | 0 / 7 / 1 / 56 | 180.6 | 3.91749 | 114.0749 |
 | ss, de8b6b7 | 198 | 11 / 40 / 10 / 3 | 90.0 | 3.91515 | 114.0752 |
 
 Every one of the 64 offsets is within 0.0044 mV (tt) and 0.0057 mV (ss) of e71eff0's, every
