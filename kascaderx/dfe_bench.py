@@ -356,6 +356,10 @@ def run_bench(run, folder, die=DIE, say=print):
                "frontend_ac": runs["frontend_ac"], "cpu_s": {},
                "points": int(sum(int(r["points"]) for r in runs["responses"].values()))}
     c0 = _cpu()
+    # the boost codes whose long-channel responses the model can carry (dfe_model.modelled_runs)
+    dm_runs, refused = dfe_model.modelled_runs(dm_runs)
+    for c_ref, why in sorted(refused.items()):
+        say(f"# boost code {c_ref} left out of the DFE model: {why}")
     resps = dfe_model.responses_of(dm_runs)
     cands = dfe_model.candidates(resps)
     for s in H_SLICERS:
@@ -438,6 +442,7 @@ def run_bench(run, folder, die=DIE, say=print):
         out[f"dfe_h_table_{s}_trained_mv"] = float(grids[s][hc]) if s != "de" else h_mv
         out[f"dfe_h_table_{s}_trained_measured"] = int(hc in meas[s])
     out["dfe_h_codes_measured"] = int(sum(len(v) for v in meas.values()))
+    out["dfe_model_codes_refused"] = len(refused)
     for k, v in dm.items():
         out[f"dfe_model_{k}"] = v
     for k, v in fig.items():
