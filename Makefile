@@ -54,7 +54,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 
-.PHONY: venv test lane dfe-corners model results sim wire-sweep dies channel-plot negcap-plot flow layout-plot signoff check-corner check-kit clean
+.PHONY: venv test lane dfe dfe-corners model results sim wire-sweep dies channel-plot negcap-plot flow layout-plot signoff check-corner check-kit clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -85,13 +85,16 @@ else
 	$(PY) -m kascaderx.lane --corner $(CORNER) --channel "$(CHANNEL)" $(if $(strip $(GATE_NS)),--channel-gate-ns $(GATE_NS))
 endif
 
-# The DFE lane (bench dfe's script) at tt, ss and ff outside signoff, one after another
-# (specification, section 11: CI holds the slow corner; this runs all three), each corner's
+# The DFE lane (bench dfe's script) at ss, tt and ff outside signoff, one after another
+# (specification, section 11; not in CI yet: signoff/kascaderx.toml says why), each corner's
 # figures and CPU seconds, failures too, in build/dfe/CORNER.log; a corner that fails is named
-# and the others still run; the target fails when one did.
+# and the others still run; the target fails when one did. `make dfe` and `make dfe-corners`
+# are the same target.
+dfe: dfe-corners
+
 dfe-corners: check-kit venv
 	@mkdir -p build/dfe
-	@fail=""; for c in tt ss ff; do \
+	@fail=""; for c in ss tt ff; do \
 	  $(PY) -m kascaderx.benchcpu benches/dfe.py --corner $$c --dir build/dfe/$$c > build/dfe/$$c.log 2>&1 \
 	    || { echo "dfe $$c: failed (build/dfe/$$c.log)"; fail="$$fail $$c"; }; done; \
 	[ -z "$$fail" ] || { echo "dfe-corners: failed at$$fail"; exit 1; }
