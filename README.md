@@ -12,6 +12,14 @@ predictive FinFET models at 0.7 V +-5 %, 0 to 100 C: hand-written SPICE circuits
 synthesisable SystemVerilog taken through the kit's stock OpenROAD flow to a routed layout, and a
 link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock).
 
+The lane has a second mode, built and not yet signed off: a half-rate, one-tap loop-unrolled
+(speculative) decision-feedback equaliser behind the same front end, with a -h slicer beside each
+half's data slicer, a 6-bit threshold DAC in every slicer, the selection in CMOS after the SR
+latches (`dfe_sel`), an error slicer on the even half, and sign-sign LMS with a hopping error
+threshold in the logic (`dfe_lms`). It is shown on a long bench channel of 26.04 dB at 8 GHz
+(`benches/fixtures/channel_long.sp`); the section "The DFE mode" below says what is met and what
+is not.
+
 ## Block diagram
 
 ```
@@ -42,6 +50,14 @@ link model in Python (peak-distortion eye, voltage and timing budgets, CDR lock)
                                  skew_cal -> tsk_0..3                       (cke_b against cke: the edge
                                                            slicers' votes balanced, after the CDR locks)
                                  train_seq, prbs7_gen, prbs7_chk, rx_regs -> b1_*, b2_*, status
+                                 dfe_lms -> dfe_en, h_0..5, lv_0..5        (the DFE mode: h and the data
+                                                           level by sign-sign LMS, after the skew step)
+
+   The DFE mode adds, on the slicer input net: slicer ne (ckd, threshold -h) beside de (+h), slicer
+   no (ckd_b, -h) beside do (+h), dfe_sel on each half between the two slicers' outputs and the
+   half's demultiplexer (the other half's selected decision picks), and the error slicer xe (ckd,
+   threshold at the level code lv) -> demux_1to4 -> x_0..x_3; dfe_bias copies the slicers' bias
+   for the three. With dfe_en low dfe_sel passes de and do, h and lv are 0: the first mode.
 ```
 
 ## Results
@@ -292,6 +308,55 @@ net the pairs add 3.1 dB at 8 GHz at tt and 3.7 dB at ss, and 0.7 GHz of bandwid
 
 ![negative capacitance](docs/plots/negcap_effect.png)
 
+With the DFE mode's three slicers and its wires on the same node (seven slicers, 2.6 fF of wire a
+side) the pairs were not re-tuned: the front end's 8 GHz peaking at boost code 3 is 18.70 / 17.42
+/ 17.33 dB at tt / ss / ff against 19.04 / 17.86 / 17.57 dB with four slicers
+(`benches/design/dfe_frontend_peaking.py`, schematic, commit `995197e`), above the 12 dB row at
+every corner.
+
+## The DFE mode (specification, section 11)
+
+**Architecture.** Half rate, one tap, loop-unrolled: each half's data decision is taken by two
+slicers at +h and -h (de and ne on ckd, do and no on ckd_b), and `dfe_sel` (`cells/dfe_sel.sp`,
+one inverting gate on the data path) picks one by the other half's selected decision, in CMOS
+after the SR latches, so that d_0..d_7 carry the selected decisions and the demultiplexers are
+the first mode's. The selection was chosen over digital speculation because its budget is one
+gate in this kit and it adds two slicers and two 16-device selectors, where digital speculation
+would add two 1:4 demultiplexers (176 devices each) and twice the data streams. h is a 6-bit
+code on a current DAC in every slicer (`cells/slicer.sp`, ports `h_0..h_5 hs`; off at code 0);
+the error slicer xe sits at a level code lv on the same DAC. The logic's `dfe_lms`
+(`rtl/dfe_lms.sv`) adapts h and the data level dlev by sign-sign LMS with a hopping error
+threshold: update blocks alternate the hop s = +1 / -1, xe's code is dlev + s h, only samples
+whose bit is 1 and whose previous bit has the sign s count, and each 21-word block moves dlev by
+the sign of its error votes and h by that sign times s. Training in this mode: the seven slicers'
+calibration, the front end's, CDR lock, the skew trim, the DFE step (the CDR running, a 4,096-word
+time-out, a saturation flag), PRBS. The CDR keeps its Alexander detector on the edge slicers.
+
+**Timing budget** (`benches/design/dfe_sel_timing.py`, schematic, the data clocks' spacing error
+of the dies included, docs/notes/dfe-selection-timing.md): the demultiplexer's first capture
+falls 97.1 / 109.4 / 89.7 ps after its clock at tt / ss / ff, and the selected decision is there
+with 30.0 / 19.7 / 35.8 ps of set-up slack and 37.7 / 48.8 / 21.6 ps of hold slack; at ss the
+select path (the other half's decision through both selectors, plus set-up) takes 149.1 of the
+171.9 ps it has.
+
+**What the model shows** (bench lane, model on die 1's schematic block runs on the long channel,
+every corner: the tables of "Results" hold the sign-off run's figures): the model picks boost
+code 3 with the DFE on and off alike; there the front end has already taken most of the first
+post-cursor (p1 / 2 about 4.5 / 7.5 / 6.9 mV at tt / ss / ff), so one tap adds 5 to 18 mV to the
+DFE-off eye; the DFE eye holds the 60 mV row at tt and ss and misses it at ff, where the tail
+beyond the third post-cursor (28 mV) and a smaller main cursor are what a tap cannot reach
+(docs/notes/dfe-architecture-model.md). Device noise at an estimated 1e-12 closes the DFE eye's
+net budget at every corner (`lane.dfe_model_eye_net_noise_mv`, negative).
+
+**The DFE lane** (bench `dfe`, `benches/dfe.py`: die 1 trained in the DFE mode around its model on
+the long channel, then the transistor lane, 2289 transistors) is built and runs by `make dfe`; it
+is not yet in CI (docs/notes/dfe-lane-ci-budget.md). Its one run at ss (schematic, a merge of
+commits 3fd3f15 and e7a449c): 0 errors in 296 bits compared, DFE eye 80.17 mV and 0.800 UI about
+the trained +h and -h, latency 14.27 UI, 0.175 pJ/bit; it misses dfe.h1_error_pct (178.9 %: the
+speculative slicers' and the error slicer's threshold tables differ, and the DAC's first step is
+larger than the h this channel needs) and dfe.pd_eye_error_pct (22.26 %). These rows stand in
+`signoff/pending` with those figures.
+
 ## Set-up and use
 
 Two commands do everything on a machine with the tools listed below:
@@ -439,8 +504,8 @@ the open list, `signoff/pending`, which CI prints.
 | `cells/` | the leaf blocks, one hand-written SPICE subcircuit a file, with topology and sizing in its comments |
 | `levels/` | the levels above: `rx_frontend`, `rx_clocks`, `demux_1to4`, `rx_lane`, with the wires between blocks |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file (`rx_logic` on top) |
-| `benches/` | signoff command benches (`channel`, `lane`, `model`, `ctle`, `slicer`, `pi`, `logic`, `reset`), bench fixtures (`fixtures/`: transmitter and channel), the logic bench's cocotb tests (`logic_tb/`) and design decks (`design/`) |
-| `kascaderx/` | Python: measurement code (`measure.py`, `channel_check.py`, `frontend_meas.py`, `slicer_meas.py`, `pi_meas.py`), the link model (`model.py`, `pulse.py`, `behav_lane.py`), training (`train.py`), the lane (`lane.py`), the draw table of the dies' mismatch (`mismatch.py`), the wire-load sweep (`wire_sweep.py`), the dies (`dies.py`), PRBS7 and transmitter (`prbs.py`), the run set-up (`runenv.py`) |
+| `benches/` | signoff command benches (`channel`, `lane`, `model`, `ctle`, `slicer`, `pi`, `logic`, `reset`; `dfe`, run by `make dfe`), bench fixtures (`fixtures/`: transmitter, the channel and the long channel), the logic bench's cocotb tests (`logic_tb/`) and design decks (`design/`) |
+| `kascaderx/` | Python: measurement code (`measure.py`, `channel_check.py`, `frontend_meas.py`, `slicer_meas.py`, `pi_meas.py`), the link model (`model.py` the link and its lock runs, `model_eq.py` its equations, `model_meas.py` its block runs, `model_plots.py` its plots, `model_logic.py` the logic bench's model of the rules, `cal_rules.py` one Python form of each rule the logic holds, `pulse.py`, `behav_lane.py`), the DFE mode's model and bench (`dfe_eq.py` its equations, `dfe_model.py` its runs on the long channel, `dfe_bench.py` bench dfe), training (`train.py`), the lane (`lane.py`), the draw table of the dies' mismatch (`mismatch.py`), the wire-load sweep (`wire_sweep.py`), the dies (`dies.py`), PRBS7 and transmitter (`prbs.py`), the run set-up (`runenv.py`) |
 | `flow/` | the logic's layout: `flow.py` (bench `flow`), the ORFS configuration `config.mk`, the constraints `rx_logic.sdc`, the timer read-back `readback.tcl`, bench `sdc` (`sdc.py` and its read-back `sdc_readback.tcl`: the constraints' clocks on the synthesised netlist), the layout plot `layout_png.py` |
 | `tests/` | pytest tests; `cases/` the inputs the project writes, `faults/` the planted faults |
 | `docs/` | datasheet, design conventions, design notes (one a failure: cause and fix), plots |

@@ -1215,3 +1215,86 @@ the clock tree's rose by 0.08 mW (docs/notes/logic-power-activity.md).
 
 The last row adds a tt analog figure to a slow or fast logic figure; the lane's own energy at
 ss and ff is printed by bench `lane` (`energy_pj_per_bit` in its log; only tt has a row).
+
+## 11. The DFE mode (built; not yet signed off)
+
+The lane's second mode (specification, section 11): a half-rate, one-tap loop-unrolled DFE with
+sign-sign LMS behind the same front end. The README's section "The DFE mode" gives the
+architecture and why the selection sits in CMOS after the SR latches. Every figure below says
+whether it is model or schematic and names its run; none is a sign-off run's unless it says so
+(the sign-off run's `lane.dfe_model_*` and `channel.long_*` figures are in docs/results.md).
+
+### The long bench channel
+
+`benches/fixtures/channel_long.sp`: the bench channel's construction (100 sections, 500 ps) with
+R_dc, R_s and tan(delta) 1.733 times the bench channel's (8.7 Ohm, 192 Ohm, 0.078;
+`benches/design/channel_long_sizing.py`). Bench channel, schematic, tt (commit 0fb1a59): 26.04 dB
+at 8 GHz, pulse check 0.041 %, delay 519.5 ps (8.31 UI); pulse peak 58.4 mV into 50 Ohm, cursors
+at -1, +1 .. +5 UI 19.6, 40.8, 25.9, 18.4, 14.0, 11.1 mV.
+
+### The threshold DAC (in `slicer`)
+
+Binary-weighted current sources (1-fin nmos_lvt, l = 60 nm) steered by `hs` onto one integrating
+node or the other, cut off both nodes and from the bias at code 0. Bench slicer, schematic, no
+mismatch (the sign-off run's figures in docs/results.md): reach at code 63 98.3 / 114.1 / 98.4 mV
+at tt / ss / ff, largest step 2.70 / 3.92 / 2.64 mV; the steps run from about 0.9 mV to 2.7 mV at
+tt, and code 0 to 1 holds the DAC's turn-on (1.23 / 3.82 / 0.12 mV). With a die's draws a major
+carry can step back (die 1's `do` at tt: 5.7 mV from code 28 to 32): the model and the
+behavioural lane carry the measured tables. Static current 0 at code 0, about 0.46 uA a code at
+tt. 52 devices a slicer (docs/notes/slicer-threshold-dac-*.md).
+
+### The selection's timing budget
+
+`benches/design/dfe_sel_timing.py`, schematic, with the data clocks' spacing error of the dies
+(ckd_b 8 ps early at ff, 8 ps late at ss):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| demultiplexer's first capture after its clock (ps) | 97.1 | 109.4 | 89.7 |
+| slicer clock-to-output, largest (ps) | 32.2 | 42.4 | 26.0 |
+| dfe_sel data path / select path, largest (ps) | 22.3 / 38.5 | 31.0 / 53.0 | 17.2 / 29.5 |
+| flip-flop set-up, falling data (ps) | 16.7 | 22.7 | 13.6 |
+| set-up / hold slack (ps) | 30.0 / 37.7 | 19.7 / 48.8 | 35.8 / 21.6 |
+
+The data demultiplexers' ckb now comes through seven inverters (one before): with one, ss lost
+15 to 21 of 144 bits to the capture flip-flop's set-up (docs/notes/dfe-selection-capture-ss.md).
+
+### h1 against the model, and the eyes with and without the DFE
+
+Model, die 1's schematic block runs on the long channel (`python -m kascaderx.dfe_model --corner C
+--h-step-mv 1.5`, commit ce63b2d: a straight 1.5 mV table; the measured table's figures are the
+sign-off run's, docs/results.md):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| boost code picked, DFE on / off | 3 / 3 | 3 / 3 | 3 / 3 |
+| p1 / 2 at the pick (mV) | 4.49 | 7.53 | 6.86 |
+| h2, h3 (mV) | -8.11, 3.60 | -13.65, -1.04 | 2.24, 5.85 |
+| DFE eye, ideal DAC (mV) | 78.22 | 66.77 | 59.17 |
+| DFE off (mV) | 73.00 | 53.41 | 39.94 |
+| the CDR's lock point after the DFE eye's best instant (ps) | 4.72 | 4.32 | 6.52 |
+| the next bit's eye after a wrong decision (mV) | 60.19 | 36.66 | 30.46 |
+
+At the lower boost codes p1 is 34 to 67 mV and the tap cancels it, but h2, h3 and the tail stay
+and those codes' DFE eyes are at most 53 mV: on this channel the front end does most of the work
+and one tap adds 5 to 18 mV. The error propagation's estimate (a second error given a first, the
+device noise and half the budget counted): 4.5e-10 / 8.1e-7 / 2.7e-4 at tt / ss / ff
+(docs/notes/dfe-architecture-model.md).
+
+### The adaptation (logic bench, model)
+
+RTL in Icarus around the behavioural lane in its DFE mode, 5.85 mV rms of noise at every
+decision (benches/logic.py, commit 0c1859a, 23 cases, 0 failures): on a stand-in pulse with
+p1 / 2 = 24.4 mV, h trains to code 17 = 24.6 mV (0.9 %) and is within 20 % from update 16; on the
+long bench channel's own pulse (schematic, tt, boost code 2) code 10 = 14.5 mV against 13.8 mV
+(5.3 %); the bench channel saturates dlev and is flagged; an h1 beyond the DAC saturates and is
+flagged, training goes on; a stuck error decision times out in the step `dfe` after 4,096 words.
+No plot of the training trace or of the DFE lane's eye is made yet.
+
+### The DFE lane
+
+Bench dfe at ss (schematic, die 1, one run on a merge of commits 3fd3f15 and e7a449c, 1982 CPU s):
+0 errors in 296 bits, DFE eye 80.17 mV (after a one 88.09 mV) and 0.800 UI, latency 14.27 UI,
+0.175 pJ/bit; trained boost 3, h code 3 (de 9.04 mV), dlev 37. Missed: dfe.h1_error_pct 178.9 %
+and dfe.pd_eye_error_pct 22.26 % (signoff/pending gives the causes as far as found). It is not in
+CI yet (docs/notes/dfe-lane-ci-budget.md); `make dfe` runs it at ss, tt and ff.
