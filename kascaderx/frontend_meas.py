@@ -449,6 +449,7 @@ class TrimSim:
         self.cm = {}
         self.trim = None
         self.boost = None
+        self.gmin_retries = 0     # operating points found only with gmin stepping (output_mv)
         try:
             for line in mismatch.alter_lines(draws or {}):
                 self.s.cmd(line)
@@ -480,7 +481,23 @@ class TrimSim:
             self.set_trim(int(trim))
             # no earlier point's vectors are left to print should this op fail silently
             self.s.cmd("destroy all")
-            self.s.cmd("op")
+            try:
+                self.s.cmd("op")
+            except MeasureError as exc:
+                # The deck's OP_OPTIONS (source stepping alone) failed at this point: once more
+                # with ngspice's own gmin stepping (OP_FALLBACK's, gminsteps=1), then back, as
+                # run_deck does for a whole deck (bench ctle's trim sweep at ff, boost code 0,
+                # with the seven slicers on the net: "Transient op failed, timestep too small"
+                # on its first op, schematic, the sign-off run of commit c21c1df).
+                if "op" not in str(exc):
+                    raise
+                self.gmin_retries += 1
+                self.s.cmd("option gminsteps=1")
+                self.s.cmd("destroy all")
+                try:
+                    self.s.cmd("op")
+                finally:
+                    self.s.cmd("option gminsteps=0")
             voff, vcm = read_point(self.s.cmd("print v(slc_p) v(slc_n)"))
             self.cache[key] = voff * 1e3
             self.cm[key] = vcm

@@ -567,3 +567,48 @@ def test_run_deck_raises_other_failures_and_a_second_failure(tmp_path, monkeypat
     with pytest.raises(runenv.SetupError, match="plain.sp"):
         fm.run_deck(plain, None)
     assert not (tmp_path / "plain_gmin.sp").exists()
+
+
+def _trim_sim_with(monkeypatch, fail_first_op):
+    """A TrimSim on a stand-in session: the first `op` fails (as ngspice's source stepping alone
+    did at ff) when fail_first_op, later ones give 0.52 V and 0.50 V."""
+    from kascaderx import frontend_meas as fm
+    seen = []
+
+    class FakeSession:
+        def __init__(self, deck, run, log):
+            self.ops = 0
+
+        def cmd(self, text):
+            seen.append(text)
+            if text == "op":
+                self.ops += 1
+                if fail_first_op and self.ops == 1:
+                    raise fm.MeasureError("ngspice: Error: Transient op failed, timestep too "
+                                          "small (on 'op', deck.sp)")
+            if text.startswith("print"):
+                return "v(slc_p) = 5.200000e-01\nv(slc_n) = 5.000000e-01\n"
+            return ""
+
+        def close(self):
+            pass
+
+    class Run:
+        vdd = 0.7
+
+    monkeypatch.setattr(fm, "Session", FakeSession)
+    return fm.TrimSim(Run(), "deck.sp", "deck.log", None, 0), seen
+
+
+def test_trim_sim_retries_a_failed_operating_point_with_gmin_stepping(monkeypatch):
+    sim, seen = _trim_sim_with(monkeypatch, True)
+    assert abs(sim.output_mv(32) - 20.0) < 1e-9
+    assert sim.gmin_retries == 1
+    i = seen.index("option gminsteps=1")
+    assert seen[i + 1:i + 4] == ["destroy all", "op", "option gminsteps=0"]
+
+
+def test_trim_sim_without_a_failure_keeps_source_stepping(monkeypatch):
+    sim, seen = _trim_sim_with(monkeypatch, False)
+    assert abs(sim.output_mv(32) - 20.0) < 1e-9
+    assert sim.gmin_retries == 0 and not any(c.startswith("option") for c in seen)
