@@ -120,7 +120,7 @@ def modelled_runs(runs):
     """The long runs split by what the model can carry: (runs of the boost codes whose responses
     pass model.Responses' checks, {code: the check's message} of those refused). A refused code
     (on the long channel with the seven slicers' load: boost code 1 at tt, whose step keeps a
-    2.3 ns memory where the check allows 2 ns; schematic, die 1, dfe-lane's bench lane run) is
+    2.3 ns memory where the check allows 2 ns; schematic, die 1, bench lane at tt on commit 995197e's tree) is
     left out of the DFE pick and of the off eye's link, and the caller prints it (bench lane:
     dfe_model_codes_refused and one comment line a code); the picked eye is then the largest
     over the codes modelled. No code modelled fails."""

@@ -2,7 +2,7 @@
 
 Written by `build/venv/bin/python -m kascaderx.results` (kascaderx/results.py) from the files of one sign-off run (`spec/values.csv`, `spec/table.md` and each bench run's log, which signoff leaves) and `.ci/run`'s record of itself; do not edit by hand. Every figure below is that run's.
 
-Run: `.ci/run` on commit `d3ebbf5`, 2026-12-22, on 2 cores (`nproc`); 67.5 minutes of wall time in all (65.1 of them in `signoff run`), 129.3 CPU minutes (user and system time of `.ci/run` and everything it ran, bash's `times`). The status is signoff's: *on the schematic* where the bench ran on the hand-written transistor netlists (nothing on this kit is an extracted layout); the bench named before the figure's dot says what made the figure (README, Results).
+Run: `.ci/run` on commit `f43b1e8`, 2026-12-23, on 8 cores (`nproc`); 42.0 minutes of wall time in all (38.8 of them in `signoff run`), 240.6 CPU minutes (user and system time of `.ci/run` and everything it ran, bash's `times`). The status is signoff's: *on the schematic* where the bench ran on the hand-written transistor netlists (nothing on this kit is an extracted layout); the bench named before the figure's dot says what made the figure (README, Results).
 
 | row | figure | tt | ss | ff | unit | limit | signoff's status |
 |---|---|---|---|---|---|---|---|
@@ -11,52 +11,52 @@ Run: `.ci/run` on commit `d3ebbf5`, 2026-12-22, on 2 cores (`nproc`); 67.5 minut
 | `prbs_tt` | `lane.bit_errors` | 0 |  |  |  | at most 0 | met on the schematic |
 | `prbs` | `lane.bit_errors` | 0 | 0 | 0 |  | at most 0 | met on the schematic |
 | `prbs_bits` | `lane.bits_checked` | 296 | 296 | 304 | bits | at least 254 | met on the schematic |
-| `eye_height_ss` | `lane.eye_height_mv` |  | 237.57 |  | mVppd | at least 60 | met on the schematic |
-| `eye_width_ss` | `lane.eye_width_ui` |  | 0.864 |  | UI | at least 0.4 | met on the schematic |
-| `eye_height` | `lane.eye_height_mv` | 274.52 | 237.57 | 228 | mVppd | at least 60 (stretch) | met on the schematic (stretch) |
-| `eye_width` | `lane.eye_width_ui` | 0.864 | 0.864 | 0.808 | UI | at least 0.4 (stretch) | met on the schematic (stretch) |
-| `latency_ss` | `lane.latency_ui` |  | 14.308 |  | UI | at most 24 | met on the schematic |
-| `latency` | `lane.latency_ui` | 13.633 | 14.308 | 13.22 | UI | at most 24 (stretch) | met on the schematic (stretch) |
-| `energy_tt` | `lane.energy_pj_per_bit` | 0.20209 |  |  | pJ/bit | at most 1 | met on the schematic |
-| `pd_eye_error` | `lane.pd_eye_error_pct` | 1.838 | 1.37 | 3.3461 | % | at most 20 | met on the schematic |
-| `ctle_peaking_ss` | `ctle.peaking_db` |  | 17.861 |  | dB | at least 12 | met on the schematic |
-| `ctle_peaking` | `ctle.peaking_db` | 19.037 | 17.861 | 17.566 | dB | at least 12 (stretch) | met on the schematic (stretch) |
-| `slicer_offset_trimmed` | `slicer.offset_trimmed_mv` | 4.572 | 3.7673 | 5.2934 | mV | at most 10 | met on the schematic |
-| `slicer_offset_raw` | `slicer.offset_raw_mv` | 26.637 | 27.226 | 25.828 | mV | printed (stretch) | measured on the schematic (stretch) |
-| `slicer_trim_step` | `slicer.trim_step_mv` | 1.3881 | 1.4611 | 1.4702 | mV | at most 1.5 | met on the schematic |
-| `slicer_trim_range` | `slicer.trim_range_mv` | 41.651 | 43.561 | 44.068 | mV | at least 45 | missed on the schematic |
-| `frontend_offset_trimmed` | `ctle.frontend_offset_trimmed_mv` | 4.6444 | 3.4766 | 7.0049 | mV | at most 10 | met on the schematic |
+| `eye_height_ss` | `lane.eye_height_mv` |  | 222.84 |  | mVppd | at least 60 | met on the schematic |
+| `eye_width_ss` | `lane.eye_width_ui` |  | 0.856 |  | UI | at least 0.4 | met on the schematic |
+| `eye_height` | `lane.eye_height_mv` | 257.67 | 222.84 | 214.73 | mVppd | at least 60 (stretch) | met on the schematic (stretch) |
+| `eye_width` | `lane.eye_width_ui` | 0.856 | 0.856 | 0.8 | UI | at least 0.4 (stretch) | met on the schematic (stretch) |
+| `latency_ss` | `lane.latency_ui` |  | 14.46 |  | UI | at most 24 | met on the schematic |
+| `latency` | `lane.latency_ui` | 13.723 | 14.46 | 13.306 | UI | at most 24 (stretch) | met on the schematic (stretch) |
+| `energy_tt` | `lane.energy_pj_per_bit` | 0.2143 |  |  | pJ/bit | at most 1 | met on the schematic |
+| `pd_eye_error` | `lane.pd_eye_error_pct` | 6.237 | 0.82479 | 1.7905 | % | at most 20 | met on the schematic |
+| `ctle_peaking_ss` | `ctle.peaking_db` |  | 17.423 |  | dB | at least 12 | met on the schematic |
+| `ctle_peaking` | `ctle.peaking_db` | 18.695 | 17.423 | 17.325 | dB | at least 12 (stretch) | met on the schematic (stretch) |
+| `slicer_offset_trimmed` | `slicer.offset_trimmed_mv` | 4.5683 | 3.7727 | 5.3121 | mV | at most 10 | met on the schematic |
+| `slicer_offset_raw` | `slicer.offset_raw_mv` | 26.588 | 27.15 | 25.789 | mV | printed (stretch) | measured on the schematic (stretch) |
+| `slicer_trim_step` | `slicer.trim_step_mv` | 1.3849 | 1.4591 | 1.4691 | mV | at most 1.5 | met on the schematic |
+| `slicer_trim_range` | `slicer.trim_range_mv` | 41.572 | 43.51 | 44.051 | mV | at least 45 | missed on the schematic |
+| `frontend_offset_trimmed` | `ctle.frontend_offset_trimmed_mv` | 4.6444 | 3.4766 | 7.005 | mV | at most 10 | met on the schematic |
 | `frontend_offset_trimmed_ss` | `ctle.frontend_offset_trimmed_mv` |  | 3.4766 |  | mV | at most 10 | met on the schematic |
-| `frontend_offset_raw` | `ctle.frontend_offset_mv` | 27.291 | 21.133 | 34.693 | mV | printed (stretch) | measured on the schematic (stretch) |
-| `pi_step_ss` | `pi.step_ps` |  | 2.455 |  | ps | at most 3 | met on the schematic |
-| `pi_inl_ss` | `pi.inl_ps` |  | 1.52 |  | ps | at most 6 | met on the schematic |
-| `pi_step` | `pi.step_ps` | 2.8547 | 2.455 | 3.7616 | ps | at most 3 (stretch) | missed on the schematic (stretch) |
-| `pi_inl` | `pi.inl_ps` | 2.0307 | 1.52 | 3.2372 | ps | at most 6 (stretch) | met on the schematic (stretch) |
+| `frontend_offset_raw` | `ctle.frontend_offset_mv` | 27.291 | 21.133 | 34.694 | mV | printed (stretch) | measured on the schematic (stretch) |
+| `pi_step_ss` | `pi.step_ps` |  | 2.4947 |  | ps | at most 3 | met on the schematic |
+| `pi_inl_ss` | `pi.inl_ps` |  | 1.5247 |  | ps | at most 6 | met on the schematic |
+| `pi_step` | `pi.step_ps` | 2.8964 | 2.4947 | 3.7409 | ps | at most 3 (stretch) | missed on the schematic (stretch) |
+| `pi_inl` | `pi.inl_ps` | 1.9969 | 1.5247 | 3.2431 | ps | at most 6 (stretch) | met on the schematic (stretch) |
 | `pi_step_die` | `lane.pi_step_ps` | 3.29 | 2.829 | 4.2362 | ps | at most 3 (stretch) | missed on the schematic (stretch) |
 | `pi_inl_die` | `lane.pi_inl_ps` | 2.3616 | 1.8131 | 3.5574 | ps | at most 6 (stretch) | met on the schematic (stretch) |
-| `model_eye_height` | `lane.model_eye_height_mv` | 279.56 | 234.32 | 220.37 | mV | at least 60 | met on the schematic |
-| `model_eye_width` | `lane.model_eye_width_ui` | 0.916 | 0.88 | 0.856 | UI | at least 0.4 | met on the schematic |
-| `model_eye_height_ss` | `model.eye_height_mv` |  | 239 |  | mV | at least 60 | met on the schematic |
-| `eye_net_noise` | `lane.eye_net_noise_mv` | 190.05 | 159.38 | 117.13 | mV | at least 0 | met on the schematic |
-| `device_noise` | `lane.model_noise_mv_rms` | 5.2152 | 4.406 | 5.7619 | mV | printed (stretch) | measured on the schematic (stretch) |
-| `timing_margin` | `lane.model_timing_margin_ui` | 0.59799 | 0.57635 | 0.42009 | UI | at least 0.25 (stretch) | met on the schematic (stretch) |
-| `timing_margin_noise` | `lane.timing_margin_noise_ui` | 0.40999 | 0.39635 | 0.16809 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) |
-| `cdr_lock` | `lane.model_cdr_lock_us` | 0.95 | 1.018 | 1.132 | us | at most 4 (stretch) | met on the schematic (stretch) |
+| `model_eye_height` | `lane.model_eye_height_mv` | 273.74 | 224.67 | 218.58 | mV | at least 60 | met on the schematic |
+| `model_eye_width` | `lane.model_eye_width_ui` | 0.912 | 0.892 | 0.844 | UI | at least 0.4 | met on the schematic |
+| `model_eye_height_ss` | `model.eye_height_mv` |  | 234.64 |  | mV | at least 60 | met on the schematic |
+| `eye_net_noise` | `lane.eye_net_noise_mv` | 188.62 | 152.65 | 120.77 | mV | at least 0 | met on the schematic |
+| `device_noise` | `lane.model_noise_mv_rms` | 4.9031 | 4.1982 | 5.3735 | mV | printed (stretch) | measured on the schematic (stretch) |
+| `timing_margin` | `lane.model_timing_margin_ui` | 0.58676 | 0.55741 | 0.31708 | UI | at least 0.25 (stretch) | met on the schematic (stretch) |
+| `timing_margin_noise` | `lane.timing_margin_noise_ui` | 0.39476 | 0.38141 | 0.089081 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) |
+| `cdr_lock` | `lane.model_cdr_lock_us` | 0.974 | 1.018 | 1.138 | us | at most 4 (stretch) | met on the schematic (stretch) |
 | `logic_failures` | `logic.failures` | 0 |  |  |  | at most 0 | met |
-| `logic_cases` | `logic.cases` | 17 |  |  | cases | at least 4 | met |
+| `logic_cases` | `logic.cases` | 23 |  |  | cases | at least 4 | met |
 | `reset_unknowns` | `reset.unknown_outputs` | 0 |  |  | bits | at most 0 | met |
 | `flow_route_violations` | `flow.route_violations` | 0 |  |  |  | at most 0 | met |
-| `flow_setup_slack_ss` | `flow.setup_slack_ss_ns` | 0.0403 |  |  | ns | at least 0 | met |
-| `flow_hold_slack_ss` | `flow.hold_slack_ss_ns` | 0.0474 |  |  | ns | at least 0 | met |
-| `flow_setup_slack_ff` | `flow.setup_slack_ff_ns` | 0.1788 |  |  | ns | at least 0 | met |
-| `flow_hold_slack_ff` | `flow.hold_slack_ff_ns` | 0.0168 |  |  | ns | at least 0 | met |
+| `flow_setup_slack_ss` | `flow.setup_slack_ss_ns` | 0.0497 |  |  | ns | at least 0 | met |
+| `flow_hold_slack_ss` | `flow.hold_slack_ss_ns` | 0.0515 |  |  | ns | at least 0 | met |
+| `flow_setup_slack_ff` | `flow.setup_slack_ff_ns` | 0.1762 |  |  | ns | at least 0 | met |
+| `flow_hold_slack_ff` | `flow.hold_slack_ff_ns` | 0.0174 |  |  | ns | at least 0 | met |
 | `flow_derate` | `flow.derate_pct` | 5 |  |  | % | at least 5 | met |
 | `flow_word_clock` | `flow.word_clock_period_ns` | 2 |  |  | ns | at most 2 | met |
 | `flow_stream_clock` | `flow.stream_clock_period_ns` | 0.5 |  |  | ns | at most 0.5 | met |
-| `dfe_channel_loss` | `channel.long_loss_8g_db` |  |  |  | dB | at least 25 | not measured |
-| `dfe_channel_pulse_check` | `channel.long_pulse_error_pct` |  |  |  | % | at most 5 | not measured |
-| `dfe_model_eye_height` | `lane.dfe_model_eye_height_mv` |  |  |  | mV | at least 60 | not measured |
-| `dfe_model_off_eye_height` | `lane.dfe_model_off_eye_height_mv` |  |  |  | mV | printed (stretch) | not measured (stretch) |
+| `dfe_channel_loss` | `channel.long_loss_8g_db` | 26.045 |  |  | dB | at least 25 | met on the schematic |
+| `dfe_channel_pulse_check` | `channel.long_pulse_error_pct` | 0.041 |  |  | % | at most 5 | met on the schematic |
+| `dfe_model_eye_height` | `lane.dfe_model_eye_height_mv` | 73.932 | 62.314 | 54.853 | mV | at least 60 | missed on the schematic |
+| `dfe_model_off_eye_height` | `lane.dfe_model_off_eye_height_mv` | 77.37 | 53.94 | 41.729 | mV | printed (stretch) | measured on the schematic (stretch) |
 | `dfe_prbs_ss` | `dfe.bit_errors` |  |  |  |  | at most 0 | not measured |
 | `dfe_bits_ss` | `dfe.bits_checked` |  |  |  | bits | at least 254 | not measured |
 | `dfe_eye_height_ss` | `dfe.eye_height_mv` |  |  |  | mVppd | at least 60 | not measured |
@@ -67,7 +67,7 @@ Run: `.ci/run` on commit `d3ebbf5`, 2026-12-22, on 2 cores (`nproc`); 67.5 minut
 | `dfe_energy_ss` | `dfe.energy_pj_per_bit` |  |  |  | pJ/bit | at most 1 (stretch) | not measured (stretch) |
 | `sdc_word_clock` | `sdc.word_clock_period_ns` | 2 |  |  | ns | at most 2 | met |
 | `sdc_stream_clock` | `sdc.stream_clock_period_ns` | 0.5 |  |  | ns | at most 0.5 | met |
-| `dfe_model_eye_net_noise` | `lane.dfe_model_eye_net_noise_mv` |  |  |  | mV | at least 0 (stretch) | not measured (stretch) |
+| `dfe_model_eye_net_noise` | `lane.dfe_model_eye_net_noise_mv` | -13.153 | -10.763 | -45.437 | mV | at least 0 (stretch) | missed on the schematic (stretch) |
 
 Figures that the benches print beside the rows (the same run; `lane` is die 1, *schematic* block runs and the transistor lane, `model` the link model on matched devices):
 
@@ -80,59 +80,60 @@ Figures that the benches print beside the rows (the same run; `lane` is die 1, *
 | `lane.code_tee` | 23 | 23 | 24 |
 | `lane.code_teo` | 42 | 42 | 43 |
 | `lane.code_tfe` | 39 | 39 | 39 |
-| `lane.code_pi` | 12 | 3 | 53 |
-| `lane.slicer_raw_de_mv` | 3.9649 | 4.2191 | 3.889 |
-| `lane.slicer_raw_do_mv` | 2.3066 | 2.4853 | 2.9584 |
-| `lane.slicer_raw_ee_mv` | 14.135 | 15.094 | 13.44 |
-| `lane.slicer_raw_eo_mv` | -13.547 | -13.092 | -14.333 |
-| `lane.frontend_raw_mv` | 21.395 | 16.34 | 24.877 |
-| `lane.frontend_trimmed_mv` | -3.5126 | -2.7174 | -5.8151 |
-| `lane.model_eye_height_mv` | 279.56 | 234.32 | 220.37 |
-| `lane.model_cdr_lock_us_p300` | 0.922 | 1.018 | 1.132 |
-| `lane.model_cdr_lock_us_m300` | 0.95 | 0.718 | 1.064 |
+| `lane.code_pi` | 14 | 5 | 54 |
+| `lane.slicer_raw_de_mv` | 3.9399 | 4.2004 | 3.8754 |
+| `lane.slicer_raw_do_mv` | 2.302 | 2.4952 | 2.9551 |
+| `lane.slicer_raw_ee_mv` | 14.073 | 15.01 | 13.343 |
+| `lane.slicer_raw_eo_mv` | -13.524 | -13.042 | -14.318 |
+| `lane.frontend_raw_mv` | 21.395 | 16.34 | 24.904 |
+| `lane.frontend_trimmed_mv` | -3.5126 | -2.7174 | -5.8148 |
+| `lane.model_eye_height_mv` | 273.74 | 224.67 | 218.58 |
+| `lane.model_cdr_lock_us_p300` | 0.974 | 1.018 | 1.138 |
+| `lane.model_cdr_lock_us_m300` | 0.946 | 0.722 | 0.87 |
 | `lane.model_cdr_unlocked_runs` | 0 | 0 | 0 |
 | `lane.train_cdr_retried` | 0 | 0 | 0 |
 | `lane.lane_op_zero_trims` | 0 | 0 | 0 |
-| `lane.lane_cpu_s_per_ui` | 1.2289 | 1.1636 | 1.1593 |
-| `lane.code_tsk` | 11 | 11 | 12 |
+| `lane.lane_cpu_s_per_ui` | 1.8015 | 1.7488 | 1.914 |
+| `lane.code_tsk` | 11 | 11 | 11 |
 | `lane.train_skew_timed_out` | 0 | 0 | 0 |
 | `lane.pi_edge_skew_ps` | -3.9313 | -4.9716 | -3.3478 |
-| `lane.pi_edge_skew_trimmed_ps` | -1.8968 | -2.6555 | 2.395 |
+| `lane.pi_edge_skew_trimmed_ps` | -1.8968 | -2.6555 | 1.5951 |
 | `lane.pi_odd_skew_ckd_b_ps` | 0.56204 | -0.51333 | -0.88329 |
 | `lane.pi_odd_skew_cke_b_ps` | -2.2953 | -2.7647 | -2.5342 |
-| `lane.model_cdr_lock_skew_code` | 11 | 11 | 12 |
+| `lane.model_cdr_lock_skew_code` | 11 | 11 | 11 |
 | `model.boost_code` |  | 1 |  |
-| `model.eye_net_mv` |  | 229.18 |  |
-| `model.noise_mv_rms` |  | 4.4187 |  |
-| `model.noise_frontend_mv_rms` |  | 3.9129 |  |
-| `model.noise_slicer_mv_rms` |  | 2.0528 |  |
-| `model.bathtub_opening_1e12_ui` |  | 0.81651 |  |
-| `model.cdr_lock_us_p300` |  | 0.806 |  |
-| `model.cdr_lock_us_m300` |  | 0.894 |  |
+| `model.eye_net_mv` |  | 224.86 |  |
+| `model.noise_mv_rms` |  | 4.2103 |  |
+| `model.noise_frontend_mv_rms` |  | 3.684 |  |
+| `model.noise_slicer_mv_rms` |  | 2.0383 |  |
+| `model.bathtub_opening_1e12_ui` |  | 0.82851 |  |
+| `model.cdr_lock_us_p300` |  | 0.778 |  |
+| `model.cdr_lock_us_m300` |  | 0.73 |  |
 | `model.budget_frontend_offset_mv` |  | 3.4766 |  |
-| `pi.skew_trim_range_ps` | 15.422 | 20.089 | 12.731 |
-| `pi.skew_trim_step_ps` | 1.05 | 1.3911 | 0.86503 |
+| `pi.skew_trim_range_ps` | 15.419 | 20.083 | 12.727 |
+| `pi.skew_trim_step_ps` | 1.0528 | 1.3891 | 0.86437 |
 
 Each bench's CPU minutes a corner (`bench_cpu_s`, printed by kascaderx/benchcpu.py after the bench: user and system time of the bench and every process it ran):
 
 | bench | tt | ss | ff | runs | CPU minutes in all |
 |---|---|---|---|---|---|
-| `lane` | 17.4 | 17.0 | 18.2 | 3 | 52.6 |
-| `pi` | 8.4 | 8.0 | 7.7 | 3 | 24.1 |
-| `flow` | 18.4 |  |  | 1 | 18.4 |
-| `slicer` | 4.2 | 3.6 | 3.7 | 3 | 11.5 |
-| `model` |  | 4.5 |  | 1 | 4.5 |
-| `ctle` | 0.9 | 1.0 | 0.9 | 3 | 2.9 |
-| `logic` | 1.6 |  |  | 1 | 1.6 |
-| `sdc` | 0.3 |  |  | 1 | 0.3 |
-| `channel` | 0.2 |  |  | 1 | 0.2 |
-| `reset` | 0.1 |  |  | 1 | 0.1 |
-| all benches of the spec check |  |  |  |  | 116.4 |
+| `lane` | 33.2 | 33.0 | 35.9 | 3 | 102.1 |
+| `pi` | 10.9 | 11.8 | 10.0 | 3 | 32.7 |
+| `flow` | 28.2 |  |  | 1 | 28.2 |
+| `slicer` | 7.5 | 7.4 | 7.5 | 3 | 22.4 |
+| `ctle` | 3.1 | 3.2 | 13.0 | 3 | 19.3 |
+| `model` |  | 7.1 |  | 1 | 7.1 |
+| `logic` | 3.1 |  |  | 1 | 3.1 |
+| `channel` | 0.5 |  |  | 1 | 0.5 |
+| `sdc` | 0.4 |  |  | 1 | 0.4 |
+| `reset` | 0.2 |  |  | 1 | 0.2 |
+| all benches of the spec check |  |  |  |  | 215.8 |
 
 | planted fault | CPU minutes of its bench runs |
 |---|---|
-| `ctle_boost_switch_gate` | 1.0 |
-| `ctle_zero_cap` | 4.8 |
+| `ctle_boost_switch_gate` | 2.5 |
+| `ctle_zero_cap` | 5.7 |
 | `flow_stream_period` | 0.3 |
-| `frontend_trim_polarity` | 2.6 |
-| `logic_bbpd_sign` | 1.5 |
+| `frontend_trim_polarity` | 6.2 |
+| `logic_bbpd_sign` | 2.0 |
+| `logic_dfe_lms_sign` | 2.7 |

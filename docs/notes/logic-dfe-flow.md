@@ -3,7 +3,7 @@
 **Run.** `make flow` (flow/flow.py --work build/flow: the stock ORFS asap7 flow on two threads,
 the routed layout read back into the OpenROAD timer at the kit's slow and fast libraries with
 flow/rx_logic.sdc's 5 % derate; layout) on the RTL and constraints of commit 1e087d7 and again
-on commit 4c56b82 (the window's mean at the freeze, dfe-integ merged), against main's figures of
+on commit 4c56b82 (the window's mean at the freeze, the DFE mode's other parts merged in), against main's figures of
 commit 6b77ec8's results (docs/results.md) and the configuration's notes:
 
 | | main (6b77ec8's results) | 1e087d7 | 4c56b82 |

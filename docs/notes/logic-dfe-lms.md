@@ -86,7 +86,7 @@ dfe_long's stand-in (seeds 31 and 41 to 44) at 17 in every run (0.7 to 0.9 %, 16
 ## Runs
 
 - The logic bench (`build/venv/bin/python benches/logic.py --dir build/logic_avg`, the tree of
-  commit 4c56b82, dfe-integ merged; RTL in Icarus around the behavioural lane, model; noise
+  commit 4c56b82, the DFE mode's other parts merged in; RTL in Icarus around the behavioural lane, model; noise
   5.85 mV rms at every decision, 0.3 ps rms jitter, the threshold DAC's stated tables of 1.44 to
   1.47 mV a code): 0 failures over 23 cases (the first mode's 17 and the DFE's 6).
   dfe_long (the long channel's stand-in, tests/cases/pulse_dfe_long.csv): h code 17, 24.6 mV
