@@ -343,8 +343,11 @@ select path (the other half's decision through both selectors, plus set-up) take
 **What the model shows** (bench lane, model on die 1's schematic block runs on the long channel,
 every corner: the tables of "Results" hold the sign-off run's figures): the model picks boost
 code 3 with the DFE on and off alike; there the front end has already taken most of the first
-post-cursor (p1 / 2 about 4.5 / 7.5 / 6.9 mV at tt / ss / ff), so one tap adds 5 to 18 mV to the
-DFE-off eye; the DFE eye holds the 60 mV row at tt and ss and misses it at ff, where the tail
+post-cursor (p1 / 2 5.09 / 9.11 / 8.83 mV at tt / ss / ff in the sign-off run of `f43b1e8`), so
+the DFE eye (73.93 / 62.31 / 54.85 mV) stands 8.4 and 13.1 mV above the DFE-off eye at ss and ff
+and 3.4 mV below it at tt, where the two measures differ (the off eye is the link model's edge
+form at the CDR's instant, the DFE eye section 11's peak-distortion form at its best instant;
+not examined further); the DFE eye holds the 60 mV row at tt and ss and misses it at ff, where the tail
 beyond the third post-cursor (28 mV) and a smaller main cursor are what a tap cannot reach
 (docs/notes/dfe-architecture-model.md). Device noise at an estimated 1e-12 closes the DFE eye's
 net budget at every corner (`lane.dfe_model_eye_net_noise_mv`, negative).
