@@ -23,6 +23,17 @@ Cases (offsets: slicers de, do, ee, eo; then the front end's at code 32):
   ppm_0       0 ppm,    front end +40 mV
   ppm_p300    +300 ppm, front end -75 mV
   ppm_m300    -300 ppm, front end +117 mV
+  pi_tt_p300, pi_tt_m300, pi_ss_p300, pi_ss_m300, pi_ff_p300, pi_ff_m300
+              +300 and -300 ppm on the interpolators as built: in place of the ideal tables,
+              each corner's four measured 64-code tables (tests/cases/pi_tables_CORNER.csv:
+              schematic, matched, bench pi's next-stage load, every code measured on ckd, ckd_b,
+              cke and cke_b: tests/cases/write_pi_tables.py; the data nets' step 2.896 / 2.495 /
+              3.748 ps and INL 2.044 / 1.525 / 3.245 ps at tt / ss / ff), the edge clock's skew
+              trim as SKEW_TRIM_PS, the bench's tt pulse, noise and jitter; the checks of the
+              ppm cases. Their failed checks are counted apart (pi_table_failures)
+  ppm_slip    -300 ppm with the sampling aperture at -20 ps (before the clock's edge), ideal
+              tables: the acquisition in which the first lock indicator, the votes' sum alone,
+              passed while the phase still slipped (docs/notes/logic-cdr-lock-indicator.md)
   cal_fail    0 ppm, slicer ee at -58 mV, beyond the trim's reach (code 32 + 41.4 is past 63);
               front end -20 mV (its step is never reached)
   cal_fail_low  0 ppm, slicer do at +58 mV, beyond the trim's reach downward (code 32 - 41.4 is
@@ -113,7 +124,7 @@ dfe_lms's update, the sequencer's step or its kick), and the trims of ne, no and
 TRIM_TOL_MV; the DFE step entered once; dfe_en high from then to the end; h and lv at the pins
 those of the H register. dfe_stuck: training failed at dfe by its time-out, the DFE step
 DFE_TIMEOUT words long, the seven trims within TRIM_TOL_MV, no code off its loop's update.
-Checks of each case that trains (ppm_*, fe_reach, edge_off_*, hangup, skew_*): training done; each slicer's residual
+Checks of each case that trains (ppm_*, pi_*, fe_reach, edge_off_*, hangup, skew_*): training done; each slicer's residual
 offset at its trained code within TRIM_TOL_MV = 5 mV of 0 (with the noise the rule's stop
 wanders: the Monte Carlo of the rule, rule_noise_mc, gave at most 4.1 mV over 40,000 slicers at
 12.5 mV rms, 16 words a decision and a 1.5 mV step, commit 2334826; docs/notes/logic-cal-noise.md); the front
@@ -129,7 +140,10 @@ no interpolator code or trim moved other than at its own loop's update (or, for 
 interpolator code, at the retry's kick; tsk at skew_cal's); the skew step (entered once after
 each CDR step that passed, unless overridden) ended within its rule's bound, SKEW_BOUND_WORDS;
 the CDR's updates CDR_UPDATE_WORDS words apart within
-each acquisition. The ppm_*, fe_reach and edge_off_* cases train at the first pass: no retry (the CDR step
+each acquisition; and, in each case under a frequency offset (ppm_p300, ppm_m300, ppm_slip,
+pi_*), the CDR step's lock indicator passed no earlier than the data sampling phase settled
+(phase_settle below: within 0.125 UI of its mean over the last 512 words from then on), which
+is what the indicator is for. The ppm_*, pi_*, fe_reach and edge_off_* cases train at the first pass: no retry (the CDR step
 entered once, no kick). hangup: the retry was taken once (train_seq's retried set, the CDR step
 entered twice, one kick that moved the code by +16 modulo 64) and the second CDR step passed by
 its lock indicator within the time-out.
@@ -160,11 +174,12 @@ compared after done (benches/logic_tb/tb_rx_logic.sv). The flow (flow/flow.py --
 its inputs on the routed netlist for the power with that activity. The case fails a check when
 the window did not close within the run.
 
-Prints one line a failed check, then failures, cases, words_checked, skew_words_0 (the words the
+Prints one line a failed check, then failures (the failed checks of every case but pi_*),
+pi_table_failures (those of the pi_* cases), cases, words_checked, skew_words_0 (the words the
 skew step adds to ppm_0's training: the step's length, from the CDR step's pass to the PRBS
 step) and skew_words_max (the longest skew step of any case), for dfe_long (and dfe_chan, under
 the tag chan) dfe_h1_error_pct_long (abs(H(h) - p1 / 2) / (p1 / 2) x 100), dfe_updates_long (the
-update from which h stays within H1_TOL_PCT) and dfe_step_words_long (the DFE step's words), and for each ppm case the
+update from which h stays within H1_TOL_PCT) and dfe_step_words_long (the DFE step's words), and for each ppm_* and pi_* case the
 time from the CDR step's start to the lock indicator's pass (cdr_lock_us_*), the time after which
 the data sampling phase stays within 0.125 UI of its mean over the last 512 words
 (phase_settle_us_*) and its largest distance from that mean over those words (phase_dither_ui_*,
@@ -196,6 +211,10 @@ from kascaderx.model_logic import (edge_phase_ui, fe_rule, idle_live_before,  # 
 from kascaderx.behav_lane import linear_fe_table  # noqa: E402
 
 PULSE = ROOT / "tests" / "cases" / "pulse_tt.csv"
+# the interpolators' own phase tables at each corner (schematic, bench pi's next-stage load, all
+# 64 codes on the four clock nets): tests/cases/write_pi_tables.py
+PI_TABLES = {c: ROOT / "tests" / "cases" / f"pi_tables_{c}.csv" for c in ("tt", "ss", "ff")}
+PI_TABLE_HEADER = "code,ckd_ps,ckd_b_ps,cke_ps,cke_b_ps"
 # the DFE mode's pulses: constructions from PULSE (model), tests/cases/write_pulse_dfe.py
 PULSE_DFE = {"long": ROOT / "tests" / "cases" / "pulse_dfe_long.csv",
              "beyond": ROOT / "tests" / "cases" / "pulse_dfe_beyond.csv",
@@ -256,6 +275,25 @@ CASES = [
      "seed": 12},
     {"name": "ppm_m300", "ppm": -300.0, "offsets_mv": [14.6, -2.2, 6.9, -10.4], "fe_mv": 117.0,
      "seed": 13},
+    # +-300 ppm on the interpolators as built: each corner's four measured 64-code tables
+    # (PI_TABLES), the bench's tt pulse, noise and jitter; the checks of ppm_p300 and ppm_m300
+    {"name": "pi_tt_p300", "ppm": 300.0, "offsets_mv": [7.2, -3.9, -10.6, 5.8], "fe_mv": -48.0,
+     "seed": 41, "pi": "tt"},
+    {"name": "pi_tt_m300", "ppm": -300.0, "offsets_mv": [-11.8, 6.4, 2.1, -7.5], "fe_mv": 66.0,
+     "seed": 42, "pi": "tt"},
+    {"name": "pi_ss_p300", "ppm": 300.0, "offsets_mv": [3.6, 9.7, -5.2, -1.4], "fe_mv": 22.0,
+     "seed": 43, "pi": "ss"},
+    {"name": "pi_ss_m300", "ppm": -300.0, "offsets_mv": [-6.3, -12.1, 8.5, 4.0], "fe_mv": -91.0,
+     "seed": 44, "pi": "ss"},
+    {"name": "pi_ff_p300", "ppm": 300.0, "offsets_mv": [10.9, 1.7, -3.3, -8.6], "fe_mv": 104.0,
+     "seed": 45, "pi": "ff"},
+    {"name": "pi_ff_m300", "ppm": -300.0, "offsets_mv": [-2.8, -7.9, 11.4, 6.7], "fe_mv": -33.0,
+     "seed": 46, "pi": "ff"},
+    # a cycle slip at the start of an acquisition: -300 ppm with the sampling aperture 20 ps
+    # before the clock's edge, where the first lock indicator (the votes' sum alone) passed while
+    # the phase still slipped (docs/notes/logic-cdr-lock-indicator.md); ideal tables
+    {"name": "ppm_slip", "ppm": -300.0, "offsets_mv": [5.3, -8.7, 1.6, 9.9], "fe_mv": -62.0,
+     "seed": 47, "aperture_ps": -20.0},
     {"name": "cal_fail", "ppm": 0.0, "offsets_mv": [5.0, -3.0, -58.0, 7.5], "fe_mv": -20.0,
      "seed": 14, "fails": "ee"},
     {"name": "cal_fail_low", "ppm": 0.0, "offsets_mv": [-4.3, 58.0, 6.6, -2.8], "fe_mv": 35.0,
@@ -338,6 +376,33 @@ def edge_code(t_s, v, ckd, cke):
         dist.append(abs((p - edge + 0.5) % 1.0 - 0.5))
     c = int(np.argmin(dist))
     return c, float(dist[c])
+
+
+def read_pi_tables(path):
+    """The four clock nets' 64-code phase tables (ps) of a tests/cases/pi_tables_*.csv file, as
+    {"ckd": [...], "ckd_b": [...], "cke": [...], "cke_b": [...]}; a missing or unreadable file, a
+    header other than PI_TABLE_HEADER, a code out of order, a value that is not finite or outside
+    0..125 ps raise runenv.SetupError (one line)."""
+    path = Path(path)
+    try:
+        with open(path) as f:
+            lines = [ln.strip() for ln in f if ln.strip() and not ln.startswith("#")]
+    except OSError as exc:
+        raise runenv.SetupError(f"{path}: the interpolator tables cannot be read "
+                                f"({exc.strerror or exc})") from exc
+    if not lines or lines[0] != PI_TABLE_HEADER:
+        raise runenv.SetupError(f"{path}: header '{PI_TABLE_HEADER}' missing")
+    try:
+        data = np.array([[float(x) for x in ln.split(",")] for ln in lines[1:]])
+    except ValueError as exc:
+        raise runenv.SetupError(f"{path}: not five columns of numbers ({exc})") from exc
+    if data.shape != (64, 5) or not np.array_equal(data[:, 0], np.arange(64)) \
+            or not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0) \
+            or np.any(data[:, 1:] >= 125.0):
+        raise runenv.SetupError(f"{path}: need codes 0..63 in order, each with four finite "
+                                f"phases in 0..125 ps")
+    return {net: [float(x) for x in data[:, k + 1]]
+            for k, net in enumerate(("ckd", "ckd_b", "cke", "cke_b"))}
 
 
 def fe_table(case):
@@ -595,6 +660,12 @@ def check_case(case, r, defaults):
     lock = tr["cdr_lock_words"]
     if lock is None or lock > CDR_TIMEOUT_WORDS:
         fails.append(f"{name}: no CDR lock within the time-out of {CDR_TIMEOUT_WORDS} words (got {lock})")
+    elif case["ppm"] != 0 and "cdr" in sw and tr["phase_trace"]:
+        # the indicator's purpose under a frequency offset: no lock while the phase still slips
+        settle = settle_words(tr["phase_trace"][sw["cdr"]:])
+        if settle is None or lock < settle:
+            fails.append(f"{name}: the lock indicator passed {lock} words into the CDR step, "
+                         f"before the sampling phase settled ({settle} words)")
     ck = tr["check"]
     if ck["words"] < CHECK_WORDS or not ck["alignment_ok"] or ck["wrong_bits"]:
         fails.append(f"{name}: words after training {ck['words']} of {CHECK_WORDS}, aligned "
@@ -879,20 +950,29 @@ def main():
     if not cases:
         raise runenv.SetupError(f"no case {args.only!r}")
     failures = []
+    pi_failures = []              # the cases on the interpolators' measured tables
     figures = {}
     words_checked = 0
     skew_max = 0
     pulses = {"bench": (t_s, v)}
     for key, path in PULSE_DFE.items():
         pulses[key] = read_pulse(path)
+    pi_tables = {c: read_pi_tables(p) for c, p in PI_TABLES.items()
+                 if any(case.get("pi") == c for case in cases)}
     for case in cases:
         tables = (hang_ckd, hang_cke) if case.get("hangup") else (ckd, cke)
         c_t, c_v = pulses[case.get("pulse", "bench")]
         skew = {}
+        if "pi" in case:
+            m = pi_tables[case["pi"]]
+            tables = (m["ckd"], m["cke"])
+            skew = {"ckd_b_phase_ps": m["ckd_b"], "cke_b_phase_ps": m["cke_b"],
+                    "skew_trim_ps": SKEW_TRIM_PS}
         if "skew_ps" in case:
             skew = {"cke_b_phase_ps": skew_tables(case["skew_ps"], tables[1]),
                     "skew_trim_ps": SKEW_TRIM_PS}
-        lane = BehavLane(c_t, c_v, *tables, APERTURE_PS, offsets_mv=case["offsets_mv"],
+        lane = BehavLane(c_t, c_v, *tables, case.get("aperture_ps", APERTURE_PS),
+                         offsets_mv=case["offsets_mv"],
                          trim_step_mv=TRIM_STEP_MV, ppm=case["ppm"], rj_ps=RJ_PS, seed=case["seed"],
                          noise_mv=case.get("noise_mv", NOISE_MV), fe_table_mv=fe_table(case),
                          idle_ignored=case.get("fails") == "fe_live",
@@ -909,7 +989,8 @@ def main():
                                ovr_pi=e_code if case.get("fails") == "edge" else None,
                                ovr_tsk=case.get("ovr_tsk"))
         except Exception as exc:       # a case that cannot finish is a failed check
-            failures.append(f"{case['name']}: the run did not finish: {exc}")
+            (pi_failures if "pi" in case else failures).append(
+                f"{case['name']}: the run did not finish: {exc}")
             continue
         tr = r["trace"]
         f = check_dfe(case, r, defaults, c_t, c_v) if "dfe" in case else \
@@ -921,7 +1002,10 @@ def main():
             else:
                 print(f"# activity: {folder / (case['name'] + '.vcd')}, {aw[1]} word periods "
                       f"from word {aw[0] + 1} after the start of training (trained, 0 ppm)")
-        failures += f
+        if "pi" in case:
+            pi_failures += f
+        else:
+            failures += f
         words_checked += tr["check"]["words"]
         sw = [s for s in skew_steps(tr["state_entries"]) if s is not None]
         if sw:
@@ -966,7 +1050,7 @@ def main():
                     figures[f"dfe_updates_{tag}"] = r["converge_updates"]
                 if dw:
                     figures[f"dfe_step_words_{tag}"] = dw[0]
-        if case["name"].startswith("ppm_"):
+        if case["name"].startswith(("ppm_", "pi_")):
             tag = case["name"].replace("ppm_", "")
             if tr["cdr_lock_words"] is not None:
                 figures[f"cdr_lock_us_{tag}"] = tr["cdr_lock_words"] * WORD_US
@@ -978,12 +1062,13 @@ def main():
                 dt = dither_ui(tr["phase_trace"])
                 if dt is not None:
                     figures[f"phase_dither_ui_{tag}"] = dt
-    for line in failures:
+    for line in failures + pi_failures:
         print(f"FAILED {line}")
     cpu = time.process_time() - t0 + sum(getattr(resource.getrusage(resource.RUSAGE_CHILDREN), a)
                                          for a in ("ru_utime", "ru_stime"))
     print("# RTL in Icarus, loops closed around the behavioural lane (model), tt pulse (schematic)")
     print(f"failures = {len(failures)}")
+    print(f"pi_table_failures = {len(pi_failures)}")
     print(f"cases = {len(cases)}")
     print(f"words_checked = {words_checked}")
     print(f"skew_words_max = {skew_max}")

@@ -218,6 +218,46 @@ def test_read_pulse_missing_and_garbled(tmp_path):
     assert t[3] == pytest.approx(3e-12) and v[3] == pytest.approx(0.03)
 
 
+def test_read_pi_tables_known_missing_and_garbled(tmp_path):
+    from kascaderx.runenv import SetupError
+    rows = [f"{c},{c * 1.5:.4f},{(c * 1.5 + 62.0) % 125:.4f},{c * 1.5 + 30.0:.4f},"
+            f"{(c * 1.5 + 93.0) % 125:.4f}" for c in range(64)]
+    f = tmp_path / "t.csv"
+    f.write_text("# a comment\n" + logic.PI_TABLE_HEADER + "\n" + "\n".join(rows) + "\n")
+    got = logic.read_pi_tables(f)
+    # the columns land on their own nets, in code order (a swapped pair of nets shows here)
+    assert got["ckd"][3] == pytest.approx(4.5) and got["ckd_b"][3] == pytest.approx(66.5)
+    assert got["cke"][3] == pytest.approx(34.5) and got["cke_b"][3] == pytest.approx(97.5)
+    assert got["ckd_b"][63] == pytest.approx((63 * 1.5 + 62.0) % 125)
+    with pytest.raises(SetupError, match="none.csv"):
+        logic.read_pi_tables(tmp_path / "none.csv")
+    for bad in ("code,ckd,ckd_b,cke,cke_b\n" + "\n".join(rows),          # another header
+                logic.PI_TABLE_HEADER + "\n" + "\n".join(rows[:63]),     # a code short
+                logic.PI_TABLE_HEADER + "\n" + "\n".join(rows[1:] + rows[:1]),   # out of order
+                logic.PI_TABLE_HEADER + "\n" + "\n".join(rows).replace("4.5000", "x"),
+                logic.PI_TABLE_HEADER + "\n" + "\n".join(rows).replace("4.5000", "nan"),
+                logic.PI_TABLE_HEADER + "\n" + "\n".join(rows).replace("4.5000", "125.5"),
+                logic.PI_TABLE_HEADER + "\n" + "\n".join(r + ",1" for r in rows)):
+        f.write_text(bad + "\n")
+        with pytest.raises(SetupError):
+            logic.read_pi_tables(f)
+
+
+def test_the_benchs_pi_tables_are_the_interpolators():
+    # each committed corner's tables read, one period over 64 codes on each net, the odd nets
+    # about half a period after the even ones and the edge nets about a quarter after the data
+    for corner, path in logic.PI_TABLES.items():
+        m = logic.read_pi_tables(path)
+        for net in ("ckd", "ckd_b", "cke", "cke_b"):
+            steps = np.diff(np.unwrap(np.asarray(m[net] + m[net][:1]) * 2 * np.pi / 125)) \
+                * 125 / (2 * np.pi)
+            assert steps.sum() == pytest.approx(125.0, abs=1e-6), (corner, net)
+            assert np.all(steps > 0) and np.max(steps) < 6.0, (corner, net)
+        for a, b, want in (("ckd", "ckd_b", 62.5), ("cke", "cke_b", 62.5), ("ckd", "cke", 31.25)):
+            d = (np.asarray(m[b]) - np.asarray(m[a])) % 125
+            assert np.all(np.abs(d - want) < 6.0), (corner, a, b)
+
+
 # ---------------------------------------------------------------- RTL known answers (Icarus)
 
 def _run_icarus(tmp_path, tb_text, sources):
