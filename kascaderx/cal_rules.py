@@ -12,7 +12,9 @@ of its callers had before on fixed cases.
 - idle_counts, idle_live: the front end's idle check on a reading (rtl/fe_cal.sv);
 - alexander_votes, bbpd_vote: the Alexander detector's votes (rtl/cdr_bbpd.sv);
 - skew_votes: the skew step's votes, eo's less ee's (rtl/skew_cal.sv);
-- cdr_update: the loop filter's update (rtl/cdr_filter.sv).
+- cdr_update: the loop filter's update (rtl/cdr_filter.sv);
+- prbs7_self_bad, lock_windows: the CDR's lock indicator, its windows over the loop's pd and the
+  words' PRBS7 self-check (rtl/cdr_filter.sv, rtl/prbs7_chk.sv).
 """
 
 from __future__ import annotations
@@ -159,3 +161,55 @@ def cdr_update(state, pd, kp, ki, frac):
     acc_new = (acc + kp * pd + integ) % (1 << (6 + frac))
     integ_new = integ + ki * pd
     return acc_new, integ_new, acc_new >> frac
+
+
+# --------------------------------------------------------------------------- the lock indicator
+
+def prbs7_self_bad(words):
+    """The PRBS7 self-check of each word (rtl/prbs7_chk.sv's self_bad, before its register):
+    words, an (n, 32) array of 0 / 1 (bit k of word w at [w, k], in time order); word w fails
+    when some bit n of it differs from bit(n - 7) xor bit(n - 6), the previous word's last seven
+    bits taken before it. Word 0, with no word before it, is checked on its own bits 7 to 31.
+    Returns n booleans."""
+    w = np.asarray(words, dtype=int)
+    if w.ndim != 2 or w.shape[1] != 32 or w.shape[0] < 1:
+        raise ValueError("prbs7_self_bad: one or more words of 32 bits")
+    b = w.ravel()
+    bad_bit = np.zeros(b.size, dtype=bool)
+    bad_bit[7:] = b[7:] != (b[:-7] ^ b[1:-6])
+    return bad_bit.reshape(-1, 32).any(axis=1)
+
+
+def lock_windows(pd, bad, p):
+    """The lock indicator of rtl/cdr_filter.sv over a CDR acquisition: pd, the loop's pd at each
+    update from the enable (-1, 0, +1); bad, the self-check input (dbad) at each word from the
+    enable, UPDATE_WORDS words an update; p, the parameters LOCK_UPDATES, LOCK_SUM, LOCK_RUN,
+    LOCK_BAD, PARK_BAD and UPDATE_WORDS. Per whole window of LOCK_UPDATES updates, a dict:
+    sum (the window's pd summed), run (the longest run of equal non-zero pd that ended in it,
+    runs counted across windows, a zero pd neither breaking nor adding to a run, saturating at
+    63), bad (its words' failing self-checks, saturating at PARK_BAD), locked (|sum| <= LOCK_SUM
+    and run <= LOCK_RUN: balanced; and bad <= LOCK_BAD) and parked (balanced and bad >=
+    PARK_BAD)."""
+    pd = [int(x) for x in pd]
+    if any(x not in (-1, 0, 1) for x in pd):
+        raise ValueError("lock_windows: pd must be -1, 0 or +1")
+    n, uw = int(p["LOCK_UPDATES"]), int(p["UPDATE_WORDS"])
+    if n < 1 or uw < 1:
+        raise ValueError("lock_windows: LOCK_UPDATES and UPDATE_WORDS must be at least 1")
+    bad = [bool(x) for x in bad]
+    windows = min(len(pd) // n, len(bad) // (n * uw))
+    out, run, last = [], 0, 0
+    for k in range(windows):
+        longest = 0
+        for x in pd[k * n:(k + 1) * n]:
+            if x != 0:
+                run = min(run + 1, 63) if x == last else 1
+                last = x
+            longest = max(longest, run)
+        total = sum(pd[k * n:(k + 1) * n])
+        nbad = min(sum(bad[k * n * uw:(k + 1) * n * uw]), int(p["PARK_BAD"]))
+        balanced = abs(total) <= p["LOCK_SUM"] and longest <= p["LOCK_RUN"]
+        out.append({"sum": total, "run": longest, "bad": nbad,
+                    "locked": balanced and nbad <= p["LOCK_BAD"],
+                    "parked": balanced and nbad >= p["PARK_BAD"]})
+    return out

@@ -36,7 +36,7 @@ from kascaderx.errors import KascaderxError
 # the logic's rules, one form each (kascaderx/cal_rules.py); bbpd_vote and cdr_update stay
 # importable from here and from kascaderx.model
 from kascaderx.cal_rules import (bbpd_vote, cdr_update, idle_counts, idle_live,  # noqa: F401
-                                 reading_high, trim_step, trim_walk)
+                                 prbs7_self_bad, reading_high, trim_step, trim_walk)
 
 UI_PS = 62.5
 PERIOD_PS = 125.0
@@ -1059,7 +1059,7 @@ def tau_of_phase(phase_ps, t_peak_ps, ui=UI_PS):
 # =========================================================================== CDR
 
 def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_tau_ps=None,
-            fe_code=32, skew_code=SKEW_RESET):
+            fe_code=32, skew_code=SKEW_RESET, record=False):
     """The CDR loop closed around a behavioural lane (kascaderx/behav_lane.py) for `words`
     500 MHz words (4 cycles each) from CDR enable at start_code (the specification's section 6
     equations and the logic's header): the detector's vote sum over each word [A], an update
@@ -1070,7 +1070,9 @@ def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_ta
     front end's trim code (held; the lane's fe_table_mv gives its offset), skew_code the edge
     clock's skew trim code (held; the lane's skew_trim_ps gives cke_b's move).
     Returns per word: code, and the data clock's nominal sampling instant against
-    centre_tau_ps (the data's centre, ps after a bit's launch), in UI in [-0.5, 0.5).
+    centre_tau_ps (the data's centre, ps after a bit's launch), in UI in [-0.5, 0.5). With record,
+    also "pd" (each update's pd) and "self_bad" (each word's 32 data decisions failing the PRBS7
+    self-check, cal_rules.prbs7_self_bad): the lock indicator's inputs (cal_rules.lock_windows).
     Follows: rtl/cdr_bbpd.sv and rtl/cdr_filter.sv with rtl/cdr_defaults.svh; [A]."""
     frac, kp, ki = params["CDR_FRAC"], params["CDR_KP"], params["CDR_KI"]
     upd, lat = params["CDR_UPDATE_WORDS"], params["CDR_LATENCY_WORDS"]
@@ -1080,6 +1082,7 @@ def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_ta
     votes = 0
     prev = None
     codes, errs = [], []
+    pds, dwords = [], []
 
     def code_at(w):
         while pending and pending[0][0] <= w:
@@ -1106,11 +1109,19 @@ def run_cdr(lane, params, words, start_code=0, trims=(32, 32, 32, 32), centre_ta
             votes = 0
             acc, integ, new = cdr_update((acc, integ), pd, kp, ki, frac)
             pending.append((w + max(lat, 1), new))
+            if record:
+                pds.append(pd)
         codes.append(current)
+        if record:
+            dwords.append(d_all)
         if centre_tau_ps is not None:
             x = (t_first - centre_tau_ps) / lane.ui
             errs.append(float((x + 0.5) % 1.0 - 0.5))
-    return {"codes": codes, "err_ui": errs}
+    out = {"codes": codes, "err_ui": errs}
+    if record:
+        out["pd"] = pds
+        out["self_bad"] = [bool(b) for b in prbs7_self_bad(dwords)] if dwords else []
+    return out
 
 
 def lock_time_us(err_ui, tol=LOCK_TOL_UI, hold_us=LOCK_HOLD_US, word_ps=WORD_PS):

@@ -160,6 +160,27 @@ def read_defaults(path=RTL / "cdr_defaults.svh"):
     return out
 
 
+_LOCK_NAMES = ("LOCK_UPDATES", "LOCK_SUM", "LOCK_RUN", "LOCK_BAD", "PARK_BAD")
+
+
+def read_lock_params(path=RTL / "cdr_filter.sv"):
+    """The lock indicator's parameters, the defaults of rtl/cdr_filter.sv's parameter list (rx_logic
+    keeps them): {"LOCK_UPDATES", "LOCK_SUM", "LOCK_RUN", "LOCK_BAD", "PARK_BAD"}; raises unless
+    each has exactly one line 'parameter int NAME = N,' with LOCK_RUN within 1..63 (its counter's
+    six bits) and LOCK_BAD below PARK_BAD."""
+    text = _read(path)
+    out = {}
+    for name in _LOCK_NAMES:
+        m = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*,?\s*$", text, re.M)
+        if len(m) != 1:
+            raise TrainError(f"{path}: expected one line 'parameter int {name} = N,', found {m}")
+        out[name] = int(m[0])
+    if not 1 <= out["LOCK_RUN"] <= 63 or out["LOCK_BAD"] >= out["PARK_BAD"]:
+        raise TrainError(f"{path}: LOCK_RUN must be 1..63 and LOCK_BAD below PARK_BAD, not "
+                         f"{out['LOCK_RUN']}, {out['LOCK_BAD']} and {out['PARK_BAD']}")
+    return out
+
+
 def read_vote_words(path=RTL / "cal_defaults.svh"):
     """The calibration's words a decision (VOTE_WORDS of offset_cal, fe_cal and cal_reader) from
     rtl/cal_defaults.svh, its one place; raises unless there is exactly one line

@@ -44,11 +44,18 @@
 // which train_seq kicks the code by half a UI. The counts count words with en high, one a clock
 // (a window is LOCK_UPDATES x UPDATE_WORDS = 128 words); the count saturates at PARK_BAD, which
 // leaves both decisions (at most LOCK_BAD, at least PARK_BAD) as the full count gives them, in
-// 7 bits. A tracked
-// phase dithers in a limit cycle of a few updates, so its pd balance in short runs; while the
-// integral path still slews, pd keeps one sign for tens of updates, and while the phase slips
-// through whole bits (early in an acquisition at +-300 ppm) the sum can balance but the runs stay
-// long.
+// 7 bits.
+// Why LOCK_RUN = 24. At 0 ppm a tracked phase dithers in a limit cycle of a few updates (runs of
+// at most 10). At +-300 ppm the code turns through all 64 codes every 0.41 us, and where the
+// interpolator's step is larger or smaller than 125/64 ps the phase that the integral path
+// commands runs ahead of or behind the data until the integral path has turned: on the
+// interpolators' measured tables (tests/cases/pi_tables_*.csv, tt, ss and ff) a tracked loop
+// keeps runs of up to 16 updates in its windows, 17 with the tables' INL scaled to 4.6 ps; the
+// integral path's response (KI) sets them, not the INL's size. A window early in an acquisition
+// whose sum balances and whose data pass the self-check while the phase still slips or slews has
+// runs of 29 or more on those tables (a phase that slips through a bit mostly crosses the data's edge, and then
+// LOCK_BAD refuses the window whatever its runs). 24 lies between; the figures are model runs of
+// benches/design/cdr_lock_runs.py (docs/notes/logic-cdr-lock-run.md).
 //
 // Latency (with rx_deser and cdr_bbpd in front): a word lands in rx_deser's word register at a
 // ck500m edge W; its votes are registered at W+1; an update at W+2 puts the new code out right
@@ -61,7 +68,7 @@ module cdr_filter #(
     parameter int INTEG_BITS   = 16,
     parameter int LOCK_UPDATES = 64,
     parameter int LOCK_SUM     = 16,
-    parameter int LOCK_RUN     = 12,
+    parameter int LOCK_RUN     = 24,
     parameter int KICK_CODES   = 16,
     parameter int LOCK_BAD     = 8,
     parameter int PARK_BAD     = 64

@@ -95,6 +95,74 @@ def test_cdr_update_known_answer():
     assert cr.cdr_update((0, 0), -1, 48, 2, 8) == ((1 << 14) - 48, -2, 63)      # wraps below 0
 
 
+def test_prbs7_self_bad_known_answers():
+    from kascaderx.prbs import prbs7
+    words = np.array(prbs7(32 * 6)).reshape(6, 32)
+    assert not cr.prbs7_self_bad(words).any()            # the pattern passes in every word
+    w = words.copy()
+    w[3, 10] ^= 1             # mid-word: bits 10, 16 and 17 of word 3 break, word 3 alone fails
+    assert list(cr.prbs7_self_bad(w)) == [False, False, False, True, False, False]
+    w = words.copy()
+    w[3, 30] ^= 1             # near the end: bits 36 and 37 (word 4's 4 and 5) break too
+    assert list(cr.prbs7_self_bad(w)) == [False, False, False, True, True, False]
+    w = words.copy()
+    w[2:] = words[1:5]        # a word repeated: a slip breaks the word after it
+    assert list(cr.prbs7_self_bad(w)) == [False, False, True, False, False, False]
+    for bad in ([], np.zeros((2, 31)), np.zeros(32)):
+        with pytest.raises(ValueError):
+            cr.prbs7_self_bad(bad)
+
+
+LOCK = {"LOCK_UPDATES": 64, "LOCK_SUM": 16, "LOCK_RUN": 24, "LOCK_BAD": 8, "PARK_BAD": 64,
+        "UPDATE_WORDS": 2}
+
+
+def _runs(r, updates):
+    # pd in runs of r updates, +1 then -1 then +1 ...
+    return [1 if (u // r) % 2 == 0 else -1 for u in range(updates)]
+
+
+def test_lock_windows_run_limit_known_answers():
+    clean = [False] * 512
+    # runs of 24: every window's sum within 16 (16, 0, -16, 16), its longest run 24: locked
+    got = cr.lock_windows(_runs(24, 256), clean, LOCK)
+    assert [g["sum"] for g in got] == [16, 0, -16, 16] and [g["run"] for g in got] == [24] * 4
+    assert [g["locked"] for g in got] == [True] * 4 and not any(g["parked"] for g in got)
+    # runs of 25: sums 14, 8, -14, -2, balanced, but the runs are one too long: none locked
+    got = cr.lock_windows(_runs(25, 256), clean, LOCK)
+    assert [g["sum"] for g in got] == [14, 8, -14, -2] and [g["run"] for g in got] == [25] * 4
+    assert not any(g["locked"] for g in got)
+    # a run counts across windows, and a zero pd neither breaks nor adds to it
+    pd = [0] * 40 + [1] * 20 + [0] * 8 + [1] * 5 + [-1] * 10 + [0] * 45
+    got = cr.lock_windows(pd, clean, LOCK)
+    assert [g["run"] for g in got] == [20, 25] and [g["sum"] for g in got] == [20, -5]
+    assert [g["locked"] for g in got] == [False, False]     # sum 20; then the run of 25
+    # the sum: 16 locks, 17 and -17 do not
+    for n, want in ((16, True), (17, False), (-16, True), (-17, False)):
+        pd = [1 if n > 0 else -1] * abs(n) + [0] * (64 - abs(n))
+        assert cr.lock_windows(pd, clean[:128], LOCK)[0]["locked"] is want, n
+
+
+def test_lock_windows_self_check_counts_and_garbled():
+    pd = [1, -1] * 32
+    for k, locked, parked in ((0, True, False), (8, True, False), (9, False, False),
+                              (63, False, False), (64, False, True), (128, False, True)):
+        bad = [True] * k + [False] * (128 - k)
+        got = cr.lock_windows(pd, bad, LOCK)[0]
+        assert (got["locked"], got["parked"], got["bad"]) == (locked, parked, min(k, 64)), k
+    # the window's words are its own: 9 failing words in window 1 leave window 0 locked
+    got = cr.lock_windows(pd * 2, [False] * 128 + [True] * 9 + [False] * 119, LOCK)
+    assert [g["locked"] for g in got] == [True, False]
+    # unbalanced votes are neither locked nor parked, whatever the data
+    got = cr.lock_windows([1] * 64, [True] * 128, LOCK)[0]
+    assert not got["locked"] and not got["parked"]
+    assert cr.lock_windows([1] * 63, [False] * 128, LOCK) == []     # no whole window
+    with pytest.raises(ValueError):
+        cr.lock_windows([2] * 64, [False] * 128, LOCK)
+    with pytest.raises(ValueError):
+        cr.lock_windows([1] * 64, [False] * 128, {**LOCK, "LOCK_UPDATES": 0})
+
+
 def test_every_rule_cites_the_rtl_it_mirrors():
     import inspect
     fns = [v for n, v in vars(cr).items() if inspect.isfunction(v) and v.__module__ == cr.__name__]

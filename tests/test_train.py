@@ -447,6 +447,113 @@ def test_cdr_filter_lock_needs_clean_data(tmp_path, mode, k, want):
     assert got == want      # windows evaluated, of them locked, of them parked
 
 
+_LOCK_SEQ_TB = """`timescale 1ns/1ps
+module tb;
+  logic clk = 0, rst_n = 0, en = 0, dbad = 0;
+  logic signed [6:0] vote = 0;
+  logic [5:0] code; logic upd, kicked, locked, parked, window; logic signed [15:0] integ;
+  logic [7:0] seq [0:N - 1];       // a clock each: {dbad, vote}
+  int t = 0;
+  cdr_filter f(.clk(clk), .rst_n(rst_n), .en(en), .kick(1'b0), .vote(vote), .dbad(dbad),
+               .kp(10'd0), .ki(10'd0), .code(code), .upd(upd), .kicked(kicked),
+               .locked(locked), .parked(parked), .window(window), .integ(integ));
+  always #1 clk = ~clk;
+  always @(negedge clk) if (en) begin
+    t++;
+    if (t < N) begin vote = seq[t][6:0]; dbad = seq[t][7]; end
+  end
+  always @(posedge clk) #0.1 if (window) $display("W %0d %0d", locked, parked);
+  initial begin
+    $readmemh("seq.hex", seq);
+    @(negedge clk); @(negedge clk);
+    vote = seq[0][6:0]; dbad = seq[0][7];
+    rst_n = 1; en = 1;
+    repeat (N + 2) @(negedge clk);
+    $finish;
+  end
+endmodule
+"""
+
+
+def _lock_sequence(seed=7):
+    """A pd sequence a window at a time (runs of 24, of 25 and of 12, sums of 16 and 17, zeros,
+    random runs; each designed window starting against the last non-zero pd, so that its runs are
+    its own) and, for each window, that many failing self-checks among its 128 words, shuffled:
+    8, 9, 63, 64 and more, so that the windows fall on both sides of each limit."""
+    rng = np.random.default_rng(seed)
+    pd, bad = [], []
+    for kind, nbad in (("r24", 8), ("r25", 64), ("s16", 64), ("s17", 0), ("zeros", 9),
+                       ("rand", 63), ("r24", 0), ("rand", 128), ("r12", 64), ("r25", 0),
+                       ("rand", 3), ("r24", 63), ("rand", 0), ("s16", 9)):
+        last = next((x for x in reversed(pd) if x), -1)
+        if kind[0] == "r" and kind != "rand":
+            r = int(kind[1:])
+            pd += [-last if (u // r) % 2 == 0 else last for u in range(64)]
+        elif kind[0] == "s":
+            n = int(kind[1:])
+            pd += [-last] * n + [0] * (64 - n)
+        elif kind == "zeros":
+            pd += [0] * 64
+        else:                                   # random runs of 1 to 29, cut to the window
+            w = []
+            while len(w) < 64:
+                w += [int(rng.choice([-1, 1]))] * int(rng.integers(1, 30))
+            pd += w[:64]
+        w = [True] * nbad + [False] * (128 - nbad)
+        rng.shuffle(w)
+        bad += w
+    return pd, bad
+
+
+def test_lock_windows_is_the_rtls_lock_indicator(tmp_path):
+    """The Python lock indicator (cal_rules.lock_windows with the RTL's own parameters, read by
+    train.read_lock_params) against cdr_filter in Icarus on one sequence of pd and self-checks:
+    the same locked and parked in every window."""
+    from kascaderx import cal_rules
+    p = {**train.read_lock_params(), "UPDATE_WORDS": 2}
+    pd, bad = _lock_sequence()
+    words = []
+    for u, x in enumerate(pd):
+        for j in range(2):
+            v = (5 * x) & 0x7F
+            words.append(f"{(int(bad[2 * u + j]) << 7) | v:02x}")
+    (tmp_path / "seq.hex").write_text("\n".join(words) + "\n")
+    tb = tmp_path / "tb.sv"
+    tb.write_text(_LOCK_SEQ_TB.replace("[0:N - 1]", f"[0:{len(words) - 1}]")
+                  .replace("t < N", f"t < {len(words)}").replace("N + 2", f"{len(words) + 2}"))
+    exe = tmp_path / "sim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb),
+                    str(ROOT / "rtl" / "cdr_filter.sv")], check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True,
+                         cwd=tmp_path).stdout
+    rtl = [tuple(bool(int(x)) for x in ln.split()[1:]) for ln in out.splitlines()
+           if ln.startswith("W ")]
+    py = [(w["locked"], w["parked"]) for w in cal_rules.lock_windows(pd, bad, p)]
+    assert len(py) == len(pd) // 64 == len(rtl)
+    assert rtl == py
+    # the sequence reaches both sides of each limit
+    assert {x[0] for x in py} == {True, False} and {x[1] for x in py} == {True, False}
+
+
+def test_read_lock_params_known_and_garbled(tmp_path):
+    p = train.read_lock_params()
+    assert p == {"LOCK_UPDATES": 64, "LOCK_SUM": 16, "LOCK_RUN": 24, "LOCK_BAD": 8,
+                 "PARK_BAD": 64}
+    text = (ROOT / "rtl" / "cdr_filter.sv").read_text()
+    f = tmp_path / "cdr_filter.sv"
+    for bad in (text.replace("parameter int LOCK_RUN     = 24,", ""),
+                text.replace("parameter int LOCK_RUN     = 24,", "parameter int LOCK_RUN = 64,"),
+                text.replace("parameter int LOCK_BAD     = 8,", "parameter int LOCK_BAD = 64,"),
+                text.replace("parameter int LOCK_SUM     = 16,",
+                             "parameter int LOCK_SUM = 16,\n    parameter int LOCK_SUM = 8,")):
+        assert bad != text
+        f.write_text(bad)
+        with pytest.raises(train.TrainError):
+            train.read_lock_params(f)
+    with pytest.raises(train.TrainError):
+        train.read_lock_params(tmp_path / "none.sv")
+
+
 _SEQ_TB = """`timescale 1ns/1ps
 module tb;
   logic clk = 0, rst_n = 0, start = 0;

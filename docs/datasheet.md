@@ -127,6 +127,7 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 | `pi.skew_trim_range_ps`, `pi.skew_trim_step_ps` | The edge clock's skew trim (clk_trim on cke_b, 4-bit code `tsk`, reset code 8), printed by bench pi without a limit: rx_clocks on the light load without mismatch at interpolator code 8, the 16 skew codes in two chains from the DC operating point, each code held until its last three rising crossings agree within 0.1 ps, 0.75 ps time step; cke_b's rising vdd/2 crossing less cke's at each code less at code 8: code 15 less code 0, and the largest step between adjacent codes. |
 | `model.*` | See section 4. |
 | `logic.failures`, `logic.cases` | The RTL in Icarus (cocotb) around the behavioural lane: cases at 0, +300 and -300 ppm and one slicer beyond its trim range; checks: every trim within one code of its ideal, lock within the sequencer's time-out, 1,024 words after training equal to the data sent, the right slicer named on a time-out, no code moving between its loop's updates. |
+| `logic.pi_table_failures` | The project's row: the same bench's cases at +300 and -300 ppm on the interpolators' measured phase tables of tt, ss and ff (all 64 codes on the four clock nets, schematic, bench pi's next-stage load, tests/cases/pi_tables_*.csv) in place of ideal ones, with the ppm cases' checks; their failed checks, counted apart from `logic.failures`. |
 | `reset.unknown_outputs` | The code bits at rx_logic's pins during reset, before the clocks run, and every output bit sampled at every clock edge after reset is released, inputs from a fixed seed, in Icarus: bits that are x or z. |
 | `flow.*` | rx_logic through the kit's stock OpenROAD flow to a routed, extracted layout; `route_violations` from the detailed router's last iteration (its metrics, checked against its log); the slacks, the derate and the periods read back from the OpenROAD timer on that layout with both corners loaded (section 7). |
 
@@ -456,13 +457,17 @@ the two-core sign-off run of 7994da6; seeded; the case `edge_off_ss` at that run
 | slicers `de` and `eo` beyond reach at once | -30 mV | failed at `cal`, both flagged, `de` named |
 | both edge slicers +4 mV off in operation, 4.42 / 5.85 mV rms (`edge_off_ss`, `edge_off_ff`) | +27.4 / +26.6 mV | done, the not-idle flag clear |
 | CDR hang-up: code 0 at 0.02 UI from the data's edge and a 6.5 ps backward step from code 63 to 0 | +25 mV | done after exactly one retry (one kick of 16 codes: from the CDR step on a parked window, or after a failed PRBS step); the ppm cases and the front end near its reach must train with no retry |
+| +300 and -300 ppm on the interpolators' measured tables of tt, ss and ff (six cases, `pi_*`) | -91 to +104 mV | done, with no retry, as the ppm cases |
+| a cycle slip early in the acquisition: -300 ppm with the sampling aperture at -20 ps (`ppm_slip`) | -62 mV | done; the lock indicator passes no earlier than the phase settles |
 
 The sign-off run's figures: docs/results.md, rows `logic_failures` and `logic_cases` (0 failures,
-at least 4 cases) and `reset_unknowns` (every output bit of rx_logic sampled at every clock edge
+at least 4 cases), the project's row `logic_pi_table_failures` (0) and `reset_unknowns` (every output bit of rx_logic sampled at every clock edge
 after reset is released: none may be x or z). The benches' logs give the rest: `logic`'s words
 compared after training (`words_checked`; 1,024 in each ppm case, each equal to the data sent)
 and the lock indicator's time after the CDR step at 0, +300 and -300 ppm (`cdr_lock_us_0`,
-`cdr_lock_us_p300`, `cdr_lock_us_m300`, against the sequencer's time-out of 2048 words, 4.1 us);
+`cdr_lock_us_p300`, `cdr_lock_us_m300`, and for each `pi_*` case and `ppm_slip`, against the
+sequencer's time-out of 2048 words, 4.1 us; in each case under a frequency offset the indicator
+must pass no earlier than the sampling phase settles, which bench `logic` checks);
 `reset`'s output bits and clock edges checked (`output_bits`, `edges_checked`).
 
 Each case checks that each slicer's residual offset is within 5 mV, that the front end's code is
@@ -717,8 +722,13 @@ votes drives a second-order filter: integ <= integ + KI pd; acc <= acc + KP pd +
 its code taking effect). The interpolator code changes only on the filter's update, or at the
 sequencer's one kick of 16 codes (half a UI) when it retries the CDR step. The lock indicator,
 over windows of 64 updates (128 words), needs the votes balanced (sum at most 16, runs of equal
-pd at most 12) and at most 8 of the window's words failing the PRBS7 self-check; a window with
+pd at most 24) and at most 8 of the window's words failing the PRBS7 self-check; a window with
 the votes balanced and 64 or more words failing is parked (the data clock on the data's edge).
+The run limit lies between the runs of a loop that tracks +-300 ppm on the interpolators'
+measured tables (up to 16 updates: where the step is larger or smaller than 125/64 ps the
+integral path takes that long to turn) and those of a window early in an acquisition whose sum
+balances on clean data (29 and more); model runs of benches/design/cdr_lock_runs.py,
+docs/notes/logic-cdr-lock-run.md.
 It reads 1 only on the training pattern.
 
 **The edge clock's skew trim** (rtl/skew_cal.sv, defaults in rtl/skew_defaults.svh; the circuit

@@ -24,3 +24,6 @@ The logic bench's three ppm cases are unchanged in outcome (done, no wrong bit).
 (Later: the indicator also asks for the data to pass the PRBS7 self-check, a window balanced on
 the data's edge is parked and takes the retry, and the retry is a register field, TRAIN (0x15):
 docs/notes/logic-cdr-edge-lock.md.)
+(Later still: the limit of 12 refused the windows of a loop tracking +-300 ppm on the
+interpolators' measured tables, whose runs reach 16 or 17, and is now 24:
+docs/notes/logic-cdr-lock-run.md.)
