@@ -148,16 +148,29 @@ def _read(path):
         raise TrainError(f"{path}: cannot be read ({exc.strerror or exc})") from exc
 
 
-def read_defaults(path=RTL / "cdr_defaults.svh"):
-    """The CDR's default loop parameters from rtl/cdr_defaults.svh; raises if one is missing."""
+_LOCALPARAM = (r"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", "localparam int {name} = N;")
+_PARAMETER = (r"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*,?\s*$", "parameter int {name} = N,")
+_DEFINE = (r"^\s*`define\s+{name}\s+(\d+)\s*$", "`define {name} N")
+
+
+def _read_ints(path, names, form):
+    """{name: int} for each of `names` from the file at `path`, each from its one line of the
+    form (a regular expression with {name} and one group for the number, and the words of the
+    line expected); raises TrainError unless each name has exactly one such line."""
     text = _read(path)
+    pattern, words = form
     out = {}
-    for name in _DEFAULT_NAMES:
-        m = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text, re.M)
+    for name in names:
+        m = re.findall(pattern.format(name=name), text, re.M)
         if len(m) != 1:
-            raise TrainError(f"{path}: expected one line 'localparam int {name} = N;', found {len(m)}")
+            raise TrainError(f"{path}: expected one line '{words.format(name=name)}', found {m}")
         out[name] = int(m[0])
     return out
+
+
+def read_defaults(path=RTL / "cdr_defaults.svh"):
+    """The CDR's default loop parameters from rtl/cdr_defaults.svh; raises if one is missing."""
+    return _read_ints(path, _DEFAULT_NAMES, _LOCALPARAM)
 
 
 _LOCK_NAMES = ("LOCK_UPDATES", "LOCK_SUM", "LOCK_RUN", "LOCK_BAD", "PARK_BAD")
@@ -168,13 +181,7 @@ def read_lock_params(path=RTL / "cdr_filter.sv"):
     keeps them): {"LOCK_UPDATES", "LOCK_SUM", "LOCK_RUN", "LOCK_BAD", "PARK_BAD"}; raises unless
     each has exactly one line 'parameter int NAME = N,' with LOCK_RUN within 1..63 (its counter's
     six bits) and LOCK_BAD below PARK_BAD."""
-    text = _read(path)
-    out = {}
-    for name in _LOCK_NAMES:
-        m = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*,?\s*$", text, re.M)
-        if len(m) != 1:
-            raise TrainError(f"{path}: expected one line 'parameter int {name} = N,', found {m}")
-        out[name] = int(m[0])
+    out = _read_ints(path, _LOCK_NAMES, _PARAMETER)
     if not 1 <= out["LOCK_RUN"] <= 63 or out["LOCK_BAD"] >= out["PARK_BAD"]:
         raise TrainError(f"{path}: LOCK_RUN must be 1..63 and LOCK_BAD below PARK_BAD, not "
                          f"{out['LOCK_RUN']}, {out['LOCK_BAD']} and {out['PARK_BAD']}")
@@ -185,24 +192,17 @@ def read_vote_words(path=RTL / "cal_defaults.svh"):
     """The calibration's words a decision (VOTE_WORDS of offset_cal, fe_cal and cal_reader) from
     rtl/cal_defaults.svh, its one place; raises unless there is exactly one line
     '`define CAL_VOTE_WORDS N' with N at least 2."""
-    text = _read(path)
-    m = re.findall(r"^\s*`define\s+CAL_VOTE_WORDS\s+(\d+)\s*$", text, re.M)
-    if len(m) != 1 or int(m[0]) < 2:
-        raise TrainError(f"{path}: expected one line '`define CAL_VOTE_WORDS N' (N >= 2), found {m}")
-    return int(m[0])
+    n = _read_ints(path, ("CAL_VOTE_WORDS",), _DEFINE)["CAL_VOTE_WORDS"]
+    if n < 2:
+        raise TrainError(f"{path}: expected one line '`define CAL_VOTE_WORDS N' (N >= 2), found {n}")
+    return n
 
 
 def read_skew_defaults(path=RTL / "skew_defaults.svh"):
     """The skew step's parameters from rtl/skew_defaults.svh, its one place: {"SKEW_RESET",
     "SKEW_WAIT_WORDS", "SKEW_VOTE_WORDS"}; raises unless each has exactly one line
     '`define NAME N', the reset code within 0..15 and the vote words at least 1."""
-    text = _read(path)
-    out = {}
-    for name in _SKEW_NAMES:
-        m = re.findall(rf"^\s*`define\s+{name}\s+(\d+)\s*$", text, re.M)
-        if len(m) != 1:
-            raise TrainError(f"{path}: expected one line '`define {name} N', found {m}")
-        out[name] = int(m[0])
+    out = _read_ints(path, _SKEW_NAMES, _DEFINE)
     if out["SKEW_RESET"] > 15 or out["SKEW_VOTE_WORDS"] < 1:
         raise TrainError(f"{path}: SKEW_RESET must be 0..15 and SKEW_VOTE_WORDS at least 1, "
                          f"not {out['SKEW_RESET']} and {out['SKEW_VOTE_WORDS']}")
@@ -217,13 +217,7 @@ def read_dfe_defaults(path=RTL / "dfe_defaults.svh"):
     """The DFE mode's loop parameters and its step's time-out from rtl/dfe_defaults.svh, their one
     place: {name: int} for each of _DFE_NAMES; raises unless each has exactly one line
     '`define NAME N', the block and window at least 1 word and block, the start level 0..63."""
-    text = _read(path)
-    out = {}
-    for name in _DFE_NAMES:
-        m = re.findall(rf"^\s*`define\s+{name}\s+(\d+)\s*$", text, re.M)
-        if len(m) != 1:
-            raise TrainError(f"{path}: expected one line '`define {name} N', found {m}")
-        out[name] = int(m[0])
+    out = _read_ints(path, _DFE_NAMES, _DEFINE)
     if out["DFE_BLOCK_WORDS"] < 1 or out["DFE_WIN_BLOCKS"] < 1 or out["DFE_DLEV_START"] > 63:
         raise TrainError(f"{path}: DFE_BLOCK_WORDS and DFE_WIN_BLOCKS must be at least 1 and "
                          f"DFE_DLEV_START 0..63, not {out}")
