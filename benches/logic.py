@@ -660,9 +660,9 @@ def check_case(case, r, defaults):
     lock = tr["cdr_lock_words"]
     if lock is None or lock > CDR_TIMEOUT_WORDS:
         fails.append(f"{name}: no CDR lock within the time-out of {CDR_TIMEOUT_WORDS} words (got {lock})")
-    elif case["ppm"] != 0 and "cdr" in sw and tr["phase_trace"]:
+    elif case["ppm"] != 0:
         # the indicator's purpose under a frequency offset: no lock while the phase still slips
-        settle = settle_words(tr["phase_trace"][sw["cdr"]:])
+        settle = settle_words(tr["phase_trace"][sw["cdr"]:]) if "cdr" in sw else None
         if settle is None or lock < settle:
             fails.append(f"{name}: the lock indicator passed {lock} words into the CDR step, "
                          f"before the sampling phase settled ({settle} words)")
