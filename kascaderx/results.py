@@ -14,7 +14,8 @@ Reads, from the run folder that `signoff run signoff/kascaderx.toml` leaves:
 and, from `.ci/run`'s record of itself, build/ci-run.txt (`key value` lines: commit, date,
 cores, wall_s, signoff_wall_s, make_test_wall_s) and build/ci-times.txt (bash's `times`: this
 script's user and system time, then its children's). The limits (row names, figures, corners,
-min, max, stretch) come from signoff/kascaderx.limits.toml.
+min, max, stretch) come from signoff/kascaderx.limits.toml, and the project's own rows from
+signoff/kascaderx.toml's [[spec]] entries (--config).
 
 Writes docs/results.md (the run, every row at every corner with its limit and signoff's status,
 and the benchmark: each bench's CPU minutes a corner, the faults', the whole run's wall and CPU
@@ -79,19 +80,32 @@ class ResultsError(KascaderxError):
 
 # --------------------------------------------------------------------------- reading
 
-def read_limits(path):
-    """[{name, figure, corners or None, min, max, stretch, unit, about}] in the limits file's
-    order, and the list of corner names."""
+def _spec_rows(path, what):
     try:
         data = tomllib.loads(pathlib.Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise ResultsError(f"cannot read the limits file {path}: {exc}") from exc
-    corners = [c["name"] for c in data.get("corner", [])]
+        raise ResultsError(f"cannot read the {what} {path}: {exc}") from exc
     rows = [dict(name=r["name"], figure=r.get("figure", ""), corners=r.get("corners"),
                  min=r.get("min"), max=r.get("max"), stretch=bool(r.get("stretch")),
                  unit=r.get("unit", ""), about=r.get("about", "")) for r in data.get("spec", [])]
+    return data, rows
+
+
+def read_limits(path, config=None):
+    """[{name, figure, corners or None, min, max, stretch, unit, about}] in the limits file's
+    order, then the project's own rows of the configuration file `config` (its [[spec]] entries,
+    which signoff adds to the included limits; none when config is None), and the list of corner
+    names (the limits file's). A name that both files hold stops it."""
+    data, rows = _spec_rows(path, "limits file")
+    corners = [c["name"] for c in data.get("corner", [])]
     if not corners or not rows:
         raise ResultsError(f"the limits file {path} has no corners or no rows")
+    if config is not None:
+        _, own = _spec_rows(config, "configuration")
+        twice = sorted({r["name"] for r in own} & {r["name"] for r in rows})
+        if twice:
+            raise ResultsError(f"rows in both {path} and {config}: {', '.join(twice)}")
+        rows += own
     return rows, corners
 
 
@@ -455,6 +469,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--run", default=str(ROOT / "build/signoff/kascaderx"))
     ap.add_argument("--limits", default=str(ROOT / "signoff/kascaderx.limits.toml"))
+    ap.add_argument("--config", default=str(ROOT / "signoff/kascaderx.toml"),
+                    help="the configuration whose own [[spec]] rows join the limits file's")
     ap.add_argument("--ci", default=str(ROOT / "build/ci-run.txt"))
     ap.add_argument("--times", default=str(ROOT / "build/ci-times.txt"))
     ap.add_argument("--out", default=str(ROOT / "docs/results.md"))
@@ -466,7 +482,7 @@ def main(argv=None):
     ap.add_argument("--no-plots", action="store_true", help="leave the plots as they are")
     args = ap.parse_args(argv)
     run = pathlib.Path(args.run)
-    rows, corners = read_limits(args.limits)
+    rows, corners = read_limits(args.limits, args.config)
     values = read_values(run / "spec/values.csv", corners)
     unknown = sorted(set(values) - {r["name"] for r in rows})
     if unknown:

@@ -73,10 +73,12 @@ def make_run(tmp, values=VALUES, table=TABLE, logs=None, ci=None, times=None):
         (d / "command.log").write_text(f"# a comment = 3\neye_height_mv = {value}\n"
                                        f"note = text\n{line}bench_wall_s = 3.0\n")
     (tmp / "limits.toml").write_text(LIMITS)
+    (tmp / "config.toml").write_text('include = "limits.toml"\n')
     (tmp / "ci.txt").write_text(ci if ci is not None else
                                 "commit abc1234\ndate 2026-12-21\ncores 2\nwall_s 6000\nsignoff_wall_s 5400\n")
     (tmp / "times.txt").write_text(times if times is not None else "0m1.500s 0m0.500s\n100m30.000s 2m0.000s\n")
-    return ["--run", str(run), "--limits", str(tmp / "limits.toml"), "--ci", str(tmp / "ci.txt"),
+    return ["--run", str(run), "--limits", str(tmp / "limits.toml"),
+            "--config", str(tmp / "config.toml"), "--ci", str(tmp / "ci.txt"),
             "--times", str(tmp / "times.txt"), "--out", str(tmp / "results.md"), "--no-plots"]
 
 
@@ -128,6 +130,38 @@ def test_signoffs_own_table_matches_the_limits_files_rows(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(SIM_SDC.replace("0.5 | 0.5 | met", "0.5 | 0.5 | not met"))
     assert results.read_status(path, rows) == {"sdc_word_clock": "met", "sdc_stream_clock": "not met"}
+
+
+OWN = '''include = "limits.toml"
+[[spec]]
+name = "logic_own"
+figure = "logic.own_failures"
+max = 0
+corners = ["tt"]
+about = "Own failures"
+'''
+
+
+def test_the_configurations_own_rows_join_the_limits_files(tmp_path):
+    args = make_run(tmp_path, values=VALUES + "logic_own,tt,0,,schematic\n",
+                    table=TABLE + "| Own failures | at most 0 | 0 |  | tt | 0 | 0 | met |\n")
+    (tmp_path / "config.toml").write_text(OWN)
+    results.main(args)
+    own = [ln for ln in (tmp_path / "results.md").read_text().splitlines() if "`logic_own`" in ln]
+    assert len(own) == 1 and "`logic.own_failures`" in own[0] and "met" in own[0]
+    rows, _ = results.read_limits(tmp_path / "limits.toml", tmp_path / "config.toml")
+    assert [r["name"] for r in rows] == ["eye_height", "pi_step_ss", "pi_step_die", "logic_own"]
+    # with a configuration of no rows of its own the row is one the limits file lacks: it stops
+    (tmp_path / "bare.toml").write_text('include = "limits.toml"\n')
+    with pytest.raises(results.ResultsError, match="logic_own"):
+        results.main(args[:args.index("--config")] + args[args.index("--config") + 2:]
+                     + ["--config", str(tmp_path / "bare.toml")])
+    # a row in both files stops it
+    (tmp_path / "config.toml").write_text(OWN.replace('"logic_own"', '"eye_height"'))
+    with pytest.raises(results.ResultsError, match="both"):
+        results.read_limits(tmp_path / "limits.toml", tmp_path / "config.toml")
+    with pytest.raises(results.ResultsError):
+        results.read_limits(tmp_path / "limits.toml", tmp_path / "none.toml")
 
 
 def test_two_rows_of_one_label_cannot_be_matched(tmp_path):

@@ -26,7 +26,10 @@ def small_printed(monkeypatch):
 
 
 def args_for(run, tmp, *more):
-    return ["--run", str(run), "--limits", str(CASE / "limits.toml"), "--ci", str(CASE / "ci-run.txt"),
+    # a configuration with no rows of its own: the made-up run's rows are its limits file's
+    (tmp / "config.toml").write_text('include = "limits.toml"\n')
+    return ["--run", str(run), "--limits", str(CASE / "limits.toml"),
+            "--config", str(tmp / "config.toml"), "--ci", str(CASE / "ci-run.txt"),
             "--times", str(CASE / "ci-times.txt"), "--out", str(tmp / "results.md"),
             "--plots", str(tmp / "plots"), *more]
 

@@ -80,7 +80,7 @@ noise of `lane.model_noise_mv_rms` (the sign-off die's, measured as the specific
 input-referred estimate); supply noise and crosstalk are left out.
 
 <!-- results: written by `python -m kascaderx.results` from the sign-off run; do not edit by hand -->
-Run: `.ci/run` on commit `f43b1e8`, 2026-12-23, on 8 cores (`nproc`); 42.0 minutes of wall time in all (38.8 of them in `signoff run`), 240.6 CPU minutes (user and system time of `.ci/run` and everything it ran, bash's `times`). The status is signoff's: *on the schematic* where the bench ran on the hand-written transistor netlists (nothing on this kit is an extracted layout); the bench named before the figure's dot says what made the figure (README, Results).
+Run: `.ci/run` on commit `a456386`, 2026-12-23, on 2 cores (`nproc`); 124.0 minutes of wall time in all (121.2 of them in `signoff run`), 241.2 CPU minutes (user and system time of `.ci/run` and everything it ran, bash's `times`). The status is signoff's: *on the schematic* where the bench ran on the hand-written transistor netlists (nothing on this kit is an extracted layout); the bench named before the figure's dot says what made the figure (README, Results).
 
 | row | figure | tt | ss | ff | unit | limit | signoff's status |
 |---|---|---|---|---|---|---|---|
@@ -89,14 +89,14 @@ Run: `.ci/run` on commit `f43b1e8`, 2026-12-23, on 8 cores (`nproc`); 42.0 minut
 | `prbs_tt` | `lane.bit_errors` | 0 |  |  |  | at most 0 | met on the schematic |
 | `prbs` | `lane.bit_errors` | 0 | 0 | 0 |  | at most 0 | met on the schematic |
 | `prbs_bits` | `lane.bits_checked` | 296 | 296 | 304 | bits | at least 254 | met on the schematic |
-| `eye_height_ss` | `lane.eye_height_mv` |  | 222.84 |  | mVppd | at least 60 | met on the schematic |
-| `eye_width_ss` | `lane.eye_width_ui` |  | 0.856 |  | UI | at least 0.4 | met on the schematic |
-| `eye_height` | `lane.eye_height_mv` | 257.67 | 222.84 | 214.73 | mVppd | at least 60 (stretch) | met on the schematic (stretch) |
-| `eye_width` | `lane.eye_width_ui` | 0.856 | 0.856 | 0.8 | UI | at least 0.4 (stretch) | met on the schematic (stretch) |
-| `latency_ss` | `lane.latency_ui` |  | 14.46 |  | UI | at most 24 | met on the schematic |
-| `latency` | `lane.latency_ui` | 13.723 | 14.46 | 13.306 | UI | at most 24 (stretch) | met on the schematic (stretch) |
+| `eye_height_ss` | `lane.eye_height_mv` |  | 222.69 |  | mVppd | at least 60 | met on the schematic |
+| `eye_width_ss` | `lane.eye_width_ui` |  | 0.864 |  | UI | at least 0.4 | met on the schematic |
+| `eye_height` | `lane.eye_height_mv` | 257.67 | 222.69 | 214.73 | mVppd | at least 60 (stretch) | met on the schematic (stretch) |
+| `eye_width` | `lane.eye_width_ui` | 0.856 | 0.864 | 0.8 | UI | at least 0.4 (stretch) | met on the schematic (stretch) |
+| `latency_ss` | `lane.latency_ui` |  | 14.422 |  | UI | at most 24 | met on the schematic |
+| `latency` | `lane.latency_ui` | 13.723 | 14.422 | 13.306 | UI | at most 24 (stretch) | met on the schematic (stretch) |
 | `energy_tt` | `lane.energy_pj_per_bit` | 0.2143 |  |  | pJ/bit | at most 1 | met on the schematic |
-| `pd_eye_error` | `lane.pd_eye_error_pct` | 6.237 | 0.82479 | 1.7905 | % | at most 20 | met on the schematic |
+| `pd_eye_error` | `lane.pd_eye_error_pct` | 6.237 | 0.8917 | 1.7905 | % | at most 20 | met on the schematic |
 | `ctle_peaking_ss` | `ctle.peaking_db` |  | 17.423 |  | dB | at least 12 | met on the schematic |
 | `ctle_peaking` | `ctle.peaking_db` | 18.695 | 17.423 | 17.325 | dB | at least 12 (stretch) | met on the schematic (stretch) |
 | `slicer_offset_trimmed` | `slicer.offset_trimmed_mv` | 4.5683 | 3.7727 | 5.3121 | mV | at most 10 | met on the schematic |
@@ -121,13 +121,13 @@ Run: `.ci/run` on commit `f43b1e8`, 2026-12-23, on 8 cores (`nproc`); 42.0 minut
 | `timing_margin_noise` | `lane.timing_margin_noise_ui` | 0.39476 | 0.38141 | 0.089081 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) |
 | `cdr_lock` | `lane.model_cdr_lock_us` | 0.974 | 1.018 | 1.138 | us | at most 4 (stretch) | met on the schematic (stretch) |
 | `logic_failures` | `logic.failures` | 0 |  |  |  | at most 0 | met |
-| `logic_cases` | `logic.cases` | 23 |  |  | cases | at least 4 | met |
+| `logic_cases` | `logic.cases` | 30 |  |  | cases | at least 4 | met |
 | `reset_unknowns` | `reset.unknown_outputs` | 0 |  |  | bits | at most 0 | met |
 | `flow_route_violations` | `flow.route_violations` | 0 |  |  |  | at most 0 | met |
-| `flow_setup_slack_ss` | `flow.setup_slack_ss_ns` | 0.0497 |  |  | ns | at least 0 | met |
-| `flow_hold_slack_ss` | `flow.hold_slack_ss_ns` | 0.0515 |  |  | ns | at least 0 | met |
-| `flow_setup_slack_ff` | `flow.setup_slack_ff_ns` | 0.1762 |  |  | ns | at least 0 | met |
-| `flow_hold_slack_ff` | `flow.hold_slack_ff_ns` | 0.0174 |  |  | ns | at least 0 | met |
+| `flow_setup_slack_ss` | `flow.setup_slack_ss_ns` | 0.0977 |  |  | ns | at least 0 | met |
+| `flow_hold_slack_ss` | `flow.hold_slack_ss_ns` | 0.0561 |  |  | ns | at least 0 | met |
+| `flow_setup_slack_ff` | `flow.setup_slack_ff_ns` | 0.1778 |  |  | ns | at least 0 | met |
+| `flow_hold_slack_ff` | `flow.hold_slack_ff_ns` | 0.0213 |  |  | ns | at least 0 | met |
 | `flow_derate` | `flow.derate_pct` | 5 |  |  | % | at least 5 | met |
 | `flow_word_clock` | `flow.word_clock_period_ns` | 2 |  |  | ns | at most 2 | met |
 | `flow_stream_clock` | `flow.stream_clock_period_ns` | 0.5 |  |  | ns | at most 0.5 | met |
@@ -146,6 +146,7 @@ Run: `.ci/run` on commit `f43b1e8`, 2026-12-23, on 8 cores (`nproc`); 42.0 minut
 | `sdc_word_clock` | `sdc.word_clock_period_ns` | 2 |  |  | ns | at most 2 | met |
 | `sdc_stream_clock` | `sdc.stream_clock_period_ns` | 0.5 |  |  | ns | at most 0.5 | met |
 | `dfe_model_eye_net_noise` | `lane.dfe_model_eye_net_noise_mv` | -13.153 | -10.763 | -45.437 | mV | at least 0 (stretch) | missed on the schematic (stretch) |
+| `logic_pi_table_failures` | `logic.pi_table_failures` | 0 |  |  |  | at most 0 | met |
 
 Figures that the benches print beside the rows (the same run; `lane` is die 1, *schematic* block runs and the transistor lane, `model` the link model on matched devices):
 
@@ -158,7 +159,7 @@ Figures that the benches print beside the rows (the same run; `lane` is die 1, *
 | `lane.code_tee` | 23 | 23 | 24 |
 | `lane.code_teo` | 42 | 42 | 43 |
 | `lane.code_tfe` | 39 | 39 | 39 |
-| `lane.code_pi` | 14 | 5 | 54 |
+| `lane.code_pi` | 14 | 4 | 54 |
 | `lane.slicer_raw_de_mv` | 3.9399 | 4.2004 | 3.8754 |
 | `lane.slicer_raw_do_mv` | 2.302 | 2.4952 | 2.9551 |
 | `lane.slicer_raw_ee_mv` | 14.073 | 15.01 | 13.343 |
@@ -171,7 +172,7 @@ Figures that the benches print beside the rows (the same run; `lane` is die 1, *
 | `lane.model_cdr_unlocked_runs` | 0 | 0 | 0 |
 | `lane.train_cdr_retried` | 0 | 0 | 0 |
 | `lane.lane_op_zero_trims` | 0 | 0 | 0 |
-| `lane.lane_cpu_s_per_ui` | 1.8015 | 1.7488 | 1.914 |
+| `lane.lane_cpu_s_per_ui` | 2.0098 | 1.9071 | 2.0452 |
 | `lane.code_tsk` | 11 | 11 | 11 |
 | `lane.train_skew_timed_out` | 0 | 0 | 0 |
 | `lane.pi_edge_skew_ps` | -3.9313 | -4.9716 | -3.3478 |
@@ -195,26 +196,26 @@ Each bench's CPU minutes a corner (`bench_cpu_s`, printed by kascaderx/benchcpu.
 
 | bench | tt | ss | ff | runs | CPU minutes in all |
 |---|---|---|---|---|---|
-| `lane` | 33.2 | 33.0 | 35.9 | 3 | 102.1 |
-| `pi` | 10.9 | 11.8 | 10.0 | 3 | 32.7 |
-| `flow` | 28.2 |  |  | 1 | 28.2 |
-| `slicer` | 7.5 | 7.4 | 7.5 | 3 | 22.4 |
-| `ctle` | 3.1 | 3.2 | 13.0 | 3 | 19.3 |
-| `model` |  | 7.1 |  | 1 | 7.1 |
-| `logic` | 3.1 |  |  | 1 | 3.1 |
+| `lane` | 34.2 | 32.6 | 38.5 | 3 | 105.3 |
+| `pi` | 10.0 | 10.1 | 9.3 | 3 | 29.5 |
+| `flow` | 27.6 |  |  | 1 | 27.6 |
+| `slicer` | 7.3 | 7.1 | 7.2 | 3 | 21.6 |
+| `ctle` | 3.1 | 3.0 | 12.2 | 3 | 18.3 |
+| `model` |  | 6.8 |  | 1 | 6.8 |
+| `logic` | 3.7 |  |  | 1 | 3.7 |
 | `channel` | 0.5 |  |  | 1 | 0.5 |
 | `sdc` | 0.4 |  |  | 1 | 0.4 |
-| `reset` | 0.2 |  |  | 1 | 0.2 |
-| all benches of the spec check |  |  |  |  | 215.8 |
+| `reset` | 0.1 |  |  | 1 | 0.1 |
+| all benches of the spec check |  |  |  |  | 213.8 |
 
 | planted fault | CPU minutes of its bench runs |
 |---|---|
-| `ctle_boost_switch_gate` | 2.5 |
-| `ctle_zero_cap` | 5.7 |
+| `ctle_boost_switch_gate` | 3.4 |
+| `ctle_zero_cap` | 6.7 |
 | `flow_stream_period` | 0.3 |
-| `frontend_trim_polarity` | 6.2 |
-| `logic_bbpd_sign` | 2.0 |
-| `logic_dfe_lms_sign` | 2.7 |
+| `frontend_trim_polarity` | 7.3 |
+| `logic_bbpd_sign` | 2.8 |
+| `logic_dfe_lms_sign` | 3.5 |
 <!-- results: end -->
 
 **Channels.** The whole chain runs on any passive channel file (below, `make lane CHANNEL=FILE`).
@@ -467,11 +468,11 @@ CI must fit a machine of two cores within its 120-minute limit: `.ci/run` is kep
 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), with no row, corner, die,
 seed count, bit count or fault dropped (specification, section 10). **Not met at present:** with
 the DFE mode's devices in place (the lane at 2289 transistors, seven slicers on the front end's and
-interpolators' decks) the tables' eight-core run of `f43b1e8` took 240.6 CPU minutes; at the 0.52
-minutes of wall time a CPU minute of the last two-core run (commit `d3ebbf5`: 67.5 minutes, 129.3
-CPU minutes) that is about 125 minutes on two cores, an estimate: no two-core run of this design
-was made. Bench `dfe` (33 CPU minutes at ss) is kept out of CI for that reason
-(docs/notes/dfe-lane-ci-budget.md). Before the DFE mode the tables came from a two-core run
+interpolators' decks) the two-core run that the tables come from (`taskset -c 0,1` on a clean clone
+of `a456386`, empty HOME, `env -i`) took 124.0 minutes of wall time and 241.2 CPU minutes, exit 0,
+SIGNOFF OPEN, six faults caught in 782 s: over section 10's 110 minutes and over CI's 120-minute
+limit on a machine of two cores (docs/notes/ci-two-cores.md, its last section). Bench `dfe` (33 CPU
+minutes at ss) is kept out of CI for that reason (docs/notes/dfe-lane-ci-budget.md). Before the DFE mode the tables came from a two-core run
 (commit `7e22013`, the machine's other six cores idle, exit 0, SIGNOFF OPEN, five faults caught); the same clean clone's `.ci/run` on eight cores, unpinned, took 19.2 minutes
 and 91.1 CPU minutes on commit `1a50e71` with the same figures, within the specification's aim of
 30. Three cuts brought it there, each measured against the bench it changes and together against

@@ -22,22 +22,22 @@ training_ss.png, channel_loss.png) are drawn by the same command from that run's
 (kascaderx/run_plots.py), each naming the run's commit in its title.
 
 <!-- key figures: written by `python -m kascaderx.results --datasheet` from the sign-off run; do not edit by hand -->
-Key figures of the sign-off run on commit `f43b1e8`, 2026-12-23 (every row at every corner: docs/results.md, which names the run; how each is measured: section 2).
+Key figures of the sign-off run on commit `a456386`, 2026-12-23 (every row at every corner: docs/results.md, which names the run; how each is measured: section 2).
 
 | figure | row | tt | ss | ff | unit | limit | signoff's status | made by |
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 bit errors | `prbs` | 0 | 0 | 0 |  | at most 0 | met on the schematic | schematic |
 | bits compared | `prbs_bits` | 296 | 296 | 304 | bits | at least 254 | met on the schematic | schematic |
-| eye height at the slicer input | `eye_height_ss` |  | 222.84 |  | mVppd | at least 60 | met on the schematic | schematic |
-| eye width | `eye_width_ss` |  | 0.856 |  | UI | at least 0.4 | met on the schematic | schematic |
+| eye height at the slicer input | `eye_height_ss` |  | 222.69 |  | mVppd | at least 60 | met on the schematic | schematic |
+| eye width | `eye_width_ss` |  | 0.864 |  | UI | at least 0.4 | met on the schematic | schematic |
 | equaliser peaking, 8 GHz over DC | `ctle_peaking_ss` |  | 17.423 |  | dB | at least 12 | met on the schematic | schematic |
 | slicer offset after trim | `slicer_offset_trimmed` | 4.5683 | 3.7727 | 5.3121 | mV | at most 10 | met on the schematic | schematic |
 | front-end offset after trim | `frontend_offset_trimmed` | 4.6444 | 3.4766 | 7.005 | mV | at most 10 | met on the schematic | schematic |
 | interpolator step | `pi_step_ss` |  | 2.4947 |  | ps | at most 3 | met on the schematic | schematic |
 | interpolator INL | `pi_inl_ss` |  | 1.5247 |  | ps | at most 6 | met on the schematic | schematic |
-| latency, pad to stream output | `latency_ss` |  | 14.46 |  | UI | at most 24 | met on the schematic | schematic |
+| latency, pad to stream output | `latency_ss` |  | 14.422 |  | UI | at most 24 | met on the schematic | schematic |
 | energy a bit | `energy_tt` | 0.2143 |  |  | pJ/bit | at most 1 | met on the schematic | schematic |
-| model eye against transistor eye | `pd_eye_error` | 6.237 | 0.82479 | 1.7905 | % | at most 20 | met on the schematic | model against schematic |
+| model eye against transistor eye | `pd_eye_error` | 6.237 | 0.8917 | 1.7905 | % | at most 20 | met on the schematic | model against schematic |
 | timing margin at 1e-12 with device noise | `timing_margin_noise` | 0.39476 | 0.38141 | 0.089081 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
 | CDR lock at +-300 ppm | `cdr_lock` | 0.974 | 1.018 | 1.138 | us | at most 4 (stretch) | met on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
 <!-- key figures: end -->

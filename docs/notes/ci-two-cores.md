@@ -285,3 +285,18 @@ beat against the steps at ff, docs/notes/pi-skew-trim.md).
 written in, the skew chains' script shared with pi_meas's, the front end's noise deck's second
 start): 25.7 minutes of wall time, the spec check's benches 122.8 CPU minutes, exit 0, SIGNOFF
 OPEN, five faults caught in 146 s; every row's figure equal to the two-core run's of d3ebbf5.
+
+## The DFE mode's devices in place (commit a456386)
+
+`taskset -c 0,1` with `.ci/run` on a clean clone of a456386 (empty HOME, nothing beside the clone,
+`env -i` with the tool paths; the other six cores ran a few short design runs in its first 15
+minutes and were idle after): **124.0 minutes of wall time and 241.2 CPU minutes**, exit 0, SIGNOFF
+OPEN (spec 37 of 46 items, the nine that fail all on the open list), six faults caught in 782 s,
+`make test` 150 s. The eight-core estimate of f43b1e8 (about 125 minutes at d3ebbf5's 0.52 minutes
+a CPU minute) holds: 0.51 minutes a CPU minute here. Where the 213.8 CPU minutes of the spec check's
+benches go (docs/results.md): lane 105.3 (34.2 / 32.6 / 38.5 at tt / ss / ff), pi 29.5, flow 27.6,
+slicer 21.6, ctle 18.3 (12.2 of it at ff), model 6.8, logic 3.7, the rest 1.0; the faults 24.0.
+Against d3ebbf5's 67.5 minutes this is the seven slicers on every deck that carries the front end
+or the interpolators (the lane 2289 transistors against 1434). Over the 110 minutes by 14 and over
+CI's own 120-minute limit on a two-core machine by 4, before bench dfe's 33 CPU minutes at ss; not
+cut yet.
