@@ -48,9 +48,15 @@ import numpy as np  # noqa: E402
 from kascaderx import cal_rules, model_eq, pi_meas, runenv, train  # noqa: E402
 from kascaderx.behav_lane import BehavLane  # noqa: E402
 
-_spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-logic = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(logic)
+def _load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+logic = _load("logic_bench", ROOT / "benches" / "logic.py")        # the bench's lane and tables
+cdr_lock = _load("cdr_lock", ROOT / "benches" / "design" / "cdr_lock.py")  # its INL scaling
 
 TIMEOUT_WORDS = logic.CDR_TIMEOUT_WORDS
 WINDOWS_IN_A_ROW = 2          # train_seq's LOCK_WINDOWS
@@ -67,22 +73,9 @@ def tables(name, scale):
     if name not in logic.PI_TABLES:
         raise runenv.SetupError(f"no tables {name!r}; tables: ideal {' '.join(logic.PI_TABLES)}")
     m = logic.read_pi_tables(logic.PI_TABLES[name])
-    out = {}
-    for net in NETS:
-        u = np.unwrap(np.asarray(m[net]) * 2 * np.pi / 125) * 125 / (2 * np.pi)
-        line = u[0] + np.arange(64) * 125 / 64
-        dev = u - line
-        line = line + dev.mean()
-        out[net] = [float(x) for x in (line + scale * (dev - dev.mean())) % 125]
-    return out
-
-
-def settled_word(err_ui, tail=512, tol=0.125):
-    p = np.asarray(err_ui, float)
-    ref = np.angle(np.mean(np.exp(2j * np.pi * p[-tail:]))) / (2 * np.pi)
-    off = np.abs((p - ref + 0.5) % 1.0 - 0.5) > tol
-    idx = np.nonzero(off)[0]
-    return int(idx[-1] + 1) if idx.size else 0
+    keys = pi_meas.TABLE_KEYS
+    got = cdr_lock.scaled({keys[n]: m[n] for n in NETS}, scale)
+    return {n: [float(x) for x in got[keys[n]]] for n in NETS}
 
 
 def one_run(job):
@@ -96,10 +89,12 @@ def one_run(job):
                      noise_mv=logic.NOISE_MV, ckd_b_phase_ps=tab["ckd_b"],
                      cke_b_phase_ps=tab["cke_b"])
     params = train.read_defaults()
-    run = model_eq.run_cdr(lane, params, words, start_code=0, centre_tau_ps=0.0, record=True)
+    # the sampling phase in UI from the pulse's peak, as the logic bench's phase trace
+    run = model_eq.run_cdr(lane, params, words, start_code=0, centre_tau_ps=lane.t_peak_ps,
+                           record=True)
     lock = {**train.read_lock_params(), "UPDATE_WORDS": params["CDR_UPDATE_WORDS"]}
     wins = cal_rules.lock_windows(run["pd"], run["self_bad"], lock)
-    settle = settled_word(run["err_ui"])
+    settle = logic.settle_words(run["err_ui"])
     passes = {}
     span = lock["LOCK_UPDATES"] * lock["UPDATE_WORDS"]
     for lr in lock_runs:
