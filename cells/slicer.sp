@@ -26,126 +26,63 @@
 * load on its outputs); the equaliser's own output offset is shorted out of the measurement, except
 * for the residual figure below, and is not cancelled.
 *
-* Bias: ib (from bias_gen's ib_slc, shared by the four slicers, 11.0 uA each at tt, below) ends in its own
-* diode here. ib_slc is a replica of the input pair's device less a share of the bench's reference
-* (bias_gen, branch 3), so the trim's unit current follows the pair's gain (design note "Slicer: trim
-* step over corners"). Static current of the trim DAC: 64 units of ib / 30, whatever the code, from
-* vdd through di_p/di_n.
+* Bias: ib, the slicer's own line from bias_gen (one mirror leg of branch 3 for each first-mode
+* slicer: ib_sde, ib_sdo, ib_see, ib_seo in rx_lane; 10.05 / 6.98 / 14.10 uA at tt / ss / ff,
+* below), ends in its own diode here, decoupled by Cdec. The leg carries a replica of the input pair's device plus a
+* share of the bench's reference, so the trim's unit current follows the pair's gain (design note
+* "Slicer: trim step over corners"). Why a line of its own: the trim sources' gates sit on ib, and
+* each evaluation kicks them; on a line shared by the four, each slicer's trim took the others'
+* kicks at its own clock phase, and the four trims' gains differed by up to 14 % (tt, code 7, no
+* mismatch: -35.2 to -40.2 mV, the lane's four clock phases, bench `slicer`'s four-slicer deck;
+* design note "Slicer: the trim's shared bias"). Static current of the trim DAC: 64 units of
+* ib / 32, whatever the code, from vdd through di_p/di_n.
 *
 * Input capacitance on the equaliser output (benches/design/slicer_cin.sp, schematic, tt, one
 * input, wire, input device and switch; this cell at commit 5a1d088): 0.64 fF with ck low, 1.35 fF
 * with ck high (first cut 0.33 / 0.68 fF), so the lane's four slicers add about 1.3 to 2.7 fF a
 * side to the equaliser output against the first cut.
-* Bias current (operating point of bias_gen into four of these diodes, schematic, commit 189c67d):
-* ib_slc 44.1 uA at tt, 28.4 uA at ss, 65.4 uA at ff (11.0 / 7.1 / 16.3 uA a slicer); bias_gen's
-* interpolator mirrors at l = 80 nm (commit 9742768) moved it by under 0.6 % (light deck's
-* operating point, docs/notes/pi-mismatch-sizing.md).
+* Bias current (operating point of bias_gen with each leg into one of these diodes, schematic,
+* no mismatch): 10.049 / 6.982 / 14.103 uA at tt / ss / ff.
 * Clock load: 12 nmos fins (tail) and 12 pmos fins (precharge and equalisers) of gate, plus 0.15 fF.
 *
-* Figures, bench `slicer` (benches/slicer.py: one slicer as in the lane, input through
-* 2 kOhm x rfac a side at the equaliser's output common mode from the front end's operating point,
-* 20 mismatch samples, sample k = die k; schematic), the sign-off run of commit 7994da6 on a clean
-* clone, 2026-12-21 (docs/results.md):
-*                                     tt       ss       ff
-*   raw offset, largest              26.64    27.23    25.83 mV
-*   trimmed offset, largest          4.57     3.77     5.29 mV          (specification: at most 10)
-*   trim step, largest of 63         1.388    1.461    1.470 mV         (at most 1.5: met)
-*   trim range, smaller reach        41.65    43.57    44.07 mV         (at least 45: missed)
-*   bench cost                       6.3      5.6      6.4 CPU minutes
-* With the threshold DAC (this cell at commit f1be705), bench `slicer` at tt (`make sim BENCH=slicer
-* CORNER=tt`, schematic), side by side with the unchanged bench of commit 6b77ec8 in a second
-* worktree started at the same time (the DAC at code 0 in every run but its own sweep):
-*                                     f1be705   6b77ec8
-*   raw offset, largest              26.588    26.637 mV      (sigma 13.723 against 13.761)
-*   trimmed offset, largest          4.5683    4.572 mV
-*   trim step, largest of 63         1.3849    1.3881 mV
-*   trim range, smaller reach        41.572    41.651 mV      (0.079 mV less: the two off switches
-*                                                              on di_p, di_n; design note "Slicer:
-*                                                              the threshold DAC at code 0 moved
-*                                                              the trim step")
-*   calibration residual             5.9699    5.9699 %
-*   sensitivity                      0.0223    0.0242 mV      (below the 0.1 mV search: "under 0.1")
-*   aperture                         2.8843    2.8835 ps
-*   threshold DAC, hs high, no mismatch, trim code 32, its 64 codes to 0.01 mV:
-*     shift at code 63 (h_range_mv)  98.26 mV; at codes 1 / 16 / 32 / 48: 1.23 / 17.09 / 38.36 /
-*     64.88 mV; largest step (h_step_mv) 2.702 mV (codes 62-63), smallest 0.875 mV (1-2), mean
-*     1.560 mV; the first step 1.23 mV holds the DAC's turn-on (the switches onto di_p, di_n and
-*     hd joining the selected side); the carry 31-32 1.88 mV against 1.37 / 1.47 mV either side.
-*   bench cost                       431.4     229.8 CPU s    (878 transients against 648: the
-*                                                              threshold sweep's 229, and 0.49
-*                                                              against 0.354 CPU s a transient,
-*                                                              the DAC's 52 devices)
-* The same bench at ss and ff on commit 595dbac (this cell; `make sim BENCH=slicer CORNER=C`,
-* schematic), against the sign-off run of d3ebbf5 in docs/results.md (not side by side):
-*                                     ss (595dbac / d3ebbf5)    ff (595dbac / d3ebbf5)
-*   raw offset, largest              27.150 / 27.226 mV        25.789 / 25.828 mV
-*   trimmed offset, largest          3.7727 / 3.7673 mV        5.3121 / 5.2934 mV
-*   trim step, largest of 63         1.4591 / 1.4611 mV        1.4691 / 1.4702 mV
-*   trim range, smaller reach        43.510 / 43.561 mV        44.051 / 44.068 mV
-*   threshold DAC: h_range_mv 114.08 mV at ss, 98.43 mV at ff (98.26 at tt: the range is at least
-*   98 mV at every corner); h_step_mv 3.918 mV at ss (codes 62-63), 2.638 at ff (61-62); first
-*   step (code 0 to 1, the turn-on with it) 3.82 mV at ss, 0.12 mV at ff, 1.23 at tt; the steps
-*   at the carries 15-16, 31-32, 47-48 are 1.01 / 1.02 / 0.81 mV at ss against about 1.4 / 1.8 /
-*   2.4 around them (a set bit adds about 0.1 mV beyond its weight at ss), 1.28 / 1.97 / 2.33 mV
-*   at ff against about 1.1 / 1.4 / 1.9 (about 0.14 mV less a set bit at ff and tt); every step is
-*   positive at the three corners.
-*   bench cost 528.7 CPU s at ss (1034 transients, 388 of them the threshold sweep), 482.9 at ff
-*   (960, 309), on a machine shared with other runs (the sign-off run's 216 / 222 CPU s).
-* Earlier, this cell in bench `slicer` at commit 189c67d (benches/slicer.py run standalone, 20
-* seeds of the mismatch table of then, the front end of then; the offsets of the no-mismatch
-* sweep found to 0.01 mV): equaliser output common mode 0.503 / 0.479 / 0.517 V; raw offset
-* largest / sigma 37.3/16.9, 37.8/17.5, 37.0/16.5 mV (first cut at tt: 51.9/22.6); trimmed
-* 3.41 / 2.47 / 4.59 mV, no seed's calibration failed; trim step 1.405 / 1.477 / 1.477 mV and
-* range 42.05 / 44.00 / 44.26 mV; calibration residual 5.98 / 7.49 / 4.88 % (four switches on the
-* net); sensitivity 0.024 / 0.026 / 0.021 mV; aperture (after ck's vdd/2 rise) 2.88 / 3.63 /
-* 2.13 ps; 717 / 695 / 664 CPU s, at tt / ss / ff.
-* The sensitivity lies below the 0.1 mV to which the offsets of the mismatch run are found (ngspice's
-* devices are noiseless): read it as "under 0.1 mV". The offset at code 32 without mismatch is 0.01 mV
-* or less at every corner (the same run).
-* Steps over the 64-code sweep (no mismatch, the same run): smallest / mean / largest 1.321 / 1.358 /
-* 1.405 mV at tt, 1.384 / 1.422 / 1.477 at ss, 1.395 / 1.429 / 1.477 at ff (first cut, centre step:
-* 1.46 / 2.37 / 1.01).
-* The steps at the ends of the code range are about 4 % larger than at its centre (the pair's
-* transconductance falls as the trim's difference current grows), and the steps across codes 7-8,
-* 15-16, 31-32 and 47-48 about 0.02 to 0.05 mV larger than their neighbours.
-* Cross-points (benches/design/slicer_sweep.py --codes ends, schematic, mean step over the 63 codes,
-* commit 189c67d):
-*   ss devices, supply and temperature with rfac 0.85: 1.469 mV against 1.422 at ss (+3.3 %); ff with
-*   rfac 1.15: 1.406 mV against 1.429 at ff (-1.6 %). No resistor sets ib_slc; rfac reaches the step
-*   through the equaliser's common mode and the input network. At +3.3 % the largest step there would
-*   be about 1.52 mV (estimated from the ss sweep, not measured): the step row held at the three
-*   corners with 1.5 % to spare, and not at that cross-point.
-* Bias settling (benches/design/slicer_settle.py at corner C, schematic, no mismatch,
-* commit 189c67d):
-*   2-cycle against 40-cycle transients, offset at codes 0 / 63, to 0.05 mV: tt -43.498 / 42.058
-*   against -43.452 / 42.058 mV; ss -45.561 / 44.027 against -45.467 / 44.073; ff -45.795 / 44.261
-*   against -45.748 / 44.261. At most 0.094 mV apart (ss), as with the first form of the bias branch.
+* Figures, bench `slicer` (benches/slicer.py, schematic; design runs of this cell with bias_gen's
+* five slicer legs, `benches/slicer.py C FOLDER`, KASCADERX_JOBS=2; the sign-off run's figures are
+* in docs/results.md):
+*                                              tt        ss
+*   raw offset, largest of 80 (20 dies x 4)   32.29     33.30 mV
+*   raw offset, sigma                         15.73     16.05 mV
+*   trimmed offset, largest of 80             4.594     3.989 mV   (at most 10)
+*   dies whose calibration timed out          0         0
+*   trim step, largest of 63 (one slicer)     1.354     1.343 mV   (at most 1.5)
+*   trim range, smallest of the four          38.14     39.60 mV   (at least 45: out of reach)
+*     (the four slicers on the lane's clocking; one slicer's own: 40.77 / 40.54 mV)
+*   mean step, the four's largest / one's     1.261 / 1.316   1.295 / 1.308 mV
+*   calibration residual                      5.97      7.44 %
+*   sensitivity                               0.030     0.021 mV   (below the 0.1 mV search)
+*   aperture                                  2.88      3.76 ps
+*   bench cost                                26.3      26.9 CPU minutes
+* (the DAC's figures of those runs were of its 1-fin form; its 2-fin form's are under Threshold
+* DAC below). The sensitivity lies below the 0.1 mV to which the offsets of the mismatch run are
+* found (ngspice's devices are noiseless): read it as "under 0.1 mV".
 * Not re-run on this cell: clock-to-q and supply current (slicer_tran), kickback (slicer_kick),
-* wsens = 2 and input common modes 0.45 / 0.55 V. First cut (slicer_tran, tt): clock-to-q 28.8 / 38.5 ps.
+* wsens = 2 and input common modes 0.45 / 0.55 V; the step at the cross-points of
+* benches/design/slicer_sweep.py.
 *
 * Left for later:
-* - Threshold DAC, steps: about 0.9 mV at the low codes to 2.7 mV at the top at tt (3.9 at ss),
-*   against a target of about 1.5 mV (the mean is 1.56 mV at tt); the carries' steps off their
-*   neighbours by a per-set-bit amount whose sign turns with the corner (design note "Slicer: the
-*   threshold DAC's steps at the carries", cause not established).
-* - Threshold DAC under mismatch: a die's bit 5 against bits 0..4 can step back at the major
-*   carry (die 1's do at tt: 42.39 mV at code 28, 36.67 mV at code 32; design note "Slicer: the
-*   threshold DAC's major carry under mismatch"); a larger unit was not monotonic at ss.
-* - Bench cost: bench slicer takes about 1.9 times main's CPU (431.4 against 229.8 CPU s at tt,
-*   side by side), against the +25 % asked: the threshold sweep's transients (229 at tt, 388 at
-*   ss) and the DAC's 52 devices in every transient (0.49 against 0.354 CPU s a transient).
-*   The sweep's searches placed by the step of each code's own bits (slicer_meas.h_guess,
-*   commit de8b6b7, `benches/slicer.py C FOLDER` standalone, schematic, side by side with commit
-*   e71eff0): 190 / 198 sweep transients at tt / ss against 229 / 389, the bench 433.7 / 427.7
-*   CPU s against 459.6 / 515.8; h_step_mv 2.7024 / 3.9151 mV against 2.7021 / 3.9175, h_range_mv
-*   98.261 / 114.075 mV as before, every other figure the same (design note "Slicer: the
-*   threshold sweep's cost, and what was cut").
-* - Trim range 42.05 / 44.00 / 44.26 mV against the 45 mV row: out of reach with this trim (design
-*   note "Slicer: trim step over corners": the step's mean still moves 5.2 % over the corners, and
-*   inside a sweep the largest step is 1.04 times the mean, against the 3.3 % that the step and
-*   range rows leave together). A seventh trim bit would meet it.
-* - Raw offset sigma 16.9 mV at tt, above the 15 mV that puts three sigma inside the trim (design note
-*   "Slicer: raw offset beyond the trim's reach"); every seed of the twenty now calibrates.
+* - Threshold DAC: its steps grow from the major carry's 0.25 to 0.72 mV to 3.7 to 8.7 mV at the
+*   top codes (above); under mismatch a die's bit 5 against bits 0..4 can step back at the major
+*   carry (design note "Slicer: the threshold DAC's major carry under mismatch"); the DAC is
+*   the DFE mode's, whose rows stand in signoff/pending.
+* - Trim range against the 45 mV row: out of reach with this trim (the listed row's three
+*   recorded attempts; the step and range rows leave every step within 3 % of 1.452 to 1.5 mV at
+*   every corner). A seventh trim bit would meet it.
+* - The four-slicer deck's trim on the lane's clocking sits 4 to 6 % under one slicer's beside
+*   stand-ins (mean step 1.261 against 1.316 mV at tt): the clock edges differ (rx_clocks against
+*   one clk_buf from an ideal source); its 64-code sweep had single codes off the line through
+*   their neighbours (design note "Slicer: the trim's shared bias"), so the step row comes from
+*   one slicer.
+* - Bench cost: about 26 CPU minutes a corner against 7 for the bench before the four-slicer
+*   deck and the mismatch run of all four slicers (80 slicer runs a corner in place of 20).
 * - The front end was re-tuned to this cell's larger input capacitance (cells/ctle_stage.sp: the
 *   negative capacitance raised from 1.3 to 1.6 fF).
 *
@@ -205,14 +142,23 @@ Ncal_sn in_p cal in_n vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 p
 Ncal_sp in_p calb in_n vdd pmos_lvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 
 * Bias: the ib current (about 11 uA at tt; it follows the input pair's gain, see bias_gen) ends in a
-* diode of 30 units (nmos_lvt l=80n nfin=1) with a 1-fin switch a unit under it, so that the diode
+* diode of 32 units (nmos_lvt l=80n nfin=1) with a 1-fin switch a unit under it, so that the diode
 * sees the same source drop as every trim cell. The trim sources' gates sit on ib itself: the
 * 200 kOhm / 200 fF filter of the first cut (40 ns, commit 5441c6c) made the trim step depend on how long the slicer
 * had been clocked (its gate settled 10 mV below the operating point, a third less step); with the
 * gates on the diode the clocked kick on them settles within a clock cycle, and the diode and the
 * sources see the same gate waveform, so their average currents stay in ratio.
-Nib ib ib e_d vss nmos_lvt l=80n nfin=1 m=30 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib_s e_d vdd vss vss nmos_lvt l=20n nfin=1 m=30 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nib ib ib e_d vss nmos_lvt l=80n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nib_s e_d vdd vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+* Cdec, 300 fF on ib (a designed capacitor, x cfac): each evaluation's swing of di_p/di_n reaches
+* ib through the trim sources' gate-drain capacitance (about 120 mV a kick on ib's own 37 fF,
+* calculated), and
+* the diode rectifies it: under clocking ib stood 23 mV above its operating point, the trim's
+* unit current with it, by an amount that moved with the code and the clock's edges and settled
+* over 6 periods (one slicer at tt without Cdec: reach 31.7 mV from a 2-period transient, 41.8
+* after 6; design runs, schematic). With Cdec the kick is about a tenth, and the same runs read
+* 40.77 / 40.17 mV after 2 / 6 periods.
+Cdec ib vss {300f*cfac}
 
 * Trim code inverters (1 fin each).
 Ntb_0n tb_0 t_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
@@ -228,55 +174,62 @@ Ntb_4p tb_4 t_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1
 Ntb_5n tb_5 t_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntb_5p tb_5 t_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
-* Trim DAC: unit current Iu = ib / 30. Every cell has a source on di_p and one on di_n
+* Trim DAC: unit current Iu = ib / 32. Every cell has a source on di_p and one on di_n
 * (units m = weight, both always present, so the capacitance on di_p and di_n does not depend on the
-* code), each with a unit-scaled switch to vss below it (Ntr_s*), and a 1-fin park switch (Ntr_k*)
-* that holds the source node of the side that is off at the ib voltage, so no node floats and no
-* charge moves with the code. Bit k sinks 2^k Iu from di_n when t_k is high and from di_p when it is
+* code), each with a unit-scaled switch to vss below it (Ntr_s*), and a 1-fin pmos park switch
+* (Ntr_k*, gate on the other side's code line) that holds the source node of the side that is off
+* at vdd, so no node floats and no charge moves with the code. Why vdd and not ib, where the first
+* form of this cell parked them: in each evaluation di_p and di_n fall below the ib voltage, and a
+* parked source, its gate on ib and its source node held at ib, then conducts backwards, from ib
+* through the park into di: the 64 parked units drew about as much from ib as the bias diode
+* carries, so the clocked slicers' diodes got a third to two fifths less of bias_gen's current,
+* and the trim a third less reach (design note "Slicer: the trim's shared bias"). With the source
+* node at vdd the parked source's backward current comes from vdd, late in the evaluation, after
+* the decision, and ib carries only the diode's and the gates' charge. Bit k sinks 2^k Iu from di_n when t_k is high and from di_p when it is
 * low; the fixed cell f always sinks 1 Iu from di_p. Difference (di_n minus di_p) = (2*code - 64) Iu:
 * zero at code 32, -64 Iu at code 0, +62 Iu at code 63, and the total is 64 Iu whatever the code.
 Ntr_fp di_p ib e_fp vss nmos_lvt l=80n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_fn di_n ib e_fn vss nmos_lvt l=80n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_sfp e_fp vdd vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_sfn e_fn vss vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_kfp e_fp vss ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_kfn e_fn vdd ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_kfp e_fp vdd vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_kfn e_fn vss vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_0p di_p ib e_0p vss nmos_lvt l=80n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_0n di_n ib e_0n vss nmos_lvt l=80n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s0p e_0p tb_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s0n e_0n t_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k0p e_0p t_0 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k0n e_0n tb_0 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k0p e_0p tb_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k0n e_0n t_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_1p di_p ib e_1p vss nmos_lvt l=80n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_1n di_n ib e_1n vss nmos_lvt l=80n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s1p e_1p tb_1 vss vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s1n e_1n t_1 vss vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k1p e_1p t_1 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k1n e_1n tb_1 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k1p e_1p tb_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k1n e_1n t_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_2p di_p ib e_2p vss nmos_lvt l=80n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_2n di_n ib e_2n vss nmos_lvt l=80n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s2p e_2p tb_2 vss vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s2n e_2n t_2 vss vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k2p e_2p t_2 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k2n e_2n tb_2 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k2p e_2p tb_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k2n e_2n t_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_3p di_p ib e_3p vss nmos_lvt l=80n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_3n di_n ib e_3n vss nmos_lvt l=80n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s3p e_3p tb_3 vss vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s3n e_3n t_3 vss vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k3p e_3p t_3 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k3n e_3n tb_3 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k3p e_3p tb_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k3n e_3n t_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_4p di_p ib e_4p vss nmos_lvt l=80n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_4n di_n ib e_4n vss nmos_lvt l=80n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s4p e_4p tb_4 vss vss nmos_lvt l=20n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s4n e_4n t_4 vss vss nmos_lvt l=20n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k4p e_4p t_4 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k4n e_4n tb_4 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k4p e_4p tb_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k4n e_4n t_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_5p di_p ib e_5p vss nmos_lvt l=80n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_5n di_n ib e_5n vss nmos_lvt l=80n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s5p e_5p tb_5 vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s5n e_5n t_5 vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k5p e_5p t_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k5n e_5n tb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k5p e_5p tb_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k5n e_5n t_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
 * Threshold DAC (the DFE's speculative +-h and the error slicer's level): one set of current
 * sources whose sum the sign steers onto one integrating node. hs high sinks it from di_n, which
@@ -284,8 +237,13 @@ Ntr_k5n e_5n tb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=
 * nothing and the DAC is cut off from di_p, di_n and ib.
 * - Sources: bit k is Nh_k, nmos_lvt l=60n nfin=1 m=2^k, drain on the DAC's node hd, gate on the
 *   DAC's gate line hg; under it its switch Nh_mk (gate h_k, 1 fin a unit, l=20n, as the trim's)
-*   to vss and its park Nh_bk (1 fin, gate hbb_k = not h_k), which holds the source node at hg
-*   while the bit is off (design note "Slicer: trim DAC floating source node").
+*   to vss and its park Nh_bk (pmos 1 fin, gate h_k), which holds the source node at vdd while
+*   the bit is off (design note "Slicer: trim DAC floating source node"), for the reason the
+*   trim's parks hold theirs at vdd (below): with the source node parked at hg (the form
+*   before), an off source conducted backwards from hg, that is from ib, whenever di fell below
+*   ib in an evaluation, and on the slicer's own bias line the current it took moved with the
+*   code: the DAC's sweep stepped back at its carries (2.45 mV at tt between codes 47 and 48,
+*   bench slicer on the circuits of this change with the parks still at hg).
 * - Gate line: hg is joined to ib by Nhg_t (4 fins, gate en) at every code but 0, where Nhg_d
 *   pulls it to vss: at code 0 ib carries one off switch instead of the DAC's gates and parked
 *   nodes, which, on ib, made the trim step 1.1 % larger (the clocked kick on ib that the trim's
@@ -301,16 +259,20 @@ Ntr_k5n e_5n tb_5 ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=
 *   integrating node to the DAC does not change with the code (design note "Slicer: the threshold
 *   DAC's switches onto the integrating nodes, one a bit"); the selected side also carries hd.
 *   slvt for the most drive a fin: they carry the DAC's whole current (about 30 uA at code 63).
-* - Unit: a 1-fin l=60n source carries about 1.26 trim units (ib / 30) at the operating point,
-*   chosen so that the range reaches at least 90 mV at tt, the corner of the smallest steps. The
-*   threshold grows faster than the current: a current sunk from one node also lowers that node's
-*   precharge level (design note "Slicer: the threshold DAC's first cut"), so the steps grow from
-*   about 1 mV at the low codes to about 3 mV at the top. A DAC that moves a standing current
-*   between the nodes (as the trim) was tried and not kept (design note "Slicer: a threshold DAC
-*   with a standing current").
-* Static current: 0 at code 0; at code c about c x 0.46 uA at tt (the unit's share of ib_slc),
+* - Unit: a 2-fin l=60n source (1 fin until the slicer's bias line was decoupled: without the
+*   kick's rectified rise on ib the 1-fin DAC reached 60 mV at tt and its first step at ff ran
+*   the wrong way). The threshold grows faster than the current: a current sunk from one node
+*   also lowers that node's precharge level (design note "Slicer: the threshold DAC's first
+*   cut"), so the steps grow towards the top codes: the shift at code 63 is 161.8 / 191.6 /
+*   166.8 mV at tt / ss / ff, the largest step 4.15 / 8.69 / 3.68 mV and every step a step up,
+*   the major carry 31 to 32 the weakest (0.39 / 0.25 / 0.72 mV) (one slicer, no mismatch,
+*   0.01 mV; design runs, schematic). A DAC that moves a standing current between the nodes
+*   (as the trim) was tried and not kept (design note "Slicer: a threshold DAC with a standing
+*   current").
+* Static current: 0 at code 0; at code c about c x 0.6 uA at tt (estimated: twice the unit of the
+* 1-fin DAC, not measured on this cell),
 * from vdd through the selected node's precharge pmos while ck is low and through the input pair
-* while it is high. Devices: 52 (the cell 137 against 85 before the DAC).
+* while it is high. Devices: 40 (the cell 125 against 85 before the DAC).
 Nhs_n hsb hs vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhs_p hsb hs vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nh_gn hxn hs hd vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
@@ -333,36 +295,24 @@ Nhe_n en enb vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08
 Nhe_p en enb vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nhg_t ib en hg vss nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 pseo=2.7e-07 pdeo=2.7e-07
 Nhg_d hg enb vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_0n hbb_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_0p hbb_0 h_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_0 hd hg ha_0 vss nmos_lvt l=60n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_0 hd hg ha_0 vss nmos_lvt l=60n nfin=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nh_m0 ha_0 h_0 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b0 ha_0 hbb_0 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_1n hbb_1 h_1 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_1p hbb_1 h_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_1 hd hg ha_1 vss nmos_lvt l=60n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b0 ha_0 h_0 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_1 hd hg ha_1 vss nmos_lvt l=60n nfin=2 m=2 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nh_m1 ha_1 h_1 vss vss nmos_lvt l=20n nfin=1 m=2 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b1 ha_1 hbb_1 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_2n hbb_2 h_2 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_2p hbb_2 h_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_2 hd hg ha_2 vss nmos_lvt l=60n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b1 ha_1 h_1 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_2 hd hg ha_2 vss nmos_lvt l=60n nfin=2 m=4 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nh_m2 ha_2 h_2 vss vss nmos_lvt l=20n nfin=1 m=4 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b2 ha_2 hbb_2 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_3n hbb_3 h_3 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_3p hbb_3 h_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_3 hd hg ha_3 vss nmos_lvt l=60n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b2 ha_2 h_2 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_3 hd hg ha_3 vss nmos_lvt l=60n nfin=2 m=8 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nh_m3 ha_3 h_3 vss vss nmos_lvt l=20n nfin=1 m=8 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b3 ha_3 hbb_3 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_4n hbb_4 h_4 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_4p hbb_4 h_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_4 hd hg ha_4 vss nmos_lvt l=60n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b3 ha_3 h_3 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_4 hd hg ha_4 vss nmos_lvt l=60n nfin=2 m=16 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nh_m4 ha_4 h_4 vss vss nmos_lvt l=20n nfin=1 m=16 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b4 ha_4 hbb_4 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_5n hbb_5 h_5 vss vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nhb_5p hbb_5 h_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_5 hd hg ha_5 vss nmos_lvt l=60n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b4 ha_4 h_4 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_5 hd hg ha_5 vss nmos_lvt l=60n nfin=2 m=32 aseo=1.458e-15 adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07
 Nh_m5 ha_5 h_5 vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nh_b5 ha_5 hbb_5 hg vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nh_b5 ha_5 h_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
 * Wire loads: 0.15 fF on every local net; the inputs, the most sensitive nets, scale with wsens.
 Cw_in_p in_p vss {0.15f*wsens}
@@ -423,21 +373,15 @@ Cw_hz_3 hz_3 vss 0.15f
 Cw_hz_4 hz_4 vss 0.15f
 Cw_hz_5 hz_5 vss 0.15f
 Cw_h_0 h_0 vss 0.15f
-Cw_hbb_0 hbb_0 vss 0.15f
 Cw_ha_0 ha_0 vss 0.15f
 Cw_h_1 h_1 vss 0.15f
-Cw_hbb_1 hbb_1 vss 0.15f
 Cw_ha_1 ha_1 vss 0.15f
 Cw_h_2 h_2 vss 0.15f
-Cw_hbb_2 hbb_2 vss 0.15f
 Cw_ha_2 ha_2 vss 0.15f
 Cw_h_3 h_3 vss 0.15f
-Cw_hbb_3 hbb_3 vss 0.15f
 Cw_ha_3 ha_3 vss 0.15f
 Cw_h_4 h_4 vss 0.15f
-Cw_hbb_4 hbb_4 vss 0.15f
 Cw_ha_4 ha_4 vss 0.15f
 Cw_h_5 h_5 vss 0.15f
-Cw_hbb_5 hbb_5 vss 0.15f
 Cw_ha_5 ha_5 vss 0.15f
 .ends slicer

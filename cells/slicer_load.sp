@@ -38,14 +38,14 @@
 * - Nmtr_p: the six sources on di_p (Ntr_fp, Ntr_0p..Ntr_4p; 1+1+2+4+8+16 = 32 units, on),
 *   Nmtr_sp their switches (Ntr_sfp, Ntr_s0p..Ntr_s4p; 32 units, gate vdd: on) and Nmtr_kp their
 *   parks (Ntr_kfp, Ntr_k0p..Ntr_k4p; 6 fins, gate vss: off), on one node e_mp;
-* - Nmtr_n: the six sources on di_n (Ntr_fn, Ntr_0n..Ntr_4n; 32 units, parked: source held at ib
+* - Nmtr_n: the six sources on di_n (Ntr_fn, Ntr_0n..Ntr_4n; 32 units, parked: source held near vdd
 *   by Nmtr_kn, Ntr_kfn and Ntr_k0n..Ntr_k4n, 6 fins, gate vdd), Nmtr_sn their switches (Ntr_sfn,
 *   Ntr_s0n..Ntr_s4n; 32 units, gate vss: off), on one node e_mn.
 *   The load on di_p and di_n is kept: the same 64 units of drain junction and overlap on each
 *   (32 merged + 32 of bit 5), the same 32 units of current from each at code 32 (the sources
 *   and their switches scale together, unit for unit, so the merged source node sits where each
 *   cell's did and the summed current is the cell's), the same 64 units of gate on ib, the same
-*   park fins from the parked nodes to ib. The six source nodes of a side become one, with the
+*   park fins from the parked nodes to vdd. The six source nodes of a side become one, with the
 *   six wires' 0.9 fF (6 x 0.15 fF): that node only carries the switches' static current.
 *   A die's draws on the merged devices: each carries the unit-weighted mean of its parts' draws
 *   (kascaderx/slicer_load.py load_draws), which holds their summed current to first order.
@@ -53,7 +53,7 @@
 *   and di_n (Nh_ap, Nh_an, nmos_slvt 2 fins each, off) kept as drawn with en tied to vss, their far nodes
 *   hxp, hxn with the cell's wires; the rest of the DAC lies behind those off switches (its
 *   sources, their switches and parks on static nodes, the sign switches, the code logic) and is
-*   dropped (50 devices).
+*   dropped (38 devices).
 * Dropped (20 devices of the core's cell and 50 of the threshold DAC; their draws dropped by name,
 * kascaderx/slicer_load.py DROPPED):
 * - the NOR latch (Nnr_*, 8): it sits behind the output inverters and only holds the decision,
@@ -65,7 +65,7 @@
 * Wires: the cell's 0.15 fF on every node kept (in_p, in_n scaled with wsens, as in the cell);
 * 0.9 fF on e_mp and e_mn (the six merged nodes' wires a side); none on the nodes dropped.
 *
-* Devices: 37 against the cell's 137, so a pulse deck holds 249 against 649 (35 against 85 before
+* Devices: 37 against the cell's 125, so a pulse deck holds 249 against 649 (35 against 85 before
 * the threshold DAC: the figures below are of that load).
 * Figures (schematic, ngspice; design note "Pulse decks: the slicers' input-side load"), this
 * load (commits 8ca6e35, 468ea62) against four whole slicers (commit dae3399), side by side:
@@ -110,25 +110,26 @@ Ncal_sn in_p cal in_n vss nmos_slvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 p
 Ncal_sp in_p calb in_n vdd pmos_lvt l=20n nfin=8 aseo=5.832e-15 adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07
 
 * Bias diode, as drawn.
-Nib ib ib e_d vss nmos_lvt l=80n nfin=1 m=30 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nib_s e_d vdd vss vss nmos_lvt l=20n nfin=1 m=30 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nib ib ib e_d vss nmos_lvt l=80n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nib_s e_d vdd vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Cdec ib vss {300f*cfac}
 
 * Trim DAC bit 5 at code 32 (t_5 = vdd, tb_5 = vss): parked on di_p, sinking 32 units from di_n.
 Ntr_5p di_p ib e_5p vss nmos_lvt l=80n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_5n di_n ib e_5n vss nmos_lvt l=80n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s5p e_5p vss vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Ntr_s5n e_5n vdd vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k5p e_5p vdd ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Ntr_k5n e_5n vss ib vss nmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k5p e_5p vss vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Ntr_k5n e_5n vdd vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
 * Trim DAC fixed cell and bits 0..4 at code 32, merged by state: 32 units sinking from di_p,
 * 32 units parked on di_n.
 Nmtr_p di_p ib e_mp vss nmos_lvt l=80n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nmtr_sp e_mp vdd vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nmtr_kp e_mp vss ib vss nmos_lvt l=20n nfin=1 m=6 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nmtr_kp e_mp vdd vdd vdd pmos_lvt l=20n nfin=1 m=6 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nmtr_n di_n ib e_mn vss nmos_lvt l=80n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 Nmtr_sn e_mn vss vss vss nmos_lvt l=20n nfin=1 m=32 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
-Nmtr_kn e_mn vdd ib vss nmos_lvt l=20n nfin=1 m=6 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
+Nmtr_kn e_mn vss vdd vdd pmos_lvt l=20n nfin=1 m=6 aseo=7.29e-16 adeo=7.29e-16 pseo=1.08e-07 pdeo=1.08e-07
 
 * Threshold DAC at code 0: its switches onto di_p and di_n (Nh_ap, Nh_an), off with the code's
 * enable en low (tied to vss here); what lies behind them is static and dropped, their far

@@ -1,6 +1,6 @@
 """The DFE mode's devices as the block decks carry them (levels/rx_lane.sp): the three slicers
 ne (on ckd), no (ckd_b) and xe (ckd) on the slicer input net beside the first mode's four, their
-bias copy dfe_bias (ib_dfe from ib_slc), the slicer net's wire across seven slicers, and the
+bias copy dfe_bias (ib_dfe from bias_gen's fifth slicer leg), the slicer net's wire across seven slicers, and the
 clock nets' added wire. The decks that stand for the lane's load on the front end's output
 (kascaderx/frontend_meas.py load_lines, kascaderx/pulse.py write_deck) and on the clock nets
 (kascaderx/pi_meas.py write_deck) take their lines from here, so that each names the devices
@@ -23,9 +23,25 @@ SLC_WIRE = "2.6f"
 CLOCK_WIRE = {"ckd": "1.0f", "ckd_b": "0.5f"}
 
 
+# bias_gen's slicer lines as rx_lane names them (cells/bias_gen.sp branch 3): one mirror leg a
+# first-mode slicer, and a fifth, ib_sdf, that dfe_bias ends in its own diode and copies three
+# times onto ib_dfe for the DFE mode's three slicers.
+SLICER_BIAS = {"de": "ib_sde", "do": "ib_sdo", "ee": "ib_see", "eo": "ib_seo"}
+DFE_REF = "ib_sdf"
+SLICER_BIAS_NETS = tuple(SLICER_BIAS.values()) + (DFE_REF,)
+
+
+def bias_gen_line(ground="0", supply="vdd", name="Xbias", nets=None):
+    """The instance line of bias_gen as rx_lane wires it: iref, the front end's three lines, the
+    five slicer lines (SLICER_BIAS_NETS, or `nets` in their place), the interpolators' two."""
+    sl = " ".join(nets or SLICER_BIAS_NETS)
+    return f"{name} iref ib_ls ib_eq1 ib_eq2 {sl} ib_pid ib_pie {supply} {ground} bias_gen"
+
+
 def bias_lines(ground="0"):
-    """dfe_bias on ib_slc into ib_dfe, with ib_dfe's 3.5 fF wire, as rx_lane has them."""
-    return [f"Xdbias ib_slc ib_dfe vdd {ground} dfe_bias", f"Cw_ib_dfe ib_dfe {ground} 3.5f"]
+    """dfe_bias on bias_gen's fifth slicer leg into ib_dfe, with ib_dfe's 3.5 fF wire, as rx_lane
+    has them."""
+    return [f"Xdbias {DFE_REF} ib_dfe vdd {ground} dfe_bias", f"Cw_ib_dfe ib_dfe {ground} 3.5f"]
 
 
 def slc_wire_lines(ground="0"):

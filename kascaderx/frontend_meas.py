@@ -126,10 +126,10 @@ def load_lines(code, frontend="rx_frontend", tfe=None):
         "Vdd vdd 0 {vdd}",
         f"Iref vdd iref DC {IREF:g}",
         "Rref_src vdd iref 1meg",
-        "Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd 0 bias_gen",
+        dfe_load.bias_gen_line(),
     ]
-    for n in ("ls", "eq1", "eq2", "slc", "pid", "pie"):
-        out.append(f"Cw_ib_{n} ib_{n} 0 3.5f")
+    for n in ("ib_ls", "ib_eq1", "ib_eq2", *dfe_load.SLICER_BIAS_NETS, "ib_pid", "ib_pie"):
+        out.append(f"Cw_{n} {n} 0 3.5f")
     for n in ("pid", "pie"):
         out.append(f"Nd_{n} ib_{n} ib_{n} 0 0 nmos_lvt l=20n nfin=4 aseo=2.916e-15 adeo=2.916e-15 "
                    "pseo=2.7e-07 pdeo=2.7e-07")
@@ -151,7 +151,8 @@ def load_lines(code, frontend="rx_frontend", tfe=None):
             "Vcal cal_s 0 0", "Rcal cal_s cal 1k", "Cw_cal cal 0 2f",
             "Vthi thi_s 0 {vdd}", "Rthi thi_s thi 1k", "Vtlo tlo_s 0 0", "Rtlo tlo_s tlo 1k"]
     for k, s in enumerate(("de", "do", "ee", "eo")):
-        out.append(f"Xs_{s} slc_p slc_n ck cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_{s} qn_{s} ib_slc vdd 0 slicer")
+        out.append(f"Xs_{s} slc_p slc_n ck cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_{s} qn_{s} "
+                   f"{dfe_load.SLICER_BIAS[s]} vdd 0 slicer")
         out.append(f"Cw_q_{s} q_{s} 0 0.5f")
         out.append(f"Cw_qn_{s} qn_{s} 0 0.2f")
     # the DFE mode's three slicers (ne, no, xe) on their bias copy, clock low, code 0, trim 32

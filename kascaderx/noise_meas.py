@@ -438,11 +438,11 @@ def _probe_lines(run, netlist_text, vcm, units, bias, ac_cap=False, sweep=SLICER
     lines = runenv.deck_head(run, "slicer noise about the integration's balanced point")
     lines += [runenv.wsens_param(run), NOISE_OPTIONS, *probe_subckt(netlist_text),
               "Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Rref vdd iref 1meg",
-              "Xbias iref b_ls b_eq1 b_eq2 ib b_pid b_pie vdd 0 bias_gen",
+              "Xbias iref b_ls b_eq1 b_eq2 ib b_sdo b_see b_seo b_sdf b_pid b_pie vdd 0 bias_gen",
               *[f"Nld_{n} b_{n} b_{n} 0 0 nmos_lvt l=20n nfin=4" for n in ("ls", "eq1", "eq2", "pid", "pie")],
-              # the lane's three other slicers' bias diodes on the shared ib net
-              f"Nld_ib ib ib ib_e 0 nmos_lvt l=80n nfin=1 m={3 * units}",
-              f"Nld_ibs ib_e vdd 0 0 nmos_lvt l=20n nfin=1 m={3 * units}",
+              # bias_gen's other slicer legs (the lane's other slicers' own lines) into stand-ins
+              # of a slicer's bias diode; this slicer's ib is de's leg
+              *sm.other_slicer_legs(units),
               "Cw_ib ib 0 3.5f",
               f"Vck ck 0 dc {bias['ck']:.6f}", "Vcal cal 0 0",
               *[f"Vt{k} t_{k} 0 {'{vdd}' if b else 0}" for k, b in enumerate(sm.bits_of(sm.ZERO_CODE))],

@@ -24,7 +24,7 @@ write_deck with rows alone). The loads:
            one slicer's clock pin, as the slicer's clock-pin stand-in (slicer_clock_pins,
            generated from cells/slicer.sp: the cell's devices on ck and the StrongARM core whose
            nodes they precharge, inputs at a fixed +150 mV about a 0.5 V common mode, the bias
-           diode on ib_slc; NEXT_SLICERS "cell" puts the whole cell there, trim code 32, cal low),
+           diode on the slicer's own bias line; NEXT_SLICERS "cell" puts the whole cell there, trim code 32, cal low),
            and the demultiplexers' clock-pin gates (DEMUX_PINS_SUBCKT: the gates that
            levels/demux_1to4.sp puts on ck, cks and ck2g, each driving the gate fins it drives
            there); the demultiplexers' flip-flop chains and the slicers' latches, trim and
@@ -417,9 +417,9 @@ NEXT_DEMUX_PINS = True
 # the slicer's own decision); the devices with one channel end on those nodes (the trim DAC's
 # sources on di_p and di_n) merged by node into one device of their summed multiplier, its
 # source on its gate (ib), so each node keeps the junction and overlap capacitance of all 64
-# units; and the cell's bias diode on ib as the cell writes it, so that ib_slc is loaded as in the
-# lane (four diodes and the trim sources' gates). Left out: the trim DAC's current (64 units of
-# ib / 30 from di_p and di_n, about 5 % of the input pair's), the NOR latch, the calibration
+# units; and the cell's bias diode on ib as the cell writes it, so that each slicer's bias line
+# is loaded as in the lane (its diode and the trim sources' gates). Left out: the trim DAC's current (64 units of
+# ib / 32 from di_p and di_n, about 5 % of the input pair's), the NOR latch, the calibration
 # switch and the trim inverters, none of them on ck. The wire capacitances of the nodes kept are
 # the cell's own. The bench's load check (benches/pi.py, the lane's whole load) measures what this
 # moves.
@@ -608,8 +608,8 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
         lines.append(clock_source(name, per * ph / 360, clocks))
         lines.append(f"R{name} {name}_s {name} 100")
     lines += ["Iref vdd iref DC 20u", "Rref vdd iref 1meg",
-              "Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd 0 bias_gen"]
-    for n in ("ib_ls", "ib_eq1", "ib_eq2", "ib_slc", "ib_pid", "ib_pie"):
+              dfe_load.bias_gen_line()]
+    for n in ("ib_ls", "ib_eq1", "ib_eq2", *dfe_load.SLICER_BIAS_NETS, "ib_pid", "ib_pie"):
         lines.append(f"Cw_{n} {n} 0 3.5f")
     # the front end's bias lines end in stand-in diodes (the front end is not in this bench)
     # (ib_ls carries eight times the others' current, into eight times the diode)
@@ -618,9 +618,11 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
         lines.append(f"Nd_{n} {n} {n} 0 0 nmos_lvt l=20n nfin=4{mult} aseo=2.916e-15 adeo=2.916e-15 "
                      "pseo=2.7e-07 pdeo=2.7e-07")
     if load == "light":
-        # without the slicers, their 40 uA bias line ends in a stand-in diode
-        lines.append("Nd_ib_slc ib_slc ib_slc 0 0 nmos_lvt l=20n nfin=8 aseo=5.832e-15 "
-                     "adeo=5.832e-15 pseo=4.86e-07 pdeo=4.86e-07")
+        # without the slicers, each of their five bias lines (about 11 uA at tt) ends in a
+        # stand-in diode
+        for n in dfe_load.SLICER_BIAS_NETS:
+            lines.append(f"Nd_{n} {n} {n} 0 0 nmos_lvt l=20n nfin=2 aseo=1.458e-15 "
+                         "adeo=1.458e-15 pseo=1.62e-07 pdeo=1.62e-07")
     if until is None:
         # the decoded code word: PWL through 1 kOhm an enable, each that a change moves a
         # CODE_EDGE_PS linear edge
@@ -684,12 +686,12 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
                   "* cells/slicer.sp): the cell's devices on ck and the StrongARM core whose nodes they",
                   "* precharge, as the cell writes them, so the clock pin's charge follows those nodes as",
                   "* in the cell; the output inverters as gate capacitance, the trim DAC's sources merged",
-                  "* as off devices (their capacitance on di_p/di_n), the bias diode on ib_slc as in the",
-                  "* lane. The latch, trim current and calibration switch load only the decision. The",
+                  "* as off devices (their capacitance on di_p/di_n), the bias diode on its bias line as in",
+                  "* the lane. The latch, trim current and calibration switch load only the decision. The",
                   "* phases sit within about 0.001 ps of the whole cell's (bench pi's load check)."]
         lines += slicer_clock_pins()[0].splitlines()
         for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"), ("eo", "cke_b")):
-            lines.append(f"Xs{sl} slc_p slc_n {ck} ib_slc vdd 0 slicer_clock_pins")
+            lines.append(f"Xs{sl} slc_p slc_n {ck} {dfe_load.SLICER_BIAS[sl]} vdd 0 slicer_clock_pins")
         # the DFE mode's three on their bias copy (kascaderx/dfe_load.py), as rx_lane has them
         lines += dfe_load.bias_lines()
         for sl, ck in LANE_SLICER_CLOCKS[4:]:
@@ -704,7 +706,8 @@ def write_deck(run, path, rows, load="lane", tstep_ps=1.0, draws=None, ic=None, 
                   f"Vthi thi_s 0 DC {v}", "Rthi thi_s thi 1k", "Cw_thi thi 0 2f"]
         trim = "tlo tlo tlo tlo tlo thi"   # code 32
         for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"), ("eo", "cke_b")):
-            lines.append(f"Xs{sl} slc_p slc_n {ck} cal {trim} {SLICER_H_OFF} q{sl} q{sl}_n ib_slc vdd 0 slicer")
+            lines.append(f"Xs{sl} slc_p slc_n {ck} cal {trim} {SLICER_H_OFF} q{sl} q{sl}_n "
+                         f"{dfe_load.SLICER_BIAS[sl]} vdd 0 slicer")
             lines.append(f"Cw_q{sl} q{sl} 0 0.5f")
             lines.append(f"Cw_q{sl}_n q{sl}_n 0 0.2f")
         # the DFE mode's three whole, on their bias copy, DAC code 0 (kascaderx/dfe_load.py)

@@ -244,11 +244,11 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
         "Xch tx_p tx_n pad_p pad_n channel",
         f"Iref vdd iref DC {IREF:g}",
         "Rref vdd iref 1meg",
-        "Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd 0 bias_gen",
+        dfe_load.bias_gen_line(),
         "Cw_ib_ls ib_ls 0 3.5f",
         "Cw_ib_eq1 ib_eq1 0 3.5f",
         "Cw_ib_eq2 ib_eq2 0 3.5f",
-        "Cw_ib_slc ib_slc 0 3.5f",
+        *[f"Cw_{n} {n} 0 3.5f" for n in dfe_load.SLICER_BIAS_NETS],
         # The interpolators' bias lines end in diodes standing for the slices (not in this deck).
         "Cw_ib_pid ib_pid 0 3.5f",
         "Cw_ib_pie ib_pie 0 3.5f",
@@ -283,10 +283,10 @@ def write_deck(run, folder, code, name, bits, t_max=T_STEP, extra=START_OPTIONS[
         lines.append(f"Cw_ck_{sl} ck_{sl} 0 3f")
         if slicers == "load":
             # the slicer's input side at code 32, without the latch and its outputs' wires
-            lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal ib_slc vdd 0 slicer_load")
+            lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal {dfe_load.SLICER_BIAS[sl]} vdd 0 slicer_load")
         else:
             lines.append(f"Xs{sl} slc_p slc_n ck_{sl} cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_{sl} qn_{sl} "
-                         "ib_slc vdd 0 slicer")
+                         f"{dfe_load.SLICER_BIAS[sl]} vdd 0 slicer")
             lines.append(f"Cw_q_{sl} q_{sl} 0 0.5f")
             lines.append(f"Cw_qn_{sl} qn_{sl} 0 0.2f")
     # the DFE mode's three slicers (ne, no, xe: kascaderx/dfe_load.py) on their bias copy, each

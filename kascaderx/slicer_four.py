@@ -115,16 +115,19 @@ class FourBench:
     def lines(self):
         run = self.run
         L = runenv.deck_head(run, "four first-mode slicers as in rx_lane", levels=["rx_clocks"])
-        L += [runenv.wsens_param(run), "Vdd vdd 0 {vdd}"]
+        # bench pi's tolerances and solver for rx_clocks (kascaderx/pi_meas.py PI_OPTIONS: with
+        # deck_head's own, the four slicers' operating point with rx_clocks failed at ff)
+        L += [pi_meas.PI_OPTIONS, runenv.wsens_param(run), "Vdd vdd 0 {vdd}"]
         per = PERIOD_PS * 1e-12
-        # the bench clocks: behavioural sources of time (pi_meas.clock_source "ramp"), which set
-        # no simulator breakpoints (the session stops with `stop when time >`, which needs none)
+        # the bench clocks: PULSE sources, whose corners are simulator breakpoints (with the
+        # same clocks as behavioural sources of time, which set none, a transient resumed next to
+        # an edge's corner stopped on a time step too small, ff)
         for name, ph in (("ck0", 0), ("ck90", 90), ("ck180", 180), ("ck270", 270)):
-            L.append(pi_meas.clock_source(name, per * (1 + ph / 360), "ramp"))
+            L.append(pi_meas.clock_source(name, per * (1 + ph / 360), "pulse"))
             L.append(f"R{name} {name}_s {name} 100")
         L += ["Iref vdd iref DC 20u", "Rref vdd iref 1meg",
-              "Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd 0 bias_gen"]
-        for n in ("ib_ls", "ib_eq1", "ib_eq2", "ib_slc", "ib_pid", "ib_pie"):
+              pi_meas.dfe_load.bias_gen_line()]
+        for n in ("ib_ls", "ib_eq1", "ib_eq2", *pi_meas.dfe_load.SLICER_BIAS_NETS, "ib_pid", "ib_pie"):
             L.append(f"Cw_{n} {n} 0 3.5f")
         for n in ("ib_ls", "ib_eq1", "ib_eq2"):
             mult = " m=8" if n == "ib_ls" else ""
@@ -137,8 +140,8 @@ class FourBench:
         L.append("Xck ck0 ck90 ck180 ck270 " + " ".join(pi_code.names("pi")) + " "
                  + " ".join(skew_code.names()) + " ib_pid ib_pie ckd ckd_b cke cke_b ck2g ck500m vdd 0 rx_clocks")
         L += ["Cl_ck2g ck2g 0 1f", "Cl_ck500m ck500m 0 1f"]
-        # dfe_bias's gate on ib_slc as in the lane, its ib_dfe into a stand-in for the three DFE
-        # slicers' bias diodes (three of the cell's Nib over Nib_s)
+        # dfe_bias on bias_gen's fifth slicer leg as in the lane, its ib_dfe into a stand-in for
+        # the three DFE slicers' bias diodes (three of the cell's Nib over Nib_s)
         L += pi_meas.dfe_load.bias_lines()
         L += [f"Nd_dfe ib_dfe ib_dfe ib_dfe_e 0 nmos_lvt l=80n nfin=1 m={3 * self.units}",
               f"Nd_dfes ib_dfe_e vdd 0 0 nmos_lvt l=20n nfin=1 m={3 * self.units}"]
@@ -153,7 +156,7 @@ class FourBench:
                       f"Rt_{s}{k} t_{s}{k}_s t_{s}{k} 1k", f"Cw_t_{s}{k} t_{s}{k} 0 2f"]
             trims = " ".join(f"t_{s}{k}" for k in range(6))
             L += [f"Xs{s} ip_{s} in_{s} {CLOCK_OF[s]} cal {trims} hz hz hz hz hz hz hs "
-                  f"q_{s} qn_{s} ib_slc vdd 0 slicer",
+                  f"q_{s} qn_{s} {pi_meas.dfe_load.SLICER_BIAS[s]} vdd 0 slicer",
                   f"Cw_q_{s} q_{s} 0 0.5f", f"Cw_qn_{s} qn_{s} 0 0.2f",
                   f"Xld_{s} q_{s} 0 qld_{s} vdd 0 dff", f"Cw_qld_{s} qld_{s} 0 0.15f"]
         return L + self.ics + [".end"]
@@ -604,27 +607,36 @@ def die_run(run, folder, vcm, die, gains, ics):
         s.close()
 
 
-def figures(up, down, dies):
-    """The bench's figures from the two sweep sessions (sweep: codes 32 up, 32 down) and the die
-    runs (die_run, one a die): trim_step_mv, the largest step between adjacent codes over the
-    four slicers' 64-code sweeps; trim_range_mv, the smallest of their reaches (each the smaller
-    of |offset(0) - offset(32)| and |offset(63) - offset(32)|, slicer_meas.trim_figures);
-    offset_raw_mv and offset_trimmed_mv, the largest magnitudes over every die's four slicers,
-    offset_raw_sigma_mv their raw offsets' sample sigma; cal_failures, the dies on which any of
-    the four slicers' calibration timed out. Returns (figures, {slicer: its step, reach and
-    sweep}). A sweep missing a code or a slicer, or a die missing a slicer or a figure, raises."""
-    sweeps = {}
+def reach_figures(ends):
+    """Each slicer's trim reach from a sweep of codes 32, 0 and 63 at least (sweep's result, no
+    mismatch): {slicer: {"reach_mv": the smaller of |offset(0) - offset(32)| and |offset(63) -
+    offset(32)|, "mean_step_mv": (offset(63) - offset(0)) / 63, "offsets_mv": {...}}} and the
+    smallest reach over the four. A slicer or code missing, an offset not finite, or a reach that
+    runs against the code (offset(0) above offset(32), or offset(63) below it) raises."""
+    out = {}
     for sl in SLICERS:
         try:
-            offs = dict(down["offsets"][sl])
-            offs.update(up["offsets"][sl])
-        except (KeyError, TypeError) as exc:
-            raise MeasureError(f"slicer {sl}: no trim sweep ({exc!r})") from None
-        if sorted(offs) != list(range(sm.N_CODES)):
-            raise MeasureError(f"slicer {sl}: the trim sweep is missing codes")
-        step, reach = sm.trim_figures([offs[c] for c in range(sm.N_CODES)])
-        sweeps[sl] = {"step_mv": step, "reach_mv": reach,
-                      "offsets_mv": {str(c): float(offs[c]) for c in range(sm.N_CODES)}}
+            o = {int(c): float(v) for c, v in ends["offsets"][sl].items()}
+            o0, o32, o63 = o[0], o[sm.ZERO_CODE], o[sm.N_CODES - 1]
+        except (KeyError, TypeError, ValueError) as exc:
+            raise MeasureError(f"slicer {sl}: no offset at codes 0, 32 and 63 ({exc!r})") from None
+        if not all(math.isfinite(v) for v in (o0, o32, o63)):
+            raise MeasureError(f"slicer {sl}: an offset at codes 0, 32 or 63 is not finite")
+        if not o0 < o32 < o63:
+            raise MeasureError(f"slicer {sl}: the trim runs against the code at its ends "
+                               f"({o0:+.3f} / {o32:+.3f} / {o63:+.3f} mV at codes 0 / 32 / 63)")
+        out[sl] = {"reach_mv": min(o32 - o0, o63 - o32), "mean_step_mv": (o63 - o0) / 63,
+                   "offsets_mv": {str(c): v for c, v in sorted(o.items())}}
+    return out, min(v["reach_mv"] for v in out.values())
+
+
+def die_figures(dies):
+    """The mismatch run's figures from its dies ([{slicer: a die run's dict with raw_mv,
+    trimmed_mv and cal_failed}], the four slicers of each die): offset_raw_mv and
+    offset_trimmed_mv, the largest magnitudes over every die's four slicers,
+    offset_raw_sigma_mv their raw offsets' sample sigma, and cal_failures, the dies on which any
+    of the four slicers' calibration timed out. A die missing a slicer or a figure, or an offset
+    that is not finite, raises."""
     if not dies:
         raise MeasureError("no die runs")
     raw, trimmed, failed = [], [], 0
@@ -638,10 +650,7 @@ def figures(up, down, dies):
             raise MeasureError(f"a die run is incomplete ({exc!r})") from None
     if not all(math.isfinite(v) for v in raw + trimmed):
         raise MeasureError("a die's offset is not finite")
-    fig = {"offset_raw_mv": abs(sm.worst_abs(raw)),
-           "offset_raw_sigma_mv": float(np.std(raw, ddof=1)) if len(raw) > 1 else float("nan"),
-           "offset_trimmed_mv": abs(sm.worst_abs(trimmed)),
-           "cal_failures": failed,
-           "trim_step_mv": max(v["step_mv"] for v in sweeps.values()),
-           "trim_range_mv": min(v["reach_mv"] for v in sweeps.values())}
-    return fig, sweeps
+    return {"offset_raw_mv": abs(sm.worst_abs(raw)),
+            "offset_raw_sigma_mv": float(np.std(raw, ddof=1)) if len(raw) > 1 else float("nan"),
+            "offset_trimmed_mv": abs(sm.worst_abs(trimmed)),
+            "cal_failures": failed}

@@ -55,7 +55,6 @@ DROPPED = (tuple(f"nnr_{s}{k}" for s in "np" for k in range(1, 5))
            # switches, the code inverters) holds static levels and reaches neither node
            + ("nhs_n", "nhs_p", "nh_gn", "nh_gp", "nhe_n", "nhe_p", "nhg_t", "nhg_d")
            + tuple(f"nhz_{s}{k}" for s in "np" for k in range(6))
-           + tuple(f"nhb_{k}{s}" for k in range(6) for s in "np")
            + tuple(f"nh_{d}{k}" for k in range(6) for d in ("", "m", "b")))
 
 

@@ -54,6 +54,10 @@ READ_AT = 105e-12                  # a decision is read this long after its cycl
 # it), so every decision and waveform is the same as with the 2 cycles run whole, for 15 ps less
 # (docs/notes/slicer-bench-cost.md).
 READ_TAIL = 5e-12
+# Bench.make_nodesets: the periods of clocking from the operating point before the state that
+# every transient starts from is taken, and where in the period (the clock is low there).
+CLOCKED_PERIODS = 24
+CLOCKED_PHASE_PS = 20.0
 # The vectors that the sessions' transients keep (Bench.open: ngspice's `save`), every one that a
 # SlicerSim reads: the outputs, the StrongARM's outputs (wave, resolves), the clock pin and the
 # inputs (misc_job); the other nodes' waveforms are not stored.
@@ -478,6 +482,15 @@ def slicer_draws(netlist_text, die, slicer="de", table=None):
     return got
 
 
+def bias_draws(table):
+    """A die's draws of bias_gen (rx_lane's Xbias, the same instance name in the slicer bench's
+    deck): {"xbias.<device>": delvtrand}. A table without them raises."""
+    try:
+        return mismatch.subset(table, "xbias.", "xbias.")
+    except mismatch.MeasureError as exc:
+        raise MeasureError(str(exc)) from exc
+
+
 # ------------------------------------------------------------------------------------------
 # The bench circuit and an ngspice session on it
 
@@ -487,7 +500,7 @@ def bits_of(code, width=6):
 
 def bias_diode_units(netlist_text):
     """The units of the slicer's bias diode Nib (its m), read from the netlist, so that the
-    bench's stand-ins for the lane's three other slicers on the shared ib net match it."""
+    bench's stand-ins for the other slicers' bias diodes on bias_gen's other legs match it."""
     for line in subckt_text(netlist_text, "slicer"):
         if line.split()[:1] == ["Nib"]:
             m = re.search(r"\bm=(\d+)", line)
@@ -513,6 +526,18 @@ def cal_switch_standins(netlist_text, copies=3):
     return out
 
 
+def other_slicer_legs(units, supply="vdd"):
+    """bias_gen's four other slicer legs (the lane's do, ee, eo and dfe_bias's, b_sdo .. b_sdf),
+    each into a stand-in of one slicer's bias diode (`units` of the cell's Nib over Nib_s), with
+    its 3.5 fF wire; the bench's slicer takes the first leg (de's) on ib."""
+    out = []
+    for n in ("sdo", "see", "seo", "sdf"):
+        out += [f"Nld_{n} b_{n} b_{n} b_{n}_e 0 nmos_lvt l=80n nfin=1 m={units}",
+                f"Nld_{n}s b_{n}_e {supply} 0 0 nmos_lvt l=20n nfin=1 m={units}",
+                f"Cw_b_{n} b_{n} 0 3.5f"]
+    return out
+
+
 def bench_circuit(run, vcm, slicer="slicer", code=ZERO_CODE, cal=0, extra=(), diode_units=38,
                   cal_standins=(), h_code=0, hs=1):
     """Deck lines (after runenv.deck_head) of one slicer as in the lane: clock from a 100 Ohm,
@@ -520,9 +545,10 @@ def bench_circuit(run, vcm, slicer="slicer", code=ZERO_CODE, cal=0, extra=(), di
     sources through the equaliser's output resistance, 2 kOhm x rfac a side, onto the equaliser
     output and slicer net wires (0.85 + 1.5 fF a side, x wsens: levels/rx_frontend.sp, rx_lane.sp); q_p into a dff's d pin (the
     demultiplexer's first flip-flop, clocked on the falling edge as there) with the lane's 0.5 fF
-    wire, q_n with 0.2 fF; ib from bias_gen's ib_slc (its reference 20 uA from an ideal source with
-    1 MOhm across it) on the lane's 3.5 fF wire, shared as in the lane with three stand-ins for the
-    other slicers' bias diodes (`diode_units` each), bias_gen's other outputs into 4-fin diodes;
+    wire, q_n with 0.2 fF; ib from bias_gen's first slicer leg (the lane's ib_sde; its reference
+    20 uA from an ideal source with 1 MOhm across it) on the lane's 3.5 fF wire, its four other
+    slicer legs each into a stand-in of a slicer's bias diode (`diode_units`, other_slicer_legs),
+    bias_gen's other outputs into 4-fin diodes;
     `cal_standins`, the three other slicers' calibration switches on the input net; cal and the
     trim bits from ideal levels through 1 kOhm with 2 fF of wire, and so are the threshold DAC's
     code h_0..h_5 (`h_code`, 0 unless given) and its sign hs (`hs`, high unless given: the
@@ -537,12 +563,11 @@ def bench_circuit(run, vcm, slicer="slicer", code=ZERO_CODE, cal=0, extra=(), di
          "Rsp sp in_p {2000*rfac}", "Rsn sn in_n {2000*rfac}",
          "Cw_in_p in_p 0 {2.35f*wsens}", "Cw_in_n in_n 0 {2.35f*wsens}",
          "Iref vddb iref 20u", "Rref vddb iref 1meg",
-         "Xbias iref b_ls b_eq1 b_eq2 ib b_pid b_pie vddb 0 bias_gen",
+         "Xbias iref b_ls b_eq1 b_eq2 ib b_sdo b_see b_seo b_sdf b_pid b_pie vddb 0 bias_gen",
          "Nld_ls b_ls b_ls 0 0 nmos_lvt l=20n nfin=4", "Nld_eq1 b_eq1 b_eq1 0 0 nmos_lvt l=20n nfin=4",
          "Nld_eq2 b_eq2 b_eq2 0 0 nmos_lvt l=20n nfin=4", "Nld_pid b_pid b_pid 0 0 nmos_lvt l=20n nfin=4",
          "Nld_pie b_pie b_pie 0 0 nmos_lvt l=20n nfin=4",
-         f"Nld_ib ib ib ib_e 0 nmos_lvt l=80n nfin=1 m={3 * diode_units}",
-         f"Nld_ibs ib_e vddb 0 0 nmos_lvt l=20n nfin=1 m={3 * diode_units}",
+         *other_slicer_legs(diode_units, "vddb"),
          "Cw_ib ib 0 3.5f",
          f"Vcal cal_s 0 {'{vdd}' if cal else 0}", "Rcal cal_s cal 1k", "Cw_cal cal 0 2f",
          f"Vcalb calb_s 0 {0 if cal else '{vdd}'}", "Rcalb calb_s calb_x 1k", "Cw_calb calb_x 0 0.5f"]
@@ -882,8 +907,9 @@ def frontend_cm(run, folder):
     deck = folder / "frontend_cm.sp"
     lines = runenv.deck_head(run, "equaliser output common mode", levels=["rx_frontend"])
     lines += [runenv.wsens_param(run), "Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Rref vdd iref 1meg",
-              "Xbias iref b_ls b_eq1 b_eq2 b_slc b_pid b_pie vdd 0 bias_gen",
-              "Nld_slc b_slc b_slc 0 0 nmos_lvt l=20n nfin=4", "Nld_pid b_pid b_pid 0 0 nmos_lvt l=20n nfin=4",
+              "Xbias iref b_ls b_eq1 b_eq2 b_sde b_sdo b_see b_seo b_sdf b_pid b_pie vdd 0 bias_gen",
+              *[f"Nld_{n} b_{n} b_{n} 0 0 nmos_lvt l=20n nfin=1" for n in ("sde", "sdo", "see", "seo", "sdf")],
+              "Nld_pid b_pid b_pid 0 0 nmos_lvt l=20n nfin=4",
               "Nld_pie b_pie b_pie 0 0 nmos_lvt l=20n nfin=4",
               "Vb0 b_0 0 {vdd}", "Vb1 b_1 0 {vdd}", "Vtf0 tf_lo 0 0",
               # the front end's offset trim at its zero-trim code 32 (tfe_5 high)
@@ -934,24 +960,62 @@ class Bench:
             s.cmd("save " + " ".join(SAVED))
         return s, SlicerSim(s, self.run, self.vcm, **kw)
 
-    def make_nodesets(self, kind="ic"):
+    def make_nodesets(self, kind="ic", clocked=CLOCKED_PERIODS):
+        """The initial conditions every transient starts from (`.ic` a node): the operating
+        point (code 32, no input difference, ck low), then, with `clocked` periods, the state
+        after that many periods of clocking from it, taken CLOCKED_PHASE_PS after a period
+        boundary, where the bench's clock is low (its source rises 52.5 ps after each boundary):
+        the clocked steady state. Why not the operating point itself: the slicer's bias line is
+        its own (one leg of bias_gen) and decoupled (cells/slicer.sp, Cdec, about a nanosecond
+        with the diode), and its level under clocking, which sets the trim's unit current,
+        differs from the operating point's by the rectified part of each evaluation's kick."""
         s, _ = self.open("nodeset", save=False)
         try:
             s.cmd("op")
             out = s.cmd("print all")
         finally:
             s.close()
-        ns = []
+        names, values = [], {}
         for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
             n = m.group(1)
             if "#" in n:
                 continue
             n = n[2:-1] if n.startswith("v(") else n
-            ns.append(f".{kind} v({n})={m.group(2)}")
-        if len(ns) < 20:
-            raise MeasureError(f"operating point printed only {len(ns)} nodes")
-        self.nodesets = ns
-        return ns
+            names.append(n)
+            values[n] = m.group(2)
+        if len(names) < 20:
+            raise MeasureError(f"operating point printed only {len(names)} nodes")
+        self.nodesets = [f".ic v({n})={values[n]}" for n in names]
+        if clocked:
+            values = self._clocked_state(names, clocked)
+        self.nodesets = [f".{kind} v({n})={values[n]}" for n in names]
+        return self.nodesets
+
+    def _clocked_state(self, names, periods):
+        """Every node's voltage after `periods` of clocking from the operating point's
+        initial conditions, at CLOCKED_PHASE_PS past the last period boundary."""
+        s, _ = self.open("clocked", save=False)
+        t = periods * PERIOD + CLOCKED_PHASE_PS * 1e-12
+        path = (self.folder / "clocked.txt").resolve()
+        got = {}
+        try:
+            s.cmd(f"tran 0.5p {t:.6e} {t - 2e-12:.6e} 2p uic")
+            for i in range(0, len(names), 40):
+                chunk = names[i:i + 40]
+                if path.exists():
+                    path.unlink()
+                s.cmd("wrdata " + runenv.spice_path(path) + " " + " ".join(f"v({n})" for n in chunk))
+                try:
+                    a = np.loadtxt(path, ndmin=2)
+                except (OSError, ValueError) as exc:
+                    raise MeasureError(f"no readable clocked state in {path}: {exc}") from exc
+                if a.shape[1] < 2 * len(chunk) or not abs(a[-1, 0] - t) < 1e-15 * 1e3:
+                    raise MeasureError(f"the clocked state in {path} is garbled ({a.shape})")
+                for j, n in enumerate(chunk):
+                    got[n] = f"{a[-1, 2 * j + 1]:.9g}"
+        finally:
+            s.close()
+        return got
 
     def make_gain(self, dv_mv=1.0):
         """The regeneration's gain dx/dv at each grid time (regen_gain) from two trials at
@@ -1010,9 +1074,18 @@ def die_job(bench, die, slicer="de", trimmed=True, table=None, step=False):
     carry of the trim's bits it is the difference of two groups of sources, each with its own
     draws, docs/notes/slicer-trim-carry-mismatch.md), and the offset at the code on the other
     side of the one found (lsb_code) and lsb_step_mv, the step between those two a code.
-    `table`: die `die`'s draw table when the caller has it.
+    `table`: die `die`'s draw table when the caller has it. The die's draws of bias_gen (rx_lane's
+    xbias., the bench's Xbias) go in with the slicer's: the slicer's unit current is its own leg
+    of bias_gen's branch 3, whose draws move it (bias_draws).
     Returns a dict (calibration failure noted, the code where the rule stopped kept)."""
+    die = die_number(die)
+    if table is None:
+        try:
+            table = mismatch.draws(die)
+        except mismatch.MeasureError as exc:
+            raise MeasureError(str(exc)) from exc
     draws = slicer_draws(bench.netlist_text, die, slicer, table)
+    draws.update(bias_draws(table))
     s, sim = bench.open(f"die{die:02d}_{slicer}")
     trial = trial_of(sim)
     try:

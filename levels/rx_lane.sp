@@ -20,9 +20,12 @@
 * DAC codes are tied to 0 (no shift). The selection's timing budget: design note "DFE selection
 * timing".
 *
-* The three DFE slicers' bias: ib_dfe from dfe_bias (cells/dfe_bias.sp), a copy of one slicer's
-* diode current on ib_slc mirrored three times, so that bias_gen's ib_slc still feeds the four
-* slicers it was sized for and every one of the seven slicers gets the same current.
+* The slicers' bias: each first-mode slicer has its own line from bias_gen (ib_sde, ib_sdo,
+* ib_see, ib_seo: one mirror leg each, cells/bias_gen.sp branch 3), so that no slicer's
+* evaluation reaches another's trim sources through a shared gate line. The three DFE slicers'
+* bias: ib_dfe from dfe_bias (cells/dfe_bias.sp), which ends bias_gen's fifth leg ib_sdf in a
+* copy of a slicer's bias diode and mirrors that current three times, so that every one of the
+* seven slicers gets the same current.
 *
 * demux_1to4 has one input more than the specification's page "kascaderx blocks and ports" lists
 * (see levels/demux_1to4.sp): cks, the clock whose rising edge samples ck2g, ckd for all four
@@ -84,14 +87,18 @@
 + pi_qp_0 pi_qp_1 pi_qp_2 pi_qp_3 pi_qp_e pi_qm_0 pi_qm_1 pi_qm_2 pi_qm_3 pi_qm_e
 + d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 e_0 e_1 e_2 e_3 e_4 e_5 e_6 e_7 x_0 x_1 x_2 x_3
 + ck2g ck500m vdd vss
-Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd vss bias_gen
+Xbias iref ib_ls ib_eq1 ib_eq2 ib_sde ib_sdo ib_see ib_seo ib_sdf ib_pid ib_pie vdd vss bias_gen
 Cw_ib_ls  ib_ls  vss 3.5f
 Cw_ib_eq1 ib_eq1 vss 3.5f
 Cw_ib_eq2 ib_eq2 vss 3.5f
-Cw_ib_slc ib_slc vss 3.5f
+Cw_ib_sde ib_sde vss 3.5f
+Cw_ib_sdo ib_sdo vss 3.5f
+Cw_ib_see ib_see vss 3.5f
+Cw_ib_seo ib_seo vss 3.5f
+Cw_ib_sdf ib_sdf vss 3.5f
 Cw_ib_pid ib_pid vss 3.5f
 Cw_ib_pie ib_pie vss 3.5f
-Xdbias ib_slc ib_dfe vdd vss dfe_bias
+Xdbias ib_sdf ib_dfe vdd vss dfe_bias
 Cw_ib_dfe ib_dfe vss 3.5f
 Xfe pad_p pad_n slc_p slc_n b1_0 b1_1 b2_0 b2_1 tfe_0 tfe_1 tfe_2 tfe_3 tfe_4 tfe_5
 + ib_ls ib_eq1 ib_eq2 vdd vss rx_frontend
@@ -105,13 +112,13 @@ Cw_ckd_dfe   ckd   vss 1.0f
 Cw_ckd_b_dfe ckd_b vss 0.5f
 * the slicers: de, do at +H(h) (hs high), ne, no at -H(h) (hs low), xe at +H(lv), ee, eo code 0
 Xsde slc_p slc_n ckd   cal tde_0 tde_1 tde_2 tde_3 tde_4 tde_5 h_0 h_1 h_2 h_3 h_4 h_5 vdd
-+ qde qde_n ib_slc vdd vss slicer
++ qde qde_n ib_sde vdd vss slicer
 Xsdo slc_p slc_n ckd_b cal tdo_0 tdo_1 tdo_2 tdo_3 tdo_4 tdo_5 h_0 h_1 h_2 h_3 h_4 h_5 vdd
-+ qdo qdo_n ib_slc vdd vss slicer
++ qdo qdo_n ib_sdo vdd vss slicer
 Xsee slc_p slc_n cke   cal tee_0 tee_1 tee_2 tee_3 tee_4 tee_5 vss vss vss vss vss vss vss
-+ qee qee_n ib_slc vdd vss slicer
++ qee qee_n ib_see vdd vss slicer
 Xseo slc_p slc_n cke_b cal teo_0 teo_1 teo_2 teo_3 teo_4 teo_5 vss vss vss vss vss vss vss
-+ qeo qeo_n ib_slc vdd vss slicer
++ qeo qeo_n ib_seo vdd vss slicer
 Xsne slc_p slc_n ckd   cal tne_0 tne_1 tne_2 tne_3 tne_4 tne_5 h_0 h_1 h_2 h_3 h_4 h_5 vss
 + qne qne_n ib_dfe vdd vss slicer
 Xsno slc_p slc_n ckd_b cal tno_0 tno_1 tno_2 tno_3 tno_4 tno_5 h_0 h_1 h_2 h_3 h_4 h_5 vss

@@ -189,7 +189,7 @@ def test_real_lane():
         assert by[inst + "nin_p"].sigma == pytest.approx(7.5e-3)
     assert sum(p.startswith("xsle.") for p in by) == 16 and sum(p.startswith("xslo.") for p in by) == 16
     assert any(p.startswith("xdxe.xs0.") for p in by) and "xdbias.ncp" in by
-    assert by["xdbias.ncp"].m == 30
+    assert by["xdbias.ncp"].m == 32 and by["xdbias.ncd"].m == 32
     slicers = [sum(p.startswith(s) for p in by) for s in ("xsde.", "xsdo.", "xsee.", "xseo.")]
     assert len(set(slicers)) == 1 and slicers[0] > 50
     assert len(mm.draws(1)) == len(devs)

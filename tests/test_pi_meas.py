@@ -223,9 +223,9 @@ def test_deck_draws_pick_the_decks_share_of_a_die():
 
 
 def test_draw_lines_land_on_the_device_or_fail():
-    lines = pi_meas.draw_lines({"xck.xpid.nswip0": 0.004, "xbias.nmir": -0.002}, "light")
+    lines = pi_meas.draw_lines({"xck.xpid.nswip0": 0.004, "xbias.nmii": -0.002}, "light")
     assert lines == ["alter @n.xck.xpid.nswip0[delvtrand] = 4.000000e-03",
-                     "alter @n.xbias.nmir[delvtrand] = -2.000000e-03"]
+                     "alter @n.xbias.nmii[delvtrand] = -2.000000e-03"]
     assert pi_meas.draw_lines(None, "light") == [] and pi_meas.draw_lines({}, "lane") == []
     # a slicer's draw lands with the lane's load, not on the light deck
     slicer_dev = sorted(p for p in pi_meas.deck_devices("lane") if p.startswith("xsde."))[0]
@@ -428,7 +428,7 @@ def test_next_load_draws_land_on_the_stand_ins_kept_devices():
         assert {p for p in dev if p.startswith(sl + ".")} == {f"{sl}.{k}" for k in kept}
     # the seven slicers' kept devices and the DFE slicers' bias copy, whole
     assert dev - pi_meas.deck_devices("light") == {f"{sl}.{k}" for sl in seven for k in kept} | {
-        "xdbias.ncp", "xdbias.ncs", "xdbias.npd", "xdbias.npm"}
+        "xdbias.ncd", "xdbias.ncds", "xdbias.ncp", "xdbias.ncs", "xdbias.npd", "xdbias.npm"}
     table = mismatch.draws(1)
     share = pi_meas.deck_draws(table, "next")
     assert set(share) == dev and all(share[p] == table[p] for p in share)
@@ -565,12 +565,12 @@ def test_next_load_deck_holds_slicers_and_the_demux_clock_pins(tmp_path):
     assert not any(l.endswith("levels/demux_1to4.sp") for l in lines)
     # the slicers as their clock-pin stand-in, on the lane's instance names and clock nets
     xs = sorted(l.split() for l in lines if l.startswith("Xs"))
-    assert xs == sorted([f"Xs{sl} slc_p slc_n {ck} ib_slc vdd 0 slicer_clock_pins".split()
+    assert xs == sorted([f"Xs{sl} slc_p slc_n {ck} ib_s{sl} vdd 0 slicer_clock_pins".split()
                          for sl, ck in (("de", "ckd"), ("do", "ckd_b"), ("ee", "cke"),
                                         ("eo", "cke_b"))]
                         + [f"Xs{sl} slc_p slc_n {ck} ib_dfe vdd 0 slicer_clock_pins".split()
                            for sl, ck in (("ne", "ckd"), ("no", "ckd_b"), ("xe", "ckd"))])
-    assert "Xdbias ib_slc ib_dfe vdd 0 dfe_bias" in lines
+    assert "Xdbias ib_sdf ib_dfe vdd 0 dfe_bias" in lines
     assert "Cw_ckd_dfe ckd 0 1.0f" in lines and "Cw_ckd_b_dfe ckd_b 0 0.5f" in lines
     assert ".subckt slicer_clock_pins in_p in_n ck ib vdd vss" in lines
     assert not any(l.endswith(" slicer") for l in lines)

@@ -338,7 +338,7 @@ def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
     # ib_dfe): the load, included from its file, or whole slicers at code 32
     assert plain.count(" slicer_load\n") == 7 and " slicer\n" not in plain
     assert plain.count(" ib_dfe vdd 0 slicer_load\n") == 3
-    assert "Xdbias ib_slc ib_dfe vdd 0 dfe_bias" in plain
+    assert "Xdbias ib_sdf ib_dfe vdd 0 dfe_bias" in plain
     assert "Cw_slc_p slc_p 0 {2.6f*wsens}" in plain
     assert runenv.include(pulse.LOAD_CELL) in plain
     full = pulse.write_deck(run, tmp_path, 1, "full", pulse.pattern_bits(),
@@ -352,7 +352,7 @@ def test_a_die_deck_carries_its_draws_and_trim(tmp_path):
     fd = pulse.write_deck(run, tmp_path, 1, "fulld", pulse.pattern_bits(), slicers="whole",
                           draws=whole_d)[0].read_text()
     assert f"alter @n.xsne.nin_p[delvtrand] = {table['xsne.nin_p']:.6e}" in fd
-    assert "Xsde slc_p slc_n ck_de cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_de qn_de ib_slc vdd 0 slicer" in full
+    assert "Xsde slc_p slc_n ck_de cal tlo tlo tlo tlo tlo thi 0 0 0 0 0 0 vdd q_de qn_de ib_sde vdd 0 slicer" in full
     with pytest.raises(MeasureError):
         pulse.write_deck(run, tmp_path, 1, "x", pulse.pattern_bits(), slicers="half")
     with pytest.raises(MeasureError):

@@ -252,75 +252,76 @@ def test_a_code_change_within_a_phase_or_outside_the_range_fails():
 
 # ---------------------------------------------------------------------------------- figures
 
-def sweep_of(step_lo, step_hi, codes):
-    """Offsets with steps step_lo below code 32 and step_hi above it."""
-    return {c: (c - 32) * (step_lo if c < 32 else step_hi) for c in codes}
+def ends_of(reach):
+    """A sweep of codes 32, 0 and 63 per slicer: reach {slicer: (down, up)} in mV from code 32."""
+    return {"offsets": {s: {32: 0.02, 0: 0.02 - lo, 63: 0.02 + hi} for s, (lo, hi) in reach.items()}}
 
 
-def sweeps(steps):
-    up = {"offsets": {s: sweep_of(*steps[s], range(32, 64)) for s in sf.SLICERS}}
-    down = {"offsets": {s: sweep_of(*steps[s], range(32, -1, -1)) for s in sf.SLICERS}}
-    return up, down
-
-
-def die(k, raw, trimmed, failed=()):
+def die(raw, trimmed, failed=()):
     return {s: {"raw_mv": raw[i], "trimmed_mv": trimmed[i], "cal_failed": s in failed}
             for i, s in enumerate(sf.SLICERS)}
 
 
-STEPS = {"de": (1.40, 1.41), "do": (1.38, 1.47), "ee": (1.35, 1.30), "eo": (1.42, 1.40)}
+REACH = {"de": (44.1, 42.7), "do": (43.2, 41.9), "ee": (41.3, 42.4), "eo": (43.0, 41.7)}
 
 
-def test_figures_worst_over_the_four_slicers_and_the_dies():
-    up, down = sweeps(STEPS)
-    dies = [die(1, [3.0, -27.5, 8.0, 1.0], [0.4, -0.6, 1.2, -0.3]),
-            die(2, [-4.0, 12.0, 26.0, -9.0], [-0.9, 0.2, -1.3, 0.5], failed=("eo",))]
-    fig, sw = sf.figures(up, down, dies)
-    assert fig["trim_step_mv"] == pytest.approx(1.47)                 # do's, upward
-    assert fig["trim_range_mv"] == pytest.approx(31 * 1.30)           # ee's reach of code 63
+def test_reach_the_smallest_over_the_four_and_either_end():
+    per, least = sf.reach_figures(ends_of(REACH))
+    assert least == pytest.approx(41.3)                       # ee's, down to code 0
+    assert per["de"]["reach_mv"] == pytest.approx(42.7)       # de's, up to code 63
+    assert per["do"]["mean_step_mv"] == pytest.approx((43.2 + 41.9) / 63)
+    # the same with the ends swapped: the worst on the other side
+    swapped = {s: (hi, lo) for s, (lo, hi) in REACH.items()}
+    assert sf.reach_figures(ends_of(swapped))[1] == pytest.approx(41.3)
+
+
+def test_reach_refuses_missing_or_backward_ends():
+    e = ends_of(REACH)
+    del e["offsets"]["eo"][63]
+    with pytest.raises(MeasureError, match="eo"):
+        sf.reach_figures(e)
+    e = ends_of(REACH)
+    del e["offsets"]["ee"]
+    with pytest.raises(MeasureError, match="ee"):
+        sf.reach_figures(e)
+    e = ends_of(REACH)
+    e["offsets"]["do"][0], e["offsets"]["do"][63] = e["offsets"]["do"][63], e["offsets"]["do"][0]
+    with pytest.raises(MeasureError, match="against the code"):
+        sf.reach_figures(e)
+    e = ends_of(REACH)
+    e["offsets"]["de"][32] = float("nan")
+    with pytest.raises(MeasureError):
+        sf.reach_figures(e)
+
+
+def test_die_figures_worst_over_the_slicers_in_both_orders():
+    dies = [die([3.0, -27.5, 8.0, 1.0], [0.4, -0.6, 1.2, -0.3]),
+            die([-4.0, 12.0, 26.0, -9.0], [-0.9, 0.2, -1.3, 0.5], failed=("eo",))]
+    fig = sf.die_figures(dies)
     assert fig["offset_raw_mv"] == pytest.approx(27.5)
     assert fig["offset_trimmed_mv"] == pytest.approx(1.3)
     assert fig["cal_failures"] == 1
-    assert sw["do"]["reach_mv"] == pytest.approx(min(32 * 1.38, 31 * 1.47))
-    # the same dies in the other order, and the worst on the other side
-    fig2, _ = sf.figures(up, down, dies[::-1])
-    assert fig2 == fig
-    flip = [die(1, [-3.0, 27.5, -8.0, -1.0], [-0.4, 0.6, -1.2, 0.3]),
-            die(2, [4.0, -12.0, -26.0, 9.0], [0.9, -0.2, 1.3, -0.5])]
-    fig3, _ = sf.figures(up, down, flip)
-    assert fig3["offset_raw_mv"] == pytest.approx(27.5)
-    assert fig3["offset_trimmed_mv"] == pytest.approx(1.3)
+    assert fig["offset_raw_sigma_mv"] == pytest.approx(float(np.std(
+        [3.0, -27.5, 8.0, 1.0, -4.0, 12.0, 26.0, -9.0], ddof=1)))
+    assert sf.die_figures(dies[::-1]) == fig
+    flip = [die([-3.0, 27.5, -8.0, -1.0], [-0.4, 0.6, -1.2, 0.3]),
+            die([4.0, -12.0, -26.0, 9.0], [0.9, -0.2, 1.3, -0.5])]
+    fig3 = sf.die_figures(flip)
+    assert fig3["offset_raw_mv"] == pytest.approx(27.5) and fig3["offset_trimmed_mv"] == pytest.approx(1.3)
     assert fig3["cal_failures"] == 0
 
 
 def test_cal_failures_count_dies_not_slicers():
-    up, down = sweeps(STEPS)
-    dies = [die(1, [1, 2, 3, 4], [0.1] * 4, failed=("de", "do", "eo")),
-            die(2, [1, 2, 3, 4], [0.1] * 4), die(3, [1, 2, 3, 4], [0.1] * 4, failed=("ee",))]
-    fig, _ = sf.figures(up, down, dies)
-    assert fig["cal_failures"] == 2
+    dies = [die([1, 2, 3, 4], [0.1] * 4, failed=("de", "do", "eo")),
+            die([1, 2, 3, 4], [0.1] * 4), die([1, 2, 3, 4], [0.1] * 4, failed=("ee",))]
+    assert sf.die_figures(dies)["cal_failures"] == 2
 
 
-def test_figures_refuse_missing_or_garbled_runs():
-    up, down = sweeps(STEPS)
-    good = [die(1, [1.0, 2.0, 3.0, 4.0], [0.1, 0.2, 0.3, 0.4])]
-    short = {"offsets": {s: dict(v) for s, v in up["offsets"].items()}}
-    del short["offsets"]["ee"][47]
-    with pytest.raises(MeasureError, match="missing codes"):
-        sf.figures(short, down, good)
-    noslicer = {"offsets": {s: v for s, v in up["offsets"].items() if s != "eo"}}
-    with pytest.raises(MeasureError, match="eo"):
-        sf.figures(noslicer, down, good)
+def test_die_figures_refuse_missing_or_garbled_runs():
+    good = die([1.0, 2.0, 3.0, 4.0], [0.1, 0.2, 0.3, 0.4])
     with pytest.raises(MeasureError):
-        sf.figures(up, down, [])
-    broken = [{s: v for s, v in good[0].items() if s != "do"}]
+        sf.die_figures([])
     with pytest.raises(MeasureError, match="incomplete"):
-        sf.figures(up, down, broken)
-    nan = [die(1, [1.0, float("nan"), 3.0, 4.0], [0.1, 0.2, 0.3, 0.4])]
+        sf.die_figures([{s: v for s, v in good.items() if s != "do"}])
     with pytest.raises(MeasureError):
-        sf.figures(up, down, nan)
-    # a sweep that steps back is refused by trim_figures
-    back = {"offsets": {s: dict(v) for s, v in up["offsets"].items()}}
-    back["offsets"]["de"][40] = back["offsets"]["de"][39] - 0.1
-    with pytest.raises(MeasureError, match="monotonic"):
-        sf.figures(back, down, good)
+        sf.die_figures([die([1.0, float("nan"), 3.0, 4.0], [0.1, 0.2, 0.3, 0.4])])

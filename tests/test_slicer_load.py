@@ -12,12 +12,12 @@ UI = pulse.UI
 
 def test_the_load_holds_the_cells_devices():
     kept, merged, dropped = slicer_load.check()
-    assert len(kept) == 31 and len(merged) == 6 and len(dropped) == 70
-    # 31 + 36 + 70 = the cell's 137 (the threshold DAC's two switches onto di_p and di_n kept,
+    assert len(kept) == 31 and len(merged) == 6 and len(dropped) == 58
+    # 31 + 36 + 58 = the cell's 125 (the threshold DAC's two switches onto di_p and di_n kept,
     # the rest of it dropped)
     assert sum(len(p) for p in merged.values()) == 36
     cell, _ = slicer_load._devices(slicer_load.CELL_FILE, "slicer")
-    assert len(cell) == 137
+    assert len(cell) == 125
     assert "nh_an" in kept and "nh_ap" in kept
     for core in ("ntail", "nin_p", "nin_n", "ncc_p", "ncal_sn", "nib", "nbu_pn", "ntr_5n"):
         assert core in kept

@@ -653,6 +653,20 @@ def test_saved_vectors_hold_every_vector_the_sim_reads(tmp_path):
     assert used <= set(sm.SAVED), used - set(sm.SAVED)
 
 
+def _bench_run(tmp_path, monkeypatch, session):
+    """A stand-in run whose netlist holds the slicer's bias diode and calibration switch (what
+    Bench reads), with `session` in place of ngspice's."""
+    class Run:
+        vdd, wsens = 0.7, 1.0
+        header = netlist = tmp_path / "cells.sp"
+
+    Run.netlist.write_text(NETLIST.replace("R1 a b", "Nib ib ib e vss nmos_lvt l=80n nfin=1 m=3\n"
+                                           "Ncal_sn in_p cal in_n vss nmos_lvt l=20n nfin=1\n"
+                                           "Ncal_sp in_p calb in_n vdd pmos_lvt l=20n nfin=1\nR1 a b"))
+    monkeypatch.setattr(sm, "Session", session)
+    return Run
+
+
 def test_bench_sessions_keep_the_read_vectors_and_the_nodeset_session_all(tmp_path, monkeypatch):
     # the trial sessions store only SAVED; the operating point's session prints every node
     sent = {}
@@ -669,19 +683,49 @@ def test_bench_sessions_keep_the_read_vectors_and_the_nodeset_session_all(tmp_pa
         def close(self):
             pass
 
-    class Run:
-        vdd, wsens = 0.7, 1.0
-        header = netlist = tmp_path / "cells.sp"
-
-    Run.netlist.write_text(NETLIST.replace("R1 a b", "Nib ib ib e vss nmos_lvt l=80n nfin=1 m=3\n"
-                                           "Ncal_sn in_p cal in_n vss nmos_lvt l=20n nfin=1\n"
-                                           "Ncal_sp in_p calb in_n vdd pmos_lvt l=20n nfin=1\nR1 a b"))
-    monkeypatch.setattr(sm, "Session", Sess)
+    Run = _bench_run(tmp_path, monkeypatch, Sess)
     bench = sm.Bench(Run(), tmp_path / "b", 0.5)
-    bench.make_nodesets()
+    bench.make_nodesets(clocked=0)
     bench.open("trial")
     assert not any(c.startswith("save") for c in sent["nodeset"])
     assert sent["trial"] == ["save " + " ".join(sm.SAVED)]
+
+
+def test_clocked_initial_conditions_are_the_last_point_of_the_clocked_run(tmp_path, monkeypatch):
+    # the operating point's nodes, then each one's value at the end of the clocked transient (the
+    # last row of wrdata's columns: time, value for each vector); a garbled file fails
+    rows = {"good": True}
+
+    class Sess:
+        def __init__(self, deck, run, log):
+            self.deck = pathlib.Path(deck)
+
+        def cmd(self, text):
+            if text == "print all":
+                return "v(a) = 0.1\nv(xs.b) = 0.2\n" + "".join(f"v(n{k}) = 0.3\n" for k in range(30))
+            if text.startswith("wrdata"):
+                parts = text.split()
+                path, vecs = pathlib.Path(parts[1]), parts[2:]
+                t = sm.CLOCKED_PERIODS * sm.PERIOD + sm.CLOCKED_PHASE_PS * 1e-12
+                if rows["good"]:
+                    lines = [" ".join(f"{t - 1e-12:.9e} 9.9" for _ in vecs),
+                             " ".join(f"{t:.9e} {0.5 + 0.01 * i:.6f}" for i, _ in enumerate(vecs))]
+                else:
+                    lines = ["garbled"]
+                path.write_text("\n".join(lines) + "\n")
+            return ""
+
+        def close(self):
+            pass
+
+    Run = _bench_run(tmp_path, monkeypatch, Sess)
+    bench = sm.Bench(Run(), tmp_path / "b", 0.5)
+    ics = bench.make_nodesets()
+    assert ics[0] == ".ic v(a)=0.5" and ics[1] == ".ic v(xs.b)=0.51" and len(ics) == 32
+    assert ics[-1] == ".ic v(n29)=0.81"
+    rows["good"] = False
+    with pytest.raises(sm.MeasureError):
+        sm.Bench(Run(), tmp_path / "c", 0.5).make_nodesets()
 class TableDieSim(FakeDieSim):
     """FakeDieSim whose trim follows a table of steps a code (mV) from code 32, a weak bit's
     backward step in it, in place of one equal step."""

@@ -29,7 +29,8 @@ sys.path.insert(0, str(ROOT))
 from kascaderx import runenv, mismatch, pi_meas, frontend_meas as fm  # noqa: E402
 
 MIN_MARGIN_MV = 50.0
-BIAS_PORTS = ["iref", "ib_ls", "ib_eq1", "ib_eq2", "ib_slc", "ib_pid", "ib_pie", "vdd", "0"]
+BIAS_PORTS = ["iref", "ib_ls", "ib_eq1", "ib_eq2", "ib_sde", "ib_sdo", "ib_see", "ib_seo", "ib_sdf",
+              "ib_pid", "ib_pie", "vdd", "0"]
 PI_NETS = ("ib_pid", "ib_pie")
 
 

@@ -1,6 +1,6 @@
 """Design deck of the DFE slicers' bias copy (cells/dfe_bias.sp), schematic, operating point at
 one corner: bias_gen (20 uA into iref through 1 MOhm, the lane's 3.5 fF bias wires) with the
-first mode's four slicers on ib_slc and dfe_bias copying into ib_dfe for the DFE mode's three
+first mode's four slicers on their own legs ib_sde .. ib_seo and dfe_bias copying into ib_dfe for the DFE mode's three
 (levels/rx_lane.sp), every slicer whole (cells/slicer.sp, clock low, cal low, trim code 32, DAC
 code 0), each slicer's ib through a 0 V source so its current is read. The interpolator and
 front-end bias lines end in 4-fin diodes (their blocks are not in the deck).
@@ -26,14 +26,14 @@ lines = [f"* dfe_bias operating point, corner {corner}", runenv.include(run.head
          runenv.include(run.netlist), runenv.wsens_param(run), ".option rshunt=1e9 itl1=500",
          "Vdd vdd 0 {vdd}",
          "Iref vdd iref DC 20u", "Rref vdd iref 1meg",
-         "Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd 0 bias_gen",
-         *(f"Cw_{n} {n} 0 3.5f" for n in ("ib_ls", "ib_eq1", "ib_eq2", "ib_slc", "ib_pid", "ib_pie")),
+         "Xbias iref ib_ls ib_eq1 ib_eq2 ib_sde ib_sdo ib_see ib_seo ib_sdf ib_pid ib_pie vdd 0 bias_gen",
+         *(f"Cw_{n} {n} 0 3.5f" for n in ("ib_ls", "ib_eq1", "ib_eq2", "ib_sde", "ib_sdo", "ib_see", "ib_seo", "ib_sdf", "ib_pid", "ib_pie")),
          *(f"Nd_{n} {n} {n} 0 0 nmos_lvt l=20n nfin=4" + (" m=8" if n == "ib_ls" else "")
            for n in ("ib_ls", "ib_eq1", "ib_eq2", "ib_pid", "ib_pie")),
-         "Xdbias ib_slc ib_dfe vdd 0 dfe_bias", "Cw_ib_dfe ib_dfe 0 3.5f",
+         "Xdbias ib_sdf ib_dfe vdd 0 dfe_bias", "Cw_ib_dfe ib_dfe 0 3.5f",
          "Vinp inp 0 0.5", "Vinn inn 0 0.5", "Vck ck 0 0", "Vlo lo 0 0", "Vhi hi 0 {vdd}"]
 for s in FIRST + DFE:
-    net = "ib_slc" if s in FIRST else "ib_dfe"
+    net = f"ib_s{s}" if s in FIRST else "ib_dfe"
     lines += [f"Vm_{s} {net} ib_{s} 0",
               f"Xs{s} inp inn ck lo lo lo lo lo lo hi lo lo lo lo lo lo {'hi' if s in ('de', 'do', 'xe') else 'lo'}"
               f" q{s} qn{s} ib_{s} vdd 0 slicer"]

@@ -12,7 +12,7 @@ threshold DAC, where the cell has one, at code 0): the +h slicers (de, do) at tr
 to a quarter period after (10 ps edges), the levels a seeded random choice of -120, -10, +10
 and +120 mV: a +-10 mV bit lies between the two thresholds, so its decision is the selected
 slicer's, 0 after a 1 and 1 after a 0 (the selection shows in the streams); +-120 mV bits agree
-on both. bias_gen's ib_slc feeds the four slicers (its design load).
+on both. bias_gen's slicer legs feed the four slicers, one each (their design load).
 
 The deck checks that the eight streams carry the expected selected decisions (each bit's
 decision by the slicer that the previous selected decision picks) in order at one alignment,
@@ -112,9 +112,10 @@ src += ["Xv1 ckd c4 c4b vdd 0 div2", "Xv2 c4 ck2g c2b vdd 0 div2", "Xv3 ck2g c1 
         "Cc5b c5b 0 0.15f"]
 # bias and static codes, each code through 1 kOhm (the logic's drive)
 src += ["Iref vdd iref DC 20u", "Rref vdd iref 1meg",
-        "Xbias iref ib_ls ib_eq1 ib_eq2 ib_slc ib_pid ib_pie vdd 0 bias_gen",
+        "Xbias iref ib_ls ib_eq1 ib_eq2 ib_sde ib_sdo ib_see ib_seo ib_sdf ib_pid ib_pie vdd 0 bias_gen",
         *(f"Rb_{n} {n} 0 10k" for n in ("ib_ls", "ib_eq1", "ib_eq2", "ib_pid", "ib_pie")),
-        "Cw_ib_slc ib_slc 0 3.5f",
+        *[f"Cw_ib_s{n} ib_s{n} 0 3.5f" for n in ("de", "do", "ee", "eo", "df")],
+        "Nd_sdf ib_sdf ib_sdf 0 0 nmos_lvt l=20n nfin=2",
         "Vhi hi_s 0 {vdd}", "Rhi hi_s hi 1k", "Vlo lo_s 0 0", "Rlo lo_s lo 1k",
         f"Ven en_s 0 {'{vdd}' if EN else 0}", "Ren en_s dfe_en 1k", "Cw_en dfe_en 0 2f"]
 
@@ -128,8 +129,10 @@ SLICER_PORTS = next(ln.split()[2:] for ln in (ROOT / "cells" / "slicer.sp").read
                     if ln.startswith(".subckt slicer "))
 DAC = " lo lo lo lo lo lo lo" if "hs" in SLICER_PORTS else ""
 SLICERS = (("de", "ckd", HI), ("ne", "ckd", LO), ("do", "ckd_b", HI), ("no", "ckd_b", LO))
+# one of bias_gen's four first-mode slicer legs each (this deck carries no dfe_bias)
+LEG = {"de": "ib_sde", "ne": "ib_see", "do": "ib_sdo", "no": "ib_seo"}
 for s, ck, code in SLICERS:
-    src.append(f"Xs{s} slc_p slc_n {ck} lo {trim(code)}{DAC} q{s} q{s}_n ib_slc vdd 0 slicer")
+    src.append(f"Xs{s} slc_p slc_n {ck} lo {trim(code)}{DAC} q{s} q{s}_n {LEG[s]} vdd 0 slicer")
     src.append(f"Cw_q{s} q{s} 0 0.2f")
     src.append(f"Cw_q{s}_n q{s}_n 0 0.5f")
 src += ["Xsle qde_n qne_n sel_o dfe_en sel_e vdd 0 dfe_sel",

@@ -42,7 +42,7 @@ print cm_pad cm_ls cm_e1 cm_out i_fe_ua i_bg_ua p_uw
 let ib_ls_ua = @n.x1.xfe.xls.nbias[ids]*1e6
 let ib_eq1_ua = @n.x1.xfe.xeq1.nbias[ids]*1e6
 let ib_eq2_ua = @n.x1.xfe.xeq2.nbias[ids]*1e6
-let ib_slc_ua = @n.x1.nd_slc[ids]*1e6
+let ib_slc_ua = @n.x1.xld.xs_de.nib[ids]*1e6
 let ib_pid_ua = @n.x1.nd_pid[ids]*1e6
 let ib_pie_ua = @n.x1.nd_pie[ids]*1e6
 let ls_tail_ua = @n.x1.xfe.xls.ntail_p[ids]*1e6
@@ -59,7 +59,7 @@ let gm_nc2_ms = @n.x1.xfe.xeq2.nnc_p[gm]*1e3
 print gm_ls_ms gm_eq2_ms gm_nc2_ms
 * saturation margins, mV
 let bg_nmir = (v(x1.xbias.pg) - @n.x1.xbias.nmir[vdssat])*1e3
-let bg_pslc = (v(vdd_bg) - v(x1.ib_slc) - abs(@n.x1.xbias.npslc[vdssat]))*1e3
+let bg_pslc = (v(vdd_bg) - v(x1.ib_sde) - abs(@n.x1.xbias.npsde[vdssat]))*1e3
 let bg_ppid = (v(vdd_bg) - v(x1.ib_pid) - abs(@n.x1.xbias.nppid[vdssat]))*1e3
 let bg_ppie = (v(vdd_bg) - v(x1.ib_pie) - abs(@n.x1.xbias.nppie[vdssat]))*1e3
 let bg_pls = (v(vdd_bg) - v(x1.ib_ls) - abs(@n.x1.xbias.npls[vdssat]))*1e3

@@ -252,8 +252,12 @@ it is in `signoff/pending` (printed by CI) and docs/datasheet.md, section 8.
 
 **What is calibrated.** Each slicer's offset (its own input short, then the rule), then the front
 end's (the transmitter idle, decided by the calibrated data slicers): rows
-`slicer_offset_trimmed` and `frontend_offset_trimmed` over 20 dies, against the raw
-`slicer_offset_raw` and `frontend_offset_raw`. Every calibration decision is a majority over 16
+`slicer_offset_trimmed` (the four first-mode slicers of each of 20 dies, each with its die's draws
+of bias_gen) and `frontend_offset_trimmed` over 20 dies, against the raw `slicer_offset_raw` and
+`frontend_offset_raw`; the project's row `slicer_cal_failures` counts the dies on which a slicer's
+calibration times out. The trim's reach is measured on the four slicers together on the lane's
+clocking (each on its own clock net from rx_clocks and its own bias line), where a slicer beside
+static stand-ins had shown a reach the lane did not have (docs/notes/slicer-trim-shared-bias.md). Every calibration decision is a majority over 16
 words, the front end's calibration fails plainly when the line is not idle, the CDR's lock
 indicator asks for data that passes the PRBS7 check (a phase parked on the data's edge is not
 lock), and the sequencer's retry is a register field (docs/datasheet.md, sections 3 and 5). Bench

@@ -119,9 +119,10 @@ that the logic trains around add 0.3 ps rms random jitter (seeded) to every samp
 | `lane.pd_eye_error_pct` | abs(model eye - transistor eye) / transistor eye x 100, at the corner and codes of the lane run: the model eye is `model.eye_height_mv` from the model run inside the same bench (at the CDR's sampling instant), the transistor eye `lane.eye_height_mv` (largest over phase). |
 | `ctle.peaking_db` | The front end (termination, level shifter, both stages at code 3), driven by a differential ac source from 50 Ohm a side through the 150 fF pad load, loaded by the four slicers (clock held low) and the slicer net's wire: 20 log10 of abs(H) at 8 GHz over abs(H) at 1 Hz (the DC point of an ac sweep from 1 Hz to 100 GHz). `peaking_codeN_db` the same at code N. |
 | `ctle.frontend_offset_mv` | The front end's differential output at its DC operating point with the pads' differential at zero, over the 20-seed mismatch run at code 0 (the highest low-frequency gain): the largest magnitude, raw (nothing calibrates it). |
-| `slicer.offset_raw_mv` | One slicer loaded by a flip-flop's d pin, clocked at 8 GHz through a clk_buf, its input from 2 kOhm a side at the equaliser's output common mode: the DC differential input at which its decisions flip, by bisection to 0.1 mV, at trim code 32, over the 20-seed mismatch run; the largest magnitude. |
-| `slicer.offset_trimmed_mv` | Each seed trimmed by the calibration rule (below, "Codes"), with cal high, then its offset searched again at the code found; the largest magnitude. A seed whose calibration times out is measured at the code where the rule stopped and counted in `cal_failures`. |
-| `slicer.trim_step_mv`, `slicer.trim_range_mv` | Offset at each of the 64 codes without mismatch: the largest step between adjacent codes; the smaller of the reaches from code 32 to code 0 and to code 63. |
+| `slicer.offset_raw_mv` | One slicer loaded by a flip-flop's d pin, clocked at 8 GHz through a clk_buf, its input from 2 kOhm a side at the equaliser's output common mode, its ib on its own leg of bias_gen (as each slicer's in the lane; the other legs into stand-ins of a slicer's bias diode): the DC differential input at which its decisions flip, by bisection to 0.1 mV, at trim code 32; the 20-sample mismatch run with die k's draws of that slicer and of bias_gen, for each of the four first-mode slicers (80 in all); the largest magnitude. |
+| `slicer.offset_trimmed_mv` | Each of those trimmed by the calibration rule (below, "Codes"), with cal high, then its offset searched again at the code found; the largest magnitude. A slicer whose calibration times out is measured at the code where the rule stopped. |
+| `slicer.cal_failures` | The dies of that run (of 20) on which the calibration of any of the four slicers timed out (the project's row `slicer_cal_failures`, at most 0). |
+| `slicer.trim_step_mv`, `slicer.trim_range_mv` | The four first-mode slicers together as rx_lane places them (kascaderx/slicer_four.py: each on its own leg of bias_gen, dfe_bias on the fifth, each on its own clock net from rx_clocks on the bench's quadrature clocks, each input from 500 Ohm a side), no mismatch: each slicer's offset at each of the 64 codes (the four set to a code at once, one evaluation left to settle, then each searched to 0.01 mV on its own input); the largest step between adjacent codes over the four; the smallest over the four of the smaller of each slicer's reaches from code 32 to code 0 and to code 63. |
 | `slicer.cal_residual_pct` | With cal high on all four slicers (the lane's net), the differential left across a slicer's inputs as a share of a differential driven from the equaliser's output resistance. |
 | `pi.step_ps`, `pi.inl_ps` | Both slices in rx_clocks, each output through its clk_trim (its skew code at 8) to the slicer and demultiplexer clock pins as in the lane (the data slice also to the divider chain), from the DC operating point; each code held until its last three rising crossings agree within 0.1 ps: the data clock's rising vdd/2 crossing after the 0-degree source's, unwrapped; the largest step between adjacent codes (63 to 0 included) and the largest difference from the ideal 125/64 ps a code with the mean removed. Also the edge slice's spacing and the worst code-change excursion and its settling time. |
 | `pi.skew_trim_range_ps`, `pi.skew_trim_step_ps` | The edge clock's skew trim (clk_trim on cke_b, 4-bit code `tsk`, reset code 8), printed by bench pi without a limit: rx_clocks on the light load without mismatch at interpolator code 8, the 16 skew codes in two chains from the DC operating point, each code held until its last three rising crossings agree within 0.1 ps, 0.75 ps time step; cke_b's rising vdd/2 crossing less cke's at each code less at code 8: code 15 less code 0, and the largest step between adjacent codes. |
@@ -274,28 +275,37 @@ peak-distortion eye 272.6 / 250.2 mV against 269.3 / 247.3 mV before the offset 
 
 ### Slicer (schematic, bench `slicer`, 20 dies a corner)
 
-Sample k of the mismatch run is die k's data slicer `de` (k = 1 .. 20; the draw table
-kascaderx/mismatch.py, section 9). The sign-off run's figures: docs/results.md, rows
-`slicer_offset_raw` (`offset_raw_mv`, the largest of 20 dies; printed, stretch),
-`slicer_offset_trimmed` (at most 10 mV), `slicer_trim_step` (at most 1.5 mV) and
-`slicer_trim_range` (at least 45 mV; out of reach, section 8); the bench's CPU minutes a corner
-are in the benchmark table there. A design run, bench `slicer` standalone
-(`benches/slicer.py C FOLDER`, KASCADERX_JOBS=2) on commit `61180c2`'s circuits, 2026-12-20, also
-gave:
+The mismatch run covers the four first-mode slicers of each die: sample k is die k (k = 1 .. 20;
+the draw table kascaderx/mismatch.py, section 9), each slicer with its die's draws of itself and
+of bias_gen, one slicer on its own bias leg as in the lane (80 slicers a corner). The trim's reach
+is taken on the four slicers together as rx_lane places them (kascaderx/slicer_four.py: each on
+its own clock net from rx_clocks and its own leg of bias_gen), the trim step on one slicer's
+64-code sweep. The sign-off run's figures: docs/results.md, rows `slicer_offset_raw`
+(`offset_raw_mv`, the largest of the 80; printed, stretch), `slicer_offset_trimmed` (at most
+10 mV), `slicer_cal_failures` (the project's row: dies on which a slicer's calibration times out,
+at most 0), `slicer_trim_step` (at most 1.5 mV) and `slicer_trim_range` (at least 45 mV; out of
+reach, section 8); the bench's CPU minutes a corner are in the benchmark table there. Design
+runs, bench `slicer` standalone (`benches/slicer.py C FOLDER`, KASCADERX_JOBS=2) on this
+release's circuits but the threshold DAC's (then of 1-fin sources), 2026-12-24:
 
-| figure (design run, commit `61180c2`) | tt | ss | ff |
-|---|---|---|---|
-| sigma of the raw offset over the 20 dies | 13.77 mV | 14.43 mV | 13.28 mV |
-| dies whose calibration timed out | 0 | 0 | 0 |
+| figure (design runs) | tt | ss |
+|---|---|---|
+| sigma of the raw offset over the 80 slicers | 15.73 mV | 16.05 mV |
+| dies whose calibration timed out | 0 | 0 |
+| the four slicers' smallest reach on the lane's clocking | 38.14 mV | 39.60 mV |
+| one slicer's reach | 40.77 mV | 40.54 mV |
+| mean step, the four's largest / one slicer's | 1.261 / 1.316 mV | 1.295 / 1.308 mV |
 
 The 64-code sweep without mismatch finds each offset to 0.01 mV (the mismatch run to 0.1 mV), so
 a step carries no search resolution. The trim's unit current is a replica of the input device
-(gate at vdd) less a fixed share of the exact reference (bias_gen's slicer branch); within a sweep
-the steps bow about 4 % from the centre to the ends. The step and range rows together need every
-step within 1.452 to 1.5 mV at every corner (3 %): after three recorded attempts the range row
-stands as out of reach (docs/notes/slicer-trim-range-attempt-1.md to -3.md). In the design run
-above the largest trimmed offset was die 1's data slicer's, -4.59 mV at tt from a raw +3.97 mV:
-under its draws the trim's major carry, code 32 to 31, is an 8.56 mV step (1.40 mV matched),
+(gate at vdd) plus a fixed share of the exact reference (bias_gen's slicer branch, one leg a
+slicer), its line decoupled in the slicer (300 fF): on one line shared by the four, as before,
+each slicer's trim took the others' evaluation kicks and the parked trim sources drew on it, and
+the trim reached about 25 mV on the lane's clocking where one slicer beside static stand-ins
+reached 42 mV (docs/notes/slicer-trim-shared-bias.md). The step and range rows together need
+every step within 1.452 to 1.5 mV at every corner (3 %): after three recorded attempts the range
+row stands as out of reach (docs/notes/slicer-trim-range-attempt-1.md to -3.md). Under a die's
+draws the trim's major carry can be a step of several millivolts,
 docs/notes/slicer-trim-carry-mismatch.md.
 
 ### Interpolators (schematic, bench `pi`, 64 codes, each settled, lane load)
