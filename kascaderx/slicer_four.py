@@ -79,6 +79,10 @@ WAVE_GRID_PS = np.arange(0.0, 40.01, 2.5)   # so_n - so_p read after the slicer'
 PI_CODE = 0
 TSTEP, TMAX = "0.5p", "2p"
 STOP_PAST = 5e-12                  # a stop lies within this past the instant it is for
+# The operating point's starts, tried in turn (FourBench.make_ics): the deck's own options, the
+# front end's start for the slicers' latches (frontend_meas.OP_OPTIONS), the noise decks' second.
+OP_STARTS = ("", ".option noopiter gminsteps=0", ".option noopiter")
+OP_VCM = 0.5                       # the inputs' common mode of the operating point's second try
 T_END = 2e-6                       # the transient's nominal end; every session stops long before
 SAVED_NODES = ("q_{s}", "qn_{s}", "xs{s}.so_p", "xs{s}.so_n")
 
@@ -121,9 +125,15 @@ class FourBench:
         per = PERIOD_PS * 1e-12
         # the bench clocks: PULSE sources, whose corners are simulator breakpoints (with the
         # same clocks as behavioural sources of time, which set none, a transient resumed next to
-        # an edge's corner stopped on a time step too small, ff)
-        for name, ph in (("ck0", 0), ("ck90", 90), ("ck180", 180), ("ck270", 270)):
-            L.append(pi_meas.clock_source(name, per * (1 + ph / 360), "pulse"))
+        # an edge's corner stopped on a time step too small, ff); ck180 and ck270 are written as
+        # the complements of ck0 and ck90, so that at time 0, where the operating point is taken,
+        # the four stand where the periodic clocks stand (0, 0, vdd, vdd: with all four at 0 the
+        # interpolators' operating point failed at ff)
+        tr = 15e-12
+        for name, delay, lo, hi in (("ck0", per, "0", "{vdd}"), ("ck90", per * 1.25, "0", "{vdd}"),
+                                    ("ck180", per, "{vdd}", "0"), ("ck270", per * 1.25, "{vdd}", "0")):
+            L.append(f"V{name} {name}_s 0 PULSE({lo} {hi} {delay:.6e} {tr:g} {tr:g} "
+                     f"{per / 2 - tr:.6e} {per:.6e})")
             L.append(f"R{name} {name}_s {name} 100")
         L += ["Iref vdd iref DC 20u", "Rref vdd iref 1meg",
               pi_meas.dfe_load.bias_gen_line()]
@@ -164,20 +174,40 @@ class FourBench:
     def make_ics(self):
         """The matched deck's operating point (no draws, code 32, cal low, inputs equal) as
         initial conditions (`.ic` a node), which every session's transient then starts from
-        (uic): a die's own operating point, with its draws, is not solved (with the clocks'
-        dividers and latches it can fail to converge), and its nodes move to their values over
-        the START_PERIODS before the first trial. Raises when the operating point fails."""
-        deck = self.folder / "op.sp"
-        keep, self.ics, draws = self.ics, [], self.draws
+        (uic): a die's own operating point, with its draws, is not solved, and its nodes move to
+        their values over the START_PERIODS before the first trial. The operating point is
+        tried from each of OP_STARTS in turn (the deck's own options, then the starts the front
+        end's and the noise decks use for the slicers' bistable latches): which one converges
+        moved with the corner and the common mode (design runs: all three failed at ff at the
+        front end's common mode, 0.5 V passed), so each is tried at the inputs' common mode and
+        then at OP_VCM; the transient's inputs are at the common mode either way, and its input
+        nodes reach it within picoseconds through their 500 Ohm. Raises when none converges."""
+        keep, self.ics, draws, vcm = self.ics, [], self.draws, self.vcm
         self.draws = {}
-        deck.write_text("\n".join(self.lines()) + "\n")
-        self.draws = draws
-        s = sm.Session(deck, self.run, self.folder / "op.log")
+        errors = []
+        starts = [(v, x) for v in dict.fromkeys((vcm, OP_VCM)) for x in OP_STARTS]
         try:
-            s.cmd("op")
-            out = s.cmd("print all")
+            for k, (v, extra) in enumerate(starts):
+                deck = self.folder / f"op{k}.sp"
+                self.vcm = v
+                lines = self.lines()
+                deck.write_text("\n".join(lines[:-1] + ([extra] if extra else []) + lines[-1:]) + "\n")
+                s = sm.Session(deck, self.run, self.folder / f"op{k}.log")
+                try:
+                    s.cmd("op")
+                    out = s.cmd("print all")
+                except MeasureError as exc:
+                    errors.append(f"start {k}: {exc}")
+                    continue
+                finally:
+                    s.close()
+                break
+            else:
+                self.ics = keep
+                raise MeasureError("the four slicers' operating point failed from every start: "
+                                   + "; ".join(errors))
         finally:
-            s.close()
+            self.draws, self.vcm = draws, vcm
         ics = []
         for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
             n = m.group(1)
