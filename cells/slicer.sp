@@ -45,25 +45,28 @@
 * no mismatch): 10.049 / 6.982 / 14.103 uA at tt / ss / ff.
 * Clock load: 12 nmos fins (tail) and 12 pmos fins (precharge and equalisers) of gate, plus 0.15 fF.
 *
-* Figures, bench `slicer` (benches/slicer.py, schematic; design runs of this cell with bias_gen's
-* five slicer legs, `benches/slicer.py C FOLDER`, KASCADERX_JOBS=2; the sign-off run's figures are
-* in docs/results.md):
-*                                              tt        ss
-*   raw offset, largest of 80 (20 dies x 4)   32.29     33.30 mV
-*   raw offset, sigma                         15.73     16.05 mV
-*   trimmed offset, largest of 80             4.594     3.989 mV   (at most 10)
-*   dies whose calibration timed out          0         0
-*   trim step, largest of 63 (one slicer)     1.354     1.343 mV   (at most 1.5)
-*   trim range, smallest of the four          38.14     39.60 mV   (at least 45: out of reach)
-*     (the four slicers on the lane's clocking; one slicer's own: 40.77 / 40.54 mV)
-*   mean step, the four's largest / one's     1.261 / 1.316   1.295 / 1.308 mV
-*   calibration residual                      5.97      7.44 %
-*   sensitivity                               0.030     0.021 mV   (below the 0.1 mV search)
-*   aperture                                  2.88      3.76 ps
-*   bench cost                                26.3      26.9 CPU minutes
-* (the DAC's figures of those runs were of its 1-fin form; its 2-fin form's are under Threshold
-* DAC below). The sensitivity lies below the 0.1 mV to which the offsets of the mismatch run are
-* found (ngspice's devices are noiseless): read it as "under 0.1 mV".
+* Figures, bench `slicer` (benches/slicer.py, schematic), the sign-off run of commit 98053e3 on a
+* clean clone, eight cores (docs/results.md):
+*                                              tt        ss        ff
+*   raw offset, largest of 80 (20 dies x 4)   32.26     33.26     31.22 mV
+*   raw offset, sigma                         15.72     16.04     15.34 mV
+*   trimmed offset, largest of 80             5.380     3.857     5.255 mV   (at most 10)
+*   dies whose calibration timed out          0         0         0          (at most 0)
+*   trim step, largest of 63 (one slicer)     1.345     1.334     1.420 mV   (at most 1.5)
+*   trim range, smallest of the four          37.99     39.62     38.34 mV   (at least 45: out
+*     on the lane's clocking                                                  of reach)
+*   trim range, one slicer                    40.49     40.27     42.74 mV
+*   mean step, the four's largest             1.249     1.289     1.261 mV
+*   mean step, one slicer                     1.307     1.300     1.379 mV
+*   calibration residual                      5.97      7.44      4.90 %
+*   sensitivity                               0.030     0.021     0.031 mV   (below the 0.1 mV
+*                                                                             search)
+*   aperture                                  2.88      3.76      2.13 ps
+*   threshold DAC: shift at code 63           161.8     191.6     166.8 mV
+*   threshold DAC: largest step               4.15      8.69      3.68 mV
+*   bench cost                                22.0      22.4      24.9 CPU minutes
+* The sensitivity lies below the 0.1 mV to which the offsets of the mismatch run are found
+* (ngspice's devices are noiseless): read it as "under 0.1 mV".
 * Not re-run on this cell: clock-to-q and supply current (slicer_tran), kickback (slicer_kick),
 * wsens = 2 and input common modes 0.45 / 0.55 V; the step at the cross-points of
 * benches/design/slicer_sweep.py.
@@ -76,13 +79,13 @@
 * - Trim range against the 45 mV row: out of reach with this trim (the listed row's three
 *   recorded attempts; the step and range rows leave every step within 3 % of 1.452 to 1.5 mV at
 *   every corner). A seventh trim bit would meet it.
-* - The four-slicer deck's trim on the lane's clocking sits 4 to 6 % under one slicer's beside
-*   stand-ins (mean step 1.261 against 1.316 mV at tt): the clock edges differ (rx_clocks against
-*   one clk_buf from an ideal source); its 64-code sweep had single codes off the line through
-*   their neighbours (design note "Slicer: the trim's shared bias"), so the step row comes from
-*   one slicer.
-* - Bench cost: about 26 CPU minutes a corner against 7 for the bench before the four-slicer
-*   deck and the mismatch run of all four slicers (80 slicer runs a corner in place of 20).
+* - The four-slicer deck's trim on the lane's clocking sits 1 to 9 % under one slicer's beside
+*   stand-ins (mean step 1.249 / 1.289 / 1.261 against 1.307 / 1.300 / 1.379 mV at tt / ss / ff):
+*   the clock edges differ (rx_clocks against one clk_buf from an ideal source), cause not
+*   broken down; its 64-code sweep had single codes off the line through their neighbours
+*   (design note "Slicer: the trim's shared bias"), so the step row comes from one slicer.
+* - Bench cost: about 22 to 25 CPU minutes a corner against 7 for the bench before the
+*   four-slicer deck and the mismatch run of all four slicers (80 slicer runs a corner, not 20).
 * - The front end was re-tuned to this cell's larger input capacitance (cells/ctle_stage.sp: the
 *   negative capacitance raised from 1.3 to 1.6 fF).
 *
@@ -266,7 +269,7 @@ Ntr_k5n e_5n t_5 vdd vdd pmos_lvt l=20n nfin=1 aseo=7.29e-16 adeo=7.29e-16 pseo=
 *   cut"), so the steps grow towards the top codes: the shift at code 63 is 161.8 / 191.6 /
 *   166.8 mV at tt / ss / ff, the largest step 4.15 / 8.69 / 3.68 mV and every step a step up,
 *   the major carry 31 to 32 the weakest (0.39 / 0.25 / 0.72 mV) (one slicer, no mismatch,
-*   0.01 mV; design runs, schematic). A DAC that moves a standing current between the nodes
+*   0.01 mV; the shifts and largest steps are the sign-off run's, the carries a design run's). A DAC that moves a standing current between the nodes
 *   (as the trim) was tried and not kept (design note "Slicer: a threshold DAC with a standing
 *   current").
 * Static current: 0 at code 0; at code c about c x 0.6 uA at tt (estimated: twice the unit of the

@@ -2,19 +2,19 @@
 continuous ngspice transient that serves the four at once, and the measurements that bench
 `slicer` takes on it (benches/slicer.py).
 
-Why four at once. The slicers' trim sources take their gates from ib_slc, which bias_gen's slicer
-branch feeds and the four slicers share (levels/rx_lane.sp); each slicer's evaluation disturbs
-that net, at its own clock phase, and a die's draws of bias_gen move the current on it. One
-slicer clocked beside static stand-ins, as slicer_meas.Bench runs it, sees neither
-(docs/notes/slicer-trim-shared-bias.md).
+Why four at once. Each slicer's trim sources take their gates from its bias line, each slicer's
+evaluation kicks that line at its own clock phase, and the clock edges each slicer sees are
+rx_clocks' own. One slicer clocked beside static stand-ins, as slicer_meas.Bench runs it, showed
+a trim the lane did not have while the four shared one line (docs/notes/slicer-trim-shared-
+bias.md); on the lane's clocking the four's trims still sit a few per cent apart.
 
 Deck (FourBench.lines): the bench's 20 uA into bias_gen's iref (1 MOhm across the source), each
-of bias_gen's six lines on its 3.5 fF wire; ib_slc into the four slicers de, do, ee, eo (cells/
-slicer.sp, the instance names of rx_lane: Xsde, Xsdo, Xsee, Xseo) and the gate of dfe_bias
-(Xdbias), whose ib_dfe ends in a stand-in for the DFE mode's three slicers' bias diodes; the
-front end's three lines into 4-fin stand-in diodes (ib_ls eight of them); rx_clocks itself
-(levels/rx_clocks.sp: both interpolator slices, the four clk_trim, the divider chain) on the
-bench's four 8 GHz quadrature clocks (0 to vdd, 15 ps linear edges, through 100 Ohm each),
+of bias_gen's lines on its 3.5 fF wire; its four first-mode slicer legs into the four slicers de,
+do, ee, eo (cells/slicer.sp, the instance names of rx_lane: Xsde, Xsdo, Xsee, Xseo), its fifth
+into dfe_bias (Xdbias), whose ib_dfe ends in a stand-in for the DFE mode's three slicers' bias
+diodes; the front end's three lines into 4-fin stand-in diodes (ib_ls eight of them); rx_clocks
+itself (levels/rx_clocks.sp: both interpolator slices, the four clk_trim, the divider chain) on
+the bench's four 8 GHz quadrature clocks (0 to vdd, 15 ps linear edges, through 100 Ohm each),
 interpolator code 0, the skew trim at its reset code; de on ckd, do on ckd_b, ee on cke, eo on
 cke_b. The clock nets carry the four slicers and rx_clocks' own wire and dividers; the DFE
 slicers' and the demultiplexers' clock pins, which rx_lane adds to them, are left out here
@@ -26,23 +26,24 @@ searched on its own input; q_p into a dff's d pin (the demultiplexer's first fli
 0.5 fF of wire, q_n 0.2 fF; cal (shared, as in the lane) and each slicer's trim bits from ideal
 levels through 1 kOhm with 2 fF of wire; the threshold DACs at code 0, hs high.
 
-Session (FourSim). One transient, stopped and resumed (ngspice `stop when time`, `resume`), so
-that no trial starts again from an operating point. Slicer s is evaluated on every rising edge
-of its clock pin; its decision is read READ_PS after that edge (q_p against q_n, which hold until
-the next edge plus the clock-to-q delay), and its next trial's input and code are set at that
-same instant, so its next evaluation, a period later, is of the new setting. After a change of
-its trim code, or of cal, one evaluation is left unread (SETTLE_EDGES): the trim sources' nodes
-and ib settle over it. The four slicers' read instants lie a quarter period apart, so each stop
-serves one slicer and every period brings a decision of each. The searches and the calibration
-rule are slicer_meas's own (search_hinted, calibrate), one Python thread a slicer, each calling
-its own trial function; the transient takes the four in turn, so the order of every decision
-is fixed and the result does not depend on the threads' timing. A trial's waveform (so_n - so_p
-of that slicer on WAVE_GRID_PS after its clock edge) places the search's next input as in
-slicer_meas.
+Session (FourSim). One transient from the matched operating point (make_ics), stopped and
+resumed (ngspice `stop when time >`, `resume`), so that no trial starts again from an operating
+point. Slicer s is evaluated on every rising edge of its clock pin; within a phase (run_phase)
+its decision is read READ_PS after that edge (q_p against q_n, which hold until the next edge
+plus the clock-to-q delay) and its next input set at that same instant, so its next
+evaluation, a period later, is of the new input; the four slicers' read instants lie about a
+quarter period apart, so every period brings a decision of each. Codes and cal change only
+between phases, for the four at one instant, and every slicer's first SETTLE_EDGES evaluations
+after are left unread. The searches are slicer_meas's own (search_hinted), one Python thread a
+slicer, each calling its own trial function; the transient takes the four in turn, so the order
+of every decision is fixed and the result does not depend on the threads' timing. The
+calibration rule (walk: cal_rules.trim_step) runs on the four at once in synchronous rounds
+(FourSim.round). A trial's waveform (so_n - so_p of that slicer on WAVE_GRID_PS after its clock
+edge) places the search's next input as in slicer_meas.
 
 Definitions: the offset, trim step, range and the calibration rule as slicer_meas (the
-specification's section 4); here each of the four slicers has its own, and the bench's figures
-are the worst over the four (and over the dies for the mismatch run).
+specification's section 4); here each of the four slicers has its own: reach_figures takes the
+smallest reach over the four, die_figures the worst offsets over the four slicers of every die.
 """
 
 from __future__ import annotations

@@ -6,7 +6,7 @@ with its draws of the four slicers, bias_gen and dfe_bias), a design run, not a 
 For each die: every slicer's raw offset at code 32 (cal low), the calibration rule walked on the
 four at once with cal high (slicer_four.walk) and the offset at the rule's code (cal low). Bench
 `slicer` runs the mismatch run on one slicer at a time with its own bias leg and the die's draws
-of bias_gen (slicer_meas.die_job) at a tenth of the CPU; this run is its cross-check at the
+of bias_gen (slicer_meas.die_job) at less CPU; this run is its cross-check at the
 lane's clocking.
 
     build/venv/bin/python benches/design/slicer_four_dies.py CORNER [FIRST LAST]

@@ -22,24 +22,24 @@ training_ss.png, channel_loss.png) are drawn by the same command from that run's
 (kascaderx/run_plots.py), each naming the run's commit in its title.
 
 <!-- key figures: written by `python -m kascaderx.results --datasheet` from the sign-off run; do not edit by hand -->
-Key figures of the sign-off run on commit `a456386`, 2026-12-23 (every row at every corner: docs/results.md, which names the run; how each is measured: section 2).
+Key figures of the sign-off run on commit `98053e3`, 2026-12-24 (every row at every corner: docs/results.md, which names the run; how each is measured: section 2).
 
 | figure | row | tt | ss | ff | unit | limit | signoff's status | made by |
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 bit errors | `prbs` | 0 | 0 | 0 |  | at most 0 | met on the schematic | schematic |
 | bits compared | `prbs_bits` | 296 | 296 | 304 | bits | at least 254 | met on the schematic | schematic |
-| eye height at the slicer input | `eye_height_ss` |  | 222.69 |  | mVppd | at least 60 | met on the schematic | schematic |
+| eye height at the slicer input | `eye_height_ss` |  | 222.87 |  | mVppd | at least 60 | met on the schematic | schematic |
 | eye width | `eye_width_ss` |  | 0.864 |  | UI | at least 0.4 | met on the schematic | schematic |
 | equaliser peaking, 8 GHz over DC | `ctle_peaking_ss` |  | 17.423 |  | dB | at least 12 | met on the schematic | schematic |
-| slicer offset after trim | `slicer_offset_trimmed` | 4.5683 | 3.7727 | 5.3121 | mV | at most 10 | met on the schematic | schematic |
+| slicer offset after trim | `slicer_offset_trimmed` | 5.3801 | 3.857 | 5.255 | mV | at most 10 | met on the schematic | schematic |
 | front-end offset after trim | `frontend_offset_trimmed` | 4.6444 | 3.4766 | 7.005 | mV | at most 10 | met on the schematic | schematic |
-| interpolator step | `pi_step_ss` |  | 2.4947 |  | ps | at most 3 | met on the schematic | schematic |
-| interpolator INL | `pi_inl_ss` |  | 1.5247 |  | ps | at most 6 | met on the schematic | schematic |
+| interpolator step | `pi_step_ss` |  | 2.4943 |  | ps | at most 3 | met on the schematic | schematic |
+| interpolator INL | `pi_inl_ss` |  | 1.5262 |  | ps | at most 6 | met on the schematic | schematic |
 | latency, pad to stream output | `latency_ss` |  | 14.422 |  | UI | at most 24 | met on the schematic | schematic |
-| energy a bit | `energy_tt` | 0.2143 |  |  | pJ/bit | at most 1 | met on the schematic | schematic |
-| model eye against transistor eye | `pd_eye_error` | 6.237 | 0.8917 | 1.7905 | % | at most 20 | met on the schematic | model against schematic |
-| timing margin at 1e-12 with device noise | `timing_margin_noise` | 0.39476 | 0.38141 | 0.089081 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
-| CDR lock at +-300 ppm | `cdr_lock` | 0.974 | 1.018 | 1.138 | us | at most 4 (stretch) | met on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
+| energy a bit | `energy_tt` | 0.21903 |  |  | pJ/bit | at most 1 | met on the schematic | schematic |
+| model eye against transistor eye | `pd_eye_error` | 6.3649 | 1.2032 | 1.8716 | % | at most 20 | met on the schematic | model against schematic |
+| timing margin at 1e-12 with device noise | `timing_margin_noise` | 0.39562 | 0.40151 | 0.090897 | UI | at least 0.25 (stretch) | missed on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
+| CDR lock at +-300 ppm | `cdr_lock` | 0.986 | 1.01 | 1.04 | us | at most 4 (stretch) | met on the schematic (stretch) | model (the link model on the sign-off die's schematic block runs) |
 <!-- key figures: end -->
 
 ## 1. Conditions the benches apply
@@ -284,17 +284,17 @@ its own clock net from rx_clocks and its own leg of bias_gen), the trim step on 
 (`offset_raw_mv`, the largest of the 80; printed, stretch), `slicer_offset_trimmed` (at most
 10 mV), `slicer_cal_failures` (the project's row: dies on which a slicer's calibration times out,
 at most 0), `slicer_trim_step` (at most 1.5 mV) and `slicer_trim_range` (at least 45 mV; out of
-reach, section 8); the bench's CPU minutes a corner are in the benchmark table there. Design
-runs, bench `slicer` standalone (`benches/slicer.py C FOLDER`, KASCADERX_JOBS=2) on this
-release's circuits but the threshold DAC's (then of 1-fin sources), 2026-12-24:
+reach, section 8); the bench's CPU minutes a corner are in the benchmark table there. The same
+run also gave (schematic, the sign-off run of commit 98053e3, eight cores):
 
-| figure (design runs) | tt | ss |
-|---|---|---|
-| sigma of the raw offset over the 80 slicers | 15.73 mV | 16.05 mV |
-| dies whose calibration timed out | 0 | 0 |
-| the four slicers' smallest reach on the lane's clocking | 38.14 mV | 39.60 mV |
-| one slicer's reach | 40.77 mV | 40.54 mV |
-| mean step, the four's largest / one slicer's | 1.261 / 1.316 mV | 1.295 / 1.308 mV |
+| figure (sign-off run) | tt | ss | ff |
+|---|---|---|---|
+| sigma of the raw offset over the 80 slicers | 15.72 mV | 16.04 mV | 15.34 mV |
+| dies whose calibration timed out | 0 | 0 | 0 |
+| the four slicers' smallest reach on the lane's clocking | 37.99 mV | 39.62 mV | 38.34 mV |
+| one slicer's reach | 40.49 mV | 40.27 mV | 42.74 mV |
+| mean step, the four's largest / one slicer's | 1.249 / 1.307 mV | 1.289 / 1.300 mV | 1.261 / 1.379 mV |
+| threshold DAC: shift at code 63 / largest step | 161.8 / 4.15 mV | 191.6 / 8.69 mV | 166.8 / 3.68 mV |
 
 The 64-code sweep without mismatch finds each offset to 0.01 mV (the mismatch run to 0.1 mV), so
 a step carries no search resolution. The trim's unit current is a replica of the input device

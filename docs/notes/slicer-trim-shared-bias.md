@@ -92,19 +92,23 @@ slicer's sweep.
 
 ## Measured after the fix
 
-Bench `slicer` standalone (schematic, design runs of the fixed circuits with the threshold DAC's
-1-fin sources; the sign-off run's figures are in docs/results.md):
+Bench `slicer`, the sign-off run of commit 98053e3 (schematic, clean clone, eight cores;
+docs/results.md):
 
-| figure | tt | ss |
-|---|---|---|
-| dies whose calibration timed out (of 20, four slicers each) | 0 | 0 |
-| largest trimmed offset of the 80 slicers | 4.594 mV | 3.989 mV |
-| largest raw offset / sigma | 32.29 / 15.73 mV | 33.30 / 16.05 mV |
-| the four slicers' smallest reach, lane clocking | 38.14 mV | 39.60 mV |
-| one slicer's reach / largest step | 40.77 / 1.354 mV | 40.54 / 1.343 mV |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| dies whose calibration timed out (of 20, four slicers each) | 0 | 0 | 0 |
+| largest trimmed offset of the 80 slicers | 5.380 mV | 3.857 mV | 5.255 mV |
+| largest raw offset / sigma | 32.26 / 15.72 mV | 33.26 / 16.04 mV | 31.22 / 15.34 mV |
+| the four slicers' smallest reach, lane clocking | 37.99 mV | 39.62 mV | 38.34 mV |
+| one slicer's reach / largest step | 40.49 / 1.345 mV | 40.27 / 1.334 mV | 42.74 / 1.420 mV |
+| threshold DAC shift at code 63 | 161.8 mV | 191.6 mV | 166.8 mV |
+| bench cost | 22.0 CPU min | 22.4 CPU min | 24.9 CPU min |
 
-At ff that run stopped on the threshold DAC (its first step ran the wrong way, -0.21 mV: with the
-kick's rectified rise gone from ib the 1-fin DAC's unit was smaller than its turn-on); with 2-fin
-sources its sweep is a step up at every code at tt, ss and ff (shift at code 63 161.8 / 191.6 /
-166.8 mV). Dies 3 and 13, which timed out at tt before, calibrate (the four-slicer deck with
+Before the DAC's sources went to 2 fins the ff run stopped on the DAC (its first step ran the wrong
+way, -0.21 mV: with the kick's rectified rise gone from ib the 1-fin DAC's unit was smaller than
+its turn-on). Dies 3 and 13, which timed out at tt before, calibrate (the four-slicer deck with
 every draw: design runs of the intermediate circuits, the parks at vdd and branch 3 resized).
+Where the reach now stands: the four slicers together reach 38 to 40 mV, against a largest raw
+offset of 33 mV; one slicer beside stand-ins reaches 40 to 43 mV, and its mean step stays 1 to
+9 % above the four's (the clock edges differ; not broken down).
