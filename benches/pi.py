@@ -46,8 +46,8 @@ cell's seven devices on ck (clocked tail, precharge, equalisers) and the StrongA
 nodes they drain and source (input pair at the fixed +150 mV, cross-coupled pairs), so that those
 nodes precharge, discharge and regenerate as in the cell and the clock pin's charge with them;
 the output inverters as their gate capacitance, the trim DAC's 64 units a side as their junction
-and overlap capacitance on di_p and di_n, and the cell's bias diode, so that ib_slc is loaded as
-in the lane. What is left out (the latch, the trim current, the calibration switch) is not on the
+and overlap capacitance on di_p and di_n, and the cell's bias diode and its decoupling capacitor,
+so that each slicer's bias line is loaded as in the lane. What is left out (the latch, the trim current, the calibration switch) is not on the
 clock, and loads only the slicer's decision. The demultiplexers' flip-flop chains likewise load
 only the slicers' outputs, two stages away. The slicers alone on the clock nets (without the
 demultiplexers' pins) put ckd 0.7 ps and ckd_b 0.3 ps early against the lane's load (tt, codes 8

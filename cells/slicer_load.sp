@@ -7,7 +7,7 @@
 * (kascaderx/slicer_load.py maps them: kept, merged, dropped).
 *
 * Ports: in_p in_n (data, the equaliser output), ck (from clk_buf), cal (the calibration line,
-* low in the pulse runs), ib (bias_gen's ib_slc), vdd, vss. The trim code is fixed at the zero
+* low in the pulse runs), ib (the slicer's own leg of bias_gen), vdd, vss. The trim code is fixed at the zero
 * trim, 32 (t_5 high, t_0..t_4 low): the code the pulse runs give every slicer.
 *
 * Topology: the slicer's StrongARM core, its output inverters, its calibration switch with its
@@ -26,8 +26,8 @@
 *   cell;
 * - the calibration switch and its inverter (Ncal_*, 4): the switch's gate, junction and
 *   overlap load on in_p/in_n, off as in the pulse runs (cal low, calb high from its inverter);
-* - the bias diode (Nib, Nib_s): ib_slc ends in four of these, as in the lane, so bias_gen's
-*   branch and the trim sources' gate voltage are the cell's;
+* - the bias diode (Nib, Nib_s) and its decoupling capacitor Cdec: each of bias_gen's slicer legs
+*   ends in one, as in the lane, so the trim sources' gate voltage is the cell's;
 * - bit 5 of the trim DAC (Ntr_5p, Ntr_5n and their switches and parks, 6): at code 32 it is
 *   one cell a side, nothing to merge; its gates on the code lines (t_5, tb_5) are tied to the
 *   levels code 32 puts there (t_5 = vdd, tb_5 = vss).
