@@ -209,13 +209,7 @@ class FourBench:
                                    + "; ".join(errors))
         finally:
             self.draws, self.vcm = draws, vcm
-        ics = []
-        for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
-            n = m.group(1)
-            if "#" in n:
-                continue
-            n = n[2:-1] if n.startswith("v(") else n
-            ics.append(f".ic v({n})={m.group(2)}")
+        ics = [f".ic v({n})={v}" for n, v in sm.op_nodes(out)]
         if len(ics) < 100:
             self.ics = keep
             raise MeasureError(f"the four slicers' operating point printed only {len(ics)} nodes")
@@ -252,7 +246,6 @@ class _Slot:
         self.late = False
         self.req = queue.Queue()
         self.res = queue.Queue()
-        self.active = False
         self.trials = 0
 
 
@@ -421,7 +414,6 @@ class FourSim:
         threads = []
         for s, fn in jobs.items():
             slot = self.slots[s]
-            slot.active = True
             slot.read_edge = None
             slot.late = False
 
@@ -474,7 +466,6 @@ class FourSim:
                 if kind == "done":
                     results[s] = val[0]
                     live.discard(s)
-                    slot.active = False
                     continue
                 if kind == "failed":
                     errors[s] = val[0]

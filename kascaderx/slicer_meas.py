@@ -588,6 +588,18 @@ ERROR_WORDS = ("error", "timestep too small", "aborted", "no convergence", "not 
                "no such vector")
 
 
+def op_nodes(text):
+    """The node voltages of ngspice's `print all` after `op`: [(node, value text)] in its order,
+    `v(...)` unwrapped, branch currents (names with '#') left out."""
+    out = []
+    for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        n = m.group(1)
+        if "#" in n:
+            continue
+        out.append((n[2:-1] if n.startswith("v(") else n, m.group(2)))
+    return out
+
+
 def check_output(text, where=""):
     """Raise MeasureError on any ngspice error line in `text`."""
     for ln in text.splitlines():
@@ -975,14 +987,8 @@ class Bench:
             out = s.cmd("print all")
         finally:
             s.close()
-        names, values = [], {}
-        for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
-            n = m.group(1)
-            if "#" in n:
-                continue
-            n = n[2:-1] if n.startswith("v(") else n
-            names.append(n)
-            values[n] = m.group(2)
+        nodes = op_nodes(out)
+        names, values = [n for n, _ in nodes], dict(nodes)
         if len(names) < 20:
             raise MeasureError(f"operating point printed only {len(names)} nodes")
         self.nodesets = [f".ic v({n})={values[n]}" for n in names]
